@@ -1,0 +1,33 @@
+# Blocks, ports and file layout
+
+The leaf blocks are the cells that `signoff/katydid.toml` lists in `[library] cells`. Each block `B` has:
+
+- `xschem/B/*.sch`: its leaf circuits, flat xschem schematics on the kit's symbols
+  (`sky130_fd_pr/*.sym`), pins as `devices/ipin.sym`, `opin.sym`, `iopin.sym`. A leaf's subcircuit is
+  named after its file and starts with the block's name (`div2_latch`), so no two blocks define the
+  same subcircuit. Every device carries the reason for its size in a short comment beside it.
+- `spice/B.spice`: the hand-written SPICE level, `.subckt B` with the ports below, built of its leaves.
+  A block that uses kit standard cells names them on a `* kitcells: NAME ...` line (only `pfd` does).
+- `build/cells/B.sp`: made by `make netlists` (leaves, kit cells, SPICE level), the netlist signoff
+  simulates for the cell.
+- `benches/B*.sp`: its block bench, a plain ngspice deck that instantiates `B` by name and feeds it from
+  `{vdd}`; signoff supplies models, corner, temperature and the cell netlists.
+
+The top level `spice/pll_top.spice` joins the blocks with the coil outside the VCO cell; it is included by
+the loop decks and is not a cell.
+
+Buses are written bit by bit, most significant bit first: `BAND3 BAND2 BAND1 BAND0`.
+Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
+
+| block | ports (in order) | job |
+|---|---|---|
+| coil | A B VSS | 1.2 nH differential pi model, Q 10 at 4.88 GHz, 40 fF each end to VSS |
+| lc_vco | OUTP OUTN VTUNE BAND3 BAND2 BAND1 BAND0 AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VDD VSS | complementary core, MIM bank, split varactor, res_high_po arrays above and below; coil on OUTP/OUTN outside |
+| amp_reader | OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN CLK AMP_HI VDD VSS | detector, replica reference, clocked comparator; off when DET_EN = 0 |
+| div2 | INP INN IP IN QP QN EN VDD VSS | CML divide-by-two, I and Q at half the VCO |
+| lo_buf | IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD EN VDD VSS | CML to CMOS, inverter chains into the mixer load (4 x 150 fF, in the bench), CK_MMD on I, dummy on Q |
+| mmd | CK P3 P2 P1 P0 RSTN FDIV VDD VSS | TSPC 2/3 chain, modulus 16 + P (23..26 in use); RSTN low holds it in reset |
+| pfd | REF FDIV UP UPB DN DNB REF_DLY VDD VSS | tri-state PFD of kit flip-flops, delayed reset, REF_DLY for the lock detector |
+| cpump | UP UPB DN DNB EN ICP2 ICP1 ICP0 VT_HOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS | charge pump, replica amplifier, VTUNE park, window comparator |
+| loop_filter | CPOUT VTUNE VSS | passive third order, kit MIM and res_high_po |
+| bias_gen | IBIAS_CP EN VDD VSS | resistor-referenced current for the pump (sinks into IBIAS_CP) |
