@@ -37,3 +37,6 @@ build/cells/%.sp: spice/%.spice $$(patsubst xschem/%.sch,build/xschem/%.spice,$$
 
 clean:
 	rm -rf build
+
+# Each area keeps its own rules in mk/AREA.mk (logic, model, ...).
+-include mk/*.mk
