@@ -1,0 +1,217 @@
+# Measurements on simulated waveforms, shared by the loop and model benches.
+# Every proc raises an error (with a one-line reason) when it cannot give a finite answer;
+# a bench catches nothing of it, so a failed measure ends the bench without a figure.
+package require Tcl 8.6
+namespace eval meas {}
+
+# Reads an ngspice 'wrdata' file written with wr_singlescale and wr_vecnames:
+# a header line of vector names, then one row per time point. Returns a dict name -> list.
+proc meas::read_wrdata {file} {
+    if {![file exists $file]} { error "no waveform file $file" }
+    set f [open $file]
+    set header [gets $f]
+    set names [regexp -all -inline {\S+} $header]
+    if {[llength $names] < 2} { close $f; error "$file has no vector names" }
+    foreach n $names { set col($n) {} }
+    set rows 0
+    while {[gets $f line] >= 0} {
+        set vals [regexp -all -inline {\S+} $line]
+        if {[llength $vals] == 0} continue
+        if {[llength $vals] != [llength $names]} {
+            close $f
+            error "$file: row [expr {$rows + 2}] has [llength $vals] values for [llength $names] names"
+        }
+        foreach n $names v $vals {
+            if {![string is double -strict $v]} { close $f; error "$file: '$v' is not a number" }
+            lappend col($n) $v
+        }
+        incr rows
+    }
+    close $f
+    if {$rows < 2} { error "$file holds fewer than two time points" }
+    set d [dict create]
+    foreach n $names { dict set d $n $col($n) }
+    return $d
+}
+
+# Times at which v crosses level in direction dir (rise or fall), linearly interpolated.
+proc meas::crossings {t v level {dir rise}} {
+    if {[llength $t] != [llength $v]} { error "crossings: time and value lists differ in length" }
+    set out {}
+    set t0 [lindex $t 0]
+    set v0 [lindex $v 0]
+    foreach t1 [lrange $t 1 end] v1 [lrange $v 1 end] {
+        if {$dir eq "rise"} {
+            set hit [expr {$v0 < $level && $v1 >= $level}]
+        } elseif {$dir eq "fall"} {
+            set hit [expr {$v0 > $level && $v1 <= $level}]
+        } else {
+            error "crossings: direction must be rise or fall, not $dir"
+        }
+        if {$hit} {
+            lappend out [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $out
+}
+
+# Crossings of v restricted to the window [ta, tb].
+proc meas::crossings_in {t v level dir ta tb} {
+    set out {}
+    foreach x [crossings $t $v $level $dir] {
+        if {$x >= $ta && $x <= $tb} { lappend out $x }
+    }
+    return $out
+}
+
+# Mean frequency from a list of same-direction crossing times: (n - 1) periods over their span.
+proc meas::frequency {times} {
+    set n [llength $times]
+    if {$n < 3} { error "frequency: only $n edges, at least 3 needed" }
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    if {$span <= 0} { error "frequency: edges are not increasing" }
+    return [expr {($n - 1) / $span}]
+}
+
+# Peak-to-peak of v inside [ta, tb].
+proc meas::pp {t v ta tb} {
+    set lo Inf
+    set hi -Inf
+    set n 0
+    foreach x $t y $v {
+        if {$x < $ta || $x > $tb} continue
+        if {$y < $lo} { set lo $y }
+        if {$y > $hi} { set hi $y }
+        incr n
+    }
+    if {$n < 2} { error "pp: fewer than two points between $ta and $tb" }
+    return [expr {$hi - $lo}]
+}
+
+# Time average of v over [ta, tb] by the trapezoidal rule, with the ends interpolated.
+proc meas::average {t v ta tb} {
+    if {$tb <= $ta} { error "average: empty window $ta .. $tb" }
+    if {$ta < [lindex $t 0] || $tb > [lindex $t end]} {
+        error "average: window $ta .. $tb is outside the waveform [lindex $t 0] .. [lindex $t end]"
+    }
+    set area 0.0
+    set t0 [lindex $t 0]
+    set v0 [lindex $v 0]
+    foreach t1 [lrange $t 1 end] v1 [lrange $v 1 end] {
+        set a [expr {max($t0, $ta)}]
+        set b [expr {min($t1, $tb)}]
+        if {$b > $a && $t1 > $t0} {
+            set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+            set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+            set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return [expr {$area / ($tb - $ta)}]
+}
+
+# Signed offsets DIV - REF: each REF edge paired with the nearest DIV edge.
+# REF edges with no DIV edge within half a period on either side are an error (not in lock).
+proc meas::edge_offsets {ref div period} {
+    if {[llength $ref] == 0} { error "edge_offsets: no REF edges" }
+    if {[llength $div] == 0} { error "edge_offsets: no DIV edges" }
+    set out {}
+    foreach r $ref {
+        set best Inf
+        foreach d $div {
+            if {abs($d - $r) < abs($best)} { set best [expr {$d - $r}] }
+        }
+        if {abs($best) > 0.5 * $period} {
+            error "edge_offsets: REF edge at $r has no DIV edge within half a period"
+        }
+        lappend out $best
+    }
+    return $out
+}
+
+# Worst |DIV - REF| over the given REF edges.
+proc meas::worst_offset {ref div period} {
+    set w 0.0
+    foreach o [edge_offsets $ref $div $period] {
+        if {abs($o) > $w} { set w [expr {abs($o)}] }
+    }
+    return $w
+}
+
+# Least-squares polynomial fit y = c0 + c1 x + ... + cn x^n; returns {c0 c1 ... cn}.
+proc meas::polyfit {x y order} {
+    set m [llength $x]
+    if {$m != [llength $y]} { error "polyfit: x and y differ in length" }
+    set n [expr {$order + 1}]
+    if {$m < $n} { error "polyfit: $m points cannot fit order $order" }
+    # Normal equations A c = b.
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j < $n} {incr j} { set A($i,$j) 0.0 }
+        set b($i) 0.0
+    }
+    foreach xi $x yi $y {
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j 0} {$j < $n} {incr j} {
+                set A($i,$j) [expr {$A($i,$j) + pow($xi, $i + $j)}]
+            }
+            set b($i) [expr {$b($i) + $yi * pow($xi, $i)}]
+        }
+    }
+    # Gaussian elimination with partial pivoting.
+    for {set k 0} {$k < $n} {incr k} {
+        set p $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs($A($i,$k)) > abs($A($p,$k))} { set p $i }
+        }
+        if {abs($A($p,$k)) < 1e-300} { error "polyfit: singular system (repeated x values?)" }
+        if {$p != $k} {
+            for {set j 0} {$j < $n} {incr j} {
+                set tmp $A($k,$j); set A($k,$j) $A($p,$j); set A($p,$j) $tmp
+            }
+            set tmp $b($k); set b($k) $b($p); set b($p) $tmp
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set f [expr {$A($i,$k) / $A($k,$k)}]
+            for {set j $k} {$j < $n} {incr j} { set A($i,$j) [expr {$A($i,$j) - $f * $A($k,$j)}] }
+            set b($i) [expr {$b($i) - $f * $b($k)}]
+        }
+    }
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set s $b($i)
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set s [expr {$s - $A($i,$j) * $c($j)}] }
+        set c($i) [expr {$s / $A($i,$i)}]
+    }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out $c($i) }
+    return $out
+}
+
+proc meas::polyval {c x} {
+    set y 0.0
+    foreach ci [lreverse $c] { set y [expr {$y * $x + $ci}] }
+    return $y
+}
+
+# Root of polyval(c, x) = y inside [a, b] by bisection; the ends must bracket it.
+proc meas::polysolve {c y a b} {
+    set fa [expr {[polyval $c $a] - $y}]
+    set fb [expr {[polyval $c $b] - $y}]
+    if {$fa * $fb > 0} { error "polysolve: $y is not reached between $a and $b" }
+    for {set i 0} {$i < 100} {incr i} {
+        set m [expr {0.5 * ($a + $b)}]
+        set fm [expr {[polyval $c $m] - $y}]
+        if {$fa * $fm <= 0} { set b $m; set fb $fm } else { set a $m; set fa $fm }
+    }
+    return [expr {0.5 * ($a + $b)}]
+}
+
+# Prints a figure as 'name = value' only if it is a finite number; anything else ends the bench.
+proc meas::figure {name value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "figure $name is not a finite number: $value"
+    }
+    puts [format "%s = %.6g" $name $value]
+}

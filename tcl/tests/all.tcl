@@ -1,0 +1,12 @@
+# Runs every tcltest file in this folder; exits non-zero if any test fails.
+package require tcltest
+namespace import ::tcltest::*
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1
+set failed 0
+proc tcltest::cleanupTestsHook {} {
+    variable numTests
+    upvar ::failed failed
+    incr failed $numTests(Failed)
+}
+runAllTests
+exit [expr {$failed > 0}]

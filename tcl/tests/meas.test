@@ -1,0 +1,135 @@
+# tcltest tests of the measurements in tcl/meas.tcl. Run: tclsh tcl/tests/all.tcl
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. meas.tcl]
+
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+
+# A sampled sine of frequency f over n periods, 200 points a period.
+proc sine {f n {phase 0.0} {amp 1.0} {off 0.0}} {
+    set t {}; set v {}
+    set pi [expr {acos(-1)}]
+    set m [expr {200 * $n}]
+    for {set i 0} {$i <= $m} {incr i} {
+        set x [expr {$i / (200.0 * $f)}]
+        lappend t $x
+        lappend v [expr {$off + $amp * sin(2 * $pi * $f * $x + $phase)}]
+    }
+    return [list $t $v]
+}
+
+test crossings-1 {rising crossings of a sine at zero fall on whole periods} -body {
+    lassign [sine 1e9 5 0.1] t v
+    set c [meas::crossings $t $v 0.0 rise]
+    list [llength $c] [near [expr {[lindex $c 1] - [lindex $c 0]}] 1e-9 1e-13]
+} -result {5 1}
+
+test crossings-2 {falling crossings are found and interpolated} -body {
+    lassign [sine 1e9 3] t v
+    set c [meas::crossings $t $v 0.0 fall]
+    near [lindex $c 0] 0.5e-9 1e-13
+} -result 1
+
+test crossings-3 {a bad direction is an error} -body {
+    meas::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test frequency-1 {frequency of a 4.96 GHz sine from its crossings} -body {
+    lassign [sine 4.96e9 20] t v
+    near [meas::frequency [meas::crossings $t $v 0.0 rise]] 4.96e9 1e3
+} -result 1
+
+test frequency-2 {fewer than three edges is an error, not a number} -body {
+    meas::frequency {1e-9 2e-9}
+} -returnCodes error -match glob -result {*at least 3*}
+
+test pp-1 {peak to peak of a 0.6 V amplitude sine is 1.2 V} -body {
+    lassign [sine 1e9 4 0.0 0.6 0.9] t v
+    near [meas::pp $t $v 1e-9 4e-9] 1.2 1e-3
+} -result 1
+
+test average-1 {average of a constant is the constant} -body {
+    meas::average {0 1 2 3} {5 5 5 5} 0.5 2.5
+} -result 5.0
+
+test average-2 {average of a ramp over a window with interpolated ends} -body {
+    near [meas::average {0 1 2 3} {0 1 2 3} 0.5 2.5] 1.5 1e-12
+} -result 1
+
+test average-3 {a window outside the waveform is an error} -body {
+    meas::average {0 1 2} {0 0 0} 0.0 5.0
+} -returnCodes error -match glob -result {*outside*}
+
+test offsets-1 {DIV 0.3 ns late and 0.2 ns early give signed offsets} -body {
+    set ref {10e-9 20e-9}
+    set div {10.3e-9 19.8e-9}
+    set o [meas::edge_offsets $ref $div 10e-9]
+    list [near [lindex $o 0] 0.3e-9 1e-15] [near [lindex $o 1] -0.2e-9 1e-15]
+} -result {1 1}
+
+test offsets-2 {the worst offset is taken by size, early or late} -body {
+    near [meas::worst_offset {10e-9 20e-9 30e-9} {10.1e-9 19.4e-9 30.2e-9} 10e-9] 0.6e-9 1e-15
+} -result 1
+
+test offsets-3 {a REF edge with no DIV edge within half a period is out of lock} -body {
+    meas::worst_offset {10e-9 20e-9} {10e-9} 10e-9
+} -returnCodes error -match glob -result {*half a period*}
+
+test offsets-4 {no DIV edges at all is an error, not a zero} -body {
+    meas::worst_offset {10e-9} {} 10e-9
+} -returnCodes error -match glob -result {*no DIV*}
+
+test polyfit-1 {a cubic is fitted exactly} -body {
+    set x {-0.5 -0.3 -0.1 0.0 0.2 0.4 0.5}
+    set y {}
+    foreach xi $x { lappend y [expr {4.9 + 0.1*$xi - 0.02*$xi*$xi + 0.01*$xi*$xi*$xi}] }
+    set c [meas::polyfit $x $y 3]
+    list [near [lindex $c 0] 4.9 1e-9] [near [lindex $c 1] 0.1 1e-9] [near [lindex $c 2] -0.02 1e-9] [near [lindex $c 3] 0.01 1e-9]
+} -result {1 1 1 1}
+
+test polyfit-2 {too few points for the order is an error} -body {
+    meas::polyfit {0 1} {0 1} 2
+} -returnCodes error -match glob -result {*cannot fit*}
+
+test polysolve-1 {the tuning voltage for a frequency inside the range} -body {
+    near [meas::polysolve {4.9 0.1} 4.95 -0.5 0.5] 0.5 1e-9
+} -result 1
+
+test polysolve-2 {a frequency outside the range is an error} -body {
+    meas::polysolve {4.9 0.1} 5.2 -0.5 0.5
+} -returnCodes error -match glob -result {*not reached*}
+
+test figure-1 {a finite figure is printed as name = value} -body {
+    meas::figure pfd_error_ns 0.25
+} -output "pfd_error_ns = 0.25\n"
+
+test figure-2 {a non-finite figure ends the bench and prints nothing} -body {
+    meas::figure pfd_error_ns Inf
+} -returnCodes error -output {} -match glob -result {*not a finite*}
+
+test figure-3 {NaN is not a figure} -body {
+    meas::figure power_mw NaN
+} -returnCodes error -output {} -match glob -result {*not a finite*}
+
+test figure-4 {text is not a figure} -body {
+    meas::figure power_mw {}
+} -returnCodes error -output {} -match glob -result {*not a finite*}
+
+test wrdata-1 {a wrdata file with names is read column by column} -setup {
+    set f [makeFile " time v(ref) v(fdiv)\n 0.0 0.0 1.8\n 1e-9 1.8 0.0\n" wr1.txt]
+} -body {
+    set d [meas::read_wrdata $f]
+    list [dict get $d time] [dict get $d v(ref)]
+} -cleanup { removeFile wr1.txt } -result {{0.0 1e-9} {0.0 1.8}}
+
+test wrdata-2 {a ragged row is an error} -setup {
+    set f [makeFile " time v(a)\n 0 1\n 1e-9\n" wr2.txt]
+} -body {
+    meas::read_wrdata $f
+} -cleanup { removeFile wr2.txt } -returnCodes error -match glob -result {*has 1 values*}
+
+test wrdata-3 {a missing file is an error} -body {
+    meas::read_wrdata /nonexistent/wave.txt
+} -returnCodes error -match glob -result {*no waveform*}
+
+cleanupTests
