@@ -13,8 +13,24 @@ LEAF_SCH   := $(wildcard xschem/*/*.sch)
 LEAF_SPICE := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAF_SCH))
 CELLS      := $(patsubst %,build/cells/%.sp,$(BLOCKS_HAVE))
 
-.PHONY: all netlists lock test clean
+.PHONY: all netlists lock test tcl-tests clean
 all: netlists
+
+# The loop bench at tt, on the schematic netlists: prints the lock result.
+lock: netlists
+	signoff sim signoff/katydid.toml loop --corner tt
+
+# Tests of the Tcl measurements (tcltest).
+tcl-tests:
+	tclsh tcl/tests/all.tcl
+
+# What .ci/run calls: netlists, the Tcl tests, the logic benches, the whole sign-off run, the open list.
+# signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN (all that fails is on signoff/pending).
+test: netlists tcl-tests
+	$(MAKE) -s rtl-tests
+	signoff run signoff/katydid.toml
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
 
 netlists: $(CELLS)
 

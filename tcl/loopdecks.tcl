@@ -167,3 +167,41 @@ proc loopdecks::fit_vco {tune} {
     }
     return [dict create coef $c kvco_max_mhz $kmax kvco_min_mhz $kmin kvco_lock_mhz $kmax]
 }
+
+# The whole transistor loop, started in lock from the settled model state, for ten REF cycles.
+# Returns pfd_error (s, worst |DIV - REF| over the ten cycles after the aligned start) and
+# power (W, VDD current times VDD averaged over the same ten cycles).
+proc loopdecks::transistor_loop {cfg band settled} {
+    global ch tref
+    variable amp_cal; variable icp_code
+    set vdd  [dict get $cfg vdd]
+    set trel 12e-9
+    set tstop [expr {$trel + 12 * $tref + 3e-9}]
+    set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp_cal] \
+                          [code_sources icp 3 $icp_code]] \n]
+    set ic [format ".ic v(outp)=%.4f v(outn)=%.4f v(vtune)=%.5f v(cpout)=%.5f" \
+                [expr {0.5 * $vdd + 0.2}] [expr {0.5 * $vdd - 0.2}] \
+                [dict get $settled vtune] [dict get $settled cpout]]
+    set deck [string map [list @COMMON@ [common $cfg $codes] @TREL@ [format %.4e $trel] \
+                  @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @MASH@ [mash_lines $cfg $ch(frac)] \
+                  @IC@ $ic @TSTOP@ [format %.4e $tstop] @WAVE@ closed.txt] [template closed.sp]]
+    run $cfg closed $deck
+    set d [meas::read_wrdata [file join [dict get $cfg dir] closed.txt]]
+    set t [dict get $d time]
+    set half [expr {0.5 * $vdd}]
+    set ref [meas::crossings $t [dict get $d v(ref)] $half rise]
+    set div [meas::crossings_in $t [dict get $d v(fdiv)] $half rise $trel [lindex $t end]]
+    if {[llength $ref] < 11} { error "only [llength $ref] REF edges after the start; ten cycles are needed" }
+    set t0 [lindex $ref 0]
+    set first [lindex $div 0]
+    if {abs($first - $t0) > 50e-12} { error "REF did not start on the first divider edge ([format %.3g [expr {$t0 - $first}]] s apart)" }
+    set cycles [lrange $ref 1 10]
+    set offs [meas::edge_offsets $cycles $div $tref]
+    set k 1
+    foreach o $offs { puts "cycle $k: DIV - REF [format %+.4f [expr {$o * 1e9}]] ns"; incr k }
+    set vt [dict get $d v(vtune)]
+    puts "VTUNE mean over the ten cycles [format %.4f [meas::average $t $vt $t0 [lindex $ref 10]]] V, peak to peak [format %.2f [expr {1e3 * [meas::pp $t $vt $t0 [lindex $ref 10]]}]] mV"
+    set ivdd [dict get $d i(vdd)]
+    set p [expr {-$vdd * [meas::average $t $ivdd $t0 [lindex $ref 10]]}]
+    return [dict create pfd_error [meas::worst_offset $cycles $div $tref] power $p offsets $offs]
+}

@@ -1,0 +1,43 @@
+katydid-lo loop bench: the whole transistor loop for ten reference cycles from lock (filled by tcl/loop.tcl)
+@COMMON@
+x1 ref rstn cpen vthold p3 p2 p1 p0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0
++ icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly tune_lo tune_hi
++ vdd 0 pll_top
+vvthold vthold 0 0
+* The divider is released at @TREL@ s; its modulus word comes from the MASH, clocked by FDIV.
+vrstn rstn 0 pwl(0 0 @TREL@ 0 @TRELR@ {vdd})
+@MASH@
+* Start in lock. The loop is at its settled state (VTUNE and the filter from the model); what is
+* left is the reference's phase. It is taken from the divider: the first FDIV edge after release
+* sets FLAG, which enables the pump and starts REF there, so REF and FDIV begin aligned and the
+* ten cycles that follow are the loop's own.
+aflagin [fdiv] [fdiv_d] adc_fdiv
+.model adc_fdiv adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
+aflaghi hi_d pull1
+.model pull1 d_pullup(load=0)
+aflaglo lo_d pull0
+.model pull0 d_pulldown(load=0)
+aflag hi_d fdiv_d lo_d lo_d flag_d nflag_d dff_flag
+.model dff_flag d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
+aflagout [flag_d] [flag] dac_flag
+.model dac_flag dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)
+* time (in ns) tracked into TCAP until FLAG rises, then held
+btnow tnow 0 v=time*1e9
+bflagb flagb 0 v={vdd}-v(flag)
+stcap tnow tcap flagb 0 sw_track
+.model sw_track sw(vt={0.5*vdd} vh=0.01 ron=10 roff=1e15)
+ctcap tcap 0 1p
+* REF: 100 MHz square wave with ~100 ps edges, rising at TCAP + k * 10 ns once FLAG is up
+bref ref 0 v=v(flag)>{0.5*vdd} ? {0.5*vdd}*(1+tanh(35*sin(2*pi*1e8*(time-v(tcap)*1e-9)))) : 0
+bcpen cpen 0 v=v(flag)
+@IC@
+.options method=trap
+.control
+save v(ref) v(fdiv) v(vtune) v(cpout) v(flag) i(vdd) v(tcap) v(outp) v(outn)
+tran 4p @TSTOP@ 0 4p
+set wr_singlescale
+set wr_vecnames
+wrdata @WAVE@ v(ref) v(fdiv) v(vtune) v(flag) i(vdd) v(tcap)
+echo katydid run complete
+.endc
+.end
