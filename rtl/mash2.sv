@@ -24,6 +24,8 @@
 // frac is sampled at every rising clk edge; change it only while the modulator is in reset or accept one
 // cycle of transient.
 
+`timescale 1ns/1ps
+
 module mash2 (
     input  logic              clk,
     input  logic              rst_n,

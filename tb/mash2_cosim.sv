@@ -1,0 +1,28 @@
+// mash2_cosim -- mash2 for ngspice's d_cosim (Icarus, simulation="ivlng").
+//
+// One input vector and one output vector, most significant bit first on the SPICE side
+// (ivlng maps the first node of a port to its top bit):
+//   CK_RN[1] clk, CK_RN[0] rst_n          SPICE: [clk_d rstn_d]
+//   P[3:0]  = 8 + y, in 7..10              SPICE: [p3_d p2_d p1_d p0_d]
+// so the multi-modulus divider's modulus 16 + P is 24 + y (23..26).
+// FRAC is fixed at compile time: iverilog -P mash2_cosim.FRAC=<decimal>.
+// ivlng advances Icarus in whole time units: 1 ps keeps the clock edges where SPICE put them.
+// An adc_bridge gives X (UNKNOWN) while its input is between in_low and in_high, and Verilog counts
+// both 0->x and x->1 as rising edges: the inputs are taken as 1 only when they are a clean 1, so a
+// clock edge through the X band clocks the modulator once.
+`timescale 1ps/1ps
+
+module mash2_cosim #(parameter int FRAC = 0) (
+    input  logic [1:0] CK_RN,
+    output logic [3:0] P
+);
+    logic signed [2:0] y;
+    logic              clk, rst_n;
+
+    assign clk   = (CK_RN[1] === 1'b1);
+    assign rst_n = (CK_RN[0] === 1'b1);   // X on rst_n resets, as a low would
+
+    mash2 u_mash2 (.clk(clk), .rst_n(rst_n), .frac(FRAC[19:0]), .y(y));
+
+    assign P = 4'd8 + {y[2], y};      // sign-extended y, modulo 16: 7, 8, 9, 10
+endmodule
