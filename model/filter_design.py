@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Loop-filter design check for the katydid-lo charge-pump PLL (phase domain, NumPy only).
+
+    Kpd = Icp / 2pi                                    [A/rad]
+    Z(s) = 1 / ((1 + s R3 C3) (s C1 + s C2 / (1 + s R2 C2)) + s C3)   CPOUT current -> VTUNE
+    Kv(s) = 2pi Kvco / s                               [rad/s/V], Kvco in Hz/V at the I output
+    G(s) = Kpd Z(s) Kv(s) / N                          open loop
+    H(s) = G / (1 + G)                                 closed loop, normalised to 1 at DC
+
+Prints, for each VCO gain given, crossover frequency, phase margin, closed-loop -3 dB bandwidth and
+peaking as `name = number` lines (suffix _hi for the highest gain, _lo for the lowest).
+
+    python3 model/filter_design.py --icp 100e-6 --kvco 60e6 40e6 --n 24.4
+"""
+import argparse
+import numpy as np
+
+
+def z_filter(s, r2, c2, c1, r3, c3):
+    """Transimpedance of the third-order passive filter, pump current -> VTUNE."""
+    return 1.0 / ((1 + s * r3 * c3) * (s * c1 + s * c2 / (1 + s * r2 * c2)) + s * c3)
+
+
+def open_loop(f, icp, kvco, n, parts):
+    s = 2j * np.pi * f
+    kpd = icp / (2 * np.pi)
+    kv = 2 * np.pi * kvco / s
+    return kpd * z_filter(s, *parts) * kv / n
+
+
+def crossing(f, y, level):
+    """First frequency where the decreasing curve y (dB) falls through level, log-interpolated."""
+    i = np.nonzero((y[:-1] >= level) & (y[1:] < level))[0]
+    if len(i) == 0:
+        raise SystemExit("filter_design: no crossing of %.2f dB in the frequency grid" % level)
+    i = i[0]
+    lf = np.log10(f[i]) + (level - y[i]) * (np.log10(f[i + 1]) - np.log10(f[i])) / (y[i + 1] - y[i])
+    return 10 ** lf
+
+
+def loop_figures(icp, kvco, n, parts):
+    f = np.logspace(3, 9, 60001)
+    g = open_loop(f, icp, kvco, n, parts)
+    gdb = 20 * np.log10(np.abs(g))
+    fc = crossing(f, gdb, 0.0)
+    pm = 180.0 + np.degrees(np.angle(open_loop(fc, icp, kvco, n, parts)))
+    h = g / (1 + g)
+    hdb = 20 * np.log10(np.abs(h))
+    peak = max(hdb.max(), 0.0)
+    ipk = int(np.argmax(hdb))
+    f3 = crossing(f[ipk:], hdb[ipk:], -3.0103)
+    return fc, pm, f3, peak
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--icp", type=float, default=100e-6, help="pump current, A")
+    ap.add_argument("--kvco", type=float, nargs="+", default=[60e6, 40e6], help="VCO gain at I, Hz/V (highest first)")
+    ap.add_argument("--n", type=float, default=24.4, help="division ratio, I frequency / reference")
+    ap.add_argument("--r2", type=float, default=18e3)
+    ap.add_argument("--c2", type=float, default=60e-12)
+    ap.add_argument("--c1", type=float, default=3e-12)
+    ap.add_argument("--r3", type=float, default=5e3)
+    ap.add_argument("--c3", type=float, default=1.5e-12)
+    a = ap.parse_args()
+    parts = (a.r2, a.c2, a.c1, a.r3, a.c3)
+
+    fz = 1 / (2 * np.pi * a.r2 * a.c2)
+    fp2 = 1 / (2 * np.pi * a.r2 * a.c1 * a.c2 / (a.c1 + a.c2))
+    fp3 = 1 / (2 * np.pi * a.r3 * a.c3)
+    print("zero_khz = %.4g" % (fz / 1e3))
+    print("pole2_mhz = %.4g" % (fp2 / 1e6))
+    print("pole3_mhz = %.4g" % (fp3 / 1e6))
+
+    gains = sorted(a.kvco, reverse=True)
+    names = {0: "_hi", len(gains) - 1: "_lo"} if len(gains) > 1 else {0: ""}
+    for k, kv in enumerate(gains):
+        tag = names.get(k, "_%d" % k)
+        fc, pm, f3, peak = loop_figures(a.icp, kv, a.n, parts)
+        for name, val in (("kvco_mhz_per_v", kv / 1e6), ("crossover_mhz", fc / 1e6),
+                          ("phase_margin_deg", pm), ("bw3db_mhz", f3 / 1e6), ("peaking_db", peak)):
+            if not np.isfinite(val):
+                raise SystemExit("filter_design: %s%s is not finite" % (name, tag))
+            print("%s%s = %.4g" % (name, tag, val))
+
+
+if __name__ == "__main__":
+    main()
