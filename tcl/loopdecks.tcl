@@ -205,3 +205,22 @@ proc loopdecks::transistor_loop {cfg band settled} {
     set p [expr {-$vdd * [meas::average $t $ivdd $t0 [lindex $ref 10]]}]
     return [dict create pfd_error [meas::worst_offset $cycles $div $tref] power $p offsets $offs]
 }
+
+# The MASH in d_cosim (Icarus), clocked by FDIV, reset with the divider; P3..P0 = 8 + y drive the MMD.
+# The image is compiled into the bench's own folder (no file is shared between runs).
+proc loopdecks::mash_lines {cfg frac} {
+    global root
+    set vvp [file join [dict get $cfg dir] mash2_cosim_$frac.vvp]
+    if {[catch {exec iverilog -g2012 -s mash2_cosim -P mash2_cosim.FRAC=$frac -o $vvp \
+                    [file join $root tb mash2_cosim.sv] [file join $root rtl mash2.sv] 2>@1} out]} {
+        error "the MASH did not compile: [string range $out 0 200]"
+    }
+    return [string map [list @VVP@ $vvp] {
+amashin [fdiv rstn] [fdiv_m rstn_m] mash_adc
+.model mash_adc adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)
+amash [fdiv_m rstn_m] [p3_d p2_d p1_d p0_d] mash2
+.model mash2 d_cosim(simulation="ivlng" sim_args=["@VVP@"] delay=10p)
+amashout [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] mash_dac
+.model mash_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
+}]
+}
