@@ -224,3 +224,40 @@ amashout [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] mash_dac
 .model mash_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
 }]
 }
+
+# The dividers from an ideal VCO signal at the channel's frequency: ratio of div2, modulus of the MMD
+# at P = 8, and the delay from the releasing RSTN edge to the first FDIV edge (latency) and from a VCO
+# crossing to the next CK_MMD and FDIV edges.
+proc loopdecks::dividers {cfg fvco} {
+    set vdd [dict get $cfg vdd]
+    set trel 3e-9
+    set tstop [expr {$trel + 3 * 10e-9 + 2e-9}]
+    set deck [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] \
+                  @FVCO@ [format %.6e $fvco] @TREL@ [format %.4e $trel] \
+                  @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @TSTOP@ [format %.4e $tstop] \
+                  @WAVE@ dividers.txt] [template dividers.sp]]
+    run $cfg dividers $deck
+    set d [meas::read_wrdata [file join [dict get $cfg dir] dividers.txt]]
+    set t [dict get $d time]
+    set half [expr {0.5 * $vdd}]
+    set vin {}; foreach p [dict get $d v(inp)] n [dict get $d v(inn)] { lappend vin [expr {$p - $n}] }
+    set vi  {}; foreach p [dict get $d v(ip)]  n [dict get $d v(in)]  { lappend vi [expr {$p - $n}] }
+    set ta [expr {$trel}]
+    set tb [lindex $t end]
+    set fin [meas::frequency [meas::crossings_in $t $vin 0.0 rise $ta $tb]]
+    set fi  [meas::frequency [meas::crossings_in $t $vi 0.0 rise $ta $tb]]
+    set ck  [meas::crossings_in $t [dict get $d v(ck_mmd)] $half rise $ta $tb]
+    set fdv [meas::crossings_in $t [dict get $d v(fdiv)] $half rise $trel $tb]
+    if {[llength $fdv] < 3} { error "dividers: only [llength $fdv] FDIV edges after release" }
+    set ratio [expr {$fin / $fi}]
+    set modulus [expr {([lindex $fdv 2] - [lindex $fdv 1]) * [meas::frequency $ck]}]
+    set latency [expr {[lindex $fdv 0] - $trel}]
+    # delay from the last CK_MMD edge before an FDIV edge to that FDIV edge
+    set prev {}
+    foreach c $ck { if {$c < [lindex $fdv 1]} { set prev $c } }
+    set ck2div [expr {[lindex $fdv 1] - $prev}]
+    puts "dividers: div2 ratio [format %.4f $ratio], MMD modulus [format %.3f $modulus] at P 8, first FDIV edge [format %.3f [expr {$latency * 1e9}]] ns after release, CK_MMD to FDIV [format %.1f [expr {$ck2div * 1e12}]] ps"
+    if {abs($ratio - 2) > 0.01} { error "dividers: div2 divides by [format %.3f $ratio], not 2" }
+    if {abs($modulus - 24) > 0.05} { error "dividers: the MMD divides by [format %.3f $modulus] at P 8, not 24" }
+    return [dict create ratio $ratio modulus $modulus latency $latency ck2div $ck2div]
+}

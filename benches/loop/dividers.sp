@@ -1,0 +1,30 @@
+katydid-lo loop bench: the dividers on transistors from an ideal VCO signal (filled by tcl/loop.tcl)
+.include "@HEADER@"
+.include "@NETLIST@"
+vdd vdd 0 {vdd}
+* ideal VCO output: 1.2 Vpp differential at @FVCO@ Hz about mid-supply, through the coil's end capacitance
+vinp inp 0 sin({0.5*vdd} 0.3 @FVCO@)
+vinn inn 0 sin({0.5*vdd} -0.3 @FVCO@)
+xdiv2  inp inn ip in qp qn vdd vdd 0 div2
+xlobuf ip in qp qn lo_ip lo_in lo_qp lo_qn ck_mmd vdd vdd 0 lo_buf
+cli lo_ip 0 150f
+cin lo_in 0 150f
+cqi lo_qp 0 150f
+cqn lo_qn 0 150f
+* modulus 24 (P = 8), released at @TREL@ s
+vp3 p3 0 {vdd}
+vp2 p2 0 0
+vp1 p1 0 0
+vp0 p0 0 0
+vrstn rstn 0 pwl(0 0 @TREL@ 0 @TRELR@ {vdd})
+xmmd ck_mmd p3 p2 p1 p0 rstn fdiv vdd 0 mmd
+.options method=trap
+.control
+save v(inp) v(inn) v(ip) v(in) v(ck_mmd) v(fdiv)
+tran 4p @TSTOP@ 0 4p
+set wr_singlescale
+set wr_vecnames
+wrdata @WAVE@ v(inp) v(inn) v(ip) v(in) v(ck_mmd) v(fdiv)
+echo katydid run complete
+.endc
+.end
