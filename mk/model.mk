@@ -1,0 +1,60 @@
+# Behavioural loop model (model/): Verilog-A VCO through OpenVAF, divider and MASH through d_cosim.
+#   build/model/vco.osdi          from model/vco.va
+#   build/model/mmd_FRAC.vvp      model/mmd_model.sv + rtl/mash2.sv, FRAC = round(frac * 2^20)
+#   make model-check              channel 26 transmit (N = 24.80) from VTUNE 0.85 V: prints the settled
+#                                 state and fails unless |REF - FDIV| < 1 ns over the last 10 REF cycles
+#   make model-step               the same loop with REF delayed 1 ns from 8 us on: VTUNE response
+MODEL_DIR    := build/model
+MODEL_MASH   := rtl/mash2.sv
+MODEL_FRAC26 := 838861
+MODEL_NGSPICE := ngspice -b
+
+.PHONY: model model-check model-step model-plots
+
+model: $(MODEL_DIR)/vco.osdi $(MODEL_DIR)/mmd_$(MODEL_FRAC26).vvp
+
+$(MODEL_DIR)/%.osdi: model/%.va
+	@mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@
+
+$(MODEL_DIR)/mmd_%.vvp: model/mmd_model.sv $(MODEL_MASH)
+	@mkdir -p $(MODEL_DIR)
+	iverilog -g2012 -o $@ -Pmmd_model.FRAC=$* $^
+
+# Runs from the repository root (the deck names the .vvp relative to it).
+model-check: model
+	@$(MODEL_NGSPICE) model/pll_model.sp > $(MODEL_DIR)/pll_model.log 2>&1 || \
+	  { tail -5 $(MODEL_DIR)/pll_model.log; echo "model-check: ngspice failed"; exit 1; }
+	@grep -E '^(vtune_settled|v_c1|v_c2|v_c3|pfd_error_model_ns|div_ref_mean_ns) = ' $(MODEL_DIR)/pll_model.log
+	@awk '/^pfd_error_model_ns = /{e=$$3; f=1} END{ if (!f) {print "model-check: no pfd_error_model_ns"; exit 1} \
+	  if (e+0 >= 1.0) {print "model-check: not locked, |REF - FDIV| " e " ns"; exit 1} \
+	  print "model-check: locked" }' $(MODEL_DIR)/pll_model.log
+
+# The template with ref_step = 1 ns; the copy sits beside the .osdi, so its pre_osdi path is local.
+$(MODEL_DIR)/pll_step.sp: model/pll_model.sp mk/model.mk
+	@mkdir -p $(MODEL_DIR)
+	sed -e 's/^\.param ref_step = 0 /.param ref_step = 1n/' \
+	    -e 's#^pre_osdi \.\./build/model/#pre_osdi #' $< > $@
+	@grep -q '^\.param ref_step = 1n' $@ || { echo "model-step: ref_step line not found"; rm -f $@; exit 1; }
+
+model-step: model $(MODEL_DIR)/pll_step.sp
+	@$(MODEL_NGSPICE) $(MODEL_DIR)/pll_step.sp > $(MODEL_DIR)/pll_step.log 2>&1 || \
+	  { tail -5 $(MODEL_DIR)/pll_step.log; echo "model-step: ngspice failed"; exit 1; }
+	@grep -E '^step_[a-z0-9_]+ = ' $(MODEL_DIR)/pll_step.log
+
+# Plots for docs/plots: the template (and its step copy) with a wrdata line after 'run'.
+MODEL_WAVES := v(vtune) v(cpout) v(vc2)
+$(MODEL_DIR)/pll_settle_w.sp: model/pll_model.sp mk/model.mk
+	@mkdir -p $(MODEL_DIR)
+	sed -e 's#^run$$#run\nwrdata $(MODEL_DIR)/pll_settle.txt $(MODEL_WAVES)#' \
+	    -e 's#^pre_osdi \.\./build/model/#pre_osdi #' $< > $@
+$(MODEL_DIR)/pll_step_w.sp: $(MODEL_DIR)/pll_step.sp
+	sed -e 's#^run$$#run\nwrdata $(MODEL_DIR)/pll_step.txt $(MODEL_WAVES)#' $< > $@
+
+model-plots: model $(MODEL_DIR)/pll_settle_w.sp $(MODEL_DIR)/pll_step_w.sp model/plot_model.py
+	@mkdir -p docs/plots
+	$(MODEL_NGSPICE) $(MODEL_DIR)/pll_settle_w.sp > $(MODEL_DIR)/pll_settle_w.log 2>&1
+	$(MODEL_NGSPICE) $(MODEL_DIR)/pll_step_w.sp > $(MODEL_DIR)/pll_step_w.log 2>&1
+	python3 model/plot_model.py $(MODEL_DIR)/pll_settle.txt $(MODEL_DIR)/pll_step.txt \
+	  docs/plots/model_lock.png docs/plots/model_step.png \
+	  $$(awk '/^step_time_us = /{print $$3*1e-6}' $(MODEL_DIR)/pll_step_w.log)

@@ -1,0 +1,36 @@
+// Behavioural multi-modulus divider for the loop model, run by ngspice's d_cosim (Icarus).
+// One input vector (the I clock) and one output vector (FDIV), as d_cosim wants.
+//   modulus M = 16 + P, P = 8 + y  =>  M = 24 + y in 23..26, mean 24 + FRAC/2^20
+//   M is loaded at the end of each output cycle (as the Vaucher chain does), from the y
+//   that the MASH produced on the previous FDIV rising edge.
+//   FDIV rises on the I edge that ends a cycle and falls 12 I cycles later.
+// The divider's delay is not here: the deck's d_cosim 'delay' is the divider latency.
+`timescale 1ns/1fs
+module mmd_model #(
+    parameter logic [19:0] FRAC = 20'd838861      // channel 26 transmit: N = 24.80
+) (
+    input  logic [0:0] ck,
+    output logic [0:0] fdiv
+);
+    logic              rst_n;
+    logic signed [2:0] y;
+    logic [4:0]        cnt, m;
+
+    mash2 u_mash (.clk(fdiv[0]), .rst_n(rst_n), .frac(FRAC), .y(y));
+
+    initial begin                   // power-on state; the MASH leaves reset after one FDIV cycle
+        rst_n = 1'b0; cnt = '0; m = 5'd24; fdiv = 1'b0;
+    end
+    always @(negedge fdiv[0]) rst_n <= 1'b1;
+
+    always @(posedge ck[0]) begin
+        if (cnt == m - 5'd1) begin
+            cnt     <= '0;
+            fdiv[0] <= 1'b1;
+            m       <= 5'd24 + {{2{y[2]}}, y};
+        end else begin
+            cnt <= cnt + 5'd1;
+            if (cnt == 5'd11) fdiv[0] <= 1'b0;
+        end
+    end
+endmodule

@@ -1,0 +1,114 @@
+# Behavioural loop model (model/)
+
+Files: `model/vco.va`, `model/mmd_model.sv`, `model/pll_model.sp` (template deck), `model/loop_linear.py`,
+`model/plot_model.py`, `mk/model.mk`; the MASH is `rtl/mash2.sv`.
+
+## What the model computes
+
+REF, 100 MHz: XSPICE `d_osc` with a constant frequency; its first rising edge is placed at
+`ref_t0 = 23.5 / f_I0 + t_div`, the first FDIV edge expected at lock, `f_I0 = c0/2`.
+
+PFD: two `d_dff` (D = 1, clocked by REF and FDIV, clock-to-output `t_pfd`), reset by AND(UP, DN) through
+`t_rst` (rise delay of the AND). Every XSPICE delay is set in the deck (none is left at its 1 ns default).
+
+Pump, from the UP/DN levels u, d in 0..1 (`dac_bridge`, edges `t_cp`):
+
+    i_cp = Icp * ((1 + m/2) * u - (1 - m/2) * d)        m = cp_mm, current into CPOUT
+
+Filter, ideal elements: C1 CPOUT-0, R2-C2 CPOUT-0, R3 CPOUT-VTUNE, C3 VTUNE-0.
+
+VCO (`model/vco.va`, OpenVAF, continuous time only):
+
+    f_vco = c0 + c1 (v - 0.9) + c2 (v - 0.9)^2 + c3 (v - 0.9)^3      [GHz], v = V(VTUNE), floor 0.1 GHz
+    V(fi) = f_vco / 2                                                 [V], 1 V per GHz of the I rate
+
+I edges: `d_osc` on V(fi) with the line 1 GHz/V (1 Hz at 0 V so the first DC pass is legal). `d_osc`
+integrates phase, `phi += f * (t_n - t_(n-1))`, and schedules each edge from the phase left to the next
+half cycle, so an edge time does not depend on the analog step.
+
+Divider (`model/mmd_model.sv` through `d_cosim`, Icarus, one input vector `ck[0:0]`, one output vector
+`fdiv[0:0]`): a counter of I rising edges with modulus
+
+    M = 16 + P,  P = 8 + y,  y = mash2(clk = FDIV, frac = FRAC)  =>  M = 24 + y in 23..26
+
+loaded on the I edge that ends a cycle (the y from the previous FDIV rising edge); FDIV rises on that edge
+and falls 12 I cycles later; `d_cosim delay = t_div` is the divider latency. The mean of M is
+24 + FRAC/2^20 (plus the MASH dither's 4.8e-7). FRAC is a compile-time parameter of the .vvp
+(`iverilog -Pmmd_model.FRAC=...`), so each channel has its own `build/model/mmd_FRAC.vvp`.
+
+Figures, from the last 10 REF rising edges before `tstop - 2 ns` (edge probes are equal `dac_bridge`s,
+crossing at 0.5):
+
+    pfd_error_model_ns = max_k |t_FDIV,k - t_REF,k|       div_ref_mean_ns = mean_k (t_FDIV,k - t_REF,k)
+    vtune_settled      = mean of V(VTUNE) over those 10 cycles
+    v_c1, v_c2, v_c3   = V(CPOUT), V(C2 node), V(VTUNE) 1 ns before the last of those REF edges (pump idle)
+
+With `ref_step > 0` (REF delayed by `ref_step` from the first REF low phase after `t_step`) the deck prints
+instead `step_time_us` (the switch instant), `step_vtune_pre` (V(VTUNE) mean over the 1 us before it),
+`step_vtune_min_mv`, `step_vtune_max_mv` (instantaneous, ripple included) and `step_dvtune_Xus_mv`
+(V(VTUNE) mean over one REF cycle from X us after the step, minus `step_vtune_pre`).
+
+## Runs and results (example values: c0 4.96 GHz, c1 0.05 GHz/V, c2 = c3 = 0, Icp 100 uA, R2 18k,
+C2 60p, C1 3p, R3 5k, C3 1.5p, t_rst 0.3 ns, t_div 0.5 ns, VTUNE from 0.85 V, tstop 16 us, FRAC 838861)
+
+`make model-check` (ngspice-45, one thread; 2.3 s user + 2.8 s system, 5.2 s wall):
+
+    vtune_settled = 9.001644e-01
+    v_c1 = 8.981421e-01
+    v_c2 = 8.999692e-01
+    v_c3 = 8.985140e-01
+    pfd_error_model_ns = 1.613199e-01
+    div_ref_mean_ns = 2.325855e-04
+    model-check: locked
+
+The FDIV-REF offsets over the last 10 cycles are 0, ±80.6 and ±161 ps: multiples of T_I/5, the phase
+pattern of the MASH at frac = 0.8 = 4/5. The same run to 24 us gives vtune_settled 0.900123 V (0.04 mV
+from the 16 us value) and pfd_error_model_ns 0.161. With cp_mm = 0.05: div_ref_mean_ns = -0.0171
+(FDIV leads so that the 5 % stronger UP during the 0.3 ns overlap is cancelled; -0.015 ns by hand).
+
+`make model-step` (ref_step = 1 ns, switch at 8.00998 us; 5.6 s wall) against `python3 model/loop_linear.py`
+(continuous-time loop, same values, Kvco,I = 25 MHz/V, N = 24.8):
+
+| VTUNE change after the step | model (mean over a REF cycle) | linear |
+|---|---|---|
+| 0.5 us | -126.2 mV | -125.9 mV |
+| 1 us | -55.9 mV | -55.2 mV |
+| 2 us | +9.9 mV | +11.1 mV |
+| 4 us | +2.7 mV | +4.1 mV |
+| minimum | -158.7 mV (instantaneous, ripple included) | -155.2 mV at 0.24 us |
+
+`loop_linear.py` at these values: crossover 0.297 MHz, phase margin 54.8 deg, closed-loop -3 dB 0.454 MHz,
+peak 2.7 dB; at Kvco,I 60 MHz/V and N 24.4 it gives 0.641 MHz, 58.5 deg, 1.041 MHz, 1.6 dB, the figures of
+the architecture's filter line.
+
+Plots (`make model-plots`): `docs/plots/model_lock.png` (settle at the example values),
+`docs/plots/model_step.png` (REF-cycle mean of VTUNE around the 1 ns step).
+
+The settle starts with a dip of VTUNE to 0.71 V: the MASH leaves reset with y = 0 for its first cycles
+(modulus 24 against a mean 24.8), so FDIV runs about 1 ns ahead before the loop pulls it back. From 6 us on
+VTUNE stays within 3 mV of 0.90 V; the steps of the ripple band at 7.7 and 13.4 us are the dither changing
+the MASH's 5-cycle pattern (the REF-cycle mean in the step plot moves by under 1 mV there).
+
+## Design failures met
+
+- **Edge offsets read as exact multiples of 80 ps.** `meas` in a control section stores its result rounded
+  to 7 significant digits: absolute edge times near 16 us came back on a 10 ps grid. Fix: each offset is one
+  `meas ... trig v(refa) ... targ v(fdiva)` (the difference itself, full precision).
+- **Extra `name = value` lines.** Every `meas` prints its result in that form, and the deck's title
+  "(N = 24.80)" was echoed as "Circuit: ... (n = 24.80)". Fix: each `meas` is redirected (`> /dev/null`) and
+  only the figures are printed with `print`; the title says "N 24.80".
+- **d_osc warned "frequency 0 is not positive" at DC.** On the first DC pass V(fi) is 0. Fix: the control
+  table is 1 Hz at 0 V, 1 MHz at 1 mV, 10 GHz at 10 V (the exact 1 GHz/V line above 1 mV).
+- **9 s for 2 us of loop.** `tran 10p` makes 10 ps the maximum step (ngspice takes TMAX = TSTEP). The
+  edges do not need it (d_osc places them from its phase; the events set the timepoints), so the deck uses
+  `.tran 1n tstop 0 0.5n`: 16 us in 2.3 s of user CPU, VTUNE within 50 uV of the 0.05 ns-step run at 2 us.
+- **Copies of the template in build/model/ found no .osdi.** `pre_osdi` resolves a relative path from the
+  netlist's folder. Fix: the make rules that copy the deck (step and plot runs) rewrite the path.
+- **Stand-in MASH.** `rtl/mash2.sv` was not in the tree at the start; a stand-in with the same interface
+  (no dither) ran the first locks (mean N measured 24.800002 over 10^5 cycles in Icarus). `rtl/mash2.sv`
+  was committed during the work and mk/model.mk uses it; the stand-in is not kept.
+
+## Not done yet
+
+- One VCO band: `vco.va` takes the active band's c0..c3; no BAND or AMP input yet.
+- The run of 100 us cold start (band search, calibration) needs the logic and a banded VCO.
