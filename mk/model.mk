@@ -3,6 +3,7 @@
 #   build/model/mmd_FRAC.vvp      model/mmd_model.sv + rtl/mash2.sv, FRAC = round(frac * 2^20)
 #   make model-check              channel 26 transmit (N = 24.80) from VTUNE 0.85 V: prints the settled
 #                                 state and fails unless |REF - FDIV| < 1 ns over the last 10 REF cycles
+#                                 and VTUNE is inside the 0.4..1.4 V window
 #   make model-step               the same loop with REF delayed 1 ns from 8 us on: VTUNE response
 MODEL_DIR    := build/model
 MODEL_MASH   := rtl/mash2.sv
@@ -26,8 +27,10 @@ model-check: model
 	@$(MODEL_NGSPICE) model/pll_model.sp > $(MODEL_DIR)/pll_model.log 2>&1 || \
 	  { tail -5 $(MODEL_DIR)/pll_model.log; echo "model-check: ngspice failed"; exit 1; }
 	@grep -E '^(vtune_settled|v_c1|v_c2|v_c3|pfd_error_model_ns|div_ref_mean_ns) = ' $(MODEL_DIR)/pll_model.log
-	@awk '/^pfd_error_model_ns = /{e=$$3; f=1} END{ if (!f) {print "model-check: no pfd_error_model_ns"; exit 1} \
+	@awk '/^pfd_error_model_ns = /{e=$$3; f=1} /^vtune_settled = /{v=$$3; g=1} \
+	  END{ if (!f || !g) {print "model-check: no pfd_error_model_ns or vtune_settled"; exit 1} \
 	  if (e+0 >= 1.0) {print "model-check: not locked, |REF - FDIV| " e " ns"; exit 1} \
+	  if (v+0 < 0.4 || v+0 > 1.4) {print "model-check: VTUNE " v " V outside the 0.4..1.4 V window"; exit 1} \
 	  print "model-check: locked" }' $(MODEL_DIR)/pll_model.log
 
 # The template with ref_step = 1 ns; the copy sits beside the .osdi, so its pre_osdi path is local.

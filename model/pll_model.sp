@@ -19,6 +19,8 @@
 .param icp     = 100u       $ A, pump current (mean of UP and DN)
 .param cp_mm   = 0.0        $ (Iup - Idn)/Icp, UP/DN mismatch
 .param t_cp    = 20p        $ s, pump switch edge (dac_bridge rise and fall)
+.param vcp_lo  = 0.1        $ V, CPOUT below which DN fades out (over 50 mV): the pump's compliance
+.param vcp_hi  = 1.7        $ V, CPOUT above which UP fades out
 * filter, ideal elements
 .param c1f     = 3p         $ F, CPOUT to ground
 .param r2f     = 18k        $ ohm, series with C2
@@ -78,11 +80,13 @@ arst   [up dn] rst and_rst
 + rise_delay=1e-12 fall_delay=1e-12 data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15
 .model and_rst d_and rise_delay={t_rst} fall_delay=1e-12 input_load=1e-15
 
-*---- charge pump: UP sources Icp*(1+mm/2), DN sinks Icp*(1-mm/2) ---------------------------------
+*---- charge pump: UP sources Icp*(1+mm/2), DN sinks Icp*(1-mm/2), each fading out over the last
+*     50 mV of its compliance (vcp_hi, vcp_lo): linear in between, so lock is not affected
 abup   [up] [vup] dac_cp
 abdn   [dn] [vdn] dac_cp
 .model dac_cp dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise={t_cp} t_fall={t_cp}
-bcp    0 cpout i = {icp} * ((1 + cp_mm/2)*v(vup) - (1 - cp_mm/2)*v(vdn))
+bcp    0 cpout i = {icp} * ((1 + cp_mm/2)*v(vup)*min(max((vcp_hi - v(cpout))/0.05, 0), 1)
++                        - (1 - cp_mm/2)*v(vdn)*min(max((v(cpout) - vcp_lo)/0.05, 0), 1))
 
 *---- loop filter -----------------------------------------------------------------------------------
 cf1    cpout 0 {c1f}
@@ -128,6 +132,10 @@ if ref_step = 0
 * (trig/targ: meas rounds what it stores to 7 digits, too coarse for absolute edge times at 16 us)
 * REF rising edges sit at ref_t0 + j*tref; each window opens half a period early.
 let jlast = floor((tstop - ref_t0 - 2e-9)/tref)
+if jlast < 20
+  echo model: tstop holds fewer than 20 REF cycles
+  quit 1
+end
 let worst = 0
 let dsum = 0
 let k = 0
@@ -136,7 +144,7 @@ while k < 10
   let d = 1
   meas tran d trig v(refa) val=0.5 rise=1 td=$&tw targ v(fdiva) val=0.5 rise=1 td=$&tw > /dev/null
   if abs(d) > 0.5*tref
-    echo model: no REF/FDIV edge pair after $&tw s
+    echo model: no FDIV edge within half a REF period of the REF edge after $&tw s (not locked)
     quit 1
   end
   let dsum = dsum + d
@@ -171,6 +179,10 @@ print vtune_settled v_c1 v_c2 v_c3
 print pfd_error_model_ns div_ref_mean_ns
 else
 let t_pre = t_sw - 1e-6
+if t_pre < 0 | t_sw > tstop - 4.5e-6
+  echo model: the step needs 1 us before it and 4.5 us after it inside tstop
+  quit 1
+end
 * ---- reference step run: VTUNE response to REF delayed by ref_step from t_sw on ----------------
 let vpre = -1
 meas tran vpre avg v(vtune) from=$&t_pre to=$&t_sw > /dev/null

@@ -10,6 +10,7 @@ step; `make model-plots` makes docs/plots/model_lock.png and model_step.png.
 | icp | A | pump current, mean of UP and DN |
 | cp_mm | 1 | (I_up - I_dn) / icp |
 | t_cp | s | pump switching edge |
+| vcp_lo, vcp_hi | V | pump compliance: DN fades out below vcp_lo + 50 mV, UP above vcp_hi - 50 mV |
 | c1f, r2f, c2f, r3f, c3f | F, ohm | filter: C1 CPOUT-0, R2-C2 CPOUT-0, R3 CPOUT-VTUNE, C3 VTUNE-0 |
 | t_rst | s | PFD reset path delay |
 | t_pfd | s | PFD flip-flop clock-to-output |

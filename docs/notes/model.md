@@ -13,7 +13,11 @@ PFD: two `d_dff` (D = 1, clocked by REF and FDIV, clock-to-output `t_pfd`), rese
 
 Pump, from the UP/DN levels u, d in 0..1 (`dac_bridge`, edges `t_cp`):
 
-    i_cp = Icp * ((1 + m/2) * u - (1 - m/2) * d)        m = cp_mm, current into CPOUT
+    i_cp = Icp * ((1 + m/2) * u * k_up - (1 - m/2) * d * k_dn)        m = cp_mm, current into CPOUT
+    k_up = clamp((vcp_hi - V(CPOUT)) / 50 mV, 0, 1),  k_dn = clamp((V(CPOUT) - vcp_lo) / 50 mV, 0, 1)
+
+(the k terms are the pump's compliance, 1 between vcp_lo + 50 mV and vcp_hi - 50 mV: a loop that cannot
+reach its frequency rails VTUNE near vcp_hi or vcp_lo instead of at an unphysical voltage).
 
 Filter, ideal elements: C1 CPOUT-0, R2-C2 CPOUT-0, R3 CPOUT-VTUNE, C3 VTUNE-0.
 
@@ -65,8 +69,10 @@ The FDIV-REF offsets over the last 10 cycles are 0, ±80.6 and ±161 ps: multipl
 pattern of the MASH at frac = 0.8 = 4/5. The same run to 24 us gives vtune_settled 0.900123 V (0.04 mV
 from the 16 us value) and pfd_error_model_ns 0.161. With cp_mm = 0.05: div_ref_mean_ns = -0.0171
 (FDIV leads so that the 5 % stronger UP during the 0.3 ns overlap is cancelled; -0.015 ns by hand).
+With c0 = 4.70 GHz (the loop cannot reach 4.96 GHz) VTUNE rails at 1.696 V and the deck prints
+pfd_error_model_ns = 2.69, which `make model-check` reports as not locked.
 
-`make model-step` (ref_step = 1 ns, switch at 8.00998 us; 5.6 s wall) against `python3 model/loop_linear.py`
+`make model-step` (ref_step = 1 ns, switch at 8.018 us; 5.6 s wall) against `python3 model/loop_linear.py`
 (continuous-time loop, same values, Kvco,I = 25 MHz/V, N = 24.8):
 
 | VTUNE change after the step | model (mean over a REF cycle) | linear |
@@ -102,6 +108,9 @@ the MASH's 5-cycle pattern (the REF-cycle mean in the step plot moves by under 1
 - **9 s for 2 us of loop.** `tran 10p` makes 10 ps the maximum step (ngspice takes TMAX = TSTEP). The
   edges do not need it (d_osc places them from its phase; the events set the timepoints), so the deck uses
   `.tran 1n tstop 0 0.5n`: 16 us in 2.3 s of user CPU, VTUNE within 50 uV of the 0.05 ns-step run at 2 us.
+- **`limit()` in the pump's B source.** The first compliance clamp used `limit(x, 0, 1)`; the pump then
+  pushed VTUNE to 2.25 V with the example values (not locked). ngspice's B source has no `limit`; the clamp
+  is `min(max(x, 0), 1)`.
 - **Copies of the template in build/model/ found no .osdi.** `pre_osdi` resolves a relative path from the
   netlist's folder. Fix: the make rules that copy the deck (step and plot runs) rewrite the path.
 - **Stand-in MASH.** `rtl/mash2.sv` was not in the tree at the start; a stand-in with the same interface
