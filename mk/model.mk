@@ -1,18 +1,19 @@
 # Behavioural loop model (model/): Verilog-A VCO through OpenVAF, divider and MASH through d_cosim.
-#   build/model/vco.osdi          from model/vco.va
+#   build/model/vco.osdi          from model/vco.va (one band); vco_banded.osdi from model/vco_banded.va
 #   build/model/mmd_FRAC.vvp      model/mmd_model.sv + rtl/mash2.sv, FRAC = round(frac * 2^20)
 #   make model-check              channel 26 transmit (N = 24.80) from VTUNE 0.85 V: prints the settled
 #                                 state and fails unless |REF - FDIV| < 1 ns over the last 10 REF cycles
 #                                 and VTUNE is inside the 0.4..1.4 V window
 #   make model-step               the same loop with REF delayed 1 ns from 8 us on: VTUNE response
+#   make model-vco-banded         the banded VCO's f_I and gain on bands 0, 7, 15 (placeholder table)
 MODEL_DIR    := build/model
 MODEL_MASH   := rtl/mash2.sv
 MODEL_FRAC26 := 838861
 MODEL_NGSPICE := ngspice -b
 
-.PHONY: model model-check model-step model-plots
+.PHONY: model model-check model-step model-plots model-vco-banded
 
-model: $(MODEL_DIR)/vco.osdi $(MODEL_DIR)/mmd_$(MODEL_FRAC26).vvp
+model: $(MODEL_DIR)/vco.osdi $(MODEL_DIR)/vco_banded.osdi $(MODEL_DIR)/mmd_$(MODEL_FRAC26).vvp
 
 $(MODEL_DIR)/%.osdi: model/%.va
 	@mkdir -p $(MODEL_DIR)
@@ -61,3 +62,6 @@ model-plots: model $(MODEL_DIR)/pll_settle_w.sp $(MODEL_DIR)/pll_step_w.sp model
 	python3 model/plot_model.py $(MODEL_DIR)/pll_settle.txt $(MODEL_DIR)/pll_step.txt \
 	  docs/plots/model_lock.png docs/plots/model_step.png \
 	  $$(awk '/^step_time_us = /{print $$3*1e-6}' $(MODEL_DIR)/pll_step_w.log)
+
+model-vco-banded: $(MODEL_DIR)/vco_banded.osdi
+	@$(MODEL_NGSPICE) model/vco_banded_check.sp 2>&1 | grep -E '^(band|fmid|kv)'

@@ -117,7 +117,17 @@ the MASH's 5-cycle pattern (the REF-cycle mean in the step plot moves by under 1
   (no dither) ran the first locks (mean N measured 24.800002 over 10^5 cycles in Icarus). `rtl/mash2.sv`
   was committed during the work and mk/model.mk uses it; the stand-in is not kept.
 
+## Banded VCO
+
+`model/vco_banded.va` (`katydid_vco_fv_banded vtune band fi`): the band code b = round(V(band)) clamped to
+0..15 selects one cubic `c0_b + c1_b (v - v0) + c2_b (v - v0)^2 + c3_b (v - v0)^3` (OpenVAF has no array
+parameters, so the 64 coefficients are named cK_b). Its defaults are a placeholder plan (5.18 GHz at code 0,
+-40 MHz a code, 50 MHz/V), not a fit. `make model-vco-banded` (DC sweep, ngspice-45) printed f_I at 0.9 V
+2.590, 2.450, 2.290 GHz and 0.025 GHz over 0.4..1.4 V on bands 0, 7, 15, as the table gives.
+The template deck still uses the one-band `vco.va`.
+
 ## Not done yet
 
-- One VCO band: `vco.va` takes the active band's c0..c3; no BAND or AMP input yet.
+- No AMP input (amplitude push) in either VCO model.
+- The template runs the one-band VCO; the banded one is not yet in a loop deck.
 - The run of 100 us cold start (band search, calibration) needs the logic and a banded VCO.
