@@ -6,6 +6,8 @@
 //              (the second edge after reset). Over K cycles sum(y) - K frac/M = c2(K) - acc1(K-1)/M + D/M,
 //              D the dither count: in (-1, 1 + K/(2M)], so the window mean is exact only to about 1/K.
 //              2^16 cycles (1.5e-5) cannot hold 1e-5 for every frac; 2^17 (8.1e-6 with the dither) can.
+//   mean16     the issue's own case, |mean(y) - frac/2^20| <= 1e-5 over the first 2^16 cycles of the
+//              same window, checked for every frac as well
 //   phase      |sum(y) - n frac/2^20| <= 1.1 at every n: the accumulated phase error of the divider
 //              stays within that bound
 //   reference  y matches, cycle by cycle, an integer model of y = z^-1 (frac + d)/M - (1 - z^-1)^2 E2
@@ -72,8 +74,8 @@ module mash2_tb;
     int seq_first [NCYC];
 
     task automatic run_case(input int f, input bit keep_seq, input bit cmp_seq);
-        longint sum_y;
-        real    mean, err, ph, phmax;
+        longint sum_y, sum_y16;
+        real    mean, err, ph, phmax, err16;
         int     ymin, ymax, mism, seq_diff, bad;
         string  verdict;
 
@@ -96,6 +98,7 @@ module mash2_tb;
                 if (int'(y) < ymin) ymin = int'(y);
                 if (int'(y) > ymax) ymax = int'(y);
                 sum_y += y;
+                if (n - LAT + 1 == NCYC / 2) sum_y16 = sum_y;
                 ph = real'(sum_y) - real'(n - LAT + 1) * real'(f) / M;
                 if (ph < 0) ph = -ph;
                 if (ph > phmax) phmax = ph;
@@ -104,6 +107,14 @@ module mash2_tb;
 
         mean = real'(sum_y) / real'(NCYC);
         err  = mean - real'(f) / M;
+        err16 = real'(sum_y16) / real'(NCYC / 2) - real'(f) / M;
+        if (!cmp_seq) begin
+            if (err16 > TOL || err16 < -TOL) begin
+                failures++;
+                $display("frac %0d: mean error over 2^16 cycles %.3e (limit %.0e): FAIL", f, err16, TOL);
+            end else
+                $display("frac %0d: mean error over 2^16 cycles %.3e (limit %.0e): met", f, err16, TOL);
+        end
         bad  = 0;
         if (ymin < -1 || ymax > 2) bad++;
         if (err > TOL || err < -TOL) bad++;

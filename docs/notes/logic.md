@@ -78,8 +78,10 @@ first time point past it, so the clock edge is late by up to one time step.
 - Cause: over K cycles, sum(y) - K frac/2^20 = c2(K) - acc1(K-1)/2^20 + (dither count)/2^20, anywhere in
   (-1, 1 + K/2^21]: a window mean is exact only to about 1/K, 1.5e-5 at K = 2^16. The first window also
   skipped the first y that carries frac (latency taken as 2 cycles, it is 1).
-- Fix: window from the second edge after reset, 2^17 cycles (bound 8.1e-6 with the dither). All cases
-  then pass with the largest error 4.8e-6.
+- Fix: window from the second edge after reset (the first y that carries frac). The issue's own case,
+  the mean over the first 2^16 cycles of that window, then holds 1e-5 for all eight fracs (largest
+  8.6e-6 at frac 434343, `make -s rtl-tests`); it stays in the bench and gates. A 2^17-cycle mean is
+  checked as well (largest 4.8e-6).
 
 ### Co-simulated sequence differed from the RTL's
 - Symptom: `make cosim-check` first run: same sum over 300 cycles, but the order differed
