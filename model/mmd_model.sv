@@ -18,10 +18,11 @@ module mmd_model #(
 
     mash2 u_mash (.clk(fdiv[0]), .rst_n(rst_n), .frac(FRAC), .y(y));
 
-    initial begin                   // power-on state; the MASH leaves reset after one FDIV cycle
+    // Power-on state. rst_n low at time 0 resets the MASH (asynchronous); it is released on the
+    // 12th I edge (where FDIV would fall), half an FDIV cycle before the MASH's first clock, the first FDIV rise.
+    initial begin
         rst_n = 1'b0; cnt = '0; m = 5'd24; fdiv = 1'b0;
     end
-    always @(negedge fdiv[0]) rst_n <= 1'b1;
 
     always @(posedge ck[0]) begin
         if (cnt == m - 5'd1) begin
@@ -30,7 +31,10 @@ module mmd_model #(
             m       <= 5'd24 + {{2{y[2]}}, y};
         end else begin
             cnt <= cnt + 5'd1;
-            if (cnt == 5'd11) fdiv[0] <= 1'b0;
+            if (cnt == 5'd11) begin
+                fdiv[0] <= 1'b0;
+                rst_n   <= 1'b1;
+            end
         end
     end
 endmodule

@@ -55,33 +55,34 @@ instead `step_time_us` (the switch instant), `step_vtune_pre` (V(VTUNE) mean ove
 ## Runs and results (example values: c0 4.96 GHz, c1 0.05 GHz/V, c2 = c3 = 0, Icp 100 uA, R2 18k,
 C2 60p, C1 3p, R3 5k, C3 1.5p, t_rst 0.3 ns, t_div 0.5 ns, VTUNE from 0.85 V, tstop 16 us, FRAC 838861)
 
-`make model-check` (ngspice-45, one thread; 2.3 s user + 2.8 s system, 5.2 s wall):
+`make model-check` (ngspice-45, one thread; 2.3..2.9 s user + 2.8..3.5 s system, 5..7.5 s wall on the
+shared machine):
 
-    vtune_settled = 9.001644e-01
-    v_c1 = 8.981421e-01
-    v_c2 = 8.999692e-01
-    v_c3 = 8.985140e-01
-    pfd_error_model_ns = 1.613199e-01
-    div_ref_mean_ns = 2.325855e-04
+    vtune_settled = 9.000458e-01
+    v_c1 = 8.984922e-01
+    v_c2 = 8.999522e-01
+    v_c3 = 8.984168e-01
+    pfd_error_model_ns = 1.613511e-01
+    div_ref_mean_ns = 2.506001e-04
     model-check: locked
 
 The FDIV-REF offsets over the last 10 cycles are 0, ±80.6 and ±161 ps: multiples of T_I/5, the phase
-pattern of the MASH at frac = 0.8 = 4/5. The same run to 24 us gives vtune_settled 0.900123 V (0.04 mV
+pattern of the MASH at frac = 0.8 = 4/5. The same run to 24 us gives vtune_settled 0.900036 V (0.01 mV
 from the 16 us value) and pfd_error_model_ns 0.161. With cp_mm = 0.05: div_ref_mean_ns = -0.0171
 (FDIV leads so that the 5 % stronger UP during the 0.3 ns overlap is cancelled; -0.015 ns by hand).
-With c0 = 4.70 GHz (the loop cannot reach 4.96 GHz) VTUNE rails at 1.696 V and the deck prints
-pfd_error_model_ns = 2.69, which `make model-check` reports as not locked.
+With c0 = 4.70 GHz (the loop cannot reach 4.96 GHz) VTUNE rails at 1.695 V and the deck prints
+pfd_error_model_ns = 2.32, which `make model-check` reports as not locked.
 
-`make model-step` (ref_step = 1 ns, switch at 8.018 us; 5.6 s wall) against `python3 model/loop_linear.py`
+`make model-step` (ref_step = 1 ns, switch at 8.018 us; 3.6 s user, 4.5 s system) against `python3 model/loop_linear.py`
 (continuous-time loop, same values, Kvco,I = 25 MHz/V, N = 24.8):
 
 | VTUNE change after the step | model (mean over a REF cycle) | linear |
 |---|---|---|
-| 0.5 us | -126.2 mV | -125.9 mV |
-| 1 us | -55.9 mV | -55.2 mV |
-| 2 us | +9.9 mV | +11.1 mV |
-| 4 us | +2.7 mV | +4.1 mV |
-| minimum | -158.7 mV (instantaneous, ripple included) | -155.2 mV at 0.24 us |
+| 0.5 us | -124.4 mV | -125.9 mV |
+| 1 us | -53.9 mV | -55.2 mV |
+| 2 us | +11.9 mV | +11.1 mV |
+| 4 us | +4.7 mV | +4.1 mV |
+| minimum | -158.9 mV (instantaneous, ripple included) | -155.2 mV at 0.24 us |
 
 `loop_linear.py` at these values: crossover 0.297 MHz, phase margin 54.8 deg, closed-loop -3 dB 0.454 MHz,
 peak 2.7 dB; at Kvco,I 60 MHz/V and N 24.4 it gives 0.641 MHz, 58.5 deg, 1.041 MHz, 1.6 dB, the figures of
@@ -90,8 +91,9 @@ the architecture's filter line.
 Plots (`make model-plots`): `docs/plots/model_lock.png` (settle at the example values),
 `docs/plots/model_step.png` (REF-cycle mean of VTUNE around the 1 ns step).
 
-The settle starts with a dip of VTUNE to 0.71 V: the MASH leaves reset with y = 0 for its first cycles
-(modulus 24 against a mean 24.8), so FDIV runs about 1 ns ahead before the loop pulls it back. From 6 us on
+The settle starts with a dip of VTUNE to 0.76 V: the first FDIV cycles run at modulus 24 (the power-on
+modulus, then the MASH's y = 0 out of reset) against a mean of 24.8, so FDIV runs ahead by about 1 ns
+before the loop pulls it back. From 6 us on
 VTUNE stays within 3 mV of 0.90 V; the steps of the ripple band at 7.7 and 13.4 us are the dither changing
 the MASH's 5-cycle pattern (the REF-cycle mean in the step plot moves by under 1 mV there).
 
@@ -113,6 +115,10 @@ the MASH's 5-cycle pattern (the REF-cycle mean in the step plot moves by under 1
   is `min(max(x, 0), 1)`.
 - **Copies of the template in build/model/ found no .osdi.** `pre_osdi` resolves a relative path from the
   netlist's folder. Fix: the make rules that copy the deck (step and plot runs) rewrite the path.
+- **MASH reset left to a race.** The first divider model released the MASH's rst_n on `negedge fdiv`,
+  and fdiv's own x -> 0 at time 0 is such an edge, racing the initial block. Fix: rst_n is released by the
+  counter on the 12th I edge, half an FDIV cycle before the MASH's first clock (the figures above are
+  from that version).
 - **Stand-in MASH.** `rtl/mash2.sv` was not in the tree at the start; a stand-in with the same interface
   (no dither) ran the first locks (mean N measured 24.800002 over 10^5 cycles in Icarus). `rtl/mash2.sv`
   was committed during the work and mk/model.mk uses it; the stand-in is not kept.
