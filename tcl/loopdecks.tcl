@@ -8,6 +8,9 @@ namespace eval loopdecks {
     variable tseg      5e-9 ;# time a band or VTUNE step is held in the sweeps
     variable tmeas     3e-9 ;# last part of each step over which f is measured
     variable tstart    8e-9 ;# oscillator start-up before the first step
+    # Pump and filter in the behavioural loop: the pump's current at icp_code, the filter as drawn.
+    variable model_icp 100e-6
+    variable model_filter [dict create c1f 3p r2f 18k c2f 60p r3f 5k c3f 1.5p]
 }
 
 # Runs one deck (text) as NAME.sp in the bench's folder; returns the log text.
@@ -28,7 +31,9 @@ proc loopdecks::run {cfg name text} {
             error "$name: ngspice reported: [string trim $line]"
         }
     }
-    if {![regexp {katydid run complete} $ltext]} { error "$name: the run did not reach its end (see $log)" }
+    if {[string match "*katydid run complete*" $text] && ![regexp {katydid run complete} $ltext]} {
+        error "$name: the run did not reach its end (see $log)"
+    }
     puts "deck $name ran in [format %.1f [expr {($t1 - $t0) / 1000.0}]] s"
     return $ltext
 }
@@ -260,4 +265,61 @@ proc loopdecks::dividers {cfg fvco} {
     if {abs($ratio - 2) > 0.01} { error "dividers: div2 divides by [format %.3f $ratio], not 2" }
     if {abs($modulus - 24) > 0.05} { error "dividers: the MMD divides by [format %.3f $modulus] at P 8, not 24" }
     return [dict create ratio $ratio modulus $modulus latency $latency ck2div $ck2div]
+}
+
+# Reads 'name = number' lines of an ngspice log into a dict; every name asked for must be there.
+proc loopdecks::log_figures {ltext names} {
+    set d [dict create]
+    foreach line [split $ltext \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> n v] && [string is double -strict $v]} {
+            dict set d $n $v
+        }
+    }
+    foreach n $names {
+        if {![dict exists $d $n]} { error "the log prints no $n" }
+    }
+    return $d
+}
+
+# The behavioural loop (model/pll_model.sp) with the fitted VCO and dividers, settled at channel 26
+# transmit from a little off the lock point. Pump and filter take their design values (the pump's
+# code-0 current, the filter's drawn R and C at nominal sheet values).
+proc loopdecks::settle_model {cfg fit div vlock} {
+    global root ch
+    variable model_icp; variable model_filter
+    set dir [dict get $cfg dir]
+    set osdi [file join $dir vco.osdi]
+    set vvp  [file join $dir mmd_$ch(frac).vvp]
+    if {[catch {exec openvaf [file join $root model vco.va] -o $osdi 2>@1} out]} {
+        error "the Verilog-A VCO did not compile: [string range $out 0 200]"
+    }
+    if {[catch {exec iverilog -g2012 -o $vvp -Pmmd_model.FRAC=$ch(frac) \
+                    [file join $root model mmd_model.sv] [file join $root rtl mash2.sv] 2>@1} out]} {
+        error "the model's divider did not compile: [string range $out 0 200]"
+    }
+    set t [template_model]
+    lassign [dict get $fit coef] c0 c1 c2 c3
+    set vals [dict create c0 $c0 c1 $c1 c2 $c2 c3 $c3 icp $model_icp \
+                  t_div [dict get $div ck2div] vt0 [format %.4f [expr {$vlock + 0.03}]]]
+    dict for {k v} $model_filter { dict set vals $k $v }
+    dict for {k v} $vals {
+        if {![regsub -line "^\\.param\\s+$k\\s*=\\s*\\S+" $t ".param $k = $v" t]} {
+            error "the model template has no .param $k"
+        }
+    }
+    if {![regsub -line {^pre_osdi\s+\S+} $t "pre_osdi $osdi" t]} { error "the model template has no pre_osdi line" }
+    if {![regsub -line {sim_args=\["[^"]*"\]} $t "sim_args=\[\"$vvp\"\]" t]} { error "the model template has no divider image" }
+    set ltext [run $cfg model_settle $t]
+    set d [log_figures $ltext {vtune_settled v_c1 v_c2 v_c3 pfd_error_model_ns div_ref_mean_ns}]
+    puts "model settled: VTUNE [format %.4f [dict get $d vtune_settled]] V, |REF - DIV| up to [format %.3f [dict get $d pfd_error_model_ns]] ns over its last ten cycles"
+    if {[dict get $d pfd_error_model_ns] >= 1.0} { error "the behavioural loop did not settle in lock" }
+    return [dict create vtune [dict get $d v_c3] cpout [dict get $d v_c1] vc2 [dict get $d v_c2]]
+}
+
+proc loopdecks::template_model {} {
+    global root
+    set f [open [file join $root model pll_model.sp]]
+    set t [read $f]
+    close $f
+    return $t
 }
