@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=INP}
-C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=INN}
-C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=VCK}
-C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=CKP}
-C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=CKN}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
+C {devices/ipin.sym} -600 -800 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} -600 -720 0 0 {name=p2 lab=INN}
+C {devices/ipin.sym} -600 -640 0 0 {name=p3 lab=VCK}
+C {devices/opin.sym} -600 -560 0 0 {name=p4 lab=CKP}
+C {devices/opin.sym} -600 -480 0 0 {name=p5 lab=CKN}
+C {devices/iopin.sym} -600 -400 0 0 {name=p6 lab=VSS}
 T {C1 7x7: ~100 fF, 10x the clock-gate load} 40 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=INP}

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=EN}
-C {devices/opin.sym} -400 -360 0 0 {name=p2 lab=VB}
-C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=VCK}
-C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=VSS}
+C {devices/ipin.sym} -600 -800 0 0 {name=p1 lab=EN}
+C {devices/opin.sym} -600 -720 0 0 {name=p2 lab=VB}
+C {devices/opin.sym} -600 -640 0 0 {name=p3 lab=VCK}
+C {devices/iopin.sym} -600 -560 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -600 -480 0 0 {name=p5 lab=VSS}
 T {M1 W=1: EN inverter} 40 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=ENB}

@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=DP}
-C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=DN}
-C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=CKP}
-C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=CKN}
-C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=VB}
-C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=QP}
-C {devices/opin.sym} -400 -160 0 0 {name=p7 lab=QN}
-C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=VSS}
+C {devices/ipin.sym} -600 -800 0 0 {name=p1 lab=DP}
+C {devices/ipin.sym} -600 -720 0 0 {name=p2 lab=DN}
+C {devices/ipin.sym} -600 -640 0 0 {name=p3 lab=CKP}
+C {devices/ipin.sym} -600 -560 0 0 {name=p4 lab=CKN}
+C {devices/ipin.sym} -600 -480 0 0 {name=p5 lab=VB}
+C {devices/opin.sym} -600 -400 0 0 {name=p6 lab=QP}
+C {devices/opin.sym} -600 -320 0 0 {name=p7 lab=QN}
+C {devices/iopin.sym} -600 -240 0 0 {name=p8 lab=VDD}
+C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=VSS}
 T {R1 2.85x4.75: ~800 ohm, gm*R ~2 for the hold pair (500 ohm let the divider decay), ~0.5 V swing a side} 40 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 0 0 0 0 {name=R1 W=2.85 L=4.75 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDD}
