@@ -29,7 +29,7 @@ cl fdiv 0 20f
 run
 compose pexp values 7 7 7 7 7 8 8 8 8 9 9 9 9 10 10 10 10 9 7 10 8 8 10 7 9 10 9 7 8 10 7 9
 let tck = 1/2.48e9
-let vh = 0.5*v(vdd)
+let vh = 0.5*v(vdd)[0]
 meas tran trel when v(rstn)=vh rise=1
 meas tran tr1 when v(fdiv)=vh rise=1
 let lat_ns = (tr1 - trel)*1e9
