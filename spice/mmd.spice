@@ -10,7 +10,8 @@
 *   (P = 7..10), between the last swallow that sets one cycle and the first of the next.
 *   P written within 9 CK periods after FDIV rise n (3.4 ns at 2.63 GHz) sets the length of
 *   cycle n+1 (rise n+1 to rise n+2): one cycle of pipeline, the same for every cycle.
-*   P is also loaded when RSTN falls; cycle 1 runs on that P.
+*   While RSTN is low the register loads P at every CK rise (CKP = M3 + NOT(RSTN).CK), so
+*   it holds no dynamic state through a long reset; cycle 1 runs on the P present at release.
 * RSTN low holds Q1 = Q2 = M = 0 in every cell (FDIV low); after its rise the first FDIV
 *   rise comes on the 15th CK rising edge after it (clock to FDIV ~0.2 ns at tt).
 * Sizes: minimum-length devices, stage widths 0.5..1 um; one cell size for all four cells
@@ -24,5 +25,5 @@ xp0 P0 CKP PR0 VDD VSS mmd_pbit
 xp1 P1 CKP PR1 VDD VSS mmd_pbit
 xp2 P2 CKP PR2 VDD VSS mmd_pbit
 xp3 P3 CKP PR3 VDD VSS mmd_pbit
-xctl M0 M3 RSTN CKP FDIV VDD VSS mmd_ctl
+xctl M0 M3 RSTN CK CKP FDIV VDD VSS mmd_ctl
 .ends mmd
