@@ -1,6 +1,6 @@
-* bias_gen bench: reference current into a 0.9 V load (the pump's IBIAS diode sits there), supply power,
+* bias_gen bench: reference current into a 0.4 V load (the pump's IBIAS node sits at 0.39 V at tt), supply power,
 * the current at the supply's ends, and the current with EN = 0.
-.param vload={vdd/2}
+.param vload=0.4
 vdd vdd 0 dc {vdd}
 ven en 0 dc {vdd}
 vl load 0 dc {vload}

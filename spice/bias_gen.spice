@@ -6,7 +6,7 @@
 *   MSW  pfet W=2 L=0.15      supply switch of the reference branch, gate ENB: 10 uA drops under 10 mV
 *   RREF res_high_po_0p35 L=93 um (93.5 kohm at tt): 10 uA with VDD - VGS = 0.87 V across it
 *   MD   nfet W=2 L=2         reference diode, L = 2 um for matching and low channel-length modulation
-*   MO   nfet W=2 L=2         1:1 output mirror into IBIAS_CP (its drain sits near 0.9 V on the pump's diode)
+*   MO   nfet W=2 L=2         1:1 output mirror into IBIAS_CP (its drain sits at 0.39 V on the pump IBIAS node)
 *   MOFF nfet W=0.5 L=0.15    EN = 0 pulls the mirror gate to VSS
 *   MEI/MEN inverter W=1/0.5  ENB from EN
 * Supply: the reference branch, 10 uA (18 uW) from VDD; the output branch's 10 uA is drawn through the pump.

@@ -2,8 +2,8 @@
 * Ports: UP UPB DN DNB EN ICP2 ICP1 ICP0 VT_HOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS
 *   UP = 1 (UPB = 0) sources Icp into CPOUT; DN = 1 (DNB = 0) sinks Icp from CPOUT; idle branches are
 *   steered into the dummy node DUM, which the replica amplifier holds at V(CPOUT).
-*   IBIAS: the pump's reference input; bias_gen sinks 10 uA from it (its voltage sits near 0.6 V below VDD
-*   less 0.29 V: it is the UP cascode gate at the bottom of a self-biased cascode resistor).
+*   IBIAS: the pump's reference input; bias_gen sinks 10 uA from it. It is the UP cascode gate, at the
+*   bottom of the self-biased cascode resistor: about 0.39 V at tt, 1.8 V.
 *   Icp = 10 uA x (70 + 10 x code)/7 = 100 uA + 14.3 uA x code, code = ICP[2:0] (0 -> 100 uA, 7 -> 200 uA).
 *   EN = 0: bias gates to the rails, no pump current, CPOUT high impedance, comparator and divider off,
 *   TUNE_LO = TUNE_HI = 0.
@@ -15,7 +15,8 @@
 *               park = EN.VT_HOLD, leg k on = ICPk.pump on)
 *   cpump_bias  10 uA into a 0.7-unit cascoded pfet diode; RPC 28.8 kohm makes the cascode gate (IBIAS node)
 *               0.29 V below PB so the sources keep about 0.25 V; one UP unit (14.3 uA) feeds the nfet
-*               reference (RNC 28.8 kohm self-biased cascode), so DN units copy UP units
+*               reference (RNC 16 kohm self-biased cascode, NCAS = NB + 0.23 V keeps its
+*               cascode saturated), so DN units copy UP units
 *   cpump_core  units: pfet switch W=4/0.15, source W=10.5/0.5, cascode W=10.5/0.5 (VOV about 0.15 V,
 *               14.3 uA); nfet switch W=1/0.15, source W=2.5/0.5, cascode W=2.5/0.5; legs fixed x7,
 *               ICP2 x4, ICP1 x2, ICP0 x1; steering pfet W=8/0.15, nfet W=3/0.15 (40 mV at 200 uA)
