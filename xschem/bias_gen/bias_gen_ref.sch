@@ -27,11 +27,11 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=ENB}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=RTOP}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
 T {MSW W=2 L=0.15: supply switch of the reference branch: 10 uA drops under 10 mV} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=RREF L=93 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=RREF L=87.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 lab=RTOP}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 lab=NG}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 lab=VSS}
-T {RREF L=93: 93.5 kohm: sets 10 uA with VDD - VGS = 0.87 V across it (963 ohm ends + 995 ohm/um at tt)} 940 40 0 0 0.2 0.2 {}
+T {RREF L=87.8: 88.3 kohm: sets 10.2 uA with VDD - VGS = 0.9 V across it (963 ohm ends + 995 ohm/um at tt)} 940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MD L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l16 lab=NG}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 lab=NG}
