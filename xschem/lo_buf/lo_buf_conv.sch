@@ -42,15 +42,27 @@ C {devices/lab_pin.sym} 1020 30 0 0 {name=l18 lab=Z}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l19 lab=EN}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l21 lab=VDD}
-T {MP4 W=2.5: second gain stage, the same devices as the first: same trip point, duty kept} 1240 45 0 0 0.15 0.15 {}
+T {MP4 W=2.5: second stage, the same devices as the first: same trip point at every corner, duty kept} 1240 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP4 L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l22 lab=Y}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l22 lab=W2}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l23 lab=Z}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l25 lab=VDD}
-T {MN4 W=0.6 lvt: second gain stage, the same devices as the first: same trip point, duty kept} 1440 45 0 0 0.15 0.15 {}
+T {MN4 W=0.6 lvt: second stage, the same devices as the first: same trip point at every corner, duty kept} 1440 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MN4 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l26 lab=Y}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l26 lab=W2}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l27 lab=Z}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l28 lab=VSS}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l29 lab=VSS}
+T {MP5 W=5: third stage, same n/p ratio, 2x: rail-to-rail Y at ss (two stages left Y short of the rails)} 40 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP5 L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l30 lab=Y}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l31 lab=W2}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l33 lab=VDD}
+T {MN5 W=1.2 lvt: third stage, same n/p ratio, 2x: rail-to-rail Y at ss (two stages left Y short of the rails)} 240 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=MN5 L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 170 0 0 {name=l34 lab=Y}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l35 lab=W2}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l37 lab=VSS}

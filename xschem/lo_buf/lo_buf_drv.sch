@@ -8,13 +8,13 @@ C {devices/ipin.sym} -600 -800 0 0 {name=p1 lab=A}
 C {devices/opin.sym} -600 -720 0 0 {name=p2 lab=Y}
 C {devices/iopin.sym} -600 -640 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -600 -560 0 0 {name=p4 lab=VSS}
-T {MP1 W=12: fanout ~3.5 into the last stage; p 4x n raises the trip to the converter output centre (2.5x gave 56 % duty)} 40 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MP1 W=7.5: fanout ~3.5 into the last stage; p 2.5x n, its input is rail to rail} 40 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=7.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=B}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {MN1 W=3: fanout ~3.5 into the last stage; p 4x n raises the trip to the converter output centre (2.5x gave 56 % duty)} 240 45 0 0 0.15 0.15 {}
+T {MN1 W=3: fanout ~3.5 into the last stage; p 2.5x n, its input is rail to rail} 240 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=B}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=A}
