@@ -4,15 +4,17 @@
 # $SIGNOFF_NETLIST; runs ngspice -b; prints figures as "name = number".
 #
 # What it does:
-#  1. Calibrated code: at band 7, VTUNE 0.9 V, DET_EN = 0, a bisection over AMP (six runs, swing
+#  1. Calibrated code (cal_code): at band 7, VTUNE 0.9 V, DET_EN = 0, a bisection over AMP (six runs, swing
 #     only, so a code that does not start reads as a small swing) on the measured differential swing finds the least code with Vpp >= 1.2 V; that code is used for all bands.
 #  2. AMP_START (40) and the calibrated code at band 7, VTUNE 0.9: f at each and the push between them;
 #     one run at the calibrated code with DET_EN = 1 gives the detector's load shift.
-#  3. Every band at the calibrated code, DET_EN = 0: one deck a band, VTUNE 0.4 0.65 0.9 1.15 1.4 V in
-#     turn (an operating point at each, then a kick): f over 20 cycles from 6 ns, Vpp over the last 2 ns (9..11 ns).
+#  3. Each band's calibrated code: one run at the band-7 code (VTUNE 0.9), the code scaled by
+#     1.2 V / its Vpp (swing taken as proportional to the code). Then every band at its code, DET_EN = 0:
+#     one deck a band, VTUNE 0.4 0.65 0.9 1.15 1.4 V in turn (an operating point at each, then a kick):
+#     f over 20 cycles from 5.2 ns, Vpp over the last 2 ns (8..10 ns).
 #  Figures: f_min_ghz (band 0 at 0.4 V), f_max_ghz (band 15 at 1.4 V), overlap (15, share of the narrower
 #  band), vpp (32: each band at 0.4 and 1.4 V), kvco_band_max_mhz_per_v (16), kvco_max_mhz_per_v,
-#  kvco_min_mhz_per_v, amp_start_code, cal_code, f_amp_start_ghz, f_cal_ghz, push_mhz, vpp_amp_start,
+#  kvco_min_mhz_per_v, amp_start_code, cal_code, band_cal_code (16), f_amp_start_ghz, f_cal_ghz, push_mhz, vpp_amp_start,
 #  det_shift_mhz, idd_ma (VCO cell supply at the calibrated code, band 7).
 set amp_start 40
 set vts {0.4 0.65 0.9 1.15 1.4}
@@ -41,7 +43,7 @@ proc deck {name band amp det vlist {fmeas 1}} {
     set i 3; foreach x $b { puts $f "vb$i b$i 0 {vdd*$x}"; incr i -1 }
     set i 5; foreach x $a { puts $f "va$i a$i 0 {vdd*$x}"; incr i -1 }
     puts $f "vden den 0 {vdd*$det}"
-    puts $f "vclk clk 0 pulse(0 {vdd} 0.5n 30p 30p 0.47n 1n)"
+    puts $f "vclk clk 0 pulse(0 {vdd} 0.7n 30p 30p 0.97n 2n)"
     puts $f "xvco outp outn vt b3 b2 b1 b0 a5 a4 a3 a2 a1 a0 vdd 0 lc_vco"
     puts $f "xcoil outp outn 0 coil"
     puts $f "* divider input load estimate, 40 fF a side"
@@ -53,14 +55,14 @@ proc deck {name band amp det vlist {fmeas 1}} {
     puts $f "option method=trap"
     foreach v $vlist {
         puts $f "alter vt dc = $v"
-        puts $f "tran 4p 11n 0 4p"
+        puts $f "tran 4p 10n 0 4p"
         puts $f "let vd = v(outp)-v(outn)"
-        puts $f "meas tran vx max vd from=9n to=11n"
-        puts $f "meas tran vn min vd from=9n to=11n"
-        puts $f "meas tran idd avg i(vdd) from=9n to=11n"
+        puts $f "meas tran vx max vd from=8n to=10n"
+        puts $f "meas tran vn min vd from=8n to=10n"
+        puts $f "meas tran idd avg i(vdd) from=8n to=10n"
         if {$fmeas} {
-            puts $f "meas tran ta when vd=0 rise=1 from=6n"
-            puts $f "meas tran tb when vd=0 rise=21 from=6n"
+            puts $f "meas tran ta when vd=0 rise=1 from=5.2n"
+            puts $f "meas tran tb when vd=0 rise=21 from=5.2n"
             puts $f "let fg = 20/(tb-ta)/1e9"
         } else {
             puts $f "let fg = 0"
@@ -114,17 +116,21 @@ set cal $hi
 deck start 7 $amp_start 0 {0.9}; set rs [run start 1]
 deck calc 7 $cal 0 {0.9};        set rc [run calc 1]
 deck deton 7 $cal 1 {0.9};       set rd [run deton 1]
-# 3. every band at the calibrated code
+# 3. each band's own code: one run at the band-7 code and VTUNE 0.9, then the code scaled to 1.2 Vpp
+#    (swing taken as proportional to the code); every band then swept at its own code
 for {set b 0} {$b < 16} {incr b} {
-    deck band$b $b $cal 0 $vts
+    deck pre$b $b $cal 0 {0.9}
+    set rp [run pre$b 1]
+    set code($b) [expr {max(1, min(63, round($cal * 1.2 / [at $rp 0.9 1])))}]
+    deck band$b $b $code($b) 0 $vts
     set band($b) [run band$b [llength $vts]]
 }
 # table (no '=' signs: not figures)
-puts "# band  f(GHz) at VTUNE $vts  |  Vpp at 0.4 / 1.4 V  (AMP $cal, DET_EN 0)"
+puts "# band  f(GHz) at VTUNE $vts  |  Vpp at 0.4 / 1.4 V | AMP code  (DET_EN 0)"
 for {set b 0} {$b < 16} {incr b} {
     set row [format "# %2d " $b]
     foreach v $vts { append row [format " %.4f" [at $band($b) $v 0]] }
-    append row [format "  |  %.3f %.3f" [at $band($b) 0.4 1] [at $band($b) 1.4 1]]
+    append row [format "  |  %.3f %.3f | %d" [at $band($b) 0.4 1] [at $band($b) 1.4 1] $code($b)]
     puts $row
 }
 puts [format "f_min_ghz = %.4f" [at $band(0) 0.4 0]]
@@ -153,6 +159,7 @@ puts [format "kvco_max_mhz_per_v = %.1f" $kmax]
 puts [format "kvco_min_mhz_per_v = %.1f" $kmin]
 puts "amp_start_code = $amp_start"
 puts "cal_code = $cal"
+for {set b 0} {$b < 16} {incr b} { puts "band_cal_code = $code($b)" }
 puts [format "f_amp_start_ghz = %.4f" [at $rs 0.9 0]]
 puts [format "f_cal_ghz = %.4f" [at $rc 0.9 0]]
 puts [format "push_mhz = %.2f" [expr {([at $rs 0.9 0] - [at $rc 0.9 0]) * 1e3}]]

@@ -88,23 +88,23 @@ T {RBN3 W=0.35 L=50: as RBP} 2060 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2000 570 0 0 {name=l46 lab=YN3}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l47 lab=VB3}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 900 0 0 {name=RL4 W=0.35 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {RL4 W=0.35 L=10: ladder: VB3 1.53 V} 60 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 900 0 0 {name=RL4 W=0.35 L=4.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RL4 W=0.35 L=4.8: ladder: VB3 1.65 V} 60 940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l50 lab=VB3}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l51 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 900 0 0 {name=RL3 W=0.35 L=13 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {RL3 W=0.35 L=13: VB2 1.18 V: C-V midpoint of slice 2 at VTUNE 0.9} 460 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 900 0 0 {name=RL3 W=0.35 L=16.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RL3 W=0.35 L=16.8: VB2 1.20 V: C-V midpoint of slice 2 at VTUNE 0.9} 460 940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 400 870 0 0 {name=l52 lab=VB3}
 C {devices/lab_pin.sym} 400 930 0 0 {name=l53 lab=VB2}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 900 0 0 {name=RL2 W=0.35 L=13 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {RL2 W=0.35 L=13: VB1 0.83 V: slices staggered 0.35 V} 860 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 900 0 0 {name=RL2 W=0.35 L=16.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RL2 W=0.35 L=16.8: VB1 0.75 V: slices staggered 0.45 V} 860 940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 870 0 0 {name=l55 lab=VB2}
 C {devices/lab_pin.sym} 800 930 0 0 {name=l56 lab=VB1}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l57 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 900 0 0 {name=RL1 W=0.35 L=32 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {RL1 W=0.35 L=32: ladder 27 uA} 1260 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 900 0 0 {name=RL1 W=0.35 L=28.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RL1 W=0.35 L=28.9: ladder 27 uA} 1260 940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 870 0 0 {name=l58 lab=VB1}
 C {devices/lab_pin.sym} 1200 930 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l60 lab=VSS}
