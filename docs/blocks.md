@@ -31,3 +31,19 @@ Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
 | cpump | UP UPB DN DNB EN ICP2 ICP1 ICP0 VT_HOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS | charge pump, replica amplifier, VTUNE park, window comparator |
 | loop_filter | CPOUT VTUNE VSS | passive third order, kit MIM and res_high_po |
 | bias_gen | IBIAS_CP EN VDD VSS | resistor-referenced current for the pump (sinks into IBIAS_CP) |
+
+## Parts not built yet, and the rules they will be built to
+
+The logic (sequencer, amplitude calibration, band search, lock detector, registers), the I/Q monitor, the
+`iq`, `monitor`, `selftest` and `spur` benches and the divider's layout are not built yet; each stands on
+`signoff/pending`. Besides the plan in `../shared/architecture.md`, they are built to these rules from the
+second review of the plan (issue 4; cases in `doc/design_review.rst`):
+
+- Lock detector: a miss is UP or DN high at REF_DLY, or DN high about 1.5 ns after an FDIV edge (sampled in
+  the FDIV domain and brought into REF through a listed crossing), so an early divider edge is seen too.
+- `iq` bench: `error_deg` is the absolute value of the mean of the rising- and falling-crossing errors,
+  per sample; the signed value is kept under another name for the comparison with the monitor.
+- Band search: the races are offset by half a band step so the nearest band is chosen; before LOCK rises,
+  TUNE_LO and TUNE_HI are read and a set one steps BAND toward the rail and closes the loop again.
+- I/Q monitor: CNT_I and CNT_Q divide by 64 (at most 38.8 MHz), are synchronised into REF and counted there,
+  and both are in the crossing list.
