@@ -5,7 +5,7 @@
 #
 # What it does:
 #  1. Calibrated code (cal_code): at band 7, VTUNE 0.9 V, DET_EN = 0, a bisection over AMP (six runs, swing
-#     only, so a code that does not start reads as a small swing) on the measured differential swing finds the least code with Vpp >= 1.2 V; that code is used for all bands.
+#     only, so a code that does not start reads as a small swing) finds the least code with Vpp >= 1.2 V.
 #  2. AMP_START (40) and the calibrated code at band 7, VTUNE 0.9: f at each and the push between them;
 #     one run at the calibrated code with DET_EN = 1 gives the detector's load shift.
 #  3. Each band's calibrated code: one run at the band-7 code (VTUNE 0.9), the code scaled by
@@ -14,8 +14,8 @@
 #     f over 20 cycles from 5.2 ns, Vpp over the last 2 ns (8..10 ns).
 #  Figures: f_min_ghz (band 0 at 0.4 V), f_max_ghz (band 15 at 1.4 V), overlap (15, share of the narrower
 #  band), vpp (32: each band at 0.4 and 1.4 V), kvco_band_max_mhz_per_v (16), kvco_max_mhz_per_v,
-#  kvco_min_mhz_per_v, amp_start_code, cal_code, band_cal_code (16), f_amp_start_ghz, f_cal_ghz, push_mhz, vpp_amp_start,
-#  det_shift_mhz, idd_ma (VCO cell supply at the calibrated code, band 7).
+#  kvco_min_mhz_per_v, amp_start_code, cal_code, band_cal_code (16), f_amp_start_ghz, f_cal_ghz,
+#  push_mhz, vpp_amp_start, vpp_cal, det_shift_mhz, idd_ma (VCO cell supply at cal_code, band 7).
 set amp_start 40
 set vts {0.4 0.65 0.9 1.15 1.4}
 foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
