@@ -42,16 +42,20 @@ proc main {mode} {
         root    $root]
     if {$mode eq "model"} { fail "the model bench (cold start through the model) is not built yet" }
 
-    # 1. The VCO on transistors, loaded by the dividers: every band at the window centre,
-    #    then the tuning curve of the band nearest the channel.
-    set bands [loopdecks::band_sweep $cfg]
-    set band  [loopdecks::pick_band $bands $ch(fvco)]
-    set tune  [loopdecks::tuning $cfg $band]
+    # 1. The VCO on transistors, loaded by the dividers: the band search at the window centre,
+    #    then the tuning curve of the band nearest the channel at its calibrated amplitude code.
+    lassign [loopdecks::band_search $cfg $ch(fvco)] band fband vband
+    set amp   [loopdecks::amp_estimate $vband]
+    puts "band $band chosen; amplitude code $amp for [set loopdecks::amp_target] Vpp"
+    set tune  [loopdecks::tuning $cfg $band $amp]
     set fit   [loopdecks::fit_vco $tune]
     set vlock [meas::polysolve [dict get $fit coef] [expr {$ch(fvco) / 1e9}] \
                    [expr {[lindex $window 0] - 0.9}] [expr {[lindex $window 1] - 0.9}]]
     set vlock [expr {$vlock + 0.9}]
-    puts "band $band: VTUNE for $ch(fvco) Hz is [format %.4f $vlock] V, gain [format %.1f [dict get $fit kvco_lock_mhz]] MHz/V at the VCO"
+    lassign [dict get $fit coef] c0 c1 c2 c3
+    set x [expr {$vlock - 0.9}]
+    set klock [expr {1e3 * ($c1 + 2 * $c2 * $x + 3 * $c3 * $x * $x)}]
+    puts "band $band: VTUNE for $ch(fvco) Hz is [format %.4f $vlock] V; gain there [format %.1f $klock] MHz/V at the VCO, [format %.1f [dict get $fit kvco_min_mhz]] to [format %.1f [dict get $fit kvco_max_mhz]] over the window"
 
     # 2. The dividers on transistors: ratio, modulus and delay from the VCO to FDIV.
     set div [loopdecks::dividers $cfg $ch(fvco)]
@@ -60,7 +64,7 @@ proc main {mode} {
     set settled [loopdecks::settle_model $cfg $fit $div $vlock]
 
     # 4. The whole transistor deck for ten reference cycles from lock.
-    set res [loopdecks::transistor_loop $cfg $band $settled]
+    set res [loopdecks::transistor_loop $cfg $band $amp $settled]
     meas::figure pfd_error_ns [expr {[dict get $res pfd_error] * 1e9}]
     meas::figure power_mw     [expr {[dict get $res power] * 1e3}]
 }

@@ -3,10 +3,10 @@
 namespace eval loopdecks {
     # Codes the logic holds in lock at this stage (static in the transistor decks).
     variable amp_start 40   ;# AMP_START register: the band search runs at it
-    variable amp_cal   40   ;# calibrated code used for the tuning fit and the locked run
+    variable amp_target 1.2 ;# Vpp the amplitude calibration aims at (TGT code of 1.2 Vpp)
     variable icp_code  0    ;# pump current code (0 = 100 uA)
-    variable tseg      5e-9 ;# time a band or VTUNE step is held in the sweeps
-    variable tmeas     3e-9 ;# last part of each step over which f is measured
+    variable tseg      3e-9 ;# time a band or VTUNE step is held in the sweeps
+    variable tmeas     2e-9 ;# last part of each step over which f is measured (about ten cycles)
     variable tstart    8e-9 ;# oscillator start-up before the first step
     # Pump and filter in the behavioural loop: the pump's current at icp_code, the filter as drawn.
     variable model_icp 100e-6
@@ -21,7 +21,11 @@ proc loopdecks::run {cfg name text} {
     set log [file join $dir $name.log]
     set f [open $sp w]; puts $f $text; close $f
     set t0 [clock milliseconds]
+    # ngspice runs in the bench's folder, so the waveform files it writes land there
+    set here [pwd]
+    cd $dir
     set rc [catch {exec ngspice -b $sp -o $log 2>@1} out]
+    cd $here
     set t1 [clock milliseconds]
     set ltext ""
     if {[file exists $log]} { set f [open $log]; set ltext [read $f]; close $f }
@@ -63,23 +67,6 @@ proc loopdecks::common {cfg codes} {
                             @ROOT@ [dict get $cfg root] @CODES@ $codes] $t]
 }
 
-# Step source for a band bit: the code sweeps 0..15, one code every tseg after tstart.
-proc loopdecks::band_bit_pwl {bit} {
-    variable tseg; variable tstart
-    set pts [list 0 [expr {0}]]
-    set prev 0
-    set pts "0 0"
-    for {set k 0} {$k < 16} {incr k} {
-        set lvl [expr {($k >> $bit) & 1}]
-        set t [expr {$tstart + $k * $tseg}]
-        if {$lvl != $prev} {
-            append pts " [format %.4e $t] [expr {$prev ? "{vdd}" : "0"}] [format %.4e [expr {$t + 20e-12}]] [expr {$lvl ? "{vdd}" : "0"}]"
-            set prev $lvl
-        }
-    }
-    return "vband$bit band$bit 0 pwl($pts)"
-}
-
 # Frequency of the differential VCO output in each step of a sweep.
 proc loopdecks::step_freqs {wavefile nsteps} {
     variable tseg; variable tstart; variable tmeas
@@ -98,40 +85,55 @@ proc loopdecks::step_freqs {wavefile nsteps} {
     return $out
 }
 
-# Every band at VTUNE 0.9 V and AMP_START, on the loaded VCO: list of {f vpp} by band code.
-proc loopdecks::band_sweep {cfg} {
+# One band at VTUNE 0.9 V and AMP_START, on the loaded VCO, from its own operating point (a band
+# switched inside a transient needs the bank's off-state pull-ups to settle first): {f vpp}.
+proc loopdecks::band_at {cfg band} {
     variable amp_start; variable icp_code; variable tseg; variable tstart
-    set codes [join [list [band_bit_pwl 3] [band_bit_pwl 2] [band_bit_pwl 1] [band_bit_pwl 0] \
-                          [code_sources amp 6 $amp_start] [code_sources icp 3 $icp_code]] \n]
+    set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp_start] \
+                          [code_sources icp 3 $icp_code]] \n]
     set deck [string map [list @COMMON@ [common $cfg $codes] @VTUNE@ "vvtune vtune 0 0.9" \
-                  @TSTOP@ [format %.4e [expr {$tstart + 16 * $tseg}]] @WAVE@ bands.txt] [template chain.sp]]
-    run $cfg bands $deck
-    set res [step_freqs [file join [dict get $cfg dir] bands.txt] 16]
-    set k 0
-    foreach r $res {
-        puts "band $k at 0.9 V: [format %.4f [expr {[lindex $r 0] / 1e9}]] GHz, [format %.3f [lindex $r 1]] Vpp"
-        incr k
-    }
-    return $res
+                  @TSTOP@ [format %.4e [expr {$tstart + $tseg}]] @WAVE@ band$band.txt] [template chain.sp]]
+    run $cfg band$band $deck
+    set r [lindex [step_freqs [file join [dict get $cfg dir] band$band.txt] 1] 0]
+    puts "band $band at 0.9 V: [format %.4f [expr {[lindex $r 0] / 1e9}]] GHz, [format %.3f [lindex $r 1]] Vpp at AMP [set amp_start]"
+    return $r
 }
 
-# The band whose centre frequency is nearest the channel's VCO frequency.
-proc loopdecks::pick_band {bands fvco} {
-    set best -1
-    set err Inf
-    set k 0
-    foreach r $bands {
-        set e [expr {abs([lindex $r 0] - $fvco)}]
-        if {$e < $err} { set err $e; set best $k }
-        incr k
-    }
-    if {$best < 0} { error "no band was measured" }
-    return $best
+# The calibrated amplitude code of a band, estimated from its swing at AMP_START: the swing of this
+# core grows about in proportion to the conductance of its arrays, which is proportional to the code.
+# (A stand-in for the detector's own search, which runs in the model bench once that is built.)
+proc loopdecks::amp_estimate {vpp_start} {
+    variable amp_start; variable amp_target
+    set code [expr {int(round($amp_start * $amp_target / $vpp_start))}]
+    return [expr {max(1, min(63, $code))}]
 }
 
-# Tuning curve of one band: VTUNE stepped over the window; list of {vtune f vpp}.
-proc loopdecks::tuning {cfg band} {
-    variable amp_cal; variable icp_code; variable tseg; variable tstart
+# Band search as the logic makes it, MSB first on the frequency at the window centre (which rises
+# with the code), then the nearer of the last band below the channel and the one above it.
+# Returns {band f vpp} of the chosen band.
+proc loopdecks::band_search {cfg fvco} {
+    set seen [dict create]
+    set cur 0
+    foreach bit {8 4 2 1} {
+        set try [expr {$cur | $bit}]
+        dict set seen $try [band_at $cfg $try]
+        if {[lindex [dict get $seen $try] 0] <= $fvco} { set cur $try }
+    }
+    if {![dict exists $seen $cur]} { dict set seen $cur [band_at $cfg $cur] }
+    set best $cur
+    if {$cur < 15} {
+        set up [expr {$cur + 1}]
+        if {![dict exists $seen $up]} { dict set seen $up [band_at $cfg $up] }
+        if {abs([lindex [dict get $seen $up] 0] - $fvco) < abs([lindex [dict get $seen $cur] 0] - $fvco)} {
+            set best $up
+        }
+    }
+    return [list $best {*}[dict get $seen $best]]
+}
+
+# Tuning curve of one band at amplitude code amp: VTUNE stepped over the window; list of {vtune f vpp}.
+proc loopdecks::tuning {cfg band amp} {
+    variable icp_code; variable tseg; variable tstart
     set vs {0.40 0.65 0.90 1.15 1.40}
     set pts "0 [lindex $vs 0]"
     set k 0
@@ -142,7 +144,7 @@ proc loopdecks::tuning {cfg band} {
         }
         incr k
     }
-    set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp_cal] \
+    set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp] \
                           [code_sources icp 3 $icp_code]] \n]
     set deck [string map [list @COMMON@ [common $cfg $codes] @VTUNE@ "vvtune vtune 0 pwl($pts)" \
                   @TSTOP@ [format %.4e [expr {$tstart + [llength $vs] * $tseg}]] @WAVE@ tune.txt] [template chain.sp]]
@@ -170,19 +172,19 @@ proc loopdecks::fit_vco {tune} {
         set e [expr {abs([meas::polyval $c $xi] - $yi) / $yi}]
         if {$e > 2e-4} { error "the cubic misses a tuning point by [format %.2e $e] of f" }
     }
-    return [dict create coef $c kvco_max_mhz $kmax kvco_min_mhz $kmin kvco_lock_mhz $kmax]
+    return [dict create coef $c kvco_max_mhz $kmax kvco_min_mhz $kmin]
 }
 
 # The whole transistor loop, started in lock from the settled model state, for ten REF cycles.
 # Returns pfd_error (s, worst |DIV - REF| over the ten cycles after the aligned start) and
 # power (W, VDD current times VDD averaged over the same ten cycles).
-proc loopdecks::transistor_loop {cfg band settled} {
+proc loopdecks::transistor_loop {cfg band amp settled} {
     global ch tref
-    variable amp_cal; variable icp_code
+    variable icp_code
     set vdd  [dict get $cfg vdd]
     set trel 12e-9
     set tstop [expr {$trel + 12 * $tref + 3e-9}]
-    set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp_cal] \
+    set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp] \
                           [code_sources icp 3 $icp_code]] \n]
     set ic [format ".ic v(outp)=%.4f v(outn)=%.4f v(vtune)=%.5f v(cpout)=%.5f" \
                 [expr {0.5 * $vdd + 0.2}] [expr {0.5 * $vdd - 0.2}] \

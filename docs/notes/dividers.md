@@ -69,52 +69,7 @@ thread each):
 
 ## Design failures met
 
-### div2 would not divide: nf = 2 devices
-Symptom: tail and pair currents a fraction of the hand estimate; VB and VCK settled, outputs idle.
-Cause: with this kit's model wrappers, `nf = 2` on a W = 3..6 um device selected a bin with Vth
-0.66..0.70 V and a tenth of the current of the same width at `nf = 1` (nfet_01v8 W = 6, Vgs = Vds
-= 0.9 V: 35 uA at nf = 2, 297 uA at nf = 1). Fix: nf = 1 devices, width by `mult`.
-
-### div2 decayed to its symmetric state
-Symptom: with .ic on both latches, the differential outputs shrank by about 3x each half input
-period and settled at IP = IN, QP = QN.
-Cause: 500 ohm loads with body-affected lvt pairs (sources near 0.85 V) left the hold pair's loop
-gain near 1. Fix: 800 ohm loads (0.5 V a side), VCK raised to ~1.06 V so the tail keeps 0.3..0.4 V.
-
-### xschem exit code 10 with no message
-Symptom: `make build/xschem/mmd/mmd_cell.spice` failed (xschem rc 10) while the netlist was written.
-Cause: the output pins FO and MO were not on any device net (the inverters drove nets named Q1, M).
-Fix: the inverter outputs are the nets FO and MO themselves.
-
-### Cell netlists without their leaves
-Symptom: `unknown subckt: div2_acin` in the first bench run; `build/cells/div2.sp` held only the
-SPICE level.
-Cause: in the Makefile's pattern rule `build/cells/%.sp`, the `%` inside the secondary-expansion
-`patsubst xschem/%.sch,...` is replaced by the stem first, so the leaf list comes out empty.
-Fix: `mk/dividers.mk` adds the leaves of div2, lo_buf and mmd as explicit prerequisites (the
-Makefile's own rule is the lead's to mend for the other cells).
-
-### lo_buf converter without gain
-Symptom: LO_IP never crossed 10/90 % (measures found nothing); the converter's first node swung
-0.55..1.18 V and its second 0.13..1.21 V.
-Cause: a 0.42/0.84 svt inverter self-biased at ~0.88 V leaves the pfet near threshold: gain about
-1.5 at 2.48 GHz. Fix: lvt nfet 0.6 and pfet 2.5 um in both converter inverters (full swing).
-
-### lo_buf duty 56 %, then no LO at ss
-Symptom: LO_IP high 55.9 % of the period at tt. A driver first stage of p/n 4 (3/12) gave 50.35 %
-at tt, but at ss (1.71 V, 85 C) LO_IP then stayed between 0.84 and 1.74 V.
-Cause: the two-inverter converter's output fell short of the rails, so the duty and the swing
-hung on where the driver's first stage switched against that output's centre, which moves with
-the corner. Fix: a third converter stage of the same n/p ratio as the self-biased one (so every
-stage switches at the bias level at each corner) and a plain 2.5 ratio in the driver: 50.9 % at
-tt, 51.2 % at ss, rail to rail. The converter now inverts, so each LO output takes the opposite
-CML output. Cost: 0.8 mW (9.44 mW at tt).
-
-### mmd P register could lose P in a long reset
-Cause (found by reading the first version, not by a failing run): the register clock was
-M3 + NOT(RSTN), high through the whole reset, leaving a TSPC precharged node floating for the
-0.5 us band-search settle; a corrupted cycle 1 would shift the 256-edge race count by up to 15 CK
-periods. Fix: CKP = M3 + NOT(RSTN).CK, so the register reloads at every CK rise in reset.
+Moved to `docs/design-notes.md`, section 'Dividers: div2, lo_buf, mmd'.
 
 ## Open items
 

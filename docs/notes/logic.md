@@ -73,31 +73,7 @@ first time point past it, so the clock edge is late by up to one time step.
 
 ## Design failures
 
-### Mean of y over 2^16 cycles misses 1e-5
-- Symptom: first bench run, 2^16 cycles: frac 0.80 gave mean error 1.8e-5, full scale 1.6e-5.
-- Cause: over K cycles, sum(y) - K frac/2^20 = c2(K) - acc1(K-1)/2^20 + (dither count)/2^20, anywhere in
-  (-1, 1 + K/2^21]: a window mean is exact only to about 1/K, 1.5e-5 at K = 2^16. The first window also
-  skipped the first y that carries frac (latency taken as 2 cycles, it is 1).
-- Fix: window from the second edge after reset (the first y that carries frac). The issue's own case,
-  the mean over the first 2^16 cycles of that window, then holds 1e-5 for all eight fracs (largest
-  8.6e-6 at frac 434343, `make -s rtl-tests`); it stays in the bench and gates. A 2^17-cycle mean is
-  checked as well (largest 4.8e-6).
-
-### Co-simulated sequence differed from the RTL's
-- Symptom: `make cosim-check` first run: same sum over 300 cycles, but the order differed
-  (RTL 0 2 0 2 0, co-simulation 0 0 2 2 0).
-- Cause: the adc_bridge outputs X while its input is between in_low and in_high; Verilog takes both
-  0 -> x and x -> 1 as rising edges, so every clock edge clocked the modulator twice (Icarus displays at
-  2026 ps and 2036 ps for the 2 ns edge).
-- Fix: the wrapper takes an input as 1 only when it is a clean 1 (`=== 1'b1`); the sequence then equals
-  the RTL bench's over all 300 cycles.
-
-### A check deck passed with a failed measure
-- Symptom: the delay measure on `v(clk)` failed (the vector was not in the linearized plot), and the deck
-  still printed its pass line: an `if` on a missing vector is false.
-- Cause: `linearize` kept only p3..p0; a failed meas makes no vector.
-- Fix: `v(clk)` linearized too, and tclk, tp1 set before the measures so that a failed one gives a
-  negative delay, which fails the deck (checked: `rise=999` ends the deck with exit 1).
+Moved to `docs/design-notes.md`, section 'Logic: the MASH'.
 
 ## Not done yet
 - Periodic patterns at rational frac: at 0.80 the first 300 outputs repeat 0 2 0 2 0; the 1-LSB dither

@@ -99,29 +99,7 @@ the MASH's 5-cycle pattern (the REF-cycle mean in the step plot moves by under 1
 
 ## Design failures met
 
-- **Edge offsets read as exact multiples of 80 ps.** `meas` in a control section stores its result rounded
-  to 7 significant digits: absolute edge times near 16 us came back on a 10 ps grid. Fix: each offset is one
-  `meas ... trig v(refa) ... targ v(fdiva)` (the difference itself, full precision).
-- **Extra `name = value` lines.** Every `meas` prints its result in that form, and the deck's title
-  "(N = 24.80)" was echoed as "Circuit: ... (n = 24.80)". Fix: each `meas` is redirected (`> /dev/null`) and
-  only the figures are printed with `print`; the title says "N 24.80".
-- **d_osc warned "frequency 0 is not positive" at DC.** On the first DC pass V(fi) is 0. Fix: the control
-  table is 1 Hz at 0 V, 1 MHz at 1 mV, 10 GHz at 10 V (the exact 1 GHz/V line above 1 mV).
-- **9 s for 2 us of loop.** `tran 10p` makes 10 ps the maximum step (ngspice takes TMAX = TSTEP). The
-  edges do not need it (d_osc places them from its phase; the events set the timepoints), so the deck uses
-  `.tran 1n tstop 0 0.5n`: 16 us in 2.3 s of user CPU, VTUNE within 50 uV of the 0.05 ns-step run at 2 us.
-- **`limit()` in the pump's B source.** The first compliance clamp used `limit(x, 0, 1)`; the pump then
-  pushed VTUNE to 2.25 V with the example values (not locked). ngspice's B source has no `limit`; the clamp
-  is `min(max(x, 0), 1)`.
-- **Copies of the template in build/model/ found no .osdi.** `pre_osdi` resolves a relative path from the
-  netlist's folder. Fix: the make rules that copy the deck (step and plot runs) rewrite the path.
-- **MASH reset left to a race.** The first divider model released the MASH's rst_n on `negedge fdiv`,
-  and fdiv's own x -> 0 at time 0 is such an edge, racing the initial block. Fix: rst_n is released by the
-  counter on the 12th I edge, half an FDIV cycle before the MASH's first clock (the figures above are
-  from that version).
-- **Stand-in MASH.** `rtl/mash2.sv` was not in the tree at the start; a stand-in with the same interface
-  (no dither) ran the first locks (mean N measured 24.800002 over 10^5 cycles in Icarus). `rtl/mash2.sv`
-  was committed during the work and mk/model.mk uses it; the stand-in is not kept.
+Moved to `docs/design-notes.md`, section 'Behavioural loop model'.
 
 ## Banded VCO
 

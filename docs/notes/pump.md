@@ -52,31 +52,8 @@ largest step, trap) ran in 28..40 s of one ngspice thread; the four blocks drew 
 VDD at 100 MHz.
 
 ## Design failures
-### Leaf netlists missing from the cell netlist
-Symptom: `unknown subckt loop_filter_rc`. Cause: the Makefile's pattern rule substitutes `%` in
-`$$(patsubst xschem/%.sch,...)` with the stem before the second expansion, so no leaf is a prerequisite.
-Fix: mk/pump.mk lists each block's leaves as explicit prerequisites (as mk/vco.mk does).
 
-### Kit cells not copied into build/cells/pfd.sp
-Symptom: `kitcells: sky130_fd_sc_hd__dfrtp_1 is not in .../sky130_fd_sc_hd.spice`. Cause: in
-tcl/kitcells.tcl the pattern `(?n)^\.subckt\s+NAME\s.*?^\.ends` runs with `(?n)`, under which `.` does not
-match a newline, so no multi-line subcircuit matches. Fix: mk/pump.mk builds build/cells/pfd.sp with its own
-recipe that copies the named cells with awk; tcl/kitcells.tcl still needs the pattern mended for others.
-
-### Window comparator stuck, nfet cascode shorted
-Symptom: TUNE_HI high and TUNE_LO low at every CPOUT; NCAS equal to NB. Cause: ngspice names are
-case-insensitive: the comparator tails `tl`/`th` were the divider taps `TL`/`TH`, and the inner node `nb`
-of the bias leaf was `NB`. Fix: distinct inner names (`l_tail`, `h_tail`, `n_b`, ...).
-
-### DN 7 % above UP
-Symptom: I_dn 105.4 uA against I_up 98.1 uA at 0.9 V. Cause: the nfet reference's self-biased cascode
-resistor (28.8 kohm, NCAS = NB + 0.41 V) left the reference cascode in triode and its source at 83 mV, while
-the pump's DN sources sat at a larger VDS. Fix: 16 kohm (NCAS = NB + 0.23 V): 0.66 % worst over the window.
-
-### Pump bench 9.6 min
-Symptom: the first cpump bench (13 pump copies, 141-point sweep) took 9.6 min. Cause: subcircuit expansion of
-13 copies alone took 39 s, and every sweep point solved all of them. Fix: 5 copies, ICP by `alter`, 61-point
-sweeps, codes 1..6 as operating points: 2.0 min.
+Moved to `docs/design-notes.md`, section 'PFD, pump, filter, bias'.
 
 ## Open
 - bias_gen follows VDD by 16 % over 1.71..1.89 V (a (VDD - VGS)/R reference); a beta multiplier with a

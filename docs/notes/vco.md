@@ -85,42 +85,6 @@ Not yet met or not yet done:
   between 0.754 and 1.397 Vpp as checked, not yet trimmed to 1.2 +- 0.05 V.
 - No corner other than tt has been run; no plots yet.
 
-## Design failures met (symptom, cause, fix)
+## Design failures met
 
-### The core drew 47 uA at a code meant for 1.5 mA
-- Symptom: no oscillation; the amplitude arrays dropped 0.1 V at 50 uA.
-- Cause: the kit's res_high_po subcircuits ignore `m` and `mult` (checked: mult=4 m=4 gives the unit's
-  current), so the binary weights were all one unit.
-- Fix: each bit's resistor is sized by W and L (R = 2200/2^i), the MSB is two resistors in parallel.
-
-### The regular-Vt stack starved at 1.8 V
-- Symptom: 120 uA in the core with the arrays nearly shorted.
-- Cause: pfet_01v8 at L 0.3 conducts 10 uA at Vsg 0.9 V (W 32); the two stacked gate voltages used all of
-  VDD with nothing left for the arrays.
-- Fix: nfet_01v8_lvt and pfet_01v8_lvt (pfet at its least L, 0.35) with W 40 / 64.
-
-### The oscillation died out in the low bands
-- Symptom: the kicked swing decayed at band 8 and below.
-- Cause: bank switches of 4 um (about 180 ohm) gave the switched MIM a Q near 3.
-- Fix: 16 um a unit (Q about 25); the unit MIM made smaller to keep the off-state step.
-
-### The varactor covered 30 MHz instead of about 100 MHz
-- Symptom: 14 MHz over half the window.
-- Cause: a cap_var_lvt with W = 24 gives less capacitance than W = 5 with VM: the model is not linear in W;
-  and the kit writes VM and m both, so VM = 3 is 9 units.
-- Fix: W 5 L 0.18 VM 3 slices, coupling 160 fF.
-
-### Gain peaked at 140 MHz/V in the top band
-- Symptom: kvco_max_mhz_per_v = 140.3 (vco bench, tt) with the slices staggered 0.35 V.
-- Cause: the C-V slopes of neighbouring slices overlapped near the window centre.
-- Fix: stagger 0.45 V (ladder 0.75 / 1.20 / 1.65 V): 112 MHz/V at band 15.
-
-### The first comparator did not decide
-- Symptom: AMP_HI = 1 below the target and 0 above.
-- Cause: the detector and reference sit at 0.4..0.6 V, too low for an nfet StrongARM pair.
-- Fix: pfet-input StrongARM with reset-low outputs and a NOR latch.
-
-### A command-bench deck stopped at its last step
-- Symptom: "Timestep too small ... vclk#branch" at the end of a 9.5 ns run.
-- Cause: a clock edge exactly at the stop time.
-- Fix: clock edges at 0.7 + k ns (2 ns period) and a 10 ns run.
+Moved to `docs/design-notes.md`, section 'Oscillator: coil, lc_vco, amp_reader'.

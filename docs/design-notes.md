@@ -1,0 +1,201 @@
+# Design notes: failures met, their causes and fixes
+
+Each design failure met while building katydid-lo, as symptom, cause and fix, by area. The figures name
+the run that showed them; all runs are at tt on the schematic netlists unless a note says otherwise.
+What each area built and measured is in `docs/notes/AREA.md`.
+
+## Loop bench and project tools
+
+### Band codes stepped inside one transient read wrong frequencies
+- Symptom: the first loop-bench band sweep (all 16 codes stepped every 3 ns in one transient, `signoff sim
+  signoff/katydid.toml loop --corner tt`) read band 8 at 4.704 GHz, below band 7 (4.883 GHz), and band 4 only
+  12 MHz above band 3.
+- Cause: a bank switch that opens leaves its drain to the weak off-state pull-up, which takes far longer than
+  3 ns to lift it; until then the open unit still loads the tank.
+- Fix: the bench searches the band as the logic will, MSB first, each band from its own operating point
+  (five short runs instead of one long sweep), and takes the nearer of the last band below the channel and
+  the one above it.
+
+### Waveform files written into the project root
+- Symptom: the loop bench stopped with 'no waveform file .../bands.txt' and a bands.txt appeared in the root.
+- Cause: ngspice writes `wrdata` files relative to its working folder, and signoff starts commands in the root.
+- Fix: tcl/loopdecks.tcl runs ngspice inside the run's own folder.
+
+### Cell netlists without their leaves, kit cells not copied
+- Symptom: the first div2 and pump runs failed with unknown subcircuits.
+- Cause: in the Makefile's pattern rule a '%' inside a second-expansion patsubst is replaced by the stem, so
+  no leaf was a prerequisite; and tcl/kitcells.tcl's regular expression could not cross lines, then, once
+  it could, matched from the first named cell to the last '.ends' of the kit file.
+- Fix: the Makefile names each block's leaves by a foreach; kitcells.tcl copies cells line by line.
+
+## Oscillator: coil, lc_vco, amp_reader
+
+### The core drew 47 uA at a code meant for 1.5 mA
+- Symptom: no oscillation; the amplitude arrays dropped 0.1 V at 50 uA.
+- Cause: the kit's res_high_po subcircuits ignore `m` and `mult` (checked: mult=4 m=4 gives the unit's
+  current), so the binary weights were all one unit.
+- Fix: each bit's resistor is sized by W and L (R = 2200/2^i), the MSB is two resistors in parallel.
+
+### The regular-Vt stack starved at 1.8 V
+- Symptom: 120 uA in the core with the arrays nearly shorted.
+- Cause: pfet_01v8 at L 0.3 conducts 10 uA at Vsg 0.9 V (W 32); the two stacked gate voltages used all of
+  VDD with nothing left for the arrays.
+- Fix: nfet_01v8_lvt and pfet_01v8_lvt (pfet at its least L, 0.35) with W 40 / 64.
+
+### The oscillation died out in the low bands
+- Symptom: the kicked swing decayed at band 8 and below.
+- Cause: bank switches of 4 um (about 180 ohm) gave the switched MIM a Q near 3.
+- Fix: 16 um a unit (Q about 25); the unit MIM made smaller to keep the off-state step.
+
+### The varactor covered 30 MHz instead of about 100 MHz
+- Symptom: 14 MHz over half the window.
+- Cause: a cap_var_lvt with W = 24 gives less capacitance than W = 5 with VM: the model is not linear in W;
+  and the kit writes VM and m both, so VM = 3 is 9 units.
+- Fix: W 5 L 0.18 VM 3 slices, coupling 160 fF.
+
+### Gain peaked at 140 MHz/V in the top band
+- Symptom: kvco_max_mhz_per_v = 140.3 (vco bench, tt) with the slices staggered 0.35 V.
+- Cause: the C-V slopes of neighbouring slices overlapped near the window centre.
+- Fix: stagger 0.45 V (ladder 0.75 / 1.20 / 1.65 V): 112 MHz/V at band 15.
+
+### The first comparator did not decide
+- Symptom: AMP_HI = 1 below the target and 0 above.
+- Cause: the detector and reference sit at 0.4..0.6 V, too low for an nfet StrongARM pair.
+- Fix: pfet-input StrongARM with reset-low outputs and a NOR latch.
+
+### A command-bench deck stopped at its last step
+- Symptom: "Timestep too small ... vclk#branch" at the end of a 9.5 ns run.
+- Cause: a clock edge exactly at the stop time.
+- Fix: clock edges at 0.7 + k ns (2 ns period) and a 10 ns run.
+
+## Dividers: div2, lo_buf, mmd
+
+### div2 would not divide: nf = 2 devices
+Symptom: tail and pair currents a fraction of the hand estimate; VB and VCK settled, outputs idle.
+Cause: with this kit's model wrappers, `nf = 2` on a W = 3..6 um device selected a bin with Vth
+0.66..0.70 V and a tenth of the current of the same width at `nf = 1` (nfet_01v8 W = 6, Vgs = Vds
+= 0.9 V: 35 uA at nf = 2, 297 uA at nf = 1). Fix: nf = 1 devices, width by `mult`.
+
+### div2 decayed to its symmetric state
+Symptom: with .ic on both latches, the differential outputs shrank by about 3x each half input
+period and settled at IP = IN, QP = QN.
+Cause: 500 ohm loads with body-affected lvt pairs (sources near 0.85 V) left the hold pair's loop
+gain near 1. Fix: 800 ohm loads (0.5 V a side), VCK raised to ~1.06 V so the tail keeps 0.3..0.4 V.
+
+### xschem exit code 10 with no message
+Symptom: `make build/xschem/mmd/mmd_cell.spice` failed (xschem rc 10) while the netlist was written.
+Cause: the output pins FO and MO were not on any device net (the inverters drove nets named Q1, M).
+Fix: the inverter outputs are the nets FO and MO themselves.
+
+### Cell netlists without their leaves
+Symptom: `unknown subckt: div2_acin` in the first bench run; `build/cells/div2.sp` held only the
+SPICE level.
+Cause: in the Makefile's pattern rule `build/cells/%.sp`, the `%` inside the secondary-expansion
+`patsubst xschem/%.sch,...` is replaced by the stem first, so the leaf list comes out empty.
+Fix: `mk/dividers.mk` adds the leaves of div2, lo_buf and mmd as explicit prerequisites (the
+Makefile's own rule is the lead's to mend for the other cells).
+
+### lo_buf converter without gain
+Symptom: LO_IP never crossed 10/90 % (measures found nothing); the converter's first node swung
+0.55..1.18 V and its second 0.13..1.21 V.
+Cause: a 0.42/0.84 svt inverter self-biased at ~0.88 V leaves the pfet near threshold: gain about
+1.5 at 2.48 GHz. Fix: lvt nfet 0.6 and pfet 2.5 um in both converter inverters (full swing).
+
+### lo_buf duty 56 %, then no LO at ss
+Symptom: LO_IP high 55.9 % of the period at tt. A driver first stage of p/n 4 (3/12) gave 50.35 %
+at tt, but at ss (1.71 V, 85 C) LO_IP then stayed between 0.84 and 1.74 V.
+Cause: the two-inverter converter's output fell short of the rails, so the duty and the swing
+hung on where the driver's first stage switched against that output's centre, which moves with
+the corner. Fix: a third converter stage of the same n/p ratio as the self-biased one (so every
+stage switches at the bias level at each corner) and a plain 2.5 ratio in the driver: 50.9 % at
+tt, 51.2 % at ss, rail to rail. The converter now inverts, so each LO output takes the opposite
+CML output. Cost: 0.8 mW (9.44 mW at tt).
+
+### mmd P register could lose P in a long reset
+Cause (found by reading the first version, not by a failing run): the register clock was
+M3 + NOT(RSTN), high through the whole reset, leaving a TSPC precharged node floating for the
+0.5 us band-search settle; a corrupted cycle 1 would shift the 256-edge race count by up to 15 CK
+periods. Fix: CKP = M3 + NOT(RSTN).CK, so the register reloads at every CK rise in reset.
+
+## PFD, pump, filter, bias
+
+### Leaf netlists missing from the cell netlist
+Symptom: `unknown subckt loop_filter_rc`. Cause: the Makefile's pattern rule substitutes `%` in
+`$$(patsubst xschem/%.sch,...)` with the stem before the second expansion, so no leaf is a prerequisite.
+Fix: mk/pump.mk lists each block's leaves as explicit prerequisites (as mk/vco.mk does).
+
+### Kit cells not copied into build/cells/pfd.sp
+Symptom: `kitcells: sky130_fd_sc_hd__dfrtp_1 is not in .../sky130_fd_sc_hd.spice`. Cause: in
+tcl/kitcells.tcl the pattern `(?n)^\.subckt\s+NAME\s.*?^\.ends` runs with `(?n)`, under which `.` does not
+match a newline, so no multi-line subcircuit matches. Fix: mk/pump.mk builds build/cells/pfd.sp with its own
+recipe that copies the named cells with awk; tcl/kitcells.tcl still needs the pattern mended for others.
+
+### Window comparator stuck, nfet cascode shorted
+Symptom: TUNE_HI high and TUNE_LO low at every CPOUT; NCAS equal to NB. Cause: ngspice names are
+case-insensitive: the comparator tails `tl`/`th` were the divider taps `TL`/`TH`, and the inner node `nb`
+of the bias leaf was `NB`. Fix: distinct inner names (`l_tail`, `h_tail`, `n_b`, ...).
+
+### DN 7 % above UP
+Symptom: I_dn 105.4 uA against I_up 98.1 uA at 0.9 V. Cause: the nfet reference's self-biased cascode
+resistor (28.8 kohm, NCAS = NB + 0.41 V) left the reference cascode in triode and its source at 83 mV, while
+the pump's DN sources sat at a larger VDS. Fix: 16 kohm (NCAS = NB + 0.23 V): 0.66 % worst over the window.
+
+### Pump bench 9.6 min
+Symptom: the first cpump bench (13 pump copies, 141-point sweep) took 9.6 min. Cause: subcircuit expansion of
+13 copies alone took 39 s, and every sweep point solved all of them. Fix: 5 copies, ICP by `alter`, 61-point
+sweeps, codes 1..6 as operating points: 2.0 min.
+
+## Logic: the MASH
+
+### Mean of y over 2^16 cycles misses 1e-5
+- Symptom: first bench run, 2^16 cycles: frac 0.80 gave mean error 1.8e-5, full scale 1.6e-5.
+- Cause: over K cycles, sum(y) - K frac/2^20 = c2(K) - acc1(K-1)/2^20 + (dither count)/2^20, anywhere in
+  (-1, 1 + K/2^21]: a window mean is exact only to about 1/K, 1.5e-5 at K = 2^16. The first window also
+  skipped the first y that carries frac (latency taken as 2 cycles, it is 1).
+- Fix: window from the second edge after reset (the first y that carries frac). The issue's own case,
+  the mean over the first 2^16 cycles of that window, then holds 1e-5 for all eight fracs (largest
+  8.6e-6 at frac 434343, `make -s rtl-tests`); it stays in the bench and gates. A 2^17-cycle mean is
+  checked as well (largest 4.8e-6).
+
+### Co-simulated sequence differed from the RTL's
+- Symptom: `make cosim-check` first run: same sum over 300 cycles, but the order differed
+  (RTL 0 2 0 2 0, co-simulation 0 0 2 2 0).
+- Cause: the adc_bridge outputs X while its input is between in_low and in_high; Verilog takes both
+  0 -> x and x -> 1 as rising edges, so every clock edge clocked the modulator twice (Icarus displays at
+  2026 ps and 2036 ps for the 2 ns edge).
+- Fix: the wrapper takes an input as 1 only when it is a clean 1 (`=== 1'b1`); the sequence then equals
+  the RTL bench's over all 300 cycles.
+
+### A check deck passed with a failed measure
+- Symptom: the delay measure on `v(clk)` failed (the vector was not in the linearized plot), and the deck
+  still printed its pass line: an `if` on a missing vector is false.
+- Cause: `linearize` kept only p3..p0; a failed meas makes no vector.
+- Fix: `v(clk)` linearized too, and tclk, tp1 set before the measures so that a failed one gives a
+  negative delay, which fails the deck (checked: `rise=999` ends the deck with exit 1).
+
+## Behavioural loop model
+
+- **Edge offsets read as exact multiples of 80 ps.** `meas` in a control section stores its result rounded
+  to 7 significant digits: absolute edge times near 16 us came back on a 10 ps grid. Fix: each offset is one
+  `meas ... trig v(refa) ... targ v(fdiva)` (the difference itself, full precision).
+- **Extra `name = value` lines.** Every `meas` prints its result in that form, and the deck's title
+  "(N = 24.80)" was echoed as "Circuit: ... (n = 24.80)". Fix: each `meas` is redirected (`> /dev/null`) and
+  only the figures are printed with `print`; the title says "N 24.80".
+- **d_osc warned "frequency 0 is not positive" at DC.** On the first DC pass V(fi) is 0. Fix: the control
+  table is 1 Hz at 0 V, 1 MHz at 1 mV, 10 GHz at 10 V (the exact 1 GHz/V line above 1 mV).
+- **9 s for 2 us of loop.** `tran 10p` makes 10 ps the maximum step (ngspice takes TMAX = TSTEP). The
+  edges do not need it (d_osc places them from its phase; the events set the timepoints), so the deck uses
+  `.tran 1n tstop 0 0.5n`: 16 us in 2.3 s of user CPU, VTUNE within 50 uV of the 0.05 ns-step run at 2 us.
+- **`limit()` in the pump's B source.** The first compliance clamp used `limit(x, 0, 1)`; the pump then
+  pushed VTUNE to 2.25 V with the example values (not locked). ngspice's B source has no `limit`; the clamp
+  is `min(max(x, 0), 1)`.
+- **Copies of the template in build/model/ found no .osdi.** `pre_osdi` resolves a relative path from the
+  netlist's folder. Fix: the make rules that copy the deck (step and plot runs) rewrite the path.
+- **MASH reset left to a race.** The first divider model released the MASH's rst_n on `negedge fdiv`,
+  and fdiv's own x -> 0 at time 0 is such an edge, racing the initial block. Fix: rst_n is released by the
+  counter on the 12th I edge, half an FDIV cycle before the MASH's first clock (the figures above are
+  from that version).
+- **Stand-in MASH.** `rtl/mash2.sv` was not in the tree at the start; a stand-in with the same interface
+  (no dither) ran the first locks (mean N measured 24.800002 over 10^5 cycles in Icarus). `rtl/mash2.sv`
+  was committed during the work and mk/model.mk uses it; the stand-in is not kept.
+
