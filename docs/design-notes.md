@@ -4,6 +4,32 @@ Each design failure met while building katydid-lo, as symptom, cause and fix, by
 the run that showed them; all runs are at tt on the schematic netlists unless a note says otherwise.
 What each area built and measured is in `docs/notes/AREA.md`.
 
+## Loop design from the measured gain (review finding F5)
+
+The filter is sized for the highest VCO gain measured, not for a planned one. The gains come from the
+`vco` bench at tt (`signoff sim signoff/katydid.toml vco --corner tt`, schematic netlists; every band at its
+calibrated code, VTUNE over the window 0.4..1.4 V): 82.0 to 120.6 MHz/V at the VCO, so 41.0 to 60.3 MHz/V
+at I, which is what the divider sees. The pump current is the `cpump` bench's code-0 value, 98.1 uA
+(`signoff sim signoff/katydid.toml cpump --corner tt`). The filter is the architecture's (R2 18 kohm,
+C2 60 pF, C1 3 pF, R3 5 kohm, C3 1.5 pF), as drawn in `loop_filter` (zero 147 kHz, poles 3.1 and 21 MHz).
+Computed by `model/filter_design.py` (phase-domain open loop, NumPy):
+
+    python3 model/filter_design.py --icp 98.1e-6 --kvco 60.3e6 41.0e6 --n 24.03
+    python3 model/filter_design.py --icp 98.1e-6 --kvco 60.3e6 41.0e6 --n 24.8
+
+| gain at I | N | crossover | phase margin | closed-loop -3 dB | peaking |
+|---|---|---|---|---|---|
+| 60.3 MHz/V (highest) | 24.03 | 0.642 MHz | 58.5 deg | 1.042 MHz | 1.58 dB |
+| 41.0 MHz/V (lowest) | 24.03 | 0.457 MHz | 58.7 deg | 0.716 MHz | 1.97 dB |
+| 60.3 MHz/V (highest) | 24.80 | 0.625 MHz | 58.7 deg | 1.010 MHz | 1.60 dB |
+| 41.0 MHz/V (lowest) | 24.80 | 0.445 MHz | 58.6 deg | 0.695 MHz | 2.01 dB |
+
+The highest gain stays at the plan's 60 MHz/V, so the plan's filter is kept: phase margin about 58.5 deg at
+both ends of the gain spread. The loop bench's own fit on channel 26's band (transistors, loaded by the
+dividers, at the band's estimated calibrated code) prints its gain at the lock point in its log. Only tt is
+measured; the gain at ss_hot and ff_cold, and the pump current at codes 1..7 (which the per-band ICP table
+will use to hold Icp times gain within 25 %), are open with the corner work.
+
 ## Loop bench and project tools
 
 ### Band codes stepped inside one transient read wrong frequencies
