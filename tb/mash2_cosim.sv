@@ -17,10 +17,16 @@ module mash2_cosim #(parameter int FRAC = 0) (
     output logic [3:0] P
 );
     logic signed [2:0] y;
-    logic              clk, rst_n;
+    logic              clk;
+    logic              rst_n = 1'b1;
 
-    assign clk   = (CK_RN[1] === 1'b1);
-    assign rst_n = (CK_RN[0] === 1'b1);   // X on rst_n resets, as a low would
+    assign clk = (CK_RN[1] === 1'b1);
+    // X on rst_n resets, as a low would. rst_n starts high and takes the input 1 ps in, so a reset
+    // input that is low from time zero still makes the negative edge that the asynchronous reset
+    // acts on (as the power-up reset does in silicon); otherwise, with no clock edge during reset,
+    // the modulator's state stays X.
+    initial #1 rst_n = (CK_RN[0] === 1'b1);
+    always @(CK_RN[0]) rst_n = (CK_RN[0] === 1'b1);
 
     mash2 u_mash2 (.clk(clk), .rst_n(rst_n), .frac(FRAC[19:0]), .y(y));
 
