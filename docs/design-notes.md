@@ -42,6 +42,15 @@ will use to hold Icp times gain within 25 %), are open with the corner work.
   (five short runs instead of one long sweep), and takes the nearer of the last band below the channel and
   the one above it.
 
+### The divider ran at modulus 16 in the transistor loop
+- Symptom: the first whole transistor loop run (`signoff sim signoff/katydid.toml loop --corner tt`) printed
+  pfd_error_ns 3.04: FDIV every 6.43 ns, 16 CK periods, and DIV - REF swinging by 3.5 ns a cycle.
+- Cause: P3..P0 from the MASH stayed at 0 V. In that deck the divider's reset is low from time zero and no FDIV
+  edge comes while it is low, so the co-simulated modulator's asynchronous reset never saw a negative edge and
+  its state stayed X. The MASH's own check deck had a clock edge during reset and did not show it.
+- Fix: the co-simulation wrapper (tb/mash2_cosim.sv) starts its rst_n high and takes the input 1 ps in, so a
+  reset held from time zero acts as the power-up reset does; `make cosim-check` still equals the RTL bench.
+
 ### Waveform files written into the project root
 - Symptom: the loop bench stopped with 'no waveform file .../bands.txt' and a bands.txt appeared in the root.
 - Cause: ngspice writes `wrdata` files relative to its working folder, and signoff starts commands in the root.
