@@ -5,6 +5,7 @@ namespace eval loopdecks {
     variable amp_start 40   ;# AMP_START register: the band search runs at it
     variable amp_target 1.2 ;# Vpp the amplitude calibration aims at (TGT code of 1.2 Vpp)
     variable icp_code  0    ;# pump current code (0 = 100 uA)
+    variable nalign    4    ;# the divider edge after release on which the locked run aligns REF
     variable tseg      3e-9 ;# time a band or VTUNE step is held in the sweeps
     variable tmeas     2e-9 ;# last part of each step over which f is measured (about ten cycles)
     variable tstart    8e-9 ;# oscillator start-up before the first step
@@ -182,8 +183,18 @@ proc loopdecks::transistor_loop {cfg band amp settled} {
     global ch tref
     variable icp_code
     set vdd  [dict get $cfg vdd]
+    variable nalign
     set trel 12e-9
-    set tstop [expr {$trel + 12 * $tref + 3e-9}]
+    # release, the divider's latency (about 15 CK), nalign - 1 cycles to the aligned edge, ten cycles
+    set tstop [expr {$trel + ($nalign + 10) * $tref + 3e-9}]
+    # FLAG: a shift register of nalign flip-flops clocked by FDIV, so it rises at the nalign-th edge
+    set chain {}
+    set prev hi_d
+    for {set k 1} {$k <= $nalign} {incr k} {
+        set q [expr {$k == $nalign ? "flag_d" : "fl$k"}]
+        lappend chain "aflag$k $prev fdiv_d lo_d lo_d $q nfl$k dff_flag"
+        set prev $q
+    }
     set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp] \
                           [code_sources icp 3 $icp_code]] \n]
     set ic [format ".ic v(outp)=%.4f v(outn)=%.4f v(vtune)=%.5f v(cpout)=%.5f" \
@@ -191,7 +202,8 @@ proc loopdecks::transistor_loop {cfg band amp settled} {
                 [dict get $settled vtune] [dict get $settled cpout]]
     set deck [string map [list @COMMON@ [common $cfg $codes] @TREL@ [format %.4e $trel] \
                   @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @MASH@ [mash_lines $cfg $ch(frac)] \
-                  @IC@ $ic @TSTOP@ [format %.4e $tstop] @WAVE@ closed.txt] [template closed.sp]]
+                  @IC@ $ic @TSTOP@ [format %.4e $tstop] @WAVE@ closed.txt @NALIGN@ $nalign \
+                  @FLAGCHAIN@ [join $chain \n]] [template closed.sp]]
     run $cfg closed $deck
     set d [meas::read_wrdata [file join [dict get $cfg dir] closed.txt]]
     set t [dict get $d time]
@@ -200,8 +212,9 @@ proc loopdecks::transistor_loop {cfg band amp settled} {
     set div [meas::crossings_in $t [dict get $d v(fdiv)] $half rise $trel [lindex $t end]]
     if {[llength $ref] < 11} { error "only [llength $ref] REF edges after the start; ten cycles are needed" }
     set t0 [lindex $ref 0]
-    set first [lindex $div 0]
-    if {abs($first - $t0) > 50e-12} { error "REF did not start on the first divider edge ([format %.3g [expr {$t0 - $first}]] s apart)" }
+    if {[llength $div] < $nalign} { error "only [llength $div] divider edges after release" }
+    set first [lindex $div [expr {$nalign - 1}]]
+    if {abs($first - $t0) > 50e-12} { error "REF did not start on divider edge $nalign ([format %.3g [expr {$t0 - $first}]] s apart)" }
     set cycles [lrange $ref 1 10]
     set offs [meas::edge_offsets $cycles $div $tref]
     set k 1

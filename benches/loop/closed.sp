@@ -8,16 +8,17 @@ vvthold vthold 0 0
 vrstn rstn 0 pwl(0 0 @TREL@ 0 @TRELR@ {vdd})
 @MASH@
 * Start in lock. The loop is at its settled state (VTUNE and the filter from the model); what is
-* left is the reference's phase. It is taken from the divider: the first FDIV edge after release
-* sets FLAG, which enables the pump and starts REF there, so REF and FDIV begin aligned and the
-* ten cycles that follow are the loop's own.
+* left is the reference's phase. It is taken from the divider: the @NALIGN@th FDIV edge after release
+* (by then the modulus word is the MASH's steady sequence, past the reset value and the modulator's
+* one-cycle latency) sets FLAG, which enables the pump and starts REF there, so REF and FDIV begin
+* aligned and the ten cycles that follow are the loop's own.
 aflagin [fdiv] [fdiv_d] adc_fdiv
 .model adc_fdiv adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
 aflaghi hi_d pull1
 .model pull1 d_pullup(load=0)
 aflaglo lo_d pull0
 .model pull0 d_pulldown(load=0)
-aflag hi_d fdiv_d lo_d lo_d flag_d nflag_d dff_flag
+@FLAGCHAIN@
 .model dff_flag d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
 aflagout [flag_d] [flag] dac_flag
 .model dac_flag dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)
