@@ -42,6 +42,17 @@ will use to hold Icp times gain within 25 %), are open with the corner work.
   (five short runs instead of one long sweep), and takes the nearer of the last band below the channel and
   the one above it.
 
+### DIV ran up to 1.16 ns early in the first ten cycles after release
+- Symptom: with the MASH driving the divider, the transistor loop (`signoff sim signoff/katydid.toml loop
+  --corner tt`) printed pfd_error_ns 1.159: DIV - REF went -0.35, -0.70, -1.04 ... ns, bounded but all early,
+  and the ten moduli averaged 24.6, not 24.8.
+- Cause: REF was aligned on the first divider edge after release. The next two cycles run at modulus 24 (the
+  word held in reset, then the modulator's one-cycle latency), so the first ten cycles lack two I periods of
+  the steady sequence; a checking run of the dividers with the MASH (ideal 4.96 GHz input) showed the divider
+  itself following P one cycle late, as designed.
+- Fix: the locked run aligns REF on the fourth divider edge after release, when the modulus word is already
+  the MASH's steady sequence; the ten measured cycles follow that edge.
+
 ### The divider ran at modulus 16 in the transistor loop
 - Symptom: the first whole transistor loop run (`signoff sim signoff/katydid.toml loop --corner tt`) printed
   pfd_error_ns 3.04: FDIV every 6.43 ns, 16 CK periods, and DIV - REF swinging by 3.5 ns a cycle.
