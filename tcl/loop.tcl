@@ -47,10 +47,25 @@ proc main {mode} {
     lassign [loopdecks::band_search $cfg $ch(fvco)] band fband vband
     set amp   [loopdecks::amp_estimate $vband]
     puts "band $band chosen; amplitude code $amp for [set loopdecks::amp_target] Vpp"
-    set tune  [loopdecks::tuning $cfg $band $amp]
-    set fit   [loopdecks::fit_vco $tune]
-    set vlock [meas::polysolve [dict get $fit coef] [expr {$ch(fvco) / 1e9}] \
-                   [expr {[lindex $window 0] - 0.9}] [expr {[lindex $window 1] - 0.9}]]
+    # Verify after calibration, as the sequencer does: the amplitude code moves f (its push), so if the
+    # channel now lies outside the band's window, step the band toward it and calibrate again.
+    set lo [expr {[lindex $window 0] - 0.9}]
+    set hi [expr {[lindex $window 1] - 0.9}]
+    set target [expr {$ch(fvco) / 1e9}]
+    for {set step 0} {1} {incr step} {
+        set tune [loopdecks::tuning $cfg $band $amp]
+        set fit  [loopdecks::fit_vco $tune]
+        set flo  [meas::polyval [dict get $fit coef] $lo]
+        set fhi  [meas::polyval [dict get $fit coef] $hi]
+        if {$target >= $flo && $target <= $fhi} break
+        if {$step >= 2} { error "band $band covers [format %.4f $flo]..[format %.4f $fhi] GHz, not $target GHz, after $step steps" }
+        set band [expr {$target < $flo ? $band - 1 : $band + 1}]
+        if {$band < 0 || $band > 15} { error "no band reaches $target GHz inside the window" }
+        set vband [lindex [loopdecks::band_at $cfg $band] 1]
+        set amp [loopdecks::amp_estimate $vband]
+        puts "verify: the channel is outside the window after calibration; band $band, amplitude code $amp"
+    }
+    set vlock [meas::polysolve [dict get $fit coef] $target $lo $hi]
     set vlock [expr {$vlock + 0.9}]
     lassign [dict get $fit coef] c0 c1 c2 c3
     set x [expr {$vlock - 0.9}]
