@@ -21,7 +21,35 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/katydid.toml` in a clean clone (`.ci/run`, 2026-12-21), on the
+schematic netlists (no block is drawn yet, so nothing here is extracted), except where a row names
+another run. "met" means met at every corner the row asks for; everything else is on `signoff/pending`.
+
+| row | limit | figure (corner) | run | status |
+|---|---|---|---|---|
+| lock_ch26_tt | <= 1.0 ns | 0.573 ns (tt) | loop bench, tt, schematic | met |
+| lock_ch26 | <= 1.0 ns | 0.573 (tt), 0.560 (ss_hot), FFCOLD (ff_cold) | loop bench, every corner, schematic | LOCKSTATUS |
+| model_phase_step | <= 20 % | none: the stepped run is not built | loop bench | pending |
+| bands_low | <= 4.78 GHz | 4.574 (tt), 4.359 (ss_hot), 4.838 (ff_cold) | vco bench, every corner, schematic | pending (ff_cold) |
+| bands_high | >= 4.98 GHz | 5.279 (tt), 5.053 (ss_hot), 5.531 (ff_cold) | vco bench, every corner, schematic | met |
+| band_overlap | >= 0.3334 | least 0.594 (tt), 0.460 (ss_hot), 0.647 (ff_cold) | vco bench, every corner, schematic | met |
+| swing_calibrated | 1.0..1.4 Vpp | 0.255..1.451, 22 of 91 outside (worst ss_hot) | vco bench, every corner, schematic | pending |
+| div2_toggles_1vpp | 1.999..2.001 | 1.99998..2.00000 at 4.78 and 4.98 GHz, every corner | div2 bench, schematic | met |
+| iq_error_mismatch | <= 2.0 deg | none: iq bench and drawn divider not built | iq bench | pending |
+| iq_error_corners | <= 2.0 deg | none: iq bench and drawn divider not built | iq bench | pending |
+| monitor_accuracy | <= 1.5 deg | none: I/Q monitor not built | monitor bench | pending |
+| selftest_late_5deg, selftest_early_5deg, selftest_flags_5deg, selftest_quiet_1deg, selftest_garbled | as the limits | none: I/Q monitor not built | selftest bench | pending |
+| ref_spur | <= -40 dBc | none: spur bench not built | spur bench | pending |
+| lock_time | <= 100 us | none: model bench not built | model bench | pending |
+| amp_error_flag | = 1 | none: model bench not built | model bench | pending |
+| jitter | <= 3.0 ps | none: noise budget not built | model bench | pending |
+| power_locked | <= 22 mW | 16.04 mW (tt) | loop bench, tt, schematic | met |
+| power_locked_corners (stretch) | <= 22 mW | 16.04 (tt), 13.71 (ss_hot), PWRFF (ff_cold) | loop bench, schematic | stretch, not gating |
+| logic_tests | 0 failures | 0 (the MASH bench; the rest of the logic is not written) | rtl bench | met |
+| logic_setup_slack, logic_hold_slack, logic_drc | >= 0 ns, >= 0 ns, 0 | none: the logic's flow is not built | flow bench | pending |
+| logic_power (stretch) | <= 22 mW | none: flow not built | flow bench | stretch, not gating |
+| goal power_total_mw | <= 22 mW | none: needs logic_power | goals | pending |
+
 
 ## Sign-off
 

@@ -25,4 +25,21 @@ netlists.
 Measured with `signoff sim signoff/katydid.toml BENCH --corner tt` on this machine, one ngspice thread a run,
 so wall time equals core time.
 
-BENCH_TIMES
+| bench | time at tt | run |
+|---|---|---|
+| loop | 10.6 min alone; 13.1 min beside a whole CI run (band search 4 x 30..40 s, tuning 64 s, dividers 31 s, model settle 5 s, transistor loop 460..506 s) | `signoff sim signoff/katydid.toml loop --corner tt` |
+| vco | 7.7 min | `signoff sim signoff/katydid.toml vco --corner tt` |
+| amp | 43 s | `signoff sim signoff/katydid.toml amp --corner tt` |
+| mmd | about 2.5 min | `signoff sim signoff/katydid.toml mmd --corner tt` |
+| cpump | 2.0 min | `signoff sim signoff/katydid.toml cpump --corner tt` |
+| pfd | 1.7 min | `signoff sim signoff/katydid.toml pfd --corner tt` |
+| lobuf | 2.8 s | `signoff sim signoff/katydid.toml lobuf --corner tt` |
+| div2 | 1.9 s (both fin) | `signoff sim signoff/katydid.toml div2 --corner tt` |
+| coil, filter, bias | 1.3, 1.2, 1.3 s | `signoff sim signoff/katydid.toml BENCH --corner tt` |
+| rtl | about 20 s | `make -s rtl-tests` |
+
+The whole `.ci/run` in a clean clone took 13.3 min of wall time and 53 core-minutes (`time bash .ci/run`,
+2026-12-21), of which `signoff run` took 13.0 min: it runs the loop and vco benches at three corners and the
+div2 bench at three corners and two frequencies side by side. Only benches that a row names run in
+`signoff run`; the other block benches run with `signoff sim`.
+
