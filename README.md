@@ -75,3 +75,12 @@ block decks and the loop decks (`benches/loop/`) · `tcl/` the loop bench and it
 tcltest tests · `signoff/` configuration, locked limits copy, pending list · `docs/` notes, review
 table, plots. Blocks and ports: `docs/blocks.md`. Design failures: `docs/design-notes.md`. Review
 findings and their coverage: `docs/review.md`.
+
+## Plots
+
+- `docs/plots/loop_tt_lock.png`: the transistor loop at tt, channel 26 transmit, from the settled model state:
+  REF and FDIV, DIV - REF in each of the ten cycles, VTUNE (schematic; from the `loop` bench's run in the
+  clean-clone CI run of 2026-12-21; made by `docs/plots/plot_loop.py`).
+- `docs/plots/model_lock.png`, `docs/plots/model_step.png`: the behavioural loop settling at channel 26 and its
+  response to a 1 ns reference step, at the model's example values (model; made by `model/plot_model.py`,
+  see `docs/notes/model.md`).
