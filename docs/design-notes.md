@@ -42,6 +42,15 @@ will use to hold Icp times gain within 25 %), are open with the corner work.
   (five short runs instead of one long sweep), and takes the nearer of the last band below the channel and
   the one above it.
 
+### At ff_cold the calibrated code pushed channel 26 out of the chosen band's window
+- Symptom: in the first whole run (`signoff run`, clean clone) the loop bench at ff_cold stopped with
+  "4.96 is not reached": band 4 read 4.961 GHz at VTUNE 0.9 V and AMP_START (code 40, 2.22 Vpp), but at the
+  calibrated code 22 it covered only 4.980..5.046 GHz.
+- Cause: the amplitude push. At ff_cold the swing at AMP_START is far above target, so the step down to the
+  calibrated code moves f by about 47 MHz, more than a band step (the plan's finding F4 and issue 4's case 3).
+- Fix: the bench verifies after calibration as the sequencer will: if the channel lies outside the band's
+  window, it steps the band toward it and calibrates again (ff_cold: band 3, VTUNE 0.657 V).
+
 ### DIV ran up to 1.16 ns early in the first ten cycles after release
 - Symptom: with the MASH driving the divider, the transistor loop (`signoff sim signoff/katydid.toml loop
   --corner tt`) printed pfd_error_ns 1.159: DIV - REF went -0.35, -0.70, -1.04 ... ns, bounded but all early,
