@@ -21,14 +21,15 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
 
 ## Results
 
-Figures from `signoff run signoff/katydid.toml` in a clean clone (`.ci/run`, 2026-12-21), on the
-schematic netlists (no block is drawn yet, so nothing here is extracted), except where a row names
+Figures from `signoff run signoff/katydid.toml` in a clean clone (`.ci/run`, 2026-12-21; the loop at ff_cold
+and the div2 row from `signoff sim signoff/katydid.toml loop --corner ff_cold` and a `signoff run` of the same
+sources after the band-verify step and the cells' schematic key were added), on the schematic netlists (no block is drawn yet, so nothing here is extracted), except where a row names
 another run. "met" means met at every corner the row asks for; everything else is on `signoff/pending`.
 
 | row | limit | figure (corner) | run | status |
 |---|---|---|---|---|
 | lock_ch26_tt | <= 1.0 ns | 0.573 ns (tt) | loop bench, tt, schematic | met |
-| lock_ch26 | <= 1.0 ns | 0.573 (tt), 0.560 (ss_hot), FFCOLD (ff_cold) | loop bench, every corner, schematic | LOCKSTATUS |
+| lock_ch26 | <= 1.0 ns | 0.573 (tt), 0.560 (ss_hot), 0.616 (ff_cold) | loop bench, every corner, schematic | met |
 | model_phase_step | <= 20 % | none: the stepped run is not built | loop bench | pending |
 | bands_low | <= 4.78 GHz | 4.574 (tt), 4.359 (ss_hot), 4.838 (ff_cold) | vco bench, every corner, schematic | pending (ff_cold) |
 | bands_high | >= 4.98 GHz | 5.279 (tt), 5.053 (ss_hot), 5.531 (ff_cold) | vco bench, every corner, schematic | met |
@@ -44,7 +45,7 @@ another run. "met" means met at every corner the row asks for; everything else i
 | amp_error_flag | = 1 | none: model bench not built | model bench | pending |
 | jitter | <= 3.0 ps | none: noise budget not built | model bench | pending |
 | power_locked | <= 22 mW | 16.04 mW (tt) | loop bench, tt, schematic | met |
-| power_locked_corners (stretch) | <= 22 mW | 16.04 (tt), 13.71 (ss_hot), PWRFF (ff_cold) | loop bench, schematic | stretch, not gating |
+| power_locked_corners (stretch) | <= 22 mW | 16.04 (tt), 13.71 (ss_hot), 18.85 (ff_cold) | loop bench, schematic | stretch, not gating |
 | logic_tests | 0 failures | 0 (the MASH bench; the rest of the logic is not written) | rtl bench | met |
 | logic_setup_slack, logic_hold_slack, logic_drc | >= 0 ns, >= 0 ns, 0 | none: the logic's flow is not built | flow bench | pending |
 | logic_power (stretch) | <= 22 mW | none: flow not built | flow bench | stretch, not gating |

@@ -27,7 +27,7 @@ so wall time equals core time.
 
 | bench | time at tt | run |
 |---|---|---|
-| loop | 10.6 min alone; 13.1 min beside a whole CI run (band search 4 x 30..40 s, tuning 64 s, dividers 31 s, model settle 5 s, transistor loop 460..506 s) | `signoff sim signoff/katydid.toml loop --corner tt` |
+| loop | 10.6 min alone; 13.1 min beside a whole CI run; 17.5 min at ff_cold, where the verify step adds a band and a tuning run (band search 4 x 30..40 s, tuning 64 s, dividers 31 s, model settle 5 s, transistor loop 460..506 s) | `signoff sim signoff/katydid.toml loop --corner tt` |
 | vco | 7.7 min | `signoff sim signoff/katydid.toml vco --corner tt` |
 | amp | 43 s | `signoff sim signoff/katydid.toml amp --corner tt` |
 | mmd | about 2.5 min | `signoff sim signoff/katydid.toml mmd --corner tt` |
