@@ -21,9 +21,8 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
 
 ## Results
 
-Figures from `signoff run signoff/katydid.toml` in a clean clone (`.ci/run`, 2026-12-21; the loop at ff_cold
-and the div2 row from `signoff sim signoff/katydid.toml loop --corner ff_cold` and a `signoff run` of the same
-sources after the band-verify step and the cells' schematic key were added), on the schematic netlists (no block is drawn yet, so nothing here is extracted), except where a row names
+Figures from `signoff run signoff/katydid.toml` as `.ci/run` runs it in a clean clone of this commit
+(2026-12-21), on the schematic netlists (no block is drawn yet, so nothing here is extracted), except where a row names
 another run. "met" means met at every corner the row asks for; everything else is on `signoff/pending`.
 
 | row | limit | figure (corner) | run | status |
