@@ -34,7 +34,7 @@ another run. "met" means met at every corner the row asks for; everything else i
 | bands_high | >= 4.98 GHz | 5.279 (tt), 5.053 (ss_hot), 5.531 (ff_cold) | vco bench, every corner, schematic | met |
 | band_overlap | >= 0.3334 | least 0.594 (tt), 0.460 (ss_hot), 0.647 (ff_cold) | vco bench, every corner, schematic | met |
 | swing_calibrated | 1.0..1.4 Vpp | 0.255..1.451, 22 of 91 outside (worst ss_hot) | vco bench, every corner, schematic | pending |
-| div2_toggles_1vpp | 1.999..2.001 | 1.99998..2.00000 at 4.78 and 4.98 GHz, every corner | div2 bench, schematic | met |
+| div2_toggles_1vpp | 1.999..2.001 | 1.99998..1.99999 at 4.78 and 4.98 GHz, every corner | div2 bench, schematic | met |
 | iq_error_mismatch | <= 2.0 deg | none: iq bench and drawn divider not built | iq bench | pending |
 | iq_error_corners | <= 2.0 deg | none: iq bench and drawn divider not built | iq bench | pending |
 | monitor_accuracy | <= 1.5 deg | none: I/Q monitor not built | monitor bench | pending |

@@ -38,8 +38,8 @@ so wall time equals core time.
 | coil, filter, bias | 1.3, 1.2, 1.3 s | `signoff sim signoff/katydid.toml BENCH --corner tt` |
 | rtl | about 20 s | `make -s rtl-tests` |
 
-The whole `.ci/run` in a clean clone took CI_WALL (`time bash .ci/run`, 2026-12-21), of which `signoff run`
-took CI_SIGNOFF: it runs the loop and vco benches at three corners and the
+The whole `.ci/run` in a clean clone took 17.7 min of wall time and 69 core-minutes (`time bash .ci/run` with an empty HOME,
+2026-12-21), of which `signoff run` took 17.3 min (its spec check: 1040 s): it runs the loop and vco benches at three corners and the
 div2 bench at three corners and two frequencies side by side. Only benches that a row names run in
 `signoff run`; the other block benches run with `signoff sim`.
 
