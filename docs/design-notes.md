@@ -81,7 +81,9 @@ will use to hold Icp times gain within 25 %), are open with the corner work.
 - Cause: in the Makefile's pattern rule a '%' inside a second-expansion patsubst is replaced by the stem, so
   no leaf was a prerequisite; and tcl/kitcells.tcl's regular expression could not cross lines, then, once
   it could, matched from the first named cell to the last '.ends' of the kit file.
-- Fix: the Makefile names each block's leaves by a foreach; kitcells.tcl copies cells line by line.
+- Fix: the Makefile names each block's leaves by a foreach (the per-area rule files that stood in for it,
+  mk/vco.mk, mk/dividers.mk and mk/pump.mk with its own awk copy of the kit cells, are gone); kitcells.tcl
+  copies cells line by line.
 
 ## Oscillator: coil, lc_vco, amp_reader
 
@@ -142,14 +144,6 @@ Symptom: `make build/xschem/mmd/mmd_cell.spice` failed (xschem rc 10) while the 
 Cause: the output pins FO and MO were not on any device net (the inverters drove nets named Q1, M).
 Fix: the inverter outputs are the nets FO and MO themselves.
 
-### Cell netlists without their leaves
-Symptom: `unknown subckt: div2_acin` in the first bench run; `build/cells/div2.sp` held only the
-SPICE level.
-Cause: in the Makefile's pattern rule `build/cells/%.sp`, the `%` inside the secondary-expansion
-`patsubst xschem/%.sch,...` is replaced by the stem first, so the leaf list comes out empty.
-Fix: `mk/dividers.mk` adds the leaves of div2, lo_buf and mmd as explicit prerequisites (the
-Makefile's own rule is the lead's to mend for the other cells).
-
 ### lo_buf converter without gain
 Symptom: LO_IP never crossed 10/90 % (measures found nothing); the converter's first node swung
 0.55..1.18 V and its second 0.13..1.21 V.
@@ -173,17 +167,6 @@ M3 + NOT(RSTN), high through the whole reset, leaving a TSPC precharged node flo
 periods. Fix: CKP = M3 + NOT(RSTN).CK, so the register reloads at every CK rise in reset.
 
 ## PFD, pump, filter, bias
-
-### Leaf netlists missing from the cell netlist
-Symptom: `unknown subckt loop_filter_rc`. Cause: the Makefile's pattern rule substitutes `%` in
-`$$(patsubst xschem/%.sch,...)` with the stem before the second expansion, so no leaf is a prerequisite.
-Fix: mk/pump.mk lists each block's leaves as explicit prerequisites (as mk/vco.mk does).
-
-### Kit cells not copied into build/cells/pfd.sp
-Symptom: `kitcells: sky130_fd_sc_hd__dfrtp_1 is not in .../sky130_fd_sc_hd.spice`. Cause: in
-tcl/kitcells.tcl the pattern `(?n)^\.subckt\s+NAME\s.*?^\.ends` runs with `(?n)`, under which `.` does not
-match a newline, so no multi-line subcircuit matches. Fix: mk/pump.mk builds build/cells/pfd.sp with its own
-recipe that copies the named cells with awk; tcl/kitcells.tcl still needs the pattern mended for others.
 
 ### Window comparator stuck, nfet cascode shorted
 Symptom: TUNE_HI high and TUNE_LO low at every CPOUT; NCAS equal to NB. Cause: ngspice names are

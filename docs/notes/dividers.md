@@ -7,7 +7,6 @@
 | div2 | `xschem/div2/div2_latch.sch`, `div2_bias.sch`, `div2_acin.sch`, `spice/div2.spice`, `benches/div2.sp` | two CML latches (master gives I, slave Q), nfet_01v8_lvt W = 2 x 3 pairs and 3 x 4 clock switches, 800 ohm res_high_po_2p85 loads, 8:1 mirrored nfet_01v8 tails from a 0.1 mA (VDD - Vgs)/9.2 kOhm reference, clock gates biased at VCK ~1.06 V by a 20k/36k divider, input AC-coupled through 7 x 7 um MIM (~100 fF) with ~19 kOhm bias resistors |
 | lo_buf | `xschem/lo_buf/lo_buf_conv.sch`, `lo_buf_drv.sch`, `lo_buf_ckdrv.sch`, `spice/lo_buf.spice`, `benches/lo_buf.sp` | per CML output an inverting converter (100 fF MIM, 51 kOhm feedback around an lvt-n 0.6 / p 2.5 inverter, then 0.6/2.5 and 1.2/5 inverters of the same ratio) and a driver (3/7.5 then 10/25) into 150 fF, each LO fed from the opposite CML output; CK_MMD from a second converter on IN through a 0.84/1.68, 2/4 driver; dummy converters on IP, QP, QN |
 | mmd | `xschem/mmd/mmd_cell.sch`, `mmd_pbit.sch`, `mmd_ctl.sch`, `spice/mmd.spice`, `benches/mmd.sp` | four TSPC 2/3 cells in a Vaucher chain (16 + P), a 4-bit TSPC P register, its clock and the FDIV buffer |
-| rules | `mk/dividers.mk` | names each divider cell's xschem leaves as prerequisites of `build/cells/<cell>.sp` |
 
 Ports are those of `docs/blocks.md`:
 `div2 INP INN IP IN QP QN EN VDD VSS`,

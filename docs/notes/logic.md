@@ -45,7 +45,7 @@ moves between a falling edge and the next rising edge; rst_n low in mid-cycle cl
 The peak accumulated error, about 1.06 counts of the divider's input clock (one LO period, 0.41 ns at
 2.44 GHz), is the divider edge wander the PFD sees from the MASH alone.
 
-The bench finds planted faults (run by hand on copies, not kept): the dither forced to 0, 65532 mismatches;
+The bench finds planted faults (run once on patched copies of the RTL, not kept): the dither forced to 0, 65532 mismatches;
 the sign of c2(n-1) flipped, mean error 1.0 and y up to 3; the LFSR tap moved from 18 to 17, 54945 mismatches.
 
 `make cosim-check` (ngspice-45 with Icarus 13 through d_cosim `ivlng`, 10 ps steps, about 11 s):
