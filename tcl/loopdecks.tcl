@@ -43,9 +43,9 @@ proc loopdecks::run {cfg name text} {
     return $ltext
 }
 
-proc loopdecks::template {name} {
+proc loopdecks::template {name {dir benches/loop}} {
     global root
-    set f [open [file join $root benches loop $name]]
+    set f [open [file join $root $dir $name]]
     set t [read $f]
     close $f
     return $t
@@ -312,7 +312,7 @@ proc loopdecks::settle_model {cfg fit div vlock} {
                     [file join $root model mmd_model.sv] [file join $root rtl mash2.sv] 2>@1} out]} {
         error "the model's divider did not compile: [string range $out 0 200]"
     }
-    set t [template_model]
+    set t [template pll_model.sp model]
     lassign [dict get $fit coef] c0 c1 c2 c3
     set vals [dict create c0 $c0 c1 $c1 c2 $c2 c3 $c3 icp $model_icp \
                   t_div [dict get $div ck2div] vt0 [format %.4f [expr {$vlock + 0.03}]]]
@@ -329,12 +329,4 @@ proc loopdecks::settle_model {cfg fit div vlock} {
     puts "model settled: VTUNE [format %.4f [dict get $d vtune_settled]] V, |REF - DIV| up to [format %.3f [dict get $d pfd_error_model_ns]] ns over its last ten cycles"
     if {[dict get $d pfd_error_model_ns] >= 1.0} { error "the behavioural loop did not settle in lock" }
     return [dict create vtune [dict get $d v_c3] cpout [dict get $d v_c1] vc2 [dict get $d v_c2]]
-}
-
-proc loopdecks::template_model {} {
-    global root
-    set f [open [file join $root model pll_model.sp]]
-    set t [read $f]
-    close $f
-    return $t
 }
