@@ -46,7 +46,7 @@ model-step: model $(MODEL_DIR)/pll_step.sp
 	  { tail -5 $(MODEL_DIR)/pll_step.log; echo "model-step: ngspice failed"; exit 1; }
 	@grep -E '^step_[a-z0-9_]+ = ' $(MODEL_DIR)/pll_step.log
 
-# Plots for docs/plots: the template (and its step copy) with a wrdata line after 'run'.
+# Plots for doc/plots: the template (and its step copy) with a wrdata line after 'run'.
 MODEL_WAVES := v(vtune) v(cpout) v(vc2)
 $(MODEL_DIR)/pll_settle_w.sp: model/pll_model.sp mk/model.mk
 	@mkdir -p $(MODEL_DIR)
@@ -56,11 +56,11 @@ $(MODEL_DIR)/pll_step_w.sp: $(MODEL_DIR)/pll_step.sp
 	sed -e 's#^run$$#run\nwrdata $(MODEL_DIR)/pll_step.txt $(MODEL_WAVES)#' $< > $@
 
 model-plots: model $(MODEL_DIR)/pll_settle_w.sp $(MODEL_DIR)/pll_step_w.sp model/plot_model.py
-	@mkdir -p docs/plots
+	@mkdir -p doc/plots
 	$(MODEL_NGSPICE) $(MODEL_DIR)/pll_settle_w.sp > $(MODEL_DIR)/pll_settle_w.log 2>&1
 	$(MODEL_NGSPICE) $(MODEL_DIR)/pll_step_w.sp > $(MODEL_DIR)/pll_step_w.log 2>&1
 	python3 model/plot_model.py $(MODEL_DIR)/pll_settle.txt $(MODEL_DIR)/pll_step.txt \
-	  docs/plots/model_lock.png docs/plots/model_step.png \
+	  doc/plots/model_lock.png doc/plots/model_step.png \
 	  $$(awk '/^step_time_us = /{print $$3*1e-6}' $(MODEL_DIR)/pll_step_w.log)
 
 model-vco-banded: $(MODEL_DIR)/vco_banded.osdi

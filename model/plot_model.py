@@ -1,7 +1,7 @@
 """Plots of the behavioural loop model: lock transient and 1 ns reference-step response.
 
 Reads the wrdata tables written by `make model-plots` (columns: time, v(vtune), time, v(cpout),
-time, v(vc2)) and writes docs/plots/model_lock.png and docs/plots/model_step.png.
+time, v(vc2)) and writes doc/plots/model_lock.png and doc/plots/model_step.png.
 """
 import sys
 

@@ -1,5 +1,5 @@
 * Shared part of the loop decks: corner header, cell netlists, top level, supplies, mixer load.
-* Filled by tcl/loop.tcl: @HEADER@ @NETLIST@ @ROOT@ @BAND@ @AMP@ @ICP@ @VDD@
+* Filled by benches/loop.tcl: @HEADER@ @NETLIST@ @ROOT@ @BAND@ @AMP@ @ICP@ @VDD@
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/spice/pll_top.spice"

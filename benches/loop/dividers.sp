@@ -1,4 +1,4 @@
-katydid-lo loop bench: the dividers on transistors from an ideal VCO signal (filled by tcl/loop.tcl)
+katydid-lo loop bench: the dividers on transistors from an ideal VCO signal (filled by benches/loop.tcl)
 .include "@HEADER@"
 .include "@NETLIST@"
 vdd vdd 0 {vdd}

@@ -1,9 +1,9 @@
 """Plots the loop bench's transistor run: REF and FDIV edges, DIV - REF per cycle, VTUNE.
 
-Generator of docs/plots/loop_tt_lock.png. Reads the waveform file that tcl/loop.tcl's locked run writes
+Generator of doc/plots/loop_tt_lock.png. Reads the waveform file that benches/loop.tcl's locked run writes
 (closed.txt in the bench's run folder) and the bench's command.log beside it:
 
-    python3 docs/plots/plot_loop.py build/signoff/katydid/spec/loop/tt docs/plots/loop_tt_lock.png
+    python3 doc/plots/plot_loop.py build/signoff/katydid/spec/loop/tt doc/plots/loop_tt_lock.png
 
 Needs matplotlib (not used by CI).
 """

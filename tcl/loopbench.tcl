@@ -1,47 +1,11 @@
-# The loop and model benches (one script, two benches).
-#   tclsh tcl/loop.tcl loop    measure the blocks on transistors at the corner signoff gives, fit the
-#                              behavioural VCO and dividers, settle the behavioural loop at channel 26
-#                              transmit, then run the whole transistor deck for ten reference cycles
-#                              started in lock: prints pfd_error_ns and power_mw
-#   tclsh tcl/loop.tcl model   (not built yet) the same measurements and fit, then the model's cold start
-# Reads SIGNOFF_HEADER (models, corner), SIGNOFF_NETLIST (the cells) and works in SIGNOFF_DIR.
-# Any failed simulation or measure ends the bench with a one-line reason and no figure.
-package require Tcl 8.6
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-source [file join $here meas.tcl]
-source [file join $here loopdecks.tcl]
+# The loop bench's own part (benches/loop.tcl loop): channel 26 transmit on transistors.
+#   measure the blocks on transistors at the corner signoff gives, fit the behavioural VCO and dividers,
+#   settle the behavioural loop at channel 26 transmit, then run the whole transistor deck for ten
+#   reference cycles started in lock: prints pfd_error_ns and power_mw.
+namespace eval loopbench {}
 
-proc fail {msg} {
-    puts stderr "loop bench: $msg"
-    exit 1
-}
-
-proc need_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set (run under signoff)" }
-    return $::env($name)
-}
-
-# Channel 26 transmit: LO 2.480 GHz, VCO 4.960 GHz, N = 24.80.
-set ch(name)    ch26_tx
-set ch(n)       24.80
-set ch(frac)    [expr {int(round(0.80 * (1 << 20)))}]
-set ch(fvco)    [expr {2 * $ch(n) * 100e6}]
-set tref        10e-9
-set window      {0.4 1.4}
-
-proc main {mode} {
+proc loopbench::main {cfg} {
     global ch tref window root
-    if {$mode ni {loop model}} { fail "mode must be loop or model, not '$mode'" }
-    set cfg [dict create \
-        header  [need_env SIGNOFF_HEADER] \
-        netlist [need_env SIGNOFF_NETLIST] \
-        dir     [need_env SIGNOFF_DIR] \
-        vdd     [need_env SIGNOFF_VDD] \
-        corner  [need_env SIGNOFF_CORNER] \
-        root    $root]
-    if {$mode eq "model"} { fail "the model bench (cold start through the model) is not built yet" }
-
     # 1. The VCO on transistors, loaded by the dividers: the band search at the window centre,
     #    then the tuning curve of the band nearest the channel at its calibrated amplitude code.
     lassign [loopdecks::band_search $cfg $ch(fvco)] band fband vband
@@ -83,5 +47,3 @@ proc main {mode} {
     meas::figure pfd_error_ns [expr {[dict get $res pfd_error] * 1e9}]
     meas::figure power_mw     [expr {[dict get $res power] * 1e3}]
 }
-
-if {[catch {main [lindex $argv 0]} err]} { fail $err }

@@ -1,0 +1,46 @@
+# The loop and model benches (one script, two benches).
+#   tclsh benches/loop.tcl loop    measure the blocks on transistors at the corner signoff gives, fit the
+#                              behavioural VCO and dividers, settle the behavioural loop at channel 26
+#                              transmit, then run the whole transistor deck for ten reference cycles
+#                              started in lock: prints pfd_error_ns and power_mw
+#   tclsh benches/loop.tcl model   the same measurements at the corner, the fit, then the model's cold start
+#                              (tcl/modelbench.tcl)
+# The loop mode's steps are in tcl/loopbench.tcl, the model mode's in tcl/modelbench.tcl.
+# Reads SIGNOFF_HEADER (models, corner), SIGNOFF_NETLIST (the cells) and works in SIGNOFF_DIR.
+# Any failed simulation or measure ends the bench with a one-line reason and no figure.
+package require Tcl 8.6
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach f {meas.tcl loopdecks.tcl loopbench.tcl modelbench.tcl} { source [file join $root tcl $f] }
+
+proc fail {msg} {
+    puts stderr "loop bench: $msg"
+    exit 1
+}
+
+proc need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set (run under signoff)" }
+    return $::env($name)
+}
+
+# Channel 26 transmit: LO 2.480 GHz, VCO 4.960 GHz, N = 24.80.
+set ch(name)    ch26_tx
+set ch(n)       24.80
+set ch(frac)    [expr {int(round(0.80 * (1 << 20)))}]
+set ch(fvco)    [expr {2 * $ch(n) * 100e6}]
+set tref        10e-9
+set window      {0.4 1.4}
+
+proc main {mode} {
+    global ch tref window root
+    if {$mode ni {loop model}} { fail "mode must be loop or model, not '$mode'" }
+    set cfg [dict create \
+        header  [need_env SIGNOFF_HEADER] \
+        netlist [need_env SIGNOFF_NETLIST] \
+        dir     [need_env SIGNOFF_DIR] \
+        vdd     [need_env SIGNOFF_VDD] \
+        corner  [need_env SIGNOFF_CORNER] \
+        root    $root]
+    if {$mode eq "loop"} { loopbench::main $cfg } else { modelbench::main $cfg }
+}
+
+if {[catch {main [lindex $argv 0]} err]} { fail $err }

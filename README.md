@@ -72,15 +72,15 @@ OpenVAF, Icarus Verilog, Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`
 `xschem/BLOCK/` leaf schematics · `spice/` each block's SPICE level and the top · `rtl/` `tb/` logic and
 its benches · `model/` Verilog-A VCO, behavioural loop deck, loop-filter and noise scripts · `benches/`
 block decks and the loop decks (`benches/loop/`) · `tcl/` the loop bench and its measurements, with
-tcltest tests · `signoff/` configuration, locked limits copy, pending list · `docs/` notes, review
-table, plots. Blocks and ports: `docs/blocks.md`. Design failures: `docs/design-notes.md`. Review
-findings and their coverage: `docs/review.md`.
+tcltest tests · `signoff/` configuration, locked limits copy, pending list · `doc/` notes, review
+table, plots. Blocks and ports: `doc/blocks.md`. Design failures: `doc/design-notes.md`. Review
+findings and their coverage: `doc/review.md`.
 
 ## Plots
 
-- `docs/plots/loop_tt_lock.png`: the transistor loop at tt, channel 26 transmit, from the settled model state:
+- `doc/plots/loop_tt_lock.png`: the transistor loop at tt, channel 26 transmit, from the settled model state:
   REF and FDIV, DIV - REF in each of the ten cycles, VTUNE (schematic; from the `loop` bench's run in the
-  clean-clone CI run of 2026-12-21; made by `docs/plots/plot_loop.py`).
-- `docs/plots/model_lock.png`, `docs/plots/model_step.png`: the behavioural loop settling at channel 26 and its
+  clean-clone CI run of 2026-12-21; made by `doc/plots/plot_loop.py`).
+- `doc/plots/model_lock.png`, `doc/plots/model_step.png`: the behavioural loop settling at channel 26 and its
   response to a 1 ns reference step, at the model's example values (model; made by `model/plot_model.py`,
-  see `docs/notes/model.md`).
+  see `doc/notes/model.md`).

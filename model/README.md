@@ -2,7 +2,7 @@
 
 `pll_model.sp` is a template deck: fill its `.param` lines and the `mmd_div` .model line, run it from the
 repository root. `make model-check` runs it at example values; `make model-step` adds a 1 ns reference
-step; `make model-plots` makes docs/plots/model_lock.png and model_step.png.
+step; `make model-plots` makes doc/plots/model_lock.png and model_step.png.
 
 | parameter | unit | meaning |
 |---|---|---|
@@ -23,7 +23,7 @@ step; `make model-plots` makes docs/plots/model_lock.png and model_step.png.
 
 Figures printed: `vtune_settled`, `v_c1`, `v_c2`, `v_c3` (V), `pfd_error_model_ns`, `div_ref_mean_ns`;
 with ref_step > 0 instead `step_time_us`, `step_vtune_pre`, `step_vtune_min_mv`, `step_vtune_max_mv`,
-`step_dvtune_{0p5,1,2,4}us_mv`. Equations and results: docs/notes/model.md.
+`step_dvtune_{0p5,1,2,4}us_mv`. Equations and results: doc/notes/model.md.
 
 `vco_banded.va` is the banded form (BAND as a voltage 0..15, coefficients c0_b..c3_b of band b);
 `vco_banded_check.sp` (`make model-vco-banded`) checks its band selection.

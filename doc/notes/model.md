@@ -88,8 +88,8 @@ pfd_error_model_ns = 2.32, which `make model-check` reports as not locked.
 peak 2.7 dB; at Kvco,I 60 MHz/V and N 24.4 it gives 0.641 MHz, 58.5 deg, 1.041 MHz, 1.6 dB, the figures of
 the architecture's filter line.
 
-Plots (`make model-plots`): `docs/plots/model_lock.png` (settle at the example values),
-`docs/plots/model_step.png` (REF-cycle mean of VTUNE around the 1 ns step).
+Plots (`make model-plots`): `doc/plots/model_lock.png` (settle at the example values),
+`doc/plots/model_step.png` (REF-cycle mean of VTUNE around the 1 ns step).
 
 The settle starts with a dip of VTUNE to 0.76 V: the first FDIV cycles run at modulus 24 (the power-on
 modulus, then the MASH's y = 0 out of reset) against a mean of 24.8, so FDIV runs ahead by about 1 ns
@@ -99,7 +99,7 @@ the MASH's 5-cycle pattern (the REF-cycle mean in the step plot moves by under 1
 
 ## Design failures met
 
-Moved to `docs/design-notes.md`, section 'Behavioural loop model'.
+Moved to `doc/design-notes.md`, section 'Behavioural loop model'.
 
 ## Banded VCO
 

@@ -87,4 +87,4 @@ Not yet met or not yet done:
 
 ## Design failures met
 
-Moved to `docs/design-notes.md`, section 'Oscillator: coil, lc_vco, amp_reader'.
+Moved to `doc/design-notes.md`, section 'Oscillator: coil, lc_vco, amp_reader'.

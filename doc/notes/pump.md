@@ -53,7 +53,7 @@ VDD at 100 MHz.
 
 ## Design failures
 
-Moved to `docs/design-notes.md`, section 'PFD, pump, filter, bias'.
+Moved to `doc/design-notes.md`, section 'PFD, pump, filter, bias'.
 
 ## Open
 - bias_gen follows VDD by 16 % over 1.71..1.89 V (a (VDD - VGS)/R reference); a beta multiplier with a

@@ -11,7 +11,7 @@ netlists.
 | F2 | FDIV counted in the REF domain | rtl bench cases with FDIV a few % above and below REF; flow timed at 8.5 ns | pending: logic, flow |
 | F3 | lock detector did not mean lock | model: lock_time counted to a true lock; rtl case where VTUNE rails and LOL steps the band | pending: logic, model |
 | F4 | band search at an unnamed amplitude; push after calibration | `vco` bench prints f at AMP_START and at the 1.2 Vpp code (push_mhz -7.57 MHz, band 7), and Vpp with the detector off | covered at tt (`signoff sim signoff/katydid.toml vco --corner tt`); corners pending: corners |
-| F5 | filter phase margin and gain spread | `vco` bench prints the gain over every band and the window (82.0..120.6 MHz/V at the VCO); `model/filter_design.py` at the highest and lowest gain (PM 58.5..58.7 deg, docs/design-notes.md) | covered at tt; PM and bandwidth per corner through the model pending: model, corners |
+| F5 | filter phase margin and gain spread | `vco` bench prints the gain over every band and the window (82.0..120.6 MHz/V at the VCO); `model/filter_design.py` at the highest and lowest gain (PM 58.5..58.7 deg, doc/design-notes.md) | covered at tt; PM and bandwidth per corner through the model pending: model, corners |
 | F6 | sigma-delta noise through the filter | noise budget at each corner's highest-gain lock point | pending: model |
 | F7 | band overlap at ss_hot | `vco` bench prints each neighbouring overlap (0.594..0.605 at tt) | covered at tt; ss_hot pending: corners |
 | F8 | monitor XOR gate asymmetry | selftest +-1 and +-5 deg rows; monitor_accuracy over the mismatch run | pending: monitor |

@@ -2,7 +2,7 @@
 
 Each design failure met while building katydid-lo, as symptom, cause and fix, by area. The figures name
 the run that showed them; all runs are at tt on the schematic netlists unless a note says otherwise.
-What each area built and measured is in `docs/notes/AREA.md`.
+What each area built and measured is in `doc/notes/AREA.md`.
 
 ## Loop design from the measured gain (review finding F5)
 

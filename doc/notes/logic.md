@@ -73,7 +73,7 @@ first time point past it, so the clock edge is late by up to one time step.
 
 ## Design failures
 
-Moved to `docs/design-notes.md`, section 'Logic: the MASH'.
+Moved to `doc/design-notes.md`, section 'Logic: the MASH'.
 
 ## Not done yet
 - Periodic patterns at rational frac: at 0.80 the first 300 outputs repeat 0 2 0 2 0; the 1-LSB dither

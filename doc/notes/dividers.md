@@ -8,7 +8,7 @@
 | lo_buf | `xschem/lo_buf/lo_buf_conv.sch`, `lo_buf_drv.sch`, `lo_buf_ckdrv.sch`, `spice/lo_buf.spice`, `benches/lo_buf.sp` | per CML output an inverting converter (100 fF MIM, 51 kOhm feedback around an lvt-n 0.6 / p 2.5 inverter, then 0.6/2.5 and 1.2/5 inverters of the same ratio) and a driver (3/7.5 then 10/25) into 150 fF, each LO fed from the opposite CML output; CK_MMD from a second converter on IN through a 0.84/1.68, 2/4 driver; dummy converters on IP, QP, QN |
 | mmd | `xschem/mmd/mmd_cell.sch`, `mmd_pbit.sch`, `mmd_ctl.sch`, `spice/mmd.spice`, `benches/mmd.sp` | four TSPC 2/3 cells in a Vaucher chain (16 + P), a 4-bit TSPC P register, its clock and the FDIV buffer |
 
-Ports are those of `docs/blocks.md`:
+Ports are those of `doc/blocks.md`:
 `div2 INP INN IP IN QP QN EN VDD VSS`,
 `lo_buf IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD EN VDD VSS`,
 `mmd CK P3 P2 P1 P0 RSTN FDIV VDD VSS`.
@@ -68,7 +68,7 @@ thread each):
 
 ## Design failures met
 
-Moved to `docs/design-notes.md`, section 'Dividers: div2, lo_buf, mmd'.
+Moved to `doc/design-notes.md`, section 'Dividers: div2, lo_buf, mmd'.
 
 ## Open items
 
