@@ -6,21 +6,31 @@
 #                       for d_cosim simulation="ivlng" sim_args=["<abs path>/build/cosim/mash2_cosim_<FRAC>.vvp"]
 #   make cosim-check    benches/cosim/mash2_cosim_check.sp in ngspice, and its output sequence compared
 #                       cycle for cycle with the RTL bench's
+#   make build/cosim/ctrl_cosim_<CHAN>_<TX>_<TGT>.vvp
+#                       the co-simulation image of katydid_ctrl (tb/ctrl_cosim.sv: port order and register
+#                       writes in its header) for channel CHAN (11..26), TX (1 transmit, 0 receive), TGT (0..7)
+#   make rtl-synth      Yosys (read_slang, synth -top katydid_ctrl): fails on any latch or check problem
 IVERILOG   ?= iverilog
 VVP        ?= vvp
 IVFLAGS    := -g2012 -Wall
 
 # One bench a module: tb/<name>_tb.sv with the RTL files it needs.
-RTL_TESTS     := mash2
+RTL_TESTS     := mash2 ctrl
 RTL_SRC_mash2 := rtl/mash2.sv
+RTL_SRC_ctrl  := $(wildcard rtl/*.sv)
 
 RTL_TB_VVP := $(patsubst %,build/rtl/%_tb.vvp,$(RTL_TESTS))
 
-.PHONY: rtl-tests cosim-check
+.PHONY: rtl-tests cosim-check rtl-synth
 
 build/rtl/mash2_tb.vvp: tb/mash2_tb.sv $(RTL_SRC_mash2)
 	@mkdir -p $(dir $@)
 	@$(IVERILOG) $(IVFLAGS) -s mash2_tb -o $@ $< $(RTL_SRC_mash2)
+
+# The logic's bench closes its loops around the behavioural analog model tb/pll_model.sv.
+build/rtl/ctrl_tb.vvp: tb/ctrl_tb.sv tb/pll_model.sv $(RTL_SRC_ctrl)
+	@mkdir -p $(dir $@)
+	@$(IVERILOG) $(IVFLAGS) -s ctrl_tb -o $@ tb/ctrl_tb.sv tb/pll_model.sv $(RTL_SRC_ctrl)
 
 # A bench passes through only its lines in words and its failures line; it fails (exit 1) if it did not
 # compile, did not run to its end, printed no failures line, or printed any other line with an equals sign.
@@ -57,3 +67,27 @@ cosim-check: build/cosim/mash2_cosim_$(COSIM_CHECK_FRAC).vvp build/rtl/mash2_tb.
 	@if [ "$$(wc -l < build/cosim/check/cosim.seq)" -eq $(COSIM_CHECK_N) ] && cmp -s build/cosim/check/cosim.seq build/cosim/check/rtl.seq; then \
 	  echo "co-simulation output equals the RTL bench's over $(COSIM_CHECK_N) cycles"; \
 	else echo "co-simulation output differs from the RTL bench's (build/cosim/check/*.seq)"; exit 1; fi
+
+# The co-simulation image of the logic: stem CHAN_TX_TGT, e.g. build/cosim/ctrl_cosim_26_1_3.vvp.
+build/cosim/ctrl_cosim_%.vvp: tb/ctrl_cosim.sv $(RTL_SRC_ctrl)
+	@IFS=_ read -r c t g x <<< "$*"; \
+	  case "$$c$$t$$g" in (*[!0-9]*|'') echo "want ctrl_cosim_<CHAN>_<TX>_<TGT>, not ctrl_cosim_$*"; exit 1;; esac; \
+	  [ -z "$$x" ] || { echo "want ctrl_cosim_<CHAN>_<TX>_<TGT>, not ctrl_cosim_$*"; exit 1; }; \
+	  [ "$$c" -ge 11 ] && [ "$$c" -le 26 ] || { echo "CHAN $$c is outside 11..26"; exit 1; }; \
+	  [ "$$t" -le 1 ] || { echo "TX $$t is not 0 or 1"; exit 1; }; \
+	  [ "$$g" -le 7 ] || { echo "TGT $$g is outside 0..7"; exit 1; }; \
+	  mkdir -p $(dir $@); \
+	  $(IVERILOG) $(IVFLAGS) -s ctrl_cosim -P ctrl_cosim.CHAN=$$c -P ctrl_cosim.TX=$$t -P ctrl_cosim.TGT=$$g \
+	    -o $@ tb/ctrl_cosim.sv $(RTL_SRC_ctrl)
+
+# Synthesis of the logic with Yosys's built-in slang front end; the log is build/rtl/synth.log.
+# Fails if Yosys fails, if any latch is inferred, or if check reports a problem. Not part of CI.
+rtl-synth: $(RTL_SRC_ctrl)
+	@mkdir -p build/rtl
+	@yosys -p 'read_slang $(RTL_SRC_ctrl); synth -top katydid_ctrl; check -assert; stat' > build/rtl/synth.log 2>&1 || \
+	  { grep -iE 'error|problem' build/rtl/synth.log | head; echo "rtl-synth: yosys failed (build/rtl/synth.log)"; exit 1; }
+	@if grep -qiE '\$$_?(d)?latch|Latch inferred' build/rtl/synth.log; then \
+	  grep -iE 'latch inferred|\$$_?(d)?latch' build/rtl/synth.log | head; echo "rtl-synth: latch inferred"; exit 1; fi
+	@grep -E 'slang|Build succeeded' build/rtl/synth.log | tail -1
+	@grep -E '^ +[0-9]+ +(cells|wires)$$|\$$_(S)?DFF' build/rtl/synth.log | tail -12
+	@echo "rtl-synth: no latch, check passed"

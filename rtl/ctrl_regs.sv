@@ -1,0 +1,139 @@
+// ctrl_regs -- the register block of katydid_ctrl on the 8-bit synchronous bus (REF domain).
+//
+// addr  name       access  bits
+//  0    CTRL       rw      [0] EN, [1] TX (1 transmit, 0 receive); [7:2] reserved, 0
+//  1    CHANNEL    rw      k, 11..26
+//  2    TGT        rw      [2:0] amplitude target, 0.9 + 0.1 TGT Vpp (7: the unreachable test target); [7:3] 0
+//  3    AMP_START  rw      [5:0] the code the oscillator starts on, 1..63; [7:6] 0
+//  4    RACE_OFS   rw      [6:0] the race's half-step offset in 1/256 of N (0.39 MHz at I), 1..127; [7] 0
+//  5    STATUS     r/w1c   [0] LOCK, [1] LOL, [2] AMP_ERR, [3] BAND_ERR (read only);
+//                          [4] WERR (a write was refused), [5] LOLS (LOL was raised): sticky, a 1 clears;
+//                          [7:6] 0
+//  6    BAND       r       [3:0] BAND, [6:4] ICP (the pump code in use); [7] 0
+//  7    AMP        r       [5:0] AMP; [7:6] 0
+//  8+i  ICP_TAB(i) rw      [2:0] ICP code of band 2i, [6:4] of band 2i+1; [3] and [7] reserved, 0
+//
+// A write out of range (a channel outside 11..26, AMP_START or RACE_OFS 0, a reserved bit set, any write
+// to BAND or AMP, any bit but WERR and LOLS written to STATUS) is refused: it changes nothing and sets WERR.
+// restart pulses for one cycle on an accepted CHANNEL write, and on an accepted CTRL write that changes TX,
+// while EN is 1: the sequencer drops LOCK and searches again.
+`timescale 1ns/1ps
+
+module ctrl_regs #(
+    parameter logic [4:0]  CHAN_RESET      = 5'd11,
+    parameter logic [2:0]  TGT_RESET       = 3'd3,   // 1.2 Vpp, the product's target
+    parameter logic [5:0]  AMP_START_RESET = 6'd40,  // >= 1.0 Vpp in every band (vco bench, tt: 1.51 Vpp in band 7)
+    parameter logic [6:0]  RACE_OFS_RESET  = 7'd25,  // half of a 39 MHz band step at the VCO (bands 6..9, tt)
+    // ICP per band: Icp * Kvco held within 4 % of band 15's (vco bench, tt: 82.7..118.1 MHz/V;
+    // Icp = 100 uA + 14.3 uA * code)
+    parameter logic [47:0] ICP_TAB_RESET   = {3'd0, 3'd0, 3'd0, 3'd0, 3'd1, 3'd1, 3'd1, 3'd1,
+                                              3'd1, 3'd2, 3'd2, 3'd2, 3'd2, 3'd3, 3'd3, 3'd3}  // band 15 .. band 0
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        we,
+    input  logic  [3:0] addr,
+    input  logic  [7:0] wdata,
+    output logic  [7:0] rdata,        // combinational read of addr
+    // status in
+    input  logic        lock, lol, amp_err, band_err,
+    input  logic  [3:0] band,
+    input  logic  [5:0] amp,
+    input  logic  [2:0] icp,
+    // registers out
+    output logic        en,
+    output logic        tx,
+    output logic  [4:0] chan,
+    output logic  [2:0] tgt,
+    output logic  [5:0] amp_start,
+    output logic  [6:0] race_ofs,
+    output logic [47:0] icp_tab,      // 3 bits a band, band 0 in [2:0]
+    output logic        restart
+);
+    logic werr, lols;
+
+    // --- is this write in range? ----------------------------------------------------------------------
+    logic [5:0] w_hi6;     // wdata[7:2]
+    logic [4:0] w_hi5;     // wdata[7:3]
+    logic [1:0] w_hi2;     // wdata[7:6]
+    logic [5:0] w_lo6;     // wdata[5:0]
+    logic [6:0] w_lo7;     // wdata[6:0]
+    logic [3:0] w_lo4;     // wdata[3:0]
+    logic       w7, w3;
+    assign {w_hi6, w_hi5, w_hi2} = {wdata[7:2], wdata[7:3], wdata[7:6]};
+    assign {w_lo6, w_lo7, w_lo4} = {wdata[5:0], wdata[6:0], wdata[3:0]};
+    assign {w7, w3} = {wdata[7], wdata[3]};
+
+    logic ok;
+    always_comb begin
+        case (addr)
+            4'd0:    ok = (w_hi6 == '0);
+            4'd1:    ok = (wdata >= 8'd11) && (wdata <= 8'd26);
+            4'd2:    ok = (w_hi5 == '0);
+            4'd3:    ok = (w_hi2 == '0) && (w_lo6 != '0);
+            4'd4:    ok = !w7 && (w_lo7 != '0);
+            4'd5:    ok = (w_hi2 == '0) && (w_lo4 == '0);
+            4'd6,
+            4'd7:    ok = 1'b0;
+            default: ok = !w7 && !w3;
+        endcase
+    end
+
+    logic wr;
+    assign wr = we && ok;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en <= 1'b0; tx <= 1'b0;
+            chan <= CHAN_RESET; tgt <= TGT_RESET; amp_start <= AMP_START_RESET;
+            race_ofs <= RACE_OFS_RESET; icp_tab <= ICP_TAB_RESET;
+            werr <= 1'b0; lols <= 1'b0; restart <= 1'b0;
+        end else begin
+            restart <= 1'b0;
+            if (lol) lols <= 1'b1;
+            if (we && !ok) werr <= 1'b1;
+            if (wr) begin
+                case (addr)
+                    4'd0: begin
+                        en <= wdata[0];
+                        tx <= wdata[1];
+                        restart <= en && wdata[0] && (wdata[1] != tx);
+                    end
+                    4'd1: begin
+                        chan    <= wdata[4:0];
+                        restart <= en;
+                    end
+                    4'd2: tgt       <= wdata[2:0];
+                    4'd3: amp_start <= wdata[5:0];
+                    4'd4: race_ofs  <= wdata[6:0];
+                    4'd5: begin
+                        if (wdata[4]) werr <= 1'b0;
+                        if (wdata[5] && !lol) lols <= 1'b0;
+                    end
+                    default: begin
+                        icp_tab[6*addr[2:0] +: 3]     <= wdata[2:0];
+                        icp_tab[6*addr[2:0] + 3 +: 3] <= wdata[6:4];
+                    end
+                endcase
+            end
+        end
+    end
+
+    logic [2:0] tab_lo, tab_hi;    // the ICP table entry pair at addr 8..15
+    assign tab_lo = icp_tab[6*addr[2:0] +: 3];
+    assign tab_hi = icp_tab[6*addr[2:0] + 3 +: 3];
+
+    always_comb begin
+        case (addr)
+            4'd0:    rdata = {6'd0, tx, en};
+            4'd1:    rdata = {3'd0, chan};
+            4'd2:    rdata = {5'd0, tgt};
+            4'd3:    rdata = {2'd0, amp_start};
+            4'd4:    rdata = {1'b0, race_ofs};
+            4'd5:    rdata = {2'd0, lols, werr, band_err, amp_err, lol, lock};
+            4'd6:    rdata = {1'b0, icp, band};
+            4'd7:    rdata = {2'd0, amp};
+            default: rdata = {1'b0, tab_hi, 1'b0, tab_lo};
+        endcase
+    end
+endmodule

@@ -1,0 +1,299 @@
+// ctrl_seq -- start-up sequencer, amplitude calibration, band search by race, verify, close and relock
+// (REF domain). Counts are in REF cycles (10 ns); the values are the architecture's.
+//
+// Cold start (EN rises):
+//   BIAS     bias on, AMP = AMP_START, VT_HOLD parks VTUNE, divider held         T_BIAS        2 us
+//   CAL 0    amplitude calibration at the middle band (BAND 8), detector on      (1+7) T_DET   1.8 us
+//   SEARCH   BAND 4-bit MSB first: per bit T_SETTLE with the divider held, then a race of N_RACE REF
+//            edges with the MASH at N + offset; FDIV first (fast) clears the bit  4 x 3.09 us  12.3 us
+//   CAL 1    amplitude calibration again in the chosen band, detector off after  1.8 us
+//   VERIFY   race at N + offset: fast means the band is too high (step down);
+//            race at N - offset: slow means the band is too low (step up) (F15)  2 x 3.09 us   6.2 us
+//   CLOSE    VT_HOLD off, pump on, divider released at N; LOCK after N_CLEAN clean cycles with TUNE_LO
+//            and TUNE_HI clear                                                   1.3 us + loop settling
+//   A close fails when TUNE_LO or TUNE_HI stays set for T_RAIL, or when LOCK has not come after
+//   T_CLOSE_MAX: BAND steps toward the rail (TUNE_HI: up, TUNE_LO: down), the loop is parked for T_PARK
+//   and closed again; a second failure raises BAND_ERR and parks the loop (F17).
+// In lock: LOL (N_MISS misses in WIN cycles) with TUNE_LO or TUNE_HI set steps BAND toward the rail and
+// closes again (that close is the one re-close); LOL with the window clear searches again from CAL 0.
+// A restart (channel or RX/TX write) searches again from CAL 0. EN low stops everything.
+//
+// Races. The divider's word may change only while the divider is held (div_word in katydid_ctrl loads
+// only while MMD_RSTN is low). MMD_RSTN rises on a REF edge; race_cnt counts FDIV edges from there; this
+// block samples its done flag once, at the N_RACE-th REF edge after the release, and takes the decision
+// through a second flop (crossing 1 of doc/crossings.md). The race word carries the divider's release
+// latency (katydid_ctrl), so "fast" means f_I > (N + offset) f_REF.
+//
+// Amplitude search (common.md): code = 0; for bit = 32 .. 1: AMP = code | bit, wait T_DET, if AMP_HI = 0
+// keep the bit. If code = 63: AMP_ERR, keep 63. Else AMP = code + 1 and check; while AMP_HI = 0 and
+// AMP < 63, AMP + 1 and check again; AMP_HI = 0 at 63 is AMP_ERR. The detector clock runs at REF/2
+// while the detector is on; the first trial waits one T_DET more for the detector to start.
+`timescale 1ns/1ps
+
+module ctrl_seq #(
+    parameter int T_BIAS      = 200,   // 2 us, bias and oscillator start
+    parameter int T_DET       = 22,    // 220 ns, detector and comparator settling a trial
+    parameter int T_SETTLE    = 50,    // 0.5 us, band settling with the divider held, before a race
+    parameter int N_RACE      = 256,   // REF edges a race
+    parameter int T_PARK      = 100,   // 1 us, VTUNE back to the park voltage before a re-close
+    parameter int T_RAIL      = 200,   // 2 us of TUNE_LO or TUNE_HI after a close: the band is wrong
+    parameter int T_CLOSE_MAX = 2500   // 25 us from a close to LOCK
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       restart,
+    input  logic [5:0] amp_start,
+    input  logic       amp_hi_s,     // AMP_HI, synchronised
+    input  logic       tune_lo_s,    // window comparator, synchronised
+    input  logic       tune_hi_s,
+    input  logic       race_done,    // race_cnt.done, FDIV domain
+    input  logic       ld_clean,
+    input  logic       ld_lol,
+    output logic [3:0] band,
+    output logic [5:0] amp,
+    output logic       det_en,
+    output logic       det_clk,
+    output logic       vt_hold,
+    output logic       cp_en,
+    output logic       mmd_rstn,
+    output logic       bias_en,
+    output logic [1:0] word_sel,     // 0: N (closed loop), 1: N + offset, 2: N - offset
+    output logic       ld_en,
+    output logic       lock,
+    output logic       lol,
+    output logic       amp_err,
+    output logic       band_err
+);
+    typedef enum logic [3:0] {
+        S_OFF, S_BIAS, S_DETON, S_CAL, S_SETTLE, S_RACE, S_PRECLOSE, S_CLOSE, S_LOCKED, S_PARK, S_BANDERR
+    } state_t;
+
+    typedef enum logic [1:0] { R_SEARCH, R_VER_HI, R_VER_LO } race_t;
+
+    localparam logic [1:0] W_N = 2'd0, W_HI = 2'd1, W_LO = 2'd2;
+
+    state_t      st;
+    race_t       rk;           // which race
+    logic        cal_pass;     // 0: at the middle band, 1: in the chosen band
+    logic [5:0]  cal_code;     // bits kept so far
+    logic [2:0]  cal_bit;      // bit under trial, 5..0
+    logic        cal_chk;      // checking code + 1 and above
+    logic [1:0]  sbit;         // band bit under search
+    logic        ver_hi_fail;
+    logic        reclose;      // the one re-close has been used
+    logic [15:0] tmr;
+    logic [8:0]  rcnt;         // REF edges since the divider's release
+    logic [15:0] rail_cnt;
+    logic        race_s1, race_s2;
+    logic        locked;
+
+    // band one step toward the rail, or toward the failing verify race
+    function automatic logic [3:0] step_up(input logic [3:0] b);
+        return (b == 4'd15) ? b : b + 4'd1;
+    endfunction
+    function automatic logic [3:0] step_dn(input logic [3:0] b);
+        return (b == 4'd0) ? b : b - 4'd1;
+    endfunction
+
+    assign lock = locked && !tune_lo_s && !tune_hi_s;
+
+    // the trial's outcome: keep the bit under trial when AMP_HI = 0
+    logic [5:0] code_n;
+    assign code_n = amp_hi_s ? cal_code : amp;
+
+    // the band after a search race: clear the bit under trial if fast, set the next one
+    logic [3:0] band_srch;
+    always_comb begin
+        band_srch = band;
+        if (race_s2) band_srch[sbit] = 1'b0;
+        if (sbit != 2'd0) band_srch[sbit - 2'd1] = 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            st <= S_OFF; rk <= R_SEARCH;
+            cal_pass <= 1'b0; cal_code <= '0; cal_bit <= 3'd5; cal_chk <= 1'b0;
+            sbit <= 2'd3; ver_hi_fail <= 1'b0; reclose <= 1'b0;
+            tmr <= '0; rcnt <= '0; rail_cnt <= '0; race_s1 <= 1'b0; race_s2 <= 1'b0;
+            band <= 4'd8; amp <= '0;
+            det_en <= 1'b0; det_clk <= 1'b0; vt_hold <= 1'b1; cp_en <= 1'b0; mmd_rstn <= 1'b0;
+            bias_en <= 1'b0; word_sel <= W_N; ld_en <= 1'b0;
+            locked <= 1'b0; lol <= 1'b0; amp_err <= 1'b0; band_err <= 1'b0;
+        end else if (!en) begin
+            st <= S_OFF;
+            amp <= '0; det_en <= 1'b0; det_clk <= 1'b0; vt_hold <= 1'b1; cp_en <= 1'b0;
+            mmd_rstn <= 1'b0; bias_en <= 1'b0; word_sel <= W_N; ld_en <= 1'b0;
+            locked <= 1'b0; lol <= 1'b0;
+        end else if (restart && st != S_OFF && st != S_BIAS) begin
+            // channel or RX/TX written: park and search again from the middle band
+            st <= S_DETON; tmr <= '0;
+            cal_pass <= 1'b0; reclose <= 1'b0; band <= 4'd8;
+            det_en <= 1'b1; det_clk <= 1'b0; vt_hold <= 1'b1; cp_en <= 1'b0; mmd_rstn <= 1'b0;
+            word_sel <= W_N; ld_en <= 1'b0; locked <= 1'b0; band_err <= 1'b0; amp_err <= 1'b0;
+        end else begin
+            tmr <= tmr + 1'b1;
+            det_clk <= det_en ? ~det_clk : 1'b0;
+            case (st)
+                S_OFF: begin
+                    // EN is 1: start
+                    st <= S_BIAS; tmr <= '0;
+                    bias_en <= 1'b1; amp <= amp_start; band <= 4'd8;
+                    amp_err <= 1'b0; band_err <= 1'b0; lol <= 1'b0;
+                    reclose <= 1'b0; cal_pass <= 1'b0;
+                end
+
+                S_BIAS:
+                    if (tmr == T_BIAS - 1) begin
+                        st <= S_DETON; tmr <= '0; det_en <= 1'b1;
+                    end
+
+                S_DETON:   // detector starting; the first trial follows
+                    if (tmr == T_DET - 1) begin
+                        st <= S_CAL; tmr <= '0;
+                        cal_code <= '0; cal_bit <= 3'd5; cal_chk <= 1'b0; amp <= 6'd32;
+                        if (!cal_pass) amp_err <= 1'b0;
+                    end
+
+                S_CAL:
+                    if (tmr == T_DET - 1) begin
+                        tmr <= '0;
+                        if (!cal_chk) begin
+                            // amp = cal_code | (1 << cal_bit) is on trial
+                            cal_code <= code_n;
+                            if (cal_bit != 3'd0) begin
+                                cal_bit <= cal_bit - 3'd1;
+                                amp     <= code_n | (6'd1 << (cal_bit - 3'd1));
+                            end else if (code_n == 6'd63) begin
+                                amp_err <= 1'b1;
+                                amp     <= 6'd63;
+                                cal_done();
+                            end else begin
+                                cal_chk <= 1'b1;
+                                amp     <= code_n + 6'd1;
+                            end
+                        end else if (amp_hi_s) begin
+                            cal_done();
+                        end else if (amp == 6'd63) begin
+                            amp_err <= 1'b1;
+                            cal_done();
+                        end else begin
+                            amp <= amp + 6'd1;
+                        end
+                    end
+
+                S_SETTLE:   // divider held, BAND and word applied
+                    if (tmr == T_SETTLE - 1) begin
+                        st <= S_RACE; mmd_rstn <= 1'b1; rcnt <= 9'd1;
+                    end
+
+                S_RACE: begin
+                    rcnt <= rcnt + 1'b1;
+                    if (rcnt == N_RACE) begin
+                        race_s1  <= race_done;   // the single sample of the FDIV flag
+                        mmd_rstn <= 1'b0;
+                    end
+                    if (rcnt == N_RACE + 1) race_s2 <= race_s1;
+                    if (rcnt == N_RACE + 2) race_decide(race_s2);
+                end
+
+                S_PRECLOSE:   // the divider's word is N from here on; close on the next edge
+                    begin
+                        st <= S_CLOSE; tmr <= '0; rail_cnt <= '0;
+                        vt_hold <= 1'b0; cp_en <= 1'b1; mmd_rstn <= 1'b1; ld_en <= 1'b1;
+                    end
+
+                S_CLOSE: begin
+                    rail_cnt <= (tune_lo_s || tune_hi_s) ? rail_cnt + 1'b1 : '0;
+                    if (ld_clean && !tune_lo_s && !tune_hi_s) begin
+                        st <= S_LOCKED; locked <= 1'b1; lol <= 1'b0;
+                    end else if (rail_cnt == T_RAIL - 1 || tmr == T_CLOSE_MAX - 1) begin
+                        close_failed();
+                    end
+                end
+
+                S_LOCKED:
+                    if (ld_lol) begin
+                        lol <= 1'b1; locked <= 1'b0;
+                        if (tune_lo_s || tune_hi_s) begin
+                            reclose <= 1'b1;
+                            band    <= tune_hi_s ? step_up(band) : step_dn(band);
+                            park();
+                        end else begin
+                            reclose <= 1'b0; cal_pass <= 1'b0; band <= 4'd8;
+                            st <= S_DETON; tmr <= '0; det_en <= 1'b1;
+                            vt_hold <= 1'b1; cp_en <= 1'b0; mmd_rstn <= 1'b0; ld_en <= 1'b0;
+                        end
+                    end
+
+                S_PARK:
+                    if (tmr == T_PARK - 1) begin
+                        st <= S_CLOSE; tmr <= '0; rail_cnt <= '0;
+                        vt_hold <= 1'b0; cp_en <= 1'b1; mmd_rstn <= 1'b1; ld_en <= 1'b1;
+                    end
+
+                S_BANDERR: ;   // parked until EN, a channel or an RX/TX write
+
+                default: st <= S_OFF;
+            endcase
+        end
+    end
+
+    // --- the steps that several states share (called from the always_ff above) ----------------------------
+
+    // end of a calibration: the first goes on to the band search, the second to the verify races
+    task automatic cal_done();
+        det_en <= 1'b0;
+        tmr    <= '0;
+        st     <= S_SETTLE;
+        if (!cal_pass) begin
+            cal_pass <= 1'b1;
+            rk <= R_SEARCH; sbit <= 2'd3; band <= 4'b1000; word_sel <= W_HI;
+        end else begin
+            rk <= R_VER_HI; word_sel <= W_HI;
+        end
+    endtask
+
+    // the decision of a race: fast = the N_RACE-th FDIV edge came first
+    task automatic race_decide(input logic fast);
+        tmr <= '0;
+        case (rk)
+            R_SEARCH: begin
+                band <= band_srch;
+                if (sbit != 2'd0) begin
+                    sbit <= sbit - 2'd1;
+                    st <= S_SETTLE; word_sel <= W_HI;
+                end else begin
+                    st <= S_DETON; det_en <= 1'b1;      // CAL 1 in the chosen band
+                end
+            end
+            R_VER_HI: begin
+                ver_hi_fail <= fast;
+                rk <= R_VER_LO; st <= S_SETTLE; word_sel <= W_LO;
+            end
+            default: begin   // R_VER_LO: slow fails
+                if (ver_hi_fail && fast)        band <= step_dn(band);
+                else if (!ver_hi_fail && !fast) band <= step_up(band);
+                st <= S_PRECLOSE; word_sel <= W_N;
+            end
+        endcase
+    endtask
+
+    // a close that did not lock: one re-close, stepping toward a rail that is set, then BAND_ERR
+    task automatic close_failed();
+        if (!reclose) begin
+            reclose <= 1'b1;
+            if (tune_hi_s)      band <= step_up(band);
+            else if (tune_lo_s) band <= step_dn(band);
+            park();
+        end else begin
+            st <= S_BANDERR; band_err <= 1'b1;
+            vt_hold <= 1'b1; cp_en <= 1'b0; mmd_rstn <= 1'b0; ld_en <= 1'b0;
+        end
+    endtask
+
+    task automatic park();
+        st <= S_PARK; tmr <= '0;
+        vt_hold <= 1'b1; cp_en <= 1'b0; mmd_rstn <= 1'b0; ld_en <= 1'b0; word_sel <= W_N;
+    endtask
+endmodule

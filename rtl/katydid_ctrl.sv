@@ -1,0 +1,123 @@
+// katydid_ctrl -- the logic of katydid-lo: registers, start-up sequencer, amplitude calibration, band search
+// by race, verify, lock detector, and the MASH driving the multi-modulus divider.
+//
+// Two clock domains and their crossings (doc/crossings.md):
+//   REF  (ref_clk, 100 MHz): ctrl_regs, ctrl_seq, lock_det's counting, div_word
+//   FDIV (fdiv, the divider's output): mash2 and race_cnt; lock_det's FDIV_DLY sample
+// The divider's word div_word is a REF register that loads only while MMD_RSTN is low (divider and MASH
+// held), so the MASH reads a word that stands still while it runs (crossing 2).
+//
+// Divider word. N = 24 + frac / 2^20 from chan_word. The closed loop runs the MASH at N. A race runs it at
+//   N_race = N_t + (N_t - MMD_LAT) / 256,   N_t = N + offset (or N - offset for the low verify race),
+// where offset = RACE_OFS / 256 and MMD_LAT = 15 is the divider's release latency in I periods (its first
+// FDIV edge comes on the 15th I edge after MMD_RSTN rises; mmd bench, tt: 14.74). The 256th FDIV edge then
+// comes at (MMD_LAT + 255 N_race) I periods, which equals 256 N_t: the race is fast exactly when
+// f_I > N_t f_REF. (The exact term divides by 255; the 1/255 left out is 1.4e-4 of N, 0.03 MHz at the VCO.)
+//
+// P = (integer part of the word) - 16 + y: 8 + y at N = 24.xx, 7 + y in a low verify race below 24.
+`timescale 1ns/1ps
+
+module katydid_ctrl (
+    input  logic       ref_clk,      // 100 MHz REF: registers, sequencer, calibration, lock detector
+    input  logic       rst_n,        // power-on reset, asynchronous assert
+    input  logic       bus_we,       // 8-bit synchronous register bus on REF
+    input  logic [3:0] bus_addr,
+    input  logic [7:0] bus_wdata,
+    output logic [7:0] bus_rdata,    // combinational read of bus_addr
+    input  logic       fdiv,         // MMD output (clock of the FDIV domain: MASH and race counter)
+    input  logic       fdiv_dly,     // FDIV delayed ~1.5 ns (pfd port FDIV_DLY), clocks the early-divider sample of dn
+    input  logic       ref_dly,      // REF delayed ~1.5 ns (pfd port REF_DLY), clocks the sample of up|dn
+    input  logic       up, dn,       // PFD outputs
+    input  logic       amp_hi,       // amplitude comparator: 1 when the swing is above the target
+    input  logic       tune_lo, tune_hi,  // window comparator on VTUNE
+    output logic [3:0] band,         // BAND[3:0], 15 = highest frequency
+    output logic [5:0] amp,          // AMP[5:0]
+    output logic [2:0] tgt,          // TGT[2:0] to amp_reader (0.9 + 0.1*TGT Vpp; 7 = above any reachable swing)
+    output logic       det_en,       // amp_reader enable
+    output logic       det_clk,      // amp_reader comparator clock
+    output logic [2:0] icp,          // pump current code, from the per-band table
+    output logic       vt_hold,      // park VTUNE at the window centre
+    output logic       cp_en,        // pump enable
+    output logic       mmd_rstn,     // MMD reset, low holds it; released on a REF edge
+    output logic [3:0] p,            // modulus word P = 8 + y (MMD modulus 16 + P), from the MASH
+    output logic       bias_en,
+    output logic       lock, lol, amp_err, band_err
+);
+    localparam int MMD_LAT = 15;     // divider release latency, I periods
+
+    // --- REF-domain reset: asserted at once, released on REF ---------------------------------------------
+    logic rst_ref_n;
+    sync2 u_rst (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(rst_ref_n));
+
+    // --- registers -----------------------------------------------------------------------------------------
+    logic        en, tx, restart;
+    logic  [4:0] chan;
+    logic  [5:0] amp_start;
+    logic  [6:0] race_ofs;
+    logic [47:0] icp_tab;
+
+    ctrl_regs u_regs (
+        .clk(ref_clk), .rst_n(rst_ref_n),
+        .we(bus_we), .addr(bus_addr), .wdata(bus_wdata), .rdata(bus_rdata),
+        .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err),
+        .band(band), .amp(amp), .icp(icp),
+        .en(en), .tx(tx), .chan(chan), .tgt(tgt), .amp_start(amp_start), .race_ofs(race_ofs),
+        .icp_tab(icp_tab), .restart(restart)
+    );
+
+    // --- comparator inputs into REF --------------------------------------------------------------------------
+    logic amp_hi_s, tune_lo_s, tune_hi_s;
+    sync2 u_s_amp (.clk(ref_clk), .rst_n(rst_ref_n), .d(amp_hi),  .q(amp_hi_s));
+    sync2 u_s_tlo (.clk(ref_clk), .rst_n(rst_ref_n), .d(tune_lo), .q(tune_lo_s));
+    sync2 u_s_thi (.clk(ref_clk), .rst_n(rst_ref_n), .d(tune_hi), .q(tune_hi_s));
+
+    // --- lock detector ---------------------------------------------------------------------------------------
+    logic ld_en, ld_clean, ld_lol;
+    lock_det u_ld (
+        .ref_clk(ref_clk), .rst_n(rst_ref_n), .en(ld_en),
+        .ref_dly(ref_dly), .fdiv_dly(fdiv_dly), .up(up), .dn(dn),
+        .clean(ld_clean), .lol(ld_lol)
+    );
+
+    // --- sequencer -------------------------------------------------------------------------------------------
+    logic       race_done;
+    logic [1:0] word_sel;
+    ctrl_seq u_seq (
+        .clk(ref_clk), .rst_n(rst_ref_n), .en(en), .restart(restart), .amp_start(amp_start),
+        .amp_hi_s(amp_hi_s), .tune_lo_s(tune_lo_s), .tune_hi_s(tune_hi_s),
+        .race_done(race_done), .ld_clean(ld_clean), .ld_lol(ld_lol),
+        .band(band), .amp(amp), .det_en(det_en), .det_clk(det_clk), .vt_hold(vt_hold), .cp_en(cp_en),
+        .mmd_rstn(mmd_rstn), .bias_en(bias_en), .word_sel(word_sel), .ld_en(ld_en),
+        .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err)
+    );
+
+    // --- pump current from the per-band table ---------------------------------------------------------------
+    always_ff @(posedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n) icp <= '0;
+        else            icp <= icp_tab[3*band +: 3];
+
+    // --- divider word: N, or a race word; loaded only while the divider is held ------------------------------
+    logic [24:0] n_word, w_t, w_race, w_next, div_word;
+    chan_word u_cw (.chan(chan), .tx(tx), .n_word(n_word));
+
+    always_comb begin
+        case (word_sel)
+            2'd1:    w_t = n_word + {6'd0, race_ofs, 12'd0};
+            2'd2:    w_t = n_word - {6'd0, race_ofs, 12'd0};
+            default: w_t = n_word;
+        endcase
+        w_race = w_t + ((w_t - 25'(MMD_LAT << 20)) >> 8);
+        w_next = (word_sel == 2'd0) ? n_word : w_race;
+    end
+
+    always_ff @(posedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n)     div_word <= {5'd24, 20'd0};
+        else if (!mmd_rstn) div_word <= w_next;
+
+    // --- FDIV domain: the MASH and the race counter, both held with the divider ------------------------------
+    logic signed [2:0] y;
+    mash2 u_mash (.clk(fdiv), .rst_n(mmd_rstn), .frac(div_word[19:0]), .y(y));
+    race_cnt #(.N_EDGES(256)) u_race (.fdiv(fdiv), .rst_n(mmd_rstn), .done(race_done));
+
+    assign p = 4'(div_word[24:20] - 5'd16) + 4'({y[2], y});
+endmodule

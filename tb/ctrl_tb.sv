@@ -1,0 +1,384 @@
+// ctrl_tb -- Icarus bench of katydid_ctrl, closing its loops around the behavioural model of the analog
+// part (tb/pll_model.sv: VCO fitted to the tt band table, divide-by-two, MMD, PFD, pump, third-order
+// filter, window comparator, VTUNE park, amplitude detector).
+//
+// Cases (each prints one line in words, "pass" or "FAIL"; then one "failures = N" line, the count of
+// failed checks; no other line carries an equals sign):
+//   reset           no X or Z on any output, nor on any register read, in reset and after it
+//   cold_ch11_rx    cold start, channel 11 receive: LOCK within the 51 us budget, a true lock at LOCK
+//                   (|REF - FDIV| < 1 ns over the last 10 FDIV edges, VTUNE inside 0.4..1.4 V), the
+//                   nearest band of the model, AMP the band's calibrated code, DET_EN 0, VT_HOLD 0, CP_EN 1,
+//                   ICP from the table, no error flag
+//   refused         in lock: writes out of range (channel 10, 27, 0, 255; TGT 8; a reserved CTRL bit;
+//                   AMP_START 0 and 64; RACE_OFS 0 and 128; a reserved ICP table bit; BAND and AMP) are
+//                   refused: WERR set, every register reads as before, LOCK stays; WERR clears by a 1
+//   chan_write      in lock, CHANNEL written (26): LOCK drops and comes back, a true lock on channel 26
+//                   receive's nearest band; then CTRL written with TX: the same for 26 transmit
+//   cold_ch26_tx    cold start, channel 26 transmit, checked as cold_ch11_rx
+//   early_5ns       in lock, the next FDIV edge 12 I periods (4.8 ns) early, the loop left to pull it
+//                   back: LOL rises (only the FDIV_DLY sample sees an early divider, F16); then relock
+//   late_5ns        the same 12 I periods late: LOL rises (the REF_DLY sample); then relock
+//   rail            in lock, VTUNE held at 1.55 V (TUNE_HI): LOL, BAND one step up (toward the rail, F3),
+//                   VTUNE released, a true lock in that band (the re-close within 51 + 26 us)
+//   tgt7            TGT 7 (above any swing): AMP_ERR, AMP 63, and still a true lock (channel 18 transmit)
+//   push_up         the push made 16 times the tt fit's (12 MHz a code) about the middle band's code 31:
+//                   channel 24 receive, the search picks band 9 at code 31, its calibrated code 30 pushes it
+//                   up past N + half a step, that verify race fails and BAND steps down to 8 (F15); a true
+//                   lock there. (Channel and push chosen so that every race is decided by 5 MHz or more.)
+//   push_down       the same push, channel 14 transmit: the search picks band 6, its code 33 pushes it down
+//                   past N - half a step, that race fails and BAND steps up to 7; a true lock there
+//   race_fast_3, race_fast_1, race_slow_3, race_slow_1
+//                   the divider replaced by an ideal FDIV 3 % and 1 % above, and 3 % and 1 % below REF
+//                   (F2): every search race reads fast (BAND 0 after the search) or slow (BAND 15)
+//   en_off          EN written 0 in lock: bias, amplitude, pump and divider off, LOCK low
+//   reset_in_lock   reset in lock: no X or Z, reset values on every output
+`timescale 1ns/1ps
+
+module ctrl_tb;
+    localparam real BUDGET_US   = 51.0;    // cold start (architecture)
+    localparam real RECLOSE_US  = 26.0;    // one re-close adds at most this
+    localparam real TRUE_LOCK_NS = 1.0;
+
+    logic       ref_clk = 1'b0;
+    logic       rst_n = 1'b1;     // falls at 1 ns: the asynchronous reset acts on that edge
+    logic       bus_we = 1'b0;
+    logic [3:0] bus_addr = '0;
+    logic [7:0] bus_wdata = '0;
+    logic [7:0] bus_rdata;
+    logic       fdiv, fdiv_dly, ref_dly, up, dn, amp_hi, tune_lo, tune_hi;
+    logic [3:0] band, p;
+    logic [5:0] amp;
+    logic [2:0] tgt, icp;
+    logic       det_en, det_clk, vt_hold, cp_en, mmd_rstn, bias_en, lock, lol, amp_err, band_err;
+
+    always #5 ref_clk = ~ref_clk;
+
+    katydid_ctrl dut (
+        .ref_clk(ref_clk), .rst_n(rst_n),
+        .bus_we(bus_we), .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
+        .fdiv(fdiv), .fdiv_dly(fdiv_dly), .ref_dly(ref_dly), .up(up), .dn(dn),
+        .amp_hi(amp_hi), .tune_lo(tune_lo), .tune_hi(tune_hi),
+        .band(band), .amp(amp), .tgt(tgt), .det_en(det_en), .det_clk(det_clk), .icp(icp),
+        .vt_hold(vt_hold), .cp_en(cp_en), .mmd_rstn(mmd_rstn), .p(p), .bias_en(bias_en),
+        .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err)
+    );
+
+    pll_model m (
+        .ref_clk(ref_clk), .band(band), .amp(amp), .tgt(tgt), .det_en(det_en), .det_clk(det_clk),
+        .icp(icp), .vt_hold(vt_hold), .cp_en(cp_en), .mmd_rstn(mmd_rstn), .p(p), .bias_en(bias_en),
+        .fdiv(fdiv), .fdiv_dly(fdiv_dly), .ref_dly(ref_dly), .up(up), .dn(dn), .amp_hi(amp_hi),
+        .tune_lo(tune_lo), .tune_hi(tune_hi)
+    );
+
+    int failures = 0;
+
+    // --- |REF - FDIV| over the last 10 FDIV edges -----------------------------------------------------
+    real err_hist [10];
+    int  err_i = 0;
+    always @(posedge fdiv) begin
+        real e, t_r;
+        #0;
+        t_r = m.t_ref_last;
+        e = $realtime - t_r;                 // FDIV after the last REF edge, 0..10 ns
+        if (e > 5.0) e = e - 10.0;           // nearer to the next REF edge: FDIV early
+        err_hist[err_i % 10] = (e < 0.0) ? -e : e;
+        err_i++;
+    end
+    function automatic real err_max();
+        real mx = 0.0;
+        for (int i = 0; i < 10; i++) if (err_hist[i] > mx) mx = err_hist[i];
+        return (err_i < 10) ? 99.0 : mx;
+    endfunction
+
+    // --- the band at each start of a calibration, and at each close ---------------------------------------
+    logic [3:0] band_at_cal [$];
+    logic [3:0] band_at_close [$];
+    always @(posedge det_en)  band_at_cal.push_back(band);
+    always @(posedge cp_en)   band_at_close.push_back(band);
+
+    // --- helpers ------------------------------------------------------------------------------------------
+    task automatic bus_write(input logic [3:0] a, input logic [7:0] d);
+        @(negedge ref_clk); bus_we = 1'b1; bus_addr = a; bus_wdata = d;
+        @(negedge ref_clk); bus_we = 1'b0;
+    endtask
+
+    task automatic bus_read(input logic [3:0] a, output logic [7:0] d);
+        @(negedge ref_clk); bus_addr = a; #1; d = bus_rdata;
+    endtask
+
+    function automatic bit outputs_known();
+        // the reduction XOR is X when any bit is X or Z (Icarus 13's $isunknown of a concatenation reads 1
+        // for known values)
+        return (^{band, amp, tgt, det_en, det_clk, icp, vt_hold, cp_en, mmd_rstn, p, bias_en,
+                  lock, lol, amp_err, band_err, bus_rdata}) !== 1'bx;
+    endfunction
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            $display("  check failed: %s", what);
+            if (!outputs_known())
+                $display("  outputs: band %b amp %b tgt %b det_en %b det_clk %b icp %b vt_hold %b cp_en %b mmd_rstn %b p %b bias_en %b lock %b lol %b amp_err %b band_err %b rdata %b",
+                         band, amp, tgt, det_en, det_clk, icp, vt_hold, cp_en, mmd_rstn, p, bias_en, lock, lol, amp_err, band_err, bus_rdata);
+        end
+    endtask
+
+    // f at VTUNE 0.9 V of band b at its calibrated code (the smallest with a swing above 1.2 V)
+    function automatic int cal_code(input int b, input int t);
+        int c;
+        for (c = 1; c < 63; c++) if (1.2 * c / m.code_cal(b) > 0.9 + 0.1 * t) return c;
+        return 63;
+    endfunction
+    function automatic int nearest_band(input int k, input bit tx);
+        real ft, d, best;
+        int  bb;
+        ft = 2.0e6 * (2405 + 5 * (k - 11) - (tx ? 0 : 2));
+        best = 1e12; bb = 0;
+        for (int b = 0; b < 16; b++) begin
+            d = m.vco_hz(b, 0.9, cal_code(b, 3)) - ft;
+            if (d < 0) d = -d;
+            if (d < best) begin best = d; bb = b; end
+        end
+        return bb;
+    endfunction
+
+    task automatic do_reset();
+        rst_n = 1'b0;
+        bus_we = 1'b0;
+        m.vt_force = 1'b0; m.jump_ck = 0; m.ideal_fdiv_hz = 0.0; m.push_scale = 1.0;
+        #40;
+        check(outputs_known(), "an output is X or Z in reset");
+        @(negedge ref_clk); rst_n = 1'b1;
+        repeat (4) @(negedge ref_clk);
+        check(outputs_known(), "an output is X or Z after reset");
+        band_at_cal.delete(); band_at_close.delete();
+    endtask
+
+    // wait for LOCK; t_us is the time from now, -1 on a time-out
+    task automatic wait_lock(input real timeout_us, output real t_us);
+        real t0;
+        t0 = $realtime;
+        t_us = -1.0;
+        fork
+            begin : w
+                @(posedge lock);
+                t_us = ($realtime - t0) / 1000.0;
+            end
+            begin : to
+                #(timeout_us * 1000.0);
+            end
+        join_any
+        disable fork;
+    endtask
+
+    // the checks of a true lock, at LOCK's rise
+    task automatic lock_checks(input string name, input int k, input bit tx, input real t_us,
+                               input real budget_us, input int band_want);
+        int    f0;
+        real   e, vt;
+        f0 = failures;
+        e  = err_max();
+        vt = m.vtune;
+        check(t_us > 0.0, {name, ": no LOCK"});
+        if (t_us > 0.0) begin
+            check(t_us <= budget_us, $sformatf("%s: LOCK after %0.1f us, over %0.1f us", name, t_us, budget_us));
+            check(e < TRUE_LOCK_NS, $sformatf("%s: |REF - FDIV| %0.3f ns at LOCK", name, e));
+            check(vt > 0.4 && vt < 1.4, $sformatf("%s: VTUNE %0.3f V at LOCK", name, vt));
+            check(band == band_want, $sformatf("%s: BAND %0d, want %0d", name, band, band_want));
+            check(!det_en && !vt_hold && cp_en && mmd_rstn && bias_en, {name, ": DET_EN, VT_HOLD, CP_EN, MMD_RSTN or BIAS_EN wrong in lock"});
+            check(icp == dut.u_regs.icp_tab[3*band +: 3], {name, ": ICP is not the table's"});
+            check(!band_err, {name, ": BAND_ERR"});
+        end
+        $display("%-14s channel %0d %s, LOCK after %0.2f us, BAND %0d (want %0d), AMP %0d, VTUNE %0.3f V, |REF - FDIV| %0.3f ns: %s",
+                 name, k, tx ? "transmit" : "receive", t_us, band, band_want, amp, vt, e,
+                 failures == f0 ? "pass" : "FAIL");
+    endtask
+
+    task automatic cold_start(input string name, input int k, input bit tx, input int t, output real t_us);
+        do_reset();
+        bus_write(4'd1, 8'(k));
+        bus_write(4'd2, 8'(t));
+        bus_write(4'd0, tx ? 8'h03 : 8'h01);
+        wait_lock(100.0, t_us);
+    endtask
+
+    // --- cases --------------------------------------------------------------------------------------------
+    real  t_us;
+    int   f0, b0, k;
+    logic [7:0] regs_before [16], r;
+    bit   lol_seen;
+
+    initial begin
+        // reset from time zero
+        f0 = failures;
+        #1 rst_n = 1'b0;
+        #2;
+        check(outputs_known(), "an output is X or Z at 3 ns, 2 ns into the power-on reset");
+        do_reset();
+        for (int a = 0; a < 16; a++) begin
+            bus_read(4'(a), r);
+            check((^r) !== 1'bx, $sformatf("register %0d reads X or Z after reset", a));
+        end
+        check(!bias_en && amp == 0 && !lock && !mmd_rstn && !cp_en && !det_en && vt_hold && !lol
+              && !amp_err && !band_err, "reset values");
+        $display("%-14s outputs and registers known in reset and after it: %s", "reset",
+                 failures == f0 ? "pass" : "FAIL");
+
+        // cold start, channel 11 receive
+        f0 = failures;
+        cold_start("cold_ch11_rx", 11, 1'b0, 3, t_us);
+        lock_checks("cold_ch11_rx", 11, 1'b0, t_us, BUDGET_US, nearest_band(11, 1'b0));
+        check(amp == cal_code(band, 3) && !amp_err, "cold_ch11_rx: AMP is not the band's calibrated code");
+
+        // refused writes, in lock
+        f0 = failures;
+        repeat (20) @(negedge ref_clk);
+        for (int a = 0; a < 16; a++) bus_read(4'(a), regs_before[a]);
+        bus_write(4'd1, 8'd10);  bus_write(4'd1, 8'd27);  bus_write(4'd1, 8'd0); bus_write(4'd1, 8'd255);
+        bus_write(4'd2, 8'd8);   bus_write(4'd0, 8'h05);  bus_write(4'd3, 8'd0); bus_write(4'd3, 8'd64);
+        bus_write(4'd4, 8'd0);   bus_write(4'd4, 8'd128); bus_write(4'd9, 8'h08); bus_write(4'd6, 8'h03);
+        bus_write(4'd7, 8'h10);  bus_write(4'd5, 8'h01);
+        repeat (4) @(negedge ref_clk);
+        for (int a = 0; a < 16; a++) begin
+            bus_read(4'(a), r);
+            if (a == 5) check(r == (regs_before[a] | 8'h10), $sformatf("refused: STATUS reads %02h, want %02h", r, regs_before[a] | 8'h10));
+            else        check(r == regs_before[a], $sformatf("refused: register %0d changed from %02h to %02h", a, regs_before[a], r));
+        end
+        check(lock, "refused: LOCK dropped");
+        bus_write(4'd5, 8'h10);
+        bus_read(4'd5, r);
+        check(r[4] == 1'b0, "refused: WERR not cleared by a 1");
+        $display("%-14s 14 writes out of range refused, WERR set and cleared, registers and LOCK unchanged: %s",
+                 "refused", failures == f0 ? "pass" : "FAIL");
+
+        // channel write in lock, then RX/TX write
+        f0 = failures;
+        bus_write(4'd1, 8'd26);
+        repeat (3) @(negedge ref_clk);
+        check(!lock, "chan_write: LOCK did not drop");
+        wait_lock(100.0, t_us);
+        lock_checks("chan_write", 26, 1'b0, t_us, BUDGET_US, nearest_band(26, 1'b0));
+        bus_write(4'd0, 8'h03);
+        repeat (3) @(negedge ref_clk);
+        check(!lock, "txrx_write: LOCK did not drop");
+        wait_lock(100.0, t_us);
+        lock_checks("txrx_write", 26, 1'b1, t_us, BUDGET_US, nearest_band(26, 1'b1));
+
+        // cold start, channel 26 transmit
+        cold_start("cold_ch26_tx", 26, 1'b1, 3, t_us);
+        lock_checks("cold_ch26_tx", 26, 1'b1, t_us, BUDGET_US, nearest_band(26, 1'b1));
+        check(amp == cal_code(band, 3) && !amp_err, "cold_ch26_tx: AMP is not the band's calibrated code");
+
+        // FDIV 5 ns early, then late
+        for (int s = 0; s < 2; s++) begin
+            string nm;
+            nm = s == 0 ? "early_5ns" : "late_5ns";
+            f0 = failures;
+            repeat (200) @(negedge ref_clk);
+            m.jump_ck = (s == 0) ? -12 : 12;
+            lol_seen = 1'b0;
+            fork
+                begin : wl  @(posedge lol); lol_seen = 1'b1; end
+                begin : tl  repeat (40) @(negedge ref_clk); end
+            join_any
+            disable fork;
+            check(lol_seen, {nm, ": no LOL within 40 REF cycles"});
+            wait_lock(100.0, t_us);
+            check(t_us > 0.0, {nm, ": no relock"});
+            $display("%-14s FDIV moved 12 I periods %s in lock: LOL %s, relock after %0.2f us: %s", nm,
+                     s == 0 ? "early" : "late", lol_seen ? "raised" : "not raised", t_us,
+                     failures == f0 ? "pass" : "FAIL");
+        end
+
+        // VTUNE held at the top rail in lock
+        f0 = failures;
+        b0 = band;
+        repeat (200) @(negedge ref_clk);
+        m.vt_force_v = 1.55; m.vt_force = 1'b1;
+        lol_seen = 1'b0;
+        fork
+            begin : wl2 @(posedge lol); lol_seen = 1'b1; end
+            begin : tl2 repeat (100) @(negedge ref_clk); end
+        join_any
+        disable fork;
+        check(lol_seen, "rail: no LOL");
+        repeat (4) @(negedge ref_clk);
+        check(band == b0 + 1, $sformatf("rail: BAND %0d after LOL, want %0d", band, b0 + 1));
+        m.vt_force = 1'b0;
+        wait_lock(BUDGET_US + RECLOSE_US, t_us);
+        lock_checks("rail", 26, 1'b1, t_us, RECLOSE_US, b0 + 1);
+
+        // TGT 7
+        f0 = failures;
+        cold_start("tgt7", 18, 1'b1, 7, t_us);
+        check(amp_err && amp == 6'd63, $sformatf("tgt7: AMP_ERR %0d, AMP %0d", amp_err, amp));
+        lock_checks("tgt7", 18, 1'b1, t_us, BUDGET_US, band);
+        $display("%-14s AMP_ERR %0d with AMP %0d: %s", "tgt7", amp_err, amp, failures == f0 ? "pass" : "FAIL");
+
+        // push on each side after recalibration
+        for (int s = 0; s < 2; s++) begin
+            string nm;
+            int    kk, bs, bw;
+            bit    tt;
+            nm = s == 0 ? "push_up" : "push_down";
+            kk = s == 0 ? 24 : 14;  tt = (s != 0);
+            bs = s == 0 ? 9 : 6;    bw = s == 0 ? 8 : 7;
+            f0 = failures;
+            do_reset();
+            m.push_scale = 16.0;
+            bus_write(4'd1, 8'(kk));
+            bus_write(4'd0, tt ? 8'h03 : 8'h01);
+            wait_lock(100.0, t_us);
+            check(band_at_cal.size() >= 2 && band_at_cal[1] == bs,
+                  $sformatf("%s: the search chose BAND %0d, want %0d", nm, band_at_cal.size() >= 2 ? band_at_cal[1] : 99, bs));
+            lock_checks(nm, kk, tt, t_us, BUDGET_US, bw);
+        end
+
+        // ideal FDIV above and below REF in the band race
+        for (int s = 0; s < 4; s++) begin
+            real   pc;
+            string nm;
+            int    bw;
+            pc = (s == 0) ? 3.0 : (s == 1) ? 1.0 : (s == 2) ? -3.0 : -1.0;
+            nm = (s == 0) ? "race_fast_3" : (s == 1) ? "race_fast_1" : (s == 2) ? "race_slow_3" : "race_slow_1";
+            bw = (pc > 0.0) ? 0 : 15;
+            f0 = failures;
+            do_reset();
+            m.ideal_fdiv_hz = 100e6 * (1.0 + pc / 100.0);
+            bus_write(4'd1, 8'd18);
+            bus_write(4'd0, 8'h03);
+            while (band_at_cal.size() < 2) @(negedge ref_clk);
+            check(band_at_cal[1] == bw, $sformatf("%s: BAND %0d after the search, want %0d", nm, band_at_cal[1], bw));
+            $display("%-14s ideal FDIV %+0.0f %% from REF: BAND %0d after the search (want %0d): %s", nm, pc,
+                     band_at_cal[1], bw, failures == f0 ? "pass" : "FAIL");
+        end
+
+        // EN off in lock, then reset in lock
+        f0 = failures;
+        cold_start("en_off", 14, 1'b1, 3, t_us);
+        check(t_us > 0.0, "en_off: no LOCK before the case");
+        bus_write(4'd0, 8'h02);
+        repeat (3) @(negedge ref_clk);
+        check(!bias_en && amp == 0 && !cp_en && !mmd_rstn && !lock && !det_en, "en_off: not all off");
+        $display("%-14s EN 0 in lock: bias, AMP, pump, divider and LOCK off: %s", "en_off",
+                 failures == f0 ? "pass" : "FAIL");
+
+        f0 = failures;
+        bus_write(4'd0, 8'h03);
+        wait_lock(100.0, t_us);
+        check(t_us > 0.0, "reset_in_lock: no LOCK before the reset");
+        @(negedge ref_clk); #3; rst_n = 1'b0;
+        #2;
+        check(outputs_known(), "reset_in_lock: an output is X or Z in reset");
+        check(!bias_en && amp == 0 && !lock && !mmd_rstn && !cp_en && !det_en && vt_hold && !lol,
+              "reset_in_lock: reset values");
+        #50; @(negedge ref_clk); rst_n = 1'b1;
+        repeat (10) @(negedge ref_clk);
+        check(outputs_known(), "reset_in_lock: an output is X or Z after reset");
+        $display("%-14s reset asserted in lock: outputs known and at their reset values: %s", "reset_in_lock",
+                 failures == f0 ? "pass" : "FAIL");
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+endmodule
