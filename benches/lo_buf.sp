@@ -1,27 +1,40 @@
-* lo_buf bench: ideal CML-like I/Q at 2.48 GHz: sines of 0.23 V amplitude a side around 1.55 V
-* (div2's output level and swing at tt), each through 800 ohm (div2's load resistor); Q lags I
-* by 90 degrees. 150 fF on each LO output, 15 fF on CK_MMD (the MMD's first cell).
+* lo_buf bench: the LO buffers between their real neighbours.
+* Source: the div2 cell, itself driven as in benches/div2.sp by the VCO (1.0 Vpp differential sine at
+* 4.96 GHz behind the tank's 184 ohm a side, with the 14 fF VCO-to-divider wire), so the buffers see the
+* CML latch outputs and their quadrature as built. div2's outputs reach lo_buf through the top level's
+* 6 fF wires. Load: the mixer's 150 fF and the LO lines' 21 fF on each LO output, and the mmd cell (P = 8,
+* running) on CK_MMD through its 8 fF wire (wire loads as in spice/pll_top.spice). div2 and mmd have their
+* own supplies, so the power is lo_buf's alone.
 * Prints LO_IP 10-90 % rise and fall times, LO_IP duty cycle, the LO_QP-LO_IP delay in degrees,
-* the CK_MMD swing, and the supply power, all over cycles 15..35.
-.param flo = 2.48e9
+* the CK_MMD swing, and the supply power, all over LO cycles 15..35.
+.param fvco = 4.96e9
+.param rsrc = 184
 vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+vddm vddm 0 {vdd}
 ven en 0 {vdd}
-vip sip 0 sin(1.55 0.23 {flo} 0 0 0)
-vin sin 0 sin(1.55 0.23 {flo} 0 0 180)
-vqp sqp 0 sin(1.55 0.23 {flo} 0 0 -90)
-vqn sqn 0 sin(1.55 0.23 {flo} 0 0 90)
-rip sip ip 800
-rin sin in 800
-rqp sqp qp 800
-rqn sqn qn 800
+vinp sinp 0 sin(0.9 0.25 {fvco})
+vinn sinn 0 sin(0.9 -0.25 {fvco})
+rsp sinp inp {rsrc}
+rsn sinn inn {rsrc}
+cwinp inp 0 14f
+cwinn inn 0 14f
+xdiv inp inn ip in qp qn en vddd 0 div2
+.ic v(ip)=1.8 v(in)=1.4 v(qp)=1.8 v(qn)=1.4
+cwip ip 0 6f
+cwin in 0 6f
+cwqp qp 0 6f
+cwqn qn 0 6f
 xdut ip in qp qn lo_ip lo_in lo_qp lo_qn ck_mmd en vdd 0 lo_buf
-clip lo_ip 0 150f
-clin lo_in 0 150f
-clqp lo_qp 0 150f
-clqn lo_qn 0 150f
-cck ck_mmd 0 15f
+clip lo_ip 0 171f
+clin lo_in 0 171f
+clqp lo_qp 0 171f
+clqn lo_qn 0 171f
+cwck ck_mmd 0 8f
+xmmd ck_mmd vddm 0 0 0 vddm fdiv vddm 0 mmd
+cwfd fdiv 0 16f
 .options method=trap
-.tran {1/flo/50} {36/flo}
+.tran {1/fvco/50} {72/fvco}
 .control
 run
 let tlo = 1/2.48e9

@@ -1,17 +1,36 @@
-* mmd bench: ideal full-swing CK at 2.48 GHz, RSTN released at 12.75 CK periods, then 32
+* mmd bench: CK at 2.48 GHz from the lo_buf cell's CK_MMD output through its 8 fF wire. lo_buf is fed
+* as div2 drives it: its IN input a CML-like sine of 0.23 V a side about 1.55 V (div2's output swing and
+* level at tt) behind 800 ohm (div2's load resistor); IP, QP and QN are held at 1.55 V through 800 ohm,
+* so only the I converters switch (LO_IP into its 171 fF, CK_MMD), which keeps the run short.
+* FDIV drives the pfd cell's FDIV input (REF held low) through its 16 fF wire (wire loads as in
+* spice/pll_top.spice; the driver and the pfd have their own supplies). RSTN released at 12.75 CK periods, then 32
 * division cycles. P is written 1.2 ns after each FDIV rise, as the FDIV-clocked MASH does;
 * the P written after FDIV rise n sets the length of cycle n+1 (rise n+1 to rise n+2), and
 * cycle 1 runs on the P held through reset. P: 7 through reset and after rises 1-4, 8 after
 * 5-8, 9 after 9-12, 10 after 13-16, then changed after every rise (9 7 10 8 8 10 7 9 10 9 7 8
 * 10 7 9 8). The PWL times are the FDIV rises of a correct divider (rise 1 on CK edge 27, the
 * 15th after release, each later rise 16 + P CK edges on); a wrong modulus shows as a wrong
-* cycle. FDIV is loaded with 20 fF.
+* cycle.
 * Prints modulus_p7..p10 (CK periods per FDIV period, mean of three cycles of each step),
 * wrong_cycles (of all 32), the RSTN-to-first-FDIV latency (latency_ck, latency_ns) and the
-* supply power over the 32 cycles (p_mmd_mw).
+* supply power over the 32 cycles (p_mmd_mw), and the charge the CK pin draws on its rising edges,
+* as a capacitance (ck_cin_ff: half the charge through the pin over 24 CK periods after the last cycle,
+* per period, over VDD; the load that
+* benches/div2.sp puts on CK_MMD for the mmd).
 .param tck = {1/2.48e9}
 vdd vdd 0 {vdd}
-vck ck 0 pulse(0 {vdd} 0 30p 30p {tck/2-30p} {tck})
+vddk vddk 0 {vdd}
+vddp vddp 0 {vdd}
+vsin sin 0 sin(1.55 0.23 {1/tck} 0 0 180)
+vcm cm 0 1.55
+rin sin bin 800
+rip cm bip 800
+rqp cm bqp 800
+rqn cm bqn 800
+xbuf bip bin bqp bqn lo_ip lo_in lo_qp lo_qn ckw vddk vddk 0 lo_buf
+clip lo_ip 0 171f
+cwck ckw 0 8f
+vick ckw ck 0
 vrst rstn 0 pwl(0 0 {12.75*tck} 0 {12.75*tck+50p} {vdd})
 vp3 p3u 0 pwl(0 0 49184p 0 49234p 1 180232p 1 180282p 0 189506p 0 189556p 1 229829p 1 229879p 0 239103p 0 239153p 1 269748p 1 269798p 0 279023p 0 279073p 1 299184p 1 299234p 0 308458p 0 308508p 1)
 vp2 p2u 0 pwl(0 1 49184p 1 49234p 0 180232p 0 180282p 1 189506p 1 189556p 0 229829p 0 229879p 1 239103p 1 239153p 0 269748p 0 269798p 1 279023p 1 279073p 0 299184p 0 299234p 1 308458p 1 308508p 0)
@@ -22,9 +41,10 @@ ep2 p2 0 p2u 0 {vdd}
 ep1 p1 0 p1u 0 {vdd}
 ep0 p0 0 p0u 0 {vdd}
 xdut ck p3 p2 p1 p0 rstn fdiv vdd 0 mmd
-cl fdiv 0 20f
+cwfd fdiv 0 16f
+xpfd 0 fdiv up upb dn dnb ref_dly vddp 0 pfd
 .options method=trap
-.tran {tck/50} {815*tck}
+.tran {tck/50} {840*tck}
 .control
 run
 compose pexp values 7 7 7 7 7 8 8 8 8 9 9 9 9 10 10 10 10 9 7 10 8 8 10 7 9 10 9 7 8 10 7 9
@@ -69,6 +89,15 @@ while n < 33
 end
 meas tran idd avg i(vdd) from=tr1 to=trk
 let p_mw = -idd*v(vdd)[0]*1000
+let iabs = abs(i(vick))
+let tq0 = 812*tck
+let tq1 = 836*tck
+meas tran qa integ iabs from=$&tq0 to=$&tq1
+let cin_ff = qa/2/24/v(vdd)[0]*1e15
+if cin_ff <= 0
+  echo mmd bench: no charge drawn by the CK pin
+  quit 1
+end
 echo modulus_p7 = $&s7
 echo modulus_p8 = $&s8
 echo modulus_p9 = $&s9
@@ -77,5 +106,6 @@ echo wrong_cycles = $&wrong
 echo latency_ck = $&lat_ck
 echo latency_ns = $&lat_ns
 echo p_mmd_mw = $&p_mw
+echo ck_cin_ff = $&cin_ff
 .endc
 .end

@@ -14,8 +14,8 @@
 *   it holds no dynamic state through a long reset; cycle 1 runs on the P present at release.
 * RSTN low holds Q1 = Q2 = M = 0 in every cell (FDIV low); after its rise the first FDIV
 *   rise comes on the 15th CK rising edge after it (clock to FDIV ~0.2 ns at tt).
-* Sizes: minimum-length devices, stage widths 0.5..1 um; one cell size for all four cells
-*   (cell 0 runs at up to 2.63 GHz, the others at half and below).
+* Ports: CK (from lo_buf's CK_MMD), P3..P0 (modulus word), RSTN (low: reset), FDIV (output), VDD VSS.
+* Sizes and their reasons are beside the devices in the leaves.
 .subckt mmd CK P3 P2 P1 P0 RSTN FDIV VDD VSS
 xc0 CK M1 PR0 RSTN F0 M0 VDD VSS mmd_cell
 xc1 F0 M2 PR1 RSTN F1 M1 VDD VSS mmd_cell

@@ -21,4 +21,49 @@ xpfd   REF FDIV UP UPB DN DNB REF_DLY VDD VSS pfd
 xcp    UP UPB DN DNB CPEN ICP2 ICP1 ICP0 VTHOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS cpump
 xlf    CPOUT VTUNE VSS loop_filter
 xbias  IBIAS VDD VDD VSS bias_gen
+*
+* Wire loads: the long nets of a small floor plan (about 400 x 400 um: coil and VCO on one side,
+* div2 and lo_buf beside them, the LO lines to the mixer's edge, the MMD, PFD, pump and filter
+* across, the logic below). Capacitance to ground only, from the nominal section of the kit's
+* Magic technology file $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech:
+*   met2 0.3 um wide: defaultareacap 17.5 aF/um2 x 0.3 + 2 x defaultperimeter 37.76 aF/um = 0.081 fF/um;
+*     a neighbour 1 um away adds defaultsidewall 50 / (1 + 0.3) = 0.038 fF/um: 0.12 fF/um beside another line
+*   met3 0.4 um wide: 12.37 x 0.4 + 2 x 40.99 = 0.087 fF/um; a neighbour 1 um away adds 74 / (1 + 0.4)
+*     = 0.053 fF/um: 0.14 fF/um beside another line
+* The VCO outputs to the divider input (OUTP, OUTN) are the tank's nets and are loaded with the oscillator.
+* divider to buffers: 50 um met2, pairs side by side (0.12 fF/um)
+cwip   IP      VSS 6f
+cwin   IN      VSS 6f
+cwqp   QP      VSS 6f
+cwqn   QN      VSS 6f
+* LO lines to the mixer: 150 um met3, side by side (0.14 fF/um)
+cwloip LO_IP   VSS 21f
+cwloin LO_IN   VSS 21f
+cwloqp LO_QP   VSS 21f
+cwloqn LO_QN   VSS 21f
+* MMD clock, lo_buf to mmd: 100 um met2, alone (0.08 fF/um)
+cwck   CK_MMD  VSS 8f
+* FDIV, mmd to the pfd and the logic: 200 um met2, alone
+cwfdiv FDIV    VSS 16f
+* REF, from its pin to the pfd and the logic: 300 um met3, alone (0.09 fF/um)
+cwref  REF     VSS 27f
+* modulus word, logic to mmd: 200 um met2 bus (0.12 fF/um)
+cwp3   P3      VSS 24f
+cwp2   P2      VSS 24f
+cwp1   P1      VSS 24f
+cwp0   P0      VSS 24f
+* pfd to pump: 50 um met2, side by side
+cwup   UP      VSS 6f
+cwupb  UPB     VSS 6f
+cwdn   DN      VSS 6f
+cwdnb  DNB     VSS 6f
+* pump to filter: 30 um met2; filter to the VCO's varactors: 200 um met3, alone
+cwcp   CPOUT   VSS 3f
+cwvt   VTUNE   VSS 18f
+* bias_gen to pump: 100 um met2, alone
+cwib   IBIAS   VSS 8f
+* REF_DLY, TUNE_LO, TUNE_HI to the logic: 200 um met2 (REF_DLY alone, the window pair side by side)
+cwrd   REF_DLY VSS 16f
+cwtlo  TUNE_LO VSS 24f
+cwthi  TUNE_HI VSS 24f
 .ends pll_top

@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 1420 -30 0 0 {name=l27 lab=T2}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l28 lab=CKN}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l29 lab=TL}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l30 lab=VSS}
-T {M7 W=4 L=0.3 x8: tail 0.8 mA, 8 x the 0.1 mA reference, Vdsat ~0.2 V} 40 245 0 0 0.15 0.15 {}
+T {M7 W=4 L=0.3 x8: tail, 8 x the reference diode (0.7 mA at tt: 1.53 mA for both latches and the bias), Vdsat ~0.2 V} 40 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M7 L=0.3 W=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l31 lab=TL}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l32 lab=VB}

@@ -20,13 +20,13 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=B}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=A}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
-T {MP2 W=4: drives the MMD clock (~15 fF)} 440 45 0 0 0.15 0.15 {}
+T {MP2 W=4: drives the MMD clock input (16 fF) and its 8 fF wire} 440 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l9 lab=Y}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=B}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
-T {MN2 W=2: drives the MMD clock (~15 fF)} 640 45 0 0 0.15 0.15 {}
+T {MN2 W=2: drives the MMD clock input (16 fF) and its 8 fF wire} 640 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=B}
