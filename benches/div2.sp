@@ -10,8 +10,8 @@
 * input, 16 fF (ck_cin_ff of benches/mmd.sp at tt; the mmd cell itself would make this run five times
 * longer and does not reach back to div2). Wire loads as in spice/pll_top.spice. lo_buf has its own
 * supply.
-* Prints the division ratio over 32 output periods after 4 ns of start-up, div2's supply current, and the
-* differential swing at div2's input pins (vin_vpp).
+* Prints the division ratio over 32 output periods after 4 ns of start-up, div2's supply current, the
+* differential swing at div2's input pins (vin_vpp) and at its I outputs (vout_vpp).
 .param tin = {1/fin}
 .param rsrc = 184
 vdd vdd 0 {vdd}
@@ -48,11 +48,14 @@ meas tran to1 when vo=0 rise=42
 meas tran idd avg i(vdd) from=to0 to=to1
 meas tran vimax max vi from=to0 to=to1
 meas tran vimin min vi from=to0 to=to1
+meas tran vomax max vo from=to0 to=to1
+meas tran vomin min vo from=to0 to=to1
 let tper_in = (ti1 - ti0) / 64
 let tper_out = (to1 - to0) / 32
 let r = tper_out / tper_in
 let i_ma = -idd * 1000
 let vin_vpp = vimax - vimin
+let vout_vpp = vomax - vomin
 if ti1 > ti0 and to1 > to0 and r > 0 and r < 100
   echo ratio = $&r
 else
@@ -61,5 +64,6 @@ else
 end
 echo i_div2_ma = $&i_ma
 echo vin_vpp = $&vin_vpp
+echo vout_vpp = $&vout_vpp
 .endc
 .end

@@ -13,13 +13,13 @@ C {devices/opin.sym} -600 -400 0 0 {name=p6 lab=QP}
 C {devices/opin.sym} -600 -320 0 0 {name=p7 lab=QN}
 C {devices/iopin.sym} -600 -240 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=VSS}
-T {R1 2.85x4.75: ~800 ohm, gm*R ~2 for the hold pair (500 ohm let the divider decay), ~0.5 V swing a side} 40 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 0 0 0 {name=R1 W=2.85 L=4.75 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {R1 2.85x6.5: 884 ohm at tt, 775 at ss 85 C res low, 1030 at ss_hot: keeps the hold pair's gm*R above 1 at ss with low res (4.75 um, 600 ohm there, let the divider decay to IP = IN at 1.0 Vpp)} 40 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 0 0 0 {name=R1 W=2.85 L=6.5 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=QP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
 T {R2 as R1} 240 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 200 0 0 0 {name=R2 W=2.85 L=4.75 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 200 0 0 0 {name=R2 W=2.85 L=6.5 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l5 lab=QN}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=VSS}
