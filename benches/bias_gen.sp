@@ -1,7 +1,8 @@
 * bias_gen bench: bias_gen loaded by its real next stage, the cpump cell's IBIAS input (pump enabled, UP and
 * DN off, ICP code 0, CPOUT held at the window centre VDD/2), through a 0 V source that reads the current and
 * the 8 fF of the IBIAS wire (spice/pll_top.spice). The pump has its own supply, which follows VDD.
-* Prints the reference current and the IBIAS node voltage, bias_gen's supply power, the current change over
+* Prints the reference current and the IBIAS node voltage, bias_gen's supply power, the output over the
+* reference branch's current (mirror_ratio: bias_gen draws only its reference branch from VDD), the current change over
 * the supply's ends (1.71 and 1.89 V), and the current with EN = 0.
 vdd vdd 0 dc {vdd}
 ven en 0 dc {vdd}
@@ -17,11 +18,12 @@ op
 let ibias_ua = 1e6*i(vib)
 let vibias = v(ibp)
 let bias_power_uw = -1e6*v(vdd)*i(vdd)
+let mirror_ratio = i(vib)/(-i(vdd))
 if ibias_ua <= 0
   echo bias_gen bench: no reference current
   quit 1
 end
-print ibias_ua vibias bias_power_uw
+print ibias_ua vibias bias_power_uw mirror_ratio
 * supply ends 1.71 and 1.89 V, pump supply following
 dc vdd 1.71 1.89 0.09
 let ibv = 1e6*i(vib)

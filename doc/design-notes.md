@@ -166,6 +166,43 @@ M3 + NOT(RSTN), high through the whole reset, leaving a TSPC precharged node flo
 0.5 us band-search settle; a corrupted cycle 1 would shift the 256-edge race count by up to 15 CK
 periods. Fix: CKP = M3 + NOT(RSTN).CK, so the register reloads at every CK rise in reset.
 
+### div2 decayed to IP = IN at ss with low res (crossing corner)
+Symptom: `signoff sim signoff/crossings.toml div2 --corner ss_rclo` (ss, 1.71 V, 85 C, res and cap
+low) read ratio 1.027 at 4.78 and 4.98 GHz; the I output's differential swing was 1 uV, the known
+symmetric state. Cause: the 2.85 x 4.75 um loads are 684 ohm at tt but 600 ohm there, and slow
+devices at 85 C left the hold pair's gm*R under 1 (ss_hot, with high res, has 796 ohm). Fix: 2.85 x
+6.5 um (775 ohm at that corner, 884 at tt): ratio 2 at all seven corners at 1.0 Vpp, at 4.5 and 5.3 GHz
+at ss_hot, ss_rclo, ff_cold and ff_rchi, and down to 0.8 Vpp at ss_rclo (0.6 Vpp still fails there;
+ss_hot holds at 0.6). The div2 leaf's comment had said "~800 ohm" for the 684 ohm part.
+
+### div2's SPICE level stated sizes of an earlier cut
+Found by reading (issue 6): `spice/div2.spice` described 500 ohm loads, W = 3 pairs, a 10.5 kOhm
+reference and VCK ~0.95 V, while the leaves held 800 ohm, 2 x 3 um and 9.2 kOhm. Cause: sizes written
+in two places. Fix: the SPICE levels of div2, lo_buf, mmd and bias_gen describe function and ports
+only; the reasons for sizes stand beside the devices in the xschem leaves.
+
+### lo_buf bench: no LO at ff_cold once the mmd cell loaded CK_MMD
+Symptom: `signoff sim signoff/katydid.toml lobuf --corner ff_cold` found no LO_IP crossings; CK_MMD
+sat at 1.89 V and every converter at its trip point. Cause: with the running mmd on CK_MMD (TSPC
+nodes with no defined DC state) the operating point failed, ngspice fell back to a transient
+operating point that dropped div2's .ic, and the latches sat at IP = IN with nothing to move them.
+At ss_hot the same start left runt LO pulses early in the run, which made the 10-90 % count of the
+20th edge pair different and printed a rise time of -282 ps. Fix: the bench holds the mmd in reset
+for 2 ns (the operating point converges and the .ic holds), and takes each edge after a VDD/2
+crossing found after the start-up.
+
+### lo_buf bench: I/Q 94.5 deg read during the start-up
+Symptom: with div2 as the source, lo_iq_deg read 94.5 at ss_hot on the first edge after 6 ns; edge by
+edge the I-to-Q delay fell from 97.5 to 90 deg over 10 ns. Cause: lo_buf's inputs are AC-coupled (100 fF,
+51 kohm: about 5 ns), and div2's .ic started its outputs 0.2 V from their mean, which the coupling
+then carried into the converters' trip. Fix: .ic about div2's mean level, the measures start at LO cycle
+25 (10 ns), duty and I/Q as means over eight periods: 90.01 deg at ss_hot.
+
+### The mmd bench could not take lo_buf's clock driver alone
+Symptom: the mmd bench with `lo_buf_ckdrv` on CK stopped with "unknown subckt". Cause: signoff gives a
+deck the netlists of the cells it instantiates by cell name; a leaf of another cell is not one. Fix:
+the bench instantiates the whole lo_buf cell, with only IN switching.
+
 ## PFD, pump, filter, bias
 
 ### Window comparator stuck, nfet cascode shorted

@@ -1,10 +1,10 @@
-# Dividers: div2, lo_buf, mmd (first cut, schematic)
+# Dividers: div2, lo_buf, mmd (schematic)
 
 ## What is built
 
 | block | files | circuit |
 |---|---|---|
-| div2 | `xschem/div2/div2_latch.sch`, `div2_bias.sch`, `div2_acin.sch`, `spice/div2.spice`, `benches/div2.sp` | two CML latches (master gives I, slave Q), nfet_01v8_lvt W = 2 x 3 pairs and 3 x 4 clock switches, 800 ohm res_high_po_2p85 loads, 8:1 mirrored nfet_01v8 tails from a 0.1 mA (VDD - Vgs)/9.2 kOhm reference, clock gates biased at VCK ~1.06 V by a 20k/36k divider, input AC-coupled through 7 x 7 um MIM (~100 fF) with ~19 kOhm bias resistors |
+| div2 | `xschem/div2/div2_latch.sch`, `div2_bias.sch`, `div2_acin.sch`, `spice/div2.spice`, `benches/div2.sp` | two CML latches (master gives I, slave Q), nfet_01v8_lvt W = 2 x 3 pairs and 3 x 4 clock switches, res_high_po_2p85 loads of 2.85 x 6.5 um (884 ohm at tt, 775 at ss 85 C with low res, 1030 at ss_hot), 8:1 mirrored nfet_01v8 tails from a 0.1 mA (VDD - Vgs)/9.2 kOhm reference, clock gates biased at VCK ~1.06 V by a 20k/36k divider, input AC-coupled through 7 x 7 um MIM (~100 fF) with ~19 kOhm bias resistors |
 | lo_buf | `xschem/lo_buf/lo_buf_conv.sch`, `lo_buf_drv.sch`, `lo_buf_ckdrv.sch`, `spice/lo_buf.spice`, `benches/lo_buf.sp` | per CML output an inverting converter (100 fF MIM, 51 kOhm feedback around an lvt-n 0.6 / p 2.5 inverter, then 0.6/2.5 and 1.2/5 inverters of the same ratio) and a driver (3/7.5 then 10/25) into 150 fF, each LO fed from the opposite CML output; CK_MMD from a second converter on IN through a 0.84/1.68, 2/4 driver; dummy converters on IP, QP, QN |
 | mmd | `xschem/mmd/mmd_cell.sch`, `mmd_pbit.sch`, `mmd_ctl.sch`, `spice/mmd.spice`, `benches/mmd.sp` | four TSPC 2/3 cells in a Vaucher chain (16 + P), a 4-bit TSPC P register, its clock and the FDIV buffer |
 
@@ -31,25 +31,74 @@ Ports are those of `doc/blocks.md`:
     (3.4 ns at 2.63 GHz) sets the length of cycle n+1: one cycle of pipeline, the same for every
     cycle. Cycle 1 runs on the P present at release.
 
-## Figures at tt (schematic)
+## The benches: real neighbours and wire loads (issue 6)
 
-| figure | value | run |
+The block benches no longer drive ideal sources straight into a block and load it with plain
+capacitors; each block sees its real previous stage or a stated source impedance, its next stage's
+own cell, and the top level's wire loads (`spice/pll_top.spice`, where their lengths and the kit's
+capacitance per length are written):
+
+| bench | source | load |
 |---|---|---|
-| div2 ratio, 1.0 Vpp at 4.78 GHz | 1.99998 | `signoff sim signoff/katydid.toml div2 --corner tt` (benches/div2.sp, netlist: schematic) |
-| div2 ratio, 1.0 Vpp at 4.98 GHz | 2.00000 | same run |
-| i_div2_ma (both latches and bias) | 1.529 mA (2.75 mW) | same run |
-| lo_rise_ps / lo_fall_ps (LO_IP, 10-90 %, 150 fF) | 93.1 / 75.1 ps | `signoff sim signoff/katydid.toml lobuf --corner tt` (benches/lo_buf.sp, schematic) |
-| lo_duty_pct (LO_IP at VDD/2) | 50.89 % | same run |
-| lo_iq_deg (LO_QP after LO_IP) | 89.99 deg | same run |
-| ck_mmd_vpp | 1.93 V (rail to rail, with ringing) | same run |
-| p_lobuf_mw | 9.44 mW (5.25 mA) | same run |
-| modulus_p7 / p8 / p9 / p10 | 22.997 / 24.004 / 24.997 / 26.004 | `signoff sim signoff/katydid.toml mmd --corner tt` (benches/mmd.sp, schematic) |
-| wrong_cycles (32 cycles, 16 with P changed every cycle) | 0 | same run |
-| latency_ck / latency_ns (RSTN rise to first FDIV rise) | 14.74 / 5.94 ns | same run |
-| p_mmd_mw (CK 2.48 GHz) | 0.55 mW | same run |
+| `div2` | the VCO: 1.0 Vpp differential sine at {fin} behind 184 ohm a side (the tank's loss resistance at resonance, Q w L = 368 ohm differential) and the 14 fF VCO-to-divider wire a side | the lo_buf cell through 6 fF wires; 150 fF mixer + 21 fF LO line on each LO; 8 fF wire + 16 fF (the mmd's clock input, `ck_cin_ff` of the mmd bench) on CK_MMD |
+| `lobuf` | the div2 cell, driven as in the div2 bench at 4.96 GHz, through 6 fF wires | 171 fF on each LO; the mmd cell (P = 8, running after 2 ns of reset) through 8 fF on CK_MMD |
+| `mmd` | the lo_buf cell's CK_MMD through 8 fF; lo_buf's IN fed a CML-like sine (0.23 V a side about 1.55 V, div2's level and swing at tt) behind 800 ohm, IP, QP, QN held at 1.55 V, so only the I converters switch | the pfd cell's FDIV input (REF low) through the 16 fF FDIV wire |
+| `bias` | - | the cpump cell's IBIAS input (pump on, UP and DN off, ICP 0, CPOUT at VDD/2) through 8 fF |
 
-Design checks outside signoff (own ngspice decks on copies of the signoff run decks, schematic; one
-thread each):
+Before, div2 drove 10 fF a side, lo_buf was fed ideal sines through 800 ohm into 150 fF and 15 fF,
+the mmd had an ideal full-swing CK and 20 fF on FDIV, and bias_gen drove a 0.4 V source.
+
+## Figures (schematic; each row names its run)
+
+Commands: `signoff sim signoff/katydid.toml BENCH --corner C --out build/out-fix-BENCH-C` with BENCH one of
+div2, lobuf, mmd, bias and C one of tt, ss_hot, ff_cold; netlists from `make netlists` (schematic).
+
+div2 (`benches/div2.sp`, load resistors 2.85 x 6.5 um):
+
+| corner | ratio at 4.78 / 4.98 GHz | i_div2_ma | vin_vpp at the pins (4.78 / 4.98) | vout_vpp, I differential (4.78 / 4.98) |
+|---|---|---|---|---|
+| tt | 1.99999 / 1.99999 | 1.524 | 0.966 / 0.965 | 1.080 / 1.063 |
+| ss_hot | 2.00001 / 2.00002 | 1.184 | 0.970 / 0.969 | 0.943 / 0.950 |
+| ff_cold | 1.99999 / 1.99999 | 1.946 | 0.964 / 0.962 | 1.207 / 1.196 |
+
+The row div2_toggles_1vpp (1.999..2.001) holds at every corner. The VCO's source impedance and the
+input wire take about 3.5 % off the 1.0 Vpp at the divider's pins.
+
+lo_buf (`benches/lo_buf.sp`, LO at 2.48 GHz, measured over LO cycles 25..35; duty and I/Q means of
+eight periods):
+
+| corner | lo_rise_ps / lo_fall_ps | lo_duty_pct | lo_iq_deg | ck_mmd_vpp | p_lobuf_mw |
+|---|---|---|---|---|---|
+| tt | 102.7 / 82.1 | 50.39 | 90.00 | 1.92 | 10.14 |
+| ss_hot | 121.3 / 102.1 | 52.03 | 90.02 | 1.81 | 8.75 |
+| ff_cold | 86.6 / 60.0 | 48.28 | 90.00 | 2.01 | 11.31 |
+
+mmd (`benches/mmd.sp`, CK 2.48 GHz):
+
+| corner | modulus_p7 / p8 / p9 / p10 | wrong_cycles | latency_ck / latency_ns | p_mmd_mw | ck_cin_ff |
+|---|---|---|---|---|---|
+| tt | 22.997 / 24.004 / 24.997 / 26.004 | 0 | 14.39 / 5.80 | 0.540 | 16.06 |
+| ss_hot | 22.996 / 24.005 / 24.996 / 26.005 | 0 | 14.73 / 5.94 | 0.488 | 15.16 |
+| ff_cold | 22.997 / 24.003 / 24.997 / 26.003 | 0 | 14.15 / 5.70 | 0.586 | 18.44 |
+
+bias_gen (`benches/bias_gen.sp`, into the pump's IBIAS):
+
+| corner | ibias_ua | IBIAS node (V) | bias_power_uw | mirror_ratio | ibias_vdd_pct (1.71..1.89 V) |
+|---|---|---|---|---|---|
+| tt | 10.08 | 0.388 | 18.8 | 0.967 | 18.1 |
+| ss_hot | 8.24 | 0.414 | 14.5 | - | 17.3 |
+| ff_cold | 12.53 | 0.352 | 24.6 | - | 19.8 |
+
+What the new loads changed, against the first cut's figures at tt: lo_buf's power rose from 9.44 to
+10.14 mW (the LO lines' 4 x 21 fF at 2.48 GHz and 1.8 V are 0.67 mW), over its 9.5 mW budget; its edges
+slowed from 93 / 75 to 103 / 82 ps; duty moved from 50.9 to 50.4 %. ck_mmd_vpp and the mmd's figures
+are unchanged to within 0.02 in the moduli; the latency fell from 14.74 to 14.39 CK periods because
+the clock now arrives through lo_buf (a phase shift against the RSTN edge, not a slower divider).
+div2's ratio and current are unchanged at the three corners with the new loads; the crossing corner
+ss_rclo (ss, 1.71 V, 85 C, low res and cap) is what moved its load resistors (doc/notes/corners.md).
+
+Design checks outside signoff, first cut (2.85 x 4.75 um div2 loads, the old ideal-source benches; own
+ngspice decks on copies of the signoff run decks, schematic; one thread each; not rerun):
 
 | check | result |
 |---|---|
@@ -72,10 +121,11 @@ Moved to `doc/design-notes.md`, section 'Dividers: div2, lo_buf, mmd'.
 
 ## Open items
 
-- LO edges are 93/75 ps (10-90 %) into 150 fF at tt, 110/93 ps at ss; lo_buf is at 9.44 of its
-  9.5 mW budget, so faster edges need power from elsewhere.
-- lo_buf's input capacitance read 1.2..1.5 fF per converter in an AC run at the bias point; not yet
-  cross-checked. The div2 bench loads each output with 10 fF.
-- div2's tails run ~0.69 mA each (1.53 mA with the bias), below the 0.8 mA plan; the margin at ss
-  is about 4 dB of input amplitude.
+- lo_buf is at 10.14 mW at tt with the LO lines' wire load, over its 9.5 mW budget (the locked power
+  row, 22 mW at tt, is the loop bench's).
+- LO edges are 103 / 82 ps (10-90 %) into 171 fF at tt, 121 / 102 ps at ss_hot, 128 / 87 ps at ss_cold.
+- LO duty is 55.3 % at ss_cold (crossing corner; doc/notes/corners.md): the converter gives 51.8 %, the
+  driver's svt first stage the rest.
+- div2's tails run ~0.7 mA each (1.52 mA with the bias at tt), below the 0.8 mA plan. Input margin: at ss_rclo
+  0.8 Vpp divides and 0.6 Vpp does not; at ss_hot 0.6 Vpp divides.
 - No layout, no mismatch run yet.
