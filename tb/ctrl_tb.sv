@@ -27,6 +27,12 @@
 //                   lock there. (Channel and push chosen so that every race is decided by 5 MHz or more.)
 //   push_down       the same push, channel 14 transmit: the search picks band 6, its code 33 pushes it down
 //                   past N - half a step, that race fails and BAND steps up to 7; a true lock there
+//   reclose         channel 17 transmit; as the loop first closes, the tank gains 1.4 band steps of
+//                   capacitance: the loop settles with VTUNE above the window (TUNE_HI), LOCK stays low, and
+//                   after T_RAIL BAND steps up and the loop closes again: a true lock in band 8 within
+//                   51 + 26 us of EN, with two closes and no LOCK before the second
+//   band_err        the same with 4 band steps: the loop rails at both closes; BAND_ERR after the second,
+//                   one band step only, the loop parked (VT_HOLD 1, CP_EN 0), LOCK low (F17)
 //   race_fast_3, race_fast_1, race_slow_3, race_slow_1
 //                   the divider replaced by an ideal FDIV 3 % and 1 % above, and 3 % and 1 % below REF
 //                   (F2): every search race reads fast (BAND 0 after the search) or slow (BAND 15)
@@ -145,7 +151,7 @@ module ctrl_tb;
     task automatic do_reset();
         rst_n = 1'b0;
         bus_we = 1'b0;
-        m.vt_force = 1'b0; m.jump_ck = 0; m.ideal_fdiv_hz = 0.0; m.push_scale = 1.0;
+        m.vt_force = 1'b0; m.jump_ck = 0; m.ideal_fdiv_hz = 0.0; m.push_scale = 1.0; m.c_drift = 0.0;
         #40;
         check(outputs_known(), "an output is X or Z in reset");
         @(negedge ref_clk); rst_n = 1'b1;
@@ -203,7 +209,7 @@ module ctrl_tb;
     endtask
 
     // --- cases --------------------------------------------------------------------------------------------
-    real  t_us;
+    real  t_us, t_en;
     int   f0, b0, k;
     logic [7:0] regs_before [16], r;
     bit   lol_seen;
@@ -332,6 +338,51 @@ module ctrl_tb;
             check(band_at_cal.size() >= 2 && band_at_cal[1] == bs,
                   $sformatf("%s: the search chose BAND %0d, want %0d", nm, band_at_cal.size() >= 2 ? band_at_cal[1] : 99, bs));
             lock_checks(nm, kk, tt, t_us, BUDGET_US, bw);
+        end
+
+        // a drift as the loop closes: one re-close, then BAND_ERR
+        for (int s = 0; s < 2; s++) begin
+            string nm;
+            bit    lock_early;
+            real   t_err;
+            nm = s == 0 ? "reclose" : "band_err";
+            f0 = failures;
+            do_reset();
+            bus_write(4'd1, 8'd17);
+            bus_write(4'd0, 8'h03);
+            t_en = $realtime;
+            @(posedge cp_en);
+            b0 = band;
+            m.c_drift = (s == 0 ? 1.4 : 4.0) * m.C_BANK;
+            lock_early = 1'b0;
+            fork
+                begin : wc  while (band_at_close.size() < 2) @(negedge ref_clk); end
+                begin : wk  @(posedge lock); lock_early = 1'b1; end
+                begin : wt  #(100_000); end
+            join_any
+            disable fork;
+            check(!lock_early, {nm, ": LOCK rose before the second close"});
+            check(band_at_close.size() == 2 && band_at_close[1] == b0 + 1,
+                  $sformatf("%s: second close on BAND %0d, want %0d", nm, band, b0 + 1));
+            if (s == 0) begin
+                wait_lock(BUDGET_US + RECLOSE_US, t_us);
+                if (t_us > 0.0) t_us = ($realtime - t_en) / 1000.0;     // from EN
+                lock_checks(nm, 17, 1'b1, t_us, BUDGET_US + RECLOSE_US, b0 + 1);
+                check(band_at_close.size() == 2, {nm, ": more than two closes"});
+            end else begin
+                t_err = -1.0;
+                fork
+                    begin : we  @(posedge band_err); t_err = $realtime; end
+                    begin : wt2 #(60_000); end
+                join_any
+                disable fork;
+                check(t_err > 0.0, {nm, ": no BAND_ERR"});
+                repeat (3) @(negedge ref_clk);
+                check(band == b0 + 1 && band_at_close.size() == 2, {nm, ": more than one step or close"});
+                check(vt_hold && !cp_en && !lock, {nm, ": loop not parked after BAND_ERR"});
+                $display("%-14s 4 band steps of drift at the close: BAND_ERR %s after two closes, BAND %0d to %0d: %s",
+                         nm, t_err > 0.0 ? "raised" : "not raised", b0, band, failures == f0 ? "pass" : "FAIL");
+            end
         end
 
         // ideal FDIV above and below REF in the band race

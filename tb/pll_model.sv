@@ -3,7 +3,7 @@
 // Equations and parameters (SI units in the code):
 //   VCO        f = 1 / (2 pi sqrt(L C)),  L = 1.2 nH
 //              C = C_FIX + C_BANK (15 - BAND) - K_VAR (VTUNE - 0.9 V) + C_AMP AMP
-//                  + (push_scale - 1) C_AMP (AMP - PUSH_REF)            (push_scale = 1: the tt fit)
+//                  + (push_scale - 1) C_AMP (AMP - PUSH_REF) + c_drift  (push_scale = 1, c_drift = 0: the tt fit)
 //              fitted (least squares, tb/vco_fit.py) to the tt band table of doc/notes/vco.md (16 bands x 5
 //              VTUNE points, each band at its calibrated code): C_FIX 768.77 fF, C_BANK 14.124 fF,
 //              K_VAR 35.597 fF/V (about 110 MHz/V), largest error 1.9 MHz; C_AMP 0.2768 fF a code from the
@@ -28,7 +28,7 @@
 //              AMP_HI = 1 when the swing is above 0.9 + 0.1 TGT V; TGT 7 is above any swing (amp_reader:
 //              code 7 starves the reference follower); DET_EN = 0 gives AMP_HI = 0.
 //
-// The bench reaches these knobs by name: vt_force/vt_force_v (hold VTUNE), push_scale, jump_ck (move the
+// The bench reaches these knobs by name: vt_force/vt_force_v (hold VTUNE), push_scale, c_drift, jump_ck (move the
 // next FDIV edge by that many I periods, once), ideal_fdiv_hz (replace the divider by an ideal clock; 0 off).
 // It reads vtune, f_vco, t_ref_last and t_fdiv_last.
 `timescale 1ns/1ps
@@ -73,6 +73,7 @@ module pll_model (
     real    vt_force_v = 0.9;
     int     jump_ck    = 0;
     real    ideal_fdiv_hz = 0.0;
+    real    c_drift    = 0.0;          // extra tank capacitance (a drift after the band was chosen)
 
     // state
     real v1 = 0.9, v2 = 0.9, v3 = 0.9;    // CPOUT, C2, VTUNE
@@ -103,7 +104,7 @@ module pll_model (
         real c, vv;
         vv = (v < 0.0) ? 0.0 : (v > 1.8) ? 1.8 : v;
         c  = C_FIX + C_BANK * (15 - b) - K_VAR * (vv - 0.9) + C_AMP * a
-             + (push_scale - 1.0) * C_AMP * (a - push_ref);
+             + (push_scale - 1.0) * C_AMP * (a - push_ref) + c_drift;
         return 1.0 / (2.0 * PI * $sqrt(L * c));
     endfunction
 

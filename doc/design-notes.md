@@ -248,6 +248,48 @@ sweeps, codes 1..6 as operating points: 2.0 min.
 - Fix: `v(clk)` linearized too, and tclk, tp1 set before the measures so that a failed one gives a
   negative delay, which fails the deck (checked: `rise=999` ends the deck with exit 1).
 
+## Logic: katydid_ctrl and its bench
+
+### Every reset check failed with every output known
+- Symptom: the first whole run of `tb/ctrl_tb.sv` printed "an output is X or Z in reset" at each reset,
+  while the outputs it printed beside it had no X or Z.
+- Cause: Icarus 13's `$isunknown` of a concatenation returns 1 for known values (a three-signal test
+  printed 1 for `{4'b1000, 1'b0, 8'h00}`).
+- Fix: the bench tests the reduction XOR, `(^{...}) !== 1'bx`, which is X when any bit is X or Z.
+
+### Outputs X 2 ns into the power-on reset
+- Symptom: with the first check fixed, the outputs were X at 3 ns with rst_n low from time zero.
+- Cause: a variable declared low at time zero makes no negative edge, so the asynchronous resets waited for
+  the first REF edge at 5 ns (the same trap as the MASH wrapper's, above).
+- Fix: the bench's rst_n starts high and falls at 1 ns, as a power-on reset does; ctrl_cosim does the same.
+
+### The bench ran to its 10 and 15 min time-outs
+- Symptom: after the push cases the first two runs printed nothing more until `timeout` stopped them.
+- Cause: `wait (band_at_cal.size() >= 2)`: Icarus schedules no event on a queue's size, so the wait
+  never woke (every case before it ran in under 4 s).
+- Fix: the bench polls the size on REF edges.
+
+### A push case that the race decided the other way
+- Symptom: push_up, first chosen as channel 23 transmit with 8 times the fitted push: the search chose band
+  8, not 9, and no verify race failed (`make -s rtl-tests`).
+- Cause: band 9 at the search's code sat 1.2 MHz (at the VCO) below the race's threshold; the race resolves
+  about one I period over 2.56 us, 0.02 % or 1 MHz, and the MASH's wander decided it.
+- Fix: each race's margin computed from the model's equation; the cases became channel 24 receive and
+  channel 14 transmit with 16 times the push, every race decided by 5 MHz or more.
+
+### The race's threshold was biased by the divider's release latency
+- Found by reading the mmd's figures (latency 14.74 CK at tt), not by a failing run: the first FDIV edge
+  comes 15 I periods after MMD_RSTN rises, not a whole modulus, so the 256th FDIV edge comes at 15 + 255 N
+  I periods. Racing the MASH at N + offset would put the threshold 0.16 % (7.8 MHz at the VCO) low.
+- Fix: the race word is N_t + (N_t - 15) / 256, which makes the 256th edge fall at 256 N_t.
+
+### Tool warnings on the first compile
+- Symptom: Icarus printed "sorry: constant selects in always_* processes are not fully supported" for the
+  register block, and slang (in Yosys) "asynchronous load value missing" for a variable declared inside
+  the sequencer's always_ff.
+- Fix: the write checks read named slices of the write data, and the trial's outcome and the band after a
+  search race are continuous assignments; both tools are silent since.
+
 ## Behavioural loop model
 
 - **Edge offsets read as exact multiples of 80 ps.** `meas` in a control section stores its result rounded

@@ -1,6 +1,159 @@
-# Logic: the second-order MASH, its bench and its co-simulation
+# Logic: katydid_ctrl, its bench, its co-simulation, and the MASH
 
-## What is built
+Every figure below is from `make -s rtl-tests` (Icarus Verilog 13, `iverilog -g2012`), from
+`make rtl-synth` (Yosys 0.69 with its built-in slang front end), or from the ngspice run named beside it.
+Design failures met on the way are in `doc/design-notes.md`, section 'Logic'; the crossings in
+`doc/crossings.md`.
+
+## Files
+
+| file | what |
+|---|---|
+| `rtl/katydid_ctrl.sv` | the top (ports as fixed in the architecture): instances, the divider word, P |
+| `rtl/ctrl_regs.sv` | register block on the 8-bit synchronous bus |
+| `rtl/ctrl_seq.sv` | start-up sequencer, amplitude calibration, band search by race, verify, close, relock |
+| `rtl/lock_det.sv` | phase lock detector (REF_DLY and FDIV_DLY samples) |
+| `rtl/race_cnt.sv` | FDIV-domain race counter (256 edges) |
+| `rtl/chan_word.sv` | channel and RX/TX to N = 24 + frac / 2^20 |
+| `rtl/sync2.sv` | two-flop synchroniser |
+| `rtl/mash2.sv` | MASH 1-1 (below) |
+| `tb/ctrl_tb.sv` | the logic bench: katydid_ctrl around `tb/pll_model.sv` |
+| `tb/pll_model.sv` | behavioural model of the analog part in SystemVerilog (its equations in its header) |
+| `tb/vco_fit.py` | the fit of that model's VCO to the tt band table of `doc/notes/vco.md` |
+| `tb/ctrl_cosim.sv` | d_cosim wrapper of katydid_ctrl for the model bench |
+| `tb/mash2_tb.sv`, `tb/mash2_cosim.sv`, `benches/cosim/mash2_cosim_check.sp` | the MASH's bench, wrapper, check deck |
+| `mk/logic.mk` | `rtl-tests`, `rtl-synth`, `build/cosim/ctrl_cosim_<CHAN>_<TX>_<TGT>.vvp`, `build/cosim/mash2_cosim_<FRAC>.vvp`, `cosim-check` |
+| `tests/faults/logic_ld_no_fdiv_dly.patch` | planted fault: the lock detector without its FDIV_DLY sample |
+
+## Register map (8-bit synchronous bus on REF; read is combinational)
+
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0 | CTRL | rw | [0] EN, [1] TX (1 transmit, 0 receive); [7:2] reserved | 0 |
+| 1 | CHANNEL | rw | k, 11..26 | 11 |
+| 2 | TGT | rw | [2:0] target 0.9 + 0.1 TGT Vpp (7: the unreachable test target) | 3 (1.2 Vpp) |
+| 3 | AMP_START | rw | [5:0] start code, 1..63 | 40 |
+| 4 | RACE_OFS | rw | [6:0] the race's half-step offset in 1/256 of N (0.39 MHz at I, 0.78 MHz at the VCO), 1..127 | 25 |
+| 5 | STATUS | r / w1c | [0] LOCK, [1] LOL, [2] AMP_ERR, [3] BAND_ERR; [4] WERR, [5] LOLS (sticky, a 1 clears) | 0 |
+| 6 | BAND | r | [3:0] BAND, [6:4] ICP in use | 8, 0 |
+| 7 | AMP | r | [5:0] AMP | 0 |
+| 8..15 | ICP_TAB | rw | [2:0] ICP code of band 2i, [6:4] of band 2i+1 (addr 8 + i); [3], [7] reserved | 3 3 3 2 2 2 2 1 1 1 1 1 0 0 0 0 (bands 0..15) |
+
+- A write out of range is refused, changes nothing and sets WERR: a channel outside 11..26, AMP_START 0,
+  RACE_OFS 0, any reserved bit set, any write to BAND or AMP, any STATUS bit other than WERR and LOLS.
+- An accepted CHANNEL write, or a CTRL write that changes TX, while EN = 1, drops LOCK and searches again.
+  EN 0 stops everything (bias, AMP 0, pump, divider, detector); EN 1 is a cold start.
+- RACE_OFS 25 is half of a 39 MHz band step at the VCO, the tt step of the bands the channels fall in
+  (bands 5..10 of the vco bench's table); the architecture's 45 MHz step would be 29. The model bench
+  can write its measured half step (ctrl_cosim's OFS parameter).
+- ICP_TAB's reset holds Icp x Kvco within 4 % of band 15's at tt (vco bench gain 82.7..118.1 MHz/V from
+  band 0 to band 15; pump Icp = 100 uA + 14.3 uA x code, cpump bench); the pump's extended range will
+  change the codes, not the table's form.
+
+## Sequence, counts and timing
+
+Counts are parameters of `ctrl_seq` (REF cycles, 10 ns) and of `lock_det`, at the architecture's values.
+Times are those of the bench's cold start at channel 11 receive (sequencer state changes, read from the
+same run as `make -s rtl-tests`):
+
+| step | what | count | time in the bench | architecture budget |
+|---|---|---|---|---|
+| BIAS | bias on, AMP = AMP_START, VT_HOLD parks VTUNE, divider held | T_BIAS 200 | 2.00 us | 2 |
+| CAL 0 | detector on (T_DET 22 to start), 6 bits MSB first + the check of code + 1, at BAND 8 | 8 x T_DET 22 | 1.76 us | 1.8 |
+| SEARCH | 4 bits MSB first; a step: T_SETTLE 50 with the divider held, release on a REF edge, race of 256 REF edges, 2 sync edges | 4 x 308 | 12.32 us | 12.3 |
+| CAL 1 | calibration again in the chosen band, then DET_EN 0 | 8 x 22 | 1.76 us | 1.8 |
+| VERIFY | race at N + offset (fast: band too high), race at N - offset (slow: band too low); one step of BAND toward the channel if one fails | 2 x 308 | 6.16 us | 6.1 |
+| CLOSE | VT_HOLD 0, CP_EN 1, divider released at N; LOCK after N_CLEAN 128 clean cycles with TUNE_LO and TUNE_HI clear | 128 + settling | 1.75 us | <= 25 settle + 1.3 |
+| total | EN to LOCK | | 25.77 us | <= 51 |
+| re-close | T_RAIL 200 of a rail, or T_CLOSE_MAX 2500 without LOCK; BAND toward the rail; T_PARK 100; close again | | 2.00 + 1.00 us, then 2.52 us to LOCK (reclose case: 29.59 us from EN) | <= 26 |
+
+- Amplitude search (common.md): code = 0; for bit 32..1, AMP = code | bit, wait T_DET, keep the bit if
+  AMP_HI = 0. If code = 63: AMP_ERR, keep 63. Else AMP = code + 1 is checked; while AMP_HI = 0 there,
+  AMP + 1 up to 63, where AMP_HI = 0 is AMP_ERR. DET_CLK = REF/2 while DET_EN = 1, 0 otherwise.
+- Race: the MASH runs at N_race = N_t + (N_t - 15) / 256, N_t = N +- RACE_OFS/256. The divider's first
+  FDIV edge comes 15 I periods after its release, so the 256th FDIV edge comes at 15 + 255 N_race =
+  256 N_t I periods: "fast" means f_I > N_t x 100 MHz exactly (to 1.4e-4 of N). Without that term the race
+  would be biased by 0.16 % (7.8 MHz at the VCO). The ideal-FDIV cases show the decision at +-1 % and
+  +-3 %; the resolution is the divider's +-1 I-period wander over 2.56 us, about 0.02 %.
+- Band search: BAND = 0; for bit 8, 4, 2, 1: BAND |= bit, race at N + offset, clear the bit if fast. It
+  picks the highest band whose parked frequency is below f_target + half a step: the nearest band (F1).
+- Verify (F15): after CAL 1 the push can move the band either way; the two races catch both, and one
+  step of BAND toward the channel follows. A contradictory pair (both fail) leaves BAND.
+- Close failure (F17): TUNE_LO or TUNE_HI for T_RAIL (2 us), or no LOCK in T_CLOSE_MAX (25 us): BAND one
+  step toward the rail (TUNE_HI: up), park T_PARK (1 us), close again. A second failure: BAND_ERR, loop
+  parked, until a write. In lock, LOL with a rail set is the same step and re-close (F3); LOL without a
+  rail searches again from CAL 0.
+
+## Lock detector (`rtl/lock_det.sv`)
+
+A REF cycle is a miss when UP or DN is high at REF_DLY (the divider more than about 1.2 ns late: 1.5 ns
+less the PFD's 0.3 ns pulse), or when DN is high at FDIV_DLY (the divider more than about 1.2 ns early;
+after an early edge DN is cleared 0.3 ns after REF, so the REF_DLY sample never sees it: F16). The second
+sample is counted in the FDIV_DLY domain in Gray code and brought into REF (doc/crossings.md, crossing 3).
+LOCK: 128 clean cycles in a row (N_CLEAN) and TUNE_LO = TUNE_HI = 0; LOCK falls as soon as either comparator
+is set. LOL: 4 misses (N_MISS) in the last 16 cycles (WIN, a sliding window); LOL stays high until the next
+LOCK; STATUS.LOLS keeps it.
+
+## The bench (`tb/ctrl_tb.sv` around `tb/pll_model.sv`)
+
+The model's VCO is f = 1/(2 pi sqrt(L C)), C = C_FIX + C_BANK (15 - BAND) - K_VAR (VTUNE - 0.9) + C_AMP AMP,
+L = 1.2 nH, fitted by `python3 tb/vco_fit.py` to the 80 points of the tt band table in doc/notes/vco.md:
+C_FIX 768.77 fF, C_BANK 14.124 fF, K_VAR 35.597 fF/V, C_AMP 0.2768 fF a code (the push at band 7),
+largest error 1.88 MHz. The divider, PFD, pump, filter, park, window and detector are in the model's
+header; its filter steps are 0.25 ns, the pump charge is integrated exactly between UP/DN edges, and FDIV
+edges are placed inside a step from the I phase.
+
+`make -s rtl-tests` (about 29 s, of which the ctrl bench 16 s; Icarus 13):
+
+| case | what it shows | result |
+|---|---|---|
+| reset | no X or Z on any output or register read 2 ns into the power-on reset and after it; reset values | pass |
+| cold_ch11_rx | LOCK 25.77 us after EN; true lock at LOCK (|REF - FDIV| 0.299 ns over the last 10 FDIV edges, VTUNE 1.044 V); BAND 5, the model's nearest; AMP 34, its calibrated code | pass |
+| refused | 14 writes out of range in lock: WERR set, every register as before, LOCK kept; WERR cleared by a 1 | pass |
+| chan_write | CHANNEL 26 in lock: LOCK drops, relocks in 23.61 us, BAND 9, VTUNE 0.948 V, 0.602 ns | pass |
+| txrx_write | TX written in lock: relocks in 23.66 us on 26 transmit, BAND 9, VTUNE 0.994 V | pass |
+| cold_ch26_tx | LOCK 25.68 us after EN, BAND 9, AMP 30, VTUNE 0.995 V, 0.610 ns | pass |
+| early_5ns | the next FDIV edge 12 I periods (4.8 ns) early in lock: LOL within 40 cycles (the FDIV_DLY sample), relock 23.68 us | pass |
+| late_5ns | 12 I periods late: LOL (the REF_DLY sample), relock 23.68 us | pass |
+| rail | VTUNE held at 1.55 V in lock: LOL with TUNE_HI, BAND 9 -> 10 (toward the rail, F3); released: LOCK 4.12 us later, VTUNE 0.600 V | pass |
+| tgt7 | TGT 7: AMP_ERR, AMP 63; still a true lock (channel 18 transmit, BAND 8, 25.93 us) | pass |
+| push_up | push 16 x the fit's: search BAND 9, CAL 1 code 30 pushes it up, the N + offset race fails, BAND 8; LOCK 25.71 us, VTUNE 1.043 V (F15) | pass |
+| push_down | search BAND 6, code 33 pushes it down, the N - offset race fails, BAND 7; LOCK 26.43 us, VTUNE 0.834 V (F15) | pass |
+| reclose | 1.4 band steps of drift as the loop closes: VTUNE settles above the window, no LOCK, BAND 7 -> 8 after T_RAIL, LOCK 29.59 us after EN (budget 77), VTUNE 1.060 V | pass |
+| band_err | 4 band steps of drift: two closes, one band step, BAND_ERR, loop parked (F17) | pass |
+| race_fast_3, race_fast_1 | ideal FDIV 3 % and 1 % above REF in every race: BAND 0 after the search (F2) | pass |
+| race_slow_3, race_slow_1 | 3 % and 1 % below: BAND 15 (F2) | pass |
+| en_off | EN 0 in lock: bias, AMP, pump, divider, LOCK off | pass |
+| reset_in_lock | reset in lock: outputs known and at their reset values during and after it | pass |
+
+Result: `failures = 0` for the ctrl bench (and for the MASH's). The push cases use a push 16 times the tt
+fit's (12 MHz a code, about 5 times the push measured at ff_cold) about the middle band's code 31, and
+channels chosen so that every race of the case is decided by 5 MHz or more at the VCO (a first choice,
+channel 23 transmit with 8 times the push, left the search's race 1.2 MHz from its threshold and went
+the other way; doc/design-notes.md).
+
+Planted fault `tests/faults/logic_ld_no_fdiv_dly.patch` (the detector without its FDIV_DLY sample), on a
+copy: `make -s rtl-tests` gives `failures = 2` (early_5ns: no LOL; rail: a false LOCK with
+|REF - FDIV| 1.866 ns after the relock). The clean tree gives `failures = 0`.
+
+## Synthesis
+
+`make rtl-synth` (`yosys -p 'read_slang rtl/*.sv; synth -top katydid_ctrl; check -assert; stat'`):
+slang 0 errors, 0 warnings; no latch; check 0 problems; 2208 generic cells, of which 310 flip-flops
+(all with asynchronous reset). Not wired into CI.
+
+## Co-simulation wrapper (`tb/ctrl_cosim.sv`)
+
+`make build/cosim/ctrl_cosim_<CHAN>_<TX>_<TGT>.vvp` (CHAN 11..26, TX 0/1, TGT 0..7; other stems refused).
+Port order and bit meanings are in the wrapper's header: `IN[9:0]` = [ref rstn fdiv fdiv_dly ref_dly up dn
+amp_hi tune_lo tune_hi], `OUT[29:0]` = [band3..0 amp5..0 tgt2..0 det_en det_clk icp2..0 vt_hold cp_en
+mmd_rstn p3..0 bias_en lock lol amp_err band_err], most significant first. After the reset it writes
+CHANNEL, TGT (and RACE_OFS, AMP_START if its OFS, ASTART parameters are set), then CTRL with EN. Inputs are
+taken as 1 only when a clean 1. An ngspice run of the image (`ctrl_cosim_26_1_3.vvp`, a REF pulse source and
+a reset released at 25 ns through an adc_bridge, every other input 0; a scratch deck, not kept) gave
+BIAS_EN rising at 122 ns and DET_EN at 2.122 us, 2 us later, as the sequence wants.
+
+## The MASH (rtl/mash2.sv)
 
 | file | what |
 |---|---|
@@ -23,7 +176,7 @@
 - Synthesis (`yosys -p "read_slang rtl/mash2.sv; synth -top mash2; stat"`): slang 0 errors, 0 warnings;
   291 generic cells, of which 68 flip-flops (23 LFSR, 40 accumulator, 2 carry, 3 y); check pass, 0 problems.
 
-## Measured
+### Measured
 
 `make rtl-tests` (from an empty build/; about 17 s): 2^17 cycles a case from reset, at 100 MHz.
 
@@ -54,7 +207,7 @@ P crossing mid-supply 46 ps after the clock does (step quantisation about 10 ps,
 d_cosim delay 10 ps, half the 50 ps dac_bridge edge); the sequence equals the RTL bench's
 (`vvp build/rtl/mash2_tb.vvp +seq=300 +frac=838861`) line for line.
 
-## Using the MASH in a deck
+### Using the MASH in a deck
 
 Build the image for the channel's frac word first: `make build/cosim/mash2_cosim_838861.vvp`
 (any decimal 0..1048575). In the deck, with the path absolute:
@@ -71,11 +224,8 @@ go to the mmd's `P3 P2 P1 P0`. In reset P = 8 (modulus 24). At the operating poi
 outputs are 0 V until the first event at t = 10 ps sets P = 8. The adc_bridge sees a crossing at the
 first time point past it, so the clock edge is late by up to one time step.
 
-## Design failures
 
-Moved to `doc/design-notes.md`, section 'Logic: the MASH'.
-
-## Not done yet
+### Not done yet (MASH)
 - Periodic patterns at rational frac: at 0.80 the first 300 outputs repeat 0 2 0 2 0; the 1-LSB dither
   breaks the period only slowly. Spurs of this kind belong in the loop's phase-noise check.
 - No gate-level (synthesised netlist) simulation; the logic's flow and timing at 8.5 ns are the flow's.
