@@ -1,7 +1,204 @@
-# The model bench's own part (benches/loop.tcl model): measure the blocks on transistors at the
-# corner, fit the model, and run the cold start of every LO through the model with the logic.
-namespace eval modelbench {}
+# The model bench's own part (benches/loop.tcl model): measure the blocks on transistors at the corner,
+# fit the behavioural model, and run the cold start of every LO through the model with the logic.
+#   1. transistors (tcl/modeldecks.tcl): the amplitude search of the logic on the transistor detector at the
+#      middle band (TGT 3); swing and f against AMP at bands 0, 8, 15 with TGT 7 read at code 63; every
+#      band's tuning at the window's ends and centre at the code the search would pick there; the dividers;
+#      the pump's current per ICP code, its park and its window comparator
+#   2. the fit: f = 1/(2 pi sqrt(L C(band, VTUNE, swing, DET_EN))), the swing against AMP, the detector's
+#      threshold per TGT, Icp(code), the divider's delay and first-edge count; printed
+#   3. the cold start (model/coldstart.sp with model/vco_lc.va and model/loop_cosim.sv): 32 LOs at TGT 3,
+#      one at TGT 7; prints lock_time_us (32), each LO's band and VTUNE at lock, amp_error_flag
+# Lines other than the figures carry no '='.
+source [file join [file dirname [info script]] modeldecks.tcl]
+namespace eval modelbench {
+    variable tstop 110e-6       ;# a cold start's scheduled end: past the 100 us limit, so a late lock shows
+    variable t_after 2e-6       ;# a run stops this long after LOCK (or AMP_ERR) rises
+    variable tgt7_chan 26       ;# the unreachable-target case: channel 26 transmit
+}
+
+proc modelbench::num {x {fmt %.4g}} { return [format $fmt $x] }
 
 proc modelbench::main {cfg} {
-    error "the model bench (cold start through the model) is not built yet"
+    global root
+    variable tstop; variable t_after; variable tgt7_chan
+    set t0 [clock milliseconds]
+    set vdd [dict get $cfg vdd]
+    set corner [dict get $cfg corner]
+    set mid $modeldecks::band_mid
+
+    # ---- 1. transistor runs, stage 1 ----
+    set m [modeldecks::measure $cfg]
+    set div [dict get $m div]; set pump [dict get $m pump]
+    lassign [modeldecks::threshold_from_search $modeldecks::search(s3,steps)] vth3 reach3 lo3 hi3
+    if {$reach3} {
+        puts "detector at TGT $modeldecks::tgt_product (band $mid, transistors): AMP_HI 0 at [num $lo3] Vpp, 1 at [num $hi3] Vpp; threshold [num $vth3] Vpp"
+    } else {
+        puts "detector at TGT $modeldecks::tgt_product (band $mid, transistors): AMP_HI 0 up to code 63 ([num $lo3] Vpp): the target is not reached"
+    }
+    # TGT 7 at code 63 in bands 0, mid, 15
+    set max63 0.0; set hit7 {}
+    foreach d $modeldecks::points {
+        if {[dict get $d amp] == 63 && [dict get $d tgt] == $modeldecks::tgt_test && [dict get $d det]} {
+            puts "detector at TGT $modeldecks::tgt_test, code 63, band [dict get $d band] (transistors): [num [dict get $d vpp]] Vpp, AMP_HI [dict get $d hi]"
+            set max63 [expr {max($max63, [dict get $d vpp])}]
+            if {[dict get $d hi]} { lappend hit7 [dict get $d band] }
+        }
+    }
+    set swing [modeldecks::fit_swing_model $cfg [list 0 $mid 15]]
+
+    # ---- transistor runs, stage 2: tuning (and the TGT 7 search where code 63 reached TGT 7) ----
+    if {[llength $hit7]} {
+        set b7 [expr {$mid in $hit7 ? $mid : [lindex $hit7 0]}]
+        modeldecks::search_start $cfg s7 $b7 $modeldecks::tgt_test
+    }
+    modeldecks::measure_tuning $cfg $swing [expr {$reach3 ? $vth3 : 99.0}]
+    if {[llength $hit7]} {
+        lassign [modeldecks::threshold_from_search $modeldecks::search(s7,steps)] vth7 reach7 lo7 hi7
+        puts "detector at TGT $modeldecks::tgt_test (band $b7, transistors): AMP_HI 0 at [num $lo7] Vpp, 1 at [num $hi7] Vpp; threshold [num $vth7] Vpp (reachable)"
+    } else {
+        # no code reaches it: the model's threshold is put above every swing measured at code 63
+        set vth7 [expr {$max63 + 0.1}]
+        puts "detector at TGT $modeldecks::tgt_test: AMP_HI 0 at code 63 in every band measured (up to [num $max63] Vpp); model threshold [num $vth7] Vpp (above them)"
+    }
+    dict set swing sv [modeldecks::fit_sv $cfg]
+
+    # ---- 2. the fit ----
+    lassign [modeldecks::fit_tank $cfg] tank used
+    set worst 0.0; set wpt {}
+    foreach d $modeldecks::points {
+        if {[dict get $d f] <= 0 || [dict get $d vpp] < 0.3} continue
+        set fm [modeldecks::model_f $tank $swing [dict get $d band] [dict get $d vtune] [dict get $d amp] [dict get $d det]]
+        set e [expr {abs($fm - [dict get $d f])}]
+        if {$e > $worst} { set worst $e; set wpt $d }
+    }
+    set sworst 0.0
+    foreach d $modeldecks::points {
+        if {[dict get $d vpp] < 0.3} continue
+        set sm [modeldecks::model_swing $swing [dict get $d band] [dict get $d amp] [expr {[dict get $d vtune] - 0.5 * $vdd}]]
+        set sworst [expr {max($sworst, abs($sm - [dict get $d vpp]))}]
+    }
+    set agree 0; set nagree 0
+    foreach d $modeldecks::points {
+        if {![dict get $d det] || [dict get $d tgt] != $modeldecks::tgt_product} continue
+        incr nagree
+        if {([dict get $d vpp] > $vth3) == [dict get $d hi]} { incr agree }
+    }
+    puts "model fit at $corner (transistor points: [llength $modeldecks::points], [llength $used] in the tank fit)"
+    puts "  VCO: f = 1/(2 pi sqrt(L C)), L [dict get $tank lnh] nH (the coil)"
+    puts "  C = C_band + cv1 x + cv2 x^2 + cv3 x^3 + ka1 d + ka2 d^2 + ka3 d^3 + cdet DET_EN, x = VTUNE - [num [dict get $tank vc]] V, d = Vpp - [dict get $tank va] V"
+    set cbs {}; for {set b 0} {$b < 16} {incr b} { lappend cbs [format %.2f [dict get $tank cb_$b]] }
+    puts "  C_band (fF), bands 0..15: $cbs"
+    puts "  varactor cv1 [num [dict get $tank cv1]] fF/V, cv2 [num [dict get $tank cv2]] fF/V2, cv3 [num [dict get $tank cv3]] fF/V3"
+    puts "  amplitude ka1 [num [dict get $tank ka1]] fF/V, ka2 [num [dict get $tank ka2]] fF/V2, ka3 [num [dict get $tank ka3]] fF/V3; detector load cdet [num [dict get $tank cdet]] fF"
+    puts "  swing: Vpp = vm (1 - exp(-(AMP - a0)/ac)) (1 + sv x); vm [num [dict get $swing vm0]] + [num [dict get $swing vm1]] b + [num [dict get $swing vm2]] b2 V, a0 [num [dict get $swing a00]] + [num [dict get $swing a01]] b + [num [dict get $swing a02]] b2, ac [num [dict get $swing ac0]] + [num [dict get $swing ac1]] b + [num [dict get $swing ac2]] b2, sv [num [dict get $swing sv]] 1/V"
+    puts "  model against every transistor point: f within [format %.2f [expr {$worst / 1e6}]] MHz (worst at band [dict get $wpt band], VTUNE [dict get $wpt vtune] V, AMP [dict get $wpt amp]), swing within [format %.0f [expr {1e3 * $sworst}]] mV"
+    puts "  detector: AMP_HI = 1 when Vpp > [num $vth3] V at TGT 3, > [num $vth7] V at TGT 7 (other TGT: the TGT 3 threshold + 0.1 V a step, a design value); $agree of $nagree TGT-3 readings on transistors agree"
+    # pump: Icp = icp0 + icp1 code
+    set A {}; set k 0
+    foreach i [dict get $pump icp] { lappend A [list 1.0 [expr {double($k)}]]; incr k }
+    lassign [modeldecks::lsq $A [dict get $pump icp]] icp0 icp1
+    set pw 0.0; set k 0
+    foreach i [dict get $pump icp] { set pw [expr {max($pw, abs($icp0 + $icp1 * $k - $i) / $i)}]; incr k }
+    set mmw 0.0; foreach x [dict get $pump mm] { if {abs($x) > abs($mmw)} { set mmw $x } }
+    set icpl {}; foreach i [dict get $pump icp] { lappend icpl [format %.1f [expr {$i * 1e6}]] }
+    puts "  pump: Icp (uA) codes 0..7: $icpl; Icp = [format %.2f [expr {$icp0 * 1e6}]] + [format %.3f [expr {$icp1 * 1e6}]] code uA, within [format %.2f [expr {100 * $pw}]] %; UP/DN mismatch up to [format %.2f [expr {100 * $mmw}]] %"
+    puts "  park: [num [dict get $pump vpark]] V behind [num [dict get $pump rpark] %.0f] ohm; window comparator on CPOUT: TUNE_LO below [num [dict get $pump tune_lo]] V, TUNE_HI above [num [dict get $pump tune_hi]] V"
+    set ck2div [dict get $div ck2div]
+    set fi26 [expr {0.5 * 4.96e9}]
+    set n0 [expr {int(round(([dict get $div latency] - $ck2div) * $fi26))}]
+    if {$n0 < 2 || $n0 > 40} { error "the divider's first edge counts $n0 I edges after release" }
+    puts "  dividers: I edge to FDIV [format %.1f [expr {$ck2div * 1e12}]] ps (CK_MMD to FDIV), first FDIV edge on the ${n0}th I edge after release ([format %.3f [expr {[dict get $div latency] * 1e9}]] ns at 4.96 GHz)"
+    # F14b: band centres at the calibrated code, and the race offset
+    set centres {}; set codes {}
+    for {set b 0} {$b < 16} {incr b} {
+        set code [lindex [modeldecks::model_code $swing $b [expr {$reach3 ? $vth3 : 99.0}]] 0]
+        lappend codes $code
+        lappend centres [modeldecks::model_f $tank $swing $b [expr {0.5 * $vdd}] $code 0]
+    }
+    set cl {}; foreach c $centres { lappend cl [format %.4f [expr {$c / 1e9}]] }
+    puts "  band centres (GHz, VTUNE [expr {0.5 * $vdd}] V, each band at its calibrated code $codes): $cl"
+    set steps {}
+    foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] { lappend steps [format %.1f [expr {($b - $a) / 1e6}]] }
+    set step [expr {([lindex $centres end] - [lindex $centres 0]) / 15.0}]
+    set off [expr {0.5 * $step / [lindex $centres $mid]}]
+    puts "  band steps (MHz): $steps; mean [format %.1f [expr {$step / 1e6}]] MHz; race offset (half a mean step) [format %.3f [expr {100 * $off}]] % of f, [format %.2f [expr {256 * $off}]] FDIV periods in 256"
+    puts "transistor runs and fit took [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+
+    # ---- 3. the cold starts ----
+    set osdi [file join [dict get $cfg dir] vco_lc.osdi]
+    if {[catch {exec openvaf [file join $root model vco_lc.va] -o $osdi 2>@1} out]} {
+        error "the Verilog-A VCO did not compile: [string range $out 0 200]"
+    }
+    set params [dict create fref 100e6 t_div [num $ck2div] t_dly 1.45e-9 t_pfd 10e-12 t_rst 0.27e-9 t_det 0.1e-9 \
+        t_cp 20e-12 t_after $t_after tstop $tstop vth3 [num $vth3] vth7 [num $vth7] \
+        icp0 [num $icp0] icp1 [num $icp1] cp_mm [num [lindex [dict get $pump mm] 0]] vcp_lo 0.1 vcp_hi [expr {$vdd - 0.1}] \
+        vpark [num [dict get $pump vpark]] rpark [num [dict get $pump rpark]] \
+        vwin_lo [num [dict get $pump tune_lo]] vwin_hi [num [dict get $pump tune_hi]] \
+        c1f 3p r2f 18k c2f 60p r3f 5k c3f 1.5p]
+    set vco [dict merge $tank $swing]
+    set los {}
+    for {set chan 11} {$chan <= 26} {incr chan} {
+        foreach tx {0 1} {
+            set name cs[format %02d $chan][expr {$tx ? "tx" : "rx"}]
+            lappend los [list $name $chan $tx]
+            modeldecks::coldstart_deck $cfg $name $chan $tx $modeldecks::tgt_product $n0 $params $vco $osdi lock
+        }
+    }
+    modeldecks::coldstart_deck $cfg cs_tgt7 $tgt7_chan 1 $modeldecks::tgt_test $n0 $params $vco $osdi amp_err
+    set t1 [clock milliseconds]
+    modeldecks::run_all
+    puts "cold starts (33 runs, two at once) took [format %.0f [expr {([clock milliseconds] - $t1) / 1000.0}]] s"
+
+    set vlo [expr {2.0 * $vdd / 9}]; set vhi [expr {7.0 * $vdd / 9}]
+    set rows {}; set gains {}
+    foreach lo $los {
+        lassign $lo name chan tx
+        set r [modeldecks::coldstart_results $cfg $name]
+        set lof [expr {2405 + 5 * ($chan - 11) - ($tx ? 0 : 2)}]
+        set label "channel $chan [expr {$tx ? {transmit} : {receive}}] (LO $lof MHz, VCO [expr {2 * $lof}] MHz)"
+        set te [dict get $r te]
+        if {$te <= 0} { error "$name: the logic never enabled (BIAS_EN did not rise)" }
+        if {[dict get $r tl] <= 0} {
+            puts "$label: no LOCK by the run's end ([format %.1f [expr {[dict get $r tend] * 1e6}]] us; AMP_ERR [dict get $r amp_err], LOL [dict get $r lol_end], BAND_ERR [dict get $r band_err_end])"
+            lappend rows [expr {($tstop - $te) * 1e6}]
+            continue
+        }
+        lassign [dict get $r before] wb sb vb
+        lassign [dict get $r after] wa sa va
+        set t_us [expr {([dict get $r tl] - $te) * 1e6}]
+        set ok [expr {$wb >= 0 && $wb < 1e-9 && $vb >= $vlo && $vb <= $vhi && $wa >= 0 && $wa < 1e-9 && $va >= $vlo && $va <= $vhi && [dict get $r lock_end]}]
+        puts "$label: band [dict get $r band], VTUNE [format %.3f [dict get $r vtune_lock]] V at LOCK (mean [format %.3f $vb] V over the ten cycles before), AMP [dict get $r amp], ICP [dict get $r icp], |REF - DIV| up to [format %.3f [expr {$wb * 1e9}]] ns before LOCK and [format %.3f [expr {$wa * 1e9}]] ns [format %.0f [expr {$t_after * 1e6}]] us after; LOCK at [format %.2f $t_us] us after enable"
+        if {!$ok} {
+            puts "$label: FALSE LOCK (|REF - DIV| or VTUNE outside its limits, or LOCK not held): counted as the run's scheduled end"
+            lappend rows [expr {($tstop - $te) * 1e6}]
+            continue
+        }
+        lappend rows $t_us
+        # the loop gain at the lock point (I rate) with the table's pump current
+        set b [dict get $r band]; set a [dict get $r amp]; set v [dict get $r vtune_lock]
+        set kv [expr {0.5 * ([modeldecks::model_f $tank $swing $b [expr {$v + 0.01}] $a 0] - [modeldecks::model_f $tank $swing $b [expr {$v - 0.01}] $a 0]) / 0.02}]
+        set icp [expr {$icp0 + $icp1 * [dict get $r icp]}]
+        lappend gains [list [expr {$icp * $kv}] $icp $kv [expr {$lof / 100.0}] $label]
+    }
+    set r7 [modeldecks::coldstart_results $cfg cs_tgt7]
+    puts "TGT 7 cold start, channel $tgt7_chan transmit: AMP_ERR [dict get $r7 amp_err] at the run's end ([format %.2f [expr {[dict get $r7 tend] * 1e6}]] us)"
+
+    # the loop at the highest and lowest Icp times gain of the corner's locks (model/filter_design.py)
+    if {[llength $gains] > 0} {
+        set gs [lsort -real -index 0 $gains]
+        foreach which {highest lowest} g [list [lindex $gs end] [lindex $gs 0]] {
+            lassign $g prod icp kv n label
+            if {[catch {exec python3 [file join $root model filter_design.py] --icp $icp --kvco $kv --n $n} out]} {
+                puts "loop at the $which gain: filter_design.py failed: [string range $out 0 100]"
+                continue
+            }
+            array unset fd
+            foreach line [split $out \n] { if {[regexp {^(\w+) = (\S+)} $line -> k v]} { set fd($k) $v } }
+            if {![info exists fd(peaking_db)]} { puts "loop at the $which gain: filter_design.py printed no figures"; continue }
+            puts "loop at the $which Icp x gain ($label): Icp [format %.1f [expr {$icp * 1e6}]] uA, gain [format %.1f [expr {$kv / 1e6}]] MHz/V at I, N [format %.2f $n]: crossover [num $fd(crossover_mhz)] MHz, phase margin [num $fd(phase_margin_deg)] deg, closed-loop -3 dB [num $fd(bw3db_mhz)] MHz, peaking [num $fd(peaking_db)] dB"
+        }
+    }
+    puts "model bench at $corner took [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+    foreach t $rows { meas::figure lock_time_us $t }
+    meas::figure amp_error_flag [dict get $r7 amp_err]
 }

@@ -1,0 +1,25 @@
+katydid-lo model bench: the pump's current per ICP code, its park and its window comparator (filled by tcl/modeldecks.tcl)
+* cpump fed by bias_gen as in pll_top; CPOUT held by a source at mid-supply. Operating points only:
+* UP on, then DN on, at each ICP code; VT_HOLD on with CPOUT 0.1 V either side of mid-supply (the park's
+* Thevenin source); then CPOUT swept with the pump idle for the TUNE_LO and TUNE_HI thresholds.
+.include "@HEADER@"
+.include "@NETLIST@"
+vdd vdd 0 {vdd}
+xbias ibias vdd vdd 0 bias_gen
+xcp up upb dn dnb en icp2 icp1 icp0 vthold ibias cpout tune_lo tune_hi vdd 0 cpump
+vcp cpout 0 {0.5*vdd}
+ven en 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vvth vthold 0 0
+vi2 icp2 0 0
+vi1 icp1 0 0
+vi0 icp0 0 0
+.control
+set num_threads=1
+@POINTS@
+echo katydid run complete
+.endc
+.end

@@ -1,0 +1,116 @@
+* katydid-lo behavioural loop: cold start of one LO with the logic (filled by tcl/modeldecks.tcl)
+*
+* REF 100 MHz (d_osc) -> PFD (two d_dff, AND reset through t_rst; REF_DLY and FDIV_DLY by t_dly)
+* -> pump (B source: Icp(code), UP/DN mismatch, compliance; VT_HOLD park; CP_EN) -> filter C1 | R2-C2 | R3-C3
+* -> VTUNE -> VCO (model/vco_lc.va: f = 1/(2 pi sqrt(L C(band, VTUNE, swing, DET_EN))), and the swing)
+* -> d_osc at the I rate -> the divider (model/mmd_div.sv) and the logic (rtl/katydid_ctrl.sv through
+* tb/ctrl_cosim.sv) in one Icarus simulation under d_cosim (model/loop_cosim.sv) -> FDIV -> PFD.
+* Detector: AMP_HI latched on DET_CLK while DET_EN, 1 when the swing is above the target's threshold.
+* Window comparator on CPOUT (TUNE_LO, TUNE_HI), off with CP_EN = 0.
+* Every value on the .param lines is the bench's fit at its corner (or a stated design value).
+@PARAMS@
+.model vco_lc katydid_vco_lc @VCOPARAMS@
+.model mcos d_cosim simulation="ivlng" sim_args=["@VVP@"] delay={t_div}
+
+*---- reference, and its delayed copy for the lock detector ------------------------------------------
+vzero vzero 0 0
+aref   %v(vzero) ref refosc
+.model refosc d_osc cntl_array=[0 1] freq_array=[{fref} {fref}] duty_cycle=0.5
++ init_phase=0 rise_delay=1e-12 fall_delay=1e-12
+arefd  ref ref_dly dly_lock
+afdivd fdiv fdiv_dly dly_lock
+.model dly_lock d_buffer rise_delay={t_dly} fall_delay={t_dly} input_load=1e-15
+
+*---- PFD: tri-state, reset through an AND with delay t_rst -------------------------------------------
+apu    one pullup1
+.model pullup1 d_pullup load=1e-15
+aup    one ref  NULL rst up NULL dff_pfd
+adn    one fdiv NULL rst dn NULL dff_pfd
+arst   [up dn] rst and_rst
+.model dff_pfd d_dff clk_delay={t_pfd} set_delay={t_pfd} reset_delay={t_pfd} ic=0
++ rise_delay=1e-12 fall_delay=1e-12 data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15
+.model and_rst d_and rise_delay={t_rst} fall_delay=1e-12 input_load=1e-15
+
+*---- the logic and the divider (one Icarus simulation) ------------------------------------------------
+acos [cki ref ref_dly fdiv fdiv_dly up dn amp_hi tune_lo tune_hi]
++    [fdiv band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0 tgt2 tgt1 tgt0 det_en det_clk
++     icp2 icp1 icp0 vt_hold cp_en mmd_rstn bias_en lock lol amp_err band_err] mcos
+
+*---- logic outputs as voltages (0/1 V), codes as their values -----------------------------------------
+adac [band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0 tgt2 tgt1 tgt0 det_en icp2 icp1 icp0
++     vt_hold cp_en bias_en lock amp_err lol band_err]
++    [b3 b2 b1 b0 a5 a4 a3 a2 a1 a0 g2 g1 g0 vdet i2 i1 i0 vhold vcpen vbias vlock vamperr vlol vbanderr] dac01
+.model dac01 dac_bridge out_low=0 out_high=1 out_undef=0 input_load=1e-15 t_rise=10p t_fall=10p
+bband vband 0 v = 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0)
+bamp  vamp  0 v = 32*v(a5) + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0)
+btgt  vtgt  0 v = 4*v(g2) + 2*v(g1) + v(g0)
+bicp  vicp  0 v = 4*v(i2) + 2*v(i1) + v(i0)
+
+*---- VCO: frequency and swing from the tank's equation (Verilog-A), I edges from a d_osc ---------------
+nvco   vtune vband vamp vdet fi vpp vco_lc
+aosc   %v(fi) cki iosc
+* 1 GHz per volt above 1 mV (exact line); 1 Hz at 0 V keeps the first DC pass legal
+.model iosc d_osc cntl_array=[0 1e-3 10] freq_array=[1 1e6 10e9] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12
+
+*---- detector: threshold on the swing, latched on DET_CLK while DET_EN ------------------------------
+bthr   vthr 0 v = v(vtgt) > 6.5 ? {vth7} : {vth3} + 0.1*(v(vtgt) - 3)
+bcmp   vcmp 0 v = v(vpp) > v(vthr) ? 1 : 0
+acmp   [vcmp] [cmp] adc01
+.model adc01 adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
+aclkg  [det_clk det_en] det_clkg and1p
+adet   cmp det_clkg NULL NULL amp_hi NULL dff_det
+.model dff_det d_dff clk_delay={t_det} set_delay=1e-12 reset_delay=1e-12 ic=0
++ rise_delay=1e-12 fall_delay=1e-12 data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15
+.model and1p d_and rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15
+
+*---- pump: Icp = icp0 + icp1*code; UP sources Icp*(1+mm/2), DN sinks Icp*(1-mm/2), each fading out over
+*     the last 50 mV of its compliance; on only with CP_EN and not VT_HOLD. The park (CP_EN and VT_HOLD)
+*     is a source vpark behind rpark. CP_EN = 0 leaves CPOUT floating.
+abup   [up] [vup] dac_cp
+abdn   [dn] [vdn] dac_cp
+.model dac_cp dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise={t_cp} t_fall={t_cp}
+bcp    0 cpout i = v(vcpen) * (1 - v(vhold)) * ({icp0} + {icp1}*v(vicp))
++        * ((1 + cp_mm/2)*v(vup)*min(max((vcp_hi - v(cpout))/0.05, 0), 1)
++         - (1 - cp_mm/2)*v(vdn)*min(max((v(cpout) - vcp_lo)/0.05, 0), 1))
++        + v(vcpen) * v(vhold) * ({vpark} - v(cpout)) / {rpark}
+
+*---- window comparator on CPOUT ------------------------------------------------------------------------
+bwlo   vwlo 0 v = v(vcpen) * (v(cpout) < {vwin_lo} ? 1 : 0)
+bwhi   vwhi 0 v = v(vcpen) * (v(cpout) > {vwin_hi} ? 1 : 0)
+awin   [vwlo vwhi] [tune_lo tune_hi] adc01
+
+*---- loop filter ----------------------------------------------------------------------------------------
+cf1    cpout 0 {c1f}
+rf2    cpout vc2 {r2f}
+cf2    vc2 0 {c2f}
+rf3    cpout vtune {r3f}
+cf3    vtune 0 {c3f}
+
+*---- probes: REF and FDIV edges on equal bridges; LOCK and AMP_ERR delayed by t_after to stop the run -----
+abref  [ref fdiv] [refa fdiva] dac01
+alockd lock lockd dly_after
+aaed   amp_err amperrd dly_after
+.model dly_after d_buffer rise_delay={t_after} fall_delay=1e-12 input_load=1e-15
+abstop [lockd amperrd] [vlockd vamperrd] dac01
+
+* cold: the filter's capacitors discharged
+.ic v(cpout)=0 v(vc2)=0 v(vtune)=0
+* reltol 1e-3: at 1e-4 the step control rejected analog steps after d_cosim had advanced, and the
+* Icarus shim reported time reversals (inputs applied up to 0.2 ns late); the loop's figures were equal
+.options method=trap reltol=1e-3
+.tran 1n {tstop} 0 0.5n
+.param tref = {1/fref}
+.csparam tref = {tref}
+
+.control
+set num_threads=1
+pre_osdi @OSDI@
+esave none
+save v(vtune) v(cpout) v(refa) v(fdiva) v(vband) v(vamp) v(vicp) v(vlock) v(vbias) v(vamperr) v(vlol) v(vbanderr) v(vlockd) v(vamperrd) v(vdet) v(vhold) v(vpp)
+@STOP@
+run
+@MEASURE@
+echo katydid run complete
+.endc
+.end
