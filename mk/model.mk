@@ -6,14 +6,18 @@
 #                                 and VTUNE is inside the 0.4..1.4 V window
 #   make model-step               the same loop with REF delayed 1 ns from 8 us on: VTUNE response
 #   make model-vco-banded         the banded VCO's f_I and gain on bands 0, 7, 15 (placeholder table)
+#   make model-bench [CORNER=tt]  the model bench (benches/loop.tcl model: transistor runs, fit, 32 cold
+#                                 starts and the TGT 7 case) at one corner, into build/out-model-CORNER
+#   build/model/vco_lc.osdi       the cold start's VCO (model/vco_lc.va); the bench compiles its own copy
 MODEL_DIR    := build/model
 MODEL_MASH   := rtl/mash2.sv
 MODEL_FRAC26 := 838861
 MODEL_NGSPICE := ngspice -b
 
-.PHONY: model model-check model-step model-plots model-vco-banded
+.PHONY: model model-check model-step model-plots model-vco-banded model-bench
+CORNER ?= tt
 
-model: $(MODEL_DIR)/vco.osdi $(MODEL_DIR)/vco_banded.osdi $(MODEL_DIR)/mmd_$(MODEL_FRAC26).vvp
+model: $(MODEL_DIR)/vco.osdi $(MODEL_DIR)/vco_banded.osdi $(MODEL_DIR)/vco_lc.osdi $(MODEL_DIR)/mmd_$(MODEL_FRAC26).vvp
 
 $(MODEL_DIR)/%.osdi: model/%.va
 	@mkdir -p $(MODEL_DIR)
@@ -65,3 +69,6 @@ model-plots: model $(MODEL_DIR)/pll_settle_w.sp $(MODEL_DIR)/pll_step_w.sp model
 
 model-vco-banded: $(MODEL_DIR)/vco_banded.osdi
 	@$(MODEL_NGSPICE) model/vco_banded_check.sp 2>&1 | grep -E '^(band|fmid|kv)'
+
+model-bench: netlists
+	signoff sim signoff/katydid.toml model --corner $(CORNER) --out build/out-model-$(CORNER)

@@ -87,9 +87,12 @@ proc modeldecks::deck_log {cfg name} {
     set log [file join [dict get $cfg dir] $name $name.log]
     set ltext ""
     if {[file exists $log]} { set f [open $log]; set ltext [read $f]; close $f }
-    if {$rc} { error "$name: ngspice failed: [string range [string trim $out] 0 200]" }
+    if {$rc} {
+        set last [lindex [split [string trim $out] \n] end]
+        error "$name: ngspice failed (exit status; see $log): [string range $last 0 160]"
+    }
     foreach line [split $ltext \n] {
-        if {[regexp -nocase {^\s*fatal} $line] || [regexp {Timestep too small|simulation aborted|could not find a valid modelname|Simulation interrupted|no such vector} $line]} {
+        if {[regexp -nocase {^\s*fatal} $line] || [regexp {Timestep too small|simulation aborted|simulation\(s\) aborted|could not find a valid modelname|Simulation interrupted|no such vector} $line]} {
             error "$name: ngspice reported: [string trim $line]"
         }
         if {[regexp -nocase {^\s*error} $line] && ![regexp -nocase {measure} $line]} {
