@@ -84,15 +84,15 @@ proc modelbench::main {cfg} {
         if {([dict get $d vpp] > $vth3) == [dict get $d hi]} { incr agree }
     }
     puts "model fit at $corner (transistor points: [llength $modeldecks::points], [llength $used] in the tank fit)"
-    puts "  VCO: f = 1/(2 pi sqrt(L C)), L [dict get $tank lnh] nH (the coil)"
-    puts "  C = C_band + cv1 x + cv2 x^2 + cv3 x^3 + ka1 d + ka2 d^2 + ka3 d^3 + cdet DET_EN, x = VTUNE - [num [dict get $tank vc]] V, d = Vpp - [dict get $tank va] V"
+    puts "  VCO: f is 1/(2 pi sqrt(L C)), L [dict get $tank lnh] nH (the coil)"
+    puts "  C is C_band + cv1 x + cv2 x^2 + cv3 x^3 + ka1 d + ka2 d^2 + ka3 d^3 + cdet DET_EN, with x the VTUNE less [num [dict get $tank vc]] V and d the swing less [dict get $tank va] Vpp"
     set cbs {}; for {set b 0} {$b < 16} {incr b} { lappend cbs [format %.2f [dict get $tank cb_$b]] }
     puts "  C_band (fF), bands 0..15: $cbs"
     puts "  varactor cv1 [num [dict get $tank cv1]] fF/V, cv2 [num [dict get $tank cv2]] fF/V2, cv3 [num [dict get $tank cv3]] fF/V3"
     puts "  amplitude ka1 [num [dict get $tank ka1]] fF/V, ka2 [num [dict get $tank ka2]] fF/V2, ka3 [num [dict get $tank ka3]] fF/V3; detector load cdet [num [dict get $tank cdet]] fF"
-    puts "  swing: Vpp = vm (1 - exp(-(AMP - a0)/ac)) (1 + sv x); vm [num [dict get $swing vm0]] + [num [dict get $swing vm1]] b + [num [dict get $swing vm2]] b2 V, a0 [num [dict get $swing a00]] + [num [dict get $swing a01]] b + [num [dict get $swing a02]] b2, ac [num [dict get $swing ac0]] + [num [dict get $swing ac1]] b + [num [dict get $swing ac2]] b2, sv [num [dict get $swing sv]] 1/V"
+    puts "  swing: Vpp is vm (1 - exp(-(AMP - a0)/ac)) (1 + sv x); vm [num [dict get $swing vm0]] + [num [dict get $swing vm1]] b + [num [dict get $swing vm2]] b2 V, a0 [num [dict get $swing a00]] + [num [dict get $swing a01]] b + [num [dict get $swing a02]] b2, ac [num [dict get $swing ac0]] + [num [dict get $swing ac1]] b + [num [dict get $swing ac2]] b2, sv [num [dict get $swing sv]] 1/V"
     puts "  model against every transistor point: f within [format %.2f [expr {$worst / 1e6}]] MHz (worst at band [dict get $wpt band], VTUNE [dict get $wpt vtune] V, AMP [dict get $wpt amp]), swing within [format %.0f [expr {1e3 * $sworst}]] mV"
-    puts "  detector: AMP_HI = 1 when Vpp > [num $vth3] V at TGT 3, > [num $vth7] V at TGT 7 (other TGT: the TGT 3 threshold + 0.1 V a step, a design value); $agree of $nagree TGT-3 readings on transistors agree"
+    puts "  detector: AMP_HI is 1 when Vpp > [num $vth3] V at TGT 3, > [num $vth7] V at TGT 7 (other TGT: the TGT 3 threshold + 0.1 V a step, a design value); $agree of $nagree TGT-3 readings on transistors agree"
     # pump: Icp = icp0 + icp1 code
     set A {}; set k 0
     foreach i [dict get $pump icp] { lappend A [list 1.0 [expr {double($k)}]]; incr k }
@@ -101,7 +101,7 @@ proc modelbench::main {cfg} {
     foreach i [dict get $pump icp] { set pw [expr {max($pw, abs($icp0 + $icp1 * $k - $i) / $i)}]; incr k }
     set mmw 0.0; foreach x [dict get $pump mm] { if {abs($x) > abs($mmw)} { set mmw $x } }
     set icpl {}; foreach i [dict get $pump icp] { lappend icpl [format %.1f [expr {$i * 1e6}]] }
-    puts "  pump: Icp (uA) codes 0..7: $icpl; Icp = [format %.2f [expr {$icp0 * 1e6}]] + [format %.3f [expr {$icp1 * 1e6}]] code uA, within [format %.2f [expr {100 * $pw}]] %; UP/DN mismatch up to [format %.2f [expr {100 * $mmw}]] %"
+    puts "  pump: Icp (uA) codes 0..7: $icpl; Icp is [format %.2f [expr {$icp0 * 1e6}]] + [format %.3f [expr {$icp1 * 1e6}]] code uA, within [format %.2f [expr {100 * $pw}]] %; UP/DN mismatch up to [format %.2f [expr {100 * $mmw}]] %"
     puts "  park: [num [dict get $pump vpark]] V behind [num [dict get $pump rpark] %.0f] ohm; window comparator on CPOUT: TUNE_LO below [num [dict get $pump tune_lo]] V, TUNE_HI above [num [dict get $pump tune_hi]] V"
     set ck2div [dict get $div ck2div]
     set fi26 [expr {0.5 * 4.96e9}]

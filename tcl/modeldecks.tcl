@@ -614,7 +614,7 @@ proc modeldecks::fit_swing_model {cfg bands} {
             }
         }
         lassign [fit_swing [lsort -unique $pts]] vm a0 ac e
-        puts "swing fit, band $b: Vpp = [format %.3f $vm] (1 - exp(-(AMP - [format %.2f $a0]) / [format %.2f $ac])) V, worst miss [format %.1f [expr {1e3 * $e}]] mV over [llength [lsort -unique $pts]] codes"
+        puts "swing fit, band $b: Vpp is [format %.3f $vm] (1 - exp(-(AMP - [format %.2f $a0]) / [format %.2f $ac])) V, worst miss [format %.1f [expr {1e3 * $e}]] mV over [llength [lsort -unique $pts]] codes"
         lappend vms $vm; lappend a0s $a0; lappend acs $ac
     }
     set fit [dict create sv 0.0]

@@ -315,4 +315,26 @@ sweeps, codes 1..6 as operating points: 2.0 min.
 - **Stand-in MASH.** `rtl/mash2.sv` was not in the tree at the start; a stand-in with the same interface
   (no dither) ran the first locks (mean N measured 24.800002 over 10^5 cycles in Icarus). `rtl/mash2.sv`
   was committed during the work and mk/model.mk uses it; the stand-in is not kept.
-
+- **Two Icarus images in one deck.** The first cold-start deck ran the logic and the divider as two
+  d_cosim instances (`ivlng`); the second stopped with "This VVP simulation has already run and can not be
+  reused" (checked with two small counters). Fix: one image, `model/loop_cosim.sv`, holds the logic's
+  wrapper and the divider model, which takes P and the reset from the logic inside Icarus.
+- **Time reversals in the Icarus shim.** The first 32-LO run (model bench at tt, stand-in sequencer)
+  stopped on "Error: time reversal (1.7757977e-05->1.775777256e-05) in Icarus Shim VPI": three a run while
+  the loop pulled in. ngspice rejected an analog step after d_cosim had advanced; the shim then applies the
+  next inputs up to 0.2 ns late. A max step of 0.25 ns or reltol 1e-3 removed them (trtol 20, t_cp 100 ps,
+  gear did not); the lock time, band and VTUNE at lock were the same in all six runs. Fix: reltol 1e-3 in
+  `model/coldstart.sp` (its analog part is the filter and continuous-time Verilog-A); a reversal still
+  fails the run.
+- **A 100 ns tank run stopped at 31.7 ns, and the check let it pass.** Checking whether the model
+  bench's 10 ns tank runs see a settled frequency (band 8, AMP 26): ngspice gave "Timestep too small ...
+  xbank.xmsn1 ... dbody" at 31.7 ns and "tran simulation(s) aborted"; the run's log check looked for
+  "simulation aborted" only. Fix: the check matches both; the bench keeps 10 ns runs. From a 30 ns run: f over
+  5..9 ns 4.94043 GHz, over 25..29 ns 4.93895 GHz (-0.03 %, the varactor gates' slow settle).
+- **The swing is not proportional to the code.** Band 8 at tt (DET_EN 1, VTUNE 0.9 V): 0.06, 0.35, 0.61,
+  1.03, 1.36, 1.59, 1.75, 1.96 Vpp at AMP 8, 12, 16, 24, 32, 40, 48, 63: no start below about 8, then a
+  saturating rise. Scaling the code from AMP_START in proportion (the loop bench's estimate) gives 30 at
+  band 8, where 28 already reads 1.21 Vpp. Fix: the model's swing is vm (1 - exp(-(AMP - a0)/ac)), fitted per measured band (worst miss
+  6..19 mV at tt).
+- **The amplitude push is not linear in the swing.** Same runs: f within 3 MHz from 0.35 to 1.36 Vpp, then
+  37 MHz lower at 1.96 Vpp. Fix: the push term is a cubic in (Vpp - 1.2 V).

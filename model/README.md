@@ -1,8 +1,42 @@
 # model/ -- behavioural loop model
 
-`pll_model.sp` is a template deck: fill its `.param` lines and the `mmd_div` .model line, run it from the
-repository root. `make model-check` runs it at example values; `make model-step` adds a 1 ns reference
-step; `make model-plots` makes doc/plots/model_lock.png and model_step.png.
+Two decks, both filled by the benches' Tcl:
+
+- `coldstart.sp`: the cold start of one LO with the logic, used by the model bench
+  (`tclsh benches/loop.tcl model`, `tcl/modelbench.tcl` and `tcl/modeldecks.tcl`). Its parts:
+  `vco_lc.va` (the VCO as its tank's equation, continuous time), `loop_cosim.sv` (one Icarus image for
+  d_cosim: the logic through `tb/ctrl_cosim.sv` and the divider `mmd_div.sv`, which takes P and the reset
+  from the logic), and XSPICE REF, PFD, detector and window comparator, a B-source pump, the filter.
+- `pll_model.sp`: the settle deck of channel 26 transmit used by the loop bench (`tcl/loopdecks.tcl`),
+  with the one-band `vco.va` and `mmd_model.sv` (the MASH inside the divider model). `make model-check`
+  runs it at example values; `make model-step` adds a 1 ns reference step; `make model-plots` makes
+  doc/plots/model_lock.png and model_step.png.
+
+Equations, fitted values per corner and results: doc/notes/model.md.
+
+## coldstart.sp parameters (.param lines; the model bench writes each from its fit)
+
+| parameter | unit | meaning |
+|---|---|---|
+| fref | Hz | reference |
+| t_div | s | d_cosim output delay: the divider's I edge to FDIV (the logic's outputs see it too) |
+| t_dly | s | REF_DLY and FDIV_DLY behind REF and FDIV |
+| t_pfd, t_rst | s | PFD flip-flop clock-to-output, reset path delay |
+| t_det | s | detector latch delay after DET_CLK |
+| vth3, vth7 | V | detector threshold on the swing at TGT 3 and TGT 7 (others: vth3 + 0.1 V a step) |
+| icp0, icp1 | A | Icp = icp0 + icp1 x ICP code |
+| cp_mm | 1 | (I_up - I_dn) / Icp |
+| vcp_lo, vcp_hi | V | pump compliance (each side fades out over its last 50 mV) |
+| vpark, rpark | V, ohm | VT_HOLD park: a source behind a resistor on CPOUT |
+| vwin_lo, vwin_hi | V | window comparator thresholds on CPOUT (TUNE_LO, TUNE_HI) |
+| c1f, r2f, c2f, r3f, c3f | F, ohm | filter: C1 CPOUT-0, R2-C2 CPOUT-0, R3 CPOUT-VTUNE, C3 VTUNE-0 |
+| t_after | s | the run stops this long after LOCK (or, in the TGT 7 case, AMP_ERR) rises |
+| tstop | s | the run's scheduled end |
+
+The VCO's parameters (`katydid_vco_lc`): `lnh` (nH), `cb_0`..`cb_15` (fF), `cv1..cv3` (fF/V^k), `ka1..ka3`
+(fF/V^k), `va` (V), `cdet` (fF), `vc` (V), swing `vm0..vm2`, `a00..a02`, `ac0..ac2`, `sv`; see `vco_lc.va`.
+
+## pll_model.sp parameters
 
 | parameter | unit | meaning |
 |---|---|---|
@@ -23,7 +57,7 @@ step; `make model-plots` makes doc/plots/model_lock.png and model_step.png.
 
 Figures printed: `vtune_settled`, `v_c1`, `v_c2`, `v_c3` (V), `pfd_error_model_ns`, `div_ref_mean_ns`;
 with ref_step > 0 instead `step_time_us`, `step_vtune_pre`, `step_vtune_min_mv`, `step_vtune_max_mv`,
-`step_dvtune_{0p5,1,2,4}us_mv`. Equations and results: doc/notes/model.md.
+`step_dvtune_{0p5,1,2,4}us_mv`.
 
-`vco_banded.va` is the banded form (BAND as a voltage 0..15, coefficients c0_b..c3_b of band b);
-`vco_banded_check.sp` (`make model-vco-banded`) checks its band selection.
+`vco_banded.va` is an earlier banded form (per-band cubics, placeholder table); `vco_banded_check.sp`
+(`make model-vco-banded`) checks its band selection. The cold start uses `vco_lc.va` instead.
