@@ -1,9 +1,85 @@
 # Behavioural loop model (model/)
 
-Files: `model/vco.va`, `model/mmd_model.sv`, `model/pll_model.sp` (template deck), `model/loop_linear.py`,
-`model/plot_model.py`, `mk/model.mk`; the MASH is `rtl/mash2.sv`.
+Two decks. The cold start of every LO with the logic (`model/coldstart.sp`, the model bench) and the settle
+deck of channel 26 transmit (`model/pll_model.sp`, the loop bench). Files: `model/vco_lc.va`,
+`model/loop_cosim.sv`, `model/mmd_div.sv`, `model/coldstart.sp`, `tcl/modelbench.tcl`, `tcl/modeldecks.tcl`,
+`benches/model/tank.sp`, `benches/model/pump.sp` (cold start); `model/vco.va`, `model/mmd_model.sv`,
+`model/pll_model.sp`, `model/loop_linear.py`, `model/plot_model.py` (settle deck); `mk/model.mk`.
 
-## What the model computes
+## The model bench: blocks on transistors, the fit, the cold start
+
+`signoff sim signoff/katydid.toml model --corner CORNER --out build/out-model-CORNER` (or
+`make model-bench CORNER=...`) runs `tclsh benches/loop.tcl model`, which is `modelbench::main`.
+
+### 1. Transistor runs (at the corner signoff gives; `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`)
+
+All runs are ngspice decks written into the bench's folder, one folder and one thread a run, at most two
+at once (`modeldecks::run_all`).
+
+- **Tank** (`benches/model/tank.sp`): coil + lc_vco + amp_reader + div2 + lo_buf + 4 x 150 fF, the load the
+  tank sees in `pll_top` (the MMD hangs on CK_MMD). One 10 ns transient a point from that point's own
+  operating point and a 2 mA kick; f over 20 cycles from 5.2 ns, Vpp over 8..10 ns, AMP_HI after the
+  comparator decisions at 7.7 and 9.7 ns (DET_CLK 2 ns period). At band 8 this deck gives 4.9283 GHz at
+  AMP 40 and VTUNE 0.9 V, where the loop bench's whole chain deck (`benches/loop/chain.sp`) gives 4.9284.
+  - the logic's amplitude search (MSB first, keep a bit while AMP_HI = 0) on the transistor detector at
+    band 8, TGT 3, VTUNE parked at VDD/2: six runs in turn;
+  - swing and f against AMP at bands 0, 8 and 15, DET_EN 1: AMP 16, 24, 32, 40, 48 at TGT 3 and 63 at
+    TGT 7 (band 8: 16, 40, 48 and 63 beside the search's own codes); where code 63 reads AMP_HI = 1 at
+    TGT 7, the search is run at TGT 7 too;
+  - every band at the code the search would pick there (from the swing fit and the TGT 3 threshold),
+    DET_EN 0, VTUNE at 2/9, 1/2 and 7/9 VDD (band 8 also at the quarter points).
+- **Pump** (`benches/model/pump.sp`): cpump + bias_gen, operating points with CPOUT held at VDD/2: UP, then
+  DN, at each ICP code; VT_HOLD with CPOUT 0.1 V either side (the park's source and resistance); a DC
+  sweep of CPOUT for the TUNE_LO and TUNE_HI thresholds.
+- **Dividers**: `loopdecks::dividers` (div2 + lo_buf + mmd from an ideal 4.96 GHz sine): the delay from
+  CK_MMD to FDIV and the first FDIV edge after release, in a child tclsh beside the tank runs.
+
+### 2. The model and its fit
+
+VCO (`model/vco_lc.va`, continuous time; an XSPICE d_osc makes the I edges from V(fi)):
+
+    x     = VTUNE - VDD/2,   b = BAND,   a = AMP
+    Vpp   = vm(b) (1 - exp(-(a - a0(b)) / ac(b))) (1 + sv x)      (0 for a <= a0(b))
+    C     = C_b + cv1 x + cv2 x^2 + cv3 x^3 + ka1 d + ka2 d^2 + ka3 d^3 + cdet DET_EN,   d = Vpp - 1.2 V
+    f_vco = 1 / (2 pi sqrt(L C)),   L = 1.2 nH (the coil)
+
+- vm, a0, ac: fitted at bands 0, 8, 15 (a grid on a0 and ac, vm by least squares), each a quadratic in b
+  through the three; sv from the tuning runs (the mean over bands of dVpp/dVTUNE / Vpp at the centre).
+- C_b (16), cv1..cv3, ka1..ka3, cdet: one linear least-squares fit of C = 1/((2 pi f)^2 L) over every
+  oscillating point (Vpp above 0.3 V) with its measured Vpp. The bench then reports the model (with its
+  own swing) against every point.
+- Detector: AMP_HI, latched on DET_CLK while DET_EN, is 1 when the model's Vpp is above vth(TGT). vth3
+  is the middle of the two swings that bracket the search's answer; vth7 likewise from the TGT 7 search,
+  or, where code 63 reads AMP_HI = 0 in every band measured, 0.1 V above the largest of those swings.
+  Other TGT codes: vth3 + 0.1 V a step (design value; the logic uses 3 and 7).
+- Pump: Icp = icp0 + icp1 code (least squares over the 8 codes), UP (1 + mm/2), DN (1 - mm/2), each fading
+  out over the last 50 mV to the rails; on with CP_EN and not VT_HOLD. The park: vpark behind rpark.
+  Window comparator on CPOUT at the measured thresholds, off with CP_EN = 0.
+- Divider (`model/mmd_div.sv`): modulus 16 + P from the logic, loaded at each cycle's end; in reset (the
+  logic's MMD_RSTN) cleared; the first FDIV edge on the N0-th I edge after release, N0 = round((first-edge
+  time - CK_MMD-to-FDIV delay) x f_I at 4.96 GHz); the d_cosim delay is the CK_MMD-to-FDIV delay.
+- PFD: two d_dff with the reset through 0.27 ns, REF_DLY and FDIV_DLY 1.45 ns behind REF and FDIV
+  (pfd bench at tt, doc/notes/pump.md; design values here, not measured by this bench).
+- Filter: C1 3 pF, R2 18 kohm, C2 60 pF, R3 5 kohm, C3 1.5 pF (loop_filter's drawn values, nominal).
+
+### 3. The cold start
+
+`model/loop_cosim.sv` is one Icarus image (ngspice runs a single `ivlng` instance a deck) holding the logic
+through `tb/ctrl_cosim.sv` (CHAN, TX, TGT written after reset, then EN) and the divider. The deck starts
+with the filter's capacitors at 0 V. A run stops 2 us after LOCK rises (the TGT 7 case: after AMP_ERR
+rises) or at 110 us. The lock time is from BIAS_EN rising (EN) to LOCK rising, counted only to a true
+lock: |REF - DIV| under 1 ns over the ten REF cycles before LOCK and the ten before the run's end, the mean
+VTUNE over each inside 2/9..7/9 VDD, and LOCK still high at the end. A false lock or no lock prints a line
+saying so and counts as the scheduled end, 110 us (above the 100 us limit). `amp_error_flag` is AMP_ERR at
+the end of the TGT 7 cold start (channel 26 transmit). The loop's phase margin, crossover and peaking are
+printed at the highest and lowest Icp x gain over the 32 locks (gain from the model at each lock point,
+Icp from the logic's table code at lock; `model/filter_design.py`).
+
+@RESULTS@
+
+## The settle deck (loop bench)
+
+### What the settle deck computes
 
 REF, 100 MHz: XSPICE `d_osc` with a constant frequency; its first rising edge is placed at
 `ref_t0 = 23.5 / f_I0 + t_div`, the first FDIV edge expected at lock, `f_I0 = c0/2`.
@@ -52,7 +128,7 @@ instead `step_time_us` (the switch instant), `step_vtune_pre` (V(VTUNE) mean ove
 `step_vtune_min_mv`, `step_vtune_max_mv` (instantaneous, ripple included) and `step_dvtune_Xus_mv`
 (V(VTUNE) mean over one REF cycle from X us after the step, minus `step_vtune_pre`).
 
-## Runs and results (example values: c0 4.96 GHz, c1 0.05 GHz/V, c2 = c3 = 0, Icp 100 uA, R2 18k,
+### Runs and results (example values: c0 4.96 GHz, c1 0.05 GHz/V, c2 = c3 = 0, Icp 100 uA, R2 18k,
 C2 60p, C1 3p, R3 5k, C3 1.5p, t_rst 0.3 ns, t_div 0.5 ns, VTUNE from 0.85 V, tstop 16 us, FRAC 838861)
 
 `make model-check` (ngspice-45, one thread; 2.3..2.9 s user + 2.8..3.5 s system, 5..7.5 s wall on the
@@ -100,18 +176,3 @@ the MASH's 5-cycle pattern (the REF-cycle mean in the step plot moves by under 1
 ## Design failures met
 
 Moved to `doc/design-notes.md`, section 'Behavioural loop model'.
-
-## Banded VCO
-
-`model/vco_banded.va` (`katydid_vco_fv_banded vtune band fi`): the band code b = round(V(band)) clamped to
-0..15 selects one cubic `c0_b + c1_b (v - v0) + c2_b (v - v0)^2 + c3_b (v - v0)^3` (OpenVAF has no array
-parameters, so the 64 coefficients are named cK_b). Its defaults are a placeholder plan (5.18 GHz at code 0,
--40 MHz a code, 50 MHz/V), not a fit. `make model-vco-banded` (DC sweep, ngspice-45) printed f_I at 0.9 V
-2.590, 2.450, 2.290 GHz and 0.025 GHz over 0.4..1.4 V on bands 0, 7, 15, as the table gives.
-The template deck still uses the one-band `vco.va`.
-
-## Not done yet
-
-- No AMP input (amplitude push) in either VCO model.
-- The template runs the one-band VCO; the banded one is not yet in a loop deck.
-- The run of 100 us cold start (band search, calibration) needs the logic and a banded VCO.
