@@ -72,3 +72,15 @@ model-vco-banded: $(MODEL_DIR)/vco_banded.osdi
 
 model-bench: netlists
 	signoff sim signoff/katydid.toml model --corner $(CORNER) --out build/out-model-$(CORNER)
+
+# Plot of one cold start (model): the model bench's own deck of that LO (from `make model-bench`, its fitted
+# values on its .param lines) run again with a wrdata line; writes doc/plots/model_coldstart_LO.png.
+#   make model-coldstart-plot [CORNER=tt] [LO=cs26tx]
+LO ?= cs26tx
+model-coldstart-plot:
+	@d=build/out-model-$(CORNER)/spec/model/$(CORNER)/$(LO); test -f $$d/$(LO).sp || \
+	  { echo "no $$d/$(LO).sp: run make model-bench CORNER=$(CORNER) first"; exit 1; }; \
+	sed -e 's#^run$$#run\nset wr_singlescale\nset wr_vecnames\nwrdata coldstart_wave.txt v(vtune) v(vband) v(vamp) v(vlock) v(vbias)#' \
+	  $$d/$(LO).sp > $$d/$(LO)_w.sp && cd $$d && ngspice -b $(LO)_w.sp -o $(LO)_w.log > /dev/null && cd - > /dev/null && \
+	python3 model/plot_coldstart.py $$d/coldstart_wave.txt doc/plots/model_coldstart_$(LO).png \
+	  "cold start through the model, $(LO), $(CORNER) fit (make model-bench CORNER=$(CORNER))"
