@@ -64,12 +64,13 @@ proc modelbench::main {cfg} {
 
     # ---- 2. the fit ----
     lassign [modeldecks::fit_tank $cfg] tank used
-    set worst 0.0; set wpt {}
+    set worst 0.0; set wpt {}; set wtune 0.0
     foreach d $modeldecks::points {
         if {[dict get $d f] <= 0 || [dict get $d vpp] < 0.3} continue
         set fm [modeldecks::model_f $tank $swing [dict get $d band] [dict get $d vtune] [dict get $d amp] [dict get $d det]]
         set e [expr {abs($fm - [dict get $d f])}]
         if {$e > $worst} { set worst $e; set wpt $d }
+        if {[dict get $d src] eq "tune"} { set wtune [expr {max($wtune, $e)}] }
     }
     set sworst 0.0
     foreach d $modeldecks::points {
@@ -91,7 +92,7 @@ proc modelbench::main {cfg} {
     puts "  varactor cv1 [num [dict get $tank cv1]] fF/V, cv2 [num [dict get $tank cv2]] fF/V2, cv3 [num [dict get $tank cv3]] fF/V3"
     puts "  amplitude ka1 [num [dict get $tank ka1]] fF/V, ka2 [num [dict get $tank ka2]] fF/V2, ka3 [num [dict get $tank ka3]] fF/V3; detector load cdet [num [dict get $tank cdet]] fF"
     puts "  swing: Vpp is vm (1 - exp(-(AMP - a0)/ac)) (1 + sv x); vm [num [dict get $swing vm0]] + [num [dict get $swing vm1]] b + [num [dict get $swing vm2]] b2 V, a0 [num [dict get $swing a00]] + [num [dict get $swing a01]] b + [num [dict get $swing a02]] b2, ac [num [dict get $swing ac0]] + [num [dict get $swing ac1]] b + [num [dict get $swing ac2]] b2, sv [num [dict get $swing sv]] 1/V"
-    puts "  model against every transistor point: f within [format %.2f [expr {$worst / 1e6}]] MHz (worst at band [dict get $wpt band], VTUNE [dict get $wpt vtune] V, AMP [dict get $wpt amp]), swing within [format %.0f [expr {1e3 * $sworst}]] mV"
+    puts "  model against every transistor point: f within [format %.2f [expr {$worst / 1e6}]] MHz (worst at band [dict get $wpt band], VTUNE [dict get $wpt vtune] V, AMP [dict get $wpt amp]), swing within [format %.0f [expr {1e3 * $sworst}]] mV; at the tuning points (each band at its calibrated code, DET_EN 0) f within [format %.2f [expr {$wtune / 1e6}]] MHz"
     puts "  detector: AMP_HI is 1 when Vpp > [num $vth3] V at TGT 3, > [num $vth7] V at TGT 7 (other TGT: the TGT 3 threshold + 0.1 V a step, a design value); $agree of $nagree TGT-3 readings on transistors agree"
     # pump: Icp = icp0 + icp1 code
     set A {}; set k 0
