@@ -1,6 +1,6 @@
 * katydid-lo behavioural loop: cold start of one LO with the logic (filled by tcl/modeldecks.tcl)
 *
-* REF 100 MHz (d_osc) -> PFD (two d_dff, AND reset through t_rst; REF_DLY and FDIV_DLY by t_dly)
+* REF 100 MHz (d_osc) -> PFD (two d_dff, AND reset through t_rst; REF_DLY, FDIV_DLY by t_dly, t_fdly)
 * -> pump (B source: Icp(code), UP/DN mismatch, compliance; VT_HOLD park; CP_EN) -> filter C1 | R2-C2 | R3-C3
 * -> VTUNE -> VCO (model/vco_lc.va: f = 1/(2 pi sqrt(L C(band, VTUNE, swing, DET_EN))), and the swing)
 * -> d_osc at the I rate -> the divider (model/mmd_div.sv) and the logic (rtl/katydid_ctrl.sv through
@@ -17,9 +17,10 @@ vzero vzero 0 0
 aref   %v(vzero) ref refosc
 .model refosc d_osc cntl_array=[0 1] freq_array=[{fref} {fref}] duty_cycle=0.5
 + init_phase=0 rise_delay=1e-12 fall_delay=1e-12
-arefd  ref ref_dly dly_lock
-afdivd fdiv fdiv_dly dly_lock
-.model dly_lock d_buffer rise_delay={t_dly} fall_delay={t_dly} input_load=1e-15
+arefd  ref ref_dly dly_ref
+afdivd fdiv fdiv_dly dly_fdiv
+.model dly_ref d_buffer rise_delay={t_dly} fall_delay={t_dly} input_load=1e-15
+.model dly_fdiv d_buffer rise_delay={t_fdly} fall_delay={t_fdly} input_load=1e-15
 
 *---- PFD: tri-state, reset through an AND with delay t_rst -------------------------------------------
 apu    one pullup1

@@ -28,7 +28,7 @@ proc modelbench::main {cfg} {
 
     # ---- 1. transistor runs, stage 1 ----
     set m [modeldecks::measure $cfg]
-    set div [dict get $m div]; set pump [dict get $m pump]
+    set div [dict get $m div]; set pump [dict get $m pump]; set pfd [dict get $m pfd]
     lassign [modeldecks::threshold_from_search $modeldecks::search(s3,steps)] vth3 reach3 lo3 hi3
     if {$reach3} {
         puts "detector at TGT $modeldecks::tgt_product (band $mid, transistors): AMP_HI 0 at [num $lo3] Vpp, 1 at [num $hi3] Vpp; threshold [num $vth3] Vpp"
@@ -108,6 +108,7 @@ proc modelbench::main {cfg} {
     set fi26 [expr {0.5 * 4.96e9}]
     set n0 [expr {int(round(([dict get $div latency] - $ck2div) * $fi26))}]
     if {$n0 < 2 || $n0 > 40} { error "the divider's first edge counts $n0 I edges after release" }
+    puts "  PFD: reset pulse [format %.3f [expr {[dict get $pfd reset_pulse] * 1e9}]] ns at zero offset, REF to UP [format %.1f [expr {[dict get $pfd clk_to_up] * 1e12}]] ps, REF_DLY [format %.3f [expr {[dict get $pfd ref_dly] * 1e9}]] ns behind REF, FDIV_DLY [format %.3f [expr {[dict get $pfd fdiv_dly] * 1e9}]] ns[expr {[dict get $pfd has_fdiv_dly] ? { behind FDIV} : { (the cell has no FDIV_DLY port: taken equal to REF_DLY)}}]"
     puts "  dividers: I edge to FDIV [format %.1f [expr {$ck2div * 1e12}]] ps (CK_MMD to FDIV), first FDIV edge on the ${n0}th I edge after release ([format %.3f [expr {[dict get $div latency] * 1e9}]] ns at 4.96 GHz)"
     # F14b: band centres at the calibrated code, and the race offset
     set centres {}; set codes {}
@@ -130,7 +131,11 @@ proc modelbench::main {cfg} {
     if {[catch {exec openvaf [file join $root model vco_lc.va] -o $osdi 2>@1} out]} {
         error "the Verilog-A VCO did not compile: [string range $out 0 200]"
     }
-    set params [dict create fref 100e6 t_div [num $ck2div] t_dly 1.45e-9 t_pfd 10e-12 t_rst 0.27e-9 t_det 0.1e-9 \
+    # the PFD's flip-flops switch in t_pfd; the AND's delay makes up the rest of the measured reset pulse
+    set t_pfd 10e-12
+    set t_rst [expr {max([dict get $pfd reset_pulse] - $t_pfd, 1e-12)}]
+    set params [dict create fref 100e6 t_div [num $ck2div] t_dly [num [dict get $pfd ref_dly]] t_fdly [num [dict get $pfd fdiv_dly]] \
+        t_pfd $t_pfd t_rst [num $t_rst] t_det 0.1e-9 \
         t_cp 20e-12 t_after $t_after tstop $tstop vth3 [num $vth3] vth7 [num $vth7] \
         icp0 [num $icp0] icp1 [num $icp1] cp_mm [num [lindex [dict get $pump mm] 0]] vcp_lo 0.1 vcp_hi [expr {$vdd - 0.1}] \
         vpark [num [dict get $pump vpark]] rpark [num [dict get $pump rpark]] \

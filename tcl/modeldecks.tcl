@@ -477,11 +477,13 @@ proc modeldecks::measure {cfg} {
     }
     dividers_job $cfg 4.96e9
     pump_deck $cfg
+    pfd_deck $cfg
     run_all
     foreach b [array names swingpts] { keep_points $b swing [tank_results $cfg swing$b $swingpts($b)] }
     set div  [dividers_results]
     set pump [pump_results $cfg]
-    return [dict create div $div pump $pump]
+    set pfd  [pfd_results $cfg]
+    return [dict create div $div pump $pump pfd $pfd]
 }
 
 # ---- fits --------------------------------------------------------------------------------------------
@@ -706,4 +708,63 @@ proc modeldecks::model_f {tank swing b v a det} {
     set c [expr {[dict get $tank cb_$b] + [dict get $tank cv1] * $x + [dict get $tank cv2] * $x * $x + [dict get $tank cv3] * $x * $x * $x \
                  + [dict get $tank ka1] * $dd + [dict get $tank ka2] * $dd * $dd + [dict get $tank ka3] * $dd * $dd * $dd + ($det ? [dict get $tank cdet] : 0.0)}]
     return [expr {1.0 / (2 * acos(-1) * sqrt([dict get $tank lnh] * 1e-9 * $c * 1e-15))}]
+}
+
+# ---- the PFD: reset pulse and delayed outputs -------------------------------------------------------
+
+# The pfd cell's ports, read from its .subckt line in the netlist, connected by name (the cell may or may
+# not have FDIV_DLY).
+proc modeldecks::netlist_text {file {depth 0}} {
+    if {$depth > 4} { error "netlist: .include nested too deep at $file" }
+    set f [open $file]; set t [read $f]; close $f
+    set out ""
+    foreach line [split $t \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> inc]} {
+            if {[file pathtype $inc] ne "absolute"} { set inc [file join [file dirname $file] $inc] }
+            append out [netlist_text $inc [expr {$depth + 1}]] \n
+        } else {
+            append out $line \n
+        }
+    }
+    return $out
+}
+
+proc modeldecks::pfd_deck {cfg} {
+    set t [netlist_text [dict get $cfg netlist]]
+    if {![regexp -line -nocase {^\.subckt\s+pfd\s+(.*)$} $t -> ports]} { error "pfd: no .subckt pfd in the netlist" }
+    set ports [string toupper [regexp -all -inline {\S+} $ports]]
+    foreach need {REF FDIV UP DN REF_DLY VDD VSS} {
+        if {$need ni $ports} { error "pfd: the cell has no port $need" }
+    }
+    set nodes {}; set caps {}
+    foreach p $ports {
+        set n [expr {$p eq "VSS" ? "0" : [string tolower $p]}]
+        lappend nodes $n
+        if {$p ni {REF FDIV VDD VSS}} { lappend caps "c_$n $n 0 20f" }
+    }
+    set inst "xpfd [join $nodes] pfd\n[join $caps \n]"
+    set m {}
+    foreach {v node dir} {tr ref rise tu up rise tuf up fall trd ref_dly rise} {
+        lappend m "let $v = -1" "meas tran $v when v($node)=vh $dir=1 from=22n"
+    }
+    set hasf [expr {"FDIV_DLY" in $ports}]
+    if {$hasf} { lappend m "let tfd = -1" "meas tran tfd when v(fdiv_dly)=vh rise=1 from=22n" } else { lappend m "let tfd = 0" }
+    lappend m "echo PFD \$&tr \$&tu \$&tuf \$&trd \$&tfd $hasf"
+    set deck [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] \
+                  @INST@ $inst @MEAS@ [join $m \n]] [loopdecks::template pfd.sp benches/model]]
+    queue_deck $cfg pfd $deck
+}
+
+# {clk_to_up reset_pulse ref_dly fdiv_dly} in s (fdiv_dly: the REF_DLY value where the cell has no FDIV_DLY).
+proc modeldecks::pfd_results {cfg} {
+    set ltext [deck_log $cfg pfd]
+    if {![regexp {PFD (\S+) (\S+) (\S+) (\S+) (\S+) (\d)} $ltext -> tr tu tuf trd tfd hasf]} { error "pfd: no result line" }
+    foreach x [list $tr $tu $tuf $trd] { if {![string is double -strict $x] || $x < 0} { error "pfd: a measure found nothing" } }
+    set cq [expr {$tu - $tr}]; set w [expr {$tuf - $tu}]; set rd [expr {$trd - $tr}]
+    if {$hasf} {
+        if {![string is double -strict $tfd] || $tfd < 0} { error "pfd: no FDIV_DLY edge" }
+        set fd [expr {$tfd - $tr}]
+    } else { set fd $rd }
+    if {$w <= 0 || $w > 2e-9 || $rd <= 0 || $rd > 5e-9} { error "pfd: reset pulse [format %.3g $w] s, REF_DLY [format %.3g $rd] s" }
+    return [dict create clk_to_up $cq reset_pulse $w ref_dly $rd fdiv_dly $fd has_fdiv_dly $hasf]
 }

@@ -31,6 +31,9 @@ at once (`modeldecks::run_all`).
 - **Pump** (`benches/model/pump.sp`): cpump + bias_gen, operating points with CPOUT held at VDD/2: UP, then
   DN, at each ICP code; VT_HOLD with CPOUT 0.1 V either side (the park's source and resistance); a DC
   sweep of CPOUT for the TUNE_LO and TUNE_HI thresholds.
+- **PFD** (`benches/model/pfd.sp`): the pfd cell, its ports read from the netlist's `.subckt` line, REF and
+  FDIV rising together every 10 ns (50 ps edges), 20 fF on each output: UP's pulse width (the reset path)
+  and REF_DLY's (and FDIV_DLY's) delay at VDD/2.
 - **Dividers**: `loopdecks::dividers` (div2 + lo_buf + mmd from an ideal 4.96 GHz sine): the delay from
   CK_MMD to FDIV and the first FDIV edge after release, in a child tclsh beside the tank runs.
 
@@ -58,8 +61,9 @@ VCO (`model/vco_lc.va`, continuous time; an XSPICE d_osc makes the I edges from 
 - Divider (`model/mmd_div.sv`): modulus 16 + P from the logic, loaded at each cycle's end; in reset (the
   logic's MMD_RSTN) cleared; the first FDIV edge on the N0-th I edge after release, N0 = round((first-edge
   time - CK_MMD-to-FDIV delay) x f_I at 4.96 GHz); the d_cosim delay is the CK_MMD-to-FDIV delay.
-- PFD: two d_dff with the reset through 0.27 ns, REF_DLY and FDIV_DLY 1.45 ns behind REF and FDIV
-  (pfd bench at tt, doc/notes/pump.md; design values here, not measured by this bench).
+- PFD: two d_dff (10 ps) reset through an AND whose delay makes up the measured reset pulse; REF_DLY and
+  FDIV_DLY behind REF and FDIV by the measured delays (FDIV_DLY taken equal to REF_DLY while the cell has
+  no FDIV_DLY port).
 - Filter: C1 3 pF, R2 18 kohm, C2 60 pF, R3 5 kohm, C3 1.5 pF (loop_filter's drawn values, nominal).
 
 ### 3. The cold start
