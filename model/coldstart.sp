@@ -33,7 +33,10 @@ arst   [up dn] rst and_rst
 .model and_rst d_and rise_delay={t_rst} fall_delay=1e-12 input_load=1e-15
 
 *---- the logic and the divider (one Icarus simulation) ------------------------------------------------
-acos [cki ref ref_dly fdiv fdiv_dly up dn amp_hi tune_lo tune_hi]
+* power-on reset: low for the first 50 ns
+vrst vrst 0 pwl(0 0 50n 0 50.1n 1)
+arst0  [vrst] [rstn] adc01
+acos [cki ref rstn ref_dly fdiv fdiv_dly up dn amp_hi tune_lo tune_hi]
 +    [fdiv band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0 tgt2 tgt1 tgt0 det_en det_clk
 +     icp2 icp1 icp0 vt_hold cp_en mmd_rstn bias_en lock lol amp_err band_err] mcos
 
@@ -67,7 +70,8 @@ adet   cmp det_clkg NULL NULL amp_hi NULL dff_det
 
 *---- pump: Icp = icp0 + icp1*code; UP sources Icp*(1+mm/2), DN sinks Icp*(1-mm/2), each fading out over
 *     the last 50 mV of its compliance; on only with CP_EN and not VT_HOLD. The park (CP_EN and VT_HOLD)
-*     is a source vpark behind rpark. CP_EN = 0 leaves CPOUT floating.
+*     is a source vpark behind rpark; VT_HOLD with CP_EN = 0 leaves vpark0 behind the conductance gpark0
+*     measured with the pump's EN low (its leakage where the circuit opens the park).
 abup   [up] [vup] dac_cp
 abdn   [dn] [vdn] dac_cp
 .model dac_cp dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise={t_cp} t_fall={t_cp}
@@ -75,6 +79,7 @@ bcp    0 cpout i = v(vcpen) * (1 - v(vhold)) * ({icp0} + {icp1}*v(vicp))
 +        * ((1 + cp_mm/2)*v(vup)*min(max((vcp_hi - v(cpout))/0.05, 0), 1)
 +         - (1 - cp_mm/2)*v(vdn)*min(max((v(cpout) - vcp_lo)/0.05, 0), 1))
 +        + v(vcpen) * v(vhold) * ({vpark} - v(cpout)) / {rpark}
++        + (1 - v(vcpen)) * v(vhold) * {gpark0} * ({vpark0} - v(cpout))
 
 *---- window comparator on CPOUT ------------------------------------------------------------------------
 bwlo   vwlo 0 v = v(vcpen) * (v(cpout) < {vwin_lo} ? 1 : 0)

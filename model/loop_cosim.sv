@@ -4,9 +4,10 @@
 // the reset from it. One Icarus simulation holds both: ngspice runs only one ivlng instance a deck.
 //
 // One input vector and one output vector; ivlng maps the first SPICE node of a port to its top bit.
-//   DIN  [9:0]  SPICE [cki ref ref_dly fdiv_fb fdiv_dly up dn amp_hi tune_lo tune_hi]
-//               cki: the I clock from the VCO's d_osc; fdiv_fb: FDIV as the PFD sees it (this module's
-//               own FDIV output after the deck's d_cosim delay), which also clocks the logic's FDIV domain
+//   DIN  [10:0] SPICE [cki ref rstn ref_dly fdiv_fb fdiv_dly up dn amp_hi tune_lo tune_hi]
+//               cki: the I clock from the VCO's d_osc; rstn: the power-on reset (low resets);
+//               fdiv_fb: FDIV as the PFD sees it (this module's own FDIV output after the deck's d_cosim
+//               delay), which also clocks the logic's FDIV domain
 //   DOUT [NOUT-1:0] SPICE [fdiv band3..0 amp5..0 tgt2..0 det_en det_clk icp2..0 vt_hold cp_en mmd_rstn
 //               bias_en lock lol amp_err band_err]
 // Inputs are taken as 1 only when they are a clean 1 (an X from a bridge counts as 0).
@@ -17,12 +18,13 @@ module katydid_loop_cosim #(
     parameter int TGT  = 3,
     parameter int N0   = 24          // I edges from the divider's release to its first FDIV edge
 ) (
-    input  logic [9:0]  DIN,
+    input  logic [10:0] DIN,
     output logic [26:0] DOUT
 );
-    logic cki, ref_clk, ref_dly, fdiv_fb, fdiv_dly, up, dn, amp_hi, tune_lo, tune_hi;
-    assign cki      = (DIN[9] === 1'b1);
-    assign ref_clk  = (DIN[8] === 1'b1);
+    logic cki, ref_clk, rstn, ref_dly, fdiv_fb, fdiv_dly, up, dn, amp_hi, tune_lo, tune_hi;
+    assign cki      = (DIN[10] === 1'b1);
+    assign ref_clk  = (DIN[9] === 1'b1);
+    assign rstn     = DIN[8];          // passed on as it is: the wrapper takes its own clean 1
     assign ref_dly  = (DIN[7] === 1'b1);
     assign fdiv_fb  = (DIN[6] === 1'b1);
     assign fdiv_dly = (DIN[5] === 1'b1);
@@ -40,7 +42,7 @@ module katydid_loop_cosim #(
     // ---- the logic through its wrapper ----
     logic [29:0] cout;
     ctrl_cosim #(.CHAN(CHAN), .TX(TX), .TGT(TGT)) u_ctrl (
-        .IN  ({ref_clk, fdiv_fb, fdiv_dly, ref_dly, up, dn, amp_hi, tune_lo, tune_hi}),
+        .IN  ({ref_clk, rstn, fdiv_fb, fdiv_dly, ref_dly, up, dn, amp_hi, tune_lo, tune_hi}),
         .OUT (cout)
     );
     assign {band, amp, tgt, det_en, det_clk, icp, vt_hold, cp_en, mmd_rstn, p, bias_en, lock, lol, amp_err, band_err} = cout;

@@ -103,7 +103,8 @@ proc modelbench::main {cfg} {
     set mmw 0.0; foreach x [dict get $pump mm] { if {abs($x) > abs($mmw)} { set mmw $x } }
     set icpl {}; foreach i [dict get $pump icp] { lappend icpl [format %.1f [expr {$i * 1e6}]] }
     puts "  pump: Icp (uA) codes 0..7: $icpl; Icp is [format %.2f [expr {$icp0 * 1e6}]] + [format %.3f [expr {$icp1 * 1e6}]] code uA, within [format %.2f [expr {100 * $pw}]] %; UP/DN mismatch up to [format %.2f [expr {100 * $mmw}]] %"
-    puts "  park: [num [dict get $pump vpark]] V behind [num [dict get $pump rpark] %.0f] ohm; window comparator on CPOUT: TUNE_LO below [num [dict get $pump tune_lo]] V, TUNE_HI above [num [dict get $pump tune_hi]] V"
+    set g0 [dict get $pump gpark0]
+    puts "  park: [num [dict get $pump vpark]] V behind [num [dict get $pump rpark] %.0f] ohm with CP_EN 1; with CP_EN 0 (VT_HOLD 1) [expr {abs($g0) < 1e-9 ? "open ([num $g0] S)" : "[num [expr {1.0 / $g0}] %.0f] ohm to [num [dict get $pump vpark0]] V"}]; window comparator on CPOUT: TUNE_LO below [num [dict get $pump tune_lo]] V, TUNE_HI above [num [dict get $pump tune_hi]] V"
     set ck2div [dict get $div ck2div]
     set fi26 [expr {0.5 * 4.96e9}]
     set n0 [expr {int(round(([dict get $div latency] - $ck2div) * $fi26))}]
@@ -139,6 +140,7 @@ proc modelbench::main {cfg} {
         t_cp 20e-12 t_after $t_after tstop $tstop vth3 [num $vth3] vth7 [num $vth7] \
         icp0 [num $icp0] icp1 [num $icp1] cp_mm [num [lindex [dict get $pump mm] 0]] vcp_lo 0.1 vcp_hi [expr {$vdd - 0.1}] \
         vpark [num [dict get $pump vpark]] rpark [num [dict get $pump rpark]] \
+        vpark0 [num [dict get $pump vpark0]] gpark0 [num [dict get $pump gpark0]] \
         vwin_lo [num [dict get $pump tune_lo]] vwin_hi [num [dict get $pump tune_hi]] \
         c1f 3p r2f 18k c2f 60p r3f 5k c3f 1.5p]
     set vco [dict merge $tank $swing]

@@ -188,7 +188,7 @@ proc modeldecks::show_point {band d} {
     puts "  band $band VTUNE [format %.3f [dict get $d vtune]] V AMP [dict get $d amp] DET_EN [dict get $d det] TGT [dict get $d tgt]: $fs, [format %.3f [dict get $d vpp]] Vpp$h"
 }
 
-# ---- the pump: Icp per code (UP and DN), the park, the window comparator ------------------------------
+# ---- the pump: Icp per code (UP and DN), the park (EN high and low), the window comparator ----------------
 
 proc modeldecks::pump_deck {cfg} {
     set vdd [dict get $cfg vdd]
@@ -208,6 +208,12 @@ proc modeldecks::pump_deck {cfg} {
     foreach dv {-0.1 0.1} {
         lappend body "alter vcp dc = [expr {0.5 * $vdd + $dv}]" "op" "echo PARK [expr {0.5 * $vdd + $dv}] \$&i(vcp)" "destroy all"
     }
+    # the same with the pump's EN low (CP_EN = 0, VT_HOLD = 1)
+    lappend body "alter ven dc = 0"
+    foreach dv {-0.1 0.1} {
+        lappend body "alter vcp dc = [expr {0.5 * $vdd + $dv}]" "op" "echo PARK0 [expr {0.5 * $vdd + $dv}] \$&i(vcp)" "destroy all"
+    }
+    lappend body "alter ven dc = $vdd"
     # window comparator: CPOUT swept with the pump idle (VT_HOLD off)
     lappend body "alter vvth dc = 0"
     lappend body "dc vcp 0.1 [expr {$vdd - 0.1}] 0.002"
@@ -227,6 +233,7 @@ proc modeldecks::pump_results {cfg} {
     foreach line [split $ltext \n] {
         if {[regexp {^ICP\s+(\d)\s+(up|dn)\s+(\S+)} $line -> c dir i]} { set cur($c,$dir) $i }
         if {[regexp {^PARK\s+(\S+)\s+(\S+)} $line -> v i]} { lappend park $v $i }
+        if {[regexp {^PARK0\s+(\S+)\s+(\S+)} $line -> v i]} { lappend park0 $v $i }
         if {[regexp {^WINDOW\s+(\S+)\s+(\S+)} $line -> tlo thi]} { set win [list $tlo $thi] }
     }
     for {set c 0} {$c < 8} {incr c} {
@@ -244,11 +251,16 @@ proc modeldecks::pump_results {cfg} {
     # the park as a source vpark behind rpark: i into the holding source = (vpark - v)/rpark
     set rpark [expr {-($v2 - $v1) / ($i2 - $i1)}]
     set vpark [expr {$v1 + $i1 * $rpark}]
+    # with EN low: the conductance the park still has (0 where it is open) and its source
+    if {![info exists park0] || [llength $park0] != 4} { error "pump: no park operating points with EN low" }
+    lassign $park0 v1 i1 v2 i2
+    set gpark0 [expr {-($i2 - $i1) / ($v2 - $v1)}]
+    set vpark0 [expr {abs($gpark0) > 1e-12 ? $v1 + $i1 / $gpark0 : 0.0}]
     if {![info exists win]} { error "pump: no window thresholds" }
     lassign $win tlo thi
     if {$tlo <= 0 || $thi <= 0} { error "pump: a window threshold was not found (TUNE_LO [format %.3g $tlo], TUNE_HI [format %.3g $thi])" }
     if {$rpark <= 0 || $rpark > 1e6} { error "pump: the park reads [format %.3g $rpark] ohm" }
-    return [dict create icp $icp mm $mm vpark $vpark rpark $rpark tune_lo $tlo tune_hi $thi]
+    return [dict create icp $icp mm $mm vpark $vpark rpark $rpark gpark0 $gpark0 vpark0 $vpark0 tune_lo $tlo tune_hi $thi]
 }
 
 # ---- the cold-start deck --------------------------------------------------------------------------------

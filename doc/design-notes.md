@@ -338,3 +338,11 @@ sweeps, codes 1..6 as operating points: 2.0 min.
   6..19 mV at tt).
 - **The amplitude push is not linear in the swing.** Same runs: f within 3 MHz from 0.35 to 1.36 Vpp, then
   37 MHz lower at 1.96 Vpp. Fix: the push term is a cubic in (Vpp - 1.2 V).
+- **The first cold start with the logic never locked.** Model bench at tt, channel 26 transmit, with
+  rtl/katydid_ctrl.sv through tb/ctrl_cosim.sv: VTUNE stayed at 0 V through both calibrations and the band
+  search (bands 8, 12, 10, 11 raced at VTUNE 0), then railed after the loop closed; BAND_ERR at 30.5 us,
+  no LOCK by 110 us. Cause: the logic parks with VT_HOLD = 1 and CP_EN = 0 (rtl/ctrl_seq.sv; its bench
+  model tb/pll_model.sv parks on VT_HOLD alone), while cpump parks only with its EN high (park =
+  EN.VT_HOLD, spice/cpump.spice) and pll_top drives that EN from CP_EN; the model bench's pump deck reads
+  7.3 kohm to 0.89 V with EN high and 4.3e-12 S with EN low. Fix: open in the logic or the pump (CP_EN held
+  high while parked, or a park on VT_HOLD alone); the model follows the circuit, both park states measured.
