@@ -15,9 +15,11 @@
 //   chan_write      in lock, CHANNEL written (26): LOCK drops and comes back, a true lock on channel 26
 //                   receive's nearest band; then CTRL written with TX: the same for 26 transmit
 //   cold_ch26_tx    cold start, channel 26 transmit, checked as cold_ch11_rx
-//   early_5ns       in lock, the next FDIV edge 12 I periods (4.8 ns) early, the loop left to pull it
-//                   back: LOL rises (only the FDIV_DLY sample sees an early divider, F16); then relock
-//   late_5ns        the same 12 I periods late: LOL rises (the REF_DLY sample); then relock
+//   hold            after cold_ch26_tx, 20 us in lock: LOCK stays, no LOL, |REF - FDIV| below 1 ns throughout
+//   early_5ns       in lock, the divider's edges moved 5 ns early from the next one on, the loop left to pull
+//                   them back: LOL within 40 REF cycles (only the FDIV_DLY sample sees an early divider, F16);
+//                   then relock
+//   late_5ns        the same 5 ns late: LOL (the REF_DLY sample); then relock
 //   rail            in lock, VTUNE held at 1.55 V (TUNE_HI): LOL, BAND one step up (toward the rail, F3),
 //                   VTUNE released, a true lock in that band (the re-close within 51 + 26 us)
 //   tgt7            TGT 7 (above any swing): AMP_ERR, AMP 63, and still a true lock (channel 18 transmit)
@@ -119,6 +121,12 @@ module ctrl_tb;
                   lock, lol, amp_err, band_err, bus_rdata}) !== 1'bx;
     endfunction
 
+    // a string from a choice (a ternary of two string literals is padded to the longer in Icarus)
+    function automatic string pick(input bit c, input string a, input string b);
+        if (c) return a;
+        return b;
+    endfunction
+
     task automatic check(input bit ok, input string what);
         if (!ok) begin
             failures++;
@@ -151,7 +159,7 @@ module ctrl_tb;
     task automatic do_reset();
         rst_n = 1'b0;
         bus_we = 1'b0;
-        m.vt_force = 1'b0; m.jump_ck = 0; m.ideal_fdiv_hz = 0.0; m.push_scale = 1.0; m.c_drift = 0.0;
+        m.vt_force = 1'b0; m.jump_ns = 0.0; m.ideal_fdiv_hz = 0.0; m.push_scale = 1.0; m.c_drift = 0.0;
         #40;
         check(outputs_known(), "an output is X or Z in reset");
         @(negedge ref_clk); rst_n = 1'b1;
@@ -196,8 +204,8 @@ module ctrl_tb;
             check(!band_err, {name, ": BAND_ERR"});
         end
         $display("%-14s channel %0d %s, LOCK after %0.2f us, BAND %0d (want %0d), AMP %0d, VTUNE %0.3f V, |REF - FDIV| %0.3f ns: %s",
-                 name, k, tx ? "transmit" : "receive", t_us, band, band_want, amp, vt, e,
-                 failures == f0 ? "pass" : "FAIL");
+                 name, k, pick(tx, "transmit", "receive"), t_us, band, band_want, amp, vt, e,
+                 pick(failures == f0, "pass", "FAIL"));
     endtask
 
     task automatic cold_start(input string name, input int k, input bit tx, input int t, output real t_us);
@@ -228,7 +236,7 @@ module ctrl_tb;
         check(!bias_en && amp == 0 && !lock && !mmd_rstn && !cp_en && !det_en && vt_hold && !lol
               && !amp_err && !band_err, "reset values");
         $display("%-14s outputs and registers known in reset and after it: %s", "reset",
-                 failures == f0 ? "pass" : "FAIL");
+                 pick(failures == f0, "pass", "FAIL"));
 
         // cold start, channel 11 receive
         f0 = failures;
@@ -255,7 +263,7 @@ module ctrl_tb;
         bus_read(4'd5, r);
         check(r[4] == 1'b0, "refused: WERR not cleared by a 1");
         $display("%-14s 14 writes out of range refused, WERR set and cleared, registers and LOCK unchanged: %s",
-                 "refused", failures == f0 ? "pass" : "FAIL");
+                 "refused", pick(failures == f0, "pass", "FAIL"));
 
         // channel write in lock, then RX/TX write
         f0 = failures;
@@ -275,13 +283,32 @@ module ctrl_tb;
         lock_checks("cold_ch26_tx", 26, 1'b1, t_us, BUDGET_US, nearest_band(26, 1'b1));
         check(amp == cal_code(band, 3) && !amp_err, "cold_ch26_tx: AMP is not the band's calibrated code");
 
+        // 20 us in lock
+        f0 = failures;
+        begin
+            real emax, e;
+            bit  lol_any, unlock_any;
+            emax = 0.0; lol_any = 1'b0; unlock_any = 1'b0;
+            repeat (2000) begin
+                @(negedge ref_clk);
+                e = err_hist[(err_i + 9) % 10];
+                if (e > emax) emax = e;
+                lol_any    |= lol;
+                unlock_any |= !lock;
+            end
+            check(!lol_any && !unlock_any, "hold: LOL or LOCK low in 20 us of lock");
+            check(emax < TRUE_LOCK_NS, $sformatf("hold: |REF - FDIV| reached %0.3f ns", emax));
+            $display("%-14s 20 us in lock: LOCK held, no LOL, largest |REF - FDIV| %0.3f ns: %s", "hold", emax,
+                     pick(failures == f0, "pass", "FAIL"));
+        end
+
         // FDIV 5 ns early, then late
         for (int s = 0; s < 2; s++) begin
             string nm;
-            nm = s == 0 ? "early_5ns" : "late_5ns";
+            nm = pick(s == 0, "early_5ns", "late_5ns");
             f0 = failures;
             repeat (200) @(negedge ref_clk);
-            m.jump_ck = (s == 0) ? -12 : 12;
+            m.jump_ns = (s == 0) ? -5.0 : 5.0;
             lol_seen = 1'b0;
             fork
                 begin : wl  @(posedge lol); lol_seen = 1'b1; end
@@ -291,9 +318,9 @@ module ctrl_tb;
             check(lol_seen, {nm, ": no LOL within 40 REF cycles"});
             wait_lock(100.0, t_us);
             check(t_us > 0.0, {nm, ": no relock"});
-            $display("%-14s FDIV moved 12 I periods %s in lock: LOL %s, relock after %0.2f us: %s", nm,
-                     s == 0 ? "early" : "late", lol_seen ? "raised" : "not raised", t_us,
-                     failures == f0 ? "pass" : "FAIL");
+            $display("%-14s FDIV moved 5 ns %s in lock: LOL %s, relock after %0.2f us: %s", nm,
+                     pick(s == 0, "early", "late"), pick(lol_seen, "raised", "not raised"), t_us,
+                     pick(failures == f0, "pass", "FAIL"));
         end
 
         // VTUNE held at the top rail in lock
@@ -319,14 +346,14 @@ module ctrl_tb;
         cold_start("tgt7", 18, 1'b1, 7, t_us);
         check(amp_err && amp == 6'd63, $sformatf("tgt7: AMP_ERR %0d, AMP %0d", amp_err, amp));
         lock_checks("tgt7", 18, 1'b1, t_us, BUDGET_US, band);
-        $display("%-14s AMP_ERR %0d with AMP %0d: %s", "tgt7", amp_err, amp, failures == f0 ? "pass" : "FAIL");
+        $display("%-14s AMP_ERR %0d with AMP %0d: %s", "tgt7", amp_err, amp, pick(failures == f0, "pass", "FAIL"));
 
         // push on each side after recalibration
         for (int s = 0; s < 2; s++) begin
             string nm;
             int    kk, bs, bw;
             bit    tt;
-            nm = s == 0 ? "push_up" : "push_down";
+            nm = pick(s == 0, "push_up", "push_down");
             kk = s == 0 ? 24 : 14;  tt = (s != 0);
             bs = s == 0 ? 9 : 6;    bw = s == 0 ? 8 : 7;
             f0 = failures;
@@ -345,7 +372,7 @@ module ctrl_tb;
             string nm;
             bit    lock_early;
             real   t_err;
-            nm = s == 0 ? "reclose" : "band_err";
+            nm = pick(s == 0, "reclose", "band_err");
             f0 = failures;
             do_reset();
             bus_write(4'd1, 8'd17);
@@ -381,7 +408,7 @@ module ctrl_tb;
                 check(band == b0 + 1 && band_at_close.size() == 2, {nm, ": more than one step or close"});
                 check(vt_hold && !cp_en && !lock, {nm, ": loop not parked after BAND_ERR"});
                 $display("%-14s 4 band steps of drift at the close: BAND_ERR %s after two closes, BAND %0d to %0d: %s",
-                         nm, t_err > 0.0 ? "raised" : "not raised", b0, band, failures == f0 ? "pass" : "FAIL");
+                         nm, pick(t_err > 0.0, "raised", "not raised"), b0, band, pick(failures == f0, "pass", "FAIL"));
             end
         end
 
@@ -391,7 +418,7 @@ module ctrl_tb;
             string nm;
             int    bw;
             pc = (s == 0) ? 3.0 : (s == 1) ? 1.0 : (s == 2) ? -3.0 : -1.0;
-            nm = (s == 0) ? "race_fast_3" : (s == 1) ? "race_fast_1" : (s == 2) ? "race_slow_3" : "race_slow_1";
+            nm = pick(s < 2, pick(s == 0, "race_fast_3", "race_fast_1"), pick(s == 2, "race_slow_3", "race_slow_1"));
             bw = (pc > 0.0) ? 0 : 15;
             f0 = failures;
             do_reset();
@@ -401,7 +428,7 @@ module ctrl_tb;
             while (band_at_cal.size() < 2) @(negedge ref_clk);
             check(band_at_cal[1] == bw, $sformatf("%s: BAND %0d after the search, want %0d", nm, band_at_cal[1], bw));
             $display("%-14s ideal FDIV %+0.0f %% from REF: BAND %0d after the search (want %0d): %s", nm, pc,
-                     band_at_cal[1], bw, failures == f0 ? "pass" : "FAIL");
+                     band_at_cal[1], bw, pick(failures == f0, "pass", "FAIL"));
         end
 
         // EN off in lock, then reset in lock
@@ -412,7 +439,7 @@ module ctrl_tb;
         repeat (3) @(negedge ref_clk);
         check(!bias_en && amp == 0 && !cp_en && !mmd_rstn && !lock && !det_en, "en_off: not all off");
         $display("%-14s EN 0 in lock: bias, AMP, pump, divider and LOCK off: %s", "en_off",
-                 failures == f0 ? "pass" : "FAIL");
+                 pick(failures == f0, "pass", "FAIL"));
 
         f0 = failures;
         bus_write(4'd0, 8'h03);
@@ -427,7 +454,7 @@ module ctrl_tb;
         repeat (10) @(negedge ref_clk);
         check(outputs_known(), "reset_in_lock: an output is X or Z after reset");
         $display("%-14s reset asserted in lock: outputs known and at their reset values: %s", "reset_in_lock",
-                 failures == f0 ? "pass" : "FAIL");
+                 pick(failures == f0, "pass", "FAIL"));
 
         $display("failures = %0d", failures);
         $finish;

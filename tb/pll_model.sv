@@ -28,8 +28,8 @@
 //              AMP_HI = 1 when the swing is above 0.9 + 0.1 TGT V; TGT 7 is above any swing (amp_reader:
 //              code 7 starves the reference follower); DET_EN = 0 gives AMP_HI = 0.
 //
-// The bench reaches these knobs by name: vt_force/vt_force_v (hold VTUNE), push_scale, c_drift, jump_ck (move the
-// next FDIV edge by that many I periods, once), ideal_fdiv_hz (replace the divider by an ideal clock; 0 off).
+// The bench reaches these knobs by name: vt_force/vt_force_v (hold VTUNE), push_scale, c_drift, jump_ns (move the
+// next FDIV edge and all after it by that time, once), ideal_fdiv_hz (replace the divider by an ideal clock; 0 off).
 // It reads vtune, f_vco, t_ref_last and t_fdiv_last.
 `timescale 1ns/1ps
 
@@ -71,7 +71,7 @@ module pll_model (
     real    push_ref   = 31.0;
     bit     vt_force   = 1'b0;
     real    vt_force_v = 0.9;
-    int     jump_ck    = 0;
+    real    jump_ns    = 0.0;          // move the next FDIV edge by this time, once (+ late, - early)
     real    ideal_fdiv_hz = 0.0;
     real    c_drift    = 0.0;          // extra tank capacitance (a drift after the band was chosen)
 
@@ -194,8 +194,8 @@ module pll_model (
 
         // divider: the P sample 9 I periods after the last edge, and an edge inside the next step
         if (running && ideal_fdiv_hz == 0.0 && f_i > 0.0) begin
-            if (jump_ck != 0 && e1 + jump_ck > phi + 1.0) begin
-                e1 = e1 + jump_ck; e2 = e2 + jump_ck; jump_ck = 0;
+            if (jump_ns != 0.0 && e1 + jump_ns * 1e-9 * f_i > phi + 1.0) begin
+                e1 = e1 + jump_ns * 1e-9 * f_i;  e2 = e2 + jump_ns * 1e-9 * f_i;  jump_ns = 0.0;
             end
             ph_end = phi + f_i * DT;
             if (!e2_set && ph_end >= e_last + 9.0) begin

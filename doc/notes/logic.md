@@ -103,7 +103,8 @@ largest error 1.88 MHz. The divider, PFD, pump, filter, park, window and detecto
 header; its filter steps are 0.25 ns, the pump charge is integrated exactly between UP/DN edges, and FDIV
 edges are placed inside a step from the I phase.
 
-`make -s rtl-tests` (about 29 s, of which the ctrl bench 16 s; Icarus 13):
+`make -s rtl-tests` (about 29 s, of which the ctrl bench 17 s; Icarus 13; also run as
+`signoff sim signoff/katydid.toml rtl --corner tt --out build/out-logic`: row logic_tests met, 0 of at most 0):
 
 | case | what it shows | result |
 |---|---|---|
@@ -113,8 +114,9 @@ edges are placed inside a step from the I phase.
 | chan_write | CHANNEL 26 in lock: LOCK drops, relocks in 23.61 us, BAND 9, VTUNE 0.948 V, 0.602 ns | pass |
 | txrx_write | TX written in lock: relocks in 23.66 us on 26 transmit, BAND 9, VTUNE 0.994 V | pass |
 | cold_ch26_tx | LOCK 25.68 us after EN, BAND 9, AMP 30, VTUNE 0.995 V, 0.610 ns | pass |
-| early_5ns | the next FDIV edge 12 I periods (4.8 ns) early in lock: LOL within 40 cycles (the FDIV_DLY sample), relock 23.68 us | pass |
-| late_5ns | 12 I periods late: LOL (the REF_DLY sample), relock 23.68 us | pass |
+| hold | after cold_ch26_tx, 20 us in lock: LOCK held, no LOL, largest |REF - FDIV| 0.575 ns | pass |
+| early_5ns | the divider's edges moved 5 ns early in lock: LOL within 40 cycles (the FDIV_DLY sample), relock 23.68 us | pass |
+| late_5ns | 5 ns late: LOL (the REF_DLY sample), relock 23.68 us | pass |
 | rail | VTUNE held at 1.55 V in lock: LOL with TUNE_HI, BAND 9 -> 10 (toward the rail, F3); released: LOCK 4.12 us later, VTUNE 0.600 V | pass |
 | tgt7 | TGT 7: AMP_ERR, AMP 63; still a true lock (channel 18 transmit, BAND 8, 25.93 us) | pass |
 | push_up | push 16 x the fit's: search BAND 9, CAL 1 code 30 pushes it up, the N + offset race fails, BAND 8; LOCK 25.71 us, VTUNE 1.043 V (F15) | pass |
@@ -133,7 +135,7 @@ channel 23 transmit with 8 times the push, left the search's race 1.2 MHz from i
 the other way; doc/design-notes.md).
 
 Planted fault `tests/faults/logic_ld_no_fdiv_dly.patch` (the detector without its FDIV_DLY sample), on a
-copy: `make -s rtl-tests` gives `failures = 2` (early_5ns: no LOL; rail: a false LOCK with
+copy: `make -s rtl-tests` gives `failures = 2` (early_5ns: no LOL within 40 cycles; rail: a false LOCK with
 |REF - FDIV| 1.866 ns after the relock). The clean tree gives `failures = 0`.
 
 ## Synthesis
