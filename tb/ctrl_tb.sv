@@ -9,6 +9,8 @@
 //                   (|REF - FDIV| < 1 ns over the last 10 FDIV edges, VTUNE inside 0.4..1.4 V), the
 //                   nearest band of the model, AMP the band's calibrated code, DET_EN 0, VT_HOLD 0, CP_EN 1,
 //                   ICP from the table, no error flag
+//   cal_order       the codes CAL 0 applied in that cold start equal common.md's search order run on the
+//                   model's detector (MSB first, keep a bit while AMP_HI = 0, then code + 1 checked)
 //   refused         in lock: writes out of range (channel 10, 27, 0, 255; TGT 8; a reserved CTRL bit;
 //                   AMP_START 0 and 64; RACE_OFS 0 and 128; a reserved ICP table bit; BAND and AMP) are
 //                   refused: WERR set, every register reads as before, LOCK stays; WERR clears by a 1
@@ -23,6 +25,7 @@
 //   rail            in lock, VTUNE held at 1.55 V (TUNE_HI): LOL, BAND one step up (toward the rail, F3),
 //                   VTUNE released, a true lock in that band (the re-close within 51 + 26 us)
 //   tgt7            TGT 7 (above any swing): AMP_ERR, AMP 63, and still a true lock (channel 18 transmit)
+//   cal_order_t7    the codes of that CAL 0: 32 48 56 60 62 63, the order with every bit kept
 //   push_up         the push made 16 times the tt fit's (12 MHz a code) about the middle band's code 31:
 //                   channel 24 receive, the search picks band 9 at code 31, its calibrated code 30 pushes it
 //                   up past N + half a step, that verify race fails and BAND steps down to 8 (F15); a true
@@ -104,6 +107,46 @@ module ctrl_tb;
     always @(posedge det_en)  band_at_cal.push_back(band);
     always @(posedge cp_en)   band_at_close.push_back(band);
 
+    // --- the codes applied during the first calibration (CAL 0) -----------------------------------------------
+    int amp_log [$];
+    bit cal0_done = 1'b0;
+    always @(amp)            if (det_en && !cal0_done) amp_log.push_back(amp);
+    always @(negedge det_en) cal0_done = 1'b1;
+
+    // the search order of common.md, on the model's detector: the codes it applies, in order
+    function automatic bit det_hi(input int b, input int a, input int t);
+        return (t != 7) && (1.2 * a / m.code_cal(b) > 0.9 + 0.1 * t);
+    endfunction
+    int seq [$];       // ref_cal's answer
+    task automatic ref_cal(input int b, input int t);
+        int code, a;
+        seq.delete();
+        code = 0;
+        for (int bit_ = 32; bit_ >= 1; bit_ /= 2) begin
+            a = code | bit_;
+            seq.push_back(a);
+            if (!det_hi(b, a, t)) code = a;
+        end
+        if (code != 63) begin
+            a = code + 1;
+            if (seq[seq.size() - 1] != a) seq.push_back(a);
+            while (!det_hi(b, a, t) && a < 63) begin
+                a++;
+                seq.push_back(a);
+            end
+        end
+    endtask
+    task automatic cal_order_check(input string name, input int t);
+        string got_s, want_s;
+        ref_cal(8, t);
+        got_s = ""; want_s = "";
+        foreach (amp_log[i]) got_s  = {got_s,  $sformatf(" %0d", amp_log[i])};
+        foreach (seq[i])     want_s = {want_s, $sformatf(" %0d", seq[i])};
+        check(got_s == want_s, {name, ": CAL 0 applied", got_s, ", the search order gives", want_s});
+        $display("%-14s CAL 0 at BAND 8, TGT %0d, applied AMP%s (common.md's order:%s): %s", name, t, got_s,
+                 want_s, pick(got_s == want_s, "pass", "FAIL"));
+    endtask
+
     // --- helpers ------------------------------------------------------------------------------------------
     task automatic bus_write(input logic [3:0] a, input logic [7:0] d);
         @(negedge ref_clk); bus_we = 1'b1; bus_addr = a; bus_wdata = d;
@@ -165,7 +208,7 @@ module ctrl_tb;
         @(negedge ref_clk); rst_n = 1'b1;
         repeat (4) @(negedge ref_clk);
         check(outputs_known(), "an output is X or Z after reset");
-        band_at_cal.delete(); band_at_close.delete();
+        band_at_cal.delete(); band_at_close.delete(); amp_log.delete(); cal0_done = 1'b0;
     endtask
 
     // wait for LOCK; t_us is the time from now, -1 on a time-out
@@ -243,6 +286,7 @@ module ctrl_tb;
         cold_start("cold_ch11_rx", 11, 1'b0, 3, t_us);
         lock_checks("cold_ch11_rx", 11, 1'b0, t_us, BUDGET_US, nearest_band(11, 1'b0));
         check(amp == cal_code(band, 3) && !amp_err, "cold_ch11_rx: AMP is not the band's calibrated code");
+        cal_order_check("cal_order", 3);
 
         // refused writes, in lock
         f0 = failures;
@@ -345,6 +389,7 @@ module ctrl_tb;
         f0 = failures;
         cold_start("tgt7", 18, 1'b1, 7, t_us);
         check(amp_err && amp == 6'd63, $sformatf("tgt7: AMP_ERR %0d, AMP %0d", amp_err, amp));
+        cal_order_check("cal_order_t7", 7);
         lock_checks("tgt7", 18, 1'b1, t_us, BUDGET_US, band);
         $display("%-14s AMP_ERR %0d with AMP %0d: %s", "tgt7", amp_err, amp, pick(failures == f0, "pass", "FAIL"));
 

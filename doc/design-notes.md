@@ -269,6 +269,11 @@ sweeps, codes 1..6 as operating points: 2.0 min.
   never woke (every case before it ran in under 4 s).
 - Fix: the bench polls the size on REF edges.
 
+### Icarus stopped on an assertion
+- Symptom: `make -s rtl-tests` ended with "elaborate.cc:4342: failed assertion" and no bench.
+- Cause: a bench task with a queue as its output argument (`output int seq [$]`).
+- Fix: the task fills a queue of the bench module instead.
+
 ### A push case that the race decided the other way
 - Symptom: push_up, first chosen as channel 23 transmit with 8 times the fitted push: the search chose band
   8, not 9, and no verify race failed (`make -s rtl-tests`).

@@ -110,6 +110,7 @@ edges are placed inside a step from the I phase.
 |---|---|---|
 | reset | no X or Z on any output or register read 2 ns into the power-on reset and after it; reset values | pass |
 | cold_ch11_rx | LOCK 25.77 us after EN; true lock at LOCK (|REF - FDIV| 0.299 ns over the last 10 FDIV edges, VTUNE 1.044 V); BAND 5, the model's nearest; AMP 34, its calibrated code | pass |
+| cal_order | the codes CAL 0 applied at BAND 8: 32 16 24 28 30 31, common.md's order run on the model's detector (code 30 kept, 31 checked) | pass |
 | refused | 14 writes out of range in lock: WERR set, every register as before, LOCK kept; WERR cleared by a 1 | pass |
 | chan_write | CHANNEL 26 in lock: LOCK drops, relocks in 23.61 us, BAND 9, VTUNE 0.948 V, 0.602 ns | pass |
 | txrx_write | TX written in lock: relocks in 23.66 us on 26 transmit, BAND 9, VTUNE 0.994 V | pass |
@@ -119,6 +120,7 @@ edges are placed inside a step from the I phase.
 | late_5ns | 5 ns late: LOL (the REF_DLY sample), relock 23.68 us | pass |
 | rail | VTUNE held at 1.55 V in lock: LOL with TUNE_HI, BAND 9 -> 10 (toward the rail, F3); released: LOCK 4.12 us later, VTUNE 0.600 V | pass |
 | tgt7 | TGT 7: AMP_ERR, AMP 63; still a true lock (channel 18 transmit, BAND 8, 25.93 us) | pass |
+| cal_order_t7 | TGT 7: 32 48 56 60 62 63, every bit kept, AMP_ERR with no further check | pass |
 | push_up | push 16 x the fit's: search BAND 9, CAL 1 code 30 pushes it up, the N + offset race fails, BAND 8; LOCK 25.71 us, VTUNE 1.043 V (F15) | pass |
 | push_down | search BAND 6, code 33 pushes it down, the N - offset race fails, BAND 7; LOCK 26.43 us, VTUNE 0.834 V (F15) | pass |
 | reclose | 1.4 band steps of drift as the loop closes: VTUNE settles above the window, no LOCK, BAND 7 -> 8 after T_RAIL, LOCK 29.59 us after EN (budget 77), VTUNE 1.060 V | pass |
