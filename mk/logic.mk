@@ -81,13 +81,15 @@ build/cosim/ctrl_cosim_%.vvp: tb/ctrl_cosim.sv $(RTL_SRC_ctrl)
 	    -o $@ tb/ctrl_cosim.sv $(RTL_SRC_ctrl)
 
 # Synthesis of the logic with Yosys's built-in slang front end; the log is build/rtl/synth.log.
-# Fails if Yosys fails, if any latch is inferred, or if check reports a problem. Not part of CI.
+# Fails if Yosys fails, if check reports a problem, or if any latch cell is left. read_slang lowers an
+# incompletely assigned always_comb to a multiplexer that feeds itself, which check reports as a logic
+# loop (tried on a copy with a planted latch: 'found logic loop', rtl-synth failed). Not part of CI.
 rtl-synth: $(RTL_SRC_ctrl)
 	@mkdir -p build/rtl
 	@yosys -p 'read_slang $(RTL_SRC_ctrl); synth -top katydid_ctrl; check -assert; stat' > build/rtl/synth.log 2>&1 || \
 	  { grep -iE 'error|problem' build/rtl/synth.log | head; echo "rtl-synth: yosys failed (build/rtl/synth.log)"; exit 1; }
 	@if grep -qiE '\$$_?(d)?latch|Latch inferred' build/rtl/synth.log; then \
 	  grep -iE 'latch inferred|\$$_?(d)?latch' build/rtl/synth.log | head; echo "rtl-synth: latch inferred"; exit 1; fi
-	@grep -E 'slang|Build succeeded' build/rtl/synth.log | tail -1
-	@grep -E '^ +[0-9]+ +(cells|wires)$$|\$$_(S)?DFF' build/rtl/synth.log | tail -12
+	@grep -E 'Build succeeded' build/rtl/synth.log | tail -1
+	@awk '/=== katydid_ctrl ===/{n=0; f=0} /^ +[0-9]+ +cells$$/{n=$$1} /^ +[0-9]+ +\$$_(S)?DFF/{f+=$$1} END{print n " generic cells, " f " flip-flops"}' build/rtl/synth.log
 	@echo "rtl-synth: no latch, check passed"

@@ -18,6 +18,9 @@ clock-domain crossings and are listed at the end.
 | 3a | late-divider miss (UP or DN high at REF_DLY) | REF_DLY -> REF | Not a crossing between unrelated clocks: REF_DLY is REF delayed about 1.5 ns, so the sample flop's output reaches the REF flop that reads it 8.5 ns later, a timed path. The REF flop is also the second stage for a sample taken as UP falls (metastable at REF_DLY) and gives it 8.5 ns to resolve. | `rtl/lock_det.sv` (`s_ud`, `miss_ud`) |
 | 4 | I/Q monitor's divide-by-64 counts CNT_I, CNT_Q | monitor (LO / 64, at most 38.8 MHz) -> REF | **Planned for the monitor, not built.** Each count is a square wave well below REF/2: two-flop synchroniser on REF, an edge detector, and REF-domain counters over a window (the architecture's garbled-input check, F9 and F18). | not in `rtl/` yet |
 
+The FDIV_DLY miss counter of crossing 3 is cleared by the REF domain's reset; while it is asserted the
+divider is held (MMD_RSTN resets low), so FDIV_DLY is quiet when the reset is released.
+
 Comparator levels into REF (two-flop `sync2`, no domain crossing): AMP_HI (amp_reader's comparator
 latch, clocked by DET_CLK, itself a REF-derived flop output), TUNE_LO and TUNE_HI (the pump's window
 comparator). The power-on reset `rst_n` is asserted asynchronously and released through `sync2` on REF.

@@ -144,7 +144,9 @@ copy: `make -s rtl-tests` gives `failures = 2` (early_5ns: no LOL within 40 cycl
 
 `make rtl-synth` (`yosys -p 'read_slang rtl/*.sv; synth -top katydid_ctrl; check -assert; stat'`):
 slang 0 errors, 0 warnings; no latch; check 0 problems; 2208 generic cells, of which 310 flip-flops
-(all with asynchronous reset). Not wired into CI.
+(all with asynchronous reset). Not wired into CI. A latch planted in a copy (an `always_comb` assigning
+only under a condition) made `check` report a logic loop (read_slang lowers it to a multiplexer feeding
+itself) and `make rtl-synth` fail, so the target catches a latch either way.
 
 ## Co-simulation wrapper (`tb/ctrl_cosim.sv`)
 
