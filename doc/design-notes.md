@@ -203,6 +203,13 @@ Symptom: the mmd bench with `lo_buf_ckdrv` on CK stopped with "unknown subckt". 
 deck the netlists of the cells it instantiates by cell name; a leaf of another cell is not one. Fix:
 the bench instantiates the whole lo_buf cell, with only IN switching.
 
+### lo_buf duty 55.3 % at ss, -40 C (crossing corner; open)
+Symptom: `signoff sim signoff/crossings.toml lobuf --corner ss_cold`: LO_IP duty 55.30 % (48.3..52.1 %
+at the other six corners). Cause: the converter's output is at 51.8 % there; the driver's first stage
+(svt n 3 / p 7.5) switches off the converter's level and adds the rest. Tried: an lvt n 1.8 / p 7.5 first
+stage (the converter's devices and ratio), on copies of the run decks: 41.6 % (ss_hot) to 46.5 % (ss_cold),
+the spread between corners hardly smaller; not kept. Still open; no row binds duty.
+
 ## PFD, pump, filter, bias
 
 ### Window comparator stuck, nfet cascode shorted

@@ -18,7 +18,8 @@ Each block's shortest bench ran once at each, on the schematic netlists of `make
     signoff sim signoff/crossings.toml BENCH --corner C --out build/out-cross-C-BENCH
 
 for BENCH in div2 lobuf mmd pfd cpump filter bias amp coil and C in ss_cold ff_hot_lowv ss_rclo ff_rchi
-(one out folder a bench, since each `signoff sim` empties its out folder). The vco bench is left out: it is
+(one out folder a bench, since each `signoff sim` empties its out folder). The pfd, cpump, amp, coil and
+loop_filter cells were those of commit eb7a619; the divider cells those of this note's commit. The vco bench is left out: it is
 too long for this pass (a transient of every band at each corner). At most two ngspice runs at once.
 
 ## Results
@@ -48,8 +49,8 @@ or a figure that shows the block not doing its job.
 - **lobuf at ss_cold** (dividers, listed): duty 55.3 % at the LO, the rest of the block works (rail to rail,
   I/Q 90.01 deg). The converter's output is at 51.8 % there (a debug run on the same deck); the driver's
   first stage, svt devices at p/n 2.5, adds the rest. No limit binds duty (the I/Q rows take the mean of
-  rising- and falling-edge errors); a driver whose first stage matches the converter's devices is the fix
-  to try.
+  rising- and falling-edge errors). A driver first stage of the converter's devices and ratio (lvt n 1.8 /
+  p 7.5) gave 41.6..46.5 % over tt, ss_hot, ff_cold and ss_cold: not kept (doc/design-notes.md).
 - **bias at ss_cold** (dividers, listed): the pump holds its IBIAS node at 0.229 V, and bias_gen's 1:1
   mirror then gives 0.927 of its reference (0.96..0.97 elsewhere): 7 % under, within what the pump's ICP
   table is meant to absorb, but 4 % worse than at the other corners.

@@ -89,6 +89,10 @@ bias_gen (`benches/bias_gen.sp`, into the pump's IBIAS):
 | ss_hot | 8.24 | 0.414 | 14.5 | - | 17.3 |
 | ff_cold | 12.53 | 0.352 | 24.6 | - | 19.8 |
 
+The whole transistor loop with the wire loads of `spice/pll_top.spice` and the 6.5 um div2 loads
+(`signoff sim signoff/katydid.toml loop --corner tt`, the loop bench of commit eb7a619): lock_ch26_tt
+met, pfd_error_ns 0.569 (0.573 before the wire loads), power_mw 16.74.
+
 What the new loads changed, against the first cut's figures at tt: lo_buf's power rose from 9.44 to
 10.14 mW (the LO lines' 4 x 21 fF at 2.48 GHz and 1.8 V are 0.67 mW), over its 9.5 mW budget; its edges
 slowed from 93 / 75 to 103 / 82 ps; duty moved from 50.9 to 50.4 %. ck_mmd_vpp and the mmd's figures
