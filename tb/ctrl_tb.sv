@@ -36,7 +36,10 @@
 //                   capacitance: the loop settles with VTUNE above the window (TUNE_HI), LOCK stays low, and
 //                   after T_RAIL BAND steps up and the loop closes again: a true lock in band 8 within
 //                   51 + 26 us of EN, with two closes and no LOCK before the second
-//   band_err        the same with 4 band steps: the loop rails at both closes; BAND_ERR after the second,
+//   window_gate     channel 17 transmit with TUNE_HI's threshold moved to 0.85 V: the loop locks in band 7 at
+//                   VTUNE about 0.92 V, phase-clean within T_RAIL, but LOCK stays low while TUNE_HI is set;
+//                   after T_RAIL BAND steps up to 8 (VTUNE about 0.52 V) and LOCK rises there
+//   band_err        the same drift with 4 band steps: the loop rails at both closes; BAND_ERR after the second,
 //                   one band step only, the loop parked (VT_HOLD 1, CP_EN 0), LOCK low (F17)
 //   race_fast_3, race_fast_1, race_slow_3, race_slow_1
 //                   the divider replaced by an ideal FDIV 3 % and 1 % above, and 3 % and 1 % below REF
@@ -203,6 +206,7 @@ module ctrl_tb;
         rst_n = 1'b0;
         bus_we = 1'b0;
         m.vt_force = 1'b0; m.jump_ns = 0.0; m.ideal_fdiv_hz = 0.0; m.push_scale = 1.0; m.c_drift = 0.0;
+        m.tune_lo_v = 0.4; m.tune_hi_v = 1.4;
         #40;
         check(outputs_known(), "an output is X or Z in reset");
         @(negedge ref_clk); rst_n = 1'b1;
@@ -410,6 +414,31 @@ module ctrl_tb;
             check(band_at_cal.size() >= 2 && band_at_cal[1] == bs,
                   $sformatf("%s: the search chose BAND %0d, want %0d", nm, band_at_cal.size() >= 2 ? band_at_cal[1] : 99, bs));
             lock_checks(nm, kk, tt, t_us, BUDGET_US, bw);
+        end
+
+        // LOCK only with the window comparator clear
+        f0 = failures;
+        begin
+            bit lock_early;
+            do_reset();
+            m.tune_hi_v = 0.85;
+            bus_write(4'd1, 8'd17);
+            bus_write(4'd0, 8'h03);
+            @(posedge cp_en);
+            b0 = band;
+            lock_early = 1'b0;
+            fork
+                begin : wc3 while (band_at_close.size() < 2) @(negedge ref_clk); end
+                begin : wk3 @(posedge lock); lock_early = 1'b1; end
+                begin : wt3 #(100_000); end
+            join_any
+            disable fork;
+            check(!lock_early, "window_gate: LOCK rose with TUNE_HI set");
+            check(band_at_close.size() == 2 && band == b0 + 1, $sformatf("window_gate: BAND %0d at the second close, want %0d", band, b0 + 1));
+            wait_lock(BUDGET_US, t_us);
+            check(t_us > 0.0 && m.vtune < 0.85, $sformatf("window_gate: no LOCK in BAND %0d below the moved threshold", b0 + 1));
+            $display("%-14s TUNE_HI at 0.85 V: no LOCK in BAND %0d, LOCK in BAND %0d at VTUNE %0.3f V %0.2f us after its close: %s",
+                     "window_gate", b0, band, m.vtune, t_us, pick(failures == f0, "pass", "FAIL"));
         end
 
         // a drift as the loop closes: one re-close, then BAND_ERR

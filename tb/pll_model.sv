@@ -22,13 +22,13 @@
 //                C3 dV3/dt = (V1 - V3)/R3
 //              explicit steps of DT = 0.25 ns (the fastest time constant is R3 C1 C3/(C1 + C3) = 5 ns);
 //              the pump's charge is integrated exactly between UP/DN edges and added at each step.
-//   window     TUNE_LO = VTUNE < 0.4 V, TUNE_HI = VTUNE > 1.4 V.
+//   window     TUNE_LO = VTUNE < 0.4 V, TUNE_HI = VTUNE > 1.4 V (tune_lo_v, tune_hi_v).
 //   detector   swing = 1.2 V AMP / code_cal(BAND), code_cal = 39 - 16 BAND / 15 (the tt codes 39..23),
 //              low-passed with 30 ns; the comparator, clocked by DET_CLK while DET_EN = 1, gives
 //              AMP_HI = 1 when the swing is above 0.9 + 0.1 TGT V; TGT 7 is above any swing (amp_reader:
 //              code 7 starves the reference follower); DET_EN = 0 gives AMP_HI = 0.
 //
-// The bench reaches these knobs by name: vt_force/vt_force_v (hold VTUNE), push_scale, c_drift, jump_ns (move the
+// The bench reaches these knobs by name: vt_force/vt_force_v (hold VTUNE), push_scale, c_drift, tune_lo_v/tune_hi_v, jump_ns (move the
 // next FDIV edge and all after it by that time, once), ideal_fdiv_hz (replace the divider by an ideal clock; 0 off).
 // It reads vtune, f_vco, t_ref_last and t_fdiv_last.
 `timescale 1ns/1ps
@@ -74,6 +74,8 @@ module pll_model (
     real    jump_ns    = 0.0;          // move the next FDIV edge by this time, once (+ late, - early)
     real    ideal_fdiv_hz = 0.0;
     real    c_drift    = 0.0;          // extra tank capacitance (a drift after the band was chosen)
+    real    tune_lo_v  = 0.4;          // window comparator thresholds
+    real    tune_hi_v  = 1.4;
 
     // state
     real v1 = 0.9, v2 = 0.9, v3 = 0.9;    // CPOUT, C2, VTUNE
@@ -92,8 +94,8 @@ module pll_model (
     end
 
     assign vtune   = v3;
-    assign tune_lo = (v3 < 0.4);
-    assign tune_hi = (v3 > 1.4);
+    assign tune_lo = (v3 < tune_lo_v);
+    assign tune_hi = (v3 > tune_hi_v);
 
     // --- VCO ------------------------------------------------------------------------------------------
     function automatic real code_cal(input int b);

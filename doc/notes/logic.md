@@ -123,6 +123,7 @@ edges are placed inside a step from the I phase.
 | cal_order_t7 | TGT 7: 32 48 56 60 62 63, every bit kept, AMP_ERR with no further check | pass |
 | push_up | push 16 x the fit's: search BAND 9, CAL 1 code 30 pushes it up, the N + offset race fails, BAND 8; LOCK 25.71 us, VTUNE 1.043 V (F15) | pass |
 | push_down | search BAND 6, code 33 pushes it down, the N - offset race fails, BAND 7; LOCK 26.43 us, VTUNE 0.834 V (F15) | pass |
+| window_gate | TUNE_HI's threshold moved to 0.85 V: phase-clean in band 7 at VTUNE 0.92 V but no LOCK; after T_RAIL BAND 8, LOCK 2.83 us after that close at VTUNE 0.508 V | pass |
 | reclose | 1.4 band steps of drift as the loop closes: VTUNE settles above the window, no LOCK, BAND 7 -> 8 after T_RAIL, LOCK 29.59 us after EN (budget 77), VTUNE 1.060 V | pass |
 | band_err | 4 band steps of drift: two closes, one band step, BAND_ERR, loop parked (F17) | pass |
 | race_fast_3, race_fast_1 | ideal FDIV 3 % and 1 % above REF in every race: BAND 0 after the search (F2) | pass |
@@ -135,6 +136,11 @@ fit's (12 MHz a code, about 5 times the push measured at ff_cold) about the midd
 channels chosen so that every race of the case is decided by 5 MHz or more at the VCO (a first choice,
 channel 23 transmit with 8 times the push, left the search's race 1.2 MHz from its threshold and went
 the other way; doc/design-notes.md).
+
+The bench also finds these faults, each planted once in a copy of the RTL (not kept): the verify step's
+sign swapped after a failed N + offset race (push_up fails, 1 failure); the race word without its latency
+term (push_up's search picks band 8, 1); LOCK gated without the window comparator (window_gate, 2); the
+rail step's sign swapped (rail, 2); the channel range check removed (refused, 5).
 
 Planted fault `tests/faults/logic_ld_no_fdiv_dly.patch` (the detector without its FDIV_DLY sample), on a
 copy: `make -s rtl-tests` gives `failures = 2` (early_5ns: no LOL within 40 cycles; rail: a false LOCK with
