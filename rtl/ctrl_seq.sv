@@ -18,6 +18,11 @@
 // closes again (that close is the one re-close); LOL with the window clear searches again from CAL 0.
 // A restart (channel or RX/TX write) searches again from CAL 0. EN low stops everything.
 //
+// Pump control follows the cpump cell: CP_EN is the pump block's enable (its park divider, window
+// comparator and legs; TUNE_LO = TUNE_HI = 0 and no park while it is low), VT_HOLD = 1 parks CPOUT at the
+// window centre with the UP/DN legs off. So CP_EN is 1 from BIAS on, whenever EN is 1, and VT_HOLD alone
+// parks the loop (every state but CLOSE and LOCKED); CP_EN is 0 only with EN 0.
+//
 // Races. The divider's word may change only while the divider is held (div_word in katydid_ctrl loads
 // only while MMD_RSTN is low). MMD_RSTN rises on a REF edge; race_cnt counts FDIV edges from there; this
 // block samples its done flag once, at the N_RACE-th REF edge after the release, and takes the decision
@@ -129,7 +134,7 @@ module ctrl_seq #(
             // channel or RX/TX written: park and search again from the middle band
             st <= S_DETON; tmr <= '0;
             cal_pass <= 1'b0; reclose <= 1'b0; band <= 4'd8;
-            det_en <= 1'b1; det_clk <= 1'b0; vt_hold <= 1'b1; cp_en <= 1'b0; mmd_rstn <= 1'b0;
+            det_en <= 1'b1; det_clk <= 1'b0; vt_hold <= 1'b1; mmd_rstn <= 1'b0;
             word_sel <= W_N; ld_en <= 1'b0; locked <= 1'b0; band_err <= 1'b0; amp_err <= 1'b0;
         end else begin
             tmr <= tmr + 1'b1;
@@ -138,7 +143,7 @@ module ctrl_seq #(
                 S_OFF: begin
                     // EN is 1: start
                     st <= S_BIAS; tmr <= '0;
-                    bias_en <= 1'b1; amp <= amp_start; band <= 4'd8;
+                    bias_en <= 1'b1; cp_en <= 1'b1; amp <= amp_start; band <= 4'd8;
                     amp_err <= 1'b0; band_err <= 1'b0; lol <= 1'b0;
                     reclose <= 1'b0; cal_pass <= 1'b0;
                 end
@@ -222,7 +227,7 @@ module ctrl_seq #(
                         end else begin
                             reclose <= 1'b0; cal_pass <= 1'b0; band <= 4'd8;
                             st <= S_DETON; tmr <= '0; det_en <= 1'b1;
-                            vt_hold <= 1'b1; cp_en <= 1'b0; mmd_rstn <= 1'b0; ld_en <= 1'b0;
+                            vt_hold <= 1'b1; mmd_rstn <= 1'b0; ld_en <= 1'b0;
                         end
                     end
 
@@ -288,12 +293,12 @@ module ctrl_seq #(
             park();
         end else begin
             st <= S_BANDERR; band_err <= 1'b1;
-            vt_hold <= 1'b1; cp_en <= 1'b0; mmd_rstn <= 1'b0; ld_en <= 1'b0;
+            vt_hold <= 1'b1; mmd_rstn <= 1'b0; ld_en <= 1'b0;
         end
     endtask
 
     task automatic park();
         st <= S_PARK; tmr <= '0;
-        vt_hold <= 1'b1; cp_en <= 1'b0; mmd_rstn <= 1'b0; ld_en <= 1'b0; word_sel <= W_N;
+        vt_hold <= 1'b1; mmd_rstn <= 1'b0; ld_en <= 1'b0; word_sel <= W_N;
     endtask
 endmodule

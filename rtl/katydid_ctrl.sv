@@ -7,6 +7,9 @@
 // The divider's word div_word is a REF register that loads only while MMD_RSTN is low (divider and MASH
 // held), so the MASH reads a word that stands still while it runs (crossing 2).
 //
+// Pump: CP_EN = 1 whenever EN = 1 (the cpump cell's park and window comparator need it); VT_HOLD = 1
+// parks VTUNE with the pump's legs off; the loop is closed when VT_HOLD = 0 (ctrl_seq).
+//
 // Divider word. N = 24 + frac / 2^20 from chan_word. The closed loop runs the MASH at N. A race runs it at
 //   N_race = N_t + (N_t - MMD_LAT) / 256,   N_t = N + offset (or N - offset for the low verify race),
 // where offset = RACE_OFS / 256 and MMD_LAT = 15 is the divider's release latency in I periods (its first

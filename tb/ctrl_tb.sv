@@ -40,7 +40,7 @@
 //                   VTUNE about 0.92 V, phase-clean within T_RAIL, but LOCK stays low while TUNE_HI is set;
 //                   after T_RAIL BAND steps up to 8 (VTUNE about 0.52 V) and LOCK rises there
 //   band_err        the same drift with 4 band steps: the loop rails at both closes; BAND_ERR after the second,
-//                   one band step only, the loop parked (VT_HOLD 1, CP_EN 0), LOCK low (F17)
+//                   one band step only, the loop parked (VT_HOLD 1, CP_EN 1), LOCK low (F17)
 //   race_fast_3, race_fast_1, race_slow_3, race_slow_1
 //                   the divider replaced by an ideal FDIV 3 % and 1 % above, and 3 % and 1 % below REF
 //                   (F2): every search race reads fast (BAND 0 after the search) or slow (BAND 15)
@@ -108,7 +108,7 @@ module ctrl_tb;
     logic [3:0] band_at_cal [$];
     logic [3:0] band_at_close [$];
     always @(posedge det_en)  band_at_cal.push_back(band);
-    always @(posedge cp_en)   band_at_close.push_back(band);
+    always @(negedge vt_hold) band_at_close.push_back(band);
 
     // --- the codes applied during the first calibration (CAL 0) -----------------------------------------------
     int amp_log [$];
@@ -424,7 +424,7 @@ module ctrl_tb;
             m.tune_hi_v = 0.85;
             bus_write(4'd1, 8'd17);
             bus_write(4'd0, 8'h03);
-            @(posedge cp_en);
+            @(negedge vt_hold);
             b0 = band;
             lock_early = 1'b0;
             fork
@@ -452,7 +452,7 @@ module ctrl_tb;
             bus_write(4'd1, 8'd17);
             bus_write(4'd0, 8'h03);
             t_en = $realtime;
-            @(posedge cp_en);
+            @(negedge vt_hold);
             b0 = band;
             m.c_drift = (s == 0 ? 1.4 : 4.0) * m.C_BANK;
             lock_early = 1'b0;
@@ -480,7 +480,7 @@ module ctrl_tb;
                 check(t_err > 0.0, {nm, ": no BAND_ERR"});
                 repeat (3) @(negedge ref_clk);
                 check(band == b0 + 1 && band_at_close.size() == 2, {nm, ": more than one step or close"});
-                check(vt_hold && !cp_en && !lock, {nm, ": loop not parked after BAND_ERR"});
+                check(vt_hold && cp_en && !lock, {nm, ": loop not parked after BAND_ERR"});
                 $display("%-14s 4 band steps of drift at the close: BAND_ERR %s after two closes, BAND %0d to %0d: %s",
                          nm, pick(t_err > 0.0, "raised", "not raised"), b0, band, pick(failures == f0, "pass", "FAIL"));
             end

@@ -14,15 +14,17 @@
 //              present at the release, and the P present 9 I periods after FDIV edge n sets cycle n + 1
 //              (doc/notes/dividers.md, the mmd as built). FDIV_DLY = FDIV + 1.5 ns, REF_DLY = REF + 1.5 ns.
 //   PFD        tri-state: REF sets UP, FDIV sets DN, both high clear both after 0.3 ns.
-//   pump       I = (100 uA + 14.3 uA ICP) (UP - DN) into CPOUT while CP_EN = 1 and VT_HOLD = 0;
-//              VT_HOLD = 1 parks CPOUT at 0.9 V through 5 kohm (2 x 10 kohm divider); CPOUT limited to
-//              0.1..1.7 V (the pump's compliance).
+//   pump       as the cpump cell: CP_EN is its enable. I = (100 uA + 14.3 uA ICP) (UP - DN) into CPOUT
+//              while CP_EN = 1 and VT_HOLD = 0; CP_EN = 1 and VT_HOLD = 1 park CPOUT at 0.9 V through
+//              5 kohm (2 x 10 kohm divider); CP_EN = 0 leaves CPOUT floating; CPOUT limited to 0.1..1.7 V
+//              (the pump's compliance).
 //   filter     C1 3 pF at CPOUT; R2 18 kohm - C2 60 pF to ground; R3 5 kohm to VTUNE, C3 1.5 pF:
 //                C1 dV1/dt = I - (V1 - V2)/R2 - (V1 - V3)/R3,  C2 dV2/dt = (V1 - V2)/R2,
 //                C3 dV3/dt = (V1 - V3)/R3
 //              explicit steps of DT = 0.25 ns (the fastest time constant is R3 C1 C3/(C1 + C3) = 5 ns);
 //              the pump's charge is integrated exactly between UP/DN edges and added at each step.
-//   window     TUNE_LO = VTUNE < 0.4 V, TUNE_HI = VTUNE > 1.4 V (tune_lo_v, tune_hi_v).
+//   window     TUNE_LO = VTUNE < 0.4 V, TUNE_HI = VTUNE > 1.4 V (tune_lo_v, tune_hi_v), both 0 while
+//              CP_EN = 0 (the comparator is part of the pump block).
 //   detector   swing = 1.2 V AMP / code_cal(BAND), code_cal = 39 - 16 BAND / 15 (the tt codes 39..23),
 //              low-passed with 30 ns; the comparator, clocked by DET_CLK while DET_EN = 1, gives
 //              AMP_HI = 1 when the swing is above 0.9 + 0.1 TGT V; TGT 7 is above any swing (amp_reader:
@@ -94,8 +96,8 @@ module pll_model (
     end
 
     assign vtune   = v3;
-    assign tune_lo = (v3 < tune_lo_v);
-    assign tune_hi = (v3 > tune_hi_v);
+    assign tune_lo = cp_en && (v3 < tune_lo_v);
+    assign tune_hi = cp_en && (v3 > tune_hi_v);
 
     // --- VCO ------------------------------------------------------------------------------------------
     function automatic real code_cal(input int b);
@@ -176,7 +178,7 @@ module pll_model (
         q   = 0.0;
         i2  = (v1 - v2) / R2;
         i3  = (v1 - v3) / R3;
-        ip  = vt_hold ? (V_PARK - v1) / R_PARK : 0.0;
+        ip  = (cp_en && vt_hold) ? (V_PARK - v1) / R_PARK : 0.0;
         v1  = v1 + (ip - i2 - i3) * DT / C1;
         v2  = v2 + i2 * DT / C2;
         v3  = v3 + i3 * DT / C3;

@@ -295,6 +295,15 @@ sweeps, codes 1..6 as operating points: 2.0 min.
   I periods. Racing the MASH at N + offset would put the threshold 0.16 % (7.8 MHz at the VCO) low.
 - Fix: the race word is N_t + (N_t - 15) / 256, which makes the 256th edge fall at 256 N_t.
 
+### The logic parked the loop with the pump switched off
+- Symptom: the model bench's first cold start through ctrl_cosim (recorded in the model's notes above):
+  VTUNE stayed at 0 V through both calibrations and the band search, then railed; BAND_ERR, no LOCK.
+- Cause: the sequencer parked with VT_HOLD = 1 and CP_EN = 0, but the cpump cell parks only while its EN
+  (driven by CP_EN) is high, and its window comparator reads 0 while EN is low. The logic bench's own model
+  parked on VT_HOLD alone, so it could not show it.
+- Fix: CP_EN = 1 whenever EN = 1, from BIAS on; VT_HOLD alone parks (the cell turns its legs off). The
+  bench's model follows the cell: park only with CP_EN and VT_HOLD, TUNE_LO = TUNE_HI = 0 with CP_EN = 0.
+
 ### Tool warnings on the first compile
 - Symptom: Icarus printed "sorry: constant selects in always_* processes are not fully supported" for the
   register block, and slang (in Yosys) "asynchronous load value missing" for a variable declared inside

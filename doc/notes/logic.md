@@ -79,6 +79,10 @@ same run as `make -s rtl-tests`):
   picks the highest band whose parked frequency is below f_target + half a step: the nearest band (F1).
 - Verify (F15): after CAL 1 the push can move the band either way; the two races catch both, and one
   step of BAND toward the channel follows. A contradictory pair (both fail) leaves BAND.
+- Pump control as the cpump cell wants it: CP_EN (the cell's EN: legs, park divider, window comparator)
+  is 1 from BIAS on whenever EN = 1; VT_HOLD = 1 parks VTUNE at the window centre with the legs off, in
+  every state but CLOSE and LOCKED. A first version parked with CP_EN = 0, which in the cell is no park at
+  all (doc/design-notes.md).
 - Close failure (F17): TUNE_LO or TUNE_HI for T_RAIL (2 us), or no LOCK in T_CLOSE_MAX (25 us): BAND one
   step toward the rail (TUNE_HI: up), park T_PARK (1 us), close again. A second failure: BAND_ERR, loop
   parked, until a write. In lock, LOL with a rail set is the same step and re-close (F3); LOL without a
@@ -125,7 +129,7 @@ edges are placed inside a step from the I phase.
 | push_down | search BAND 6, code 33 pushes it down, the N - offset race fails, BAND 7; LOCK 26.43 us, VTUNE 0.834 V (F15) | pass |
 | window_gate | TUNE_HI's threshold moved to 0.85 V: phase-clean in band 7 at VTUNE 0.92 V but no LOCK; after T_RAIL BAND 8, LOCK 2.83 us after that close at VTUNE 0.508 V | pass |
 | reclose | 1.4 band steps of drift as the loop closes: VTUNE settles above the window, no LOCK, BAND 7 -> 8 after T_RAIL, LOCK 29.59 us after EN (budget 77), VTUNE 1.060 V | pass |
-| band_err | 4 band steps of drift: two closes, one band step, BAND_ERR, loop parked (F17) | pass |
+| band_err | 4 band steps of drift: two closes, one band step, BAND_ERR, loop parked (VT_HOLD 1, CP_EN 1) (F17) | pass |
 | race_fast_3, race_fast_1 | ideal FDIV 3 % and 1 % above REF in every race: BAND 0 after the search (F2) | pass |
 | race_slow_3, race_slow_1 | 3 % and 1 % below: BAND 15 (F2) | pass |
 | en_off | EN 0 in lock: bias, AMP, pump, divider, LOCK off | pass |
