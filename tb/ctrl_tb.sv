@@ -44,6 +44,10 @@
 //   race_fast_3, race_fast_1, race_slow_3, race_slow_1
 //                   the divider replaced by an ideal FDIV 3 % and 1 % above, and 3 % and 1 % below REF
 //                   (F2): every search race reads fast (BAND 0 after the search) or slow (BAND 15)
+//   all_los         cold start of all 32 LOs (channels 11..26, receive and transmit): every one a true lock
+//                   within 51 us, VTUNE inside the window, in the model's nearest band or one whose distance
+//                   from the target is within NEAR_TOL (3 MHz) of the nearest's (F1, F17); one line with the
+//                   worst figures and the LOs that took the other band of a near tie
 //   en_off          EN written 0 in lock: bias, amplitude, pump and divider off, LOCK low
 //   reset_in_lock   reset in lock: no X or Z, reset values on every output
 `timescale 1ns/1ps
@@ -200,6 +204,21 @@ module ctrl_tb;
             if (d < best) begin best = d; bb = b; end
         end
         return bb;
+    endfunction
+
+    // a band as good as the nearest: its distance from the target (each band at its own calibrated code, VTUNE
+    // 0.9 V) exceeds the nearest's by less than NEAR_TOL. The race resolves about 1.2 MHz at the VCO (the
+    // MASH's +-1 I period and the divider's 14..15 I-period release over 2.56 us) and decides at the middle
+    // band's code, one code (0.8 MHz of push) from the band's own: a target within that of the midpoint
+    // between two bands may take either.
+    localparam real NEAR_TOL = 3.0e6;
+    function automatic real band_dist(input int k, input bit tx, input int b);
+        real d;
+        d = m.vco_hz(b, 0.9, cal_code(b, 3)) - 2.0e6 * (2405 + 5 * (k - 11) - (tx ? 0 : 2));
+        return (d < 0.0) ? -d : d;
+    endfunction
+    function automatic bit band_ok(input int k, input bit tx, input int b);
+        return band_dist(k, tx, b) < band_dist(k, tx, nearest_band(k, tx)) + NEAR_TOL;
     endfunction
 
     task automatic do_reset();
@@ -503,6 +522,38 @@ module ctrl_tb;
             check(band_at_cal[1] == bw, $sformatf("%s: BAND %0d after the search, want %0d", nm, band_at_cal[1], bw));
             $display("%-14s ideal FDIV %+0.0f %% from REF: BAND %0d after the search (want %0d): %s", nm, pc,
                      band_at_cal[1], bw, pick(failures == f0, "pass", "FAIL"));
+        end
+
+        // every LO
+        f0 = failures;
+        begin
+            real t_max, e_max, v_min, v_max;
+            int  n_ok, n_near;
+            string near_s;
+            t_max = 0.0; e_max = 0.0; v_min = 9.0; v_max = -9.0; n_ok = 0; n_near = 0; near_s = "";
+            for (int kk = 11; kk <= 26; kk++)
+                for (int tt = 0; tt < 2; tt++) begin
+                    int f1;
+                    f1 = failures;
+                    cold_start("all_los", kk, tt[0], 3, t_us);
+                    check(t_us > 0.0 && t_us <= BUDGET_US, $sformatf("all_los: channel %0d %s, LOCK after %0.2f us", kk, pick(tt == 1, "transmit", "receive"), t_us));
+                    check(err_max() < TRUE_LOCK_NS, $sformatf("all_los: channel %0d %s, |REF - FDIV| %0.3f ns", kk, pick(tt == 1, "transmit", "receive"), err_max()));
+                    check(m.vtune > 0.4 && m.vtune < 1.4, $sformatf("all_los: channel %0d %s, VTUNE %0.3f V", kk, pick(tt == 1, "transmit", "receive"), m.vtune));
+                    check(band_ok(kk, tt[0], band), $sformatf("all_los: channel %0d %s, BAND %0d %0.1f MHz from the target, the nearest (%0d) %0.1f MHz",
+                          kk, pick(tt == 1, "transmit", "receive"), band, band_dist(kk, tt[0], band) / 1e6, nearest_band(kk, tt[0]),
+                          band_dist(kk, tt[0], nearest_band(kk, tt[0])) / 1e6));
+                    if (failures == f1) n_ok++;
+                    if (band != nearest_band(kk, tt[0])) begin
+                        n_near++;
+                        near_s = {near_s, $sformatf(" %0d%s", kk, pick(tt == 1, "T", "R"))};
+                    end
+                    if (t_us > t_max) t_max = t_us;
+                    if (err_max() > e_max) e_max = err_max();
+                    if (m.vtune < v_min) v_min = m.vtune;
+                    if (m.vtune > v_max) v_max = m.vtune;
+                end
+            $display("%-14s 32 cold starts: %0d true locks in a nearest band (%0d within %0.0f MHz of a tie:%s); LOCK after at most %0.2f us, |REF - FDIV| at most %0.3f ns, VTUNE %0.3f..%0.3f V: %s",
+                     "all_los", n_ok, n_near, NEAR_TOL / 1e6, near_s, t_max, e_max, v_min, v_max, pick(failures == f0, "pass", "FAIL"));
         end
 
         // EN off in lock, then reset in lock

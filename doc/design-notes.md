@@ -289,6 +289,18 @@ sweeps, codes 1..6 as operating points: 2.0 min.
 - Fix: each race's margin computed from the model's equation; the cases became channel 24 receive and
   channel 14 transmit with 16 times the push, every race decided by 5 MHz or more.
 
+### Two LOs locked one band below the nearest
+- Symptom: the first all_los run (32 cold starts, `make -s rtl-tests`): channel 15 transmit locked in band 6,
+  channel 23 transmit in band 8, each one below the model's nearest band; both true locks, VTUNE 1.08 and
+  1.11 V, inside the window.
+- Cause: both targets sit at a near tie. Channel 15 transmit (4.850 GHz) is 20.5 MHz from band 6 and 18.4 MHz
+  from band 7 at their own codes, and band 7 at the search's code was 0.3 MHz under the race's threshold;
+  channel 23 transmit, 1.2 MHz. The race resolves about 1.2 MHz at the VCO (the MASH's +-1 I period and the
+  divider's 14..15 I-period release over 2.56 us).
+- Fix: none in the logic (either band locks inside the window; 512-edge races would halve the resolution
+  at 6 us more of the budget). The bench's band check accepts a band whose distance is within 3 MHz of the
+  nearest's and names the LOs that took the other band of a tie.
+
 ### The race's threshold was biased by the divider's release latency
 - Found by reading the mmd's figures (latency 14.74 CK at tt), not by a failing run: the first FDIV edge
   comes 15 I periods after MMD_RSTN rises, not a whole modulus, so the 256th FDIV edge comes at 15 + 255 N

@@ -107,7 +107,7 @@ largest error 1.88 MHz. The divider, PFD, pump, filter, park, window and detecto
 header; its filter steps are 0.25 ns, the pump charge is integrated exactly between UP/DN edges, and FDIV
 edges are placed inside a step from the I phase.
 
-`make -s rtl-tests` (about 29 s, of which the ctrl bench 17 s; Icarus 13; also run as
+`make -s rtl-tests` (about 68 s, of which the ctrl bench 56 s; Icarus 13; also run as
 `signoff sim signoff/katydid.toml rtl --corner tt --out build/out-logic`: row logic_tests met, 0 of at most 0):
 
 | case | what it shows | result |
@@ -132,6 +132,7 @@ edges are placed inside a step from the I phase.
 | band_err | 4 band steps of drift: two closes, one band step, BAND_ERR, loop parked (VT_HOLD 1, CP_EN 1) (F17) | pass |
 | race_fast_3, race_fast_1 | ideal FDIV 3 % and 1 % above REF in every race: BAND 0 after the search (F2) | pass |
 | race_slow_3, race_slow_1 | 3 % and 1 % below: BAND 15 (F2) | pass |
+| all_los | cold start of all 32 LOs: 32 true locks, LOCK after at most 26.68 us, |REF - FDIV| at most 0.620 ns, VTUNE 0.718..1.108 V; 30 in the model's nearest band, 2 (channel 15 and 23 transmit) in the other band of a near tie (distance within 3 MHz of the nearest's) (F1, F17) | pass |
 | en_off | EN 0 in lock: bias, AMP, pump, divider, LOCK off | pass |
 | reset_in_lock | reset in lock: outputs known and at their reset values during and after it | pass |
 
