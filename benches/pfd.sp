@@ -1,6 +1,7 @@
 * pfd bench: REF and FDIV at 100 MHz with FDIV lagging REF by -2, -0.2, 0, +0.2, +2 ns (a positive offset
 * means REF leads, UP wider). Prints the UP - DN pulse-width difference for each (equal to the offset when
-* there is no dead zone), the shortest pulse (the reset delay), REF_DLY's delay and the supply current.
+* there is no dead zone), the shortest pulse (the reset delay), REF_DLY's and FDIV_DLY's delays (matched chains)
+* and the supply current.
 * Pulse widths are read at VDD/2 in the fourth cycle; edges 50 ps; each output loaded with 20 fF (pump gates).
 .param t0=33n
 vdd vdd 0 dc {vdd}
@@ -12,11 +13,11 @@ vf0 f0 0 pulse(0 {vdd} 3n 50p 50p 4.95n 10n)
 vfp02 fp02 0 pulse(0 {vdd} 2.8n 50p 50p 4.95n 10n)
 vfp2 fp2 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 * copy names give the offset: xm2 = -2 ns (FDIV 2 ns before REF), xp2 = +2 ns (FDIV 2 ns after REF)
-xm2 ref fp2x upm2 ubm2 dnm2 dbm2 rdm2 vdd 0 pfd
-xm02 ref fp02x upm02 ubm02 dnm02 dbm02 rdm02 vdd 0 pfd
-x0 ref f0 up0 ub0 dn0 db0 rd0 vdd0 0 pfd
-xp02 ref fm02x upp02 ubp02 dnp02 dbp02 rdp02 vdd 0 pfd
-xp2 ref fm2x upp2 ubp2 dnp2 dbp2 rdp2 vdd 0 pfd
+xm2 ref fp2x upm2 ubm2 dnm2 dbm2 rdm2 fdm2 vdd 0 pfd
+xm02 ref fp02x upm02 ubm02 dnm02 dbm02 rdm02 fdm02 vdd 0 pfd
+x0 ref f0 up0 ub0 dn0 db0 rd0 fd0 vdd0 0 pfd
+xp02 ref fm02x upp02 ubp02 dnp02 dbp02 rdp02 fdp02 vdd 0 pfd
+xp2 ref fm2x upp2 ubp2 dnp2 dbp2 rdp2 fdp2 vdd 0 pfd
 rfm2 fp2 fp2x 1
 rfm02 fp02 fp02x 1
 rfp02 fm02 fm02x 1
@@ -58,6 +59,8 @@ meas tran dp2r when v(dnp2)=vh rise=1 from=30n
 meas tran dp2f when v(dnp2)=vh fall=1 from=30n
 meas tran trf when v(ref)=vh rise=1 from=30n
 meas tran trd when v(rd0)=vh rise=1 from=30n
+meas tran tff when v(f0)=vh rise=1 from=30n
+meas tran tfd when v(fd0)=vh rise=1 from=30n
 meas tran tub when v(ub0)=vh fall=1 from=30n
 meas tran idd0 avg i(vdd0) from=23n to=43n
 let updn_diff_ns_m2 = 1e9*((um2f - um2r) - (dm2f - dm2r))
@@ -70,6 +73,7 @@ let dn_pulse_ns = 1e9*(d0f - d0r)
 let up_delay_ns = 1e9*(u0r - trf)
 let upb_skew_ps = 1e12*(tub - u0r)
 let ref_dly_ns = 1e9*(trd - trf)
+let fdiv_dly_ns = 1e9*(tfd - tff)
 let pfd_idd_ua = -1e6*idd0
 let pfd_power_uw = pfd_idd_ua*mean(v(vdd0))
 echo "updn_diff_ns_m2 = $&updn_diff_ns_m2"
@@ -82,6 +86,7 @@ echo "dn_pulse_ns = $&dn_pulse_ns"
 echo "up_delay_ns = $&up_delay_ns"
 echo "upb_skew_ps = $&upb_skew_ps"
 echo "ref_dly_ns = $&ref_dly_ns"
+echo "fdiv_dly_ns = $&fdiv_dly_ns"
 echo "pfd_power_uw = $&pfd_power_uw"
 .endc
 .end

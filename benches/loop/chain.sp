@@ -1,7 +1,7 @@
 katydid-lo loop bench: the loaded VCO with VTUNE forced, pump off (filled by benches/loop.tcl)
 @COMMON@
 x1 ref rstn cpen vthold p3 p2 p1 p0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0
-+ icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly tune_lo tune_hi
++ icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly fdiv_dly tune_lo tune_hi
 + vdd 0 pll_top
 * reference idle, divider in reset at modulus 24, pump off, VTUNE forced from outside
 vref ref 0 0

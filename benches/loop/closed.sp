@@ -1,7 +1,7 @@
 katydid-lo loop bench: the whole transistor loop for ten reference cycles from lock (filled by benches/loop.tcl)
 @COMMON@
 x1 ref rstn cpen vthold p3 p2 p1 p0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0
-+ icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly tune_lo tune_hi
++ icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly fdiv_dly tune_lo tune_hi
 + vdd 0 pll_top
 vvthold vthold 0 0
 * The divider is released at @TREL@ s; its modulus word comes from the MASH, clocked by FDIV.
