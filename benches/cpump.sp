@@ -1,4 +1,4 @@
-* cpump bench: UP and DN currents over the window at ICP 0 and 7, Icp at every code, window comparator
+* cpump bench: UP and DN currents over the window (TUNE_LO..TUNE_HI, 2/9..7/9 VDD) at ICP 0 and 7, Icp at every code, window comparator
 * thresholds, the VT_HOLD park voltage, EN = 0 leakage and the supply current.
 * Every copy takes 10 uA from an ideal sink at IBIAS (bias_gen's nominal output; its own bench is bias_gen.sp).
 * A CPOUT reaches the swept node vc through a 0 V source that reads its current.
@@ -31,16 +31,18 @@ ibp ib_p 0 dc 10u
 .control
 * ---- code 0 over the window
 dc vc 0.3 1.5 0.02
+let wlo = 2*{vdd}/9
+let whi = 7*{vdd}/9
 let iup = -1e6*i(vu)
 let idn = 1e6*i(vd)
 let mm = abs(200*(iup - idn)/(iup + idn))
-meas dc mm0_max max mm from=0.4 to=1.4
+meas dc mm0_max max mm from=$&wlo to=$&whi
 meas dc iu0_09 find iup at=0.9
 meas dc id0_09 find idn at=0.9
-meas dc iu0_04 find iup at=0.4
-meas dc id0_04 find idn at=0.4
-meas dc iu0_14 find iup at=1.4
-meas dc id0_14 find idn at=1.4
+meas dc iu0_04 find iup at=$&wlo
+meas dc id0_04 find idn at=$&wlo
+meas dc iu0_14 find iup at=$&whi
+meas dc id0_14 find idn at=$&whi
 let ileak = 1e9*i(voff)
 meas dc ioff_09 find ileak at=0.9
 let isup = -1e6*i(vdi)
@@ -51,27 +53,35 @@ meas dc vp find v(cp) at=0.9
 let chk0 = mm0_max + iu0_09 + id0_09 + ioff_09 + isup_09 + vt_lo + vt_hi + vp
 set mm0 = "$&mm0_max"
 set iu0 = "$&iu0_09"
+set iu0l = "$&iu0_04"
+set id0l = "$&id0_04"
+set iu0h = "$&iu0_14"
+set id0h = "$&id0_14"
 set id0 = "$&id0_09"
 set vtl = "$&vt_lo"
 set vth = "$&vt_hi"
 set vpk = "$&vp"
 set ioff = "$&ioff_09"
 set isup = "$&isup_09"
+echo "window_lo_v = $&wlo"
+echo "window_hi_v = $&whi"
 * ---- code 7 over the window
 alter vi2 dc = {vdd}
 alter vi1 dc = {vdd}
 alter vi0 dc = {vdd}
 dc vc 0.3 1.5 0.02
+let wlo = 2*{vdd}/9
+let whi = 7*{vdd}/9
 let iup = -1e6*i(vu)
 let idn = 1e6*i(vd)
 let mm = abs(200*(iup - idn)/(iup + idn))
-meas dc mm7_max max mm from=0.4 to=1.4
+meas dc mm7_max max mm from=$&wlo to=$&whi
 meas dc iu7_09 find iup at=0.9
 meas dc id7_09 find idn at=0.9
-meas dc iu7_04 find iup at=0.4
-meas dc id7_04 find idn at=0.4
-meas dc iu7_14 find iup at=1.4
-meas dc id7_14 find idn at=1.4
+meas dc iu7_04 find iup at=$&wlo
+meas dc id7_04 find idn at=$&wlo
+meas dc iu7_14 find iup at=$&whi
+meas dc id7_14 find idn at=$&whi
 let chk7 = mm7_max + iu7_09 + id7_09
 let mmax = mm7_max
 if $mm0 gt mm7_max
@@ -82,8 +92,16 @@ echo "mismatch_pct_code0 = $mm0"
 echo "mismatch_pct_code7 = $&mm7_max"
 echo "i_up_ua = $iu0"
 echo "i_dn_ua = $id0"
+echo "i_up_lo_ua = $iu0l"
+echo "i_dn_lo_ua = $id0l"
+echo "i_up_hi_ua = $iu0h"
+echo "i_dn_hi_ua = $id0h"
 echo "i_up_code7_ua = $&iu7_09"
 echo "i_dn_code7_ua = $&id7_09"
+echo "i_up_code7_lo_ua = $&iu7_04"
+echo "i_dn_code7_lo_ua = $&id7_04"
+echo "i_up_code7_hi_ua = $&iu7_14"
+echo "i_dn_code7_hi_ua = $&id7_14"
 echo "tune_lo_v = $vtl"
 echo "tune_hi_v = $vth"
 echo "vt_hold_v = $vpk"

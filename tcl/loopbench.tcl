@@ -1,49 +1,88 @@
 # The loop bench's own part (benches/loop.tcl loop): channel 26 transmit on transistors.
-#   measure the blocks on transistors at the corner signoff gives, fit the behavioural VCO and dividers,
-#   settle the behavioural loop at channel 26 transmit, then run the whole transistor deck for ten
-#   reference cycles started in lock: prints pfd_error_ns and power_mw.
+#   measure the blocks on transistors at the corner signoff gives, fit the behavioural VCO, dividers,
+#   pump and filter, settle the behavioural loop at channel 26 transmit, then run the whole transistor
+#   deck from that lock twice at once: ten reference cycles (pfd_error_ns, power_mw), and the same start
+#   with a 1 ns step of REF, whose VTUNE response is compared with the model's (step_error_pct).
+# The tuning window is the corner's own, TUNE_LO..TUNE_HI = 2/9..7/9 of SIGNOFF_VDD.
 namespace eval loopbench {}
 
 proc loopbench::main {cfg} {
-    global ch tref window root
-    # 1. The VCO on transistors, loaded by the dividers: the band search at the window centre,
-    #    then the tuning curve of the band nearest the channel at its calibrated amplitude code.
-    lassign [loopdecks::band_search $cfg $ch(fvco)] band fband vband
-    set amp   [loopdecks::amp_estimate $vband]
-    puts "band $band chosen; amplitude code $amp for [set loopdecks::amp_target] Vpp"
-    # Verify after calibration, as the sequencer does: the amplitude code moves f (its push), so if the
-    # channel now lies outside the band's window, step the band toward it and calibrate again.
-    set lo [expr {[lindex $window 0] - 0.9}]
-    set hi [expr {[lindex $window 1] - 0.9}]
+    global ch tref
+    set t_start [clock milliseconds]
+    lassign [loopdecks::window $cfg] lo hi vc
     set target [expr {$ch(fvco) / 1e9}]
+    puts [format "window %.4f..%.4f V, centre %.4f V (2/9, 7/9 and 1/2 of VDD %.3f V)" $lo $hi $vc [dict get $cfg vdd]]
+
+    # 1. The VCO on transistors, loaded by the dividers, in the sequencer's order: amplitude calibration
+    #    at the middle band from AMP_START; band search at that code with VTUNE parked at the window
+    #    centre; calibration again in the chosen band; then the verify races at the target plus and minus
+    #    half a band step (f at the centre with the calibrated code within half a step of the channel),
+    #    stepping the band toward the channel if either fails, at most once (a second failure is BAND_ERR).
+    set amp [loopdecks::amp_estimate [lindex [loopdecks::band_at $cfg 8] 1]]
+    puts "band 8: amplitude code $amp for [set loopdecks::amp_target] Vpp (the band search runs at it)"
+    lassign [loopdecks::band_search $cfg $ch(fvco) $amp] band fband vband bstep
+    set half [expr {0.5 * $bstep}]
+    puts [format "band %d chosen (%.4f GHz at the centre at code %d); band step %.1f MHz, race offset %.1f MHz" \
+              $band [expr {$fband / 1e9}] $amp [expr {$bstep / 1e6}] [expr {$half / 1e6}]]
+    set amp [loopdecks::amp_estimate $vband $amp]
+    puts "band $band: amplitude code $amp for [set loopdecks::amp_target] Vpp"
     for {set step 0} {1} {incr step} {
-        set tune [loopdecks::tuning $cfg $band $amp]
-        set fit  [loopdecks::fit_vco $tune]
-        set flo  [meas::polyval [dict get $fit coef] $lo]
-        set fhi  [meas::polyval [dict get $fit coef] $hi]
-        if {$target >= $flo && $target <= $fhi} break
-        if {$step >= 2} { error "band $band covers [format %.4f $flo]..[format %.4f $fhi] GHz, not $target GHz, after $step steps" }
-        set band [expr {$target < $flo ? $band - 1 : $band + 1}]
-        if {$band < 0 || $band > 15} { error "no band reaches $target GHz inside the window" }
-        set vband [lindex [loopdecks::band_at $cfg $band] 1]
-        set amp [loopdecks::amp_estimate $vband]
-        puts "verify: the channel is outside the window after calibration; band $band, amplitude code $amp"
+        set fc [lindex [loopdecks::band_at $cfg $band $amp] 0]
+        set fast [expr {$fc > $ch(fvco) + $half}]
+        set slow [expr {$fc < $ch(fvco) - $half}]
+        puts [format "verify: band %d at code %d gives %.4f GHz at the centre, %+.1f MHz from the channel: %s" \
+                  $band $amp [expr {$fc / 1e9}] [expr {($fc - $ch(fvco)) / 1e6}] \
+                  [expr {$fast ? "fast, step down" : ($slow ? "slow, step up" : "both races pass")}]]
+        if {!$fast && !$slow} break
+        if {$step >= 1} { error "BAND_ERR: band $band fails the verify races after one re-close" }
+        set band [expr {$fast ? $band - 1 : $band + 1}]
+        if {$band < 0 || $band > 15} { error "BAND_ERR: no band left toward the channel" }
+        set amp [loopdecks::amp_estimate [lindex [loopdecks::band_at $cfg $band $amp] 1] $amp]
+        puts "band $band: amplitude code $amp for [set loopdecks::amp_target] Vpp"
     }
-    set vlock [meas::polysolve [dict get $fit coef] $target $lo $hi]
-    set vlock [expr {$vlock + 0.9}]
+    set tune [loopdecks::tuning $cfg $band $amp]
+    set fit  [loopdecks::fit_vco $tune]
+    set flo  [meas::polyval [dict get $fit coef] [expr {$lo - 0.9}]]
+    set fhi  [meas::polyval [dict get $fit coef] [expr {$hi - 0.9}]]
+    if {$target < $flo || $target > $fhi} {
+        error "band $band covers [format %.4f $flo]..[format %.4f $fhi] GHz inside the window, not $target GHz (TUNE_LO or TUNE_HI at lock)"
+    }
+    set vlock [expr {[meas::polysolve [dict get $fit coef] $target [expr {$lo - 0.9}] [expr {$hi - 0.9}]] + 0.9}]
     lassign [dict get $fit coef] c0 c1 c2 c3
     set x [expr {$vlock - 0.9}]
     set klock [expr {1e3 * ($c1 + 2 * $c2 * $x + 3 * $c3 * $x * $x)}]
-    puts "band $band: VTUNE for $ch(fvco) Hz is [format %.4f $vlock] V; gain there [format %.1f $klock] MHz/V at the VCO, [format %.1f [dict get $fit kvco_min_mhz]] to [format %.1f [dict get $fit kvco_max_mhz]] over the window"
+    set icp [lindex $loopdecks::icp_table $band]
+    puts [format "band %d: VTUNE for %.0f Hz is %.4f V (%+.0f mV from the centre, %.0f %% of the half window); gain there %.1f MHz/V at the VCO, %.1f to %.1f over the window, window mean %.1f; ICP code %d from the table" \
+              $band $ch(fvco) $vlock [expr {1e3 * ($vlock - $vc)}] [expr {100 * ($vlock - $vc) / ($hi - $vc)}] \
+              $klock [dict get $fit kvco_min_mhz] [dict get $fit kvco_max_mhz] [dict get $fit kvco_mean_mhz] $icp]
 
-    # 2. The dividers on transistors: ratio, modulus and delay from the VCO to FDIV.
+    # 2. The dividers on transistors (ratio, modulus, delays) and REF's buffer; the pump at the table's
+    #    code and the filter at this corner.
     set div [loopdecks::dividers $cfg $ch(fvco)]
+    set blk [loopdecks::blocks $cfg $icp $vlock]
+    puts [format "Icp x Kvco,I at the lock point: %.0f uA x %.1f MHz/V = %.2f of the filter's design point (100 uA x 60 MHz/V)" \
+              [expr {1e6 * [dict get $blk icp]}] [expr {0.5 * $klock}] \
+              [expr {[dict get $blk icp] * 0.5 * $klock / (100e-6 * 60)}]]
 
-    # 3. The behavioural loop, fitted, settled at channel 26 transmit.
-    set settled [loopdecks::settle_model $cfg $fit $div $vlock]
+    # 3. The behavioural loop, fitted, settled at channel 26 transmit; then its 1 ns step.
+    set settled [loopdecks::settle_model $cfg $fit $div $blk $vlock]
+    set mresp [loopdecks::model_step $cfg $fit $div $blk $vlock]
 
-    # 4. The whole transistor deck for ten reference cycles from lock.
-    set res [loopdecks::transistor_loop $cfg $band $amp $settled]
-    meas::figure pfd_error_ns [expr {[dict get $res pfd_error] * 1e9}]
-    meas::figure power_mw     [expr {[dict get $res power] * 1e3}]
+    # 4. The whole transistor deck from lock: the locked run and the stepped run at once.
+    set t_tr [clock milliseconds]
+    set res [loopdecks::transistor_loop $cfg $band $amp $icp $settled [dict get $div tbuf]]
+    puts [format "transistor runs took %.1f min; the bench so far %.1f min" \
+              [expr {([clock milliseconds] - $t_tr) / 60000.0}] [expr {([clock milliseconds] - $t_start) / 60000.0}]]
+    puts [format "lock: band %d, VTUNE %.4f V (window %.3f..%.3f V, centre %.3f V)" $band [dict get $res vtune] $lo $hi $vc]
+    puts [format "step: VTUNE before it %.4f V (mean over %d cycles); response over %d REF cycles after it (REF-cycle means minus that):" \
+              [dict get $res step_pre] $loopdecks::step_pre $loopdecks::step_post]
+    set k 1
+    foreach a [dict get $res step_resp] m $mresp {
+        puts [format "step cycle %2d: transistors %+8.2f mV, model %+8.2f mV" $k [expr {1e3 * $a}] [expr {1e3 * $m}]]
+        incr k
+    }
+    set err [meas::step_error_pct [dict get $res step_resp] $mresp]
+    meas::figure pfd_error_ns   [expr {[dict get $res pfd_error] * 1e9}]
+    meas::figure power_mw       [expr {[dict get $res power] * 1e3}]
+    meas::figure step_error_pct $err
 }

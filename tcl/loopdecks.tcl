@@ -4,33 +4,53 @@ namespace eval loopdecks {
     # Codes the logic holds in lock at this stage (static in the transistor decks).
     variable amp_start 40   ;# AMP_START register: the band search runs at it
     variable amp_target 1.2 ;# Vpp the amplitude calibration aims at (TGT code of 1.2 Vpp)
-    variable icp_code  0    ;# pump current code (0 = 100 uA)
+    # The pump-current table, ICP[2:0] by BAND 0..15 (doc/notes/pump.md: Icp x Kvco,I held within
+    # +-15 % of 100 uA x 60 MHz/V; Icp = 70 + 20 x code uA).
+    variable icp_table {4 4 4 3 3 3 3 2 2 2 2 1 1 1 1 0}
     variable nalign    4    ;# the divider edge after release on which the locked run aligns REF
     variable tseg      3e-9 ;# time a band or VTUNE step is held in the sweeps
     variable tmeas     2e-9 ;# last part of each step over which f is measured (about ten cycles)
     variable tstart    8e-9 ;# oscillator start-up before the first step
-    # Pump and filter in the behavioural loop: the pump's current at icp_code, the filter as drawn.
-    variable model_icp 100e-6
+    # The stepped comparison: REF delayed by step_dt from a REF low phase after step_pre locked cycles;
+    # VTUNE compared as REF-cycle means over step_post cycles after the step, each minus the mean over
+    # the step_pre cycles before it (one MASH period at frac 0.8 is five cycles).
+    variable step_dt   1e-9
+    variable step_pre  5
+    variable step_post 15
+    # Filter as drawn, for the model until the corner's own values are measured (blocks deck).
     variable model_filter [dict create c1f 3p r2f 18k c2f 60p r3f 5k c3f 1.5p]
 }
 
 # Runs one deck (text) as NAME.sp in the bench's folder; returns the log text.
 # A non-zero exit, an ngspice error line or a missing end of run is a failure.
 proc loopdecks::run {cfg name text} {
+    return [finish [start $cfg $name $text]]
+}
+
+# Starts one deck in the bench's folder and returns its handle; finish waits for it. Two started decks
+# run at once (one ngspice thread each).
+proc loopdecks::start {cfg name text} {
     set dir [dict get $cfg dir]
     set sp  [file join $dir $name.sp]
     set log [file join $dir $name.log]
     set f [open $sp w]; puts $f $text; close $f
-    set t0 [clock milliseconds]
     # ngspice runs in the bench's folder, so the waveform files it writes land there
     set here [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b $sp -o $log 2>@1} out]
+    set rc [catch {open [list | ngspice -b $sp -o $log 2>@1] r} pipe]
     cd $here
+    if {$rc} { error "$name: ngspice did not start: $pipe" }
+    return [dict create name $name pipe $pipe log $log text $text t0 [clock milliseconds]]
+}
+
+proc loopdecks::finish {h} {
+    dict with h {}
+    set out [read $pipe]
+    set rc [catch {close $pipe} cerr]
     set t1 [clock milliseconds]
     set ltext ""
     if {[file exists $log]} { set f [open $log]; set ltext [read $f]; close $f }
-    if {$rc} { error "$name: ngspice failed: [string range [string trim $out] 0 300]" }
+    if {$rc} { error "$name: ngspice failed: [string range [string trim "$out $cerr"] 0 300]" }
     foreach line [split $ltext \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {Timestep too small|simulation aborted|could not find a valid modelname} $line]} {
             error "$name: ngspice reported: [string trim $line]"
@@ -41,6 +61,17 @@ proc loopdecks::run {cfg name text} {
     }
     puts "deck $name ran in [format %.1f [expr {($t1 - $t0) / 1000.0}]] s"
     return $ltext
+}
+
+# Kit standard cells copied from the kit's library for a deck (tcl/kitcells.tcl does the copying).
+proc loopdecks::kit_cells {cfg names} {
+    global root
+    set req [file join [dict get $cfg dir] kitcells_req.spice]
+    set f [open $req w]; puts $f "* kitcells: $names"; close $f
+    set pdk [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set kit [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {[catch {exec tclsh [file join $root tcl kitcells.tcl] $kit $req} out]} { error "kit cells: $out" }
+    return $out
 }
 
 proc loopdecks::template {name {dir benches/loop}} {
@@ -86,56 +117,70 @@ proc loopdecks::step_freqs {wavefile nsteps} {
     return $out
 }
 
-# One band at VTUNE 0.9 V and AMP_START, on the loaded VCO, from its own operating point (a band
-# switched inside a transient needs the bank's off-state pull-ups to settle first): {f vpp}.
-proc loopdecks::band_at {cfg band} {
-    variable amp_start; variable icp_code; variable tseg; variable tstart
-    set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp_start] \
-                          [code_sources icp 3 $icp_code]] \n]
-    set deck [string map [list @COMMON@ [common $cfg $codes] @VTUNE@ "vvtune vtune 0 0.9" \
+# The tuning window at this corner: TUNE_LO..TUNE_HI, 2/9..7/9 VDD, and its centre (the park voltage).
+proc loopdecks::window {cfg} {
+    set vdd [dict get $cfg vdd]
+    return [list [expr {2.0 * $vdd / 9}] [expr {7.0 * $vdd / 9}] [expr {0.5 * $vdd}]]
+}
+
+# One band at VTUNE parked at the window centre, on the loaded VCO, at amplitude code amp (AMP_START by
+# default), from its own operating point (a band switched inside a transient needs the bank's off-state
+# pull-ups to settle first): {f vpp}.
+proc loopdecks::band_at {cfg band {amp {}}} {
+    variable amp_start; variable tseg; variable tstart
+    if {$amp eq ""} { set amp $amp_start }
+    set vc [lindex [window $cfg] 2]
+    set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp] \
+                          [code_sources icp 3 0]] \n]
+    set deck [string map [list @COMMON@ [common $cfg $codes] @VTUNE@ "vvtune vtune 0 [format %.4f $vc]" \
                   @TSTOP@ [format %.4e [expr {$tstart + $tseg}]] @WAVE@ band$band.txt] [template chain.sp]]
     run $cfg band$band $deck
     set r [lindex [step_freqs [file join [dict get $cfg dir] band$band.txt] 1] 0]
-    puts "band $band at 0.9 V: [format %.4f [expr {[lindex $r 0] / 1e9}]] GHz, [format %.3f [lindex $r 1]] Vpp at AMP [set amp_start]"
+    puts "band $band at [format %.3f $vc] V: [format %.4f [expr {[lindex $r 0] / 1e9}]] GHz, [format %.3f [lindex $r 1]] Vpp at AMP $amp"
     return $r
 }
 
-# The calibrated amplitude code of a band, estimated from its swing at AMP_START: the swing of this
-# core grows about in proportion to the conductance of its arrays, which is proportional to the code.
-# (A stand-in for the detector's own search, which runs in the model bench once that is built.)
-proc loopdecks::amp_estimate {vpp_start} {
+# The calibrated amplitude code of a band, estimated from its swing vpp at code amp_at (AMP_START by
+# default): the swing of this core grows about in proportion to the conductance of its arrays, which is
+# proportional to the code. (A stand-in for the detector's own search, which the vco and model benches
+# run on transistors.)
+proc loopdecks::amp_estimate {vpp {amp_at {}}} {
     variable amp_start; variable amp_target
-    set code [expr {int(round($amp_start * $amp_target / $vpp_start))}]
+    if {$amp_at eq ""} { set amp_at $amp_start }
+    set code [expr {int(round($amp_at * $amp_target / $vpp))}]
     return [expr {max(1, min(63, $code))}]
 }
 
-# Band search as the logic makes it, MSB first on the frequency at the window centre (which rises
-# with the code), then the nearer of the last band below the channel and the one above it.
-# Returns {band f vpp} of the chosen band.
-proc loopdecks::band_search {cfg fvco} {
+# Band search as the logic makes it, at amplitude code amp, MSB first on the frequency at the window
+# centre (which rises with the code), then the nearer of the last band below the channel and the one
+# above it (the race offset by half a band step). Returns {band f vpp step}: the chosen band, its f and
+# swing at the centre, and the band step measured between the two bands compared last.
+proc loopdecks::band_search {cfg fvco amp} {
     set seen [dict create]
     set cur 0
     foreach bit {8 4 2 1} {
         set try [expr {$cur | $bit}]
-        dict set seen $try [band_at $cfg $try]
+        dict set seen $try [band_at $cfg $try $amp]
         if {[lindex [dict get $seen $try] 0] <= $fvco} { set cur $try }
     }
-    if {![dict exists $seen $cur]} { dict set seen $cur [band_at $cfg $cur] }
+    if {![dict exists $seen $cur]} { dict set seen $cur [band_at $cfg $cur $amp] }
     set best $cur
-    if {$cur < 15} {
-        set up [expr {$cur + 1}]
-        if {![dict exists $seen $up]} { dict set seen $up [band_at $cfg $up] }
-        if {abs([lindex [dict get $seen $up] 0] - $fvco) < abs([lindex [dict get $seen $cur] 0] - $fvco)} {
-            set best $up
-        }
+    set other [expr {$cur < 15 ? $cur + 1 : $cur - 1}]
+    if {![dict exists $seen $other]} { dict set seen $other [band_at $cfg $other $amp] }
+    if {$cur < 15 && abs([lindex [dict get $seen $other] 0] - $fvco) < abs([lindex [dict get $seen $cur] 0] - $fvco)} {
+        set best $other
     }
-    return [list $best {*}[dict get $seen $best]]
+    set step [expr {abs([lindex [dict get $seen $other] 0] - [lindex [dict get $seen $cur] 0])}]
+    return [list $best {*}[dict get $seen $best] $step]
 }
 
-# Tuning curve of one band at amplitude code amp: VTUNE stepped over the window; list of {vtune f vpp}.
+# Tuning curve of one band at amplitude code amp: VTUNE stepped over the corner's window (its ends, the
+# quarter points and the centre); list of {vtune f vpp}.
 proc loopdecks::tuning {cfg band amp} {
-    variable icp_code; variable tseg; variable tstart
-    set vs {0.40 0.65 0.90 1.15 1.40}
+    variable tseg; variable tstart
+    lassign [window $cfg] lo hi
+    set vs {}
+    foreach q {0 0.25 0.5 0.75 1} { lappend vs [format %.4f [expr {$lo + $q * ($hi - $lo)}]] }
     set pts "0 [lindex $vs 0]"
     set k 0
     foreach v $vs {
@@ -146,7 +191,7 @@ proc loopdecks::tuning {cfg band amp} {
         incr k
     }
     set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp] \
-                          [code_sources icp 3 $icp_code]] \n]
+                          [code_sources icp 3 0]] \n]
     set deck [string map [list @COMMON@ [common $cfg $codes] @VTUNE@ "vvtune vtune 0 pwl($pts)" \
                   @TSTOP@ [format %.4e [expr {$tstart + [llength $vs] * $tseg}]] @WAVE@ tune.txt] [template chain.sp]]
     run $cfg tune $deck
@@ -173,20 +218,24 @@ proc loopdecks::fit_vco {tune} {
         set e [expr {abs([meas::polyval $c $xi] - $yi) / $yi}]
         if {$e > 2e-4} { error "the cubic misses a tuning point by [format %.2e $e] of f" }
     }
-    return [dict create coef $c kvco_max_mhz $kmax kvco_min_mhz $kmin]
+    set kmean [expr {1e3 * ([lindex $y end] - [lindex $y 0]) / ([lindex $x end] - [lindex $x 0])}]
+    return [dict create coef $c kvco_max_mhz $kmax kvco_min_mhz $kmin kvco_mean_mhz $kmean]
 }
 
-# The whole transistor loop, started in lock from the settled model state, for ten REF cycles.
-# Returns pfd_error (s, worst |DIV - REF| over the ten cycles after the aligned start) and
-# power (W, VDD current times VDD averaged over the same ten cycles).
-proc loopdecks::transistor_loop {cfg band amp settled} {
+# The whole transistor loop, started in lock from the settled model state: two runs at once.
+#   locked   ten REF cycles after the aligned start: pfd_error (s, worst |DIV - REF|) and power (W, VDD
+#            current times VDD averaged over the same ten cycles), the figures of the unstepped run
+#   stepped  the same start, step_pre cycles, then REF delayed by step_dt from a REF low phase on, and
+#            step_post cycles: VTUNE's REF-cycle means after the step minus its mean over the step_pre
+#            cycles before it (the response compared with the model's)
+# REF comes from the reference oscillator's squared output (an ideal 100 MHz wave with ~100 ps edges)
+# through a kit clock buffer, sky130_fd_sc_hd__clkbuf_4, its previous stage on the chip; the wave is
+# advanced by the buffer's delay (tbuf, from the dividers deck) so REF at pll_top starts on the grid.
+proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
     global ch tref
-    variable icp_code
+    variable nalign; variable step_dt; variable step_pre; variable step_post
     set vdd  [dict get $cfg vdd]
-    variable nalign
     set trel 12e-9
-    # release, the divider's latency (about 15 CK), nalign - 1 cycles to the aligned edge, ten cycles
-    set tstop [expr {$trel + ($nalign + 10) * $tref + 3e-9}]
     # FLAG: a shift register of nalign flip-flops clocked by FDIV, so it rises at the nalign-th edge
     set chain {}
     set prev hi_d
@@ -196,36 +245,77 @@ proc loopdecks::transistor_loop {cfg band amp settled} {
         set prev $q
     }
     set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp] \
-                          [code_sources icp 3 $icp_code]] \n]
+                          [code_sources icp 3 $icp]] \n]
     set ic [format ".ic v(outp)=%.4f v(outn)=%.4f v(vtune)=%.5f v(cpout)=%.5f" \
                 [expr {0.5 * $vdd + 0.2}] [expr {0.5 * $vdd - 0.2}] \
                 [dict get $settled vtune] [dict get $settled cpout]]
-    set deck [string map [list @COMMON@ [common $cfg $codes] @TREL@ [format %.4e $trel] \
-                  @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @MASH@ [mash_lines $cfg $ch(frac)] \
-                  @IC@ $ic @TSTOP@ [format %.4e $tstop] @WAVE@ closed.txt @NALIGN@ $nalign \
-                  @FLAGCHAIN@ [join $chain \n]] [template closed.sp]]
-    run $cfg closed $deck
-    set d [meas::read_wrdata [file join [dict get $cfg dir] closed.txt]]
-    set t [dict get $d time]
+    set kit [kit_cells $cfg sky130_fd_sc_hd__clkbuf_4]
+    set mash [mash_lines $cfg $ch(frac)]
+    # the step: the wave's phase is delayed by step_dt once (time - TCAP) passes step_pre + 0.75 cycles
+    # (REF low there before and after the shift: no glitch)
+    set tsw [expr {($step_pre + 0.75) * $tref}]
+    set runs [dict create locked  [list 10 0 "run from lock for ten REF cycles"] \
+                          stepped [list [expr {$step_pre + $step_post}] \
+                                       "(time-v(tcap)*1e-9 > [format %.4e $tsw] ? [format %.3e $step_dt] : 0)" \
+                                       "run from lock, REF delayed by [format %.2g [expr {$step_dt * 1e9}]] ns after $step_pre cycles"]]
+    set hs {}
+    dict for {name r} $runs {
+        lassign $r ncyc stepx what
+        set tstop [expr {$trel + ($nalign + $ncyc) * $tref + 3e-9}]
+        set deck [string map [list @COMMON@ [common $cfg $codes] @TREL@ [format %.4e $trel] \
+                      @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @MASH@ $mash @WHAT@ $what \
+                      @IC@ $ic @TSTOP@ [format %.4e $tstop] @WAVE@ $name.txt @NALIGN@ $nalign \
+                      @TBUF@ [format %.4e $tbuf] @STEP@ $stepx @KITCELLS@ $kit \
+                      @FLAGCHAIN@ [join $chain \n]] [template closed.sp]]
+        lappend hs [start $cfg $name $deck]
+    }
+    foreach h $hs { finish $h }
+
     set half [expr {0.5 * $vdd}]
-    set ref [meas::crossings $t [dict get $d v(ref)] $half rise]
-    set div [meas::crossings_in $t [dict get $d v(fdiv)] $half rise $trel [lindex $t end]]
-    if {[llength $ref] < 11} { error "only [llength $ref] REF edges after the start; ten cycles are needed" }
-    set t0 [lindex $ref 0]
-    if {[llength $div] < $nalign} { error "only [llength $div] divider edges after release" }
-    set first [lindex $div [expr {$nalign - 1}]]
-    if {abs($first - $t0) > 50e-12} { error "REF did not start on divider edge $nalign ([format %.3g [expr {$t0 - $first}]] s apart)" }
+    set out [dict create]
+    foreach name {locked stepped} {
+        set d [meas::read_wrdata [file join [dict get $cfg dir] $name.txt]]
+        set t [dict get $d time]
+        set ref [meas::crossings $t [dict get $d v(ref)] $half rise]
+        set div [meas::crossings_in $t [dict get $d v(fdiv)] $half rise $trel [lindex $t end]]
+        set ncyc [lindex [dict get $runs $name] 0]
+        if {[llength $ref] < $ncyc + 1} { error "$name: only [llength $ref] REF edges after the start; $ncyc cycles are needed" }
+        if {[llength $div] < $nalign} { error "$name: only [llength $div] divider edges after release" }
+        set first [lindex $div [expr {$nalign - 1}]]
+        set t0 [lindex $ref 0]
+        if {abs($first + $tbuf - $t0) > 100e-12} { error "$name: REF did not start on divider edge $nalign ([format %.3g [expr {$t0 - $first}]] s apart)" }
+        dict set out $name [dict create d $d ref $ref div $div]
+    }
+
+    # the unstepped run: its ten cycles after the aligned start
+    dict with out locked {}
+    set t [dict get $d time]
     set cycles [lrange $ref 1 10]
     set offs [meas::edge_offsets $cycles $div $tref]
     set k 1
     foreach o $offs { puts "cycle $k: DIV - REF [format %+.4f [expr {$o * 1e9}]] ns"; incr k }
     set vt [dict get $d v(vtune)]
-    puts "VTUNE mean over the ten cycles [format %.4f [meas::average $t $vt $t0 [lindex $ref 10]]] V, peak to peak [format %.2f [expr {1e3 * [meas::pp $t $vt $t0 [lindex $ref 10]]}]] mV"
-    set ivdd [dict get $d i(vdd)]
-    set p [expr {-$vdd * [meas::average $t $ivdd $t0 [lindex $ref 10]]}]
-    return [dict create pfd_error [meas::worst_offset $cycles $div $tref] power $p offsets $offs]
-}
+    set vmean [meas::average $t $vt [lindex $ref 1] [lindex $ref 10]]
+    puts "VTUNE mean over the ten cycles [format %.4f $vmean] V, peak to peak [format %.2f [expr {1e3 * [meas::pp $t $vt [lindex $ref 1] [lindex $ref 10]]}]] mV"
+    set p [expr {-$vdd * [meas::average $t [dict get $d i(vdd)] [lindex $ref 1] [lindex $ref 10]]}]
+    set res [dict create pfd_error [meas::worst_offset $cycles $div $tref] power $p offsets $offs vtune $vmean]
 
+    # the stepped run: the grid of REF edges before the step, extended past it (the undelayed times)
+    dict with out stepped {}
+    set t [dict get $d time]
+    set e1 [lindex $ref 1]
+    set tn [expr {$e1 + $step_pre * $tref}]
+    if {abs([lindex $ref [expr {$step_pre + 1}]] - $tn - $step_dt) > 100e-12} {
+        error "stepped: the REF edge after the step is [format %.3g [expr {[lindex $ref [expr {$step_pre + 1}]] - $tn}]] s off the grid, not $step_dt"
+    }
+    set vt [dict get $d v(vtune)]
+    set pre [meas::average $t $vt $e1 $tn]
+    set resp {}
+    foreach m [meas::cycle_means $t $vt $tn $tref $step_post] { lappend resp [expr {$m - $pre}] }
+    dict set res step_pre $pre
+    dict set res step_resp $resp
+    return $res
+}
 # The MASH in d_cosim (Icarus), clocked by FDIV, reset with the divider; P3..P0 = 8 + y drive the MMD.
 # The image is compiled into the bench's own folder (no file is shared between runs).
 proc loopdecks::mash_lines {cfg frac} {
@@ -247,7 +337,8 @@ amashout [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] mash_dac
 
 # The dividers from an ideal VCO signal at the channel's frequency: ratio of div2, modulus of the MMD
 # at P = 8, and the delay from the releasing RSTN edge to the first FDIV edge (latency) and from a VCO
-# crossing to the next CK_MMD and FDIV edges.
+# crossing to the next CK_MMD and FDIV edges. The same deck times REF's previous stage (the kit clock
+# buffer, loaded by a pfd's REF input) from the reference wave: tbuf.
 proc loopdecks::dividers {cfg fvco} {
     set vdd [dict get $cfg vdd]
     set trel 3e-9
@@ -255,6 +346,7 @@ proc loopdecks::dividers {cfg fvco} {
     set deck [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] \
                   @FVCO@ [format %.6e $fvco] @TREL@ [format %.4e $trel] \
                   @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @TSTOP@ [format %.4e $tstop] \
+                  @KITCELLS@ [kit_cells $cfg sky130_fd_sc_hd__clkbuf_4] \
                   @WAVE@ dividers.txt] [template dividers.sp]]
     run $cfg dividers $deck
     set d [meas::read_wrdata [file join [dict get $cfg dir] dividers.txt]]
@@ -276,10 +368,16 @@ proc loopdecks::dividers {cfg fvco} {
     set prev {}
     foreach c $ck { if {$c < [lindex $fdv 1]} { set prev $c } }
     set ck2div [expr {[lindex $fdv 1] - $prev}]
-    puts "dividers: div2 ratio [format %.4f $ratio], MMD modulus [format %.3f $modulus] at P 8, first FDIV edge [format %.3f [expr {$latency * 1e9}]] ns after release, CK_MMD to FDIV [format %.1f [expr {$ck2div * 1e12}]] ps"
+    # REF buffer: its second edge (the first from a settled state)
+    set rs [meas::crossings $t [dict get $d v(refsrc)] $half rise]
+    set rb [meas::crossings $t [dict get $d v(refb)] $half rise]
+    if {[llength $rs] < 2 || [llength $rb] < 2} { error "dividers: the REF buffer gave [llength $rb] edges" }
+    set tbuf [expr {[lindex $rb 1] - [lindex $rs 1]}]
+    puts "dividers: div2 ratio [format %.4f $ratio], MMD modulus [format %.3f $modulus] at P 8, first FDIV edge [format %.3f [expr {$latency * 1e9}]] ns after release, CK_MMD to FDIV [format %.1f [expr {$ck2div * 1e12}]] ps; REF buffer [format %.1f [expr {$tbuf * 1e12}]] ps"
     if {abs($ratio - 2) > 0.01} { error "dividers: div2 divides by [format %.3f $ratio], not 2" }
     if {abs($modulus - 24) > 0.05} { error "dividers: the MMD divides by [format %.3f $modulus] at P 8, not 24" }
-    return [dict create ratio $ratio modulus $modulus latency $latency ck2div $ck2div]
+    if {$tbuf <= 0 || $tbuf > 1e-9} { error "dividers: the REF buffer's delay [format %.3g $tbuf] s is not plausible" }
+    return [dict create ratio $ratio modulus $modulus latency $latency ck2div $ck2div tbuf $tbuf]
 }
 
 # Reads 'name = number' lines of an ngspice log into a dict; every name asked for must be there.
@@ -296,27 +394,47 @@ proc loopdecks::log_figures {ltext names} {
     return $d
 }
 
-# The behavioural loop (model/pll_model.sp) with the fitted VCO and dividers, settled at channel 26
-# transmit from a little off the lock point. Pump and filter take their design values (the pump's
-# code-0 current, the filter's drawn R and C at nominal sheet values).
-proc loopdecks::settle_model {cfg fit div vlock} {
+
+# The pump's current at code icp (UP alone and DN alone, into the lock's VTUNE, bias from bias_gen) and
+# the filter's five values, measured on the cells at this corner for the model.
+proc loopdecks::blocks {cfg icp vlock} {
+    set deck [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] \
+                  @VLOCK@ [format %.4f $vlock] @ICP2@ [expr {($icp >> 2) & 1 ? "{vdd}" : 0}] \
+                  @ICP1@ [expr {($icp >> 1) & 1 ? "{vdd}" : 0}] @ICP0@ [expr {$icp & 1 ? "{vdd}" : 0}]] \
+                  [template blocks.sp]]
+    set d [log_figures [run $cfg blocks $deck] {i_up i_dn f_r2 f_c2 f_c1 f_r3 f_c3}]
+    dict for {k v} $d {
+        if {$k in {i_up i_dn f_r2 f_c2 f_c1 f_r3 f_c3} && $v <= 0} { error "blocks: $k = $v is not positive" }
+    }
+    set icpa [expr {0.5 * ([dict get $d i_up] + [dict get $d i_dn])}]
+    set mm [expr {([dict get $d i_up] - [dict get $d i_dn]) / $icpa}]
+    puts [format "pump at ICP %d, VTUNE %.3f V: UP %.2f uA, DN %.2f uA; filter R2 %.2f kohm, C2 %.2f pF, C1 %.3f pF, R3 %.3f kohm, C3 %.3f pF" \
+              $icp $vlock [expr {1e6 * [dict get $d i_up]}] [expr {1e6 * [dict get $d i_dn]}] \
+              [expr {1e-3 * [dict get $d f_r2]}] [expr {1e12 * [dict get $d f_c2]}] [expr {1e12 * [dict get $d f_c1]}] \
+              [expr {1e-3 * [dict get $d f_r3]}] [expr {1e12 * [dict get $d f_c3]}]]
+    return [dict create icp $icpa cp_mm $mm r2f [dict get $d f_r2] c2f [dict get $d f_c2] \
+                c1f [dict get $d f_c1] r3f [dict get $d f_r3] c3f [dict get $d f_c3]]
+}
+
+# The model template (model/pll_model.sp) filled with the fitted VCO, dividers, pump and filter.
+# extra: more .param values (the step's). Returns the deck text.
+proc loopdecks::model_deck {cfg fit div blk vt0 {extra {}}} {
     global root ch
-    variable model_icp; variable model_filter
     set dir [dict get $cfg dir]
     set osdi [file join $dir vco.osdi]
     set vvp  [file join $dir mmd_$ch(frac).vvp]
-    if {[catch {exec openvaf [file join $root model vco.va] -o $osdi 2>@1} out]} {
+    if {![file exists $osdi] && [catch {exec openvaf [file join $root model vco.va] -o $osdi 2>@1} out]} {
         error "the Verilog-A VCO did not compile: [string range $out 0 200]"
     }
-    if {[catch {exec iverilog -g2012 -o $vvp -Pmmd_model.FRAC=$ch(frac) \
+    if {![file exists $vvp] && [catch {exec iverilog -g2012 -o $vvp -Pmmd_model.FRAC=$ch(frac) \
                     [file join $root model mmd_model.sv] [file join $root rtl mash2.sv] 2>@1} out]} {
         error "the model's divider did not compile: [string range $out 0 200]"
     }
     set t [template pll_model.sp model]
     lassign [dict get $fit coef] c0 c1 c2 c3
-    set vals [dict create c0 $c0 c1 $c1 c2 $c2 c3 $c3 icp $model_icp \
-                  t_div [dict get $div ck2div] vt0 [format %.4f [expr {$vlock + 0.03}]]]
-    dict for {k v} $model_filter { dict set vals $k $v }
+    set vals [dict create c0 $c0 c1 $c1 c2 $c2 c3 $c3 t_div [dict get $div ck2div] vt0 [format %.4f $vt0]]
+    foreach k {icp cp_mm c1f r2f c2f r3f c3f} { dict set vals $k [format %.6e [dict get $blk $k]] }
+    dict for {k v} $extra { dict set vals $k $v }
     dict for {k v} $vals {
         if {![regsub -line "^\\.param\\s+$k\\s*=\\s*\\S+" $t ".param $k = $v" t]} {
             error "the model template has no .param $k"
@@ -324,9 +442,37 @@ proc loopdecks::settle_model {cfg fit div vlock} {
     }
     if {![regsub -line {^pre_osdi\s+\S+} $t "pre_osdi $osdi" t]} { error "the model template has no pre_osdi line" }
     if {![regsub -line {sim_args=\["[^"]*"\]} $t "sim_args=\[\"$vvp\"\]" t]} { error "the model template has no divider image" }
-    set ltext [run $cfg model_settle $t]
+    return $t
+}
+
+# The behavioural loop with the fitted blocks, settled at channel 26 transmit from a little off the
+# lock point: the state the transistor runs start from.
+proc loopdecks::settle_model {cfg fit div blk vlock} {
+    set ltext [run $cfg model_settle [model_deck $cfg $fit $div $blk [expr {$vlock + 0.03}]]]
     set d [log_figures $ltext {vtune_settled v_c1 v_c2 v_c3 pfd_error_model_ns div_ref_mean_ns}]
     puts "model settled: VTUNE [format %.4f [dict get $d vtune_settled]] V, |REF - DIV| up to [format %.3f [dict get $d pfd_error_model_ns]] ns over its last ten cycles"
     if {[dict get $d pfd_error_model_ns] >= 1.0} { error "the behavioural loop did not settle in lock" }
     return [dict create vtune [dict get $d v_c3] cpout [dict get $d v_c1] vc2 [dict get $d v_c2]]
+}
+
+# The same model takes the same step from the same settled lock: REF delayed by step_dt from a REF low
+# phase at 12 us on. Returns VTUNE's REF-cycle means over step_post cycles after the step, each minus
+# the mean over the step_pre cycles before it (windows on the undelayed REF grid, as in the transistor run).
+proc loopdecks::model_step {cfg fit div blk vlock} {
+    global tref
+    variable step_dt; variable step_pre; variable step_post
+    set t [model_deck $cfg $fit $div $blk [expr {$vlock + 0.03}] \
+               [dict create ref_step [format %.3e $step_dt] t_step 12u tstop 16.6u]]
+    if {![regsub -line {^run$} $t "run\nset wr_singlescale\nset wr_vecnames\nwrdata model_step.txt v(vtune)" t]} {
+        error "the model template has no run line"
+    }
+    set d [log_figures [run $cfg model_step $t] {step_time_us step_vtune_pre}]
+    set tn [expr {[dict get $d step_time_us] * 1e-6 + 0.2 * $tref}]
+    set w [meas::read_wrdata [file join [dict get $cfg dir] model_step.txt]]
+    set tt [dict get $w time]
+    set vt [dict get $w v(vtune)]
+    set pre [meas::average $tt $vt [expr {$tn - $step_pre * $tref}] $tn]
+    set resp {}
+    foreach m [meas::cycle_means $tt $vt $tn $tref $step_post] { lappend resp [expr {$m - $pre}] }
+    return $resp
 }

@@ -215,3 +215,32 @@ proc meas::figure {name value} {
     }
     puts [format "%s = %.6g" $name $value]
 }
+
+# Means of v over n consecutive windows of one period each, the first starting at t0.
+proc meas::cycle_means {t v t0 period n} {
+    if {$n < 1} { error "cycle_means: n must be at least 1, not $n" }
+    if {$period <= 0} { error "cycle_means: the period must be positive" }
+    set out {}
+    for {set k 0} {$k < $n} {incr k} {
+        set a [expr {$t0 + $k * $period}]
+        lappend out [average $t $v $a [expr {$a + $period}]]
+    }
+    return $out
+}
+
+# Step comparison: two responses (lists of the same length, each a change from its own pre-step value).
+# Returns 100 * max_k |a_k - m_k| / max_k |m_k|: the largest difference as a share of the model's (m)
+# largest response. A model with no response is an error, not a figure.
+proc meas::step_error_pct {a m} {
+    if {[llength $a] != [llength $m]} { error "step_error_pct: [llength $a] values against [llength $m]" }
+    if {[llength $m] == 0} { error "step_error_pct: no values" }
+    set dmax 0.0
+    set mmax 0.0
+    foreach x $a y $m {
+        if {![string is double -strict $x] || ![string is double -strict $y]} { error "step_error_pct: '$x' or '$y' is not a number" }
+        if {abs($x - $y) > $dmax} { set dmax [expr {abs($x - $y)}] }
+        if {abs($y) > $mmax} { set mmax [expr {abs($y)}] }
+    }
+    if {$mmax <= 0} { error "step_error_pct: the model does not respond" }
+    return [expr {100.0 * $dmax / $mmax}]
+}

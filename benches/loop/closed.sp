@@ -1,4 +1,4 @@
-katydid-lo loop bench: the whole transistor loop for ten reference cycles from lock (filled by benches/loop.tcl)
+katydid-lo loop bench: the whole transistor loop, @WHAT@ (filled by benches/loop.tcl)
 @COMMON@
 x1 ref rstn cpen vthold p3 p2 p1 p0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0
 + icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly fdiv_dly tune_lo tune_hi
@@ -28,8 +28,15 @@ bflagb flagb 0 v={vdd}-v(flag)
 stcap tnow tcap flagb 0 sw_track
 .model sw_track sw(vt={0.5*vdd} vh=0.01 ron=10 roff=1e15)
 ctcap tcap 0 1p
-* REF: 100 MHz square wave with ~100 ps edges, rising at TCAP + k * 10 ns once FLAG is up
-bref ref 0 v=v(flag)>{0.5*vdd} ? {0.5*vdd}*(1+tanh(35*sin(2*pi*1e8*(time-v(tcap)*1e-9)))) : 0
+* REF: the reference oscillator's squared output, an ideal 100 MHz wave with ~100 ps edges, rising at
+* TCAP + k * 10 ns - TBUF once FLAG is up (minus the step, if any), drives REF through a kit clock buffer,
+* its previous stage on the chip: REF at pll_top rises at TCAP + k * 10 ns (TBUF is the buffer's delay,
+* measured by the dividers deck at this corner)
+bref refsrc 0 v=v(flag)>{0.5*vdd} ? {0.5*vdd}*(1+tanh(35*sin(2*pi*1e8*(time-v(tcap)*1e-9+@TBUF@-@STEP@)))) : 0
+* (the buffer has its own supply, so i(vdd) stays the PLL's)
+vddref vddref 0 {vdd}
+xrefbuf refsrc 0 0 vddref vddref ref sky130_fd_sc_hd__clkbuf_4
+@KITCELLS@
 bcpen cpen 0 v=v(flag)
 @IC@
 .options method=trap

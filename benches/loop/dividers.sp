@@ -18,13 +18,19 @@ vp1 p1 0 0
 vp0 p0 0 0
 vrstn rstn 0 pwl(0 0 @TREL@ 0 @TRELR@ {vdd})
 xmmd ck_mmd p3 p2 p1 p0 rstn fdiv vdd 0 mmd
+* REF's previous stage: the kit clock buffer, driven by the reference wave of the closed-loop deck (an
+* ideal 100 MHz wave with ~100 ps edges) and loaded by a pfd's REF input; the bench reads its delay
+@KITCELLS@
+brefs refsrc 0 v={0.5*vdd}*(1+tanh(35*sin(2*pi*1e8*(time-2e-9))))
+xrefbuf refsrc 0 0 vdd vdd refb sky130_fd_sc_hd__clkbuf_4
+xpfdl refb 0 pu pub pd pdb prd pfd_dly vdd 0 pfd
 .options method=trap
 .control
-save v(inp) v(inn) v(ip) v(in) v(ck_mmd) v(fdiv)
+save v(inp) v(inn) v(ip) v(in) v(ck_mmd) v(fdiv) v(refsrc) v(refb)
 tran 4p @TSTOP@ 0 4p
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ v(inp) v(inn) v(ip) v(in) v(ck_mmd) v(fdiv)
+wrdata @WAVE@ v(inp) v(inn) v(ip) v(in) v(ck_mmd) v(fdiv) v(refsrc) v(refb)
 echo katydid run complete
 .endc
 .end

@@ -132,4 +132,35 @@ test wrdata-3 {a missing file is an error} -body {
     meas::read_wrdata /nonexistent/wave.txt
 } -returnCodes error -match glob -result {*no waveform*}
 
+test cycle_means-1 {means of a ramp over three periods} -body {
+    set c [meas::cycle_means {0 1 2 3 4 5 6 7} {0 1 2 3 4 5 6 7} 0.5 2.0 3]
+    list [near [lindex $c 0] 1.5 1e-12] [near [lindex $c 1] 3.5 1e-12] [near [lindex $c 2] 5.5 1e-12]
+} -result {1 1 1}
+
+test cycle_means-2 {a sine's mean over whole periods is its offset} -body {
+    lassign [sine 1e8 5 0.3 0.2 0.9] t v
+    set c [meas::cycle_means $t $v 1e-8 1e-8 3]
+    expr {[near [lindex $c 0] 0.9 1e-6] && [near [lindex $c 2] 0.9 1e-6]}
+} -result 1
+
+test cycle_means-3 {windows that run past the waveform are an error} -body {
+    meas::cycle_means {0 1 2 3} {0 0 0 0} 1.0 1.0 3
+} -returnCodes error -match glob -result {*outside*}
+
+test step_error-1 {the largest difference over the model's largest response} -body {
+    near [meas::step_error_pct {-10 -45 -100} {-12 -50 -110}] [expr {100.0 * 10 / 110}] 1e-9
+} -result 1
+
+test step_error-2 {a response of the wrong sign gives more than 100 %} -body {
+    expr {[meas::step_error_pct {10 50} {-10 -50}] > 100}
+} -result 1
+
+test step_error-3 {responses of different lengths are an error} -body {
+    meas::step_error_pct {1 2 3} {1 2}
+} -returnCodes error -match glob -result {*against*}
+
+test step_error-4 {a model that does not respond is an error, not a zero} -body {
+    meas::step_error_pct {1 2} {0 0}
+} -returnCodes error -match glob -result {*does not respond*}
+
 cleanupTests

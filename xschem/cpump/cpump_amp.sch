@@ -11,12 +11,12 @@ C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=PB}
 C {devices/ipin.sym} -400 180 0 0 {name=p4 lab=NB}
 C {devices/iopin.sym} -400 240 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 300 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MTN L=0.5 W=2.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MTN L=0.5 W=3.7 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=tn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=NB}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {MTN W=2.5 L=0.5 m=2: nfet-pair tail, two units (28 uA): carries the amplifier above 0.8 V} 40 40 0 0 0.2 0.2 {}
+T {MTN W=3.7 L=0.5 m=2: nfet-pair tail on NB, 1.43 times a DN unit each (28 uA): carries the amplifier above 0.8 V} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=dn1}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=CPOUT}
@@ -41,12 +41,12 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=dn1}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=DUM}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
 T {MP4 W=4 L=0.5: nfet pair load mirror, drives DUM} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MTP L=0.5 W=10.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MTP L=0.5 W=15.4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=PB}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=tp}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-T {MTP W=10.5 L=0.5 m=2: pfet-pair tail, two units (28 uA): carries the amplifier below 1.0 V} 1540 40 0 0 0.2 0.2 {}
+T {MTP W=15.4 L=0.5 m=2: pfet-pair tail on PB, 1.43 times an UP unit each (28 uA): carries the amplifier below 1.0 V} 1540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MP1 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l25 lab=tp}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l26 lab=CPOUT}

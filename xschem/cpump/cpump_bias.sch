@@ -18,65 +18,65 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ENB}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=r_a}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {MRSW W=2.8 L=0.15: 0.7 of a unit leg switch: same drop as the pump legs at 10 uA} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MRS L=0.5 W=7.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MRSW W=2.8 L=0.15: one unit leg switch: same drop as the pump legs at 10 uA} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MRS L=0.5 W=11 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=r_a}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=PB}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=r_b}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
-T {MRS W=7.35 L=0.5: 0.7 of a unit source: 10 uA reference sets 14.3 uA a unit leg} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MRC L=0.5 W=7.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MRS W=11 L=0.5: one unit source: the 10 uA reference sets 10 uA a unit leg} 340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MRC L=0.5 W=11 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=r_b}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=IBIAS}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=PB}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-T {MRC W=7.35 L=0.5: 0.7 of a unit cascode: same drain voltage on the reference as on the pump sources} 640 40 0 0 0.2 0.2 {}
+T {MRC W=11 L=0.5: one unit cascode: same drain voltage on the reference as on the pump sources} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=RPC L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 lab=PB}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 lab=IBIAS}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 lab=VDD}
 T {RPC L=28: 28.8 kohm: self-biased cascode, PCAS = PB - 0.29 V leaves about 0.25 V on the sources} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MNSW L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MNSW L=0.15 W=2.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 lab=ENB}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l18 lab=n_a}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l19 lab=VDD}
-T {MNSW W=4 L=0.15: unit leg switch, as in the UP bank} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MNPS L=0.5 W=10.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MNSW W=2.8 L=0.15: unit leg switch, as in the UP bank} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MNPS L=0.5 W=11 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l20 lab=n_a}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l21 lab=PB}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l22 lab=n_b}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l23 lab=VDD}
-T {MNPS W=10.5 L=0.5: unit UP source: the DN reference is one UP unit, so DN tracks UP} 1540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MNPC L=0.5 W=10.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MNPS W=11 L=0.5: unit UP source (10 uA): the DN reference is one UP unit, so DN tracks UP} 1540 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MNPC L=0.5 W=11 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l24 lab=n_b}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l25 lab=IBIAS}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l26 lab=NCAS}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l27 lab=VDD}
-T {MNPC W=10.5 L=0.5: unit UP cascode} 40 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 250 0 0 {name=RNC L=15.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {MNPC W=11 L=0.5: unit UP cascode} 40 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 250 0 0 {name=RNC L=22.15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l28 lab=NCAS}
 C {devices/lab_pin.sym} 300 280 0 0 {name=l29 lab=NB}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l30 lab=VSS}
-T {RNC L=15.1: 16 kohm: self-biased nfet cascode, NCAS = NB + 0.23 V keeps the reference cascode saturated} 340 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MNC L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {RNC L=22.15: 23 kohm at 10 uA: self-biased nfet cascode, NCAS = NB + 0.23 V keeps the reference cascode saturated} 340 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MNC L=0.5 W=2.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l31 lab=NB}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l32 lab=NCAS}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l33 lab=n_c}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l34 lab=VSS}
-T {MNC W=2.5 L=0.5: unit DN cascode} 640 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=MNS L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNC W=2.65 L=0.5: unit DN cascode} 640 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=MNS L=0.5 W=2.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l35 lab=n_c}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l36 lab=NB}
 C {devices/lab_pin.sym} 920 280 0 0 {name=l37 lab=n_d}
 C {devices/lab_pin.sym} 920 250 0 0 {name=l38 lab=VSS}
-T {MNS W=2.5 L=0.5: unit DN source, carries one UP unit} 940 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MNSWN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNS W=2.65 L=0.5: unit DN source, carries one UP unit} 940 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MNSWN L=0.15 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l39 lab=n_d}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l40 lab=EN}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l42 lab=VSS}
-T {MNSWN W=1 L=0.15: unit DN leg switch} 1240 290 0 0 0.2 0.2 {}
+T {MNSWN W=0.7 L=0.15: unit DN leg switch} 1240 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 250 0 0 {name=MKP L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l44 lab=EN}

@@ -66,12 +66,12 @@ C {devices/lab_pin.sym} 900 220 0 0 {name=l29 lab=d1}
 C {devices/lab_pin.sym} 900 280 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l31 lab=VSS}
 T {RD1 L=19.13: 20 kohm unit of nine (10 uA): taps at 2/9 VDD (0.4 V) and 7/9 VDD (1.4 V)} 940 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=MLT L=0.5 W=10.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=MLT L=0.5 W=15.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l33 lab=PB}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l34 lab=l_tail}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l35 lab=VDD}
-T {MLT W=10.5 L=0.5: TUNE_LO comparator tail, one unit 14 uA; pfet pair for the 0.4 V threshold} 1240 290 0 0 0.2 0.2 {}
+T {MLT W=15.4 L=0.5: TUNE_LO comparator tail on PB, 14 uA (1.43 UP units); pfet pair for the 0.4 V threshold} 1240 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 250 0 0 {name=MLA L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l36 lab=l_tail}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l37 lab=TL}
@@ -126,12 +126,12 @@ C {devices/lab_pin.sym} 280 750 0 0 {name=l69 lab=lo2}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l71 lab=VSS}
 T {MNLO3 W=0.5 L=0.15: output driver} 340 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=MHT L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=MHT L=0.5 W=3.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 720 0 0 {name=l72 lab=h_tail}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l73 lab=NB}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l75 lab=VSS}
-T {MHT W=2.5 L=0.5: TUNE_HI comparator tail, one unit 14 uA; nfet pair for the 1.4 V threshold} 640 790 0 0 0.2 0.2 {}
+T {MHT W=3.7 L=0.5: TUNE_HI comparator tail on NB, 14 uA (1.43 DN units); nfet pair for the 1.4 V threshold} 640 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 750 0 0 {name=MHA L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 720 0 0 {name=l76 lab=ha}
 C {devices/lab_pin.sym} 880 750 0 0 {name=l77 lab=CPOUT}
