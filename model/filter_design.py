@@ -11,6 +11,20 @@ Prints, for each VCO gain given, crossover frequency, phase margin, closed-loop 
 peaking as `name = number` lines (suffix _hi for the highest gain, _lo for the lowest).
 
     python3 model/filter_design.py --icp 100e-6 --kvco 60e6 40e6 --n 24.4
+
+The pump-current table (--table FILE): for each band, the ICP code that keeps Icp x Kvco,I nearest the
+design point (100 uA x 60 MHz/V) over the corners, taken as the code with the smallest worst-case
+|Icp x Kvco / design - 1| across them; then, at each corner, the spread of Icp x Kvco over the bands and
+the loop figures (with that corner's filter values) at its highest and lowest Icp x Kvco.
+
+    table code of band b = argmin_c max_corner |Icp(corner, c) Kvco(corner, b) / (100 uA 60 MHz/V) - 1|
+
+FILE holds whitespace lines (# comments):
+    icp    CORNER  I0 .. I7            pump current at codes 0..7 at that corner's bias, uA
+    filter CORNER  R2 C2 C1 R3 C3      ohm and F
+    kvco   CORNER  BAND  KMEAN         VCO gain at I over the corner's window (mean), MHz/V
+
+    python3 model/filter_design.py --table model/pump_table.txt --n 24.8
 """
 import argparse
 import numpy as np
@@ -52,6 +66,55 @@ def loop_figures(icp, kvco, n, parts):
     return fc, pm, f3, peak
 
 
+def read_table(path):
+    icp, filt, kv = {}, {}, {}
+    with open(path) as f:
+        for raw in f:
+            w = raw.split("#")[0].split()
+            if not w:
+                continue
+            if w[0] == "icp" and len(w) == 10:
+                icp[w[1]] = np.array([float(x) for x in w[2:]]) * 1e-6
+            elif w[0] == "filter" and len(w) == 7:
+                filt[w[1]] = tuple(float(x) for x in w[2:])
+            elif w[0] == "kvco" and len(w) == 4:
+                kv.setdefault(w[1], {})[int(w[2])] = float(w[3]) * 1e6
+            else:
+                raise SystemExit("filter_design: unread line in %s: %s" % (path, raw.strip()))
+    corners = sorted(kv)
+    for c in corners:
+        if c not in icp or c not in filt:
+            raise SystemExit("filter_design: corner %s lacks its icp or filter line" % c)
+    bands = sorted(set.intersection(*[set(kv[c]) for c in corners]))
+    if not bands:
+        raise SystemExit("filter_design: no band has a gain at every corner")
+    return corners, bands, icp, filt, kv
+
+
+def pump_table(path, n, design=100e-6 * 60e6):
+    corners, bands, icp, filt, kv = read_table(path)
+    table = {}
+    for b in bands:
+        worst = [max(abs(icp[c][k] * kv[c][b] / design - 1) for c in corners) for k in range(8)]
+        table[b] = int(np.argmin(worst))
+    print("icp_table = %s" % " ".join(str(table[b]) for b in bands))
+    for b in bands:
+        print("band %2d code %d: " % (b, table[b]) + ", ".join(
+            "%s %.0f uA x %.1f MHz/V = %+.1f %%" % (c, icp[c][table[b]] * 1e6, kv[c][b] / 1e6,
+                                                    100 * (icp[c][table[b]] * kv[c][b] / design - 1))
+            for c in corners))
+    for c in corners:
+        prod = {b: icp[c][table[b]] * kv[c][b] for b in bands}
+        bhi = max(prod, key=prod.get)
+        blo = min(prod, key=prod.get)
+        print("spread_%s_pct = %+.1f %+.1f" % (c, 100 * (prod[blo] / design - 1), 100 * (prod[bhi] / design - 1)))
+        for tag, b in (("hi", bhi), ("lo", blo)):
+            fc, pm, f3, peak = loop_figures(icp[c][table[b]], kv[c][b], n, filt[c])
+            print("%s_%s: band %d, Icp %.0f uA, Kvco,I %.1f MHz/V: crossover %.3f MHz, PM %.1f deg, "
+                  "-3 dB %.3f MHz, peaking %.2f dB" % (c, tag, b, icp[c][table[b]] * 1e6, kv[c][b] / 1e6,
+                                                       fc / 1e6, pm, f3 / 1e6, peak))
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--icp", type=float, default=100e-6, help="pump current, A")
@@ -62,7 +125,11 @@ def main():
     ap.add_argument("--c1", type=float, default=3e-12)
     ap.add_argument("--r3", type=float, default=5e3)
     ap.add_argument("--c3", type=float, default=1.5e-12)
+    ap.add_argument("--table", help="per-band gains, pump currents and filters by corner: print the ICP table")
     a = ap.parse_args()
+    if a.table:
+        pump_table(a.table, a.n)
+        return
     parts = (a.r2, a.c2, a.c1, a.r3, a.c3)
 
     fz = 1 / (2 * np.pi * a.r2 * a.c2)

@@ -27,7 +27,8 @@ proc loopbench::main {cfg} {
     set amp [loopdecks::amp_estimate $vband $amp]
     puts "band $band: amplitude code $amp for [set loopdecks::amp_target] Vpp"
     for {set step 0} {1} {incr step} {
-        set fc [lindex [loopdecks::band_at $cfg $band $amp] 0]
+        set rc [loopdecks::band_at $cfg $band $amp]
+        set fc [lindex $rc 0]
         set fast [expr {$fc > $ch(fvco) + $half}]
         set slow [expr {$fc < $ch(fvco) - $half}]
         puts [format "verify: band %d at code %d gives %.4f GHz at the centre, %+.1f MHz from the channel: %s" \
@@ -40,7 +41,7 @@ proc loopbench::main {cfg} {
         set amp [loopdecks::amp_estimate [lindex [loopdecks::band_at $cfg $band $amp] 1] $amp]
         puts "band $band: amplitude code $amp for [set loopdecks::amp_target] Vpp"
     }
-    set tune [loopdecks::tuning $cfg $band $amp]
+    set tune [loopdecks::tuning $cfg $band $amp [dict create [format %.4f $vc] $rc]]
     set fit  [loopdecks::fit_vco $tune]
     set flo  [meas::polyval [dict get $fit coef] [expr {$lo - 0.9}]]
     set fhi  [meas::polyval [dict get $fit coef] [expr {$hi - 0.9}]]
@@ -74,8 +75,8 @@ proc loopbench::main {cfg} {
     puts [format "transistor runs took %.1f min; the bench so far %.1f min" \
               [expr {([clock milliseconds] - $t_tr) / 60000.0}] [expr {([clock milliseconds] - $t_start) / 60000.0}]]
     puts [format "lock: band %d, VTUNE %.4f V (window %.3f..%.3f V, centre %.3f V)" $band [dict get $res vtune] $lo $hi $vc]
-    puts [format "step: VTUNE before it %.4f V (mean over %d cycles); response over %d REF cycles after it (REF-cycle means minus that):" \
-              [dict get $res step_pre] $loopdecks::step_pre $loopdecks::step_post]
+    puts [format "step after %d locked cycles; response over %d REF cycles after it (REF-cycle means of VTUNE, stepped minus unstepped run):" \
+              $loopdecks::step_pre $loopdecks::step_post]
     set k 1
     foreach a [dict get $res step_resp] m $mresp {
         puts [format "step cycle %2d: transistors %+8.2f mV, model %+8.2f mV" $k [expr {1e3 * $a}] [expr {1e3 * $m}]]

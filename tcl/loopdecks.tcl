@@ -11,11 +11,11 @@ namespace eval loopdecks {
     variable tseg      3e-9 ;# time a band or VTUNE step is held in the sweeps
     variable tmeas     2e-9 ;# last part of each step over which f is measured (about ten cycles)
     variable tstart    8e-9 ;# oscillator start-up before the first step
-    # The stepped comparison: REF delayed by step_dt from a REF low phase after step_pre locked cycles;
-    # VTUNE compared as REF-cycle means over step_post cycles after the step, each minus the mean over
-    # the step_pre cycles before it (one MASH period at frac 0.8 is five cycles).
+    # The stepped comparison: REF delayed by step_dt from a REF low phase after the step_pre locked cycles;
+    # VTUNE compared as REF-cycle means over step_post cycles after the step (the model peaks about
+    # 0.17..0.24 us after it), each minus the same cycle's mean in the unstepped run from the same state.
     variable step_dt   1e-9
-    variable step_pre  5
+    variable step_pre  10
     variable step_post 15
     # Filter as drawn, for the model until the corner's own values are measured (blocks deck).
     variable model_filter [dict create c1f 3p r2f 18k c2f 60p r3f 5k c3f 1.5p]
@@ -27,20 +27,31 @@ proc loopdecks::run {cfg name text} {
     return [finish [start $cfg $name $text]]
 }
 
-# Starts one deck in the bench's folder and returns its handle; finish waits for it. Two started decks
-# run at once (one ngspice thread each).
-proc loopdecks::start {cfg name text} {
-    set dir [dict get $cfg dir]
+# Starts one deck and returns its handle; finish waits for it. A deck runs in the bench's folder, or with
+# own = 1 in a folder of its own under it (dir/NAME/), as each of two decks run at once does (one
+# folder and one ngspice thread a run).
+proc loopdecks::start {cfg name text {own 0}} {
+    set dir [rundir $cfg $name $own]
     set sp  [file join $dir $name.sp]
     set log [file join $dir $name.log]
     set f [open $sp w]; puts $f $text; close $f
-    # ngspice runs in the bench's folder, so the waveform files it writes land there
+    # ngspice runs in its folder, so the waveform files it writes land there
     set here [pwd]
     cd $dir
     set rc [catch {open [list | ngspice -b $sp -o $log 2>@1] r} pipe]
     cd $here
     if {$rc} { error "$name: ngspice did not start: $pipe" }
     return [dict create name $name pipe $pipe log $log text $text t0 [clock milliseconds]]
+}
+
+# The folder a deck runs in: the bench's, or its own under it (made here).
+proc loopdecks::rundir {cfg name own} {
+    set dir [dict get $cfg dir]
+    if {$own} {
+        set dir [file join $dir $name]
+        file mkdir $dir
+    }
+    return $dir
 }
 
 proc loopdecks::finish {h} {
@@ -174,29 +185,39 @@ proc loopdecks::band_search {cfg fvco amp} {
     return [list $best {*}[dict get $seen $best] $step]
 }
 
-# Tuning curve of one band at amplitude code amp: VTUNE stepped over the corner's window (its ends, the
-# quarter points and the centre); list of {vtune f vpp}.
-proc loopdecks::tuning {cfg band amp} {
+# Tuning curve of one band at amplitude code amp, on the corner's window (its ends, the quarter points
+# and the centre): list of {vtune f vpp}. Each point is its own run from its operating point, two at
+# once: the varactor gates sit behind 46 kohm (about 12 ns), so a VTUNE stepped inside a transient
+# reads a frequency that lags the settled one (a 3 ns step read 14 MHz low at tt).
+# known: {vtune {f vpp}} points already measured in the same state (the verify run at the centre).
+proc loopdecks::tuning {cfg band amp {known {}}} {
     variable tseg; variable tstart
     lassign [window $cfg] lo hi
     set vs {}
     foreach q {0 0.25 0.5 0.75 1} { lappend vs [format %.4f [expr {$lo + $q * ($hi - $lo)}]] }
-    set pts "0 [lindex $vs 0]"
-    set k 0
-    foreach v $vs {
-        if {$k > 0} {
-            set t [expr {$tstart + $k * $tseg}]
-            append pts " [format %.4e $t] [lindex $vs [expr {$k - 1}]] [format %.4e [expr {$t + 50e-12}]] $v"
-        }
-        incr k
-    }
     set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp] \
                           [code_sources icp 3 0]] \n]
-    set deck [string map [list @COMMON@ [common $cfg $codes] @VTUNE@ "vvtune vtune 0 pwl($pts)" \
-                  @TSTOP@ [format %.4e [expr {$tstart + [llength $vs] * $tseg}]] @WAVE@ tune.txt] [template chain.sp]]
-    run $cfg tune $deck
+    set todo {}
+    foreach v $vs { if {![dict exists $known $v]} { lappend todo $v } }
+    set got $known
+    while {[llength $todo] > 0} {
+        set hs {}
+        foreach v [lrange $todo 0 1] {
+            set k [lsearch $vs $v]
+            set deck [string map [list @COMMON@ [common $cfg $codes] @VTUNE@ "vvtune vtune 0 $v" \
+                          @TSTOP@ [format %.4e [expr {$tstart + $tseg}]] @WAVE@ tune$k.txt] [template chain.sp]]
+            lappend hs [list $v $k [start $cfg tune$k $deck 1]]
+        }
+        foreach h $hs {
+            lassign $h v k hd
+            finish $hd
+            dict set got $v [lindex [step_freqs [file join [rundir $cfg tune$k 1] tune$k.txt] 1] 0]
+        }
+        set todo [lrange $todo 2 end]
+    }
     set res {}
-    foreach v $vs r [step_freqs [file join [dict get $cfg dir] tune.txt] [llength $vs]] {
+    foreach v $vs {
+        set r [dict get $got $v]
         puts "band $band at $v V: [format %.4f [expr {[lindex $r 0] / 1e9}]] GHz, [format %.3f [lindex $r 1]] Vpp"
         lappend res [list $v {*}$r]
     }
@@ -222,12 +243,14 @@ proc loopdecks::fit_vco {tune} {
     return [dict create coef $c kvco_max_mhz $kmax kvco_min_mhz $kmin kvco_mean_mhz $kmean]
 }
 
-# The whole transistor loop, started in lock from the settled model state: two runs at once.
-#   locked   ten REF cycles after the aligned start: pfd_error (s, worst |DIV - REF|) and power (W, VDD
-#            current times VDD averaged over the same ten cycles), the figures of the unstepped run
-#   stepped  the same start, step_pre cycles, then REF delayed by step_dt from a REF low phase on, and
-#            step_post cycles: VTUNE's REF-cycle means after the step minus its mean over the step_pre
-#            cycles before it (the response compared with the model's)
+# The whole transistor loop, started in lock from the settled model state: two runs at once, each
+# step_pre + step_post REF cycles after the aligned start.
+#   locked   the unstepped run: pfd_error (s, worst |DIV - REF|) and power (W, VDD current times VDD,
+#            averaged) over its first ten cycles (step_pre = 10: the cycles before the step)
+#   stepped  the same start, then REF delayed by step_dt from a REF low phase after step_pre cycles
+#   the step response: VTUNE's REF-cycle means over step_post cycles after the step, stepped minus
+#   unstepped (the two runs share their start, MASH sequence and any start-up transient, which cancel),
+#   with the cycles on the undelayed REF grid
 # REF comes from the reference oscillator's squared output (an ideal 100 MHz wave with ~100 ps edges)
 # through a kit clock buffer, sky130_fd_sc_hd__clkbuf_4, its previous stage on the chip; the wave is
 # advanced by the buffer's delay (tbuf, from the dividers deck) so REF at pll_top starts on the grid.
@@ -250,35 +273,35 @@ proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
                 [expr {0.5 * $vdd + 0.2}] [expr {0.5 * $vdd - 0.2}] \
                 [dict get $settled vtune] [dict get $settled cpout]]
     set kit [kit_cells $cfg sky130_fd_sc_hd__clkbuf_4]
-    set mash [mash_lines $cfg $ch(frac)]
     # the step: the wave's phase is delayed by step_dt once (time - TCAP) passes step_pre + 0.75 cycles
     # (REF low there before and after the shift: no glitch)
     set tsw [expr {($step_pre + 0.75) * $tref}]
-    set runs [dict create locked  [list 10 0 "run from lock for ten REF cycles"] \
-                          stepped [list [expr {$step_pre + $step_post}] \
-                                       "(time-v(tcap)*1e-9 > [format %.4e $tsw] ? [format %.3e $step_dt] : 0)" \
+    set ncyc [expr {$step_pre + $step_post + 1}]
+    set runs [dict create locked  [list 0 "run from lock for [expr {$ncyc}] REF cycles"] \
+                          stepped [list "(time-v(tcap)*1e-9 > [format %.4e $tsw] ? [format %.3e $step_dt] : 0)" \
                                        "run from lock, REF delayed by [format %.2g [expr {$step_dt * 1e9}]] ns after $step_pre cycles"]]
+    # release, the divider's latency (about 15 CK), nalign - 1 cycles to the aligned edge, ncyc cycles
+    set tstop [expr {$trel + ($nalign + $ncyc) * $tref + 3e-9}]
     set hs {}
     dict for {name r} $runs {
-        lassign $r ncyc stepx what
-        set tstop [expr {$trel + ($nalign + $ncyc) * $tref + 3e-9}]
+        lassign $r stepx what
+        set mash [mash_lines $cfg $ch(frac) [rundir $cfg $name 1]]
         set deck [string map [list @COMMON@ [common $cfg $codes] @TREL@ [format %.4e $trel] \
                       @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @MASH@ $mash @WHAT@ $what \
                       @IC@ $ic @TSTOP@ [format %.4e $tstop] @WAVE@ $name.txt @NALIGN@ $nalign \
                       @TBUF@ [format %.4e $tbuf] @STEP@ $stepx @KITCELLS@ $kit \
                       @FLAGCHAIN@ [join $chain \n]] [template closed.sp]]
-        lappend hs [start $cfg $name $deck]
+        lappend hs [start $cfg $name $deck 1]
     }
     foreach h $hs { finish $h }
 
     set half [expr {0.5 * $vdd}]
     set out [dict create]
     foreach name {locked stepped} {
-        set d [meas::read_wrdata [file join [dict get $cfg dir] $name.txt]]
+        set d [meas::read_wrdata [file join [rundir $cfg $name 1] $name.txt]]
         set t [dict get $d time]
         set ref [meas::crossings $t [dict get $d v(ref)] $half rise]
         set div [meas::crossings_in $t [dict get $d v(fdiv)] $half rise $trel [lindex $t end]]
-        set ncyc [lindex [dict get $runs $name] 0]
         if {[llength $ref] < $ncyc + 1} { error "$name: only [llength $ref] REF edges after the start; $ncyc cycles are needed" }
         if {[llength $div] < $nalign} { error "$name: only [llength $div] divider edges after release" }
         set first [lindex $div [expr {$nalign - 1}]]
@@ -300,27 +323,33 @@ proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
     set p [expr {-$vdd * [meas::average $t [dict get $d i(vdd)] [lindex $ref 1] [lindex $ref 10]]}]
     set res [dict create pfd_error [meas::worst_offset $cycles $div $tref] power $p offsets $offs vtune $vmean]
 
-    # the stepped run: the grid of REF edges before the step, extended past it (the undelayed times)
-    dict with out stepped {}
-    set t [dict get $d time]
-    set e1 [lindex $ref 1]
+    # the step: the grid of REF edges before it, extended past it (the undelayed times)
+    set ts [dict get $out stepped d time]
+    set rs [dict get $out stepped ref]
+    set e1 [lindex $rs 1]
     set tn [expr {$e1 + $step_pre * $tref}]
-    if {abs([lindex $ref [expr {$step_pre + 1}]] - $tn - $step_dt) > 100e-12} {
-        error "stepped: the REF edge after the step is [format %.3g [expr {[lindex $ref [expr {$step_pre + 1}]] - $tn}]] s off the grid, not $step_dt"
+    if {abs([lindex $rs [expr {$step_pre + 1}]] - $tn - $step_dt) > 100e-12} {
+        error "stepped: the REF edge after the step is [format %.3g [expr {[lindex $rs [expr {$step_pre + 1}]] - $tn}]] s off the grid, not $step_dt"
     }
-    set vt [dict get $d v(vtune)]
-    set pre [meas::average $t $vt $e1 $tn]
+    if {abs([lindex $ref 1] - $e1) > 5e-12} { error "the two runs did not start alike (REF edges [lindex $ref 1] and $e1)" }
+    set k 1
+    foreach o [meas::edge_offsets [lrange $rs [expr {$step_pre + 1}] [expr {$step_pre + $step_post}]] [dict get $out stepped div] $tref] {
+        puts "stepped run, cycle $k after the step: DIV - REF [format %+.4f [expr {$o * 1e9}]] ns"; incr k
+    }
+    set ms [meas::cycle_means $ts [dict get $out stepped d v(vtune)] $tn $tref $step_post]
+    set mu [meas::cycle_means $t $vt $tn $tref $step_post]
     set resp {}
-    foreach m [meas::cycle_means $t $vt $tn $tref $step_post] { lappend resp [expr {$m - $pre}] }
-    dict set res step_pre $pre
+    foreach a $ms b $mu { lappend resp [expr {$a - $b}] }
     dict set res step_resp $resp
+    dict set res step_unstepped $mu
     return $res
 }
+
 # The MASH in d_cosim (Icarus), clocked by FDIV, reset with the divider; P3..P0 = 8 + y drive the MMD.
-# The image is compiled into the bench's own folder (no file is shared between runs).
-proc loopdecks::mash_lines {cfg frac} {
+# The image is compiled into the run's own folder (no file is shared between runs).
+proc loopdecks::mash_lines {cfg frac dir} {
     global root
-    set vvp [file join [dict get $cfg dir] mash2_cosim_$frac.vvp]
+    set vvp [file join $dir mash2_cosim_$frac.vvp]
     if {[catch {exec iverilog -g2012 -s mash2_cosim -P mash2_cosim.FRAC=$frac -o $vvp \
                     [file join $root tb mash2_cosim.sv] [file join $root rtl mash2.sv] 2>@1} out]} {
         error "the MASH did not compile: [string range $out 0 200]"
@@ -456,23 +485,31 @@ proc loopdecks::settle_model {cfg fit div blk vlock} {
 }
 
 # The same model takes the same step from the same settled lock: REF delayed by step_dt from a REF low
-# phase at 12 us on. Returns VTUNE's REF-cycle means over step_post cycles after the step, each minus
-# the mean over the step_pre cycles before it (windows on the undelayed REF grid, as in the transistor run).
+# phase at 12 us on, and the same run without the step. Returns VTUNE's REF-cycle means over step_post
+# cycles after the step, stepped minus unstepped (windows on the undelayed REF grid, as in the
+# transistor runs).
 proc loopdecks::model_step {cfg fit div blk vlock} {
     global tref
-    variable step_dt; variable step_pre; variable step_post
-    set t [model_deck $cfg $fit $div $blk [expr {$vlock + 0.03}] \
-               [dict create ref_step [format %.3e $step_dt] t_step 12u tstop 16.6u]]
-    if {![regsub -line {^run$} $t "run\nset wr_singlescale\nset wr_vecnames\nwrdata model_step.txt v(vtune)" t]} {
-        error "the model template has no run line"
+    variable step_dt; variable step_post
+    set means {}
+    set tn {}
+    foreach {name dt} [list model_step [format %.3e $step_dt] model_nostep 0] {
+        set t [model_deck $cfg $fit $div $blk [expr {$vlock + 0.03}] \
+                   [dict create ref_step $dt t_step 12u tstop 16.6u]]
+        if {![regsub -line {^run$} $t "run\nset wr_singlescale\nset wr_vecnames\nwrdata $name.txt v(vtune)" t]} {
+            error "the model template has no run line"
+        }
+        set ltext [run $cfg $name $t]
+        if {$tn eq ""} {
+            set d [log_figures $ltext {step_time_us step_vtune_pre}]
+            set tn [expr {[dict get $d step_time_us] * 1e-6 + 0.2 * $tref}]
+        } else {
+            log_figures $ltext {pfd_error_model_ns}
+        }
+        set w [meas::read_wrdata [file join [dict get $cfg dir] $name.txt]]
+        lappend means [meas::cycle_means [dict get $w time] [dict get $w v(vtune)] $tn $tref $step_post]
     }
-    set d [log_figures [run $cfg model_step $t] {step_time_us step_vtune_pre}]
-    set tn [expr {[dict get $d step_time_us] * 1e-6 + 0.2 * $tref}]
-    set w [meas::read_wrdata [file join [dict get $cfg dir] model_step.txt]]
-    set tt [dict get $w time]
-    set vt [dict get $w v(vtune)]
-    set pre [meas::average $tt $vt [expr {$tn - $step_pre * $tref}] $tn]
     set resp {}
-    foreach m [meas::cycle_means $tt $vt $tn $tref $step_post] { lappend resp [expr {$m - $pre}] }
+    foreach a [lindex $means 0] b [lindex $means 1] { lappend resp [expr {$a - $b}] }
     return $resp
 }

@@ -1,9 +1,11 @@
-"""Plots the loop bench's transistor run: REF and FDIV edges, DIV - REF per cycle, VTUNE.
+"""Plots the loop bench's transistor runs: REF and FDIV, DIV - REF per cycle and VTUNE of the locked run,
+and the VTUNE response to the 1 ns REF step, transistors against the model.
 
-Generator of doc/plots/loop_tt_lock.png. Reads the waveform file that benches/loop.tcl's locked run writes
-(closed.txt in the bench's run folder) and the bench's command.log beside it:
+Generator of doc/plots/loop_tt_lock.png and doc/plots/loop_tt_step.png. Reads the waveform files that
+benches/loop.tcl's transistor runs write (locked/locked.txt in the bench's run folder) and the bench's
+command.log beside them:
 
-    python3 doc/plots/plot_loop.py build/signoff/katydid/spec/loop/tt doc/plots/loop_tt_lock.png
+    python3 doc/plots/plot_loop.py build/out-loop-tt/spec/loop/tt doc/plots/loop_tt_lock.png doc/plots/loop_tt_step.png
 
 Needs matplotlib (not used by CI).
 """
@@ -15,26 +17,41 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-run, out = sys.argv[1], sys.argv[2]
-with open(f"{run}/closed.txt") as f:
-    names = f.readline().split()
-data = np.loadtxt(f"{run}/closed.txt", skiprows=1)
-col = {n: data[:, i] for i, n in enumerate(names)}
-t = col["time"] * 1e9
-offsets = []
+run, out_lock = sys.argv[1], sys.argv[2]
+out_step = sys.argv[3] if len(sys.argv) > 3 else None
+
+
+def wave(name):
+    path = f"{run}/{name}/{name}.txt"
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+offsets, step = [], []
+corner = "tt"
 with open(f"{run}/command.log") as f:
     for line in f:
         m = re.match(r"cycle (\d+): DIV - REF ([-+]\d+\.\d+) ns", line)
         if m:
             offsets.append(float(m.group(2)))
+        m = re.match(r"step cycle\s+(\d+): transistors\s+([-+]\d+\.\d+) mV, model\s+([-+]\d+\.\d+) mV", line)
+        if m:
+            step.append((int(m.group(1)), float(m.group(2)), float(m.group(3))))
+m = re.search(r"/loop/(\w+)/?$", run)
+if m:
+    corner = m.group(1)
 
+col = wave("locked")
+t = col["time"] * 1e9
 fig, ax = plt.subplots(3, 1, figsize=(7, 6), sharex=False)
 ax[0].plot(t, col["v(ref)"], label="REF")
 ax[0].plot(t, col["v(fdiv)"], label="FDIV")
 ax[0].set_ylabel("V")
 ax[0].set_xlabel("time (ns)")
 ax[0].legend(loc="upper left", fontsize=8)
-ax[0].set_title("Channel 26 transmit, transistors at tt, from the settled model state")
+ax[0].set_title(f"Channel 26 transmit, transistors at {corner}, from the settled model state")
 ax[1].bar(range(1, len(offsets) + 1), offsets)
 ax[1].axhline(1.0, color="r", lw=0.8)
 ax[1].axhline(-1.0, color="r", lw=0.8)
@@ -44,4 +61,17 @@ ax[2].plot(t, col["v(vtune)"])
 ax[2].set_ylabel("VTUNE (V)")
 ax[2].set_xlabel("time (ns)")
 fig.tight_layout()
-fig.savefig(out, dpi=80)
+fig.savefig(out_lock, dpi=80)
+
+if out_step and step:
+    k = np.array([s[0] for s in step])
+    fig, ax = plt.subplots(1, 1, figsize=(7, 3))
+    ax.plot(k, [s[1] for s in step], "o-", label="transistors")
+    ax.plot(k, [s[2] for s in step], "s--", label="model")
+    ax.set_xlabel("REF cycle after the 1 ns step")
+    ax.set_ylabel("VTUNE - pre-step mean (mV)")
+    ax.set_title(f"REF-cycle means of VTUNE after a 1 ns REF step, {corner}")
+    ax.legend(fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out_step, dpi=80)
