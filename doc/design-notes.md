@@ -85,6 +85,33 @@ will use to hold Icp times gain within 25 %), are open with the corner work.
   mk/vco.mk, mk/dividers.mk and mk/pump.mk with its own awk copy of the kit cells, are gone); kitcells.tcl
   copies cells line by line.
 
+### Tuning points stepped inside one transient read 14 MHz low
+- Symptom: the loop bench at tt read band 9 at 4.9584 GHz at VTUNE 0.9 V in its tuning sweep (VTUNE stepped
+  every 3 ns), and 4.9726 GHz at the same code and VTUNE in the verify run (VTUNE constant from the
+  operating point); the fitted gain was 78 MHz/V, against 104 MHz/V settled.
+- Cause: the varactor gates sit behind 46 kohm on about 260 fF (about 12 ns); a 3 ns step reads the gates
+  still displaced by the last VTUNE step, so the fit lagged the settled curve and the transistor loop started
+  14 MHz off the frequency the model had settled at.
+- Fix: each tuning point is its own run from its operating point (two at once); band 9 then reads
+  4.9212..5.0248 GHz over the window, 99..105 MHz/V.
+
+### The step response rode on the loop's start-up
+- Symptom: the first stepped run (`signoff sim signoff/katydid.toml loop --corner tt`, step after five locked
+  cycles, response taken against the mean of those five) showed VTUNE rising by 44 mV after a REF delay that
+  must lower it, then falling; the unstepped run rose by 10 mV over its cycles 8..10 too.
+- Cause: the transistor run starts with REF on one divider edge, so the MASH's phase pattern (0.69 ns peak to
+  peak) has a mean of about +0.25 ns against REF; the loop's own settling from that (and from the lagging
+  tuning fit above) is as large as the first cycles of the step response.
+- Fix: the step comes after the ten locked cycles, and the response is the stepped run's REF-cycle means of
+  VTUNE minus the unstepped run's over the same cycles (both from the same state, with the same MASH
+  sequence, so the start-up cancels); the model's response is taken the same way.
+
+### The stepped run ended before its last window
+- Symptom: "average: window 2.470e-7 .. 2.570e-7 is outside the waveform 0 .. 2.550e-7".
+- Cause: the run's length counted the cycles from release, not from the aligned REF edge four divider cycles
+  later.
+- Fix: both runs last nalign + step_pre + step_post + 1 cycles after release.
+
 ## Oscillator: coil, lc_vco, amp_reader
 
 ### The core drew 47 uA at a code meant for 1.5 mA
@@ -226,6 +253,26 @@ the pump's DN sources sat at a larger VDS. Fix: 16 kohm (NCAS = NB + 0.23 V): 0.
 Symptom: the first cpump bench (13 pump copies, 141-point sweep) took 9.6 min. Cause: subcircuit expansion of
 13 copies alone took 39 s, and every sweep point solved all of them. Fix: 5 copies, ICP by `alter`, 61-point
 sweeps, codes 1..6 as operating points: 2.0 min.
+
+### DN 5 % under UP at the window's ends at ss_hot, code 7
+Symptom: with ICP extended to 70..210 uA in 10 uA units at the first cut's current density, the cpump bench
+at ss_hot (`signoff sim signoff/katydid.toml cpump --corner ss_hot`, window 2/9..7/9 of 1.71 V) printed
+mismatch_pct_max 5.60: at code 7 DN read 198.3 uA at 0.38 V and UP 199.5 uA at 1.33 V (209.6 at mid
+window); code 0 read 1.90 %. Cause: at 1.71 V the window's ends leave 0.38 V for the leg switch, source,
+cascode and steering switch in series, and the steering switches (nfet W 3, pfet W 8) dropped about 50 mV
+at 210 uA on top of sources at VOV 0.15 V. Fix: sources and cascodes 1.5 times wider (VOV about 0.12 V,
+the reference, amplifier and comparator tails scaled with them), steering switches twice as wide:
+mismatch_pct_max 0.34 / 1.05 / 0.21 % at tt / ss_hot / ff_cold.
+
+### Icp follows bias_gen by -19 / +25 % over the corners
+Symptom: the pump table could not hold Icp x Kvco,I within +-15 % at every corner for one band code. The bias
+bench (`signoff sim signoff/katydid.toml bias --corner X`) gives ibias_ua 10.09 / 8.22 / 12.62 at tt /
+ss_hot / ff_cold, so every pump code moves by -19 / +25 %. Cause: bias_gen is a (VDD - VGS)/R reference on
+res_high_po: VDD low, R high and VGS high all lower it at ss_hot, and the reverse at ff_cold. The filter's R2
+is res_high_po too (20.46 / 15.45 kohm at ss_hot / ff_cold against 18.00), so Icp x R2, which sets the
+loop's crossover with Kvco, moves only -7 / +7 %. Fix (not in this area's files): a reference whose current
+does not follow VDD (a beta multiplier with a start-up) would leave the R tracking that Icp x R2 needs; the
+pump table below is chosen over the three corners as they are (doc/notes/pump.md).
 
 ## Logic: the MASH
 
