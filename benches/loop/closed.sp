@@ -3,15 +3,16 @@ katydid-lo loop bench: the whole transistor loop, @WHAT@ (filled by benches/loop
 x1 ref rstn cpen vthold p3 p2 p1 p0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0
 + icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly fdiv_dly tune_lo tune_hi
 + vdd 0 pll_top
-vvthold vthold 0 0
 * The divider is released at @TREL@ s; its modulus word comes from the MASH, clocked by FDIV.
 vrstn rstn 0 pwl(0 0 @TREL@ 0 @TRELR@ {vdd})
 @MASH@
 * Start in lock. The loop is at its settled state (VTUNE and the filter from the model); what is
 * left is the reference's phase. It is taken from the divider: the @NALIGN@th FDIV edge after release
 * (by then the modulus word is the MASH's steady sequence, past the reset value and the modulator's
-* one-cycle latency) sets FLAG, which enables the pump and starts REF there, so REF and FDIV begin
-* aligned and the ten cycles that follow are the loop's own.
+* one-cycle latency) sets FLAG, which closes the loop and starts REF there, so REF and FDIV begin
+* aligned and the cycles that follow are the loop's own. As in the sequencer, the pump is enabled from the
+* start (its bias settled) with VT_HOLD high, its legs off; FLAG drops VT_HOLD. (With the pump enabled only
+* at FLAG its bias took about 70 ns to come up, and the first seven cycles ran open.)
 aflagin [fdiv] [fdiv_d] adc_fdiv
 .model adc_fdiv adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
 aflaghi hi_d pull1
@@ -37,7 +38,8 @@ bref refsrc 0 v=v(flag)>{0.5*vdd} ? {0.5*vdd}*(1+tanh(35*sin(2*pi*1e8*(time-v(tc
 vddref vddref 0 {vdd}
 xrefbuf refsrc 0 0 vddref vddref ref sky130_fd_sc_hd__clkbuf_4
 @KITCELLS@
-bcpen cpen 0 v=v(flag)
+vcpen cpen 0 {vdd}
+bvthold vthold 0 v={vdd}-v(flag)
 @IC@
 .options method=trap
 .control

@@ -106,6 +106,15 @@ will use to hold Icp times gain within 25 %), are open with the corner work.
   VTUNE minus the unstepped run's over the same cycles (both from the same state, with the same MASH
   sequence, so the start-up cancels); the model's response is taken the same way.
 
+### The pump slept through the first seven locked cycles
+- Symptom: in the locked run at tt VTUNE stayed flat at its start value for about 70 ns after FLAG, then rose
+  by 90 mV (doc/plots/loop_tt_lock.png of that run); DIV - REF showed the MASH pattern with a mean of +0.35 ns.
+- Cause: the deck enabled the pump at FLAG; with EN low, cpump_bias holds PB and NB at the rails, and the
+  10 uA reference then takes about 70 ns to charge the gates of the 21 units and the tails, so the loop ran
+  open until then. The sequencer enables the pump during the park, before it closes the loop.
+- Fix: the deck holds EN high from the start (the operating point has the bias settled) with VT_HOLD high
+  (legs off, CPOUT parked) until FLAG, which drops VT_HOLD.
+
 ### The stepped run ended before its last window
 - Symptom: "average: window 2.470e-7 .. 2.570e-7 is outside the waveform 0 .. 2.550e-7".
 - Cause: the run's length counted the cycles from release, not from the aligned REF edge four divider cycles
