@@ -290,6 +290,7 @@ proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
                       @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @MASH@ $mash @WHAT@ $what \
                       @IC@ $ic @TSTOP@ [format %.4e $tstop] @WAVE@ $name.txt @NALIGN@ $nalign \
                       @TBUF@ [format %.4e $tbuf] @STEP@ $stepx @KITCELLS@ $kit \
+                      @VCPOUT@ [format %.5f [dict get $settled cpout]] \
                       @FLAGCHAIN@ [join $chain \n]] [template closed.sp]]
         lappend hs [start $cfg $name $deck 1]
     }

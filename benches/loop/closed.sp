@@ -11,8 +11,9 @@ vrstn rstn 0 pwl(0 0 @TREL@ 0 @TRELR@ {vdd})
 * (by then the modulus word is the MASH's steady sequence, past the reset value and the modulator's
 * one-cycle latency) sets FLAG, which closes the loop and starts REF there, so REF and FDIV begin
 * aligned and the cycles that follow are the loop's own. As in the sequencer, the pump is enabled from the
-* start (its bias settled) with VT_HOLD high, its legs off; FLAG drops VT_HOLD. (With the pump enabled only
-* at FLAG its bias took about 70 ns to come up, and the first seven cycles ran open.)
+* start (its bias settled) with VT_HOLD high, its legs off; FLAG drops VT_HOLD. Until FLAG the filter is
+* held at the settled model state, as .ic holds it at the operating point: CPOUT through a switch to its
+* settled value (the park's 5 kohm pull toward VDD/2 would move it), opened by FLAG.
 aflagin [fdiv] [fdiv_d] adc_fdiv
 .model adc_fdiv adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
 aflaghi hi_d pull1
@@ -40,6 +41,9 @@ xrefbuf refsrc 0 0 vddref vddref ref sky130_fd_sc_hd__clkbuf_4
 @KITCELLS@
 vcpen cpen 0 {vdd}
 bvthold vthold 0 v={vdd}-v(flag)
+vhold vhold 0 @VCPOUT@
+shold cpout vhold flagb 0 sw_hold
+.model sw_hold sw(vt={0.5*vdd} vh=0.01 ron=1 roff=1e13)
 @IC@
 .options method=trap
 .control

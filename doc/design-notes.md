@@ -113,7 +113,9 @@ will use to hold Icp times gain within 25 %), are open with the corner work.
   10 uA reference then takes about 70 ns to charge the gates of the 21 units and the tails, so the loop ran
   open until then. The sequencer enables the pump during the park, before it closes the loop.
 - Fix: the deck holds EN high from the start (the operating point has the bias settled) with VT_HOLD high
-  (legs off, CPOUT parked) until FLAG, which drops VT_HOLD.
+  (legs off) until FLAG, which drops VT_HOLD. The park's 5 kohm pull toward VDD/2 then moved VTUNE from
+  0.773 to 0.836 V before FLAG (tt), so CPOUT is also held at its settled model value through a switch that
+  FLAG opens.
 
 ### The stepped run ended before its last window
 - Symptom: "average: window 2.470e-7 .. 2.570e-7 is outside the waveform 0 .. 2.550e-7".
