@@ -275,10 +275,10 @@ at 210 uA on top of sources at VOV 0.15 V. Fix: sources and cascodes 1.5 times w
 the reference, amplifier and comparator tails scaled with them), steering switches twice as wide:
 mismatch_pct_max 0.34 / 1.05 / 0.21 % at tt / ss_hot / ff_cold.
 
-### Icp follows bias_gen by -19 / +25 % over the corners
+### Icp follows bias_gen by -18 / +24 % over the corners
 Symptom: the pump table could not hold Icp x Kvco,I within +-15 % at every corner for one band code. The bias
-bench (`signoff sim signoff/katydid.toml bias --corner X`) gives ibias_ua 10.09 / 8.22 / 12.62 at tt /
-ss_hot / ff_cold, so every pump code moves by -19 / +25 %. Cause: bias_gen is a (VDD - VGS)/R reference on
+bench (`signoff sim signoff/katydid.toml bias --corner X`, loaded by the pump cell) gives ibias_ua 10.12 /
+8.27 / 12.58 at tt / ss_hot / ff_cold, so every pump code moves by -18 / +24 %. Cause: bias_gen is a (VDD - VGS)/R reference on
 res_high_po: VDD low, R high and VGS high all lower it at ss_hot, and the reverse at ff_cold. The filter's R2
 is res_high_po too (20.46 / 15.45 kohm at ss_hot / ff_cold against 18.00), so Icp x R2, which sets the
 loop's crossover with Kvco, moves only -7 / +7 %. Fix (not in this area's files): a reference whose current

@@ -59,10 +59,10 @@ filter: `signoff sim signoff/katydid.toml filter --corner X`; bias: `... bias --
 |---|---|---|---|
 | R2, C2, C1 | 18.00 kohm, 59.48 pF, 3.014 pF | 20.46 kohm, 66.75 pF, 3.384 pF | 15.45 kohm, 52.59 pF, 2.664 pF |
 | R3, C3 | 5.001 kohm, 1.507 pF | 5.665 kohm, 1.692 pF | 4.313 kohm, 1.332 pF |
-| ibias_ua (load 0.4 V) | 10.09 | 8.22 | 12.62 |
-| ibias change over 1.71..1.89 V | 16.4 % | 16.0 % | 16.9 % |
+| ibias_ua (loaded by the pump cell) | 10.12 | 8.27 | 12.58 |
+| ibias change over 1.71..1.89 V | 17.8 % | 17.2 % | 19.2 % |
 
-So the pump's current in pll_top is the table above times ibias/10 uA: 0.82 times at ss_hot and 1.25 times at
+So the pump's current in pll_top is the table above times ibias/10 uA: 0.82 times at ss_hot and 1.24 times at
 ff_cold (the icp lines of `model/pump_table.txt`), while R2 moves by 1.14 and 0.86 times: Icp x R2 moves by
 -7 / +7 %.
 
@@ -83,7 +83,7 @@ In `doc/design-notes.md`, section 'PFD, pump, filter, bias', and for the loop be
 tools'.
 
 ## Open
-- bias_gen follows VDD by 16 % over 1.71..1.89 V and moves -19 / +25 % over the corners; a reference that
+- bias_gen follows VDD by 17..19 % over 1.71..1.89 V and moves -18 / +24 % over the corners; a reference that
   does not follow VDD (a beta multiplier with a start-up) would cut the spread of Icp x Kvco.
 - Comparators have no hysteresis; TUNE_LO/TUNE_HI can toggle while CPOUT sits on a threshold. TUNE_HI reads
   1.487 V at ff_cold, 17 mV above 7/9 VDD.
