@@ -9,6 +9,8 @@
 #   make build/cosim/ctrl_cosim_<CHAN>_<TX>_<TGT>.vvp
 #                       the co-simulation image of katydid_ctrl (tb/ctrl_cosim.sv: port order and register
 #                       writes in its header) for channel CHAN (11..26), TX (1 transmit, 0 receive), TGT (0..7)
+#   make rtl-plot       the logic bench with a trace of its channel 26 transmit cold start, and the plot
+#                       doc/plots/logic_coldstart.png (tb/plot_coldstart.py, needs matplotlib; not in CI)
 #   make rtl-synth      Yosys (read_slang, synth -top katydid_ctrl): fails on any latch or check problem
 IVERILOG   ?= iverilog
 VVP        ?= vvp
@@ -21,7 +23,7 @@ RTL_SRC_ctrl  := $(wildcard rtl/*.sv)
 
 RTL_TB_VVP := $(patsubst %,build/rtl/%_tb.vvp,$(RTL_TESTS))
 
-.PHONY: rtl-tests cosim-check rtl-synth
+.PHONY: rtl-tests cosim-check rtl-synth rtl-plot
 
 build/rtl/mash2_tb.vvp: tb/mash2_tb.sv $(RTL_SRC_mash2)
 	@mkdir -p $(dir $@)
@@ -93,3 +95,9 @@ rtl-synth: $(RTL_SRC_ctrl)
 	@grep -E 'Build succeeded' build/rtl/synth.log | tail -1
 	@awk '/=== katydid_ctrl ===/{n=0; f=0} /^ +[0-9]+ +cells$$/{n=$$1} /^ +[0-9]+ +\$$_(S)?DFF/{f+=$$1} END{print n " generic cells, " f " flip-flops"}' build/rtl/synth.log
 	@echo "rtl-synth: no latch, check passed"
+
+# The cold-start plot of doc/plots (a generated file, committed with its generator tb/plot_coldstart.py).
+rtl-plot: build/rtl/ctrl_tb.vvp tb/plot_coldstart.py
+	@$(VVP) -n build/rtl/ctrl_tb.vvp +trace=build/rtl/coldstart.txt > build/rtl/ctrl_tb_plot.log 2>&1 || \
+	  { tail -3 build/rtl/ctrl_tb_plot.log; echo "rtl-plot: the bench stopped"; exit 1; }
+	@python3 tb/plot_coldstart.py build/rtl/coldstart.txt doc/plots/logic_coldstart.png

@@ -9,8 +9,8 @@
 //   CAL 1    amplitude calibration again in the chosen band, detector off after  1.8 us
 //   VERIFY   race at N + offset: fast means the band is too high (step down);
 //            race at N - offset: slow means the band is too low (step up) (F15)  2 x 3.09 us   6.2 us
-//   CLOSE    VT_HOLD off, pump on, divider released at N; LOCK after N_CLEAN clean cycles with TUNE_LO
-//            and TUNE_HI clear                                                   1.3 us + loop settling
+//   CLOSE    divider released at N on a falling REF edge, VT_HOLD off on the next rising edge; LOCK after
+//            N_CLEAN clean cycles with TUNE_LO and TUNE_HI clear                 1.3 us + loop settling
 //   A close fails when TUNE_LO or TUNE_HI stays set for T_RAIL, or when LOCK has not come after
 //   T_CLOSE_MAX: BAND steps toward the rail (TUNE_HI: up, TUNE_LO: down), the loop is parked for T_PARK
 //   and closed again; a second failure raises BAND_ERR and parks the loop (F17).
@@ -61,7 +61,8 @@ module ctrl_seq #(
     output logic       det_clk,
     output logic       vt_hold,
     output logic       cp_en,
-    output logic       mmd_rstn,
+    output logic       mmd_rstn,     // rel_race | rel_loop (both flops)
+    output logic       mmd_run,      // the divider released or about to be: its word stands still
     output logic       bias_en,
     output logic [1:0] word_sel,     // 0: N (closed loop), 1: N + offset, 2: N - offset
     output logic       ld_en,
@@ -71,7 +72,8 @@ module ctrl_seq #(
     output logic       band_err
 );
     typedef enum logic [3:0] {
-        S_OFF, S_BIAS, S_DETON, S_CAL, S_SETTLE, S_RACE, S_PRECLOSE, S_CLOSE, S_LOCKED, S_PARK, S_BANDERR
+        S_OFF, S_BIAS, S_DETON, S_CAL, S_SETTLE, S_RACE, S_PRECLOSE, S_RELEASE, S_CLOSE, S_LOCKED, S_PARK,
+        S_BANDERR
     } state_t;
 
     typedef enum logic [1:0] { R_SEARCH, R_VER_HI, R_VER_LO } race_t;
@@ -92,6 +94,23 @@ module ctrl_seq #(
     logic [15:0] rail_cnt;
     logic        race_s1, race_s2;
     logic        locked;
+    logic        rel_race;     // divider released for a race, on a rising REF edge
+    logic        loop_req;     // divider released for the closed loop: taken by rel_loop on the falling edge
+    logic        rel_loop;
+
+    // The closed loop's release is half a REF cycle late. While parked the PFD's UP stays high (REF sets
+    // it, no FDIV edge clears it), so the first FDIV edge pairs with the REF edge before it. Released on a
+    // rising edge, the first FDIV edge came MMD_LAT I periods (about 6 ns) after it, and the loop started
+    // 6 ns late at every cycle; released on the falling edge, it comes about 1 ns after the next rising
+    // edge. Races stay on the rising edge (their latency term in katydid_ctrl counts from it).
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) rel_loop <= 1'b0;
+        else        rel_loop <= loop_req && en;
+
+    // never both change near one edge: rel_race moves only while loop_req and rel_loop are low
+    assign mmd_rstn = rel_race | rel_loop;
+    // the REF-domain view: the divider's word may load only while this is 0 (katydid_ctrl)
+    assign mmd_run  = rel_race | loop_req | rel_loop;
 
     // band one step toward the rail, or toward the failing verify race
     function automatic logic [3:0] step_up(input logic [3:0] b);
@@ -121,20 +140,21 @@ module ctrl_seq #(
             cal_pass <= 1'b0; cal_code <= '0; cal_bit <= 3'd5; cal_chk <= 1'b0;
             sbit <= 2'd3; ver_hi_fail <= 1'b0; reclose <= 1'b0;
             tmr <= '0; rcnt <= '0; rail_cnt <= '0; race_s1 <= 1'b0; race_s2 <= 1'b0;
+            rel_race <= 1'b0; loop_req <= 1'b0;
             band <= 4'd8; amp <= '0;
-            det_en <= 1'b0; det_clk <= 1'b0; vt_hold <= 1'b1; cp_en <= 1'b0; mmd_rstn <= 1'b0;
+            det_en <= 1'b0; det_clk <= 1'b0; vt_hold <= 1'b1; cp_en <= 1'b0; rel_race <= 1'b0; loop_req <= 1'b0;
             bias_en <= 1'b0; word_sel <= W_N; ld_en <= 1'b0;
             locked <= 1'b0; lol <= 1'b0; amp_err <= 1'b0; band_err <= 1'b0;
         end else if (!en) begin
             st <= S_OFF;
             amp <= '0; det_en <= 1'b0; det_clk <= 1'b0; vt_hold <= 1'b1; cp_en <= 1'b0;
-            mmd_rstn <= 1'b0; bias_en <= 1'b0; word_sel <= W_N; ld_en <= 1'b0;
+            rel_race <= 1'b0; loop_req <= 1'b0; bias_en <= 1'b0; word_sel <= W_N; ld_en <= 1'b0;
             locked <= 1'b0; lol <= 1'b0;
         end else if (restart && st != S_OFF && st != S_BIAS) begin
             // channel or RX/TX written: park and search again from the middle band
             st <= S_DETON; tmr <= '0;
             cal_pass <= 1'b0; reclose <= 1'b0; band <= 4'd8;
-            det_en <= 1'b1; det_clk <= 1'b0; vt_hold <= 1'b1; mmd_rstn <= 1'b0;
+            det_en <= 1'b1; det_clk <= 1'b0; vt_hold <= 1'b1; rel_race <= 1'b0; loop_req <= 1'b0;
             word_sel <= W_N; ld_en <= 1'b0; locked <= 1'b0; band_err <= 1'b0; amp_err <= 1'b0;
         end else begin
             tmr <= tmr + 1'b1;
@@ -189,23 +209,28 @@ module ctrl_seq #(
 
                 S_SETTLE:   // divider held, BAND and word applied
                     if (tmr == T_SETTLE - 1) begin
-                        st <= S_RACE; mmd_rstn <= 1'b1; rcnt <= 9'd1;
+                        st <= S_RACE; rel_race <= 1'b1; rcnt <= 9'd1;
                     end
 
                 S_RACE: begin
                     rcnt <= rcnt + 1'b1;
                     if (rcnt == N_RACE) begin
                         race_s1  <= race_done;   // the single sample of the FDIV flag
-                        mmd_rstn <= 1'b0;
+                        rel_race <= 1'b0;
                     end
                     if (rcnt == N_RACE + 1) race_s2 <= race_s1;
                     if (rcnt == N_RACE + 2) race_decide(race_s2);
                 end
 
-                S_PRECLOSE:   // the divider's word is N from here on; close on the next edge
+                S_PRECLOSE:   // the divider's word is N from here on; the divider is released half a cycle on
                     begin
+                        st <= S_RELEASE; loop_req <= 1'b1;
+                    end
+
+                S_RELEASE:    // the divider runs since the falling edge; its first FDIV edge comes about 1 ns
+                    begin     // after this edge, so the legs go on here and the loop closes
                         st <= S_CLOSE; tmr <= '0; rail_cnt <= '0;
-                        vt_hold <= 1'b0; cp_en <= 1'b1; mmd_rstn <= 1'b1; ld_en <= 1'b1;
+                        vt_hold <= 1'b0; ld_en <= 1'b1;
                     end
 
                 S_CLOSE: begin
@@ -227,14 +252,13 @@ module ctrl_seq #(
                         end else begin
                             reclose <= 1'b0; cal_pass <= 1'b0; band <= 4'd8;
                             st <= S_DETON; tmr <= '0; det_en <= 1'b1;
-                            vt_hold <= 1'b1; mmd_rstn <= 1'b0; ld_en <= 1'b0;
+                            vt_hold <= 1'b1; loop_req <= 1'b0; ld_en <= 1'b0;
                         end
                     end
 
                 S_PARK:
                     if (tmr == T_PARK - 1) begin
-                        st <= S_CLOSE; tmr <= '0; rail_cnt <= '0;
-                        vt_hold <= 1'b0; cp_en <= 1'b1; mmd_rstn <= 1'b1; ld_en <= 1'b1;
+                        st <= S_RELEASE; loop_req <= 1'b1;
                     end
 
                 S_BANDERR: ;   // parked until EN, a channel or an RX/TX write
@@ -293,12 +317,12 @@ module ctrl_seq #(
             park();
         end else begin
             st <= S_BANDERR; band_err <= 1'b1;
-            vt_hold <= 1'b1; mmd_rstn <= 1'b0; ld_en <= 1'b0;
+            vt_hold <= 1'b1; loop_req <= 1'b0; ld_en <= 1'b0;
         end
     endtask
 
     task automatic park();
         st <= S_PARK; tmr <= '0;
-        vt_hold <= 1'b1; mmd_rstn <= 1'b0; ld_en <= 1'b0; word_sel <= W_N;
+        vt_hold <= 1'b1; loop_req <= 1'b0; ld_en <= 1'b0; word_sel <= W_N;
     endtask
 endmodule

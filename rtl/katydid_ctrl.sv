@@ -4,8 +4,10 @@
 // Two clock domains and their crossings (doc/crossings.md):
 //   REF  (ref_clk, 100 MHz): ctrl_regs, ctrl_seq, lock_det's counting, div_word
 //   FDIV (fdiv, the divider's output): mash2 and race_cnt; lock_det's FDIV_DLY sample
-// The divider's word div_word is a REF register that loads only while MMD_RSTN is low (divider and MASH
-// held), so the MASH reads a word that stands still while it runs (crossing 2).
+// The divider's word div_word is a REF register that loads only while the divider is held and not about to
+// be released (mmd_run low: MMD_RSTN low, MASH held), so the MASH reads a word that stands still while it
+// runs (crossing 2). MMD_RSTN rises on a rising REF edge for a race, on a falling one for the closed loop
+// (ctrl_seq).
 //
 // Pump: CP_EN = 1 whenever EN = 1 (the cpump cell's park and window comparator need it); VT_HOLD = 1
 // parks VTUNE with the pump's legs off; the loop is closed when VT_HOLD = 0 (ctrl_seq).
@@ -83,14 +85,14 @@ module katydid_ctrl (
     );
 
     // --- sequencer -------------------------------------------------------------------------------------------
-    logic       race_done;
+    logic       race_done, mmd_run;
     logic [1:0] word_sel;
     ctrl_seq u_seq (
         .clk(ref_clk), .rst_n(rst_ref_n), .en(en), .restart(restart), .amp_start(amp_start),
         .amp_hi_s(amp_hi_s), .tune_lo_s(tune_lo_s), .tune_hi_s(tune_hi_s),
         .race_done(race_done), .ld_clean(ld_clean), .ld_lol(ld_lol),
         .band(band), .amp(amp), .det_en(det_en), .det_clk(det_clk), .vt_hold(vt_hold), .cp_en(cp_en),
-        .mmd_rstn(mmd_rstn), .bias_en(bias_en), .word_sel(word_sel), .ld_en(ld_en),
+        .mmd_rstn(mmd_rstn), .mmd_run(mmd_run), .bias_en(bias_en), .word_sel(word_sel), .ld_en(ld_en),
         .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err)
     );
 
@@ -115,7 +117,7 @@ module katydid_ctrl (
 
     always_ff @(posedge ref_clk or negedge rst_ref_n)
         if (!rst_ref_n)     div_word <= {5'd24, 20'd0};
-        else if (!mmd_rstn) div_word <= w_next;
+        else if (!mmd_run)  div_word <= w_next;
 
     // --- FDIV domain: the MASH and the race counter, both held with the divider ------------------------------
     logic signed [2:0] y;

@@ -90,6 +90,17 @@ module ctrl_tb;
 
     int failures = 0;
 
+    // +trace=FILE: the cold start of channel 26 transmit sampled every 10 ns into FILE (for
+    // tb/plot_coldstart.py; make rtl-plot)
+    string trace_file;
+    int    trace_fd = 0;
+    bit    tracing = 1'b0;
+    initial if ($value$plusargs("trace=%s", trace_file)) trace_fd = $fopen(trace_file, "w");
+    always @(negedge ref_clk)
+        if (tracing && trace_fd != 0)
+            $fdisplay(trace_fd, "%0.3f %0.4f %0d %0d %0d %0d %0d %0d %0d", $realtime / 1000.0, m.vtune, band, amp,
+                      det_en, vt_hold, mmd_rstn, lock, lol);
+
     // --- |REF - FDIV| over the last 10 FDIV edges -----------------------------------------------------
     real err_hist [10];
     int  err_i = 0;
@@ -346,7 +357,11 @@ module ctrl_tb;
         lock_checks("txrx_write", 26, 1'b1, t_us, BUDGET_US, nearest_band(26, 1'b1));
 
         // cold start, channel 26 transmit
+        tracing = (trace_fd != 0);
+        if (tracing) $fdisplay(trace_fd, "# t_us vtune_v band amp det_en vt_hold mmd_rstn lock lol");
         cold_start("cold_ch26_tx", 26, 1'b1, 3, t_us);
+        repeat (300) @(negedge ref_clk);
+        tracing = 1'b0;
         lock_checks("cold_ch26_tx", 26, 1'b1, t_us, BUDGET_US, nearest_band(26, 1'b1));
         check(amp == cal_code(band, 3) && !amp_err, "cold_ch26_tx: AMP is not the band's calibrated code");
 

@@ -12,8 +12,8 @@ clock-domain crossings and are listed at the end.
 | # | signal | from -> to | scheme | where |
 |---|---|---|---|---|
 | 1 | race flag (`race_cnt.done`) | FDIV -> REF | Sampled once: the REF side counts its own edges from the divider's release (MMD_RSTN rises on a REF edge) and takes `done` into a flop only at the 256th REF edge, then through a second flop; the decision is read one edge later. `done` is a level that only rises during a race, so the single sample is the race's outcome; a sample taken as `done` rises (a tie within a flop's aperture) resolves to either answer, both right for a tie. | `rtl/race_cnt.sv`, `rtl/ctrl_seq.sv` (S_RACE: `race_s1`, `race_s2`) |
-| 2 | divider word (`div_word`: the channel's N, or a race word N +- offset, with its integer part) | REF -> FDIV | Quasi-static: `div_word` loads only while MMD_RSTN is low. MMD_RSTN low holds the divider, so FDIV does not toggle, and holds the MASH and the race counter in reset; the word is stable from the REF edge before the release until the divider is held again. The sequencer selects the word during the settle before each race and the cycle before each close. | `rtl/katydid_ctrl.sv` (`div_word`), `rtl/ctrl_seq.sv` (`word_sel`) |
-| 2a | MMD_RSTN as the reset of the FDIV flops (MASH, race counter) | REF -> FDIV | Asynchronous assert; the release meets no FDIV edge, because the divider is held by the same signal and its first FDIV edge comes 15 I periods (about 6 ns) after the release. | `rtl/katydid_ctrl.sv`, `rtl/race_cnt.sv`, `rtl/mash2.sv` |
+| 2 | divider word (`div_word`: the channel's N, or a race word N +- offset, with its integer part) | REF -> FDIV | Quasi-static: `div_word` loads only while MMD_RSTN is low and no release is pending (`mmd_run` low). MMD_RSTN low holds the divider, so FDIV does not toggle, and holds the MASH and the race counter in reset; the word is stable from the REF edge before the release until the divider is held again. The sequencer selects the word during the settle before each race and the cycle before each close. | `rtl/katydid_ctrl.sv` (`div_word`), `rtl/ctrl_seq.sv` (`word_sel`) |
+| 2a | MMD_RSTN as the reset of the FDIV flops (MASH, race counter) | REF -> FDIV | Asynchronous assert; the release (on a rising REF edge for a race, on a falling one for the closed loop; MMD_RSTN is the OR of those two REF flops, which never change near the same edge) meets no FDIV edge, because the divider is held by the same signal and its first FDIV edge comes 15 I periods (about 6 ns) after the release. | `rtl/ctrl_seq.sv` (`rel_race`, `rel_loop`), `rtl/race_cnt.sv`, `rtl/mash2.sv` |
 | 3 | early-divider miss (DN high at FDIV_DLY) | FDIV_DLY -> REF | Counted in the FDIV_DLY domain by a 3-bit Gray counter (one count a miss); REF takes the count through two flops and counts a miss in each REF cycle in which the synchronised count differs from the cycle before. One bit changes a miss, so any sample is the old or the new count. Two misses within one REF cycle count as one (it takes FDIV twice REF's rate, far from lock; the REF_DLY sample sees those cycles too). | `rtl/lock_det.sv` (`g_f`, `g_s1`, `g_s2`, `g_old`) |
 | 3a | late-divider miss (UP or DN high at REF_DLY) | REF_DLY -> REF | Not a crossing between unrelated clocks: REF_DLY is REF delayed about 1.5 ns, so the sample flop's output reaches the REF flop that reads it 8.5 ns later, a timed path. The REF flop is also the second stage for a sample taken as UP falls (metastable at REF_DLY) and gives it 8.5 ns to resolve. | `rtl/lock_det.sv` (`s_ud`, `miss_ud`) |
 | 4 | I/Q monitor's divide-by-64 counts CNT_I, CNT_Q | monitor (LO / 64, at most 38.8 MHz) -> REF | **Planned for the monitor, not built.** Each count is a square wave well below REF/2: two-flop synchroniser on REF, an edge detector, and REF-domain counters over a window (the architecture's garbled-input check, F9 and F18). | not in `rtl/` yet |

@@ -347,6 +347,18 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
 - Fix: each race's margin computed from the model's equation; the cases became channel 24 receive and
   channel 14 transmit with 16 times the push, every race decided by 5 MHz or more.
 
+### VTUNE left the window for 0.3 us at every close
+- Symptom: the first plot of the bench's cold start (`make rtl-plot`, channel 26 transmit) showed VTUNE
+  going from the 0.9 V park to 1.55 V within 0.1 us of the close, then settling at 1.0 V; the PFD's UP
+  pulses were 4..6 ns wide in every cycle after it.
+- Cause: while parked, the PFD's UP stays high (REF sets it, no FDIV edge clears it). The divider's first
+  FDIV edge, MMD_LAT I periods (about 6 ns) after a release on a rising REF edge, cleared that UP, and
+  every later FDIV edge paired with the REF edge 6 ns before it: a 6 ns phase error at the start.
+- Fix: the closed loop's release comes on the falling REF edge (a negative-edge flop), and VT_HOLD falls on
+  the next rising edge: the first FDIV edge comes about 1 ns after it. VTUNE now moves 0.9 -> 1.03 V and
+  settles at 1.01 V; the close to LOCK went from 1.75 to 1.53 us. Races keep the rising edge, where their
+  latency term counts from.
+
 ### Two LOs locked one band below the nearest
 - Symptom: the first all_los run (32 cold starts, `make -s rtl-tests`): channel 15 transmit locked in band 6,
   channel 23 transmit in band 8, each one below the model's nearest band; both true locks, VTUNE 1.08 and

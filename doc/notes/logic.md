@@ -54,7 +54,8 @@ Design failures met on the way are in `doc/design-notes.md`, section 'Logic'; th
 
 Counts are parameters of `ctrl_seq` (REF cycles, 10 ns) and of `lock_det`, at the architecture's values.
 Times are those of the bench's cold start at channel 11 receive (sequencer state changes, read from the
-same run as `make -s rtl-tests`):
+same run as `make -s rtl-tests`); `make rtl-plot` draws the channel 26 transmit one
+(doc/plots/logic_coldstart.png):
 
 | step | what | count | time in the bench | architecture budget |
 |---|---|---|---|---|
@@ -63,9 +64,9 @@ same run as `make -s rtl-tests`):
 | SEARCH | 4 bits MSB first; a step: T_SETTLE 50 with the divider held, release on a REF edge, race of 256 REF edges, 2 sync edges | 4 x 308 | 12.32 us | 12.3 |
 | CAL 1 | calibration again in the chosen band, then DET_EN 0 | 8 x 22 | 1.76 us | 1.8 |
 | VERIFY | race at N + offset (fast: band too high), race at N - offset (slow: band too low); one step of BAND toward the channel if one fails | 2 x 308 | 6.16 us | 6.1 |
-| CLOSE | VT_HOLD 0, CP_EN 1, divider released at N; LOCK after N_CLEAN 128 clean cycles with TUNE_LO and TUNE_HI clear | 128 + settling | 1.75 us | <= 25 settle + 1.3 |
-| total | EN to LOCK | | 25.77 us | <= 51 |
-| re-close | T_RAIL 200 of a rail, or T_CLOSE_MAX 2500 without LOCK; BAND toward the rail; T_PARK 100; close again | | 2.00 + 1.00 us, then 2.52 us to LOCK (reclose case: 29.59 us from EN) | <= 26 |
+| CLOSE | divider released at N on a falling REF edge, VT_HOLD 0 on the next rising edge; LOCK after N_CLEAN 128 clean cycles with TUNE_LO and TUNE_HI clear | 2 + 128 + settling | 1.53 us | <= 25 settle + 1.3 |
+| total | EN to LOCK | | 25.55 us | <= 51 |
+| re-close | T_RAIL 200 of a rail, or T_CLOSE_MAX 2500 without LOCK; BAND toward the rail; T_PARK 100; close again | | 2.00 + 1.00 us, then about 1.6 us to LOCK (reclose case: 28.68 us from EN) | <= 26 |
 
 - Amplitude search (common.md): code = 0; for bit 32..1, AMP = code | bit, wait T_DET, keep the bit if
   AMP_HI = 0. If code = 63: AMP_ERR, keep 63. Else AMP = code + 1 is checked; while AMP_HI = 0 there,
@@ -83,6 +84,13 @@ same run as `make -s rtl-tests`):
   is 1 from BIAS on whenever EN = 1; VT_HOLD = 1 parks VTUNE at the window centre with the legs off, in
   every state but CLOSE and LOCKED. A first version parked with CP_EN = 0, which in the cell is no park at
   all (doc/design-notes.md).
+- Close: while parked the PFD's UP stays high (REF sets it, no FDIV edge clears it), so the first FDIV
+  edge pairs with the REF edge before it. The divider's first edge comes MMD_LAT I periods (about 6 ns)
+  after its release: released on a rising edge, the loop started 6 ns late in every cycle and VTUNE went
+  to 1.55 V before settling (a first version, doc/design-notes.md); released on the falling edge, the
+  first FDIV edge comes about 1 ns after the next rising edge, where VT_HOLD falls. Races stay on the
+  rising edge. MMD_RSTN is the OR of the race's rising-edge flop and the loop's falling-edge flop, which
+  never change near the same edge.
 - Close failure (F17): TUNE_LO or TUNE_HI for T_RAIL (2 us), or no LOCK in T_CLOSE_MAX (25 us): BAND one
   step toward the rail (TUNE_HI: up), park T_PARK (1 us), close again. A second failure: BAND_ERR, loop
   parked, until a write. In lock, LOL with a rail set is the same step and re-close (F3); LOL without a
@@ -113,26 +121,26 @@ edges are placed inside a step from the I phase.
 | case | what it shows | result |
 |---|---|---|
 | reset | no X or Z on any output or register read 2 ns into the power-on reset and after it; reset values | pass |
-| cold_ch11_rx | LOCK 25.77 us after EN; true lock at LOCK (|REF - FDIV| 0.299 ns over the last 10 FDIV edges, VTUNE 1.044 V); BAND 5, the model's nearest; AMP 34, its calibrated code | pass |
+| cold_ch11_rx | LOCK 25.55 us after EN; true lock at LOCK (|REF - FDIV| 0.384 ns over the last 10 FDIV edges, VTUNE 1.059 V); BAND 5, the model's nearest; AMP 34, its calibrated code | pass |
 | cal_order | the codes CAL 0 applied at BAND 8: 32 16 24 28 30 31, common.md's order run on the model's detector (code 30 kept, 31 checked) | pass |
 | refused | 14 writes out of range in lock: WERR set, every register as before, LOCK kept; WERR cleared by a 1 | pass |
-| chan_write | CHANNEL 26 in lock: LOCK drops, relocks in 23.61 us, BAND 9, VTUNE 0.948 V, 0.602 ns | pass |
-| txrx_write | TX written in lock: relocks in 23.66 us on 26 transmit, BAND 9, VTUNE 0.994 V | pass |
-| cold_ch26_tx | LOCK 25.68 us after EN, BAND 9, AMP 30, VTUNE 0.995 V, 0.610 ns | pass |
-| hold | after cold_ch26_tx, 20 us in lock: LOCK held, no LOL, largest |REF - FDIV| 0.575 ns | pass |
-| early_5ns | the divider's edges moved 5 ns early in lock: LOL within 40 cycles (the FDIV_DLY sample), relock 23.68 us | pass |
-| late_5ns | 5 ns late: LOL (the REF_DLY sample), relock 23.68 us | pass |
-| rail | VTUNE held at 1.55 V in lock: LOL with TUNE_HI, BAND 9 -> 10 (toward the rail, F3); released: LOCK 4.12 us later, VTUNE 0.600 V | pass |
-| tgt7 | TGT 7: AMP_ERR, AMP 63; still a true lock (channel 18 transmit, BAND 8, 25.93 us) | pass |
+| chan_write | CHANNEL 26 in lock: LOCK drops, relocks in 23.30 us, BAND 9, VTUNE 0.969 V, 0.339 ns | pass |
+| txrx_write | TX written in lock: relocks in 23.30 us on 26 transmit, BAND 9, VTUNE 1.018 V | pass |
+| cold_ch26_tx | LOCK 25.32 us after EN, BAND 9, AMP 30, VTUNE 1.006 V, 0.327 ns | pass |
+| hold | after cold_ch26_tx, 20 us in lock: LOCK held, no LOL, largest |REF - FDIV| 0.328 ns | pass |
+| early_5ns | the divider's edges moved 5 ns early in lock: LOL within 40 cycles (the FDIV_DLY sample), relock 23.32 us | pass |
+| late_5ns | 5 ns late: LOL (the REF_DLY sample), relock 23.32 us | pass |
+| rail | VTUNE held at 1.55 V in lock: LOL with TUNE_HI, BAND 9 -> 10 (toward the rail, F3); released: LOCK 3.83 us later, VTUNE 0.600 V | pass |
+| tgt7 | TGT 7: AMP_ERR, AMP 63; still a true lock (channel 18 transmit, BAND 8, 24.89 us) | pass |
 | cal_order_t7 | TGT 7: 32 48 56 60 62 63, every bit kept, AMP_ERR with no further check | pass |
-| push_up | push 16 x the fit's: search BAND 9, CAL 1 code 30 pushes it up, the N + offset race fails, BAND 8; LOCK 25.71 us, VTUNE 1.043 V (F15) | pass |
-| push_down | search BAND 6, code 33 pushes it down, the N - offset race fails, BAND 7; LOCK 26.43 us, VTUNE 0.834 V (F15) | pass |
-| window_gate | TUNE_HI's threshold moved to 0.85 V: phase-clean in band 7 at VTUNE 0.92 V but no LOCK; after T_RAIL BAND 8, LOCK 2.83 us after that close at VTUNE 0.508 V | pass |
-| reclose | 1.4 band steps of drift as the loop closes: VTUNE settles above the window, no LOCK, BAND 7 -> 8 after T_RAIL, LOCK 29.59 us after EN (budget 77), VTUNE 1.060 V | pass |
+| push_up | push 16 x the fit's: search BAND 9, CAL 1 code 30 pushes it up, the N + offset race fails, BAND 8; LOCK 25.32 us, VTUNE 1.070 V (F15) | pass |
+| push_down | search BAND 6, code 33 pushes it down, the N - offset race fails, BAND 7; LOCK 25.41 us, VTUNE 0.836 V (F15) | pass |
+| window_gate | TUNE_HI's threshold moved to 0.85 V: phase-clean in band 7 at VTUNE 0.92 V but no LOCK; after T_RAIL BAND 8, LOCK 2.44 us after that close at VTUNE 0.509 V | pass |
+| reclose | 1.4 band steps of drift as the loop closes: VTUNE settles above the window, no LOCK, BAND 7 -> 8 after T_RAIL, LOCK 28.68 us after EN (budget 77), VTUNE 1.055 V | pass |
 | band_err | 4 band steps of drift: two closes, one band step, BAND_ERR, loop parked (VT_HOLD 1, CP_EN 1) (F17) | pass |
 | race_fast_3, race_fast_1 | ideal FDIV 3 % and 1 % above REF in every race: BAND 0 after the search (F2) | pass |
 | race_slow_3, race_slow_1 | 3 % and 1 % below: BAND 15 (F2) | pass |
-| all_los | cold start of all 32 LOs: 32 true locks, LOCK after at most 26.68 us, |REF - FDIV| at most 0.620 ns, VTUNE 0.718..1.108 V; 30 in the model's nearest band, 2 (channel 15 and 23 transmit) in the other band of a near tie (distance within 3 MHz of the nearest's) (F1, F17) | pass |
+| all_los | cold start of all 32 LOs: 32 true locks, LOCK after at most 25.75 us, |REF - FDIV| at most 0.629 ns, VTUNE 0.699..1.128 V; 30 in the model's nearest band, 2 (channel 15 and 23 transmit) in the other band of a near tie (distance within 3 MHz of the nearest's) (F1, F17) | pass |
 | en_off | EN 0 in lock: bias, AMP, pump, divider, LOCK off | pass |
 | reset_in_lock | reset in lock: outputs known and at their reset values during and after it | pass |
 
@@ -148,14 +156,14 @@ term (push_up's search picks band 8, 1); LOCK gated without the window comparato
 rail step's sign swapped (rail, 2); the channel range check removed (refused, 5).
 
 Planted fault `tests/faults/logic_ld_no_fdiv_dly.patch` (the detector without its FDIV_DLY sample), on a
-copy: `make -s rtl-tests` gives `failures = 2` (early_5ns: no LOL within 40 cycles; rail: a false LOCK with
-|REF - FDIV| 1.866 ns after the relock). The clean tree gives `failures = 0`.
+copy: `make -s rtl-tests` gives `failures = 3` (early_5ns: no LOL within 40 cycles, and no relock;
+rail: a false LOCK with |REF - FDIV| 1.671 ns after the relock). The clean tree gives `failures = 0`.
 
 ## Synthesis
 
 `make rtl-synth` (`yosys -p 'read_slang rtl/*.sv; synth -top katydid_ctrl; check -assert; stat'`):
-slang 0 errors, 0 warnings; no latch; check 0 problems; 2208 generic cells, of which 310 flip-flops
-(all with asynchronous reset). Not wired into CI. A latch planted in a copy (an `always_comb` assigning
+slang 0 errors, 0 warnings; no latch; check 0 problems; 2225 generic cells, of which 312 flip-flops
+(all with asynchronous reset; one on the falling REF edge, the loop's release). Not wired into CI. A latch planted in a copy (an `always_comb` assigning
 only under a condition) made `check` report a logic loop (read_slang lowers it to a multiplexer feeding
 itself) and `make rtl-synth` fail, so the target catches a latch either way.
 
