@@ -142,7 +142,7 @@ module ctrl_seq #(
             tmr <= '0; rcnt <= '0; rail_cnt <= '0; race_s1 <= 1'b0; race_s2 <= 1'b0;
             rel_race <= 1'b0; loop_req <= 1'b0;
             band <= 4'd8; amp <= '0;
-            det_en <= 1'b0; det_clk <= 1'b0; vt_hold <= 1'b1; cp_en <= 1'b0; rel_race <= 1'b0; loop_req <= 1'b0;
+            det_en <= 1'b0; det_clk <= 1'b0; vt_hold <= 1'b1; cp_en <= 1'b0;
             bias_en <= 1'b0; word_sel <= W_N; ld_en <= 1'b0;
             locked <= 1'b0; lol <= 1'b0; amp_err <= 1'b0; band_err <= 1'b0;
         end else if (!en) begin

@@ -150,10 +150,11 @@ channels chosen so that every race of the case is decided by 5 MHz or more at th
 channel 23 transmit with 8 times the push, left the search's race 1.2 MHz from its threshold and went
 the other way; doc/design-notes.md).
 
-The bench also finds these faults, each planted once in a copy of the RTL (not kept): the verify step's
-sign swapped after a failed N + offset race (push_up fails, 1 failure); the race word without its latency
-term (push_up's search picks band 8, 1); LOCK gated without the window comparator (window_gate, 2); the
-rail step's sign swapped (rail, 2); the channel range check removed (refused, 5).
+The bench also finds these faults, each planted once in a copy of the RTL (not kept; run on the tree as
+committed with this note): the verify step's sign swapped after a failed N + offset race (push_up, 1
+failure); the race word without its latency term (push_up, and three LOs of all_los a band low, 5); LOCK
+gated without the window comparator (window_gate, 2); the rail step's sign swapped (rail, 2); the channel
+range check removed (refused, 5); the closed loop's divider never released (110).
 
 Planted fault `tests/faults/logic_ld_no_fdiv_dly.patch` (the detector without its FDIV_DLY sample), on a
 copy: `make -s rtl-tests` gives `failures = 3` (early_5ns: no LOL within 40 cycles, and no relock;
