@@ -14,7 +14,7 @@
 //              present at the release, and the P present 9 I periods after FDIV edge n sets cycle n + 1
 //              (doc/notes/dividers.md, the mmd as built). FDIV_DLY = FDIV + 1.5 ns, REF_DLY = REF + 1.5 ns.
 //   PFD        tri-state: REF sets UP, FDIV sets DN, both high clear both after 0.3 ns.
-//   pump       as the cpump cell: CP_EN is its enable. I = (100 uA + 14.3 uA ICP) (UP - DN) into CPOUT
+//   pump       as the cpump cell: CP_EN is its enable. I = 10 uA (7 + 2 ICP) (UP - DN) into CPOUT
 //              while CP_EN = 1 and VT_HOLD = 0; CP_EN = 1 and VT_HOLD = 1 park CPOUT at 0.9 V through
 //              5 kohm (2 x 10 kohm divider); CP_EN = 0 leaves CPOUT floating; CPOUT limited to 0.1..1.7 V
 //              (the pump's compliance).
@@ -130,7 +130,7 @@ module pll_model (
     real q = 0.0, i_now = 0.0, t_q = 0.0;
     function automatic real pump_i();
         real icp_a;
-        icp_a = 100e-6 + 14.3e-6 * icp;
+        icp_a = 10e-6 * (7 + 2 * icp);      // 70..210 uA (cpump, doc/notes/pump.md)
         return (cp_en && !vt_hold) ? icp_a * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0)) : 0.0;
     endfunction
     always @(up or dn or cp_en or vt_hold or icp) begin
