@@ -36,6 +36,10 @@
 //                   capacitance: the loop settles with VTUNE above the window (TUNE_HI), LOCK stays low, and
 //                   after T_RAIL BAND steps up and the loop closes again: a true lock in band 8 within
 //                   51 + 26 us of EN, with two closes and no LOCK before the second
+//   fast_0p3        the second review's case 1: channel 26 transmit, VTUNE held from the close where the VCO
+//                   runs 0.3 % fast, inside the window: the divider drifts early by 30 ps a cycle and is
+//                   more than 1.2 ns early for 240 cycles in a row, which only the FDIV_DLY sample sees; no
+//                   LOCK in 20 us; released, the loop locks in the same close
 //   window_gate     channel 17 transmit with TUNE_HI's threshold moved to 0.85 V: the loop locks in band 7 at
 //                   VTUNE about 0.92 V, phase-clean within T_RAIL, but LOCK stays low while TUNE_HI is set;
 //                   after T_RAIL BAND steps up to 8 (VTUNE about 0.52 V) and LOCK rises there
@@ -448,6 +452,34 @@ module ctrl_tb;
             check(band_at_cal.size() >= 2 && band_at_cal[1] == bs,
                   $sformatf("%s: the search chose BAND %0d, want %0d", nm, band_at_cal.size() >= 2 ? band_at_cal[1] : 99, bs));
             lock_checks(nm, kk, tt, t_us, BUDGET_US, bw);
+        end
+
+        // a VCO 0.3 % fast, held, inside the window
+        f0 = failures;
+        begin
+            bit    lock_seen;
+            real   ft, c_need, v_fast;
+            do_reset();
+            bus_write(4'd1, 8'd26);
+            bus_write(4'd0, 8'h03);
+            @(negedge vt_hold);
+            ft     = 2.0 * 2480e6 * 1.003;
+            c_need = 1.0 / ((2.0 * m.PI * ft) ** 2 * m.L);
+            v_fast = 0.9 - (c_need - (m.C_FIX + m.C_BANK * (15 - band) + m.C_AMP * amp)) / m.K_VAR;
+            m.vt_force_v = v_fast; m.vt_force = 1'b1;
+            lock_seen = 1'b0;
+            fork
+                begin : wk4 @(posedge lock); lock_seen = 1'b1; end
+                begin : wt4 #(20_000); end
+            join_any
+            disable fork;
+            check(!lock_seen, "fast_0p3: LOCK rose with the VCO 0.3 % fast");
+            check(!tune_lo && !tune_hi, "fast_0p3: the held VTUNE is outside the window");
+            m.vt_force = 1'b0;
+            wait_lock(BUDGET_US + RECLOSE_US, t_us);
+            check(t_us > 0.0, "fast_0p3: no LOCK after the release");
+            $display("%-14s VCO 0.3 %% fast at VTUNE %0.3f V for 20 us: LOCK %s; released: LOCK after %0.2f us, BAND %0d: %s",
+                     "fast_0p3", v_fast, pick(lock_seen, "rose", "stayed low"), t_us, band, pick(failures == f0, "pass", "FAIL"));
         end
 
         // LOCK only with the window comparator clear

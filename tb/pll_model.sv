@@ -7,7 +7,8 @@
 //              fitted (least squares, tb/vco_fit.py) to the tt band table of doc/notes/vco.md (16 bands x 5
 //              VTUNE points, each band at its calibrated code): C_FIX 768.77 fF, C_BANK 14.124 fF,
 //              K_VAR 35.597 fF/V (about 110 MHz/V), largest error 1.9 MHz; C_AMP 0.2768 fF a code from the
-//              push at band 7 (-7.57 MHz from AMP 40 to 30). VTUNE is limited to 0..1.8 V.
+//              push at band 7 (-7.57 MHz from AMP 40 to 30); rerun tb/vco_fit.py when that table changes.
+//              VTUNE is limited to 0..1.8 V.
 //              The VCO runs when BIAS_EN = 1 and AMP > 0.
 //   divider    I = VCO / 2. MMD: FDIV rises on the (16 + P)-th I edge of each cycle and stays high one I
 //              period; after MMD_RSTN rises the first FDIV edge is the 15th I edge; cycle 1 runs on the P
