@@ -369,7 +369,8 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
   divider's 14..15 I-period release over 2.56 us).
 - Fix: none in the logic (either band locks inside the window; 512-edge races would halve the resolution
   at 6 us more of the budget). The bench's band check accepts a band whose distance is within 3 MHz of the
-  nearest's and names the LOs that took the other band of a tie.
+  nearest's and names the LOs that took the other band of a tie (after the pump table changed, channel 15
+  transmit alone).
 
 ### The race's threshold was biased by the divider's release latency
 - Found by reading the mmd's figures (latency 14.74 CK at tt), not by a failing run: the first FDIV edge
