@@ -244,9 +244,13 @@ the bench instantiates the whole lo_buf cell, with only IN switching.
 ### lo_buf duty 55.3 % at ss, -40 C (crossing corner; open)
 Symptom: `signoff sim signoff/crossings.toml lobuf --corner ss_cold`: LO_IP duty 55.30 % (48.3..52.1 %
 at the other six corners). Cause: the converter's output is at 51.8 % there; the driver's first stage
-(svt n 3 / p 7.5) switches off the converter's level and adds the rest. Tried: an lvt n 1.8 / p 7.5 first
-stage (the converter's devices and ratio), on copies of the run decks: 41.6 % (ss_hot) to 46.5 % (ss_cold),
-the spread between corners hardly smaller; not kept. Still open; no row binds duty.
+(svt n 3 / p 7.5) switches off the converter's level and adds the rest. Node by node at ss_cold (a debug
+copy of the run deck): the converter's output at 51.8 %, the driver's first stage's output at 59.9 %
+(complement), the LO at 55.3 %; at tt, ss_hot and ff_cold the first stage adds 2.2 points and the last
+takes back 1..2.4. Tried on copies of the run decks at tt, ss_hot, ff_cold and ss_cold: an lvt n 1.8 /
+p 7.5 first stage (the converter's devices and ratio): 41.6..46.5 %; p 10 in the first stage: 45.3..49.7 %
+(tt 46.5); p 10 first and p 32 last: 47.7..54.6 %. None kept. Still open (a slow duty loop on the
+converter's bias is the likely fix); no row binds duty.
 
 ## PFD, pump, filter, bias
 
