@@ -42,7 +42,7 @@ ep1 p1 0 p1u 0 {vdd}
 ep0 p0 0 p0u 0 {vdd}
 xdut ck p3 p2 p1 p0 rstn fdiv vdd 0 mmd
 cwfd fdiv 0 16f
-xpfd 0 fdiv up upb dn dnb ref_dly vddp 0 pfd
+xpfd 0 fdiv up upb dn dnb ref_dly fdiv_dly vddp 0 pfd
 .options method=trap
 .tran {tck/50} {840*tck}
 .control

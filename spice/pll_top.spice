@@ -62,8 +62,10 @@ cwcp   CPOUT   VSS 3f
 cwvt   VTUNE   VSS 18f
 * bias_gen to pump: 100 um met2, alone
 cwib   IBIAS   VSS 8f
-* REF_DLY, TUNE_LO, TUNE_HI to the logic: 200 um met2 (REF_DLY alone, the window pair side by side)
+* REF_DLY, FDIV_DLY, TUNE_LO, TUNE_HI to the logic: 200 um met2 (REF_DLY and FDIV_DLY alone, the window
+* pair side by side)
 cwrd   REF_DLY VSS 16f
+cwfdd  FDIV_DLY VSS 16f
 cwtlo  TUNE_LO VSS 24f
 cwthi  TUNE_HI VSS 24f
 .ends pll_top
