@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l20 lab=IBIAS_CP}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l21 lab=NG}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l23 lab=VSS}
-T {MO W=2 L=2: 1:1 output mirror, sinks 10 uA from the pump IBIAS pin; L=2 for low channel-length modulation: 0.967 of the reference at tt with its drain at the pump node (0.39 V)} 1540 40 0 0 0.2 0.2 {}
+T {MO W=2 L=2: 1:1 output mirror, sinks 10 uA from the pump IBIAS pin; L=2 for low channel-length modulation: 0.971 of the reference at tt with its drain at the pump node (0.42 V)} 1540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MOFF L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l24 lab=NG}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l25 lab=ENB}

@@ -81,13 +81,13 @@ mmd (`benches/mmd.sp`, CK 2.48 GHz):
 | ss_hot | 22.996 / 24.005 / 24.996 / 26.005 | 0 | 14.73 / 5.94 | 0.488 | 15.16 |
 | ff_cold | 22.997 / 24.003 / 24.997 / 26.003 | 0 | 14.15 / 5.70 | 0.586 | 18.44 |
 
-bias_gen (`benches/bias_gen.sp`, into the pump's IBIAS):
+bias_gen (`benches/bias_gen.sp`, into the pump cell's IBIAS, the pump of commit c8308d7):
 
 | corner | ibias_ua | IBIAS node (V) | bias_power_uw | mirror_ratio | ibias_vdd_pct (1.71..1.89 V) |
 |---|---|---|---|---|---|
-| tt | 10.08 | 0.388 | 18.8 | 0.967 | 18.1 |
-| ss_hot | 8.24 | 0.414 | 14.5 | - | 17.3 |
-| ff_cold | 12.53 | 0.352 | 24.6 | - | 19.8 |
+| tt | 10.12 | 0.417 | 18.8 | 0.971 | 17.8 |
+| ss_hot | 8.27 | 0.446 | 14.5 | 0.974 | 17.2 |
+| ff_cold | 12.58 | 0.377 | 24.6 | 0.965 | 19.2 |
 
 The whole transistor loop with the wire loads of `spice/pll_top.spice` and the 6.5 um div2 loads
 (`signoff sim signoff/katydid.toml loop --corner tt`, the loop bench of commit eb7a619): lock_ch26_tt
