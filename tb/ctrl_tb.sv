@@ -54,6 +54,8 @@
 //                   worst figures and the LOs that took the other band of a near tie
 //   en_off          EN written 0 in lock: bias, amplitude, pump and divider off, LOCK low
 //   reset_in_lock   reset in lock: no X or Z, reset values on every output
+// A watchdog at 5 ms of simulated time (the run ends near 1.3 ms) ends a bench whose wait never ends, with
+// one failure more.
 `timescale 1ns/1ps
 
 module ctrl_tb;
@@ -296,6 +298,15 @@ module ctrl_tb;
         bus_write(4'd0, tx ? 8'h03 : 8'h01);
         wait_lock(100.0, t_us);
     endtask
+
+    // --- a bench that stops waiting fails: the whole run is far below 5 ms of simulated time ---------------
+    localparam real WATCHDOG_NS = 5.0e6;
+    initial begin
+        #(WATCHDOG_NS);
+        $display("bench stopped at its %0.1f ms watchdog: a wait never ended", WATCHDOG_NS / 1e6);
+        $display("failures = %0d", failures + 1);
+        $finish;
+    end
 
     // --- cases --------------------------------------------------------------------------------------------
     real  t_us, t_en;
@@ -629,6 +640,7 @@ module ctrl_tb;
                  pick(failures == f0, "pass", "FAIL"));
 
         $display("failures = %0d", failures);
+        $display("bench ended at %0.3f ms of simulated time", $realtime / 1e6);
         $finish;
     end
 endmodule
