@@ -43,7 +43,7 @@
 //   window_gate     channel 17 transmit with TUNE_HI's threshold moved to 0.85 V: the loop locks in band 7 at
 //                   VTUNE about 0.92 V, phase-clean within T_RAIL, but LOCK stays low while TUNE_HI is set;
 //                   after T_RAIL BAND steps up to 8 (VTUNE about 0.52 V) and LOCK rises there
-//   band_err        the same drift with 4 band steps: the loop rails at both closes; BAND_ERR after the second,
+//   band_err        reclose's drift with 4 band steps: the loop rails at both closes; BAND_ERR after the second,
 //                   one band step only, the loop parked (VT_HOLD 1, CP_EN 1), LOCK low (F17)
 //   race_fast_3, race_fast_1, race_slow_3, race_slow_1
 //                   the divider replaced by an ideal FDIV 3 % and 1 % above, and 3 % and 1 % below REF

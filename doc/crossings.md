@@ -31,7 +31,7 @@ integer part, which stands still while the divider runs (crossing 2).
 
 Checked by the logic bench (`make -s rtl-tests`, `tb/ctrl_tb.sv`): crossing 1 by the closed-loop band
 searches and by the ideal-FDIV cases race_fast_3, race_fast_1, race_slow_3, race_slow_1; crossing 2 by every
-cold start and relock (the MASH runs the race and lock words); crossing 3 by early_5ns (and the planted
-fault tests/faults/logic_ld_no_fdiv_dly.patch, which removes it and fails that case); 3a by late_5ns. The
+cold start and relock (the MASH runs the race and lock words); crossing 3 by early_5ns and fast_0p3 (and the
+planted fault tests/faults/logic_ld_no_fdiv_dly.patch, which removes it and fails both); 3a by late_5ns. The
 bench is RTL at zero delay: it shows the schemes' logic, not their metastability, which the flow's timing
 (FDIV constrained at 8.5 ns) and these structures cover.
