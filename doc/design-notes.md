@@ -383,7 +383,7 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
 - Fix: the race word is N_t + (N_t - 15) / 256, which makes the 256th edge fall at 256 N_t.
 
 ### The logic parked the loop with the pump switched off
-- Symptom: the model bench's first cold start through ctrl_cosim (recorded in the model's notes above):
+- Symptom: the model bench's first cold start through ctrl_cosim (recorded under 'Behavioural loop model'):
   VTUNE stayed at 0 V through both calibrations and the band search, then railed; BAND_ERR, no LOCK.
 - Cause: the sequencer parked with VT_HOLD = 1 and CP_EN = 0, but the cpump cell parks only while its EN
   (driven by CP_EN) is high, and its window comparator reads 0 while EN is low. The logic bench's own model
