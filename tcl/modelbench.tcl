@@ -186,7 +186,14 @@ proc modelbench::main {cfg} {
         set b [dict get $r band]; set a [dict get $r amp]; set v [dict get $r vtune_lock]
         set kv [expr {0.5 * ([modeldecks::model_f $tank $swing $b [expr {$v + 0.01}] $a 0] - [modeldecks::model_f $tank $swing $b [expr {$v - 0.01}] $a 0]) / 0.02}]
         set icp [expr {$icp0 + $icp1 * [dict get $r icp]}]
-        lappend gains [list [expr {$icp * $kv}] $icp $kv [expr {$lof / 100.0}] $label]
+        lappend gains [list [expr {$icp * $kv}] $icp $kv [expr {$lof / 100.0}] $label $t_us]
+    }
+    set nl [llength $gains]
+    if {$nl > 0} {
+        set ts [lsort -real [lmap g $gains {lindex $g 5}]]
+        puts "cold start at $corner: $nl of 32 LOs locked truly, in [format %.2f [lindex $ts 0]] to [format %.2f [lindex $ts end]] us"
+    } else {
+        puts "cold start at $corner: none of the 32 LOs locked truly"
     }
     set r7 [modeldecks::coldstart_results $cfg cs_tgt7]
     puts "TGT 7 cold start, channel $tgt7_chan transmit: AMP_ERR [dict get $r7 amp_err] at the run's end ([format %.2f [expr {[dict get $r7 tend] * 1e6}]] us)"

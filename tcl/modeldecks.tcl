@@ -114,10 +114,25 @@ proc modeldecks::bits {code width} {
 
 # A tank deck at one band; points is a list of dicts {vtune amp det tgt}. Each point prints
 # RESULT k ta tb vmax vmin amp_hi_early amp_hi_late.
+# The wire-load capacitors that spice/pll_top.spice puts on the nets of the tank deck (so the deck loads
+# the tank and its divider as the top level does).
+proc modeldecks::tank_wires {} {
+    global root
+    set f [open [file join $root spice pll_top.spice]]; set t [read $f]; close $f
+    set nets {OUTP OUTN IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD}
+    set out {}
+    foreach line [split $t \n] {
+        if {[regexp -nocase {^(c\S+)\s+(\S+)\s+VSS\s+(\S+)\s*$} $line -> n a v] && [string toupper $a] in $nets} {
+            lappend out "$n [string tolower $a] 0 $v"
+        }
+    }
+    return $out
+}
+
 proc modeldecks::tank_deck {cfg name band points {front 0} {then ""}} {
     global root
     set vdd [dict get $cfg vdd]
-    set codes {}
+    set codes [list "* wire loads of spice/pll_top.spice on these nets" {*}[tank_wires]]
     foreach {p w c} [list band 4 $band amp 6 0 tgt 3 0] {
         set k [expr {$w - 1}]
         foreach x [bits $c $w] { lappend codes "v$p$k $p$k 0 [expr {$x * $vdd}]"; incr k -1 }
