@@ -1,7 +1,8 @@
 katydid-lo model bench: the VCO tank as the loop loads it, at static codes (filled by tcl/modeldecks.tcl)
 * coil + lc_vco + amp_reader (detector on or off, clocked) + div2 + lo_buf + the mixer load, with the wire
 * loads spice/pll_top.spice puts on these nets: the load the tank sees in pll_top (the MMD hangs on lo_buf's
-* CK_MMD and does not reach the tank). One transient a point: VTUNE, AMP, DET_EN and TGT set by 'alter', each run from its own operating point, then a kick.
+* CK_MMD and does not reach the tank). One transient a point: VTUNE, AMP, DET_EN and TGT set by 'alter',
+* each run from its own operating point, then a kick.
 .include "@HEADER@"
 .include "@NETLIST@"
 vdd vdd 0 {vdd}
