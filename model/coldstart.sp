@@ -103,7 +103,8 @@ abstop [lockd amperrd] [vlockd vamperrd] dac01
 * cold: the filter's capacitors discharged
 .ic v(cpout)=0 v(vc2)=0 v(vtune)=0
 * reltol 1e-3: at 1e-4 the step control rejected analog steps after d_cosim had advanced, and the
-* Icarus shim reported time reversals (inputs applied up to 0.2 ns late); the loop's figures were equal
+* Icarus shim reported time reversals (inputs applied up to 0.2 ns late); the loop's figures were equal.
+* One or two remain in a run where the loop closes (under 0.1 ns); the bench reports them.
 .options method=trap reltol=1e-3
 .tran 1n {tstop} 0 0.5n
 .param tref = {1/fref}

@@ -188,6 +188,12 @@ proc modelbench::main {cfg} {
         set icp [expr {$icp0 + $icp1 * [dict get $r icp]}]
         lappend gains [list [expr {$icp * $kv}] $icp $kv [expr {$lof / 100.0}] $label $t_us]
     }
+    set nrev [llength $modeldecks::reversals]
+    if {$nrev} {
+        set big 0.0; set runs {}
+        foreach r $modeldecks::reversals { set big [expr {max($big, [lindex $r 1])}]; lappend runs [lindex $r 0] }
+        puts "Icarus shim time reversals: $nrev in [llength [lsort -unique $runs]] runs, the largest [format %.1f [expr {$big * 1e12}]] ps (inputs applied that much late)"
+    }
     set nl [llength $gains]
     if {$nl > 0} {
         set ts [lsort -real [lmap g $gains {lindex $g 5}]]

@@ -11,6 +11,7 @@ namespace eval modeldecks {
     variable tgt_product 3  ;# TGT of the product (1.2 Vpp)
     variable tgt_test 7     ;# the test target above any reachable swing
     variable band_mid 8     ;# the band the first calibration runs at (the search's first try)
+    variable reversals {}   ;# {run seconds} of each time reversal the Icarus shim reported
 }
 
 # ---- running decks, two at once -----------------------------------------------------------------------
@@ -91,7 +92,17 @@ proc modeldecks::deck_log {cfg name} {
         set last [lindex [split [string trim $out] \n] end]
         error "$name: ngspice failed (exit status; see $log): [string range $last 0 160]"
     }
+    variable reversals
     foreach line [split $ltext \n] {
+        # The Icarus shim cannot step back: after ngspice rejects an analog step it applies the next inputs
+        # late by the step taken back (one I edge or logic input, once). Up to 0.25 ns (a quarter of the 1 ns
+        # lock criterion, half the 0.5 ns maximum step) is counted and reported; more fails the run.
+        if {[regexp {time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim} $line -> ta tb]} {
+            set back [expr {$ta - $tb}]
+            if {$back > 0.25e-9} { error "$name: the Icarus shim stepped back [format %.1f [expr {$back * 1e12}]] ps (more than 0.25 ns)" }
+            lappend reversals [list $name $back]
+            continue
+        }
         if {[regexp -nocase {^\s*fatal} $line] || [regexp {Timestep too small|simulation aborted|simulation\(s\) aborted|could not find a valid modelname|Simulation interrupted|no such vector} $line]} {
             error "$name: ngspice reported: [string trim $line]"
         }
