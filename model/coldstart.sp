@@ -93,12 +93,13 @@ cf2    vc2 0 {c2f}
 rf3    cpout vtune {r3f}
 cf3    vtune 0 {c3f}
 
-*---- probes: REF and FDIV edges on equal bridges; LOCK and AMP_ERR delayed by t_after to stop the run -----
+*---- probes: REF and FDIV edges on equal bridges; LOCK, AMP_ERR, BAND_ERR delayed by t_after to stop the run
 abref  [ref fdiv] [refa fdiva] dac01
 alockd lock lockd dly_after
 aaed   amp_err amperrd dly_after
+abed   band_err banderrd dly_after
 .model dly_after d_buffer rise_delay={t_after} fall_delay=1e-12 input_load=1e-15
-abstop [lockd amperrd] [vlockd vamperrd] dac01
+abstop [lockd amperrd banderrd] [vlockd vamperrd vbanderrd] dac01
 
 * cold: the filter's capacitors discharged
 .ic v(cpout)=0 v(vc2)=0 v(vtune)=0
@@ -114,7 +115,7 @@ abstop [lockd amperrd] [vlockd vamperrd] dac01
 set num_threads=1
 pre_osdi @OSDI@
 esave none
-save v(vtune) v(cpout) v(refa) v(fdiva) v(vband) v(vamp) v(vicp) v(vlock) v(vbias) v(vamperr) v(vlol) v(vbanderr) v(vlockd) v(vamperrd) v(vdet) v(vhold) v(vpp)
+save v(vtune) v(cpout) v(refa) v(fdiva) v(vband) v(vamp) v(vicp) v(vlock) v(vbias) v(vamperr) v(vlol) v(vbanderr) v(vlockd) v(vamperrd) v(vbanderrd) v(vdet) v(vhold) v(vpp)
 @STOP@
 run
 @MEASURE@

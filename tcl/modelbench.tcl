@@ -167,7 +167,8 @@ proc modelbench::main {cfg} {
         set te [dict get $r te]
         if {$te <= 0} { error "$name: the logic never enabled (BIAS_EN did not rise)" }
         if {[dict get $r tl] <= 0} {
-            puts "$label: no LOCK by the run's end ([format %.1f [expr {[dict get $r tend] * 1e6}]] us; AMP_ERR [dict get $r amp_err], LOL [dict get $r lol_end], BAND_ERR [dict get $r band_err_end])"
+            set why [expr {[dict get $r band_err_end] ? "stopped [format %.0f [expr {$t_after * 1e6}]] us after BAND_ERR, on which the logic parks until a register write" : "the scheduled end"}]
+            puts "$label: no LOCK by the run's end ([format %.1f [expr {[dict get $r tend] * 1e6}]] us, $why; AMP_ERR [dict get $r amp_err], LOL [dict get $r lol_end], BAND_ERR [dict get $r band_err_end]): counted as the scheduled end, [format %.0f [expr {$tstop * 1e6}]] us"
             lappend rows [expr {($tstop - $te) * 1e6}]
             continue
         }

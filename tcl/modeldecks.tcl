@@ -377,8 +377,10 @@ proc modeldecks::coldstart_deck {cfg name chan tx tgt n0 params vco osdi {stop l
     set vlines {}
     dict for {k v} $vco { lappend vlines "$k=$v" }
     set stops {}
-    if {$stop eq "lock"} { lappend stops "stop when v(vlockd) > 0.5" }
-    lappend stops "stop when v(vamperrd) > 0.5"
+    # LOCK ends a run (the TGT 7 case: AMP_ERR); so does BAND_ERR, on which the logic parks until a
+    # register write (rtl/ctrl_seq.sv, S_BANDERR), so no lock can follow
+    if {$stop eq "lock"} { lappend stops "stop when v(vlockd) > 0.5" } else { lappend stops "stop when v(vamperrd) > 0.5" }
+    lappend stops "stop when v(vbanderrd) > 0.5"
     set deck [string map [list @PARAMS@ [join $plines \n] @VCOPARAMS@ "\n+ [join $vlines "\n+ "]" \
                   @VVP@ $vvp @OSDI@ $osdi @STOP@ [join $stops \n] @MEASURE@ [measure_lines]] \
                   [loopdecks::template coldstart.sp model]]
