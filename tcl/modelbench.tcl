@@ -124,7 +124,14 @@ proc modelbench::main {cfg} {
     foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] { lappend steps [format %.1f [expr {($b - $a) / 1e6}]] }
     set step [expr {([lindex $centres end] - [lindex $centres 0]) / 15.0}]
     set off [expr {0.5 * $step / [lindex $centres $mid]}]
-    puts "  band steps (MHz): $steps; mean [format %.1f [expr {$step / 1e6}]] MHz; race offset (half a mean step) [format %.3f [expr {100 * $off}]] % of f, [format %.2f [expr {256 * $off}]] FDIV periods in 256"
+    # the logic's RACE_OFS is in 1/256 of N: 2 x 100 MHz / 256 at the VCO a step
+    set ofs_code [expr {int(round(0.5 * $step / (2 * 100e6 / 256.0)))}]
+    set ofs_reset "not found"
+    if {![catch {open [file join $root rtl ctrl_regs.sv]} fh]} {
+        set rt [read $fh]; close $fh
+        regexp {RACE_OFS_RESET\s*=\s*\d+'d(\d+)} $rt -> ofs_reset
+    }
+    puts "  band steps (MHz): $steps; mean [format %.1f [expr {$step / 1e6}]] MHz; race offset (half a mean step) [format %.3f [expr {100 * $off}]] % of f, [format %.2f [expr {256 * $off}]] FDIV periods in 256, RACE_OFS $ofs_code in the logic's steps of 0.78 MHz at the VCO (its reset value, which the cold start uses: $ofs_reset)"
     puts "transistor runs and fit took [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
 
     # ---- 3. the cold starts ----
