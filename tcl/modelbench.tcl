@@ -183,7 +183,9 @@ proc modelbench::main {cfg} {
         lassign [dict get $r after] wa sa va
         set t_us [expr {([dict get $r tl] - $te) * 1e6}]
         set ok [expr {$wb >= 0 && $wb < 1e-9 && $vb >= $vlo && $vb <= $vhi && $wa >= 0 && $wa < 1e-9 && $va >= $vlo && $va <= $vhi && [dict get $r lock_end]}]
-        puts "$label: band [dict get $r band], VTUNE [format %.3f [dict get $r vtune_lock]] V at LOCK (mean [format %.3f $vb] V over the ten cycles before), AMP [dict get $r amp], ICP [dict get $r icp], |REF - DIV| up to [format %.3f [expr {$wb * 1e9}]] ns before LOCK and [format %.3f [expr {$wa * 1e9}]] ns [format %.0f [expr {$t_after * 1e6}]] us after; LOCK at [format %.2f $t_us] us after enable"
+        set eb [expr {$wb < 0 ? "no FDIV edge within half a REF period in the ten cycles" : "up to [format %.3f [expr {$wb * 1e9}]] ns"}]
+        set ea [expr {$wa < 0 ? "no FDIV edge within half a REF period" : "[format %.3f [expr {$wa * 1e9}]] ns"}]
+        puts "$label: band [dict get $r band], VTUNE [format %.3f [dict get $r vtune_lock]] V at LOCK (mean [format %.3f $vb] V over the ten cycles before), AMP [dict get $r amp], ICP [dict get $r icp], |REF - DIV| $eb before LOCK and $ea [format %.0f [expr {$t_after * 1e6}]] us after; LOCK at [format %.2f $t_us] us after enable"
         if {!$ok} {
             puts "$label: FALSE LOCK (|REF - DIV| or VTUNE outside its limits, or LOCK not held): counted as the run's scheduled end"
             lappend rows [expr {($tstop - $te) * 1e6}]
