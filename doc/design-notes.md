@@ -454,5 +454,7 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
   no LOCK by 110 us. Cause: the logic parks with VT_HOLD = 1 and CP_EN = 0 (rtl/ctrl_seq.sv; its bench
   model tb/pll_model.sv parks on VT_HOLD alone), while cpump parks only with its EN high (park =
   EN.VT_HOLD, spice/cpump.spice) and pll_top drives that EN from CP_EN; the model bench's pump deck reads
-  7.3 kohm to 0.89 V with EN high and 4.3e-12 S with EN low. Fix: open in the logic or the pump (CP_EN held
-  high while parked, or a park on VT_HOLD alone); the model follows the circuit, both park states measured.
+  7.3 kohm to 0.89 V with EN high and 4.3e-12 S with EN low. The run of the whole bench at tt with that
+  logic: 8 of 32 LOs locked truly, 5 false locks (VTUNE under the window or no FDIV edge near REF), 19 no
+  lock (mostly BAND_ERR). Fix: the logic now holds CP_EN high while EN is high, so VT_HOLD alone parks; the
+  model follows the circuit, both park states measured.
