@@ -10,7 +10,9 @@
 * Every value on the .param lines is the bench's fit at its corner (or a stated design value).
 @PARAMS@
 .model vco_lc katydid_vco_lc @VCOPARAMS@
-.model mcos d_cosim simulation="ivlng" sim_args=["@VVP@"] delay={t_div}
+* d_cosim's own delay is 1 ps: with the divider's delay there (148 ps), an FDIV edge that came within
+* 0.3 ns of LOCK's rise was lost; the divider's delay is a d_buffer on FDIV instead
+.model mcos d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1e-12
 
 *---- reference, and its delayed copy for the lock detector ------------------------------------------
 vzero vzero 0 0
@@ -37,8 +39,11 @@ arst   [up dn] rst and_rst
 vrst vrst 0 pwl(0 0 50n 0 50.1n 1)
 arst0  [vrst] [rstn] adc01
 acos [cki ref rstn ref_dly fdiv fdiv_dly up dn amp_hi tune_lo tune_hi]
-+    [fdiv band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0 tgt2 tgt1 tgt0 det_en det_clk
++    [fdiv0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0 tgt2 tgt1 tgt0 det_en det_clk
 +     icp2 icp1 icp0 vt_hold cp_en mmd_rstn bias_en lock lol amp_err band_err] mcos
+* the divider's delay, I edge to FDIV
+afdiv  fdiv0 fdiv dly_div
+.model dly_div d_buffer rise_delay={t_div} fall_delay={t_div} input_load=1e-15
 
 *---- logic outputs as voltages (0/1 V), codes as their values -----------------------------------------
 adac [band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0 tgt2 tgt1 tgt0 det_en icp2 icp1 icp0

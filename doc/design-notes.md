@@ -458,3 +458,10 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
   logic: 8 of 32 LOs locked truly, 5 false locks (VTUNE under the window or no FDIV edge near REF), 19 no
   lock (mostly BAND_ERR). Fix: the logic now holds CP_EN high while EN is high, so VT_HOLD alone parks; the
   model follows the circuit, both park states measured.
+- **FDIV lost an edge as LOCK rose.** Model bench at tt with the fixed park: 28 of 32 LOs locked truly,
+  4 read "no FDIV edge within half a REF period" in the ten cycles before LOCK (channels 16 RX, 19 TX,
+  21 TX, 24 RX). In channel 16 RX the divider gave a 49-period cycle from 25.4549 us, its rising edge due
+  0.3 ns before LOCK's rise missing. Cause: d_cosim's output delay (the divider's 148.7 ps, from the
+  dividers run) let a later output change of the same instance (LOCK) displace the pending FDIV edge; with
+  a 1 ps delay the edge came. Fix: d_cosim's delay is 1 ps and a d_buffer on FDIV carries the divider's
+  delay.

@@ -19,7 +19,7 @@ Equations, fitted values per corner and results: doc/notes/model.md.
 | parameter | unit | meaning |
 |---|---|---|
 | fref | Hz | reference |
-| t_div | s | d_cosim output delay: the divider's I edge to FDIV (the logic's outputs see it too) |
+| t_div | s | the divider's delay, I edge to FDIV (a d_buffer on the d_cosim output; d_cosim's own delay is 1 ps) |
 | t_dly | s | REF_DLY and FDIV_DLY behind REF and FDIV |
 | t_pfd, t_rst | s | PFD flip-flop clock-to-output, reset path delay |
 | t_det | s | detector latch delay after DET_CLK |

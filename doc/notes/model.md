@@ -60,7 +60,7 @@ VCO (`model/vco_lc.va`, continuous time; an XSPICE d_osc makes the I edges from 
   Window comparator on CPOUT at the measured thresholds, off with CP_EN = 0.
 - Divider (`model/mmd_div.sv`): modulus 16 + P from the logic, loaded at each cycle's end; in reset (the
   logic's MMD_RSTN) cleared; the first FDIV edge on the N0-th I edge after release, N0 = round((first-edge
-  time - CK_MMD-to-FDIV delay) x f_I at 4.96 GHz); the d_cosim delay is the CK_MMD-to-FDIV delay.
+  time - CK_MMD-to-FDIV delay) x f_I at 4.96 GHz); a d_buffer after d_cosim gives the CK_MMD-to-FDIV delay.
 - PFD: two d_dff (10 ps) reset through an AND whose delay makes up the measured reset pulse; REF_DLY and
   FDIV_DLY behind REF and FDIV by the measured delays (FDIV_DLY taken equal to REF_DLY while the cell has
   no FDIV_DLY port).
