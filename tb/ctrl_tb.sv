@@ -24,6 +24,8 @@
 //   late_5ns        the same 5 ns late: LOL (the REF_DLY sample); then relock
 //   rail            in lock, VTUNE held at 1.55 V (TUNE_HI): LOL, BAND one step up (toward the rail, F3),
 //                   VTUNE released, a true lock in that band (the re-close within 51 + 26 us)
+//   rail_lo         the same at the bottom: channel 20 receive in lock, VTUNE held at 0.25 V (TUNE_LO): LOL,
+//                   BAND one step down, a true lock there
 //   tgt7            TGT 7 (above any swing): AMP_ERR, AMP 63, and still a true lock (channel 18 transmit)
 //   cal_order_t7    the codes of that CAL 0: 32 48 56 60 62 63, the order with every bit kept
 //   push_up         the push made 16 times the tt fit's (12 MHz a code) about the middle band's code 31:
@@ -437,6 +439,26 @@ module ctrl_tb;
         m.vt_force = 1'b0;
         wait_lock(BUDGET_US + RECLOSE_US, t_us);
         lock_checks("rail", 26, 1'b1, t_us, RECLOSE_US, b0 + 1);
+
+        // VTUNE held at the bottom rail in lock (channel 20 receive: band 8 at about 0.78 V, band 7 inside)
+        f0 = failures;
+        cold_start("rail_lo", 20, 1'b0, 3, t_us);
+        check(t_us > 0.0, "rail_lo: no LOCK before the case");
+        b0 = band;
+        repeat (200) @(negedge ref_clk);
+        m.vt_force_v = 0.25; m.vt_force = 1'b1;
+        lol_seen = 1'b0;
+        fork
+            begin : wl5 @(posedge lol); lol_seen = 1'b1; end
+            begin : tl5 repeat (100) @(negedge ref_clk); end
+        join_any
+        disable fork;
+        check(lol_seen, "rail_lo: no LOL");
+        repeat (4) @(negedge ref_clk);
+        check(band == b0 - 1, $sformatf("rail_lo: BAND %0d after LOL, want %0d", band, b0 - 1));
+        m.vt_force = 1'b0;
+        wait_lock(BUDGET_US + RECLOSE_US, t_us);
+        lock_checks("rail_lo", 20, 1'b0, t_us, RECLOSE_US, b0 - 1);
 
         // TGT 7
         f0 = failures;

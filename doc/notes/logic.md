@@ -132,6 +132,7 @@ edges are placed inside a step from the I phase.
 | early_5ns | the divider's edges moved 5 ns early in lock: LOL within 40 cycles (the FDIV_DLY sample), relock 23.32 us | pass |
 | late_5ns | 5 ns late: LOL (the REF_DLY sample), relock 23.32 us | pass |
 | rail | VTUNE held at 1.55 V in lock: LOL with TUNE_HI, BAND 9 -> 10 (toward the rail, F3); released: LOCK 3.83 us later, VTUNE 0.600 V | pass |
+| rail_lo | channel 20 receive in lock (BAND 8), VTUNE held at 0.25 V: LOL with TUNE_LO, BAND 8 -> 7; released: LOCK 3.40 us later, VTUNE 1.185 V | pass |
 | cal_order_t7 | TGT 7: 32 48 56 60 62 63, every bit kept, AMP_ERR with no further check | pass |
 | tgt7 | TGT 7: AMP_ERR, AMP 63; still a true lock (channel 18 transmit, BAND 8, 24.89 us) | pass |
 | push_up | push 16 x the fit's: search BAND 9, CAL 1 code 30 pushes it up, the N + offset race fails, BAND 8; LOCK 25.32 us, VTUNE 1.071 V (F15) | pass |
