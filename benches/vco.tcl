@@ -1,169 +1,385 @@
 #!/usr/bin/env tclsh
-# vco -- command bench of the LC VCO (coil + lc_vco + amp_reader, 40 fF per side of divider load).
+# vco -- command bench of the LC VCO on transistors: coil + lc_vco + amp_reader, loaded by its real next
+# stage (the div2 cell, EN high) and by the wiring capacitors of spice/pll_top.spice on OUTP/OUTN.
 # Runs from the project root; writes its decks in $SIGNOFF_DIR, each including $SIGNOFF_HEADER and
-# $SIGNOFF_NETLIST; runs ngspice -b; prints figures as "name = number".
+# $SIGNOFF_NETLIST; runs ngspice -b, at most two at once (one folder each, one thread each).
 #
-# What it does:
-#  1. Calibrated code (cal_code): at band 7, VTUNE 0.9 V, DET_EN = 0, a bisection over AMP (six runs, swing
-#     only, so a code that does not start reads as a small swing) finds the least code with Vpp >= 1.2 V.
-#  2. AMP_START (40) and the calibrated code at band 7, VTUNE 0.9: f at each and the push between them;
-#     one run at the calibrated code with DET_EN = 1 gives the detector's load shift.
-#  3. Each band's calibrated code: one run at the band-7 code (VTUNE 0.9), the code scaled by
-#     1.2 V / its Vpp (swing taken as proportional to the code). Then every band at its code, DET_EN = 0:
-#     one deck a band, VTUNE 0.4 0.65 0.9 1.15 1.4 V in turn (an operating point at each, then a kick):
-#     f over 20 cycles from 5.2 ns, Vpp over the last 2 ns (8..10 ns).
-#  Figures: f_min_ghz (band 0 at 0.4 V), f_max_ghz (band 15 at 1.4 V), overlap (15, share of the narrower
-#  band), vpp (32: each band at 0.4 and 1.4 V), kvco_band_max_mhz_per_v (16), kvco_max_mhz_per_v,
-#  kvco_min_mhz_per_v, amp_start_code, cal_code, band_cal_code (16), f_amp_start_ghz, f_cal_ghz,
-#  push_mhz, vpp_amp_start, vpp_cal, det_shift_mhz, idd_ma (VCO cell supply at cal_code, band 7).
-set amp_start 40
-set vts {0.4 0.65 0.9 1.15 1.4}
+# One transient a band (16 runs), at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD):
+#   0 .. 20 ns    AMP 63, TGT 7, DET_EN 1: the comparator is clocked at 18 ns; AMP_HI must read 0 (TGT 7
+#                 above any reachable swing); REF - ENVS over 15..18 ns is the TGT 7 margin.
+#   20 ns         AMP = AMP_START, TGT 3 (1.2 Vpp). f and Vpp at AMP_START over 33..38 ns (DET_EN 1).
+#   40 .. 145 ns  the logic's amplitude search on the transistor detector and comparator: a small SAR in
+#                 d_cosim (Icarus; its source is written below) steps AMP every 15 ns (the detector settles
+#                 within about 12 ns of a code step), MSB first, the comparator clocked 2 ns before each
+#                 step; bit kept when AMP_HI = 0; then code + 1 applied and checked once more (63 with
+#                 AMP_ERR if all six read 0). f with DET_EN 1 at the found code over 138..143 ns.
+#   145.5 ns      DET_EN = 0. Then, in the settled state, f (20 cycles) and Vpp over 5 ns windows at the
+#                 window centre (157 ns), TUNE_LO, 13/36, 23/36 VDD and TUNE_HI (VTUNE ramps in 1 ns, then
+#                 settles 10 to 12 ns: the varactor gates settle in about 5 ns).
+# Integration: trap, at most 3.9973 ps a step (about 50 a cycle; a step that divides the 10 ps grid of the
+# sources' corners, 4 ps, ended runs with "timestep too small" at a corner).
+# One more run (band 7, AMP_START, 110 ns) compares f at 10 ns with f after 100 ns (varactor bias settling).
+# Figures ("name = number"): f_min_ghz, f_max_ghz, overlap (15), vpp (32), kvco_band_max_mhz_per_v (16),
+# kvco_max_mhz_per_v, kvco_min_mhz_per_v, f_centre_ghz (16), band_step_mhz (15), band_cal_code (16),
+# amp_start_code, f_amp_start_ghz (16), vpp_amp_start (16), vpp_amp_start_min, push_mhz (16),
+# det_shift_mhz (16), amp_err_bands, tgt7_hi_bands, tgt7_margin_mv, idd_ma (lc_vco supply, band 7 at its
+# code, window centre), settle_10_100_pct.
+# Lines without '=' are tables. Any failed run or measure, or a figure that is not finite, exits 1 with a
+# one-line reason and prints no figure.
+set amp_start 44
+set nbands 16
+# ngspice runs at once: 2, or 1 when VCO_BENCH_JOBS=1 (three corners side by side on a shared machine)
+set jobs 2
+if {[info exists ::env(VCO_BENCH_JOBS)] && $::env(VCO_BENCH_JOBS) eq "1"} { set jobs 1 }
 foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($v)]} { puts "vco: $v is not set"; exit 1 }
 }
-set dir $::env(SIGNOFF_DIR)
+set dir [file normalize $::env(SIGNOFF_DIR)]
 file mkdir $dir
+# On a failure, the ngspice runs this bench started are ended by their parent's id, then exit 1.
+set ::shells {}
+proc fail {msg} {
+    foreach pid $::shells { catch {exec pkill -P $pid} }
+    puts "vco: $msg"; exit 1
+}
+
+# The corner's supply, from the header (.param vdd=...).
+set vdd ""
+set fh [open $::env(SIGNOFF_HEADER)]
+foreach line [split [read $fh] \n] {
+    if {[regexp -nocase {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $line -> v]} { set vdd $v }
+}
+close $fh
+if {![string is double -strict $vdd] || $vdd < 1.5 || $vdd > 2.0} { fail "no .param vdd in $::env(SIGNOFF_HEADER)" }
+set vlo [expr {$vdd * 2.0 / 9}];  set vhi [expr {$vdd * 7.0 / 9}]
+set vc  [expr {$vdd / 2.0}]
+set vq1 [expr {$vdd * 13.0 / 36}]; set vq3 [expr {$vdd * 23.0 / 36}]
+
+# The next stage: div2 from the bench's netlist, or its schematic netlist when the bench's cells lack it.
+proc netlist_has {file cell {depth 0}} {
+    if {$depth > 3 || ![file readable $file]} { return 0 }
+    set fh [open $file]; set txt [read $fh]; close $fh
+    if {[regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $txt]} { return 1 }
+    foreach {- inc} [regexp -all -inline -nocase {\.include\s+"?([^"\s]+)"?} $txt] {
+        if {[netlist_has $inc $cell [expr {$depth + 1}]]} { return 1 }
+    }
+    return 0
+}
+set div2_inc ""
+if {![netlist_has $::env(SIGNOFF_NETLIST) div2]} {
+    set f [file normalize build/cells/div2.sp]
+    if {![netlist_has $f div2]} { fail "no div2 cell in the bench's netlist nor in build/cells/div2.sp (make netlists)" }
+    set div2_inc ".include $f"
+    puts "vco: div2 is not among the bench's cells; its schematic netlist build/cells/div2.sp loads the VCO"
+}
+# The wiring capacitors on OUTP/OUTN, as spice/pll_top.spice has them.
+set wires {}
+set fh [open spice/pll_top.spice]
+foreach line [split [read $fh] \n] {
+    if {[regexp -nocase {^\s*(cw\w+)\s+(OUTP|OUTN)\s+VSS\s+(\S+)} $line -> n node val]} {
+        lappend wires "$n [string tolower $node] 0 $val"
+    }
+}
+close $fh
+if {[llength $wires] == 0} { fail "no wiring capacitors on OUTP/OUTN in spice/pll_top.spice" }
+
+# The amplitude search as the logic runs it (common order), for d_cosim (one input and one output vector).
+set sv [open [file join $dir amp_sar.sv] w]
+puts $sv {// amp_sar -- written by benches/vco.tcl: the logic's amplitude search order for the vco bench.
+// IN[1] step clock, IN[0] AMP_HI; OUT = {TGT7_HI, AMP_ERR, DONE, AMP[5:0]}.
+// Edge 0: sample AMP_HI (the TGT 7 check at code 63) and apply START. Edge 1: code = 0, apply 32.
+// Edges 2..7: keep the bit when AMP_HI = 0, apply the next trial; at edge 7 apply code + 1
+// (63 and AMP_ERR when code reached 63). Edge 8: check once more (AMP_HI = 0 there sets AMP_ERR).
+`timescale 1ps/1ps
+module amp_sar #(parameter int START = 40) (input logic [1:0] IN, output logic [8:0] OUT);
+    logic clk, hi, t7, err, done;
+    logic [5:0] amp, code;
+    logic [3:0] k;
+    assign clk = (IN[1] === 1'b1);
+    assign hi  = (IN[0] === 1'b1);
+    initial begin amp = 6'd63; code = 6'd0; k = 4'd0; t7 = 1'b0; err = 1'b0; done = 1'b0; end
+    always @(posedge clk) begin
+        if (k == 0) begin t7 <= hi; amp <= START[5:0]; k <= 4'd1; end
+        else if (k == 1) begin code <= 6'd0; amp <= 6'd32; k <= 4'd2; end
+        else if (k <= 7) begin : step
+            logic [5:0] b, c;
+            b = 6'd1 << (7 - k);
+            c = hi ? code : (code | b);
+            code <= c;
+            if (k < 7) amp <= c | (b >> 1);
+            else if (c == 6'd63) begin amp <= 6'd63; err <= 1'b1; end
+            else amp <= c + 6'd1;
+            k <= k + 4'd1;
+        end
+        else if (k == 8) begin if (!hi) err <= 1'b1; done <= 1'b1; k <= 4'd9; end
+    end
+    assign OUT = {t7, err, done, amp};
+endmodule}
+close $sv
+if {[catch {exec iverilog -g2012 -P amp_sar.START=$amp_start -o [file join $dir amp_sar.vvp] \
+        [file join $dir amp_sar.sv] 2>@1} err]} { fail "iverilog failed on amp_sar.sv: [lindex [split $err \n] 0]" }
+
+# Timing (ns)
+set t_tgt7   20.0
+set t_step   15.0
+set edges    [list $t_tgt7 40]
+for {set k 2} {$k <= 8} {incr k} { lappend edges [expr {40 + $t_step * ($k - 1)}] }
+set t_off    [expr {[lindex $edges end] + 0.5}]
+set w_start  33.0
+set w_deton  [expr {[lindex $edges end] - 7.0}]
+# VTUNE points after DET_EN = 0: {name level window-start}; each ramp starts when the previous window ends
+set points [list [list c $vc 157] [list lo $vlo 174] [list q1 $vq1 190] [list q3 $vq3 208] [list hi $vhi 224]]
+set t_stop 230
+set wlen 5.0
 
 proc bits {code n} {
     set l {}
     for {set i [expr {$n-1}]} {$i >= 0} {incr i -1} { lappend l [expr {($code >> $i) & 1}] }
     return $l
 }
-# One deck: band, AMP code, DET_EN, a list of VTUNE values; one transient each.
-proc deck {name band amp det vlist {fmeas 1}} {
-    global dir
-    set b [bits $band 4]; set a [bits $amp 6]
-    set f [open [file join $dir $name.sp] w]
-    puts $f "* vco bench run $name: band $band, AMP $amp, DET_EN $det"
+proc pwl_pulses {times width} {
+    set s "pwl(0 0"
+    foreach t $times { append s " [expr {$t}]n 0 [expr {$t + 0.03}]n {vdd} [expr {$t + $width}]n {vdd} [expr {$t + $width + 0.03}]n 0" }
+    return "$s)"
+}
+proc head {f title} {
+    global div2_inc wires
+    puts $f "* vco bench run: $title"
     puts $f ".include $::env(SIGNOFF_HEADER)"
     puts $f ".include $::env(SIGNOFF_NETLIST)"
+    if {$div2_inc ne ""} { puts $f $div2_inc }
     puts $f "vdd vdd 0 {vdd}"
-    puts $f "vdda vdda 0 {vdd}"
-    puts $f "vt vt 0 [lindex $vlist 0]"
-    set i 3; foreach x $b { puts $f "vb$i b$i 0 {vdd*$x}"; incr i -1 }
-    set i 5; foreach x $a { puts $f "va$i a$i 0 {vdd*$x}"; incr i -1 }
-    puts $f "vden den 0 {vdd*$det}"
-    puts $f "vclk clk 0 pulse(0 {vdd} 0.7n 30p 30p 0.97n 2n)"
-    puts $f "xvco outp outn vt b3 b2 b1 b0 a5 a4 a3 a2 a1 a0 vdd 0 lc_vco"
+    puts $f "vdet vdet 0 {vdd}"
+    puts $f "vdiv vdiv 0 {vdd}"
     puts $f "xcoil outp outn 0 coil"
-    puts $f "* divider input load estimate, 40 fF a side"
-    puts $f "cdp outp 0 40f"
-    puts $f "cdn outn 0 40f"
-    puts $f "xamp outp outn a5 a4 a3 a2 a1 a0 0 vdda vdda den clk hi vdda 0 amp_reader"
+    puts $f "xvco outp outn vt b3 b2 b1 b0 a5 a4 a3 a2 a1 a0 vdd 0 lc_vco"
+    puts $f "* next stage: div2, EN high, on its own supply"
+    puts $f "xdiv2 outp outn ip in qp qn vdiv vdiv 0 div2"
+    puts $f "* wiring on OUTP/OUTN, from spice/pll_top.spice"
+    foreach w $wires { puts $f $w }
     puts $f "ikick outn outp pulse(0 2m 50p 20p 20p 100p 1)"
+}
+proc meas_window {f name t0} {
+    global wlen
+    set t1 [expr {$t0 + $wlen}]
+    puts $f "meas tran ta_$name when vd=0 rise=1 from=${t0}n to=${t1}n"
+    puts $f "meas tran tb_$name when vd=0 rise=21 from=${t0}n to=${t1}n"
+    puts $f "meas tran vx_$name max vd from=${t0}n to=${t1}n"
+    puts $f "meas tran vn_$name min vd from=${t0}n to=${t1}n"
+    puts $f "meas tran id_$name avg i(vdd) from=${t0}n to=${t1}n"
+    puts $f "echo RESULT f_$name \$&ta_$name \$&tb_$name"
+    puts $f "echo RESULT v_$name \$&vx_$name \$&vn_$name"
+    puts $f "echo RESULT i_$name \$&id_$name"
+}
+# One band's deck.
+proc band_deck {band} {
+    global dir vdd vlo vc vhi edges t_off w_start w_deton points t_stop t_tgt7
+    set name band$band
+    set f [open [file join $dir $name.sp] w]
+    head $f "band $band: TGT 7 check, AMP_START, amplitude search, window at DET_EN 0"
+    set i 3; foreach x [bits $band 4] { puts $f "vb$i b$i 0 {vdd*$x}"; incr i -1 }
+    # VTUNE: centre, then the points after DET_EN = 0, each reached by a 1 ns ramp
+    set pw "pwl(0 $vc"
+    set prev $vc
+    set tprev [expr {[lindex $points 0 2] + 5.0}]
+    foreach p [lrange $points 1 end] {
+        lassign $p - lev t0
+        append pw " ${tprev}n $prev [expr {$tprev + 1.0}]n $lev"
+        set prev $lev
+        set tprev [expr {$t0 + 5.0}]
+    }
+    append pw ")"
+    puts $f "vt vt 0 $pw"
+    puts $f "vden den 0 pwl(0 {vdd} ${t_off}n {vdd} [expr {$t_off + 0.05}]n 0)"
+    puts $f "* TGT 7 (111) until the TGT 7 check, then TGT 3 (011)"
+    puts $f "vtg2 tg2 0 pwl(0 {vdd} [expr {$t_tgt7 + 0.5}]n {vdd} [expr {$t_tgt7 + 0.55}]n 0)"
+    puts $f "vtg1 tg1 0 {vdd}"
+    puts $f "vtg0 tg0 0 {vdd}"
+    set cmp {}
+    foreach e $edges { lappend cmp [expr {$e - 2.0}] }
+    # no comparator clock before the search's first decision except the TGT 7 check
+    set cmp [lreplace $cmp 1 1]
+    puts $f "vclk clk 0 [pwl_pulses $cmp 1.0]"
+    puts $f "vstep step 0 [pwl_pulses $edges 1.0]"
+    puts $f "xamp outp outn a5 a4 a3 a2 a1 a0 tg2 tg1 tg0 den clk hi vdet 0 amp_reader"
+    puts $f "* the logic's search order (bench model of the sequencer's calibration step), Icarus in d_cosim"
+    puts $f ".model sar_adc adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)"
+    puts $f ".model sar_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)"
+    puts $f ".model sar d_cosim(simulation=\"ivlng\" sim_args=\[\"[file join $dir amp_sar.vvp]\"\] delay=10p)"
+    puts $f "asar_in \[step hi\] \[step_d hi_d\] sar_adc"
+    puts $f "asar \[step_d hi_d\] \[t7_d err_d done_d a5_d a4_d a3_d a2_d a1_d a0_d\] sar"
+    puts $f "asar_out \[t7_d err_d done_d a5_d a4_d a3_d a2_d a1_d a0_d\] \[t7 aerr done a5 a4 a3 a2 a1 a0\] sar_dac"
+    foreach n {t7 aerr done} { puts $f "r$n $n 0 100k" }
     puts $f ".control"
     puts $f "option method=trap"
-    foreach v $vlist {
-        puts $f "alter vt dc = $v"
-        puts $f "tran 4p 10n 0 4p"
-        puts $f "let vd = v(outp)-v(outn)"
-        puts $f "meas tran vx max vd from=8n to=10n"
-        puts $f "meas tran vn min vd from=8n to=10n"
-        puts $f "meas tran idd avg i(vdd) from=8n to=10n"
-        if {$fmeas} {
-            puts $f "meas tran ta when vd=0 rise=1 from=5.2n"
-            puts $f "meas tran tb when vd=0 rise=21 from=5.2n"
-            puts $f "let fg = 20/(tb-ta)/1e9"
-        } else {
-            puts $f "let fg = 0"
-        }
-        puts $f "let vpp = vx-vn"
-        puts $f "let ima = -idd*1e3"
-        puts $f "echo RESULT $v \$&fg \$&vpp \$&ima"
+    puts $f "tran 4p ${t_stop}n 0 3.9973p"
+    puts $f "let vd = v(outp)-v(outn)"
+    puts $f "let dd = v(xamp.ref)-v(xamp.envs)"
+    puts $f "meas tran m7 avg dd from=[expr {$t_tgt7 - 5}]n to=[expr {$t_tgt7 - 2}]n"
+    puts $f "echo RESULT m7 \$&m7"
+    set tend [expr {$t_stop - 1.0}]
+    foreach n {t7 aerr done a5 a4 a3 a2 a1 a0} {
+        puts $f "meas tran d_$n find v($n) at=${tend}n"
+        puts $f "echo RESULT d_$n \$&d_$n"
     }
+    meas_window $f start $w_start
+    meas_window $f deton $w_deton
+    foreach p $points { lassign $p pn - t0; meas_window $f $pn $t0 }
     puts $f ".endc"
     puts $f ".end"
     close $f
+    return $name
 }
-# Run a deck; return a dict VTUNE -> {f vpp idd}; exit on any failure.
-proc run {name nexp} {
+# The settling check: band 7 at AMP_START, DET_EN 0, VTUNE at the centre, f at 10 ns and at 100 ns.
+proc settle_deck {} {
+    global dir amp_start vc
+    set name settle
+    set f [open [file join $dir $name.sp] w]
+    head $f "band 7 at AMP_START, f at 10 ns and after 100 ns"
+    set i 3; foreach x [bits 7 4] { puts $f "vb$i b$i 0 {vdd*$x}"; incr i -1 }
+    set i 5; foreach x [bits $amp_start 6] { puts $f "va$i a$i 0 {vdd*$x}"; incr i -1 }
+    puts $f "vt vt 0 $vc"
+    puts $f "xamp outp outn a5 a4 a3 a2 a1 a0 0 0 0 0 0 hi vdet 0 amp_reader"
+    puts $f ".control"
+    puts $f "option method=trap"
+    puts $f "tran 4p 111n 0 3.9973p"
+    puts $f "let vd = v(outp)-v(outn)"
+    meas_window $f early 10
+    meas_window $f late 105
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    return $name
+}
+
+# Run decks, two at once; each writes NAME.log and NAME.rc.
+proc run_all {names} {
+    global dir
+    set queue $names; set running {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $running] < $::jobs && [llength $queue]} {
+            set n [lindex $queue 0]; set queue [lrange $queue 1 end]
+            file delete -force [file join $dir $n.rc]
+            set pid [exec sh -c "cd '$dir' && ngspice -b '$n.sp' > '$n.log' 2>&1; echo \$? > '$n.rc'" &]
+            lappend ::shells $pid
+            lappend running $n
+        }
+        after 500
+        set still {}
+        foreach n $running {
+            if {[file exists [file join $dir $n.rc]]} {
+                set fh [open [file join $dir $n.rc]]; set rc [string trim [read $fh]]; close $fh
+                if {$rc eq ""} { lappend still $n; continue }
+                if {$rc != 0} { fail "ngspice exited $rc on $n (see [file join $dir $n.log])" }
+            } else { lappend still $n }
+        }
+        set running $still
+    }
+}
+# Parse a log: dict name -> list of numbers; any failure exits.
+proc results {name} {
     global dir
     set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1} err]} {
-        puts "vco: ngspice failed on $name (see $log)"; exit 1
-    }
     set fh [open $log]; set txt [read $fh]; close $fh
-    foreach pat {{Error} {out of interval} {failed} {aborted} {Timestep too small}} {
-        if {[string first $pat $txt] >= 0} { puts "vco: '$pat' in $name (see $log)"; exit 1 }
+    foreach pat {{Error} {error:} {out of interval} {failed} {aborted} {Timestep too small} {no simulations run}} {
+        if {[string first $pat $txt] >= 0} { fail "'$pat' in $name (see $log)" }
     }
     set res {}
     foreach line [split $txt \n] {
         if {[lindex $line 0] eq "RESULT"} {
-            lassign [lrange $line 1 end] v fg vpp ima
-            foreach x [list $fg $vpp $ima] {
-                if {![string is double -strict $x] || $x != $x || abs($x) > 1e6} {
-                    puts "vco: a non-finite figure in $name: $line"; exit 1
-                }
+            set vals [lrange $line 2 end]
+            foreach x $vals {
+                if {![string is double -strict $x] || $x != $x || abs($x) > 1e6} { fail "a measure in $name is not a number: $line" }
             }
-            dict set res $v [list $fg $vpp $ima]
+            dict set res [lindex $line 1] $vals
         }
     }
-    if {[dict size $res] != $nexp} { puts "vco: $name gave [dict size $res] results of $nexp"; exit 1 }
     return $res
 }
-proc at {res v i} { return [lindex [dict get $res $v] $i] }
+proc fwin {res name} {
+    lassign [dict get $res f_$name] ta tb
+    if {$tb <= $ta} { fail "no 20 cycles in window $name" }
+    return [expr {20.0 / ($tb - $ta) / 1e9}]
+}
+proc vwin {res name} { lassign [dict get $res v_$name] x n; return [expr {$x - $n}] }
 
-# 1. calibrated code: least AMP with Vpp >= 1.2 at band 7, VTUNE 0.9, DET_EN = 0 (bisection, 6 runs)
-set lo 0; set hi 63
-while {$hi - $lo > 1} {
-    set mid [expr {($lo + $hi) / 2}]
-    deck cal$mid 7 $mid 0 {0.9} 0
-    set r [run cal$mid 1]
-    if {[at $r 0.9 1] >= 1.2} { set hi $mid } else { set lo $mid }
-}
-set cal $hi
-# 2. push from AMP_START to the calibrated code; detector load
-deck start 7 $amp_start 0 {0.9}; set rs [run start 1]
-deck calc 7 $cal 0 {0.9};        set rc [run calc 1]
-deck deton 7 $cal 1 {0.9};       set rd [run deton 1]
-# 3. each band's own code: one run at the band-7 code and VTUNE 0.9, then the code scaled to 1.2 Vpp
-#    (swing taken as proportional to the code); every band then swept at its own code
-for {set b 0} {$b < 16} {incr b} {
-    deck pre$b $b $cal 0 {0.9}
-    set rp [run pre$b 1]
-    set code($b) [expr {max(1, min(63, round($cal * 1.2 / [at $rp 0.9 1])))}]
-    deck band$b $b $code($b) 0 $vts
-    set band($b) [run band$b [llength $vts]]
-}
-# table (no '=' signs: not figures)
-puts "# band  f(GHz) at VTUNE $vts  |  Vpp at 0.4 / 1.4 V | AMP code  (DET_EN 0)"
-for {set b 0} {$b < 16} {incr b} {
-    set row [format "# %2d " $b]
-    foreach v $vts { append row [format " %.4f" [at $band($b) $v 0]] }
-    append row [format "  |  %.3f %.3f | %d" [at $band($b) 0.4 1] [at $band($b) 1.4 1] $code($b)]
-    puts $row
-}
-puts [format "f_min_ghz = %.4f" [at $band(0) 0.4 0]]
-puts [format "f_max_ghz = %.4f" [at $band(15) 1.4 0]]
-for {set b 0} {$b < 15} {incr b} {
-    set lo0 [at $band($b) 0.4 0]; set hi0 [at $band($b) 1.4 0]
-    set lo1 [at $band([expr {$b+1}]) 0.4 0]; set hi1 [at $band([expr {$b+1}]) 1.4 0]
-    set w [expr {min($hi0 - $lo0, $hi1 - $lo1)}]
-    puts [format "overlap = %.3f" [expr {(min($hi0,$hi1) - max($lo0,$lo1)) / $w}]]
-}
-for {set b 0} {$b < 16} {incr b} {
-    puts [format "vpp = %.3f" [at $band($b) 0.4 1]]
-    puts [format "vpp = %.3f" [at $band($b) 1.4 1]]
-}
-set kmax -1e9; set kmin 1e9
-for {set b 0} {$b < 16} {incr b} {
-    set bmax -1e9
-    for {set i 0} {$i < [llength $vts] - 1} {incr i} {
-        set v0 [lindex $vts $i]; set v1 [lindex $vts [expr {$i+1}]]
-        set k [expr {([at $band($b) $v1 0] - [at $band($b) $v0 0]) * 1e3 / ($v1 - $v0)}]
-        set bmax [expr {max($bmax, $k)}]; set kmax [expr {max($kmax, $k)}]; set kmin [expr {min($kmin, $k)}]
+set names {}
+for {set b 0} {$b < $nbands} {incr b} { lappend names [band_deck $b] }
+lappend names [settle_deck]
+run_all $names
+
+set need [list m7 d_t7 d_aerr d_done d_a5 d_a4 d_a3 d_a2 d_a1 d_a0]
+foreach w [concat start deton c lo q1 q3 hi] { lappend need f_$w v_$w i_$w }
+for {set b 0} {$b < $nbands} {incr b} {
+    set r [results band$b]
+    foreach k $need { if {![dict exists $r $k]} { fail "band $b: no result $k" } }
+    set code 0
+    foreach n {a5 a4 a3 a2 a1 a0} { set code [expr {2 * $code + ([dict get $r d_$n] > 0.5 * $vdd)}] }
+    set cal($b) $code
+    set done($b) [expr {[dict get $r d_done] > 0.5 * $vdd}]
+    if {!$done($b)} { fail "band $b: the amplitude search did not finish" }
+    set aerr($b) [expr {[dict get $r d_aerr] > 0.5 * $vdd}]
+    set t7($b)   [expr {[dict get $r d_t7] > 0.5 * $vdd}]
+    set m7($b)   [expr {[dict get $r m7] * 1e3}]
+    foreach w {start deton c lo q1 q3 hi} {
+        set F($b,$w) [fwin $r $w]; set V($b,$w) [vwin $r $w]
     }
-    puts [format "kvco_band_max_mhz_per_v = %.1f" $bmax]
+    set idd($b) [expr {-[lindex [dict get $r i_c] 0] * 1e3}]
 }
+set r [results settle]
+set f10 [fwin $r early]; set f100 [fwin $r late]
+
+# Tables (no '=')
+puts [format "# vco bench at VDD %.2f V: window %.3f..%.3f V, AMP_START %d, TGT 3, search every 20 ns" $vdd $vlo $vhi $amp_start]
+puts "# band | f (GHz) at VTUNE lo q1 c q3 hi | Vpp at lo c hi | code | f, Vpp at AMP_START | DET on shift (MHz) | idd (mA)"
+for {set b 0} {$b < $nbands} {incr b} {
+    puts [format "# %2d | %.4f %.4f %.4f %.4f %.4f | %.3f %.3f %.3f | %2d%s | %.4f %.3f | %+.2f | %.3f" $b \
+        $F($b,lo) $F($b,q1) $F($b,c) $F($b,q3) $F($b,hi) $V($b,lo) $V($b,c) $V($b,hi) $cal($b) \
+        [expr {$aerr($b) ? " AMP_ERR" : ""}] $F($b,start) $V($b,start) [expr {($F($b,deton) - $F($b,c)) * 1e3}] $idd($b)]
+}
+# Gains over the four quarter-window steps
+set lv [list $vlo $vq1 $vc $vq3 $vhi]
+set kmax -1e9; set kmin 1e9
+for {set b 0} {$b < $nbands} {incr b} {
+    set fl [list $F($b,lo) $F($b,q1) $F($b,c) $F($b,q3) $F($b,hi)]
+    set bm -1e9
+    for {set i 0} {$i < 4} {incr i} {
+        set k [expr {([lindex $fl [expr {$i+1}]] - [lindex $fl $i]) * 1e3 / ([lindex $lv [expr {$i+1}]] - [lindex $lv $i])}]
+        set bm [expr {max($bm, $k)}]; set kmax [expr {max($kmax, $k)}]; set kmin [expr {min($kmin, $k)}]
+    }
+    set kb($b) $bm
+}
+puts [format "f_min_ghz = %.4f" $F(0,lo)]
+puts [format "f_max_ghz = %.4f" $F([expr {$nbands-1}],hi)]
+for {set b 0} {$b < $nbands - 1} {incr b} {
+    set b1 [expr {$b + 1}]
+    set w [expr {min($F($b,hi) - $F($b,lo), $F($b1,hi) - $F($b1,lo))}]
+    puts [format "overlap = %.3f" [expr {(min($F($b,hi), $F($b1,hi)) - max($F($b,lo), $F($b1,lo))) / $w}]]
+}
+for {set b 0} {$b < $nbands} {incr b} {
+    puts [format "vpp = %.3f" $V($b,lo)]
+    puts [format "vpp = %.3f" $V($b,hi)]
+}
+for {set b 0} {$b < $nbands} {incr b} { puts [format "kvco_band_max_mhz_per_v = %.1f" $kb($b)] }
 puts [format "kvco_max_mhz_per_v = %.1f" $kmax]
 puts [format "kvco_min_mhz_per_v = %.1f" $kmin]
+for {set b 0} {$b < $nbands} {incr b} { puts [format "f_centre_ghz = %.4f" $F($b,c)] }
+for {set b 0} {$b < $nbands - 1} {incr b} { puts [format "band_step_mhz = %.1f" [expr {($F([expr {$b+1}],c) - $F($b,c)) * 1e3}]] }
+for {set b 0} {$b < $nbands} {incr b} { puts "band_cal_code = $cal($b)" }
 puts "amp_start_code = $amp_start"
-puts "cal_code = $cal"
-for {set b 0} {$b < 16} {incr b} { puts "band_cal_code = $code($b)" }
-puts [format "f_amp_start_ghz = %.4f" [at $rs 0.9 0]]
-puts [format "f_cal_ghz = %.4f" [at $rc 0.9 0]]
-puts [format "push_mhz = %.2f" [expr {([at $rs 0.9 0] - [at $rc 0.9 0]) * 1e3}]]
-puts [format "vpp_amp_start = %.3f" [at $rs 0.9 1]]
-puts [format "vpp_cal = %.3f" [at $rc 0.9 1]]
-puts [format "det_shift_mhz = %.2f" [expr {([at $rd 0.9 0] - [at $rc 0.9 0]) * 1e3}]]
-puts [format "idd_ma = %.3f" [at $rc 0.9 2]]
+set vsmin 1e9
+for {set b 0} {$b < $nbands} {incr b} {
+    puts [format "f_amp_start_ghz = %.4f" $F($b,start)]
+    set vsmin [expr {min($vsmin, $V($b,start))}]
+}
+for {set b 0} {$b < $nbands} {incr b} { puts [format "vpp_amp_start = %.3f" $V($b,start)] }
+puts [format "vpp_amp_start_min = %.3f" $vsmin]
+for {set b 0} {$b < $nbands} {incr b} { puts [format "push_mhz = %.2f" [expr {($F($b,c) - $F($b,start)) * 1e3}]] }
+for {set b 0} {$b < $nbands} {incr b} { puts [format "det_shift_mhz = %.2f" [expr {($F($b,deton) - $F($b,c)) * 1e3}]] }
+set ne 0; set nt 0; set mm 1e9
+for {set b 0} {$b < $nbands} {incr b} { incr ne $aerr($b); incr nt $t7($b); set mm [expr {min($mm, $m7($b))}] }
+puts "amp_err_bands = $ne"
+puts "tgt7_hi_bands = $nt"
+puts [format "tgt7_margin_mv = %.1f" $mm]
+puts [format "idd_ma = %.3f" $idd(7)]
+puts [format "settle_10_100_pct = %.4f" [expr {($f10 - $f100) / $f100 * 100}]]

@@ -11,6 +11,15 @@
 + FDIV VTUNE CPOUT OUTP OUTN LO_IP LO_IN LO_QP LO_QN UP DN REF_DLY FDIV_DLY TUNE_LO TUNE_HI VDD VSS
 * tank coil, off the drawn cells
 xcoil  OUTP OUTN VSS coil
+* Wiring on OUTP/OUTN (estimates, lumped to VSS; kit area and edge capacitance of sky130A.tech:
+* met3 12.37 aF/um2 + 40.99 aF/um an edge, met4 8.42 aF/um2 + 36.68 aF/um an edge). The vco bench
+* copies these lines.
+* tank wiring, core, bank and varactor to the coil's ports: 80 um of 3 um met4 a side
+cwtank_p OUTP VSS 7.9f
+cwtank_n OUTN VSS 7.9f
+* VCO to the divider's input: 200 um of 1 um met3 a side
+cwdiv_p OUTP VSS 18.9f
+cwdiv_n OUTN VSS 18.9f
 xvco   OUTP OUTN VTUNE BAND3 BAND2 BAND1 BAND0 AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VDD VSS lc_vco
 * detector present and off in lock (DET_EN = 0, its clock and target held low)
 xamp   OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VSS VSS VSS VSS VSS AMP_HI VDD VSS amp_reader

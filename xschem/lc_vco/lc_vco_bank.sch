@@ -16,12 +16,12 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=BB0}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=BAND0}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CP0 model=cap_mim_m3_1 W=3.98 L=3.98 MF=1 spiceprefix=X}
-T {CP0 3.98x3.98 MF=1: unit 33 fF: about 35 MHz a band step} 860 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CP0 model=cap_mim_m3_1 W=4.02 L=4.02 MF=1 spiceprefix=X}
+T {CP0 4.02x4.02 MF=1: unit 35 fF: 30..45 MHz a band step (tt), overlap >= 0.4 at ss_hot} 860 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l9 lab=OUTP}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l10 lab=XP0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CN0 model=cap_mim_m3_1 W=3.98 L=3.98 MF=1 spiceprefix=X}
-T {CN0 3.98x3.98 MF=1: as CP} 1260 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CN0 model=cap_mim_m3_1 W=4.02 L=4.02 MF=1 spiceprefix=X}
+T {CN0 4.02x4.02 MF=1: as CP} 1260 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=OUTN}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=XN0}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MSP0 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -60,12 +60,12 @@ C {devices/lab_pin.sym} 1220 270 0 0 {name=l33 lab=BB1}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l34 lab=BAND1}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=CP1 model=cap_mim_m3_1 W=3.98 L=3.98 MF=2 spiceprefix=X}
-T {CP1 3.98x3.98 MF=2: unit 33 fF: about 35 MHz a band step} 1660 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=CP1 model=cap_mim_m3_1 W=4.02 L=4.02 MF=2 spiceprefix=X}
+T {CP1 4.02x4.02 MF=2: unit 35 fF: 30..45 MHz a band step (tt), overlap >= 0.4 at ss_hot} 1660 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=l37 lab=OUTP}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=l38 lab=XP1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=CN1 model=cap_mim_m3_1 W=3.98 L=3.98 MF=2 spiceprefix=X}
-T {CN1 3.98x3.98 MF=2: as CP} 2060 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=CN1 model=cap_mim_m3_1 W=4.02 L=4.02 MF=2 spiceprefix=X}
+T {CN1 4.02x4.02 MF=2: as CP} 2060 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l39 lab=OUTN}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l40 lab=XN1}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSP1 L=0.15 W=16 nf=4 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -104,12 +104,12 @@ C {devices/lab_pin.sym} 2020 570 0 0 {name=l61 lab=BB2}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l62 lab=BAND2}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 2020 600 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CP2 model=cap_mim_m3_1 W=3.98 L=3.98 MF=4 spiceprefix=X}
-T {CP2 3.98x3.98 MF=4: unit 33 fF: about 35 MHz a band step} 60 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CP2 model=cap_mim_m3_1 W=4.02 L=4.02 MF=4 spiceprefix=X}
+T {CP2 4.02x4.02 MF=4: unit 35 fF: 30..45 MHz a band step (tt), overlap >= 0.4 at ss_hot} 60 940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l65 lab=OUTP}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l66 lab=XP2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=CN2 model=cap_mim_m3_1 W=3.98 L=3.98 MF=4 spiceprefix=X}
-T {CN2 3.98x3.98 MF=4: as CP} 460 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=CN2 model=cap_mim_m3_1 W=4.02 L=4.02 MF=4 spiceprefix=X}
+T {CN2 4.02x4.02 MF=4: as CP} 460 940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 400 870 0 0 {name=l67 lab=OUTN}
 C {devices/lab_pin.sym} 400 930 0 0 {name=l68 lab=XN2}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MSP2 L=0.15 W=16 nf=4 mult=4 model=nfet_01v8 spiceprefix=X}
@@ -148,12 +148,12 @@ C {devices/lab_pin.sym} 420 1170 0 0 {name=l89 lab=BB3}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l90 lab=BAND3}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CP3 model=cap_mim_m3_1 W=3.98 L=3.98 MF=8 spiceprefix=X}
-T {CP3 3.98x3.98 MF=8: unit 33 fF: about 35 MHz a band step} 860 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CP3 model=cap_mim_m3_1 W=4.02 L=4.02 MF=8 spiceprefix=X}
+T {CP3 4.02x4.02 MF=8: unit 35 fF: 30..45 MHz a band step (tt), overlap >= 0.4 at ss_hot} 860 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 1170 0 0 {name=l93 lab=OUTP}
 C {devices/lab_pin.sym} 800 1230 0 0 {name=l94 lab=XP3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=CN3 model=cap_mim_m3_1 W=3.98 L=3.98 MF=8 spiceprefix=X}
-T {CN3 3.98x3.98 MF=8: as CP} 1260 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=CN3 model=cap_mim_m3_1 W=4.02 L=4.02 MF=8 spiceprefix=X}
+T {CN3 4.02x4.02 MF=8: as CP} 1260 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 1170 0 0 {name=l95 lab=OUTN}
 C {devices/lab_pin.sym} 1200 1230 0 0 {name=l96 lab=XN3}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MSP3 L=0.15 W=16 nf=4 mult=8 model=nfet_01v8 spiceprefix=X}
@@ -180,8 +180,8 @@ C {devices/lab_pin.sym} 420 1470 0 0 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l110 lab=BB3}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l111 lab=XN3}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l112 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1500 0 0 {name=CF model=cap_mim_m3_1 W=15.1 L=15.1 MF=1 spiceprefix=X}
-T {CF 15.1x15.1 MF=1: fixed differential tank C: places band 7 at 4.88 GHz} 860 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1500 0 0 {name=CF model=cap_mim_m3_1 W=13.41 L=13.41 MF=1 spiceprefix=X}
+T {CF 13.41x13.41 MF=1: fixed differential tank C (368 fF): places the bands so that each corner's window reaches 4.76 and 5.00 GHz at the calibrated swing (vco bench, doc/notes/vco.md)} 860 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 1470 0 0 {name=l113 lab=OUTP}
 C {devices/lab_pin.sym} 800 1530 0 0 {name=l114 lab=OUTN}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=OUTP}
