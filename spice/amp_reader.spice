@@ -3,8 +3,8 @@
 * Ports: OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN CLK AMP_HI VDD VSS.
 * amp_reader_det: nfet_01v8_lvt followers (8/0.15) on OUTP/OUTN hold the peak on 200 fF (ENV, 30 uA sink);
 *   a 5k-200 fF low-pass makes ENVS. The reference is the tank's own common mode as it oscillates: 20k from
-*   OUTP and from OUTN average into CMT, and resistors from VDD (46.5k base, 202k / 101k / 50.6k for TGT0..2,
-*   switched on with DET_EN) raise it by a share a of VDD - CM (a = 0.27 at TGT 3); an equal follower (30 uA)
+*   OUTP and from OUTN average into CMT, and resistors from VDD (53k base, 202k / 101k / 50.6k for TGT0..2,
+*   switched on with DET_EN) raise it by a share a of VDD - CM (a = 0.25 at TGT 3); an equal follower (30 uA)
 *   gives REF. The threshold is then a share of VDD, as the follower drops and the swing are; TGT 7 pulls
 *   CMT to VDD through three series pfets: REF above any envelope. 20 uA bias from 55k.
 *   DET_EN = 0 opens the bias and the offset branches: no current; the followers and the 2 x 20k stay on the tank.

@@ -90,8 +90,8 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l52 lab=ENB}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l53 lab=VDE}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l54 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=ROF W=0.35 L=45.8 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {ROF W=0.35 L=45.8: 46.5k: base offset (TGT 0): CMT = CM + a (VDD - CM); the threshold then follows VDD, as the follower drops and the swing a code gives do} 1660 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=ROF W=0.35 L=52.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {ROF W=0.35 L=52.2: 53k: base offset (TGT 0): CMT = CM + a (VDD - CM): the threshold moves with VDD (+-5 %), no longer with VDD - Vgs (+-17 %)} 1660 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l55 lab=VDE}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l56 lab=CMT}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l57 lab=VSS}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=l97 lab=TB2}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l98 lab=PT2}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l99 lab=VDD}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1200 0 0 {name=RT2 W=0.35 L=49.9 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {RT2 W=0.35 L=49.9: 50.6k: +4 x 0.1 Vpp; TGT 3 (RT0, RT1 on) sets a = 0.27: the threshold 1.15 Vpp, the found code 1.15..1.25 Vpp} 1660 1240 0 0 0.15 0.15 {}
+T {RT2 W=0.35 L=49.9: 50.6k: +4 x 0.1 Vpp; TGT 3 (RT0, RT1 on) sets a = 0.25: threshold 1.14 Vpp at tt (amp bench), so the found code gives 1.14..1.25 Vpp} 1660 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 1170 0 0 {name=l100 lab=PT2}
 C {devices/lab_pin.sym} 1600 1230 0 0 {name=l101 lab=CMT}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l102 lab=VSS}

@@ -163,6 +163,58 @@ will use to hold Icp times gain within 25 %), are open with the corner work.
 - Cause: a clock edge exactly at the stop time.
 - Fix: clock edges at 0.7 + k ns (2 ns period) and a 10 ns run.
 
+### The bands missed 4.78 GHz at ff_cold and the range had to grow
+- Symptom: the first whole run read band 0 from 4.838 GHz at ff_cold and band 15 up to 5.053 GHz at ss_hot
+  (window 0.4..1.4 V at every corner); short runs of bands 0, 1, 14, 15 at each corner's own window
+  (build/x exploration decks, VCO + coil + amp_reader off + div2 + 27 fF wiring) showed the same spread.
+- Cause: the tank is mostly MIM (CF and the bank), and the kit's MIM moves +-11.5 % in area capacitance
+  (sw_cap_mim_ca) plus its edge term between cap_low and cap_high; a run at tt devices with cap_low alone moved
+  band 0 by +5.0 %, ff devices at -40 C with nominal caps by +0.1 %. The vertical MOM caps move +-14.4 %.
+- Fix: sized at each corner's calibrated swing for tt 4.51..5.20 GHz: wider core (its gate and junction
+  capacitance is not MIM), CF 15.1 -> 13.41 um, bank unit 3.98 -> 4.02 um, varactor coupling 160 -> 165 fF.
+
+### The frequency moved 1.5 % with the swing
+- Symptom: at ff_cold band 0 read 4.721 GHz at 1.87 Vpp and 4.827 GHz at 1.30 Vpp (exploration runs); the top
+  band's gain rose from 119 to 152 MHz/V when the swing fell to 1.2 Vpp.
+- Cause: the varactor slices and the core's capacitances are averaged over the swing; a smaller swing sits on
+  the steep part of the C-V curve.
+- Fix: every sizing run uses the code that gives 1.2 Vpp at the window centre (bisection on the swing), and
+  the varactor coupling was cut back (225 -> 165 fF) until the gain at ff_cold band 15 came to about 120 MHz/V.
+
+### Band 0 did not reach 1.2 Vpp at ss_hot
+- Symptom: band 0 at ss_hot gave 0.30 Vpp at code 63 (1.5 mA), band 7 0.84 Vpp.
+- Cause: without a tail the pair's two gate-source drops and the pfet's body effect left little of 1.71 V
+  across the arrays, and band 0's tank (all bank switches closed) has the lowest impedance.
+- Fix: core pairs 40/64 -> 80/128 um and the pfet bodies on SP: 1.2 Vpp at code 44 in band 0 at ss_hot.
+
+### The varactor gates drifted for 100 ns
+- Symptom: band 7 read 4.8773 GHz at 10 ns and 4.8748 GHz at 83 ns (tt, 0.06 %; ff_cold 0.08 %).
+- Cause: the slices rectify at start-up and after each VTUNE or swing step; the charge left through 46k into
+  a ladder of 27 uA, about 25k seen from each tap, onto the gate and coupling capacitance: about 25 ns.
+  Bypass caps on the taps only made the taps slower.
+- Fix: a 90 uA ladder (about 4k at a tap) and 13k feeds: 0.019 % at tt between 10 and 83 ns, settled within
+  20 ns; the vco bench measures each window 10 to 12 ns after its VTUNE step and prints settle_10_100_pct.
+
+### The detector's threshold moved from 0.92 to 1.28 Vpp over the corners
+- Symptom: the amp bench (band 7, TGT 3) read vpp_th 1.067 at tt, 0.919 at ss_hot, 1.275 at ff_cold.
+- Cause: two terms. The replica core set CMR 45 mV above the oscillating tank's common mode at ff_cold and
+  5 mV below it at ss_hot (the tank's mean moves with the swing, a static replica does not); and the offset
+  was a current from (VDD - Vgs)/55k through 2.8k, +-17 % over the corners.
+- Fix: the reference is the tank's own average (2 x 20k from OUTP and OUTN) raised by a share of VDD - CM
+  through resistors from VDD; the threshold then moves with VDD only.
+
+### TGT 7 was reachable at ff_cold
+- Symptom: with the new reference, amp bench at ff_cold: tgt7_margin_mv = -92 (band 15 at code 63, 2.95 Vpp).
+- Cause: three series pfets of W 2 pulled CMT only 63 % of the way to VDD against the 10k averager.
+- Fix: W 10 each.
+
+### Runs stopped with "timestep too small" at a source corner
+- Symptom: vco bench decks stopped at 45 ns and at their stop time with a step of 5e-24 s, trouble at a bank
+  switch's body node; moving the d_cosim step or removing the code change did not help.
+- Cause: the largest step, 4 ps, divides the 10 ps grid of the sources' corners; the step that lands on a
+  corner can then be a rounding remainder.
+- Fix: at most 3.9973 ps a step (runs passed with 3.3 and 3.987 ps, failed with 4 ps and with a 0.01 ps tstep).
+
 ## Dividers: div2, lo_buf, mmd
 
 ### div2 would not divide: nf = 2 devices
