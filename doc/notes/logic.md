@@ -161,7 +161,7 @@ range check removed (refused, 5); the closed loop's divider never released (110)
 
 Planted fault `tests/faults/logic_ld_no_fdiv_dly.patch` (the detector without its FDIV_DLY sample), on a
 copy: `make -s rtl-tests` gives `failures = 5` (early_5ns: no LOL within 40 cycles, and no relock;
-rail: a false LOCK with |REF - FDIV| 1.671 ns after the relock; fast_0p3: LOCK with the VCO 0.3 % fast,
+rail: a false LOCK with |REF - FDIV| 1.757 ns after the relock; fast_0p3: LOCK with the VCO 0.3 % fast,
 and no LOCK edge after the release). The clean tree gives `failures = 0`.
 
 ## Synthesis
