@@ -90,8 +90,10 @@ bias_gen (`benches/bias_gen.sp`, into the pump cell's IBIAS, the pump of commit 
 | ff_cold | 12.58 | 0.377 | 24.6 | 0.965 | 19.2 |
 
 The whole transistor loop with the wire loads of `spice/pll_top.spice` and the 6.5 um div2 loads
-(`signoff sim signoff/katydid.toml loop --corner tt`, the loop bench of commit eb7a619): lock_ch26_tt
-met, pfd_error_ns 0.569 (0.573 before the wire loads), power_mw 16.74.
+(`signoff sim signoff/katydid.toml loop --corner tt`): with the loop bench of commit eb7a619, lock_ch26_tt
+met, pfd_error_ns 0.569 (0.573 before the wire loads), power_mw 16.74; with the loop bench, pump and pfd
+of commit c8308d7 and later (the tree of this note's commit), pfd_error_ns 0.614, step_error_pct 4.11,
+power_mw 16.72 (25 min of wall time, two runs at once).
 
 What the new loads changed, against the first cut's figures at tt: lo_buf's power rose from 9.44 to
 10.14 mW (the LO lines' 4 x 21 fF at 2.48 GHz and 1.8 V are 0.67 mW), over its 9.5 mW budget; its edges
