@@ -3,7 +3,7 @@
 * behind 184 ohm a side. That is the tank's output impedance at resonance taken as its loss resistance,
 * Q w L = 10 x 2 pi 4.88 GHz x 1.2 nH = 368 ohm differential; the core's negative resistance, which raises
 * it, is left out, so the divider's kick-back disturbs the source more than in the VCO. The VCO-to-divider
-* wire (100 um met3 beside its pair, 0.14 fF/um: 14 fF a side) loads the divider's side of it, so the
+* wire of spice/pll_top.spice (200 um of 1 um met3, 18.9 fF a side) loads the divider's side of it, so the
 * gates see a little less than 1.0 Vpp.
 * Load: the lo_buf cell on IP IN QP QN through the top level's wire loads (6 fF each), the mixer's
 * 150 fF and the LO lines' 21 fF on each LO output, and on CK_MMD its 8 fF wire and the mmd's clock
@@ -20,8 +20,8 @@ vinp sinp 0 sin(0.9 0.25 {fin})
 vinn sinn 0 sin(0.9 -0.25 {fin})
 rsp sinp inp {rsrc}
 rsn sinn inn {rsrc}
-cwinp inp 0 14f
-cwinn inn 0 14f
+cwinp inp 0 18.9f
+cwinn inn 0 18.9f
 ven en 0 {vdd}
 xdut inp inn ip in qp qn en vdd 0 div2
 cwip ip 0 6f

@@ -1,6 +1,6 @@
 * lo_buf bench: the LO buffers between their real neighbours.
 * Source: the div2 cell, itself driven as in benches/div2.sp by the VCO (1.0 Vpp differential sine at
-* 4.96 GHz behind the tank's 184 ohm a side, with the 14 fF VCO-to-divider wire), so the buffers see the
+* 4.96 GHz behind the tank's 184 ohm a side, with the 18.9 fF VCO-to-divider wire), so the buffers see the
 * CML latch outputs and their quadrature as built. div2's outputs reach lo_buf through the top level's
 * 6 fF wires. Load: the mixer's 150 fF and the LO lines' 21 fF on each LO output, and the mmd cell (P = 8,
 * running after 2 ns of reset) on CK_MMD through its 8 fF wire (wire loads as in spice/pll_top.spice). div2 and mmd have their
@@ -18,8 +18,8 @@ vinp sinp 0 sin(0.9 0.25 {fvco})
 vinn sinn 0 sin(0.9 -0.25 {fvco})
 rsp sinp inp {rsrc}
 rsn sinn inn {rsrc}
-cwinp inp 0 14f
-cwinn inn 0 14f
+cwinp inp 0 18.9f
+cwinn inn 0 18.9f
 xdiv inp inn ip in qp qn en vddd 0 div2
 * the latches start apart, about div2's mean output level, so lo_buf's AC-coupled inputs start near their
 * settled bias (their coupling settles with 100 fF x 51 kohm, about 5 ns)

@@ -31,7 +31,7 @@ or a figure that shows the block not doing its job.
 | bench (owner) | ss_cold | ff_hot_lowv | ss_rclo | ff_rchi |
 |---|---|---|---|---|
 | div2: ratio 4.78 / 4.98 GHz, i_div2_ma | 1.99999 / 1.99999, 1.27 | 1.99999 / 1.99999, 1.41 | 1.99997 / 1.99997, 1.34 (after the mend; 1.027 / 1.027 before: fails) | 1.99999 / 1.99999, 1.57 |
-| lobuf: rise / fall ps, duty %, I/Q deg, p_lobuf_mw | 127.6 / 87.4, 55.30, 90.01, 8.10 | 101.1 / 88.2, 51.85, 90.01, 9.52 | 121.1 / 102.1, 51.74, 89.99, 8.65 | 86.6 / 60.0, 48.47, 90.03, 11.29 |
+| lobuf: rise / fall ps, duty %, I/Q deg, p_lobuf_mw | 127.6 / 87.4, 55.35, 90.00, 8.10 | 101.0 / 88.2, 51.84, 90.01, 9.52 | 121.1 / 102.1, 51.73, 90.00, 8.65 | 86.6 / 59.9, 48.47, 90.04, 11.29 |
 | mmd: moduli P 7 / 8 / 9 / 10, wrong_cycles, p_mmd_mw | 22.996 / 24.006 / 24.996 / 26.005, 0, 0.456 | 22.997 / 24.003 / 24.997 / 26.004, 0, 0.504 | 22.996 / 24.005 / 24.996 / 26.005, 0, 0.488 | 22.997 / 24.003 / 24.997 / 26.003, 0, 0.587 |
 | bias: ibias_ua, IBIAS node V, mirror_ratio | 9.10, 0.250, 0.938 | 9.14, 0.465, 0.974 | 10.41, 0.437, 0.970 | 9.83, 0.385, 0.968 |
 | pfd: updn_diff_ns at -2 / 0 / +2 ns, min_pulse_ns, ref_dly_ns = fdiv_dly_ns | -2.031 / -0.001 / 2.035, 0.356, 1.675 | -2.025 / -0.001 / 2.029, 0.254, 1.526 | -2.030 / -0.001 / 2.034, 0.363, 1.901 | -2.022 / -0.001 / 2.024, 0.212, 1.073 |
@@ -47,7 +47,7 @@ or a figure that shows the block not doing its job.
   (775 ohm there, 884 at tt); the ratio holds at all seven corners, and the case is the row
   `div2_toggles_1vpp_crossings` of `signoff/crossings.toml`. Margin at ss_rclo: 0.8 Vpp divides, 0.6 Vpp
   does not (own decks on copies of the run decks).
-- **lobuf at ss_cold** (dividers, listed): duty 55.3 % at the LO, the rest of the block works (rail to rail,
+- **lobuf at ss_cold** (dividers, listed): duty 55.35 % at the LO, the rest of the block works (rail to rail,
   I/Q 90.01 deg). The converter's output is at 51.8 % there (a debug run on the same deck); the driver's
   first stage, svt devices at p/n 2.5, adds the rest. No limit binds duty (the I/Q rows take the mean of
   rising- and falling-edge errors). A driver first stage of the converter's devices and ratio (lvt n 1.8 /

@@ -40,7 +40,7 @@ capacitance per length are written):
 
 | bench | source | load |
 |---|---|---|
-| `div2` | the VCO: 1.0 Vpp differential sine at {fin} behind 184 ohm a side (the tank's loss resistance at resonance, Q w L = 368 ohm differential) and the 14 fF VCO-to-divider wire a side | the lo_buf cell through 6 fF wires; 150 fF mixer + 21 fF LO line on each LO; 8 fF wire + 16 fF (the mmd's clock input, `ck_cin_ff` of the mmd bench) on CK_MMD |
+| `div2` | the VCO: 1.0 Vpp differential sine at {fin} behind 184 ohm a side (the tank's loss resistance at resonance, Q w L = 368 ohm differential) and the VCO-to-divider wire of `spice/pll_top.spice` (18.9 fF a side) | the lo_buf cell through 6 fF wires; 150 fF mixer + 21 fF LO line on each LO; 8 fF wire + 16 fF (the mmd's clock input, `ck_cin_ff` of the mmd bench) on CK_MMD |
 | `lobuf` | the div2 cell, driven as in the div2 bench at 4.96 GHz, through 6 fF wires | 171 fF on each LO; the mmd cell (P = 8, running after 2 ns of reset) through 8 fF on CK_MMD |
 | `mmd` | the lo_buf cell's CK_MMD through 8 fF; lo_buf's IN fed a CML-like sine (0.23 V a side about 1.55 V, div2's level and swing at tt) behind 800 ohm, IP, QP, QN held at 1.55 V, so only the I converters switch | the pfd cell's FDIV input (REF low) through the 16 fF FDIV wire |
 | `bias` | - | the cpump cell's IBIAS input (pump on, UP and DN off, ICP 0, CPOUT at VDD/2) through 8 fF |
@@ -57,20 +57,20 @@ div2 (`benches/div2.sp`, load resistors 2.85 x 6.5 um):
 
 | corner | ratio at 4.78 / 4.98 GHz | i_div2_ma | vin_vpp at the pins (4.78 / 4.98) | vout_vpp, I differential (4.78 / 4.98) |
 |---|---|---|---|---|
-| tt | 1.99999 / 1.99999 | 1.524 | 0.966 / 0.965 | 1.080 / 1.063 |
-| ss_hot | 2.00001 / 2.00002 | 1.184 | 0.970 / 0.969 | 0.943 / 0.950 |
-| ff_cold | 1.99999 / 1.99999 | 1.946 | 0.964 / 0.962 | 1.207 / 1.196 |
+| tt | 1.99999 / 1.99999 | 1.524 | 0.961 / 0.959 | 1.078 / 1.063 |
+| ss_hot | 2.00001 / 2.00001 | 1.183 | 0.964 / 0.962 | 0.941 / 0.948 |
+| ff_cold | 1.99999 / 1.99999 | 1.946 | 0.959 / 0.956 | 1.206 / 1.195 |
 
 The row div2_toggles_1vpp (1.999..2.001) holds at every corner. The VCO's source impedance and the
-input wire take about 3.5 % off the 1.0 Vpp at the divider's pins.
+input wire take about 4 % off the 1.0 Vpp at the divider's pins.
 
 lo_buf (`benches/lo_buf.sp`, LO at 2.48 GHz, measured over LO cycles 25..35; duty and I/Q means of
 eight periods):
 
 | corner | lo_rise_ps / lo_fall_ps | lo_duty_pct | lo_iq_deg | ck_mmd_vpp | p_lobuf_mw |
 |---|---|---|---|---|---|
-| tt | 102.7 / 82.1 | 50.39 | 90.00 | 1.92 | 10.14 |
-| ss_hot | 121.3 / 102.1 | 52.03 | 90.02 | 1.81 | 8.75 |
+| tt | 102.7 / 82.2 | 50.39 | 90.00 | 1.92 | 10.14 |
+| ss_hot | 121.4 / 102.1 | 52.02 | 90.02 | 1.81 | 8.75 |
 | ff_cold | 86.6 / 60.0 | 48.28 | 90.00 | 2.01 | 11.31 |
 
 mmd (`benches/mmd.sp`, CK 2.48 GHz):
