@@ -24,11 +24,13 @@ lock: netlists
 tcl-tests:
 	tclsh tcl/tests/all.tcl
 
-# What .ci/run calls: netlists, the Tcl tests, the logic benches, the whole sign-off run, the open list.
+# What .ci/run calls: netlists, the Tcl tests, the logic benches, the whole sign-off run, the crossing
+# corners' own rows (signoff/crossings.toml), the open list.
 # signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN (all that fails is on signoff/pending).
 test: netlists tcl-tests
 	$(MAKE) -s rtl-tests
 	signoff run signoff/katydid.toml
+	signoff run signoff/crossings.toml
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
