@@ -9,8 +9,9 @@
 //   CAL 1    amplitude calibration again in the chosen band, detector off after  1.8 us
 //   VERIFY   race at N + offset: fast means the band is too high (step down);
 //            race at N - offset: slow means the band is too low (step up) (F15)  2 x 3.09 us   6.2 us
-//   CLOSE    divider released at N on a falling REF edge, VT_HOLD off on the next rising edge; LOCK after
-//            N_CLEAN clean cycles with TUNE_LO and TUNE_HI clear                 1.3 us + loop settling
+//   CLOSE    divider released at N on a falling REF edge, VT_HOLD off on the next rising edge; the lock
+//            detector starts T_LSETTLE after the close (the loop's pull-in), then LOCK after N_CLEAN clean
+//            cycles with TUNE_LO and TUNE_HI clear                                4 us + 1.3 us
 //   A close fails when TUNE_LO or TUNE_HI stays set for T_RAIL, or when LOCK has not come after
 //   T_CLOSE_MAX: BAND steps toward the rail (TUNE_HI: up, TUNE_LO: down), the loop is parked for T_PARK
 //   and closed again; a second failure raises BAND_ERR and parks the loop (F17).
@@ -42,6 +43,10 @@ module ctrl_seq #(
     parameter int N_RACE      = 256,   // REF edges a race
     parameter int T_PARK      = 100,   // 1 us, VTUNE back to the park voltage before a re-close
     parameter int T_RAIL      = 200,   // 2 us of TUNE_LO or TUNE_HI after a close: the band is wrong
+    parameter int T_LSETTLE   = 400,   // 4 us of pull-in after a close before the lock detector counts: its
+                                       // window (about 1.2 ns either side) is wider than a true lock's 1 ns,
+                                       // so clean cycles counted while the loop still pulls in can raise LOCK
+                                       // 1.05 ns off (model bench, ss_hot, channel 22 transmit)
     parameter int T_CLOSE_MAX = 2500   // 25 us from a close to LOCK
 ) (
     input  logic       clk,
@@ -230,11 +235,12 @@ module ctrl_seq #(
                 S_RELEASE:    // the divider runs since the falling edge; its first FDIV edge comes about 1 ns
                     begin     // after this edge, so the legs go on here and the loop closes
                         st <= S_CLOSE; tmr <= '0; rail_cnt <= '0;
-                        vt_hold <= 1'b0; ld_en <= 1'b1;
+                        vt_hold <= 1'b0; ld_en <= 1'b0;
                     end
 
                 S_CLOSE: begin
                     rail_cnt <= (tune_lo_s || tune_hi_s) ? rail_cnt + 1'b1 : '0;
+                    if (tmr == T_LSETTLE - 1) ld_en <= 1'b1;
                     if (ld_clean && !tune_lo_s && !tune_hi_s) begin
                         st <= S_LOCKED; locked <= 1'b1; lol <= 1'b0;
                     end else if (rail_cnt == T_RAIL - 1 || tmr == T_CLOSE_MAX - 1) begin

@@ -450,6 +450,19 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
 - Fix: the write checks read named slices of the write data, and the trial's outcome and the band after a
   search race are continuous assignments; both tools are silent since.
 
+### LOCK raised while the loop still pulled in (model bench, ss_hot)
+- Symptom: the model bench at ss_hot (`signoff sim signoff/katydid.toml model --corner ss_hot`, resized VCO)
+  locked 31 of 32 LOs truly; channel 22 transmit raised LOCK 128 REF cycles after its close with
+  |REF - DIV| up to 1.048 ns in the ten cycles before it (0.265 ns 2 us later): a false lock by the
+  specification's 1 ns.
+- Cause: the lock detector's window (a miss needs UP or DN still high at REF_DLY or FDIV_DLY, about 1.2 ns
+  either side) is wider than a true lock's 1 ns, and it counted from the close, while the loop was still
+  pulling in from the parked VTUNE.
+- Fix: the detector starts T_LSETTLE = 400 REF cycles (4 us) after the close, so its 128 clean cycles are
+  counted on the settled loop; every LOCK comes 4 us later (cold start 29.32 us at channel 11 receive,
+  `make -s rtl-tests`), inside the 51 us budget. The window itself stays: a narrower one would count the
+  MASH's +-0.4 ns wander and the PFD's pulses as misses.
+
 ## Behavioural loop model
 
 - **Edge offsets read as exact multiples of 80 ps.** `meas` in a control section stores its result rounded

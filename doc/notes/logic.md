@@ -54,7 +54,7 @@ Design failures met on the way are in `doc/design-notes.md`, section 'Logic'; th
 ## Sequence, counts and timing
 
 Counts are parameters of `ctrl_seq` (REF cycles, 10 ns) and of `lock_det`, at the architecture's values.
-Times are those of the bench's cold start at channel 11 receive (sequencer state changes, read from the
+Times are those of the bench's cold start at channel 11 receive (`make -s rtl-tests`, the tree with T_LSETTLE) (sequencer state changes, read from the
 same run as `make -s rtl-tests`); `make rtl-plot` draws the channel 26 transmit one
 (doc/plots/logic_coldstart.png):
 
@@ -65,9 +65,9 @@ same run as `make -s rtl-tests`); `make rtl-plot` draws the channel 26 transmit 
 | SEARCH | 4 bits MSB first; a step: T_SETTLE 50 with the divider held, release on a REF edge, race of 256 REF edges, 2 sync edges | 4 x 308 | 12.32 us | 12.3 |
 | CAL 1 | calibration again in the chosen band, then DET_EN 0 | 8 x 22 | 1.76 us | 1.8 |
 | VERIFY | race at N + offset (fast: band too high), race at N - offset (slow: band too low); one step of BAND toward the channel if one fails | 2 x 308 | 6.16 us | 6.1 |
-| CLOSE | divider released at N on a falling REF edge, VT_HOLD 0 on the next rising edge; LOCK after N_CLEAN 128 clean cycles with TUNE_LO and TUNE_HI clear | 2 + 128 + settling | 1.53 us | <= 25 settle + 1.3 |
-| total | EN to LOCK | | 25.55 us | <= 51 |
-| re-close | T_RAIL 200 of a rail, or T_CLOSE_MAX 2500 without LOCK; BAND toward the rail; T_PARK 100; close again | | 2.00 + 1.00 us, then about 1.6 us to LOCK (reclose case: 28.64 us from EN) | <= 26 |
+| CLOSE | divider released at N on a falling REF edge, VT_HOLD 0 on the next rising edge; the lock detector starts after T_LSETTLE 400 (pull-in); LOCK after N_CLEAN 128 clean cycles with TUNE_LO and TUNE_HI clear | 2 + 400 + 128 | 5.30 us | <= 25 settle + 1.3 |
+| total | EN to LOCK | | 29.32 us | <= 51 |
+| re-close | T_RAIL 200 of a rail, or T_CLOSE_MAX 2500 without LOCK; BAND toward the rail; T_PARK 100; close again | | 2.00 + 1.00 us, then about 5.3 us to LOCK (reclose case: 32.63 us from EN) | <= 26 |
 
 - Amplitude search (common.md): code = 0; for bit 32..1, AMP = code | bit, wait T_DET, keep the bit if
   AMP_HI = 0. If code = 63: AMP_ERR, keep 63. Else AMP = code + 1 is checked; while AMP_HI = 0 there,
@@ -116,34 +116,34 @@ largest error 1.88 MHz. The divider, PFD, pump, filter, park, window and detecto
 header; its filter steps are 0.25 ns, the pump charge is integrated exactly between UP/DN edges, and FDIV
 edges are placed inside a step from the I phase.
 
-`make -s rtl-tests` (64 s, of which the ctrl bench about 52 s; Icarus 13; also run as
+`make -s rtl-tests` (75 s, of which the ctrl bench about 63 s; Icarus 13; also run as
 `signoff sim signoff/katydid.toml rtl --corner tt --out build/out-logic`: row logic_tests met, 0 of at most 0):
 
 | case | what it shows | result |
 |---|---|---|
 | reset | no X or Z on any output or register read 2 ns into the power-on reset and after it; reset values | pass |
-| cold_ch11_rx | LOCK 25.55 us after EN; true lock at LOCK (|REF - FDIV| 0.383 ns over the last 10 FDIV edges, VTUNE 1.059 V); BAND 5, the model's nearest; AMP 34, its calibrated code | pass |
+| cold_ch11_rx | LOCK 29.32 us after EN; true lock at LOCK (|REF - FDIV| 0.338 ns over the last 10 FDIV edges, VTUNE 1.059 V); BAND 5, the model's nearest; AMP 34, its calibrated code | pass |
 | cal_order | the codes CAL 0 applied at BAND 8: 32 16 24 28 30 31, common.md's order run on the model's detector (code 30 kept, 31 checked) | pass |
 | refused | 14 writes out of range in lock: WERR set, every register as before, LOCK kept; WERR cleared by a 1 | pass |
-| chan_write | CHANNEL 26 in lock: LOCK drops, relocks in 23.30 us, BAND 9, VTUNE 0.970 V, 0.345 ns | pass |
-| txrx_write | TX written in lock: relocks in 23.30 us on 26 transmit, BAND 9, VTUNE 1.019 V, 0.562 ns | pass |
-| cold_ch26_tx | LOCK 25.32 us after EN, BAND 9, AMP 30, VTUNE 1.006 V, 0.327 ns | pass |
+| chan_write | CHANNEL 26 in lock: LOCK drops, relocks in 27.29 us, BAND 9, VTUNE 0.965 V, 0.250 ns | pass |
+| txrx_write | TX written in lock: relocks in 27.29 us on 26 transmit, BAND 9, VTUNE 1.004 V, 0.324 ns | pass |
+| cold_ch26_tx | LOCK 29.32 us after EN, BAND 9, AMP 30, VTUNE 1.008 V, 0.244 ns | pass |
 | hold | after cold_ch26_tx, 20 us in lock: LOCK held, no LOL, largest |REF - FDIV| 0.328 ns | pass |
-| early_5ns | the divider's edges moved 5 ns early in lock: LOL within 40 cycles (the FDIV_DLY sample), relock 23.32 us | pass |
-| late_5ns | 5 ns late: LOL (the REF_DLY sample), relock 23.32 us | pass |
-| rail | VTUNE held at 1.55 V in lock: LOL with TUNE_HI, BAND 9 -> 10 (toward the rail, F3); released: LOCK 3.83 us later, VTUNE 0.600 V | pass |
-| rail_lo | channel 20 receive in lock (BAND 8), VTUNE held at 0.25 V: LOL with TUNE_LO, BAND 8 -> 7; released: LOCK 3.40 us later, VTUNE 1.185 V | pass |
+| early_5ns | the divider's edges moved 5 ns early in lock: LOL within 40 cycles (the FDIV_DLY sample), relock 27.31 us | pass |
+| late_5ns | 5 ns late: LOL (the REF_DLY sample), relock 27.31 us | pass |
+| rail | VTUNE held at 1.55 V in lock: LOL with TUNE_HI, BAND 9 -> 10 (toward the rail, F3); released: LOCK 6.26 us later, VTUNE 0.607 V | pass |
+| rail_lo | channel 20 receive in lock (BAND 8), VTUNE held at 0.25 V: LOL with TUNE_LO, BAND 8 -> 7; released: LOCK 6.26 us later, VTUNE 1.174 V | pass |
 | cal_order_t7 | TGT 7: 32 48 56 60 62 63, every bit kept, AMP_ERR with no further check | pass |
-| tgt7 | TGT 7: AMP_ERR, AMP 63; still a true lock (channel 18 transmit, BAND 8, 24.89 us) | pass |
-| push_up | push 16 x the fit's: search BAND 9, CAL 1 code 30 pushes it up, the N + offset race fails, BAND 8; LOCK 25.32 us, VTUNE 1.071 V (F15) | pass |
-| push_down | search BAND 6, code 33 pushes it down, the N - offset race fails, BAND 7; LOCK 25.41 us, VTUNE 0.839 V (F15) | pass |
-| fast_0p3 | the second review's case 1: VTUNE held from the close at 1.151 V, where the VCO runs 0.3 % fast (inside the window): no LOCK in 20 us; released: LOCK 1.14 us later | pass |
-| window_gate | TUNE_HI's threshold moved to 0.85 V: phase-clean in band 7 at VTUNE 0.92 V but no LOCK; after T_RAIL BAND 8, LOCK 2.44 us after that close at VTUNE 0.508 V | pass |
-| reclose | 1.4 band steps of drift as the loop closes: VTUNE settles above the window, no LOCK, BAND 7 -> 8 after T_RAIL, LOCK 28.64 us after EN (budget 77), VTUNE 1.056 V | pass |
+| tgt7 | TGT 7: AMP_ERR, AMP 63; still a true lock (channel 18 transmit, BAND 8, 28.88 us) | pass |
+| push_up | push 16 x the fit's: search BAND 9, CAL 1 code 30 pushes it up, the N + offset race fails, BAND 8; LOCK 29.32 us, VTUNE 1.049 V (F15) | pass |
+| push_down | search BAND 6, code 33 pushes it down, the N - offset race fails, BAND 7; LOCK 29.32 us, VTUNE 0.847 V (F15) | pass |
+| fast_0p3 | the second review's case 1: VTUNE held from the close at 1.151 V, where the VCO runs 0.3 % fast (inside the window): no LOCK in 20 us; released: LOCK 1.09 us later | pass |
+| window_gate | TUNE_HI's threshold moved to 0.85 V: phase-clean in band 7 at VTUNE 0.92 V but no LOCK; after T_RAIL BAND 8, LOCK 5.29 us after that close at VTUNE 0.519 V | pass |
+| reclose | 1.4 band steps of drift as the loop closes: VTUNE settles above the window, no LOCK, BAND 7 -> 8 after T_RAIL, LOCK 32.63 us after EN (budget 77), VTUNE 1.075 V | pass |
 | band_err | 4 band steps of drift: two closes, one band step, BAND_ERR, loop parked (VT_HOLD 1, CP_EN 1) (F17) | pass |
 | race_fast_3, race_fast_1 | ideal FDIV 3 % and 1 % above REF in every race: BAND 0 after the search (F2) | pass |
 | race_slow_3, race_slow_1 | 3 % and 1 % below: BAND 15 (F2) | pass |
-| all_los | cold start of all 32 LOs: 32 true locks, LOCK after at most 25.64 us, |REF - FDIV| at most 0.714 ns, VTUNE 0.698..1.129 V; 31 in the model's nearest band, 1 (channel 15 transmit) in the other band of a near tie (distance within 3 MHz of the nearest's) (F1, F17) | pass |
+| all_los | cold start of all 32 LOs: 32 true locks, LOCK after at most 29.32 us, |REF - FDIV| at most 0.389 ns, VTUNE 0.716..1.116 V; 31 in the model's nearest band, 1 (channel 15 transmit) in the other band of a near tie (distance within 3 MHz of the nearest's) (F1, F17) | pass |
 | en_off | EN 0 in lock: bias, AMP, pump, divider, LOCK off | pass |
 | reset_in_lock | reset in lock: outputs known and at their reset values during and after it | pass |
 
@@ -160,14 +160,13 @@ gated without the window comparator (window_gate, 2); the rail step's sign swapp
 range check removed (refused, 5); the closed loop's divider never released (110).
 
 Planted fault `tests/faults/logic_ld_no_fdiv_dly.patch` (the detector without its FDIV_DLY sample), on a
-copy: `make -s rtl-tests` gives `failures = 5` (early_5ns: no LOL within 40 cycles, and no relock;
-rail: a false LOCK with |REF - FDIV| 1.757 ns after the relock; fast_0p3: LOCK with the VCO 0.3 % fast,
-and no LOCK edge after the release). The clean tree gives `failures = 0`.
+copy: `make -s rtl-tests` gives `failures = 3` (early_5ns: no LOL within 40 cycles, and no relock;
+fast_0p3: LOCK with the VCO 0.3 % fast, and a LOCK only 0.33 us after the release). The clean tree gives `failures = 0`.
 
 ## Synthesis
 
 `make rtl-synth` (`yosys -p 'read_slang rtl/*.sv; synth -top katydid_ctrl; check -assert; stat'`):
-slang 0 errors, 0 warnings; no latch; check 0 problems; 2225 generic cells, of which 312 flip-flops
+slang 0 errors, 0 warnings; no latch; check 0 problems; 2233 generic cells, of which 312 flip-flops
 (all with asynchronous reset; one on the falling REF edge, the loop's release). Not wired into CI. A latch planted in a copy (an `always_comb` assigning
 only under a condition) made `check` report a logic loop (read_slang lowers it to a multiplexer feeding
 itself) and `make rtl-synth` fail, so the target catches a latch either way.
