@@ -8,13 +8,15 @@
 #   0 .. 20 ns    AMP 63, TGT 7, DET_EN 1: the comparator is clocked at 18 ns; AMP_HI must read 0 (TGT 7
 #                 above any reachable swing); REF - ENVS over 15..18 ns is the TGT 7 margin.
 #   20 ns         AMP = AMP_START, TGT 3 (1.2 Vpp). f and Vpp at AMP_START over 33..38 ns (DET_EN 1).
-#   40 .. 145 ns  the logic's amplitude search on the transistor detector and comparator: a small SAR in
-#                 d_cosim (Icarus; its source is written below) steps AMP every 15 ns (the detector settles
-#                 within about 12 ns of a code step), MSB first, the comparator clocked 2 ns before each
-#                 step; bit kept when AMP_HI = 0; then code + 1 applied and checked once more (63 with
-#                 AMP_ERR if all six read 0). f with DET_EN 1 at the found code over 138..143 ns.
-#   145.5 ns      DET_EN = 0. Then, in the settled state, f (20 cycles) and Vpp over 5 ns windows at the
-#                 window centre (157 ns), TUNE_LO, 13/36, 23/36 VDD and TUNE_HI (VTUNE ramps in 1 ns, then
+#   40 .. 180 ns  the logic's amplitude search on the transistor detector and comparator: a small SAR in
+#                 d_cosim (Icarus; its source is written below) steps AMP every 20 ns, two REF cycles (the
+#                 detector settles within about 12 ns of a code step; 15 ns left the first trial after
+#                 AMP_START a few mV high), MSB first, the comparator clocked 2 ns before each step; bit
+#                 kept when AMP_HI = 0; then code + 1 applied and checked once more (63 with AMP_ERR if all
+#                 six read 0; a check that reads 0 sets AMP_ERR too). f with DET_EN 1 at the found code
+#                 over 173..178 ns.
+#   180.5 ns      DET_EN = 0. Then, in the settled state, f (20 cycles) and Vpp over 5 ns windows at the
+#                 window centre (192 ns), TUNE_LO, 13/36, 23/36 VDD and TUNE_HI (VTUNE ramps in 1 ns, then
 #                 settles 10 to 12 ns: the varactor gates settle in about 5 ns).
 # Integration: trap, at most 3.9973 ps a step (about 50 a cycle; a step that divides the 10 ps grid of the
 # sources' corners, 4 ps, ended runs with "timestep too small" at a corner).
@@ -121,15 +123,15 @@ if {[catch {exec iverilog -g2012 -P amp_sar.START=$amp_start -o [file join $dir 
 
 # Timing (ns)
 set t_tgt7   20.0
-set t_step   15.0
+set t_step   20.0
 set edges    [list $t_tgt7 40]
 for {set k 2} {$k <= 8} {incr k} { lappend edges [expr {40 + $t_step * ($k - 1)}] }
 set t_off    [expr {[lindex $edges end] + 0.5}]
 set w_start  33.0
 set w_deton  [expr {[lindex $edges end] - 7.0}]
 # VTUNE points after DET_EN = 0: {name level window-start}; each ramp starts when the previous window ends
-set points [list [list c $vc 157] [list lo $vlo 174] [list q1 $vq1 190] [list q3 $vq3 208] [list hi $vhi 224]]
-set t_stop 230
+set points [list [list c $vc 192] [list lo $vlo 209] [list q1 $vq1 225] [list q3 $vq3 243] [list hi $vhi 259]]
+set t_stop 265
 set wlen 5.0
 
 proc bits {code n} {
@@ -330,7 +332,7 @@ set r [results settle]
 set f10 [fwin $r early]; set f100 [fwin $r late]
 
 # Tables (no '=')
-puts [format "# vco bench at VDD %.2f V: window %.3f..%.3f V, AMP_START %d, TGT 3, search every 20 ns" $vdd $vlo $vhi $amp_start]
+puts [format "# vco bench at VDD %.2f V: window %.3f..%.3f V, AMP_START %d, TGT 3, search every [format %.0f $t_step] ns" $vdd $vlo $vhi $amp_start]
 puts "# band | f (GHz) at VTUNE lo q1 c q3 hi | Vpp at lo c hi | code | f, Vpp at AMP_START | DET on shift (MHz) | idd (mA)"
 for {set b 0} {$b < $nbands} {incr b} {
     puts [format "# %2d | %.4f %.4f %.4f %.4f %.4f | %.3f %.3f %.3f | %2d%s | %.4f %.3f | %+.2f | %.3f" $b \

@@ -208,6 +208,14 @@ will use to hold Icp times gain within 25 %), are open with the corner work.
 - Cause: three series pfets of W 2 pulled CMT only 63 % of the way to VDD against the 10k averager.
 - Fix: W 10 each.
 
+### The amplitude search flagged AMP_ERR in one band at ss_hot
+- Symptom: vco bench at ss_hot with one search step every 15 ns: band 7 found code 32 and its check read
+  AMP_HI = 0 (amp_err_bands = 1); the swing there was 1.091 Vpp, at the threshold.
+- Cause: the first trial (32) follows AMP_START (44) by 13 ns; the envelope had not quite fallen, and read a
+  few mV above the settled value, so the search kept 32 as "high" and the check at the settled swing
+  disagreed.
+- Fix: one step every 20 ns (two REF cycles); the logic waits at least that long before each decision.
+
 ### Runs stopped with "timestep too small" at a source corner
 - Symptom: vco bench decks stopped at 45 ns and at their stop time with a step of 5e-24 s, trouble at a bank
   switch's body node; moving the d_cosim step or removing the code change did not help.

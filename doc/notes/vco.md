@@ -1,90 +1,206 @@
-# Oscillator area: coil, lc_vco, amp_reader (first cut)
+# Oscillator area: coil, lc_vco, amp_reader
 
-Figures below are schematic figures at tt (1.80 V, 27 C), netlists `build/cells/{coil,lc_vco,amp_reader}.sp`
-from the xschem leaves, each with the command that made it.
+Figures below are schematic figures (netlists `build/cells/{coil,lc_vco,amp_reader,div2}.sp` from the xschem
+leaves), each with the command and corner that made it.
 
 ## Blocks as built
 
-- **coil** (`xschem/coil/coil_pi.sch`): L 1.2 nH A-B in series with 3.68 ohm, 40 fF from each end to VSS.
-- **lc_vco** (`xschem/lc_vco/`): `lc_vco_core` nfet_01v8_lvt 40/0.3 and pfet_01v8_lvt 64/0.35 cross-coupled
-  pairs; `lc_vco_amp` 6-bit res_high_po arrays (2200/2^i ohm a bit, each side) with pfet switches above and
-  nfet switches below, AMP 0 = no current; `lc_vco_bank` 4-bit binary MIM bank (unit 3.98 x 3.98 um each
-  side, nfet switch 16 um a unit, weak pfet pull-up 0.42/1 a unit), switch closed when the BAND bit is 0, so
-  the frequency rises with BAND (15 = highest band); fixed MIM 15.1 x 15.1 across the tank;
-  `lc_vco_var` three AC-coupled cap_var_lvt slices (W 5 L 0.18 VM 3, 160 fF coupling, gates fed through
-  46k from a ladder at 0.75 / 1.20 / 1.65 V, wells on VTUNE).
-- **amp_reader** (`xschem/amp_reader/`): `amp_reader_det` lvt followers 8/0.15 on OUTP/OUTN into 200 fF
-  (30 uA sink), 5k-200 fF low-pass to ENVS; reference = 1/16 replica of the core (lvt diodes) on 16x
-  replica arrays under the same AMP code (CMR), an equal follower, and 2.8k carrying 70 uA + TGT x 5 uA
-  (TGT 7 adds 80 uA, which starves the follower: REF above any envelope); `amp_reader_cmp` pfet-input
-  StrongARM clocked by NAND(CLK, DET_EN), NOR SR latch. AMP_HI = 1 when the swing is above the target.
-  DET_EN = 0 opens the bias, the replica and the comparator clock.
+- **coil** (`xschem/coil/coil_pi.sch`): L 1.2 nH A-B in series with 3.68 ohm (Q 10 at 4.88 GHz), 40 fF from
+  each end to VSS.
+- **lc_vco** (`xschem/lc_vco/`):
+  - `lc_vco_core`: cross-coupled nfet_01v8_lvt W 80 L 0.3 and pfet_01v8_lvt W 128 L 0.35, pfet bodies on SP.
+  - `lc_vco_amp`: 6-bit binary res_high_po arrays (2200/2^i ohm a bit, each side), pfet switches above,
+    nfet switches below; AMP 0 = no current.
+  - `lc_vco_bank`: 4-bit binary MIM bank, unit 4.02 x 4.02 um (35 fF) a side, nfet switch 16 um a unit,
+    weak pfet pull-up 0.42/1 a unit; switch closed when the BAND bit is 0 (frequency rises with BAND);
+    fixed MIM CF 13.32 x 13.32 um across the tank.
+  - `lc_vco_var`: three AC-coupled cap_var_lvt slices (W 5 L 0.18 VM 3, 165 fF coupling), gates fed through
+    13k from a 90 uA ladder at 0.75 / 1.20 / 1.65 V (scaled with VDD), wells on VTUNE.
+- **amp_reader** (`xschem/amp_reader/`):
+  - `amp_reader_det`: lvt followers 8/0.15 on OUTP/OUTN into 200 fF (30 uA sink), 5k-200 fF low-pass to
+    ENVS. Reference: 2 x 20k from OUTP and OUTN average the tank's common mode into CMT; from VDD, 53k (base)
+    and 202k / 101k / 50.6k switched by TGT0..2 raise CMT by a share a of VDD - CM (a = 0.25 at TGT 3); an
+    equal follower (30 uA) gives REF. TGT 7 pulls CMT to VDD through three series pfets (W 10).
+    DET_EN = 0 opens the bias and the offset branches (0.12 uA left, amp bench). The AMP inputs are kept on
+    the ports and not used inside (the first cut's replica core and arrays are gone: see the design notes).
+  - `amp_reader_cmp`: pfet-input StrongARM clocked by NAND(CLK, DET_EN), NOR SR latch; AMP_HI = 1 when the
+    swing is above the target.
+- **wiring** (`spice/pll_top.spice`, lines `cwtank_*`, `cwdiv_*`): 7.9 fF a side for the tank wiring (80 um of
+  3 um met4) and 18.9 fF a side from the VCO to the divider (200 um of 1 um met3), from the kit's area and
+  edge capacitance in sky130A.tech. The vco bench copies these lines and loads the tank with div2 (EN high).
 
-## Figures at tt
+## The vco bench (benches/vco.tcl)
 
-Run `signoff sim signoff/katydid.toml coil --corner tt` (bench benches/coil.sp, schematic):
-q_488 = 9.9985, l_nh = 1.2.
+One transient a band at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD): the TGT 7
+check at AMP 63 (the comparator must read 0), AMP_START, then the logic's amplitude search on the transistor
+detector and comparator (a six-bit SAR in d_cosim, MSB first, smallest code with AMP_HI = 1, one step every
+20 ns, then code + 1 checked once more), then DET_EN = 0 and f (20 cycles) and Vpp in 5 ns windows at the
+window centre, TUNE_LO, 13/36, 23/36 VDD and TUNE_HI, each 10 to 12 ns after its VTUNE step. A 17th run
+compares f at 10 ns with f after 100 ns (band 7 at AMP_START). At most two ngspice runs at once
+(`VCO_BENCH_JOBS=1` makes it one, for three corners side by side). The div2 cell is not among the bench's
+cells in `signoff/katydid.toml`; the bench then includes `build/cells/div2.sp` and says so in a line.
 
-Run `signoff sim signoff/katydid.toml vco --corner tt` (command bench benches/vco.tcl; coil + lc_vco +
-amp_reader with DET_EN = 0 + 40 fF a side of divider load; schematic; 7 min 39 s of one core, `time`):
+The search steps every 20 ns (two REF cycles). The detector settles to within about 3 mV of ENVS - REF
+(0.02 Vpp) about 12 ns after a code step at tt (band 7, AMP 24 -> 12, a checking deck); with 15 ns steps the
+first trial after AMP_START read a few mV high at ss_hot band 7, and the final check there read 0 (AMP_ERR).
+The logic must wait at least as long between a code and its comparator clock.
 
-| figure | value | target |
-|---|---|---|
-| f_min_ghz (band 0, VTUNE 0.4) | 4.5742 | <= 4.78 (spec), 4.58 (plan) |
-| f_max_ghz (band 15, VTUNE 1.4) | 5.2790 | >= 4.98 (spec), 5.18 (plan) |
-| overlap (15 pairs) | 0.594..0.605 | >= 0.3334 (spec), 0.67 (plan) |
-| vpp (32: each band at its own code, VTUNE 0.4 and 1.4) | 1.110..1.409 | 1.0..1.4 |
-| kvco_max_mhz_per_v / kvco_min_mhz_per_v (at the VCO, 0.25 V steps) | 120.6 / 82.0 | <= 120 |
-| cal_code (band 7, VTUNE 0.9, least code with Vpp >= 1.2) | 30 (vpp_cal 1.201) | |
-| band_cal_code (bands 0..15) | 39 38 36 35 34 32 31 30 29 28 27 26 25 24 24 23 | |
-| amp_start_code / vpp_amp_start | 40 / 1.511 | >= 1.0 |
-| f_amp_start_ghz / f_cal_ghz / push_mhz | 4.8618 / 4.8694 / -7.57 | |
-| det_shift_mhz (DET_EN 1 minus 0, band 7) | -2.19 | |
-| idd_ma (lc_vco supply, band 7, code 30) | 1.637 | ~1.8 |
+## Figures by corner
 
-Band table printed by that run (f in GHz; Vpp at the window ends; the band's code):
+Run `VCO_BENCH_JOBS=1 signoff sim signoff/katydid.toml vco --corner CORNER --out build/out-vco-CORNER` (the three
+corners side by side, one ngspice run each; benches/vco.tcl, schematic):
+
+| figure | target | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| f_min_ghz | <= 4.78 (aim 4.76) | 4.4994 | 4.2983 | 4.7348 |
+| f_max_ghz | >= 4.98 (aim 5.00) | 5.1881 | 5.0063 | 5.3908 |
+| overlap | >= 0.3334 (aim 0.5 at ss_hot) | 0.559..0.600 | 0.421..0.468 | 0.573..0.667 |
+| vpp | 1.0..1.4 | 1.096..1.259 | 1.025..1.210 | 1.174..1.331 |
+| kvco_max_mhz_per_v | about 120 | 116.5 | 108.3 | 125.2 |
+| kvco_min_mhz_per_v |  | 69.1 | 55.5 | 68.6 |
+| band_step_mhz | about 45 | 32.6..49.6 | 34.0..51.2 | 30.7..47.7 |
+| band_cal_code |  | 14..22 | 22..42 | 10..13 |
+| vpp_amp_start_min | >= 1.0 at ss_hot | 1.874 | 1.150 | 2.457 |
+| push_mhz |  | 78.9..205.3 | 1.2..85.8 | 219.3..353.2 |
+| det_shift_mhz |  | -1.16..1.23 | -1.21..1.14 | -1.42..0.00 |
+| amp_err_bands | 0 | 0 | 0 | 0 |
+| tgt7_hi_bands | 0 | 0 | 0 | 0 |
+| tgt7_margin_mv | > 0 | 246.0 | 286.2 | 181.7 |
+| idd_ma | about 1.8 | 1.615 | 1.787 | 1.476 |
+| settle_10_100_pct | < 0.05 | 0.0256 | 0.0206 | 0.0095 |
+
+amp_start_code = 44 at every corner (the logic's AMP_START register): at ss_hot its lowest swing is
+vpp_amp_start_min above, at band 0. push_mhz is f at the calibrated code (window centre, DET_EN 0) minus f at AMP_START
+(window centre, DET_EN 1); the detector's own share is det_shift_mhz (f with DET_EN 1 minus DET_EN 0 at the
+calibrated code, within the 1 MHz resolution of a 20-cycle window).
+
+### tt: band table
+
+`VCO_BENCH_JOBS=1 signoff sim signoff/katydid.toml vco --corner tt --out build/out-vco-tt`:
 
 ```
-# band  f(GHz) at VTUNE 0.4 0.65 0.9 1.15 1.4  |  Vpp at 0.4 / 1.4 V | AMP code  (DET_EN 0)
-#  0  4.5742 4.5947 4.6152 4.6360 4.6569  |  1.129 1.281 | 39
-#  1  4.6070 4.6279 4.6489 4.6701 4.6915  |  1.139 1.294 | 38
-#  2  4.6406 4.6622 4.6836 4.7055 4.7274  |  1.119 1.276 | 36
-#  3  4.6750 4.6970 4.7190 4.7412 4.7636  |  1.128 1.288 | 35
-#  4  4.7102 4.7326 4.7552 4.7779 4.8008  |  1.136 1.300 | 34
-#  5  4.7462 4.7694 4.7925 4.8159 4.8395  |  1.110 1.277 | 32
-#  6  4.7830 4.8067 4.8304 4.8544 4.8785  |  1.119 1.290 | 31
-#  7  4.8208 4.8451 4.8694 4.8939 4.9186  |  1.125 1.300 | 30
-#  8  4.8595 4.8844 4.9093 4.9344 4.9597  |  1.130 1.308 | 29
-#  9  4.8993 4.9248 4.9504 4.9761 5.0020  |  1.135 1.317 | 28
-# 10  4.9401 4.9661 4.9924 5.0188 5.0453  |  1.140 1.327 | 27
-# 11  4.9819 5.0087 5.0357 5.0627 5.0898  |  1.144 1.335 | 26
-# 12  5.0249 5.0524 5.0802 5.1078 5.1357  |  1.147 1.342 | 25
-# 13  5.0691 5.0974 5.1259 5.1543 5.1829  |  1.149 1.350 | 24
-# 14  5.1143 5.1427 5.1720 5.2006 5.2293  |  1.200 1.403 | 24
-# 15  5.1609 5.1902 5.2203 5.2497 5.2790  |  1.201 1.409 | 23
+# vco bench at VDD 1.80 V: window 0.400..1.400 V, AMP_START 44, TGT 3, search every 20 ns
+# band | f (GHz) at VTUNE lo q1 c q3 hi | Vpp at lo c hi | code | f, Vpp at AMP_START | DET on shift (MHz) | idd (mA)
+#  0 | 4.4994 4.5167 4.5372 4.5568 4.5767 | 1.137 1.175 1.227 | 22 | 4.4583 1.874 | +0.00 | 1.854
+#  1 | 4.5321 4.5506 4.5714 4.5924 4.6115 | 1.109 1.148 1.202 | 21 | 4.4860 1.893 | -1.04 | 1.790
+#  2 | 4.5652 4.5840 4.6041 4.6243 4.6458 | 1.137 1.176 1.231 | 21 | 4.5142 1.913 | +0.00 | 1.798
+#  3 | 4.5998 4.6189 4.6404 4.6609 4.6827 | 1.109 1.149 1.205 | 20 | 4.5426 1.932 | -1.08 | 1.732
+#  4 | 4.6339 4.6533 4.6751 4.6959 4.7181 | 1.137 1.179 1.235 | 20 | 4.5717 1.952 | +0.00 | 1.740
+#  5 | 4.6696 4.6904 4.7125 4.7337 4.7562 | 1.108 1.150 1.209 | 19 | 4.6012 1.972 | -1.11 | 1.675
+#  6 | 4.7048 4.7248 4.7483 4.7710 4.7939 | 1.138 1.181 1.239 | 19 | 4.6312 1.992 | -1.13 | 1.682
+#  7 | 4.7427 4.7653 4.7881 4.8112 4.8356 | 1.106 1.151 1.212 | 18 | 4.6617 2.013 | -1.15 | 1.615
+#  8 | 4.7813 4.8019 4.8263 4.8485 4.8721 | 1.137 1.182 1.244 | 18 | 4.6927 2.034 | -1.16 | 1.623
+#  9 | 4.8204 4.8438 4.8674 4.8924 4.9164 | 1.103 1.150 1.213 | 17 | 4.7244 2.055 | +0.00 | 1.553
+# 10 | 4.8603 4.8816 4.9068 4.9322 4.9566 | 1.135 1.182 1.247 | 17 | 4.7567 2.076 | +0.00 | 1.560
+# 11 | 4.9020 4.9249 4.9505 4.9764 5.0025 | 1.099 1.149 1.215 | 16 | 4.7894 2.098 | +1.23 | 1.488
+# 12 | 4.9432 4.9665 4.9925 5.0176 5.0454 | 1.134 1.183 1.251 | 16 | 4.8229 2.120 | -0.00 | 1.497
+# 13 | 4.9875 5.0125 5.0378 5.0659 5.0942 | 1.101 1.153 1.223 | 15 | 4.8568 2.142 | +0.00 | 1.429
+# 14 | 5.0302 5.0556 5.0826 5.1099 5.1374 | 1.137 1.189 1.259 | 15 | 4.8915 2.164 | +0.00 | 1.437
+# 15 | 5.0774 5.1033 5.1322 5.1613 5.1881 | 1.096 1.151 1.225 | 14 | 4.9268 2.187 | +0.00 | 1.363
 ```
 
-Lock point for channel 26 transmit (4.960 GHz): band 9 at VTUNE about 0.99 V (interpolated between 0.9 and
-1.15 V of the table), gain there 103 MHz/V at the VCO (51 MHz/V at I). Band 10 reaches it at about 0.59 V.
+Gain per band (largest of the four quarter-window slopes, MHz/V at the VCO): 82, 84, 86, 87, 89, 90, 94, 98, 97, 100, 102, 105, 111, 114, 110, 116.
 
-Run `signoff sim signoff/katydid.toml amp --corner tt` (deck benches/amp_reader.sp; band 7, VTUNE 0.9,
-TGT 3 = 1.2 Vpp; schematic): vpp_below = 0.754 (AMP 20) -> amp_hi_below = 0; vpp_above = 1.397 (AMP 36) ->
-amp_hi_above = 1; i_on_ua = 213.0 (detector supply, DET_EN 1); i_off_ua = 0.0093 (DET_EN 0).
+### ss_hot: band table
 
-A 20 ns transient of the VCO (band 7, AMP 30, coil, amp_reader off, 40 fF loads, trap at 4 ps, one ngspice
-thread) takes 11.0 s of wall time on this machine (ngspice -b of a copy of the bench's deck with tran 20n).
+`VCO_BENCH_JOBS=1 signoff sim signoff/katydid.toml vco --corner ss_hot --out build/out-vco-ss_hot`:
 
-Not yet met or not yet done:
-- vpp at VTUNE 1.4 reads 1.403 (band 14) and 1.409 (band 15), above the 1.4 V limit; the swing rises by
-  about 0.17 V from VTUNE 0.4 to 1.4 at every band (the varactor's loss falls as it leaves accumulation).
-  A calibration target of 1.15 Vpp, or a flatter varactor Q, would bring the ends inside 1.0..1.4.
-- kvco_max 120.6 MHz/V at band 15 is 0.5 % above the 120 MHz/V plan line.
-- The bench's per-band code is estimated (band-7 code scaled by 1.2 V over the band's Vpp, swing taken as
-  proportional to the code), not found by the amp_reader's own search.
-- The amp_reader's TGT offsets (0.1 Vpp a step) were set from two runs at band 7 only; its threshold is
-  between 0.754 and 1.397 Vpp as checked, not yet trimmed to 1.2 +- 0.05 V.
-- No corner other than tt has been run; no plots yet.
+```
+# vco bench at VDD 1.71 V: window 0.380..1.330 V, AMP_START 44, TGT 3, search every 20 ns
+# band | f (GHz) at VTUNE lo q1 c q3 hi | Vpp at lo c hi | code | f, Vpp at AMP_START | DET on shift (MHz) | idd (mA)
+#  0 | 4.2983 4.3122 4.3290 4.3450 4.3601 | 1.052 1.097 1.160 | 42 | 4.3278 1.150 | +0.00 | 2.095
+#  1 | 4.3318 4.3450 4.3630 4.3792 4.3946 | 1.064 1.110 1.174 | 41 | 4.3611 1.189 | -0.00 | 2.072
+#  2 | 4.3668 4.3821 4.3985 4.4150 4.4316 | 1.047 1.095 1.160 | 39 | 4.3950 1.228 | +0.97 | 2.006
+#  3 | 4.4014 4.4170 4.4356 4.4524 4.4683 | 1.059 1.108 1.175 | 38 | 4.4295 1.268 | -0.00 | 1.982
+#  4 | 4.4385 4.4543 4.4733 4.4903 4.5076 | 1.041 1.092 1.160 | 36 | 4.4644 1.308 | +0.00 | 1.914
+#  5 | 4.4763 4.4924 4.5116 4.5280 4.5465 | 1.053 1.105 1.175 | 35 | 4.4996 1.349 | -1.02 | 1.888
+#  6 | 4.5137 4.5310 4.5506 4.5683 4.5861 | 1.065 1.118 1.190 | 34 | 4.5355 1.389 | -1.04 | 1.860
+#  7 | 4.5537 4.5704 4.5914 4.6104 4.6275 | 1.043 1.098 1.172 | 32 | 4.5715 1.429 | -0.00 | 1.787
+#  8 | 4.5945 4.6115 4.6318 4.6512 4.6707 | 1.055 1.111 1.188 | 31 | 4.6080 1.469 | +0.00 | 1.760
+#  9 | 4.6361 4.6533 4.6751 4.6937 4.7125 | 1.065 1.124 1.203 | 30 | 4.6449 1.509 | -1.09 | 1.729
+# 10 | 4.6795 4.6981 4.7203 4.7393 4.7596 | 1.039 1.098 1.181 | 28 | 4.6822 1.548 | -1.11 | 1.650
+# 11 | 4.7237 4.7416 4.7642 4.7847 4.8054 | 1.049 1.111 1.195 | 27 | 4.7199 1.587 | +1.14 | 1.619
+# 12 | 4.7687 4.7881 4.8123 4.8321 4.8520 | 1.060 1.123 1.210 | 26 | 4.7582 1.628 | -1.16 | 1.585
+# 13 | 4.8170 4.8368 4.8614 4.8828 4.9032 | 1.025 1.092 1.182 | 24 | 4.7969 1.668 | -1.18 | 1.499
+# 14 | 4.8638 4.8852 4.9104 4.9322 4.9542 | 1.030 1.099 1.192 | 23 | 4.8361 1.708 | -1.21 | 1.458
+# 15 | 4.9152 4.9358 4.9615 4.9838 5.0063 | 1.038 1.110 1.206 | 22 | 4.8758 1.748 | +0.00 | 1.421
+```
 
-## Design failures met
+Gain per band (largest of the four quarter-window slopes, MHz/V at the VCO): 71, 76, 70, 78, 80, 81, 82, 88, 85, 92, 93, 95, 102, 104, 106, 108.
 
-Moved to `doc/design-notes.md`, section 'Oscillator: coil, lc_vco, amp_reader'.
+### ff_cold: band table
+
+`VCO_BENCH_JOBS=1 signoff sim signoff/katydid.toml vco --corner ff_cold --out build/out-vco-ff_cold`:
+
+```
+# vco bench at VDD 1.89 V: window 0.420..1.470 V, AMP_START 44, TGT 3, search every 20 ns
+# band | f (GHz) at VTUNE lo q1 c q3 hi | Vpp at lo c hi | code | f, Vpp at AMP_START | DET on shift (MHz) | idd (mA)
+#  0 | 4.7348 4.7529 4.7755 4.7985 4.8216 | 1.255 1.279 1.314 | 13 | 4.5562 2.457 | +0.00 | 1.679
+#  1 | 4.7699 4.7881 4.8123 4.8368 4.8591 | 1.182 1.207 1.244 | 12 | 4.5812 2.468 | +0.00 | 1.568
+#  2 | 4.7996 4.8193 4.8438 4.8685 4.8924 | 1.200 1.226 1.262 | 12 | 4.6063 2.479 | -1.17 | 1.572
+#  3 | 4.8309 4.8520 4.8745 4.9008 4.9249 | 1.219 1.244 1.281 | 12 | 4.6321 2.489 | +0.00 | 1.577
+#  4 | 4.8638 4.8828 4.9080 4.9334 4.9579 | 1.237 1.262 1.300 | 12 | 4.6581 2.502 | +0.00 | 1.581
+#  5 | 4.8960 4.9152 4.9395 4.9665 4.9913 | 1.256 1.281 1.318 | 12 | 4.6845 2.514 | -0.00 | 1.585
+#  6 | 4.9358 4.9554 4.9813 5.0088 5.0340 | 1.179 1.205 1.245 | 11 | 4.7114 2.526 | +0.00 | 1.472
+#  7 | 4.9689 4.9900 5.0163 5.0429 5.0697 | 1.198 1.225 1.265 | 11 | 4.7388 2.538 | +0.00 | 1.476
+#  8 | 5.0038 5.0251 5.0518 5.0787 5.1059 | 1.216 1.245 1.284 | 11 | 4.7667 2.550 | -1.28 | 1.480
+#  9 | 5.0391 5.0607 5.0878 5.1151 5.1427 | 1.237 1.264 1.304 | 11 | 4.7950 2.562 | -1.29 | 1.485
+# 10 | 5.0736 5.0955 5.1230 5.1520 5.1800 | 1.257 1.284 1.324 | 11 | 4.8238 2.575 | +0.00 | 1.490
+# 11 | 5.1190 5.1427 5.1706 5.2016 5.2301 | 1.174 1.203 1.246 | 10 | 4.8532 2.587 | +0.00 | 1.373
+# 12 | 5.1560 5.1813 5.2097 5.2397 5.2687 | 1.195 1.224 1.267 | 10 | 4.8831 2.600 | +0.00 | 1.377
+# 13 | 5.1948 5.2192 5.2480 5.2798 5.3093 | 1.216 1.245 1.288 | 10 | 4.9134 2.613 | +0.00 | 1.382
+# 14 | 5.2342 5.2590 5.2882 5.3206 5.3490 | 1.237 1.266 1.310 | 10 | 4.9444 2.625 | +0.00 | 1.385
+# 15 | 5.2743 5.2980 5.3291 5.3619 5.3908 | 1.258 1.287 1.331 | 10 | 4.9759 2.639 | -1.42 | 1.389
+```
+
+Gain per band (largest of the four quarter-window slopes, MHz/V at the VCO): 88, 93, 94, 100, 97, 103, 105, 102, 104, 105, 111, 118, 114, 121, 123, 125.
+
+## Varactor bias settling
+
+f of band 7 at AMP_START, window centre, DET_EN 0, at 10 ns against after 100 ns (settle_10_100_pct, the
+17th run of the vco bench): 0.0256 % at tt, 0.0206 % at ss_hot, 0.0095 % at ff_cold, under the 0.05 % line.
+Before the bias network was changed (46k feeds on a 27 uA ladder) a checking deck of band 7 at AMP 30 read
+4.8773 GHz at 10 ns and 4.8748 GHz at 83 ns at tt (0.06 %), 0.08 % at ff_cold (design notes).
+
+## Sizing runs
+
+The bank, CF and varactor were sized with short decks (VCO + coil + amp_reader off + div2 + 27 fF a side;
+f over 20 cycles, Vpp; bands 0, 1, 14, 15 at each corner's window ends; the AMP code found by bisection
+for 1.2 Vpp at the window centre), written for the sizing and not kept. The last of them (the netlist as
+committed except CF 13.41 um) read f_min 4.5077 / 4.3004 / 4.7524 GHz and f_max 5.1996 / 5.0075 / 5.4213 GHz
+at tt / ss_hot / ff_cold; the vco bench's own search finds slightly different codes, hence the figures above.
+
+## amp bench (benches/amp_reader.sp)
+
+Threshold of TGT 3 at band 7, window centre, on running VCOs (AMP 8..63), the TGT 7 check at band 15 and
+AMP 63, the detector's supply on and off.
+`signoff sim signoff/katydid.toml amp --corner CORNER --out build/out-vco-amp-CORNER` (schematic):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vpp_th (TGT 3 threshold, Vpp) | 1.149 | 1.093 | 1.209 |
+| amp_hi_ok (comparator flips at the same pair of codes) | 1 | 1 | 1 |
+| vpp_63_b15 (largest swing, Vpp) | 2.493 | 2.047 | 2.952 |
+| tgt7_margin_mv (REF - ENVS at TGT 7, band 15, AMP 63) | 244.8 | 298.0 | 177.9 |
+| i_on_ua (detector supply, DET_EN 1) | 108.0 | 91.2 | 130.3 |
+| i_off_ua (DET_EN 0) | 0.126 | 0.118 | 0.131 |
+
+The threshold is set at 1.15 Vpp at tt so that the smallest code above it (one code is 3 % of the swing at
+ss_hot and up to 10 % at ff_cold) gives about 1.2 Vpp; it moves with VDD (-4.9 % / +5.2 %). The first cut's
+replica reference read 1.067 / 0.919 / 1.275 Vpp (design notes).
+
+## Not met or not done
+
+- band_overlap aim: 0.421 at ss_hot (the spec's 0.3334 holds; the aim was 0.5). The MIM spread forces the
+  range (tt 4.50..5.19 GHz), and a larger varactor share would raise the gain above 120 MHz/V.
+- Gain: 125.2 MHz/V at ff_cold (band 15, the upper quarter window), 4 % above the 120 MHz/V line; 116.5 at tt.
+- Threshold: +-0.06 Vpp about its tt value over the corners, against a +-0.05 V plan (swing_calibrated holds
+  at every band, both window ends, every corner).
+- The push from AMP_START (44) to the calibrated code is 219..353 MHz at ff_cold (2.46 Vpp at AMP_START):
+  the sequencer's order (calibrate at the middle band, search bands at that code, calibrate again, verify)
+  is what keeps it out of the band choice.
+- The vco bench takes 27.5 min of wall time with one ngspice run at a time (three corners side by side on a
+  loaded machine, 17 runs of about 97 s); with two at a time, about 14 min a corner.
+- div2 is not in the vco bench's cell list in signoff/katydid.toml; the bench includes build/cells/div2.sp.
+- No plots (no plotting package on this machine's Python).
+
