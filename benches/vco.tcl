@@ -10,8 +10,8 @@
 #   20 ns         AMP = AMP_START, TGT 3 (1.2 Vpp). f and Vpp at AMP_START over 33..38 ns (DET_EN 1).
 #   40 .. 180 ns  the logic's amplitude search on the transistor detector and comparator: a small SAR in
 #                 d_cosim (Icarus; its source is written below) steps AMP every 20 ns, two REF cycles (the
-#                 detector settles within about 12 ns of a code step; 15 ns left the first trial after
-#                 AMP_START a few mV high), MSB first, the comparator clocked 2 ns before each step; bit
+#                 detector is within 1 mV 10 ns after a code step; 15 ns left the first trial after
+#                 AMP_START high at ss_hot), MSB first, the comparator clocked 2 ns before each step; bit
 #                 kept when AMP_HI = 0; then code + 1 applied and checked once more (63 with AMP_ERR if all
 #                 six read 0; a check that reads 0 sets AMP_ERR too). f with DET_EN 1 at the found code
 #                 over 173..178 ns.

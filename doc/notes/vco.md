@@ -40,10 +40,11 @@ compares f at 10 ns with f after 100 ns (band 7 at AMP_START). At most two ngspi
 (`VCO_BENCH_JOBS=1` makes it one, for three corners side by side). The div2 cell is not among the bench's
 cells in `signoff/katydid.toml`; the bench then includes `build/cells/div2.sp` and says so in a line.
 
-The search steps every 20 ns (two REF cycles). The detector settles to within about 3 mV of ENVS - REF
-(0.02 Vpp) about 12 ns after a code step at tt (band 7, AMP 24 -> 12, a checking deck); with 15 ns steps the
-first trial after AMP_START read a few mV high at ss_hot band 7, and the final check there read 0 (AMP_ERR).
-The logic must wait at least as long between a code and its comparator clock.
+The search steps every 20 ns (two REF cycles). After a code step (tt, band 7, AMP 24 -> 12, a checking deck
+of the VCO with div2, wiring and amp_reader, not kept) ENVS - REF is within 3 mV (0.017 Vpp; 0.18 V a Vpp)
+of its final value 8 ns later and within 1 mV 10 ns later. With 15 ns steps the first trial after AMP_START
+read high at ss_hot band 7 and the final check there read 0 (AMP_ERR). The logic must wait at least 20 ns
+between a code and its comparator clock.
 
 ## Figures by corner
 
