@@ -166,15 +166,16 @@ will use to hold Icp times gain within 25 %), are open with the corner work.
 ### The bands missed 4.78 GHz at ff_cold and the range had to grow
 - Symptom: the first whole run read band 0 from 4.838 GHz at ff_cold and band 15 up to 5.053 GHz at ss_hot
   (window 0.4..1.4 V at every corner); short runs of bands 0, 1, 14, 15 at each corner's own window
-  (build/x exploration decks, VCO + coil + amp_reader off + div2 + 27 fF wiring) showed the same spread.
+  (sizing decks, not kept: VCO + coil + amp_reader off + div2 + 27 fF wiring) showed the same spread.
 - Cause: the tank is mostly MIM (CF and the bank), and the kit's MIM moves +-11.5 % in area capacitance
   (sw_cap_mim_ca) plus its edge term between cap_low and cap_high; a run at tt devices with cap_low alone moved
   band 0 by +5.0 %, ff devices at -40 C with nominal caps by +0.1 %. The vertical MOM caps move +-14.4 %.
-- Fix: sized at each corner's calibrated swing for tt 4.51..5.20 GHz: wider core (its gate and junction
-  capacitance is not MIM), CF 15.1 -> 13.41 um, bank unit 3.98 -> 4.02 um, varactor coupling 160 -> 165 fF.
+- Fix: sized at each corner's calibrated swing for tt about 4.50..5.19 GHz: wider core (its gate and junction
+  capacitance is not MIM), CF 15.1 -> 13.32 um, bank unit 3.98 -> 4.02 um, varactor coupling 160 -> 165 fF.
+  vco bench: f_min 4.4994 / 4.2983 / 4.7348 GHz, f_max 5.1881 / 5.0063 / 5.3908 GHz at tt / ss_hot / ff_cold.
 
 ### The frequency moved 1.5 % with the swing
-- Symptom: at ff_cold band 0 read 4.721 GHz at 1.87 Vpp and 4.827 GHz at 1.30 Vpp (exploration runs); the top
+- Symptom: at ff_cold band 0 read 4.721 GHz at 1.87 Vpp and 4.827 GHz at 1.30 Vpp (sizing decks); the top
   band's gain rose from 119 to 152 MHz/V when the swing fell to 1.2 Vpp.
 - Cause: the varactor slices and the core's capacitances are averaged over the swing; a smaller swing sits on
   the steep part of the C-V curve.
