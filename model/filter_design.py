@@ -15,7 +15,8 @@ peaking as `name = number` lines (suffix _hi for the highest gain, _lo for the l
 The pump-current table (--table FILE): for each band, the ICP code that keeps Icp x Kvco,I nearest the
 design point (100 uA x 60 MHz/V) over the corners, taken as the code with the smallest worst-case
 |Icp x Kvco / design - 1| across them; then, at each corner, the spread of Icp x Kvco over the bands and
-the loop figures (with that corner's filter values) at its highest and lowest Icp x Kvco.
+the loop figures (with that corner's filter values and the table's Icp) at its highest and lowest gain and
+at its highest and lowest Icp x Kvco.
 
     table code of band b = argmin_c max_corner |Icp(corner, c) Kvco(corner, b) / (100 uA 60 MHz/V) - 1|
 
@@ -24,7 +25,7 @@ FILE holds whitespace lines (# comments):
     filter CORNER  R2 C2 C1 R3 C3      ohm and F
     kvco   CORNER  BAND  KMEAN         VCO gain at I over the corner's window (mean), MHz/V
 
-    python3 model/filter_design.py --table model/pump_table.txt --n 24.8
+    python3 model/filter_design.py --table model/pump_table.txt --n 24.03 24.8
 """
 import argparse
 import numpy as np
@@ -105,21 +106,23 @@ def pump_table(path, n, design=100e-6 * 60e6):
             for c in corners))
     for c in corners:
         prod = {b: icp[c][table[b]] * kv[c][b] for b in bands}
-        bhi = max(prod, key=prod.get)
-        blo = min(prod, key=prod.get)
-        print("spread_%s_pct = %+.1f %+.1f" % (c, 100 * (prod[blo] / design - 1), 100 * (prod[bhi] / design - 1)))
-        for tag, b in (("hi", bhi), ("lo", blo)):
-            fc, pm, f3, peak = loop_figures(icp[c][table[b]], kv[c][b], n, filt[c])
-            print("%s_%s: band %d, Icp %.0f uA, Kvco,I %.1f MHz/V: crossover %.3f MHz, PM %.1f deg, "
-                  "-3 dB %.3f MHz, peaking %.2f dB" % (c, tag, b, icp[c][table[b]] * 1e6, kv[c][b] / 1e6,
-                                                       fc / 1e6, pm, f3 / 1e6, peak))
+        print("spread_%s_pct = %+.1f %+.1f" % (c, 100 * (min(prod.values()) / design - 1),
+                                                100 * (max(prod.values()) / design - 1)))
+        picks = (("gain_hi", max(bands, key=lambda b: kv[c][b])), ("gain_lo", min(bands, key=lambda b: kv[c][b])),
+                 ("prod_hi", max(prod, key=prod.get)), ("prod_lo", min(prod, key=prod.get)))
+        for tag, b in picks:
+            for nn in n:
+                fc, pm, f3, peak = loop_figures(icp[c][table[b]], kv[c][b], nn, filt[c])
+                print("%s %s: band %d, Icp %.0f uA, Kvco,I %.1f MHz/V, N %.2f: crossover %.3f MHz, PM %.1f deg, "
+                      "-3 dB %.3f MHz, peaking %.2f dB" % (c, tag, b, icp[c][table[b]] * 1e6, kv[c][b] / 1e6, nn,
+                                                           fc / 1e6, pm, f3 / 1e6, peak))
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--icp", type=float, default=100e-6, help="pump current, A")
     ap.add_argument("--kvco", type=float, nargs="+", default=[60e6, 40e6], help="VCO gain at I, Hz/V (highest first)")
-    ap.add_argument("--n", type=float, default=24.4, help="division ratio, I frequency / reference")
+    ap.add_argument("--n", type=float, nargs="+", default=[24.4], help="division ratio, I frequency / reference (the table takes several)")
     ap.add_argument("--r2", type=float, default=18e3)
     ap.add_argument("--c2", type=float, default=60e-12)
     ap.add_argument("--c1", type=float, default=3e-12)
@@ -130,6 +133,7 @@ def main():
     if a.table:
         pump_table(a.table, a.n)
         return
+    a.n = a.n[0]
     parts = (a.r2, a.c2, a.c1, a.r3, a.c3)
 
     fz = 1 / (2 * np.pi * a.r2 * a.c2)
