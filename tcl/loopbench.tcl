@@ -18,6 +18,8 @@ proc loopbench::main {cfg} {
     #    centre; calibration again in the chosen band; then the verify races at the target plus and minus
     #    half a band step (f at the centre with the calibrated code within half a step of the channel),
     #    stepping the band toward the channel if either fails, at most once (a second failure is BAND_ERR).
+    # the dividers deck (independent of the band) runs beside the band search
+    set divjob [loopdecks::dividers_start $cfg $ch(fvco)]
     set amp [loopdecks::amp_estimate [lindex [loopdecks::band_at $cfg 8] 1]]
     puts "band 8: amplitude code $amp for [set loopdecks::amp_target] Vpp (the band search runs at it)"
     lassign [loopdecks::band_search $cfg $ch(fvco) $amp] band fband vband bstep
@@ -41,6 +43,8 @@ proc loopbench::main {cfg} {
         set amp [loopdecks::amp_estimate [lindex [loopdecks::band_at $cfg $band $amp] 1] $amp]
         puts "band $band: amplitude code $amp for [set loopdecks::amp_target] Vpp"
     }
+    # (the dividers deck is done by now; waiting for it here keeps two runs at most during the tuning)
+    set div [loopdecks::dividers_result $cfg $divjob]
     set tune [loopdecks::tuning $cfg $band $amp [dict create [format %.4f $vc] $rc]]
     set fit  [loopdecks::fit_vco $tune]
     set flo  [meas::polyval [dict get $fit coef] [expr {$lo - 0.9}]]
@@ -57,9 +61,8 @@ proc loopbench::main {cfg} {
               $band $ch(fvco) $vlock [expr {1e3 * ($vlock - $vc)}] [expr {100 * ($vlock - $vc) / ($hi - $vc)}] \
               $klock [dict get $fit kvco_min_mhz] [dict get $fit kvco_max_mhz] [dict get $fit kvco_mean_mhz] $icp]
 
-    # 2. The dividers on transistors (ratio, modulus, delays) and REF's buffer; the pump at the table's
-    #    code and the filter at this corner.
-    set div [loopdecks::dividers $cfg $ch(fvco)]
+    # 2. The pump at the table's code and the filter at this corner (the dividers on transistors, their
+    #    ratio, modulus and delays, and REF's buffer ran beside the band search).
     set blk [loopdecks::blocks $cfg $icp $vlock]
     puts [format "Icp x Kvco,I at the lock point: %.0f uA x %.1f MHz/V = %.2f of the filter's design point (100 uA x 60 MHz/V)" \
               [expr {1e6 * [dict get $blk icp]}] [expr {0.5 * $klock}] \

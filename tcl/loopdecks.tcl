@@ -13,10 +13,11 @@ namespace eval loopdecks {
     variable tstart    8e-9 ;# oscillator start-up before the first step
     # The stepped comparison: REF delayed by step_dt from a REF low phase after the step_pre locked cycles;
     # VTUNE compared as REF-cycle means over step_post cycles after the step (the model peaks about
-    # 0.17..0.24 us after it), each minus the same cycle's mean in the unstepped run from the same state.
+    # 0.17..0.24 us after it; ten cycles reach about 0.9 of that peak and keep the bench within 25 min
+    # at one corner), each minus the same cycle's mean in the unstepped run from the same state.
     variable step_dt   1e-9
     variable step_pre  10
-    variable step_post 15
+    variable step_post 10
     # Filter as drawn, for the model until the corner's own values are measured (blocks deck).
     variable model_filter [dict create c1f 3p r2f 18k c2f 60p r3f 5k c3f 1.5p]
 }
@@ -370,7 +371,11 @@ amashout [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] mash_dac
 # crossing to the next CK_MMD and FDIV edges. The same deck times REF's previous stage (the kit clock
 # buffer, loaded by a pfd's REF input) from the reference wave: tbuf.
 proc loopdecks::dividers {cfg fvco} {
-    set vdd [dict get $cfg vdd]
+    return [dividers_result $cfg [dividers_start $cfg $fvco]]
+}
+
+# The dividers deck started in its own folder (it runs beside the band search); dividers_result waits.
+proc loopdecks::dividers_start {cfg fvco} {
     set trel 3e-9
     set tstop [expr {$trel + 3 * 10e-9 + 2e-9}]
     set deck [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] \
@@ -378,8 +383,14 @@ proc loopdecks::dividers {cfg fvco} {
                   @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @TSTOP@ [format %.4e $tstop] \
                   @KITCELLS@ [kit_cells $cfg sky130_fd_sc_hd__clkbuf_4] \
                   @WAVE@ dividers.txt] [template dividers.sp]]
-    run $cfg dividers $deck
-    set d [meas::read_wrdata [file join [dict get $cfg dir] dividers.txt]]
+    return [dict create h [start $cfg dividers $deck 1] trel $trel]
+}
+
+proc loopdecks::dividers_result {cfg job} {
+    set vdd [dict get $cfg vdd]
+    set trel [dict get $job trel]
+    finish [dict get $job h]
+    set d [meas::read_wrdata [file join [rundir $cfg dividers 1] dividers.txt]]
     set t [dict get $d time]
     set half [expr {0.5 * $vdd}]
     set vin {}; foreach p [dict get $d v(inp)] n [dict get $d v(inn)] { lappend vin [expr {$p - $n}] }

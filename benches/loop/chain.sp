@@ -18,7 +18,7 @@ vp0 p0 0 0
 .options method=trap
 .control
 save v(outp) v(outn)
-tran 4p @TSTOP@ 0 4p
+tran 3.9973p @TSTOP@ 0 3.9973p
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(outp) v(outn)

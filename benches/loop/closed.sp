@@ -48,7 +48,7 @@ shold cpout vhold flagb 0 sw_hold
 .options method=trap
 .control
 save v(ref) v(fdiv) v(vtune) v(cpout) v(flag) i(vdd) v(tcap) v(outp) v(outn)
-tran 4p @TSTOP@ 0 4p
+tran 3.9973p @TSTOP@ 0 3.9973p
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(ref) v(fdiv) v(vtune) v(flag) i(vdd) v(tcap)

@@ -27,7 +27,7 @@ xpfdl refb 0 pu pub pd pdb prd pfd_dly vdd 0 pfd
 .options method=trap
 .control
 save v(inp) v(inn) v(ip) v(in) v(ck_mmd) v(fdiv) v(refsrc) v(refb)
-tran 4p @TSTOP@ 0 4p
+tran 3.9973p @TSTOP@ 0 3.9973p
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(inp) v(inn) v(ip) v(in) v(ck_mmd) v(fdiv) v(refsrc) v(refb)
