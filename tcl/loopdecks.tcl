@@ -71,7 +71,7 @@ proc loopdecks::finish {h} {
     if {[string match "*katydid run complete*" $text] && ![regexp {katydid run complete} $ltext]} {
         error "$name: the run did not reach its end (see $log)"
     }
-    puts "deck $name ran in [format %.1f [expr {($t1 - $t0) / 1000.0}]] s"
+    puts "deck $name done, collected [format %.1f [expr {($t1 - $t0) / 1000.0}]] s after its start"
     return $ltext
 }
 

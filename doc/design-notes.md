@@ -4,31 +4,37 @@ Each design failure met while building katydid-lo, as symptom, cause and fix, by
 the run that showed them; all runs are at tt on the schematic netlists unless a note says otherwise.
 What each area built and measured is in `doc/notes/AREA.md`.
 
-## Loop design from the measured gain (review finding F5)
+## Loop design from the measured gain (review findings F5, F14)
 
-The filter is sized for the highest VCO gain measured, not for a planned one. The gains come from the
-`vco` bench at tt (`signoff sim signoff/katydid.toml vco --corner tt`, schematic netlists; every band at its
-calibrated code, VTUNE over the window 0.4..1.4 V): 82.0 to 120.6 MHz/V at the VCO, so 41.0 to 60.3 MHz/V
-at I, which is what the divider sees. The pump current is the `cpump` bench's code-0 value, 98.1 uA
-(`signoff sim signoff/katydid.toml cpump --corner tt`). The filter is the architecture's (R2 18 kohm,
-C2 60 pF, C1 3 pF, R3 5 kohm, C3 1.5 pF), as drawn in `loop_filter` (zero 147 kHz, poles 3.1 and 21 MHz).
-Computed by `model/filter_design.py` (phase-domain open loop, NumPy):
+The filter is sized for the highest VCO gain measured, not for a planned one, and the pump table (ICP by
+band, `doc/notes/pump.md`) holds Icp x Kvco,I near the design point 100 uA x 60 MHz/V. The figures are
+`model/filter_design.py` (phase-domain open loop, NumPy) at the table's Icp and each corner's own filter
+values (`signoff sim signoff/katydid.toml filter --corner X`: R2 18.00 / 20.46 / 15.45 kohm, C2 59.48 / 66.75 /
+52.59 pF at tt / ss_hot / ff_cold).
 
-    python3 model/filter_design.py --icp 98.1e-6 --kvco 60.3e6 41.0e6 --n 24.03
-    python3 model/filter_design.py --icp 98.1e-6 --kvco 60.3e6 41.0e6 --n 24.8
+Every band at tt, gains from the first-cut VCO's band table (`signoff sim signoff/katydid.toml vco --corner
+tt`, doc/notes/vco.md, window 0.4..1.4 V), Icp from the cpump and bias benches at tt:
 
-| gain at I | N | crossover | phase margin | closed-loop -3 dB | peaking |
+    python3 model/filter_design.py --table model/pump_table.txt --n 24.03 24.8
+
+| tt, at the table's Icp | N | crossover | phase margin | closed-loop -3 dB | peaking |
 |---|---|---|---|---|---|
-| 60.3 MHz/V (highest) | 24.03 | 0.642 MHz | 58.5 deg | 1.042 MHz | 1.58 dB |
-| 41.0 MHz/V (lowest) | 24.03 | 0.457 MHz | 58.7 deg | 0.716 MHz | 1.97 dB |
-| 60.3 MHz/V (highest) | 24.80 | 0.625 MHz | 58.7 deg | 1.010 MHz | 1.60 dB |
-| 41.0 MHz/V (lowest) | 24.80 | 0.445 MHz | 58.6 deg | 0.695 MHz | 2.01 dB |
+| highest gain and highest Icp x Kvco: band 15, 111 uA x 59.1 MHz/V | 24.03 | 0.703 MHz | 57.8 deg | 1.155 MHz | 1.51 dB |
+| the same | 24.80 | 0.684 MHz | 58.0 deg | 1.120 MHz | 1.53 dB |
+| lowest gain: band 0, 152 uA x 41.3 MHz/V | 24.03 | 0.674 MHz | 58.1 deg | 1.102 MHz | 1.54 dB |
+| lowest Icp x Kvco: band 8, 111 uA x 50.1 MHz/V | 24.80 | 0.592 MHz | 58.7 deg | 0.953 MHz | 1.67 dB |
 
-The highest gain stays at the plan's 60 MHz/V, so the plan's filter is kept: phase margin about 58.5 deg at
-both ends of the gain spread. The loop bench's own fit on channel 26's band (transistors, loaded by the
-dividers, at the band's estimated calibrated code) prints its gain at the lock point in its log. Only tt is
-measured; the gain at ss_hot and ff_cold, and the pump current at codes 1..7 (which the per-band ICP table
-will use to hold Icp times gain within 25 %), are open with the corner work.
+At each corner's lock band for channel 26 (N 24.80), the gain from the loop bench's own fit of that band on
+transistors (settled tuning points over the corner's window, the resized VCO) and the pump current it
+measured at the table's code (pump with bias_gen, at the lock's VTUNE):
+
+F5_CORNERS_PLACEHOLDER
+
+The phase margin moves little with Icp x Kvco,I: the phase peak of the zero and the second pole (C2/C1 = 20)
+is broad, and at a corner R2 and C2 move the zero and the poles together. What the spread moves is the
+crossover, and with it the closed-loop bandwidth.
+Not done: the highest and lowest gain over all bands at ss_hot and ff_cold (the resized VCO's band tables by
+corner are not in doc/notes/vco.md yet; `--table` takes them as kvco lines).
 
 ## Loop bench and project tools
 

@@ -72,10 +72,97 @@ band the code with the smallest worst-case |Icp x Kvco,I / (100 uA x 60 MHz/V) -
 at each corner's own bias (above) and Kvco,I the band's mean gain at I over that corner's window.
 The loop bench takes its code from the same table (`icp_table` in tcl/loopdecks.tcl).
 
-TABLE_PLACEHOLDER
+Kvco,I by band is taken from the vco bench's band table at tt in `doc/notes/vco.md` (the first-cut VCO:
+`signoff sim signoff/katydid.toml vco --corner tt`, window 0.4..1.4 V); the resized VCO's notes give no band
+table by corner yet, so the kvco lines of ss_hot and ff_cold are still to come and the table is chosen on
+tt alone. With them, `--table` picks the worst case over the three corners.
+
+| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ICP code | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| Icp at tt (uA) | 152 | 152 | 131 | 131 | 131 | 131 | 131 | 131 | 111 | 111 | 111 | 111 | 111 | 111 | 111 | 111 |
+| Kvco,I at tt (MHz/V) | 41.3 | 42.2 | 43.4 | 44.3 | 45.3 | 46.7 | 47.7 | 48.9 | 50.1 | 51.3 | 52.6 | 53.9 | 55.4 | 56.9 | 57.5 | 59.1 |
+| Icp x Kvco,I against 100 uA x 60 MHz/V | +4.4 % | +6.7 % | -4.9 % | -3.0 % | -0.8 % | +2.3 % | +4.5 % | +7.1 % | -7.1 % | -4.9 % | -2.5 % | -0.1 % | +2.7 % | +5.5 % | +6.6 % | +9.6 % |
+
+Spread of Icp x Kvco,I at each corner with this table:
+- tt: -7.1 .. +9.6 % (every band, the gains above).
+- ss_hot and ff_cold, every band: not computed yet (no band table of the resized VCO at those corners). The
+  pump's own share alone is 0.82 and 1.24 times tt (bias_gen), so with tt's gains the table would give
+  -24 .. -10 % at ss_hot and +16 .. +36 % at ff_cold: the +-15 % of F14 cannot hold at the corners while the
+  reference moves -18 / +24 % (design notes, 'Icp follows bias_gen'), unless the corner gains move the other
+  way. The gain of each corner's channel-26 band with the table's code, from the loop bench's own fit, is in
+  the loop bench table below (the row Icp x Kvco,I).
 
 ## Loop bench runs
-LOOP_PLACEHOLDER
+`signoff sim signoff/katydid.toml loop --corner X --out build/out-loop-X` (benches/loop.tcl loop, every
+cell schematic, the wire loads of spice/pll_top.spice). What the bench does, in order: the sequencer's steps on
+the loaded VCO (calibration at band 8 from AMP_START, band search at that code with VTUNE at the window
+centre, calibration in the chosen band, the verify races at the channel plus and minus half the measured band
+step with one step of BAND allowed); the chosen band's tuning at five settled points over the corner's window
+(2/9..7/9 VDD, read from SIGNOFF_VDD); the dividers and REF's buffer (beside the band search); the pump at
+the table's code and the filter at the corner; the behavioural loop fitted to those and settled; the model's
+1 ns REF step and the same run unstepped; then two transistor runs at once from the settled state, each
+25 REF cycles after the aligned start: unstepped, and with REF delayed by 1 ns from a REF low phase after
+the ten locked cycles. REF reaches pll_top through a kit clock buffer (sky130_fd_sc_hd__clkbuf_4) from the
+reference wave (ideal, about 100 ps edges).
+
+- pfd_error_ns: worst |DIV - REF| over the ten cycles after the aligned start (unstepped run; they are the
+  ten cycles before the step). power_mw: VDD current times VDD over the same ten cycles (the REF buffer on a
+  supply of its own).
+- step_error_pct: VTUNE's REF-cycle means over the ten REF cycles after the step (the model's response peaks
+  about 17 cycles after it; ten reach about 0.9 of that peak and keep the bench under 25 min), stepped run
+  minus unstepped run, for the transistors and for the model; the largest difference as a share of the model's
+  largest response.
+
+The resized VCO (main at 0a49548 and after):
+
+| figure | tt |
+|---|---|
+| window (2/9..7/9 VDD), centre | 0.4000..1.4000 V, 0.9000 V |
+| band search code (band 8 calibrated) | 25 |
+| band search | band 13 (4.9538 GHz at code 25), step 36.6 MHz |
+| verify (calibrated code) | band 13 at code 18 gives 5.0103 GHz at the centre, +50.3 MHz from the channel: fast, step down; band 12 at code 17 gives 4.9759 GHz at the centre, +15.9 MHz from the channel: both races pass |
+| lock band; VTUNE (fit), from the centre | 12; 0.7410 V, -159 mV, -32 % |
+| gain at lock (window), MHz/V at the VCO | 100.2 (94.5..100.4, mean 98.8) |
+| ICP code; UP / DN at lock | 2; 111.23 / 111.21 uA |
+| Icp x Kvco,I / (100 uA x 60 MHz/V) | 0.93 |
+| REF buffer delay | 107.0 ps |
+| VTUNE, mean of the ten cycles | 0.7556 V (32.95 mV p-p) |
+| pfd_error_ns | 0.587512 |
+| step_error_pct | 5.70445 |
+| power_mw | 16.7275 |
+| transistor runs (two at once) / bench | 12.6 min / 18.0 min |
+
+Step responses at tt (mV, REF-cycle means, stepped minus unstepped), the plot doc/plots/loop_tt_step.png:
+
+| cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| transistors | -10.06 | -28.05 | -45.56 | -61.46 | -74.89 | -86.99 | -97.80 | -107.52 | -116.02 | -122.56 |
+| model | -12.11 | -31.87 | -50.50 | -67.07 | -81.62 | -94.23 | -105.17 | -114.54 | -122.45 | -129.20 |
+
+The transistors respond 10..17 % less than the model in the first cycles and 5 % less by the tenth, at every
+corner: the model's VTUNE node lacks the VCO's own load (varactor wells and the 18 fF wire on VTUNE), which the
+linear loop (model/loop_linear.py) reads as about 0.35 pF more on C3 (an estimate, not a run).
+
+The first-cut VCO (main at 1fe6c31, before the VCO's resizing; the ICP table then a first guess: code 1 at
+ss_hot's band 14, code 4 at ff_cold's band 2; tt without the wire loads):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| window (2/9..7/9 VDD), centre | 0.4000..1.4000 V, 0.9000 V | 0.3800..1.3300 V, 0.8550 V | 0.4200..1.4700 V, 0.9450 V |
+| band search code (band 8 calibrated) | 31 | 63 | 21 |
+| band search | band 9 (4.9711 GHz at code 31), step 40.8 MHz | band 14 (4.9754 GHz at code 63), step 47.5 MHz | band 2 (4.9651 GHz at code 21), step 32.5 MHz |
+| verify (calibrated code) | band 9 at code 28 gives 4.9726 GHz at the centre, +12.6 MHz from the channel: both races pass | band 14 at code 54 gives 4.9790 GHz at the centre, +19.0 MHz from the channel: both races pass | band 2 at code 16 gives 4.9762 GHz at the centre, +16.2 MHz from the channel: both races pass |
+| lock band; VTUNE (fit), from the centre | 9; 0.7796 V, -120 mV, -24 % | 14; 0.6703 V, -185 mV, -39 % | 2; 0.7799 V, -165 mV, -31 % |
+| gain at lock (window), MHz/V at the VCO | 104.3 (99.2..105.0, mean 103.6) | 103.1 (69.4..102.2, mean 94.9) | 100.2 (77.9..104.6, mean 98.3) |
+| ICP code; UP / DN at lock | 2; 111.23 / 111.23 uA | 1; 74.39 / 74.34 uA | 4; 188.63 / 188.63 uA |
+| Icp x Kvco,I / (100 uA x 60 MHz/V) | 0.97 | 0.64 | 1.58 |
+| REF buffer delay | 107.0 ps | 144.9 ps | 83.0 ps |
+| VTUNE, mean of the ten cycles | 0.7995 V (42.61 mV p-p) | 0.6791 V (21.57 mV p-p) | 0.8075 V (57.61 mV p-p) |
+| pfd_error_ns | 0.672158 | 0.590448 | 0.599156 |
+| step_error_pct | 4.00701 | 3.44538 | 6.87543 |
+| power_mw | 16.019 | 14.4077 | 19.0366 |
+| transistor runs (two at once) / bench | 14.3 min / 18.5 min | 14.2 min / 19.4 min | 20.4 min / 26.6 min |
 
 ## Design failures
 
