@@ -140,12 +140,12 @@ Step responses at tt (mV, REF-cycle means, stepped minus unstepped), the plot do
 | transistors | -10.06 | -28.05 | -45.56 | -61.46 | -74.89 | -86.99 | -97.80 | -107.52 | -116.02 | -122.56 |
 | model | -12.11 | -31.87 | -50.50 | -67.07 | -81.62 | -94.23 | -105.17 | -114.54 | -122.45 | -129.20 |
 
-The transistors respond 10..17 % less than the model in the first cycles and 5 % less by the tenth, at every
-corner: the model's VTUNE node lacks the VCO's own load (varactor wells and the 18 fF wire on VTUNE), which the
+The transistors respond about 16 % less than the model in the first cycle and 5 % less by the tenth, at every
+corner run: the model's VTUNE node lacks the VCO's own load (varactor wells and the 18 fF wire on VTUNE), which the
 linear loop (model/loop_linear.py) reads as about 0.35 pF more on C3 (an estimate, not a run).
 
-The first-cut VCO (main at 1fe6c31, before the VCO's resizing; the ICP table then a first guess: code 1 at
-ss_hot's band 14, code 4 at ff_cold's band 2; tt without the wire loads):
+The first-cut VCO (before the VCO's resizing, 0a49548; the ICP table then a first guess: code 1 at ss_hot's
+band 14, code 4 at ff_cold's band 2; tt before the wire loads and with 15 cycles after the step):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
