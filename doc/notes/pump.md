@@ -145,7 +145,7 @@ corner run: the model's VTUNE node lacks the VCO's own load (varactor wells and 
 linear loop (model/loop_linear.py) reads as about 0.35 pF more on C3 (an estimate, not a run).
 
 The first-cut VCO (before the VCO's resizing, 0a49548; the ICP table then a first guess: code 1 at ss_hot's
-band 14, code 4 at ff_cold's band 2; tt before the wire loads and with 15 cycles after the step):
+band 14, code 4 at ff_cold's band 2; tt before the wire loads; all three compared over 15 cycles after the step):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
