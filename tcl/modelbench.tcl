@@ -66,7 +66,7 @@ proc modelbench::main {cfg} {
     lassign [modeldecks::fit_tank $cfg] tank used
     set worst 0.0; set wpt {}; set wtune 0.0
     foreach d $modeldecks::points {
-        if {[dict get $d f] <= 0 || [dict get $d vpp] < 0.3} continue
+        if {[dict get $d f] <= 0 || [dict get $d vpp] < 0.1} continue
         set fm [modeldecks::model_f $tank $swing [dict get $d band] [dict get $d vtune] [dict get $d amp] [dict get $d det]]
         set e [expr {abs($fm - [dict get $d f])}]
         if {$e > $worst} { set worst $e; set wpt $d }
@@ -74,7 +74,7 @@ proc modelbench::main {cfg} {
     }
     set sworst 0.0
     foreach d $modeldecks::points {
-        if {[dict get $d vpp] < 0.3} continue
+        if {[dict get $d f] <= 0} continue
         set sm [modeldecks::model_swing $swing [dict get $d band] [dict get $d amp] [expr {[dict get $d vtune] - 0.5 * $vdd}]]
         set sworst [expr {max($sworst, abs($sm - [dict get $d vpp]))}]
     }

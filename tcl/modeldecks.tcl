@@ -584,7 +584,7 @@ proc modeldecks::swing_err {pts a0 ac} {
 }
 # pts: list of {code vpp}; returns {vm a0 ac worst}: a grid, then two finer grids about the best.
 proc modeldecks::fit_swing {pts} {
-    if {[llength $pts] < 4} { error "swing fit: only [llength $pts] oscillating points" }
+    if {[llength $pts] < 3} { error "swing fit: only [llength $pts] oscillating points (3 needed)" }
     set best [list Inf 0 0 0]
     set a0s {}; for {set x 0.0} {$x <= 20.0} {set x [expr {$x + 1.0}]} { lappend a0s $x }
     set acs {}; for {set x 4.0} {$x <= 200.0} {set x [expr {$x * 1.1}]} { lappend acs $x }
@@ -651,7 +651,7 @@ proc modeldecks::fit_swing_model {cfg bands} {
     foreach b $bands {
         set pts {}
         foreach d $::modeldecks::points {
-            if {[dict get $d band] == $b && [dict get $d det] && abs([dict get $d vtune] - $vmid) < 1e-6 && [dict get $d vpp] > 0.2} {
+            if {[dict get $d band] == $b && [dict get $d det] && abs([dict get $d vtune] - $vmid) < 1e-6 && [dict get $d f] > 0} {
                 lappend pts [list [dict get $d amp] [dict get $d vpp]]
             }
         }
@@ -722,7 +722,7 @@ proc modeldecks::fit_tank {cfg} {
     set va 1.2
     set A {}; set y {}; set used {}
     foreach d $::modeldecks::points {
-        if {[dict get $d f] <= 0 || [dict get $d vpp] < 0.3} continue
+        if {[dict get $d f] <= 0 || [dict get $d vpp] < 0.1} continue
         set x [expr {[dict get $d vtune] - $vc}]
         set dd [expr {[dict get $d vpp] - $va}]
         set row {}

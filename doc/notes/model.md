@@ -49,7 +49,7 @@ VCO (`model/vco_lc.va`, continuous time; an XSPICE d_osc makes the I edges from 
 - vm, a0, ac: fitted at bands 0, 8, 15 (a grid on a0 and ac, vm by least squares), each a quadratic in b
   through the three; sv from the tuning runs (the mean over bands of dVpp/dVTUNE / Vpp at the centre).
 - C_b (16), cv1..cv3, ka1..ka3, cdet: one linear least-squares fit of C = 1/((2 pi f)^2 L) over every
-  oscillating point (Vpp above 0.3 V) with its measured Vpp. The bench then reports the model (with its
+  oscillating point (Vpp above 0.1 V) with its measured Vpp. The bench then reports the model (with its
   own swing) against every point.
 - Detector: AMP_HI, latched on DET_CLK while DET_EN, is 1 when the model's Vpp is above vth(TGT). vth3
   is the middle of the two swings that bracket the search's answer; vth7 likewise from the TGT 7 search,
