@@ -545,3 +545,8 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
   dividers run) let a later output change of the same instance (LOCK) displace the pending FDIV edge; with
   a 1 ps delay the edge came. Fix: d_cosim's delay is 1 ps and a d_buffer on FDIV carries the divider's
   delay.
+- **The swing fit stopped at ss_hot on the first-cut VCO.** `signoff sim ... model --corner ss_hot` before
+  the VCO was resized: band 0 oscillated only at AMP 63 (0.33 Vpp; band 8 0.92 Vpp at 63), and the bench
+  stopped with "swing fit: only 1 oscillating points" (it took points above 0.2 Vpp, four at least).
+  Fix: the swing fit takes every point that oscillates (three at least, as many as its unknowns) and the
+  tank fit every point above 0.1 Vpp; a band with fewer still stops the bench with that reason.
