@@ -163,7 +163,7 @@ proc modeldecks::tank_deck {cfg name band points {front 0} {then ""}} {
         lappend body "let vd = v(outp) - v(outn)"
         foreach {v init} {ta -1 tb -1 vx -99 vn 99 h0 -99 h1 -99} { lappend body "let $v = $init" }
         lappend body "meas tran ta when vd=0 rise=1 from=5.2n"
-        lappend body "meas tran tb when vd=0 rise=21 from=5.2n"
+        lappend body "meas tran tb when vd=0 rise=17 from=5.2n"
         lappend body "meas tran vx max vd from=8n to=10n"
         lappend body "meas tran vn min vd from=8n to=10n"
         lappend body "meas tran h0 find v(amp_hi) at=8.6n"
@@ -197,7 +197,7 @@ proc modeldecks::tank_results {cfg name points} {
         set vpp [expr {$vx - $vn}]
         set f 0.0
         # a swing under 50 mV is no oscillation (its crossings are start-up residue)
-        if {$ta > 0 && $tb > $ta && $vpp > 0.05} { set f [expr {20.0 / ($tb - $ta)}] }
+        if {$ta > 0 && $tb > $ta && $vpp > 0.05} { set f [expr {16.0 / ($tb - $ta)}] }
         # the detector's decision: the later one; both must agree for a settled reading
         set hi [expr {$h1 > 0.5 * $vdd ? 1 : 0}]
         set hi0 [expr {$h0 > 0.5 * $vdd ? 1 : 0}]

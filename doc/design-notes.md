@@ -550,3 +550,7 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
   stopped with "swing fit: only 1 oscillating points" (it took points above 0.2 Vpp, four at least).
   Fix: the swing fit takes every point that oscillates (three at least, as many as its unknowns) and the
   tank fit every point above 0.1 Vpp; a band with fewer still stops the bench with that reason.
+- **No frequency in band 0 at ss_hot.** With the resized VCO, `signoff sim ... model --corner ss_hot`
+  stopped with "swing fit: only 1 oscillating points": band 0 at 4.33 GHz read its swing (0.27..0.75 V
+  peak) but no frequency, since 20 cycles from the first crossing after 5.2 ns end past the 10 ns run
+  below 4.35 GHz. Fix: f over 16 cycles (room down to about 3.5 GHz).
