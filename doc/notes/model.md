@@ -19,8 +19,9 @@ at once (`modeldecks::run_all`).
 - **Tank** (`benches/model/tank.sp`): coil + lc_vco + amp_reader + div2 + lo_buf + 4 x 150 fF, the load the
   tank sees in `pll_top` (the MMD hangs on CK_MMD). One 10 ns transient a point from that point's own
   operating point and a 2 mA kick; f over 16 cycles from 5.2 ns, Vpp over 8..10 ns, AMP_HI after the
-  comparator decisions at 7.7 and 9.7 ns (DET_CLK 2 ns period). At band 8 this deck gives 4.9283 GHz at
-  AMP 40 and VTUNE 0.9 V, where the loop bench's whole chain deck (`benches/loop/chain.sp`) gives 4.9284.
+  comparator decisions at 7.7 and 9.7 ns (DET_CLK 2 ns period). On the first-cut VCO at tt, band 8, AMP 40,
+  VTUNE 0.9 V, this deck gave 4.9283 GHz and the loop bench's whole chain deck (`benches/loop/chain.sp`)
+  4.9284 GHz, in a third of the time.
   - the logic's amplitude search (MSB first, keep a bit while AMP_HI = 0) on the transistor detector at
     band 8, TGT 3, VTUNE parked at VDD/2: six runs in turn;
   - swing and f against AMP at bands 0, 8 and 15, DET_EN 1: AMP 16, 24, 32, 40, 48 at TGT 3 and 63 at
