@@ -554,3 +554,10 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
   stopped with "swing fit: only 1 oscillating points": band 0 at 4.33 GHz read its swing (0.27..0.75 V
   peak) but no frequency, since 20 cycles from the first crossing after 5.2 ns end past the 10 ns run
   below 4.35 GHz. Fix: f over 16 cycles (room down to about 3.5 GHz).
+- **A false lock at ss_hot.** Model bench at ss_hot (resized VCO, logic with the CP_EN fix): 31 of 32 LOs
+  locked truly; channel 22 transmit raised LOCK at 25.32 us (band 14, VTUNE 1.141 V) with |REF - DIV| up to
+  1.048 ns in the ten cycles before it (0.265 ns 2 us later). Every LOCK of the run came 128 REF cycles after
+  the loop closed, while it was still pulling in: the lock detector counts a cycle clean when UP and DN are
+  low at REF_DLY, 1.54 ns after REF, wider than the true-lock criterion's 1 ns. The bench counts it as a
+  false lock (110 us, above the limit). Fix: open, in the logic's lock detector (a window under 1 ns, or
+  clean cycles counted after the loop has settled); the model bench's figure stays as measured.
