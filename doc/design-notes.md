@@ -556,7 +556,7 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
   below 4.35 GHz. Fix: f over 16 cycles (room down to about 3.5 GHz).
 - **A false lock at ss_hot.** Model bench at ss_hot (resized VCO, logic with the CP_EN fix): 31 of 32 LOs
   locked truly; channel 22 transmit raised LOCK at 25.32 us (band 14, VTUNE 1.141 V) with |REF - DIV| up to
-  1.048 ns in the ten cycles before it (0.265 ns 2 us later). Every LOCK of the run came 128 REF cycles after
+  1.048 ns in the ten cycles before it (0.265 ns 2 us later). Most LOCKs of the run came 128 REF cycles after
   the loop closed, while it was still pulling in: the lock detector counts a cycle clean when UP and DN are
   low at REF_DLY, 1.54 ns after REF, wider than the true-lock criterion's 1 ns. The bench counts it as a
   false lock (110 us, above the limit). Fix: open, in the logic's lock detector (a window under 1 ns, or

@@ -80,7 +80,260 @@ the end of the TGT 7 cold start (channel 26 transmit). The loop's phase margin, 
 printed at the highest and lowest Icp x gain over the 32 locks (gain from the model at each lock point,
 Icp from the logic's table code at lock; `model/filter_design.py`).
 
-@RESULTS@
+### Results
+
+Each corner's run: schematic netlists of main after the VCO's corner resizing (0a49548) and the logic's
+CP_EN fix; the lines are the bench's own (command.log in the run folder). The logic: rtl/katydid_ctrl.sv
+at its register reset values (AMP_START 40, RACE_OFS 25, its ICP table).
+
+| corner | true locks | lock_time_us | amp_error_flag | model f against transistors (worst / tuning points) | bench wall time, core-minutes |
+|---|---|---|---|---|---|
+| tt | 32 of 32 | 25.32..25.69 | 1 | 6.11 / 5.14 MHz | 8 min 32 s, 14.2 |
+| ss_hot | 31 of 32 (channel 22 TX: LOCK with 1.048 ns, counted 110) | 25.32..26.05, one 110 | 1 | 5.29 / 2.64 MHz | 8 min 29 s, 14.5 |
+| ff_cold | 32 of 32 | 25.32..25.66 | 1 | 20.19 / 20.19 MHz | 9 min 11 s, 15.8 |
+
+Most LOCKs rose 128 REF cycles after the loop closed (25.32 us after EN), a few up to 0.73 us later.
+
+#### tt
+
+`signoff sim signoff/katydid.toml model --corner tt --out build/out-model-tt` (schematic netlists;
+8 min 32 s of wall time, 14.2 core-minutes, two ngspice runs at once). The fit as printed:
+
+```
+detector at TGT 3 (band 8, transistors): AMP_HI 0 at 1.116 Vpp, 1 at 1.181 Vpp; threshold 1.149 Vpp
+detector at TGT 7, code 63, band 8 (transistors): 2.327 Vpp, AMP_HI 0
+detector at TGT 7, code 63, band 0 (transistors): 2.179 Vpp, AMP_HI 0
+detector at TGT 7, code 63, band 15 (transistors): 2.471 Vpp, AMP_HI 0
+swing fit, band 0: Vpp is 2.413 (1 - exp(-(AMP - 5.20) / 25.54)) V, worst miss 16.7 mV over 6 codes
+swing fit, band 8: Vpp is 2.527 (1 - exp(-(AMP - 2.48) / 24.85)) V, worst miss 20.9 mV over 9 codes
+swing fit, band 15: Vpp is 2.655 (1 - exp(-(AMP - 0.00) / 24.75)) V, worst miss 24.1 mV over 6 codes
+detector at TGT 7: AMP_HI 0 at code 63 in every band measured (up to 2.471 Vpp); model threshold 2.571 Vpp (above them)
+model fit at tt (transistor points: 72, 72 in the tank fit)
+  VCO: f is 1/(2 pi sqrt(L C)), L 1.2 nH (the coil)
+  C is C_band + cv1 x + cv2 x^2 + cv3 x^3 + ka1 d + ka2 d^2 + ka3 d^3 + cdet DET_EN, with x the VTUNE less 0.9 V and d the swing less 1.2 Vpp
+  C_band (fF), bands 0..15: 1028.02 1014.80 1000.11 985.03 970.30 955.22 940.48 925.41 910.59 895.57 880.79 865.73 850.89 835.85 820.98 807.87
+  varactor cv1 -37.72 fF/V, cv2 -0.07969 fF/V2, cv3 0.2886 fF/V3
+  amplitude ka1 25.62 fF/V, ka2 64.78 fF/V2, ka3 -25.86 fF/V3; detector load cdet 0.3193 fF
+  swing: Vpp is vm (1 - exp(-(AMP - a0)/ac)) (1 + sv x); vm 2.413 + 0.01207 b + 0.0002692 b2 V, a0 5.2 + -0.3324 b + -0.0009524 b2, ac 25.54 + -0.1248 b + 0.004807 b2, sv 0.09076 1/V
+  model against every transistor point: f within 6.11 MHz (worst at band 15, VTUNE 0.9 V, AMP 63), swing within 31 mV; at the tuning points (each band at its calibrated code, DET_EN 0) f within 5.14 MHz
+  detector: AMP_HI is 1 when Vpp > 1.149 V at TGT 3, > 2.571 V at TGT 7 (other TGT: the TGT 3 threshold + 0.1 V a step, a design value); 19 of 19 TGT-3 readings on transistors agree
+  pump: Icp (uA) codes 0..7: 70.8 91.0 111.2 131.5 151.7 171.9 192.1 212.3; Icp is 70.80 + 20.220 code uA, within 0.01 %; UP/DN mismatch up to -0.03 %
+  park: 0.8904 V behind 7293 ohm with CP_EN 1; with CP_EN 0 (VT_HOLD 1) open (4.326e-12 S); window comparator on CPOUT: TUNE_LO below 0.393 V, TUNE_HI above 1.403 V
+  PFD: reset pulse 0.270 ns at zero offset, REF to UP 410.1 ps, REF_DLY 1.537 ns behind REF, FDIV_DLY 1.537 ns behind FDIV
+  dividers: I edge to FDIV 148.7 ps (CK_MMD to FDIV), first FDIV edge on the 14th I edge after release (5.863 ns at 4.96 GHz)
+  band centres (GHz, VTUNE 0.9 V, each band at its calibrated code 22 22 21 21 20 20 19 19 18 18 17 17 16 16 15 15): 4.5333 4.5614 4.5960 4.6296 4.6660 4.7011 4.7393 4.7760 4.8163 4.8548 4.8971 4.9376 4.9824 5.0249 5.0724 5.1111
+  band steps (MHz): 28.1 34.6 33.7 36.3 35.1 38.2 36.8 40.3 38.4 42.4 40.5 44.8 42.5 47.4 38.7; mean 38.5 MHz; race offset (half a mean step) 0.400 % of f, 1.02 FDIV periods in 256, RACE_OFS 25 in the logic's steps of 0.78 MHz at the VCO (its reset value, which the cold start uses: 25)
+```
+
+- cold start at tt: 32 of 32 LOs locked truly, in 25.32 to 25.69 us
+- TGT 7 cold start, channel 26 transmit: AMP_ERR 1 at the run's end (5.69 us)
+- loop at the highest Icp x gain (channel 26 transmit (LO 2480 MHz, VCO 4960 MHz)): Icp 111.2 uA, gain 51.3 MHz/V at I, N 24.80: crossover 0.6056 MHz, phase margin 58.77 deg, closed-loop -3 dB 0.9762 MHz, peaking 1.634 dB
+- loop at the lowest Icp x gain (channel 11 receive (LO 2403 MHz, VCO 4806 MHz)): Icp 111.2 uA, gain 46.6 MHz/V at I, N 24.03: crossover 0.5722 MHz, phase margin 58.93 deg, closed-loop -3 dB 0.9165 MHz, peaking 1.694 dB
+- amp_error_flag = 1
+
+| LO | VCO MHz | band | VTUNE at LOCK (V) | AMP | ICP | lock time (us) |
+|---|---|---|---|---|---|---|
+| 11 RX | 4806 | 8 | 0.768 | 18 | 2 | 25.32 |
+| 11 TX | 4810 | 8 | 0.819 | 18 | 2 | 25.32 |
+| 12 RX | 4816 | 8 | 0.894 | 18 | 2 | 25.32 |
+| 12 TX | 4820 | 8 | 0.937 | 18 | 2 | 25.32 |
+| 13 RX | 4826 | 8 | 1.013 | 18 | 2 | 25.32 |
+| 13 TX | 4830 | 8 | 1.064 | 18 | 2 | 25.32 |
+| 14 RX | 4836 | 8 | 1.126 | 18 | 2 | 25.69 |
+| 14 TX | 4840 | 9 | 0.717 | 18 | 2 | 25.32 |
+| 15 RX | 4846 | 9 | 0.793 | 18 | 2 | 25.32 |
+| 15 TX | 4850 | 9 | 0.844 | 18 | 2 | 25.32 |
+| 16 RX | 4856 | 9 | 0.909 | 18 | 2 | 25.32 |
+| 16 TX | 4860 | 9 | 0.961 | 18 | 2 | 25.32 |
+| 17 RX | 4866 | 9 | 1.035 | 18 | 2 | 25.32 |
+| 17 TX | 4870 | 9 | 1.076 | 18 | 2 | 25.32 |
+| 18 RX | 4876 | 9 | 1.105 | 17 | 2 | 25.32 |
+| 18 TX | 4880 | 10 | 0.703 | 17 | 2 | 25.32 |
+| 19 RX | 4886 | 10 | 0.776 | 17 | 2 | 25.32 |
+| 19 TX | 4890 | 10 | 0.818 | 17 | 2 | 25.32 |
+| 20 RX | 4896 | 10 | 0.889 | 17 | 2 | 25.32 |
+| 20 TX | 4900 | 10 | 0.936 | 17 | 2 | 25.32 |
+| 21 RX | 4906 | 10 | 1.001 | 17 | 2 | 25.32 |
+| 21 TX | 4910 | 10 | 1.049 | 17 | 2 | 25.32 |
+| 22 RX | 4916 | 10 | 1.119 | 17 | 2 | 25.32 |
+| 22 TX | 4920 | 11 | 0.697 | 17 | 2 | 25.32 |
+| 23 RX | 4926 | 11 | 0.767 | 17 | 2 | 25.32 |
+| 23 TX | 4930 | 11 | 0.817 | 17 | 2 | 25.32 |
+| 24 RX | 4936 | 11 | 0.884 | 17 | 2 | 25.32 |
+| 24 TX | 4940 | 11 | 0.925 | 17 | 2 | 25.32 |
+| 25 RX | 4946 | 11 | 0.996 | 17 | 2 | 25.32 |
+| 25 TX | 4950 | 11 | 1.044 | 17 | 2 | 25.32 |
+| 26 RX | 4956 | 11 | 1.061 | 16 | 2 | 25.32 |
+| 26 TX | 4960 | 11 | 1.107 | 16 | 2 | 25.32 |
+
+#### ss_hot
+
+`signoff sim signoff/katydid.toml model --corner ss_hot --out build/out-model-ss_hot` (schematic netlists;
+8 min 29 s of wall time, 14.5 core-minutes, two ngspice runs at once). The fit as printed:
+
+```
+detector at TGT 3 (band 8, transistors): AMP_HI 0 at 1.143 Vpp, 1 at 1.176 Vpp; threshold 1.159 Vpp
+detector at TGT 7, code 63, band 8 (transistors): 1.774 Vpp, AMP_HI 0
+detector at TGT 7, code 63, band 0 (transistors): 1.507 Vpp, AMP_HI 0
+detector at TGT 7, code 63, band 15 (transistors): 2.021 Vpp, AMP_HI 0
+swing fit, band 0: Vpp is 2.019 (1 - exp(-(AMP - 12.72) / 37.12)) V, worst miss 8.9 mV over 6 codes
+swing fit, band 8: Vpp is 2.098 (1 - exp(-(AMP - 9.04) / 29.13)) V, worst miss 4.8 mV over 8 codes
+swing fit, band 15: Vpp is 2.204 (1 - exp(-(AMP - 5.40) / 24.07)) V, worst miss 18.3 mV over 6 codes
+detector at TGT 7: AMP_HI 0 at code 63 in every band measured (up to 2.021 Vpp); model threshold 2.121 Vpp (above them)
+model fit at ss_hot (transistor points: 72, 72 in the tank fit)
+  VCO: f is 1/(2 pi sqrt(L C)), L 1.2 nH (the coil)
+  C is C_band + cv1 x + cv2 x^2 + cv3 x^3 + ka1 d + ka2 d^2 + ka3 d^3 + cdet DET_EN, with x the VTUNE less 0.855 V and d the swing less 1.2 Vpp
+  C_band (fF), bands 0..15: 1132.07 1114.58 1096.69 1078.89 1061.03 1043.20 1025.27 1007.40 989.29 971.51 953.60 935.63 917.65 899.63 881.63 864.30
+  varactor cv1 -38.15 fF/V, cv2 2.993 fF/V2, cv3 8.953 fF/V3
+  amplitude ka1 21.91 fF/V, ka2 32.14 fF/V2, ka3 15.98 fF/V3; detector load cdet 1.213 fF
+  swing: Vpp is vm (1 - exp(-(AMP - a0)/ac)) (1 + sv x); vm 2.019 + 0.007109 b + 0.0003463 b2 V, a0 12.72 + -0.428 b + -0.004 b2, ac 37.12 + -1.146 b + 0.01843 b2, sv 0.1192 1/V
+  model against every transistor point: f within 5.29 MHz (worst at band 15, VTUNE 0.855 V, AMP 40), swing within 39 mV; at the tuning points (each band at its calibrated code, DET_EN 0) f within 2.64 MHz
+  detector: AMP_HI is 1 when Vpp > 1.159 V at TGT 3, > 2.121 V at TGT 7 (other TGT: the TGT 3 threshold + 0.1 V a step, a design value); 19 of 19 TGT-3 readings on transistors agree
+  pump: Icp (uA) codes 0..7: 57.9 74.4 90.9 107.4 124.0 140.5 157.0 173.5; Icp is 57.86 + 16.522 code uA, within 0.01 %; UP/DN mismatch up to -0.01 %
+  park: 0.8482 V behind 8755 ohm with CP_EN 1; with CP_EN 0 (VT_HOLD 1) open (1.836e-11 S); window comparator on CPOUT: TUNE_LO below 0.373 V, TUNE_HI above 1.325 V
+  PFD: reset pulse 0.363 ns at zero offset, REF to UP 563.7 ps, REF_DLY 2.014 ns behind REF, FDIV_DLY 2.014 ns behind FDIV
+  dividers: I edge to FDIV 200.8 ps (CK_MMD to FDIV), first FDIV edge on the 14th I edge after release (5.993 ns at 4.96 GHz)
+  band centres (GHz, VTUNE 0.855 V, each band at its calibrated code 45 43 42 40 39 37 36 34 33 32 30 29 28 26 25 24): 4.3192 4.3533 4.3882 4.4247 4.4612 4.4998 4.5384 4.5792 4.6204 4.6618 4.7065 4.7508 4.7965 4.8458 4.8945 4.9428
+  band steps (MHz): 34.1 34.8 36.5 36.5 38.6 38.6 40.8 41.2 41.4 44.6 44.4 45.7 49.3 48.7 48.3; mean 41.6 MHz; race offset (half a mean step) 0.450 % of f, 1.15 FDIV periods in 256, RACE_OFS 27 in the logic's steps of 0.78 MHz at the VCO (its reset value, which the cold start uses: 25)
+```
+
+- cold start at ss_hot: 31 of 32 LOs locked truly, in 25.32 to 26.05 us
+- TGT 7 cold start, channel 26 transmit: AMP_ERR 1 at the run's end (5.69 us)
+- loop at the highest Icp x gain (channel 24 receive (LO 2468 MHz, VCO 4936 MHz)): Icp 90.9 uA, gain 50.6 MHz/V at I, N 24.68: crossover 0.5029 MHz, phase margin 58.97 deg, closed-loop -3 dB 0.7942 MHz, peaking 1.845 dB
+- loop at the lowest Icp x gain (channel 13 receive (LO 2413 MHz, VCO 4826 MHz)): Icp 90.9 uA, gain 41.4 MHz/V at I, N 24.13: crossover 0.43 MHz, phase margin 58.46 deg, closed-loop -3 dB 0.6695 MHz, peaking 2.055 dB
+- amp_error_flag = 1
+
+| LO | VCO MHz | band | VTUNE at LOCK (V) | AMP | ICP | lock time (us) |
+|---|---|---|---|---|---|---|
+| 11 RX | 4806 | 12 | 0.974 | 28 | 2 | 25.32 |
+| 11 TX | 4810 | 12 | 0.975 | 26 | 2 | 25.32 |
+| 12 RX | 4816 | 12 | 1.055 | 26 | 2 | 25.32 |
+| 12 TX | 4820 | 12 | 1.106 | 26 | 2 | 25.32 |
+| 13 RX | 4826 | 12 | 1.169 | 26 | 2 | 26.05 |
+| 13 TX | 4830 | 13 | 0.659 | 26 | 2 | 25.32 |
+| 14 RX | 4836 | 13 | 0.734 | 26 | 2 | 25.32 |
+| 14 TX | 4840 | 13 | 0.778 | 26 | 2 | 25.32 |
+| 15 RX | 4846 | 13 | 0.855 | 26 | 2 | 25.32 |
+| 15 TX | 4850 | 13 | 0.907 | 26 | 2 | 25.32 |
+| 16 RX | 4856 | 13 | 0.950 | 25 | 2 | 25.32 |
+| 16 TX | 4860 | 13 | 1.003 | 25 | 2 | 25.32 |
+| 17 RX | 4866 | 13 | 1.083 | 25 | 2 | 25.32 |
+| 17 TX | 4870 | 13 | 1.132 | 25 | 2 | 25.32 |
+| 18 RX | 4876 | 14 | 0.632 | 25 | 2 | 25.32 |
+| 18 TX | 4880 | 14 | 0.681 | 25 | 2 | 25.32 |
+| 19 RX | 4886 | 14 | 0.755 | 25 | 2 | 25.32 |
+| 19 TX | 4890 | 14 | 0.799 | 25 | 2 | 25.32 |
+| 20 RX | 4896 | 14 | 0.847 | 24 | 2 | 25.32 |
+| 20 TX | 4900 | 14 | 0.895 | 24 | 2 | 25.32 |
+| 21 RX | 4906 | 14 | 0.964 | 24 | 2 | 25.32 |
+| 21 TX | 4910 | 14 | 1.015 | 24 | 2 | 25.32 |
+| 22 RX | 4916 | 14 | 1.093 | 24 | 2 | 25.32 |
+| 22 TX | 4920 | 14 | 1.141 | 24 | 2 | false lock (counted 110) |
+| 23 RX | 4926 | 15 | 0.659 | 24 | 2 | 25.32 |
+| 23 TX | 4930 | 15 | 0.709 | 24 | 2 | 25.32 |
+| 24 RX | 4936 | 15 | 0.778 | 24 | 2 | 25.32 |
+| 24 TX | 4940 | 15 | 0.820 | 24 | 2 | 25.32 |
+| 25 RX | 4946 | 15 | 0.893 | 24 | 2 | 25.32 |
+| 25 TX | 4950 | 15 | 0.942 | 24 | 2 | 25.32 |
+| 26 RX | 4956 | 15 | 1.009 | 24 | 2 | 25.32 |
+| 26 TX | 4960 | 15 | 1.062 | 24 | 2 | 25.32 |
+
+#### ff_cold
+
+`signoff sim signoff/katydid.toml model --corner ff_cold --out build/out-model-ff_cold` (schematic netlists;
+9 min 11 s of wall time, 15.8 core-minutes, two ngspice runs at once). The fit as printed:
+
+```
+detector at TGT 3 (band 8, transistors): AMP_HI 0 at 1.139 Vpp, 1 at 1.243 Vpp; threshold 1.191 Vpp
+detector at TGT 7, code 63, band 8 (transistors): 2.848 Vpp, AMP_HI 0
+detector at TGT 7, code 63, band 0 (transistors): 2.76 Vpp, AMP_HI 0
+detector at TGT 7, code 63, band 15 (transistors): 2.931 Vpp, AMP_HI 0
+swing fit, band 0: Vpp is 2.914 (1 - exp(-(AMP - 0.04) / 23.13)) V, worst miss 38.3 mV over 6 codes
+swing fit, band 8: Vpp is 2.944 (1 - exp(-(AMP - 0.00) / 20.94)) V, worst miss 50.6 mV over 9 codes
+swing fit, band 15: Vpp is 2.994 (1 - exp(-(AMP - 0.04) / 19.89)) V, worst miss 64.2 mV over 6 codes
+detector at TGT 7: AMP_HI 0 at code 63 in every band measured (up to 2.931 Vpp); model threshold 3.031 Vpp (above them)
+model fit at ff_cold (transistor points: 72, 72 in the tank fit)
+  VCO: f is 1/(2 pi sqrt(L C)), L 1.2 nH (the coil)
+  C is C_band + cv1 x + cv2 x^2 + cv3 x^3 + ka1 d + ka2 d^2 + ka3 d^3 + cdet DET_EN, with x the VTUNE less 0.945 V and d the swing less 1.2 Vpp
+  C_band (fF), bands 0..15: 924.85 915.01 902.60 890.20 877.82 865.44 853.10 841.58 828.72 816.83 804.50 792.22 779.94 767.73 755.57 745.58
+  varactor cv1 -37.25 fF/V, cv2 -2.797 fF/V2, cv3 9.67 fF/V3
+  amplitude ka1 31.87 fF/V, ka2 68.62 fF/V2, ka3 -26.34 fF/V3; detector load cdet 1.348 fF
+  swing: Vpp is vm (1 - exp(-(AMP - a0)/ac)) (1 + sv x); vm 2.914 + 0.001968 b + 0.0002256 b2 V, a0 0.04 + -0.01071 b + 0.0007143 b2, ac 23.13 + -0.3392 b + 0.008226 b2, sv 0.04931 1/V
+  model against every transistor point: f within 20.19 MHz (worst at band 14, VTUNE 1.4700 V, AMP 11), swing within 117 mV; at the tuning points (each band at its calibrated code, DET_EN 0) f within 20.19 MHz
+  detector: AMP_HI is 1 when Vpp > 1.191 V at TGT 3, > 3.031 V at TGT 7 (other TGT: the TGT 3 threshold + 0.1 V a step, a design value); 19 of 19 TGT-3 readings on transistors agree
+  pump: Icp (uA) codes 0..7: 88.1 113.2 138.4 163.5 188.7 213.8 239.0 264.1; Icp is 88.05 + 25.151 code uA, within 0.00 %; UP/DN mismatch up to -0.04 %
+  park: 0.9308 V behind 5938 ohm with CP_EN 1; with CP_EN 0 (VT_HOLD 1) open (4.002e-12 S); window comparator on CPOUT: TUNE_LO below 0.413 V, TUNE_HI above 1.505 V
+  PFD: reset pulse 0.212 ns at zero offset, REF to UP 320.5 ps, REF_DLY 1.146 ns behind REF, FDIV_DLY 1.146 ns behind FDIV
+  dividers: I edge to FDIV 114.5 ps (CK_MMD to FDIV), first FDIV edge on the 15th I edge after release (5.968 ns at 4.96 GHz)
+  band centres (GHz, VTUNE 0.945 V, each band at its calibrated code 13 12 12 12 12 12 12 11 11 11 11 11 11 11 11 11): 4.7729 4.8038 4.8355 4.8678 4.9006 4.9340 4.9681 5.0090 5.0466 5.0821 5.1197 5.1581 5.1973 5.2372 5.2779 5.3120
+  band steps (MHz): 30.9 31.7 32.3 32.8 33.5 34.0 41.0 37.6 35.4 37.6 38.3 39.2 39.9 40.7 34.1; mean 35.9 MHz; race offset (half a mean step) 0.356 % of f, 0.91 FDIV periods in 256, RACE_OFS 23 in the logic's steps of 0.78 MHz at the VCO (its reset value, which the cold start uses: 25)
+```
+
+- cold start at ff_cold: 32 of 32 LOs locked truly, in 25.32 to 25.66 us
+- TGT 7 cold start, channel 26 transmit: AMP_ERR 1 at the run's end (5.69 us)
+- loop at the highest Icp x gain (channel 11 transmit (LO 2405 MHz, VCO 4810 MHz)): Icp 188.7 uA, gain 45.9 MHz/V at I, N 24.05: crossover 0.892 MHz, phase margin 55.5 deg, closed-loop -3 dB 1.495 MHz, peaking 1.346 dB
+- loop at the lowest Icp x gain (channel 12 receive (LO 2408 MHz, VCO 4816 MHz)): Icp 163.5 uA, gain 44.0 MHz/V at I, N 24.08: crossover 0.7598 MHz, phase margin 57.32 deg, closed-loop -3 dB 1.256 MHz, peaking 1.431 dB
+- amp_error_flag = 1
+
+| LO | VCO MHz | band | VTUNE at LOCK (V) | AMP | ICP | lock time (us) |
+|---|---|---|---|---|---|---|
+| 11 RX | 4806 | 1 | 1.043 | 13 | 4 | 25.53 |
+| 11 TX | 4810 | 1 | 1.089 | 13 | 4 | 25.59 |
+| 12 RX | 4816 | 2 | 0.803 | 13 | 3 | 25.42 |
+| 12 TX | 4820 | 2 | 0.847 | 13 | 3 | 25.41 |
+| 13 RX | 4826 | 2 | 0.830 | 12 | 3 | 25.39 |
+| 13 TX | 4830 | 2 | 0.886 | 12 | 3 | 25.40 |
+| 14 RX | 4836 | 2 | 0.947 | 12 | 3 | 25.47 |
+| 14 TX | 4840 | 2 | 0.995 | 12 | 3 | 25.44 |
+| 15 RX | 4846 | 2 | 1.062 | 12 | 3 | 25.49 |
+| 15 TX | 4850 | 2 | 1.107 | 12 | 3 | 25.57 |
+| 16 RX | 4856 | 3 | 0.808 | 12 | 3 | 25.33 |
+| 16 TX | 4860 | 3 | 0.852 | 12 | 3 | 25.33 |
+| 17 RX | 4866 | 3 | 0.925 | 12 | 3 | 25.33 |
+| 17 TX | 4870 | 3 | 0.964 | 12 | 3 | 25.33 |
+| 18 RX | 4876 | 3 | 1.036 | 12 | 3 | 25.46 |
+| 18 TX | 4880 | 3 | 1.075 | 12 | 3 | 25.41 |
+| 19 RX | 4886 | 3 | 1.138 | 12 | 3 | 25.66 |
+| 19 TX | 4890 | 4 | 0.826 | 12 | 3 | 25.32 |
+| 20 RX | 4896 | 4 | 0.896 | 12 | 3 | 25.32 |
+| 20 TX | 4900 | 4 | 0.941 | 12 | 3 | 25.32 |
+| 21 RX | 4906 | 4 | 1.000 | 12 | 3 | 25.32 |
+| 21 TX | 4910 | 4 | 1.046 | 12 | 3 | 25.32 |
+| 22 RX | 4916 | 4 | 1.113 | 12 | 3 | 25.32 |
+| 22 TX | 4920 | 5 | 0.788 | 12 | 3 | 25.33 |
+| 23 RX | 4926 | 5 | 0.859 | 12 | 3 | 25.33 |
+| 23 TX | 4930 | 5 | 0.903 | 12 | 3 | 25.33 |
+| 24 RX | 4936 | 5 | 0.968 | 12 | 3 | 25.33 |
+| 24 TX | 4940 | 5 | 1.008 | 12 | 3 | 25.33 |
+| 25 RX | 4946 | 5 | 1.075 | 12 | 3 | 25.45 |
+| 25 TX | 4950 | 5 | 1.106 | 12 | 3 | 25.58 |
+| 26 RX | 4956 | 6 | 0.813 | 12 | 3 | 25.33 |
+| 26 TX | 4960 | 6 | 0.855 | 12 | 3 | 25.33 |
+
+
+### Planted fault
+
+`tests/faults/amp_tgt7_decode.patch` (a deliberate test bug, applied to a copy with `patch -p1`, then
+`make netlists`): the first switch of the amp_reader's TGT 7 decode takes its gate from VDD, so TGT 7 is
+left with its binary steps and becomes reachable. The model bench measures the detector on transistors,
+finds AMP_HI = 1 at code 63 with TGT 7, runs the TGT 7 search, and its TGT 7 cold start calibrates
+without AMP_ERR: `amp_error_flag = 0`. Entry for signoff/katydid.toml:
+
+    [[fault]]
+    patch = "tests/faults/amp_tgt7_decode.patch"
+    build = "make netlists"
+    fails = "spec:amp_error_flag"
+
+@FAULT@
+
+### Not done
+
+- The swing model is a poor fit at ff_cold at small codes (worst 117 mV; the model's f misses a tuning
+  point by 20 MHz in band 14 at AMP 11, VTUNE 1.47 V): the fit keeps a0 >= 0 and one saturation shape.
+- The varactor term is shared by all bands; a band-dependent slope would tighten the 2..5 MHz misses at tt
+  and ss_hot.
+- The filter is the drawn values at nominal sheet values (not measured at the corner); no jitter
+  (the noise budget is a later issue); the detector's settling is not modelled (its decision is immediate).
 
 ## The settle deck (loop bench)
 
