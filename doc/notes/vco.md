@@ -200,8 +200,9 @@ replica reference read 1.067 / 0.919 / 1.275 Vpp (design notes).
 - The push from AMP_START (44) to the calibrated code is 219..353 MHz at ff_cold (2.46 Vpp at AMP_START):
   the sequencer's order (calibrate at the middle band, search bands at that code, calibrate again, verify)
   is what keeps it out of the band choice.
-- The vco bench takes 27.5 min of wall time with one ngspice run at a time (three corners side by side on a
-  loaded machine, 17 runs of about 97 s); with two at a time, about 14 min a corner.
+- Bench time: `signoff sim signoff/katydid.toml vco --corner tt --out build/out-vco-tt2` (two runs at once,
+  the machine's load about 8) took 12.0 min of wall time and printed the same figures as the run above; with one
+  run at a time (three corners side by side) 27.5 min.
 - div2 is not in the vco bench's cell list in signoff/katydid.toml; the bench includes build/cells/div2.sp.
 - No plots (no plotting package on this machine's Python).
 
