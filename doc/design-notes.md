@@ -12,17 +12,38 @@ band, `doc/notes/pump.md`) holds Icp x Kvco,I near the design point 100 uA x 60 
 values (`signoff sim signoff/katydid.toml filter --corner X`: R2 18.00 / 20.46 / 15.45 kohm, C2 59.48 / 66.75 /
 52.59 pF at tt / ss_hot / ff_cold).
 
-Every band at tt, gains from the first-cut VCO's band table (`signoff sim signoff/katydid.toml vco --corner
-tt`, doc/notes/vco.md, window 0.4..1.4 V), Icp from the cpump and bias benches at tt:
+Every band at every corner, gains from the resized VCO's band tables (doc/notes/vco.md: `VCO_BENCH_JOBS=1
+signoff sim signoff/katydid.toml vco --corner X --out build/out-vco-X`, each corner's window), Icp at the
+table's code from the cpump and bias benches at the corner:
 
     python3 model/filter_design.py --table model/pump_table.txt --n 24.03 24.8
 
-| tt, at the table's Icp | N | crossover | phase margin | closed-loop -3 dB | peaking |
-|---|---|---|---|---|---|
-| highest gain and highest Icp x Kvco: band 15, 111 uA x 59.1 MHz/V | 24.03 | 0.703 MHz | 57.8 deg | 1.155 MHz | 1.51 dB |
-| the same | 24.80 | 0.684 MHz | 58.0 deg | 1.120 MHz | 1.53 dB |
-| lowest gain: band 0, 152 uA x 41.3 MHz/V | 24.03 | 0.674 MHz | 58.1 deg | 1.102 MHz | 1.54 dB |
-| lowest Icp x Kvco: band 8, 111 uA x 50.1 MHz/V | 24.80 | 0.592 MHz | 58.7 deg | 0.953 MHz | 1.67 dB |
+| corner, case | band, Icp x Kvco,I | N | crossover | phase margin | closed-loop -3 dB | peaking |
+|---|---|---|---|---|---|---|
+| ff_cold, highest gain | 15, 138 uA x 55.5 MHz/V | 24.03 | 0.729 MHz | 58.8 deg | 1.165 MHz | 1.75 dB |
+| ff_cold, highest gain | 15, 138 uA x 55.5 MHz/V | 24.80 | 0.709 MHz | 58.8 deg | 1.130 MHz | 1.78 dB |
+| ff_cold, lowest gain | 0, 189 uA x 41.3 MHz/V | 24.03 | 0.739 MHz | 58.8 deg | 1.182 MHz | 1.73 dB |
+| ff_cold, lowest gain | 0, 189 uA x 41.3 MHz/V | 24.80 | 0.719 MHz | 58.8 deg | 1.146 MHz | 1.77 dB |
+| ff_cold, highest Icp x Kvco | 2, 189 uA x 44.2 MHz/V | 24.03 | 0.784 MHz | 58.6 deg | 1.263 MHz | 1.67 dB |
+| ff_cold, highest Icp x Kvco | 2, 189 uA x 44.2 MHz/V | 24.80 | 0.763 MHz | 58.7 deg | 1.225 MHz | 1.70 dB |
+| ff_cold, lowest Icp x Kvco | 10, 138 uA x 50.7 MHz/V | 24.03 | 0.674 MHz | 58.8 deg | 1.067 MHz | 1.84 dB |
+| ff_cold, lowest Icp x Kvco | 10, 138 uA x 50.7 MHz/V | 24.80 | 0.655 MHz | 58.8 deg | 1.035 MHz | 1.88 dB |
+| ss_hot, highest gain | 15, 91 uA x 47.9 MHz/V | 24.03 | 0.532 MHz | 58.0 deg | 0.871 MHz | 1.54 dB |
+| ss_hot, highest gain | 15, 91 uA x 47.9 MHz/V | 24.80 | 0.518 MHz | 58.2 deg | 0.844 MHz | 1.56 dB |
+| ss_hot, lowest gain | 0, 124 uA x 32.5 MHz/V | 24.03 | 0.497 MHz | 58.4 deg | 0.807 MHz | 1.60 dB |
+| ss_hot, lowest gain | 0, 124 uA x 32.5 MHz/V | 24.80 | 0.484 MHz | 58.5 deg | 0.783 MHz | 1.63 dB |
+| ss_hot, highest Icp x Kvco | 15, 91 uA x 47.9 MHz/V | 24.03 | 0.532 MHz | 58.0 deg | 0.871 MHz | 1.54 dB |
+| ss_hot, highest Icp x Kvco | 15, 91 uA x 47.9 MHz/V | 24.80 | 0.518 MHz | 58.2 deg | 0.844 MHz | 1.56 dB |
+| ss_hot, lowest Icp x Kvco | 3, 107 uA x 35.2 MHz/V | 24.03 | 0.471 MHz | 58.6 deg | 0.759 MHz | 1.66 dB |
+| ss_hot, lowest Icp x Kvco | 3, 107 uA x 35.2 MHz/V | 24.80 | 0.458 MHz | 58.7 deg | 0.736 MHz | 1.69 dB |
+| tt, highest gain | 15, 111 uA x 55.4 MHz/V | 24.03 | 0.665 MHz | 58.2 deg | 1.085 MHz | 1.56 dB |
+| tt, highest gain | 15, 111 uA x 55.4 MHz/V | 24.80 | 0.647 MHz | 58.3 deg | 1.052 MHz | 1.58 dB |
+| tt, lowest gain | 0, 152 uA x 38.7 MHz/V | 24.03 | 0.637 MHz | 58.4 deg | 1.034 MHz | 1.60 dB |
+| tt, lowest gain | 0, 152 uA x 38.7 MHz/V | 24.80 | 0.620 MHz | 58.5 deg | 1.003 MHz | 1.63 dB |
+| tt, highest Icp x Kvco | 9, 131 uA x 48.0 MHz/V | 24.03 | 0.679 MHz | 58.0 deg | 1.110 MHz | 1.54 dB |
+| tt, highest Icp x Kvco | 9, 131 uA x 48.0 MHz/V | 24.80 | 0.660 MHz | 58.2 deg | 1.076 MHz | 1.56 dB |
+| tt, lowest Icp x Kvco | 10, 111 uA x 48.2 MHz/V | 24.03 | 0.588 MHz | 58.7 deg | 0.947 MHz | 1.68 dB |
+| tt, lowest Icp x Kvco | 10, 111 uA x 48.2 MHz/V | 24.80 | 0.572 MHz | 58.7 deg | 0.918 MHz | 1.71 dB |
 
 At each corner's lock band for channel 26 (N 24.80), the gain from the loop bench's own fit of that band on
 transistors (settled tuning points over the corner's window, the resized VCO) and the pump current it
@@ -33,8 +54,9 @@ F5_CORNERS_PLACEHOLDER
 The phase margin moves little with Icp x Kvco,I: the phase peak of the zero and the second pole (C2/C1 = 20)
 is broad, and at a corner R2 and C2 move the zero and the poles together. What the spread moves is the
 crossover, and with it the closed-loop bandwidth.
-Not done: the highest and lowest gain over all bands at ss_hot and ff_cold (the resized VCO's band tables by
-corner are not in doc/notes/vco.md yet; `--table` takes them as kvco lines).
+Not met (F14): Icp x Kvco,I within +-15 % of the design point holds at tt (-10.6..+5.2 %) but not at ss_hot
+(-37.0..-27.4 %) or ff_cold (+16.9..+38.9 %): the pump's reference (bias_gen) moves -18 / +24 % with the
+corner, in the same direction as the gain of a given band (doc/notes/pump.md).
 
 ## Loop bench and project tools
 

@@ -67,31 +67,46 @@ ff_cold (the icp lines of `model/pump_table.txt`), while R2 moves by 1.14 and 0.
 -7 / +7 %.
 
 ## The pump-current table (F14)
-ICP[2:0] by BAND, chosen by `python3 model/filter_design.py --table model/pump_table.txt --n 24.8`: for each
+ICP[2:0] by BAND, chosen by `python3 model/filter_design.py --table model/pump_table.txt --n 24.03 24.8`: for each
 band the code with the smallest worst-case |Icp x Kvco,I / (100 uA x 60 MHz/V) - 1| over the corners, Icp
 at each corner's own bias (above) and Kvco,I the band's mean gain at I over that corner's window.
 The loop bench takes its code from the same table (`icp_table` in tcl/loopdecks.tcl).
 
-Kvco,I by band is taken from the vco bench's band table at tt in `doc/notes/vco.md` (the first-cut VCO:
-`signoff sim signoff/katydid.toml vco --corner tt`, window 0.4..1.4 V); the resized VCO's notes give no band
-table by corner yet, so the kvco lines of ss_hot and ff_cold are still to come and the table is chosen on
-tt alone. With them, `--table` picks the worst case over the three corners.
+Kvco,I by band and corner: the band tables of the resized VCO in `doc/notes/vco.md`
+(`VCO_BENCH_JOBS=1 signoff sim signoff/katydid.toml vco --corner X --out build/out-vco-X`), (f at the window's
+top - f at its bottom) / window / 2, each corner at its own window. The table:
 
-| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ICP code | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| Icp at tt (uA) | 152 | 152 | 131 | 131 | 131 | 131 | 131 | 131 | 111 | 111 | 111 | 111 | 111 | 111 | 111 | 111 |
-| Kvco,I at tt (MHz/V) | 41.3 | 42.2 | 43.4 | 44.3 | 45.3 | 46.7 | 47.7 | 48.9 | 50.1 | 51.3 | 52.6 | 53.9 | 55.4 | 56.9 | 57.5 | 59.1 |
-| Icp x Kvco,I against 100 uA x 60 MHz/V | +4.4 % | +6.7 % | -4.9 % | -3.0 % | -0.8 % | +2.3 % | +4.5 % | +7.1 % | -7.1 % | -4.9 % | -2.5 % | -0.1 % | +2.7 % | +5.5 % | +6.6 % | +9.6 % |
+    icp_table = 4 4 4 3 3 3 3 3 3 3 2 2 2 2 2 2   (band 0 .. 15)
 
-Spread of Icp x Kvco,I at each corner with this table:
-- tt: -7.1 .. +9.6 % (every band, the gains above).
-- ss_hot and ff_cold, every band: not computed yet (no band table of the resized VCO at those corners). The
-  pump's own share alone is 0.82 and 1.24 times tt (bias_gen), so with tt's gains the table would give
-  -24 .. -10 % at ss_hot and +16 .. +36 % at ff_cold: the +-15 % of F14 cannot hold at the corners while the
-  reference moves -18 / +24 % (design notes, 'Icp follows bias_gen'), unless the corner gains move the other
-  way. The gain of each corner's channel-26 band with the table's code, from the loop bench's own fit, is in
-  the loop bench table below (the row Icp x Kvco,I).
+| band | ICP | Icp uA tt / ss_hot / ff_cold | Kvco,I MHz/V tt / ss_hot / ff_cold | Icp x Kvco,I against the design point, tt / ss_hot / ff_cold |
+|---|---|---|---|---|
+| 0 | 4 | 152 / 124 / 189 | 38.7 / 32.5 / 41.3 | -2.2 % / -32.9 % / +29.8 % |
+| 1 | 4 | 152 / 124 / 189 | 39.7 / 33.1 / 42.5 | +0.3 % / -31.6 % / +33.6 % |
+| 2 | 4 | 152 / 124 / 189 | 40.3 / 34.1 / 44.2 | +1.9 % / -29.5 % / +38.9 % |
+| 3 | 3 | 131 / 107 / 163 | 41.4 / 35.2 / 44.8 | -9.3 % / -37.0 % / +22.1 % |
+| 4 | 3 | 131 / 107 / 163 | 42.1 / 36.4 / 44.8 | -7.8 % / -34.8 % / +22.1 % |
+| 5 | 3 | 131 / 107 / 163 | 43.3 / 36.9 / 45.4 | -5.1 % / -33.9 % / +23.7 % |
+| 6 | 3 | 131 / 107 / 163 | 44.6 / 38.1 / 46.8 | -2.3 % / -31.8 % / +27.5 % |
+| 7 | 3 | 131 / 107 / 163 | 46.5 / 38.8 / 48.0 | +1.9 % / -30.5 % / +30.8 % |
+| 8 | 3 | 131 / 107 / 163 | 45.4 / 40.1 / 48.6 | -0.5 % / -28.2 % / +32.4 % |
+| 9 | 3 | 131 / 107 / 163 | 48.0 / 40.2 / 49.3 | +5.2 % / -28.0 % / +34.3 % |
+| 10 | 2 | 111 / 91 / 138 | 48.2 / 42.2 / 50.7 | -10.6 % / -36.1 % / +16.9 % |
+| 11 | 2 | 111 / 91 / 138 | 50.3 / 43.0 / 52.9 | -6.8 % / -34.8 % / +22.0 % |
+| 12 | 2 | 111 / 91 / 138 | 51.1 / 43.8 / 53.7 | -5.3 % / -33.6 % / +23.8 % |
+| 13 | 2 | 111 / 91 / 138 | 53.4 / 45.4 / 54.5 | -1.0 % / -31.2 % / +25.6 % |
+| 14 | 2 | 111 / 91 / 138 | 53.6 / 47.6 / 54.7 | -0.6 % / -27.9 % / +26.1 % |
+| 15 | 2 | 111 / 91 / 138 | 55.4 / 47.9 / 55.5 | +2.7 % / -27.4 % / +27.9 % |
+
+Spread of Icp x Kvco,I over the bands, against 100 uA x 60 MHz/V: tt -10.6 .. +5.2 %, ss_hot -37.0 .. -27.4 %,
+ff_cold +16.9 .. +38.9 %.
+
+Not met: +-15 % holds at tt only. At a given band the gain moves with the corner (lower at ss_hot, higher at
+ff_cold, as the band's frequency does) in the same direction as the pump's current through bias_gen
+(0.82 / 1.24 times tt), so no code of a band-indexed table can be within +-15 % at all three corners; the
+minimax table above leaves about -37 % at ss_hot and +39 % at ff_cold. The phase margin stays 58.0..58.8 deg
+over all of it (design notes, F5); the crossover spans 0.46..0.78 MHz and the closed-loop bandwidth
+0.74..1.26 MHz. What would bring it in: a pump reference that does not follow VDD and temperature (bias_gen,
+a beta multiplier), which leaves only the gain's own corner spread (about -15 / +5 % at a band).
 
 ## Loop bench runs
 `signoff sim signoff/katydid.toml loop --corner X --out build/out-loop-X` (benches/loop.tcl loop, every
