@@ -20,17 +20,15 @@ proc loopbench::main {cfg} {
     #    stepping the band toward the channel if either fails, at most once (a second failure is BAND_ERR).
     # the dividers deck (independent of the band) runs beside the band search
     set divjob [loopdecks::dividers_start $cfg $ch(fvco)]
-    set amp [loopdecks::amp_estimate [lindex [loopdecks::band_at $cfg 8] 1]]
-    puts "band 8: amplitude code $amp for [set loopdecks::amp_target] Vpp (the band search runs at it)"
+    set amp [lindex [loopdecks::calibrate $cfg 8 $loopdecks::amp_start] 0]
+    puts "band 8: the band search runs at amplitude code $amp"
     lassign [loopdecks::band_search $cfg $ch(fvco) $amp] band fband vband bstep
     set half [expr {0.5 * $bstep}]
     puts [format "band %d chosen (%.4f GHz at the centre at code %d); band step %.1f MHz, race offset %.1f MHz" \
               $band [expr {$fband / 1e9}] $amp [expr {$bstep / 1e6}] [expr {$half / 1e6}]]
-    set amp [loopdecks::amp_estimate $vband $amp]
-    puts "band $band: amplitude code $amp for [set loopdecks::amp_target] Vpp"
+    lassign [loopdecks::calibrate $cfg $band $amp $vband] amp fc vcal
     for {set step 0} {1} {incr step} {
-        set rc [loopdecks::band_at $cfg $band $amp]
-        set fc [lindex $rc 0]
+        set rc [list $fc $vcal]
         set fast [expr {$fc > $ch(fvco) + $half}]
         set slow [expr {$fc < $ch(fvco) - $half}]
         puts [format "verify: band %d at code %d gives %.4f GHz at the centre, %+.1f MHz from the channel: %s" \
@@ -40,8 +38,7 @@ proc loopbench::main {cfg} {
         if {$step >= 1} { error "BAND_ERR: band $band fails the verify races after one re-close" }
         set band [expr {$fast ? $band - 1 : $band + 1}]
         if {$band < 0 || $band > 15} { error "BAND_ERR: no band left toward the channel" }
-        set amp [loopdecks::amp_estimate [lindex [loopdecks::band_at $cfg $band $amp] 1] $amp]
-        puts "band $band: amplitude code $amp for [set loopdecks::amp_target] Vpp"
+        lassign [loopdecks::calibrate $cfg $band $amp] amp fc vcal
     }
     # (the dividers deck is done by now; waiting for it here keeps two runs at most during the tuning)
     set div [loopdecks::dividers_result $cfg $divjob]

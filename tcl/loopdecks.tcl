@@ -163,6 +163,26 @@ proc loopdecks::amp_estimate {vpp {amp_at {}}} {
     return [expr {max(1, min(63, $code))}]
 }
 
+# Amplitude calibration of one band, as a stand-in for the detector's search: from code amp, the
+# proportional estimate (amp_estimate) applied and measured again until the swing at the window centre is
+# within 5 % of the target, at most four runs (the swing is far from proportional to the code at ff_cold:
+# code 20 gave 1.82 Vpp where code 11 gives 1.24). vpp, if given, is the swing already measured at amp.
+# Returns {amp f vpp} of the last run.
+proc loopdecks::calibrate {cfg band amp {vpp {}}} {
+    variable amp_target
+    set f {}
+    if {$vpp eq ""} { lassign [band_at $cfg $band $amp] f vpp }
+    for {set k 0} {$k < 4} {incr k} {
+        if {$f ne "" && abs($vpp - $amp_target) <= 0.05 * $amp_target} break
+        set next [amp_estimate $vpp $amp]
+        if {$f ne "" && $next == $amp} break
+        set amp $next
+        lassign [band_at $cfg $band $amp] f vpp
+    }
+    puts "band $band: amplitude code $amp for $amp_target Vpp ([format %.3f $vpp] Vpp)"
+    return [list $amp $f $vpp]
+}
+
 # Band search as the logic makes it, at amplitude code amp, MSB first on the frequency at the window
 # centre (which rises with the code), then the nearer of the last band below the channel and the one
 # above it (the race offset by half a band step). Returns {band f vpp step}: the chosen band, its f and
