@@ -151,6 +151,17 @@ corner, in the same direction as the gain of a given band (doc/notes/pump.md).
   later.
 - Fix: both runs last nalign + step_pre + step_post + 1 cycles after release.
 
+### BAND_ERR at ff_cold on the resized VCO: one proportional step of the amplitude code
+- Symptom: `signoff sim signoff/katydid.toml loop --corner ff_cold` (the resized VCO) stopped with "BAND_ERR:
+  band 8 fails the verify races after one re-close": the search at code 20 chose band 9 (4.952 GHz at the
+  centre), and at the calibrated code 13 band 9 read 5.051 GHz, band 8 at code 11 5.040 GHz, 80..91 MHz above
+  the channel, three band steps.
+- Cause: the bench calibrated with one proportional step from AMP_START (code 40, 2.46 Vpp, to code 20), but at
+  ff_cold the swing is far from proportional to the code (code 20 gave 1.82 Vpp, code 11 1.24 Vpp), so the
+  band search ran at 1.8 Vpp and the push from 1.8 to 1.2 Vpp (+100 MHz here) outran the one re-close.
+- Fix: the bench's calibration repeats the estimate until the swing is within 5 % of 1.2 Vpp (at most four
+  runs), as the detector's search would land, so the band search runs at the calibrated swing.
+
 ## Oscillator: coil, lc_vco, amp_reader
 
 ### The core drew 47 uA at a code meant for 1.5 mA
