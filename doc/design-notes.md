@@ -49,7 +49,15 @@ At each corner's lock band for channel 26 (N 24.80), the gain from the loop benc
 transistors (settled tuning points over the corner's window, the resized VCO) and the pump current it
 measured at the table's code (pump with bias_gen, at the lock's VTUNE):
 
-F5_CORNERS_PLACEHOLDER
+| corner (run) | lock band, Icp x Kvco,I | crossover | phase margin | closed-loop -3 dB | peaking |
+|---|---|---|---|---|---|
+| tt (resized VCO, table code 2) | 12, 111.2 uA x 50.1 MHz/V (0.93) | 0.592 MHz | 58.7 deg | 0.953 MHz | 1.67 dB |
+| ff_cold (resized VCO, table code 3) | 5, 163.5 uA x 51.1 MHz/V (1.39) | 0.765 MHz | 58.7 deg | 1.229 MHz | 1.70 dB |
+| ss_hot (first-cut VCO, first-guess code 1) | 14, 74.4 uA x 51.6 MHz/V (0.64) | 0.463 MHz | 58.7 deg | 0.746 MHz | 1.68 dB |
+| ff_cold (first-cut VCO, first-guess code 4) | 2, 188.6 uA x 50.1 MHz/V (1.58) | 0.852 MHz | 58.3 deg | 1.385 MHz | 1.59 dB |
+
+(`python3 model/filter_design.py --icp I --kvco K --n 24.8 --r2 .. --c3 ..` with the corner's filter values;
+the runs are those of doc/notes/pump.md, 'Loop bench runs'.)
 
 The phase margin moves little with Icp x Kvco,I: the phase peak of the zero and the second pole (C2/C1 = 20)
 is broad, and at a corner R2 and C2 move the zero and the poles together. What the spread moves is the

@@ -129,24 +129,26 @@ reference wave (ideal, about 100 ps edges).
   minus unstepped run, for the transistors and for the model; the largest difference as a share of the model's
   largest response.
 
-The resized VCO (main at 0a49548 and after):
+The resized VCO. tt: the VCO of f761752 (CF 13.41 um), the amplitude code by one proportional step;
+ff_cold: the VCO of 4f78710 (CF 13.32 um), the calibration repeated to within 5 % of 1.2 Vpp (design notes,
+'BAND_ERR at ff_cold'); ss_hot was not run on the resized VCO in this session (its first-cut run is below):
 
-| figure | tt |
-|---|---|
-| window (2/9..7/9 VDD), centre | 0.4000..1.4000 V, 0.9000 V |
-| band search code (band 8 calibrated) | 25 |
-| band search | band 13 (4.9538 GHz at code 25), step 36.6 MHz |
-| verify (calibrated code) | band 13 at code 18 gives 5.0103 GHz at the centre, +50.3 MHz from the channel: fast, step down; band 12 at code 17 gives 4.9759 GHz at the centre, +15.9 MHz from the channel: both races pass |
-| lock band; VTUNE (fit), from the centre | 12; 0.7410 V, -159 mV, -32 % |
-| gain at lock (window), MHz/V at the VCO | 100.2 (94.5..100.4, mean 98.8) |
-| ICP code; UP / DN at lock | 2; 111.23 / 111.21 uA |
-| Icp x Kvco,I / (100 uA x 60 MHz/V) | 0.93 |
-| REF buffer delay | 107.0 ps |
-| VTUNE, mean of the ten cycles | 0.7556 V (32.95 mV p-p) |
-| pfd_error_ns | 0.587512 |
-| step_error_pct | 5.70445 |
-| power_mw | 16.7275 |
-| transistor runs (two at once) / bench | 12.6 min / 18.0 min |
+| figure | tt | ff_cold |
+|---|---|---|
+| window (2/9..7/9 VDD), centre | 0.4000..1.4000 V, 0.9000 V | 0.4200..1.4700 V, 0.9450 V |
+| band search code (band 8 calibrated) | 25 | 11 |
+| band search | band 13 (4.9538 GHz at code 25), step 36.6 MHz | band 5 (4.9493 GHz at code 11), step 34.2 MHz |
+| verify (calibrated code) | band 13 at code 18 gives 5.0103 GHz at the centre, +50.3 MHz from the channel: fast, step down; band 12 at code 17 gives 4.9759 GHz at the centre, +15.9 MHz from the channel: both races pass | band 5 at code 11 gives 4.9493 GHz at the centre, -10.7 MHz from the channel: both races pass |
+| lock band; VTUNE (fit), from the centre | 12; 0.7410 V, -159 mV, -32 % | 5; 1.0436 V, +99 mV, 19 % |
+| gain at lock (window), MHz/V at the VCO | 100.2 (94.5..100.4, mean 98.8) | 102.3 (71.8..101.4, mean 94.4) |
+| ICP code; UP / DN at lock | 2; 111.23 / 111.21 uA | 3; 163.47 / 163.56 uA |
+| Icp x Kvco,I / (100 uA x 60 MHz/V) | 0.93 | 1.39 |
+| REF buffer delay | 107.0 ps | 83.0 ps |
+| VTUNE, mean of the ten cycles | 0.7556 V (32.95 mV p-p) | 1.0661 V (47.62 mV p-p) |
+| pfd_error_ns | 0.587512 | 0.59302 |
+| step_error_pct | 5.70445 | 5.93044 |
+| power_mw | 16.7275 | 19.0343 |
+| transistor runs (two at once) / bench | 12.6 min / 18.0 min | 11.4 min / 17.4 min |
 
 Step responses at tt (mV, REF-cycle means, stepped minus unstepped), the plot doc/plots/loop_tt_step.png:
 
