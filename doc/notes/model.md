@@ -82,9 +82,12 @@ Icp from the logic's table code at lock; `model/filter_design.py`).
 
 ### Results
 
-Each corner's run: schematic netlists of main after the VCO's corner resizing (0a49548) and the logic's
-CP_EN fix; the lines are the bench's own (command.log in the run folder). The logic: rtl/katydid_ctrl.sv
-at its register reset values (AMP_START 40, RACE_OFS 25, its ICP table).
+Each corner's run: schematic netlists of main at e02e325 (the VCO and amp_reader resized for the corners,
+the logic holding CP_EN high while parked), the model bench as of "f over 16 cycles"; the lines are the
+bench's own (command.log in the run folder). The logic: rtl/katydid_ctrl.sv at its register reset values
+(AMP_START 40, RACE_OFS 25, its ICP table). Two changes landed after these runs: the bank's fixed capacitor
+(CF 13.32 um, 4f78710) and the lock detector's start 4 us after a close (001e57b, the answer to the false lock
+at ss_hot); the ss_hot run on that tree is below the table.
 
 | corner | true locks | lock_time_us | amp_error_flag | model f against transistors (worst / tuning points) | bench wall time, core-minutes |
 |---|---|---|---|---|---|
