@@ -600,5 +600,5 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
   1.048 ns in the ten cycles before it (0.265 ns 2 us later). Most LOCKs of the run came 128 REF cycles after
   the loop closed, while it was still pulling in: the lock detector counts a cycle clean when UP and DN are
   low at REF_DLY, 1.54 ns after REF, wider than the true-lock criterion's 1 ns. The bench counts it as a
-  false lock (110 us, above the limit). Fix: open, in the logic's lock detector (a window under 1 ns, or
-  clean cycles counted after the loop has settled); the model bench's figure stays as measured.
+  false lock (110 us, above the limit). Fix: the logic's lock detector now starts 4 us after a close
+  (001e57b), so LOCK is not raised while the loop still pulls in; the model bench is unchanged.

@@ -327,7 +327,12 @@ without AMP_ERR: `amp_error_flag = 0`. Entry for signoff/katydid.toml:
     build = "make netlists"
     fails = "spec:amp_error_flag"
 
-@FAULT@
+Checked once at tt on a copy (`git worktree add` of the model bench as of the corner runs, the patch,
+`make netlists`, `signoff sim signoff/katydid.toml model --corner tt --out build/out-fault`; 9 min 54 s):
+TGT 7 at code 63 read AMP_HI 1 in bands 0, 8 and 15 (2.18, 2.32, 2.47 Vpp); the TGT 7 search at band 8 put
+the threshold at 1.58 Vpp (AMP_HI 0 at 1.562, 1 at 1.597 Vpp); the TGT 7 cold start ended with AMP_ERR 0,
+and signoff read "row amp_error_flag, missed: 0 (at least 1, at most 1) at tt". On the clean tree the same
+bench at tt prints amp_error_flag = 1.
 
 ### Not done
 
