@@ -92,10 +92,55 @@ at ss_hot); the ss_hot run on that tree is below the table.
 | corner | true locks | lock_time_us | amp_error_flag | model f against transistors (worst / tuning points) | bench wall time, core-minutes |
 |---|---|---|---|---|---|
 | tt | 32 of 32 | 25.32..25.69 | 1 | 6.11 / 5.14 MHz | 8 min 32 s, 14.2 |
-| ss_hot | 31 of 32 (channel 22 TX: LOCK with 1.048 ns, counted 110) | 25.32..26.05, one 110 | 1 | 5.29 / 2.64 MHz | 8 min 29 s, 14.5 |
+| ss_hot | 31 of 32 (channel 22 TX: LOCK with 1.048 ns, counted 110); on 3098330 32 of 32 at 29.31 us | 25.32..26.05, one 110 | 1 | 5.29 / 2.64 MHz | 8 min 29 s, 14.5 |
 | ff_cold | 32 of 32 | 25.32..25.66 | 1 | 20.19 / 20.19 MHz | 9 min 11 s, 15.8 |
 
 Most LOCKs rose 128 REF cycles after the loop closed (25.32 us after EN), a few up to 0.73 us later.
+
+ss_hot again on main at 3098330 (CF 13.32 um, the lock detector's 4 us start):
+`signoff sim signoff/katydid.toml model --corner ss_hot --out build/out-model-ss_hot`, 8m47.094s wall (12m37.386s user, 2m58.419s system):
+
+- model against every transistor point: f within 5.30 MHz (worst at band 15, VTUNE 0.855 V, AMP 40), swing within 38 mV; at the tuning points (each band at its calibrated code, DET_EN 0) f within 2.42 MHz
+- cold start at ss_hot: 32 of 32 LOs locked truly, in 29.31 to 29.31 us
+- TGT 7 cold start, channel 26 transmit: AMP_ERR 1 at the run's end (5.69 us)
+- loop at the highest Icp x gain (channel 25 transmit (LO 2475 MHz, VCO 4950 MHz)): Icp 90.9 uA, gain 51.7 MHz/V at I, N 24.75: crossover 0.5109 MHz, phase margin 58.99 deg, closed-loop -3 dB 0.8081 MHz, peaking 1.826 dB
+- loop at the lowest Icp x gain (channel 14 transmit (LO 2420 MHz, VCO 4840 MHz)): Icp 90.9 uA, gain 43.0 MHz/V at I, N 24.20: crossover 0.4437 MHz, phase margin 58.61 deg, closed-loop -3 dB 0.6925 MHz, peaking 2.011 dB
+- amp_error_flag = 1
+
+| LO | VCO MHz | band | VTUNE at LOCK (V) | AMP | ICP | lock time (us) |
+|---|---|---|---|---|---|---|
+| 11 RX | 4806 | 12 | 0.778 | 27 | 2 | 29.31 |
+| 11 TX | 4810 | 12 | 0.820 | 27 | 2 | 29.31 |
+| 12 RX | 4816 | 12 | 0.884 | 27 | 2 | 29.31 |
+| 12 TX | 4820 | 12 | 0.926 | 27 | 2 | 29.31 |
+| 13 RX | 4826 | 12 | 0.993 | 27 | 2 | 29.31 |
+| 13 TX | 4830 | 12 | 1.014 | 26 | 2 | 29.31 |
+| 14 RX | 4836 | 12 | 1.081 | 26 | 2 | 29.31 |
+| 14 TX | 4840 | 12 | 1.125 | 26 | 2 | 29.31 |
+| 15 RX | 4846 | 13 | 0.701 | 26 | 2 | 29.31 |
+| 15 TX | 4850 | 13 | 0.741 | 26 | 2 | 29.31 |
+| 16 RX | 4856 | 13 | 0.803 | 26 | 2 | 29.31 |
+| 16 TX | 4860 | 13 | 0.844 | 26 | 2 | 29.31 |
+| 17 RX | 4866 | 13 | 0.907 | 26 | 2 | 29.31 |
+| 17 TX | 4870 | 13 | 0.948 | 26 | 2 | 29.31 |
+| 18 RX | 4876 | 13 | 0.967 | 24 | 2 | 29.31 |
+| 18 TX | 4880 | 13 | 1.007 | 24 | 2 | 29.31 |
+| 19 RX | 4886 | 13 | 1.072 | 24 | 2 | 29.31 |
+| 19 TX | 4890 | 13 | 1.116 | 24 | 2 | 29.31 |
+| 20 RX | 4896 | 14 | 0.689 | 24 | 2 | 29.31 |
+| 20 TX | 4900 | 14 | 0.727 | 24 | 2 | 29.31 |
+| 21 RX | 4906 | 14 | 0.789 | 24 | 2 | 29.31 |
+| 21 TX | 4910 | 14 | 0.828 | 24 | 2 | 29.31 |
+| 22 RX | 4916 | 14 | 0.866 | 23 | 2 | 29.31 |
+| 22 TX | 4920 | 14 | 0.906 | 23 | 2 | 29.31 |
+| 23 RX | 4926 | 14 | 0.966 | 23 | 2 | 29.31 |
+| 23 TX | 4930 | 14 | 1.007 | 23 | 2 | 29.31 |
+| 24 RX | 4936 | 14 | 1.068 | 23 | 2 | 29.31 |
+| 24 TX | 4940 | 14 | 1.110 | 23 | 2 | 29.31 |
+| 25 RX | 4946 | 15 | 0.702 | 23 | 2 | 29.31 |
+| 25 TX | 4950 | 15 | 0.740 | 23 | 2 | 29.31 |
+| 26 RX | 4956 | 15 | 0.798 | 23 | 2 | 29.31 |
+| 26 TX | 4960 | 15 | 0.837 | 23 | 2 | 29.31 |
 
 #### tt
 
