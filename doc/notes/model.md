@@ -97,6 +97,9 @@ at ss_hot); the ss_hot run on that tree is below the table.
 
 Most LOCKs rose 128 REF cycles after the loop closed (25.32 us after EN), a few up to 0.73 us later.
 
+Plot: `doc/plots/model_coldstart_cs26tx.png` (channel 26 transmit from that ss_hot run's own deck,
+`make model-coldstart-plot CORNER=ss_hot LO=cs26tx`): VTUNE, BAND, AMP and LOCK after EN.
+
 ss_hot again on main at 3098330 (CF 13.32 um, the lock detector's 4 us start):
 `signoff sim signoff/katydid.toml model --corner ss_hot --out build/out-model-ss_hot`, 8m47.094s wall (12m37.386s user, 2m58.419s system):
 
