@@ -28,10 +28,9 @@ set ch(n)       24.80
 set ch(frac)    [expr {int(round(0.80 * (1 << 20)))}]
 set ch(fvco)    [expr {2 * $ch(n) * 100e6}]
 set tref        10e-9
-set window      {0.4 1.4}
 
 proc main {mode} {
-    global ch tref window root
+    global ch tref root
     if {$mode ni {loop model}} { fail "mode must be loop or model, not '$mode'" }
     set cfg [dict create \
         header  [need_env SIGNOFF_HEADER] \

@@ -15,8 +15,8 @@
 //   A close fails when TUNE_LO or TUNE_HI stays set for T_RAIL, or when LOCK has not come after
 //   T_CLOSE_MAX: BAND steps toward the rail (TUNE_HI: up, TUNE_LO: down), the loop is parked for T_PARK
 //   and closed again; a second failure raises BAND_ERR and parks the loop (F17).
-// In lock: LOL (N_MISS misses in WIN cycles) with TUNE_LO or TUNE_HI set steps BAND toward the rail and
-// closes again (that close is the one re-close); LOL with the window clear searches again from CAL 0.
+// In lock: LOL (N_MISS misses in WIN cycles) with TUNE_LO or TUNE_HI set for T_RAIL_LOL cycles steps BAND
+// toward the rail and closes again (that close is the one re-close); LOL with the window clear searches again from CAL 0.
 // A restart (channel or RX/TX write) searches again from CAL 0. EN low stops everything.
 //
 // Pump control follows the cpump cell: CP_EN is the pump block's enable (its park divider, window
@@ -43,6 +43,9 @@ module ctrl_seq #(
     parameter int N_RACE      = 256,   // REF edges a race
     parameter int T_PARK      = 100,   // 1 us, VTUNE back to the park voltage before a re-close
     parameter int T_RAIL      = 200,   // 2 us of TUNE_LO or TUNE_HI after a close: the band is wrong
+    parameter int T_RAIL_LOL  = 8,     // in lock, LOL steps BAND toward a rail only if TUNE_LO or TUNE_HI has
+                                       // stood 8 REF cycles: a phase jump's pump pulses can flag the window
+                                       // for a cycle or two (rtl bench late_5ns with the pump table's Icp)
     parameter int T_LSETTLE   = 400,   // 4 us of pull-in after a close before the lock detector counts: its
                                        // window (about 1.2 ns either side) is wider than a true lock's 1 ns,
                                        // so clean cycles counted while the loop still pulls in can raise LOCK
@@ -248,10 +251,11 @@ module ctrl_seq #(
                     end
                 end
 
-                S_LOCKED:
+                S_LOCKED: begin
+                    rail_cnt <= (tune_lo_s || tune_hi_s) ? rail_cnt + 1'b1 : '0;
                     if (ld_lol) begin
                         lol <= 1'b1; locked <= 1'b0;
-                        if (tune_lo_s || tune_hi_s) begin
+                        if ((tune_lo_s || tune_hi_s) && rail_cnt >= T_RAIL_LOL - 1) begin
                             reclose <= 1'b1;
                             band    <= tune_hi_s ? step_up(band) : step_dn(band);
                             park();
@@ -261,6 +265,7 @@ module ctrl_seq #(
                             vt_hold <= 1'b1; loop_req <= 1'b0; ld_en <= 1'b0;
                         end
                     end
+                end
 
                 S_PARK:
                     if (tmr == T_PARK - 1) begin

@@ -21,7 +21,7 @@
 // sets the first three):
 //   CHAN   channel k, 11..26          TX   1 transmit, 0 receive          TGT  amplitude target, 0..7
 //   OFS    RACE_OFS, 1..127; 0 keeps the reset value (25: half of a 39 MHz band step)
-//   ASTART AMP_START, 1..63; 0 keeps the reset value (40)
+//   ASTART AMP_START, 1..63; 0 keeps the reset value (44)
 // Register writes, one a REF cycle, on the REF edges after the reset is released (the 4th edge on):
 //   CHANNEL (addr 1) = CHAN; TGT (addr 2) = TGT; RACE_OFS (addr 4) = OFS if OFS > 0;
 //   AMP_START (addr 3) = ASTART if ASTART > 0; then CTRL (addr 0) = {TX, EN = 1}: the cold start begins

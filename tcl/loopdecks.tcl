@@ -2,7 +2,7 @@
 # benches/loop/, runs it in the bench's folder, and measures its waveforms with tcl/meas.tcl.
 namespace eval loopdecks {
     # Codes the logic holds in lock at this stage (static in the transistor decks).
-    variable amp_start 40   ;# AMP_START register: the band search runs at it
+    variable amp_start 44   ;# AMP_START register: the band search runs at it
     variable amp_target 1.2 ;# Vpp the amplitude calibration aims at (TGT code of 1.2 Vpp)
     # The pump-current table, ICP[2:0] by BAND 0..15 (doc/notes/pump.md: Icp x Kvco,I held within
     # +-15 % of 100 uA x 60 MHz/V; Icp = 70 + 20 x code uA).
@@ -64,7 +64,7 @@ proc loopdecks::finish {h} {
     if {[file exists $log]} { set f [open $log]; set ltext [read $f]; close $f }
     if {$rc} { error "$name: ngspice failed: [string range [string trim "$out $cerr"] 0 300]" }
     foreach line [split $ltext \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {Timestep too small|simulation aborted|could not find a valid modelname} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {Timestep too small|simulation aborted|simulation\(s\) aborted|could not find a valid modelname} $line]} {
             error "$name: ngspice reported: [string trim $line]"
         }
     }

@@ -7,7 +7,7 @@ namespace eval modeldecks {
     variable running 0
     variable done           ;# array: name -> {rc output}
     variable lhenry 1.2e-9  ;# the coil's inductance (coil.spice, its bench prints l_nh = 1.2)
-    variable amp_start 40   ;# AMP_START: the code the sequencer starts at (the logic's register reset)
+    variable amp_start 44   ;# AMP_START: the code the sequencer starts at (the logic's register reset)
     variable tgt_product 3  ;# TGT of the product (1.2 Vpp)
     variable tgt_test 7     ;# the test target above any reachable swing
     variable band_mid 8     ;# the band the first calibration runs at (the search's first try)

@@ -519,6 +519,15 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
   `make -s rtl-tests`), inside the 51 us budget. The window itself stays: a narrower one would count the
   MASH's +-0.4 ns wander and the PFD's pulses as misses.
 
+### A phase jump in lock stepped the band (rtl bench, the resized VCO's pump table)
+- Symptom: with the pump table of the resized VCO in the registers (`make -s rtl-tests`), late_5ns relocked in
+  6.30 us instead of searching again: its LOL came with TUNE_HI set, so BAND stepped up; the next case (rail)
+  then stepped from band 10 to 11, which cannot reach channel 26 transmit, and ended in BAND_ERR.
+- Cause: in lock the sequencer read the window comparator in the single cycle LOL rose; the larger Icp of
+  the new table (code 3 on band 9) let the pump pulses after a 5 ns phase jump flag the window for a cycle.
+- Fix: in lock, LOL steps BAND toward a rail only when TUNE_LO or TUNE_HI has stood T_RAIL_LOL = 8 REF
+  cycles; a held rail (case rail, rail_lo) still steps, a phase jump searches again (`failures = 0`).
+
 ## Behavioural loop model
 
 - **Edge offsets read as exact multiples of 80 ps.** `meas` in a control section stores its result rounded

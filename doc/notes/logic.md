@@ -32,12 +32,12 @@ Design failures met on the way are in `doc/design-notes.md`, section 'Logic'; th
 | 0 | CTRL | rw | [0] EN, [1] TX (1 transmit, 0 receive); [7:2] reserved | 0 |
 | 1 | CHANNEL | rw | k, 11..26 | 11 |
 | 2 | TGT | rw | [2:0] target 0.9 + 0.1 TGT Vpp (7: the unreachable test target) | 3 (1.2 Vpp) |
-| 3 | AMP_START | rw | [5:0] start code, 1..63 | 40 |
+| 3 | AMP_START | rw | [5:0] start code, 1..63 | 44 (at least 1.0 Vpp in every band at every corner: the vco bench's least is 1.150 Vpp, ss_hot band 0) |
 | 4 | RACE_OFS | rw | [6:0] the race's half-step offset in 1/256 of N (0.39 MHz at I, 0.78 MHz at the VCO), 1..127 | 25 |
 | 5 | STATUS | r / w1c | [0] LOCK, [1] LOL, [2] AMP_ERR, [3] BAND_ERR; [4] WERR, [5] LOLS (sticky, a 1 clears) | 0 |
 | 6 | BAND | r | [3:0] BAND, [6:4] ICP in use | 8, 0 |
 | 7 | AMP | r | [5:0] AMP | 0 |
-| 8..15 | ICP_TAB | rw | [2:0] ICP code of band 2i, [6:4] of band 2i+1 (addr 8 + i); [3], [7] reserved | 4 4 3 3 3 3 3 3 2 2 2 2 2 2 2 2 (bands 0..15) |
+| 8..15 | ICP_TAB | rw | [2:0] ICP code of band 2i, [6:4] of band 2i+1 (addr 8 + i); [3], [7] reserved | 4 4 4 3 3 3 3 3 3 3 2 2 2 2 2 2 (bands 0..15) |
 
 - A write out of range is refused, changes nothing and sets WERR: a channel outside 11..26, AMP_START 0,
   RACE_OFS 0, any reserved bit set, any write to BAND or AMP, any STATUS bit other than WERR and LOLS.
@@ -46,10 +46,10 @@ Design failures met on the way are in `doc/design-notes.md`, section 'Logic'; th
 - RACE_OFS 25 is half of a 39 MHz band step at the VCO, the tt step of the bands the channels fall in
   (bands 5..10 of the vco bench's table); the architecture's 45 MHz step would be 29. The model bench
   can write its measured half step (ctrl_cosim's OFS parameter).
-- ICP_TAB's reset is the pump area's table, `python3 model/filter_design.py --table model/pump_table.txt
-  --n 24.8` (run on main at 00:55): Icp x Kvco,I within -7.1..+9.6 % of 100 uA x 60 MHz/V at tt, the code
-  of each band chosen for the worst corner; cpump Icp = 10 uA x (7 + 2 ICP), 70..210 uA. (tcl/loopdecks.tcl
-  still holds an older table, 4 4 4 3 3 3 3 2 2 2 2 1 1 1 1 0.) The register lets the table follow the pump.
+- ICP_TAB's reset is the pump area's table on the resized VCO, `python3 model/filter_design.py --table
+  model/pump_table.txt --n 24.8` (doc/notes/pump.md): Icp x Kvco,I within -10.6..+5.2 % of 100 uA x 60 MHz/V
+  at tt (-37..-27 % at ss_hot and +17..+39 % at ff_cold, where the pump's bias follows VDD; signoff/pending
+  f14-pump-table); cpump Icp = 10 uA x (7 + 2 ICP), 70..210 uA; tcl/loopdecks.tcl holds the same table. The register lets the table follow the pump.
 
 ## Sequence, counts and timing
 
