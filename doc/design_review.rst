@@ -1,48 +1,238 @@
-Second review of the plan: cases that held
-==========================================
+katydid-lo design review table
+==============================
 
-Cases from issue 4 ("Cases from a second review of the plan"), each read against the plan in
-``../shared/architecture.md`` and the specification. The parts they bear on (the logic's lock
-detector, band search and crossings, the ``iq`` bench, the I/Q monitor) are not built yet, so none
-was simulated here; each rule below is the one the part will be built to, and each case stands on
-``signoff/pending`` under a key of its own until the part and its test exist.
+One entry for each finding of the design review of the plan (F1 to F18) and for each case of the second
+review (issue 4): the failing case, its severity, the fix, the test or run that covers it, and its status.
+"Covered" stands only where that test or run exists and was run in full; "pending" names what is missing.
+Runs are on the schematic netlists (nothing is drawn or extracted yet) unless an entry says otherwise.
+Severity: **high** (a row of the specification fails or the loop does not lock), **medium** (a row holds
+only by chance or at some corners), **low** (a figure or a document is wrong, no row moves).
 
-1. Lock detector blind to an early divider edge (held)
-------------------------------------------------------
-The plan counts a miss only when UP or DN is high at REF_DLY, 1.5 ns after REF. With FDIV early,
-DN rises at FDIV and the PFD resets both about 0.3 ns after REF, so at REF_DLY both are low and the
-cycle counts as clean; leads up to about 8.5 ns go unseen. A VCO railed 0.3 % fast then passes 128
-clean cycles and raises LOCK off channel.
+The figures named here come from the runs of this issue's work, each named by its command; the whole
+sign-off run's figures are in the README's results table, which names its run.
 
-Rule for the lock detector: DN is also sampled about 1.5 ns after each FDIV edge, brought into the
-REF domain through a listed crossing, and a high sample is a miss. Its RTL and model benches drive
-both leading and lagging phase errors. Pending key: ``case-lockdet-early-fdiv``.
+Findings of the first review
+----------------------------
 
-2. Signed I/Q error passes the 2.0 degree rows (held)
------------------------------------------------------
-The mean of rising- and falling-crossing errors is signed; the rows have only a maximum, so Q 4
-degrees early reads -4 and passes, and the worst of the mismatch run is the most positive sample.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 20 30 17
 
-Rule for the ``iq`` bench: ``error_deg`` is the absolute value of the signed mean, per sample; the
-signed value is kept under another name only for the comparison with the monitor. Its tcltest
-tests include Q 4 degrees early, which must give 4, not -4. Pending key: ``case-iq-error-abs``.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - F1
+     - Band search resolves 1/256 and decides one-sided: channel 26 transmit keeps a band that reaches the
+       channel only outside the window; VTUNE rails.
+     - high
+     - Race count (MMD released on a REF edge, 256th FDIV edge against 256th REF edge), offset by half a
+       band step so the nearest band wins.
+     - rtl bench ``all_los`` (32 cold starts: 32 true locks, the nearest band or the other of a near tie)
+       and ``race_fast_*``/``race_slow_*`` (``make -s rtl-tests``); model bench: every LO's band and VTUNE
+       at lock, each corner (``signoff sim signoff/katydid.toml model --corner C``).
+     - covered: rtl bench ``all_los`` passes; model bench (clean-clone CI run of bf08a1c): 32 of 32 LOs truly locked at every corner, each LO's band and VTUNE at lock printed (``doc/notes/model.md``); the transistor loop locks channel 26 transmit in band 11 at 1.017 V (tt), band 15 at 0.883 V (ss_hot), band 5 at 1.066 V (ff_cold), inside each window
+   * - F2
+     - FDIV counted in the REF domain sees only the alias: the search ends at BAND 0000.
+     - high
+     - FDIV-domain race counter, one sample at REF's 256th edge, listed crossings (``doc/crossings.md``);
+       FDIV constrained at 8.5 ns in the flow.
+     - rtl bench ``race_fast_3``, ``race_fast_1``, ``race_slow_3``, ``race_slow_1`` (ideal FDIV 3 % and 1 %
+       above and below REF: BAND 0 and 15); the flow's timing is not built.
+     - covered in the RTL; flow pending (``logic-flow``)
+   * - F3
+     - Lock detector of a +-1 count: LOCK with VTUNE railed 0.2 % fast; LOL never.
+     - high
+     - Phase lock detector (UP or DN at REF_DLY, DN at FDIV_DLY), 128 clean / 4 misses in 16; window
+       comparator gates LOCK; LOL at a rail steps BAND.
+     - rtl bench ``rail``, ``rail_lo`` (LOL steps BAND toward the rail), ``window_gate``, ``fast_0p3``;
+       model bench's lock_time counted only to a true lock (|REF - DIV| < 1 ns, VTUNE in its window).
+     - covered: rtl bench cases pass; model bench lock_time counted only to a true lock (29.31 us for all 32 LOs at every corner, clean-clone CI run of bf08a1c)
+   * - F4
+     - Band search at an unnamed amplitude; calibration and the detector's power-down move f afterwards.
+     - high
+     - AMP_START register (44, at least 1.0 Vpp on every band at ss_hot); calibrate at the middle band,
+       search, calibrate again, detector off, verify.
+     - vco bench prints the push from AMP_START to the calibrated code and the detector's shift at each
+       corner; the model's VCO has the amplitude term (push) and the logic's order runs in the cold start.
+     - covered: push from AMP_START 44 to the calibrated code 79..205 MHz (tt), 1..86 (ss_hot), 219..353 (ff_cold), detector shift within +-1.4 MHz (vco bench at each corner, ``doc/notes/vco.md``); the search runs at the calibrated code of the middle band and the verify races catch what is left
+   * - F5
+     - Filter with 43 deg of phase margin, loop gain spread about 12:1.
+     - high
+     - Filter at the highest gain (R2 18 k, C2 60 p, C1 3 p, R3 5 k, C3 1.5 p); split varactor; ICP per band.
+     - ``model/filter_design.py`` at each corner's highest and lowest gain with the table's Icp
+       (``doc/design-notes.md``, ``doc/notes/pump.md``).
+     - covered: PM 58.0..58.8 deg at every corner's highest and lowest gain with the table's Icp (``doc/notes/pump.md``); the model bench prints 58.0..59.0 deg at tt and ss_hot and 55.5..57.3 deg at ff_cold over its 32 lock points (``doc/notes/model.md``)
+   * - F6
+     - Sigma-delta noise through the filter over its jitter line.
+     - high
+     - Filter of F5; sigma-delta rebudgeted.
+     - noise budget at each corner's highest-gain lock point.
+     - pending (``noise-budget``, jitter row)
+   * - F7
+     - Band overlap 0.13..0.35 at ss_hot.
+     - high
+     - Varactor of three slices, C-V midpoint at the window centre; the range resized from the corner spread.
+     - vco bench at every corner prints each neighbouring overlap (row band_overlap).
+     - covered: least overlap 0.559 (tt), 0.421 (ss_hot), 0.573 (ff_cold); the row's 0.3334 holds, the plan's 0.5 aim at ss_hot is missed
+   * - F8
+     - Monitor XOR chop keeps the gate's A/B asymmetry: a 1 deg skew reads 5.8 deg.
+     - medium
+     - Four readings (input assignment swapped, P and N pairs).
+     - selftest rows, monitor_accuracy.
+     - pending (``iq_monitor``)
+   * - F9
+     - The sequence check passes a stuck Q.
+     - medium
+     - Divided counts of I and Q compared over a window; VALID starts low.
+     - selftest_garbled; a case with I missing.
+     - pending (``iq_monitor``)
+   * - F10
+     - The unreachable amplitude target could not be set.
+     - medium
+     - TGT code 7 above any reachable envelope.
+     - vco bench prints tgt7_hi_bands = 0 and tgt7_margin_mv at every corner (code 63, every band); rtl
+       bench ``tgt7``, ``cal_order_t7``; model bench's amp_error_flag at every corner; planted fault
+       ``tests/faults/amp_tgt7_decode.patch``.
+     - covered: tgt7_hi_bands 0 and margin 246 / 286 / 182 mV (vco bench, tt / ss_hot / ff_cold); amp_error_flag 1 at every corner (clean-clone CI run of bf08a1c); the planted fault makes it 0 (model bench at tt on a copy)
+   * - F11
+     - Bench cost: the vco bench alone ran 50..75 min a corner; a stepped loop run would print a failing
+       pfd_error.
+     - medium
+     - AMP searched inside one transient a band; pfd_error only from the unstepped run; cost bounds.
+     - the bench times below and the CI log's total.
+     - see the cost section below
+   * - F12
+     - LO buffer power was low.
+     - low
+     - 9.5 mW line.
+     - power_locked at tt (loop bench) and its stretch row at every corner.
+     - covered: power_locked 16.76 mW at tt; 14.28 (ss_hot), 19.03 (ff_cold) on the stretch row (loop bench, clean-clone CI run of bf08a1c); lo_buf alone 10.14 mW at tt, over its 9.5 mW line since the LO wire loads (``doc/notes/dividers.md``)
+   * - F13
+     - Band edges scaled at tt leave the top band's margin at ss_hot to chance; the window's top is 1.33 V
+       at 1.71 V.
+     - high
+     - tt range about 4.50..5.19 GHz; every corner's band edges read at its own window (2/9..7/9 VDD) with
+       20 MHz to spare.
+     - vco bench at every corner reads f_min and f_max at that corner's window ends.
+     - covered: f_min 4.4994 / 4.2983 / 4.7348 GHz and f_max 5.1881 / 5.0063 / 5.3908 GHz at tt / ss_hot / ff_cold, each at its own window ends (vco bench): 20 MHz to spare at every corner (least: ss_hot's top, 26 MHz above 4.98)
+   * - F14
+     - The pump table could only raise Icp, while the gain runs above the filter's design point.
+     - medium
+     - ICP 70..210 uA (below and above the design point); the table holds Icp x Kvco within +-15 %.
+     - ``python3 model/filter_design.py --table model/pump_table.txt`` over the corners' gains
+       (``doc/notes/pump.md``); cpump bench at every corner.
+     - not met at the extreme corners: Icp x Kvco within -10.6..+5.2 % at tt, but -37..-27 % at ss_hot and +17..+39 % at ff_cold, since bias_gen follows VDD the same way as the gain; PM holds (F5). On ``signoff/pending`` (``f14-pump-table``)
+   * - F14b
+     - The step was stated as 50 MHz.
+     - low
+     - Step about 45 MHz; the race's half-step offset follows the measured step.
+     - vco bench prints band_step_mhz; model bench prints each band's centre and the fitted race offset.
+     - covered: band step 32.6..49.6 MHz (tt), 34.0..51.2 (ss_hot), 30.7..47.7 (ff_cold) (vco bench); the model bench's fitted half step is RACE_OFS 25 / 27 / 23 against the register's reset 25
+   * - F15
+     - One verify race cannot catch a push of either sign.
+     - high
+     - Two verify races at the target +- half a step; BAND steps toward the channel if either fails.
+     - rtl bench ``push_up``, ``push_down``; model bench: every LO's band and VTUNE at lock, every corner.
+     - covered: rtl bench ``push_up``, ``push_down`` pass; model bench 32 of 32 true locks at every corner (clean-clone CI run of bf08a1c)
+   * - F16
+     - The early-divider miss had no delayed FDIV and no listed crossing.
+     - high
+     - pfd port FDIV_DLY (matched to REF_DLY); the DN miss and the monitor counts in the crossing list.
+     - rtl bench ``early_5ns``, ``late_5ns``, ``fast_0p3``; planted fault
+       ``tests/faults/logic_ld_no_fdiv_dly.patch`` (rtl bench fails 3 checks with it); pfd bench prints
+       fdiv_dly_ns = ref_dly_ns.
+     - covered
+   * - F17
+     - The cold-start budget left out the second calibration and any re-close.
+     - high
+     - Budget 51 us, one re-close 77 us; a second failure raises BAND_ERR.
+     - rtl bench ``reclose``, ``band_err``; model bench lock_time for all 32 LOs at every corner.
+     - covered: rtl bench ``reclose`` (32.63 us from EN) and ``band_err``; model bench 29.31 us for all 32 LOs at every corner (budget 51 us; clean-clone CI run of bf08a1c)
+   * - F18
+     - The block diagram showed divide-by-16 monitor counts.
+     - low
+     - Divide by 64.
+     - selftest_garbled at channel 11 receive.
+     - pending (``iq_monitor``, ``case-monitor-div64``)
 
-3. Band search leaves the channel outside the window and verify passes it (held)
----------------------------------------------------------------------------------
-A one-sided race picks the band whose centre lies below the channel, up to a full step away;
-amplitude calibration then moves the VCO further, and the verify race asks the same one-sided
-question, so it passes. The loop locks with VTUNE outside its window or rails, and LOL never fires.
+Second review (issue 4)
+-----------------------
 
-Rule for the sequencer: the races are offset by half a band step so the search picks the nearest
-band, and before LOCK rises TUNE_LO and TUNE_HI are read; if either is set, BAND steps toward the
-rail and the loop closes again. (The loop bench already picks the band nearest the channel by its
-measured centre frequency.) Pending key: ``case-band-nearest``.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 20 30 17
 
-4. Monitor counts too fast for the logic's clocks (held)
---------------------------------------------------------
-CNT_I at 150..155 MHz has no domain in the logic and aliases when sampled at 100 MHz; on channel 11
-receive a Q at a third of I aliases to within one count of I and is reported valid.
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 1
+     - Lock detector blind to an early divider edge: with FDIV early, both PFD outputs are low at REF_DLY;
+       a VCO railed 0.3 % fast passes 128 clean cycles.
+     - high
+     - DN also sampled at FDIV_DLY, brought into REF through crossing 3 of ``doc/crossings.md``.
+     - rtl bench ``early_5ns``, ``fast_0p3`` (no LOCK in 20 us with the VCO 0.3 % fast); the planted fault
+       removes the sample and the bench fails.
+     - covered
+   * - 2
+     - Signed I/Q error passes the 2.0 deg rows: Q 4 deg early reads -4.
+     - high
+     - ``iq.error_deg`` is the size of the signed mean per sample; its tcltest includes Q 4 deg early.
+     - iq bench (not built).
+     - pending (``case-iq-error-abs``)
+   * - 3
+     - Band search leaves the channel outside the window and the verify passes it.
+     - high
+     - Races offset by half a step (nearest band); two verify races; TUNE_LO and TUNE_HI read before LOCK.
+     - rtl bench ``all_los``, ``push_up``, ``push_down``, ``window_gate``, ``reclose``; model bench's band
+       and VTUNE at lock for 32 LOs at every corner.
+     - covered
+   * - 4
+     - Monitor counts at 150 MHz alias in the REF domain.
+     - medium
+     - Divide by 64, synchronised into REF (crossing 4, planned).
+     - selftest_garbled at channel 11 receive through the RTL.
+     - pending (``case-monitor-div64``)
 
-Rule for the monitor and the logic: I and Q are divided by 64 (at most 38.8 MHz), synchronised into
-REF, their edges counted there, and both lines are in the crossing list. The garbled case at channel
-11 is tested through the RTL. Pending key: ``case-monitor-div64``.
+Bench cost (F11)
+----------------
+
+Each bench alone at one corner (``signoff sim signoff/katydid.toml BENCH --corner C``, one ngspice thread a
+run, at most two runs at once inside a bench), from the runs named in ``doc/notes/``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - alone, one corner
+     - in the whole run (clean-clone CI run of bf08a1c, all benches side by side on 8 cores)
+   * - vco
+     - 12.0 min (tt, two runs at once)
+     - 23.8 / 23.2 / 24.3 min (tt / ss_hot / ff_cold)
+   * - model
+     - 8.5..9.2 min, 14..16 core-minutes
+     - 16.1 / 14.0 / 14.7 min
+   * - loop
+     - 17.4..18.0 min
+     - 33.7 / 33.7 / 35.4 min
+   * - rtl
+     - 75..85 s (``make -s rtl-tests``)
+     - run once (no corners)
+   * - div2 (two frequencies)
+     - about 2 s a run
+     - six runs
+
+The whole spec stage of that run took 2122 s (35.4 min) of wall time. Its fault stage (the rtl bench once
+and the model bench at three corners, each on a patched copy) was not reached in full: the run was stopped
+because the spec stage had ended on a stale pending row (README). Core time was not
+measured in that run (it was stopped). From the benches' own core time: about 72 core-minutes (vco, three
+corners) + 45 (model) + 90 (loop) + 45 (the planted amp fault reruns the model bench at three corners) + 3
+(rtl twice, div2) = about 255 core-minutes, and both stages together about 45..48 min of wall time: at or
+over the budget of 45 min and 250 core-minutes. **Status: not shown met** (``signoff/pending``,
+``cost-whole-run``).
+

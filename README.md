@@ -21,35 +21,48 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
 
 ## Results
 
-Figures from `signoff run signoff/katydid.toml` as `.ci/run` runs it in a clean clone of this commit
-(2026-12-21), on the schematic netlists (no block is drawn yet, so nothing here is extracted), except where a row names
-another run. "met" means met at every corner the row asks for; everything else is on `signoff/pending`.
+Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of commit bf08a1c
+(2026-12-22, empty HOME), on the schematic netlists (no block is drawn yet, so nothing here is extracted).
+"met" means met at every corner the row asks for; everything else is on `signoff/pending`. Each block's
+own figures, with the command that made them, are in `doc/notes/`.
 
 | row | limit | figure (corner) | run | status |
 |---|---|---|---|---|
-| lock_ch26_tt | <= 1.0 ns | 0.573 ns (tt) | loop bench, tt, schematic | met |
-| lock_ch26 | <= 1.0 ns | 0.573 (tt), 0.560 (ss_hot), 0.616 (ff_cold) | loop bench, every corner, schematic | met |
-| model_phase_step | <= 20 % | none: the stepped run is not built | loop bench | pending |
-| bands_low | <= 4.78 GHz | 4.574 (tt), 4.359 (ss_hot), 4.838 (ff_cold) | vco bench, every corner, schematic | pending (ff_cold) |
-| bands_high | >= 4.98 GHz | 5.279 (tt), 5.053 (ss_hot), 5.531 (ff_cold) | vco bench, every corner, schematic | met |
-| band_overlap | >= 0.3334 | least 0.594 (tt), 0.460 (ss_hot), 0.647 (ff_cold) | vco bench, every corner, schematic | met |
-| swing_calibrated | 1.0..1.4 Vpp | 0.255..1.451, 22 of 91 outside (worst ss_hot) | vco bench, every corner, schematic | pending |
-| div2_toggles_1vpp | 1.999..2.001 | 1.99998..1.99999 at 4.78 and 4.98 GHz, every corner | div2 bench, schematic | met |
+| lock_ch26_tt | <= 1.0 ns | 0.581 ns (tt) | loop bench, tt, schematic | met |
+| lock_ch26 | <= 1.0 ns | 0.581 (tt), 0.567 (ss_hot), 0.593 (ff_cold) | loop bench, every corner, schematic | met |
+| model_phase_step | <= 20 % | 5.16 (tt), 3.77 (ss_hot), 5.93 (ff_cold): VTUNE's REF-cycle means over the ten cycles after a 1 ns REF step, transistors against the model | loop bench, every corner, schematic and model | met |
+| bands_low | <= 4.78 GHz | 4.4994 (tt), 4.2983 (ss_hot), 4.7348 (ff_cold), band 0 at each corner's TUNE_LO | vco bench, every corner, schematic | met |
+| bands_high | >= 4.98 GHz | 5.1881 (tt), 5.0063 (ss_hot), 5.3908 (ff_cold), band 15 at each corner's TUNE_HI | vco bench, every corner, schematic | met |
+| band_overlap | >= 0.3334 | least 0.559 (tt), 0.421 (ss_hot), 0.573 (ff_cold) | vco bench, every corner, schematic | met |
+| swing_calibrated | 1.0..1.4 Vpp | 1.096..1.259 (tt), 1.025..1.210 (ss_hot), 1.174..1.331 (ff_cold): 96 values, each band at both window ends, at the code the search on the transistor detector picked | vco bench, every corner, schematic | met |
+| div2_toggles_1vpp | 1.999..2.001 | 1.99999..2.00001 at 4.78 and 4.98 GHz, every corner (fed through the tank's 184 ohm a side, loaded by lo_buf) | div2 bench, schematic | met |
+| div2_toggles_1vpp_crossings (the project's own, `signoff/crossings.toml`) | 1.999..2.001 | 1.99997 at 4.78 and 4.98 GHz (`signoff run signoff/crossings.toml` in the work tree, 2026-12-22, SIGNOFF PASS) | div2 bench at ss, 85 C, 1.71 V, low res and cap | met |
 | iq_error_mismatch | <= 2.0 deg | none: iq bench and drawn divider not built | iq bench | pending |
 | iq_error_corners | <= 2.0 deg | none: iq bench and drawn divider not built | iq bench | pending |
 | monitor_accuracy | <= 1.5 deg | none: I/Q monitor not built | monitor bench | pending |
 | selftest_late_5deg, selftest_early_5deg, selftest_flags_5deg, selftest_quiet_1deg, selftest_garbled | as the limits | none: I/Q monitor not built | selftest bench | pending |
 | ref_spur | <= -40 dBc | none: spur bench not built | spur bench | pending |
-| lock_time | <= 100 us | none: model bench not built | model bench | pending |
-| amp_error_flag | = 1 | none: model bench not built | model bench | pending |
+| lock_time | <= 100 us | 29.31 us for all 32 LOs at every corner, each a true lock (|REF - DIV| < 1 ns and VTUNE inside its window when LOCK rises) | model bench, every corner: blocks measured on transistors, fitted model, the logic in d_cosim | met |
+| amp_error_flag | = 1 | 1 (tt), 1 (ss_hot), 1 (ff_cold): cold start with TGT 7 | model bench, every corner | met |
 | jitter | <= 3.0 ps | none: noise budget not built | model bench | pending |
-| power_locked | <= 22 mW | 16.04 mW (tt) | loop bench, tt, schematic | met |
-| power_locked_corners (stretch) | <= 22 mW | 16.04 (tt), 13.71 (ss_hot), 18.85 (ff_cold) | loop bench, schematic | stretch, not gating |
-| logic_tests | 0 failures | 0 (the MASH bench; the rest of the logic is not written) | rtl bench | met |
+| vco_phase_noise (stretch) | <= -108 dBc/Hz | none: pn bench not built | pn bench | stretch, not gating |
+| power_locked | <= 22 mW | 16.76 mW (tt) | loop bench, tt, schematic | met |
+| power_locked_corners (stretch) | <= 22 mW | 16.76 (tt), 14.28 (ss_hot), 19.03 (ff_cold) | loop bench, schematic | stretch, not gating |
+| logic_tests | 0 failures | 0 (the MASH bench, and the ctrl bench: 27 cases around a behavioural model of the analog part) | rtl bench | met |
 | logic_setup_slack, logic_hold_slack, logic_drc | >= 0 ns, >= 0 ns, 0 | none: the logic's flow is not built | flow bench | pending |
 | logic_power (stretch) | <= 22 mW | none: flow not built | flow bench | stretch, not gating |
 | goal power_total_mw | <= 22 mW | none: needs logic_power | goals | pending |
 
+Planted faults (`[[fault]]`, patches applied to a copy): `tests/faults/logic_ld_no_fdiv_dly.patch` (the lock
+detector without its FDIV_DLY sample) fails logic_tests; `tests/faults/amp_tgt7_decode.patch` (the
+amp_reader's TGT 7 decode made reachable) fails amp_error_flag. The clean-clone run named above was stopped before its fault stage (below); each fault was checked on a copy: the first gives `failures = 3` in `make -s rtl-tests`, the second `amp_error_flag = 0` in the model bench at tt (doc/notes/logic.md, doc/notes/model.md).
+
+Whole run: its spec stage took 2122 s (35.4 min) of wall time, with the vco, model and loop benches at three
+corners side by side on 8 cores (each bench under that load: vco 23..24 min, model 14..16 min, loop 34..35 min a
+corner; alone 12, 9 and 17..18 min). It ended SIGNOFF FAIL on one item, the pending row of model_phase_step,
+which the stepped run now meets (a row under which nothing fails must be removed); the run was stopped in its
+fault stage, the row removed (commit b9bb446), and `.ci/run` started again in a fresh clone. The cost of the
+whole run against its budget (45 min, 250 core-minutes) is in `doc/design_review.rst` under F11.
 
 ## Sign-off
 
@@ -64,23 +77,37 @@ OpenVAF, Icarus Verilog, Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`
 
 - `make lock`: netlists the schematics and runs the loop bench at tt; prints the lock result.
 - `make test`: what `.ci/run` calls: netlists, the tcltest tests of the Tcl measurements
-  (`tcl/tests/`), the MASH bench (`make rtl-tests`), `signoff run signoff/katydid.toml`, then prints
-  `signoff/pending`.
+  (`tcl/tests/`), the logic benches (`make rtl-tests`: the MASH and the ctrl bench), `signoff run
+  signoff/katydid.toml`, `signoff run signoff/crossings.toml` (the project's own rows at crossing corners),
+  then prints `signoff/pending`.
+- `make rtl-synth` (Yosys with its slang front end: no latch, check clean), `make model-bench`,
+  `make model-coldstart-plot`: see `doc/notes/logic.md` and `doc/notes/model.md`.
 
 ## Layout of the repository
 
-`xschem/BLOCK/` leaf schematics · `spice/` each block's SPICE level and the top · `rtl/` `tb/` logic and
-its benches · `model/` Verilog-A VCO, behavioural loop deck, loop-filter and noise scripts · `benches/`
-block decks and the loop decks (`benches/loop/`) · `tcl/` the loop bench and its measurements, with
-tcltest tests · `signoff/` configuration, locked limits copy, pending list · `doc/` notes, review
-table, plots. Blocks and ports: `doc/blocks.md`. Design failures: `doc/design-notes.md`. Review
-findings and their coverage: `doc/review.md`.
+`xschem/BLOCK/` leaf schematics · `spice/` each block's SPICE level and the top (`pll_top.spice`, with the
+wiring capacitors of the long nets) · `rtl/` the logic (`katydid_ctrl` and its parts, the MASH) · `tb/` its
+benches, behavioural analog model and d_cosim wrappers · `model/` Verilog-A VCOs, the loop and cold-start
+decks, loop-filter and pump-table scripts · `benches/` block decks, the vco bench and the loop/model bench
+(`benches/loop.tcl`) with their decks · `tcl/` the measurements and deck writers the benches share, with
+tcltest tests · `tests/faults/` planted faults · `signoff/` configurations, locked limits copies, pending
+list · `doc/` notes, plots, the design notes and the review table. Blocks and ports: `doc/blocks.md`.
+Design failures: `doc/design-notes.md`. Review findings and their coverage: `doc/design_review.rst`.
+Clock-domain crossings of the logic: `doc/crossings.md`. Crossing corners: `doc/notes/corners.md`.
 
 ## Plots
 
-- `doc/plots/loop_tt_lock.png`: the transistor loop at tt, channel 26 transmit, from the settled model state:
-  REF and FDIV, DIV - REF in each of the ten cycles, VTUNE (schematic; from the `loop` bench's run in the
-  clean-clone CI run of 2026-12-21; made by `doc/plots/plot_loop.py`).
+- `doc/plots/vco_tuning.png`: every band's tuning over each corner's window at the calibrated code
+  (schematic; from the `vco` bench's band tables in the clean-clone CI run above; made by
+  `doc/plots/plot_tuning.py`).
+- `doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png`: the transistor loop at tt, channel 26 transmit,
+  from the settled model state, and its VTUNE response to the 1 ns REF step against the model's (schematic and
+  model; from `signoff sim signoff/katydid.toml loop --corner tt`, doc/notes/pump.md; made by
+  `doc/plots/plot_loop.py`).
+- `doc/plots/model_coldstart_cs26tx.png`: a cold start of channel 26 transmit through the model at ss_hot
+  (model; `make model-coldstart-plot`, doc/notes/model.md).
+- `doc/plots/logic_coldstart.png`: the logic's cold start around its behavioural analog model (RTL bench;
+  `make rtl-plot`, doc/notes/logic.md).
 - `doc/plots/model_lock.png`, `doc/plots/model_step.png`: the behavioural loop settling at channel 26 and its
   response to a 1 ns reference step, at the model's example values (model; made by `model/plot_model.py`,
   see `doc/notes/model.md`).

@@ -23,7 +23,7 @@ Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
 |---|---|---|
 | coil | A B VSS | 1.2 nH differential pi model, Q 10 at 4.88 GHz, 40 fF each end to VSS |
 | lc_vco | OUTP OUTN VTUNE BAND3 BAND2 BAND1 BAND0 AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VDD VSS | complementary core, MIM bank, split varactor, res_high_po arrays above and below; coil on OUTP/OUTN outside |
-| amp_reader | OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN CLK AMP_HI VDD VSS | detector, replica reference, clocked comparator; off when DET_EN = 0 |
+| amp_reader | OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN CLK AMP_HI VDD VSS | detector, reference from the tank's averaged common mode plus a TGT share of VDD (AMP pins kept, unused inside: the replica array the specification names is on `signoff/pending`, amp-replica), clocked comparator; off when DET_EN = 0 |
 | div2 | INP INN IP IN QP QN EN VDD VSS | CML divide-by-two, I and Q at half the VCO |
 | lo_buf | IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD EN VDD VSS | CML to CMOS, inverter chains into the mixer load (4 x 150 fF, in the bench), CK_MMD on I, dummy on Q |
 | mmd | CK P3 P2 P1 P0 RSTN FDIV VDD VSS | TSPC 2/3 chain, modulus 16 + P (23..26 in use); RSTN low holds it in reset |
@@ -32,18 +32,19 @@ Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
 | loop_filter | CPOUT VTUNE VSS | passive third order, kit MIM and res_high_po |
 | bias_gen | IBIAS_CP EN VDD VSS | resistor-referenced current for the pump (sinks into IBIAS_CP) |
 
+## The logic
+
+`rtl/katydid_ctrl.sv` (registers, sequencer, amplitude calibration, band search by race, verify, lock
+detector, MASH) drives the analog ports above; its register map, sequence and bench are in
+`doc/notes/logic.md`, its clock-domain crossings in `doc/crossings.md`.
+
 ## Parts not built yet, and the rules they will be built to
 
-The logic (sequencer, amplitude calibration, band search, lock detector, registers), the I/Q monitor, the
-`iq`, `monitor`, `selftest` and `spur` benches and the divider's layout are not built yet; each stands on
-`signoff/pending`. Besides the plan in `../shared/architecture.md`, they are built to these rules from the
-second review of the plan (issue 4; cases in `doc/design_review.rst`):
+The I/Q monitor, the `iq`, `monitor`, `selftest` and `spur` benches and the divider's layout are not built
+yet; each stands on `signoff/pending`. Besides the plan in the architecture, they are built to these rules
+from the second review of the plan (issue 4; cases in `doc/design_review.rst`):
 
-- Lock detector: a miss is UP or DN high at REF_DLY, or DN high about 1.5 ns after an FDIV edge (sampled in
-  the FDIV domain and brought into REF through a listed crossing), so an early divider edge is seen too.
 - `iq` bench: `error_deg` is the absolute value of the mean of the rising- and falling-crossing errors,
   per sample; the signed value is kept under another name for the comparison with the monitor.
-- Band search: the races are offset by half a band step so the nearest band is chosen; before LOCK rises,
-  TUNE_LO and TUNE_HI are read and a set one steps BAND toward the rail and closes the loop again.
 - I/Q monitor: CNT_I and CNT_Q divide by 64 (at most 38.8 MHz), are synchronised into REF and counted there,
-  and both are in the crossing list.
+  and both are in the crossing list (`doc/crossings.md`, crossing 4).
