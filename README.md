@@ -11,7 +11,7 @@ and its band by a counting search; SystemVerilog logic sequences start-up, calib
 ```
 REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─VTUNE─┬─► window cmp ─► TUNE_LO/HI
                 ▲                                                  ▼
-              FDIV ◄── MMD 23..26 (TSPC) ◄─ CK_MMD ◄─┐       LC VCO 4.58..5.18 G ◄─ coil (pi, Q 10)
+              FDIV ◄── MMD 23..26 (TSPC) ◄─ CK_MMD ◄─┐       LC VCO 4.50..5.19 G ◄─ coil (pi, Q 10)
                 │        ▲ P = 24 + y                │        │ BAND[3:0] MIM bank, split varactor
                 ▼        │                           │        │ AMP[5:0] res_high_po arrays, no tail
         MASH-2 (FDIV domain)                         │        ├─► amp detector ► comparator ─ AMP_HI
