@@ -227,12 +227,10 @@ run, at most two runs at once inside a bench), from the runs named in ``doc/note
      - about 2 s a run
      - six runs
 
-The whole spec stage of that run took 2122 s (35.4 min) of wall time. Its fault stage (the rtl bench once
-and the model bench at three corners, each on a patched copy) was not reached in full: the run was stopped
-because the spec stage had ended on a stale pending row (README). Core time was not
-measured in that run (it was stopped). From the benches' own core time: about 72 core-minutes (vco, three
-corners) + 45 (model) + 90 (loop) + 45 (the planted amp fault reruns the model bench at three corners) + 3
-(rtl twice, div2) = about 255 core-minutes, and both stages together about 45..48 min of wall time: at or
-over the budget of 45 min and 250 core-minutes. **Status: not shown met** (``signoff/pending``,
-``cost-whole-run``).
-
+The whole spec stage of that run took 2122 s (35.4 min) of wall time; it was stopped in its fault stage
+because the spec stage had ended on a stale pending row (README). The clean-clone ``.ci/run`` of b9bb446 (empty
+HOME, ``/usr/bin/time -v``) then ran in full: spec stage 1838 s, fault stage 763 s (both planted faults
+caught), so ``signoff run signoff/katydid.toml`` took 43.4 min of wall time; the whole ``.ci/run`` took
+44.8 min of wall time and 15758 s user + 1237 s system = 283 core-minutes (the rtl bench twice, the
+netlists and the crossings row included). **Status: wall time met (43.4 of 45 min); core time not met
+(about 280 of 250 core-minutes)** (``signoff/pending``, ``cost-whole-run``).

@@ -57,12 +57,12 @@ Planted faults (`[[fault]]`, patches applied to a copy): `tests/faults/logic_ld_
 detector without its FDIV_DLY sample) fails logic_tests; `tests/faults/amp_tgt7_decode.patch` (the
 amp_reader's TGT 7 decode made reachable) fails amp_error_flag. The clean-clone run named above was stopped before its fault stage (below); each fault was checked on a copy: the first gives `failures = 3` in `make -s rtl-tests`, the second `amp_error_flag = 0` in the model bench at tt (doc/notes/logic.md, doc/notes/model.md).
 
-Whole run: its spec stage took 2122 s (35.4 min) of wall time, with the vco, model and loop benches at three
-corners side by side on 8 cores (each bench under that load: vco 23..24 min, model 14..16 min, loop 34..35 min a
-corner; alone 12, 9 and 17..18 min). It ended SIGNOFF FAIL on one item, the pending row of model_phase_step,
-which the stepped run now meets (a row under which nothing fails must be removed); the run was stopped in its
-fault stage, the row removed (commit b9bb446), and `.ci/run` started again in a fresh clone. The cost of the
-whole run against its budget (45 min, 250 core-minutes) is in `doc/design_review.rst` under F11.
+Whole run: the clean-clone `.ci/run` of bf08a1c ended SIGNOFF FAIL on one item, the pending row of
+model_phase_step, which the stepped run now meets (a row under which nothing fails must be removed); it was
+stopped in its fault stage and the row removed (b9bb446). The clean-clone `.ci/run` of b9bb446 (same circuits,
+benches and logic) then passed: SIGNOFF OPEN (all that fails is on `signoff/pending`), both planted faults
+caught, the crossings row SIGNOFF PASS; `signoff run` 43.4 min of wall time (spec 1838 s, faults 763 s), the
+whole `.ci/run` 44.8 min and 283 core-minutes, over the 250 core-minute budget (`doc/design_review.rst`, F11).
 
 ## Sign-off
 
