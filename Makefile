@@ -24,15 +24,16 @@ lock: netlists
 tcl-tests:
 	tclsh tcl/tests/all.tcl
 
-# What .ci/run calls: netlists, the Tcl tests, the logic benches, the whole sign-off run, the crossing
-# corners' own rows (signoff/crossings.toml), the open list.
-# signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN (all that fails is on signoff/pending).
+# What .ci/run calls: netlists, the Tcl tests, the logic benches, then `signoff run` on every
+# configuration in signoff/ (katydid.toml, the whole specification, first; then the others: the drawn
+# blocks' own and the crossing corners'), then the open list. Every configuration is run even when one
+# fails; the target fails if any did. signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN (all that fails
+# is on signoff/pending).
+CONFIGS := signoff/katydid.toml $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signoff/*.toml)))
 test: netlists tcl-tests
 	$(MAKE) -s rtl-tests
-	signoff run signoff/katydid.toml
-	signoff run signoff/crossings.toml
-	@echo "== signoff/pending: what is not met or not built yet =="
-	@cat signoff/pending
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	  echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$rc
 
 netlists: $(CELLS)
 
