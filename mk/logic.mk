@@ -9,6 +9,13 @@
 #   make build/cosim/ctrl_cosim_<CHAN>_<TX>_<TGT>.vvp
 #                       the co-simulation image of katydid_ctrl (tb/ctrl_cosim.sv: port order and register
 #                       writes in its header) for channel CHAN (11..26), TX (1 transmit, 0 receive), TGT (0..7)
+#   make build/cosim/iqmon_cosim.vvp
+#                       the co-simulation image of iq_mon (tb/iqmon_cosim.sv: vector order and its own reset and
+#                       start in its header), defaults SETTLE 6, WIN 32; the monitor and selftest benches
+#                       compile their own copies with iverilog -s iqmon_cosim
+#   make iqmon-cosim-check
+#                       benches/cosim/iqmon_cosim_check.sp (the image around an ideal block of sources) in
+#                       ngspice, Q 5.2 degrees late and then CNT_Q stuck: reading 42 valid, then invalid
 #   make rtl-plot       the logic bench with a trace of its channel 26 transmit cold start, and the plot
 #                       doc/plots/logic_coldstart.png (tb/plot_coldstart.py, needs matplotlib; not in CI)
 #   make rtl-synth      Yosys (read_slang, synth -top katydid_ctrl): fails on any latch or check problem
@@ -17,17 +24,23 @@ VVP        ?= vvp
 IVFLAGS    := -g2012 -Wall
 
 # One bench a module: tb/<name>_tb.sv with the RTL files it needs.
-RTL_TESTS     := mash2 ctrl
+RTL_TESTS     := mash2 iq_mon ctrl
 RTL_SRC_mash2 := rtl/mash2.sv
+RTL_SRC_iq_mon := rtl/iq_mon.sv rtl/sync2.sv
 RTL_SRC_ctrl  := $(wildcard rtl/*.sv)
 
 RTL_TB_VVP := $(patsubst %,build/rtl/%_tb.vvp,$(RTL_TESTS))
 
-.PHONY: rtl-tests cosim-check rtl-synth rtl-plot
+.PHONY: rtl-tests cosim-check iqmon-cosim-check rtl-synth rtl-plot
 
 build/rtl/mash2_tb.vvp: tb/mash2_tb.sv $(RTL_SRC_mash2)
 	@mkdir -p $(dir $@)
 	@$(IVERILOG) $(IVFLAGS) -s mash2_tb -o $@ $< $(RTL_SRC_mash2)
+
+# The monitor's logic alone, around the behavioural block tb/iq_monitor_beh.sv.
+build/rtl/iq_mon_tb.vvp: tb/iq_mon_tb.sv tb/iq_monitor_beh.sv $(RTL_SRC_iq_mon)
+	@mkdir -p $(dir $@)
+	@$(IVERILOG) $(IVFLAGS) -s iq_mon_tb -o $@ tb/iq_mon_tb.sv tb/iq_monitor_beh.sv $(RTL_SRC_iq_mon)
 
 # The logic's bench closes its loops around the behavioural analog model tb/pll_model.sv.
 build/rtl/ctrl_tb.vvp: tb/ctrl_tb.sv tb/pll_model.sv $(RTL_SRC_ctrl)
@@ -69,6 +82,24 @@ cosim-check: build/cosim/mash2_cosim_$(COSIM_CHECK_FRAC).vvp build/rtl/mash2_tb.
 	@if [ "$$(wc -l < build/cosim/check/cosim.seq)" -eq $(COSIM_CHECK_N) ] && cmp -s build/cosim/check/cosim.seq build/cosim/check/rtl.seq; then \
 	  echo "co-simulation output equals the RTL bench's over $(COSIM_CHECK_N) cycles"; \
 	else echo "co-simulation output differs from the RTL bench's (build/cosim/check/*.seq)"; exit 1; fi
+
+# The co-simulation image of the monitor's logic, and its check deck (run from the root; it names the image
+# by its path): Q 5.2 degrees late, then a copy of the deck with CNT_Q stuck low.
+build/cosim/iqmon_cosim.vvp: tb/iqmon_cosim.sv $(RTL_SRC_iq_mon)
+	@mkdir -p $(dir $@)
+	@$(IVERILOG) $(IVFLAGS) -s iqmon_cosim -o $@ tb/iqmon_cosim.sv $(RTL_SRC_iq_mon)
+
+iqmon-cosim-check: build/cosim/iqmon_cosim.vvp benches/cosim/iqmon_cosim_check.sp
+	@mkdir -p build/cosim/iqcheck
+	@sed 's/^\.param qstuck = 0$$/.param qstuck = 1/' benches/cosim/iqmon_cosim_check.sp > build/cosim/iqcheck/qstuck.sp
+	@grep -q '^\.param qstuck = 1$$' build/cosim/iqcheck/qstuck.sp || { echo "iqmon-cosim-check: qstuck line not found"; exit 1; }
+	@for d in benches/cosim/iqmon_cosim_check.sp build/cosim/iqcheck/qstuck.sp; do \
+	  log=build/cosim/iqcheck/$$(basename $$d .sp).log; \
+	  if ! ngspice -b $$d > $$log 2>&1; then grep -E '^reading|error|failed' $$log; \
+	    echo "iqmon-cosim-check: $$d failed ($$log)"; exit 1; fi; \
+	  echo "$$d: $$(grep '^reading' $$log)"; \
+	done
+	@echo "iqmon-cosim-check: passed"
 
 # The co-simulation image of the logic: stem CHAN_TX_TGT, e.g. build/cosim/ctrl_cosim_26_1_3.vvp.
 build/cosim/ctrl_cosim_%.vvp: tb/ctrl_cosim.sv $(RTL_SRC_ctrl)
