@@ -611,3 +611,13 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
   low at REF_DLY, 1.54 ns after REF, wider than the true-lock criterion's 1 ns. The bench counts it as a
   false lock (110 us, above the limit). Fix: the logic's lock detector now starts 4 us after a close
   (001e57b), so LOCK is not raised while the loop still pulls in; the model bench is unchanged.
+
+## I/Q
+
+### I/Q error 9.1 degrees under mismatch, nearly all from lo_buf
+Symptom: `signoff sim signoff/katydid.toml iq --corner tt --samples 30 -j 2` (schematic div2 and lo_buf):
+iq.error_deg 0.076 .. 9.13 deg, 7 of 30 samples above the 2.0 deg limit, the signed error's sigma 2.57 deg
+(budget: 0.5 divider, 0.3 buffers). The same run measured at div2's CML outputs: sigma 0.53 deg, worst 1.32.
+Cause: the four LO lines are made each from one single-ended CML output by its own chain of minimum-length
+inverters (converter 0.6/2.5 and 1.2/5 um, driver 3/7.5 and 10/25 um), whose delays do not match.
+Fix: open (see doc/notes/iq.md).

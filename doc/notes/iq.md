@@ -1,0 +1,45 @@
+# Quadrature: the iq and monitor benches, and the I/Q measurement
+
+## The measurement (`tcl/iq.tcl`, tests `tcl/tests/iq.test`, run by `make tcl-tests`)
+From the four LO waveforms at the mixer inputs: I = LO_IP - LO_IN, Q = LO_QP - LO_QN, their zero
+crossings linearly interpolated (`meas::crossings_in`), in a window the bench gives.
+- T, the measured period: the mean spacing of I's rising crossings in the window.
+- Rising error of cycle k: 360 (tQ - tI,k) / T - 90 degrees, tQ the one rising crossing of Q in
+  [tI,k, tI,k+1); the falling error likewise on the falling crossings. Each is averaged over the cycles.
+- `signed_deg` = the mean of the two averages, positive when Q is late; `error_deg` = its size. A duty
+  error of Q moves its two crossings opposite ways and cancels in the mean.
+- Refused with a one-line reason and no figure: a value that is not finite, fewer than 4 whole cycles of I,
+  a cycle of I or Q more than 2 % off the mean period, an I cycle with no crossing of Q (Q stuck, Q at a
+  third of the frequency) or more than one in the same direction, a missing vector or file.
+The tests build exact piecewise-linear LO lines (40 ps edges, sampled at every corner, so the crossings are
+exact): Q late and early by 4 degrees (second-review case 2: Q 4 degrees early gives error_deg 4 and
+signed -4), a duty skew of Q that cancels, a duty of I that Q follows, a seeded 0.3 ps rms edge jitter,
+a window; and each refusal.
+
+## The benches (`benches/iq.tcl`, deck `benches/iq/lo_chain.sp`)
+One circuit for both benches: div2 driven from the VCO's tank impedance (1.2 Vpp differential at
+4.88 GHz, 0.3 V a side about VDD/2, behind 184 ohm a side, with the 18.9 fF VCO-to-divider wire a side),
+lo_buf through the top level's 6 fF wires, 171 fF on each LO output (the mixer's 150 fF and 21 fF of LO
+line), 24 fF on CK_MMD (wire and the mmd's clock input), and the iq_monitor cell on the four LO lines
+(EN = 0 in the iq bench) once it is in the netlist. Integration: trap, at most 1/50 of a VCO period
+(4.1 ps). signoff gives the mismatch (the kit's _mm models) and the seed in `$SIGNOFF_HEADER`; the bench
+sets neither.
+- `iq`: 10 ns of start-up (lo_buf's AC coupling, 100 fF x 51 kohm, and div2's latches), then 24 LO
+  cycles (9.8 ns). Prints error_deg (rows iq_error_mismatch and iq_error_corners), error_signed_deg,
+  rise_deg, fall_deg, f_lo_ghz, and the same measurement on div2's CML outputs (IP - IN against QP - QN):
+  div2_signed_deg, div2_rise_deg, div2_fall_deg, the divider's share.
+- Settling, from a 27 ns run at tt without mismatch (signed error over 2.1 ns windows): -0.14 deg from
+  2 ns, -0.013 deg from 10 ns, below 0.001 deg from 14 ns.
+- Step: one sample (tt, seed 2) read 0.5799 deg at the 4.1 ps step and 0.5807 deg at 1 ps.
+
+## Figures
+All on the schematic netlists (`build/cells/*.sp`; div2 not drawn yet), iq_monitor not in the netlist yet.
+
+| run | figure |
+|---|---|
+| `signoff sim signoff/katydid.toml iq --corner tt --samples 0` | error_deg 0.0035 (signed -0.0035) |
+| `... iq --corner ss_hot,ff_cold --samples 0` | 0.0088 at ss_hot, 0.0011 at ff_cold |
+| `... iq --corner tt --samples 30 -j 2` (30 fixed seeds) | error_deg 0.076 .. 9.13 (sample 22), 7 of 30 above 2.0: **not met**; signed sigma 2.57 deg; div2's share sigma 0.53 deg (-1.32 .. 1.10) |
+
+Time: one sample 3.6 s of ngspice (about 5 s with the script); the 30 samples, two at a time, 76 s of wall
+time.
