@@ -43,9 +43,9 @@ build/rtl/iq_mon_tb.vvp: tb/iq_mon_tb.sv tb/iq_monitor_beh.sv $(RTL_SRC_iq_mon)
 	@$(IVERILOG) $(IVFLAGS) -s iq_mon_tb -o $@ tb/iq_mon_tb.sv tb/iq_monitor_beh.sv $(RTL_SRC_iq_mon)
 
 # The logic's bench closes its loops around the behavioural analog model tb/pll_model.sv.
-build/rtl/ctrl_tb.vvp: tb/ctrl_tb.sv tb/pll_model.sv $(RTL_SRC_ctrl)
+build/rtl/ctrl_tb.vvp: tb/ctrl_tb.sv tb/pll_model.sv tb/iq_monitor_beh.sv $(RTL_SRC_ctrl)
 	@mkdir -p $(dir $@)
-	@$(IVERILOG) $(IVFLAGS) -s ctrl_tb -o $@ tb/ctrl_tb.sv tb/pll_model.sv $(RTL_SRC_ctrl)
+	@$(IVERILOG) $(IVFLAGS) -s ctrl_tb -o $@ tb/ctrl_tb.sv tb/pll_model.sv tb/iq_monitor_beh.sv $(RTL_SRC_ctrl)
 
 # A bench passes through only its lines in words and its failures line; it fails (exit 1) if it did not
 # compile, did not run to its end, printed no failures line, or printed any other line with an equals sign.

@@ -12,9 +12,15 @@
 //  6    BAND       r       [3:0] BAND, [6:4] ICP (the pump code in use); [7] 0
 //  7    AMP        r       [5:0] AMP; [7:6] 0
 //  8+i  ICP_TAB(i) rw      [2:0] ICP code of band 2i, [6:4] of band 2i+1; [3] and [7] reserved, 0
+// 16    IQ         w: [0] IQ_START, 1 runs one I/Q measurement (self-clearing: a one-cycle start to iq_mon,
+//                          reads 0); [7:1] reserved, 0
+//                  r: [0] 0, [1] IQ_DONE, [2] IQ_VALID, [3] IQ_FLAG, [4] IQ_EN (measuring); [7:5] 0
+// 17    IQ_READ    r       the I/Q reading D, two's complement, 1/8 degree a count, positive when Q is late
+// 18..31           none: reads 0
 //
 // A write out of range (a channel outside 11..26, AMP_START or RACE_OFS 0, a reserved bit set, any write
-// to BAND or AMP, any bit but WERR and LOLS written to STATUS) is refused: it changes nothing and sets WERR.
+// to BAND, AMP, IQ_READ or an address above 17, any bit but WERR and LOLS written to STATUS) is refused: it
+// changes nothing and sets WERR.
 // restart pulses for one cycle on an accepted CHANNEL write, and on an accepted CTRL write that changes TX,
 // while EN is 1: the sequencer drops LOCK and searches again.
 `timescale 1ns/1ps
@@ -33,7 +39,7 @@ module ctrl_regs #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        we,
-    input  logic  [3:0] addr,
+    input  logic  [4:0] addr,
     input  logic  [7:0] wdata,
     output logic  [7:0] rdata,        // combinational read of addr
     // status in
@@ -41,6 +47,8 @@ module ctrl_regs #(
     input  logic  [3:0] band,
     input  logic  [5:0] amp,
     input  logic  [2:0] icp,
+    input  logic        iq_done, iq_valid, iq_flag, iq_en,
+    input  logic  [7:0] iq_reading,
     // registers out
     output logic        en,
     output logic        tx,
@@ -49,11 +57,13 @@ module ctrl_regs #(
     output logic  [5:0] amp_start,
     output logic  [6:0] race_ofs,
     output logic [47:0] icp_tab,      // 3 bits a band, band 0 in [2:0]
-    output logic        restart
+    output logic        restart,
+    output logic        iq_start      // one cycle on an accepted IQ write with bit 0 set
 );
     logic werr, lols;
 
     // --- is this write in range? ----------------------------------------------------------------------
+    logic [6:0] w_hi7;     // wdata[7:1]
     logic [5:0] w_hi6;     // wdata[7:2]
     logic [4:0] w_hi5;     // wdata[7:3]
     logic [1:0] w_hi2;     // wdata[7:6]
@@ -64,19 +74,24 @@ module ctrl_regs #(
     assign {w_hi6, w_hi5, w_hi2} = {wdata[7:2], wdata[7:3], wdata[7:6]};
     assign {w_lo6, w_lo7, w_lo4} = {wdata[5:0], wdata[6:0], wdata[3:0]};
     assign {w7, w3} = {wdata[7], wdata[3]};
+    assign w_hi7 = wdata[7:1];
 
     logic ok;
     always_comb begin
         case (addr)
-            4'd0:    ok = (w_hi6 == '0);
-            4'd1:    ok = (wdata >= 8'd11) && (wdata <= 8'd26);
-            4'd2:    ok = (w_hi5 == '0);
-            4'd3:    ok = (w_hi2 == '0) && (w_lo6 != '0);
-            4'd4:    ok = !w7 && (w_lo7 != '0);
-            4'd5:    ok = (w_hi2 == '0) && (w_lo4 == '0);
-            4'd6,
-            4'd7:    ok = 1'b0;
-            default: ok = !w7 && !w3;
+            5'd0:    ok = (w_hi6 == '0);
+            5'd1:    ok = (wdata >= 8'd11) && (wdata <= 8'd26);
+            5'd2:    ok = (w_hi5 == '0);
+            5'd3:    ok = (w_hi2 == '0) && (w_lo6 != '0);
+            5'd4:    ok = !w7 && (w_lo7 != '0);
+            5'd5:    ok = (w_hi2 == '0) && (w_lo4 == '0);
+            5'd6,
+            5'd7:    ok = 1'b0;
+            5'd8, 5'd9, 5'd10, 5'd11,
+            5'd12, 5'd13, 5'd14, 5'd15:
+                     ok = !w7 && !w3;
+            5'd16:   ok = (w_hi7 == '0);
+            default: ok = 1'b0;
         endcase
     end
 
@@ -88,30 +103,32 @@ module ctrl_regs #(
             en <= 1'b0; tx <= 1'b0;
             chan <= CHAN_RESET; tgt <= TGT_RESET; amp_start <= AMP_START_RESET;
             race_ofs <= RACE_OFS_RESET; icp_tab <= ICP_TAB_RESET;
-            werr <= 1'b0; lols <= 1'b0; restart <= 1'b0;
+            werr <= 1'b0; lols <= 1'b0; restart <= 1'b0; iq_start <= 1'b0;
         end else begin
-            restart <= 1'b0;
+            restart  <= 1'b0;
+            iq_start <= 1'b0;
             if (lol) lols <= 1'b1;
             if (we && !ok) werr <= 1'b1;
             if (wr) begin
                 case (addr)
-                    4'd0: begin
+                    5'd0: begin
                         en <= wdata[0];
                         tx <= wdata[1];
                         restart <= en && wdata[0] && (wdata[1] != tx);
                     end
-                    4'd1: begin
+                    5'd1: begin
                         chan    <= wdata[4:0];
                         restart <= en;
                     end
-                    4'd2: tgt       <= wdata[2:0];
-                    4'd3: amp_start <= wdata[5:0];
-                    4'd4: race_ofs  <= wdata[6:0];
-                    4'd5: begin
+                    5'd2: tgt       <= wdata[2:0];
+                    5'd3: amp_start <= wdata[5:0];
+                    5'd4: race_ofs  <= wdata[6:0];
+                    5'd5: begin
                         if (wdata[4]) werr <= 1'b0;
                         if (wdata[5] && !lol) lols <= 1'b0;
                     end
-                    default: begin
+                    5'd16: iq_start <= wdata[0];
+                    default: begin                      // 8..15: the only other addresses a write is accepted at
                         icp_tab[6*addr[2:0] +: 3]     <= wdata[2:0];
                         icp_tab[6*addr[2:0] + 3 +: 3] <= wdata[6:4];
                     end
@@ -126,15 +143,20 @@ module ctrl_regs #(
 
     always_comb begin
         case (addr)
-            4'd0:    rdata = {6'd0, tx, en};
-            4'd1:    rdata = {3'd0, chan};
-            4'd2:    rdata = {5'd0, tgt};
-            4'd3:    rdata = {2'd0, amp_start};
-            4'd4:    rdata = {1'b0, race_ofs};
-            4'd5:    rdata = {2'd0, lols, werr, band_err, amp_err, lol, lock};
-            4'd6:    rdata = {1'b0, icp, band};
-            4'd7:    rdata = {2'd0, amp};
-            default: rdata = {1'b0, tab_hi, 1'b0, tab_lo};
+            5'd0:    rdata = {6'd0, tx, en};
+            5'd1:    rdata = {3'd0, chan};
+            5'd2:    rdata = {5'd0, tgt};
+            5'd3:    rdata = {2'd0, amp_start};
+            5'd4:    rdata = {1'b0, race_ofs};
+            5'd5:    rdata = {2'd0, lols, werr, band_err, amp_err, lol, lock};
+            5'd6:    rdata = {1'b0, icp, band};
+            5'd7:    rdata = {2'd0, amp};
+            5'd8, 5'd9, 5'd10, 5'd11,
+            5'd12, 5'd13, 5'd14, 5'd15:
+                     rdata = {1'b0, tab_hi, 1'b0, tab_lo};
+            5'd16:   rdata = {3'd0, iq_en, iq_flag, iq_valid, iq_done, 1'b0};
+            5'd17:   rdata = iq_reading;
+            default: rdata = 8'd0;
         endcase
     end
 endmodule

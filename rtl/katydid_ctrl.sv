@@ -20,13 +20,19 @@
 // f_I > N_t f_REF. (The exact term divides by 255; the 1/255 left out is 1.4e-4 of N, 0.03 MHz at the VCO.)
 //
 // P = (integer part of the word) - 16 + y: 8 + y at N = 24.xx, 7 + y in a low verify race below 24.
+//
+// I/Q monitor (iq_mon, REF domain): off (IQ_EN 0, nothing in the block toggles) in every state of the
+// sequencer, lock included, until the register IQ is written with IQ_START; one measurement then runs
+// (about 0.5 us) and its reading, VALID, FLAG and DONE are read from IQ and IQ_READ (rtl/ctrl_regs.sv).
+// IQ_CMP is the block's comparator, clocked by REF itself; IQ_CNT_I and IQ_CNT_Q are LO/64 and enter REF
+// through sync2 inside iq_mon (doc/crossings.md, crossing 4).
 `timescale 1ns/1ps
 
 module katydid_ctrl (
     input  logic       ref_clk,      // 100 MHz REF: registers, sequencer, calibration, lock detector
     input  logic       rst_n,        // power-on reset, asynchronous assert
     input  logic       bus_we,       // 8-bit synchronous register bus on REF
-    input  logic [3:0] bus_addr,
+    input  logic [4:0] bus_addr,     // 0..17 (rtl/ctrl_regs.sv)
     input  logic [7:0] bus_wdata,
     output logic [7:0] bus_rdata,    // combinational read of bus_addr
     input  logic       fdiv,         // MMD output (clock of the FDIV domain: MASH and race counter)
@@ -46,7 +52,13 @@ module katydid_ctrl (
     output logic       mmd_rstn,     // MMD reset, low holds it; released on a REF edge
     output logic [3:0] p,            // modulus word P = 8 + y (MMD modulus 16 + P), from the MASH
     output logic       bias_en,
-    output logic       lock, lol, amp_err, band_err
+    output logic       lock, lol, amp_err, band_err,
+    output logic       iq_en,        // iq_monitor EN: high only while a measurement runs
+    output logic [5:0] iq_tap,       // iq_monitor TAP[5:0]
+    output logic [1:0] iq_sel,       // iq_monitor SEL[1:0]
+    input  logic       iq_cmp,       // iq_monitor CMP (decided on REF's falling edge)
+    input  logic       iq_cnt_i,     // iq_monitor CNT_I, LO_IP / 64 (asynchronous)
+    input  logic       iq_cnt_q      // iq_monitor CNT_Q, LO_QP / 64 (asynchronous)
 );
     localparam int MMD_LAT = 15;     // divider release latency, I periods
 
@@ -60,6 +72,8 @@ module katydid_ctrl (
     logic  [5:0] amp_start;
     logic  [6:0] race_ofs;
     logic [47:0] icp_tab;
+    logic        iq_start, iq_done, iq_valid, iq_flag;
+    logic signed [7:0] iq_reading;
 
     ctrl_regs u_regs (
         .clk(ref_clk), .rst_n(rst_ref_n),
@@ -67,7 +81,17 @@ module katydid_ctrl (
         .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err),
         .band(band), .amp(amp), .icp(icp),
         .en(en), .tx(tx), .chan(chan), .tgt(tgt), .amp_start(amp_start), .race_ofs(race_ofs),
-        .icp_tab(icp_tab), .restart(restart)
+        .icp_tab(icp_tab), .restart(restart),
+        .iq_done(iq_done), .iq_valid(iq_valid), .iq_flag(iq_flag), .iq_en(iq_en), .iq_reading(iq_reading),
+        .iq_start(iq_start)
+    );
+
+    // --- I/Q monitor -------------------------------------------------------------------------------------
+    iq_mon u_iq (
+        .ref_clk(ref_clk), .rst_n(rst_ref_n), .start(iq_start),
+        .cmp(iq_cmp), .cnt_i(iq_cnt_i), .cnt_q(iq_cnt_q),
+        .en(iq_en), .tap(iq_tap), .sel(iq_sel), .reading(iq_reading),
+        .flag(iq_flag), .valid(iq_valid), .done(iq_done)
     );
 
     // --- comparator inputs into REF --------------------------------------------------------------------------

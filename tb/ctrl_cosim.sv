@@ -22,6 +22,8 @@
 //   CHAN   channel k, 11..26          TX   1 transmit, 0 receive          TGT  amplitude target, 0..7
 //   OFS    RACE_OFS, 1..127; 0 keeps the reset value (25: half of a 39 MHz band step)
 //   ASTART AMP_START, 1..63; 0 keeps the reset value (44)
+// The I/Q monitor's ports are not in the vectors: its inputs are tied low here and it is never started
+// (IQ_EN stays 0), as in the product's lock unless the register IQ is written.
 // Register writes, one a REF cycle, on the REF edges after the reset is released (the 4th edge on):
 //   CHANNEL (addr 1) = CHAN; TGT (addr 2) = TGT; RACE_OFS (addr 4) = OFS if OFS > 0;
 //   AMP_START (addr 3) = ASTART if ASTART > 0; then CTRL (addr 0) = {TX, EN = 1}: the cold start begins
@@ -62,19 +64,19 @@ module ctrl_cosim #(
 
     // --- register writes after reset -----------------------------------------------------------------------
     localparam int NW = 5;
-    logic [3:0] w_addr [NW];
+    logic [4:0] w_addr [NW];
     logic [7:0] w_data [NW];
     logic       w_do   [NW];
     initial begin
-        w_addr[0] = 4'd1; w_data[0] = 8'(CHAN);   w_do[0] = 1'b1;
-        w_addr[1] = 4'd2; w_data[1] = 8'(TGT);    w_do[1] = 1'b1;
-        w_addr[2] = 4'd4; w_data[2] = 8'(OFS);    w_do[2] = (OFS > 0);
-        w_addr[3] = 4'd3; w_data[3] = 8'(ASTART); w_do[3] = (ASTART > 0);
-        w_addr[4] = 4'd0; w_data[4] = 8'(TX ? 3 : 1); w_do[4] = 1'b1;
+        w_addr[0] = 5'd1; w_data[0] = 8'(CHAN);   w_do[0] = 1'b1;
+        w_addr[1] = 5'd2; w_data[1] = 8'(TGT);    w_do[1] = 1'b1;
+        w_addr[2] = 5'd4; w_data[2] = 8'(OFS);    w_do[2] = (OFS > 0);
+        w_addr[3] = 5'd3; w_data[3] = 8'(ASTART); w_do[3] = (ASTART > 0);
+        w_addr[4] = 5'd0; w_data[4] = 8'(TX ? 3 : 1); w_do[4] = 1'b1;
     end
 
     logic       bus_we;
-    logic [3:0] bus_addr;
+    logic [4:0] bus_addr;
     logic [7:0] bus_wdata, bus_rdata;
     int         step;
 
@@ -97,6 +99,9 @@ module ctrl_cosim #(
     logic [5:0] amp;
     logic [2:0] tgt, icp;
     logic det_en, det_clk, vt_hold, cp_en, mmd_rstn, bias_en, lock, lol, amp_err, band_err;
+    logic       iq_en;                 // the I/Q monitor: never started here, its inputs tied low
+    logic [5:0] iq_tap;
+    logic [1:0] iq_sel;
 
     katydid_ctrl u_ctrl (
         .ref_clk(ref_clk), .rst_n(rst_n),
@@ -105,7 +110,8 @@ module ctrl_cosim #(
         .amp_hi(amp_hi), .tune_lo(tune_lo), .tune_hi(tune_hi),
         .band(band), .amp(amp), .tgt(tgt), .det_en(det_en), .det_clk(det_clk), .icp(icp),
         .vt_hold(vt_hold), .cp_en(cp_en), .mmd_rstn(mmd_rstn), .p(p), .bias_en(bias_en),
-        .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err)
+        .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err),
+        .iq_en(iq_en), .iq_tap(iq_tap), .iq_sel(iq_sel), .iq_cmp(1'b0), .iq_cnt_i(1'b0), .iq_cnt_q(1'b0)
     );
 
     assign OUT = {band, amp, tgt, det_en, det_clk, icp, vt_hold, cp_en, mmd_rstn, p, bias_en,

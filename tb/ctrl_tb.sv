@@ -68,7 +68,7 @@ module ctrl_tb;
     logic       ref_clk = 1'b0;
     logic       rst_n = 1'b1;     // falls at 1 ns: the asynchronous reset acts on that edge
     logic       bus_we = 1'b0;
-    logic [3:0] bus_addr = '0;
+    logic [4:0] bus_addr = '0;
     logic [7:0] bus_wdata = '0;
     logic [7:0] bus_rdata;
     logic       fdiv, fdiv_dly, ref_dly, up, dn, amp_hi, tune_lo, tune_hi;
@@ -76,6 +76,9 @@ module ctrl_tb;
     logic [5:0] amp;
     logic [2:0] tgt, icp;
     logic       det_en, det_clk, vt_hold, cp_en, mmd_rstn, bias_en, lock, lol, amp_err, band_err;
+    logic       iq_en, iq_cmp, iq_cnt_i, iq_cnt_q;
+    logic [5:0] iq_tap;
+    logic [1:0] iq_sel;
 
     always #5 ref_clk = ~ref_clk;
 
@@ -86,14 +89,16 @@ module ctrl_tb;
         .amp_hi(amp_hi), .tune_lo(tune_lo), .tune_hi(tune_hi),
         .band(band), .amp(amp), .tgt(tgt), .det_en(det_en), .det_clk(det_clk), .icp(icp),
         .vt_hold(vt_hold), .cp_en(cp_en), .mmd_rstn(mmd_rstn), .p(p), .bias_en(bias_en),
-        .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err)
+        .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err),
+        .iq_en(iq_en), .iq_tap(iq_tap), .iq_sel(iq_sel), .iq_cmp(iq_cmp), .iq_cnt_i(iq_cnt_i), .iq_cnt_q(iq_cnt_q)
     );
 
     pll_model m (
         .ref_clk(ref_clk), .band(band), .amp(amp), .tgt(tgt), .det_en(det_en), .det_clk(det_clk),
         .icp(icp), .vt_hold(vt_hold), .cp_en(cp_en), .mmd_rstn(mmd_rstn), .p(p), .bias_en(bias_en),
         .fdiv(fdiv), .fdiv_dly(fdiv_dly), .ref_dly(ref_dly), .up(up), .dn(dn), .amp_hi(amp_hi),
-        .tune_lo(tune_lo), .tune_hi(tune_hi)
+        .tune_lo(tune_lo), .tune_hi(tune_hi),
+        .iq_en(iq_en), .iq_tap(iq_tap), .iq_sel(iq_sel), .iq_cmp(iq_cmp), .iq_cnt_i(iq_cnt_i), .iq_cnt_q(iq_cnt_q)
     );
 
     int failures = 0;
@@ -174,12 +179,12 @@ module ctrl_tb;
     endtask
 
     // --- helpers ------------------------------------------------------------------------------------------
-    task automatic bus_write(input logic [3:0] a, input logic [7:0] d);
+    task automatic bus_write(input logic [4:0] a, input logic [7:0] d);
         @(negedge ref_clk); bus_we = 1'b1; bus_addr = a; bus_wdata = d;
         @(negedge ref_clk); bus_we = 1'b0;
     endtask
 
-    task automatic bus_read(input logic [3:0] a, output logic [7:0] d);
+    task automatic bus_read(input logic [4:0] a, output logic [7:0] d);
         @(negedge ref_clk); bus_addr = a; #1; d = bus_rdata;
     endtask
 
@@ -187,7 +192,7 @@ module ctrl_tb;
         // the reduction XOR is X when any bit is X or Z (Icarus 13's $isunknown of a concatenation reads 1
         // for known values)
         return (^{band, amp, tgt, det_en, det_clk, icp, vt_hold, cp_en, mmd_rstn, p, bias_en,
-                  lock, lol, amp_err, band_err, bus_rdata}) !== 1'bx;
+                  lock, lol, amp_err, band_err, bus_rdata, iq_en, iq_tap, iq_sel}) !== 1'bx;
     endfunction
 
     // a string from a choice (a ternary of two string literals is padded to the longer in Icarus)
@@ -295,10 +300,81 @@ module ctrl_tb;
 
     task automatic cold_start(input string name, input int k, input bit tx, input int t, output real t_us);
         do_reset();
-        bus_write(4'd1, 8'(k));
-        bus_write(4'd2, 8'(t));
-        bus_write(4'd0, tx ? 8'h03 : 8'h01);
+        bus_write(5'd1, 8'(k));
+        bus_write(5'd2, 8'(t));
+        bus_write(5'd0, tx ? 8'h03 : 8'h01);
         wait_lock(100.0, t_us);
+    endtask
+
+    // --- the I/Q monitor through the register bus ---------------------------------------------------------
+    // IQ (16): w [0] IQ_START; r [1] DONE [2] VALID [3] FLAG [4] EN. IQ_READ (17): the reading D.
+    bit iq_asked = 1'b0;                // an IQ start was written and its measurement has not ended
+    int iq_en_unasked = 0;              // rises of IQ_EN with no IQ start written
+    int iq_starts = 0, iq_valid_early = 0;
+    always @(posedge iq_en) if (!iq_asked) iq_en_unasked++;
+
+    // one measurement: IQ_START written, IQ read each cycle until DONE, then IQ_READ; checks that the start
+    // cleared VALID, FLAG and DONE and that neither VALID nor FLAG rose before DONE
+    task automatic iq_measure(input string name, input real err, input int mode,
+                              output logic signed [7:0] d, output logic [7:0] st, output int cyc);
+        logic [7:0] r0;
+        m.iq_err_deg = err; m.iq_mode = mode;
+        iq_asked = 1'b1;
+        iq_starts++;
+        bus_write(5'd16, 8'h01);
+        bus_read(5'd16, r0);
+        check(r0[0] == 1'b0, {name, ": IQ_START did not clear itself"});
+        check(r0[4] == 1'b1 && iq_en, {name, ": IQ_EN not high after the start"});
+        check(r0[3:1] == 3'b000, $sformatf("%s: IQ reads %02h after the start: VALID, FLAG or DONE high", name, r0));
+        if (r0[2]) iq_valid_early++;
+        cyc = 1;
+        st = r0;
+        while (!st[1] && cyc < 300) begin
+            bus_read(5'd16, st);
+            if (!st[1] && (st[2] || st[3])) begin
+                iq_valid_early++;
+                check(1'b0, $sformatf("%s: IQ reads %02h before DONE: VALID or FLAG high", name, st));
+            end
+            cyc++;
+        end
+        check(st[1], {name, ": no DONE within 300 cycles"});
+        check(!st[4] && !iq_en, {name, ": IQ_EN still high at DONE"});
+        bus_read(5'd17, r0);
+        d = r0;
+        iq_asked = 1'b0;
+        m.iq_err_deg = 0.0; m.iq_mode = 0;
+    endtask
+
+    // a reading of Q err degrees late: D within 2 counts of 8 err, VALID, FLAG as want_flag
+    task automatic iq_angle_case(input string name, input real err, input bit want_flag);
+        logic signed [7:0] d;
+        logic [7:0] st;
+        int cyc, f1;
+        real want;
+        f1 = failures;
+        want = 8.0 * err;
+        iq_measure(name, err, 0, d, st, cyc);
+        check(st[2], {name, ": not VALID"});
+        check(st[3] == want_flag, $sformatf("%s: FLAG %0d, want %0d", name, st[3], want_flag));
+        check($itor(d) - want <= 2.0 && want - $itor(d) <= 2.0,
+              $sformatf("%s: reading %0d, want %0.0f +- 2", name, d, want));
+        check(lock, {name, ": LOCK dropped"});
+        $display("%-14s LO %0.3f GHz, Q %+0.1f deg: IQ_READ %0d (want %0.0f +- 2), VALID %0d, FLAG %0d, DONE after %0d cycles: %s",
+                 name, m.f_i / 1e9, err, d, want, st[2], st[3], cyc, pick(failures == f1, "pass", "FAIL"));
+    endtask
+
+    // a garbled LO: not VALID, no FLAG
+    task automatic iq_garbled_case(input string name, input int mode, input string what);
+        logic signed [7:0] d;
+        logic [7:0] st;
+        int cyc, f1;
+        f1 = failures;
+        iq_measure(name, 0.0, mode, d, st, cyc);
+        check(!st[2], {name, ": VALID with ", what});
+        check(!st[3], {name, ": FLAG with ", what});
+        check(lock, {name, ": LOCK dropped"});
+        $display("%-14s LO %0.3f GHz, %s: window counts I %0d Q %0d, VALID %0d, FLAG %0d (IQ_READ %0d not an angle): %s",
+                 name, m.f_i / 1e9, what, dut.u_iq.n_i, dut.u_iq.n_q, st[2], st[3], d, pick(failures == f1, "pass", "FAIL"));
     endtask
 
     // --- a bench that stops waiting fails: the whole run is far below 5 ms of simulated time ---------------
@@ -313,7 +389,7 @@ module ctrl_tb;
     // --- cases --------------------------------------------------------------------------------------------
     real  t_us, t_en;
     int   f0, b0, k;
-    logic [7:0] regs_before [16], r;
+    logic [7:0] regs_before [18], r;
     bit   lol_seen;
 
     initial begin
@@ -323,9 +399,10 @@ module ctrl_tb;
         #2;
         check(outputs_known(), "an output is X or Z at 3 ns, 2 ns into the power-on reset");
         do_reset();
-        for (int a = 0; a < 16; a++) begin
-            bus_read(4'(a), r);
+        for (int a = 0; a < 32; a++) begin
+            bus_read(5'(a), r);
             check((^r) !== 1'bx, $sformatf("register %0d reads X or Z after reset", a));
+            if (a >= 16) check(r == 8'd0, $sformatf("register %0d reads %02h after reset, want 00", a, r));
         end
         check(!bias_en && amp == 0 && !lock && !mmd_rstn && !cp_en && !det_en && vt_hold && !lol
               && !amp_err && !band_err, "reset values");
@@ -342,32 +419,66 @@ module ctrl_tb;
         // refused writes, in lock
         f0 = failures;
         repeat (20) @(negedge ref_clk);
-        for (int a = 0; a < 16; a++) bus_read(4'(a), regs_before[a]);
-        bus_write(4'd1, 8'd10);  bus_write(4'd1, 8'd27);  bus_write(4'd1, 8'd0); bus_write(4'd1, 8'd255);
-        bus_write(4'd2, 8'd8);   bus_write(4'd0, 8'h05);  bus_write(4'd3, 8'd0); bus_write(4'd3, 8'd64);
-        bus_write(4'd4, 8'd0);   bus_write(4'd4, 8'd128); bus_write(4'd9, 8'h08); bus_write(4'd6, 8'h03);
-        bus_write(4'd7, 8'h10);  bus_write(4'd5, 8'h01);
+        for (int a = 0; a < 18; a++) bus_read(5'(a), regs_before[a]);
+        bus_write(5'd1, 8'd10);  bus_write(5'd1, 8'd27);  bus_write(5'd1, 8'd0); bus_write(5'd1, 8'd255);
+        bus_write(5'd2, 8'd8);   bus_write(5'd0, 8'h05);  bus_write(5'd3, 8'd0); bus_write(5'd3, 8'd64);
+        bus_write(5'd4, 8'd0);   bus_write(5'd4, 8'd128); bus_write(5'd9, 8'h08); bus_write(5'd6, 8'h03);
+        bus_write(5'd7, 8'h10);  bus_write(5'd5, 8'h01);
+        bus_write(5'd16, 8'h02); bus_write(5'd17, 8'h00); bus_write(5'd18, 8'h00); bus_write(5'd31, 8'h01);
         repeat (4) @(negedge ref_clk);
-        for (int a = 0; a < 16; a++) begin
-            bus_read(4'(a), r);
+        check(!iq_en, "refused: a refused write started the I/Q monitor");
+        for (int a = 0; a < 18; a++) begin
+            bus_read(5'(a), r);
             if (a == 5) check(r == (regs_before[a] | 8'h10), $sformatf("refused: STATUS reads %02h, want %02h", r, regs_before[a] | 8'h10));
             else        check(r == regs_before[a], $sformatf("refused: register %0d changed from %02h to %02h", a, regs_before[a], r));
         end
         check(lock, "refused: LOCK dropped");
-        bus_write(4'd5, 8'h10);
-        bus_read(4'd5, r);
+        bus_write(5'd5, 8'h10);
+        bus_read(5'd5, r);
         check(r[4] == 1'b0, "refused: WERR not cleared by a 1");
-        $display("%-14s 14 writes out of range refused, WERR set and cleared, registers and LOCK unchanged: %s",
+        $display("%-14s 18 writes out of range refused, WERR set and cleared, registers and LOCK unchanged: %s",
                  "refused", pick(failures == f0, "pass", "FAIL"));
+
+        // the I/Q monitor in lock at channel 11 receive (LO 2.403 GHz), through the register bus
+        f0 = failures;
+        check(iq_en_unasked == 0 && !iq_en, "iq_off: IQ_EN rose with no IQ start written");
+        bus_read(5'd16, r);
+        check(r == 8'h00, $sformatf("iq_off: IQ reads %02h before any start, want 00 (VALID low from reset)", r));
+        $display("%-14s IQ_EN low from reset through the cold start and lock (%0d rises unasked), IQ reads %02h: %s",
+                 "iq_off", iq_en_unasked, r, pick(failures == f0, "pass", "FAIL"));
+        begin
+            logic signed [7:0] d;
+            logic [7:0] st;
+            int cyc;
+            f0 = failures;
+            iq_measure("iq_count_ch11", 0.0, 0, d, st, cyc);
+            check(st[2], "iq_count_ch11: not VALID");
+            check(dut.u_iq.n_i >= 11 && dut.u_iq.n_i <= 13 && dut.u_iq.n_q >= 11 && dut.u_iq.n_q <= 13,
+                  $sformatf("iq_count_ch11: window counts I %0d Q %0d outside 11..13", dut.u_iq.n_i, dut.u_iq.n_q));
+            check(m.f_i > 2.40e9 && m.f_i < 2.406e9, $sformatf("iq_count_ch11: LO %0.4f GHz, not channel 11 receive", m.f_i / 1e9));
+            $display("%-14s LO %0.4f GHz (channel 11 receive), LO/64 counts in the 32-cycle window I %0d Q %0d: VALID %0d, IQ_READ %0d: %s",
+                     "iq_count_ch11", m.f_i / 1e9, dut.u_iq.n_i, dut.u_iq.n_q, st[2], d, pick(failures == f0, "pass", "FAIL"));
+        end
+        iq_angle_case("iq_late_5",   5.0, 1'b1);
+        iq_angle_case("iq_early_5", -5.0, 1'b1);
+        iq_angle_case("iq_late_1",   1.0, 1'b0);
+        iq_angle_case("iq_early_1", -1.0, 1'b0);
+        iq_garbled_case("iq_q_stuck",   1, "Q stuck low");
+        iq_garbled_case("iq_q_third",   2, "Q at a third of the rate");
+        iq_garbled_case("iq_i_missing", 3, "I missing");
+        f0 = failures;
+        check(iq_valid_early == 0, $sformatf("iq_valid_low: VALID high after %0d of %0d starts before DONE", iq_valid_early, iq_starts));
+        $display("%-14s VALID low from reset and after each of the %0d starts until DONE: %s", "iq_valid_low",
+                 iq_starts, pick(failures == f0, "pass", "FAIL"));
 
         // channel write in lock, then RX/TX write
         f0 = failures;
-        bus_write(4'd1, 8'd26);
+        bus_write(5'd1, 8'd26);
         repeat (3) @(negedge ref_clk);
         check(!lock, "chan_write: LOCK did not drop");
         wait_lock(100.0, t_us);
         lock_checks("chan_write", 26, 1'b0, t_us, BUDGET_US, nearest_band(26, 1'b0));
-        bus_write(4'd0, 8'h03);
+        bus_write(5'd0, 8'h03);
         repeat (3) @(negedge ref_clk);
         check(!lock, "txrx_write: LOCK did not drop");
         wait_lock(100.0, t_us);
@@ -479,8 +590,8 @@ module ctrl_tb;
             f0 = failures;
             do_reset();
             m.push_scale = 16.0;
-            bus_write(4'd1, 8'(kk));
-            bus_write(4'd0, tt ? 8'h03 : 8'h01);
+            bus_write(5'd1, 8'(kk));
+            bus_write(5'd0, tt ? 8'h03 : 8'h01);
             wait_lock(100.0, t_us);
             check(band_at_cal.size() >= 2 && band_at_cal[1] == bs,
                   $sformatf("%s: the search chose BAND %0d, want %0d", nm, band_at_cal.size() >= 2 ? band_at_cal[1] : 99, bs));
@@ -493,8 +604,8 @@ module ctrl_tb;
             bit    lock_seen;
             real   ft, c_need, v_fast;
             do_reset();
-            bus_write(4'd1, 8'd26);
-            bus_write(4'd0, 8'h03);
+            bus_write(5'd1, 8'd26);
+            bus_write(5'd0, 8'h03);
             @(negedge vt_hold);
             ft     = 2.0 * 2480e6 * 1.003;
             c_need = 1.0 / ((2.0 * m.PI * ft) ** 2 * m.L);
@@ -521,8 +632,8 @@ module ctrl_tb;
             bit lock_early;
             do_reset();
             m.tune_hi_v = 0.85;
-            bus_write(4'd1, 8'd17);
-            bus_write(4'd0, 8'h03);
+            bus_write(5'd1, 8'd17);
+            bus_write(5'd0, 8'h03);
             @(negedge vt_hold);
             b0 = band;
             lock_early = 1'b0;
@@ -548,8 +659,8 @@ module ctrl_tb;
             nm = pick(s == 0, "reclose", "band_err");
             f0 = failures;
             do_reset();
-            bus_write(4'd1, 8'd17);
-            bus_write(4'd0, 8'h03);
+            bus_write(5'd1, 8'd17);
+            bus_write(5'd0, 8'h03);
             t_en = $realtime;
             @(negedge vt_hold);
             b0 = band;
@@ -596,8 +707,8 @@ module ctrl_tb;
             f0 = failures;
             do_reset();
             m.ideal_fdiv_hz = 100e6 * (1.0 + pc / 100.0);
-            bus_write(4'd1, 8'd18);
-            bus_write(4'd0, 8'h03);
+            bus_write(5'd1, 8'd18);
+            bus_write(5'd0, 8'h03);
             while (band_at_cal.size() < 2) @(negedge ref_clk);
             check(band_at_cal[1] == bw, $sformatf("%s: BAND %0d after the search, want %0d", nm, band_at_cal[1], bw));
             $display("%-14s ideal FDIV %+0.0f %% from REF: BAND %0d after the search (want %0d): %s", nm, pc,
@@ -640,14 +751,14 @@ module ctrl_tb;
         f0 = failures;
         cold_start("en_off", 14, 1'b1, 3, t_us);
         check(t_us > 0.0, "en_off: no LOCK before the case");
-        bus_write(4'd0, 8'h02);
+        bus_write(5'd0, 8'h02);
         repeat (3) @(negedge ref_clk);
         check(!bias_en && amp == 0 && !cp_en && !mmd_rstn && !lock && !det_en, "en_off: not all off");
         $display("%-14s EN 0 in lock: bias, AMP, pump, divider and LOCK off: %s", "en_off",
                  pick(failures == f0, "pass", "FAIL"));
 
         f0 = failures;
-        bus_write(4'd0, 8'h03);
+        bus_write(5'd0, 8'h03);
         wait_lock(100.0, t_us);
         check(t_us > 0.0, "reset_in_lock: no LOCK before the reset");
         @(negedge ref_clk); #3; rst_n = 1'b0;
@@ -660,6 +771,11 @@ module ctrl_tb;
         check(outputs_known(), "reset_in_lock: an output is X or Z after reset");
         $display("%-14s reset asserted in lock: outputs known and at their reset values: %s", "reset_in_lock",
                  pick(failures == f0, "pass", "FAIL"));
+
+        f0 = failures;
+        check(iq_en_unasked == 0, $sformatf("iq_unasked: IQ_EN rose %0d times with no IQ start written", iq_en_unasked));
+        $display("%-14s IQ_EN rose only after an IQ start over the whole bench (%0d rises unasked): %s", "iq_unasked",
+                 iq_en_unasked, pick(failures == f0, "pass", "FAIL"));
 
         $display("failures = %0d", failures);
         $display("bench ended at %0.3f ms of simulated time", $realtime / 1e6);

@@ -30,9 +30,17 @@
 //              low-passed with 30 ns; the comparator, clocked by DET_CLK while DET_EN = 1, gives
 //              AMP_HI = 1 when the swing is above 0.9 + 0.1 TGT V; TGT 7 is above any swing (amp_reader:
 //              code 7 starves the reference follower); DET_EN = 0 gives AMP_HI = 0.
+//   I/Q LO     LO_I rises at each whole I cycle of the VCO/2 phase and falls at each half (the I output of the
+//              divide-by-two, f_I = LO); LO_Q is LO_I delayed by (1/4 + iq_err_deg/360) of an I period (Q late
+//              by iq_err_deg); edges are made only while IQ_EN = 1 (the monitor's block toggles only then).
+//              iq_mode 1: Q stuck low; 2: Q at a third of the rate (a toggle every 3/2 I cycles); 3: I stuck
+//              low (missing), Q as in mode 0.
+//   monitor    tb/iq_monitor_beh.sv on LO_I, LO_Q: XOR/XNOR by SEL, two-pole average, CMP against
+//              VDD (148 + TAP)/360 on REF's falling edge, CNT_I and CNT_Q = LO_I and LO_Q / 64.
 //
 // The bench reaches these knobs by name: vt_force/vt_force_v (hold VTUNE), push_scale, c_drift, tune_lo_v/tune_hi_v, jump_ns (move the
-// next FDIV edge and all after it by that time, once), ideal_fdiv_hz (replace the divider by an ideal clock; 0 off).
+// next FDIV edge and all after it by that time, once), ideal_fdiv_hz (replace the divider by an ideal clock; 0 off),
+// iq_err_deg, iq_mode (the LO's I/Q error and garbling).
 // It reads vtune, f_vco, t_ref_last and t_fdiv_last.
 `timescale 1ns/1ps
 
@@ -56,7 +64,13 @@ module pll_model (
     output logic       dn,
     output logic       amp_hi,
     output logic       tune_lo,
-    output logic       tune_hi
+    output logic       tune_hi,
+    input  logic       iq_en,
+    input  logic [5:0] iq_tap,
+    input  logic [1:0] iq_sel,
+    output logic       iq_cmp,
+    output logic       iq_cnt_i,
+    output logic       iq_cnt_q
 );
     localparam real PI     = 3.14159265358979;
     localparam real L      = 1.2e-9;
@@ -79,6 +93,8 @@ module pll_model (
     real    c_drift    = 0.0;          // extra tank capacitance (a drift after the band was chosen)
     real    tune_lo_v  = 0.4;          // window comparator thresholds
     real    tune_hi_v  = 1.4;
+    real    iq_err_deg = 0.0;          // Q late by this, degrees of the LO
+    int     iq_mode    = 0;            // 0 quadrature, 1 Q stuck, 2 Q at f/3, 3 I missing
 
     // state
     real v1 = 0.9, v2 = 0.9, v3 = 0.9;    // CPOUT, C2, VTUNE
@@ -168,6 +184,14 @@ module pll_model (
         end else #(DT_NS);
     end
 
+    // --- the LO's I and Q, and the I/Q monitor's block ---------------------------------------------------------
+    logic lo_i, lo_q;
+    pll_lo_iq u_lo (.lo_i(lo_i), .lo_q(lo_q));
+
+    iq_monitor_beh #(.VDD(1.8)) u_iq (
+        .lo_i(lo_i), .lo_q(lo_q), .en(iq_en), .tap(iq_tap), .sel(iq_sel), .clk(ref_clk),
+        .cmp(iq_cmp), .cnt_i(iq_cnt_i), .cnt_q(iq_cnt_q));
+
     // --- time steps ---------------------------------------------------------------------------------------
     initial forever begin
         real ph_end, t_x, i2, i3, ip, a_sw, tau;
@@ -197,6 +221,9 @@ module pll_model (
         a_sw    = (bias_en && amp != 0) ? 1.2 * amp / code_cal(band) : 0.0;
         swing_f = swing_f + (a_sw - swing_f) * DT_NS / 30.0;
 
+        // the LO's I and Q edges inside the next step, while the monitor runs
+        if (iq_en && f_i > 0.0) u_lo.edges(phi, phi + f_i * DT, f_i, iq_err_deg, iq_mode);
+
         // divider: the P sample 9 I periods after the last edge, and an edge inside the next step
         if (running && ideal_fdiv_hz == 0.0 && f_i > 0.0) begin
             if (jump_ns != 0.0 && e1 + jump_ns * 1e-9 * f_i > phi + 1.0) begin
@@ -217,4 +244,31 @@ module pll_model (
             end
         end
     end
+endmodule
+
+// pll_lo_iq -- the LO's I and Q edges of pll_model (see its header), in a module of its own for a 1 fs time
+// precision: one degree at 2.4 GHz is 1.16 ps, and pll_model's 1 ps would round each edge by up to 0.4 degree.
+`timescale 1ns/1fs
+
+module pll_lo_iq (
+    output logic lo_i,
+    output logic lo_q
+);
+    initial begin lo_i = 1'b0; lo_q = 1'b0; end
+
+    // the edges of the I phase interval (ph0, ph1] (I cycles, ph0 now), at f_i Hz
+    task automatic edges(input real ph0, input real ph1, input real f_i, input real err_deg, input int mode);
+        real tq, t;
+        tq = (0.25 + err_deg / 360.0) / f_i * 1e9;              // Q's delay, ns
+        for (int h = int'($floor(2.0 * ph0)) + 1; h <= int'($floor(2.0 * ph1)); h++) begin
+            t = (0.5 * h - ph0) / f_i * 1e9;                    // ns from now to this half cycle
+            if (mode != 3) lo_i <= #(t) (h % 2 == 0);
+            if (mode == 0 || mode == 3) lo_q <= #(t + tq) (h % 2 == 0);
+        end
+        if (mode == 2)
+            for (int h = int'($floor(2.0 * ph0 / 3.0)) + 1; h <= int'($floor(2.0 * ph1 / 3.0)); h++)
+                lo_q <= #((1.5 * h - ph0) / f_i * 1e9 + tq) (h % 2 == 0);
+        if (mode == 1) lo_q <= 1'b0;
+        if (mode == 3) lo_i <= 1'b0;
+    endtask
 endmodule

@@ -528,6 +528,35 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
 - Fix: in lock, LOL steps BAND toward a rail only when TUNE_LO or TUNE_HI has stood T_RAIL_LOL = 8 REF
   cycles; a held rail (case rail, rail_lo) still steps, a phase jump searches again (`failures = 0`).
 
+## Logic: the I/Q monitor
+
+### No register address was free for the monitor
+- Symptom: the register map had to take an IQ start and four status fields (an 8-bit reading among them),
+  and all 16 addresses of the 4-bit bus were in use (ICP_TAB alone holds 8).
+- Cause: the bus address was sized for the first map.
+- Fix: `bus_addr[4:0]`; IQ at 16 (start, DONE, VALID, FLAG, EN) and IQ_READ at 17; 18..31 read 0 and
+  refuse writes. The model bench's wrapper keeps its vectors (the bus is inside it).
+
+### The check deck read 0 with VALID 1
+- Symptom: the first `benches/cosim/iqmon_cosim_check.sp` run (Q 5.2 degrees late) read D = 0, VALID 1,
+  FLAG 0.
+- Cause: the deck's comparator flip-flop (d_dff) had its set and reset on a d_pullup; both are active high,
+  so it never took CMP and every SAR code came out the same.
+- Fix: set and reset on a d_pulldown: D = 42 as computed (T 42, 42, 21, 21).
+
+### The check deck's result line printed lists
+- Symptom: `echo "... valid $&valid ..."` printed "valid 0 0 1 1" in place of one value, and the deck's
+  checks failed on a run whose levels were right.
+- Cause: valid, flag, done and en are also digital node names of the deck; `$&` expanded a list for them
+  rather than the scalar the control section made.
+- Fix: the control section's vectors are o_valid, o_flag, o_done, o_en.
+
+### The monitor bench's pass words printed empty
+- Symptom: the first `tb/iq_mon_tb.sv` run printed its case lines with nothing after the colon.
+- Cause: Icarus 13 returns an empty string from `return c ? a : b` of two strings (ctrl_tb's note on
+  string ternaries).
+- Fix: `if (c) return a; return b;`, as in `tb/ctrl_tb.sv`.
+
 ## Behavioural loop model
 
 - **Edge offsets read as exact multiples of 80 ps.** `meas` in a control section stores its result rounded

@@ -9,7 +9,7 @@ Design failures met on the way are in `doc/design-notes.md`, section 'Logic'; th
 
 | file | what |
 |---|---|
-| `rtl/katydid_ctrl.sv` | the top (ports as fixed in the architecture): instances, the divider word, P |
+| `rtl/katydid_ctrl.sv` | the top (ports as fixed in the architecture, with the I/Q monitor's six and a 5-bit bus address): instances, the divider word, P |
 | `rtl/ctrl_regs.sv` | register block on the 8-bit synchronous bus |
 | `rtl/ctrl_seq.sv` | start-up sequencer, amplitude calibration, band search by race, verify, close, relock |
 | `rtl/lock_det.sv` | phase lock detector (REF_DLY and FDIV_DLY samples) |
@@ -17,15 +17,22 @@ Design failures met on the way are in `doc/design-notes.md`, section 'Logic'; th
 | `rtl/chan_word.sv` | channel and RX/TX to N = 24 + frac / 2^20 |
 | `rtl/sync2.sv` | two-flop synchroniser |
 | `rtl/mash2.sv` | MASH 1-1 (below) |
+| `rtl/iq_mon.sv` | the I/Q monitor's logic: chop, SAR, reading, count window (below) |
 | `tb/ctrl_tb.sv` | the logic bench: katydid_ctrl around `tb/pll_model.sv` |
 | `tb/pll_model.sv` | behavioural model of the analog part in SystemVerilog (its equations in its header) |
 | `tb/vco_fit.py` | the fit of that model's VCO to the tt band table of `doc/notes/vco.md` |
 | `tb/ctrl_cosim.sv` | d_cosim wrapper of katydid_ctrl for the model bench |
 | `tb/mash2_tb.sv`, `tb/mash2_cosim.sv`, `benches/cosim/mash2_cosim_check.sp` | the MASH's bench, wrapper, check deck |
-| `mk/logic.mk` | `rtl-tests`, `rtl-synth`, `build/cosim/ctrl_cosim_<CHAN>_<TX>_<TGT>.vvp`, `build/cosim/mash2_cosim_<FRAC>.vvp`, `cosim-check` |
+| `tb/iq_mon_tb.sv`, `tb/iq_monitor_beh.sv` | the monitor logic's own bench, and the behavioural block (also in `tb/pll_model.sv`) |
+| `tb/iqmon_cosim.sv`, `benches/cosim/iqmon_cosim_check.sp` | the monitor logic's d_cosim wrapper (for the `monitor` and `selftest` benches) and its check deck |
+| `mk/logic.mk` | `rtl-tests`, `rtl-synth`, `build/cosim/ctrl_cosim_<CHAN>_<TX>_<TGT>.vvp`, `build/cosim/mash2_cosim_<FRAC>.vvp`, `cosim-check`, `build/cosim/iqmon_cosim.vvp`, `iqmon-cosim-check` |
 | `tests/faults/logic_ld_no_fdiv_dly.patch` | planted fault: the lock detector without its FDIV_DLY sample |
 
-## Register map (8-bit synchronous bus on REF; read is combinational)
+## Register map (8-bit synchronous bus on REF, 5-bit address; read is combinational)
+
+The address was 4 bits wide and all 16 addresses were taken (ICP_TAB alone holds 8); the I/Q monitor's
+two registers made it 5 bits (`bus_addr[4:0]`, a change of the top's fixed port list). Addresses 18..31
+read 0 and refuse writes.
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
@@ -38,9 +45,15 @@ Design failures met on the way are in `doc/design-notes.md`, section 'Logic'; th
 | 6 | BAND | r | [3:0] BAND, [6:4] ICP in use | 8, 0 |
 | 7 | AMP | r | [5:0] AMP | 0 |
 | 8..15 | ICP_TAB | rw | [2:0] ICP code of band 2i, [6:4] of band 2i+1 (addr 8 + i); [3], [7] reserved | 4 4 4 3 3 3 3 3 3 3 2 2 2 2 2 2 (bands 0..15) |
+| 16 | IQ | w / r | write: [0] IQ_START, 1 runs one I/Q measurement (self-clearing: one REF cycle of start, reads 0); [7:1] reserved. Read: [1] IQ_DONE, [2] IQ_VALID, [3] IQ_FLAG, [4] IQ_EN (measuring); [0], [7:5] 0 | 0 |
+| 17 | IQ_READ | r | the reading D = T0 + T1 - T2 - T3, two's complement, 1/8 degree a count, positive when Q is late | 0 |
 
 - A write out of range is refused, changes nothing and sets WERR: a channel outside 11..26, AMP_START 0,
-  RACE_OFS 0, any reserved bit set, any write to BAND or AMP, any STATUS bit other than WERR and LOLS.
+  RACE_OFS 0, any reserved bit set, any write to BAND, AMP, IQ_READ or an address above 17, any STATUS bit
+  other than WERR and LOLS.
+- The I/Q monitor is off (IQ_EN 0: nothing in the block toggles) from reset, through the cold start and in
+  lock, until IQ is written with IQ_START; a start during a measurement begins it again. VALID, FLAG and
+  DONE fall at the start and IQ_READ reads 0 until the new reading is in (about 0.5 us).
 - An accepted CHANNEL write, or a CTRL write that changes TX, while EN = 1, drops LOCK and searches again.
   EN 0 stops everything (bias, AMP 0, pump, divider, detector); EN 1 is a cold start.
 - RACE_OFS 25 is half of a 39 MHz band step at the VCO, the tt step of the bands the channels fall in
@@ -116,15 +129,22 @@ largest error 1.88 MHz. The divider, PFD, pump, filter, park, window and detecto
 header; its filter steps are 0.25 ns, the pump charge is integrated exactly between UP/DN edges, and FDIV
 edges are placed inside a step from the I phase.
 
-`make -s rtl-tests` (75 s, of which the ctrl bench about 63 s; Icarus 13; also run as
-`signoff sim signoff/katydid.toml rtl --corner tt --out build/out-logic`: row logic_tests met, 0 of at most 0):
+`make -s rtl-tests` (88 s wall under `signoff sim`, of which the ctrl bench about 66 s; Icarus 13; also run as
+`signoff sim signoff/katydid.toml rtl --out build/out-rtl` (no_corners): row logic_tests met, 0 of at most 0, on the tree with the I/Q monitor):
 
 | case | what it shows | result |
 |---|---|---|
-| reset | no X or Z on any output or register read 2 ns into the power-on reset and after it; reset values | pass |
+| reset | no X or Z on any output (the monitor's included) or register read (all 32 addresses; 16..31 read 00) 2 ns into the power-on reset and after it; reset values | pass |
 | cold_ch11_rx | LOCK 29.32 us after EN; true lock at LOCK (|REF - FDIV| 0.338 ns over the last 10 FDIV edges, VTUNE 1.059 V); BAND 5, the model's nearest; AMP 34, its calibrated code | pass |
 | cal_order | the codes CAL 0 applied at BAND 8: 32 16 24 28 30 31, common.md's order run on the model's detector (code 30 kept, 31 checked) | pass |
-| refused | 14 writes out of range in lock: WERR set, every register as before, LOCK kept; WERR cleared by a 1 | pass |
+| refused | 18 writes out of range in lock (the first 14, and IQ bit 1, IQ_READ, addresses 18 and 31): WERR set, every register as before, LOCK kept, the monitor not started; WERR cleared by a 1 | pass |
+| iq_off | IQ_EN never rose from reset through the cold start and lock (the monitor off in lock unless asked); IQ reads 00 before any start (VALID low from reset) | pass |
+| iq_count_ch11 | F18: in lock at channel 11 receive (LO 2.4029 GHz in the model), IQ_START through the bus: LO/64 counts 12 (I) and 12 (Q) in the 32-cycle window, VALID | pass |
+| iq_late_5, iq_early_5 | Q 5 degrees late and early (the model's LO, tb/iq_monitor_beh.sv): IQ_READ 41 and -40 (want +-40 within 2), VALID, FLAG (F8) | pass |
+| iq_late_1, iq_early_1 | Q 1 degree late and early: IQ_READ 8 and -8, VALID, no FLAG (F8) | pass |
+| iq_q_stuck, iq_i_missing | F9: Q stuck low (counts I 12, Q 0), I missing (I 0, Q 12): not VALID, no FLAG | pass |
+| iq_q_third | F9 and the second review's case 4: Q at a third of the rate at channel 11 receive, through katydid_ctrl (register start, status read back): counts I 12, Q 4, not VALID, no FLAG | pass |
+| iq_valid_low | IQ read each cycle from each of the 8 starts to DONE: VALID and FLAG low until DONE, and low at once after each start | pass |
 | chan_write | CHANNEL 26 in lock: LOCK drops, relocks in 27.29 us, BAND 9, VTUNE 0.965 V, 0.250 ns | pass |
 | txrx_write | TX written in lock: relocks in 27.29 us on 26 transmit, BAND 9, VTUNE 1.004 V, 0.324 ns | pass |
 | cold_ch26_tx | LOCK 29.32 us after EN, BAND 9, AMP 30, VTUNE 1.008 V, 0.244 ns | pass |
@@ -146,6 +166,7 @@ edges are placed inside a step from the I phase.
 | all_los | cold start of all 32 LOs: 32 true locks, LOCK after at most 29.32 us, |REF - FDIV| at most 0.389 ns, VTUNE 0.716..1.116 V; 31 in the model's nearest band, 1 (channel 15 transmit) in the other band of a near tie (distance within 3 MHz of the nearest's) (F1, F17) | pass |
 | en_off | EN 0 in lock: bias, AMP, pump, divider, LOCK off | pass |
 | reset_in_lock | reset in lock: outputs known and at their reset values during and after it | pass |
+| iq_unasked | over the whole bench, IQ_EN rose only after an IQ start (0 rises unasked) | pass |
 
 Result: `failures = 0` for the ctrl bench (and for the MASH's). The push cases use a push 16 times the tt
 fit's (12 MHz a code, about 5 times the push measured at ff_cold) about the middle band's code 31, and
@@ -166,8 +187,11 @@ fast_0p3: LOCK with the VCO 0.3 % fast, and a LOCK only 0.33 us after the releas
 ## Synthesis
 
 `make rtl-synth` (`yosys -p 'read_slang rtl/*.sv; synth -top katydid_ctrl; check -assert; stat'`):
-slang 0 errors, 0 warnings; no latch; check 0 problems; 2233 generic cells, of which 312 flip-flops
-(all with asynchronous reset; one on the falling REF edge, the loop's release). Not wired into CI. A latch planted in a copy (an `always_comb` assigning
+slang 0 errors, 0 warnings; no latch; check 0 problems; 2708 generic cells, of which 386 flip-flops
+(all with asynchronous reset; one on the falling REF edge, the loop's release). Before the I/Q monitor's
+logic it was 2233 and 312: iq_mon and its register bits add 475 cells and 74 flip-flops. iq_mon alone
+(`yosys -p 'read_slang rtl/iq_mon.sv rtl/sync2.sv; synth -top iq_mon; check -assert'`): 430 cells, no
+latch, check clean. Not wired into CI. A latch planted in a copy (an `always_comb` assigning
 only under a condition) made `check` report a logic loop (read_slang lowers it to a multiplexer feeding
 itself) and `make rtl-synth` fail, so the target catches a latch either way.
 
@@ -178,9 +202,76 @@ Port order and bit meanings are in the wrapper's header: `IN[9:0]` = [ref rstn f
 amp_hi tune_lo tune_hi], `OUT[29:0]` = [band3..0 amp5..0 tgt2..0 det_en det_clk icp2..0 vt_hold cp_en
 mmd_rstn p3..0 bias_en lock lol amp_err band_err], most significant first. After the reset it writes
 CHANNEL, TGT (and RACE_OFS, AMP_START if its OFS, ASTART parameters are set), then CTRL with EN. Inputs are
-taken as 1 only when a clean 1. An ngspice run of the image (`ctrl_cosim_26_1_3.vvp`, a REF pulse source and
+taken as 1 only when a clean 1. The I/Q monitor's ports are not in the vectors (the model bench uses these as
+they are): its inputs are tied low inside the wrapper and it is never started. An ngspice run of the image (`ctrl_cosim_26_1_3.vvp`, a REF pulse source and
 a reset released at 25 ns through an adc_bridge, every other input 0; a scratch deck, not kept) gave
 BIAS_EN rising at 122 ns and DET_EN at 2.122 us, 2 us later, as the sequence wants.
+
+## The I/Q monitor's logic (`rtl/iq_mon.sv`)
+
+The block `iq_monitor` (interface in the architecture and its SPICE level) gives CMP = AVG > V(TAP), with
+V(TAP) = VDD (148 + TAP)/360 and AVG the two-pole average of A xor B (SEL 0, 1) or A xnor B (SEL 2, 3),
+A = I, B = Q for SEL 0 and 2 and swapped for SEL 1 and 3. For Q e degrees late the XOR average is
+VDD (90 + e)/180, so:
+
+    T0, T1 (XOR)  = 32 + 2e        T2, T3 (XNOR) = 32 - 2e        D = T0 + T1 - T2 - T3 = 8e
+
+one count per 1/8 degree; FLAG = VALID and |D| > 24 (3 degrees). An offset common to the four readings (the
+comparator's, the ladder's) cancels between XOR and XNOR; a delay between the gate's A and B inputs adds to
+the XOR phase with I on A and subtracts with the inputs swapped, and cancels between SEL 0 and 1 (F8).
+Each T is the largest tap below AVG (the SAR keeps a bit when CMP = 1), less than one count below the ideal
+value, so D lies within 2 counts of 8e: the benches accept |D - 8e| <= 2.
+
+Sequence, REF cycles (parameters SETTLE 6, WIN 32, WSTART 4, NMIN 11, NMAX 13, FLAG_LIM 24):
+
+| step | cycles | what |
+|---|---|---|
+| start | 1 | START (IQ register write) seen: IQ_EN 1, SEL 0, TAP 32; VALID, FLAG, DONE 0; counts cleared |
+| reading k = 0..3 | SETTLE + 6 = 12 each | SEL = k; SETTLE cycles with TAP 32 for the averager; then six SAR cycles: TAP = code or bit on a rising edge, the comparator decides on the falling edge, CMP is taken on the next rising edge and the bit kept if 1 |
+| count window | from 4 to 36 after the start (in parallel) | rising edges of sync2(CNT_I), sync2(CNT_Q) counted (doc/crossings.md, crossing 4) |
+| end | 1 | READING = D, VALID = 11 <= n_I <= 13 and abs(n_I - n_Q) <= 1, DONE 1, IQ_EN 0, SEL 0, TAP 32 |
+
+A measurement takes 49 REF cycles (490 ns) from the start's edge to DONE (longer only if WSTART + WIN + 1
+exceeds 4 (SETTLE + 6) + 1). The window's range: LO/64 at 2.403..2.480 GHz gives 12.02..12.40 periods in
+320 ns, so 12 or 13 edges; NMIN..NMAX = 11..13 is that with one count either side (13 is the most 12.40
+periods can hold). Q stuck gives n_Q = 0, Q at a third of the rate n_Q = 4, I missing n_I = 0, an LO at
+2.0 GHz n_I = 10: all invalid, and FLAG is low whenever VALID is.
+
+Its own bench (`tb/iq_mon_tb.sv`, in `make -s rtl-tests`), iq_mon around `tb/iq_monitor_beh.sv` fed by
+ideal I and Q edges (1 fs time precision):
+
+| case | result |
+|---|---|
+| reset | EN, VALID, FLAG, DONE 0, SEL 0, TAP 32 in reset and after it: pass |
+| late_5, early_5 | 2.403 GHz, Q +-5 degrees: D 40 and -40, VALID, FLAG: pass |
+| late_1, early_1 | Q +-1 degree: D 8 and -7, VALID, no FLAG: pass |
+| chop_5 | 2.480 GHz, Q +5 degrees, a 12 mV comparator offset and 1.5 ps of gate-input skew: D 40, VALID, FLAG: pass |
+| q_stuck, q_third, i_missing | counts (I, Q) 12/0, 12/4, 0/12: not VALID, no FLAG: pass |
+| lo_low | LO 2.0 GHz, counts 10/10: not VALID: pass |
+| start_clears | a start drops VALID, FLAG, DONE at once; a start in the middle begins again (49 cycles): pass |
+| en_window | EN high for the 49 cycles to DONE and low after: pass |
+
+Result: `failures = 0`.
+
+### Co-simulation wrapper (`tb/iqmon_cosim.sv`)
+
+For the `monitor` and `selftest` benches (d_cosim, `simulation="ivlng"`, timescale 1 ps). Most significant
+bit first on the SPICE side:
+
+- `IN[3:0]` = [ref cmp cnt_i cnt_q]
+- `OUT[19:0]` = [r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en tap5 tap4 tap3 tap2 tap1 tap0 sel1 sel0]:
+  READING[7:0] (two's complement), VALID, FLAG, DONE, EN, TAP[5:0], SEL[1:0]
+
+It resets itself (reset low from 1 ps to the falling REF edge after the second rising edge) and pulses START
+once, for the REF cycle from the fourth rising edge after the release (parameters RST_CYC, START_AT; SETTLE,
+WIN, WSTART, NMIN, NMAX pass through). With REF's first rising edge at t0: EN from t0 + 60 ns to
+t0 + 550 ns, DONE from t0 + 550 ns; the benches read READING, VALID, FLAG and DONE at the end of the run.
+
+`make iqmon-cosim-check` (ngspice 45, `benches/cosim/iqmon_cosim_check.sp`: REF and LO/64 pulse sources,
+the block made of B-sources for AVG and V(TAP) and a d_dff on inverted REF for the comparator, Q 5.2
+degrees late): reading 42 (T 42, 42, 21, 21), VALID 1, FLAG 1, DONE 1, EN 0, EN rising at 62.071 ns and
+DONE at 552.071 ns (REF's first edge at 2 ns); the same deck with CNT_Q stuck low: reading 42, VALID 0,
+FLAG 0, DONE 1. Both pass.
 
 ## The MASH (rtl/mash2.sv)
 
