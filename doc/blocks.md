@@ -35,7 +35,8 @@ Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
 ## The logic
 
 `rtl/katydid_ctrl.sv` (registers, sequencer, amplitude calibration, band search by race, verify, lock
-detector, MASH) drives the analog ports above; its register map, sequence and bench are in
+detector, MASH, and the I/Q monitor's logic `rtl/iq_mon.sv`: chop, SAR, reading, LO/64 count window)
+drives the analog ports above; its register map, sequence and bench are in
 `doc/notes/logic.md`, its clock-domain crossings in `doc/crossings.md`.
 
 ## Parts not built yet, and the rules they will be built to
