@@ -253,6 +253,11 @@ ideal I and Q edges (1 fs time precision):
 
 Result: `failures = 0`.
 
+Faults planted once in a copy of `rtl/iq_mon.sv` (not kept), `make -s rtl-tests` on the copy: VALID without
+the abs(n_I - n_Q) <= 1 term: q_stuck and q_third (monitor bench, 3 failures) and iq_q_stuck and iq_q_third
+(ctrl bench, 2) fail; VALID not cleared by a start: start_clears and the angle and garbled cases of the
+monitor bench (56 failures) and iq_valid_low with every IQ case of the ctrl bench (246) fail.
+
 ### Co-simulation wrapper (`tb/iqmon_cosim.sv`)
 
 For the `monitor` and `selftest` benches (d_cosim, `simulation="ivlng"`, timescale 1 ps). Most significant
