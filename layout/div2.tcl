@@ -1,0 +1,283 @@
+# div2 layout: the CML divide-by-two of spice/div2.spice (leaves xschem/div2/*.sch), drawn in Magic from
+# the kit's device generators (sky130A.tcl, magic::gencell_makecell), every wire a rectangle at explicit
+# coordinates (um). Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/div2.tcl
+# (make layout). Writes build/layout/div2.gds.
+#
+# Floor plan (top cell div2, x = 0 on the axis of symmetry, y = 0 at the latches' foot):
+#   latch cell div2_latch, drawn once: loads (row 1), input and cross-coupled pairs (row 2), clock
+#   switches (row 3), tail (row 4); tracks A (met3: QN DN DP QP) between rows 1 and 2, tracks C (met3:
+#   VB CKP CKN TL) between rows 3 and 4. The master (I) is placed at x < 0 and the slave (Q) as its mirror
+#   image at x > 0, so both latches, their switches and loads are drawn alike.
+#   centre gap (|x| < 2): the ring's crossings (tracks A) and the clock's crossing (tracks C), each net of a
+#   pair as long as the other; the clock feeds and VB come up it from the AC coupling and the bias below.
+#   below the latches: the coupling caps (MIM, top plate = VCO side) and their bias resistors, mirror images,
+#   then the bias (EN inverter, VB mirror and VCK divider).
+# Layers: met1 inside devices and supplies, met2 vertical wires, met3 tracks, met4 VB, VDD and the
+# crossing of QP.
+
+set out build/layout
+file mkdir $out
+drc off
+
+# one rectangle of LAYER, corners in um, in the cell being edited
+proc r {layer x0 y0 x1 y1} { box values $x0 $y0 $x1 $y1; paint $layer }
+proc sq {layer x y h} { r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+# contacts centred on (x, y) with the enclosures the kit asks: met1-met2, met2-met3, met3-met4
+proc v1 {x y} { sq metal1 $x $y 0.16; sq metal2 $x $y 0.16; sq via1 $x $y 0.13 }
+proc v2 {x y} { sq metal2 $x $y 0.185; sq metal3 $x $y 0.25; sq via2 $x $y 0.14 }
+proc v3 {x y} { sq metal3 $x $y 0.25; sq metal4 $x $y 0.2; sq via3 $x $y 0.16 }
+# a kit device (generated cell) with its origin at (x, y), optionally turned
+proc place {cell x y {orient ""}} {
+    box values $x $y $x $y
+    if {$orient eq ""} { getcell $cell child 0 0 } else { getcell $cell $orient child 0 0 }
+}
+proc label_at {name layer x0 y0 x1 y1} {
+    r $layer $x0 $y0 $x1 $y1
+    box values $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# ---- the kit's devices, sized as the schematic ---------------------------------------------------------
+# Multiplied devices (mult=3, 4, 8) are drawn as that many fingers of the schematic's W; LVS merges them.
+# Guard rings tie the substrate; viagb puts metal1 on the ring's bottom side (VSS).
+set g sky130::sky130_fd_pr__
+# (the generators draw in internal units)
+units internal
+# latch: input and cross pairs M1..M4 W=2 L=0.15 mult=3 (lvt)
+set NL [magic::gencell_makecell ${g}nfet_01v8_lvt w 2 l 0.15 nf 3 viagb 100]
+# latch: clock switches M5, M6 W=3 L=0.15 mult=4 (lvt)
+set CK [magic::gencell_makecell ${g}nfet_01v8_lvt w 3 l 0.15 nf 4 viagb 100]
+# latch: tail M7 W=4 L=0.3 mult=8, gate contacts on top only
+set TL [magic::gencell_makecell ${g}nfet_01v8 w 4 l 0.3 nf 8 viagb 100 botc 0]
+# latch: loads R1, R2 res_high_po_2p85 L=6.5
+set RL [magic::gencell_makecell ${g}res_high_po_2p85 w 2.85 l 6.5 viagb 100]
+# acin: C1, C2 MIM 7 x 7; R1, R2 res_high_po_0p35 L=16 (turned to lie along x)
+set CA [magic::gencell_makecell ${g}cap_mim_m3_1 w 7 l 7]
+set RA [magic::gencell_makecell ${g}res_high_po_0p35 w 0.35 l 16 viagl 100]
+# bias: M1 (W=1) M3 (W=4) M6 (W=1) pfets, gate contact below; M2 M5 (W=0.5) nfets, gate contact above;
+# M4 W=4 L=0.3; R1 L=7.2, R2 L=17, R3 L=31 (0p35, along x); C1 MIM 10 x 10
+set BP1 [magic::gencell_makecell ${g}pfet_01v8 w 1 l 0.15 nf 1 viagt 100 topc 0]
+set BP4 [magic::gencell_makecell ${g}pfet_01v8 w 4 l 0.15 nf 1 viagt 100 topc 0]
+set BN5 [magic::gencell_makecell ${g}nfet_01v8 w 0.5 l 0.15 nf 1 viagb 100 botc 0]
+set BN4 [magic::gencell_makecell ${g}nfet_01v8 w 4 l 0.3 nf 1 viagb 100 botc 0]
+set BR1 [magic::gencell_makecell ${g}res_high_po_0p35 w 0.35 l 7.2 viagl 100]
+set BR2 [magic::gencell_makecell ${g}res_high_po_0p35 w 0.35 l 17 viagl 100]
+set BR3 [magic::gencell_makecell ${g}res_high_po_0p35 w 0.35 l 31 viagl 100]
+set BC [magic::gencell_makecell ${g}cap_mim_m3_1 w 10 l 10]
+
+units microns
+
+# ---- the latch cell ------------------------------------------------------------------------------------
+cellname create div2_latch
+load div2_latch
+# rows and tracks (y)
+set y4 3.0;  set c4 6.5; set c3 7.3; set c2 8.1; set c1 8.9
+set y3 11.5; set y2 16.2
+set t4 18.9; set t3 19.7; set t2 20.5; set t1 21.3
+set y1 28.0
+set xe 6.6
+# row 1: loads, R2 (QN) left, R1 (QP) right; top ends to the VDD rail, bottom ends down to tracks A
+foreach {rx vx tr} [list -3.2 -3.4 $t1  3.2 3.0 $t4] {
+    place $RL $rx $y1
+    r metal1 [expr {$rx-1.405}] 33.27 [expr {$rx+1.405}] 34.4
+    v1 $vx 23.6
+    r metal2 [expr {$vx-0.14}] $tr [expr {$vx+0.14}] 23.6
+    v2 $vx $tr
+}
+r metal1 -7.2 34.4 $xe 34.9
+r metal1 -7.2 21.99 5.165 22.22
+# row 2: M1 (gate DP) M2 (DN) M3 (QP) M4 (QN); drains QN QP QN QP; sources T1 T1 T2 T2
+foreach {xc gt dt} [list -4.8 $t3 $t1  -1.6 $t2 $t4  1.6 $t4 $t1  4.8 $t1 $t4] {
+    set yc $y2
+    place $NL $xc $yc
+    # gate: fingers contacted alternately top and bottom, joined by a met1 bracket on the left
+    r metal1 [expr {$xc-1.33}] [expr {$yc-1.39}] [expr {$xc-1.03}] [expr {$yc+1.39}]
+    r metal1 [expr {$xc-1.33}] [expr {$yc-1.39}] [expr {$xc+0.625}] [expr {$yc-1.16}]
+    r metal1 [expr {$xc-1.33}] [expr {$yc+1.16}] [expr {$xc+0.145}] [expr {$yc+1.39}]
+    v1 [expr {$xc-1.18}] [expr {$yc+1.24}]
+    r metal2 [expr {$xc-1.32}] [expr {$yc+1.24}] [expr {$xc-1.04}] $gt
+    v2 [expr {$xc-1.18}] $gt
+    # sources (stripes 0, 2) and drains (stripes 1, 3)
+    v1 [expr {$xc-0.72}] [expr {$yc-0.5}]; v1 [expr {$xc+0.24}] [expr {$yc-0.5}]
+    r metal2 [expr {$xc-0.88}] [expr {$yc-0.63}] [expr {$xc+0.40}] [expr {$yc-0.37}]
+    v1 [expr {$xc-0.24}] [expr {$yc+0.5}]; v1 [expr {$xc+0.72}] [expr {$yc+0.5}]
+    r metal2 [expr {$xc-0.40}] [expr {$yc+0.37}] [expr {$xc+0.88}] [expr {$yc+0.63}]
+    r metal2 [expr {$xc+0.58}] [expr {$yc+0.5}] [expr {$xc+0.86}] $dt
+    v2 [expr {$xc+0.72}] $dt
+}
+# T1 (M1, M2 sources) and T2 (M3, M4 sources)
+r metal2 -5.68 15.5 -1.2 15.86
+r metal2 0.72 15.5 5.2 15.86
+r metal1 -7.2 14.3 6.3 14.53
+# row 3: M5 (gate CKP, drain T1) under M1 M2, M6 (gate CKN, drain T2) under M3 M4; sources TL
+foreach {xc gt} [list -3.2 $c2  3.2 $c3] {
+    set yc $y3
+    place $CK $xc $yc
+    r metal1 [expr {$xc-1.57}] [expr {$yc-1.89}] [expr {$xc-1.27}] [expr {$yc+1.89}]
+    r metal1 [expr {$xc-1.57}] [expr {$yc-1.89}] [expr {$xc+0.385}] [expr {$yc-1.66}]
+    r metal1 [expr {$xc-1.57}] [expr {$yc+1.66}] [expr {$xc+0.865}] [expr {$yc+1.89}]
+    v1 [expr {$xc-1.42}] [expr {$yc-1.75}]
+    r metal2 [expr {$xc-1.56}] $gt [expr {$xc-1.28}] [expr {$yc-1.75}]
+    v2 [expr {$xc-1.42}] $gt
+    # drains (stripes 1, 3) up to T1 / T2
+    v1 [expr {$xc-0.48}] [expr {$yc+0.75}]; v1 [expr {$xc+0.48}] [expr {$yc+0.75}]
+    r metal2 [expr {$xc-0.64}] [expr {$yc+0.62}] [expr {$xc+0.64}] [expr {$yc+0.88}]
+    r metal2 [expr {$xc-0.62}] [expr {$yc+0.75}] [expr {$xc-0.34}] 15.7
+    r metal2 [expr {$xc+0.34}] [expr {$yc+0.75}] [expr {$xc+0.62}] 15.7
+    # sources (stripes 0, 2, 4) down to TL
+    foreach dx {-0.96 0 0.96} { v1 [expr {$xc+$dx}] [expr {$yc-0.75}] }
+    r metal2 [expr {$xc-1.12}] [expr {$yc-0.88}] [expr {$xc+1.12}] [expr {$yc-0.62}]
+    r metal2 [expr {$xc+0.82}] $c4 [expr {$xc+1.10}] [expr {$yc-0.75}]
+    v2 [expr {$xc+0.96}] $c4
+}
+r metal1 -7.2 9.1 4.705 9.33
+# row 4: tail M7, gate VB from its top strap, drains (odd stripes) up to TL, sources (even) to VSS
+set yc $y4
+place $TL 0 $yc
+r metal1 -3.01 [expr {$yc+2.005}] 2.21 [expr {$yc+2.235}]
+v1 -2.85 [expr {$yc+2.12}]
+r metal2 -2.99 [expr {$yc+2.12}] -2.71 $c1
+v2 -2.85 $c1
+foreach dx {-1.77 -0.59 0.59 1.77} { v1 $dx [expr {$yc+0.9}] }
+r metal2 -1.93 [expr {$yc+0.77}] 1.93 [expr {$yc+1.03}]
+foreach dx {-0.59 0.59} {
+    r metal2 [expr {$dx-0.14}] [expr {$yc+0.9}] [expr {$dx+0.14}] $c4
+    v2 $dx $c4
+}
+foreach dx {-2.36 -1.18 0 1.18 2.36} { v1 $dx [expr {$yc-1.2}] }
+r metal2 -2.52 [expr {$yc-1.33}] 2.52 [expr {$yc-1.07}]
+foreach dx {-2.36 0 2.36} {
+    r metal2 [expr {$dx-0.14}] 0.37 [expr {$dx+0.14}] [expr {$yc-1.2}]
+    v1 $dx 0.37
+}
+r metal1 -7.2 0.255 $xe 0.485
+# VSS: the rows' ring bars joined on the outer side
+r metal1 -7.2 0.255 -6.9 22.22
+# tracks A (QN DN DP QP) and C (VB CKP CKN TL), from their first contact to the inner edge
+r metal3 -4.28 [expr {$t1-0.25}] $xe [expr {$t1+0.25}]
+r metal3 -2.98 [expr {$t2-0.25}] $xe [expr {$t2+0.25}]
+r metal3 -6.18 [expr {$t3-0.25}] $xe [expr {$t3+0.25}]
+r metal3 -1.08 [expr {$t4-0.25}] $xe [expr {$t4+0.25}]
+r metal3 -3.05 [expr {$c1-0.25}] $xe [expr {$c1+0.25}]
+r metal3 -4.82 [expr {$c2-0.25}] $xe [expr {$c2+0.25}]
+r metal3 1.58 [expr {$c3-0.25}] $xe [expr {$c3+0.25}]
+r metal3 -2.44 [expr {$c4-0.25}] 4.36 [expr {$c4+0.25}]
+
+# ---- the top cell ------------------------------------------------------------------------------------
+cellname create div2
+load div2
+# master (I) left, slave (Q) its mirror image; inner edges at x = -2 and +2
+place div2_latch -8.6 0
+place div2_latch 8.6 0 h
+# supplies joined across the centre
+r metal1 -2.0 34.4 2.0 34.9
+r metal1 -2.0 0.255 2.0 0.485
+# tracks A: the ring. IN: master QN (t1) to slave DN (t2); IP: master QP (t4) to slave DP (t3);
+# QN: slave QN (t1) to master DP (t3); QP: slave QP (t4) to master DN (t2), its jog on met4.
+# Each is 4 + 2 x 0.8 um long: IN and IP, whose jog is one track, carry a one-track stub.
+r metal3 -2.0 21.05 -0.8 21.55; v2 -0.8 21.3; r metal2 -0.94 20.5 -0.66 22.1; v2 -0.8 20.5; r metal3 -0.8 20.25 2.0 20.75
+r metal3 0.0 21.05 2.0 21.55;   v2 0.0 21.3;  r metal2 -0.14 19.7 0.14 21.3;  v2 0.0 19.7;  r metal3 -2.0 19.45 0.0 19.95
+r metal3 -2.0 18.65 0.8 19.15;  v2 0.8 18.9;  r metal2 0.66 18.1 0.94 19.7;   v2 0.8 19.7;  r metal3 0.8 19.45 2.0 19.95
+r metal3 1.4 18.65 2.0 19.15;  v3 1.75 18.9; r metal4 -1.8 18.7 1.95 19.1; r metal4 -1.8 18.7 -1.4 20.7
+v3 -1.6 20.5; r metal3 -2.0 20.25 -1.6 20.75
+# tracks C: the clock. CKP: master CKP (c2) to slave CKN (c3); CKN: master CKN (c3) to slave CKP (c2);
+# both 4 + 0.8 um long. VB straight across (c1).
+r metal3 -2.0 7.85 -1.2 8.35; v2 -1.2 8.1; r metal2 -1.34 7.3 -1.06 8.1; r metal2 -1.34 7.16 1.34 7.44
+v2 1.2 7.3; r metal3 1.2 7.05 2.0 7.55
+r metal3 -2.0 7.05 0.6 7.55; r metal3 0.2 7.05 0.6 8.35; r metal3 0.2 7.85 2.0 8.35
+r metal3 -2.0 8.65 2.0 9.15
+
+# ---- below the latches: AC coupling (mirror images) -------------------------------------------------
+# C1 (INP -> CKP) and C2 (INN -> CKN): top plate (met4) the VCO side, bottom plate (met3) the gates' side
+place $CA -6.5 -5.0
+place $CA 6.5 -5.0 h
+# clock feeds from the crossing: CKP on met2 at x = -0.4, CKN on met3 at x = +0.4, each 8.9 um down
+# to a bridge of 1.9 um onto its cap's bottom plate
+r metal2 -0.54 -1.6 -0.26 7.44; v2 -0.4 -1.6; r metal3 -2.3 -1.85 -0.2 -1.35
+r metal3 0.2 -1.85 0.6 7.55; r metal3 0.2 -1.85 2.3 -1.35
+# R1 (CKP - VCK) and R2 (CKN - VCK), inner ends to the plates, outer ends to the VCK line
+place $RA -11.0 -10.2 270
+place $RA 11.0 -10.2 270
+foreach sx {-1 1} {
+    set xi [expr {$sx*2.8}]
+    v1 $xi -10.2
+    r metal2 [expr {$xi-0.14}] -10.2 [expr {$xi+0.14}] -8.45
+    v2 $xi -8.45
+    set xo [expr {$sx*20.0}]
+    v1 $xo -10.2
+    r metal2 [expr {$xo-0.14}] -12.44 [expr {$xo+0.14}] -10.2
+}
+r metal2 -20.14 -12.44 20.14 -12.16
+r metal1 -0.38 -11.055 0.38 -10.825
+
+# ---- the bias ----------------------------------------------------------------------------------------
+# R3 (VSS - VCK), R2 (VCK - RC), R1 (VB - RT), along x
+place $BR3 0 -13.9 270
+v1 17.0 -13.9; r metal2 16.86 -13.9 17.14 -12.16
+place $BR2 -8.6 -16.9 270
+v1 -18.1 -16.9; r metal2 -18.24 -16.9 -17.96 -12.16
+place $BR1 10.6 -16.9 270
+r metal1 2.52 -17.755 4.38 -17.525
+# C1 (VCK - VSS): top plate from the VCK line on met4
+place $BC -12.0 -24.5
+v2 -16.0 -12.3; v3 -16.0 -12.3; r metal4 -16.2 -19.9 -15.8 -12.1
+v1 -7.15 -27.385; v2 -7.15 -27.385
+# pfets, sources up to the VDD bar: M1 (EN -> ENB), M6 (ENB -> RC), M3 (ENB -> RT)
+place $BP1 -4.2 -20.04
+place $BP1 -2.09 -20.04
+place $BP4 0.02 -21.54
+r nwell -5.255 -24.46 1.075 -18.62
+foreach x {-4.2 -2.09} { r metal1 [expr {$x-0.335}] -19.36 [expr {$x-0.105}] -18.9 }
+r metal1 -0.315 -19.36 -0.085 -18.9
+r metal1 -4.965 -19.0 16.7 -18.77
+v1 -4.2 -20.73; r metal2 -4.34 -29.0 -4.06 -20.73; v2 -4.2 -29.0
+v1 -3.98 -19.86; r metal2 -3.98 -20.0 -3.34 -19.72; r metal2 -3.62 -30.0 -3.34 -19.72; v2 -3.48 -30.0
+v1 -2.09 -20.73; r metal2 -2.23 -30.0 -1.95 -20.73; v2 -2.09 -30.0
+v1 -1.87 -19.86; r metal2 -2.01 -19.86 -1.73 -17.36; r metal2 -2.01 -17.64 0.64 -17.36
+r metal2 0.36 -17.64 0.64 -16.9; v1 0.5 -16.9
+v1 0.02 -23.73; r metal2 -0.12 -30.0 0.16 -23.73; v2 0.02 -30.0
+v1 0.24 -21.0; r metal2 0.1 -21.0 0.38 -20.2; v2 0.24 -20.2
+r metal3 -0.01 -20.45 15.45 -19.95; v2 15.2 -20.2; r metal2 15.06 -20.2 15.34 -16.9; v1 15.2 -16.9
+# nfets, sources down to the VSS bar: M2 (EN -> ENB), M4 (diode, VB), M5 (ENB -> VB, drawn mirrored)
+place $BN5 3.6 -26.505
+place $BN4 6.0 -24.755
+place $BN5 8.3 -26.505 h
+foreach x {3.265 5.59 8.405} { r metal1 $x -27.3 [expr {$x+0.23}] -26.9 }
+v1 3.6 -26.055; r metal2 2.95 -26.2 3.6 -25.92; r metal2 2.95 -29.0 3.23 -25.92; v2 3.09 -29.0
+v1 3.82 -26.66; r metal2 3.68 -30.0 3.96 -26.66; v2 3.82 -30.0
+v1 6.0 -22.505; v1 6.295 -23.5
+r metal2 6.135 -23.5 6.455 -22.345; r metal2 5.84 -22.665 6.455 -22.345
+r metal2 5.86 -22.505 6.14 -16.9
+v1 8.08 -26.66; r metal2 7.5 -26.8 8.08 -26.52; r metal2 7.5 -26.8 7.78 -23.52; r metal2 6.135 -23.8 7.78 -23.52
+v1 8.3 -26.055; r metal2 8.3 -26.2 8.95 -25.92; r metal2 8.67 -30.0 8.95 -25.92; v2 8.81 -30.0
+# EN and ENB lines
+r metal3 -4.45 -29.25 3.34 -28.75
+r metal3 -3.73 -30.25 9.06 -29.75
+# VB: from the bias (R1's VB end, over M4) up the centre to the latches' VB track, on met4
+v1 6.0 -16.9; v2 6.0 -16.9; v3 6.0 -16.9
+r metal4 5.8 -17.1 6.2 -15.25; r metal4 -1.6 -15.65 6.2 -15.25; r metal4 -1.6 -15.65 -1.2 9.1
+v3 -1.4 8.9
+# VDD: the latches' rail down the right side on met4 to the pfets' bar
+r metal1 2.0 34.4 16.8 34.9
+v1 16.5 34.65; v2 16.5 34.65; v3 16.5 34.65
+r metal4 16.3 -18.885 16.7 34.65
+v3 16.5 -18.885; v2 16.5 -18.885; v1 16.5 -18.885
+# VSS: the master's outer bar down the left side, then along the foot to the nfets' bar
+r metal1 -15.8 -27.5 -15.5 0.255
+r metal1 -15.8 -27.5 9.3 -27.27
+
+# ---- ports, labelled on the top cell's metal ---------------------------------------------------------
+label_at INP metal4 -10.0 -6.0 -4.5 -4.0
+label_at INN metal4 4.5 -6.0 10.0 -4.0
+label_at IN metal3 -2.0 21.05 -0.8 21.55
+label_at IP metal3 -2.0 18.65 0.8 19.15
+label_at QN metal3 0.0 21.05 2.0 21.55
+label_at QP metal3 1.4 18.65 2.0 19.15
+label_at EN metal3 -4.45 -29.25 3.34 -28.75
+label_at VDD metal1 -2.0 34.4 2.0 34.9
+label_at VSS metal1 -15.8 -27.5 -15.5 0.255
+cd $out
+gds write div2.gds
+quit -noprompt

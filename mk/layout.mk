@@ -1,0 +1,21 @@
+# Layout: the drawn divide-by-two (layout/div2.tcl, Magic in batch with the kit's magicrc).
+#   make layout        build/layout/div2.gds (and the cells' .mag beside it); GDS and extraction stay in build/
+#   make layout-plot   doc/plots/div2_layout.png from that GDS (doc/plots/plot_layout.py, KLayout's module
+#                      in $(PYTHON_EXE))
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+layout: build/layout/div2.gds
+
+build/layout/div2.gds: layout/div2.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/div2.tcl </dev/null > build/layout/div2.log 2>&1 || \
+	  { tail -20 build/layout/div2.log; echo "layout: magic failed (build/layout/div2.log)"; exit 1; }
+	@test -s $@ || { tail -20 build/layout/div2.log; echo "layout: magic wrote no $@"; exit 1; }
+
+layout-plot: build/layout/div2.gds doc/plots/plot_layout.py
+	$(PYTHON_EXE) doc/plots/plot_layout.py build/layout/div2.gds doc/plots/div2_layout.png
+
+# the sign-off run of `make test` reads the drawn divider's GDS
+test: layout
