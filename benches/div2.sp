@@ -9,7 +9,8 @@
 * 150 fF and the LO lines' 21 fF on each LO output, and on CK_MMD its 8 fF wire and the mmd's clock
 * input, 16 fF (ck_cin_ff of benches/mmd.sp at tt; the mmd cell itself would make this run five times
 * longer and does not reach back to div2). Wire loads as in spice/pll_top.spice. lo_buf has its own
-* supply.
+* supply. These wires run between blocks, so they stay now that div2 is drawn: its extracted netlist
+* (signoff/katydid.toml and signoff/div2.toml give its layout) holds only the wiring inside the cell.
 * Prints the division ratio over 32 output periods after 4 ns of start-up, div2's supply current, the
 * differential swing at div2's input pins (vin_vpp) and at its I outputs (vout_vpp).
 .param tin = {1/fin}

@@ -17,7 +17,8 @@ xcoil  OUTP OUTN VSS coil
 * tank wiring, core, bank and varactor to the coil's ports: 80 um of 3 um met4 a side
 cwtank_p OUTP VSS 7.9f
 cwtank_n OUTN VSS 7.9f
-* VCO to the divider's input: 200 um of 1 um met3 a side
+* VCO to the divider's input: 200 um of 1 um met3 a side (a wire between blocks: it stays with the drawn
+* div2, whose extracted netlist holds only the wiring inside the cell)
 cwdiv_p OUTP VSS 18.9f
 cwdiv_n OUTN VSS 18.9f
 xvco   OUTP OUTN VTUNE BAND3 BAND2 BAND1 BAND0 AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VDD VSS lc_vco
@@ -40,7 +41,7 @@ xbias  IBIAS VDD VDD VSS bias_gen
 *   met3 0.4 um wide: 12.37 x 0.4 + 2 x 40.99 = 0.087 fF/um; a neighbour 1 um away adds 74 / (1 + 0.4)
 *     = 0.053 fF/um: 0.14 fF/um beside another line
 * The VCO outputs to the divider input (OUTP, OUTN) are the tank's nets and are loaded with the oscillator.
-* divider to buffers: 50 um met2, pairs side by side (0.12 fF/um)
+* divider to buffers: 50 um met2, pairs side by side (0.12 fF/um); between blocks, so it stays with the drawn div2
 cwip   IP      VSS 6f
 cwin   IN      VSS 6f
 cwqp   QP      VSS 6f
