@@ -650,3 +650,31 @@ iq.error_deg 0.076 .. 9.13 deg, 7 of 30 samples above the 2.0 deg limit, the sig
 Cause: the four LO lines are made each from one single-ended CML output by its own chain of minimum-length
 inverters (converter 0.6/2.5 and 1.2/5 um, driver 3/7.5 and 10/25 um), whose delays do not match.
 Fix: open (see doc/notes/iq.md).
+
+## Layout
+
+### Devices drawn without contacts or guard rings
+Symptom: `make layout` printed "Mcon width must be at least 0.17um" for every device, and Magic's DRC of the
+GDS found hundreds of poly, diffusion and li errors; the transistors in the GDS had no guard ring.
+Cause: the script set `units microns` before `magic::gencell_makecell`; the kit's generators draw with box
+values they take as internal units. Fix: the devices are made under `units internal`, and the script turns
+to microns only after them (layout/div2.tcl).
+
+### The top cell held one latch, under a path as its name
+Symptom: the GDS's top cell was named `build/layout/div2` and held the master latch only. Cause: `save
+build/layout/div2_latch.mag` renamed the cell to its path, so the later `getcell div2_latch` found no such
+cell; and `getcell ... sideways` is not an orientation of getcell (its word is `h`). Fix: no saving by path
+(the script writes only the GDS, from build/layout), and the slave placed with `h`.
+
+### Metal notches beside contacts
+Symptom: Magic's DRC of the drawn GDS: met2.2 (spacing 0.10 um) between the T1 strap and M2's source contact,
+then met3.2 where 0.5 um contact pads overhung 0.4 um tracks, and 0.25 um between IP's contact and QP's
+crossing piece. Cause: contacts wider than the wires they sit on leave notches under the spacing rule.
+Fix: T1/T2 straps 0.36 um tall, tracks 0.5 um wide, QP's piece moved 0.1 um; the sign-off DRC then found no
+violation (`signoff run signoff/div2.toml`).
+
+### The loop's benches still simulated the schematic divider
+Symptom: with div2's `layout` key in signoff/katydid.toml, `signoff sim signoff/katydid.toml div2 --corner tt`
+still included build/cells/div2.sp (the run's cells.spice; values.csv said "configured"). Cause: the
+library's `netlist = "build/cells/{cell}.sp"` applies to div2 too and is included as it is. Fix: div2's
+[[cell]] sets `netlist = ""`; the bench then includes Magic's extraction ("div2, extracted by Magic").

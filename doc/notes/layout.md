@@ -1,0 +1,74 @@
+# Layout: the drawn divide-by-two (div2)
+
+`layout/div2.tcl` draws div2 (the circuit of `spice/div2.spice` and `xschem/div2/*.sch`) in Magic from the
+kit's device generators (`magic::gencell_makecell` with sky130A.tcl's `sky130_fd_pr__*` cells), every
+wire a rectangle at explicit coordinates. `make layout` runs it in batch with the kit's magicrc and writes
+`build/layout/div2.gds` (not committed); `make layout-plot` draws `doc/plots/div2_layout.png` from it
+(`doc/plots/plot_layout.py`, KLayout's module). `make test` builds the layout before the sign-off runs.
+
+![div2 layout](../plots/div2_layout.png)
+
+## Floor plan (43.7 x 65.2 um)
+
+| y (um) | x < 0 | centre (abs x < 2) | x > 0 |
+|---|---|---|---|
+| 22 .. 35 | master loads R2 (QN), R1 (QP), 2.85 x 6.5 um | VDD rail (met1) across | slave loads, mirrored |
+| 18.6 .. 21.6 | tracks A (met3): QN DN DP QP | the ring's crossings | tracks A, mirrored |
+| 14 .. 18 | M1 (DP) M2 (DN) M3 (QP) M4 (QN), 3 fingers of 2 um each | | mirrored |
+| 9 .. 14 | M5 (CKP) M6 (CKN), 4 fingers of 3 um | | mirrored |
+| 6.3 .. 9.2 | tracks C (met3): VB CKP CKN TL | the clock's crossing, VB straight | tracks C, mirrored |
+| 0.2 .. 5.8 | tail M7, 8 fingers of 4 um, L 0.3 | VSS (met1) across | mirrored |
+| -8.7 .. -1.3 | C1, MIM 7 x 7 (INP -> CKP) | clock feeds, VB (met4) | C2 (INN -> CKN), mirrored |
+| -11.2 .. -9.2 | R1 (CKP - VCK), L 16, along x | | R2, mirrored |
+| -30 .. -12 | bias: R3 (L 31), R2 (L 17), R1 (L 7.2), C1 10 x 10 MIM, M1 M6 M3 pfets, M2 M4 M5 nfets, EN and ENB lines (met3) | | |
+
+The latch is one cell (`div2_latch`), drawn once and placed twice: the master (I) with its inner edge at
+x = -2 and the slave (Q) as its mirror image (`h`) at x = +2. So both latches, their clock switches and
+their loads are drawn alike, and the wiring inside each latch is the same. The schematic's multiplied
+devices (mult = 3, 4 and 8) are drawn as that many fingers of the schematic's W (LVS merges parallel
+fingers); no device differs from the schematic. Layers: met1 in the devices and the supplies, met2 the
+vertical wires, met3 the tracks, met4 VB, VDD, the top plates and one segment of QP's crossing.
+
+### Wires of the two halves
+
+- The ring (tracks A, 0.8 um pitch). Each latch's QN/QP drive the other's D inputs: IN = master QN to slave
+  DN, IP = master QP to slave DP, QN = slave QN to master DP, QP = slave QP to master DN. In the 4 um gap
+  each is 4 um across plus 1.6 um of jog: IN and IP jog one track and carry a one-track stub, QN and QP jog
+  two; QP's jog is on met4 (four nets that cross pairwise cannot share one horizontal layer).
+- The clock (tracks C): CKP runs from the master's CKP track to the slave's CKN track and CKN the other way,
+  each 4 + 0.8 um; CKP's jog is on met2, CKN's on met3. The feeds from the coupling caps run 9 um down
+  the centre at x = -0.4 (CKP, met2) and x = +0.4 (CKN, met3), then 1.7 um across onto each cap's bottom
+  plate. VB (met4) comes up the centre at x = -1.4 and runs straight across on met3.
+
+## What the checks gave
+
+`signoff run signoff/div2.toml` (16 s; Magic's extraction, the div2 bench on the extracted netlist at
+fin = 4.78 and 4.98 GHz):
+
+| check | result |
+|---|---|
+| drc | no violation (KLayout deck and Magic's full rules) |
+| lvs | 32 devices and 9 ports match |
+| pex | 177.8 fF of wiring capacitance (div2.wiring_fF), area 2847.7 um2 (div2.area_um2) |
+| div2_drawn_toggles_1vpp | ratio 1.99999 / 2.0 (tt), 2.00002 / 2.00002 (ss_hot), 1.99999 / 1.99999 (ff_cold) at 4.78 / 4.98 GHz |
+| faults | div2_clock_untwisted (the clock crossing drawn straight) caught by lvs:div2 |
+
+The loop's configuration simulates the extracted divider too (`signoff/katydid.toml`, div2's `layout` key
+with `netlist = ""`). `signoff sim signoff/katydid.toml div2 --corner tt --out build/out-layout` (extracted):
+ratio 1.99999 at 4.78 GHz and 2.0 at 4.98 GHz, div2 supply 1.547 mA, I output 1.027 / 1.032 Vpp
+differential, 0.952 / 0.948 Vpp at the input pins. The same bench on the schematic netlist had 1.524 mA and
+1.079 / 1.063 Vpp at the output: the wiring takes about 3 to 5 % of the output swing.
+`signoff sim signoff/katydid.toml lobuf --corner tt` (extracted div2): lo_iq_deg 90.337, lo_duty_pct 50.509.
+
+Wiring capacitance of the nets that set the quadrature (`signoff extract signoff/div2.toml div2`,
+build/extracted/div2.spice, every capacitor on the net summed, to ground and to other nets):
+
+| net | fF | net | fF |
+|---|---|---|---|
+| IP | 14.3 | QP | 14.2 |
+| IN | 15.5 | QN | 15.8 |
+| CKP | 20.0 | CKN | 19.4 |
+
+I and Q agree within 0.3 fF (the mirror image); within each pair, N carries 1.2 to 1.6 fF more than P: the
+QN track is the top one, above the drains and gate that reach it, and DP's track reaches M1 at the latch's
+far side. CKP carries 0.4 fF more to VB, whose met4 crosses it.
