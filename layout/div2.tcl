@@ -171,9 +171,10 @@ load div2
 # master (I) left, slave (Q) its mirror image; inner edges at x = -2 and +2
 place div2_latch -8.6 0
 place div2_latch 8.6 0 h
-# supplies joined across the centre
-r metal1 -2.0 34.4 2.0 34.9
-r metal1 -2.0 0.255 2.0 0.485
+# supplies: a 1 um VDD rail over both latches' rails and a 1.4 um VSS rail under both tails, each labelled
+# at the centre, so the two latches return their currents alike
+r metal1 -15.8 34.4 16.8 35.4
+r metal1 -15.8 -0.95 15.8 0.485
 # tracks A: the ring. IN: master QN (t1) to slave DN (t2); IP: master QP (t4) to slave DP (t3);
 # QN: slave QN (t1) to master DP (t3); QP: slave QP (t4) to master DN (t2), its jog on met4.
 # Each is 4 + 2 x 0.8 um long: IN and IP, whose jog is one track, carry a one-track stub.
@@ -260,7 +261,6 @@ v1 6.0 -16.9; v2 6.0 -16.9; v3 6.0 -16.9
 r metal4 5.8 -17.1 6.2 -15.25; r metal4 -1.6 -15.65 6.2 -15.25; r metal4 -1.6 -15.65 -1.2 9.1
 v3 -1.4 8.9
 # VDD: the latches' rail down the right side on met4 to the pfets' bar
-r metal1 2.0 34.4 16.8 34.9
 v1 16.5 34.65; v2 16.5 34.65; v3 16.5 34.65
 r metal4 16.3 -18.885 16.7 34.65
 v3 16.5 -18.885; v2 16.5 -18.885; v1 16.5 -18.885
@@ -276,8 +276,8 @@ label_at IP metal3 -2.0 18.65 0.8 19.15
 label_at QN metal3 0.0 21.05 2.0 21.55
 label_at QP metal3 1.4 18.65 2.0 19.15
 label_at EN metal3 -4.45 -29.25 3.34 -28.75
-label_at VDD metal1 -2.0 34.4 2.0 34.9
-label_at VSS metal1 -15.8 -27.5 -15.5 0.255
+label_at VDD metal1 -2.0 34.4 2.0 35.4
+label_at VSS metal1 -2.0 -0.95 2.0 0.485
 cd $out
 gds write div2.gds
 quit -noprompt

@@ -8,16 +8,16 @@ wire a rectangle at explicit coordinates. `make layout` runs it in batch with th
 
 ![div2 layout](../plots/div2_layout.png)
 
-## Floor plan (43.7 x 65.2 um)
+## Floor plan (43.7 x 65.7 um)
 
 | y (um) | x < 0 | centre (abs x < 2) | x > 0 |
 |---|---|---|---|
-| 22 .. 35 | master loads R2 (QN), R1 (QP), 2.85 x 6.5 um | VDD rail (met1) across | slave loads, mirrored |
+| 22 .. 35.4 | master loads R2 (QN), R1 (QP), 2.85 x 6.5 um | VDD rail (met1, 1 um) over both, labelled at the centre | slave loads, mirrored |
 | 18.6 .. 21.6 | tracks A (met3): QN DN DP QP | the ring's crossings | tracks A, mirrored |
 | 14 .. 18 | M1 (DP) M2 (DN) M3 (QP) M4 (QN), 3 fingers of 2 um each | | mirrored |
 | 9 .. 14 | M5 (CKP) M6 (CKN), 4 fingers of 3 um | | mirrored |
 | 6.3 .. 9.2 | tracks C (met3): VB CKP CKN TL | the clock's crossing, VB straight | tracks C, mirrored |
-| 0.2 .. 5.8 | tail M7, 8 fingers of 4 um, L 0.3 | VSS (met1) across | mirrored |
+| -1 .. 5.8 | tail M7, 8 fingers of 4 um, L 0.3; below it the VSS rail (met1, 1.4 um) under both tails, labelled at the centre | | mirrored |
 | -8.7 .. -1.3 | C1, MIM 7 x 7 (INP -> CKP) | clock feeds, VB (met4) | C2 (INN -> CKN), mirrored |
 | -11.2 .. -9.2 | R1 (CKP - VCK), L 16, along x | | R2, mirrored |
 | -30 .. -12 | bias: R3 (L 31), R2 (L 17), R1 (L 7.2), C1 10 x 10 MIM, M1 M6 M3 pfets, M2 M4 M5 nfets, EN and ENB lines (met3) | | |
@@ -42,23 +42,24 @@ vertical wires, met3 the tracks, met4 VB, VDD, the top plates and one segment of
 
 ## What the checks gave
 
-`signoff run signoff/div2.toml` (16 s; Magic's extraction, the div2 bench on the extracted netlist at
+`signoff run signoff/div2.toml` (17 s; Magic's extraction, the div2 bench on the extracted netlist at
 fin = 4.78 and 4.98 GHz):
 
 | check | result |
 |---|---|
 | drc | no violation (KLayout deck and Magic's full rules) |
 | lvs | 32 devices and 9 ports match |
-| pex | 177.8 fF of wiring capacitance (div2.wiring_fF), area 2847.7 um2 (div2.area_um2) |
+| pex | 179.0 fF of wiring capacitance (div2.wiring_fF), area 2869.6 um2 (div2.area_um2) |
 | div2_drawn_toggles_1vpp | ratio 1.99999 / 2.0 (tt), 2.00002 / 2.00002 (ss_hot), 1.99999 / 1.99999 (ff_cold) at 4.78 / 4.98 GHz |
 | faults | div2_clock_untwisted (the clock crossing drawn straight) caught by lvs:div2 |
 
 The loop's configuration simulates the extracted divider too (`signoff/katydid.toml`, div2's `layout` key
 with `netlist = ""`). `signoff sim signoff/katydid.toml div2 --corner tt --out build/out-layout` (extracted):
-ratio 1.99999 at 4.78 GHz and 2.0 at 4.98 GHz, div2 supply 1.547 mA, I output 1.027 / 1.032 Vpp
-differential, 0.952 / 0.948 Vpp at the input pins. The same bench on the schematic netlist had 1.524 mA and
+ratio 1.99999 at 4.78 GHz and 2.0 at 4.98 GHz, div2 supply 1.547 mA, I output 1.026 / 1.031 Vpp
+differential, 0.951 / 0.948 Vpp at the input pins. The same bench on the schematic netlist had 1.524 mA and
 1.079 / 1.063 Vpp at the output: the wiring takes about 3 to 5 % of the output swing.
-`signoff sim signoff/katydid.toml lobuf --corner tt` (extracted div2): lo_iq_deg 90.337, lo_duty_pct 50.509.
+`signoff sim signoff/katydid.toml lobuf --corner tt --out build/out-layout-lobuf` (extracted div2, 22 s):
+lo_iq_deg 90.332, lo_duty_pct 50.508.
 
 Wiring capacitance of the nets that set the quadrature (`signoff extract signoff/div2.toml div2`,
 build/extracted/div2.spice, every capacitor on the net summed, to ground and to other nets):
@@ -67,8 +68,9 @@ build/extracted/div2.spice, every capacitor on the net summed, to ground and to 
 |---|---|---|---|
 | IP | 14.3 | QP | 14.2 |
 | IN | 15.5 | QN | 15.8 |
-| CKP | 20.0 | CKN | 19.4 |
+| CKP | 20.3 | CKN | 19.6 |
 
 I and Q agree within 0.3 fF (the mirror image); within each pair, N carries 1.2 to 1.6 fF more than P: the
 QN track is the top one, above the drains and gate that reach it, and DP's track reaches M1 at the latch's
-far side. CKP carries 0.4 fF more to VB, whose met4 crosses it.
+far side. CKP carries 0.4 fF more to VB, whose met4 crosses it. A common delay of CKP against CKN shifts
+both clock crossings alike, so it moves no edge of one latch against the other's.
