@@ -40,6 +40,8 @@ proc label_at {name layer x0 y0 x1 y1} {
 }
 
 # ---- the kit's devices, sized as the schematic ---------------------------------------------------------
+# The reasons for the sizes are beside the devices in xschem/div2/div2_latch.sch, div2_acin.sch and
+# div2_bias.sch; each device is drawn at the schematic's W, L (and res/cap dimensions).
 # Multiplied devices (mult=3, 4, 8) are drawn as that many fingers of the schematic's W; LVS merges them.
 # Guard rings tie the substrate; viagb puts metal1 on the ring's bottom side (VSS).
 set g sky130::sky130_fd_pr__
@@ -194,8 +196,8 @@ r metal3 -2.0 8.65 2.0 9.15
 # C1 (INP -> CKP) and C2 (INN -> CKN): top plate (met4) the VCO side, bottom plate (met3) the gates' side
 place $CA -6.5 -5.0
 place $CA 6.5 -5.0 h
-# clock feeds from the crossing: CKP on met2 at x = -0.4, CKN on met3 at x = +0.4, each 8.9 um down
-# to a bridge of 1.9 um onto its cap's bottom plate
+# clock feeds from the crossing: CKP on met2 at x = -0.4, CKN on met3 at x = +0.4, each 8.9 um down,
+# then 1.7 um across onto its cap's bottom plate
 r metal2 -0.54 -1.6 -0.26 7.44; v2 -0.4 -1.6; r metal3 -2.3 -1.85 -0.2 -1.35
 r metal3 0.2 -1.85 0.6 7.55; r metal3 0.2 -1.85 2.3 -1.35
 # R1 (CKP - VCK) and R2 (CKN - VCK), inner ends to the plates, outer ends to the VCK line
