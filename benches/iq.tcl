@@ -82,6 +82,88 @@ proc iq_mode {cfg} {
     meas::figure div2_fall_deg    [dict get $rd fall_deg]
 }
 
+# monitor mode: the logic's timing (tb/iqmon_cosim.sv with its defaults: EN from the 6th REF rising edge,
+# DONE 49 REF cycles later), REF's first rising edge at t_ref0
+set t_ref0  2e-9
+set t_stop  600e-9  ;# DONE rises at t_ref0 + 550 ns
+set t_read  595e-9  ;# the logic's outputs are read here
+
+# The logic's outputs, in tb/iqmon_cosim.sv's order (the first node its top bit).
+set outs {r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en tap5 tap4 tap3 tap2 tap1 tap0 sel1 sel0}
+
+proc monitor_mode {cfg} {
+    global root t_ref0 t_stop t_read outs
+    set dir [dict get $cfg dir]
+    # the logic, compiled into the run folder
+    set vvp [file join $dir iqmon_cosim.vvp]
+    set src [list [file join $root tb iqmon_cosim.sv] [file join $root rtl iq_mon.sv] [file join $root rtl sync2.sv]]
+    if {[catch {exec iverilog -g2012 -s iqmon_cosim -o $vvp {*}$src 2>@1} err]} {
+        error "iverilog failed on tb/iqmon_cosim.sv: [lindex [split $err \n] 0]"
+    }
+    # the monitor's controls (EN, TAP, SEL) from the logic; the logic's own outputs as analog nodes a*
+    set dig {}; set ana {}
+    foreach n $outs {
+        lappend dig ${n}_d
+        lappend ana [expr {$n in {en tap5 tap4 tap3 tap2 tap1 tap0 sel1 sel0} ? $n : "a$n"}]
+    }
+    set c "* REF, 100 MHz: the monitor's CLK and the logic's clock\n"
+    append c "vref clk 0 pulse(0 {vdd} $t_ref0 50p 50p 4.95n 10n)\n"
+    append c "* analog -> digital at mid-supply with 1 ps delay (the XSPICE default is 1 ns)\n"
+    append c ".model iq_adc adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)\n"
+    append c "aadc \[clk cmp cnt_i cnt_q\] \[clk_d cmp_d cnti_d cntq_d\] iq_adc\n"
+    append c "* the logic (tb/iqmon_cosim.sv around rtl/iq_mon.sv) in Icarus\n"
+    append c ".model iqmon d_cosim(simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p)\n"
+    append c "amon \[clk_d cmp_d cnti_d cntq_d\] \[$dig\] iqmon\n"
+    append c ".model iq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)\n"
+    append c "adac \[$dig\] \[$ana\] iq_dac\n"
+    set vm [expr {0.5 * [need_env SIGNOFF_VDD]}]
+    set after "let t_en = -1\nlet t_done = -1\n"
+    append after "meas tran t_en when v(en)=$vm rise=1\n"
+    append after "meas tran t_done when v(adone)=$vm rise=1\n"
+    append after "echo RESULT t_en \$&t_en\necho RESULT t_done \$&t_done\n"
+    foreach n $ana {
+        append after "let o_$n = -1\nmeas tran o_$n find v($n) at=$t_read\necho RESULT $n \$&o_$n\n"
+    }
+    set save {}
+    foreach n $ana { lappend save v($n) }
+    set log [loopdecks::run $cfg monitor [deck $cfg $c $t_stop $save $after]]
+    set res [dict create]
+    foreach line [split $log \n] {
+        if {[lindex $line 0] eq "RESULT" && [llength $line] == 3} { dict set res [lindex $line 1] [lindex $line 2] }
+    }
+    set vdd [need_env SIGNOFF_VDD]
+    set bits [dict create]
+    foreach n $ana {
+        if {![dict exists $res $n]} { error "monitor: no value of $n at the end of the run" }
+        set b [expr {[dict get $res $n] / $vdd}]
+        if {abs($b - round($b)) > 0.05} { error "monitor: $n is not a clean level at [format %.0f [expr {$t_read * 1e9}]] ns ([dict get $res $n] V)" }
+        dict set bits $n [expr {round($b)}]
+    }
+    if {[dict get $bits adone] != 1} { error "monitor: DONE is low at the end of the run: no reading" }
+    if {[dict get $bits en] != 0} { error "monitor: EN is still high at the end of the run" }
+    if {[dict get $bits avalid] != 1} { error "monitor: the reading is invalid (VALID = 0): the count window saw a garbled I or Q" }
+    set d 0
+    foreach n {ar6 ar5 ar4 ar3 ar2 ar1 ar0} { set d [expr {2 * $d + [dict get $bits $n]}] }
+    set d [expr {$d - 128 * [dict get $bits ar7]}]
+    foreach n {t_en t_done} {
+        if {![dict exists $res $n] || ![string is double -strict [dict get $res $n]] || [dict get $res $n] <= 0} {
+            error "monitor: no [string range $n 2 end] edge of the logic found"
+        }
+    }
+    set ta [dict get $res t_en]; set tb [dict get $res t_done]
+    if {$tb <= $ta} { error "monitor: DONE rose before EN" }
+    # the I/Q error at the mixer inputs over the readings' span, EN's rise to DONE's
+    set r [iq::from_file [file join $dir lo.txt] $ta $tb]
+    set reading [expr {$d / 8.0}]
+    puts [format "# monitor at %s: EN %.1f .. DONE %.1f ns, %d LO cycles measured; D = %d (%.3f deg), FLAG %d; bench: rising %+.4f, falling %+.4f deg" \
+        [dict get $cfg corner] [expr {$ta * 1e9}] [expr {$tb * 1e9}] [dict get $r cycles] $d $reading [dict get $bits aflag] \
+        [dict get $r rise_deg] [dict get $r fall_deg]]
+    meas::figure reading_deg       $reading
+    meas::figure error_signed_deg  [dict get $r signed_deg]
+    meas::figure reading_error_deg [expr {abs($reading - [dict get $r signed_deg])}]
+    meas::figure flag              [dict get $bits aflag]
+}
+
 proc main {mode} {
     global root
     if {$mode ni {iq monitor}} { fail "mode must be iq or monitor, not '$mode'" }

@@ -643,13 +643,25 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
 
 ## I/Q
 
-### I/Q error 9.1 degrees under mismatch, nearly all from lo_buf
+### I/Q error 9.1 degrees under mismatch, nearly all from lo_buf (open)
 Symptom: `signoff sim signoff/katydid.toml iq --corner tt --samples 30 -j 2` (schematic div2 and lo_buf):
 iq.error_deg 0.076 .. 9.13 deg, 7 of 30 samples above the 2.0 deg limit, the signed error's sigma 2.57 deg
 (budget: 0.5 divider, 0.3 buffers). The same run measured at div2's CML outputs: sigma 0.53 deg, worst 1.32.
-Cause: the four LO lines are made each from one single-ended CML output by its own chain of minimum-length
-inverters (converter 0.6/2.5 and 1.2/5 um, driver 3/7.5 and 10/25 um), whose delays do not match.
-Fix: open (see doc/notes/iq.md).
+Cause, from copies of the run decks (the same seeds, `.spiceinit` with signoff's compatibility mode):
+- Each LO line is one single-ended chain from one CML output: converter 0.6/2.5 um self-biased inverter,
+  0.6/2.5, 1.2/5, driver 3/7.5, 10/25, all at L 0.15: about 238 degrees of the LO period (270 ps) of delay,
+  45..58 degrees a stage. In sample 22 (9.13 deg; div2 alone 1.07) the crossing of every node of the four
+  chains, at its own mean: both Q chains are 2.9 deg slower than both I chains in the self-biased stage and
+  3.9 deg in the next; the drivers add under 0.5.
+- The converters turn a difference of the latches' edges into delay: at tt without mismatch, 2 fF more on
+  QP and QN (6 -> 8 fF) moves the differential crossings at div2's outputs by +0.90 deg and the LO by +1.78.
+Trials (copies of the cells, widths scaled; sigma of the signed error over the 30 seeds):
+  converter's first stage x4 (n 2.4, p 10): sigma 1.34, worst 4.61, 3 of 30 above 2;
+  first stage x16: sigma 1.21, worst 3.75, 2 above; whole converter x4: worst 4.84 in the ten worst seeds;
+  drivers x2 on top: no change. None kept: bigger inverters leave about 1.1 deg of sigma in lo_buf.
+Fix: open. The conversion must stop depending on each latch output's own swing and edge (a converter that
+compares IP with IN, or a limiting CML stage per latch before the converters), with a shorter chain.
+Layout note for div2: 2 fF of extra wire on one latch's outputs is 1.8 deg at the mixer.
 
 ## Layout
 

@@ -28,6 +28,15 @@ sets neither.
   cycles (9.8 ns). Prints error_deg (rows iq_error_mismatch and iq_error_corners), error_signed_deg,
   rise_deg, fall_deg, f_lo_ghz, and the same measurement on div2's CML outputs (IP - IN against QP - QN):
   div2_signed_deg, div2_rise_deg, div2_fall_deg, the divider's share.
+- `monitor` (`tclsh benches/iq.tcl monitor`): the same deck with the monitor on: REF at 100 MHz (first rising
+  edge at 2 ns) on the monitor's CLK and the logic's clock; the logic (tb/iqmon_cosim.sv around
+  rtl/iq_mon.sv, compiled by iverilog into the run folder) in d_cosim drives EN, TAP and SEL through
+  dac_bridges and takes CMP, CNT_I, CNT_Q through adc_bridges at VDD/2 (1 ps delay). 600 ns: EN rises at
+  62 ns, DONE at 552 ns. The logic's outputs are read at 595 ns as clean levels; DONE low, EN high or
+  VALID low at the end is a failure with its reason and no figure. The bench measures the signed error
+  at the mixer inputs over the readings' span (EN's rise to DONE's) with tcl/iq.tcl, and prints
+  reading_deg = D/8, error_signed_deg, reading_error_deg = |D/8 - signed error| (row monitor_accuracy)
+  and flag.
 - Settling, from a 27 ns run at tt without mismatch (signed error over 2.1 ns windows): -0.14 deg from
   2 ns, -0.013 deg from 10 ns, below 0.001 deg from 14 ns.
 - Step: one sample (tt, seed 2) read 0.5799 deg at the 4.1 ps step and 0.5807 deg at 1 ps.
