@@ -42,13 +42,20 @@ sets neither.
 - Step: one sample (tt, seed 2) read 0.5799 deg at the 4.1 ps step and 0.5807 deg at 1 ps.
 
 ## Figures
-All on the schematic netlists (`build/cells/*.sp`; div2 not drawn yet), iq_monitor not in the netlist yet.
+Extracted divider (div2 from `make layout`, Magic's extraction with parasitics "c", as signoff/katydid.toml
+sets it), schematic lo_buf; iq_monitor not in the netlist yet.
 
 | run | figure |
 |---|---|
-| `signoff sim signoff/katydid.toml iq --corner tt --samples 0` | error_deg 0.0035 (signed -0.0035) |
-| `... iq --corner ss_hot,ff_cold --samples 0` | 0.0088 at ss_hot, 0.0011 at ff_cold |
-| `... iq --corner tt --samples 30 -j 2` (30 fixed seeds) | error_deg 0.076 .. 9.13 (sample 22), 7 of 30 above 2.0: **not met**; signed sigma 2.57 deg; div2's share sigma 0.53 deg (-1.32 .. 1.10) |
+| `signoff sim signoff/katydid.toml iq --corner tt,ss_hot,ff_cold --samples 0 -j 2` | error_deg 0.145 at tt, 0.077 at ss_hot, 0.120 at ff_cold (row iq_error_corners met); div2's share -0.042, -0.118, +0.0004 |
+| `signoff sim signoff/katydid.toml iq --corner tt --samples 30 -j 2` | error_deg 0.17 .. 4.85 (sample 1), 11 of 30 above 2.0: **iq_error_mismatch not met**; signed sigma 2.21 deg; div2's share sigma 0.68 (-1.38 .. 1.48) |
 
-Time: one sample 3.6 s of ngspice (about 5 s with the script); the 30 samples, two at a time, 76 s of wall
-time.
+Schematic divider (before div2's layout key), the same commands: tt 0.0035, ss_hot 0.0088, ff_cold 0.0011;
+30 samples 0.076 .. 9.13 (sample 22), 7 of 30 above 2.0, signed sigma 2.57, div2's share sigma 0.53. The
+extracted and schematic netlists draw different mismatch for the same seed (other devices, other order), so
+the samples do not correspond one to one.
+
+Where the error comes from, and the trials on copies of lo_buf: doc/design-notes.md, "I/Q".
+
+Time: one sample about 3.6 s of ngspice (5..6 s with the script and the waveform's reading); the 30
+samples, two at a time, 88 s of wall time (extracted divider).
