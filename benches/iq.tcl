@@ -2,7 +2,7 @@
 # the VCO's tank impedance (1.2 Vpp differential at 4.88 GHz behind 184 ohm a side, with the VCO-to-divider
 # wire), loaded by lo_buf through the top level's wires, the mixer load (150 fF + 21 fF of LO line on each LO
 # output) and the iq_monitor cell.
-#   tclsh benches/iq.tcl iq        the monitor off (EN = 0, its controls low): after the start-up, the I/Q
+#   tclsh benches/iq.tcl iq        the monitor off (EN = 0, SEL 0, TAP 32, REF on CLK): after the start-up, the I/Q
 #                                  error at the mixer inputs by tcl/iq.tcl over the measured LO cycles
 #   tclsh benches/iq.tcl monitor   the same circuit with the monitor on, run by the logic (tb/iqmon_cosim.sv
 #                                  in d_cosim, compiled into the run folder): its four readings, and the
@@ -22,6 +22,7 @@ set fvco    4.88e9  ;# the VCO at the middle of the channels (LO 2.44 GHz)
 # iq mode: start-up, then the measured LO cycles
 set t_start 10e-9   ;# lo_buf's AC coupling (100 fF x 51 kohm) and div2's latches settled
 set n_meas  24      ;# whole LO cycles averaged (9.8 ns)
+set t_ref0  2e-9    ;# REF (100 MHz, on the monitor's CLK in both modes): its first rising edge
 
 proc fail {msg} {
     puts stderr "iq bench: $msg"
@@ -62,8 +63,11 @@ proc iq_mode {cfg} {
     set tlo [expr {2.0 / $fvco}]
     set tb [expr {$t_start + ($n_meas + 0.5) * $tlo}]
     set tstop [expr {$tb + 0.2e-9}]
-    set controls "* monitor off: EN, TAP, SEL and CLK held low\n"
-    foreach n {en tap5 tap4 tap3 tap2 tap1 tap0 sel1 sel0 clk} { append controls "v$n $n 0 0\n" }
+    global t_ref0
+    set controls "* monitor off as the logic leaves it in lock: EN 0, SEL 0, TAP 32; REF runs on CLK\n"
+    append controls "vref clk 0 pulse(0 {vdd} $t_ref0 50p 50p 4.95n 10n)\n"
+    foreach n {en tap4 tap3 tap2 tap1 tap0 sel1 sel0} { append controls "v$n $n 0 0\n" }
+    append controls "vtap5 tap5 0 {vdd}\n"
     loopdecks::run $cfg iq [deck $cfg $controls $tstop "" ""]
     set wave [file join [dict get $cfg dir] lo.txt]
     set r [iq::from_file $wave $t_start $tb]
@@ -83,8 +87,7 @@ proc iq_mode {cfg} {
 }
 
 # monitor mode: the logic's timing (tb/iqmon_cosim.sv with its defaults: EN from the 6th REF rising edge,
-# DONE 49 REF cycles later), REF's first rising edge at t_ref0
-set t_ref0  2e-9
+# DONE 49 REF cycles later)
 set t_stop  600e-9  ;# DONE rises at t_ref0 + 550 ns
 set t_read  595e-9  ;# the logic's outputs are read here
 
