@@ -58,6 +58,15 @@ proc deck {cfg controls tstop save after} {
         @TSTEP@ [format %.5g [expr {1.0 / $fvco / 50}]] @TSTOP@ [format %.5g $tstop] @WAVE@ lo.txt] $t]
 }
 
+# The LO must run at half the VCO's frequency: anything else is a divider that does not divide.
+proc check_lo {r} {
+    global fvco
+    set f [expr {1.0 / [dict get $r period_s]}]
+    if {abs($f - $fvco / 2) > 0.005 * $fvco / 2} {
+        error [format "the LO runs at %.4f GHz, not half the VCO's %.4f GHz" [expr {$f * 1e-9}] [expr {$fvco * 1e-9}]]
+    }
+}
+
 proc iq_mode {cfg} {
     global t_start n_meas fvco
     set tlo [expr {2.0 / $fvco}]
@@ -73,6 +82,7 @@ proc iq_mode {cfg} {
     set r [iq::from_file $wave $t_start $tb]
     # the same measurement on div2's CML outputs (IP - IN against QP - QN): the divider's share
     set rd [iq::from_file $wave $t_start $tb {v(ip) v(in) v(qp) v(qn)}]
+    check_lo $r
     puts [format "# iq at %s: %d LO cycles from %.1f ns, period %.2f ps; rising %+.4f, falling %+.4f deg" \
         [dict get $cfg corner] [dict get $r cycles] [expr {$t_start * 1e9}] [expr {[dict get $r period_s] * 1e12}] \
         [dict get $r rise_deg] [dict get $r fall_deg]]
@@ -157,6 +167,7 @@ proc monitor_mode {cfg} {
     if {$tb <= $ta} { error "monitor: DONE rose before EN" }
     # the I/Q error at the mixer inputs over the readings' span, EN's rise to DONE's
     set r [iq::from_file [file join $dir lo.txt] $ta $tb]
+    check_lo $r
     set reading [expr {$d / 8.0}]
     puts [format "# monitor at %s: EN %.1f .. DONE %.1f ns, %d LO cycles measured; D = %d (%.3f deg), FLAG %d; bench: rising %+.4f, falling %+.4f deg" \
         [dict get $cfg corner] [expr {$ta * 1e9}] [expr {$tb * 1e9}] [dict get $r cycles] $d $reading [dict get $bits aflag] \
