@@ -160,33 +160,53 @@ proc meas::polyfit {x y order} {
             set b($i) [expr {$b($i) + $yi * pow($xi, $i)}]
         }
     }
-    # Gaussian elimination with partial pivoting.
+    set M {}
+    set r {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row {}
+        for {set j 0} {$j < $n} {incr j} { lappend row $A($i,$j) }
+        lappend M $row
+        lappend r $b($i)
+    }
+    if {[catch {solve $M $r 1e-300} c]} { error "polyfit: singular system (repeated x values?)" }
+    return $c
+}
+
+# Solves the square system M c = r by Gaussian elimination with partial pivoting (M a list of rows, r a
+# list). A pivot smaller than tiny in size leaves an unknown undetermined: an error naming it (its index).
+# Rows whose factor is zero are skipped (no change to them), which keeps sparse systems quick.
+proc meas::solve {M r {tiny 1e-300}} {
+    set n [llength $r]
+    if {[llength $M] != $n} { error "solve: [llength $M] rows for [llength $r] right-hand values" }
+    foreach row $M { if {[llength $row] != $n} { error "solve: a row of [llength $row] values in a system of $n" } }
     for {set k 0} {$k < $n} {incr k} {
         set p $k
         for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            if {abs($A($i,$k)) > abs($A($p,$k))} { set p $i }
+            if {abs([lindex $M $i $k]) > abs([lindex $M $p $k])} { set p $i }
         }
-        if {abs($A($p,$k)) < 1e-300} { error "polyfit: singular system (repeated x values?)" }
+        if {abs([lindex $M $p $k]) < $tiny} { error "solve: unknown $k is not determined" }
         if {$p != $k} {
-            for {set j 0} {$j < $n} {incr j} {
-                set tmp $A($k,$j); set A($k,$j) $A($p,$j); set A($p,$j) $tmp
-            }
-            set tmp $b($k); set b($k) $b($p); set b($p) $tmp
+            set t [lindex $M $k]; lset M $k [lindex $M $p]; lset M $p $t
+            set t [lindex $r $k]; lset r $k [lindex $r $p]; lset r $p $t
         }
+        set pivot [lindex $M $k $k]
+        set rowk [lindex $M $k]
         for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            set f [expr {$A($i,$k) / $A($k,$k)}]
-            for {set j $k} {$j < $n} {incr j} { set A($i,$j) [expr {$A($i,$j) - $f * $A($k,$j)}] }
-            set b($i) [expr {$b($i) - $f * $b($k)}]
+            set f [expr {double([lindex $M $i $k]) / $pivot}]
+            if {$f == 0} continue
+            set rowi [lindex $M $i]
+            for {set j $k} {$j < $n} {incr j} { lset rowi $j [expr {[lindex $rowi $j] - $f * [lindex $rowk $j]}] }
+            lset M $i $rowi
+            lset r $i [expr {[lindex $r $i] - $f * [lindex $r $k]}]
         }
     }
+    set c [lrepeat $n 0.0]
     for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        set s $b($i)
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set s [expr {$s - $A($i,$j) * $c($j)}] }
-        set c($i) [expr {$s / $A($i,$i)}]
+        set s [lindex $r $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set s [expr {$s - [lindex $M $i $j] * [lindex $c $j]}] }
+        lset c $i [expr {double($s) / [lindex $M $i $i]}]
     }
-    set out {}
-    for {set i 0} {$i < $n} {incr i} { lappend out $c($i) }
-    return $out
+    return $c
 }
 
 proc meas::polyval {c x} {

@@ -544,29 +544,19 @@ proc modeldecks::lsq {A y} {
             set b($i) [expr {$b($i) + $ri * $yi}]
         }
     }
-    for {set k 0} {$k < $n} {incr k} {
-        set p $k
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} { if {abs($M($i,$k)) > abs($M($p,$k))} { set p $i } }
-        if {abs($M($p,$k)) < 1e-12} { error "lsq: the points do not determine unknown $k" }
-        if {$p != $k} {
-            for {set j 0} {$j < $n} {incr j} { set t $M($k,$j); set M($k,$j) $M($p,$j); set M($p,$j) $t }
-            set t $b($k); set b($k) $b($p); set b($p) $t
-        }
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            set f [expr {$M($i,$k) / $M($k,$k)}]
-            if {$f == 0} continue
-            for {set j $k} {$j < $n} {incr j} { set M($i,$j) [expr {$M($i,$j) - $f * $M($k,$j)}] }
-            set b($i) [expr {$b($i) - $f * $b($k)}]
-        }
+    set rows {}
+    set r {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row {}
+        for {set j 0} {$j < $n} {incr j} { lappend row $M($i,$j) }
+        lappend rows $row
+        lappend r $b($i)
     }
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        set s $b($i)
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set s [expr {$s - $M($i,$j) * $c($j)}] }
-        set c($i) [expr {$s / $M($i,$i)}]
+    if {[catch {meas::solve $rows $r 1e-12} c]} {
+        if {[regexp {unknown (\d+) is not determined} $c -> k]} { error "lsq: the points do not determine unknown $k" }
+        error "lsq: $c"
     }
-    set out {}
-    for {set i 0} {$i < $n} {incr i} { lappend out $c($i) }
-    return $out
+    return $c
 }
 
 # Swing of the core: Vpp = vm (1 - exp(-(a - a0)/ac)) for a > a0. For given a0, ac the best vm is linear.

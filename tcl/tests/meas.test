@@ -91,6 +91,28 @@ test polyfit-2 {too few points for the order is an error} -body {
     meas::polyfit {0 1} {0 1} 2
 } -returnCodes error -match glob -result {*cannot fit*}
 
+test solve-1 {a 3 x 3 system that needs a row swap (zero first pivot) is solved} -body {
+    set c [meas::solve {{0 2 1} {1 1 1} {2 1 3}} {5 5 12}]
+    list [near [lindex $c 0] 1 1e-12] [near [lindex $c 1] 1 1e-12] [near [lindex $c 2] 3 1e-12]
+} -result {1 1 1}
+
+test solve-2 {a singular system is an error naming the unknown it cannot determine} -body {
+    meas::solve {{1 2} {2 4}} {3 6}
+} -returnCodes error -match glob -result {*unknown 1 is not determined*}
+
+test solve-3 {a sparse (block-diagonal) system is solved as a dense one} -body {
+    set c [meas::solve {{4 0 0 0} {0 2 0 1} {0 0 5 0} {0 1 0 3}} {8 7 10 11}]
+    list [near [lindex $c 0] 2 1e-12] [near [lindex $c 1] 2 1e-12] [near [lindex $c 2] 2 1e-12] [near [lindex $c 3] 3 1e-12]
+} -result {1 1 1 1}
+
+test solve-4 {the size threshold is the caller's: a small pivot passes at 1e-300 and fails at 1e-12} -body {
+    list [near [lindex [meas::solve {{1e-14}} {2e-14}] 0] 2.0 1e-9] [catch {meas::solve {{1e-14}} {2e-14} 1e-12}]
+} -result {1 1}
+
+test solve-5 {rows of the wrong length are an error, not a guess} -body {
+    meas::solve {{1 2} {3}} {1 2}
+} -returnCodes error -match glob -result {*a row of 1 values*}
+
 test polysolve-1 {the tuning voltage for a frequency inside the range} -body {
     near [meas::polysolve {4.9 0.1} 4.95 -0.5 0.5] 0.5 1e-9
 } -result 1
