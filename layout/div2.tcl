@@ -6,7 +6,7 @@
 #
 # Floor plan (top cell div2, x = 0 on the axis of symmetry, y = 0 at the latches' foot):
 #   latch cell div2_latch, drawn once: loads (row 1), input and cross-coupled pairs (row 2), clock
-#   switches (row 3), tail (row 4); tracks A (met3: QN DN DP QP) between rows 1 and 2, tracks C (met3:
+#   switches (row 3), tail (row 4); tracks A (met3: QP QN, a VSS shield, DN DP) between rows 1 and 2, tracks C (met3:
 #   VB CKP CKN TL) between rows 3 and 4. The master (I) is placed at x < 0 and the slave (Q) as its mirror
 #   image at x > 0, so both latches, their switches and loads are drawn alike.
 #   centre gap (|x| < 2): the ring's crossings (tracks A) and the clock's crossing (tracks C), each net of a
@@ -77,11 +77,11 @@ load div2_latch
 # rows and tracks (y)
 set y4 3.0;  set c4 6.5; set c3 7.3; set c2 8.1; set c1 8.9
 set y3 11.5; set y2 16.2
-set t4 18.9; set t3 19.7; set t2 20.5; set t1 21.3
+set s2 18.1; set t4 18.9; set t3 19.7; set s1 20.5; set t2 21.3; set t1 22.1; set s0 22.9
 set y1 28.0
 set xe 6.6
 # row 1: loads, R2 (QN) left, R1 (QP) right; top ends to the VDD rail, bottom ends down to tracks A
-foreach {rx vx tr} [list -3.2 -3.4 $t1  3.2 3.0 $t4] {
+foreach {rx vx tr} [list -3.2 -3.4 $t2  3.2 3.0 $t1] {
     place $RL $rx $y1
     r metal1 [expr {$rx-1.405}] 33.27 [expr {$rx+1.405}] 34.4
     v1 $vx 23.6
@@ -91,7 +91,7 @@ foreach {rx vx tr} [list -3.2 -3.4 $t1  3.2 3.0 $t4] {
 r metal1 -7.2 34.4 $xe 34.9
 r metal1 -7.2 21.99 5.165 22.22
 # row 2: M1 (gate DP) M2 (DN) M3 (QP) M4 (QN); drains QN QP QN QP; sources T1 T1 T2 T2
-foreach {xc gt dt} [list -4.8 $t3 $t1  -1.6 $t2 $t4  1.6 $t4 $t1  4.8 $t1 $t4] {
+foreach {xc gt dt} [list -4.8 $t4 $t2  -1.6 $t3 $t1  1.6 $t1 $t2  4.8 $t2 $t1] {
     set yc $y2
     place $NL $xc $yc
     # gate: fingers contacted alternately top and bottom, joined by a met1 bracket on the left
@@ -156,12 +156,21 @@ foreach dx {-2.36 0 2.36} {
 }
 r metal1 -7.2 0.255 $xe 0.485
 # VSS: the rows' ring bars joined on the outer side
-r metal1 -7.2 0.255 -6.9 22.22
-# tracks A (QN DN DP QP) and C (VB CKP CKN TL), from their first contact to the inner edge
-r metal3 -4.28 [expr {$t1-0.25}] $xe [expr {$t1+0.25}]
-r metal3 -2.98 [expr {$t2-0.25}] $xe [expr {$t2+0.25}]
-r metal3 -6.18 [expr {$t3-0.25}] $xe [expr {$t3+0.25}]
-r metal3 -1.08 [expr {$t4-0.25}] $xe [expr {$t4+0.25}]
+r metal1 -7.2 0.255 -6.9 23.2
+# tracks A: the latch's outputs QP (t1) and QN (t2) and its inputs DN (t3) and DP (t4), which carry the
+# other latch's outputs, between VSS shields (s0, s1, s2): the shields keep I off Q, and every track has
+# one shield and one track of its own pair beside it, so all four load alike. QN's and DP's tracks start at their
+# first contact; QP's and DN's reach further left, so that each net, counting its wires up and down to
+# the track, is as long as its pair's (QP as QN: 26.3 um, DN as DP: 14.3 um).
+r metal3 -2.73 [expr {$t1-0.25}] $xe [expr {$t1+0.25}]
+r metal3 -4.33 [expr {$t2-0.25}] $xe [expr {$t2+0.25}]
+foreach sy [list $s0 $s1 $s2] {
+    r metal3 -7.3 [expr {$sy-0.25}] $xe [expr {$sy+0.25}]
+    v1 -7.05 $sy; v2 -7.05 $sy
+}
+r metal3 -5.43 [expr {$t3-0.25}] $xe [expr {$t3+0.25}]
+r metal3 -6.23 [expr {$t4-0.25}] $xe [expr {$t4+0.25}]
+# tracks C (VB CKP CKN TL), from their first contact to the inner edge
 r metal3 -3.05 [expr {$c1-0.25}] $xe [expr {$c1+0.25}]
 r metal3 -4.82 [expr {$c2-0.25}] $xe [expr {$c2+0.25}]
 r metal3 1.58 [expr {$c3-0.25}] $xe [expr {$c3+0.25}]
@@ -177,14 +186,16 @@ place div2_latch 8.6 0 h
 # at the centre, so the two latches return their currents alike
 r metal1 -15.8 34.4 16.8 35.4
 r metal1 -15.8 -0.95 15.8 0.485
-# tracks A: the ring. IN: master QN (t1) to slave DN (t2); IP: master QP (t4) to slave DP (t3);
-# QN: slave QN (t1) to master DP (t3); QP: slave QP (t4) to master DN (t2), its jog on met4.
-# Each is 4 + 2 x 0.8 um long: IN and IP, whose jog is one track, carry a one-track stub.
-r metal3 -2.0 21.05 -0.8 21.55; v2 -0.8 21.3; r metal2 -0.94 20.5 -0.66 22.1; v2 -0.8 20.5; r metal3 -0.8 20.25 2.0 20.75
-r metal3 0.0 21.05 2.0 21.55;   v2 0.0 21.3;  r metal2 -0.14 19.7 0.14 21.3;  v2 0.0 19.7;  r metal3 -2.0 19.45 0.0 19.95
-r metal3 -2.0 18.65 0.8 19.15;  v2 0.8 18.9;  r metal2 0.66 18.1 0.94 19.7;   v2 0.8 19.7;  r metal3 0.8 19.45 2.0 19.95
-r metal3 1.4 18.65 2.0 19.15;  v3 1.75 18.9; r metal4 -1.8 18.7 1.95 19.1; r metal4 -1.8 18.7 -1.4 20.7
-v3 -1.6 20.5; r metal3 -2.0 20.25 -1.6 20.75
+# tracks A: the ring. IP: master QP (t1) to slave DP (t4); IN: master QN (t2) to slave DN (t3);
+# QN: slave QN (t2) to master DP (t4); QP: slave QP (t1) to master DN (t3), its jog on met4 over the
+# middle shield (four nets that cross pairwise cannot share one layer). Each is 4 um across and 3.2 um of
+# jog: IN, QN and QP, whose jogs are shorter, end in stubs of 1.6, 0.8 and 0.8 um. The shields run across.
+r metal3 -2.0 21.85 0.8 22.35;  v2 0.8 22.1;  r metal2 0.66 18.9 0.94 22.1;   v2 0.8 18.9;  r metal3 0.8 18.65 2.0 19.15
+r metal3 -2.0 21.05 -0.8 21.55; v2 -0.8 21.3; r metal2 -0.94 19.7 -0.66 22.9; v2 -0.8 19.7; r metal3 -0.8 19.45 2.0 19.95
+r metal3 0.0 21.05 2.0 21.55;   v2 0.0 21.3;  r metal2 -0.14 18.1 0.14 21.3;  v2 0.0 18.9;  r metal3 -2.0 18.65 0.0 19.15
+r metal3 1.5 21.85 2.0 22.35;   v3 1.75 22.1; r metal4 1.55 20.3 1.95 22.3;   r metal4 -1.8 20.3 1.95 20.7
+r metal4 -1.8 18.9 -1.4 20.7;   v3 -1.6 19.7; r metal3 -2.0 19.45 -1.6 19.95
+r metal3 -2.0 17.85 2.0 18.35; r metal3 -2.0 20.25 2.0 20.75; r metal3 -2.0 22.65 2.0 23.15
 # tracks C: the clock. CKP: master CKP (c2) to slave CKN (c3); CKN: master CKN (c3) to slave CKP (c2);
 # both 4 + 0.8 um long. VB straight across (c1).
 r metal3 -2.0 7.85 -1.2 8.35; v2 -1.2 8.1; r metal2 -1.34 7.3 -1.06 8.1; r metal2 -1.34 7.16 1.34 7.44
@@ -274,9 +285,9 @@ r metal1 -15.8 -27.5 9.3 -27.27
 label_at INP metal4 -10.0 -6.0 -4.5 -4.0
 label_at INN metal4 4.5 -6.0 10.0 -4.0
 label_at IN metal3 -2.0 21.05 -0.8 21.55
-label_at IP metal3 -2.0 18.65 0.8 19.15
+label_at IP metal3 -2.0 21.85 0.8 22.35
 label_at QN metal3 0.0 21.05 2.0 21.55
-label_at QP metal3 1.4 18.65 2.0 19.15
+label_at QP metal3 1.5 21.85 2.0 22.35
 label_at EN metal3 -4.45 -29.25 3.34 -28.75
 label_at VDD metal1 -2.0 34.4 2.0 35.4
 label_at VSS metal1 -2.0 -0.95 2.0 0.485
