@@ -695,3 +695,15 @@ Symptom: with div2's `layout` key in signoff/katydid.toml, `signoff sim signoff/
 still included build/cells/div2.sp (the run's cells.spice; values.csv said "configured"). Cause: the
 library's `netlist = "build/cells/{cell}.sp"` applies to div2 too and is included as it is. Fix: div2's
 [[cell]] sets `netlist = ""`; the bench then includes Magic's extraction ("div2, extracted by Magic").
+
+### The drawn divider put 0.33 degrees between the LOs
+Symptom: `signoff sim signoff/katydid.toml lobuf --corner tt` gave lo_iq_deg 90.337 on the first extracted
+divider (65cd71c) and 89.999 with `--schematic`. Cause: in each latch the four tracks QN DN DP QP lay side by
+side at 0.3 um, so every I line ran beside a Q line, in the master and the slave in different pairs, and
+the nets' wires differed in length by up to 10 um (QN's track started 3.2 um further left than QP's, and the
+gate and drain wires to the top track were longer). A first fix with one VSS shield between the outputs
+and the inputs gave 89.417: only two of the four tracks lay beside the shield, so IN carried 2.2 fF more
+than IP. Fix: the order QP QN | DN DP between three shields, so each track has one shield and one track of
+its own pair beside it, each track extended until its net is as long as its pair's, and the ring's crossing
+redrawn with all four wires 7.2 um (cb86c93): lo_iq_deg 90.131. A 4.9 um met2 stub on QP to match IP's
+capacitance made it 90.231 and was not kept.

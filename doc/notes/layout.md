@@ -13,7 +13,7 @@ wire a rectangle at explicit coordinates. `make layout` runs it in batch with th
 | y (um) | x < 0 | centre (abs x < 2) | x > 0 |
 |---|---|---|---|
 | 22 .. 35.4 | master loads R2 (QN), R1 (QP), 2.85 x 6.5 um | VDD rail (met1, 1 um) over both, labelled at the centre | slave loads, mirrored |
-| 18.6 .. 21.6 | tracks A (met3): QN DN DP QP | the ring's crossings | tracks A, mirrored |
+| 17.9 .. 23.2 | tracks A (met3, 0.8 um pitch): VSS shield, QP, QN, VSS shield, DN, DP, VSS shield | the ring's crossings; the shields run across | tracks A, mirrored |
 | 14 .. 18 | M1 (DP) M2 (DN) M3 (QP) M4 (QN), 3 fingers of 2 um each | | mirrored |
 | 9 .. 14 | M5 (CKP) M6 (CKN), 4 fingers of 3 um | | mirrored |
 | 6.3 .. 9.2 | tracks C (met3): VB CKP CKN TL | the clock's crossing, VB straight | tracks C, mirrored |
@@ -31,10 +31,14 @@ vertical wires, met3 the tracks, met4 VB, VDD, the top plates and one segment of
 
 ### Wires of the two halves
 
-- The ring (tracks A, 0.8 um pitch). Each latch's QN/QP drive the other's D inputs: IN = master QN to slave
-  DN, IP = master QP to slave DP, QN = slave QN to master DP, QP = slave QP to master DN. In the 4 um gap
-  each is 4 um across plus 1.6 um of jog: IN and IP jog one track and carry a one-track stub, QN and QP jog
-  two; QP's jog is on met4 (four nets that cross pairwise cannot share one horizontal layer).
+- Tracks A. Each latch's outputs QP, QN and its inputs DN, DP (the other latch's outputs) lie between three
+  VSS shields, so that no I track runs beside a Q track and every track has one shield and one track of its
+  own pair beside it. Each track reaches left as far as makes its net, counted with the wires up and down
+  to it, as long as its pair's: QP and QN 26.3 um in each latch, DN and DP 14.3 um.
+- The ring (centre). IP = master QP to slave DP, IN = master QN to slave DN, QN = slave QN to master DP,
+  QP = slave QP to master DN. Each is 4 um across and 3.2 um of jog; IN, QN and QP, whose jogs are shorter,
+  end in stubs of 1.6, 0.8 and 0.8 um. QP's jog is on met4 over the middle shield (four nets that cross
+  pairwise cannot share one horizontal layer).
 - The clock (tracks C): CKP runs from the master's CKP track to the slave's CKN track and CKN the other way,
   each 4 + 0.8 um; CKP's jog is on met2, CKN's on met3. The feeds from the coupling caps run 9 um down
   the centre at x = -0.4 (CKP, met2) and x = +0.4 (CKN, met3), then 1.7 um across onto each cap's bottom
@@ -42,35 +46,40 @@ vertical wires, met3 the tracks, met4 VB, VDD, the top plates and one segment of
 
 ## What the checks gave
 
-`signoff run signoff/div2.toml` (17 s; Magic's extraction, the div2 bench on the extracted netlist at
-fin = 4.78 and 4.98 GHz):
+`signoff run signoff/div2.toml` on the layout of cb86c93 (17 s; Magic's extraction, the div2 bench on the
+extracted netlist at fin = 4.78 and 4.98 GHz):
 
 | check | result |
 |---|---|
 | drc | no violation (KLayout deck and Magic's full rules) |
 | lvs | 32 devices and 9 ports match |
-| pex | 179.0 fF of wiring capacitance (div2.wiring_fF), area 2869.6 um2 (div2.area_um2) |
+| pex | 191.7 fF of wiring capacitance (div2.wiring_fF), area 2869.6 um2 (div2.area_um2) |
 | div2_drawn_toggles_1vpp | ratio 1.99999 / 2.0 (tt), 2.00002 / 2.00002 (ss_hot), 1.99999 / 1.99999 (ff_cold) at 4.78 / 4.98 GHz |
 | faults | div2_clock_untwisted (the clock crossing drawn straight) caught by lvs:div2 |
 
 The loop's configuration simulates the extracted divider too (`signoff/katydid.toml`, div2's `layout` key
-with `netlist = ""`). `signoff sim signoff/katydid.toml div2 --corner tt --out build/out-layout` (extracted):
-ratio 1.99999 at 4.78 GHz and 2.0 at 4.98 GHz, div2 supply 1.547 mA, I output 1.026 / 1.031 Vpp
-differential, 0.951 / 0.948 Vpp at the input pins. The same bench on the schematic netlist had 1.524 mA and
-1.079 / 1.063 Vpp at the output: the wiring takes about 3 to 5 % of the output swing.
-`signoff sim signoff/katydid.toml lobuf --corner tt --out build/out-layout-lobuf` (extracted div2, 22 s):
-lo_iq_deg 90.332, lo_duty_pct 50.508.
+with `netlist = ""`; each run's cells.spice holds "div2, extracted by Magic"). On the layout of cb86c93, at tt:
+
+| run | extracted div2 | schematic div2 |
+|---|---|---|
+| `signoff sim signoff/katydid.toml div2 --corner tt --out build/out-layout` | ratio 1.99999 / 2.0 at 4.78 / 4.98 GHz; 1.547 mA; I output 1.025 / 1.027 Vpp; input pins 0.952 / 0.949 Vpp | 1.524 mA; 1.079 / 1.063 Vpp |
+| `signoff sim signoff/katydid.toml lobuf --corner tt --out build/out-layout-lobuf` (22 s) | lo_iq_deg 90.131, lo_duty_pct 50.607 | 89.999, 50.385 (`--schematic`) |
+
+On the first drawn layout (65cd71c, tracks QN DN DP QP side by side without shields):
+`signoff sim signoff/katydid.toml vco --corner tt --out build/out-layout-vco` met bands_low (4.4883 GHz),
+bands_high (5.172 GHz), band_overlap (0.548) and swing_calibrated (1.094 V); the lobuf bench gave
+lo_iq_deg 90.337 (see doc/design-notes.md, Layout).
 
 Wiring capacitance of the nets that set the quadrature (`signoff extract signoff/div2.toml div2`,
 build/extracted/div2.spice, every capacitor on the net summed, to ground and to other nets):
 
 | net | fF | net | fF |
 |---|---|---|---|
-| IP | 14.3 | QP | 14.2 |
-| IN | 15.5 | QN | 15.8 |
+| IP | 17.6 | QP | 17.2 |
+| IN | 18.0 | QN | 18.0 |
 | CKP | 20.3 | CKN | 19.6 |
 
-I and Q agree within 0.3 fF (the mirror image); within each pair, N carries 1.2 to 1.6 fF more than P: the
-QN track is the top one, above the drains and gate that reach it, and DP's track reaches M1 at the latch's
-far side. CKP carries 0.4 fF more to VB, whose met4 crosses it. A common delay of CKP against CKN shifts
-both clock crossings alike, so it moves no edge of one latch against the other's.
+Of these, IN-IP 3.8 fF and QN-QP 3.6 fF lie between the two lines of a pair (the tracks side by side and
+the ring's crossing, where I's two wires run side by side 2.4 um and Q's 0.9 um). CKP carries 0.4 fF more
+to VB, whose met4 crosses it; a common delay of CKP against CKN shifts both clock crossings alike, so it
+moves no edge of one latch against the other's.
