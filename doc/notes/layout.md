@@ -65,6 +65,10 @@ with `netlist = ""`; each run's cells.spice holds "div2, extracted by Magic"). O
 | `signoff sim signoff/katydid.toml div2 --corner tt --out build/out-layout` | ratio 1.99999 / 2.0 at 4.78 / 4.98 GHz; 1.547 mA; I output 1.025 / 1.027 Vpp; input pins 0.952 / 0.949 Vpp | 1.524 mA; 1.079 / 1.063 Vpp |
 | `signoff sim signoff/katydid.toml lobuf --corner tt --out build/out-layout-lobuf` (22 s) | lo_iq_deg 90.131, lo_duty_pct 50.607 | 89.999, 50.385 (`--schematic`) |
 
+`signoff/crossings.toml` gives div2 the same layout key: `signoff sim signoff/crossings.toml div2 --corner C`
+(extracted, cb86c93) met div2_toggles_1vpp_crossings at ss_cold (1.99999), ff_hot_lowv (1.99999), ss_rclo
+(1.99997) and ff_rchi (2.0), the worst value of the two fin each.
+
 On the first drawn layout (65cd71c, tracks QN DN DP QP side by side without shields):
 `signoff sim signoff/katydid.toml vco --corner tt --out build/out-layout-vco` met bands_low (4.4883 GHz),
 bands_high (5.172 GHz), band_overlap (0.548) and swing_calibrated (1.094 V); the lobuf bench gave
