@@ -159,9 +159,9 @@ r metal1 -7.2 0.255 $xe 0.485
 r metal1 -7.2 0.255 -6.9 23.2
 # tracks A: the latch's outputs QP (t1) and QN (t2) and its inputs DN (t3) and DP (t4), which carry the
 # other latch's outputs, between VSS shields (s0, s1, s2): the shields keep I off Q, and every track has
-# one shield and one track of its own pair beside it, so all four load alike. QN's and DP's tracks start at their
-# first contact; QP's and DN's reach further left, so that each net, counting its wires up and down to
-# the track, is as long as its pair's (QP as QN: 26.3 um, DN as DP: 14.3 um).
+# one shield and one track of its own pair beside it, so all four load alike. QN's and DP's tracks start
+# at their first contact; QP's and DN's reach further left, so that each net, counting its wires up and
+# down to the track, is as long as its pair's (QP as QN: 26.3 um, DN as DP: 14.3 um).
 r metal3 -2.73 [expr {$t1-0.25}] $xe [expr {$t1+0.25}]
 r metal3 -4.33 [expr {$t2-0.25}] $xe [expr {$t2+0.25}]
 foreach sy [list $s0 $s1 $s2] {
