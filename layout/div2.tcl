@@ -6,9 +6,9 @@
 #
 # Floor plan (top cell div2, x = 0 on the axis of symmetry, y = 0 at the latches' foot):
 #   latch cell div2_latch, drawn once: loads (row 1), input and cross-coupled pairs (row 2), clock
-#   switches (row 3), tail (row 4); tracks A (met3: QP QN, a VSS shield, DN DP) between rows 1 and 2, tracks C (met3:
-#   VB CKP CKN TL) between rows 3 and 4. The master (I) is placed at x < 0 and the slave (Q) as its mirror
-#   image at x > 0, so both latches, their switches and loads are drawn alike.
+#   switches (row 3), tail (row 4); tracks A (met3: QP QN and DN DP between VSS shields) between rows 1
+#   and 2, tracks C (met3: VB CKP CKN TL) between rows 3 and 4. The master (I) is placed at x < 0 and the
+#   slave (Q) as its mirror image at x > 0, so both latches, their switches and loads are drawn alike.
 #   centre gap (|x| < 2): the ring's crossings (tracks A) and the clock's crossing (tracks C), each net of a
 #   pair as long as the other; the clock feeds and VB come up it from the AC coupling and the bias below.
 #   below the latches: the coupling caps (MIM, top plate = VCO side) and their bias resistors, mirror images,
