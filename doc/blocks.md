@@ -13,6 +13,11 @@ The leaf blocks are the cells that `signoff/katydid.toml` lists in `[library] ce
 - `benches/B*.sp`: its block bench, a plain ngspice deck that instantiates `B` by name and feeds it from
   `{vdd}`; signoff supplies models, corner, temperature and the cell netlists.
 
+A drawn block also has `layout/B.tcl`, its Magic script (`make layout` writes `build/layout/B.gds`), and a
+configuration `signoff/B.toml` of kind analog (DRC, LVS, extraction, its own row); `signoff/katydid.toml`
+gives it a `layout` key, so the loop's benches simulate its extracted netlist. Only div2 is drawn
+(`doc/notes/layout.md`).
+
 The top level `spice/pll_top.spice` joins the blocks with the coil outside the VCO cell; it is included by
 the loop decks and is not a cell.
 
