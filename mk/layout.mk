@@ -10,6 +10,7 @@ layout: build/layout/div2.gds
 
 build/layout/div2.gds: layout/div2.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/div2.tcl </dev/null > build/layout/div2.log 2>&1 || \
 	  { tail -20 build/layout/div2.log; echo "layout: magic failed (build/layout/div2.log)"; exit 1; }
 	@test -s $@ || { tail -20 build/layout/div2.log; echo "layout: magic wrote no $@"; exit 1; }
