@@ -658,7 +658,8 @@ Cause, from copies of the run decks (the same seeds, `.spiceinit` with signoff's
 Trials (copies of the cells, widths scaled; sigma of the signed error over the 30 seeds):
   converter's first stage x4 (n 2.4, p 10): sigma 1.34, worst 4.61, 3 of 30 above 2;
   first stage x16: sigma 1.21, worst 3.75, 2 above; whole converter x4: worst 4.84 in the ten worst seeds;
-  drivers x2 on top: no change (a bigger second stage slows the first one's output). In sample 22 with the
+  drivers x2 on top: no change (a bigger second stage slows the first one's output); a 10 x 10 um coupling
+  MIM (2x the signal at the gate's share): no change. In sample 22 with the
   first stage x16 the self-biased stage is fast (33 deg) and the mismatch moves to the 0.6/2.5 second stage
   (Q 2 deg slower). First stage x16, second x4, third x2: 2.37 deg worst in the ten worst seeds, but lo_buf
   then draws 10.47 mA at tt against 5.56 (6.11 with the first stage x4): the self-biased stage sits at its
