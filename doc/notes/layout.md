@@ -69,14 +69,14 @@ with `netlist = ""`; each run's cells.spice holds "div2, extracted by Magic"). O
 (extracted, cb86c93) met div2_toggles_1vpp_crossings at ss_cold (1.99999), ff_hot_lowv (1.99999), ss_rclo
 (1.99997) and ff_rchi (2.0), the worst value of the two fin each.
 
-`signoff sim signoff/katydid.toml loop --corner tt --out build/out-layout-loop` on the extracted divider of
-1084b61 (the tracks before the shields; the loop's whole transistor deck) met lock_ch26 (0.588 ns),
-model_phase_step (5.61 %) and power_locked (16.76 mW).
-
-On the first drawn layout (65cd71c, tracks QN DN DP QP side by side without shields):
-`signoff sim signoff/katydid.toml vco --corner tt --out build/out-layout-vco` met bands_low (4.4883 GHz),
-bands_high (5.172 GHz), band_overlap (0.548) and swing_calibrated (1.094 V); the lobuf bench gave
-lo_iq_deg 90.337 (see doc/design-notes.md, Layout).
+On the same extracted divider (337526c, the drawing of cb86c93 with its comments reflowed), at tt:
+`signoff sim signoff/katydid.toml loop --corner tt --out build/out-layout-loop2` (the loop's whole transistor
+deck) met lock_ch26 (0.585 ns), model_phase_step (6.11 %) and power_locked (16.60 mW);
+`signoff sim signoff/katydid.toml vco --corner tt --out build/out-layout-vco2` met bands_low (4.4883 GHz),
+bands_high (5.172 GHz), band_overlap (0.542) and swing_calibrated (1.095 V). Each took about 25 min beside
+the other. On the earlier layouts the same benches gave: loop (1084b61) 0.588 ns, 5.61 %, 16.76 mW; vco
+(65cd71c) 4.4883 GHz, 5.172 GHz, 0.548, 1.094 V; lobuf (65cd71c) lo_iq_deg 90.337 (see doc/design-notes.md,
+Layout).
 
 Wiring capacitance of the nets that set the quadrature (`signoff extract signoff/div2.toml div2`,
 build/extracted/div2.spice, every capacitor on the net summed, to ground and to other nets):
