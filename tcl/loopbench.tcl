@@ -20,9 +20,9 @@ proc loopbench::main {cfg} {
     #    stepping the band toward the channel if either fails, at most once (a second failure is BAND_ERR).
     # the dividers deck (independent of the band) runs beside the band search
     set divjob [loopdecks::dividers_start $cfg $ch(fvco)]
-    set amp [lindex [loopdecks::calibrate $cfg 8 $loopdecks::amp_start] 0]
-    puts "band 8: the band search runs at amplitude code $amp"
-    lassign [loopdecks::band_search $cfg $ch(fvco) $amp] band fband vband bstep
+    lassign [loopdecks::calibrate $cfg 8 $loopdecks::amp_start] amp f8 v8
+    puts "band 8: the band search runs at amplitude code $amp (its first try, band 8 at that code, is the calibration's last run)"
+    lassign [loopdecks::band_search $cfg $ch(fvco) $amp [list 8 [list $f8 $v8]]] band fband vband bstep
     set half [expr {0.5 * $bstep}]
     puts [format "band %d chosen (%.4f GHz at the centre at code %d); band step %.1f MHz, race offset %.1f MHz" \
               $band [expr {$fband / 1e9}] $amp [expr {$bstep / 1e6}] [expr {$half / 1e6}]]

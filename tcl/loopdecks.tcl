@@ -11,13 +11,16 @@ namespace eval loopdecks {
     variable tseg      3e-9 ;# time a band or VTUNE step is held in the sweeps
     variable tmeas     2e-9 ;# last part of each step over which f is measured (about ten cycles)
     variable tstart    8e-9 ;# oscillator start-up before the first step
-    # The stepped comparison: REF delayed by step_dt from a REF low phase after the step_pre locked cycles;
+    # The stepped comparison: REF delayed by step_dt from a REF low phase after step_pre locked cycles;
     # VTUNE compared as REF-cycle means over step_post cycles after the step (the model peaks about
-    # 0.17..0.24 us after it; ten cycles reach about 0.9 of that peak and keep the bench within 25 min
-    # at one corner), each minus the same cycle's mean in the unstepped run from the same state.
+    # 0.17..0.24 us after it; ten cycles reach about 0.9 of that peak), each minus the same cycle's mean in
+    # the unstepped run from the same state, so the loop's start-up cancels and the step need not wait for
+    # it: one locked cycle before it (the REF grid is read off it), and both runs last 12 cycles, which
+    # also hold the ten locked cycles that pfd_error and power are taken over (npfd).
     variable step_dt   1e-9
-    variable step_pre  10
+    variable step_pre  1
     variable step_post 10
+    variable npfd      10
     # Filter as drawn, for the model until the corner's own values are measured (blocks deck).
     variable model_filter [dict create c1f 3p r2f 18k c2f 60p r3f 5k c3f 1.5p]
 }
@@ -187,12 +190,14 @@ proc loopdecks::calibrate {cfg band amp {vpp {}}} {
 # centre (which rises with the code), then the nearer of the last band below the channel and the one
 # above it (the race offset by half a band step). Returns {band f vpp step}: the chosen band, its f and
 # swing at the centre, and the band step measured between the two bands compared last.
-proc loopdecks::band_search {cfg fvco amp} {
-    set seen [dict create]
+# known: {band {f vpp}} runs already made at this code in the same state (the calibration's last run at
+# the middle band, which is the search's first try); those bands are not run again.
+proc loopdecks::band_search {cfg fvco amp {known {}}} {
+    set seen [dict create {*}$known]
     set cur 0
     foreach bit {8 4 2 1} {
         set try [expr {$cur | $bit}]
-        dict set seen $try [band_at $cfg $try $amp]
+        if {![dict exists $seen $try]} { dict set seen $try [band_at $cfg $try $amp] }
         if {[lindex [dict get $seen $try] 0] <= $fvco} { set cur $try }
     }
     if {![dict exists $seen $cur]} { dict set seen $cur [band_at $cfg $cur $amp] }
@@ -265,9 +270,9 @@ proc loopdecks::fit_vco {tune} {
 }
 
 # The whole transistor loop, started in lock from the settled model state: two runs at once, each
-# step_pre + step_post REF cycles after the aligned start.
+# max(npfd + 1, step_pre + step_post + 1) REF cycles after the aligned start.
 #   locked   the unstepped run: pfd_error (s, worst |DIV - REF|) and power (W, VDD current times VDD,
-#            averaged) over its first ten cycles (step_pre = 10: the cycles before the step)
+#            averaged) over its first npfd (ten) cycles
 #   stepped  the same start, then REF delayed by step_dt from a REF low phase after step_pre cycles
 #   the step response: VTUNE's REF-cycle means over step_post cycles after the step, stepped minus
 #   unstepped (the two runs share their start, MASH sequence and any start-up transient, which cancel),
@@ -277,7 +282,8 @@ proc loopdecks::fit_vco {tune} {
 # advanced by the buffer's delay (tbuf, from the dividers deck) so REF at pll_top starts on the grid.
 proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
     global ch tref
-    variable nalign; variable step_dt; variable step_pre; variable step_post
+    variable nalign; variable step_dt; variable step_pre; variable step_post; variable npfd
+    if {$step_pre < 1} { error "step_pre must be at least 1: the REF grid is read off the locked cycle before the step" }
     set vdd  [dict get $cfg vdd]
     set trel 12e-9
     # FLAG: a shift register of nalign flip-flops clocked by FDIV, so it rises at the nalign-th edge
@@ -297,7 +303,7 @@ proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
     # the step: the wave's phase is delayed by step_dt once (time - TCAP) passes step_pre + 0.75 cycles
     # (REF low there before and after the shift: no glitch)
     set tsw [expr {($step_pre + 0.75) * $tref}]
-    set ncyc [expr {$step_pre + $step_post + 1}]
+    set ncyc [expr {max($npfd + 1, $step_pre + $step_post + 1)}]
     set runs [dict create locked  [list 0 "run from lock for [expr {$ncyc}] REF cycles"] \
                           stepped [list "(time-v(tcap)*1e-9 > [format %.4e $tsw] ? [format %.3e $step_dt] : 0)" \
                                        "run from lock, REF delayed by [format %.2g [expr {$step_dt * 1e9}]] ns after $step_pre cycles"]]
@@ -332,17 +338,17 @@ proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
         dict set out $name [dict create d $d ref $ref div $div]
     }
 
-    # the unstepped run: its ten cycles after the aligned start
+    # the unstepped run: its ten (npfd) cycles after the aligned start
     dict with out locked {}
     set t [dict get $d time]
-    set cycles [lrange $ref 1 10]
+    set cycles [lrange $ref 1 $npfd]
     set offs [meas::edge_offsets $cycles $div $tref]
     set k 1
     foreach o $offs { puts "cycle $k: DIV - REF [format %+.4f [expr {$o * 1e9}]] ns"; incr k }
     set vt [dict get $d v(vtune)]
-    set vmean [meas::average $t $vt [lindex $ref 1] [lindex $ref 10]]
-    puts "VTUNE mean over the ten cycles [format %.4f $vmean] V, peak to peak [format %.2f [expr {1e3 * [meas::pp $t $vt [lindex $ref 1] [lindex $ref 10]]}]] mV"
-    set p [expr {-$vdd * [meas::average $t [dict get $d i(vdd)] [lindex $ref 1] [lindex $ref 10]]}]
+    set vmean [meas::average $t $vt [lindex $ref 1] [lindex $ref $npfd]]
+    puts "VTUNE mean over the ten cycles [format %.4f $vmean] V, peak to peak [format %.2f [expr {1e3 * [meas::pp $t $vt [lindex $ref 1] [lindex $ref $npfd]]}]] mV"
+    set p [expr {-$vdd * [meas::average $t [dict get $d i(vdd)] [lindex $ref 1] [lindex $ref $npfd]]}]
     set res [dict create pfd_error [meas::worst_offset $cycles $div $tref] power $p offsets $offs vtune $vmean]
 
     # the step: the grid of REF edges before it, extended past it (the undelayed times)
