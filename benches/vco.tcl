@@ -17,7 +17,8 @@
 #                 over 173..178 ns.
 #   180.5 ns      DET_EN = 0. Then, in the settled state, f (20 cycles) and Vpp over 5 ns windows at the
 #                 window centre (192 ns), TUNE_LO, 13/36, 23/36 VDD and TUNE_HI (VTUNE ramps in 1 ns, then
-#                 settles 10 to 12 ns: the varactor gates settle in about 5 ns).
+#                 settles 10 to 12 ns: f is then within 0.8..1.4 MHz of its value 25 ns after the step,
+#                 doc/notes/cost.md).
 # Integration: trap, at most 3.9973 ps a step (about 50 a cycle; a step that divides the 10 ps grid of the
 # sources' corners, 4 ps, ended runs with "timestep too small" at a corner).
 # One more run (band 7, AMP_START, 110 ns) compares f at 10 ns with f after 100 ns (varactor bias settling).

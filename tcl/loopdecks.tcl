@@ -14,11 +14,13 @@ namespace eval loopdecks {
     # The stepped comparison: REF delayed by step_dt from a REF low phase after step_pre locked cycles;
     # VTUNE compared as REF-cycle means over step_post cycles after the step (the model peaks about
     # 0.17..0.24 us after it; ten cycles reach about 0.9 of that peak), each minus the same cycle's mean in
-    # the unstepped run from the same state, so the loop's start-up cancels and the step need not wait for
-    # it: one locked cycle before it (the REF grid is read off it), and both runs last 12 cycles, which
-    # also hold the ten locked cycles that pfd_error and power are taken over (npfd).
+    # the unstepped run from the same state, so the loop's start-up cancels. The pump gives less charge
+    # in its first four cycles after the loop closes (a step after one locked cycle drew 3..8 mV less
+    # VTUNE response there: step_error_pct 10.5 against 5.2 at tt), so the step comes after five; both
+    # runs last step_pre + step_post + 1 = 16 cycles, which hold the ten locked cycles that pfd_error and
+    # power are taken over (npfd).
     variable step_dt   1e-9
-    variable step_pre  1
+    variable step_pre  5
     variable step_post 10
     variable npfd      10
     # Filter as drawn, for the model until the corner's own values are measured (blocks deck).

@@ -708,3 +708,25 @@ than IP. Fix: the order QP QN | DN DP between three shields, so each track has o
 its own pair beside it, each track extended until its net is as long as its pair's, and the ring's crossing
 redrawn with all four wires 7.2 um (cb86c93): lo_iq_deg 90.131. A 4.9 um met2 stub on QP to match IP's
 capacitance made it 90.231 and was not kept.
+
+## Cost
+
+### A step after one locked cycle drew less response
+- Symptom: the loop bench with the 1 ns step after one locked cycle instead of ten (`signoff sim
+  signoff/katydid.toml loop --corner tt`, schematic divider) printed step_error_pct 10.54 against 5.16: the
+  transistors' response was 3..8 mV smaller over the first six cycles after the step, the model's the same.
+- Cause: the loop's gain is lower in its first cycles after FLAG closes it (the deficit grew over the first
+  four cycles after the step, then decayed). The stepped-minus-unstepped difference cancels the start-up of
+  VTUNE, not a change of gain; the pump's legs and the opened CPOUT hold are the likely reason, not looked
+  into further.
+- Fix: the step after five locked cycles: step_error_pct 5.12, each cycle's response within 0.2 mV of the
+  step after ten; both transistor runs last 16 REF cycles instead of 21.
+
+### The vco bench's VTUNE holds could not be shortened
+- Symptom: a settling deck (band 15 at ss_hot at code 22, band 0 at ff_cold at code 13; VTUNE steps of
+  -0.5 and +0.75 V held 30 ns each; f over 20 cycles from 2..25 ns after each 1 ns ramp) read f 2.6..3.8
+  MHz from its settled value 6 ns after a step, 1.1..1.4 MHz after 10 ns and 0.8 MHz after 12 ns.
+- Cause: the varactor gates settle in about 20 ns (as "The varactor gates drifted for 100 ns" found), not
+  in the 5 ns the vco bench's header had said.
+- Fix: none to the bench; the holds stay at 10..12 ns (their error, up to 1.4 MHz, is under a tenth of the
+  least band-edge margin, 26 MHz for bands_high at ss_hot), and the header says what was measured.

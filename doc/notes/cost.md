@@ -1,0 +1,60 @@
+# Cost of the sign-off run
+
+The budget (issue 6, `doc/design_review.rst`, F11): the whole `.ci/run` within 45 min of wall time and 250
+core-minutes on 8 cores. The clean-clone run of b9bb446 took 43.4 min (`signoff run signoff/katydid.toml`)
+and 283 core-minutes (whole `.ci/run`, `/usr/bin/time -v`); issue 7 adds the iq, monitor and selftest
+benches and a second configuration (`signoff/div2.toml`).
+
+Times below are of one bench alone at one corner, `signoff sim signoff/katydid.toml BENCH --corner C`
+under `/usr/bin/time` (wall, and user + system = core time), on this 8-core machine while the other
+helpers' runs held its load average at 3..10: a time is good to perhaps 20 %, and the same bench ran up to
+twice as long inside the whole run (CI of b9bb446: loop 29 min a corner, vco 24, model 15).
+
+## Where the time went (loop bench, tt, before the cut)
+
+Run `signoff sim signoff/katydid.toml loop --corner tt` at bf8a39c (schematic divider): 18.3 min of wall
+time, 32.5 core-minutes.
+- block measurements 5.1 min (one run at a time, two during the dividers deck and the tuning points):
+  amplitude calibration at band 8 (four 11 ns runs of the whole chain, 22..30 s each), band search (four
+  runs, the first of them the calibration's last run again), calibration in band 11 (one run), four
+  tuning points, the dividers deck (beside the search), the pump and filter, three model runs;
+- the two transistor runs from lock, side by side: 13.5 min, 265 ns each (12 ns start-up, the divider's
+  latency and three FDIV cycles to the aligned REF edge, then 21 REF cycles: ten locked, the step, ten
+  after it).
+
+## What was cut
+
+- **Loop bench, the stepped comparison** (`tcl/loopdecks.tcl`, `step_pre`): the step comes after five
+  locked cycles instead of ten, so both transistor runs last 16 REF cycles after the aligned edge (215 ns,
+  not 265). The comparison does not need the ten cycles before the step: the response is the stepped run
+  minus the unstepped run over the same cycles, from the same state with the same MASH sequence, so the
+  start-up cancels; pfd_error and power are still taken over the unstepped run's first ten cycles, and the
+  response over ten cycles after the step. A step after one locked cycle did not hold (design notes,
+  "Cost"): the pump gives less charge in its first cycles after the loop closes.
+- **Loop bench, the band search's first try**: band 8 at the calibrated code is the calibration's last
+  run; the search takes it from there instead of running the same deck again (one 11 ns chain run).
+- **Loop bench, the matrix solver**: the chain and closed-loop decks (the whole pll_top) use KLU instead of
+  ngspice's default here, Sparse 1.3. Band 8 at tt read 4849.3230 MHz (KLU) against 4849.3228 MHz and the
+  same swing, in 30.9 s against 37.2 s of core time (a 11 ns chain run, one thread each, side by side).
+- **One Gaussian elimination** (`meas::solve` in `tcl/meas.tcl`, tcltest cases): `meas::polyfit` and the
+  model bench's `modeldecks::lsq` call it; the model bench's fits are bit-identical (a 70-point tank fit
+  with both solvers).
+
+## What was not cut, and why
+
+- **vco bench, the amplitude search's steps** (20 ns, two REF cycles): at 15 ns the first trial after
+  AMP_START read high at ss_hot and band 7 flagged AMP_ERR (design notes, "The amplitude search flagged
+  AMP_ERR in one band at ss_hot"); the logic itself waits 220 ns a trial (T_DET). They stay.
+- **vco bench, the VTUNE holds** (10..12 ns after each 1 ns ramp): a settling deck (band 15 at ss_hot,
+  code 22; band 0 at ff_cold, code 13; VTUNE c, lo, hi, q3 held 30 ns each, f over 20 cycles from 2..25 ns
+  after each ramp) read f still 0.8 MHz from its settled value 12 ns after the largest step, 1.1..1.4 MHz
+  after 10 ns and 2.6..3.8 MHz after 6 ns. The varactor gates settle in about 20 ns, not 5; shorter holds
+  would read the band edges further off, so they stay.
+- **vco bench, KLU**: 10.1 s against 10.3 s of core time on a 40 ns VCO deck: not worth three corners'
+  runs, so the vco decks keep Sparse 1.3.
+- **model bench**: its tank decks (coil, VCO, detector, div2, lo_buf) gained nothing from KLU (13.8 s
+  against 13.2 s a three-point deck, the same figures to six digits); its cold starts are event-bound
+  (the I edges at 2.4 GHz through d_cosim for about 31 us a run). Under the planted amp fault the TGT 7
+  cold start calibrates without AMP_ERR and stops on BAND_ERR at 32 us (ss_hot, CI of b9bb446), about
+  where the LOs stop after LOCK, so no long run is left to cut there: the fault's three corners cost what
+  the model bench costs.
