@@ -15,9 +15,7 @@ vp0 p0 0 0
 @VTUNE@
 * start the oscillation with a differential kick
 .ic v(outp)={0.5*vdd+0.2} v(outn)={0.5*vdd-0.2}
-* KLU as the matrix solver, not Sparse 1.3 (ngspice's default here): the same waveform (band 8 at tt,
-* 4849.3230 against 4849.3228 MHz) in 17 % less time (doc/notes/cost.md)
-.options method=trap klu
+.options method=trap
 .control
 save v(outp) v(outn)
 tran 3.9973p @TSTOP@ 0 3.9973p

@@ -45,9 +45,7 @@ vhold vhold 0 @VCPOUT@
 shold cpout vhold flagb 0 sw_hold
 .model sw_hold sw(vt={0.5*vdd} vh=0.01 ron=1 roff=1e13)
 @IC@
-* KLU as the matrix solver, not Sparse 1.3 (ngspice's default here): the same waveform (band 8 at tt,
-* 4849.3230 against 4849.3228 MHz) in 17 % less time (doc/notes/cost.md)
-.options method=trap klu
+.options method=trap
 .control
 save v(ref) v(fdiv) v(vtune) v(cpout) v(flag) i(vdd) v(tcap) v(outp) v(outn)
 tran 3.9973p @TSTOP@ 0 3.9973p
