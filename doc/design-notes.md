@@ -730,3 +730,11 @@ capacitance made it 90.231 and was not kept.
   in the 5 ns the vco bench's header had said.
 - Fix: none to the bench; the holds stay at 10..12 ns (their error, up to 1.4 MHz, is under a tenth of the
   least band-edge margin, 26 MHz for bands_high at ss_hot), and the header says what was measured.
+
+### KLU aborted a chain run at ss_hot
+- Symptom: with `.options klu` in the loop's chain and closed-loop decks, `signoff sim signoff/katydid.toml
+  loop --corner ss_hot` (extracted divider) stopped at band 15, AMP 24: "1467.66 out of range for cosh" in
+  the varactor's source (x1.xvco.xvar.xcvp3.bcg), then "Timestep too small" at 40 fs.
+- Cause: KLU's first iterate of that operating point differs from Sparse 1.3's; the same deck without the
+  option ran to its end.
+- Fix: the decks keep ngspice's default solver (KLU had saved 17 % on this deck at tt).

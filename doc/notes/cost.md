@@ -33,15 +33,17 @@ time, 32.5 core-minutes.
   "Cost"): the pump gives less charge in its first cycles after the loop closes.
 - **Loop bench, the band search's first try**: band 8 at the calibrated code is the calibration's last
   run; the search takes it from there instead of running the same deck again (one 11 ns chain run).
-- **Loop bench, the matrix solver**: the chain and closed-loop decks (the whole pll_top) use KLU instead of
-  ngspice's default here, Sparse 1.3. Band 8 at tt read 4849.3230 MHz (KLU) against 4849.3228 MHz and the
-  same swing, in 30.9 s against 37.2 s of core time (a 11 ns chain run, one thread each, side by side).
 - **One Gaussian elimination** (`meas::solve` in `tcl/meas.tcl`, tcltest cases): `meas::polyfit` and the
   model bench's `modeldecks::lsq` call it; the model bench's fits are bit-identical (a 70-point tank fit
   with both solvers).
 
 ## What was not cut, and why
 
+- **KLU as the matrix solver** (ngspice's default here is Sparse 1.3): on the loop's 11 ns chain deck (the
+  whole pll_top) it read band 8 at tt at 4849.3230 MHz against 4849.3228 MHz in 30.9 s against 37.2 s of
+  core time, but at ss_hot on the extracted divider it aborted a band-15 chain run on its first step
+  (design notes, "Cost"), which Sparse ran; on the VCO deck it saved 2 %, on the model's tank deck nothing
+  (13.8 s against 13.2 s, the same figures to six digits). Every deck keeps Sparse 1.3.
 - **vco bench, the amplitude search's steps** (20 ns, two REF cycles): at 15 ns the first trial after
   AMP_START read high at ss_hot and band 7 flagged AMP_ERR (design notes, "The amplitude search flagged
   AMP_ERR in one band at ss_hot"); the logic itself waits 220 ns a trial (T_DET). They stay.
@@ -50,10 +52,7 @@ time, 32.5 core-minutes.
   after each ramp) read f still 0.8 MHz from its settled value 12 ns after the largest step, 1.1..1.4 MHz
   after 10 ns and 2.6..3.8 MHz after 6 ns. The varactor gates settle in about 20 ns, not 5; shorter holds
   would read the band edges further off, so they stay.
-- **vco bench, KLU**: 10.1 s against 10.3 s of core time on a 40 ns VCO deck: not worth three corners'
-  runs, so the vco decks keep Sparse 1.3.
-- **model bench**: its tank decks (coil, VCO, detector, div2, lo_buf) gained nothing from KLU (13.8 s
-  against 13.2 s a three-point deck, the same figures to six digits); its cold starts are event-bound
+- **model bench**: its tank points are 10 ns runs from their own operating points; its cold starts are event-bound
   (the I edges at 2.4 GHz through d_cosim for about 31 us a run). Under the planted amp fault the TGT 7
   cold start calibrates without AMP_ERR and stops on BAND_ERR at 32 us (ss_hot, CI of b9bb446), about
   where the LOs stop after LOCK, so no long run is left to cut there: the fault's three corners cost what
