@@ -349,7 +349,7 @@ Symptom: the mmd bench with `lo_buf_ckdrv` on CK stopped with "unknown subckt". 
 deck the netlists of the cells it instantiates by cell name; a leaf of another cell is not one. Fix:
 the bench instantiates the whole lo_buf cell, with only IN switching.
 
-### lo_buf duty 55.3 % at ss, -40 C (crossing corner; open)
+### lo_buf duty 55.3 % at ss, -40 C (crossing corner; closed by the redesign)
 Symptom: `signoff sim signoff/crossings.toml lobuf --corner ss_cold`: LO_IP duty 55.30 % (48.3..52.1 %
 at the other six corners). Cause: the converter's output is at 51.8 % there; the driver's first stage
 (svt n 3 / p 7.5) switches off the converter's level and adds the rest. Node by node at ss_cold (a debug
@@ -357,8 +357,25 @@ copy of the run deck): the converter's output at 51.8 %, the driver's first stag
 (complement), the LO at 55.3 %; at tt, ss_hot and ff_cold the first stage adds 2.2 points and the last
 takes back 1..2.4. Tried on copies of the run decks at tt, ss_hot, ff_cold and ss_cold: an lvt n 1.8 /
 p 7.5 first stage (the converter's devices and ratio): 41.6..46.5 %; p 10 in the first stage: 45.3..49.7 %
-(tt 46.5); p 10 first and p 32 last: 47.7..54.6 %. None kept. Still open (a slow duty loop on the
-converter's bias is the likely fix); no row binds duty.
+(tt 46.5); p 10 first and p 32 last: 47.7..54.6 %. None kept; no row binds duty. The redesigned lo_buf (pre-amplifier, two-stage
+converter, one-stage driver) reads 49.19 % there (`signoff sim signoff/crossings.toml lobuf --corner ss_cold`).
+
+### lo_buf set the I/Q error under mismatch, and carried div2's twice
+Symptom: iq bench, 30 samples at tt (schematic div2): I/Q error at the mixer up to 9.13 deg, 7 of 30 above
+2.0, signed sigma 2.57 against div2's 0.53. Cause: two things. The minimum-size converters (lvt 0.6 / p 2.5,
+L 0.15) each added 0.9..1.25 deg of sigma (delay spread as 1/sqrt(WL)); and each single-ended AC-coupled
+converter, band-limited on div2's CML waveform, turned the unequal edge shapes that div2's mismatch gives I
+and Q into delay: fed div2's recorded outputs without mismatch, lo_buf carried 1.3..1.9 times div2's own
+crossing error to the mixer (an ideal comparator carries 1.0). Larger converters alone stopped at 1.3 deg.
+Fix: a resistor-loaded limiting lvt pair on each of div2's pairs (one decision on IP - IN, 1.2..1.3 times),
+converters 8x in two stages, one driver stage; the dummy converters and the CK converter gone (CK_MMD from the
+LO_IN converter, clock-driver dummies on the other three). Worst 1.80 deg, sigma 0.78 on the schematic div2;
+2.45 deg, 3 of 30 above 2.0 on the extracted one (doc/attempts/iq_error_mismatch.md). Cost: 13.2 mW (10.1).
+
+### lo_buf duty 47.7 % after the redesign
+Symptom: lobuf bench, LO_IP duty 47.66 % at tt, 47.59 % at ss_hot, 46.04 % at ff_cold, rise 100 ps against
+fall 76 ps. Cause: the one-stage driver (svt p 25 / n 10) now takes the lvt converter's output directly and
+switches below its level. Fix: p 32: 50.61 % at tt, 51.57 % at ss_hot, 48.28 % at ff_cold, edges 83 / 77 ps.
 
 ## PFD, pump, filter, bias
 

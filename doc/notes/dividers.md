@@ -5,7 +5,7 @@
 | block | files | circuit |
 |---|---|---|
 | div2 | `xschem/div2/div2_latch.sch`, `div2_bias.sch`, `div2_acin.sch`, `spice/div2.spice`, `benches/div2.sp` | two CML latches (master gives I, slave Q), nfet_01v8_lvt W = 2 x 3 pairs and 3 x 4 clock switches, res_high_po_2p85 loads of 2.85 x 6.5 um (884 ohm at tt, 775 at ss 85 C with low res, 1030 at ss_hot), 8:1 mirrored nfet_01v8 tails from a 0.1 mA (VDD - Vgs)/9.2 kOhm reference, clock gates biased at VCK ~1.06 V by a 20k/36k divider, input AC-coupled through 7 x 7 um MIM (~100 fF) with ~19 kOhm bias resistors |
-| lo_buf | `xschem/lo_buf/lo_buf_conv.sch`, `lo_buf_drv.sch`, `lo_buf_ckdrv.sch`, `spice/lo_buf.spice`, `benches/lo_buf.sp` | per CML output an inverting converter (100 fF MIM, 51 kOhm feedback around an lvt-n 0.6 / p 2.5 inverter, then 0.6/2.5 and 1.2/5 inverters of the same ratio) and a driver (3/7.5 then 10/25) into 150 fF, each LO fed from the opposite CML output; CK_MMD from a second converter on IN through a 0.84/1.68, 2/4 driver; dummy converters on IP, QP, QN |
+| lo_buf | `xschem/lo_buf/lo_buf_bias.sch`, `lo_buf_pre.sch`, `lo_buf_conv.sch`, `lo_buf_drv.sch`, `lo_buf_ckdrv.sch`, `spice/lo_buf.spice`, `benches/lo_buf.sp` | per div2 pair a limiting pre-amplifier (lvt pair W = 8, 0.43 mA tail mirrored 10:1 from an EN-gated 43 uA reference, 1.41 x 5 um res_high_po loads, 0.59 V a side), per line a converter (0.6 pF MIM, 9 kOhm feedback around an lvt-n 4.8 / p 20 inverter, then a second 4.8/20 inverter: in phase) and a one-inverter driver (p 32 / n 10) into 171 fF; CK_MMD from the LO_IN converter's output through a 0.84/1.68, 2/4 driver, identical clock-driver dummies on the other three converter outputs |
 | mmd | `xschem/mmd/mmd_cell.sch`, `mmd_pbit.sch`, `mmd_ctl.sch`, `spice/mmd.spice`, `benches/mmd.sp` | four TSPC 2/3 cells in a Vaucher chain (16 + P), a 4-bit TSPC P register, its clock and the FDIV buffer |
 
 Ports are those of `doc/blocks.md`:
@@ -17,9 +17,10 @@ Ports are those of `doc/blocks.md`:
 
 - div2: IP/IN is the master latch (tracks while INP > INN), QP/QN the slave; Q lags I by 90 degrees.
   EN = 0 opens the reference and the VCK divider and grounds the tail gates: leakage only.
-- lo_buf: LO_xx is in phase with the CML input xx (LO_IP is made from IN through an inverting
-  converter, and so on). CK_MMD is in phase with IP. Each of IP, IN, QP, QN drives two converter
-  inputs. EN = 0 cuts every converter's bias and holds LO_xx and CK_MMD high.
+- lo_buf: LO_xx is in phase with the CML input xx (the pre-amplifier output in phase with IN feeds the
+  LO_IP path: converter in phase, driver inverting; and so on). CK_MMD is in phase with IP. Each of IP, IN,
+  QP, QN drives one pre-amplifier gate (DC-coupled). EN = 0 opens the reference (pre-amplifier tails off)
+  and every converter's foot: LO_xx high, CK_MMD low (it was high with the first cut), 10.6 nA at tt.
 - mmd, per cell: Q1 <= NOR(Q1, Q2); Q2 <= Q1.M.P (the swallow); M <= MIN.NOT(Q1).NOT(Q2).
   FO = Q1 clocks the next cell, MO = M feeds the previous cell's MIN, the last cell's MIN is VDD.
   FDIV is M of cell 0, buffered: it rises once a division cycle and stays high one CK period.
@@ -121,17 +122,48 @@ ngspice decks on copies of the signoff run decks, schematic; one thread each; no
 | lo_buf bench deck at ff, -40 C, 1.89 V, res/cap low (same circuit before the LO inputs were swapped) | duty 48.8 %, 79 / 55 ps, 10.5 mW |
 | 20 ns transient, tt, one thread, 50 steps a clock period | div2 ~1.0 s, lo_buf ~2.0 s, mmd ~8.4 s (plus ~0.35 s of model loading each); the chain of all three, 50 ns at 4.96 GHz: ~49 s |
 
+## lo_buf redesigned for quadrature under mismatch (issue 7)
+
+The first cut's single-ended converters set the I/Q error at the mixer (worst 9.13 deg of 30 on the
+schematic div2) and carried div2's own error 1.3..1.9 times; the redesign and each attempt are in
+`doc/attempts/iq_error_mismatch.md`, the failures in `doc/design-notes.md`. Figures of the committed design
+(`signoff sim signoff/katydid.toml BENCH --corner C --out build/out-lobuf/...`, schematic lo_buf):
+
+| bench, corner | figure |
+|---|---|
+| iq, tt, 30 samples, schematic div2 | worst 1.80 deg (sample 19), 0 above 2.0, signed sigma 0.78, div2 0.52, share 0.51 |
+| iq, tt, 30 samples, extracted div2 (main 22f541a) | worst 2.45 deg (sample 10), 3 above 2.0, signed sigma 0.94, div2 0.66, share 0.57: **not met** |
+| iq, samples 0, extracted div2 | tt 0.116, ss_hot 0.0060, ff_cold 0.0013 deg (schematic div2: 0.0049 at tt) |
+| lobuf, tt | rise / fall 82.7 / 77.2 ps, duty 50.61 %, I/Q 90.01 deg, CK_MMD 1.91 Vpp, 13.20 mW |
+| lobuf, ss_hot | 97.9 / 96.5 ps, 51.57 %, 90.02 deg, 1.79 Vpp, 11.19 mW |
+| lobuf, ff_cold | 69.7 / 55.2 ps, 48.28 %, 90.00 deg, 15.43 mW |
+| mmd, tt / ss_hot / ff_cold | moduli 22.997..26.004 / 22.996..26.005 / 22.997..26.003, wrong_cycles 0, latency 14.35 / 14.67 / 14.11 CK |
+| EN = 0, tt (own deck: lo_buf alone, operating point, inputs at 1.55 / 1.45 V) | 10.6 nA; LO lines 1.80 V, CK_MMD 0 V |
+
+Power: lo_buf 13.20 mW at tt in the lobuf bench (LO at 2.48 GHz), 3.06 mW above the first cut's 10.14.
+Split (debug copy of the iq bench's tt deck, LO at 2.44 GHz, the committed sizes with each group on its own
+supply; 13.06 mW in all): pre-amplifiers and reference 1.71 mW, the four 8x converters 4.21 mW (the first
+cut's four LO converters 1.11), the four one-stage drivers 6.50 mW (the first cut's two-stage drivers 7.88),
+the clock driver and its three dummies 0.64 mW. With the
+loop's other blocks as in its last run (16.76 mW with lo_buf at 10.1) the locked total would be about
+19.8 mW against power_locked's 22 mW; the loop bench has not been rerun on this lo_buf here.
+
 ## Design failures met
 
 Moved to `doc/design-notes.md`, section 'Dividers: div2, lo_buf, mmd'.
 
 ## Open items
 
-- lo_buf is at 10.14 mW at tt with the LO lines' wire load, over its 9.5 mW budget (the locked power
-  row, 22 mW at tt, is the loop bench's).
-- LO edges are 103 / 82 ps (10-90 %) into 171 fF at tt, 121 / 102 ps at ss_hot, 128 / 87 ps at ss_cold.
-- LO duty is 55.3 % at ss_cold (crossing corner; doc/notes/corners.md): the converter gives 51.8 %, the
-  driver's svt first stage the rest.
+- lo_buf is at 13.20 mW at tt (the redesign), over its 9.5 mW budget (the locked power row, 22 mW at
+  tt, is the loop bench's).
+- iq_error_mismatch is not met on the extracted divider (2.45 deg worst of 30): lo_buf still carries
+  about 1.2..1.3 times div2's crossing error (its pre-amplifier is a soft limiter) and adds 0.5 deg of its own.
+- Crossing corners (`signoff sim signoff/crossings.toml lobuf --corner C`, redesigned lo_buf): rise / fall,
+  duty, lo_iq_deg, power: ss_cold 103.6 / 83.8 ps, 49.19 % (55.35 % with the first cut), 89.75 deg, 10.31 mW;
+  ff_hot_lowv 81.9 / 83.8 ps, 52.19 %, 89.81 deg, 12.76 mW; ss_rclo 98.7 / 96.9 ps, 51.65 %, 89.75 deg,
+  11.46 mW; ff_rchi 69.7 / 55.2 ps, 47.02 %, 89.86 deg, 14.84 mW. The bench's rising-edge I/Q reads 0.14..0.25
+  deg short of 90 there (90.00..90.04 with the first cut); the iq bench was not run at these corners.
+  doc/notes/corners.md still holds the first cut's row.
 - div2's tails run ~0.7 mA each (1.52 mA with the bias at tt), below the 0.8 mA plan. Input margin: at ss_rclo
   0.8 Vpp divides and 0.6 Vpp does not; at ss_hot 0.6 Vpp divides.
 - No layout, no mismatch run yet.

@@ -1,0 +1,75 @@
+# Attempts: iq_error_mismatch (I/Q error at the mixer inputs, worst of 30 fixed-seed mismatch samples <= 2.0 deg)
+
+Figures are the iq bench's (`signoff sim signoff/katydid.toml iq --corner tt --samples 30 -j 2`, tt, the kit's
+_mm models, seeds 1..30), unless a row says "debug": those are ngspice runs on copies of that bench's run decks
+(same header, seed and circuit; lo_buf replaced by a variant netlist, lo_buf on its own supply for its power,
+its inner nodes saved), with signoff's ngspice start-up settings, one thread a run, two at once. A variant
+changes the order of the mismatch draws, so samples are compared as sets, not one by one.
+"share" is the spread of (error_signed_deg - div2_signed_deg) over the samples: what the path after div2's
+outputs adds. "transfer" and "own" split the share: lo_buf fed div2's nominal outputs (PWL) with div2 left in
+the netlist, so the draws stay, gives lo_buf's own error; the rest, regressed on div2_signed_deg, gives the
+transfer (1 means the LO carries exactly div2's crossing error).
+
+## 0. First cut (schematic div2)
+Per CML output a single-ended AC-coupled self-biased inverter (lvt n 0.6 / p 2.5), 0.6/2.5 and 1.2/5
+inverters, a 3/7.5 and 10/25 driver; dummy converters on IP, QP, QN.
+- 30 samples: worst 9.13 deg (sample 22), 7 of 30 above 2.0, signed sigma 2.57, div2 sigma 0.53, share 2.35.
+- Stage by stage (debug, the 30 decks with the converters' nodes saved; fundamental phase of each stage's
+  I and Q pair): the self-biased stage adds 1.25 deg of sigma, the next inverter 0.88, the third 0.39, the
+  driver's stages 0.33 and 0.24. Each path's delay is about 280 ps; a stage's delay spread went as
+  1/sqrt(WL) of its devices.
+- On the extracted divider (signoff/pending, from the iq helper's run): worst 4.85 deg, 11 of 30 above 2.0.
+
+## 1. Larger converters, fewer stages (debug, schematic div2, 20 samples each)
+| variant | signed sigma | worst | share | power (mW, tt) |
+|---|---|---|---|---|
+| dummies and the CK converter removed, CK_MMD from the I converter's output | 2.22 | 4.28 | 1.80 | 9.71 |
+| the same, converters 2x (C1 10x10, 0.35x22.5 feedback) | 1.76 | 3.37 | 1.32 | 10.42 |
+| converters 4x | 1.47 | 2.94 | 1.00 | 11.78 |
+| converters 4x, driver without its 3/7.5 stage | 1.28 | 4.20 | 0.88 | 11.12 |
+| converters 8x (C1 20x20), two converter stages, one driver stage | 1.30 | 2.68 | 0.76 | 10.49 |
+| the same with cross-coupled inverters (1.2/3) between Y_IP and Y_IN, Y_QP and Y_QN | 1.32 | 2.75 | 0.78 | 11.05 |
+
+The share fell with area as expected, but the total stopped near 1.3 deg: the LO error regressed on div2's
+own error with a slope of 2.0 to 2.5. Fed div2's recorded outputs (debug playback, lo_buf without mismatch,
+samples 19, 18, 7, 5, 11, 20), both the first cut and the 8x variant carried 1.3 to 1.9 times div2's crossing
+error to the mixer; a faster first stage (8x, 2x fanout) did not change that. An ideal differential comparator
+carried 1.00 times; the same after a 60 ps RC 1.0 to 1.25 times, after 150 ps 1.1 to 1.55. div2's mismatch
+gives I and Q unequal edge shapes (rising and falling errors up to 2 deg apart), and any band-limited stage
+working on the single-ended CML waveform turns that shape into delay. Coupling a pair's P and N lines does
+not help: the differential crossing already averages them.
+
+## 2. A limiting CML pre-amplifier on each of div2's pairs (debug)
+An ideal limiter (tanh, 0.15 V, into 1 to 2 kohm and 40 to 60 fF) before the first cut's converters carried
+1.04 times; a softer one (0.3 V) 1.2, 0.45 V 1.3. A real lvt pair (W = 8, 0.43 mA tail, 1.37 kohm loads)
+carried 1.2 to 1.3 times; a second pair in cascade 0.9 to 1.16 times, but added its own spread.
+
+| variant (20 or 30 samples, schematic div2) | signed sigma | worst | own | transfer | power |
+|---|---|---|---|---|---|
+| one pre-amplifier, converters 8x, one driver stage (30) | 0.98 | 1.85 | 0.60 | 1.32 | 12.27 |
+| two pre-amplifiers in cascade (30) | 1.07 | 3.10 | 0.76 | 1.04 | 13.10 |
+| one pre-amplifier, converter foot 10 um (30) | 0.93 | 1.71 | | | 12.59 |
+
+## 3. The committed design on the iq bench (commit f77b831)
+One pre-amplifier a pair (lvt 8 um pair, 4/0.5 x 10 tail at 0.43 mA, 1.41 x 5 um loads), converters of
+C1 17x17, 0.35x8 feedback, two stages of lvt n 4.8 / p 20, foot 10; one driver stage p 32 / n 10; CK_MMD
+from the LO_IN converter, identical clock-driver dummies on the other three.
+| run | worst | above 2.0 | signed sigma | div2 sigma | share |
+|---|---|---|---|---|---|
+| schematic div2, p 25 driver | 1.78 (sample 19) | 0 | 0.77 | 0.52 | 0.51 |
+| schematic div2, p 32 driver | 1.80 (sample 19) | 0 | 0.78 | 0.52 | 0.51 |
+| extracted div2 (main at 22f541a), p 32 driver | 2.45 (sample 10) | 3 | 0.94 | 0.66 | 0.57 |
+
+## 4. On the extracted divider (debug, the 30 decks of the run above, 30 samples each)
+| variant | worst | above 2.0 | signed sigma | div2 sigma | share |
+|---|---|---|---|---|---|
+| the committed sizes (generator order of the draws) | 2.01 | 1 | 0.86 | 0.65 | 0.47 |
+| the same with 2.85 x 10 um loads and 8/0.5 tail units (same current) | 2.04 | 1 | 0.86 | 0.65 | 0.48 |
+| two pre-amplifiers in cascade (the first at 0.22 mA, 2.7 kohm) | 2.11 | 2 | 0.96 | 0.65 | 0.60 |
+| cross-coupled lvt 8 um pair (0.26 mA tail) across the pre-amplifier loads | 2.73 | 2 | 1.10 | 0.65 | 0.64 |
+
+With the extracted divider div2's own spread is 0.65 deg and lo_buf carries about 1.2 times it (playback:
+1.14..1.27 for the committed pre-amplifier, 1.08..1.20 with the cross-coupled pair, erratic 0.78..1.21 once
+that pair's tail reaches 0.43 mA and it latches). What is left: a sharper first decision than one lvt pair
+gives, without the second stage's own spread; none of the four variants above moved the 30-sample figure
+beyond the sample-to-sample spread of the sigma itself (about 13 % for 30 samples).
