@@ -57,3 +57,43 @@ time, 32.5 core-minutes.
   cold start calibrates without AMP_ERR and stops on BAND_ERR at 32 us (ss_hot, CI of b9bb446), about
   where the LOs stop after LOCK, so no long run is left to cut there: the fault's three corners cost what
   the model bench costs.
+
+## The loop bench's runs, before and after the cut
+
+Each `signoff sim signoff/katydid.toml loop --corner C` (the schematic-divider runs through a copy of
+`signoff/katydid.toml` without div2's layout key), alone but on a machine the other helpers' runs held at
+a load of 4..10; figures pfd_error_ns / power_mw / step_error_pct. CI is the clean-clone run of b9bb446.
+
+| run | corner | divider | wall (min) | core (min) | pfd_error_ns | power_mw | step_error_pct |
+|---|---|---|---|---|---|---|---|
+| CI of b9bb446 (in the whole run) | tt | schematic | 29 | | 0.5806 | 16.758 | 5.162 |
+| CI of b9bb446 | ss_hot | schematic | 29 | | 0.5667 | 14.284 | 3.766 |
+| CI of b9bb446 | ff_cold | schematic | 29 | | 0.5930 | 19.034 | 5.930 |
+| before (bf8a39c), step after 10 | tt | schematic | 18.3 | 32.5 | 0.580615 | 16.7578 | 5.16152 |
+| step after 1 (KLU in chain, closed) | tt | schematic | 11.0 | 17.5 | 0.580726 | 16.7578 | 10.5426 |
+| step after 5 (KLU in chain, closed) | tt | schematic | 11.4 | 19.1 | 0.580726 | 16.7578 | 5.11897 |
+| step after 5, as landed (a10ed92..4d7f539) | ss_hot | schematic | 16.4 | 27.3 | 0.56669 | 14.2845 | 4.0777 |
+| step after 5, as landed | ff_cold | schematic | 16.5 | 26.8 | 0.59302 | 19.0343 | 5.85265 |
+| step after 5 (KLU in chain, closed) | tt | extracted | 15.3 | 26.1 | 0.588126 | 16.762 | 5.67604 |
+| step after 5, as landed | ss_hot | extracted | 18.9 | 31.0 | 0.569476 | 14.2992 | 6.49435 |
+
+Every row the loop bench feeds stays met: lock_ch26 and lock_ch26_tt (at most 1 ns), model_phase_step (at
+most 20 %), power_locked (at most 22 mW at tt). The schematic runs agree with the CI's to 0.1 ps in
+pfd_error and 0.01 mW in power; step_error_pct moved by -0.04, +0.31 and -0.08 points. The transistor runs
+simulate 215 ns instead of 265 (0.81 of the time); without KLU the bench at tt is about 15 min of wall time
+and 27 core-minutes alone, against 18.3 and 32.5 (from the two transistor runs' 13.5 min at 265 ns and
+the block measurements' 5.1 min less one chain run; not a separate run).
+
+## The whole run
+
+vco and model benches are unchanged (the solver merge gives the model's fits bit for bit), so their
+times stay: vco 12 min alone at a corner with two runs at once (F11's table), 18.4 min at tt on the
+extracted divider on the shared machine (the layout helper's `signoff sim ... vco --corner tt` in its
+worktree, from its folder's file times); model 8.5..9.2 min, 14..16 core-minutes. The alone figures add up to
+the CI's 283 core-minutes (loop 32.5 x 3, vco about 24 x 3, model 15 x 3 and the amp fault's model runs
+15 x 3, the block decks about 20 at three corners from the crossing-corner pass in `doc/notes/corners.md`,
+the rtl bench twice and the netlists about 4). The loop's cut saves about 5.5 core-minutes a corner, 16
+in all. Estimate for the next whole run: 283 - 16 = 267 core-minutes for what the run of b9bb446 held, plus the extracted divider (the loop bench at ss_hot took 31.0 core-minutes
+extracted against 27.3 on the schematic: about +10 % on the vco, loop and model benches, some 20 more),
+plus issue 7's benches (iq: 30 samples of about 5 s and three corners, about 3 core-minutes; monitor,
+selftest and signoff/div2.toml: not timed here): about 290 core-minutes, over the 250 budget.
