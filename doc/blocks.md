@@ -30,7 +30,7 @@ Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
 | lc_vco | OUTP OUTN VTUNE BAND3 BAND2 BAND1 BAND0 AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VDD VSS | complementary core, MIM bank, split varactor, res_high_po arrays above and below; coil on OUTP/OUTN outside |
 | amp_reader | OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN CLK AMP_HI VDD VSS | detector, reference from the tank's averaged common mode plus a TGT share of VDD (AMP pins kept, unused inside: the replica array the specification names is on `signoff/pending`, amp-replica), clocked comparator; off when DET_EN = 0 |
 | div2 | INP INN IP IN QP QN EN VDD VSS | CML divide-by-two, I and Q at half the VCO |
-| lo_buf | IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD EN VDD VSS | CML to CMOS, inverter chains into the mixer load (4 x 150 fF, in the bench), CK_MMD on I, dummy on Q |
+| lo_buf | IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD EN VDD VSS | a limiting CML pre-amplifier on each of div2's pairs, per line an AC-coupled self-biased two-stage converter and a one-inverter driver into the mixer load (150 fF + 21 fF of line); CK_MMD from the LO_IN converter, equal clock-driver dummies on the other three |
 | mmd | CK P3 P2 P1 P0 RSTN FDIV VDD VSS | TSPC 2/3 chain, modulus 16 + P (23..26 in use); RSTN low holds it in reset |
 | pfd | REF FDIV UP UPB DN DNB REF_DLY FDIV_DLY VDD VSS | tri-state PFD of kit flip-flops, delayed reset, REF_DLY and FDIV_DLY (matched delay chains) for the lock detector |
 | cpump | UP UPB DN DNB EN ICP2 ICP1 ICP0 VT_HOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS | charge pump, replica amplifier, VTUNE park, window comparator |
