@@ -1,0 +1,156 @@
+# The selftest bench: the iq_monitor cell and its logic on synthetic I and Q with a known skew.
+#   tclsh benches/selftest.tcl     (a command bench: reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_DIR)
+# Each case is one ngspice run (benches/selftest/case.sp) in a folder of its own, at most two at once: ideal
+# pulses at 2.44 GHz with 30 ps edges through the lo_buf's LO drivers (lo_buf_drv), each line loaded by the
+# mixer's 150 fF and its 21 fF of wire, into the monitor; the logic (tb/iqmon_cosim.sv around rtl/iq_mon.sv,
+# compiled by Icarus into the case's folder) resets, starts one measurement and searches the ladder. At the
+# end of the run the bench reads READING, VALID, FLAG and DONE from the logic's outputs.
+#   late5 / early5   Q 5 degrees late / early           late1 / early1   Q 1 degree late / early
+#   qstuck           Q stuck (LO_QP low, LO_QN high)     qthird           Q at a third of the I frequency
+#                    (pulses half an LO period long, every third period; LO_QN the same, 1.5 periods later)
+#   imissing         I stuck (LO_IP low, LO_IN high), Q running
+# Figures: selftest.late_deg, selftest.early_deg (READING / 8 of late5, early5), selftest.flags_5deg and
+# selftest.flags_1deg (FLAG counts of the two 5 and the two 1 degree cases), selftest.garbled_rejected
+# (qstuck and qthird with VALID = 0), selftest.i_missing_rejected (imissing with VALID = 0), and the 1 degree
+# readings as selftest.late1_deg, selftest.early1_deg. An invalid case prints no angle; a skew case that
+# reads invalid, a run without DONE, a failed simulation or a missing measure ends the bench with a one-line
+# reason and no figure.
+package require Tcl 8.6
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach f {meas.tcl loopdecks.tcl} { source [file join $root tcl $f] }
+
+proc fail {msg} {
+    puts stderr "selftest bench: $msg"
+    exit 1
+}
+
+proc need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set (run under signoff)" }
+    return $::env($name)
+}
+
+# The logic's own reset and start, one REF cycle each (the defaults are 2 and 4): EN rises about 22 ns
+# after the first REF edge and DONE 49 REF cycles later (SETTLE 6, WIN 32 and WSTART 4, the defaults).
+set rst_cyc  1
+set start_at 1
+set tread    540e-9
+set tstop    545e-9
+
+# Sources of the four lines for each case: {what sip sin sqp sqn}
+proc line_sources {kind skew} {
+    set clk {pulse(0 {vdd} %s {tr} {tr} {per/2-tr} %s)}
+    set ip [format $clk {{0.25*per}} {{per}}]
+    set in [format $clk {{0.75*per}} {{per}}]
+    set qp [format $clk "{0.5*per+$skew/360*per}" {{per}}]
+    set qn [format $clk "{1.0*per+$skew/360*per}" {{per}}]
+    switch -- $kind {
+        skew     { }
+        qstuck   { set qp 0; set qn {{vdd}} }
+        qthird   { set qp [format $clk {{0.5*per}} {{3*per}}]; set qn [format $clk {{2.0*per}} {{3*per}}] }
+        imissing { set ip 0; set in {{vdd}} }
+        default  { error "unknown case kind $kind" }
+    }
+    return [join [list "vsip sip 0 $ip" "vsin sin 0 $in" "vsqp sqp 0 $qp" "vsqn sqn 0 $qn"] \n]
+}
+
+proc case_start {cfg name what kind skew} {
+    global root rst_cyc start_at tread tstop
+    set dir [loopdecks::rundir $cfg $name 1]
+    set vvp [file join $dir iqmon_cosim.vvp]
+    if {[catch {exec iverilog -g2012 -s iqmon_cosim -P iqmon_cosim.RST_CYC=$rst_cyc -P iqmon_cosim.START_AT=$start_at \
+                    -o $vvp [file join $root tb iqmon_cosim.sv] [file join $root rtl iq_mon.sv] \
+                    [file join $root rtl sync2.sv] 2>@1} out]} {
+        error "the logic did not compile: [string range $out 0 200]"
+    }
+    set deck [string map [list @NAME@ $name @WHAT@ $what @HEADER@ [dict get $cfg header] \
+                  @NETLIST@ [dict get $cfg netlist] @SOURCES@ [line_sources $kind $skew] @VVP@ $vvp \
+                  @TSTOP@ [format %.4e $tstop] @TREAD@ [format %.4e $tread]] [loopdecks::template case.sp benches/selftest]]
+    return [loopdecks::start $cfg $name $deck 1]
+}
+
+# The values of ngspice's 'meas' lines (NAME = NUMBER, maybe followed by at= or from= to=) of a log; each
+# name asked for must be there with a number (a failed measure prints none).
+proc measures {name ltext names} {
+    set d [dict create]
+    foreach line [split $ltext \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> n v] && [string is double -strict $v]} { dict set d $n $v }
+    }
+    foreach n $names {
+        if {![dict exists $d $n]} { error "$name: the log has no value for $n" }
+    }
+    return $d
+}
+
+# The logic's outputs at the end of a case: a dict of READING (signed counts), VALID, FLAG, DONE, and the
+# count chains' swings.
+proc case_result {cfg name h} {
+    set ltext [loopdecks::finish $h]
+    set bits {r7 r6 r5 r4 r3 r2 r1 r0 valid flag done}
+    set d [measures $name $ltext [concat $bits en_max en_at_end cnti_pp cntq_pp]]
+    set half [expr {0.5 * [dict get $cfg vdd]}]
+    set b [dict create]
+    foreach n [concat $bits en_at_end] {
+        set v [dict get $d $n]
+        if {abs($v - $half) < 0.25 * $half} { error "$name: $n ends at [format %.3f $v] V, neither 0 nor 1" }
+        dict set b $n [expr {$v > $half}]
+    }
+    if {[dict get $d en_max] < $half} { error "$name: EN never rose" }
+    if {![dict get $b done]} { error "$name: DONE is low at the end of the run (no reading)" }
+    if {[dict get $b en_at_end]} { error "$name: EN is still high after DONE" }
+    set code 0
+    foreach n {r7 r6 r5 r4 r3 r2 r1 r0} { set code [expr {($code << 1) | [dict get $b $n]}] }
+    if {$code >= 128} { incr code -256 }
+    return [dict create reading $code valid [dict get $b valid] flag [dict get $b flag] \
+                cnti_pp [dict get $d cnti_pp] cntq_pp [dict get $d cntq_pp]]
+}
+
+proc main {} {
+    global root
+    set cfg [dict create header [need_env SIGNOFF_HEADER] netlist [need_env SIGNOFF_NETLIST] \
+                 dir [need_env SIGNOFF_DIR] vdd [need_env SIGNOFF_VDD] root $root]
+    set cases {
+        late5    {skew  5 "Q 5 degrees late"}
+        early5   {skew -5 "Q 5 degrees early"}
+        late1    {skew  1 "Q 1 degree late"}
+        early1   {skew -1 "Q 1 degree early"}
+        qstuck   {qstuck 0 "Q stuck (LO_QP low, LO_QN high)"}
+        qthird   {qthird 0 "Q at a third of the I frequency"}
+        imissing {imissing 0 "I stuck (LO_IP low, LO_IN high), Q running"}
+    }
+    set t0 [clock milliseconds]
+    set names [dict keys $cases]
+    set res [dict create]
+    while {[llength $names] > 0} {
+        set hs {}
+        foreach name [lrange $names 0 1] {
+            lassign [dict get $cases $name] kind skew what
+            lappend hs $name [case_start $cfg $name $what $kind $skew]
+        }
+        foreach {name h} $hs { dict set res $name [case_result $cfg $name $h] }
+        set names [lrange $names 2 end]
+    }
+    dict for {name r} $res {
+        set what [lindex [dict get $cases $name] 2]
+        set sw [format "CNT_I swing %.2f V, CNT_Q swing %.2f V" [dict get $r cnti_pp] [dict get $r cntq_pp]]
+        if {[dict get $r valid]} {
+            puts [format "case %-8s (%s): reading %+.3f degrees (D = %+d), VALID 1, FLAG %d; %s" $name $what \
+                      [expr {[dict get $r reading] / 8.0}] [dict get $r reading] [dict get $r flag] $sw]
+        } else {
+            puts [format "case %-8s (%s): invalid (VALID 0, FLAG %d), no angle; %s" $name $what [dict get $r flag] $sw]
+        }
+    }
+    foreach name {late5 early5 late1 early1} {
+        if {![dict get $res $name valid]} { error "$name reads invalid: no reading for a clean skew" }
+    }
+    puts [format "selftest bench: %.1f min for the seven cases" [expr {([clock milliseconds] - $t0) / 60000.0}]]
+    meas::figure selftest.late_deg  [expr {[dict get $res late5 reading] / 8.0}]
+    meas::figure selftest.early_deg [expr {[dict get $res early5 reading] / 8.0}]
+    meas::figure selftest.late1_deg  [expr {[dict get $res late1 reading] / 8.0}]
+    meas::figure selftest.early1_deg [expr {[dict get $res early1 reading] / 8.0}]
+    meas::figure selftest.flags_5deg [expr {[dict get $res late5 flag] + [dict get $res early5 flag]}]
+    meas::figure selftest.flags_1deg [expr {[dict get $res late1 flag] + [dict get $res early1 flag]}]
+    meas::figure selftest.garbled_rejected [expr {!([dict get $res qstuck valid]) + !([dict get $res qthird valid])}]
+    meas::figure selftest.i_missing_rejected [expr {!([dict get $res imissing valid])}]
+}
+
+if {[catch {main} err]} { fail $err }

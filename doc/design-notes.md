@@ -755,3 +755,44 @@ capacitance made it 90.231 and was not kept.
 - Cause: KLU's first iterate of that operating point differs from Sparse 1.3's; the same deck without the
   option ran to its end.
 - Fix: the decks keep ngspice's default solver (KLU had saved 17 % on this deck at tt).
+
+## Monitor: iq_monitor and its selftest
+
+Runs named here are fixed-SEL decks of the block on ideal 2.44 GHz pulses through lo_buf_drv into 171 fF
+lines (Q 5 degrees late or early), each SEL alone, the block's averaged node read at the end, D/8 taken from
+the four readings; tt unless named.
+
+### A restored XOR read +5 degrees as +7.4
+Symptom: with the XOR's node XB restored by two inverters (the last a tri-state into the averager), D/8 read
++7.4 / -6.3 for +-5 degrees; the restored node's own crossings gave +-6.8. Cause: the XOR of quadrature lines
+is a 4.9 GHz square wave of ~100 ps pulses; every stage whose edges are not much shorter than that moves the
+crossings of a narrow pulse more than those of a wide one, so each stage stretches the duty's deviation
+(XB's crossings read 4.85, the first inverter's 5.4, the second's 7.9). Fix: XB is averaged as it is, through
+a transmission gate that selects the reading, with no restoring stage.
+
+### A one-sided transmission-gate XOR read 17 degrees apart between A = I and A = Q
+Symptom: with A steering two gates that pass B or BB, T0 and T1 (A = I and A = Q) differed by 26 taps at tt and
+34 at ss_hot, where T1 reached 92, beyond the ladder's 63. Cause: A loads gates and switches the path, B is
+passed through it: their delays differ by ~15 ps. The four readings cancel it, but the readings must stay
+within the ladder. Fix: eight gates, A steering B/BB and B steering A/AB onto the same node, so each input
+both steers and is passed; T0 and T1 now agree within 0.05 tap on ideal lines.
+
+### The selected XOR read 28 taps high at ss_hot through 10 kohm
+Symptom: at ss_hot the averaged node sat 28 taps above XB's own average. Cause: the select gate and the XOR's
+gates (a few kohm, unequal passing high and low) carried the averager's current into a 10 kohm first
+resistor. Fix: 50 kohm into 57 fF, then 10 kohm into 57 fF.
+
+### A ladder tap settled in 4 ns, not 1
+Symptom: a tap step 63 -> 32 read 34.7 taps 3 ns after it and 32.6 after 10 ns (ladder alone, LO static).
+Cause: the first ends, res_high_po_5p73 L 399 (148 units each), carried ~270 fF each: the charge that the
+switch network and the comparator draw at a tap change moved the whole tap section, which relaxed through
+the ends' 11 kohm. Fix: narrow 0p35 ends (~3 fF; 148 units over an end read 1.004, 1.021, 0.989 at tt,
+ss_hot, ff_cold), units of two 5p73 in parallel, tap and octet switches of 0.5/1 um and a 2/0.3 um input
+pair, so the switch network is ~15 fF: the step now reads 32.2 at 5 ns (a SAR decision 5 ns after the tap
+changes is within one count).
+
+### An averager that had not settled
+Symptom: 20 ns fixed-SEL runs gave T values that 170 ns runs did not reproduce (28.5 where 41.1 had been read).
+Cause: the operating point started the averager far from its level and 50 kohm x (57 + 57) fF needs ~7 ns time
+constants; the short runs read the tail. Fix: figures only from the selftest bench's runs, in which the
+logic waits SETTLE = 6 REF cycles after each SEL change.

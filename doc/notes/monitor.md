@@ -1,0 +1,34 @@
+# The I/Q monitor (iq_monitor) and its selftest
+
+## What the block is
+`spice/iq_monitor.spice` with its leaves in `xschem/iq_monitor/` (the sizes' reasons beside the devices):
+an I/Q phase monitor on the four LO lines at the mixer inputs, read by the logic `rtl/iq_mon.sv`, which sets
+SEL, waits SETTLE REF cycles, and searches the ladder's TAP by SAR with the comparator's CMP; the reading is
+D = T0 + T1 - T2 - T3 (1/8 degree a count). Ports and their meaning are fixed in the header of the SPICE level.
+
+| part | leaf | sizes and why |
+|---|---|---|
+| input gates (x4) | iqm_in | NAND2(LO, EN) 6/3 um, then 10/5 and 24/12 um inverters: each LO line sees ~12 fF of gate, alike on all four; the 110..150 ps LO edges (at 171 fF) come out at ~50..70 ps, what the 100 ps XOR pulses need. EN = 0 holds every line inverted high. |
+| count chains | iqm_tff (x6 on LO_IP, x6 on LO_QP, one dummy on each of LO_IN, LO_QN) | TSPC divide-by-two with EN reset (X2 high, Q low): static with EN = 0 whatever the clock does; 1.5 um stacks for 2.48 GHz at ss_hot; kit buf_2 out |
+| XOR paths (x4, one a reading) | iqm_xor | eight 1/2 um transmission gates, A steering B/BB and B steering A/AB onto XB (each input both steers and is passed; a one-sided gate read T0 and T1 17 degrees apart), a ninth gate passes XB of the selected reading on. XNOR(I, Q) is XOR(I, NOT Q) with LO_QN's line in place of LO_QP's. |
+| averager | iqm_avg | 50 kohm into 57 fF, then 10 kohm into 57 fF: XB averaged as driven (a restoring inverter pair stretched +5 degrees to +7.4); ripple at AVG well under a tap |
+| ladder | iqm_lad_ends, iqm_oct (x8) | 148 units in narrow 0p35 at each end, 64 units of two 5p73 L 1.5 in parallel (78.9 ohm at tt) in eight octets; 28 kohm, 64 uA; EN switches at both ends (~100 ohm each, so the taps stay centred); 0.5/1 um tap and octet switches: a 31-tap step reads within a count 5 ns after it |
+| comparator | iqm_cmp | nfet StrongARM, 2/0.3 um input pair, tail on while CLK is low (PHI = NOR(CLK, ENB)), NAND SR latch, buffer; its offset is cancelled by the four readings |
+| decoders, EN | kit cells | SEL one-hot (nor2_1, inv_1), TAP fine and octet one-hot (nor3_1, inv_1), EN buffer |
+
+What the four readings cancel: anything that is the same in all of them (the paths' duty error, the
+comparator's and the ladder's offsets) enters D as + + - - and drops out; what swaps with A and B (the
+gates' A/B asymmetry, F8) enters T0 - T1 and T2 - T3 with opposite signs. What they do not cancel: the
+paths' gain (how far XB's average moves per degree, which the 100 ps pulses make slightly more than
+VDD/180), mismatch between the four paths and between the four input gates.
+
+In `spice/pll_top.spice` the monitor sits on the LO lines with EN, TAP and SEL held low and CLK on REF, with
+wire loads estimated as the top level's others are (6 fF on each LO line, 9 fF on REF, 16 fF on CMP, CNT_I,
+CNT_Q). It adds ~12 fF of gate to each LO line, alike on the four, and about 600 transistors to every deck that
+includes pll_top.
+
+## The selftest bench
+`benches/selftest.tcl` (command bench, `cell = ["iq_monitor", "lo_buf"]`): seven cases, each one ngspice run
+of 545 ns in its own folder, two at once; ideal pulses at 2.44 GHz with 30 ps edges through the lo_buf's own
+LO drivers into 150 fF + 21 fF per line, the block, and the logic (tb/iqmon_cosim.sv, rtl/iq_mon.sv, compiled
+by Icarus into the case's folder, RST_CYC 1 and START_AT 1, the logic's defaults otherwise) in d_cosim.
