@@ -96,10 +96,12 @@ proc iq_mode {cfg} {
     meas::figure div2_fall_deg    [dict get $rd fall_deg]
 }
 
-# monitor mode: the logic's timing (tb/iqmon_cosim.sv with its defaults: EN from the 6th REF rising edge,
-# DONE 49 REF cycles later)
-set t_stop  600e-9  ;# DONE rises at t_ref0 + 550 ns
-set t_read  595e-9  ;# the logic's outputs are read here
+# monitor mode: the logic's timing. tb/iqmon_cosim.sv with RST_CYC 1 and START_AT 1 (its own reset and start,
+# not the product's logic; the defaults would spend 40 ns more before EN): reset released on REF's first
+# falling edge, START in the next cycle, EN from REF's third rising edge (t_ref0 + 20 ns, the LO settled by
+# then), DONE 49 REF cycles later with iq_mon's defaults (SETTLE 6, WIN 32, WSTART 4)
+set t_stop  525e-9  ;# DONE rises at t_ref0 + 510 ns
+set t_read  520e-9  ;# the logic's outputs are read here
 
 # The logic's outputs, in tb/iqmon_cosim.sv's order (the first node its top bit).
 set outs {r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en tap5 tap4 tap3 tap2 tap1 tap0 sel1 sel0}
@@ -110,7 +112,8 @@ proc monitor_mode {cfg} {
     # the logic, compiled into the run folder
     set vvp [file join $dir iqmon_cosim.vvp]
     set src [list [file join $root tb iqmon_cosim.sv] [file join $root rtl iq_mon.sv] [file join $root rtl sync2.sv]]
-    if {[catch {exec iverilog -g2012 -s iqmon_cosim -o $vvp {*}$src 2>@1} err]} {
+    if {[catch {exec iverilog -g2012 -s iqmon_cosim -P iqmon_cosim.RST_CYC=1 -P iqmon_cosim.START_AT=1 \
+                -o $vvp {*}$src 2>@1} err]} {
         error "iverilog failed on tb/iqmon_cosim.sv: [lindex [split $err \n] 0]"
     }
     # the monitor's controls (EN, TAP, SEL) from the logic; the logic's own outputs as analog nodes a*

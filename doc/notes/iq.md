@@ -31,8 +31,10 @@ sets neither.
 - `monitor` (`tclsh benches/iq.tcl monitor`): the same deck with the monitor on: REF at 100 MHz (first rising
   edge at 2 ns) on the monitor's CLK and the logic's clock; the logic (tb/iqmon_cosim.sv around
   rtl/iq_mon.sv, compiled by iverilog into the run folder) in d_cosim drives EN, TAP and SEL through
-  dac_bridges and takes CMP, CNT_I, CNT_Q through adc_bridges at VDD/2 (1 ps delay). 600 ns: EN rises at
-  62 ns, DONE at 552 ns. The logic's outputs are read at 595 ns as clean levels; DONE low, EN high or
+  dac_bridges and takes CMP, CNT_I, CNT_Q through adc_bridges at VDD/2 (1 ps delay). The wrapper's own
+  reset and start are shortened (iverilog -P RST_CYC=1, START_AT=1; iq_mon's SETTLE, WIN, WSTART keep
+  their defaults): 525 ns, EN rises at 22 ns, DONE at 512 ns. The logic's outputs are read at 520 ns as
+  clean levels; DONE low, EN high or
   VALID low at the end is a failure with its reason and no figure. The bench measures the signed error
   at the mixer inputs over the readings' span (EN's rise to DONE's) with tcl/iq.tcl, and prints
   reading_deg = D/8, error_signed_deg, reading_error_deg = |D/8 - signed error| (row monitor_accuracy)
