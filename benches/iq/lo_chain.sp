@@ -33,7 +33,9 @@ cck ck_mmd 0 24f
 * the latches start apart about div2's mean output level, so lo_buf's AC-coupled inputs start near their
 * settled bias (benches/lo_buf.sp)
 .ic v(ip)=1.65 v(in)=1.45 v(qp)=1.65 v(qn)=1.45
-.options method=trap
+* KLU as the matrix solver, not Sparse 1.3 (ngspice's default here): the iq bench reads the same error
+* (tt 0.14372 deg with either; samples 1, 2 within 0.003 deg), and the monitor's many devices run faster
+.options method=trap klu
 .control
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(ip) v(in) v(qp) v(qn) @SAVE@
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
