@@ -97,3 +97,20 @@ in all. Estimate for the next whole run: 283 - 16 = 267 core-minutes for what th
 extracted against 27.3 on the schematic: about +10 % on the vco, loop and model benches, some 20 more),
 plus issue 7's benches (iq: 30 samples of about 5 s and three corners, about 3 core-minutes; monitor,
 selftest and signoff/div2.toml: not timed here): about 290 core-minutes, over the 250 budget.
+
+## The rows on the extracted divider (issue 7)
+
+With div2's layout key (df9ab91 on), `signoff sim signoff/katydid.toml BENCH --corner C` in this worktree;
+each row's limit in brackets. The circuits moved under these runs: the loop runs at tt and ss_hot had the
+first lo_buf, the later ones the redesigned lo_buf and the iq_monitor block in pll_top (f77b831, 22f541a).
+
+| bench, corner | figures | rows |
+|---|---|---|
+| loop, tt (step after 5, KLU in chain and closed decks; first lo_buf) | pfd_error 0.588126 ns, power 16.762 mW, step_error 5.676 % | lock_ch26_tt, lock_ch26 [1 ns], power_locked [22 mW], model_phase_step [20 %]: met |
+| loop, ss_hot (as landed; first lo_buf) | pfd_error 0.569476 ns, power 14.2992 mW, step_error 6.494 % (band 15, VTUNE 1.058 V) | met |
+| vco, ss_hot (bench unchanged; one run at a time) | f_min 4.2872 GHz [at most 4.78], f_max 4.9900 GHz [at least 4.98], overlap 0.427..0.460 [0.3334], vpp 1.023..1.207 V [1.0..1.4], AMP_ERR in no band, TGT 7 reached in none | met; f_max 10 MHz above its limit (26 MHz on the schematic in the CI of b9bb446) |
+| model, tt (redesigned lo_buf, iq_monitor) | lock_time 29.31 us for all 32 LOs (32 true locks) [100 us], amp_error_flag 1 [1] | met |
+
+The vco bench at ss_hot took 30.4 min of wall time and 29.0 core-minutes with one run at a time (the
+machine was shared); the model bench at tt 9.3 min and 15.4 core-minutes (its jitter row is on the pending
+list, so `signoff sim` exits 1 on it).
