@@ -377,6 +377,22 @@ Symptom: lobuf bench, LO_IP duty 47.66 % at tt, 47.59 % at ss_hot, 46.04 % at ff
 fall 76 ps. Cause: the one-stage driver (svt p 25 / n 10) now takes the lvt converter's output directly and
 switches below its level. Fix: p 32: 50.61 % at tt, 51.57 % at ss_hot, 48.28 % at ff_cold, edges 83 / 77 ps.
 
+### div2 ran free at ss_hot with latch pairs of W 4, L 0.3
+Symptom: with M1..M4 at W 4 / L 0.3 (four times the area, for the I/Q spread under mismatch) the div2 bench
+at ss_hot found no division ratio (`signoff sim signoff/katydid.toml div2 --corner ss_hot`), and the iq
+bench at ss_hot stopped on an unsteady LO period (mean 569 ps for 410); at tt it divided and the 30-sample
+worst fell to 1.80 deg. Cause: four times the pairs' gate capacitance on each output node: the latch's own
+ring ran free at 1.75 GHz and no longer followed 4.78..4.98 GHz; at L 0.3 a smaller W lacks the hold
+pair's gain (W 3 misses at 4.98 GHz, W 2 decays to IP = IN). Fix: W 3.4, L 0.25 (same W/L, 2.8 times the
+area): ratio 2 at both fin at ss_hot, differential output 0.70 / 0.63 Vpp at 4.78 / 4.98 GHz (0.95 / 0.93
+before); div2's own sigma 0.56 deg in place of 0.43 (doc/attempts/iq_error_mismatch.md, attempt 3).
+
+### More W at L 0.15 made div2's I/Q spread worse
+Symptom (debug, copies of the iq bench's 30 tt decks): latch pairs of W 4 / L 0.15 (twice the area, twice
+the W/L) gave div2 sigma 0.72 deg against 0.56 for 3.4 / 0.25 and 0.66 for the first cut's 2 / 0.15.
+Cause: not found in the time given; the spread followed L more than the area (3 / 0.225, 2.25 times the
+area, gave 0.60; 4 / 0.3, 4 times, 0.44). Fix: none kept; the committed pairs are 3.4 / 0.25.
+
 ## PFD, pump, filter, bias
 
 ### Window comparator stuck, nfet cascode shorted

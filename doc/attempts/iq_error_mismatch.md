@@ -73,3 +73,33 @@ With the extracted divider div2's own spread is 0.65 deg and lo_buf carries abou
 that pair's tail reaches 0.43 mA and it latches). What is left: a sharper first decision than one lvt pair
 gives, without the second stage's own spread; none of the four variants above moved the 30-sample figure
 beyond the sample-to-sample spread of the sigma itself (about 13 % for 30 samples).
+
+## 5. Attempt 3: the divider's latch pairs (div2 M1..M4 W 3.4 x 3, L 0.25)
+div2's own spread (0.66 deg on the extracted divider) was over the plan's 0.5 deg budget for it. Where it
+comes from (debug: copies of the 30 decks of `signoff sim signoff/katydid.toml iq --corner tt --samples 30
+-j 2` on this branch before the change, which gave main's figures; the extracted netlist's device lines
+edited in the copies, the old layout's wiring capacitance kept):
+| variant (extracted div2, 30 samples) | worst | above 2.0 | signed sigma | div2 sigma | share |
+|---|---|---|---|---|---|
+| baseline (latch pairs W 2 x 3, L 0.15) | 2.45 (sample 10) | 3 | 0.94 | 0.66 | 0.57 |
+| clock switches M5, M6 W 6, L 0.3 a finger (diagnostic only: not a change the VCO can take) | 2.36 | 3 | 0.91 | 0.60 | 0.57 |
+| latch pairs M1..M4 W 4, L 0.3 a finger (the same W/L, four times the area) | 1.98 | 0 | 0.79 | 0.44 | 0.61 |
+| latch pairs W 3, L 0.225 (2.25 times the area) | 2.18 | 1 | 0.82 | 0.60 | 0.48 |
+| latch pairs W 3.4, L 0.25 (2.8 times the area) | 2.11 | 1 | 0.79 | 0.55 | 0.48 |
+So the latch pairs' Vt mismatch set most of div2's spread, the clock switches little. W 4 / L 0.3 was drawn
+first (layout and extraction): 30 samples worst 1.80 deg (sample 10), 0 above 2.0, signed sigma 0.68, div2
+0.43, share 0.47; but at ss_hot the divider no longer divided: `signoff sim signoff/katydid.toml div2
+--corner ss_hot` found no ratio, and the iq bench at ss_hot an LO period of 569 ps for 410 (the latch ran
+free at 1.75 GHz: its fourfold gate capacitance). At L 0.3 a smaller W loses the hold pair's gain (debug,
+the ss_hot div2 deck at 4.98 GHz: W 3 ratio 2.06 at 4.78 GHz and no division at 4.98, W 2 decays to IP =
+IN), a larger one is slower still (W 5, 6: no division). At L 0.25, W 3, 3.4 and 4 divide at ss_hot
+(differential output 0.65, 0.63, 0.58 Vpp at 4.98 GHz against 0.93 before); more W at L 0.15 does not
+help (W 4 / L 0.15: div2 sigma 0.72 in the debug decks of the committed layout, against 0.56 for 3.4 / 0.25
+in the same decks, and 4 / 0.25 0.55). Committed: M1..M4 W 3.4, L 0.25, mult 3 (W/L as before, so the
+current and the swing at tt stay); clock pair, tail, coupling and bias unchanged. layout/div2.tcl draws them
+as 3 fingers of 3.4 um at L 0.25, 3.38 um apart, row 2 0.7 um higher, the tracks' lengths equalised again
+(QP as QN 23.6 um, DN as DP 13.2 um).
+
+| run (committed design, extracted div2) | figure |
+|---|---|
+@RUNS@

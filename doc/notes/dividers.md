@@ -4,7 +4,7 @@
 
 | block | files | circuit |
 |---|---|---|
-| div2 | `xschem/div2/div2_latch.sch`, `div2_bias.sch`, `div2_acin.sch`, `spice/div2.spice`, `benches/div2.sp` | two CML latches (master gives I, slave Q), nfet_01v8_lvt W = 2 x 3 pairs and 3 x 4 clock switches, res_high_po_2p85 loads of 2.85 x 6.5 um (884 ohm at tt, 775 at ss 85 C with low res, 1030 at ss_hot), 8:1 mirrored nfet_01v8 tails from a 0.1 mA (VDD - Vgs)/9.2 kOhm reference, clock gates biased at VCK ~1.06 V by a 20k/36k divider, input AC-coupled through 7 x 7 um MIM (~100 fF) with ~19 kOhm bias resistors |
+| div2 | `xschem/div2/div2_latch.sch`, `div2_bias.sch`, `div2_acin.sch`, `spice/div2.spice`, `benches/div2.sp` | two CML latches (master gives I, slave Q), nfet_01v8_lvt W = 3.4 x 3, L 0.25 pairs and 3 x 4 clock switches, res_high_po_2p85 loads of 2.85 x 6.5 um (884 ohm at tt, 775 at ss 85 C with low res, 1030 at ss_hot), 8:1 mirrored nfet_01v8 tails from a 0.1 mA (VDD - Vgs)/9.2 kOhm reference, clock gates biased at VCK ~1.06 V by a 20k/36k divider, input AC-coupled through 7 x 7 um MIM (~100 fF) with ~19 kOhm bias resistors |
 | lo_buf | `xschem/lo_buf/lo_buf_bias.sch`, `lo_buf_pre.sch`, `lo_buf_conv.sch`, `lo_buf_drv.sch`, `lo_buf_ckdrv.sch`, `spice/lo_buf.spice`, `benches/lo_buf.sp` | per div2 pair a limiting pre-amplifier (lvt pair W = 8, 0.43 mA tail mirrored 10:1 from an EN-gated 43 uA reference, 1.41 x 5 um res_high_po loads, 0.59 V a side), per line a converter (0.6 pF MIM, 9 kOhm feedback around an lvt-n 4.8 / p 20 inverter, then a second 4.8/20 inverter: in phase) and a one-inverter driver (p 32 / n 10) into 171 fF; CK_MMD from the LO_IN converter's output through a 0.84/1.68, 2/4 driver, identical clock-driver dummies on the other three converter outputs |
 | mmd | `xschem/mmd/mmd_cell.sch`, `mmd_pbit.sch`, `mmd_ctl.sch`, `spice/mmd.spice`, `benches/mmd.sp` | four TSPC 2/3 cells in a Vaucher chain (16 + P), a 4-bit TSPC P register, its clock and the FDIV buffer |
 
