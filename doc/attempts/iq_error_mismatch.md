@@ -102,4 +102,13 @@ as 3 fingers of 3.4 um at L 0.25, 3.38 um apart, row 2 0.7 um higher, the tracks
 
 | run (committed design, extracted div2) | figure |
 |---|---|
-@RUNS@
+| `signoff sim signoff/katydid.toml iq --corner tt --samples 30 -j 2` (on main 573fc48 + this change) | worst 2.14 deg (sample 17), 1 of 30 above 2.0, signed sigma 1.04, div2 sigma 0.56, share 0.58: **not met**, lower than 2.45 |
+| `signoff sim signoff/katydid.toml iq --samples 0` at tt, ss_hot, ff_cold | 0.020, 0.0023, 0.041 deg (iq_error_corners met) |
+| `signoff sim signoff/katydid.toml div2` at tt, ss_hot, ff_cold | ratio 2 at 4.78 and 4.98 GHz at each; 1.54, 1.19, 1.98 mA; I output 1.02 / 0.99, 0.70 / 0.63, 1.21 / 1.19 Vpp |
+| `signoff sim signoff/katydid.toml lobuf --corner tt` | lo_iq_deg 89.905, duty 49.53 %, 82.5 / 77.5 ps, CK_MMD 1.91 Vpp, 13.16 mW |
+| `signoff sim signoff/katydid.toml vco --corner ss_hot --out build/out-div2mm-vco` | bands_high 4.9875 GHz (met; 5.0063 before: the margin over 4.98 fell from 26 to 7.5 MHz), bands_low 4.2863, overlap 0.421, swing 1.024 V |
+| `signoff run signoff/div2.toml` | SIGNOFF PASS (lock, DRC, LVS, pex, div2_drawn_toggles_1vpp at each corner, the fault div2_clock_untwisted caught) |
+
+The worst fell from 2.45 to 2.14 deg and div2's own sigma from 0.66 to 0.56 (budget 0.5), but the signed
+sigma did not fall (1.04 against 0.94): the smaller CML swing (0.63 Vpp at ss_hot, 4.98 GHz) and a new order
+of the draws leave the total within the sample-to-sample spread of a 30-sample sigma. The row stays open.

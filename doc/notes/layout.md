@@ -91,3 +91,8 @@ Of these, IN-IP 3.8 fF and QN-QP 3.6 fF lie between the two lines of a pair (the
 the ring's crossing, where I's two wires run side by side 2.4 um and Q's 0.9 um). CKP carries 0.4 fF more
 to VB, whose met4 crosses it; a common delay of CKP against CKN shifts both clock crossings alike, so it
 moves no edge of one latch against the other's.
+
+After attempt 3 on iq_error_mismatch (latch pairs W 3.4 x 3, L 0.25, doc/attempts/iq_error_mismatch.md):
+`signoff run signoff/div2.toml` gave SIGNOFF PASS (DRC, LVS, pex, div2_drawn_toggles_1vpp ratio 2 at tt,
+ss_hot and ff_cold, the fault caught by LVS); `signoff sim signoff/katydid.toml vco --corner ss_hot` met
+bands_high at 4.9875 GHz (5.0063 GHz on the earlier pairs).
