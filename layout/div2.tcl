@@ -47,8 +47,8 @@ proc label_at {name layer x0 y0 x1 y1} {
 set g sky130::sky130_fd_pr__
 # (the generators draw in internal units)
 units internal
-# latch: input and cross pairs M1..M4 W=3.4 L=0.25 mult=3 (lvt)
-set NL [magic::gencell_makecell ${g}nfet_01v8_lvt w 3.4 l 0.25 nf 3 viagb 100]
+# latch: input and cross pairs M1..M4 W=2 L=0.15 mult=3 (lvt)
+set NL [magic::gencell_makecell ${g}nfet_01v8_lvt w 2 l 0.15 nf 3 viagb 100]
 # latch: clock switches M5, M6 W=3 L=0.15 mult=4 (lvt)
 set CK [magic::gencell_makecell ${g}nfet_01v8_lvt w 3 l 0.15 nf 4 viagb 100]
 # latch: tail M7 W=4 L=0.3 mult=8, gate contacts on top only
@@ -76,7 +76,7 @@ cellname create div2_latch
 load div2_latch
 # rows and tracks (y)
 set y4 3.0;  set c4 6.5; set c3 7.3; set c2 8.1; set c1 8.9
-set y3 11.5; set y2 16.9
+set y3 11.5; set y2 16.2
 set s2 18.1; set t4 18.9; set t3 19.7; set s1 20.5; set t2 21.3; set t1 22.1; set s0 22.9
 set y1 28.0
 set xe 6.6
@@ -91,27 +91,27 @@ foreach {rx vx tr} [list -3.2 -3.4 $t2  3.2 3.0 $t1] {
 r metal1 -7.2 34.4 $xe 34.9
 r metal1 -7.2 21.99 5.165 22.22
 # row 2: M1 (gate DP) M2 (DN) M3 (QP) M4 (QN); drains QN QP QN QP; sources T1 T1 T2 T2
-foreach {xc gt dt} [list -5.07 $t4 $t2  -1.69 $t3 $t1  1.69 $t1 $t2  5.07 $t2 $t1] {
+foreach {xc gt dt} [list -4.8 $t4 $t2  -1.6 $t3 $t1  1.6 $t1 $t2  4.8 $t2 $t1] {
     set yc $y2
     place $NL $xc $yc
     # gate: fingers contacted alternately top and bottom, joined by a met1 bracket on the left
-    r metal1 [expr {$xc-1.44}] [expr {$yc-2.09}] [expr {$xc-1.16}] [expr {$yc+2.09}]
-    r metal1 [expr {$xc-1.44}] [expr {$yc-2.09}] [expr {$xc+0.685}] [expr {$yc-1.86}]
-    r metal1 [expr {$xc-1.44}] [expr {$yc+1.86}] [expr {$xc+0.145}] [expr {$yc+2.09}]
-    v1 [expr {$xc-1.30}] [expr {$yc+2.0}]
-    r metal2 [expr {$xc-1.44}] [expr {$yc+2.0}] [expr {$xc-1.16}] $gt
-    v2 [expr {$xc-1.30}] $gt
+    r metal1 [expr {$xc-1.33}] [expr {$yc-1.39}] [expr {$xc-1.03}] [expr {$yc+1.39}]
+    r metal1 [expr {$xc-1.33}] [expr {$yc-1.39}] [expr {$xc+0.625}] [expr {$yc-1.16}]
+    r metal1 [expr {$xc-1.33}] [expr {$yc+1.16}] [expr {$xc+0.145}] [expr {$yc+1.39}]
+    v1 [expr {$xc-1.18}] [expr {$yc+1.24}]
+    r metal2 [expr {$xc-1.32}] [expr {$yc+1.24}] [expr {$xc-1.04}] $gt
+    v2 [expr {$xc-1.18}] $gt
     # sources (stripes 0, 2) and drains (stripes 1, 3)
-    v1 [expr {$xc-0.81}] [expr {$yc-0.5}]; v1 [expr {$xc+0.27}] [expr {$yc-0.5}]
-    r metal2 [expr {$xc-0.97}] [expr {$yc-0.63}] [expr {$xc+0.43}] [expr {$yc-0.37}]
-    v1 [expr {$xc-0.27}] [expr {$yc+0.5}]; v1 [expr {$xc+0.81}] [expr {$yc+0.5}]
-    r metal2 [expr {$xc-0.43}] [expr {$yc+0.37}] [expr {$xc+0.97}] [expr {$yc+0.63}]
-    r metal2 [expr {$xc+0.67}] [expr {$yc+0.5}] [expr {$xc+0.95}] $dt
-    v2 [expr {$xc+0.81}] $dt
+    v1 [expr {$xc-0.72}] [expr {$yc-0.5}]; v1 [expr {$xc+0.24}] [expr {$yc-0.5}]
+    r metal2 [expr {$xc-0.88}] [expr {$yc-0.63}] [expr {$xc+0.40}] [expr {$yc-0.37}]
+    v1 [expr {$xc-0.24}] [expr {$yc+0.5}]; v1 [expr {$xc+0.72}] [expr {$yc+0.5}]
+    r metal2 [expr {$xc-0.40}] [expr {$yc+0.37}] [expr {$xc+0.88}] [expr {$yc+0.63}]
+    r metal2 [expr {$xc+0.58}] [expr {$yc+0.5}] [expr {$xc+0.86}] $dt
+    v2 [expr {$xc+0.72}] $dt
 }
 # T1 (M1, M2 sources) and T2 (M3, M4 sources)
-r metal2 -6.04 16.2 -1.26 16.56
-r metal2 0.72 16.2 5.50 16.56
+r metal2 -5.68 15.5 -1.2 15.86
+r metal2 0.72 15.5 5.2 15.86
 r metal1 -7.2 14.3 6.3 14.53
 # row 3: M5 (gate CKP, drain T1) under M1 M2, M6 (gate CKN, drain T2) under M3 M4; sources TL
 foreach {xc gt} [list -3.2 $c2  3.2 $c3] {
@@ -126,8 +126,8 @@ foreach {xc gt} [list -3.2 $c2  3.2 $c3] {
     # drains (stripes 1, 3) up to T1 / T2
     v1 [expr {$xc-0.48}] [expr {$yc+0.75}]; v1 [expr {$xc+0.48}] [expr {$yc+0.75}]
     r metal2 [expr {$xc-0.64}] [expr {$yc+0.62}] [expr {$xc+0.64}] [expr {$yc+0.88}]
-    r metal2 [expr {$xc-0.62}] [expr {$yc+0.75}] [expr {$xc-0.34}] 16.4
-    r metal2 [expr {$xc+0.34}] [expr {$yc+0.75}] [expr {$xc+0.62}] 16.4
+    r metal2 [expr {$xc-0.62}] [expr {$yc+0.75}] [expr {$xc-0.34}] 15.7
+    r metal2 [expr {$xc+0.34}] [expr {$yc+0.75}] [expr {$xc+0.62}] 15.7
     # sources (stripes 0, 2, 4) down to TL
     foreach dx {-0.96 0 0.96} { v1 [expr {$xc+$dx}] [expr {$yc-0.75}] }
     r metal2 [expr {$xc-1.12}] [expr {$yc-0.88}] [expr {$xc+1.12}] [expr {$yc-0.62}]
@@ -161,15 +161,15 @@ r metal1 -7.2 0.255 -6.9 23.2
 # other latch's outputs, between VSS shields (s0, s1, s2): the shields keep I off Q, and every track has
 # one shield and one track of its own pair beside it, so all four load alike. QN's and DP's tracks start
 # at their first contact; QP's and DN's reach further left, so that each net, counting its wires up and
-# down to the track, is as long as its pair's (QP as QN: 23.6 um, DN as DP: 13.2 um).
-r metal3 -2.91 [expr {$t1-0.25}] $xe [expr {$t1+0.25}]
-r metal3 -4.51 [expr {$t2-0.25}] $xe [expr {$t2+0.25}]
+# down to the track, is as long as its pair's (QP as QN: 26.3 um, DN as DP: 14.3 um).
+r metal3 -2.73 [expr {$t1-0.25}] $xe [expr {$t1+0.25}]
+r metal3 -4.33 [expr {$t2-0.25}] $xe [expr {$t2+0.25}]
 foreach sy [list $s0 $s1 $s2] {
     r metal3 -7.3 [expr {$sy-0.25}] $xe [expr {$sy+0.25}]
     v1 -7.05 $sy; v2 -7.05 $sy
 }
-r metal3 -5.82 [expr {$t3-0.25}] $xe [expr {$t3+0.25}]
-r metal3 -6.62 [expr {$t4-0.25}] $xe [expr {$t4+0.25}]
+r metal3 -5.43 [expr {$t3-0.25}] $xe [expr {$t3+0.25}]
+r metal3 -6.23 [expr {$t4-0.25}] $xe [expr {$t4+0.25}]
 # tracks C (VB CKP CKN TL), from their first contact to the inner edge
 r metal3 -3.05 [expr {$c1-0.25}] $xe [expr {$c1+0.25}]
 r metal3 -4.82 [expr {$c2-0.25}] $xe [expr {$c2+0.25}]

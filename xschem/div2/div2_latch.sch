@@ -23,26 +23,26 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 200 0 0 0 {name=R2 W=2.85 L=6.5 model=res_
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l5 lab=QN}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=VSS}
-T {M1 W=3.4 L=0.25 x3: track pair, 0.8 mA at Vgs ~0.75 V; W/L as the first cut's 2/0.15 (current and swing kept) at 2.8x its area, as the Vt mismatch of these pairs set div2's I/Q spread (4/0.3 had 4x but stopped dividing at ss_hot: doc/attempts/iq_error_mismatch.md); nf=1 devices (nf>1 picks a slow model bin)} 440 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M1 L=0.25 W=3.4 nf=1 mult=3 model=nfet_01v8_lvt spiceprefix=X}
+T {M1 W=2 x3: track pair, 0.8 mA at Vgs ~0.75 V; nf=1 devices (nf>1 picks a slow model bin)} 440 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M1 L=0.15 W=2 nf=1 mult=3 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l7 lab=QN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=DP}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l9 lab=T1}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l10 lab=VSS}
-T {M2 W=3.4 L=0.25 x3: track pair, as M1} 640 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M2 L=0.25 W=3.4 nf=1 mult=3 model=nfet_01v8_lvt spiceprefix=X}
+T {M2 W=2 x3: track pair, as M1} 640 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M2 L=0.15 W=2 nf=1 mult=3 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 lab=QP}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l12 lab=DN}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l13 lab=T1}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l14 lab=VSS}
-T {M3 W=3.4 L=0.25 x3: hold pair, loop gain gm*R > 1; area for mismatch as M1 (a hold pair unlike the track pair moves the mean I/Q by 1.4 deg)} 840 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M3 L=0.25 W=3.4 nf=1 mult=3 model=nfet_01v8_lvt spiceprefix=X}
+T {M3 W=2 x3: hold pair, loop gain gm*R > 1} 840 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M3 L=0.15 W=2 nf=1 mult=3 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l15 lab=QN}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l16 lab=QP}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l17 lab=T2}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l18 lab=VSS}
-T {M4 W=3.4 L=0.25 x3: hold pair, as M3} 1040 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M4 L=0.25 W=3.4 nf=1 mult=3 model=nfet_01v8_lvt spiceprefix=X}
+T {M4 W=2 x3: hold pair, as M3} 1040 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M4 L=0.15 W=2 nf=1 mult=3 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l19 lab=QP}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l20 lab=QN}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l21 lab=T2}

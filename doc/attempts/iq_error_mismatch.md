@@ -112,3 +112,12 @@ as 3 fingers of 3.4 um at L 0.25, 3.38 um apart, row 2 0.7 um higher, the tracks
 The worst fell from 2.45 to 2.14 deg and div2's own sigma from 0.66 to 0.56 (budget 0.5), but the signed
 sigma did not fall (1.04 against 0.94): the smaller CML swing (0.63 Vpp at ss_hot, 4.98 GHz) and a new order
 of the draws leave the total within the sample-to-sample spread of a 30-sample sigma. The row stays open.
+
+Not kept. The committed attempt 3 was taken back out of the product (the latch pairs at W 2 x 3, L 0.15 and
+the layout of 8c81538 again): its signed sigma over the 30 samples rose (1.04 against 0.94), so the lower
+worst (2.14 against 2.45 deg) is within the spread of which sample falls where, while it cost a third of
+div2's output swing at ss_hot (0.63 against 0.93 Vpp at 4.98 GHz) and two thirds of bands_high's margin at
+ss_hot (7.5 against 26 MHz on the schematic divider). The row stays open with the kept design's figure,
+2.45 deg worst (3 of 30 above 2.0), and attempt 3's 2.14 deg as the best measured. What is left to try: the
+4 / 0.3 pairs' area (1.80 deg worst, 0 of 30 above 2.0 at tt) with a tail and load that keep them dividing at
+ss_hot, which the VCO's margin at ss_hot must pay for in the clock pair's load.

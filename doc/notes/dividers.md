@@ -4,7 +4,7 @@
 
 | block | files | circuit |
 |---|---|---|
-| div2 | `xschem/div2/div2_latch.sch`, `div2_bias.sch`, `div2_acin.sch`, `spice/div2.spice`, `benches/div2.sp` | two CML latches (master gives I, slave Q), nfet_01v8_lvt W = 3.4 x 3, L 0.25 pairs and 3 x 4 clock switches, res_high_po_2p85 loads of 2.85 x 6.5 um (884 ohm at tt, 775 at ss 85 C with low res, 1030 at ss_hot), 8:1 mirrored nfet_01v8 tails from a 0.1 mA (VDD - Vgs)/9.2 kOhm reference, clock gates biased at VCK ~1.06 V by a 20k/36k divider, input AC-coupled through 7 x 7 um MIM (~100 fF) with ~19 kOhm bias resistors |
+| div2 | `xschem/div2/div2_latch.sch`, `div2_bias.sch`, `div2_acin.sch`, `spice/div2.spice`, `benches/div2.sp` | two CML latches (master gives I, slave Q), nfet_01v8_lvt W = 2 x 3 pairs and 3 x 4 clock switches, res_high_po_2p85 loads of 2.85 x 6.5 um (884 ohm at tt, 775 at ss 85 C with low res, 1030 at ss_hot), 8:1 mirrored nfet_01v8 tails from a 0.1 mA (VDD - Vgs)/9.2 kOhm reference, clock gates biased at VCK ~1.06 V by a 20k/36k divider, input AC-coupled through 7 x 7 um MIM (~100 fF) with ~19 kOhm bias resistors |
 | lo_buf | `xschem/lo_buf/lo_buf_bias.sch`, `lo_buf_pre.sch`, `lo_buf_conv.sch`, `lo_buf_drv.sch`, `lo_buf_ckdrv.sch`, `spice/lo_buf.spice`, `benches/lo_buf.sp` | per div2 pair a limiting pre-amplifier (lvt pair W = 8, 0.43 mA tail mirrored 10:1 from an EN-gated 43 uA reference, 1.41 x 5 um res_high_po loads, 0.59 V a side), per line a converter (0.6 pF MIM, 9 kOhm feedback around an lvt-n 4.8 / p 20 inverter, then a second 4.8/20 inverter: in phase) and a one-inverter driver (p 32 / n 10) into 171 fF; CK_MMD from the LO_IN converter's output through a 0.84/1.68, 2/4 driver, identical clock-driver dummies on the other three converter outputs |
 | mmd | `xschem/mmd/mmd_cell.sch`, `mmd_pbit.sch`, `mmd_ctl.sch`, `spice/mmd.spice`, `benches/mmd.sp` | four TSPC 2/3 cells in a Vaucher chain (16 + P), a 4-bit TSPC P register, its clock and the FDIV buffer |
 
@@ -133,7 +133,6 @@ schematic div2) and carried div2's own error 1.3..1.9 times; the redesign and ea
 |---|---|
 | iq, tt, 30 samples, schematic div2 | worst 1.80 deg (sample 19), 0 above 2.0, signed sigma 0.78, div2 0.52, share 0.51 |
 | iq, tt, 30 samples, extracted div2 (main 22f541a) | worst 2.45 deg (sample 10), 3 above 2.0, signed sigma 0.94, div2 0.66, share 0.57: **not met** |
-| iq, tt, 30 samples, extracted div2 with latch pairs 3.4 / 0.25 (attempt 3, `--out build/out-div2mm-final-iq30`) | worst 2.14 deg (sample 17), 1 above 2.0, signed sigma 1.04, div2 0.56, share 0.58: **not met** |
 | iq, samples 0, extracted div2 | tt 0.116, ss_hot 0.0060, ff_cold 0.0013 deg (schematic div2: 0.0049 at tt) |
 | lobuf, tt | rise / fall 82.7 / 77.2 ps, duty 50.61 %, I/Q 90.01 deg, CK_MMD 1.91 Vpp, 13.20 mW |
 | lobuf, ss_hot | 97.9 / 96.5 ps, 51.57 %, 90.02 deg, 1.79 Vpp, 11.19 mW |
@@ -157,7 +156,7 @@ Moved to `doc/design-notes.md`, section 'Dividers: div2, lo_buf, mmd'.
 
 - lo_buf is at 13.20 mW at tt (the redesign), over its 9.5 mW budget (the locked power row, 22 mW at
   tt, is the loop bench's).
-- iq_error_mismatch is not met on the extracted divider (2.14 deg worst of 30 after attempt 3, 2.45 before): lo_buf still carries
+- iq_error_mismatch is not met on the extracted divider (2.45 deg worst of 30): lo_buf still carries
   about 1.2..1.3 times div2's crossing error (its pre-amplifier is a soft limiter) and adds 0.5 deg of its own.
 - Crossing corners (`signoff sim signoff/crossings.toml lobuf --corner C`, redesigned lo_buf): rise / fall,
   duty, lo_iq_deg, power: ss_cold 103.6 / 83.8 ps, 49.19 % (55.35 % with the first cut), 89.75 deg, 10.31 mW;

@@ -14,7 +14,7 @@ wire a rectangle at explicit coordinates. `make layout` runs it in batch with th
 |---|---|---|---|
 | 22 .. 35.4 | master loads R2 (QN), R1 (QP), 2.85 x 6.5 um | VDD rail (met1, 1 um) over both, labelled at the centre | slave loads, mirrored |
 | 17.9 .. 23.2 | tracks A (met3, 0.8 um pitch): VSS shield, QP, QN, VSS shield, DN, DP, VSS shield | the ring's crossings; the shields run across | tracks A, mirrored |
-| 14 .. 19.7 | M1 (DP) M2 (DN) M3 (QP) M4 (QN), 3 fingers of 3.4 um each, L 0.25 (under tracks A's lower half) | | mirrored |
+| 14 .. 18 | M1 (DP) M2 (DN) M3 (QP) M4 (QN), 3 fingers of 2 um each | | mirrored |
 | 9 .. 14 | M5 (CKP) M6 (CKN), 4 fingers of 3 um | | mirrored |
 | 6.3 .. 9.2 | tracks C (met3): VB CKP CKN TL | the clock's crossing, VB straight | tracks C, mirrored |
 | -1 .. 5.8 | tail M7, 8 fingers of 4 um, L 0.3; below it the VSS rail (met1, 1.4 um) under both tails, labelled at the centre | | mirrored |
@@ -34,7 +34,7 @@ vertical wires, met3 the tracks, met4 VB, VDD, the top plates and one segment of
 - Tracks A. Each latch's outputs QP, QN and its inputs DN, DP (the other latch's outputs) lie between three
   VSS shields, so that no I track runs beside a Q track and every track has one shield and one track of its
   own pair beside it. Each track reaches left as far as makes its net, counted with the wires up and down
-  to it, as long as its pair's: QP and QN 23.6 um in each latch, DN and DP 13.2 um.
+  to it, as long as its pair's: QP and QN 26.3 um in each latch, DN and DP 14.3 um.
 - The ring (centre). IP = master QP to slave DP, IN = master QN to slave DN, QN = slave QN to master DP,
   QP = slave QP to master DN. Each is 4 um across and 3.2 um of jog; IN, QN and QP, whose jogs are shorter,
   end in stubs of 1.6, 0.8 and 0.8 um. QP's jog is on met4 over the middle shield (four nets that cross
@@ -91,8 +91,3 @@ Of these, IN-IP 3.8 fF and QN-QP 3.6 fF lie between the two lines of a pair (the
 the ring's crossing, where I's two wires run side by side 2.4 um and Q's 0.9 um). CKP carries 0.4 fF more
 to VB, whose met4 crosses it; a common delay of CKP against CKN shifts both clock crossings alike, so it
 moves no edge of one latch against the other's.
-
-After attempt 3 on iq_error_mismatch (latch pairs W 3.4 x 3, L 0.25, doc/attempts/iq_error_mismatch.md):
-`signoff run signoff/div2.toml` gave SIGNOFF PASS (DRC, LVS, pex, div2_drawn_toggles_1vpp ratio 2 at tt,
-ss_hot and ff_cold, the fault caught by LVS); `signoff sim signoff/katydid.toml vco --corner ss_hot` met
-bands_high at 4.9875 GHz (5.0063 GHz on the earlier pairs).
