@@ -385,13 +385,15 @@ worst fell to 1.80 deg. Cause: four times the pairs' gate capacitance on each ou
 ring ran free at 1.75 GHz and no longer followed 4.78..4.98 GHz; at L 0.3 a smaller W lacks the hold
 pair's gain (W 3 misses at 4.98 GHz, W 2 decays to IP = IN). Fix: W 3.4, L 0.25 (same W/L, 2.8 times the
 area): ratio 2 at both fin at ss_hot, differential output 0.70 / 0.63 Vpp at 4.78 / 4.98 GHz (0.95 / 0.93
-before); div2's own sigma 0.56 deg in place of 0.43 (doc/attempts/iq_error_mismatch.md, attempt 3).
+before); div2's own sigma 0.56 deg in place of 0.43 (doc/attempts/iq_error_mismatch.md, attempt 3). That
+fix was then taken back out as well: with it the 30-sample signed sigma rose (1.04 against 0.94) and the swing
+fell by a third at ss_hot; the product keeps W 2 x 3 at L 0.15.
 
 ### More W at L 0.15 made div2's I/Q spread worse
 Symptom (debug, copies of the iq bench's 30 tt decks): latch pairs of W 4 / L 0.15 (twice the area, twice
 the W/L) gave div2 sigma 0.72 deg against 0.56 for 3.4 / 0.25 and 0.66 for the first cut's 2 / 0.15.
 Cause: not found in the time given; the spread followed L more than the area (3 / 0.225, 2.25 times the
-area, gave 0.60; 4 / 0.3, 4 times, 0.44). Fix: none kept; the committed pairs are 3.4 / 0.25.
+area, gave 0.60; 4 / 0.3, 4 times, 0.44). Fix: none kept; the product keeps the first cut's 2 / 0.15 (attempt 3 not kept).
 
 ## PFD, pump, filter, bias
 
