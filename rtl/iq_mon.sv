@@ -32,7 +32,8 @@
 `timescale 1ns/1ps
 
 module iq_mon #(
-    parameter int SETTLE   = 6,     // REF cycles for the averager after each SEL change
+    parameter int SETTLE   = 2,     // REF cycles for the averager after each SEL change: 20 ns, 25 ns to the
+                                    // first decision, ~8.6 of its 2.9 ns pole; the SAR's later bits get more
     parameter int WIN      = 32,    // count window, REF cycles
     parameter int WSTART   = 4,     // window start, REF cycles after EN rises
     parameter int NMIN     = 11,    // n_I range of a valid window (LO 2.403..2.480 GHz, one count either side)

@@ -17,13 +17,16 @@
 //   lo_low        LO at 2.0 GHz, below the range: not VALID
 //   start_clears  a start after a valid flagged measurement: VALID, FLAG and DONE low at once and EN high,
 //                 for the whole measurement; a start in the middle of a measurement begins it again
-//   en_window     EN high only while measuring: from the start to DONE, (4 (SETTLE + 6)) or the window's
-//                 end, whichever is later, and low afterwards
+//   en_window     EN high only while measuring: from the start to DONE, 4 (SETTLE + 6) + 1 cycles or the
+//                 window's end (WSTART + WIN + 1), whichever is later, within a cycle, and low afterwards
 `timescale 1ns/1fs
 
 module iq_mon_tb;
-    localparam int SETTLE = 6;
+    localparam int SETTLE = 2;
     localparam int WIN    = 32;
+    localparam int WSTART = 4;
+    // a measurement: the four readings, 4 (SETTLE + 6) + 1 cycles, or the count window's end if later
+    localparam int RUN    = (4 * (SETTLE + 6) + 1 > WSTART + WIN + 1) ? 4 * (SETTLE + 6) + 1 : WSTART + WIN + 1;
 
     logic ref_clk = 1'b0, rst_n = 1'b1, start = 1'b0;
     logic cmp, cnt_i, cnt_q, en, flag, valid, done;
@@ -188,7 +191,7 @@ module iq_mon_tb;
         f0 = failures;
         measure(cyc, low, enm);
         check(enm, "en_window: EN high throughout the measurement");
-        check(cyc >= 4 * (SETTLE + 6) && cyc <= 4 * (SETTLE + 6) + 4 && cyc >= 4 + WIN,
+        check(cyc >= RUN - 1 && cyc <= RUN + 1,
               "en_window: length of the measurement");
         n_en = 0;
         repeat (30) begin @(negedge ref_clk); if (en) n_en++; end
