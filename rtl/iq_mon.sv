@@ -32,8 +32,11 @@
 `timescale 1ns/1ps
 
 module iq_mon #(
-    parameter int SETTLE   = 2,     // REF cycles for the averager after each SEL change: 20 ns, 25 ns to the
-                                    // first decision, ~8.6 of its 2.9 ns pole; the SAR's later bits get more
+    parameter int SETTLE   = 3,     // REF cycles for the averager after each SEL change: 35 ns to the first
+                                    // decision, ~6 of its slow pole (~6 ns: 50 kohm sees both 57 fF), enough
+                                    // for the first reading's jump from VSS at EN (~180 taps; SETTLE 2 left
+                                    // ~3 and read 1 degree as 6 counts); 4 (3 + 6) + 1 = 37 cycles is the
+                                    // count window's end, so 3 costs no time over 2
     parameter int WIN      = 32,    // count window, REF cycles
     parameter int WSTART   = 4,     // window start, REF cycles after EN rises
     parameter int NMIN     = 11,    // n_I range of a valid window (LO 2.403..2.480 GHz, one count either side)

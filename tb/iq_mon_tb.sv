@@ -22,7 +22,7 @@
 `timescale 1ns/1fs
 
 module iq_mon_tb;
-    localparam int SETTLE = 2;
+    localparam int SETTLE = 3;
     localparam int WIN    = 32;
     localparam int WSTART = 4;
     // a measurement: the four readings, 4 (SETTLE + 6) + 1 cycles, or the count window's end if later

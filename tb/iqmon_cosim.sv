@@ -22,8 +22,7 @@
 // edge after the RST_CYC-th rising edge (default 2); START is high for the one REF cycle that begins at the
 // START_AT-th rising edge after that release (default 4); EN rises on the next rising edge, and DONE rises
 // (and EN falls) 4 (SETTLE + 6) + 1 REF cycles after EN, or WSTART + WIN + 1 cycles after EN if that is
-// later (the window's end): with the defaults SETTLE 2, WIN 32, WSTART 4 the window's end, 37 cycles,
-// 370 ns (the readings take 33). With a 100 MHz REF whose first rising edge is at t0 and the defaults, EN
+// later (the window's end): with the defaults SETTLE 3, WIN 32, WSTART 4 both are 37 cycles, 370 ns. With a 100 MHz REF whose first rising edge is at t0 and the defaults, EN
 // is high from t0 + 60 ns to t0 + 430 ns and DONE from t0 + 430 ns: run to t0 + 480 ns or later.
 //
 // Parameters (iverilog -P iqmon_cosim.NAME=value): SETTLE, WIN, WSTART, NMIN, NMAX as in rtl/iq_mon.sv;
@@ -35,7 +34,7 @@
 `timescale 1ps/1ps
 
 module iqmon_cosim #(
-    parameter int SETTLE   = 2,
+    parameter int SETTLE   = 3,
     parameter int WIN      = 32,
     parameter int WSTART   = 4,
     parameter int NMIN     = 11,
