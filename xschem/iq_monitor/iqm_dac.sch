@@ -61,8 +61,8 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1400 0 0 0 {name=RB5 L=20.12 model=res_hig
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l28 lab=M5}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l29 lab=N5}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 lab=VSS}
-T {RL5 L=20.12: R between bit nodes 5 and 4, one unit} 1640 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 0 0 0 {name=RL5 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RL5 L=20.21: R between bit nodes 5 and 4: one unit and half a driver (0.09 um, 42 ohm), so the ladder below each node looks like 2R + 83 ohm, as every leg does; with plain units the code-32 step read 0.90 LSB at tt, now 0.985} 1640 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 0 0 0 {name=RL5 L=20.21 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l31 lab=N5}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l32 lab=N4}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l33 lab=VSS}
@@ -112,8 +112,8 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1400 200 0 0 {name=RB4 L=20.12 model=res_h
 C {devices/lab_pin.sym} 1400 170 0 0 {name=l61 lab=M4}
 C {devices/lab_pin.sym} 1400 230 0 0 {name=l62 lab=N4}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l63 lab=VSS}
-T {RL4 L=20.12: R between bit nodes 4 and 3, one unit} 1640 245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 200 0 0 {name=RL4 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RL4 L=20.21: R between bit nodes 4 and 3: one unit and half a driver (0.09 um, 42 ohm), so the ladder below each node looks like 2R + 83 ohm, as every leg does; with plain units the code-32 step read 0.90 LSB at tt, now 0.985} 1640 245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 200 0 0 {name=RL4 L=20.21 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 170 0 0 {name=l64 lab=N4}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l65 lab=N3}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l66 lab=VSS}
@@ -163,8 +163,8 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1400 400 0 0 {name=RB3 L=20.12 model=res_h
 C {devices/lab_pin.sym} 1400 370 0 0 {name=l94 lab=M3}
 C {devices/lab_pin.sym} 1400 430 0 0 {name=l95 lab=N3}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l96 lab=VSS}
-T {RL3 L=20.12: R between bit nodes 3 and 2, one unit} 1640 445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 400 0 0 {name=RL3 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RL3 L=20.21: R between bit nodes 3 and 2: one unit and half a driver (0.09 um, 42 ohm), so the ladder below each node looks like 2R + 83 ohm, as every leg does; with plain units the code-32 step read 0.90 LSB at tt, now 0.985} 1640 445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 400 0 0 {name=RL3 L=20.21 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 370 0 0 {name=l97 lab=N3}
 C {devices/lab_pin.sym} 1600 430 0 0 {name=l98 lab=N2}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l99 lab=VSS}
@@ -214,8 +214,8 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1400 600 0 0 {name=RB2 L=20.12 model=res_h
 C {devices/lab_pin.sym} 1400 570 0 0 {name=l127 lab=M2}
 C {devices/lab_pin.sym} 1400 630 0 0 {name=l128 lab=N2}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l129 lab=VSS}
-T {RL2 L=20.12: R between bit nodes 2 and 1, one unit} 1640 645 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 600 0 0 {name=RL2 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RL2 L=20.21: R between bit nodes 2 and 1: one unit and half a driver (0.09 um, 42 ohm), so the ladder below each node looks like 2R + 83 ohm, as every leg does; with plain units the code-32 step read 0.90 LSB at tt, now 0.985} 1640 645 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 600 0 0 {name=RL2 L=20.21 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l130 lab=N2}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l131 lab=N1}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l132 lab=VSS}
@@ -265,8 +265,8 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1400 800 0 0 {name=RB1 L=20.12 model=res_h
 C {devices/lab_pin.sym} 1400 770 0 0 {name=l160 lab=M1}
 C {devices/lab_pin.sym} 1400 830 0 0 {name=l161 lab=N1}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l162 lab=VSS}
-T {RL1 L=20.12: R between bit nodes 1 and 0, one unit} 1640 845 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 800 0 0 {name=RL1 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RL1 L=20.21: R between bit nodes 1 and 0: one unit and half a driver (0.09 um, 42 ohm), so the ladder below each node looks like 2R + 83 ohm, as every leg does; with plain units the code-32 step read 0.90 LSB at tt, now 0.985} 1640 845 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 800 0 0 {name=RL1 L=20.21 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 770 0 0 {name=l163 lab=N1}
 C {devices/lab_pin.sym} 1600 830 0 0 {name=l164 lab=N0}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l165 lab=VSS}

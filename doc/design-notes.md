@@ -814,3 +814,18 @@ Symptom: 20 ns fixed-SEL runs gave T values that 170 ns runs did not reproduce (
 Cause: the operating point started the averager far from its level and 50 kohm x (57 + 57) fF needs ~7 ns time
 constants; the short runs read the tail. Fix: figures only from the selftest bench's runs, in which the
 logic waits SETTLE = 6 REF cycles after each SEL change.
+
+### The DAC's code-32 step read 0.90 LSB
+Symptom: iqm_dac with every R one 10 kohm unit read the step 31 -> 32 as 0.90 tap at tt (DC, benches/iqm_dac.sp;
+0.81 with 16/6 um drivers), where the readings straddle code 32. Cause: the drivers' ~83 ohm sits in each 2R
+leg, but the ladder below a node is 2R + 83/2 ohm: the legs are not alike, and ideal resistors gave the same
+0.90. Fix: rungs of one unit and half a driver (L 20.21 for 20.12): 0.985 at tt, 0.971 at ss 100 C, 1.007 at
+ff -40 C.
+
+### SETTLE 2 read 1 degree as 6 counts
+Symptom: with SETTLE 2 the RTL bench (tb/iq_mon_tb.sv, the behavioural block) read Q 1 degree late as 6
+(8 at SETTLE 3, 4 and 6). Cause: the first reading starts from AVG at VSS when EN rises (~180 taps away), and
+the averager's slow pole is ~6 ns, not 2.9 (its 50 kohm sees both 57 fF): 25 ns to the MSB's decision left
+~3 taps, and the MSB of a reading at 34 was lost. Fix: SETTLE 3 (35 ns, ~1e-3 of the jump), which costs no
+time: 37 cycles is the count window's end either way.
+
