@@ -25,8 +25,8 @@
 * - iqm_dac: a 6-bit R-2R of 10 kohm res_high_po_0p69 units (2R two units in series) driven by CMOS
 *   inverters from VDD and VSS (ratio-metric with VDD), its output through three more units (the DAC
 *   branch 40 kohm, G_c / G_tot = 64/360), and 17.3 kohm to each rail (148/360 each): VT's impedance 7.1
-*   kohm, 64 uA at 1.8 V. 39 transistors, where the 64-tap ladder, its 72 switches and its kit-cell
-*   decoders were about 300, static during a reading but simulated all the same.
+*   kohm; 61..154 uA at 1.8 V by code. 39 transistors, where the 64-tap ladder, its 72 switches and
+*   its kit-cell decoders were 286 (of 601 in the block, now 354), static during a reading.
 * - iqm_cmp: nfet StrongARM with AVG on INP and VT on INN, NAND SR latch, buffer.
 * EN, ENB: a kit buffer and inverter; the SEL decoder is kit NOR and inverter cells.
 * kitcells: sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1

@@ -14,7 +14,7 @@
 
 module iq_monitor_beh #(
     parameter real VDD     = 1.8,
-    parameter real TAU_NS  = 4.0,   // each RC stage: the two ~ the block's slow pole (~6 ns); 30 ns (SETTLE 3) is 7.5 of it
+    parameter real TAU_NS  = 4.0,   // each RC stage: two in cascade settle about as the block's averager (slow pole ~6 ns)
     parameter real VOS     = 0.0,   // comparator offset, V
     parameter real SKEW_PS = 0.0    // input B's extra delay in the XOR/XNOR gate
 ) (

@@ -24,8 +24,8 @@ VDD/180), mismatch between the four paths and between the four input gates.
 
 In `spice/pll_top.spice` the monitor sits on the LO lines with EN, TAP and SEL held low and CLK on REF, with
 wire loads estimated as the top level's others are (6 fF on each LO line, 9 fF on REF, 16 fF on CMP, CNT_I,
-CNT_Q). It adds ~12 fF of gate to each LO line, alike on the four, and about 600 transistors to every deck that
-includes pll_top.
+CNT_Q). It adds ~12 fF of gate to each LO line, alike on the four, and 354 transistors to every deck that
+includes pll_top (601 with the ladder).
 
 ## The selftest bench
 `benches/selftest.tcl` (command bench, `cell = ["iq_monitor", "lo_buf"]`): seven cases, each one ngspice run
@@ -35,9 +35,9 @@ by Icarus into the case's folder, RST_CYC 1 and START_AT 1, the logic's defaults
 
 ## The DAC in place of the ladder, and SETTLE 3
 The 64-tap ladder (iqm_lad_ends, eight iqm_oct: 64 tap and 8 octet transmission gates) and its kit-cell tap
-decoders (38 cells) were about 300 of the block's ~370 transistors, static during a reading but simulated
-at every LO step. `iqm_dac` puts 39 transistors in their place (and 24 resistors): the block is now about
-110 transistors, own and kit-cell.
+decoders (38 cells), static during a reading but simulated at every LO step, were 286 of the block's 601
+transistors (own and kit-cell, counted in build/cells/iq_monitor.sp). `iqm_dac` puts 39 transistors (and 24
+resistors) in their place: the block is now 354.
 
 Its steps, `benches/iqm_dac.sp` (iqm_dac alone, DC, the 64 codes; V(TAP) in taps, (V(VT) / VDD) x 360 - 148):
 
