@@ -62,4 +62,7 @@ After (the DAC with plain-unit rungs, SETTLE 3; `signoff sim signoff/katydid.tom
 --out build/out-moncost`, two cases at once on a machine at load ~8): late5 and early5 each 659.5 s, 48 %
 less; they read D = +38 and -38 (+4.75 and -4.75 degrees), VALID 1, FLAG 1. The runs still end at 545 ns
 (benches/selftest.tcl), though DONE now rises at ~392 ns.
+The same run's late1 and early1 (the DAC with the rungs of a unit and half a driver, read from
+build/cells/iq_monitor.sp when these cases started): 590.8 s each; D = +8 and -8 (+1.0 and -1.0 degrees),
+VALID 1, FLAG 0. The garbled cases (qstuck, qthird, imissing) had not ended when these notes were written.
 
