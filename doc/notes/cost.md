@@ -114,3 +114,11 @@ first lo_buf, the later ones the redesigned lo_buf and the iq_monitor block in p
 The vco bench at ss_hot took 30.4 min of wall time and 29.0 core-minutes with one run at a time (the
 machine was shared); the model bench at tt 9.3 min and 15.4 core-minutes (its jitter row is on the pending
 list, so `signoff sim` exits 1 on it).
+
+**Not finished: the loop bench at ff_cold on the redesigned lo_buf with the iq_monitor in pll_top.**
+`signoff sim signoff/katydid.toml loop --corner ff_cold` (extracted divider, tree of 476478d) hit the bench's
+40 min time-out in its transistor runs (started 32 min in; at tt on the first lo_buf they took 9.9 min).
+Its 11 ns chain decks took 86.5 s on average against 32..36 s at tt and ss_hot before f77b831 and 22f541a.
+Band 8's chain deck at ff_cold, run again with and without the xmon line of pll_top, spent its first
+minutes in the operating point with gmin and source stepping both failing (stopped at 08:00; not
+resolved). As it stands the whole run would time out in the loop bench at ff_cold.
