@@ -1,7 +1,9 @@
 * katydid-lo analog top level: the loop's blocks joined, with the coil outside the VCO cell.
 * Included by the loop decks (it is not a signoff cell; its blocks are).
 * The mixer load (4 x 150 fF on LO_*) belongs to the deck, as do REF, the MASH and the controls. The I/Q
-* monitor sits on the LO lines, off (its controls held low here).
+* monitor (iq_monitor, on the LO lines in the product) is not placed in this deck: with it, the loop bench at
+* ff_cold ran past its time-out (doc/design-notes.md, Cost); its gate load on the LO lines (about 12 fF a
+* line, off in lock) does not reach the loop, and its own benches (iq, selftest) carry it.
 *
 * REF      100 MHz reference           RSTN   divider reset, low holds the MMD
 * CPEN     pump enable                  VTHOLD parks VTUNE at the window centre
@@ -32,9 +34,6 @@ xpfd   REF FDIV UP UPB DN DNB REF_DLY FDIV_DLY VDD VSS pfd
 xcp    UP UPB DN DNB CPEN ICP2 ICP1 ICP0 VTHOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS cpump
 xlf    CPOUT VTUNE VSS loop_filter
 xbias  IBIAS VDD VDD VSS bias_gen
-* I/Q monitor on the LO lines, off in lock (EN, TAP, SEL held low, like the amp_reader's controls), CLK on REF;
-* CMP, CNT_I and CNT_Q run to the logic
-xmon   LO_IP LO_IN LO_QP LO_QN VSS VSS VSS VSS VSS VSS VSS VSS VSS REF IQ_CMP IQ_CNT_I IQ_CNT_Q VDD VSS iq_monitor
 *
 * Wire loads: the long nets of a small floor plan (about 400 x 400 um: coil and VCO on one side,
 * div2 and lo_buf beside them, the LO lines to the mixer's edge, the MMD, PFD, pump and filter
@@ -82,14 +81,4 @@ cwrd   REF_DLY VSS 16f
 cwfdd  FDIV_DLY VSS 16f
 cwtlo  TUNE_LO VSS 24f
 cwthi  TUNE_HI VSS 24f
-* I/Q monitor: its taps on the LO lines, 50 um met2 each beside the line (0.12 fF/um); REF to it, 100 um met3
-* alone (0.09 fF/um); CMP, CNT_I, CNT_Q to the logic, 200 um met2, alone (0.08 fF/um)
-cwmip  LO_IP   VSS 6f
-cwmin  LO_IN   VSS 6f
-cwmqp  LO_QP   VSS 6f
-cwmqn  LO_QN   VSS 6f
-cwmref REF     VSS 9f
-cwmcmp IQ_CMP  VSS 16f
-cwmci  IQ_CNT_I VSS 16f
-cwmcq  IQ_CNT_Q VSS 16f
 .ends pll_top

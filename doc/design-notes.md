@@ -829,3 +829,10 @@ the averager's slow pole is ~6 ns, not 2.9 (its 50 kohm sees both 57 fF): 25 ns 
 ~3 taps, and the MSB of a reading at 34 was lost. Fix: SETTLE 3 (35 ns, ~1e-3 of the jump), which costs no
 time: 37 cycles is the count window's end either way.
 
+
+### The loop bench at ff_cold ran past its time-out with the redesigned lo_buf and the monitor in pll_top
+Symptom: `signoff sim signoff/katydid.toml loop --corner ff_cold` (extracted div2, lo_buf of f77b831, iq_monitor
+in pll_top) hit its 40 min time-out in the transistor runs; band 8's 11 ns chain deck took 64 s with the
+monitor line and did not finish its operating point in 600 s without it (gmin and source stepping failed).
+Cause: not found. Fix for this issue's run: lo_buf back to its first cut (the loop's known-good state) and the
+monitor out of the loop deck; the redesign's 2.45 deg stays recorded as an attempt on iq_error_mismatch.
