@@ -2,8 +2,8 @@
 * Included by the loop decks (it is not a signoff cell; its blocks are).
 * The mixer load (4 x 150 fF on LO_*) belongs to the deck, as do REF, the MASH and the controls. The I/Q
 * monitor (iq_monitor, on the LO lines in the product) is not placed in this deck: with it, the loop bench at
-* ff_cold ran past its time-out (doc/design-notes.md, Cost); its gate load on the LO lines (about 12 fF a
-* line, off in lock) does not reach the loop, and its own benches (iq, selftest) carry it.
+* ff_cold ran past its time-out (doc/design-notes.md, last entry); its gate load on the LO lines (about 12 fF
+* a line, off in lock) is carried by the selftest deck only: the iq bench on main does not place it yet.
 *
 * REF      100 MHz reference           RSTN   divider reset, low holds the MMD
 * CPEN     pump enable                  VTHOLD parks VTUNE at the window centre
