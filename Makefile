@@ -60,3 +60,12 @@ clean:
 
 # Each area keeps its own rules in mk/AREA.mk (logic, model, ...).
 -include mk/*.mk
+
+# Channel 11 receive (N = 24.03, VCO 4.806 GHz, the lowest LO) through the loop bench at tt, on the same
+# netlists as the sign-off (div2 extracted): not part of `make test` (a loop bench run, about 16 min alone);
+# its result goes into the README, a failure too. The log is build/ch11.log (signoff's runs in build/out-ch11).
+.PHONY: ch11
+ch11: netlists layout
+	rm -rf build/out-ch11
+	KATYDID_CHANNEL=ch11_rx signoff sim signoff/katydid.toml loop --corner tt --out build/out-ch11 2>&1 | tee build/ch11.log; \
+	  exit $${PIPESTATUS[0]}

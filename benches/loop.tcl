@@ -22,10 +22,18 @@ proc need_env {name} {
     return $::env($name)
 }
 
-# Channel 26 transmit: LO 2.480 GHz, VCO 4.960 GHz, N = 24.80.
+# The channel: channel 26 transmit (LO 2.480 GHz, VCO 4.960 GHz, N = 24.80), the one the rows are about.
+# KATYDID_CHANNEL=ch11_rx (`make ch11`) runs the loop bench at channel 11 receive instead: LO 2.403 GHz
+# (2405 MHz less the 2 MHz IF), VCO 4.806 GHz, N = 24.03, the lowest LO and the smallest fraction.
+array set channels {ch26_tx 24.80 ch11_rx 24.03}
 set ch(name)    ch26_tx
-set ch(n)       24.80
-set ch(frac)    [expr {int(round(0.80 * (1 << 20)))}]
+if {[info exists ::env(KATYDID_CHANNEL)] && $::env(KATYDID_CHANNEL) ne ""} { set ch(name) $::env(KATYDID_CHANNEL) }
+if {![info exists channels($ch(name))]} {
+    puts stderr "loop bench: KATYDID_CHANNEL '$ch(name)' is not one of [lsort [array names channels]]"
+    exit 1
+}
+set ch(n)       $channels($ch(name))
+set ch(frac)    [expr {int(round(($ch(n) - 24) * (1 << 20)))}]
 set ch(fvco)    [expr {2 * $ch(n) * 100e6}]
 set tref        10e-9
 
@@ -39,7 +47,12 @@ proc main {mode} {
         vdd     [need_env SIGNOFF_VDD] \
         corner  [need_env SIGNOFF_CORNER] \
         root    $root]
-    if {$mode eq "loop"} { loopbench::main $cfg } else { modelbench::main $cfg }
+    if {$mode eq "loop"} {
+        puts [format "channel %s: N = %.2f, VCO %.4f GHz, frac word %d" $ch(name) $ch(n) [expr {$ch(fvco) / 1e9}] $ch(frac)]
+        loopbench::main $cfg
+    } else {
+        modelbench::main $cfg
+    }
 }
 
 if {[catch {main [lindex $argv 0]} err]} { fail $err }

@@ -30,11 +30,13 @@ proc need_env {name} {
 }
 
 # The logic's own reset and start, one REF cycle each (the defaults are 2 and 4): EN rises about 22 ns
-# after the first REF edge and DONE 49 REF cycles later (SETTLE 6, WIN 32 and WSTART 4, the defaults).
+# after the first REF edge and DONE 37 REF cycles later (SETTLE 3, WIN 32 and WSTART 4, the defaults):
+# DONE at ~392 ns; the outputs are read at 435 ns, the run ends at 440 ns (it ran to 545 ns when SETTLE
+# was 6: doc/attempts/monitor_cost.md).
 set rst_cyc  1
 set start_at 1
-set tread    540e-9
-set tstop    545e-9
+set tread    435e-9
+set tstop    440e-9
 
 # Sources of the four lines for each case: {what sip sin sqp sqn}
 proc line_sources {kind skew} {
