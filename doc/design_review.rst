@@ -81,14 +81,20 @@ Findings of the first review
      - Monitor XOR chop keeps the gate's A/B asymmetry: a 1 deg skew reads 5.8 deg.
      - medium
      - Four readings (input assignment swapped, P and N pairs).
-     - selftest rows, monitor_accuracy.
-     - pending (``iq_monitor``)
+     - selftest rows, monitor_accuracy; rtl bench ``chop_5`` (comparator offset and gate skew in the
+       behavioural block).
+     - built, not in the run: rtl bench ``chop_5`` passes; the selftest bench (``benches/selftest.tcl``) read
+       Q 5 deg late as +6.0 deg with main's lo_buf drivers (debug run of its late5 deck at tt,
+       ``doc/attempts/monitor_cost.md``) and +-4.75 / +-1.0 deg with the redesigned drivers (tt); the
+       selftest and monitor benches are out of the run for cost (``signoff/pending``)
    * - F9
      - The sequence check passes a stuck Q.
      - medium
      - Divided counts of I and Q compared over a window; VALID starts low.
      - selftest_garbled; a case with I missing.
-     - pending (``iq_monitor``)
+     - built: rtl bench ``q_stuck``, ``q_third``, ``i_missing``, ``lo_low`` pass (``make -s rtl-tests``);
+       the selftest bench rejected Q stuck, Q at f/3 and I missing at tt (redesigned drivers; not in the run,
+       ``signoff/pending``)
    * - F10
      - The unreachable amplitude target could not be set.
      - medium
@@ -156,7 +162,10 @@ Findings of the first review
      - low
      - Divide by 64.
      - selftest_garbled at channel 11 receive.
-     - pending (``iq_monitor``, ``case-monitor-div64``)
+     - covered through the RTL: ``rtl/iq_mon.sv`` counts LO/64 through ``sync2`` (crossing 4); the rtl bench's
+       ``late_5``, ``early_5``, ``late_1``, ``early_1``, ``q_stuck``, ``q_third`` and ``i_missing`` run at
+       2.403 GHz, channel 11 receive (``make -s rtl-tests``); the transistor selftest runs at 2.44 GHz and
+       is not in the run (``signoff/pending``)
 
 Second review (issue 4)
 -----------------------
@@ -183,8 +192,9 @@ Second review (issue 4)
      - Signed I/Q error passes the 2.0 deg rows: Q 4 deg early reads -4.
      - high
      - ``iq.error_deg`` is the size of the signed mean per sample; its tcltest includes Q 4 deg early.
-     - iq bench (not built).
-     - pending (``case-iq-error-abs``)
+     - ``tcl/tests/iq.test`` ``iq-3`` (Q 4 deg early: error_deg 4, signed -4) and ``iq-8``; the iq bench
+       prints error_deg and error_signed_deg.
+     - covered (``make tcl-tests``)
    * - 3
      - Band search leaves the channel outside the window and the verify passes it.
      - high
@@ -197,7 +207,8 @@ Second review (issue 4)
      - medium
      - Divide by 64, synchronised into REF (crossing 4, planned).
      - selftest_garbled at channel 11 receive through the RTL.
-     - pending (``case-monitor-div64``)
+     - covered: rtl bench ``q_stuck``, ``q_third``, ``i_missing`` at 2.403 GHz (channel 11 receive) through
+       ``rtl/iq_mon.sv`` and ``sync2`` (``make -s rtl-tests``)
 
 Bench cost (F11)
 ----------------

@@ -36,7 +36,7 @@ Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
 | cpump | UP UPB DN DNB EN ICP2 ICP1 ICP0 VT_HOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS | charge pump, replica amplifier, VTUNE park, window comparator |
 | loop_filter | CPOUT VTUNE VSS | passive third order, kit MIM and res_high_po |
 | bias_gen | IBIAS_CP EN VDD VSS | resistor-referenced current for the pump (sinks into IBIAS_CP) |
-| iq_monitor | LO_IP LO_IN LO_QP LO_QN EN TAP5..TAP0 SEL1 SEL0 CLK CMP CNT_I CNT_Q VDD VSS | I/Q phase monitor on the LO lines: four transmission-gate XOR paths (XOR and XNOR, A/B swapped), the selected one averaged by two RC sections into AVG, res_high_po ladder (V(TAP) = VDD x (148 + TAP) / 360) with octet switches, clocked StrongARM (CMP = AVG above the tap, decided on CLK falling), LO_IP and LO_QP divided by 64 (TSPC); off with EN = 0 (`doc/notes/monitor.md`) |
+| iq_monitor | LO_IP LO_IN LO_QP LO_QN EN TAP5..TAP0 SEL1 SEL0 CLK CMP CNT_I CNT_Q VDD VSS | I/Q phase monitor on the LO lines: four transmission-gate XOR paths (XOR and XNOR, A/B swapped), the selected one averaged by two RC sections into AVG, a 6-bit R-2R DAC of res_high_po units (V(TAP) = VDD x (148 + TAP) / 360), clocked StrongARM (CMP = AVG above the tap, decided on CLK falling), LO_IP and LO_QP divided by 64 (TSPC); off with EN = 0 (`doc/notes/monitor.md`) |
 
 ## The logic
 
@@ -45,13 +45,13 @@ detector, MASH, and the I/Q monitor's logic `rtl/iq_mon.sv`: chop, SAR, reading,
 drives the analog ports above; its register map, sequence and bench are in
 `doc/notes/logic.md`, its clock-domain crossings in `doc/crossings.md`.
 
-## Parts not built yet, and the rules they will be built to
+## Rules from the second review (issue 4)
 
-The I/Q monitor, the `iq`, `monitor`, `selftest` and `spur` benches and the divider's layout are not built
-yet; each stands on `signoff/pending`. Besides the plan in the architecture, they are built to these rules
-from the second review of the plan (issue 4; cases in `doc/design_review.rst`):
+The I/Q monitor, the `iq`, `monitor` and `selftest` benches and the divider's layout are built to these rules
+from the second review of the plan (cases in `doc/design_review.rst`):
 
 - `iq` bench: `error_deg` is the absolute value of the mean of the rising- and falling-crossing errors,
-  per sample; the signed value is kept under another name for the comparison with the monitor.
+  per sample; the signed value is kept under another name (`error_signed_deg`) for the comparison with the
+  monitor.
 - I/Q monitor: CNT_I and CNT_Q divide by 64 (at most 38.8 MHz), are synchronised into REF and counted there,
   and both are in the crossing list (`doc/crossings.md`, crossing 4).
