@@ -25,6 +25,10 @@ namespace eval loopdecks {
     variable npfd      10
     # Filter as drawn, for the model until the corner's own values are measured (blocks deck).
     variable model_filter [dict create c1f 3p r2f 18k c2f 60p r3f 5k c3f 1.5p]
+    # The deck the VCO's band and tuning runs use: empty for the loop's whole chain (benches/loop/chain.sp
+    # on spice/pll_top.spice), or a template under the root with @HEADER@ @NETLIST@ @CODES@ @VTUNE@
+    # @TSTOP@ @WAVE@ (the spur bench's lighter deck, benches/spur/vco.sp).
+    variable vco_template ""
 }
 
 # Runs one deck (text) as NAME.sp in the bench's folder; returns the log text.
@@ -116,6 +120,18 @@ proc loopdecks::common {cfg codes} {
                             @ROOT@ [dict get $cfg root] @CODES@ $codes] $t]
 }
 
+# One VCO run's deck: the codes, VTUNE's source line, the stop time and the waveform file's name.
+proc loopdecks::vco_deck {cfg codes vtune tstop wave} {
+    variable vco_template
+    if {$vco_template eq ""} {
+        return [string map [list @COMMON@ [common $cfg $codes] @VTUNE@ $vtune @TSTOP@ $tstop @WAVE@ $wave] \
+                    [template chain.sp]]
+    }
+    return [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] \
+                            @CODES@ $codes @VTUNE@ $vtune @TSTOP@ $tstop @WAVE@ $wave] \
+                [template [file tail $vco_template] [file dirname $vco_template]]]
+}
+
 # Frequency of the differential VCO output in each step of a sweep.
 proc loopdecks::step_freqs {wavefile nsteps} {
     variable tseg; variable tstart; variable tmeas
@@ -149,8 +165,8 @@ proc loopdecks::band_at {cfg band {amp {}}} {
     set vc [lindex [window $cfg] 2]
     set codes [join [list [code_sources band 4 $band] [code_sources amp 6 $amp] \
                           [code_sources icp 3 0]] \n]
-    set deck [string map [list @COMMON@ [common $cfg $codes] @VTUNE@ "vvtune vtune 0 [format %.4f $vc]" \
-                  @TSTOP@ [format %.4e [expr {$tstart + $tseg}]] @WAVE@ band$band.txt] [template chain.sp]]
+    set deck [vco_deck $cfg $codes "vvtune vtune 0 [format %.4f $vc]" \
+                  [format %.4e [expr {$tstart + $tseg}]] band$band.txt]
     run $cfg band$band $deck
     set r [lindex [step_freqs [file join [dict get $cfg dir] band$band.txt] 1] 0]
     puts "band $band at [format %.3f $vc] V: [format %.4f [expr {[lindex $r 0] / 1e9}]] GHz, [format %.3f [lindex $r 1]] Vpp at AMP $amp"
@@ -232,8 +248,7 @@ proc loopdecks::tuning {cfg band amp {known {}}} {
         set hs {}
         foreach v [lrange $todo 0 1] {
             set k [lsearch $vs $v]
-            set deck [string map [list @COMMON@ [common $cfg $codes] @VTUNE@ "vvtune vtune 0 $v" \
-                          @TSTOP@ [format %.4e [expr {$tstart + $tseg}]] @WAVE@ tune$k.txt] [template chain.sp]]
+            set deck [vco_deck $cfg $codes "vvtune vtune 0 $v" [format %.4e [expr {$tstart + $tseg}]] tune$k.txt]
             lappend hs [list $v $k [start $cfg tune$k $deck 1]]
         }
         foreach h $hs {

@@ -264,3 +264,44 @@ proc meas::step_error_pct {a m} {
     if {$mmax <= 0} { error "step_error_pct: the model does not respond" }
     return [expr {100.0 * $dmax / $mmax}]
 }
+
+# Amplitude (peak) of the k-th harmonic of 1/period in v over n whole periods from t0, after a straight drift
+# is taken off (a loop still settling adds one, and it is not ripple): the line through the means of the first
+# and the last period, which a periodic wave leaves flat (n of at least 2).
+# The ends are interpolated; the integrals are trapezoidal on the simulator's own points.
+proc meas::harmonic {t v t0 period n k} {
+    if {$n < 2 || $k < 1} { error "harmonic: n must be at least 2 and k at least 1" }
+    set t1 [expr {$t0 + $n * $period}]
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        error "harmonic: window $t0 .. $t1 is outside the waveform [lindex $t 0] .. [lindex $t end]"
+    }
+    # the window's points, with interpolated ends
+    set ws {}; set vs {}
+    set tp [lindex $t 0]; set vp [lindex $v 0]
+    foreach x [lrange $t 1 end] y [lrange $v 1 end] {
+        if {$tp < $t0 && $x > $t0} { lappend ws $t0; lappend vs [expr {$vp + ($y - $vp) * ($t0 - $tp) / ($x - $tp)}] }
+        if {$x >= $t0 && $x <= $t1 && ($tp < $x || [llength $ws] == 0)} { lappend ws $x; lappend vs $y }
+        if {$tp < $t1 && $x > $t1} { lappend ws $t1; lappend vs [expr {$vp + ($y - $vp) * ($t1 - $tp) / ($x - $tp)}] }
+        set tp $x; set vp $y
+    }
+    if {[llength $ws] < 8 * $k * $n} { error "harmonic: only [llength $ws] points for harmonic $k over $n periods" }
+    set len [expr {$t1 - $t0}]
+    set tm [expr {0.5 * ($t0 + $t1)}]
+    set m0 [average $ws $vs $t0 [expr {$t0 + $period}]]
+    set m1 [average $ws $vs [expr {$t1 - $period}] $t1]
+    set slope [expr {($m1 - $m0) / (($n - 1) * $period)}]
+    set mean [expr {0.5 * ($m0 + $m1)}]
+    set w [expr {2 * acos(-1) * $k / $period}]
+    set re 0.0; set im 0.0
+    set ra {}; set pa {}
+    foreach a $ws va $vs {
+        set r [expr {$va - $mean - $slope * ($a - $tm)}]
+        if {$ra ne ""} {
+            set h [expr {$a - $pa}]
+            set re [expr {$re + 0.5 * $h * ($ra * cos($w * $pa) + $r * cos($w * $a))}]
+            set im [expr {$im + 0.5 * $h * ($ra * sin($w * $pa) + $r * sin($w * $a))}]
+        }
+        set ra $r; set pa $a
+    }
+    return [expr {2.0 / $len * hypot($re, $im)}]
+}

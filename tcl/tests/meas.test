@@ -186,3 +186,21 @@ test step_error-4 {a model that does not respond is an error, not a zero} -body 
 } -returnCodes error -match glob -result {*does not respond*}
 
 cleanupTests
+
+test harmonic-1 {a 1 mV ripple at 100 MHz and 0.2 mV at 300 MHz on a drifting 0.74 V, over ten periods} -body {
+    set t {}; set v {}
+    set pi [expr {acos(-1)}]
+    # uneven steps, as a simulator's: 7 ps and 13 ps in turn
+    set x 0.0
+    while {$x < 120e-9} {
+        lappend t $x
+        lappend v [expr {0.74 + 2e3 * $x + 1e-3 * sin(2 * $pi * 1e8 * $x + 0.3) + 2e-4 * cos(2 * $pi * 3e8 * $x)}]
+        set x [expr {$x + ([llength $t] % 2 ? 7e-12 : 13e-12)}]
+    }
+    list [near [meas::harmonic $t $v 5e-9 10e-9 10 1] 1e-3 1e-6] [near [meas::harmonic $t $v 5e-9 10e-9 10 3] 2e-4 1e-6] \
+         [expr {[meas::harmonic $t $v 5e-9 10e-9 10 2] < 1e-6}]
+} -result {1 1 1}
+
+test harmonic-2 {a window past the waveform is an error} -body {
+    meas::harmonic {0 1e-9 2e-9} {0 0 0} 0 1e-9 5 1
+} -returnCodes error -match glob -result {*outside the waveform*}

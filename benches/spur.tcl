@@ -1,0 +1,204 @@
+# spur -- command bench: the reference spur at I on channel 26 transmit, at the corner signoff gives.
+#   1. The VCO's gain on the channel's band, measured again as the loop bench measures it (the procedures of
+#      tcl/loopdecks.tcl) on benches/spur/vco.sp, the VCO with every load on its tank but without the MMD:
+#      amplitude calibration at band 8 from AMP_START, band search at that code with VTUNE at the window
+#      centre, calibration in the chosen band, the verify races (one step of BAND allowed), the band's tuning
+#      at five settled points over the corner's window, a cubic through them: VLOCK, the VTUNE that gives
+#      4.960 GHz, and KVCO, the gain there.
+#   2. PFD, pump (ICP from the band's table code) and bias_gen on transistors with the loop filter
+#      (benches/spur/loop.sp), the filter at VLOCK. The lock point's phase: two short runs with the loop
+#      open (the divider's phase held, 0 and -100 ps against REF) read the pump's net charge a REF cycle; the
+#      phase where it is zero is the lock's static phase error (PFD delays, pump mismatch and charge
+#      injection all set it).
+#   3. The loop closed through a behavioural VCO of gain KVCO and an ideal divider by 2 x 24.80, started at
+#      that phase with the filter at VLOCK: nsettle REF cycles, then nmeas cycles measured. Lock there means
+#      |DIV - REF| under 1 ns at every edge, the pump's mean current within 1 % of Icp and VTUNE's mean inside
+#      the window; otherwise the bench ends with "no lock".
+#   ref_dbc: VTUNE's ripple at k x 100 MHz (k = 1..5, drift removed, amplitude A_k) is narrow-band FM of the
+#      VCO; at I the gain is half the VCO's, so the spur at k x 100 MHz from the carrier at I is
+#      20 log10(KVCO / 2 x A_k / (2 x k x 100 MHz)) dBc; the figure is the largest of the five.
+# Reads SIGNOFF_HEADER (models, corner), SIGNOFF_NETLIST (the cells), SIGNOFF_VDD, and works in SIGNOFF_DIR;
+# at most two ngspice runs at once, one thread each. A failed simulation or measure, or no lock, ends the
+# bench with a one-line reason and no figure.
+package require Tcl 8.6
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach f {meas.tcl loopdecks.tcl} { source [file join $root tcl $f] }
+
+proc fail {msg} {
+    puts stderr "spur bench: $msg"
+    puts "spur bench: $msg"
+    exit 1
+}
+
+proc need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set (run under signoff)" }
+    return $::env($name)
+}
+
+# Channel 26 transmit: LO 2.480 GHz, VCO 4.960 GHz, N = 24.80 from I to FDIV (as benches/loop.tcl).
+set ch(name)    ch26_tx
+set ch(n)       24.80
+set ch(fvco)    [expr {2 * $ch(n) * 100e6}]
+set tref        10e-9
+
+namespace eval spur {
+    variable th_open {0 -100}   ;# the divider's phase (ps, lead on REF) in the two open-loop runs
+    variable nopen   6          ;# REF cycles an open-loop run; the pump's charge is read over the last four
+    variable nsettle 20         ;# closed loop: REF cycles from the lock point before the measured ones
+    variable nmeas   10         ;# and the REF cycles measured
+    variable nharm   5          ;# harmonics of 100 MHz on VTUNE turned into spurs
+    variable tmax    20e-12     ;# largest time step (500 a REF cycle; 10 ps moved the pump's charge by 0.5 %)
+    variable t0      0.5e-9     ;# cycle windows start here, 2 ns before REF's edges (REF rises at 2.5 ns)
+}
+
+# The closed-loop deck (benches/spur/loop.sp) filled in; kps = 0 opens the loop (the divider's phase stays
+# at th0 ps).
+proc spur::deck {cfg kps vlock th0 icp ncyc wave} {
+    variable tmax; variable t0
+    global tref
+    set codes [loopdecks::code_sources icp 3 $icp]
+    set tstop [expr {$t0 + $ncyc * $tref + 0.2e-9}]
+    return [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] \
+                            @KPS@ [format %.6e $kps] @VLOCK@ [format %.5f $vlock] @TH0@ [format %.3f $th0] \
+                            @CODES@ $codes @TSTEP@ 5p @TSTOP@ [format %.4e $tstop] \
+                            @TMAX@ [format %.3e $tmax] @WAVE@ $wave] \
+                [loopdecks::template loop.sp benches/spur]]
+}
+
+# The pump's net charge a REF cycle (C) over cycles a..b-1 of a run's waveform d.
+proc spur::charge {d a b} {
+    variable t0
+    global tref
+    set t [dict get $d time]
+    set i [dict get $d i(vcpm)]
+    return [expr {[meas::average $t $i [expr {$t0 + $a * $tref}] [expr {$t0 + $b * $tref}]] * $tref}]
+}
+
+# Step 2: the divider phase (ps) at which the pump's net charge a cycle is zero, from two open-loop runs.
+proc spur::lock_phase {cfg vlock icp} {
+    variable th_open; variable nopen
+    set hs {}
+    foreach th $th_open k {a b} {
+        lappend hs [list $th open_$k [loopdecks::start $cfg open_$k [deck $cfg 0 $vlock $th $icp $nopen open_$k.txt] 1]]
+    }
+    set q {}
+    foreach h $hs {
+        lassign $h th name hd
+        loopdecks::finish $hd
+        set d [meas::read_wrdata [file join [loopdecks::rundir $cfg $name 1] $name.txt]]
+        set qc [charge $d [expr {$nopen - 4}] $nopen]
+        puts [format "loop open, divider %+.1f ps on REF: the pump's net charge %+.3f fC a cycle" $th [expr {$qc * 1e15}]]
+        lappend q $qc
+    }
+    lassign $th_open tha thb
+    lassign $q qa qb
+    # charge against phase, C/ps: an earlier divider means more DN, so the slope is negative (about -Icp)
+    set slope [expr {($qb - $qa) / ($thb - $tha)}]
+    set icp_nom [expr {(70 + 20 * $icp) * 1e-6}]
+    if {$slope >= 0 || -$slope * 1e12 < 0.25 * $icp_nom} {
+        error "no lock: the pump's charge does not fall as the divider leads ([format %.3g [expr {-$slope * 1e12}]] A against Icp [format %.3g $icp_nom] A)"
+    }
+    set th [expr {$tha - $qa / $slope}]
+    puts [format "lock point: the pump's charge is zero with the divider %+.1f ps on REF (charge against phase %.1f uA)" \
+              $th [expr {-$slope * 1e18}]]
+    if {abs($th) > 5000} { error "no lock: the pump balances only with the divider [format %.0f $th] ps off REF, beyond half a cycle" }
+    return $th
+}
+
+# Step 3: the closed loop from the lock point; returns the spurs in dBc, harmonic 1 first.
+proc spur::closed {cfg kvco vlock th icp lo hi} {
+    variable nsettle; variable nmeas; variable nharm; variable t0
+    global ch tref
+    set vdd [dict get $cfg vdd]
+    # dV(TH)/dt in ps/s for 1 V on VTUNE: the divider's time lead grows by (f_vco / (2 N fref) - 1) x 1 s a second
+    set kps [expr {1e12 * $kvco / (2 * $ch(n) * 100e6)}]
+    set ncyc [expr {$nsettle + $nmeas}]
+    loopdecks::run $cfg closed [deck $cfg $kps $vlock $th $icp [expr {$ncyc + 1}] closed.txt]
+    set d [meas::read_wrdata [file join [dict get $cfg dir] closed.txt]]
+    set t [dict get $d time]
+    set ta [expr {$t0 + $nsettle * $tref}]
+    set tb [expr {$ta + $nmeas * $tref}]
+    # lock: DIV against REF at each REF edge of the measured cycles, the pump's mean current, VTUNE's mean
+    set half [expr {0.5 * $vdd}]
+    set ref [meas::crossings_in $t [dict get $d v(ref)] $half rise $ta $tb]
+    set div [meas::crossings $t [dict get $d v(fdiv)] $half rise]
+    if {[llength $ref] != $nmeas} { error "the closed run gave [llength $ref] REF edges in its $nmeas measured cycles" }
+    if {[llength $div] < $ncyc} { error "no lock: the divider gave [llength $div] edges in $ncyc REF cycles" }
+    set offs [meas::edge_offsets $ref $div $tref]
+    set worst [meas::worst_offset $ref $div $tref]
+    set vt [dict get $d v(vtune)]
+    set vmean [meas::average $t $vt $ta $tb]
+    set inet [expr {[charge $d $nsettle $ncyc] / $tref}]
+    set icp_nom [expr {(70 + 20 * $icp) * 1e-6}]
+    puts [format "closed loop, cycles %d..%d: DIV - REF %+.1f..%+.1f ps, VTUNE mean %.5f V (%+.2f mV from VLOCK), %.3f mV p-p, the pump's mean current %+.4f uA" \
+              [expr {$nsettle + 1}] $ncyc [expr {1e12 * [tcl::mathfunc::min {*}$offs]}] [expr {1e12 * [tcl::mathfunc::max {*}$offs]}] \
+              $vmean [expr {1e3 * ($vmean - $vlock)}] [expr {1e3 * [meas::pp $t $vt $ta $tb]}] [expr {1e6 * $inet}]]
+    if {$worst >= 1e-9} { error "no lock: |DIV - REF| reaches [format %.3f [expr {$worst * 1e9}]] ns in the measured cycles (under 1 ns in lock)" }
+    if {abs($inet) > 0.01 * $icp_nom} { error "no lock: the pump's mean current [format %.3g $inet] A is over 1 % of Icp ([format %.3g $icp_nom] A): the loop is still pulling" }
+    if {$vmean < $lo || $vmean > $hi} { error "no lock: VTUNE's mean [format %.4f $vmean] V is outside the window [format %.3f $lo]..[format %.3f $hi] V" }
+    set out {}
+    for {set k 1} {$k <= $nharm} {incr k} {
+        set a [meas::harmonic $t $vt $ta $tref $nmeas $k]
+        if {!($a > 0)} { error "VTUNE's harmonic $k is [format %g $a] V: no spur can be taken from it" }
+        set dbc [expr {20 * log10(0.5 * $kvco * $a / (2 * $k * 100e6))}]
+        puts [format "VTUNE at %d x 100 MHz: %.3f uV; spur at I, %d x 100 MHz from the carrier: %.1f dBc" $k [expr {$a * 1e6}] $k $dbc]
+        lappend out $dbc
+    }
+    return $out
+}
+
+proc spur::main {} {
+    global ch root
+    set t_start [clock milliseconds]
+    set cfg [dict create header [need_env SIGNOFF_HEADER] netlist [need_env SIGNOFF_NETLIST] \
+                 dir [need_env SIGNOFF_DIR] vdd [need_env SIGNOFF_VDD] corner [need_env SIGNOFF_CORNER] root $root]
+    file mkdir [dict get $cfg dir]
+    set loopdecks::vco_template benches/spur/vco.sp
+    lassign [loopdecks::window $cfg] lo hi vc
+    puts [format "corner %s: window %.4f..%.4f V, centre %.4f V" [dict get $cfg corner] $lo $hi $vc]
+
+    # 1. The channel's band and the gain there, as the loop bench finds them.
+    lassign [loopdecks::calibrate $cfg 8 $loopdecks::amp_start] amp f8 v8
+    lassign [loopdecks::band_search $cfg $ch(fvco) $amp [list 8 [list $f8 $v8]]] band fband vband bstep
+    set half [expr {0.5 * $bstep}]
+    puts [format "band %d chosen (%.4f GHz at the centre at code %d); band step %.1f MHz" $band [expr {$fband / 1e9}] $amp [expr {$bstep / 1e6}]]
+    lassign [loopdecks::calibrate $cfg $band $amp $vband] amp fc vcal
+    for {set step 0} {1} {incr step} {
+        set rc [list $fc $vcal]
+        set fast [expr {$fc > $ch(fvco) + $half}]
+        set slow [expr {$fc < $ch(fvco) - $half}]
+        puts [format "verify: band %d at code %d gives %.4f GHz at the centre, %+.1f MHz from the channel: %s" \
+                  $band $amp [expr {$fc / 1e9}] [expr {($fc - $ch(fvco)) / 1e6}] \
+                  [expr {$fast ? "fast, step down" : ($slow ? "slow, step up" : "both races pass")}]]
+        if {!$fast && !$slow} break
+        if {$step >= 1} { error "BAND_ERR: band $band fails the verify races after one re-close" }
+        set band [expr {$fast ? $band - 1 : $band + 1}]
+        if {$band < 0 || $band > 15} { error "BAND_ERR: no band left toward the channel" }
+        lassign [loopdecks::calibrate $cfg $band $amp] amp fc vcal
+    }
+    set tune [loopdecks::tuning $cfg $band $amp [dict create [format %.4f $vc] $rc]]
+    set fit [loopdecks::fit_vco $tune]
+    set target [expr {$ch(fvco) / 1e9}]
+    set flo [meas::polyval [dict get $fit coef] [expr {$lo - 0.9}]]
+    set fhi [meas::polyval [dict get $fit coef] [expr {$hi - 0.9}]]
+    if {$target < $flo || $target > $fhi} {
+        error "no lock: band $band covers [format %.4f $flo]..[format %.4f $fhi] GHz inside the window, not $target GHz"
+    }
+    set vlock [expr {[meas::polysolve [dict get $fit coef] $target [expr {$lo - 0.9}] [expr {$hi - 0.9}]] + 0.9}]
+    lassign [dict get $fit coef] c0 c1 c2 c3
+    set x [expr {$vlock - 0.9}]
+    set kvco [expr {1e9 * ($c1 + 2 * $c2 * $x + 3 * $c3 * $x * $x)}]
+    if {!($kvco > 0)} { error "the fitted gain at the lock point is [format %g $kvco] Hz/V" }
+    set icp [lindex $loopdecks::icp_table $band]
+    puts [format "band %d, code %d: VLOCK %.4f V; KVCO %.1f MHz/V at the VCO (%.1f at I); ICP code %d from the table" \
+              $band $amp $vlock [expr {$kvco / 1e6}] [expr {0.5 * $kvco / 1e6}] $icp]
+    puts [format "VCO measured in %.1f s" [expr {([clock milliseconds] - $t_start) / 1000.0}]]
+
+    # 2. and 3. The lock point's phase, then the closed loop from it.
+    set th [lock_phase $cfg $vlock $icp]
+    set spurs [closed $cfg $kvco $vlock $th $icp $lo $hi]
+    puts [format "the bench took %.1f s" [expr {([clock milliseconds] - $t_start) / 1000.0}]]
+    meas::figure ref_dbc [tcl::mathfunc::max {*}$spurs]
+}
+
+if {[catch {spur::main} err]} { fail $err }
