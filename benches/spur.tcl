@@ -26,7 +26,6 @@ foreach f {meas.tcl loopdecks.tcl} { source [file join $root tcl $f] }
 
 proc fail {msg} {
     puts stderr "spur bench: $msg"
-    puts "spur bench: $msg"
     exit 1
 }
 
