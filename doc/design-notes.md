@@ -170,6 +170,36 @@ corner, in the same direction as the gain of a given band (doc/notes/pump.md).
 - Fix: the bench's calibration repeats the estimate until the swing is within 5 % of 1.2 Vpp (at most four
   runs), as the detector's search would land, so the band search runs at the calibrated swing.
 
+## Spur bench (row ref_spur, doc/notes/spur.md)
+
+### The closed loop needed 1.5 us to settle from REF's phase
+- Symptom: the first closed run (PFD, pump, bias and filter on transistors, behavioural VCO, divider started on
+  REF's grid, tt, VLOCK 0.741 V and KVCO 100 MHz/V put in by hand, at most 10 ps a step) took 233 s of one core for 1.5 us; the divider drifted from 0 to
+  63 ps behind REF and back to 57 ps, and the pump still gave +0.57 fC a cycle after 140 cycles.
+- Cause: the lock's static phase error (reset delays, pump mismatch, charge injection) is about 50 ps behind
+  REF; from 0 ps the loop pulls it in at its own bandwidth (crossover about 0.6 MHz, the zero at 150 kHz).
+- Fix: two open-loop runs of six cycles (divider held at 0 and 100 ps behind REF) give the phase where the
+  pump's net charge a cycle is zero; the closed run starts there with the filter at VLOCK and settles in 20
+  cycles (at most 20 ps a step, 500 a cycle: 25 s). The lock point found at tt, 54 ps behind, is where the
+  long run was heading.
+
+### The VCO runs on the whole chain cost 22 s each
+- Symptom: one band run of the loop bench's `benches/loop/chain.sp` (the whole `pll_top`, pump off) took 22 s
+  of one core; the loop bench's calibration, search and tuning took 12 of them at tt: 4.4 core-minutes, over
+  the bench's 4.
+- Cause: the MMD behind lo_buf toggles at 2.48 GHz in reset, and the PFD, pump and bias are solved at every
+  step, none of them on the tank's nets.
+- Fix: `benches/spur/vco.sp` keeps everything on the tank's nets (coil, lc_vco, amp_reader, div2, lo_buf and
+  the mixer load, the wires) and leaves the rest out: 6.6 s a run for the same frequency to 2 kHz.
+
+### The drift removal took part of the ripple
+- Symptom: the tcltest case of `meas::harmonic` (1 mV at 100 MHz and 0.2 mV at 300 MHz on a ramp) read the
+  fundamental and the second harmonic wrong.
+- Cause: the least-squares line through the window is not orthogonal to a sine over whole periods; it took a
+  share of the fundamental and left a sawtooth behind.
+- Fix: the drift is the line through the means of the first and the last period, which a periodic wave leaves
+  flat; the case passes.
+
 ## Oscillator: coil, lc_vco, amp_reader
 
 ### The core drew 47 uA at a code meant for 1.5 mA
