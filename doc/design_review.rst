@@ -199,6 +199,30 @@ Second review (issue 4)
      - selftest_garbled at channel 11 receive through the RTL.
      - pending (``case-monitor-div64``)
 
+Issue 8
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 20 30 17
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 2
+     - No bench for the reference spur: ref_spur (at most -40 dBc at I, every corner) had no figure.
+     - high
+     - ``spur`` bench (``benches/spur.tcl``): the VCO's gain on channel 26's band on transistors, then PFD,
+       pump, bias and filter on transistors closed through a behavioural VCO of that gain and an ideal
+       divider, from the lock point; VTUNE's harmonics turned into spurs at I.
+     - ``signoff sim signoff/katydid.toml spur --corner C``; planted fault
+       ``tests/faults/cpump_park_swapped.patch`` (checked at tt on a copy: no lock, no figure).
+     - covered: ref_dbc -115.4 (tt), -125.0 (ss_hot), -110.2 dBc (ff_cold), schematic cells with div2
+       extracted (``doc/notes/spur.md``); not yet in a whole run
+
 Bench cost (F11)
 ----------------
 
@@ -226,6 +250,10 @@ run, at most two runs at once inside a bench), from the runs named in ``doc/note
    * - div2 (two frequencies)
      - about 2 s a run
      - six runs
+   * - spur
+     - 95..104 s, 1.9..2.05 core-minutes (tt / ss_hot / ff_cold, ``doc/notes/spur.md``); its planted fault
+       reruns it at the three corners (about 104 s, 2.0 core-minutes at tt)
+     - not in that run (built after it)
 
 The whole spec stage of that run took 2122 s (35.4 min) of wall time; it was stopped in its fault stage
 because the spec stage had ended on a stale pending row (README). The clean-clone ``.ci/run`` of b9bb446 (empty
