@@ -22,7 +22,8 @@ What is simulated, and on what:
    settled points over the corner's window (2/9..7/9 VDD), a cubic through them. VLOCK is the VTUNE of
    4.960 GHz on the cubic, KVCO its slope there. ICP is the table's code for the band
    (`loopdecks::icp_table`, doc/notes/pump.md). `loopdecks::vco_template` names the deck (empty for the
-   loop bench's own `benches/loop/chain.sp`, whose decks are unchanged to the byte).
+   loop bench's own `benches/loop/chain.sp`: the band and tuning decks that `band_at` and `tuning` write for
+   the loop bench were compared with those of 5c6afd2, ngspice stubbed out, and are the same to the byte).
 2. **The lock point's phase.** `benches/spur/loop.sp` with the loop open (the divider's phase held) and the
    filter at VLOCK: two runs of six REF cycles at once, the divider 0 and 100 ps behind REF, read the pump's
    net charge a cycle over the last four (through a 0 V source in CPOUT). The phase where the line through
@@ -71,6 +72,9 @@ at a time, alone on the machine apart from the other helpers' runs. tt at 6047eb
 | **ref_dbc** | **-115.445** | **-124.976** | **-110.201** |
 | VCO part / whole bench (the bench's own clock) | 63.6 / 93.6 s | 69.6 / 99.9 s | 71.0 / 103.1 s |
 | `/usr/bin/time` of `signoff sim`: wall; user + system | 95.1 s; 113.2 s | 101.2 s; 118.5 s | 104.4 s; 122.8 s |
+
+tt again at 7d45de9 (the bench as committed): ref_dbc -115.445, the same steps and figures; 111.2 s wall,
+129.9 s user + system (a busier machine).
 
 ref_spur is met at the three corners, by 70 dB or more; the row is off `signoff/pending`. Cost: 1.9 to 2.05
 core-minutes a corner (at most 4 asked), at most two ngspice runs at once (the tuning points and the two
