@@ -117,6 +117,13 @@ ended "spur bench: no lock: |DIV - REF| reaches 2.130 ns in the measured cycles 
 and the row read "not measured" (104.0 s wall, 122.6 s user + system). Without the patch the same commit
 meets the row at tt (-115.445 dBc above).
 
+The other corners, on a copy of 4b037e6 patched the same way (`signoff sim ... spur --corner C` in the copy):
+ss_hot ends "no lock: |DIV - REF| reaches 2.216 ns" (the divider 2.2 ns behind REF, the pump still pulling
+-1.37 uA, VTUNE 36 mV below VLOCK; 107.4 s wall, 128.4 s user + system); at ff_cold VLOCK (0.843 V) is near
+the park's 0.945 V, the pull is smaller against a larger Icp, the loop holds DIV - REF at -0.73 ns and the
+bench prints ref_dbc -60.98 (3.59 mV at 100 MHz on VTUNE), met, 49 dB above the clean -110.2 (104.5 s wall,
+123.5 s user + system). So the fault fails ref_spur at tt and ss_hot and not at ff_cold; the row fails.
+
 A first candidate, the replica amplifier's input taken from DUM instead of CPOUT (`xamp DUM DUM ...`), did
 not move the figure: the lock point went from 54.1 to 48.3 ps behind REF and ref_dbc from -115.4 to -117.2 dBc
 (tt, the bench's steps 2 and 3 by hand with VLOCK and KVCO of the tt run): DUM's MIM capacitor and the
