@@ -48,7 +48,7 @@ Findings of the first review
      - Phase lock detector (UP or DN at REF_DLY, DN at FDIV_DLY), 128 clean / 4 misses in 16; window
        comparator gates LOCK; LOL at a rail steps BAND.
      - rtl bench ``rail``, ``rail_lo`` (LOL steps BAND toward the rail), ``window_gate``, ``fast_0p3``;
-       model bench's lock_time counted only to a true lock (|REF - DIV| < 1 ns, VTUNE in its window).
+       model bench's lock_time counted only to a true lock (``|REF - DIV|`` < 1 ns, VTUNE in its window).
      - covered: rtl bench cases pass; model bench lock_time counted only to a true lock (29.31 us for all 32 LOs at every corner, clean-clone CI run of bf08a1c)
    * - F4
      - Band search at an unnamed amplitude; calibration and the detector's power-down move f afterwards.
