@@ -64,6 +64,18 @@ benches and logic) then passed: SIGNOFF OPEN (all that fails is on `signoff/pend
 caught, the crossings row SIGNOFF PASS; `signoff run` 43.4 min of wall time (spec 1838 s, faults 763 s), the
 whole `.ci/run` 44.8 min and 283 core-minutes, over the 250 core-minute budget (`doc/design_review.rst`, F11).
 
+## Channel 11 receive (`make ch11`)
+
+`make ch11` runs the loop bench at channel 11 receive (N = 24.03: LO 2.403 GHz, VCO 4.806 GHz, the lowest LO
+and the smallest fraction) at tt, on the same netlists as the sign-off (div2 extracted); it is not part of
+`make test`. Run of 6e4c5ee (2026-12-22, `/usr/bin/time make ch11`: 14.3 min of wall time, 23.4 core-minutes,
+schematic blocks, div2 extracted, transistors from lock): **locked**. Band 8 at amplitude code 18
+(1.182 Vpp), VTUNE at lock 0.8132 V (window 0.40..1.40 V), gain 93.3 MHz/V at the VCO, ICP code 3
+(131 uA); over the ten transistor cycles |DIV - REF| at most 0.288 ns (pfd_error_ns; the limit of lock_ch26 is
+1 ns), 16.58 mW, and the 1 ns REF step's VTUNE response within 8.78 % of the model's (step_error_pct). signoff
+prints these under channel 26's row names (lock_ch26, power_locked, model_phase_step), since the bench's
+figures carry those names; they are channel 11's.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`); it is not part of
@@ -80,6 +92,7 @@ OpenVAF, Icarus Verilog, Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`
   (`tcl/tests/`), the logic benches (`make rtl-tests`: the MASH and the ctrl bench), `signoff run
   signoff/katydid.toml`, `signoff run signoff/crossings.toml` (the project's own rows at crossing corners),
   then prints `signoff/pending`.
+- `make ch11`: the loop bench at channel 11 receive, tt (above).
 - `make rtl-synth` (Yosys with its slang front end: no latch, check clean), `make model-bench`,
   `make model-coldstart-plot`: see `doc/notes/logic.md` and `doc/notes/model.md`.
 
