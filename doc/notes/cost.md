@@ -122,3 +122,14 @@ Its 11 ns chain decks took 86.5 s on average against 32..36 s at tt and ss_hot b
 Band 8's chain deck at ff_cold, run again with and without the xmon line of pll_top, spent its first
 minutes in the operating point with gmin and source stepping both failing (stopped at 08:00; not
 resolved). As it stands the whole run would time out in the loop bench at ff_cold.
+
+**The monitor in pll_top on the first lo_buf, ff_cold (this session).** `signoff sim signoff/katydid.toml
+loop --corner ff_cold --out build/out-mon` in a worktree of 6e4c5ee with the monitor's xmon line and its
+wire loads put back into `spice/pll_top.spice` (off in lock, as before 5c6afd2): the operating point
+converged and the bench finished, pfd_error 0.566446 ns, power 19.573 mW, step_error 6.909 %, all met. It
+took 26.6 min of wall time and 44.7 core-minutes on a machine other runs held at a load of 5..8; the loop
+bench in the CI run of b9bb446 (schematic divider, no monitor) took 29..35 min of wall time a corner side by
+side with the rest, against a 40 min time-out. With the monitor's 354 transistors in every chain, tuning and
+transistor deck the whole run's loop bench would come near that time-out, so the monitor stays out of the
+loop deck (`signoff/pending`, iq_monitor); its ~12 fF a line of gate load, off in lock, is carried by the
+selftest deck.
