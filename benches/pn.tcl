@@ -8,11 +8,12 @@
 #
 #   1. Channel 26's band at the calibrated code, found cheaply as the loop bench does (10 ns runs, VTUNE at
 #      the window centre, DET_EN 0, f over 16 cycles from 5.2 ns, Vpp over 8..10 ns): bands 0 and 15 at
-#      AMP_START side by side, then each at the code Vpp proportional to the code gives; the code for 1.2 Vpp
-#      and f there by straight lines through each band's two runs; the band for 4.96 GHz by
+#      AMP_START side by side, then each at the code Vpp proportional to the code gives (up to three steps,
+#      until within 5 % of 1.2 Vpp); the code for 1.2 Vpp and f there by straight lines through each band's
+#      last two runs; the band for 4.96 GHz by
 #      C = 1/((2 pi f)^2 L) linear in the band code, its code interpolated between bands 0 and 15; that band
-#      and its neighbour toward 4.96 GHz side by side, the nearer kept; its code by straight lines through
-#      its last two runs until Vpp is within 5 % of 1.2 V (at most four more runs), then the loop bench's
+#      and its neighbour toward 4.96 GHz side by side, the nearer kept; its code scaled by Vpp proportional
+#      to the code until Vpp is within 5 % of 1.2 V (at most four more runs), then the loop bench's
 #      verify (one band step toward 4.96 GHz where f is more than half a step off, calibrated again).
 #      (The swing moves f by tens of MHz, so the band is found at 1.2 Vpp.)
 #   2. Two transients side by side at that band and code, VTUNE at the centre: the reference run, and the
@@ -166,19 +167,31 @@ proc run_points {pairs} {
 }
 proc code_for {amp vpp} { return [expr {max(1, min(63, int(round($amp * $::amp_target / $vpp))))}] }
 
-# bands 0 and 15: AMP_START, then the code Vpp proportional to the code gives; the code for 1.2 Vpp and f
-# there by straight lines through the two runs of each band
-lassign [run_points [list [list 0 $amp_start] [list 15 $amp_start]]] r0 r15
-set c0 [code_for $amp_start [lindex $r0 1]]; set c15 [code_for $amp_start [lindex $r15 1]]
-lassign [run_points [list [list 0 $c0] [list 15 $c15]]] s0 s15
-proc at_target {a1 r1 a2 r2} {
-    lassign $r1 f1 v1; lassign $r2 f2 v2
+# bands 0 and 15 side by side: AMP_START, then the code Vpp proportional to the code gives, until Vpp is
+# within 5 % of 1.2 V (at most three steps; the swing saturates with the code, so the steps come from above);
+# f at 1.2 Vpp by a straight line through each band's last two runs
+proc at_target {runs} {
+    lassign [lindex $runs end] a2 f2 v2
+    if {[llength $runs] < 2} { return [list $a2 $f2] }
+    lassign [lindex $runs end-1] a1 f1 v1
     if {abs($v2 - $v1) < 1e-3} { return [list $a2 $f2] }
     set u [expr {($::amp_target - $v1) / ($v2 - $v1)}]
     return [list [expr {$a1 + $u * ($a2 - $a1)}] [expr {$f1 + $u * ($f2 - $f1)}]]
 }
-lassign [at_target $amp_start $r0 $c0 $s0] a0t f0t
-lassign [at_target $amp_start $r15 $c15 $s15] a15t f15t
+lassign [run_points [list [list 0 $amp_start] [list 15 $amp_start]]] r0 r15
+set hist(0) [list [list $amp_start {*}$r0]]; set hist(15) [list [list $amp_start {*}$r15]]
+for {set k 0} {$k < 3} {incr k} {
+    set pairs {}
+    foreach b {0 15} {
+        lassign [lindex $hist($b) end] a f v
+        set next [code_for $a $v]
+        if {abs($v - $amp_target) > 0.05 * $amp_target && $next != $a && [lsearch -index 0 $hist($b) $next] < 0} { lappend pairs [list $b $next] }
+    }
+    if {[llength $pairs] == 0} break
+    foreach p $pairs r [run_points $pairs] { lappend hist([lindex $p 0]) [list [lindex $p 1] {*}$r] }
+}
+lassign [at_target $hist(0)] a0t f0t
+lassign [at_target $hist(15)] a15t f15t
 # C = 1/((2 pi f)^2 L) linear in the band code: the code's share of the way from band 0 to band 15
 set x [expr {15.0 * (1.0 / ($f0t * $f0t) - 1.0 / ($f_target * $f_target)) / (1.0 / ($f0t * $f0t) - 1.0 / ($f15t * $f15t))}]
 set b1 [expr {max(0, min(15, int(round($x))))}]
@@ -191,18 +204,14 @@ lassign [run_points [list [list $b1 $code] [list $b2 $code]]] r1 r2
 set band [expr {abs([lindex $r1 0] - $f_target) <= abs([lindex $r2 0] - $f_target) ? $b1 : $b2}]
 set runs [list [list $code {*}[expr {$band == $b1 ? $r1 : $r2}]]]
 set step [expr {abs($f15t - $f0t) / 15.0}]
-# The calibration in that band: the code for 1.2 Vpp through the last two runs (Vpp proportional to the
-# code after the first), until Vpp is within 5 %; then the verify of the loop bench: where f is more than
-# half a band step from 4.96 GHz the band steps toward it once and is calibrated again.
+# The calibration in that band: Vpp proportional to the code, until Vpp is within 5 % of 1.2 V; then the
+# loop bench's verify: where f is more than half a band step from 4.96 GHz the band steps toward it once and
+# is calibrated again.
 proc calibrate {band runs} {
     for {set k 0} {$k < 4} {incr k} {
         lassign [lindex $runs end] a f v
         if {abs($v - $::amp_target) <= 0.05 * $::amp_target} break
-        if {[llength $runs] >= 2} {
-            lassign [lindex $runs end-1] ap fp vp
-            set next [expr {abs($v - $vp) > 1e-3 ? int(round($a + ($::amp_target - $v) * ($a - $ap) / ($v - $vp))) : $a}]
-            set next [expr {max(1, min(63, $next))}]
-        } else { set next [code_for $a $v] }
+        set next [code_for $a $v]
         if {$next == $a || [lsearch -index 0 $runs $next] >= 0} break
         lappend runs [list $next {*}[lindex [run_points [list [list $band $next]]] 0]]
     }
