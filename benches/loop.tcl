@@ -38,6 +38,7 @@ proc main {mode} {
         dir     [need_env SIGNOFF_DIR] \
         vdd     [need_env SIGNOFF_VDD] \
         corner  [need_env SIGNOFF_CORNER] \
+        temp    [need_env SIGNOFF_TEMP] \
         root    $root]
     if {$mode eq "loop"} { loopbench::main $cfg } else { modelbench::main $cfg }
 }

@@ -8,6 +8,7 @@
 #      threshold per TGT, Icp(code), the divider's delay and first-edge count; printed
 #   3. the cold start (model/coldstart.sp with model/vco_lc.va and model/loop_cosim.sv): 32 LOs at TGT 3,
 #      one at TGT 7; prints lock_time_us (32), each LO's band and VTUNE at lock, amp_error_flag
+#   4. the noise budget (model/noise_budget.py) at each true lock: jitter_ps (one a lock, an estimate)
 # Lines other than the figures carry no '='.
 source [file join [file dirname [info script]] modeldecks.tcl]
 namespace eval modelbench {
@@ -196,7 +197,7 @@ proc modelbench::main {cfg} {
         set b [dict get $r band]; set a [dict get $r amp]; set v [dict get $r vtune_lock]
         set kv [expr {0.5 * ([modeldecks::model_f $tank $swing $b [expr {$v + 0.01}] $a 0] - [modeldecks::model_f $tank $swing $b [expr {$v - 0.01}] $a 0]) / 0.02}]
         set icp [expr {$icp0 + $icp1 * [dict get $r icp]}]
-        lappend gains [list [expr {$icp * $kv}] $icp $kv [expr {$lof / 100.0}] $label $t_us]
+        lappend gains [list [expr {$icp * $kv}] $icp $kv [expr {$lof / 100.0}] $label $t_us $name [dict get $r icp]]
     }
     set nrev [llength $modeldecks::reversals]
     if {$nrev} {
@@ -229,7 +230,37 @@ proc modelbench::main {cfg} {
             puts "loop at the $which Icp x gain ($label): Icp [format %.1f [expr {$icp * 1e6}]] uA, gain [format %.1f [expr {$kv / 1e6}]] MHz/V at I, N [format %.2f $n]: crossover [num $fd(crossover_mhz)] MHz, phase margin [num $fd(phase_margin_deg)] deg, closed-loop -3 dB [num $fd(bw3db_mhz)] MHz, peaking [num $fd(peaking_db)] dB"
         }
     }
+    # ---- 4. the noise budget (model/noise_budget.py, an estimate) at every true lock: the pump's .noise and
+    #      the PFD's reset pulse measured above, each lock's Icp, gain and N, the filter as drawn (the
+    #      model's values), the VCO's phase noise from model/vco_pn_table.txt (the pn bench's runs)
+    set jit {}
+    if {[llength $gains] > 0} {
+        set dir [dict get $cfg dir]
+        set fl [open [file join $dir locks.txt] w]
+        puts $fl "# label icp_A kvco_I_Hz_per_V N icp_code (the true locks of the cold starts)"
+        foreach g $gains {
+            lassign $g prod icp kv n label t_us name code
+            puts $fl [format "%s %.6g %.6g %.6g %d" $name $icp $kv $n $code]
+        }
+        close $fl
+        set fp [open [file join $dir pump_noise.txt] w]
+        puts $fp "# code up|dn S(10k) S(100k) S(1M) S(10M): the pump's noise current with that leg on, A/sqrt(Hz)"
+        foreach x [dict get $pump noise] { puts $fp $x }
+        close $fp
+        set cmd [list python3 [file join $root model noise_budget.py] --corner $corner \
+                     --locks [file join $dir locks.txt] --pump [file join $dir pump_noise.txt] \
+                     --t-rst [num [dict get $pfd reset_pulse]] --temp [dict get $cfg temp]]
+        puts "noise budget: [join [lmap w $cmd {file tail $w}] { }]"
+        if {[catch {exec {*}$cmd 2>@1} out]} { error "noise_budget.py: [lindex [split [string trim $out] \n] end]" }
+        foreach line [split $out \n] {
+            if {[regexp {^jitter_ps = (\S+)$} $line -> v]} { lappend jit $v } else { puts $line }
+        }
+        if {[llength $jit] != [llength $gains]} { error "noise_budget.py printed [llength $jit] jitter values for [llength $gains] locks" }
+    } else {
+        puts "noise budget: no true lock at $corner, so no jitter_ps"
+    }
     puts "model bench at $corner took [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
     foreach t $rows { meas::figure lock_time_us $t }
     meas::figure amp_error_flag [dict get $r7 amp_err]
+    foreach v $jit { meas::figure jitter_ps $v }
 }

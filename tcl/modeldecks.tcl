@@ -226,6 +226,10 @@ proc modeldecks::pump_deck {cfg} {
             lappend body "alter vup dc = [expr {$up * $vdd}]" "alter vupb dc = [expr {(1 - $up) * $vdd}]"
             lappend body "alter vdn dc = [expr {$dn * $vdd}]" "alter vdnb dc = [expr {(1 - $dn) * $vdd}]"
             lappend body "op" "echo ICP $c $dir \$&i(vcp)" "destroy all"
+            # the pump's noise current with this leg on (default solver: KLU breaks .noise)
+            lappend body "noise v(pn) vnd dec 1 1e4 1e7" "setplot noise1" \
+                "let n1 = onoise_spectrum\[0\]" "let n2 = onoise_spectrum\[1\]" "let n3 = onoise_spectrum\[2\]" "let n4 = onoise_spectrum\[3\]" \
+                "echo PNOISE $c $dir \$&n1 \$&n2 \$&n3 \$&n4" "destroy all"
         }
     }
     # park: VT_HOLD on, pump legs idle, CPOUT 0.1 V either side of mid-supply
@@ -252,12 +256,14 @@ proc modeldecks::pump_deck {cfg} {
     queue_deck $cfg pump $deck
 }
 
-# Icp per code (A, the mean of UP and DN), the UP/DN mismatch per code, the park (V, ohm), the window (V).
+# Icp per code (A, the mean of UP and DN), the UP/DN mismatch per code, the noise current with UP or DN on
+# per code ({code dir S(10k) S(100k) S(1M) S(10M)}, A/sqrt(Hz)), the park (V, ohm), the window (V).
 proc modeldecks::pump_results {cfg} {
     set ltext [deck_log $cfg pump]
-    set icp {}; set mm {}
+    set icp {}; set mm {}; set noise {}
     foreach line [split $ltext \n] {
         if {[regexp {^ICP\s+(\d)\s+(up|dn)\s+(\S+)} $line -> c dir i]} { set cur($c,$dir) $i }
+        if {[regexp {^PNOISE\s+(\d)\s+(up|dn)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> c dir n1 n2 n3 n4]} { set pn($c,$dir) [list $n1 $n2 $n3 $n4] }
         if {[regexp {^PARK\s+(\S+)\s+(\S+)} $line -> v i]} { lappend park $v $i }
         if {[regexp {^PARK0\s+(\S+)\s+(\S+)} $line -> v i]} { lappend park0 $v $i }
         if {[regexp {^WINDOW\s+(\S+)\s+(\S+)} $line -> tlo thi]} { set win [list $tlo $thi] }
@@ -269,6 +275,11 @@ proc modeldecks::pump_results {cfg} {
         # i(vcp) is the current into the holding source: + for UP (sourced into CPOUT), - for DN
         set iu $cur($c,up); set id [expr {-$cur($c,dn)}]
         if {$iu <= 0 || $id <= 0} { error "pump: code $c gives UP [format %.3g $iu] A, DN [format %.3g $id] A" }
+        foreach dir {up dn} {
+            if {![info exists pn($c,$dir)]} { error "pump: no $dir noise at code $c" }
+            foreach x $pn($c,$dir) { if {![string is double -strict $x] || $x <= 0} { error "pump: $dir noise at code $c reads '$x'" } }
+            lappend noise [list $c $dir {*}$pn($c,$dir)]
+        }
         lappend icp [expr {0.5 * ($iu + $id)}]
         lappend mm [expr {($iu - $id) / (0.5 * ($iu + $id))}]
     }
@@ -286,7 +297,7 @@ proc modeldecks::pump_results {cfg} {
     lassign $win tlo thi
     if {$tlo <= 0 || $thi <= 0} { error "pump: a window threshold was not found (TUNE_LO [format %.3g $tlo], TUNE_HI [format %.3g $thi])" }
     if {$rpark <= 0 || $rpark > 1e6} { error "pump: the park reads [format %.3g $rpark] ohm" }
-    return [dict create icp $icp mm $mm vpark $vpark rpark $rpark gpark0 $gpark0 vpark0 $vpark0 tune_lo $tlo tune_hi $thi]
+    return [dict create icp $icp mm $mm noise $noise vpark $vpark rpark $rpark gpark0 $gpark0 vpark0 $vpark0 tune_lo $tlo tune_hi $thi]
 }
 
 # ---- the cold-start deck --------------------------------------------------------------------------------

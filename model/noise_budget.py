@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""Noise budget of the katydid-lo loop: phase noise at I by source and the integrated jitter (NumPy only).
+An estimate: linear loop, each source's noise as measured or stated below, sources uncorrelated.
+
+Loop (model/filter_design.py's):  Kpd = Icp / 2pi,  Z(s) CPOUT current -> VTUNE,  Kv = 2pi Kvco,I / s,
+    G(s) = Kpd Z(s) Kv / N,    H(s) = G / (1 + G)   (closed loop, 1 at DC),    f_I = N f_ref
+Each source as single-sided phase noise at I, L(f) in 1/Hz (dBc/Hz as 10 log10 L):
+    reference   L_ref N^2 |H|^2                        L_ref = -140 dBc/Hz flat at 100 MHz: the
+                                                       architecture's assumption, not a measurement
+    pump        S_cp (2pi / Icp)^2 N^2 |H|^2 / 2        S_cp = S_up d_up + S_dn d_dn: the pump's .noise
+                                                       (model bench, UP or DN on at the lock's ICP code,
+                                                       bias_gen in) times the share of the REF cycle each
+                                                       is on: d = (t_rst + <E+ or E->) / T_ref
+    filter R    S_R |Z_R(s) Kv / (1 + G)|^2 / 2         S_R = 4kT/R as a current across R2 and R3;
+                                                       Z_R: VTUNE per such current (nodal solution)
+    MASH-2      (2pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^2 |H|^2   second-order MASH, 1-count steps
+    VCO         L_vco(f) / 4 (f_vco / f0)^2 |1 / (1 + G)|^2          from the pn bench's method
+                L_vco(f) = L_w (1 MHz / f)^2 + L_lf(f): white part and upconverted low-frequency part
+                (log-log between 10 kHz, 100 kHz and 1 MHz; L_lf(1 MHz) (1 MHz / f)^2 above), read from
+                model/vco_pn_table.txt (made by model/pn_table.py from the pn bench's runs); / 4: at I
+Jitter on I from f1 to f2 (10 kHz..10 MHz):  sigma_phi^2 = 2 int L(f) df,  jitter = sigma_phi / (2 pi f_I)
+E: the MASH's timing error at the PFD, in I periods, E[k] = sum_j (y[j] - F) (20-bit MASH 1-1 with a
+1-LSB dither), E+ its positive part (UP on longer), E- its negative part, T_I = 1 / f_I.
+Not counted: the dividers' and the PFD's own jitter, the supply, the loop's nonlinearity.
+
+    python3 model/noise_budget.py --corner tt --locks LOCKS --pump PUMP --t-rst 3.1e-10 --temp 27 \
+        [--table model/vco_pn_table.txt] [--plot FILE.png]
+LOCKS: lines "label icp_A kvco_I_Hz_per_V N icp_code"; PUMP: lines "code up|dn S(10k) S(100k) S(1M) S(10M)"
+(A/sqrt(Hz)); the filter's values as --r2 --c2 --c1 --r3 --c3 (the drawn values by default).
+Prints for each lock its sources' jitter (lines without '=') and `jitter_ps = X`.
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+K_B = 1.380649e-23
+F1, F2 = 1e4, 1e7
+
+
+def die(msg):
+    print("noise_budget: " + msg)
+    sys.exit(1)
+
+
+def finite(name, x):
+    x = np.asarray(x, dtype=float)
+    if x.size == 0 or not np.all(np.isfinite(x)):
+        die("%s is missing or not finite" % name)
+    return x
+
+
+def z_filter(s, r2, c2, c1, r3, c3):
+    """CPOUT current -> VTUNE (model/filter_design.py)."""
+    return 1.0 / ((1 + s * r3 * c3) * (s * c1 + s * c2 / (1 + s * r2 * c2)) + s * c3)
+
+
+def z_resistors(s, r2, c2, c1, r3, c3):
+    """VTUNE per unit current across R2 (CPOUT -> mid) and across R3 (CPOUT -> VTUNE): nodal solution of
+    nodes a (CPOUT), m (R2-C2), b (VTUNE)."""
+    out = []
+    for k in range(len(s)):
+        y = s[k]
+        Y = np.array([[y * c1 + 1 / r2 + 1 / r3, -1 / r2, -1 / r3],
+                      [-1 / r2, 1 / r2 + y * c2, 0],
+                      [-1 / r3, 0, 1 / r3 + y * c3]], dtype=complex)
+        v2 = np.linalg.solve(Y, np.array([-1, 1, 0], dtype=complex))   # current from a into m
+        v3 = np.linalg.solve(Y, np.array([-1, 0, 1], dtype=complex))   # current from a into b
+        out.append((v2[2], v3[2]))
+    out = np.array(out)
+    return out[:, 0], out[:, 1]
+
+
+def mash2_error(frac, n=8192):
+    """E[k] = sum (y - F) in I periods for a 20-bit MASH 1-1 with a 1-LSB dither (fixed seed)."""
+    m = 1 << 20
+    x = int(round(frac * m))
+    a1 = a2 = 0
+    c1p = 0
+    rng = np.random.default_rng(1)
+    dith = rng.integers(0, 2, n)
+    e, acc = [], 0.0
+    for k in range(n):
+        a1 += x + int(dith[k])
+        c1 = a1 >> 20
+        a1 &= m - 1
+        a2 += a1
+        c2 = a2 >> 20
+        a2 &= m - 1
+        y = c1 + c2 - c1p
+        c1p = c2
+        acc += y - frac
+        e.append(acc)
+    e = np.array(e[256:])
+    return e - e.mean()
+
+
+def read_table(path, corner):
+    if not os.path.exists(path):
+        die("no VCO table %s" % path)
+    with open(path) as f:
+        for raw in f:
+            w = raw.split("#")[0].split()
+            if w and w[0] == "vco" and len(w) == 7 and w[1] == corner:
+                v = finite("the VCO table's row for %s" % corner, [float(x) for x in w[2:]])
+                return dict(f0=v[0] * 1e9, lw=v[1], lf=v[2:5])
+    die("%s has no row 'vco %s f0_ghz white_1m lf_10k lf_100k lf_1m'" % (path, corner))
+
+
+def l_vco(f, t):
+    """VCO phase noise at its own carrier, 1/Hz."""
+    lw = 10 ** (t["lw"] / 10) * (1e6 / f) ** 2
+    fo = np.log10([1e4, 1e5, 1e6])
+    lf_db = np.interp(np.log10(np.minimum(f, 1e6)), fo, t["lf"],
+                      left=None, right=None)
+    lo = f < 1e4
+    slope = (t["lf"][1] - t["lf"][0]) / 1.0
+    lf_db = np.where(lo, t["lf"][0] + slope * (np.log10(f) - 4), lf_db)
+    lf = 10 ** (lf_db / 10) * np.where(f > 1e6, (1e6 / f) ** 2, 1.0)
+    return lw + lf
+
+
+def budget(f, icp, kv, n, parts, pump, t_rst, temp, fref, lref_dbc, vco, frac):
+    s = 2j * np.pi * f
+    z = z_filter(s, *parts)
+    kvs = 2 * np.pi * kv / s
+    g = icp / (2 * np.pi) * z * kvs / n
+    h = g / (1 + g)
+    e = 1 / (1 + g)
+    fi = n * fref
+    src = {}
+    src["reference"] = 10 ** (lref_dbc / 10) * n ** 2 * np.abs(h) ** 2
+    E = mash2_error(frac)
+    ti = 1 / fi
+    d_up = (t_rst + np.mean(np.maximum(E, 0)) * ti) * fref
+    d_dn = (t_rst + np.mean(np.maximum(-E, 0)) * ti) * fref
+    s_cp = pump["up"] * d_up + pump["dn"] * d_dn
+    src["pump"] = s_cp * (2 * np.pi / icp) ** 2 * n ** 2 * np.abs(h) ** 2 / 2
+    zr2, zr3 = z_resistors(s, *parts)
+    kt4 = 4 * K_B * (temp + 273.15)
+    src["filter R"] = (kt4 / parts[0] * np.abs(zr2) ** 2 + kt4 / parts[3] * np.abs(zr3) ** 2) * np.abs(kvs * e) ** 2 / 2
+    src["MASH-2"] = (2 * np.pi) ** 2 / (12 * fref) * (2 * np.sin(np.pi * f / fref)) ** 2 * np.abs(h) ** 2
+    src["VCO"] = l_vco(f, vco) / 4 * (2 * fi / vco["f0"]) ** 2 * np.abs(e) ** 2
+    for k, v in src.items():
+        finite("the %s noise" % k, v)
+    return src, fi, (d_up, d_dn)
+
+
+def jitter(f, l, fi):
+    sel = (f >= F1) & (f <= F2)
+    x, y = f[sel], l[sel]
+    var = 2 * np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x))
+    return np.sqrt(var) / (2 * np.pi * fi)
+
+
+def read_pump(path):
+    p = {}
+    try:
+        with open(path) as f:
+            for raw in f:
+                w = raw.split("#")[0].split()
+                if w:
+                    p[(int(w[0]), w[1])] = finite("pump noise code %s %s" % (w[0], w[1]), [float(x) for x in w[2:6]])
+    except (OSError, ValueError, IndexError) as ex:
+        die("cannot read %s: %s" % (path, ex))
+    return p
+
+
+def pump_at(p, code, f):
+    out = {}
+    for d in ("up", "dn"):
+        if (code, d) not in p or len(p[(code, d)]) != 4:
+            die("no %s noise of the pump at ICP code %d" % (d, code))
+        sp = p[(code, d)] ** 2
+        out[d] = 10 ** np.interp(np.log10(f), np.log10([1e4, 1e5, 1e6, 1e7]), np.log10(sp))
+    return out
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--locks", required=True)
+    ap.add_argument("--pump", required=True)
+    ap.add_argument("--t-rst", type=float, required=True, help="the PFD's reset pulse, s")
+    ap.add_argument("--temp", type=float, required=True, help="degrees C")
+    ap.add_argument("--table", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "vco_pn_table.txt"))
+    ap.add_argument("--fref", type=float, default=100e6)
+    ap.add_argument("--ref-dbc", type=float, default=-140.0)
+    ap.add_argument("--r2", type=float, default=18e3)
+    ap.add_argument("--c2", type=float, default=60e-12)
+    ap.add_argument("--c1", type=float, default=3e-12)
+    ap.add_argument("--r3", type=float, default=5e3)
+    ap.add_argument("--c3", type=float, default=1.5e-12)
+    ap.add_argument("--plot", help="phase noise by source at the highest Icp x gain lock, PNG")
+    a = ap.parse_args()
+    for k in ("t_rst", "temp", "fref", "ref_dbc", "r2", "c2", "c1", "r3", "c3"):
+        finite("--" + k.replace("_", "-"), getattr(a, k))
+    if a.t_rst <= 0 or a.t_rst > 5e-9:
+        die("--t-rst %.3g s is not a reset pulse" % a.t_rst)
+    parts = (a.r2, a.c2, a.c1, a.r3, a.c3)
+    vco = read_table(a.table, a.corner)
+    pump = read_pump(a.pump)
+    locks = []
+    try:
+        with open(a.locks) as fh:
+            for raw in fh:
+                w = raw.split("#")[0].split()
+                if w:
+                    v = finite("lock %s" % w[0], [float(x) for x in w[1:5]])
+                    locks.append((w[0], v[0], v[1], v[2], int(v[3])))
+    except (OSError, ValueError, IndexError) as ex:
+        die("cannot read %s: %s" % (a.locks, ex))
+    if not locks:
+        die("no lock point in %s" % a.locks)
+    f = np.logspace(3, 8, 1001)
+    print("# noise budget at %s (an estimate): reference %.0f dBc/Hz flat at %.0f MHz (assumed), VCO from %s "
+          "(f0 %.4f GHz, white %.1f dBc/Hz at 1 MHz), filter R2 %.0f, R3 %.0f ohm at %.0f C"
+          % (a.corner, a.ref_dbc, a.fref / 1e6, os.path.basename(a.table), vco["f0"] / 1e9, vco["lw"], a.r2, a.r3, a.temp))
+    best = None
+    for label, icp, kv, n, code in locks:
+        if icp <= 0 or kv <= 0 or n < 20 or n > 30:
+            die("lock %s: Icp %.3g A, gain %.3g Hz/V, N %.3g are not a lock point" % (label, icp, kv, n))
+        src, fi, duty = budget(f, icp, kv, n, parts, pump_at(pump, code, f), a.t_rst, a.temp, a.fref,
+                               a.ref_dbc, vco, n - np.floor(n))
+        tot = sum(src.values())
+        jt = jitter(f, tot, fi)
+        parts_ps = ", ".join("%s %.3f" % (k, 1e12 * jitter(f, v, fi)) for k, v in src.items())
+        print("# %s: Icp %.1f uA, %.1f MHz/V at I, N %.2f; pump on %.2f %% (UP) %.2f %% (DN); ps: %s; total %.3f"
+              % (label, icp * 1e6, kv / 1e6, n, 100 * duty[0], 100 * duty[1], parts_ps, jt * 1e12))
+        if best is None or icp * kv > best[0]:
+            best = (icp * kv, label, src, fi, jt)
+        print("jitter_ps = %.6g" % (jt * 1e12))
+    _, label, src, fi, jt = best
+    print("# highest Icp x gain: %s, %.3f ps; at 100 kHz / 1 MHz / 10 MHz (dBc/Hz): %s" % (label, jt * 1e12, "; ".join(
+        "%s %.1f %.1f %.1f" % (k, *(10 * np.log10(np.interp([1e5, 1e6, 1e7], f, v)))) for k, v in src.items())))
+    if a.plot:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+        for k, v in src.items():
+            ax.semilogx(f, 10 * np.log10(v), label=k)
+        ax.semilogx(f, 10 * np.log10(sum(src.values())), "k", lw=2, label="total")
+        ax.axvspan(F1, F2, color="0.93", zorder=0)
+        ax.set_xlim(1e3, 1e8)
+        ax.set_ylim(-170, -70)
+        ax.set_xlabel("offset from the carrier (Hz)")
+        ax.set_ylabel("phase noise at I (dBc/Hz)")
+        ax.set_title("%s, %s: %.2f ps over 10 kHz..10 MHz (estimate)" % (a.corner, label, jt * 1e12), fontsize=9)
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=8)
+        fig.tight_layout()
+        fig.savefig(a.plot)
+
+
+if __name__ == "__main__":
+    main()
