@@ -7,10 +7,13 @@ Loop (model/filter_design.py's):  Kpd = Icp / 2pi,  Z(s) CPOUT current -> VTUNE,
 Each source as single-sided phase noise at I, L(f) in 1/Hz (dBc/Hz as 10 log10 L):
     reference   L_ref N^2 |H|^2                        L_ref = -140 dBc/Hz flat at 100 MHz: the
                                                        architecture's assumption, not a measurement
-    pump        S_cp (2pi / Icp)^2 N^2 |H|^2 / 2        S_cp = S_up d_up + S_dn d_dn: the pump's .noise
-                                                       (model bench, UP or DN on at the lock's ICP code,
-                                                       bias_gen in) times the share of the REF cycle each
-                                                       is on: d = (t_rst + <E+ or E->) / T_ref
+    pump        S_cp (2pi / Icp)^2 N^2 |H|^2 / 2        the pump's .noise S (model bench, UP or DN on at
+                                                       the lock's ICP code, bias_gen in) reaches CPOUT
+                                                       only while that leg is on, a share d of the REF
+                                                       cycle, d = (t_rst + <E+ or E->) T_I / T_ref: its
+                                                       white part S_w (taken as S(100 MHz)) folds in as
+                                                       d S_w, its slow part (S - S_w, flicker) as d^2:
+                                S_cp = sum over UP, DN of d^2 (S - S_w) + d S_w
     filter R    S_R |Z_R(s) Kv / (1 + G)|^2 / 2         S_R = 4kT/R as a current across R2 and R3;
                                                        Z_R: VTUNE per such current (nodal solution)
     MASH-2      (2pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^2 |H|^2   second-order MASH, 1-count steps
@@ -20,12 +23,12 @@ Each source as single-sided phase noise at I, L(f) in 1/Hz (dBc/Hz as 10 log10 L
                 model/vco_pn_table.txt (made by model/pn_table.py from the pn bench's runs); / 4: at I
 Jitter on I from f1 to f2 (10 kHz..10 MHz):  sigma_phi^2 = 2 int L(f) df,  jitter = sigma_phi / (2 pi f_I)
 E: the MASH's timing error at the PFD, in I periods, E[k] = sum_j (y[j] - F) (20-bit MASH 1-1 with a
-1-LSB dither), E+ its positive part (UP on longer), E- its negative part, T_I = 1 / f_I.
+1-LSB dither, mean removed), E+ its positive part (UP on longer), E- its negative part, T_I = 1 / f_I.
 Not counted: the dividers' and the PFD's own jitter, the supply, the loop's nonlinearity.
 
     python3 model/noise_budget.py --corner tt --locks LOCKS --pump PUMP --t-rst 3.1e-10 --temp 27 \
         [--table model/vco_pn_table.txt] [--plot FILE.png]
-LOCKS: lines "label icp_A kvco_I_Hz_per_V N icp_code"; PUMP: lines "code up|dn S(10k) S(100k) S(1M) S(10M)"
+LOCKS: lines "label icp_A kvco_I_Hz_per_V N icp_code"; PUMP: lines "code up|dn S(10k) .. S(100M)" (decades)
 (A/sqrt(Hz)); the filter's values as --r2 --c2 --c1 --r3 --c3 (the drawn values by default).
 Prints for each lock its sources' jitter (lines without '=') and `jitter_ps = X`.
 """
@@ -135,7 +138,7 @@ def budget(f, icp, kv, n, parts, pump, t_rst, temp, fref, lref_dbc, vco, frac):
     ti = 1 / fi
     d_up = (t_rst + np.mean(np.maximum(E, 0)) * ti) * fref
     d_dn = (t_rst + np.mean(np.maximum(-E, 0)) * ti) * fref
-    s_cp = pump["up"] * d_up + pump["dn"] * d_dn
+    s_cp = sum(d * d * pump[k + " lf"] + d * pump[k + " w"] for k, d in (("up", d_up), ("dn", d_dn)))
     src["pump"] = s_cp * (2 * np.pi / icp) ** 2 * n ** 2 * np.abs(h) ** 2 / 2
     zr2, zr3 = z_resistors(s, *parts)
     kt4 = 4 * K_B * (temp + 273.15)
@@ -161,7 +164,7 @@ def read_pump(path):
             for raw in f:
                 w = raw.split("#")[0].split()
                 if w:
-                    p[(int(w[0]), w[1])] = finite("pump noise code %s %s" % (w[0], w[1]), [float(x) for x in w[2:6]])
+                    p[(int(w[0]), w[1])] = finite("pump noise code %s %s" % (w[0], w[1]), [float(x) for x in w[2:]])
     except (OSError, ValueError, IndexError) as ex:
         die("cannot read %s: %s" % (path, ex))
     return p
@@ -170,10 +173,12 @@ def read_pump(path):
 def pump_at(p, code, f):
     out = {}
     for d in ("up", "dn"):
-        if (code, d) not in p or len(p[(code, d)]) != 4:
+        if (code, d) not in p or len(p[(code, d)]) != 5:
             die("no %s noise of the pump at ICP code %d" % (d, code))
         sp = p[(code, d)] ** 2
-        out[d] = 10 ** np.interp(np.log10(f), np.log10([1e4, 1e5, 1e6, 1e7]), np.log10(sp))
+        s = 10 ** np.interp(np.log10(f), np.log10([1e4, 1e5, 1e6, 1e7, 1e8]), np.log10(sp))
+        out[d + " w"] = sp[-1] * np.ones_like(f)
+        out[d + " lf"] = np.maximum(s - sp[-1], 0.0)
     return out
 
 

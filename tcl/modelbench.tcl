@@ -244,7 +244,7 @@ proc modelbench::main {cfg} {
         }
         close $fl
         set fp [open [file join $dir pump_noise.txt] w]
-        puts $fp "# code up|dn S(10k) S(100k) S(1M) S(10M): the pump's noise current with that leg on, A/sqrt(Hz)"
+        puts $fp "# code up|dn S(10k) S(100k) S(1M) S(10M) S(100M): the pump's noise current with that leg on, A/sqrt(Hz)"
         foreach x [dict get $pump noise] { puts $fp $x }
         close $fp
         set cmd [list python3 [file join $root model noise_budget.py] --corner $corner \

@@ -227,9 +227,9 @@ proc modeldecks::pump_deck {cfg} {
             lappend body "alter vdn dc = [expr {$dn * $vdd}]" "alter vdnb dc = [expr {(1 - $dn) * $vdd}]"
             lappend body "op" "echo ICP $c $dir \$&i(vcp)" "destroy all"
             # the pump's noise current with this leg on (default solver: KLU breaks .noise)
-            lappend body "noise v(pn) vnd dec 1 1e4 1e7" "setplot noise1" \
+            lappend body "noise v(pn) vnd dec 1 1e4 1e8" "setplot noise1" \
                 "let n1 = onoise_spectrum\[0\]" "let n2 = onoise_spectrum\[1\]" "let n3 = onoise_spectrum\[2\]" "let n4 = onoise_spectrum\[3\]" \
-                "echo PNOISE $c $dir \$&n1 \$&n2 \$&n3 \$&n4" "destroy all"
+                "let n5 = onoise_spectrum\[4\]" "echo PNOISE $c $dir \$&n1 \$&n2 \$&n3 \$&n4 \$&n5" "destroy all"
         }
     }
     # park: VT_HOLD on, pump legs idle, CPOUT 0.1 V either side of mid-supply
@@ -257,13 +257,13 @@ proc modeldecks::pump_deck {cfg} {
 }
 
 # Icp per code (A, the mean of UP and DN), the UP/DN mismatch per code, the noise current with UP or DN on
-# per code ({code dir S(10k) S(100k) S(1M) S(10M)}, A/sqrt(Hz)), the park (V, ohm), the window (V).
+# per code ({code dir S(10k) S(100k) S(1M) S(10M) S(100M)}, A/sqrt(Hz)), the park (V, ohm), the window (V).
 proc modeldecks::pump_results {cfg} {
     set ltext [deck_log $cfg pump]
     set icp {}; set mm {}; set noise {}
     foreach line [split $ltext \n] {
         if {[regexp {^ICP\s+(\d)\s+(up|dn)\s+(\S+)} $line -> c dir i]} { set cur($c,$dir) $i }
-        if {[regexp {^PNOISE\s+(\d)\s+(up|dn)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> c dir n1 n2 n3 n4]} { set pn($c,$dir) [list $n1 $n2 $n3 $n4] }
+        if {[regexp {^PNOISE\s+(\d)\s+(up|dn)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> c dir n1 n2 n3 n4 n5]} { set pn($c,$dir) [list $n1 $n2 $n3 $n4 $n5] }
         if {[regexp {^PARK\s+(\S+)\s+(\S+)} $line -> v i]} { lappend park $v $i }
         if {[regexp {^PARK0\s+(\S+)\s+(\S+)} $line -> v i]} { lappend park0 $v $i }
         if {[regexp {^WINDOW\s+(\S+)\s+(\S+)} $line -> tlo thi]} { set win [list $tlo $thi] }
