@@ -88,7 +88,7 @@ OpenVAF, Icarus Verilog, Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`
 `xschem/BLOCK/` leaf schematics · `spice/` each block's SPICE level and the top (`pll_top.spice`, with the
 wiring capacitors of the long nets) · `rtl/` the logic (`katydid_ctrl` and its parts, the MASH) · `tb/` its
 benches, behavioural analog model and d_cosim wrappers · `model/` Verilog-A VCOs, the loop and cold-start
-decks, loop-filter and pump-table scripts · `benches/` block decks, the vco bench and the loop/model bench
+decks, loop-filter and pump-table scripts, the noise budget and the phase-noise estimate (`model/noise_budget.py`, `model/pn_isf.py`, the VCO table `model/vco_pn_table.txt` and its generator `model/pn_table.py`) · `benches/` block decks, the vco bench, the pn bench (`benches/pn.tcl`, phase noise) and the loop/model bench
 (`benches/loop.tcl`) with their decks · `tcl/` the measurements and deck writers the benches share, with
 tcltest tests · `tests/faults/` planted faults · `signoff/` configurations, locked limits copies, pending
 list · `doc/` notes, plots, the design notes and the review table. Blocks and ports: `doc/blocks.md`.
@@ -111,3 +111,7 @@ Clock-domain crossings of the logic: `doc/crossings.md`. Crossing corners: `doc/
 - `doc/plots/model_lock.png`, `doc/plots/model_step.png`: the behavioural loop settling at channel 26 and its
   response to a 1 ns reference step, at the model's example values (model; made by `model/plot_model.py`,
   see `doc/notes/model.md`).
+- `doc/plots/pn_by_source.png`: phase noise at I by source (reference, pump, filter resistors, MASH-2, VCO)
+  at tt's highest Icp x gain lock, an estimate (model, with the pump's `.noise` and the VCO's table from the
+  pn bench on transistors; inputs from `signoff sim signoff/katydid.toml model --corner tt`; made by
+  `model/noise_budget.py --plot`, doc/notes/noise.md).

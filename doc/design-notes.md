@@ -836,3 +836,31 @@ in pll_top) hit its 40 min time-out in the transistor runs; band 8's 11 ns chain
 monitor line and did not finish its operating point in 600 s without it (gmin and source stepping failed).
 Cause: not found. Fix for this issue's run: lo_buf back to its first cut (the loop's known-good state) and the
 monitor out of the loop deck; the redesign's 2.45 deg stays recorded as an attempt on iq_error_mismatch.
+
+## Phase noise and the noise budget
+
+### The pn bench picked its band at 2 Vpp
+- Symptom: the first `signoff sim signoff/katydid.toml pn --corner tt` estimated the band from bands 0 and 15 at
+  AMP_START (1.87 and 2.19 Vpp) and chose band 14/15, which at 1.2..1.4 Vpp ran at 5.00..5.05 GHz, not 4.96.
+- Cause: the swing moves f by tens of MHz (the tank's capacitance follows the swing), so a band found at
+  AMP_START is not the band at the calibrated code.
+- Fix: bands 0 and 15 are brought to 1.2 Vpp first, f at 1.2 Vpp interpolated, and the band found from
+  those.
+
+### The pn bench's calibration reached code 1 at ff_cold
+- Symptom: at ff_cold the bench stopped with "b5_a1: no oscillation measured".
+- Cause: the code for 1.2 Vpp came from a straight line through two runs (code 44 at 2.64 Vpp, 20 at 1.92 Vpp
+  in band 15), which extrapolates below code 0: the swing saturates with the code, so a straight line through
+  two high codes falls far too steeply.
+- Fix: Vpp proportional to the code, step after step (at most three for bands 0 and 15, four in the chosen
+  band): the steps come from above and stop within 5 % of 1.2 Vpp (ff_cold: codes 44, 22, 15, 13 in band 0).
+
+### The noise budget read the pump at 2.1 ps
+- Symptom: the first model bench at tt with the budget printed jitter_ps 2.33..2.51, of which the pump
+  2.0..2.1 ps, the MASH-2 1.1..1.3.
+- Cause: the pump's noise (its `.noise` with a leg on) was scaled by the share d of the REF cycle that leg is
+  on (3.4 %) for the whole spectrum. Noise that is slow against the REF cycle (the mirrors' flicker up to
+  10 MHz) reaches CPOUT as a switched copy of itself, at d^2 in power; only broadband (white) noise folds in
+  at d. And S at 10 MHz, taken as the white part, was still flicker.
+- Fix: S_cp = d^2 (S - S_w) + d S_w with S_w the pump's noise at 100 MHz (its `.noise` now runs to 100 MHz):
+  the pump 0.46..0.47 ps at tt (budget inputs of that run, recomputed), the total 1.25..1.42 ps.

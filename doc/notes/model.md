@@ -80,6 +80,13 @@ the end of the TGT 7 cold start (channel 26 transmit). The loop's phase margin, 
 printed at the highest and lowest Icp x gain over the 32 locks (gain from the model at each lock point,
 Icp from the logic's table code at lock; `model/filter_design.py`).
 
+### 4. The noise budget
+
+At every true lock, `model/noise_budget.py` (reference, pump, filter resistors, MASH-2 and VCO through the
+linear loop at that lock's Icp, gain and N) prints jitter_ps, an estimate, for the row jitter: see
+`doc/notes/noise.md`. Its inputs from this bench: the pump's `.noise` at each ICP code (pump deck), the PFD's
+reset pulse, each lock's Icp, gain and N; the VCO's phase noise from `model/vco_pn_table.txt`.
+
 ### Results
 
 Each corner's run: schematic netlists of main at e02e325 (the VCO and amp_reader resized for the corners,

@@ -1,0 +1,117 @@
+# Phase noise and the noise budget
+
+Two parts (issue 8, items 3 and 4): the `pn` bench, the VCO's phase noise at 1 MHz from its impulse
+sensitivity function (stretch row vco_phase_noise), and the noise budget of the loop, `model/noise_budget.py`,
+which the model bench runs at every true lock of its cold starts (row jitter). Both are estimates, and say so
+where they print. Files: `benches/pn.tcl`, `model/pn_isf.py`, `model/pn_table.py`, `model/vco_pn_table.txt`,
+`model/noise_budget.py`, `tcl/modelbench.tcl` (step 4), `tcl/modeldecks.tcl` and `benches/model/pump.sp`
+(the pump's `.noise`), `doc/plots/pn_by_source.png`. NumPy only: neither script imports SciPy, so `.ci/run`
+needs nothing more for them; matplotlib only for the plot (not in CI).
+
+## The pn bench (`tclsh benches/pn.tcl`, signoff bench `pn`)
+
+The VCO as the vco bench loads it: coil + lc_vco + amp_reader (DET_EN 0) + div2 (EN high) and the wiring
+capacitors `spice/pll_top.spice` puts on OUTP/OUTN. The lc_vco, coil and detector are their schematic
+netlists; div2 is its extracted netlist (its layout key in `signoff/katydid.toml`).
+
+1. **Channel 26's band at the calibrated code**, found cheaply as the loop bench finds it (10 ns runs, VTUNE
+   at the window centre): bands 0 and 15 at AMP_START, then each at codes scaled by Vpp proportional to the
+   code until within 5 % of 1.2 Vpp; f at 1.2 Vpp of both; the band for 4.96 GHz by the bank's capacitance
+   (1/f^2 linear in the band code); that band and its neighbour, the nearer kept; its code calibrated the
+   same way; the loop bench's verify (one band toward the channel where f is more than half a band step off).
+   About ten 10 ns runs, two at a time.
+2. **ISF**: a reference transient and the same with 48 charge kicks of 10 fC (4 ps triangles, about 2 % of
+   the tank's charge swing), 2.5 ns apart from 12 ns, alternately differential (+q into OUTP, -q into OUTN)
+   and common (+q into both), each type stepping through 24 phases of the cycle; both runs side by side,
+   128 ns each. A kick's phase shift is the crossing-time difference between the kicked and the reference
+   run (both edges of OUTP - OUTN) over the last 0.6 ns before the next kick, less the same before the kick:
+   the reference run cancels the slow drift of f (the varactor gates settle over about 20 ns,
+   `doc/notes/cost.md`). The phase settles about 1.5 ns after a kick; within the windows it moves by at most
+   0.23..0.30 mrad (`isf_window_spread_mrad`), against 10..20 mrad of a kick. h(theta) is fitted with four
+   harmonics.
+3. **.noise at the cycle's bias points**: lc_vco's own instances (read from the netlist) frozen at 16 points
+   of one cycle of the reference run: OUTP and OUTN held by voltage sources, whose noise currents are the
+   tank's sources (their differential and common parts); the inner nodes SP and SN held at their transient
+   values through 1 kH (a short for the operating point, open at the noise frequencies). Sparse 1.3 (the
+   default; KLU breaks `.noise`). At 10 kHz, 100 kHz, 1 MHz and at the carrier.
+4. **The estimate** (`model/pn_isf.py`, which has the equations): white part from h^2 S at the carrier
+   (less its mean, which carries the low-frequency noise) plus the coil's series R as a current across the
+   tank; the upconverted part from (mean of h sqrt(S)) ^2 at the offset. L(f) = (W + LF(f)) / (2 (2 pi f)^2).
+   pn_1mhz_dbc is at 1 MHz from the measured carrier (4.94..4.98 GHz), referred to 4.9 GHz by
+   20 log10(4.9 GHz / f0) (0.03..0.14 dB).
+
+Not counted: the divider's and the detector's own noise (they load the tank in the transient), the supply,
+VTUNE (the loop's budget has the filter and the pump). The low-frequency part takes each bias point's
+sources as one (an upper bound where several uncorrelated sources cancel in the mean, a lower one where not).
+
+Checks on the method: the differential ISF's rms, 1.339 rad/pC at tt (1.25 Vpp, 4.976 GHz), is within 1 % of
+a sine ISF on the tank's charge, 1 / (sqrt(2) C V) = 1.33 rad/pC with C = 1 / ((2 pi f0)^2 1.2 nH) = 0.853 pF
+and V = 0.625 V; the coil's part alone, -120.2 dBc/Hz at 1 MHz, is the tank-loss floor, and the white total is
+4.6 dB above it (the core's and the arrays' noise: the oscillator's noise factor).
+
+### Figures
+
+Each `signoff sim signoff/katydid.toml pn --corner C --out build/out-noise` at ece2c98 (schematic VCO,
+extracted divider), alone on the shared machine:
+
+| corner | band, code | f0 (GHz) | Vpp | pn_1mhz_dbc | white at 1 MHz | coil alone | upconverted at 10 k / 100 k / 1 MHz | wall | core |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 12, 17 | 4.9756 | 1.250 | -115.61 | -115.55 | -120.17 | -78.5 / -107.8 / -133.1 | 69 s | 2.2 min |
+| ss_hot | 15, 24 | 4.9427 | 1.207 | -114.40 | -114.39 | -118.96 | -77.5 / -106.9 / -132.2 | 67 s | 2.0 min |
+| ff_cold | 6, 11 | 4.9696 | 1.203 | -116.18 | -116.15 | -120.61 | -78.8 / -107.7 / -132.8 | 70 s | 2.2 min |
+
+The row's limit is -108 dBc/Hz: met at every corner by 6.4 dB or more (a stretch row, an estimate). The
+upconverted low-frequency noise (flicker of the core) crosses the white part near 10..15 kHz; at 1 MHz it is
+17 dB under it. Costs: wall and user + system time of `/usr/bin/time`, within the 5 core-minutes a corner.
+
+## The noise budget (`model/noise_budget.py`, in the model bench)
+
+The equations are at the head of the script. At each true lock of the model bench's cold starts (32 LOs a
+corner) the loop is the linear one of `model/filter_design.py` with that lock's measured Icp (ICP code from
+the table, pump current measured on transistors), its gain at the lock point (from the fitted tank) and N;
+the filter as drawn (18 k, 60 p, 3 p, 5 k, 1.5 p; the model's own values). Sources at I (2.4 GHz):
+
+- **reference**: -140 dBc/Hz flat at 100 MHz, the architecture's assumption (not a measurement), times N^2 |H|^2.
+- **pump**: `.noise` of the pump with bias_gen (model bench's pump deck, UP or DN on at each ICP code, CPOUT
+  held at VDD/2), 10 kHz..100 MHz. The noise reaches CPOUT only while a leg is on: for a share d of the REF
+  cycle, d = (reset pulse + the MASH's mean timing error on that side) / 10 ns, 3.2..3.4 % at tt. The slow
+  part (flicker) enters at d^2, the white part (S at 100 MHz) at d.
+- **filter resistors**: 4kT/R across R2 and R3, VTUNE per such current by a nodal solution, through the VCO
+  and 1/(1+G).
+- **MASH-2**: (2 pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^2 |H|^2, the second-order MASH's quantisation
+  through the loop at each lock's gain, so the highest-gain lock point of the corner is among them (F6).
+- **VCO**: from `model/vco_pn_table.txt`: white part and upconverted part, at I (-6 dB), through 1/(1+G).
+
+Jitter on I: sigma_phi^2 = 2 int L df over 10 kHz..10 MHz, divided by 2 pi f_I. The model bench prints
+jitter_ps for every true lock (32 values a corner; the row judges each) and each lock's split by source.
+
+### Why a committed table for the VCO
+
+Benches share no results. The model bench may either measure the VCO's phase noise itself within one more
+core-minute, or read a committed table made by a committed generator from the pn bench's runs. The pn bench
+costs 2.0..2.2 core-minutes a corner (its ISF transients are 128 ns each, two of them), more than the minute
+allowed, so the model bench reads `model/vco_pn_table.txt`, written by `model/pn_table.py` from the three pn
+runs above (the table's head names them and their commit). The table must be made again when the VCO, its
+load or the pn bench changes:
+
+    signoff sim signoff/katydid.toml pn --corner tt --out build/out-noise > build/pn-logs/pn_tt.log   (and ss_hot, ff_cold)
+    python3 model/pn_table.py --commit HASH --out model/vco_pn_table.txt build/pn-logs/pn_*.log
+
+The budget's own cost in the model bench: 16 `.noise` analyses in the pump deck (the deck ran in 2.6 s at
+tt) and one Python run (about 0.5 s): well within the minute.
+
+### Figures
+
+MODEL_RESULTS
+
+### The plot
+
+`doc/plots/pn_by_source.png`: phase noise at I by source at tt's highest Icp x gain lock (model; the inputs
+of the model bench's run at tt above):
+
+    PYTHONPATH=/tmp/noise-mpl python3 model/noise_budget.py --corner tt --locks build/pn-logs/locks_tt.txt \
+        --pump build/pn-logs/pump_noise_tt.txt --t-rst T_RST --temp 27 --plot doc/plots/pn_by_source.png
+
+(matplotlib installed outside the repository for the plot only: `python3 -m pip install --target
+/tmp/noise-mpl matplotlib`; the files under build/pn-logs are the model bench's locks.txt and
+pump_noise.txt of that run, copied from its folder, and T_RST the reset pulse it printed.)
