@@ -69,8 +69,12 @@ Findings of the first review
      - Sigma-delta noise through the filter over its jitter line.
      - high
      - Filter of F5; sigma-delta rebudgeted.
-     - noise budget at each corner's highest-gain lock point.
-     - pending (``noise-budget``, jitter row)
+     - noise budget (``model/noise_budget.py``) in the model bench at each of the 32 true locks a corner,
+       the highest Icp x gain among them; VCO from the pn bench (``doc/notes/noise.md``).
+     - covered: jitter_ps 1.222..1.419 (tt), 1.009..1.120 (ss_hot), 1.642..1.945 (ff_cold) against 3.0 ps,
+       an estimate (``signoff sim signoff/katydid.toml model --corner C`` at 1f1649c); the MASH-2's share at
+       the highest Icp x gain 1.30 (tt), 0.92 (ss_hot), 1.83 ps (ff_cold): over the plan's 1.5 ps at ff_cold,
+       where the pump table holds Icp x Kvco up to 39 % high (F14)
    * - F7
      - Band overlap 0.13..0.35 at ss_hot.
      - high

@@ -122,3 +122,12 @@ Its 11 ns chain decks took 86.5 s on average against 32..36 s at tt and ss_hot b
 Band 8's chain deck at ff_cold, run again with and without the xmon line of pll_top, spent its first
 minutes in the operating point with gmin and source stepping both failing (stopped at 08:00; not
 resolved). As it stands the whole run would time out in the loop bench at ff_cold.
+
+## The pn bench and the noise budget (issue 8)
+
+`signoff sim signoff/katydid.toml pn --corner C` (ece2c98), alone: 69 s wall and 2.2 core-minutes at tt,
+67 s and 2.0 at ss_hot, 70 s and 2.2 at ff_cold (about ten 10 ns runs for the band and code, two 128 ns ISF
+transients side by side, one `.noise` deck of about 1 s). The model bench with the noise budget (1f1649c):
+9.7 min and 17.0 core-minutes at tt, 9.0 and 15.7 at ss_hot, 10.3 and 17.2 at ff_cold; the budget itself
+adds 16 `.noise` analyses to the pump deck (2.6 s the deck at tt) and one Python run (about 0.5 s). The whole
+run gains the pn bench: about 6.4 core-minutes over three corners (`doc/notes/noise.md`).

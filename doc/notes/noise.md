@@ -102,7 +102,25 @@ tt) and one Python run (about 0.5 s): well within the minute.
 
 ### Figures
 
-MODEL_RESULTS
+Each `signoff sim signoff/katydid.toml model --corner C --out build/out-noise` at 1f1649c (blocks on
+transistors with the divider extracted, then the model; the table of ece2c98), one corner at a time on the
+shared machine. jitter_ps is judged at each of the 32 true locks; the split is at the corner's highest
+Icp x gain lock (the model bench's own line "highest Icp x gain"), in ps:
+
+| corner | jitter_ps, 32 locks | highest Icp x gain lock | reference | pump | filter R | MASH-2 | VCO | total | wall | core |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.222..1.419 | channel 18 rx, 131.5 uA, 48.6 MHz/V, PM 58.2 deg | 0.271 | 0.471 | 0.093 | 1.300 | 0.138 | 1.419 | 9.7 min | 17.0 min |
+| ss_hot | 1.009..1.120 | channel 24 rx, 90.9 uA, 51.1 MHz/V, PM 59.0 deg | 0.237 | 0.545 | 0.124 | 0.920 | 0.180 | 1.120 | 9.0 min | 15.7 min |
+| ff_cold | 1.642..1.945 | channel 15 rx, 188.7 uA, 47.8 MHz/V, PM 55.1 deg | 0.314 | 0.433 | 0.068 | 1.832 | 0.114 | 1.945 | 10.3 min | 17.2 min |
+
+The row (at most 3.0 ps, every corner) is met at all three: 1.05 ps of margin at the worst lock, ff_cold's
+channel 15 receive. The MASH-2 leads at every corner and grows with Icp x gain: ff_cold's highest lock runs at
+1.6 times tt's (F14: bias_gen follows VDD, so the pump's current rises with the gain), and its closed-loop
+bandwidth of 1.54 MHz lets more of the shaped quantisation noise through (F6). The pump is next
+(0.42..0.55 ps, DN's mirror chain the larger part); the VCO is 0.11..0.19 ps (the loop takes it out below
+about 1 MHz). The architecture's budget for comparison: ΣΔ 1.5, VCO 0.7, CP and bias 0.7, filter 0.3,
+reference 0.3 ps. The bench's wall and core times (`/usr/bin/time`) are those of the whole model bench; the
+budget in it costs a few seconds (16 `.noise` analyses in the pump deck and one Python run).
 
 ### The plot
 
@@ -110,8 +128,8 @@ MODEL_RESULTS
 of the model bench's run at tt above):
 
     PYTHONPATH=/tmp/noise-mpl python3 model/noise_budget.py --corner tt --locks build/pn-logs/locks_tt.txt \
-        --pump build/pn-logs/pump_noise_tt.txt --t-rst T_RST --temp 27 --plot doc/plots/pn_by_source.png
+        --pump build/pn-logs/pump_noise_tt.txt --t-rst 2.701e-10 --temp 27 --plot doc/plots/pn_by_source.png
 
 (matplotlib installed outside the repository for the plot only: `python3 -m pip install --target
 /tmp/noise-mpl matplotlib`; the files under build/pn-logs are the model bench's locks.txt and
-pump_noise.txt of that run, copied from its folder, and T_RST the reset pulse it printed.)
+pump_noise.txt of that run, copied from its folder, and 2.701e-10 s the reset pulse it printed.)
