@@ -60,6 +60,10 @@ extracted divider), alone on the shared machine:
 | ss_hot | 15, 24 | 4.9427 | 1.207 | -114.40 | -114.39 | -118.96 | -77.5 / -106.9 / -132.2 | 67 s | 2.0 min |
 | ff_cold | 6, 11 | 4.9696 | 1.203 | -116.18 | -116.15 | -120.61 | -78.8 / -107.7 / -132.8 | 70 s | 2.2 min |
 
+At tt the bench lands where the loop bench's band search and verify land (band 12 at code 17, 4.9759 GHz at
+the centre, `doc/notes/pump.md`); at ff_cold the loop bench's search kept band 5 at code 11 (4.9493 GHz), the
+pn bench band 6 (4.9705 GHz): both within half a band step of the channel, reached from either side.
+
 The row's limit is -108 dBc/Hz: met at every corner by 6.4 dB or more (a stretch row, an estimate). The
 upconverted low-frequency noise (flicker of the core) crosses the white part near 10..15 kHz; at 1 MHz it is
 17 dB under it. Costs: wall and user + system time of `/usr/bin/time`, within the 5 core-minutes a corner.
