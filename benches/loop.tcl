@@ -46,6 +46,7 @@ proc main {mode} {
         dir     [need_env SIGNOFF_DIR] \
         vdd     [need_env SIGNOFF_VDD] \
         corner  [need_env SIGNOFF_CORNER] \
+        temp    [need_env SIGNOFF_TEMP] \
         root    $root]
     if {$mode eq "loop"} {
         puts [format "channel %s: N = %.2f, VCO %.4f GHz, frac word %d" $ch(name) $ch(n) [expr {$ch(fvco) / 1e9}] $ch(frac)]
