@@ -233,8 +233,9 @@ Issue 8
      - ``spur`` bench (``benches/spur.tcl``): the VCO's gain on channel 26's band on transistors, then PFD,
        pump, bias and filter on transistors closed through a behavioural VCO of that gain and an ideal
        divider, from the lock point; VTUNE's harmonics turned into spurs at I.
-     - ``signoff sim signoff/katydid.toml spur --corner C``; planted fault
-       ``tests/faults/cpump_park_swapped.patch`` (checked at tt on a copy: no lock, no figure).
+     - ``signoff sim signoff/katydid.toml spur --corner C``; no planted fault: the PARK / PARKB slip tried
+       ends the bench with no lock and no figure, which signoff reports as an error, not a failed row
+       (``doc/notes/spur.md``; ``signoff/pending``, spur-fault).
      - covered: ref_dbc -115.4 (tt), -125.0 (ss_hot), -110.2 dBc (ff_cold), schematic cells with div2
        extracted (``doc/notes/spur.md``); not yet in a whole run
 
@@ -266,8 +267,7 @@ run, at most two runs at once inside a bench), from the runs named in ``doc/note
      - about 2 s a run
      - six runs
    * - spur
-     - 95..104 s, 1.9..2.05 core-minutes (tt / ss_hot / ff_cold, ``doc/notes/spur.md``); its planted fault
-       reruns it at the three corners (about 104 s, 2.0 core-minutes at tt)
+     - 95..104 s, 1.9..2.05 core-minutes (tt / ss_hot / ff_cold, ``doc/notes/spur.md``)
      - not in that run (built after it)
 
 The whole spec stage of that run took 2122 s (35.4 min) of wall time; it was stopped in its fault stage

@@ -101,12 +101,14 @@ not a run). A pump fault in lock cannot fail ref_spur's figure at tt; one that t
 from REF fails the bench's lock test instead, as the product's lock detector would (DN still high at
 FDIV_DLY, about 1.45 ns after the divider's edge at tt, is a miss: doc/crossings.md, crossing 3).
 
-## The planted fault (tests/faults/cpump_park_swapped.patch)
+## The planted fault tried (a PARK / PARKB slip), and why it is not in the run
 The pump's window block is instantiated with PARK and PARKB in each other's place (`spice/cpump.spice`,
 `xwin`), a port-order slip: the park's transmission gate and divider conduct while the pump runs, and are
 open when VT_HOLD asks for the park. In lock the 5 kohm source at VDD/2 pulls CPOUT (about 39 uA at tt's
 VLOCK of 0.705 V), which the pump can cancel only with the divider about 2 ns off REF.
-`[[fault]]` in `signoff/katydid.toml`: `fails = "spec:ref_spur"`, `build = "make netlists"`.
+It was a `[[fault]]` of `signoff/katydid.toml` (`fails = "spec:ref_spur"`, `build = "make netlists"`, the
+patch `tests/faults/cpump_park_swapped.patch`) from 6047ebf to b325455, and is no longer: see the end of this
+section.
 
 How it was checked (tt, on a copy): `git archive HEAD | tar -x -C build/fc`, the working `signoff/katydid.toml`
 copied in, `patch -p1 < ../../tests/faults/cpump_park_swapped.patch`, `make netlists`, `make layout`, then
@@ -122,7 +124,16 @@ ss_hot ends "no lock: |DIV - REF| reaches 2.216 ns" (the divider 2.2 ns behind R
 -1.37 uA, VTUNE 36 mV below VLOCK; 107.4 s wall, 128.4 s user + system); at ff_cold VLOCK (0.843 V) is near
 the park's 0.945 V, the pull is smaller against a larger Icp, the loop holds DIV - REF at -0.73 ns and the
 bench prints ref_dbc -60.98 (3.59 mV at 100 MHz on VTUNE), met, 49 dB above the clean -110.2 (104.5 s wall,
-123.5 s user + system). So the fault fails ref_spur at tt and ss_hot and not at ff_cold; the row fails.
+123.5 s user + system). So the slip stops the bench at tt and ss_hot and not at ff_cold.
+
+signoff's own fault stage on it: a copy of `signoff/katydid.toml` of b325455 with this fault alone, `signoff run
+COPY --only faults` in a worktree. Its run of the patched copy ended "ERROR spec 0 of 1 items passed ... error
+ref_spur: 2 of 3 runs gave no value: at tt, the command of bench spur exited with 1: spur bench: no lock":
+signoff reports a bench that ends without a figure as an error, not as a failed row, and its manual says a
+crash is no catch (`signoff help project`, faults). The stage's verdict was not awaited: its clean run reruns
+the whole spec stage (every bench at every corner), and it was stopped. The entry and its patch were taken out
+of the project; the second circuit fault for ref_spur stays on `signoff/pending` (spur-fault), since by the
+hand calculation above no slip that leaves the loop in lock can take the figure over -40 dBc.
 
 A first candidate, the replica amplifier's input taken from DUM instead of CPOUT (`xamp DUM DUM ...`), did
 not move the figure: the lock point went from 54.1 to 48.3 ps behind REF and ref_dbc from -115.4 to -117.2 dBc
