@@ -67,10 +67,14 @@ module iq_mon #(
     logic        [5:0] bitm;        // SAR: the bit under test (one-hot)
     logic signed [7:0] acc;         // D so far
     logic        [5:0] c_new;       // the code once this cycle's CMP is taken
-    logic signed [7:0] t_signed;    // +T for SEL 0, 1 (XOR), -T for SEL 2, 3 (XNOR)
+    logic signed [7:0] acc_tap, acc_code;  // acc + T (SEL 0, 1: XOR) or acc - T (SEL 2, 3: XNOR), T = c_new
 
     assign c_new    = cmp ? tap : code;
-    assign t_signed = sel[1] ? -$signed({2'b00, c_new}) : $signed({2'b00, c_new});
+
+    // The reading's sum with CMP last: both sums come from registers, and CMP (1.5 ns after REF's falling
+    // edge, read on the next rising one: half a cycle) only picks one (flow/katydid.sdc, doc/notes/flow.md)
+    assign acc_tap  = sel[1] ? acc - $signed({2'b00, tap})  : acc + $signed({2'b00, tap});
+    assign acc_code = sel[1] ? acc - $signed({2'b00, code}) : acc + $signed({2'b00, code});
 
     // --- the count window ------------------------------------------------------------------------------
     logic          ci_s, cq_s, ci_d, cq_d;
@@ -127,7 +131,7 @@ module iq_mon #(
                 end
                 S_SAR: begin
                     if (bitm[0]) begin              // the last bit is decided: T_k = c_new
-                        acc <= acc + t_signed;
+                        acc <= cmp ? acc_tap : acc_code;   // acc +- c_new
                         tap <= TAP_MID;
                         if (sel == 2'd3) begin
                             st  <= S_WAIT;

@@ -41,9 +41,20 @@ module mash2 (
     logic [20:0] sum1, sum2;      // carry in bit 20
     logic        d;
 
-    assign d    = lfsr[0];
-    assign sum1 = {1'b0, acc1} + {1'b0, frac} + {20'd0, d};
-    assign sum2 = {1'b0, acc2} + {1'b0, acc1};
+    // Each 20-bit add as a carry select: the low ten bits, and the high ten for both carries out of them,
+    // side by side; the low half's carry picks one. The same sums as one 21-bit add, in about two thirds of
+    // its delay: the FDIV paths fit 8.5 ns at the slow library (flow/, doc/notes/flow.md).
+    logic [10:0] s1_lo, s1_hi0, s1_hi1, s2_lo, s2_hi0, s2_hi1;
+
+    assign d      = lfsr[0];
+    assign s1_lo  = {1'b0, acc1[9:0]}   + {1'b0, frac[9:0]} + {10'd0, d};
+    assign s1_hi0 = {1'b0, acc1[19:10]} + {1'b0, frac[19:10]};
+    assign s1_hi1 = {1'b0, acc1[19:10]} + {1'b0, frac[19:10]} + 11'd1;
+    assign sum1   = {s1_lo[10] ? s1_hi1 : s1_hi0, s1_lo[9:0]};   // acc1 + frac + d
+    assign s2_lo  = {1'b0, acc2[9:0]}   + {1'b0, acc1[9:0]};
+    assign s2_hi0 = {1'b0, acc2[19:10]} + {1'b0, acc1[19:10]};
+    assign s2_hi1 = {1'b0, acc2[19:10]} + {1'b0, acc1[19:10]} + 11'd1;
+    assign sum2   = {s2_lo[10] ? s2_hi1 : s2_hi0, s2_lo[9:0]};   // acc2 + acc1
 
     // y_next = c1(n-1) + c2(n) - c2(n-1) in {-1, 0, 1, 2}
     logic signed [2:0] y_next;

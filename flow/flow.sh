@@ -1,0 +1,132 @@
+#!/usr/bin/env bash
+# flow/flow.sh -- the logic (katydid_ctrl) through the stock OpenROAD-flow-scripts on sky130hd, and the
+# `flow` bench's figures read from the flow's own reports:
+#   setup_slack_ns, hold_slack_ns  worst over the slow and fast corners, routed, extracted parasitics (the
+#                                  final report's metrics, 6_report.json; setup checked against 6_finish.rpt)
+#   drc_errors                     markers of the routed GDS under the platform's KLayout deck (make drc)
+#   power_mw                       total power at the typical library, every clock at 100 MHz (6_power_tt.rpt)
+# Everything goes under build/flow (WORK_HOME; the log is build/flow/flow.log); nothing is kept between runs.
+# A missing report, a line it cannot parse, or a negative slack whose path it cannot name stops it with one
+# line and no figure, exit 1.
+#   flow/flow.sh            the whole flow, then the figures (the bench; make flow)
+#   flow/flow.sh figures    the figures of the last run only
+set -u -o pipefail
+
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+WORK=$ROOT/build/flow
+REP=$WORK/reports/sky130hd/katydid/base
+RES=$WORK/results/sky130hd/katydid/base
+LOGS=$WORK/logs/sky130hd/katydid/base
+LOG=$WORK/flow.log
+TT_LIB=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# two OpenROAD threads: the machine's cores are shared
+NUM_CORES=${NUM_CORES:-2}
+
+die() { echo "flow: $*"; exit 1; }
+
+run_flow() {
+  for t in make openroad yosys klayout; do
+    command -v $t > /dev/null || die "$t not found"
+  done
+  [ -f "$FLOW_HOME/Makefile" ] || die "no OpenROAD-flow-scripts at $FLOW_HOME"
+  [ -f "$TT_LIB" ] || die "no typical library at $TT_LIB (PDK_ROOT)"
+  rm -rf "$WORK"
+  mkdir -p "$WORK"
+  local t0=$(date +%s)
+  # finish: synthesis to the routed, filled GDS and the final timing; drc: KLayout on 6_final.gds
+  make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" KATYDID_ROOT="$ROOT" \
+    NUM_CORES=$NUM_CORES finish drc > "$LOG" 2>&1 \
+    || { tail -5 "$LOG" | sed 's/^/  /'; die "the ORFS run failed ($LOG)"; }
+  # power at the typical library, from the routed design and its extracted parasitics, every clock at
+  # 100 MHz (FDIV in lock); the SDC's inputs toggle at OpenSTA's default activity (0.1 a cycle)
+  openroad -no_init -exit -threads 1 /dev/stdin >> "$LOG" 2>&1 <<EOF || die "the typical-library power run failed ($LOG)"
+read_lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+read_lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef
+read_liberty $TT_LIB
+read_db $RES/6_final.odb
+read_sdc $ROOT/flow/katydid.sdc
+create_clock -name FDIV -period 10.0 [get_ports fdiv]
+create_clock -name FDIV_DLY -period 10.0 -waveform {1.5 6.5} [get_ports fdiv_dly]
+set_propagated_clock [all_clocks]
+read_spef $RES/6_final.spef
+report_power > $REP/6_power_tt.rpt
+EOF
+  local t=($(times | tail -1))
+  echo "flow: wall $(( $(date +%s) - t0 )) s, core ${t[0]} user ${t[1]} sys (children)"
+}
+
+# One number from the flow's metrics (logs/.../6_report.json, written by the final report's report_metrics)
+metric() {
+  python3 -c 'import json, sys
+d = json.load(open(sys.argv[1]))
+v = d.get(sys.argv[2])
+if not isinstance(v, (int, float)): sys.exit(1)
+print(f"{v:.4f}")' "$LOGS/6_report.json" "$1"
+}
+
+# The start and end points, and slack, of the worst path of a report_checks section (min or max) of
+# 6_finish.rpt (the section holds the worst path of each path group)
+path_of() {
+  awk -v s="finish report_checks -path_delay $1" '
+    index($0, s) { f = 1; next }
+    f && /^=====/ && n > 0 { exit }
+    f && /^Startpoint:/ { sp = $2 }
+    f && /^Endpoint:/ { ep = $2 }
+    f && / slack \(/ { n++; if (n == 1 || $1 < w) { w = $1; p = sp " -> " ep " (" $1 " ns)" } }
+    END { if (n > 0) print p }' "$REP/6_finish.rpt"
+}
+
+figures() {
+  local f
+  for f in "$REP/6_finish.rpt" "$REP/6_drc.lyrdb" "$REP/6_drc_count.rpt" "$REP/6_power_tt.rpt" \
+           "$LOGS/6_report.json" "$RES/6_final.gds"; do
+    [ -s "$f" ] || die "missing $f"
+  done
+
+  # Worst setup and hold slack over both corners, routed, with the extracted parasitics
+  local su ho rs
+  su=$(metric finish__timing__setup__ws) || die "no finish__timing__setup__ws in 6_report.json"
+  ho=$(metric finish__timing__hold__ws)  || die "no finish__timing__hold__ws in 6_report.json"
+  # the same setup slack in the report's own words
+  rs=$(awk '$1 == "worst" && $2 == "slack" && $3 == "max" { print $4; n++ } END { if (n != 1) exit 1 }' \
+    "$REP/6_finish.rpt") || die "no single 'worst slack max' line in 6_finish.rpt"
+  [[ $rs =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || die "unparsed 'worst slack max $rs' in 6_finish.rpt"
+  awk -v a="$su" -v b="$rs" 'BEGIN { d = a - b; exit !(d < 0.006 && d > -0.006) }' \
+    || die "setup slack $su in 6_report.json, $rs in 6_finish.rpt"
+  local k v p
+  for k in max:$su min:$ho; do
+    v=${k#*:}
+    if [[ $v == -* ]]; then
+      p=$(path_of ${k%%:*})
+      [ -n "$p" ] || die "negative ${k%%:*} slack $v ns and no path read from 6_finish.rpt"
+      echo "worst ${k%%:*} path (negative slack): $p"
+    fi
+  done
+
+  # DRC markers: the count make drc wrote, checked against the report database's own items
+  local drc items
+  drc=$(tr -d ' \n' < "$REP/6_drc_count.rpt")
+  [[ $drc =~ ^[0-9]+$ ]] || die "unparsed 6_drc_count.rpt: '$drc'"
+  grep -q '</report-database>' "$REP/6_drc.lyrdb" || die "6_drc.lyrdb is cut short"
+  items=$(grep -c '<item>' "$REP/6_drc.lyrdb")
+  [ "$items" = "$drc" ] || die "6_drc_count.rpt says $drc, 6_drc.lyrdb holds $items items"
+
+  # Total power: OpenSTA's Total row, its fourth number (watts)
+  local pw
+  pw=$(awk '$1 == "Total" && NF >= 5 { print $5; n++ } END { if (n != 1) exit 1 }' "$REP/6_power_tt.rpt") \
+    || die "no single Total row in 6_power_tt.rpt"
+  [[ $pw =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]] || die "unparsed total power '$pw' in 6_power_tt.rpt"
+  pw=$(awk -v w="$pw" 'BEGIN { printf "%.4f", w * 1000 }')
+
+  echo "setup_slack_ns = $su"
+  echo "hold_slack_ns = $ho"
+  echo "drc_errors = $drc"
+  echo "power_mw = $pw"
+}
+
+case "${1:-all}" in
+  all)     run_flow; figures ;;
+  figures) figures ;;
+  *)       die "usage: flow/flow.sh [figures]" ;;
+esac

@@ -1,0 +1,77 @@
+# katydid_ctrl timing constraints (flow/config.mk). Clocks and crossings as rtl/ and doc/crossings.md give
+# them; times in ns. Only crossings that doc/crossings.md gives a synchroniser are cut (false paths or
+# asynchronous groups); the quasi-static REF -> FDIV paths keep a maximum delay.
+
+# ---- clocks ---------------------------------------------------------------------------------------------
+# REF: the 100 MHz reference.
+create_clock -name REF -period 10.0 [get_ports ref_clk]
+# REF_DLY: REF through the pfd's delay line, about 1.5 ns late (lock_det's sample of UP or DN).
+create_clock -name REF_DLY -period 10.0 -waveform {1.5 6.5} [get_ports ref_dly]
+# FDIV: the divider's output, 93..108 MHz in a race and 100 MHz in lock; 8.5 ns covers modulus 23 at the
+# top of the VCO's range (23 / 5.25 GHz = 8.76 ns, review finding F2).
+create_clock -name FDIV -period 8.5 [get_ports fdiv]
+# FDIV_DLY: FDIV through the matched line (lock_det's Gray miss counter).
+create_clock -name FDIV_DLY -period 8.5 -waveform {1.5 5.75} [get_ports fdiv_dly]
+# CNT_I, CNT_Q: the monitor's LO / 64 (37.5..38.8 MHz; 25.8 ns at 2.480 GHz). They reach no clock pin, only
+# sync2's first flop in iq_mon, so they are virtual clocks that launch the two inputs.
+create_clock -name CNT_I -period 25.8
+create_clock -name CNT_Q -period 25.8
+
+# 5 % derate: late paths 5 % slower, early paths 5 % faster.
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+set_clock_uncertainty 0.1 [get_clocks {REF REF_DLY FDIV FDIV_DLY}]
+
+# ---- crossings (doc/crossings.md) ------------------------------------------------------------------------
+# 1: race_cnt.done (FDIV) sampled once by ctrl_seq's race_s1, then race_s2 (REF). The only FDIV -> REF path.
+set_false_path -from [get_clocks FDIV] -to [get_clocks REF]
+# 3: the FDIV_DLY Gray miss count into g_s1, g_s2 (REF). The only FDIV_DLY -> REF path.
+set_false_path -from [get_clocks FDIV_DLY] -to [get_clocks REF]
+# 4: CNT_I and CNT_Q through sync2 into REF.
+set_clock_groups -asynchronous -group [get_clocks {CNT_I CNT_Q}] -group [get_clocks {REF REF_DLY FDIV FDIV_DLY}]
+# 2 and 2a are quasi-static, not synchronised; each keeps a maximum delay from its REF edge in place of the
+# unrelated clocks' edges (rtl/ctrl_seq.sv). The divider's first FDIV edge comes MMD_LAT = 15 I periods
+# (6.0 ns at 2.48 GHz) after MMD_RSTN rises.
+# 2: the word div_word into the MASH (and P). Before a race it stands still from the settle's first cycles;
+#    before a close it loads with loop_req on a rising edge, MMD_RSTN rises on the falling edge after, and
+#    the first FDIV edge comes 5 + 6.0 = 11 ns after the load: 10 ns.
+set_max_delay 10.0 -from [get_clocks REF] -to [get_clocks FDIV]
+# 2a: MMD_RSTN releasing the FDIV flops (recovery), and the REF-domain reset releasing lock_det's g_f while
+#    the divider is held: 5 ns, inside the 6.0 ns to the first FDIV edge.
+set_max_delay 5.0 -from [get_clocks REF] -to [all_registers -clock [get_clocks {FDIV FDIV_DLY}] -async_pins]
+# 3a: REF_DLY -> REF (the sample s_ud read 8.5 ns later) stays timed. REF -> REF_DLY is the REF-domain reset
+# releasing s_ud: a REF_DLY edge 1.5 ns after the release may find it still reset or take UP | DN, and the
+# REF flop behind it resolves either; lock_det's window stays cleared while its enable is low, from reset
+# until the first close (microseconds). So the release is timed to the second REF_DLY edge.
+set_multicycle_path 2 -setup -from [get_clocks REF] -to [all_registers -clock [get_clocks REF_DLY] -async_pins]
+set_multicycle_path 1 -hold -from [get_clocks REF] -to [all_registers -clock [get_clocks REF_DLY] -async_pins]
+
+# ---- inputs ------------------------------------------------------------------------------------------------
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+# The register bus is the SoC's, on REF: 3 ns of the cycle outside the block each way.
+set_input_delay 3.0 -clock REF [get_ports {bus_we bus_addr[*] bus_wdata[*]}]
+# CMP of the I/Q monitor: its comparator decides on REF's falling edge; read on the next rising edge.
+set_input_delay 1.5 -clock REF -clock_fall [get_ports iq_cmp]
+# UP rises at a REF edge and DN at an FDIV edge (0.3 ns through the pfd); both fall at the pfd's reset.
+# lock_det samples UP | DN at REF_DLY and DN at FDIV_DLY: each sample's own launch is timed, the pairings
+# that the pfd cannot make (DN's FDIV launch at REF_DLY, its REF launch at FDIV_DLY) are cut. A sample taken
+# as a pulse ends is the detector's decision, resolved by the REF flop behind it (crossings 3 and 3a).
+set_input_delay 0.3 -clock REF [get_ports {up dn}]
+set_input_delay 0.3 -clock FDIV -add_delay [get_ports dn]
+set_false_path -from [get_clocks REF] -through [get_ports dn] -to [get_clocks FDIV_DLY]
+set_false_path -from [get_clocks FDIV] -through [get_ports dn] -to [get_clocks REF_DLY]
+# The monitor's counts (crossing 4), launched by their virtual clocks.
+set_input_delay 0.0 -clock CNT_I [get_ports iq_cnt_i]
+set_input_delay 0.0 -clock CNT_Q [get_ports iq_cnt_q]
+# Asynchronous levels into sync2 (doc/crossings.md, last paragraphs): the comparators and the power-on reset.
+set_false_path -from [get_ports {amp_hi tune_lo tune_hi rst_n}]
+
+# ---- outputs -----------------------------------------------------------------------------------------------
+set_load 0.02 [all_outputs]
+# Register bus read data (a combinational read of bus_addr) back to the SoC.
+set_output_delay 3.0 -clock REF [get_ports {bus_rdata[*]}]
+# Levels to the analog blocks, all REF flops: 1 ns of wire.
+set_output_delay 1.0 -clock REF [get_ports {band[*] amp[*] tgt[*] det_en det_clk icp[*] vt_hold cp_en mmd_rstn
+    bias_en lock lol amp_err band_err iq_en iq_tap[*] iq_sel[*]}]
+# P to the multi-modulus divider, in the FDIV domain: 2 ns before the next FDIV edge for its modulus load.
+set_output_delay 2.0 -clock FDIV [get_ports {p[*]}]
