@@ -52,8 +52,8 @@ set_propagated_clock [all_clocks]
 read_spef $RES/6_final.spef
 report_power > $REP/6_power_tt.rpt
 EOF
-  local t=($(times | tail -1))
-  echo "flow: wall $(( $(date +%s) - t0 )) s, core ${t[0]} user ${t[1]} sys (children)"
+  times > "$WORK/times.txt"
+  echo "flow: wall $(( $(date +%s) - t0 )) s; core, user and system (children): $(tail -1 "$WORK/times.txt")"
 }
 
 # One number from the flow's metrics (logs/.../6_report.json, written by the final report's report_metrics)

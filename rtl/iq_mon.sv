@@ -72,7 +72,8 @@ module iq_mon #(
     assign c_new    = cmp ? tap : code;
 
     // The reading's sum with CMP last: both sums come from registers, and CMP (1.5 ns after REF's falling
-    // edge, read on the next rising one: half a cycle) only picks one (flow/katydid.sdc, doc/notes/flow.md)
+    // edge, read on the next rising one: half a cycle) only picks one, by AND-OR (a multiplexer let synthesis
+    // merge the two adds into one behind CMP; flow/katydid.sdc, doc/notes/flow.md)
     assign acc_tap  = sel[1] ? acc - $signed({2'b00, tap})  : acc + $signed({2'b00, tap});
     assign acc_code = sel[1] ? acc - $signed({2'b00, code}) : acc + $signed({2'b00, code});
 
@@ -131,7 +132,7 @@ module iq_mon #(
                 end
                 S_SAR: begin
                     if (bitm[0]) begin              // the last bit is decided: T_k = c_new
-                        acc <= cmp ? acc_tap : acc_code;   // acc +- c_new
+                        acc <= ({8{cmp}} & acc_tap) | ({8{~cmp}} & acc_code);   // acc +- c_new
                         tap <= TAP_MID;
                         if (sel == 2'd3) begin
                             st  <= S_WAIT;

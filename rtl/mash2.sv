@@ -41,20 +41,26 @@ module mash2 (
     logic [20:0] sum1, sum2;      // carry in bit 20
     logic        d;
 
-    // Each 20-bit add as a carry select: the low ten bits, and the high ten for both carries out of them,
-    // side by side; the low half's carry picks one. The same sums as one 21-bit add, in about two thirds of
-    // its delay: the FDIV paths fit 8.5 ns at the slow library (flow/, doc/notes/flow.md).
-    logic [10:0] s1_lo, s1_hi0, s1_hi1, s2_lo, s2_hi0, s2_hi1;
+    // Each 20-bit add as a carry select of four 5-bit blocks (mash_add5, below): every block adds for both
+    // carries in, side by side, and the carry out of the block below picks one. The same sums as one
+    // 21-bit add. mash_add5 stays a module of its own through synthesis (keep_hierarchy), since ABC
+    // otherwise folds the selects back into one 20-bit ripple (9.75 ns at the slow library, FDIV 8.5 ns).
+    logic [5:0] s1_0 [4], s1_1 [4], s2_0 [4], s2_1 [4];   // block k's sum with carry in 0 and 1
+    logic [4:0] c1, c2;                                    // carry into block k; c[4] the carry out
 
-    assign d      = lfsr[0];
-    assign s1_lo  = {1'b0, acc1[9:0]}   + {1'b0, frac[9:0]} + {10'd0, d};
-    assign s1_hi0 = {1'b0, acc1[19:10]} + {1'b0, frac[19:10]};
-    assign s1_hi1 = {1'b0, acc1[19:10]} + {1'b0, frac[19:10]} + 11'd1;
-    assign sum1   = {s1_lo[10] ? s1_hi1 : s1_hi0, s1_lo[9:0]};   // acc1 + frac + d
-    assign s2_lo  = {1'b0, acc2[9:0]}   + {1'b0, acc1[9:0]};
-    assign s2_hi0 = {1'b0, acc2[19:10]} + {1'b0, acc1[19:10]};
-    assign s2_hi1 = {1'b0, acc2[19:10]} + {1'b0, acc1[19:10]} + 11'd1;
-    assign sum2   = {s2_lo[10] ? s2_hi1 : s2_hi0, s2_lo[9:0]};   // acc2 + acc1
+    assign d     = lfsr[0];
+    assign c1[0] = d;
+    assign c2[0] = 1'b0;
+    for (genvar k = 0; k < 4; k++) begin : g_blk
+        mash_add5 u_a1 (.a(acc1[5*k +: 5]), .b(frac[5*k +: 5]), .s0(s1_0[k]), .s1(s1_1[k]));
+        mash_add5 u_a2 (.a(acc2[5*k +: 5]), .b(acc1[5*k +: 5]), .s0(s2_0[k]), .s1(s2_1[k]));
+        assign sum1[5*k +: 5] = c1[k] ? s1_1[k][4:0] : s1_0[k][4:0];
+        assign sum2[5*k +: 5] = c2[k] ? s2_1[k][4:0] : s2_0[k][4:0];
+        assign c1[k+1]        = c1[k] ? s1_1[k][5]   : s1_0[k][5];
+        assign c2[k+1]        = c2[k] ? s2_1[k][5]   : s2_0[k][5];
+    end
+    assign sum1[20] = c1[4];    // sum1 = acc1 + frac + d
+    assign sum2[20] = c2[4];    // sum2 = acc2 + acc1
 
     // y_next = c1(n-1) + c2(n) - c2(n-1) in {-1, 0, 1, 2}
     logic signed [2:0] y_next;
@@ -77,4 +83,15 @@ module mash2 (
             y    <= y_next;
         end
     end
+endmodule
+
+// mash_add5 -- one 5-bit block of mash2's carry-select adds: a + b with carry in 0 and with carry in 1.
+(* keep_hierarchy *)
+module mash_add5 (
+    input  logic [4:0] a, b,
+    output logic [5:0] s0,   // a + b, carry out in bit 5
+    output logic [5:0] s1    // a + b + 1
+);
+    assign s0 = {1'b0, a} + {1'b0, b};
+    assign s1 = {1'b0, a} + {1'b0, b} + 6'd1;
 endmodule
