@@ -40,8 +40,13 @@ Findings of the first review
      - FDIV-domain race counter, one sample at REF's 256th edge, listed crossings (``doc/crossings.md``);
        FDIV constrained at 8.5 ns in the flow.
      - rtl bench ``race_fast_3``, ``race_fast_1``, ``race_slow_3``, ``race_slow_1`` (ideal FDIV 3 % and 1 %
-       above and below REF: BAND 0 and 15); the flow's timing is not built.
-     - covered in the RTL; flow pending (``logic-flow``)
+       above and below REF: BAND 0 and 15); the flow bench (``flow/``, ``make flow``): FDIV constrained at
+       8.5 ns in ``flow/katydid.sdc``, the crossings cut only where ``doc/crossings.md`` has a synchroniser
+       (the race flag, the Gray miss count, the monitor's counts), the quasi-static word and MMD_RSTN timed
+       to 10 and 5 ns from their REF edge.
+     - covered: RTL as above; routed logic (``signoff sim signoff/katydid.toml flow --corner tt``, 9f2ae74):
+       worst FDIV setup slack 1.90 ns (u_mash.acc1[1] -> u_mash.y[1], slow library), worst of all paths 0.15
+       ns setup, 0.10 ns hold over the slow and fast libraries (``doc/notes/flow.md``)
    * - F3
      - Lock detector of a +-1 count: LOCK with VTUNE railed 0.2 % fast; LOL never.
      - high
@@ -109,7 +114,7 @@ Findings of the first review
      - low
      - 9.5 mW line.
      - power_locked at tt (loop bench) and its stretch row at every corner.
-     - covered: power_locked 16.76 mW at tt; 14.28 (ss_hot), 19.03 (ff_cold) on the stretch row (loop bench, clean-clone CI run of bf08a1c); lo_buf alone 10.14 mW at tt, over its 9.5 mW line since the LO wire loads (``doc/notes/dividers.md``)
+     - covered: power_locked 16.76 mW at tt; 14.28 (ss_hot), 19.03 (ff_cold) on the stretch row (loop bench, clean-clone CI run of bf08a1c); lo_buf alone 10.14 mW at tt, over its 9.5 mW line since the LO wire loads (``doc/notes/dividers.md``); the logic adds 6.33 mW (flow bench, routed, typical library, every clock at 100 MHz, OpenSTA's default activity: logic_power met), so the goal power_total_mw reads 23.09 mW, over 22 (pending, ``doc/notes/flow.md``)
    * - F13
      - Band edges scaled at tt leave the top band's margin at ss_hot to chance; the window's top is 1.33 V
        at 1.71 V.

@@ -592,6 +592,68 @@ pump table below is chosen over the three corners as they are (doc/notes/pump.md
   string ternaries).
 - Fix: `if (c) return a; return b;`, as in `tb/ctrl_tb.sv`.
 
+## Logic: the flow (OpenROAD on sky130hd)
+
+Figures from `flow/flow.sh` runs (`make flow`), at the slow library (ss, 100 C, 1.60 V) unless named; the
+notes are `doc/notes/flow.md`.
+
+### The MASH's adds missed FDIV's 8.5 ns by 9 ns
+- Symptom: the first flow run's synthesised netlist took 14.1 ns from div_word[0] to u_mash.c1_q, 20 full
+  adders in a row (OpenSTA on 1_2_yosys.v before placement).
+- Cause: the platform's ADDER_MAP_FILE maps every add to sky130_fd_sc_hd__fa_1 cells, a ripple of 0.9 ns a
+  bit at the slow library.
+- Fix: `ADDER_MAP_FILE :=` in flow/config.mk; ABC maps the adds itself (FDIV -7.6 -> -3.8 ns after the tree).
+
+### ABC folded every faster add back into a ripple
+- Symptom: with ABC mapping the adds, the stage-1 add still ran acc1[0] -> acc1[12] through twelve maj3
+  cells (9.75 ns, slack -1.22 ns routed); a 10/10 carry select written in mash2 came out the same.
+- Cause: Yosys' opt_share merged each block's two adds (carry in 0 and 1) behind the select multiplexer into
+  one add with a multiplexed carry; written as AND-OR, ABC collapsed the selects back into the same ripple
+  (its speed script maps at the typical library, and gave the same netlist with ABC_CLOCK_PERIOD_IN_PS at
+  3500 as at the SDC's 10 ns).
+- Fix: the 20-bit adds as four 5-bit blocks, mash_add5 (both sums), kept a module of its own through
+  synthesis (`(* keep_hierarchy *)`); the selects are in mash2. The same function (Yosys equiv_induct
+  against the earlier mash2); routed, the worst FDIV path has 1.90 ns of slack.
+
+### The monitor's CMP ran through the reading's adder
+- Symptom: iq_cmp -> u_iq.acc[7] at -4.0 ns before placement and -1.3 ns after the tree: CMP, ready 1.5 ns
+  after REF's falling edge and read on the next rising edge, has half a cycle.
+- Cause: acc <= acc + (+-c_new) with c_new = CMP ? tap : code put CMP ahead of an 8-bit add and negate.
+- Fix: both sums (acc +- tap, acc +- code) from registers, CMP picks one by AND-OR (a multiplexer let
+  opt_share merge the two adds behind CMP again: -0.33 ns routed). Equivalent to the earlier iq_mon (Yosys
+  equiv_induct), `make -s rtl-tests` failures = 0.
+
+### REF -> FDIV paths were judged against 0.5 ns
+- Symptom: div_word -> u_mash (the word, crossing 2) and MMD_RSTN -> the FDIV flops' resets (2a) failed by
+  up to 10 ns.
+- Cause: as unrelated clocks of 10 and 8.5 ns, STA takes the closest edges of the 170 ns pattern, 0.5 ns
+  apart; both paths are quasi-static, not synchronised.
+- Fix: a maximum delay from the REF edge, each from the release scheme (flow/katydid.sdc): 10 ns for the
+  word (it loads at most 11 ns before the first FDIV edge), 5 ns for the resets (6.0 ns to the first FDIV
+  edge). No false path.
+
+### s_ud's reset release met REF_DLY 1.5 ns later
+- Symptom: u_rst.q -> u_ld.s_ud/RESET_B recovery at -0.57 ns after the tree.
+- Cause: the REF-domain reset reaches s_ud through its buffer tree and REF's clock tree in about 2.4 ns;
+  REF_DLY's edge comes 1.5 ns after REF's.
+- Fix: timed to the second REF_DLY edge (multicycle 2, hold 1): a first edge that finds s_ud still reset or
+  takes UP | DN is resolved by the REF flop behind it, and lock_det's window stays cleared while its enable
+  is low, from reset until the first close.
+
+### The flow ran 11.3 min, over its 10
+- Symptom: the first whole run took 676 s in the flow and 11.3 min in all.
+- Cause: with the setup paths failing, global routing's repair and the detailed router's five iterations
+  (3.4 min) and a second pin access after an antenna repair (1.2 min) added up.
+- Fix: with the paths above met, the run took 548 s (9.1 min in all, the machine's load average 11..15).
+  Close to the budget; see `doc/notes/flow.md`.
+
+### The bench's reasons went missing
+- Symptom: a flow run whose report had no `worst slack min` line printed nothing after its wall time and
+  exited 1 with no reason.
+- Cause: the reading functions called `die` inside `$( )`, so its line went into the variable.
+- Fix: every reason is printed by the function that stops (`flow/flow.sh`); the hold slack is read from the
+  final report's metrics (6_report.json), which has it, and the setup slack checked against 6_finish.rpt.
+
 ## Behavioural loop model
 
 - **Edge offsets read as exact multiples of 80 ps.** `meas` in a control section stores its result rounded
