@@ -73,20 +73,23 @@ the last line is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`, 
 ## Use
 
 Two commands do all set-up on a fresh machine (with the tools of this machine: ngspice 45, xschem,
-OpenVAF, Icarus Verilog, Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`):
+OpenVAF, Icarus Verilog, Yosys, OpenROAD-flow-scripts with OpenROAD and KLayout (`/opt/orfs/flow`), the sky130A kit under `$PDK_ROOT`, and `signoff`):
 
 - `make lock`: netlists the schematics and runs the loop bench at tt; prints the lock result.
 - `make test`: what `.ci/run` calls: netlists, the tcltest tests of the Tcl measurements
   (`tcl/tests/`), the logic benches (`make rtl-tests`: the MASH and the ctrl bench), `signoff run
   signoff/katydid.toml`, `signoff run signoff/crossings.toml` (the project's own rows at crossing corners),
   then prints `signoff/pending`.
+- `make flow`: the logic through the stock OpenROAD-flow-scripts on sky130hd (`flow/`: slow and fast
+  libraries, FDIV at 8.5 ns), then its slack, DRC markers and typical power, as the `flow` bench prints them
+  (`doc/notes/flow.md`; about 9 min).
 - `make rtl-synth` (Yosys with its slang front end: no latch, check clean), `make model-bench`,
   `make model-coldstart-plot`: see `doc/notes/logic.md` and `doc/notes/model.md`.
 
 ## Layout of the repository
 
 `xschem/BLOCK/` leaf schematics · `spice/` each block's SPICE level and the top (`pll_top.spice`, with the
-wiring capacitors of the long nets) · `rtl/` the logic (`katydid_ctrl` and its parts, the MASH) · `tb/` its
+wiring capacitors of the long nets) · `rtl/` the logic (`katydid_ctrl` and its parts, the MASH) · `flow/` its OpenROAD flow (configuration, SDC, script) · `tb/` its
 benches, behavioural analog model and d_cosim wrappers · `model/` Verilog-A VCOs, the loop and cold-start
 decks, loop-filter and pump-table scripts · `benches/` block decks, the vco bench and the loop/model bench
 (`benches/loop.tcl`) with their decks · `tcl/` the measurements and deck writers the benches share, with
