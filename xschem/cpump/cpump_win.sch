@@ -15,12 +15,12 @@ C {devices/opin.sym} -400 360 0 0 {name=p7 lab=TUNE_LO}
 C {devices/opin.sym} -400 420 0 0 {name=p8 lab=TUNE_HI}
 C {devices/iopin.sym} -400 480 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -400 540 0 0 {name=p10 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MDSW L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MDSW L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ENB}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=dt}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {MDSW W=2 L=0.15: divider supply switch, off with EN = 0} 40 40 0 0 0.2 0.2 {}
+T {MDSW W=10 L=0.15: divider supply switch, off with EN = 0; 10 uA drops 4 mV (W=2 dropped 20..23 mV and set the taps 18 mV low)} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 0 0 0 {name=RD9 L=19.13 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=dt}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=d8}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1220 220 0 0 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l33 lab=PB}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l34 lab=l_tail}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l35 lab=VDD}
-T {MLT W=15.4 L=0.5: TUNE_LO comparator tail on PB, 14 uA (1.43 UP units); pfet pair for the 0.4 V threshold} 1240 290 0 0 0.2 0.2 {}
+T {MLT W=15.4 L=0.5: TUNE_LO comparator tail on PB, 14 uA (1.4 UP units); pfet pair for the 0.4 V threshold} 1240 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 250 0 0 {name=MLA L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l36 lab=l_tail}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l37 lab=TL}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 620 720 0 0 {name=l72 lab=h_tail}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l73 lab=NB}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l75 lab=VSS}
-T {MHT W=3.7 L=0.5: TUNE_HI comparator tail on NB, 14 uA (1.43 DN units); nfet pair for the 1.4 V threshold} 640 790 0 0 0.2 0.2 {}
+T {MHT W=3.7 L=0.5: TUNE_HI comparator tail on NB, 14 uA (1.4 DN units); nfet pair for the 1.4 V threshold} 640 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 750 0 0 {name=MHA L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 720 0 0 {name=l76 lab=ha}
 C {devices/lab_pin.sym} 880 750 0 0 {name=l77 lab=CPOUT}
@@ -144,36 +144,36 @@ C {devices/lab_pin.sym} 1180 750 0 0 {name=l81 lab=TH}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l82 lab=h_tail}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l83 lab=VSS}
 T {MHB W=4 L=0.5: output-side input at the 1.4 V tap: ho1 rises when CPOUT > TH} 1240 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 750 0 0 {name=MHC L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 750 0 0 {name=MHC L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 720 0 0 {name=l84 lab=VDD}
 C {devices/lab_pin.sym} 1480 750 0 0 {name=l85 lab=ha}
 C {devices/lab_pin.sym} 1520 780 0 0 {name=l86 lab=ha}
 C {devices/lab_pin.sym} 1520 750 0 0 {name=l87 lab=VDD}
-T {MHC W=4 L=0.5: load diode} 1540 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MHD L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MHC W=4 L=0.5 lvt: load diode; lvt so that ha (VDD - |VGS|) stays above CPOUT - VT of MHA at ss, -40 C, 1.71 V (svt: 1.26 V of |VGS| at 7 uA, ha 0.45 V, MHA in triode, TUNE_HI never rose)} 1540 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MHD L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l88 lab=VDD}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l89 lab=ha}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l90 lab=ho1}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l91 lab=VDD}
-T {MHD W=4 L=0.5: load mirror} 40 1040 0 0 0.2 0.2 {}
+T {MHD W=4 L=0.5 lvt: load mirror, as MHC} 40 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MHOFF L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 970 0 0 {name=l92 lab=ho1}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l93 lab=ENB}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l95 lab=VSS}
 T {MHOFF W=0.5 L=0.15: EN = 0: TUNE_HI low} 340 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MPHI2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MPHI2 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l96 lab=VDD}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l97 lab=ho1}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l98 lab=hi2}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l99 lab=VDD}
-T {MPHI2 W=1 L=0.15: squares the comparator output} 640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MNHI2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MPHI2 W=4 L=0.5 lvt: second stage, a copy of MHC: it carries MNHI2's 7 uA when ho1 = ha, so the trip is at the balance of the pair (an inverter here tripped 15..30 mV below TH)} 640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MNHI2 L=0.5 W=1.85 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 970 0 0 {name=l100 lab=hi2}
-C {devices/lab_pin.sym} 880 1000 0 0 {name=l101 lab=ho1}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l101 lab=NB}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l102 lab=VSS}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l103 lab=VSS}
-T {MNHI2 W=0.5 L=0.15: squares the comparator output} 940 1040 0 0 0.2 0.2 {}
+T {MNHI2 W=1.85 L=0.5: second stage load on NB, 7 uA (half of MHT); off with EN = 0 (NB low), so hi2 high and TUNE_HI low} 940 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MPHI3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l104 lab=VDD}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l105 lab=hi2}
