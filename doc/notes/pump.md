@@ -17,7 +17,12 @@ res and cap high), ff_cold (1.89 V, -40 C, res and cap low).
   the 1.15/0.85 of a +-15 % window. EN = 0: no current, CPOUT high impedance, comparators, divider and park
   off, TUNE_LO = TUNE_HI = 0. EN = 1 and VT_HOLD = 1: UP/DN legs off, CPOUT parked at VDD/2 through a
   2 x 10 kohm divider and a transmission gate; comparators and the pump's bias stay on. TUNE_LO = 1 below
-  2/9 VDD, TUNE_HI = 1 above 7/9 VDD (no hysteresis).
+  2/9 VDD, TUNE_HI = 1 above 7/9 VDD (no hysteresis). The taps are a string of nine 20 kohm units behind a
+  W 10 pfet switch. TUNE_LO: a pfet pair on PB's 14 uA tail with an nfet mirror load, then two inverters.
+  TUNE_HI: an nfet pair on NB's 14 uA tail with an lvt pfet mirror load, a second stage that copies the
+  load (lvt, half the tail's current from NB, so it trips where the pair balances), then one inverter. The
+  lvt load keeps the pair's drains above CPOUT - VT at ss, -40 C, 1.71 V, where an svt load left TUNE_HI
+  low at every CPOUT (doc/design-notes.md, doc/notes/corners.md).
 - **loop_filter** `CPOUT VTUNE VSS`: C1 CPOUT-VSS, R2-C2 CPOUT-VSS, R3 CPOUT-VTUNE, C3 VTUNE-VSS;
   cap_mim_m3_1 and res_high_po_0p35.
 - **bias_gen** `IBIAS_CP EN VDD VSS`: (VDD - VGS)/R reference on res_high_po, nfet mirror; EN = 0 stops it.
@@ -35,8 +40,11 @@ pfd: `signoff sim signoff/katydid.toml pfd --corner X` (REF and FDIV from ideal 
 At tt also: UP - DN width at -2 / 0 / +2 ns offset -2.025 / -0.001 / +2.028 ns, REF edge to UP 0.410 ns, UPB
 fall against UP rise -10.7 ps.
 
-cpump: `signoff sim signoff/katydid.toml cpump --corner X` (ideal 10 uA sink at IBIAS; the window is the
-corner's own, 2/9..7/9 VDD):
+cpump: `signoff sim signoff/katydid.toml cpump --corner X --out build/out-cp-X` (ideal 10 uA sink at IBIAS;
+the window is the corner's own, 2/9..7/9 VDD), on the window comparator of commit bce178e. Before it
+(svt TUNE_HI loads, an inverter on the pair, a W 2 tap switch) the thresholds read 0.390 / 1.410, 0.369 /
+1.331 and 0.410 / 1.487 V and the idle supply 169.7, 168.6 and 171.2 uA; every other figure below is the
+same to the digits shown.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -48,10 +56,10 @@ corner's own, 2/9..7/9 VDD):
 | code 7: I_up / I_dn at the low end | 209.9 / 209.2 uA | 209.9 / 207.7 uA | 209.9 / 209.4 uA |
 | code 7: I_up / I_dn at the high end | 209.1 / 210.0 uA | 207.6 / 209.8 uA | 209.6 / 210.0 uA |
 | Icp, codes 1..6 (UP, VDD/2) | 90.0 109.9 129.9 149.9 169.9 189.9 uA | the same to 0.1 uA | the same to 0.1 uA |
-| TUNE_LO / TUNE_HI thresholds | 0.390 / 1.410 V | 0.369 / 1.331 V | 0.410 / 1.487 V |
+| TUNE_LO / TUNE_HI thresholds (the bench's 20 mV steps) | 0.390 / 1.390 V | 0.369 / 1.331 V | 0.410 / 1.470 V |
 | VT_HOLD park voltage | 0.878 V | 0.837 V | 0.919 V |
 | CPOUT leakage, EN = 0 | 0.02 nA | 0.13 nA | 0.02 nA |
-| pump supply, idle at code 0 (10 uA IBIAS included) | 169.7 uA | 168.6 uA | 171.2 uA |
+| pump supply, idle at code 0 (10 uA IBIAS included) | 180.4 uA | 179.3 uA | 182.2 uA |
 
 filter: `signoff sim signoff/katydid.toml filter --corner X`; bias: `... bias --corner X`:
 
