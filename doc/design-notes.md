@@ -351,21 +351,6 @@ devices at 85 C left the hold pair's gm*R under 1 (ss_hot, with high res, has 79
 at ss_hot, ss_rclo, ff_cold and ff_rchi, and down to 0.8 Vpp at ss_rclo (0.6 Vpp still fails there;
 ss_hot holds at 0.6). The div2 leaf's comment had said "~800 ohm" for the 684 ohm part.
 
-### The pump's TUNE_HI never rose at ss, -40 C, 1.71 V (crossing corner)
-Symptom: `signoff sim signoff/crossings.toml cpump --corner ss_cold` stopped on `the measure vt_hi found
-nothing`: TUNE_HI stayed low over the whole sweep (CPOUT 0.3..1.5 V). Cause: the TUNE_HI comparator's
-nfet pair (inputs at 7/9 VDD, 1.31 V there) had svt pfet loads, which need 1.26 V of |VGS| for their 7 uA
-at ss, -40 C (own debug deck on a copy of the run deck): the diode node ha sat at 0.45 V, 10 mV above the
-tail, MHA ran in triode and the mirror never carried more than MHB, so ho1 stayed under 0.5 V and the
-squaring inverter never switched. Two smaller errors showed once it switched: the divider's supply switch
-(W 2) dropped 20..23 mV and put both taps 5 and 18 mV low, and the inverter on ho1 tripped with ho1 far
-from ha, 15..30 mV below the tap. Fix (xschem/cpump/cpump_win.sch): lvt load diode and mirror (0.76 V of
-|VGS| there, ha 0.83 V at the trip), a second stage that copies the load (lvt 4/0.5 on ho1, half the tail's
-current from NB) in place of the first inverter, so the trip is where the pair balances, and the switch at
-W 10 (4 mV). The thresholds are now within 3 mV of 2/9 and 7/9 VDD at all seven corners (debug deck,
-5 mV steps); the cpump bench prints 0.369 / 1.331 V at ss_cold, and the row window_hi_trips_crossings of
-signoff/crossings.toml holds it. Cost: 7..10 uA more supply (the second stage), no more load on CPOUT.
-
 ### div2's SPICE level stated sizes of an earlier cut
 Found by reading (issue 6): `spice/div2.spice` described 500 ohm loads, W = 3 pairs, a 10.5 kOhm
 reference and VCK ~0.95 V, while the leaves held 800 ohm, 2 x 3 um and 9.2 kOhm. Cause: sizes written
@@ -476,6 +461,23 @@ is res_high_po too (20.46 / 15.45 kohm at ss_hot / ff_cold against 18.00), so Ic
 loop's crossover with Kvco, moves only -7 / +7 %. Fix (not in this area's files): a reference whose current
 does not follow VDD (a beta multiplier with a start-up) would leave the R tracking that Icp x R2 needs; the
 pump table below is chosen over the three corners as they are (doc/notes/pump.md).
+
+### The pump's TUNE_HI never rose at ss, -40 C, 1.71 V (crossing corner)
+Symptom: `signoff sim signoff/crossings.toml cpump --corner ss_cold` stopped on `the measure vt_hi found
+nothing`: TUNE_HI stayed low over the whole sweep (CPOUT 0.3..1.5 V). Cause: the TUNE_HI comparator's
+nfet pair (threshold tap 1.31 V there) had svt pfet loads, which need 1.26 V of |VGS| for their 7 uA
+at ss, -40 C (own debug deck on a copy of the run deck): the diode node ha sat at 0.45 V, 10 mV above the
+tail, MHA ran in triode and the mirror never carried more than MHB, so ho1 stayed under 0.5 V and the
+squaring inverter never switched. Two smaller errors showed once it switched: the divider's supply switch
+(W 2) dropped 16..26 mV over the seven corners and put the taps 4..6 and 13..20 mV low, and the
+inverter on ho1 tripped with ho1 far from ha, 5..12 mV below the tap. Fix (xschem/cpump/cpump_win.sch): lvt load diode and mirror (0.76 V of
+|VGS| there, ha 0.83 V with CPOUT at 1.5 V), a second stage that copies the load (lvt 4/0.5 on ho1, half the tail's
+current from NB) in place of the first inverter, so the trip is where the pair balances, and the switch at
+W 10 (4 mV). The thresholds are now within 3 mV of 2/9 and 7/9 VDD at all seven corners (debug deck,
+5 mV steps); the cpump bench prints 0.369 / 1.331 V at ss_cold, and the row window_hi_trips_crossings of
+signoff/crossings.toml holds it. Cost: 10.7 uA more idle supply at tt (the second stage; 169.7 to 180.4 uA), and the
+pump's CPOUT capacitance (idle, EN = 1) moves by +1.1 fF at most (0.4 V, tt) and falls by up to 11 fF near
+the window's top (doc/notes/pump.md).
 
 ## Logic: the MASH
 

@@ -82,10 +82,16 @@ ff_hot_lowv 75 s, ss_rclo 87 s, ff_rchi 127 s of user time (384 s for the four).
 The rows need only short benches. `div2_toggles_1vpp_crossings` needs the div2 bench: 16 s of core time for
 the four corners (eight runs of about 2 s of simulation each). `window_hi_trips_crossings` is not on the
 cpump bench (about 400 s of core time for the four, over the budget of about 2 core-minutes for a row) but on
-`benches/cpump_window.sp`: one pump, two 5 mV sweeps about the window's ends, WINDOW_COST.
+`benches/cpump_window.sp`: one pump, two 5 mV sweeps about the window's ends, 37 s of core time for the four corners (`signoff sim signoff/crossings.toml cpump_window --corner C
+--out build/out-cp-w-C`, commit ac6c8ac's bench on bce178e's pump: 11, 5, 6 and 15 s at ss_cold, ff_hot_lowv, ss_rclo,
+ff_rchi). On the pump before the mend the same bench at ss_cold stops on `the measure vt_hi found nothing`
+(a copy of commit 003d471 with this bench and row).
 The cpump bench sweeps in 20 mV steps, so its thresholds above are read to about 10 mV; the window bench's
 5 mV steps give these (the row's figure is tune_hi_frac, TUNE_HI's threshold over VDD, within 0.765..0.790):
 
 | corner | tune_lo_v | tune_hi_v | tune_lo_frac | tune_hi_frac |
 |---|---|---|---|---|
-WINDOW_TABLE
+| ss_cold | 0.3775 | 1.3275 | 0.2208 | 0.7763 |
+| ff_hot_lowv | 0.3774 | 1.3275 | 0.2207 | 0.7763 |
+| ss_rclo | 0.3775 | 1.3275 | 0.2208 | 0.7763 |
+| ff_rchi | 0.4175 | 1.4675 | 0.2209 | 0.7765 |

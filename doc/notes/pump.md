@@ -61,6 +61,21 @@ same to the digits shown.
 | CPOUT leakage, EN = 0 | 0.02 nA | 0.13 nA | 0.02 nA |
 | pump supply, idle at code 0 (10 uA IBIAS included) | 180.4 uA | 179.3 uA | 182.2 uA |
 
+The window comparator's load on CPOUT (the filter's C1 node; VTUNE is behind R3): the whole pump's CPOUT
+capacitance, idle with EN = 1, from a 1 MHz AC run of one pump cell with CPOUT driven (own deck on the run
+decks' model header, schematic netlist, signoff's start-up file), before and after the mend of bce178e:
+
+| CPOUT | tt before / after | ss_cold before / after | ff_cold before / after |
+|---|---|---|---|
+| 0.4 V | 62.1 / 63.2 fF | 53.4 / 54.0 fF | 62.0 / 59.7 fF |
+| 0.9 V | 48.0 / 48.0 fF | 44.0 / 43.8 fF | 45.8 / 45.8 fF |
+| 1.3 V | 44.0 / 43.0 fF | 60.9 / 52.2 fF | 39.1 / 38.7 fF |
+| 1.4 V | 54.0 / 51.7 fF | 66.0 / 57.8 fF | 46.6 / 44.2 fF |
+| 1.5 V | 63.1 / 53.8 fF | 69.5 / 58.1 fF | 59.5 / 53.2 fF |
+
+The input pairs are unchanged; near the top of the window MHA's drain now sits higher (lvt load), which
+lowers its gate capacitance. At most +1.1 fF anywhere.
+
 filter: `signoff sim signoff/katydid.toml filter --corner X`; bias: `... bias --corner X`:
 
 | figure | tt | ss_hot | ff_cold |
@@ -197,6 +212,6 @@ tools'.
 ## Open
 - bias_gen follows VDD by 17..19 % over 1.71..1.89 V and moves -18 / +24 % over the corners; a reference that
   does not follow VDD (a beta multiplier with a start-up) would cut the spread of Icp x Kvco.
-- Comparators have no hysteresis; TUNE_LO/TUNE_HI can toggle while CPOUT sits on a threshold. TUNE_HI reads
-  1.487 V at ff_cold, 17 mV above 7/9 VDD.
+- Comparators have no hysteresis; TUNE_LO/TUNE_HI can toggle while CPOUT sits on a threshold. Both trip
+  within 3 mV of 2/9 and 7/9 VDD at the seven corners (benches/cpump_window.sp); no mismatch run of them.
 - No mismatch run of the UP/DN matching; no noise run of the pump and bias.
