@@ -204,6 +204,13 @@ band 14, code 4 at ff_cold's band 2; tt before the wire loads; all three compare
 | power_mw | 16.019 | 14.4077 | 19.0366 |
 | transistor runs (two at once) / bench | 14.3 min / 18.5 min | 14.2 min / 19.4 min | 20.4 min / 26.6 min |
 
+After the window comparator's mend (commit ac6c8ac, bench and pump of bce178e), once at tt:
+`signoff sim signoff/katydid.toml loop --corner tt --out build/out-cp-loop` (every cell schematic but the
+drawn div2, extracted): band 12 at amplitude code 16, VTUNE 0.7048 V at lock (-195 mV from the centre), ICP
+code 2 (UP / DN 111.23 / 111.20 uA), pfd_error_ns 0.58515, step_error_pct 6.1383, power_mw 16.623:
+lock_ch26_tt, lock_ch26, model_phase_step and power_locked met at tt. 730 s of wall time, 1263 s user
+(two transistor runs at once).
+
 ## Design failures
 
 In `doc/design-notes.md`, section 'PFD, pump, filter, bias', and for the loop bench 'Loop bench and project
