@@ -20,7 +20,7 @@
 *   cpump_amp   replica amplifier: DUM follows CPOUT over the window
 *   cpump_win   window comparator taps at 2/9 and 7/9 VDD, two comparators, the VT_HOLD park divider
 * Supply: Icp (UP bank into DN bank through DUM) + 10 uA DN reference + 10 uA from IBIAS
-* + 56 uA amplifier + 35 uA comparators (14 + 14 + the TUNE_HI second stage 7) + 10 uA window divider.
+* + 56 uA amplifier + about 38 uA comparators (two 14 uA tails, the TUNE_HI second stage at half its tail) + 10 uA window divider.
 .subckt cpump UP UPB DN DNB EN ICP2 ICP1 ICP0 VT_HOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS
 xctl EN VT_HOLD ICP2 ICP1 ICP0 ENB PON PONB PARK PARKB K2 K1 K0 K2B K1B K0B VDD VSS cpump_ctl
 xbias IBIAS EN ENB PB NB NCAS VDD VSS cpump_bias
