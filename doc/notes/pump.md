@@ -17,7 +17,12 @@ res and cap high), ff_cold (1.89 V, -40 C, res and cap low).
   the 1.15/0.85 of a +-15 % window. EN = 0: no current, CPOUT high impedance, comparators, divider and park
   off, TUNE_LO = TUNE_HI = 0. EN = 1 and VT_HOLD = 1: UP/DN legs off, CPOUT parked at VDD/2 through a
   2 x 10 kohm divider and a transmission gate; comparators and the pump's bias stay on. TUNE_LO = 1 below
-  2/9 VDD, TUNE_HI = 1 above 7/9 VDD (no hysteresis).
+  2/9 VDD, TUNE_HI = 1 above 7/9 VDD (no hysteresis). The taps are a string of nine 20 kohm units behind a
+  W 10 pfet switch. TUNE_LO: a pfet pair on PB's 14 uA tail with an nfet mirror load, then two inverters.
+  TUNE_HI: an nfet pair on NB's 14 uA tail with an lvt pfet mirror load, a second stage that copies the
+  load (lvt, half the tail's current from NB, so it trips where the pair balances), then one inverter. The
+  lvt load keeps the pair's drains above CPOUT - VT at ss, -40 C, 1.71 V, where an svt load left TUNE_HI
+  low at every CPOUT (doc/design-notes.md, doc/notes/corners.md).
 - **loop_filter** `CPOUT VTUNE VSS`: C1 CPOUT-VSS, R2-C2 CPOUT-VSS, R3 CPOUT-VTUNE, C3 VTUNE-VSS;
   cap_mim_m3_1 and res_high_po_0p35.
 - **bias_gen** `IBIAS_CP EN VDD VSS`: (VDD - VGS)/R reference on res_high_po, nfet mirror; EN = 0 stops it.
@@ -35,8 +40,11 @@ pfd: `signoff sim signoff/katydid.toml pfd --corner X` (REF and FDIV from ideal 
 At tt also: UP - DN width at -2 / 0 / +2 ns offset -2.025 / -0.001 / +2.028 ns, REF edge to UP 0.410 ns, UPB
 fall against UP rise -10.7 ps.
 
-cpump: `signoff sim signoff/katydid.toml cpump --corner X` (ideal 10 uA sink at IBIAS; the window is the
-corner's own, 2/9..7/9 VDD):
+cpump: `signoff sim signoff/katydid.toml cpump --corner X --out build/out-cp-X` (ideal 10 uA sink at IBIAS;
+the window is the corner's own, 2/9..7/9 VDD), on the window comparator of commit bce178e. Before it
+(svt TUNE_HI loads, an inverter on the pair, a W 2 tap switch) the thresholds read 0.390 / 1.410, 0.369 /
+1.331 and 0.410 / 1.487 V and the idle supply 169.7, 168.6 and 171.2 uA; every other figure below is the
+same to the digits shown.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -48,10 +56,25 @@ corner's own, 2/9..7/9 VDD):
 | code 7: I_up / I_dn at the low end | 209.9 / 209.2 uA | 209.9 / 207.7 uA | 209.9 / 209.4 uA |
 | code 7: I_up / I_dn at the high end | 209.1 / 210.0 uA | 207.6 / 209.8 uA | 209.6 / 210.0 uA |
 | Icp, codes 1..6 (UP, VDD/2) | 90.0 109.9 129.9 149.9 169.9 189.9 uA | the same to 0.1 uA | the same to 0.1 uA |
-| TUNE_LO / TUNE_HI thresholds | 0.390 / 1.410 V | 0.369 / 1.331 V | 0.410 / 1.487 V |
+| TUNE_LO / TUNE_HI thresholds (the bench's 20 mV steps) | 0.390 / 1.390 V | 0.369 / 1.331 V | 0.410 / 1.470 V |
 | VT_HOLD park voltage | 0.878 V | 0.837 V | 0.919 V |
 | CPOUT leakage, EN = 0 | 0.02 nA | 0.13 nA | 0.02 nA |
-| pump supply, idle at code 0 (10 uA IBIAS included) | 169.7 uA | 168.6 uA | 171.2 uA |
+| pump supply, idle at code 0 (10 uA IBIAS included) | 180.4 uA | 179.3 uA | 182.2 uA |
+
+The window comparator's load on CPOUT (the filter's C1 node; VTUNE is behind R3): the whole pump's CPOUT
+capacitance, idle with EN = 1, from a 1 MHz AC run of one pump cell with CPOUT driven (own deck on the run
+decks' model header, schematic netlist, signoff's start-up file), before and after the mend of bce178e:
+
+| CPOUT | tt before / after | ss_cold before / after | ff_cold before / after |
+|---|---|---|---|
+| 0.4 V | 62.1 / 63.2 fF | 53.4 / 54.0 fF | 62.0 / 59.7 fF |
+| 0.9 V | 48.0 / 48.0 fF | 44.0 / 43.8 fF | 45.8 / 45.8 fF |
+| 1.3 V | 44.0 / 43.0 fF | 60.9 / 52.2 fF | 39.1 / 38.7 fF |
+| 1.4 V | 54.0 / 51.7 fF | 66.0 / 57.8 fF | 46.6 / 44.2 fF |
+| 1.5 V | 63.1 / 53.8 fF | 69.5 / 58.1 fF | 59.5 / 53.2 fF |
+
+The input pairs are unchanged; near the top of the window MHA's drain now sits higher (lvt load), which
+lowers its gate capacitance. At most +1.1 fF anywhere.
 
 filter: `signoff sim signoff/katydid.toml filter --corner X`; bias: `... bias --corner X`:
 
@@ -181,6 +204,13 @@ band 14, code 4 at ff_cold's band 2; tt before the wire loads; all three compare
 | power_mw | 16.019 | 14.4077 | 19.0366 |
 | transistor runs (two at once) / bench | 14.3 min / 18.5 min | 14.2 min / 19.4 min | 20.4 min / 26.6 min |
 
+After the window comparator's mend (commit ac6c8ac, bench and pump of bce178e), once at tt:
+`signoff sim signoff/katydid.toml loop --corner tt --out build/out-cp-loop` (every cell schematic but the
+drawn div2, extracted): band 12 at amplitude code 16, VTUNE 0.7048 V at lock (-195 mV from the centre), ICP
+code 2 (UP / DN 111.23 / 111.20 uA), pfd_error_ns 0.58515, step_error_pct 6.1383, power_mw 16.623:
+lock_ch26_tt, lock_ch26, model_phase_step and power_locked met at tt. 730 s of wall time, 1263 s user
+(two transistor runs at once).
+
 ## Design failures
 
 In `doc/design-notes.md`, section 'PFD, pump, filter, bias', and for the loop bench 'Loop bench and project
@@ -189,6 +219,6 @@ tools'.
 ## Open
 - bias_gen follows VDD by 17..19 % over 1.71..1.89 V and moves -18 / +24 % over the corners; a reference that
   does not follow VDD (a beta multiplier with a start-up) would cut the spread of Icp x Kvco.
-- Comparators have no hysteresis; TUNE_LO/TUNE_HI can toggle while CPOUT sits on a threshold. TUNE_HI reads
-  1.487 V at ff_cold, 17 mV above 7/9 VDD.
+- Comparators have no hysteresis; TUNE_LO/TUNE_HI can toggle while CPOUT sits on a threshold. Both trip
+  within 3 mV of 2/9 and 7/9 VDD at the seven corners (benches/cpump_window.sp); no mismatch run of them.
 - No mismatch run of the UP/DN matching; no noise run of the pump and bias.
