@@ -27,19 +27,8 @@ proc loopbench::main {cfg} {
     puts [format "band %d chosen (%.4f GHz at the centre at code %d); band step %.1f MHz, race offset %.1f MHz" \
               $band [expr {$fband / 1e9}] $amp [expr {$bstep / 1e6}] [expr {$half / 1e6}]]
     lassign [loopdecks::calibrate $cfg $band $amp $vband] amp fc vcal
-    for {set step 0} {1} {incr step} {
-        set rc [list $fc $vcal]
-        set fast [expr {$fc > $ch(fvco) + $half}]
-        set slow [expr {$fc < $ch(fvco) - $half}]
-        puts [format "verify: band %d at code %d gives %.4f GHz at the centre, %+.1f MHz from the channel: %s" \
-                  $band $amp [expr {$fc / 1e9}] [expr {($fc - $ch(fvco)) / 1e6}] \
-                  [expr {$fast ? "fast, step down" : ($slow ? "slow, step up" : "both races pass")}]]
-        if {!$fast && !$slow} break
-        if {$step >= 1} { error "BAND_ERR: band $band fails the verify races after one re-close" }
-        set band [expr {$fast ? $band - 1 : $band + 1}]
-        if {$band < 0 || $band > 15} { error "BAND_ERR: no band left toward the channel" }
-        lassign [loopdecks::calibrate $cfg $band $amp] amp fc vcal
-    }
+    lassign [loopdecks::verify $cfg $ch(fvco) $band $amp $fc $vcal $half] band amp fc vcal
+    set rc [list $fc $vcal]
     # (the dividers deck is done by now; waiting for it here keeps two runs at most during the tuning)
     set div [loopdecks::dividers_result $cfg $divjob]
     set tune [loopdecks::tuning $cfg $band $amp [dict create [format %.4f $vc] $rc]]

@@ -229,6 +229,26 @@ proc loopdecks::band_search {cfg fvco amp {known {}}} {
     return [list $best {*}[dict get $seen $best] $step]
 }
 
+# The verify races as the logic makes them, after the calibration in the chosen band: f at the window
+# centre at the calibrated code must lie within half a band step (half) of the channel (fvco); a band too
+# fast steps down, too slow steps up, and is calibrated again from amp, at most once (a second failure is
+# BAND_ERR). fc, vcal: the chosen band's calibrated f and swing at the centre. Returns {band amp fc vcal}.
+proc loopdecks::verify {cfg fvco band amp fc vcal half} {
+    for {set step 0} {1} {incr step} {
+        set fast [expr {$fc > $fvco + $half}]
+        set slow [expr {$fc < $fvco - $half}]
+        puts [format "verify: band %d at code %d gives %.4f GHz at the centre, %+.1f MHz from the channel: %s" \
+                  $band $amp [expr {$fc / 1e9}] [expr {($fc - $fvco) / 1e6}] \
+                  [expr {$fast ? "fast, step down" : ($slow ? "slow, step up" : "both races pass")}]]
+        if {!$fast && !$slow} break
+        if {$step >= 1} { error "BAND_ERR: band $band fails the verify races after one re-close" }
+        set band [expr {$fast ? $band - 1 : $band + 1}]
+        if {$band < 0 || $band > 15} { error "BAND_ERR: no band left toward the channel" }
+        lassign [calibrate $cfg $band $amp] amp fc vcal
+    }
+    return [list $band $amp $fc $vcal]
+}
+
 # Tuning curve of one band at amplitude code amp, on the corner's window (its ends, the quarter points
 # and the centre): list of {vtune f vpp}. Each point is its own run from its operating point, two at
 # once: the varactor gates sit behind 46 kohm (about 12 ns), so a VTUNE stepped inside a transient
