@@ -282,3 +282,11 @@ caught), so ``signoff run signoff/katydid.toml`` took 43.4 min of wall time; the
 44.8 min of wall time and 15758 s user + 1237 s system = 283 core-minutes (the rtl bench twice, the
 netlists and the crossings row included). **Status: wall time met (43.4 of 45 min); core time not met
 (about 280 of 250 core-minutes)** (``signoff/pending``, ``cost-whole-run``).
+
+With issue 8's benches (flow, spur, pn, and the noise budget in the model bench) and the drawn divider in every
+bench, the clean-clone ``.ci/run`` of 0844377 (empty HOME, ``/usr/bin/time -v``): spec stage 2361 s, fault
+stage 765 s (both planted faults caught), so ``signoff run signoff/katydid.toml`` took 52.1 min of wall time;
+``make test`` 3246 s; the whole ``.ci/run`` 54.1 min of wall time and 18484 s user + 1271 s system = 329
+core-minutes. **Status: neither met (54.1 of 45 min, 329 of 250 core-minutes)** (``signoff/pending``,
+``cost-whole-run``). The monitor and selftest benches are not in the run for the same budget
+(``doc/attempts/monitor_cost.md``).

@@ -17,52 +17,58 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
         MASH-2 (FDIV domain)                         │        ├─► amp detector ► comparator ─ AMP_HI
                                                      │        ▼
                                     ÷2 CML (lvt) ─ I,Q ─► LO buffers ─► mixer load (4 × 150 fF)
+                                                                   └─► I/Q monitor (XOR chop, DAC, SAR; off in lock)
 ```
 
 ## Results
 
-Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of commit bf08a1c
-(2026-12-22, empty HOME), on the schematic netlists (no block is drawn yet, so nothing here is extracted).
-"met" means met at every corner the row asks for; everything else is on `signoff/pending`. Each block's
-own figures, with the command that made them, are in `doc/notes/`.
+Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of commit 0844377
+(2026-12-22, empty HOME; `/work/ci-run12`), unless a row says otherwise. div2 is drawn: every bench simulates
+its extracted netlist (wiring capacitance); the other blocks are schematic netlists; "model" is the
+behavioural loop fitted at the corner; the logic's rows are the routed netlist. "met" means met at every corner
+the row asks for; everything else is on `signoff/pending` with its reason. Each block's own figures, with the
+command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`.
 
-| row | limit | figure (corner) | run | status |
+| row | limit | figure (corner) | bench, netlist | status |
 |---|---|---|---|---|
-| lock_ch26_tt | <= 1.0 ns | 0.581 ns (tt) | loop bench, tt, schematic | met |
-| lock_ch26 | <= 1.0 ns | 0.581 (tt), 0.567 (ss_hot), 0.593 (ff_cold) | loop bench, every corner, schematic | met |
-| model_phase_step | <= 20 % | 5.16 (tt), 3.77 (ss_hot), 5.93 (ff_cold): VTUNE's REF-cycle means over the ten cycles after a 1 ns REF step, transistors against the model | loop bench, every corner, schematic and model | met |
-| bands_low | <= 4.78 GHz | 4.4994 (tt), 4.2983 (ss_hot), 4.7348 (ff_cold), band 0 at each corner's TUNE_LO | vco bench, every corner, schematic | met |
-| bands_high | >= 4.98 GHz | 5.1881 (tt), 5.0063 (ss_hot), 5.3908 (ff_cold), band 15 at each corner's TUNE_HI | vco bench, every corner, schematic | met |
-| band_overlap | >= 0.3334 | least 0.559 (tt), 0.421 (ss_hot), 0.573 (ff_cold) | vco bench, every corner, schematic | met |
-| swing_calibrated | 1.0..1.4 Vpp | 1.096..1.259 (tt), 1.025..1.210 (ss_hot), 1.174..1.331 (ff_cold): 96 values, each band at both window ends, at the code the search on the transistor detector picked | vco bench, every corner, schematic | met |
-| div2_toggles_1vpp | 1.999..2.001 | 1.99999..2.00001 at 4.78 and 4.98 GHz, every corner (fed through the tank's 184 ohm a side, loaded by lo_buf) | div2 bench, schematic | met |
-| div2_toggles_1vpp_crossings (the project's own, `signoff/crossings.toml`) | 1.999..2.001 | 1.99997 at 4.78 and 4.98 GHz (`signoff run signoff/crossings.toml` in the work tree, 2026-12-22, SIGNOFF PASS) | div2 bench at ss, 85 C, 1.71 V, low res and cap | met |
-| iq_error_mismatch | <= 2.0 deg | none: iq bench and drawn divider not built | iq bench | pending |
-| iq_error_corners | <= 2.0 deg | none: iq bench and drawn divider not built | iq bench | pending |
-| monitor_accuracy | <= 1.5 deg | none: I/Q monitor not built | monitor bench | pending |
-| selftest_late_5deg, selftest_early_5deg, selftest_flags_5deg, selftest_quiet_1deg, selftest_garbled | as the limits | none: I/Q monitor not built | selftest bench | pending |
-| ref_spur | <= -40 dBc | none: spur bench not built | spur bench | pending |
-| lock_time | <= 100 us | 29.31 us for all 32 LOs at every corner, each a true lock (|REF - DIV| < 1 ns and VTUNE inside its window when LOCK rises) | model bench, every corner: blocks measured on transistors, fitted model, the logic in d_cosim | met |
-| amp_error_flag | = 1 | 1 (tt), 1 (ss_hot), 1 (ff_cold): cold start with TGT 7 | model bench, every corner | met |
-| jitter | <= 3.0 ps | none: noise budget not built | model bench | pending |
-| vco_phase_noise (stretch) | <= -108 dBc/Hz | none: pn bench not built | pn bench | stretch, not gating |
-| power_locked | <= 22 mW | 16.76 mW (tt) | loop bench, tt, schematic | met |
-| power_locked_corners (stretch) | <= 22 mW | 16.76 (tt), 14.28 (ss_hot), 19.03 (ff_cold) | loop bench, schematic | stretch, not gating |
-| logic_tests | 0 failures | 0 (the MASH bench, and the ctrl bench: 27 cases around a behavioural model of the analog part) | rtl bench | met |
-| logic_setup_slack, logic_hold_slack, logic_drc | >= 0 ns, >= 0 ns, 0 | none: the logic's flow is not built | flow bench | pending |
-| logic_power (stretch) | <= 22 mW | none: flow not built | flow bench | stretch, not gating |
-| goal power_total_mw | <= 22 mW | none: needs logic_power | goals | pending |
+| lock_ch26_tt | <= 1.0 ns | 0.585 ns (tt) | loop, transistors from lock, div2 extracted | met |
+| lock_ch26 | <= 1.0 ns | 0.585 (tt), 0.569 (ss_hot), 0.586 (ff_cold) | loop, every corner | met |
+| model_phase_step | <= 20 % | 6.14 (tt), 6.52 (ss_hot), 6.75 (ff_cold) | loop: transistors against the model after a 1 ns REF step | met |
+| bands_low | <= 4.78 GHz | 4.4883 (tt), 4.2882 (ss_hot), 4.7226 (ff_cold) | vco, schematic VCO loaded by extracted div2 | met |
+| bands_high | >= 4.98 GHz | 5.172 (tt), 4.990 (ss_hot), 5.3735 (ff_cold) | vco | met (10 MHz to spare at ss_hot) |
+| band_overlap | >= 0.3334 | least 0.542 (tt), 0.421 (ss_hot), 0.549 (ff_cold) | vco | met |
+| swing_calibrated | 1.0..1.4 Vpp | 1.095..1.257 (tt), 1.024..1.208 (ss_hot), 1.175..1.341 (ff_cold) | vco, each band at both window ends at the calibrated code | met |
+| div2_toggles_1vpp | 1.999..2.001 | 1.99999..2.00002 at 4.78 and 4.98 GHz, every corner | div2, extracted | met |
+| div2_drawn_toggles_1vpp (`signoff/div2.toml`) | 1.999..2.001 | DRC clean, LVS match, the row met at every corner | div2's own configuration, extracted | met (SIGNOFF PASS) |
+| iq_error_mismatch | <= 2.0 deg | worst 5.09 deg (sample 1), 12 of 30 samples above 2.0 | iq, 30 fixed-seed mismatch samples at tt, extracted div2 | **not met**: three attempts in `doc/attempts/iq_error_mismatch.md` |
+| iq_error_corners | <= 2.0 deg | 0.080 (tt), 0.121 (ss_hot), 0.059 (ff_cold) | iq, extracted div2 | met |
+| monitor_accuracy | <= 1.5 deg | none | monitor bench (built, `benches/iq.tcl monitor`), not in the run: cost (`doc/attempts/monitor_cost.md`) | pending |
+| selftest_late_5deg, _early_5deg, _flags_5deg, _quiet_1deg, _garbled | as the limits | none in the run; a debug run of the late5 case at tt read +6.0 deg, valid and flagged (`doc/attempts/monitor_cost.md`) | selftest bench (built), not in the run: cost | pending |
+| ref_spur | <= -40 dBc | -115.4 (tt), -124.9 (ss_hot), -110.2 (ff_cold) | spur: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain | met |
+| lock_time | <= 100 us | 29.31 us for all 32 LOs at every corner, each a true lock | model: blocks measured on transistors, fitted model, the logic in d_cosim | met |
+| amp_error_flag | = 1 | 1 at every corner (TGT 7) | model | met |
+| jitter | <= 3.0 ps | 1.22..1.42 (tt), 1.01..1.12 (ss_hot), 1.64..1.94 (ff_cold) over the 32 locks (estimate) | model: noise budget (`model/noise_budget.py`) | met |
+| vco_phase_noise (stretch) | <= -108 dBc/Hz | -115.6 (tt), -114.4 (ss_hot), -116.2 (ff_cold) at 1 MHz (estimate) | pn: impulse sensitivity and .noise, schematic VCO | met |
+| power_locked | <= 22 mW | 16.62 mW (tt) | loop, transistors | met |
+| power_locked_corners (stretch) | <= 22 mW | 16.62 (tt), 14.30 (ss_hot), 19.10 (ff_cold) | loop | met |
+| logic_tests | 0 failures | 0 (MASH, ctrl and monitor-logic benches) | rtl | met |
+| logic_setup_slack, logic_hold_slack | >= 0 ns | 0.152 ns setup, 0.101 ns hold (slow and fast sky130hd libraries, 5 % derate, FDIV at 8.5 ns) | flow: OpenROAD, routed | met |
+| logic_drc | 0 | 0 | flow, routed GDS | met |
+| logic_power (stretch) | <= 22 mW | 6.33 mW (typical library, 100 MHz, default switching activity) | flow | met |
+| goal power_total_mw | <= 22 mW | 16.62 + 6.33 = 22.95 mW | goals | **not met** (pending) |
+| div2_toggles_1vpp_crossings, window_hi_trips_crossings (the project's own, `signoff/crossings.toml`) | 1.999..2.001; 0.765..0.790 of VDD | met at ss_cold, ff_hot_lowv, ss_rclo, ff_rchi | div2 and cpump_window benches at four crossing corners | met (SIGNOFF PASS) |
 
-Planted faults (`[[fault]]`, patches applied to a copy): `tests/faults/logic_ld_no_fdiv_dly.patch` (the lock
-detector without its FDIV_DLY sample) fails logic_tests; `tests/faults/amp_tgt7_decode.patch` (the
-amp_reader's TGT 7 decode made reachable) fails amp_error_flag. The clean-clone run named above was stopped before its fault stage (below); each fault was checked on a copy: the first gives `failures = 3` in `make -s rtl-tests`, the second `amp_error_flag = 0` in the model bench at tt (doc/notes/logic.md, doc/notes/model.md).
+Channel 11 receive (`make ch11`, below): locked at tt, 0.288 ns.
 
-Whole run: the clean-clone `.ci/run` of bf08a1c ended SIGNOFF FAIL on one item, the pending row of
-model_phase_step, which the stepped run now meets (a row under which nothing fails must be removed); it was
-stopped in its fault stage and the row removed (b9bb446). The clean-clone `.ci/run` of b9bb446 (same circuits,
-benches and logic) then passed: SIGNOFF OPEN (all that fails is on `signoff/pending`), both planted faults
-caught, the crossings row SIGNOFF PASS; `signoff run` 43.4 min of wall time (spec 1838 s, faults 763 s), the
-whole `.ci/run` 44.8 min and 283 core-minutes, over the 250 core-minute budget (`doc/design_review.rst`, F11).
+Whole run (the clean-clone `.ci/run` of 0844377, empty HOME, `/usr/bin/time -v`): exit 0. `signoff run
+signoff/katydid.toml` ended SIGNOFF OPEN (all that fails is on `signoff/pending`): spec stage 2361 s, fault
+stage 765 s with both planted faults caught (`tests/faults/logic_ld_no_fdiv_dly.patch` fails logic_tests,
+`tests/faults/amp_tgt7_decode.patch` fails amp_error_flag); `signoff run signoff/crossings.toml` SIGNOFF PASS
+(div2_toggles_1vpp_crossings and window_hi_trips_crossings at the four crossing corners); `signoff run
+signoff/div2.toml` SIGNOFF PASS (DRC, LVS, extraction, div2_drawn_toggles_1vpp at every corner, its planted
+layout fault caught). `make test` took 3246 s; the whole `.ci/run` 54.1 min of wall time and 329 core-minutes
+(18484 s user, 1271 s system): over the budget of 45 min and 250 core-minutes (`signoff/pending`,
+cost-whole-run; `doc/design_review.rst`, F11).
 
 ## Channel 11 receive (`make ch11`)
 
