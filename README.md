@@ -120,7 +120,7 @@ Clock-domain crossings of the logic: `doc/crossings.md`. Crossing corners: `doc/
 ## Plots
 
 - `doc/plots/vco_tuning.png`: every band's tuning over each corner's window at the calibrated code
-  (schematic; from the `vco` bench's band tables in the clean-clone CI run above; made by
+  (schematic; from the `vco` bench's band tables in the clean-clone CI run of bf08a1c, schematic divider; made by
   `doc/plots/plot_tuning.py`).
 - `doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png`: the transistor loop at tt, channel 26 transmit,
   from the settled model state, and its VTUNE response to the 1 ns REF step against the model's (schematic and

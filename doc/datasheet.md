@@ -89,7 +89,7 @@ a loop at a rail steps the band and closes again once.
 | divide-by-two ratio at 1.0 Vpp, 4.78 and 4.98 GHz (div2 bench, extracted) | 2.0000 | 2.0000 | 2.0000 | 1.999..2.001 |
 
 Tuning window: 2/9..7/9 of VDD (0.40..1.40 V at 1.8 V). Tuning curves: `doc/plots/vco_tuning.png`
-(schematic; an earlier CI run, `doc/plots/plot_tuning.py`).
+(schematic, schematic divider; the clean-clone CI run of bf08a1c, `doc/plots/plot_tuning.py`).
 
 ### Loop (loop bench: blocks on transistors, div2 extracted, ten REF cycles started in lock)
 
