@@ -200,6 +200,13 @@ corner, in the same direction as the gain of a given band (doc/notes/pump.md).
 - Fix: the drift is the line through the means of the first and the last period, which a periodic wave leaves
   flat; the case passes.
 
+
+### The park slip planted for ref_spur was reported as an error, not a catch
+Symptom: signoff's fault stage on a copy with the PARK/PARKB slip ended "ERROR spec ... ref_spur: 2 of 3 runs
+gave no value" (no lock at tt and ss_hot). Cause: the slip stops the loop locking, so the bench prints no
+figure, and a ±Icp square wave through the filter gives at most -42.2 dBc, so no slip that keeps the loop
+locked can fail the row by its figure (doc/notes/spur.md). Fix: the entry and its patch were taken out;
+spur-fault is on signoff/pending.
 ## Oscillator: coil, lc_vco, amp_reader
 
 ### The core drew 47 uA at a code meant for 1.5 mA
@@ -945,6 +952,18 @@ in pll_top) hit its 40 min time-out in the transistor runs; band 8's 11 ns chain
 monitor line and did not finish its operating point in 600 s without it (gmin and source stepping failed).
 Cause: not found. Fix for this issue's run: lo_buf back to its first cut (the loop's known-good state) and the
 monitor out of the loop deck; the redesign's 2.45 deg stays recorded as an attempt on iq_error_mismatch.
+
+### The monitor back in pll_top still costs the loop bench too much
+Symptom: with the first-cut lo_buf the monitor's xmon line and wire loads put back into pll_top let the loop
+bench at ff_cold finish (pfd_error 0.566 ns, 19.573 mW, step 6.909 %: met), but it took 26.6 min and 44.7
+core-minutes alone (doc/notes/cost.md). Cause: its 354 transistors sit in every chain, tuning and transistor
+deck of the loop bench. Fix: none kept; the monitor stays out of the loop deck (signoff/pending, iq_monitor).
+
+### The monitor's benches cost a sign-off run several core-hours
+Symptom: a selftest case took about 6.5 core-minutes at 440 ns, a monitor sample about 18 with div2 and lo_buf.
+Cause (doc/attempts/monitor_cost.md): a measurement is 37 REF cycles of the block at LO resolution; the count
+chains double each iteration's cost and any XSPICE element in the deck adds half again as many time points.
+Fix: the selftest reads at 435 ns instead of 545; the benches stay out of the run (signoff/pending).
 
 ## Phase noise and the noise budget
 
