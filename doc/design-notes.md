@@ -200,13 +200,13 @@ corner, in the same direction as the gain of a given band (doc/notes/pump.md).
 - Fix: the drift is the line through the means of the first and the last period, which a periodic wave leaves
   flat; the case passes.
 
-
 ### The park slip planted for ref_spur was reported as an error, not a catch
 Symptom: signoff's fault stage on a copy with the PARK/PARKB slip ended "ERROR spec ... ref_spur: 2 of 3 runs
 gave no value" (no lock at tt and ss_hot). Cause: the slip stops the loop locking, so the bench prints no
 figure, and a ±Icp square wave through the filter gives at most -42.2 dBc, so no slip that keeps the loop
 locked can fail the row by its figure (doc/notes/spur.md). Fix: the entry and its patch were taken out;
 spur-fault is on signoff/pending.
+
 ## Oscillator: coil, lc_vco, amp_reader
 
 ### The core drew 47 uA at a code meant for 1.5 mA
