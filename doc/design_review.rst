@@ -240,7 +240,8 @@ Issue 8
        divider, from the lock point; VTUNE's harmonics turned into spurs at I.
      - ``signoff sim signoff/katydid.toml spur --corner C``; no planted fault: the PARK / PARKB slip tried
        ends the bench with no lock and no figure, which signoff reports as an error, not a failed row
-       (``doc/notes/spur.md``; ``signoff/pending``, spur-fault).
+       (``doc/notes/spur.md``; ``signoff/pending``, spur-fault); two more slips that keep lock stay met,
+       -96.3 and -68.6 dBc at tt (``doc/attempts/spur_fault.md``).
      - covered: ref_dbc -115.4 (tt), -125.0 (ss_hot), -110.2 dBc (ff_cold), schematic cells with div2
        extracted (``doc/notes/spur.md``); not yet in a whole run
 

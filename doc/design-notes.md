@@ -205,7 +205,8 @@ Symptom: signoff's fault stage on a copy with the PARK/PARKB slip ended "ERROR s
 gave no value" (no lock at tt and ss_hot). Cause: the slip stops the loop locking, so the bench prints no
 figure, and a ±Icp square wave through the filter gives at most -42.2 dBc, so no slip that keeps the loop
 locked can fail the row by its figure (doc/notes/spur.md). Fix: the entry and its patch were taken out;
-spur-fault is on signoff/pending.
+spur-fault is on signoff/pending. The strongest filter slip and the strongest locked pump leak were run
+after it and stay met (doc/attempts/spur_fault.md).
 
 ## Oscillator: coil, lc_vco, amp_reader
 

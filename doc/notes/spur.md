@@ -140,6 +140,11 @@ not move the figure: the lock point went from 54.1 to 48.3 ps behind REF and ref
 (tt, the bench's steps 2 and 3 by hand with VLOCK and KVCO of the tt run): DUM's MIM capacitor and the
 amplifier's own balance keep it near CPOUT. It was not kept.
 
+Two more slips, each the strongest of its kind by the analysis recorded there, are kept with this one in
+`doc/attempts/spur_fault.md` (runs on copies of d81d4d3): C1's lower plate on VTUNE (the filter) read
+-96.3 dBc at tt, and RD3's lower end on CPOUT (a leak of 7 % of Icp inside the pump) -68.6 dBc at tt and
+-64.5 at ff_cold, both locked and met. No `[[fault]]` was added; spur-fault stays on `signoff/pending`.
+
 ## Open
 - The figure is on schematic cells (div2 extracted); the pump, PFD and filter are not drawn.
 - No mismatch run of the pump (UP/DN mismatch moves the lock phase and the charge a cycle, but the bound
