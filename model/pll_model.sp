@@ -34,6 +34,12 @@
 * run
 .param fref    = 100e6      $ Hz
 .param vt0     = 0.85       $ V, initial VTUNE (and CPOUT, C2 node): a little off the lock point
+.param from_state = 0       $ 1: a run from a given state (the loop bench's), no measures; 0: settle or step
+.param v1_0    = 0          $ V, initial CPOUT in a run from a state (0: vt0)
+.param v2_0    = 0          $ V, initial C2 node in a run from a state (0: vt0)
+.param v3_0    = 0          $ V, initial VTUNE in a run from a state (0: vt0)
+.param ref_at  = 0          $ s, first REF rising edge in a run from a state (0: on the first FDIV edge at lock)
+.param sw_at   = 0          $ s, the step's switch time in a run from a state, in a REF low phase (0: from t_step)
 .param tstop   = 16u        $ s, settle time
 .param ref_step = 0         $ s, reference phase step (REF delayed by this from t_step on); 0 = none
 .param t_step  = 8u         $ s, nominal time of the step (moved into the next REF low phase)
@@ -45,9 +51,9 @@
 * the oscillator's first rise at half a period), so the run starts near phase lock too
 .param tref    = {1/fref}
 .param fi0     = {0.5*c0*1e9}
-.param ref_t0  = {23.5/fi0 + t_div}
+.param ref_t0  = {ref_at > 0 ? ref_at : 23.5/fi0 + t_div}
 .param ref_ph0 = {180 - 360*ref_t0*fref}
-.param t_sw    = {ref_t0 + floor(t_step/tref)*tref + 0.8*tref}
+.param t_sw    = {sw_at > 0 ? sw_at : ref_t0 + floor(t_step/tref)*tref + 0.8*tref}
 .param sel_hi  = {ref_step > 0 ? 1 : 0}
 .param t_dly   = {max(ref_step, 1p)}
 
@@ -111,7 +117,7 @@ abref  [ref]  [refa]  dac_probe
 abdiv  [fdiv] [fdiva] dac_probe
 .model dac_probe dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=10p t_fall=10p
 
-.ic v(cpout)={vt0} v(vc2)={vt0} v(vtune)={vt0}
+.ic v(cpout)={v1_0 > 0 ? v1_0 : vt0} v(vc2)={v2_0 > 0 ? v2_0 : vt0} v(vtune)={v3_0 > 0 ? v3_0 : vt0}
 .options method=trap reltol=1e-4
 .tran 1n {tstop} 0 0.5n
 .csparam tstop = {tstop}
@@ -119,6 +125,7 @@ abdiv  [fdiv] [fdiva] dac_probe
 .csparam ref_t0 = {ref_t0}
 .csparam ref_step = {ref_step}
 .csparam t_sw = {t_sw}
+.csparam from_state = {from_state}
 
 .control
 pre_osdi ../build/model/vco.osdi
@@ -127,6 +134,9 @@ esave none
 save v(vtune) v(cpout) v(vc2) v(refa) v(fdiva)
 run
 
+if from_state = 1
+* ---- a run from a given state: no measures here, the loop bench reads the waveforms -------------
+else
 if ref_step = 0
 * ---- measures: the last 10 REF rising edges before tstop - 2 ns, and the FDIV edge near each ----
 * (trig/targ: meas rounds what it stores to 7 digits, too coarse for absolute edge times at 16 us)
@@ -231,5 +241,7 @@ if va < 0 | vb < 0 | vc < 0 | vd < 0
 end
 print step_dvtune_0p5us_mv step_dvtune_1us_mv step_dvtune_2us_mv step_dvtune_4us_mv
 end
+end
+echo katydid run complete
 .endc
 .end

@@ -1,14 +1,21 @@
 # The loop bench's own part (benches/loop.tcl loop): channel 26 transmit on transistors.
 #   measure the blocks on transistors at the corner signoff gives, fit the behavioural VCO, dividers,
 #   pump and filter, settle the behavioural loop at channel 26 transmit, then run the whole transistor
-#   deck from that lock twice at once: ten reference cycles (pfd_error_ns, power_mw), and the same start
-#   with a 1 ns step of REF, whose VTUNE response is compared with the model's (step_error_pct).
+#   deck from that lock once: ten reference cycles (pfd_error_ns, power_mw), a 1 ns step of REF and ten
+#   more cycles. The model is run from the transistors' own state at the step (the filter's three
+#   nodes, the divider's phase against REF, the MASH's place in its sequence), stepped and unstepped;
+#   step_error_pct is the largest difference between the transistors' VTUNE cycle means after the step
+#   and the stepped model's, as a share of the model's largest response (stepped minus unstepped).
+# The VCO's band, calibration and tuning runs use the spur bench's deck, benches/spur/vco.sp: the tank
+# with everything on its nets, without the MMD, PFD, pump, filter and bias (6.6 s a run against 22 s for
+# the whole chain, benches/loop/chain.sp); the closed run is the whole pll_top.
 # The tuning window is the corner's own, TUNE_LO..TUNE_HI = 2/9..7/9 of SIGNOFF_VDD.
 namespace eval loopbench {}
 
 proc loopbench::main {cfg} {
     global ch tref
     set t_start [clock milliseconds]
+    set loopdecks::vco_template benches/spur/vco.sp
     lassign [loopdecks::window $cfg] lo hi vc
     set target [expr {$ch(fvco) / 1e9}]
     puts [format "window %.4f..%.4f V, centre %.4f V (2/9, 7/9 and 1/2 of VDD %.3f V)" $lo $hi $vc [dict get $cfg vdd]]
@@ -54,24 +61,39 @@ proc loopbench::main {cfg} {
               [expr {1e6 * [dict get $blk icp]}] [expr {0.5 * $klock}] \
               [expr {[dict get $blk icp] * 0.5 * $klock / (100e-6 * 60)}]]
 
-    # 3. The behavioural loop, fitted, settled at channel 26 transmit; then its 1 ns step.
+    # 3. The behavioural loop, fitted, settled at channel 26 transmit: the transistor run's start.
     set settled [loopdecks::settle_model $cfg $fit $div $blk $vlock]
-    set mresp [loopdecks::model_step $cfg $fit $div $blk $vlock]
 
-    # 4. The whole transistor deck from lock: the locked run and the stepped run at once.
+    # 4. The whole transistor deck from lock: ten locked cycles, the 1 ns step, ten more cycles.
     set t_tr [clock milliseconds]
     set res [loopdecks::transistor_loop $cfg $band $amp $icp $settled [dict get $div tbuf]]
-    puts [format "transistor runs took %.1f min; the bench so far %.1f min" \
+    puts [format "transistor run took %.1f min; the bench so far %.1f min" \
               [expr {([clock milliseconds] - $t_tr) / 60000.0}] [expr {([clock milliseconds] - $t_start) / 60000.0}]]
     puts [format "lock: band %d, VTUNE %.4f V (window %.3f..%.3f V, centre %.3f V)" $band [dict get $res vtune] $lo $hi $vc]
-    puts [format "step after %d locked cycles; response over %d REF cycles after it (REF-cycle means of VTUNE, stepped minus unstepped run):" \
+
+    # 5. The model from the transistors' state at the step, stepped and unstepped. The response of each
+    #    is taken against the unstepped model run (its own drift and the MASH's ripple on the cycle means
+    #    come off); the difference of the two is the transistors' cycle means less the stepped model's.
+    set mod [loopdecks::model_from_state $cfg $fit $div $blk $res]
+    set k 1
+    foreach o [dict get $mod offsets] {
+        puts [format "model from the step state, cycle %d after the step: DIV - REF %+.4f ns" $k [expr {$o * 1e9}]]
+        incr k
+    }
+    set tresp {}
+    set mresp {}
+    foreach a [dict get $res step_means] b [dict get $mod model_step] u [dict get $mod model_nostep] {
+        lappend tresp [expr {$a - $u}]
+        lappend mresp [expr {$b - $u}]
+    }
+    puts [format "step after %d locked cycles; response over %d REF cycles after it (REF-cycle means of VTUNE less the unstepped model's from the same state):" \
               $loopdecks::step_pre $loopdecks::step_post]
     set k 1
-    foreach a [dict get $res step_resp] m $mresp {
+    foreach a $tresp m $mresp {
         puts [format "step cycle %2d: transistors %+8.2f mV, model %+8.2f mV" $k [expr {1e3 * $a}] [expr {1e3 * $m}]]
         incr k
     }
-    set err [meas::step_error_pct [dict get $res step_resp] $mresp]
+    set err [meas::step_error_pct $tresp $mresp]
     meas::figure pfd_error_ns   [expr {[dict get $res pfd_error] * 1e9}]
     meas::figure power_mw       [expr {[dict get $res power] * 1e3}]
     meas::figure step_error_pct $err

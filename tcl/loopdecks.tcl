@@ -11,16 +11,16 @@ namespace eval loopdecks {
     variable tseg      3e-9 ;# time a band or VTUNE step is held in the sweeps
     variable tmeas     2e-9 ;# last part of each step over which f is measured (about ten cycles)
     variable tstart    8e-9 ;# oscillator start-up before the first step
-    # The stepped comparison: REF delayed by step_dt from a REF low phase after step_pre locked cycles;
-    # VTUNE compared as REF-cycle means over step_post cycles after the step (the model peaks about
-    # 0.17..0.24 us after it; ten cycles reach about 0.9 of that peak), each minus the same cycle's mean in
-    # the unstepped run from the same state, so the loop's start-up cancels. The pump gives less charge
-    # in its first four cycles after the loop closes (a step after one locked cycle drew 3..8 mV less
-    # VTUNE response there: step_error_pct 10.5 against 5.2 at tt), so the step comes after five; both
-    # runs last step_pre + step_post + 1 = 16 cycles, which hold the ten locked cycles that pfd_error and
-    # power are taken over (npfd).
+    # The step: one transistor run from lock, REF delayed by step_dt from a REF low phase after step_pre
+    # locked cycles (the npfd = ten that pfd_error and power are taken over), then step_post cycles; the
+    # run lasts step_pre + step_post + 1 = 21 cycles. VTUNE is compared as REF-cycle means over the
+    # step_post cycles after the step (the model peaks about 0.17..0.24 us after it; ten cycles reach about
+    # 0.9 of that peak) with the model's, the model started from the transistors' own state at the step
+    # (model_from_state: filter nodes, divider phase, MASH sequence). The pump gives less charge in its
+    # first four cycles after the loop closes (a step after one locked cycle drew 3..8 mV less VTUNE
+    # response there), so the step comes after the ten locked cycles.
     variable step_dt   1e-9
-    variable step_pre  5
+    variable step_pre  10
     variable step_post 10
     variable npfd      10
     # Filter as drawn, for the model until the corner's own values are measured (blocks deck).
@@ -306,21 +306,20 @@ proc loopdecks::fit_vco {tune} {
     return [dict create coef $c kvco_max_mhz $kmax kvco_min_mhz $kmin kvco_mean_mhz $kmean]
 }
 
-# The whole transistor loop, started in lock from the settled model state: two runs at once, each
-# max(npfd + 1, step_pre + step_post + 1) REF cycles after the aligned start.
-#   locked   the unstepped run: pfd_error (s, worst |DIV - REF|) and power (W, VDD current times VDD,
-#            averaged) over its first npfd (ten) cycles
-#   stepped  the same start, then REF delayed by step_dt from a REF low phase after step_pre cycles
-#   the step response: VTUNE's REF-cycle means over step_post cycles after the step, stepped minus
-#   unstepped (the two runs share their start, MASH sequence and any start-up transient, which cancel),
-#   with the cycles on the undelayed REF grid
+# The whole transistor loop, started in lock from the settled model state: one run of step_pre +
+# step_post + 1 REF cycles after the aligned start.
+#   locked   its first npfd (ten) cycles: pfd_error (s, worst |DIV - REF|) and power (W, VDD current
+#            times VDD, averaged over them)
+#   step     REF delayed by step_dt from a REF low phase after step_pre (ten) cycles; VTUNE's REF-cycle
+#            means over step_post (ten) cycles after it, on the undelayed REF grid, and the state the
+#            model's runs start from (model_from_state)
 # REF comes from the reference oscillator's squared output (an ideal 100 MHz wave with ~100 ps edges)
 # through a kit clock buffer, sky130_fd_sc_hd__clkbuf_4, its previous stage on the chip; the wave is
 # advanced by the buffer's delay (tbuf, from the dividers deck) so REF at pll_top starts on the grid.
 proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
     global ch tref
     variable nalign; variable step_dt; variable step_pre; variable step_post; variable npfd
-    if {$step_pre < 1} { error "step_pre must be at least 1: the REF grid is read off the locked cycle before the step" }
+    if {$step_pre < $npfd} { error "step_pre ($step_pre) must hold the npfd ($npfd) locked cycles" }
     set vdd  [dict get $cfg vdd]
     set trel 12e-9
     # FLAG: a shift register of nalign flip-flops clocked by FDIV, so it rises at the nalign-th edge
@@ -340,44 +339,33 @@ proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
     # the step: the wave's phase is delayed by step_dt once (time - TCAP) passes step_pre + 0.75 cycles
     # (REF low there before and after the shift: no glitch)
     set tsw [expr {($step_pre + 0.75) * $tref}]
-    set ncyc [expr {max($npfd + 1, $step_pre + $step_post + 1)}]
-    set runs [dict create locked  [list 0 "run from lock for [expr {$ncyc}] REF cycles"] \
-                          stepped [list "(time-v(tcap)*1e-9 > [format %.4e $tsw] ? [format %.3e $step_dt] : 0)" \
-                                       "run from lock, REF delayed by [format %.2g [expr {$step_dt * 1e9}]] ns after $step_pre cycles"]]
+    set ncyc [expr {$step_pre + $step_post + 1}]
+    set stepx "(time-v(tcap)*1e-9 > [format %.4e $tsw] ? [format %.3e $step_dt] : 0)"
+    set what "run from lock for $ncyc REF cycles, REF delayed by [format %.2g [expr {$step_dt * 1e9}]] ns after $step_pre cycles"
     # release, the divider's latency (about 15 CK), nalign - 1 cycles to the aligned edge, ncyc cycles
     set tstop [expr {$trel + ($nalign + $ncyc) * $tref + 3e-9}]
-    set hs {}
-    dict for {name r} $runs {
-        lassign $r stepx what
-        set mash [mash_lines $cfg $ch(frac) [rundir $cfg $name 1]]
-        set deck [string map [list @COMMON@ [common $cfg $codes] @TREL@ [format %.4e $trel] \
-                      @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @MASH@ $mash @WHAT@ $what \
-                      @IC@ $ic @TSTOP@ [format %.4e $tstop] @WAVE@ $name.txt @NALIGN@ $nalign \
-                      @TBUF@ [format %.4e $tbuf] @STEP@ $stepx @KITCELLS@ $kit \
-                      @VCPOUT@ [format %.5f [dict get $settled cpout]] \
-                      @FLAGCHAIN@ [join $chain \n]] [template closed.sp]]
-        lappend hs [start $cfg $name $deck 1]
-    }
-    foreach h $hs { finish $h }
+    set name closed
+    set mash [mash_lines $cfg $ch(frac) [rundir $cfg $name 1]]
+    set deck [string map [list @COMMON@ [common $cfg $codes] @TREL@ [format %.4e $trel] \
+                  @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @MASH@ $mash @WHAT@ $what \
+                  @IC@ $ic @TSTOP@ [format %.4e $tstop] @WAVE@ $name.txt @NALIGN@ $nalign \
+                  @TBUF@ [format %.4e $tbuf] @STEP@ $stepx @KITCELLS@ $kit \
+                  @VCPOUT@ [format %.5f [dict get $settled cpout]] \
+                  @FLAGCHAIN@ [join $chain \n]] [template closed.sp]]
+    finish [start $cfg $name $deck 1]
 
     set half [expr {0.5 * $vdd}]
-    set out [dict create]
-    foreach name {locked stepped} {
-        set d [meas::read_wrdata [file join [rundir $cfg $name 1] $name.txt]]
-        set t [dict get $d time]
-        set ref [meas::crossings $t [dict get $d v(ref)] $half rise]
-        set div [meas::crossings_in $t [dict get $d v(fdiv)] $half rise $trel [lindex $t end]]
-        if {[llength $ref] < $ncyc + 1} { error "$name: only [llength $ref] REF edges after the start; $ncyc cycles are needed" }
-        if {[llength $div] < $nalign} { error "$name: only [llength $div] divider edges after release" }
-        set first [lindex $div [expr {$nalign - 1}]]
-        set t0 [lindex $ref 0]
-        if {abs($first + $tbuf - $t0) > 100e-12} { error "$name: REF did not start on divider edge $nalign ([format %.3g [expr {$t0 - $first}]] s apart)" }
-        dict set out $name [dict create d $d ref $ref div $div]
-    }
-
-    # the unstepped run: its ten (npfd) cycles after the aligned start
-    dict with out locked {}
+    set d [meas::read_wrdata [file join [rundir $cfg $name 1] $name.txt]]
     set t [dict get $d time]
+    set ref [meas::crossings $t [dict get $d v(ref)] $half rise]
+    set div [meas::crossings_in $t [dict get $d v(fdiv)] $half rise $trel [lindex $t end]]
+    if {[llength $ref] < $ncyc + 1} { error "only [llength $ref] REF edges after the start; $ncyc cycles are needed" }
+    if {[llength $div] < $nalign} { error "only [llength $div] divider edges after release" }
+    set first [lindex $div [expr {$nalign - 1}]]
+    set t0 [lindex $ref 0]
+    if {abs($first + $tbuf - $t0) > 100e-12} { error "REF did not start on divider edge $nalign ([format %.3g [expr {$t0 - $first}]] s apart)" }
+
+    # the locked cycles: the ten (npfd) after the aligned start, before the step
     set cycles [lrange $ref 1 $npfd]
     set offs [meas::edge_offsets $cycles $div $tref]
     set k 1
@@ -389,25 +377,95 @@ proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
     set res [dict create pfd_error [meas::worst_offset $cycles $div $tref] power $p offsets $offs vtune $vmean]
 
     # the step: the grid of REF edges before it, extended past it (the undelayed times)
-    set ts [dict get $out stepped d time]
-    set rs [dict get $out stepped ref]
-    set e1 [lindex $rs 1]
+    set e1 [lindex $ref 1]
     set tn [expr {$e1 + $step_pre * $tref}]
-    if {abs([lindex $rs [expr {$step_pre + 1}]] - $tn - $step_dt) > 100e-12} {
-        error "stepped: the REF edge after the step is [format %.3g [expr {[lindex $rs [expr {$step_pre + 1}]] - $tn}]] s off the grid, not $step_dt"
+    if {abs([lindex $ref [expr {$step_pre + 1}]] - $tn - $step_dt) > 100e-12} {
+        error "the REF edge after the step is [format %.3g [expr {[lindex $ref [expr {$step_pre + 1}]] - $tn}]] s off the grid, not $step_dt"
     }
-    if {abs([lindex $ref 1] - $e1) > 5e-12} { error "the two runs did not start alike (REF edges [lindex $ref 1] and $e1)" }
     set k 1
-    foreach o [meas::edge_offsets [lrange $rs [expr {$step_pre + 1}] [expr {$step_pre + $step_post}]] [dict get $out stepped div] $tref] {
+    foreach o [meas::edge_offsets [lrange $ref [expr {$step_pre + 1}] [expr {$step_pre + $step_post}]] $div $tref] {
         puts "stepped run, cycle $k after the step: DIV - REF [format %+.4f [expr {$o * 1e9}]] ns"; incr k
     }
-    set ms [meas::cycle_means $ts [dict get $out stepped d v(vtune)] $tn $tref $step_post]
-    set mu [meas::cycle_means $t $vt $tn $tref $step_post]
-    set resp {}
-    foreach a $ms b $mu { lappend resp [expr {$a - $b}] }
-    dict set res step_resp $resp
-    dict set res step_unstepped $mu
+    dict set res step_means [meas::cycle_means $t $vt $tn $tref $step_post]
+    dict set res step_wave $d
+    dict set res step_grid $tn
+    dict set res step_div $div
     return $res
+}
+
+# The model's two runs from the transistors' own state at the step (res from transistor_loop): the
+# stepped run and the same run unstepped. The model's time zero is the transistor run's time T0, in the
+# REF low phase before the step (about 0.4 of a cycle before the next REF edge on the undelayed grid,
+# where PFD and pump are idle), picked so that an FDIV edge of the model falls on the transistors' FDIV
+# edge j nearest that REF edge: T0 = FDIV_j - t_div - (n0 + 1/2) / f_I, f_I the model VCO's I rate at
+# the state's VTUNE (its first edge rises half a period in). At T0 the model takes
+#   the filter: CPOUT (C1), the R2-C2 node and VTUNE (C3) at T0 of the transistor run;
+#   the divider's phase: its counter n0 + 1 I edges short of its next FDIV edge, so that edge and
+#     FDIV_j fall together, and REF on the transistors' grid from then on;
+#   the MASH's place in its sequence: released from reset and clocked j times before the run (the
+#     transistors' MASH left reset with the divider and took one clock at each of FDIV edges 0..j-1),
+#     so each cycle from FDIV_j on has the transistors' modulus.
+# The step: REF delayed by step_dt in the REF low phase before the first model REF edge, which is the
+# transistors' first delayed edge. Returns the two runs' VTUNE REF-cycle means over step_post cycles from
+# that edge (undelayed grid), stepped then unstepped, and the stepped run's DIV - REF offsets.
+proc loopdecks::model_from_state {cfg fit div blk res} {
+    global tref
+    variable step_dt; variable step_post
+    set d   [dict get $res step_wave]
+    set tn  [dict get $res step_grid]
+    set fd  [dict get $res step_div]
+    set t   [dict get $d time]
+    set tdiv [dict get $div ck2div]
+    # the transistors' FDIV edge j nearest the first stepped REF edge's undelayed time
+    set j -1
+    set best Inf
+    for {set k 0} {$k < [llength $fd]} {incr k} {
+        if {abs([lindex $fd $k] - $tn) < abs($best)} { set best [expr {[lindex $fd $k] - $tn}]; set j $k }
+    }
+    if {abs($best) > 0.25 * $tref} { error "model start: no FDIV edge within a quarter cycle of the step's REF edge" }
+    set tfj [lindex $fd $j]
+    # the state's VTUNE sets the model's I rate over the first cycle; T0 is moved by whole I periods
+    set v3 [meas::value_at $t [dict get $d v(vtune)] [expr {$tn - 0.4 * $tref}]]
+    set fi [expr {0.5e9 * [meas::polyval [dict get $fit coef] [expr {$v3 - 0.9}]]}]
+    set n0 [expr {int(round(($tfj - ($tn - 0.4 * $tref) - $tdiv) * $fi - 0.5))}]
+    if {$n0 < 1 || $n0 > 22} { error "model start: $n0 I edges to the first FDIV edge is out of range" }
+    set t0 [expr {$tfj - $tdiv - ($n0 + 0.5) / $fi}]
+    set v1 [meas::value_at $t [dict get $d v(cpout)] $t0]
+    set v2 [meas::value_at $t [dict get $d v(x1.xlf.xrc.r2c2)] $t0]
+    set v3 [meas::value_at $t [dict get $d v(vtune)] $t0]
+    set ref_at [expr {$tn - $t0}]
+    set sw_at  [expr {$ref_at - 0.25 * $tref}]
+    if {$sw_at <= 0} { error "model start: the step's switch falls before the model's start" }
+    puts [format "model from the step state: its time zero %.3f ns before the step's REF edge; CPOUT %.5f V, C2 node %.5f V, VTUNE %.5f V; FDIV edge %d after release (%+.4f ns from that REF edge), %d I edges away; the MASH clocked %d times" \
+              [expr {1e9 * $ref_at}] $v1 $v2 $v3 $j [expr {1e9 * $best}] [expr {$n0 + 1}] $j]
+    set tstop [expr {$ref_at + ($step_post + 1) * $tref}]
+    set hs {}
+    foreach {name dt} [list model_step [format %.3e $step_dt] model_nostep 0] {
+        set m [model_deck $cfg $fit $div $blk $v3 \
+                   [dict create from_state 1 v1_0 [format %.6f $v1] v2_0 [format %.6f $v2] v3_0 [format %.6f $v3] \
+                        ref_at [format %.6e $ref_at] sw_at [format %.6e $sw_at] ref_step $dt \
+                        tstop [format %.6e $tstop]] \
+                   [list $j [expr {24 - $n0 - 1}]]]
+        if {![regsub -line {^run$} $m "run\nset wr_singlescale\nset wr_vecnames\nwrdata $name.txt v(vtune) v(refa) v(fdiva)" m]} {
+            error "the model template has no run line"
+        }
+        lappend hs [list $name [start $cfg $name $m 1]]
+    }
+    set out [dict create]
+    foreach h $hs {
+        lassign $h name hd
+        finish $hd
+        set w [meas::read_wrdata [file join [rundir $cfg $name 1] $name.txt]]
+        set tm [dict get $w time]
+        dict set out $name [meas::cycle_means $tm [dict get $w v(vtune)] $ref_at $tref $step_post]
+        if {$name eq "model_step"} {
+            set mref [meas::crossings $tm [dict get $w v(refa)] 0.5 rise]
+            set mdiv [meas::crossings $tm [dict get $w v(fdiva)] 0.5 rise]
+            if {[llength $mref] < $step_post} { error "model_step: only [llength $mref] REF edges" }
+            dict set out offsets [meas::edge_offsets [lrange $mref 0 [expr {$step_post - 1}]] $mdiv $tref]
+        }
+    }
+    return $out
 }
 
 # The MASH in d_cosim (Icarus), clocked by FDIV, reset with the divider; P3..P0 = 8 + y drive the MMD.
@@ -521,16 +579,24 @@ proc loopdecks::blocks {cfg icp vlock} {
 }
 
 # The model template (model/pll_model.sp) filled with the fitted VCO, dividers, pump and filter.
-# extra: more .param values (the step's). Returns the deck text.
-proc loopdecks::model_deck {cfg fit div blk vt0 {extra {}}} {
+# extra: more .param values (a run from a state's). mmd: {skip cnt0} for a run from a state, the divider
+# model compiled with the MASH clocked skip times before the run and the counter at cnt0
+# (model/mmd_model.sv: SKIP, CNT0); empty for the power-on state. Returns the deck text.
+proc loopdecks::model_deck {cfg fit div blk vt0 {extra {}} {mmd {}}} {
     global root ch
     set dir [dict get $cfg dir]
     set osdi [file join $dir vco.osdi]
     set vvp  [file join $dir mmd_$ch(frac).vvp]
+    set pars [list -Pmmd_model.FRAC=$ch(frac)]
+    if {$mmd ne ""} {
+        lassign $mmd skip cnt0
+        set vvp [file join $dir mmd_$ch(frac)_s${skip}_c${cnt0}.vvp]
+        lappend pars -Pmmd_model.SKIP=$skip -Pmmd_model.CNT0=$cnt0
+    }
     if {![file exists $osdi] && [catch {exec openvaf [file join $root model vco.va] -o $osdi 2>@1} out]} {
         error "the Verilog-A VCO did not compile: [string range $out 0 200]"
     }
-    if {![file exists $vvp] && [catch {exec iverilog -g2012 -o $vvp -Pmmd_model.FRAC=$ch(frac) \
+    if {![file exists $vvp] && [catch {exec iverilog -g2012 -o $vvp {*}$pars \
                     [file join $root model mmd_model.sv] [file join $root rtl mash2.sv] 2>@1} out]} {
         error "the model's divider did not compile: [string range $out 0 200]"
     }
@@ -557,34 +623,4 @@ proc loopdecks::settle_model {cfg fit div blk vlock} {
     puts "model settled: VTUNE [format %.4f [dict get $d vtune_settled]] V, |REF - DIV| up to [format %.3f [dict get $d pfd_error_model_ns]] ns over its last ten cycles"
     if {[dict get $d pfd_error_model_ns] >= 1.0} { error "the behavioural loop did not settle in lock" }
     return [dict create vtune [dict get $d v_c3] cpout [dict get $d v_c1] vc2 [dict get $d v_c2]]
-}
-
-# The same model takes the same step from the same settled lock: REF delayed by step_dt from a REF low
-# phase at 12 us on, and the same run without the step. Returns VTUNE's REF-cycle means over step_post
-# cycles after the step, stepped minus unstepped (windows on the undelayed REF grid, as in the
-# transistor runs).
-proc loopdecks::model_step {cfg fit div blk vlock} {
-    global tref
-    variable step_dt; variable step_post
-    set means {}
-    set tn {}
-    foreach {name dt} [list model_step [format %.3e $step_dt] model_nostep 0] {
-        set t [model_deck $cfg $fit $div $blk [expr {$vlock + 0.03}] \
-                   [dict create ref_step $dt t_step 12u tstop 16.6u]]
-        if {![regsub -line {^run$} $t "run\nset wr_singlescale\nset wr_vecnames\nwrdata $name.txt v(vtune)" t]} {
-            error "the model template has no run line"
-        }
-        set ltext [run $cfg $name $t]
-        if {$tn eq ""} {
-            set d [log_figures $ltext {step_time_us step_vtune_pre}]
-            set tn [expr {[dict get $d step_time_us] * 1e-6 + 0.2 * $tref}]
-        } else {
-            log_figures $ltext {pfd_error_model_ns}
-        }
-        set w [meas::read_wrdata [file join [dict get $cfg dir] $name.txt]]
-        lappend means [meas::cycle_means [dict get $w time] [dict get $w v(vtune)] $tn $tref $step_post]
-    }
-    set resp {}
-    foreach a [lindex $means 0] b [lindex $means 1] { lappend resp [expr {$a - $b}] }
-    return $resp
 }

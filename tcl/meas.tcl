@@ -113,6 +113,23 @@ proc meas::average {t v ta tb} {
     return [expr {$area / ($tb - $ta)}]
 }
 
+# Value of v at time tx, linearly interpolated between the two points around it.
+proc meas::value_at {t v tx} {
+    if {$tx < [lindex $t 0] || $tx > [lindex $t end]} {
+        error "value_at: $tx is outside the waveform [lindex $t 0] .. [lindex $t end]"
+    }
+    set t0 [lindex $t 0]
+    set v0 [lindex $v 0]
+    foreach t1 [lrange $t 1 end] v1 [lrange $v 1 end] {
+        if {$tx <= $t1 && $t1 > $t0} {
+            return [expr {$v0 + ($v1 - $v0) * ($tx - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $v0
+}
+
 # Signed offsets DIV - REF: each REF edge paired with the nearest DIV edge.
 # REF edges with no DIV edge within half a period on either side are an error (not in lock).
 proc meas::edge_offsets {ref div period} {

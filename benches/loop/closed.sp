@@ -47,11 +47,12 @@ shold cpout vhold flagb 0 sw_hold
 @IC@
 .options method=trap
 .control
-save v(ref) v(fdiv) v(vtune) v(cpout) v(flag) i(vdd) v(tcap) v(outp) v(outn)
+save v(ref) v(fdiv) v(vtune) v(cpout) v(x1.xlf.xrc.r2c2) v(flag) i(vdd) v(tcap) v(outp) v(outn)
 tran 3.9973p @TSTOP@ 0 3.9973p
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ v(ref) v(fdiv) v(vtune) v(flag) i(vdd) v(tcap)
+* the filter's three nodes (CPOUT, the R2-C2 node, VTUNE) give the model's state at the step
+wrdata @WAVE@ v(ref) v(fdiv) v(vtune) v(cpout) v(x1.xlf.xrc.r2c2) v(flag) i(vdd) v(tcap)
 echo katydid run complete
 .endc
 .end

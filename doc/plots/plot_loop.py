@@ -1,9 +1,9 @@
-"""Plots the loop bench's transistor runs: REF and FDIV, DIV - REF per cycle and VTUNE of the locked run,
+"""Plots the loop bench's transistor run: REF and FDIV, DIV - REF per locked cycle and VTUNE,
 and the VTUNE response to the 1 ns REF step, transistors against the model.
 
-Generator of doc/plots/loop_tt_lock.png and doc/plots/loop_tt_step.png. Reads the waveform files that
-benches/loop.tcl's transistor runs write (locked/locked.txt in the bench's run folder) and the bench's
-command.log beside them:
+Generator of doc/plots/loop_tt_lock.png and doc/plots/loop_tt_step.png. Reads the waveform file that
+benches/loop.tcl's transistor run writes (closed/closed.txt in the bench's run folder: ten locked cycles,
+the step, ten more) and the bench's command.log beside it:
 
     python3 doc/plots/plot_loop.py build/out-loop-tt/spec/loop/tt doc/plots/loop_tt_lock.png doc/plots/loop_tt_step.png
 
@@ -43,7 +43,7 @@ m = re.search(r"/loop/(\w+)/?$", run)
 if m:
     corner = m.group(1)
 
-col = wave("locked")
+col = wave("closed")
 t = col["time"] * 1e9
 fig, ax = plt.subplots(3, 1, figsize=(7, 6), sharex=False)
 ax[0].plot(t, col["v(ref)"], label="REF")

@@ -169,6 +169,14 @@ test cycle_means-3 {windows that run past the waveform are an error} -body {
     meas::cycle_means {0 1 2 3} {0 0 0 0} 1.0 1.0 3
 } -returnCodes error -match glob -result {*outside*}
 
+test value_at-1 {a ramp read between its points} -body {
+    near [meas::value_at {0 1 2 3} {0 2 4 6} 1.25] 2.5 1e-12
+} -result 1
+
+test value_at-2 {a time outside the waveform is an error} -body {
+    meas::value_at {0 1 2 3} {0 2 4 6} 3.5
+} -returnCodes error -match glob -result {*outside*}
+
 test step_error-1 {the largest difference over the model's largest response} -body {
     near [meas::step_error_pct {-10 -45 -100} {-12 -50 -110}] [expr {100.0 * 10 / 110}] 1e-9
 } -result 1
