@@ -8,7 +8,8 @@ Two decks, both filled by the benches' Tcl:
   d_cosim: the logic through `tb/ctrl_cosim.sv` and the divider `mmd_div.sv`, which takes P and the reset
   from the logic), and XSPICE REF, PFD, detector and window comparator, a B-source pump, the filter.
 - `pll_model.sp`: the settle deck of channel 26 transmit used by the loop bench (`tcl/loopdecks.tcl`),
-  with the one-band `vco.va` and `mmd_model.sv` (the MASH inside the divider model). `make model-check`
+  with the one-band `vco.va` and `mmd_model.sv` (the MASH inside the divider model); the loop bench also
+  runs it from the transistors' state at its REF step (`from_state`, below). `make model-check`
   runs it at example values; `make model-step` adds a 1 ns reference step; `make model-plots` makes
   doc/plots/model_lock.png and model_step.png.
 
@@ -53,7 +54,11 @@ The VCO's parameters (`katydid_vco_lc`): `lnh` (nH), `cb_0`..`cb_15` (fF), `cv1.
 | vt0 | V | initial CPOUT, C2 node and VTUNE |
 | tstop | s | run length; the figures come from its last 10 REF cycles |
 | ref_step, t_step | s | REF delayed by ref_step from the first REF low phase after t_step (0: none) |
+| from_state | 1 | 1: a run from a given state, no measures (the loop bench reads the waveforms); 0: settle or step |
+| v1_0, v2_0, v3_0 | V | initial CPOUT, C2 node and VTUNE of a run from a state (0: vt0) |
+| ref_at, sw_at | s | a run from a state: the first REF rising edge, and the step's switch time in the REF low phase before it (0: as derived from t_div and t_step) |
 | sim_args of `mmd_div` | path | `build/model/mmd_FRAC.vvp`, FRAC = round((N - 24) * 2^20); `make build/model/mmd_FRAC.vvp` builds it |
+| SKIP, CNT0 of `mmd_model.sv` | 1 | compile-time (`iverilog -Pmmd_model.SKIP=... -Pmmd_model.CNT0=...`): the MASH's clocks before the run and the counter's start, for a run from a state; 0 and 0 give the power-on state |
 
 Figures printed: `vtune_settled`, `v_c1`, `v_c2`, `v_c3` (V), `pfd_error_model_ns`, `div_ref_mean_ns`;
 with ref_step > 0 instead `step_time_us`, `step_vtune_pre`, `step_vtune_min_mv`, `step_vtune_max_mv`,

@@ -37,6 +37,47 @@ time, 32.5 core-minutes.
   model bench's `modeldecks::lsq` call it; the model bench's fits are bit-identical (a 70-point tank fit
   with both solvers).
 
+## The loop bench with one transistor run
+
+`tcl/loopbench.tcl`, `tcl/loopdecks.tcl` (`transistor_loop`, `model_from_state`), `benches/loop/closed.sp`,
+`model/pll_model.sp` and `model/mmd_model.sv` (a run from a given state); doc/notes/pump.md.
+- **One transistor run instead of two**: the whole pll_top from the settled model state, 21 REF cycles
+  after the aligned start (ten locked cycles, REF delayed by 1 ns, ten more cycles: 265 ns), where two runs
+  of 16 cycles (215 ns each) ran side by side. pfd_error_ns and power_mw come from the same ten locked
+  cycles as before.
+- **The comparison**: with no unstepped transistor run, the model is started from the transistors' own
+  state at the step: the filter's three nodes (CPOUT, the R2-C2 node, VTUNE) at a time T0 in the REF low
+  phase before the step, the divider's phase (its first FDIV edge on the transistors' FDIV edge nearest the
+  step's REF edge, REF on the transistors' grid) and the MASH's place in its sequence (the model's MASH
+  clocked before the run as often as the transistors' was from release to that edge). The model runs
+  twice from that state (about 0.1 s each), stepped and unstepped; each response is its REF-cycle means
+  of VTUNE less the unstepped model's, and step_error_pct is the largest difference over the ten cycles
+  after the step (the transistors' cycle means against the stepped model's) as a share of the model's
+  largest response. The unstepped model takes off the model's own drift from the state and the MASH's
+  pattern on the cycle means. The model's DIV - REF after the step is printed beside the transistors':
+  at tt they agree to within 4 ps in each of the ten cycles.
+- **The VCO's band, calibration and tuning runs on the spur bench's deck** (`benches/spur/vco.sp`, the tank
+  with everything on its nets; `loopdecks::vco_template`): 6.6 s a run against 22 s on the whole chain.
+  Checked at each corner run below against `benches/loop/chain.sp` (the same procedures, the same header
+  and cells, by hand, one run at a time): the same band, amplitude code, VLOCK and gain, and each tuning
+  point within 1 kHz at tt (table below).
+
+| corner | deck | band search code | band, code | VLOCK | gain at lock (window), MHz/V |
+|---|---|---|---|---|---|
+| tt | chain.sp | 18 | 12, 16 | 0.7048 V | 102.3 (99.3..102.7, mean 101.6) |
+| tt | vco.sp | 18 | 12, 16 | 0.7048 V | 102.3 (99.3..102.7, mean 101.6) |
+
+Runs, each `/usr/bin/time -v signoff sim signoff/katydid.toml loop --corner C` alone (one corner at a time),
+on the tree of 5c80fd1 (div2 extracted, every other block schematic), on a machine the other helpers' runs
+held busy; main at d81d4d3 for the tt baseline, the clean-clone CI run of 0844377 for the other corners:
+
+| run | corner | wall (min) | core (min) | transistor run | pfd_error_ns | power_mw | step_error_pct |
+|---|---|---|---|---|---|---|---|
+| main, d81d4d3 (two runs of 16 cycles) | tt | 15.1 | 26.1 | 10.1 min, two at once | 0.58515 | 16.623 | 6.1383 |
+| CI of 0844377 | ss_hot | | | | 0.569 | 14.30 | 6.52 |
+| CI of 0844377 | ff_cold | | | | 0.586 | 19.10 | 6.75 |
+| one run of 21 cycles (5c80fd1) | tt | 17.9 | 18.9 | 16.4 min | 0.585138 | 16.6234 | 2.72398 |
+
 ## What was not cut, and why
 
 - **KLU as the matrix solver** (ngspice's default here is Sparse 1.3): on the loop's 11 ns chain deck (the

@@ -436,6 +436,12 @@ loaded on the I edge that ends a cycle (the y from the previous FDIV rising edge
 and falls 12 I cycles later; `d_cosim delay = t_div` is the divider latency. The mean of M is
 24 + FRAC/2^20 (plus the MASH dither's 4.8e-7). FRAC is a compile-time parameter of the .vvp
 (`iverilog -Pmmd_model.FRAC=...`), so each channel has its own `build/model/mmd_FRAC.vvp`.
+For a run from a given state (the loop bench's model runs from the transistors' state at its REF step,
+doc/notes/pump.md) two more compile-time parameters: SKIP, the MASH's clocks before the run (it leaves
+reset at once and is clocked SKIP times, 1 fs apart, before the first I edge), and CNT0, the counter's
+start, so the first FDIV rise comes on I edge 24 - CNT0. With SKIP = j the cycle after the first FDIV rise
+has the modulus of the cycle after FDIV rise j + 1 of a run from power-on (checked in Icarus: the same
+cycle lengths over 23 cycles, SKIP 7, CNT0 15).
 
 Figures, from the last 10 REF rising edges before `tstop - 2 ns` (edge probes are equal `dac_bridge`s,
 crossing at 0.5):

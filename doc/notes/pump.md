@@ -133,24 +133,39 @@ a beta multiplier), which leaves only the gain's own corner spread (about -15 / 
 
 ## Loop bench runs
 `signoff sim signoff/katydid.toml loop --corner X --out build/out-loop-X` (benches/loop.tcl loop, every
-cell schematic, the wire loads of spice/pll_top.spice). What the bench does, in order: the sequencer's steps on
-the loaded VCO (calibration at band 8 from AMP_START, band search at that code with VTUNE at the window
-centre, calibration in the chosen band, the verify races at the channel plus and minus half the measured band
-step with one step of BAND allowed); the chosen band's tuning at five settled points over the corner's window
-(2/9..7/9 VDD, read from SIGNOFF_VDD); the dividers and REF's buffer (beside the band search); the pump at
-the table's code and the filter at the corner; the behavioural loop fitted to those and settled; the model's
-1 ns REF step and the same run unstepped; then two transistor runs at once from the settled state, each
-25 REF cycles after the aligned start: unstepped, and with REF delayed by 1 ns from a REF low phase after
-the ten locked cycles. REF reaches pll_top through a kit clock buffer (sky130_fd_sc_hd__clkbuf_4) from the
-reference wave (ideal, about 100 ps edges).
+cell schematic but the drawn div2, extracted; the wire loads of spice/pll_top.spice). What the bench does, in
+order: the sequencer's steps on the loaded VCO (calibration at band 8 from AMP_START, band search at that code
+with VTUNE at the window centre, calibration in the chosen band, the verify races at the channel plus and minus
+half the measured band step with one step of BAND allowed); the chosen band's tuning at five settled points
+over the corner's window (2/9..7/9 VDD, read from SIGNOFF_VDD); these VCO runs use the spur bench's deck,
+benches/spur/vco.sp (the tank with everything on its nets, without the MMD, PFD, pump, filter and bias:
+6.6 s a run against 22 s on the whole chain, benches/loop/chain.sp, for the same band, code, VLOCK and gain;
+doc/notes/cost.md); the dividers and REF's buffer (beside the band search); the pump at the table's code and
+the filter at the corner; the behavioural loop fitted to those and settled; then one transistor run of the
+whole pll_top from the settled state, 21 REF cycles after the aligned start: ten locked cycles, REF delayed
+by 1 ns from a REF low phase after them, ten more cycles. REF reaches pll_top through a kit clock buffer
+(sky130_fd_sc_hd__clkbuf_4) from the reference wave (ideal, about 100 ps edges). Last, two model runs (about
+a second each) from the transistors' own state at the step: stepped and unstepped.
 
-- pfd_error_ns: worst |DIV - REF| over the ten cycles after the aligned start (unstepped run; they are the
-  ten cycles before the step). power_mw: VDD current times VDD over the same ten cycles (the REF buffer on a
-  supply of its own).
-- step_error_pct: VTUNE's REF-cycle means over the ten REF cycles after the step (the model's response peaks
-  about 17 cycles after it; ten reach about 0.9 of that peak and keep the bench under 25 min), stepped run
-  minus unstepped run, for the transistors and for the model; the largest difference as a share of the model's
-  largest response.
+- pfd_error_ns: worst |DIV - REF| over the ten cycles after the aligned start (the ten before the step).
+  power_mw: VDD current times VDD over the same ten cycles (the REF buffer on a supply of its own).
+- step_error_pct: the model is started, at a time T0 in the REF low phase about 4 ns before the step's
+  first REF edge (PFD and pump idle), from the transistors' state there: CPOUT (C1), the R2-C2 node and
+  VTUNE (C3) of the transistor run at T0; the divider's phase, its counter set so that its first FDIV edge
+  falls on the transistors' FDIV edge nearest that REF edge (T0 is that edge less t_div and n0 + 1/2 I
+  periods at the state's VTUNE), and REF on the transistors' grid; the MASH's place in its sequence, the
+  model's MASH clocked before the run as often as the transistors' was from release to that FDIV edge, so
+  every cycle after it has the transistors' modulus (the same RTL, rtl/mash2.sv, in both). The stepped model
+  run delays REF by 1 ns from the same REF low phase; the unstepped one does not. Over the ten REF cycles
+  after the step (windows on the undelayed REF grid; the model's response peaks about 17 cycles after it, ten
+  reach about 0.9 of that peak) the response of each is its VTUNE cycle means less the unstepped model's:
+  the unstepped model takes off the model's own drift from the state and the MASH's pattern on the cycle
+  means. step_error_pct is the largest difference between the two responses, that is between the
+  transistors' cycle means and the stepped model's, as a share of the model's largest response. The model
+  from the state was checked on the model itself: started from its own state 2 us into a settle run, its
+  unstepped run followed the settle run's VTUNE cycle means to 0.17 mV over ten cycles (0.13 % of the
+  response) and its stepped run's DIV - REF was the settle run's less 1.000 ns at the first stepped edge.
+  The bench prints the model's DIV - REF after the step beside the transistors'.
 
 The resized VCO. tt: the VCO of f761752 (CF 13.41 um), the amplitude code by one proportional step;
 ff_cold: the VCO of 4f78710 (CF 13.32 um), the calibration repeated to within 5 % of 1.2 Vpp (design notes,
