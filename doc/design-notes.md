@@ -890,6 +890,19 @@ capacitance made it 90.231 and was not kept.
   option ran to its end.
 - Fix: the decks keep ngspice's default solver (KLU had saved 17 % on this deck at tt).
 
+### The loop bench's unstepped transistor copy cost 10 core-minutes a corner
+- Symptom: the loop bench at tt took 26.1 core-minutes (d81d4d3), 20 of them in its two transistor runs of
+  16 REF cycles side by side, against a guide line of 8 a corner.
+- Cause: the unstepped copy was there only to take the start-up and the MASH's pattern off the stepped
+  run's VTUNE; the model, settled at its own lock, could not stand in for it, since an unmatched 0.1 ns of
+  divider phase is about 12 % of the response.
+- Fix: one transistor run (ten locked cycles, the step, ten more) and the model started from the
+  transistors' own state at the step: the filter's three nodes, the divider's phase on an FDIV edge and the
+  MASH clocked to the same place (model/mmd_model.sv: SKIP, CNT0). The model's DIV - REF after the step
+  then followed the transistors' to within 7 ps at tt and ss_hot and 22 ps at ff_cold; step_error_pct 2.72 at tt against 6.14; the
+  bench 18.9 core-minutes at tt (doc/notes/cost.md). The band and tuning runs moved to the spur bench's
+  VCO deck, which read the same band, code, VLOCK and gain as the whole chain.
+
 ## Monitor: iq_monitor and its selftest
 
 Runs named here are fixed-SEL decks of the block on ideal 2.44 GHz pulses through lo_buf_drv into 171 fF

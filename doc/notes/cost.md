@@ -60,12 +60,17 @@ time, 32.5 core-minutes.
   with everything on its nets; `loopdecks::vco_template`): 6.6 s a run against 22 s on the whole chain.
   Checked at each corner run below against `benches/loop/chain.sp` (the same procedures, the same header
   and cells, by hand, one run at a time): the same band, amplitude code, VLOCK and gain, and each tuning
-  point within 1 kHz at tt (table below).
+  point within 1 kHz at tt and ss_hot and 4.3 kHz at ff_cold (table below; the chain's calibration, search
+  and tuning took 334..507 s of wall time a corner, one run at a time beside the bench's transistor run).
 
-| corner | deck | band search code | band, code | VLOCK | gain at lock (window), MHz/V |
-|---|---|---|---|---|---|
-| tt | chain.sp | 18 | 12, 16 | 0.7048 V | 102.3 (99.3..102.7, mean 101.6) |
-| tt | vco.sp | 18 | 12, 16 | 0.7048 V | 102.3 (99.3..102.7, mean 101.6) |
+| corner | deck | band search code | band, code | VLOCK | gain at lock (window), MHz/V | tuning points, vco.sp less chain.sp |
+|---|---|---|---|---|---|---|
+| tt | chain.sp | 18 | 12, 16 | 0.7048 V | 102.3 (99.3..102.7, mean 101.6) | |
+| tt | vco.sp | 18 | 12, 16 | 0.7048 V | 102.3 (99.3..102.7, mean 101.6) | -0.9..+0.5 kHz |
+| ss_hot | chain.sp | 34 | 15, 24 | 1.0479 V | 90.8 (68.6..98.8, mean 91.9) | |
+| ss_hot | vco.sp | 34 | 15, 24 | 1.0479 V | 90.8 (68.6..98.8, mean 91.9) | -0.4..+0.3 kHz |
+| ff_cold | chain.sp | 11 | 6, 11 | 0.8431 V | 99.5 (72.5..101.9, mean 94.9) | |
+| ff_cold | vco.sp | 11 | 6, 11 | 0.8431 V | 99.5 (72.5..101.9, mean 94.9) | -4.3..-2.0 kHz |
 
 Runs, each `/usr/bin/time -v signoff sim signoff/katydid.toml loop --corner C` alone (one corner at a time),
 on the tree of 5c80fd1 (div2 extracted, every other block schematic), on a machine the other helpers' runs
@@ -77,6 +82,18 @@ held busy; main at d81d4d3 for the tt baseline, the clean-clone CI run of 084437
 | CI of 0844377 | ss_hot | | | | 0.569 | 14.30 | 6.52 |
 | CI of 0844377 | ff_cold | | | | 0.586 | 19.10 | 6.75 |
 | one run of 21 cycles (5c80fd1) | tt | 17.9 | 18.9 | 16.4 min | 0.585138 | 16.6234 | 2.72398 |
+| one run of 21 cycles (5c80fd1) | ss_hot | 12.3 | 13.5 | 10.8 min | 0.568828 | 14.3027 | 1.8303 |
+| one run of 21 cycles (5c80fd1) | ff_cold | 16.2 | 17.4 | 14.7 min | 0.585789 | 19.1023 | 4.0442 |
+
+pfd_error_ns and power_mw agree with the runs before to the digits those give (the same ten locked cycles
+from the same start; at tt 0.585138 against 0.58515 ns, 16.6234 against 16.623 mW); step_error_pct fell from 6.1..6.8 to 1.8..4.0 %. Every row the bench feeds stays met at the
+three corners: lock_ch26_tt and lock_ch26 (at most 1 ns), model_phase_step (at most 20 %), power_locked (at
+most 22 mW at tt) and power_locked_corners. Core time fell from 26.1 to 18.9 core-minutes at tt (13.5..18.9
+over the corners): the transistor run is 87 % of it (987 s of 1137 s at tt) and the VCO's runs on the lighter
+deck about 1.5 min of wall time. The transistor run alone took 10.8..16.4 min on a machine the other helpers'
+runs held busy (ss_hot's ran on the quietest); at 265 ns it is 1.23 times each of the two 215 ns runs it
+replaces, so the bench's wall time does not fall (the two ran side by side), and it stays above the guide line
+of 8 core-minutes a corner: the rest is the whole pll_top at LO resolution for 265 ns.
 
 ## What was not cut, and why
 

@@ -167,6 +167,41 @@ a second each) from the transistors' own state at the step: stepped and unsteppe
   response) and its stepped run's DIV - REF was the settle run's less 1.000 ns at the first stepped edge.
   The bench prints the model's DIV - REF after the step beside the transistors'.
 
+One transistor run, the model from its state at the step (the tree of 5c80fd1, div2 extracted; each
+corner alone, `/usr/bin/time -v signoff sim signoff/katydid.toml loop --corner C`):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band search code; band, code; VLOCK (fit) | 18; 12, 16; 0.7048 V | 34; 15, 24; 1.0479 V | 11; 6, 11; 0.8431 V |
+| gain at lock (window), MHz/V at the VCO | 102.3 (99.3..102.7) | 90.8 (68.6..98.8) | 99.5 (72.5..101.9) |
+| ICP code; UP / DN at lock | 2; 111.23 / 111.20 uA | 2; 90.88 / 90.93 uA | 3; 163.48 / 163.51 uA |
+| REF buffer delay; CK_MMD to FDIV | 107.0 ps; 148.7 ps | 144.9 ps; 200.8 ps | 83.0 ps; 114.5 ps |
+| VTUNE, mean of the ten locked cycles | 0.7193 V (32.39 mV p-p) | 1.0588 V (24.24 mV p-p) | 0.8651 V (45.74 mV p-p) |
+| the model's start: CPOUT, C2 node, VTUNE | 0.72580, 0.70480, 0.73001 V | 1.06245, 1.04764, 1.06666 V | 0.87038, 0.84365, 0.87506 V |
+| DIV - REF after the step, model less transistors | -2.3..+3.9 ps | -6.9..-2.1 ps | -1.7..+21.6 ps |
+| pfd_error_ns | 0.585138 | 0.568828 | 0.585789 |
+| power_mw | 16.6234 | 14.3027 | 19.1023 |
+| step_error_pct | 2.72398 | 1.8303 | 4.0442 |
+| transistor run / bench (wall); core-minutes | 16.5 / 17.9 min; 18.9 | 10.9 / 12.3 min; 13.5 | 14.8 / 16.2 min; 17.4 |
+
+At each corner the model starts 4.0 ns before the step's REF edge, FDIV edge 14 after release (the MASH
+clocked 14 times before the model's run), 11 I edges before it. Step responses at tt (mV, REF-cycle means
+of VTUNE less the unstepped model's from the same state):
+
+| cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| transistors | -10.99 | -29.37 | -48.35 | -64.78 | -78.08 | -91.12 | -101.85 | -112.52 | -120.97 | -126.91 |
+| model | -12.10 | -31.85 | -50.50 | -67.07 | -81.59 | -94.25 | -105.13 | -114.55 | -122.35 | -128.86 |
+
+The model's response is nearly that of its own settled lock (-12.11 .. -129.20 mV in the earlier tt run's
+table below); the transistors now respond 1.1..3.5 mV less than the model in every cycle,
+where the stepped-minus-unstepped transistor runs gave 2.1..7.4 mV less. The transistors' VTUNE at lock is
+15 mV above the fitted VLOCK at tt (0.7193 against 0.7048 V), so from the same state the model's unstepped
+run drifts down toward its own lock while the transistors do not; that drift is part of the difference.
+
+The runs below are of the bench before the one-run change (two transistor runs at once, the step after five
+locked cycles, the model from its own settled lock).
+
 The resized VCO. tt: the VCO of f761752 (CF 13.41 um), the amplitude code by one proportional step;
 ff_cold: the VCO of 4f78710 (CF 13.32 um), the calibration repeated to within 5 % of 1.2 Vpp (design notes,
 'BAND_ERR at ff_cold'); ss_hot was not run on the resized VCO in this session (its first-cut run is below):
