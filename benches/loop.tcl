@@ -1,8 +1,10 @@
 # The loop and model benches (one script, two benches).
 #   tclsh benches/loop.tcl loop    measure the blocks on transistors at the corner signoff gives, fit the
 #                              behavioural VCO and dividers, settle the behavioural loop at channel 26
-#                              transmit, then run the whole transistor deck for ten reference cycles
-#                              started in lock: prints pfd_error_ns and power_mw
+#                              transmit, then run the whole transistor deck once from that lock: ten
+#                              reference cycles (pfd_error_ns, power_mw), a 1 ns REF step and ten more,
+#                              against the model run from the transistors' state at the step
+#                              (step_error_pct)
 #   tclsh benches/loop.tcl model   the same measurements at the corner, the fit, then the model's cold start
 #                              (tcl/modelbench.tcl)
 # The loop mode's steps are in tcl/loopbench.tcl, the model mode's in tcl/modelbench.tcl.

@@ -3,7 +3,8 @@ katydid-lo spur bench: the VCO with the loads its tank sees in pll_top, VTUNE fo
 * div2 and its load lo_buf with the mixer's 150 fF a line). The MMD behind lo_buf's CK_MMD and the PFD, pump,
 * filter and bias are left out: none is on the tank's nets. With them (the loop bench's benches/loop/chain.sp)
 * a run cost 22 s against 7 s here, for 4.777147 against 4.777145 GHz (tt, band 8, code 25, VTUNE 0.9 V;
-* doc/notes/spur.md). CK_MMD keeps its wire and a stand-in for the MMD's clock pins.
+* doc/notes/spur.md). CK_MMD keeps its wire and a stand-in for the MMD's clock pins. The loop bench's VCO runs
+* use this deck too (same band, code, VLOCK and gain as chain.sp at tt, ss_hot and ff_cold; doc/notes/cost.md).
 .include "@HEADER@"
 .include "@NETLIST@"
 vdd vdd 0 {vdd}
