@@ -95,6 +95,11 @@ runs held busy (ss_hot's ran on the quietest); at 265 ns it is 1.23 times each o
 replaces, so the bench's wall time does not fall (the two ran side by side), and it stays above the guide line
 of 8 core-minutes a corner: the rest is the whole pll_top at LO resolution for 265 ns.
 
+The spur bench shares `tcl/loopdecks.tcl` (the VCO procedures): `signoff sim signoff/katydid.toml spur --corner
+tt` on this tree (6e51f31's bench) printed ref_dbc -115.418, every line of its log the same as the same run on
+main at d81d4d3 (-115.418; 1.96 and 2.93 core-minutes). doc/notes/spur.md's -115.445 is of 7d45de9: the pump's
+open-loop charge has moved since (-7.357 / +6.238 fC a cycle at 0 / -100 ps, against -7.350 / +6.244).
+
 ## What was not cut, and why
 
 - **KLU as the matrix solver** (ngspice's default here is Sparse 1.3): on the loop's 11 ns chain deck (the
