@@ -97,7 +97,7 @@ of 8 core-minutes a corner: the rest is the whole pll_top at LO resolution for 2
 
 The spur bench shares `tcl/loopdecks.tcl` (the VCO procedures): `signoff sim signoff/katydid.toml spur --corner
 tt` on this tree (6e51f31's bench) printed ref_dbc -115.418, every line of its log the same as the same run on
-main at d81d4d3 (-115.418; 1.96 and 2.93 core-minutes). doc/notes/spur.md's -115.445 is of 7d45de9: the pump's
+main at d81d4d3 (-115.418; 2.30 and 2.93 core-minutes). doc/notes/spur.md's -115.445 is of 7d45de9: the pump's
 open-loop charge has moved since (-7.357 / +6.238 fC a cycle at 0 / -100 ps, against -7.350 / +6.244).
 
 ## What was not cut, and why
