@@ -144,8 +144,8 @@ doc/notes/cost.md); the dividers and REF's buffer (beside the band search); the 
 the filter at the corner; the behavioural loop fitted to those and settled; then one transistor run of the
 whole pll_top from the settled state, 21 REF cycles after the aligned start: ten locked cycles, REF delayed
 by 1 ns from a REF low phase after them, ten more cycles. REF reaches pll_top through a kit clock buffer
-(sky130_fd_sc_hd__clkbuf_4) from the reference wave (ideal, about 100 ps edges). Last, two model runs (about
-a second each) from the transistors' own state at the step: stepped and unstepped.
+(sky130_fd_sc_hd__clkbuf_4) from the reference wave (ideal, about 100 ps edges). Last, two model runs (0.1 s
+each) from the transistors' own state at the step: stepped and unstepped.
 
 - pfd_error_ns: worst |DIV - REF| over the ten cycles after the aligned start (the ten before the step).
   power_mw: VDD current times VDD over the same ten cycles (the REF buffer on a supply of its own).
@@ -162,7 +162,8 @@ a second each) from the transistors' own state at the step: stepped and unsteppe
   the unstepped model takes off the model's own drift from the state and the MASH's pattern on the cycle
   means. step_error_pct is the largest difference between the two responses, that is between the
   transistors' cycle means and the stepped model's, as a share of the model's largest response. The model
-  from the state was checked on the model itself: started from its own state 2 us into a settle run, its
+  from the state was checked on the model itself (example values): started from its own state 2 us into a
+  settle run, its
   unstepped run followed the settle run's VTUNE cycle means to 0.17 mV over ten cycles (0.13 % of the
   response) and its stepped run's DIV - REF was the settle run's less 1.000 ns at the first stepped edge.
   The bench prints the model's DIV - REF after the step beside the transistors'.
@@ -197,7 +198,8 @@ The model's response is nearly that of its own settled lock (-12.11 .. -129.20 m
 table below); the transistors now respond 1.1..3.5 mV less than the model in every cycle,
 where the stepped-minus-unstepped transistor runs gave 2.1..7.4 mV less. The transistors' VTUNE at lock is
 15 mV above the fitted VLOCK at tt (0.7193 against 0.7048 V), so from the same state the model's unstepped
-run drifts down toward its own lock while the transistors do not; that drift is part of the difference.
+run drifts down toward its own lock, which the transistors' run does not; that drift is likely part of
+the difference (not separated here).
 
 The runs below are of the bench before the one-run change (two transistor runs at once, the step after five
 locked cycles, the model from its own settled lock).
