@@ -80,7 +80,10 @@ schematic blocks, div2 extracted, transistors from lock): **locked**. Band 8 at 
 (131 uA); over the ten transistor cycles |DIV - REF| at most 0.288 ns (pfd_error_ns; the limit of lock_ch26 is
 1 ns), 16.58 mW, and the 1 ns REF step's VTUNE response within 8.78 % of the model's (step_error_pct). signoff
 prints these under channel 26's row names (lock_ch26, power_locked, model_phase_step), since the bench's
-figures carry those names; they are channel 11's.
+figures carry those names; they are channel 11's. With the one-run loop bench (one transistor run, the model from the
+transistors' state at the step; `KATYDID_CHANNEL=ch11_rx signoff sim signoff/katydid.toml loop --corner tt`
+on the tree of 6e51f31, 18.8 min of wall time, 20.2 core-minutes): the same band, code, VLOCK and ICP code,
+pfd_error_ns 0.288409, power_mw 16.5953, step_error_pct 3.04698 (doc/notes/pump.md).
 
 ## Sign-off
 

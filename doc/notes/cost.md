@@ -84,6 +84,7 @@ held busy; main at d81d4d3 for the tt baseline, the clean-clone CI run of 084437
 | one run of 21 cycles (5c80fd1) | tt | 17.9 | 18.9 | 16.4 min | 0.585138 | 16.6234 | 2.72398 |
 | one run of 21 cycles (5c80fd1) | ss_hot | 12.3 | 13.5 | 10.8 min | 0.568828 | 14.3027 | 1.8303 |
 | one run of 21 cycles (5c80fd1) | ff_cold | 16.2 | 17.4 | 14.7 min | 0.585789 | 19.1023 | 4.0442 |
+| one run, channel 11 receive (`KATYDID_CHANNEL=ch11_rx`, 6e51f31) | tt | 18.8 | 20.2 | 16.8 min | 0.288409 | 16.5953 | 3.04698 |
 
 pfd_error_ns and power_mw agree with the runs before to the digits those give (the same ten locked cycles
 from the same start; at tt 0.585138 against 0.58515 ns, 16.6234 against 16.623 mW); step_error_pct fell from 6.1..6.8 to 1.8..4.0 %. Every row the bench feeds stays met at the
