@@ -37,6 +37,70 @@ time, 32.5 core-minutes.
   model bench's `modeldecks::lsq` call it; the model bench's fits are bit-identical (a 70-point tank fit
   with both solvers).
 
+## The loop bench with one transistor run
+
+`tcl/loopbench.tcl`, `tcl/loopdecks.tcl` (`transistor_loop`, `model_from_state`), `benches/loop/closed.sp`,
+`model/pll_model.sp` and `model/mmd_model.sv` (a run from a given state); doc/notes/pump.md.
+- **One transistor run instead of two**: the whole pll_top from the settled model state, 21 REF cycles
+  after the aligned start (ten locked cycles, REF delayed by 1 ns, ten more cycles: 265 ns), where two runs
+  of 16 cycles (215 ns each) ran side by side. pfd_error_ns and power_mw come from the same ten locked
+  cycles as before.
+- **The comparison**: with no unstepped transistor run, the model is started from the transistors' own
+  state at the step: the filter's three nodes (CPOUT, the R2-C2 node, VTUNE) at a time T0 in the REF low
+  phase before the step, the divider's phase (its first FDIV edge on the transistors' FDIV edge nearest the
+  step's REF edge, REF on the transistors' grid) and the MASH's place in its sequence (the model's MASH
+  clocked before the run as often as the transistors' was from release to that edge). The model runs
+  twice from that state (about 0.1 s each), stepped and unstepped; each response is its REF-cycle means
+  of VTUNE less the unstepped model's, and step_error_pct is the largest difference over the ten cycles
+  after the step (the transistors' cycle means against the stepped model's) as a share of the model's
+  largest response. The unstepped model takes off the model's own drift from the state and the MASH's
+  pattern on the cycle means. The model's DIV - REF after the step is printed beside the transistors':
+  at tt they agree to within 4 ps in each of the ten cycles.
+- **The VCO's band, calibration and tuning runs on the spur bench's deck** (`benches/spur/vco.sp`, the tank
+  with everything on its nets; `loopdecks::vco_template`): 6.6 s a run against 22 s on the whole chain.
+  Checked at each corner run below against `benches/loop/chain.sp` (the same procedures, the same header
+  and cells, by hand, one run at a time): the same band, amplitude code, VLOCK and gain, and each tuning
+  point within 1 kHz at tt and ss_hot and 4.3 kHz at ff_cold (table below; the chain's calibration, search
+  and tuning took 334..507 s of wall time a corner, one run at a time beside the bench's transistor run).
+
+| corner | deck | band search code | band, code | VLOCK | gain at lock (window), MHz/V | tuning points, vco.sp less chain.sp |
+|---|---|---|---|---|---|---|
+| tt | chain.sp | 18 | 12, 16 | 0.7048 V | 102.3 (99.3..102.7, mean 101.6) | |
+| tt | vco.sp | 18 | 12, 16 | 0.7048 V | 102.3 (99.3..102.7, mean 101.6) | -0.9..+0.5 kHz |
+| ss_hot | chain.sp | 34 | 15, 24 | 1.0479 V | 90.8 (68.6..98.8, mean 91.9) | |
+| ss_hot | vco.sp | 34 | 15, 24 | 1.0479 V | 90.8 (68.6..98.8, mean 91.9) | -0.4..+0.3 kHz |
+| ff_cold | chain.sp | 11 | 6, 11 | 0.8431 V | 99.5 (72.5..101.9, mean 94.9) | |
+| ff_cold | vco.sp | 11 | 6, 11 | 0.8431 V | 99.5 (72.5..101.9, mean 94.9) | -4.3..-2.0 kHz |
+
+Runs, each `/usr/bin/time -v signoff sim signoff/katydid.toml loop --corner C` alone (one corner at a time),
+on the tree of 5c80fd1 (div2 extracted, every other block schematic), on a machine the other helpers' runs
+held busy; main at d81d4d3 for the tt baseline, the clean-clone CI run of 0844377 for the other corners:
+
+| run | corner | wall (min) | core (min) | transistor run | pfd_error_ns | power_mw | step_error_pct |
+|---|---|---|---|---|---|---|---|
+| main, d81d4d3 (two runs of 16 cycles) | tt | 15.1 | 26.1 | 10.1 min, two at once | 0.58515 | 16.623 | 6.1383 |
+| CI of 0844377 | ss_hot | | | | 0.569 | 14.30 | 6.52 |
+| CI of 0844377 | ff_cold | | | | 0.586 | 19.10 | 6.75 |
+| one run of 21 cycles (5c80fd1) | tt | 17.9 | 18.9 | 16.4 min | 0.585138 | 16.6234 | 2.72398 |
+| one run of 21 cycles (5c80fd1) | ss_hot | 12.3 | 13.5 | 10.8 min | 0.568828 | 14.3027 | 1.8303 |
+| one run of 21 cycles (5c80fd1) | ff_cold | 16.2 | 17.4 | 14.7 min | 0.585789 | 19.1023 | 4.0442 |
+| one run, channel 11 receive (`KATYDID_CHANNEL=ch11_rx`, 6e51f31) | tt | 18.8 | 20.2 | 16.8 min | 0.288409 | 16.5953 | 3.04698 |
+
+pfd_error_ns and power_mw agree with the runs before to the digits those give (the same ten locked cycles
+from the same start; at tt 0.585138 against 0.58515 ns, 16.6234 against 16.623 mW); step_error_pct fell from 6.1..6.8 to 1.8..4.0 %. Every row the bench feeds stays met at the
+three corners: lock_ch26_tt and lock_ch26 (at most 1 ns), model_phase_step (at most 20 %), power_locked (at
+most 22 mW at tt) and power_locked_corners. Core time fell from 26.1 to 18.9 core-minutes at tt (13.5..18.9
+over the corners): the transistor run is 87 % of it (987 s of 1137 s at tt) and the VCO's runs on the lighter
+deck about 1.5 min of wall time. The transistor run alone took 10.8..16.4 min on a machine the other helpers'
+runs held busy (ss_hot's ran on the quietest); at 265 ns it is 1.23 times each of the two 215 ns runs it
+replaces, so the bench's wall time does not fall (the two ran side by side), and it stays above the guide line
+of 8 core-minutes a corner: the rest is the whole pll_top at LO resolution for 265 ns.
+
+The spur bench shares `tcl/loopdecks.tcl` (the VCO procedures): `signoff sim signoff/katydid.toml spur --corner
+tt` on this tree (6e51f31's bench) printed ref_dbc -115.418, every line of its log the same as the same run on
+main at d81d4d3 (-115.418; 2.30 and 2.93 core-minutes). doc/notes/spur.md's -115.445 is of 7d45de9: the pump's
+open-loop charge has moved since (-7.357 / +6.238 fC a cycle at 0 / -100 ps, against -7.350 / +6.244).
+
 ## What was not cut, and why
 
 - **KLU as the matrix solver** (ngspice's default here is Sparse 1.3): on the loop's 11 ns chain deck (the

@@ -133,24 +133,76 @@ a beta multiplier), which leaves only the gain's own corner spread (about -15 / 
 
 ## Loop bench runs
 `signoff sim signoff/katydid.toml loop --corner X --out build/out-loop-X` (benches/loop.tcl loop, every
-cell schematic, the wire loads of spice/pll_top.spice). What the bench does, in order: the sequencer's steps on
-the loaded VCO (calibration at band 8 from AMP_START, band search at that code with VTUNE at the window
-centre, calibration in the chosen band, the verify races at the channel plus and minus half the measured band
-step with one step of BAND allowed); the chosen band's tuning at five settled points over the corner's window
-(2/9..7/9 VDD, read from SIGNOFF_VDD); the dividers and REF's buffer (beside the band search); the pump at
-the table's code and the filter at the corner; the behavioural loop fitted to those and settled; the model's
-1 ns REF step and the same run unstepped; then two transistor runs at once from the settled state, each
-25 REF cycles after the aligned start: unstepped, and with REF delayed by 1 ns from a REF low phase after
-the ten locked cycles. REF reaches pll_top through a kit clock buffer (sky130_fd_sc_hd__clkbuf_4) from the
-reference wave (ideal, about 100 ps edges).
+cell schematic but the drawn div2, extracted; the wire loads of spice/pll_top.spice). What the bench does, in
+order: the sequencer's steps on the loaded VCO (calibration at band 8 from AMP_START, band search at that code
+with VTUNE at the window centre, calibration in the chosen band, the verify races at the channel plus and minus
+half the measured band step with one step of BAND allowed); the chosen band's tuning at five settled points
+over the corner's window (2/9..7/9 VDD, read from SIGNOFF_VDD); these VCO runs use the spur bench's deck,
+benches/spur/vco.sp (the tank with everything on its nets, without the MMD, PFD, pump, filter and bias:
+6.6 s a run against 22 s on the whole chain, benches/loop/chain.sp, for the same band, code, VLOCK and gain;
+doc/notes/cost.md); the dividers and REF's buffer (beside the band search); the pump at the table's code and
+the filter at the corner; the behavioural loop fitted to those and settled; then one transistor run of the
+whole pll_top from the settled state, 21 REF cycles after the aligned start: ten locked cycles, REF delayed
+by 1 ns from a REF low phase after them, ten more cycles. REF reaches pll_top through a kit clock buffer
+(sky130_fd_sc_hd__clkbuf_4) from the reference wave (ideal, about 100 ps edges). Last, two model runs (0.1 s
+each) from the transistors' own state at the step: stepped and unstepped.
 
-- pfd_error_ns: worst |DIV - REF| over the ten cycles after the aligned start (unstepped run; they are the
-  ten cycles before the step). power_mw: VDD current times VDD over the same ten cycles (the REF buffer on a
-  supply of its own).
-- step_error_pct: VTUNE's REF-cycle means over the ten REF cycles after the step (the model's response peaks
-  about 17 cycles after it; ten reach about 0.9 of that peak and keep the bench under 25 min), stepped run
-  minus unstepped run, for the transistors and for the model; the largest difference as a share of the model's
-  largest response.
+- pfd_error_ns: worst |DIV - REF| over the ten cycles after the aligned start (the ten before the step).
+  power_mw: VDD current times VDD over the same ten cycles (the REF buffer on a supply of its own).
+- step_error_pct: the model is started, at a time T0 in the REF low phase about 4 ns before the step's
+  first REF edge (PFD and pump idle), from the transistors' state there: CPOUT (C1), the R2-C2 node and
+  VTUNE (C3) of the transistor run at T0; the divider's phase, its counter set so that its first FDIV edge
+  falls on the transistors' FDIV edge nearest that REF edge (T0 is that edge less t_div and n0 + 1/2 I
+  periods at the state's VTUNE), and REF on the transistors' grid; the MASH's place in its sequence, the
+  model's MASH clocked before the run as often as the transistors' was from release to that FDIV edge, so
+  every cycle after it has the transistors' modulus (the same RTL, rtl/mash2.sv, in both). The stepped model
+  run delays REF by 1 ns from the same REF low phase; the unstepped one does not. Over the ten REF cycles
+  after the step (windows on the undelayed REF grid; the model's response peaks about 17 cycles after it, ten
+  reach about 0.9 of that peak) the response of each is its VTUNE cycle means less the unstepped model's:
+  the unstepped model takes off the model's own drift from the state and the MASH's pattern on the cycle
+  means. step_error_pct is the largest difference between the two responses, that is between the
+  transistors' cycle means and the stepped model's, as a share of the model's largest response. The model
+  from the state was checked on the model itself (example values): started from its own state 2 us into a
+  settle run, its
+  unstepped run followed the settle run's VTUNE cycle means to 0.17 mV over ten cycles (0.13 % of the
+  response) and its stepped run's DIV - REF was the settle run's less 1.000 ns at the first stepped edge.
+  The bench prints the model's DIV - REF after the step beside the transistors'.
+
+One transistor run, the model from its state at the step (the tree of 5c80fd1, div2 extracted; each
+corner alone, `/usr/bin/time -v signoff sim signoff/katydid.toml loop --corner C`):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band search code; band, code; VLOCK (fit) | 18; 12, 16; 0.7048 V | 34; 15, 24; 1.0479 V | 11; 6, 11; 0.8431 V |
+| gain at lock (window), MHz/V at the VCO | 102.3 (99.3..102.7) | 90.8 (68.6..98.8) | 99.5 (72.5..101.9) |
+| ICP code; UP / DN at lock | 2; 111.23 / 111.20 uA | 2; 90.88 / 90.93 uA | 3; 163.48 / 163.51 uA |
+| REF buffer delay; CK_MMD to FDIV | 107.0 ps; 148.7 ps | 144.9 ps; 200.8 ps | 83.0 ps; 114.5 ps |
+| VTUNE, mean of the ten locked cycles | 0.7193 V (32.39 mV p-p) | 1.0588 V (24.24 mV p-p) | 0.8651 V (45.74 mV p-p) |
+| the model's start: CPOUT, C2 node, VTUNE | 0.72580, 0.70480, 0.73001 V | 1.06245, 1.04764, 1.06666 V | 0.87038, 0.84365, 0.87506 V |
+| DIV - REF after the step, model less transistors | -2.3..+3.9 ps | -6.9..-2.1 ps | -1.7..+21.6 ps |
+| pfd_error_ns | 0.585138 | 0.568828 | 0.585789 |
+| power_mw | 16.6234 | 14.3027 | 19.1023 |
+| step_error_pct | 2.72398 | 1.8303 | 4.0442 |
+| transistor run / bench (wall); core-minutes | 16.5 / 17.9 min; 18.9 | 10.9 / 12.3 min; 13.5 | 14.8 / 16.2 min; 17.4 |
+
+At each corner the model starts 4.0 ns before the step's REF edge, FDIV edge 14 after release (the MASH
+clocked 14 times before the model's run), 11 I edges before it. Step responses at tt (mV, REF-cycle means
+of VTUNE less the unstepped model's from the same state):
+
+| cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| transistors | -10.99 | -29.37 | -48.35 | -64.78 | -78.08 | -91.12 | -101.85 | -112.52 | -120.97 | -126.91 |
+| model | -12.10 | -31.85 | -50.50 | -67.07 | -81.59 | -94.25 | -105.13 | -114.55 | -122.35 | -128.86 |
+
+The model's response is nearly that of its own settled lock (-12.11 .. -129.20 mV in the earlier tt run's
+table below); the transistors now respond 1.1..3.5 mV less than the model in every cycle,
+where the stepped-minus-unstepped transistor runs gave 2.1..7.4 mV less. The transistors' VTUNE at lock is
+15 mV above the fitted VLOCK at tt (0.7193 against 0.7048 V), so from the same state the model's unstepped
+run drifts down toward its own lock, which the transistors' run does not; that drift is likely part of
+the difference (not separated here).
+
+The runs below are of the bench before the one-run change (two transistor runs at once, the step after five
+locked cycles, the model from its own settled lock).
 
 The resized VCO. tt: the VCO of f761752 (CF 13.41 um), the amplitude code by one proportional step;
 ff_cold: the VCO of 4f78710 (CF 13.32 um), the calibration repeated to within 5 % of 1.2 Vpp (design notes,
