@@ -55,11 +55,13 @@ bamp  vamp  0 v = 32*v(a5) + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0)
 btgt  vtgt  0 v = 4*v(g2) + 2*v(g1) + v(g0)
 bicp  vicp  0 v = 4*v(i2) + 2*v(i1) + v(i0)
 
-*---- VCO: frequency and swing from the tank's equation (Verilog-A), I edges from a d_osc ---------------
+*---- VCO: frequency and swing from the tank's equation (Verilog-A), edges from a d_osc at half the I rate --
 nvco   vtune vband vamp vdet fi vpp vco_lc
 aosc   %v(fi) cki iosc
-* 1 GHz per volt above 1 mV (exact line); 1 Hz at 0 V keeps the first DC pass legal
-.model iosc d_osc cntl_array=[0 1e-3 10] freq_array=[1 1e6 10e9] duty_cycle=0.5 init_phase=0
+* half the I rate: 0.5 GHz per volt above 1 mV (exact line), so each edge, rising or falling, is one I
+* cycle and the divider counts both (half the events of an I-rate clock); 0.5 Hz at 0 V keeps the first
+* DC pass legal
+.model iosc d_osc cntl_array=[0 1e-3 10] freq_array=[0.5 0.5e6 5e9] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12
 
 *---- detector: threshold on the swing, latched on DET_CLK while DET_EN ------------------------------

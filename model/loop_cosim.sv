@@ -5,7 +5,8 @@
 //
 // One input vector and one output vector; ivlng maps the first SPICE node of a port to its top bit.
 //   DIN  [10:0] SPICE [cki ref rstn ref_dly fdiv_fb fdiv_dly up dn amp_hi tune_lo tune_hi]
-//               cki: the I clock from the VCO's d_osc; rstn: the power-on reset (low resets);
+//               cki: the VCO's edge clock at half the I rate (each edge an I cycle); rstn: the
+//               power-on reset (low resets);
 //               fdiv_fb: FDIV as the PFD sees it (this module's own FDIV output after the deck's d_cosim
 //               delay), which also clocks the logic's FDIV domain
 //   DOUT [NOUT-1:0] SPICE [fdiv band3..0 amp5..0 tgt2..0 det_en det_clk icp2..0 vt_hold cp_en mmd_rstn

@@ -70,7 +70,12 @@ VCO (`model/vco_lc.va`, continuous time; an XSPICE d_osc makes the I edges from 
 ### 3. The cold start
 
 `model/loop_cosim.sv` is one Icarus image (ngspice runs a single `ivlng` instance a deck) holding the logic
-through `tb/ctrl_cosim.sv` (CHAN, TX, TGT written after reset, then EN) and the divider. The deck starts
+through `tb/ctrl_cosim.sv` (CHAN, TX, TGT written after reset, then EN) and the divider. The VCO's edge
+clock is a `d_osc` at half the I rate (0.5 GHz per volt of V(fi)): each of its edges, rising or falling, is
+one I cycle, and `model/mmd_div.sv` counts both, so the divider still resolves one I cycle with half the
+events of an I-rate clock. At tt (runs of d81d4d3 and of this change, the same transistor fit) the 32 LOs
+read the same bands, codes and lock times, VTUNE at LOCK within 0.1 mV and |REF - DIV| within 1 ps; one
+cold start (channel 26 transmit) took 9.0 s of core time against 11.1 s. The deck starts
 with the filter's capacitors at 0 V. A run stops 2 us after LOCK rises (the TGT 7 case: after AMP_ERR
 rises) or at 110 us. The lock time is from BIAS_EN rising (EN) to LOCK rising, counted only to a true
 lock: |REF - DIV| under 1 ns over the ten REF cycles before LOCK and the ten before the run's end, the mean
