@@ -24,14 +24,13 @@ lock: netlists
 tcl-tests:
 	tclsh tcl/tests/all.tcl
 
-# What .ci/run calls: netlists, the Tcl tests, the logic benches, then `signoff run` on every
-# configuration in signoff/ (katydid.toml, the whole specification, first; then the others: the drawn
-# blocks' own and the crossing corners'), then the open list. Every configuration is run even when one
+# What .ci/run calls: netlists, the Tcl tests, then `signoff run` on every configuration in signoff/
+# (katydid.toml, the whole specification, first, whose rtl bench runs the logic benches; then the others:
+# the drawn blocks' own and the crossing corners'), then the open list. Every configuration is run even when one
 # fails; the target fails if any did. signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN (all that fails
 # is on signoff/pending).
 CONFIGS := signoff/katydid.toml $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signoff/*.toml)))
 test: netlists tcl-tests
-	$(MAKE) -s rtl-tests
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	  echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$rc
 

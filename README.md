@@ -94,10 +94,10 @@ Two commands do all set-up on a fresh machine (with the tools of this machine: n
 OpenVAF, Icarus Verilog, Yosys, OpenROAD-flow-scripts with OpenROAD and KLayout (`/opt/orfs/flow`), the sky130A kit under `$PDK_ROOT`, and `signoff`):
 
 - `make lock`: netlists the schematics and runs the loop bench at tt; prints the lock result.
-- `make test`: what `.ci/run` calls: netlists, the tcltest tests of the Tcl measurements
-  (`tcl/tests/`), the logic benches (`make rtl-tests`: the MASH and the ctrl bench), `signoff run
-  signoff/katydid.toml`, `signoff run signoff/crossings.toml` (the project's own rows at crossing corners),
-  then prints `signoff/pending`.
+- `make test`: what `.ci/run` calls: netlists, the tcltest tests of the Tcl measurements (`tcl/tests/`),
+  `signoff run signoff/katydid.toml` (its rtl bench runs the logic benches, `make rtl-tests`: the MASH, the
+  ctrl and the monitor-logic bench), `signoff run signoff/crossings.toml` (the project's own rows at
+  crossing corners), `signoff run signoff/div2.toml`, then prints `signoff/pending`.
 - `make ch11`: the loop bench at channel 11 receive, tt (above).
 - `make flow`: the logic through the stock OpenROAD-flow-scripts on sky130hd (`flow/`: slow and fast
   libraries, FDIV at 8.5 ns), then its slack, DRC markers and typical power, as the `flow` bench prints them
