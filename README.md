@@ -127,7 +127,8 @@ Clock-domain crossings of the logic: `doc/crossings.md`. Crossing corners: `doc/
   `doc/plots/plot_tuning.py`).
 - `doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png`: the transistor loop at tt, channel 26 transmit,
   from the settled model state, and its VTUNE response to the 1 ns REF step against the model's (schematic and
-  model; from `signoff sim signoff/katydid.toml loop --corner tt`, doc/notes/pump.md; made by
+  model, div2 extracted; from `signoff sim signoff/katydid.toml loop --corner tt` at 5c80fd1, the one
+  transistor run with the model started from its state at the step, doc/notes/pump.md; made by
   `doc/plots/plot_loop.py`).
 - `doc/plots/model_coldstart_cs26tx.png`: a cold start of channel 26 transmit through the model at ss_hot
   (model; `make model-coldstart-plot`, doc/notes/model.md).

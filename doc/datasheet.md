@@ -102,7 +102,8 @@ Tuning window: 2/9..7/9 of VDD (0.40..1.40 V at 1.8 V). Tuning curves: `doc/plot
 
 Channel 11 receive (N = 24.03) at tt, `make ch11` at 6e4c5ee: locked, 0.288 ns, 16.58 mW, step 8.78 %
 (schematic blocks, div2 extracted). Lock transient and step: `doc/plots/loop_tt_lock.png`,
-`doc/plots/loop_tt_step.png` (schematic and model, an earlier run, `doc/plots/plot_loop.py`).
+`doc/plots/loop_tt_step.png` (schematic blocks, div2 extracted, and model; `signoff sim ... loop --corner tt`
+at 5c80fd1; `doc/plots/plot_loop.py`).
 
 ### Cold start and noise (model bench: blocks measured on transistors at the corner, fitted model, the logic in d_cosim)
 
