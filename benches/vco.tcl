@@ -4,21 +4,26 @@
 # Runs from the project root; writes its decks in $SIGNOFF_DIR, each including $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST; runs ngspice -b, at most two at once (one folder each, one thread each).
 #
-# One transient a band (16 runs), at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD):
-#   0 .. 20 ns    AMP 63, TGT 7, DET_EN 1: the comparator is clocked at 18 ns; AMP_HI must read 0 (TGT 7
-#                 above any reachable swing); REF - ENVS over 15..18 ns is the TGT 7 margin.
-#   20 ns         AMP = AMP_START, TGT 3 (1.2 Vpp). f and Vpp at AMP_START over 33..38 ns (DET_EN 1).
-#   40 .. 180 ns  the logic's amplitude search on the transistor detector and comparator: a small SAR in
-#                 d_cosim (Icarus; its source is written below) steps AMP every 20 ns, two REF cycles (the
-#                 detector is within 1 mV 10 ns after a code step; 15 ns left the first trial after
-#                 AMP_START high at ss_hot), MSB first, the comparator clocked 2 ns before each step; bit
-#                 kept when AMP_HI = 0; then code + 1 applied and checked once more (63 with AMP_ERR if all
-#                 six read 0; a check that reads 0 sets AMP_ERR too). f with DET_EN 1 at the found code
-#                 over 173..178 ns.
-#   180.5 ns      DET_EN = 0. Then, in the settled state, f (20 cycles) and Vpp over 5 ns windows at the
-#                 window centre (192 ns), TUNE_LO, 13/36, 23/36 VDD and TUNE_HI (VTUNE ramps in 1 ns, then
-#                 settles 10 to 12 ns: f is then within 0.8..1.4 MHz of its value 25 ns after the step,
-#                 doc/notes/cost.md).
+# Short runs, each from its own operating point (codes, TGT, DET_EN and VTUNE as DC sources, then a 2 mA
+# kick), at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD). Per band:
+#   t7     AMP 63, TGT 7, DET_EN 1, window centre: the comparator, clocked at 5.7, 7.7 and 9.7 ns, must read
+#          0 at 7.7 and 9.7 ns (TGT 7 above any reachable swing); REF - ENVS over 6.7..9.7 ns is the margin.
+#   start  AMP_START, TGT 3, DET_EN 1, window centre, no comparator clock: f and Vpp over the f window.
+#   search the logic's amplitude search on the transistor detector and comparator, one run a trial, the
+#          decisions taken here between runs in the logic's order: code = 0; for bit 32 .. 1 try
+#          code | bit, keep the bit when AMP_HI = 0; then code + 1 checked once more (63 with AMP_ERR if
+#          all six read 0; a check that reads 0 sets AMP_ERR too). A trial (TGT 3, DET_EN 1, window
+#          centre) clocks the comparator at 5.7, 7.7 and 9.7 ns; its decision is the first reading of 1
+#          taken with ENVS at least 2 mV above REF over the 0.5 ns before that clock (from the operating
+#          point the swing only builds up, so such a reading stays 1), otherwise the reading at 9.7 ns
+#          (the detector is within 1 mV of its settled value 10 ns after the start: doc/notes/vco.md).
+#   check  the calibrated code, TGT 3, DET_EN 1, window centre: the search's last check (clocks as a
+#          trial, read at 9.7 ns) and f with the detector on over the f window.
+#   c lo q1 q3 hi   the calibrated code, DET_EN 0, VTUNE at the window centre, TUNE_LO, 13/36, 23/36 VDD,
+#          TUNE_HI: f and Vpp over the f window.
+# f window: f over 20 cycles from 11 ns, Vpp over 11..16 ns. From the operating point f drifts down as
+# the varactor gate ladder takes up the swing's rectified share (about 6 ns): at 11 ns f is within
+# 0.2..0.7 MHz of its value after 25 ns (doc/notes/vco.md, "Short runs").
 # Integration: trap, at most 3.9973 ps a step (about 50 a cycle; a step that divides the 10 ps grid of the
 # sources' corners, 4 ps, ended runs with "timestep too small" at a corner).
 # One more run (band 7, AMP_START, 110 ns) compares f at 10 ns with f after 100 ns (varactor bias settling).
@@ -57,6 +62,7 @@ if {![string is double -strict $vdd] || $vdd < 1.5 || $vdd > 2.0} { fail "no .pa
 set vlo [expr {$vdd * 2.0 / 9}];  set vhi [expr {$vdd * 7.0 / 9}]
 set vc  [expr {$vdd / 2.0}]
 set vq1 [expr {$vdd * 13.0 / 36}]; set vq3 [expr {$vdd * 23.0 / 36}]
+set points [list c $vc lo $vlo q1 $vq1 q3 $vq3 hi $vhi]
 
 # The next stage: div2 from the bench's netlist, or its schematic netlist when the bench's cells lack it.
 proc netlist_has {file cell {depth 0}} {
@@ -86,67 +92,20 @@ foreach line [split [read $fh] \n] {
 close $fh
 if {[llength $wires] == 0} { fail "no wiring capacitors on OUTP/OUTN in spice/pll_top.spice" }
 
-# The amplitude search as the logic runs it (common order), for d_cosim (one input and one output vector).
-set sv [open [file join $dir amp_sar.sv] w]
-puts $sv {// amp_sar -- written by benches/vco.tcl: the logic's amplitude search order for the vco bench.
-// IN[1] step clock, IN[0] AMP_HI; OUT = {TGT7_HI, AMP_ERR, DONE, AMP[5:0]}.
-// Edge 0: sample AMP_HI (the TGT 7 check at code 63) and apply START. Edge 1: code = 0, apply 32.
-// Edges 2..7: keep the bit when AMP_HI = 0, apply the next trial; at edge 7 apply code + 1
-// (63 and AMP_ERR when code reached 63). Edge 8: check once more (AMP_HI = 0 there sets AMP_ERR).
-`timescale 1ps/1ps
-module amp_sar #(parameter int START = 40) (input logic [1:0] IN, output logic [8:0] OUT);
-    logic clk, hi, t7, err, done;
-    logic [5:0] amp, code;
-    logic [3:0] k;
-    assign clk = (IN[1] === 1'b1);
-    assign hi  = (IN[0] === 1'b1);
-    initial begin amp = 6'd63; code = 6'd0; k = 4'd0; t7 = 1'b0; err = 1'b0; done = 1'b0; end
-    always @(posedge clk) begin
-        if (k == 0) begin t7 <= hi; amp <= START[5:0]; k <= 4'd1; end
-        else if (k == 1) begin code <= 6'd0; amp <= 6'd32; k <= 4'd2; end
-        else if (k <= 7) begin : step
-            logic [5:0] b, c;
-            b = 6'd1 << (7 - k);
-            c = hi ? code : (code | b);
-            code <= c;
-            if (k < 7) amp <= c | (b >> 1);
-            else if (c == 6'd63) begin amp <= 6'd63; err <= 1'b1; end
-            else amp <= c + 6'd1;
-            k <= k + 4'd1;
-        end
-        else if (k == 8) begin if (!hi) err <= 1'b1; done <= 1'b1; k <= 4'd9; end
-    end
-    assign OUT = {t7, err, done, amp};
-endmodule}
-close $sv
-if {[catch {exec iverilog -g2012 -P amp_sar.START=$amp_start -o [file join $dir amp_sar.vvp] \
-        [file join $dir amp_sar.sv] 2>@1} err]} { fail "iverilog failed on amp_sar.sv: [lindex [split $err \n] 0]" }
-
 # Timing (ns)
-set t_tgt7   20.0
-set t_step   20.0
-set edges    [list $t_tgt7 40]
-for {set k 2} {$k <= 8} {incr k} { lappend edges [expr {40 + $t_step * ($k - 1)}] }
-set t_off    [expr {[lindex $edges end] + 0.5}]
-set w_start  33.0
-set w_deton  [expr {[lindex $edges end] - 7.0}]
-# VTUNE points after DET_EN = 0: {name level window-start}; each ramp starts when the previous window ends
-set points [list [list c $vc 192] [list lo $vlo 209] [list q1 $vq1 225] [list q3 $vq3 243] [list hi $vhi 259]]
-set t_stop 265
-set wlen 5.0
+set clocks {5.7 7.7 9.7}
+set t_read 0.9
+set t_f    11.0
+set wlen   5.0
+set guard  0.002
 
 proc bits {code n} {
     set l {}
     for {set i [expr {$n-1}]} {$i >= 0} {incr i -1} { lappend l [expr {($code >> $i) & 1}] }
     return $l
 }
-proc pwl_pulses {times width} {
-    set s "pwl(0 0"
-    foreach t $times { append s " [expr {$t}]n 0 [expr {$t + 0.03}]n {vdd} [expr {$t + $width}]n {vdd} [expr {$t + $width + 0.03}]n 0" }
-    return "$s)"
-}
-proc head {f title} {
-    global div2_inc wires
+proc head {f title band amp tgt det vt clocked} {
+    global div2_inc wires clocks
     puts $f "* vco bench run: $title"
     puts $f ".include $::env(SIGNOFF_HEADER)"
     puts $f ".include $::env(SIGNOFF_NETLIST)"
@@ -161,124 +120,121 @@ proc head {f title} {
     puts $f "* wiring on OUTP/OUTN, from spice/pll_top.spice"
     foreach w $wires { puts $f $w }
     puts $f "ikick outn outp pulse(0 2m 50p 20p 20p 100p 1)"
-}
-proc meas_window {f name t0} {
-    global wlen
-    set t1 [expr {$t0 + $wlen}]
-    puts $f "meas tran ta_$name when vd=0 rise=1 from=${t0}n to=${t1}n"
-    puts $f "meas tran tb_$name when vd=0 rise=21 from=${t0}n to=${t1}n"
-    puts $f "meas tran vx_$name max vd from=${t0}n to=${t1}n"
-    puts $f "meas tran vn_$name min vd from=${t0}n to=${t1}n"
-    puts $f "meas tran id_$name avg i(vdd) from=${t0}n to=${t1}n"
-    puts $f "echo RESULT f_$name \$&ta_$name \$&tb_$name"
-    puts $f "echo RESULT v_$name \$&vx_$name \$&vn_$name"
-    puts $f "echo RESULT i_$name \$&id_$name"
-}
-# One band's deck.
-proc band_deck {band} {
-    global dir vdd vlo vc vhi edges t_off w_start w_deton points t_stop t_tgt7
-    set name band$band
-    set f [open [file join $dir $name.sp] w]
-    head $f "band $band: TGT 7 check, AMP_START, amplitude search, window at DET_EN 0"
     set i 3; foreach x [bits $band 4] { puts $f "vb$i b$i 0 {vdd*$x}"; incr i -1 }
-    # VTUNE: centre, then the points after DET_EN = 0, each reached by a 1 ns ramp
-    set pw "pwl(0 $vc"
-    set prev $vc
-    set tprev [expr {[lindex $points 0 2] + 5.0}]
-    foreach p [lrange $points 1 end] {
-        lassign $p - lev t0
-        append pw " ${tprev}n $prev [expr {$tprev + 1.0}]n $lev"
-        set prev $lev
-        set tprev [expr {$t0 + 5.0}]
+    set i 5; foreach x [bits $amp 6]  { puts $f "va$i a$i 0 {vdd*$x}"; incr i -1 }
+    set i 2; foreach x [bits $tgt 3]  { puts $f "vtg$i tg$i 0 {vdd*$x}"; incr i -1 }
+    puts $f "vden den 0 {vdd*$det}"
+    puts $f "vt vt 0 $vt"
+    if {$clocked} {
+        set s "pwl(0 0"
+        foreach t $clocks { append s " ${t}n 0 [expr {$t + 0.03}]n {vdd} [expr {$t + 0.97}]n {vdd} [expr {$t + 1.0}]n 0" }
+        puts $f "vclk clk 0 $s)"
+    } else {
+        puts $f "vclk clk 0 0"
     }
-    append pw ")"
-    puts $f "vt vt 0 $pw"
-    puts $f "vden den 0 pwl(0 {vdd} ${t_off}n {vdd} [expr {$t_off + 0.05}]n 0)"
-    puts $f "* TGT 7 (111) until the TGT 7 check, then TGT 3 (011)"
-    puts $f "vtg2 tg2 0 pwl(0 {vdd} [expr {$t_tgt7 + 0.5}]n {vdd} [expr {$t_tgt7 + 0.55}]n 0)"
-    puts $f "vtg1 tg1 0 {vdd}"
-    puts $f "vtg0 tg0 0 {vdd}"
-    set cmp {}
-    foreach e $edges { lappend cmp [expr {$e - 2.0}] }
-    # no comparator clock before the search's first decision except the TGT 7 check
-    set cmp [lreplace $cmp 1 1]
-    puts $f "vclk clk 0 [pwl_pulses $cmp 1.0]"
-    puts $f "vstep step 0 [pwl_pulses $edges 1.0]"
     puts $f "xamp outp outn a5 a4 a3 a2 a1 a0 tg2 tg1 tg0 den clk hi vdet 0 amp_reader"
-    puts $f "* the logic's search order (bench model of the sequencer's calibration step), Icarus in d_cosim"
-    puts $f ".model sar_adc adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)"
-    puts $f ".model sar_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)"
-    puts $f ".model sar d_cosim(simulation=\"ivlng\" sim_args=\[\"[file join $dir amp_sar.vvp]\"\] delay=10p)"
-    puts $f "asar_in \[step hi\] \[step_d hi_d\] sar_adc"
-    puts $f "asar \[step_d hi_d\] \[t7_d err_d done_d a5_d a4_d a3_d a2_d a1_d a0_d\] sar"
-    puts $f "asar_out \[t7_d err_d done_d a5_d a4_d a3_d a2_d a1_d a0_d\] \[t7 aerr done a5 a4 a3 a2 a1 a0\] sar_dac"
-    foreach n {t7 aerr done} { puts $f "r$n $n 0 100k" }
     puts $f ".control"
     puts $f "option method=trap"
-    puts $f "tran 4p ${t_stop}n 0 3.9973p"
+}
+# The f window's measures (f over 20 cycles, Vpp, supply current) as RESULT lines.
+proc meas_window {f t0} {
+    global wlen
+    set t1 [expr {$t0 + $wlen}]
     puts $f "let vd = v(outp)-v(outn)"
+    puts $f "meas tran ta when vd=0 rise=1 from=${t0}n to=${t1}n"
+    puts $f "meas tran tb when vd=0 rise=21 from=${t0}n to=${t1}n"
+    puts $f "meas tran vx max vd from=${t0}n to=${t1}n"
+    puts $f "meas tran vn min vd from=${t0}n to=${t1}n"
+    puts $f "meas tran id avg i(vdd) from=${t0}n to=${t1}n"
+    puts $f "let fw = 20/(tb-ta)"
+    puts $f "let vw = vx-vn"
+    puts $f "echo RESULT f \$&fw"
+    puts $f "echo RESULT v \$&vw"
+    puts $f "echo RESULT i \$&id"
+}
+# A detector reading: AMP_HI latched after the clock at t, and REF - ENVS over the 0.5 ns before it.
+proc meas_read {f k t} {
+    global t_read
     puts $f "let dd = v(xamp.ref)-v(xamp.envs)"
-    puts $f "meas tran m7 avg dd from=[expr {$t_tgt7 - 5}]n to=[expr {$t_tgt7 - 2}]n"
-    puts $f "echo RESULT m7 \$&m7"
-    set tend [expr {$t_stop - 1.0}]
-    foreach n {t7 aerr done a5 a4 a3 a2 a1 a0} {
-        puts $f "meas tran d_$n find v($n) at=${tend}n"
-        puts $f "echo RESULT d_$n \$&d_$n"
+    puts $f "meas tran h$k find v(hi) at=[expr {$t + $t_read}]n"
+    puts $f "meas tran m$k avg dd from=[expr {$t - 0.5}]n to=${t}n"
+    puts $f "echo RESULT h$k \$&h$k \$&m$k"
+}
+# One run. kind: t7, start, trial, check, or a VTUNE point (c lo q1 q3 hi).
+proc deck {band kind amp} {
+    global dir vdd vc points clocks t_read t_f wlen guard
+    set name b${band}_$kind
+    if {$kind eq "trial"} { append name _$amp }
+    set f [open [file join $dir $name.sp] w]
+    switch -- $kind {
+        t7 {
+            head $f "band $band, AMP 63, TGT 7: the TGT 7 check" $band 63 7 1 $vc 1
+            puts $f "tran 4p [expr {[lindex $clocks end] + $t_read}]n 0 3.9973p"
+            set k 0; foreach t $clocks { meas_read $f $k $t; incr k }
+            puts $f "meas tran m7 avg dd from=[expr {[lindex $clocks end] - 3.0}]n to=[lindex $clocks end]n"
+            puts $f "echo RESULT m7 \$&m7"
+        }
+        start {
+            head $f "band $band, AMP_START $amp, TGT 3, DET_EN 1" $band $amp 3 1 $vc 0
+            puts $f "tran 4p [expr {$t_f + $wlen}]n 0 3.9973p"
+            meas_window $f $t_f
+        }
+        trial {
+            head $f "band $band, search trial at AMP $amp" $band $amp 3 1 $vc 1
+            # breakpoints after the first two readings; the run ends at the first settled 1
+            set th [expr {0.5 * $vdd}]
+            foreach t [lrange $clocks 0 end-1] { puts $f "stop when time = [expr {$t + $t_read}]n" }
+            puts $f "tran 4p [expr {[lindex $clocks end] + $t_read}]n 0 3.9973p"
+            set n [llength $clocks]
+            for {set k 0} {$k < $n} {incr k} {
+                meas_read $f $k [lindex $clocks $k]
+                if {$k < $n - 1} {
+                    puts $f "if (h$k > $th) & (m$k < -$guard)"
+                    puts $f "echo RESULT decided $k"
+                    puts $f "else"
+                    puts $f "resume"
+                }
+            }
+            puts $f "echo RESULT decided [expr {$n - 1}]"
+            for {set k 0} {$k < $n - 1} {incr k} { puts $f "end" }
+        }
+        check {
+            head $f "band $band, the search's check at AMP $amp, DET_EN 1" $band $amp 3 1 $vc 1
+            puts $f "tran 4p [expr {$t_f + $wlen}]n 0 3.9973p"
+            set k 0; foreach t $clocks { meas_read $f $k $t; incr k }
+            meas_window $f $t_f
+        }
+        default {
+            head $f "band $band, AMP $amp, DET_EN 0, VTUNE $kind" $band $amp 0 0 [dict get $points $kind] 0
+            puts $f "tran 4p [expr {$t_f + $wlen}]n 0 3.9973p"
+            meas_window $f $t_f
+        }
     }
-    meas_window $f start $w_start
-    meas_window $f deton $w_deton
-    foreach p $points { lassign $p pn - t0; meas_window $f $pn $t0 }
     puts $f ".endc"
     puts $f ".end"
     close $f
     return $name
 }
-# The settling check: band 7 at AMP_START, DET_EN 0, VTUNE at the centre, f at 10 ns and at 100 ns.
+# The settling check: band 7 at AMP_START, DET_EN 0, VTUNE at the centre, f at 10 ns and at 105 ns.
 proc settle_deck {} {
     global dir amp_start vc
     set name settle
     set f [open [file join $dir $name.sp] w]
-    head $f "band 7 at AMP_START, f at 10 ns and after 100 ns"
-    set i 3; foreach x [bits 7 4] { puts $f "vb$i b$i 0 {vdd*$x}"; incr i -1 }
-    set i 5; foreach x [bits $amp_start 6] { puts $f "va$i a$i 0 {vdd*$x}"; incr i -1 }
-    puts $f "vt vt 0 $vc"
-    puts $f "xamp outp outn a5 a4 a3 a2 a1 a0 0 0 0 0 0 hi vdet 0 amp_reader"
-    puts $f ".control"
-    puts $f "option method=trap"
+    head $f "band 7 at AMP_START, f at 10 ns and after 100 ns" 7 $amp_start 0 0 $vc 0
     puts $f "tran 4p 111n 0 3.9973p"
     puts $f "let vd = v(outp)-v(outn)"
-    meas_window $f early 10
-    meas_window $f late 105
+    foreach {w t0} {early 10 late 105} {
+        puts $f "meas tran ta_$w when vd=0 rise=1 from=${t0}n"
+        puts $f "meas tran tb_$w when vd=0 rise=21 from=${t0}n"
+        puts $f "let f_$w = 20/(tb_$w-ta_$w)"
+        puts $f "echo RESULT f_$w \$&f_$w"
+    }
     puts $f ".endc"
     puts $f ".end"
     close $f
     return $name
 }
 
-# Run decks, two at once; each writes NAME.log and NAME.rc.
-proc run_all {names} {
-    global dir
-    set queue $names; set running {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $running] < $::jobs && [llength $queue]} {
-            set n [lindex $queue 0]; set queue [lrange $queue 1 end]
-            file delete -force [file join $dir $n.rc]
-            set pid [exec sh -c "cd '$dir' && ngspice -b '$n.sp' > '$n.log' 2>&1; echo \$? > '$n.rc'" &]
-            lappend ::shells $pid
-            lappend running $n
-        }
-        after 500
-        set still {}
-        foreach n $running {
-            if {[file exists [file join $dir $n.rc]]} {
-                set fh [open [file join $dir $n.rc]]; set rc [string trim [read $fh]]; close $fh
-                if {$rc eq ""} { lappend still $n; continue }
-                if {$rc != 0} { fail "ngspice exited $rc on $n (see [file join $dir $n.log])" }
-            } else { lappend still $n }
-        }
-        set running $still
-    }
-}
 # Parse a log: dict name -> list of numbers; any failure exits.
 proc results {name} {
     global dir
@@ -292,53 +248,127 @@ proc results {name} {
         if {[lindex $line 0] eq "RESULT"} {
             set vals [lrange $line 2 end]
             foreach x $vals {
-                if {![string is double -strict $x] || $x != $x || abs($x) > 1e6} { fail "a measure in $name is not a number: $line" }
+                if {![string is double -strict $x] || $x != $x || abs($x) > 1e12} { fail "a measure in $name is not a number: $line" }
             }
             dict set res [lindex $line 1] $vals
         }
     }
     return $res
 }
-proc fwin {res name} {
-    lassign [dict get $res f_$name] ta tb
-    if {$tb <= $ta} { fail "no 20 cycles in window $name" }
-    return [expr {20.0 / ($tb - $ta) / 1e9}]
+proc need {res name keys} {
+    foreach k $keys { if {![dict exists $res $k]} { fail "$name: no result $k" } }
 }
-proc vwin {res name} { lassign [dict get $res v_$name] x n; return [expr {$x - $n}] }
 
-set names {}
-for {set b 0} {$b < $nbands} {incr b} { lappend names [band_deck $b] }
-lappend names [settle_deck]
-run_all $names
-
-set need [list m7 d_t7 d_aerr d_done d_a5 d_a4 d_a3 d_a2 d_a1 d_a0]
-foreach w [concat start deton c lo q1 q3 hi] { lappend need f_$w v_$w i_$w }
-for {set b 0} {$b < $nbands} {incr b} {
-    set r [results band$b]
-    foreach k $need { if {![dict exists $r $k]} { fail "band $b: no result $k" } }
-    set code 0
-    foreach n {a5 a4 a3 a2 a1 a0} { set code [expr {2 * $code + ([dict get $r d_$n] > 0.5 * $vdd)}] }
-    set cal($b) $code
-    set done($b) [expr {[dict get $r d_done] > 0.5 * $vdd}]
-    if {!$done($b)} { fail "band $b: the amplitude search did not finish" }
-    set aerr($b) [expr {[dict get $r d_aerr] > 0.5 * $vdd}]
-    set t7($b)   [expr {[dict get $r d_t7] > 0.5 * $vdd}]
-    set m7($b)   [expr {[dict get $r m7] * 1e3}]
-    foreach w {start deton c lo q1 q3 hi} {
-        set F($b,$w) [fwin $r $w]; set V($b,$w) [vwin $r $w]
+# The runs: a queue of {name callback}; a callback may queue more runs (the search's next trial).
+set queue {}
+proc enqueue {name cb {front 0}} {
+    if {$front} { set ::queue [linsert $::queue 0 [list $name $cb]] } else { lappend ::queue [list $name $cb] }
+}
+proc run_all {} {
+    global dir
+    set running {}
+    while {[llength $::queue] || [llength $running]} {
+        while {[llength $running] < $::jobs && [llength $::queue]} {
+            lassign [lindex $::queue 0] n cb
+            set ::queue [lrange $::queue 1 end]
+            file delete -force [file join $dir $n.rc]
+            set pid [exec sh -c "cd '$dir' && ngspice -b '$n.sp' > '$n.log' 2>&1; echo \$? > '$n.rc'" &]
+            lappend ::shells $pid
+            lappend running [list $n $cb]
+        }
+        after 200
+        set still {}
+        foreach r $running {
+            lassign $r n cb
+            set rcf [file join $dir $n.rc]
+            set rc ""
+            if {[file exists $rcf]} { set fh [open $rcf]; set rc [string trim [read $fh]]; close $fh }
+            if {$rc eq ""} { lappend still $r; continue }
+            if {$rc != 0} { fail "ngspice exited $rc on $n (see [file join $dir $n.log])" }
+            if {$cb ne ""} { {*}$cb $n }
+        }
+        set running $still
     }
-    set idd($b) [expr {-[lindex [dict get $r i_c] 0] * 1e3}]
+}
+
+# The search of one band, as the logic runs it.
+proc trial_next {band} {
+    global sar
+    set try [expr {$sar($band,code) | $sar($band,bit)}]
+    enqueue [deck $band trial $try] [list trial_done $band $try] 1
+}
+proc trial_done {band try name} {
+    global sar vdd
+    set r [results $name]
+    need $r $name decided
+    set k [lindex [dict get $r decided] 0]
+    need $r $name h$k
+    lassign [dict get $r h$k] h m
+    set hi [expr {$h > 0.5 * $vdd}]
+    lappend sar($band,trials) [format "%d:%d@%.1f" $try $hi [lindex $::clocks $k]]
+    if {!$hi} { set sar($band,code) $try }
+    set sar($band,bit) [expr {$sar($band,bit) >> 1}]
+    if {$sar($band,bit) > 0} { trial_next $band; return }
+    # all six bits: apply code + 1 (63 and AMP_ERR when the code reached 63) and check it
+    set code $sar($band,code)
+    if {$code == 63} { set sar($band,err) 1; set cal 63 } else { set cal [expr {$code + 1}] }
+    set sar($band,cal) $cal
+    enqueue [deck $band check $cal] {} 1
+    foreach p {c lo q1 q3 hi} { enqueue [deck $band $p $cal] {} }
+}
+
+for {set b 0} {$b < $nbands} {incr b} {
+    set sar($b,code) 0; set sar($b,bit) 32; set sar($b,err) 0; set sar($b,trials) {}
+    trial_next $b
+}
+set queue [lreverse $queue]
+for {set b 0} {$b < $nbands} {incr b} {
+    enqueue [deck $b t7 63] {}
+    enqueue [deck $b start $amp_start] {}
+}
+enqueue [settle_deck] {}
+run_all
+
+set fw {f v i}
+for {set b 0} {$b < $nbands} {incr b} {
+    set cal($b) $sar($b,cal)
+    set aerr($b) $sar($b,err)
+    # the TGT 7 check: both settled readings 0
+    set r [results b${b}_t7]
+    need $r b${b}_t7 {h1 h2 m7}
+    set t7($b) [expr {[lindex [dict get $r h1] 0] > 0.5 * $vdd || [lindex [dict get $r h2] 0] > 0.5 * $vdd}]
+    set m7($b) [expr {[dict get $r m7] * 1e3}]
+    # the check at the calibrated code: AMP_HI = 0 sets AMP_ERR
+    set r [results b${b}_check]
+    need $r b${b}_check [concat h2 $fw]
+    if {[lindex [dict get $r h2] 0] < 0.5 * $vdd} { set aerr($b) 1 }
+    set F($b,deton) [expr {[dict get $r f] / 1e9}]
+    foreach w {start c lo q1 q3 hi} {
+        set n [expr {$w eq "start" ? "b${b}_start" : "b${b}_$w"}]
+        set r [results $n]
+        need $r $n $fw
+        set F($b,$w) [expr {[dict get $r f] / 1e9}]
+        set V($b,$w) [dict get $r v]
+        set I($b,$w) [dict get $r i]
+        if {$F($b,$w) < 3.0 || $F($b,$w) > 7.0} { fail "$n: f [format %.4f $F($b,$w)] GHz, no 20 cycles in the window" }
+    }
+    set idd($b) [expr {-$I($b,c) * 1e3}]
 }
 set r [results settle]
-set f10 [fwin $r early]; set f100 [fwin $r late]
+need $r settle {f_early f_late}
+set f10 [dict get $r f_early]; set f100 [dict get $r f_late]
 
 # Tables (no '=')
-puts [format "# vco bench at VDD %.2f V: window %.3f..%.3f V, AMP_START %d, TGT 3, search every [format %.0f $t_step] ns" $vdd $vlo $vhi $amp_start]
+puts [format "# vco bench at VDD %.2f V: window %.3f..%.3f V, AMP_START %d, TGT 3, short runs from the operating point" $vdd $vlo $vhi $amp_start]
 puts "# band | f (GHz) at VTUNE lo q1 c q3 hi | Vpp at lo c hi | code | f, Vpp at AMP_START | DET on shift (MHz) | idd (mA)"
 for {set b 0} {$b < $nbands} {incr b} {
     puts [format "# %2d | %.4f %.4f %.4f %.4f %.4f | %.3f %.3f %.3f | %2d%s | %.4f %.3f | %+.2f | %.3f" $b \
         $F($b,lo) $F($b,q1) $F($b,c) $F($b,q3) $F($b,hi) $V($b,lo) $V($b,c) $V($b,hi) $cal($b) \
         [expr {$aerr($b) ? " AMP_ERR" : ""}] $F($b,start) $V($b,start) [expr {($F($b,deton) - $F($b,c)) * 1e3}] $idd($b)]
+}
+puts "# band | search trials (code:AMP_HI@clock ns) | TGT 7 margin (mV)"
+for {set b 0} {$b < $nbands} {incr b} {
+    puts [format "# %2d | %s | %.1f" $b [join $sar($b,trials) " "] $m7($b)]
 }
 # Gains over the four quarter-window steps
 set lv [list $vlo $vq1 $vc $vq3 $vhi]
