@@ -92,20 +92,25 @@ foreach line [split [read $fh] \n] {
 close $fh
 if {[llength $wires] == 0} { fail "no wiring capacitors on OUTP/OUTN in spice/pll_top.spice" }
 
-# Timing (ns)
-set clocks {5.7 7.7 9.7}
+# Timing (ns): comparator clocks, readings, f windows
+set clocks {5.7 7.7 9.7 11.7 13.7}
 set t_read 0.9
-set t_f    11.0
+set t_f    10.0
+set t_e    5.5
 set wlen   5.0
-set guard  0.002
-
+# early decisions of a trial: a 1 with ENVS above REF by 2 mV (from the operating point the swing only
+# builds up); a 0 with REF above ENVS by more than ENVS still rises after that clock (g0: 30, 9, 4, 3 mV
+# after 5.7 .. 11.7 ns; doc/notes/vco.md); otherwise the reading at 13.7 ns
+set g1  {0.002 0.002 0.002 0.002}
+set g0  {0.030 0.009 0.004 0.003}
+set tmax 3.9973e-12
 proc bits {code n} {
     set l {}
     for {set i [expr {$n-1}]} {$i >= 0} {incr i -1} { lappend l [expr {($code >> $i) & 1}] }
     return $l
 }
 proc head {f title band amp tgt det vt clocked} {
-    global div2_inc wires clocks
+    global div2_inc wires
     puts $f "* vco bench run: $title"
     puts $f ".include $::env(SIGNOFF_HEADER)"
     puts $f ".include $::env(SIGNOFF_NETLIST)"
@@ -119,96 +124,151 @@ proc head {f title band amp tgt det vt clocked} {
     puts $f "xdiv2 outp outn ip in qp qn vdiv vdiv 0 div2"
     puts $f "* wiring on OUTP/OUTN, from spice/pll_top.spice"
     foreach w $wires { puts $f $w }
+    puts $f "* each run starts from its own operating point; a differential kick starts the oscillation"
     puts $f "ikick outn outp pulse(0 2m 50p 20p 20p 100p 1)"
     set i 3; foreach x [bits $band 4] { puts $f "vb$i b$i 0 {vdd*$x}"; incr i -1 }
     set i 5; foreach x [bits $amp 6]  { puts $f "va$i a$i 0 {vdd*$x}"; incr i -1 }
     set i 2; foreach x [bits $tgt 3]  { puts $f "vtg$i tg$i 0 {vdd*$x}"; incr i -1 }
     puts $f "vden den 0 {vdd*$det}"
     puts $f "vt vt 0 $vt"
-    if {$clocked} {
-        set s "pwl(0 0"
-        foreach t $clocks { append s " ${t}n 0 [expr {$t + 0.03}]n {vdd} [expr {$t + 0.97}]n {vdd} [expr {$t + 1.0}]n 0" }
-        puts $f "vclk clk 0 $s)"
-    } else {
-        puts $f "vclk clk 0 0"
-    }
+    puts $f "* comparator clock: rising at 5.7 ns and every 2 ns after it"
+    puts $f "vclk clk 0 pulse(0 [expr {$clocked ? {{vdd}} : 0}] 5.7n 30p 30p 0.97n 2n)"
     puts $f "xamp outp outn a5 a4 a3 a2 a1 a0 tg2 tg1 tg0 den clk hi vdet 0 amp_reader"
-    puts $f ".control"
-    puts $f "option method=trap"
 }
-# The f window's measures (f over 20 cycles, Vpp, supply current) as RESULT lines.
-proc meas_window {f t0} {
+# control lines: set the AMP sources from the vector (or number) x
+proc set_amp {x} {
+    set l {}
+    for {set i 5} {$i >= 0} {incr i -1} {
+        lappend l "let s = $::vdd*(floor($x/[expr {1 << $i}]) - 2*floor($x/[expr {2 << $i}]))" "alter va$i dc = \$&s"
+    }
+    return [join $l \n]
+}
+proc set_clock {on} { return "alter @vclk\[pulse\] = \[ 0 [expr {$on ? $::vdd : 0}] 5.7n 30p 30p 0.97n 2n \]" }
+# control lines: f over 20 cycles (vector fname), Vpp (vname) and the supply's mean current (iname) from t0
+proc meas_f {t0 fname {vname ""} {iname ""}} {
     global wlen
     set t1 [expr {$t0 + $wlen}]
-    puts $f "let vd = v(outp)-v(outn)"
-    puts $f "meas tran ta when vd=0 rise=1 from=${t0}n to=${t1}n"
-    puts $f "meas tran tb when vd=0 rise=21 from=${t0}n to=${t1}n"
-    puts $f "meas tran vx max vd from=${t0}n to=${t1}n"
-    puts $f "meas tran vn min vd from=${t0}n to=${t1}n"
-    puts $f "meas tran id avg i(vdd) from=${t0}n to=${t1}n"
-    puts $f "let fw = 20/(tb-ta)"
-    puts $f "let vw = vx-vn"
-    puts $f "echo RESULT f \$&fw"
-    puts $f "echo RESULT v \$&vw"
-    puts $f "echo RESULT i \$&id"
+    set l [list "let vd = v(outp)-v(outn)" \
+        "meas tran ta when vd=0 rise=1 from=${t0}n to=${t1}n" \
+        "meas tran tb when vd=0 rise=21 from=${t0}n to=${t1}n" \
+        "let $fname = 20/(tb-ta)"]
+    if {$vname ne ""} {
+        lappend l "meas tran vx max vd from=${t0}n to=${t1}n" "meas tran vn min vd from=${t0}n to=${t1}n" "let $vname = vx-vn"
+    }
+    if {$iname ne ""} { lappend l "meas tran id avg i(vdd) from=${t0}n to=${t1}n" "let $iname = id" }
+    return [join $l \n]
 }
-# A detector reading: AMP_HI latched after the clock at t, and REF - ENVS over the 0.5 ns before it.
-proc meas_read {f k t} {
-    global t_read
-    puts $f "let dd = v(xamp.ref)-v(xamp.envs)"
-    puts $f "meas tran h$k find v(hi) at=[expr {$t + $t_read}]n"
-    puts $f "meas tran m$k avg dd from=[expr {$t - 0.5}]n to=${t}n"
-    puts $f "echo RESULT h$k \$&h$k \$&m$k"
+# control lines: the reading after clock k (hk: AMP_HI 0.9 ns later; mk: REF - ENVS over 0.5 ns before it)
+proc meas_read {k} {
+    global clocks t_read
+    set t [lindex $clocks $k]
+    return [join [list "let dd = v(xamp.ref)-v(xamp.envs)" \
+        "meas tran h$k find v(hi) at=[format %.2f [expr {$t + $t_read}]]n" \
+        "meas tran m$k avg dd from=[format %.2f [expr {$t - 0.5}]]n to=${t}n"] \n]
 }
-# One run. kind: t7, start, trial, check, or a VTUNE point (c lo q1 q3 hi).
-proc deck {band kind amp} {
-    global dir vdd vc points clocks t_read t_f wlen guard
-    set name b${band}_$kind
-    if {$kind eq "trial"} { append name _$amp }
+# control lines: the step bound for an f run, 50 steps a cycle at f x margin, at most tmax
+proc set_step {fvec margin} {
+    return "let tm = 1/(50*$margin*$fvec)\nif tm > $::tmax\nlet tm = $::tmax\nend"
+}
+
+# control lines: a run to tend (ns) at step bound tmv, through every pause before tend
+proc run {tend tmv} {
+    set l [list "tran 4p ${tend}n 0 $tmv"]
+    foreach t $::stops { if {$t < $tend - 1e-6} { lappend l "resume" } }
+    return [join $l \n]
+}
+# control lines: a detector decision as a trial takes it, from reading k0 on (the run has paused after
+# reading k0): ahi = 1 or 0, k = the reading that decided, md = its REF - ENVS
+proc decide {k0} {
+    global clocks g1 g0 vdd
+    set th [expr {0.5 * $vdd}]
+    set n [llength $clocks]
+    set l [list "let ahi = -1"]
+    for {set k $k0} {$k < $n} {incr k} {
+        if {$k > $k0} { lappend l "if ahi < -0.5" "resume" }
+            lappend l [meas_read $k] "let md = m$k" "let k = $k"
+        if {$k < $n - 1} {
+            lappend l "if h$k > $th" "if m$k < -[lindex $g1 $k]" "let ahi = 1" "end" "else" "if m$k > [lindex $g0 $k]" "let ahi = 0" "end" "end"
+        } else {
+            lappend l "let ahi = 0" "if h$k > $th" "let ahi = 1" "end"
+        }
+    }
+    for {set k [expr {$k0 + 1}]} {$k < $n} {incr k} { lappend l "end" }
+    return [join $l \n]
+}
+
+# One band's deck: every run of the band in one ngspice process, each run from its own operating point.
+proc band_deck {band} {
+    global dir vdd vc points clocks t_read t_f t_e wlen amp_start tmax
+    set name band$band
     set f [open [file join $dir $name.sp] w]
-    switch -- $kind {
-        t7 {
-            head $f "band $band, AMP 63, TGT 7: the TGT 7 check" $band 63 7 1 $vc 1
-            puts $f "tran 4p [expr {[lindex $clocks end] + $t_read}]n 0 3.9973p"
-            set k 0; foreach t $clocks { meas_read $f $k $t; incr k }
-            puts $f "meas tran m7 avg dd from=[expr {[lindex $clocks end] - 3.0}]n to=[lindex $clocks end]n"
-            puts $f "echo RESULT m7 \$&m7"
+    head $f "band $band: TGT 7 check, AMP_START, amplitude search, check, window" $band 63 7 1 $vc 1
+    set tr [lmap t $clocks {format %.2f [expr {$t + $t_read}]}]
+    puts $f ".control"
+    puts $f "option method=trap"
+    # vectors kept over the runs (made before the first run, in the constant plot)
+    puts $f "let code = 0\nlet bit = 32\nlet try = 0\nlet ahi = 0\nlet k = 0\nlet md = 0\nlet cal = 0\nlet err = 0\nlet f7 = 0\nlet fst = 0\nlet fck = 0\nlet tm = $tmax\nlet s = 0"
+    # runs pause after each reading but the last (resume goes on)
+    set ::stops [lrange $tr 0 end-1]
+    foreach t $::stops { puts $f "stop when time = ${t}n" }
+    puts $f "* TGT 7 check: AMP 63, TGT 7, DET_EN 1; the readings at 5.7 and 7.7 ns both 0"
+    puts $f [run [expr {[lindex $tr 1] + 0.1}] $tmax]
+    puts $f [meas_read 0]
+    puts $f [meas_read 1]
+    puts $f "meas tran m7 avg dd from=[expr {[lindex $clocks 1] - 3.0}]n to=[lindex $clocks 1]n"
+    puts $f [meas_f 3.0 ff7]
+    puts $f "let f7 = ff7"
+    puts $f "echo RESULT t7 \$&h0 \$&h1 \$&m7"
+    puts $f "destroy all"
+    puts $f "* AMP_START, TGT 3, DET_EN 1, no comparator clock"
+    puts $f [set_amp $amp_start]
+    puts $f "alter vtg2 dc = 0"
+    puts $f [set_clock 0]
+    puts $f [set_step f7 1.1]
+    puts $f [run [expr {$t_e + $wlen}] {$&tm}]
+    puts $f [meas_f $t_e fs vs]
+    puts $f "let fst = fs"
+    puts $f "echo RESULT start \$&fs \$&vs \$&tm"
+    puts $f "destroy all"
+    puts $f "* the amplitude search: code = 0; for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0"
+    puts $f [set_clock 1]
+    puts $f "while bit > 0.5"
+    puts $f "let try = code + bit"
+    puts $f [set_amp try]
+    puts $f "tran 4p [expr {[lindex $tr end] + 0.05}]n 0 $tmax"
+    puts $f [decide 0]
+    puts $f "echo RESULT trial \$&try \$&ahi \$&k \$&md"
+    puts $f "if ahi < 0.5\nlet code = try\nend"
+    puts $f "let bit = floor(bit/2)"
+    puts $f "destroy all"
+    puts $f "end"
+    puts $f "* code + 1 (63 and AMP_ERR when the code reached 63), checked once more from 9.7 ns on; f with"
+    puts $f "* the detector on over the early window"
+    puts $f "let cal = code + 1\nif code > 62.5\nlet cal = 63\nlet err = 1\nend"
+    puts $f [set_amp cal]
+    puts $f [set_step fst 1.08]
+    puts $f "tran 4p [expr {[lindex $tr end] + 0.05}]n 0 \$&tm\nresume\nresume"
+    puts $f [decide 2]
+    puts $f [meas_f $t_e fc]
+    puts $f "let fck = fc"
+    puts $f "echo RESULT check \$&cal \$&err \$&ahi \$&k \$&md \$&fc \$&tm"
+    puts $f "destroy all"
+    puts $f "* the window at the calibrated code, DET_EN 0, no comparator clock, no pause"
+    puts $f "delete all"
+    set ::stops {}
+    puts $f "alter vden dc = 0"
+    puts $f [set_clock 0]
+    puts $f [set_step fck 1.02]
+    foreach {p v} $points {
+        puts $f "alter vt dc = $v"
+        puts $f [run [expr {$t_f + $wlen}] {$&tm}]
+        puts $f [meas_f $t_f fw vw iw]
+        if {$p eq "c"} {
+            puts $f [meas_f $t_e fe]
+            puts $f "echo RESULT e \$&fe"
         }
-        start {
-            head $f "band $band, AMP_START $amp, TGT 3, DET_EN 1" $band $amp 3 1 $vc 0
-            puts $f "tran 4p [expr {$t_f + $wlen}]n 0 3.9973p"
-            meas_window $f $t_f
-        }
-        trial {
-            head $f "band $band, search trial at AMP $amp" $band $amp 3 1 $vc 1
-            # breakpoints after the first two readings; the run ends at the first settled 1
-            set th [expr {0.5 * $vdd}]
-            foreach t [lrange $clocks 0 end-1] { puts $f "stop when time = [expr {$t + $t_read}]n" }
-            puts $f "tran 4p [expr {[lindex $clocks end] + $t_read}]n 0 3.9973p"
-            set n [llength $clocks]
-            for {set k 0} {$k < $n} {incr k} {
-                meas_read $f $k [lindex $clocks $k]
-                if {$k < $n - 1} {
-                    puts $f "if (h$k > $th) & (m$k < -$guard)"
-                    puts $f "echo RESULT decided $k"
-                    puts $f "else"
-                    puts $f "resume"
-                }
-            }
-            puts $f "echo RESULT decided [expr {$n - 1}]"
-            for {set k 0} {$k < $n - 1} {incr k} { puts $f "end" }
-        }
-        check {
-            head $f "band $band, the search's check at AMP $amp, DET_EN 1" $band $amp 3 1 $vc 1
-            puts $f "tran 4p [expr {$t_f + $wlen}]n 0 3.9973p"
-            set k 0; foreach t $clocks { meas_read $f $k $t; incr k }
-            meas_window $f $t_f
-        }
-        default {
-            head $f "band $band, AMP $amp, DET_EN 0, VTUNE $kind" $band $amp 0 0 [dict get $points $kind] 0
-            puts $f "tran 4p [expr {$t_f + $wlen}]n 0 3.9973p"
-            meas_window $f $t_f
-        }
+        puts $f "echo RESULT $p \$&fw \$&vw \$&iw \$&tm"
+        puts $f "destroy all"
     }
     puts $f ".endc"
     puts $f ".end"
@@ -221,26 +281,49 @@ proc settle_deck {} {
     set name settle
     set f [open [file join $dir $name.sp] w]
     head $f "band 7 at AMP_START, f at 10 ns and after 100 ns" 7 $amp_start 0 0 $vc 0
+    puts $f ".control"
+    puts $f "option method=trap"
     puts $f "tran 4p 111n 0 3.9973p"
-    puts $f "let vd = v(outp)-v(outn)"
-    foreach {w t0} {early 10 late 105} {
-        puts $f "meas tran ta_$w when vd=0 rise=1 from=${t0}n"
-        puts $f "meas tran tb_$w when vd=0 rise=21 from=${t0}n"
-        puts $f "let f_$w = 20/(tb_$w-ta_$w)"
-        puts $f "echo RESULT f_$w \$&f_$w"
-    }
+    puts $f [meas_f 10 fa]
+    puts $f "echo RESULT f_early \$&fa"
+    puts $f [meas_f 105 fb]
+    puts $f "echo RESULT f_late \$&fb"
     puts $f ".endc"
     puts $f ".end"
     close $f
     return $name
 }
 
-# Parse a log: dict name -> list of numbers; any failure exits.
+# Run decks, two at once; each writes NAME.log and NAME.rc.
+proc run_all {names} {
+    global dir
+    set queue $names; set running {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $running] < $::jobs && [llength $queue]} {
+            set n [lindex $queue 0]; set queue [lrange $queue 1 end]
+            file delete -force [file join $dir $n.rc]
+            set pid [exec sh -c "cd '$dir' && ngspice -b '$n.sp' > '$n.log' 2>&1; echo \$? > '$n.rc'" &]
+            lappend ::shells $pid
+            lappend running $n
+        }
+        after 500
+        set still {}
+        foreach n $running {
+            if {[file exists [file join $dir $n.rc]]} {
+                set fh [open [file join $dir $n.rc]]; set rc [string trim [read $fh]]; close $fh
+                if {$rc eq ""} { lappend still $n; continue }
+                if {$rc != 0} { fail "ngspice exited $rc on $n (see [file join $dir $n.log])" }
+            } else { lappend still $n }
+        }
+        set running $still
+    }
+}
+# Parse a log: list of {name values}; any failure exits.
 proc results {name} {
     global dir
     set log [file join $dir $name.log]
     set fh [open $log]; set txt [read $fh]; close $fh
-    foreach pat {{Error} {error:} {out of interval} {failed} {aborted} {Timestep too small} {no simulations run}} {
+    foreach pat {{Error} {error:} {out of interval} {failed} {aborted} {Timestep too small} {no simulations run} {ignored}} {
         if {[string first $pat $txt] >= 0} { fail "'$pat' in $name (see $log)" }
     }
     set res {}
@@ -250,113 +333,66 @@ proc results {name} {
             foreach x $vals {
                 if {![string is double -strict $x] || $x != $x || abs($x) > 1e12} { fail "a measure in $name is not a number: $line" }
             }
-            dict set res [lindex $line 1] $vals
+            lappend res [lindex $line 1] $vals
         }
     }
     return $res
 }
-proc need {res name keys} {
-    foreach k $keys { if {![dict exists $res $k]} { fail "$name: no result $k" } }
+# f (Hz) over 20 cycles, with at least 50 steps a cycle
+proc fcheck {what f tm} {
+    if {$f < 3e9 || $f > 7e9} { fail "$what: f [format %.4f [expr {$f / 1e9}]] GHz, no oscillation in the window" }
+    if {$tm > 0 && 1.0 / ($f * $tm) < 49.999} { fail "$what: [format %.1f [expr {1.0 / ($f * $tm)}]] steps a cycle" }
+    return [expr {$f / 1e9}]
 }
 
-# The runs: a queue of {name callback}; a callback may queue more runs (the search's next trial).
-set queue {}
-proc enqueue {name cb {front 0}} {
-    if {$front} { set ::queue [linsert $::queue 0 [list $name $cb]] } else { lappend ::queue [list $name $cb] }
-}
-proc run_all {} {
-    global dir
-    set running {}
-    while {[llength $::queue] || [llength $running]} {
-        while {[llength $running] < $::jobs && [llength $::queue]} {
-            lassign [lindex $::queue 0] n cb
-            set ::queue [lrange $::queue 1 end]
-            file delete -force [file join $dir $n.rc]
-            set pid [exec sh -c "cd '$dir' && ngspice -b '$n.sp' > '$n.log' 2>&1; echo \$? > '$n.rc'" &]
-            lappend ::shells $pid
-            lappend running [list $n $cb]
+set names {}
+for {set b 0} {$b < $nbands} {incr b} { lappend names [band_deck $b] }
+lappend names [settle_deck]
+# the long settling run first, beside the first band
+run_all [linsert [lrange $names 0 end-1] 1 settle]
+
+for {set b 0} {$b < $nbands} {incr b} {
+    set r [results band$b]
+    set trials {}
+    set seen {}
+    foreach {key vals} $r {
+        lappend seen $key
+        switch -- $key {
+            t7 {
+                lassign $vals h0 h1 m
+                set t7($b) [expr {$h0 > 0.5 * $vdd || $h1 > 0.5 * $vdd}]
+                set m7($b) [expr {$m * 1e3}]
+            }
+            start {
+                lassign $vals fs vs tm
+                set F($b,start) [fcheck "band $b AMP_START" $fs $tm]; set V($b,start) $vs
+            }
+            trial {
+                lassign $vals try hi k md
+                lappend trials [format "%d:%d@%.1f" [expr {round($try)}] [expr {round($hi)}] [lindex $clocks [expr {round($k)}]]]
+            }
+            check {
+                lassign $vals c e h k md fc tm
+                set cal($b) [expr {round($c)}]
+                set aerr($b) [expr {round($e) || round($h) == 0}]
+                set ckread($b) [format "%d:%d@%.1f" $cal($b) [expr {round($h)}] [lindex $clocks [expr {round($k)}]]]
+                set F($b,deton) [fcheck "band $b check" $fc $tm]
+            }
+            e { set F($b,early) [fcheck "band $b centre, early window" [lindex $vals 0] 0] }
+            default {
+                lassign $vals fw vw iw tm
+                set F($b,$key) [fcheck "band $b VTUNE $key" $fw $tm]; set V($b,$key) $vw; set I($b,$key) $iw
+            }
         }
-        after 200
-        set still {}
-        foreach r $running {
-            lassign $r n cb
-            set rcf [file join $dir $n.rc]
-            set rc ""
-            if {[file exists $rcf]} { set fh [open $rcf]; set rc [string trim [read $fh]]; close $fh }
-            if {$rc eq ""} { lappend still $r; continue }
-            if {$rc != 0} { fail "ngspice exited $rc on $n (see [file join $dir $n.log])" }
-            if {$cb ne ""} { {*}$cb $n }
-        }
-        set running $still
     }
-}
-
-# The search of one band, as the logic runs it.
-proc trial_next {band} {
-    global sar
-    set try [expr {$sar($band,code) | $sar($band,bit)}]
-    enqueue [deck $band trial $try] [list trial_done $band $try] 1
-}
-proc trial_done {band try name} {
-    global sar vdd
-    set r [results $name]
-    need $r $name decided
-    set k [lindex [dict get $r decided] 0]
-    need $r $name h$k
-    lassign [dict get $r h$k] h m
-    set hi [expr {$h > 0.5 * $vdd}]
-    lappend sar($band,trials) [format "%d:%d@%.1f" $try $hi [lindex $::clocks $k]]
-    if {!$hi} { set sar($band,code) $try }
-    set sar($band,bit) [expr {$sar($band,bit) >> 1}]
-    if {$sar($band,bit) > 0} { trial_next $band; return }
-    # all six bits: apply code + 1 (63 and AMP_ERR when the code reached 63) and check it
-    set code $sar($band,code)
-    if {$code == 63} { set sar($band,err) 1; set cal 63 } else { set cal [expr {$code + 1}] }
-    set sar($band,cal) $cal
-    enqueue [deck $band check $cal] {} 1
-    foreach p {c lo q1 q3 hi} { enqueue [deck $band $p $cal] {} }
-}
-
-for {set b 0} {$b < $nbands} {incr b} {
-    set sar($b,code) 0; set sar($b,bit) 32; set sar($b,err) 0; set sar($b,trials) {}
-    trial_next $b
-}
-set queue [lreverse $queue]
-for {set b 0} {$b < $nbands} {incr b} {
-    enqueue [deck $b t7 63] {}
-    enqueue [deck $b start $amp_start] {}
-}
-enqueue [settle_deck] {}
-run_all
-
-set fw {f v i}
-for {set b 0} {$b < $nbands} {incr b} {
-    set cal($b) $sar($b,cal)
-    set aerr($b) $sar($b,err)
-    # the TGT 7 check: both settled readings 0
-    set r [results b${b}_t7]
-    need $r b${b}_t7 {h1 h2 m7}
-    set t7($b) [expr {[lindex [dict get $r h1] 0] > 0.5 * $vdd || [lindex [dict get $r h2] 0] > 0.5 * $vdd}]
-    set m7($b) [expr {[dict get $r m7] * 1e3}]
-    # the check at the calibrated code: AMP_HI = 0 sets AMP_ERR
-    set r [results b${b}_check]
-    need $r b${b}_check [concat h2 $fw]
-    if {[lindex [dict get $r h2] 0] < 0.5 * $vdd} { set aerr($b) 1 }
-    set F($b,deton) [expr {[dict get $r f] / 1e9}]
-    foreach w {start c lo q1 q3 hi} {
-        set n [expr {$w eq "start" ? "b${b}_start" : "b${b}_$w"}]
-        set r [results $n]
-        need $r $n $fw
-        set F($b,$w) [expr {[dict get $r f] / 1e9}]
-        set V($b,$w) [dict get $r v]
-        set I($b,$w) [dict get $r i]
-        if {$F($b,$w) < 3.0 || $F($b,$w) > 7.0} { fail "$n: f [format %.4f $F($b,$w)] GHz, no 20 cycles in the window" }
-    }
+    foreach k {t7 start trial check e c lo q1 q3 hi} { if {$k ni $seen} { fail "band $b: no result $k" } }
+    if {[llength $trials] != 6} { fail "band $b: [llength $trials] search trials, not 6" }
+    set sar($b) $trials
     set idd($b) [expr {-$I($b,c) * 1e3}]
 }
 set r [results settle]
-need $r settle {f_early f_late}
-set f10 [dict get $r f_early]; set f100 [dict get $r f_late]
+if {![dict exists $r f_early] || ![dict exists $r f_late]} { fail "settle: no result" }
+set f10 [fcheck "settle, 10 ns" [dict get $r f_early] 0]; set f100 [fcheck "settle, 105 ns" [dict get $r f_late] 0]
 
 # Tables (no '=')
 puts [format "# vco bench at VDD %.2f V: window %.3f..%.3f V, AMP_START %d, TGT 3, short runs from the operating point" $vdd $vlo $vhi $amp_start]
@@ -364,11 +400,11 @@ puts "# band | f (GHz) at VTUNE lo q1 c q3 hi | Vpp at lo c hi | code | f, Vpp a
 for {set b 0} {$b < $nbands} {incr b} {
     puts [format "# %2d | %.4f %.4f %.4f %.4f %.4f | %.3f %.3f %.3f | %2d%s | %.4f %.3f | %+.2f | %.3f" $b \
         $F($b,lo) $F($b,q1) $F($b,c) $F($b,q3) $F($b,hi) $V($b,lo) $V($b,c) $V($b,hi) $cal($b) \
-        [expr {$aerr($b) ? " AMP_ERR" : ""}] $F($b,start) $V($b,start) [expr {($F($b,deton) - $F($b,c)) * 1e3}] $idd($b)]
+        [expr {$aerr($b) ? " AMP_ERR" : ""}] $F($b,start) $V($b,start) [expr {($F($b,deton) - $F($b,early)) * 1e3}] $idd($b)]
 }
-puts "# band | search trials (code:AMP_HI@clock ns) | TGT 7 margin (mV)"
+puts "# band | search trials (code:AMP_HI@clock ns) | check | TGT 7 margin (mV)"
 for {set b 0} {$b < $nbands} {incr b} {
-    puts [format "# %2d | %s | %.1f" $b [join $sar($b,trials) " "] $m7($b)]
+    puts [format "# %2d | %s | %s | %.1f" $b [join $sar($b) " "] $ckread($b) $m7($b)]
 }
 # Gains over the four quarter-window steps
 set lv [list $vlo $vq1 $vc $vq3 $vhi]
@@ -407,8 +443,8 @@ for {set b 0} {$b < $nbands} {incr b} {
 }
 for {set b 0} {$b < $nbands} {incr b} { puts [format "vpp_amp_start = %.3f" $V($b,start)] }
 puts [format "vpp_amp_start_min = %.3f" $vsmin]
-for {set b 0} {$b < $nbands} {incr b} { puts [format "push_mhz = %.2f" [expr {($F($b,c) - $F($b,start)) * 1e3}]] }
-for {set b 0} {$b < $nbands} {incr b} { puts [format "det_shift_mhz = %.2f" [expr {($F($b,deton) - $F($b,c)) * 1e3}]] }
+for {set b 0} {$b < $nbands} {incr b} { puts [format "push_mhz = %.2f" [expr {($F($b,early) - $F($b,start)) * 1e3}]] }
+for {set b 0} {$b < $nbands} {incr b} { puts [format "det_shift_mhz = %.2f" [expr {($F($b,deton) - $F($b,early)) * 1e3}]] }
 set ne 0; set nt 0; set mm 1e9
 for {set b 0} {$b < $nbands} {incr b} { incr ne $aerr($b); incr nt $t7($b); set mm [expr {min($mm, $m7($b))}] }
 puts "amp_err_bands = $ne"
