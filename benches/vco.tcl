@@ -4,28 +4,31 @@
 # Runs from the project root; writes its decks in $SIGNOFF_DIR, each including $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST; runs ngspice -b, at most two at once (one folder each, one thread each).
 #
-# Short runs, each from its own operating point (codes, TGT, DET_EN and VTUNE as DC sources, then a 2 mA
-# kick), at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD). Per band:
-#   t7     AMP 63, TGT 7, DET_EN 1, window centre: the comparator, clocked at 5.7, 7.7 and 9.7 ns, must read
-#          0 at 7.7 and 9.7 ns (TGT 7 above any reachable swing); REF - ENVS over 6.7..9.7 ns is the margin.
-#   start  AMP_START, TGT 3, DET_EN 1, window centre, no comparator clock: f and Vpp over the f window.
-#   search the logic's amplitude search on the transistor detector and comparator, one run a trial, the
-#          decisions taken here between runs in the logic's order: code = 0; for bit 32 .. 1 try
-#          code | bit, keep the bit when AMP_HI = 0; then code + 1 checked once more (63 with AMP_ERR if
-#          all six read 0; a check that reads 0 sets AMP_ERR too). A trial (TGT 3, DET_EN 1, window
-#          centre) clocks the comparator at 5.7, 7.7 and 9.7 ns; its decision is the first reading of 1
-#          taken with ENVS at least 2 mV above REF over the 0.5 ns before that clock (from the operating
-#          point the swing only builds up, so such a reading stays 1), otherwise the reading at 9.7 ns
-#          (the detector is within 1 mV of its settled value 10 ns after the start: doc/notes/vco.md).
-#   check  the calibrated code, TGT 3, DET_EN 1, window centre: the search's last check (clocks as a
-#          trial, read at 9.7 ns) and f with the detector on over the f window.
-#   c lo q1 q3 hi   the calibrated code, DET_EN 0, VTUNE at the window centre, TUNE_LO, 13/36, 23/36 VDD,
-#          TUNE_HI: f and Vpp over the f window.
-# f window: f over 20 cycles from 11 ns, Vpp over 11..16 ns. From the operating point f drifts down as
-# the varactor gate ladder takes up the swing's rectified share (about 6 ns): at 11 ns f is within
-# 0.2..0.7 MHz of its value after 25 ns (doc/notes/vco.md, "Short runs").
-# Integration: trap, at most 3.9973 ps a step (about 50 a cycle; a step that divides the 10 ps grid of the
-# sources' corners, 4 ps, ended runs with "timestep too small" at a corner).
+# One ngspice run a band (16, two at once) holds the band's short transients, each from its own operating
+# point (codes, TGT, DET_EN and VTUNE as DC sources set by 'alter', then a 2 mA kick), at the corner's own
+# VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD), VTUNE at the window centre unless named:
+#   t7     AMP 63, TGT 7, DET_EN 1: the comparator, clocked once at 7.7 ns, must read 0 (TGT 7 above any
+#          reachable swing); REF - ENVS over 4.7..7.7 ns is the margin.
+#   start  AMP_START, TGT 3, DET_EN 1, no comparator clock: f and Vpp over the early window.
+#   search the logic's amplitude search on the transistor detector and comparator, one run a trial, decided
+#          in the deck's control script between runs, in the logic's order and with its rule: code = 0;
+#          for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0; then code + 1 checked once more
+#          (63 with AMP_ERR if all six read 0; a check that reads 0 sets AMP_ERR too). A trial clocks the
+#          comparator once, as the logic does: at 5.7, 7.7, 9.7 or 11.7 ns where REF - ENVS, read over
+#          0.5 ns a little before, is settled enough (ENVS above REF by 2 mV: from the operating point the
+#          swing only builds up; or REF above ENVS by more than ENVS still rises after that time: g0),
+#          otherwise at 13.7 ns; the decision is the comparator's reading.
+#   check  the calibrated code, TGT 3, DET_EN 1: the search's check (clocked as a trial, from 9.7 ns on)
+#          and f with the detector on over the early window.
+#   c lo q1 q3 hi   the calibrated code, TGT 3, DET_EN 0, no clock, VTUNE at the window centre, TUNE_LO,
+#          13/36, 23/36 VDD, TUNE_HI: f (20 cycles) and Vpp over 10..15 ns; at c also f over the early
+#          window (5.5 ns on), against which push_mhz and det_shift_mhz are taken.
+# From the operating point f settles as the varactor gate ladder takes up the swing's rectified share
+# (about 7 ns): 10 ns after the start f is within 0.4..0.6 MHz of its value after 30 ns (doc/notes/vco.md).
+# Integration: trap, at most 3.9973 ps a step (a step that divides the 10 ps grid of the sources' corners,
+# 4 ps, ended runs with "timestep too small" at a corner), and at most a fiftieth of a cycle in the f runs:
+# start from f at code 63 x 1.1, check from f at AMP_START x 1.08, the window from the check's f x 1.02;
+# a figure from fewer than 50 steps a cycle ends the bench.
 # One more run (band 7, AMP_START, 110 ns) compares f at 10 ns with f after 100 ns (varactor bias settling).
 # Figures ("name = number"): f_min_ghz, f_max_ghz, overlap (15), vpp (32), kvco_band_max_mhz_per_v (16),
 # kvco_max_mhz_per_v, kvco_min_mhz_per_v, f_centre_ghz (16), band_step_mhz (15), band_cal_code (16),
@@ -131,8 +134,8 @@ proc head {f title band amp tgt det vt clocked} {
     set i 2; foreach x [bits $tgt 3]  { puts $f "vtg$i tg$i 0 {vdd*$x}"; incr i -1 }
     puts $f "vden den 0 {vdd*$det}"
     puts $f "vt vt 0 $vt"
-    puts $f "* comparator clock: rising at 5.7 ns and every 2 ns after it"
-    puts $f "vclk clk 0 pulse(0 [expr {$clocked ? {{vdd}} : 0}] 5.7n 30p 30p 0.97n 2n)"
+    puts $f "* comparator clock: one pulse a run, its time set by 'alter'"
+    puts $f "vclk clk 0 pulse(0 [expr {$clocked ? {{vdd}} : 0}] 7.7n 30p 30p 0.97n 100n)"
     puts $f "xamp outp outn a5 a4 a3 a2 a1 a0 tg2 tg1 tg0 den clk hi vdet 0 amp_reader"
 }
 # control lines: set the AMP sources from the vector (or number) x
@@ -143,7 +146,10 @@ proc set_amp {x} {
     }
     return [join $l \n]
 }
-proc set_clock {on} { return "alter @vclk\[pulse\] = \[ 0 [expr {$on ? $::vdd : 0}] 5.7n 30p 30p 0.97n 2n \]" }
+proc set_clock {td} {
+    set v [expr {$td > 0 ? $::vdd : 0}]
+    return "alter @vclk\[pulse\] = \[ 0 $v [expr {$td > 0 ? $td : 1}]n 30p 30p 0.97n 100n \]"
+}
 # control lines: f over 20 cycles (vector fname), Vpp (vname) and the supply's mean current (iname) from t0
 proc meas_f {t0 fname {vname ""} {iname ""}} {
     global wlen
@@ -158,13 +164,14 @@ proc meas_f {t0 fname {vname ""} {iname ""}} {
     if {$iname ne ""} { lappend l "meas tran id avg i(vdd) from=${t0}n to=${t1}n" "let $iname = id" }
     return [join $l \n]
 }
-# control lines: the reading after clock k (hk: AMP_HI 0.9 ns later; mk: REF - ENVS over 0.5 ns before it)
+# control lines: REF - ENVS over the 0.5 ns before pause k (mk), and AMP_HI 0.9 ns after clock k (hk)
+proc meas_margin {k} {
+    set p [expr {[lindex $::clocks $k] - 0.5}]
+    return "let dd = v(xamp.ref)-v(xamp.envs)\nmeas tran m$k avg dd from=[format %.2f [expr {$p - 0.5}]]n to=[format %.2f $p]n"
+}
 proc meas_read {k} {
-    global clocks t_read
-    set t [lindex $clocks $k]
-    return [join [list "let dd = v(xamp.ref)-v(xamp.envs)" \
-        "meas tran h$k find v(hi) at=[format %.2f [expr {$t + $t_read}]]n" \
-        "meas tran m$k avg dd from=[format %.2f [expr {$t - 0.5}]]n to=${t}n"] \n]
+    set t [expr {[lindex $::clocks $k] + $::t_read}]
+    return "meas tran h$k find v(hi) at=[format %.2f $t]n"
 }
 # control lines: the step bound for an f run, 50 steps a cycle at f x margin, at most tmax
 proc set_step {fvec margin} {
@@ -177,8 +184,10 @@ proc run {tend tmv} {
     foreach t $::stops { if {$t < $tend - 1e-6} { lappend l "resume" } }
     return [join $l \n]
 }
-# control lines: a detector decision as a trial takes it, from reading k0 on (the run has paused after
-# reading k0): ahi = 1 or 0, k = the reading that decided, md = its REF - ENVS
+# control lines: a detector decision as a trial takes it, from clock k0 on. The run pauses 0.5 ns before
+# each possible clock; the comparator is clocked once, at the first of them where REF - ENVS is settled
+# enough (ENVS above REF by g1, or REF above ENVS by more than g0), else at the last; the run goes on to
+# the next pause, past the reading. ahi = the reading, k = its clock, md = REF - ENVS before it.
 proc decide {k0} {
     global clocks g1 g0 vdd
     set th [expr {0.5 * $vdd}]
@@ -186,12 +195,14 @@ proc decide {k0} {
     set l [list "let ahi = -1"]
     for {set k $k0} {$k < $n} {incr k} {
         if {$k > $k0} { lappend l "if ahi < -0.5" "resume" }
-            lappend l [meas_read $k] "let md = m$k" "let k = $k"
+        lappend l [meas_margin $k] "let md = m$k" "let k = $k" "let fire = 0"
         if {$k < $n - 1} {
-            lappend l "if h$k > $th" "if m$k < -[lindex $g1 $k]" "let ahi = 1" "end" "else" "if m$k > [lindex $g0 $k]" "let ahi = 0" "end" "end"
+            lappend l "if m$k < -[lindex $g1 $k]" "let fire = 1" "end" "if m$k > [lindex $g0 $k]" "let fire = 1" "end"
         } else {
-            lappend l "let ahi = 0" "if h$k > $th" "let ahi = 1" "end"
+            lappend l "let fire = 1"
         }
+        lappend l "if fire > 0.5" [set_clock [lindex $clocks $k]] "resume" [meas_read $k] \
+            "let ahi = 0" "if h$k > $th" "let ahi = 1" "end" "end"
     }
     for {set k [expr {$k0 + 1}]} {$k < $n} {incr k} { lappend l "end" }
     return [join $l \n]
@@ -203,22 +214,22 @@ proc band_deck {band} {
     set name band$band
     set f [open [file join $dir $name.sp] w]
     head $f "band $band: TGT 7 check, AMP_START, amplitude search, check, window" $band 63 7 1 $vc 1
-    set tr [lmap t $clocks {format %.2f [expr {$t + $t_read}]}]
+    set tp [lmap t $clocks {format %.2f [expr {$t - 0.5}]}]
     puts $f ".control"
     puts $f "option method=trap"
     # vectors kept over the runs (made before the first run, in the constant plot)
-    puts $f "let code = 0\nlet bit = 32\nlet try = 0\nlet ahi = 0\nlet k = 0\nlet md = 0\nlet cal = 0\nlet err = 0\nlet f7 = 0\nlet fst = 0\nlet fck = 0\nlet tm = $tmax\nlet s = 0"
-    # runs pause after each reading but the last (resume goes on)
-    set ::stops [lrange $tr 0 end-1]
+    puts $f "let code = 0\nlet bit = 32\nlet try = 0\nlet ahi = 0\nlet k = 0\nlet md = 0\nlet cal = 0\nlet err = 0\nlet f7 = 0\nlet fst = 0\nlet fck = 0\nlet tm = $tmax\nlet s = 0\nlet fire = 0"
+    # runs pause 0.5 ns before each possible clock (resume goes on)
+    set ::stops $tp
     foreach t $::stops { puts $f "stop when time = ${t}n" }
-    puts $f "* TGT 7 check: AMP 63, TGT 7, DET_EN 1; the readings at 5.7 and 7.7 ns both 0"
-    puts $f [run [expr {[lindex $tr 1] + 0.1}] $tmax]
-    puts $f [meas_read 0]
+    puts $f "* TGT 7 check: AMP 63, TGT 7, DET_EN 1, the comparator clocked at 7.7 ns: must read 0"
+    puts $f [run [expr {[lindex $clocks 1] + $t_read + 0.1}] $tmax]
     puts $f [meas_read 1]
+    puts $f "let dd = v(xamp.ref)-v(xamp.envs)"
     puts $f "meas tran m7 avg dd from=[expr {[lindex $clocks 1] - 3.0}]n to=[lindex $clocks 1]n"
     puts $f [meas_f 3.0 ff7]
     puts $f "let f7 = ff7"
-    puts $f "echo RESULT t7 \$&h0 \$&h1 \$&m7"
+    puts $f "echo RESULT t7 \$&h1 \$&m7"
     puts $f "destroy all"
     puts $f "* AMP_START, TGT 3, DET_EN 1, no comparator clock"
     puts $f [set_amp $amp_start]
@@ -231,11 +242,11 @@ proc band_deck {band} {
     puts $f "echo RESULT start \$&fs \$&vs \$&tm"
     puts $f "destroy all"
     puts $f "* the amplitude search: code = 0; for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0"
-    puts $f [set_clock 1]
     puts $f "while bit > 0.5"
+    puts $f [set_clock 0]
     puts $f "let try = code + bit"
     puts $f [set_amp try]
-    puts $f "tran 4p [expr {[lindex $tr end] + 0.05}]n 0 $tmax"
+    puts $f "tran 4p [format %.2f [expr {[lindex $clocks end] + $t_read + 0.05}]]n 0 $tmax"
     puts $f [decide 0]
     puts $f "echo RESULT trial \$&try \$&ahi \$&k \$&md"
     puts $f "if ahi < 0.5\nlet code = try\nend"
@@ -246,8 +257,9 @@ proc band_deck {band} {
     puts $f "* the detector on over the early window"
     puts $f "let cal = code + 1\nif code > 62.5\nlet cal = 63\nlet err = 1\nend"
     puts $f [set_amp cal]
+    puts $f [set_clock 0]
     puts $f [set_step fst 1.08]
-    puts $f "tran 4p [expr {[lindex $tr end] + 0.05}]n 0 \$&tm\nresume\nresume"
+    puts $f "tran 4p [format %.2f [expr {[lindex $clocks end] + $t_read + 0.05}]]n 0 \$&tm\nresume\nresume"
     puts $f [decide 2]
     puts $f [meas_f $t_e fc]
     puts $f "let fck = fc"
@@ -359,8 +371,8 @@ for {set b 0} {$b < $nbands} {incr b} {
         lappend seen $key
         switch -- $key {
             t7 {
-                lassign $vals h0 h1 m
-                set t7($b) [expr {$h0 > 0.5 * $vdd || $h1 > 0.5 * $vdd}]
+                lassign $vals h m
+                set t7($b) [expr {$h > 0.5 * $vdd}]
                 set m7($b) [expr {$m * 1e3}]
             }
             start {
