@@ -14,10 +14,10 @@
 #          in the deck's control script between runs, in the logic's order and with its rule: code = 0;
 #          for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0; then code + 1 checked once more
 #          (63 with AMP_ERR if all six read 0; a check that reads 0 sets AMP_ERR too). A trial clocks the
-#          comparator once, as the logic does: at 5.7, 7.7, 9.7 or 11.7 ns where REF - ENVS, read over
+#          comparator once, as the logic does: at 5.7, 7.7 .. 15.7 ns where REF - ENVS, read over
 #          0.5 ns a little before, is settled enough (ENVS above REF by 2 mV: from the operating point the
 #          swing only builds up; or REF above ENVS by more than ENVS still rises after that time: g0),
-#          otherwise at 13.7 ns; the decision is the comparator's reading.
+#          otherwise at 17.7 ns; the decision is the comparator's reading.
 #   check  the calibrated code, TGT 3, DET_EN 1: the search's check (clocked as a trial, from 9.7 ns on)
 #          and f with the detector on over the early window.
 #   c lo q1 q3 hi   the calibrated code, TGT 3, DET_EN 0, no clock, VTUNE at the window centre, TUNE_LO,
@@ -96,16 +96,16 @@ close $fh
 if {[llength $wires] == 0} { fail "no wiring capacitors on OUTP/OUTN in spice/pll_top.spice" }
 
 # Timing (ns): comparator clocks, readings, f windows
-set clocks {5.7 7.7 9.7 11.7 13.7}
+set clocks {5.7 7.7 9.7 11.7 13.7 15.7 17.7}
 set t_read 0.9
 set t_f    10.0
 set t_e    5.5
 set wlen   5.0
-# early decisions of a trial: a 1 with ENVS above REF by 2 mV (from the operating point the swing only
-# builds up); a 0 with REF above ENVS by more than ENVS still rises after that clock (g0: 30, 9, 4, 3 mV
-# after 5.7 .. 11.7 ns; doc/notes/vco.md); otherwise the reading at 13.7 ns
-set g1  {0.002 0.002 0.002 0.002}
-set g0  {0.030 0.009 0.004 0.003}
+# a trial's clock: at the first possible time where ENVS is above REF by 2 mV (from the operating point the
+# swing only builds up), or REF above ENVS by more than ENVS still rises after it (g0: 55, 25, 10, 5, 3,
+# 2 mV at 5.7 .. 15.7 ns, from ss_hot: doc/notes/vco.md); otherwise at 17.7 ns
+set g1  {0.002 0.002 0.002 0.002 0.002 0.002}
+set g0  {0.055 0.025 0.010 0.005 0.003 0.002}
 set tmax 3.9973e-12
 proc bits {code n} {
     set l {}

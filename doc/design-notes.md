@@ -890,6 +890,42 @@ capacitance made it 90.231 and was not kept.
   option ran to its end.
 - Fix: the decks keep ngspice's default solver (KLU had saved 17 % on this deck at tt).
 
+### The vco bench in short runs: one ngspice run a measurement cost as much as the transient
+- Symptom: the first cut of the short-run vco bench (bd7edaf: 225 ngspice runs a corner, one a
+  measurement) took 24.3 core-minutes at tt (`signoff sim signoff/katydid.toml vco --corner tt`, load 6),
+  as much as the transient bench it replaced.
+- Cause: each ngspice run spends about 1 s reading and expanding the netlist before its first step (225 s
+  a corner), and the rest is simulated time: about 0.3 s a nanosecond alone, 0.4 s on the loaded machine,
+  whatever the deck's length (the bridges and d_cosim of the transient bench had cost little here).
+- Fix: one ngspice run a band holds all its runs ('alter' between them, each from its own operating point),
+  and the search's decisions are taken in that run's control script; trials end as soon as their reading
+  is settled enough (c59e6fc on).
+
+### Repeated comparator clocks moved the calibrated code
+- Symptom: with the comparator clocked every 2 ns in each trial (c59e6fc), the odd bands at tt calibrated
+  one code above the transient bench (band 1: 22 against 21; Vpp at TUNE_HI up to 1.296 V against 1.257).
+- Cause: at code 21 of band 1 REF - ENVS settles at +0.3 mV. Clocked once, 18 ns after the code step, the
+  comparator read 1 there (the transient bench, tt, REF - ENVS +0.31 mV before the clock); clocked every
+  2 ns, each decision's kick on ENVS and REF left it reading 0 up to 30 ns (a 30 ns run from the operating
+  point). The logic clocks the comparator once a trial.
+- Fix: one clock a trial (5703960): the run pauses 0.5 ns before each possible clock, and the clock is set
+  ('alter' of its pulse) at the first where REF - ENVS is settled enough, else at 13.7 ns. Band 1 then
+  calibrates at 21 and band 15 at 14, as in the transient bench.
+
+### A trial's reading at 3.7 ns took a 1 for a 0
+- Symptom: with a first comparator clock at 3.7 ns, band 1's trial at code 22 (tt) read 0 with REF 52 mV
+  above ENVS and ended there; the same trial read 1 at 7.7 ns (REF - ENVS -3.6 mV).
+- Cause: from the operating point the swing and ENVS build up over about 5 ns after the kick; 3.7 ns is
+  inside that.
+- Fix: no reading before 5.7 ns; an early 0 needs REF above ENVS by more than ENVS was seen to rise after
+  that time (about 19 mV after 5.7 ns, 6 after 7.7, 3 after 9.7, 2 after 11.7: g0 30, 9, 4, 3 mV).
+
+### A control-script vector named after a node
+- Symptom: every trial's `meas tran h0 find v(hi) at=6.60n` failed with "out of interval".
+- Cause: the control script's `let hi = -1` replaced the node voltage vector hi (the comparator output)
+  in the run's plot by a one-point vector.
+- Fix: the decision's vector is named ahi; no script vector shares a node's name.
+
 ## Monitor: iq_monitor and its selftest
 
 Runs named here are fixed-SEL decks of the block on ideal 2.44 GHz pulses through lo_buf_drv into 171 fF

@@ -31,20 +31,51 @@ leaves), each with the command and corner that made it.
 
 ## The vco bench (benches/vco.tcl)
 
-One transient a band at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD): the TGT 7
-check at AMP 63 (the comparator must read 0), AMP_START, then the logic's amplitude search on the transistor
-detector and comparator (a six-bit SAR in d_cosim, MSB first, smallest code with AMP_HI = 1, one step every
-20 ns, then code + 1 checked once more), then DET_EN = 0 and f (20 cycles) and Vpp in 5 ns windows at the
-window centre, TUNE_LO, 13/36, 23/36 VDD and TUNE_HI, each 10 to 12 ns after its VTUNE step. A 17th run
-compares f at 10 ns with f after 100 ns (band 7 at AMP_START). At most two ngspice runs at once
-(`VCO_BENCH_JOBS=1` makes it one, for three corners side by side). The div2 cell is not among the bench's
-cells in `signoff/katydid.toml`; the bench then includes `build/cells/div2.sp` and says so in a line.
+Short transients, each from its own operating point (the codes, TGT, DET_EN and VTUNE as DC sources, then
+a 2 mA differential kick), at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD); one
+ngspice run a band holds all of that band's transients (sources set by `alter` between them), at most two
+runs at once (`VCO_BENCH_JOBS=1` makes it one). Per band, VTUNE at the window centre unless named:
 
-The search steps every 20 ns (two REF cycles). After a code step (tt, band 7, AMP 24 -> 12, a checking deck
-of the VCO with div2, wiring and amp_reader, not kept) ENVS - REF is within 3 mV (0.017 Vpp; 0.18 V a Vpp)
-of its final value 8 ns later and within 1 mV 10 ns later. With 15 ns steps the first trial after AMP_START
-read high at ss_hot band 7 and the final check there read 0 (AMP_ERR). The logic must wait at least 20 ns
-between a code and its comparator clock.
+- **t7**: AMP 63, TGT 7, DET_EN 1; the comparator, clocked once at 7.7 ns, must read 0; REF - ENVS over
+  4.7..7.7 ns is tgt7_margin_mv.
+- **start**: AMP_START (44), TGT 3, DET_EN 1, no clock: f (20 cycles) and Vpp from 5.5 ns.
+- **search**: the logic's amplitude search on the transistor detector and comparator, one transient a
+  trial, the decisions taken in the run's control script between transients, in the logic's order and
+  with its rule: code = 0; for bit 32 .. 1 try code | bit and keep the bit when AMP_HI = 0; then code + 1
+  is applied and checked once more (63 with AMP_ERR if all six read 0; a check that reads 0 sets AMP_ERR).
+  As the logic does, a trial clocks the comparator once: the transient pauses 0.5 ns before 5.7, 7.7, 9.7
+  and 11.7 ns, and the clock is set at the first of these where REF - ENVS (over the 0.5 ns before the
+  pause) is settled enough, otherwise at 13.7 ns; the decision is the comparator's reading 0.9 ns later.
+  Settled enough: ENVS above REF by 2 mV (from the operating point the swing and ENVS only build up), or
+  REF above ENVS by more than ENVS was seen to rise after that time (g0: 30, 9, 4, 3 mV; "Short runs"
+  below).
+- **check**: the calibrated code, DET_EN 1: the search's check (clocked as a trial, from 9.7 ns on) and f
+  with the detector on from 5.5 ns.
+- **window**: the calibrated code, TGT 3, DET_EN 0, no clock, at the window centre, TUNE_LO, 13/36 VDD,
+  23/36 VDD and TUNE_HI: f over 20 cycles and Vpp over 10..15 ns; at the centre also f from 5.5 ns.
+  push_mhz (centre at the code minus AMP_START) and det_shift_mhz (detector on minus off at the code) are
+  taken between transients over the same early window, so that the settling below cancels.
+
+A 17th run compares f at 10 ns with f after 105 ns (band 7 at AMP_START, DET_EN 0). Integration: trap,
+at most 3.9973 ps a step and at most a fiftieth of a cycle in the runs that give f (the step of start,
+check and window from the f of the run before, with a margin; a figure from fewer than 50 steps a cycle
+ends the bench: the transient bench's fixed 3.9973 ps gave 46.6 steps a cycle at 5.37 GHz, ff_cold band
+15). The div2 cell is not among the bench's cells in `signoff/katydid.toml`; the bench then includes
+`build/cells/div2.sp` and says so in a line. The transient bench before it (one 265 ns transient a band,
+the search in d_cosim with 20 ns steps, VTUNE stepped with 10..12 ns holds) is at commit d81d4d3.
+
+### Short runs against the transient bench
+
+From the operating point f settles as the varactor gate ladder takes up the swing's rectified share
+(VB1..VB3 rise by about 15 mV, about 7 ns). Band 1 at code 21, tt, DET_EN 0, a 35 ns run from the
+operating point (checking decks, not kept), f over 20 cycles from t:
+
+| VTUNE | 5 ns | 10 ns | 15 ns | 30 ns | transient bench | short-run bench (10 ns) |
+|---|---|---|---|---|---|---|
+| TUNE_LO (GHz) | 4.52224 | 4.52164 | 4.52131 | 4.52105 | 4.52141 | 4.52163 |
+| TUNE_HI (GHz) | 4.60259 | 4.60185 | 4.60159 | 4.60147 | 4.60056 | 4.60185 |
+
+LONGCHECK_TABLE
 
 ## Figures by corner
 
