@@ -142,3 +142,33 @@ transients side by side, one `.noise` deck of about 1 s). The model bench with t
 9.7 min and 17.0 core-minutes at tt, 9.0 and 15.7 at ss_hot, 10.3 and 17.2 at ff_cold; the budget itself
 adds 16 `.noise` analyses to the pump deck (2.6 s the deck at tt) and one Python run (about 0.5 s). The whole
 run gains the pn bench: about 6.4 core-minutes over three corners (`doc/notes/noise.md`).
+
+## The vco bench in short runs
+
+The transient bench (one 265 ns transient a band, at commit d81d4d3) simulated 16 x 265 + 110 ns a corner
+at about 0.4 s of core time a nanosecond on this loaded machine: 24..32 core-minutes a corner. Its bridges
+and d_cosim cost little here; the simulated time is the cost. The short-run bench (`benches/vco.tcl`,
+`doc/notes/vco.md`) starts every measurement from its own operating point and keeps each transient as
+short as the measurement allows: the TGT 7 check 8.7 ns, AMP_START 10.5 ns, a trial 7.2..18.7 ns (ended
+as soon as REF - ENVS is settled enough for the one comparator clock), the check 11.2..18.7 ns, each
+VTUNE point 15 ns (f from 10 ns, where f is within 0.4..0.6 MHz of its settled value), about 150 ns a
+band, and one ngspice run a band (each run spends about 1 s reading the netlist; one run a measurement,
+225 a corner, cost 24.3 core-minutes at tt in bd7edaf).
+
+Each `/usr/bin/time -v signoff sim signoff/katydid.toml vco --corner C`, alone (two ngspice runs at once),
+the machine's load 3..7 from the other workers' runs:
+
+| commit | bench | corner | wall (min) | core (min) |
+|---|---|---|---|---|
+| 0844377 (CI) | transient | each | | about 24..32 |
+| bd7edaf | short runs, one ngspice run a measurement | tt | 12.5 | 24.3 |
+| c59e6fc | one run a band, comparator clocked every 2 ns | tt | 8.4 | 14.1 |
+| 5703960 | one clock a trial, trials to 13.7 ns | tt | 9.8 | 16.0 |
+| 5703960 | one clock a trial, trials to 13.7 ns | ss_hot | 8.8 | 15.2 |
+COSTROWS
+
+What the vco bench cannot lose, and why it stays above its 5 core-minute guide line: 16 bands x 14
+measurements, each at least the oscillator's start (about 5 ns from the kick), the detector's build-up
+(up to 17 ns at ss_hot near the threshold) or the varactor ladder's settling (f within 0.6 MHz after
+10 ns) plus 20 cycles, at about 0.3..0.4 s of core time a nanosecond (163 transistors at 50 steps a
+cycle, three Newton iterations a step).
