@@ -909,8 +909,8 @@ capacitance made it 90.231 and was not kept.
   2 ns, each decision's kick on ENVS and REF left it reading 0 up to 30 ns (a 30 ns run from the operating
   point). The logic clocks the comparator once a trial.
 - Fix: one clock a trial (5703960): the run pauses 0.5 ns before each possible clock, and the clock is set
-  ('alter' of its pulse) at the first where REF - ENVS is settled enough, else at 13.7 ns. Band 1 then
-  calibrates at 21 and band 15 at 14, as in the transient bench.
+  ('alter' of its pulse) at the first where REF - ENVS is settled enough, else at the last. Every band at
+  tt then calibrates at the transient bench's code (22 .. 14).
 
 ### A trial's reading at 3.7 ns took a 1 for a 0
 - Symptom: with a first comparator clock at 3.7 ns, band 1's trial at code 22 (tt) read 0 with REF 52 mV
@@ -918,7 +918,18 @@ capacitance made it 90.231 and was not kept.
 - Cause: from the operating point the swing and ENVS build up over about 5 ns after the kick; 3.7 ns is
   inside that.
 - Fix: no reading before 5.7 ns; an early 0 needs REF above ENVS by more than ENVS was seen to rise after
-  that time (about 19 mV after 5.7 ns, 6 after 7.7, 3 after 9.7, 2 after 11.7: g0 30, 9, 4, 3 mV).
+  that time at tt (about 19 mV after 5.7 ns, 6 after 7.7, 3 after 9.7, 2 after 11.7: g0 30, 9, 4, 3 mV;
+  too small at ss_hot, below).
+
+### Early clocks bounded at tt took 0 for 1 at ss_hot
+- Symptom: at 5703960 (bounds g0 30, 9, 4, 3 mV from tt, last clock 13.7 ns) ss_hot calibrated at codes
+  24..47 against 22..42, Vpp up to 1.296 V, f_max 4.983 GHz against 4.990 (`signoff sim
+  signoff/katydid.toml vco --corner ss_hot`); band 0's trial at 46 read 0 at 5.7 ns with REF 32 mV above
+  ENVS.
+- Cause: from the operating point the swing builds up slowest at ss_hot: at code 46 of band 0 REF - ENVS is
+  +32 mV at 5.2 ns, -8.5 at 9.2, -15.9 at 13.2 and settles at -17.5 mV after 20 ns (a 30 ns run).
+- Fix: bounds from that run (g0 55, 25, 10, 5, 3, 2 mV before 5.7 .. 15.7 ns) and a last clock at 17.7 ns
+  (40f5918): every band at ss_hot calibrates at the transient bench's code (42 .. 22).
 
 ### A control-script vector named after a node
 - Symptom: every trial's `meas tran h0 find v(hi) at=6.60n` failed with "out of interval".

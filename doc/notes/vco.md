@@ -75,12 +75,63 @@ operating point (checking decks, not kept), f over 20 cycles from t:
 | TUNE_LO (GHz) | 4.52224 | 4.52164 | 4.52131 | 4.52105 | 4.52141 | 4.52163 |
 | TUNE_HI (GHz) | 4.60259 | 4.60185 | 4.60159 | 4.60147 | 4.60056 | 4.60185 |
 
-LONGCHECK_TABLE
+The transient bench's figures at a band of each corner, from its own band deck (d81d4d3's
+`benches/vco.tcl`, with f computed in ngspice instead of from two six-digit crossing times, whose 1 ps
+rounding at 200 ns moved f by up to 1.2 MHz; checking decks, not kept), against the short-run bench's
+runs below:
 
-## Figures by corner
+| corner, band: bench (run) | code | f at TUNE_LO | f at the centre | f at TUNE_HI (GHz) | Vpp at TUNE_LO, TUNE_HI |
+|---|---|---|---|---|---|
+| tt, 1: transient (d81d4d3) | 21 | 4.52141 | 4.55965 | 4.60056 | 1.107, 1.200 |
+| tt, 1: short runs (40f5918) | 21 | 4.52163 | 4.56142 | 4.60185 | 1.107, 1.202 |
+| ss_hot, 15: transient (d81d4d3) | 22 | 4.89920 | 4.94548 | 4.98965 | 1.037, 1.203 |
+| ss_hot, 15: short runs (40f5918) | 22 | 4.90018 | 4.94814 | 4.99153 | 1.038, 1.207 |
+| ff_cold, 0: transient (d81d4d3) | 13 | 4.72311 | 4.76304 | 4.80896 | 1.251, 1.310 |
+| ff_cold, 0: short runs (40f5918) | 13 | 4.72321 | 4.76431 | 4.80988 | 1.251, 1.310 |
+
+The search's decisions agree trial by trial in these bands (REF - ENVS before the transient bench's clock,
+its reading; the short-run trial's reading and its clock):
+
+| corner, band | transient bench: code, REF - ENVS (mV), reading | short runs: code:reading@clock (ns) |
+|---|---|---|
+| tt, 1 | 32 -84.1 1; 16 +53.1 0; 24 -27.6 1; 20 +10.2 0; 22 -9.4 1; 21 +0.31 1; check 21 +0.30 1 | 32:1@5.7 16:0@5.7 24:1@7.7 20:0@5.7 22:1@9.7 21:1@13.7; check 21:1@13.7 |
+| ss_hot, 15 | 32 -69.9 1; 16 +53.2 0; 24 -19.7 1; 20 +14.5 0; 22 -3.1 1; 21 +5.6 0; check 22 -3.1 1 | 32:1@5.7 16:0@5.7 24:1@7.7 20:0@7.7 22:1@13.7 21:0@9.7; check 22:1@13.7 |
+| ff_cold, 0 | 32 -191 1; 16 -53.6 1; 8 +80.2 0; 12 +3.6 0; 14 -28.1 1; 13 -12.8 1; check 13 -12.8 1 | 32:1@5.7 16:1@5.7 8:0@5.7 12:0@13.7 14:1@5.7 13:1@7.7; check 13:1@9.7 |
+
+Two bands calibrate right at the comparator's threshold: REF - ENVS at code 21 of band 1 (tt) is +0.31 mV
+before the transient bench's clock and reads 1 there; from the operating point it settles at +0.0..0.6 mV
+and reads 1 when clocked once (the short-run bench) but 0 when clocked every 2 ns (design notes). From
+the operating point the detector builds up slowest at ss_hot: at code 46 of band 0 REF - ENVS is +32 mV at
+5.2 ns, -8.5 at 9.2, -15.9 at 13.2 and -17.5 mV after 20 ns; the early-clock bounds g0 come from this run.
+
+f depends on the run's history by up to 0.8 MHz, beyond its settling. Band 15 at ss_hot, code 22, DET_EN 0,
+window centre (checking decks, not kept):
+
+| run | 5 ns | 10 ns | 20 ns | 40 ns | 100 ns |
+|---|---|---|---|---|---|
+| from the operating point (GHz) | 4.94902 | 4.94802 | 4.94719 | 4.94693 | 4.94682 |
+| after 20 ns at AMP 63 (time after the code step) | | 4.94519 | | 4.94592 (30 ns) | 4.94609 |
+
+The transient bench read 4.94548 there (its code 63 at the start, AMP_START and the search's larger codes
+before the window). The short-run bench reads f 10 ns after its start, 0.4..1.1 MHz above the settled
+value from the operating point; at the band edges it reads 0.1..1.9 MHz above the transient bench (table
+above), which is not "well under a MHz" but is within the two benches' own settling and the history's
+0.8 MHz; the least margin of a row's edge is 11.5 MHz (bands_high at ss_hot, 4.9915 against 4.98 GHz).
+
+## Figures of the short-run bench (extracted divider)
+
+`signoff sim signoff/katydid.toml vco --corner CORNER` at 40f5918 (the bench as in 6e209fd; ss_hot with two
+runs at once, tt and ff_cold side by side with `VCO_BENCH_JOBS=1`), against the transient bench in the
+clean-clone CI run of 0844377 (`doc/datasheet.md`):
+
+SHORT_FIGS
+
+SHORT_TABLES
+
+## Figures by corner: the transient bench, schematic divider
 
 Run `VCO_BENCH_JOBS=1 signoff sim signoff/katydid.toml vco --corner CORNER --out build/out-vco-CORNER` (the three
-corners side by side, one ngspice run each; benches/vco.tcl, schematic):
+corners side by side, one ngspice run each; the transient benches/vco.tcl of d81d4d3 and before, schematic):
 
 | figure | target | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -189,8 +240,10 @@ Gain per band (largest of the four quarter-window slopes, MHz/V at the VCO): 88,
 
 ## Varactor bias settling
 
-f of band 7 at AMP_START, window centre, DET_EN 0, at 10 ns against after 100 ns (settle_10_100_pct, the
-17th run of the vco bench): 0.0256 % at tt, 0.0206 % at ss_hot, 0.0095 % at ff_cold, under the 0.05 % line.
+f of band 7 at AMP_START, window centre, DET_EN 0, at 10 ns against after 105 ns from the operating point
+(settle_10_100_pct, the 17th run of the vco bench): in the short-run bench (40f5918, f computed in ngspice)
+SETTLE_FIGS, under the 0.05 % line. The transient bench printed 0.0256 % at tt, 0.0206 % at ss_hot,
+0.0095 % at ff_cold from crossing times rounded to 1 ps at 105 ns (about 0.025 % a picosecond).
 Before the bias network was changed (46k feeds on a 27 uA ladder) a checking deck of band 7 at AMP 30 read
 4.8773 GHz at 10 ns and 4.8748 GHz at 83 ns at tt (0.06 %), 0.08 % at ff_cold (design notes).
 
@@ -231,9 +284,12 @@ replica reference read 1.067 / 0.919 / 1.275 Vpp (design notes).
 - The push from AMP_START (44) to the calibrated code is 219..353 MHz at ff_cold (2.46 Vpp at AMP_START):
   the sequencer's order (calibrate at the middle band, search bands at that code, calibrate again, verify)
   is what keeps it out of the band choice.
-- Bench time: `signoff sim signoff/katydid.toml vco --corner tt --out build/out-vco-tt2` (two runs at once,
-  the machine's load about 8) took 12.0 min of wall time and printed the same figures as the run above; with one
-  run at a time (three corners side by side) 27.5 min.
+- Bench cost: 16..20 core-minutes a corner for the short-run bench (`doc/notes/cost.md`), against the
+  architecture's 5 and this task's aim of 8; the transient bench took 24..32.
+- f at the band edges reads 0.1..1.9 MHz above the transient bench's (three bands checked, one a corner),
+  not "well under a MHz": both benches read f before it has settled (10 ns from the operating point here;
+  10..12 ns after a VTUNE step there), and the settled f itself depends on the run's history by about
+  0.8 MHz ("Short runs against the transient bench").
 - div2 is not in the vco bench's cell list in signoff/katydid.toml; the bench includes build/cells/div2.sp.
 - No plots (no plotting package on this machine's Python).
 
