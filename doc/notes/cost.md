@@ -160,12 +160,21 @@ the machine's load 3..7 from the other workers' runs:
 
 | commit | bench | corner | wall (min) | core (min) |
 |---|---|---|---|---|
-| 0844377 (CI) | transient | each | | about 24..32 |
+| 0844377 (CI) and earlier | transient | each | 12..30 | about 24..32 |
 | bd7edaf | short runs, one ngspice run a measurement | tt | 12.5 | 24.3 |
 | c59e6fc | one run a band, comparator clocked every 2 ns | tt | 8.4 | 14.1 |
 | 5703960 | one clock a trial, trials to 13.7 ns | tt | 9.8 | 16.0 |
 | 5703960 | one clock a trial, trials to 13.7 ns | ss_hot | 8.8 | 15.2 |
-COSTROWS
+| 40f5918 (bench of 6e209fd) | final: one clock a trial, trials to 17.7 ns, two runs at once | ss_hot | 11.3 | 19.8 |
+| 40f5918 (bench of 6e209fd) | final: one clock a trial, trials to 17.7 ns, one run at a time, beside ff_cold | tt | 23.0 | 21.7 |
+| 40f5918 (bench of 6e209fd) | final: one clock a trial, trials to 17.7 ns, one run at a time, beside tt | ff_cold | 22.4 | 21.1 |
+
+The final bench simulates about 150..170 ns a band (trials near the threshold run to 18.7 ns, most at
+ss_hot), about 2.6 us a corner against 4.35 us; at the machine's load (3..8) that is 19.8..21.7
+core-minutes, a cut of about a quarter to a third, and the whole run's three corners save some 15..30
+core-minutes, not the 60 the plan needs from this bench. Same run at the same load matters: 5703960 at tt
+(trials to 13.7 ns) took 16.0 core-minutes with two runs at once, 40f5918 at tt 21.7 one at a time beside
+the ff_cold run.
 
 What the vco bench cannot lose, and why it stays above its 5 core-minute guide line: 16 bands x 14
 measurements, each at least the oscillator's start (about 5 ns from the kick), the detector's build-up
