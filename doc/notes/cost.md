@@ -156,7 +156,7 @@ band, and one ngspice run a band (each run spends about 1 s reading the netlist;
 225 a corner, cost 24.3 core-minutes at tt in bd7edaf).
 
 Each `/usr/bin/time -v signoff sim signoff/katydid.toml vco --corner C`, alone (two ngspice runs at once),
-the machine's load 3..7 from the other workers' runs:
+the machine's load 3..8 from other runs on it:
 
 | commit | bench | corner | wall (min) | core (min) |
 |---|---|---|---|---|
