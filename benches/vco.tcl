@@ -4,23 +4,31 @@
 # Runs from the project root; writes its decks in $SIGNOFF_DIR, each including $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST; runs ngspice -b, at most two at once (one folder each, one thread each).
 #
-# One transient a band (16 runs), at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD):
-#   0 .. 20 ns    AMP 63, TGT 7, DET_EN 1: the comparator is clocked at 18 ns; AMP_HI must read 0 (TGT 7
-#                 above any reachable swing); REF - ENVS over 15..18 ns is the TGT 7 margin.
-#   20 ns         AMP = AMP_START, TGT 3 (1.2 Vpp). f and Vpp at AMP_START over 33..38 ns (DET_EN 1).
-#   40 .. 180 ns  the logic's amplitude search on the transistor detector and comparator: a small SAR in
-#                 d_cosim (Icarus; its source is written below) steps AMP every 20 ns, two REF cycles (the
-#                 detector is within 1 mV 10 ns after a code step; 15 ns left the first trial after
-#                 AMP_START high at ss_hot), MSB first, the comparator clocked 2 ns before each step; bit
-#                 kept when AMP_HI = 0; then code + 1 applied and checked once more (63 with AMP_ERR if all
-#                 six read 0; a check that reads 0 sets AMP_ERR too). f with DET_EN 1 at the found code
-#                 over 173..178 ns.
-#   180.5 ns      DET_EN = 0. Then, in the settled state, f (20 cycles) and Vpp over 5 ns windows at the
-#                 window centre (192 ns), TUNE_LO, 13/36, 23/36 VDD and TUNE_HI (VTUNE ramps in 1 ns, then
-#                 settles 10 to 12 ns: f is then within 0.8..1.4 MHz of its value 25 ns after the step,
-#                 doc/notes/cost.md).
-# Integration: trap, at most 3.9973 ps a step (about 50 a cycle; a step that divides the 10 ps grid of the
-# sources' corners, 4 ps, ended runs with "timestep too small" at a corner).
+# One ngspice run a band (16, two at once) holds the band's short transients, each from its own operating
+# point (codes, TGT, DET_EN and VTUNE as DC sources set by 'alter', then a 2 mA kick), at the corner's own
+# VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD), VTUNE at the window centre unless named:
+#   t7     AMP 63, TGT 7, DET_EN 1: the comparator, clocked once at 7.7 ns, must read 0 (TGT 7 above any
+#          reachable swing); REF - ENVS over 4.7..7.7 ns is the margin.
+#   start  AMP_START, TGT 3, DET_EN 1, no comparator clock: f and Vpp over the early window.
+#   search the logic's amplitude search on the transistor detector and comparator, one run a trial, decided
+#          in the deck's control script between runs, in the logic's order and with its rule: code = 0;
+#          for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0; then code + 1 checked once more
+#          (63 with AMP_ERR if all six read 0; a check that reads 0 sets AMP_ERR too). A trial clocks the
+#          comparator once, as the logic does: at 5.7, 7.7 .. 15.7 ns where REF - ENVS, read over
+#          0.5 ns a little before, is settled enough (ENVS above REF by 2 mV: from the operating point the
+#          swing only builds up; or REF above ENVS by more than ENVS still rises after that time: g0),
+#          otherwise at 17.7 ns; the decision is the comparator's reading.
+#   check  the calibrated code, TGT 3, DET_EN 1: the search's check (clocked as a trial, from 9.7 ns on)
+#          and f with the detector on over the early window.
+#   c lo q1 q3 hi   the calibrated code, TGT 3, DET_EN 0, no clock, VTUNE at the window centre, TUNE_LO,
+#          13/36, 23/36 VDD, TUNE_HI: f (20 cycles) and Vpp over 10..15 ns; at c also f over the early
+#          window (5.5 ns on), against which push_mhz and det_shift_mhz are taken.
+# From the operating point f settles as the varactor gate ladder takes up the swing's rectified share
+# (about 7 ns): 10 ns after the start f is within 0.4..0.6 MHz of its value after 30 ns (doc/notes/vco.md).
+# Integration: trap, at most 3.9973 ps a step (a step that divides the 10 ps grid of the sources' corners,
+# 4 ps, ended runs with "timestep too small" at a corner), and at most a fiftieth of a cycle in the f runs:
+# start from f at code 63 x 1.1, check from f at AMP_START x 1.08, the window from the check's f x 1.02;
+# a figure from fewer than 50 steps a cycle ends the bench.
 # One more run (band 7, AMP_START, 110 ns) compares f at 10 ns with f after 100 ns (varactor bias settling).
 # Figures ("name = number"): f_min_ghz, f_max_ghz, overlap (15), vpp (32), kvco_band_max_mhz_per_v (16),
 # kvco_max_mhz_per_v, kvco_min_mhz_per_v, f_centre_ghz (16), band_step_mhz (15), band_cal_code (16),
@@ -57,6 +65,7 @@ if {![string is double -strict $vdd] || $vdd < 1.5 || $vdd > 2.0} { fail "no .pa
 set vlo [expr {$vdd * 2.0 / 9}];  set vhi [expr {$vdd * 7.0 / 9}]
 set vc  [expr {$vdd / 2.0}]
 set vq1 [expr {$vdd * 13.0 / 36}]; set vq3 [expr {$vdd * 23.0 / 36}]
+set points [list c $vc lo $vlo q1 $vq1 q3 $vq3 hi $vhi]
 
 # The next stage: div2 from the bench's netlist, or its schematic netlist when the bench's cells lack it.
 proc netlist_has {file cell {depth 0}} {
@@ -86,66 +95,24 @@ foreach line [split [read $fh] \n] {
 close $fh
 if {[llength $wires] == 0} { fail "no wiring capacitors on OUTP/OUTN in spice/pll_top.spice" }
 
-# The amplitude search as the logic runs it (common order), for d_cosim (one input and one output vector).
-set sv [open [file join $dir amp_sar.sv] w]
-puts $sv {// amp_sar -- written by benches/vco.tcl: the logic's amplitude search order for the vco bench.
-// IN[1] step clock, IN[0] AMP_HI; OUT = {TGT7_HI, AMP_ERR, DONE, AMP[5:0]}.
-// Edge 0: sample AMP_HI (the TGT 7 check at code 63) and apply START. Edge 1: code = 0, apply 32.
-// Edges 2..7: keep the bit when AMP_HI = 0, apply the next trial; at edge 7 apply code + 1
-// (63 and AMP_ERR when code reached 63). Edge 8: check once more (AMP_HI = 0 there sets AMP_ERR).
-`timescale 1ps/1ps
-module amp_sar #(parameter int START = 40) (input logic [1:0] IN, output logic [8:0] OUT);
-    logic clk, hi, t7, err, done;
-    logic [5:0] amp, code;
-    logic [3:0] k;
-    assign clk = (IN[1] === 1'b1);
-    assign hi  = (IN[0] === 1'b1);
-    initial begin amp = 6'd63; code = 6'd0; k = 4'd0; t7 = 1'b0; err = 1'b0; done = 1'b0; end
-    always @(posedge clk) begin
-        if (k == 0) begin t7 <= hi; amp <= START[5:0]; k <= 4'd1; end
-        else if (k == 1) begin code <= 6'd0; amp <= 6'd32; k <= 4'd2; end
-        else if (k <= 7) begin : step
-            logic [5:0] b, c;
-            b = 6'd1 << (7 - k);
-            c = hi ? code : (code | b);
-            code <= c;
-            if (k < 7) amp <= c | (b >> 1);
-            else if (c == 6'd63) begin amp <= 6'd63; err <= 1'b1; end
-            else amp <= c + 6'd1;
-            k <= k + 4'd1;
-        end
-        else if (k == 8) begin if (!hi) err <= 1'b1; done <= 1'b1; k <= 4'd9; end
-    end
-    assign OUT = {t7, err, done, amp};
-endmodule}
-close $sv
-if {[catch {exec iverilog -g2012 -P amp_sar.START=$amp_start -o [file join $dir amp_sar.vvp] \
-        [file join $dir amp_sar.sv] 2>@1} err]} { fail "iverilog failed on amp_sar.sv: [lindex [split $err \n] 0]" }
-
-# Timing (ns)
-set t_tgt7   20.0
-set t_step   20.0
-set edges    [list $t_tgt7 40]
-for {set k 2} {$k <= 8} {incr k} { lappend edges [expr {40 + $t_step * ($k - 1)}] }
-set t_off    [expr {[lindex $edges end] + 0.5}]
-set w_start  33.0
-set w_deton  [expr {[lindex $edges end] - 7.0}]
-# VTUNE points after DET_EN = 0: {name level window-start}; each ramp starts when the previous window ends
-set points [list [list c $vc 192] [list lo $vlo 209] [list q1 $vq1 225] [list q3 $vq3 243] [list hi $vhi 259]]
-set t_stop 265
-set wlen 5.0
-
+# Timing (ns): comparator clocks, readings, f windows
+set clocks {5.7 7.7 9.7 11.7 13.7 15.7 17.7}
+set t_read 0.9
+set t_f    10.0
+set t_e    5.5
+set wlen   5.0
+# a trial's clock: at the first possible time where ENVS is above REF by 2 mV (from the operating point the
+# swing only builds up), or REF above ENVS by more than ENVS still rises after it (g0: 55, 25, 10, 5, 3,
+# 2 mV at 5.7 .. 15.7 ns, from ss_hot: doc/notes/vco.md); otherwise at 17.7 ns
+set g1  {0.002 0.002 0.002 0.002 0.002 0.002}
+set g0  {0.055 0.025 0.010 0.005 0.003 0.002}
+set tmax 3.9973e-12
 proc bits {code n} {
     set l {}
     for {set i [expr {$n-1}]} {$i >= 0} {incr i -1} { lappend l [expr {($code >> $i) & 1}] }
     return $l
 }
-proc pwl_pulses {times width} {
-    set s "pwl(0 0"
-    foreach t $times { append s " [expr {$t}]n 0 [expr {$t + 0.03}]n {vdd} [expr {$t + $width}]n {vdd} [expr {$t + $width + 0.03}]n 0" }
-    return "$s)"
-}
-proc head {f title} {
+proc head {f title band amp tgt det vt clocked} {
     global div2_inc wires
     puts $f "* vco bench run: $title"
     puts $f ".include $::env(SIGNOFF_HEADER)"
@@ -160,95 +127,179 @@ proc head {f title} {
     puts $f "xdiv2 outp outn ip in qp qn vdiv vdiv 0 div2"
     puts $f "* wiring on OUTP/OUTN, from spice/pll_top.spice"
     foreach w $wires { puts $f $w }
+    puts $f "* each run starts from its own operating point; a differential kick starts the oscillation"
     puts $f "ikick outn outp pulse(0 2m 50p 20p 20p 100p 1)"
+    set i 3; foreach x [bits $band 4] { puts $f "vb$i b$i 0 {vdd*$x}"; incr i -1 }
+    set i 5; foreach x [bits $amp 6]  { puts $f "va$i a$i 0 {vdd*$x}"; incr i -1 }
+    set i 2; foreach x [bits $tgt 3]  { puts $f "vtg$i tg$i 0 {vdd*$x}"; incr i -1 }
+    puts $f "vden den 0 {vdd*$det}"
+    puts $f "vt vt 0 $vt"
+    puts $f "* comparator clock: one pulse a run, its time set by 'alter'"
+    puts $f "vclk clk 0 pulse(0 [expr {$clocked ? {{vdd}} : 0}] 7.7n 30p 30p 0.97n 100n)"
+    puts $f "xamp outp outn a5 a4 a3 a2 a1 a0 tg2 tg1 tg0 den clk hi vdet 0 amp_reader"
 }
-proc meas_window {f name t0} {
+# control lines: set the AMP sources from the vector (or number) x
+proc set_amp {x} {
+    set l {}
+    for {set i 5} {$i >= 0} {incr i -1} {
+        lappend l "let s = $::vdd*(floor($x/[expr {1 << $i}]) - 2*floor($x/[expr {2 << $i}]))" "alter va$i dc = \$&s"
+    }
+    return [join $l \n]
+}
+proc set_clock {td} {
+    set v [expr {$td > 0 ? $::vdd : 0}]
+    return "alter @vclk\[pulse\] = \[ 0 $v [expr {$td > 0 ? $td : 1}]n 30p 30p 0.97n 100n \]"
+}
+# control lines: f over 20 cycles (vector fname), Vpp (vname) and the supply's mean current (iname) from t0
+proc meas_f {t0 fname {vname ""} {iname ""}} {
     global wlen
     set t1 [expr {$t0 + $wlen}]
-    puts $f "meas tran ta_$name when vd=0 rise=1 from=${t0}n to=${t1}n"
-    puts $f "meas tran tb_$name when vd=0 rise=21 from=${t0}n to=${t1}n"
-    puts $f "meas tran vx_$name max vd from=${t0}n to=${t1}n"
-    puts $f "meas tran vn_$name min vd from=${t0}n to=${t1}n"
-    puts $f "meas tran id_$name avg i(vdd) from=${t0}n to=${t1}n"
-    puts $f "echo RESULT f_$name \$&ta_$name \$&tb_$name"
-    puts $f "echo RESULT v_$name \$&vx_$name \$&vn_$name"
-    puts $f "echo RESULT i_$name \$&id_$name"
+    set l [list "let vd = v(outp)-v(outn)" \
+        "meas tran ta when vd=0 rise=1 from=${t0}n to=${t1}n" \
+        "meas tran tb when vd=0 rise=21 from=${t0}n to=${t1}n" \
+        "let $fname = 20/(tb-ta)"]
+    if {$vname ne ""} {
+        lappend l "meas tran vx max vd from=${t0}n to=${t1}n" "meas tran vn min vd from=${t0}n to=${t1}n" "let $vname = vx-vn"
+    }
+    if {$iname ne ""} { lappend l "meas tran id avg i(vdd) from=${t0}n to=${t1}n" "let $iname = id" }
+    return [join $l \n]
 }
-# One band's deck.
+# control lines: REF - ENVS over the 0.5 ns before pause k (mk), and AMP_HI 0.9 ns after clock k (hk)
+proc meas_margin {k} {
+    set p [expr {[lindex $::clocks $k] - 0.5}]
+    return "let dd = v(xamp.ref)-v(xamp.envs)\nmeas tran m$k avg dd from=[format %.2f [expr {$p - 0.5}]]n to=[format %.2f $p]n"
+}
+proc meas_read {k} {
+    set t [expr {[lindex $::clocks $k] + $::t_read}]
+    return "meas tran h$k find v(hi) at=[format %.2f $t]n"
+}
+# control lines: the step bound for an f run, 50 steps a cycle at f x margin, at most tmax
+proc set_step {fvec margin} {
+    return "let tm = 1/(50*$margin*$fvec)\nif tm > $::tmax\nlet tm = $::tmax\nend"
+}
+
+# control lines: a run to tend (ns) at step bound tmv, through every pause before tend
+proc run {tend tmv} {
+    set l [list "tran 4p ${tend}n 0 $tmv"]
+    foreach t $::stops { if {$t < $tend - 1e-6} { lappend l "resume" } }
+    return [join $l \n]
+}
+# control lines: a detector decision as a trial takes it, from clock k0 on. The run pauses 0.5 ns before
+# each possible clock; the comparator is clocked once, at the first of them where REF - ENVS is settled
+# enough (ENVS above REF by g1, or REF above ENVS by more than g0), else at the last; the run goes on to
+# the next pause, past the reading. ahi = the reading, k = its clock, md = REF - ENVS before it.
+proc decide {k0} {
+    global clocks g1 g0 vdd
+    set th [expr {0.5 * $vdd}]
+    set n [llength $clocks]
+    set l [list "let ahi = -1"]
+    for {set k $k0} {$k < $n} {incr k} {
+        if {$k > $k0} { lappend l "if ahi < -0.5" "resume" }
+        lappend l [meas_margin $k] "let md = m$k" "let k = $k" "let fire = 0"
+        if {$k < $n - 1} {
+            lappend l "if m$k < -[lindex $g1 $k]" "let fire = 1" "end" "if m$k > [lindex $g0 $k]" "let fire = 1" "end"
+        } else {
+            lappend l "let fire = 1"
+        }
+        lappend l "if fire > 0.5" [set_clock [lindex $clocks $k]] "resume" [meas_read $k] \
+            "let ahi = 0" "if h$k > $th" "let ahi = 1" "end" "end"
+    }
+    for {set k [expr {$k0 + 1}]} {$k < $n} {incr k} { lappend l "end" }
+    return [join $l \n]
+}
+
+# One band's deck: every run of the band in one ngspice process, each run from its own operating point.
 proc band_deck {band} {
-    global dir vdd vlo vc vhi edges t_off w_start w_deton points t_stop t_tgt7
+    global dir vdd vc points clocks t_read t_f t_e wlen amp_start tmax
     set name band$band
     set f [open [file join $dir $name.sp] w]
-    head $f "band $band: TGT 7 check, AMP_START, amplitude search, window at DET_EN 0"
-    set i 3; foreach x [bits $band 4] { puts $f "vb$i b$i 0 {vdd*$x}"; incr i -1 }
-    # VTUNE: centre, then the points after DET_EN = 0, each reached by a 1 ns ramp
-    set pw "pwl(0 $vc"
-    set prev $vc
-    set tprev [expr {[lindex $points 0 2] + 5.0}]
-    foreach p [lrange $points 1 end] {
-        lassign $p - lev t0
-        append pw " ${tprev}n $prev [expr {$tprev + 1.0}]n $lev"
-        set prev $lev
-        set tprev [expr {$t0 + 5.0}]
-    }
-    append pw ")"
-    puts $f "vt vt 0 $pw"
-    puts $f "vden den 0 pwl(0 {vdd} ${t_off}n {vdd} [expr {$t_off + 0.05}]n 0)"
-    puts $f "* TGT 7 (111) until the TGT 7 check, then TGT 3 (011)"
-    puts $f "vtg2 tg2 0 pwl(0 {vdd} [expr {$t_tgt7 + 0.5}]n {vdd} [expr {$t_tgt7 + 0.55}]n 0)"
-    puts $f "vtg1 tg1 0 {vdd}"
-    puts $f "vtg0 tg0 0 {vdd}"
-    set cmp {}
-    foreach e $edges { lappend cmp [expr {$e - 2.0}] }
-    # no comparator clock before the search's first decision except the TGT 7 check
-    set cmp [lreplace $cmp 1 1]
-    puts $f "vclk clk 0 [pwl_pulses $cmp 1.0]"
-    puts $f "vstep step 0 [pwl_pulses $edges 1.0]"
-    puts $f "xamp outp outn a5 a4 a3 a2 a1 a0 tg2 tg1 tg0 den clk hi vdet 0 amp_reader"
-    puts $f "* the logic's search order (bench model of the sequencer's calibration step), Icarus in d_cosim"
-    puts $f ".model sar_adc adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)"
-    puts $f ".model sar_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)"
-    puts $f ".model sar d_cosim(simulation=\"ivlng\" sim_args=\[\"[file join $dir amp_sar.vvp]\"\] delay=10p)"
-    puts $f "asar_in \[step hi\] \[step_d hi_d\] sar_adc"
-    puts $f "asar \[step_d hi_d\] \[t7_d err_d done_d a5_d a4_d a3_d a2_d a1_d a0_d\] sar"
-    puts $f "asar_out \[t7_d err_d done_d a5_d a4_d a3_d a2_d a1_d a0_d\] \[t7 aerr done a5 a4 a3 a2 a1 a0\] sar_dac"
-    foreach n {t7 aerr done} { puts $f "r$n $n 0 100k" }
+    head $f "band $band: TGT 7 check, AMP_START, amplitude search, check, window" $band 63 7 1 $vc 1
+    set tp [lmap t $clocks {format %.2f [expr {$t - 0.5}]}]
     puts $f ".control"
     puts $f "option method=trap"
-    puts $f "tran 4p ${t_stop}n 0 3.9973p"
-    puts $f "let vd = v(outp)-v(outn)"
+    # vectors kept over the runs (made before the first run, in the constant plot)
+    puts $f "let code = 0\nlet bit = 32\nlet try = 0\nlet ahi = 0\nlet k = 0\nlet md = 0\nlet cal = 0\nlet err = 0\nlet f7 = 0\nlet fst = 0\nlet fck = 0\nlet tm = $tmax\nlet s = 0\nlet fire = 0"
+    # runs pause 0.5 ns before each possible clock (resume goes on)
+    set ::stops $tp
+    foreach t $::stops { puts $f "stop when time = ${t}n" }
+    puts $f "* TGT 7 check: AMP 63, TGT 7, DET_EN 1, the comparator clocked at 7.7 ns: must read 0"
+    puts $f [run [expr {[lindex $clocks 1] + $t_read + 0.1}] $tmax]
+    puts $f [meas_read 1]
     puts $f "let dd = v(xamp.ref)-v(xamp.envs)"
-    puts $f "meas tran m7 avg dd from=[expr {$t_tgt7 - 5}]n to=[expr {$t_tgt7 - 2}]n"
-    puts $f "echo RESULT m7 \$&m7"
-    set tend [expr {$t_stop - 1.0}]
-    foreach n {t7 aerr done a5 a4 a3 a2 a1 a0} {
-        puts $f "meas tran d_$n find v($n) at=${tend}n"
-        puts $f "echo RESULT d_$n \$&d_$n"
+    puts $f "meas tran m7 avg dd from=[expr {[lindex $clocks 1] - 3.0}]n to=[lindex $clocks 1]n"
+    puts $f [meas_f 3.0 ff7]
+    puts $f "let f7 = ff7"
+    puts $f "echo RESULT t7 \$&h1 \$&m7"
+    puts $f "destroy all"
+    puts $f "* AMP_START, TGT 3, DET_EN 1, no comparator clock"
+    puts $f [set_amp $amp_start]
+    puts $f "alter vtg2 dc = 0"
+    puts $f [set_clock 0]
+    puts $f [set_step f7 1.1]
+    puts $f [run [expr {$t_e + $wlen}] {$&tm}]
+    puts $f [meas_f $t_e fs vs]
+    puts $f "let fst = fs"
+    puts $f "echo RESULT start \$&fs \$&vs \$&tm"
+    puts $f "destroy all"
+    puts $f "* the amplitude search: code = 0; for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0"
+    puts $f "while bit > 0.5"
+    puts $f [set_clock 0]
+    puts $f "let try = code + bit"
+    puts $f [set_amp try]
+    puts $f "tran 4p [format %.2f [expr {[lindex $clocks end] + $t_read + 0.05}]]n 0 $tmax"
+    puts $f [decide 0]
+    puts $f "echo RESULT trial \$&try \$&ahi \$&k \$&md"
+    puts $f "if ahi < 0.5\nlet code = try\nend"
+    puts $f "let bit = floor(bit/2)"
+    puts $f "destroy all"
+    puts $f "end"
+    puts $f "* code + 1 (63 and AMP_ERR when the code reached 63), checked once more from 9.7 ns on; f with"
+    puts $f "* the detector on over the early window"
+    puts $f "let cal = code + 1\nif code > 62.5\nlet cal = 63\nlet err = 1\nend"
+    puts $f [set_amp cal]
+    puts $f [set_clock 0]
+    puts $f [set_step fst 1.08]
+    puts $f "tran 4p [format %.2f [expr {[lindex $clocks end] + $t_read + 0.05}]]n 0 \$&tm\nresume\nresume"
+    puts $f [decide 2]
+    puts $f [meas_f $t_e fc]
+    puts $f "let fck = fc"
+    puts $f "echo RESULT check \$&cal \$&err \$&ahi \$&k \$&md \$&fc \$&tm"
+    puts $f "destroy all"
+    puts $f "* the window at the calibrated code, DET_EN 0, no comparator clock, no pause"
+    puts $f "delete all"
+    set ::stops {}
+    puts $f "alter vden dc = 0"
+    puts $f [set_clock 0]
+    puts $f [set_step fck 1.02]
+    foreach {p v} $points {
+        puts $f "alter vt dc = $v"
+        puts $f [run [expr {$t_f + $wlen}] {$&tm}]
+        puts $f [meas_f $t_f fw vw iw]
+        if {$p eq "c"} {
+            puts $f [meas_f $t_e fe]
+            puts $f "echo RESULT e \$&fe"
+        }
+        puts $f "echo RESULT $p \$&fw \$&vw \$&iw \$&tm"
+        puts $f "destroy all"
     }
-    meas_window $f start $w_start
-    meas_window $f deton $w_deton
-    foreach p $points { lassign $p pn - t0; meas_window $f $pn $t0 }
     puts $f ".endc"
     puts $f ".end"
     close $f
     return $name
 }
-# The settling check: band 7 at AMP_START, DET_EN 0, VTUNE at the centre, f at 10 ns and at 100 ns.
+# The settling check: band 7 at AMP_START, DET_EN 0, VTUNE at the centre, f at 10 ns and at 105 ns.
 proc settle_deck {} {
     global dir amp_start vc
     set name settle
     set f [open [file join $dir $name.sp] w]
-    head $f "band 7 at AMP_START, f at 10 ns and after 100 ns"
-    set i 3; foreach x [bits 7 4] { puts $f "vb$i b$i 0 {vdd*$x}"; incr i -1 }
-    set i 5; foreach x [bits $amp_start 6] { puts $f "va$i a$i 0 {vdd*$x}"; incr i -1 }
-    puts $f "vt vt 0 $vc"
-    puts $f "xamp outp outn a5 a4 a3 a2 a1 a0 0 0 0 0 0 hi vdet 0 amp_reader"
+    head $f "band 7 at AMP_START, f at 10 ns and after 100 ns" 7 $amp_start 0 0 $vc 0
     puts $f ".control"
     puts $f "option method=trap"
     puts $f "tran 4p 111n 0 3.9973p"
-    puts $f "let vd = v(outp)-v(outn)"
-    meas_window $f early 10
-    meas_window $f late 105
+    puts $f [meas_f 10 fa]
+    puts $f "echo RESULT f_early \$&fa"
+    puts $f [meas_f 105 fb]
+    puts $f "echo RESULT f_late \$&fb"
     puts $f ".endc"
     puts $f ".end"
     close $f
@@ -279,12 +330,12 @@ proc run_all {names} {
         set running $still
     }
 }
-# Parse a log: dict name -> list of numbers; any failure exits.
+# Parse a log: list of {name values}; any failure exits.
 proc results {name} {
     global dir
     set log [file join $dir $name.log]
     set fh [open $log]; set txt [read $fh]; close $fh
-    foreach pat {{Error} {error:} {out of interval} {failed} {aborted} {Timestep too small} {no simulations run}} {
+    foreach pat {{Error} {error:} {out of interval} {failed} {aborted} {Timestep too small} {no simulations run} {ignored}} {
         if {[string first $pat $txt] >= 0} { fail "'$pat' in $name (see $log)" }
     }
     set res {}
@@ -292,53 +343,80 @@ proc results {name} {
         if {[lindex $line 0] eq "RESULT"} {
             set vals [lrange $line 2 end]
             foreach x $vals {
-                if {![string is double -strict $x] || $x != $x || abs($x) > 1e6} { fail "a measure in $name is not a number: $line" }
+                if {![string is double -strict $x] || $x != $x || abs($x) > 1e12} { fail "a measure in $name is not a number: $line" }
             }
-            dict set res [lindex $line 1] $vals
+            lappend res [lindex $line 1] $vals
         }
     }
     return $res
 }
-proc fwin {res name} {
-    lassign [dict get $res f_$name] ta tb
-    if {$tb <= $ta} { fail "no 20 cycles in window $name" }
-    return [expr {20.0 / ($tb - $ta) / 1e9}]
+# f (Hz) over 20 cycles, with at least 50 steps a cycle
+proc fcheck {what f tm} {
+    if {$f < 3e9 || $f > 7e9} { fail "$what: f [format %.4f [expr {$f / 1e9}]] GHz, no oscillation in the window" }
+    if {$tm > 0 && 1.0 / ($f * $tm) < 49.999} { fail "$what: [format %.1f [expr {1.0 / ($f * $tm)}]] steps a cycle" }
+    return [expr {$f / 1e9}]
 }
-proc vwin {res name} { lassign [dict get $res v_$name] x n; return [expr {$x - $n}] }
 
 set names {}
 for {set b 0} {$b < $nbands} {incr b} { lappend names [band_deck $b] }
 lappend names [settle_deck]
-run_all $names
+# the long settling run first, beside the first band
+run_all [linsert [lrange $names 0 end-1] 1 settle]
 
-set need [list m7 d_t7 d_aerr d_done d_a5 d_a4 d_a3 d_a2 d_a1 d_a0]
-foreach w [concat start deton c lo q1 q3 hi] { lappend need f_$w v_$w i_$w }
 for {set b 0} {$b < $nbands} {incr b} {
     set r [results band$b]
-    foreach k $need { if {![dict exists $r $k]} { fail "band $b: no result $k" } }
-    set code 0
-    foreach n {a5 a4 a3 a2 a1 a0} { set code [expr {2 * $code + ([dict get $r d_$n] > 0.5 * $vdd)}] }
-    set cal($b) $code
-    set done($b) [expr {[dict get $r d_done] > 0.5 * $vdd}]
-    if {!$done($b)} { fail "band $b: the amplitude search did not finish" }
-    set aerr($b) [expr {[dict get $r d_aerr] > 0.5 * $vdd}]
-    set t7($b)   [expr {[dict get $r d_t7] > 0.5 * $vdd}]
-    set m7($b)   [expr {[dict get $r m7] * 1e3}]
-    foreach w {start deton c lo q1 q3 hi} {
-        set F($b,$w) [fwin $r $w]; set V($b,$w) [vwin $r $w]
+    set trials {}
+    set seen {}
+    foreach {key vals} $r {
+        lappend seen $key
+        switch -- $key {
+            t7 {
+                lassign $vals h m
+                set t7($b) [expr {$h > 0.5 * $vdd}]
+                set m7($b) [expr {$m * 1e3}]
+            }
+            start {
+                lassign $vals fs vs tm
+                set F($b,start) [fcheck "band $b AMP_START" $fs $tm]; set V($b,start) $vs
+            }
+            trial {
+                lassign $vals try hi k md
+                lappend trials [format "%d:%d@%.1f" [expr {round($try)}] [expr {round($hi)}] [lindex $clocks [expr {round($k)}]]]
+            }
+            check {
+                lassign $vals c e h k md fc tm
+                set cal($b) [expr {round($c)}]
+                set aerr($b) [expr {round($e) || round($h) == 0}]
+                set ckread($b) [format "%d:%d@%.1f" $cal($b) [expr {round($h)}] [lindex $clocks [expr {round($k)}]]]
+                set F($b,deton) [fcheck "band $b check" $fc $tm]
+            }
+            e { set F($b,early) [fcheck "band $b centre, early window" [lindex $vals 0] 0] }
+            default {
+                lassign $vals fw vw iw tm
+                set F($b,$key) [fcheck "band $b VTUNE $key" $fw $tm]; set V($b,$key) $vw; set I($b,$key) $iw
+            }
+        }
     }
-    set idd($b) [expr {-[lindex [dict get $r i_c] 0] * 1e3}]
+    foreach k {t7 start trial check e c lo q1 q3 hi} { if {$k ni $seen} { fail "band $b: no result $k" } }
+    if {[llength $trials] != 6} { fail "band $b: [llength $trials] search trials, not 6" }
+    set sar($b) $trials
+    set idd($b) [expr {-$I($b,c) * 1e3}]
 }
 set r [results settle]
-set f10 [fwin $r early]; set f100 [fwin $r late]
+if {![dict exists $r f_early] || ![dict exists $r f_late]} { fail "settle: no result" }
+set f10 [fcheck "settle, 10 ns" [dict get $r f_early] 0]; set f100 [fcheck "settle, 105 ns" [dict get $r f_late] 0]
 
 # Tables (no '=')
-puts [format "# vco bench at VDD %.2f V: window %.3f..%.3f V, AMP_START %d, TGT 3, search every [format %.0f $t_step] ns" $vdd $vlo $vhi $amp_start]
+puts [format "# vco bench at VDD %.2f V: window %.3f..%.3f V, AMP_START %d, TGT 3, short runs from the operating point" $vdd $vlo $vhi $amp_start]
 puts "# band | f (GHz) at VTUNE lo q1 c q3 hi | Vpp at lo c hi | code | f, Vpp at AMP_START | DET on shift (MHz) | idd (mA)"
 for {set b 0} {$b < $nbands} {incr b} {
     puts [format "# %2d | %.4f %.4f %.4f %.4f %.4f | %.3f %.3f %.3f | %2d%s | %.4f %.3f | %+.2f | %.3f" $b \
         $F($b,lo) $F($b,q1) $F($b,c) $F($b,q3) $F($b,hi) $V($b,lo) $V($b,c) $V($b,hi) $cal($b) \
-        [expr {$aerr($b) ? " AMP_ERR" : ""}] $F($b,start) $V($b,start) [expr {($F($b,deton) - $F($b,c)) * 1e3}] $idd($b)]
+        [expr {$aerr($b) ? " AMP_ERR" : ""}] $F($b,start) $V($b,start) [expr {($F($b,deton) - $F($b,early)) * 1e3}] $idd($b)]
+}
+puts "# band | search trials (code:AMP_HI@clock ns) | check | TGT 7 margin (mV)"
+for {set b 0} {$b < $nbands} {incr b} {
+    puts [format "# %2d | %s | %s | %.1f" $b [join $sar($b) " "] $ckread($b) $m7($b)]
 }
 # Gains over the four quarter-window steps
 set lv [list $vlo $vq1 $vc $vq3 $vhi]
@@ -377,8 +455,8 @@ for {set b 0} {$b < $nbands} {incr b} {
 }
 for {set b 0} {$b < $nbands} {incr b} { puts [format "vpp_amp_start = %.3f" $V($b,start)] }
 puts [format "vpp_amp_start_min = %.3f" $vsmin]
-for {set b 0} {$b < $nbands} {incr b} { puts [format "push_mhz = %.2f" [expr {($F($b,c) - $F($b,start)) * 1e3}]] }
-for {set b 0} {$b < $nbands} {incr b} { puts [format "det_shift_mhz = %.2f" [expr {($F($b,deton) - $F($b,c)) * 1e3}]] }
+for {set b 0} {$b < $nbands} {incr b} { puts [format "push_mhz = %.2f" [expr {($F($b,early) - $F($b,start)) * 1e3}]] }
+for {set b 0} {$b < $nbands} {incr b} { puts [format "det_shift_mhz = %.2f" [expr {($F($b,deton) - $F($b,early)) * 1e3}]] }
 set ne 0; set nt 0; set mm 1e9
 for {set b 0} {$b < $nbands} {incr b} { incr ne $aerr($b); incr nt $t7($b); set mm [expr {min($mm, $m7($b))}] }
 puts "amp_err_bands = $ne"

@@ -904,6 +904,53 @@ capacitance made it 90.231 and was not kept.
   bench 18.9 core-minutes at tt (doc/notes/cost.md). The band and tuning runs moved to the spur bench's
   VCO deck, which read the same band, code, VLOCK and gain as the whole chain.
 
+### The vco bench in short runs: one ngspice run a measurement cost as much as the transient
+- Symptom: the first cut of the short-run vco bench (bd7edaf: 225 ngspice runs a corner, one a
+  measurement) took 24.3 core-minutes at tt (`signoff sim signoff/katydid.toml vco --corner tt`, load 6),
+  as much as the transient bench it replaced.
+- Cause: each ngspice run spends about 1 s reading and expanding the netlist before its first step (225 s
+  a corner), and the rest is simulated time: about 0.3 s a nanosecond alone, 0.4 s on the loaded machine,
+  whatever the deck's length (the bridges and d_cosim of the transient bench had cost little here).
+- Fix: one ngspice run a band holds all its runs ('alter' between them, each from its own operating point),
+  and the search's decisions are taken in that run's control script; trials end as soon as their reading
+  is settled enough (c59e6fc on).
+
+### Repeated comparator clocks moved the calibrated code
+- Symptom: with the comparator clocked every 2 ns in each trial (c59e6fc), the odd bands at tt calibrated
+  one code above the transient bench (band 1: 22 against 21; Vpp at TUNE_HI up to 1.296 V against 1.257).
+- Cause: at code 21 of band 1 REF - ENVS settles at +0.3 mV. Clocked once, 18 ns after the code step, the
+  comparator read 1 there (the transient bench, tt, REF - ENVS +0.31 mV before the clock); clocked every
+  2 ns, each decision's kick on ENVS and REF left it reading 0 up to 30 ns (a 30 ns run from the operating
+  point). The logic clocks the comparator once a trial.
+- Fix: one clock a trial (5703960): the run pauses 0.5 ns before each possible clock, and the clock is set
+  ('alter' of its pulse) at the first where REF - ENVS is settled enough, else at the last. Every band at
+  tt then calibrates at the transient bench's code (22 .. 14).
+
+### A trial's reading at 3.7 ns took a 1 for a 0
+- Symptom: with a first comparator clock at 3.7 ns, band 1's trial at code 22 (tt) read 0 with REF 52 mV
+  above ENVS and ended there; the same trial read 1 at 7.7 ns (REF - ENVS -3.6 mV).
+- Cause: from the operating point the swing and ENVS build up over about 5 ns after the kick; 3.7 ns is
+  inside that.
+- Fix: no reading before 5.7 ns; an early 0 needs REF above ENVS by more than ENVS was seen to rise after
+  that time at tt (about 19 mV after 5.7 ns, 6 after 7.7, 3 after 9.7, 2 after 11.7: g0 30, 9, 4, 3 mV;
+  too small at ss_hot, below).
+
+### Early clocks bounded at tt took 0 for 1 at ss_hot
+- Symptom: at 5703960 (bounds g0 30, 9, 4, 3 mV from tt, last clock 13.7 ns) ss_hot calibrated at codes
+  24..47 against 22..42, Vpp up to 1.296 V, f_max 4.983 GHz against 4.990 (`signoff sim
+  signoff/katydid.toml vco --corner ss_hot`); band 0's trial at 46 read 0 at 5.7 ns with REF 32 mV above
+  ENVS.
+- Cause: from the operating point the swing builds up slowest at ss_hot: at code 46 of band 0 REF - ENVS is
+  +32 mV at 5.2 ns, -8.5 at 9.2, -15.9 at 13.2 and settles at -17.5 mV after 20 ns (a 30 ns run).
+- Fix: bounds from that run (g0 55, 25, 10, 5, 3, 2 mV before 5.7 .. 15.7 ns) and a last clock at 17.7 ns
+  (40f5918): every band at ss_hot calibrates at the transient bench's code (42 .. 22).
+
+### A control-script vector named after a node
+- Symptom: every trial's `meas tran h0 find v(hi) at=6.60n` failed with "out of interval".
+- Cause: the control script's `let hi = -1` replaced the node voltage vector hi (the comparator output)
+  in the run's plot by a one-point vector.
+- Fix: the decision's vector is named ahi; no script vector shares a node's name.
+
 ## Monitor: iq_monitor and its selftest
 
 Runs named here are fixed-SEL decks of the block on ideal 2.44 GHz pulses through lo_buf_drv into 171 fF

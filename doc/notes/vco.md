@@ -31,25 +31,251 @@ leaves), each with the command and corner that made it.
 
 ## The vco bench (benches/vco.tcl)
 
-One transient a band at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD): the TGT 7
-check at AMP 63 (the comparator must read 0), AMP_START, then the logic's amplitude search on the transistor
-detector and comparator (a six-bit SAR in d_cosim, MSB first, smallest code with AMP_HI = 1, one step every
-20 ns, then code + 1 checked once more), then DET_EN = 0 and f (20 cycles) and Vpp in 5 ns windows at the
-window centre, TUNE_LO, 13/36, 23/36 VDD and TUNE_HI, each 10 to 12 ns after its VTUNE step. A 17th run
-compares f at 10 ns with f after 100 ns (band 7 at AMP_START). At most two ngspice runs at once
-(`VCO_BENCH_JOBS=1` makes it one, for three corners side by side). The div2 cell is not among the bench's
-cells in `signoff/katydid.toml`; the bench then includes `build/cells/div2.sp` and says so in a line.
+Short transients, each from its own operating point (the codes, TGT, DET_EN and VTUNE as DC sources, then
+a 2 mA differential kick), at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD); one
+ngspice run a band holds all of that band's transients (sources set by `alter` between them), at most two
+runs at once (`VCO_BENCH_JOBS=1` makes it one). Per band, VTUNE at the window centre unless named:
 
-The search steps every 20 ns (two REF cycles). After a code step (tt, band 7, AMP 24 -> 12, a checking deck
-of the VCO with div2, wiring and amp_reader, not kept) ENVS - REF is within 3 mV (0.017 Vpp; 0.18 V a Vpp)
-of its final value 8 ns later and within 1 mV 10 ns later. With 15 ns steps the first trial after AMP_START
-read high at ss_hot band 7 and the final check there read 0 (AMP_ERR). The logic must wait at least 20 ns
-between a code and its comparator clock.
+- **t7**: AMP 63, TGT 7, DET_EN 1; the comparator, clocked once at 7.7 ns, must read 0; REF - ENVS over
+  4.7..7.7 ns is tgt7_margin_mv.
+- **start**: AMP_START (44), TGT 3, DET_EN 1, no clock: f (20 cycles) and Vpp from 5.5 ns.
+- **search**: the logic's amplitude search on the transistor detector and comparator, one transient a
+  trial, the decisions taken in the run's control script between transients, in the logic's order and
+  with its rule: code = 0; for bit 32 .. 1 try code | bit and keep the bit when AMP_HI = 0; then code + 1
+  is applied and checked once more (63 with AMP_ERR if all six read 0; a check that reads 0 sets AMP_ERR).
+  As the logic does, a trial clocks the comparator once: the transient pauses 0.5 ns before 5.7, 7.7, 9.7
+  and 11.7 ns, and the clock is set at the first of these where REF - ENVS (over the 0.5 ns before the
+  pause) is settled enough, otherwise at 13.7 ns; the decision is the comparator's reading 0.9 ns later.
+  Settled enough: ENVS above REF by 2 mV (from the operating point the swing and ENVS only build up), or
+  REF above ENVS by more than ENVS was seen to rise after that time (g0: 30, 9, 4, 3 mV; "Short runs"
+  below).
+- **check**: the calibrated code, DET_EN 1: the search's check (clocked as a trial, from 9.7 ns on) and f
+  with the detector on from 5.5 ns.
+- **window**: the calibrated code, TGT 3, DET_EN 0, no clock, at the window centre, TUNE_LO, 13/36 VDD,
+  23/36 VDD and TUNE_HI: f over 20 cycles and Vpp over 10..15 ns; at the centre also f from 5.5 ns.
+  push_mhz (centre at the code minus AMP_START) and det_shift_mhz (detector on minus off at the code) are
+  taken between transients over the same early window, so that the settling below cancels.
 
-## Figures by corner
+A 17th run compares f at 10 ns with f after 105 ns (band 7 at AMP_START, DET_EN 0). Integration: trap,
+at most 3.9973 ps a step and at most a fiftieth of a cycle in the runs that give f (the step of start,
+check and window from the f of the run before, with a margin; a figure from fewer than 50 steps a cycle
+ends the bench: the transient bench's fixed 3.9973 ps gave 46.6 steps a cycle at 5.37 GHz, ff_cold band
+15). The div2 cell is not among the bench's cells in `signoff/katydid.toml`; the bench then includes
+`build/cells/div2.sp` and says so in a line. The transient bench before it (one 265 ns transient a band,
+the search in d_cosim with 20 ns steps, VTUNE stepped with 10..12 ns holds) is at commit d81d4d3.
+
+### Short runs against the transient bench
+
+From the operating point f settles as the varactor gate ladder takes up the swing's rectified share
+(VB1..VB3 rise by about 15 mV, about 7 ns). Band 1 at code 21, tt, DET_EN 0, a 35 ns run from the
+operating point (checking decks, not kept), f over 20 cycles from t:
+
+| VTUNE | 5 ns | 10 ns | 15 ns | 30 ns | transient bench | short-run bench (10 ns) |
+|---|---|---|---|---|---|---|
+| TUNE_LO (GHz) | 4.52224 | 4.52164 | 4.52131 | 4.52105 | 4.52141 | 4.52163 |
+| TUNE_HI (GHz) | 4.60259 | 4.60185 | 4.60159 | 4.60147 | 4.60056 | 4.60185 |
+
+The transient bench's figures at a band of each corner, from its own band deck (d81d4d3's
+`benches/vco.tcl`, with f computed in ngspice instead of from two six-digit crossing times, whose 1 ps
+rounding at 200 ns moved f by up to 1.2 MHz; checking decks, not kept), against the short-run bench's
+runs below:
+
+| corner, band: bench (run) | code | f at TUNE_LO | f at the centre | f at TUNE_HI (GHz) | Vpp at TUNE_LO, TUNE_HI |
+|---|---|---|---|---|---|
+| tt, 1: transient (d81d4d3) | 21 | 4.52141 | 4.55965 | 4.60056 | 1.107, 1.200 |
+| tt, 1: short runs (40f5918) | 21 | 4.52163 | 4.56142 | 4.60185 | 1.107, 1.202 |
+| ss_hot, 15: transient (d81d4d3) | 22 | 4.89920 | 4.94548 | 4.98965 | 1.037, 1.203 |
+| ss_hot, 15: short runs (40f5918) | 22 | 4.90018 | 4.94814 | 4.99153 | 1.038, 1.207 |
+| ff_cold, 0: transient (d81d4d3) | 13 | 4.72311 | 4.76304 | 4.80896 | 1.251, 1.310 |
+| ff_cold, 0: short runs (40f5918) | 13 | 4.72321 | 4.76431 | 4.80988 | 1.251, 1.310 |
+
+The search's decisions agree trial by trial in these bands (REF - ENVS before the transient bench's clock,
+its reading; the short-run trial's reading and its clock):
+
+| corner, band | transient bench: code, REF - ENVS (mV), reading | short runs: code:reading@clock (ns) |
+|---|---|---|
+| tt, 1 | 32 -84.1 1; 16 +53.1 0; 24 -27.6 1; 20 +10.2 0; 22 -9.4 1; 21 +0.31 1; check 21 +0.30 1 | 32:1@5.7 16:0@5.7 24:1@7.7 20:0@9.7 22:1@9.7 21:1@17.7; check 21:1@17.7 |
+| ss_hot, 15 | 32 -69.9 1; 16 +53.2 0; 24 -19.7 1; 20 +14.5 0; 22 -3.1 1; 21 +5.6 0; check 22 -3.1 1 | 32:1@5.7 16:0@5.7 24:1@7.7 20:0@7.7 22:1@13.7 21:0@9.7; check 22:1@13.7 |
+| ff_cold, 0 | 32 -191 1; 16 -53.6 1; 8 +80.2 0; 12 +3.6 0; 14 -28.1 1; 13 -12.8 1; check 13 -12.8 1 | 32:1@5.7 16:1@5.7 8:0@5.7 12:0@13.7 14:1@5.7 13:1@7.7; check 13:1@9.7 |
+
+Two bands calibrate right at the comparator's threshold: REF - ENVS at code 21 of band 1 (tt) is +0.31 mV
+before the transient bench's clock and reads 1 there; from the operating point it settles at +0.0..0.6 mV
+and reads 1 when clocked once (the short-run bench) but 0 when clocked every 2 ns (design notes). From
+the operating point the detector builds up slowest at ss_hot: at code 46 of band 0 REF - ENVS is +32 mV at
+5.2 ns, -8.5 at 9.2, -15.9 at 13.2 and -17.5 mV after 20 ns; the early-clock bounds g0 come from this run.
+
+f depends on the run's history by up to 0.8 MHz, beyond its settling. Band 15 at ss_hot, code 22, DET_EN 0,
+window centre (checking decks, not kept):
+
+| run | 5 ns | 10 ns | 20 ns | 40 ns | 100 ns |
+|---|---|---|---|---|---|
+| from the operating point (GHz) | 4.94902 | 4.94802 | 4.94719 | 4.94693 | 4.94682 |
+| after 20 ns at AMP 63 (time after the code step) | | 4.94519 | | 4.94592 (30 ns) | 4.94609 |
+
+The transient bench read 4.94548 there (its code 63 at the start, AMP_START and the search's larger codes
+before the window). The short-run bench reads f 10 ns after its start, 0.4..1.1 MHz above the settled
+value from the operating point; at the band edges it reads 0.1..1.9 MHz above the transient bench (table
+above), which is not "well under a MHz" but is within the two benches' own settling and the history's
+0.8 MHz; the least margin of a row's edge is 11.5 MHz (bands_high at ss_hot, 4.9915 against 4.98 GHz).
+
+## Figures of the short-run bench (extracted divider)
+
+`signoff sim signoff/katydid.toml vco --corner CORNER` at 40f5918 (the bench as in 6e209fd; ss_hot with two
+runs at once, tt and ff_cold side by side with `VCO_BENCH_JOBS=1`), against the transient bench in the
+clean-clone CI run of 0844377 (`doc/datasheet.md`):
+
+| figure | tt | ss_hot | ff_cold | transient bench, CI of 0844377 (tt, ss_hot, ff_cold) |
+|---|---|---|---|---|
+| f_min_ghz | 4.4888 | 4.2882 | 4.7232 | 4.4883 / 4.2882 / 4.7226 |
+| f_max_ghz | 5.1748 | 4.9915 | 5.3763 | 5.172 / 4.990 / 5.3735 |
+| overlap | 0.555..0.597 | 0.431..0.462 | 0.575..0.661 | 0.542.. / 0.421.. / 0.549.. |
+| vpp | 1.095..1.26 | 1.025..1.211 | 1.171..1.33 | 1.095..1.257 / 1.024..1.208 / 1.175..1.341 |
+| band_cal_code | 14..22 | 22..42 | 10..13 |  |
+| kvco_max_mhz_per_v | 113 | 104.9 | 122.3 |  |
+| kvco_min_mhz_per_v | 77.1 | 61.3 | 74.1 |  |
+| band_step_mhz | 32.9..49.5 | 34.1..50.7 | 31.2..47.2 |  |
+| vpp_amp_start_min | 1.874 | 1.15 | 2.455 |  |
+| push_mhz | 79.41..206.26 | 2.67..86.47 | 218.6..352.55 |  |
+| det_shift_mhz | -1.41..-1.18 | -1.66..-1.37 | -1.3..-0.87 |  |
+| amp_err_bands | 0 | 0 | 0 |  |
+| tgt7_hi_bands | 0 | 0 | 0 |  |
+| tgt7_margin_mv | 271 | 340.8 | 191.3 |  |
+| idd_ma | 1.615 | 1.789 | 1.476 |  |
+| settle_10_100_pct | 0.0142 | 0.0191 | 0.0072 |  |
+
+The calibrated codes are the transient bench's in every band at every corner (tt 22 21 21 20 20 19 19 18 18
+17 17 16 16 15 15 14, ss_hot 42 41 39 38 36 35 34 32 31 30 28 27 26 24 23 22, ff_cold 13 12 12 12 12 12 11
+11 11 11 11 10 10 10 10 10, as in its schematic-divider tables below; with the extracted divider checked at
+tt band 1, ss_hot band 15 and ff_cold band 0). tgt7_margin_mv is now REF - ENVS 4.7..7.7 ns from the
+operating point (the transient bench: 15..18 ns), push_mhz and det_shift_mhz are taken over the early
+window (5.5 ns on), f_amp_start_ghz and vpp_amp_start from 5.5 ns from the operating point (the transient
+bench: 13 ns after the step from AMP 63).
+
+### tt: band table
+
+```
+# vco bench at VDD 1.80 V: window 0.400..1.400 V, AMP_START 44, TGT 3, short runs from the operating point
+# band | f (GHz) at VTUNE lo q1 c q3 hi | Vpp at lo c hi | code | f, Vpp at AMP_START | DET on shift (MHz) | idd (mA)
+#  0 | 4.4888 4.5082 4.5275 4.5474 4.5667 | 1.134 1.175 1.227 | 22 | 4.4489 1.874 | -1.26 | 1.855
+#  1 | 4.5216 4.5417 4.5614 4.5819 4.6018 | 1.107 1.148 1.202 | 21 | 4.4763 1.893 | -1.29 | 1.790
+#  2 | 4.5539 4.5742 4.5943 4.6150 4.6351 | 1.134 1.177 1.230 | 21 | 4.5042 1.913 | -1.30 | 1.799
+#  3 | 4.5883 4.6093 4.6299 4.6513 4.6720 | 1.106 1.150 1.205 | 20 | 4.5326 1.933 | -1.33 | 1.733
+#  4 | 4.6220 4.6432 4.6642 4.6858 4.7067 | 1.135 1.179 1.235 | 20 | 4.5614 1.953 | -1.34 | 1.741
+#  5 | 4.6581 4.6800 4.7015 4.7239 4.7455 | 1.106 1.151 1.209 | 19 | 4.5907 1.973 | -1.37 | 1.675
+#  6 | 4.6933 4.7154 4.7374 4.7599 4.7817 | 1.136 1.181 1.240 | 19 | 4.6205 1.993 | -1.38 | 1.683
+#  7 | 4.7312 4.7542 4.7767 4.8001 4.8227 | 1.105 1.152 1.212 | 18 | 4.6509 2.013 | -1.37 | 1.615
+#  8 | 4.7681 4.7913 4.8142 4.8378 4.8605 | 1.135 1.183 1.244 | 18 | 4.6818 2.034 | -1.30 | 1.624
+#  9 | 4.8080 4.8321 4.8557 4.8802 4.9038 | 1.101 1.151 1.213 | 17 | 4.7133 2.055 | -1.25 | 1.553
+# 10 | 4.8467 4.8710 4.8951 4.9197 4.9435 | 1.134 1.183 1.247 | 17 | 4.7453 2.076 | -1.18 | 1.561
+# 11 | 4.8888 4.9142 4.9390 4.9646 4.9894 | 1.098 1.149 1.216 | 16 | 4.7779 2.098 | -1.22 | 1.489
+# 12 | 4.9296 4.9551 4.9804 5.0062 5.0310 | 1.132 1.184 1.251 | 16 | 4.8111 2.120 | -1.25 | 1.497
+# 13 | 4.9739 5.0005 5.0266 5.0534 5.0793 | 1.100 1.153 1.224 | 15 | 4.8449 2.142 | -1.30 | 1.430
+# 14 | 5.0168 5.0435 5.0701 5.0970 5.1228 | 1.135 1.189 1.260 | 15 | 4.8794 2.164 | -1.35 | 1.438
+# 15 | 5.0640 5.0921 5.1195 5.1478 5.1748 | 1.095 1.152 1.226 | 14 | 4.9145 2.187 | -1.41 | 1.364
+# band | search trials (code:AMP_HI@clock ns) | check | TGT 7 margin (mV)
+#  0 | 32:1@5.7 16:0@5.7 24:1@7.7 20:0@9.7 22:1@9.7 21:0@11.7 | 22:1@9.7 | 336.6
+#  1 | 32:1@5.7 16:0@5.7 24:1@7.7 20:0@9.7 22:1@9.7 21:1@17.7 | 21:1@17.7 | 332.8
+#  2 | 32:1@5.7 16:0@5.7 24:1@5.7 20:0@11.7 22:1@7.7 21:1@9.7 | 21:1@9.7 | 328.8
+#  3 | 32:1@5.7 16:0@5.7 24:1@5.7 20:1@17.7 18:0@7.7 19:0@9.7 | 20:1@17.7 | 324.8
+#  4 | 32:1@5.7 16:0@5.7 24:1@5.7 20:1@9.7 18:0@9.7 19:0@11.7 | 20:1@9.7 | 320.7
+#  5 | 32:1@5.7 16:0@5.7 24:1@5.7 20:1@7.7 18:0@9.7 19:1@17.7 | 19:1@17.7 | 316.6
+#  6 | 32:1@5.7 16:0@7.7 24:1@5.7 20:1@7.7 18:0@11.7 19:1@9.7 | 19:1@9.7 | 312.4
+#  7 | 32:1@5.7 16:0@7.7 24:1@5.7 20:1@7.7 18:1@17.7 17:0@9.7 | 18:1@17.7 | 308.2
+#  8 | 32:1@5.7 16:0@9.7 24:1@5.7 20:1@7.7 18:1@9.7 17:0@11.7 | 18:1@9.7 | 303.8
+#  9 | 32:1@5.7 16:0@9.7 24:1@5.7 20:1@5.7 18:1@7.7 17:1@17.7 | 17:1@17.7 | 299.4
+# 10 | 32:1@5.7 16:0@11.7 24:1@5.7 20:1@5.7 18:1@7.7 17:1@9.7 | 17:1@9.7 | 294.9
+# 11 | 32:1@5.7 16:1@17.7 8:0@5.7 12:0@5.7 14:0@7.7 15:0@9.7 | 16:1@17.7 | 290.3
+# 12 | 32:1@5.7 16:1@9.7 8:0@5.7 12:0@5.7 14:0@7.7 15:0@11.7 | 16:1@9.7 | 285.7
+# 13 | 32:1@5.7 16:1@7.7 8:0@5.7 12:0@5.7 14:0@9.7 15:1@17.7 | 15:1@17.7 | 280.9
+# 14 | 32:1@5.7 16:1@7.7 8:0@5.7 12:0@5.7 14:0@11.7 15:1@9.7 | 15:1@9.7 | 276.0
+# 15 | 32:1@5.7 16:1@7.7 8:0@5.7 12:0@7.7 14:1@17.7 13:0@9.7 | 14:1@17.7 | 271.0
+```
+
+### ss_hot: band table
+
+```
+# vco bench at VDD 1.71 V: window 0.380..1.330 V, AMP_START 44, TGT 3, short runs from the operating point
+# band | f (GHz) at VTUNE lo q1 c q3 hi | Vpp at lo c hi | code | f, Vpp at AMP_START | DET on shift (MHz) | idd (mA)
+#  0 | 4.2882 4.3036 4.3203 4.3357 4.3503 | 1.051 1.099 1.160 | 42 | 4.3181 1.150 | -1.41 | 2.096
+#  1 | 4.3216 4.3373 4.3544 4.3702 4.3850 | 1.062 1.112 1.174 | 41 | 4.3512 1.189 | -1.43 | 2.073
+#  2 | 4.3563 4.3725 4.3900 4.4062 4.4215 | 1.046 1.096 1.161 | 39 | 4.3849 1.228 | -1.47 | 2.007
+#  3 | 4.3914 4.4080 4.4259 4.4425 4.4580 | 1.058 1.110 1.176 | 38 | 4.4191 1.268 | -1.49 | 1.981
+#  4 | 4.4280 4.4450 4.4635 4.4805 4.4965 | 1.040 1.093 1.161 | 36 | 4.4537 1.309 | -1.53 | 1.914
+#  5 | 4.4649 4.4824 4.5012 4.5187 4.5350 | 1.052 1.107 1.176 | 35 | 4.4888 1.349 | -1.54 | 1.889
+#  6 | 4.5028 4.5207 4.5399 4.5578 4.5743 | 1.064 1.120 1.191 | 34 | 4.5243 1.389 | -1.56 | 1.861
+#  7 | 4.5425 4.5609 4.5808 4.5992 4.6164 | 1.042 1.100 1.173 | 32 | 4.5601 1.429 | -1.61 | 1.789
+#  8 | 4.5825 4.6013 4.6217 4.6405 4.6579 | 1.054 1.113 1.189 | 31 | 4.5964 1.469 | -1.63 | 1.761
+#  9 | 4.6236 4.6429 4.6637 4.6830 4.7007 | 1.065 1.127 1.204 | 30 | 4.6330 1.509 | -1.66 | 1.730
+# 10 | 4.6669 4.6868 4.7084 4.7283 4.7468 | 1.038 1.101 1.182 | 28 | 4.6701 1.549 | -1.63 | 1.652
+# 11 | 4.7105 4.7309 4.7531 4.7735 4.7922 | 1.049 1.114 1.196 | 27 | 4.7077 1.588 | -1.56 | 1.620
+# 12 | 4.7553 4.7764 4.7990 4.8199 4.8389 | 1.059 1.126 1.211 | 26 | 4.7457 1.628 | -1.49 | 1.586
+# 13 | 4.8029 4.8246 4.8483 4.8699 4.8899 | 1.025 1.095 1.183 | 24 | 4.7841 1.668 | -1.44 | 1.500
+# 14 | 4.8507 4.8731 4.8975 4.9197 4.9400 | 1.029 1.102 1.193 | 23 | 4.8231 1.708 | -1.37 | 1.459
+# 15 | 4.9002 4.9232 4.9481 4.9709 4.9915 | 1.038 1.112 1.207 | 22 | 4.8626 1.749 | -1.39 | 1.422
+# band | search trials (code:AMP_HI@clock ns) | check | TGT 7 margin (mV)
+#  0 | 32:0@5.7 48:1@7.7 40:0@7.7 44:1@11.7 42:1@17.7 41:0@9.7 | 42:1@17.7 | 434.6
+#  1 | 32:0@5.7 48:1@7.7 40:0@11.7 44:1@9.7 42:1@11.7 41:1@15.7 | 41:1@15.7 | 429.1
+#  2 | 32:0@5.7 48:1@7.7 40:1@13.7 36:0@5.7 38:0@9.7 39:1@17.7 | 39:1@17.7 | 423.5
+#  3 | 32:0@5.7 48:1@7.7 40:1@9.7 36:0@7.7 38:1@15.7 37:0@9.7 | 38:1@15.7 | 417.8
+#  4 | 32:0@5.7 48:1@7.7 40:1@9.7 36:1@17.7 34:0@7.7 35:0@9.7 | 36:1@17.7 | 412.0
+#  5 | 32:0@7.7 48:1@5.7 40:1@7.7 36:1@11.7 34:0@9.7 35:1@17.7 | 35:1@17.7 | 406.1
+#  6 | 32:0@9.7 48:1@5.7 40:1@7.7 36:1@9.7 34:1@13.7 33:0@17.7 | 34:1@13.7 | 400.1
+#  7 | 32:1@17.7 16:0@5.7 24:0@5.7 28:0@5.7 30:0@7.7 31:0@9.7 | 32:1@17.7 | 394.0
+#  8 | 32:1@11.7 16:0@5.7 24:0@5.7 28:0@7.7 30:0@9.7 31:1@13.7 | 31:1@13.7 | 387.9
+#  9 | 32:1@9.7 16:0@5.7 24:0@5.7 28:0@9.7 30:1@11.7 29:0@17.7 | 30:1@11.7 | 381.6
+# 10 | 32:1@7.7 16:0@5.7 24:0@5.7 28:1@17.7 26:0@7.7 27:0@9.7 | 28:1@17.7 | 375.1
+# 11 | 32:1@7.7 16:0@5.7 24:0@5.7 28:1@9.7 26:0@9.7 27:1@13.7 | 27:1@13.7 | 368.6
+# 12 | 32:1@7.7 16:0@5.7 24:0@7.7 28:1@9.7 26:1@11.7 25:0@15.7 | 26:1@11.7 | 361.9
+# 13 | 32:1@5.7 16:0@5.7 24:1@17.7 20:0@5.7 22:0@7.7 23:0@9.7 | 24:1@17.7 | 355.0
+# 14 | 32:1@5.7 16:0@5.7 24:1@9.7 20:0@5.7 22:0@9.7 23:1@17.7 | 23:1@17.7 | 348.0
+# 15 | 32:1@5.7 16:0@5.7 24:1@7.7 20:0@7.7 22:1@13.7 21:0@9.7 | 22:1@13.7 | 340.8
+```
+
+### ff_cold: band table
+
+```
+# vco bench at VDD 1.89 V: window 0.420..1.470 V, AMP_START 44, TGT 3, short runs from the operating point
+# band | f (GHz) at VTUNE lo q1 c q3 hi | Vpp at lo c hi | code | f, Vpp at AMP_START | DET on shift (MHz) | idd (mA)
+#  0 | 4.7232 4.7427 4.7643 4.7882 4.8099 | 1.251 1.276 1.310 | 13 | 4.5465 2.455 | -0.89 | 1.679
+#  1 | 4.7581 4.7785 4.8009 4.8261 4.8485 | 1.179 1.205 1.241 | 12 | 4.5712 2.467 | -0.87 | 1.568
+#  2 | 4.7887 4.8093 4.8321 4.8575 4.8803 | 1.197 1.223 1.260 | 12 | 4.5963 2.479 | -0.90 | 1.571
+#  3 | 4.8197 4.8406 4.8637 4.8895 4.9125 | 1.215 1.241 1.279 | 12 | 4.6218 2.490 | -0.91 | 1.576
+#  4 | 4.8512 4.8724 4.8958 4.9218 4.9452 | 1.234 1.260 1.297 | 12 | 4.6477 2.502 | -0.90 | 1.581
+#  5 | 4.8832 4.9046 4.9284 4.9546 4.9783 | 1.252 1.278 1.316 | 12 | 4.6741 2.513 | -0.91 | 1.584
+#  6 | 4.9224 4.9449 4.9697 4.9975 5.0221 | 1.175 1.202 1.243 | 11 | 4.7009 2.525 | -0.91 | 1.471
+#  7 | 4.9562 4.9791 5.0042 5.0323 5.0573 | 1.195 1.222 1.262 | 11 | 4.7282 2.537 | -0.94 | 1.476
+#  8 | 4.9906 5.0137 5.0392 5.0676 5.0930 | 1.214 1.242 1.282 | 11 | 4.7559 2.549 | -1.00 | 1.480
+#  9 | 5.0255 5.0489 5.0748 5.1035 5.1293 | 1.234 1.261 1.303 | 11 | 4.7840 2.561 | -1.03 | 1.484
+# 10 | 5.0609 5.0846 5.1109 5.1398 5.1659 | 1.254 1.281 1.323 | 11 | 4.8127 2.574 | -1.08 | 1.489
+# 11 | 5.1055 5.1306 5.1581 5.1890 5.2164 | 1.171 1.200 1.244 | 10 | 4.8419 2.586 | -1.08 | 1.373
+# 12 | 5.1431 5.1685 5.1965 5.2277 5.2555 | 1.192 1.221 1.265 | 10 | 4.8716 2.599 | -1.13 | 1.377
+# 13 | 5.1814 5.2071 5.2355 5.2670 5.2952 | 1.213 1.243 1.287 | 10 | 4.9018 2.612 | -1.18 | 1.380
+# 14 | 5.2202 5.2463 5.2751 5.3069 5.3355 | 1.234 1.264 1.308 | 10 | 4.9326 2.625 | -1.25 | 1.385
+# 15 | 5.2596 5.2860 5.3152 5.3473 5.3763 | 1.256 1.285 1.330 | 10 | 4.9638 2.638 | -1.30 | 1.389
+# band | search trials (code:AMP_HI@clock ns) | check | TGT 7 margin (mV)
+#  0 | 32:1@5.7 16:1@5.7 8:0@5.7 12:0@13.7 14:1@5.7 13:1@7.7 | 13:1@9.7 | 236.5
+#  1 | 32:1@5.7 16:1@5.7 8:0@5.7 12:1@17.7 10:0@7.7 11:0@9.7 | 12:1@17.7 | 233.8
+#  2 | 32:1@5.7 16:1@5.7 8:0@5.7 12:1@9.7 10:0@7.7 11:0@9.7 | 12:1@9.7 | 231.1
+#  3 | 32:1@5.7 16:1@5.7 8:0@5.7 12:1@7.7 10:0@7.7 11:0@9.7 | 12:1@9.7 | 228.3
+#  4 | 32:1@5.7 16:1@5.7 8:0@5.7 12:1@7.7 10:0@7.7 11:0@11.7 | 12:1@9.7 | 225.5
+#  5 | 32:1@5.7 16:1@5.7 8:0@5.7 12:1@5.7 10:0@9.7 11:0@13.7 | 12:1@9.7 | 222.7
+#  6 | 32:1@5.7 16:1@5.7 8:0@5.7 12:1@5.7 10:0@9.7 11:1@17.7 | 11:1@17.7 | 219.8
+#  7 | 32:1@5.7 16:1@5.7 8:0@5.7 12:1@5.7 10:0@9.7 11:1@9.7 | 11:1@9.7 | 216.9
+#  8 | 32:1@5.7 16:1@5.7 8:0@5.7 12:1@5.7 10:0@9.7 11:1@7.7 | 11:1@9.7 | 213.9
+#  9 | 32:1@5.7 16:1@5.7 8:0@5.7 12:1@5.7 10:0@11.7 11:1@7.7 | 11:1@9.7 | 210.8
+# 10 | 32:1@5.7 16:1@5.7 8:0@5.7 12:1@5.7 10:0@13.7 11:1@5.7 | 11:1@9.7 | 207.7
+# 11 | 32:1@5.7 16:1@5.7 8:0@7.7 12:1@5.7 10:1@17.7 9:0@9.7 | 10:1@17.7 | 204.6
+# 12 | 32:1@5.7 16:1@5.7 8:0@7.7 12:1@5.7 10:1@9.7 9:0@9.7 | 10:1@9.7 | 201.4
+# 13 | 32:1@5.7 16:1@5.7 8:0@7.7 12:1@5.7 10:1@7.7 9:0@9.7 | 10:1@9.7 | 198.1
+# 14 | 32:1@5.7 16:1@5.7 8:0@7.7 12:1@5.7 10:1@7.7 9:0@9.7 | 10:1@9.7 | 194.7
+# 15 | 32:1@5.7 16:1@5.7 8:0@7.7 12:1@5.7 10:1@5.7 9:0@11.7 | 10:1@9.7 | 191.3
+```
+
+
+## Figures by corner: the transient bench, schematic divider
 
 Run `VCO_BENCH_JOBS=1 signoff sim signoff/katydid.toml vco --corner CORNER --out build/out-vco-CORNER` (the three
-corners side by side, one ngspice run each; benches/vco.tcl, schematic):
+corners side by side, one ngspice run each; the transient benches/vco.tcl of d81d4d3 and before, schematic):
 
 | figure | target | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -158,8 +384,10 @@ Gain per band (largest of the four quarter-window slopes, MHz/V at the VCO): 88,
 
 ## Varactor bias settling
 
-f of band 7 at AMP_START, window centre, DET_EN 0, at 10 ns against after 100 ns (settle_10_100_pct, the
-17th run of the vco bench): 0.0256 % at tt, 0.0206 % at ss_hot, 0.0095 % at ff_cold, under the 0.05 % line.
+f of band 7 at AMP_START, window centre, DET_EN 0, at 10 ns against after 105 ns from the operating point
+(settle_10_100_pct, the 17th run of the vco bench): in the short-run bench (40f5918, f computed in ngspice)
+0.0142 % at tt, 0.0191 % at ss_hot, 0.0072 % at ff_cold, under the 0.05 % line. The transient bench printed 0.0256 % at tt, 0.0206 % at ss_hot,
+0.0095 % at ff_cold from crossing times rounded to 1 ps at 105 ns (about 0.025 % a picosecond).
 Before the bias network was changed (46k feeds on a 27 uA ladder) a checking deck of band 7 at AMP 30 read
 4.8773 GHz at 10 ns and 4.8748 GHz at 83 ns at tt (0.06 %), 0.08 % at ff_cold (design notes).
 
@@ -200,9 +428,12 @@ replica reference read 1.067 / 0.919 / 1.275 Vpp (design notes).
 - The push from AMP_START (44) to the calibrated code is 219..353 MHz at ff_cold (2.46 Vpp at AMP_START):
   the sequencer's order (calibrate at the middle band, search bands at that code, calibrate again, verify)
   is what keeps it out of the band choice.
-- Bench time: `signoff sim signoff/katydid.toml vco --corner tt --out build/out-vco-tt2` (two runs at once,
-  the machine's load about 8) took 12.0 min of wall time and printed the same figures as the run above; with one
-  run at a time (three corners side by side) 27.5 min.
+- Bench cost: 19.8..21.7 core-minutes a corner for the short-run bench at 40f5918 on the loaded machine (`doc/notes/cost.md`), against the
+  architecture's 5 and this task's aim of 8; the transient bench took 24..32.
+- f at the band edges reads 0.1..1.9 MHz above the transient bench's (three bands checked, one a corner),
+  not "well under a MHz": both benches read f before it has settled (10 ns from the operating point here;
+  10..12 ns after a VTUNE step there), and the settled f itself depends on the run's history by about
+  0.8 MHz ("Short runs against the transient bench").
 - div2 is not in the vco bench's cell list in signoff/katydid.toml; the bench includes build/cells/div2.sp.
 - No plots (no plotting package on this machine's Python).
 
