@@ -2,13 +2,13 @@ katydid-lo design review table
 ==============================
 
 One entry for each finding of the design review of the plan (F1 to F18) and for each case of the second
-review (issue 4): the failing case, its severity, the fix, the test or run that covers it, and its status.
+review: the failing case, its severity, the fix, the test or run that covers it, and its status.
 "Covered" stands only where that test or run exists and was run in full; "pending" names what is missing.
 Runs are on the schematic netlists (nothing is drawn or extracted yet) unless an entry says otherwise.
 Severity: **high** (a row of the specification fails or the loop does not lock), **medium** (a row holds
 only by chance or at some corners), **low** (a figure or a document is wrong, no row moves).
 
-The figures named here come from the runs of this issue's work, each named by its command; the whole
+The figures named here come from the runs named in ``doc/notes/``, each by its command; the whole
 sign-off run's figures are in the README's results table, which names its run.
 
 Findings of the first review
@@ -176,8 +176,8 @@ Findings of the first review
        2.403 GHz, channel 11 receive (``make -s rtl-tests``); the transistor selftest runs at 2.44 GHz and
        is not in the run (``signoff/pending``)
 
-Second review (issue 4)
------------------------
+Second review
+-------------
 
 .. list-table::
    :header-rows: 1
@@ -219,8 +219,8 @@ Second review (issue 4)
      - covered: rtl bench ``q_stuck``, ``q_third``, ``i_missing`` at 2.403 GHz (channel 11 receive) through
        ``rtl/iq_mon.sv`` and ``sync2`` (``make -s rtl-tests``)
 
-Issue 8
--------
+The flow, the spur, the noise budget and the datasheet
+------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +284,7 @@ caught), so ``signoff run signoff/katydid.toml`` took 43.4 min of wall time; the
 netlists and the crossings row included). **Status: wall time met (43.4 of 45 min); core time not met
 (about 280 of 250 core-minutes)** (``signoff/pending``, ``cost-whole-run``).
 
-With issue 8's benches (flow, spur, pn, and the noise budget in the model bench) and the drawn divider in every
+With the flow, spur and pn benches (and and the noise budget in the model bench) and the drawn divider in every
 bench, the clean-clone ``.ci/run`` of 0844377 (empty HOME, ``/usr/bin/time -v``): spec stage 2361 s, fault
 stage 765 s (both planted faults caught), so ``signoff run signoff/katydid.toml`` took 52.1 min of wall time;
 ``make test`` 3246 s; the whole ``.ci/run`` 54.1 min of wall time and 18484 s user + 1271 s system = 329

@@ -1,4 +1,4 @@
-* iq_monitor: I/Q phase monitor for the LO lines (issue 7). The logic (rtl/iq_mon.sv) searches its DAC.
+* iq_monitor: I/Q phase monitor for the LO lines. The logic (rtl/iq_mon.sv) searches its DAC.
 * Ports (fixed, doc: common interface): LO_IP LO_IN LO_QP LO_QN  the lo_buf outputs at the mixer inputs
 *   EN        high runs the block; low: nothing toggles, the DAC's path from VDD is open, leakage only
 *   TAP5..0   comparator threshold, V(TAP) = VDD x (148 + TAP) / 360 (TAP 32 = VDD/2, a step VDD/360)

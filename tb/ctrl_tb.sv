@@ -178,7 +178,7 @@ module ctrl_tb;
                  want_s, pick(got_s == want_s, "pass", "FAIL"));
     endtask
 
-    // --- helpers ------------------------------------------------------------------------------------------
+    // tasks
     task automatic bus_write(input logic [4:0] a, input logic [7:0] d);
         @(negedge ref_clk); bus_we = 1'b1; bus_addr = a; bus_wdata = d;
         @(negedge ref_clk); bus_we = 1'b0;

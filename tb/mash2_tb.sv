@@ -6,7 +6,7 @@
 //              (the second edge after reset). Over K cycles sum(y) - K frac/M = c2(K) - acc1(K-1)/M + D/M,
 //              D the dither count: in (-1, 1 + K/(2M)], so the window mean is exact only to about 1/K.
 //              2^16 cycles (1.5e-5) cannot hold 1e-5 for every frac; 2^17 (8.1e-6 with the dither) can.
-//   mean16     the issue's own case, |mean(y) - frac/2^20| <= 1e-5 over the first 2^16 cycles of the
+//   mean16     the mean case, |mean(y) - frac/2^20| <= 1e-5 over the first 2^16 cycles of the
 //              same window, checked for every frac as well
 //   phase      |sum(y) - n frac/2^20| <= 1.1 at every n: the accumulated phase error of the divider
 //              stays within that bound

@@ -45,7 +45,7 @@ detector, MASH, and the I/Q monitor's logic `rtl/iq_mon.sv`: chop, SAR, reading,
 drives the analog ports above; its register map, sequence and bench are in
 `doc/notes/logic.md`, its clock-domain crossings in `doc/crossings.md`.
 
-## Rules from the second review (issue 4)
+## Rules from the second review
 
 The I/Q monitor, the `iq`, `monitor` and `selftest` benches and the divider's layout are built to these rules
 from the second review of the plan (cases in `doc/design_review.rst`):

@@ -83,7 +83,7 @@ corner, in the same direction as the gain of a given band (doc/notes/pump.md).
   "4.96 is not reached": band 4 read 4.961 GHz at VTUNE 0.9 V and AMP_START (code 40, 2.22 Vpp), but at the
   calibrated code 22 it covered only 4.980..5.046 GHz.
 - Cause: the amplitude push. At ff_cold the swing at AMP_START is far above target, so the step down to the
-  calibrated code moves f by about 47 MHz, more than a band step (the plan's finding F4 and issue 4's case 3).
+  calibrated code moves f by about 47 MHz, more than a band step (the plan's finding F4 and the second review's case 3).
 - Fix: the bench verifies after calibration as the sequencer will: if the channel lies outside the band's
   window, it steps the band toward it and calibrates again (ff_cold: band 3, VTUNE 0.657 V).
 
@@ -360,7 +360,7 @@ at ss_hot, ss_rclo, ff_cold and ff_rchi, and down to 0.8 Vpp at ss_rclo (0.6 Vpp
 ss_hot holds at 0.6). The div2 leaf's comment had said "~800 ohm" for the 684 ohm part.
 
 ### div2's SPICE level stated sizes of an earlier cut
-Found by reading (issue 6): `spice/div2.spice` described 500 ohm loads, W = 3 pairs, a 10.5 kOhm
+Found by reading: `spice/div2.spice` described 500 ohm loads, W = 3 pairs, a 10.5 kOhm
 reference and VCK ~0.95 V, while the leaves held 800 ohm, 2 x 3 um and 9.2 kOhm. Cause: sizes written
 in two places. Fix: the SPICE levels of div2, lo_buf, mmd and bias_gen describe function and ports
 only; the reasons for sizes stand beside the devices in the xschem leaves.
@@ -494,7 +494,7 @@ the window's top (doc/notes/pump.md).
 - Cause: over K cycles, sum(y) - K frac/2^20 = c2(K) - acc1(K-1)/2^20 + (dither count)/2^20, anywhere in
   (-1, 1 + K/2^21]: a window mean is exact only to about 1/K, 1.5e-5 at K = 2^16. The first window also
   skipped the first y that carries frac (latency taken as 2 cycles, it is 1).
-- Fix: window from the second edge after reset (the first y that carries frac). The issue's own case,
+- Fix: window from the second edge after reset (the first y that carries frac). The mean16 case,
   the mean over the first 2^16 cycles of that window, then holds 1e-5 for all eight fracs (largest
   8.6e-6 at frac 434343, `make -s rtl-tests`); it stays in the bench and gates. A 2^17-cycle mean is
   checked as well (largest 4.8e-6).
@@ -1011,7 +1011,7 @@ time: 37 cycles is the count window's end either way.
 Symptom: `signoff sim signoff/katydid.toml loop --corner ff_cold` (extracted div2, lo_buf of f77b831, iq_monitor
 in pll_top) hit its 40 min time-out in the transistor runs; band 8's 11 ns chain deck took 64 s with the
 monitor line and did not finish its operating point in 600 s without it (gmin and source stepping failed).
-Cause: not found. Fix for this issue's run: lo_buf back to its first cut (the loop's known-good state) and the
+Cause: not found. Fix for that release: lo_buf back to its first cut (the loop's known-good state) and the
 monitor out of the loop deck; the redesign's 2.45 deg stays recorded as an attempt on iq_error_mismatch.
 
 ### The monitor back in pll_top still costs the loop bench too much

@@ -18,7 +18,7 @@ inverters, a 3/7.5 and 10/25 driver; dummy converters on IP, QP, QN.
   I and Q pair): the self-biased stage adds 1.25 deg of sigma, the next inverter 0.88, the third 0.39, the
   driver's stages 0.33 and 0.24. Each path's delay is about 280 ps; a stage's delay spread went as
   1/sqrt(WL) of its devices.
-- On the extracted divider (signoff/pending, from the iq helper's run): worst 4.85 deg, 11 of 30 above 2.0.
+- On the extracted divider (signoff/pending, an iq bench run of that cut): worst 4.85 deg, 11 of 30 above 2.0.
 
 ## 1. Larger converters, fewer stages (debug, schematic div2, 20 samples each)
 | variant | signed sigma | worst | share | power (mW, tt) |

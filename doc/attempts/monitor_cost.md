@@ -8,13 +8,13 @@ measurement of the monitor is 37 REF cycles (four readings of SETTLE 3 + six SAR
 window's end, WSTART 4 + WIN 32 + 1), 370 ns of the block at 2.44 GHz, about 900 LO cycles at transistor level
 with the logic in d_cosim; the selftest needs 21 such runs, the monitor row 30 more with div2 and lo_buf.
 
-## 1. The DAC in place of the ladder, SETTLE 6 -> 3 (earlier session, doc/notes/monitor.md)
+## 1. The DAC in place of the ladder, SETTLE 6 -> 3 (doc/notes/monitor.md)
 286 of the block's 601 transistors (the 64-tap ladder, its switches and decoders) became a 39-transistor R-2R
 DAC, and SETTLE went from 6 to 3 REF cycles (the measurement from 49 to 37 cycles). One selftest case at tt:
 1272 s before, 659.5 s after (`signoff sim ... selftest --corner tt`, two cases at once, load ~8).
 Still about 10 min of a core a case: 21 cases are 3.5 core-hours.
 
-## 2. Where the time goes, and the run's end (this session)
+## 2. Where the time goes, and the run's end
 Debug runs outside the repository: copies of the late5 case deck (`benches/selftest/case.sp`, Q 5 degrees
 late) with the tt header signoff writes, its ngspice start-up file (one thread), `build/cells/lo_buf.sp` and
 `build/cells/iq_monitor.sp` of main at 5c6afd2 (first-cut lo_buf drivers), cut to 60 ns, one variant a run,

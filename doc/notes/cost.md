@@ -1,13 +1,13 @@
 # Cost of the sign-off run
 
-The budget (issue 6, `doc/design_review.rst`, F11): the whole `.ci/run` within 45 min of wall time and 250
+The budget (`doc/design_review.rst`, F11): the whole `.ci/run` within 45 min of wall time and 250
 core-minutes on 8 cores. The clean-clone run of b9bb446 took 43.4 min (`signoff run signoff/katydid.toml`)
-and 283 core-minutes (whole `.ci/run`, `/usr/bin/time -v`); issue 7 adds the iq, monitor and selftest
+and 283 core-minutes (whole `.ci/run`, `/usr/bin/time -v`); the iq, monitor and selftest
 benches and a second configuration (`signoff/div2.toml`).
 
 Times below are of one bench alone at one corner, `signoff sim signoff/katydid.toml BENCH --corner C`
-under `/usr/bin/time` (wall, and user + system = core time), on this 8-core machine while the other
-helpers' runs held its load average at 3..10: a time is good to perhaps 20 %, and the same bench ran up to
+under `/usr/bin/time` (wall, and user + system = core time), on an 8-core machine while other
+runs held its load average at 3..10: a time is good to perhaps 20 %, and the same bench ran up to
 twice as long inside the whole run (CI of b9bb446: loop 29 min a corner, vco 24, model 15).
 
 ## Where the time went (loop bench, tt, before the cut)
@@ -73,7 +73,7 @@ time, 32.5 core-minutes.
 | ff_cold | vco.sp | 11 | 6, 11 | 0.8431 V | 99.5 (72.5..101.9, mean 94.9) | -4.3..-2.0 kHz |
 
 Runs, each `/usr/bin/time -v signoff sim signoff/katydid.toml loop --corner C` alone (one corner at a time),
-on the tree of 5c80fd1 (div2 extracted, every other block schematic), on a machine the other helpers' runs
+on the tree of 5c80fd1 (div2 extracted, every other block schematic), on a machine other runs
 held busy; main at d81d4d3 for the tt baseline, the clean-clone CI run of 0844377 for the other corners:
 
 | run | corner | wall (min) | core (min) | transistor run | pfd_error_ns | power_mw | step_error_pct |
@@ -91,7 +91,7 @@ from the same start; at tt 0.585138 against 0.58515 ns, 16.6234 against 16.623 m
 three corners: lock_ch26_tt and lock_ch26 (at most 1 ns), model_phase_step (at most 20 %), power_locked (at
 most 22 mW at tt) and power_locked_corners. Core time fell from 26.1 to 18.9 core-minutes at tt (13.5..18.9
 over the corners): the transistor run is 87 % of it (987 s of 1137 s at tt) and the VCO's runs on the lighter
-deck about 1.5 min of wall time. The transistor run alone took 10.8..16.4 min on a machine the other helpers'
+deck about 1.5 min of wall time. The transistor run alone took 10.8..16.4 min on a machine other
 runs held busy (ss_hot's ran on the quietest); at 265 ns it is 1.23 times each of the two 215 ns runs it
 replaces, so the bench's wall time does not fall (the two ran side by side), and it stays above the guide line
 of 8 core-minutes a corner: the rest is the whole pll_top at LO resolution for 265 ns.
@@ -125,7 +125,7 @@ open-loop charge has moved since (-7.357 / +6.238 fC a cycle at 0 / -100 ps, aga
 ## The loop bench's runs, before and after the cut
 
 Each `signoff sim signoff/katydid.toml loop --corner C` (the schematic-divider runs through a copy of
-`signoff/katydid.toml` without div2's layout key), alone but on a machine the other helpers' runs held at
+`signoff/katydid.toml` without div2's layout key), alone but on a machine other runs held at
 a load of 4..10; figures pfd_error_ns / power_mw / step_error_pct. CI is the clean-clone run of b9bb446.
 
 | run | corner | divider | wall (min) | core (min) | pfd_error_ns | power_mw | step_error_pct |
@@ -152,17 +152,17 @@ the block measurements' 5.1 min less one chain run; not a separate run).
 
 vco and model benches are unchanged (the solver merge gives the model's fits bit for bit), so their
 times stay: vco 12 min alone at a corner with two runs at once (F11's table), 18.4 min at tt on the
-extracted divider on the shared machine (the layout helper's `signoff sim ... vco --corner tt` in its
-worktree, from its folder's file times); model 8.5..9.2 min, 14..16 core-minutes. The alone figures add up to
+extracted divider on the shared machine (a `signoff sim ... vco --corner tt` of the layout's
+branch, from its folder's file times); model 8.5..9.2 min, 14..16 core-minutes. The alone figures add up to
 the CI's 283 core-minutes (loop 32.5 x 3, vco about 24 x 3, model 15 x 3 and the amp fault's model runs
 15 x 3, the block decks about 20 at three corners from the crossing-corner pass in `doc/notes/corners.md`,
 the rtl bench twice and the netlists about 4). The loop's cut saves about 5.5 core-minutes a corner, 16
 in all. Estimate for the next whole run: 283 - 16 = 267 core-minutes for what the run of b9bb446 held, plus the extracted divider (the loop bench at ss_hot took 31.0 core-minutes
 extracted against 27.3 on the schematic: about +10 % on the vco, loop and model benches, some 20 more),
-plus issue 7's benches (iq: 30 samples of about 5 s and three corners, about 3 core-minutes; monitor,
+plus the quadrature benches (iq: 30 samples of about 5 s and three corners, about 3 core-minutes; monitor,
 selftest and signoff/div2.toml: not timed here): about 290 core-minutes, over the 250 budget.
 
-## The rows on the extracted divider (issue 7)
+## The rows on the extracted divider
 
 With div2's layout key (df9ab91 on), `signoff sim signoff/katydid.toml BENCH --corner C` in this worktree;
 each row's limit in brackets. The circuits moved under these runs: the loop runs at tt and ss_hot had the
@@ -187,7 +187,7 @@ Band 8's chain deck at ff_cold, run again with and without the xmon line of pll_
 minutes in the operating point with gmin and source stepping both failing (stopped at 08:00; not
 resolved). As it stands the whole run would time out in the loop bench at ff_cold.
 
-**The monitor in pll_top on the first lo_buf, ff_cold (this session).** `signoff sim signoff/katydid.toml
+**The monitor in pll_top on the first lo_buf, ff_cold.** `signoff sim signoff/katydid.toml
 loop --corner ff_cold --out build/out-mon` in a worktree of 6e4c5ee with the monitor's xmon line and its
 wire loads put back into `spice/pll_top.spice` (off in lock, as before 5c6afd2): the operating point
 converged and the bench finished, pfd_error 0.566446 ns, power 19.573 mW, step_error 6.909 %, all met. It
@@ -198,7 +198,7 @@ transistor deck the whole run's loop bench would come near that time-out, so the
 loop deck (`signoff/pending`, iq_monitor); its ~12 fF a line of gate load, off in lock, is carried by the
 selftest deck.
 
-## The pn bench and the noise budget (issue 8)
+## The pn bench and the noise budget
 
 `signoff sim signoff/katydid.toml pn --corner C` (ece2c98), alone: 69 s wall and 2.2 core-minutes at tt,
 67 s and 2.0 at ss_hot, 70 s and 2.2 at ff_cold (about ten 10 ns runs for the band and code, two 128 ns ISF

@@ -32,7 +32,7 @@ Ports are those of `doc/blocks.md`:
     (3.4 ns at 2.63 GHz) sets the length of cycle n+1: one cycle of pipeline, the same for every
     cycle. Cycle 1 runs on the P present at release.
 
-## The benches: real neighbours and wire loads (issue 6)
+## The benches: real neighbours and wire loads
 
 The block benches no longer drive ideal sources straight into a block and load it with plain
 capacitors; each block sees its real previous stage or a stated source impedance, its next stage's
@@ -122,7 +122,7 @@ ngspice decks on copies of the signoff run decks, schematic; one thread each; no
 | lo_buf bench deck at ff, -40 C, 1.89 V, res/cap low (same circuit before the LO inputs were swapped) | duty 48.8 %, 79 / 55 ps, 10.5 mW |
 | 20 ns transient, tt, one thread, 50 steps a clock period | div2 ~1.0 s, lo_buf ~2.0 s, mmd ~8.4 s (plus ~0.35 s of model loading each); the chain of all three, 50 ns at 4.96 GHz: ~49 s |
 
-## lo_buf redesigned for quadrature under mismatch (issue 7)
+## lo_buf redesigned for quadrature under mismatch
 
 The first cut's single-ended converters set the I/Q error at the mixer (worst 9.13 deg of 30 on the
 schematic div2) and carried div2's own error 1.3..1.9 times; the redesign and each attempt are in

@@ -339,7 +339,7 @@ Build the image for the channel's frac word first: `make build/cosim/mash2_cosim
 
     .model mash_adc adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)
     .model mash_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
-    .model mash2_838861 d_cosim(simulation="ivlng" sim_args=["/work/main/build/cosim/mash2_cosim_838861.vvp"] delay=10p)
+    .model mash2_838861 d_cosim(simulation="ivlng" sim_args=["build/cosim/mash2_cosim_838861.vvp"] delay=10p)
     amash_in  [fdiv mash_rstn] [fdiv_d mash_rstn_d] mash_adc
     amash     [fdiv_d mash_rstn_d] [p3_d p2_d p1_d p0_d] mash2_838861
     amash_out [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] mash_dac

@@ -401,7 +401,7 @@ bench at tt prints amp_error_flag = 1.
 - The varactor term is shared by all bands; a band-dependent slope would tighten the 2..5 MHz misses at tt
   and ss_hot.
 - The filter is the drawn values at nominal sheet values (not measured at the corner); no jitter
-  (the noise budget is a later issue); the detector's settling is not modelled (its decision is immediate).
+  (the noise budget is `model/noise_budget.py`, run by the model bench); the detector's settling is not modelled (its decision is immediate).
 
 ## The settle deck (loop bench)
 

@@ -57,7 +57,7 @@ worse (design notes, Monitor).
 
 ### What it costs to simulate
 Before (main at 573fc48: the ladder, SETTLE 6): one selftest case at tt, 545 ns of transistor level, took
-1272 s (the session's figure for main's bench, not rerun here).
+1272 s (an earlier run's figure for that bench, not rerun here).
 After (the DAC with plain-unit rungs, SETTLE 3; `signoff sim signoff/katydid.toml selftest --corner tt
 --out build/out-moncost`, two cases at once on a machine at load ~8): late5 and early5 each 659.5 s, 48 %
 less; they read D = +38 and -38 (+4.75 and -4.75 degrees), VALID 1, FLAG 1. The runs still end at 545 ns

@@ -1,6 +1,6 @@
 # Phase noise and the noise budget
 
-Two parts (issue 8, items 3 and 4): the `pn` bench, the VCO's phase noise at 1 MHz from its impulse
+Two parts: the `pn` bench, the VCO's phase noise at 1 MHz from its impulse
 sensitivity function (stretch row vco_phase_noise), and the noise budget of the loop, `model/noise_budget.py`,
 which the model bench runs at every true lock of its cold starts (row jitter). Both are estimates, and say so
 where they print. Files: `benches/pn.tcl`, `model/pn_isf.py`, `model/pn_table.py`, `model/vco_pn_table.txt`,
@@ -131,9 +131,9 @@ budget in it costs a few seconds (16 `.noise` analyses in the pump deck and one 
 `doc/plots/pn_by_source.png`: phase noise at I by source at tt's highest Icp x gain lock (model; the inputs
 of the model bench's run at tt above):
 
-    PYTHONPATH=/tmp/noise-mpl python3 model/noise_budget.py --corner tt --locks build/pn-logs/locks_tt.txt \
+    PYTHONPATH=MPL python3 model/noise_budget.py --corner tt --locks build/pn-logs/locks_tt.txt \
         --pump build/pn-logs/pump_noise_tt.txt --t-rst 2.701e-10 --temp 27 --plot doc/plots/pn_by_source.png
 
 (matplotlib installed outside the repository for the plot only: `python3 -m pip install --target
-/tmp/noise-mpl matplotlib`; the files under build/pn-logs are the model bench's locks.txt and
+MPL matplotlib`, MPL a folder outside it; the files under build/pn-logs are the model bench's locks.txt and
 pump_noise.txt of that run, copied from its folder, and 2.701e-10 s the reset pulse it printed.)

@@ -206,7 +206,7 @@ locked cycles, the model from its own settled lock).
 
 The resized VCO. tt: the VCO of f761752 (CF 13.41 um), the amplitude code by one proportional step;
 ff_cold: the VCO of 4f78710 (CF 13.32 um), the calibration repeated to within 5 % of 1.2 Vpp (design notes,
-'BAND_ERR at ff_cold'); ss_hot was not run on the resized VCO in this session (its first-cut run is below):
+'BAND_ERR at ff_cold'); ss_hot was not run on the resized VCO then (its first-cut run is below):
 
 | figure | tt | ff_cold |
 |---|---|---|

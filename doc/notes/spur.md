@@ -50,7 +50,7 @@ spur); the VCO's own coupling onto VTUNE at 4.96 GHz (not at a multiple of 100 M
 
 ## Figures
 `signoff sim signoff/katydid.toml spur --corner C --out build/out-spur` under `/usr/bin/time`, one corner
-at a time, alone on the machine apart from the other helpers' runs. tt at 6047ebf, ss_hot and ff_cold at
+at a time, alone on the machine apart from other runs. tt at 6047ebf, ss_hot and ff_cold at
 264a8ee (the same bench; 264a8ee only prints a failure's reason once instead of twice). Netlists as above
 (schematic, div2 extracted; the loop's VCO and divider behavioural).
 
