@@ -120,7 +120,7 @@ open-loop charge has moved since (-7.357 / +6.238 fC a cycle at 0 / -100 ps, aga
   (edges through d_cosim for about 31 us a run: the VCO's edge clock now runs at half the I rate with the
   divider counting both edges, 9.0 s of core time a cold start against 11.1 at the I rate, the same locks,
   doc/notes/model.md; at tt 33 cold starts took 141 s side by side two at once, the transistor runs and fit
-  367 s, 14.6 core-minutes in all on a loaded machine, run of the change). Under the planted amp fault the TGT 7
+  367 s, 14.6 core-minutes in all on a loaded machine, the tree of 73f6fb0). Under the planted amp fault the TGT 7
   cold start calibrates without AMP_ERR and stops on BAND_ERR at 32 us (ss_hot, CI of b9bb446), about
   where the LOs stop after LOCK, so no long run is left to cut there: the fault's three corners cost what
   the model bench costs.

@@ -73,7 +73,7 @@ VCO (`model/vco_lc.va`, continuous time; an XSPICE d_osc makes the I edges from 
 through `tb/ctrl_cosim.sv` (CHAN, TX, TGT written after reset, then EN) and the divider. The VCO's edge
 clock is a `d_osc` at half the I rate (0.5 GHz per volt of V(fi)): each of its edges, rising or falling, is
 one I cycle, and `model/mmd_div.sv` counts both, so the divider still resolves one I cycle with half the
-events of an I-rate clock. At tt (runs of d81d4d3 and of this change, the same transistor fit) the 32 LOs
+events of an I-rate clock. At tt (runs of d81d4d3 and of the tree of 73f6fb0, the same transistor fit) the 32 LOs
 read the same bands, codes and lock times, VTUNE at LOCK within 0.1 mV and |REF - DIV| within 1 ps; one
 cold start (channel 26 transmit) took 9.0 s of core time against 11.1 s. The deck starts
 with the filter's capacitors at 0 V. A run stops 2 us after LOCK rises (the TGT 7 case: after AMP_ERR
