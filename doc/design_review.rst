@@ -284,7 +284,7 @@ caught), so ``signoff run signoff/katydid.toml`` took 43.4 min of wall time; the
 netlists and the crossings row included). **Status: wall time met (43.4 of 45 min); core time not met
 (about 280 of 250 core-minutes)** (``signoff/pending``, ``cost-whole-run``).
 
-With the flow, spur and pn benches (and and the noise budget in the model bench) and the drawn divider in every
+With the flow, spur and pn benches, the noise budget in the model bench and the drawn divider in every
 bench, the clean-clone ``.ci/run`` of 0844377 (empty HOME, ``/usr/bin/time -v``): spec stage 2361 s, fault
 stage 765 s (both planted faults caught), so ``signoff run signoff/katydid.toml`` took 52.1 min of wall time;
 ``make test`` 3246 s; the whole ``.ci/run`` 54.1 min of wall time and 18484 s user + 1271 s system = 329
