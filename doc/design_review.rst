@@ -116,7 +116,8 @@ Findings of the first review
      - Bench cost: the vco bench alone ran 50..75 min a corner; a stepped loop run would print a failing
        pfd_error.
      - medium
-     - AMP searched inside one transient a band; pfd_error only from the unstepped run; cost bounds.
+     - AMP searched in one ngspice run a band (short runs from the operating point); pfd_error only from the
+       ten locked cycles before the step; cost bounds.
      - the bench times below and the CI log's total.
      - see the cost section below
    * - F12
@@ -248,33 +249,41 @@ The flow, the spur, the noise budget and the datasheet
 Bench cost (F11)
 ----------------
 
-Each bench alone at one corner (``signoff sim signoff/katydid.toml BENCH --corner C``, one ngspice thread a
-run, at most two runs at once inside a bench), from the runs named in ``doc/notes/``:
+Each bench alone at one corner (``signoff sim signoff/katydid.toml BENCH --corner C`` under ``/usr/bin/time``,
+one ngspice thread a run, at most two runs at once inside a bench, on a machine other runs held busy), and its
+wall time inside the clean-clone CI run of c0a0759 (all benches side by side on 8 cores, from its run
+folders' file times); runs and figures in ``doc/notes/cost.md``:
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - alone, one corner
-     - in the whole run (clean-clone CI run of bf08a1c, all benches side by side on 8 cores)
-   * - vco
-     - 12.0 min (tt, two runs at once)
-     - 23.8 / 23.2 / 24.3 min (tt / ss_hot / ff_cold)
-   * - model
-     - 8.5..9.2 min, 14..16 core-minutes
-     - 16.1 / 14.0 / 14.7 min
-   * - loop
-     - 17.4..18.0 min
-     - 33.7 / 33.7 / 35.4 min
-   * - rtl
-     - 75..85 s (``make -s rtl-tests``)
-     - run once (no corners)
-   * - div2 (two frequencies)
-     - about 2 s a run
-     - six runs
+     - alone, core-minutes a corner (plan's guide line)
+     - in the whole run of c0a0759, wall (tt / ss_hot / ff_cold)
+   * - vco (short runs from each operating point, 40f5918)
+     - 21.7 / 19.8 / 21.1 (5); the transient bench it replaced 27.3 at tt (d81d4d3)
+     - 16.3 / 16.5 / 16.3 min
+   * - loop (one transistor run, 5c80fd1)
+     - 18.9 / 13.5 / 17.4 (8); two runs side by side before, 26.1 at tt (d81d4d3)
+     - 24.2 / 23.7 / 25.1 min
+   * - model (cold starts at half the I rate, 73f6fb0)
+     - 14.6 (tt), 15.7 (ss_hot) (8); 12.6 at tt before (d81d4d3), on a quieter machine
+     - 11.7 / 10.6 / 10.4 min; 9.4 min for the three under the amp fault
    * - spur
-     - 95..104 s, 1.9..2.05 core-minutes (tt / ss_hot / ff_cold, ``doc/notes/spur.md``)
-     - not in that run (built after it)
+     - 2.1..2.3 at tt (2)
+     - 3.1 / 2.9 / 3.7 min
+   * - pn
+     - 2.1 at tt (3)
+     - 2.1 / 2.0 / 1.7 min
+   * - iq (30 samples at tt, one at each corner)
+     - 3.0 at tt with its samples (0.2 a sample)
+     - under 1 min a corner
+   * - flow (two OpenROAD threads)
+     - 17.9 (12)
+     - 9.8 min
+   * - rtl
+     - about 1.4 (2)
+     - 1.7 min; 1.5 min under the logic fault
 
 The whole spec stage of that run took 2122 s (35.4 min) of wall time; it was stopped in its fault stage
 because the spec stage had ended on a stale pending row (README). The clean-clone ``.ci/run`` of b9bb446 (empty
@@ -288,6 +297,13 @@ With the flow, spur and pn benches, the noise budget in the model bench and the 
 bench, the clean-clone ``.ci/run`` of 0844377 (empty HOME, ``/usr/bin/time -v``): spec stage 2361 s, fault
 stage 765 s (both planted faults caught), so ``signoff run signoff/katydid.toml`` took 52.1 min of wall time;
 ``make test`` 3246 s; the whole ``.ci/run`` 54.1 min of wall time and 18484 s user + 1271 s system = 329
-core-minutes. **Status: neither met (54.1 of 45 min, 329 of 250 core-minutes)** (``signoff/pending``,
-``cost-whole-run``). The monitor and selftest benches are not in the run for the same budget
+core-minutes. **Status: neither met (54.1 of 45 min, 329 of 250 core-minutes).**
+
+With the vco bench in short runs, the loop bench's one transistor run, the model's cold starts at half the I
+rate and the logic benches run once (signoff's rtl bench), the clean-clone ``.ci/run`` of c0a0759 (empty
+HOME, ``/usr/bin/time -v``): spec stage 1696 s, fault stage 565 s (both planted faults caught); ``make test``
+2291 s; the whole ``.ci/run`` 38.2 min of wall time and 13613 s user + 517 s system = 235.5 core-minutes.
+**Status: within 45 min and 250 core-minutes; over the plan's 200 core-minutes, which hold the monitor's and
+self-test's benches too, and over the guide lines of the vco, loop, model and flow benches**
+(``signoff/pending``, ``cost-whole-run``). The monitor and selftest benches are not in the run for their cost
 (``doc/attempts/monitor_cost.md``).

@@ -22,8 +22,8 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
 
 ## Results
 
-Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of commit 0844377
-(2026-12-22, empty HOME; `/work/ci-run12`), unless a row says otherwise. div2 is drawn: every bench simulates
+Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of commit c0a0759
+(2026-12-23, empty HOME), unless a row says otherwise. div2 is drawn: every bench simulates
 its extracted netlist (wiring capacitance); the other blocks are schematic netlists; "model" is the
 behavioural loop fitted at the corner; the logic's rows are the routed netlist. "met" means met at every corner
 the row asks for; everything else is on `signoff/pending` with its reason. Each block's own figures, with the
@@ -33,11 +33,11 @@ command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`
 |---|---|---|---|---|
 | lock_ch26_tt | <= 1.0 ns | 0.585 ns (tt) | loop, transistors from lock, div2 extracted | met |
 | lock_ch26 | <= 1.0 ns | 0.585 (tt), 0.569 (ss_hot), 0.586 (ff_cold) | loop, every corner | met |
-| model_phase_step | <= 20 % | 6.14 (tt), 6.52 (ss_hot), 6.75 (ff_cold) | loop: transistors against the model after a 1 ns REF step | met |
-| bands_low | <= 4.78 GHz | 4.4883 (tt), 4.2882 (ss_hot), 4.7226 (ff_cold) | vco, schematic VCO loaded by extracted div2 | met |
-| bands_high | >= 4.98 GHz | 5.172 (tt), 4.990 (ss_hot), 5.3735 (ff_cold) | vco | met (10 MHz to spare at ss_hot) |
-| band_overlap | >= 0.3334 | least 0.542 (tt), 0.421 (ss_hot), 0.549 (ff_cold) | vco | met |
-| swing_calibrated | 1.0..1.4 Vpp | 1.095..1.257 (tt), 1.024..1.208 (ss_hot), 1.175..1.341 (ff_cold) | vco, each band at both window ends at the calibrated code | met |
+| model_phase_step | <= 20 % | 2.72 (tt), 1.83 (ss_hot), 4.04 (ff_cold) | loop: one transistor run, the 1 ns REF step after ten locked cycles, against the model started from the transistors' state at the step | met |
+| bands_low | <= 4.78 GHz | 4.4888 (tt), 4.2882 (ss_hot), 4.7232 (ff_cold) | vco, schematic VCO loaded by extracted div2 | met |
+| bands_high | >= 4.98 GHz | 5.1748 (tt), 4.9915 (ss_hot), 5.3763 (ff_cold) | vco: each measurement a short run from its operating point | met (11.5 MHz to spare at ss_hot) |
+| band_overlap | >= 0.3334 | least 0.555 (tt), 0.431 (ss_hot), 0.575 (ff_cold) | vco | met |
+| swing_calibrated | 1.0..1.4 Vpp | 1.095..1.260 (tt), 1.025..1.211 (ss_hot), 1.171..1.330 (ff_cold) | vco, each band at both window ends at the calibrated code | met |
 | div2_toggles_1vpp | 1.999..2.001 | 1.99999..2.00002 at 4.78 and 4.98 GHz, every corner | div2, extracted | met |
 | div2_drawn_toggles_1vpp (`signoff/div2.toml`) | 1.999..2.001 | DRC clean, LVS match, the row met at every corner | div2's own configuration, extracted | met (SIGNOFF PASS) |
 | iq_error_mismatch | <= 2.0 deg | worst 5.09 deg (sample 1), 12 of 30 samples above 2.0 | iq, 30 fixed-seed mismatch samples at tt, extracted div2 | **not met**: three attempts in `doc/attempts/iq_error_mismatch.md` |
@@ -60,15 +60,17 @@ command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`
 
 Channel 11 receive (`make ch11`, below): locked at tt, 0.288 ns.
 
-Whole run (the clean-clone `.ci/run` of 0844377, empty HOME, `/usr/bin/time -v`): exit 0. `signoff run
-signoff/katydid.toml` ended SIGNOFF OPEN (all that fails is on `signoff/pending`): spec stage 2361 s, fault
-stage 765 s with both planted faults caught (`tests/faults/logic_ld_no_fdiv_dly.patch` fails logic_tests,
+Whole run (the clean-clone `.ci/run` of c0a0759, empty HOME, `/usr/bin/time -v`): exit 0. `signoff run
+signoff/katydid.toml` ended SIGNOFF OPEN (all that fails is on `signoff/pending`): spec stage 1696 s, fault
+stage 565 s with both planted faults caught (`tests/faults/logic_ld_no_fdiv_dly.patch` fails logic_tests,
 `tests/faults/amp_tgt7_decode.patch` fails amp_error_flag); `signoff run signoff/crossings.toml` SIGNOFF PASS
 (div2_toggles_1vpp_crossings and window_hi_trips_crossings at the four crossing corners); `signoff run
 signoff/div2.toml` SIGNOFF PASS (DRC, LVS, extraction, div2_drawn_toggles_1vpp at every corner, its planted
-layout fault caught). `make test` took 3246 s; the whole `.ci/run` 54.1 min of wall time and 329 core-minutes
-(18484 s user, 1271 s system): over the budget of 45 min and 250 core-minutes (`signoff/pending`,
-cost-whole-run; `doc/design_review.rst`, F11).
+layout fault caught). `make test` took 2291 s; the whole `.ci/run` 38.2 min of wall time and 235.5
+core-minutes (13613 s user, 517 s system), against 54.1 min and 329 core-minutes for 0844377: the loop bench
+runs one transistor run, the vco bench short runs from each operating point, the model's cold starts half the
+edges, and the logic benches once. Within 45 min and 250 core-minutes; over the plan's 200 core-minutes with
+the monitor's benches still to come (`signoff/pending`, cost-whole-run; `doc/design_review.rst`, F11).
 
 ## Channel 11 receive (`make ch11`)
 

@@ -9,7 +9,7 @@ capacitance), **model** (the behavioural loop fitted to the transistor blocks at
 (the logic after the OpenROAD flow). Jitter and phase noise are **estimates**. Corners: tt (tt, 1.80 V, 27 °C),
 ss_hot (ss, 1.71 V, 85 °C, resistors and capacitors high), ff_cold (ff, 1.89 V, -40 °C, low).
 
-Run: `signoff run signoff/katydid.toml` inside `.ci/run` in a clean clone of commit 0844377 (2026-12-22, empty
+Run: `signoff run signoff/katydid.toml` inside `.ci/run` in a clean clone of commit c0a0759 (2026-12-23, empty
 HOME), unless a line names another. The limits are the specification's (`signoff/katydid.limits.toml`).
 
 ## What it is
@@ -81,10 +81,10 @@ a loop at a rail steps the band and closes again once.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| lowest band at TUNE_LO (GHz) | 4.4883 | 4.2882 | 4.7226 | <= 4.78 |
-| highest band at TUNE_HI (GHz) | 5.172 | 4.990 | 5.3735 | >= 4.98 |
-| least overlap of neighbouring bands | 0.542 | 0.421 | 0.549 | >= 0.3334 |
-| calibrated swing, every band, both window ends (Vpp) | 1.095..1.257 | 1.024..1.208 | 1.175..1.341 | 1.0..1.4 |
+| lowest band at TUNE_LO (GHz) | 4.4888 | 4.2882 | 4.7232 | <= 4.78 |
+| highest band at TUNE_HI (GHz) | 5.1748 | 4.9915 | 5.3763 | >= 4.98 |
+| least overlap of neighbouring bands | 0.555 | 0.431 | 0.575 | >= 0.3334 |
+| calibrated swing, every band, both window ends (Vpp) | 1.095..1.260 | 1.025..1.211 | 1.171..1.330 | 1.0..1.4 |
 | VCO phase noise at 1 MHz from 4.9 GHz (dBc/Hz, estimate; pn bench) | -115.6 | -114.4 | -116.2 | <= -108 (stretch) |
 | divide-by-two ratio at 1.0 Vpp, 4.78 and 4.98 GHz (div2 bench, extracted) | 2.0000 | 2.0000 | 2.0000 | 1.999..2.001 |
 
@@ -96,12 +96,12 @@ Tuning window: 2/9..7/9 of VDD (0.40..1.40 V at 1.8 V). Tuning curves: `doc/plot
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | channel 26 transmit, worst \|REF - DIV\| over ten cycles (ns) | 0.585 | 0.569 | 0.586 | <= 1.0 |
-| model against transistors after a 1 ns REF step (%) | 6.14 | 6.52 | 6.75 | <= 20 |
+| model against transistors after a 1 ns REF step (%; the model started from the transistors' state at the step) | 2.72 | 1.83 | 4.04 | <= 20 |
 | locked power, analog blocks and LO buffers into the mixer load (mW) | 16.62 | 14.30 | 19.10 | <= 22 at tt |
 | reference spur at I (dBc; spur bench: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain) | -115.4 | -124.9 | -110.2 | <= -40 |
 
-Channel 11 receive (N = 24.03) at tt, `make ch11` at 6e4c5ee: locked, 0.288 ns, 16.58 mW, step 8.78 %
-(schematic blocks, div2 extracted). Lock transient and step: `doc/plots/loop_tt_lock.png`,
+Channel 11 receive (N = 24.03) at tt, the loop bench with `KATYDID_CHANNEL=ch11_rx` (as `make ch11`) on the tree of
+6e51f31: locked, 0.288 ns, 16.60 mW, step 3.05 % (schematic blocks, div2 extracted). Lock transient and step: `doc/plots/loop_tt_lock.png`,
 `doc/plots/loop_tt_step.png` (schematic blocks, div2 extracted, and model; `signoff sim ... loop --corner tt`
 at 5c80fd1; `doc/plots/plot_loop.py`).
 
@@ -159,5 +159,5 @@ The divide-by-two is the drawn block (`layout/div2.tcl`, Magic; DRC clean, LVS m
 Everything not met or not built is on `signoff/pending`, which `make test` prints: the I/Q error under
 mismatch, the monitor's rows (not in the run), the total power goal, the replica array in the bias, the pump
 table at the outer corners (F14), three crossing-corner findings at ss_cold, a planted fault for the spur,
-and the run's cost (over 250 core-minutes).
+and the run's cost (235.5 core-minutes without the monitor's benches, over the plan's 200 with them).
 

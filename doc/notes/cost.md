@@ -248,3 +248,23 @@ measurements, each at least the oscillator's start (about 5 ns from the kick), t
 (up to 17 ns at ss_hot near the threshold) or the varactor ladder's settling (f within 0.6 MHz after
 10 ns) plus 20 cycles, at about 0.3..0.4 s of core time a nanosecond (163 transistors at 50 steps a
 cycle, three Newton iterations a step).
+
+## The whole run of c0a0759
+
+The clean-clone `.ci/run` of c0a0759 (empty HOME, `/usr/bin/time -v`), with the vco bench in short runs, the
+loop bench's one transistor run, the model's cold starts at half the I rate and the logic benches run once
+(as signoff's rtl bench; `make test` ran them a second time before): 38.2 min of wall time and 235.5
+core-minutes (13613 s user, 517 s system), against 54.1 min and 329 core-minutes for 0844377. `signoff run
+signoff/katydid.toml`: spec stage 1696 s (28.3 min), fault stage 565 s (the amp fault's model bench at three
+corners 9.4 min, the logic fault's rtl bench 1.5 min); crossings and div2's own configuration about 1 min.
+
+Wall time of each bench inside that run (from its run folder's file times; all benches side by side on 8
+cores), tt / ss_hot / ff_cold: loop 24.2 / 23.7 / 25.1 min (the critical path), vco 16.3 / 16.5 / 16.3,
+model 11.7 / 10.6 / 10.4, flow 9.8, spur 3.1 / 2.9 / 3.7, pn 2.1 / 2.0 / 1.7, rtl 1.7, iq and div2 under a
+minute a corner. The figures of every row are those of the runs named in the notes of each bench (loop:
+`doc/notes/pump.md`; vco: `doc/notes/vco.md`), and every row met before is met.
+
+Against the plan's 200 core-minutes, which hold the monitor's 30 samples and the self-test's 21 cases too
+(about 65 more at the plan's rates), the run is over: the loop (13.5..18.9 core-minutes a corner against 8),
+vco (19.8..21.7 against 5), model (about 13..16 against 8, and three more runs under the amp fault) and flow
+(about 18 against 12) benches are over their guide lines (`signoff/pending`, cost-whole-run).
