@@ -244,7 +244,8 @@ The flow, the spur, the noise budget and the datasheet
        (``doc/notes/spur.md``; ``signoff/pending``, spur-fault); two more slips that keep lock stay met,
        -96.3 and -68.6 dBc at tt (``doc/attempts/spur_fault.md``).
      - covered: ref_dbc -115.4 (tt), -125.0 (ss_hot), -110.2 dBc (ff_cold), schematic cells with div2
-       extracted (``doc/notes/spur.md``); not yet in a whole run
+       extracted (``doc/notes/spur.md``); the same figures in the clean-clone CI run of c0a0759 (-115.4, -124.9,
+       -110.2 dBc)
 
 Bench cost (F11)
 ----------------
