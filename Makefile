@@ -5,6 +5,7 @@
 #   make test       what .ci/run calls
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_SC     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BLOCKS     := coil lc_vco amp_reader div2 lo_buf mmd pfd cpump loop_filter bias_gen iq_monitor
@@ -63,6 +64,13 @@ clean:
 # Channel 11 receive (N = 24.03, VCO 4.806 GHz, the lowest LO) through the loop bench at tt, on the same
 # netlists as the sign-off (div2 extracted): not part of `make test` (a loop bench run, about 16 min alone);
 # its result goes into the README, a failure too. The log is build/ch11.log (signoff's runs in build/out-ch11).
+# The monitor DAC's steps alone (benches/iqm_dac.sp, not part of make test): the deck with the kit's path
+# from PDK_ROOT, run in build/.
+.PHONY: iqm-dac
+iqm-dac: netlists
+	sed 's#@PDK_ROOT@#$(PDK_ROOT)#' benches/iqm_dac.sp > build/iqm_dac.sp
+	cd build && ngspice -b iqm_dac.sp
+
 .PHONY: ch11
 ch11: netlists layout
 	rm -rf build/out-ch11

@@ -16,7 +16,7 @@ build/layout/div2.gds: layout/div2.tcl
 	@test -s $@ || { tail -20 build/layout/div2.log; echo "layout: magic wrote no $@"; exit 1; }
 
 layout-plot: build/layout/div2.gds doc/plots/plot_layout.py
-	$(PYTHON_EXE) doc/plots/plot_layout.py build/layout/div2.gds doc/plots/div2_layout.png
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) doc/plots/plot_layout.py build/layout/div2.gds doc/plots/div2_layout.png
 
 # the sign-off run of `make test` reads the drawn divider's GDS
 test: layout

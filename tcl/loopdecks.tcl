@@ -89,7 +89,8 @@ proc loopdecks::kit_cells {cfg names} {
     global root
     set req [file join [dict get $cfg dir] kitcells_req.spice]
     set f [open $req w]; puts $f "* kitcells: $names"; close $f
-    set pdk [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set (the kit's standard cells are read from it)" }
+    set pdk $::env(PDK_ROOT)
     set kit [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     if {[catch {exec tclsh [file join $root tcl kitcells.tcl] $kit $req} out]} { error "kit cells: $out" }
     return $out

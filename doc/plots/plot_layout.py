@@ -31,7 +31,9 @@ SHOWN = {
 def main(gds, png):
     if not os.path.isfile(gds):
         sys.exit(f"plot_layout: no {gds} (run make layout)")
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("plot_layout: PDK_ROOT is not set (the kit's layer properties are read from it)")
+    lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     view = lay.LayoutView()
     view.load_layout(gds, True)
     if os.path.isfile(lyp):

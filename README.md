@@ -96,7 +96,7 @@ the last line is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`, 
 ## Use
 
 Two commands do all set-up on a fresh machine (with the tools of this machine: ngspice 45, xschem,
-OpenVAF, Icarus Verilog, Yosys, OpenROAD-flow-scripts with OpenROAD and KLayout (`/opt/orfs/flow`), the sky130A kit under `$PDK_ROOT`, and `signoff`):
+OpenVAF, Icarus Verilog, Yosys, OpenROAD-flow-scripts with OpenROAD and KLayout (under `$FLOW_HOME`), the sky130A kit under `$PDK_ROOT`, and `signoff`):
 
 - `make lock`: netlists the schematics and runs the loop bench at tt; prints the lock result.
 - `make test`: what `.ci/run` calls: netlists, the tcltest tests of the Tcl measurements (`tcl/tests/`),

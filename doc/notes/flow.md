@@ -1,7 +1,7 @@
 # Logic: the physical flow (OpenROAD-flow-scripts on sky130hd) and the flow bench
 
 The logic, `katydid_ctrl` from `rtl/*.sv`, through the stock OpenROAD-flow-scripts of this machine
-(`FLOW_HOME=/opt/orfs/flow`, platform sky130hd), from synthesis to the routed, filled GDS, with the flow's
+(under `$FLOW_HOME`, platform sky130hd), from synthesis to the routed, filled GDS, with the flow's
 own timing, KLayout DRC and power. Design failures met on the way are in `doc/design-notes.md`, section
 'Logic: the flow'.
 

@@ -39,7 +39,7 @@ decoders (38 cells), static during a reading but simulated at every LO step, wer
 transistors (own and kit-cell, counted in build/cells/iq_monitor.sp). `iqm_dac` puts 39 transistors (and 24
 resistors) in their place: the block is now 354.
 
-Its steps, `benches/iqm_dac.sp` (iqm_dac alone, DC, the 64 codes; V(TAP) in taps, (V(VT) / VDD) x 360 - 148):
+Its steps, `benches/iqm_dac.sp` (`make iqm-dac`; iqm_dac alone, DC, the 64 codes; V(TAP) in taps, (V(VT) / VDD) x 360 - 148):
 
 | corner | code 0 | step 31 -> 32 | code 63 | VDD current |
 |---|---|---|---|---|
