@@ -304,7 +304,9 @@ With the vco bench in short runs, the loop bench's one transistor run, the model
 rate and the logic benches run once (signoff's rtl bench), the clean-clone ``.ci/run`` of c0a0759 (empty
 HOME, ``/usr/bin/time -v``): spec stage 1696 s, fault stage 565 s (both planted faults caught); ``make test``
 2291 s; the whole ``.ci/run`` 38.2 min of wall time and 13613 s user + 517 s system = 235.5 core-minutes.
-**Status: within 45 min and 250 core-minutes; over the plan's 200 core-minutes, which hold the monitor's and
-self-test's benches too, and over the guide lines of the vco, loop, model and flow benches**
+The clean-clone ``.ci/run`` of e4d991e, alone on the machine, gave the same figures: spec stage 1416 s, fault
+stage 492 s, 32.2 min and 11097 s user + 457 s system = 192.6 core-minutes. **Status: within 45 min and 250
+core-minutes; over the plan's 200 core-minutes, which hold the monitor's and self-test's benches too, and over
+the guide lines of the vco, loop, model and flow benches**
 (``signoff/pending``, ``cost-whole-run``). The monitor and selftest benches are not in the run for their cost
 (``doc/attempts/monitor_cost.md``).

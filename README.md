@@ -22,8 +22,9 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
 
 ## Results
 
-Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of commit c0a0759
-(2026-12-23, empty HOME), unless a row says otherwise. div2 is drawn: every bench simulates
+Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in clean clones of commits c0a0759 and
+e4d991e (2026-12-23, empty HOME; the two runs' figures are equal, values.csv to the digit), unless a row says
+otherwise. div2 is drawn: every bench simulates
 its extracted netlist (wiring capacitance); the other blocks are schematic netlists; "model" is the
 behavioural loop fitted at the corner; the logic's rows are the routed netlist. "met" means met at every corner
 the row asks for; everything else is on `signoff/pending` with its reason. Each block's own figures, with the
@@ -69,8 +70,11 @@ signoff/div2.toml` SIGNOFF PASS (DRC, LVS, extraction, div2_drawn_toggles_1vpp a
 layout fault caught). `make test` took 2291 s; the whole `.ci/run` 38.2 min of wall time and 235.5
 core-minutes (13613 s user, 517 s system), against 54.1 min and 329 core-minutes for 0844377: the loop bench
 runs one transistor run, the vco bench short runs from each operating point, the model's cold starts half the
-edges, and the logic benches once. Within 45 min and 250 core-minutes; over the plan's 200 core-minutes with
-the monitor's benches still to come (`signoff/pending`, cost-whole-run; `doc/design_review.rst`, F11).
+edges, and the logic benches once. The clean-clone `.ci/run` of e4d991e (the kit's path from PDK_ROOT only,
+the same benches), alone on the machine: exit 0, the same verdicts and figures, spec stage 1416 s, fault
+stage 492 s, `make test` 1932 s, 32.2 min of wall time and 192.6 core-minutes (11097 s user, 457 s system).
+Within 45 min and 250 core-minutes; the plan's 200 core-minutes hold the monitor's benches too, which are
+still to come (`signoff/pending`, cost-whole-run; `doc/design_review.rst`, F11).
 
 ## Channel 11 receive (`make ch11`)
 

@@ -9,8 +9,8 @@ capacitance), **model** (the behavioural loop fitted to the transistor blocks at
 (the logic after the OpenROAD flow). Jitter and phase noise are **estimates**. Corners: tt (tt, 1.80 V, 27 °C),
 ss_hot (ss, 1.71 V, 85 °C, resistors and capacitors high), ff_cold (ff, 1.89 V, -40 °C, low).
 
-Run: `signoff run signoff/katydid.toml` inside `.ci/run` in a clean clone of commit c0a0759 (2026-12-23, empty
-HOME), unless a line names another. The limits are the specification's (`signoff/katydid.limits.toml`).
+Run: `signoff run signoff/katydid.toml` inside `.ci/run` in clean clones of commits c0a0759 and e4d991e (2026-12-23,
+empty HOME; equal figures), unless a line names another. The limits are the specification's (`signoff/katydid.limits.toml`).
 
 ## What it is
 
@@ -159,5 +159,5 @@ The divide-by-two is the drawn block (`layout/div2.tcl`, Magic; DRC clean, LVS m
 Everything not met or not built is on `signoff/pending`, which `make test` prints: the I/Q error under
 mismatch, the monitor's rows (not in the run), the total power goal, the replica array in the bias, the pump
 table at the outer corners (F14), three crossing-corner findings at ss_cold, a planted fault for the spur,
-and the run's cost (235.5 core-minutes without the monitor's benches, over the plan's 200 with them).
+and the run's cost (192.6..235.5 core-minutes without the monitor's benches, over the plan's 200 with them).
 

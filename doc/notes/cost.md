@@ -264,6 +264,12 @@ model 11.7 / 10.6 / 10.4, flow 9.8, spur 3.1 / 2.9 / 3.7, pn 2.1 / 2.0 / 1.7, rt
 minute a corner. The figures of every row are those of the runs named in the notes of each bench (loop:
 `doc/notes/pump.md`; vco: `doc/notes/vco.md`), and every row met before is met.
 
+The clean-clone `.ci/run` of e4d991e (the kit's path from PDK_ROOT only; the same benches), alone on the
+machine: exit 0, values.csv equal to c0a0759's, spec stage 1416 s, fault stage 492 s (amp fault 8.2 min),
+32.2 min of wall time and 192.6 core-minutes (11097 s user, 457 s system); loop 19.0 / 18.8 / 19.8 min, vco
+12.1 / 12.4 / 11.8, model 10.3 / 9.3 / 8.9, flow 8.6. The two runs' core time differ by a fifth with the
+machine's load (c0a0759's ran beside other work).
+
 Against the plan's 200 core-minutes, which hold the monitor's 30 samples and the self-test's 21 cases too
 (about 65 more at the plan's rates), the run is over: the loop (13.5..18.9 core-minutes a corner against 8),
 vco (19.8..21.7 against 5), model (about 13..16 against 8, and three more runs under the amp fault) and flow
