@@ -1,9 +1,9 @@
 katydid-lo design review table
 ==============================
 
-One entry for each finding of the design review of the plan (F1 to F18) and for each case of the second
-review: the failing case, its severity, the fix, the test or run that covers it, and its status.
-"Covered" stands only where that test or run exists and was run in full; "pending" names what is missing.
+One entry for each finding of the design reviews of the plan (F1 to F18 of the first, F19 to F23 of the third)
+and for each case of the second review: the failing case, its severity, the fix, the test or run that covers
+it, and its status. "Covered" stands only where that test or run exists and was run in full; "pending" names what is missing.
 Runs are on the schematic netlists (nothing is drawn or extracted yet) unless an entry says otherwise.
 Severity: **high** (a row of the specification fails or the loop does not lock), **medium** (a row holds
 only by chance or at some corners), **low** (a figure or a document is wrong, no row moves).
@@ -246,6 +246,59 @@ The flow, the spur, the noise budget and the datasheet
      - covered: ref_dbc -115.4 (tt), -125.0 (ss_hot), -110.2 dBc (ff_cold), schematic cells with div2
        extracted (``doc/notes/spur.md``); the same figures in the clean-clone CI run of c0a0759 (-115.4, -124.9,
        -110.2 dBc)
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 20 30 17
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - F19
+     - The power lines did not add up to the goal: 21.9 mW of analog lines and 1.5 mW of logic against 22 mW.
+     - medium
+     - Analog at most 20.4 mW (div2 3.8, buffers 11.5); the logic at most 1.0 mW in lock, read from the
+       lock's own switching activity.
+     - power_total from loop.power_mw and the flow's power on a VCD of the lock, in one CI run; the loop
+       deck's current by block.
+     - pending: power_total_mw 22.95 mW (16.62 + 6.33, the flow at OpenSTA's default activity, no clock
+       gating; ``signoff/pending``); the VCD power and the current by block are not built
+   * - F20
+     - One averaging pole and a comparator clocked from the LO turn the XOR ripple into a fixed bias.
+     - medium
+     - Two sections of about 2 ns, precharged to VDD/2 at EN.
+     - selftest +5 deg with the comparator clock delayed 0, 50, 100, 150 ps; the comparator input's ripple
+       printed; selftest rows at every corner.
+     - pending: the monitor is the first cut (one pole); its benches are not in the run (``signoff/pending``)
+   * - F21
+     - The count window was ten times too short: a one-count tolerance passes Q at f/3.
+     - medium
+     - The window over the whole measurement (16 REF cycles); valid when the counts differ by at most one and
+       CNT_I is at least 5.
+     - rtl case with LO/64 streams at channel 11 receive and 26 transmit, the window's start stepped; selftest_garbled.
+     - pending: the first cut's 32-cycle window after the readings stands (rtl cases ``q_stuck``, ``q_third``
+       pass); the 16-cycle measurement is not built
+   * - F22
+     - Four readings in turn did not fit 16 cycles; the LO/8 domain was neither timed nor listed.
+     - medium
+     - Four averagers in parallel, settling once; LO/8 a generated clock in the flow; both crossings listed.
+     - rtl bench prints EN to VALID cycles; the flow's slack in LO/8; the monitor deck's EN to VALID at ss_hot.
+     - pending: not built (the first cut takes 37 REF cycles)
+   * - F23
+     - The cost lines could not be met by the means stated, and the jitter's VCO noise was read from a
+       table kept from an earlier run.
+     - medium
+     - Guide lines within a 200 core-minute total; the model bench finds the VCO's noise at its own lock
+       points; a line that cannot be met is measured and the total restated.
+     - each bench's core-minutes at one corner in the cost table below; the CI log's total; the model bench's
+       VCO noise printed beside jitter_ps.
+     - pending: the model bench reads the VCO's noise from ``model/vco_pn_table.txt``; the cost table below
 
 Bench cost (F11)
 ----------------

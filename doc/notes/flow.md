@@ -103,7 +103,7 @@ the I/Q monitor's and the calibration's registers while locked would be the firs
 ## Cost
 
 The bench (`/usr/bin/time -v signoff sim signoff/katydid.toml flow --corner tt --out build/out-flow`,
-9f2ae74, the machine's load average 11..15 from the other workers): 8.6 min of wall time (513 s), 13.8
+9f2ae74, the machine's load average 11..15 from other runs): 8.6 min of wall time (513 s), 13.8
 core-minutes (804 s user, 25 s system; two OpenROAD threads, `NUM_CORES=2`). Synthesis 46 s, global routing
 with its repair 89 s, detailed routing 272 s (pin access, then six iterations), KLayout DRC 37 s. A run of
 `flow/flow.sh` on the same sources took 9.1 min. The bench's time-out is the budget's 10 min
