@@ -1,9 +1,10 @@
-* bias_gen: resistor-referenced reference current for the charge pump.
+* bias_gen: the charge pump's reference current, from a beta multiplier that does not follow VDD.
 * Ports: IBIAS_CP  sinks the pump's reference current from the pump's IBIAS pin (about 10 uA at tt)
-*        EN        high runs it; low stops the reference branch and the output
+*        EN        high runs it (start-up included); low stops every branch and the output
 *        VDD VSS
-* The current is (VDD - VGS)/R of a res_high_po reference mirrored 1:1, so it follows VDD and the
-* resistor's spread; the pump's ICP code table absorbs both.
+* The current is 2 (1 - 1/sqrt(K))^2 / (un Cox (W/L) R^2) of a res_high_po and an nfet pair near 0.4 V over
+* VT: 1.7 % over 1.71..1.89 V. Against tt it is 1.07 times at ss_hot and 0.90 times at ff_cold (the nfet's
+* mobility against R), the way the pump table wants it (doc/notes/pump.md, F14).
 * Leaf (sizes and their reasons beside the devices): xschem/bias_gen/bias_gen_ref.sch.
 .subckt bias_gen IBIAS_CP EN VDD VSS
 xref IBIAS_CP EN VDD VSS bias_gen_ref
