@@ -30,11 +30,11 @@ module ctrl_regs #(
     parameter logic [2:0]  TGT_RESET       = 3'd3,   // 1.2 Vpp, the product's target
     parameter logic [5:0]  AMP_START_RESET = 6'd44,  // >= 1.0 Vpp in every band at every corner (vco bench: least 1.150 Vpp, ss_hot band 0)
     parameter logic [6:0]  RACE_OFS_RESET  = 7'd25,  // half of a 39 MHz band step at the VCO (bands 6..9, tt)
-    // ICP per band: the pump area's table on the resized VCO (python3 model/filter_design.py --table
-    // model/pump_table.txt --n 24.8, doc/notes/pump.md: Icp x Kvco,I within -10.6..+5.2 % of 100 uA x
-    // 60 MHz/V at tt; cpump Icp = 10 uA x (7 + 2 ICP), 70..210 uA)
-    parameter logic [47:0] ICP_TAB_RESET   = {3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd3, 3'd3,
-                                              3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd4, 3'd4, 3'd4}  // band 15 .. band 0
+    // ICP per band: the pump area's table on the resized VCO and the beta-multiplier bias (python3
+    // model/filter_design.py --table model/pump_table.txt --n 24.03 24.8, doc/notes/pump.md: Icp x Kvco,I
+    // within -12.1..+12.9 % of 100 uA x 60 MHz/V at tt, ss_hot and ff_cold; cpump Icp = 10 uA x (7 + 2 ICP))
+    parameter logic [47:0] ICP_TAB_RESET   = {3'd2, 3'd2, 3'd2, 3'd2, 3'd3, 3'd3, 3'd3, 3'd3,
+                                              3'd3, 3'd3, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4}  // band 15 .. band 0
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -6,7 +6,7 @@ namespace eval loopdecks {
     variable amp_target 1.2 ;# Vpp the amplitude calibration aims at (TGT code of 1.2 Vpp)
     # The pump-current table, ICP[2:0] by BAND 0..15 (doc/notes/pump.md: Icp x Kvco,I held within
     # +-15 % of 100 uA x 60 MHz/V; Icp = 70 + 20 x code uA).
-    variable icp_table {4 4 4 3 3 3 3 3 3 3 2 2 2 2 2 2}
+    variable icp_table {4 4 4 4 4 4 3 3 3 3 3 3 2 2 2 2}
     variable nalign    4    ;# the divider edge after release on which the locked run aligns REF
     variable tseg      3e-9 ;# time a band or VTUNE step is held in the sweeps
     variable tmeas     2e-9 ;# last part of each step over which f is measured (about ten cycles)
