@@ -140,7 +140,7 @@ Findings of the first review
      - ICP 70..210 uA (below and above the design point); the table holds Icp x Kvco within +-15 %.
      - ``python3 model/filter_design.py --table model/pump_table.txt`` over the corners' gains
        (``doc/notes/pump.md``); cpump bench at every corner.
-     - not met at the extreme corners: Icp x Kvco within -10.6..+5.2 % at tt, but -37..-27 % at ss_hot and +17..+39 % at ff_cold, since bias_gen follows VDD the same way as the gain; PM holds (F5). On ``signoff/pending`` (``f14-pump-table``)
+     - covered: bias_gen is a beta multiplier (commit f9fdba1; 1.057 / 0.892 times tt's current at ss_hot / ff_cold, 2.5 % over the supply); the table re-chosen on it holds Icp x Kvco within -3.0..+12.9 % (tt), -12.1..+2.0 % (ss_hot), -9.1..+5.9 % (ff_cold); before: -10.6..+5.2, -37..-27 and +17..+39 %. PM 55.1..58.6 deg over every band (58.0..58.8 before), crossover 0.53..0.72 MHz (``doc/notes/pump.md``)
    * - F14b
      - The step was stated as 50 MHz.
      - low

@@ -35,7 +35,7 @@ Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
 | pfd | REF FDIV UP UPB DN DNB REF_DLY FDIV_DLY VDD VSS | tri-state PFD of kit flip-flops, delayed reset, REF_DLY and FDIV_DLY (matched delay chains) for the lock detector |
 | cpump | UP UPB DN DNB EN ICP2 ICP1 ICP0 VT_HOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS | charge pump, replica amplifier, VTUNE park, window comparator |
 | loop_filter | CPOUT VTUNE VSS | passive third order, kit MIM and res_high_po |
-| bias_gen | IBIAS_CP EN VDD VSS | resistor-referenced current for the pump (sinks into IBIAS_CP) |
+| bias_gen | IBIAS_CP EN VDD VSS | the pump's reference current (sinks into IBIAS_CP) from a beta multiplier on res_high_po with a start-up: 1/(un R^2), not following VDD |
 | iq_monitor | LO_IP LO_IN LO_QP LO_QN EN TAP5..TAP0 SEL1 SEL0 CLK CMP CNT_I CNT_Q VDD VSS | I/Q phase monitor on the LO lines: four transmission-gate XOR paths (XOR and XNOR, A/B swapped), the selected one averaged by two RC sections into AVG, a 6-bit R-2R DAC of res_high_po units (V(TAP) = VDD x (148 + TAP) / 360), clocked StrongARM (CMP = AVG above the tap, decided on CLK falling), LO_IP and LO_QP divided by 64 (TSPC); off with EN = 0 (`doc/notes/monitor.md`) |
 
 ## The logic

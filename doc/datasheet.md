@@ -157,7 +157,7 @@ The divide-by-two is the drawn block (`layout/div2.tcl`, Magic; DRC clean, LVS m
 ## Open items
 
 Everything not met or not built is on `signoff/pending`, which `make test` prints: the I/Q error under
-mismatch, the monitor's rows (not in the run), the total power goal, the replica array in the bias, the pump
-table at the outer corners (F14), three crossing-corner findings at ss_cold, a planted fault for the spur,
+mismatch, the monitor's rows (not in the run), the total power goal, the replica array in the bias, three
+crossing-corner findings at ss_cold, a planted fault for the spur,
 and the run's cost (192.6..235.5 core-minutes without the monitor's benches, over the plan's 200 with them).
 

@@ -466,9 +466,31 @@ bench (`signoff sim signoff/katydid.toml bias --corner X`, loaded by the pump ce
 8.27 / 12.58 at tt / ss_hot / ff_cold, so every pump code moves by -18 / +24 %. Cause: bias_gen is a (VDD - VGS)/R reference on
 res_high_po: VDD low, R high and VGS high all lower it at ss_hot, and the reverse at ff_cold. The filter's R2
 is res_high_po too (20.46 / 15.45 kohm at ss_hot / ff_cold against 18.00), so Icp x R2, which sets the
-loop's crossover with Kvco, moves only -7 / +7 %. Fix (not in this area's files): a reference whose current
-does not follow VDD (a beta multiplier with a start-up) would leave the R tracking that Icp x R2 needs; the
-pump table below is chosen over the three corners as they are (doc/notes/pump.md).
+loop's crossover with Kvco, moves only -7 / +7 %. Fix (commit f9fdba1): bias_gen is a beta multiplier with a
+start-up (xschem/bias_gen/bias_gen_ref.sch), whose current goes as 1/(un R^2): 10.362 / 10.957 / 9.242 uA,
+2.5 % over the supply; the table re-chosen on it holds Icp x Kvco,I within -12.1..+12.9 % at the three
+corners (doc/notes/pump.md). Icp x R2 now moves +20 / -23 %, and the phase margin at ss_hot falls to
+55.1..56.8 deg (58.0..58.8 before).
+
+### The first beta multiplier barely moved with the corner
+Symptom: the beta multiplier as first sized in a deck of the core alone (nfet W 1 / L 4 diode, a single
+W 4 / L 4 device as the K = 4 side, res_high_po 38 um) read 1.067 / 0.896 times tt's current at ss_hot / ff_cold, which leaves the
+table at -12.1..+10.0 %; as a leaf (the K side drawn as four W 1 units) the bias bench read 8.72 / 8.91 /
+8.14 uA at tt / ss_hot / ff_cold (that leaf on 3026f08, not committed): 1.02 / 0.93 times, which
+leaves the table at -13.8..+12.8 %. Cause: the single W 4 device sits in another width bin of the kit's model
+from the W 1 diode, with its own VT and mobility, and that offset, not the 1/(un R^2) law, gave that
+deck its slope; with matched units the pair ran at about 0.35 V of overdrive, where the current still goes
+partly as a weak-inversion VT ln(K)/R, which R's corner cancels. Fix: units of one size on both sides
+(M2 is four M1), W/L 1/8 (L 8) for about 0.45 V of overdrive at 2.6 uA, RB 72 um, and four pfet units out:
+1.057 / 0.892. More overdrive raised ss_hot further but dropped ff_cold below 0.87 and, above about 0.5 V,
+took M2 and M4 out of saturation at 1.71 V (the supply change rose to 4..11 %).
+
+### The output mirror lost 5 % at the pump's 0.25 V node
+Symptom: with the output pair at W 8 / L 2 (the first reference's W 2 / L 2 had given 0.938 at ss_cold), the
+current at the pump's IBIAS node at ss_cold (0.25 V) was 0.951 of that at 0.7 V (the core's deck).
+Cause: the drain at 0.25 V against the diode's 0.69 V: drain-induced lowering of VT in an L 2 device, and
+Vdsat near 0.15 V. Fix: W 16 / L 8 (0.1 V over VT): out_ratio 0.977 at ss_cold, 0.983..0.986 at the three
+corners.
 
 ### The pump's TUNE_HI never rose at ss, -40 C, 1.71 V (crossing corner)
 Symptom: `signoff sim signoff/crossings.toml cpump --corner ss_cold` stopped on `the measure vt_hi found

@@ -55,7 +55,8 @@ or a figure that shows the block not doing its job.
   p 7.5) gave 41.6..46.5 % over tt, ss_hot, ff_cold and ss_cold: not kept (doc/design-notes.md).
 - **bias at ss_cold** (dividers, listed): the pump holds its IBIAS node at 0.250 V, and bias_gen's 1:1
   mirror then gives 0.938 of its reference (0.965..0.974 elsewhere): 6 % under, within what the pump's ICP
-  table is meant to absorb, but 3 % worse than at the other corners.
+  table is meant to absorb, but 3 % worse than at the other corners. The beta multiplier of commit f9fdba1
+  (doc/notes/pump.md) gives 8.353 uA there, 0.81 of tt's, into the node at 0.277 V with out_ratio 0.977.
 - **cpump at ss_cold** (pump, mended): the window comparator's TUNE_HI threshold was not found in the
   sweep (`the measure vt_hi found nothing`): TUNE_HI never rose at ss, -40 C. Its nfet pair had svt pfet
   loads that need 1.26 V of |VGS| there, so the diode node sat 10 mV above the tail and the mirror never

@@ -59,10 +59,10 @@ read 0 and refuse writes.
 - RACE_OFS 25 is half of a 39 MHz band step at the VCO, the tt step of the bands the channels fall in
   (bands 5..10 of the vco bench's table); the architecture's 45 MHz step would be 29. The model bench
   can write its measured half step (ctrl_cosim's OFS parameter).
-- ICP_TAB's reset is the pump area's table on the resized VCO, `python3 model/filter_design.py --table
-  model/pump_table.txt --n 24.8` (doc/notes/pump.md): Icp x Kvco,I within -10.6..+5.2 % of 100 uA x 60 MHz/V
-  at tt (-37..-27 % at ss_hot and +17..+39 % at ff_cold, where the pump's bias follows VDD; signoff/pending
-  f14-pump-table); cpump Icp = 10 uA x (7 + 2 ICP), 70..210 uA; tcl/loopdecks.tcl holds the same table. The register lets the table follow the pump.
+- ICP_TAB's reset is the pump area's table on the resized VCO and the beta-multiplier bias, `python3
+  model/filter_design.py --table model/pump_table.txt --n 24.03 24.8` (doc/notes/pump.md): Icp x Kvco,I within
+  -12.1..+12.9 % of 100 uA x 60 MHz/V at tt, ss_hot and ff_cold; cpump Icp = 10 uA x (7 + 2 ICP), 70..210 uA;
+  tcl/loopdecks.tcl holds the same table. The register lets the table follow the pump.
 
 ## Sequence, counts and timing
 

@@ -25,7 +25,14 @@ res and cap high), ff_cold (1.89 V, -40 C, res and cap low).
   low at every CPOUT (doc/design-notes.md, doc/notes/corners.md).
 - **loop_filter** `CPOUT VTUNE VSS`: C1 CPOUT-VSS, R2-C2 CPOUT-VSS, R3 CPOUT-VTUNE, C3 VTUNE-VSS;
   cap_mim_m3_1 and res_high_po_0p35.
-- **bias_gen** `IBIAS_CP EN VDD VSS`: (VDD - VGS)/R reference on res_high_po, nfet mirror; EN = 0 stops it.
+- **bias_gen** `IBIAS_CP EN VDD VSS`: a beta multiplier (nfet pair 1 : 4 of W/L 1/8 units, res_high_po
+  72.6 kohm in the wide one's source, pfet 1:1 mirror) with a start-up (a weak pfet charges SU, which pulls
+  the pfet gate down until the nfet gate rises and MSD clears SU); four pfet units copy the core's 2.6 uA into
+  a W 16 / L 8 nfet diode whose twin sinks about 10 uA from the pump's IBIAS. The current is
+  2 (1 - 1/sqrt(4))^2 / (un Cox (W/L) R^2) at about 0.45 V of overdrive: it does not follow VDD (2.5 % over
+  1.71..1.89 V), and the nfet's mobility (down at ss, 85 C; up at ff, -40 C) outweighs R's corner, so the
+  current rises at ss_hot and falls at ff_cold, against the VCO gain's own corner spread. EN = 0: the pfet
+  gate to VDD, both nfet gates and SU to VSS, no current in any branch.
 
 ## Block figures
 pfd: `signoff sim signoff/katydid.toml pfd --corner X` (REF and FDIV from ideal pulses, 20 fF loads):
@@ -82,54 +89,88 @@ filter: `signoff sim signoff/katydid.toml filter --corner X`; bias: `... bias --
 |---|---|---|---|
 | R2, C2, C1 | 18.00 kohm, 59.48 pF, 3.014 pF | 20.46 kohm, 66.75 pF, 3.384 pF | 15.45 kohm, 52.59 pF, 2.664 pF |
 | R3, C3 | 5.001 kohm, 1.507 pF | 5.665 kohm, 1.692 pF | 4.313 kohm, 1.332 pF |
-| ibias_ua (loaded by the pump cell) | 10.12 | 8.27 | 12.58 |
-| ibias change over 1.71..1.89 V | 17.8 % | 17.2 % | 19.2 % |
+| ibias_ua (loaded by the pump cell) | 10.362 | 10.957 | 9.242 |
+| IBIAS node | 0.408 V | 0.330 V | 0.484 V |
+| out_ratio (into the pump's node / into a pin at VDD/2) | 0.986 | 0.983 | 0.984 |
+| ibias change over 1.71..1.89 V (pump supply following) | 2.48 % | 2.60 % | 2.54 % |
+| startup_ua (20 us after a 10 us ramp of VDD and EN) | 10.362 | 10.957 | 9.242 |
+| bias_gen supply power | 29.2 uW | 29.1 uW | 27.9 uW |
+| EN = 0 | 0.002 nA | 0.018 nA | 0.001 nA |
 
-So the pump's current in pll_top is the table above times ibias/10 uA: 0.82 times at ss_hot and 1.24 times at
-ff_cold (the icp lines of `model/pump_table.txt`), while R2 moves by 1.14 and 0.86 times: Icp x R2 moves by
--7 / +7 %.
+The bias figures are of commit f9fdba1 (2.3..2.6 s of core time a corner, the start-up transient in it).
+The (VDD - VGS)/R reference before it (3026f08) gave 10.117 / 8.269 / 12.583 uA, 17.8 / 17.2 / 19.2 % over
+the supply and 18.8 / 14.5 / 24.6 uW. At the crossing corner ss_cold (`signoff sim signoff/crossings.toml bias
+--corner ss_cold`) the beta multiplier gives 8.353 uA (0.81 of tt: the nfet's mobility is high cold), IBIAS
+at 0.277 V, out_ratio 0.977 (the first reference: 9.096 uA, 0.250 V, and its mirror gave 0.938 of its
+reference there).
+
+So the pump's current in pll_top is the table above times ibias/10 uA: 1.057 times tt's at ss_hot and 0.892
+times at ff_cold (the icp lines of `model/pump_table.txt`), against the gain of a given band at 0.84..0.89 and
+1.00..1.07 times tt's.
 
 ## The pump-current table (F14)
 ICP[2:0] by BAND, chosen by `python3 model/filter_design.py --table model/pump_table.txt --n 24.03 24.8`: for each
 band the code with the smallest worst-case |Icp x Kvco,I / (100 uA x 60 MHz/V) - 1| over the corners, Icp
 at each corner's own bias (above) and Kvco,I the band's mean gain at I over that corner's window.
-The loop bench takes its code from the same table (`icp_table` in tcl/loopdecks.tcl).
+The loop and spur benches take their code from the same table (`icp_table` in tcl/loopdecks.tcl), and the
+logic's reset value is the same (`ICP_TAB_RESET` in rtl/ctrl_regs.sv).
 
 Kvco,I by band and corner: the band tables of the resized VCO in `doc/notes/vco.md`
 (`VCO_BENCH_JOBS=1 signoff sim signoff/katydid.toml vco --corner X --out build/out-vco-X`), (f at the window's
 top - f at its bottom) / window / 2, each corner at its own window. The table:
 
-    icp_table = 4 4 4 3 3 3 3 3 3 3 2 2 2 2 2 2   (band 0 .. 15)
+    icp_table = 4 4 4 4 4 4 3 3 3 3 3 3 2 2 2 2   (band 0 .. 15)
 
 | band | ICP | Icp uA tt / ss_hot / ff_cold | Kvco,I MHz/V tt / ss_hot / ff_cold | Icp x Kvco,I against the design point, tt / ss_hot / ff_cold |
 |---|---|---|---|---|
-| 0 | 4 | 152 / 124 / 189 | 38.7 / 32.5 / 41.3 | -2.2 % / -32.9 % / +29.8 % |
-| 1 | 4 | 152 / 124 / 189 | 39.7 / 33.1 / 42.5 | +0.3 % / -31.6 % / +33.6 % |
-| 2 | 4 | 152 / 124 / 189 | 40.3 / 34.1 / 44.2 | +1.9 % / -29.5 % / +38.9 % |
-| 3 | 3 | 131 / 107 / 163 | 41.4 / 35.2 / 44.8 | -9.3 % / -37.0 % / +22.1 % |
-| 4 | 3 | 131 / 107 / 163 | 42.1 / 36.4 / 44.8 | -7.8 % / -34.8 % / +22.1 % |
-| 5 | 3 | 131 / 107 / 163 | 43.3 / 36.9 / 45.4 | -5.1 % / -33.9 % / +23.7 % |
-| 6 | 3 | 131 / 107 / 163 | 44.6 / 38.1 / 46.8 | -2.3 % / -31.8 % / +27.5 % |
-| 7 | 3 | 131 / 107 / 163 | 46.5 / 38.8 / 48.0 | +1.9 % / -30.5 % / +30.8 % |
-| 8 | 3 | 131 / 107 / 163 | 45.4 / 40.1 / 48.6 | -0.5 % / -28.2 % / +32.4 % |
-| 9 | 3 | 131 / 107 / 163 | 48.0 / 40.2 / 49.3 | +5.2 % / -28.0 % / +34.3 % |
-| 10 | 2 | 111 / 91 / 138 | 48.2 / 42.2 / 50.7 | -10.6 % / -36.1 % / +16.9 % |
-| 11 | 2 | 111 / 91 / 138 | 50.3 / 43.0 / 52.9 | -6.8 % / -34.8 % / +22.0 % |
-| 12 | 2 | 111 / 91 / 138 | 51.1 / 43.8 / 53.7 | -5.3 % / -33.6 % / +23.8 % |
-| 13 | 2 | 111 / 91 / 138 | 53.4 / 45.4 / 54.5 | -1.0 % / -31.2 % / +25.6 % |
-| 14 | 2 | 111 / 91 / 138 | 53.6 / 47.6 / 54.7 | -0.6 % / -27.9 % / +26.1 % |
-| 15 | 2 | 111 / 91 / 138 | 55.4 / 47.9 / 55.5 | +2.7 % / -27.4 % / +27.9 % |
+| 0 | 4 | 155 / 164 / 139 | 38.7 / 32.5 / 41.3 | +0.2 % / -11.0 % / -4.7 % |
+| 1 | 4 | 155 / 164 / 139 | 39.7 / 33.1 / 42.5 | +2.8 % / -9.4 % / -1.9 % |
+| 2 | 4 | 155 / 164 / 139 | 40.3 / 34.1 / 44.2 | +4.3 % / -6.7 % / +2.0 % |
+| 3 | 4 | 155 / 164 / 139 | 41.4 / 35.2 / 44.8 | +7.2 % / -3.6 % / +3.4 % |
+| 4 | 4 | 155 / 164 / 139 | 42.1 / 36.4 / 44.8 | +9.0 % / -0.4 % / +3.4 % |
+| 5 | 4 | 155 / 164 / 139 | 43.3 / 36.9 / 45.4 | +12.1 % / +1.0 % / +4.8 % |
+| 6 | 3 | 135 / 142 / 120 | 44.6 / 38.1 / 46.8 | +0.1 % / -9.6 % / -6.4 % |
+| 7 | 3 | 135 / 142 / 120 | 46.5 / 38.8 / 48.0 | +4.3 % / -7.9 % / -4.0 % |
+| 8 | 3 | 135 / 142 / 120 | 45.4 / 40.1 / 48.6 | +1.9 % / -4.9 % / -2.8 % |
+| 9 | 3 | 135 / 142 / 120 | 48.0 / 40.2 / 49.3 | +7.7 % / -4.6 % / -1.4 % |
+| 10 | 3 | 135 / 142 / 120 | 48.2 / 42.2 / 50.7 | +8.1 % / +0.1 % / +1.5 % |
+| 11 | 3 | 135 / 142 / 120 | 50.3 / 43.0 / 52.9 | +12.9 % / +2.0 % / +5.9 % |
+| 12 | 2 | 114 / 120 / 102 | 51.1 / 43.8 / 53.7 | -3.0 % / -12.1 % / -9.1 % |
+| 13 | 2 | 114 / 120 / 102 | 53.4 / 45.4 / 54.5 | +1.4 % / -8.9 % / -7.7 % |
+| 14 | 2 | 114 / 120 / 102 | 53.6 / 47.6 / 54.7 | +1.8 % / -4.4 % / -7.4 % |
+| 15 | 2 | 114 / 120 / 102 | 55.4 / 47.9 / 55.5 | +5.2 % / -3.8 % / -6.0 % |
 
-Spread of Icp x Kvco,I over the bands, against 100 uA x 60 MHz/V: tt -10.6 .. +5.2 %, ss_hot -37.0 .. -27.4 %,
-ff_cold +16.9 .. +38.9 %.
+Spread of Icp x Kvco,I over the bands, against 100 uA x 60 MHz/V: tt -3.0 .. +12.9 %, ss_hot -12.1 .. +2.0 %,
+ff_cold -9.1 .. +5.9 %: within +-15 % at every band and corner. What is left is the gain's own spread at a
+band (ss_hot 0.84..0.89 of tt, ff_cold 1.00..1.07, which the bias's 1.057 / 0.892 follows only in part) and
+the code step (20 uA, 13..18 % between neighbours at codes 2..4).
 
-Not met: +-15 % holds at tt only. At a given band the gain moves with the corner (lower at ss_hot, higher at
-ff_cold, as the band's frequency does) in the same direction as the pump's current through bias_gen
-(0.82 / 1.24 times tt), so no code of a band-indexed table can be within +-15 % at all three corners; the
-minimax table above leaves about -37 % at ss_hot and +39 % at ff_cold. The phase margin stays 58.0..58.8 deg
-over all of it (design notes, F5); the crossover spans 0.46..0.78 MHz and the closed-loop bandwidth
-0.74..1.26 MHz. What would bring it in: a pump reference that does not follow VDD and temperature (bias_gen,
-a beta multiplier), which leaves only the gain's own corner spread (about -15 / +5 % at a band).
+The loop at each corner's highest and lowest gain (the table's Icp, the corner's own filter values):
+
+| corner, case | band, Icp x Kvco,I | N | crossover | phase margin | closed-loop -3 dB | peaking |
+|---|---|---|---|---|---|---|
+| tt, highest gain | 15, 114 uA x 55.4 MHz/V | 24.03 | 0.679 MHz | 58.0 deg | 1.110 MHz | 1.54 dB |
+| tt, highest gain | 15, 114 uA x 55.4 MHz/V | 24.80 | 0.660 MHz | 58.2 deg | 1.077 MHz | 1.56 dB |
+| tt, lowest gain | 0, 155 uA x 38.7 MHz/V | 24.03 | 0.651 MHz | 58.3 deg | 1.059 MHz | 1.58 dB |
+| tt, lowest gain | 0, 155 uA x 38.7 MHz/V | 24.80 | 0.633 MHz | 58.4 deg | 1.027 MHz | 1.61 dB |
+| ss_hot, highest gain | 15, 120 uA x 47.9 MHz/V | 24.03 | 0.678 MHz | 55.7 deg | 1.135 MHz | 1.37 dB |
+| ss_hot, highest gain | 15, 120 uA x 47.9 MHz/V | 24.80 | 0.660 MHz | 56.1 deg | 1.103 MHz | 1.38 dB |
+| ss_hot, lowest gain | 0, 164 uA x 32.5 MHz/V | 24.03 | 0.635 MHz | 56.5 deg | 1.057 MHz | 1.40 dB |
+| ss_hot, lowest gain | 0, 164 uA x 32.5 MHz/V | 24.80 | 0.618 MHz | 56.8 deg | 1.026 MHz | 1.42 dB |
+| ff_cold, highest gain | 15, 102 uA x 55.5 MHz/V | 24.03 | 0.557 MHz | 58.2 deg | 0.867 MHz | 2.10 dB |
+| ff_cold, highest gain | 15, 102 uA x 55.5 MHz/V | 24.80 | 0.542 MHz | 58.0 deg | 0.842 MHz | 2.14 dB |
+| ff_cold, lowest gain | 0, 139 uA x 41.3 MHz/V | 24.03 | 0.564 MHz | 58.2 deg | 0.878 MHz | 2.08 dB |
+| ff_cold, lowest gain | 0, 139 uA x 41.3 MHz/V | 24.80 | 0.548 MHz | 58.1 deg | 0.853 MHz | 2.12 dB |
+
+Over every band the crossover spans 0.53..0.72 MHz and the phase margin 55.1..58.6 deg (the least at ss_hot
+band 11, the corner's highest Icp x Kvco,I, 142 uA x 43.0 MHz/V). Before the beta multiplier (the table
+4 4 4 3 3 3 3 3 3 3 2 2 2 2 2 2 on the (VDD - VGS)/R reference, 3026f08) the spread was tt -10.6 .. +5.2 %,
+ss_hot -37.0 .. -27.4 %, ff_cold +16.9 .. +38.9 %; at the highest and lowest gains the crossover was 0.50..0.53
+(ss_hot), 0.64..0.67 (tt) and 0.73..0.74 MHz (ff_cold), the phase margin 58.0..58.8 deg and the peaking
+1.54..1.75 dB (N 24.03). The phase margin at ss_hot now falls by about 2.5 deg: there R2 and C2 are 1.14 and
+1.12 times tt's, so the filter's zero and poles sit 1.28 times lower, while Icp x Kvco,I is now near tt's and
+Icp x R2 x Kvco,I above it, so the crossover lands above the phase peak. The old reference held Icp x R2
+nearly constant (-7 / +7 %), which held the phase margin but not Icp x Kvco,I.
 
 ## Loop bench runs
 `signoff sim signoff/katydid.toml loop --corner X --out build/out-loop-X` (benches/loop.tcl loop, every
@@ -269,8 +310,9 @@ In `doc/design-notes.md`, section 'PFD, pump, filter, bias', and for the loop be
 tools'.
 
 ## Open
-- bias_gen follows VDD by 17..19 % over 1.71..1.89 V and moves -18 / +24 % over the corners; a reference that
-  does not follow VDD (a beta multiplier with a start-up) would cut the spread of Icp x Kvco.
+- bias_gen at ss_cold gives 0.81 of tt's current; there is no gain table at ss_cold to check Icp x Kvco,I against.
+- No mismatch run of bias_gen (a core unit is 8 um2, RB 72 um long) and no noise run of it alone (the model
+  bench's pump `.noise` includes it).
 - Comparators have no hysteresis; TUNE_LO/TUNE_HI can toggle while CPOUT sits on a threshold. Both trip
   within 3 mV of 2/9 and 7/9 VDD at the seven corners (benches/cpump_window.sp); no mismatch run of them.
 - No mismatch run of the UP/DN matching; no noise run of the pump and bias.
