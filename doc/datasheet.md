@@ -96,9 +96,12 @@ Tuning window: 2/9..7/9 of VDD (0.40..1.40 V at 1.8 V). Tuning curves: `doc/plot
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | channel 26 transmit, worst \|REF - DIV\| over ten cycles (ns) | 0.585 | 0.569 | 0.586 | <= 1.0 |
-| model against transistors after a 1 ns REF step (%; the model started from the transistors' state at the step) | 2.72 | 1.83 | 4.04 | <= 20 |
-| locked power, analog blocks and LO buffers into the mixer load (mW) | 16.62 | 14.30 | 19.10 | <= 22 at tt |
-| reference spur at I (dBc; spur bench: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain) | -115.4 | -124.9 | -110.2 | <= -40 |
+| model against transistors after a 1 ns REF step (%; the model started from the transistors' state at the step) | 2.72 | 2.32 | 3.90 | <= 20 |
+| locked power, analog blocks and LO buffers into the mixer load (mW) | 16.64 | 14.42 | 18.96 | <= 22 at tt |
+| reference spur at I (dBc; spur bench: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain) | -115.2 | -119.3 | -115.2 | <= -40 |
+
+The loop and spur rows above are the runs of bc14448 (the beta-multiplier bias and its pump table;
+`doc/notes/pump.md`).
 
 Channel 11 receive (N = 24.03) at tt, the loop bench with `KATYDID_CHANNEL=ch11_rx` (as `make ch11`) on the tree of
 6e51f31: locked, 0.288 ns, 16.60 mW, step 3.05 % (schematic blocks, div2 extracted). Lock transient and step: `doc/plots/loop_tt_lock.png`,

@@ -209,6 +209,23 @@ each) from the transistors' own state at the step: stepped and unstepped.
   response) and its stepped run's DIV - REF was the settle run's less 1.000 ns at the first stepped edge.
   The bench prints the model's DIV - REF after the step beside the transistors'.
 
+On the beta-multiplier bias and the re-chosen table (the tree of bc14448, div2 extracted; each corner alone,
+`/usr/bin/time -v signoff sim signoff/katydid.toml loop --corner C`, on a machine shared with other runs):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock band; ICP code; UP / DN at lock | 12; 2; 113.92 / 113.89 uA | 15; 2; 120.43 / 120.45 uA | 6; 3; 120.05 / 120.11 uA |
+| Icp x Kvco,I at lock / design point (the run below, 5c80fd1) | 0.97 (0.95) | 0.91 (0.69) | 1.00 (1.35) |
+| VTUNE, mean of the ten locked cycles | 0.7196 V (33.04 mV p-p) | 1.0616 V (29.77 mV p-p) | 0.8589 V (34.53 mV p-p) |
+| pfd_error_ns | 0.58515 | 0.56894 | 0.5856 |
+| power_mw | 16.6408 | 14.4172 | 18.9614 |
+| step_error_pct | 2.72454 | 2.32336 | 3.90349 |
+| bench (wall); core-minutes | 17.5 min; 18.6 | 20.2 min; 18.9 | 26.1 min; 25.8 |
+
+Against the run below: power +0.02 / +0.11 / -0.14 mW (bias_gen's 29 uW against 19 uW, and the pump's current
+at lock), pfd_error_ns within 0.0003 ns, step_error_pct 2.72 / 2.32 / 3.90 against 2.72 / 1.83 / 4.04.
+The ff_cold run's core time is 8.4 min above the earlier run's; it was not run alone, and not repeated.
+
 One transistor run, the model from its state at the step (the tree of 5c80fd1, div2 extracted; each
 corner alone, `/usr/bin/time -v signoff sim signoff/katydid.toml loop --corner C`):
 

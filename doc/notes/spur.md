@@ -76,6 +76,19 @@ at a time, alone on the machine apart from other runs. tt at 6047ebf, ss_hot and
 tt again at 7d45de9 (the bench as committed): ref_dbc -115.445, the same steps and figures; 111.2 s wall,
 129.9 s user + system (a busier machine).
 
+On the beta-multiplier bias and its pump table (bc14448; ICP 2 / 2 / 3 at bands 12 / 15 / 6: 114 / 120 /
+120 uA) against the tree before it (3026f08; 111 / 91 / 163 uA), each corner alone:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ref_dbc, 3026f08 | -115.42 | -124.95 | -110.21 |
+| ref_dbc, bc14448 | -115.21 | -119.32 | -115.19 |
+| VTUNE at 100 MHz, 3026f08 / bc14448 | 6.627 / 6.784 uV | 2.491 / 4.760 uV | 12.411 / 6.993 uV |
+| lock point (divider behind REF), bc14448 | 54.1 ps | 81.7 ps | 48.2 ps |
+| core-minutes, 3026f08 / bc14448 | 2.59 / 1.89 | 2.85 / 2.16 | 4.22 / 2.34 |
+
+The spur follows the pump's current: up 5.6 dB at ss_hot, down 5.0 dB at ff_cold.
+
 ref_spur is met at the three corners, by 70 dB or more; the row is off `signoff/pending`. Cost: 1.9 to 2.05
 core-minutes a corner (at most 4 asked), at most two ngspice runs at once (the tuning points and the two
 open-loop runs go in pairs).
