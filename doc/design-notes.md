@@ -20,30 +20,30 @@ table's code from the cpump and bias benches at the corner:
 
 | corner, case | band, Icp x Kvco,I | N | crossover | phase margin | closed-loop -3 dB | peaking |
 |---|---|---|---|---|---|---|
-| ff_cold, highest gain | 15, 138 uA x 55.5 MHz/V | 24.03 | 0.729 MHz | 58.8 deg | 1.165 MHz | 1.75 dB |
-| ff_cold, highest gain | 15, 138 uA x 55.5 MHz/V | 24.80 | 0.709 MHz | 58.8 deg | 1.130 MHz | 1.78 dB |
-| ff_cold, lowest gain | 0, 189 uA x 41.3 MHz/V | 24.03 | 0.739 MHz | 58.8 deg | 1.182 MHz | 1.73 dB |
-| ff_cold, lowest gain | 0, 189 uA x 41.3 MHz/V | 24.80 | 0.719 MHz | 58.8 deg | 1.146 MHz | 1.77 dB |
-| ff_cold, highest Icp x Kvco | 2, 189 uA x 44.2 MHz/V | 24.03 | 0.784 MHz | 58.6 deg | 1.263 MHz | 1.67 dB |
-| ff_cold, highest Icp x Kvco | 2, 189 uA x 44.2 MHz/V | 24.80 | 0.763 MHz | 58.7 deg | 1.225 MHz | 1.70 dB |
-| ff_cold, lowest Icp x Kvco | 10, 138 uA x 50.7 MHz/V | 24.03 | 0.674 MHz | 58.8 deg | 1.067 MHz | 1.84 dB |
-| ff_cold, lowest Icp x Kvco | 10, 138 uA x 50.7 MHz/V | 24.80 | 0.655 MHz | 58.8 deg | 1.035 MHz | 1.88 dB |
-| ss_hot, highest gain | 15, 91 uA x 47.9 MHz/V | 24.03 | 0.532 MHz | 58.0 deg | 0.871 MHz | 1.54 dB |
-| ss_hot, highest gain | 15, 91 uA x 47.9 MHz/V | 24.80 | 0.518 MHz | 58.2 deg | 0.844 MHz | 1.56 dB |
-| ss_hot, lowest gain | 0, 124 uA x 32.5 MHz/V | 24.03 | 0.497 MHz | 58.4 deg | 0.807 MHz | 1.60 dB |
-| ss_hot, lowest gain | 0, 124 uA x 32.5 MHz/V | 24.80 | 0.484 MHz | 58.5 deg | 0.783 MHz | 1.63 dB |
-| ss_hot, highest Icp x Kvco | 15, 91 uA x 47.9 MHz/V | 24.03 | 0.532 MHz | 58.0 deg | 0.871 MHz | 1.54 dB |
-| ss_hot, highest Icp x Kvco | 15, 91 uA x 47.9 MHz/V | 24.80 | 0.518 MHz | 58.2 deg | 0.844 MHz | 1.56 dB |
-| ss_hot, lowest Icp x Kvco | 3, 107 uA x 35.2 MHz/V | 24.03 | 0.471 MHz | 58.6 deg | 0.759 MHz | 1.66 dB |
-| ss_hot, lowest Icp x Kvco | 3, 107 uA x 35.2 MHz/V | 24.80 | 0.458 MHz | 58.7 deg | 0.736 MHz | 1.69 dB |
-| tt, highest gain | 15, 111 uA x 55.4 MHz/V | 24.03 | 0.665 MHz | 58.2 deg | 1.085 MHz | 1.56 dB |
-| tt, highest gain | 15, 111 uA x 55.4 MHz/V | 24.80 | 0.647 MHz | 58.3 deg | 1.052 MHz | 1.58 dB |
-| tt, lowest gain | 0, 152 uA x 38.7 MHz/V | 24.03 | 0.637 MHz | 58.4 deg | 1.034 MHz | 1.60 dB |
-| tt, lowest gain | 0, 152 uA x 38.7 MHz/V | 24.80 | 0.620 MHz | 58.5 deg | 1.003 MHz | 1.63 dB |
-| tt, highest Icp x Kvco | 9, 131 uA x 48.0 MHz/V | 24.03 | 0.679 MHz | 58.0 deg | 1.110 MHz | 1.54 dB |
-| tt, highest Icp x Kvco | 9, 131 uA x 48.0 MHz/V | 24.80 | 0.660 MHz | 58.2 deg | 1.076 MHz | 1.56 dB |
-| tt, lowest Icp x Kvco | 10, 111 uA x 48.2 MHz/V | 24.03 | 0.588 MHz | 58.7 deg | 0.947 MHz | 1.68 dB |
-| tt, lowest Icp x Kvco | 10, 111 uA x 48.2 MHz/V | 24.80 | 0.572 MHz | 58.7 deg | 0.918 MHz | 1.71 dB |
+| ff_cold, highest gain | 15, 102 uA x 55.5 MHz/V | 24.03 | 0.557 MHz | 58.2 deg | 0.867 MHz | 2.10 dB |
+| ff_cold, highest gain | 15, 102 uA x 55.5 MHz/V | 24.80 | 0.542 MHz | 58.0 deg | 0.842 MHz | 2.14 dB |
+| ff_cold, lowest gain | 0, 139 uA x 41.3 MHz/V | 24.03 | 0.564 MHz | 58.2 deg | 0.878 MHz | 2.08 dB |
+| ff_cold, lowest gain | 0, 139 uA x 41.3 MHz/V | 24.80 | 0.548 MHz | 58.1 deg | 0.853 MHz | 2.12 dB |
+| ff_cold, highest Icp x Kvco | 11, 120 uA x 52.9 MHz/V | 24.03 | 0.617 MHz | 58.6 deg | 0.970 MHz | 1.95 dB |
+| ff_cold, highest Icp x Kvco | 11, 120 uA x 52.9 MHz/V | 24.80 | 0.601 MHz | 58.5 deg | 0.941 MHz | 1.99 dB |
+| ff_cold, lowest Icp x Kvco | 12, 102 uA x 53.7 MHz/V | 24.03 | 0.541 MHz | 58.0 deg | 0.840 MHz | 2.14 dB |
+| ff_cold, lowest Icp x Kvco | 12, 102 uA x 53.7 MHz/V | 24.80 | 0.526 MHz | 57.8 deg | 0.816 MHz | 2.18 dB |
+| ss_hot, highest gain | 15, 120 uA x 47.9 MHz/V | 24.03 | 0.678 MHz | 55.7 deg | 1.135 MHz | 1.37 dB |
+| ss_hot, highest gain | 15, 120 uA x 47.9 MHz/V | 24.80 | 0.660 MHz | 56.1 deg | 1.103 MHz | 1.38 dB |
+| ss_hot, lowest gain | 0, 164 uA x 32.5 MHz/V | 24.03 | 0.635 MHz | 56.5 deg | 1.057 MHz | 1.40 dB |
+| ss_hot, lowest gain | 0, 164 uA x 32.5 MHz/V | 24.80 | 0.618 MHz | 56.8 deg | 1.026 MHz | 1.42 dB |
+| ss_hot, highest Icp x Kvco | 11, 142 uA x 43.0 MHz/V | 24.03 | 0.713 MHz | 55.1 deg | 1.197 MHz | 1.36 dB |
+| ss_hot, highest Icp x Kvco | 11, 142 uA x 43.0 MHz/V | 24.80 | 0.694 MHz | 55.4 deg | 1.163 MHz | 1.36 dB |
+| ss_hot, lowest Icp x Kvco | 12, 120 uA x 43.8 MHz/V | 24.03 | 0.629 MHz | 56.6 deg | 1.045 MHz | 1.41 dB |
+| ss_hot, lowest Icp x Kvco | 12, 120 uA x 43.8 MHz/V | 24.80 | 0.612 MHz | 56.9 deg | 1.015 MHz | 1.43 dB |
+| tt, highest gain | 15, 114 uA x 55.4 MHz/V | 24.03 | 0.679 MHz | 58.0 deg | 1.110 MHz | 1.54 dB |
+| tt, highest gain | 15, 114 uA x 55.4 MHz/V | 24.80 | 0.660 MHz | 58.2 deg | 1.077 MHz | 1.56 dB |
+| tt, lowest gain | 0, 155 uA x 38.7 MHz/V | 24.03 | 0.651 MHz | 58.3 deg | 1.059 MHz | 1.58 dB |
+| tt, lowest gain | 0, 155 uA x 38.7 MHz/V | 24.80 | 0.633 MHz | 58.4 deg | 1.027 MHz | 1.61 dB |
+| tt, highest Icp x Kvco | 11, 135 uA x 50.3 MHz/V | 24.03 | 0.722 MHz | 57.6 deg | 1.188 MHz | 1.49 dB |
+| tt, highest Icp x Kvco | 11, 135 uA x 50.3 MHz/V | 24.80 | 0.702 MHz | 57.8 deg | 1.153 MHz | 1.51 dB |
+| tt, lowest Icp x Kvco | 12, 114 uA x 51.1 MHz/V | 24.03 | 0.633 MHz | 58.4 deg | 1.026 MHz | 1.61 dB |
+| tt, lowest Icp x Kvco | 12, 114 uA x 51.1 MHz/V | 24.80 | 0.615 MHz | 58.5 deg | 0.995 MHz | 1.63 dB |
 
 At each corner's lock band for channel 26 (N 24.80), the gain from the loop bench's own fit of that band on
 transistors (settled tuning points over the corner's window, the resized VCO) and the pump current it
@@ -51,6 +51,9 @@ measured at the table's code (pump with bias_gen, at the lock's VTUNE):
 
 | corner (run) | lock band, Icp x Kvco,I | crossover | phase margin | closed-loop -3 dB | peaking |
 |---|---|---|---|---|---|
+| tt (bc14448, beta-multiplier bias, code 2) | 12, 113.9 uA x 51.1 MHz/V (0.97) | 0.616 MHz | 58.5 deg | 0.996 MHz | 1.63 dB |
+| ss_hot (bc14448, code 2) | 15, 120.4 uA x 45.4 MHz/V (0.91) | 0.631 MHz | 56.6 deg | 1.049 MHz | 1.41 dB |
+| ff_cold (bc14448, code 3) | 6, 120.1 uA x 49.7 MHz/V (1.00) | 0.570 MHz | 58.3 deg | 0.888 MHz | 2.07 dB |
 | tt (resized VCO, table code 2) | 12, 111.2 uA x 50.1 MHz/V (0.93) | 0.592 MHz | 58.7 deg | 0.953 MHz | 1.67 dB |
 | ff_cold (resized VCO, table code 3) | 5, 163.5 uA x 51.1 MHz/V (1.39) | 0.765 MHz | 58.7 deg | 1.229 MHz | 1.70 dB |
 | ss_hot (first-cut VCO, first-guess code 1) | 14, 74.4 uA x 51.6 MHz/V (0.64) | 0.463 MHz | 58.7 deg | 0.746 MHz | 1.68 dB |
@@ -59,12 +62,15 @@ measured at the table's code (pump with bias_gen, at the lock's VTUNE):
 (`python3 model/filter_design.py --icp I --kvco K --n 24.8 --r2 .. --c3 ..` with the corner's filter values;
 the runs are those of doc/notes/pump.md, 'Loop bench runs'.)
 
-The phase margin moves little with Icp x Kvco,I: the phase peak of the zero and the second pole (C2/C1 = 20)
+At a given corner the phase margin moves little with Icp x Kvco,I: the phase peak of the zero and the second pole (C2/C1 = 20)
 is broad, and at a corner R2 and C2 move the zero and the poles together. What the spread moves is the
 crossover, and with it the closed-loop bandwidth.
-Not met (F14): Icp x Kvco,I within +-15 % of the design point holds at tt (-10.6..+5.2 %) but not at ss_hot
-(-37.0..-27.4 %) or ff_cold (+16.9..+38.9 %): the pump's reference (bias_gen) moves -18 / +24 % with the
-corner, in the same direction as the gain of a given band (doc/notes/pump.md).
+F14 is met on the beta-multiplier bias (commit f9fdba1, table of bc14448): Icp x Kvco,I within -3.0..+12.9 %
+(tt), -12.1..+2.0 % (ss_hot) and -9.1..+5.9 % (ff_cold) of the design point. With the (VDD - VGS)/R reference
+before it the spread was -10.6..+5.2, -37.0..-27.4 and +16.9..+38.9 %, since that reference moved -18 / +24 %
+with the corner, the same way as the gain of a given band. The phase margin now moves with the corner: at
+ss_hot the filter's R2 C2 is 1.28 times tt's, and with Icp x Kvco,I near the design point the crossover
+sits above its phase peak (55.1..56.9 deg; doc/notes/pump.md).
 
 ## Loop bench and project tools
 
@@ -470,7 +476,7 @@ loop's crossover with Kvco, moves only -7 / +7 %. Fix (commit f9fdba1): bias_gen
 start-up (xschem/bias_gen/bias_gen_ref.sch), whose current goes as 1/(un R^2): 10.362 / 10.957 / 9.242 uA,
 2.5 % over the supply; the table re-chosen on it holds Icp x Kvco,I within -12.1..+12.9 % at the three
 corners (doc/notes/pump.md). Icp x R2 now moves +20 / -23 %, and the phase margin at ss_hot falls to
-55.1..56.8 deg (58.0..58.8 before).
+55.1..56.9 deg (58.0..58.8 before).
 
 ### The first beta multiplier barely moved with the corner
 Symptom: the beta multiplier as first sized in a deck of the core alone (nfet W 1 / L 4 diode, a single
