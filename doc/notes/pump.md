@@ -225,6 +225,10 @@ On the beta-multiplier bias and the re-chosen table (the tree of bc14448, div2 e
 Against the run below: power +0.02 / +0.11 / -0.14 mW (bias_gen's 29 uW against 19 uW, and the pump's current
 at lock), pfd_error_ns within 0.0003 ns, step_error_pct 2.72 / 2.32 / 3.90 against 2.72 / 1.83 / 4.04.
 The ff_cold run's core time is 8.4 min above the earlier run's; it was not run alone, and not repeated.
+The model bench at ss_hot on the same tree (`signoff sim signoff/katydid.toml model --corner ss_hot`, 14.8 min,
+21.8 core-minutes): lock_time_us 29.31, amp_error_flag 1, jitter_ps 1.437..1.588 over the 32 locks (1.009..1.120
+at 1f1649c, doc/notes/noise.md: the pump's current at ss_hot is now 1.32 times what it was); its rows stay met.
+The model bench was not run at tt or ff_cold on this tree.
 
 One transistor run, the model from its state at the step (the tree of 5c80fd1, div2 extracted; each
 corner alone, `/usr/bin/time -v signoff sim signoff/katydid.toml loop --corner C`):
