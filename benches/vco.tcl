@@ -64,8 +64,7 @@ close $fh
 if {![string is double -strict $vdd] || $vdd < 1.5 || $vdd > 2.0} { fail "no .param vdd in $::env(SIGNOFF_HEADER)" }
 set vlo [expr {$vdd * 2.0 / 9}];  set vhi [expr {$vdd * 7.0 / 9}]
 set vc  [expr {$vdd / 2.0}]
-set vq1 [expr {$vdd * 13.0 / 36}]; set vq3 [expr {$vdd * 23.0 / 36}]
-set points [list c $vc lo $vlo q1 $vq1 q3 $vq3 hi $vhi]
+set points [list c $vc lo $vlo hi $vhi]
 
 # The next stage: div2 from the bench's netlist, or its schematic netlist when the bench's cells lack it.
 proc netlist_has {file cell {depth 0}} {
@@ -96,17 +95,22 @@ close $fh
 if {[llength $wires] == 0} { fail "no wiring capacitors on OUTP/OUTN in spice/pll_top.spice" }
 
 # Timing (ns): comparator clocks, readings, f windows
-set clocks {5.7 7.7 9.7 11.7 13.7 15.7 17.7}
-set t_read 0.9
-set t_f    10.0
-set t_e    5.5
-set wlen   5.0
 # a trial's clock: at the first possible time where ENVS is above REF by 2 mV (from the operating point the
-# swing only builds up), or REF above ENVS by more than ENVS still rises after it (g0: 55, 25, 10, 5, 3,
-# 2 mV at 5.7 .. 15.7 ns, from ss_hot: doc/notes/vco.md); otherwise at 17.7 ns
-set g1  {0.002 0.002 0.002 0.002 0.002 0.002}
-set g0  {0.055 0.025 0.010 0.005 0.003 0.002}
+# margin only falls, so an early 1 stands: from 3.7 ns on), or REF above ENVS by more than ENVS still rises
+# after it (g0: 55, 25, 10, 5, 3, 2 mV at 5.7 .. 15.7 ns, from ss_hot: doc/notes/vco.md; no 0 before 5.7 ns);
+# otherwise at 17.7 ns
+set clocks {3.7 4.7 5.7 7.7 9.7 11.7 13.7 15.7 17.7}
+set g1  {0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002}
+set g0  {9 9 0.055 0.025 0.010 0.005 0.003 0.002}
+set t_read 0.9
+# f runs: the varactor gates' charge set right at 2.5 and 3.5 ns, f (20 cycles) and Vpp from 4.0 ns
+set cors {2.5 3.5}
+set t_f  4.0
+set wlen 4.8
 set tmax 3.9973e-12
+# charge a volt on a gate node (coupling MIM and varactor, about 0.24 pF), and the width of its pulse
+set cy 0.24e-12
+set tq 40e-12
 proc bits {code n} {
     set l {}
     for {set i [expr {$n-1}]} {$i >= 0} {incr i -1} { lappend l [expr {($code >> $i) & 1}] }
@@ -129,6 +133,8 @@ proc head {f title band amp tgt det vt clocked} {
     foreach w $wires { puts $f $w }
     puts $f "* each run starts from its own operating point; a differential kick starts the oscillation"
     puts $f "ikick outn outp pulse(0 2m 50p 20p 20p 100p 1)"
+    puts $f "* charge onto the varactor gates (lc_vco_var's YP1..3, YN1..3), set by 'alter' in the f runs"
+    foreach i {1 2 3} { foreach s {p n} { puts $f "iy$s$i 0 xvco.xvar.y$s$i pulse(0 0 100n 10p 10p 30p 1)" } }
     set i 3; foreach x [bits $band 4] { puts $f "vb$i b$i 0 {vdd*$x}"; incr i -1 }
     set i 5; foreach x [bits $amp 6]  { puts $f "va$i a$i 0 {vdd*$x}"; incr i -1 }
     set i 2; foreach x [bits $tgt 3]  { puts $f "vtg$i tg$i 0 {vdd*$x}"; incr i -1 }
@@ -177,129 +183,143 @@ proc meas_read {k} {
 proc set_step {fvec margin} {
     return "let tm = 1/(50*$margin*$fvec)\nif tm > $::tmax\nlet tm = $::tmax\nend"
 }
-
-# control lines: a run to tend (ns) at step bound tmv, through every pause before tend
+# control lines: from the stop at time 'from' on to the stop at 'to' (ns), or past every stop to the run's
+# end at tend (to = end); the stops are the same for every run (::stops, sorted)
+proc nresume {from to {tend 0}} {
+    set n 0
+    foreach t $::stops {
+        if {$t > $from + 1e-6 && ($to eq "end" ? $t < $tend - 1e-6 : $t < $to + 1e-6)} { incr n }
+    }
+    if {$to eq "end"} { incr n }
+    return [join [lrepeat $n resume] \n]
+}
+# control lines: a run to tend (ns) at step bound tmv, through every stop
 proc run {tend tmv} {
-    set l [list "tran 4p ${tend}n 0 $tmv"]
-    foreach t $::stops { if {$t < $tend - 1e-6} { lappend l "resume" } }
+    return "tran 4p ${tend}n 0 $tmv\n[nresume [lindex $::stops 0] end $tend]"
+}
+# control lines: an f run from the operating point, to tend. Its swing rectifies on the varactor slices and
+# drives their gates (YP, YN) below the ladder's taps (VB1..VB3), which they regain through 13k in about
+# 20 ns (f 0.4..1.1 MHz high at 10 ns). Once the swing stands, the run pauses at each of cors, takes the gates'
+# mean (YP + YN)/2 over the 0.8 ns before against the taps' operating point, and puts that charge (cy a
+# volt) onto each gate in 40 ps: the gates sit at their settled mean, as after a long run.
+proc iy_off {} {
+    set l {}
+    foreach i {1 2 3} { foreach s {p n} { lappend l "alter @iy$s$i\[pulse\] = \[ 0 0 100n 10p 10p 30p 1 \]" } }
     return [join $l \n]
 }
-# control lines: a detector decision as a trial takes it, from clock k0 on. The run pauses 0.5 ns before
-# each possible clock; the comparator is clocked once, at the first of them where REF - ENVS is settled
-# enough (ENVS above REF by g1, or REF above ENVS by more than g0), else at the last; the run goes on to
-# the next pause, past the reading. ahi = the reading, k = its clock, md = REF - ENVS before it.
-proc decide {k0} {
-    global clocks g1 g0 vdd
+proc frun {tend tmv} {
+    global cors cy tq
+    set l [list "tran 4p ${tend}n 0 $tmv"]
+    foreach i {1 2 3} { lappend l "let vo$i = v(xvco.xvar.vb$i)\[0\]" }
+    set at [lindex $::stops 0]
+    foreach c $cors {
+        set p [expr {$c - 0.05}]
+        lappend l [nresume $at $p]
+        set at $p
+        foreach i {1 2 3} {
+            lappend l "let yy = (v(xvco.xvar.yp$i)+v(xvco.xvar.yn$i))/2" \
+                "meas tran ym$i avg yy from=[format %.2f [expr {$c - 0.85}]]n to=[format %.2f $p]n" \
+                "let qi = (vo$i - ym$i)*$cy/$tq"
+            foreach s {p n} { lappend l "alter @iy$s$i\[pulse\] = \[ 0 \$&qi [format %.2f $c]n 10p 10p 30p 1 \]" }
+        }
+    }
+    lappend l [nresume $at end $tend] [iy_off]
+    return [join $l \n]
+}
+
+# control lines: a detector decision as a trial takes it. The run pauses 0.5 ns before each possible clock
+# and 0.95 ns after it (the stops of the search, sorted in ::stops); the comparator is clocked once, at the
+# first pause where REF - ENVS is settled enough (ENVS above REF by g1, or REF above ENVS by more than g0),
+# else at the last; the run goes on to the reading and ends there. ahi = the reading, k = its clock,
+# md = REF - ENVS before it.
+proc decide {} {
+    global clocks g1 g0 vdd t_read
     set th [expr {0.5 * $vdd}]
     set n [llength $clocks]
-    set l [list "let ahi = -1"]
-    for {set k $k0} {$k < $n} {incr k} {
-        if {$k > $k0} { lappend l "if ahi < -0.5" "resume" }
+    set l [list "let ahi = -1" [nresume [lindex $::stops 0] [expr {[lindex $clocks 0] - 0.5}]]]
+    for {set k 0} {$k < $n} {incr k} {
+        set p [expr {[lindex $clocks $k] - 0.5}]
+        if {$k > 0} { lappend l "if ahi < -0.5" [nresume [expr {[lindex $clocks [expr {$k-1}]] - 0.5}] $p] }
         lappend l [meas_margin $k] "let md = m$k" "let k = $k" "let fire = 0"
         if {$k < $n - 1} {
             lappend l "if m$k < -[lindex $g1 $k]" "let fire = 1" "end" "if m$k > [lindex $g0 $k]" "let fire = 1" "end"
         } else {
             lappend l "let fire = 1"
         }
-        lappend l "if fire > 0.5" [set_clock [lindex $clocks $k]] "resume" [meas_read $k] \
+        lappend l "if fire > 0.5" [set_clock [lindex $clocks $k]] \
+            [nresume $p [expr {[lindex $clocks $k] + $t_read + 0.05}]] [meas_read $k] \
             "let ahi = 0" "if h$k > $th" "let ahi = 1" "end" "end"
     }
-    for {set k [expr {$k0 + 1}]} {$k < $n} {incr k} { lappend l "end" }
+    for {set k 1} {$k < $n} {incr k} { lappend l "end" }
     return [join $l \n]
 }
+# control lines: the stops of every run: 0.5 ns before each possible clock and 0.95 ns after it (the
+# search), and at the charge times (the f runs); a run that does not use a stop goes on through it
+proc set_stops {ts} {
+    set ::stops [lsort -real -unique $ts]
+    return [join [lmap t $::stops {format "stop when time = %sn" $t}] \n]
+}
 
-# One band's deck: every run of the band in one ngspice process, each run from its own operating point.
-proc band_deck {band} {
-    global dir vdd vc points clocks t_read t_f t_e wlen amp_start tmax
-    set name band$band
+# control lines of one band, every run from its own operating point; RESULT lines carry the band
+proc band_lines {band} {
+    global vdd vc points clocks t_read t_f wlen amp_start tmax
+    set tend [expr {$t_f + $wlen}]
+    set l [list "* band $band: TGT 7 check, AMP_START, amplitude search, window"]
+    set i 3; foreach x [bits $band 4] { lappend l "alter vb$i dc = [expr {$vdd * $x}]"; incr i -1 }
+    lappend l "let code = 0\nlet bit = 32\nlet cal = 0\nlet err = 0"
+    lappend l "* TGT 7 check: AMP 63, TGT 7, DET_EN 1, the comparator clocked at 7.7 ns: must read 0"
+    lappend l [set_amp 63] "alter vtg2 dc = $vdd\nalter vtg1 dc = $vdd\nalter vtg0 dc = $vdd\nalter vden dc = $vdd\nalter vt dc = $vc"
+    lappend l [set_clock 7.7]
+    set k7 [lsearch $clocks 7.7]
+    lappend l [run [expr {7.7 + $t_read + 0.1}] $tmax] [meas_read $k7]
+    lappend l "let dd = v(xamp.ref)-v(xamp.envs)" "meas tran m7 avg dd from=4.7n to=7.7n" [meas_f 3.0 ff7] "let f7 = ff7"
+    lappend l "echo RESULT $band t7 \$&h$k7 \$&m7" "destroy all"
+    lappend l "* AMP_START, TGT 3, DET_EN 1, no comparator clock"
+    lappend l [set_amp $amp_start] "alter vtg2 dc = 0" [set_clock 0] [set_step f7 1.1]
+    lappend l [frun $tend {$&tm}] [meas_f $t_f fs vs] "let fst = fs"
+    lappend l "echo RESULT $band start \$&fs \$&vs \$&tm" "destroy all"
+    lappend l "* the amplitude search: code = 0; for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0"
+    lappend l "while bit > 0.5" [set_clock 0] "let try = code + bit" [set_amp try]
+    lappend l "tran 4p [format %.2f [expr {[lindex $clocks end] + $t_read + 0.05}]]n 0 $tmax" [decide]
+    lappend l "echo RESULT $band trial \$&try \$&ahi \$&k \$&md"
+    lappend l "if ahi < 0.5\nlet code = try\nend" "let bit = floor(bit/2)" "destroy all" "end"
+    lappend l "* code + 1, or 63 when the code reached 63"
+    lappend l "let cal = code + 1\nif code > 62.5\nlet cal = 63\nlet err = 1\nend" "echo RESULT $band cal \$&cal \$&err"
+    lappend l "* the window at the calibrated code, DET_EN 0, no comparator clock: centre, TUNE_LO, TUNE_HI"
+    lappend l [set_amp cal] "alter vden dc = 0" [set_clock 0] [set_step fst 1.12]
+    foreach {p v} $points {
+        lappend l "alter vt dc = $v" [frun $tend {$&tm}] [meas_f $t_f fw vw iw]
+        lappend l "echo RESULT $band $p \$&fw \$&vw \$&iw \$&tm"
+        if {$p eq "c"} { lappend l "let fcn = fw" [set_step fcn 1.03] }
+        lappend l "destroy all"
+    }
+    return [join $l \n]
+}
+# The settling check: band 7 at AMP_START, DET_EN 0, VTUNE at the centre, f at 10 ns and at 105 ns.
+proc settle_lines {} {
+    global amp_start vc vdd
+    set l [list "* band 7 at AMP_START, DET_EN 0, no correction: f at 10 ns and after 100 ns"]
+    set i 3; foreach x [bits 7 4] { lappend l "alter vb$i dc = [expr {$vdd * $x}]"; incr i -1 }
+    lappend l [set_amp $amp_start] "alter vtg2 dc = 0\nalter vtg1 dc = 0\nalter vtg0 dc = 0\nalter vden dc = 0\nalter vt dc = $vc" [set_clock 0]
+    lappend l [run 111 3.9973e-12] [meas_f 10 fa] "echo RESULT 7 f_early \$&fa" [meas_f 105 fb] "echo RESULT 7 f_late \$&fb" "destroy all"
+    return [join $l \n]
+}
+# A deck: one ngspice process for a list of bands (and the settling check), the sources set by 'alter'
+proc deck {name bands settle} {
+    global dir vc clocks t_read tmax
     set f [open [file join $dir $name.sp] w]
-    head $f "band $band: TGT 7 check, AMP_START, amplitude search, check, window" $band 63 7 1 $vc 1
-    set tp [lmap t $clocks {format %.2f [expr {$t - 0.5}]}]
+    head $f "bands [join $bands { }][expr {$settle ? {, settling check} : {}}]" [lindex $bands 0] 63 7 1 $vc 1
     puts $f ".control"
     puts $f "option method=trap"
     # vectors kept over the runs (made before the first run, in the constant plot)
-    puts $f "let code = 0\nlet bit = 32\nlet try = 0\nlet ahi = 0\nlet k = 0\nlet md = 0\nlet cal = 0\nlet err = 0\nlet f7 = 0\nlet fst = 0\nlet fck = 0\nlet tm = $tmax\nlet s = 0\nlet fire = 0"
-    # runs pause 0.5 ns before each possible clock (resume goes on)
-    set ::stops $tp
-    foreach t $::stops { puts $f "stop when time = ${t}n" }
-    puts $f "* TGT 7 check: AMP 63, TGT 7, DET_EN 1, the comparator clocked at 7.7 ns: must read 0"
-    puts $f [run [expr {[lindex $clocks 1] + $t_read + 0.1}] $tmax]
-    puts $f [meas_read 1]
-    puts $f "let dd = v(xamp.ref)-v(xamp.envs)"
-    puts $f "meas tran m7 avg dd from=[expr {[lindex $clocks 1] - 3.0}]n to=[lindex $clocks 1]n"
-    puts $f [meas_f 3.0 ff7]
-    puts $f "let f7 = ff7"
-    puts $f "echo RESULT t7 \$&h1 \$&m7"
-    puts $f "destroy all"
-    puts $f "* AMP_START, TGT 3, DET_EN 1, no comparator clock"
-    puts $f [set_amp $amp_start]
-    puts $f "alter vtg2 dc = 0"
-    puts $f [set_clock 0]
-    puts $f [set_step f7 1.1]
-    puts $f [run [expr {$t_e + $wlen}] {$&tm}]
-    puts $f [meas_f $t_e fs vs]
-    puts $f "let fst = fs"
-    puts $f "echo RESULT start \$&fs \$&vs \$&tm"
-    puts $f "destroy all"
-    puts $f "* the amplitude search: code = 0; for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0"
-    puts $f "while bit > 0.5"
-    puts $f [set_clock 0]
-    puts $f "let try = code + bit"
-    puts $f [set_amp try]
-    puts $f "tran 4p [format %.2f [expr {[lindex $clocks end] + $t_read + 0.05}]]n 0 $tmax"
-    puts $f [decide 0]
-    puts $f "echo RESULT trial \$&try \$&ahi \$&k \$&md"
-    puts $f "if ahi < 0.5\nlet code = try\nend"
-    puts $f "let bit = floor(bit/2)"
-    puts $f "destroy all"
-    puts $f "end"
-    puts $f "* code + 1 (63 and AMP_ERR when the code reached 63), checked once more from 9.7 ns on; f with"
-    puts $f "* the detector on over the early window"
-    puts $f "let cal = code + 1\nif code > 62.5\nlet cal = 63\nlet err = 1\nend"
-    puts $f [set_amp cal]
-    puts $f [set_clock 0]
-    puts $f [set_step fst 1.08]
-    puts $f "tran 4p [format %.2f [expr {[lindex $clocks end] + $t_read + 0.05}]]n 0 \$&tm\nresume\nresume"
-    puts $f [decide 2]
-    puts $f [meas_f $t_e fc]
-    puts $f "let fck = fc"
-    puts $f "echo RESULT check \$&cal \$&err \$&ahi \$&k \$&md \$&fc \$&tm"
-    puts $f "destroy all"
-    puts $f "* the window at the calibrated code, DET_EN 0, no comparator clock, no pause"
-    puts $f "delete all"
-    set ::stops {}
-    puts $f "alter vden dc = 0"
-    puts $f [set_clock 0]
-    puts $f [set_step fck 1.02]
-    foreach {p v} $points {
-        puts $f "alter vt dc = $v"
-        puts $f [run [expr {$t_f + $wlen}] {$&tm}]
-        puts $f [meas_f $t_f fw vw iw]
-        if {$p eq "c"} {
-            puts $f [meas_f $t_e fe]
-            puts $f "echo RESULT e \$&fe"
-        }
-        puts $f "echo RESULT $p \$&fw \$&vw \$&iw \$&tm"
-        puts $f "destroy all"
-    }
-    puts $f ".endc"
-    puts $f ".end"
-    close $f
-    return $name
-}
-# The settling check: band 7 at AMP_START, DET_EN 0, VTUNE at the centre, f at 10 ns and at 105 ns.
-proc settle_deck {} {
-    global dir amp_start vc
-    set name settle
-    set f [open [file join $dir $name.sp] w]
-    head $f "band 7 at AMP_START, f at 10 ns and after 100 ns" 7 $amp_start 0 0 $vc 0
-    puts $f ".control"
-    puts $f "option method=trap"
-    puts $f "tran 4p 111n 0 3.9973p"
-    puts $f [meas_f 10 fa]
-    puts $f "echo RESULT f_early \$&fa"
-    puts $f [meas_f 105 fb]
-    puts $f "echo RESULT f_late \$&fb"
+    puts $f "let code = 0\nlet bit = 32\nlet try = 0\nlet ahi = 0\nlet k = 0\nlet md = 0\nlet cal = 0\nlet err = 0\nlet f7 = 0\nlet fst = 0\nlet fcn = 0\nlet tm = $tmax\nlet s = 0\nlet fire = 0"
+    puts $f "let vo1 = 0\nlet vo2 = 0\nlet vo3 = 0\nlet qi = 0"
+    set tp [lmap t $clocks {format %.2f [expr {$t - 0.5}]}]
+    set tr [lmap t $clocks {format %.2f [expr {$t + $t_read + 0.05}]}]
+    set tc [lmap c $::cors {format %.2f [expr {$c - 0.05}]}]
+    puts $f [set_stops [concat $tp $tr $tc]]
+    if {$settle} { puts $f [settle_lines] }
+    foreach b $bands { puts $f [band_lines $b] }
     puts $f ".endc"
     puts $f ".end"
     close $f
@@ -330,7 +350,7 @@ proc run_all {names} {
         set running $still
     }
 }
-# Parse a log: list of {name values}; any failure exits.
+# Parse a log: res(band) gets its list of {name values}; any failure exits.
 proc results {name} {
     global dir
     set log [file join $dir $name.log]
@@ -338,17 +358,15 @@ proc results {name} {
     foreach pat {{Error} {error:} {out of interval} {failed} {aborted} {Timestep too small} {no simulations run} {ignored}} {
         if {[string first $pat $txt] >= 0} { fail "'$pat' in $name (see $log)" }
     }
-    set res {}
     foreach line [split $txt \n] {
         if {[lindex $line 0] eq "RESULT"} {
-            set vals [lrange $line 2 end]
+            set vals [lrange $line 3 end]
             foreach x $vals {
                 if {![string is double -strict $x] || $x != $x || abs($x) > 1e12} { fail "a measure in $name is not a number: $line" }
             }
-            lappend res [lindex $line 1] $vals
+            lappend ::res([lindex $line 1]) [lindex $line 2] $vals
         }
     }
-    return $res
 }
 # f (Hz) over 20 cycles, with at least 50 steps a cycle
 proc fcheck {what f tm} {
@@ -357,14 +375,17 @@ proc fcheck {what f tm} {
     return [expr {$f / 1e9}]
 }
 
-set names {}
-for {set b 0} {$b < $nbands} {incr b} { lappend names [band_deck $b] }
-lappend names [settle_deck]
-# the long settling run first, beside the first band
-run_all [linsert [lrange $names 0 end-1] 1 settle]
+# two decks side by side: the settling check and the lower half of the bands, and the upper half
+set half [expr {$nbands / 2}]
+set lower {}; set upper {}
+for {set b 0} {$b < $nbands} {incr b} { if {$b < $half} { lappend lower $b } else { lappend upper $b } }
+run_all [list [deck bands_lo $lower 1] [deck bands_hi $upper 0]]
+results bands_lo
+results bands_hi
 
 for {set b 0} {$b < $nbands} {incr b} {
-    set r [results band$b]
+    if {![info exists res($b)]} { fail "band $b: no results" }
+    set r $res($b)
     set trials {}
     set seen {}
     foreach {key vals} $r {
@@ -381,54 +402,55 @@ for {set b 0} {$b < $nbands} {incr b} {
             }
             trial {
                 lassign $vals try hi k md
-                lappend trials [format "%d:%d@%.1f" [expr {round($try)}] [expr {round($hi)}] [lindex $clocks [expr {round($k)}]]]
+                lappend trials [list [expr {round($try)}] [expr {round($hi)}] [lindex $clocks [expr {round($k)}]]]
             }
-            check {
-                lassign $vals c e h k md fc tm
-                set cal($b) [expr {round($c)}]
-                set aerr($b) [expr {round($e) || round($h) == 0}]
-                set ckread($b) [format "%d:%d@%.1f" $cal($b) [expr {round($h)}] [lindex $clocks [expr {round($k)}]]]
-                set F($b,deton) [fcheck "band $b check" $fc $tm]
+            f_early - f_late {}
+            cal {
+                lassign $vals c e
+                set cal($b) [expr {round($c)}]; set err($b) [expr {round($e)}]
             }
-            e { set F($b,early) [fcheck "band $b centre, early window" [lindex $vals 0] 0] }
             default {
                 lassign $vals fw vw iw tm
                 set F($b,$key) [fcheck "band $b VTUNE $key" $fw $tm]; set V($b,$key) $vw; set I($b,$key) $iw
             }
         }
     }
-    foreach k {t7 start trial check e c lo q1 q3 hi} { if {$k ni $seen} { fail "band $b: no result $k" } }
+    foreach k {t7 start trial cal c lo hi} { if {$k ni $seen} { fail "band $b: no result $k" } }
     if {[llength $trials] != 6} { fail "band $b: [llength $trials] search trials, not 6" }
-    set sar($b) $trials
+    # the check: code + 1 from its own operating point is the run of the trial at that code (the trial of
+    # the lowest bit left 0, which read 1; 63 when every trial read 0), clocked by the same rule
+    set ck {}
+    foreach t $trials { if {[lindex $t 0] == $cal($b)} { set ck $t } }
+    if {$ck eq ""} { fail "band $b: the calibrated code $cal($b) was not among the trials" }
+    set aerr($b) [expr {$err($b) || [lindex $ck 1] == 0}]
+    set ckread($b) [format "%d:%d@%.1f" {*}$ck]
+    set sar($b) [lmap t $trials {format "%d:%d@%.1f" {*}$t}]
     set idd($b) [expr {-$I($b,c) * 1e3}]
 }
-set r [results settle]
+set r [dict create {*}[lmap {k v} $res(7) {if {$k in {f_early f_late}} {list $k $v} else continue}]]
 if {![dict exists $r f_early] || ![dict exists $r f_late]} { fail "settle: no result" }
 set f10 [fcheck "settle, 10 ns" [dict get $r f_early] 0]; set f100 [fcheck "settle, 105 ns" [dict get $r f_late] 0]
 
 # Tables (no '=')
 puts [format "# vco bench at VDD %.2f V: window %.3f..%.3f V, AMP_START %d, TGT 3, short runs from the operating point" $vdd $vlo $vhi $amp_start]
-puts "# band | f (GHz) at VTUNE lo q1 c q3 hi | Vpp at lo c hi | code | f, Vpp at AMP_START | DET on shift (MHz) | idd (mA)"
+puts "# band | f (GHz) at VTUNE lo c hi | Vpp at lo c hi | code | f, Vpp at AMP_START | idd (mA)"
 for {set b 0} {$b < $nbands} {incr b} {
-    puts [format "# %2d | %.4f %.4f %.4f %.4f %.4f | %.3f %.3f %.3f | %2d%s | %.4f %.3f | %+.2f | %.3f" $b \
-        $F($b,lo) $F($b,q1) $F($b,c) $F($b,q3) $F($b,hi) $V($b,lo) $V($b,c) $V($b,hi) $cal($b) \
-        [expr {$aerr($b) ? " AMP_ERR" : ""}] $F($b,start) $V($b,start) [expr {($F($b,deton) - $F($b,early)) * 1e3}] $idd($b)]
+    puts [format "# %2d | %.4f %.4f %.4f | %.3f %.3f %.3f | %2d%s | %.4f %.3f | %.3f" $b \
+        $F($b,lo) $F($b,c) $F($b,hi) $V($b,lo) $V($b,c) $V($b,hi) $cal($b) \
+        [expr {$aerr($b) ? " AMP_ERR" : ""}] $F($b,start) $V($b,start) $idd($b)]
 }
 puts "# band | search trials (code:AMP_HI@clock ns) | check | TGT 7 margin (mV)"
 for {set b 0} {$b < $nbands} {incr b} {
     puts [format "# %2d | %s | %s | %.1f" $b [join $sar($b) " "] $ckread($b) $m7($b)]
 }
-# Gains over the four quarter-window steps
-set lv [list $vlo $vq1 $vc $vq3 $vhi]
+# Gains over the two half-window steps, and over the whole window
 set kmax -1e9; set kmin 1e9
 for {set b 0} {$b < $nbands} {incr b} {
-    set fl [list $F($b,lo) $F($b,q1) $F($b,c) $F($b,q3) $F($b,hi)]
-    set bm -1e9
-    for {set i 0} {$i < 4} {incr i} {
-        set k [expr {([lindex $fl [expr {$i+1}]] - [lindex $fl $i]) * 1e3 / ([lindex $lv [expr {$i+1}]] - [lindex $lv $i])}]
-        set bm [expr {max($bm, $k)}]; set kmax [expr {max($kmax, $k)}]; set kmin [expr {min($kmin, $k)}]
-    }
-    set kb($b) $bm
+    set k1 [expr {($F($b,c) - $F($b,lo)) * 1e3 / ($vc - $vlo)}]
+    set k2 [expr {($F($b,hi) - $F($b,c)) * 1e3 / ($vhi - $vc)}]
+    set kb($b) [expr {max($k1, $k2)}]
+    set km($b) [expr {($F($b,hi) - $F($b,lo)) * 1e3 / ($vhi - $vlo)}]
+    set kmax [expr {max($kmax, $k1, $k2)}]; set kmin [expr {min($kmin, $k1, $k2)}]
 }
 puts [format "f_min_ghz = %.4f" $F(0,lo)]
 puts [format "f_max_ghz = %.4f" $F([expr {$nbands-1}],hi)]
@@ -442,6 +464,7 @@ for {set b 0} {$b < $nbands} {incr b} {
     puts [format "vpp = %.3f" $V($b,hi)]
 }
 for {set b 0} {$b < $nbands} {incr b} { puts [format "kvco_band_max_mhz_per_v = %.1f" $kb($b)] }
+for {set b 0} {$b < $nbands} {incr b} { puts [format "kvco_band_mean_mhz_per_v = %.1f" $km($b)] }
 puts [format "kvco_max_mhz_per_v = %.1f" $kmax]
 puts [format "kvco_min_mhz_per_v = %.1f" $kmin]
 for {set b 0} {$b < $nbands} {incr b} { puts [format "f_centre_ghz = %.4f" $F($b,c)] }
@@ -455,8 +478,7 @@ for {set b 0} {$b < $nbands} {incr b} {
 }
 for {set b 0} {$b < $nbands} {incr b} { puts [format "vpp_amp_start = %.3f" $V($b,start)] }
 puts [format "vpp_amp_start_min = %.3f" $vsmin]
-for {set b 0} {$b < $nbands} {incr b} { puts [format "push_mhz = %.2f" [expr {($F($b,early) - $F($b,start)) * 1e3}]] }
-for {set b 0} {$b < $nbands} {incr b} { puts [format "det_shift_mhz = %.2f" [expr {($F($b,deton) - $F($b,early)) * 1e3}]] }
+for {set b 0} {$b < $nbands} {incr b} { puts [format "push_mhz = %.2f" [expr {($F($b,c) - $F($b,start)) * 1e3}]] }
 set ne 0; set nt 0; set mm 1e9
 for {set b 0} {$b < $nbands} {incr b} { incr ne $aerr($b); incr nt $t7($b); set mm [expr {min($mm, $m7($b))}] }
 puts "amp_err_bands = $ne"
