@@ -97,15 +97,21 @@ if {[llength $wires] == 0} { fail "no wiring capacitors on OUTP/OUTN in spice/pl
 # Timing (ns): comparator clocks, readings, f windows
 # a trial's clock: at the first possible time where ENVS is above REF by 2 mV (from the operating point the
 # margin only falls, so an early 1 stands: from 3.7 ns on), or REF above ENVS by more than ENVS still rises
-# after it (g0: 55, 25, 10, 5, 3, 2 mV at 5.7 .. 15.7 ns, from ss_hot: doc/notes/vco.md; no 0 before 5.7 ns);
-# otherwise at 17.7 ns
-set clocks {3.7 4.7 5.7 7.7 9.7 11.7 13.7 15.7 17.7}
-set g1  {0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002}
-set g0  {9 9 0.055 0.025 0.010 0.005 0.003 0.002}
+# after it: g0 (55, 25, 10, 5, 3, 2 mV at 5.7, 7.7 .. 15.7 ns, from ss_hot: doc/notes/vco.md; between them
+# the geometric mean; no 0 before 5.7 ns), or, from 6.7 ns on, by more than 2 mV after three times its fall
+# over the last nanosecond (the fall decays by 0.66 a nanosecond: what is left of it is under twice the
+# last); otherwise at 17.7 ns
+set clocks {3.7 4.7 5.7 6.7 7.7 8.7 9.7 10.7 11.7 12.7 13.7 14.7 15.7 16.7 17.7}
+set g1  {0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002}
+set g0  {9 9 0.055 0.037 0.025 0.0158 0.010 0.0071 0.005 0.0039 0.003 0.0024 0.002 0.002}
+set kfall 3.0
+set gfall 0.002
 set t_read 0.9
-# f runs: the varactor gates' charge set right at 2.5 and 3.5 ns, f (20 cycles) and Vpp from 4.0 ns
-set cors {2.5 3.5}
-set t_f  4.0
+# a trial pauses this long before each possible clock, to set the clock or go on
+set t_pause 0.05
+# f runs: the varactor gates' charge set right at 2.0, 2.8 and 3.6 ns, f (20 cycles) and Vpp from 4.1 ns
+set cors {2.0 2.8 3.6}
+set t_f  4.1
 set wlen 4.8
 set tmax 3.9973e-12
 # charge a volt on a gate node (coupling MIM and varactor, about 0.24 pF), and the width of its pulse
@@ -171,9 +177,10 @@ proc meas_f {t0 fname {vname ""} {iname ""}} {
     return [join $l \n]
 }
 # control lines: REF - ENVS over the 0.5 ns before pause k (mk), and AMP_HI 0.9 ns after clock k (hk)
+proc pause_at {k} { return [format %.2f [expr {[lindex $::clocks $k] - $::t_pause}]] }
 proc meas_margin {k} {
-    set p [expr {[lindex $::clocks $k] - 0.5}]
-    return "let dd = v(xamp.ref)-v(xamp.envs)\nmeas tran m$k avg dd from=[format %.2f [expr {$p - 0.5}]]n to=[format %.2f $p]n"
+    set p [pause_at $k]
+    return "let dd = v(xamp.ref)-v(xamp.envs)\nmeas tran m$k avg dd from=[format %.2f [expr {$p - 0.5}]]n to=${p}n"
 }
 proc meas_read {k} {
     set t [expr {[lindex $::clocks $k] + $::t_read}]
@@ -227,22 +234,27 @@ proc frun {tend tmv} {
     return [join $l \n]
 }
 
-# control lines: a detector decision as a trial takes it. The run pauses 0.5 ns before each possible clock
+# control lines: a detector decision as a trial takes it. The run pauses 50 ps before each possible clock
 # and 0.95 ns after it (the stops of the search, sorted in ::stops); the comparator is clocked once, at the
-# first pause where REF - ENVS is settled enough (ENVS above REF by g1, or REF above ENVS by more than g0),
-# else at the last; the run goes on to the reading and ends there. ahi = the reading, k = its clock,
-# md = REF - ENVS before it.
+# first pause where REF - ENVS over the 0.5 ns before is settled enough (ENVS above REF by g1, REF above
+# ENVS by more than g0, or by more than gfall after kfall times its fall over the last nanosecond), else at
+# the last; the run goes on to the reading and ends there. ahi = the reading, k = its clock, md = REF - ENVS
+# before it.
 proc decide {} {
-    global clocks g1 g0 vdd t_read
+    global clocks g1 g0 vdd t_read kfall gfall
     set th [expr {0.5 * $vdd}]
     set n [llength $clocks]
-    set l [list "let ahi = -1" [nresume [lindex $::stops 0] [expr {[lindex $clocks 0] - 0.5}]]]
+    set l [list "let ahi = -1" [nresume [lindex $::stops 0] [pause_at 0]]]
     for {set k 0} {$k < $n} {incr k} {
-        set p [expr {[lindex $clocks $k] - 0.5}]
-        if {$k > 0} { lappend l "if ahi < -0.5" [nresume [expr {[lindex $clocks [expr {$k-1}]] - 0.5}] $p] }
+        set p [pause_at $k]
+        if {$k > 0} { lappend l "if ahi < -0.5" [nresume [pause_at [expr {$k-1}]] $p] }
         lappend l [meas_margin $k] "let md = m$k" "let k = $k" "let fire = 0"
         if {$k < $n - 1} {
             lappend l "if m$k < -[lindex $g1 $k]" "let fire = 1" "end" "if m$k > [lindex $g0 $k]" "let fire = 1" "end"
+            set km [expr {$k - 1}]
+            if {$k >= 3 && abs([lindex $clocks $k] - [lindex $clocks $km] - 1.0) < 1e-6} {
+                lappend l "let fall = m$km - m$k" "if fall > 0" "if m$k - $kfall*fall > $gfall" "let fire = 1" "end" "end"
+            }
         } else {
             lappend l "let fire = 1"
         }
@@ -253,7 +265,7 @@ proc decide {} {
     for {set k 1} {$k < $n} {incr k} { lappend l "end" }
     return [join $l \n]
 }
-# control lines: the stops of every run: 0.5 ns before each possible clock and 0.95 ns after it (the
+# control lines: the stops of every run: 50 ps before each possible clock and 0.95 ns after it (the
 # search), and at the charge times (the f runs); a run that does not use a stop goes on through it
 proc set_stops {ts} {
     set ::stops [lsort -real -unique $ts]
@@ -280,7 +292,7 @@ proc band_lines {band} {
     lappend l "echo RESULT $band start \$&fs \$&vs \$&tm" "destroy all"
     lappend l "* the amplitude search: code = 0; for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0"
     lappend l "while bit > 0.5" [set_clock 0] "let try = code + bit" [set_amp try]
-    lappend l "tran 4p [format %.2f [expr {[lindex $clocks end] + $t_read + 0.05}]]n 0 $tmax" [decide]
+    lappend l "tran 4p [format %.2f [expr {[lindex $clocks end] + $t_read + 0.15}]]n 0 $tmax" [decide]
     lappend l "echo RESULT $band trial \$&try \$&ahi \$&k \$&md"
     lappend l "if ahi < 0.5\nlet code = try\nend" "let bit = floor(bit/2)" "destroy all" "end"
     lappend l "* code + 1, or 63 when the code reached 63"
@@ -312,9 +324,9 @@ proc deck {name bands settle} {
     puts $f ".control"
     puts $f "option method=trap"
     # vectors kept over the runs (made before the first run, in the constant plot)
-    puts $f "let code = 0\nlet bit = 32\nlet try = 0\nlet ahi = 0\nlet k = 0\nlet md = 0\nlet cal = 0\nlet err = 0\nlet f7 = 0\nlet fst = 0\nlet fcn = 0\nlet tm = $tmax\nlet s = 0\nlet fire = 0"
+    puts $f "let code = 0\nlet bit = 32\nlet try = 0\nlet ahi = 0\nlet k = 0\nlet md = 0\nlet cal = 0\nlet err = 0\nlet f7 = 0\nlet fst = 0\nlet fcn = 0\nlet tm = $tmax\nlet s = 0\nlet fire = 0\nlet fall = 0"
     puts $f "let vo1 = 0\nlet vo2 = 0\nlet vo3 = 0\nlet qi = 0"
-    set tp [lmap t $clocks {format %.2f [expr {$t - 0.5}]}]
+    set tp [lmap t $clocks {format %.2f [expr {$t - $::t_pause}]}]
     set tr [lmap t $clocks {format %.2f [expr {$t + $t_read + 0.05}]}]
     set tc [lmap c $::cors {format %.2f [expr {$c - 0.05}]}]
     puts $f [set_stops [concat $tp $tr $tc]]
