@@ -4,37 +4,39 @@
 # Runs from the project root; writes its decks in $SIGNOFF_DIR, each including $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST; runs ngspice -b, at most two at once (one folder each, one thread each).
 #
-# One ngspice run a band (16, two at once) holds the band's short transients, each from its own operating
-# point (codes, TGT, DET_EN and VTUNE as DC sources set by 'alter', then a 2 mA kick), at the corner's own
-# VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD), VTUNE at the window centre unless named:
+# Two ngspice runs side by side (bands 0..7 with the settling check, bands 8..15) hold every band's short
+# transients, each from its own operating point (codes, TGT, DET_EN and VTUNE as DC sources set by 'alter',
+# then a 2 mA kick), at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD), VTUNE at the
+# window centre unless named:
 #   t7     AMP 63, TGT 7, DET_EN 1: the comparator, clocked once at 7.7 ns, must read 0 (TGT 7 above any
 #          reachable swing); REF - ENVS over 4.7..7.7 ns is the margin.
-#   start  AMP_START, TGT 3, DET_EN 1, no comparator clock: f and Vpp over the early window.
+#   start  AMP_START, TGT 3, DET_EN 1, no comparator clock: f and Vpp, settled (below).
 #   search the logic's amplitude search on the transistor detector and comparator, one run a trial, decided
 #          in the deck's control script between runs, in the logic's order and with its rule: code = 0;
-#          for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0; then code + 1 checked once more
-#          (63 with AMP_ERR if all six read 0; a check that reads 0 sets AMP_ERR too). A trial clocks the
-#          comparator once, as the logic does: at 5.7, 7.7 .. 15.7 ns where REF - ENVS, read over
-#          0.5 ns a little before, is settled enough (ENVS above REF by 2 mV: from the operating point the
-#          swing only builds up; or REF above ENVS by more than ENVS still rises after that time: g0),
-#          otherwise at 17.7 ns; the decision is the comparator's reading.
-#   check  the calibrated code, TGT 3, DET_EN 1: the search's check (clocked as a trial, from 9.7 ns on)
-#          and f with the detector on over the early window.
-#   c lo q1 q3 hi   the calibrated code, TGT 3, DET_EN 0, no clock, VTUNE at the window centre, TUNE_LO,
-#          13/36, 23/36 VDD, TUNE_HI: f (20 cycles) and Vpp over 10..15 ns; at c also f over the early
-#          window (5.5 ns on), against which push_mhz and det_shift_mhz are taken.
-# From the operating point f settles as the varactor gate ladder takes up the swing's rectified share
-# (about 7 ns): 10 ns after the start f is within 0.4..0.6 MHz of its value after 30 ns (doc/notes/vco.md).
+#          for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0; then code + 1 (63 with AMP_ERR if
+#          all six read 0). A trial clocks the comparator once, as the logic does, at the first of 3.7, 4.7,
+#          5.7 .. 16.7 ns where REF - ENVS is settled enough, otherwise at 17.7 ns (rule at 'clocks'); the
+#          decision is the comparator's reading. The check of code + 1 is the trial at that code (the trial
+#          of the lowest bit left 0, which read 1): each trial starts from its own operating point, so the
+#          same code is the same run; a check that reads 0 sets AMP_ERR.
+#   c lo hi  the calibrated code, TGT 3, DET_EN 0, no clock, VTUNE at the window centre, TUNE_LO, TUNE_HI:
+#          f (20 cycles) and Vpp, settled.
+# Settled f: from the operating point the swing rectifies on the varactor slices and pulls their gates
+# below the ladder's taps, which they regain through 13k in about 20 ns (f 0.4..1.1 MHz high 10 ns after
+# the start). The f runs put that charge back onto the gates at 2.0, 2.8 and 3.6 ns (their mean against the
+# taps' operating point, 0.24 pF a volt) and read f and Vpp from 4.1 ns: within 0.11 MHz of f after 40 ns
+# (doc/notes/vco.md).
 # Integration: trap, at most 3.9973 ps a step (a step that divides the 10 ps grid of the sources' corners,
 # 4 ps, ended runs with "timestep too small" at a corner), and at most a fiftieth of a cycle in the f runs:
-# start from f at code 63 x 1.1, check from f at AMP_START x 1.08, the window from the check's f x 1.02;
-# a figure from fewer than 50 steps a cycle ends the bench.
-# One more run (band 7, AMP_START, 110 ns) compares f at 10 ns with f after 100 ns (varactor bias settling).
-# Figures ("name = number"): f_min_ghz, f_max_ghz, overlap (15), vpp (32), kvco_band_max_mhz_per_v (16),
-# kvco_max_mhz_per_v, kvco_min_mhz_per_v, f_centre_ghz (16), band_step_mhz (15), band_cal_code (16),
-# amp_start_code, f_amp_start_ghz (16), vpp_amp_start (16), vpp_amp_start_min, push_mhz (16),
-# det_shift_mhz (16), amp_err_bands, tgt7_hi_bands, tgt7_margin_mv, idd_ma (lc_vco supply, band 7 at its
-# code, window centre), settle_10_100_pct.
+# start from f at code 63 x 1.1, the centre from f at AMP_START x 1.12, the window's ends from the centre's
+# f x 1.03; a figure from fewer than 50 steps a cycle ends the bench.
+# The settling check (band 7, AMP_START, DET_EN 0): f at 10 ns against f after 55 ns from the operating
+# point with the gates' charge left alone, and the f run's f against the latter.
+# Figures ("name = number"): f_min_ghz, f_max_ghz, overlap (15), vpp (32), kvco_band_max_mhz_per_v (16, the
+# larger of the two half-window slopes), kvco_band_mean_mhz_per_v (16, over the window), kvco_max_mhz_per_v,
+# kvco_min_mhz_per_v, f_centre_ghz (16), band_step_mhz (15), band_cal_code (16), amp_start_code,
+# f_amp_start_ghz (16), vpp_amp_start (16), vpp_amp_start_min, push_mhz (16), amp_err_bands, tgt7_hi_bands,
+# tgt7_margin_mv, idd_ma (lc_vco supply, band 7 at its code, window centre), settle_10_55_pct, f_set_error_mhz.
 # Lines without '=' are tables. Any failed run or measure, or a figure that is not finite, exits 1 with a
 # one-line reason and prints no figure.
 set amp_start 44
@@ -307,13 +309,16 @@ proc band_lines {band} {
     }
     return [join $l \n]
 }
-# The settling check: band 7 at AMP_START, DET_EN 0, VTUNE at the centre, f at 10 ns and at 105 ns.
+# The settling check: band 7 at AMP_START, DET_EN 0, VTUNE at the centre: f at 10 ns and after 55 ns from
+# the operating point (the gates' charge left alone; 45 ns is more than six of their time constants), and
+# f of an f run (the charge set right, f from 4.1 ns) against the latter.
 proc settle_lines {} {
-    global amp_start vc vdd
-    set l [list "* band 7 at AMP_START, DET_EN 0, no correction: f at 10 ns and after 100 ns"]
+    global amp_start vc vdd t_f wlen
+    set l [list "* band 7 at AMP_START, DET_EN 0, the gates' charge left alone: f at 10 ns and after 55 ns"]
     set i 3; foreach x [bits 7 4] { lappend l "alter vb$i dc = [expr {$vdd * $x}]"; incr i -1 }
     lappend l [set_amp $amp_start] "alter vtg2 dc = 0\nalter vtg1 dc = 0\nalter vtg0 dc = 0\nalter vden dc = 0\nalter vt dc = $vc" [set_clock 0]
-    lappend l [run 111 3.9973e-12] [meas_f 10 fa] "echo RESULT 7 f_early \$&fa" [meas_f 105 fb] "echo RESULT 7 f_late \$&fb" "destroy all"
+    lappend l [run 61 3.9973e-12] [meas_f 10 fa] "echo RESULT 7 f_early \$&fa" [meas_f 55 fb] "echo RESULT 7 f_late \$&fb" "destroy all"
+    lappend l "* the same, an f run" [frun [expr {$t_f + $wlen}] 3.9973e-12] [meas_f $t_f fe] "echo RESULT 7 f_set \$&fe" "destroy all"
     return [join $l \n]
 }
 # A deck: one ngspice process for a list of bands (and the settling check), the sources set by 'alter'
@@ -416,7 +421,7 @@ for {set b 0} {$b < $nbands} {incr b} {
                 lassign $vals try hi k md
                 lappend trials [list [expr {round($try)}] [expr {round($hi)}] [lindex $clocks [expr {round($k)}]]]
             }
-            f_early - f_late {}
+            f_early - f_late - f_set {}
             cal {
                 lassign $vals c e
                 set cal($b) [expr {round($c)}]; set err($b) [expr {round($e)}]
@@ -439,9 +444,12 @@ for {set b 0} {$b < $nbands} {incr b} {
     set sar($b) [lmap t $trials {format "%d:%d@%.1f" {*}$t}]
     set idd($b) [expr {-$I($b,c) * 1e3}]
 }
-set r [dict create {*}[lmap {k v} $res(7) {if {$k in {f_early f_late}} {list $k $v} else continue}]]
-if {![dict exists $r f_early] || ![dict exists $r f_late]} { fail "settle: no result" }
-set f10 [fcheck "settle, 10 ns" [dict get $r f_early] 0]; set f100 [fcheck "settle, 105 ns" [dict get $r f_late] 0]
+set r [dict create]
+foreach {k v} $res(7) { if {$k in {f_early f_late f_set}} { dict set r $k [lindex $v 0] } }
+foreach k {f_early f_late f_set} { if {![dict exists $r $k]} { fail "settling check: no result $k" } }
+set f10 [fcheck "settling check, 10 ns" [dict get $r f_early] 0]
+set f55 [fcheck "settling check, 55 ns" [dict get $r f_late] 0]
+set fset [fcheck "settling check, charge set" [dict get $r f_set] 0]
 
 # Tables (no '=')
 puts [format "# vco bench at VDD %.2f V: window %.3f..%.3f V, AMP_START %d, TGT 3, short runs from the operating point" $vdd $vlo $vhi $amp_start]
@@ -497,4 +505,5 @@ puts "amp_err_bands = $ne"
 puts "tgt7_hi_bands = $nt"
 puts [format "tgt7_margin_mv = %.1f" $mm]
 puts [format "idd_ma = %.3f" $idd(7)]
-puts [format "settle_10_100_pct = %.4f" [expr {($f10 - $f100) / $f100 * 100}]]
+puts [format "settle_10_55_pct = %.4f" [expr {($f10 - $f55) / $f55 * 100}]]
+puts [format "f_set_error_mhz = %.3f" [expr {($fset - $f55) * 1e3}]]

@@ -951,6 +951,51 @@ capacitance made it 90.231 and was not kept.
   in the run's plot by a one-point vector.
 - Fix: the decision's vector is named ahi; no script vector shares a node's name.
 
+### A window read after a VTUNE step missed its settled f by up to 0.7 MHz
+- Symptom: a checking deck with the window's five VTUNE points in one run from the operating point (band 0,
+  tt, code 22), the varactor gates' charge set right 1.3 and 2.3 ns after each 0.2 ns VTUNE ramp, read
+  f 0.54 MHz above and 0.26 MHz below the value after 40 ns; the gates' second setting was 25..33 % of the
+  first, of the other sign.
+- Cause: a VTUNE step moves each gate by up to 87 mV through its varactor, and the gates then move on with
+  the tank's common mode for about a nanosecond: the mean taken just after the step is not the one the
+  charge has to right.
+- Fix: each window point runs from its own operating point, where the first setting at 2.0 ns leaves under
+  5 mV for the next two (2.8, 3.6 ns): f within 0.11 MHz of the value after 40 ns at TUNE_LO, the centre
+  and TUNE_HI.
+
+### Stops set after a run were ignored
+- Symptom: `stop when time = 2.45n` after an 8.7 ns run printed "command 'stop' would set breakpoint in the
+  past, ignored!", which the bench takes for a failed deck.
+- Cause: ngspice checks a new stop against the time where the last run ended.
+- Fix: every stop of every run (the search's pauses and readings, the f runs' charge times) is set once,
+  before the first run; each run resumes through the stops it does not use.
+
+### A trial left paused at its end stopped the next run at its first point
+- Symptom: after a trial clocked at 17.7 ns the window's run read "indexing a scalar (xvco.xvar.vb1)" and
+  the next trial's reading was "out of interval" (tt, bands 0..7 deck).
+- Cause: the trial's reading stop (18.65 ns) was also its end time, so the run stayed paused there and the
+  next `tran` took up that pause.
+- Fix: trials run 0.1 ns past their last stop.
+
+### The charge pulses of an f run fired again in the trials
+- Symptom: a band's trial margins moved by up to 0.1 mV between the one-band deck and the same deck with
+  the f runs' sources reset (band 0, tt: trial 22 -2.22 against -2.13 mV).
+- Cause: each gate's pulse source kept its last setting (its charge at 3.5 ns) after the start run, so every
+  later run got that charge at 3.5 ns.
+- Fix: the f runs set the six pulses back to zero when they end.
+
+### The search's trials set the vco bench's floor
+- Symptom: with settled f runs of 8.9 ns (four a band) the bench still simulated about 90 ns a band, half
+  of it in the six trials.
+- Cause: from the operating point REF - ENVS falls as an exponential of about 2.4 ns (a ratio of 0.66 a
+  nanosecond after 5 ns: band 0 at ss_hot, code 46), from about +140 mV; a decision near the threshold
+  (tt band 1 at code 21 settles at +0.1..0.3 mV) needs 17.7 ns, and presetting ENV, ENVS, REF and the tank's
+  common mode at their settled values only moved that curve about 5 ns earlier (the swing's build-up and
+  the common mode drag ENV down again in the first nanoseconds).
+- Fix: none to the physics; the trials pause every nanosecond from 5.7 ns, take REF - ENVS just before the
+  clock, read a 1 from 3.7 ns, and read a 0 also when the margin is more than 2 mV above three times its
+  fall over the last nanosecond: about 45 ns of trials a band against 59.
+
 ## Monitor: iq_monitor and its selftest
 
 Runs named here are fixed-SEL decks of the block on ideal 2.44 GHz pulses through lo_buf_drv into 171 fF
