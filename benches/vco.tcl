@@ -21,6 +21,7 @@
 #          same code is the same run; a check that reads 0 sets AMP_ERR.
 #   c lo hi  the calibrated code, TGT 3, DET_EN 0, no clock, VTUNE at the window centre, TUNE_LO, TUNE_HI:
 #          f (20 cycles) and Vpp, settled.
+#   don    in bands 0, 7 and 15: the calibrated code at the centre with DET_EN 1 (no clock): f, settled.
 # Settled f: from the operating point the swing rectifies on the varactor slices and pulls their gates
 # below the ladder's taps, which they regain through 13k in about 20 ns (f 0.4..1.1 MHz high 10 ns after
 # the start). The f runs put that charge back onto the gates at 2.0, 2.8 and 3.6 ns (their mean against the
@@ -35,12 +36,15 @@
 # Figures ("name = number"): f_min_ghz, f_max_ghz, overlap (15), vpp (32), kvco_band_max_mhz_per_v (16, the
 # larger of the two half-window slopes), kvco_band_mean_mhz_per_v (16, over the window), kvco_max_mhz_per_v,
 # kvco_min_mhz_per_v, f_centre_ghz (16), band_step_mhz (15), band_cal_code (16), amp_start_code,
-# f_amp_start_ghz (16), vpp_amp_start (16), vpp_amp_start_min, push_mhz (16), amp_err_bands, tgt7_hi_bands,
+# f_amp_start_ghz (16), vpp_amp_start (16), vpp_amp_start_min, push_mhz (16), det_shift_mhz (3: DET_EN 1
+# less 0, bands 0, 7, 15), amp_err_bands, tgt7_hi_bands,
 # tgt7_margin_mv, idd_ma (lc_vco supply, band 7 at its code, window centre), settle_10_55_pct, f_set_error_mhz.
 # Lines without '=' are tables. Any failed run or measure, or a figure that is not finite, exits 1 with a
 # one-line reason and prints no figure.
 set amp_start 44
 set nbands 16
+# bands where the detector's share of f is read (DET_EN 1 against 0 at the calibrated code, centre)
+set det_bands {0 7 15}
 # ngspice runs at once: 2, or 1 when VCO_BENCH_JOBS=1 (three corners side by side on a shared machine)
 set jobs 2
 if {[info exists ::env(VCO_BENCH_JOBS)] && $::env(VCO_BENCH_JOBS) eq "1"} { set jobs 1 }
@@ -307,6 +311,11 @@ proc band_lines {band} {
         if {$p eq "c"} { lappend l "let fcn = fw" [set_step fcn 1.03] }
         lappend l "destroy all"
     }
+    if {$band in $::det_bands} {
+        lappend l "* the detector's share: the same code at the centre with DET_EN 1 (no clock)"
+        lappend l "alter vt dc = $vc" "alter vden dc = $vdd" [frun $tend {$&tm}] [meas_f $t_f fw]
+        lappend l "echo RESULT $band don \$&fw \$&tm" "destroy all"
+    }
     return [join $l \n]
 }
 # The settling check: band 7 at AMP_START, DET_EN 0, VTUNE at the centre: f at 10 ns and after 55 ns from
@@ -422,6 +431,10 @@ for {set b 0} {$b < $nbands} {incr b} {
                 lappend trials [list [expr {round($try)}] [expr {round($hi)}] [lindex $clocks [expr {round($k)}]]]
             }
             f_early - f_late - f_set {}
+            don {
+                lassign $vals fw tm
+                set F($b,don) [fcheck "band $b centre, DET_EN 1" $fw $tm]
+            }
             cal {
                 lassign $vals c e
                 set cal($b) [expr {round($c)}]; set err($b) [expr {round($e)}]
@@ -432,7 +445,9 @@ for {set b 0} {$b < $nbands} {incr b} {
             }
         }
     }
-    foreach k {t7 start trial cal c lo hi} { if {$k ni $seen} { fail "band $b: no result $k" } }
+    foreach k [concat {t7 start trial cal c lo hi} [expr {$b in $det_bands ? "don" : ""}]] {
+        if {$k ni $seen} { fail "band $b: no result $k" }
+    }
     if {[llength $trials] != 6} { fail "band $b: [llength $trials] search trials, not 6" }
     # the check: code + 1 from its own operating point is the run of the trial at that code (the trial of
     # the lowest bit left 0, which read 1; 63 when every trial read 0), clocked by the same rule
@@ -453,11 +468,12 @@ set fset [fcheck "settling check, charge set" [dict get $r f_set] 0]
 
 # Tables (no '=')
 puts [format "# vco bench at VDD %.2f V: window %.3f..%.3f V, AMP_START %d, TGT 3, short runs from the operating point" $vdd $vlo $vhi $amp_start]
-puts "# band | f (GHz) at VTUNE lo c hi | Vpp at lo c hi | code | f, Vpp at AMP_START | idd (mA)"
+puts "# band | f (GHz) at VTUNE lo c hi | Vpp at lo c hi | code | f, Vpp at AMP_START | idd (mA) | DET on shift (MHz)"
 for {set b 0} {$b < $nbands} {incr b} {
-    puts [format "# %2d | %.4f %.4f %.4f | %.3f %.3f %.3f | %2d%s | %.4f %.3f | %.3f" $b \
+    puts [format "# %2d | %.4f %.4f %.4f | %.3f %.3f %.3f | %2d%s | %.4f %.3f | %.3f | %s" $b \
         $F($b,lo) $F($b,c) $F($b,hi) $V($b,lo) $V($b,c) $V($b,hi) $cal($b) \
-        [expr {$aerr($b) ? " AMP_ERR" : ""}] $F($b,start) $V($b,start) $idd($b)]
+        [expr {$aerr($b) ? " AMP_ERR" : ""}] $F($b,start) $V($b,start) $idd($b) \
+        [expr {[info exists F($b,don)] ? [format %+.2f [expr {($F($b,don) - $F($b,c)) * 1e3}]] : "-"}]]
 }
 puts "# band | search trials (code:AMP_HI@clock ns) | check | TGT 7 margin (mV)"
 for {set b 0} {$b < $nbands} {incr b} {
@@ -499,6 +515,7 @@ for {set b 0} {$b < $nbands} {incr b} {
 for {set b 0} {$b < $nbands} {incr b} { puts [format "vpp_amp_start = %.3f" $V($b,start)] }
 puts [format "vpp_amp_start_min = %.3f" $vsmin]
 for {set b 0} {$b < $nbands} {incr b} { puts [format "push_mhz = %.2f" [expr {($F($b,c) - $F($b,start)) * 1e3}]] }
+foreach b $det_bands { puts [format "det_shift_mhz = %.2f" [expr {($F($b,don) - $F($b,c)) * 1e3}]] }
 set ne 0; set nt 0; set mm 1e9
 for {set b 0} {$b < $nbands} {incr b} { incr ne $aerr($b); incr nt $t7($b); set mm [expr {min($mm, $m7($b))}] }
 puts "amp_err_bands = $ne"

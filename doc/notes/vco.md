@@ -32,37 +32,68 @@ leaves), each with the command and corner that made it.
 ## The vco bench (benches/vco.tcl)
 
 Short transients, each from its own operating point (the codes, TGT, DET_EN and VTUNE as DC sources, then
-a 2 mA differential kick), at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD); one
-ngspice run a band holds all of that band's transients (sources set by `alter` between them), at most two
-runs at once (`VCO_BENCH_JOBS=1` makes it one). Per band, VTUNE at the window centre unless named:
+a 2 mA differential kick), at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD). Two
+ngspice runs side by side hold them all (bands 0..7 with the settling check, bands 8..15; sources set by
+`alter` between transients; `VCO_BENCH_JOBS=1` runs the two one after the other). Per band, VTUNE at the
+window centre unless named:
 
 - **t7**: AMP 63, TGT 7, DET_EN 1; the comparator, clocked once at 7.7 ns, must read 0; REF - ENVS over
   4.7..7.7 ns is tgt7_margin_mv.
-- **start**: AMP_START (44), TGT 3, DET_EN 1, no clock: f (20 cycles) and Vpp from 5.5 ns.
+- **start**: AMP_START (44), TGT 3, DET_EN 1, no clock: an f run (below).
 - **search**: the logic's amplitude search on the transistor detector and comparator, one transient a
   trial, the decisions taken in the run's control script between transients, in the logic's order and
   with its rule: code = 0; for bit 32 .. 1 try code | bit and keep the bit when AMP_HI = 0; then code + 1
-  is applied and checked once more (63 with AMP_ERR if all six read 0; a check that reads 0 sets AMP_ERR).
-  As the logic does, a trial clocks the comparator once: the transient pauses 0.5 ns before 5.7, 7.7, 9.7
-  and 11.7 ns, and the clock is set at the first of these where REF - ENVS (over the 0.5 ns before the
-  pause) is settled enough, otherwise at 13.7 ns; the decision is the comparator's reading 0.9 ns later.
-  Settled enough: ENVS above REF by 2 mV (from the operating point the swing and ENVS only build up), or
-  REF above ENVS by more than ENVS was seen to rise after that time (g0: 30, 9, 4, 3 mV; "Short runs"
-  below).
-- **check**: the calibrated code, DET_EN 1: the search's check (clocked as a trial, from 9.7 ns on) and f
-  with the detector on from 5.5 ns.
-- **window**: the calibrated code, TGT 3, DET_EN 0, no clock, at the window centre, TUNE_LO, 13/36 VDD,
-  23/36 VDD and TUNE_HI: f over 20 cycles and Vpp over 10..15 ns; at the centre also f from 5.5 ns.
-  push_mhz (centre at the code minus AMP_START) and det_shift_mhz (detector on minus off at the code) are
-  taken between transients over the same early window, so that the settling below cancels.
+  (63 with AMP_ERR if all six read 0). As the logic does, a trial clocks the comparator once: the
+  transient pauses 50 ps before each possible clock (3.7, 4.7, 5.7, 6.7 .. 16.7 ns) and the clock is set at
+  the first where REF - ENVS over the 0.5 ns before is settled enough, otherwise at 17.7 ns; the decision is
+  the comparator's reading 0.9 ns after the clock, and the trial ends there. Settled enough: ENVS above REF
+  by 2 mV (from the operating point the margin only falls: a 1 stands from 3.7 ns on); or, from 5.7 ns on,
+  REF above ENVS by more than ENVS was seen to rise after that time at ss_hot (g0: 55, 25, 10, 5, 3, 2 mV at
+  5.7, 7.7 .. 15.7 ns, their geometric mean between); or, from 6.7 ns on, by more than 2 mV after three
+  times its fall over the last nanosecond (the fall decays by about 0.66 a nanosecond, so what is left
+  of it is under twice the last).
+- **check**: code + 1 from its own operating point is the run of the trial at that code (the trial of the
+  lowest bit left 0, which read 1; 63 when all six read 0), so its reading is that trial's; a check that
+  reads 0 sets AMP_ERR. (The bench before ran it once more, clocked from 9.7 ns: it read as its trial in
+  every band at every corner.)
+- **window**: the calibrated code, TGT 3, DET_EN 0, no clock: an f run at the window centre, TUNE_LO and
+  TUNE_HI. push_mhz is the centre's f less the start's (both settled).
 
-A 17th run compares f at 10 ns with f after 105 ns (band 7 at AMP_START, DET_EN 0). Integration: trap,
-at most 3.9973 ps a step and at most a fiftieth of a cycle in the runs that give f (the step of start,
-check and window from the f of the run before, with a margin; a figure from fewer than 50 steps a cycle
-ends the bench: the transient bench's fixed 3.9973 ps gave 46.6 steps a cycle at 5.37 GHz, ff_cold band
-15). The div2 cell is not among the bench's cells in `signoff/katydid.toml`; the bench then includes
-`build/cells/div2.sp` and says so in a line. The transient bench before it (one 265 ns transient a band,
-the search in d_cosim with 20 ns steps, VTUNE stepped with 10..12 ns holds) is at commit d81d4d3.
+**f runs** read a settled f. From the operating point the swing rectifies on the varactor slices and pulls
+their gates (YP1..3, YN1..3) below the ladder's taps (VB1..VB3), which they regain through 13k in about
+20 ns: f reads 0.4..1.1 MHz high 10 ns after the start. An f run pauses at 1.95, 2.75 and 3.55 ns, takes
+each slice's mean (YP + YN)/2 over the 0.8 ns before against its tap's operating point, and puts that
+charge (0.24 pF a volt) onto both gates in a 40 ps current pulse at 2.0, 2.8 and 3.6 ns; f (20 cycles)
+and Vpp are read from 4.1 ns, to 8.9 ns. The first setting takes out all but about 5 mV, the next two the
+rest (table below). The settling check of each run (band 7 at AMP_START, DET_EN 0, centre) prints
+settle_10_55_pct (f at 10 ns against f after 55 ns with the gates left alone) and f_set_error_mhz (the f
+run's f against the latter).
+
+Integration: trap, at most 3.9973 ps a step and at most a fiftieth of a cycle in the f runs (the start from
+the t7 run's f x 1.1, the centre from the start's x 1.12, the window's ends from the centre's x 1.03); a
+figure from fewer than 50 steps a cycle ends the bench. Every stop of every transient is set once before
+the first (ngspice ignores a stop set before the time where the last run ended); each transient resumes
+through the stops it does not use. The bench includes `build/cells/div2.sp`, and says so, only when div2
+is not among its cells (in `signoff/katydid.toml` it is, extracted). The transient bench (one 265 ns
+transient a band, the search in d_cosim with 20 ns steps) is at commit d81d4d3; the short-run bench with
+10 ns reads, five VTUNE points and a separate check run at 40f5918.
+
+### Settled f against f after 40 ns
+
+f over 20 cycles at the calibrated code, DET_EN 0, band 0 at tt (code 22): the bench's f run (4dc1c6e,
+`signoff sim signoff/katydid.toml vco --corner tt`) against transients from the operating point with the
+gates' charge left alone (checking decks, not kept), read from 10 ns (as the bench of 40f5918) and from
+35 ns (TUNE_LO) or 40 ns:
+
+| VTUNE | charge left alone, from 35..40 ns (GHz) | left alone, from 10 ns | the bench's f run |
+|---|---|---|---|
+| TUNE_LO | 4.48820 | +0.60 MHz | +0.06 MHz |
+| centre | 4.52674 | +0.76 MHz | +0.16 MHz |
+| TUNE_HI | 4.56630 | +0.38 MHz | +0.13 MHz |
+
+Its settling check (band 7 at AMP_START, centre) read f_set_error_mhz +0.10 at tt against +0.78 MHz for
+f from 10 ns (settle_10_55_pct 0.0168). The same deck with two settings (2.5, 3.5 ns, f from 4.0 ns) read
+-0.12..+0.22 MHz; one setting after each VTUNE step inside one transient read -0.26..+0.54 MHz (design notes).
 
 ### Short runs against the transient bench
 
