@@ -118,7 +118,7 @@ set t_pause 0.05
 # f runs: the varactor gates' charge set right at 2.0, 2.8 and 3.6 ns, f (20 cycles) and Vpp from 4.1 ns
 set cors {2.0 2.8 3.6}
 set t_f  4.1
-set wlen 4.8
+set wlen 5.0
 set tmax 3.9973e-12
 # charge a volt on a gate node (coupling MIM and varactor, about 0.24 pF), and the width of its pulse
 set cy 0.24e-12

@@ -1,15 +1,16 @@
 """Plots the VCO's tuning curves, every band at each corner, from the vco bench's band tables.
 
 Generator of doc/plots/vco_tuning.png. Reads the table that benches/vco.tcl prints in its command.log
-(lines '# vco bench at VDD ... window LO..HI V' and '#  b | f at lo q1 c q3 hi | ...'), one log a corner:
+(lines '# vco bench at VDD ... window LO..HI V' and '#  b | f at lo c hi | ...'), one log a corner:
 
     python3 doc/plots/plot_tuning.py doc/plots/vco_tuning.png \
         tt=build/signoff/katydid/spec/vco/tt/command.log \
         ss_hot=build/signoff/katydid/spec/vco/ss_hot/command.log \
         ff_cold=build/signoff/katydid/spec/vco/ff_cold/command.log
 
-The five points of a band are at the corner's TUNE_LO, the quarter points, the centre and TUNE_HI. Dashed
-lines: the specification's 4.78 and 4.98 GHz. Needs matplotlib (not used by CI).
+The points of a band are evenly spaced from the corner's TUNE_LO to its TUNE_HI: three (TUNE_LO, the
+centre, TUNE_HI) from the bench of f6d27b0 on, five (with the quarter points) before. Dashed lines: the
+specification's 4.78 and 4.98 GHz. Needs matplotlib (not used by CI).
 """
 import re
 import sys
@@ -20,7 +21,7 @@ import matplotlib.pyplot as plt
 
 
 def read_table(path):
-    """Returns (window_lo, window_hi, {band: [f at the five points in GHz]}); fails on a missing table."""
+    """Returns (window_lo, window_hi, {band: [f at the points in GHz]}); fails on a missing table."""
     lo = hi = None
     bands = {}
     with open(path) as f:
@@ -32,8 +33,8 @@ def read_table(path):
             m = re.match(r"#\s*(\d+)\s*\|\s*([\d.\s]+)\|", line)
             if m:
                 fs = [float(x) for x in m.group(2).split()]
-                if len(fs) != 5:
-                    sys.exit(f"{path}: band {m.group(1)} has {len(fs)} frequencies, not 5")
+                if len(fs) not in (3, 5):
+                    sys.exit(f"{path}: band {m.group(1)} has {len(fs)} frequencies, not 3 or 5")
                 bands[int(m.group(1))] = fs
     if lo is None or sorted(bands) != list(range(16)):
         sys.exit(f"{path}: no window line or not 16 bands")
@@ -50,8 +51,9 @@ def main():
         axes = [axes]
     for ax, (corner, path) in zip(axes, runs):
         lo, hi, bands = read_table(path)
-        v = [lo + k * (hi - lo) / 4 for k in range(5)]
         for b in range(16):
+            n = len(bands[b])
+            v = [lo + k * (hi - lo) / (n - 1) for k in range(n)]
             ax.plot(v, bands[b], "-", lw=1, color=plt.cm.viridis(b / 15))
         for f in (4.78, 4.98):
             ax.axhline(f, ls="--", lw=0.8, color="k")

@@ -963,6 +963,12 @@ capacitance made it 90.231 and was not kept.
   5 mV for the next two (2.8, 3.6 ns): f within 0.11 MHz of the value after 40 ns at TUNE_LO, the centre
   and TUNE_HI.
 
+### The f window ended before its 21st crossing at ss_hot
+- Symptom: the vco bench at ss_hot (f6d27b0) stopped on "measure tb when(WHEN): out of interval" at band 0,
+  TUNE_LO (4.288 GHz): its first rising crossing came at 4.28 ns, the 21st after the window's end at 8.9 ns.
+- Cause: a 4.8 ns window holds 21 rising crossings only above 4.375 GHz.
+- Fix: a 5.0 ns window (f runs to 9.1 ns): 21 crossings down to 4.2 GHz.
+
 ### Stops set after a run were ignored
 - Symptom: `stop when time = 2.45n` after an 8.7 ns run printed "command 'stop' would set breakpoint in the
   past, ignored!", which the bench takes for a failed deck.
@@ -985,7 +991,7 @@ capacitance made it 90.231 and was not kept.
 - Fix: the f runs set the six pulses back to zero when they end.
 
 ### The search's trials set the vco bench's floor
-- Symptom: with settled f runs of 8.9 ns (four a band) the bench still simulated about 90 ns a band, half
+- Symptom: with settled f runs of 9 ns (four a band) the bench still simulated about 90 ns a band, half
   of it in the six trials.
 - Cause: from the operating point REF - ENVS falls as an exponential of about 2.4 ns (a ratio of 0.66 a
   nanosecond after 5 ns: band 0 at ss_hot, code 46), from about +140 mV; a decision near the threshold
@@ -994,7 +1000,8 @@ capacitance made it 90.231 and was not kept.
   the common mode drag ENV down again in the first nanoseconds).
 - Fix: none to the physics; the trials pause every nanosecond from 5.7 ns, take REF - ENVS just before the
   clock, read a 1 from 3.7 ns, and read a 0 also when the margin is more than 2 mV above three times its
-  fall over the last nanosecond: about 45 ns of trials a band against 59.
+  fall over the last nanosecond, and the check is its trial's run: 49.7 ns of trials a band at tt (eb67a46)
+  against 59 and 11 for the check run (40f5918).
 
 ## Monitor: iq_monitor and its selftest
 

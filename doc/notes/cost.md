@@ -108,14 +108,13 @@ open-loop charge has moved since (-7.357 / +6.238 fC a cycle at 0 / -100 ps, aga
   core time, but at ss_hot on the extracted divider it aborted a band-15 chain run on its first step
   (design notes, "Cost"), which Sparse ran; on the VCO deck it saved 2 %, on the model's tank deck nothing
   (13.8 s against 13.2 s, the same figures to six digits). Every deck keeps Sparse 1.3.
-- **vco bench, the amplitude search's steps** (20 ns, two REF cycles): at 15 ns the first trial after
-  AMP_START read high at ss_hot and band 7 flagged AMP_ERR (design notes, "The amplitude search flagged
-  AMP_ERR in one band at ss_hot"); the logic itself waits 220 ns a trial (T_DET). They stay.
-- **vco bench, the VTUNE holds** (10..12 ns after each 1 ns ramp): a settling deck (band 15 at ss_hot,
-  code 22; band 0 at ff_cold, code 13; VTUNE c, lo, hi, q3 held 30 ns each, f over 20 cycles from 2..25 ns
-  after each ramp) read f still 0.8 MHz from its settled value 12 ns after the largest step, 1.1..1.4 MHz
-  after 10 ns and 2.6..3.8 MHz after 6 ns. The varactor gates settle in about 20 ns, not 5; shorter holds
-  would read the band edges further off, so they stay.
+- **vco bench, the search's trials**: each trial still starts from its own operating point and waits for
+  REF - ENVS to settle enough for its one clock, up to 17.7 ns near the threshold (the transient bench of
+  d81d4d3 stepped AMP every 20 ns in one transient: at 15 ns band 7 flagged AMP_ERR at ss_hot; the logic
+  waits 220 ns a trial). Presetting the detector's nodes and the tank's common mode at their settled values
+  moved REF - ENVS only about 5 ns earlier (design notes, "The search's trials set the vco bench's floor").
+  The VTUNE holds of the transient bench (10..12 ns) are gone: each window point is its own run from its
+  operating point with the varactor gates' charge set right, f read from 4.1 ns.
 - **model bench**: its tank points are 10 ns runs from their own operating points; its cold starts are event-bound
   (edges through d_cosim for about 31 us a run: the VCO's edge clock now runs at half the I rate with the
   divider counting both edges, 9.0 s of core time a cold start against 11.1 at the I rate, the same locks,
@@ -248,6 +247,32 @@ measurements, each at least the oscillator's start (about 5 ns from the kick), t
 (up to 17 ns at ss_hot near the threshold) or the varactor ladder's settling (f within 0.6 MHz after
 10 ns) plus 20 cycles, at about 0.3..0.4 s of core time a nanosecond (163 transistors at 50 steps a
 cycle, three Newton iterations a step).
+
+## The vco bench in settled short runs
+
+The bench of f6d27b0 (`benches/vco.tcl`, `doc/notes/vco.md`) simulates, a band at tt: the TGT 7 check
+8.8 ns; AMP_START 9.1 ns; the six trials 49.7 ns (a 1 read from 3.7 ns, clocks every nanosecond from
+5.7 ns, a 0 also from the margin's own fall, each trial ended at its reading; the check is its trial's
+run, not a run of its own); the window's centre, TUNE_LO and TUNE_HI 9.1 ns each (f from 4.1 ns with the
+varactor gates' charge set right, against five points of 15 ns read from 10 ns); DET_EN 1 at the centre in
+bands 0, 7 and 15; the settling check once (61 + 9.1 ns): about 1.6 us a corner against 2.7 us at 40f5918,
+in two ngspice runs instead of 17 (each about 1 s reading the netlist).
+
+Where a nanosecond goes (10 ns of band 0 at tt, DET_EN 1, one run alone, ngspice's `rusage all`): 2522 time
+points at 3.9973 ps (none rejected), 3.1 Newton iterations a point, 3.0 s, 2.2 s of it loading the devices;
+without div2 1.7 s, without amp_reader 2.0 s: the extracted div2 (44 transistors, 112 capacitors) is 43 %
+of the time, amp_reader 33 %, the VCO and coil 24 %. reltol 2e-3, vntol 1e-5 with abstol 1e-10, and chgtol
+changed neither the points nor the iterations; `option bypass=1` saved 10 % and moved f by 10 kHz, and was
+not kept (a decision at the threshold turns on tenths of a millivolt).
+
+Band 0's deck at tt, run alone beside the other's (load about 7): 64.3 core-seconds for the bench of
+40f5918 (164 ns), 40.4 for this bench's first cut (82e27fa, 99 ns).
+
+Each `/usr/bin/time -v signoff sim signoff/katydid.toml vco --corner C` of f6d27b0:
+
+| corner | ngspice runs at once | load | wall (min) | core (min) |
+|---|---|---|---|---|
+RUNS_TABLE
 
 ## The whole run of c0a0759
 

@@ -64,7 +64,7 @@ their gates (YP1..3, YN1..3) below the ladder's taps (VB1..VB3), which they rega
 20 ns: f reads 0.4..1.1 MHz high 10 ns after the start. An f run pauses at 1.95, 2.75 and 3.55 ns, takes
 each slice's mean (YP + YN)/2 over the 0.8 ns before against its tap's operating point, and puts that
 charge (0.24 pF a volt) onto both gates in a 40 ps current pulse at 2.0, 2.8 and 3.6 ns; f (20 cycles)
-and Vpp are read from 4.1 ns, to 8.9 ns. The first setting takes out all but about 5 mV, the next two the
+and Vpp are read from 4.1 ns, to 9.1 ns (21 rising crossings at 4.28 GHz). The first setting takes out all but about 5 mV, the next two the
 rest (table below). The settling check of each run (band 7 at AMP_START, DET_EN 0, centre) prints
 settle_10_55_pct (f at 10 ns against f after 55 ns with the gates left alone) and f_set_error_mhz (the f
 run's f against the latter).
