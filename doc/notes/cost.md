@@ -242,11 +242,11 @@ core-minutes, not the 60 the plan needs from this bench. Same run at the same lo
 (trials to 13.7 ns) took 16.0 core-minutes with two runs at once, 40f5918 at tt 21.7 one at a time beside
 the ff_cold run.
 
-What the vco bench cannot lose, and why it stays above its 5 core-minute guide line: 16 bands x 14
-measurements, each at least the oscillator's start (about 5 ns from the kick), the detector's build-up
-(up to 17 ns at ss_hot near the threshold) or the varactor ladder's settling (f within 0.6 MHz after
-10 ns) plus 20 cycles, at about 0.3..0.4 s of core time a nanosecond (163 transistors at 50 steps a
-cycle, three Newton iterations a step).
+What that bench could not lose then (the settled short runs below took out the 10 ns reads, two of the five
+VTUNE points and the check runs): 16 bands x 14 measurements, each at least the oscillator's start (about
+5 ns from the kick), the detector's build-up (up to 17 ns at ss_hot near the threshold) or the varactor
+ladder's settling (f within 0.6 MHz after 10 ns) plus 20 cycles, at about 0.3..0.4 s of core time a
+nanosecond (163 transistors at 50 steps a cycle, three Newton iterations a step).
 
 ## The vco bench in settled short runs
 
@@ -272,7 +272,17 @@ Each `/usr/bin/time -v signoff sim signoff/katydid.toml vco --corner C` of f6d27
 
 | corner | ngspice runs at once | load | wall (min) | core (min) |
 |---|---|---|---|---|
-RUNS_TABLE
+| tt (f6d27b0, f window 4.8 ns) | 1, beside ss_hot | 7..16 | 17.3 | 7.8 |
+| ss_hot (1806e19) | 1, beside ff_cold | 7..16 | 21.5 | 10.6 |
+| ff_cold (1806e19) | 1, beside ss_hot | 7..16 | 18.0 | 9.3 |
+TT_FINAL_ROW
+Against 19.8..21.7 core-minutes for the bench of 40f5918 at a load of 3..8, and the guide line of 5: the
+three corners save some 35 core-minutes of the whole run, not the 48 that the guide line of 5 would.
+What is left is 1.6 us of the whole deck at 50 steps a cycle: half of it the six trials (physics: the
+detector's 2.4 ns settling from about +140 mV, 17.7 ns for a decision at the threshold), a fifth the
+window's three f runs, and the rest the TGT 7 check, AMP_START and the settling check; a nanosecond costs
+0.3..0.45 core-seconds here, 43 % of it in the extracted divider. The runs' core time moves with the
+machine's load: band 0's deck at tt took 37..40 core-seconds alone and about 55 inside these runs.
 
 ## The whole run of c0a0759
 
