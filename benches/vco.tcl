@@ -25,8 +25,8 @@
 # Settled f: from the operating point the swing rectifies on the varactor slices and pulls their gates
 # below the ladder's taps, which they regain through 13k in about 20 ns (f 0.4..1.1 MHz high 10 ns after
 # the start). The f runs put that charge back onto the gates at 2.0, 2.8 and 3.6 ns (their mean against the
-# taps' operating point, 0.24 pF a volt) and read f and Vpp from 4.1 ns: within 0.11 MHz of f after 40 ns
-# (doc/notes/vco.md).
+# taps' operating point, 0.24 pF a volt) and read f and Vpp from 4.1 ns: within -0.12..+0.27 MHz of f after
+# 40..55 ns over the corners (doc/notes/vco.md).
 # Integration: trap, at most 3.9973 ps a step (a step that divides the 10 ps grid of the sources' corners,
 # 4 ps, ended runs with "timestep too small" at a corner), and at most a fiftieth of a cycle in the f runs:
 # start from f at code 63 x 1.1, the centre from f at AMP_START x 1.12, the window's ends from the centre's

@@ -960,7 +960,7 @@ capacitance made it 90.231 and was not kept.
   the tank's common mode for about a nanosecond: the mean taken just after the step is not the one the
   charge has to right.
 - Fix: each window point runs from its own operating point, where the first setting at 2.0 ns leaves under
-  5 mV for the next two (2.8, 3.6 ns): f within 0.11 MHz of the value after 40 ns at TUNE_LO, the centre
+  5 mV for the next two (2.8, 3.6 ns): f within 0.16 MHz of the value after 40 ns at TUNE_LO, the centre
   and TUNE_HI.
 
 ### The f window ended before its 21st crossing at ss_hot
