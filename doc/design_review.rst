@@ -62,7 +62,7 @@ Findings of the first review
        search, calibrate again, detector off, verify.
      - vco bench prints the push from AMP_START to the calibrated code and the detector's shift at each
        corner; the model's VCO has the amplitude term (push) and the logic's order runs in the cold start.
-     - covered: push from AMP_START 44 to the calibrated code 79..207 MHz (tt), 3..87 (ss_hot), 219..353 (ff_cold), detector shift -1.1..-2.7 MHz, settled, in bands 0, 7 and 15 (vco bench at each corner, tt at f6d27b0, ss_hot and ff_cold at 1806e19, ``doc/notes/vco.md``; -0.9..-1.7 MHz over the early window before); the search runs at the calibrated code of the middle band and the verify races catch what is left
+     - covered: push from AMP_START 44 to the calibrated code 79..207 MHz (tt), 3..87 (ss_hot), 219..353 (ff_cold), detector shift -1.1..-2.7 MHz, settled, in bands 0, 7 and 15 (vco bench at each corner at 1806e19, ``doc/notes/vco.md``; -0.9..-1.7 MHz over the early window before); the search runs at the calibrated code of the middle band and the verify races catch what is left
    * - F5
      - Filter with 43 deg of phase margin, loop gain spread about 12:1.
      - high
@@ -261,8 +261,8 @@ folders' file times); runs and figures in ``doc/notes/cost.md``:
    * - bench
      - alone, core-minutes a corner (plan's guide line)
      - in the whole run of c0a0759, wall (tt / ss_hot / ff_cold)
-   * - vco (settled short runs, two ngspice runs a corner: tt at f6d27b0, ss_hot and ff_cold at 1806e19)
-     - 7.8 / 10.6 / 9.3 (5), one run at a time beside another corner, load 7..16; 21.7 / 19.8 / 21.1 for the
+   * - vco (settled short runs, two ngspice runs a corner, 1806e19)
+     - 9.4 / 10.6 / 9.3 (5), one run at a time beside another corner, load 7..16 (7.8 at tt for f6d27b0); 21.7 / 19.8 / 21.1 for the
        bench of 40f5918, 27.3 at tt for the transient bench (d81d4d3)
      - 16.3 / 16.5 / 16.3 min (the bench of 40f5918)
    * - loop (one transistor run, 5c80fd1)

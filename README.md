@@ -35,10 +35,10 @@ command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`
 | lock_ch26_tt | <= 1.0 ns | 0.585 ns (tt) | loop, transistors from lock, div2 extracted | met |
 | lock_ch26 | <= 1.0 ns | 0.585 (tt), 0.569 (ss_hot), 0.586 (ff_cold) | loop, every corner | met |
 | model_phase_step | <= 20 % | 2.72 (tt), 1.83 (ss_hot), 4.04 (ff_cold) | loop: one transistor run, the 1 ns REF step after ten locked cycles, against the model started from the transistors' state at the step | met |
-| bands_low | <= 4.78 GHz | 4.4888 (tt), 4.2882 (ss_hot), 4.7232 (ff_cold) | vco, schematic VCO loaded by extracted div2 | met |
-| bands_high | >= 4.98 GHz | 5.1748 (tt), 4.9915 (ss_hot), 5.3763 (ff_cold) | vco: each measurement a short run from its operating point | met (11.5 MHz to spare at ss_hot) |
-| band_overlap | >= 0.3334 | least 0.555 (tt), 0.431 (ss_hot), 0.575 (ff_cold) | vco | met |
-| swing_calibrated | 1.0..1.4 Vpp | 1.095..1.260 (tt), 1.025..1.211 (ss_hot), 1.171..1.330 (ff_cold) | vco, each band at both window ends at the calibrated code | met |
+| bands_low | <= 4.78 GHz | 4.4883 (tt), 4.2875 (ss_hot), 4.7230 (ff_cold) | vco, schematic VCO loaded by extracted div2, settled f (1806e19) | met |
+| bands_high | >= 4.98 GHz | 5.1747 (tt), 4.9914 (ss_hot), 5.3761 (ff_cold) | vco: each measurement a short run from its operating point, the varactor gates' charge set right | met (11.4 MHz to spare at ss_hot) |
+| band_overlap | >= 0.3334 | least 0.557 (tt), 0.436 (ss_hot), 0.575 (ff_cold) | vco | met |
+| swing_calibrated | 1.0..1.4 Vpp | 1.094..1.259 (tt), 1.022..1.210 (ss_hot), 1.171..1.329 (ff_cold) | vco, each band at both window ends at the calibrated code | met |
 | div2_toggles_1vpp | 1.999..2.001 | 1.99999..2.00002 at 4.78 and 4.98 GHz, every corner | div2, extracted | met |
 | div2_drawn_toggles_1vpp (`signoff/div2.toml`) | 1.999..2.001 | DRC clean, LVS match, the row met at every corner | div2's own configuration, extracted | met (SIGNOFF PASS) |
 | iq_error_mismatch | <= 2.0 deg | worst 5.09 deg (sample 1), 12 of 30 samples above 2.0 | iq, 30 fixed-seed mismatch samples at tt, extracted div2 | **not met**: three attempts in `doc/attempts/iq_error_mismatch.md` |

@@ -77,14 +77,14 @@ a loop at a rail steps the band and closes again once.
 
 ## Figures
 
-### Frequency plan and oscillator (vco bench, schematic VCO loaded by the extracted divider)
+### Frequency plan and oscillator (vco bench, schematic VCO loaded by the extracted divider; `signoff sim` runs of 1806e19)
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| lowest band at TUNE_LO (GHz) | 4.4888 | 4.2882 | 4.7232 | <= 4.78 |
-| highest band at TUNE_HI (GHz) | 5.1748 | 4.9915 | 5.3763 | >= 4.98 |
-| least overlap of neighbouring bands | 0.555 | 0.431 | 0.575 | >= 0.3334 |
-| calibrated swing, every band, both window ends (Vpp) | 1.095..1.260 | 1.025..1.211 | 1.171..1.330 | 1.0..1.4 |
+| lowest band at TUNE_LO (GHz) | 4.4883 | 4.2875 | 4.7230 | <= 4.78 |
+| highest band at TUNE_HI (GHz) | 5.1747 | 4.9914 | 5.3761 | >= 4.98 |
+| least overlap of neighbouring bands | 0.557 | 0.436 | 0.575 | >= 0.3334 |
+| calibrated swing, every band, both window ends (Vpp) | 1.094..1.259 | 1.022..1.210 | 1.171..1.329 | 1.0..1.4 |
 | VCO phase noise at 1 MHz from 4.9 GHz (dBc/Hz, estimate; pn bench) | -115.6 | -114.4 | -116.2 | <= -108 (stretch) |
 | divide-by-two ratio at 1.0 Vpp, 4.78 and 4.98 GHz (div2 bench, extracted) | 2.0000 | 2.0000 | 2.0000 | 1.999..2.001 |
 

@@ -250,7 +250,7 @@ nanosecond (163 transistors at 50 steps a cycle, three Newton iterations a step)
 
 ## The vco bench in settled short runs
 
-The bench of f6d27b0 (`benches/vco.tcl`, `doc/notes/vco.md`) simulates, a band at tt: the TGT 7 check
+The bench of 1806e19 (`benches/vco.tcl`, `doc/notes/vco.md`) simulates, a band at tt: the TGT 7 check
 8.8 ns; AMP_START 9.1 ns; the six trials 49.7 ns (a 1 read from 3.7 ns, clocks every nanosecond from
 5.7 ns, a 0 also from the margin's own fall, each trial ended at its reading; the check is its trial's
 run, not a run of its own); the window's centre, TUNE_LO and TUNE_HI 9.1 ns each (f from 4.1 ns with the
@@ -268,14 +268,14 @@ not kept (a decision at the threshold turns on tenths of a millivolt).
 Band 0's deck at tt, run alone beside the other's (load about 7): 64.3 core-seconds for the bench of
 40f5918 (164 ns), 40.4 for this bench's first cut (82e27fa, 99 ns).
 
-Each `/usr/bin/time -v signoff sim signoff/katydid.toml vco --corner C` of f6d27b0:
+Each `VCO_BENCH_JOBS=1 /usr/bin/time -v signoff sim signoff/katydid.toml vco --corner C`:
 
 | corner | ngspice runs at once | load | wall (min) | core (min) |
 |---|---|---|---|---|
 | tt (f6d27b0, f window 4.8 ns) | 1, beside ss_hot | 7..16 | 17.3 | 7.8 |
 | ss_hot (1806e19) | 1, beside ff_cold | 7..16 | 21.5 | 10.6 |
 | ff_cold (1806e19) | 1, beside ss_hot | 7..16 | 18.0 | 9.3 |
-TT_FINAL_ROW
+| tt (1806e19) | 1, beside ss_hot, then alone | 7..11 | 19.1 | 9.4 |
 Against 19.8..21.7 core-minutes for the bench of 40f5918 at a load of 3..8, and the guide line of 5: the
 three corners save some 35 core-minutes of the whole run, not the 48 that the guide line of 5 would.
 What is left is 1.6 us of the whole deck at 50 steps a cycle: half of it the six trials (physics: the

@@ -80,7 +80,7 @@ transient a band, the search in d_cosim with 20 ns steps) is at commit d81d4d3; 
 
 ### Settled f against f after 40 ns
 
-f over 20 cycles at the calibrated code, DET_EN 0, band 0 at tt (code 22): the bench's f run (4dc1c6e,
+f over 20 cycles at the calibrated code, DET_EN 0, band 0 at tt (code 22): the bench's f run (1806e19,
 `signoff sim signoff/katydid.toml vco --corner tt`) against transients from the operating point with the
 gates' charge left alone (checking decks, not kept), read from 10 ns (as the bench of 40f5918) and from
 35 ns (TUNE_LO) or 40 ns:
@@ -151,9 +151,9 @@ above), which is not "well under a MHz" but is within the two benches' own settl
 
 ## Figures of the bench (extracted divider)
 
-`VCO_BENCH_JOBS=1 signoff sim signoff/katydid.toml vco --corner CORNER` (one ngspice run at a time, two corners
-side by side on a machine other runs held at a load of 7..16): tt at f6d27b0 (f window 4.8 ns), ss_hot and
-ff_cold at 1806e19 (5.0 ns); against the bench of 40f5918 (f read from 10 ns, five VTUNE points, a check
+`VCO_BENCH_JOBS=1 signoff sim signoff/katydid.toml vco --corner CORNER` at 1806e19 (one ngspice run at a time,
+two corners side by side on a machine other runs held at a load of 7..16; tt at f6d27b0, whose f window was
+0.2 ns shorter, printed the same f and codes, Vpp within 1 mV); against the bench of 40f5918 (f read from 10 ns, five VTUNE points, a check
 run; table of that bench's figures in its commit):
 
 | figure | tt | ss_hot | ff_cold | 40f5918 (tt / ss_hot / ff_cold) |
@@ -184,20 +184,20 @@ the settled start. f_min and f_max moved by -0.7..-0.1 MHz: settled f, not f 10 
 The calibrated codes are the transient bench's in every band at every corner (tt 22 21 21 20 20 19 19 18 18 17 17 16 16 15 15 14; ss_hot 42 41 39 38 36 35 34 32 31 30 28 27 26 24 23 22;
 ff_cold 13 12 12 12 12 12 11 11 11 11 11 10 10 10 10 10; its tables below), and every check read 1 (amp_err_bands 0).
 
-### tt: band table (f6d27b0)
+### tt: band table (1806e19)
 
 ```
 # vco bench at VDD 1.80 V: window 0.400..1.400 V, AMP_START 44, TGT 3, short runs from the operating point
 # band | f (GHz) at VTUNE lo c hi | Vpp at lo c hi | code | f, Vpp at AMP_START | idd (mA) | DET on shift (MHz)
 #  0 | 4.4883 4.5269 4.5664 | 1.133 1.173 1.226 | 22 | 4.4475 1.871 | 1.853 | -1.27
-#  1 | 4.5211 4.5608 4.6016 | 1.106 1.147 1.200 | 21 | 4.4749 1.891 | 1.788 | -
-#  2 | 4.5534 4.5937 4.6349 | 1.133 1.175 1.229 | 21 | 4.5028 1.910 | 1.796 | -
+#  1 | 4.5211 4.5608 4.6016 | 1.106 1.147 1.201 | 21 | 4.4749 1.891 | 1.787 | -
+#  2 | 4.5534 4.5937 4.6349 | 1.133 1.175 1.229 | 21 | 4.5028 1.910 | 1.797 | -
 #  3 | 4.5877 4.6294 4.6718 | 1.106 1.148 1.204 | 20 | 4.5311 1.930 | 1.732 | -
-#  4 | 4.6215 4.6638 4.7065 | 1.134 1.177 1.234 | 20 | 4.5598 1.950 | 1.739 | -
+#  4 | 4.6215 4.6638 4.7065 | 1.134 1.177 1.234 | 20 | 4.5598 1.950 | 1.740 | -
 #  5 | 4.6575 4.7011 4.7452 | 1.105 1.149 1.208 | 19 | 4.5892 1.970 | 1.674 | -
-#  6 | 4.6927 4.7370 4.7815 | 1.135 1.180 1.239 | 19 | 4.6190 1.990 | 1.683 | -
+#  6 | 4.6927 4.7370 4.7815 | 1.135 1.180 1.239 | 19 | 4.6190 1.990 | 1.682 | -
 #  7 | 4.7306 4.7764 4.8224 | 1.104 1.150 1.211 | 18 | 4.6494 2.011 | 1.614 | -1.87
-#  8 | 4.7675 4.8141 4.8603 | 1.135 1.181 1.243 | 18 | 4.6802 2.031 | 1.622 | -
+#  8 | 4.7675 4.8141 4.8603 | 1.135 1.181 1.243 | 18 | 4.6802 2.031 | 1.623 | -
 #  9 | 4.8074 4.8556 4.9036 | 1.100 1.149 1.212 | 17 | 4.7116 2.052 | 1.552 | -
 # 10 | 4.8462 4.8951 4.9433 | 1.132 1.182 1.246 | 17 | 4.7436 2.074 | 1.560 | -
 # 11 | 4.8883 4.9389 4.9892 | 1.097 1.148 1.215 | 16 | 4.7762 2.095 | 1.488 | -
@@ -417,7 +417,7 @@ Gain per band (largest of the four quarter-window slopes, MHz/V at the VCO): 88,
 ## Varactor bias settling
 
 f of band 7 at AMP_START, window centre, DET_EN 0, at 10 ns against after 55 ns from the operating point with
-the gates' charge left alone (settle_10_55_pct, the vco bench's settling check): 0.0168 % at tt (f6d27b0), 0.0189 % at ss_hot, 0.0095 % at ff_cold (1806e19), under the 0.05 % line. The bench of
+the gates' charge left alone (settle_10_55_pct, the vco bench's settling check): 0.0168 % at tt, 0.0189 % at ss_hot, 0.0095 % at ff_cold (1806e19), under the 0.05 % line. The bench of
 40f5918 read 0.0142 % at tt, 0.0191 % at ss_hot, 0.0072 % at ff_cold at 10 against 105 ns; the transient
 bench 0.0256 / 0.0206 / 0.0095 % from crossing times rounded to 1 ps. Before the bias network was changed
 (46k feeds on a 27 uA ladder) a checking deck of band 7 at AMP 30 read 4.8773 GHz at 10 ns and 4.8748 GHz at
@@ -460,9 +460,9 @@ replica reference read 1.067 / 0.919 / 1.275 Vpp (design notes).
 - The push from AMP_START (44) to the calibrated code is 219..353 MHz at ff_cold (2.46 Vpp at AMP_START):
   the sequencer's order (calibrate at the middle band, search bands at that code, calibrate again, verify)
   is what keeps it out of the band choice.
-- Bench cost: 7.8..10.6 core-minutes a corner (tt at f6d27b0, ss_hot and ff_cold at 1806e19, one ngspice
-  run at a time beside another corner's, load 7..16; `doc/notes/cost.md`), against the architecture's 5 and
-  this task's 6; the bench of 40f5918 took 19.8..21.7, the transient bench 24..32.
+- Bench cost: 9.3..10.6 core-minutes a corner at 1806e19 (one ngspice run at a time beside another corner's,
+  load 7..16; tt 7.8 at f6d27b0; `doc/notes/cost.md`), against the architecture's 5 and the aim of 6; the
+  bench of 40f5918 took 19.8..21.7, the transient bench 24..32.
 - Gain: the bench reads the half-window slopes (TUNE_LO to the centre, the centre to TUNE_HI) and each
   band's mean over the window; the quarter-window maximum, 122.3 MHz/V at ff_cold (2 % over the 120 MHz/V
   line), was last read by the bench of 40f5918, 125.2 by the transient bench.
