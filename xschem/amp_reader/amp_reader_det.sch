@@ -70,28 +70,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=CLP model=cap_mim_m3_1 W=10
 T {CLP 10x10 MF=1: RC low-pass with RLP} 2060 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l41 lab=ENVS}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=RAP W=0.35 L=19.1 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {RAP W=0.35 L=19.1: 20k: averages OUTP and OUTN into CMT, the tank common mode as it oscillates (a static replica of the core read 50 mV off it at ff_cold); 1 % of the tank loss} 60 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 600 0 0 {name=RAP W=0.35 L=13.59 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {RAP W=0.35 L=13.59: 100k xhigh_po: averages OUTP and OUTN into CMT, the tank's own mean as it oscillates (it moves with the swing, which no static replica follows); 0.2 % of the tank loss, a fifth of the first 2 x 20k} 60 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l43 lab=OUTP}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l44 lab=CMT}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l45 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 600 0 0 {name=RAN W=0.35 L=19.1 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {RAN W=0.35 L=19.1: as RAP} 460 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 600 0 0 {name=RAN W=0.35 L=13.59 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {RAN W=0.35 L=13.59: as RAP} 460 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 400 570 0 0 {name=l46 lab=OUTN}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l47 lab=CMT}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l48 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CCMT model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-T {CCMT 4x4 MF=1: 35 fF: with 10k it filters the second harmonic; settles in under 1 ns} 860 640 0 0 0.15 0.15 {}
+T {CCMT 4x4 MF=1: 35 fF: with the 50k of RAP || RAN it filters the second harmonic; settles in about 1.5 ns} 860 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 570 0 0 {name=l49 lab=CMT}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l50 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MVE L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {MVE W=8 L=0.15 m=1: offset branches on only when DET_EN = 1; W 8: 0.4k, under 2 % of the branches} 1260 640 0 0 0.15 0.15 {}
+T {MVE W=8 L=0.15 m=1: the VDD share (ROF) and the TGT 7 pull-up on only when DET_EN = 1} 1260 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l52 lab=ENB}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l53 lab=VDE}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l54 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=ROF W=0.35 L=52.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {ROF W=0.35 L=52.2: 53k: base offset (TGT 0): CMT = CM + a (VDD - CM): the threshold moves with VDD (+-5 %), no longer with VDD - Vgs (+-17 %)} 1660 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 600 0 0 {name=ROF W=0.35 L=38.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {ROF W=0.35 L=38.3: 282k from VDD: the VDD share, about half the offset current at TGT 3; alone it moved the threshold with VDD (-0.056 / +0.060 V at ss_hot / ff_cold)} 1660 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l55 lab=VDE}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l56 lab=CMT}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l57 lab=VSS}
@@ -108,13 +108,13 @@ C {devices/lab_pin.sym} -20 900 0 0 {name=l63 lab=TGT0}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l64 lab=VSS}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l65 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MPW0 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {MPW0 W=2 L=0.15 m=1: TGT0 switch} 460 940 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 870 0 0 {name=l66 lab=VDE}
+T {MPW0 W=2 L=0.15 m=1: TGT0 switch, source on SPR} 460 940 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l66 lab=SPR}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l67 lab=TB0}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l68 lab=PT0}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l69 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 900 0 0 {name=RT0 W=0.35 L=202 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {RT0 W=0.35 L=202: 202k: +1 x 0.1 Vpp} 860 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 900 0 0 {name=RT0 W=0.35 L=84.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {RT0 W=0.35 L=84.8: 626k from SPR: +1 x 0.1 Vpp} 860 940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 870 0 0 {name=l70 lab=PT0}
 C {devices/lab_pin.sym} 800 930 0 0 {name=l71 lab=CMT}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l72 lab=VSS}
@@ -131,13 +131,13 @@ C {devices/lab_pin.sym} 1580 900 0 0 {name=l78 lab=TGT1}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1620 900 0 0 {name=l80 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=MPW1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {MPW1 W=2 L=0.15 m=1: TGT1 switch} 2060 940 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2020 870 0 0 {name=l81 lab=VDE}
+T {MPW1 W=2 L=0.15 m=1: TGT1 switch, source on SPR} 2060 940 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2020 870 0 0 {name=l81 lab=SPR}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l82 lab=TB1}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l83 lab=PT1}
 C {devices/lab_pin.sym} 2020 900 0 0 {name=l84 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=RT1 W=0.35 L=100.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {RT1 W=0.35 L=100.5: 101k: +2 x 0.1 Vpp} 60 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1200 0 0 {name=RT1 W=0.35 L=42.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {RT1 W=0.35 L=42.4: 313k from SPR: +2 x 0.1 Vpp} 60 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l85 lab=PT1}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l86 lab=CMT}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l87 lab=VSS}
@@ -154,13 +154,13 @@ C {devices/lab_pin.sym} 780 1200 0 0 {name=l93 lab=TGT2}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l95 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MPW2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {MPW2 W=2 L=0.15 m=1: TGT2 switch} 1260 1240 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1220 1170 0 0 {name=l96 lab=VDE}
+T {MPW2 W=2 L=0.15 m=1: TGT2 switch, source on SPR} 1260 1240 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l96 lab=SPR}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l97 lab=TB2}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l98 lab=PT2}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l99 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1200 0 0 {name=RT2 W=0.35 L=49.9 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {RT2 W=0.35 L=49.9: 50.6k: +4 x 0.1 Vpp; TGT 3 (RT0, RT1 on) sets a = 0.25: threshold 1.14 Vpp at tt (amp bench), so the found code gives 1.14..1.25 Vpp} 1660 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 1200 0 0 {name=RT2 W=0.35 L=21.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {RT2 W=0.35 L=21.2: 156k from SPR: +4 x 0.1 Vpp; TGT 3 (RT0, RT1 on) sets the threshold at 1.15 Vpp at tt (amp bench), so the found code gives 1.15..1.25 Vpp} 1660 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 1170 0 0 {name=l100 lab=PT2}
 C {devices/lab_pin.sym} 1600 1230 0 0 {name=l101 lab=CMT}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l102 lab=VSS}
@@ -198,20 +198,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1500 0 0 {name=CREF model=cap_mim_m3_1 W=
 T {CREF 10x10 MF=1: filters the reference} 1660 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 1470 0 0 {name=l123 lab=REF}
 C {devices/lab_pin.sym} 1600 1530 0 0 {name=l124 lab=VSS}
-T {AMP5..AMP0: kept on the block's ports (fixed interface); the reference reads the tank itself, so the code is not needed here} -400 -100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 1500 0 0 {name=RSB W=0.35 L=153.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {RSB W=0.35 L=153.1: 1129k from SPR, the replica's top node: the share of SPR - CM rises at ss_hot where VDD - CM falls (alone: +0.081 / -0.052 V at ss_hot / ff_cold), so the sum holds the threshold} 2060 1540 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2000 1470 0 0 {name=l125 lab=SPR}
+C {devices/lab_pin.sym} 2000 1530 0 0 {name=l126 lab=CMT}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l127 lab=VSS}
+T {reference: CMT = the tank's measured mean (RAP, RAN) + shares of VDD - CM (ROF) and SPR - CM (RSB, TGT); SPR comes from amp_reader_rep, the replica of the core and its arrays at the same AMP code} -400 -100 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=OUTP}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=OUTN}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=AMP5}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=AMP4}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=AMP3}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=AMP2}
-C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=AMP1}
-C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=AMP0}
-C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=TGT2}
-C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=TGT1}
-C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=TGT0}
-C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=DET_EN}
-C {devices/opin.sym} -400 480 0 0 {name=p13 lab=ENVS}
-C {devices/opin.sym} -400 520 0 0 {name=p14 lab=REF}
-C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=VDD}
-C {devices/iopin.sym} -400 600 0 0 {name=p16 lab=VSS}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=SPR}
+C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=TGT2}
+C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=TGT1}
+C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=TGT0}
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=DET_EN}
+C {devices/opin.sym} -400 280 0 0 {name=p8 lab=ENVS}
+C {devices/opin.sym} -400 320 0 0 {name=p9 lab=REF}
+C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=VDD}
+C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=VSS}
