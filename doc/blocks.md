@@ -28,7 +28,7 @@ Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
 |---|---|---|
 | coil | A B VSS | 1.2 nH differential pi model, Q 10 at 4.88 GHz, 40 fF each end to VSS |
 | lc_vco | OUTP OUTN VTUNE BAND3 BAND2 BAND1 BAND0 AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VDD VSS | complementary core, MIM bank, split varactor, res_high_po arrays above and below; coil on OUTP/OUTN outside |
-| amp_reader | OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN CLK AMP_HI VDD VSS | detector, reference from the tank's averaged common mode plus a TGT share of VDD (AMP pins kept, unused inside: the replica array the specification names is on `signoff/pending`, amp-replica), clocked comparator; off when DET_EN = 0 |
+| amp_reader | OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN CLK AMP_HI VDD VSS | detector; reference from the tank's averaged mean plus shares of VDD and of the top node of a replica of the core and its arrays at the same AMP code (amp_reader_rep, the replica array in the bias); clocked comparator; off when DET_EN = 0 |
 | div2 | INP INN IP IN QP QN EN VDD VSS | CML divide-by-two, I and Q at half the VCO |
 | lo_buf | IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD EN VDD VSS | a limiting CML pre-amplifier on each of div2's pairs, per line an AC-coupled self-biased two-stage converter and a one-inverter driver into the mixer load (150 fF + 21 fF of line); CK_MMD from the LO_IN converter, equal clock-driver dummies on the other three |
 | mmd | CK P3 P2 P1 P0 RSTN FDIV VDD VSS | TSPC 2/3 chain, modulus 16 + P (23..26 in use); RSTN low holds it in reset |

@@ -19,7 +19,9 @@ A fractional-N charge-pump PLL with a 100 MHz reference:
 - **VCO**: complementary cross-coupled LC oscillator, 1.2 nH coil (pi model, Q 10, outside the drawn cells),
   4-bit MIM band bank and a split varactor; no tail source: switched res_high_po arrays above and below the
   core set the amplitude under a 6-bit digital calibration (amplitude detector and clocked comparator, off
-  in lock).
+  in lock); the detector's reference is the tank's measured mean raised by shares of VDD and of a replica of
+  the core and its arrays at the same code (threshold 1.166 / 1.173 / 1.178 Vpp at tt / ss_hot / ff_cold,
+  amp bench at 204d241).
 - **Divide-by-two**: CML latches on nfet_01v8_lvt, I and Q at 2.403..2.480 GHz (channels 11..26, receive LO
   2 MHz below the channel, transmit at the centre). Drawn in Magic (`layout/div2.tcl`).
 - **LO buffers**: AC-coupled self-biased CML-to-CMOS converters and drivers into the mixer load (150 fF and
@@ -157,7 +159,7 @@ The divide-by-two is the drawn block (`layout/div2.tcl`, Magic; DRC clean, LVS m
 ## Open items
 
 Everything not met or not built is on `signoff/pending`, which `make test` prints: the I/Q error under
-mismatch, the monitor's rows (not in the run), the total power goal, the replica array in the bias, the pump
+mismatch, the monitor's rows (not in the run), the total power goal, the pump
 table at the outer corners (F14), three crossing-corner findings at ss_cold, a planted fault for the spur,
 and the run's cost (192.6..235.5 core-minutes without the monitor's benches, over the plan's 200 with them).
 

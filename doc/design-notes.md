@@ -294,6 +294,34 @@ after it and stay met (doc/attempts/spur_fault.md).
 - Cause: three series pfets of W 2 pulled CMT only 63 % of the way to VDD against the 10k averager.
 - Fix: W 10 each.
 
+### The threshold still moved with VDD, and the reference had no replica
+- Symptom: amp bench at 3026f08: vpp_th 1.149 at tt, 1.093 at ss_hot, 1.209 at ff_cold (-0.056 / +0.060 V
+  against the +-0.05 V plan); AMP5..AMP0 unused inside, against the specification's replica array in the bias.
+- Cause: the offset was a share of VDD - CM alone, and the swing the comparator trips at is an absolute voltage.
+- Fix: the reference below (a share of the replica's SPR - CM beside the share of VDD - CM).
+
+### The replica's share alone moved the threshold the other way
+- Symptom: offset from SPR - CM alone (SPR: top node of the core at 1/16 on 16 x replicas of both arrays at
+  the same AMP code), 2 x 100k averager: vpp_th 1.146 at tt, 1.227 at ss_hot, 1.094 at ff_cold (checking decks:
+  the amp bench's deck on the same netlists with the resistors as parameters, not kept).
+- Cause: SPR - CM is the core pfet's source-gate drop plus the replica's top drop against the tank's; it is
+  larger where the devices are slow and smaller at ff_cold, where VDD - CM is the other way round.
+- Fix: about half of the offset current from each share (282k from VDD; 1.13M and the TGT resistors from SPR):
+  1.166 / 1.173 / 1.174 (amp bench at 204d241; ff_cold from the checking deck, its bench run below).
+
+### The first replica sat 80 mV above the core's SP
+- Symptom: replica at 1/32 at rest: SPR 80 mV above the core's SP, SNR 45 mV below its SN (DC, every code).
+- Cause: the replica took one core device a side (80/32, 128/32); at rest both devices of each pair conduct
+  between SP and SN.
+- Fix: the pairs' widths / 16 (nfet 10, pfet 16) on 16 x arrays, switch units 0.42/0.6 (top) and 0.42/1.1
+  (bottom) for 16 x the arrays' unit Ron.
+
+### DET_EN = 0 left a path from the tank through the replica
+- Symptom: on the schematic, with only the top switches gated, the tank's mean (about 0.9 V) reached SPR
+  through the share resistors and the replica's two diodes down to the bottom array, which AMP keeps closed.
+- Cause: the bottom switches took AMP alone.
+- Fix: each bottom switch takes the inverse of its top switch's NAND(AMP_i, DET_EN).
+
 ### The amplitude search flagged AMP_ERR in one band at ss_hot
 - Symptom: vco bench at ss_hot with one search step every 15 ns: band 7 found code 32 and its check read
   AMP_HI = 0 (amp_err_bands = 1); the swing there was 1.091 Vpp, at the threshold.

@@ -17,14 +17,28 @@ leaves), each with the command and corner that made it.
   - `lc_vco_var`: three AC-coupled cap_var_lvt slices (W 5 L 0.18 VM 3, 165 fF coupling), gates fed through
     13k from a 90 uA ladder at 0.75 / 1.20 / 1.65 V (scaled with VDD), wells on VTUNE.
 - **amp_reader** (`xschem/amp_reader/`):
+  - `amp_reader_rep` (the replica bias): the core at 1/16, nfet_01v8_lvt W 10 L 0.3 and pfet_01v8_lvt W 16
+    L 0.35 (the two pairs' widths / 16, both diodes, pfet body on SPR), on 16 x replicas of the top and bottom
+    arrays switched by the same AMP code: res_high_po of the arrays' width 1.41 um at 16 x their resistance
+    (same sheet, corner and temperature slope), switches of 0.42 um units at 16 x the arrays' unit Ron (L 0.6
+    top, L 1.1 bottom, so that at rest SPR and SNR sit at the core's SP and SN at every code). NAND(AMP_i,
+    DET_EN) drives each top switch and its inverse each bottom switch: no current with DET_EN = 0.
   - `amp_reader_det`: lvt followers 8/0.15 on OUTP/OUTN into 200 fF (30 uA sink), 5k-200 fF low-pass to
-    ENVS. Reference: 2 x 20k from OUTP and OUTN average the tank's common mode into CMT; from VDD, 53k (base)
-    and 202k / 101k / 50.6k switched by TGT0..2 raise CMT by a share a of VDD - CM (a = 0.25 at TGT 3); an
-    equal follower (30 uA) gives REF. TGT 7 pulls CMT to VDD through three series pfets (W 10).
-    DET_EN = 0 opens the bias and the offset branches (0.12 uA left, amp bench). The AMP inputs are kept on
-    the ports and not used inside (the first cut's replica core and arrays are gone: see the design notes).
+    ENVS. Reference: 2 x 100k (xhigh_po) from OUTP and OUTN average the tank's own mean into CMT; CMT is
+    raised by a share of VDD - CM (282k from VDD) and a share of SPR - CM (1.13M base and 626k / 313k / 156k
+    switched by TGT0..2, all from the replica's SPR), all xhigh_po, so that only ratios count; an equal
+    follower (30 uA) gives REF. TGT 7 pulls CMT to VDD through three series pfets (W 10).
+    DET_EN = 0 opens the bias, the VDD share and the replica (amp bench: i_off_ua).
   - `amp_reader_cmp`: pfet-input StrongARM clocked by NAND(CLK, DET_EN), NOR SR latch; AMP_HI = 1 when the
     swing is above the target.
+  - Why two shares: the comparator trips where the envelope's rise over the mean, less the follower's extra
+    drop at the peak, equals the offset CMT - CM, so the threshold is an absolute voltage. A share of VDD - CM
+    alone moved it with VDD (-4.9 % at ss_hot, +5.2 % at ff_cold); a share of SPR - CM alone (the core pfet's
+    source-gate drop and the replica's top drop, larger where the devices are slow) moved it the other way
+    (+7.1 %, -4.5 %). About half of the offset current from each cancels both to within 1 %. The mean itself
+    is measured on the tank: the first cut's static replica of the core read the common mode 45 mV off at
+    ff_cold because the tank's mean moves with the swing; here the replica only sets how far above the
+    measured mean the reference sits, and the swing-dependent mean does not enter.
 - **wiring** (`spice/pll_top.spice`, lines `cwtank_*`, `cwdiv_*`): 7.9 fF a side for the tank wiring (80 um of
   3 um met4) and 18.9 fF a side from the VCO to the divider (200 um of 1 um met3), from the kit's area and
   edge capacitance in sky130A.tech. The vco bench copies these lines and loads the tank with div2 (EN high).
@@ -403,28 +417,35 @@ at tt / ss_hot / ff_cold; the vco bench's own search finds slightly different co
 
 Threshold of TGT 3 at band 7, window centre, on running VCOs (AMP 8..63), the TGT 7 check at band 15 and
 AMP 63, the detector's supply on and off.
-`signoff sim signoff/katydid.toml amp --corner CORNER --out build/out-vco-amp-CORNER` (schematic):
+`signoff sim signoff/katydid.toml amp --corner CORNER` (schematic), at 204d241 (the replica reference) against
+3026f08 (the reference from the tank's mean and VDD alone):
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| vpp_th (TGT 3 threshold, Vpp) | 1.149 | 1.093 | 1.209 |
-| amp_hi_ok (comparator flips at the same pair of codes) | 1 | 1 | 1 |
-| vpp_63_b15 (largest swing, Vpp) | 2.493 | 2.047 | 2.952 |
-| tgt7_margin_mv (REF - ENVS at TGT 7, band 15, AMP 63) | 244.8 | 298.0 | 177.9 |
-| i_on_ua (detector supply, DET_EN 1) | 108.0 | 91.2 | 130.3 |
-| i_off_ua (DET_EN 0) | 0.126 | 0.118 | 0.131 |
+| figure | tt | ss_hot | ff_cold | 3026f08: tt / ss_hot / ff_cold |
+|---|---|---|---|---|
+| vpp_th (TGT 3 threshold, Vpp) | 1.1664 | 1.1729 | 1.1776 | 1.1494 / 1.0926 / 1.2093 |
+| amp_hi_ok (comparator flips at the same pair of codes) | 1 | 1 | 1 | 1 / 1 / 1 |
+| vpp_63_b15 (largest swing, Vpp) | 2.497 | 2.052 | 2.957 | 2.493 / 2.047 / 2.952 |
+| tgt7_margin_mv (REF - ENVS at TGT 7, band 15, AMP 63) | 334.8 | 384.6 | 271.7 | 244.8 / 297.9 / 177.9 |
+| i_on_ua (detector supply, DET_EN 1, AMP 8) | 135.6 | 110.8 | 167.2 | 108.0 / 91.2 / 130.3 |
+| i_off_ua (DET_EN 0) | 0.132 | 0.122 | 0.138 | 0.126 / 0.118 / 0.131 |
 
-The threshold is set at 1.15 Vpp at tt so that the smallest code above it (one code is 3 % of the swing at
-ss_hot and up to 10 % at ff_cold) gives about 1.2 Vpp; it moves with VDD (-4.9 % / +5.2 %). The first cut's
-replica reference read 1.067 / 0.919 / 1.275 Vpp (design notes).
+The threshold holds within +0.011 V of its tt value (1.166 Vpp) at ss_hot and ff_cold; before, the VDD share
+alone moved it by -0.056 / +0.060 V, and the first cut's static replica read 1.067 / 0.919 / 1.275 Vpp (design
+notes). At tt the smallest code above the threshold (one code is 3 % of the swing at ss_hot and up to 10 % at
+ff_cold) gives 1.17..1.27 Vpp. The replica's own current is most of the rise of i_on_ua (20..37 uA at AMP 8; it
+grows with the code, about 1/16 of the core's). TGT 7 gains margin because CMT is pulled up against the
+2 x 100k averager instead of 2 x 20k.
+
+At the crossing corner ss_cold (ss, -40 C, 1.71 V; `signoff sim signoff/crossings.toml amp --corner ss_cold`,
+204d241): vpp_th 1.2663, amp_hi_ok 1, vpp_63_b15 2.399, tgt7_margin_mv 327.2, i_on_ua 106.8, i_off_ua 0.098;
+AMP 36 reaches 1.758 Vpp there. The threshold sits 0.10 V above tt's: cold slow devices raise the core
+pfet's source-gate drop, which the replica's share follows.
 
 ## Not met or not done
 
 - band_overlap aim: 0.421 at ss_hot (the spec's 0.3334 holds; the aim was 0.5). The MIM spread forces the
   range (tt 4.50..5.19 GHz), and a larger varactor share would raise the gain above 120 MHz/V.
 - Gain: 125.2 MHz/V at ff_cold (band 15, the upper quarter window), 4 % above the 120 MHz/V line; 116.5 at tt.
-- Threshold: +-0.06 Vpp about its tt value over the corners, against a +-0.05 V plan (swing_calibrated holds
-  at every band, both window ends, every corner).
 - The push from AMP_START (44) to the calibrated code is 219..353 MHz at ff_cold (2.46 Vpp at AMP_START):
   the sequencer's order (calibrate at the middle band, search bands at that code, calibrate again, verify)
   is what keeps it out of the band choice.
