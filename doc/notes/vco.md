@@ -441,6 +441,32 @@ At the crossing corner ss_cold (ss, -40 C, 1.71 V; `signoff sim signoff/crossing
 AMP 36 reaches 1.758 Vpp there. The threshold sits 0.10 V above tt's: cold slow devices raise the core
 pfet's source-gate drop, which the replica's share follows.
 
+### The replica reference in the vco bench (partial)
+
+The vco bench's own band decks at 204d241 (the runs of `signoff sim signoff/katydid.toml vco --corner CORNER`,
+stopped for time after the bands below; band 15 at ss_hot run alone from the same deck, and again with the
+amp_reader of 3026f08 in its cell list). Per band: calibrated code, f at TUNE_LO / centre / TUNE_HI (GHz),
+Vpp at TUNE_LO / centre / TUNE_HI, TGT 7 margin (mV):
+
+| corner, band | code | f lo, c, hi | Vpp lo, c, hi | TGT 7 margin |
+|---|---|---|---|---|
+| tt, 0 | 22 | 4.48938 4.52798 4.56700 | 1.145 1.185 1.237 | 427.4 |
+| tt, 1 | 22 | 4.52082 4.55988 4.59928 | 1.172 1.213 1.265 | 423.5 |
+| tt, 2 | 21 | 4.55452 4.59476 4.63542 | 1.145 1.187 1.240 | 419.5 |
+| ss_hot, 0 | 49 | 4.28432 4.31517 4.34330 | 1.222 1.269 1.327 | 520.7 |
+| ss_hot, 1 | 46 | 4.31876 4.35054 4.37962 | 1.194 1.243 1.303 | 515.2 |
+| ss_hot, 2 | 44 | 4.35339 4.38600 4.41582 | 1.186 1.236 1.298 | 509.7 |
+| ss_hot, 3 | 42 | 4.38895 4.42241 4.45297 | 1.176 1.228 1.292 | 504.1 |
+| ss_hot, 15 | 22 | 4.92285 4.97022 5.01213 | 1.099 1.173 1.264 | 422.3 |
+| ss_hot, 15 (3026f08) | 21 | 4.92337 4.97193 5.01581 | 1.036 1.111 1.206 | 335.6 |
+
+At ss_hot the top band ends at 5.0121 GHz (3.7 MHz below main's 5.0158, 32 MHz over 4.98) and the swings
+are 0.06 V larger, as the threshold is. f at AMP_START in band 15 moves by -0.4 MHz (4.87429 against
+4.87465 GHz): the 2 x 100k averager loads the tank no more than the 2 x 20k did. The threshold follows the
+code a little (SPR rises with the code, as the replica's top drop falls): at ss_hot the high codes of the
+low bands calibrate at 1.23..1.27 Vpp at the centre, band 15 at 1.17. ff_cold and the other bands were not
+run for lack of time.
+
 ## Not met or not done
 
 - band_overlap aim: 0.421 at ss_hot (the spec's 0.3334 holds; the aim was 0.5). The MIM spread forces the
