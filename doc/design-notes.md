@@ -307,7 +307,7 @@ after it and stay met (doc/attempts/spur_fault.md).
 - Cause: SPR - CM is the core pfet's source-gate drop plus the replica's top drop against the tank's; it is
   larger where the devices are slow and smaller at ff_cold, where VDD - CM is the other way round.
 - Fix: about half of the offset current from each share (282k from VDD; 1.13M and the TGT resistors from SPR):
-  1.166 / 1.173 / 1.174 (amp bench at 204d241; ff_cold from the checking deck, its bench run below).
+  1.166 / 1.173 / 1.178 Vpp at tt / ss_hot / ff_cold (amp bench at 204d241, doc/notes/vco.md).
 
 ### The first replica sat 80 mV above the core's SP
 - Symptom: replica at 1/32 at rest: SPR 80 mV above the core's SP, SNR 45 mV below its SN (DC, every code).
