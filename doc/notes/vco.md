@@ -436,6 +436,11 @@ ff_cold) gives 1.17..1.27 Vpp. The replica's own current is most of the rise of 
 grows with the code, about 1/16 of the core's). TGT 7 gains margin because CMT is pulled up against the
 2 x 100k averager instead of 2 x 20k.
 
+Model bench at tt (`signoff sim signoff/katydid.toml model --corner tt`, circuits of 204d241): the detector
+on transistors at band 8 reads AMP_HI 0 at 1.195 Vpp (AMP 18) and 1 at 1.253 Vpp (AMP 19), model threshold
+1.224 Vpp; at TGT 7 and code 63 AMP_HI is 0 in bands 0, 8 and 15 (up to 2.478 Vpp); amp_error_flag 1,
+lock_time_us 29.31 for all 32 LOs, jitter_ps 1.199..1.387 (main's CI runs: 1, 29.31, 1.22..1.42).
+
 At the crossing corner ss_cold (ss, -40 C, 1.71 V; `signoff sim signoff/crossings.toml amp --corner ss_cold`,
 204d241): vpp_th 1.2663, amp_hi_ok 1, vpp_63_b15 2.399, tgt7_margin_mv 327.2, i_on_ua 106.8, i_off_ua 0.098;
 AMP 36 reaches 1.758 Vpp there. The threshold sits 0.10 V above tt's: cold slow devices raise the core
