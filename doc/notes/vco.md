@@ -441,6 +441,11 @@ on transistors at band 8 reads AMP_HI 0 at 1.195 Vpp (AMP 18) and 1 at 1.253 Vpp
 1.224 Vpp; at TGT 7 and code 63 AMP_HI is 0 in bands 0, 8 and 15 (up to 2.478 Vpp); amp_error_flag 1,
 lock_time_us 29.31 for all 32 LOs, jitter_ps 1.199..1.387 (main's CI runs: 1, 29.31, 1.22..1.42).
 
+The planted fault `tests/faults/amp_tgt7_decode.patch` (TGT 7's first decode switch with its gate on VDD)
+applies unchanged: the decode is the one it was written for. The model bench at tt on a patched copy (same
+circuits): at TGT 7 the detector reads AMP_HI 0 at AMP 26 (1.572 Vpp) and 1 at AMP 27 (1.607 Vpp), and 1 at
+code 63 in bands 0, 8 and 15; the TGT 7 cold start ends with AMP_ERR 0, amp_error_flag 0.
+
 At the crossing corner ss_cold (ss, -40 C, 1.71 V; `signoff sim signoff/crossings.toml amp --corner ss_cold`,
 204d241): vpp_th 1.2663, amp_hi_ok 1, vpp_63_b15 2.399, tgt7_margin_mv 327.2, i_on_ua 106.8, i_off_ua 0.098;
 AMP 36 reaches 1.758 Vpp there. The threshold sits 0.10 V above tt's: cold slow devices raise the core
