@@ -463,6 +463,7 @@ Vpp at TUNE_LO / centre / TUNE_HI, TGT 7 margin (mV):
 | tt, 0 | 22 | 4.48938 4.52798 4.56700 | 1.145 1.185 1.237 | 427.4 |
 | tt, 1 | 22 | 4.52082 4.55988 4.59928 | 1.172 1.213 1.265 | 423.5 |
 | tt, 2 | 21 | 4.55452 4.59476 4.63542 | 1.145 1.187 1.240 | 419.5 |
+| ff_cold, 0 | 12 | 4.72857 4.77064 4.81742 | 1.173 1.198 1.235 | 331.1 |
 | ss_hot, 0 | 49 | 4.28432 4.31517 4.34330 | 1.222 1.269 1.327 | 520.7 |
 | ss_hot, 1 | 46 | 4.31876 4.35054 4.37962 | 1.194 1.243 1.303 | 515.2 |
 | ss_hot, 2 | 44 | 4.35339 4.38600 4.41582 | 1.186 1.236 1.298 | 509.7 |
@@ -474,8 +475,8 @@ At ss_hot the top band ends at 5.0121 GHz (3.7 MHz below main's 5.0158, 32 MHz o
 are 0.06 V larger, as the threshold is. f at AMP_START in band 15 moves by -0.4 MHz (4.87429 against
 4.87465 GHz): the 2 x 100k averager loads the tank no more than the 2 x 20k did. The threshold follows the
 code a little (SPR rises with the code, as the replica's top drop falls): at ss_hot the high codes of the
-low bands calibrate at 1.23..1.27 Vpp at the centre, band 15 at 1.17. ff_cold and the other bands were not
-run for lack of time.
+low bands calibrate at 1.23..1.27 Vpp at the centre, band 15 at 1.17. At ff_cold band 0 ends at 4.7286 GHz
+(bands_low: 51 MHz under 4.78). The other bands were not run for lack of time.
 
 ## Not met or not done
 
