@@ -448,8 +448,10 @@ code 63 in bands 0, 8 and 15; the TGT 7 cold start ends with AMP_ERR 0, amp_erro
 
 At the crossing corner ss_cold (ss, -40 C, 1.71 V; `signoff sim signoff/crossings.toml amp --corner ss_cold`,
 204d241): vpp_th 1.2663, amp_hi_ok 1, vpp_63_b15 2.399, tgt7_margin_mv 327.2, i_on_ua 106.8, i_off_ua 0.098;
-AMP 36 reaches 1.758 Vpp there. The threshold sits 0.10 V above tt's: cold slow devices raise the core
-pfet's source-gate drop, which the replica's share follows.
+AMP 36 reaches 1.758 Vpp there. The reference of 3026f08 read 1.1254 there (AMP 36 at 1.749 Vpp, amp_hi_ok 1,
+tgt7_margin_mv 218.7). The threshold now sits 0.10 V above tt's (before: 0.024 V below): cold slow devices
+raise the core pfet's source-gate drop, which the replica's share follows; ss_cold is not one of the
+specification's three corners, and the calibrated swings there were not run.
 
 ### The replica reference in the vco bench (partial)
 
