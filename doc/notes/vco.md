@@ -466,10 +466,12 @@ Vpp at TUNE_LO / centre / TUNE_HI, TGT 7 margin (mV):
 | tt, 1 | 22 | 4.52082 4.55988 4.59928 | 1.172 1.213 1.265 | 423.5 |
 | tt, 2 | 21 | 4.55452 4.59476 4.63542 | 1.145 1.187 1.240 | 419.5 |
 | ff_cold, 0 | 12 | 4.72857 4.77064 4.81742 | 1.173 1.198 1.235 | 331.1 |
+| ff_cold, 1 | 12 | 4.75862 4.80130 4.84867 | 1.191 1.217 1.253 | 328.3 |
 | ss_hot, 0 | 49 | 4.28432 4.31517 4.34330 | 1.222 1.269 1.327 | 520.7 |
 | ss_hot, 1 | 46 | 4.31876 4.35054 4.37962 | 1.194 1.243 1.303 | 515.2 |
 | ss_hot, 2 | 44 | 4.35339 4.38600 4.41582 | 1.186 1.236 1.298 | 509.7 |
 | ss_hot, 3 | 42 | 4.38895 4.42241 4.45297 | 1.176 1.228 1.292 | 504.1 |
+| ss_hot, 7 | 34 | 4.55753 4.59485 4.62867 | 1.167 1.224 1.293 | 475.4 |
 | ss_hot, 15 | 22 | 4.92285 4.97022 5.01213 | 1.099 1.173 1.264 | 422.3 |
 | ss_hot, 15 (3026f08) | 21 | 4.92337 4.97193 5.01581 | 1.036 1.111 1.206 | 335.6 |
 
@@ -478,7 +480,7 @@ are 0.06 V larger, as the threshold is. f at AMP_START in band 15 moves by -0.4 
 4.87465 GHz): the 2 x 100k averager loads the tank no more than the 2 x 20k did. The threshold follows the
 code a little (SPR rises with the code, as the replica's top drop falls): at ss_hot the high codes of the
 low bands calibrate at 1.23..1.27 Vpp at the centre, band 15 at 1.17. At ff_cold band 0 ends at 4.7286 GHz
-(bands_low: 51 MHz under 4.78). The other bands were not run for lack of time.
+(bands_low: 51 MHz under 4.78); f of band 7 at AMP_START settles to 0.0076 % between 10 and 105 ns. The other bands were not run for lack of time.
 
 ## Not met or not done
 
