@@ -4,8 +4,8 @@
 * Ports: OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN CLK AMP_HI VDD VSS.
 * amp_reader_rep: the replica bias: the core at 1/16 (lvt diodes) on 16 x replicas of the top and bottom
 *   res_high_po arrays (the arrays' width, 16 x their resistance, switches at 16 x their Ron), switched by the
-*   same AMP code; at rest SPR and SNR sit within 10 mV of the core's SP and SN at every code. NAND(AMP, DET_EN)
-*   drives the top switches and its inverse the bottom ones: no current when DET_EN = 0.
+*   same AMP code; at rest SPR and SNR sit within 20 mV of the core's SP and SN (DC check, three corners).
+*   NAND(AMP, DET_EN) drives the top switches and its inverse the bottom ones: no current when DET_EN = 0.
 * amp_reader_det: nfet_01v8_lvt followers (8/0.15) on OUTP/OUTN hold the peak on 200 fF (ENV, 30 uA sink);
 *   a 5k-200 fF low-pass makes ENVS. The reference is the tank's own mean as it oscillates (2 x 100k from OUTP
 *   and OUTN into CMT) raised by two shares: of VDD - CM (282k from VDD) and of SPR - CM (1.13M base, 626k /

@@ -41,13 +41,13 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=RG0}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MRT0 L=0.6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {MRT0 W=0.42 L=0.6 m=1: replica top switch, 1 unit of 0.42/0.6: 16 x the Ron of the array's 2 um unit (L set so that SPR sits within 10 mV of the core's SP at tt)} 60 340 0 0 0.15 0.15 {}
+T {MRT0 W=0.42 L=0.6 m=1: replica top switch, 1 unit of 0.42/0.6: 16 x the Ron of the array's 2 um unit (L set so that SPR sits within 10 mV of the core's SP at tt, 17 mV at ff_cold)} 60 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=RG0}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l27 lab=RT0}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l28 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MRB0 L=1.1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {MRB0 W=0.42 L=1.1 m=1: replica bottom switch, 1 unit of 0.42/1.1: 16 x the Ron of the array's 1 um unit (SNR within 10 mV of the core's SN)} 460 340 0 0 0.15 0.15 {}
+T {MRB0 W=0.42 L=1.1 m=1: replica bottom switch, 1 unit of 0.42/1.1: 16 x the Ron of the array's 1 um unit (SNR within about 10 mV of the core's SN)} 460 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l29 lab=RB0}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l30 lab=RE0}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l31 lab=VSS}
@@ -99,13 +99,13 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l60 lab=RG1}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l62 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MRT1 L=0.6 W=0.42 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-T {MRT1 W=0.42 L=0.6 m=2: replica top switch, 2 units of 0.42/0.6: 16 x the Ron of the array's 2 um unit (L set so that SPR sits within 10 mV of the core's SP at tt)} 1660 640 0 0 0.15 0.15 {}
+T {MRT1 W=0.42 L=0.6 m=2: replica top switch, 2 units of 0.42/0.6: 16 x the Ron of the array's 2 um unit (L set so that SPR sits within 10 mV of the core's SP at tt, 17 mV at ff_cold)} 1660 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l64 lab=RG1}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l65 lab=RT1}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l66 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MRB1 L=1.1 W=0.42 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-T {MRB1 W=0.42 L=1.1 m=2: replica bottom switch, 2 units of 0.42/1.1: 16 x the Ron of the array's 1 um unit (SNR within 10 mV of the core's SN)} 2060 640 0 0 0.15 0.15 {}
+T {MRB1 W=0.42 L=1.1 m=2: replica bottom switch, 2 units of 0.42/1.1: 16 x the Ron of the array's 1 um unit (SNR within about 10 mV of the core's SN)} 2060 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l67 lab=RB1}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l68 lab=RE1}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l69 lab=VSS}
@@ -157,13 +157,13 @@ C {devices/lab_pin.sym} 380 1200 0 0 {name=l98 lab=RG2}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l100 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MRT2 L=0.6 W=0.42 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-T {MRT2 W=0.42 L=0.6 m=4: replica top switch, 4 units of 0.42/0.6: 16 x the Ron of the array's 2 um unit (L set so that SPR sits within 10 mV of the core's SP at tt)} 860 1240 0 0 0.15 0.15 {}
+T {MRT2 W=0.42 L=0.6 m=4: replica top switch, 4 units of 0.42/0.6: 16 x the Ron of the array's 2 um unit (L set so that SPR sits within 10 mV of the core's SP at tt, 17 mV at ff_cold)} 860 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 1170 0 0 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l102 lab=RG2}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l103 lab=RT2}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l104 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MRB2 L=1.1 W=0.42 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-T {MRB2 W=0.42 L=1.1 m=4: replica bottom switch, 4 units of 0.42/1.1: 16 x the Ron of the array's 1 um unit (SNR within 10 mV of the core's SN)} 1260 1240 0 0 0.15 0.15 {}
+T {MRB2 W=0.42 L=1.1 m=4: replica bottom switch, 4 units of 0.42/1.1: 16 x the Ron of the array's 1 um unit (SNR within about 10 mV of the core's SN)} 1260 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l105 lab=RB2}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l106 lab=RE2}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l107 lab=VSS}
@@ -215,13 +215,13 @@ C {devices/lab_pin.sym} 1980 1500 0 0 {name=l136 lab=RG3}
 C {devices/lab_pin.sym} 2020 1530 0 0 {name=l137 lab=VSS}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l138 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MRT3 L=0.6 W=0.42 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
-T {MRT3 W=0.42 L=0.6 m=8: replica top switch, 8 units of 0.42/0.6: 16 x the Ron of the array's 2 um unit (L set so that SPR sits within 10 mV of the core's SP at tt)} 60 1840 0 0 0.15 0.15 {}
+T {MRT3 W=0.42 L=0.6 m=8: replica top switch, 8 units of 0.42/0.6: 16 x the Ron of the array's 2 um unit (L set so that SPR sits within 10 mV of the core's SP at tt, 17 mV at ff_cold)} 60 1840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l139 lab=VDD}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l140 lab=RG3}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l141 lab=RT3}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l142 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MRB3 L=1.1 W=0.42 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-T {MRB3 W=0.42 L=1.1 m=8: replica bottom switch, 8 units of 0.42/1.1: 16 x the Ron of the array's 1 um unit (SNR within 10 mV of the core's SN)} 460 1840 0 0 0.15 0.15 {}
+T {MRB3 W=0.42 L=1.1 m=8: replica bottom switch, 8 units of 0.42/1.1: 16 x the Ron of the array's 1 um unit (SNR within about 10 mV of the core's SN)} 460 1840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l143 lab=RB3}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l144 lab=RE3}
 C {devices/lab_pin.sym} 420 1830 0 0 {name=l145 lab=VSS}
@@ -273,13 +273,13 @@ C {devices/lab_pin.sym} 1180 2100 0 0 {name=l174 lab=RG4}
 C {devices/lab_pin.sym} 1220 2130 0 0 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 1220 2100 0 0 {name=l176 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 2100 0 0 {name=MRT4 L=0.6 W=0.42 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
-T {MRT4 W=0.42 L=0.6 m=16: replica top switch, 16 units of 0.42/0.6: 16 x the Ron of the array's 2 um unit (L set so that SPR sits within 10 mV of the core's SP at tt)} 1660 2140 0 0 0.15 0.15 {}
+T {MRT4 W=0.42 L=0.6 m=16: replica top switch, 16 units of 0.42/0.6: 16 x the Ron of the array's 2 um unit (L set so that SPR sits within 10 mV of the core's SP at tt, 17 mV at ff_cold)} 1660 2140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 2070 0 0 {name=l177 lab=VDD}
 C {devices/lab_pin.sym} 1580 2100 0 0 {name=l178 lab=RG4}
 C {devices/lab_pin.sym} 1620 2130 0 0 {name=l179 lab=RT4}
 C {devices/lab_pin.sym} 1620 2100 0 0 {name=l180 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2100 0 0 {name=MRB4 L=1.1 W=0.42 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
-T {MRB4 W=0.42 L=1.1 m=16: replica bottom switch, 16 units of 0.42/1.1: 16 x the Ron of the array's 1 um unit (SNR within 10 mV of the core's SN)} 2060 2140 0 0 0.15 0.15 {}
+T {MRB4 W=0.42 L=1.1 m=16: replica bottom switch, 16 units of 0.42/1.1: 16 x the Ron of the array's 1 um unit (SNR within about 10 mV of the core's SN)} 2060 2140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 2070 0 0 {name=l181 lab=RB4}
 C {devices/lab_pin.sym} 1980 2100 0 0 {name=l182 lab=RE4}
 C {devices/lab_pin.sym} 2020 2130 0 0 {name=l183 lab=VSS}
@@ -331,13 +331,13 @@ C {devices/lab_pin.sym} 380 2700 0 0 {name=l212 lab=RG5}
 C {devices/lab_pin.sym} 420 2730 0 0 {name=l213 lab=VSS}
 C {devices/lab_pin.sym} 420 2700 0 0 {name=l214 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 2700 0 0 {name=MRT5 L=0.6 W=0.42 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
-T {MRT5 W=0.42 L=0.6 m=32: replica top switch, 32 units of 0.42/0.6: 16 x the Ron of the array's 2 um unit (L set so that SPR sits within 10 mV of the core's SP at tt)} 860 2740 0 0 0.15 0.15 {}
+T {MRT5 W=0.42 L=0.6 m=32: replica top switch, 32 units of 0.42/0.6: 16 x the Ron of the array's 2 um unit (L set so that SPR sits within 10 mV of the core's SP at tt, 17 mV at ff_cold)} 860 2740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 2670 0 0 {name=l215 lab=VDD}
 C {devices/lab_pin.sym} 780 2700 0 0 {name=l216 lab=RG5}
 C {devices/lab_pin.sym} 820 2730 0 0 {name=l217 lab=RT5}
 C {devices/lab_pin.sym} 820 2700 0 0 {name=l218 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=MRB5 L=1.1 W=0.42 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
-T {MRB5 W=0.42 L=1.1 m=32: replica bottom switch, 32 units of 0.42/1.1: 16 x the Ron of the array's 1 um unit (SNR within 10 mV of the core's SN)} 1260 2740 0 0 0.15 0.15 {}
+T {MRB5 W=0.42 L=1.1 m=32: replica bottom switch, 32 units of 0.42/1.1: 16 x the Ron of the array's 1 um unit (SNR within about 10 mV of the core's SN)} 1260 2740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 2670 0 0 {name=l219 lab=RB5}
 C {devices/lab_pin.sym} 1180 2700 0 0 {name=l220 lab=RE5}
 C {devices/lab_pin.sym} 1220 2730 0 0 {name=l221 lab=VSS}

@@ -21,7 +21,7 @@ leaves), each with the command and corner that made it.
     L 0.35 (the two pairs' widths / 16, both diodes, pfet body on SPR), on 16 x replicas of the top and bottom
     arrays switched by the same AMP code: res_high_po of the arrays' width 1.41 um at 16 x their resistance
     (same sheet, corner and temperature slope), switches of 0.42 um units at 16 x the arrays' unit Ron (L 0.6
-    top, L 1.1 bottom, so that at rest SPR and SNR sit at the core's SP and SN at every code). NAND(AMP_i,
+    top, L 1.1 bottom, so that at rest SPR and SNR sit within 20 mV of the core's SP and SN at every code). NAND(AMP_i,
     DET_EN) drives each top switch and its inverse each bottom switch: no current with DET_EN = 0.
   - `amp_reader_det`: lvt followers 8/0.15 on OUTP/OUTN into 200 fF (30 uA sink), 5k-200 fF low-pass to
     ENVS. Reference: 2 x 100k (xhigh_po) from OUTP and OUTN average the tank's own mean into CMT; CMT is
