@@ -17,14 +17,28 @@ leaves), each with the command and corner that made it.
   - `lc_vco_var`: three AC-coupled cap_var_lvt slices (W 5 L 0.18 VM 3, 165 fF coupling), gates fed through
     13k from a 90 uA ladder at 0.75 / 1.20 / 1.65 V (scaled with VDD), wells on VTUNE.
 - **amp_reader** (`xschem/amp_reader/`):
+  - `amp_reader_rep` (the replica bias): the core at 1/16, nfet_01v8_lvt W 10 L 0.3 and pfet_01v8_lvt W 16
+    L 0.35 (the two pairs' widths / 16, both diodes, pfet body on SPR), on 16 x replicas of the top and bottom
+    arrays switched by the same AMP code: res_high_po of the arrays' width 1.41 um at 16 x their resistance
+    (same sheet, corner and temperature slope), switches of 0.42 um units at 16 x the arrays' unit Ron (L 0.6
+    top, L 1.1 bottom, so that at rest SPR and SNR sit within 20 mV of the core's SP and SN at every code). NAND(AMP_i,
+    DET_EN) drives each top switch and its inverse each bottom switch: no current with DET_EN = 0.
   - `amp_reader_det`: lvt followers 8/0.15 on OUTP/OUTN into 200 fF (30 uA sink), 5k-200 fF low-pass to
-    ENVS. Reference: 2 x 20k from OUTP and OUTN average the tank's common mode into CMT; from VDD, 53k (base)
-    and 202k / 101k / 50.6k switched by TGT0..2 raise CMT by a share a of VDD - CM (a = 0.25 at TGT 3); an
-    equal follower (30 uA) gives REF. TGT 7 pulls CMT to VDD through three series pfets (W 10).
-    DET_EN = 0 opens the bias and the offset branches (0.12 uA left, amp bench). The AMP inputs are kept on
-    the ports and not used inside (the first cut's replica core and arrays are gone: see the design notes).
+    ENVS. Reference: 2 x 100k (xhigh_po) from OUTP and OUTN average the tank's own mean into CMT; CMT is
+    raised by a share of VDD - CM (282k from VDD) and a share of SPR - CM (1.13M base and 626k / 313k / 156k
+    switched by TGT0..2, all from the replica's SPR), all xhigh_po, so that only ratios count; an equal
+    follower (30 uA) gives REF. TGT 7 pulls CMT to VDD through three series pfets (W 10).
+    DET_EN = 0 opens the bias, the VDD share and the replica (amp bench: i_off_ua).
   - `amp_reader_cmp`: pfet-input StrongARM clocked by NAND(CLK, DET_EN), NOR SR latch; AMP_HI = 1 when the
     swing is above the target.
+  - Why two shares: the comparator trips where the envelope's rise over the mean, less the follower's extra
+    drop at the peak, equals the offset CMT - CM, so the threshold is an absolute voltage. A share of VDD - CM
+    alone moved it with VDD (-4.9 % at ss_hot, +5.2 % at ff_cold); a share of SPR - CM alone (the core pfet's
+    source-gate drop and the replica's top drop, larger where the devices are slow) moved it the other way
+    (+7.1 %, -4.5 %). About half of the offset current from each cancels both to within 1 %. The mean itself
+    is measured on the tank: the first cut's static replica of the core read the common mode 45 mV off at
+    ff_cold because the tank's mean moves with the swing; here the replica only sets how far above the
+    measured mean the reference sits, and the swing-dependent mean does not enter.
 - **wiring** (`spice/pll_top.spice`, lines `cwtank_*`, `cwdiv_*`): 7.9 fF a side for the tank wiring (80 um of
   3 um met4) and 18.9 fF a side from the VCO to the divider (200 um of 1 um met3), from the kit's area and
   edge capacitance in sky130A.tech. The vco bench copies these lines and loads the tank with div2 (EN high).
@@ -436,27 +450,75 @@ at tt / ss_hot / ff_cold; the vco bench's own search finds slightly different co
 
 Threshold of TGT 3 at band 7, window centre, on running VCOs (AMP 8..63), the TGT 7 check at band 15 and
 AMP 63, the detector's supply on and off.
-`signoff sim signoff/katydid.toml amp --corner CORNER --out build/out-vco-amp-CORNER` (schematic):
+`signoff sim signoff/katydid.toml amp --corner CORNER` (schematic), at 204d241 (the replica reference) against
+3026f08 (the reference from the tank's mean and VDD alone):
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| vpp_th (TGT 3 threshold, Vpp) | 1.149 | 1.093 | 1.209 |
-| amp_hi_ok (comparator flips at the same pair of codes) | 1 | 1 | 1 |
-| vpp_63_b15 (largest swing, Vpp) | 2.493 | 2.047 | 2.952 |
-| tgt7_margin_mv (REF - ENVS at TGT 7, band 15, AMP 63) | 244.8 | 298.0 | 177.9 |
-| i_on_ua (detector supply, DET_EN 1) | 108.0 | 91.2 | 130.3 |
-| i_off_ua (DET_EN 0) | 0.126 | 0.118 | 0.131 |
+| figure | tt | ss_hot | ff_cold | 3026f08: tt / ss_hot / ff_cold |
+|---|---|---|---|---|
+| vpp_th (TGT 3 threshold, Vpp) | 1.1664 | 1.1729 | 1.1776 | 1.1494 / 1.0926 / 1.2093 |
+| amp_hi_ok (comparator flips at the same pair of codes) | 1 | 1 | 1 | 1 / 1 / 1 |
+| vpp_63_b15 (largest swing, Vpp) | 2.497 | 2.052 | 2.957 | 2.493 / 2.047 / 2.952 |
+| tgt7_margin_mv (REF - ENVS at TGT 7, band 15, AMP 63) | 334.8 | 384.6 | 271.7 | 244.8 / 297.9 / 177.9 |
+| i_on_ua (detector supply, DET_EN 1, AMP 8) | 135.6 | 110.8 | 167.2 | 108.0 / 91.2 / 130.3 |
+| i_off_ua (DET_EN 0) | 0.132 | 0.122 | 0.138 | 0.126 / 0.118 / 0.131 |
 
-The threshold is set at 1.15 Vpp at tt so that the smallest code above it (one code is 3 % of the swing at
-ss_hot and up to 10 % at ff_cold) gives about 1.2 Vpp; it moves with VDD (-4.9 % / +5.2 %). The first cut's
-replica reference read 1.067 / 0.919 / 1.275 Vpp (design notes).
+The threshold holds within +0.011 V of its tt value (1.166 Vpp) at ss_hot and ff_cold; before, the VDD share
+alone moved it by -0.056 / +0.060 V, and the first cut's static replica read 1.067 / 0.919 / 1.275 Vpp (design
+notes). At tt the smallest code above the threshold (one code is 3 % of the swing at ss_hot and up to 10 % at
+ff_cold) gives 1.17..1.27 Vpp. The replica's own current is most of the rise of i_on_ua (20..37 uA at AMP 8; it
+grows with the code, about 1/16 of the core's). TGT 7 gains margin because CMT is pulled up against the
+2 x 100k averager instead of 2 x 20k.
+
+Model bench at tt (`signoff sim signoff/katydid.toml model --corner tt`, circuits of 204d241): the detector
+on transistors at band 8 reads AMP_HI 0 at 1.195 Vpp (AMP 18) and 1 at 1.253 Vpp (AMP 19), model threshold
+1.224 Vpp; at TGT 7 and code 63 AMP_HI is 0 in bands 0, 8 and 15 (up to 2.478 Vpp); amp_error_flag 1,
+lock_time_us 29.31 for all 32 LOs, jitter_ps 1.199..1.387 (main's CI runs: 1, 29.31, 1.22..1.42).
+
+The planted fault `tests/faults/amp_tgt7_decode.patch` (TGT 7's first decode switch with its gate on VDD)
+applies unchanged: the decode is the one it was written for. The model bench at tt on a patched copy (same
+circuits): at TGT 7 the detector reads AMP_HI 0 at AMP 26 (1.572 Vpp) and 1 at AMP 27 (1.607 Vpp), and 1 at
+code 63 in bands 0, 8 and 15; the TGT 7 cold start ends with AMP_ERR 0, amp_error_flag 0.
+
+At the crossing corner ss_cold (ss, -40 C, 1.71 V; `signoff sim signoff/crossings.toml amp --corner ss_cold`,
+204d241): vpp_th 1.2663, amp_hi_ok 1, vpp_63_b15 2.399, tgt7_margin_mv 327.2, i_on_ua 106.8, i_off_ua 0.098;
+AMP 36 reaches 1.758 Vpp there. The reference of 3026f08 read 1.1254 there (AMP 36 at 1.749 Vpp, amp_hi_ok 1,
+tgt7_margin_mv 218.7). The threshold now sits 0.10 V above tt's (before: 0.024 V below): cold slow devices
+raise the core pfet's source-gate drop, which the replica's share follows; ss_cold is not one of the
+specification's three corners, and the calibrated swings there were not run.
+
+### The replica reference in the vco bench (partial)
+
+The vco bench's own band decks at 204d241 (the runs of `signoff sim signoff/katydid.toml vco --corner CORNER`,
+stopped for time after the bands below; band 15 at ss_hot run alone from the same deck, and again with the
+amp_reader of 3026f08 in its cell list). Per band: calibrated code, f at TUNE_LO / centre / TUNE_HI (GHz),
+Vpp at TUNE_LO / centre / TUNE_HI, TGT 7 margin (mV):
+
+| corner, band | code | f lo, c, hi | Vpp lo, c, hi | TGT 7 margin |
+|---|---|---|---|---|
+| tt, 0 | 22 | 4.48938 4.52798 4.56700 | 1.145 1.185 1.237 | 427.4 |
+| tt, 1 | 22 | 4.52082 4.55988 4.59928 | 1.172 1.213 1.265 | 423.5 |
+| tt, 2 | 21 | 4.55452 4.59476 4.63542 | 1.145 1.187 1.240 | 419.5 |
+| ff_cold, 0 | 12 | 4.72857 4.77064 4.81742 | 1.173 1.198 1.235 | 331.1 |
+| ff_cold, 1 | 12 | 4.75862 4.80130 4.84867 | 1.191 1.217 1.253 | 328.3 |
+| ss_hot, 0 | 49 | 4.28432 4.31517 4.34330 | 1.222 1.269 1.327 | 520.7 |
+| ss_hot, 1 | 46 | 4.31876 4.35054 4.37962 | 1.194 1.243 1.303 | 515.2 |
+| ss_hot, 2 | 44 | 4.35339 4.38600 4.41582 | 1.186 1.236 1.298 | 509.7 |
+| ss_hot, 3 | 42 | 4.38895 4.42241 4.45297 | 1.176 1.228 1.292 | 504.1 |
+| ss_hot, 7 | 34 | 4.55753 4.59485 4.62867 | 1.167 1.224 1.293 | 475.4 |
+| ss_hot, 15 | 22 | 4.92285 4.97022 5.01213 | 1.099 1.173 1.264 | 422.3 |
+| ss_hot, 15 (3026f08) | 21 | 4.92337 4.97193 5.01581 | 1.036 1.111 1.206 | 335.6 |
+
+At ss_hot the top band ends at 5.0121 GHz (3.7 MHz below main's 5.0158, 32 MHz over 4.98) and the swings
+are 0.06 V larger, as the threshold is. f at AMP_START in band 15 moves by -0.4 MHz (4.87429 against
+4.87465 GHz): the 2 x 100k averager loads the tank no more than the 2 x 20k did. The threshold follows the
+code a little (SPR rises with the code, as the replica's top drop falls): at ss_hot the high codes of the
+low bands calibrate at 1.23..1.27 Vpp at the centre, band 15 at 1.17. At ff_cold band 0 ends at 4.7286 GHz
+(bands_low: 51 MHz under 4.78); f of band 7 at AMP_START settles to 0.0076 % between 10 and 105 ns. The other bands were not run for lack of time.
 
 ## Not met or not done
 
 - band_overlap aim: 0.421 at ss_hot (the spec's 0.3334 holds; the aim was 0.5). The MIM spread forces the
   range (tt 4.50..5.19 GHz), and a larger varactor share would raise the gain above 120 MHz/V.
-- Threshold: +-0.06 Vpp about its tt value over the corners, against a +-0.05 V plan (swing_calibrated holds
-  at every band, both window ends, every corner).
 - The push from AMP_START (44) to the calibrated code is 219..353 MHz at ff_cold (2.46 Vpp at AMP_START):
   the sequencer's order (calibrate at the middle band, search bands at that code, calibrate again, verify)
   is what keeps it out of the band choice.
