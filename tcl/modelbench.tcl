@@ -15,9 +15,54 @@ namespace eval modelbench {
     variable tstop 110e-6       ;# a cold start's scheduled end: past the 100 us limit, so a late lock shows
     variable t_after 2e-6       ;# a run stops this long after LOCK (or AMP_ERR) rises
     variable tgt7_chan 26       ;# the unreachable-target case: channel 26 transmit
+    variable tie_v 0.030        ;# a near tie: the chosen band's lock VTUNE within 30 mV of the nearest's distance
 }
 
 proc modelbench::num {x {fmt %.4g}} { return [format $fmt $x] }
+
+# VTUNE at which band b of the fitted tank runs at f (Hz) at code a, DET_EN 0, by bisection on 0..VDD;
+# empty when f lies outside the band's range there
+proc modelbench::lock_v {tank swing b a f vdd} {
+    set lo 0.0; set hi $vdd
+    set flo [expr {[modeldecks::model_f $tank $swing $b $lo $a 0] - $f}]
+    set fhi [expr {[modeldecks::model_f $tank $swing $b $hi $a 0] - $f}]
+    if {$flo * $fhi > 0} { return {} }
+    for {set k 0} {$k < 40} {incr k} {
+        set mid [expr {0.5 * ($lo + $hi)}]
+        set fm [expr {[modeldecks::model_f $tank $swing $b $mid $a 0] - $f}]
+        if {($fm < 0) == ($flo < 0)} { set lo $mid; set flo $fm } else { set hi $mid }
+    }
+    return [expr {0.5 * ($lo + $hi)}]
+}
+
+# The logic's band against the fitted tank at the LO's calibrated code: the lock VTUNE of the chosen band
+# and of its neighbours, and the band of all 16 whose lock VTUNE is nearest VDD/2. Returns {kind line},
+# kind nearest, tie (within tie_v of the nearest's distance) or other.
+proc modelbench::band_choice {tank swing band a f vdd} {
+    variable tie_v
+    set vc [expr {0.5 * $vdd}]
+    set best -1; set dbest 1e9
+    for {set b 0} {$b < 16} {incr b} {
+        set v [lock_v $tank $swing $b $a $f $vdd]
+        set vl($b) $v
+        if {$v ne "" && abs($v - $vc) < $dbest} { set best $b; set dbest [expr {abs($v - $vc)}] }
+    }
+    set parts {}
+    foreach b [list [expr {$band - 1}] $band [expr {$band + 1}]] {
+        if {$b < 0 || $b > 15} continue
+        lappend parts [expr {$vl($b) eq "" ? "band $b none in 0..VDD" : "band $b [format %.3f $vl($b)] V"}]
+    }
+    if {$vl($band) eq ""} {
+        set kind other
+        set dmv "no lock point"
+    } else {
+        set d [expr {abs($vl($band) - $vc) - $dbest}]
+        set kind [expr {$d <= 1e-9 ? "nearest" : ($d <= $tie_v ? "tie" : "other")}]
+        set dmv "[format %.0f [expr {1e3 * $d}]] mV further from the centre than the nearest"
+    }
+    set what [dict get {nearest "the nearest band" tie "within 30 mV of the nearest" other "NOT the nearest"} $kind]
+    return [list $kind "band choice: band $band at code $a, lock VTUNE [join $parts {, }]; nearest band $best ([format %.3f $vl($best)] V); $what ($dmv)"]
+}
 
 proc modelbench::main {cfg} {
     global root
@@ -167,6 +212,7 @@ proc modelbench::main {cfg} {
 
     set vlo [expr {2.0 * $vdd / 9}]; set vhi [expr {7.0 * $vdd / 9}]
     set rows {}; set gains {}
+    set nchoice [dict create nearest 0 tie 0 other 0]
     foreach lo $los {
         lassign $lo name chan tx
         set r [modeldecks::coldstart_results $cfg $name]
@@ -187,6 +233,9 @@ proc modelbench::main {cfg} {
         set eb [expr {$wb < 0 ? "no FDIV edge within half a REF period in the ten cycles" : "up to [format %.3f [expr {$wb * 1e9}]] ns"}]
         set ea [expr {$wa < 0 ? "no FDIV edge within half a REF period" : "[format %.3f [expr {$wa * 1e9}]] ns"}]
         puts "$label: band [dict get $r band], VTUNE [format %.3f [dict get $r vtune_lock]] V at LOCK (mean [format %.3f $vb] V over the ten cycles before), AMP [dict get $r amp], ICP [dict get $r icp], |REF - DIV| $eb before LOCK and $ea [format %.0f [expr {$t_after * 1e6}]] us after; LOCK at [format %.2f $t_us] us after enable"
+        lassign [band_choice $tank $swing [dict get $r band] [dict get $r amp] [expr {2e6 * $lof}] $vdd] kind line
+        puts "$label: $line"
+        dict incr nchoice $kind
         if {!$ok} {
             puts "$label: FALSE LOCK (|REF - DIV| or VTUNE outside its limits, or LOCK not held): counted as the run's scheduled end"
             lappend rows [expr {($tstop - $te) * 1e6}]
@@ -212,6 +261,8 @@ proc modelbench::main {cfg} {
     } else {
         puts "cold start at $corner: none of the 32 LOs locked truly"
     }
+    set nb [expr {[dict get $nchoice nearest] + [dict get $nchoice tie] + [dict get $nchoice other]}]
+    puts "band choice at $corner: of $nb LOs that raised LOCK, [dict get $nchoice nearest] in the nearest band, [dict get $nchoice tie] within 30 mV of it, [dict get $nchoice other] not"
     set r7 [modeldecks::coldstart_results $cfg cs_tgt7]
     puts "TGT 7 cold start, channel $tgt7_chan transmit: AMP_ERR [dict get $r7 amp_err] at the run's end ([format %.2f [expr {[dict get $r7 tend] * 1e6}]] us)"
 
