@@ -1,14 +1,25 @@
-// ctrl_seq -- start-up sequencer, amplitude calibration, band search by race, verify, close and relock
+// ctrl_seq -- start-up sequencer, amplitude calibration, band search and pick by race, close and relock
 // (REF domain). Counts are in REF cycles (10 ns); the values are the architecture's.
 //
 // Cold start (EN rises):
 //   BIAS     bias on, AMP = AMP_START, VT_HOLD parks VTUNE, divider held         T_BIAS        2 us
 //   CAL 0    amplitude calibration at the middle band (BAND 8), detector on      (1+7) T_DET   1.8 us
 //   SEARCH   BAND 4-bit MSB first: per bit T_SETTLE with the divider held, then a race of N_RACE REF
-//            edges with the MASH at N + offset; FDIV first (fast) clears the bit  4 x 3.09 us  12.3 us
+//            edges with the MASH at N + RACE_OFS; FDIV first (fast) clears the bit  4 x 3.09 us  12.3 us
 //   CAL 1    amplitude calibration again in the chosen band, detector off after  1.8 us
-//   VERIFY   race at N + offset: fast means the band is too high (step down);
-//            race at N - offset: slow means the band is too low (step up) (F15)  2 x 3.09 us   6.2 us
+//   PICK     at the calibrated code, the nearer of the two bands around the channel (F15, F1):
+//            SIGN  race at N: fast, the band runs above the channel (its push, or the search's half
+//                  step): the pair is (BAND - 1, BAND); slow: (BAND, BAND + 1)    3.09 us
+//            FINE  FINE_BITS races of the pair's lower band at N - o, SAR on o in steps of FINE_Q: slow
+//                  keeps the bit, so m = FINE_Q (code + 1/2) is its distance below the channel
+//                                                                                 3.09 + 4 x 2.63 us
+//            NB    race of the upper band at N + r m - PARK_C, r = RACE_W / 64: slow keeps the upper
+//                  band, fast the lower. The upper band locks below the centre, the lower above; their
+//                  lock VTUNEs lie m / K_above and d / K_below from the centre (d the upper band's distance
+//                  above the channel), so the upper one is nearer when d < (K_below / K_above) m. The
+//                  races see each band at the park voltage, a little below the centre, which moves m up
+//                  and d down by the same few MHz: PARK_C takes (1 + r) of that back     3.09 us
+//            A pair with no band beyond 0 or 15 keeps the band it has.
 //   CLOSE    divider released at N on a falling REF edge, VT_HOLD off on the next rising edge; the lock
 //            detector starts T_LSETTLE after the close (the loop's pull-in), then LOCK after N_CLEAN clean
 //            cycles with TUNE_LO and TUNE_HI clear                                4 us + 1.3 us
@@ -50,13 +61,22 @@ module ctrl_seq #(
                                        // window (about 1.2 ns either side) is wider than a true lock's 1 ns,
                                        // so clean cycles counted while the loop still pulls in can raise LOCK
                                        // 1.05 ns off (model bench, ss_hot, channel 22 transmit)
-    parameter int T_CLOSE_MAX = 2500   // 25 us from a close to LOCK
+    parameter int T_CLOSE_MAX = 2500,  // 25 us from a close to LOCK
+    parameter int T_RESETTLE  = 4,     // between two races of one band: the divider held, the word loaded
+    parameter int FINE_BITS   = 5,     // the fine SAR's bits
+    parameter int FINE_Q      = 96,    // its step, 2^-14 of N: 1.17 MHz at the VCO; 5 bits span 0..37.5 MHz
+    parameter int RACE_W      = 64,    // r = K_below / K_above, 1/64: the varactor's gain below the window
+                                       // centre over that above it, about the lock points
+    parameter int PARK_C      = 164    // 2^-14 of N, 2.0 MHz at the VCO: VT_HOLD parks 7..14 mV below the
+                                       // centre (model bench, pump runs at tt, ss_hot, ff_cold), so a band
+                                       // reads about 1 MHz low in a race; (1 + r) x 1 MHz
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
     input  logic       restart,
     input  logic [5:0] amp_start,
+    input  logic [6:0] race_ofs,     // the search's offset, 2^-8 of N
     input  logic       amp_hi_s,     // AMP_HI, synchronised
     input  logic       tune_lo_s,    // window comparator, synchronised
     input  logic       tune_hi_s,
@@ -72,7 +92,8 @@ module ctrl_seq #(
     output logic       mmd_rstn,     // rel_race | rel_loop (both flops)
     output logic       mmd_run,      // the divider released or about to be: its word stands still
     output logic       bias_en,
-    output logic [1:0] word_sel,     // 0: N (closed loop), 1: N + offset, 2: N - offset
+    output logic       word_sel,     // 0: N (closed loop), 1: a race word, N + w_ofs
+    output logic signed [14:0] w_ofs, // the race's offset from N, 2^-14 of N
     output logic       ld_en,
     output logic       lock,
     output logic       lol,
@@ -84,9 +105,10 @@ module ctrl_seq #(
         S_BANDERR
     } state_t;
 
-    typedef enum logic [1:0] { R_SEARCH, R_VER_HI, R_VER_LO } race_t;
+    typedef enum logic [1:0] { R_SEARCH, R_SIGN, R_FINE, R_NB } race_t;
 
-    localparam logic [1:0] W_N = 2'd0, W_HI = 2'd1, W_LO = 2'd2;
+    localparam logic W_N = 1'b0, W_RACE = 1'b1;
+    localparam int   FB  = FINE_BITS;
 
     state_t      st;
     race_t       rk;           // which race
@@ -95,7 +117,9 @@ module ctrl_seq #(
     logic [2:0]  cal_bit;      // bit under trial, 5..0
     logic        cal_chk;      // checking code + 1 and above
     logic [1:0]  sbit;         // band bit under search
-    logic        ver_hi_fail;
+    logic [FB-1:0] fcode;      // fine SAR: bits kept so far
+    logic [2:0]  fbit;         // fine SAR: bit under trial
+    logic        short_set;    // the next race is on the same band: T_RESETTLE
     logic        reclose;      // the one re-close has been used
     logic [15:0] tmr;
     logic [8:0]  rcnt;         // REF edges since the divider's release
@@ -142,11 +166,29 @@ module ctrl_seq #(
         if (sbit != 2'd0) band_srch[sbit - 2'd1] = 1'b1;
     end
 
+    // offsets, 2^-14 of N: the search's, a fine trial's (below N) and the upper band's (above N)
+    localparam logic signed [14:0] OFS_Q = 15'(FINE_Q);
+    logic signed [14:0] ofs_search;
+    assign ofs_search = 15'({race_ofs, 6'd0});
+    function automatic logic signed [14:0] ofs_fine(input logic [FB-1:0] c);
+        return -(15'(c) * OFS_Q);
+    endfunction
+    // r m - PARK_C, r m = RACE_W (c + 1/2) FINE_Q / 64, at most 127 x 63 x FINE_Q / 128
+    function automatic logic signed [14:0] ofs_nb(input logic [FB-1:0] c);
+        logic [23:0] p;
+        p = 24'(RACE_W) * 24'({c, 1'b1}) * 24'(FINE_Q);
+        return 15'(p >> 7) - 15'(PARK_C);
+    endfunction
+
+    // the fine SAR after a trial: keep the bit when slow
+    logic [FB-1:0] fcode_n;
+    assign fcode_n = race_s2 ? fcode : (fcode | (FB'(1) << fbit));
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st <= S_OFF; rk <= R_SEARCH;
             cal_pass <= 1'b0; cal_code <= '0; cal_bit <= 3'd5; cal_chk <= 1'b0;
-            sbit <= 2'd3; ver_hi_fail <= 1'b0; reclose <= 1'b0;
+            sbit <= 2'd3; fcode <= '0; fbit <= '0; short_set <= 1'b0; w_ofs <= '0; reclose <= 1'b0;
             tmr <= '0; rcnt <= '0; rail_cnt <= '0; race_s1 <= 1'b0; race_s2 <= 1'b0;
             rel_race <= 1'b0; loop_req <= 1'b0;
             band <= 4'd8; amp <= '0;
@@ -216,7 +258,7 @@ module ctrl_seq #(
                     end
 
                 S_SETTLE:   // divider held, BAND and word applied
-                    if (tmr == T_SETTLE - 1) begin
+                    if (tmr == (short_set ? T_RESETTLE : T_SETTLE) - 1) begin
                         st <= S_RACE; rel_race <= 1'b1; rcnt <= 9'd1;
                     end
 
@@ -281,17 +323,31 @@ module ctrl_seq #(
 
     // --- the steps that several states share (called from the always_ff above) ----------------------------
 
-    // end of a calibration: the first goes on to the band search, the second to the verify races
+    // end of a calibration: the first goes on to the band search, the second to the pick
     task automatic cal_done();
-        det_en <= 1'b0;
-        tmr    <= '0;
-        st     <= S_SETTLE;
+        det_en    <= 1'b0;
+        tmr       <= '0;
+        st        <= S_SETTLE;
+        short_set <= 1'b0;
+        word_sel  <= W_RACE;
         if (!cal_pass) begin
             cal_pass <= 1'b1;
-            rk <= R_SEARCH; sbit <= 2'd3; band <= 4'b1000; word_sel <= W_HI;
+            rk <= R_SEARCH; sbit <= 2'd3; band <= 4'b1000; w_ofs <= ofs_search;
         end else begin
-            rk <= R_VER_HI; word_sel <= W_HI;
+            rk <= R_SIGN; w_ofs <= '0;
         end
+    endtask
+
+    // the first fine trial, on band b (the pair's lower band)
+    task automatic fine_start(input logic [3:0] b);
+        band  <= b;
+        rk    <= R_FINE; st <= S_SETTLE; short_set <= 1'b0;
+        fcode <= '0; fbit <= 3'(FB - 1);
+        w_ofs <= ofs_fine(FB'(1) << (FB - 1));
+    endtask
+
+    task automatic close_next();
+        st <= S_PRECLOSE; word_sel <= W_N; w_ofs <= '0;
     endtask
 
     // the decision of a race: fast = the N_RACE-th FDIV edge came first
@@ -302,19 +358,34 @@ module ctrl_seq #(
                 band <= band_srch;
                 if (sbit != 2'd0) begin
                     sbit <= sbit - 2'd1;
-                    st <= S_SETTLE; word_sel <= W_HI;
+                    st <= S_SETTLE;
                 end else begin
                     st <= S_DETON; det_en <= 1'b1;      // CAL 1 in the chosen band
                 end
             end
-            R_VER_HI: begin
-                ver_hi_fail <= fast;
-                rk <= R_VER_LO; st <= S_SETTLE; word_sel <= W_LO;
+            R_SIGN:   // fast: the pair is (BAND - 1, BAND); slow: (BAND, BAND + 1)
+                if (fast) begin
+                    if (band == 4'd0) close_next();
+                    else              fine_start(band - 4'd1);
+                end else begin
+                    if (band == 4'd15) close_next();
+                    else               fine_start(band);
+                end
+            R_FINE: begin
+                fcode <= fcode_n;
+                if (fbit != 3'd0) begin
+                    fbit  <= fbit - 3'd1;
+                    w_ofs <= ofs_fine(fcode_n | (FB'(1) << (fbit - 3'd1)));
+                    st <= S_SETTLE; short_set <= 1'b1;
+                end else begin
+                    band  <= band + 4'd1;              // the upper band, at N + r m
+                    w_ofs <= ofs_nb(fcode_n);
+                    rk <= R_NB; st <= S_SETTLE; short_set <= 1'b0;
+                end
             end
-            default: begin   // R_VER_LO: slow fails
-                if (ver_hi_fail && fast)        band <= step_dn(band);
-                else if (!ver_hi_fail && !fast) band <= step_up(band);
-                st <= S_PRECLOSE; word_sel <= W_N;
+            default: begin   // R_NB: slow keeps the upper band
+                if (fast) band <= band - 4'd1;
+                close_next();
             end
         endcase
     endtask

@@ -13,13 +13,20 @@
 // parks VTUNE with the pump's legs off; the loop is closed when VT_HOLD = 0 (ctrl_seq).
 //
 // Divider word. N = 24 + frac / 2^20 from chan_word. The closed loop runs the MASH at N. A race runs it at
-//   N_race = N_t + (N_t - MMD_LAT) / 256,   N_t = N + offset (or N - offset for the low verify race),
-// where offset = RACE_OFS / 256 and MMD_LAT = 15 is the divider's release latency in I periods (its first
+//   N_race = N_t + (N_t - MMD_LAT) / 256,   N_t = N + w_ofs / 2^14,
+// where w_ofs is the sequencer's signed offset (the search's RACE_OFS / 256, 0 for the sign race, a fine
+// trial's -o, the upper band's +r m; rtl/ctrl_seq.sv) and MMD_LAT = 15 is the divider's release latency in I periods (its first
 // FDIV edge comes on the 15th I edge after MMD_RSTN rises; mmd bench, tt: 14.74). The 256th FDIV edge then
 // comes at (MMD_LAT + 255 N_race) I periods, which equals 256 N_t: the race is fast exactly when
-// f_I > N_t f_REF. (The exact term divides by 255; the 1/255 left out is 1.4e-4 of N, 0.03 MHz at the VCO.)
+// f_I > N_t f_REF. (The exact term divides by 255; the 1/255 left out is 0.04 I periods in a race.)
+// The MASH's first two cycles carry no fraction (the first runs on the P of the release, the second on
+// the MASH's first output, still 0), so 255 cycles hold only 253 fractions: the race word's fraction F is
+// raised by 2 F / 256 (w_race), without which the 256th edge came up to 2 I periods early and a race read
+// fast up to 1.6 MHz at the VCO too soon (logic bench, channel 19 transmit). Where F + 2 F / 256 carries
+// into the integer part (F above 0.992) the edge comes up to 2 I periods late instead.
 //
-// P = (integer part of the word) - 16 + y: 8 + y at N = 24.xx, 7 + y in a low verify race below 24.
+// P = (integer part of the word) - 16 + y: 8 + y at N = 24.xx, 7 + y in a fine race below 24, 9 + y in an
+// upper-band race above 25.
 //
 // I/Q monitor (iq_mon, REF domain): off (IQ_EN 0, nothing in the block toggles) in every state of the
 // sequencer, lock included, until the register IQ is written with IQ_START; one measurement then runs
@@ -110,13 +117,14 @@ module katydid_ctrl (
 
     // --- sequencer -------------------------------------------------------------------------------------------
     logic       race_done, mmd_run;
-    logic [1:0] word_sel;
+    logic       word_sel;
+    logic signed [14:0] w_ofs;
     ctrl_seq u_seq (
-        .clk(ref_clk), .rst_n(rst_ref_n), .en(en), .restart(restart), .amp_start(amp_start),
+        .clk(ref_clk), .rst_n(rst_ref_n), .en(en), .restart(restart), .amp_start(amp_start), .race_ofs(race_ofs),
         .amp_hi_s(amp_hi_s), .tune_lo_s(tune_lo_s), .tune_hi_s(tune_hi_s),
         .race_done(race_done), .ld_clean(ld_clean), .ld_lol(ld_lol),
         .band(band), .amp(amp), .det_en(det_en), .det_clk(det_clk), .vt_hold(vt_hold), .cp_en(cp_en),
-        .mmd_rstn(mmd_rstn), .mmd_run(mmd_run), .bias_en(bias_en), .word_sel(word_sel), .ld_en(ld_en),
+        .mmd_rstn(mmd_rstn), .mmd_run(mmd_run), .bias_en(bias_en), .word_sel(word_sel), .w_ofs(w_ofs), .ld_en(ld_en),
         .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err)
     );
 
@@ -129,15 +137,15 @@ module katydid_ctrl (
     logic [24:0] n_word, w_t, w_race, w_next, div_word;
     chan_word u_cw (.chan(chan), .tx(tx), .n_word(n_word));
 
-    always_comb begin
-        case (word_sel)
-            2'd1:    w_t = n_word + {6'd0, race_ofs, 12'd0};
-            2'd2:    w_t = n_word - {6'd0, race_ofs, 12'd0};
-            default: w_t = n_word;
-        endcase
-        w_race = w_t + ((w_t - 25'(MMD_LAT << 20)) >> 8);
-        w_next = (word_sel == 2'd0) ? n_word : w_race;
-    end
+    logic [24:0] ofs_ext;   // w_ofs in the word's 2^-20 steps, sign-extended
+    assign ofs_ext = {{4{w_ofs[14]}}, w_ofs, 6'd0};
+    logic [24:0] w_lat;     // with the latency term
+    logic [12:0] w_frac2;   // 2 F / 256 of its fraction F
+    assign w_lat   = w_t + ((w_t - 25'(MMD_LAT << 20)) >> 8);
+    assign w_frac2 = w_lat[19:7];
+    assign w_t    = n_word + ofs_ext;
+    assign w_race = w_t + ((w_t - 25'(MMD_LAT << 20)) >> 8) + {12'd0, w_frac2};
+    assign w_next = word_sel ? w_race : n_word;
 
     always_ff @(posedge ref_clk or negedge rst_ref_n)
         if (!rst_ref_n)     div_word <= {5'd24, 20'd0};

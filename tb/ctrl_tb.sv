@@ -7,7 +7,7 @@
 //   reset           no X or Z on any output, nor on any register read, in reset and after it
 //   cold_ch11_rx    cold start, channel 11 receive: LOCK within the 51 us budget, a true lock at LOCK
 //                   (|REF - FDIV| < 1 ns over the last 10 FDIV edges, VTUNE inside 0.4..1.4 V), the
-//                   nearest band of the model, AMP the band's calibrated code, DET_EN 0, VT_HOLD 0, CP_EN 1,
+//                   nearest band of the model (below), AMP the band's calibrated code, DET_EN 0, VT_HOLD 0, CP_EN 1,
 //                   ICP from the table, no error flag
 //   cal_order       the codes CAL 0 applied in that cold start equal common.md's search order run on the
 //                   model's detector (MSB first, keep a bit while AMP_HI = 0, then code + 1 checked)
@@ -30,10 +30,20 @@
 //   cal_order_t7    the codes of that CAL 0: 32 48 56 60 62 63, the order with every bit kept
 //   push_up         the push made 16 times the tt fit's (12 MHz a code) about the middle band's code 31:
 //                   channel 24 receive, the search picks band 9 at code 31, its calibrated code 30 pushes it
-//                   up past N + half a step, that verify race fails and BAND steps down to 8 (F15); a true
-//                   lock there. (Channel and push chosen so that every race is decided by 5 MHz or more.)
+//                   above the channel: the sign race reads fast, the pair is (8, 9) and the pick keeps 8, the
+//                   nearest (F15); a true lock there. (Channel and push chosen so that every race is decided
+//                   by 5 MHz or more.)
 //   push_down       the same push, channel 14 transmit: the search picks band 6, its code 33 pushes it down
-//                   past N - half a step, that race fails and BAND steps up to 7; a true lock there
+//                   further below the channel: the pair is (6, 7) and the pick keeps 7; a true lock there
+//   pick_up         RACE_OFS 1: the search ends in band 8, below channel 24 receive; the pick at the calibrated
+//                   code keeps the upper band of the pair, 9, the nearest (its lock VTUNE nearest 0.9 V)
+//   pick_down       RACE_OFS 40: the search ends in band 8, above channel 19 receive; the sign race makes the
+//                   pair (7, 8) and the pick keeps 7, the nearest
+//   pick_tie        the tank drifted 11.715 fF so that channel 20 receive lies on a tie of bands 8 and 9 at
+//                   band 9's code, where the search ends (lock VTUNEs within 1 mV in distance from the
+//                   centre): either
+//   pick_edge0      drifted -82 fF: channel 11 receive above band 0's centre and below none: band 0
+//   pick_edge15     drifted +88 fF: channel 26 transmit below band 15's centre: band 15
 //   reclose         channel 17 transmit; as the loop first closes, the tank gains 1.4 band steps of
 //                   capacitance: the loop settles with VTUNE above the window (TUNE_HI), LOCK stays low, and
 //                   after T_RAIL BAND steps up and the loop closes again: a true lock in band 8 within
@@ -51,9 +61,10 @@
 //                   the divider replaced by an ideal FDIV 3 % and 1 % above, and 3 % and 1 % below REF
 //                   (F2): every search race reads fast (BAND 0 after the search) or slow (BAND 15)
 //   all_los         cold start of all 32 LOs (channels 11..26, receive and transmit): every one a true lock
-//                   within 51 us, VTUNE inside the window, in the model's nearest band or one whose distance
-//                   from the target is within NEAR_TOL (3 MHz) of the nearest's (F1, F17); one line with the
-//                   worst figures and the LOs that took the other band of a near tie
+//                   within 51 us, VTUNE inside the window, in the model's nearest band (the band whose lock
+//                   VTUNE at the LO's calibrated code lies nearest 0.9 V) or one whose lock VTUNE lies at most
+//                   30 mV further (F1, F17); one line with the worst figures and the LOs that took the other
+//                   band of a near tie
 //   en_off          EN written 0 in lock: bias, amplitude, pump and divider off, LOCK low
 //   reset_in_lock   reset in lock: no X or Z, reset values on every output
 // A watchdog at 5 ms of simulated time (the run ends near 1.3 ms) ends a bench whose wait never ends, with
@@ -211,38 +222,53 @@ module ctrl_tb;
         end
     endtask
 
-    // f at VTUNE 0.9 V of band b at its calibrated code (the smallest with a swing above 1.2 V)
+    // the calibrated code of band b (the smallest with a swing above 1.2 V)
     function automatic int cal_code(input int b, input int t);
         int c;
         for (c = 1; c < 63; c++) if (1.2 * c / m.code_cal(b) > 0.9 + 0.1 * t) return c;
         return 63;
     endfunction
+
+    // the nearest band (F1): the band whose lock VTUNE lies nearest the window centre (0.9 V), every band
+    // at the LO's calibrated code (AMP as the logic left it), DET_EN 0, on the model's VCO as it stands
+    function automatic real lo_hz(input int k, input bit tx);
+        return 2.0e6 * (2405 + 5 * (k - 11) - (tx ? 0 : 2));
+    endfunction
+    // VTUNE at which band b runs at the LO's VCO frequency at code a (bisection on 0..1.8 V); -1 outside
+    function automatic real lock_v(input int k, input bit tx, input int b, input int a);
+        real ft, lo, hi, mid;
+        bit  below;
+        ft = lo_hz(k, tx);
+        lo = 0.0; hi = 1.8;
+        below = m.vco_hz(b, lo, a) < ft;
+        if (below == (m.vco_hz(b, hi, a) < ft)) return -1.0;
+        repeat (40) begin
+            mid = 0.5 * (lo + hi);
+            if ((m.vco_hz(b, mid, a) < ft) == below) lo = mid; else hi = mid;
+        end
+        return 0.5 * (lo + hi);
+    endfunction
+    function automatic real vt_dist(input int k, input bit tx, input int b);
+        real v;
+        v = lock_v(k, tx, b, amp);
+        return (v < 0.0) ? 9.0 : (v > 0.9) ? v - 0.9 : 0.9 - v;
+    endfunction
     function automatic int nearest_band(input int k, input bit tx);
-        real ft, d, best;
+        real d, best;
         int  bb;
-        ft = 2.0e6 * (2405 + 5 * (k - 11) - (tx ? 0 : 2));
-        best = 1e12; bb = 0;
+        best = 99.0; bb = 0;
         for (int b = 0; b < 16; b++) begin
-            d = m.vco_hz(b, 0.9, cal_code(b, 3)) - ft;
-            if (d < 0) d = -d;
+            d = vt_dist(k, tx, b);
             if (d < best) begin best = d; bb = b; end
         end
         return bb;
     endfunction
 
-    // a band as good as the nearest: its distance from the target (each band at its own calibrated code, VTUNE
-    // 0.9 V) exceeds the nearest's by less than NEAR_TOL. The race resolves about 1.2 MHz at the VCO (the
-    // MASH's +-1 I period and the divider's 14..15 I-period release over 2.56 us) and decides at the middle
-    // band's code, one code (0.8 MHz of push) from the band's own: a target within that of the midpoint
-    // between two bands may take either.
-    localparam real NEAR_TOL = 3.0e6;
-    function automatic real band_dist(input int k, input bit tx, input int b);
-        real d;
-        d = m.vco_hz(b, 0.9, cal_code(b, 3)) - 2.0e6 * (2405 + 5 * (k - 11) - (tx ? 0 : 2));
-        return (d < 0.0) ? -d : d;
-    endfunction
+    // a band as good as the nearest: its lock VTUNE lies at most NEAR_TOL_V further from the centre than
+    // the nearest's (the other band of a near tie)
+    localparam real NEAR_TOL_V = 0.030;
     function automatic bit band_ok(input int k, input bit tx, input int b);
-        return band_dist(k, tx, b) < band_dist(k, tx, nearest_band(k, tx)) + NEAR_TOL;
+        return vt_dist(k, tx, b) <= vt_dist(k, tx, nearest_band(k, tx)) + NEAR_TOL_V;
     endfunction
 
     task automatic do_reset();
@@ -304,6 +330,36 @@ module ctrl_tb;
         bus_write(5'd2, 8'(t));
         bus_write(5'd0, tx ? 8'h03 : 8'h01);
         wait_lock(100.0, t_us);
+    endtask
+
+    // a cold start with RACE_OFS ofs (0: its reset value) and the tank drifted by drift from the start: the
+    // search ends in band bs, the pick in bw, the nearest (tie: in bw or bw + 1, within NEAR_TOL_V)
+    task automatic pick_case(input string nm, input int k, input bit tx, input int ofs, input real drift,
+                             input int bs, input int bw, input bit tie);
+        real t_us, v0, v1;
+        int  bn, f0;
+        f0 = failures;
+        do_reset();
+        m.c_drift = drift;
+        if (ofs > 0) bus_write(5'd4, 8'(ofs));
+        bus_write(5'd1, 8'(k));
+        bus_write(5'd0, tx ? 8'h03 : 8'h01);
+        wait_lock(100.0, t_us);
+        bn = nearest_band(k, tx);
+        check(band_at_cal.size() >= 2 && band_at_cal[1] == bs,
+              $sformatf("%s: the search ended in BAND %0d, want %0d", nm, band_at_cal.size() >= 2 ? band_at_cal[1] : 99, bs));
+        if (tie) begin
+            check(band_ok(k, tx, band), $sformatf("%s: BAND %0d locks %0.0f mV from the centre, the nearest (%0d) %0.0f mV",
+                  nm, band, 1e3 * vt_dist(k, tx, band), bn, 1e3 * vt_dist(k, tx, bn)));
+            v0 = lock_v(k, tx, bw, amp); v1 = lock_v(k, tx, bw + 1, amp);
+            $display("%-14s bands %0d and %0d lock at %0.3f and %0.3f V at code %0d (%0.1f mV apart in distance from the centre)",
+                     nm, bw, bw + 1, v0, v1, amp, 1e3 * (vt_dist(k, tx, bw) - vt_dist(k, tx, bw + 1)));
+            lock_checks(nm, k, tx, t_us, BUDGET_US, band_ok(k, tx, band) ? band : bn);
+        end else begin
+            check(bn == bw, $sformatf("%s: the nearest band is %0d, the case wants it %0d", nm, bn, bw));
+            lock_checks(nm, k, tx, t_us, BUDGET_US, bw);
+        end
+        m.c_drift = 0.0;
     endtask
 
     // --- the I/Q monitor through the register bus ---------------------------------------------------------
@@ -598,6 +654,15 @@ module ctrl_tb;
             lock_checks(nm, kk, tt, t_us, BUDGET_US, bw);
         end
 
+        // the pick at the calibrated code (F1): RACE_OFS 1 makes the search end below the channel and the pick
+        // step up; RACE_OFS 40 (31 MHz) makes it end above and the pick step down; a tank drift puts channel
+        // 20 receive on a near tie, and channel 11 receive and 26 transmit into bands 0 and 15
+        pick_case("pick_up",    24, 1'b0,  1,   0.0,     8,  9, 1'b0);
+        pick_case("pick_down",  19, 1'b0, 40,   0.0,     8,  7, 1'b0);
+        pick_case("pick_tie",   20, 1'b0,  0,  11.715e-15, 9,  8, 1'b1);
+        pick_case("pick_edge0", 11, 1'b0,  0, -82.0e-15, 0,  0, 1'b0);
+        pick_case("pick_edge15", 26, 1'b1, 0,  88.0e-15, 15, 15, 1'b0);
+
         // a VCO 0.3 % fast, held, inside the window
         f0 = failures;
         begin
@@ -730,21 +795,22 @@ module ctrl_tb;
                     check(t_us > 0.0 && t_us <= BUDGET_US, $sformatf("all_los: channel %0d %s, LOCK after %0.2f us", kk, pick(tt == 1, "transmit", "receive"), t_us));
                     check(err_max() < TRUE_LOCK_NS, $sformatf("all_los: channel %0d %s, |REF - FDIV| %0.3f ns", kk, pick(tt == 1, "transmit", "receive"), err_max()));
                     check(m.vtune > 0.4 && m.vtune < 1.4, $sformatf("all_los: channel %0d %s, VTUNE %0.3f V", kk, pick(tt == 1, "transmit", "receive"), m.vtune));
-                    check(band_ok(kk, tt[0], band), $sformatf("all_los: channel %0d %s, BAND %0d %0.1f MHz from the target, the nearest (%0d) %0.1f MHz",
-                          kk, pick(tt == 1, "transmit", "receive"), band, band_dist(kk, tt[0], band) / 1e6, nearest_band(kk, tt[0]),
-                          band_dist(kk, tt[0], nearest_band(kk, tt[0])) / 1e6));
+                    check(band_ok(kk, tt[0], band), $sformatf("all_los: channel %0d %s, BAND %0d locks %0.0f mV from the centre, the nearest (%0d) %0.0f mV",
+                          kk, pick(tt == 1, "transmit", "receive"), band, 1e3 * vt_dist(kk, tt[0], band), nearest_band(kk, tt[0]),
+                          1e3 * vt_dist(kk, tt[0], nearest_band(kk, tt[0]))));
                     if (failures == f1) n_ok++;
                     if (band != nearest_band(kk, tt[0])) begin
                         n_near++;
-                        near_s = {near_s, $sformatf(" %0d%s", kk, pick(tt == 1, "T", "R"))};
+                        near_s = {near_s, $sformatf(" %0d%s (band %0d, %0.0f mV further)", kk, pick(tt == 1, "T", "R"), band,
+                                  1e3 * (vt_dist(kk, tt[0], band) - vt_dist(kk, tt[0], nearest_band(kk, tt[0]))))};
                     end
                     if (t_us > t_max) t_max = t_us;
                     if (err_max() > e_max) e_max = err_max();
                     if (m.vtune < v_min) v_min = m.vtune;
                     if (m.vtune > v_max) v_max = m.vtune;
                 end
-            $display("%-14s 32 cold starts: %0d true locks in a nearest band (%0d within %0.0f MHz of a tie:%s); LOCK after at most %0.2f us, |REF - FDIV| at most %0.3f ns, VTUNE %0.3f..%0.3f V: %s",
-                     "all_los", n_ok, n_near, NEAR_TOL / 1e6, near_s, t_max, e_max, v_min, v_max, pick(failures == f0, "pass", "FAIL"));
+            $display("%-14s 32 cold starts: %0d true locks in a nearest band (%0d the other of a tie within %0.0f mV:%s); LOCK after at most %0.2f us, |REF - FDIV| at most %0.3f ns, VTUNE %0.3f..%0.3f V: %s",
+                     "all_los", n_ok, n_near, 1e3 * NEAR_TOL_V, near_s, t_max, e_max, v_min, v_max, pick(failures == f0, "pass", "FAIL"));
         end
 
         // EN off in lock, then reset in lock

@@ -16,8 +16,9 @@
 //              (doc/notes/dividers.md, the mmd as built). FDIV_DLY = FDIV + 1.5 ns, REF_DLY = REF + 1.5 ns.
 //   PFD        tri-state: REF sets UP, FDIV sets DN, both high clear both after 0.3 ns.
 //   pump       as the cpump cell: CP_EN is its enable. I = 10 uA (7 + 2 ICP) (UP - DN) into CPOUT
-//              while CP_EN = 1 and VT_HOLD = 0; CP_EN = 1 and VT_HOLD = 1 park CPOUT at 0.9 V through
-//              5 kohm (2 x 10 kohm divider); CP_EN = 0 leaves CPOUT floating; CPOUT limited to 0.1..1.7 V
+//              while CP_EN = 1 and VT_HOLD = 0; CP_EN = 1 and VT_HOLD = 1 park CPOUT at 0.8904 V through
+//              7.3 kohm (the cpump cell at tt, model bench: 9.6 mV below the window centre, so the races see
+//              each band about 1 MHz low); CP_EN = 0 leaves CPOUT floating; CPOUT limited to 0.1..1.7 V
 //              (the pump's compliance).
 //   filter     C1 3 pF at CPOUT; R2 18 kohm - C2 60 pF to ground; R3 5 kohm to VTUNE, C3 1.5 pF:
 //                C1 dV1/dt = I - (V1 - V2)/R2 - (V1 - V3)/R3,  C2 dV2/dt = (V1 - V2)/R2,
@@ -79,7 +80,7 @@ module pll_model (
     localparam real K_VAR  = 35.597e-15;
     localparam real C_AMP  = 0.27681e-15;
     localparam real R2 = 18e3, C2 = 60e-12, C1 = 3e-12, R3 = 5e3, C3 = 1.5e-12;
-    localparam real R_PARK = 5e3, V_PARK = 0.9;
+    localparam real R_PARK = 7.3e3, V_PARK = 0.8904;   // the cpump's park at tt (model bench's pump runs)
     localparam real DT_NS  = 0.25;
     localparam real DT     = DT_NS * 1e-9;
 

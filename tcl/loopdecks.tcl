@@ -205,49 +205,62 @@ proc loopdecks::calibrate {cfg band amp {vpp {}}} {
     return [list $amp $f $vpp]
 }
 
-# Band search as the logic makes it, at amplitude code amp, MSB first on the frequency at the window
-# centre (which rises with the code), then the nearer of the last band below the channel and the one
-# above it (the race offset by half a band step). Returns {band f vpp step}: the chosen band, its f and
-# swing at the centre, and the band step measured between the two bands compared last.
+# Band search as the logic makes it (rtl/ctrl_seq.sv), at amplitude code amp, MSB first on the frequency at
+# the window centre (which rises with the code): a band whose f lies above the channel plus the search's
+# offset (RACE_OFS 25 of 2^-8 of N: 19.53 MHz at the VCO) is fast and its bit is cleared. Returns
+# {band f vpp step}: the band the search ends in, its f and swing at the centre, and the step to its
+# neighbour above (below, at band 15) at the same code, for the log.
 # known: {band {f vpp}} runs already made at this code in the same state (the calibration's last run at
 # the middle band, which is the search's first try); those bands are not run again.
 proc loopdecks::band_search {cfg fvco amp {known {}}} {
+    set ofs [expr {25 * 2 * 100e6 / 256.0}]
     set seen [dict create {*}$known]
     set cur 0
     foreach bit {8 4 2 1} {
         set try [expr {$cur | $bit}]
         if {![dict exists $seen $try]} { dict set seen $try [band_at $cfg $try $amp] }
-        if {[lindex [dict get $seen $try] 0] <= $fvco} { set cur $try }
+        if {[lindex [dict get $seen $try] 0] <= $fvco + $ofs} { set cur $try }
     }
     if {![dict exists $seen $cur]} { dict set seen $cur [band_at $cfg $cur $amp] }
-    set best $cur
     set other [expr {$cur < 15 ? $cur + 1 : $cur - 1}]
     if {![dict exists $seen $other]} { dict set seen $other [band_at $cfg $other $amp] }
-    if {$cur < 15 && abs([lindex [dict get $seen $other] 0] - $fvco) < abs([lindex [dict get $seen $cur] 0] - $fvco)} {
-        set best $other
-    }
     set step [expr {abs([lindex [dict get $seen $other] 0] - [lindex [dict get $seen $cur] 0])}]
-    return [list $best {*}[dict get $seen $best] $step]
+    return [list $cur {*}[dict get $seen $cur] $step]
 }
 
-# The verify races as the logic makes them, after the calibration in the chosen band: f at the window
-# centre at the calibrated code must lie within half a band step (half) of the channel (fvco); a band too
-# fast steps down, too slow steps up, and is calibrated again from amp, at most once (a second failure is
-# BAND_ERR). fc, vcal: the chosen band's calibrated f and swing at the centre. Returns {band amp fc vcal}.
+# The pick as the logic makes it after the calibration in the search's band, at the calibrated code amp
+# (rtl/ctrl_seq.sv, SIGN, FINE, NB): the sign race at N makes the pair, (band - 1, band) when the band runs
+# above the channel, else (band, band + 1); the fine SAR reads the lower band's distance below the channel,
+# m = FINE_Q (code + 1/2) with code = floor(distance / FINE_Q) in 0..2^FINE_BITS - 1; the upper band is kept
+# when it runs below the channel plus RACE_W / 64 x m less PARK_C (2.0 MHz: the logic races at the park
+# voltage, a little below the centre, and f here is at the centre, so this pick leans 1 MHz toward the
+# lower band where the logic's does not). Band 0 above the channel and band 15 below it stay. The code is
+# kept whichever band is picked. fc, vcal: the band's calibrated f and swing at the centre;
+# half is not used (the pick has no half-step offset). Returns {band amp fc vcal} of the band picked.
 proc loopdecks::verify {cfg fvco band amp fc vcal half} {
-    for {set step 0} {1} {incr step} {
-        set fast [expr {$fc > $fvco + $half}]
-        set slow [expr {$fc < $fvco - $half}]
-        puts [format "verify: band %d at code %d gives %.4f GHz at the centre, %+.1f MHz from the channel: %s" \
-                  $band $amp [expr {$fc / 1e9}] [expr {($fc - $fvco) / 1e6}] \
-                  [expr {$fast ? "fast, step down" : ($slow ? "slow, step up" : "both races pass")}]]
-        if {!$fast && !$slow} break
-        if {$step >= 1} { error "BAND_ERR: band $band fails the verify races after one re-close" }
-        set band [expr {$fast ? $band - 1 : $band + 1}]
-        if {$band < 0 || $band > 15} { error "BAND_ERR: no band left toward the channel" }
-        lassign [calibrate $cfg $band $amp] amp fc vcal
+    set fine_bits 5; set fine_q 96; set race_w 64; set park_c 164
+    set unit [expr {2 * 100e6 / 16384.0}]
+    set fast [expr {$fc > $fvco}]
+    if {($fast && $band == 0) || (!$fast && $band == 15)} {
+        puts [format "pick: band %d at code %d gives %.4f GHz at the centre, %+.1f MHz from the channel, and has no neighbour beyond: kept" \
+                  $band $amp [expr {$fc / 1e9}] [expr {($fc - $fvco) / 1e6}]]
+        return [list $band $amp $fc $vcal]
     }
-    return [list $band $amp $fc $vcal]
+    set lo [expr {$fast ? $band - 1 : $band}]
+    set other [expr {$fast ? $band - 1 : $band + 1}]
+    lassign [band_at $cfg $other $amp] fo vo
+    if {$fast} { set flo $fo; set vlo $vo; set fhi $fc; set vhi $vcal } else { set flo $fc; set vlo $vcal; set fhi $fo; set vhi $vo }
+    set q [expr {$fine_q * $unit}]
+    set code [expr {max(0, min((1 << $fine_bits) - 1, int(floor(($fvco - $flo) / $q))))}]
+    set nb [expr {((($race_w * (2 * $code + 1) * $fine_q) >> 7) - $park_c) * $unit}]
+    set up [expr {$fhi < $fvco + $nb}]
+    set pick [expr {$up ? $lo + 1 : $lo}]
+    puts [format "pick: band %d at code %d gives %.4f GHz at the centre (%s the channel): pair %d, %d at %+.1f and %+.1f MHz from the channel; fine code %d (m %.1f MHz), the upper band %s N + %.1f MHz: band %d" \
+              $band $amp [expr {$fc / 1e9}] [expr {$fast ? "above" : "below"}] $lo [expr {$lo + 1}] \
+              [expr {($flo - $fvco) / 1e6}] [expr {($fhi - $fvco) / 1e6}] $code [expr {($code + 0.5) * $q / 1e6}] \
+              [expr {$up ? "below" : "above"}] [expr {$nb / 1e6}] $pick]
+    if {$up} { return [list $pick $amp $fhi $vhi] }
+    return [list $pick $amp $flo $vlo]
 }
 
 # Tuning curve of one band at amplitude code amp, on the corner's window (its ends, the quarter points
