@@ -144,7 +144,7 @@ module katydid_ctrl (
     assign w_lat   = w_t + ((w_t - 25'(MMD_LAT << 20)) >> 8);
     assign w_frac2 = w_lat[19:7];
     assign w_t    = n_word + ofs_ext;
-    assign w_race = w_t + ((w_t - 25'(MMD_LAT << 20)) >> 8) + {12'd0, w_frac2};
+    assign w_race = w_t + ((w_t - 25'(MMD_LAT << 20)) >> 8) + {12'd0, w_frac2} + 25'(1 << 11);
     assign w_next = word_sel ? w_race : n_word;
 
     always_ff @(posedge ref_clk or negedge rst_ref_n)

@@ -143,6 +143,20 @@ module ctrl_tb;
         return (err_i < 10) ? 99.0 : mx;
     endfunction
 
+    // --- the fine SAR's reading against the model: the last FINE race of a pick gives the code; the lower
+    // band's true distance below the channel, at the parked VTUNE and the code, is taken at that race ------
+    int  fine_code = -1, fine_band = -1;
+    real fine_true_hz = 0.0;
+    always @(posedge ref_clk)
+        if (dut.u_seq.st == dut.u_seq.S_RACE && dut.u_seq.rcnt == 9'(dut.u_seq.N_RACE + 2) &&
+            dut.u_seq.rk == dut.u_seq.R_FINE && dut.u_seq.fbit == 3'd0) begin
+            fine_code    = dut.u_seq.fcode_n;
+            fine_band    = band;
+            fine_true_hz = 2.0e8 * (24.0 + dut.n_word[19:0] / 1048576.0) - m.vco_hz(band, m.vtune, amp);
+        end
+    real FINE_Q_HZ;
+    initial FINE_Q_HZ = 2.0e8 * dut.u_seq.FINE_Q / 16384.0;   // the SAR step at the VCO
+
     // --- the band at each start of a calibration, and at each close ---------------------------------------
     logic [3:0] band_at_cal [$];
     logic [3:0] band_at_close [$];
@@ -267,6 +281,8 @@ module ctrl_tb;
     // a band as good as the nearest: its lock VTUNE lies at most NEAR_TOL_V further from the centre than
     // the nearest's (the other band of a near tie)
     localparam real NEAR_TOL_V = 0.030;
+    // a race resolves the MASH's +-1 I period over its 256 FDIV edges: 1/6144 of f, 0.8 MHz at the VCO
+    localparam real FINE_TOL = 0.8e6;
     function automatic bit band_ok(input int k, input bit tx, input int b);
         return vt_dist(k, tx, b) <= vt_dist(k, tx, nearest_band(k, tx)) + NEAR_TOL_V;
     endfunction
@@ -786,12 +802,26 @@ module ctrl_tb;
             real t_max, e_max, v_min, v_max;
             int  n_ok, n_near;
             string near_s;
+            real fe, fe_max;
+            int  n_fine;
             t_max = 0.0; e_max = 0.0; v_min = 9.0; v_max = -9.0; n_ok = 0; n_near = 0; near_s = "";
+            fe_max = 0.0; n_fine = 0;
             for (int kk = 11; kk <= 26; kk++)
                 for (int tt = 0; tt < 2; tt++) begin
                     int f1;
                     f1 = failures;
+                    fine_code = -1;
                     cold_start("all_los", kk, tt[0], 3, t_us);
+                    // the SAR's m = FINE_Q (code + 1/2) against the true distance: within half a step and the
+                    // race's resolution (FINE_TOL), where the distance lies inside the SAR's span
+                    if (fine_code >= 0 && fine_true_hz > 0.0 && fine_true_hz < 31.0 * FINE_Q_HZ) begin
+                        fe = (fine_code + 0.5) * FINE_Q_HZ - fine_true_hz;
+                        if (fe < 0.0) fe = -fe;
+                        if (fe > fe_max) fe_max = fe;
+                        n_fine++;
+                        check(fe <= 0.5 * FINE_Q_HZ + FINE_TOL, $sformatf("all_los: channel %0d %s, fine code %0d of band %0d reads %0.2f MHz, the model %0.2f MHz",
+                              kk, pick(tt == 1, "transmit", "receive"), fine_code, fine_band, (fine_code + 0.5) * FINE_Q_HZ / 1e6, fine_true_hz / 1e6));
+                    end
                     check(t_us > 0.0 && t_us <= BUDGET_US, $sformatf("all_los: channel %0d %s, LOCK after %0.2f us", kk, pick(tt == 1, "transmit", "receive"), t_us));
                     check(err_max() < TRUE_LOCK_NS, $sformatf("all_los: channel %0d %s, |REF - FDIV| %0.3f ns", kk, pick(tt == 1, "transmit", "receive"), err_max()));
                     check(m.vtune > 0.4 && m.vtune < 1.4, $sformatf("all_los: channel %0d %s, VTUNE %0.3f V", kk, pick(tt == 1, "transmit", "receive"), m.vtune));
@@ -799,7 +829,7 @@ module ctrl_tb;
                           kk, pick(tt == 1, "transmit", "receive"), band, 1e3 * vt_dist(kk, tt[0], band), nearest_band(kk, tt[0]),
                           1e3 * vt_dist(kk, tt[0], nearest_band(kk, tt[0]))));
                     if (failures == f1) n_ok++;
-                    if (band != nearest_band(kk, tt[0])) begin
+                    if (band != nearest_band(kk, tt[0]) && band_ok(kk, tt[0], band)) begin
                         n_near++;
                         near_s = {near_s, $sformatf(" %0d%s (band %0d, %0.0f mV further)", kk, pick(tt == 1, "T", "R"), band,
                                   1e3 * (vt_dist(kk, tt[0], band) - vt_dist(kk, tt[0], nearest_band(kk, tt[0]))))};
@@ -809,8 +839,8 @@ module ctrl_tb;
                     if (m.vtune < v_min) v_min = m.vtune;
                     if (m.vtune > v_max) v_max = m.vtune;
                 end
-            $display("%-14s 32 cold starts: %0d true locks in a nearest band (%0d the other of a tie within %0.0f mV:%s); LOCK after at most %0.2f us, |REF - FDIV| at most %0.3f ns, VTUNE %0.3f..%0.3f V: %s",
-                     "all_los", n_ok, n_near, 1e3 * NEAR_TOL_V, near_s, t_max, e_max, v_min, v_max, pick(failures == f0, "pass", "FAIL"));
+            $display("%-14s 32 cold starts: %0d true locks in a nearest band (%0d the other of a tie within %0.0f mV:%s); LOCK after at most %0.2f us, |REF - FDIV| at most %0.3f ns, VTUNE %0.3f..%0.3f V; fine SAR within %0.2f MHz of the model in %0d picks: %s",
+                     "all_los", n_ok, n_near, 1e3 * NEAR_TOL_V, near_s, t_max, e_max, v_min, v_max, fe_max / 1e6, n_fine, pick(failures == f0, "pass", "FAIL"));
         end
 
         // EN off in lock, then reset in lock
