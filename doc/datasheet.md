@@ -28,7 +28,7 @@ A fractional-N charge-pump PLL with a 100 MHz reference:
   24.80); tri-state PFD of kit flip-flops; charge pump with a replica amplifier, ICP 70..210 µA by band;
   passive third-order filter of kit parts (R2 18 kΩ, C2 60 pF, C1 3 pF, R3 5 kΩ, C3 1.5 pF, about 1 MHz).
 - **Logic** (SystemVerilog, REF and FDIV domains): register block on an 8-bit synchronous bus, start-up
-  sequencer, amplitude calibration, band search by counting races of the divider against REF, verify, lock
+  sequencer, amplitude calibration, band search and pick by races of the divider against REF, lock
   and loss-of-lock detection, the MASH, and the I/Q monitor's sequence.
 - **I/Q monitor**: XOR and XNOR of I and Q with the inputs swapped in a four-phase chop, averaged, searched
   against a res_high_po R-2R DAC by a StrongARM comparator; LO/64 counts of I and Q checked in REF. Reports
@@ -57,7 +57,7 @@ their ports are in `doc/blocks.md`.
 | 1 | CHANNEL | rw | k, 11..26 | 11 |
 | 2 | TGT | rw | [2:0] amplitude target 0.9 + 0.1 TGT Vpp (7: the unreachable test target) | 3 (1.2 Vpp) |
 | 3 | AMP_START | rw | [5:0] start code, 1..63 | 44 |
-| 4 | RACE_OFS | rw | [6:0] the race's half-step offset in 1/256 of N, 1..127 | 25 |
+| 4 | RACE_OFS | rw | [6:0] the band search's offset in 1/256 of N, 1..127 | 25 |
 | 5 | STATUS | r / w1c | [0] LOCK, [1] LOL, [2] AMP_ERR, [3] BAND_ERR; [4] WERR, [5] LOLS (sticky) | 0 |
 | 6 | BAND | r | [3:0] BAND, [6:4] ICP in use | 8, 0 |
 | 7 | AMP | r | [5:0] AMP | 0 |
@@ -71,7 +71,8 @@ CHANNEL write, or a TX change, while enabled searches again.
 ## Use
 
 Write CHANNEL and TX, then CTRL.EN = 1. The sequencer starts the bias, calibrates the amplitude in the middle
-band, searches the band by racing the divider against REF, calibrates again, verifies with two races, closes
+band, searches the band by racing the divider against REF, calibrates again, picks the band whose lock VTUNE
+lies nearest the window centre by seven more races at the calibrated code, closes
 the loop and raises LOCK after 128 clean cycles; the amplitude detector is then off. LOL after 4 misses in 16;
 a loop at a rail steps the band and closes again once.
 

@@ -618,6 +618,37 @@ the window's top (doc/notes/pump.md).
 - Fix: in lock, LOL steps BAND toward a rail only when TUNE_LO or TUNE_HI has stood T_RAIL_LOL = 8 REF
   cycles; a held rail (case rail, rail_lo) still steps, a phase jump searches again (`failures = 0`).
 
+### The search kept the band below the nearest in 2 to 3 LOs a corner
+- Symptom: the model bench at d31f681 (the printed band choice against the fitted tank at each LO's
+  calibrated code): 32 of 32 LOs in the nearest band at tt, 29 at ss_hot and 30 at ff_cold; the others
+  locked 56..97 mV further from the centre than the band above would (ss_hot channel 23 receive: band 14 at
+  1.138 V against band 15 at 0.669 V, centre 0.855 V).
+- Cause: the search decided at the middle band's code, and CAL 1 then moved the band (at ss_hot the
+  channels' bands calibrate 5..9 codes lower, about 3 MHz a code); the two verify races at N +- a fixed
+  half mean step caught only a band more than half a mean step off, and the steps run 36..53 MHz.
+- Fix: the pick at the calibrated code (rtl/ctrl_seq.sv: a sign race for the pair around the channel, a
+  5-bit SAR of the lower band's distance, a race of the upper band at N + r m - PARK_C); the search keeps
+  its offset only to choose the band CAL 1 runs in. Lock time 29.32 -> 42.88 us.
+
+### Every race read fast up to 1.6 MHz early
+- Symptom: the first pick in the logic bench took the lower band of a 17..29 mV tie in three LOs of
+  all_los (channels 15, 19, 23 transmit); a trace of channel 19 transmit showed a fine race reading fast
+  with the band 0.72 MHz below its threshold, and the upper band's race fast 1.25 MHz below it.
+- Cause: the MASH's first two cycles carry no fraction (the first runs on the P of the release, the second
+  on the MASH's first output, 0), so 255 cycles hold 253 fractions and the 256th FDIV edge came 2 F I
+  periods early; and the first stage's remainder at the end keeps back 0..1 I period more.
+- Fix: the race word's fraction raised by 2 F / 256 and half an I period (rtl/katydid_ctrl.sv); all_los now
+  checks each fine reading against the model's distance (within 1.13 MHz of a 1.39 MHz bound).
+
+### The park voltage biased the pick toward the upper band
+- Symptom: by hand on the model bench's fits, the pick without PARK_C took the upper band of ties up to
+  16 mV at tt (channel 22 receive) and 18 mV at ff_cold; with PARK_C 164 and the logic bench's model parked
+  at 0.9 V, three LOs of all_los took the lower band of a 17..29 mV tie.
+- Cause: VT_HOLD parks 7..14 mV below the window centre (the cpump cell in the model bench), so every race
+  sees a band about 1 MHz lower than at the centre, where the rule's distances are defined.
+- Fix: PARK_C = 2.0 MHz off the upper band's threshold ((1 + r) x 1 MHz), and the logic bench's model
+  parked at the tt cell's 0.8904 V behind 7.3 kohm instead of an ideal 0.9 V.
+
 ## Logic: the I/Q monitor
 
 ### No register address was free for the monitor

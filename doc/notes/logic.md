@@ -11,7 +11,7 @@ Design failures met on the way are in `doc/design-notes.md`, section 'Logic'; th
 |---|---|
 | `rtl/katydid_ctrl.sv` | the top (ports as fixed in the architecture, with the I/Q monitor's six and a 5-bit bus address): instances, the divider word, P |
 | `rtl/ctrl_regs.sv` | register block on the 8-bit synchronous bus |
-| `rtl/ctrl_seq.sv` | start-up sequencer, amplitude calibration, band search by race, verify, close, relock |
+| `rtl/ctrl_seq.sv` | start-up sequencer, amplitude calibration, band search and pick by race, close, relock |
 | `rtl/lock_det.sv` | phase lock detector (REF_DLY and FDIV_DLY samples) |
 | `rtl/race_cnt.sv` | FDIV-domain race counter (256 edges) |
 | `rtl/chan_word.sv` | channel and RX/TX to N = 24 + frac / 2^20 |
@@ -40,7 +40,7 @@ read 0 and refuse writes.
 | 1 | CHANNEL | rw | k, 11..26 | 11 |
 | 2 | TGT | rw | [2:0] target 0.9 + 0.1 TGT Vpp (7: the unreachable test target) | 3 (1.2 Vpp) |
 | 3 | AMP_START | rw | [5:0] start code, 1..63 | 44 (at least 1.0 Vpp in every band at every corner: the vco bench's least is 1.150 Vpp, ss_hot band 0) |
-| 4 | RACE_OFS | rw | [6:0] the race's half-step offset in 1/256 of N (0.39 MHz at I, 0.78 MHz at the VCO), 1..127 | 25 |
+| 4 | RACE_OFS | rw | [6:0] the search's offset in 1/256 of N (0.39 MHz at I, 0.78 MHz at the VCO), 1..127 | 25 |
 | 5 | STATUS | r / w1c | [0] LOCK, [1] LOL, [2] AMP_ERR, [3] BAND_ERR; [4] WERR, [5] LOLS (sticky, a 1 clears) | 0 |
 | 6 | BAND | r | [3:0] BAND, [6:4] ICP in use | 8, 0 |
 | 7 | AMP | r | [5:0] AMP | 0 |
@@ -56,9 +56,11 @@ read 0 and refuse writes.
   DONE fall at the start and IQ_READ reads 0 until the new reading is in (about 0.5 us).
 - An accepted CHANNEL write, or a CTRL write that changes TX, while EN = 1, drops LOCK and searches again.
   EN 0 stops everything (bias, AMP 0, pump, divider, detector); EN 1 is a cold start.
-- RACE_OFS 25 is half of a 39 MHz band step at the VCO, the tt step of the bands the channels fall in
-  (bands 5..10 of the vco bench's table); the architecture's 45 MHz step would be 29. The model bench
-  can write its measured half step (ctrl_cosim's OFS parameter).
+- RACE_OFS sets only which band the search ends in, and so which band CAL 1 runs in: the pick after it
+  decides between the two bands around the channel at the calibrated code whatever the search's band.
+  25 (19.5 MHz, half the tt step) ends it in the nearest band at the middle band's code in most LOs; any
+  value from 0 to 25 gives the same bands at the three corners (the pick's arithmetic on the model
+  bench's fitted tanks, run by hand). The model bench can write another (ctrl_cosim's OFS parameter).
 - ICP_TAB's reset is the pump area's table on the resized VCO, `python3 model/filter_design.py --table
   model/pump_table.txt --n 24.8` (doc/notes/pump.md): Icp x Kvco,I within -10.6..+5.2 % of 100 uA x 60 MHz/V
   at tt (-37..-27 % at ss_hot and +17..+39 % at ff_cold, where the pump's bias follows VDD; signoff/pending
@@ -77,23 +79,52 @@ same run as `make -s rtl-tests`); `make rtl-plot` draws the channel 26 transmit 
 | CAL 0 | detector on (T_DET 22 to start), 6 bits MSB first + the check of code + 1, at BAND 8 | 8 x T_DET 22 | 1.76 us | 1.8 |
 | SEARCH | 4 bits MSB first; a step: T_SETTLE 50 with the divider held, release on a REF edge, race of 256 REF edges, 2 sync edges | 4 x 308 | 12.32 us | 12.3 |
 | CAL 1 | calibration again in the chosen band, then DET_EN 0 | 8 x 22 | 1.76 us | 1.8 |
-| VERIFY | race at N + offset (fast: band too high), race at N - offset (slow: band too low); one step of BAND toward the channel if one fails | 2 x 308 | 6.16 us | 6.1 |
+| PICK | at the calibrated code: the sign race at N, five fine races of the pair's lower band (the first after T_SETTLE, four after T_RESETTLE 4 on the same band), the race of the upper band (below) | 3 x 308 + 4 x 262 | 19.72 us | 6.1 (the plan's verify) |
 | CLOSE | divider released at N on a falling REF edge, VT_HOLD 0 on the next rising edge; the lock detector starts after T_LSETTLE 400 (pull-in); LOCK after N_CLEAN 128 clean cycles with TUNE_LO and TUNE_HI clear | 2 + 400 + 128 | 5.30 us | <= 25 settle + 1.3 |
-| total | EN to LOCK | | 29.32 us | <= 51 |
-| re-close | T_RAIL 200 of a rail, or T_CLOSE_MAX 2500 without LOCK; BAND toward the rail; T_PARK 100; close again | | 2.00 + 1.00 us, then about 5.3 us to LOCK (reclose case: 32.63 us from EN) | <= 26 |
+| total | EN to LOCK | | 42.88 us (26.23 us where the pick stops at band 0 or 15) | <= 51 |
+| re-close | T_RAIL 200 of a rail, or T_CLOSE_MAX 2500 without LOCK; BAND toward the rail; T_PARK 100; close again | | 2.00 + 1.00 us, then about 5.3 us to LOCK (reclose case: 46.16 us from EN) | <= 26 |
 
 - Amplitude search (common.md): code = 0; for bit 32..1, AMP = code | bit, wait T_DET, keep the bit if
   AMP_HI = 0. If code = 63: AMP_ERR, keep 63. Else AMP = code + 1 is checked; while AMP_HI = 0 there,
   AMP + 1 up to 63, where AMP_HI = 0 is AMP_ERR. DET_CLK = REF/2 while DET_EN = 1, 0 otherwise.
-- Race: the MASH runs at N_race = N_t + (N_t - 15) / 256, N_t = N +- RACE_OFS/256. The divider's first
-  FDIV edge comes 15 I periods after its release, so the 256th FDIV edge comes at 15 + 255 N_race =
-  256 N_t I periods: "fast" means f_I > N_t x 100 MHz exactly (to 1.4e-4 of N). Without that term the race
-  would be biased by 0.16 % (7.8 MHz at the VCO). The ideal-FDIV cases show the decision at +-1 % and
-  +-3 %; the resolution is the divider's +-1 I-period wander over 2.56 us, about 0.02 %.
-- Band search: BAND = 0; for bit 8, 4, 2, 1: BAND |= bit, race at N + offset, clear the bit if fast. It
-  picks the highest band whose parked frequency is below f_target + half a step: the nearest band (F1).
-- Verify (F15): after CAL 1 the push can move the band either way; the two races catch both, and one
-  step of BAND toward the channel follows. A contradictory pair (both fail) leaves BAND.
+- Race: the MASH runs at N_race = N_t + (N_t - 15) / 256 + 2 F / 256 + 1 / 512, N_t = N + w_ofs / 2^14
+  (w_ofs the sequencer's signed offset), F the fraction of the first two terms. The divider's first FDIV
+  edge comes 15 I periods after its release, so the 256th FDIV edge comes at 15 + 255 N_race I periods;
+  the MASH's first two cycles carry no fraction (the first runs on the P of the release, the second on
+  the MASH's first output, still 0), so only 253 of the 255 hold it (2 F / 256); and the first stage's
+  remainder at the race's end keeps back 0..1 I period, 1/2 on average (1 / 512 of a fraction over 253
+  cycles is 0.49 I period). Then "fast" means f_I > N_t x 100 MHz to within the MASH's +-1 I period over
+  6144, 0.8 MHz at the VCO. Without the latency term the race would be biased by 0.16 % (7.8 MHz at the
+  VCO); without the 2 F term by up to 2 I periods (1.6 MHz), which put three LOs of all_los in the far
+  band of a near tie; without the half period the fine SAR read up to 1.6 MHz low (design notes).
+- Band search: BAND = 0; for bit 8, 4, 2, 1: BAND |= bit, race at N + RACE_OFS / 256, clear the bit if
+  fast: the highest band whose parked frequency at the middle band's code is below f_target + 19.5 MHz.
+- Pick (F1, F15): the band whose lock VTUNE is nearest the window centre, at the code CAL 1 gives. CAL 1
+  moves the band's frequency (the push: at ss_hot the channels' bands calibrate 5..9 codes below the
+  middle band's, about 3 MHz a code), so the decision is made after it, with the code kept:
+  - SIGN: race of BAND at N. Fast: the pair is (BAND - 1, BAND); slow: (BAND, BAND + 1). BAND 0 fast or
+    BAND 15 slow has no pair: the band stays and the loop closes.
+  - FINE: a 5-bit SAR on the lower band's distance below the channel, m: trial code c, race at
+    N - c FINE_Q / 2^14 (FINE_Q 96: 1.17 MHz at the VCO, span 0..37.5 MHz), slow keeps the bit;
+    m = FINE_Q (code + 1/2).
+  - NB: race of the upper band at N + r m - PARK_C, r = RACE_W / 64. Slow keeps the upper band, fast the
+    lower. The lower band locks above the centre, m / K_above away; the upper below, d / K_below away,
+    d its distance above the channel; the upper is nearer when d < (K_below / K_above) m. The model
+    bench's fitted varactor is symmetric about the centre to 1 % over the lock points (cv2 -0.06, 2.9,
+    -2.8 fF/V2 against cv1 -38 fF/V at tt, ss_hot, ff_cold), so RACE_W = 64, r = 1.
+  - PARK_C 164 (2.0 MHz at the VCO): the races see each band at the park voltage, which the cpump cell
+    puts 9.6, 6.8 and 14.2 mV below the centre at tt, ss_hot and ff_cold (model bench); that reads each
+    band about K x 10 mV = 1 MHz low, raising m and lowering d by the same amount, so the upper band's
+    threshold comes down by (1 + r) x 1 MHz. The logic bench's model parks at the tt cell's 0.8904 V.
+  A pair from a push of more than a band step (the nearest outside it) is left to the close: a rail
+  steps BAND toward it (F17).
+- A count of FDIV edges over the race window (a multi-bit reading) resolves 1/256, 19 MHz at the VCO, a
+  half of a band step: too coarse for a 30 mV tie (about 3 MHz). The SAR of one-bit races reads the
+  distance to the race's own 0.8 MHz in five races; its word is the REF domain's, and FDIV crosses into
+  REF only as race_cnt's done flag, as before (doc/crossings.md, crossing 1).
+- The pick's races reach modulus 22 (N - 0.19 below 24 at channels 11 and 12): FDIV then runs at 22 I
+  periods of a band below the channel, at least 9.1 ns, above the flow's 8.5 ns; the upper band's race
+  lengthens FDIV.
 - Pump control as the cpump cell wants it: CP_EN (the cell's EN: legs, park divider, window comparator)
   is 1 from BIAS on whenever EN = 1; VT_HOLD = 1 parks VTUNE at the window centre with the legs off, in
   every state but CLOSE and LOCKED. A first version parked with CP_EN = 0, which in the cell is no park at
@@ -135,7 +166,7 @@ edges are placed inside a step from the I phase.
 | case | what it shows | result |
 |---|---|---|
 | reset | no X or Z on any output (the monitor's included) or register read (all 32 addresses; 16..31 read 00) 2 ns into the power-on reset and after it; reset values | pass |
-| cold_ch11_rx | LOCK 29.32 us after EN; true lock at LOCK (|REF - FDIV| 0.338 ns over the last 10 FDIV edges, VTUNE 1.059 V); BAND 5, the model's nearest; AMP 34, its calibrated code | pass |
+| cold_ch11_rx | LOCK 42.88 us after EN; true lock at LOCK (|REF - FDIV| 0.338 ns over the last 10 FDIV edges, VTUNE 1.059 V); BAND 5, the model's nearest (lock VTUNE nearest 0.9 V at the calibrated code); AMP 34, its calibrated code | pass |
 | cal_order | the codes CAL 0 applied at BAND 8: 32 16 24 28 30 31, common.md's order run on the model's detector (code 30 kept, 31 checked) | pass |
 | refused | 18 writes out of range in lock (the first 14, and IQ bit 1, IQ_READ, addresses 18 and 31): WERR set, every register as before, LOCK kept, the monitor not started; WERR cleared by a 1 | pass |
 | iq_off | IQ_EN never rose from reset through the cold start and lock (the monitor off in lock unless asked); IQ reads 00 before any start (VALID low from reset) | pass |
@@ -145,25 +176,30 @@ edges are placed inside a step from the I phase.
 | iq_q_stuck, iq_i_missing | F9: Q stuck low (counts I 12, Q 0), I missing (I 0, Q 12): not VALID, no FLAG | pass |
 | iq_q_third | F9 and the second review's case 4: Q at a third of the rate at channel 11 receive, through katydid_ctrl (register start, status read back): counts I 12, Q 4, not VALID, no FLAG | pass |
 | iq_valid_low | IQ read each cycle from each of the 8 starts to DONE: VALID and FLAG low until DONE, and low at once after each start | pass |
-| chan_write | CHANNEL 26 in lock: LOCK drops, relocks in 27.29 us, BAND 9, VTUNE 0.965 V, 0.250 ns | pass |
-| txrx_write | TX written in lock: relocks in 27.29 us on 26 transmit, BAND 9, VTUNE 1.004 V, 0.324 ns | pass |
-| cold_ch26_tx | LOCK 29.32 us after EN, BAND 9, AMP 30, VTUNE 1.008 V, 0.244 ns | pass |
+| chan_write | CHANNEL 26 in lock: LOCK drops, relocks in 40.84 us, BAND 9, VTUNE 0.964 V, 0.250 ns | pass |
+| txrx_write | TX written in lock: relocks in 40.84 us on 26 transmit, BAND 9, VTUNE 1.003 V, 0.324 ns | pass |
+| cold_ch26_tx | LOCK 42.88 us after EN, BAND 9, AMP 30, VTUNE 1.008 V, 0.243 ns | pass |
 | hold | after cold_ch26_tx, 20 us in lock: LOCK held, no LOL, largest |REF - FDIV| 0.328 ns | pass |
-| early_5ns | the divider's edges moved 5 ns early in lock: LOL within 40 cycles (the FDIV_DLY sample), relock 27.31 us | pass |
-| late_5ns | 5 ns late: LOL (the REF_DLY sample), relock 27.31 us | pass |
+| early_5ns | the divider's edges moved 5 ns early in lock: LOL within 40 cycles (the FDIV_DLY sample), relock 40.87 us | pass |
+| late_5ns | 5 ns late: LOL (the REF_DLY sample), relock 40.87 us | pass |
 | rail | VTUNE held at 1.55 V in lock: LOL with TUNE_HI, BAND 9 -> 10 (toward the rail, F3); released: LOCK 6.26 us later, VTUNE 0.607 V | pass |
 | rail_lo | channel 20 receive in lock (BAND 8), VTUNE held at 0.25 V: LOL with TUNE_LO, BAND 8 -> 7; released: LOCK 6.26 us later, VTUNE 1.174 V | pass |
 | cal_order_t7 | TGT 7: 32 48 56 60 62 63, every bit kept, AMP_ERR with no further check | pass |
-| tgt7 | TGT 7: AMP_ERR, AMP 63; still a true lock (channel 18 transmit, BAND 8, 28.88 us) | pass |
-| push_up | push 16 x the fit's: search BAND 9, CAL 1 code 30 pushes it up, the N + offset race fails, BAND 8; LOCK 29.32 us, VTUNE 1.049 V (F15) | pass |
-| push_down | search BAND 6, code 33 pushes it down, the N - offset race fails, BAND 7; LOCK 29.32 us, VTUNE 0.847 V (F15) | pass |
-| fast_0p3 | the second review's case 1: VTUNE held from the close at 1.151 V, where the VCO runs 0.3 % fast (inside the window): no LOCK in 20 us; released: LOCK 1.09 us later | pass |
+| tgt7 | TGT 7: AMP_ERR, AMP 63; still a true lock (channel 18 transmit, BAND 8, 42.44 us) | pass |
+| push_up | push 16 x the fit's: search BAND 9, CAL 1 code 30 pushes it above the channel, the sign race reads fast, pair (8, 9), pick 8; LOCK 42.88 us, VTUNE 1.049 V (F15) | pass |
+| push_down | search BAND 6, code 33 pushes it further below, pair (6, 7), pick 7; LOCK 42.88 us, VTUNE 0.847 V (F15) | pass |
+| pick_up | RACE_OFS 1: the search ends in band 8 below channel 24 receive; pair (8, 9), pick 9, the nearest; LOCK 42.88 us, VTUNE 0.776 V | pass |
+| pick_down | RACE_OFS 40: the search ends in band 8 above channel 19 receive; pair (7, 8), pick 7, the nearest; VTUNE 1.072 V | pass |
+| pick_tie | the tank drifted 11.715 fF: channel 20 receive on a tie of bands 8 and 9 at code 30 (1.098 and 0.702 V, 0.0 mV apart in distance from the centre); pick 8 | pass |
+| pick_edge0 | drifted -82 fF: channel 11 receive above band 0's centre: the sign race reads fast at band 0, band 0 kept; LOCK 26.23 us, VTUNE 0.787 V | pass |
+| pick_edge15 | drifted +88 fF: channel 26 transmit below band 15's centre: slow at band 15, kept; LOCK 26.23 us, VTUNE 1.049 V | pass |
+| fast_0p3 | the second review's case 1: VTUNE held from the close at 1.151 V, where the VCO runs 0.3 % fast (inside the window): no LOCK in 20 us; released: LOCK 1.14 us later | pass |
 | window_gate | TUNE_HI's threshold moved to 0.85 V: phase-clean in band 7 at VTUNE 0.92 V but no LOCK; after T_RAIL BAND 8, LOCK 5.29 us after that close at VTUNE 0.519 V | pass |
-| reclose | 1.4 band steps of drift as the loop closes: VTUNE settles above the window, no LOCK, BAND 7 -> 8 after T_RAIL, LOCK 32.63 us after EN (budget 77), VTUNE 1.075 V | pass |
+| reclose | 1.4 band steps of drift as the loop closes: VTUNE settles above the window, no LOCK, BAND 7 -> 8 after T_RAIL, LOCK 46.16 us after EN (budget 77), VTUNE 1.074 V | pass |
 | band_err | 4 band steps of drift: two closes, one band step, BAND_ERR, loop parked (VT_HOLD 1, CP_EN 1) (F17) | pass |
 | race_fast_3, race_fast_1 | ideal FDIV 3 % and 1 % above REF in every race: BAND 0 after the search (F2) | pass |
 | race_slow_3, race_slow_1 | 3 % and 1 % below: BAND 15 (F2) | pass |
-| all_los | cold start of all 32 LOs: 32 true locks, LOCK after at most 29.32 us, |REF - FDIV| at most 0.389 ns, VTUNE 0.716..1.116 V; 31 in the model's nearest band, 1 (channel 15 transmit) in the other band of a near tie (distance within 3 MHz of the nearest's) (F1, F17) | pass |
+| all_los | cold start of all 32 LOs: 32 true locks, LOCK after at most 42.88 us, |REF - FDIV| at most 0.389 ns, VTUNE 0.711..1.100 V; 32 in the model's nearest band (a near tie's other band, at most 30 mV further from the centre, would pass); in the 29 picks with a fine SAR the reading m lies within 1.13 MHz of the model's distance (bound: half a step and the race's 0.8 MHz, 1.39 MHz) (F1, F17) | pass |
 | en_off | EN 0 in lock: bias, AMP, pump, divider, LOCK off | pass |
 | reset_in_lock | reset in lock: outputs known and at their reset values during and after it | pass |
 | iq_unasked | over the whole bench, IQ_EN rose only after an IQ start (0 rises unasked) | pass |
@@ -174,11 +210,14 @@ channels chosen so that every race of the case is decided by 5 MHz or more at th
 channel 23 transmit with 8 times the push, left the search's race 1.2 MHz from its threshold and went
 the other way; doc/design-notes.md).
 
-The bench also finds these faults, each planted once in a copy of the RTL (not kept; run on the tree as
-committed with this note): the verify step's sign swapped after a failed N + offset race (push_up, 1
-failure); the race word without its latency term (push_up, and three LOs of all_los a band low, 5); LOCK
-gated without the window comparator (window_gate, 2); the rail step's sign swapped (rail, 2); the channel
-range check removed (refused, 5); the closed loop's divider never released (110).
+The bench also finds these faults, each planted once in a copy of the RTL (not kept). On 31f8348: the sign
+race's pair swapped (push_up, push_down, pick_up, pick_down: 4 failures); the upper band's decision
+inverted (on a9e4d70: 47, every case that locks by a pick); the race word without its 2 F / 256 term (8
+fine readings of all_los 1.4..2.0 MHz low); without its half period (3, up to 1.57 MHz low). Before the
+pick (on the tree of the first version of this note): the race word without its latency term (push_up,
+and three LOs of all_los a band low, 5); LOCK gated without the window comparator (window_gate, 2); the
+rail step's sign swapped (rail, 2); the channel range check removed (refused, 5); the closed loop's
+divider never released (110).
 
 Planted fault `tests/faults/logic_ld_no_fdiv_dly.patch` (the detector without its FDIV_DLY sample), on a
 copy: `make -s rtl-tests` gives `failures = 3` (early_5ns: no LOL within 40 cycles, and no relock;
@@ -187,8 +226,10 @@ fast_0p3: LOCK with the VCO 0.3 % fast, and a LOCK only 0.33 us after the releas
 ## Synthesis
 
 `make rtl-synth` (`yosys -p 'read_slang rtl/*.sv; synth -top katydid_ctrl; check -assert; stat'`):
-slang 0 errors, 0 warnings; no latch; check 0 problems; 2708 generic cells, of which 386 flip-flops
-(all with asynchronous reset; one on the falling REF edge, the loop's release). Before the I/Q monitor's
+slang 0 errors, 0 warnings; no latch; check 0 problems; 2992 generic cells, of which 402 flip-flops
+(all with asynchronous reset; one on the falling REF edge, the loop's release), at 31f8348; the logic
+before the band pick (d31f681) gave 2806 and 385: the pick's SAR, offsets and the race word's two terms
+add 186 cells and 17 flip-flops. Before the I/Q monitor's
 logic it was 2233 and 312: iq_mon and its register bits add 475 cells and 74 flip-flops. iq_mon alone
 (`yosys -p 'read_slang rtl/iq_mon.sv rtl/sync2.sv; synth -top iq_mon; check -assert'`): 430 cells, no
 latch, check clean. Not wired into CI. A latch planted in a copy (an `always_comb` assigning

@@ -85,6 +85,11 @@ the end of the TGT 7 cold start (channel 26 transmit). The loop's phase margin, 
 printed at the highest and lowest Icp x gain over the 32 locks (gain from the model at each lock point,
 Icp from the logic's table code at lock; `model/filter_design.py`).
 
+Each LO that raised LOCK gets a band-choice line: the lock VTUNE (fitted tank, DET_EN 0, bisection on
+0..VDD) of the chosen band and of its two neighbours, all at the LO's calibrated code (AMP at LOCK), the
+band of all 16 whose lock VTUNE lies nearest VDD/2, and whether the choice is that band, within 30 mV of
+its distance from the centre (a near tie), or neither; a last line counts the three kinds for the corner.
+
 ### 4. The noise budget
 
 At every true lock, `model/noise_budget.py` (reference, pump, filter resistors, MASH-2 and VCO through the
