@@ -137,14 +137,23 @@ module katydid_ctrl (
     logic [24:0] n_word, w_t, w_race, w_next, div_word;
     chan_word u_cw (.chan(chan), .tx(tx), .n_word(n_word));
 
+    // the race word in two register stages (N + w_ofs, then the latency term): w_ofs moves only at a race's
+    // decision, at least T_RESETTLE = 4 REF cycles before the next release, and div_word takes the word
+    // on the third edge after it; the closed loop's N goes straight to div_word
     logic [24:0] ofs_ext;   // w_ofs in the word's 2^-20 steps, sign-extended
     assign ofs_ext = {{4{w_ofs[14]}}, w_ofs, 6'd0};
     logic [24:0] w_lat;     // with the latency term
     logic [12:0] w_frac2;   // 2 F / 256 of its fraction F
-    assign w_lat   = w_t + ((w_t - 25'(MMD_LAT << 20)) >> 8);
+    always_ff @(posedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            w_t   <= {5'd24, 20'd0};
+            w_lat <= {5'd24, 20'd0};
+        end else begin
+            w_t   <= n_word + ofs_ext;
+            w_lat <= w_t + ((w_t - 25'(MMD_LAT << 20)) >> 8);
+        end
     assign w_frac2 = w_lat[19:7];
-    assign w_t    = n_word + ofs_ext;
-    assign w_race = w_t + ((w_t - 25'(MMD_LAT << 20)) >> 8) + {12'd0, w_frac2} + 25'(1 << 11);
+    assign w_race = w_lat + {12'd0, w_frac2} + 25'(1 << 11);
     assign w_next = word_sel ? w_race : n_word;
 
     always_ff @(posedge ref_clk or negedge rst_ref_n)
