@@ -38,17 +38,26 @@ module lock_det #(
     output logic clean,      // N_CLEAN clean cycles since en or the last miss
     output logic lol         // registered: N_MISS misses in the last WIN cycles
 );
-    // --- REF_DLY sample of UP or DN --------------------------------------------------------------------
-    logic s_ud;
+    // --- REF_DLY samples of UP and DN, each pin straight to its flop (the OR after them) -----------------
+    logic s_u, s_d, s_ud;
     always_ff @(posedge ref_dly or negedge rst_n)
-        if (!rst_n) s_ud <= 1'b0;
-        else        s_ud <= up | dn;
+        if (!rst_n) begin
+            s_u <= 1'b0; s_d <= 1'b0;
+        end else begin
+            s_u <= up;   s_d <= dn;
+        end
+    assign s_ud = s_u | s_d;
 
-    // --- FDIV_DLY sample of DN, counted in Gray code -----------------------------------------------------
+    // --- FDIV_DLY sample of DN (the pin straight to its flop), counted in Gray code one edge later -------
+    logic       s_fd;
     logic [2:0] g_f;
     always_ff @(posedge fdiv_dly or negedge rst_n)
-        if (!rst_n)  g_f <= '0;
-        else if (dn) g_f <= bin2gray(gray2bin(g_f) + 3'd1);
+        if (!rst_n) begin
+            s_fd <= 1'b0; g_f <= '0;
+        end else begin
+            s_fd <= dn;
+            if (s_fd) g_f <= bin2gray(gray2bin(g_f) + 3'd1);
+        end
 
     function automatic logic [2:0] gray2bin(input logic [2:0] g);
         return {g[2], g[2] ^ g[1], g[2] ^ g[1] ^ g[0]};
