@@ -46,7 +46,7 @@ command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`
 | monitor_accuracy | <= 1.5 deg | none | monitor bench (built, `benches/iq.tcl monitor`), not in the run: cost (`doc/attempts/monitor_cost.md`) | pending |
 | selftest_late_5deg, _early_5deg, _flags_5deg, _quiet_1deg, _garbled | as the limits | none in the run; a debug run of the late5 case at tt read +6.0 deg, valid and flagged (`doc/attempts/monitor_cost.md`) | selftest bench (built), not in the run: cost | pending |
 | ref_spur | <= -40 dBc | -115.4 (tt), -124.9 (ss_hot), -110.2 (ff_cold) | spur: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain | met |
-| lock_time | <= 100 us | 29.31 us for all 32 LOs at every corner, each a true lock | model: blocks measured on transistors, fitted model, the logic in d_cosim | met |
+| lock_time | <= 100 us | 42.87 us for all 32 LOs at tt and ff_cold, 26.23..42.87 at ss_hot (31f8348, the band pick), each a true lock | model: blocks measured on transistors, fitted model, the logic in d_cosim | met |
 | amp_error_flag | = 1 | 1 at every corner (TGT 7) | model | met |
 | jitter | <= 3.0 ps | 1.22..1.42 (tt), 1.01..1.12 (ss_hot), 1.64..1.94 (ff_cold) over the 32 locks (estimate) | model: noise budget (`model/noise_budget.py`) | met |
 | vco_phase_noise (stretch) | <= -108 dBc/Hz | -115.6 (tt), -114.4 (ss_hot), -116.2 (ff_cold) at 1 MHz (estimate) | pn: impulse sensitivity and .noise, schematic VCO | met |

@@ -649,6 +649,17 @@ the window's top (doc/notes/pump.md).
 - Fix: PARK_C = 2.0 MHz off the upper band's threshold ((1 + r) x 1 MHz), and the logic bench's model
   parked at the tt cell's 0.8904 V behind 7.3 kohm instead of an ideal 0.9 V.
 
+### The pick's word and a larger core missed setup in the flow
+- Symptom: `make -s flow` at 31f8348: setup slack -2.36 ns (REF, u_regs.chan[0] through chan_word and three
+  adds to div_word[16]); at e509343, with the word registered, -0.06 ns (dn -> u_ld.s_ud, REF_DLY) and
+  -0.01 ns (dn -> u_ld.g_f, FDIV_DLY), paths the pick does not touch, at 0.15 and 0.20 ns before it.
+- Cause: the race word's two new terms lengthened a path that had 0.40 ns; then the core grew 12 %
+  (synthesis area 25109 -> 28084 um2 at 40 % utilisation), and the input pins' 1.5 ns apertures got a
+  placement buffer each on top of the OR and the enable mux in front of the sample flops.
+- Fix: the race word in two register stages ahead of div_word (e509343; the word settles three REF edges
+  after a decision, T_RESETTLE is four); UP, DN and FDIV_DLY's DN each straight to a sample flop, the OR
+  and the count's enable after them (b6b9228).
+
 ## Logic: the I/Q monitor
 
 ### No register address was free for the monitor

@@ -143,10 +143,10 @@ same run as `make -s rtl-tests`); `make rtl-plot` draws the channel 26 transmit 
 
 ## Lock detector (`rtl/lock_det.sv`)
 
-A REF cycle is a miss when UP or DN is high at REF_DLY (the divider more than about 1.2 ns late: 1.5 ns
+A REF cycle is a miss when UP or DN is high at REF_DLY (each pin sampled by its own flop, the OR after them) (the divider more than about 1.2 ns late: 1.5 ns
 less the PFD's 0.3 ns pulse), or when DN is high at FDIV_DLY (the divider more than about 1.2 ns early;
 after an early edge DN is cleared 0.3 ns after REF, so the REF_DLY sample never sees it: F16). The second
-sample is counted in the FDIV_DLY domain in Gray code and brought into REF (doc/crossings.md, crossing 3).
+sample is counted in the FDIV_DLY domain in Gray code, one FDIV_DLY edge after it is taken, and brought into REF (doc/crossings.md, crossing 3).
 LOCK: 128 clean cycles in a row (N_CLEAN) and TUNE_LO = TUNE_HI = 0; LOCK falls as soon as either comparator
 is set. LOL: 4 misses (N_MISS) in the last 16 cycles (WIN, a sliding window); LOL stays high until the next
 LOCK; STATUS.LOLS keeps it.
@@ -193,7 +193,7 @@ edges are placed inside a step from the I phase.
 | pick_tie | the tank drifted 11.715 fF: channel 20 receive on a tie of bands 8 and 9 at code 30 (1.098 and 0.702 V, 0.0 mV apart in distance from the centre); pick 8 | pass |
 | pick_edge0 | drifted -82 fF: channel 11 receive above band 0's centre: the sign race reads fast at band 0, band 0 kept; LOCK 26.23 us, VTUNE 0.787 V | pass |
 | pick_edge15 | drifted +88 fF: channel 26 transmit below band 15's centre: slow at band 15, kept; LOCK 26.23 us, VTUNE 1.049 V | pass |
-| fast_0p3 | the second review's case 1: VTUNE held from the close at 1.151 V, where the VCO runs 0.3 % fast (inside the window): no LOCK in 20 us; released: LOCK 1.14 us later | pass |
+| fast_0p3 | the second review's case 1: VTUNE held from the close at 1.151 V, where the VCO runs 0.3 % fast (inside the window): no LOCK in 20 us; released: LOCK 1.15 us later | pass |
 | window_gate | TUNE_HI's threshold moved to 0.85 V: phase-clean in band 7 at VTUNE 0.92 V but no LOCK; after T_RAIL BAND 8, LOCK 5.29 us after that close at VTUNE 0.519 V | pass |
 | reclose | 1.4 band steps of drift as the loop closes: VTUNE settles above the window, no LOCK, BAND 7 -> 8 after T_RAIL, LOCK 46.16 us after EN (budget 77), VTUNE 1.074 V | pass |
 | band_err | 4 band steps of drift: two closes, one band step, BAND_ERR, loop parked (VT_HOLD 1, CP_EN 1) (F17) | pass |
@@ -222,6 +222,29 @@ divider never released (110).
 Planted fault `tests/faults/logic_ld_no_fdiv_dly.patch` (the detector without its FDIV_DLY sample), on a
 copy: `make -s rtl-tests` gives `failures = 3` (early_5ns: no LOL within 40 cycles, and no relock;
 fast_0p3: LOCK with the VCO 0.3 % fast, and a LOCK only 0.33 us after the release). The clean tree gives `failures = 0`.
+
+## The pick in the model bench
+
+`signoff sim signoff/katydid.toml model --corner C` (the blocks on transistors, the fitted tank, the
+logic in d_cosim; its band-choice lines, doc/notes/model.md): of the 32 LOs a corner, those in the band
+whose lock VTUNE at the LO's calibrated code lies nearest VDD/2, within 30 mV of it, and neither; the
+cold start's lock_time_us.
+
+| corner | before the pick (d31f681) | lock_time_us | with the pick (31f8348) | lock_time_us |
+|---|---|---|---|---|
+| tt | 32, 0, 0 | 29.31 | 32, 0, 0 | 42.87 |
+| ss_hot | 29, 0, 3 (channels 13, 18, 23 receive: 80, 74, 97 mV further) | 29.31 | 32, 0, 0 | 26.23..42.87 |
+| ff_cold | 30, 0, 2 (channels 12, 19 receive: 72, 56 mV further) | 29.31 | 31, 1 (channel 25 transmit: band 6, 1 mV further than band 5), 0 | 42.87 |
+
+e509343 puts the race word through two register stages for the flow's timing and changes no decision: the
+logic bench's output at e509343 equals 31f8348's line for line. b6b9228 moves the lock detector's OR and
+count enable behind its sample flops (the flow's input paths): the logic bench's bands, codes and lock
+times stay; fast_0p3 relocks 1.15 us after its release instead of 1.14, and rail's |REF - FDIV| reads
+0.329 ns instead of 0.330. The model bench was not run again on these two commits. Core-minutes of the runs
+(user + system, on a machine loaded by other work): d31f681 11.6, 11.6, 14.8; 31f8348 19.7, 22.3, 27.8
+(tt, ss_hot, ff_cold); the cold starts' share rose from 115 s to 280..300 s of wall time a corner. The 26.23 us cold starts at ss_hot are the
+LOs whose search ends in band 15 below the channel, where the pick has no pair. The cold starts run 43 %
+longer in simulated time (44.9 against 31.3 us a run with its 2 us after LOCK).
 
 ## Synthesis
 
