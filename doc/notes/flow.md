@@ -80,6 +80,14 @@ and extracted (OpenRCX), not a schematic or a model.
 | power_mw | 6.3300 (typical library, 100 MHz) | logic_power <= 22 (stretch): met |
 | power_total_mw | 16.76 + 6.33 = 23.09 | goal <= 22: not met (pending) |
 
+With the band pick (`make -s flow` at b6b9228, 18.2 min of wall time, 24.1 core-minutes on a loaded
+machine): setup_slack_ns 0.3225, hold_slack_ns 0.0980, drc_errors 0, power_mw 9.51 (sequential 3.03,
+combinational 4.46, clock 2.03 mW); synthesis 3074 cells, 27844 um2, against 2806 cells, 25109 um2 before
+it (d31f681, synthesis step alone). The power is OpenSTA's default activity: the race word's two register
+stages and their adders, which in use change only at a race's decision, carry 0.1 a cycle there; the
+lock's own activity would read less (not measured). Runs between: doc/design-notes.md, 'The pick's word
+and a larger core missed setup in the flow'. The table below is the run at 9f2ae74.
+
 Worst path of each group in `6_finish.rpt` (setup at the slow library, hold at the fast one):
 
 | group | setup path, slack | hold path, slack |
