@@ -3,8 +3,9 @@
 * REF 100 MHz (d_osc) -> PFD (two d_dff, AND reset through t_rst; REF_DLY, FDIV_DLY by t_dly, t_fdly)
 * -> pump (B source: Icp(code), UP/DN mismatch, compliance; VT_HOLD park; CP_EN) -> filter C1 | R2-C2 | R3-C3
 * -> VTUNE -> VCO (model/vco_lc.va: f = 1/(2 pi sqrt(L C(band, VTUNE, swing, DET_EN))), and the swing)
-* -> d_osc at the I rate -> the divider (model/mmd_div.sv) and the logic (rtl/katydid_ctrl.sv through
-* tb/ctrl_cosim.sv) in one Icarus simulation under d_cosim (model/loop_cosim.sv) -> FDIV -> PFD.
+* -> d_osc at the divided rate, f_I / M (its phase is the I phase over M) -> the divider (model/mmd_div.sv)
+* and the logic (rtl/katydid_ctrl.sv through tb/ctrl_cosim.sv) in one Icarus simulation under d_cosim
+* (model/loop_cosim.sv) -> FDIV -> PFD. No net of the deck switches at the I rate.
 * Detector: AMP_HI latched on DET_CLK while DET_EN, 1 when the swing is above the target's threshold.
 * Window comparator on CPOUT (TUNE_LO, TUNE_HI), off with CP_EN = 0.
 * Every value on the .param lines is the bench's fit at its corner (or a stated design value).
@@ -38,9 +39,10 @@ arst   [up dn] rst and_rst
 * power-on reset: low for the first 50 ns
 vrst vrst 0 pwl(0 0 50n 0 50.1n 1)
 arst0  [vrst] [rstn] adc01
-acos [cki ref rstn ref_dly fdiv fdiv_dly up dn amp_hi tune_lo tune_hi]
+acos [raw ref rstn ref_dly fdiv fdiv_dly up dn amp_hi tune_lo tune_hi]
 +    [fdiv0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0 tgt2 tgt1 tgt0 det_en det_clk
-+     icp2 icp1 icp0 vt_hold cp_en mmd_rstn bias_en lock lol amp_err band_err] mcos
++     icp2 icp1 icp0 vt_hold cp_en mmd_rstn bias_en lock lol amp_err band_err
++     dr4 dr3 dr2 dr1 dr0] mcos
 * the divider's delay, I edge to FDIV
 afdiv  fdiv0 fdiv dly_div
 .model dly_div d_buffer rise_delay={t_div} fall_delay={t_div} input_load=1e-15
@@ -55,13 +57,16 @@ bamp  vamp  0 v = 32*v(a5) + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0)
 btgt  vtgt  0 v = 4*v(g2) + 2*v(g1) + v(g0)
 bicp  vicp  0 v = 4*v(i2) + 2*v(i1) + v(i0)
 
-*---- VCO: frequency and swing from the tank's equation (Verilog-A), edges from a d_osc at half the I rate --
+*---- VCO: frequency and swing from the tank's equation (Verilog-A); the divider's phase from a d_osc ------
 nvco   vtune vband vamp vdet fi vpp vco_lc
-aosc   %v(fi) cki iosc
-* half the I rate: 0.5 GHz per volt above 1 mV (exact line), so each edge, rising or falling, is one I
-* cycle and the divider counts both (half the events of an I-rate clock); 0.5 Hz at 0 V keeps the first
-* DC pass legal
-.model iosc d_osc cntl_array=[0 1e-3 10] freq_array=[0.5 0.5e6 5e9] duty_cycle=0.5 init_phase=0
+* the divided rate in GHz, f_I / D (model/mmd_div.sv sets D: M while the divider counts, 24 while it is
+* held, the first cycle's own after a release); bridges of 1 ps, so a new D lands within 2 ps of its edge
+adrate [dr4 dr3 dr2 dr1 dr0] [r4 r3 r2 r1 r0] dac_rate
+.model dac_rate dac_bridge out_low=0 out_high=1 out_undef=0 input_load=1e-15 t_rise=1p t_fall=1p
+bfo    fo 0 v = v(fi) / max(16*v(r4) + 8*v(r3) + 4*v(r2) + 2*v(r1) + v(r0), 1)
+aosc   %v(fo) raw dosc
+* 1 GHz per volt above 1 mV (exact line)
+.model dosc d_osc cntl_array=[0 1e-3 10] freq_array=[1 1e6 1e10] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12
 
 *---- detector: threshold on the swing, latched on DET_CLK while DET_EN ------------------------------

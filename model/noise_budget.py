@@ -17,23 +17,23 @@ Each source as single-sided phase noise at I, L(f) in 1/Hz (dBc/Hz as 10 log10 L
     filter R    S_R |Z_R(s) Kv / (1 + G)|^2 / 2         S_R = 4kT/R as a current across R2 and R3;
                                                        Z_R: VTUNE per such current (nodal solution)
     MASH-2      (2pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^2 |H|^2   second-order MASH, 1-count steps
-    VCO         L_vco(f) / 4 (f_vco / f0)^2 |1 / (1 + G)|^2          from the pn bench's method
+    VCO         L_vco(f) / 4 (f_vco / f0)^2 |1 / (1 + G)|^2          by the pn bench's method
                 L_vco(f) = L_w (1 MHz / f)^2 + L_lf(f): white part and upconverted low-frequency part
-                (log-log between 10 kHz, 100 kHz and 1 MHz; L_lf(1 MHz) (1 MHz / f)^2 above), read from
-                model/vco_pn_table.txt (made by model/pn_table.py from the pn bench's runs); / 4: at I
+                (log-log between 10 kHz, 100 kHz and 1 MHz; L_lf(1 MHz) (1 MHz / f)^2 above), each lock's
+                own from the model bench's runs at its corner (--vco); / 4: at I
 Jitter on I from f1 to f2 (10 kHz..10 MHz):  sigma_phi^2 = 2 int L(f) df,  jitter = sigma_phi / (2 pi f_I)
 E: the MASH's timing error at the PFD, in I periods, E[k] = sum_j (y[j] - F) (20-bit MASH 1-1 with a
 1-LSB dither, mean removed), E+ its positive part (UP on longer), E- its negative part, T_I = 1 / f_I.
 Not counted: the dividers' and the PFD's own jitter, the supply, the loop's nonlinearity.
 
-    python3 model/noise_budget.py --corner tt --locks LOCKS --pump PUMP --t-rst 3.1e-10 --temp 27 \
-        [--table model/vco_pn_table.txt] [--plot FILE.png]
+    python3 model/noise_budget.py --corner tt --locks LOCKS --pump PUMP --vco VCO --t-rst 3.1e-10 --temp 27 \
+        --r2 R2 --c2 C2 --c1 C1 --r3 R3 --c3 C3 [--plot FILE.png]
 LOCKS: lines "label icp_A kvco_I_Hz_per_V N icp_code"; PUMP: lines "code up|dn S(10k) .. S(100M)" (decades)
-(A/sqrt(Hz)); the filter's values as --r2 --c2 --c1 --r3 --c3 (the drawn values by default).
+(A/sqrt(Hz)); VCO: lines "label f0_hz white_1m lf_10k lf_100k lf_1m" (dBc/Hz at f0), one a lock; the
+filter's values (ohm, F) as measured at the corner.
 Prints for each lock its sources' jitter (lines without '=') and `jitter_ps = X`.
 """
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -99,16 +99,20 @@ def mash2_error(frac, n=8192):
     return e - e.mean()
 
 
-def read_table(path, corner):
-    if not os.path.exists(path):
-        die("no VCO table %s" % path)
-    with open(path) as f:
-        for raw in f:
-            w = raw.split("#")[0].split()
-            if w and w[0] == "vco" and len(w) == 7 and w[1] == corner:
-                v = finite("the VCO table's row for %s" % corner, [float(x) for x in w[2:]])
-                return dict(f0=v[0] * 1e9, lw=v[1], lf=v[2:5])
-    die("%s has no row 'vco %s f0_ghz white_1m lf_10k lf_100k lf_1m'" % (path, corner))
+def read_vco(path):
+    out = {}
+    try:
+        with open(path) as f:
+            for raw in f:
+                w = raw.split("#")[0].split()
+                if w:
+                    v = finite("the VCO noise of %s" % w[0], [float(x) for x in w[1:6]])
+                    if len(v) != 5:
+                        die("%s: the line for %s has %d values, not 5" % (path, w[0], len(v)))
+                    out[w[0]] = dict(f0=v[0], lw=v[1], lf=v[2:5])
+    except (OSError, ValueError, IndexError) as ex:
+        die("cannot read %s: %s" % (path, ex))
+    return out
 
 
 def l_vco(f, t):
@@ -189,14 +193,14 @@ def main():
     ap.add_argument("--pump", required=True)
     ap.add_argument("--t-rst", type=float, required=True, help="the PFD's reset pulse, s")
     ap.add_argument("--temp", type=float, required=True, help="degrees C")
-    ap.add_argument("--table", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "vco_pn_table.txt"))
+    ap.add_argument("--vco", required=True, help="the VCO's phase noise at each lock")
     ap.add_argument("--fref", type=float, default=100e6)
     ap.add_argument("--ref-dbc", type=float, default=-140.0)
-    ap.add_argument("--r2", type=float, default=18e3)
-    ap.add_argument("--c2", type=float, default=60e-12)
-    ap.add_argument("--c1", type=float, default=3e-12)
-    ap.add_argument("--r3", type=float, default=5e3)
-    ap.add_argument("--c3", type=float, default=1.5e-12)
+    ap.add_argument("--r2", type=float, required=True)
+    ap.add_argument("--c2", type=float, required=True)
+    ap.add_argument("--c1", type=float, required=True)
+    ap.add_argument("--r3", type=float, required=True)
+    ap.add_argument("--c3", type=float, required=True)
     ap.add_argument("--plot", help="phase noise by source at the highest Icp x gain lock, PNG")
     a = ap.parse_args()
     for k in ("t_rst", "temp", "fref", "ref_dbc", "r2", "c2", "c1", "r3", "c3"):
@@ -204,7 +208,7 @@ def main():
     if a.t_rst <= 0 or a.t_rst > 5e-9:
         die("--t-rst %.3g s is not a reset pulse" % a.t_rst)
     parts = (a.r2, a.c2, a.c1, a.r3, a.c3)
-    vco = read_table(a.table, a.corner)
+    vcos = read_vco(a.vco)
     pump = read_pump(a.pump)
     locks = []
     try:
@@ -219,20 +223,25 @@ def main():
     if not locks:
         die("no lock point in %s" % a.locks)
     f = np.logspace(3, 8, 1001)
-    print("# noise budget at %s (an estimate): reference %.0f dBc/Hz flat at %.0f MHz (assumed), VCO from %s "
-          "(f0 %.4f GHz, white %.1f dBc/Hz at 1 MHz), filter R2 %.0f, R3 %.0f ohm at %.0f C"
-          % (a.corner, a.ref_dbc, a.fref / 1e6, os.path.basename(a.table), vco["f0"] / 1e9, vco["lw"], a.r2, a.r3, a.temp))
+    print("# noise budget at %s (an estimate): reference %.0f dBc/Hz flat at %.0f MHz (assumed), the VCO at each "
+          "lock from the bench's runs, filter R2 %.0f, C2 %.4g, C1 %.4g, R3 %.0f, C3 %.4g (measured) at %.0f C"
+          % (a.corner, a.ref_dbc, a.fref / 1e6, a.r2, a.c2, a.c1, a.r3, a.c3, a.temp))
     best = None
     for label, icp, kv, n, code in locks:
         if icp <= 0 or kv <= 0 or n < 20 or n > 30:
             die("lock %s: Icp %.3g A, gain %.3g Hz/V, N %.3g are not a lock point" % (label, icp, kv, n))
+        if label not in vcos:
+            die("no VCO noise for lock %s" % label)
+        vco = vcos[label]
         src, fi, duty = budget(f, icp, kv, n, parts, pump_at(pump, code, f), a.t_rst, a.temp, a.fref,
                                a.ref_dbc, vco, n - np.floor(n))
         tot = sum(src.values())
         jt = jitter(f, tot, fi)
         parts_ps = ", ".join("%s %.3f" % (k, 1e12 * jitter(f, v, fi)) for k, v in src.items())
-        print("# %s: Icp %.1f uA, %.1f MHz/V at I, N %.2f; pump on %.2f %% (UP) %.2f %% (DN); ps: %s; total %.3f"
-              % (label, icp * 1e6, kv / 1e6, n, 100 * duty[0], 100 * duty[1], parts_ps, jt * 1e12))
+        pn1 = 10 * np.log10(l_vco(np.array([1e6]), vco)[0])
+        print("# %s: VCO %.2f dBc/Hz at 1 MHz (f0 %.4f GHz, the bench's own); Icp %.1f uA, %.1f MHz/V at I, N %.2f; "
+              "pump on %.2f %% (UP) %.2f %% (DN); ps: %s; total %.3f"
+              % (label, pn1, vco["f0"] / 1e9, icp * 1e6, kv / 1e6, n, 100 * duty[0], 100 * duty[1], parts_ps, jt * 1e12))
         if best is None or icp * kv > best[0]:
             best = (icp * kv, label, src, fi, jt)
         print("jitter_ps = %.6g" % (jt * 1e12))

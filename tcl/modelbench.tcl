@@ -8,9 +8,12 @@
 #      threshold per TGT, Icp(code), the divider's delay and first-edge count; printed
 #   3. the cold start (model/coldstart.sp with model/vco_lc.va and model/loop_cosim.sv): 32 LOs at TGT 3,
 #      one at TGT 7; prints lock_time_us (32), each LO's band and VTUNE at lock, amp_error_flag
-#   4. the noise budget (model/noise_budget.py) at each true lock: jitter_ps (one a lock, an estimate)
+#   4. the VCO's phase noise at the locks (tcl/vconoise.tcl: the ISF and .noise at the lowest and highest
+#      VCO frequency locked, a line in f0 between them, checked at a third lock), then the noise budget
+#      (model/noise_budget.py) at each true lock: jitter_ps (one a lock, an estimate)
 # Lines other than the figures carry no '='.
 source [file join [file dirname [info script]] modeldecks.tcl]
+source [file join [file dirname [info script]] vconoise.tcl]
 namespace eval modelbench {
     variable tstop 110e-6       ;# a cold start's scheduled end: past the 100 us limit, so a late lock shows
     variable t_after 2e-6       ;# a run stops this long after LOCK (or AMP_ERR) rises
@@ -104,12 +107,16 @@ proc modelbench::main {cfg} {
     set mmw 0.0; foreach x [dict get $pump mm] { if {abs($x) > abs($mmw)} { set mmw $x } }
     set icpl {}; foreach i [dict get $pump icp] { lappend icpl [format %.1f [expr {$i * 1e6}]] }
     puts "  pump: Icp (uA) codes 0..7: $icpl; Icp is [format %.2f [expr {$icp0 * 1e6}]] + [format %.3f [expr {$icp1 * 1e6}]] code uA, within [format %.2f [expr {100 * $pw}]] %; UP/DN mismatch up to [format %.2f [expr {100 * $mmw}]] %"
+    set filt [dict get $pump filter]
+    puts "  loop filter at $corner (AC, biased at [expr {0.5 * $vdd}] V): R2 [format %.2f [expr {[dict get $filt r2] * 1e-3}]] kohm, C2 [format %.2f [expr {[dict get $filt c2] * 1e12}]] pF, C1 [format %.3f [expr {[dict get $filt c1] * 1e12}]] pF, R3 [format %.3f [expr {[dict get $filt r3] * 1e-3}]] kohm, C3 [format %.3f [expr {[dict get $filt c3] * 1e12}]] pF (drawn 18 k, 60 p, 3 p, 5 k, 1.5 p)"
+    set fargs {}
+    foreach k {r2 c2 c1 r3 c3} { lappend fargs --$k [format %.6g [dict get $filt $k]] }
     set g0 [dict get $pump gpark0]
     puts "  park: [num [dict get $pump vpark]] V behind [num [dict get $pump rpark] %.0f] ohm with CP_EN 1; with CP_EN 0 (VT_HOLD 1) [expr {abs($g0) < 1e-9 ? "open ([num $g0] S)" : "[num [expr {1.0 / $g0}] %.0f] ohm to [num [dict get $pump vpark0]] V"}]; window comparator on CPOUT: TUNE_LO below [num [dict get $pump tune_lo]] V, TUNE_HI above [num [dict get $pump tune_hi]] V"
     set ck2div [dict get $div ck2div]
     set fi26 [expr {0.5 * 4.96e9}]
     set n0 [expr {int(round(([dict get $div latency] - $ck2div) * $fi26))}]
-    if {$n0 < 2 || $n0 > 40} { error "the divider's first edge counts $n0 I edges after release" }
+    if {$n0 < 4 || $n0 > 16} { error "the divider's first edge counts $n0 I edges after release (the model's divider takes 4..16)" }
     puts "  PFD: reset pulse [format %.3f [expr {[dict get $pfd reset_pulse] * 1e9}]] ns at zero offset, REF to UP [format %.1f [expr {[dict get $pfd clk_to_up] * 1e12}]] ps, REF_DLY [format %.3f [expr {[dict get $pfd ref_dly] * 1e9}]] ns behind REF, FDIV_DLY [format %.3f [expr {[dict get $pfd fdiv_dly] * 1e9}]] ns[expr {[dict get $pfd has_fdiv_dly] ? { behind FDIV} : { (the cell has no FDIV_DLY port: taken equal to REF_DLY)}}]"
     puts "  dividers: I edge to FDIV [format %.1f [expr {$ck2div * 1e12}]] ps (CK_MMD to FDIV), first FDIV edge on the ${n0}th I edge after release ([format %.3f [expr {[dict get $div latency] * 1e9}]] ns at 4.96 GHz)"
     # F14b: band centres at the calibrated code, and the race offset
@@ -150,7 +157,8 @@ proc modelbench::main {cfg} {
         vpark [num [dict get $pump vpark]] rpark [num [dict get $pump rpark]] \
         vpark0 [num [dict get $pump vpark0]] gpark0 [num [dict get $pump gpark0]] \
         vwin_lo [num [dict get $pump tune_lo]] vwin_hi [num [dict get $pump tune_hi]] \
-        c1f 3p r2f 18k c2f 60p r3f 5k c3f 1.5p]
+        c1f [num [dict get $filt c1] %.6g] r2f [num [dict get $filt r2] %.6g] c2f [num [dict get $filt c2] %.6g] \
+        r3f [num [dict get $filt r3] %.6g] c3f [num [dict get $filt c3] %.6g]]
     set vco [dict merge $tank $swing]
     set los {}
     for {set chan 11} {$chan <= 26} {incr chan} {
@@ -197,7 +205,7 @@ proc modelbench::main {cfg} {
         set b [dict get $r band]; set a [dict get $r amp]; set v [dict get $r vtune_lock]
         set kv [expr {0.5 * ([modeldecks::model_f $tank $swing $b [expr {$v + 0.01}] $a 0] - [modeldecks::model_f $tank $swing $b [expr {$v - 0.01}] $a 0]) / 0.02}]
         set icp [expr {$icp0 + $icp1 * [dict get $r icp]}]
-        lappend gains [list [expr {$icp * $kv}] $icp $kv [expr {$lof / 100.0}] $label $t_us $name [dict get $r icp]]
+        lappend gains [list [expr {$icp * $kv}] $icp $kv [expr {$lof / 100.0}] $label $t_us $name [dict get $r icp] $b $a $v]
     }
     set nrev [llength $modeldecks::reversals]
     if {$nrev} {
@@ -220,7 +228,7 @@ proc modelbench::main {cfg} {
         set gs [lsort -real -index 0 $gains]
         foreach which {highest lowest} g [list [lindex $gs end] [lindex $gs 0]] {
             lassign $g prod icp kv n label
-            if {[catch {exec python3 [file join $root model filter_design.py] --icp $icp --kvco $kv --n $n} out]} {
+            if {[catch {exec python3 [file join $root model filter_design.py] --icp $icp --kvco $kv --n $n {*}$fargs} out]} {
                 puts "loop at the $which gain: filter_design.py failed: [string range $out 0 100]"
                 continue
             }
@@ -231,11 +239,21 @@ proc modelbench::main {cfg} {
         }
     }
     # ---- 4. the noise budget (model/noise_budget.py, an estimate) at every true lock: the pump's .noise and
-    #      the PFD's reset pulse measured above, each lock's Icp, gain and N, the filter as drawn (the
-    #      model's values), the VCO's phase noise from model/vco_pn_table.txt (the pn bench's runs)
+    #      the PFD's reset pulse measured above, each lock's Icp, gain and N, the filter measured at the
+    #      corner, the VCO's phase noise at each lock from the bench's own runs (tcl/vconoise.tcl)
     set jit {}
     if {[llength $gains] > 0} {
         set dir [dict get $cfg dir]
+        set pl {}
+        foreach g $gains {
+            lassign $g - - - - - - name - b a v
+            lappend pl [list $name $b $a $v [modeldecks::model_f $tank $swing $b $v $a 0]]
+        }
+        set vn [vconoise::at_locks $cfg $pl]
+        set fv [open [file join $dir vco_noise.txt] w]
+        puts $fv "# label f0_hz white_1m lf_10k lf_100k lf_1m (dBc/Hz at f0; the line in f0 through the bench's two anchor runs)"
+        dict for {k row} $vn { puts $fv [format "%s %.6g %.4f %.4f %.4f %.4f" $k {*}[lrange $row 0 4]] }
+        close $fv
         set fl [open [file join $dir locks.txt] w]
         puts $fl "# label icp_A kvco_I_Hz_per_V N icp_code (the true locks of the cold starts)"
         foreach g $gains {
@@ -248,8 +266,8 @@ proc modelbench::main {cfg} {
         foreach x [dict get $pump noise] { puts $fp $x }
         close $fp
         set cmd [list python3 [file join $root model noise_budget.py] --corner $corner \
-                     --locks [file join $dir locks.txt] --pump [file join $dir pump_noise.txt] \
-                     --t-rst [num [dict get $pfd reset_pulse]] --temp [dict get $cfg temp]]
+                     --locks [file join $dir locks.txt] --pump [file join $dir pump_noise.txt] --vco [file join $dir vco_noise.txt] \
+                     --t-rst [num [dict get $pfd reset_pulse]] --temp [dict get $cfg temp] {*}$fargs]
         puts "noise budget: [join [lmap w $cmd {file tail $w}] { }]"
         if {[catch {exec {*}$cmd 2>@1} out]} { error "noise_budget.py: [lindex [split [string trim $out] \n] end]" }
         foreach line [split $out \n] {

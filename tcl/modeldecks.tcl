@@ -251,6 +251,14 @@ proc modeldecks::pump_deck {cfg} {
         lappend body "let $v = -1" "meas dc $v when v($n)=[expr {0.5 * $vdd}] $d=1"
     }
     lappend body "echo WINDOW \$&tlo \$&thi"
+    # the loop filter (its AC bench: R3 at 1 kHz, R2 and C1 at 300 MHz, C1 + C2 at 10 Hz, R3 C3 at 1 MHz)
+    lappend body "ac dec 20 10 1e9" "let r3v = real(v(cpa)/i(vfa))" "let yp = 1/v(cpa) - 1/r3v" \
+        "let ypr = real(yp)" "let ypc = imag(yp)/(2*pi*frequency)" "let tau3 = imag(1/v(vtb))/(2*pi*frequency)"
+    foreach {v w at} {r3 r3v 1e3 gr2 ypr 3e8 c1 ypc 3e8 ctot ypc 10 t3 tau3 1e6} {
+        lappend body "let $v = -1" "meas ac $v find $w at=$at"
+    }
+    lappend body "let f_r2 = 1/gr2" "let f_c2 = ctot - c1" "let f_c3 = t3/r3" \
+        "echo FILTER \$&f_r2 \$&f_c2 \$&c1 \$&r3 \$&f_c3"
     set deck [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] \
                   @POINTS@ [join $body \n]] [loopdecks::template pump.sp benches/model]]
     queue_deck $cfg pump $deck
@@ -267,6 +275,7 @@ proc modeldecks::pump_results {cfg} {
         if {[regexp {^PARK\s+(\S+)\s+(\S+)} $line -> v i]} { lappend park $v $i }
         if {[regexp {^PARK0\s+(\S+)\s+(\S+)} $line -> v i]} { lappend park0 $v $i }
         if {[regexp {^WINDOW\s+(\S+)\s+(\S+)} $line -> tlo thi]} { set win [list $tlo $thi] }
+        if {[regexp {^FILTER\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> r2 c2 c1 r3 c3]} { set filt [list $r2 $c2 $c1 $r3 $c3] }
     }
     for {set c 0} {$c < 8} {incr c} {
         foreach dir {up dn} {
@@ -297,7 +306,13 @@ proc modeldecks::pump_results {cfg} {
     lassign $win tlo thi
     if {$tlo <= 0 || $thi <= 0} { error "pump: a window threshold was not found (TUNE_LO [format %.3g $tlo], TUNE_HI [format %.3g $thi])" }
     if {$rpark <= 0 || $rpark > 1e6} { error "pump: the park reads [format %.3g $rpark] ohm" }
-    return [dict create icp $icp mm $mm noise $noise vpark $vpark rpark $rpark gpark0 $gpark0 vpark0 $vpark0 tune_lo $tlo tune_hi $thi]
+    if {![info exists filt]} { error "pump: no loop filter line" }
+    foreach x $filt n {R2 C2 C1 R3 C3} {
+        if {![string is double -strict $x] || $x <= 0} { error "pump: the loop filter's $n reads '$x'" }
+    }
+    lassign $filt r2 c2 c1 r3 c3
+    return [dict create icp $icp mm $mm noise $noise vpark $vpark rpark $rpark gpark0 $gpark0 vpark0 $vpark0 tune_lo $tlo tune_hi $thi \
+                filter [dict create r2 $r2 c2 $c2 c1 $c1 r3 $r3 c3 $c3]]
 }
 
 # ---- the cold-start deck --------------------------------------------------------------------------------

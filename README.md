@@ -119,7 +119,7 @@ OpenVAF, Icarus Verilog, Yosys, OpenROAD-flow-scripts with OpenROAD and KLayout 
 `xschem/BLOCK/` leaf schematics · `spice/` each block's SPICE level and the top (`pll_top.spice`, with the
 wiring capacitors of the long nets) · `rtl/` the logic (`katydid_ctrl` and its parts, the MASH) · `flow/` its OpenROAD flow (configuration, SDC, script) · `tb/` its
 benches, behavioural analog model and d_cosim wrappers · `model/` Verilog-A VCOs, the loop and cold-start
-decks, loop-filter and pump-table scripts, the noise budget and the phase-noise estimate (`model/noise_budget.py`, `model/pn_isf.py`, the VCO table `model/vco_pn_table.txt` and its generator `model/pn_table.py`) · `benches/` block decks, the vco bench, the pn bench (`benches/pn.tcl`, phase noise) and the loop/model bench
+decks, loop-filter and pump-table scripts, the noise budget and the phase-noise estimate (`model/noise_budget.py`, `model/pn_isf.py`) · `benches/` block decks, the vco bench, the pn bench (`benches/pn.tcl`, phase noise) and the loop/model bench
 (`benches/loop.tcl`) with their decks · `tcl/` the measurements and deck writers the benches share, with
 tcltest tests · `tests/faults/` planted faults · `signoff/` configurations, locked limits copies, pending
 list · `doc/` notes, plots, the design notes and the review table. Blocks and ports: `doc/blocks.md`.

@@ -792,6 +792,22 @@ notes are `doc/notes/flow.md`.
   low at REF_DLY, 1.54 ns after REF, wider than the true-lock criterion's 1 ns. The bench counts it as a
   false lock (110 us, above the limit). Fix: the logic's lock detector now starts 4 us after a close
   (001e57b), so LOCK is not raised while the loop still pulls in; the model bench is unchanged.
+- **The cold start's deck hung at 0 s with the divider at the divided rate.** The first divider model with
+  its own rate outputs made d_cosim's output vector 34 wide; ngspice sat in the first time step for minutes
+  (the same with the old logic padded to 34 outputs, and with the old 27 it ran). Cause: ivlng takes at most
+  32 outputs. Fix: the divider's rate is one five-bit code, and the vector is 32 wide.
+- **A d_osc stopped on its edge did not restart where it stopped.** The divider model first parked the
+  divided-rate d_osc (rate 0) on its falling edge and restarted it at the release, for a first edge half a
+  cycle on; the first FDIV edge came a whole cycle on (channel 26 transmit at tt: 11.98 ns after the release,
+  not 6.0). A bare d_osc deck parked on and off its edges restarted with its rising edge at once or a whole
+  cycle on, by the restart rate (d_osc keeps its next edge times and phase across a near-zero frequency). Fix:
+  the d_osc never stops: held, it runs at f_I / 24; after the release the divider takes the next edge,
+  counts the whole I cycles since the release from the held edges' spacing, and sets the first cycle's rate
+  so the first FDIV edge comes on the N0-th I edge, as in the transistor MMD.
+- **A longer maximum step reversed time in the Icarus shim.** Channel 26 transmit at tt on the divided-rate
+  model: a 2 ns or 5 ns maximum step gave 20 time reversals of up to 1.6 ns (the bench fails past 0.25 ns);
+  1 ns gave none in that run and 0.5 ns none. `minbreak` 2 ps and 20 ps merged the logic's event times and
+  moved the lock (AMP 17 and LOCK 5 us later at 20 ps). The deck keeps 0.5 ns and no `minbreak`.
 
 ## I/Q
 

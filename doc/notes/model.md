@@ -2,7 +2,7 @@
 
 Two decks. The cold start of every LO with the logic (`model/coldstart.sp`, the model bench) and the settle
 deck of channel 26 transmit (`model/pll_model.sp`, the loop bench). Files: `model/vco_lc.va`,
-`model/loop_cosim.sv`, `model/mmd_div.sv`, `model/coldstart.sp`, `tcl/modelbench.tcl`, `tcl/modeldecks.tcl`,
+`model/loop_cosim.sv`, `model/mmd_div.sv`, `model/coldstart.sp`, `tcl/modelbench.tcl`, `tcl/modeldecks.tcl`, `tcl/vconoise.tcl`,
 `benches/model/tank.sp`, `benches/model/pump.sp` (cold start); `model/vco.va`, `model/mmd_model.sv`,
 `model/pll_model.sp`, `model/loop_linear.py`, `model/plot_model.py` (settle deck); `mk/model.mk`.
 
@@ -31,7 +31,9 @@ at once (`modeldecks::run_all`).
     DET_EN 0, VTUNE at 2/9, 1/2 and 7/9 VDD (band 8 also at the quarter points).
 - **Pump** (`benches/model/pump.sp`): cpump + bias_gen, operating points with CPOUT held at VDD/2: UP, then
   DN, at each ICP code; VT_HOLD with CPOUT 0.1 V either side (the park's source and resistance); a DC
-  sweep of CPOUT for the TUNE_LO and TUNE_HI thresholds.
+  sweep of CPOUT for the TUNE_LO and TUNE_HI thresholds; loop_filter's five values by AC analysis at VDD/2
+  (R3 at 1 kHz, R2 and C1 at 300 MHz, C1 + C2 at 10 Hz, R3 C3 at 1 MHz), as the loop bench's blocks deck
+  reads them.
 - **PFD** (`benches/model/pfd.sp`): the pfd cell, its ports read from the netlist's `.subckt` line, REF and
   FDIV rising together every 10 ns (50 ps edges), 20 fF on each output: UP's pulse width (the reset path)
   and REF_DLY's (and FDIV_DLY's) delay at VDD/2.
@@ -40,7 +42,7 @@ at once (`modeldecks::run_all`).
 
 ### 2. The model and its fit
 
-VCO (`model/vco_lc.va`, continuous time; an XSPICE d_osc makes the I edges from V(fi)):
+VCO (`model/vco_lc.va`, continuous time; V(fi) is f_I in GHz, which the divider's d_osc integrates):
 
     x     = VTUNE - VDD/2,   b = BAND,   a = AMP
     Vpp   = vm(b) (1 - exp(-(a - a0(b)) / ac(b))) (1 + sv x)      (0 for a <= a0(b))
@@ -59,23 +61,27 @@ VCO (`model/vco_lc.va`, continuous time; an XSPICE d_osc makes the I edges from 
 - Pump: Icp = icp0 + icp1 code (least squares over the 8 codes), UP (1 + mm/2), DN (1 - mm/2), each fading
   out over the last 50 mV to the rails; on with CP_EN and not VT_HOLD. The park: vpark behind rpark.
   Window comparator on CPOUT at the measured thresholds, off with CP_EN = 0.
-- Divider (`model/mmd_div.sv`): modulus 16 + P from the logic, loaded at each cycle's end; in reset (the
-  logic's MMD_RSTN) cleared; the first FDIV edge on the N0-th I edge after release, N0 = round((first-edge
-  time - CK_MMD-to-FDIV delay) x f_I at 4.96 GHz); a d_buffer after d_cosim gives the CK_MMD-to-FDIV delay.
+- Divider (`model/mmd_div.sv` and a d_osc at the divided rate): the d_osc runs at f_I / D, so its phase is
+  the I phase over D; one cycle of it is one divider cycle (FDIV rises on its rising edge). D = 16 + P from
+  the logic, loaded on each FDIV edge. Held (MMD_RSTN low): FDIV low, D = 2 (N0 - 2) (an edge every 12 I cycles at N0 14,
+  whose spacing gives the I period). At the release the divider takes the d_osc's next edge, counts the
+  whole I cycles n since the release, and sets D for one half or whole cycle so the next rising edge comes
+  N0 - 1 - n I cycles on: the first FDIV edge on the N0-th I edge after release, the I phase at the release
+  the model VCO's own. N0 = round((first-edge time - CK_MMD-to-FDIV delay) x f_I at 4.96 GHz); a d_buffer
+  after d_cosim gives the CK_MMD-to-FDIV delay.
 - PFD: two d_dff (10 ps) reset through an AND whose delay makes up the measured reset pulse; REF_DLY and
   FDIV_DLY behind REF and FDIV by the measured delays (FDIV_DLY taken equal to REF_DLY while the cell has
   no FDIV_DLY port).
-- Filter: C1 3 pF, R2 18 kohm, C2 60 pF, R3 5 kohm, C3 1.5 pF (loop_filter's drawn values, nominal).
+- Filter: C1, R2, C2, R3, C3 as the pump deck measured them at the corner (drawn 3 pF, 18 kohm, 60 pF,
+  5 kohm, 1.5 pF).
 
 ### 3. The cold start
 
 `model/loop_cosim.sv` is one Icarus image (ngspice runs a single `ivlng` instance a deck) holding the logic
-through `tb/ctrl_cosim.sv` (CHAN, TX, TGT written after reset, then EN) and the divider. The VCO's edge
-clock is a `d_osc` at half the I rate (0.5 GHz per volt of V(fi)): each of its edges, rising or falling, is
-one I cycle, and `model/mmd_div.sv` counts both, so the divider still resolves one I cycle with half the
-events of an I-rate clock. At tt (runs of d81d4d3 and of the tree of 73f6fb0, the same transistor fit) the 32 LOs
-read the same bands, codes and lock times, VTUNE at LOCK within 0.1 mV and |REF - DIV| within 1 ps; one
-cold start (channel 26 transmit) took 9.0 s of core time against 11.1 s. The deck starts
+through `tb/ctrl_cosim.sv` (CHAN, TX, TGT written after reset, then EN) and the divider. No net of the deck
+switches at the I rate: the divider's d_osc (above) makes edges at the FDIV rate, and every 12 I cycles while
+the divider is held; d_osc places each edge from its phase within the time step, and d_cosim (1 ps) and a
+1 ps bridge put each new D within 2 ps of the edge that loads it. The deck starts
 with the filter's capacitors at 0 V. A run stops 2 us after LOCK rises (the TGT 7 case: after AMP_ERR
 rises) or at 110 us. The lock time is from BIAS_EN rising (EN) to LOCK rising, counted only to a true
 lock: |REF - DIV| under 1 ns over the ten REF cycles before LOCK and the ten before the run's end, the mean
@@ -90,7 +96,10 @@ Icp from the logic's table code at lock; `model/filter_design.py`).
 At every true lock, `model/noise_budget.py` (reference, pump, filter resistors, MASH-2 and VCO through the
 linear loop at that lock's Icp, gain and N) prints jitter_ps, an estimate, for the row jitter: see
 `doc/notes/noise.md`. Its inputs from this bench: the pump's `.noise` at each ICP code (pump deck), the PFD's
-reset pulse, each lock's Icp, gain and N; the VCO's phase noise from `model/vco_pn_table.txt`.
+reset pulse, each lock's Icp, gain and N, the filter as measured, and the VCO's phase noise at each lock
+(`tcl/vconoise.tcl`: the ISF and `.noise` at the lowest and highest VCO frequency locked, a line in f0
+between them, checked at a third lock; `doc/notes/noise.md`). The bench prints each lock's VCO noise at
+1 MHz in the line before its jitter_ps.
 
 ### Results
 
