@@ -3,7 +3,7 @@
 Two parts: the `pn` bench, the VCO's phase noise at 1 MHz from its impulse
 sensitivity function (stretch row vco_phase_noise), and the noise budget of the loop, `model/noise_budget.py`,
 which the model bench runs at every true lock of its cold starts (row jitter). Both are estimates, and say so
-where they print. Files: `benches/pn.tcl`, `model/pn_isf.py`, `model/pn_table.py`, `model/vco_pn_table.txt`,
+where they print. Files: `benches/pn.tcl`, `model/pn_isf.py`, `tcl/vconoise.tcl` (the model bench's VCO runs),
 `model/noise_budget.py`, `tcl/modelbench.tcl` (step 4), `tcl/modeldecks.tcl` and `benches/model/pump.sp`
 (the pump's `.noise`), `doc/plots/pn_by_source.png`. NumPy only: neither script imports SciPy, so `.ci/run`
 needs nothing more for them; matplotlib only for the plot (not in CI).
@@ -73,7 +73,8 @@ upconverted low-frequency noise (flicker of the core) crosses the white part nea
 The equations are at the head of the script. At each true lock of the model bench's cold starts (32 LOs a
 corner) the loop is the linear one of `model/filter_design.py` with that lock's measured Icp (ICP code from
 the table, pump current measured on transistors), its gain at the lock point (from the fitted tank) and N;
-the filter as drawn (18 k, 60 p, 3 p, 5 k, 1.5 p; the model's own values). Sources at I (2.4 GHz):
+the filter as the pump deck measured it at the corner (AC analysis of loop_filter; the model's own values).
+Sources at I (2.4 GHz):
 
 - **reference**: -140 dBc/Hz flat at 100 MHz, the architecture's assumption (not a measurement), times N^2 |H|^2.
 - **pump**: `.noise` of the pump with bias_gen (model bench's pump deck, UP or DN on at each ICP code, CPOUT
@@ -84,25 +85,23 @@ the filter as drawn (18 k, 60 p, 3 p, 5 k, 1.5 p; the model's own values). Sourc
   and 1/(1+G).
 - **MASH-2**: (2 pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^2 |H|^2, the second-order MASH's quantisation
   through the loop at each lock's gain, so the highest-gain lock point of the corner is among them (F6).
-- **VCO**: from `model/vco_pn_table.txt`: white part and upconverted part, at I (-6 dB), through 1/(1+G).
+- **VCO**: white part and upconverted part at that lock (below), at I (-6 dB), through 1/(1+G).
 
 Jitter on I: sigma_phi^2 = 2 int L df over 10 kHz..10 MHz, divided by 2 pi f_I. The model bench prints
 jitter_ps for every true lock (32 values a corner; the row judges each) and each lock's split by source.
 
-### Why a committed table for the VCO
+### The VCO's noise at the bench's own lock points
 
-Benches share no results. The model bench may either measure the VCO's phase noise itself within one more
-core-minute, or read a committed table made by a committed generator from the pn bench's runs. The pn bench
-costs 2.0..2.2 core-minutes a corner (its ISF transients are 128 ns each, two of them), more than the minute
-allowed, so the model bench reads `model/vco_pn_table.txt`, written by `model/pn_table.py` from the three pn
-runs above (the table's head names them and their commit). The table must be made again when the VCO, its
-load or the pn bench changes:
-
-    signoff sim signoff/katydid.toml pn --corner tt --out build/out-noise > build/pn-logs/pn_tt.log   (and ss_hot, ff_cold)
-    python3 model/pn_table.py --commit HASH --out model/vco_pn_table.txt build/pn-logs/pn_*.log
-
-The budget's own cost in the model bench: 16 `.noise` analyses in the pump deck (the deck ran in 2.6 s at
-tt) and one Python run (about 0.5 s): well within the minute.
+`tcl/vconoise.tcl`, after the cold starts, on the pn bench's deck and method (coil + lc_vco + amp_reader with
+DET_EN 0 + div2 and the wiring on OUTP/OUTN; `model/pn_isf.py`): at three true locks, each at its own band,
+AMP code and VTUNE at LOCK, a reference transient and the same with 24 charge kicks of 10 fC (12
+differential, 12 common, 2.5 ns apart from 12 ns, 72 ns a run; the fewest the four-harmonic ISF fit takes),
+side by side, then `.noise` of lc_vco frozen at 16 bias points of one cycle of the reference run. The points:
+the locks with the lowest and the highest VCO frequency (the anchors), and the lock nearest their middle
+in another band (the check). Every lock's white part (at 1 MHz) and upconverted part (10 kHz, 100 kHz,
+1 MHz), in dB, are the anchors' straight line in the lock's VCO frequency; the bench prints the check run
+against the line, and each lock's VCO noise at 1 MHz in the noise budget's line before its jitter_ps.
+Three points cost 6 transients of 72 ns and 3 `.noise` decks (figures below).
 
 ### Figures
 
