@@ -125,6 +125,25 @@ open-loop charge has moved since (-7.357 / +6.238 fC a cycle at 0 / -100 ps, aga
   where the LOs stop after LOCK, so no long run is left to cut there: the fault's three corners cost what
   the model bench costs.
 
+## The model bench at the divided rate, with its own VCO noise (6a7e8cb)
+
+- **Cold starts**: the divider's edges now come from a d_osc at f_I / D (doc/notes/model.md), no net at the
+  I rate. Channel 26 transmit at tt, alone: 149.5 k time points and 6.8 s of core time, against 135.4 k and
+  5.7 s for the half-rate edge clock of 3026f08 (the same fit; the same band, code, lock time, VTUNE within
+  0.1 mV). The I-rate edges were never the cost: the old deck's first 4 us (edges at 1.2 GHz, no REF-rate
+  activity but the logic's) took 2649 points a microsecond in both decks. A cold start is bound by the
+  REF-rate events: REF, REF_DLY, FDIV, FDIV_DLY, UP, DN and the reset each make a breakpoint, after which
+  ngspice restarts from a sub-picosecond step and doubles it back to the 0.5 ns maximum, about 47 points a
+  REF cycle; the divider's rate changes on FDIV edges add about 10 % in the races. A 1 ns maximum step took
+  18 % off (no time reversal in that run, but 2 ns and 5 ns reversed time by up to 1.6 ns), and `minbreak`
+  moved the lock (design notes); neither was kept. 33 cold starts took 127..140 s of wall time two at once.
+- **The VCO's noise at the lock points**: six 72 ns transients (three points, reference and kicked) and
+  three `.noise` decks of under 2 s, 111..128 s of wall time two at once, about 4 core-minutes.
+- **The bench**: 17.3 core-minutes at tt and 21.2 at ss_hot (10.6 and 14.5 min of wall time, the machine at
+  a load of 10..14), against 11.2 at tt for 3026f08 in the same session (7.5 min). The transistor runs and
+  the fit were not cut (366 s of wall time at tt): the guide line of 8 core-minutes and the task's 6 are not
+  met.
+
 ## The loop bench's runs, before and after the cut
 
 Each `signoff sim signoff/katydid.toml loop --corner C` (the schematic-divider runs through a copy of

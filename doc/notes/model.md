@@ -103,6 +103,27 @@ between them, checked at a third lock; `doc/notes/noise.md`). The bench prints e
 
 ### Results
 
+#### The divided-rate divider, the measured filter and the bench's own VCO noise (6a7e8cb)
+
+`signoff sim signoff/katydid.toml model --corner C` on the tree of 6a7e8cb (schematic netlists), one run at
+a time on a machine other runs held at a load of 10..14; core-minutes are user + system of `/usr/bin/time`:
+
+| corner | true locks, lock_time_us | amp_error_flag | jitter_ps (32 locks) | VCO at 1 MHz (32 locks; check run against the line) | filter measured R2, C2, C1, R3, C3 | wall, core-minutes |
+|---|---|---|---|---|---|---|
+| tt | 32 of 32, all 29.31 | 1 | 1.222..1.418 | -114.80..-114.60 dBc/Hz; -114.61 run, line -0.09 dB | 18.00 k, 59.48 p, 3.014 p, 5.001 k, 1.507 p | 10.6 min, 17.3 |
+| ss_hot | 32 of 32, all 29.31 | 1 | 1.025..1.140 | -114.08..-113.98 dBc/Hz; -113.50 run, line -0.53 dB | 20.46 k, 66.75 p, 3.384 p, 5.665 k, 1.692 p | 14.5 min, 21.2 |
+@FF@
+
+Against the same bench before (3026f08, the half-rate edge clock, drawn filter, the VCO table) at tt: the
+32 LOs read the same band, AMP code, ICP code and lock time, VTUNE at LOCK within 1 mV and |REF - DIV|
+within 1 ps (the printed digits), the TGT 7 case AMP_ERR 1 at 5.69 us in both; jitter_ps 1.222..1.418
+against 1.221..1.418. @SSCMP@ Where a verify race is within a
+fraction of an I cycle of its threshold the band can go either way: with the first FDIV edge put a fixed
+14.22 I cycles after the release instead of on the 14th I edge, channel 26 transmit at tt kept band 12
+(VTUNE 0.684 V) where the bench before stepped to band 11 (1.085 V): its band-12 centre at the calibrated
+code is 0.5 MHz inside the upper verify race's target, 0.13 ns in 256 FDIV cycles. The model keeps the
+transistor MMD's rule (the N0-th I edge, the I phase the VCO's own).
+
 Each corner's run: schematic netlists of main at e02e325 (the VCO and amp_reader resized for the corners,
 the logic holding CP_EN high while parked), the model bench as of "f over 16 cycles"; the lines are the
 bench's own (command.log in the run folder). The logic: rtl/katydid_ctrl.sv at its register reset values

@@ -105,6 +105,22 @@ Three points cost 6 transients of 72 ns and 3 `.noise` decks (figures below).
 
 ### Figures
 
+On the tree of 6a7e8cb (schematic netlists; the VCO's noise from the bench's own runs, the filter measured),
+`signoff sim signoff/katydid.toml model --corner C`; the VCO points are the runs' own lines:
+
+| corner | anchors (band, AMP, VTUNE): VCO total at 1 MHz (dBc/Hz) | check run, line against it | jitter_ps, 32 locks | highest Icp x gain lock (its VCO at 1 MHz): MASH-2 / pump / VCO / total (ps) |
+|---|---|---|---|---|
+| tt | channel 11 RX (8, 18, 0.797 V) -114.81, 26 TX (11, 16, 1.086 V) -114.60 dBc/Hz | 19 RX (10, 17, 0.791 V) -114.61, -0.09 dB | 1.222..1.418 | 18 RX (VCO -114.71): 1.298 / 0.470 / 0.154 / 1.418 |
+| ss_hot | 11 RX (12, 27, 0.941 V) -114.08, 26 TX (15, 23, 1.004 V) -113.98 | 19 RX (14, 24, 0.748 V) -113.50, -0.53 dB | 1.025..1.140 | 24 RX (VCO -113.99): 0.939 / 0.555 / 0.184 / 1.140 |
+@FFNOISE@
+
+The line misses the check by up to 0.53 dB (ss_hot, where the check lock's swing is 1.132 Vpp against the
+anchors' 1.18): the swing, not the band, moves the VCO's noise between locks. At 0.11..0.19 ps of the jitter
+the VCO's share moves by about 6 % a dB. The pn bench's figure at tt (channel 26's band 12, -115.61 dBc/Hz,
+divider extracted) and the model bench's (band 11, -114.60, schematic divider) differ by their decks' loads.
+
+### Figures (the table of ece2c98, before)
+
 Each `signoff sim signoff/katydid.toml model --corner C --out build/out-noise` at 1f1649c (blocks on
 transistors with the divider extracted, then the model; the table of ece2c98), one corner at a time on the
 shared machine. jitter_ps is judged at each of the 32 true locks; the split is at the corner's highest
