@@ -143,12 +143,13 @@ budget in it costs a few seconds (16 `.noise` analyses in the pump deck and one 
 
 ### The plot
 
-`doc/plots/pn_by_source.png`: phase noise at I by source at tt's highest Icp x gain lock (model; the inputs
-of the model bench's run at tt above):
+`doc/plots/pn_by_source.png`: phase noise at I by source at tt's highest Icp x gain lock (channel 18
+receive), from the model bench's run at tt on 6a7e8cb (its locks.txt, pump_noise.txt and vco_noise.txt,
+copied from the run folder to build/pn-logs; the reset pulse and the filter as that run printed them):
 
-    PYTHONPATH=MPL python3 model/noise_budget.py --corner tt --locks build/pn-logs/locks_tt.txt \
-        --pump build/pn-logs/pump_noise_tt.txt --t-rst 2.701e-10 --temp 27 --plot doc/plots/pn_by_source.png
+    PYTHONPATH=MPL python3 model/noise_budget.py --corner tt --locks build/pn-logs/locks.txt \
+        --pump build/pn-logs/pump_noise.txt --vco build/pn-logs/vco_noise.txt --t-rst 2.701e-10 --temp 27 \
+        --r2 17996.7 --c2 5.94809e-11 --c1 3.01446e-12 --r3 5000.79 --c3 1.50711e-12 --plot doc/plots/pn_by_source.png
 
 (matplotlib installed outside the repository for the plot only: `python3 -m pip install --target
-MPL matplotlib`, MPL a folder outside it; the files under build/pn-logs are the model bench's locks.txt and
-pump_noise.txt of that run, copied from its folder, and 2.701e-10 s the reset pulse it printed.)
+MPL matplotlib`, MPL a folder outside it.)
