@@ -242,7 +242,7 @@ proc modelbench::main {cfg} {
     #      the PFD's reset pulse measured above, each lock's Icp, gain and N, the filter measured at the
     #      corner, the VCO's phase noise at each lock from the bench's own runs (tcl/vconoise.tcl)
     set jit {}
-    if {[llength $gains] > 0} {
+    if {[llength $gains] >= 3} {
         set dir [dict get $cfg dir]
         set pl {}
         foreach g $gains {
@@ -275,7 +275,7 @@ proc modelbench::main {cfg} {
         }
         if {[llength $jit] != [llength $gains]} { error "noise_budget.py printed [llength $jit] jitter values for [llength $gains] locks" }
     } else {
-        puts "noise budget: no true lock at $corner, so no jitter_ps"
+        puts "noise budget: [llength $gains] true locks at $corner, under the three the VCO noise runs need, so no jitter_ps"
     }
     puts "model bench at $corner took [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
     foreach t $rows { meas::figure lock_time_us $t }
