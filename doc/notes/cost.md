@@ -136,11 +136,11 @@ open-loop charge has moved since (-7.357 / +6.238 fC a cycle at 0 / -100 ps, aga
   ngspice restarts from a sub-picosecond step and doubles it back to the 0.5 ns maximum, about 47 points a
   REF cycle; the divider's rate changes on FDIV edges add about 10 % in the races. A 1 ns maximum step took
   18 % off (no time reversal in that run, but 2 ns and 5 ns reversed time by up to 1.6 ns), and `minbreak`
-  moved the lock (design notes); neither was kept. 33 cold starts took 127..140 s of wall time two at once.
+  moved the lock (design notes); neither was kept. 33 cold starts took 127..186 s of wall time two at once.
 - **The VCO's noise at the lock points**: six 72 ns transients (three points, reference and kicked) and
-  three `.noise` decks of under 2 s, 111..128 s of wall time two at once, about 4 core-minutes.
-- **The bench**: 17.3 core-minutes at tt and 21.2 at ss_hot (10.6 and 14.5 min of wall time, the machine at
-  a load of 10..14), against 11.2 at tt for 3026f08 in the same session (7.5 min). The transistor runs and
+  three `.noise` decks of under 2 s, 111..163 s of wall time two at once, about 4 core-minutes.
+- **The bench**: 17.3 core-minutes at tt, 21.2 at ss_hot and 26.7 at ff_cold (10.6, 14.5 and 18.4 min of wall
+  time, the machine at a load of 10..14), against 11.2 at tt for 3026f08 on the same machine that day (7.5 min). The transistor runs and
   the fit were not cut (366 s of wall time at tt): the guide line of 8 core-minutes and the task's 6 are not
   met.
 

@@ -106,13 +106,14 @@ between them, checked at a third lock; `doc/notes/noise.md`). The bench prints e
 #### The divided-rate divider, the measured filter and the bench's own VCO noise (6a7e8cb)
 
 `signoff sim signoff/katydid.toml model --corner C` on the tree of 6a7e8cb (schematic netlists), one run at
-a time on a machine other runs held at a load of 10..14; core-minutes are user + system of `/usr/bin/time`:
+a time on a machine other runs held at a load of 10..14 (the same bench took 7.5 min and 11.2 core-minutes at
+tt on 3026f08 the same day); core-minutes are user + system of `/usr/bin/time`:
 
 | corner | true locks, lock_time_us | amp_error_flag | jitter_ps (32 locks) | VCO at 1 MHz (32 locks; check run against the line) | filter measured R2, C2, C1, R3, C3 | wall, core-minutes |
 |---|---|---|---|---|---|---|
 | tt | 32 of 32, all 29.31 | 1 | 1.222..1.418 | -114.80..-114.60 dBc/Hz; -114.61 run, line -0.09 dB | 18.00 k, 59.48 p, 3.014 p, 5.001 k, 1.507 p | 10.6 min, 17.3 |
 | ss_hot | 32 of 32, all 29.31 | 1 | 1.025..1.140 | -114.08..-113.98 dBc/Hz; -113.50 run, line -0.53 dB | 20.46 k, 66.75 p, 3.384 p, 5.665 k, 1.692 p | 14.5 min, 21.2 |
-@FF@
+| ff_cold | 32 of 32, all 29.31 | 1 | 1.582..1.870 | -117.12..-117.01 dBc/Hz; -116.66 run, line -0.41 dB | 15.45 k, 52.59 p, 2.664 p, 4.313 k, 1.332 p | 18.4 min, 26.7 |
 
 Against the same bench before (3026f08, the half-rate edge clock, drawn filter, the VCO table) at tt: the
 32 LOs read the same band, AMP code, ICP code and lock time, VTUNE at LOCK within 1 mV and |REF - DIV|

@@ -112,10 +112,10 @@ On the tree of 6a7e8cb (schematic netlists; the VCO's noise from the bench's own
 |---|---|---|---|---|
 | tt | channel 11 RX (8, 18, 0.797 V) -114.81, 26 TX (11, 16, 1.086 V) -114.60 dBc/Hz | 19 RX (10, 17, 0.791 V) -114.61, -0.09 dB | 1.222..1.418 | 18 RX (VCO -114.71): 1.298 / 0.470 / 0.154 / 1.418 |
 | ss_hot | 11 RX (12, 27, 0.941 V) -114.08, 26 TX (15, 23, 1.004 V) -113.98 | 19 RX (14, 24, 0.748 V) -113.50, -0.53 dB | 1.025..1.140 | 24 RX (VCO -113.99): 0.939 / 0.555 / 0.184 / 1.140 |
-@FFNOISE@
+| ff_cold | 11 RX (1, 13, 1.035 V) -117.01, 26 TX (6, 12, 0.871 V) -117.12 | 19 RX (3, 12, 1.143 V) -116.66, -0.41 dB | 1.582..1.870 | 15 RX (VCO -117.04): 1.792 / 0.424 / 0.105 / 1.870 |
 
 The line misses the check by up to 0.53 dB (ss_hot, where the check lock's swing is 1.132 Vpp against the
-anchors' 1.18): the swing, not the band, moves the VCO's noise between locks. At 0.11..0.19 ps of the jitter
+anchors' 1.18; at ff_cold 1.255 against 1.29..1.30, 0.41 dB): the swing, not the band, moves the VCO's noise between locks. At 0.11..0.19 ps of the jitter
 the VCO's share moves by about 6 % a dB. The pn bench's figure at tt (channel 26's band 12, -115.61 dBc/Hz,
 divider extracted) and the model bench's (band 11, -114.60, schematic divider) differ by their decks' loads.
 
