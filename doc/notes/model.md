@@ -105,7 +105,8 @@ between them, checked at a third lock; `doc/notes/noise.md`). The bench prints e
 
 #### The divided-rate divider, the measured filter and the bench's own VCO noise (6a7e8cb)
 
-`signoff sim signoff/katydid.toml model --corner C` on the tree of 6a7e8cb (schematic netlists), one run at
+`signoff sim signoff/katydid.toml model --corner C` on the tree of 6a7e8cb (ff_cold on 44a4882, the same code;
+schematic netlists), one run at
 a time on a machine other runs held at a load of 10..14 (the same bench took 7.5 min and 11.2 core-minutes at
 tt on 3026f08 the same day); core-minutes are user + system of `/usr/bin/time`:
 
