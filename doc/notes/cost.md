@@ -143,6 +143,10 @@ open-loop charge has moved since (-7.357 / +6.238 fC a cycle at 0 / -100 ps, aga
   time, the machine at a load of 10..14), against 11.2 at tt for 3026f08 on the same machine that day (7.5 min). The transistor runs and
   the fit were not cut (366 s of wall time at tt): the guide line of 8 core-minutes and the task's 6 are not
   met.
+- **Under the planted amp fault** (tests/faults/amp_tgt7_decode.patch on a copy of 4a04f65, tt):
+  amp_error_flag = 0, the fault caught; the TGT 7 search finds a code, its cold start runs to the scheduled
+  110 us without AMP_ERR or BAND_ERR, and the bench took 31.9 core-minutes (23.2 min of wall time at a load
+  of 10..14; 32 of 32 LOs locked truly).
 
 ## The loop bench's runs, before and after the cut
 
