@@ -119,7 +119,9 @@ tt on 3026f08 the same day); core-minutes are user + system of `/usr/bin/time`:
 Against the same bench before (3026f08, the half-rate edge clock, drawn filter, the VCO table) at tt: the
 32 LOs read the same band, AMP code, ICP code and lock time, VTUNE at LOCK within 1 mV and |REF - DIV|
 within 1 ps (the printed digits), the TGT 7 case AMP_ERR 1 at 5.69 us in both; jitter_ps 1.222..1.418
-against 1.221..1.418. @SSCMP@ Where a verify race is within a
+against 1.221..1.418. At ss_hot the cold starts of 3026f08's deck and logic (its half-rate edge clock,
+the drawn filter) run on this run's fit read the same 32 bands, codes and lock times, VTUNE at LOCK within
+1.1 mV, and the TGT 7 case the same. Where a verify race is within a
 fraction of an I cycle of its threshold the band can go either way: with the first FDIV edge put a fixed
 14.22 I cycles after the release instead of on the 14th I edge, channel 26 transmit at tt kept band 12
 (VTUNE 0.684 V) where the bench before stepped to band 11 (1.085 V): its band-12 centre at the calibrated
