@@ -1,5 +1,5 @@
 # spur -- command bench: the reference spur at I on channel 26 transmit, at the corner signoff gives.
-#   1. The VCO's gain on the channel's band, measured again as the loop bench measures it (the procedures of
+#   1. The lock point and the VCO's gain there, by the loop bench's own procedure (loopdecks::lock_point in
 #      tcl/loopdecks.tcl) on benches/spur/vco.sp, the VCO with every load on its tank but without the MMD:
 #      amplitude calibration at band 8 from AMP_START, band search at that code with VTUNE at the window
 #      centre, calibration in the chosen band, the verify races (one step of BAND allowed), the band's tuning
@@ -156,30 +156,9 @@ proc spur::main {} {
     lassign [loopdecks::window $cfg] lo hi vc
     puts [format "corner %s: window %.4f..%.4f V, centre %.4f V" [dict get $cfg corner] $lo $hi $vc]
 
-    # 1. The channel's band and the gain there, as the loop bench finds them.
-    lassign [loopdecks::calibrate $cfg 8 $loopdecks::amp_start] amp f8 v8
-    lassign [loopdecks::band_search $cfg $ch(fvco) $amp [list 8 [list $f8 $v8]]] band fband vband bstep
-    set half [expr {0.5 * $bstep}]
-    puts [format "band %d chosen (%.4f GHz at the centre at code %d); band step %.1f MHz" $band [expr {$fband / 1e9}] $amp [expr {$bstep / 1e6}]]
-    lassign [loopdecks::calibrate $cfg $band $amp $vband] amp fc vcal
-    lassign [loopdecks::verify $cfg $ch(fvco) $band $amp $fc $vcal $half] band amp fc vcal
-    set rc [list $fc $vcal]
-    set tune [loopdecks::tuning $cfg $band $amp [dict create [format %.4f $vc] $rc]]
-    set fit [loopdecks::fit_vco $tune]
-    set target [expr {$ch(fvco) / 1e9}]
-    set flo [meas::polyval [dict get $fit coef] [expr {$lo - 0.9}]]
-    set fhi [meas::polyval [dict get $fit coef] [expr {$hi - 0.9}]]
-    if {$target < $flo || $target > $fhi} {
-        error "no lock: band $band covers [format %.4f $flo]..[format %.4f $fhi] GHz inside the window, not $target GHz"
-    }
-    set vlock [expr {[meas::polysolve [dict get $fit coef] $target [expr {$lo - 0.9}] [expr {$hi - 0.9}]] + 0.9}]
-    lassign [dict get $fit coef] c0 c1 c2 c3
-    set x [expr {$vlock - 0.9}]
-    set kvco [expr {1e9 * ($c1 + 2 * $c2 * $x + 3 * $c3 * $x * $x)}]
-    if {!($kvco > 0)} { error "the fitted gain at the lock point is [format %g $kvco] Hz/V" }
-    set icp [lindex $loopdecks::icp_table $band]
-    puts [format "band %d, code %d: VLOCK %.4f V; KVCO %.1f MHz/V at the VCO (%.1f at I); ICP code %d from the table" \
-              $band $amp $vlock [expr {$kvco / 1e6}] [expr {0.5 * $kvco / 1e6}] $icp]
+    # 1. The channel's band, VLOCK and the gain there, as the loop bench finds them (loopdecks::lock_point).
+    set lp [loopdecks::lock_point $cfg $ch(fvco)]
+    dict with lp {}
     puts [format "VCO measured in %.1f s" [expr {([clock milliseconds] - $t_start) / 1000.0}]]
 
     # 2. and 3. The lock point's phase, then the closed loop from it.

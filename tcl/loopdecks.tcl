@@ -7,7 +7,13 @@ namespace eval loopdecks {
     # The pump-current table, ICP[2:0] by BAND 0..15 (doc/notes/pump.md: Icp x Kvco,I held within
     # +-15 % of 100 uA x 60 MHz/V; Icp = 70 + 20 x code uA).
     variable icp_table {4 4 4 3 3 3 3 3 3 3 2 2 2 2 2 2}
-    variable nalign    4    ;# the divider edge after release on which the locked run aligns REF
+    # The transistor run's start: the divider released at trel (the VCO settles from its kick to within
+    # 0.2 MHz in 10 ns), REF aligned on its nalign-th FDIV edge after release, the MASH clocked mash_pre
+    # times before the run (tb/mash2_cosim.sv, SKIP), so the first locked cycle takes the modulator's
+    # third output, past its reset value and its one-cycle latency.
+    variable trel      5e-9
+    variable nalign    1
+    variable mash_pre  3
     variable tseg      3e-9 ;# time a band or VTUNE step is held in the sweeps
     variable tmeas     2e-9 ;# last part of each step over which f is measured (about ten cycles)
     variable tstart    8e-9 ;# oscillator start-up before the first step
@@ -307,6 +313,49 @@ proc loopdecks::fit_vco {tune} {
     return [dict create coef $c kvco_max_mhz $kmax kvco_min_mhz $kmin kvco_mean_mhz $kmean]
 }
 
+# The lock point of a channel (fvco, Hz at the VCO) on the loaded VCO, as the sequencer finds it, and the
+# gain there; the loop and spur benches both take theirs from here. Amplitude calibration at band 8 from
+# AMP_START; band search at that code with VTUNE parked at the window centre (its first try, band 8, is
+# the calibration's last run); calibration in the chosen band; the verify races at the channel plus and
+# minus half the measured band step (one step of BAND allowed); the band's tuning at five settled points
+# over the corner's window, the centre's point being the verify run; a cubic through them (fit_vco).
+# VLOCK is the VTUNE at which the cubic gives fvco, KVCO (Hz/V at the VCO) its slope there.
+# hold: a script run in the caller's frame before the tuning runs (the loop bench collects there the
+# dividers deck it started beside the band search, so that at most two runs go at once).
+# Returns a dict: band amp vlock kvco (Hz/V) icp (the table's code) fit (fit_vco's dict).
+proc loopdecks::lock_point {cfg fvco {hold {}}} {
+    variable amp_start; variable icp_table
+    lassign [window $cfg] lo hi vc
+    lassign [calibrate $cfg 8 $amp_start] amp f8 v8
+    puts "band 8: the band search runs at amplitude code $amp"
+    lassign [band_search $cfg $fvco $amp [list 8 [list $f8 $v8]]] band fband vband bstep
+    set half [expr {0.5 * $bstep}]
+    puts [format "band %d chosen (%.4f GHz at the centre at code %d); band step %.1f MHz, race offset %.1f MHz" \
+              $band [expr {$fband / 1e9}] $amp [expr {$bstep / 1e6}] [expr {$half / 1e6}]]
+    lassign [calibrate $cfg $band $amp $vband] amp fc vcal
+    lassign [verify $cfg $fvco $band $amp $fc $vcal $half] band amp fc vcal
+    if {$hold ne ""} { uplevel 1 $hold }
+    set fit [fit_vco [tuning $cfg $band $amp [dict create [format %.4f $vc] [list $fc $vcal]]]]
+    set coef [dict get $fit coef]
+    set target [expr {$fvco / 1e9}]
+    set flo [meas::polyval $coef [expr {$lo - 0.9}]]
+    set fhi [meas::polyval $coef [expr {$hi - 0.9}]]
+    if {$target < $flo || $target > $fhi} {
+        error "no lock: band $band covers [format %.4f $flo]..[format %.4f $fhi] GHz inside the window, not $target GHz (TUNE_LO or TUNE_HI at lock)"
+    }
+    set vlock [expr {[meas::polysolve $coef $target [expr {$lo - 0.9}] [expr {$hi - 0.9}]] + 0.9}]
+    lassign $coef c0 c1 c2 c3
+    set x [expr {$vlock - 0.9}]
+    set kvco [expr {1e9 * ($c1 + 2 * $c2 * $x + 3 * $c3 * $x * $x)}]
+    if {!($kvco > 0)} { error "the fitted gain at the lock point is [format %g $kvco] Hz/V" }
+    set icp [lindex $icp_table $band]
+    puts [format "band %d, code %d: VLOCK %.4f V for %.0f Hz (%+.0f mV from the centre, %.0f %% of the half window); KVCO %.1f MHz/V at the VCO (%.1f at I), %.1f to %.1f over the window, window mean %.1f; ICP code %d from the table" \
+              $band $amp $vlock $fvco [expr {1e3 * ($vlock - $vc)}] [expr {100 * ($vlock - $vc) / ($hi - $vc)}] \
+              [expr {$kvco / 1e6}] [expr {0.5 * $kvco / 1e6}] \
+              [dict get $fit kvco_min_mhz] [dict get $fit kvco_max_mhz] [dict get $fit kvco_mean_mhz] $icp]
+    return [dict create band $band amp $amp vlock $vlock kvco $kvco icp $icp fit $fit]
+}
+
 # The whole transistor loop, started in lock from the settled model state: one run of step_pre +
 # step_post + 1 REF cycles after the aligned start.
 #   locked   its first npfd (ten) cycles: pfd_error (s, worst |DIV - REF|) and power (W, VDD current
@@ -317,12 +366,13 @@ proc loopdecks::fit_vco {tune} {
 # REF comes from the reference oscillator's squared output (an ideal 100 MHz wave with ~100 ps edges)
 # through a kit clock buffer, sky130_fd_sc_hd__clkbuf_4, its previous stage on the chip; the wave is
 # advanced by the buffer's delay (tbuf, from the dividers deck) so REF at pll_top starts on the grid.
-proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
+proc loopdecks::transistor_loop {cfg band amp icp settled div} {
     global ch tref
-    variable nalign; variable step_dt; variable step_pre; variable step_post; variable npfd
+    variable trel; variable nalign; variable mash_pre
+    variable step_dt; variable step_pre; variable step_post; variable npfd
     if {$step_pre < $npfd} { error "step_pre ($step_pre) must hold the npfd ($npfd) locked cycles" }
     set vdd  [dict get $cfg vdd]
-    set trel 12e-9
+    set tbuf [dict get $div tbuf]
     # FLAG: a shift register of nalign flip-flops clocked by FDIV, so it rises at the nalign-th edge
     set chain {}
     set prev hi_d
@@ -343,13 +393,14 @@ proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
     set ncyc [expr {$step_pre + $step_post + 1}]
     set stepx "(time-v(tcap)*1e-9 > [format %.4e $tsw] ? [format %.3e $step_dt] : 0)"
     set what "run from lock for $ncyc REF cycles, REF delayed by [format %.2g [expr {$step_dt * 1e9}]] ns after $step_pre cycles"
-    # release, the divider's latency (about 15 CK), nalign - 1 cycles to the aligned edge, ncyc cycles
-    set tstop [expr {$trel + ($nalign + $ncyc) * $tref + 3e-9}]
+    # release, the divider's latency (about 15 CK, from the dividers deck), nalign - 1 cycles to the aligned
+    # edge, ncyc cycles and the step (the last delayed REF edge is the check below), 1 ns to spare
+    set tstop [expr {$trel + [dict get $div latency] + ($nalign - 1 + $ncyc) * $tref + $step_dt + 1e-9}]
     set name closed
-    set mash [mash_lines $cfg $ch(frac) [rundir $cfg $name 1]]
+    set mash [mash_lines $cfg $ch(frac) [rundir $cfg $name 1] $mash_pre]
     set deck [string map [list @COMMON@ [common $cfg $codes] @TREL@ [format %.4e $trel] \
                   @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @MASH@ $mash @WHAT@ $what \
-                  @IC@ $ic @TSTOP@ [format %.4e $tstop] @WAVE@ $name.txt @NALIGN@ $nalign \
+                  @IC@ $ic @TSTOP@ [format %.4e $tstop] @WAVE@ $name.txt @NALIGN@ $nalign @MASHPRE@ $mash_pre \
                   @TBUF@ [format %.4e $tbuf] @STEP@ $stepx @KITCELLS@ $kit \
                   @VCPOUT@ [format %.5f [dict get $settled cpout]] \
                   @FLAGCHAIN@ [join $chain \n]] [template closed.sp]]
@@ -403,15 +454,15 @@ proc loopdecks::transistor_loop {cfg band amp icp settled tbuf} {
 #   the filter: CPOUT (C1), the R2-C2 node and VTUNE (C3) at T0 of the transistor run;
 #   the divider's phase: its counter n0 + 1 I edges short of its next FDIV edge, so that edge and
 #     FDIV_j fall together, and REF on the transistors' grid from then on;
-#   the MASH's place in its sequence: released from reset and clocked j times before the run (the
-#     transistors' MASH left reset with the divider and took one clock at each of FDIV edges 0..j-1),
-#     so each cycle from FDIV_j on has the transistors' modulus.
+#   the MASH's place in its sequence: released from reset and clocked mash_pre + j times before the run
+#     (the transistors' MASH took mash_pre clocks before their run and one at each of FDIV edges
+#     0..j-1), so each cycle from FDIV_j on has the transistors' modulus.
 # The step: REF delayed by step_dt in the REF low phase before the first model REF edge, which is the
 # transistors' first delayed edge. Returns the two runs' VTUNE REF-cycle means over step_post cycles from
 # that edge (undelayed grid), stepped then unstepped, and the stepped run's DIV - REF offsets.
 proc loopdecks::model_from_state {cfg fit div blk res} {
     global tref
-    variable step_dt; variable step_post
+    variable step_dt; variable step_post; variable mash_pre
     set d   [dict get $res step_wave]
     set tn  [dict get $res step_grid]
     set fd  [dict get $res step_div]
@@ -438,7 +489,7 @@ proc loopdecks::model_from_state {cfg fit div blk res} {
     set sw_at  [expr {$ref_at - 0.25 * $tref}]
     if {$sw_at <= 0} { error "model start: the step's switch falls before the model's start" }
     puts [format "model from the step state: its time zero %.3f ns before the step's REF edge; CPOUT %.5f V, C2 node %.5f V, VTUNE %.5f V; FDIV edge %d after release (%+.4f ns from that REF edge), %d I edges away; the MASH clocked %d times" \
-              [expr {1e9 * $ref_at}] $v1 $v2 $v3 $j [expr {1e9 * $best}] [expr {$n0 + 1}] $j]
+              [expr {1e9 * $ref_at}] $v1 $v2 $v3 $j [expr {1e9 * $best}] [expr {$n0 + 1}] [expr {$mash_pre + $j}]]
     set tstop [expr {$ref_at + ($step_post + 1) * $tref}]
     set hs {}
     foreach {name dt} [list model_step [format %.3e $step_dt] model_nostep 0] {
@@ -446,7 +497,7 @@ proc loopdecks::model_from_state {cfg fit div blk res} {
                    [dict create from_state 1 v1_0 [format %.6f $v1] v2_0 [format %.6f $v2] v3_0 [format %.6f $v3] \
                         ref_at [format %.6e $ref_at] sw_at [format %.6e $sw_at] ref_step $dt \
                         tstop [format %.6e $tstop]] \
-                   [list $j [expr {24 - $n0 - 1}]]]
+                   [list [expr {$mash_pre + $j}] [expr {24 - $n0 - 1}]]]
         if {![regsub -line {^run$} $m "run\nset wr_singlescale\nset wr_vecnames\nwrdata $name.txt v(vtune) v(refa) v(fdiva)" m]} {
             error "the model template has no run line"
         }
@@ -470,11 +521,12 @@ proc loopdecks::model_from_state {cfg fit div blk res} {
 }
 
 # The MASH in d_cosim (Icarus), clocked by FDIV, reset with the divider; P3..P0 = 8 + y drive the MMD.
-# The image is compiled into the run's own folder (no file is shared between runs).
-proc loopdecks::mash_lines {cfg frac dir} {
+# skip > 0: the MASH takes skip clocks at the run's start instead and leaves the divider's reset alone
+# (tb/mash2_cosim.sv, SKIP). The image is compiled into the run's own folder (no file is shared between runs).
+proc loopdecks::mash_lines {cfg frac dir {skip 0}} {
     global root
-    set vvp [file join $dir mash2_cosim_$frac.vvp]
-    if {[catch {exec iverilog -g2012 -s mash2_cosim -P mash2_cosim.FRAC=$frac -o $vvp \
+    set vvp [file join $dir mash2_cosim_${frac}_s$skip.vvp]
+    if {[catch {exec iverilog -g2012 -s mash2_cosim -P mash2_cosim.FRAC=$frac -P mash2_cosim.SKIP=$skip -o $vvp \
                     [file join $root tb mash2_cosim.sv] [file join $root rtl mash2.sv] 2>@1} out]} {
         error "the MASH did not compile: [string range $out 0 200]"
     }

@@ -3,12 +3,13 @@ katydid-lo loop bench: the whole transistor loop, @WHAT@ (filled by benches/loop
 x1 ref rstn cpen vthold p3 p2 p1 p0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0
 + icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly fdiv_dly tune_lo tune_hi
 + vdd 0 pll_top
-* The divider is released at @TREL@ s; its modulus word comes from the MASH, clocked by FDIV.
+* The divider is released at @TREL@ s; its modulus word comes from the MASH, clocked @MASHPRE@ times at
+* the start and then by FDIV.
 vrstn rstn 0 pwl(0 0 @TREL@ 0 @TRELR@ {vdd})
 @MASH@
 * Start in lock. The loop is at its settled state (VTUNE and the filter from the model); what is
-* left is the reference's phase. It is taken from the divider: the @NALIGN@th FDIV edge after release
-* (by then the modulus word is the MASH's steady sequence, past the reset value and the modulator's
+* left is the reference's phase. It is taken from the divider: FDIV edge @NALIGN@ after release (the
+* modulus word is the MASH's steady sequence from the start, past the modulator's reset value and its
 * one-cycle latency) sets FLAG, which closes the loop and starts REF there, so REF and FDIV begin
 * aligned and the cycles that follow are the loop's own. As in the sequencer, the pump is enabled from the
 * start (its bias settled) with VT_HOLD high, its legs off; FLAG drops VT_HOLD. Until FLAG the filter is
