@@ -550,8 +550,9 @@ proc loopdecks::dividers {cfg fvco} {
 
 # The dividers deck started in its own folder (it runs beside the band search); dividers_result waits.
 proc loopdecks::dividers_start {cfg fvco} {
+    # release, the latency (about 15 CK) and one whole cycle: two FDIV edges; REF's second edge at 12 ns
     set trel 3e-9
-    set tstop [expr {$trel + 3 * 10e-9 + 2e-9}]
+    set tstop [expr {$trel + 2 * 10e-9 + 1e-9}]
     set deck [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] \
                   @FVCO@ [format %.6e $fvco] @TREL@ [format %.4e $trel] \
                   @TRELR@ [format %.4e [expr {$trel + 50e-12}]] @TSTOP@ [format %.4e $tstop] \
@@ -575,9 +576,10 @@ proc loopdecks::dividers_result {cfg job} {
     set fi  [meas::frequency [meas::crossings_in $t $vi 0.0 rise $ta $tb]]
     set ck  [meas::crossings_in $t [dict get $d v(ck_mmd)] $half rise $ta $tb]
     set fdv [meas::crossings_in $t [dict get $d v(fdiv)] $half rise $trel $tb]
-    if {[llength $fdv] < 3} { error "dividers: only [llength $fdv] FDIV edges after release" }
+    if {[llength $fdv] < 2} { error "dividers: only [llength $fdv] FDIV edges after release" }
     set ratio [expr {$fin / $fi}]
-    set modulus [expr {([lindex $fdv 2] - [lindex $fdv 1]) * [meas::frequency $ck]}]
+    # the cycle after the latency is a whole one (the first FDIV edge ends the latency)
+    set modulus [expr {([lindex $fdv 1] - [lindex $fdv 0]) * [meas::frequency $ck]}]
     set latency [expr {[lindex $fdv 0] - $trel}]
     # delay from the last CK_MMD edge before an FDIV edge to that FDIV edge
     set prev {}
