@@ -46,9 +46,8 @@ vhold vhold 0 @VCPOUT@
 shold cpout vhold flagb 0 sw_hold
 .model sw_hold sw(vt={0.5*vdd} vh=0.01 ron=1 roff=1e13)
 @IC@
-* KLU: the same Newton steps as Sparse 1.3 (the figures to every printed digit at tt), half its factor and
-* solve time; device bypass is off (it moved the VCO by 20 ppm against its tuning runs)
-.options method=trap klu
+* Sparse 1.3 (KLU stopped at ff_cold) and no device bypass (it moved the VCO by 20 ppm): doc/design-notes.md
+.options method=trap
 .control
 save v(ref) v(fdiv) v(vtune) v(cpout) v(x1.xlf.xrc.r2c2) v(flag) i(vdd) v(tcap) v(outp) v(outn)
 tran 3.9973p @TSTOP@ 0 3.9973p
