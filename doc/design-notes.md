@@ -891,6 +891,15 @@ capacitance made it 90.231 and was not kept.
   option ran to its end.
 - Fix: the decks keep ngspice's default solver (KLU had saved 17 % on this deck at tt).
 
+### KLU stopped the transistor run at ff_cold
+- Symptom: with `.options klu` in the loop's transistor deck alone (9315d9a), the runs at tt and ss_hot
+  matched Sparse 1.3's to four digits, but `signoff sim signoff/katydid.toml loop --corner ff_cold` stopped
+  5.05 ns in, on the divider's release: "-3504.05 out of range for cosh" in the varactor's source
+  (x1.xvco.xvar.xcvp3.bcg), then "Timestep too small" at 5e-24 s on the band switch's node.
+- Cause: as in the chain run above, KLU's iterate on a fast edge differs from Sparse 1.3's and can leave the
+  varactor's source outside its range; it did so where the run has its largest step (RSTN's 50 ps rise).
+- Fix: the transistor deck stays on Sparse 1.3 (d492d6b); KLU had saved about a tenth of the run.
+
 ### The loop bench's unstepped transistor copy cost 10 core-minutes a corner
 - Symptom: the loop bench at tt took 26.1 core-minutes (d81d4d3), 20 of them in its two transistor runs of
   16 REF cycles side by side, against a guide line of 8 a corner.
@@ -903,6 +912,17 @@ capacitance made it 90.231 and was not kept.
   then followed the transistors' to within 7 ps at tt and ss_hot and 22 ps at ff_cold; step_error_pct 2.72 at tt against 6.14; the
   bench 18.9 core-minutes at tt (doc/notes/cost.md). The band and tuning runs moved to the spur bench's
   VCO deck, which read the same band, code, VLOCK and gain as the whole chain.
+
+### Device bypass moved the transistor run's VCO by 20 ppm
+- Symptom: with `.options bypass=1` in the loop's transistor deck (tt, the bench of 1aaff65) the run's
+  device load time fell by about a fifth, but step_error_pct read 3.214 against 2.720, power_mw 16.6311
+  against 16.6236 and pfd_error_ns 0.583731 against 0.583243; VTUNE's cycle means rose by 0.3 mV in the
+  first locked cycles and by 1.75 mV ten cycles after the step, and in a 40 ns run FDIV's period was 20 ppm
+  longer.
+- Cause: bypass reuses a device's last evaluation while its terminal voltages move less than about reltol
+  x V + vntol (1 mV here); near the tank's peaks the core's devices are bypassed, so the transistors' VCO
+  runs 20 ppm (100 kHz) off the tuning runs that set VLOCK and the model, and the loop follows it.
+- Fix: no bypass.
 
 ### The vco bench in short runs: one ngspice run a measurement cost as much as the transient
 - Symptom: the first cut of the short-run vco bench (bd7edaf: 225 ngspice runs a corner, one a

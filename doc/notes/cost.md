@@ -39,6 +39,7 @@ time, 32.5 core-minutes.
 
 ## The loop bench with one transistor run
 
+The bench as it was at 5c80fd1; the transistor run's start and end were cut at 1aaff65 (next section).
 `tcl/loopbench.tcl`, `tcl/loopdecks.tcl` (`transistor_loop`, `model_from_state`), `benches/loop/closed.sp`,
 `model/pll_model.sp` and `model/mmd_model.sv` (a run from a given state); doc/notes/pump.md.
 - **One transistor run instead of two**: the whole pll_top from the settled model state, 21 REF cycles
@@ -96,10 +97,82 @@ runs held busy (ss_hot's ran on the quietest); at 265 ns it is 1.23 times each o
 replaces, so the bench's wall time does not fall (the two ran side by side), and it stays above the guide line
 of 8 core-minutes a corner: the rest is the whole pll_top at LO resolution for 265 ns.
 
-The spur bench shares `tcl/loopdecks.tcl` (the VCO procedures): `signoff sim signoff/katydid.toml spur --corner
-tt` on this tree (6e51f31's bench) printed ref_dbc -115.418, every line of its log the same as the same run on
+The spur bench shared `tcl/loopdecks.tcl` (the VCO procedures): `signoff sim signoff/katydid.toml spur --corner
+tt` on that tree (6e51f31's bench) printed ref_dbc -115.418, every line of its log the same as the same run on
 main at d81d4d3 (-115.418; 2.30 and 2.93 core-minutes). doc/notes/spur.md's -115.445 is of 7d45de9: the pump's
 open-loop charge has moved since (-7.357 / +6.238 fC a cycle at 0 / -100 ps, against -7.350 / +6.244).
+
+## The transistor run from the first divider edge, and one lock-point solve
+
+What the transistor run spends (a 40 ns run of the tt deck of 3026f08 with `rusage all`): 10063 accepted
+points, every one at the 3.9973 ps largest step (50 a VCO cycle), 29 rejected; 3.43 Newton iterations a
+point; 4202 equations; device load 68 % of the analysis time, factor and solve 19 %. The tolerances do not
+move the iterations (20 ns runs: abstol 1e-10, reltol 2e-3, vntol 1e-5 gave 3.37, 3.31 and 3.32 a point
+against 3.42; none kept), nor do the bridges and the MASH's d_cosim, which sit on FDIV and RSTN only (all of
+them taken out: 3.40). The cost is the points times the devices, so the cut is in the simulated time:
+- **The start** (`loopdecks::transistor_loop`, `benches/loop/closed.sp`, `tb/mash2_cosim.sv`): the divider is
+  released at 5 ns, not 12 (from its kick the VCO reads 4.9597 GHz over 10..12 ns and 4.9595 from 20 ns
+  on, 1.164 Vpp from 10 ns on), and REF aligns on FDIV edge 1, not 4. The MASH takes three clocks at the
+  run's start instead (d_cosim's SKIP), so from the aligned edge on every cycle has the modulus it had
+  before, and the model from the step state clocks its MASH 3 + j times (FDIV edge 11, 14 clocks, at every
+  corner, as before). The aligned edge comes at 11.1 ns instead of 47.0.
+- **The end**: 1 ns after the last delayed REF edge (release, the divider's latency from the dividers deck,
+  21 REF cycles and the step), not nalign + 21 REF cycles after release and 3 ns more: 222.9 ns instead of 265 at tt, 55.9 k points instead of
+  66.3 k (0.84).
+- **The dividers deck** stops after its first whole cycle (24 ns instead of 35; 9315d9a) and reads the
+  modulus there: 23.999, 23.994 and 23.998 at P 8 at tt, ss_hot and ff_cold (the latency, CK_MMD to FDIV and
+  REF buffer times are read on the same edges as before and are the same).
+- Not kept (design notes): device bypass (`bypass=1`), a fifth off the device load, moved the transistors'
+  VCO by 20 ppm against its tuning runs and step_error_pct from 2.720 to 3.214 at tt. KLU in the transistor
+  deck took Sparse 1.3's Newton steps up to round-off in half its factor and solve time (the 223 ns deck at
+  tt: 54 s and 17 s, against 101 s and 37 s on Sparse in the bypass run; tt and ss_hot the same figures to
+  four digits), but stopped the run at ff_cold on the divider's release (9315d9a);
+  d492d6b took it out again.
+
+**One lock-point solve**: `loopdecks::lock_point` (calibration at band 8 from AMP_START, band search, calibration
+in the chosen band, verify races, the band's five tuning points, the cubic, VLOCK and KVCO there, the
+table's ICP code) serves both benches; the loop bench collects its dividers deck, started beside the band
+search, before the tuning runs (a script argument), so two runs at most go at once. The spur bench runs the
+same decks as before, one each: ref_dbc -115.418 at tt as at 3026f08 (and at d81d4d3), -124.948 at ss_hot
+and -110.212 at ff_cold (-124.9 and -110.2 in the clean-clone CI run of c0a0759). Its core-minutes went
+with the load, 1.87 at tt beside a load of 4..6 and 3.8..4.3 beside 10..11 (2.30..2.93 at d81d4d3).
+
+Runs, each `/usr/bin/time -v signoff sim signoff/katydid.toml BENCH --corner C`, one bench at a time beside
+other work on the machine (its load average, sampled during the run, in brackets):
+
+| run | corner | wall (min) | core (min) | transistor run | pfd_error_ns | power_mw | step_error_pct |
+|---|---|---|---|---|---|---|---|
+| before, 3026f08 (load 6..11) | tt | 12.4 | 12.3 | 11.2 min | 0.585138 | 16.6234 | 2.72398 |
+| start and end cut, Sparse (1aaff65, load 8..9, a second 223 ns deck beside it) | tt | 13.0 | 13.2 | 11.8 min | 0.583243 | 16.6236 | 2.71952 |
+| start and end cut, bypass (not kept; load 7..8, a second 223 ns deck beside it) | tt | 14.0 | 15.1 | | 0.583731 | 16.6311 | 3.21366 |
+| start and end cut, KLU (not kept; 9315d9a, load 7..8) | ss_hot | 12.6 | 12.5 | 11.1 min | 0.564235 | 14.3028 | 1.77742 |
+| start and end cut, KLU (not kept; 9315d9a, load 12..16) | tt | 16.4 | 14.8 | 14.6 min | 0.583243 | 16.6236 | 2.71945 |
+| start and end cut, KLU (not kept; 9315d9a) | ff_cold | | | stopped at 5.05 ns | | | |
+| start and end cut, Sparse (d492d6b, load 10..12, another loop bench at ff_cold beside it) | ff_cold | 24.9 | 23.7 | 22.4 min | 0.585079 | 19.1025 | 4.07088 |
+| spur, 1aaff65 (load 4..6) | tt | 1.6 | 1.87 | | ref_dbc -115.418 | | |
+| spur, d492d6b (load 10..11) | tt | 3.7 | 4.12 | | ref_dbc -115.418 | | |
+| spur, d492d6b (load 10..11) | ss_hot | 3.5 | 3.79 | | ref_dbc -124.948 | | |
+| spur, d492d6b (load 10..11) | ff_cold | 3.8 | 4.26 | | ref_dbc -110.212 | | |
+
+At 5c80fd1 the three corners read 0.585138 / 0.568828 / 0.585789 ns, 16.6234 / 14.3027 / 19.1023 mW and
+2.72398 / 1.8303 / 4.0442 %. pfd_error_ns moves by -1.9 ps at tt, -4.6 ps at ss_hot (the KLU run; Sparse 1.3's takes the same Newton steps up to round-off) and -0.7 ps at ff_cold: the same MASH pattern (DIV - REF at tt
++0.4216, +0.0994, +0.5832 ... ns against +0.4230, +0.1011, +0.5851), each cycle 1.9 ps earlier at tt. The
+first locked cycle is that much shorter (10483.1 ps from the aligned FDIV edge to the next against 10485.0,
+the next four within 0.3 ps of the run before): 180 ppm of VCO frequency, the varactor gates still
+settling from the kick 11 ns in (design notes, "The varactor gates drifted for 100 ns": 0.019 % between 10
+and 83 ns). power_mw moves by 0.0002 mW at tt and ff_cold, 0.0001 at ss_hot, and step_error_pct by
+-0.004, -0.053 and +0.027 points. Every row the bench feeds stays
+met.
+
+The core-minutes moved with the machine's load more than with the bench: at tt the cut bench took 13.2
+core-minutes beside a load of 8..9 and a second deck, the uncut one 12.3 beside 6..11; at ff_cold 23.7
+beside another loop bench (17.4 at 5c80fd1). What the cut is worth on one machine is the simulated time:
+222.9 ns instead of 265, 0.84 of the points, each as costly as before, in a transistor run that was 89 % of
+the bench (tt, 3026f08); with the dividers deck's 11 ns, about 0.86 of the bench, about 10.5 core-minutes at
+tt at the rate of the 3026f08 run against 12.3. That is above the guide line of 8 a corner, and above 10:
+the 210 ns the rows need (ten locked cycles, the step and ten more) are 0.94 of what is simulated now, at 50
+points a VCO cycle over the whole pll_top, and no solver option that keeps the figures moved the Newton
+iterations or the device load (bypass and KLU above).
 
 ## What was not cut, and why
 
@@ -107,7 +180,8 @@ open-loop charge has moved since (-7.357 / +6.238 fC a cycle at 0 / -100 ps, aga
   whole pll_top) it read band 8 at tt at 4849.3230 MHz against 4849.3228 MHz in 30.9 s against 37.2 s of
   core time, but at ss_hot on the extracted divider it aborted a band-15 chain run on its first step
   (design notes, "Cost"), which Sparse ran; on the VCO deck it saved 2 %, on the model's tank deck nothing
-  (13.8 s against 13.2 s, the same figures to six digits). Every deck keeps Sparse 1.3.
+  (13.8 s against 13.2 s, the same figures to six digits). Those decks keep Sparse 1.3; the loop's
+  transistor deck takes KLU since 9315d9a (above).
 - **vco bench, the amplitude search's steps** (20 ns, two REF cycles): at 15 ns the first trial after
   AMP_START read high at ss_hot and band 7 flagged AMP_ERR (design notes, "The amplitude search flagged
   AMP_ERR in one band at ss_hot"); the logic itself waits 220 ns a trial (T_DET). They stay.

@@ -143,7 +143,9 @@ benches/spur/vco.sp (the tank with everything on its nets, without the MMD, PFD,
 doc/notes/cost.md); the dividers and REF's buffer (beside the band search); the pump at the table's code and
 the filter at the corner; the behavioural loop fitted to those and settled; then one transistor run of the
 whole pll_top from the settled state, 21 REF cycles after the aligned start: ten locked cycles, REF delayed
-by 1 ns from a REF low phase after them, ten more cycles. REF reaches pll_top through a kit clock buffer
+by 1 ns from a REF low phase after them, ten more cycles. The divider is released at 5 ns and REF starts on
+its first FDIV edge, the MASH clocked three times at the run's start, so the aligned edge comes at about
+11 ns (before 1aaff65: released at 12 ns, REF on the fourth FDIV edge, about 47 ns; doc/notes/cost.md). REF reaches pll_top through a kit clock buffer
 (sky130_fd_sc_hd__clkbuf_4) from the reference wave (ideal, about 100 ps edges). Last, two model runs (0.1 s
 each) from the transistors' own state at the step: stepped and unstepped.
 
@@ -154,7 +156,8 @@ each) from the transistors' own state at the step: stepped and unstepped.
   VTUNE (C3) of the transistor run at T0; the divider's phase, its counter set so that its first FDIV edge
   falls on the transistors' FDIV edge nearest that REF edge (T0 is that edge less t_div and n0 + 1/2 I
   periods at the state's VTUNE), and REF on the transistors' grid; the MASH's place in its sequence, the
-  model's MASH clocked before the run as often as the transistors' was from release to that FDIV edge, so
+  model's MASH clocked before the run as often as the transistors' was up to that FDIV edge (the three
+  clocks at the run's start and one at each FDIV edge before it), so
   every cycle after it has the transistors' modulus (the same RTL, rtl/mash2.sv, in both). The stepped model
   run delays REF by 1 ns from the same REF low phase; the unstepped one does not. Over the ten REF cycles
   after the step (windows on the undelayed REF grid; the model's response peaks about 17 cycles after it, ten
@@ -184,6 +187,10 @@ corner alone, `/usr/bin/time -v signoff sim signoff/katydid.toml loop --corner C
 | power_mw | 16.6234 | 14.3027 | 19.1023 |
 | step_error_pct | 2.72398 | 1.8303 | 4.0442 |
 | transistor run / bench (wall); core-minutes | 16.5 / 17.9 min; 18.9 | 10.9 / 12.3 min; 13.5 | 14.8 / 16.2 min; 17.4 |
+
+The same bench with the transistor run from the first divider edge (1aaff65 on; doc/notes/cost.md):
+pfd_error_ns 0.583243 / 0.564235 / 0.585079, power_mw 16.6236 / 14.3028 / 19.1025, step_error_pct 2.71952 /
+1.77742 / 4.07088 at tt (1aaff65), ss_hot (9315d9a, KLU) and ff_cold (d492d6b).
 
 At each corner the model starts 4.0 ns before the step's REF edge, FDIV edge 14 after release (the MASH
 clocked 14 times before the model's run), 11 I edges before it. Step responses at tt (mV, REF-cycle means

@@ -14,8 +14,8 @@ What is simulated, and on what:
   the divider ideal (by 2 x 24.80 from the VCO, every cycle the same: no MASH).
 
 ## What the bench does
-1. **The channel's band and the gain there**, measured again with the loop bench's procedures
-   (`tcl/loopdecks.tcl`: `calibrate`, `band_search`, `tuning`, `fit_vco`), each a run of `benches/spur/vco.sp`
+1. **The channel's band and the gain there**, by the loop bench's own procedure for the lock point and the
+   gain (`loopdecks::lock_point` in `tcl/loopdecks.tcl`, since 1aaff65), each run of `benches/spur/vco.sp`
    from its operating point: amplitude calibration at band 8 from AMP_START (44) to within 5 % of 1.2 Vpp,
    band search at that code with VTUNE at the window centre, calibration in the chosen band, the verify races
    (the channel within half a band step of the centre; one step of BAND allowed), the band's tuning at five
