@@ -7,8 +7,9 @@ namespace eval loopdecks {
     # The pump-current table, ICP[2:0] by BAND 0..15 (doc/notes/pump.md: Icp x Kvco,I held within
     # +-15 % of 100 uA x 60 MHz/V; Icp = 70 + 20 x code uA).
     variable icp_table {4 4 4 3 3 3 3 3 3 3 2 2 2 2 2 2}
-    # The transistor run's start: the divider released at trel (the VCO settles from its kick to within
-    # 0.2 MHz in 10 ns), REF aligned on its nalign-th FDIV edge after release, the MASH clocked mash_pre
+    # The transistor run's start: the divider released at trel (the VCO has its swing 5 ns after its
+    # kick; its varactor gates settle for about 20 ns more, which shortens the first locked cycle by 2 ps
+    # at tt), REF aligned on its nalign-th FDIV edge after release, the MASH clocked mash_pre
     # times before the run (tb/mash2_cosim.sv, SKIP), so the first locked cycle takes the modulator's
     # third output, past its reset value and its one-cycle latency.
     variable trel      5e-9

@@ -111,8 +111,8 @@ move the iterations (20 ns runs: abstol 1e-10, reltol 2e-3, vntol 1e-5 gave 3.37
 against 3.42; none kept), nor do the bridges and the MASH's d_cosim, which sit on FDIV and RSTN only (all of
 them taken out: 3.40). The cost is the points times the devices, so the cut is in the simulated time:
 - **The start** (`loopdecks::transistor_loop`, `benches/loop/closed.sp`, `tb/mash2_cosim.sv`): the divider is
-  released at 5 ns, not 12 (from its kick the VCO reads 4.9597 GHz over 10..12 ns and 4.9595 from 20 ns
-  on, 1.164 Vpp from 10 ns on), and REF aligns on FDIV edge 1, not 4. The MASH takes three clocks at the
+  released at 5 ns, not 12 (from its kick the VCO swings 1.17 Vpp by 5 ns and 1.164 from 10 ns on; its
+  varactor gates settle for about 20 ns more, below), and REF aligns on FDIV edge 1, not 4. The MASH takes three clocks at the
   run's start instead (d_cosim's SKIP), so from the aligned edge on every cycle has the modulus it had
   before, and the model from the step state clocks its MASH 3 + j times (FDIV edge 11, 14 clocks, at every
   corner, as before). The aligned edge comes at 11.1 ns instead of 47.0.
