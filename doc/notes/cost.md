@@ -149,13 +149,14 @@ other work on the machine (its load average, sampled during the run, in brackets
 | start and end cut, KLU (not kept; 9315d9a, load 12..16) | tt | 16.4 | 14.8 | 14.6 min | 0.583243 | 16.6236 | 2.71945 |
 | start and end cut, KLU (not kept; 9315d9a) | ff_cold | | | stopped at 5.05 ns | | | |
 | start and end cut, Sparse (d492d6b, load 10..12, another loop bench at ff_cold beside it) | ff_cold | 24.9 | 23.7 | 22.4 min | 0.585079 | 19.1025 | 4.07088 |
+| start and end cut, Sparse (d492d6b, load 5..11) | ss_hot | 21.2 | 21.4 | 18.4 min | 0.564235 | 14.3028 | 1.77742 |
 | spur, 1aaff65 (load 4..6) | tt | 1.6 | 1.87 | | ref_dbc -115.418 | | |
 | spur, d492d6b (load 10..11) | tt | 3.7 | 4.12 | | ref_dbc -115.418 | | |
 | spur, d492d6b (load 10..11) | ss_hot | 3.5 | 3.79 | | ref_dbc -124.948 | | |
 | spur, d492d6b (load 10..11) | ff_cold | 3.8 | 4.26 | | ref_dbc -110.212 | | |
 
 At 5c80fd1 the three corners read 0.585138 / 0.568828 / 0.585789 ns, 16.6234 / 14.3027 / 19.1023 mW and
-2.72398 / 1.8303 / 4.0442 %. pfd_error_ns moves by -1.9 ps at tt, -4.6 ps at ss_hot (the KLU run; Sparse 1.3's takes the same Newton steps up to round-off) and -0.7 ps at ff_cold: the same MASH pattern (DIV - REF at tt
+2.72398 / 1.8303 / 4.0442 %. pfd_error_ns moves by -1.9 ps at tt, -4.6 ps at ss_hot and -0.7 ps at ff_cold: the same MASH pattern (DIV - REF at tt
 +0.4216, +0.0994, +0.5832 ... ns against +0.4230, +0.1011, +0.5851), each cycle 1.9 ps earlier at tt. The
 first locked cycle is that much shorter (10483.1 ps from the aligned FDIV edge to the next against 10485.0,
 the next four within 0.3 ps of the run before): 180 ppm of VCO frequency, the varactor gates still

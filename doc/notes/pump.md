@@ -190,7 +190,7 @@ corner alone, `/usr/bin/time -v signoff sim signoff/katydid.toml loop --corner C
 
 The same bench with the transistor run from the first divider edge (1aaff65 on; doc/notes/cost.md):
 pfd_error_ns 0.583243 / 0.564235 / 0.585079, power_mw 16.6236 / 14.3028 / 19.1025, step_error_pct 2.71952 /
-1.77742 / 4.07088 at tt (1aaff65), ss_hot (9315d9a, KLU) and ff_cold (d492d6b).
+1.77742 / 4.07088 at tt (1aaff65), ss_hot and ff_cold (d492d6b).
 
 At each corner the model starts 4.0 ns before the step's REF edge, FDIV edge 14 after release (the MASH
 clocked 14 times before the model's run), 11 I edges before it. Step responses at tt (mV, REF-cycle means
