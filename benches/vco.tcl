@@ -360,8 +360,10 @@ proc run_all {names} {
         while {[llength $running] < $::jobs && [llength $queue]} {
             set n [lindex $queue 0]; set queue [lrange $queue 1 end]
             file delete -force [file join $dir $n.rc]
-            set pid [exec sh -c "cd '$dir' && ngspice -b '$n.sp' > '$n.log' 2>&1; echo \$? > '$n.rc'" &]
-            lappend ::shells $pid
+            # a pipe, so that the run is waited for (its time counts in the parent's)
+            set ch [open |[list sh -c "cd '$dir' && ngspice -b '$n.sp' > '$n.log' 2>&1; echo \$? > '$n.rc'"] r]
+            lappend ::shells {*}[pid $ch]
+            set chan($n) $ch
             lappend running $n
         }
         after 500
@@ -370,6 +372,7 @@ proc run_all {names} {
             if {[file exists [file join $dir $n.rc]]} {
                 set fh [open [file join $dir $n.rc]]; set rc [string trim [read $fh]]; close $fh
                 if {$rc eq ""} { lappend still $n; continue }
+                catch {close $chan($n)}
                 if {$rc != 0} { fail "ngspice exited $rc on $n (see [file join $dir $n.log])" }
             } else { lappend still $n }
         }
