@@ -152,7 +152,9 @@ Findings of the first review
      - high
      - Two verify races at the target +- half a step; BAND steps toward the channel if either fails.
      - rtl bench ``push_up``, ``push_down``; model bench: every LO's band and VTUNE at lock, every corner.
-     - covered: rtl bench ``push_up``, ``push_down`` pass; model bench 32 of 32 true locks at every corner (clean-clone CI run of bf08a1c)
+     - covered by the band pick that replaced the two verify races: after CAL 1 it decides between the two bands
+       around the channel at the calibrated code, so a push of either sign ends in the nearest band; rtl bench
+       ``push_up``, ``push_down`` pass; model bench 32 of 32 true locks at every corner (clean-clone CI run of 8411749)
    * - F16
      - The early-divider miss had no delayed FDIV and no listed crossing.
      - high
@@ -166,7 +168,8 @@ Findings of the first review
      - high
      - Budget 51 us, one re-close 77 us; a second failure raises BAND_ERR.
      - rtl bench ``reclose``, ``band_err``; model bench lock_time for all 32 LOs at every corner.
-     - covered: rtl bench ``reclose`` (32.63 us from EN) and ``band_err``; model bench 29.31 us for all 32 LOs at every corner (budget 51 us; clean-clone CI run of bf08a1c)
+     - covered: rtl bench ``reclose`` and ``band_err``; model bench 42.87 us for all 32 LOs at tt and ff_cold,
+       26.23..42.87 at ss_hot, with the band pick's seven races (budget 51 us; clean-clone CI run of 8411749)
    * - F18
      - The block diagram showed divide-by-16 monitor counts.
      - low
@@ -208,10 +211,14 @@ Second review
    * - 3
      - Band search leaves the channel outside the window and the verify passes it.
      - high
-     - Races offset by half a step (nearest band); two verify races; TUNE_LO and TUNE_HI read before LOCK.
-     - rtl bench ``all_los``, ``push_up``, ``push_down``, ``window_gate``, ``reclose``; model bench's band
-       and VTUNE at lock for 32 LOs at every corner.
-     - covered
+     - The search's races offset by half a step, then the band pick at the calibrated code (a sign race, a
+       five-race search of the lower band's distance, a race of the upper band): the band whose lock VTUNE is
+       nearest the window centre, or the other of a tie within 30 mV; TUNE_LO and TUNE_HI read before LOCK.
+     - rtl bench ``all_los`` (nearest by lock VTUNE), ``push_up``, ``push_down``, ``window_gate``, ``reclose``
+       and the pick's cases; the model bench prints each LO's band with the lock VTUNE of it and both
+       neighbours.
+     - covered: 32 / 31 (the other a 30 mV tie) / 32 of 32 LOs in the nearest band at tt / ss_hot / ff_cold
+       (model bench, clean-clone CI run of 8411749; 3 and 2 LOs one band low at ss_hot and ff_cold before)
    * - 4
      - Monitor counts at 150 MHz alias in the REF domain.
      - medium
@@ -303,42 +310,44 @@ Findings of the third review
 Bench cost (F11)
 ----------------
 
-Each bench alone at one corner (``signoff sim signoff/katydid.toml BENCH --corner C`` under ``/usr/bin/time``,
-one ngspice thread a run, at most two runs at once inside a bench, on a machine other runs held busy), and its
-wall time inside the clean-clone CI run of c0a0759 (all benches side by side on 8 cores, from its run
-folders' file times); runs and figures in ``doc/notes/cost.md``:
+Each bench at one corner (``signoff sim signoff/katydid.toml BENCH --corner C`` under ``/usr/bin/time``,
+one ngspice thread a run, at most two runs at once inside a bench, on a machine other runs held busy, which
+raises the core time), and its wall time inside the clean-clone CI run of 8411749 (all benches side by side
+on 8 cores, from its run folders' file times); runs and figures in ``doc/notes/cost.md``:
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - alone, core-minutes a corner (plan's guide line)
-     - in the whole run of c0a0759, wall (tt / ss_hot / ff_cold)
-   * - vco (settled short runs, two ngspice runs a corner, 1806e19)
-     - 9.4 / 10.6 / 9.3 (5), one run at a time beside another corner, load 7..16 (7.8 at tt for f6d27b0); 21.7 / 19.8 / 21.1 for the
-       bench of 40f5918, 27.3 at tt for the transient bench (d81d4d3)
-     - 16.3 / 16.5 / 16.3 min (the bench of 40f5918)
-   * - loop (one transistor run, 5c80fd1)
-     - 18.9 / 13.5 / 17.4 (8); two runs side by side before, 26.1 at tt (d81d4d3)
-     - 24.2 / 23.7 / 25.1 min
-   * - model (cold starts at half the I rate, 73f6fb0)
-     - 14.6 (tt), 15.7 (ss_hot) (8); 12.6 at tt before (d81d4d3), on a quieter machine
-     - 11.7 / 10.6 / 10.4 min; 9.4 min for the three under the amp fault
-   * - spur
-     - 2.1..2.3 at tt (2)
-     - 3.1 / 2.9 / 3.7 min
+     - one run at one corner, core-minutes (plan's guide line)
+     - in the whole run of 8411749, wall (tt / ss_hot / ff_cold)
+   * - vco (settled short runs, two ngspice runs a corner, each waited for, 8411749)
+     - 26.6 at ff_cold, two at once at a load of 10..16 (5); 19.8..21.7 counted for the bench of 40f5918, short
+       by its last runs, and 9.3..10.6 for 1806e19, short by its second run (``doc/notes/cost.md``)
+     - about 25 / 26 / 25 min
+   * - loop (one transistor run of 223 ns, 8eeaf5c)
+     - 22.9 at tt at a load of 11..16 (8); 12.3 at tt for the run of 265 ns (3026f08) at a load of 6..11
+     - about 37 / 36 / 38 min
+   * - model (the divider's edges at the divided rate, the band pick, the VCO noise at three lock points, e1540e2)
+     - 30.2 at tt at a load of 10..16 (8): transistor runs and fit about 1000 s, 33 cold starts about 600 s,
+       the VCO noise runs about 420 s of core time; 11.2 at tt for 3026f08 the same day
+     - 25.0 / 21.8 / 22.0 min (1500 / 1310 / 1319 s inside the bench); and three more under the amp fault
+   * - spur (one lock-point procedure with the loop bench, 8eeaf5c)
+     - 3.4 at ff_cold at a load of 10..16 (2); 2.1..2.3 at tt before
+     - 7.0 / 6.6 / 6.2 min
    * - pn
-     - 2.1 at tt (3)
-     - 2.1 / 2.0 / 1.7 min
+     - 2.1 at tt (3), before this run
+     - 4.8 / 4.7 / 3.7 min
    * - iq (30 samples at tt, one at each corner)
-     - 3.0 at tt with its samples (0.2 a sample)
+     - 3.0 at tt with its samples (0.2 a sample), before this run
      - under 1 min a corner
-   * - flow (two OpenROAD threads)
-     - 17.9 (12)
-     - 9.8 min
+   * - flow (two OpenROAD threads; the band pick's logic)
+     - 24.1 at b6b9228 on a loaded machine (12); before the band pick 13.2 with one thread (3026f08) and
+       13.9 with two (CI run of e4d991e)
+     - 10.7 min
    * - rtl
      - about 1.4 (2)
-     - 1.7 min; 1.5 min under the logic fault
+     - 3.6 min
 
 The whole spec stage of that run took 2122 s (35.4 min) of wall time; it was stopped in its fault stage
 because the spec stage had ended on a stale pending row (README). The clean-clone ``.ci/run`` of b9bb446 (empty

@@ -32,31 +32,31 @@ command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`
 
 | row | limit | figure (corner) | bench, netlist | status |
 |---|---|---|---|---|
-| lock_ch26_tt | <= 1.0 ns | 0.585 ns (tt) | loop, transistors from lock, div2 extracted | met |
-| lock_ch26 | <= 1.0 ns | 0.585 (tt), 0.569 (ss_hot), 0.586 (ff_cold) | loop, every corner | met |
-| model_phase_step | <= 20 % | 2.72 (tt), 1.83 (ss_hot), 4.04 (ff_cold) | loop: one transistor run, the 1 ns REF step after ten locked cycles, against the model started from the transistors' state at the step | met |
-| bands_low | <= 4.78 GHz | 4.4883 (tt), 4.2875 (ss_hot), 4.7230 (ff_cold) | vco, schematic VCO loaded by extracted div2, settled f (1806e19) | met |
-| bands_high | >= 4.98 GHz | 5.1747 (tt), 4.9914 (ss_hot), 5.3761 (ff_cold) | vco: each measurement a short run from its operating point, the varactor gates' charge set right | met (11.4 MHz to spare at ss_hot) |
-| band_overlap | >= 0.3334 | least 0.557 (tt), 0.436 (ss_hot), 0.575 (ff_cold) | vco | met |
-| swing_calibrated | 1.0..1.4 Vpp | 1.094..1.259 (tt), 1.022..1.210 (ss_hot), 1.171..1.329 (ff_cold) | vco, each band at both window ends at the calibrated code | met |
+| lock_ch26_tt | <= 1.0 ns | 0.576 ns (tt) | loop, transistors from lock, div2 extracted | met |
+| lock_ch26 | <= 1.0 ns | 0.576 (tt), 0.565 (ss_hot), 0.582 (ff_cold) | loop, every corner | met |
+| model_phase_step | <= 20 % | 1.92 (tt), 2.33 (ss_hot), 4.00 (ff_cold) | loop: one transistor run, the 1 ns REF step after ten locked cycles, against the model started from the transistors' state at the step | met |
+| bands_low | <= 4.78 GHz | 4.4888 (tt), 4.2851 (ss_hot), 4.7283 (ff_cold) | vco, schematic VCO loaded by extracted div2, settled f | met |
+| bands_high | >= 4.98 GHz | 5.1748 (tt), 4.9877 (ss_hot), 5.3918 (ff_cold) | vco: each measurement a short run from its operating point, the varactor gates' charge set right | met (7.7 MHz to spare at ss_hot) |
+| band_overlap | >= 0.3334 | least 0.552 (tt), 0.412 (ss_hot), 0.578 (ff_cold) | vco | met |
+| swing_calibrated | 1.0..1.4 Vpp | 1.106..1.286 (tt), 1.088..1.302 (ss_hot), 1.132..1.309 (ff_cold) | vco, each band at both window ends at the calibrated code (amp_reader's replica reference) | met |
 | div2_toggles_1vpp | 1.999..2.001 | 1.99999..2.00002 at 4.78 and 4.98 GHz, every corner | div2, extracted | met |
 | div2_drawn_toggles_1vpp (`signoff/div2.toml`) | 1.999..2.001 | DRC clean, LVS match, the row met at every corner | div2's own configuration, extracted | met (SIGNOFF PASS) |
 | iq_error_mismatch | <= 2.0 deg | worst 5.09 deg (sample 1), 12 of 30 samples above 2.0 | iq, 30 fixed-seed mismatch samples at tt, extracted div2 | **not met**: three attempts in `doc/attempts/iq_error_mismatch.md` |
 | iq_error_corners | <= 2.0 deg | 0.080 (tt), 0.121 (ss_hot), 0.059 (ff_cold) | iq, extracted div2 | met |
 | monitor_accuracy | <= 1.5 deg | none | monitor bench (built, `benches/iq.tcl monitor`), not in the run: cost (`doc/attempts/monitor_cost.md`) | pending |
 | selftest_late_5deg, _early_5deg, _flags_5deg, _quiet_1deg, _garbled | as the limits | none in the run; a debug run of the late5 case at tt read +6.0 deg, valid and flagged (`doc/attempts/monitor_cost.md`) | selftest bench (built), not in the run: cost | pending |
-| ref_spur | <= -40 dBc | -115.4 (tt), -124.9 (ss_hot), -110.2 (ff_cold) | spur: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain | met |
-| lock_time | <= 100 us | 42.87 us for all 32 LOs at tt and ff_cold, 26.23..42.87 at ss_hot (31f8348, the band pick), each a true lock | model: blocks measured on transistors, fitted model, the logic in d_cosim | met |
+| ref_spur | <= -40 dBc | -119.3 (tt), -119.3 (ss_hot), -115.1 (ff_cold) | spur: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain | met |
+| lock_time | <= 100 us | 42.87 us for all 32 LOs at tt and ff_cold, 26.23..42.87 at ss_hot (channels 25 and 26 stay in band 15, with no pair to pick from), each a true lock; the band pick takes the nearest band in 32 / 31 (one a 30 mV tie) / 32 LOs | model: blocks measured on transistors, fitted model, the logic in d_cosim | met |
 | amp_error_flag | = 1 | 1 at every corner (TGT 7) | model | met |
-| jitter | <= 3.0 ps | 1.22..1.42 (tt), 1.01..1.12 (ss_hot), 1.64..1.94 (ff_cold) over the 32 locks (estimate) | model: noise budget (`model/noise_budget.py`) | met |
-| vco_phase_noise (stretch) | <= -108 dBc/Hz | -115.6 (tt), -114.4 (ss_hot), -116.2 (ff_cold) at 1 MHz (estimate) | pn: impulse sensitivity and .noise, schematic VCO | met |
-| power_locked | <= 22 mW | 16.62 mW (tt) | loop, transistors | met |
-| power_locked_corners (stretch) | <= 22 mW | 16.62 (tt), 14.30 (ss_hot), 19.10 (ff_cold) | loop | met |
+| jitter | <= 3.0 ps | 1.40..1.59 (tt), 1.44..1.58 (ss_hot), 1.33..1.53 (ff_cold) over the 32 locks (estimate, the VCO's noise simulated by the bench at three lock points, -115.5 / -114.5..-115.2 / -116.6..-116.9 dBc/Hz at 1 MHz) | model: noise budget (`model/noise_budget.py`) with the corner's measured filter | met |
+| vco_phase_noise (stretch) | <= -108 dBc/Hz | -114.4 (tt), -114.5 (ss_hot), -116.4 (ff_cold) at 1 MHz (estimate) | pn: impulse sensitivity and .noise, schematic VCO | met |
+| power_locked | <= 22 mW | 16.72 mW (tt) | loop, transistors | met |
+| power_locked_corners (stretch) | <= 22 mW | 16.72 (tt), 14.42 (ss_hot), 18.97 (ff_cold) | loop | met |
 | logic_tests | 0 failures | 0 (MASH, ctrl and monitor-logic benches) | rtl | met |
-| logic_setup_slack, logic_hold_slack | >= 0 ns | 0.152 ns setup, 0.101 ns hold (slow and fast sky130hd libraries, 5 % derate, FDIV at 8.5 ns) | flow: OpenROAD, routed | met |
+| logic_setup_slack, logic_hold_slack | >= 0 ns | 0.420 ns setup, 0.101 ns hold (slow and fast sky130hd libraries, 5 % derate, FDIV at 8.5 ns) | flow: OpenROAD, routed | met |
 | logic_drc | 0 | 0 | flow, routed GDS | met |
-| logic_power (stretch) | <= 22 mW | 6.33 mW (typical library, 100 MHz, default switching activity) | flow | met |
-| goal power_total_mw | <= 22 mW | 16.62 + 6.33 = 22.95 mW | goals | **not met** (pending) |
+| logic_power (stretch) | <= 22 mW | 9.52 mW (typical library, 100 MHz, default switching activity; the band pick's registers and adders) | flow | met |
+| goal power_total_mw | <= 22 mW | 16.72 + 9.52 = 26.24 mW | goals | **not met** (pending) |
 | div2_toggles_1vpp_crossings, window_hi_trips_crossings (the project's own, `signoff/crossings.toml`) | 1.999..2.001; 0.765..0.790 of VDD | met at ss_cold, ff_hot_lowv, ss_rclo, ff_rchi | div2 and cpump_window benches at four crossing corners | met (SIGNOFF PASS) |
 
 Channel 11 receive (`make ch11`, below): locked at tt, 0.288 ns.

@@ -373,8 +373,18 @@ Each `VCO_BENCH_JOBS=1 /usr/bin/time -v signoff sim signoff/katydid.toml vco --c
 | ss_hot (1806e19) | 1, beside ff_cold | 7..16 | 21.5 | 10.6 |
 | ff_cold (1806e19) | 1, beside ss_hot | 7..16 | 18.0 | 9.3 |
 | tt (1806e19) | 1, beside ss_hot, then alone | 7..11 | 19.1 | 9.4 |
-Against 19.8..21.7 core-minutes for the bench of 40f5918 at a load of 3..8, and the guide line of 5: the
-three corners save some 35 core-minutes of the whole run, not the 48 that the guide line of 5 would.
+| ff_cold (8411749, each run waited for) | 2 | 10..16 | 16.0 | 26.6 |
+
+The core times of 1806e19 and f6d27b0 are short: the bench started each ngspice run in the background
+(`exec ... &`) and never waited for it, so `/usr/bin/time` counted only the runs that Tcl reaped when it
+started the next one; with two runs a corner, one at a time, the second run's time is missing (a test: a
+3 s shell loop started that way and polled to its end counts 0.00 s; with one `exec true` after it, 3.19 s).
+The bench of 40f5918 lost its last one or two runs of 17 a corner the same way, so its 19.8..21.7 and the
+whole runs' totals before 8411749 are low by about that. 8411749 runs each through a pipe and closes it when
+the run ends: the ff_cold run above, two at once on a machine at a load of 10..16, counted 26.6
+core-minutes; its wall time (16.0 min with two at once) says the bench costs about what 40f5918's did, not the
+half that the short counts suggested. With the replica array in amp_reader (204d241) every time point of the
+deck also carries the replica's 62 devices.
 What is left is 1.6 us of the whole deck at 50 steps a cycle: half of it the six trials (physics: the
 detector's 2.4 ns settling from about +140 mV, 17.7 ns for a decision at the threshold), a fifth the
 window's three f runs, and the rest the TGT 7 check, AMP_START and the settling check; a nanosecond costs

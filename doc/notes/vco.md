@@ -522,9 +522,10 @@ low bands calibrate at 1.23..1.27 Vpp at the centre, band 15 at 1.17. At ff_cold
 - The push from AMP_START (44) to the calibrated code is 219..353 MHz at ff_cold (2.46 Vpp at AMP_START):
   the sequencer's order (calibrate at the middle band, search bands at that code, calibrate again, verify)
   is what keeps it out of the band choice.
-- Bench cost: 9.3..10.6 core-minutes a corner at 1806e19 (one ngspice run at a time beside another corner's,
-  load 7..16; tt 7.8 at f6d27b0; `doc/notes/cost.md`), against the architecture's 5 and the aim of 6; the
-  bench of 40f5918 took 19.8..21.7, the transient bench 24..32.
+- Bench cost: 26.6 core-minutes at ff_cold (8411749, each run waited for, two at once at a load of 10..16;
+  `doc/notes/cost.md`: the 9.3..10.6 counted at 1806e19 left out the runs never waited for), against the
+  architecture's 5 and the aim of 6; the bench of 40f5918 counted 19.8..21.7 (also short by its last
+  runs), the transient bench 24..32.
 - Gain: the bench reads the half-window slopes (TUNE_LO to the centre, the centre to TUNE_HI) and each
   band's mean over the window; the quarter-window maximum, 122.3 MHz/V at ff_cold (2 % over the 120 MHz/V
   line), was last read by the bench of 40f5918, 125.2 by the transient bench.

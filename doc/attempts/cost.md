@@ -1,0 +1,32 @@
+# Attempts: the whole sign-off run within 135 core-minutes without the monitor's benches (cost-whole-run)
+
+The plan's budget (`../shared/architecture.md`, Cost; F11, F23): the whole `.ci/run` at most 200 core-minutes,
+the monitor's 30 samples (1.6 a sample) and the self-test's 21 cases (0.7 a case) included, so at most 135
+without them. Guide lines, core-minutes a corner: vco 5, loop 8, model 8 (which the amplitude fault runs
+three more times), spur 2, pn 3, iq 0.2 a sample; once: flow 12, rtl 2, the faults 30.
+Core-minutes are user + system of `/usr/bin/time -v`, which counts a child only once it is waited for.
+
+## Attempt 1 (0844377 to e4d991e): one transistor run, short vco runs, half-rate model edges
+The loop bench's two transistor copies became one run of 21 REF cycles; the vco bench's transient search
+became short runs from each operating point; the model's VCO edge clock went to half the I rate; the logic
+benches ran once. Clean-clone `.ci/run`: 329 core-minutes (0844377) to 192.6 (e4d991e, alone on the
+machine). Short of 135 by 58; the vco bench's count was also low by its last runs (below).
+
+## Attempt 2 (8411749): settled vco runs, a shorter loop run, model edges at the divided rate
+- vco: each f run from its operating point with the varactor gates' charge set right (f read from 4.1 ns
+  instead of 10), three window points instead of five, trials ended at their reading, two ngspice runs a
+  corner instead of 17: 1.6 us simulated a corner instead of 2.7. Its runs were started in the background
+  and never waited for, so the counts of 1806e19 (9.3..10.6 a corner) left out the second run; waited for
+  (8411749), ff_cold counted 26.6 core-minutes at a load of 10..16 (`doc/notes/cost.md`).
+- loop: the divider released at 5 ns and REF aligned on its first edge, the run ended 1 ns after its last
+  REF edge: 223 ns instead of 265 (0.84 of the points). Every point sits at the 4 ps step (50 a VCO cycle)
+  with 3.4 Newton iterations; bypass moved the VCO 20 ppm and KLU stopped the ff_cold run, so neither is
+  kept. tt on the merged tree: 22.9 core-minutes at a load of 11..16.
+- model: the divider model's edges at f_I / D, the VCO's own noise (ISF and .noise at three lock points,
+  F23) and the measured filter. The edges at the divided rate saved nothing: a cold start's points come from
+  the reference-rate events (about 47 a REF cycle), and a maximum step over 1 ns makes the Icarus interface
+  apply inputs late. The band pick (the nearest band) adds seven races, 43 % more time a cold start. tt on
+  the merged tree: 30.2 core-minutes at a load of 10..16 (transistor runs and fit about 1000 s, cold starts
+  about 600 s, the VCO noise runs about 420 s of core time).
+- The replica array in amp_reader adds 62 devices to every deck that holds the detector.
+@WHOLE@
