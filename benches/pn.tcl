@@ -32,6 +32,7 @@
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl modeldecks.tcl]
+source [file join $root tcl vconoise.tcl]
 
 set amp_start 44        ;# AMP_START (the logic's register reset)
 set amp_target 1.2      ;# Vpp the calibration aims at (TGT 3)
@@ -60,54 +61,10 @@ if {[catch {modeldecks::netlist_text $::env(SIGNOFF_NETLIST)} ntext]} { fail "ca
 foreach cell {coil lc_vco amp_reader div2} {
     if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $ntext]} { fail "no cell $cell in the bench's netlist" }
 }
-# A subcircuit's port list and body lines (continuation lines joined).
-proc subckt {text name} {
-    set in 0; set ports ""; set body {}
-    foreach line [split [string map [list "\n+" " "] $text] \n] {
-        if {!$in && [regexp -nocase "^\\s*\\.subckt\\s+$name\\s+(.*)\$" $line -> ports]} { set in 1; continue }
-        if {$in && [regexp -nocase {^\s*\.ends} $line]} { return [list $ports $body] }
-        if {$in} { lappend body $line }
-    }
-    fail "no .subckt $name in the netlist"
-}
-lassign [subckt $ntext lc_vco] vports vbody
-set vports [string tolower [regexp -all -inline {\S+} $vports]]
-set want {outp outn vtune band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0 vdd vss}
-if {$vports ne $want} { fail "lc_vco's ports are '$vports', not '$want'" }
-# the deck's node for each port
-set pmap [dict create outp outp outn outn vtune vt band3 b3 band2 b2 band1 b1 band0 b0 \
-              amp5 a5 amp4 a4 amp3 a3 amp2 a2 amp1 a1 amp0 a0 vdd vdd vss 0]
-set flat {}; set inner {}
-foreach line $vbody {
-    set w [regexp -all -inline {\S+} $line]
-    if {[llength $w] == 0 || [string match {\**} [lindex $w 0]]} continue
-    if {![string match -nocase x* [lindex $w 0]]} { fail "lc_vco's body holds '$line' (instances only are read)" }
-    set out [list "[lindex $w 0]_pn"]
-    foreach n [lrange $w 1 end-1] {
-        set n [string tolower $n]
-        if {[dict exists $pmap $n]} { lappend out [dict get $pmap $n] } else { lappend out $n; if {$n ni $inner} { lappend inner $n } }
-    }
-    lappend out [lindex $w end]
-    lappend flat [join $out]
-}
-if {[llength $inner] == 0} { fail "lc_vco has no inner nodes (SP, SN expected)" }
-# The coil's inductance and series resistance (its noise is added as a current across the tank).
-lassign [subckt $ntext coil_pi] - cbody
-set lcoil ""; set rcoil ""
-foreach line $cbody {
-    if {[regexp -nocase {^\s*l\w*\s+\S+\s+\S+\s+([0-9.eE+-]+)n\s} "$line "  -> v]} { set lcoil [expr {$v * 1e-9}] }
-    if {[regexp -nocase {^\s*r\w*\s+\S+\s+\S+\s+([0-9.eE+-]+)\s} "$line " -> v]} { set rcoil $v }
-}
-if {![string is double -strict $lcoil] || ![string is double -strict $rcoil]} { fail "coil_pi's L (in nH) and R were not read" }
-
-# The wiring capacitors on OUTP/OUTN, as spice/pll_top.spice has them.
-set wires {}
-set fh [open [file join $root spice pll_top.spice]]
-foreach line [split [read $fh] \n] {
-    if {[regexp -nocase {^\s*(cw\w+)\s+(OUTP|OUTN)\s+VSS\s+(\S+)} $line -> n node val]} { lappend wires "$n [string tolower $node] 0 $val" }
-}
-close $fh
-if {[llength $wires] == 0} { fail "no wiring capacitors on OUTP/OUTN in spice/pll_top.spice" }
+# lc_vco's body as top-level instances and its inner nodes, the coil's L and R (its noise is added as a
+# current across the tank), the wiring capacitors on OUTP/OUTN as spice/pll_top.spice has them
+if {[catch {vconoise::cells $cfg} cl]} { fail $cl }
+foreach k {flat inner lcoil rcoil wires} { set $k [dict get $cl $k] }
 
 proc codes {band amp} {
     set l {}

@@ -99,17 +99,23 @@ def mash2_error(frac, n=8192):
     return e - e.mean()
 
 
+def records(path):
+    """The words of each line of a table, comments and blank lines left out."""
+    with open(path) as f:
+        for raw in f:
+            w = raw.split("#")[0].split()
+            if w:
+                yield w
+
+
 def read_vco(path):
     out = {}
     try:
-        with open(path) as f:
-            for raw in f:
-                w = raw.split("#")[0].split()
-                if w:
-                    v = finite("the VCO noise of %s" % w[0], [float(x) for x in w[1:6]])
-                    if len(v) != 5:
-                        die("%s: the line for %s has %d values, not 5" % (path, w[0], len(v)))
-                    out[w[0]] = dict(f0=v[0], lw=v[1], lf=v[2:5])
+        for w in records(path):
+            v = finite("the VCO noise of %s" % w[0], [float(x) for x in w[1:6]])
+            if len(v) != 5:
+                die("%s: the line for %s has %d values, not 5" % (path, w[0], len(v)))
+            out[w[0]] = dict(f0=v[0], lw=v[1], lf=v[2:5])
     except (OSError, ValueError, IndexError) as ex:
         die("cannot read %s: %s" % (path, ex))
     return out
@@ -164,11 +170,8 @@ def jitter(f, l, fi):
 def read_pump(path):
     p = {}
     try:
-        with open(path) as f:
-            for raw in f:
-                w = raw.split("#")[0].split()
-                if w:
-                    p[(int(w[0]), w[1])] = finite("pump noise code %s %s" % (w[0], w[1]), [float(x) for x in w[2:]])
+        for w in records(path):
+            p[(int(w[0]), w[1])] = finite("pump noise code %s %s" % (w[0], w[1]), [float(x) for x in w[2:]])
     except (OSError, ValueError, IndexError) as ex:
         die("cannot read %s: %s" % (path, ex))
     return p
