@@ -305,7 +305,10 @@ Findings of the third review
        points; a line that cannot be met is measured and the total restated.
      - each bench's core-minutes at one corner in the cost table below; the CI log's total; the model bench's
        VCO noise printed beside jitter_ps.
-     - pending: the model bench reads the VCO's noise from ``model/vco_pn_table.txt``; the cost table below
+     - VCO noise covered: the model bench runs the ISF and ``.noise`` at its lowest- and highest-frequency locks
+       and a check lock, prints each lock's VCO noise at 1 MHz beside jitter_ps (the line within 0.04..0.51 dB of
+       the check point's own run; CI run of 8411749); ``model/vco_pn_table.txt`` is gone. Cost not met: 440.7
+       core-minutes for the whole run of 8411749 against 135 (cost section below; ``signoff/pending``, cost-whole-run)
 
 Bench cost (F11)
 ----------------
@@ -373,3 +376,10 @@ core-minutes; over the plan's 200 core-minutes, which hold the monitor's and sel
 the guide lines of the vco, loop, model and flow benches**
 (``signoff/pending``, ``cost-whole-run``). The monitor and selftest benches are not in the run for their cost
 (``doc/attempts/monitor_cost.md``).
+
+With the replica array in amp_reader, the beta-multiplier bias, the band pick, the model's own VCO noise and
+every vco run waited for, the clean-clone ``.ci/run`` of 8411749 (empty HOME, ``/usr/bin/time -v``, beside
+single-bench runs that held the load at 10..16 for its first 30 min): spec stage 2814 s, fault stage 1380 s
+(both planted faults caught), ``make test`` 4233 s, 70.6 min of wall time and 25721 s user + 721 s system =
+440.7 core-minutes. **Status: not met (440.7 against 135 without the monitor's benches)**; the attempts and
+where the time goes are in ``doc/attempts/cost.md``.

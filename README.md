@@ -22,9 +22,8 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
 
 ## Results
 
-Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in clean clones of commits c0a0759 and
-e4d991e (2026-12-23, empty HOME; the two runs' figures are equal, values.csv to the digit), unless a row says
-otherwise. div2 is drawn: every bench simulates
+Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of commit 8411749 (2026-12-23,
+empty HOME), unless a row says otherwise. div2 is drawn: every bench simulates
 its extracted netlist (wiring capacitance); the other blocks are schematic netlists; "model" is the
 behavioural loop fitted at the corner; the logic's rows are the routed netlist. "met" means met at every corner
 the row asks for; everything else is on `signoff/pending` with its reason. Each block's own figures, with the
@@ -61,20 +60,15 @@ command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`
 
 Channel 11 receive (`make ch11`, below): locked at tt, 0.288 ns.
 
-Whole run (the clean-clone `.ci/run` of c0a0759, empty HOME, `/usr/bin/time -v`): exit 0. `signoff run
-signoff/katydid.toml` ended SIGNOFF OPEN (all that fails is on `signoff/pending`): spec stage 1696 s, fault
-stage 565 s with both planted faults caught (`tests/faults/logic_ld_no_fdiv_dly.patch` fails logic_tests,
-`tests/faults/amp_tgt7_decode.patch` fails amp_error_flag); `signoff run signoff/crossings.toml` SIGNOFF PASS
-(div2_toggles_1vpp_crossings and window_hi_trips_crossings at the four crossing corners); `signoff run
-signoff/div2.toml` SIGNOFF PASS (DRC, LVS, extraction, div2_drawn_toggles_1vpp at every corner, its planted
-layout fault caught). `make test` took 2291 s; the whole `.ci/run` 38.2 min of wall time and 235.5
-core-minutes (13613 s user, 517 s system), against 54.1 min and 329 core-minutes for 0844377: the loop bench
-runs one transistor run, the vco bench short runs from each operating point, the model's cold starts half the
-edges, and the logic benches once. The clean-clone `.ci/run` of e4d991e (the kit's path from PDK_ROOT only,
-the same benches), alone on the machine: exit 0, the same verdicts and figures, spec stage 1416 s, fault
-stage 492 s, `make test` 1932 s, 32.2 min of wall time and 192.6 core-minutes (11097 s user, 457 s system).
-Within 45 min and 250 core-minutes; the plan's 200 core-minutes hold the monitor's benches too, which are
-still to come (`signoff/pending`, cost-whole-run; `doc/design_review.rst`, F11).
+Whole run, the clean-clone `.ci/run` of 8411749 (empty HOME, `/usr/bin/time -v`, beside single-bench runs
+that held the machine's load at 10..16 for its first 30 min): exit 0, spec stage 2814 s, fault stage 1380 s
+(both planted faults caught), `make test` 4233 s, 70.6 min of wall time and 25721 s user + 721 s system = 440.7
+core-minutes. `signoff run signoff/katydid.toml` ended SIGNOFF OPEN (all that fails is on `signoff/pending`);
+`tests/faults/logic_ld_no_fdiv_dly.patch` fails logic_tests and `tests/faults/amp_tgt7_decode.patch` fails
+amp_error_flag; `signoff/crossings.toml` and `signoff/div2.toml` SIGNOFF PASS. The clean-clone run of e4d991e,
+alone on the machine, took 32.2 min and 192.6 core-minutes, short of the vco bench's last runs, which it never
+waited for (`doc/notes/cost.md`). The plan's budget is 200 core-minutes with the monitor's benches, 135 without
+them: not met (`signoff/pending`, cost-whole-run; `doc/attempts/cost.md`; `doc/design_review.rst`, F11 and F23).
 
 ## Channel 11 receive (`make ch11`)
 

@@ -9,8 +9,8 @@ capacitance), **model** (the behavioural loop fitted to the transistor blocks at
 (the logic after the OpenROAD flow). Jitter and phase noise are **estimates**. Corners: tt (tt, 1.80 V, 27 °C),
 ss_hot (ss, 1.71 V, 85 °C, resistors and capacitors high), ff_cold (ff, 1.89 V, -40 °C, low).
 
-Run: `signoff run signoff/katydid.toml` inside `.ci/run` in clean clones of commits c0a0759 and e4d991e (2026-12-23,
-empty HOME; equal figures), unless a line names another. The limits are the specification's (`signoff/katydid.limits.toml`).
+Run: `signoff run signoff/katydid.toml` inside `.ci/run` in a clean clone of commit 8411749 (2026-12-23, empty
+HOME), unless a line names another. The limits are the specification's (`signoff/katydid.limits.toml`).
 
 ## What it is
 
@@ -80,15 +80,15 @@ a loop at a rail steps the band and closes again once.
 
 ## Figures
 
-### Frequency plan and oscillator (vco bench, schematic VCO loaded by the extracted divider; `signoff sim` runs of 1806e19)
+### Frequency plan and oscillator (vco bench, schematic VCO loaded by the extracted divider)
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| lowest band at TUNE_LO (GHz) | 4.4883 | 4.2875 | 4.7230 | <= 4.78 |
-| highest band at TUNE_HI (GHz) | 5.1747 | 4.9914 | 5.3761 | >= 4.98 |
-| least overlap of neighbouring bands | 0.557 | 0.436 | 0.575 | >= 0.3334 |
-| calibrated swing, every band, both window ends (Vpp) | 1.094..1.259 | 1.022..1.210 | 1.171..1.329 | 1.0..1.4 |
-| VCO phase noise at 1 MHz from 4.9 GHz (dBc/Hz, estimate; pn bench) | -115.6 | -114.4 | -116.2 | <= -108 (stretch) |
+| lowest band at TUNE_LO (GHz) | 4.4888 | 4.2851 | 4.7283 | <= 4.78 |
+| highest band at TUNE_HI (GHz) | 5.1748 | 4.9877 | 5.3918 | >= 4.98 |
+| least overlap of neighbouring bands | 0.552 | 0.412 | 0.578 | >= 0.3334 |
+| calibrated swing, every band, both window ends (Vpp) | 1.106..1.286 | 1.088..1.302 | 1.132..1.309 | 1.0..1.4 |
+| VCO phase noise at 1 MHz from 4.9 GHz (dBc/Hz, estimate; pn bench) | -114.4 | -114.5 | -116.4 | <= -108 (stretch) |
 | divide-by-two ratio at 1.0 Vpp, 4.78 and 4.98 GHz (div2 bench, extracted) | 2.0000 | 2.0000 | 2.0000 | 1.999..2.001 |
 
 Tuning window: 2/9..7/9 of VDD (0.40..1.40 V at 1.8 V). Tuning curves: `doc/plots/vco_tuning.png`
@@ -98,13 +98,13 @@ Tuning window: 2/9..7/9 of VDD (0.40..1.40 V at 1.8 V). Tuning curves: `doc/plot
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| channel 26 transmit, worst \|REF - DIV\| over ten cycles (ns) | 0.585 | 0.569 | 0.586 | <= 1.0 |
-| model against transistors after a 1 ns REF step (%; the model started from the transistors' state at the step) | 2.72 | 2.32 | 3.90 | <= 20 |
-| locked power, analog blocks and LO buffers into the mixer load (mW) | 16.64 | 14.42 | 18.96 | <= 22 at tt |
-| reference spur at I (dBc; spur bench: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain) | -115.2 | -119.3 | -115.2 | <= -40 |
+| channel 26 transmit, worst \|REF - DIV\| over ten cycles (ns) | 0.576 | 0.565 | 0.582 | <= 1.0 |
+| model against transistors after a 1 ns REF step (%; the model started from the transistors' state at the step) | 1.92 | 2.33 | 4.00 | <= 20 |
+| locked power, analog blocks and LO buffers into the mixer load (mW) | 16.72 | 14.42 | 18.97 | <= 22 at tt |
+| reference spur at I (dBc; spur bench: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain) | -119.3 | -119.3 | -115.1 | <= -40 |
 
-The loop and spur rows above are the runs of bc14448 (the beta-multiplier bias and its pump table;
-`doc/notes/pump.md`).
+At tt channel 26 transmit now locks in band 11 at 1.105 V, a 23 mV tie with band 12 at 0.718 V (the band pick;
+the model bench's cold start takes band 12).
 
 Channel 11 receive (N = 24.03) at tt, the loop bench with `KATYDID_CHANNEL=ch11_rx` (as `make ch11`) on the tree of
 6e51f31: locked, 0.288 ns, 16.60 mW, step 3.05 % (schematic blocks, div2 extracted). Lock transient and step: `doc/plots/loop_tt_lock.png`,
@@ -115,12 +115,13 @@ at 5c80fd1; `doc/plots/plot_loop.py`).
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| enable to a true lock, every channel 11..26, receive and transmit (us) | 29.31 | 29.31 | 29.31 | <= 100 |
+| enable to a true lock, every channel 11..26, receive and transmit (us) | 42.87 | 26.23..42.87 | 42.87 | <= 100 |
 | unreachable amplitude target raises AMP_ERR | 1 | 1 | 1 | = 1 |
-| integrated jitter on I, 10 kHz..10 MHz, over the 32 locks (ps rms, estimate) | 1.22..1.42 | 1.01..1.12 | 1.64..1.94 | <= 3.0 |
+| integrated jitter on I, 10 kHz..10 MHz, over the 32 locks (ps rms, estimate) | 1.40..1.59 | 1.44..1.58 | 1.33..1.53 | <= 3.0 |
 
 The jitter budget's sources at each corner's highest Icp x gain lock (reference assumed -140 dBc/Hz flat; the
-pump from `.noise`; filter resistors; MASH-2; the VCO from the pn bench's table): `doc/notes/noise.md`; phase
+pump from `.noise`; the corner's measured filter; MASH-2; the VCO's noise simulated by the model bench at three of
+its lock points): `doc/notes/noise.md`; phase
 noise by source: `doc/plots/pn_by_source.png` (model, tt, estimate; `model/noise_budget.py --plot`).
 
 ### Quadrature (iq bench: extracted divider, LO buffers, mixer load)
@@ -149,11 +150,11 @@ garbled cases at channel 11 receive around a behavioural block.
 | figure | value | limit |
 |---|---|---|
 | failed checks in the SystemVerilog benches | 0 | 0 |
-| worst setup slack, routed, slow and fast sky130hd libraries, 5 % derate, FDIV at 8.5 ns (ns) | 0.152 | >= 0 |
+| worst setup slack, routed, slow and fast sky130hd libraries, 5 % derate, FDIV at 8.5 ns (ns) | 0.420 | >= 0 |
 | worst hold slack (ns) | 0.101 | >= 0 |
 | DRC markers in the routed GDS | 0 | 0 |
-| logic power at 100 MHz, typical library, default activity (mW, routed) | 6.33 | <= 22 (stretch) |
-| total: locked analog power at tt + logic power (mW) | **22.95**: **not met** | <= 22 |
+| logic power at 100 MHz, typical library, default activity (mW, routed) | 9.52 | <= 22 (stretch) |
+| total: locked analog power at tt + logic power (mW) | **26.24**: **not met** | <= 22 |
 
 ### Layout
 
@@ -165,5 +166,5 @@ The divide-by-two is the drawn block (`layout/div2.tcl`, Magic; DRC clean, LVS m
 Everything not met or not built is on `signoff/pending`, which `make test` prints: the I/Q error under
 mismatch, the monitor's rows (not in the run), the total power goal, three crossing-corner findings at ss_cold,
 a planted fault for the spur,
-and the run's cost (192.6..235.5 core-minutes without the monitor's benches, over the plan's 200 with them).
+and the run's cost (440.7 core-minutes in the run of 8411749 without the monitor's benches, against 135).
 

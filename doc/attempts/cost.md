@@ -29,4 +29,17 @@ machine). Short of 135 by 58; the vco bench's count was also low by its last run
   the merged tree: 30.2 core-minutes at a load of 10..16 (transistor runs and fit about 1000 s, cold starts
   about 600 s, the VCO noise runs about 420 s of core time).
 - The replica array in amp_reader adds 62 devices to every deck that holds the detector.
-@WHOLE@
+- The whole run: the clean-clone `.ci/run` of 8411749 took 70.6 min of wall time and 440.7 core-minutes
+  (25721 s user, 721 s system; spec stage 2814 s, fault stage 1380 s), beside single-bench runs that held the
+  machine's load at 10..16 for its first 30 min; single decks ran 1.3..2.6 times their wall time in the run of
+  e4d991e (the pump deck, unchanged, 122 s against 86), so part of the rise is the load. Short of 135 by
+  more than 300.
+
+## What is left
+The three benches over their lines are each bound by simulated time at the kit's step, not by options: the
+vco bench by its six amplitude trials a band (the detector's settling, 17.7 ns a decision near the
+threshold), the loop bench by 210 ns of the whole pll_top at 50 steps a VCO cycle, the model bench by its
+transistor runs (16 tuning decks, the amplitude search, the swing decks, the dividers and the pump) and by
+its cold starts' reference-rate events. Each of these is a redesign of the bench: fewer, shared transistor
+decks in the model bench (one ngspice process for the tuning points by `alter`), the amplitude decision from
+the detector's settled margin rather than from clocked trials, and fewer events a REF cycle in the cold start.

@@ -1,5 +1,9 @@
 # Cost of the sign-off run
 
+Latest whole run: the clean-clone `.ci/run` of 8411749, 70.6 min of wall time and 440.7 core-minutes against the
+plan's 135 without the monitor's benches (`doc/attempts/cost.md`, which also says where the time goes). The
+sections below are the runs that led there, oldest first.
+
 The budget (`doc/design_review.rst`, F11): the whole `.ci/run` within 45 min of wall time and 250
 core-minutes on 8 cores. The clean-clone run of b9bb446 took 43.4 min (`signoff run signoff/katydid.toml`)
 and 283 core-minutes (whole `.ci/run`, `/usr/bin/time -v`); the iq, monitor and selftest
