@@ -31,8 +31,11 @@ tcl-tests:
 # fails; the target fails if any did. signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN (all that fails
 # is on signoff/pending).
 CONFIGS := signoff/katydid.toml $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signoff/*.toml)))
+# benches side by side: half the cores, since the transistor benches run two ngspice at once; more runs than
+# cores cost core time (16 tank decks at once on 8 cores: 1.38 times a deck's core time alone)
+SIGNOFF_J ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 test: netlists tcl-tests
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_J) $$c"; signoff run -j $(SIGNOFF_J) $$c || rc=1; done; \
 	  echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$rc
 
 netlists: $(CELLS)

@@ -20,7 +20,7 @@
 #          of the lowest bit left 0, which read 1): each trial starts from its own operating point, so the
 #          same code is the same run; a check that reads 0 sets AMP_ERR.
 #   c lo hi  the calibrated code, TGT 3, DET_EN 0, no clock, VTUNE at the window centre, TUNE_LO, TUNE_HI:
-#          f (20 cycles) and Vpp, settled.
+#          f (10 cycles) and Vpp, settled.
 #   don    in bands 0, 7 and 15: the calibrated code at the centre with DET_EN 1 (no clock): f, settled.
 # Settled f: from the operating point the swing rectifies on the varactor slices and pulls their gates
 # below the ladder's taps, which they regain through 13k in about 20 ns (f 0.4..1.1 MHz high 10 ns after
@@ -115,10 +115,11 @@ set gfall 0.002
 set t_read 0.9
 # a trial pauses this long before each possible clock, to set the clock or go on
 set t_pause 0.05
-# f runs: the varactor gates' charge set right at 2.0, 2.8 and 3.6 ns, f (20 cycles) and Vpp from 4.1 ns
+# f runs: the varactor gates' charge set right at 2.0, 2.8 and 3.6 ns, f (10 cycles) and Vpp from 4.1 ns
+# over 2.7 ns (10 cycles and the wait for the first crossing at 4.28 GHz)
 set cors {2.0 2.8 3.6}
 set t_f  4.1
-set wlen 5.0
+set wlen 2.7
 set tmax 3.9973e-12
 # charge a volt on a gate node (coupling MIM and varactor, about 0.24 pF), and the width of its pulse
 set cy 0.24e-12
@@ -168,14 +169,14 @@ proc set_clock {td} {
     set v [expr {$td > 0 ? $::vdd : 0}]
     return "alter @vclk\[pulse\] = \[ 0 $v [expr {$td > 0 ? $td : 1}]n 30p 30p 0.97n 100n \]"
 }
-# control lines: f over 20 cycles (vector fname), Vpp (vname) and the supply's mean current (iname) from t0
+# control lines: f over 10 cycles (vector fname), Vpp (vname) and the supply's mean current (iname) from t0
 proc meas_f {t0 fname {vname ""} {iname ""}} {
     global wlen
     set t1 [expr {$t0 + $wlen}]
     set l [list "let vd = v(outp)-v(outn)" \
         "meas tran ta when vd=0 rise=1 from=${t0}n to=${t1}n" \
-        "meas tran tb when vd=0 rise=21 from=${t0}n to=${t1}n" \
-        "let $fname = 20/(tb-ta)"]
+        "meas tran tb when vd=0 rise=11 from=${t0}n to=${t1}n" \
+        "let $fname = 10/(tb-ta)"]
     if {$vname ne ""} {
         lappend l "meas tran vx max vd from=${t0}n to=${t1}n" "meas tran vn min vd from=${t0}n to=${t1}n" "let $vname = vx-vn"
     }
@@ -397,7 +398,7 @@ proc results {name} {
         }
     }
 }
-# f (Hz) over 20 cycles, with at least 50 steps a cycle
+# f (Hz) over 10 cycles, with at least 50 steps a cycle
 proc fcheck {what f tm} {
     if {$f < 3e9 || $f > 7e9} { fail "$what: f [format %.4f [expr {$f / 1e9}]] GHz, no oscillation in the window" }
     if {$tm > 0 && 1.0 / ($f * $tm) < 49.999} { fail "$what: [format %.1f [expr {1.0 / ($f * $tm)}]] steps a cycle" }

@@ -118,8 +118,9 @@ abstop [lockd amperrd banderrd] [vlockd vamperrd vbanderrd] dac01
 * reltol 1e-3: at 1e-4 the step control rejected analog steps after d_cosim had advanced, and the
 * Icarus shim reported time reversals (inputs applied up to 0.2 ns late); the loop's figures were equal.
 * One or two remain in a run where the loop closes (under 0.1 ns); the bench reports them.
+* maximum step 1 ns: 0.84 of the points at 0.5 ns, the same lock (cs20tx at tt: VTUNE at LOCK within 0.1 mV)
 .options method=trap reltol=1e-3
-.tran 1n {tstop} 0 0.5n
+.tran 1n {tstop} 0 1n
 .param tref = {1/fref}
 .csparam tref = {tref}
 

@@ -96,7 +96,7 @@ proc modeldecks::deck_log {cfg name} {
     foreach line [split $ltext \n] {
         # The Icarus shim cannot step back: after ngspice rejects an analog step it applies the next inputs
         # late by the step taken back (one I edge or logic input, once). Up to 0.25 ns (a quarter of the 1 ns
-        # lock criterion, half the 0.5 ns maximum step) is counted and reported; more fails the run.
+        # lock criterion) is counted and reported; more fails the run.
         if {[regexp {time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim} $line -> ta tb]} {
             set back [expr {$ta - $tb}]
             if {$back > 0.25e-9} { error "$name: the Icarus shim stepped back [format %.1f [expr {$back * 1e12}]] ps (more than 0.25 ns)" }
@@ -115,7 +115,7 @@ proc modeldecks::deck_log {cfg name} {
     return $ltext
 }
 
-# ---- the tank: coil, lc_vco, amp_reader, div2, lo_buf and the mixer load ---------------------------
+# ---- the tank: coil, lc_vco, amp_reader, div2 and lo_buf's input ---------------------------
 
 proc modeldecks::bits {code width} {
     set l {}
@@ -130,7 +130,7 @@ proc modeldecks::bits {code width} {
 proc modeldecks::tank_wires {} {
     global root
     set f [open [file join $root spice pll_top.spice]]; set t [read $f]; close $f
-    set nets {OUTP OUTN IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD}
+    set nets {OUTP OUTN IP IN QP QN}
     set out {}
     foreach line [split $t \n] {
         if {[regexp -nocase {^(c\S+)\s+(\S+)\s+VSS\s+(\S+)\s*$} $line -> n a v] && [string toupper $a] in $nets} {
@@ -685,14 +685,16 @@ proc modeldecks::fit_swing_model {cfg bands} {
 }
 
 # Stage 2: every band's tuning at the code the search would find there (the model's swing against the
-# measured threshold), DET_EN = 0, at the window's ends and centre (and two more points in the middle band).
+# measured threshold), DET_EN = 0, at the window's centre; in bands 0, the middle one and 15 also at the
+# window's ends (and two more points in the middle band). The varactor's terms of the fit are shared by
+# every band, so the centre gives each band's own C_band.
 proc modeldecks::measure_tuning {cfg swing vth} {
     variable band_mid
     set vdd [dict get $cfg vdd]
     set vlo [expr {2.0 * $vdd / 9}]; set vhi [expr {7.0 * $vdd / 9}]; set vmid [expr {0.5 * $vdd}]
     for {set b 0} {$b < 16} {incr b} {
         set code [lindex [model_code $swing $b $vth] 0]
-        set vs [list $vlo $vmid $vhi]
+        set vs [expr {$b in [list 0 15] ? [list $vlo $vmid $vhi] : [list $vmid]}]
         if {$b == $band_mid} { set vs [list $vlo [expr {0.5 * ($vlo + $vmid)}] $vmid [expr {0.5 * ($vmid + $vhi)}] $vhi] }
         set pts {}
         foreach v $vs { lappend pts [dict create vtune [format %.4f $v] amp $code det 0 tgt 0] }
@@ -708,12 +710,14 @@ proc modeldecks::measure_tuning {cfg swing vth} {
     }
 }
 
-# The swing's dependence on VTUNE from the tuning runs (one code a band): sv = d(Vpp)/dVTUNE / Vpp(centre).
+# The swing's dependence on VTUNE from the tuning runs at the window's ends (bands 0, the middle one, 15; one
+# code a band): sv = d(Vpp)/dVTUNE / Vpp(centre).
 proc modeldecks::fit_sv {cfg} {
+    variable band_mid
     set vdd [dict get $cfg vdd]
     set vmid [expr {0.5 * $vdd}]
     set svs {}
-    for {set b 0} {$b < 16} {incr b} {
+    foreach b [list 0 $band_mid 15] {
         set lo {}; set hi {}; set mid {}
         foreach d $::modeldecks::points {
             if {[dict get $d src] ne "tune" || [dict get $d band] != $b} continue

@@ -1,8 +1,7 @@
 katydid-lo model bench: the VCO tank as the loop loads it, at static codes (filled by tcl/modeldecks.tcl)
-* coil + lc_vco + amp_reader (detector on or off, clocked) + div2 + lo_buf + the mixer load, with the wire
-* loads spice/pll_top.spice puts on these nets: the load the tank sees in pll_top (the MMD hangs on lo_buf's
-* CK_MMD and does not reach the tank). One transient a point: VTUNE, AMP, DET_EN and TGT set by 'alter',
-* each run from its own operating point, then a kick.
+* coil + lc_vco + amp_reader (detector on or off, clocked) + div2 loaded by lo_buf's input, with the wire
+* loads spice/pll_top.spice puts on these nets: the load the tank sees in pll_top. One transient a point:
+* VTUNE, AMP, DET_EN and TGT set by 'alter', each run from its own operating point, then a kick.
 .include "@HEADER@"
 .include "@NETLIST@"
 vdd vdd 0 {vdd}
@@ -14,11 +13,17 @@ xcoil  outp outn 0 coil
 xvco   outp outn vt band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0 vdd 0 lc_vco
 xamp   outp outn amp5 amp4 amp3 amp2 amp1 amp0 tgt2 tgt1 tgt0 den clk amp_hi vdd 0 amp_reader
 xdiv2  outp outn ip in qp qn vdd vdd 0 div2
-xlobuf ip in qp qn lo_ip lo_in lo_qp lo_qn ck_mmd vdd vdd 0 lo_buf
-cli lo_ip 0 150f
-cin lo_in 0 150f
-cqi lo_qp 0 150f
-cqn lo_qn 0 150f
+* lo_buf's input, each pin: its admittance at 2.45 GHz (tt, AC), 7.5k in series with 56f; with the whole
+* lo_buf and the mixer load in its place f moved by at most 0.7 MHz and the swing by 0.2 mV (tune0, s3_19,
+* s3_20, swing8 at tt), and each point ran in 0.7 of the time
+rlbip ip lbip 7.5k
+clbip lbip 0 56f
+rlbin in lbin 7.5k
+clbin lbin 0 56f
+rlbqp qp lbqp 7.5k
+clbqp lbqp 0 56f
+rlbqn qn lbqn 7.5k
+clbqn lbqn 0 56f
 * start the oscillation with a differential kick
 ikick outn outp pulse(0 2m 50p 20p 20p 100p 1)
 .control

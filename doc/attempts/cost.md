@@ -35,6 +35,26 @@ machine). Short of 135 by 58; the vco bench's count was also low by its last run
   e4d991e (the pump deck, unchanged, 122 s against 86), so part of the rise is the load. Short of 135 by
   more than 300.
 
+## Attempt 3: the model's tank without lo_buf's devices, fewer tuning decks, shorter f windows, fewer runs at once
+Each bench alone at tt (`signoff sim`, load 2..5), against the same benches at 328b85d beside each other:
+- model: 20.1 to 12.6 core-minutes. The tank decks hold lo_buf as its input admittance at 2.45 GHz (7.5k
+  in series with 56f a pin): f within 0.7 MHz and the swing within 0.2 mV of the whole buffer and mixer
+  load, in 0.7 of the time. Window ends only in bands 0, 8 and 15; every other band at its centre, which
+  sets its C_band (the varactor's terms are shared): 24 tuning points instead of 50; the fit's worst
+  miss at them 5.29 MHz against 5.17 at tt, and 18.15 at ff_cold against 21.89, where the worst was band
+  14's window top, a point no longer run. ff_cold: 14.9 core-minutes, the same 32 nearest bands and locks,
+  jitter 1.33..1.53 ps as in the CI run of 8411749. Cold starts at a 1 ns maximum step: 0.84 of the points, the same
+  band, VTUNE within 0.1 mV.
+- vco: 15.0 to 12.2 core-minutes. f over 10 cycles in 2.7 ns instead of 20 in 5: f within 0.1 MHz and
+  Vpp within 2 mV of the longer window's at every band; f_set_error_mhz 0.100 as before.
+- loop: 12.0 core-minutes, unchanged (the transistor run is 10135 time points for each 40 ns at 4 ps, 3.4
+  Newton iterations each, two thirds of the time in loading the 739 transistors).
+- The whole run: `signoff run -j` half the cores. Benches that run two ngspice at once under signoff's
+  default of one bench a core put twice as many runs as cores on the machine, and 16 tank decks at once on
+  8 cores took 1.38 times a deck's core time alone (8 at once: 1.00).
+Sum of one run a bench at every corner, alone: vco 37, loop 36, model 38 and 38 more under the amp fault,
+the rest about 50: near 200, short of 135 by about 65 before the monitor's benches.
+
 ## What is left
 The three benches over their lines are each bound by simulated time at the kit's step, not by options: the
 vco bench by its six amplitude trials a band (the detector's settling, 17.7 ns a decision near the
