@@ -165,6 +165,5 @@ The divide-by-two is the drawn block (`layout/div2.tcl`, Magic; DRC clean, LVS m
 
 Everything not met or not built is on `signoff/pending`, which `make test` prints: the I/Q error under
 mismatch, the monitor's rows (not in the run), the total power goal, three crossing-corner findings at ss_cold,
-a planted fault for the spur,
 and the run's cost (440.7 core-minutes in the run of 8411749 without the monitor's benches, against 135).
 

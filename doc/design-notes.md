@@ -210,9 +210,9 @@ sits above its phase peak (55.1..56.9 deg; doc/notes/pump.md).
 Symptom: signoff's fault stage on a copy with the PARK/PARKB slip ended "ERROR spec ... ref_spur: 2 of 3 runs
 gave no value" (no lock at tt and ss_hot). Cause: the slip stops the loop locking, so the bench prints no
 figure, and a ±Icp square wave through the filter gives at most -42.2 dBc, so no slip that keeps the loop
-locked can fail the row by its figure (doc/notes/spur.md). Fix: the entry and its patch were taken out;
-spur-fault is on signoff/pending. The strongest filter slip and the strongest locked pump leak were run
-after it and stay met (doc/attempts/spur_fault.md).
+locked can fail the row by its figure (doc/notes/spur.md). Fix: the entry and its patch were taken out; the
+second circuit fault is lo_buf's Q pair on the wrong CML phases, caught by iq_error_corners. The strongest
+filter slip and the strongest locked pump leak were run after it and stay met (doc/attempts/spur_fault.md).
 
 ## Oscillator: coil, lc_vco, amp_reader
 

@@ -145,8 +145,9 @@ ref_spur: 2 of 3 runs gave no value: at tt, the command of bench spur exited wit
 signoff reports a bench that ends without a figure as an error, not as a failed row, and its manual says a
 crash is no catch (`signoff help project`, faults). The stage's verdict was not awaited: its clean run reruns
 the whole spec stage (every bench at every corner), and it was stopped. The entry and its patch were taken out
-of the project; the second circuit fault for ref_spur stays on `signoff/pending` (spur-fault), since by the
-hand calculation above no slip that leaves the loop in lock can take the figure over -40 dBc.
+of the project, since by the hand calculation above no slip that leaves the loop in lock can take the figure
+over -40 dBc. The second circuit fault aims at the iq bench instead: lo_buf's Q converters on the wrong CML
+phases (`tests/faults/lobuf_q_pair_crossed.patch`; error_deg 179.92 at tt on a copy of 17e0f84).
 
 A first candidate, the replica amplifier's input taken from DUM instead of CPOUT (`xamp DUM DUM ...`), did
 not move the figure: the lock point went from 54.1 to 48.3 ps behind REF and ref_dbc from -115.4 to -117.2 dBc
@@ -156,7 +157,7 @@ amplifier's own balance keep it near CPOUT. It was not kept.
 Two more slips, each the strongest of its kind by the analysis recorded there, are kept with this one in
 `doc/attempts/spur_fault.md` (runs on copies of d81d4d3): C1's lower plate on VTUNE (the filter) read
 -96.3 dBc at tt, and RD3's lower end on CPOUT (a leak of 7 % of Icp inside the pump) -68.6 dBc at tt and
--64.5 at ff_cold, both locked and met. No `[[fault]]` was added; spur-fault stays on `signoff/pending`.
+-64.5 at ff_cold, both locked and met. No `[[fault]]` for ref_spur was added.
 
 ## Open
 - The figure is on schematic cells (div2 extracted); the pump, PFD and filter are not drawn.
