@@ -118,9 +118,10 @@ abstop [lockd amperrd banderrd] [vlockd vamperrd vbanderrd] dac01
 * reltol 1e-3: at 1e-4 the step control rejected analog steps after d_cosim had advanced, and the
 * Icarus shim reported time reversals (inputs applied up to 0.2 ns late); the loop's figures were equal.
 * One or two remain in a run where the loop closes (under 0.1 ns); the bench reports them.
-* maximum step 1 ns: 0.84 of the points at 0.5 ns, the same lock (cs20tx at tt: VTUNE at LOCK within 0.1 mV)
+* maximum step 0.5 ns: at 1 ns the planted amp fault's TGT 7 cold start at ss_hot made the shim step back
+* 316 ps, over the bench's 0.25 ns bound (clean-clone CI run of 6250c6e)
 .options method=trap reltol=1e-3
-.tran 1n {tstop} 0 1n
+.tran 1n {tstop} 0 0.5n
 .param tref = {1/fref}
 .csparam tref = {tref}
 

@@ -96,7 +96,7 @@ proc modeldecks::deck_log {cfg name} {
     foreach line [split $ltext \n] {
         # The Icarus shim cannot step back: after ngspice rejects an analog step it applies the next inputs
         # late by the step taken back (one I edge or logic input, once). Up to 0.25 ns (a quarter of the 1 ns
-        # lock criterion) is counted and reported; more fails the run.
+        # lock criterion, half the 0.5 ns maximum step) is counted and reported; more fails the run.
         if {[regexp {time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim} $line -> ta tb]} {
             set back [expr {$ta - $tb}]
             if {$back > 0.25e-9} { error "$name: the Icarus shim stepped back [format %.1f [expr {$back * 1e12}]] ps (more than 0.25 ns)" }

@@ -43,8 +43,10 @@ Each bench alone at tt (`signoff sim`, load 2..5), against the same benches at 3
   sets its C_band (the varactor's terms are shared): 24 tuning points instead of 50; the fit's worst
   miss at them 5.29 MHz against 5.17 at tt, and 18.15 at ff_cold against 21.89, where the worst was band
   14's window top, a point no longer run. ff_cold: 14.9 core-minutes, the same 32 nearest bands and locks,
-  jitter 1.33..1.53 ps as in the CI run of 8411749. Cold starts at a 1 ns maximum step: 0.84 of the points, the same
-  band, VTUNE within 0.1 mV.
+  jitter 1.33..1.53 ps as in the CI run of 8411749. Cold starts at a 1 ns maximum step took 0.84 of the
+  points with the same lock, but under the planted amp fault the TGT 7 cold start at ss_hot made the Icarus
+  shim step back 316 ps, over the bench's 0.25 ns bound, and the fault went uncaught (clean-clone CI run of
+  6250c6e): the step is 0.5 ns again.
 - vco: 15.0 to 12.2 core-minutes. f over 10 cycles in 2.7 ns instead of 20 in 5: f within 0.1 MHz and
   Vpp within 2 mV of the longer window's at every band; f_set_error_mhz 0.100 as before.
 - loop: 12.0 core-minutes, unchanged (the transistor run is 10135 time points for each 40 ns at 4 ps, 3.4
@@ -53,7 +55,10 @@ Each bench alone at tt (`signoff sim`, load 2..5), against the same benches at 3
   default of one bench a core put twice as many runs as cores on the machine, and 16 tank decks at once on
   8 cores took 1.38 times a deck's core time alone (8 at once: 1.00).
 Sum of one run a bench at every corner, alone: vco 37, loop 36, model 38 and 38 more under the amp fault,
-the rest about 50: near 200, short of 135 by about 65 before the monitor's benches.
+the rest about 50: near 200. The clean-clone `.ci/run` of 6250c6e (empty HOME; the 1 ns step) took 66.7 min
+of wall time and 226.1 core-minutes (13099 s user, 468 s system; spec stage 2256 s, fault stage 1711 s, the
+monitor's two design runs beside it from its 55th minute on) and exited 2, the amp fault uncaught as above:
+short of 135 by about 90, before the monitor's benches.
 
 ## What is left
 The three benches over their lines are each bound by simulated time at the kit's step, not by options: the
