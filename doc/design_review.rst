@@ -307,50 +307,51 @@ Findings of the third review
        VCO noise printed beside jitter_ps.
      - VCO noise covered: the model bench runs the ISF and ``.noise`` at its lowest- and highest-frequency locks
        and a check lock, prints each lock's VCO noise at 1 MHz beside jitter_ps (the line within 0.04..0.51 dB of
-       the check point's own run; CI run of 8411749); ``model/vco_pn_table.txt`` is gone. Cost not met: 440.7
-       core-minutes for the whole run of 8411749 against 135 (cost section below; ``signoff/pending``, cost-whole-run)
+       the check point's own run; CI run of 8411749); ``model/vco_pn_table.txt`` is gone. Cost not met: 289.2
+       core-minutes for the whole run of 062ce29 against 135 (cost section below; ``signoff/pending``, cost-whole-run)
 
 Bench cost (F11)
 ----------------
 
 Each bench at one corner (``signoff sim signoff/katydid.toml BENCH --corner C`` under ``/usr/bin/time``,
 one ngspice thread a run, at most two runs at once inside a bench, on a machine other runs held busy, which
-raises the core time), and its wall time inside the clean-clone CI run of 8411749 (all benches side by side
-on 8 cores, from its run folders' file times); runs and figures in ``doc/notes/cost.md``:
+raises the core time), and its wall time inside the clean-clone CI run of 062ce29 (four benches side by side
+on 8 cores, ``signoff run -j 4``, from its run folders' file times); runs and figures in ``doc/notes/cost.md``:
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - one run at one corner, core-minutes (plan's guide line)
-     - in the whole run of 8411749, wall (tt / ss_hot / ff_cold)
-   * - vco (settled short runs, two ngspice runs a corner, each waited for, 8411749)
-     - 26.6 at ff_cold, two at once at a load of 10..16 (5); 19.8..21.7 counted for the bench of 40f5918, short
-       by its last runs, and 9.3..10.6 for 1806e19, short by its second run (``doc/notes/cost.md``)
-     - about 25 / 26 / 25 min
+     - in the whole run of 062ce29, wall (tt / ss_hot / ff_cold)
+   * - vco (settled short runs, two ngspice runs a corner, each waited for; f over 10 cycles from 17e0f84)
+     - 12.2 at tt alone (17e0f84; 15.0 at 328b85d beside two other benches) (5); 26.6 at ff_cold at a load of
+       10..16 (8411749)
+     - 10.4 / 8.8 / 11.3 min (25 / 26 / 25 in the run of 8411749, eight benches side by side)
    * - loop (one transistor run of 223 ns, 8eeaf5c)
-     - 22.9 at tt at a load of 11..16 (8); 12.3 at tt for the run of 265 ns (3026f08) at a load of 6..11
-     - about 37 / 36 / 38 min
-   * - model (the divider's edges at the divided rate, the band pick, the VCO noise at three lock points, e1540e2)
-     - 30.2 at tt at a load of 10..16 (8): transistor runs and fit about 1000 s, 33 cold starts about 600 s,
-       the VCO noise runs about 420 s of core time; 11.2 at tt for 3026f08 the same day
-     - 25.0 / 21.8 / 22.0 min (1500 / 1310 / 1319 s inside the bench); and three more under the amp fault
+     - 12.0 at tt at 328b85d, beside two other benches (8); 22.9 at tt at a load of 11..16
+     - 18.1 / 17.4 / 19.5 min (about 37 / 36 / 38 in the run of 8411749)
+   * - model (the band pick, the VCO noise at three lock points; tank decks with lo_buf's input admittance and
+       24 tuning points from 17e0f84)
+     - 12.6 at tt and 14.9 at ff_cold alone at 17e0f84 (cold starts at a 1 ns step, since taken back to 0.5 ns,
+       which costs about 1.4 more) (8); 20.1 at tt at 328b85d beside two other benches; 30.2 at a load of 10..16
+     - 11.6 / 12.1 / 12.2 min (698 / 723 / 731 s inside the bench); and three more under the amp fault
    * - spur (one lock-point procedure with the loop bench, 8eeaf5c)
      - 3.4 at ff_cold at a load of 10..16 (2); 2.1..2.3 at tt before
-     - 7.0 / 6.6 / 6.2 min
+     - 4.5 / 3.6 / 4.8 min
    * - pn
      - 2.1 at tt (3), before this run
-     - 4.8 / 4.7 / 3.7 min
+     - 2.9 / 2.2 / 2.0 min
    * - iq (30 samples at tt, one at each corner)
      - 3.0 at tt with its samples (0.2 a sample), before this run
      - under 1 min a corner
    * - flow (two OpenROAD threads; the band pick's logic)
      - 24.1 at b6b9228 on a loaded machine (12); before the band pick 13.2 with one thread (3026f08) and
        13.9 with two (CI run of e4d991e)
-     - 10.7 min
+     - 9.6 min
    * - rtl
      - about 1.4 (2)
-     - 3.6 min
+     - 2.0 min
 
 The whole spec stage of that run took 2122 s (35.4 min) of wall time; it was stopped in its fault stage
 because the spec stage had ended on a stale pending row (README). The clean-clone ``.ci/run`` of b9bb446 (empty
@@ -383,3 +384,10 @@ single-bench runs that held the load at 10..16 for its first 30 min): spec stage
 (both planted faults caught), ``make test`` 4233 s, 70.6 min of wall time and 25721 s user + 721 s system =
 440.7 core-minutes. **Status: not met (440.7 against 135 without the monitor's benches)**; the attempts and
 where the time goes are in ``doc/attempts/cost.md``.
+
+With the model's tank decks on lo_buf's input admittance and 24 tuning points, the vco bench's f over 10
+cycles and ``signoff run -j 4``, the clean-clone ``.ci/run`` of 062ce29 (empty HOME, ``/usr/bin/time -v``; the
+monitor's design runs on the machine for its first 25 min): spec stage 2719 s, fault stage 2218 s (three
+planted faults caught), ``make test`` 4972 s, 82.9 min of wall time and 16728 s user + 624 s system = 289.2
+core-minutes. **Status: not met (289.2 against 135 without the monitor's benches) after three attempts**
+(``doc/attempts/cost.md``).

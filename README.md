@@ -22,7 +22,7 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
 
 ## Results
 
-Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of commit 8411749 (2026-12-23,
+Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of commit 062ce29 (2026-12-23,
 empty HOME), unless a row says otherwise. div2 is drawn: every bench simulates
 its extracted netlist (wiring capacitance); the other blocks are schematic netlists; "model" is the
 behavioural loop fitted at the corner; the logic's rows are the routed netlist. "met" means met at every corner
@@ -34,10 +34,10 @@ command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`
 | lock_ch26_tt | <= 1.0 ns | 0.576 ns (tt) | loop, transistors from lock, div2 extracted | met |
 | lock_ch26 | <= 1.0 ns | 0.576 (tt), 0.565 (ss_hot), 0.582 (ff_cold) | loop, every corner | met |
 | model_phase_step | <= 20 % | 1.92 (tt), 2.33 (ss_hot), 4.00 (ff_cold) | loop: one transistor run, the 1 ns REF step after ten locked cycles, against the model started from the transistors' state at the step | met |
-| bands_low | <= 4.78 GHz | 4.4888 (tt), 4.2851 (ss_hot), 4.7283 (ff_cold) | vco, schematic VCO loaded by extracted div2, settled f | met |
+| bands_low | <= 4.78 GHz | 4.4887 (tt), 4.2849 (ss_hot), 4.7283 (ff_cold) | vco, schematic VCO loaded by extracted div2, settled f | met |
 | bands_high | >= 4.98 GHz | 5.1748 (tt), 4.9877 (ss_hot), 5.3918 (ff_cold) | vco: each measurement a short run from its operating point, the varactor gates' charge set right | met (7.7 MHz to spare at ss_hot) |
-| band_overlap | >= 0.3334 | least 0.552 (tt), 0.412 (ss_hot), 0.578 (ff_cold) | vco | met |
-| swing_calibrated | 1.0..1.4 Vpp | 1.106..1.286 (tt), 1.088..1.302 (ss_hot), 1.132..1.309 (ff_cold) | vco, each band at both window ends at the calibrated code (amp_reader's replica reference) | met |
+| band_overlap | >= 0.3334 | least 0.553 (tt), 0.414 (ss_hot), 0.578 (ff_cold) | vco | met |
+| swing_calibrated | 1.0..1.4 Vpp | 1.106..1.285 (tt), 1.086..1.300 (ss_hot), 1.132..1.308 (ff_cold) | vco, each band at both window ends at the calibrated code (amp_reader's replica reference) | met |
 | div2_toggles_1vpp | 1.999..2.001 | 1.99999..2.00002 at 4.78 and 4.98 GHz, every corner | div2, extracted | met |
 | div2_drawn_toggles_1vpp (`signoff/div2.toml`) | 1.999..2.001 | DRC clean, LVS match, the row met at every corner | div2's own configuration, extracted | met (SIGNOFF PASS) |
 | iq_error_mismatch | <= 2.0 deg | worst 5.09 deg (sample 1), 12 of 30 samples above 2.0 | iq, 30 fixed-seed mismatch samples at tt, extracted div2 | **not met**: three attempts in `doc/attempts/iq_error_mismatch.md` |
@@ -45,9 +45,9 @@ command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`
 | monitor_accuracy | <= 1.5 deg | none | monitor bench (built, `benches/iq.tcl monitor`), not in the run: cost (`doc/attempts/monitor_cost.md`) | pending |
 | selftest_late_5deg, _early_5deg, _flags_5deg, _quiet_1deg, _garbled | as the limits | none in the run; a debug run of the late5 case at tt read +6.0 deg, valid and flagged (`doc/attempts/monitor_cost.md`) | selftest bench (built), not in the run: cost | pending |
 | ref_spur | <= -40 dBc | -119.3 (tt), -119.3 (ss_hot), -115.1 (ff_cold) | spur: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain | met |
-| lock_time | <= 100 us | 42.87 us for all 32 LOs at tt and ff_cold, 26.23..42.87 at ss_hot (channels 25 and 26 stay in band 15, with no pair to pick from), each a true lock; the band pick takes the nearest band in 32 / 31 (one a 30 mV tie) / 32 LOs | model: blocks measured on transistors, fitted model, the logic in d_cosim | met |
+| lock_time | <= 100 us | 42.87 us for all 32 LOs at tt and ff_cold, 26.23..42.87 at ss_hot (channels 25 and 26 stay in band 15, with no pair to pick from), each a true lock; the band pick takes the nearest band in 32 / 30 (two within 30 mV) / 32 LOs | model: blocks measured on transistors, fitted model, the logic in d_cosim | met |
 | amp_error_flag | = 1 | 1 at every corner (TGT 7) | model | met |
-| jitter | <= 3.0 ps | 1.40..1.59 (tt), 1.44..1.58 (ss_hot), 1.33..1.53 (ff_cold) over the 32 locks (estimate, the VCO's noise simulated by the bench at three lock points, -115.5 / -114.5..-115.2 / -116.6..-116.9 dBc/Hz at 1 MHz) | model: noise budget (`model/noise_budget.py`) with the corner's measured filter | met |
+| jitter | <= 3.0 ps | 1.40..1.59 (tt), 1.42..1.58 (ss_hot), 1.33..1.53 (ff_cold) over the 32 locks (estimate, the VCO's noise simulated by the bench at three lock points, -115.3..-115.6 / -114.5..-115.1 / -116.5..-116.8 dBc/Hz at 1 MHz) | model: noise budget (`model/noise_budget.py`) with the corner's measured filter | met |
 | vco_phase_noise (stretch) | <= -108 dBc/Hz | -114.4 (tt), -114.5 (ss_hot), -116.4 (ff_cold) at 1 MHz (estimate) | pn: impulse sensitivity and .noise, schematic VCO | met |
 | power_locked | <= 22 mW | 16.72 mW (tt) | loop, transistors | met |
 | power_locked_corners (stretch) | <= 22 mW | 16.72 (tt), 14.42 (ss_hot), 18.97 (ff_cold) | loop | met |
@@ -60,15 +60,16 @@ command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`
 
 Channel 11 receive (`make ch11`, below): locked at tt, 0.288 ns.
 
-Whole run, the clean-clone `.ci/run` of 8411749 (empty HOME, `/usr/bin/time -v`, beside single-bench runs
-that held the machine's load at 10..16 for its first 30 min): exit 0, spec stage 2814 s, fault stage 1380 s
-(both planted faults caught), `make test` 4233 s, 70.6 min of wall time and 25721 s user + 721 s system = 440.7
-core-minutes. `signoff run signoff/katydid.toml` ended SIGNOFF OPEN (all that fails is on `signoff/pending`);
-`tests/faults/logic_ld_no_fdiv_dly.patch` fails logic_tests and `tests/faults/amp_tgt7_decode.patch` fails
-amp_error_flag; `signoff/crossings.toml` and `signoff/div2.toml` SIGNOFF PASS. The clean-clone run of e4d991e,
-alone on the machine, took 32.2 min and 192.6 core-minutes, short of the vco bench's last runs, which it never
-waited for (`doc/notes/cost.md`). The plan's budget is 200 core-minutes with the monitor's benches, 135 without
-them: not met (`signoff/pending`, cost-whole-run; `doc/attempts/cost.md`; `doc/design_review.rst`, F11 and F23).
+Whole run, the clean-clone `.ci/run` of 062ce29 (empty HOME, `/usr/bin/time -v`; `signoff run -j 4`, and
+the monitor's design runs on the machine for its first 25 min): exit 0, spec stage 2719 s, fault stage 2218 s
+(all three planted faults caught), `make test` 4972 s, 82.9 min of wall time and 16728 s user + 624 s system =
+289.2 core-minutes. `signoff run signoff/katydid.toml` ended SIGNOFF OPEN (all that fails is on
+`signoff/pending`); `tests/faults/logic_ld_no_fdiv_dly.patch` fails logic_tests, `tests/faults/amp_tgt7_decode.patch`
+fails amp_error_flag and `tests/faults/lobuf_q_pair_crossed.patch` fails iq_error_corners;
+`signoff/crossings.toml` and `signoff/div2.toml` SIGNOFF PASS. The run of 8411749 took 440.7 core-minutes with
+eight benches side by side and other runs beside it. The plan's budget is 200 core-minutes with the monitor's
+benches, 135 without them: not met after three attempts (`signoff/pending`, cost-whole-run;
+`doc/attempts/cost.md`; `doc/design_review.rst`, F11 and F23).
 
 ## Channel 11 receive (`make ch11`)
 

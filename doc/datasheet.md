@@ -9,7 +9,7 @@ capacitance), **model** (the behavioural loop fitted to the transistor blocks at
 (the logic after the OpenROAD flow). Jitter and phase noise are **estimates**. Corners: tt (tt, 1.80 V, 27 °C),
 ss_hot (ss, 1.71 V, 85 °C, resistors and capacitors high), ff_cold (ff, 1.89 V, -40 °C, low).
 
-Run: `signoff run signoff/katydid.toml` inside `.ci/run` in a clean clone of commit 8411749 (2026-12-23, empty
+Run: `signoff run signoff/katydid.toml` inside `.ci/run` in a clean clone of commit 062ce29 (2026-12-23, empty
 HOME), unless a line names another. The limits are the specification's (`signoff/katydid.limits.toml`).
 
 ## What it is
@@ -84,10 +84,10 @@ a loop at a rail steps the band and closes again once.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| lowest band at TUNE_LO (GHz) | 4.4888 | 4.2851 | 4.7283 | <= 4.78 |
+| lowest band at TUNE_LO (GHz) | 4.4887 | 4.2849 | 4.7283 | <= 4.78 |
 | highest band at TUNE_HI (GHz) | 5.1748 | 4.9877 | 5.3918 | >= 4.98 |
-| least overlap of neighbouring bands | 0.552 | 0.412 | 0.578 | >= 0.3334 |
-| calibrated swing, every band, both window ends (Vpp) | 1.106..1.286 | 1.088..1.302 | 1.132..1.309 | 1.0..1.4 |
+| least overlap of neighbouring bands | 0.553 | 0.414 | 0.578 | >= 0.3334 |
+| calibrated swing, every band, both window ends (Vpp) | 1.106..1.285 | 1.086..1.300 | 1.132..1.308 | 1.0..1.4 |
 | VCO phase noise at 1 MHz from 4.9 GHz (dBc/Hz, estimate; pn bench) | -114.4 | -114.5 | -116.4 | <= -108 (stretch) |
 | divide-by-two ratio at 1.0 Vpp, 4.78 and 4.98 GHz (div2 bench, extracted) | 2.0000 | 2.0000 | 2.0000 | 1.999..2.001 |
 
@@ -117,7 +117,7 @@ at 5c80fd1; `doc/plots/plot_loop.py`).
 |---|---|---|---|---|
 | enable to a true lock, every channel 11..26, receive and transmit (us) | 42.87 | 26.23..42.87 | 42.87 | <= 100 |
 | unreachable amplitude target raises AMP_ERR | 1 | 1 | 1 | = 1 |
-| integrated jitter on I, 10 kHz..10 MHz, over the 32 locks (ps rms, estimate) | 1.40..1.59 | 1.44..1.58 | 1.33..1.53 | <= 3.0 |
+| integrated jitter on I, 10 kHz..10 MHz, over the 32 locks (ps rms, estimate) | 1.40..1.59 | 1.42..1.58 | 1.33..1.53 | <= 3.0 |
 
 The jitter budget's sources at each corner's highest Icp x gain lock (reference assumed -140 dBc/Hz flat; the
 pump from `.noise`; the corner's measured filter; MASH-2; the VCO's noise simulated by the model bench at three of
@@ -165,5 +165,5 @@ The divide-by-two is the drawn block (`layout/div2.tcl`, Magic; DRC clean, LVS m
 
 Everything not met or not built is on `signoff/pending`, which `make test` prints: the I/Q error under
 mismatch, the monitor's rows (not in the run), the total power goal, three crossing-corner findings at ss_cold,
-and the run's cost (440.7 core-minutes in the run of 8411749 without the monitor's benches, against 135).
+and the run's cost (289.2 core-minutes in the run of 062ce29 without the monitor's benches, against 135).
 

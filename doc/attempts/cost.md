@@ -58,7 +58,10 @@ Sum of one run a bench at every corner, alone: vco 37, loop 36, model 38 and 38 
 the rest about 50: near 200. The clean-clone `.ci/run` of 6250c6e (empty HOME; the 1 ns step) took 66.7 min
 of wall time and 226.1 core-minutes (13099 s user, 468 s system; spec stage 2256 s, fault stage 1711 s, the
 monitor's two design runs beside it from its 55th minute on) and exited 2, the amp fault uncaught as above:
-short of 135 by about 90, before the monitor's benches.
+short of 135 by about 90, before the monitor's benches. With the step at 0.5 ns again, the clean-clone
+`.ci/run` of 062ce29 (empty HOME; the monitor's design runs beside it for its first 25 min) exited 0 in 82.9
+min and 289.2 core-minutes (16728 s user, 624 s system; spec stage 2719 s, fault stage 2218 s, three planted
+faults caught). Not met after three attempts; the row stays pending with this figure.
 
 ## What is left
 The three benches over their lines are each bound by simulated time at the kit's step, not by options: the

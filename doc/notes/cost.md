@@ -1,7 +1,7 @@
 # Cost of the sign-off run
 
-Latest whole run: the clean-clone `.ci/run` of 8411749, 70.6 min of wall time and 440.7 core-minutes against the
-plan's 135 without the monitor's benches (`doc/attempts/cost.md`, which also says where the time goes). The
+Latest whole run: the clean-clone `.ci/run` of 062ce29, 82.9 min of wall time and 289.2 core-minutes against the
+plan's 135 without the monitor's benches (8411749: 70.6 min, 440.7) (`doc/attempts/cost.md`, which also says where the time goes). The
 sections below are the runs that led there, oldest first.
 
 The budget (`doc/design_review.rst`, F11): the whole `.ci/run` within 45 min of wall time and 250
