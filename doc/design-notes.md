@@ -1137,6 +1137,13 @@ capacitance made it 90.231 and was not kept.
   fall over the last nanosecond, and the check is its trial's run: 49.7 ns of trials a band at tt (eb67a46)
   against 59 and 11 for the check run (40f5918).
 
+### A 1 ns step in the cold starts left the amp fault uncaught
+- Symptom: clean-clone CI of 6250c6e exited 2; under the planted amp fault the model bench at ss_hot stopped
+  with "cs_tgt7: the Icarus shim stepped back 316.3 ps (more than 0.25 ns)", so amp_error_flag gave no value.
+- Cause: the cold starts' maximum step had gone from 0.5 to 1 ns (0.84 of the points, the same locks in the
+  clean runs); a rejected step now takes back up to 1 ns of inputs the shim has already applied.
+- Fix: 0.5 ns again (062ce29); the 0.25 ns bound stays. CI of 062ce29 caught all three planted faults.
+
 ## Monitor: iq_monitor and its selftest
 
 Runs named here are fixed-SEL decks of the block on ideal 2.44 GHz pulses through lo_buf_drv into 171 fF
