@@ -31,9 +31,11 @@ tcl-tests:
 # fails; the target fails if any did. signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN (all that fails
 # is on signoff/pending).
 CONFIGS := signoff/katydid.toml $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signoff/*.toml)))
-# benches side by side: half the cores, since the transistor benches run two ngspice at once; more runs than
-# cores cost core time (16 tank decks at once on 8 cores: 1.38 times a deck's core time alone)
-SIGNOFF_J ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
+# benches side by side: one a core. most benches start two ngspice at once, but over a whole run a bench
+# keeps 0.83 of a core busy on average (-j 4 kept 3.3 of 8 busy, clean-clone run of fe66187), so one a core
+# fills the machine without the oversubscription that costs core time (16 tank decks at once on 8 cores:
+# 1.38 times a deck's core time alone)
+SIGNOFF_J ?= $(shell nproc)
 test: netlists tcl-tests
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_J) $$c"; signoff run -j $(SIGNOFF_J) $$c || rc=1; done; \
 	  echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$rc
