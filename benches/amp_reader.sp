@@ -90,39 +90,49 @@ let wl = time ge 33.8e-9
 let vd0 = v(p0)-v(n0)
 let vp0 = vecmax(vd0*w - 10*(1-w)) - vecmin(vd0*w + 10*(1-w))
 let d0 = mean((v(xa0.envs)-v(xa0.ref))*w)/nw
+* {vdd} here reads the vdd node, a vector: each AMP_HI reading keeps its last value, one number
 let hi0v = vecmax(v(hi0)*wl) gt 0.5*{vdd}
+let hi0v = hi0v[length(hi0v)-1]
 let vd1 = v(p1)-v(n1)
 let vp1 = vecmax(vd1*w - 10*(1-w)) - vecmin(vd1*w + 10*(1-w))
 let d1 = mean((v(xa1.envs)-v(xa1.ref))*w)/nw
 let hi1v = vecmax(v(hi1)*wl) gt 0.5*{vdd}
+let hi1v = hi1v[length(hi1v)-1]
 let vd2 = v(p2)-v(n2)
 let vp2 = vecmax(vd2*w - 10*(1-w)) - vecmin(vd2*w + 10*(1-w))
 let d2 = mean((v(xa2.envs)-v(xa2.ref))*w)/nw
 let hi2v = vecmax(v(hi2)*wl) gt 0.5*{vdd}
+let hi2v = hi2v[length(hi2v)-1]
 let vd3 = v(p3)-v(n3)
 let vp3 = vecmax(vd3*w - 10*(1-w)) - vecmin(vd3*w + 10*(1-w))
 let d3 = mean((v(xa3.envs)-v(xa3.ref))*w)/nw
 let hi3v = vecmax(v(hi3)*wl) gt 0.5*{vdd}
+let hi3v = hi3v[length(hi3v)-1]
 let vd4 = v(p4)-v(n4)
 let vp4 = vecmax(vd4*w - 10*(1-w)) - vecmin(vd4*w + 10*(1-w))
 let d4 = mean((v(xa4.envs)-v(xa4.ref))*w)/nw
 let hi4v = vecmax(v(hi4)*wl) gt 0.5*{vdd}
+let hi4v = hi4v[length(hi4v)-1]
 let vd5 = v(p5)-v(n5)
 let vp5 = vecmax(vd5*w - 10*(1-w)) - vecmin(vd5*w + 10*(1-w))
 let d5 = mean((v(xa5.envs)-v(xa5.ref))*w)/nw
 let hi5v = vecmax(v(hi5)*wl) gt 0.5*{vdd}
+let hi5v = hi5v[length(hi5v)-1]
 let vd6 = v(p6)-v(n6)
 let vp6 = vecmax(vd6*w - 10*(1-w)) - vecmin(vd6*w + 10*(1-w))
 let d6 = mean((v(xa6.envs)-v(xa6.ref))*w)/nw
 let hi6v = vecmax(v(hi6)*wl) gt 0.5*{vdd}
+let hi6v = hi6v[length(hi6v)-1]
 let vd7 = v(p7)-v(n7)
 let vp7 = vecmax(vd7*w - 10*(1-w)) - vecmin(vd7*w + 10*(1-w))
 let d7 = mean((v(xa7.envs)-v(xa7.ref))*w)/nw
 let hi7v = vecmax(v(hi7)*wl) gt 0.5*{vdd}
+let hi7v = hi7v[length(hi7v)-1]
 let vd15 = v(p15)-v(n15)
 let vp15 = vecmax(vd15*w - 10*(1-w)) - vecmin(vd15*w + 10*(1-w))
 let d15 = mean((v(xa15.envs)-v(xa15.ref))*w)/nw
 let hi15v = vecmax(v(hi15)*wl) gt 0.5*{vdd}
+let hi15v = hi15v[length(hi15v)-1]
 let vpp_th = -1
 let amp_hi_ok = 0
 let nb = 0

@@ -1,4 +1,4 @@
-# The loop and model benches (one script, two benches).
+# The loop, model and amperr benches (one script, three benches).
 #   tclsh benches/loop.tcl loop    measure the blocks on transistors at the corner signoff gives, fit the
 #                              behavioural VCO and dividers, settle the behavioural loop at channel 26
 #                              transmit, then run the whole transistor deck once from that lock: ten
@@ -7,12 +7,15 @@
 #                              (step_error_pct)
 #   tclsh benches/loop.tcl model   the same measurements at the corner, the fit, then the model's cold start
 #                              (tcl/modelbench.tcl)
+#   tclsh benches/loop.tcl amperr  the amplitude path at the middle band on transistors, its fit, and the
+#                              model's cold start at TGT 7 to the first calibration's end: amp_error_flag
+#                              (tcl/amperrbench.tcl)
 # The loop mode's steps are in tcl/loopbench.tcl, the model mode's in tcl/modelbench.tcl.
 # Reads SIGNOFF_HEADER (models, corner), SIGNOFF_NETLIST (the cells) and works in SIGNOFF_DIR.
 # Any failed simulation or measure ends the bench with a one-line reason and no figure.
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {meas.tcl loopdecks.tcl loopbench.tcl modelbench.tcl} { source [file join $root tcl $f] }
+foreach f {meas.tcl loopdecks.tcl loopbench.tcl modelbench.tcl amperrbench.tcl} { source [file join $root tcl $f] }
 
 proc fail {msg} {
     puts stderr "loop bench: $msg"
@@ -41,7 +44,7 @@ set tref        10e-9
 
 proc main {mode} {
     global ch tref root
-    if {$mode ni {loop model}} { fail "mode must be loop or model, not '$mode'" }
+    if {$mode ni {loop model amperr}} { fail "mode must be loop, model or amperr, not '$mode'" }
     set cfg [dict create \
         header  [need_env SIGNOFF_HEADER] \
         netlist [need_env SIGNOFF_NETLIST] \
@@ -53,8 +56,10 @@ proc main {mode} {
     if {$mode eq "loop"} {
         puts [format "channel %s: N = %.2f, VCO %.4f GHz, frac word %d" $ch(name) $ch(n) [expr {$ch(fvco) / 1e9}] $ch(frac)]
         loopbench::main $cfg
-    } else {
+    } elseif {$mode eq "model"} {
         modelbench::main $cfg
+    } else {
+        amperrbench::main $cfg
     }
 }
 

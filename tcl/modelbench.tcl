@@ -1,13 +1,15 @@
 # The model bench's own part (benches/loop.tcl model): measure the blocks on transistors at the corner,
 # fit the behavioural model, and run the cold start of every LO through the model with the logic.
 #   1. transistors (tcl/modeldecks.tcl): the amplitude search of the logic on the transistor detector at the
-#      middle band (TGT 3); swing and f against AMP at bands 0, 8, 15 with TGT 7 read at code 63; every
+#      middle band (TGT 3); swing and f against AMP at bands 0, 8, 15 (the detector at TGT 7 at code 63,
+#      as before; its reading there is the amperr bench's, tcl/amperrbench.tcl); every
 #      band's tuning at the window's ends and centre at the code the search would pick there; the dividers;
 #      the pump's current per ICP code, its park and its window comparator
 #   2. the fit: f = 1/(2 pi sqrt(L C(band, VTUNE, swing, DET_EN))), the swing against AMP, the detector's
 #      threshold per TGT, Icp(code), the divider's delay and first-edge count; printed
-#   3. the cold start (model/coldstart.sp with model/vco_lc.va and model/loop_cosim.sv): 32 LOs at TGT 3,
-#      one at TGT 7; prints lock_time_us (32), each LO's band and VTUNE at lock, amp_error_flag
+#   3. the cold start (model/coldstart.sp with model/vco_lc.va and model/loop_cosim.sv): 32 LOs at TGT 3;
+#      prints lock_time_us (32), each LO's band and VTUNE at lock (the TGT 7 cold start and amp_error_flag
+#      are the amperr bench's)
 #   4. the VCO's phase noise at the locks (tcl/vconoise.tcl: the ISF and .noise at the lowest and highest
 #      VCO frequency locked, a line in f0 between them, checked at a third lock), then the noise budget
 #      (model/noise_budget.py) at each true lock: jitter_ps (one a lock, an estimate)
@@ -16,8 +18,7 @@ source [file join [file dirname [info script]] modeldecks.tcl]
 source [file join [file dirname [info script]] vconoise.tcl]
 namespace eval modelbench {
     variable tstop 110e-6       ;# a cold start's scheduled end: past the 100 us limit, so a late lock shows
-    variable t_after 2e-6       ;# a run stops this long after LOCK (or AMP_ERR) rises
-    variable tgt7_chan 26       ;# the unreachable-target case: channel 26 transmit
+    variable t_after 2e-6       ;# a run stops this long after LOCK rises
     variable tie_v 0.030        ;# a near tie: the chosen band's lock VTUNE within 30 mV of the nearest's distance
 }
 
@@ -69,7 +70,7 @@ proc modelbench::band_choice {tank swing band a f vdd} {
 
 proc modelbench::main {cfg} {
     global root
-    variable tstop; variable t_after; variable tgt7_chan
+    variable tstop; variable t_after
     set t0 [clock milliseconds]
     set vdd [dict get $cfg vdd]
     set corner [dict get $cfg corner]
@@ -84,31 +85,13 @@ proc modelbench::main {cfg} {
     } else {
         puts "detector at TGT $modeldecks::tgt_product (band $mid, transistors): AMP_HI 0 up to code 63 ([num $lo3] Vpp): the target is not reached"
     }
-    # TGT 7 at code 63 in bands 0, mid, 15
-    set max63 0.0; set hit7 {}
-    foreach d $modeldecks::points {
-        if {[dict get $d amp] == 63 && [dict get $d tgt] == $modeldecks::tgt_test && [dict get $d det]} {
-            puts "detector at TGT $modeldecks::tgt_test, code 63, band [dict get $d band] (transistors): [num [dict get $d vpp]] Vpp, AMP_HI [dict get $d hi]"
-            set max63 [expr {max($max63, [dict get $d vpp])}]
-            if {[dict get $d hi]} { lappend hit7 [dict get $d band] }
-        }
-    }
     set swing [modeldecks::fit_swing_model $cfg [list 0 $mid 15]]
+    # no run here is at TGT 7 (its cold start is the amperr bench's): the deck's TGT 7 threshold follows the
+    # design rule of the other targets, the TGT 3 threshold + 0.1 V a step
+    set vth7 [expr {$vth3 + 0.1 * ($modeldecks::tgt_test - $modeldecks::tgt_product)}]
 
-    # ---- transistor runs, stage 2: tuning (and the TGT 7 search where code 63 reached TGT 7) ----
-    if {[llength $hit7]} {
-        set b7 [expr {$mid in $hit7 ? $mid : [lindex $hit7 0]}]
-        modeldecks::search_start $cfg s7 $b7 $modeldecks::tgt_test
-    }
+    # ---- transistor runs, stage 2: tuning ----
     modeldecks::measure_tuning $cfg $swing [expr {$reach3 ? $vth3 : 99.0}]
-    if {[llength $hit7]} {
-        lassign [modeldecks::threshold_from_search $modeldecks::search(s7,steps)] vth7 reach7 lo7 hi7
-        puts "detector at TGT $modeldecks::tgt_test (band $b7, transistors): AMP_HI 0 at [num $lo7] Vpp, 1 at [num $hi7] Vpp; threshold [num $vth7] Vpp (reachable)"
-    } else {
-        # no code reaches it: the model's threshold is put above every swing measured at code 63
-        set vth7 [expr {$max63 + 0.1}]
-        puts "detector at TGT $modeldecks::tgt_test: AMP_HI 0 at code 63 in every band measured (up to [num $max63] Vpp); model threshold [num $vth7] Vpp (above them)"
-    }
     dict set swing sv [modeldecks::fit_sv $cfg]
 
     # ---- 2. the fit ----
@@ -142,7 +125,7 @@ proc modelbench::main {cfg} {
     puts "  amplitude ka1 [num [dict get $tank ka1]] fF/V, ka2 [num [dict get $tank ka2]] fF/V2, ka3 [num [dict get $tank ka3]] fF/V3; detector load cdet [num [dict get $tank cdet]] fF"
     puts "  swing: Vpp is vm (1 - exp(-(AMP - a0)/ac)) (1 + sv x); vm [num [dict get $swing vm0]] + [num [dict get $swing vm1]] b + [num [dict get $swing vm2]] b2 V, a0 [num [dict get $swing a00]] + [num [dict get $swing a01]] b + [num [dict get $swing a02]] b2, ac [num [dict get $swing ac0]] + [num [dict get $swing ac1]] b + [num [dict get $swing ac2]] b2, sv [num [dict get $swing sv]] 1/V"
     puts "  model against every transistor point: f within [format %.2f [expr {$worst / 1e6}]] MHz (worst at band [dict get $wpt band], VTUNE [dict get $wpt vtune] V, AMP [dict get $wpt amp]), swing within [format %.0f [expr {1e3 * $sworst}]] mV; at the tuning points (each band at its calibrated code, DET_EN 0) f within [format %.2f [expr {$wtune / 1e6}]] MHz"
-    puts "  detector: AMP_HI is 1 when Vpp > [num $vth3] V at TGT 3, > [num $vth7] V at TGT 7 (other TGT: the TGT 3 threshold + 0.1 V a step, a design value); $agree of $nagree TGT-3 readings on transistors agree"
+    puts "  detector: AMP_HI is 1 when Vpp > [num $vth3] V at TGT 3 (other TGT: the TGT 3 threshold + 0.1 V a step, a design value; every run here is at TGT 3); $agree of $nagree TGT-3 readings on transistors agree"
     # pump: Icp = icp0 + icp1 code
     set A {}; set k 0
     foreach i [dict get $pump icp] { lappend A [list 1.0 [expr {double($k)}]]; incr k }
@@ -213,10 +196,9 @@ proc modelbench::main {cfg} {
             modeldecks::coldstart_deck $cfg $name $chan $tx $modeldecks::tgt_product $n0 $params $vco $osdi lock
         }
     }
-    modeldecks::coldstart_deck $cfg cs_tgt7 $tgt7_chan 1 $modeldecks::tgt_test $n0 $params $vco $osdi amp_err
     set t1 [clock milliseconds]
     modeldecks::run_all
-    puts "cold starts (33 runs, two at once) took [format %.0f [expr {([clock milliseconds] - $t1) / 1000.0}]] s"
+    puts "cold starts (32 runs, two at once) took [format %.0f [expr {([clock milliseconds] - $t1) / 1000.0}]] s"
 
     set vlo [expr {2.0 * $vdd / 9}]; set vhi [expr {7.0 * $vdd / 9}]
     set rows {}; set gains {}
@@ -271,8 +253,6 @@ proc modelbench::main {cfg} {
     }
     set nb [expr {[dict get $nchoice nearest] + [dict get $nchoice tie] + [dict get $nchoice other]}]
     puts "band choice at $corner: of $nb LOs that raised LOCK, [dict get $nchoice nearest] in the nearest band, [dict get $nchoice tie] within 30 mV of it, [dict get $nchoice other] not"
-    set r7 [modeldecks::coldstart_results $cfg cs_tgt7]
-    puts "TGT 7 cold start, channel $tgt7_chan transmit: AMP_ERR [dict get $r7 amp_err] at the run's end ([format %.2f [expr {[dict get $r7 tend] * 1e6}]] us)"
 
     # the loop at the highest and lowest Icp times gain of the corner's locks (model/filter_design.py)
     if {[llength $gains] > 0} {
@@ -330,6 +310,5 @@ proc modelbench::main {cfg} {
     }
     puts "model bench at $corner took [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
     foreach t $rows { meas::figure lock_time_us $t }
-    meas::figure amp_error_flag [dict get $r7 amp_err]
     foreach v $jit { meas::figure jitter_ps $v }
 }

@@ -392,8 +392,76 @@ proc modeldecks::logic_sources {} {
     return $src
 }
 
+# The first calibration alone (stop kind cal0): the run stops when DET_EN rises, then when it falls (the
+# first calibration's end, where AMP_ERR is set if code 63 failed), and runs 0.1 us more so that AMP_ERR has
+# settled. Echoes "CAL0 tend te t_det_on t_det_off t_amp_err t_fdiv amp_err amp" and, from enable to the
+# run's end, "CAL0BAND band_min band_max band_at_amp_err" (-1 where a measure found nothing).
+proc modeldecks::cal0_lines {} {
+    return {
+let npt = length(time)
+let d1 = v(vdet)[npt-1]
+if d1 > 0.5
+  delete all
+  stop when v(vdet) < 0.5
+  resume
+  let npt = length(time)
+  let tq = time[npt-1] + 0.1e-6
+  delete all
+  stop when time > $&tq
+  resume
+end
+let npt = length(time)
+let tend = time[npt-1]
+let te = -1
+meas tran te when v(vbias)=0.5 rise=1
+let ton = -1
+meas tran ton when v(vdet)=0.5 rise=1
+let toff = -1
+meas tran toff when v(vdet)=0.5 fall=1
+let tae = -1
+meas tran tae when v(vamperr)=0.5 rise=1
+let tfd = -1
+meas tran tfd when v(fdiva)=0.5 rise=1
+let ae = v(vamperr)[npt-1]
+let aend = v(vamp)[npt-1]
+echo CAL0 $&tend $&te $&ton $&toff $&tae $&tfd $&ae $&aend
+let bmin = -1
+let bmax = -1
+let bae = -1
+if te > 0
+  meas tran bmin min v(vband) from=$&te to=$&tend
+  meas tran bmax max v(vband) from=$&te to=$&tend
+end
+if tae > 0
+  meas tran bae find v(vband) at=$&tae
+end
+echo CAL0BAND $&bmin $&bmax $&bae
+}
+}
+
+# Parses a cal0 run's log: dict with tend te t_det_on t_det_off t_amp_err t_fdiv amp_err amp band_min
+# band_max band_at_amp_err (times in s, -1 where a measure found nothing).
+proc modeldecks::cal0_results {cfg name} {
+    set ltext [deck_log $cfg $name]
+    set keys {tend te t_det_on t_det_off t_amp_err t_fdiv amp_err amp band_min band_max band_at_amp_err}
+    set vals {}
+    foreach tag {CAL0 CAL0BAND} n {8 3} {
+        if {![regexp -line "^$tag (.*)\$" $ltext -> rest]} { error "$name: no $tag line" }
+        set w [regexp -all -inline {\S+} $rest]
+        if {[llength $w] != $n} { error "$name: the $tag line has [llength $w] values, not $n" }
+        foreach x $w { if {![string is double -strict $x]} { error "$name: the $tag line has '$x'" } }
+        lappend vals {*}$w
+    }
+    set r [dict create]
+    foreach k $keys v $vals { dict set r $k $v }
+    dict set r amp_err [expr {[dict get $r amp_err] > 0.5}]
+    dict set r amp [expr {int(round([dict get $r amp]))}]
+    return $r
+}
+
 # Queues the cold start of one LO: the Icarus image compiled in the run's folder, then ngspice.
 # deck params: dict of .param names and values; vco: dict of the VCO model's parameters.
+# stop: lock (the run ends 2 us after LOCK, or after BAND_ERR) or cal0 (the first calibration alone).
 proc modeldecks::coldstart_deck {cfg name chan tx tgt n0 params vco osdi {stop lock}} {
     set folder [file join [dict get $cfg dir] $name]
     file mkdir $folder
@@ -402,13 +470,19 @@ proc modeldecks::coldstart_deck {cfg name chan tx tgt n0 params vco osdi {stop l
     dict for {k v} $params { lappend plines ".param $k = $v" }
     set vlines {}
     dict for {k v} $vco { lappend vlines "$k=$v" }
-    set stops {}
-    # LOCK ends a run (the TGT 7 case: AMP_ERR); so does BAND_ERR, on which the logic parks until a
-    # register write (rtl/ctrl_seq.sv, S_BANDERR), so no lock can follow
-    if {$stop eq "lock"} { lappend stops "stop when v(vlockd) > 0.5" } else { lappend stops "stop when v(vamperrd) > 0.5" }
-    lappend stops "stop when v(vbanderrd) > 0.5"
+    if {$stop eq "lock"} {
+        # LOCK ends a run; so does BAND_ERR, on which the logic parks until a register write
+        # (rtl/ctrl_seq.sv, S_BANDERR), so no lock can follow
+        set stops [list "stop when v(vlockd) > 0.5" "stop when v(vbanderrd) > 0.5"]
+        set meas [measure_lines]
+    } elseif {$stop eq "cal0"} {
+        set stops [list "stop when v(vdet) > 0.5"]
+        set meas [cal0_lines]
+    } else {
+        error "coldstart_deck: stop must be lock or cal0, not '$stop'"
+    }
     set deck [string map [list @PARAMS@ [join $plines \n] @VCOPARAMS@ "\n+ [join $vlines "\n+ "]" \
-                  @VVP@ $vvp @OSDI@ $osdi @STOP@ [join $stops \n] @MEASURE@ [measure_lines]] \
+                  @VVP@ $vvp @OSDI@ $osdi @STOP@ [join $stops \n] @MEASURE@ $meas] \
                   [loopdecks::template coldstart.sp model]]
     set f [open [file join $folder $name.sp] w]; puts $f $deck; close $f
     set ivl [concat [list iverilog -g2012 -s katydid_loop_cosim -o $vvp \
@@ -677,7 +751,12 @@ proc modeldecks::fit_swing_model {cfg bands} {
     }
     set fit [dict create sv 0.0]
     foreach name {vm a0 ac} vals [list $vms $a0s $acs] {
-        lassign [quad3 $bands $vals] c0 c1 c2
+        # one band measured: the same swing in every band (the caller states what that stands in for)
+        if {[llength $bands] == 1} {
+            lassign [list [lindex $vals 0] 0.0 0.0] c0 c1 c2
+        } else {
+            lassign [quad3 $bands $vals] c0 c1 c2
+        }
         dict set fit ${name}0 $c0; dict set fit ${name}1 $c1; dict set fit ${name}2 $c2
     }
     # rename a0 coefficients to the model's names a00 a01 a02 (done by the keys above) and ac0..ac2
