@@ -1,10 +1,11 @@
 # The amperr bench (benches/loop.tcl amperr): the amplitude path at the middle band on transistors, fitted,
 # and the model's cold start at the test target (TGT 7) from enable to the end of the first calibration,
 # where AMP_ERR rises when code 63 fails. A short bench of the model for the planted amplitude fault (F24).
-#   1. transistors (tcl/modeldecks.tcl's tank deck, two decks at once): swing and f against AMP at band 8,
-#      VTUNE at VDD/2, DET_EN 1; codes 12..48 at TGT 3 (their AMP_HI brackets the TGT 3 threshold the model's
-#      detector takes its other targets from), code 63 at TGT 7. AMP_HI 0 there: the model's TGT 7 threshold
-#      is put 0.1 V above that swing. AMP_HI 1: the logic's search at TGT 7 on transistors (band 8) finds it.
+#   1. transistors (tcl/modeldecks.tcl's tank decks, two runs at once), band 8, VTUNE at VDD/2, DET_EN 1, as
+#      the model bench measures that band: the logic's amplitude search at TGT 3 (one run a step: the TGT 3
+#      threshold, from which the model's detector takes its other targets), and beside it swing and f at
+#      codes 16, 40, 48 (TGT 3) and 63 (TGT 7). AMP_HI 0 at code 63: the model's TGT 7 threshold is put
+#      0.1 V above that swing. AMP_HI 1: the logic's search at TGT 7 on transistors finds it.
 #   2. the fit: the swing against AMP (modeldecks::fit_swing_model on one band) and the band's capacitance,
 #      C = cb + ka1 d + ka2 d^2 with d the swing less 1.2 Vpp (modeldecks::lsq); what stands in for the rest
 #      of the model is printed
@@ -15,7 +16,7 @@
 source [file join [file dirname [info script]] modeldecks.tcl]
 namespace eval amperrbench {
     variable chan 26            ;# channel 26 transmit (the channel has no bearing before the first race)
-    variable codes {12 20 28 40 48 63}
+    variable codes {16 40 48 63}
     # the scheduled end, should DET_EN never fall: bias 2 us, the detector's start, six trials and at most
     # 63 checks of 0.22 us (rtl/ctrl_seq.sv) come to 17.4 us after enable
     variable tstop 20e-6
@@ -35,33 +36,24 @@ proc amperrbench::main {cfg} {
     set t7 $modeldecks::tgt_test
     set vmid [expr {0.5 * $vdd}]
 
-    # ---- 1. transistors: band 8 against AMP, two decks at once ----
-    puts "transistor runs at $corner, VDD $vdd V: band $mid, VTUNE $vmid V, DET_EN 1, AMP [join $codes {, }] (TGT $t3; TGT $t7 at code 63)"
+    # ---- 1. transistors: band 8, the search at TGT 3 beside the swing deck ----
+    puts "transistor runs at $corner, VDD $vdd V: band $mid, VTUNE $vmid V, DET_EN 1: the search at TGT $t3, and AMP [join $codes {, }] (TGT $t3; TGT $t7 at code 63)"
     set ::modeldecks::points {}
-    set decks {}
-    foreach part {a b} sel {{0 2 4} {1 3 5}} {
-        set pts {}
-        foreach k $sel {
-            set a [lindex $codes $k]
-            lappend pts [dict create vtune $vmid amp $a det 1 tgt [expr {$a == 63 ? $t7 : $t3}]]
-        }
-        lappend decks swing$part $pts
-        modeldecks::tank_deck $cfg swing$part $mid $pts
-    }
+    modeldecks::search_start $cfg s3 $mid $t3
+    set pts {}
+    foreach a $codes { lappend pts [dict create vtune $vmid amp $a det 1 tgt [expr {$a == 63 ? $t7 : $t3}]] }
+    modeldecks::tank_deck $cfg swing$mid $mid $pts
     modeldecks::run_all
-    foreach {name pts} $decks { modeldecks::keep_points $mid swing [modeldecks::tank_results $cfg $name $pts] }
-    set p3 {}; set p63 {}
+    set sw [modeldecks::tank_results $cfg swing$mid $pts]
+    modeldecks::keep_points $mid swing $sw
     foreach d $::modeldecks::points {
-        if {[dict get $d f] <= 0} { puts "  (band $mid does not oscillate at AMP [dict get $d amp]: its AMP_HI reading is kept, the fits leave it out)" }
-        if {![dict get $d settled]} { puts "  (the detector's two last decisions differ at AMP [dict get $d amp])" }
-        if {[dict get $d tgt] == $t3} { lappend p3 $d } else { set p63 $d }
+        if {[dict get $d f] <= 0} { puts "  (band $mid does not oscillate at AMP [dict get $d amp]: the fits leave it out)" }
     }
-    lassign [modeldecks::threshold_from_search $p3] vth3 reach3 lo3 hi3
-    if {$reach3 && $lo3 ne ""} {
-        puts "detector at TGT $t3 (band $mid, transistors): AMP_HI 0 at [num $lo3] Vpp, 1 at [num $hi3] Vpp; threshold [num $vth3] Vpp, their middle (no bearing on a TGT $t7 run)"
-    } else {
-        error "the TGT $t3 threshold is not bracketed by codes [join [lrange $codes 0 end-1] {, }] (AMP_HI [join [lmap d $p3 {dict get $d hi}] {, }])"
-    }
+    lassign [modeldecks::threshold_from_search $modeldecks::search(s3,steps)] vth3 reach3 lo3 hi3
+    if {!$reach3} { error "the search at TGT $t3 found AMP_HI 0 at every code (up to [num $lo3] Vpp)" }
+    set los [expr {$lo3 eq "" ? "no code" : "[num $lo3] Vpp"}]
+    puts "detector at TGT $t3 (band $mid, transistors): AMP_HI 0 at $los, 1 at [num $hi3] Vpp; threshold [num $vth3] Vpp (no bearing on a TGT $t7 run)"
+    set p63 [lindex $sw end]
     set v63 [dict get $p63 vpp]
     if {![dict get $p63 hi]} {
         set vth7 [expr {$v63 + 0.1}]
