@@ -1,7 +1,7 @@
 katydid-lo design review table
 ==============================
 
-One entry for each finding of the design reviews of the plan (F1 to F18 of the first, F19 to F23 of the third)
+One entry for each finding of the design reviews of the plan (F1 to F18 of the first, F19 to F23 of the third, F24 of the fourth)
 and for each case of the second review: the failing case, its severity, the fix, the test or run that covers
 it, and its status. "Covered" stands only where that test or run exists and was run in full; "pending" names what is missing.
 Runs are on the schematic netlists (nothing is drawn or extracted yet) unless an entry says otherwise.
@@ -309,6 +309,15 @@ Findings of the third review
        and a check lock, prints each lock's VCO noise at 1 MHz beside jitter_ps (the line within 0.04..0.51 dB of
        the check point's own run; CI run of 8411749); ``model/vco_pn_table.txt`` is gone. Cost not met: 289.2
        core-minutes for the whole run of 062ce29 against 135 (cost section below; ``signoff/pending``, cost-whole-run)
+   * - F24
+     - The planted amplitude fault reran the longest bench: amp_error_flag was the model bench's (35 of the
+       fault stage's 36 minutes, CI of fe66187).
+     - medium
+     - The row on ``amperr`` (band 8 on transistors, fitted, the model's TGT 7 cold start to AMP_ERR); a guard
+       row amp_tgt7_margin on the one-tank deck ``tgt7``.
+     - amperr and tgt7 at three corners, clean and under the planted patch (``doc/notes/cost.md``).
+     - covered at 06cf6ac: amp_error_flag 1 at every corner (1.1..1.2 core-minutes), 0 under the patch;
+       margin_mv 323.5 / 370.4 / 264.4, under the patch -182.9 / -100.4 / -272.4; not yet in a whole CI run
 
 Bench cost (F11)
 ----------------

@@ -906,6 +906,11 @@ notes are `doc/notes/flow.md`.
   model: a 2 ns or 5 ns maximum step gave 20 time reversals of up to 1.6 ns (the bench fails past 0.25 ns);
   1 ns gave none in that run and 0.5 ns none. `minbreak` 2 ps and 20 ps merged the logic's event times and
   moved the lock (AMP 17 and LOCK 5 us later at 20 ps). The deck keeps 0.5 ns and no `minbreak`.
+- **The amperr bench's fixed codes missed the TGT 3 threshold at ff_cold.** Its first cut read TGT 3 at codes
+  12, 20, 28, 40, 48 of band 8 (two decks, no search) and stopped at ff_cold with "the TGT 3 threshold is not
+  bracketed" (518be4d): code 12 there already swings 1.35 Vpp. Cause: the threshold's code moves from about 11
+  (ff_cold) to 19 (tt) and higher at ss_hot. Fix: the logic's search at TGT 3, as the model bench runs it,
+  beside a swing deck at codes 16, 40, 48, 63 (06cf6ac: 1.204 Vpp at ff_cold, about 1.1 core-minutes a corner).
 
 ## I/Q
 

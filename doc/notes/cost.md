@@ -420,3 +420,19 @@ Against the plan's 200 core-minutes, which hold the monitor's 30 samples and the
 (about 65 more at the plan's rates), the run is over: the loop (13.5..18.9 core-minutes a corner against 8),
 vco (19.8..21.7 against 5), model (about 13..16 against 8, and three more runs under the amp fault) and flow
 (about 18 against 12) benches are over their guide lines (`signoff/pending`, cost-whole-run).
+
+## The amperr and tgt7 benches (06cf6ac)
+
+`signoff sim signoff/katydid.toml BENCH --corner C` under `/usr/bin/time -v`, one bench at a time, 06cf6ac,
+core-minutes (user + system) tt / ss_hot / ff_cold:
+- tgt7 (one tank, 34 ns): 0.28 / 0.30 / 0.32 (guide 1.5); margin_mv 323.5 / 370.4 / 264.4.
+- amperr (band 8: the TGT 3 search beside a four-code swing deck, two runs at once, then a cold start of
+  about 3.6 us of the model, 1 s): 1.14 / 1.17 / 1.23, about a minute of wall time (guide 2); amp_error_flag 1.
+- amperr under the planted amp fault (the TGT 7 search follows, six more runs in turn): 2.29 / 2.24 / 2.40,
+  2.0 / 2.1 / 2.2 min of wall time, amp_error_flag 0; the fault stage's rerun of its row is about 6 min of wall
+  time where the model bench's took 35 (CI of fe66187). Not measured inside a whole run.
+- model at tt without its TGT 7 cold start: 25.9 core-minutes, 15.1 min of wall time (06cf6ac); the bench
+  before the change, on a copy of 25567f4 on the same loaded machine an hour earlier, 20.1 and 11.5. The TGT 7
+  run was one cold start to 5.7 us among 33, so the difference is the machine's load; the 32 lock_time_us and
+  32 jitter_ps values of the two runs are equal, digit for digit.
+- amp at tt with one AMP_HI value an echo: 7.1 core-minutes, run.log 81 kB (518be4d).

@@ -82,12 +82,12 @@ through `tb/ctrl_cosim.sv` (CHAN, TX, TGT written after reset, then EN) and the 
 switches at the I rate: the divider's d_osc (above) makes edges at the FDIV rate, and every 12 I cycles while
 the divider is held; d_osc places each edge from its phase within the time step, and d_cosim (1 ps) and a
 1 ps bridge put each new D within 2 ps of the edge that loads it. The deck starts
-with the filter's capacitors at 0 V. A run stops 2 us after LOCK rises (the TGT 7 case: after AMP_ERR
-rises) or at 110 us. The lock time is from BIAS_EN rising (EN) to LOCK rising, counted only to a true
+with the filter's capacitors at 0 V. A run stops 2 us after LOCK rises or at 110 us. The lock time is from BIAS_EN rising (EN) to LOCK rising, counted only to a true
 lock: |REF - DIV| under 1 ns over the ten REF cycles before LOCK and the ten before the run's end, the mean
 VTUNE over each inside 2/9..7/9 VDD, and LOCK still high at the end. A false lock or no lock prints a line
-saying so and counts as the scheduled end, 110 us (above the 100 us limit). `amp_error_flag` is AMP_ERR at
-the end of the TGT 7 cold start (channel 26 transmit). The loop's phase margin, crossover and peaking are
+saying so and counts as the scheduled end, 110 us (above the 100 us limit). `amp_error_flag` is the amperr bench's
+since 518be4d (`tcl/amperrbench.tcl`: band 8 on transistors, fitted, and the model's TGT 7 cold start
+to the first calibration's end, about 1.2 core-minutes a corner; `doc/notes/cost.md`). The loop's phase margin, crossover and peaking are
 printed at the highest and lowest Icp x gain over the 32 locks (gain from the model at each lock point,
 Icp from the logic's table code at lock; `model/filter_design.py`).
 
@@ -417,7 +417,8 @@ model fit at ff_cold (transistor points: 72, 72 in the tank fit)
 
 `tests/faults/amp_tgt7_decode.patch` (a deliberate test bug, applied to a copy with `patch -p1`, then
 `make netlists`): the first switch of the amp_reader's TGT 7 decode takes its gate from VDD, so TGT 7 is
-left with its binary steps and becomes reachable. The model bench measures the detector on transistors,
+left with its binary steps and becomes reachable. Since 518be4d the fault reruns the amperr bench, which
+reads it the same way (`doc/notes/cost.md`). As first built on the model bench: it measured the detector on transistors,
 finds AMP_HI = 1 at code 63 with TGT 7, runs the TGT 7 search, and its TGT 7 cold start calibrates
 without AMP_ERR: `amp_error_flag = 0`. Entry for signoff/katydid.toml:
 
