@@ -11,11 +11,12 @@
 #                       writes in its header) for channel CHAN (11..26), TX (1 transmit, 0 receive), TGT (0..7)
 #   make build/cosim/iqmon_cosim.vvp
 #                       the co-simulation image of iq_mon (tb/iqmon_cosim.sv: vector order and its own reset and
-#                       start in its header), defaults SETTLE 6, WIN 32; the monitor and selftest benches
+#                       start in its header), defaults SETTLE 1, WIN 16; the monitor and selftest benches
 #                       compile their own copies with iverilog -s iqmon_cosim
 #   make iqmon-cosim-check
-#                       benches/cosim/iqmon_cosim_check.sp (the image around an ideal block of sources) in
-#                       ngspice, Q 5.2 degrees late and then CNT_Q stuck: reading 42 valid, then invalid
+#                       benches/cosim/iqmon_cosim_check.sp (the image around an ideal block of sources and
+#                       gates, CLK at LO/16 of 2.403 GHz) in ngspice, Q 5.2 degrees late and then CNT_Q stuck:
+#                       reading 42 valid, then reading 0 invalid; EN -> DONE 16 REF cycles in both
 #   make rtl-plot       the logic bench with a trace of its channel 26 transmit cold start, and the plot
 #                       doc/plots/logic_coldstart.png (tb/plot_coldstart.py, needs matplotlib; not in CI)
 #   make rtl-synth      Yosys (read_slang, synth -top katydid_ctrl): fails on any latch or check problem
