@@ -16,11 +16,14 @@ create_clock -name FDIV_DLY -period 8.5 -waveform {1.5 5.75} [get_ports fdiv_dly
 # sync2's first flop in iq_mon, so they are virtual clocks that launch the two inputs.
 create_clock -name CNT_I -period 25.8
 create_clock -name CNT_Q -period 25.8
+# IQCLK: the monitor's CLK, LO_IP / 16 from the block (6.45 ns at 2.480 GHz), on its own input port; it
+# clocks iq_mon's tap search and runs only while IQ_EN is high.
+create_clock -name IQCLK -period 6.4 [get_ports iq_clk]
 
 # 5 % derate: late paths 5 % slower, early paths 5 % faster.
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
-set_clock_uncertainty 0.1 [get_clocks {REF REF_DLY FDIV FDIV_DLY}]
+set_clock_uncertainty 0.1 [get_clocks {REF REF_DLY FDIV FDIV_DLY IQCLK}]
 
 # ---- crossings (doc/crossings.md) ------------------------------------------------------------------------
 # 1: race_cnt.done (FDIV) sampled once by ctrl_seq's race_s1, then race_s2 (REF). The only FDIV -> REF path.
@@ -29,6 +32,13 @@ set_false_path -from [get_clocks FDIV] -to [get_clocks REF]
 set_false_path -from [get_clocks FDIV_DLY] -to [get_clocks REF]
 # 4: CNT_I and CNT_Q through sync2 into REF.
 set_clock_groups -asynchronous -group [get_clocks {CNT_I CNT_Q}] -group [get_clocks {REF REF_DLY FDIV FDIV_DLY}]
+# 5: IQ_EN (a REF flop) as the asynchronous clear of iq_mon's reset synchroniser on IQCLK (u_s_rst); the
+#    release is taken through its two IQCLK flops. The only REF -> IQCLK path.
+set_false_path -from [get_clocks REF] -to [get_clocks IQCLK]
+# 6: the search's done (done_c) into sync2 on REF (u_s_done), and the reading d_c, which stands still from
+#    the IQCLK edge before done_c rises, into the REF register that takes it after the synchronised done.
+#    The only IQCLK -> REF paths.
+set_false_path -from [get_clocks IQCLK] -to [get_clocks REF]
 # 2 and 2a are quasi-static, not synchronised; each keeps a maximum delay from its REF edge in place of the
 # unrelated clocks' edges (rtl/ctrl_seq.sv). The divider's first FDIV edge comes MMD_LAT = 15 I periods
 # (6.0 ns at 2.48 GHz) after MMD_RSTN rises.
@@ -50,8 +60,9 @@ set_multicycle_path 1 -hold -from [get_clocks REF] -to [all_registers -clock [ge
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 # The register bus is the SoC's, on REF: 3 ns of the cycle outside the block each way.
 set_input_delay 3.0 -clock REF [get_ports {bus_we bus_addr[*] bus_wdata[*]}]
-# CMP of the I/Q monitor: its comparator decides on REF's falling edge; read on the next rising edge.
-set_input_delay 1.5 -clock REF -clock_fall [get_ports iq_cmp]
+# CMPA, CMPB of the I/Q monitor: its comparators decide on IQCLK's falling edge (1.0 ns allowed for the
+# decision and the wire); read on the next rising edge.
+set_input_delay 1.0 -clock IQCLK -clock_fall [get_ports {iq_cmpa iq_cmpb}]
 # UP rises at a REF edge and DN at an FDIV edge (0.3 ns through the pfd); both fall at the pfd's reset.
 # lock_det samples UP | DN at REF_DLY and DN at FDIV_DLY: each sample's own launch is timed, the pairings
 # that the pfd cannot make (DN's FDIV launch at REF_DLY, its REF launch at FDIV_DLY) are cut. A sample taken
@@ -72,6 +83,9 @@ set_load 0.02 [all_outputs]
 set_output_delay 3.0 -clock REF [get_ports {bus_rdata[*]}]
 # Levels to the analog blocks, all REF flops: 1 ns of wire.
 set_output_delay 1.0 -clock REF [get_ports {band[*] amp[*] tgt[*] det_en det_clk icp[*] vt_hold cp_en mmd_rstn
-    bias_en lock lol amp_err band_err iq_en iq_tap[*] iq_sel[*]}]
+    bias_en lock lol amp_err band_err iq_en}]
+# TAPA, TAPB, SEL to the monitor, launched on IQCLK's rising edge: the block's DACs and switches take a
+# quarter period (1.6 ns) to settle before its comparators decide on the falling edge.
+set_output_delay 1.6 -clock IQCLK -clock_fall [get_ports {iq_tapa[*] iq_tapb[*] iq_sel}]
 # P to the multi-modulus divider, in the FDIV domain: 2 ns before the next FDIV edge for its modulus load.
 set_output_delay 2.0 -clock FDIV [get_ports {p[*]}]

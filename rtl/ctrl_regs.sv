@@ -15,7 +15,8 @@
 // 16    IQ         w: [0] IQ_START, 1 runs one I/Q measurement (self-clearing: a one-cycle start to iq_mon,
 //                          reads 0); [7:1] reserved, 0
 //                  r: [0] 0, [1] IQ_DONE, [2] IQ_VALID, [3] IQ_FLAG, [4] IQ_EN (measuring); [7:5] 0
-// 17    IQ_READ    r       the I/Q reading D, two's complement, 1/8 degree a count, positive when Q is late
+// 17    IQ_READ    r       the I/Q reading D, two's complement, 1/8 degree a count, positive when Q is late;
+//                          0 when IQ_VALID is 0
 // 18..31           none: reads 0
 //
 // A write out of range (a channel outside 11..26, AMP_START or RACE_OFS 0, a reserved bit set, any write

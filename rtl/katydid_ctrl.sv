@@ -1,9 +1,10 @@
 // katydid_ctrl -- the logic of katydid-lo: registers, start-up sequencer, amplitude calibration, band search
 // by race, verify, lock detector, and the MASH driving the multi-modulus divider.
 //
-// Two clock domains and their crossings (doc/crossings.md):
-//   REF  (ref_clk, 100 MHz): ctrl_regs, ctrl_seq, lock_det's counting, div_word
-//   FDIV (fdiv, the divider's output): mash2 and race_cnt; lock_det's FDIV_DLY sample
+// Three clock domains and their crossings (doc/crossings.md):
+//   REF    (ref_clk, 100 MHz): ctrl_regs, ctrl_seq, lock_det's counting, div_word, iq_mon's sequence
+//   FDIV   (fdiv, the divider's output): mash2 and race_cnt; lock_det's FDIV_DLY sample
+//   IQ_CLK (iq_clk, the monitor's LO_IP / 16, 150..155 MHz, only while IQ_EN): iq_mon's tap search
 // The divider's word div_word is a REF register that loads only while the divider is held and not about to
 // be released (mmd_run low: MMD_RSTN low, MASH held), so the MASH reads a word that stands still while it
 // runs (crossing 2). MMD_RSTN rises on a rising REF edge for a race, on a falling one for the closed loop
@@ -28,11 +29,11 @@
 // P = (integer part of the word) - 16 + y: 8 + y at N = 24.xx, 7 + y in a fine race below 24, 9 + y in an
 // upper-band race above 25.
 //
-// I/Q monitor (iq_mon, REF domain): off (IQ_EN 0, nothing in the block toggles) in every state of the
-// sequencer, lock included, until the register IQ is written with IQ_START; one measurement then runs
-// (about 0.5 us) and its reading, VALID, FLAG and DONE are read from IQ and IQ_READ (rtl/ctrl_regs.sv).
-// IQ_CMP is the block's comparator, clocked by REF itself; IQ_CNT_I and IQ_CNT_Q are LO/64 and enter REF
-// through sync2 inside iq_mon (doc/crossings.md, crossing 4).
+// I/Q monitor (iq_mon): off (IQ_EN 0, nothing in the block toggles) in every state of the sequencer, lock
+// included, until the register IQ is written with IQ_START; one measurement then runs (16 REF cycles from
+// IQ_EN to VALID) and its reading, VALID, FLAG and DONE are read from IQ and IQ_READ (rtl/ctrl_regs.sv).
+// IQ_CLK (the block's LO_IP / 16, running only while IQ_EN) clocks the search of IQ_TAPA, IQ_TAPB and
+// IQ_SEL on IQ_CMPA, IQ_CMPB; IQ_CNT_I and IQ_CNT_Q are LO/64 into REF (doc/crossings.md, crossings 4..6).
 `timescale 1ns/1ps
 
 module katydid_ctrl (
@@ -61,9 +62,12 @@ module katydid_ctrl (
     output logic       bias_en,
     output logic       lock, lol, amp_err, band_err,
     output logic       iq_en,        // iq_monitor EN: high only while a measurement runs
-    output logic [5:0] iq_tap,       // iq_monitor TAP[5:0]
-    output logic [1:0] iq_sel,       // iq_monitor SEL[1:0]
-    input  logic       iq_cmp,       // iq_monitor CMP (decided on REF's falling edge)
+    output logic       iq_sel,       // iq_monitor SEL (IQ_CLK domain)
+    output logic [5:0] iq_tapa,      // iq_monitor TAPA[5:0] (IQ_CLK domain)
+    output logic [5:0] iq_tapb,      // iq_monitor TAPB[5:0] (IQ_CLK domain)
+    input  logic       iq_clk,       // iq_monitor CLK, LO_IP / 16, running only while IQ_EN
+    input  logic       iq_cmpa,      // iq_monitor CMPA, CMPB (decided on IQ_CLK's falling edge)
+    input  logic       iq_cmpb,
     input  logic       iq_cnt_i,     // iq_monitor CNT_I, LO_IP / 64 (asynchronous)
     input  logic       iq_cnt_q      // iq_monitor CNT_Q, LO_QP / 64 (asynchronous)
 );
@@ -96,8 +100,8 @@ module katydid_ctrl (
     // --- I/Q monitor -------------------------------------------------------------------------------------
     iq_mon u_iq (
         .ref_clk(ref_clk), .rst_n(rst_ref_n), .start(iq_start),
-        .cmp(iq_cmp), .cnt_i(iq_cnt_i), .cnt_q(iq_cnt_q),
-        .en(iq_en), .tap(iq_tap), .sel(iq_sel), .reading(iq_reading),
+        .clk(iq_clk), .cmpa(iq_cmpa), .cmpb(iq_cmpb), .cnt_i(iq_cnt_i), .cnt_q(iq_cnt_q),
+        .en(iq_en), .sel(iq_sel), .tapa(iq_tapa), .tapb(iq_tapb), .reading(iq_reading),
         .flag(iq_flag), .valid(iq_valid), .done(iq_done)
     );
 

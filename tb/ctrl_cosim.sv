@@ -99,9 +99,8 @@ module ctrl_cosim #(
     logic [5:0] amp;
     logic [2:0] tgt, icp;
     logic det_en, det_clk, vt_hold, cp_en, mmd_rstn, bias_en, lock, lol, amp_err, band_err;
-    logic       iq_en;                 // the I/Q monitor: never started here, its inputs tied low
-    logic [5:0] iq_tap;
-    logic [1:0] iq_sel;
+    logic       iq_en, iq_sel;         // the I/Q monitor: never started here, its inputs tied low
+    logic [5:0] iq_tapa, iq_tapb;
 
     katydid_ctrl u_ctrl (
         .ref_clk(ref_clk), .rst_n(rst_n),
@@ -111,7 +110,8 @@ module ctrl_cosim #(
         .band(band), .amp(amp), .tgt(tgt), .det_en(det_en), .det_clk(det_clk), .icp(icp),
         .vt_hold(vt_hold), .cp_en(cp_en), .mmd_rstn(mmd_rstn), .p(p), .bias_en(bias_en),
         .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err),
-        .iq_en(iq_en), .iq_tap(iq_tap), .iq_sel(iq_sel), .iq_cmp(1'b0), .iq_cnt_i(1'b0), .iq_cnt_q(1'b0)
+        .iq_en(iq_en), .iq_sel(iq_sel), .iq_tapa(iq_tapa), .iq_tapb(iq_tapb),
+        .iq_clk(1'b0), .iq_cmpa(1'b0), .iq_cmpb(1'b0), .iq_cnt_i(1'b0), .iq_cnt_q(1'b0)
     );
 
     assign OUT = {band, amp, tgt, det_en, det_clk, icp, vt_hold, cp_en, mmd_rstn, p, bias_en,

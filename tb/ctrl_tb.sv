@@ -87,9 +87,8 @@ module ctrl_tb;
     logic [5:0] amp;
     logic [2:0] tgt, icp;
     logic       det_en, det_clk, vt_hold, cp_en, mmd_rstn, bias_en, lock, lol, amp_err, band_err;
-    logic       iq_en, iq_cmp, iq_cnt_i, iq_cnt_q;
-    logic [5:0] iq_tap;
-    logic [1:0] iq_sel;
+    logic       iq_en, iq_sel, iq_clk, iq_cmpa, iq_cmpb, iq_cnt_i, iq_cnt_q;
+    logic [5:0] iq_tapa, iq_tapb;
 
     always #5 ref_clk = ~ref_clk;
 
@@ -101,7 +100,8 @@ module ctrl_tb;
         .band(band), .amp(amp), .tgt(tgt), .det_en(det_en), .det_clk(det_clk), .icp(icp),
         .vt_hold(vt_hold), .cp_en(cp_en), .mmd_rstn(mmd_rstn), .p(p), .bias_en(bias_en),
         .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err),
-        .iq_en(iq_en), .iq_tap(iq_tap), .iq_sel(iq_sel), .iq_cmp(iq_cmp), .iq_cnt_i(iq_cnt_i), .iq_cnt_q(iq_cnt_q)
+        .iq_en(iq_en), .iq_sel(iq_sel), .iq_tapa(iq_tapa), .iq_tapb(iq_tapb), .iq_clk(iq_clk),
+        .iq_cmpa(iq_cmpa), .iq_cmpb(iq_cmpb), .iq_cnt_i(iq_cnt_i), .iq_cnt_q(iq_cnt_q)
     );
 
     pll_model m (
@@ -109,7 +109,8 @@ module ctrl_tb;
         .icp(icp), .vt_hold(vt_hold), .cp_en(cp_en), .mmd_rstn(mmd_rstn), .p(p), .bias_en(bias_en),
         .fdiv(fdiv), .fdiv_dly(fdiv_dly), .ref_dly(ref_dly), .up(up), .dn(dn), .amp_hi(amp_hi),
         .tune_lo(tune_lo), .tune_hi(tune_hi),
-        .iq_en(iq_en), .iq_tap(iq_tap), .iq_sel(iq_sel), .iq_cmp(iq_cmp), .iq_cnt_i(iq_cnt_i), .iq_cnt_q(iq_cnt_q)
+        .iq_en(iq_en), .iq_sel(iq_sel), .iq_tapa(iq_tapa), .iq_tapb(iq_tapb), .iq_clk(iq_clk),
+        .iq_cmpa(iq_cmpa), .iq_cmpb(iq_cmpb), .iq_cnt_i(iq_cnt_i), .iq_cnt_q(iq_cnt_q)
     );
 
     int failures = 0;
@@ -217,7 +218,7 @@ module ctrl_tb;
         // the reduction XOR is X when any bit is X or Z (Icarus 13's $isunknown of a concatenation reads 1
         // for known values)
         return (^{band, amp, tgt, det_en, det_clk, icp, vt_hold, cp_en, mmd_rstn, p, bias_en,
-                  lock, lol, amp_err, band_err, bus_rdata, iq_en, iq_tap, iq_sel}) !== 1'bx;
+                  lock, lol, amp_err, band_err, bus_rdata, iq_en, iq_tapa, iq_tapb, iq_sel}) !== 1'bx;
     endfunction
 
     // a string from a choice (a ternary of two string literals is padded to the longer in Icarus)
@@ -444,8 +445,9 @@ module ctrl_tb;
         iq_measure(name, 0.0, mode, d, st, cyc);
         check(!st[2], {name, ": VALID with ", what});
         check(!st[3], {name, ": FLAG with ", what});
+        check(d == 8'sd0, $sformatf("%s: IQ_READ %0d with VALID low, want 0", name, d));
         check(lock, {name, ": LOCK dropped"});
-        $display("%-14s LO %0.3f GHz, %s: window counts I %0d Q %0d, VALID %0d, FLAG %0d (IQ_READ %0d not an angle): %s",
+        $display("%-14s LO %0.3f GHz, %s: window counts I %0d Q %0d, VALID %0d, FLAG %0d, IQ_READ %0d: %s",
                  name, m.f_i / 1e9, what, dut.u_iq.n_i, dut.u_iq.n_q, st[2], st[3], d, pick(failures == f1, "pass", "FAIL"));
     endtask
 
@@ -525,10 +527,10 @@ module ctrl_tb;
             f0 = failures;
             iq_measure("iq_count_ch11", 0.0, 0, d, st, cyc);
             check(st[2], "iq_count_ch11: not VALID");
-            check(dut.u_iq.n_i >= 11 && dut.u_iq.n_i <= 13 && dut.u_iq.n_q >= 11 && dut.u_iq.n_q <= 13,
-                  $sformatf("iq_count_ch11: window counts I %0d Q %0d outside 11..13", dut.u_iq.n_i, dut.u_iq.n_q));
+            check(dut.u_iq.n_i >= 5 && dut.u_iq.n_i <= 6 && dut.u_iq.n_q >= 5 && dut.u_iq.n_q <= 6,
+                  $sformatf("iq_count_ch11: window counts I %0d Q %0d outside 5..6", dut.u_iq.n_i, dut.u_iq.n_q));
             check(m.f_i > 2.40e9 && m.f_i < 2.406e9, $sformatf("iq_count_ch11: LO %0.4f GHz, not channel 11 receive", m.f_i / 1e9));
-            $display("%-14s LO %0.4f GHz (channel 11 receive), LO/64 counts in the 32-cycle window I %0d Q %0d: VALID %0d, IQ_READ %0d: %s",
+            $display("%-14s LO %0.4f GHz (channel 11 receive), LO/64 counts in the 16-cycle window I %0d Q %0d: VALID %0d, IQ_READ %0d: %s",
                      "iq_count_ch11", m.f_i / 1e9, dut.u_iq.n_i, dut.u_iq.n_q, st[2], d, pick(failures == f0, "pass", "FAIL"));
         end
         iq_angle_case("iq_late_5",   5.0, 1'b1);

@@ -1,75 +1,84 @@
-// iq_monitor_beh -- behavioural model of the block iq_monitor (spice/iq_monitor.spice) for the RTL benches.
-//
-// From the LO's I and Q edges (lo_i, lo_q: LO_IP and LO_QP; LO_IN and LO_QN are their complements, so the
-// second pair's XOR is the same wave and the model keeps one):
-//   x     = A xor B (SEL 0, 1) or A xnor B (SEL 2, 3), with A = I, B = Q for SEL 0, 2 and A = Q, B = I for
-//           SEL 1, 3; input B is taken SKEW_PS late (a gate asymmetry between its inputs, cancelled by the swap)
-//   AVG   = x averaged by two first-order RC stages of TAU_NS each (the block's two-pole averager), so that
-//           for quadrature Q e degrees late AVG = VDD (0.5 + e/180) (XOR) or VDD (0.5 - e/180) (XNOR)
-//   CMP   = AVG > VDD (148 + TAP) / 360 + VOS, decided on CLK's falling edge and held until the next
-//   CNT_I, CNT_Q = lo_i, lo_q divided by 64 (the top bit of a six-bit count of rising edges), held at 0
-//           while EN = 0
-// With EN = 0, x is 0 (nothing toggles) and AVG decays toward 0.
+// behavioural model of the block iq_monitor for the logic benches, on the LO's I and Q edges (lo_i, lo_q:
+// LO_IP and LO_QP; the N lines are their complements and give the same waves):
+//   x0 = I xor Qb, x1 = Q xor Ib, x2 = I xnor Qb, x3 = Q xnor Ib    (Ib, Qb: a gate's B input, SKEW_PS late)
+//   avg_k: two RC sections of TAU_NS on VDD x_k, held at VDD/2 while EN = 0, run from there when EN rises
+//   SEL 0: A sees avg0, B avg1; SEL 1: A avg2, B avg3
+//   CMPA = avgA > VDD (148 + TAPA)/360 + VOS_A, decided on CLK's falling edge, CMP_DLY_NS later, held (B alike)
+//   CLK = LO_IP / 16 (bit 3 of a count of I edges), CLK_DLY_NS late; CNT_I, CNT_Q = LO_IP / 64, LO_QP / 64
+//   (bit 5); all three held low while EN = 0
 `timescale 1ns/1fs
 
 module iq_monitor_beh #(
-    parameter real VDD     = 1.8,
-    parameter real TAU_NS  = 4.0,   // each RC stage: two in cascade settle about as the block's averager (slow pole ~6 ns)
-    parameter real VOS     = 0.0,   // comparator offset, V
-    parameter real SKEW_PS = 0.0    // input B's extra delay in the XOR/XNOR gate
+    parameter real VDD        = 1.8,
+    parameter real TAU_NS     = 2.0,   // each section: the block's two-pole averager
+    parameter real VOS_A      = 0.0,   // comparator offsets, V
+    parameter real VOS_B      = 0.0,
+    parameter real SKEW_PS    = 0.0,   // a gate's B input late by this
+    parameter real CLK_DLY_NS = 0.2,   // the CLK buffer
+    parameter real CMP_DLY_NS = 0.3    // comparator decision after CLK's falling edge
 ) (
     input  logic       lo_i, lo_q,
     input  logic       en,
-    input  logic [5:0] tap,
-    input  logic [1:0] sel,
-    input  logic       clk,
-    output logic       cmp,
+    input  logic       sel,
+    input  logic [5:0] tapa, tapb,
+    output logic       clk,
+    output logic       cmpa, cmpb,
     output logic       cnt_i, cnt_q
 );
-    // --- the gate ---------------------------------------------------------------------------------------
-    logic i_b, q_b, a, b, x;
-    assign #(SKEW_PS * 1e-3) i_b = lo_i;      // the B-input path of the gate, SKEW_PS late
+    // gates
+    logic i_b, q_b;
+    logic [3:0] x;
+    assign #(SKEW_PS * 1e-3) i_b = lo_i;
     assign #(SKEW_PS * 1e-3) q_b = lo_q;
-    assign a = sel[0] ? lo_q : lo_i;
-    assign b = sel[0] ? i_b  : q_b;
-    assign x = en && ((a ^ b) ^ sel[1]);
+    assign x[0] = lo_i ^ q_b;
+    assign x[1] = lo_q ^ i_b;
+    assign x[2] = ~(lo_i ^ q_b);
+    assign x[3] = ~(lo_q ^ i_b);
 
-    // --- the averager: exact two-pole response to the piecewise-constant x, updated at each change -------
-    real v1 = 0.0, v2 = 0.0, t_last = 0.0;
-    real x_last = 0.0;
+    // averagers: exact two-section response to the piecewise-constant inputs, brought up to now at each change
+    real v1 [4], v2 [4], u [4];
+    real t_last = 0.0;
+    bit  run = 1'b0;
+    initial for (int k = 0; k < 4; k++) begin v1[k] = VDD / 2.0; v2[k] = VDD / 2.0; u[k] = 0.0; end
 
     task automatic advance();
-        real dt, k, v1n, u;
-        dt  = $realtime - t_last;
-        if (dt > 0.0) begin
-            u   = x_last * VDD;
-            k   = $exp(-dt / TAU_NS);
-            v1n = u + (v1 - u) * k;
-            // second stage driven by the first, whose response is u + (v1 - u) e^(-t/tau): exact solution
-            v2  = u + (v2 - u) * k + (v1 - u) * (dt / TAU_NS) * k;
-            v1  = v1n;
-            t_last = $realtime;
+        real dt, kk;
+        dt = $realtime - t_last;
+        if (dt > 0.0 && run) begin
+            kk = $exp(-dt / TAU_NS);
+            for (int k = 0; k < 4; k++) begin
+                v2[k] = u[k] + (v2[k] - u[k]) * kk + (v1[k] - u[k]) * (dt / TAU_NS) * kk;
+                v1[k] = u[k] + (v1[k] - u[k]) * kk;
+            end
         end
+        t_last = $realtime;
     endtask
 
-    always @(x) begin
+    always @(x or en) begin
         advance();
-        x_last = x ? 1.0 : 0.0;
+        run = en;
+        for (int k = 0; k < 4; k++) begin
+            u[k] = x[k] ? VDD : 0.0;
+            if (!en) begin v1[k] = VDD / 2.0; v2[k] = VDD / 2.0; end
+        end
     end
 
-    // --- the comparator against the ladder tap ----------------------------------------------------------
-    real vtap;
-    initial cmp = 1'b0;
+    // comparators
+    real va, vb;
+    initial begin cmpa = 1'b0; cmpb = 1'b0; end
     always @(negedge clk) begin
         advance();
-        vtap = VDD * (148.0 + tap) / 360.0;
-        cmp <= (v2 > vtap + VOS);
+        va = sel ? v2[2] : v2[0];
+        vb = sel ? v2[3] : v2[1];
+        cmpa <= #(CMP_DLY_NS) (va > VDD * (148.0 + tapa) / 360.0 + VOS_A);
+        cmpb <= #(CMP_DLY_NS) (vb > VDD * (148.0 + tapb) / 360.0 + VOS_B);
     end
 
-    // --- divide by 64 -------------------------------------------------------------------------------------
-    logic [5:0] di = '0, dq = '0;
-    always @(posedge lo_i or negedge en) if (!en) di <= '0; else di <= di + 1'b1;
-    always @(posedge lo_q or negedge en) if (!en) dq <= '0; else dq <= dq + 1'b1;
-    assign cnt_i = di[5];
-    assign cnt_q = dq[5];
+    // count chains
+    logic [5:0] ci = '0, cq = '0;
+    always @(posedge lo_i or negedge en) if (!en) ci <= '0; else ci <= ci + 1'b1;
+    always @(posedge lo_q or negedge en) if (!en) cq <= '0; else cq <= cq + 1'b1;
+    assign #(CLK_DLY_NS) clk = ci[3];
+    assign cnt_i = ci[5];
+    assign cnt_q = cq[5];
 endmodule

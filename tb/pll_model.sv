@@ -36,8 +36,9 @@
 //              by iq_err_deg); edges are made only while IQ_EN = 1 (the monitor's block toggles only then).
 //              iq_mode 1: Q stuck low; 2: Q at a third of the rate (a toggle every 3/2 I cycles); 3: I stuck
 //              low (missing), Q as in mode 0.
-//   monitor    tb/iq_monitor_beh.sv on LO_I, LO_Q: XOR/XNOR by SEL, two-pole average, CMP against
-//              VDD (148 + TAP)/360 on REF's falling edge, CNT_I and CNT_Q = LO_I and LO_Q / 64.
+//   monitor    tb/iq_monitor_beh.sv on LO_I, LO_Q: four XOR/XNOR readings, each a two-pole average from
+//              VDD/2 at IQ_EN; SEL picks T0/T1 or T2/T3 for CMPA/CMPB against VDD (148 + TAPA or TAPB)/360
+//              on IQ_CLK's falling edge; IQ_CLK = LO_I / 16, CNT_I and CNT_Q = LO_I and LO_Q / 64.
 //
 // The bench reaches these knobs by name: vt_force/vt_force_v (hold VTUNE), push_scale, c_drift, tune_lo_v/tune_hi_v, jump_ns (move the
 // next FDIV edge and all after it by that time, once), ideal_fdiv_hz (replace the divider by an ideal clock; 0 off),
@@ -67,9 +68,12 @@ module pll_model (
     output logic       tune_lo,
     output logic       tune_hi,
     input  logic       iq_en,
-    input  logic [5:0] iq_tap,
-    input  logic [1:0] iq_sel,
-    output logic       iq_cmp,
+    input  logic       iq_sel,
+    input  logic [5:0] iq_tapa,
+    input  logic [5:0] iq_tapb,
+    output logic       iq_clk,
+    output logic       iq_cmpa,
+    output logic       iq_cmpb,
     output logic       iq_cnt_i,
     output logic       iq_cnt_q
 );
@@ -189,9 +193,9 @@ module pll_model (
     logic lo_i, lo_q;
     pll_lo_iq u_lo (.lo_i(lo_i), .lo_q(lo_q));
 
-    iq_monitor_beh #(.VDD(1.8)) u_iq (
-        .lo_i(lo_i), .lo_q(lo_q), .en(iq_en), .tap(iq_tap), .sel(iq_sel), .clk(ref_clk),
-        .cmp(iq_cmp), .cnt_i(iq_cnt_i), .cnt_q(iq_cnt_q));
+    iq_monitor_beh u_iq (
+        .lo_i(lo_i), .lo_q(lo_q), .en(iq_en), .sel(iq_sel), .tapa(iq_tapa), .tapb(iq_tapb),
+        .clk(iq_clk), .cmpa(iq_cmpa), .cmpb(iq_cmpb), .cnt_i(iq_cnt_i), .cnt_q(iq_cnt_q));
 
     // --- time steps ---------------------------------------------------------------------------------------
     initial forever begin
