@@ -807,6 +807,15 @@ notes are `doc/notes/flow.md`.
 - Fix: every reason is printed by the function that stops (`flow/flow.sh`); the hold slack is read from the
   final report's metrics (6_report.json), which has it, and the setup slack checked against 6_finish.rpt.
 
+### The monitor's taps miss a quarter period
+Symptom: `make -s flow` at d87cc36: setup -0.68 ns on u_iq.tapa[5] -> iq_tapa[5] at the slow library (all
+twelve TAP outputs miss, -0.36 ns at best). Cause: the interface launches TAP on CLK's rising edge and gives
+the DACs a quarter period before the decision on the falling edge, leaving the logic 1.6 ns (1.5 with the
+uncertainty); its launch takes 2.18 ns (0.8 ns of port and clock tree, 1.13 ns of a set-type flop, 0.25 ns of
+output buffer). Fix: none in the logic (the path is a flop straight to the port); the budget is the
+interface's: the DACs' 2 kohm into 10 fF settles in about 0.1 ns, and a DAC budget of 0.5 ns gives +0.42 ns on
+the same routed design (OpenSTA what-if). Open with the block's owner.
+
 ## Behavioural loop model
 
 - **Edge offsets read as exact multiples of 80 ps.** `meas` in a control section stores its result rounded

@@ -50,19 +50,23 @@ Nothing of ORFS is copied into the repository; logs, reports, results (ODB, GDS,
 | FDIV | fdiv | 8.5 ns | modulus 23 at 5.25 GHz is 8.76 ns (review finding F2) |
 | FDIV_DLY | fdiv_dly | 8.5 ns, rising at 1.5 ns | FDIV through the matched line |
 | CNT_I, CNT_Q | none (virtual) | 25.8 ns | the monitor's LO / 64 at 2.480 GHz; they reach only sync2's first flop |
+| IQCLK | iq_clk | 6.4 ns | the monitor's CLK, LO_IP / 16 (6.45 ns at 2.480 GHz); runs only while IQ_EN |
 
 | paths | treatment | why (doc/crossings.md) |
 |---|---|---|
 | FDIV -> REF | false path | crossing 1: race_cnt.done sampled once by race_s1, then race_s2 |
 | FDIV_DLY -> REF | false path | crossing 3: the Gray miss count through g_s1, g_s2 |
 | CNT_I, CNT_Q <-> the four clocks | asynchronous groups | crossing 4: sync2 in iq_mon |
+| REF -> IQCLK | false path | crossing 5: IQ_EN clears iq_mon's reset synchroniser on IQCLK |
+| IQCLK -> REF | false path | crossing 6: done_c into sync2 on REF; d_c stands still before it and is taken after it |
 | amp_hi, tune_lo, tune_hi, rst_n | false path from the port | levels into sync2 |
 | REF -> FDIV data | max delay 10 ns | crossing 2: div_word stands still from the settle before a race; before a close it loads on a rising edge, MMD_RSTN rises on the falling edge after, and the first FDIV edge comes 15 I periods (6.0 ns) later: 11 ns |
 | REF -> FDIV and FDIV_DLY flops' resets | max delay 5 ns | crossing 2a: MMD_RSTN's release, and the REF reset releasing g_f while the divider is held; 6.0 ns to the first FDIV edge |
 | REF -> REF_DLY (s_ud's reset) | multicycle 2 (hold 1) | 3a: a first REF_DLY edge 1.5 ns after the release is resolved by the REF flop behind s_ud; lock_det's window is cleared until the first close |
 | REF_DLY -> REF | timed (8.5 ns) | 3a |
 | up, dn | input delay 0.3 ns from REF (up, dn) and FDIV (dn); the pairings the pfd cannot make are cut | lock_det samples UP or DN at REF_DLY and DN at FDIV_DLY |
-| iq_cmp | input delay 1.5 ns after REF's falling edge | the monitor's comparator decides on that edge |
+| iq_cmpa, iq_cmpb | input delay 1.0 ns after IQCLK's falling edge | the monitor's comparators decide on that edge |
+| iq_tapa, iq_tapb, iq_sel | output delay 1.6 ns before IQCLK's falling edge | launched on the rising edge; the block's DACs and switches settle within a quarter period before the decision |
 | bus | 3 ns in and out on REF | the SoC's register bus |
 | outputs to the blocks | 1 ns on REF; P 2 ns on FDIV | |
 
@@ -107,6 +111,33 @@ Power at the typical library (`6_power_tt.rpt`, the same run): sequential 2.24 m
 flip-flops are all clocked at 100 MHz, none gated, so the tree and most of the flip-flops' share (their
 clock pins) do not fall with the activity. The goal power_total_mw is over by 1.09 mW: gating the clocks of
 the I/Q monitor's and the calibration's registers while locked would be the first cut (not done).
+
+## The fast monitor on IQCLK (d87cc36)
+
+`make -s flow` at d87cc36 (the monitor's logic on LO/16, IQCLK at 6.4 ns; 8.5 min of wall time, 13.6
+core-minutes, 790 s user and 27 s system): setup_slack_ns -0.6784, hold_slack_ns 0.0972, drc_errors 0,
+power_mw 8.93. Worst paths in `6_finish.rpt` and by OpenSTA on `6_final.odb` with its SPEF (setup at the
+slow library, hold at the fast one):
+
+| group | setup | hold |
+|---|---|---|
+| IQCLK, TAP and SEL out | u_iq.tapa[5] -> iq_tapa[5], -0.68 ns (tapb[5] -0.66, tapa[4] -0.36): not met | 5.26 ns |
+| IQCLK, CMPA and CMPB in | iq_cmpb -> u_iq.code_b[0], 0.65 ns | 4.23 ns |
+| IQCLK, register to register | u_iq.tb1[0] -> u_iq.d_c[6] (the four-tap sum), 0.33 ns | u_iq.u_s_rst.s1 -> .q, 0.11 ns |
+| IQCLK, reset release (recovery, removal) | u_iq.u_s_rst.q -> u_iq.code_a[5], 3.60 ns | 0.13 ns |
+| REF | bus_addr[0] -> bus_rdata[2], 0.30 ns | u_rst.s1 -> u_rst.q, 0.10 ns |
+| FDIV | u_mash.acc1[1] -> u_mash.y[1], 2.01 ns | 0.10 ns |
+
+Only the monitor's outputs miss. TAP leaves the logic 2.18 ns after IQCLK's rising edge at its port (0.12 ns
+port, 0.68 ns of clock tree, 1.13 ns for the set-type flop of TAPA5, 0.25 ns output buffer; 1.86 ns for the
+bits on reset-type flops), against 1.50 ns (half the period, less the DACs' quarter and 0.1 ns of
+uncertainty). A rising-edge launch cannot reach the block in a quarter period at this library; the DAC's
+own 2 kohm into 10 fF is 20 ps. With the DACs' budget at 0.5 ns instead of 1.6 (25 of that time constant) the
+same routed design has +0.42 ns (OpenSTA on `6_final.odb`, a what-if, not a flow run); the budget that meets
+is about 0.9 ns. doc/design-notes.md, 'The monitor's taps miss a quarter period'.
+
+The power run reads this SDC, so IQCLK counts at 156 MHz with its 110 flip-flops always clocked (6.33 mW at
+9f2ae74 before the monitor's second domain); in lock the monitor's clock does not run.
 
 ## Cost
 

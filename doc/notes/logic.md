@@ -17,7 +17,7 @@ Design failures met on the way are in `doc/design-notes.md`, section 'Logic'; th
 | `rtl/chan_word.sv` | channel and RX/TX to N = 24 + frac / 2^20 |
 | `rtl/sync2.sv` | two-flop synchroniser |
 | `rtl/mash2.sv` | MASH 1-1 (below) |
-| `rtl/iq_mon.sv` | the I/Q monitor's logic: chop, SAR, reading, count window (below) |
+| `rtl/iq_mon.sv` | the I/Q monitor's logic: count window (REF), two-comparator tap search (the block's CLK), reading (below) |
 | `tb/ctrl_tb.sv` | the logic bench: katydid_ctrl around `tb/pll_model.sv` |
 | `tb/pll_model.sv` | behavioural model of the analog part in SystemVerilog (its equations in its header) |
 | `tb/vco_fit.py` | the fit of that model's VCO to the tt band table of `doc/notes/vco.md` |
@@ -46,14 +46,15 @@ read 0 and refuse writes.
 | 7 | AMP | r | [5:0] AMP | 0 |
 | 8..15 | ICP_TAB | rw | [2:0] ICP code of band 2i, [6:4] of band 2i+1 (addr 8 + i); [3], [7] reserved | 4 4 4 3 3 3 3 3 3 3 2 2 2 2 2 2 (bands 0..15) |
 | 16 | IQ | w / r | write: [0] IQ_START, 1 runs one I/Q measurement (self-clearing: one REF cycle of start, reads 0); [7:1] reserved. Read: [1] IQ_DONE, [2] IQ_VALID, [3] IQ_FLAG, [4] IQ_EN (measuring); [0], [7:5] 0 | 0 |
-| 17 | IQ_READ | r | the reading D = T0 + T1 - T2 - T3, two's complement, 1/8 degree a count, positive when Q is late | 0 |
+| 17 | IQ_READ | r | the reading D = (TA0 - TA2) + (TB1 - TB3), two's complement, 1/8 degree a count, positive when Q is late; 0 when IQ_VALID is 0 | 0 |
 
 - A write out of range is refused, changes nothing and sets WERR: a channel outside 11..26, AMP_START 0,
   RACE_OFS 0, any reserved bit set, any write to BAND, AMP, IQ_READ or an address above 17, any STATUS bit
   other than WERR and LOLS.
 - The I/Q monitor is off (IQ_EN 0: nothing in the block toggles) from reset, through the cold start and in
   lock, until IQ is written with IQ_START; a start during a measurement begins it again. VALID, FLAG and
-  DONE fall at the start and IQ_READ reads 0 until the new reading is in (about 0.5 us).
+  DONE fall at the start and IQ_READ reads 0 until the new reading is in (16 REF cycles from IQ_EN); it
+  reads 0 whenever IQ_VALID is 0.
 - An accepted CHANNEL write, or a CTRL write that changes TX, while EN = 1, drops LOCK and searches again.
   EN 0 stops everything (bias, AMP 0, pump, divider, detector); EN 1 is a cold start.
 - RACE_OFS sets only which band the search ends in, and so which band CAL 1 runs in: the pick after it
@@ -170,11 +171,11 @@ edges are placed inside a step from the I phase.
 | cal_order | the codes CAL 0 applied at BAND 8: 32 16 24 28 30 31, common.md's order run on the model's detector (code 30 kept, 31 checked) | pass |
 | refused | 18 writes out of range in lock (the first 14, and IQ bit 1, IQ_READ, addresses 18 and 31): WERR set, every register as before, LOCK kept, the monitor not started; WERR cleared by a 1 | pass |
 | iq_off | IQ_EN never rose from reset through the cold start and lock (the monitor off in lock unless asked); IQ reads 00 before any start (VALID low from reset) | pass |
-| iq_count_ch11 | F18: in lock at channel 11 receive (LO 2.4029 GHz in the model), IQ_START through the bus: LO/64 counts 12 (I) and 12 (Q) in the 32-cycle window, VALID | pass |
-| iq_late_5, iq_early_5 | Q 5 degrees late and early (the model's LO, tb/iq_monitor_beh.sv): IQ_READ 41 and -40 (want +-40 within 2), VALID, FLAG (F8) | pass |
-| iq_late_1, iq_early_1 | Q 1 degree late and early: IQ_READ 8 and -8, VALID, no FLAG (F8) | pass |
-| iq_q_stuck, iq_i_missing | F9: Q stuck low (counts I 12, Q 0), I missing (I 0, Q 12): not VALID, no FLAG | pass |
-| iq_q_third | F9 and the second review's case 4: Q at a third of the rate at channel 11 receive, through katydid_ctrl (register start, status read back): counts I 12, Q 4, not VALID, no FLAG | pass |
+| iq_count_ch11 | F18: in lock at channel 11 receive (LO 2.4029 GHz in the model), IQ_START through the bus: LO/64 counts 5 (I) and 5 (Q) in the 16-cycle window, VALID (d87cc36) | pass |
+| iq_late_5, iq_early_5 | Q 5 degrees late and early (the model's LO, tb/iq_monitor_beh.sv): IQ_READ 42 and -38 (want +-40 within 2), VALID, FLAG, DONE read 17 bus cycles after the write (d87cc36) | pass |
+| iq_late_1, iq_early_1 | Q 1 degree late and early: IQ_READ 10 and -6, VALID, no FLAG (d87cc36) | pass |
+| iq_q_stuck, iq_i_missing | F9: Q stuck low (counts I 5, Q 0), I missing (I 0, Q 5, the monitor's CLK not running): not VALID, no FLAG, IQ_READ 0 (d87cc36) | pass |
+| iq_q_third | F9 and the second review's case 4: Q at a third of the rate at channel 11 receive, through katydid_ctrl (register start, status read back): counts I 5, Q 2, not VALID, no FLAG, IQ_READ 0 (d87cc36) | pass |
 | iq_valid_low | IQ read each cycle from each of the 8 starts to DONE: VALID and FLAG low until DONE, and low at once after each start | pass |
 | chan_write | CHANNEL 26 in lock: LOCK drops, relocks in 40.84 us, BAND 9, VTUNE 0.964 V, 0.250 ns | pass |
 | txrx_write | TX written in lock: relocks in 40.84 us on 26 transmit, BAND 9, VTUNE 1.003 V, 0.324 ns | pass |
@@ -273,74 +274,82 @@ BIAS_EN rising at 122 ns and DET_EN at 2.122 us, 2 us later, as the sequence wan
 
 ## The I/Q monitor's logic (`rtl/iq_mon.sv`)
 
-The block `iq_monitor` (interface in the architecture and its SPICE level) gives CMP = AVG > V(TAP), with
-V(TAP) = VDD (148 + TAP)/360 and AVG the two-pole average of A xor B (SEL 0, 1) or A xnor B (SEL 2, 3),
-A = I, B = Q for SEL 0 and 2 and swapped for SEL 1 and 3. For Q e degrees late the XOR average is
-VDD (90 + e)/180, so:
+The block `iq_monitor` (interface in the architecture, row iq_monitor) runs four readings at once, each its own
+XOR or XNOR path and two-pole averager precharged to VDD/2 while EN is low; SEL 0 puts T0 (XOR, A = I) on
+comparator A and T1 (XOR, A = Q) on B, SEL 1 puts T2 and T3 (XNOR) there. CMPA = AVG_A > V(TAPA),
+V(TAP) = VDD (148 + TAP)/360, decided on the falling edge of the block's CLK (LO_IP / 16). For Q e degrees late:
 
-    T0, T1 (XOR)  = 32 + 2e        T2, T3 (XNOR) = 32 - 2e        D = T0 + T1 - T2 - T3 = 8e
+    XOR readings 32 + 2e        XNOR readings 32 - 2e        D = (TA0 - TA2) + (TB1 - TB3) = 8e
 
-one count per 1/8 degree; FLAG = VALID and |D| > 24 (3 degrees). An offset common to the four readings (the
-comparator's, the ladder's) cancels between XOR and XNOR; a delay between the gate's A and B inputs adds to
-the XOR phase with I on A and subtracts with the inputs swapped, and cancels between SEL 0 and 1 (F8).
-Each T is the largest tap below AVG (the SAR keeps a bit when CMP = 1), less than one count below the ideal
-value, so D lies within 2 counts of 8e: the benches accept |D - 8e| <= 2.
+one count per 1/8 degree; each comparator's offset cancels in its own XOR/XNOR pair, a gate's A/B delay between
+T0 and T1 (and T2 and T3). FLAG = VALID and |D| > 24 (3 degrees). READING is 0 when VALID is 0.
 
-Sequence, REF cycles (parameters SETTLE 6, WIN 32, WSTART 4, NMIN 11, NMAX 13, FLAG_LIM 24):
+Two domains (doc/crossings.md, crossings 4..6). REF: START raises EN (at once if EN has been low 3 REF cycles,
+otherwise after them: a start during a measurement drops EN and begins again), counts the synchronised CNT_I and
+CNT_Q rises over REF edges 1..16 after EN, and at edge 16 ends the measurement: VALID = n_I >= 5 and
+abs(n_I - n_Q) <= 1 with the search's done in, READING = D, DONE 1, EN 0. IQCLK (the block's CLK, only while EN):
+reset while EN is low, released by a two-flop synchroniser on CLK; one settle cycle (SETTLE 1); then six decisions
+on A and B at once with SEL 0, six with SEL 1, each one CLK cycle (TAP launched on a rising edge, decided on the
+falling edge, CMP taken on the next rising edge, the bit kept when CMP = 1); D summed one cycle after the last
+decision, with done_c. TAP 32, the first trial, stands from reset.
 
-| step | cycles | what |
-|---|---|---|
-| start | 1 | START (IQ register write) seen: IQ_EN 1, SEL 0, TAP 32; VALID, FLAG, DONE 0; counts cleared |
-| reading k = 0..3 | SETTLE + 6 = 12 each | SEL = k; SETTLE cycles with TAP 32 for the averager; then six SAR cycles: TAP = code or bit on a rising edge, the comparator decides on the falling edge, CMP is taken on the next rising edge and the bit kept if 1 |
-| count window | from 4 to 36 after the start (in parallel) | rising edges of sync2(CNT_I), sync2(CNT_Q) counted (doc/crossings.md, crossing 4) |
-| end | 1 | READING = D, VALID = 11 <= n_I <= 13 and abs(n_I - n_Q) <= 1, DONE 1, IQ_EN 0, SEL 0, TAP 32 |
+| step (2.403 GHz, CLK 6.66 ns; EN rises at REF edge 0) | time after EN |
+|---|---|
+| CLK's first rising edge (8 LO periods) | 3.3 ns |
+| reset released (second CLK edge); settle cycle (third) | 10 ns, 16.6 ns |
+| first decision (falling edge before the fourth CLK edge): the averagers' 13 ns at ss_hot are past | 20.0 ns |
+| 12 decisions taken (CLK edges 4..15), D and done_c (16th edge) | 96.5 ns, 103 ns |
+| done_c through sync2 into REF | REF edge 12..13 |
+| window's end: VALID, READING, DONE, EN low | REF edge 16 (160 ns) |
 
-A measurement takes 49 REF cycles (490 ns) from the start's edge to DONE (longer only if WSTART + WIN + 1
-exceeds 4 (SETTLE + 6) + 1). The window's range: LO/64 at 2.403..2.480 GHz gives 12.02..12.40 periods in
-320 ns, so 12 or 13 edges; NMIN..NMAX = 11..13 is that with one count either side (13 is the most 12.40
-periods can hold). Q stuck gives n_Q = 0, Q at a third of the rate n_Q = 4, I missing n_I = 0, an LO at
-2.0 GHz n_I = 10: all invalid, and FLAG is low whenever VALID is.
+EN -> VALID is 16 REF cycles at channel 11 receive (2.403 GHz) and at channel 26 transmit (2.480 GHz), set by the
+count window; the search's result is in 3 REF cycles before it. The window counts CNT rises up to about 140 ns after
+EN: 5 for I and a good Q at both channels (the fifth I rise at 119.8 ns at 2.403 GHz), 2 for Q at a third of the
+rate, 0 stuck; an LO below about 2.06 GHz counts 4. I missing: CLK does not run, n_I is 0, the window ends the
+measurement at edge 16 with VALID 0. A good window without the search's done waits up to 32 REF cycles, then
+VALID 0. Parameters: SETTLE 1, WIN 16, NMIN 5, TMAX 32, OFF 3, FLAG_LIM 24 (reasons beside them in the source).
 
-Its own bench (`tb/iq_mon_tb.sv`, in `make -s rtl-tests`), iq_mon around `tb/iq_monitor_beh.sv` fed by
-ideal I and Q edges (1 fs time precision):
+Its own bench (`tb/iq_mon_tb.sv`, in `make -s rtl-tests`), iq_mon around `tb/iq_monitor_beh.sv` (two RC sections
+of 2 ns a reading, comparators 0.3 ns after CLK's falling edge, CLK 0.2 ns behind bit 3 of the I count), ideal I
+and Q edges at 1 fs; at d87cc36:
 
 | case | result |
 |---|---|
-| reset | EN, VALID, FLAG, DONE 0, SEL 0, TAP 32 in reset and after it: pass |
-| late_5, early_5 | 2.403 GHz, Q +-5 degrees: D 40 and -40, VALID, FLAG: pass |
-| late_1, early_1 | Q +-1 degree: D 8 and -7, VALID, no FLAG: pass |
-| chop_5 | 2.480 GHz, Q +5 degrees, a 12 mV comparator offset and 1.5 ps of gate-input skew: D 40, VALID, FLAG: pass |
-| q_stuck, q_third, i_missing | counts (I, Q) 12/0, 12/4, 0/12: not VALID, no FLAG: pass |
-| lo_low | LO 2.0 GHz, counts 10/10: not VALID: pass |
-| start_clears | a start drops VALID, FLAG, DONE at once; a start in the middle begins again (49 cycles): pass |
-| en_window | EN high for the 49 cycles to DONE and low after: pass |
+| reset | EN, VALID, FLAG, DONE 0, SEL 0, TAPA and TAPB 32, CLK not running: pass |
+| en_valid_ch11, en_valid_ch26 | EN -> VALID 16 REF cycles at 2.403 and 2.480 GHz (at most 16): pass |
+| late_5, early_5, late_1, early_1 (2.403 GHz); tx_late_5, tx_early_1 (2.480 GHz) | D 42, -38, 10, -6; 42, -6 (8e within 2), VALID, FLAG at 5 only: pass |
+| chop_5 | 2.480 GHz, Q +5 degrees, comparator offsets +12 and -9 mV, 1.5 ps of gate-input skew: D 41: pass |
+| q_stuck, q_third_0..3, i_missing, lo_low | counts (I, Q) 5/0, 5/2 at four phases of the f/3 wave, 0/5 with no CLK edge, 4/4 at 2.0 GHz: VALID 0, FLAG 0, READING 0, ended at REF edge 16: pass |
+| window_steps | the /64 streams 0..15 ns late in 1 ns steps at 2.403 and 2.480 GHz: a good Q (+1 degree) valid and read right at all 16 steps (n_I 5), Q at f/3 at four phases invalid at all 64: pass |
+| start_clears | a start drops VALID, FLAG, DONE and READING at once; a start during a measurement holds EN low 3 cycles, then a whole run of 16 cycles (D 42): pass |
+| en_window | EN high for the 16 cycles to DONE and low after: pass |
 
-Result: `failures = 0`.
+Result: `failures = 0` (about 18 s of Icarus). The readings at 8e + 2 (42 for 40) are the quantisation's edge:
+with 2e a whole number each average sits on a tap, and the sub-millivolt ripple, sampled at one LO phase, puts the
+XOR reading on the tap and the XNOR one just under it.
 
-Faults planted once in a copy of `rtl/iq_mon.sv` (not kept), `make -s rtl-tests` on the copy: VALID without
-the abs(n_I - n_Q) <= 1 term: q_stuck and q_third (monitor bench, 3 failures) and iq_q_stuck and iq_q_third
-(ctrl bench, 2) fail; VALID not cleared by a start: start_clears and the angle and garbled cases of the
-monitor bench (56 failures) and iq_valid_low with every IQ case of the ctrl bench (246) fail.
+`make rtl-synth` at d87cc36: 3009 generic cells, 490 flip-flops, no latch, check clean; iq_mon alone (`yosys -p
+'read_slang rtl/iq_mon.sv rtl/sync2.sv; synth -top iq_mon; check -assert'`) 405 cells, 110 flip-flops.
 
 ### Co-simulation wrapper (`tb/iqmon_cosim.sv`)
 
-For the `monitor` and `selftest` benches (d_cosim, `simulation="ivlng"`, timescale 1 ps). Most significant
-bit first on the SPICE side:
+For the `monitor` and `selftest` benches (d_cosim, `simulation="ivlng"`, timescale 1 ps). Most significant bit
+first on the SPICE side:
 
-- `IN[3:0]` = [ref cmp cnt_i cnt_q]
-- `OUT[19:0]` = [r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en tap5 tap4 tap3 tap2 tap1 tap0 sel1 sel0]:
-  READING[7:0] (two's complement), VALID, FLAG, DONE, EN, TAP[5:0], SEL[1:0]
+- `IN[5:0]` = [ref clk cmpa cmpb cnt_i cnt_q]
+- `OUT[24:0]` = [r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en sel tapa5 tapa4 tapa3 tapa2 tapa1 tapa0 tapb5 tapb4
+  tapb3 tapb2 tapb1 tapb0]: READING[7:0] (two's complement), VALID, FLAG, DONE, EN, SEL, TAPA[5:0], TAPB[5:0]
 
-It resets itself (reset low from 1 ps to the falling REF edge after the second rising edge) and pulses START
-once, for the REF cycle from the fourth rising edge after the release (parameters RST_CYC, START_AT; SETTLE,
-WIN, WSTART, NMIN, NMAX pass through). With REF's first rising edge at t0: EN from t0 + 60 ns to
-t0 + 550 ns, DONE from t0 + 550 ns; the benches read READING, VALID, FLAG and DONE at the end of the run.
+It resets itself (low from 1 ps to the falling REF edge after the second rising edge) and pulses START once, for
+the REF cycle from the fourth rising edge after the release (RST_CYC, START_AT; SETTLE, WIN, NMIN, TMAX pass
+through). With REF's first rising edge at t0: EN from t0 + 60 ns to t0 + 220 ns, DONE from t0 + 220 ns. Only CLK
+(150..155 MHz) and the counts reach it: no LO-rate net.
 
-`make iqmon-cosim-check` (ngspice 45, `benches/cosim/iqmon_cosim_check.sp`: REF and LO/64 pulse sources,
-the block made of B-sources for AVG and V(TAP) and a d_dff on inverted REF for the comparator, Q 5.2
-degrees late): reading 42 (T 42, 42, 21, 21), VALID 1, FLAG 1, DONE 1, EN 0, EN rising at 62.071 ns and
-DONE at 552.071 ns (REF's first edge at 2 ns); the same deck with CNT_Q stuck low: reading 42, VALID 0,
-FLAG 0, DONE 1. Both pass.
+`make iqmon-cosim-check` (ngspice 45, `benches/cosim/iqmon_cosim_check.sp`: REF and a 2.403 GHz / 16 pulse source,
+CLK gated by EN, CMPA and CMPB by d_dff on CLK's falling edge, CNT_I = CLK / 4 by two toggle flops cleared while EN
+is low, CNT_Q 104 ps later, the averaged nodes and V(TAP) as B-sources, Q 5.2 degrees late), at f82f595: reading 42
+(T 42, 21 on each comparator), VALID 1, FLAG 1, DONE 1, EN 0, EN rising at 62.071 ns and DONE at 222.071 ns
+(16 REF cycles); with CNT_Q stuck: reading 0, VALID 0, FLAG 0, DONE 1, 16 REF cycles. Both pass (2.8 core-seconds).
 
 ## The MASH (rtl/mash2.sv)
 
