@@ -328,6 +328,11 @@ Result: `failures = 0` (about 18 s of Icarus). The readings at 8e + 2 (42 for 40
 with 2e a whole number each average sits on a tap, and the sub-millivolt ripple, sampled at one LO phase, puts the
 XOR reading on the tap and the XNOR one just under it.
 
+Faults planted once in a copy of `rtl/iq_mon.sv` at 277009d (not kept), the monitor's bench on the copy: VALID
+without the abs(n_I - n_Q) <= 1 term: q_stuck, q_third_0..3 and window_steps at both channels fail (138
+failures); the sum with TA0 in place of TA2: every angle case, start_clears and window_steps (47); a start that
+raises EN again at once during a measurement: start_clears (2).
+
 `make rtl-synth` at d87cc36: 3009 generic cells, 490 flip-flops, no latch, check clean; iq_mon alone (`yosys -p
 'read_slang rtl/iq_mon.sv rtl/sync2.sv; synth -top iq_mon; check -assert'`) 405 cells, 110 flip-flops.
 
