@@ -84,8 +84,13 @@ set_output_delay 3.0 -clock REF [get_ports {bus_rdata[*]}]
 # Levels to the analog blocks, all REF flops: 1 ns of wire.
 set_output_delay 1.0 -clock REF [get_ports {band[*] amp[*] tgt[*] det_en det_clk icp[*] vt_hold cp_en mmd_rstn
     bias_en lock lol amp_err band_err iq_en}]
-# TAPA, TAPB, SEL to the monitor, launched on IQCLK's rising edge: the block's DACs and switches take a
-# quarter period (1.6 ns) to settle before its comparators decide on the falling edge.
-set_output_delay 1.6 -clock IQCLK -clock_fall [get_ports {iq_tapa[*] iq_tapb[*] iq_sel}]
+# TAPA, TAPB to the monitor, launched on IQCLK's rising edge: a DAC step settles to a quarter tap in 0.43 ns
+# at ss_hot (benches/iqm_open.sp), before the comparators decide on the falling edge: 0.6 ns.
+set_output_delay 0.6 -clock IQCLK -clock_fall [get_ports {iq_tapa[*] iq_tapb[*]}]
+# SEL: 1.10 ns at ss_hot to a quarter tap through the multiplexers; iq_mon skips the decision after each SEL
+# step (C_SELW), so SEL has a whole period more: a two-cycle path.
+set_output_delay 1.2 -clock IQCLK -clock_fall [get_ports iq_sel]
+set_multicycle_path 2 -setup -to [get_ports iq_sel]
+set_multicycle_path 1 -hold -to [get_ports iq_sel]
 # P to the multi-modulus divider, in the FDIV domain: 2 ns before the next FDIV edge for its modulus load.
 set_output_delay 2.0 -clock FDIV [get_ports {p[*]}]

@@ -44,7 +44,7 @@ module iq_mon #(
     logic rst_c_n;
     sync2 u_s_rst (.clk(clk), .rst_n(en), .d(1'b1), .q(rst_c_n));
 
-    typedef enum logic [1:0] {C_SETTLE, C_SEARCH, C_SUM, C_DONE} cst_t;
+    typedef enum logic [2:0] {C_SETTLE, C_SEARCH, C_SELW, C_SUM, C_DONE} cst_t;
     cst_t       cst;
     logic [2:0] scnt;
     logic [5:0] code_a, code_b, bitm, ca_new, cb_new;
@@ -73,6 +73,7 @@ module iq_mon #(
                         tapa <= TAP_MID; tapb <= TAP_MID;
                         if (!sel) begin
                             ta0 <= ca_new; tb1 <= cb_new; sel <= 1'b1;
+                            cst <= C_SELW;
                         end else begin
                             ta2 <= ca_new; tb3 <= cb_new; sel <= 1'b0; cst <= C_SUM;
                         end
@@ -81,6 +82,8 @@ module iq_mon #(
                         tapa <= ca_new | (bitm >> 1); tapb <= cb_new | (bitm >> 1);
                     end
                 end
+                C_SELW: cst <= C_SEARCH;        // one decision skipped: SEL settles over a whole
+                                                // period, a two-cycle path (flow/katydid.sdc)
                 C_SUM: begin
                     d_c <= ($signed({2'b00, ta0}) - $signed({2'b00, ta2}))
                          + ($signed({2'b00, tb1}) - $signed({2'b00, tb3}));
