@@ -5,23 +5,45 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -600 -800 0 0 {name=p1 lab=X}
-C {devices/opin.sym} -600 -720 0 0 {name=p2 lab=AVG}
-C {devices/iopin.sym} -600 -640 0 0 {name=p3 lab=VSS}
-T {R1 L=44.5: 50 kohm from the selected XOR node: the gates in its path (a few kohm) stay a small share, so X is averaged as driven (with 10 kohm the average read 28 taps high at ss_hot)} 40 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1 L=44.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/ipin.sym} -600 -720 0 0 {name=p2 lab=EN}
+C {devices/ipin.sym} -600 -640 0 0 {name=p3 lab=ENB}
+C {devices/ipin.sym} -600 -560 0 0 {name=p4 lab=MID}
+C {devices/opin.sym} -600 -480 0 0 {name=p5 lab=AVG}
+C {devices/iopin.sym} -600 -400 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -600 -320 0 0 {name=p7 lab=VSS}
+T {R1 L=4.06: 5 kohm: first section 5 kohm x 240 fF = 1.2 ns; the XOR node is driven through ~1 kohm of gates and the line, so X reaches both rails between edges and the average is the pulses' area (a slow node slews and stretches duty)} 40 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1 L=4.06 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=X}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=M}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=XS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-T {C1 W=5 L=5: 57 fF: with R1 2.9 ns; the 5 GHz ripple at M ~10 mV} 240 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=l4 lab=M}
-C {devices/lab_pin.sym} 200 30 0 0 {name=l5 lab=VSS}
-T {R2 L=8.5: 10 kohm; second pole: ripple at AVG well under a tap (5 mV)} 440 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=R2 L=8.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l6 lab=M}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l7 lab=AVG}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=VSS}
-T {C2 W=5 L=5: 57 fF; a SEL step settles in ~7 ns time constants, well within the 6 SETTLE cycles (60 ns)} 640 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=AVG}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=VSS}
+T {MNE W=2 L=0.15: EN = 0 cuts the averager off the XOR node, so the precharge holds with no static path; behind R1, so the XOR node carries none of its diffusion, and near mid-rail, where it is ~500 ohm with MPE} 240 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNE L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l4 lab=XS}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=EN}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l6 lab=M}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l7 lab=VSS}
+T {MPE W=4 L=0.15: the same switch, pfet} 440 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPE L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l8 lab=M}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=ENB}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l10 lab=XS}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l11 lab=VDD}
+T {C1 W=10.6 L=10.6: 240 fF: R1 C1 1.2 ns; four times C2, so the second section loads the first little (R1 C2 0.3 ns): poles ~2.0 and ~0.7 ns, 100 mV to 1 mV in ~10 ns} 640 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=10.6 L=10.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l12 lab=M}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l13 lab=VSS}
+T {R2 L=19.13: 20 kohm: second section 20 kohm x 60 fF = 1.2 ns; the 4.88 GHz ripple at AVG under 1 mV p-p} 840 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=R2 L=19.13 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l14 lab=M}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l15 lab=AVG}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l16 lab=VSS}
+T {C2 W=5.3 L=5.3: 60 fF: the comparator's kickback and the multiplexer's charge share stay a few mV, the same in the pair of readings a comparator searches} 1040 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C2 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=l17 lab=AVG}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l18 lab=VSS}
+T {MNP W=0.42 L=0.15: precharge: EN = 0 holds M (and through R2 AVG) at MID, VDD/2; only leakage flows, minimum size} 1240 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNP L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l19 lab=M}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l20 lab=ENB}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l21 lab=MID}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l22 lab=VSS}

@@ -15,7 +15,7 @@ C {devices/ipin.sym} -600 -240 0 0 {name=p8 lab=ENB}
 C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=VT}
 C {devices/iopin.sym} -600 -80 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -600 0 0 0 {name=p11 lab=VSS}
-T {MNA5 W=1: NAND(TAP5, EN) into the driver's gate, a static node (TAP changes once a REF cycle): minimum size} 40 45 0 0 0 0.15 0.15 {}
+T {MNA5 W=1: NAND(TAP5, EN) into the driver's gate, a static node (TAP changes once a CLK cycle): minimum size} 40 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNA5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=NB5}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=SA5}
@@ -39,30 +39,30 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l13 lab=NB5}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l15 lab=EN}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=VDD}
-T {MPD5 W=40: driver, the 2R leg's top; ~82 ohm at tt (45 uA), as MND5 pulls down, so a leg is 2R + 83 ohm whether high or low (the code-32 step needs the two alike: 10 ohm between them is 0.03 LSB at VT); 83 ohm in 20 kohm scales the ladder's legs alike} 840 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPD5 L=0.15 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPD5 W=160: driver, the 2R leg's top; ~21 ohm at tt (180 uA), as MND5 pulls down, so a leg is 2R + 21 ohm whether high or low (the code-32 step needs the two alike: 3 ohm between them is 0.03 LSB at VT); 21 ohm in 5 kohm scales the ladder's legs alike} 840 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPD5 L=0.15 W=160 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l17 lab=D5}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l19 lab=NB5}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=VDD}
-T {MND5 W=9: driver, the leg's bottom: ~84 ohm at tt, 0.4 % of 2R} 1040 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MND5 L=0.15 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MND5 W=36: driver, the leg's bottom: ~21 ohm at tt, 0.4 % of 2R} 1040 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MND5 L=0.15 W=36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 lab=D5}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l23 lab=NB5}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
-T {RA5 L=20.12: the 2R leg is two 10 kohm units in series, the same unit as every R of the ladder, so the ratio 2R/R is one of like resistors; 0.69 um wide (not 0.35) for the matching of the MSB's step: the readings straddle code 32, so its error enters D about 4 times} 1240 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 0 0 0 {name=RA5 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RA5 L=4.192: the 2R leg is two 2.5 kohm units in series (a quarter of the first cut's 10 kohm, so VT's impedance is 1.8 kohm, within the 2 kohm a search step allows), the same unit as every R of the ladder, so the ratio 2R/R is one of like resistors; 0.69 um wide (not 0.35) for the matching of the MSB's step: the readings straddle code 32, so its error enters D about 4 times} 1240 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 0 0 0 {name=RA5 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l25 lab=D5}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l26 lab=M5}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l27 lab=VSS}
-T {RB5 L=20.12: the 2R leg's second unit} 1440 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 0 0 0 {name=RB5 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RB5 L=4.192: the 2R leg's second unit} 1440 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1400 0 0 0 {name=RB5 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l28 lab=M5}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l29 lab=N5}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 lab=VSS}
-T {RL5 L=20.21: R between bit nodes 5 and 4: one unit and half a driver (0.09 um, 42 ohm), so the ladder below each node looks like 2R + 83 ohm, as every leg does; with plain units the code-32 step read 0.90 LSB at tt, now 0.985} 1640 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 0 0 0 {name=RL5 L=20.21 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RL5 L=4.214: R between bit nodes 5 and 4: one unit and half a driver (0.022 um, 10 ohm), so the ladder below each node looks like 2R + 21 ohm, as every leg does; the first cut's rung of a unit and half a driver, scaled} 1640 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 0 0 0 {name=RL5 L=4.214 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l31 lab=N5}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l32 lab=N4}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l33 lab=VSS}
@@ -90,30 +90,30 @@ C {devices/lab_pin.sym} 620 230 0 0 {name=l46 lab=NB4}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l48 lab=EN}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l49 lab=VDD}
-T {MPD4 W=40: as MPD5: every leg the same 2R + 83 ohm} 840 245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MPD4 L=0.15 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPD4 W=160: as MPD5: every leg the same 2R + 21 ohm} 840 245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MPD4 L=0.15 W=160 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l50 lab=D4}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l52 lab=NB4}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l53 lab=VDD}
-T {MND4 W=9: as MND5} 1040 245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MND4 L=0.15 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MND4 W=36: as MND5} 1040 245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MND4 L=0.15 W=36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l54 lab=D4}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l56 lab=NB4}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l57 lab=VSS}
-T {RA4 L=20.12: the 2R leg's first unit, as RA5} 1240 245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 200 0 0 {name=RA4 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RA4 L=4.192: the 2R leg's first unit, as RA5} 1240 245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 200 0 0 {name=RA4 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l58 lab=D4}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l59 lab=M4}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l60 lab=VSS}
-T {RB4 L=20.12: the 2R leg's second unit} 1440 245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 200 0 0 {name=RB4 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RB4 L=4.192: the 2R leg's second unit} 1440 245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1400 200 0 0 {name=RB4 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 170 0 0 {name=l61 lab=M4}
 C {devices/lab_pin.sym} 1400 230 0 0 {name=l62 lab=N4}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l63 lab=VSS}
-T {RL4 L=20.21: R between bit nodes 4 and 3: one unit and half a driver (0.09 um, 42 ohm), so the ladder below each node looks like 2R + 83 ohm, as every leg does; with plain units the code-32 step read 0.90 LSB at tt, now 0.985} 1640 245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 200 0 0 {name=RL4 L=20.21 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RL4 L=4.214: R between bit nodes 4 and 3: one unit and half a driver (0.022 um, 10 ohm), so the ladder below each node looks like 2R + 21 ohm, as every leg does; the first cut's rung of a unit and half a driver, scaled} 1640 245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 200 0 0 {name=RL4 L=4.214 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 170 0 0 {name=l64 lab=N4}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l65 lab=N3}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l66 lab=VSS}
@@ -141,30 +141,30 @@ C {devices/lab_pin.sym} 620 430 0 0 {name=l79 lab=NB3}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l80 lab=VDD}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l81 lab=EN}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l82 lab=VDD}
-T {MPD3 W=40: as MPD5: every leg the same 2R + 83 ohm} 840 445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPD3 L=0.15 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPD3 W=160: as MPD5: every leg the same 2R + 21 ohm} 840 445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPD3 L=0.15 W=160 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l83 lab=D3}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l84 lab=VDD}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l85 lab=NB3}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l86 lab=VDD}
-T {MND3 W=9: as MND5} 1040 445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MND3 L=0.15 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MND3 W=36: as MND5} 1040 445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MND3 L=0.15 W=36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 0 {name=l87 lab=D3}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l89 lab=NB3}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l90 lab=VSS}
-T {RA3 L=20.12: the 2R leg's first unit, as RA5} 1240 445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 400 0 0 {name=RA3 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RA3 L=4.192: the 2R leg's first unit, as RA5} 1240 445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 400 0 0 {name=RA3 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l91 lab=D3}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l92 lab=M3}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l93 lab=VSS}
-T {RB3 L=20.12: the 2R leg's second unit} 1440 445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 400 0 0 {name=RB3 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RB3 L=4.192: the 2R leg's second unit} 1440 445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1400 400 0 0 {name=RB3 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 370 0 0 {name=l94 lab=M3}
 C {devices/lab_pin.sym} 1400 430 0 0 {name=l95 lab=N3}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l96 lab=VSS}
-T {RL3 L=20.21: R between bit nodes 3 and 2: one unit and half a driver (0.09 um, 42 ohm), so the ladder below each node looks like 2R + 83 ohm, as every leg does; with plain units the code-32 step read 0.90 LSB at tt, now 0.985} 1640 445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 400 0 0 {name=RL3 L=20.21 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RL3 L=4.214: R between bit nodes 3 and 2: one unit and half a driver (0.022 um, 10 ohm), so the ladder below each node looks like 2R + 21 ohm, as every leg does; the first cut's rung of a unit and half a driver, scaled} 1640 445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 400 0 0 {name=RL3 L=4.214 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 370 0 0 {name=l97 lab=N3}
 C {devices/lab_pin.sym} 1600 430 0 0 {name=l98 lab=N2}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l99 lab=VSS}
@@ -192,30 +192,30 @@ C {devices/lab_pin.sym} 620 630 0 0 {name=l112 lab=NB2}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l114 lab=EN}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l115 lab=VDD}
-T {MPD2 W=40: as MPD5: every leg the same 2R + 83 ohm} 840 645 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPD2 L=0.15 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPD2 W=160: as MPD5: every leg the same 2R + 21 ohm} 840 645 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPD2 L=0.15 W=160 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l116 lab=D2}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l117 lab=VDD}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l118 lab=NB2}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l119 lab=VDD}
-T {MND2 W=9: as MND5} 1040 645 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MND2 L=0.15 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MND2 W=36: as MND5} 1040 645 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MND2 L=0.15 W=36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 570 0 0 {name=l120 lab=D2}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l121 lab=VSS}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l122 lab=NB2}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l123 lab=VSS}
-T {RA2 L=20.12: the 2R leg's first unit, as RA5} 1240 645 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 600 0 0 {name=RA2 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RA2 L=4.192: the 2R leg's first unit, as RA5} 1240 645 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 600 0 0 {name=RA2 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l124 lab=D2}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l125 lab=M2}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l126 lab=VSS}
-T {RB2 L=20.12: the 2R leg's second unit} 1440 645 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 600 0 0 {name=RB2 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RB2 L=4.192: the 2R leg's second unit} 1440 645 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1400 600 0 0 {name=RB2 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 570 0 0 {name=l127 lab=M2}
 C {devices/lab_pin.sym} 1400 630 0 0 {name=l128 lab=N2}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l129 lab=VSS}
-T {RL2 L=20.21: R between bit nodes 2 and 1: one unit and half a driver (0.09 um, 42 ohm), so the ladder below each node looks like 2R + 83 ohm, as every leg does; with plain units the code-32 step read 0.90 LSB at tt, now 0.985} 1640 645 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 600 0 0 {name=RL2 L=20.21 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RL2 L=4.214: R between bit nodes 2 and 1: one unit and half a driver (0.022 um, 10 ohm), so the ladder below each node looks like 2R + 21 ohm, as every leg does; the first cut's rung of a unit and half a driver, scaled} 1640 645 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 600 0 0 {name=RL2 L=4.214 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l130 lab=N2}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l131 lab=N1}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l132 lab=VSS}
@@ -243,30 +243,30 @@ C {devices/lab_pin.sym} 620 830 0 0 {name=l145 lab=NB1}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l146 lab=VDD}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l147 lab=EN}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l148 lab=VDD}
-T {MPD1 W=40: as MPD5: every leg the same 2R + 83 ohm} 840 845 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPD1 L=0.15 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPD1 W=160: as MPD5: every leg the same 2R + 21 ohm} 840 845 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPD1 L=0.15 W=160 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l149 lab=D1}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l150 lab=VDD}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l151 lab=NB1}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l152 lab=VDD}
-T {MND1 W=9: as MND5} 1040 845 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MND1 L=0.15 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MND1 W=36: as MND5} 1040 845 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MND1 L=0.15 W=36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 770 0 0 {name=l153 lab=D1}
 C {devices/lab_pin.sym} 1020 830 0 0 {name=l154 lab=VSS}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l155 lab=NB1}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l156 lab=VSS}
-T {RA1 L=20.12: the 2R leg's first unit, as RA5} 1240 845 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 800 0 0 {name=RA1 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RA1 L=4.192: the 2R leg's first unit, as RA5} 1240 845 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 800 0 0 {name=RA1 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l157 lab=D1}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l158 lab=M1}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l159 lab=VSS}
-T {RB1 L=20.12: the 2R leg's second unit} 1440 845 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 800 0 0 {name=RB1 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RB1 L=4.192: the 2R leg's second unit} 1440 845 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1400 800 0 0 {name=RB1 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 770 0 0 {name=l160 lab=M1}
 C {devices/lab_pin.sym} 1400 830 0 0 {name=l161 lab=N1}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l162 lab=VSS}
-T {RL1 L=20.21: R between bit nodes 1 and 0: one unit and half a driver (0.09 um, 42 ohm), so the ladder below each node looks like 2R + 83 ohm, as every leg does; with plain units the code-32 step read 0.90 LSB at tt, now 0.985} 1640 845 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 800 0 0 {name=RL1 L=20.21 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RL1 L=4.214: R between bit nodes 1 and 0: one unit and half a driver (0.022 um, 10 ohm), so the ladder below each node looks like 2R + 21 ohm, as every leg does; the first cut's rung of a unit and half a driver, scaled} 1640 845 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 800 0 0 {name=RL1 L=4.214 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 770 0 0 {name=l163 lab=N1}
 C {devices/lab_pin.sym} 1600 830 0 0 {name=l164 lab=N0}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l165 lab=VSS}
@@ -294,77 +294,77 @@ C {devices/lab_pin.sym} 620 1030 0 0 {name=l178 lab=NB0}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l179 lab=VDD}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l180 lab=EN}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l181 lab=VDD}
-T {MPD0 W=40: as MPD5: every leg the same 2R + 83 ohm} 840 1045 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MPD0 L=0.15 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPD0 W=160: as MPD5: every leg the same 2R + 21 ohm} 840 1045 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MPD0 L=0.15 W=160 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1030 0 0 {name=l182 lab=D0}
 C {devices/lab_pin.sym} 820 970 0 0 {name=l183 lab=VDD}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l184 lab=NB0}
 C {devices/lab_pin.sym} 820 1000 0 0 {name=l185 lab=VDD}
-T {MND0 W=9: as MND5} 1040 1045 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MND0 L=0.15 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MND0 W=36: as MND5} 1040 1045 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MND0 L=0.15 W=36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 970 0 0 {name=l186 lab=D0}
 C {devices/lab_pin.sym} 1020 1030 0 0 {name=l187 lab=VSS}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l188 lab=NB0}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l189 lab=VSS}
-T {RA0 L=20.12: the 2R leg's first unit, as RA5} 1240 1045 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 1000 0 0 {name=RA0 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RA0 L=4.192: the 2R leg's first unit, as RA5} 1240 1045 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 1000 0 0 {name=RA0 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 970 0 0 {name=l190 lab=D0}
 C {devices/lab_pin.sym} 1200 1030 0 0 {name=l191 lab=M0}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l192 lab=VSS}
-T {RB0 L=20.12: the 2R leg's second unit} 1440 1045 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 1000 0 0 {name=RB0 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RB0 L=4.192: the 2R leg's second unit} 1440 1045 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1400 1000 0 0 {name=RB0 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 970 0 0 {name=l193 lab=M0}
 C {devices/lab_pin.sym} 1400 1030 0 0 {name=l194 lab=N0}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l195 lab=VSS}
-T {MNT W=9, on: the termination's 2R goes to VSS through the same 83 ohm as a low driver, so it is one more leg like the others} 40 1245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNT L=0.15 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNT W=36, on: the termination's 2R goes to VSS through the same 21 ohm as a low driver, so it is one more leg like the others} 40 1245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNT L=0.15 W=36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l196 lab=DT}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l197 lab=VSS}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l198 lab=VDD}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l199 lab=VSS}
-T {RTA L=20.12: the termination 2R, first unit} 240 1245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 1200 0 0 {name=RTA L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RTA L=4.192: the termination 2R, first unit} 240 1245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 1200 0 0 {name=RTA L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1170 0 0 {name=l200 lab=DT}
 C {devices/lab_pin.sym} 200 1230 0 0 {name=l201 lab=MT}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l202 lab=VSS}
-T {RTB L=20.12: its second unit} 440 1245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 1200 0 0 {name=RTB L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RTB L=4.192: its second unit} 440 1245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 1200 0 0 {name=RTB L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1170 0 0 {name=l203 lab=MT}
 C {devices/lab_pin.sym} 400 1230 0 0 {name=l204 lab=N0}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l205 lab=VSS}
-T {RS1 L=20.12: the R-2R's output is VDD TAP / 64 behind R; three more units in series make the DAC branch 4R = 40 kohm: G_c / G_tot = 64 / 360} 640 1245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 1200 0 0 {name=RS1 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RS1 L=4.192: the R-2R's output is VDD TAP / 64 behind R; three more units in series make the DAC branch 4R = 10 kohm: G_c / G_tot = 64 / 360} 640 1245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 1200 0 0 {name=RS1 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1170 0 0 {name=l206 lab=N5}
 C {devices/lab_pin.sym} 600 1230 0 0 {name=l207 lab=S1}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l208 lab=VSS}
-T {RS2 L=20.12: series unit} 840 1245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 1200 0 0 {name=RS2 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RS2 L=4.192: series unit} 840 1245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 1200 0 0 {name=RS2 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1170 0 0 {name=l209 lab=S1}
 C {devices/lab_pin.sym} 800 1230 0 0 {name=l210 lab=S2}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l211 lab=VSS}
-T {RS3 L=20.12: series unit} 1040 1245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1000 1200 0 0 {name=RS3 L=20.12 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RS3 L=4.192: series unit} 1040 1245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1000 1200 0 0 {name=RS3 L=4.192 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 1170 0 0 {name=l212 lab=S2}
 C {devices/lab_pin.sym} 1000 1230 0 0 {name=l213 lab=VT}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l214 lab=VSS}
-T {MPT W=20: EN = 0 opens the path from VDD (leakage only); ~100 ohm, counted in the rail's 17.3 kohm, and MNB the same at the other rail so VT's window stays centred} 40 1445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPT L=0.15 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPT W=80: EN = 0 opens the path from VDD (leakage only); ~25 ohm, counted in the rail's 4.33 kohm, and MNB the same at the other rail so VT's window stays centred} 40 1445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPT L=0.15 W=80 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l215 lab=XT}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l216 lab=VDD}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l217 lab=ENB}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l218 lab=VDD}
-T {RUP L=35.2: 17.2 kohm + MPT's 100 ohm = 40 kohm x 64 / 148 to VDD: G / G_tot = 148 / 360; VT's impedance 7.1 kohm} 240 1445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 1400 0 0 {name=RUP L=35.2 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RUP L=8.014: 4.30 kohm + MPT's 25 ohm = 10 kohm x 64 / 148 to VDD: G / G_tot = 148 / 360; VT's impedance 1.78 kohm} 240 1445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 1400 0 0 {name=RUP L=8.014 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1370 0 0 {name=l219 lab=XT}
 C {devices/lab_pin.sym} 200 1430 0 0 {name=l220 lab=VT}
 C {devices/lab_pin.sym} 180 1400 0 0 {name=l221 lab=VSS}
-T {RDN L=35.2: as RUP, to VSS: V(TAP) = VDD (148 + TAP) / 360} 440 1445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 1400 0 0 {name=RDN L=35.2 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {RDN L=8.014: as RUP, to VSS: V(TAP) = VDD (148 + TAP) / 360} 440 1445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 1400 0 0 {name=RDN L=8.014 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1370 0 0 {name=l222 lab=VT}
 C {devices/lab_pin.sym} 400 1430 0 0 {name=l223 lab=XB}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l224 lab=VSS}
-T {MNB W=8: EN = 0 opens the rail to VSS too (VT then rests at VSS through the DAC); ~100 ohm like MPT} 640 1445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MNB L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNB W=32: EN = 0 opens the rail to VSS too (VT then rests at VSS through the DAC); ~25 ohm like MPT} 640 1445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MNB L=0.15 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1370 0 0 {name=l225 lab=XB}
 C {devices/lab_pin.sym} 620 1430 0 0 {name=l226 lab=VSS}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l227 lab=EN}
