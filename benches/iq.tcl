@@ -49,7 +49,10 @@ proc deck {cfg controls tstop save after} {
     global fvco
     set t [loopdecks::template lo_chain.sp benches/iq]
     if {[dict get $cfg monitor]} {
-        set mon "xmon lo_ip lo_in lo_qp lo_qn en tap5 tap4 tap3 tap2 tap1 tap0 sel1 sel0 clk cmp cnt_i cnt_q vdd 0 iq_monitor"
+        set mon "xmon lo_ip lo_in lo_qp lo_qn en sel tapa5 tapa4 tapa3 tapa2 tapa1 tapa0 tapb5 tapb4 tapb3 tapb2 tapb1 tapb0\n"
+        append mon "+ clk cmpa cmpb cnt_i cnt_q vdd 0 iq_monitor\n"
+        append mon "* its outputs' wires to the logic (as in spice/pll_top.spice)\n"
+        foreach n {clk cmpa cmpb cnt_i cnt_q} { append mon "cw$n $n 0 16f\n" }
     } else {
         set mon "* (no iq_monitor cell in the bench's netlist: the LO lines carry no monitor)"
     }
@@ -73,10 +76,9 @@ proc iq_mode {cfg} {
     set tb [expr {$t_start + ($n_meas + 0.5) * $tlo}]
     set tstop [expr {$tb + 0.2e-9}]
     global t_ref0
-    set controls "* monitor off as the logic leaves it in lock: EN 0, SEL 0, TAP 32; REF runs on CLK\n"
-    append controls "vref clk 0 pulse(0 {vdd} $t_ref0 50p 50p 4.95n 10n)\n"
-    foreach n {en tap4 tap3 tap2 tap1 tap0 sel1 sel0} { append controls "v$n $n 0 0\n" }
-    append controls "vtap5 tap5 0 {vdd}\n"
+    set controls "* monitor off as the logic leaves it in lock: EN 0, SEL 0, TAPA and TAPB 32\n"
+    foreach n {en sel tapa4 tapa3 tapa2 tapa1 tapa0 tapb4 tapb3 tapb2 tapb1 tapb0} { append controls "v$n $n 0 0\n" }
+    append controls "vtapa5 tapa5 0 {vdd}\nvtapb5 tapb5 0 {vdd}\n"
     loopdecks::run $cfg iq [deck $cfg $controls $tstop "" ""]
     set wave [file join [dict get $cfg dir] lo.txt]
     set r [iq::from_file $wave $t_start $tb]
@@ -99,15 +101,16 @@ proc iq_mode {cfg} {
 # monitor mode: the logic's timing. tb/iqmon_cosim.sv with RST_CYC 1 and START_AT 1 (its own reset and start,
 # not the product's logic; the defaults would spend 40 ns more before EN): reset released on REF's first
 # falling edge, START in the next cycle, EN from REF's third rising edge (t_ref0 + 20 ns, the LO settled by
-# then), DONE 49 REF cycles later with iq_mon's defaults (SETTLE 6, WIN 32, WSTART 4)
-set t_stop  525e-9  ;# DONE rises at t_ref0 + 510 ns
-set t_read  520e-9  ;# the logic's outputs are read here
+# then), DONE WIN = 16 REF cycles later
+set t_stop  188e-9  ;# DONE rises at t_ref0 + 180 ns
+set t_read  186e-9  ;# the logic's outputs are read here
 
 # The logic's outputs, in tb/iqmon_cosim.sv's order (the first node its top bit).
-set outs {r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en tap5 tap4 tap3 tap2 tap1 tap0 sel1 sel0}
+set outs {r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en sel tapa5 tapa4 tapa3 tapa2 tapa1 tapa0 tapb5 tapb4 tapb3 tapb2 tapb1 tapb0}
+set ctl  {en sel tapa5 tapa4 tapa3 tapa2 tapa1 tapa0 tapb5 tapb4 tapb3 tapb2 tapb1 tapb0}
 
 proc monitor_mode {cfg} {
-    global root t_ref0 t_stop t_read outs
+    global root t_ref0 t_stop t_read outs ctl
     set dir [dict get $cfg dir]
     # the logic, compiled into the run folder
     set vvp [file join $dir iqmon_cosim.vvp]
@@ -116,38 +119,44 @@ proc monitor_mode {cfg} {
                 -o $vvp {*}$src 2>@1} err]} {
         error "iverilog failed on tb/iqmon_cosim.sv: [lindex [split $err \n] 0]"
     }
-    # the monitor's controls (EN, TAP, SEL) from the logic; the logic's own outputs as analog nodes a*
+    # the monitor's controls (EN, SEL, TAPA, TAPB) from the logic; the logic's own outputs as analog nodes a*
     set dig {}; set ana {}
     foreach n $outs {
         lappend dig ${n}_d
-        lappend ana [expr {$n in {en tap5 tap4 tap3 tap2 tap1 tap0 sel1 sel0} ? $n : "a$n"}]
+        lappend ana [expr {$n in $ctl ? $n : "a$n"}]
     }
-    set c "* REF, 100 MHz: the monitor's CLK and the logic's clock\n"
-    append c "vref clk 0 pulse(0 {vdd} $t_ref0 50p 50p 4.95n 10n)\n"
-    append c "* analog -> digital at mid-supply with 1 ps delay (the XSPICE default is 1 ns)\n"
+    set c "* REF, 100 MHz: the logic's clock\n"
+    append c "vref ref 0 pulse(0 {vdd} $t_ref0 50p 50p 4.95n 10n)\n"
+    append c "* analog -> digital at mid-supply with 1 ps delay (the XSPICE default is 1 ns); no LO-rate net\n"
     append c ".model iq_adc adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)\n"
-    append c "aadc \[clk cmp cnt_i cnt_q\] \[clk_d cmp_d cnti_d cntq_d\] iq_adc\n"
+    append c "aadc \[ref clk cmpa cmpb cnt_i cnt_q\] \[ref_d clk_d cmpa_d cmpb_d cnti_d cntq_d\] iq_adc\n"
     append c "* the logic (tb/iqmon_cosim.sv around rtl/iq_mon.sv) in Icarus\n"
     append c ".model iqmon d_cosim(simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p)\n"
-    append c "amon \[clk_d cmp_d cnti_d cntq_d\] \[$dig\] iqmon\n"
+    append c "amon \[ref_d clk_d cmpa_d cmpb_d cnti_d cntq_d\] \[$dig\] iqmon\n"
     append c ".model iq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)\n"
     append c "adac \[$dig\] \[$ana\] iq_dac\n"
-    set vm [expr {0.5 * [need_env SIGNOFF_VDD]}]
+    set vdd [need_env SIGNOFF_VDD]
+    set vm [expr {0.5 * $vdd}]
     set after "let t_en = -1\nlet t_done = -1\n"
     append after "meas tran t_en when v(en)=$vm rise=1\n"
     append after "meas tran t_done when v(adone)=$vm rise=1\n"
     append after "echo RESULT t_en \$&t_en\necho RESULT t_done \$&t_done\n"
+    # F25's ripple term: the LO ripple on an averaged node no comparator sees while SEL = 0 (T2), and the
+    # comparator A input's swing (ripple and kickback), over the SEL = 0 search (EN + 25 .. EN + 55 ns)
+    append after "let t_r0 = t_en + 25n\nlet t_r1 = t_en + 55n\nlet rip = -1\nlet cin = -1\n"
+    append after "meas tran rip pp v(xmon.av2) from=\$&t_r0 to=\$&t_r1\n"
+    append after "meas tran cin pp v(xmon.ina) from=\$&t_r0 to=\$&t_r1\n"
+    append after "echo RESULT rip \$&rip\necho RESULT cin \$&cin\n"
     foreach n $ana {
         append after "let o_$n = -1\nmeas tran o_$n find v($n) at=$t_read\necho RESULT $n \$&o_$n\n"
     }
-    set save {}
+    set save {v(xmon.av2) v(xmon.ina)}
     foreach n $ana { lappend save v($n) }
     set log [loopdecks::run $cfg monitor [deck $cfg $c $t_stop $save $after]]
     set res [dict create]
     foreach line [split $log \n] {
         if {[lindex $line 0] eq "RESULT" && [llength $line] == 3} { dict set res [lindex $line 1] [lindex $line 2] }
     }
-    set vdd [need_env SIGNOFF_VDD]
     set bits [dict create]
     foreach n $ana {
         if {![dict exists $res $n]} { error "monitor: no value of $n at the end of the run" }
@@ -161,9 +170,9 @@ proc monitor_mode {cfg} {
     set d 0
     foreach n {ar6 ar5 ar4 ar3 ar2 ar1 ar0} { set d [expr {2 * $d + [dict get $bits $n]}] }
     set d [expr {$d - 128 * [dict get $bits ar7]}]
-    foreach n {t_en t_done} {
+    foreach n {t_en t_done rip cin} {
         if {![dict exists $res $n] || ![string is double -strict [dict get $res $n]] || [dict get $res $n] <= 0} {
-            error "monitor: no [string range $n 2 end] edge of the logic found"
+            error "monitor: no value of $n found"
         }
     }
     set ta [dict get $res t_en]; set tb [dict get $res t_done]
@@ -172,13 +181,21 @@ proc monitor_mode {cfg} {
     set r [iq::from_file [file join $dir lo.txt] $ta $tb]
     check_lo $r
     set reading [expr {$d / 8.0}]
+    set rip [dict get $res rip]; set cin [dict get $res cin]
     puts [format "# monitor at %s: EN %.1f .. DONE %.1f ns, %d LO cycles measured; D = %d (%.3f deg), FLAG %d; bench: rising %+.4f, falling %+.4f deg" \
         [dict get $cfg corner] [expr {$ta * 1e9}] [expr {$tb * 1e9}] [dict get $r cycles] $d $reading [dict get $bits aflag] \
         [dict get $r rise_deg] [dict get $r fall_deg]]
+    puts [format "# monitor ripple: T2's averaged node %.3f mV p-p, comparator A's input %.3f mV p-p (with its kickback)" \
+        [expr {$rip * 1e3}] [expr {$cin * 1e3}]]
     meas::figure reading_deg       $reading
     meas::figure error_signed_deg  [dict get $r signed_deg]
     meas::figure reading_error_deg [expr {abs($reading - [dict get $r signed_deg])}]
     meas::figure flag              [dict get $bits aflag]
+    meas::figure en_done_ns        [expr {($tb - $ta) * 1e9}]
+    meas::figure ripple_mv         [expr {$rip * 1e3}]
+    # the ripple's term in degrees: each of the four readings off by half its p-p at worst, 1/8 degree a tap
+    meas::figure ripple_deg        [expr {4 * 0.5 * $rip / ($vdd / 360.0) / 8.0}]
+    meas::figure cmp_input_pp_mv   [expr {$cin * 1e3}]
 }
 
 proc main {mode} {

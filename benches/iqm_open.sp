@@ -1,30 +1,20 @@
-* iq_monitor open loop: the four averaged nodes for Q -5, -1, 0, +1, +5 degrees late, with EN, SEL and TAP
-* from fixed sources (no logic). Synthetic I and Q at 2.403 GHz (channel 11 receive, the slowest CLK):
-* ideal pulses (30 ps edges) through the lo_buf's own LO drivers (lo_buf_drv), each line loaded by the
-* mixer's 150 fF and the LO line's 21 fF, into the block. EN rises at 2 ns.
-* Prints for each skew S (m5 m1 p0 p1 p5): tS_k, the four averaged nodes in taps ((V / VDD) x 360 - 148,
-* means over 30..40 ns; T0, T1 read 32 + 2e, T2, T3 32 - 2e), eS the reading in degrees
-* ((T0 - T2 + T1 - T3) / 8), and over the five: gain (degrees read per degree, from +-5), settle_ns (the
-* slowest of the four nodes at +5: EN to the last time it is 1 % of its step from its level, 100 mV to
-* 1 mV), ripple_mv (comparator A's input, peak to peak over 30..40 ns at +5), clk_ns (CLK's period),
-* clk_first_lo (EN to CLK's first rise, in LO periods); the DAC: vta_31, vta_32 in taps (TAPA 31 -> 32 at
-* 20 ns), dac_step (taps), dac_settle_ns (to 0.1 tap); mid_v (the precharge at EN = 0, V).
+* iq_monitor open loop: the four averaged nodes for Q 5 and 1 degrees early, 0, 1 and 5 late, with EN, SEL and
+* TAP from fixed sources (no logic): five copies of the block side by side, one a skew, each on its own lines.
+* Synthetic I and Q at 2.403 GHz (channel 11 receive, the slowest CLK): ideal pulses (30 ps edges) through the
+* lo_buf's own LO drivers (lo_buf_drv), each line loaded by the mixer's 150 fF and the LO line's 21 fF, into
+* the block. EN rises at 2 ns. Not a sign-off bench: signoff runs it as a deck bench while the block is
+* designed (doc/notes/monitor.md).
+* Prints, for each copy S (m5 m1 p0 p1 p5): S_t0..S_t3, the four averaged nodes in taps ((V / VDD) x 360 - 148,
+* means over 24..32 ns; T0, T1 read 32 + 2e, T2, T3 32 - 2e), S_deg the reading ((T0 - T2 + T1 - T3) / 8);
+* gain (degrees read a degree, from the +-5 copies); for the +5 copy: set_k (EN to the last time node k is
+* 1 % of its step and half its ripple away from its level: 100 mV to 1 mV), settle_ns (T2, T3: SEL 0 puts
+* them on no comparator), settle_cmp_ns (T0, T1, on the comparators: their kickback in it), ripple_mv (T2's
+* node, peak to peak over 24..32 ns), cmp_in_pp_mv (comparator A's input, ripple and kickback), clk_ns (CLK's period), clk_first_lo (EN to CLK's first rise, LO periods); its DAC: vta_31,
+* vta_32 (taps; TAPA 31 -> 32 at 20 ns), dac_step, dac_settle_ns (to 0.1 tap); mid_v (the precharge, V).
 .param f = 2.403e9
 .param per = {1/f}
 .param tr = 30p
 vdd vdd 0 {vdd}
-vsip sip 0 pulse(0 {vdd} {0.25*per} {tr} {tr} {per/2-tr} {per})
-vsin sin 0 pulse(0 {vdd} {0.75*per} {tr} {tr} {per/2-tr} {per})
-vsqp sqp 0 pulse(0 {vdd} {0.5*per} {tr} {tr} {per/2-tr} {per})
-vsqn sqn 0 pulse(0 {vdd} {1.0*per} {tr} {tr} {per/2-tr} {per})
-xdip sip lo_ip vdd 0 lo_buf_drv
-xdin sin lo_in vdd 0 lo_buf_drv
-xdqp sqp lo_qp vdd 0 lo_buf_drv
-xdqn sqn lo_qn vdd 0 lo_buf_drv
-cmip lo_ip 0 171f
-cmin lo_in 0 171f
-cmqp lo_qp 0 171f
-cmqn lo_qn 0 171f
 ven en 0 pulse(0 {vdd} 2n 50p 50p 1 2)
 vsel sel 0 0
 * TAPA 31 (011111) to 32 (100000) at 20 ns; TAPB 32
@@ -40,150 +30,262 @@ vb3 tb3 0 0
 vb2 tb2 0 0
 vb1 tb1 0 0
 vb0 tb0 0 0
-xmon lo_ip lo_in lo_qp lo_qn en sel ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0 clk cmpa cmpb cnt_i cnt_q
-+ vdd 0 iq_monitor
-* the outputs' wires to the logic (as in spice/pll_top.spice)
-cwclk clk 0 16f
-cwcmpa cmpa 0 16f
-cwcmpb cmpb 0 16f
-cwci cnt_i 0 16f
-cwcq cnt_q 0 16f
+* I's sources (shared), Q's one a skew
+vsip sip 0 pulse(0 {vdd} {0.25*per} {tr} {tr} {per/2-tr} {per})
+vsin sin 0 pulse(0 {vdd} {0.75*per} {tr} {tr} {per/2-tr} {per})
+vsqp_m5 sqp_m5 0 pulse(0 {vdd} {(0.5+(-5)/360)*per} {tr} {tr} {per/2-tr} {per})
+vsqn_m5 sqn_m5 0 pulse(0 {vdd} {(1.0+(-5)/360)*per} {tr} {tr} {per/2-tr} {per})
+vsqp_m1 sqp_m1 0 pulse(0 {vdd} {(0.5+(-1)/360)*per} {tr} {tr} {per/2-tr} {per})
+vsqn_m1 sqn_m1 0 pulse(0 {vdd} {(1.0+(-1)/360)*per} {tr} {tr} {per/2-tr} {per})
+vsqp_p0 sqp_p0 0 pulse(0 {vdd} {(0.5+(0)/360)*per} {tr} {tr} {per/2-tr} {per})
+vsqn_p0 sqn_p0 0 pulse(0 {vdd} {(1.0+(0)/360)*per} {tr} {tr} {per/2-tr} {per})
+vsqp_p1 sqp_p1 0 pulse(0 {vdd} {(0.5+(1)/360)*per} {tr} {tr} {per/2-tr} {per})
+vsqn_p1 sqn_p1 0 pulse(0 {vdd} {(1.0+(1)/360)*per} {tr} {tr} {per/2-tr} {per})
+vsqp_p5 sqp_p5 0 pulse(0 {vdd} {(0.5+(5)/360)*per} {tr} {tr} {per/2-tr} {per})
+vsqn_p5 sqn_p5 0 pulse(0 {vdd} {(1.0+(5)/360)*per} {tr} {tr} {per/2-tr} {per})
+* copy m5: Q -5 degrees
+xdip_m5 sip lo_ip_m5 vdd 0 lo_buf_drv
+xdin_m5 sin lo_in_m5 vdd 0 lo_buf_drv
+xdqp_m5 sqp_m5 lo_qp_m5 vdd 0 lo_buf_drv
+xdqn_m5 sqn_m5 lo_qn_m5 vdd 0 lo_buf_drv
+cmip_m5 lo_ip_m5 0 171f
+cmin_m5 lo_in_m5 0 171f
+cmqp_m5 lo_qp_m5 0 171f
+cmqn_m5 lo_qn_m5 0 171f
+xm5 lo_ip_m5 lo_in_m5 lo_qp_m5 lo_qn_m5 en sel ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0
++ clk_m5 cmpa_m5 cmpb_m5 cnti_m5 cntq_m5 vdd 0 iq_monitor
+cwclk_m5 clk_m5 0 16f
+cwcmpa_m5 cmpa_m5 0 16f
+cwcmpb_m5 cmpb_m5 0 16f
+cwcnti_m5 cnti_m5 0 16f
+cwcntq_m5 cntq_m5 0 16f
+* copy m1: Q -1 degrees
+xdip_m1 sip lo_ip_m1 vdd 0 lo_buf_drv
+xdin_m1 sin lo_in_m1 vdd 0 lo_buf_drv
+xdqp_m1 sqp_m1 lo_qp_m1 vdd 0 lo_buf_drv
+xdqn_m1 sqn_m1 lo_qn_m1 vdd 0 lo_buf_drv
+cmip_m1 lo_ip_m1 0 171f
+cmin_m1 lo_in_m1 0 171f
+cmqp_m1 lo_qp_m1 0 171f
+cmqn_m1 lo_qn_m1 0 171f
+xm1 lo_ip_m1 lo_in_m1 lo_qp_m1 lo_qn_m1 en sel ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0
++ clk_m1 cmpa_m1 cmpb_m1 cnti_m1 cntq_m1 vdd 0 iq_monitor
+cwclk_m1 clk_m1 0 16f
+cwcmpa_m1 cmpa_m1 0 16f
+cwcmpb_m1 cmpb_m1 0 16f
+cwcnti_m1 cnti_m1 0 16f
+cwcntq_m1 cntq_m1 0 16f
+* copy p0: Q +0 degrees
+xdip_p0 sip lo_ip_p0 vdd 0 lo_buf_drv
+xdin_p0 sin lo_in_p0 vdd 0 lo_buf_drv
+xdqp_p0 sqp_p0 lo_qp_p0 vdd 0 lo_buf_drv
+xdqn_p0 sqn_p0 lo_qn_p0 vdd 0 lo_buf_drv
+cmip_p0 lo_ip_p0 0 171f
+cmin_p0 lo_in_p0 0 171f
+cmqp_p0 lo_qp_p0 0 171f
+cmqn_p0 lo_qn_p0 0 171f
+xp0 lo_ip_p0 lo_in_p0 lo_qp_p0 lo_qn_p0 en sel ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0
++ clk_p0 cmpa_p0 cmpb_p0 cnti_p0 cntq_p0 vdd 0 iq_monitor
+cwclk_p0 clk_p0 0 16f
+cwcmpa_p0 cmpa_p0 0 16f
+cwcmpb_p0 cmpb_p0 0 16f
+cwcnti_p0 cnti_p0 0 16f
+cwcntq_p0 cntq_p0 0 16f
+* copy p1: Q +1 degrees
+xdip_p1 sip lo_ip_p1 vdd 0 lo_buf_drv
+xdin_p1 sin lo_in_p1 vdd 0 lo_buf_drv
+xdqp_p1 sqp_p1 lo_qp_p1 vdd 0 lo_buf_drv
+xdqn_p1 sqn_p1 lo_qn_p1 vdd 0 lo_buf_drv
+cmip_p1 lo_ip_p1 0 171f
+cmin_p1 lo_in_p1 0 171f
+cmqp_p1 lo_qp_p1 0 171f
+cmqn_p1 lo_qn_p1 0 171f
+xp1 lo_ip_p1 lo_in_p1 lo_qp_p1 lo_qn_p1 en sel ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0
++ clk_p1 cmpa_p1 cmpb_p1 cnti_p1 cntq_p1 vdd 0 iq_monitor
+cwclk_p1 clk_p1 0 16f
+cwcmpa_p1 cmpa_p1 0 16f
+cwcmpb_p1 cmpb_p1 0 16f
+cwcnti_p1 cnti_p1 0 16f
+cwcntq_p1 cntq_p1 0 16f
+* copy p5: Q +5 degrees
+xdip_p5 sip lo_ip_p5 vdd 0 lo_buf_drv
+xdin_p5 sin lo_in_p5 vdd 0 lo_buf_drv
+xdqp_p5 sqp_p5 lo_qp_p5 vdd 0 lo_buf_drv
+xdqn_p5 sqn_p5 lo_qn_p5 vdd 0 lo_buf_drv
+cmip_p5 lo_ip_p5 0 171f
+cmin_p5 lo_in_p5 0 171f
+cmqp_p5 lo_qp_p5 0 171f
+cmqn_p5 lo_qn_p5 0 171f
+xp5 lo_ip_p5 lo_in_p5 lo_qp_p5 lo_qn_p5 en sel ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0
++ clk_p5 cmpa_p5 cmpb_p5 cnti_p5 cntq_p5 vdd 0 iq_monitor
+cwclk_p5 clk_p5 0 16f
+cwcmpa_p5 cmpa_p5 0 16f
+cwcmpb_p5 cmpb_p5 0 16f
+cwcnti_p5 cnti_p5 0 16f
+cwcntq_p5 cntq_p5 0 16f
 .options method=trap klu
 .control
-op
-let mid_v = v(xmon.mid)
-echo "mid_v = $&mid_v"
-let vd = v(vdd)
-let per = 1 / 2.403e9
-let sk = vector(5)
-let sk[0] = -5
-let sk[1] = -1
-let sk[2] = 0
-let sk[3] = 1
-let sk[4] = 5
-let rd = vector(5)
-let i = 0
-while i < 5
-  * Q's two lines delayed by the skew
-  let s = sk[i]
-  let tq = (0.5 + s / 360) * per
-  let tqn = (1.0 + s / 360) * per
-  let pw = per / 2 - 30p
-  alter @vsqp[pulse] = [ 0 $&vd $&tq 30p 30p $&pw $&per ]
-  alter @vsqn[pulse] = [ 0 $&vd $&tqn 30p 30p $&pw $&per ]
-  save v(xmon.av0) v(xmon.av1) v(xmon.av2) v(xmon.av3) v(xmon.ina) v(xmon.vta) v(clk) v(cmpa) v(en)
-  tran 10p 40n 0 10p
-  meas tran a0 avg v(xmon.av0) from=30n to=40n
-  meas tran a1 avg v(xmon.av1) from=30n to=40n
-  meas tran a2 avg v(xmon.av2) from=30n to=40n
-  meas tran a3 avg v(xmon.av3) from=30n to=40n
-  let t0 = a0 / vd * 360 - 148
-  let t1 = a1 / vd * 360 - 148
-  let t2 = a2 / vd * 360 - 148
-  let t3 = a3 / vd * 360 - 148
-  let eread = (t0 - t2 + t1 - t3) / 8
-  let rd[i] = eread
-  if i = 0
-    set nm = m5
-  end
-  if i = 1
-    set nm = m1
-  end
-  if i = 2
-    set nm = p0
-  end
-  if i = 3
-    set nm = p1
-  end
-  if i = 4
-    set nm = p5
-  end
-  echo "$nm t0 = $&t0"
-  echo "$nm t1 = $&t1"
-  echo "$nm t2 = $&t2"
-  echo "$nm t3 = $&t3"
-  echo "$nm deg = $&eread"
-  if i = 4
-    * settling: the last time each node is 1 % of its step away from its level
-    let st = 0
-    let k = 0
-    while k < 4
-      if k = 0
-        let w = v(xmon.av0)
-        let fin = a0
-      end
-      if k = 1
-        let w = v(xmon.av1)
-        let fin = a1
-      end
-      if k = 2
-        let w = v(xmon.av2)
-        let fin = a2
-      end
-      if k = 3
-        let w = v(xmon.av3)
-        let fin = a3
-      end
-      let v0 = w[0]
-      let band = abs(fin - v0) / 100
-      let tt = time
-      let n = length(tt) - 1
-      let tl = 0
-      while n > 0
-        if tt[n] < 30n
-          if abs(w[n] - fin) > band
-            let tl = tt[n]
-            let n = 0
-          end
-        end
-        let n = n - 1
-      end
-      let ts = tl - 2n
-      echo "node $&k settles at $&ts s"
-      if ts > st
-        let st = ts
-      end
-      let k = k + 1
-    end
-    let settle_ns = st * 1e9
-    echo "settle_ns = $&settle_ns"
-    meas tran rpp pp v(xmon.ina) from=30n to=40n
-    let ripple_mv = rpp * 1000
-    echo "ripple_mv = $&ripple_mv"
-    meas tran c1 when v(clk)='vd/2' rise=1
-    meas tran c2 when v(clk)='vd/2' rise=3
-    let clk_ns = (c2 - c1) / 2 * 1e9
-    let clk_first_lo = (c1 - 2n) * 2.403e9
-    echo "clk_ns = $&clk_ns"
-    echo "clk_first_lo = $&clk_first_lo"
-    meas tran v31 find v(xmon.vta) at=19.9n
-    meas tran v32 avg v(xmon.vta) from=24n to=26n
-    let vta_31 = v31 / vd * 360 - 148
-    let vta_32 = v32 / vd * 360 - 148
-    let dac_step = vta_32 - vta_31
-    echo "vta_31 = $&vta_31"
-    echo "vta_32 = $&vta_32"
-    echo "dac_step = $&dac_step"
-    let w = v(xmon.vta)
-    let tt = time
-    let n = length(tt) - 1
-    let tl = 0
-    while n > 0
-      if tt[n] < 24n
-        if abs(w[n] - v32) > vd / 3600
-          let tl = tt[n]
-          let n = 0
-        end
-      end
-      let n = n - 1
-    end
-    let dac_settle_ns = (tl - 20n) * 1e9
-    echo "dac_settle_ns = $&dac_settle_ns"
-  end
-  let i = i + 1
-end
-let gain = (rd[4] - rd[0]) / 10
+save v(vdd) v(xp5.ina) v(xp5.vta) v(clk_p5) v(cmpa_p5) v(xm5.av0) v(xm5.av1) v(xm5.av2) v(xm5.av3) v(xm1.av0) v(xm1.av1) v(xm1.av2) v(xm1.av3) v(xp0.av0) v(xp0.av1) v(xp0.av2) v(xp0.av3) v(xp1.av0) v(xp1.av1) v(xp1.av2) v(xp1.av3) v(xp5.av0) v(xp5.av1) v(xp5.av2) v(xp5.av3)
+tran 10p 32n 0 10p
+meas tran mid_v find v(xp5.mid) at=1.5n
+let vd = v(vdd)[0]
+meas tran am5_0 avg v(xm5.av0) from=24n to=32n
+meas tran am5_1 avg v(xm5.av1) from=24n to=32n
+meas tran am5_2 avg v(xm5.av2) from=24n to=32n
+meas tran am5_3 avg v(xm5.av3) from=24n to=32n
+let m5_t0 = am5_0 / vd * 360 - 148
+echo "m5_t0 = $&m5_t0"
+let m5_t1 = am5_1 / vd * 360 - 148
+echo "m5_t1 = $&m5_t1"
+let m5_t2 = am5_2 / vd * 360 - 148
+echo "m5_t2 = $&m5_t2"
+let m5_t3 = am5_3 / vd * 360 - 148
+echo "m5_t3 = $&m5_t3"
+let m5_deg = (m5_t0 - m5_t2 + m5_t1 - m5_t3) / 8
+echo "m5_deg = $&m5_deg"
+meas tran am1_0 avg v(xm1.av0) from=24n to=32n
+meas tran am1_1 avg v(xm1.av1) from=24n to=32n
+meas tran am1_2 avg v(xm1.av2) from=24n to=32n
+meas tran am1_3 avg v(xm1.av3) from=24n to=32n
+let m1_t0 = am1_0 / vd * 360 - 148
+echo "m1_t0 = $&m1_t0"
+let m1_t1 = am1_1 / vd * 360 - 148
+echo "m1_t1 = $&m1_t1"
+let m1_t2 = am1_2 / vd * 360 - 148
+echo "m1_t2 = $&m1_t2"
+let m1_t3 = am1_3 / vd * 360 - 148
+echo "m1_t3 = $&m1_t3"
+let m1_deg = (m1_t0 - m1_t2 + m1_t1 - m1_t3) / 8
+echo "m1_deg = $&m1_deg"
+meas tran ap0_0 avg v(xp0.av0) from=24n to=32n
+meas tran ap0_1 avg v(xp0.av1) from=24n to=32n
+meas tran ap0_2 avg v(xp0.av2) from=24n to=32n
+meas tran ap0_3 avg v(xp0.av3) from=24n to=32n
+let p0_t0 = ap0_0 / vd * 360 - 148
+echo "p0_t0 = $&p0_t0"
+let p0_t1 = ap0_1 / vd * 360 - 148
+echo "p0_t1 = $&p0_t1"
+let p0_t2 = ap0_2 / vd * 360 - 148
+echo "p0_t2 = $&p0_t2"
+let p0_t3 = ap0_3 / vd * 360 - 148
+echo "p0_t3 = $&p0_t3"
+let p0_deg = (p0_t0 - p0_t2 + p0_t1 - p0_t3) / 8
+echo "p0_deg = $&p0_deg"
+meas tran ap1_0 avg v(xp1.av0) from=24n to=32n
+meas tran ap1_1 avg v(xp1.av1) from=24n to=32n
+meas tran ap1_2 avg v(xp1.av2) from=24n to=32n
+meas tran ap1_3 avg v(xp1.av3) from=24n to=32n
+let p1_t0 = ap1_0 / vd * 360 - 148
+echo "p1_t0 = $&p1_t0"
+let p1_t1 = ap1_1 / vd * 360 - 148
+echo "p1_t1 = $&p1_t1"
+let p1_t2 = ap1_2 / vd * 360 - 148
+echo "p1_t2 = $&p1_t2"
+let p1_t3 = ap1_3 / vd * 360 - 148
+echo "p1_t3 = $&p1_t3"
+let p1_deg = (p1_t0 - p1_t2 + p1_t1 - p1_t3) / 8
+echo "p1_deg = $&p1_deg"
+meas tran ap5_0 avg v(xp5.av0) from=24n to=32n
+meas tran ap5_1 avg v(xp5.av1) from=24n to=32n
+meas tran ap5_2 avg v(xp5.av2) from=24n to=32n
+meas tran ap5_3 avg v(xp5.av3) from=24n to=32n
+let p5_t0 = ap5_0 / vd * 360 - 148
+echo "p5_t0 = $&p5_t0"
+let p5_t1 = ap5_1 / vd * 360 - 148
+echo "p5_t1 = $&p5_t1"
+let p5_t2 = ap5_2 / vd * 360 - 148
+echo "p5_t2 = $&p5_t2"
+let p5_t3 = ap5_3 / vd * 360 - 148
+echo "p5_t3 = $&p5_t3"
+let p5_deg = (p5_t0 - p5_t2 + p5_t1 - p5_t3) / 8
+echo "p5_deg = $&p5_deg"
+let gain = (p5_deg - m5_deg) / 10
 echo "gain = $&gain"
+* settling of the +5 copy's four nodes: the last time each is 1 % of its step away from its level
+let tt = time
+let setmax = 0
+let setcmp = 0
+let k = 0
+while k < 4
+  if k = 0
+    let w = v(xp5.av0)
+    let fin = ap5_0
+  end
+  if k = 1
+    let w = v(xp5.av1)
+    let fin = ap5_1
+  end
+  if k = 2
+    let w = v(xp5.av2)
+    let fin = ap5_2
+  end
+  if k = 3
+    let w = v(xp5.av3)
+    let fin = ap5_3
+  end
+  meas tran wpp pp w from=24n to=32n
+  let band = abs(fin - w[0]) / 100 + wpp / 2
+  let n = length(tt) - 1
+  let tl = 0
+  while n > 0
+    if tt[n] < 32n
+      if abs(w[n] - fin) > band
+        let tl = tt[n]
+        let n = 0
+      end
+    end
+    let n = n - 1
+  end
+  let sns = (tl - 2n) * 1e9
+  echo "set_$&k = $&sns"
+  if k > 1
+    if sns > setmax
+      let setmax = sns
+    end
+  end
+  if k < 2
+    if sns > setcmp
+      let setcmp = sns
+    end
+  end
+  let k = k + 1
+end
+echo "settle_ns = $&setmax"
+echo "settle_cmp_ns = $&setcmp"
+meas tran rpp pp v(xp5.av2) from=24n to=32n
+let ripple_mv = rpp * 1000
+echo "ripple_mv = $&ripple_mv"
+meas tran cpp pp v(xp5.ina) from=24n to=32n
+let cmp_in_pp_mv = cpp * 1000
+echo "cmp_in_pp_mv = $&cmp_in_pp_mv"
+meas tran c1 when v(clk_p5)=0.9 rise=1
+meas tran c3 when v(clk_p5)=0.9 rise=3
+let clk_ns = (c3 - c1) / 2 * 1e9
+let clk_first_lo = (c1 - 2n) * 2.403e9
+echo "clk_ns = $&clk_ns"
+echo "clk_first_lo = $&clk_first_lo"
+meas tran v31 find v(xp5.vta) at=19.9n
+meas tran v32 avg v(xp5.vta) from=24n to=26n
+let vta_31 = v31 / vd * 360 - 148
+let vta_32 = v32 / vd * 360 - 148
+let dac_step = vta_32 - vta_31
+echo "vta_31 = $&vta_31"
+echo "vta_32 = $&vta_32"
+echo "dac_step = $&dac_step"
+let w = v(xp5.vta)
+let n = length(tt) - 1
+let tl = 0
+while n > 0
+  if tt[n] < 24n
+    if abs(w[n] - v32) > vd / 3600
+      let tl = tt[n]
+      let n = 0
+    end
+  end
+  let n = n - 1
+end
+let dac_settle_ns = (tl - 20n) * 1e9
+echo "dac_settle_ns = $&dac_settle_ns"
 echo "katydid run complete"
 .endc
 .end

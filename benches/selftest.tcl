@@ -1,20 +1,24 @@
 # The selftest bench: the iq_monitor cell and its logic on synthetic I and Q with a known skew.
 #   tclsh benches/selftest.tcl     (a command bench: reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_DIR)
 # Each case is one ngspice run (benches/selftest/case.sp) in a folder of its own, at most two at once: ideal
-# pulses at 2.44 GHz with 30 ps edges through the lo_buf's LO drivers (lo_buf_drv), each line loaded by the
-# mixer's 150 fF and its 21 fF of wire, into the monitor; the logic (tb/iqmon_cosim.sv around rtl/iq_mon.sv,
-# compiled by Icarus into the case's folder) resets, starts one measurement and searches the ladder. At the
-# end of the run the bench reads READING, VALID, FLAG and DONE from the logic's outputs.
+# pulses with 30 ps edges through the lo_buf's LO drivers (lo_buf_drv), each line loaded by the mixer's 150 fF
+# and its 21 fF of wire, into the monitor; the logic (tb/iqmon_cosim.sv around rtl/iq_mon.sv, compiled by
+# Icarus into the case's folder) resets, starts one measurement and searches the two DACs. At the end of the
+# run the bench reads READING, VALID, FLAG and DONE from the logic's outputs.
+# The LO is channel 11 receive's, 2.403 GHz, the lowest: CLK (LO / 16) is slowest there, so the measurement is
+# at its longest, and the count window holds the fewest I counts (5, the least a valid window takes).
 #   late5 / early5   Q 5 degrees late / early           late1 / early1   Q 1 degree late / early
 #   qstuck           Q stuck (LO_QP low, LO_QN high)     qthird           Q at a third of the I frequency
 #                    (pulses half an LO period long, every third period; LO_QN the same, 1.5 periods later)
-#   imissing         I stuck (LO_IP low, LO_IN high), Q running
-# Figures: selftest.late_deg, selftest.early_deg (READING / 8 of late5, early5), selftest.flags_5deg and
-# selftest.flags_1deg (FLAG counts of the two 5 and the two 1 degree cases), selftest.garbled_rejected
-# (qstuck and qthird with VALID = 0), selftest.i_missing_rejected (imissing with VALID = 0), and the 1 degree
-# readings as selftest.late1_deg, selftest.early1_deg. An invalid case prints no angle; a skew case that
-# reads invalid, a run without DONE, a failed simulation or a missing measure ends the bench with a one-line
-# reason and no figure.
+#   imissing         I stuck (LO_IP low, LO_IN high), Q running: CLK does not run
+#   loslow           I and Q in quadrature at 1.8 GHz: the window holds 3..4 I counts, fewer than 5
+# Figures: selftest.late_deg, selftest.early_deg (READING / 8 of late5, early5), selftest.gain (degrees read a
+# degree of skew, (late_deg - early_deg) / 10), selftest.flags_5deg and selftest.flags_1deg (FLAG counts of
+# the two 5 and the two 1 degree cases), selftest.garbled_rejected (qstuck and qthird with VALID = 0),
+# selftest.i_missing_rejected (imissing with VALID = 0), selftest.slow_lo_rejected (loslow with VALID = 0),
+# and the 1 degree readings as selftest.late1_deg, selftest.early1_deg. An invalid case prints no angle; a
+# skew case that reads invalid, a run without DONE, a failed simulation, a missing measure or a figure that
+# is not finite ends the bench with a one-line reason and no figure.
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach f {meas.tcl loopdecks.tcl} { source [file join $root tcl $f] }
@@ -29,14 +33,15 @@ proc need_env {name} {
     return $::env($name)
 }
 
-# The logic's own reset and start, one REF cycle each (the defaults are 2 and 4): EN rises about 22 ns
-# after the first REF edge and DONE 37 REF cycles later (SETTLE 3, WIN 32 and WSTART 4, the defaults):
-# DONE at ~392 ns; the outputs are read at 435 ns, the run ends at 440 ns (it ran to 545 ns when SETTLE
-# was 6: doc/attempts/monitor_cost.md).
+# The logic's own reset and start, one REF cycle each (the defaults are 2 and 4): EN rises on REF's third
+# rising edge, 22 ns, and DONE WIN = 16 REF cycles later, 182 ns; the outputs are read at 186 ns and the run
+# ends at 188 ns.
 set rst_cyc  1
 set start_at 1
-set tread    435e-9
-set tstop    440e-9
+set tread    186e-9
+set tstop    188e-9
+set f_lo     2.403e9
+set f_slow   1.8e9
 
 # Sources of the four lines for each case: {what sip sin sqp sqn}
 proc line_sources {kind skew} {
@@ -50,13 +55,14 @@ proc line_sources {kind skew} {
         qstuck   { set qp 0; set qn {{vdd}} }
         qthird   { set qp [format $clk {{0.5*per}} {{3*per}}]; set qn [format $clk {{2.0*per}} {{3*per}}] }
         imissing { set ip 0; set in {{vdd}} }
+        loslow   { }
         default  { error "unknown case kind $kind" }
     }
     return [join [list "vsip sip 0 $ip" "vsin sin 0 $in" "vsqp sqp 0 $qp" "vsqn sqn 0 $qn"] \n]
 }
 
 proc case_start {cfg name what kind skew} {
-    global root rst_cyc start_at tread tstop
+    global root rst_cyc start_at tread tstop f_lo f_slow
     set dir [loopdecks::rundir $cfg $name 1]
     set vvp [file join $dir iqmon_cosim.vvp]
     if {[catch {exec iverilog -g2012 -s iqmon_cosim -P iqmon_cosim.RST_CYC=$rst_cyc -P iqmon_cosim.START_AT=$start_at \
@@ -67,6 +73,8 @@ proc case_start {cfg name what kind skew} {
     set deck [string map [list @NAME@ $name @WHAT@ $what @HEADER@ [dict get $cfg header] \
                   @NETLIST@ [dict get $cfg netlist] @SOURCES@ [line_sources $kind $skew] @VVP@ $vvp \
                   @TSTOP@ [format %.4e $tstop] @TREAD@ [format %.4e $tread]] [loopdecks::template case.sp benches/selftest]]
+    set deck [string map [list @FLO@ [expr {$kind eq "loslow" ? $f_slow : $f_lo}] \
+                  @VMID@ [expr {0.5 * [dict get $cfg vdd]}]] $deck]
     return [loopdecks::start $cfg $name $deck 1]
 }
 
@@ -88,7 +96,10 @@ proc measures {name ltext names} {
 proc case_result {cfg name h} {
     set ltext [loopdecks::finish $h]
     set bits {r7 r6 r5 r4 r3 r2 r1 r0 valid flag done}
-    set d [measures $name $ltext [concat $bits en_max en_at_end cnti_pp cntq_pp]]
+    set d [measures $name $ltext [concat $bits en_max en_at_end cnti_pp cntq_pp t_en t_done]]
+    dict for {n v} $d {
+        if {[catch {expr {abs($v) < 1e30}} ok] || !$ok} { error "$name: $n is not a finite number ($v)" }
+    }
     set half [expr {0.5 * [dict get $cfg vdd]}]
     set b [dict create]
     foreach n [concat $bits en_at_end] {
@@ -103,7 +114,8 @@ proc case_result {cfg name h} {
     foreach n {r7 r6 r5 r4 r3 r2 r1 r0} { set code [expr {($code << 1) | [dict get $b $n]}] }
     if {$code >= 128} { incr code -256 }
     return [dict create reading $code valid [dict get $b valid] flag [dict get $b flag] \
-                cnti_pp [dict get $d cnti_pp] cntq_pp [dict get $d cntq_pp]]
+                cnti_pp [dict get $d cnti_pp] cntq_pp [dict get $d cntq_pp] \
+                en_done_ns [expr {([dict get $d t_done] - [dict get $d t_en]) * 1e9}]]
 }
 
 proc main {} {
@@ -118,6 +130,7 @@ proc main {} {
         qstuck   {qstuck 0 "Q stuck (LO_QP low, LO_QN high)"}
         qthird   {qthird 0 "Q at a third of the I frequency"}
         imissing {imissing 0 "I stuck (LO_IP low, LO_IN high), Q running"}
+        loslow   {loslow 0 "I and Q in quadrature at 1.8 GHz, too slow for the window"}
     }
     set t0 [clock milliseconds]
     set names [dict keys $cases]
@@ -133,7 +146,8 @@ proc main {} {
     }
     dict for {name r} $res {
         set what [lindex [dict get $cases $name] 2]
-        set sw [format "CNT_I swing %.2f V, CNT_Q swing %.2f V" [dict get $r cnti_pp] [dict get $r cntq_pp]]
+        set sw [format "CNT_I swing %.2f V, CNT_Q swing %.2f V, EN to DONE %.1f ns" [dict get $r cnti_pp] \
+                    [dict get $r cntq_pp] [dict get $r en_done_ns]]
         if {[dict get $r valid]} {
             puts [format "case %-8s (%s): reading %+.3f degrees (D = %+d), VALID 1, FLAG %d; %s" $name $what \
                       [expr {[dict get $r reading] / 8.0}] [dict get $r reading] [dict get $r flag] $sw]
@@ -144,15 +158,17 @@ proc main {} {
     foreach name {late5 early5 late1 early1} {
         if {![dict get $res $name valid]} { error "$name reads invalid: no reading for a clean skew" }
     }
-    puts [format "selftest bench: %.1f min for the seven cases" [expr {([clock milliseconds] - $t0) / 60000.0}]]
+    puts [format "selftest bench: %.1f min for the eight cases" [expr {([clock milliseconds] - $t0) / 60000.0}]]
     meas::figure selftest.late_deg  [expr {[dict get $res late5 reading] / 8.0}]
     meas::figure selftest.early_deg [expr {[dict get $res early5 reading] / 8.0}]
+    meas::figure selftest.gain [expr {([dict get $res late5 reading] - [dict get $res early5 reading]) / 80.0}]
     meas::figure selftest.late1_deg  [expr {[dict get $res late1 reading] / 8.0}]
     meas::figure selftest.early1_deg [expr {[dict get $res early1 reading] / 8.0}]
     meas::figure selftest.flags_5deg [expr {[dict get $res late5 flag] + [dict get $res early5 flag]}]
     meas::figure selftest.flags_1deg [expr {[dict get $res late1 flag] + [dict get $res early1 flag]}]
     meas::figure selftest.garbled_rejected [expr {!([dict get $res qstuck valid]) + !([dict get $res qthird valid])}]
     meas::figure selftest.i_missing_rejected [expr {!([dict get $res imissing valid])}]
+    meas::figure selftest.slow_lo_rejected [expr {!([dict get $res loslow valid])}]
 }
 
 if {[catch {main} err]} { fail $err }

@@ -1,10 +1,11 @@
 * selftest case @NAME@: @WHAT@
-* Synthetic I and Q at 2.44 GHz: ideal pulses (30 ps edges) through the lo_buf's own LO drivers
-* (lo_buf_drv), each line loaded by the mixer's 150 fF and the LO line's 21 fF, into the iq_monitor cell;
-* the logic (tb/iqmon_cosim.sv, rtl/iq_mon.sv) in d_cosim runs one measurement from its own reset.
+* Synthetic I and Q at @FLO@ Hz: ideal pulses (30 ps edges) through the lo_buf's own LO drivers (lo_buf_drv),
+* each line loaded by the mixer's 150 fF and the LO line's 21 fF, into the iq_monitor cell; the logic
+* (tb/iqmon_cosim.sv, rtl/iq_mon.sv) in d_cosim runs one measurement from its own reset. The bridges carry
+* REF, CLK (LO / 16), CMPA, CMPB and the counts in, EN, SEL and the taps out: no LO-rate net.
 .include "@HEADER@"
 .include "@NETLIST@"
-.param f = 2.44e9
+.param f = @FLO@
 .param per = {1/f}
 .param tr = 30p
 vdd vdd 0 {vdd}
@@ -22,24 +23,30 @@ cwip lo_ip 0 21f
 cwin lo_in 0 21f
 cwqp lo_qp 0 21f
 cwqn lo_qn 0 21f
-* REF, 100 MHz, first rising edge at 2 ns; it is the block's CLK and the logic's clock
+* REF, 100 MHz, first rising edge at 2 ns: the logic's clock
 vref ref 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
-xmon lo_ip lo_in lo_qp lo_qn en tap5 tap4 tap3 tap2 tap1 tap0 sel1 sel0 ref cmp cnt_i cnt_q vdd 0 iq_monitor
+xmon lo_ip lo_in lo_qp lo_qn en sel tapa5 tapa4 tapa3 tapa2 tapa1 tapa0 tapb5 tapb4 tapb3 tapb2 tapb1 tapb0
++ clk cmpa cmpb cnt_i cnt_q vdd 0 iq_monitor
 * the block's outputs' wires to the logic (as in spice/pll_top.spice)
-cwcmp cmp 0 16f
+cwclk clk 0 16f
+cwcmpa cmpa 0 16f
+cwcmpb cmpb 0 16f
 cwci cnt_i 0 16f
 cwcq cnt_q 0 16f
 * the logic
-aadc [ref cmp cnt_i cnt_q] [ref_d cmp_d cnti_d cntq_d] mon_adc
+aadc [ref clk cmpa cmpb cnt_i cnt_q] [ref_d clk_d cmpa_d cmpb_d cnti_d cntq_d] mon_adc
 .model mon_adc adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)
-amon [ref_d cmp_d cnti_d cntq_d] [r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d valid_d flag_d done_d en_d tap5_d tap4_d tap3_d tap2_d tap1_d tap0_d sel1_d sel0_d] iqmon
+amon [ref_d clk_d cmpa_d cmpb_d cnti_d cntq_d] [r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d valid_d flag_d done_d en_d
++ sel_d tapa5_d tapa4_d tapa3_d tapa2_d tapa1_d tapa0_d tapb5_d tapb4_d tapb3_d tapb2_d tapb1_d tapb0_d] iqmon
 .model iqmon d_cosim(simulation="ivlng" sim_args=["@VVP@"] delay=10p)
-adac [r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d valid_d flag_d done_d en_d tap5_d tap4_d tap3_d tap2_d tap1_d tap0_d sel1_d sel0_d] [r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en tap5 tap4 tap3 tap2 tap1 tap0 sel1 sel0] mon_dac
+adac [r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d valid_d flag_d done_d en_d sel_d tapa5_d tapa4_d tapa3_d tapa2_d
++ tapa1_d tapa0_d tapb5_d tapb4_d tapb3_d tapb2_d tapb1_d tapb0_d] [r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en
++ sel tapa5 tapa4 tapa3 tapa2 tapa1 tapa0 tapb5 tapb4 tapb3 tapb2 tapb1 tapb0] mon_dac
 .model mon_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
 .options method=trap klu
-.tran 10p @TSTOP@
 .control
-run
+save v(en) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(valid) v(flag) v(done) v(cnt_i) v(cnt_q) v(clk)
+tran 10p @TSTOP@ 0 10p
 meas tran en_max max v(en)
 meas tran en_at_end find v(en) at=@TREAD@
 meas tran r7 find v(r7) at=@TREAD@
@@ -53,8 +60,10 @@ meas tran r0 find v(r0) at=@TREAD@
 meas tran valid find v(valid) at=@TREAD@
 meas tran flag find v(flag) at=@TREAD@
 meas tran done find v(done) at=@TREAD@
-meas tran cnti_pp pp v(cnt_i) from=100n to=@TREAD@
-meas tran cntq_pp pp v(cnt_q) from=100n to=@TREAD@
+meas tran t_done when v(done)=@VMID@ cross=last
+meas tran t_en when v(en)=@VMID@ rise=1
+meas tran cnti_pp pp v(cnt_i) from=10n to=@TREAD@
+meas tran cntq_pp pp v(cnt_q) from=10n to=@TREAD@
 echo "katydid run complete"
 .endc
 .end

@@ -41,14 +41,14 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=TL}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=PHI}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
-T {M1 W=2 L=0.3: input pair 2/0.3 um: inputs at 0.41..0.59 VDD; small, so its kickback and gate charge on the ladder side stay small; the offset is cancelled by the four readings} 1040 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M1 L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M1 W=1 L=0.15: input pair 1/0.15 um: inputs at 0.41..0.59 VDD; its gate charge kicks the averaged node each cycle (2/0.3 um kicked a 60 fF node by 100 mV p-p), so it is small; its offset (~14 mV sigma) drops out of the pair of readings it searches} 1040 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 lab=X1}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=INP}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l23 lab=TL}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
-T {M2 W=2 L=0.3: input pair, as M1} 1240 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2 L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M2 W=1 L=0.15: input pair, as M1} 1240 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l25 lab=X2}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=INN}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l27 lab=TL}

@@ -15,26 +15,26 @@ C {devices/ipin.sym} -600 -240 0 0 {name=p8 lab=ENB}
 C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=VT}
 C {devices/iopin.sym} -600 -80 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -600 0 0 0 {name=p11 lab=VSS}
-T {MNA5 W=1: NAND(TAP5, EN) into the driver's gate, a static node (TAP changes once a CLK cycle): minimum size} 40 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNA5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNA5 W=4: NAND(TAP5, EN) into the driver's gate, 4 um: it drives the driver pair's ~200 um of gate, and a tap must settle within a quarter of CLK (at 1 um a 31 -> 32 step took 3.1 ns to 0.1 tap at tt)} 40 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNA5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=NB5}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=SA5}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=TAP5}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {MNE5 W=1: the NAND's EN input: EN = 0 puts every driver at VSS} 240 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNE5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNE5 W=4: the NAND's EN input: EN = 0 puts every driver at VSS} 240 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNE5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=SA5}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l7 lab=EN}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
-T {MPA5 W=1: the NAND's pull-up, as MNA5} 440 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPA5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPA5 W=4: the NAND's pull-up, as MNA5} 440 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPA5 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l9 lab=NB5}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l11 lab=TAP5}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
-T {MPE5 W=1: the NAND's other pull-up} 640 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPE5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPE5 W=4: the NAND's other pull-up} 640 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPE5 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l13 lab=NB5}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l15 lab=EN}
@@ -66,26 +66,26 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1600 0 0 0 {name=RL5 L=4.214 model=res_hig
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l31 lab=N5}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l32 lab=N4}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l33 lab=VSS}
-T {MNA4 W=1: as MNA5} 40 245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNA4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNA4 W=4: as MNA5} 40 245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNA4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l34 lab=NB4}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l35 lab=SA4}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l36 lab=TAP4}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l37 lab=VSS}
-T {MNE4 W=1: the NAND's EN input: EN = 0 puts every driver at VSS} 240 245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNE4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNE4 W=4: the NAND's EN input: EN = 0 puts every driver at VSS} 240 245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNE4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l38 lab=SA4}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l40 lab=EN}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l41 lab=VSS}
-T {MPA4 W=1: as MPA5} 440 245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPA4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPA4 W=4: as MPA5} 440 245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPA4 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l42 lab=NB4}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l44 lab=TAP4}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l45 lab=VDD}
-T {MPE4 W=1: the NAND's other pull-up} 640 245 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPE4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPE4 W=4: the NAND's other pull-up} 640 245 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPE4 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l46 lab=NB4}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l48 lab=EN}
@@ -117,26 +117,26 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1600 200 0 0 {name=RL4 L=4.214 model=res_h
 C {devices/lab_pin.sym} 1600 170 0 0 {name=l64 lab=N4}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l65 lab=N3}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l66 lab=VSS}
-T {MNA3 W=1: as MNA5} 40 445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNA3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNA3 W=4: as MNA5} 40 445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNA3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l67 lab=NB3}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l68 lab=SA3}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l69 lab=TAP3}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l70 lab=VSS}
-T {MNE3 W=1: the NAND's EN input: EN = 0 puts every driver at VSS} 240 445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNE3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNE3 W=4: the NAND's EN input: EN = 0 puts every driver at VSS} 240 445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNE3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l71 lab=SA3}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l73 lab=EN}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l74 lab=VSS}
-T {MPA3 W=1: as MPA5} 440 445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPA3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPA3 W=4: as MPA5} 440 445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPA3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l75 lab=NB3}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l77 lab=TAP3}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l78 lab=VDD}
-T {MPE3 W=1: the NAND's other pull-up} 640 445 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MPE3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPE3 W=4: the NAND's other pull-up} 640 445 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MPE3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l79 lab=NB3}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l80 lab=VDD}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l81 lab=EN}
@@ -168,26 +168,26 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1600 400 0 0 {name=RL3 L=4.214 model=res_h
 C {devices/lab_pin.sym} 1600 370 0 0 {name=l97 lab=N3}
 C {devices/lab_pin.sym} 1600 430 0 0 {name=l98 lab=N2}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l99 lab=VSS}
-T {MNA2 W=1: as MNA5} 40 645 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNA2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNA2 W=4: as MNA5} 40 645 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNA2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l100 lab=NB2}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l101 lab=SA2}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l102 lab=TAP2}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l103 lab=VSS}
-T {MNE2 W=1: the NAND's EN input: EN = 0 puts every driver at VSS} 240 645 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MNE2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNE2 W=4: the NAND's EN input: EN = 0 puts every driver at VSS} 240 645 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MNE2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l104 lab=SA2}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l105 lab=VSS}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l106 lab=EN}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l107 lab=VSS}
-T {MPA2 W=1: as MPA5} 440 645 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPA2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPA2 W=4: as MPA5} 440 645 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPA2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l108 lab=NB2}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l110 lab=TAP2}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l111 lab=VDD}
-T {MPE2 W=1: the NAND's other pull-up} 640 645 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPE2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPE2 W=4: the NAND's other pull-up} 640 645 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPE2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l112 lab=NB2}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l114 lab=EN}
@@ -219,26 +219,26 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1600 600 0 0 {name=RL2 L=4.214 model=res_h
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l130 lab=N2}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l131 lab=N1}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l132 lab=VSS}
-T {MNA1 W=1: as MNA5} 40 845 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNA1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNA1 W=4: as MNA5} 40 845 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNA1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l133 lab=NB1}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l134 lab=SA1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l135 lab=TAP1}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l136 lab=VSS}
-T {MNE1 W=1: the NAND's EN input: EN = 0 puts every driver at VSS} 240 845 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MNE1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNE1 W=4: the NAND's EN input: EN = 0 puts every driver at VSS} 240 845 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MNE1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l137 lab=SA1}
 C {devices/lab_pin.sym} 220 830 0 0 {name=l138 lab=VSS}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l139 lab=EN}
 C {devices/lab_pin.sym} 220 800 0 0 {name=l140 lab=VSS}
-T {MPA1 W=1: as MPA5} 440 845 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MPA1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPA1 W=4: as MPA5} 440 845 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MPA1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l141 lab=NB1}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l142 lab=VDD}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l143 lab=TAP1}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l144 lab=VDD}
-T {MPE1 W=1: the NAND's other pull-up} 640 845 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MPE1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPE1 W=4: the NAND's other pull-up} 640 845 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MPE1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l145 lab=NB1}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l146 lab=VDD}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l147 lab=EN}
@@ -270,26 +270,26 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1600 800 0 0 {name=RL1 L=4.214 model=res_h
 C {devices/lab_pin.sym} 1600 770 0 0 {name=l163 lab=N1}
 C {devices/lab_pin.sym} 1600 830 0 0 {name=l164 lab=N0}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l165 lab=VSS}
-T {MNA0 W=1: as MNA5} 40 1045 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MNA0 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNA0 W=4: as MNA5} 40 1045 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MNA0 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l166 lab=NB0}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l167 lab=SA0}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l168 lab=TAP0}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l169 lab=VSS}
-T {MNE0 W=1: the NAND's EN input: EN = 0 puts every driver at VSS} 240 1045 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MNE0 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNE0 W=4: the NAND's EN input: EN = 0 puts every driver at VSS} 240 1045 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MNE0 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l170 lab=SA0}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l171 lab=VSS}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l172 lab=EN}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l173 lab=VSS}
-T {MPA0 W=1: as MPA5} 440 1045 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MPA0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPA0 W=4: as MPA5} 440 1045 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MPA0 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l174 lab=NB0}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l175 lab=VDD}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l176 lab=TAP0}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l177 lab=VDD}
-T {MPE0 W=1: the NAND's other pull-up} 640 1045 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MPE0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPE0 W=4: the NAND's other pull-up} 640 1045 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MPE0 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l178 lab=NB0}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l179 lab=VDD}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l180 lab=EN}

@@ -33,26 +33,26 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=X}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=EN}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
-T {MP3 W=10 L=0.15: INV1: sharpens the edge; p 2x n} 840 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP3 L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MP3 W=20 L=0.15: INV1: sharpens the edge; p 2.5x n, sized for INV2 (at 10/5 and 24/12 the line rose in ~100 ps at ss_hot and the readings read 1.65 degrees a degree)} 840 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP3 L=0.15 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l17 lab=LT}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=LB}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=VDD}
-T {MN3 W=5 L=0.15: INV1} 1040 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN3 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MN3 W=8 L=0.15: INV1} 1040 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN3 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 lab=LT}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=LB}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
-T {MP4 W=24 L=0.15: INV2, fanout ~3: four XOR inputs and a TSPC clock (~30 um of gate)} 1240 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP4 L=0.15 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MP4 W=60 L=0.15: INV2: four XOR inputs, the XOR nodes they pass to and a TSPC clock; p 3x n, so the line rises about as fast as it falls at ss_hot} 1240 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP4 L=0.15 W=60 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l25 lab=L}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=LT}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l28 lab=VDD}
-T {MN4 W=12 L=0.15: INV2, p 2x n} 1440 45 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MN4 L=0.15 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MN4 W=20 L=0.15: INV2} 1440 45 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MN4 L=0.15 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l29 lab=L}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 lab=LT}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l31 lab=VSS}
