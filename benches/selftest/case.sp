@@ -60,7 +60,7 @@ meas tran r0 find v(r0) at=@TREAD@
 meas tran valid find v(valid) at=@TREAD@
 meas tran flag find v(flag) at=@TREAD@
 meas tran done find v(done) at=@TREAD@
-meas tran t_done when v(done)=@VMID@ cross=last
+meas tran t_done when v(en)=@VMID@ fall=1
 meas tran t_en when v(en)=@VMID@ rise=1
 meas tran cnti_pp pp v(cnt_i) from=10n to=@TREAD@
 meas tran cntq_pp pp v(cnt_q) from=10n to=@TREAD@

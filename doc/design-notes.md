@@ -1228,6 +1228,30 @@ Cause (doc/attempts/monitor_cost.md): a measurement is 37 REF cycles of the bloc
 chains double each iteration's cost and any XSPICE element in the deck adds half again as many time points.
 Fix: the selftest reads at 435 ns instead of 545; the benches stay out of the run (signoff/pending).
 
+### The fast monitor's averager read +5 degrees as +6.1 through 5 kohm (gain 1.16)
+Symptom: the first four-averager block (R1 5 kohm into 240 fF, R2 20 kohm into 60 fF, XOR gates n 2 / p 6 um)
+read Q 5 degrees late as +6.14 and early as -5.47 (gain 1.16 degrees a degree) at tt, every XOR reading 15 taps
+low (benches/iqm_open.sp at tt on 78656ea; the same in a deck of the XOR paths alone). Cause: the XOR node
+is driven through ~1 kohm of gates and the line, nonlinear and unequal high and low, and 5 kohm drew
++-180 uA through them; the node's pulses (~100 ps) then lost more area the narrower they were. Fix: R1 20 kohm
+(1.06 and 4 taps low at tt; 40 kohm no better), C1 75 fF, R2 50 kohm into 15 fF.
+
+### The comparator kicked its averaged node by 100 mV p-p
+Symptom: comparator A's input swung 100 mV p-p at CLK's rate (iqm_open at tt on 78656ea), against 1 mV of LO
+ripple. Cause: the 2/0.3 um input pair's gate charge (its source falls ~1 V when the tail turns on) into the
+60 fF node. Fix: a 1/0.15 um pair (48 mV p-p on the 15 fF node, 979d3b3's averager); what is left comes back
+each cycle and is nearly the same in the XOR and the XNOR reading that comparator searches.
+
+### The readings' gain grew to 1.64 at ss_hot
+Symptom: with the 20 kohm averager the five skews read 1.06 degrees a degree at tt, 1.64 at ss_hot, 0.89 at
+ff_cold (iqm_open, decks of the XOR paths alone the same to 0.01). Cause: at ss_hot the LO lines' edges are
+~200 ps and the restored lines rose in ~100 ps (INV2 24/12 um carrying four XOR paths and the XOR nodes they
+pass to), so the XOR node's ~100 ps pulses became triangles whose area grows faster than their width. Fix
+(partial): INV1 20/8, INV2 60/20 um and XOR gates n 1 / p 3 um: 1.12 at tt, 1.33 at ss_hot, 0.93 at ff_cold in
+the XOR-path decks. Not met (1 +- 0.10): every node that carries the 100 ps pulses needs edges well under
+100 ps at ss_hot; pulses set by the lines' falling (nfet) edges only, an SR latch per edge pair, are the next
+step.
+
 ## Phase noise and the noise budget
 
 ### The pn bench picked its band at 2 Vpp

@@ -62,3 +62,13 @@ different bench. The rows stay on `signoff/pending` with the figures of the runs
 ## Figure seen on the way (selftest rows)
 With main's first-cut lo_buf drivers, Q 5 degrees late reads +6.0 degrees (D = +48; the late5 runs above);
 with the redesigned lo_buf's drivers (f77b831) the bench read +4.75. Both lie in the row's 3.5..6.5.
+
+## 4. The fast block: four averagers at once, two comparators on LO/16 (979d3b3)
+A measurement is now 16 REF cycles (EN to DONE 160 ns; a case runs 188 ns with the logic's own reset), where it
+was 37. One selftest case at tt: late5 and early5 side by side took 236 s of core time (3 min 57 s of wall time at
+a machine load of ~8), about 2.0 core-minutes a case, against 6.5 for the first cut's 440 ns; on the first
+version of this block (78656ea) the same pair took 426 s. The block is ~400 transistors (two DACs, two
+comparators, four paths and averagers, the chains); the bridges carry only REF, CLK (LO/16), CMPA, CMPB and the
+counts. At 2.0 core-minutes the eight cases are 16 core-minutes a corner and 48 for three: the 0.7 a case the
+plan asks for is not reached. What is left is the simulated time at LO resolution (188 ns, of which 22 ns before
+EN are the logic's own reset and start) times the block's devices; the monitor bench's sample was not run.

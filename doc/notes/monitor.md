@@ -1,68 +1,78 @@
-# The I/Q monitor (iq_monitor) and its selftest
+# The I/Q monitor (iq_monitor): the fast block on LO/16
 
 ## What the block is
-`spice/iq_monitor.spice` with its leaves in `xschem/iq_monitor/` (the sizes' reasons beside the devices):
-an I/Q phase monitor on the four LO lines at the mixer inputs, read by the logic `rtl/iq_mon.sv`, which sets
-SEL, waits SETTLE REF cycles, and searches the DAC's TAP by SAR with the comparator's CMP; the reading is
-D = T0 + T1 - T2 - T3 (1/8 degree a count). Ports and their meaning are fixed in the header of the SPICE level.
+`spice/iq_monitor.spice` over its leaves in `xschem/iq_monitor/` (sizes and their reasons beside the devices),
+read by the logic `rtl/iq_mon.sv` through the ports of the SPICE level's header:
+`LO_IP LO_IN LO_QP LO_QN EN SEL TAPA5..0 TAPB5..0 CLK CMPA CMPB CNT_I CNT_Q VDD VSS`.
+
+Four readings run at once, each with its own XOR path and averager: T0 XOR (A = I, B = Q), T1 XOR (A = Q,
+B = I), T2 XNOR (A = I, B = Q), T3 XNOR (A = Q, B = I). SEL 0 puts T0 on comparator A and T1 on B, SEL 1 T2 on
+A and T3 on B. An XOR reading is 32 + 2e taps and an XNOR reading 32 - 2e (Q e degrees late), so
+D = (TA0 - TA2) + (TB1 - TB3) = 8e, 1/8 degree a count. Each comparator searches one XOR/XNOR pair, so its
+offset, its DAC's offset and its kickback drop out of that pair's difference; the A/B swap between the pairs
+takes out the gates' A/B asymmetry (F8).
 
 | part | leaf | sizes and why |
 |---|---|---|
-| input gates (x4) | iqm_in | NAND2(LO, EN) 6/3 um, then 10/5 and 24/12 um inverters: each LO line sees ~12 fF of gate, alike on all four; the 110..150 ps LO edges (at 171 fF) come out at ~50..70 ps, what the 100 ps XOR pulses need. EN = 0 holds every line inverted high. |
-| count chains | iqm_tff (x6 on LO_IP, x6 on LO_QP, one dummy on each of LO_IN, LO_QN) | TSPC divide-by-two with EN reset (X2 high, Q low): static with EN = 0 whatever the clock does; 1.5 um stacks for 2.48 GHz at ss_hot; kit buf_2 out |
-| XOR paths (x4, one a reading) | iqm_xor | eight 1/2 um transmission gates, A steering B/BB and B steering A/AB onto XB (each input both steers and is passed; a one-sided gate read T0 and T1 17 degrees apart), a ninth gate passes XB of the selected reading on. XNOR(I, Q) is XOR(I, NOT Q) with LO_QN's line in place of LO_QP's. |
-| averager | iqm_avg | 50 kohm into 57 fF, then 10 kohm into 57 fF: XB averaged as driven (a restoring inverter pair stretched +5 degrees to +7.4); ripple at AVG well under a tap |
-| DAC | iqm_dac | 6-bit R-2R of 10 kohm res_high_po_0p69 units (L 20.12; 2R two units in series, 0.69 um wide for the matching of the code-32 step, which the readings straddle and which enters D about 4 times), rungs 0.09 um longer (half a driver's 83 ohm, so every node's ladder below looks like a leg); CMOS drivers 40/9 um (~83 ohm high and low at tt, 0.4 % of 2R) behind a NAND with EN; the DAC's output through three more units (40 kohm branch, 64/360 of the conductance) and 17.3 kohm to each rail (148/360 each, EN switches at both as before); VT's impedance 7.1 kohm; 39 transistors |
-| comparator | iqm_cmp | nfet StrongARM, 2/0.3 um input pair, tail on while CLK is low (PHI = NOR(CLK, ENB)), NAND SR latch, buffer; its offset is cancelled by the four readings |
-| decoders, EN | kit cells | SEL one-hot (nor2_1, inv_1), EN buffer |
+| input gates (x4) | iqm_in | NAND2(LO, EN) 6/3 um, inverters 20/8 and 60/20 um: the line restored and inverted, high with EN = 0 |
+| XOR paths (x4) | iqm_xor | eight transmission gates n 1 / p 3 um, each input both steering and passed; no restoring stage |
+| averagers (x4) | iqm_avg | 20 kohm into 75 fF, an EN switch, 50 kohm into 15 fF; EN = 0 holds them at MID |
+| precharge | iqm_mid | MID = VDD/2 from two ~500 kohm res_xhigh_po units, on while EN = 0 (0.9 uA) |
+| SEL (x2) | iqm_mux | two transmission gates n 2 / p 4 um a comparator |
+| DACs (x2) | iqm_dac | 6-bit R-2R of 2.5 kohm res_high_po_0p69 units, 160/36 um drivers behind 4 um NANDs with EN; VT's impedance 1.78 kohm |
+| comparators (x2) | iqm_cmp | nfet StrongARM, 1/0.15 um input pair, NAND SR latch, buffer |
+| count chains | iqm_tff | six TSPC stages on LO_IP and on LO_QP (CNT_I, CNT_Q = LO/64), first stages as dummies on LO_IN, LO_QN; CLK from the I chain's fourth stage through a kit buf_2 |
 
-What the four readings cancel: anything that is the same in all of them (the paths' duty error, the
-comparator's and the DAC's offsets) enters D as + + - - and drops out; what swaps with A and B (the
-gates' A/B asymmetry, F8) enters T0 - T1 and T2 - T3 with opposite signs. What they do not cancel: the
-paths' gain (how far XB's average moves per degree, which the 100 ps pulses make slightly more than
-VDD/180), mismatch between the four paths and between the four input gates.
+140 subcircuit and device lines (build/cells/iq_monitor.sp); about 400 transistors with the kit cells.
 
-In `spice/pll_top.spice` the monitor sits on the LO lines with EN, TAP and SEL held low and CLK on REF, with
-wire loads estimated as the top level's others are (6 fF on each LO line, 9 fF on REF, 16 fF on CMP, CNT_I,
-CNT_Q). It adds ~12 fF of gate to each LO line, alike on the four, and 354 transistors to every deck that
-includes pll_top (601 with the ladder).
+## Figures (open loop and self-test)
+`benches/iqm_open.sp`: five copies of the block at Q -5, -1, 0, +1, +5 degrees, 2.403 GHz, ideal pulses through
+lo_buf_drv into 171 fF a line, EN at 2 ns, fixed SEL 0 and TAP; run as a plain deck with signoff's corner header
+(tt as `signoff sim` writes it; ss_hot and ff_cold the same header with the corner's process, resistor and
+capacitor files, temperature and VDD). Levels are means over 24..32 ns. A deck of the XOR paths and averagers
+alone (the same lines, no comparators or chains) gave the same gains to 0.01 and served the design loop.
+
+| design (commit) | corner | gain (deg/deg) | T0 at 0 deg (taps) | settle (ns) | ripple (mV p-p) | comparator input (mV p-p) |
+|---|---|---|---|---|---|---|
+| 5 kohm first section (78656ea) | tt | 1.16 | 16.5 | 12.2 | 100 (kickback, 2/0.3 um pair) | 100 |
+| 20 kohm, first input gates (between the two) | tt / ss_hot / ff_cold | 1.06 / 1.64 / 0.89 | 26.4 / 35.1 / 26.5 | 10.3 / 15.0 / 4.6 | 1.2 / 0.6 / 2.5 | 49 / 46 / 55 |
+| 979d3b3 | tt | 1.11 | 32.5 | 11.7 | 1.34 | 54 |
+| 979d3b3 | ss_hot | 1.32 | 48.9 | 22.0 | 1.55 | 42 |
+| 979d3b3 (paths alone) | ff_cold | 0.93 | | | | |
+
+At 979d3b3: CLK 6.64 ns at tt and 6.65 at ss_hot (LO/16 at 2.403 GHz: 6.66), first rise 6.3 and 7.8 LO
+periods after EN; the DAC's 31 -> 32 step 1.11 tap at tt and 1.12 at ss_hot; VT within 0.1 tap of its level
+4.0 ns after the step, which is the comparator's kickback on VT each CLK cycle, not the ladder; MID 0.89 V.
+The settling is T2's and T3's nodes (on no comparator with SEL 0), 100 mV to 1 mV from EN.
+
+Not met: the gain is within 1 +- 0.10 at no corner but ff_cold (F25); the settling at ss_hot is 22 ns against 13
+(the logic's first decision comes ~19.4 ns after EN); ss_hot's readings sit 17 taps high, so +5 degrees reads
+T0 at 60.9 of 63. Why the gain (doc/design-notes.md, Monitor): the XOR node carries ~100 ps pulses whose edges
+are the restored lines' (50..60 ps at tt, ~100 ps rising at ss_hot); where the pulses do not reach the rails
+their area grows faster than their width, and the current the averager draws through the gates adds to it.
+The next step is a node whose every edge is set by the lines' fast (falling) edges, an SR latch a pair of
+edges, with an output stage loaded by the averager alone.
+
+Self-test (benches/selftest.tcl at tt): on 979d3b3 the late5 case read D = +40 (+5.00 degrees), VALID 1,
+FLAG 1; that run ended there on a measure of DONE's time (since read from EN's fall) and gave no figure. On
+78656ea late5 read +50 (+6.25 degrees), VALID 1, FLAG 1. No run of all eight cases, and none at ss_hot or
+ff_cold, has finished.
 
 ## The selftest bench
-`benches/selftest.tcl` (command bench, `cell = ["iq_monitor", "lo_buf"]`): seven cases, each one ngspice run
-of 545 ns in its own folder, two at once; ideal pulses at 2.44 GHz with 30 ps edges through the lo_buf's own
-LO drivers into 150 fF + 21 fF per line, the block, and the logic (tb/iqmon_cosim.sv, rtl/iq_mon.sv, compiled
-by Icarus into the case's folder, RST_CYC 1 and START_AT 1, the logic's defaults otherwise) in d_cosim.
+`benches/selftest.tcl` (command bench, `cell = ["iq_monitor", "lo_buf"]`): eight cases, each one ngspice run of
+188 ns in its own folder, two at once, at 2.403 GHz (channel 11 receive: the slowest CLK and the fewest I counts
+in the window, 5 of NMIN 5); loslow runs I and Q at 1.8 GHz (3..4 I counts) and prints
+selftest.slow_lo_rejected. The logic (tb/iqmon_cosim.sv around rtl/iq_mon.sv, from branch monrtl at f82f595)
+sees REF, CLK, CMPA, CMPB, CNT_I and CNT_Q through one adc_bridge: no LO-rate net. selftest.gain is
+(late_deg - early_deg) / 10.
 
-## The DAC in place of the ladder, and SETTLE 3
-The 64-tap ladder (iqm_lad_ends, eight iqm_oct: 64 tap and 8 octet transmission gates) and its kit-cell tap
-decoders (38 cells), static during a reading but simulated at every LO step, were 286 of the block's 601
-transistors (own and kit-cell, counted in build/cells/iq_monitor.sp). `iqm_dac` puts 39 transistors (and 24
-resistors) in their place: the block is now 354.
+## The monitor bench
+`benches/iq.tcl monitor` (`[[bench]] monitor`, cells div2, lo_buf, iq_monitor): the iq bench's circuit with the
+block and its logic, one measurement a sample, EN to DONE 16 REF cycles; it prints reading_error_deg,
+en_done_ns, ripple_mv and ripple_deg (T2's node while SEL = 0, four readings at half the p-p each) and
+cmp_input_pp_mv. `signoff sim` takes --samples 0 or 2 and more; no run of it has been made.
 
-Its steps, `benches/iqm_dac.sp` (`make iqm-dac`; iqm_dac alone, DC, the 64 codes; V(TAP) in taps, (V(VT) / VDD) x 360 - 148):
-
-| corner | code 0 | step 31 -> 32 | code 63 | VDD current |
-|---|---|---|---|---|
-| tt, 27 C | -0.21 | 0.985 | 62.59 | 61 uA (code 0) .. 154 uA (code 31); EN = 0: 26 nA |
-| ss, 100 C | -0.20 | 0.971 | 62.69 | |
-| ff, -40 C | -0.26 | 1.007 | 62.44 | |
-
-The offset (-0.2 tap) and the gain (62.8 taps for 63) are the same in the four readings and leave D as the
-ladder's did. With plain units in the rungs the code-32 step read 0.90 at tt (design notes, Monitor). A
-31 -> 32 step into 10 fF on VT settles within 2 ns (the SAR decides 5 ns after a TAP change).
-
-SETTLE is 3 REF cycles (was 6): 4 (3 + 6) + 1 = 37 cycles, the count window's end (WSTART + WIN + 1), so a
-measurement takes 37 cycles (370 ns) where it took 49; SETTLE 2 would take no less (the window) and read
-worse (design notes, Monitor).
-
-### What it costs to simulate
-Before (main at 573fc48: the ladder, SETTLE 6): one selftest case at tt, 545 ns of transistor level, took
-1272 s (an earlier run's figure for that bench, not rerun here).
-After (the DAC with plain-unit rungs, SETTLE 3; `signoff sim signoff/katydid.toml selftest --corner tt
---out build/out-moncost`, two cases at once on a machine at load ~8): late5 and early5 each 659.5 s, 48 %
-less; they read D = +38 and -38 (+4.75 and -4.75 degrees), VALID 1, FLAG 1. The runs still end at 545 ns
-(benches/selftest.tcl), though DONE now rises at ~392 ns.
-The same run's late1 and early1 (the DAC with the rungs of a unit and half a driver, read from
-build/cells/iq_monitor.sp when these cases started): 590.8 s each; D = +8 and -8 (+1.0 and -1.0 degrees),
-VALID 1, FLAG 0. The garbled cases (qstuck, qthird, imissing) had not ended when these notes were written.
-
+## What it costs
+One selftest case, 188 ns at 2.403 GHz with the logic in d_cosim: 236 core-s for late5 and early5 side by
+side on 979d3b3 (about 2.0 core-minutes a case, at a machine load of ~8), 426 core-s for the pair on 78656ea
+(3.6); the goal is 0.7. The open-loop deck, five blocks for 32 ns: 417..491 core-s a corner.
