@@ -34,7 +34,7 @@ proc need_env {name} {
 }
 
 # The logic's own reset and start, one REF cycle each (the defaults are 2 and 4): EN rises on REF's third
-# rising edge, 22 ns, and DONE WIN = 16 REF cycles later, 182 ns; the outputs are read at 186 ns and the run
+# rising edge, 22 ns, and DONE (and EN's fall, from which EN to DONE is read) WIN = 16 REF cycles later, 182 ns; the outputs are read at 186 ns and the run
 # ends at 188 ns.
 set rst_cyc  1
 set start_at 1
