@@ -9,21 +9,25 @@
 * gain (degrees read a degree, from the +-5 copies); for the +5 copy: set_k (EN to the last time node k is
 * 1 % of its step and half its ripple away from its level: 100 mV to 1 mV), settle_ns (T2, T3: SEL 0 puts
 * them on no comparator), settle_cmp_ns (T0, T1, on the comparators: their kickback in it), ripple_mv (T2's
-* node, peak to peak over 24..32 ns), cmp_in_pp_mv (comparator A's input, ripple and kickback), clk_ns (CLK's period), clk_first_lo (EN to CLK's first rise, LO periods); its DAC: vta_31,
-* vta_32 (taps; TAPA 31 -> 32 at 20 ns), dac_step, dac_settle_ns (to 0.1 tap); mid_v (the precharge, V).
+* node, peak to peak over 24..32 ns), cmp_in_pp_mv (comparator A's input, ripple and kickback), clk_ns
+* (CLK's period), clk_first_lo (EN to CLK's first rise, LO periods), ckd_ns (the comparators' decision after
+* CLK's rise); its DAC: vta_31, vta_63 (taps; TAPA 31 -> 63 at 20 ns), dac_step; tap_q_ns and sel_q_ns (a
+* TAPA step and a SEL step to comparator A's input within a quarter tap), the time each had before the
+* decision (tap_avail_ns, sel_avail_ns), and cmpa_ns (CMPA's fall after CLK's rise).
 .param f = 2.403e9
 .param per = {1/f}
 .param tr = 30p
 vdd vdd 0 {vdd}
 ven en 0 pulse(0 {vdd} 2n 50p 50p 1 2)
-vsel sel 0 0
-* TAPA 31 (011111) to 32 (100000) at 20 ns; TAPB 32
+* SEL 0 -> 1 at 32 ns: comparator A's input from T0 to T2
+vsel sel 0 pulse(0 {vdd} 32n 50p 50p 1 2)
+* TAPA 31 (011111) to 63 (111111) at 20 ns, the MSB alone: a 32-tap step (the search's largest is 16); TAPB 32
 va5 ta5 0 pulse(0 {vdd} 20n 50p 50p 1 2)
-va4 ta4 0 pulse({vdd} 0 20n 50p 50p 1 2)
-va3 ta3 0 pulse({vdd} 0 20n 50p 50p 1 2)
-va2 ta2 0 pulse({vdd} 0 20n 50p 50p 1 2)
-va1 ta1 0 pulse({vdd} 0 20n 50p 50p 1 2)
-va0 ta0 0 pulse({vdd} 0 20n 50p 50p 1 2)
+va4 ta4 0 {vdd}
+va3 ta3 0 {vdd}
+va2 ta2 0 {vdd}
+va1 ta1 0 {vdd}
+va0 ta0 0 {vdd}
 vb5 tb5 0 {vdd}
 vb4 tb4 0 0
 vb3 tb3 0 0
@@ -125,9 +129,8 @@ cwcnti_p5 cnti_p5 0 16f
 cwcntq_p5 cntq_p5 0 16f
 .options method=trap klu
 .control
-save v(vdd) v(xp5.ina) v(xp5.vta) v(clk_p5) v(cmpa_p5) v(xm5.av0) v(xm5.av1) v(xm5.av2) v(xm5.av3) v(xm1.av0) v(xm1.av1) v(xm1.av2) v(xm1.av3) v(xp0.av0) v(xp0.av1) v(xp0.av2) v(xp0.av3) v(xp1.av0) v(xp1.av1) v(xp1.av2) v(xp1.av3) v(xp5.av0) v(xp5.av1) v(xp5.av2) v(xp5.av3)
-tran 10p 32n 0 10p
-meas tran mid_v find v(xp5.mid) at=1.5n
+save v(vdd) v(xp5.ina) v(xp5.vta) v(sel) v(xp5.ckd) v(clk_p5) v(cmpa_p5) v(xm5.av0) v(xm5.av1) v(xm5.av2) v(xm5.av3) v(xm1.av0) v(xm1.av1) v(xm1.av2) v(xm1.av3) v(xp0.av0) v(xp0.av1) v(xp0.av2) v(xp0.av3) v(xp1.av0) v(xp1.av1) v(xp1.av2) v(xp1.av3) v(xp5.av0) v(xp5.av1) v(xp5.av2) v(xp5.av3)
+tran 10p 38n 0 10p
 let vd = v(vdd)[0]
 meas tran am5_0 avg v(xm5.av0) from=24n to=32n
 meas tran am5_1 avg v(xm5.av1) from=24n to=32n
@@ -264,28 +267,64 @@ let clk_ns = (c3 - c1) / 2 * 1e9
 let clk_first_lo = (c1 - 2n) * 2.403e9
 echo "clk_ns = $&clk_ns"
 echo "clk_first_lo = $&clk_first_lo"
+* the comparators' decision (CKD's fall) after CLK's rise, in CLK's second period
+meas tran c2 when v(clk_p5)=0.9 rise=2
+meas tran kd when v(xp5.ckd)=0.9 fall=1 td=c2
+let ckd_ns = (kd - c2) * 1e9
+echo "ckd_ns = $&ckd_ns"
+* TAPA's step at 20 ns and SEL's at 32 ns, each to comparator A's input within a quarter tap (VDD / 1440),
+* searched up to the comparators' next decision (their kickback comes at and after it): step_q_ns, and the
+* time the step had, step_avail_ns; CMPA's fall (A's input about 61 taps at ss_hot, 45 at tt, against 63)
+* after the CLK rise before the decision, cmpa_ns
+meas tran kt when v(xp5.ckd)=0.9 fall=1 td=20n
+meas tran kt2 when v(xp5.ckd)=0.9 fall=2 td=20n
+meas tran ks when v(xp5.ckd)=0.9 fall=1 td=32n
 meas tran v31 find v(xp5.vta) at=19.9n
-meas tran v32 avg v(xp5.vta) from=24n to=26n
+let t63 = kt2 - 50p
+meas tran v63 find v(xp5.vta) at=t63
 let vta_31 = v31 / vd * 360 - 148
-let vta_32 = v32 / vd * 360 - 148
-let dac_step = vta_32 - vta_31
+let vta_63 = v63 / vd * 360 - 148
+let dac_step = vta_63 - vta_31
 echo "vta_31 = $&vta_31"
-echo "vta_32 = $&vta_32"
+echo "vta_63 = $&vta_63"
 echo "dac_step = $&dac_step"
 let w = v(xp5.vta)
 let n = length(tt) - 1
-let tl = 0
+let tl = 20n
 while n > 0
-  if tt[n] < 24n
-    if abs(w[n] - v32) > vd / 3600
+  if tt[n] < kt - 20p
+    if abs(w[n] - v63) > vd / 1440
       let tl = tt[n]
       let n = 0
     end
   end
   let n = n - 1
 end
-let dac_settle_ns = (tl - 20n) * 1e9
-echo "dac_settle_ns = $&dac_settle_ns"
+let tap_q_ns = (tl - 20n) * 1e9
+let tap_avail_ns = (kt - 20n) * 1e9
+echo "tap_q_ns = $&tap_q_ns"
+echo "tap_avail_ns = $&tap_avail_ns"
+meas tran cf when v(cmpa_p5)=0.9 fall=1 td=20n
+let cmpa_ns = (cf - kt + kd - c2) * 1e9
+echo "cmpa_ns = $&cmpa_ns"
+let w = v(xp5.ina) - v(xp5.av2)
+let n = length(tt) - 1
+let tl = 32n
+while n > 0
+  if tt[n] > 32n
+    if tt[n] < ks - 20p
+      if abs(w[n]) > vd / 1440
+        let tl = tt[n]
+        let n = 0
+      end
+    end
+  end
+  let n = n - 1
+end
+let sel_q_ns = (tl - 32n) * 1e9
+let sel_avail_ns = (ks - 32n) * 1e9
+echo "sel_q_ns = $&sel_q_ns"
+echo "sel_avail_ns = $&sel_avail_ns"
 echo "katydid run complete"
 .endc
 .end
