@@ -1252,6 +1252,13 @@ the XOR-path decks. Not met (1 +- 0.10): every node that carries the 100 ps puls
 100 ps at ss_hot; pulses set by the lines' falling (nfet) edges only, an SR latch per edge pair, are the next
 step.
 
+### The comparators decided before SEL had settled
+Symptom: a SEL step took 1.10 ns at ss_hot to reach a quarter tap on comparator A's input (benches/iqm_open.sp
+on 3effce8), while the logic's slow-library flow delivers SEL up to 2.2 ns after CLK's rise and the comparators
+decided on CLK's fall, 3.2 ns at 2.48 GHz: 1.0 ns. Cause: the averaged node (15 fF behind 50 kohm) shares
+charge with the mux and the comparator's input. Fix: the comparators decide on CKD = ID3 OR ID4, 3/4 of CLK's
+period after its rise (4.83 ns at ss_hot), leaving 2.6 ns; CMPA is out 5.56 ns after CLK's rise at ss_hot.
+
 ## Phase noise and the noise budget
 
 ### The pn bench picked its band at 2 Vpp

@@ -20,7 +20,7 @@ takes out the gates' A/B asymmetry (F8).
 | precharge | iqm_mid | MID = VDD/2 from two ~500 kohm res_xhigh_po units, on while EN = 0 (0.9 uA) |
 | SEL (x2) | iqm_mux | two transmission gates n 2 / p 4 um a comparator |
 | DACs (x2) | iqm_dac | 6-bit R-2R of 2.5 kohm res_high_po_0p69 units, 160/36 um drivers behind 4 um NANDs with EN; VT's impedance 1.78 kohm |
-| comparators (x2) | iqm_cmp | nfet StrongARM, 1/0.15 um input pair, NAND SR latch, buffer |
+| comparators (x2) | iqm_cmp | nfet StrongARM, 1/0.15 um input pair, NAND SR latch, buffer; clocked by CKD = ID3 OR ID4 (kit or2_1) |
 | count chains | iqm_tff | six TSPC stages on LO_IP and on LO_QP (CNT_I, CNT_Q = LO/64), first stages as dummies on LO_IN, LO_QN; CLK from the I chain's fourth stage through a kit buf_2 |
 
 140 subcircuit and device lines (build/cells/iq_monitor.sp); about 400 transistors with the kit cells.
@@ -57,6 +57,26 @@ Self-test (benches/selftest.tcl at tt): on 979d3b3 the late5 case read D = +40 (
 FLAG 1; that run ended there on a measure of DONE's time (since read from EN's fall) and gave no figure. On
 78656ea late5 read +50 (+6.25 degrees), VALID 1, FLAG 1. No run of all eight cases, and none at ss_hot or
 ff_cold, has finished.
+
+## Timing against the logic
+The logic launches TAP and SEL on CLK's rise and its flow (slow library) delivers them at the block's pins up
+to 2.2 ns later; it samples CMPA and CMPB on CLK's next rise. The comparators reset while CKD = ID3 OR ID4 is
+high and decide when it falls, 12 LO periods (3/4 of CLK's period) after CLK's rise: ID4 toggles on ID3's rise,
+so ID3 is high in the first quarter of CLK's period and low in the last. On CLK's own fall (3.2 ns at 2.48 GHz)
+TAP and SEL would have had 1.0 ns; a SEL step needs 1.10 ns at ss_hot.
+
+| figure (benches/iqm_open.sp, 2.403 GHz, on 3effce8) | ss_hot | tt |
+|---|---|---|
+| CKD's fall after CLK's rise (the decision), ns | 4.83 | 4.85 |
+| CMPA's fall after CLK's rise (2 taps of overdrive), ns | 5.56 | 5.33 |
+| 32-tap DAC step (TAPA 31 -> 63, MSB alone) to a quarter tap, ns | 0.43 | 0.34 |
+| SEL step (comparator A's input, T0 -> T2, 27 taps at ss_hot) to a quarter tap of T2, ns | 1.10 | 0.15 |
+| DAC step read, taps | 32.11 | 32.02 |
+
+Both steps are searched up to the comparators' next decision, whose kickback comes at and after it. The SEL
+step is slow at ss_hot because the 15 fF averaged node shares charge with the mux and the comparator's input
+and recovers through 50 kohm. With CKD, TAP and SEL have 2.6 ns (4.8 - 2.2) and CMPA is out ~1.1 ns before
+CLK's next rise at 2.403 GHz (~1.0 at 2.48).
 
 ## The selftest bench
 `benches/selftest.tcl` (command bench, `cell = ["iq_monitor", "lo_buf"]`): eight cases, each one ngspice run of
