@@ -159,16 +159,16 @@ proc main {} {
         if {![dict get $res $name valid]} { error "$name reads invalid: no reading for a clean skew" }
     }
     puts [format "selftest bench: %.1f min for the eight cases" [expr {([clock milliseconds] - $t0) / 60000.0}]]
-    meas::figure selftest.late_deg  [expr {[dict get $res late5 reading] / 8.0}]
-    meas::figure selftest.early_deg [expr {[dict get $res early5 reading] / 8.0}]
-    meas::figure selftest.gain [expr {([dict get $res late5 reading] - [dict get $res early5 reading]) / 80.0}]
-    meas::figure selftest.late1_deg  [expr {[dict get $res late1 reading] / 8.0}]
-    meas::figure selftest.early1_deg [expr {[dict get $res early1 reading] / 8.0}]
-    meas::figure selftest.flags_5deg [expr {[dict get $res late5 flag] + [dict get $res early5 flag]}]
-    meas::figure selftest.flags_1deg [expr {[dict get $res late1 flag] + [dict get $res early1 flag]}]
-    meas::figure selftest.garbled_rejected [expr {!([dict get $res qstuck valid]) + !([dict get $res qthird valid])}]
-    meas::figure selftest.i_missing_rejected [expr {!([dict get $res imissing valid])}]
-    meas::figure selftest.slow_lo_rejected [expr {!([dict get $res loslow valid])}]
+    meas::figure late_deg  [expr {[dict get $res late5 reading] / 8.0}]
+    meas::figure early_deg [expr {[dict get $res early5 reading] / 8.0}]
+    meas::figure gain [expr {([dict get $res late5 reading] - [dict get $res early5 reading]) / 80.0}]
+    meas::figure late1_deg  [expr {[dict get $res late1 reading] / 8.0}]
+    meas::figure early1_deg [expr {[dict get $res early1 reading] / 8.0}]
+    meas::figure flags_5deg [expr {[dict get $res late5 flag] + [dict get $res early5 flag]}]
+    meas::figure flags_1deg [expr {[dict get $res late1 flag] + [dict get $res early1 flag]}]
+    meas::figure garbled_rejected [expr {!([dict get $res qstuck valid]) + !([dict get $res qthird valid])}]
+    meas::figure i_missing_rejected [expr {!([dict get $res imissing valid])}]
+    meas::figure slow_lo_rejected [expr {!([dict get $res loslow valid])}]
 }
 
 if {[catch {main} err]} { fail $err }

@@ -65,7 +65,7 @@ with the redesigned lo_buf's drivers (f77b831) the bench read +4.75. Both lie in
 
 ## 4. The fast block: four averagers at once, two comparators on LO/16 (979d3b3)
 A measurement is now 16 REF cycles (EN to DONE 160 ns; a case runs 188 ns with the logic's own reset), where it
-was 37. One selftest case at tt: late5 and early5 side by side took 236 s of core time (3 min 57 s of wall time at
+was 37. One selftest case at tt: the eight cases of 941f48a took 2261 s of core time (20.2 min, machine load ~10), 4.7 core-minutes a case; late5 and early5 side by side in a quieter hour took 236 s of core time (3 min 57 s of wall time at
 a machine load of ~8), about 2.0 core-minutes a case, against 6.5 for the first cut's 440 ns; on the first
 version of this block (78656ea) the same pair took 426 s. The block is ~400 transistors (two DACs, two
 comparators, four paths and averagers, the chains); the bridges carry only REF, CLK (LO/16), CMPA, CMPB and the

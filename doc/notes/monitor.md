@@ -53,35 +53,14 @@ their area grows faster than their width, and the current the averager draws thr
 The next step is a node whose every edge is set by the lines' fast (falling) edges, an SR latch a pair of
 edges, with an output stage loaded by the averager alone.
 
-Self-test (benches/selftest.tcl at tt): on 979d3b3 the late5 case read D = +40 (+5.00 degrees), VALID 1,
-FLAG 1; that run ended there on a measure of DONE's time (since read from EN's fall) and gave no figure. On
-78656ea late5 read +50 (+6.25 degrees), VALID 1, FLAG 1. No run of all eight cases, and none at ss_hot or
-ff_cold, has finished.
-
-## Timing against the logic
-The logic launches TAP and SEL on CLK's rise and its flow (slow library) delivers them at the block's pins up
-to 2.2 ns later; it samples CMPA and CMPB on CLK's next rise. The comparators reset while CKD = ID3 OR ID4 is
-high and decide when it falls, 12 LO periods (3/4 of CLK's period) after CLK's rise: ID4 toggles on ID3's rise,
-so ID3 is high in the first quarter of CLK's period and low in the last. On CLK's own fall (3.2 ns at 2.48 GHz)
-TAP and SEL would have had 1.0 ns; a SEL step needs 1.10 ns at ss_hot.
-
-| figure (benches/iqm_open.sp, 2.403 GHz, on 3effce8) | ss_hot | tt | ff_cold |
-|---|---|---|---|
-| CKD's fall after CLK's rise (the decision), ns | 4.83 | 4.85 | 4.86 |
-| CMPA's fall after CLK's rise (2 taps of overdrive at ss_hot), ns | 5.56 | 5.33 | 5.22 |
-| 32-tap DAC step (TAPA 31 -> 63, MSB alone) to a quarter tap, ns | 0.43 | 0.34 | 0.26 |
-| SEL step (comparator A's input, T0 -> T2, 27 taps at ss_hot) to a quarter tap of T2, ns | 1.10 | 0.15 | 0.11 |
-| DAC step read, taps | 32.11 | 32.02 | 31.93 |
-
-Both steps are searched up to the comparators' next decision, whose kickback comes at and after it. The SEL
-step is slow at ss_hot because the 15 fF averaged node shares charge with the mux and the comparator's input
-and recovers through 50 kohm. With CKD, TAP and SEL have 2.6 ns (4.8 - 2.2) and CMPA is out ~1.1 ns before
-CLK's next rise at 2.403 GHz (~1.0 at 2.48).
-
-On 3effce8 the open-loop levels are those of 979d3b3 (gain 1.32 at ss_hot, 1.11 at tt, 0.93 at ff_cold; T2's
-settling 21.8, 11.7 and 9.5 ns; comparator A's input 45, 59 and 66 mV p-p). The deck costs 776, 779 and 936
-core-s a corner. Self-test at tt on 3effce8: late5 read D = +40 (+5.00 degrees), early5 D = -40 (-5.00), both
-VALID 1 and FLAG 1, EN to DONE 160 ns; 389 s for the pair side by side.
+Self-test (benches/selftest.tcl at tt on 941f48a, the design of 979d3b3, run in a clean copy of that commit):
+late5 +5.00 and early5 -5.00 degrees (D = +40 / -40), gain 1.00, both flagged; late1 +0.25 and early1 -0.25
+(D = +2 / -2), neither flagged; qstuck, qthird, imissing and loslow VALID 0 (garbled_rejected 2,
+i_missing_rejected 1, slow_lo_rejected 1); EN to DONE 160.0 ns in every case. The 1 degree cases read a
+quarter of their skew where the open loop read +1.33 / -0.90: the closed search loses what the open levels
+show near the pair's crossing (comparator kickback that differs between the XOR and the XNOR reading is the
+likely cause; not yet shown). That run printed its figures with a `selftest.` prefix, which signoff does not
+take (the rows stayed unmeasured); the bench now prints the bare names. ss_hot and ff_cold were not run.
 
 ## The selftest bench
 `benches/selftest.tcl` (command bench, `cell = ["iq_monitor", "lo_buf"]`): eight cases, each one ngspice run of
@@ -98,6 +77,6 @@ en_done_ns, ripple_mv and ripple_deg (T2's node while SEL = 0, four readings at 
 cmp_input_pp_mv. `signoff sim` takes --samples 0 or 2 and more; no run of it has been made.
 
 ## What it costs
-One selftest case, 188 ns at 2.403 GHz with the logic in d_cosim: 236 core-s for late5 and early5 side by
-side on 979d3b3 (about 2.0 core-minutes a case, at a machine load of ~8), 426 core-s for the pair on 78656ea
-(3.6); the goal is 0.7. The open-loop deck, five blocks for 32 ns: 417..491 core-s a corner.
+One selftest case, 188 ns at 2.403 GHz with the logic in d_cosim: the eight cases at tt on 941f48a took
+2261 core-s (20.2 min of wall time, two at once, machine load ~10): 4.7 core-minutes a case; an earlier pair
+(late5, early5 at load ~8) took 236 core-s, 2.0 a case; on 78656ea the pair took 426 core-s. The goal is 0.7. The open-loop deck, five blocks for 32 ns: 417..491 core-s a corner.
