@@ -62,6 +62,31 @@ show near the pair's crossing (comparator kickback that differs between the XOR 
 likely cause; not yet shown). That run printed its figures with a `selftest.` prefix, which signoff does not
 take (the rows stayed unmeasured); the bench now prints the bare names. ss_hot and ff_cold were not run.
 
+## Timing against the logic
+The logic launches TAP and SEL on CLK's rise and its flow (slow library) delivers them at the block's pins up
+to 2.2 ns later; it samples CMPA and CMPB on CLK's next rise. The comparators reset while CKD = ID3 OR ID4 is
+high and decide when it falls, 12 LO periods (3/4 of CLK's period) after CLK's rise: ID4 toggles on ID3's rise,
+so ID3 is high in the first quarter of CLK's period and low in the last. On CLK's own fall (3.2 ns at 2.48 GHz)
+TAP and SEL would have had 1.0 ns; a SEL step needs 1.10 ns at ss_hot.
+
+| figure (benches/iqm_open.sp, 2.403 GHz, on 3effce8) | ss_hot | tt | ff_cold |
+|---|---|---|---|
+| CKD's fall after CLK's rise (the decision), ns | 4.83 | 4.85 | 4.86 |
+| CMPA's fall after CLK's rise (2 taps of overdrive at ss_hot), ns | 5.56 | 5.33 | 5.22 |
+| 32-tap DAC step (TAPA 31 -> 63, MSB alone) to a quarter tap, ns | 0.43 | 0.34 | 0.26 |
+| SEL step (comparator A's input, T0 -> T2, 27 taps at ss_hot) to a quarter tap of T2, ns | 1.10 | 0.15 | 0.11 |
+| DAC step read, taps | 32.11 | 32.02 | 31.93 |
+
+Both steps are searched up to the comparators' next decision, whose kickback comes at and after it. The SEL
+step is slow at ss_hot because the 15 fF averaged node shares charge with the mux and the comparator's input
+and recovers through 50 kohm. With CKD, TAP and SEL have 2.6 ns (4.8 - 2.2) and CMPA is out ~1.1 ns before
+CLK's next rise at 2.403 GHz (~1.0 at 2.48).
+
+On 3effce8 the open-loop levels are those of 979d3b3 (gain 1.32 at ss_hot, 1.11 at tt, 0.93 at ff_cold; T2's
+settling 21.8, 11.7 and 9.5 ns; comparator A's input 45, 59 and 66 mV p-p). The deck costs 776, 779 and 936
+core-s a corner. Self-test at tt on 3effce8: late5 read D = +40 (+5.00 degrees), early5 D = -40 (-5.00), both
+VALID 1 and FLAG 1, EN to DONE 160 ns; 389 s for the pair side by side.
+
 ## The selftest bench
 `benches/selftest.tcl` (command bench, `cell = ["iq_monitor", "lo_buf"]`): eight cases, each one ngspice run of
 188 ns in its own folder, two at once, at 2.403 GHz (channel 11 receive: the slowest CLK and the fewest I counts
