@@ -5,10 +5,10 @@
 *   SEL       0: T0 on comparator A, T1 on B; 1: T2 on A, T3 on B
 *   TAPA5..0  comparator A's threshold, V(TAPA) = VDD x (148 + TAPA) / 360 (32 = VDD/2, a step VDD/360)
 *   TAPB5..0  comparator B's, the same
-*   CLK       LO_IP / 16 (the I chain's fourth stage), buffered for the logic; the comparators decide on
-*             a later copy of it, 3/4 of its period after its rise (CKD below)
-*   CMPA CMPB 1 when the comparator's averaged node is above its V(TAP); held from shortly after a
-*             decision until the next one, valid at CLK's rise
+*   CLK       LO_IP / 16 (the I chain's fourth stage), buffered for the logic; the comparators reset while
+*             it is high and decide on its falling edge
+*   CMPA CMPB 1 when the comparator's averaged node is above its V(TAP); held from shortly after a falling
+*             CLK edge until the next one
 *   CNT_I CNT_Q  LO_IP and LO_QP divided by 64 (TSPC), low while EN = 0
 *   VDD VSS
 * The four readings, each with its own XOR path and averager, all running at once:
@@ -32,7 +32,7 @@
 *   behind a NAND with EN, scaled into the window by a resistor to each rail: VT's impedance 1.78 kohm.
 * - iqm_cmp (x2): nfet StrongARM with the averaged node on INP and VT on INN, NAND SR latch, buffer.
 * EN, ENB: a kit buffer and inverter; SEL's complement a kit inverter; CLK, CNT_I, CNT_Q kit buffers.
-* kitcells: sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1
+* kitcells: sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 .subckt iq_monitor LO_IP LO_IN LO_QP LO_QN EN SEL TAPA5 TAPA4 TAPA3 TAPA2 TAPA1 TAPA0 TAPB5 TAPB4 TAPB3 TAPB2
 + TAPB1 TAPB0 CLK CMPA CMPB CNT_I CNT_Q VDD VSS
 * enable: ENI (buffered EN) and ENB
@@ -62,16 +62,13 @@ xmb AV1 AV3 SEL SELB INB VDD VSS iqm_mux
 * DACs: VT = VDD x (148 + TAP) / 360; EN = 0 opens their paths from VDD and puts their drivers at VSS
 xdaca TAPA5 TAPA4 TAPA3 TAPA2 TAPA1 TAPA0 ENI ENB VTA VDD VSS iqm_dac
 xdacb TAPB5 TAPB4 TAPB3 TAPB2 TAPB1 TAPB0 ENI ENB VTB VDD VSS iqm_dac
-* comparators on CKD = ID3 OR ID4: high from CLK's rise to 12 LO periods later (ID4 toggles on ID3's rise,
-* so ID3 is high in the first quarter of CLK's period and low in the last), low for the last quarter. They
-* reset while CKD is high and decide when it falls, 3/4 of CLK's period after its rise (4.84 ns at 2.48 GHz,
-* 4.99 ns at 2.403): TAP and SEL, launched up to 2.2 ns after CLK's rise, have 2.6 ns to settle (a SEL step
-* takes 1.1 ns at ss_hot to a quarter tap, the 15 fF averaged node sharing charge with the comparator's input;
-* a 32-tap DAC step 0.43 ns), and CMPA, CMPB are out ~0.7 ns after the decision, ~1 ns before CLK's next rise.
-xckd ID3 ID4 VSS VSS VDD VDD CKD sky130_fd_sc_hd__or2_1
+* comparators on CLK's fall, half its period after its rise (3.2 ns at 2.48 GHz): TAP reaches the pins up
+* to 2.2 ns after the rise (the logic's slow-library flow) and a 32-tap DAC step settles to a quarter tap in
+* 0.43 ns at ss_hot; a SEL step takes 1.10 ns there (the 15 fF averaged node sharing charge with the
+* comparator's input), so the logic skips the decision after it. CMPA, CMPB are out ~0.7 ns after the fall.
 * the averaged node above V(TAP) gives 1
-xcmpa INA VTA CKD ENB CMPA VDD VSS iqm_cmp
-xcmpb INB VTB CKD ENB CMPB VDD VSS iqm_cmp
+xcmpa INA VTA CLK ENB CMPA VDD VSS iqm_cmp
+xcmpb INB VTB CLK ENB CMPB VDD VSS iqm_cmp
 * count chains: six divide-by-two stages on LO_IP and on LO_QP; CLK from the I chain's fourth stage
 xci1 LIP ENI ENB ID1 VDD VSS iqm_tff
 xci2 ID1 ENI ENB ID2 VDD VSS iqm_tff
