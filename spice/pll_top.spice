@@ -1,17 +1,20 @@
 * katydid-lo analog top level: the loop's blocks joined, with the coil outside the VCO cell.
 * Included by the loop decks (it is not a signoff cell; its blocks are).
 * The mixer load (4 x 150 fF on LO_*) belongs to the deck, as do REF, the MASH and the controls. The I/Q
-* monitor (iq_monitor, on the LO lines in the product) is not placed in this deck: with it, the loop bench at
-* ff_cold ran past its time-out (doc/design-notes.md, last entry); its gate load on the LO lines (about 12 fF
-* a line, off in lock) is carried by the selftest deck only: the iq bench on main does not place it yet.
+* monitor sits on the LO lines as in the product; its EN, SEL and taps come from the logic, which holds EN
+* low in lock: the loop decks tie them low.
 *
 * REF      100 MHz reference           RSTN   divider reset, low holds the MMD
 * CPEN     pump enable                  VTHOLD parks VTUNE at the window centre
 * P3..P0   modulus word from the MASH (modulus 16 + P)
 * BAND3..0 band code, AMP5..0 amplitude code, ICP2..0 pump current code (static in a locked run)
+* IQEN IQSEL IQTA5..0 IQTB5..0  the monitor's enable, reading select and taps, from the logic
+* IQCLK IQCMPA IQCMPB IQCNTI IQCNTQ  the monitor's LO/16 clock, comparators and LO/64 counts, to the logic
 .subckt pll_top REF RSTN CPEN VTHOLD P3 P2 P1 P0 BAND3 BAND2 BAND1 BAND0
 + AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 ICP2 ICP1 ICP0
-+ FDIV VTUNE CPOUT OUTP OUTN LO_IP LO_IN LO_QP LO_QN UP DN REF_DLY FDIV_DLY TUNE_LO TUNE_HI VDD VSS
++ FDIV VTUNE CPOUT OUTP OUTN LO_IP LO_IN LO_QP LO_QN UP DN REF_DLY FDIV_DLY TUNE_LO TUNE_HI
++ IQEN IQSEL IQTA5 IQTA4 IQTA3 IQTA2 IQTA1 IQTA0 IQTB5 IQTB4 IQTB3 IQTB2 IQTB1 IQTB0
++ IQCLK IQCMPA IQCMPB IQCNTI IQCNTQ VDD VSS
 * tank coil, off the drawn cells
 xcoil  OUTP OUTN VSS coil
 * Wiring on OUTP/OUTN (estimates, lumped to VSS; kit area and edge capacitance of sky130A.tech:
@@ -34,6 +37,8 @@ xpfd   REF FDIV UP UPB DN DNB REF_DLY FDIV_DLY VDD VSS pfd
 xcp    UP UPB DN DNB CPEN ICP2 ICP1 ICP0 VTHOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS cpump
 xlf    CPOUT VTUNE VSS loop_filter
 xbias  IBIAS VDD VDD VSS bias_gen
+xiqm   LO_IP LO_IN LO_QP LO_QN IQEN IQSEL IQTA5 IQTA4 IQTA3 IQTA2 IQTA1 IQTA0 IQTB5 IQTB4 IQTB3 IQTB2 IQTB1
++ IQTB0 IQCLK IQCMPA IQCMPB IQCNTI IQCNTQ VDD VSS iq_monitor
 *
 * Wire loads: the long nets of a small floor plan (about 400 x 400 um: coil and VCO on one side,
 * div2 and lo_buf beside them, the LO lines to the mixer's edge, the MMD, PFD, pump and filter
@@ -81,4 +86,10 @@ cwrd   REF_DLY VSS 16f
 cwfdd  FDIV_DLY VSS 16f
 cwtlo  TUNE_LO VSS 24f
 cwthi  TUNE_HI VSS 24f
+* monitor to the logic: 200 um met2, alone
+cwiqck IQCLK   VSS 16f
+cwiqca IQCMPA  VSS 16f
+cwiqcb IQCMPB  VSS 16f
+cwiqci IQCNTI  VSS 16f
+cwiqcq IQCNTQ  VSS 16f
 .ends pll_top

@@ -2,7 +2,8 @@ katydid-lo loop bench: the whole transistor loop, @WHAT@ (filled by benches/loop
 @COMMON@
 x1 ref rstn cpen vthold p3 p2 p1 p0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0
 + icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly fdiv_dly tune_lo tune_hi
-+ vdd 0 pll_top
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iqclk iqcmpa iqcmpb iqcnti iqcntq vdd 0 pll_top
+* the monitor off, as the logic holds it in lock: EN, SEL and both taps low
 * The divider is released at @TREL@ s; its modulus word comes from the MASH, clocked @MASHPRE@ times at
 * the start and then by FDIV.
 vrstn rstn 0 pwl(0 0 @TREL@ 0 @TRELR@ {vdd})
