@@ -1,7 +1,7 @@
 katydid-lo design review table
 ==============================
 
-One entry for each finding of the design reviews of the plan (F1 to F18 of the first, F19 to F23 of the third, F24 of the fourth)
+One entry for each finding of the design reviews of the plan (F1 to F18 of the first, F19 to F23 of the third, F24 to F27 of the fourth)
 and for each case of the second review: the failing case, its severity, the fix, the test or run that covers
 it, and its status. "Covered" stands only where that test or run exists and was run in full; "pending" names what is missing.
 Runs are on the schematic netlists (nothing is drawn or extracted yet) unless an entry says otherwise.
@@ -282,21 +282,28 @@ Findings of the third review
      - Two sections of about 2 ns, precharged to VDD/2 at EN.
      - selftest +5 deg with the comparator clock delayed 0, 50, 100, 150 ps; the comparator input's ripple
        printed; selftest rows at every corner.
-     - pending: the monitor is the first cut (one pole); its benches are not in the run (``signoff/pending``)
+     - partly covered: two sections (20 kohm / 75 fF, 50 kohm / 15 fF) precharged at EN; ripple 1.2..2.7 mV p-p
+       on synthetic lines (``benches/iqm_open.sp``), but 49..79 mV p-p on the monitor bench's own div2 and
+       lo_buf lines (two samples at tt, 140d914); the selftest rows run at every corner in the sign-off; the
+       clock-delay sweep is not run
    * - F21
      - The count window was ten times too short: a one-count tolerance passes Q at f/3.
      - medium
      - The window over the whole measurement (16 REF cycles); valid when the counts differ by at most one and
        CNT_I is at least 5.
      - rtl case with LO/64 streams at channel 11 receive and 26 transmit, the window's start stepped; selftest_garbled.
-     - pending: the first cut's 32-cycle window after the readings stands (rtl cases ``q_stuck``, ``q_third``
-       pass); the 16-cycle measurement is not built
+     - covered: the logic bench's window cases at both channels, the start stepped 1 ns at a time, Q at f/3 at
+       four phases (``make rtl-tests``, failures 0 at bad89a6); selftest_garbled 2 at tt (140d914) and in the
+       sign-off run at every corner
    * - F22
      - Four readings in turn did not fit 16 cycles; the LO/8 domain was neither timed nor listed.
      - medium
      - Four averagers in parallel, settling once; LO/8 a generated clock in the flow; both crossings listed.
      - rtl bench prints EN to VALID cycles; the flow's slack in LO/8; the monitor deck's EN to VALID at ss_hot.
-     - pending: not built (the first cut takes 37 REF cycles)
+     - covered on the fallback clock (LO/16, F26): EN to VALID 16 REF cycles at 2.403 and 2.480 GHz (logic bench,
+       d87cc36); the selftest's EN to DONE 160 ns on transistors at tt; IQCLK a 6.4 ns clock in the flow with
+       crossings 5 and 6 listed (``doc/crossings.md``); setup 0.1834 ns, hold 0.0949 ns over every clock
+       (``make -s flow`` at 140d914)
    * - F23
      - The cost lines could not be met by the means stated, and the jitter's VCO noise was read from a
        table kept from an earlier run.
@@ -317,7 +324,30 @@ Findings of the third review
        row amp_tgt7_margin on the one-tank deck ``tgt7``.
      - amperr and tgt7 at three corners, clean and under the planted patch (``doc/notes/cost.md``).
      - covered at 06cf6ac: amp_error_flag 1 at every corner (1.1..1.2 core-minutes), 0 under the patch;
-       margin_mv 323.5 / 370.4 / 264.4, under the patch -182.9 / -100.4 / -272.4; not yet in a whole CI run
+       margin_mv 323.5 / 370.4 / 264.4, under the patch -182.9 / -100.4 / -272.4; the whole run: RUNF24
+   * - F25
+     - The monitor's accuracy had no gain term, and the stated terms passed 1.5 deg.
+     - medium
+     - Named terms to 1.4 deg: quantisation, gain within 1 +- 0.10, ripple, the residual.
+     - the +-5 deg self-test cases print the gain at every corner; the monitor bench prints what it can measure.
+     - not met: the selftest's gain 1.00 at tt, 1.50 at ss_hot (+7.50 / -7.75 for +-5) and 0.90 at ff_cold
+       (140d914); the open-loop deck 1.11 / 1.32 / 0.93; +-1 deg reads +-0.25 at tt (``signoff/pending``,
+       monitor-fast-plan)
+   * - F26
+     - The LO/16 fallback did not fit 16 REF cycles.
+     - medium
+     - Two comparators on LO/16, each on one XOR/XNOR pair, 12 decisions; averagers within 13 ns at ss_hot.
+     - the rtl bench's EN to VALID at channel 11 receive; the monitor deck's settling at ss_hot; the flow's
+       slack in the monitor's clock.
+     - partly covered: EN to VALID 16 REF cycles at 2.403 GHz (logic bench, d87cc36), the decision after a SEL
+       step skipped (bad89a6) with SEL a two-cycle path; the flow meets at 140d914 (0.1834 ns setup over every
+       clock); settling at ss_hot 21.8 ns against 13 (open-loop deck): not met
+   * - F27
+     - The cost arithmetic did not reach 200 core-minutes.
+     - medium
+     - The savings named with their sizes; ``-j`` equal to the cores, longest benches first.
+     - the CI log's stage times and core-minutes; each bench's core-minutes at one corner.
+     - RUNF27
 
 Bench cost (F11)
 ----------------
@@ -361,6 +391,18 @@ on 8 cores, ``signoff run -j 4``, from its run folders' file times); runs and fi
    * - rtl
      - about 1.4 (2)
      - 2.0 min
+   * - loop with the monitor off in its top deck (10856f1)
+     - 30.9 at tt beside four other benches (transistor run 27.3 min) (12 with the monitor; 18 in the issue)
+     - RUNLOOP
+   * - selftest (eight cases at 2.403 GHz, two at once, the fast monitor, 140d914)
+     - 42.1 at tt beside four other benches, 5.3 a case (0.7 a case)
+     - RUNST
+   * - monitor (one measurement a sample, 140d914; not in the run)
+     - 6.2 a sample at tt, two samples at once (1.6 a sample)
+     - not run: 30 samples would be about 186
+   * - amperr, tgt7 (06cf6ac)
+     - 1.1..1.2 and 0.3 a corner (2 and 1.5); amperr under the amp fault 2.2..2.4
+     - RUNAMP
 
 The whole spec stage of that run took 2122 s (35.4 min) of wall time; it was stopped in its fault stage
 because the spec stage had ended on a stale pending row (README). The clean-clone ``.ci/run`` of b9bb446 (empty

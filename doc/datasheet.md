@@ -137,13 +137,25 @@ delay (1.3..1.9 times the divider's own error); three recorded attempts in `doc/
 
 ### I/Q monitor
 
-Built (`spice/iq_monitor.spice`, `rtl/iq_mon.sv`); its benches (`benches/iq.tcl monitor`,
-`benches/selftest.tcl`) are not in the sign-off run for their cost (`doc/attempts/monitor_cost.md`), so the
-rows monitor_accuracy and selftest_* are **not measured** there. What was run: a debug run of the selftest's
-late5 case at tt (main's LO drivers, schematic) read Q 5 degrees late as +6.0 degrees, valid and flagged; with
-the redesigned drivers (f77b831, tt) the bench read +-4.75 degrees flagged, +-1.0 not flagged, Q stuck, Q at
-f/3 and I missing rejected. The logic's own bench (`make -s rtl-tests`) passes its 5 and 1 degree, chop and
-garbled cases at channel 11 receive around a behavioural block.
+Four XOR paths (XOR and XNOR of I and Q, the inputs swapped), each with its own two-section averager
+precharged to VDD/2, two StrongARM comparators on LO/16 each searching one XOR/XNOR pair against its own
+res_high_po R-2R DAC; LO/64 counts of I and Q checked in REF. A measurement takes 16 REF cycles (EN to VALID,
+logic bench at 2.403 and 2.480 GHz, d87cc36). Schematic, selftest bench (`benches/selftest.tcl`, synthetic
+lines at 2.403 GHz through lo_buf's drivers, the logic in d_cosim), `signoff sim ... selftest` on 140d914:
+
+| case | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| Q 5 degrees late (deg) | +5.00 | STLATE | STLATEF | 3.5..6.5 |
+| Q 5 degrees early (deg) | -5.00 | STEARLY | STEARLYF | -6.5..-3.5 |
+| flags of the two 5 degree cases | 2 | STF5 | STF5F | 2 |
+| flags of the two 1 degree cases (readings) | 0 (+0.25, -0.25) | STF1 | STF1F | 0 |
+| garbled inputs read invalid (Q stuck, Q at f/3) | 2 | STG | STGF | 2 |
+| I missing, LO at 1.8 GHz read invalid | 1, 1 | STI | STIF | (no row) |
+
+The monitor bench (`benches/iq.tcl monitor`: extracted div2, lo_buf, the mixer load and the monitor, one
+measurement a sample) is not in the sign-off run for its cost (6.2 core-minutes a sample); two samples at tt
+(140d914) read within 1.16 and 0.51 degrees of the bench's own I/Q error (limit 1.5). The rows
+monitor_accuracy, and the selftest rows that fail, are on `signoff/pending`.
 
 ### Logic (rtl and flow benches)
 
