@@ -436,3 +436,19 @@ core-minutes (user + system) tt / ss_hot / ff_cold:
   run was one cold start to 5.7 us among 33, so the difference is the machine's load; the 32 lock_time_us and
   32 jitter_ps values of the two runs are equal, digit for digit.
 - amp at tt with one AMP_HI value an echo: 7.1 core-minutes, run.log 81 kB (518be4d).
+
+## The fast monitor's benches and the loop with the monitor (140d914, 10856f1)
+
+`signoff sim ... --corner C` under `/usr/bin/time -v`, beside four or five other runs on the 8 cores:
+- selftest, eight cases at 2.403 GHz, two at once: tt 2527 core-s (42.1 core-minutes, 5.3 a case, 22.5 min of
+  wall time), 140d914; ss_hot 17.5 min and ff_cold about 20 min of wall time. Guide 0.7 a case.
+- monitor, two samples at once at tt: 746 core-s, 6.2 core-minutes a sample (6.3 min of wall time), 140d914.
+  Guide 1.6 a sample; 30 samples would be about 186, so the bench is not in the run.
+- loop with the monitor off in spice/pll_top.spice, tt: 1856.7 core-s (30.9 core-minutes), 29.7 min of wall
+  time, the transistor run 27.3 of them (10856f1, block of be1a0ed). Without the monitor the bench took 12.0
+  alone at 328b85d. Guide 18.
+- flow with the monitor's LO/16 domain: 1150.6 core-s (19.2 core-minutes), 11.6 min of wall time (140d914).
+
+Where the selftest's time goes: every case is 188 ns of the block at LO resolution with the logic in
+d_cosim (bridges on CLK, CMPA, CMPB, CNT_I, CNT_Q and the logic's outputs) and four LO drivers into the mixer
+load; the block is about 400 transistors, evaluated at each of the LO's time points.
