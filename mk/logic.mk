@@ -132,4 +132,4 @@ rtl-synth: $(RTL_SRC_ctrl)
 rtl-plot: build/rtl/ctrl_tb.vvp tb/plot_coldstart.py
 	@$(VVP) -n build/rtl/ctrl_tb.vvp +trace=build/rtl/coldstart.txt > build/rtl/ctrl_tb_plot.log 2>&1 || \
 	  { tail -3 build/rtl/ctrl_tb_plot.log; echo "rtl-plot: the bench stopped"; exit 1; }
-	@python3 tb/plot_coldstart.py build/rtl/coldstart.txt doc/plots/logic_coldstart.png
+	@python3 tb/plot_coldstart.py build/rtl/coldstart.txt doc/plots/logic_coldstart.png "make rtl-plot at $$(git rev-parse --short HEAD)"

@@ -65,7 +65,7 @@ model-plots: model $(MODEL_DIR)/pll_settle_w.sp $(MODEL_DIR)/pll_step_w.sp model
 	$(MODEL_NGSPICE) $(MODEL_DIR)/pll_step_w.sp > $(MODEL_DIR)/pll_step_w.log 2>&1
 	python3 model/plot_model.py $(MODEL_DIR)/pll_settle.txt $(MODEL_DIR)/pll_step.txt \
 	  doc/plots/model_lock.png doc/plots/model_step.png \
-	  $$(awk '/^step_time_us = /{print $$3*1e-6}' $(MODEL_DIR)/pll_step_w.log)
+	  $$(awk '/^step_time_us = /{print $$3*1e-6}' $(MODEL_DIR)/pll_step_w.log) "make model-plots at $$(git rev-parse --short HEAD)"
 
 model-vco-banded: $(MODEL_DIR)/vco_banded.osdi
 	@$(MODEL_NGSPICE) model/vco_banded_check.sp 2>&1 | grep -E '^(band|fmid|kv)'

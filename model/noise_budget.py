@@ -205,6 +205,7 @@ def main():
     ap.add_argument("--r3", type=float, required=True)
     ap.add_argument("--c3", type=float, required=True)
     ap.add_argument("--plot", help="phase noise by source at the highest Icp x gain lock, PNG")
+    ap.add_argument("--run", default="", help="the run the inputs come from, named in the plot's title")
     a = ap.parse_args()
     for k in ("t_rst", "temp", "fref", "ref_dbc", "r2", "c2", "c1", "r3", "c3"):
         finite("--" + k.replace("_", "-"), getattr(a, k))
@@ -264,7 +265,7 @@ def main():
         ax.set_ylim(-170, -70)
         ax.set_xlabel("offset from the carrier (Hz)")
         ax.set_ylabel("phase noise at I (dBc/Hz)")
-        ax.set_title("%s, %s: %.2f ps over 10 kHz..10 MHz (estimate)" % (a.corner, label, jt * 1e12), fontsize=9)
+        ax.set_title("%s, %s: %.2f ps over 10 kHz..10 MHz (estimate)%s" % (a.corner, label, jt * 1e12, "\n" + a.run if a.run else ""), fontsize=9)
         ax.grid(True, which="both", alpha=0.3)
         ax.legend(fontsize=8)
         fig.tight_layout()

@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 src, out = sys.argv[1], sys.argv[2]
+run_name = sys.argv[3] if len(sys.argv) > 3 else ""
 d = np.loadtxt(src, comments="#")
 if d.ndim != 2 or d.shape[0] < 100:
     sys.exit("plot_coldstart: no trace in %s" % src)
@@ -40,7 +41,7 @@ ax[2].set_yticks([])
 ax[2].set_xlabel("time from BIAS_EN (us)")
 t_lock = t[np.argmax(lock > 0)] if lock.max() > 0 else float("nan")
 fig.suptitle("Logic bench cold start, channel 26 transmit (tb/ctrl_tb.sv, RTL + tt-fitted model): "
-             "LOCK at %.2f us" % t_lock, fontsize=8)
+             "LOCK at %.2f us%s" % (t_lock, "\n" + run_name if run_name else ""), fontsize=8)
 fig.tight_layout()
 fig.savefig(out, dpi=110)
 print("plot_coldstart: wrote %s (LOCK at %.2f us)" % (out, t_lock))

@@ -3,7 +3,7 @@
 Generator of doc/plots/vco_tuning.png. Reads the table that benches/vco.tcl prints in its command.log
 (lines '# vco bench at VDD ... window LO..HI V' and '#  b | f at lo c hi | ...'), one log a corner:
 
-    python3 doc/plots/plot_tuning.py doc/plots/vco_tuning.png \
+    python3 doc/plots/plot_tuning.py doc/plots/vco_tuning.png --run="RUN" \
         tt=build/signoff/katydid/spec/vco/tt/command.log \
         ss_hot=build/signoff/katydid/spec/vco/ss_hot/command.log \
         ff_cold=build/signoff/katydid/spec/vco/ff_cold/command.log
@@ -43,9 +43,13 @@ def read_table(path):
 
 def main():
     out = sys.argv[1]
-    runs = [a.split("=", 1) for a in sys.argv[2:]]
+    args = sys.argv[2:]
+    run_name = ""
+    if args and args[0].startswith("--run="):
+        run_name = args.pop(0)[len("--run="):]
+    runs = [a.split("=", 1) for a in args]
     if not runs or any(len(r) != 2 for r in runs):
-        sys.exit("usage: plot_tuning.py OUT.png CORNER=command.log ...")
+        sys.exit("usage: plot_tuning.py OUT.png [--run=RUN] CORNER=command.log ...")
     fig, axes = plt.subplots(1, len(runs), figsize=(4.2 * len(runs), 4.2), sharey=True)
     if len(runs) == 1:
         axes = [axes]
@@ -61,7 +65,7 @@ def main():
         ax.set_xlabel("VTUNE (V)")
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("f VCO (GHz), bands 0..15")
-    fig.suptitle("VCO tuning at the calibrated code, DET_EN 0 (vco bench, schematic)")
+    fig.suptitle("VCO tuning at the calibrated code, DET_EN 0 (vco bench, schematic)" + (f"; {run_name}" if run_name else ""), fontsize=10)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 
