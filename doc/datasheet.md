@@ -145,12 +145,12 @@ lines at 2.403 GHz through lo_buf's drivers, the logic in d_cosim), `signoff sim
 
 | case | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| Q 5 degrees late (deg) | +5.00 | STLATE | STLATEF | 3.5..6.5 |
-| Q 5 degrees early (deg) | -5.00 | STEARLY | STEARLYF | -6.5..-3.5 |
-| flags of the two 5 degree cases | 2 | STF5 | STF5F | 2 |
-| flags of the two 1 degree cases (readings) | 0 (+0.25, -0.25) | STF1 | STF1F | 0 |
-| garbled inputs read invalid (Q stuck, Q at f/3) | 2 | STG | STGF | 2 |
-| I missing, LO at 1.8 GHz read invalid | 1, 1 | STI | STIF | (no row) |
+| Q 5 degrees late (deg) | +5.00 | **+7.50**: not met | +4.50 | 3.5..6.5 |
+| Q 5 degrees early (deg) | -5.00 | **-7.75**: not met | -4.50 | -6.5..-3.5 |
+| flags of the two 5 degree cases | 2 | 2 | 2 | 2 |
+| flags of the two 1 degree cases (readings) | 0 (+0.25, -0.25) | 0 (+0.25, -0.25) | 0 (+0.75, -0.75) | 0 |
+| garbled inputs read invalid (Q stuck, Q at f/3) | 2 | 2 | 2 | 2 |
+| I missing, LO at 1.8 GHz read invalid | 1, 1 | 1, 1 | 1, 1 | (no row) |
 
 The monitor bench (`benches/iq.tcl monitor`: extracted div2, lo_buf, the mixer load and the monitor, one
 measurement a sample) is not in the sign-off run for its cost (6.2 core-minutes a sample); two samples at tt

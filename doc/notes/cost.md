@@ -441,7 +441,8 @@ core-minutes (user + system) tt / ss_hot / ff_cold:
 
 `signoff sim ... --corner C` under `/usr/bin/time -v`, beside four or five other runs on the 8 cores:
 - selftest, eight cases at 2.403 GHz, two at once: tt 2527 core-s (42.1 core-minutes, 5.3 a case, 22.5 min of
-  wall time), 140d914; ss_hot 17.5 min and ff_cold about 20 min of wall time. Guide 0.7 a case.
+  wall time), 140d914; ss_hot 2019 core-s (33.7, 4.2 a case, 17.5 min); ff_cold 2674 core-s (44.6, 5.6 a
+  case, 24.4 min). Guide 0.7 a case.
 - monitor, two samples at once at tt: 746 core-s, 6.2 core-minutes a sample (6.3 min of wall time), 140d914.
   Guide 1.6 a sample; 30 samples would be about 186, so the bench is not in the run.
 - loop with the monitor off in spice/pll_top.spice, tt: 1856.7 core-s (30.9 core-minutes), 29.7 min of wall
