@@ -17,7 +17,7 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
         MASH-2 (FDIV domain)                         │        ├─► amp detector ► comparator ─ AMP_HI
                                                      │        ▼
                                     ÷2 CML (lvt) ─ I,Q ─► LO buffers ─► mixer load (4 × 150 fF)
-                                                                   └─► I/Q monitor (XOR chop, DAC, SAR; off in lock)
+                                                                   └─► I/Q monitor (four XOR readings, two DACs on LO/16; off in lock)
 ```
 
 ## Results

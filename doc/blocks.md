@@ -36,12 +36,12 @@ Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
 | cpump | UP UPB DN DNB EN ICP2 ICP1 ICP0 VT_HOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS | charge pump, replica amplifier, VTUNE park, window comparator |
 | loop_filter | CPOUT VTUNE VSS | passive third order, kit MIM and res_high_po |
 | bias_gen | IBIAS_CP EN VDD VSS | the pump's reference current (sinks into IBIAS_CP) from a beta multiplier on res_high_po with a start-up: 1/(un R^2), not following VDD |
-| iq_monitor | LO_IP LO_IN LO_QP LO_QN EN TAP5..TAP0 SEL1 SEL0 CLK CMP CNT_I CNT_Q VDD VSS | I/Q phase monitor on the LO lines: four transmission-gate XOR paths (XOR and XNOR, A/B swapped), the selected one averaged by two RC sections into AVG, a 6-bit R-2R DAC of res_high_po units (V(TAP) = VDD x (148 + TAP) / 360), clocked StrongARM (CMP = AVG above the tap, decided on CLK falling), LO_IP and LO_QP divided by 64 (TSPC); off with EN = 0 (`doc/notes/monitor.md`) |
+| iq_monitor | LO_IP LO_IN LO_QP LO_QN EN SEL TAPA5..TAPA0 TAPB5..TAPB0 CLK CMPA CMPB CNT_I CNT_Q VDD VSS | I/Q phase monitor on the LO lines: four XOR paths (XOR and XNOR, A/B swapped), each with its own two-section averager precharged to VDD/2 while EN = 0; SEL puts T0/T1 (0) or T2/T3 (1) on two clocked StrongARM comparators, each against its own 6-bit R-2R DAC of res_high_po units (V(TAP) = VDD x (148 + TAP) / 360); CLK = LO_IP / 16 out to the logic, the comparators deciding on its fall; LO_IP and LO_QP divided by 64 (TSPC); off with EN = 0; placed in `spice/pll_top.spice` (`doc/notes/monitor.md`) |
 
 ## The logic
 
 `rtl/katydid_ctrl.sv` (registers, sequencer, amplitude calibration, band search by race, verify, lock
-detector, MASH, and the I/Q monitor's logic `rtl/iq_mon.sv`: chop, SAR, reading, LO/64 count window)
+detector, MASH, and the I/Q monitor's logic `rtl/iq_mon.sv`: the two searches on LO/16, reading, LO/64 count window in REF)
 drives the analog ports above; its register map, sequence and bench are in
 `doc/notes/logic.md`, its clock-domain crossings in `doc/crossings.md`.
 

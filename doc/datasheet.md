@@ -32,9 +32,10 @@ A fractional-N charge-pump PLL with a 100 MHz reference:
 - **Logic** (SystemVerilog, REF and FDIV domains): register block on an 8-bit synchronous bus, start-up
   sequencer, amplitude calibration, band search and pick by races of the divider against REF, lock
   and loss-of-lock detection, the MASH, and the I/Q monitor's sequence.
-- **I/Q monitor**: XOR and XNOR of I and Q with the inputs swapped in a four-phase chop, averaged, searched
-  against a res_high_po R-2R DAC by a StrongARM comparator; LO/64 counts of I and Q checked in REF. Reports
-  the signed I/Q error (1/8 degree a count) and flags more than 3 degrees.
+- **I/Q monitor**: XOR and XNOR of I and Q with the inputs swapped, four readings averaged at once and
+  searched by two StrongARM comparators on LO/16, each against its own res_high_po R-2R DAC; LO/64 counts of
+  I and Q checked in REF; 16 REF cycles a measurement, off in lock. Reports the signed I/Q error (1/8 degree a
+  count) and flags more than 3 degrees.
 
 ## Ports of the analog top (`spice/pll_top.spice`) and the logic (`rtl/katydid_ctrl.sv`)
 
@@ -48,7 +49,7 @@ A fractional-N charge-pump PLL with a 100 MHz reference:
 | lock, lol, amp_err, band_err | logic out | status (also in STATUS) |
 
 The analog-to-logic wiring (BAND, AMP, TGT, DET_EN, ICP, VT_HOLD, CP_EN, MMD_RSTN, P, UP/DN, FDIV, REF_DLY,
-FDIV_DLY, AMP_HI, TUNE_LO/HI, the monitor's EN, TAP, SEL, CMP, CNT_I, CNT_Q) is internal; the blocks and
+FDIV_DLY, AMP_HI, TUNE_LO/HI, the monitor's EN, SEL, TAPA, TAPB, CLK, CMPA, CMPB, CNT_I, CNT_Q) is internal; the blocks and
 their ports are in `doc/blocks.md`.
 
 ## Registers (8-bit bus on REF, `rtl/ctrl_regs.sv`)
