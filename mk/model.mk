@@ -83,4 +83,4 @@ model-coldstart-plot:
 	sed -e 's#^run$$#run\nset wr_singlescale\nset wr_vecnames\nwrdata coldstart_wave.txt v(vtune) v(vband) v(vamp) v(vlock) v(vbias)#' \
 	  $$d/$(LO).sp > $$d/$(LO)_w.sp && cd $$d && ngspice -b $(LO)_w.sp -o $(LO)_w.log > /dev/null && cd - > /dev/null && \
 	python3 model/plot_coldstart.py $$d/coldstart_wave.txt doc/plots/model_coldstart_$(LO).png \
-	  "cold start through the model, $(LO), $(CORNER) fit (make model-bench CORNER=$(CORNER))"
+	  "cold start through the model, $(LO), $(CORNER) fit ($(or $(RUN),make model-bench CORNER=$(CORNER)))"
