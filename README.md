@@ -22,7 +22,7 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
 
 ## Results
 
-Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of commit 062ce29 (2026-12-23,
+Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of commit adf7286 (2026-12-23,
 empty HOME), unless a row says otherwise. div2 is drawn: every bench simulates
 its extracted netlist (wiring capacitance); the other blocks are schematic netlists; "model" is the
 behavioural loop fitted at the corner; the logic's rows are the routed netlist. "met" means met at every corner
@@ -31,9 +31,9 @@ command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`
 
 | row | limit | figure (corner) | bench, netlist | status |
 |---|---|---|---|---|
-| lock_ch26_tt | <= 1.0 ns | 0.576 ns (tt) | loop, transistors from lock, div2 extracted | met |
+| lock_ch26_tt | <= 1.0 ns | 0.576 ns (tt) | loop, transistors from lock (the monitor off in the top deck), div2 extracted | met |
 | lock_ch26 | <= 1.0 ns | 0.576 (tt), 0.565 (ss_hot), 0.582 (ff_cold) | loop, every corner | met |
-| model_phase_step | <= 20 % | 1.92 (tt), 2.33 (ss_hot), 4.00 (ff_cold) | loop: one transistor run, the 1 ns REF step after ten locked cycles, against the model started from the transistors' state at the step | met |
+| model_phase_step | <= 20 % | 1.92 (tt), 2.33 (ss_hot), 3.98 (ff_cold) | loop: one transistor run, the 1 ns REF step after ten locked cycles, against the model started from the transistors' state at the step | met |
 | bands_low | <= 4.78 GHz | 4.4887 (tt), 4.2849 (ss_hot), 4.7283 (ff_cold) | vco, schematic VCO loaded by extracted div2, settled f | met |
 | bands_high | >= 4.98 GHz | 5.1748 (tt), 4.9877 (ss_hot), 5.3918 (ff_cold) | vco: each measurement a short run from its operating point, the varactor gates' charge set right | met (7.7 MHz to spare at ss_hot) |
 | band_overlap | >= 0.3334 | least 0.553 (tt), 0.414 (ss_hot), 0.578 (ff_cold) | vco | met |
@@ -42,34 +42,40 @@ command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`
 | div2_drawn_toggles_1vpp (`signoff/div2.toml`) | 1.999..2.001 | DRC clean, LVS match, the row met at every corner | div2's own configuration, extracted | met (SIGNOFF PASS) |
 | iq_error_mismatch | <= 2.0 deg | worst 5.09 deg (sample 1), 12 of 30 samples above 2.0 | iq, 30 fixed-seed mismatch samples at tt, extracted div2 | **not met**: three attempts in `doc/attempts/iq_error_mismatch.md` |
 | iq_error_corners | <= 2.0 deg | 0.080 (tt), 0.121 (ss_hot), 0.059 (ff_cold) | iq, extracted div2 | met |
-| monitor_accuracy | <= 1.5 deg | none | monitor bench (built, `benches/iq.tcl monitor`), not in the run: cost (`doc/attempts/monitor_cost.md`) | pending |
-| selftest_late_5deg, _early_5deg, _flags_5deg, _quiet_1deg, _garbled | as the limits | none in the run; a debug run of the late5 case at tt read +6.0 deg, valid and flagged (`doc/attempts/monitor_cost.md`) | selftest bench (built), not in the run: cost | pending |
+| monitor_accuracy | <= 1.5 deg | none in the run; two samples at tt read 1.16 and 0.51 deg (`signoff sim ... monitor --samples 2` on 140d914) | monitor bench (built, `benches/iq.tcl monitor`: extracted div2, lo_buf, the fast monitor and its logic), not in the run: 6.2 core-minutes a sample | pending |
+| selftest_late_5deg | 3.5..6.5 deg | +5.00 (tt), **+7.50** (ss_hot), +4.50 (ff_cold) | selftest: the fast monitor and its logic on synthetic lines at 2.403 GHz, schematic | **not met** at ss_hot (gain 1.525; `doc/attempts/selftest_5deg.md`) |
+| selftest_early_5deg | -6.5..-3.5 deg | -5.00 (tt), **-7.75** (ss_hot), -4.50 (ff_cold) | selftest | **not met** at ss_hot |
+| selftest_flags_5deg, selftest_quiet_1deg | 2; 0 | 2 and 0 at every corner (1 degree reads +-0.25 at tt and ss_hot, +-0.75 at ff_cold) | selftest | met |
+| selftest_garbled | 2 | 2 at every corner (I missing and a 1.8 GHz LO also invalid, no row) | selftest | met |
 | ref_spur | <= -40 dBc | -119.3 (tt), -119.3 (ss_hot), -115.1 (ff_cold) | spur: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain | met |
 | lock_time | <= 100 us | 42.87 us for all 32 LOs at tt and ff_cold, 26.23..42.87 at ss_hot (channels 25 and 26 stay in band 15, with no pair to pick from), each a true lock; the band pick takes the nearest band in 32 / 30 (two within 30 mV) / 32 LOs | model: blocks measured on transistors, fitted model, the logic in d_cosim | met |
-| amp_error_flag | = 1 | 1 at every corner (TGT 7) | model | met |
+| amp_error_flag | = 1 | 1 at every corner (TGT 7) | amperr: band 8 on transistors, fitted, the model's TGT 7 cold start to the first calibration's end | met |
+| amp_tgt7_margin | >= 100 mV | 323.5 (tt), 370.4 (ss_hot), 264.4 (ff_cold) | tgt7: one tank at band 15, code 63, VTUNE at the window top, amp_reader at TGT 7, schematic | met |
 | jitter | <= 3.0 ps | 1.40..1.59 (tt), 1.42..1.58 (ss_hot), 1.33..1.53 (ff_cold) over the 32 locks (estimate, the VCO's noise simulated by the bench at three lock points, -115.3..-115.6 / -114.5..-115.1 / -116.5..-116.8 dBc/Hz at 1 MHz) | model: noise budget (`model/noise_budget.py`) with the corner's measured filter | met |
 | vco_phase_noise (stretch) | <= -108 dBc/Hz | -114.4 (tt), -114.5 (ss_hot), -116.4 (ff_cold) at 1 MHz (estimate) | pn: impulse sensitivity and .noise, schematic VCO | met |
-| power_locked | <= 22 mW | 16.72 mW (tt) | loop, transistors | met |
-| power_locked_corners (stretch) | <= 22 mW | 16.72 (tt), 14.42 (ss_hot), 18.97 (ff_cold) | loop | met |
+| power_locked | <= 22 mW | 16.96 mW (tt; 16.72 before the monitor's gate load on the LO lines) | loop, transistors | met |
+| power_locked_corners (stretch) | <= 22 mW | 16.96 (tt), 14.60 (ss_hot), 19.26 (ff_cold) | loop | met |
 | logic_tests | 0 failures | 0 (MASH, ctrl and monitor-logic benches) | rtl | met |
-| logic_setup_slack, logic_hold_slack | >= 0 ns | 0.420 ns setup, 0.101 ns hold (slow and fast sky130hd libraries, 5 % derate, FDIV at 8.5 ns) | flow: OpenROAD, routed | met |
+| logic_setup_slack, logic_hold_slack | >= 0 ns | 0.183 ns setup, 0.095 ns hold (slow and fast sky130hd libraries, 5 % derate, FDIV at 8.5 ns, the monitor's LO/16 at 6.4 ns) | flow: OpenROAD, routed | met |
 | logic_drc | 0 | 0 | flow, routed GDS | met |
-| logic_power (stretch) | <= 22 mW | 9.52 mW (typical library, 100 MHz, default switching activity; the band pick's registers and adders) | flow | met |
-| goal power_total_mw | <= 22 mW | 16.72 + 9.52 = 26.24 mW | goals | **not met** (pending) |
+| logic_power (stretch) | <= 22 mW | 7.75 mW (typical library, default switching activity, every clock running) | flow | met |
+| goal power_total_mw | <= 22 mW | 16.96 + 7.75 = 24.71 mW | goals | **not met** (pending) |
 | div2_toggles_1vpp_crossings, window_hi_trips_crossings (the project's own, `signoff/crossings.toml`) | 1.999..2.001; 0.765..0.790 of VDD | met at ss_cold, ff_hot_lowv, ss_rclo, ff_rchi | div2 and cpump_window benches at four crossing corners | met (SIGNOFF PASS) |
 
 Channel 11 receive (`make ch11`, below): locked at tt, 0.288 ns.
 
-Whole run, the clean-clone `.ci/run` of 062ce29 (empty HOME, `/usr/bin/time -v`; `signoff run -j 4`, and
-the monitor's design runs on the machine for its first 25 min): exit 0, spec stage 2719 s, fault stage 2218 s
-(all three planted faults caught), `make test` 4972 s, 82.9 min of wall time and 16728 s user + 624 s system =
-289.2 core-minutes. `signoff run signoff/katydid.toml` ended SIGNOFF OPEN (all that fails is on
-`signoff/pending`); `tests/faults/logic_ld_no_fdiv_dly.patch` fails logic_tests, `tests/faults/amp_tgt7_decode.patch`
-fails amp_error_flag and `tests/faults/lobuf_q_pair_crossed.patch` fails iq_error_corners;
-`signoff/crossings.toml` and `signoff/div2.toml` SIGNOFF PASS. The run of 8411749 took 440.7 core-minutes with
-eight benches side by side and other runs beside it. The plan's budget is 200 core-minutes with the monitor's
-benches, 135 without them: not met after three attempts (`signoff/pending`, cost-whole-run;
-`doc/attempts/cost.md`; `doc/design_review.rst`, F11 and F23).
+Whole run, the clean-clone `.ci/run` of adf7286 (empty HOME, `/usr/bin/time -v`, `signoff run -j 8` on 8 cores):
+exit 0, spec stage 3578 s, fault stage 198 s (all three planted faults caught; the amp fault now on amperr),
+`make test` 3808 s, 63.5 min of wall time and 25455 s user + 699 s system = 435.9 core-minutes. The longest
+bench was the loop with the monitor off in its top deck: transistor runs of 45..48 min at a load of 11..13.
+`signoff run signoff/katydid.toml` ended SIGNOFF OPEN (all that fails is on `signoff/pending`);
+`tests/faults/logic_ld_no_fdiv_dly.patch` fails logic_tests, `tests/faults/amp_tgt7_decode.patch` fails
+amp_error_flag and `tests/faults/lobuf_q_pair_crossed.patch` fails iq_error_corners; `signoff/crossings.toml`
+and `signoff/div2.toml` SIGNOFF PASS. The plan's budget is 200 core-minutes with the monitor's benches (the
+issue's 300 and 60 min): not met (`signoff/pending`, cost-whole-run; `doc/attempts/cost.md`;
+`doc/design_review.rst`, F11 and F27). signoff did not start the benches in the configuration's order (div2
+and iq went first, the model bench and the flow late: the run's folders' times), so the flow ended the spec
+stage alone.
 
 ## Channel 11 receive (`make ch11`)
 
@@ -124,21 +130,20 @@ Clock-domain crossings of the logic: `doc/crossings.md`. Crossing corners: `doc/
 ## Plots
 
 - `doc/plots/vco_tuning.png`: every band's tuning over each corner's window at the calibrated code
-  (schematic; from the `vco` bench's band tables in the clean-clone CI run of bf08a1c, schematic divider; made by
+  (schematic; from the `vco` bench's band tables in the clean-clone CI run of adf7286, div2 extracted; made by
   `doc/plots/plot_tuning.py`).
 - `doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png`: the transistor loop at tt, channel 26 transmit,
-  from the settled model state, and its VTUNE response to the 1 ns REF step against the model's (schematic and
-  model, div2 extracted; from `signoff sim signoff/katydid.toml loop --corner tt` at 5c80fd1, the one
-  transistor run with the model started from its state at the step, doc/notes/pump.md; made by
-  `doc/plots/plot_loop.py`).
+  from the settled model state, the 1 ns REF step marked, and its VTUNE response to the step against the
+  model's (schematic and model, div2 extracted, the monitor off in the top deck; the loop bench's run folder in
+  the clean-clone CI run of adf7286; made by `doc/plots/plot_loop.py`).
 - `doc/plots/model_coldstart_cs26tx.png`: a cold start of channel 26 transmit through the model at ss_hot
-  (model; `make model-coldstart-plot`, doc/notes/model.md).
+  (model; the model bench's deck of that LO in the clean-clone CI run of adf7286, rerun with a waveform line by
+  `make model-coldstart-plot`, doc/notes/model.md).
 - `doc/plots/logic_coldstart.png`: the logic's cold start around its behavioural analog model (RTL bench;
-  `make rtl-plot`, doc/notes/logic.md).
+  `make rtl-plot` at 2fbae1d, doc/notes/logic.md).
 - `doc/plots/model_lock.png`, `doc/plots/model_step.png`: the behavioural loop settling at channel 26 and its
-  response to a 1 ns reference step, at the model's example values (model; made by `model/plot_model.py`,
-  see `doc/notes/model.md`).
+  response to a 1 ns reference step, at the model's example values (model; `make model-plots` at 2fbae1d,
+  `model/plot_model.py`, doc/notes/model.md).
 - `doc/plots/pn_by_source.png`: phase noise at I by source (reference, pump, filter resistors, MASH-2, VCO)
-  at tt's highest Icp x gain lock, an estimate (model, with the pump's `.noise` and the VCO's table from the
-  pn bench on transistors; inputs from `signoff sim signoff/katydid.toml model --corner tt`; made by
-  `model/noise_budget.py --plot`, doc/notes/noise.md).
+  at tt's highest Icp x gain lock, an estimate (model; the model bench's locks, pump noise and VCO noise at tt
+  in the clean-clone CI run of adf7286; made by `model/noise_budget.py --plot`, doc/notes/noise.md).
