@@ -324,7 +324,9 @@ Findings of the third review
        row amp_tgt7_margin on the one-tank deck ``tgt7``.
      - amperr and tgt7 at three corners, clean and under the planted patch (``doc/notes/cost.md``).
      - covered at 06cf6ac: amp_error_flag 1 at every corner (1.1..1.2 core-minutes), 0 under the patch;
-       margin_mv 323.5 / 370.4 / 264.4, under the patch -182.9 / -100.4 / -272.4; the whole run: RUNF24
+       margin_mv 323.5 / 370.4 / 264.4, under the patch -182.9 / -100.4 / -272.4; the whole run: in the clean-clone CI run of adf7286, amp_error_flag 1 and margin_mv 323.5 / 370.4 / 264.4 at
+       tt / ss_hot / ff_cold; under the patch amperr read 0 at every corner (93..102 s a corner) and the whole
+       fault stage, all three faults, took 198 s
    * - F25
      - The monitor's accuracy had no gain term, and the stated terms passed 1.5 deg.
      - medium
@@ -347,7 +349,10 @@ Findings of the third review
      - medium
      - The savings named with their sizes; ``-j`` equal to the cores, longest benches first.
      - the CI log's stage times and core-minutes; each bench's core-minutes at one corner.
-     - RUNF27
+     - not met: the clean-clone CI run of adf7286 took 63.5 min and 435.9 core-minutes (spec stage 3578 s, fault
+       stage 198 s, ``signoff run -j 8``), against 60 min and 300 (the plan's 200); the loop with the monitor
+       in its top deck (45..48 min transistor runs) and the selftest (27..36 min a corner) set the wall time.
+       signoff did not start the benches in the configuration's order (``signoff/pending``, cost-whole-run)
 
 Bench cost (F11)
 ----------------
@@ -393,16 +398,16 @@ on 8 cores, ``signoff run -j 4``, from its run folders' file times); runs and fi
      - 2.0 min
    * - loop with the monitor off in its top deck (10856f1)
      - 30.9 at tt beside four other benches (transistor run 27.3 min) (12 with the monitor; 18 in the issue)
-     - RUNLOOP
+     - 51.8 / 50.0 / 53.7 min (transistor runs 46.7 / 45.1 / 48.0), CI of adf7286
    * - selftest (eight cases at 2.403 GHz, two at once, the fast monitor, 140d914)
      - 42.1 at tt beside four other benches, 5.3 a case (0.7 a case)
-     - RUNST
+     - 32.7 / 26.8 / 35.7 min, CI of adf7286
    * - monitor (one measurement a sample, 140d914; not in the run)
      - 6.2 a sample at tt, two samples at once (1.6 a sample)
      - not run: 30 samples would be about 186
    * - amperr, tgt7 (06cf6ac)
      - 1.1..1.2 and 0.3 a corner (2 and 1.5); amperr under the amp fault 2.2..2.4
-     - RUNAMP
+     - amperr 80 / 110 / 105 s, CI of adf7286; under the amp fault 93 / 102 / 102 s
 
 The whole spec stage of that run took 2122 s (35.4 min) of wall time; it was stopped in its fault stage
 because the spec stage had ended on a stale pending row (README). The clean-clone ``.ci/run`` of b9bb446 (empty

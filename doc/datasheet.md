@@ -9,7 +9,7 @@ capacitance), **model** (the behavioural loop fitted to the transistor blocks at
 (the logic after the OpenROAD flow). Jitter and phase noise are **estimates**. Corners: tt (tt, 1.80 V, 27 °C),
 ss_hot (ss, 1.71 V, 85 °C, resistors and capacitors high), ff_cold (ff, 1.89 V, -40 °C, low).
 
-Run: `signoff run signoff/katydid.toml` inside `.ci/run` in a clean clone of commit 062ce29 (2026-12-23, empty
+Run: `signoff run signoff/katydid.toml` inside `.ci/run` in a clean clone of commit adf7286 (2026-12-23, empty
 HOME), unless a line names another. The limits are the specification's (`signoff/katydid.limits.toml`).
 
 ## What it is
@@ -93,15 +93,15 @@ a loop at a rail steps the band and closes again once.
 | divide-by-two ratio at 1.0 Vpp, 4.78 and 4.98 GHz (div2 bench, extracted) | 2.0000 | 2.0000 | 2.0000 | 1.999..2.001 |
 
 Tuning window: 2/9..7/9 of VDD (0.40..1.40 V at 1.8 V). Tuning curves: `doc/plots/vco_tuning.png`
-(schematic, schematic divider; the clean-clone CI run of bf08a1c, `doc/plots/plot_tuning.py`).
+(schematic, div2 extracted; the clean-clone CI run of adf7286, `doc/plots/plot_tuning.py`).
 
-### Loop (loop bench: blocks on transistors, div2 extracted, ten REF cycles started in lock)
+### Loop (loop bench: blocks on transistors, div2 extracted, the monitor off on the LO lines, ten REF cycles started in lock)
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | channel 26 transmit, worst \|REF - DIV\| over ten cycles (ns) | 0.576 | 0.565 | 0.582 | <= 1.0 |
-| model against transistors after a 1 ns REF step (%; the model started from the transistors' state at the step) | 1.92 | 2.33 | 4.00 | <= 20 |
-| locked power, analog blocks and LO buffers into the mixer load (mW) | 16.72 | 14.42 | 18.97 | <= 22 at tt |
+| model against transistors after a 1 ns REF step (%; the model started from the transistors' state at the step) | 1.92 | 2.33 | 3.98 | <= 20 |
+| locked power, analog blocks and LO buffers into the mixer load (mW) | 16.96 | 14.60 | 19.26 | <= 22 at tt |
 | reference spur at I (dBc; spur bench: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain) | -119.3 | -119.3 | -115.1 | <= -40 |
 
 At tt channel 26 transmit now locks in band 11 at 1.105 V, a 23 mV tie with band 12 at 0.718 V (the band pick;
@@ -117,7 +117,8 @@ at 5c80fd1; `doc/plots/plot_loop.py`).
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | enable to a true lock, every channel 11..26, receive and transmit (us) | 42.87 | 26.23..42.87 | 42.87 | <= 100 |
-| unreachable amplitude target raises AMP_ERR | 1 | 1 | 1 | = 1 |
+| unreachable amplitude target raises AMP_ERR (amperr bench: band 8 on transistors, fitted, the model's TGT 7 cold start) | 1 | 1 | 1 | = 1 |
+| TGT 7 reference less the largest envelope (mV; tgt7 bench: band 15, code 63, VTUNE at the window top, schematic) | 323.5 | 370.4 | 264.4 | >= 100 |
 | integrated jitter on I, 10 kHz..10 MHz, over the 32 locks (ps rms, estimate) | 1.40..1.59 | 1.42..1.58 | 1.33..1.53 | <= 3.0 |
 
 The jitter budget's sources at each corner's highest Icp x gain lock (reference assumed -140 dBc/Hz flat; the
@@ -163,11 +164,11 @@ monitor_accuracy, and the selftest rows that fail, are on `signoff/pending`.
 | figure | value | limit |
 |---|---|---|
 | failed checks in the SystemVerilog benches | 0 | 0 |
-| worst setup slack, routed, slow and fast sky130hd libraries, 5 % derate, FDIV at 8.5 ns (ns) | 0.420 | >= 0 |
-| worst hold slack (ns) | 0.101 | >= 0 |
+| worst setup slack, routed, slow and fast sky130hd libraries, 5 % derate, FDIV at 8.5 ns, the monitor's LO/16 at 6.4 ns (ns) | 0.183 | >= 0 |
+| worst hold slack (ns) | 0.095 | >= 0 |
 | DRC markers in the routed GDS | 0 | 0 |
-| logic power at 100 MHz, typical library, default activity (mW, routed) | 9.52 | <= 22 (stretch) |
-| total: locked analog power at tt + logic power (mW) | **26.24**: **not met** | <= 22 |
+| logic power, typical library, default activity, every clock running (mW, routed) | 7.75 | <= 22 (stretch) |
+| total: locked analog power at tt + logic power (mW) | **24.71**: **not met** | <= 22 |
 
 ### Layout
 
@@ -177,6 +178,7 @@ The divide-by-two is the drawn block (`layout/div2.tcl`, Magic; DRC clean, LVS m
 ## Open items
 
 Everything not met or not built is on `signoff/pending`, which `make test` prints: the I/Q error under
-mismatch, the monitor's rows (not in the run), the total power goal, three crossing-corner findings at ss_cold,
-and the run's cost (289.2 core-minutes in the run of 062ce29 without the monitor's benches, against 135).
+mismatch, the monitor's accuracy (its bench not in the run), the self-test's 5 degree readings at ss_hot, the
+fast monitor's own plan figures, the total power goal, three crossing-corner findings at ss_cold, and the
+run's cost (435.9 core-minutes in the clean-clone CI run of adf7286, against 200).
 
