@@ -1261,8 +1261,11 @@ step.
 Symptom: a SEL step took 1.10 ns at ss_hot to reach a quarter tap on comparator A's input (benches/iqm_open.sp
 on 3effce8), while the logic's slow-library flow delivers SEL up to 2.2 ns after CLK's rise and the comparators
 decided on CLK's fall, 3.2 ns at 2.48 GHz: 1.0 ns. Cause: the averaged node (15 fF behind 50 kohm) shares
-charge with the mux and the comparator's input. Fix: the comparators decide on CKD = ID3 OR ID4, 3/4 of CLK's
-period after its rise (4.83 ns at ss_hot), leaving 2.6 ns; CMPA is out 5.56 ns after CLK's rise at ss_hot.
+charge with the mux and the comparator's input. First fix, taken back: the comparators on CKD = ID3 OR ID4, 3/4
+of CLK's period after its rise (3effce8), put CMPA out 5.56 ns after the rise at ss_hot, about 1 ns before the
+next, under the slow library's CMP-to-tap path. Fix: the comparators on CLK's fall again, and the logic skips the
+decision after each SEL step (bad89a6), so SEL has a whole period more (a two-cycle path) and TAP 1.0 ns for the
+DAC's 0.43 ns (140d914); the flow meets, setup 0.183 ns (clean-clone CI run of adf7286).
 
 ## Phase noise and the noise budget
 
