@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {L1 1.2n: differential coil, 1.2 nH between A and B (tank sets f = 1/(2pi sqrt(L C)))} 40 -120 0 0 0.2 0.2 {}
-T {R1 3.68: series loss wL/10 at 4.88 GHz, Q = 10} 40 -20 0 0 0.2 0.2 {}
-T {C1, C2 40f: winding and underpass capacitance, each end to VSS} 140 60 0 0 0.2 0.2 {}
+T {1.2 nH differential} 40 -120 0 0 0.2 0.2 {}
+T {3.68 ohm: Q 10 at 4.88 GHz} 40 -20 0 0 0.2 0.2 {}
+T {40 fF: winding and underpass} 140 60 0 0 0.2 0.2 {}
 C {devices/ind.sym} 0 -100 0 0 {name=L1 m=1 value=1.2n}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l1 lab=A}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l2 lab=MID}
