@@ -1,24 +1,10 @@
-# The amperr bench (benches/loop.tcl amperr): the amplitude path at the middle band on transistors, fitted,
-# and the model's cold start at the test target (TGT 7) from enable to the end of the first calibration,
-# where AMP_ERR rises when code 63 fails. A short bench of the model for the planted amplitude fault (F24).
-#   1. transistors (tcl/modeldecks.tcl's tank decks, two runs at once), band 8, VTUNE at VDD/2, DET_EN 1, as
-#      the model bench measures that band: the logic's amplitude search at TGT 3 (one run a step: the TGT 3
-#      threshold, from which the model's detector takes its other targets), and beside it swing and f at
-#      codes 16, 40, 48 (TGT 3) and 63 (TGT 7). AMP_HI 0 at code 63: the model's TGT 7 threshold is put
-#      0.1 V above that swing. AMP_HI 1: the logic's search at TGT 7 on transistors finds it.
-#   2. the fit: the swing against AMP (modeldecks::fit_swing_model on one band) and the band's capacitance,
-#      C = cb + ka1 d + ka2 d^2 with d the swing less 1.2 Vpp (modeldecks::lsq); what stands in for the rest
-#      of the model is printed
-#   3. the cold start (modeldecks::coldstart_deck, stop cal0): channel 26 transmit at TGT 7, from enable until
-#      DET_EN falls at the first calibration's end and 0.1 us more; BAND checked unmoved from enable to the
-#      run's end, no FDIV edge in the run (the divider held throughout)
-# Prints amp_error_flag (AMP_ERR at the run's end). Lines other than the figure carry no '='.
+# amperr bench, cold start at TGT 7 to the first calibration's end
+# prints amp_error_flag; other lines carry no '='
 source [file join [file dirname [info script]] modeldecks.tcl]
 namespace eval amperrbench {
-    variable chan 26            ;# channel 26 transmit (the channel has no bearing before the first race)
+    variable chan 26            ;# channel 26 transmit
     variable codes {16 40 48 63}
-    # the scheduled end, should DET_EN never fall: bias 2 us, the detector's start, six trials and at most
-    # 63 checks of 0.22 us (rtl/ctrl_seq.sv) come to 17.4 us after enable
+    # scheduled end, 17.4 us needed
     variable tstop 20e-6
     variable t_after 0.1e-6
 }
@@ -36,7 +22,7 @@ proc amperrbench::main {cfg} {
     set t7 $modeldecks::tgt_test
     set vmid [expr {0.5 * $vdd}]
 
-    # ---- 1. transistors: band 8, the search at TGT 3 beside the swing deck ----
+    # transistors, band 8
     puts "transistor runs at $corner, VDD $vdd V: band $mid, VTUNE $vmid V, DET_EN 1: the search at TGT $t3, and AMP [join $codes {, }] (TGT $t3; TGT $t7 at code 63)"
     set ::modeldecks::points {}
     modeldecks::search_start $cfg s3 $mid $t3
@@ -68,7 +54,7 @@ proc amperrbench::main {cfg} {
         puts "detector at TGT $t7 (band $mid, transistors): AMP_HI 0 at $los, 1 at [num $hi7] Vpp; threshold [num $vth7] Vpp"
     }
 
-    # ---- 2. the fit ----
+    # fit
     set swing [modeldecks::fit_swing_model $cfg [list $mid]]
     set A {}; set y {}
     set osc {}
@@ -94,7 +80,7 @@ proc amperrbench::main {cfg} {
     puts "  tank: f is 1/(2 pi sqrt(L C)), L [dict get $tank lnh] nH; C is [num $cb] + [num $ka1] d + [num $ka2] d2 fF, d the swing less 1.2 Vpp, the detector on; f within [format %.2f [expr {$worst / 1e6}]] MHz of every point"
     puts "  detector: AMP_HI is 1 when Vpp > [num $vth7] V at TGT $t7; the model's swing at code 63 is [num [modeldecks::model_swing $swing $mid 63]] Vpp, so the model's search [expr {$reach7m ? "reaches TGT $t7 at code $code7" : "reaches no code at TGT $t7"}]"
     puts "  stands in, and bears on nothing before the first race: every band's swing and C are band $mid's; the varactor is flat (cv 0) and the swing does not follow VTUNE (sv 0), since VT_HOLD parks VTUNE near the centre where band $mid was measured; the detector's load is inside C (every point has it on, as the calibration does)"
-    # the rest of the loop: design values (doc/architecture), none of it acts while the divider is held
+    # rest of the loop, design values
     set params [dict create fref 100e6 t_div 150e-12 t_dly 1.5e-9 t_fdly 1.5e-9 t_pfd 10e-12 t_rst 290e-12 t_det 0.1e-9 \
         t_cp 20e-12 t_after $t_after tstop $tstop vth3 [num $vth3] vth7 [num $vth7] \
         icp0 70e-6 icp1 18.57e-6 cp_mm 0 vcp_lo 0.1 vcp_hi [expr {$vdd - 0.1}] \
@@ -105,7 +91,7 @@ proc amperrbench::main {cfg} {
     puts "  stands in (design values, not measured here): pump 70..200 uA, park VDD/2 behind 2.5 kohm, window 2/9..7/9 VDD, filter 18 k, 60 p, 3 p, 5 k, 1.5 p, PFD reset 0.3 ns, REF_DLY and FDIV_DLY 1.5 ns, divider delay 150 ps, first FDIV edge on the ${n0}th I edge; the run ends before the divider is first released, which the bench checks (no FDIV edge)"
     puts "transistor runs and fit took [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
 
-    # ---- 3. the cold start at TGT 7 to the first calibration's end ----
+    # cold start at TGT 7
     set osdi [file join [dict get $cfg dir] vco_lc.osdi]
     if {[catch {exec openvaf [file join $root model vco_lc.va] -o $osdi 2>@1} out]} {
         error "the Verilog-A VCO did not compile: [string range $out 0 200]"

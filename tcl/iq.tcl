@@ -1,20 +1,9 @@
-# The I/Q error at the mixer inputs, from the four LO waveforms LO_IP, LO_IN, LO_QP, LO_QN.
-#   I = LO_IP - LO_IN, Q = LO_QP - LO_QN, each differential and crossing zero.
-#   T      the measured period: the mean spacing of I's rising zero crossings in the window
-#   rise_k = 360 (tQr - tIr_k) / T - 90, tQr the one rising crossing of Q in [tIr_k, tIr_k+1)
-#   fall_k = 360 (tQf - tIf_k) / T - 90, tQf the one falling crossing of Q in [tIf_k, tIf_k+1)
-#   rise_deg, fall_deg   the means of rise_k and fall_k over the measured cycles
-#   signed_deg = (rise_deg + fall_deg) / 2, positive when Q is late (more than 90 degrees after I)
-#   error_deg  = |signed_deg|
-# A duty-cycle error of Q moves its rising and falling crossings opposite ways and cancels in the mean.
-# Refused, with a one-line error and no figure: a value that is not finite, fewer than min_cycles cycles of
-# I in the window, a period of I or Q off the mean by more than period_tol of it, an I cycle with no crossing
-# of Q (or more than one) in the same direction, a missing vector.
-# Uses tcl/meas.tcl (crossings_in, read_wrdata); source it first.
+# quadrature error of the four LO waveforms, degrees
+# signed_deg = (rise_deg + fall_deg) / 2, positive when Q is late
 package require Tcl 8.6
 namespace eval iq {
-    variable min_cycles 4     ;# least number of whole I cycles averaged
-    variable period_tol 0.02  ;# a cycle of I or Q within 2 % of the mean period (a garbled wave is far off)
+    variable min_cycles 4     ;# least whole I cycles
+    variable period_tol 0.02  ;# period spread allowed
 }
 
 proc iq::finite {name l} {
@@ -25,7 +14,7 @@ proc iq::finite {name l} {
     }
 }
 
-# Spacings of consecutive times, each checked against the period T.
+# period check
 proc iq::check_steady {name times T} {
     variable period_tol
     foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
@@ -36,7 +25,7 @@ proc iq::check_steady {name times T} {
     }
 }
 
-# The errors (degrees) of Q's crossings against I's, one a cycle of I: iedges and qedges of one direction.
+# edge errors
 proc iq::edge_errors {dir iedges qedges T} {
     set out {}
     foreach a [lrange $iedges 0 end-1] b [lrange $iedges 1 end] {
@@ -59,8 +48,7 @@ proc iq::mean {l} {
     return [expr {$s / [llength $l]}]
 }
 
-# The measurement over the window [ta, tb]: t and the four LO waveforms as lists of equal length.
-# Returns a dict: signed_deg error_deg rise_deg fall_deg period_s cycles.
+# error over a window
 proc iq::error_deg {t ip in qp qn ta tb} {
     variable min_cycles
     set n [llength $t]
@@ -97,7 +85,7 @@ proc iq::error_deg {t ip in qp qn ta tb} {
                 period_s $T cycles $cycles]
 }
 
-# The same from an ngspice wrdata file (wr_singlescale, wr_vecnames) holding the four vectors by name.
+# error from a wrdata file
 proc iq::from_file {file ta tb {names {v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)}}} {
     set d [meas::read_wrdata $file]
     foreach v [concat time $names] {

@@ -1,6 +1,5 @@
-# Prints the kit standard-cell subcircuits that a block's SPICE level names on its
-# '* kitcells: NAME NAME ...' lines, copied from the kit's sky130_fd_sc_hd.spice.
-# Usage: tclsh tcl/kitcells.tcl KIT_SPICE BLOCK_SPICE
+# kit cells named on '* kitcells:' lines
+# usage: tclsh tcl/kitcells.tcl KIT_SPICE BLOCK_SPICE
 lassign $argv kit block
 set want {}
 set f [open $block]

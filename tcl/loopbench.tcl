@@ -1,15 +1,5 @@
-# The loop bench's own part (benches/loop.tcl loop): channel 26 transmit on transistors.
-#   measure the blocks on transistors at the corner signoff gives, fit the behavioural VCO, dividers,
-#   pump and filter, settle the behavioural loop at channel 26 transmit, then run the whole transistor
-#   deck from that lock once: ten reference cycles (pfd_error_ns, power_mw), a 1 ns step of REF and ten
-#   more cycles. The model is run from the transistors' own state at the step (the filter's three
-#   nodes, the divider's phase against REF, the MASH's place in its sequence), stepped and unstepped;
-#   step_error_pct is the largest difference between the transistors' VTUNE cycle means after the step
-#   and the stepped model's, as a share of the model's largest response (stepped minus unstepped).
-# The VCO's band, calibration and tuning runs use the spur bench's deck, benches/spur/vco.sp: the tank
-# with everything on its nets, without the MMD, PFD, pump, filter and bias (6.6 s a run against 22 s for
-# the whole chain, benches/loop/chain.sp); the closed run is the whole pll_top.
-# The tuning window is the corner's own, TUNE_LO..TUNE_HI = 2/9..7/9 of SIGNOFF_VDD.
+# loop bench, channel 26 transmit on transistors
+# doc/notes/model.md
 namespace eval loopbench {}
 
 proc loopbench::main {cfg} {
@@ -19,34 +9,29 @@ proc loopbench::main {cfg} {
     lassign [loopdecks::window $cfg] lo hi vc
     puts [format "window %.4f..%.4f V, centre %.4f V (2/9, 7/9 and 1/2 of VDD %.3f V)" $lo $hi $vc [dict get $cfg vdd]]
 
-    # 1. The lock point on the loaded VCO, as the sequencer finds it (loopdecks::lock_point, shared with the
-    #    spur bench): band, amplitude code, VLOCK and the gain there. The dividers deck (independent of
-    #    the band) runs beside the band search and is collected before the tuning runs (two at most).
+    # lock point, dividers beside the band search
     set divjob [loopdecks::dividers_start $cfg $ch(fvco)]
     set lp [loopdecks::lock_point $cfg $ch(fvco) {set div [loopdecks::dividers_result $cfg $divjob]}]
     dict with lp {}
     set klock [expr {$kvco / 1e6}]
 
-    # 2. The pump at the table's code and the filter at this corner (the dividers on transistors, their
-    #    ratio, modulus and delays, and REF's buffer ran beside the band search).
+    # pump and filter at the corner
     set blk [loopdecks::blocks $cfg $icp $vlock]
     puts [format "Icp x Kvco,I at the lock point: %.0f uA x %.1f MHz/V = %.2f of the filter's design point (100 uA x 60 MHz/V)" \
               [expr {1e6 * [dict get $blk icp]}] [expr {0.5 * $klock}] \
               [expr {[dict get $blk icp] * 0.5 * $klock / (100e-6 * 60)}]]
 
-    # 3. The behavioural loop, fitted, settled at channel 26 transmit: the transistor run's start.
+    # settled model
     set settled [loopdecks::settle_model $cfg $fit $div $blk $vlock]
 
-    # 4. The whole transistor deck from lock: ten locked cycles, the 1 ns step, ten more cycles.
+    # transistor deck from lock
     set t_tr [clock milliseconds]
     set res [loopdecks::transistor_loop $cfg $band $amp $icp $settled $div]
     puts [format "transistor run took %.1f min; the bench so far %.1f min" \
               [expr {([clock milliseconds] - $t_tr) / 60000.0}] [expr {([clock milliseconds] - $t_start) / 60000.0}]]
     puts [format "lock: band %d, VTUNE %.4f V (window %.3f..%.3f V, centre %.3f V)" $band [dict get $res vtune] $lo $hi $vc]
 
-    # 5. The model from the transistors' state at the step, stepped and unstepped. The response of each
-    #    is taken against the unstepped model run (its own drift and the MASH's ripple on the cycle means
-    #    come off); the difference of the two is the transistors' cycle means less the stepped model's.
+    # model from the step state
     set mod [loopdecks::model_from_state $cfg $fit $div $blk $res]
     set k 1
     foreach o [dict get $mod offsets] {

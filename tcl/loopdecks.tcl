@@ -1,58 +1,40 @@
-# The decks of the loop and model benches: each proc writes one ngspice deck from a template in
-# benches/loop/, runs it in the bench's folder, and measures its waveforms with tcl/meas.tcl.
+# loop and model bench decks, from the templates in benches/loop/
 namespace eval loopdecks {
-    # Codes the logic holds in lock at this stage (static in the transistor decks).
-    variable amp_start 44   ;# AMP_START register: the band search runs at it
-    variable amp_target 1.2 ;# Vpp the amplitude calibration aims at (TGT code of 1.2 Vpp)
-    # The pump-current table, ICP[2:0] by BAND 0..15 (doc/notes/pump.md: Icp x Kvco,I held within
-    # +-15 % of 100 uA x 60 MHz/V; Icp = 70 + 20 x code uA).
+    # lock codes
+    variable amp_start 44   ;# AMP_START
+    variable amp_target 1.2 ;# calibration target, Vpp
+    # pump table by band, doc/notes/pump.md
     variable icp_table {4 4 4 4 4 4 3 3 3 3 3 3 2 2 2 2}
-    # The transistor run's start: the divider released at trel (the VCO has its swing 5 ns after its
-    # kick; its varactor gates settle for about 20 ns more, which shortens the first locked cycle by 2 ps
-    # at tt), REF aligned on its nalign-th FDIV edge after release, the MASH clocked mash_pre
-    # times before the run (tb/mash2_cosim.sv, SKIP), so the first locked cycle takes the modulator's
-    # third output, past its reset value and its one-cycle latency.
+    # transistor run start
     variable trel      5e-9
     variable nalign    1
     variable mash_pre  3
-    variable tseg      3e-9 ;# time a band or VTUNE step is held in the sweeps
-    variable tmeas     2e-9 ;# last part of each step over which f is measured (about ten cycles)
-    variable tstart    8e-9 ;# oscillator start-up before the first step
-    # The step: one transistor run from lock, REF delayed by step_dt from a REF low phase after step_pre
-    # locked cycles (the npfd = ten that pfd_error and power are taken over), then step_post cycles; the
-    # run lasts step_pre + step_post + 1 = 21 cycles. VTUNE is compared as REF-cycle means over the
-    # step_post cycles after the step (the model peaks about 0.17..0.24 us after it; ten cycles reach about
-    # 0.9 of that peak) with the model's, the model started from the transistors' own state at the step
-    # (model_from_state: filter nodes, divider phase, MASH sequence). The pump gives less charge in its
-    # first four cycles after the loop closes (a step after one locked cycle drew 3..8 mV less VTUNE
-    # response there), so the step comes after the ten locked cycles.
+    variable tseg      3e-9 ;# sweep step
+    variable tmeas     2e-9 ;# measured tail of a step
+    variable tstart    8e-9 ;# start-up
+    # reference step, doc/notes/model.md
     variable step_dt   1e-9
     variable step_pre  10
     variable step_post 10
     variable npfd      10
-    # Filter as drawn, for the model until the corner's own values are measured (blocks deck).
+    # filter as drawn
     variable model_filter [dict create c1f 3p r2f 18k c2f 60p r3f 5k c3f 1.5p]
-    # The deck the VCO's band and tuning runs use: empty for the loop's whole chain (benches/loop/chain.sp
-    # on spice/pll_top.spice), or a template under the root with @HEADER@ @NETLIST@ @CODES@ @VTUNE@
-    # @TSTOP@ @WAVE@ (the spur bench's lighter deck, benches/spur/vco.sp).
+    # vco deck template, empty for the whole chain
     variable vco_template ""
 }
 
-# Runs one deck (text) as NAME.sp in the bench's folder; returns the log text.
-# A non-zero exit, an ngspice error line or a missing end of run is a failure.
+# run one deck
 proc loopdecks::run {cfg name text} {
     return [finish [start $cfg $name $text]]
 }
 
-# Starts one deck and returns its handle; finish waits for it. A deck runs in the bench's folder, or with
-# own = 1 in a folder of its own under it (dir/NAME/), as each of two decks run at once does (one
-# folder and one ngspice thread a run).
+# start one deck
 proc loopdecks::start {cfg name text {own 0}} {
     set dir [rundir $cfg $name $own]
     set sp  [file join $dir $name.sp]
     set log [file join $dir $name.log]
     set f [open $sp w]; puts $f $text; close $f
-    # ngspice runs in its folder, so the waveform files it writes land there
+    # waveforms land in the run folder
     set here [pwd]
     cd $dir
     set rc [catch {open [list | ngspice -b $sp -o $log 2>@1] r} pipe]
@@ -61,7 +43,7 @@ proc loopdecks::start {cfg name text {own 0}} {
     return [dict create name $name pipe $pipe log $log text $text t0 [clock milliseconds]]
 }
 
-# The folder a deck runs in: the bench's, or its own under it (made here).
+# run folder
 proc loopdecks::rundir {cfg name own} {
     set dir [dict get $cfg dir]
     if {$own} {
@@ -91,7 +73,7 @@ proc loopdecks::finish {h} {
     return $ltext
 }
 
-# Kit standard cells copied from the kit's library for a deck (tcl/kitcells.tcl does the copying).
+# kit cells
 proc loopdecks::kit_cells {cfg names} {
     global root
     set req [file join [dict get $cfg dir] kitcells_req.spice]
@@ -111,7 +93,7 @@ proc loopdecks::template {name {dir benches/loop}} {
     return $t
 }
 
-# Voltage sources for static digital codes: bits MSB first, named as the top level's nodes.
+# code sources, MSB first
 proc loopdecks::code_sources {prefix width code} {
     set lines {}
     for {set b [expr {$width - 1}]} {$b >= 0} {incr b -1} {
@@ -121,14 +103,14 @@ proc loopdecks::code_sources {prefix width code} {
     return [join $lines \n]
 }
 
-# The shared part of every loop deck, with the given codes; BAND may be a list of PWL lines instead.
+# common part
 proc loopdecks::common {cfg codes} {
     set t [template common.inc]
     return [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] \
                             @ROOT@ [dict get $cfg root] @CODES@ $codes] $t]
 }
 
-# One VCO run's deck: the codes, VTUNE's source line, the stop time and the waveform file's name.
+# vco deck
 proc loopdecks::vco_deck {cfg codes vtune tstop wave} {
     variable vco_template
     if {$vco_template eq ""} {
@@ -140,7 +122,7 @@ proc loopdecks::vco_deck {cfg codes vtune tstop wave} {
                 [template [file tail $vco_template] [file dirname $vco_template]]]
 }
 
-# Frequency of the differential VCO output in each step of a sweep.
+# step frequencies
 proc loopdecks::step_freqs {wavefile nsteps} {
     variable tseg; variable tstart; variable tmeas
     set d [meas::read_wrdata $wavefile]
@@ -158,15 +140,13 @@ proc loopdecks::step_freqs {wavefile nsteps} {
     return $out
 }
 
-# The tuning window at this corner: TUNE_LO..TUNE_HI, 2/9..7/9 VDD, and its centre (the park voltage).
+# tuning window and centre
 proc loopdecks::window {cfg} {
     set vdd [dict get $cfg vdd]
     return [list [expr {2.0 * $vdd / 9}] [expr {7.0 * $vdd / 9}] [expr {0.5 * $vdd}]]
 }
 
-# One band at VTUNE parked at the window centre, on the loaded VCO, at amplitude code amp (AMP_START by
-# default), from its own operating point (a band switched inside a transient needs the bank's off-state
-# pull-ups to settle first): {f vpp}.
+# one band at the window centre
 proc loopdecks::band_at {cfg band {amp {}}} {
     variable amp_start; variable tseg; variable tstart
     if {$amp eq ""} { set amp $amp_start }
@@ -181,10 +161,7 @@ proc loopdecks::band_at {cfg band {amp {}}} {
     return $r
 }
 
-# The calibrated amplitude code of a band, estimated from its swing vpp at code amp_at (AMP_START by
-# default): the swing of this core grows about in proportion to the conductance of its arrays, which is
-# proportional to the code. (A stand-in for the detector's own search, which the vco and model benches
-# run on transistors.)
+# amplitude code estimate
 proc loopdecks::amp_estimate {vpp {amp_at {}}} {
     variable amp_start; variable amp_target
     if {$amp_at eq ""} { set amp_at $amp_start }
@@ -192,11 +169,7 @@ proc loopdecks::amp_estimate {vpp {amp_at {}}} {
     return [expr {max(1, min(63, $code))}]
 }
 
-# Amplitude calibration of one band, as a stand-in for the detector's search: from code amp, the
-# proportional estimate (amp_estimate) applied and measured again until the swing at the window centre is
-# within 5 % of the target, at most four runs (the swing is far from proportional to the code at ff_cold:
-# code 20 gave 1.82 Vpp where code 11 gives 1.24). vpp, if given, is the swing already measured at amp.
-# Returns {amp f vpp} of the last run.
+# amplitude calibration stand-in
 proc loopdecks::calibrate {cfg band amp {vpp {}}} {
     variable amp_target
     set f {}
@@ -212,13 +185,7 @@ proc loopdecks::calibrate {cfg band amp {vpp {}}} {
     return [list $amp $f $vpp]
 }
 
-# Band search as the logic makes it (rtl/ctrl_seq.sv), at amplitude code amp, MSB first on the frequency at
-# the window centre (which rises with the code): a band whose f lies above the channel plus the search's
-# offset (RACE_OFS 25 of 2^-8 of N: 19.53 MHz at the VCO) is fast and its bit is cleared. Returns
-# {band f vpp step}: the band the search ends in, its f and swing at the centre, and the step to its
-# neighbour above (below, at band 15) at the same code, for the log.
-# known: {band {f vpp}} runs already made at this code in the same state (the calibration's last run at
-# the middle band, which is the search's first try); those bands are not run again.
+# band search, rtl/ctrl_seq.sv
 proc loopdecks::band_search {cfg fvco amp {known {}}} {
     set ofs [expr {25 * 2 * 100e6 / 256.0}]
     set seen [dict create {*}$known]
@@ -235,15 +202,7 @@ proc loopdecks::band_search {cfg fvco amp {known {}}} {
     return [list $cur {*}[dict get $seen $cur] $step]
 }
 
-# The pick as the logic makes it after the calibration in the search's band, at the calibrated code amp
-# (rtl/ctrl_seq.sv, SIGN, FINE, NB): the sign race at N makes the pair, (band - 1, band) when the band runs
-# above the channel, else (band, band + 1); the fine SAR reads the lower band's distance below the channel,
-# m = FINE_Q (code + 1/2) with code = floor(distance / FINE_Q) in 0..2^FINE_BITS - 1; the upper band is kept
-# when it runs below the channel plus RACE_W / 64 x m less PARK_C (2.0 MHz: the logic races at the park
-# voltage, a little below the centre, and f here is at the centre, so this pick leans 1 MHz toward the
-# lower band where the logic's does not). Band 0 above the channel and band 15 below it stay. The code is
-# kept whichever band is picked. fc, vcal: the band's calibrated f and swing at the centre;
-# half is not used (the pick has no half-step offset). Returns {band amp fc vcal} of the band picked.
+# band pick, rtl/ctrl_seq.sv
 proc loopdecks::verify {cfg fvco band amp fc vcal half} {
     set fine_bits 5; set fine_q 96; set race_w 64; set park_c 164
     set unit [expr {2 * 100e6 / 16384.0}]
@@ -270,11 +229,7 @@ proc loopdecks::verify {cfg fvco band amp fc vcal half} {
     return [list $pick $amp $flo $vlo]
 }
 
-# Tuning curve of one band at amplitude code amp, on the corner's window (its ends, the quarter points
-# and the centre): list of {vtune f vpp}. Each point is its own run from its operating point, two at
-# once: the varactor gates sit behind 46 kohm (about 12 ns), so a VTUNE stepped inside a transient
-# reads a frequency that lags the settled one (a 3 ns step read 14 MHz low at tt).
-# known: {vtune {f vpp}} points already measured in the same state (the verify run at the centre).
+# tuning curve, one run a point
 proc loopdecks::tuning {cfg band amp {known {}}} {
     variable tseg; variable tstart
     lassign [window $cfg] lo hi
@@ -308,7 +263,7 @@ proc loopdecks::tuning {cfg band amp {known {}}} {
     return $res
 }
 
-# Cubic in (VTUNE - 0.9) through the tuning points, in GHz; gain at each point in MHz/V.
+# cubic fit and gain
 proc loopdecks::fit_vco {tune} {
     set x {}; set y {}
     foreach r $tune { lappend x [expr {[lindex $r 0] - 0.9}]; lappend y [expr {[lindex $r 1] / 1e9}] }
@@ -327,16 +282,7 @@ proc loopdecks::fit_vco {tune} {
     return [dict create coef $c kvco_max_mhz $kmax kvco_min_mhz $kmin kvco_mean_mhz $kmean]
 }
 
-# The lock point of a channel (fvco, Hz at the VCO) on the loaded VCO, as the sequencer finds it, and the
-# gain there; the loop and spur benches both take theirs from here. Amplitude calibration at band 8 from
-# AMP_START; band search at that code with VTUNE parked at the window centre (its first try, band 8, is
-# the calibration's last run); calibration in the chosen band; the verify races at the channel plus and
-# minus half the measured band step (one step of BAND allowed); the band's tuning at five settled points
-# over the corner's window, the centre's point being the verify run; a cubic through them (fit_vco).
-# VLOCK is the VTUNE at which the cubic gives fvco, KVCO (Hz/V at the VCO) its slope there.
-# hold: a script run in the caller's frame before the tuning runs (the loop bench collects there the
-# dividers deck it started beside the band search, so that at most two runs go at once).
-# Returns a dict: band amp vlock kvco (Hz/V) icp (the table's code) fit (fit_vco's dict).
+# lock point of a channel
 proc loopdecks::lock_point {cfg fvco {hold {}}} {
     variable amp_start; variable icp_table
     lassign [window $cfg] lo hi vc
@@ -370,16 +316,7 @@ proc loopdecks::lock_point {cfg fvco {hold {}}} {
     return [dict create band $band amp $amp vlock $vlock kvco $kvco icp $icp fit $fit]
 }
 
-# The whole transistor loop, started in lock from the settled model state: one run of step_pre +
-# step_post + 1 REF cycles after the aligned start.
-#   locked   its first npfd (ten) cycles: pfd_error (s, worst |DIV - REF|) and power (W, VDD current
-#            times VDD, averaged over them)
-#   step     REF delayed by step_dt from a REF low phase after step_pre (ten) cycles; VTUNE's REF-cycle
-#            means over step_post (ten) cycles after it, on the undelayed REF grid, and the state the
-#            model's runs start from (model_from_state)
-# REF comes from the reference oscillator's squared output (an ideal 100 MHz wave with ~100 ps edges)
-# through a kit clock buffer, sky130_fd_sc_hd__clkbuf_4, its previous stage on the chip; the wave is
-# advanced by the buffer's delay (tbuf, from the dividers deck) so REF at pll_top starts on the grid.
+# whole transistor loop from lock
 proc loopdecks::transistor_loop {cfg band amp icp settled div} {
     global ch tref
     variable trel; variable nalign; variable mash_pre
@@ -387,7 +324,7 @@ proc loopdecks::transistor_loop {cfg band amp icp settled div} {
     if {$step_pre < $npfd} { error "step_pre ($step_pre) must hold the npfd ($npfd) locked cycles" }
     set vdd  [dict get $cfg vdd]
     set tbuf [dict get $div tbuf]
-    # FLAG: a shift register of nalign flip-flops clocked by FDIV, so it rises at the nalign-th edge
+    # FLAG shift register
     set chain {}
     set prev hi_d
     for {set k 1} {$k <= $nalign} {incr k} {
@@ -401,14 +338,12 @@ proc loopdecks::transistor_loop {cfg band amp icp settled div} {
                 [expr {0.5 * $vdd + 0.2}] [expr {0.5 * $vdd - 0.2}] \
                 [dict get $settled vtune] [dict get $settled cpout]]
     set kit [kit_cells $cfg sky130_fd_sc_hd__clkbuf_4]
-    # the step: the wave's phase is delayed by step_dt once (time - TCAP) passes step_pre + 0.75 cycles
-    # (REF low there before and after the shift: no glitch)
+    # reference step, REF low
     set tsw [expr {($step_pre + 0.75) * $tref}]
     set ncyc [expr {$step_pre + $step_post + 1}]
     set stepx "(time-v(tcap)*1e-9 > [format %.4e $tsw] ? [format %.3e $step_dt] : 0)"
     set what "run from lock for $ncyc REF cycles, REF delayed by [format %.2g [expr {$step_dt * 1e9}]] ns after $step_pre cycles"
-    # release, the divider's latency (about 15 CK, from the dividers deck), nalign - 1 cycles to the aligned
-    # edge, ncyc cycles and the step (the last delayed REF edge is the check below), 1 ns to spare
+    # stop time
     set tstop [expr {$trel + [dict get $div latency] + ($nalign - 1 + $ncyc) * $tref + $step_dt + 1e-9}]
     set name closed
     set mash [mash_lines $cfg $ch(frac) [rundir $cfg $name 1] $mash_pre]
@@ -431,7 +366,7 @@ proc loopdecks::transistor_loop {cfg band amp icp settled div} {
     set t0 [lindex $ref 0]
     if {abs($first + $tbuf - $t0) > 100e-12} { error "REF did not start on divider edge $nalign ([format %.3g [expr {$t0 - $first}]] s apart)" }
 
-    # the locked cycles: the ten (npfd) after the aligned start, before the step
+    # locked cycles
     set cycles [lrange $ref 1 $npfd]
     set offs [meas::edge_offsets $cycles $div $tref]
     set k 1
@@ -442,7 +377,7 @@ proc loopdecks::transistor_loop {cfg band amp icp settled div} {
     set p [expr {-$vdd * [meas::average $t [dict get $d i(vdd)] [lindex $ref 1] [lindex $ref $npfd]]}]
     set res [dict create pfd_error [meas::worst_offset $cycles $div $tref] power $p offsets $offs vtune $vmean]
 
-    # the step: the grid of REF edges before it, extended past it (the undelayed times)
+    # undelayed REF grid
     set e1 [lindex $ref 1]
     set tn [expr {$e1 + $step_pre * $tref}]
     if {abs([lindex $ref [expr {$step_pre + 1}]] - $tn - $step_dt) > 100e-12} {
@@ -459,21 +394,7 @@ proc loopdecks::transistor_loop {cfg band amp icp settled div} {
     return $res
 }
 
-# The model's two runs from the transistors' own state at the step (res from transistor_loop): the
-# stepped run and the same run unstepped. The model's time zero is the transistor run's time T0, in the
-# REF low phase before the step (about 0.4 of a cycle before the next REF edge on the undelayed grid,
-# where PFD and pump are idle), picked so that an FDIV edge of the model falls on the transistors' FDIV
-# edge j nearest that REF edge: T0 = FDIV_j - t_div - (n0 + 1/2) / f_I, f_I the model VCO's I rate at
-# the state's VTUNE (its first edge rises half a period in). At T0 the model takes
-#   the filter: CPOUT (C1), the R2-C2 node and VTUNE (C3) at T0 of the transistor run;
-#   the divider's phase: its counter n0 + 1 I edges short of its next FDIV edge, so that edge and
-#     FDIV_j fall together, and REF on the transistors' grid from then on;
-#   the MASH's place in its sequence: released from reset and clocked mash_pre + j times before the run
-#     (the transistors' MASH took mash_pre clocks before their run and one at each of FDIV edges
-#     0..j-1), so each cycle from FDIV_j on has the transistors' modulus.
-# The step: REF delayed by step_dt in the REF low phase before the first model REF edge, which is the
-# transistors' first delayed edge. Returns the two runs' VTUNE REF-cycle means over step_post cycles from
-# that edge (undelayed grid), stepped then unstepped, and the stepped run's DIV - REF offsets.
+# model runs from the step state
 proc loopdecks::model_from_state {cfg fit div blk res} {
     global tref
     variable step_dt; variable step_post; variable mash_pre
@@ -482,7 +403,7 @@ proc loopdecks::model_from_state {cfg fit div blk res} {
     set fd  [dict get $res step_div]
     set t   [dict get $d time]
     set tdiv [dict get $div ck2div]
-    # the transistors' FDIV edge j nearest the first stepped REF edge's undelayed time
+    # nearest FDIV edge
     set j -1
     set best Inf
     for {set k 0} {$k < [llength $fd]} {incr k} {
@@ -490,7 +411,7 @@ proc loopdecks::model_from_state {cfg fit div blk res} {
     }
     if {abs($best) > 0.25 * $tref} { error "model start: no FDIV edge within a quarter cycle of the step's REF edge" }
     set tfj [lindex $fd $j]
-    # the state's VTUNE sets the model's I rate over the first cycle; T0 is moved by whole I periods
+    # model time zero
     set v3 [meas::value_at $t [dict get $d v(vtune)] [expr {$tn - 0.4 * $tref}]]
     set fi [expr {0.5e9 * [meas::polyval [dict get $fit coef] [expr {$v3 - 0.9}]]}]
     set n0 [expr {int(round(($tfj - ($tn - 0.4 * $tref) - $tdiv) * $fi - 0.5))}]
@@ -534,9 +455,7 @@ proc loopdecks::model_from_state {cfg fit div blk res} {
     return $out
 }
 
-# The MASH in d_cosim (Icarus), clocked by FDIV, reset with the divider; P3..P0 = 8 + y drive the MMD.
-# skip > 0: the MASH takes skip clocks at the run's start instead and leaves the divider's reset alone
-# (tb/mash2_cosim.sv, SKIP). The image is compiled into the run's own folder (no file is shared between runs).
+# MASH in d_cosim
 proc loopdecks::mash_lines {cfg frac dir {skip 0}} {
     global root
     set vvp [file join $dir mash2_cosim_${frac}_s$skip.vvp]
@@ -554,17 +473,14 @@ amashout [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] mash_dac
 }]
 }
 
-# The dividers from an ideal VCO signal at the channel's frequency: ratio of div2, modulus of the MMD
-# at P = 8, and the delay from the releasing RSTN edge to the first FDIV edge (latency) and from a VCO
-# crossing to the next CK_MMD and FDIV edges. The same deck times REF's previous stage (the kit clock
-# buffer, loaded by a pfd's REF input) from the reference wave: tbuf.
+# dividers
 proc loopdecks::dividers {cfg fvco} {
     return [dividers_result $cfg [dividers_start $cfg $fvco]]
 }
 
-# The dividers deck started in its own folder (it runs beside the band search); dividers_result waits.
+# dividers deck start
 proc loopdecks::dividers_start {cfg fvco} {
-    # release, the latency (about 15 CK) and one whole cycle: two FDIV edges; REF's second edge at 12 ns
+    # release, latency and one cycle
     set trel 3e-9
     set tstop [expr {$trel + 2 * 10e-9 + 1e-9}]
     set deck [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] \
@@ -592,14 +508,14 @@ proc loopdecks::dividers_result {cfg job} {
     set fdv [meas::crossings_in $t [dict get $d v(fdiv)] $half rise $trel $tb]
     if {[llength $fdv] < 2} { error "dividers: only [llength $fdv] FDIV edges after release" }
     set ratio [expr {$fin / $fi}]
-    # the cycle after the latency is a whole one (the first FDIV edge ends the latency)
+    # modulus
     set modulus [expr {([lindex $fdv 1] - [lindex $fdv 0]) * [meas::frequency $ck]}]
     set latency [expr {[lindex $fdv 0] - $trel}]
-    # delay from the last CK_MMD edge before an FDIV edge to that FDIV edge
+    # CK_MMD to FDIV
     set prev {}
     foreach c $ck { if {$c < [lindex $fdv 1]} { set prev $c } }
     set ck2div [expr {[lindex $fdv 1] - $prev}]
-    # REF buffer: its second edge (the first from a settled state)
+    # REF buffer delay
     set rs [meas::crossings $t [dict get $d v(refsrc)] $half rise]
     set rb [meas::crossings $t [dict get $d v(refb)] $half rise]
     if {[llength $rs] < 2 || [llength $rb] < 2} { error "dividers: the REF buffer gave [llength $rb] edges" }
@@ -611,7 +527,7 @@ proc loopdecks::dividers_result {cfg job} {
     return [dict create ratio $ratio modulus $modulus latency $latency ck2div $ck2div tbuf $tbuf]
 }
 
-# Reads 'name = number' lines of an ngspice log into a dict; every name asked for must be there.
+# log figures
 proc loopdecks::log_figures {ltext names} {
     set d [dict create]
     foreach line [split $ltext \n] {
@@ -626,8 +542,7 @@ proc loopdecks::log_figures {ltext names} {
 }
 
 
-# The pump's current at code icp (UP alone and DN alone, into the lock's VTUNE, bias from bias_gen) and
-# the filter's five values, measured on the cells at this corner for the model.
+# pump and filter on the cells
 proc loopdecks::blocks {cfg icp vlock} {
     set deck [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] \
                   @VLOCK@ [format %.4f $vlock] @ICP2@ [expr {($icp >> 2) & 1 ? "{vdd}" : 0}] \
@@ -647,10 +562,7 @@ proc loopdecks::blocks {cfg icp vlock} {
                 c1f [dict get $d f_c1] r3f [dict get $d f_r3] c3f [dict get $d f_c3]]
 }
 
-# The model template (model/pll_model.sp) filled with the fitted VCO, dividers, pump and filter.
-# extra: more .param values (a run from a state's). mmd: {skip cnt0} for a run from a state, the divider
-# model compiled with the MASH clocked skip times before the run and the counter at cnt0
-# (model/mmd_model.sv: SKIP, CNT0); empty for the power-on state. Returns the deck text.
+# model deck
 proc loopdecks::model_deck {cfg fit div blk vt0 {extra {}} {mmd {}}} {
     global root ch
     set dir [dict get $cfg dir]
@@ -684,8 +596,7 @@ proc loopdecks::model_deck {cfg fit div blk vt0 {extra {}} {mmd {}}} {
     return $t
 }
 
-# The behavioural loop with the fitted blocks, settled at channel 26 transmit from a little off the
-# lock point: the state the transistor runs start from.
+# settled model
 proc loopdecks::settle_model {cfg fit div blk vlock} {
     set ltext [run $cfg model_settle [model_deck $cfg $fit $div $blk [expr {$vlock + 0.03}]]]
     set d [log_figures $ltext {vtune_settled v_c1 v_c2 v_c3 pfd_error_model_ns div_ref_mean_ns}]

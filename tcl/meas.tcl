@@ -1,11 +1,8 @@
-# Measurements on simulated waveforms, shared by the loop and model benches.
-# Every proc raises an error (with a one-line reason) when it cannot give a finite answer;
-# a bench catches nothing of it, so a failed measure ends the bench without a figure.
+# waveform measurements, an error where no finite answer
 package require Tcl 8.6
 namespace eval meas {}
 
-# Reads an ngspice 'wrdata' file written with wr_singlescale and wr_vecnames:
-# a header line of vector names, then one row per time point. Returns a dict name -> list.
+# wrdata reader
 proc meas::read_wrdata {file} {
     if {![file exists $file]} { error "no waveform file $file" }
     set f [open $file]
@@ -34,7 +31,7 @@ proc meas::read_wrdata {file} {
     return $d
 }
 
-# Times at which v crosses level in direction dir (rise or fall), linearly interpolated.
+# crossing times
 proc meas::crossings {t v level {dir rise}} {
     if {[llength $t] != [llength $v]} { error "crossings: time and value lists differ in length" }
     set out {}
@@ -57,7 +54,7 @@ proc meas::crossings {t v level {dir rise}} {
     return $out
 }
 
-# Crossings of v restricted to the window [ta, tb].
+# crossings in a window
 proc meas::crossings_in {t v level dir ta tb} {
     set out {}
     foreach x [crossings $t $v $level $dir] {
@@ -66,7 +63,7 @@ proc meas::crossings_in {t v level dir ta tb} {
     return $out
 }
 
-# Mean frequency from a list of same-direction crossing times: (n - 1) periods over their span.
+# mean frequency
 proc meas::frequency {times} {
     set n [llength $times]
     if {$n < 3} { error "frequency: only $n edges, at least 3 needed" }
@@ -75,7 +72,7 @@ proc meas::frequency {times} {
     return [expr {($n - 1) / $span}]
 }
 
-# Peak-to-peak of v inside [ta, tb].
+# peak-to-peak
 proc meas::pp {t v ta tb} {
     set lo Inf
     set hi -Inf
@@ -90,7 +87,7 @@ proc meas::pp {t v ta tb} {
     return [expr {$hi - $lo}]
 }
 
-# Time average of v over [ta, tb] by the trapezoidal rule, with the ends interpolated.
+# time average
 proc meas::average {t v ta tb} {
     if {$tb <= $ta} { error "average: empty window $ta .. $tb" }
     if {$ta < [lindex $t 0] || $tb > [lindex $t end]} {
@@ -113,7 +110,7 @@ proc meas::average {t v ta tb} {
     return [expr {$area / ($tb - $ta)}]
 }
 
-# Value of v at time tx, linearly interpolated between the two points around it.
+# interpolated value
 proc meas::value_at {t v tx} {
     if {$tx < [lindex $t 0] || $tx > [lindex $t end]} {
         error "value_at: $tx is outside the waveform [lindex $t 0] .. [lindex $t end]"
@@ -130,8 +127,7 @@ proc meas::value_at {t v tx} {
     return $v0
 }
 
-# Signed offsets DIV - REF: each REF edge paired with the nearest DIV edge.
-# REF edges with no DIV edge within half a period on either side are an error (not in lock).
+# DIV - REF offsets
 proc meas::edge_offsets {ref div period} {
     if {[llength $ref] == 0} { error "edge_offsets: no REF edges" }
     if {[llength $div] == 0} { error "edge_offsets: no DIV edges" }
@@ -149,7 +145,7 @@ proc meas::edge_offsets {ref div period} {
     return $out
 }
 
-# Worst |DIV - REF| over the given REF edges.
+# worst offset
 proc meas::worst_offset {ref div period} {
     set w 0.0
     foreach o [edge_offsets $ref $div $period] {
@@ -158,13 +154,13 @@ proc meas::worst_offset {ref div period} {
     return $w
 }
 
-# Least-squares polynomial fit y = c0 + c1 x + ... + cn x^n; returns {c0 c1 ... cn}.
+# polynomial fit
 proc meas::polyfit {x y order} {
     set m [llength $x]
     if {$m != [llength $y]} { error "polyfit: x and y differ in length" }
     set n [expr {$order + 1}]
     if {$m < $n} { error "polyfit: $m points cannot fit order $order" }
-    # Normal equations A c = b.
+    # normal equations
     for {set i 0} {$i < $n} {incr i} {
         for {set j 0} {$j < $n} {incr j} { set A($i,$j) 0.0 }
         set b($i) 0.0
@@ -189,9 +185,7 @@ proc meas::polyfit {x y order} {
     return $c
 }
 
-# Solves the square system M c = r by Gaussian elimination with partial pivoting (M a list of rows, r a
-# list). A pivot smaller than tiny in size leaves an unknown undetermined: an error naming it (its index).
-# Rows whose factor is zero are skipped (no change to them), which keeps sparse systems quick.
+# gaussian elimination, partial pivoting
 proc meas::solve {M r {tiny 1e-300}} {
     set n [llength $r]
     if {[llength $M] != $n} { error "solve: [llength $M] rows for [llength $r] right-hand values" }
@@ -232,7 +226,7 @@ proc meas::polyval {c x} {
     return $y
 }
 
-# Root of polyval(c, x) = y inside [a, b] by bisection; the ends must bracket it.
+# bisection root
 proc meas::polysolve {c y a b} {
     set fa [expr {[polyval $c $a] - $y}]
     set fb [expr {[polyval $c $b] - $y}]
@@ -245,7 +239,7 @@ proc meas::polysolve {c y a b} {
     return [expr {0.5 * ($a + $b)}]
 }
 
-# Prints a figure as 'name = value' only if it is a finite number; anything else ends the bench.
+# figure print
 proc meas::figure {name value} {
     if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
         error "figure $name is not a finite number: $value"
@@ -253,7 +247,7 @@ proc meas::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Means of v over n consecutive windows of one period each, the first starting at t0.
+# cycle means
 proc meas::cycle_means {t v t0 period n} {
     if {$n < 1} { error "cycle_means: n must be at least 1, not $n" }
     if {$period <= 0} { error "cycle_means: the period must be positive" }
@@ -265,9 +259,7 @@ proc meas::cycle_means {t v t0 period n} {
     return $out
 }
 
-# Step comparison: two responses (lists of the same length, each a change from its own pre-step value).
-# Returns 100 * max_k |a_k - m_k| / max_k |m_k|: the largest difference as a share of the model's (m)
-# largest response. A model with no response is an error, not a figure.
+# step error, percent of the model's response
 proc meas::step_error_pct {a m} {
     if {[llength $a] != [llength $m]} { error "step_error_pct: [llength $a] values against [llength $m]" }
     if {[llength $m] == 0} { error "step_error_pct: no values" }
@@ -282,17 +274,14 @@ proc meas::step_error_pct {a m} {
     return [expr {100.0 * $dmax / $mmax}]
 }
 
-# Amplitude (peak) of the k-th harmonic of 1/period in v over n whole periods from t0, after a straight drift
-# is taken off (a loop still settling adds one, and it is not ripple): the line through the means of the first
-# and the last period, which a periodic wave leaves flat (n of at least 2).
-# The ends are interpolated; the integrals are trapezoidal on the simulator's own points.
+# k-th harmonic, drift removed
 proc meas::harmonic {t v t0 period n k} {
     if {$n < 2 || $k < 1} { error "harmonic: n must be at least 2 and k at least 1" }
     set t1 [expr {$t0 + $n * $period}]
     if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
         error "harmonic: window $t0 .. $t1 is outside the waveform [lindex $t 0] .. [lindex $t end]"
     }
-    # the window's points, with interpolated ends
+    # window points
     set ws {}; set vs {}
     set tp [lindex $t 0]; set vp [lindex $v 0]
     foreach x [lrange $t 1 end] y [lrange $v 1 end] {

@@ -1,31 +1,16 @@
-# The model bench's own part (benches/loop.tcl model): measure the blocks on transistors at the corner,
-# fit the behavioural model, and run the cold start of every LO through the model with the logic.
-#   1. transistors (tcl/modeldecks.tcl): the amplitude search of the logic on the transistor detector at the
-#      middle band (TGT 3); swing and f against AMP at bands 0, 8, 15 (the detector at TGT 7 at code 63,
-#      as before; its reading there is the amperr bench's, tcl/amperrbench.tcl); every
-#      band's tuning at the window's ends and centre at the code the search would pick there; the dividers;
-#      the pump's current per ICP code, its park and its window comparator
-#   2. the fit: f = 1/(2 pi sqrt(L C(band, VTUNE, swing, DET_EN))), the swing against AMP, the detector's
-#      threshold per TGT, Icp(code), the divider's delay and first-edge count; printed
-#   3. the cold start (model/coldstart.sp with model/vco_lc.va and model/loop_cosim.sv): 32 LOs at TGT 3;
-#      prints lock_time_us (32), each LO's band and VTUNE at lock (the TGT 7 cold start and amp_error_flag
-#      are the amperr bench's)
-#   4. the VCO's phase noise at the locks (tcl/vconoise.tcl: the ISF and .noise at the lowest and highest
-#      VCO frequency locked, a line in f0 between them, checked at a third lock), then the noise budget
-#      (model/noise_budget.py) at each true lock: jitter_ps (one a lock, an estimate)
-# Lines other than the figures carry no '='.
+# model bench, cold start of every LO through the model
+# prints lock_time_us and jitter_ps; other lines carry no '='
 source [file join [file dirname [info script]] modeldecks.tcl]
 source [file join [file dirname [info script]] vconoise.tcl]
 namespace eval modelbench {
-    variable tstop 110e-6       ;# a cold start's scheduled end: past the 100 us limit, so a late lock shows
-    variable t_after 2e-6       ;# a run stops this long after LOCK rises
-    variable tie_v 0.030        ;# a near tie: the chosen band's lock VTUNE within 30 mV of the nearest's distance
+    variable tstop 110e-6       ;# past the 100 us limit
+    variable t_after 2e-6       ;# stop after LOCK
+    variable tie_v 0.030        ;# near tie
 }
 
 proc modelbench::num {x {fmt %.4g}} { return [format $fmt $x] }
 
-# VTUNE at which band b of the fitted tank runs at f (Hz) at code a, DET_EN 0, by bisection on 0..VDD;
-# empty when f lies outside the band's range there
+# lock vtune by bisection
 proc modelbench::lock_v {tank swing b a f vdd} {
     set lo 0.0; set hi $vdd
     set flo [expr {[modeldecks::model_f $tank $swing $b $lo $a 0] - $f}]
@@ -39,9 +24,7 @@ proc modelbench::lock_v {tank swing b a f vdd} {
     return [expr {0.5 * ($lo + $hi)}]
 }
 
-# The logic's band against the fitted tank at the LO's calibrated code: the lock VTUNE of the chosen band
-# and of its neighbours, and the band of all 16 whose lock VTUNE is nearest VDD/2. Returns {kind line},
-# kind nearest, tie (within tie_v of the nearest's distance) or other.
+# band choice against the fitted tank
 proc modelbench::band_choice {tank swing band a f vdd} {
     variable tie_v
     set vc [expr {0.5 * $vdd}]
@@ -76,7 +59,7 @@ proc modelbench::main {cfg} {
     set corner [dict get $cfg corner]
     set mid $modeldecks::band_mid
 
-    # ---- 1. transistor runs, stage 1 ----
+    # transistor runs
     set m [modeldecks::measure $cfg]
     set div [dict get $m div]; set pump [dict get $m pump]; set pfd [dict get $m pfd]
     lassign [modeldecks::threshold_from_search $modeldecks::search(s3,steps)] vth3 reach3 lo3 hi3
@@ -86,15 +69,14 @@ proc modelbench::main {cfg} {
         puts "detector at TGT $modeldecks::tgt_product (band $mid, transistors): AMP_HI 0 up to code 63 ([num $lo3] Vpp): the target is not reached"
     }
     set swing [modeldecks::fit_swing_model $cfg [list 0 $mid 15]]
-    # no run here is at TGT 7 (its cold start is the amperr bench's): the deck's TGT 7 threshold follows the
-    # design rule of the other targets, the TGT 3 threshold + 0.1 V a step
+    # TGT 7 threshold, 0.1 V a step
     set vth7 [expr {$vth3 + 0.1 * ($modeldecks::tgt_test - $modeldecks::tgt_product)}]
 
-    # ---- transistor runs, stage 2: tuning ----
+    # tuning runs
     modeldecks::measure_tuning $cfg $swing [expr {$reach3 ? $vth3 : 99.0}]
     dict set swing sv [modeldecks::fit_sv $cfg]
 
-    # ---- 2. the fit ----
+    # fit
     lassign [modeldecks::fit_tank $cfg] tank used
     set worst 0.0; set wpt {}; set wtune 0.0
     foreach d $modeldecks::points {
@@ -126,7 +108,7 @@ proc modelbench::main {cfg} {
     puts "  swing: Vpp is vm (1 - exp(-(AMP - a0)/ac)) (1 + sv x); vm [num [dict get $swing vm0]] + [num [dict get $swing vm1]] b + [num [dict get $swing vm2]] b2 V, a0 [num [dict get $swing a00]] + [num [dict get $swing a01]] b + [num [dict get $swing a02]] b2, ac [num [dict get $swing ac0]] + [num [dict get $swing ac1]] b + [num [dict get $swing ac2]] b2, sv [num [dict get $swing sv]] 1/V"
     puts "  model against every transistor point: f within [format %.2f [expr {$worst / 1e6}]] MHz (worst at band [dict get $wpt band], VTUNE [dict get $wpt vtune] V, AMP [dict get $wpt amp]), swing within [format %.0f [expr {1e3 * $sworst}]] mV; at the tuning points (each band at its calibrated code, DET_EN 0) f within [format %.2f [expr {$wtune / 1e6}]] MHz"
     puts "  detector: AMP_HI is 1 when Vpp > [num $vth3] V at TGT 3 (other TGT: the TGT 3 threshold + 0.1 V a step, a design value; every run here is at TGT 3); $agree of $nagree TGT-3 readings on transistors agree"
-    # pump: Icp = icp0 + icp1 code
+    # pump, Icp = icp0 + icp1 code
     set A {}; set k 0
     foreach i [dict get $pump icp] { lappend A [list 1.0 [expr {double($k)}]]; incr k }
     lassign [modeldecks::lsq $A [dict get $pump icp]] icp0 icp1
@@ -147,7 +129,7 @@ proc modelbench::main {cfg} {
     if {$n0 < 4 || $n0 > 16} { error "the divider's first edge counts $n0 I edges after release (the model's divider takes 4..16)" }
     puts "  PFD: reset pulse [format %.3f [expr {[dict get $pfd reset_pulse] * 1e9}]] ns at zero offset, REF to UP [format %.1f [expr {[dict get $pfd clk_to_up] * 1e12}]] ps, REF_DLY [format %.3f [expr {[dict get $pfd ref_dly] * 1e9}]] ns behind REF, FDIV_DLY [format %.3f [expr {[dict get $pfd fdiv_dly] * 1e9}]] ns[expr {[dict get $pfd has_fdiv_dly] ? { behind FDIV} : { (the cell has no FDIV_DLY port: taken equal to REF_DLY)}}]"
     puts "  dividers: I edge to FDIV [format %.1f [expr {$ck2div * 1e12}]] ps (CK_MMD to FDIV), first FDIV edge on the ${n0}th I edge after release ([format %.3f [expr {[dict get $div latency] * 1e9}]] ns at 4.96 GHz)"
-    # F14b: band centres at the calibrated code, and the race offset
+    # band centres and race offset
     set centres {}; set codes {}
     for {set b 0} {$b < 16} {incr b} {
         set code [lindex [modeldecks::model_code $swing $b [expr {$reach3 ? $vth3 : 99.0}]] 0]
@@ -160,7 +142,7 @@ proc modelbench::main {cfg} {
     foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] { lappend steps [format %.1f [expr {($b - $a) / 1e6}]] }
     set step [expr {([lindex $centres end] - [lindex $centres 0]) / 15.0}]
     set off [expr {0.5 * $step / [lindex $centres $mid]}]
-    # the logic's RACE_OFS is in 1/256 of N: 2 x 100 MHz / 256 at the VCO a step
+    # RACE_OFS step
     set ofs_code [expr {int(round(0.5 * $step / (2 * 100e6 / 256.0)))}]
     set ofs_reset "not found"
     if {![catch {open [file join $root rtl ctrl_regs.sv]} fh]} {
@@ -170,12 +152,12 @@ proc modelbench::main {cfg} {
     puts "  band steps (MHz): $steps; mean [format %.1f [expr {$step / 1e6}]] MHz; race offset (half a mean step) [format %.3f [expr {100 * $off}]] % of f, [format %.2f [expr {256 * $off}]] FDIV periods in 256, RACE_OFS $ofs_code in the logic's steps of 0.78 MHz at the VCO (its reset value, which the cold start uses: $ofs_reset)"
     puts "transistor runs and fit took [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
 
-    # ---- 3. the cold starts ----
+    # cold starts
     set osdi [file join [dict get $cfg dir] vco_lc.osdi]
     if {[catch {exec openvaf [file join $root model vco_lc.va] -o $osdi 2>@1} out]} {
         error "the Verilog-A VCO did not compile: [string range $out 0 200]"
     }
-    # the PFD's flip-flops switch in t_pfd; the AND's delay makes up the rest of the measured reset pulse
+    # pfd switching
     set t_pfd 10e-12
     set t_rst [expr {max([dict get $pfd reset_pulse] - $t_pfd, 1e-12)}]
     set params [dict create fref 100e6 t_div [num $ck2div] t_dly [num [dict get $pfd ref_dly]] t_fdly [num [dict get $pfd fdiv_dly]] \
@@ -232,7 +214,7 @@ proc modelbench::main {cfg} {
             continue
         }
         lappend rows $t_us
-        # the loop gain at the lock point (I rate) with the table's pump current
+        # loop gain at lock
         set b [dict get $r band]; set a [dict get $r amp]; set v [dict get $r vtune_lock]
         set kv [expr {0.5 * ([modeldecks::model_f $tank $swing $b [expr {$v + 0.01}] $a 0] - [modeldecks::model_f $tank $swing $b [expr {$v - 0.01}] $a 0]) / 0.02}]
         set icp [expr {$icp0 + $icp1 * [dict get $r icp]}]
@@ -254,7 +236,7 @@ proc modelbench::main {cfg} {
     set nb [expr {[dict get $nchoice nearest] + [dict get $nchoice tie] + [dict get $nchoice other]}]
     puts "band choice at $corner: of $nb LOs that raised LOCK, [dict get $nchoice nearest] in the nearest band, [dict get $nchoice tie] within 30 mV of it, [dict get $nchoice other] not"
 
-    # the loop at the highest and lowest Icp times gain of the corner's locks (model/filter_design.py)
+    # loop at the gain extremes
     if {[llength $gains] > 0} {
         set gs [lsort -real -index 0 $gains]
         foreach which {highest lowest} g [list [lindex $gs end] [lindex $gs 0]] {
@@ -269,9 +251,7 @@ proc modelbench::main {cfg} {
             puts "loop at the $which Icp x gain ($label): Icp [format %.1f [expr {$icp * 1e6}]] uA, gain [format %.1f [expr {$kv / 1e6}]] MHz/V at I, N [format %.2f $n]: crossover [num $fd(crossover_mhz)] MHz, phase margin [num $fd(phase_margin_deg)] deg, closed-loop -3 dB [num $fd(bw3db_mhz)] MHz, peaking [num $fd(peaking_db)] dB"
         }
     }
-    # ---- 4. the noise budget (model/noise_budget.py, an estimate) at every true lock: the pump's .noise and
-    #      the PFD's reset pulse measured above, each lock's Icp, gain and N, the filter measured at the
-    #      corner, the VCO's phase noise at each lock from the bench's own runs (tcl/vconoise.tcl)
+    # noise budget
     set jit {}
     if {[llength $gains] >= 3} {
         set dir [dict get $cfg dir]

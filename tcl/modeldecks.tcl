@@ -1,24 +1,20 @@
-# The model bench's decks and fits (benches/loop.tcl model): the blocks measured on transistors at the
-# corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the behavioural model's parameters fitted to them.
-# At most two ngspice runs at once, each in its own folder under the bench's folder, one thread each.
+# model bench decks and fits, two ngspice runs at once
 namespace eval modeldecks {
     variable maxjobs 2
     variable jobs {}        ;# queue of {name cmd folder}
     variable running 0
-    variable done           ;# array: name -> {rc output}
-    variable lhenry 1.2e-9  ;# the coil's inductance (coil.spice, its bench prints l_nh = 1.2)
-    variable amp_start 44   ;# AMP_START: the code the sequencer starts at (the logic's register reset)
-    variable tgt_product 3  ;# TGT of the product (1.2 Vpp)
-    variable tgt_test 7     ;# the test target above any reachable swing
-    variable band_mid 8     ;# the band the first calibration runs at (the search's first try)
-    variable reversals {}   ;# {run seconds} of each time reversal the Icarus shim reported
+    variable done           ;# name -> {rc output}
+    variable lhenry 1.2e-9  ;# coil, 1.2 nH
+    variable amp_start 44   ;# AMP_START
+    variable tgt_product 3  ;# product TGT, 1.2 Vpp
+    variable tgt_test 7     ;# test TGT
+    variable band_mid 8     ;# first calibration band
+    variable reversals {}   ;# shim time reversals
 }
 
-# ---- running decks, two at once -----------------------------------------------------------------------
+# running decks
 
-# Queues one run: cmd is a list (program and arguments) started inside folder. A job queued with
-# front 1 runs before the others waiting (the steps of a search, whose next step waits for this one).
-# then: a script evaluated at global level when the run has finished (it may queue more runs).
+# queue one run
 proc modeldecks::queue {name folder cmd {front 0} {then ""}} {
     variable jobs
     file mkdir $folder
@@ -63,7 +59,7 @@ proc modeldecks::reader {name ch} {
     }
 }
 
-# Runs everything queued (at most maxjobs at once) and waits for all of it.
+# run the queue
 proc modeldecks::run_all {} {
     variable jobs; variable running
     set ::modeldecks::failure ""
@@ -72,7 +68,7 @@ proc modeldecks::run_all {} {
     if {$::modeldecks::failure ne ""} { error $::modeldecks::failure }
 }
 
-# Writes deck text as NAME.sp in its own folder under the bench's folder and queues ngspice on it.
+# queue one deck
 proc modeldecks::queue_deck {cfg name text {front 0} {then ""}} {
     set folder [file join [dict get $cfg dir] $name]
     file mkdir $folder
@@ -80,7 +76,7 @@ proc modeldecks::queue_deck {cfg name text {front 0} {then ""}} {
     queue $name $folder [list ngspice -b $name.sp -o $name.log] $front $then
 }
 
-# The log of a finished deck run; any failure of ngspice is an error with a one-line reason.
+# deck log
 proc modeldecks::deck_log {cfg name} {
     variable done
     if {![info exists done($name)]} { error "$name: the run did not finish" }
@@ -94,9 +90,7 @@ proc modeldecks::deck_log {cfg name} {
     }
     variable reversals
     foreach line [split $ltext \n] {
-        # The Icarus shim cannot step back: after ngspice rejects an analog step it applies the next inputs
-        # late by the step taken back (one I edge or logic input, once). Up to 0.25 ns (a quarter of the 1 ns
-        # lock criterion, half the 0.5 ns maximum step) is counted and reported; more fails the run.
+        # shim late inputs, up to 0.25 ns counted
         if {[regexp {time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim} $line -> ta tb]} {
             set back [expr {$ta - $tb}]
             if {$back > 0.25e-9} { error "$name: the Icarus shim stepped back [format %.1f [expr {$back * 1e12}]] ps (more than 0.25 ns)" }
@@ -115,7 +109,7 @@ proc modeldecks::deck_log {cfg name} {
     return $ltext
 }
 
-# ---- the tank: coil, lc_vco, amp_reader, div2 and lo_buf's input ---------------------------
+# tank decks
 
 proc modeldecks::bits {code width} {
     set l {}
@@ -123,10 +117,7 @@ proc modeldecks::bits {code width} {
     return $l
 }
 
-# A tank deck at one band; points is a list of dicts {vtune amp det tgt}. Each point prints
-# RESULT k ta tb vmax vmin amp_hi_early amp_hi_late.
-# The wire-load capacitors that spice/pll_top.spice puts on the nets of the tank deck (so the deck loads
-# the tank and its divider as the top level does).
+# tank deck wire loads, as spice/pll_top.spice
 proc modeldecks::tank_wires {} {
     global root
     set f [open [file join $root spice pll_top.spice]]; set t [read $f]; close $f
@@ -177,7 +168,7 @@ proc modeldecks::tank_deck {cfg name band points {front 0} {then ""}} {
     queue_deck $cfg $name $deck $front $then
 }
 
-# Parses a tank deck's log: list of dicts {vtune amp det tgt f vpp hi}, f 0 where the tank did not oscillate.
+# tank results
 proc modeldecks::tank_results {cfg name points} {
     set vdd [dict get $cfg vdd]
     set ltext [deck_log $cfg $name]
@@ -196,9 +187,9 @@ proc modeldecks::tank_results {cfg name points} {
         if {$vx < -90 || $vn > 90 || $h0 < -90 || $h1 < -90} { error "$name: point $k: a swing or AMP_HI measure found nothing" }
         set vpp [expr {$vx - $vn}]
         set f 0.0
-        # a swing under 50 mV is no oscillation (its crossings are start-up residue)
+        # under 50 mV is no oscillation
         if {$ta > 0 && $tb > $ta && $vpp > 0.05} { set f [expr {16.0 / ($tb - $ta)}] }
-        # the detector's decision: the later one; both must agree for a settled reading
+        # detector decision
         set hi [expr {$h1 > 0.5 * $vdd ? 1 : 0}]
         set hi0 [expr {$h0 > 0.5 * $vdd ? 1 : 0}]
         set d [dict merge $pt [dict create f $f vpp $vpp hi $hi settled [expr {$hi == $hi0}]]]
@@ -214,7 +205,7 @@ proc modeldecks::show_point {band d} {
     puts "  band $band VTUNE [format %.3f [dict get $d vtune]] V AMP [dict get $d amp] DET_EN [dict get $d det] TGT [dict get $d tgt]: $fs, [format %.3f [dict get $d vpp]] Vpp$h"
 }
 
-# ---- the pump: Icp per code (UP and DN), the park (EN high and low), the window comparator ----------------
+# pump decks
 
 proc modeldecks::pump_deck {cfg} {
     set vdd [dict get $cfg vdd]
@@ -226,32 +217,32 @@ proc modeldecks::pump_deck {cfg} {
             lappend body "alter vup dc = [expr {$up * $vdd}]" "alter vupb dc = [expr {(1 - $up) * $vdd}]"
             lappend body "alter vdn dc = [expr {$dn * $vdd}]" "alter vdnb dc = [expr {(1 - $dn) * $vdd}]"
             lappend body "op" "echo ICP $c $dir \$&i(vcp)" "destroy all"
-            # the pump's noise current with this leg on (default solver: KLU breaks .noise)
+            # pump noise, default solver
             lappend body "noise v(pn) vnd dec 1 1e4 1e8" "setplot noise1" \
                 "let n1 = onoise_spectrum\[0\]" "let n2 = onoise_spectrum\[1\]" "let n3 = onoise_spectrum\[2\]" "let n4 = onoise_spectrum\[3\]" \
                 "let n5 = onoise_spectrum\[4\]" "echo PNOISE $c $dir \$&n1 \$&n2 \$&n3 \$&n4 \$&n5" "destroy all"
         }
     }
-    # park: VT_HOLD on, pump legs idle, CPOUT 0.1 V either side of mid-supply
+    # park
     lappend body "alter vup dc = 0" "alter vupb dc = $vdd" "alter vdn dc = 0" "alter vdnb dc = $vdd"
     lappend body "alter vvth dc = $vdd"
     foreach dv {-0.1 0.1} {
         lappend body "alter vcp dc = [expr {0.5 * $vdd + $dv}]" "op" "echo PARK [expr {0.5 * $vdd + $dv}] \$&i(vcp)" "destroy all"
     }
-    # the same with the pump's EN low (CP_EN = 0, VT_HOLD = 1)
+    # park, EN low
     lappend body "alter ven dc = 0"
     foreach dv {-0.1 0.1} {
         lappend body "alter vcp dc = [expr {0.5 * $vdd + $dv}]" "op" "echo PARK0 [expr {0.5 * $vdd + $dv}] \$&i(vcp)" "destroy all"
     }
     lappend body "alter ven dc = $vdd"
-    # window comparator: CPOUT swept with the pump idle (VT_HOLD off)
+    # window comparator sweep
     lappend body "alter vvth dc = 0"
     lappend body "dc vcp 0.1 [expr {$vdd - 0.1}] 0.002"
     foreach {v n d} {tlo tune_lo fall thi tune_hi rise} {
         lappend body "let $v = -1" "meas dc $v when v($n)=[expr {0.5 * $vdd}] $d=1"
     }
     lappend body "echo WINDOW \$&tlo \$&thi"
-    # the loop filter (its AC bench: R3 at 1 kHz, R2 and C1 at 300 MHz, C1 + C2 at 10 Hz, R3 C3 at 1 MHz)
+    # loop filter ac
     lappend body "ac dec 20 10 1e9" "let r3v = real(v(cpa)/i(vfa))" "let yp = 1/v(cpa) - 1/r3v" \
         "let ypr = real(yp)" "let ypc = imag(yp)/(2*pi*frequency)" "let tau3 = imag(1/v(vtb))/(2*pi*frequency)"
     foreach {v w at} {r3 r3v 1e3 gr2 ypr 3e8 c1 ypc 3e8 ctot ypc 10 t3 tau3 1e6} {
@@ -264,8 +255,7 @@ proc modeldecks::pump_deck {cfg} {
     queue_deck $cfg pump $deck
 }
 
-# Icp per code (A, the mean of UP and DN), the UP/DN mismatch per code, the noise current with UP or DN on
-# per code ({code dir S(10k) S(100k) S(1M) S(10M) S(100M)}, A/sqrt(Hz)), the park (V, ohm), the window (V).
+# pump results
 proc modeldecks::pump_results {cfg} {
     set ltext [deck_log $cfg pump]
     set icp {}; set mm {}; set noise {}
@@ -281,7 +271,7 @@ proc modeldecks::pump_results {cfg} {
         foreach dir {up dn} {
             if {![info exists cur($c,$dir)] || ![string is double -strict $cur($c,$dir)]} { error "pump: no $dir current at code $c" }
         }
-        # i(vcp) is the current into the holding source: + for UP (sourced into CPOUT), - for DN
+        # UP positive, DN negative
         set iu $cur($c,up); set id [expr {-$cur($c,dn)}]
         if {$iu <= 0 || $id <= 0} { error "pump: code $c gives UP [format %.3g $iu] A, DN [format %.3g $id] A" }
         foreach dir {up dn} {
@@ -294,10 +284,10 @@ proc modeldecks::pump_results {cfg} {
     }
     if {![info exists park] || [llength $park] != 4} { error "pump: no park operating points" }
     lassign $park v1 i1 v2 i2
-    # the park as a source vpark behind rpark: i into the holding source = (vpark - v)/rpark
+    # park source and resistance
     set rpark [expr {-($v2 - $v1) / ($i2 - $i1)}]
     set vpark [expr {$v1 + $i1 * $rpark}]
-    # with EN low: the conductance the park still has (0 where it is open) and its source
+    # park with EN low
     if {![info exists park0] || [llength $park0] != 4} { error "pump: no park operating points with EN low" }
     lassign $park0 v1 i1 v2 i2
     set gpark0 [expr {-($i2 - $i1) / ($v2 - $v1)}]
@@ -315,10 +305,9 @@ proc modeldecks::pump_results {cfg} {
                 filter [dict create r2 $r2 c2 $c2 c1 $c1 r3 $r3 c3 $c3]]
 }
 
-# ---- the cold-start deck --------------------------------------------------------------------------------
+# cold-start deck
 
-# ngspice control lines: worst and mean DIV - REF over the ten REF cycles ending at the last REF edge
-# before time variable tv, and the mean VTUNE over them; echoed as "TAG worst mean vtune" (-1 if not found).
+# DIV - REF over ten cycles
 proc modeldecks::edge_measure {tag tv} {
     return [string map [list @TAG@ $tag @TV@ $tv] {
 let jl = floor((@TV@ - tr0)/tref)
@@ -383,7 +372,7 @@ if tl > 0
     return $m
 }
 
-# The logic's sources for the cold-start image: the wrapper, the RTL it names, the model's divider and top.
+# logic sources
 proc modeldecks::logic_sources {} {
     global root
     set src [list [file join $root model loop_cosim.sv] [file join $root model mmd_div.sv] [file join $root tb ctrl_cosim.sv]]
@@ -392,10 +381,7 @@ proc modeldecks::logic_sources {} {
     return $src
 }
 
-# The first calibration alone (stop kind cal0): the run stops when DET_EN rises, then when it falls (the
-# first calibration's end, where AMP_ERR is set if code 63 failed), and runs 0.1 us more so that AMP_ERR has
-# settled. Echoes "CAL0 tend te t_det_on t_det_off t_amp_err t_fdiv amp_err amp" and, from enable to the
-# run's end, "CAL0BAND band_min band_max band_at_amp_err" (-1 where a measure found nothing).
+# first calibration alone
 proc modeldecks::cal0_lines {} {
     return {
 let npt = length(time)
@@ -439,8 +425,7 @@ echo CAL0BAND $&bmin $&bmax $&bae
 }
 }
 
-# Parses a cal0 run's log: dict with tend te t_det_on t_det_off t_amp_err t_fdiv amp_err amp band_min
-# band_max band_at_amp_err (times in s, -1 where a measure found nothing).
+# cal0 results
 proc modeldecks::cal0_results {cfg name} {
     set ltext [deck_log $cfg $name]
     set keys {tend te t_det_on t_det_off t_amp_err t_fdiv amp_err amp band_min band_max band_at_amp_err}
@@ -459,9 +444,7 @@ proc modeldecks::cal0_results {cfg name} {
     return $r
 }
 
-# Queues the cold start of one LO: the Icarus image compiled in the run's folder, then ngspice.
-# deck params: dict of .param names and values; vco: dict of the VCO model's parameters.
-# stop: lock (the run ends 2 us after LOCK, or after BAND_ERR) or cal0 (the first calibration alone).
+# cold start of one LO
 proc modeldecks::coldstart_deck {cfg name chan tx tgt n0 params vco osdi {stop lock}} {
     set folder [file join [dict get $cfg dir] $name]
     file mkdir $folder
@@ -471,8 +454,7 @@ proc modeldecks::coldstart_deck {cfg name chan tx tgt n0 params vco osdi {stop l
     set vlines {}
     dict for {k v} $vco { lappend vlines "$k=$v" }
     if {$stop eq "lock"} {
-        # LOCK ends a run; so does BAND_ERR, on which the logic parks until a register write
-        # (rtl/ctrl_seq.sv, S_BANDERR), so no lock can follow
+        # LOCK or BAND_ERR ends a run
         set stops [list "stop when v(vlockd) > 0.5" "stop when v(vbanderrd) > 0.5"]
         set meas [measure_lines]
     } elseif {$stop eq "cal0"} {
@@ -491,8 +473,7 @@ proc modeldecks::coldstart_deck {cfg name chan tx tgt n0 params vco osdi {stop l
     queue $name $folder [list sh -c "[join $ivl { }] && exec ngspice -b $name.sp -o $name.log"]
 }
 
-# Parses a cold start's log: dict with tend te tl amp_err lock_end lol_end band_err_end, and when LOCK rose:
-# band amp icp vtune (at LOCK), before {worst mean vtune} and after {worst mean vtune} (s, s, V).
+# cold-start results
 proc modeldecks::coldstart_results {cfg name} {
     set ltext [deck_log $cfg $name]
     set r [dict create]
@@ -526,9 +507,9 @@ proc modeldecks::coldstart_results {cfg name} {
     return $out
 }
 
-# ---- the transistor measurements of the model bench ------------------------------------------------
+# transistor measurements
 
-# Every tank point measured, as dicts {band vtune amp det tgt f vpp hi settled src}.
+# tank points
 proc modeldecks::keep_points {band src pts} {
     foreach d $pts {
         dict set d band $band
@@ -538,8 +519,7 @@ proc modeldecks::keep_points {band src pts} {
     }
 }
 
-# The amplitude search of the logic, on the transistor detector (band, TGT, VTUNE parked at mid-supply):
-# code = 0; for bit 32..1: apply code|bit, and keep the bit if AMP_HI = 0. One run a step, in turn.
+# amplitude search on transistors
 proc modeldecks::search_start {cfg tag band tgt} {
     variable search
     set search($tag,code) 0
@@ -569,7 +549,7 @@ proc modeldecks::search_done {cfg tag name pt} {
     if {$search($tag,bit) > 0} { search_queue $cfg $tag }
 }
 
-# The dividers (loopdecks::dividers on transistors) in a child tclsh, so they run beside the tank decks.
+# dividers in a child tclsh
 proc modeldecks::dividers_job {cfg fvco} {
     global root
     set folder [file join [dict get $cfg dir] dividers]
@@ -594,10 +574,7 @@ proc modeldecks::dividers_results {} {
     return [dict create ratio $ratio modulus $modulus latency $latency ck2div $ck2div]
 }
 
-# Runs all the transistor measurements of the corner; returns a dict of their results.
-# Stage 1: the amplitude search at the middle band (TGT 3), the swing against AMP at bands 0, 8 and 15
-# (DET_EN = 1, with TGT 7 at code 63), the dividers and the pump. Stage 2: every band's tuning at its
-# calibrated code (predicted from stage 1) at the window ends and centre, DET_EN = 0.
+# all transistor measurements
 proc modeldecks::measure {cfg} {
     variable band_mid; variable tgt_product; variable tgt_test; variable search
     set vdd [dict get $cfg vdd]
@@ -606,7 +583,7 @@ proc modeldecks::measure {cfg} {
     puts "transistor runs at [dict get $cfg corner], VDD $vdd V (window [format %.3f [expr {2.0 * $vdd / 9}]]..[format %.3f [expr {7.0 * $vdd / 9}]] V, parked at $vmid V)"
     search_start $cfg s3 $band_mid $tgt_product
     foreach b [list 0 $band_mid 15] {
-        # the middle band's search adds its own codes about the threshold
+        # middle band codes
         set codes [expr {$b == $band_mid ? {16 40 48 63} : {16 24 32 40 48 63}}]
         set pts {}
         foreach a $codes {
@@ -626,9 +603,9 @@ proc modeldecks::measure {cfg} {
     return [dict create div $div pump $pump pfd $pfd]
 }
 
-# ---- fits --------------------------------------------------------------------------------------------
+# fits
 
-# Least squares: rows of A (lists) against y; returns the coefficient list.
+# least squares
 proc modeldecks::lsq {A y} {
     set n [llength [lindex $A 0]]
     if {[llength $A] < $n} { error "lsq: [llength $A] points for $n unknowns" }
@@ -659,7 +636,7 @@ proc modeldecks::lsq {A y} {
     return $c
 }
 
-# Swing of the core: Vpp = vm (1 - exp(-(a - a0)/ac)) for a > a0. For given a0, ac the best vm is linear.
+# swing shape
 proc modeldecks::swing_shape {a a0 ac} {
     return [expr {$a > $a0 ? 1.0 - exp(-($a - $a0) / $ac) : 0.0}]
 }
@@ -672,7 +649,7 @@ proc modeldecks::swing_err {pts a0 ac} {
     foreach p $pts { lassign $p a v; set e [expr {max($e, abs($vm * [swing_shape $a $a0 $ac] - $v))}] }
     return [list $e $vm]
 }
-# pts: list of {code vpp}; returns {vm a0 ac worst}: a grid, then two finer grids about the best.
+# swing fit
 proc modeldecks::fit_swing {pts} {
     if {[llength $pts] < 3} { error "swing fit: only [llength $pts] oscillating points (3 needed)" }
     set best [list Inf 0 0 0]
@@ -694,14 +671,14 @@ proc modeldecks::fit_swing {pts} {
     return [list $vm $a0 $ac $e]
 }
 
-# Quadratic in the band through three (band, value) pairs: {c0 c1 c2}.
+# quadratic in band
 proc modeldecks::quad3 {bs vs} {
     set A {}
     foreach b $bs { lappend A [list 1.0 $b [expr {$b * $b}]] }
     return [lsq $A $vs]
 }
 
-# Model swing at band b, code a, VTUNE offset x from the centre.
+# model swing
 proc modeldecks::model_swing {fit b a {x 0.0}} {
     set vm [expr {[dict get $fit vm0] + [dict get $fit vm1] * $b + [dict get $fit vm2] * $b * $b}]
     set a0 [expr {[dict get $fit a00] + [dict get $fit a01] * $b + [dict get $fit a02] * $b * $b}]
@@ -710,15 +687,13 @@ proc modeldecks::model_swing {fit b a {x 0.0}} {
     return [expr {max($s, 0.0)}]
 }
 
-# The code the logic's search ends at, on the model: the smallest code whose swing is above vth
-# (63 and a flag when none is).
+# model search code
 proc modeldecks::model_code {fit b vth} {
     for {set a 1} {$a <= 63} {incr a} { if {[model_swing $fit $b $a] > $vth} { return [list $a 1] } }
     return [list 63 0]
 }
 
-# The detector's threshold in swing, from the search's steps: between the swing of the code it ended at
-# (AMP_HI 0) and that of the next code (AMP_HI 1). Returns {vth reached lo hi}.
+# detector threshold from the search
 proc modeldecks::threshold_from_search {steps} {
     set lo {}; set hi {}
     foreach d $steps {
@@ -734,7 +709,7 @@ proc modeldecks::threshold_from_search {steps} {
     return [list [expr {0.5 * ($lo + $hi)}] 1 $lo $hi]
 }
 
-# Swing model from the DET_EN = 1 points at VTUNE centre of the bands measured at several codes.
+# swing model
 proc modeldecks::fit_swing_model {cfg bands} {
     set vmid [expr {0.5 * [dict get $cfg vdd]}]
     set vms {}; set a0s {}; set acs {}
@@ -751,7 +726,7 @@ proc modeldecks::fit_swing_model {cfg bands} {
     }
     set fit [dict create sv 0.0]
     foreach name {vm a0 ac} vals [list $vms $a0s $acs] {
-        # one band measured: the same swing in every band (the caller states what that stands in for)
+        # one band for all
         if {[llength $bands] == 1} {
             lassign [list [lindex $vals 0] 0.0 0.0] c0 c1 c2
         } else {
@@ -759,14 +734,11 @@ proc modeldecks::fit_swing_model {cfg bands} {
         }
         dict set fit ${name}0 $c0; dict set fit ${name}1 $c1; dict set fit ${name}2 $c2
     }
-    # rename a0 coefficients to the model's names a00 a01 a02 (done by the keys above) and ac0..ac2
+    # ac coefficients
     return $fit
 }
 
-# Stage 2: every band's tuning at the code the search would find there (the model's swing against the
-# measured threshold), DET_EN = 0, at the window's centre; in bands 0, the middle one and 15 also at the
-# window's ends (and two more points in the middle band). The varactor's terms of the fit are shared by
-# every band, so the centre gives each band's own C_band.
+# tuning runs
 proc modeldecks::measure_tuning {cfg swing vth} {
     variable band_mid
     set vdd [dict get $cfg vdd]
@@ -778,7 +750,7 @@ proc modeldecks::measure_tuning {cfg swing vth} {
         set pts {}
         foreach v $vs { lappend pts [dict create vtune [format %.4f $v] amp $code det 0 tgt 0] }
         set tp($b) $pts
-        # the longest decks first, so the two runs at a time end together
+        # longest decks first
         tank_deck $cfg tune$b $b $pts [expr {$b == $band_mid}]
     }
     run_all
@@ -789,8 +761,7 @@ proc modeldecks::measure_tuning {cfg swing vth} {
     }
 }
 
-# The swing's dependence on VTUNE from the tuning runs at the window's ends (bands 0, the middle one, 15; one
-# code a band): sv = d(Vpp)/dVTUNE / Vpp(centre).
+# swing against VTUNE
 proc modeldecks::fit_sv {cfg} {
     variable band_mid
     set vdd [dict get $cfg vdd]
@@ -812,9 +783,7 @@ proc modeldecks::fit_sv {cfg} {
     return [expr {$s / [llength $svs]}]
 }
 
-# The tank's capacitance from every oscillating point: C = 1/((2 pi f)^2 L), fitted as
-#   C = cb_b + cv1 x + cv2 x^2 + cv3 x^3 + ka1 d + ka2 d^2 + ka3 d^3 + cdet DET_EN,  x = VTUNE - vc, d = Vpp - va
-# (linear in its 23 unknowns). Returns a dict of them (fF, V) and the worst miss in f.
+# tank capacitance fit
 proc modeldecks::fit_tank {cfg} {
     variable lhenry
     set vc [expr {0.5 * [dict get $cfg vdd]}]
@@ -839,7 +808,7 @@ proc modeldecks::fit_tank {cfg} {
     return [list $fit $used]
 }
 
-# f of the model at a point (band, VTUNE, code, DET_EN), with the model's own swing.
+# model frequency
 proc modeldecks::model_f {tank swing b v a det} {
     set x [expr {$v - [dict get $tank vc]}]
     set s [model_swing $swing $b $a $x]
@@ -849,10 +818,9 @@ proc modeldecks::model_f {tank swing b v a det} {
     return [expr {1.0 / (2 * acos(-1) * sqrt([dict get $tank lnh] * 1e-9 * $c * 1e-15))}]
 }
 
-# ---- the PFD: reset pulse and delayed outputs -------------------------------------------------------
+# pfd decks
 
-# The pfd cell's ports, read from its .subckt line in the netlist, connected by name (the cell may or may
-# not have FDIV_DLY).
+# pfd ports by name
 proc modeldecks::netlist_text {file {depth 0}} {
     if {$depth > 4} { error "netlist: .include nested too deep at $file" }
     set f [open $file]; set t [read $f]; close $f
@@ -894,7 +862,7 @@ proc modeldecks::pfd_deck {cfg} {
     queue_deck $cfg pfd $deck
 }
 
-# {clk_to_up reset_pulse ref_dly fdiv_dly} in s (fdiv_dly: the REF_DLY value where the cell has no FDIV_DLY).
+# pfd results
 proc modeldecks::pfd_results {cfg} {
     set ltext [deck_log $cfg pfd]
     if {![regexp {PFD (\S+) (\S+) (\S+) (\S+) (\S+) (\d)} $ltext -> tr tu tuf trd tfd hasf]} { error "pfd: no result line" }

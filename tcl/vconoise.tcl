@@ -1,18 +1,10 @@
-# The VCO's phase noise at the model bench's own lock points (benches/loop.tcl model), by the pn bench's
-# method (model/pn_isf.py has the equations): coil + lc_vco + amp_reader (DET_EN 0) + div2 and the wiring
-# on OUTP/OUTN at the lock's band, code and VTUNE; a reference transient and the same with 24 charge kicks
-# of 10 fC (12 differential, 12 common, 2.5 ns apart from 12 ns, stepping through the cycle), side by side;
-# then .noise of lc_vco frozen at 16 bias points of one cycle of the reference run.
-# Three lock points: the lowest and the highest VCO frequency among the true locks (the anchors) and the
-# lock nearest their middle in another band (the check). Every lock's noise is the anchors' straight line in
-# the VCO frequency (each part in dB: white at 1 MHz, upconverted at 10 kHz, 100 kHz, 1 MHz); the check
-# point's own run against that line is printed.
+# vco phase noise at the model bench's locks, model/pn_isf.py
 namespace eval vconoise {
-    variable q_kick 10e-15      ;# charge of a kick (about 2 % of the tank's charge swing at 1.2 Vpp)
-    variable n_kick 24          ;# 12 differential, 12 common: the fewest pn_isf.py's four-harmonic fit takes
-    variable t_kick0 12e-9      ;# first kick, the oscillation settled
-    variable t_space 2.5e-9     ;# between kicks (a kick's phase settles in about 1.5 ns)
-    variable n_bias 16          ;# bias points over one cycle for .noise
+    variable q_kick 10e-15      ;# about 2 % of the tank charge
+    variable n_kick 24          ;# 12 differential, 12 common
+    variable t_kick0 12e-9      ;# first kick
+    variable t_space 2.5e-9     ;# kick spacing
+    variable n_bias 16          ;# noise bias points
 }
 
 proc vconoise::subckt {text name} {
@@ -25,7 +17,7 @@ proc vconoise::subckt {text name} {
     error "vco noise: no .subckt $name in the netlist"
 }
 
-# The netlist's lc_vco body as top-level instances, its inner nodes, the coil's L and R, the wiring on OUTP/OUTN.
+# lc_vco body, coil and wiring
 proc vconoise::cells {cfg} {
     global root
     set ntext [modeldecks::netlist_text [dict get $cfg netlist]]
@@ -73,7 +65,7 @@ proc vconoise::codes {band amp} {
     return [join $l \n]
 }
 
-# The transient pair of one point; tag names the folders. f: the model's f at the point (sets the kicks' phases).
+# isf transient pair
 proc vconoise::queue_isf {cfg c tag band amp vt f} {
     variable q_kick; variable n_kick; variable t_kick0; variable t_space
     set per [expr {1.0 / $f}]
@@ -117,7 +109,7 @@ proc vconoise::queue_isf {cfg c tag band amp vt f} {
     close $fk
 }
 
-# The .noise deck of one point, from its reference run's bias points.
+# noise deck
 proc vconoise::queue_noise {cfg c tag band amp vt} {
     global root
     variable n_bias; variable t_kick0
@@ -156,7 +148,7 @@ proc vconoise::queue_noise {cfg c tag band amp vt} {
     modeldecks::queue_deck $cfg ${tag}_noise [join $body \n]
 }
 
-# The estimate of one point: {f0_hz white_1m lf_10k lf_100k lf_1m pn_1m} (dBc/Hz at its own carrier).
+# one point's estimate
 proc vconoise::estimate {cfg c tag} {
     global root
     variable n_bias; variable t_kick0
@@ -184,13 +176,12 @@ proc vconoise::estimate {cfg c tag} {
     foreach k {f0_ghz pn_white_1mhz_dbc pn_lf_10khz_dbc pn_lf_100khz_dbc pn_lf_1mhz_dbc pn_meas_1mhz_dbc vpp} {
         if {![info exists fig($k)] || ![string is double -strict $fig($k)]} { error "$tag: pn_isf.py printed no $k" }
     }
-    # the upconverted parts as L at their own offsets: LF(f) / (2 (2 pi f)^2) is what pn_isf.py prints
+    # upconverted parts at their offsets
     return [list [expr {$fig(f0_ghz) * 1e9}] $fig(pn_white_1mhz_dbc) $fig(pn_lf_10khz_dbc) $fig(pn_lf_100khz_dbc) \
                  $fig(pn_lf_1mhz_dbc) $fig(pn_meas_1mhz_dbc) $fig(vpp)]
 }
 
-# locks: list of {name band amp vtune f_model}. Returns a dict name -> {f0 white lf10k lf100k lf1m pn1m}
-# for every lock, and prints the three points and the check.
+# noise at every lock
 proc vconoise::at_locks {cfg locks} {
     set c [cells $cfg]
     set byf [lsort -real -index 4 $locks]
@@ -228,7 +219,7 @@ proc vconoise::at_locks {cfg locks} {
                   $name $band $amp $vt [expr {$f0 / 1e9}] $vpp $w $l10 $l100 $l1 $pn]
     }
     puts "VCO noise runs (three points, two transients and a .noise deck each) took [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
-    # straight line in f0 between the anchors, each part in dB
+    # line between the anchors, in dB
     lassign $e(lo) fa wa a10 a100 a1
     lassign $e(hi) fb wb b10 b100 b1
     set out [dict create]
