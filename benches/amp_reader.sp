@@ -1,13 +1,5 @@
-* amp bench: the amp_reader's threshold at TGT 3 (plan 1.2 Vpp +- 0.05 V) on running VCOs, and TGT 7 above
-* the largest reachable swing. Band 7, VTUNE at the window centre (VDD/2), each VCO loaded by 27 fF a side
-* (the wiring of spice/pll_top.spice; the divider's input is left out here, the vco bench has it).
-* Eight VCOs at AMP 8, 11, 15, 20, 27, 36, 48, 63, each with its own amp_reader (DET_EN 1, TGT 3,
-* clocked at 500 MHz). Over 30..34 ns each gives its swing and ENVS - REF; the threshold vpp_th is the swing
-* where ENVS - REF crosses 0, linear between the two neighbouring codes that bracket it, and the comparator's
-* own decisions must flip at the same pair (amp_hi_ok = 1). A ninth VCO at band 15, AMP 63 (the largest
-* swing) has an amp_reader at TGT 7: amp_hi_tgt7 must read 0; tgt7_margin_mv = REF - ENVS there.
-* A tenth amp_reader with DET_EN 0 sits on the first tank, on its own supply: i_off_ua.
-* Prints vpp_th, amp_hi_ok, vpp_63_b15, amp_hi_tgt7, tgt7_margin_mv, i_on_ua, i_off_ua.
+* amp bench, TGT 3 threshold and TGT 7 out of reach
+* prints vpp_th, amp_hi_ok, vpp_63_b15, amp_hi_tgt7, tgt7_margin_mv, i_on_ua, i_off_ua
 vdd vdd 0 {vdd}
 vdet vdet 0 {vdd}
 voff voff 0 {vdd}
@@ -83,14 +75,14 @@ xoff p0 n0 0 0 0 h h 0 0 h h 0 clk hioff voff 0 amp_reader
 .control
 option method=trap
 tran 4p 34.2n 0 3.9973p
-* windowed reductions over 30..34 ns (no meas: its own "name = value" lines would read as figures)
+* windowed reductions, no meas
 let w = (time ge 30e-9) and (time le 34e-9)
 let nw = mean(w)
 let wl = time ge 33.8e-9
 let vd0 = v(p0)-v(n0)
 let vp0 = vecmax(vd0*w - 10*(1-w)) - vecmin(vd0*w + 10*(1-w))
 let d0 = mean((v(xa0.envs)-v(xa0.ref))*w)/nw
-* {vdd} here reads the vdd node, a vector: each AMP_HI reading keeps its last value, one number
+* {vdd} is the vdd node here
 let hi0v = vecmax(v(hi0)*wl) gt 0.5*{vdd}
 let hi0v = hi0v[length(hi0v)-1]
 let vd1 = v(p1)-v(n1)
@@ -185,7 +177,7 @@ if (d6 < 0) and (d7 ge 0)
     let amp_hi_ok = 1
   end
 end
-* the first code must be below the threshold and the last above, and exactly one bracket
+* one bracket, first below, last above
 if (nb ne 1) or (d0 ge 0) or (d7 lt 0)
   echo amp bench: the threshold is not bracketed once by AMP 8..63
   quit 1

@@ -1,9 +1,5 @@
-* tgt7 bench: the test target (TGT 7) out of reach on transistors. One tank as the amp bench builds it
-* (coil, lc_vco, 27 fF of wiring a side) at the largest swing the arrays make: band 15, AMP 63, VTUNE at the
-* window's top end (7/9 VDD). One amp_reader on it at TGT 7, DET_EN 1, clocked at 500 MHz.
-* margin_mv = REF - ENVS in mV, the mean over 30..34 ns (the settled end). Printed only when the tank
-* oscillates, the run reached 34 ns and the two halves of the window agree within 10 mV; otherwise a reason
-* and no figure. The reductions are lets over a window, no meas (a failed meas keeps its old value).
+* tgt7 bench, band 15, AMP 63, VTUNE 7/9 VDD
+* prints margin_mv, REF - ENVS over 30..34 ns
 vdd vdd 0 {vdd}
 vt vt 0 {7*vdd/9}
 vhi h 0 {vdd}

@@ -1,7 +1,5 @@
-* coil bench: series branch of the pi model from an AC run.
-* A driven with 1 V AC; B held at AC ground by an ammeter source, so the current in vb is the
-* series-branch current alone (the 40 fF at B sees no voltage). Z = v(a)/i = R + jwL.
-* Prints q_488 = Im(Z)/Re(Z) at 4.88 GHz and l_nh = Im(Z)/w in nH. {vdd} only biases the VSS-referred bench.
+* coil bench, Z = v(a)/i of the series branch
+* prints q_488 and l_nh
 .param vsup={vdd}
 xcoil a b 0 coil
 va a 0 dc 0 ac 1

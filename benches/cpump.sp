@@ -1,11 +1,8 @@
-* cpump bench: UP and DN currents over the window (TUNE_LO..TUNE_HI, 2/9..7/9 VDD) at ICP 0 and 7, Icp at every code, window comparator
-* thresholds, the VT_HOLD park voltage, EN = 0 leakage and the supply current.
-* Every copy takes 10 uA from an ideal sink at IBIAS (bias_gen's nominal output; its own bench is bias_gen.sp).
-* A CPOUT reaches the swept node vc through a 0 V source that reads its current.
+* cpump bench, 10 uA ideal sink at IBIAS
 vdd vdd 0 dc {vdd}
 vc vc 0 dc {vdd/2}
 vh hi 0 dc {vdd}
-* ICP code shared by the UP-only and DN-only copies
+* shared ICP code
 vi2 i2 0 dc 0
 vi1 i1 0 dc 0
 vi0 i0 0 dc 0
@@ -15,21 +12,21 @@ vu vc cu dc 0
 vd vc cd dc 0
 ibu ib_u 0 dc 10u
 ibd ib_d 0 dc 10u
-* idle (UP = DN = 0) on its own supply: the locked supply current at code 0, and the comparators
+* idle copy, own supply
 vdi vddi 0 dc {vdd}
 xi 0 hi 0 hi hi 0 0 0 0 ib_i ci lo_i hi_i vddi 0 cpump
 vi vc ci dc 0
 ibi ib_i 0 dc 10u
-* EN = 0 leakage with UP on
+* EN = 0 leakage
 xoff hi 0 0 hi 0 0 0 0 0 ib_off coff lo_off hi_off vdd 0 cpump
 voff vc coff dc 0
 iboff ib_off 0 dc 10u
-* VT_HOLD = 1 with CPOUT free (1 Gohm)
+* park, CPOUT free
 xp 0 hi 0 hi hi 0 0 0 hi ib_p cp lo_p hi_p vdd 0 cpump
 rp cp 0 1g
 ibp ib_p 0 dc 10u
 .control
-* ---- code 0 over the window
+* code 0 over the window
 dc vc 0.3 1.5 0.02
 let wlo = 2*{vdd}/9
 let whi = 7*{vdd}/9
@@ -65,7 +62,7 @@ set ioff = "$&ioff_09"
 set isup = "$&isup_09"
 echo "window_lo_v = $&wlo"
 echo "window_hi_v = $&whi"
-* ---- code 7 over the window
+* code 7 over the window
 alter vi2 dc = {vdd}
 alter vi1 dc = {vdd}
 alter vi0 dc = {vdd}
@@ -107,7 +104,7 @@ echo "tune_hi_v = $vth"
 echo "vt_hold_v = $vpk"
 echo "ioff_na = $ioff"
 echo "idd_idle_code0_ua = $isup"
-* ---- Icp at codes 1..6, UP only, CPOUT at 0.9 V
+* codes 1..6, UP only
 alter vi2 dc = 0
 alter vi1 dc = 0
 alter vi0 dc = {vdd}

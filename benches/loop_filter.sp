@@ -1,7 +1,4 @@
-* loop_filter bench: AC admittances of the filter, its component values, zero and poles, and a DC check.
-* xa: AC current into CPOUT with VTUNE held by a source: Y = sC1 + sC2/(1+sR2C2) + 1/R3
-* xb: CPOUT driven by a source, VTUNE open: V(VTUNE)/V(CPOUT) = 1/(1+sR3C3)
-* Both sit at VDD/2 (window centre), where the MIM and res_high_po voltage terms are read.
+* loop_filter bench, ac admittances at VDD/2
 .param vmid={vdd/2}
 xa cpa vta 0 loop_filter
 vsa vta 0 dc {vmid} ac 0
@@ -10,7 +7,7 @@ xb cpb vtb 0 loop_filter
 vsb cpb 0 dc {vmid} ac 1
 .control
 ac dec 20 10 1e9
-* R3 from the current through the VTUNE source (1 A AC in, so V(cpa) is the impedance)
+* R3 from the VTUNE source current
 let r3v = real(v(cpa)/i(vsa))
 let yp = 1/v(cpa) - 1/r3v
 let ypr = real(yp)
@@ -42,7 +39,7 @@ let fz_khz = fz/1e3
 let fp2_mhz = fp2/1e6
 let fp3_mhz = fp3/1e6
 print r2_kohm c2_pf c1_pf r3_kohm c3_pf fz_khz fp2_mhz fp3_mhz
-* DC check: with no DC path to VSS, VTUNE equals CPOUT
+* dc check, VTUNE equals CPOUT
 op
 let dc_vtune_err_mv = 1000*(v(vtb) - v(cpb))
 print dc_vtune_err_mv

@@ -1,22 +1,5 @@
-* mmd bench: CK at 2.48 GHz from the lo_buf cell's CK_MMD output through its 8 fF wire. lo_buf is fed
-* as div2 drives it: its IN input a CML-like sine of 0.23 V a side about 1.55 V (div2's output swing and
-* level at tt) behind 800 ohm (div2's load resistor); IP, QP and QN are held at 1.55 V through 800 ohm,
-* so only the I converters switch (LO_IP into its 171 fF, CK_MMD), which keeps the run short.
-* FDIV drives the pfd cell's FDIV input (REF held low) through its 16 fF wire (wire loads as in
-* spice/pll_top.spice; the driver and the pfd have their own supplies). RSTN released at 12.75 CK periods, then 32
-* division cycles. P is written 1.2 ns after each FDIV rise, as the FDIV-clocked MASH does;
-* the P written after FDIV rise n sets the length of cycle n+1 (rise n+1 to rise n+2), and
-* cycle 1 runs on the P held through reset. P: 7 through reset and after rises 1-4, 8 after
-* 5-8, 9 after 9-12, 10 after 13-16, then changed after every rise (9 7 10 8 8 10 7 9 10 9 7 8
-* 10 7 9 8). The PWL times are the FDIV rises of a correct divider (rise 1 on CK edge 27, the
-* 15th after release, each later rise 16 + P CK edges on); a wrong modulus shows as a wrong
-* cycle.
-* Prints modulus_p7..p10 (CK periods per FDIV period, mean of three cycles of each step),
-* wrong_cycles (of all 32), the RSTN-to-first-FDIV latency (latency_ck, latency_ns) and the
-* supply power over the 32 cycles (p_mmd_mw), and the charge the CK pin draws on its rising edges,
-* as a capacitance (ck_cin_ff: half the charge through the pin over 24 CK periods after the last cycle,
-* per period, over VDD; the load that
-* benches/div2.sp puts on CK_MMD for the mmd).
+* mmd bench, CK 2.48 GHz from lo_buf's CK_MMD
+* prints modulus_p7..p10, wrong_cycles, latency_ck, latency_ns, p_mmd_mw, ck_cin_ff
 .param tck = {1/2.48e9}
 vdd vdd 0 {vdd}
 vddk vddk 0 {vdd}

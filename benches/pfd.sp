@@ -1,8 +1,5 @@
-* pfd bench: REF and FDIV at 100 MHz with FDIV lagging REF by -2, -0.2, 0, +0.2, +2 ns (a positive offset
-* means REF leads, UP wider). Prints the UP - DN pulse-width difference for each (equal to the offset when
-* there is no dead zone), the shortest pulse (the reset delay), REF_DLY's and FDIV_DLY's delays (matched chains)
-* and the supply current.
-* Pulse widths are read at VDD/2 in the fourth cycle; edges 50 ps; each output loaded with 20 fF (pump gates).
+* pfd bench, FDIV offsets -2..+2 ns at 100 MHz
+* prints the UP - DN width differences, reset pulse, REF_DLY and FDIV_DLY delays, supply current
 .param t0=33n
 vdd vdd 0 dc {vdd}
 vdd0 vdd0 0 dc {vdd}
@@ -12,7 +9,7 @@ vfm02 fm02 0 pulse(0 {vdd} 3.2n 50p 50p 4.95n 10n)
 vf0 f0 0 pulse(0 {vdd} 3n 50p 50p 4.95n 10n)
 vfp02 fp02 0 pulse(0 {vdd} 2.8n 50p 50p 4.95n 10n)
 vfp2 fp2 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
-* copy names give the offset: xm2 = -2 ns (FDIV 2 ns before REF), xp2 = +2 ns (FDIV 2 ns after REF)
+* copy name gives the offset
 xm2 ref fp2x upm2 ubm2 dnm2 dbm2 rdm2 fdm2 vdd 0 pfd
 xm02 ref fp02x upm02 ubm02 dnm02 dbm02 rdm02 fdm02 vdd 0 pfd
 x0 ref f0 up0 ub0 dn0 db0 rd0 fd0 vdd0 0 pfd

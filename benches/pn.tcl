@@ -1,48 +1,20 @@
 #!/usr/bin/env tclsh
-# pn -- command bench: the LC VCO's phase noise at 1 MHz offset (stretch row vco_phase_noise), an estimate
-# from the impulse sensitivity function (ISF) and .noise at the cycle's bias points (model/pn_isf.py has the
-# equations). The VCO is coil + lc_vco + amp_reader (DET_EN 0) loaded by div2 (EN high) and the wiring
-# capacitors spice/pll_top.spice puts on OUTP/OUTN, as the vco bench loads it.
-# Runs from the project root; writes its decks in $SIGNOFF_DIR, each including $SIGNOFF_HEADER and
-# $SIGNOFF_NETLIST; at most two ngspice runs at once, one thread each, each in its own folder.
-#
-#   1. Channel 26's band at the calibrated code, found cheaply as the loop bench does (10 ns runs, VTUNE at
-#      the window centre, DET_EN 0, f over 16 cycles from 5.2 ns, Vpp over 8..10 ns): bands 0 and 15 at
-#      AMP_START side by side, then each at the code Vpp proportional to the code gives (up to three steps,
-#      until within 5 % of 1.2 Vpp); the code for 1.2 Vpp and f there by straight lines through each band's
-#      last two runs; the band for 4.96 GHz by
-#      C = 1/((2 pi f)^2 L) linear in the band code, its code interpolated between bands 0 and 15; that band
-#      and its neighbour toward 4.96 GHz side by side, the nearer kept; its code scaled by Vpp proportional
-#      to the code until Vpp is within 5 % of 1.2 V (at most four more runs), then the loop bench's
-#      verify (one band step toward 4.96 GHz where f is more than half a step off, calibrated again).
-#      (The swing moves f by tens of MHz, so the band is found at 1.2 Vpp.)
-#   2. Two transients side by side at that band and code, VTUNE at the centre: the reference run, and the
-#      same with 48 charge kicks of 10 fC (4 ps triangles), 2.5 ns apart from 12 ns, alternately differential
-#      (+q into OUTP, -q into OUTN) and common (+q into both), each type stepping through 24 phases of the
-#      cycle. A kick's phase shift is the kicked run's crossing-time difference to the reference run over
-#      the last 0.6 ns before the next kick, less the same before the kick.
-#   3. .noise (Sparse 1.3, the default solver; KLU breaks .noise) of the lc_vco cell frozen at 16 bias
-#      points of one cycle of the reference run: OUTP and OUTN held by voltage sources (their short-circuit
-#      noise currents are the sources), the cell's inner nodes (SP, SN) held at their values through 1 kH
-#      (a short for the operating point, open at the noise frequencies); differential and common parts at
-#      10 kHz, 100 kHz, 1 MHz and at the carrier.
-# Figures: pn_1mhz_dbc (the row's figure: at 1 MHz from the carrier measured, referred to 4.9 GHz by
-# 20 log10(4.9 GHz / f0)), and pn_white_1mhz_dbc, pn_lf_1mhz_dbc, f0_ghz, vpp, band, amp_code, isf tables.
-# Any failed run or measure, or a figure that is not finite, exits 1 with a one-line reason and no figure.
+# vco phase noise at 1 MHz, isf and .noise, model/pn_isf.py
+# prints pn_1mhz_dbc referred to 4.9 GHz, doc/notes/noise.md
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl modeldecks.tcl]
 source [file join $root tcl vconoise.tcl]
 
-set amp_start 44        ;# AMP_START (the logic's register reset)
-set amp_target 1.2      ;# Vpp the calibration aims at (TGT 3)
+set amp_start 44        ;# AMP_START
+set amp_target 1.2      ;# calibration target, TGT 3
 set f_target 4.96e9     ;# channel 26 transmit at the VCO
-set f_ref 4.9e9         ;# the row's carrier
-set q_kick 10e-15       ;# charge of a kick, C (about 2 % of the tank's charge swing at 1.2 Vpp)
-set n_kick 48           ;# kicks in the transient: 24 differential, 24 common
-set t_kick0 12e-9       ;# first kick (the oscillation settled to within the linear fit's reach)
-set t_space 2.5e-9      ;# between kicks (a kick's phase settles in about 1.5 ns)
-set n_bias 16           ;# bias points over one cycle for .noise
+set f_ref 4.9e9         ;# row carrier
+set q_kick 10e-15       ;# about 2 % of the tank charge
+set n_kick 48           ;# 24 differential, 24 common
+set t_kick0 12e-9       ;# first kick
+set t_space 2.5e-9      ;# kick spacing
+set n_bias 16           ;# noise bias points
 
 proc fail {msg} { puts "pn: $msg"; exit 1 }
 foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
@@ -56,13 +28,12 @@ set vc [expr {$vdd / 2.0}]
 set cfg [dict create dir $dir header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) vdd $vdd]
 set t0_bench [clock milliseconds]
 
-# The cell's text (includes followed) and lc_vco's body: its ports and its instance lines.
+# cell text and lc_vco body
 if {[catch {modeldecks::netlist_text $::env(SIGNOFF_NETLIST)} ntext]} { fail "cannot read the netlist: $ntext" }
 foreach cell {coil lc_vco amp_reader div2} {
     if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $ntext]} { fail "no cell $cell in the bench's netlist" }
 }
-# lc_vco's body as top-level instances and its inner nodes, the coil's L and R (its noise is added as a
-# current across the tank), the wiring capacitors on OUTP/OUTN as spice/pll_top.spice has them
+# lc_vco instances, coil and wiring
 if {[catch {vconoise::cells $cfg} cl]} { fail $cl }
 foreach k {flat inner lcoil rcoil wires} { set $k [dict get $cl $k] }
 
@@ -72,7 +43,7 @@ proc codes {band amp} {
     set i 5; foreach x [modeldecks::bits $amp 6] { lappend l "va$i a$i 0 {vdd*$x}"; incr i -1 }
     return [join $l \n]
 }
-# The loaded VCO at one band and code, VTUNE at the window centre, DET_EN 0; extra: more elements.
+# loaded vco deck
 proc vco_deck {title band amp extra control} {
     global vc wires
     return [join [list "* pn bench run: $title" \
@@ -88,7 +59,7 @@ proc vco_deck {title band amp extra control} {
         $extra ".control" "option method=trap" $control "echo katydid run complete" ".endc" ".end"] \n]
 }
 
-# ---- 1. channel 26's band at the calibrated code ----
+# channel band at the calibrated code
 proc point_deck {band amp} {
     set name b${band}_a$amp
     set ctl [join {
@@ -124,9 +95,7 @@ proc run_points {pairs} {
 }
 proc code_for {amp vpp} { return [expr {max(1, min(63, int(round($amp * $::amp_target / $vpp))))}] }
 
-# bands 0 and 15 side by side: AMP_START, then the code Vpp proportional to the code gives, until Vpp is
-# within 5 % of 1.2 V (at most three steps; the swing saturates with the code, so the steps come from above);
-# f at 1.2 Vpp by a straight line through each band's last two runs
+# bands 0 and 15 to 1.2 Vpp
 proc at_target {runs} {
     lassign [lindex $runs end] a2 f2 v2
     if {[llength $runs] < 2} { return [list $a2 $f2] }
@@ -149,7 +118,7 @@ for {set k 0} {$k < 3} {incr k} {
 }
 lassign [at_target $hist(0)] a0t f0t
 lassign [at_target $hist(15)] a15t f15t
-# C = 1/((2 pi f)^2 L) linear in the band code: the code's share of the way from band 0 to band 15
+# band code from C linear in band
 set x [expr {15.0 * (1.0 / ($f0t * $f0t) - 1.0 / ($f_target * $f_target)) / (1.0 / ($f0t * $f0t) - 1.0 / ($f15t * $f15t))}]
 set b1 [expr {max(0, min(15, int(round($x))))}]
 set b2 [expr {$x > $b1 ? min(15, $b1 + 1) : max(0, $b1 - 1)}]
@@ -161,9 +130,7 @@ lassign [run_points [list [list $b1 $code] [list $b2 $code]]] r1 r2
 set band [expr {abs([lindex $r1 0] - $f_target) <= abs([lindex $r2 0] - $f_target) ? $b1 : $b2}]
 set runs [list [list $code {*}[expr {$band == $b1 ? $r1 : $r2}]]]
 set step [expr {abs($f15t - $f0t) / 15.0}]
-# The calibration in that band: Vpp proportional to the code, until Vpp is within 5 % of 1.2 V; then the
-# loop bench's verify: where f is more than half a band step from 4.96 GHz the band steps toward it once and
-# is calibrated again.
+# calibration and verify
 proc calibrate {band runs} {
     for {set k 0} {$k < 4} {incr k} {
         lassign [lindex $runs end] a f v
@@ -172,7 +139,7 @@ proc calibrate {band runs} {
         if {$next == $a || [lsearch -index 0 $runs $next] >= 0} break
         lappend runs [list $next {*}[lindex [run_points [list [list $band $next]]] 0]]
     }
-    # the run nearest 1.2 Vpp
+    # run nearest 1.2 Vpp
     set best [lindex $runs 0]
     foreach r $runs { if {abs([lindex $r 2] - $::amp_target) < abs([lindex $best 2] - $::amp_target)} { set best $r } }
     return $best
@@ -190,7 +157,7 @@ if {abs($fb - $f_target) > 0.5 * $step} {
 if {abs($vb - $amp_target) > 0.1 * $amp_target} { fail [format "band %d: no code within 10 %% of %.1f Vpp (%.3f Vpp at AMP %d)" $band $amp_target $vb $code] }
 puts [format "channel 26's band: %d at AMP %d (%.4f GHz, %.3f Vpp at the window centre after 10 ns)" $band $code [expr {$fb / 1e9}] $vb]
 
-# ---- 2. the impulse sensitivity: reference and kicked transients side by side ----
+# impulse sensitivity
 set per [expr {1.0 / $fb}]
 set nper [expr {max(1, round($t_space / $per))}]
 set kicks {}
@@ -231,7 +198,7 @@ foreach k $kicks { puts $fk [format "%.9e %s" {*}$k] }
 close $fk
 puts [format "ISF transients (reference and kicked, %.0f ns each, side by side) took %.0f s" [expr {$t_stop * 1e9}] [expr {([clock milliseconds] - $t1) / 1000.0}]]
 
-# ---- 3. the bias points of one cycle, and .noise there ----
+# bias points and .noise
 set isf [file join $root model pn_isf.py]
 set cmd [list python3 $isf points --ref [file join $dir ref ref.txt] --before $t_kick0 --n $n_bias --inner {*}$inner]
 if {[catch {exec {*}$cmd 2>@1} out]} { fail "pn_isf.py points: [lindex [split [string trim $out] \n] end]" }
@@ -286,7 +253,7 @@ close $fn
 if {$nn != 2 * $n_bias} { fail "the noise deck printed $nn lines, not [expr {2 * $n_bias}]" }
 puts [format ".noise at %d bias points took %.0f s" $n_bias [expr {([clock milliseconds] - $t2) / 1000.0}]]
 
-# ---- 4. the estimate ----
+# estimate
 set cmd [list python3 $isf estimate --ref [file join $dir ref ref.txt] --kick [file join $dir kick kick.txt] \
              --kicks [file join $dir kicks.txt] --noise [file join $dir noise.txt] --before $t_kick0 \
              --temp $::env(SIGNOFF_TEMP) --lcoil $lcoil --rcoil $rcoil --fref $f_ref]

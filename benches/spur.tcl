@@ -1,25 +1,5 @@
-# spur -- command bench: the reference spur at I on channel 26 transmit, at the corner signoff gives.
-#   1. The lock point and the VCO's gain there, by the loop bench's own procedure (loopdecks::lock_point in
-#      tcl/loopdecks.tcl) on benches/spur/vco.sp, the VCO with every load on its tank but without the MMD:
-#      amplitude calibration at band 8 from AMP_START, band search at that code with VTUNE at the window
-#      centre, calibration in the chosen band, the verify races (one step of BAND allowed), the band's tuning
-#      at five settled points over the corner's window, a cubic through them: VLOCK, the VTUNE that gives
-#      4.960 GHz, and KVCO, the gain there.
-#   2. PFD, pump (ICP from the band's table code) and bias_gen on transistors with the loop filter
-#      (benches/spur/loop.sp), the filter at VLOCK. The lock point's phase: two short runs with the loop
-#      open (the divider's phase held, 0 and -100 ps against REF) read the pump's net charge a REF cycle; the
-#      phase where it is zero is the lock's static phase error (PFD delays, pump mismatch and charge
-#      injection all set it).
-#   3. The loop closed through a behavioural VCO of gain KVCO and an ideal divider by 2 x 24.80, started at
-#      that phase with the filter at VLOCK: nsettle REF cycles, then nmeas cycles measured. Lock there means
-#      |DIV - REF| under 1 ns at every edge, the pump's mean current within 1 % of Icp and VTUNE's mean inside
-#      the window; otherwise the bench ends with "no lock".
-#   ref_dbc: VTUNE's ripple at k x 100 MHz (k = 1..5, drift removed, amplitude A_k) is narrow-band FM of the
-#      VCO; at I the gain is half the VCO's, so the spur at k x 100 MHz from the carrier at I is
-#      20 log10(KVCO / 2 x A_k / (2 x k x 100 MHz)) dBc; the figure is the largest of the five.
-# Reads SIGNOFF_HEADER (models, corner), SIGNOFF_NETLIST (the cells), SIGNOFF_VDD, and works in SIGNOFF_DIR;
-# at most two ngspice runs at once, one thread each. A failed simulation or measure, or no lock, ends the
-# bench with a one-line reason and no figure.
+# reference spur at I, channel 26 transmit
+# prints ref_dbc, doc/notes/spur.md
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach f {meas.tcl loopdecks.tcl} { source [file join $root tcl $f] }
@@ -34,24 +14,23 @@ proc need_env {name} {
     return $::env($name)
 }
 
-# Channel 26 transmit: LO 2.480 GHz, VCO 4.960 GHz, N = 24.80 from I to FDIV (as benches/loop.tcl).
+# channel 26 transmit
 set ch(name)    ch26_tx
 set ch(n)       24.80
 set ch(fvco)    [expr {2 * $ch(n) * 100e6}]
 set tref        10e-9
 
 namespace eval spur {
-    variable th_open {0 -100}   ;# the divider's phase (ps, lead on REF) in the two open-loop runs
-    variable nopen   6          ;# REF cycles an open-loop run; the pump's charge is read over the last four
-    variable nsettle 20         ;# closed loop: REF cycles from the lock point before the measured ones
-    variable nmeas   10         ;# and the REF cycles measured
-    variable nharm   5          ;# harmonics of 100 MHz on VTUNE turned into spurs
-    variable tmax    20e-12     ;# largest time step (500 a REF cycle; 10 ps moved the pump's charge by 0.5 %)
-    variable t0      0.5e-9     ;# cycle windows start here, 2 ns before REF's edges (REF rises at 2.5 ns)
+    variable th_open {0 -100}   ;# open-loop divider phases, ps
+    variable nopen   6          ;# open-loop cycles
+    variable nsettle 20         ;# settling cycles
+    variable nmeas   10         ;# measured cycles
+    variable nharm   5          ;# harmonics
+    variable tmax    20e-12     ;# max step, 0.5 % charge at 10 ps
+    variable t0      0.5e-9     ;# window start
 }
 
-# The closed-loop deck (benches/spur/loop.sp) filled in; kps = 0 opens the loop (the divider's phase stays
-# at th0 ps).
+# closed-loop deck
 proc spur::deck {cfg kps vlock th0 icp ncyc wave} {
     variable tmax; variable t0
     global tref
@@ -64,7 +43,7 @@ proc spur::deck {cfg kps vlock th0 icp ncyc wave} {
                 [loopdecks::template loop.sp benches/spur]]
 }
 
-# The pump's net charge a REF cycle (C) over cycles a..b-1 of a run's waveform d.
+# net pump charge a cycle
 proc spur::charge {d a b} {
     variable t0
     global tref
@@ -73,7 +52,7 @@ proc spur::charge {d a b} {
     return [expr {[meas::average $t $i [expr {$t0 + $a * $tref}] [expr {$t0 + $b * $tref}]] * $tref}]
 }
 
-# Step 2: the divider phase (ps) at which the pump's net charge a cycle is zero, from two open-loop runs.
+# lock phase, zero net charge
 proc spur::lock_phase {cfg vlock icp} {
     variable th_open; variable nopen
     set hs {}
@@ -91,7 +70,7 @@ proc spur::lock_phase {cfg vlock icp} {
     }
     lassign $th_open tha thb
     lassign $q qa qb
-    # charge against phase, C/ps: an earlier divider means more DN, so the slope is negative (about -Icp)
+    # charge slope, about -Icp
     set slope [expr {($qb - $qa) / ($thb - $tha)}]
     set icp_nom [expr {(70 + 20 * $icp) * 1e-6}]
     if {$slope >= 0 || -$slope * 1e12 < 0.25 * $icp_nom} {
@@ -104,12 +83,12 @@ proc spur::lock_phase {cfg vlock icp} {
     return $th
 }
 
-# Step 3: the closed loop from the lock point; returns the spurs in dBc, harmonic 1 first.
+# closed loop
 proc spur::closed {cfg kvco vlock th icp lo hi} {
     variable nsettle; variable nmeas; variable nharm; variable t0
     global ch tref
     set vdd [dict get $cfg vdd]
-    # dV(TH)/dt in ps/s for 1 V on VTUNE: the divider's time lead grows by (f_vco / (2 N fref) - 1) x 1 s a second
+    # divider lead rate
     set kps [expr {1e12 * $kvco / (2 * $ch(n) * 100e6)}]
     set ncyc [expr {$nsettle + $nmeas}]
     loopdecks::run $cfg closed [deck $cfg $kps $vlock $th $icp [expr {$ncyc + 1}] closed.txt]
@@ -117,7 +96,7 @@ proc spur::closed {cfg kvco vlock th icp lo hi} {
     set t [dict get $d time]
     set ta [expr {$t0 + $nsettle * $tref}]
     set tb [expr {$ta + $nmeas * $tref}]
-    # lock: DIV against REF at each REF edge of the measured cycles, the pump's mean current, VTUNE's mean
+    # lock check
     set half [expr {0.5 * $vdd}]
     set ref [meas::crossings_in $t [dict get $d v(ref)] $half rise $ta $tb]
     set div [meas::crossings $t [dict get $d v(fdiv)] $half rise]
@@ -156,12 +135,12 @@ proc spur::main {} {
     lassign [loopdecks::window $cfg] lo hi vc
     puts [format "corner %s: window %.4f..%.4f V, centre %.4f V" [dict get $cfg corner] $lo $hi $vc]
 
-    # 1. The channel's band, VLOCK and the gain there, as the loop bench finds them (loopdecks::lock_point).
+    # lock point
     set lp [loopdecks::lock_point $cfg $ch(fvco)]
     dict with lp {}
     puts [format "VCO measured in %.1f s" [expr {([clock milliseconds] - $t_start) / 1000.0}]]
 
-    # 2. and 3. The lock point's phase, then the closed loop from it.
+    # lock phase and closed loop
     set th [lock_phase $cfg $vlock $icp]
     set spurs [closed $cfg $kvco $vlock $th $icp $lo $hi]
     puts [format "the bench took %.1f s" [expr {([clock milliseconds] - $t_start) / 1000.0}]]

@@ -1,51 +1,11 @@
 #!/usr/bin/env tclsh
-# vco -- command bench of the LC VCO on transistors: coil + lc_vco + amp_reader, loaded by its real next
-# stage (the div2 cell, EN high) and by the wiring capacitors of spice/pll_top.spice on OUTP/OUTN.
-# Runs from the project root; writes its decks in $SIGNOFF_DIR, each including $SIGNOFF_HEADER and
-# $SIGNOFF_NETLIST; runs ngspice -b, at most two at once (one folder each, one thread each).
-#
-# Two ngspice runs side by side (bands 0..7 with the settling check, bands 8..15) hold every band's short
-# transients, each from its own operating point (codes, TGT, DET_EN and VTUNE as DC sources set by 'alter',
-# then a 2 mA kick), at the corner's own VDD and window (TUNE_LO = 2/9 VDD, TUNE_HI = 7/9 VDD), VTUNE at the
-# window centre unless named:
-#   t7     AMP 63, TGT 7, DET_EN 1: the comparator, clocked once at 7.7 ns, must read 0 (TGT 7 above any
-#          reachable swing); REF - ENVS over 4.7..7.7 ns is the margin.
-#   start  AMP_START, TGT 3, DET_EN 1, no comparator clock: f and Vpp, settled (below).
-#   search the logic's amplitude search on the transistor detector and comparator, one run a trial, decided
-#          in the deck's control script between runs, in the logic's order and with its rule: code = 0;
-#          for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0; then code + 1 (63 with AMP_ERR if
-#          all six read 0). A trial clocks the comparator once, as the logic does, at the first of 3.7, 4.7,
-#          5.7 .. 16.7 ns where REF - ENVS is settled enough, otherwise at 17.7 ns (rule at 'clocks'); the
-#          decision is the comparator's reading. The check of code + 1 is the trial at that code (the trial
-#          of the lowest bit left 0, which read 1): each trial starts from its own operating point, so the
-#          same code is the same run; a check that reads 0 sets AMP_ERR.
-#   c lo hi  the calibrated code, TGT 3, DET_EN 0, no clock, VTUNE at the window centre, TUNE_LO, TUNE_HI:
-#          f (10 cycles) and Vpp, settled.
-#   don    in bands 0, 7 and 15: the calibrated code at the centre with DET_EN 1 (no clock): f, settled.
-# Settled f: from the operating point the swing rectifies on the varactor slices and pulls their gates
-# below the ladder's taps, which they regain through 13k in about 20 ns (f 0.4..1.1 MHz high 10 ns after
-# the start). The f runs put that charge back onto the gates at 2.0, 2.8 and 3.6 ns (their mean against the
-# taps' operating point, 0.24 pF a volt) and read f and Vpp from 4.1 ns: within -0.12..+0.27 MHz of f after
-# 40..55 ns over the corners (doc/notes/vco.md).
-# Integration: trap, at most 3.9973 ps a step (a step that divides the 10 ps grid of the sources' corners,
-# 4 ps, ended runs with "timestep too small" at a corner), and at most a fiftieth of a cycle in the f runs:
-# start from f at code 63 x 1.1, the centre from f at AMP_START x 1.12, the window's ends from the centre's
-# f x 1.03; a figure from fewer than 50 steps a cycle ends the bench.
-# The settling check (band 7, AMP_START, DET_EN 0): f at 10 ns against f after 55 ns from the operating
-# point with the gates' charge left alone, and the f run's f against the latter.
-# Figures ("name = number"): f_min_ghz, f_max_ghz, overlap (15), vpp (32), kvco_band_max_mhz_per_v (16, the
-# larger of the two half-window slopes), kvco_band_mean_mhz_per_v (16, over the window), kvco_max_mhz_per_v,
-# kvco_min_mhz_per_v, f_centre_ghz (16), band_step_mhz (15), band_cal_code (16), amp_start_code,
-# f_amp_start_ghz (16), vpp_amp_start (16), vpp_amp_start_min, push_mhz (16), det_shift_mhz (3: DET_EN 1
-# less 0, bands 0, 7, 15), amp_err_bands, tgt7_hi_bands,
-# tgt7_margin_mv, idd_ma (lc_vco supply, band 7 at its code, window centre), settle_10_55_pct, f_set_error_mhz.
-# Lines without '=' are tables. Any failed run or measure, or a figure that is not finite, exits 1 with a
-# one-line reason and prints no figure.
+# vco bench on transistors, loaded as in spice/pll_top.spice
+# figures are 'name = number' lines, tables carry no '=', doc/notes/vco.md
 set amp_start 44
 set nbands 16
-# bands where the detector's share of f is read (DET_EN 1 against 0 at the calibrated code, centre)
+# detector share bands
 set det_bands {0 7 15}
-# ngspice runs at once: 2, or 1 when VCO_BENCH_JOBS=1 (three corners side by side on a shared machine)
+# ngspice runs at once, VCO_BENCH_JOBS
 set jobs 2
 if {[info exists ::env(VCO_BENCH_JOBS)] && $::env(VCO_BENCH_JOBS) eq "1"} { set jobs 1 }
 foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -53,14 +13,14 @@ foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set dir [file normalize $::env(SIGNOFF_DIR)]
 file mkdir $dir
-# On a failure, the ngspice runs this bench started are ended by their parent's id, then exit 1.
+# failure exit
 set ::shells {}
 proc fail {msg} {
     foreach pid $::shells { catch {exec pkill -P $pid} }
     puts "vco: $msg"; exit 1
 }
 
-# The corner's supply, from the header (.param vdd=...).
+# corner supply
 set vdd ""
 set fh [open $::env(SIGNOFF_HEADER)]
 foreach line [split [read $fh] \n] {
@@ -72,7 +32,7 @@ set vlo [expr {$vdd * 2.0 / 9}];  set vhi [expr {$vdd * 7.0 / 9}]
 set vc  [expr {$vdd / 2.0}]
 set points [list c $vc lo $vlo hi $vhi]
 
-# The next stage: div2 from the bench's netlist, or its schematic netlist when the bench's cells lack it.
+# next stage
 proc netlist_has {file cell {depth 0}} {
     if {$depth > 3 || ![file readable $file]} { return 0 }
     set fh [open $file]; set txt [read $fh]; close $fh
@@ -89,7 +49,7 @@ if {![netlist_has $::env(SIGNOFF_NETLIST) div2]} {
     set div2_inc ".include $f"
     puts "vco: div2 is not among the bench's cells; its schematic netlist build/cells/div2.sp loads the VCO"
 }
-# The wiring capacitors on OUTP/OUTN, as spice/pll_top.spice has them.
+# OUTP/OUTN wiring
 set wires {}
 set fh [open spice/pll_top.spice]
 foreach line [split [read $fh] \n] {
@@ -100,28 +60,21 @@ foreach line [split [read $fh] \n] {
 close $fh
 if {[llength $wires] == 0} { fail "no wiring capacitors on OUTP/OUTN in spice/pll_top.spice" }
 
-# Timing (ns): comparator clocks, readings, f windows
-# a trial's clock: at the first possible time where ENVS is above REF by 2 mV (from the operating point the
-# margin only falls, so an early 1 stands: from 3.7 ns on), or REF above ENVS by more than ENVS still rises
-# after it: g0 (55, 25, 10, 5, 3, 2 mV at 5.7, 7.7 .. 15.7 ns, from ss_hot: doc/notes/vco.md; between them
-# the geometric mean; no 0 before 5.7 ns), or, from 6.7 ns on, by more than 2 mV after three times its fall
-# over the last nanosecond (the fall decays by 0.66 a nanosecond: what is left of it is under twice the
-# last); otherwise at 17.7 ns
+# comparator clocks, doc/notes/vco.md
 set clocks {3.7 4.7 5.7 6.7 7.7 8.7 9.7 10.7 11.7 12.7 13.7 14.7 15.7 16.7 17.7}
 set g1  {0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002 0.002}
 set g0  {9 9 0.055 0.037 0.025 0.0158 0.010 0.0071 0.005 0.0039 0.003 0.0024 0.002 0.002}
 set kfall 3.0
 set gfall 0.002
 set t_read 0.9
-# a trial pauses this long before each possible clock, to set the clock or go on
+# pause before a clock
 set t_pause 0.05
-# f runs: the varactor gates' charge set right at 2.0, 2.8 and 3.6 ns, f (10 cycles) and Vpp from 4.1 ns
-# over 2.7 ns (10 cycles and the wait for the first crossing at 4.28 GHz)
+# gate charge times
 set cors {2.0 2.8 3.6}
 set t_f  4.1
 set wlen 2.7
 set tmax 3.9973e-12
-# charge a volt on a gate node (coupling MIM and varactor, about 0.24 pF), and the width of its pulse
+# 0.24 pF a volt
 set cy 0.24e-12
 set tq 40e-12
 proc bits {code n} {
@@ -157,7 +110,7 @@ proc head {f title band amp tgt det vt clocked} {
     puts $f "vclk clk 0 pulse(0 [expr {$clocked ? {{vdd}} : 0}] 7.7n 30p 30p 0.97n 100n)"
     puts $f "xamp outp outn a5 a4 a3 a2 a1 a0 tg2 tg1 tg0 den clk hi vdet 0 amp_reader"
 }
-# control lines: set the AMP sources from the vector (or number) x
+# AMP sources
 proc set_amp {x} {
     set l {}
     for {set i 5} {$i >= 0} {incr i -1} {
@@ -169,7 +122,7 @@ proc set_clock {td} {
     set v [expr {$td > 0 ? $::vdd : 0}]
     return "alter @vclk\[pulse\] = \[ 0 $v [expr {$td > 0 ? $td : 1}]n 30p 30p 0.97n 100n \]"
 }
-# control lines: f over 10 cycles (vector fname), Vpp (vname) and the supply's mean current (iname) from t0
+# f, Vpp and supply current
 proc meas_f {t0 fname {vname ""} {iname ""}} {
     global wlen
     set t1 [expr {$t0 + $wlen}]
@@ -183,7 +136,7 @@ proc meas_f {t0 fname {vname ""} {iname ""}} {
     if {$iname ne ""} { lappend l "meas tran id avg i(vdd) from=${t0}n to=${t1}n" "let $iname = id" }
     return [join $l \n]
 }
-# control lines: REF - ENVS over the 0.5 ns before pause k (mk), and AMP_HI 0.9 ns after clock k (hk)
+# margin and reading
 proc pause_at {k} { return [format %.2f [expr {[lindex $::clocks $k] - $::t_pause}]] }
 proc meas_margin {k} {
     set p [pause_at $k]
@@ -193,12 +146,11 @@ proc meas_read {k} {
     set t [expr {[lindex $::clocks $k] + $::t_read}]
     return "meas tran h$k find v(hi) at=[format %.2f $t]n"
 }
-# control lines: the step bound for an f run, 50 steps a cycle at f x margin, at most tmax
+# step bound, 50 a cycle
 proc set_step {fvec margin} {
     return "let tm = 1/(50*$margin*$fvec)\nif tm > $::tmax\nlet tm = $::tmax\nend"
 }
-# control lines: from the stop at time 'from' on to the stop at 'to' (ns), or past every stop to the run's
-# end at tend (to = end); the stops are the same for every run (::stops, sorted)
+# resume between stops
 proc nresume {from to {tend 0}} {
     set n 0
     foreach t $::stops {
@@ -207,15 +159,11 @@ proc nresume {from to {tend 0}} {
     if {$to eq "end"} { incr n }
     return [join [lrepeat $n resume] \n]
 }
-# control lines: a run to tend (ns) at step bound tmv, through every stop
+# run through the stops
 proc run {tend tmv} {
     return "tran 4p ${tend}n 0 $tmv\n[nresume [lindex $::stops 0] end $tend]"
 }
-# control lines: an f run from the operating point, to tend. Its swing rectifies on the varactor slices and
-# drives their gates (YP, YN) below the ladder's taps (VB1..VB3), which they regain through 13k in about
-# 20 ns (f 0.4..1.1 MHz high at 10 ns). Once the swing stands, the run pauses at each of cors, takes the gates'
-# mean (YP + YN)/2 over the 0.8 ns before against the taps' operating point, and puts that charge (cy a
-# volt) onto each gate in 40 ps: the gates sit at their settled mean, as after a long run.
+# varactor gate charge
 proc iy_off {} {
     set l {}
     foreach i {1 2 3} { foreach s {p n} { lappend l "alter @iy$s$i\[pulse\] = \[ 0 0 100n 10p 10p 30p 1 \]" } }
@@ -241,12 +189,7 @@ proc frun {tend tmv} {
     return [join $l \n]
 }
 
-# control lines: a detector decision as a trial takes it. The run pauses 50 ps before each possible clock
-# and 0.95 ns after it (the stops of the search, sorted in ::stops); the comparator is clocked once, at the
-# first pause where REF - ENVS over the 0.5 ns before is settled enough (ENVS above REF by g1, REF above
-# ENVS by more than g0, or by more than gfall after kfall times its fall over the last nanosecond), else at
-# the last; the run goes on to the reading and ends there. ahi = the reading, k = its clock, md = REF - ENVS
-# before it.
+# detector decision
 proc decide {} {
     global clocks g1 g0 vdd t_read kfall gfall
     set th [expr {0.5 * $vdd}]
@@ -272,14 +215,13 @@ proc decide {} {
     for {set k 1} {$k < $n} {incr k} { lappend l "end" }
     return [join $l \n]
 }
-# control lines: the stops of every run: 50 ps before each possible clock and 0.95 ns after it (the
-# search), and at the charge times (the f runs); a run that does not use a stop goes on through it
+# stops
 proc set_stops {ts} {
     set ::stops [lsort -real -unique $ts]
     return [join [lmap t $::stops {format "stop when time = %sn" $t}] \n]
 }
 
-# control lines of one band, every run from its own operating point; RESULT lines carry the band
+# one band's runs
 proc band_lines {band} {
     global vdd vc points clocks t_read t_f wlen amp_start tmax
     set tend [expr {$t_f + $wlen}]
@@ -319,9 +261,7 @@ proc band_lines {band} {
     }
     return [join $l \n]
 }
-# The settling check: band 7 at AMP_START, DET_EN 0, VTUNE at the centre: f at 10 ns and after 55 ns from
-# the operating point (the gates' charge left alone; 45 ns is more than six of their time constants), and
-# f of an f run (the charge set right, f from 4.1 ns) against the latter.
+# settling check
 proc settle_lines {} {
     global amp_start vc vdd t_f wlen
     set l [list "* band 7 at AMP_START, DET_EN 0, the gates' charge left alone: f at 10 ns and after 55 ns"]
@@ -331,14 +271,14 @@ proc settle_lines {} {
     lappend l "* the same, an f run" [frun [expr {$t_f + $wlen}] 3.9973e-12] [meas_f $t_f fe] "echo RESULT 7 f_set \$&fe" "destroy all"
     return [join $l \n]
 }
-# A deck: one ngspice process for a list of bands (and the settling check), the sources set by 'alter'
+# one deck
 proc deck {name bands settle} {
     global dir vc clocks t_read tmax
     set f [open [file join $dir $name.sp] w]
     head $f "bands [join $bands { }][expr {$settle ? {, settling check} : {}}]" [lindex $bands 0] 63 7 1 $vc 1
     puts $f ".control"
     puts $f "option method=trap"
-    # vectors kept over the runs (made before the first run, in the constant plot)
+    # kept vectors
     puts $f "let code = 0\nlet bit = 32\nlet try = 0\nlet ahi = 0\nlet k = 0\nlet md = 0\nlet cal = 0\nlet err = 0\nlet f7 = 0\nlet fst = 0\nlet fcn = 0\nlet tm = $tmax\nlet s = 0\nlet fire = 0\nlet fall = 0"
     puts $f "let vo1 = 0\nlet vo2 = 0\nlet vo3 = 0\nlet qi = 0"
     set tp [lmap t $clocks {format %.2f [expr {$t - $::t_pause}]}]
@@ -353,7 +293,7 @@ proc deck {name bands settle} {
     return $name
 }
 
-# Run decks, two at once; each writes NAME.log and NAME.rc.
+# run decks, two at once
 proc run_all {names} {
     global dir
     set queue $names; set running {}
@@ -361,7 +301,7 @@ proc run_all {names} {
         while {[llength $running] < $::jobs && [llength $queue]} {
             set n [lindex $queue 0]; set queue [lrange $queue 1 end]
             file delete -force [file join $dir $n.rc]
-            # a pipe, so that the run is waited for (its time counts in the parent's)
+            # waited pipe
             set ch [open |[list sh -c "cd '$dir' && ngspice -b '$n.sp' > '$n.log' 2>&1; echo \$? > '$n.rc'"] r]
             lappend ::shells {*}[pid $ch]
             set chan($n) $ch
@@ -380,7 +320,7 @@ proc run_all {names} {
         set running $still
     }
 }
-# Parse a log: res(band) gets its list of {name values}; any failure exits.
+# log parser
 proc results {name} {
     global dir
     set log [file join $dir $name.log]
@@ -398,14 +338,14 @@ proc results {name} {
         }
     }
 }
-# f (Hz) over 10 cycles, with at least 50 steps a cycle
+# f check
 proc fcheck {what f tm} {
     if {$f < 3e9 || $f > 7e9} { fail "$what: f [format %.4f [expr {$f / 1e9}]] GHz, no oscillation in the window" }
     if {$tm > 0 && 1.0 / ($f * $tm) < 49.999} { fail "$what: [format %.1f [expr {1.0 / ($f * $tm)}]] steps a cycle" }
     return [expr {$f / 1e9}]
 }
 
-# two decks side by side: the settling check and the lower half of the bands, and the upper half
+# two decks side by side
 set half [expr {$nbands / 2}]
 set lower {}; set upper {}
 for {set b 0} {$b < $nbands} {incr b} { if {$b < $half} { lappend lower $b } else { lappend upper $b } }
@@ -453,8 +393,7 @@ for {set b 0} {$b < $nbands} {incr b} {
         if {$k ni $seen} { fail "band $b: no result $k" }
     }
     if {[llength $trials] != 6} { fail "band $b: [llength $trials] search trials, not 6" }
-    # the check: code + 1 from its own operating point is the run of the trial at that code (the trial of
-    # the lowest bit left 0, which read 1; 63 when every trial read 0), clocked by the same rule
+    # code + 1 check
     set ck {}
     foreach t $trials { if {[lindex $t 0] == $cal($b)} { set ck $t } }
     if {$ck eq ""} { fail "band $b: the calibrated code $cal($b) was not among the trials" }
@@ -470,7 +409,7 @@ set f10 [fcheck "settling check, 10 ns" [dict get $r f_early] 0]
 set f55 [fcheck "settling check, 55 ns" [dict get $r f_late] 0]
 set fset [fcheck "settling check, charge set" [dict get $r f_set] 0]
 
-# Tables (no '=')
+# tables
 puts [format "# vco bench at VDD %.2f V: window %.3f..%.3f V, AMP_START %d, TGT 3, short runs from the operating point" $vdd $vlo $vhi $amp_start]
 puts "# band | f (GHz) at VTUNE lo c hi | Vpp at lo c hi | code | f, Vpp at AMP_START | idd (mA) | DET on shift (MHz)"
 for {set b 0} {$b < $nbands} {incr b} {
@@ -483,7 +422,7 @@ puts "# band | search trials (code:AMP_HI@clock ns) | check | TGT 7 margin (mV)"
 for {set b 0} {$b < $nbands} {incr b} {
     puts [format "# %2d | %s | %s | %.1f" $b [join $sar($b) " "] $ckread($b) $m7($b)]
 }
-# Gains over the two half-window steps, and over the whole window
+# gains
 set kmax -1e9; set kmin 1e9
 for {set b 0} {$b < $nbands} {incr b} {
     set k1 [expr {($F($b,c) - $F($b,lo)) * 1e3 / ($vc - $vlo)}]

@@ -1,21 +1,12 @@
-* iq_mon co-simulation check: the logic (tb/iqmon_cosim.sv around rtl/iq_mon.sv) in Icarus through d_cosim,
-* around an ideal monitor block of sources and XSPICE gates. REF 100 MHz; CLK = LO/16 of 2.403 GHz (6.658 ns),
-* running only while EN; the four averaged nodes ideal with Q e = 5.2 degrees late: comparator A sees
-* VDD (0.5 + e/180) (T0, XOR) at SEL 0 and VDD (0.5 - e/180) (T2, XNOR) at SEL 1, comparator B the same
-* (T1, T3); V(TAPA), V(TAPB) = VDD (148 + TAP)/360; CMPA, CMPB taken on CLK's falling edge and held;
-* CNT_I = CLK / 4 held low while EN = 0, CNT_Q a quarter LO period later, or stuck low.
-* run from the repository root after make build/cosim/iqmon_cosim.vvp (make iqmon-cosim-check runs it and a
-* copy with .param qstuck = 1).
-* expected: T 42 (XOR) and 21 (XNOR), READING 42, VALID 1, FLAG 1, DONE 1, EN 0 at the end, EN -> DONE 16 REF
-* cycles; with CNT_Q stuck READING 0, VALID 0, FLAG 0, DONE 1. Quits 1 on anything else, on an output that is
-* not a clean level, or on a measure that finds nothing.
+* iq_mon co-simulation check, ideal monitor block
+* usage: make iqmon-cosim-check
 
 .param vdd = 1.8
 .param e_deg = 5.2
 .param qstuck = 0
 .param tclk = {16 / 2.403e9}
 
-* sources: REF's first rising edge at 2 ns; the block's LO/16, free-running here and gated by EN below
+* sources
 Vref  ref  0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 Vclk  clkf 0 pulse(0 {vdd} 1n 50p 50p {tclk/2 - 50p} {tclk})
 Vqen  qen  0 {vdd*(1 - qstuck)}
@@ -23,13 +14,13 @@ Vqen  qen  0 {vdd*(1 - qstuck)}
 aadc  [ref clkf cmpa cmpb qen] [ref_d clkf_d cmpa_a cmpb_a qen_d] iq_adc
 .model iq_adc adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)
 
-* CLK only while EN; the comparators decide on its falling edge and hold
+* CLK gated by EN
 aclk  [clkf_d en] clk_d iq_and
 ainv  clk_d clkb_d iq_inv
 ainvn en en_n iq_inv
 adfa  cmpa_a clkb_d zero zero cmpa_d cmpa_nd iq_dff
 adfb  cmpb_a clkb_d zero zero cmpb_d cmpb_nd iq_dff
-* CNT_I = CLK / 4, held while EN = 0; CNT_Q 104 ps later (a quarter of 2.403 GHz), or held low
+* CNT_I and CNT_Q
 at1   one clk_d zero en_n ct1 ct1_n iq_tff
 at2   one ct1 zero en_n cnti_d cnti_nd iq_tff
 adq   cnti_d cntq_x iq_qdly
@@ -44,7 +35,7 @@ aone  one iq_one
 .model iq_zero d_pulldown
 .model iq_one  d_pullup
 
-* the logic: [ref clk cmpa cmpb cnt_i cnt_q] in; [READING[7:0] VALID FLAG DONE EN SEL TAPA[5:0] TAPB[5:0]] out
+* logic
 amon  [ref_d clk_d cmpa_d cmpb_d cnti_d cntq_d]
 +     [r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en sel ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0] iqmon
 .model iqmon d_cosim(simulation="ivlng" sim_args=["build/cosim/iqmon_cosim.vvp"] delay=10p)
@@ -53,7 +44,7 @@ adac  [r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en sel ta5 ta4 ta3 ta2 ta1 ta0 tb
 +     [ar7 ar6 ar5 ar4 ar3 ar2 ar1 ar0 avalid aflag adone aen asel aa5 aa4 aa3 aa2 aa1 aa0 ab5 ab4 ab3 ab2 ab1 ab0] iq_dac
 .model iq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
 
-* the ideal block: ladder taps, averaged nodes by SEL, comparators
+* ideal block
 Bvta  vtapa 0 v = {vdd} * (148 + (32*v(aa5) + 16*v(aa4) + 8*v(aa3) + 4*v(aa2) + 2*v(aa1) + v(aa0)) / {vdd}) / 360
 Bvtb  vtapb 0 v = {vdd} * (148 + (32*v(ab5) + 16*v(ab4) + 8*v(ab3) + 4*v(ab2) + 2*v(ab1) + v(ab0)) / {vdd}) / 360
 Bava  avga  0 v = v(asel) > {0.5*vdd} ? {vdd*(0.5 - e_deg/180)} : {vdd*(0.5 + e_deg/180)}
@@ -64,7 +55,7 @@ Bcpb  cmpb  0 v = v(avgb) > v(vtapb) ? {vdd} : 0
 .control
 set num_threads=1
 tran 10p 300n 0 10p
-* the outputs at 280 ns, read as levels (1.8 is the vdd of the .param line)
+* outputs at 280 ns
 meas tran vr7 find v(ar7) at=280n
 meas tran vr6 find v(ar6) at=280n
 meas tran vr5 find v(ar5) at=280n
@@ -78,7 +69,7 @@ meas tran vflag find v(aflag) at=280n
 meas tran vdone find v(adone) at=280n
 meas tran ven find v(aen) at=280n
 meas tran vqen find v(qen) at=1n
-* EN's rise and DONE's rise (a failed meas keeps its old value: start them at -1)
+* start at -1
 let t_en = -1
 let t_done = -1
 meas tran t_en when v(aen)=0.9 rise=1

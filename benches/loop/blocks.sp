@@ -2,8 +2,7 @@ katydid-lo loop bench: the pump's current and the filter's values at this corner
 .include "@HEADER@"
 .include "@NETLIST@"
 vdd vdd 0 {vdd}
-* Pump at the lock's ICP code, fed by its own bias_gen as in pll_top; one copy with UP held on, one with DN
-* held on, each CPOUT at the lock's VTUNE (@VLOCK@ V) through a 0 V source that reads its current.
+* pump at the lock's ICP, UP and DN copies
 vvc vc 0 @VLOCK@
 vi2 i2 0 @ICP2@
 vi1 i1 0 @ICP1@
@@ -14,8 +13,7 @@ xu vdd 0 0 vdd vdd i2 i1 i0 0 ibu cu lou hiu vdd 0 cpump
 xd 0 vdd vdd 0 vdd i2 i1 i0 0 ibd cd lod hid vdd 0 cpump
 vu vc cu 0
 vd vc cd 0
-* Filter: AC current into CPOUT with VTUNE held (Y = sC1 + sC2/(1+sR2C2) + 1/R3), and CPOUT driven with
-* VTUNE open (V(VTUNE)/V(CPOUT) = 1/(1+sR3C3)), both biased at the lock's VTUNE.
+* filter admittances at VLOCK
 xfa cpa vta 0 loop_filter
 vfa vta 0 dc @VLOCK@ ac 0
 ifa 0 cpa dc 0 ac 1

@@ -3,8 +3,8 @@ katydid-lo loop bench: the loaded VCO with VTUNE forced, pump off (filled by ben
 x1 ref rstn cpen vthold p3 p2 p1 p0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0
 + icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly fdiv_dly tune_lo tune_hi
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iqclk iqcmpa iqcmpb iqcnti iqcntq vdd 0 pll_top
-* the monitor off, as the logic holds it in lock: EN, SEL and both taps low
-* reference idle, divider in reset at modulus 24, pump off, VTUNE forced from outside
+* monitor off, as in lock
+* reference idle, divider in reset, pump off
 vref ref 0 0
 vrstn rstn 0 0
 vcpen cpen 0 0
@@ -14,7 +14,7 @@ vp2 p2 0 0
 vp1 p1 0 0
 vp0 p0 0 0
 @VTUNE@
-* start the oscillation with a differential kick
+* differential kick
 .ic v(outp)={0.5*vdd+0.2} v(outn)={0.5*vdd-0.2}
 .options method=trap
 .control

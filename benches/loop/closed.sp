@@ -3,19 +3,11 @@ katydid-lo loop bench: the whole transistor loop, @WHAT@ (filled by benches/loop
 x1 ref rstn cpen vthold p3 p2 p1 p0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0
 + icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly fdiv_dly tune_lo tune_hi
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iqclk iqcmpa iqcmpb iqcnti iqcntq vdd 0 pll_top
-* the monitor off, as the logic holds it in lock: EN, SEL and both taps low
-* The divider is released at @TREL@ s; its modulus word comes from the MASH, clocked @MASHPRE@ times at
-* the start and then by FDIV.
+* monitor off, as in lock
+* divider release, MASH clocked @MASHPRE@ times
 vrstn rstn 0 pwl(0 0 @TREL@ 0 @TRELR@ {vdd})
 @MASH@
-* Start in lock. The loop is at its settled state (VTUNE and the filter from the model); what is
-* left is the reference's phase. It is taken from the divider: FDIV edge @NALIGN@ after release (the
-* modulus word is the MASH's steady sequence from the start, past the modulator's reset value and its
-* one-cycle latency) sets FLAG, which closes the loop and starts REF there, so REF and FDIV begin
-* aligned and the cycles that follow are the loop's own. As in the sequencer, the pump is enabled from the
-* start (its bias settled) with VT_HOLD high, its legs off; FLAG drops VT_HOLD. Until FLAG the filter is
-* held at the settled model state, as .ic holds it at the operating point: CPOUT through a switch to its
-* settled value (the park's 5 kohm pull toward VDD/2 would move it), opened by FLAG.
+* start in lock, FLAG closes the loop
 aflagin [fdiv] [fdiv_d] adc_fdiv
 .model adc_fdiv adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
 aflaghi hi_d pull1
@@ -26,18 +18,15 @@ aflaglo lo_d pull0
 .model dff_flag d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
 aflagout [flag_d] [flag] dac_flag
 .model dac_flag dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)
-* time (in ns) tracked into TCAP until FLAG rises, then held
+* TCAP holds the FLAG time
 btnow tnow 0 v=time*1e9
 bflagb flagb 0 v={vdd}-v(flag)
 stcap tnow tcap flagb 0 sw_track
 .model sw_track sw(vt={0.5*vdd} vh=0.01 ron=10 roff=1e15)
 ctcap tcap 0 1p
-* REF: the reference oscillator's squared output, an ideal 100 MHz wave with ~100 ps edges, rising at
-* TCAP + k * 10 ns - TBUF once FLAG is up (minus the step, if any), drives REF through a kit clock buffer,
-* its previous stage on the chip: REF at pll_top rises at TCAP + k * 10 ns (TBUF is the buffer's delay,
-* measured by the dividers deck at this corner)
+* REF through the kit clock buffer
 bref refsrc 0 v=v(flag)>{0.5*vdd} ? {0.5*vdd}*(1+tanh(35*sin(2*pi*1e8*(time-v(tcap)*1e-9+@TBUF@-@STEP@)))) : 0
-* (the buffer has its own supply, so i(vdd) stays the PLL's)
+* buffer supply
 vddref vddref 0 {vdd}
 xrefbuf refsrc 0 0 vddref vddref ref sky130_fd_sc_hd__clkbuf_4
 @KITCELLS@
@@ -47,14 +36,14 @@ vhold vhold 0 @VCPOUT@
 shold cpout vhold flagb 0 sw_hold
 .model sw_hold sw(vt={0.5*vdd} vh=0.01 ron=1 roff=1e13)
 @IC@
-* Sparse 1.3 (KLU stopped at ff_cold) and no device bypass (it moved the VCO by 20 ppm): doc/design-notes.md
+* sparse, no bypass, doc/design-notes.md
 .options method=trap
 .control
 save v(ref) v(fdiv) v(vtune) v(cpout) v(x1.xlf.xrc.r2c2) v(flag) i(vdd) v(tcap) v(outp) v(outn)
 tran 3.9973p @TSTOP@ 0 3.9973p
 set wr_singlescale
 set wr_vecnames
-* the filter's three nodes (CPOUT, the R2-C2 node, VTUNE) give the model's state at the step
+* filter state nodes
 wrdata @WAVE@ v(ref) v(fdiv) v(vtune) v(cpout) v(x1.xlf.xrc.r2c2) v(flag) i(vdd) v(tcap)
 echo katydid run complete
 .endc

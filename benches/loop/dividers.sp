@@ -2,7 +2,7 @@ katydid-lo loop bench: the dividers on transistors from an ideal VCO signal (fil
 .include "@HEADER@"
 .include "@NETLIST@"
 vdd vdd 0 {vdd}
-* ideal VCO output: 1.2 Vpp differential at @FVCO@ Hz about mid-supply, through the coil's end capacitance
+* ideal vco output, 1.2 Vpp
 vinp inp 0 sin({0.5*vdd} 0.3 @FVCO@)
 vinn inn 0 sin({0.5*vdd} -0.3 @FVCO@)
 xdiv2  inp inn ip in qp qn vdd vdd 0 div2
@@ -11,15 +11,14 @@ cli lo_ip 0 150f
 cin lo_in 0 150f
 cqi lo_qp 0 150f
 cqn lo_qn 0 150f
-* modulus 24 (P = 8), released at @TREL@ s
+* modulus 24, P 8
 vp3 p3 0 {vdd}
 vp2 p2 0 0
 vp1 p1 0 0
 vp0 p0 0 0
 vrstn rstn 0 pwl(0 0 @TREL@ 0 @TRELR@ {vdd})
 xmmd ck_mmd p3 p2 p1 p0 rstn fdiv vdd 0 mmd
-* REF's previous stage: the kit clock buffer, driven by the reference wave of the closed-loop deck (an
-* ideal 100 MHz wave with ~100 ps edges) and loaded by a pfd's REF input; the bench reads its delay
+* REF buffer, kit clkbuf
 @KITCELLS@
 brefs refsrc 0 v={0.5*vdd}*(1+tanh(35*sin(2*pi*1e8*(time-2e-9))))
 xrefbuf refsrc 0 0 vdd vdd refb sky130_fd_sc_hd__clkbuf_4

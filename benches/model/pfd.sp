@@ -1,7 +1,5 @@
 katydid-lo model bench: the PFD's reset pulse and its delayed outputs (filled by tcl/modeldecks.tcl)
-* REF and FDIV rise together (zero offset) every 10 ns, 50 ps edges; each output loaded with 20 fF (the
-* pump's gates). UP's pulse width is the reset path; REF_DLY (and FDIV_DLY where the cell has it) behind
-* REF (FDIV) at VDD/2, in the third cycle.
+* REF and FDIV together, 20 fF loads
 .include "@HEADER@"
 .include "@NETLIST@"
 vdd vdd 0 {vdd}

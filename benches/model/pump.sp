@@ -1,9 +1,5 @@
 katydid-lo model bench: the pump's current per ICP code, its park and its window comparator (filled by tcl/modeldecks.tcl)
-* cpump fed by bias_gen as in pll_top; CPOUT held by a source at mid-supply. Operating points only:
-* UP on, then DN on, at each ICP code; VT_HOLD on with CPOUT 0.1 V either side of mid-supply (the park's
-* Thevenin source); then CPOUT swept with the pump idle for the TUNE_LO and TUNE_HI thresholds. .noise at
-* each code with UP or DN on (the noise budget's pump source): the noise current into the holding source.
-* The loop filter's five values by AC analysis (the model's filter and the noise budget's).
+* pump currents, park, window and noise per code
 .include "@HEADER@"
 .include "@NETLIST@"
 vdd vdd 0 {vdd}
@@ -19,13 +15,11 @@ vvth vthold 0 0
 vi2 icp2 0 0
 vi1 icp1 0 0
 vi0 icp0 0 0
-* the noise current into CPOUT's holding source as a voltage (1 V/A) for .noise, and the input source .noise
-* names; neither touches the pump's operating points
+* noise current as a voltage
 bpn pn 0 v = i(vcp)
 vnd nd 0 dc 0 ac 1
 rnd nd 0 1k
-* loop_filter at this corner, biased at mid-supply: AC current into CPOUT with VTUNE held
-* (Y = sC1 + sC2/(1+sR2C2) + 1/R3), and CPOUT driven with VTUNE open (V(VTUNE)/V(CPOUT) = 1/(1+sR3C3))
+* loop filter at mid-supply
 xfa cpa vta 0 loop_filter
 vfa vta 0 dc {0.5*vdd} ac 0
 ifa 0 cpa dc 0 ac 1

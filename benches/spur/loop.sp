@@ -2,27 +2,22 @@ katydid-lo spur bench: PFD, pump, bias and filter on transistors, closed through
 .include "@HEADER@"
 .include "@NETLIST@"
 vdd vdd 0 {vdd}
-* REF: an ideal 100 MHz wave with about 100 ps edges, low at the start, first rising edge at 2.5 ns.
+* REF, 100 MHz
 bref ref 0 v={0.5*vdd}*(1+tanh(35*sin(2*pi*1e8*time-0.5*pi)))
-* The behavioural VCO and the ideal divider, as one phase: the divider's edges lead REF's grid by V(TH) ps,
-* and V(TH) integrates the VCO's frequency error at the divider,
-*   dV(TH)/dt = 1e12 x KVCO x (V(VTUNE) - VLOCK) / (NVCO x 100 MHz)  [ps/s],
-* KVCO the gain measured at the lock point on channel 26 transmit's band (Hz/V at the VCO), VLOCK the VTUNE
-* that gives the channel there, NVCO = 2 x 24.80 from the VCO to FDIV. The divider divides by exactly
-* 24.80 every cycle (no MASH), so what is left on VTUNE is the reference's own ripple.
+* behavioural vco and divider as one phase
+* dV(TH)/dt = 1e12 x KVCO x (V(VTUNE) - VLOCK) / (NVCO x 100 MHz)
 bth 0 th i=@KPS@*(v(vtune)-@VLOCK@)
 cth th 0 1
 rth th 0 1e15
 bfdiv fdiv 0 v={0.5*vdd}*(1+tanh(35*sin(2*pi*(1e8*time+1e-4*v(th))-0.5*pi)))
-* the blocks as pll_top joins them; CPOUT reaches the filter through a 0 V source that reads the pump's current
+* blocks as in pll_top
 xpfd   ref fdiv up upb dn dnb ref_dly fdiv_dly vdd 0 pfd
 xcp    up upb dn dnb vdd icp2 icp1 icp0 0 ibias cpo tune_lo tune_hi vdd 0 cpump
 vcpm   cpo cpout 0
 xlf    cpout vtune 0 loop_filter
 xbias  ibias vdd vdd 0 bias_gen
 @CODES@
-* wire loads of these nets, as in spice/pll_top.spice (the varactors' load on VTUNE is left out: less
-* capacitance there passes more ripple)
+* wire loads
 cwfdiv fdiv     0 16f
 cwref  ref      0 27f
 cwup   up       0 6f
@@ -36,7 +31,7 @@ cwrd   ref_dly  0 16f
 cwfdd  fdiv_dly 0 16f
 cwtlo  tune_lo  0 24f
 cwthi  tune_hi  0 24f
-* start in lock: the filter at VLOCK, the divider on REF's grid
+* start in lock
 .ic v(cpout)=@VLOCK@ v(vtune)=@VLOCK@ v(xlf.xrc.r2c2)=@VLOCK@ v(th)=@TH0@
 .options method=trap
 .control
