@@ -1,21 +1,10 @@
-* katydid-lo behavioural loop: cold start of one LO with the logic (filled by tcl/modeldecks.tcl)
-*
-* REF 100 MHz (d_osc) -> PFD (two d_dff, AND reset through t_rst; REF_DLY, FDIV_DLY by t_dly, t_fdly)
-* -> pump (B source: Icp(code), UP/DN mismatch, compliance; VT_HOLD park; CP_EN) -> filter C1 | R2-C2 | R3-C3
-* -> VTUNE -> VCO (model/vco_lc.va: f = 1/(2 pi sqrt(L C(band, VTUNE, swing, DET_EN))), and the swing)
-* -> d_osc at the divided rate, f_I / M (its phase is the I phase over M) -> the divider (model/mmd_div.sv)
-* and the logic (rtl/katydid_ctrl.sv through tb/ctrl_cosim.sv) in one Icarus simulation under d_cosim
-* (model/loop_cosim.sv) -> FDIV -> PFD. No net of the deck switches at the I rate.
-* Detector: AMP_HI latched on DET_CLK while DET_EN, 1 when the swing is above the target's threshold.
-* Window comparator on CPOUT (TUNE_LO, TUNE_HI), off with CP_EN = 0.
-* Every value on the .param lines is the bench's fit at its corner (or a stated design value).
+* behavioural loop cold start, filled by tcl/modeldecks.tcl
 @PARAMS@
 .model vco_lc katydid_vco_lc @VCOPARAMS@
-* d_cosim's own delay is 1 ps: with the divider's delay there (148 ps), an FDIV edge that came within
-* 0.3 ns of LOCK's rise was lost; the divider's delay is a d_buffer on FDIV instead
+* divider delay as a d_buffer, not d_cosim
 .model mcos d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1e-12
 
-*---- reference, and its delayed copy for the lock detector ------------------------------------------
+* reference and delayed copy
 vzero vzero 0 0
 aref   %v(vzero) ref refosc
 .model refosc d_osc cntl_array=[0 1] freq_array=[{fref} {fref}] duty_cycle=0.5
@@ -25,7 +14,7 @@ afdivd fdiv fdiv_dly dly_fdiv
 .model dly_ref d_buffer rise_delay={t_dly} fall_delay={t_dly} input_load=1e-15
 .model dly_fdiv d_buffer rise_delay={t_fdly} fall_delay={t_fdly} input_load=1e-15
 
-*---- PFD: tri-state, reset through an AND with delay t_rst -------------------------------------------
+* pfd
 apu    one pullup1
 .model pullup1 d_pullup load=1e-15
 aup    one ref  NULL rst up NULL dff_pfd
@@ -35,19 +24,19 @@ arst   [up dn] rst and_rst
 + rise_delay=1e-12 fall_delay=1e-12 data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15
 .model and_rst d_and rise_delay={t_rst} fall_delay=1e-12 input_load=1e-15
 
-*---- the logic and the divider (one Icarus simulation) ------------------------------------------------
-* power-on reset: low for the first 50 ns
+* logic and divider
+* power-on reset
 vrst vrst 0 pwl(0 0 50n 0 50.1n 1)
 arst0  [vrst] [rstn] adc01
 acos [raw ref rstn ref_dly fdiv fdiv_dly up dn amp_hi tune_lo tune_hi]
 +    [fdiv0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0 tgt2 tgt1 tgt0 det_en det_clk
 +     icp2 icp1 icp0 vt_hold cp_en mmd_rstn bias_en lock lol amp_err band_err
 +     dr4 dr3 dr2 dr1 dr0] mcos
-* the divider's delay, I edge to FDIV
+* divider delay
 afdiv  fdiv0 fdiv dly_div
 .model dly_div d_buffer rise_delay={t_div} fall_delay={t_div} input_load=1e-15
 
-*---- logic outputs as voltages (0/1 V), codes as their values -----------------------------------------
+* logic outputs
 adac [band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0 tgt2 tgt1 tgt0 det_en icp2 icp1 icp0
 +     vt_hold cp_en bias_en lock amp_err lol band_err]
 +    [b3 b2 b1 b0 a5 a4 a3 a2 a1 a0 g2 g1 g0 vdet i2 i1 i0 vhold vcpen vbias vlock vamperr vlol vbanderr] dac01
@@ -57,19 +46,18 @@ bamp  vamp  0 v = 32*v(a5) + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0)
 btgt  vtgt  0 v = 4*v(g2) + 2*v(g1) + v(g0)
 bicp  vicp  0 v = 4*v(i2) + 2*v(i1) + v(i0)
 
-*---- VCO: frequency and swing from the tank's equation (Verilog-A); the divider's phase from a d_osc ------
+* vco
 nvco   vtune vband vamp vdet fi vpp vco_lc
-* the divided rate in GHz, f_I / D (model/mmd_div.sv sets D: M while the divider counts, 24 while it is
-* held, the first cycle's own after a release); bridges of 1 ps, so a new D lands within 2 ps of its edge
+* divided rate, 1 ps bridges
 adrate [dr4 dr3 dr2 dr1 dr0] [r4 r3 r2 r1 r0] dac_rate
 .model dac_rate dac_bridge out_low=0 out_high=1 out_undef=0 input_load=1e-15 t_rise=1p t_fall=1p
 bfo    fo 0 v = v(fi) / max(16*v(r4) + 8*v(r3) + 4*v(r2) + 2*v(r1) + v(r0), 1)
 aosc   %v(fo) raw dosc
-* 1 GHz per volt above 1 mV (exact line)
+* 1 GHz per volt
 .model dosc d_osc cntl_array=[0 1e-3 10] freq_array=[1 1e6 1e10] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12
 
-*---- detector: threshold on the swing, latched on DET_CLK while DET_EN ------------------------------
+* detector
 bthr   vthr 0 v = v(vtgt) > 6.5 ? {vth7} : {vth3} + 0.1*(v(vtgt) - 3)
 bcmp   vcmp 0 v = v(vpp) > v(vthr) ? 1 : 0
 acmp   [vcmp] [cmp] adc01
@@ -80,10 +68,7 @@ adet   cmp det_clkg NULL NULL amp_hi NULL dff_det
 + rise_delay=1e-12 fall_delay=1e-12 data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15
 .model and1p d_and rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15
 
-*---- pump: Icp = icp0 + icp1*code; UP sources Icp*(1+mm/2), DN sinks Icp*(1-mm/2), each fading out over
-*     the last 50 mV of its compliance; on only with CP_EN and not VT_HOLD. The park (CP_EN and VT_HOLD)
-*     is a source vpark behind rpark; VT_HOLD with CP_EN = 0 leaves vpark0 behind the conductance gpark0
-*     measured with the pump's EN low (its leakage where the circuit opens the park).
+* pump, Icp = icp0 + icp1 code
 abup   [up] [vup] dac_cp
 abdn   [dn] [vdn] dac_cp
 .model dac_cp dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise={t_cp} t_fall={t_cp}
@@ -93,19 +78,19 @@ bcp    0 cpout i = v(vcpen) * (1 - v(vhold)) * ({icp0} + {icp1}*v(vicp))
 +        + v(vcpen) * v(vhold) * ({vpark} - v(cpout)) / {rpark}
 +        + (1 - v(vcpen)) * v(vhold) * {gpark0} * ({vpark0} - v(cpout))
 
-*---- window comparator on CPOUT ------------------------------------------------------------------------
+* window comparator
 bwlo   vwlo 0 v = v(vcpen) * (v(cpout) < {vwin_lo} ? 1 : 0)
 bwhi   vwhi 0 v = v(vcpen) * (v(cpout) > {vwin_hi} ? 1 : 0)
 awin   [vwlo vwhi] [tune_lo tune_hi] adc01
 
-*---- loop filter ----------------------------------------------------------------------------------------
+* loop filter
 cf1    cpout 0 {c1f}
 rf2    cpout vc2 {r2f}
 cf2    vc2 0 {c2f}
 rf3    cpout vtune {r3f}
 cf3    vtune 0 {c3f}
 
-*---- probes: REF and FDIV edges on equal bridges; LOCK, AMP_ERR, BAND_ERR delayed by t_after to stop the run
+* probes
 abref  [ref fdiv] [refa fdiva] dac01
 alockd lock lockd dly_after
 aaed   amp_err amperrd dly_after
@@ -113,13 +98,9 @@ abed   band_err banderrd dly_after
 .model dly_after d_buffer rise_delay={t_after} fall_delay=1e-12 input_load=1e-15
 abstop [lockd amperrd banderrd] [vlockd vamperrd vbanderrd] dac01
 
-* cold: the filter's capacitors discharged
+* cold start
 .ic v(cpout)=0 v(vc2)=0 v(vtune)=0
-* reltol 1e-3: at 1e-4 the step control rejected analog steps after d_cosim had advanced, and the
-* Icarus shim reported time reversals (inputs applied up to 0.2 ns late); the loop's figures were equal.
-* One or two remain in a run where the loop closes (under 0.1 ns); the bench reports them.
-* maximum step 0.5 ns: at 1 ns the planted amp fault's TGT 7 cold start at ss_hot made the shim step back
-* 316 ps, over the bench's 0.25 ns bound (clean-clone CI run of 6250c6e)
+* reltol 1e-3, max step 0.5 ns, doc/design-notes.md
 .options method=trap reltol=1e-3
 .tran 1n {tstop} 0 0.5n
 .param tref = {1/fref}

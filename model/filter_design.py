@@ -1,38 +1,16 @@
 #!/usr/bin/env python3
-"""Loop-filter design check for the katydid-lo charge-pump PLL (phase domain, NumPy only).
+"""loop-filter check and pump table, phase domain
 
-    Kpd = Icp / 2pi                                    [A/rad]
-    Z(s) = 1 / ((1 + s R3 C3) (s C1 + s C2 / (1 + s R2 C2)) + s C3)   CPOUT current -> VTUNE
-    Kv(s) = 2pi Kvco / s                               [rad/s/V], Kvco in Hz/V at the I output
-    G(s) = Kpd Z(s) Kv(s) / N                          open loop
-    H(s) = G / (1 + G)                                 closed loop, normalised to 1 at DC
-
-Prints, for each VCO gain given, crossover frequency, phase margin, closed-loop -3 dB bandwidth and
-peaking as `name = number` lines (suffix _hi for the highest gain, _lo for the lowest).
-
-    python3 model/filter_design.py --icp 100e-6 --kvco 60e6 40e6 --n 24.4
-
-The pump-current table (--table FILE): for each band, the ICP code that keeps Icp x Kvco,I nearest the
-design point (100 uA x 60 MHz/V) over the corners, taken as the code with the smallest worst-case
-|Icp x Kvco / design - 1| across them; then, at each corner, the spread of Icp x Kvco over the bands and
-the loop figures (with that corner's filter values and the table's Icp) at its highest and lowest gain and
-at its highest and lowest Icp x Kvco.
-
-    table code of band b = argmin_c max_corner |Icp(corner, c) Kvco(corner, b) / (100 uA 60 MHz/V) - 1|
-
-FILE holds whitespace lines (# comments):
-    icp    CORNER  I0 .. I7            pump current at codes 0..7 at that corner's bias, uA
-    filter CORNER  R2 C2 C1 R3 C3      ohm and F
-    kvco   CORNER  BAND  KMEAN         VCO gain at I over the corner's window (mean), MHz/V
-
-    python3 model/filter_design.py --table model/pump_table.txt --n 24.03 24.8
+usage: python3 model/filter_design.py --icp 100e-6 --kvco 60e6 40e6 --n 24.4
+       python3 model/filter_design.py --table model/pump_table.txt --n 24.03 24.8
+table lines: icp CORNER I0..I7 (uA), filter CORNER R2 C2 C1 R3 C3, kvco CORNER BAND KMEAN (MHz/V)
 """
 import argparse
 import numpy as np
 
 
 def z_filter(s, r2, c2, c1, r3, c3):
-    """Transimpedance of the third-order passive filter, pump current -> VTUNE."""
+    """transimpedance, pump current to VTUNE"""
     return 1.0 / ((1 + s * r3 * c3) * (s * c1 + s * c2 / (1 + s * r2 * c2)) + s * c3)
 
 
@@ -44,7 +22,7 @@ def open_loop(f, icp, kvco, n, parts):
 
 
 def crossing(f, y, level):
-    """First frequency where the decreasing curve y (dB) falls through level, log-interpolated."""
+    """first falling crossing of level, log-interpolated"""
     i = np.nonzero((y[:-1] >= level) & (y[1:] < level))[0]
     if len(i) == 0:
         raise SystemExit("filter_design: no crossing of %.2f dB in the frequency grid" % level)

@@ -1,12 +1,6 @@
-"""Continuous-time linear check of the loop in model/pll_model.sp (NumPy only).
+"""linear loop check of model/pll_model.sp, step response by fixed Talbot
 
-    Z(s)   = VTUNE / I_cp = Zin(s) * 1 / (1 + s R3 C3),  Zin = 1 / (s C1 + 1/(R2 + 1/(s C2)) + 1/(R3 + 1/(s C3)))
-    G(s)   = (Icp / 2 pi) * Z(s) * (2 pi Kvco_I / s) / N          open loop, REF phase in rad
-    V(s)   = (-2 pi fref dt / s) * (Icp / 2 pi) * Z(s) / (1 + G(s))   VTUNE after REF is delayed by dt
-
-Prints crossover, phase margin, closed-loop -3 dB and peak, and V(t) of the step by a fixed-Talbot inverse
-Laplace transform, for comparison with `make model-step`. Defaults are the template's example values.
-Usage: python3 model/loop_linear.py [icp kvco_i_hz_per_v n]
+usage: python3 model/loop_linear.py [icp kvco_i_hz_per_v n]
 """
 import sys
 
@@ -28,7 +22,7 @@ def g_open(s, icp, kvi, n):
 
 
 def talbot(f, t, m=32):
-    """Fixed-Talbot inverse Laplace transform (Abate and Valko)."""
+    """fixed-Talbot inverse Laplace transform"""
     r = 0.4 * m / t
     th = np.arange(1, m) * np.pi / m
     cot = 1 / np.tan(th)

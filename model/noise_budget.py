@@ -1,37 +1,10 @@
 #!/usr/bin/env python3
-"""Noise budget of the katydid-lo loop: phase noise at I by source and the integrated jitter (NumPy only).
-An estimate: linear loop, each source's noise as measured or stated below, sources uncorrelated.
+"""loop noise budget at I and integrated jitter, an estimate, doc/notes/noise.md
 
-Loop (model/filter_design.py's):  Kpd = Icp / 2pi,  Z(s) CPOUT current -> VTUNE,  Kv = 2pi Kvco,I / s,
-    G(s) = Kpd Z(s) Kv / N,    H(s) = G / (1 + G)   (closed loop, 1 at DC),    f_I = N f_ref
-Each source as single-sided phase noise at I, L(f) in 1/Hz (dBc/Hz as 10 log10 L):
-    reference   L_ref N^2 |H|^2                        L_ref = -140 dBc/Hz flat at 100 MHz: the
-                                                       architecture's assumption, not a measurement
-    pump        S_cp (2pi / Icp)^2 N^2 |H|^2 / 2        the pump's .noise S (model bench, UP or DN on at
-                                                       the lock's ICP code, bias_gen in) reaches CPOUT
-                                                       only while that leg is on, a share d of the REF
-                                                       cycle, d = (t_rst + <E+ or E->) T_I / T_ref: its
-                                                       white part S_w (taken as S(100 MHz)) folds in as
-                                                       d S_w, its slow part (S - S_w, flicker) as d^2:
-                                S_cp = sum over UP, DN of d^2 (S - S_w) + d S_w
-    filter R    S_R |Z_R(s) Kv / (1 + G)|^2 / 2         S_R = 4kT/R as a current across R2 and R3;
-                                                       Z_R: VTUNE per such current (nodal solution)
-    MASH-2      (2pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^2 |H|^2   second-order MASH, 1-count steps
-    VCO         L_vco(f) / 4 (f_vco / f0)^2 |1 / (1 + G)|^2          by the pn bench's method
-                L_vco(f) = L_w (1 MHz / f)^2 + L_lf(f): white part and upconverted low-frequency part
-                (log-log between 10 kHz, 100 kHz and 1 MHz; L_lf(1 MHz) (1 MHz / f)^2 above), each lock's
-                own from the model bench's runs at its corner (--vco); / 4: at I
-Jitter on I from f1 to f2 (10 kHz..10 MHz):  sigma_phi^2 = 2 int L(f) df,  jitter = sigma_phi / (2 pi f_I)
-E: the MASH's timing error at the PFD, in I periods, E[k] = sum_j (y[j] - F) (20-bit MASH 1-1 with a
-1-LSB dither, mean removed), E+ its positive part (UP on longer), E- its negative part, T_I = 1 / f_I.
-Not counted: the dividers' and the PFD's own jitter, the supply, the loop's nonlinearity.
-
-    python3 model/noise_budget.py --corner tt --locks LOCKS --pump PUMP --vco VCO --t-rst 3.1e-10 --temp 27 \
-        --r2 R2 --c2 C2 --c1 C1 --r3 R3 --c3 C3 [--plot FILE.png]
-LOCKS: lines "label icp_A kvco_I_Hz_per_V N icp_code"; PUMP: lines "code up|dn S(10k) .. S(100M)" (decades)
-(A/sqrt(Hz)); VCO: lines "label f0_hz white_1m lf_10k lf_100k lf_1m" (dBc/Hz at f0), one a lock; the
-filter's values (ohm, F) as measured at the corner.
-Prints for each lock its sources' jitter (lines without '=') and `jitter_ps = X`.
+usage: python3 model/noise_budget.py --corner tt --locks LOCKS --pump PUMP --vco VCO --t-rst 3.1e-10 --temp 27
+           --r2 R2 --c2 C2 --c1 C1 --r3 R3 --c3 C3 [--plot FILE.png]
+LOCKS: label icp_A kvco_I_Hz_per_V N icp_code; PUMP: code up|dn S(10k) .. S(100M); VCO: label f0_hz white_1m lf_10k lf_100k lf_1m
+prints jitter_ps = X for each lock
 """
 import argparse
 import sys
@@ -55,13 +28,12 @@ def finite(name, x):
 
 
 def z_filter(s, r2, c2, c1, r3, c3):
-    """CPOUT current -> VTUNE (model/filter_design.py)."""
+    """CPOUT current to VTUNE"""
     return 1.0 / ((1 + s * r3 * c3) * (s * c1 + s * c2 / (1 + s * r2 * c2)) + s * c3)
 
 
 def z_resistors(s, r2, c2, c1, r3, c3):
-    """VTUNE per unit current across R2 (CPOUT -> mid) and across R3 (CPOUT -> VTUNE): nodal solution of
-    nodes a (CPOUT), m (R2-C2), b (VTUNE)."""
+    """VTUNE per current across R2 and R3"""
     out = []
     for k in range(len(s)):
         y = s[k]
@@ -76,7 +48,7 @@ def z_resistors(s, r2, c2, c1, r3, c3):
 
 
 def mash2_error(frac, n=8192):
-    """E[k] = sum (y - F) in I periods for a 20-bit MASH 1-1 with a 1-LSB dither (fixed seed)."""
+    """MASH timing error in I periods, fixed seed"""
     m = 1 << 20
     x = int(round(frac * m))
     a1 = a2 = 0
@@ -100,7 +72,7 @@ def mash2_error(frac, n=8192):
 
 
 def records(path):
-    """The words of each line of a table, comments and blank lines left out."""
+    """table words"""
     with open(path) as f:
         for raw in f:
             w = raw.split("#")[0].split()
@@ -122,7 +94,7 @@ def read_vco(path):
 
 
 def l_vco(f, t):
-    """VCO phase noise at its own carrier, 1/Hz."""
+    """vco phase noise, 1/Hz"""
     lw = 10 ** (t["lw"] / 10) * (1e6 / f) ** 2
     fo = np.log10([1e4, 1e5, 1e6])
     lf_db = np.interp(np.log10(np.minimum(f, 1e6)), fo, t["lf"],

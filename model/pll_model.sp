@@ -1,54 +1,45 @@
-* katydid-lo behavioural loop model: channel 26 transmit, N 24.80, settle from near lock
-*
-* Template: the fitted values are the .param lines below; the divider's fraction is compiled into the
-* .vvp named on the 'mmd_div' .model line (build/model/mmd_<FRAC>.vvp, FRAC = round(frac * 2^20)).
-* Run from the repository root (the .vvp path is relative to the working directory; the .osdi path
-* is relative to this file):  ngspice -b model/pll_model.sp
-*
-* REF (d_osc, 100 MHz) -> PFD (two d_dff, AND reset with delay t_rst) -> pump (B source, Icp, mismatch)
-* -> filter C1 | R2-C2 | R3-C3 -> VTUNE -> vco.va (f_vco polynomial, V(fi) = f_vco/2 in GHz)
-* -> d_osc at the I rate -> mmd_model.sv + mash2 under d_cosim (Icarus) -> FDIV -> PFD
+* behavioural loop model, channel 26 transmit, N 24.80
+* usage: make model-check, from the repository root
 
-*---- fitted values (template) ------------------------------------------------------------------
-* VCO polynomial of the active band, f_vco = c0 + c1*(v-0.9) + c2*(v-0.9)^2 + c3*(v-0.9)^3
-.param c0      = 4.96       $ GHz at VTUNE = 0.9 V (channel 26 transmit lock point here)
-.param c1      = 0.050      $ GHz/V, Kvco at the VCO (the I rate sees half)
+* fitted values
+* vco polynomial in v - 0.9
+.param c0      = 4.96       $ GHz at 0.9 V
+.param c1      = 0.050      $ GHz/V at the VCO
 .param c2      = 0.0        $ GHz/V^2
 .param c3      = 0.0        $ GHz/V^3
 * pump
-.param icp     = 100u       $ A, pump current (mean of UP and DN)
-.param cp_mm   = 0.0        $ (Iup - Idn)/Icp, UP/DN mismatch
-.param t_cp    = 20p        $ s, pump switch edge (dac_bridge rise and fall)
-.param vcp_lo  = 0.1        $ V, CPOUT below which DN fades out (over 50 mV): the pump's compliance
-.param vcp_hi  = 1.7        $ V, CPOUT above which UP fades out
-* filter, ideal elements
-.param c1f     = 3p         $ F, CPOUT to ground
-.param r2f     = 18k        $ ohm, series with C2
+.param icp     = 100u       $ A, mean of UP and DN
+.param cp_mm   = 0.0        $ UP/DN mismatch
+.param t_cp    = 20p        $ s, switch edge
+.param vcp_lo  = 0.1        $ V, DN compliance
+.param vcp_hi  = 1.7        $ V, UP compliance
+* filter
+.param c1f     = 3p         $ F
+.param r2f     = 18k        $ ohm
 .param c2f     = 60p        $ F
-.param r3f     = 5k         $ ohm, CPOUT to VTUNE
-.param c3f     = 1.5p       $ F, VTUNE to ground
-* PFD and divider
-.param t_rst   = 0.3n       $ s, PFD reset path delay (sets the UP/DN overlap)
-.param t_pfd   = 10p        $ s, PFD flip-flop clock-to-output
-.param t_div   = 0.5n       $ s, divider latency, I edge to FDIV edge
+.param r3f     = 5k         $ ohm
+.param c3f     = 1.5p       $ F
+* pfd and divider
+.param t_rst   = 0.3n       $ s, reset delay
+.param t_pfd   = 10p        $ s, clock to output
+.param t_div   = 0.5n       $ s, I edge to FDIV
 * run
 .param fref    = 100e6      $ Hz
-.param vt0     = 0.85       $ V, initial VTUNE (and CPOUT, C2 node): a little off the lock point
-.param from_state = 0       $ 1: a run from a given state (the loop bench's), no measures; 0: settle or step
-.param v1_0    = 0          $ V, initial CPOUT in a run from a state (0: vt0)
-.param v2_0    = 0          $ V, initial C2 node in a run from a state (0: vt0)
-.param v3_0    = 0          $ V, initial VTUNE in a run from a state (0: vt0)
-.param ref_at  = 0          $ s, first REF rising edge in a run from a state (0: on the first FDIV edge at lock)
-.param sw_at   = 0          $ s, the step's switch time in a run from a state, in a REF low phase (0: from t_step)
+.param vt0     = 0.85       $ V, initial VTUNE
+.param from_state = 0       $ run from a state
+.param v1_0    = 0          $ V, initial CPOUT
+.param v2_0    = 0          $ V, initial C2 node
+.param v3_0    = 0          $ V, initial VTUNE
+.param ref_at  = 0          $ s, first REF edge
+.param sw_at   = 0          $ s, step switch time
 .param tstop   = 16u        $ s, settle time
-.param ref_step = 0         $ s, reference phase step (REF delayed by this from t_step on); 0 = none
-.param t_step  = 8u         $ s, nominal time of the step (moved into the next REF low phase)
-* Divider: FRAC = 838861 = round(0.80 * 2^20), N = 24 + FRAC/2^20 = 24.80
+.param ref_step = 0         $ s, REF phase step
+.param t_step  = 8u         $ s, step time
+* divider, FRAC 838861
 .model mmd_div d_cosim simulation="ivlng" sim_args=["build/model/mmd_838861.vvp"] delay={t_div}
-*---- end of template values --------------------------------------------------------------------
+* end of template values
 
-* derived: first REF rising edge placed on the first FDIV edge expected at lock (24 I periods from
-* the oscillator's first rise at half a period), so the run starts near phase lock too
+* first REF edge on the lock FDIV edge
 .param tref    = {1/fref}
 .param fi0     = {0.5*c0*1e9}
 .param ref_t0  = {ref_at > 0 ? ref_at : 23.5/fi0 + t_div}
@@ -57,12 +48,12 @@
 .param sel_hi  = {ref_step > 0 ? 1 : 0}
 .param t_dly   = {max(ref_step, 1p)}
 
-*---- reference -----------------------------------------------------------------------------------
+* reference
 vzero vzero 0 0
 aref   %v(vzero) ref0 refosc
 .model refosc d_osc cntl_array=[0 1] freq_array=[{fref} {fref}] duty_cycle=0.5
 + init_phase={ref_ph0} rise_delay=1e-12 fall_delay=1e-12
-* optional phase step: REF_D = REF delayed; SEL switches in a REF low phase, so no glitch
+* phase step, switched in REF low
 arefd  ref0 ref_d dly_step
 .model dly_step d_buffer rise_delay={t_dly} fall_delay={t_dly} input_load=1e-15
 vsel   vsel 0 pwl(0 0 {t_sw} 0 {t_sw + 1p} {sel_hi})
@@ -76,7 +67,7 @@ amux   [m0 m1] ref or1p
 .model and1p d_and rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15
 .model or1p  d_or  rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15
 
-*---- PFD: tri-state, reset through an AND with delay t_rst ---------------------------------------
+* pfd
 apu    one pullup1
 .model pullup1 d_pullup load=1e-15
 aup    one ref  NULL rst up NULL dff_pfd
@@ -86,33 +77,32 @@ arst   [up dn] rst and_rst
 + rise_delay=1e-12 fall_delay=1e-12 data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15
 .model and_rst d_and rise_delay={t_rst} fall_delay=1e-12 input_load=1e-15
 
-*---- charge pump: UP sources Icp*(1+mm/2), DN sinks Icp*(1-mm/2), each fading out over the last
-*     50 mV of its compliance (vcp_hi, vcp_lo): linear in between, so lock is not affected
+* charge pump, 50 mV compliance fade
 abup   [up] [vup] dac_cp
 abdn   [dn] [vdn] dac_cp
 .model dac_cp dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise={t_cp} t_fall={t_cp}
 bcp    0 cpout i = {icp} * ((1 + cp_mm/2)*v(vup)*min(max((vcp_hi - v(cpout))/0.05, 0), 1)
 +                        - (1 - cp_mm/2)*v(vdn)*min(max((v(cpout) - vcp_lo)/0.05, 0), 1))
 
-*---- loop filter -----------------------------------------------------------------------------------
+* loop filter
 cf1    cpout 0 {c1f}
 rf2    cpout vc2 {r2f}
 cf2    vc2 0 {c2f}
 rf3    cpout vtune {r3f}
 cf3    vtune 0 {c3f}
 
-*---- VCO: frequency from VTUNE (Verilog-A), edges at the I rate (d_osc, 1 V per GHz) ----------
+* vco
 nvco   vtune fi vco_fv
 .model vco_fv katydid_vco_fv c0={c0} c1={c1} c2={c2} c3={c3} v0=0.9 kout=0.5
 aosc   %v(fi) cki iosc
-* table: 1 GHz per volt above 1 mV (exact line); 1 Hz at 0 V keeps the first DC pass legal
+* 1 GHz per volt
 .model iosc d_osc cntl_array=[0 1e-3 10] freq_array=[1 1e6 10e9] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12
 
-*---- divider: counter and MASH in Icarus through d_cosim ---------------------------------------------
+* divider and MASH in Icarus
 adiv   [cki] [fdiv] mmd_div
 
-*---- edge probes for the measures (same bridge on both: equal offsets) -----------------------------
+* edge probes
 abref  [ref]  [refa]  dac_probe
 abdiv  [fdiv] [fdiva] dac_probe
 .model dac_probe dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=10p t_fall=10p
@@ -135,12 +125,10 @@ save v(vtune) v(cpout) v(vc2) v(refa) v(fdiva)
 run
 
 if from_state = 1
-* ---- a run from a given state: no measures here, the loop bench reads the waveforms -------------
+* run from a state, no measures
 else
 if ref_step = 0
-* ---- measures: the last 10 REF rising edges before tstop - 2 ns, and the FDIV edge near each ----
-* (trig/targ: meas rounds what it stores to 7 digits, too coarse for absolute edge times at 16 us)
-* REF rising edges sit at ref_t0 + j*tref; each window opens half a period early.
+* last 10 REF edges
 let jlast = floor((tstop - ref_t0 - 2e-9)/tref)
 if jlast < 20
   echo model: tstop holds fewer than 20 REF cycles
@@ -165,7 +153,7 @@ while k < 10
 end
 let t_first = ref_t0 + (jlast - 9)*tref
 let t_last  = ref_t0 + jlast*tref
-* quiet instant for the filter state: 1 ns before the last REF edge (pump idle there)
+* quiet instant, 1 ns before the last REF edge
 let t_q = t_last - 1e-9
 let vts = -1
 let vc1q = -1
@@ -193,7 +181,7 @@ if t_pre < 0 | t_sw > tstop - 4.5e-6
   echo model: the step needs 1 us before it and 4.5 us after it inside tstop
   quit 1
 end
-* ---- reference step run: VTUNE response to REF delayed by ref_step from t_sw on ----------------
+* reference step run
 let vpre = -1
 meas tran vpre avg v(vtune) from=$&t_pre to=$&t_sw > /dev/null
 if vpre < 0
@@ -214,7 +202,7 @@ let step_vtune_pre = vpre
 let step_vtune_min_mv = dmin*1e3
 let step_vtune_max_mv = dmax*1e3
 print step_time_us step_vtune_pre step_vtune_min_mv step_vtune_max_mv
-* VTUNE - (its value before the step), averaged over one REF cycle from 0.5, 1, 2 and 4 us after it
+* step response at 0.5, 1, 2, 4 us
 let ta = t_sw + 0.5e-6
 let tb = ta + tref
 let va = -1

@@ -1,9 +1,6 @@
-"""Plot of one cold start through the model: VTUNE, BAND, AMP and LOCK against time.
+"""cold-start plot, VTUNE, BAND, AMP and LOCK
 
-Reads the wrdata table written by `make model-coldstart-plot` (wr_singlescale, wr_vecnames: a header of
-names, then time and v(vtune) v(vband) v(vamp) v(vlock) v(vbias) a row) and writes the PNG named.
-
-    python3 model/plot_coldstart.py WAVES.txt OUT.png "TITLE"
+usage: python3 model/plot_coldstart.py WAVES.txt OUT.png "TITLE"
 """
 import sys
 

@@ -1,8 +1,4 @@
-"""Plots of the behavioural loop model: lock transient and 1 ns reference-step response.
-
-Reads the wrdata tables written by `make model-plots` (columns: time, v(vtune), time, v(cpout),
-time, v(vc2)) and writes doc/plots/model_lock.png and doc/plots/model_step.png.
-"""
+"""model lock and step plots, from make model-plots"""
 import sys
 
 import matplotlib
@@ -18,7 +14,7 @@ def load(path):
 
 
 def cycle_mean(t, v, tref=10e-9):
-    """VTUNE averaged over each REF cycle (removes the fractional-N ripple)."""
+    """VTUNE REF-cycle means"""
     edges = np.arange(t[0], t[-1], tref)
     vi = np.interp(np.linspace(t[0], t[-1], int((t[-1] - t[0]) / 1e-10)), t, v)
     n = len(vi) // 100

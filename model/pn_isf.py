@@ -1,30 +1,9 @@
 #!/usr/bin/env python3
-"""Phase noise of the LC VCO from its impulse sensitivity function (ISF) and .noise at the cycle's bias
-points (NumPy only). benches/pn.tcl runs the transistor decks and calls this script; an estimate.
+"""vco phase noise from the ISF and .noise, an estimate, doc/notes/noise.md
 
-ISF. A charge q put on the tank at phase theta of the cycle shifts the oscillation's phase for good by
-    dphi = h(theta) q                                   h in rad/C (Hajimiri's Gamma(theta) / q_max)
-measured as the kicked run's zero-crossing times against the reference run's:  phi = -2 pi f0 (t_kick - t_ref).
-Two ISFs: h_d for a differential kick (+q into OUTP, -q into OUTN) and h_c for a common one (+q into both).
-A noise current i_P into OUTP and i_N into OUTN then moves the phase as
-    dphi/dt = h_d(theta) i_d + h_c(theta) i_c,          i_d = (i_P - i_N)/2,  i_c = (i_P + i_N)/2
-
-Sources. .noise of the lc_vco cell frozen at n bias points theta_j of one cycle, OUTP and OUTN held: the
-short-circuit noise currents into the holding sources give S_x(theta_j, f) (single-sided, A^2/Hz, x = d, c),
-at the carrier f0 and at low offsets (10 kHz, 100 kHz, 1 MHz). With i_x(t) = alpha_x(theta) n(t) and n
-stationary, Gamma_x = h_x alpha_x has mean c0_x; the mean carries n's noise at the offset, the harmonics its
-noise near k f0 (taken as at f0):
-    W     = sum_x [ <h_x^2 S_x(f0)> - <h_x sqrt(S_x(f0))>^2 ] + (<h_d^2> - <h_d>^2) S_coil    (white, near k f0)
-    LF(f) = sum_x <h_x sqrt(S_x(f))>^2                                                   (upconverted, at f)
-    S_coil = 4 k T R / ((2 pi f0 L)^2 + R^2)            the coil's series R as a current across the tank
-    L(f)  = (W + LF(f)) / (2 (2 pi f)^2)                single-sided phase noise, dBc/Hz as 10 log10 L
-(<> is the mean over the cycle; the sources of one bias point are taken as one, so LF is an upper estimate
-for several uncorrelated sources and a lower one where they cancel.) Not counted: the divider's and the
-detector's own noise (they load the tank in the transient), the supply, VTUNE (in the loop's budget).
-
-    python3 model/pn_isf.py points --ref ref.txt --before T --n 16 --inner sp sn
-    python3 model/pn_isf.py estimate --ref ref.txt --kick kick.txt --kicks kicks.txt --noise noise.txt \
-        --before T --temp 27 --lcoil 1.2e-9 --rcoil 3.68 --fref 4.9e9
+usage: python3 model/pn_isf.py points --ref ref.txt --before T --n 16 --inner sp sn
+       python3 model/pn_isf.py estimate --ref ref.txt --kick kick.txt --kicks kicks.txt --noise noise.txt
+           --before T --temp 27 --lcoil 1.2e-9 --rcoil 3.68 --fref 4.9e9
 """
 import argparse
 import sys
@@ -32,8 +11,8 @@ import sys
 import numpy as np
 
 K_B = 1.380649e-23
-WIN = 0.6e-9          # crossings over this time before a kick (and before the next) give the phase
-NHARM = 4             # harmonics in the fit of h(theta) to the kicks' phases
+WIN = 0.6e-9          # phase window before a kick
+NHARM = 4             # isf fit harmonics
 
 
 def die(msg):
@@ -60,7 +39,7 @@ def crossings(t, v, rising=True):
 
 
 def cycle(t, vd, before):
-    """Rising crossings of vd, and the period over the ten cycles before time 'before'."""
+    """rising crossings and period before 'before'"""
     up = crossings(t, vd)
     up = up[up < before]
     if len(up) < 12:
@@ -78,7 +57,7 @@ def cmd_points(a):
     t = d[:, 0]
     vd = d[:, names.index("v(outp)")] - d[:, names.index("v(outn)")]
     up, per = cycle(t, vd, a.before)
-    ta = up[-2]  # the last whole cycle before the first kick
+    ta = up[-2]  # last whole cycle before the kicks
     for j in range(a.n):
         tj = ta + j * per / a.n
         vals = [np.interp(tj, t, d[:, names.index(c)]) for c in cols]
@@ -131,7 +110,7 @@ def cmd_estimate(a):
     qline = open(a.kicks).readline()
     q = float(qline.split("q =")[1].split()[0])
 
-    # phase of the kicked run against the reference, at every crossing (both edges)
+    # kicked phase at every crossing
     ph_t, ph = [], []
     for rising in (True, False):
         cr = crossings(tr, vr, rising)

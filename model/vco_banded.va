@@ -1,12 +1,4 @@
-// katydid-lo VCO, behavioural, banded: frequency from VTUNE and the band code, continuous time only.
-//
-//   b        = round(V(band)), clamped to 0..15      (BAND[3:0] as a voltage: 8 V*B3 + 4 V*B2 + 2 V*B1 + B0)
-//   f_vco    = c0_b + c1_b*(v - v0) + c2_b*(v - v0)^2 + c3_b*(v - v0)^3      [GHz], v = V(vtune)
-//   V(fi)    = kout * f_vco                                                   [V]
-//
-// One fitted cubic per band (OpenVAF has no array parameters: cK_b is coefficient K of band b).
-// Defaults are a placeholder plan, 5.18 GHz at code 0 falling 40 MHz a code, 50 MHz/V, until the fit
-// writes its values on the instance's .model line. No edges here (continuous-time Verilog-A only).
+// behavioural banded vco, one cubic a band
 `include "disciplines.vams"
 
 module katydid_vco_fv_banded(vtune, band, fi);
@@ -14,8 +6,8 @@ module katydid_vco_fv_banded(vtune, band, fi);
     output fi;          // kout * f_vco
     electrical vtune, band, fi;
 
-    parameter real v0   = 0.9;                  // V, polynomial centre
-    parameter real kout = 0.5;                  // V/GHz (0.5: the I rate, 1 V per GHz)
+    parameter real v0   = 0.9;                  // V, centre
+    parameter real kout = 0.5;                  // V/GHz, I rate
     parameter real fmin = 0.1  from (0:inf);    // GHz floor
     parameter real c0_0 = 5.18; parameter real c1_0 = 0.05; parameter real c2_0 = 0.0; parameter real c3_0 = 0.0;
     parameter real c0_1 = 5.14; parameter real c1_1 = 0.05; parameter real c2_1 = 0.0; parameter real c3_1 = 0.0;

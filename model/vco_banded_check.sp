@@ -1,5 +1,4 @@
-* katydid-lo: check of model/vco_banded.va -- f_I at VTUNE 0.4, 0.9, 1.4 V on bands 0, 7, 15
-* (placeholder coefficients: 5.18 GHz - 40 MHz a code at 0.9 V, 50 MHz/V). Run from the repository root.
+* vco_banded.va check, bands 0, 7, 15
 vt   vtune 0 0.9
 vb   band 0 0
 nv   vtune band fi vcob

@@ -1,20 +1,5 @@
-// katydid-lo VCO, behavioural: the LC tank's equation, continuous time only.
-//
-//   b     = BAND code (V(band), rounded, 0..15)     a = AMP code (V(amp), rounded, 0..63)
-//   x     = V(vtune) - vc                            (vc: the window centre, VDD/2)
-//   Vpp   = vm(b) (1 - exp(-(a - a0(b)) / ac(b))) (1 + sv x),  0 for a <= a0(b)      swing of the core [V]
-//           (the arrays' conductance grows with a; the swing saturates toward vm; below a0 no start-up)
-//           vm(b) = vm0 + vm1 b + vm2 b^2, and a0(b), ac(b) alike
-//   d     = Vpp - va
-//   C     = cb_b + cv1 x + cv2 x^2 + cv3 x^3 + ka1 d + ka2 d^2 + ka3 d^3 + cdet DET_EN      [fF]
-//           (fixed and bank capacitance of band b, varactor, amplitude push, detector load)
-//   f_vco = 1 / (2 pi sqrt(L C))
-//   V(fi) = kout * f_vco [GHz]      (kout 0.5: the I rate, 1 V per GHz, for an XSPICE d_osc)
-//   V(vpp) = Vpp                    (read by the behavioural detector)
-//
-// All parameters are fitted by the model bench to the transistor runs at its corner
-// (tcl/modeldecks.tcl); the defaults below are placeholders of the right size, not a fit.
-// OpenVAF compiles continuous-time Verilog-A only: no edges here; the deck's d_osc makes them.
+// behavioural lc vco, f_vco = 1 / (2 pi sqrt(L C))
+// parameters from the model bench fit, tcl/modeldecks.tcl
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -23,27 +8,27 @@ module katydid_vco_lc(vtune, band, amp, det, fi, vpp);
     output fi, vpp;
     electrical vtune, band, amp, det, fi, vpp;
 
-    parameter real lnh  = 1.2   from (0:inf);   // nH, the coil
+    parameter real lnh  = 1.2   from (0:inf);   // nH
     parameter real vc   = 0.9;                  // V, window centre
-    parameter real cv1  = -120.0;               // fF/V    varactor
+    parameter real cv1  = -120.0;               // fF/V, varactor
     parameter real cv2  = 0.0;                  // fF/V^2
     parameter real cv3  = 0.0;                  // fF/V^3
-    parameter real ka1  = 0.0;                  // fF/V    amplitude push
+    parameter real ka1  = 0.0;                  // fF/V, amplitude push
     parameter real ka2  = 0.0;                  // fF/V^2
     parameter real ka3  = 0.0;                  // fF/V^3
-    parameter real va   = 1.2;                  // V, swing the push is taken from
-    parameter real cdet = 0.0;                  // fF      detector load when DET_EN = 1
-    parameter real vm0  = 2.2;                  // V, swing the core saturates toward (band 0)
+    parameter real va   = 1.2;                  // V, push reference
+    parameter real cdet = 0.0;                  // fF, detector load
+    parameter real vm0  = 2.2;                  // V, saturated swing
     parameter real vm1  = 0.0;                  // V per band
     parameter real vm2  = 0.0;                  // V per band^2
-    parameter real a00  = 8.0;                  // code below which the core does not start (band 0)
+    parameter real a00  = 8.0;                  // start-up code
     parameter real a01  = 0.0;
     parameter real a02  = 0.0;
-    parameter real ac0  = 30.0;                 // codes: the swing's saturation constant (band 0)
+    parameter real ac0  = 30.0;                 // saturation constant
     parameter real ac1  = 0.0;
     parameter real ac2  = 0.0;
-    parameter real sv   = 0.0;                  // 1/V, swing against VTUNE
-    parameter real kout = 0.5;                  // V/GHz of f_vco
+    parameter real sv   = 0.0;                  // 1/V, swing against vtune
+    parameter real kout = 0.5;                  // V/GHz
     parameter real cb_0  = 960.0; parameter real cb_1  = 945.0; parameter real cb_2  = 930.0; parameter real cb_3  = 915.0;
     parameter real cb_4  = 900.0; parameter real cb_5  = 885.0; parameter real cb_6  = 870.0; parameter real cb_7  = 855.0;
     parameter real cb_8  = 840.0; parameter real cb_9  = 825.0; parameter real cb_10 = 810.0; parameter real cb_11 = 795.0;
