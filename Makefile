@@ -1,8 +1,5 @@
-# katydid-lo build and test entry points.
-#   make netlists   xschem leaves -> build/xschem/BLOCK/LEAF.spice, and each block's cell netlist
-#                   build/cells/BLOCK.sp (its leaves, any kit cells it names, then spice/BLOCK.spice)
-#   make lock       the loop bench at tt: prints the lock result
-#   make test       what .ci/run calls
+# build and test entry points
+# usage: make netlists | lock | test
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
@@ -17,24 +14,17 @@ CELLS      := $(patsubst %,build/cells/%.sp,$(BLOCKS_HAVE))
 .PHONY: all netlists lock test tcl-tests clean
 all: netlists
 
-# The loop bench at tt, on the schematic netlists: prints the lock result.
+# loop bench at tt
 lock: netlists
 	signoff sim signoff/katydid.toml loop --corner tt
 
-# Tests of the Tcl measurements (tcltest).
+# tcltest suites
 tcl-tests:
 	tclsh tcl/tests/all.tcl
 
-# What .ci/run calls: netlists, the Tcl tests, then `signoff run` on every configuration in signoff/
-# (katydid.toml, the whole specification, first, whose rtl bench runs the logic benches; then the others:
-# the drawn blocks' own and the crossing corners'), then the open list. Every configuration is run even when one
-# fails; the target fails if any did. signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN (all that fails
-# is on signoff/pending).
+# what .ci/run calls
 CONFIGS := signoff/katydid.toml $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signoff/*.toml)))
-# benches side by side: one a core. most benches start two ngspice at once, but over a whole run a bench
-# keeps 0.83 of a core busy on average (-j 4 kept 3.3 of 8 busy, clean-clone run of fe66187), so one a core
-# fills the machine without the oversubscription that costs core time (16 tank decks at once on 8 cores:
-# 1.38 times a deck's core time alone)
+# benches side by side, one a core, doc/notes/cost.md
 SIGNOFF_J ?= $(shell nproc)
 test: netlists tcl-tests
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_J) $$c"; signoff run -j $(SIGNOFF_J) $$c || rc=1; done; \
@@ -42,7 +32,7 @@ test: netlists tcl-tests
 
 netlists: $(CELLS)
 
-# One leaf: xschem writes the top level as a commented subcircuit; uncomment it and drop .end.
+# one leaf netlist
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) $(abspath $<) >/dev/null
@@ -50,8 +40,7 @@ build/xschem/%.spice: xschem/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt' $@ || { echo "no .subckt in $@ (does $< have pins?)"; exit 1; }
 
-# One block's cell netlist: its xschem leaves, the kit cells named on '* kitcells:' lines, its SPICE level.
-# Each block's leaves are named as its prerequisites here (a pattern rule's '%' would be taken as the stem).
+# one block's cell netlist
 $(foreach b,$(BLOCKS),$(eval build/cells/$(b).sp: $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/$(b)/*.sch))))
 build/cells/%.sp: spice/%.spice tcl/kitcells.tcl
 	@mkdir -p build/cells
@@ -63,14 +52,11 @@ build/cells/%.sp: spice/%.spice tcl/kitcells.tcl
 clean:
 	rm -rf build
 
-# Each area keeps its own rules in mk/AREA.mk (logic, model, ...).
+# area rules
 -include mk/*.mk
 
-# Channel 11 receive (N = 24.03, VCO 4.806 GHz, the lowest LO) through the loop bench at tt, on the same
-# netlists as the sign-off (div2 extracted): not part of `make test` (a loop bench run, about 16 min alone);
-# its result goes into the README, a failure too. The log is build/ch11.log (signoff's runs in build/out-ch11).
-# The monitor DAC's steps alone (benches/iqm_dac.sp, not part of make test): the deck with the kit's path
-# from PDK_ROOT, run in build/.
+# channel 11 receive, not part of make test
+# monitor dac steps, not part of make test
 .PHONY: iqm-dac
 iqm-dac: netlists
 	sed 's#@PDK_ROOT@#$(PDK_ROOT)#' benches/iqm_dac.sp > build/iqm_dac.sp

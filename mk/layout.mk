@@ -1,7 +1,5 @@
-# Layout: the drawn divide-by-two (layout/div2.tcl, Magic in batch with the kit's magicrc).
-#   make layout        build/layout/div2.gds (and the cells' .mag beside it); GDS and extraction stay in build/
-#   make layout-plot   doc/plots/div2_layout.png from that GDS (doc/plots/plot_layout.py, KLayout's module
-#                      in $(PYTHON_EXE))
+# drawn div2, magic in batch
+# usage: make layout | layout-plot
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -18,5 +16,5 @@ build/layout/div2.gds: layout/div2.tcl
 layout-plot: build/layout/div2.gds doc/plots/plot_layout.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) doc/plots/plot_layout.py build/layout/div2.gds doc/plots/div2_layout.png
 
-# the sign-off run of `make test` reads the drawn divider's GDS
+# sign-off reads the div2 gds
 test: layout

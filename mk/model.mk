@@ -1,14 +1,5 @@
-# Behavioural loop model (model/): Verilog-A VCO through OpenVAF, divider and MASH through d_cosim.
-#   build/model/vco.osdi          from model/vco.va (one band); vco_banded.osdi from model/vco_banded.va
-#   build/model/mmd_FRAC.vvp      model/mmd_model.sv + rtl/mash2.sv, FRAC = round(frac * 2^20)
-#   make model-check              channel 26 transmit (N = 24.80) from VTUNE 0.85 V: prints the settled
-#                                 state and fails unless |REF - FDIV| < 1 ns over the last 10 REF cycles
-#                                 and VTUNE is inside the 0.4..1.4 V window
-#   make model-step               the same loop with REF delayed 1 ns from 8 us on: VTUNE response
-#   make model-vco-banded         the banded VCO's f_I and gain on bands 0, 7, 15 (placeholder table)
-#   make model-bench [CORNER=tt]  the model bench (benches/loop.tcl model: transistor runs, fit, 32 cold
-#                                 starts and the TGT 7 case) at one corner, into build/out-model-CORNER
-#   build/model/vco_lc.osdi       the cold start's VCO (model/vco_lc.va); the bench compiles its own copy
+# behavioural loop model, model/README.md
+# usage: make model | model-check | model-step | model-plots | model-vco-banded | model-bench [CORNER=tt]
 MODEL_DIR    := build/model
 MODEL_MASH   := rtl/mash2.sv
 MODEL_FRAC26 := 838861
@@ -27,7 +18,7 @@ $(MODEL_DIR)/mmd_%.vvp: model/mmd_model.sv $(MODEL_MASH)
 	@mkdir -p $(MODEL_DIR)
 	iverilog -g2012 -o $@ -Pmmd_model.FRAC=$* $^
 
-# Runs from the repository root (the deck names the .vvp relative to it).
+# from the repository root
 model-check: model
 	@$(MODEL_NGSPICE) model/pll_model.sp > $(MODEL_DIR)/pll_model.log 2>&1 || \
 	  { tail -5 $(MODEL_DIR)/pll_model.log; echo "model-check: ngspice failed"; exit 1; }
@@ -38,7 +29,7 @@ model-check: model
 	  if (v+0 < 0.4 || v+0 > 1.4) {print "model-check: VTUNE " v " V outside the 0.4..1.4 V window"; exit 1} \
 	  print "model-check: locked" }' $(MODEL_DIR)/pll_model.log
 
-# The template with ref_step = 1 ns; the copy sits beside the .osdi, so its pre_osdi path is local.
+# step copy, ref_step 1 ns
 $(MODEL_DIR)/pll_step.sp: model/pll_model.sp mk/model.mk
 	@mkdir -p $(MODEL_DIR)
 	sed -e 's/^\.param ref_step = 0 /.param ref_step = 1n/' \
@@ -50,7 +41,7 @@ model-step: model $(MODEL_DIR)/pll_step.sp
 	  { tail -5 $(MODEL_DIR)/pll_step.log; echo "model-step: ngspice failed"; exit 1; }
 	@grep -E '^step_[a-z0-9_]+ = ' $(MODEL_DIR)/pll_step.log
 
-# Plots for doc/plots: the template (and its step copy) with a wrdata line after 'run'.
+# plot decks
 MODEL_WAVES := v(vtune) v(cpout) v(vc2)
 $(MODEL_DIR)/pll_settle_w.sp: model/pll_model.sp mk/model.mk
 	@mkdir -p $(MODEL_DIR)
@@ -73,9 +64,8 @@ model-vco-banded: $(MODEL_DIR)/vco_banded.osdi
 model-bench: netlists
 	signoff sim signoff/katydid.toml model --corner $(CORNER) --out build/out-model-$(CORNER)
 
-# Plot of one cold start (model): the model bench's own deck of that LO (from `make model-bench`, its fitted
-# values on its .param lines) run again with a wrdata line; writes doc/plots/model_coldstart_LO.png.
-#   make model-coldstart-plot [CORNER=tt] [LO=cs26tx]
+# cold-start plot
+# usage: make model-coldstart-plot [CORNER=tt] [LO=cs26tx]
 LO ?= cs26tx
 model-coldstart-plot:
 	@d=build/out-model-$(CORNER)/spec/model/$(CORNER)/$(LO); test -f $$d/$(LO).sp || \
