@@ -2,27 +2,20 @@
 
 The leaf blocks are the cells that `signoff/katydid.toml` lists in `[library] cells`. Each block `B` has:
 
-- `xschem/B/*.sch`: its leaf circuits, flat xschem schematics on the kit's symbols
-  (`sky130_fd_pr/*.sym`), pins as `devices/ipin.sym`, `opin.sym`, `iopin.sym`. A leaf's subcircuit is
-  named after its file and starts with the block's name (`div2_latch`), so no two blocks define the
-  same subcircuit. Every device carries the reason for its size in a short comment beside it.
+- `xschem/B/*.sch`: its leaf circuits, flat xschem schematics on the kit's symbols. A leaf's subcircuit is
+  named after its file and starts with the block's name (`div2_latch`). Every device carries the reason for
+  its size beside it.
 - `spice/B.spice`: the hand-written SPICE level, `.subckt B` with the ports below, built of its leaves.
-  A block that uses kit standard cells names them on a `* kitcells: NAME ...` line (only `pfd` does).
-- `build/cells/B.sp`: made by `make netlists` (leaves, kit cells, SPICE level), the netlist signoff
-  simulates for the cell.
-- `benches/B*.sp`: its block bench, a plain ngspice deck that instantiates `B` by name and feeds it from
-  `{vdd}`; signoff supplies models, corner, temperature and the cell netlists.
+  A block that uses kit standard cells names them on a `* kitcells: NAME ...` line (`pfd`, `iq_monitor`).
+- `build/cells/B.sp`: made by `make netlists`, the netlist signoff simulates for the cell.
+- `benches/B*.sp`: its block bench, a plain ngspice deck fed from `{vdd}`; signoff supplies models, corner,
+  temperature and the cell netlists.
 
-A drawn block also has `layout/B.tcl`, its Magic script (`make layout` writes `build/layout/B.gds`), and a
-configuration `signoff/B.toml` of kind analog (DRC, LVS, extraction, its own row); `signoff/katydid.toml`
-gives it a `layout` key, so the loop's benches simulate its extracted netlist. Only div2 is drawn
-(`doc/notes/layout.md`).
-
-The top level `spice/pll_top.spice` joins the blocks with the coil outside the VCO cell; it is included by
-the loop decks and is not a cell.
-
-Buses are written bit by bit, most significant bit first: `BAND3 BAND2 BAND1 BAND0`.
-Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
+A drawn block also has `layout/B.tcl` (Magic; `make layout` writes `build/layout/B.gds`) and a configuration
+`signoff/B.toml` of kind analog (DRC, LVS, extraction, its own row); its `layout` key in
+`signoff/katydid.toml` makes every bench simulate the extracted netlist. Only div2 is drawn
+(`doc/notes/layout.md`). `spice/pll_top.spice` joins the blocks, with the coil and the wiring capacitors; the
+loop decks include it. Buses are written MSB first (`BAND3 .. BAND0`); levels are 0 and VDD.
 
 | block | ports (in order) | job |
 |---|---|---|
@@ -30,7 +23,7 @@ Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
 | lc_vco | OUTP OUTN VTUNE BAND3 BAND2 BAND1 BAND0 AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VDD VSS | complementary core, MIM bank, split varactor, res_high_po arrays above and below; coil on OUTP/OUTN outside |
 | amp_reader | OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN CLK AMP_HI VDD VSS | detector; reference from the tank's averaged mean plus shares of VDD and of the top node of a replica of the core and its arrays at the same AMP code (amp_reader_rep, the replica array in the bias); clocked comparator; off when DET_EN = 0 |
 | div2 | INP INN IP IN QP QN EN VDD VSS | CML divide-by-two, I and Q at half the VCO |
-| lo_buf | IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD EN VDD VSS | a limiting CML pre-amplifier on each of div2's pairs, per line an AC-coupled self-biased two-stage converter and a one-inverter driver into the mixer load (150 fF + 21 fF of line); CK_MMD from the LO_IN converter, equal clock-driver dummies on the other three |
+| lo_buf | IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD EN VDD VSS | per LO line an AC-coupled self-biased converter (three inverters, inverting, fed from the opposite CML output) and a two-inverter driver into the mixer load (150 fF + 21 fF of line); CK_MMD from a fourth converter on IN and a clock driver; dummy converters on IP, QP, QN so all four CML outputs are loaded alike; EN = 0 holds LO_xx and CK_MMD high |
 | mmd | CK P3 P2 P1 P0 RSTN FDIV VDD VSS | TSPC 2/3 chain, modulus 16 + P (23..26 in use); RSTN low holds it in reset |
 | pfd | REF FDIV UP UPB DN DNB REF_DLY FDIV_DLY VDD VSS | tri-state PFD of kit flip-flops, delayed reset, REF_DLY and FDIV_DLY (matched delay chains) for the lock detector |
 | cpump | UP UPB DN DNB EN ICP2 ICP1 ICP0 VT_HOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS | charge pump, replica amplifier, VTUNE park, window comparator |
@@ -40,18 +33,13 @@ Digital levels are 0 and VDD. Supplies are VDD (1.71..1.89 V) and VSS.
 
 ## The logic
 
-`rtl/katydid_ctrl.sv` (registers, sequencer, amplitude calibration, band search by race, verify, lock
-detector, MASH, and the I/Q monitor's logic `rtl/iq_mon.sv`: the two searches on LO/16, reading, LO/64 count window in REF)
-drives the analog ports above; its register map, sequence and bench are in
-`doc/notes/logic.md`, its clock-domain crossings in `doc/crossings.md`.
+`rtl/katydid_ctrl.sv` (registers, sequencer, calibration, band search and pick by race, lock detector, MASH,
+and the monitor's logic `rtl/iq_mon.sv`) drives the analog ports above: `doc/notes/logic.md`,
+`doc/crossings.md`.
 
 ## Rules from the second review
 
-The I/Q monitor, the `iq`, `monitor` and `selftest` benches and the divider's layout are built to these rules
-from the second review of the plan (cases in `doc/design_review.rst`):
-
-- `iq` bench: `error_deg` is the absolute value of the mean of the rising- and falling-crossing errors,
-  per sample; the signed value is kept under another name (`error_signed_deg`) for the comparison with the
-  monitor.
-- I/Q monitor: CNT_I and CNT_Q divide by 64 (at most 38.8 MHz), are synchronised into REF and counted there,
-  and both are in the crossing list (`doc/crossings.md`, crossing 4).
+- `iq` bench: `error_deg` is the size of the mean of the rising- and falling-crossing errors, per sample; the
+  signed value is `error_signed_deg`, for the comparison with the monitor.
+- I/Q monitor: CNT_I and CNT_Q divide by 64 (at most 38.8 MHz) and are synchronised into REF (`doc/crossings.md`,
+  crossing 4).
