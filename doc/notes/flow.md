@@ -30,8 +30,8 @@ FDIV_DLY 8.5 ns at 1.5 ns; CNT_I, CNT_Q virtual 25.8 ns; IQCLK 6.4 ns (LO_IP / 1
 Crossings as `doc/crossings.md` gives them: FDIV -> REF and FDIV_DLY -> REF false (1, 3); CNT_I, CNT_Q
 asynchronous (4); REF <-> IQCLK false (5, 6); REF -> FDIV data at most 10 ns and the FDIV flops' resets 5 ns
 (2, 2a); s_ud's reset multicycle 2 (3a); comparator levels and rst_n false from the port. Ports: up, dn 0.3 ns
-after REF (dn also FDIV); iq_cmpa, iq_cmpb 1.0 ns after IQCLK's fall; TAP at IQCLK's fall with SEL a two-cycle
-path; bus 3 ns on REF; outputs to the blocks 1 ns on REF, P 2 ns on FDIV.
+after REF (dn also FDIV); iq_cmpa, iq_cmpb 1.0 ns after IQCLK's fall; TAP 0.6 ns before IQCLK's fall (the DAC's
+0.43 ns at ss_hot), SEL 1.2 ns before it on a two-cycle path; bus 3 ns on REF; outputs to the blocks 1 ns on REF, P 2 ns on FDIV.
 
 ## Figures
 
