@@ -2,72 +2,72 @@ katydid-lo design review table
 ==============================
 
 One line a finding of the plan's reviews (F1..F18 first, cases 1..4 second, F19..F23 third, F24..F27
-fourth): what failed, *the test or run that covers the fix*, and its status. "Covered" stands only where
-that test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of adf7286 unless another run is
-named.
+fourth): what failed, the test or run that covers the fix, and its status. "Covered" stands only where that
+test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of adf7286 unless another run is named.
 
-- **F1** band search one-sided, 1/256 resolution. *rtl ``all_los``, ``race_*``; model bench per LO*. Covered:
-  32 of 32 true locks at every corner (CI).
-- **F2** FDIV counted in REF aliases. *rtl ``race_fast_*``, ``race_slow_*``; flow (FDIV at 8.5 ns)*. Covered:
-  worst setup 0.183 ns routed (CI).
-- **F3** +-1 count lock detector. *rtl ``rail``, ``rail_lo``, ``window_gate``, ``fast_0p3``; model bench's
-  true lock*. Covered: lock_time 42.87 us, true locks only (CI).
-- **F4** band search at an unnamed amplitude. *vco bench push and detector shift*. Covered: push 79..207 /
+- **F1** band search one-sided, 1/256 resolution. Test: rtl ``all_los``, ``race_*``; model bench per LO.
+  Covered: 32 of 32 true locks at every corner (CI).
+- **F2** FDIV counted in REF aliases. Test: rtl ``race_fast_*``, ``race_slow_*``; flow (FDIV at 8.5 ns).
+  Covered: worst setup 0.183 ns routed (CI).
+- **F3** +-1 count lock detector. Test: rtl ``rail``, ``rail_lo``, ``window_gate``, ``fast_0p3``; model
+  bench's true lock. Covered: lock_time 42.87 us, true locks only (CI).
+- **F4** band search at an unnamed amplitude. Test: vco bench push and detector shift. Covered: push 79..207 /
   3..87 / 219..353 MHz, shift -1.1..-2.7 MHz (vco bench, 1806e19).
-- **F5** 43 deg of phase margin. *``model/filter_design.py`` over every band and corner*. Covered: 55.1..58.6
-  deg with the table's Icp (``doc/notes/pump.md``).
-- **F6** sigma-delta noise over its line. *noise budget in the model bench, 32 locks a corner*. Covered:
+- **F5** 43 deg of phase margin. Test: ``model/filter_design.py`` over every band and corner. Covered:
+  55.1..58.6 deg with the table's Icp (``doc/notes/pump.md``).
+- **F6** sigma-delta noise over its line. Test: noise budget in the model bench, 32 locks a corner. Covered:
   jitter 1.40..1.59 / 1.42..1.58 / 1.33..1.53 ps, estimate (CI).
-- **F7** overlap 0.13..0.35 at ss_hot. *vco bench, row band_overlap*. Covered: 0.553 / 0.414 / 0.578 (CI); the
-  plan's 0.5 aim at ss_hot missed.
-- **F8** XOR keeps the gate's A/B asymmetry. *rtl ``chop_5``; selftest*. Built: ``chop_5`` passes; +-5 deg
+- **F7** overlap 0.13..0.35 at ss_hot. Test: vco bench, row band_overlap. Covered: 0.553 / 0.414 / 0.578 (CI);
+  the plan's 0.5 aim at ss_hot missed.
+- **F8** XOR keeps the gate's A/B asymmetry. Test: rtl ``chop_5``; selftest. Built: ``chop_5`` passes; +-5 deg
   reads +-5.00 at tt, not met at ss_hot (F25; 140d914).
-- **F9** sequence check passes a stuck Q. *rtl ``q_stuck``, ``q_third``, ``i_missing``, ``lo_low``;
-  selftest_garbled*. Covered: garbled read invalid at every corner (CI).
-- **F10** unreachable target could not be set. *amperr, tgt7 benches; rtl ``tgt7``; fault
-  ``amp_tgt7_decode.patch``*. Covered: amp_error_flag 1, margin 323.5 / 370.4 / 264.4 mV, fault caught (CI).
-- **F11** bench cost. *CI log, each bench's core-minutes (``doc/notes/cost.md``)*. Not met: see F27.
-- **F12** LO buffer power low. *power_locked and its stretch row*. Covered: 16.96 / 14.60 / 19.26 mW (CI);
+- **F9** sequence check passes a stuck Q. Test: rtl ``q_stuck``, ``q_third``, ``i_missing``, ``lo_low``;
+  selftest_garbled. Covered: garbled read invalid at every corner (CI).
+- **F10** unreachable target could not be set. Test: amperr, tgt7 benches; rtl ``tgt7``; fault
+  ``amp_tgt7_decode.patch``. Covered: amp_error_flag 1, margin 323.5 / 370.4 / 264.4 mV, fault caught (CI).
+- **F11** bench cost. Test: CI log, each bench's core-minutes (``doc/notes/cost.md``). Not met: see F27.
+- **F12** LO buffer power low. Test: power_locked and its stretch row. Covered: 16.96 / 14.60 / 19.26 mW (CI);
   lo_buf 10.14 mW at tt, over its 9.5 mW line.
-- **F13** top band's margin at ss_hot left to chance. *vco bench at each corner's own window*. Rows met (CI);
-  ss_hot's top band 7.7 MHz over 4.98 GHz, short of the 20 MHz asked.
-- **F14** pump table could only raise Icp. *``model/filter_design.py --table``; cpump bench*. Covered: Icp x
-  Kvco,I -3.0..+12.9 / -12.1..+2.0 / -9.1..+5.9 % (beta multiplier, f9fdba1).
-- **F14b** band step stated as 50 MHz. *vco bench band_step_mhz; model bench race offset*. Covered: 32.9..49.4
-  / 34.1..50.7 / 31.2..47.2 MHz (1806e19).
-- **F15** one verify race misses a push of either sign. *rtl ``push_up``, ``push_down``; the band pick*.
+- **F13** top band's margin at ss_hot left to chance. Test: vco bench at each corner's own window. Rows met
+  (CI); ss_hot's top band 7.7 MHz over 4.98 GHz, short of the 20 MHz asked.
+- **F14** pump table could only raise Icp. Test: ``model/filter_design.py --table``; cpump bench. Covered: Icp
+  x Kvco,I -3.0..+12.9 / -12.1..+2.0 / -9.1..+5.9 % (beta multiplier, f9fdba1).
+- **F14b** band step stated as 50 MHz. Test: vco bench band_step_mhz; model bench race offset. Covered:
+  32.9..49.4 / 34.1..50.7 / 31.2..47.2 MHz (1806e19).
+- **F15** one verify race misses a push of either sign. Test: rtl ``push_up``, ``push_down``; the band pick.
   Covered: 32 true locks at every corner (CI).
-- **F16** early-divider miss had no FDIV_DLY. *rtl ``early_5ns``, ``late_5ns``, ``fast_0p3``; fault
-  ``logic_ld_no_fdiv_dly.patch``*. Covered: fault caught (CI).
-- **F17** cold-start budget left out CAL 1 and a re-close. *rtl ``reclose``, ``band_err``; model lock_time*.
-  Covered: 42.87 us (26.23..42.87 at ss_hot) within 51 (CI).
-- **F18** divide-by-16 counts in the diagram. *LO/64 through ``sync2``; rtl cases at 2.403 GHz; selftest*.
+- **F16** early-divider miss had no FDIV_DLY. Test: rtl ``early_5ns``, ``late_5ns``, ``fast_0p3``; fault
+  ``logic_ld_no_fdiv_dly.patch``. Covered: fault caught (CI).
+- **F17** cold-start budget left out CAL 1 and a re-close. Test: rtl ``reclose``, ``band_err``; model
+  lock_time. Covered: 42.87 us (26.23..42.87 at ss_hot) within 51 (CI).
+- **F18** divide-by-16 counts in the diagram. Test: LO/64 through ``sync2``; rtl cases at 2.403 GHz; selftest.
   Covered (CI).
-- **case 1** detector blind to an early divider. *rtl ``early_5ns``, ``fast_0p3``; planted fault*. Covered
+- **case 1** detector blind to an early divider. Test: rtl ``early_5ns``, ``fast_0p3``; planted fault. Covered
   (CI).
-- **case 2** signed I/Q error passes the rows. *``tcl/tests/iq.test`` iq-3, iq-8*. Covered (``make
+- **case 2** signed I/Q error passes the rows. Test: ``tcl/tests/iq.test`` iq-3, iq-8. Covered (``make
   tcl-tests``).
-- **case 3** channel left outside the window. *rtl ``all_los``, pick cases; model bench band lines*. Covered:
-  nearest band in 32 / 30 (two within 30 mV) / 32 LOs (CI).
-- **case 4** monitor counts alias in REF. *rtl ``q_stuck``, ``q_third``, ``i_missing`` at 2.403 GHz*. Covered
-  (``make -s rtl-tests``).
-- **spur** no bench for ref_spur. *spur bench; no planted fault (``doc/attempts/spur_fault.md``)*. Covered:
-  -119.3 / -119.3 / -115.1 dBc (CI).
-- **F19** power lines did not add up to the goal. *power_total; the logic on a VCD of the lock*. Pending:
+- **case 3** channel left outside the window. Test: rtl ``all_los``, pick cases; model bench band lines.
+  Covered: nearest band in 32 / 30 (two within 30 mV) / 32 LOs (CI).
+- **case 4** monitor counts alias in REF. Test: rtl ``q_stuck``, ``q_third``, ``i_missing`` at 2.403 GHz.
+  Covered (``make -s rtl-tests``).
+- **spur** no bench for ref_spur. Test: spur bench; no planted fault (``doc/attempts/spur_fault.md``).
+  Covered: -119.3 / -119.3 / -115.1 dBc (CI).
+- **F19** power lines did not add up to the goal. Test: power_total; the logic on a VCD of the lock. Pending:
   16.96 + 7.75 = 24.71 mW (CI); the VCD power and current by block not built.
-- **F20** one pole, LO-clocked comparator. *two sections precharged at EN; ripple printed*. Partly: 1.2..2.7
-  mV p-p on synthetic lines, 49..79 mV on div2 and lo_buf (monitor, 140d914); clock sweep not run.
-- **F21** count window too short. *rtl window cases; selftest_garbled*. Covered: ``make rtl-tests`` at
+- **F20** one pole, LO-clocked comparator. Test: two sections precharged at EN; ripple printed. Partly:
+  1.2..2.7 mV p-p on synthetic lines, 49..79 mV on div2 and lo_buf (monitor, 140d914); clock sweep not run.
+- **F21** count window too short. Test: rtl window cases; selftest_garbled. Covered: ``make rtl-tests`` at
   bad89a6; garbled 2 at every corner (CI).
-- **F22** four readings in turn did not fit 16 cycles. *rtl EN to VALID; flow's monitor clock*. Covered on
+- **F22** four readings in turn did not fit 16 cycles. Test: rtl EN to VALID; flow's monitor clock. Covered on
   LO/16: 16 REF cycles (d87cc36); setup 0.183, hold 0.095 ns (CI).
-- **F23** cost lines unmeetable; VCO noise from an old table. *model bench's VCO noise at its own locks; CI
-  total*. VCO noise covered (line within 0.04..0.51 dB of the check lock, CI of 8411749); cost not met (F27).
-- **F24** amp fault reran the longest bench. *amperr and tgt7 under the patch*. Covered: 0 under the patch at
-  every corner; fault stage 198 s (CI).
-- **F25** no gain term in the monitor's accuracy. *selftest +-5 deg gain; open-loop deck*. Not met: gain 1.00
-  / 1.525 / 0.90 (140d914); open loop 1.11 / 1.32 / 0.93.
-- **F26** LO/16 fallback did not fit 16 cycles. *rtl EN to VALID; settling at ss_hot; flow*. Partly: 16
+- **F23** cost lines unmeetable; VCO noise from an old table. Test: model bench's VCO noise at its own locks;
+  CI total. VCO noise covered (line within 0.04..0.51 dB of the check lock, CI of 8411749); cost not met
+  (F27).
+- **F24** amp fault reran the longest bench. Test: amperr and tgt7 under the patch. Covered: 0 under the patch
+  at every corner; fault stage 198 s (CI).
+- **F25** no gain term in the monitor's accuracy. Test: selftest +-5 deg gain; open-loop deck. Not met: gain
+  1.00 / 1.525 / 0.90 (140d914); open loop 1.11 / 1.32 / 0.93.
+- **F26** LO/16 fallback did not fit 16 cycles. Test: rtl EN to VALID; settling at ss_hot; flow. Partly: 16
   cycles, decision after a SEL step skipped (bad89a6), flow met (CI); settling 21.8 ns against 13.
-- **F27** cost arithmetic did not reach 200. *CI stage times and core-minutes*. Not met: 63.5 min, 435.9
+- **F27** cost arithmetic did not reach 200. Test: CI stage times and core-minutes. Not met: 63.5 min, 435.9
   core-minutes against 60 and 300 (plan 200) (CI).
