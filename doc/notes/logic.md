@@ -3,16 +3,11 @@
 Figures from `make -s rtl-tests` (Icarus Verilog 13) and `make rtl-synth` (Yosys with slang) unless named.
 Register map: `doc/datasheet.md`; crossings: `doc/crossings.md`; flow: `doc/notes/flow.md`.
 
-| file | what |
-|---|---|
-| `rtl/katydid_ctrl.sv` | the top: instances, the divider word, P |
-| `rtl/ctrl_regs.sv`, `rtl/ctrl_seq.sv` | register block; sequencer, calibration, band search and pick, close, relock |
-| `rtl/lock_det.sv`, `rtl/race_cnt.sv`, `rtl/chan_word.sv`, `rtl/sync2.sv` | lock detector; FDIV race counter; channel to N = 24 + frac / 2^20; synchroniser |
-| `rtl/mash2.sv`, `rtl/iq_mon.sv` | MASH 1-1; the I/Q monitor's logic |
-| `tb/ctrl_tb.sv`, `tb/pll_model.sv`, `tb/vco_fit.py` | the logic bench around a behavioural analog model (equations in its header), its VCO fit |
-| `tb/ctrl_cosim.sv`, `tb/mash2_cosim.sv`, `tb/iqmon_cosim.sv` | d_cosim wrappers (model, loop, monitor and selftest benches) |
-| `tb/mash2_tb.sv`, `tb/iq_mon_tb.sv`, `tb/iq_monitor_beh.sv` | the MASH's and the monitor logic's benches |
-| `tests/faults/logic_ld_no_fdiv_dly.patch` | planted fault: the lock detector without its FDIV_DLY sample |
+Files: `rtl/katydid_ctrl.sv` (top), `ctrl_regs.sv`, `ctrl_seq.sv` (sequencer, calibration, search and pick,
+close, relock), `lock_det.sv`, `race_cnt.sv`, `chan_word.sv`, `sync2.sv`, `mash2.sv`, `iq_mon.sv`; benches
+`tb/ctrl_tb.sv` around `tb/pll_model.sv` (its equations in its header; VCO fit `tb/vco_fit.py`),
+`tb/mash2_tb.sv`, `tb/iq_mon_tb.sv`; d_cosim wrappers `tb/ctrl_cosim.sv`, `tb/mash2_cosim.sv`,
+`tb/iqmon_cosim.sv` (vectors in their headers; an input is 1 only when a clean 1).
 
 ## Registers: rules
 
@@ -54,16 +49,14 @@ TUNE_HI = 0; it falls with either comparator. LOL: 4 misses in the last 16 cycle
 
 ## The logic bench (`tb/ctrl_tb.sv`, `make -s rtl-tests`)
 
-The model's VCO is the fit of `tb/vco_fit.py` (equations and values in `tb/pll_model.sv`'s header). Cases:
-reset (no X on any output or register), cold starts at channel 11 receive and 26 transmit (42.88 us, true
-locks), the calibration's order at TGT 3 and 7, 18 refused writes, channel and TX writes in lock (relock
-40.84 us), hold, early_5ns and late_5ns (LOL, relock), rail and rail_lo (BAND steps toward the rail), push_up,
-push_down, pick_up, pick_down, pick_tie, pick_edge0, pick_edge15, fast_0p3 (no LOCK with the VCO 0.3 % fast),
-window_gate, reclose, band_err, race_fast_3/1, race_slow_3/1 (BAND 0 and 15), all_los (32 cold starts: 32
-true locks in the model's nearest band, |REF - FDIV| at most 0.389 ns, each fine reading within 1.13 MHz of
-the model's distance), en_off, reset_in_lock, and the monitor through the bus (iq_off, iq_count_ch11,
-iq_late_5 / iq_early_5 reading 42 / -38, iq_late_1 / iq_early_1 10 / -6, iq_q_stuck, iq_i_missing, iq_q_third,
-iq_valid_low, iq_unasked). Result `failures = 0` (88 s). With `logic_ld_no_fdiv_dly.patch`: `failures = 3`.
+Cases: reset (no X on any output or register), cold starts at channel 11 receive and 26 transmit (42.88 us,
+true locks), calibration order at TGT 3 and 7, refused writes, channel and TX writes in lock (relock 40.84 us),
+early_5ns and late_5ns, rail and rail_lo, push and pick cases (ties, band 0 and 15), fast_0p3 (no LOCK with the
+VCO 0.3 % fast), window_gate, reclose, band_err, race_fast_* and race_slow_* (BAND 0 and 15), all_los (32
+true locks in the model's nearest band, |REF - FDIV| at most 0.389 ns, fine readings within 1.13 MHz of the
+model's distance), en_off, reset_in_lock, and the monitor through the bus (iq_late_5 / iq_early_5 read 42 /
+-38, iq_late_1 / iq_early_1 10 / -6, Q stuck, Q at f/3, I missing invalid; never started unasked). Result
+`failures = 0` (88 s); with `logic_ld_no_fdiv_dly.patch`, `failures = 3`.
 
 Model bench picks, CI of adf7286: the nearest band in 32 / 30 (two within 30 mV) / 32 LOs at tt / ss_hot /
 ff_cold.
@@ -77,21 +70,9 @@ cycle, six decisions with SEL 0 and six with SEL 1 on both comparators (TAP laun
 fall, CMP taken on the next rise; the decision after the SEL step skipped), D one cycle after the last.
 FLAG = VALID and |D| > 24. EN to VALID 16 REF cycles at 2.403 and 2.480 GHz.
 
-Its bench (`tb/iq_mon_tb.sv`, the behavioural block `tb/iq_monitor_beh.sv`), at d87cc36: late_5, early_5,
-late_1, early_1 read 42, -38, 10, -6; chop_5 (comparator offsets, gate skew) 41; q_stuck, q_third at four
-phases, i_missing and a 2.0 GHz LO invalid; the count streams delayed 0..15 ns valid at both channels; a start
-during a measurement restarts it. `failures = 0`. `make iqmon-cosim-check` (`benches/cosim/iqmon_cosim_check.sp`,
+Its bench (`tb/iq_mon_tb.sv`, d87cc36): 5 and 1 degrees read 42, -38, 10, -6; chop_5 (comparator offsets,
+gate skew) 41; garbled inputs invalid; the count streams delayed 0..15 ns valid; `failures = 0`. `make iqmon-cosim-check` (`benches/cosim/iqmon_cosim_check.sp`,
 f82f595): reading 42 for 5.2 degrees, VALID, FLAG; CNT_Q stuck: VALID 0.
-
-## Co-simulation wrappers
-
-- `tb/ctrl_cosim.sv` (`make build/cosim/ctrl_cosim_<CHAN>_<TX>_<TGT>.vvp`): IN[9:0] = [ref rstn fdiv fdiv_dly
-  ref_dly up dn amp_hi tune_lo tune_hi], OUT[29:0] = [band3..0 amp5..0 tgt2..0 det_en det_clk icp2..0 vt_hold
-  cp_en mmd_rstn p3..0 bias_en lock lol amp_err band_err]; writes CHANNEL, TGT, then EN; the monitor's inputs
-  tied low.
-- `tb/iqmon_cosim.sv`: IN[5:0] = [ref clk cmpa cmpb cnt_i cnt_q], OUT[24:0] = [r7..r0 valid flag done en sel
-  tapa5..0 tapb5..0]; resets itself and pulses START once.
-- Inputs are taken as 1 only when a clean 1.
 
 ## The MASH (`rtl/mash2.sv`)
 
@@ -100,8 +81,7 @@ registered, in -1..2; 1-LSB dither from a 23-bit LFSR (x^23 + x^18 + 1, seed 23'
 the mean. rst_n asynchronous, low: y = 0 (modulus 24). The second edge after reset is the first y that
 carries frac. Eight fracs over 2^17 cycles: mean error at most 4.8e-6, peak accumulated error about 1.06 I
 periods, cycle-exact against an integer model. `make cosim-check`: 300 cycles through d_cosim equal the RTL's.
-Images a channel: `make build/cosim/mash2_cosim_<FRAC>.vvp`; `tb/mash2_cosim.sv` takes CK_RN[1:0] = {clk,
-rst_n}, gives P[3:0] = 8 + y.
+Images: `make build/cosim/mash2_cosim_<FRAC>.vvp` (P = 8 + y).
 
 ## Synthesis
 
