@@ -12,26 +12,17 @@ in a clean clone of adf7286 (2026-12-23). Limits: `signoff/katydid.limits.toml`.
 
 ## What it is
 
-A fractional-N charge-pump PLL on a 100 MHz reference:
-
-- **VCO**: complementary cross-coupled LC, 1.2 nH coil (pi model, Q 10, outside the cells), 4-bit MIM band
-  bank, split varactor; no tail source: switched res_high_po arrays above and below the core set the
-  amplitude under a 6-bit calibration (detector and clocked comparator, off in lock). The detector's
-  reference is the tank's mean raised by shares of VDD and of a replica of the core and arrays at the same
-  code: threshold 1.166 / 1.173 / 1.178 Vpp at tt / ss_hot / ff_cold (amp bench, 204d241, schematic).
-- **Divide-by-two**: CML latches on nfet_01v8_lvt, I and Q at 2.403..2.480 GHz (channels 11..26; receive 2 MHz
-  below the channel, transmit at the centre). Drawn in Magic.
-- **LO buffers**: AC-coupled self-biased CML-to-CMOS converters and drivers into the mixer load (150 fF plus
-  21 fF of line on each LO line); the MMD clock.
-- **Feedback**: TSPC multi-modulus divider (23..26) on I with a second-order MASH (N = 24.03..24.80); tri-state
-  PFD of kit flip-flops; charge pump with replica amplifier, 70..210 µA by band; passive third-order filter
-  (R2 18 kΩ, C2 60 pF, C1 3 pF, R3 5 kΩ, C3 1.5 pF, about 1 MHz).
-- **Logic** (SystemVerilog; REF, FDIV and the monitor's clock): registers, start-up sequencer, amplitude
-  calibration, band search and pick by races of the divider against REF, lock and loss-of-lock detection,
-  the MASH, the I/Q monitor's sequence.
-- **I/Q monitor**: four XOR/XNOR readings of I and Q averaged at once, searched by two StrongARM comparators on
-  LO/16 against res_high_po R-2R DACs; LO/64 counts checked in REF; 16 REF cycles a measurement, off in lock.
-  Reports the signed I/Q error (1/8 degree a count) and flags more than 3 degrees.
+A fractional-N charge-pump PLL on a 100 MHz reference: a complementary LC VCO (1.2 nH coil outside the cells,
+4-bit MIM bank, split varactor, no tail source: res_high_po arrays above and below the core set the amplitude
+under a 6-bit calibration whose detector is off in lock; threshold 1.166 / 1.173 / 1.178 Vpp at tt / ss_hot /
+ff_cold, amp bench, 204d241, schematic); a CML divide-by-two (drawn) giving I and Q at 2.403..2.480 GHz
+(channels 11..26, receive 2 MHz below the channel); LO buffers into the mixer load (150 fF plus 21 fF of line
+a line); a TSPC divider (23..26) with a MASH-2 (N = 24.03..24.80); a tri-state PFD; a charge pump of
+70..210 µA by band; a passive third-order filter (R2 18 kΩ, C2 60 pF, C1 3 pF, R3 5 kΩ, C3 1.5 pF, about
+1 MHz); SystemVerilog logic (sequencer, calibration, band search and pick, lock detection, the MASH); and an
+I/Q monitor (four XOR/XNOR readings, two comparators on LO/16 against R-2R DACs, LO/64 counts checked in REF,
+16 REF cycles a measurement, off in lock) reporting the signed I/Q error in 1/8 degree and flagging more than
+3 degrees.
 
 ## Ports (`spice/pll_top.spice`, `rtl/katydid_ctrl.sv`)
 
@@ -67,10 +58,10 @@ write while enabled searches again.
 
 ## Use
 
-Write CHANNEL and TX, then CTRL.EN = 1. The sequencer starts the bias, calibrates the amplitude in the middle
-band, searches the band by racing the divider against REF, calibrates again, picks the band whose lock VTUNE
-is nearest the window centre, closes the loop and raises LOCK after 128 clean cycles; the detector is then
-off. LOL after 4 misses in 16; a loop at a rail steps the band and closes again once.
+Write CHANNEL and TX, then CTRL.EN = 1: the sequencer calibrates the amplitude, searches the band by racing
+the divider against REF, calibrates again, picks the band whose lock VTUNE is nearest the window centre,
+closes the loop and raises LOCK after 128 clean cycles. LOL after 4 misses in 16; a loop at a rail steps the
+band and closes again once.
 
 ## Figures
 
@@ -112,8 +103,7 @@ CI run; `doc/plots/plot_loop.py`).
 | TGT 7 reference less the largest envelope (mV; tgt7 bench, schematic) | 323.5 | 370.4 | 264.4 | >= 100 |
 | integrated jitter on I, 10 kHz..10 MHz, 32 locks (ps rms, estimate) | 1.40..1.59 | 1.42..1.58 | 1.33..1.53 | <= 3.0 |
 
-The jitter budget's sources (reference at -140 dBc/Hz assumed, the pump's `.noise`, the corner's measured
-filter, MASH-2, the VCO simulated at three lock points): `doc/notes/noise.md`; by source:
+Jitter budget: `doc/notes/noise.md`; by source:
 `doc/plots/pn_by_source.png` (model, tt, estimate; adf7286 CI run, `model/noise_budget.py --plot`). Cold
 start: `doc/plots/model_coldstart_cs26tx.png` (model, ss_hot; adf7286 CI run).
 
@@ -124,8 +114,8 @@ start: `doc/plots/model_coldstart_cs26tx.png` (model, ss_hot; adf7286 CI run).
 | I/Q error without mismatch (deg) | 0.080 (tt), 0.121 (ss_hot), 0.059 (ff_cold) | <= 2.0 |
 | I/Q error, worst of 30 mismatch samples at tt (deg) | **5.09** (12 of 30 above 2.0): **not met** | <= 2.0 |
 
-The LO buffers' single-ended converters turn the divider's mismatched edge shapes into delay (1.3..1.9 times
-the divider's own error); three attempts in `doc/attempts/iq_error_mismatch.md` (best 2.14 deg, not kept).
+The LO buffers' single-ended converters turn the divider's mismatched edges into delay; three attempts in
+`doc/attempts/iq_error_mismatch.md` (best 2.14 deg, not kept).
 
 ### I/Q monitor (selftest bench, schematic, 140d914)
 
@@ -141,9 +131,8 @@ EN to VALID is 16 REF cycles (logic bench, 2.403 and 2.480 GHz, d87cc36).
 | garbled inputs read invalid (Q stuck, Q at f/3) | 2 | 2 | 2 | 2 |
 | I missing, LO at 1.8 GHz read invalid | 1, 1 | 1, 1 | 1, 1 | (no row) |
 
-The monitor bench (`benches/iq.tcl monitor`: extracted div2, lo_buf, mixer load, monitor) is out of the run
-for its cost (6.2 core-minutes a sample); two samples at tt (140d914) read within 1.16 and 0.51 degrees of the
-bench's own I/Q error (limit 1.5). monitor_accuracy and the failing selftest rows are on `signoff/pending`.
+monitor_accuracy (limit 1.5 deg): the monitor bench (extracted div2, lo_buf, the monitor) is out of the run
+for its cost; two samples at tt (140d914) read within 1.16 and 0.51 degrees.
 
 ### Logic (rtl and flow benches)
 
