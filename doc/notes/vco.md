@@ -11,13 +11,11 @@ extracted div2.
   (35 fF) a side behind 16 um switches, closed when the BAND bit is 0; fixed CF 13.32 x 13.32 um; three
   AC-coupled cap_var_lvt slices (W 5 L 0.18 VM 3, 165 fF) fed through 13k from a 90 uA ladder at 0.75 / 1.20 /
   1.65 V (scaled with VDD), wells on VTUNE.
-- **amp_reader** (`xschem/amp_reader/`): lvt followers on OUTP/OUTN into a 5k-200 fF low-pass (ENVS); the
-  reference is the tank's mean (2 x 100k) raised by a share of VDD - CM (282k) and a share of SPR - CM (1.13M
-  base, 626k / 313k / 156k by TGT0..2), SPR the top node of a 1/16 replica of the core on 16 x replicas of both
-  arrays at the same AMP code. The two shares move the threshold opposite ways over the corners, half of each
-  cancels both to within 1 %. TGT 7 pulls the reference to VDD (three pfets W 10). pfet-input StrongARM
-  clocked by NAND(CLK, DET_EN), NOR latch: AMP_HI = 1 above the target. DET_EN = 0 opens the bias, the VDD
-  share and the replica.
+- **amp_reader** (`xschem/amp_reader/`): followers on OUTP/OUTN into a low-pass (ENVS); the reference is the
+  tank's mean raised by a share of VDD - CM and a share of SPR - CM (SPR: the top node of a 1/16 replica of
+  the core on replicas of both arrays at the same AMP code), TGT0..2 setting the second; the two shares move
+  the threshold opposite ways over the corners and half of each cancels both to 1 %. TGT 7 pulls the
+  reference to VDD. pfet-input StrongARM, NOR latch: AMP_HI = 1 above the target. DET_EN = 0: no current.
 - **wiring** (`spice/pll_top.spice`): 7.9 fF a side on the tank, 18.9 fF a side to the divider.
 
 ## The vco bench (`benches/vco.tcl`)
@@ -26,9 +24,8 @@ extracted div2.
 a short transient from its own operating point (codes, TGT, DET_EN, VTUNE as sources, a 2 mA kick), at the
 corner's VDD and window (2/9..7/9 VDD); two ngspice runs a corner, `alter` between transients. Per band:
 
-- **t7**: AMP 63, TGT 7; the comparator, clocked once at 7.7 ns, must read 0 (tgt7_margin_mv).
-- **search**: the logic's amplitude search (code | bit kept while AMP_HI = 0, then code + 1 checked), one
-  comparator clock a trial: at the first pause (3.7 .. 16.7 ns) where ENVS is 2 mV above REF, or REF is above
+- **t7**: AMP 63, TGT 7, one clock at 7.7 ns; must read 0 (tgt7_margin_mv).
+- **search**: the logic's amplitude search, one comparator clock a trial: at the first pause (3.7 .. 16.7 ns) where ENVS is 2 mV above REF, or REF is above
   ENVS by more than ENVS was seen to rise after that time at ss_hot (g0: 55, 25, 10, 5, 3, 2 mV at 5.7, 7.7 ..
   15.7 ns), or by more than 2 mV after three times its fall over the last nanosecond; else at 17.7 ns.
 - **window**: the calibrated code, DET_EN 0, at TUNE_LO, the centre and TUNE_HI; push_mhz is the centre's f
