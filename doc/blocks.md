@@ -21,15 +21,15 @@ loop decks include it. Buses are written MSB first (`BAND3 .. BAND0`); levels ar
 |---|---|---|
 | coil | A B VSS | 1.2 nH differential pi model, Q 10 at 4.88 GHz, 40 fF each end to VSS |
 | lc_vco | OUTP OUTN VTUNE BAND3 BAND2 BAND1 BAND0 AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VDD VSS | complementary core, MIM bank, split varactor, res_high_po arrays above and below; coil on OUTP/OUTN outside |
-| amp_reader | OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN CLK AMP_HI VDD VSS | detector; reference from the tank's averaged mean plus shares of VDD and of the top node of a replica of the core and its arrays at the same AMP code (amp_reader_rep, the replica array in the bias); clocked comparator; off when DET_EN = 0 |
+| amp_reader | OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN CLK AMP_HI VDD VSS | detector; reference from the tank's mean plus shares of VDD and of a replica of the core and arrays at the same AMP code; clocked comparator; off with DET_EN = 0 |
 | div2 | INP INN IP IN QP QN EN VDD VSS | CML divide-by-two, I and Q at half the VCO |
-| lo_buf | IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD EN VDD VSS | per LO line an AC-coupled self-biased converter (three inverters, inverting, fed from the opposite CML output) and a two-inverter driver into the mixer load (150 fF + 21 fF of line); CK_MMD from a fourth converter on IN and a clock driver; dummy converters on IP, QP, QN so all four CML outputs are loaded alike; EN = 0 holds LO_xx and CK_MMD high |
+| lo_buf | IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD EN VDD VSS | per LO line an AC-coupled self-biased converter from the opposite CML output and a driver into the mixer load (150 fF + 21 fF of line); CK_MMD from a converter on IN; dummy converters load IP, QP, QN alike; EN = 0 holds the outputs high |
 | mmd | CK P3 P2 P1 P0 RSTN FDIV VDD VSS | TSPC 2/3 chain, modulus 16 + P (23..26 in use); RSTN low holds it in reset |
 | pfd | REF FDIV UP UPB DN DNB REF_DLY FDIV_DLY VDD VSS | tri-state PFD of kit flip-flops, delayed reset, REF_DLY and FDIV_DLY (matched delay chains) for the lock detector |
 | cpump | UP UPB DN DNB EN ICP2 ICP1 ICP0 VT_HOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS | charge pump, replica amplifier, VTUNE park, window comparator |
 | loop_filter | CPOUT VTUNE VSS | passive third order, kit MIM and res_high_po |
-| bias_gen | IBIAS_CP EN VDD VSS | the pump's reference current (sinks into IBIAS_CP) from a beta multiplier on res_high_po with a start-up: 1/(un R^2), not following VDD |
-| iq_monitor | LO_IP LO_IN LO_QP LO_QN EN SEL TAPA5..TAPA0 TAPB5..TAPB0 CLK CMPA CMPB CNT_I CNT_Q VDD VSS | I/Q phase monitor on the LO lines: four XOR paths (XOR and XNOR, A/B swapped), each with its own two-section averager precharged to VDD/2 while EN = 0; SEL puts T0/T1 (0) or T2/T3 (1) on two clocked StrongARM comparators, each against its own 6-bit R-2R DAC of res_high_po units (V(TAP) = VDD x (148 + TAP) / 360); CLK = LO_IP / 16 out to the logic, the comparators deciding on its fall; LO_IP and LO_QP divided by 64 (TSPC); off with EN = 0; placed in `spice/pll_top.spice` (`doc/notes/monitor.md`) |
+| bias_gen | IBIAS_CP EN VDD VSS | the pump's reference current from a beta multiplier on res_high_po with a start-up |
+| iq_monitor | LO_IP LO_IN LO_QP LO_QN EN SEL TAPA5..TAPA0 TAPB5..TAPB0 CLK CMPA CMPB CNT_I CNT_Q VDD VSS | I/Q monitor: four XOR/XNOR paths and averagers; SEL puts T0/T1 or T2/T3 on two StrongARM comparators against 6-bit R-2R DACs (V(TAP) = VDD (148 + TAP) / 360), deciding on CLK's fall; CLK = LO_IP / 16; CNT_I, CNT_Q = LO / 64; off with EN = 0 (`doc/notes/monitor.md`) |
 
 ## The logic
 
