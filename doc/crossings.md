@@ -8,14 +8,14 @@ lines. REF, FDIV and IQCLK have no fixed phase; this is the whole list of signal
 
 | # | signal | from -> to | scheme | where |
 |---|---|---|---|---|
-| 1 | race flag `race_cnt.done` | FDIV -> REF | REF counts its own edges from the divider's release and samples `done` once, at its 256th edge, then through a second flop. `done` only rises during a race; a sample as it rises is a tie, either answer right. | `race_cnt.sv`, `ctrl_seq.sv` (`race_s1`, `race_s2`) |
-| 2 | divider word `div_word` | REF -> FDIV | Quasi-static: loads only while MMD_RSTN holds the divider, the MASH and the race counter; stable from the REF edge before the release until the divider is held again. | `katydid_ctrl.sv`, `ctrl_seq.sv` (`word_sel`) |
-| 2a | MMD_RSTN as the FDIV flops' reset | REF -> FDIV | Asynchronous assert; the release (rising REF edge for a race, falling for the loop) meets no FDIV edge: the first comes 15 I periods (about 6 ns) later. | `ctrl_seq.sv` (`rel_race`, `rel_loop`) |
-| 3 | early-divider miss (DN at FDIV_DLY) | FDIV_DLY -> REF | Counted in a 3-bit Gray counter on FDIV_DLY, taken into REF through two flops; a change of the count is a miss. Two misses in one REF cycle count as one. | `lock_det.sv` (`s_fd`, `g_f`, `g_s1`, `g_s2`) |
-| 3a | late-divider miss (UP or DN at REF_DLY) | REF_DLY -> REF | A timed path of 8.5 ns (REF_DLY is REF delayed); the REF flop also resolves a metastable sample. | `lock_det.sv` (`s_u`, `s_d`, `s_ud`) |
-| 4 | monitor counts CNT_I, CNT_Q (LO / 64, 37.5..38.8 MHz, low while IQ_EN = 0) | monitor -> REF | Half period at least 12.9 ns, so every high phase is sampled: `sync2` each, rising-edge detect, counts over REF edges 1..16 after IQ_EN (5 for a good LO at 2.403 GHz, 2 for Q at f/3). An edge caught mid-way counts a cycle early or late, which matters only at the window's end (20 ns to spare at channel 11). VALID = n_I >= 5 and abs(n_I - n_Q) <= 1. | `iq_mon.sv` (`u_s_ci`, `u_s_cq`, `n_i`, `n_q`) |
-| 5 | IQ_EN as the IQCLK domain's reset | REF -> IQCLK | IQ_EN clears a two-flop reset synchroniser on IQCLK; IQCLK starts about 3.3 ns after IQ_EN rises, so the release meets its first edge with 3 ns to spare. | `iq_mon.sv` (`u_s_rst`) |
-| 6 | the search's done and reading | IQCLK -> REF | `done_c` set with `d_c` and both held until IQ_EN falls; `done_c` through `sync2` (in by REF edge 13 at channel 11); REF takes `d_c` only at the window's end with done in. No done by cycle 32: VALID 0. | `iq_mon.sv` (`done_c`, `d_c`, `u_s_done`) |
+| 1 | race flag `race_cnt.done` | FDIV -> REF | `done` sampled once, at REF's 256th edge after the release, then a second flop; a sample as it rises is a tie, either answer right. | `race_cnt.sv`, `ctrl_seq.sv` (`race_s1`, `race_s2`) |
+| 2 | divider word `div_word` | REF -> FDIV | Quasi-static: loads only while MMD_RSTN holds the divider, the MASH and the counter. | `katydid_ctrl.sv`, `ctrl_seq.sv` (`word_sel`) |
+| 2a | MMD_RSTN as the FDIV flops' reset | REF -> FDIV | Asynchronous assert; the release meets no FDIV edge (the first comes 15 I periods, about 6 ns, later). | `ctrl_seq.sv` (`rel_race`, `rel_loop`) |
+| 3 | early-divider miss (DN at FDIV_DLY) | FDIV_DLY -> REF | A 3-bit Gray count on FDIV_DLY through two REF flops; a change is a miss (two in one REF cycle count as one). | `lock_det.sv` (`s_fd`, `g_f`, `g_s1`, `g_s2`) |
+| 3a | late-divider miss (UP or DN at REF_DLY) | REF_DLY -> REF | A timed 8.5 ns path; the REF flop also resolves a metastable sample. | `lock_det.sv` (`s_u`, `s_d`, `s_ud`) |
+| 4 | monitor counts CNT_I, CNT_Q (LO / 64, 37.5..38.8 MHz, low while IQ_EN = 0) | monitor -> REF | Half period at least 12.9 ns: `sync2` each, rising-edge counts over REF edges 1..16 after IQ_EN (5 for a good LO, 2 for Q at f/3); an edge caught mid-way moves a count only at the window's end (20 ns to spare). | `iq_mon.sv` (`u_s_ci`, `u_s_cq`, `n_i`, `n_q`) |
+| 5 | IQ_EN as the IQCLK domain's reset | REF -> IQCLK | IQ_EN clears a two-flop reset synchroniser on IQCLK, which starts 3.3 ns after IQ_EN rises. | `iq_mon.sv` (`u_s_rst`) |
+| 6 | the search's done and reading | IQCLK -> REF | `done_c` set with `d_c`, both held; `done_c` through `sync2` (in by REF edge 13); REF takes `d_c` only at the window's end with done in. | `iq_mon.sv` (`done_c`, `d_c`, `u_s_done`) |
 
 The band pick adds no crossing: each of its races is a crossing-1 race; its words reach FDIV only through
 `div_word`. The Gray counter of crossing 3 is reset by REF's reset while the divider is held.
