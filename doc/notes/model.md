@@ -52,16 +52,11 @@ becomes reachable; amperr reads 0 at every corner (CI of adf7286).
 
 ## The settle deck (loop bench)
 
-REF a d_osc at 100 MHz; PFD two d_dff reset by AND(UP, DN) through t_rst; pump from the UP/DN levels u, d:
-
-    i_cp = Icp ((1 + m/2) u k_up - (1 - m/2) d k_dn),  k_up, k_dn = clamp(distance to the rail / 50 mV, 0, 1)
-
-Filter C1, R2-C2, R3, C3 ideal. VCO (`model/vco.va`): f_vco = c0 + c1 (v - 0.9) + c2 (v - 0.9)^2 + c3 (v - 0.9)^3
+REF a d_osc; PFD two d_dff reset through t_rst; pump i_cp = Icp ((1 + m/2) u k_up - (1 - m/2) d k_dn), the
+k terms fading over the last 50 mV to the rails; filter ideal. VCO (`model/vco.va`): f_vco = c0 + c1 (v - 0.9) + c2 (v - 0.9)^2 + c3 (v - 0.9)^3
 GHz, V(fi) = f_vco / 2; I edges from a d_osc that integrates phase. Divider (`model/mmd_model.sv`): M = 16 + P,
 P = 8 + y from `rtl/mash2.sv`; FRAC, SKIP (MASH clocks before the run) and CNT0 (the counter's start) are
 compile-time parameters, so the loop bench starts the model from the transistors' state at its step.
-Figures: pfd_error_model_ns, div_ref_mean_ns, vtune_settled, v_c1..v_c3 over the last 10 REF cycles; with
-ref_step the VTUNE response by REF cycle.
 
 `make model-check` at the example values (c0 4.96 GHz, c1 0.05 GHz/V, Icp 100 uA, the drawn filter, FRAC
 838861): vtune_settled 0.9000458 V, pfd_error_model_ns 0.1613511 (offsets on multiples of T_I / 5, the MASH's

@@ -37,12 +37,10 @@ lo_buf_drv into 171 fF, fixed SEL and TAP), 979d3b3: gain 1.11 / 1.32 / 0.93 deg
 ff_cold (F25 asks 1 +- 0.10); T0 at 0 degrees 32.5 / 48.9 taps; settling from EN 11.7 / 22.0 ns at tt / ss_hot
 (21.8 on 3effce8; 13 asked); ripple 1.3..1.6 mV p-p; the DAC's 31 -> 32 step 1.11 / 1.12 taps.
 
-Selftest bench (`benches/selftest.tcl`, eight cases of 188 ns at 2.403 GHz, two at once, synthetic lines through
-lo_buf's drivers, the logic `tb/iqmon_cosim.sv` in d_cosim), 140d914: Q 5 degrees late / early +5.00 / -5.00
-(tt), +7.50 / -7.75 (ss_hot), +4.50 / -4.50 (ff_cold); the 1 degree cases read +-0.25, +-0.25, +-0.75, unflagged;
-Q stuck, Q at f/3, I missing and a 1.8 GHz LO read invalid at every corner; EN to DONE 160 ns. The 1 degree cases
-read a quarter of their skew (the open loop reads +1.33 / -0.90): the closed search loses what the open levels
-show near the pair's crossing, likely kickback that differs between the XOR and XNOR readings (not shown).
+Selftest bench (`benches/selftest.tcl`, eight cases of 188 ns at 2.403 GHz, synthetic lines through lo_buf's
+drivers, the logic in d_cosim), 140d914: the figures of `doc/datasheet.md`; EN to DONE 160 ns. At tt the 1
+degree cases read +-0.25, a quarter of their skew (the open loop +1.33 / -0.90), likely kickback that differs
+between the XOR and XNOR readings (not shown).
 
 Monitor bench (`benches/iq.tcl monitor`, `doc/notes/iq.md`): two samples at tt (140d914), 1.16 and 0.51 deg.
 

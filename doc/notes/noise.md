@@ -9,16 +9,13 @@ matplotlib for the plot alone (not in CI).
 
 The VCO as the vco bench loads it (coil, lc_vco, amp_reader off, extracted div2, the wiring):
 
-1. Channel 26's band at the calibrated code, found as the loop bench finds it (about ten 10 ns runs).
-2. ISF: a reference transient and one with 48 charge kicks of 10 fC (differential and common, 24 phases each),
-   128 ns each; a kick's phase shift from the crossing times against the reference run; h(theta) fitted with
-   four harmonics.
-3. `.noise` of lc_vco frozen at 16 bias points of one cycle (Sparse 1.3; KLU breaks `.noise`).
-4. `model/pn_isf.py`: white part from h^2 S at the carrier plus the coil's loss; upconverted part from
-   (mean of h sqrt(S))^2; L(f) = (W + LF(f)) / (2 (2 pi f)^2), referred to 4.9 GHz.
+channel 26's band at the calibrated code; the ISF from 48 charge kicks of 10 fC (differential and common, 24
+phases each) against a reference run, fitted with four harmonics; `.noise` of lc_vco frozen at 16 bias points
+of a cycle (Sparse 1.3); then `model/pn_isf.py`: white part h^2 S plus the coil's loss, upconverted part
+(mean of h sqrt(S))^2, L(f) = (W + LF(f)) / (2 (2 pi f)^2), referred to 4.9 GHz.
 
-Not counted: the divider's and detector's own noise, the supply, VTUNE. Check: the differential ISF's rms at
-tt, 1.339 rad/pC, is within 1 % of a sine ISF on the tank's charge (1.33 rad/pC).
+Not counted: the divider's and detector's noise, the supply, VTUNE. The ISF's rms at tt, 1.339 rad/pC, is
+within 1 % of a sine ISF on the tank's charge.
 
 Figures: pn_1mhz_dbc -114.4 / -114.5 / -116.4 at tt / ss_hot / ff_cold (CI of adf7286). At ece2c98 (tt): band
 12, code 17, 4.9756 GHz, 1.250 Vpp; the coil alone -120.2 dBc/Hz (the tank-loss floor), the white total 4.6 dB

@@ -49,13 +49,10 @@ at ss_hot band 11, where R2 C2 is 1.28 times tt's), closed-loop bandwidth 0.82..
 
 ## The loop bench (`benches/loop.tcl loop`)
 
-`signoff sim signoff/katydid.toml loop --corner C` (every cell schematic but div2, extracted; the wire loads
-of `spice/pll_top.spice`; the monitor in pll_top, off). In order: the sequencer's steps on the VCO (on the
-tank-only deck `benches/spur/vco.sp`): calibration at band 8, band search, calibration, verify; the band's
-tuning at five settled points; the dividers and REF's buffer; the pump at the table's code and the filter;
-the behavioural loop fitted and settled; one transistor run of the whole pll_top from that state (divider
-released at 5 ns, REF on its first FDIV edge, ten locked cycles, REF delayed 1 ns, ten more); two model runs
-from the transistors' state at the step.
+`signoff sim signoff/katydid.toml loop --corner C` (schematic cells, div2 extracted, the wire loads, the
+monitor off): the sequencer's steps and five tuning points on the tank-only deck `benches/spur/vco.sp`; the
+dividers, pump and filter; the model fitted and settled; one transistor run of the whole pll_top from that
+state (ten locked cycles, REF delayed 1 ns, ten more); two model runs from the transistors' state at the step.
 
 - pfd_error_ns: worst |DIV - REF| over the ten locked cycles; power_mw: VDD current times VDD over them.
 - step_error_pct: the model started from the transistors' state at the step (the filter's three nodes, the
