@@ -12,13 +12,11 @@ and measures now: `doc/notes/`.
   code 22): the push (47 MHz) exceeds a band step (F4). Fix: verify after calibration, step the band.
 - **DIV up to 1.16 ns early after release**: REF aligned before the MASH's steady sequence (two cycles at
   24). Fix: the MASH clocked three times at the run's start, REF on FDIV edge 1 (1aaff65).
+- **The step response rode on the loop's start-up**. Fix: the model started from the transistors' state (5c80fd1).
 - **Tuning points stepped in one transient read 14 MHz low** (gain 78 against 104 MHz/V): the varactor gates
   sit behind 46 kohm on 260 fF. Fix: each tuning point its own run.
-- **The step response rode on the loop's start-up** (VTUNE rose after a REF delay): the MASH pattern's mean
-  and the loop's settling. Fix: the step after the locked cycles, the model started from the transistors'
-  state (5c80fd1).
-- **The pump slept through the first seven locked cycles**: enabled at FLAG, its bias needs 70 ns. Fix: EN
-  from the start, VT_HOLD until FLAG, CPOUT held at its model value until then.
+- **The pump slept through the first locked cycles**: enabled at FLAG, its bias needs 70 ns. Fix: EN from the
+  start, VT_HOLD until FLAG.
 - **BAND_ERR at ff_cold** (resized VCO): one proportional step of the code left the search at 1.8 Vpp; the
   push to 1.2 Vpp (+100 MHz) outran one re-close. Fix: the calibration repeats to within 5 % of 1.2 Vpp.
 
@@ -26,8 +24,7 @@ and measures now: `doc/notes/`.
 
 - **The closed loop took 1.5 us to settle from REF's phase** (233 core-seconds): the static phase error
   pulls in at the loop's bandwidth. Fix: two open-loop runs find the zero-charge phase; start there (25 s).
-- **The ripple's drift removal took part of the ripple**: a least-squares line is not orthogonal to a sine.
-  Fix: the line through the first and last period's means.
+- **The drift removal took part of the ripple** (least squares). Fix: a line through the end periods' means.
 - **The park slip planted for ref_spur was an error, not a catch**: no lock, no figure. Fix: the circuit
   fault is lo_buf's Q pair crossed, on iq_error_corners (`doc/attempts/spur_fault.md`).
 
@@ -66,9 +63,8 @@ and measures now: `doc/notes/`.
   CKP = M3 + NOT(RSTN).CK.
 - **div2 decayed at ss_rclo** (ratio 1.027): 600 ohm loads there. Fix: 2.85 x 6.5 um: ratio 2 at seven corners.
 - **div2's SPICE level stated old sizes**. Fix: reasons for sizes only beside the devices in the leaves.
-- **lobuf bench: no LO at ff_cold with the mmd on CK_MMD**: the operating point dropped div2's `.ic`. Fix:
-  the mmd held in reset 2 ns. **94.5 deg in the start-up**: the AC coupling carried the `.ic` offset. Fix:
-  `.ic` at div2's mean, measures from LO cycle 25.
+- **lobuf bench: no LO at ff_cold** (the operating point dropped div2's `.ic`), **94.5 deg in the start-up**
+  (the AC coupling carried it). Fix: the mmd in reset 2 ns, `.ic` at div2's mean, measures from cycle 25.
 - **lo_buf duty 55.3 % at ss, -40 C** (open): the driver's svt first stage adds to the converter's 51.8 %.
   Three resizings (41.6..46.5, 45.3..49.7, 47.7..54.6 % over the corners) not kept (`signoff/pending`).
 - **div2 ran free at ss_hot with latch pairs W 4, L 0.3** (rang at 1.75 GHz). Not kept (attempt 3 of
@@ -129,7 +125,6 @@ and measures now: `doc/notes/`.
   most 0.5 ns a step (a 1 ns step, 6250c6e, left the amp fault uncaught; 062ce29); the bench fails a run past
   0.25 ns.
 - **FDIV lost an edge as LOCK rose**: d_cosim's output delay. Fix: 1 ps in d_cosim, the delay in a d_buffer.
-- **A stopped d_osc restarted a cycle late**. Fix: it never stops; the divider counts the held edges.
 - **The amperr bench's fixed codes missed the TGT 3 threshold at ff_cold** (518be4d). Fix: the logic's search
   beside a swing deck (06cf6ac).
 
@@ -160,8 +155,7 @@ and measures now: `doc/notes/`.
   run a band, `alter` between measurements.
 - **Repeated comparator clocks moved the calibrated code** (c59e6fc): each decision's kick. Fix: one clock a
   trial (5703960). **Early clocks bounded at tt took 0 for 1 at ss_hot**. Fix: bounds g0 from ss_hot (40f5918).
-- **The vco bench's core time counted short** (1806e19): background runs never waited for. Fix: each run
-  through a pipe (8411749).
+- **The vco bench's core time counted short** (1806e19): runs never waited for. Fix: pipes (8411749).
 
 ## Monitor: iq_monitor
 
@@ -171,8 +165,6 @@ and measures now: `doc/notes/`.
 - **A ladder tap settled in 4 ns**: the ends' 270 fF. Fix: narrow ends, then the R-2R DAC.
 - **SETTLE 2 read 1 deg as 6 counts**: the averager's 6 ns pole. Fix: SETTLE 3 (first block).
 - **The DAC's code-32 step read 0.90 LSB**: drivers in the 2R legs. Fix: rungs of a unit and half a driver.
-- **The first monitor's benches cost several core-hours** (37 REF cycles a measurement). Fix: the fast block,
-  16 cycles (`doc/attempts/monitor_cost.md`).
 - **The fast averager read +5 deg as +6.1 through 5 kohm** (78656ea). Fix: 20 kohm / 75 fF, 50 kohm / 15 fF.
 - **The comparator kicked its node by 100 mV p-p**. Fix: a 1/0.15 um input pair.
 - **The readings' gain grew to 1.64 at ss_hot** (open): ~100 ps pulses on slow edges. Partial fix: stronger
