@@ -11,10 +11,9 @@ runs from each operating point; the model's edge clock went to half the I rate; 
 CI: 329 core-minutes (0844377) down to 192.6 (e4d991e, alone on the machine). Short of 135 by 58.
 
 ## 2. Settled vco runs, a shorter loop run, model edges at the divided rate (8411749)
-vco: f read from 4.1 ns with the varactor gates' charge set, three window points, two ngspice runs a corner
-(1.6 us simulated instead of 2.7). loop: 223 ns instead of 265 (bypass and KLU tried, not kept). model: edges
-at f_I / D saved nothing (a cold start is bound by reference-rate events, about 47 points a REF cycle); the
-band pick adds 43 % a cold start. CI of 8411749: 70.6 min, 440.7 core-minutes, part of it the machine's load.
+vco: f from 4.1 ns with the gates' charge set, three window points, two runs a corner (1.6 us simulated, not
+2.7). loop: 223 ns, not 265 (bypass, KLU not kept). model: edges at f_I / D saved nothing (REF-rate events
+bound a cold start); the band pick adds 43 %. CI of 8411749: 70.6 min, 440.7 core-minutes (a loaded machine).
 
 ## 3. Lighter model tanks, fewer tuning decks, shorter f windows, `-j 4` (6250c6e, 062ce29)
 model 20.1 -> 12.6 core-minutes at tt (lo_buf as its input admittance, 24 tuning points instead of 50); vco

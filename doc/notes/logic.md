@@ -63,12 +63,10 @@ ff_cold.
 
 ## The monitor's logic (`rtl/iq_mon.sv`)
 
-REF: IQ_START raises EN (after 3 cycles low), counts the synchronised CNT_I and CNT_Q rises over REF edges
-1..16, and at edge 16 ends: VALID = n_I >= 5 and abs(n_I - n_Q) <= 1 with the search's done in, READING = D,
-DONE 1, EN 0. IQCLK (the block's CLK, only while EN): reset released through a synchroniser, one settle
-cycle, six decisions with SEL 0 and six with SEL 1 on both comparators (TAP launched on a rise, decided on the
-fall, CMP taken on the next rise; the decision after the SEL step skipped), D one cycle after the last.
-FLAG = VALID and |D| > 24. EN to VALID 16 REF cycles at 2.403 and 2.480 GHz.
+REF: IQ_START raises EN, counts CNT_I and CNT_Q over 16 REF edges and ends: VALID = n_I >= 5 and
+abs(n_I - n_Q) <= 1 with the search done, READING = D, DONE, EN 0 (`doc/crossings.md`, 4..6). IQCLK: one settle
+cycle, six decisions with SEL 0 and six with SEL 1 on both comparators (TAP on a rise, decision on the fall,
+CMP taken on the next rise; the decision after the SEL step skipped). FLAG = VALID and |D| > 24.
 
 Its bench (`tb/iq_mon_tb.sv`, d87cc36): 5 and 1 degrees read 42, -38, 10, -6; chop_5 (comparator offsets,
 gate skew) 41; garbled inputs invalid; the count streams delayed 0..15 ns valid; `failures = 0`. `make iqmon-cosim-check` (`benches/cosim/iqmon_cosim_check.sp`,
