@@ -27,8 +27,6 @@ runs the two rows of `signoff/crossings.toml` (div2 and `benches/cpump_window.sp
 | pfd: min pulse ns, ref_dly_ns | 0.356, 1.675 | 0.254, 1.526 | 0.363, 1.901 | 0.212, 1.073 |
 | cpump_window: tune_lo_v / tune_hi_v | 0.3775 / 1.3275 | 0.3774 / 1.3275 | 0.3775 / 1.3275 | 0.4175 / 1.4675 |
 | cpump: UP/DN mismatch % | 0.42 | 0.80 | 1.08 | 0.24 |
-| filter: R2 kohm, C2 pF | 16.94, 59.48 | 19.22, 59.48 | 15.34, 52.59 | 20.60, 66.75 |
-| coil: Q at 4.88 GHz | 9.9985 | 9.9985 | 9.9985 | 9.9985 |
 
 tune_hi_frac (row window_hi_trips_crossings, 0.765..0.790): 0.7763 / 0.7763 / 0.7763 / 0.7765.
 
@@ -40,6 +38,7 @@ tune_hi_frac (row window_hi_trips_crossings, 0.765..0.790): 0.7763 / 0.7763 / 0.
   (`signoff/pending`).
 - **amp at ss_cold** (204d241): vpp_th 1.2663 Vpp, 0.10 V above tt; amp_hi_ok 1, tgt7_margin_mv 327.2
   (`signoff/pending`).
-- pfd: REF_DLY spans 1.07..1.90 ns against 1.5 at tt, inside the lock detector's window.
+- pfd: REF_DLY spans 1.07..1.90 ns against 1.5 at tt, inside the lock detector's window. filter and coil:
+  nothing to note.
 
 Cost of one pass at the four corners: about 27 core-minutes (mmd 656 s, cpump 401 s, pfd 370 s of it).

@@ -9,14 +9,11 @@ module).
 
 ## Floor plan (43.7 x 65.7 um)
 
-The latch (`div2_latch`) is drawn once and placed twice: the master (I) at x = -2 and the slave (Q) mirrored
-(`h`) at x = +2, so both latches and their wiring are alike. From the top: the loads (2.85 x 6.5 um) under the
-VDD rail; tracks A (met3): VSS shield, QP, QN, VSS shield, DN, DP, VSS shield, so no I track runs beside a Q
-track and each track's net is as long as its pair's (QP, QN 26.3 um; DN, DP 14.3 um); the latch pairs (3
-fingers of 2 um) and clock switches (4 fingers of 3 um); tracks C (VB, CKP, CKN, TL) with the clock crossing
-at the centre; the tails (8 fingers of 4 um) over the VSS rail; the input MIMs (7 x 7 um) and feeds; the bias
-below. Multiplied devices are drawn as that many fingers of the schematic's W. The ring crosses at the centre,
-each net 4 um across and 3.2 um of jog, QP's jog on met4.
+The latch (`div2_latch`) is drawn once and placed twice, the slave (Q) mirrored (`h`), so both latches and
+their wiring are alike. From the top: the loads under the VDD rail; tracks A (met3): VSS, QP, QN, VSS, DN, DP,
+VSS, so no I track runs beside a Q track and each net is as long as its pair's; the latch pairs and clock
+switches (multiplied devices as fingers); tracks C with the clock crossing at the centre; the tails over the
+VSS rail; the input MIMs; the bias below. The ring crosses at the centre, QP's jog on met4.
 
 ## Checks
 

@@ -1,7 +1,6 @@
 # Pump area: pfd, cpump, loop_filter, bias_gen; the loop bench
 
-Schematic netlists. Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C, R and C high), ff_cold (1.89 V, -40 C,
-R and C low).
+Schematic netlists.
 
 ## Blocks
 
@@ -23,7 +22,6 @@ R and C low).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| pfd: UP - DN at -0.2 / +0.2 ns offset (ns) | -0.222 / +0.225 | -0.225 / +0.229 | -0.220 / +0.222 |
 | pfd: reset pulse (ns); ref_dly_ns = fdiv_dly_ns | 0.270; 1.448 | 0.363; 1.901 | 0.212; 1.073 |
 | cpump: mismatch_pct_max over the window, codes 0 and 7 | 0.34 | 1.05 | 0.21 |
 | cpump: TUNE_LO / TUNE_HI (V) | 0.390 / 1.390 | 0.369 / 1.331 | 0.410 / 1.470 |

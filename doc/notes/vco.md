@@ -5,7 +5,7 @@ extracted div2.
 
 ## Blocks
 
-- **coil** (`xschem/coil/coil_pi.sch`): 1.2 nH with 3.68 ohm in series (Q 10 at 4.88 GHz), 40 fF each end.
+- **coil**: 1.2 nH with 3.68 ohm in series (Q 10 at 4.88 GHz), 40 fF each end.
 - **lc_vco** (`xschem/lc_vco/`): core nfet_01v8_lvt W 80 L 0.3 and pfet_01v8_lvt W 128 L 0.35, pfet bodies on
   SP; 6-bit binary res_high_po arrays above and below (2200/2^i ohm a bit); 4-bit MIM bank, unit 4.02 x 4.02 um
   (35 fF) a side behind 16 um switches, closed when the BAND bit is 0; fixed CF 13.32 x 13.32 um; three
@@ -25,16 +25,15 @@ a short transient from its own operating point (codes, TGT, DET_EN, VTUNE as sou
 corner's VDD and window (2/9..7/9 VDD); two ngspice runs a corner, `alter` between transients. Per band:
 
 - **t7**: AMP 63, TGT 7, one clock at 7.7 ns; must read 0 (tgt7_margin_mv).
-- **search**: the logic's amplitude search, one comparator clock a trial: at the first pause (3.7 .. 16.7 ns) where ENVS is 2 mV above REF, or REF is above
-  ENVS by more than ENVS was seen to rise after that time at ss_hot (g0: 55, 25, 10, 5, 3, 2 mV at 5.7, 7.7 ..
-  15.7 ns), or by more than 2 mV after three times its fall over the last nanosecond; else at 17.7 ns.
+- **search**: the logic's amplitude search, one comparator clock a trial, at the first pause (3.7 .. 16.7 ns)
+  where ENVS is 2 mV above REF, or REF is above ENVS by more than ENVS was seen to rise after that time at
+  ss_hot (g0: 55, 25, 10, 5, 3, 2 mV at 5.7, 7.7 .. 15.7 ns), or by 2 mV more than three times its fall over
+  the last nanosecond; else at 17.7 ns.
 - **window**: the calibrated code, DET_EN 0, at TUNE_LO, the centre and TUNE_HI; push_mhz is the centre's f
   less f at AMP_START (44).
-- **f runs**: the swing rectifies on the varactor slices and pulls their gates off the ladder's taps for about
-  20 ns; the run puts that charge back (0.24 pF a volt) at 2.0, 2.8 and 3.6 ns and reads f over 10 cycles
-  from 4.1 ns: within -0.12..+0.27 MHz of f after 40..55 ns (f_set_error_mhz).
-
-Integration: trap, at most 3.9973 ps and a fiftieth of a cycle a step.
+- **f runs**: the rectified swing pulls the varactor gates off their taps for about 20 ns; the run puts that
+  charge back (0.24 pF a volt) at 2.0, 2.8 and 3.6 ns and reads f over 10 cycles from 4.1 ns: within
+  -0.12..+0.27 MHz of f after 40..55 ns (f_set_error_mhz). Trap, at most 3.9973 ps a step.
 
 ## Figures
 
@@ -53,8 +52,7 @@ The bench's other figures at 1806e19:
 | push_mhz | 79.42..206.66 | 2.69..87.35 | 218.79..352.52 |
 | det_shift_mhz (bands 0, 7, 15) | -2.17..-1.27 | -2.68..-1.45 | -1.36..-1.11 |
 | tgt7_margin_mv; amp_err_bands; tgt7_hi_bands | 271.0; 0; 0 | 340.7; 0; 0 | 191.3; 0; 0 |
-| idd_ma | 1.614 | 1.785 | 1.476 |
-| settle_10_55_pct; f_set_error_mhz | 0.0168; 0.100 | 0.0189; 0.270 | 0.0095; -0.120 |
+| idd_ma; f_set_error_mhz | 1.614; 0.100 | 1.785; 0.270 | 1.476; -0.120 |
 
 With the replica reference (204d241, bands 0..3, 7 and 15 run) the TGT 7 margins rose to 422..521 mV at ss_hot
 and the swings at ss_hot by about 0.06 V.
