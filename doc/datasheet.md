@@ -3,9 +3,9 @@
 Quadrature LO synthesizer IP for the 2.4 GHz IEEE 802.15.4 (ZigBee) transceiver of a low-power SoC, on
 SKY130 (sky130A) at 1.8 V ± 5 %, -40 to 85 °C.
 
-Each figure names its run and its kind: **schematic** (SPICE netlists of the xschem leaves), **extracted**
-(the drawn divide-by-two, `layout/div2.tcl`, with its wiring capacitance), **model** (the behavioural loop
-fitted to the transistor blocks at the corner) or **routed** (the logic after OpenROAD). Jitter and phase
+Each figure names its run and its kind: **schematic** (netlists of the xschem leaves), **extracted** (the
+drawn divide-by-two with its wiring capacitance), **model** (the behavioural loop fitted to the transistor
+blocks at the corner) or **routed** (the logic after OpenROAD). Jitter and phase
 noise are **estimates**. Corners: tt (1.80 V, 27 °C); ss_hot (ss, 1.71 V, 85 °C, R and C high); ff_cold (ff,
 1.89 V, -40 °C, R and C low). Run, unless a line names another: `signoff run signoff/katydid.toml` in `.ci/run`
 in a clean clone of adf7286 (2026-12-23). Limits: `signoff/katydid.limits.toml`.
@@ -152,7 +152,5 @@ The divide-by-two is drawn (`layout/div2.tcl`; DRC clean, LVS match in `signoff 
 
 ## Open items
 
-On `signoff/pending`, which `make test` prints: the I/Q error under mismatch, the monitor's accuracy (bench
-out of the run), the self-test's 5 degree readings at ss_hot, the fast monitor's own plan figures, the total
-power goal, three crossing-corner findings at ss_cold, and the run's cost (435.9 core-minutes in the adf7286
-CI run, against 200).
+On `signoff/pending`: the I/Q error under mismatch, the monitor's accuracy, the self-test at ss_hot, the
+monitor's plan figures, the total power, three findings at ss_cold, the run's cost (435.9 core-minutes).

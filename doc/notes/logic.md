@@ -12,9 +12,8 @@ close, relock), `lock_det.sv`, `race_cnt.sv`, `chan_word.sv`, `sync2.sv`, `mash2
 ## Registers: rules
 
 A write out of range is refused and sets WERR: a channel outside 11..26, AMP_START or RACE_OFS 0, a reserved
-bit, any write to BAND, AMP, IQ_READ or an address above 17, a STATUS bit other than WERR and LOLS. The monitor
-is off from reset, through the cold start and in lock until IQ_START; a start during a measurement begins it
-again; IQ_READ reads 0 while VALID is 0. A CHANNEL or TX write while EN = 1 drops LOCK and searches again; EN 0
+bit, a read-only register, an address above 17. The monitor is off until IQ_START; a start during a
+measurement begins it again; IQ_READ reads 0 while VALID is 0. A CHANNEL or TX write while EN = 1 drops LOCK and searches again; EN 0
 stops everything. RACE_OFS only sets the band CAL 1 runs in (0..25 give the same picks at the three corners).
 ICP_TAB resets to the pump table (`doc/notes/pump.md`).
 
@@ -49,14 +48,11 @@ TUNE_HI = 0; it falls with either comparator. LOL: 4 misses in the last 16 cycle
 
 ## The logic bench (`tb/ctrl_tb.sv`, `make -s rtl-tests`)
 
-Cases: reset (no X on any output or register), cold starts at channel 11 receive and 26 transmit (42.88 us,
-true locks), calibration order at TGT 3 and 7, refused writes, channel and TX writes in lock (relock 40.84 us),
-early_5ns and late_5ns, rail and rail_lo, push and pick cases (ties, band 0 and 15), fast_0p3 (no LOCK with the
-VCO 0.3 % fast), window_gate, reclose, band_err, race_fast_* and race_slow_* (BAND 0 and 15), all_los (32
-true locks in the model's nearest band, |REF - FDIV| at most 0.389 ns, fine readings within 1.13 MHz of the
-model's distance), en_off, reset_in_lock, and the monitor through the bus (iq_late_5 / iq_early_5 read 42 /
--38, iq_late_1 / iq_early_1 10 / -6, Q stuck, Q at f/3, I missing invalid; never started unasked). Result
-`failures = 0` (88 s); with `logic_ld_no_fdiv_dly.patch`, `failures = 3`.
+Cases: reset, cold starts (42.88 us, true locks), calibration order, refused writes, relocks after channel
+and TX writes (40.84 us), early_5ns, late_5ns, rail, rail_lo, push and pick cases, fast_0p3 (no LOCK 0.3 %
+fast), window_gate, reclose, band_err, race_fast_*, race_slow_*, all_los (32 true locks in the nearest band,
+|REF - FDIV| at most 0.389 ns), en_off, reset_in_lock, and the monitor through the bus (5 and 1 degrees read
+42, -38, 10, -6; garbled inputs invalid). `failures = 0` (88 s); with `logic_ld_no_fdiv_dly.patch`, 3.
 
 Model bench picks, CI of adf7286: the nearest band in 32 / 30 (two within 30 mV) / 32 LOs at tt / ss_hot /
 ff_cold.
