@@ -25,9 +25,7 @@ Not met after three attempts. CI of adf7286, with the selftest's 24 cases and th
 deck, without the monitor bench's 30 samples (about 186 more): 63.5 min, 435.9 core-minutes; the loop bench
 51.8 / 50.0 / 53.7 min a corner, the selftest 26.8..35.7 min (`doc/notes/cost.md`).
 
-Analysis: each bench over its line is bound by simulated time at the kit's step, not by solver options: vco
-by its six amplitude trials a band (17.7 ns a decision near the threshold), loop by 210 ns of the whole
-pll_top at 50 steps a VCO cycle, model by its transistor decks and the cold starts' REF-rate events, the
-selftest by 188 ns of the monitor at LO resolution. What is left is a redesign of the benches: one shared tank
+Analysis: each bench over its line is bound by simulated time at the kit's step, not by solver options
+(`doc/notes/cost.md`). What is left is a redesign of the benches: one shared tank
 measurement for the vco and model rows (named in the plan, not built), the amplitude decision from the
 detector's settled margin, fewer events a REF cycle.

@@ -19,9 +19,8 @@
 
 ## Benches
 
-Each block sees its real neighbours and the top level's wire loads: div2 from a 1.0 Vpp sine behind 184 ohm a
-side (the tank's loss at resonance) and the 18.9 fF wire, into lo_buf; lo_buf from div2 at 4.96 GHz, into
-171 fF a line and the running mmd on CK_MMD; mmd from lo_buf's CK_MMD into the pfd's FDIV input.
+Each block sees its real neighbours and the wire loads: div2 from 1.0 Vpp behind 184 ohm a side into lo_buf;
+lo_buf from div2 into 171 fF a line and the mmd; the mmd from lo_buf into the pfd.
 `signoff sim signoff/katydid.toml BENCH --corner C` (schematic, loads of 2.85 x 6.5 um):
 
 | figure | tt | ss_hot | ff_cold |

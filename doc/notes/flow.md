@@ -18,10 +18,9 @@ or the `flow` bench (`signoff sim signoff/katydid.toml flow --corner tt`, no cor
 - `CORNERS = slow fast`: `sky130_fd_sc_hd__ss_100C_1v60.lib` (slower than ss_hot) and
   `sky130_fd_sc_hd__ff_n40C_1v95.lib` (faster than ff_cold). Margins 0.1 ns setup and hold on top of the 5 %
   derate and 0.1 ns of clock uncertainty. 40 % utilisation, placement density 0.60.
-- Figures: setup and hold slack from `6_report.json` (worst over both libraries, routed, OpenRCX), setup
-  checked against `6_finish.rpt`; DRC markers from KLayout's sky130hd deck on `6_final.gds`; power from
-  OpenROAD at `sky130_fd_sc_hd__tt_025C_1v80.lib`, every clock running, OpenSTA's default activity. A missing
-  or unreadable report stops it with a reason, exit 1.
+- Figures: slack from `6_report.json` (both libraries, routed, OpenRCX), checked against `6_finish.rpt`; DRC
+  markers of KLayout's sky130hd deck; power at the typical library, every clock running, default activity.
+  A missing or unreadable report stops it with a reason.
 
 ## Constraints (`flow/katydid.sdc`)
 

@@ -6,9 +6,8 @@ From the LO lines at the mixer inputs: I = LO_IP - LO_IN, Q = LO_QP - LO_QN, zer
 the bench's window. T is the mean spacing of I's rising crossings. The rising error of cycle k is
 360 (tQ - tI,k) / T - 90 degrees; the falling error likewise. `signed_deg` is the mean of the two averages,
 positive when Q is late (a duty error of Q cancels); `error_deg` is its size. Refused with a reason and no
-figure: a non-finite value, fewer than 4 cycles of I, a cycle more than 2 % off the mean period, an I cycle
-with no Q crossing or with two, a missing vector. The tests use exact piecewise-linear lines: Q 4 degrees late
-and early (error_deg 4, signed -4), duty skews, 0.3 ps rms edge jitter, each refusal.
+figure: fewer than 4 cycles of I, a cycle 2 % off the mean, an I cycle with no Q crossing or two, a missing
+vector. The tests use exact lines: Q 4 degrees late and early (error_deg 4, signed -4), duty skews, jitter.
 
 ## The benches (`benches/iq.tcl`, deck `benches/iq/lo_chain.sp`)
 

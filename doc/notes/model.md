@@ -1,10 +1,8 @@
 # Behavioural loop model (model/)
 
 Two decks: the cold start of every LO with the logic (`model/coldstart.sp`, the model bench) and the settle
-deck of channel 26 transmit (`model/pll_model.sp`, the loop bench). Files: `model/vco_lc.va`,
-`model/loop_cosim.sv`, `model/mmd_div.sv`, `tcl/modelbench.tcl`, `tcl/modeldecks.tcl`, `tcl/vconoise.tcl`,
-`benches/model/*.sp` (cold start); `model/vco.va`, `model/mmd_model.sv`, `model/loop_linear.py`,
-`model/plot_model.py` (settle deck); `mk/model.mk`.
+deck of channel 26 transmit (`model/pll_model.sp`, the loop bench); `tcl/modelbench.tcl` runs the first,
+`mk/model.mk` has the make targets.
 
 ## The model bench (`signoff sim signoff/katydid.toml model --corner C`, or `make model-bench CORNER=C`)
 
@@ -44,8 +42,8 @@ cold start to the first calibration's end).
 Figures, CI of adf7286: lock_time_us 42.87 for all 32 LOs at tt and ff_cold, 26.23..42.87 at ss_hot, each a
 true lock; the nearest band in 32 / 30 / 32 LOs; jitter 1.40..1.59 / 1.42..1.58 / 1.33..1.53 ps; amp_error_flag
 1. Plot `doc/plots/model_coldstart_cs26tx.png` (ss_hot, that run's deck rerun with a waveform line by
-`make model-coldstart-plot CORNER=ss_hot LO=cs26tx RUN=...`). Fit quality (e02e325 and 3098330): f within
-5..6 MHz of every transistor point at tt and ss_hot, 20 MHz at ff_cold (band 14, small codes).
+`make model-coldstart-plot CORNER=ss_hot LO=cs26tx RUN=...`). The fit met every transistor point within 5..6 MHz
+at tt and ss_hot and 20 MHz at ff_cold (e02e325, 3098330).
 
 Planted fault `tests/faults/amp_tgt7_decode.patch`: TGT 7's first decode switch with its gate on VDD, so TGT 7
 becomes reachable; amperr reads 0 at every corner (CI of adf7286).
