@@ -24,12 +24,9 @@ Outputs to the analog blocks are REF flops (BAND, AMP, TGT, DET_EN, DET_CLK, ICP
 BIAS_EN, IQ_EN) or IQCLK flops (IQ_TAPA, IQ_TAPB, IQ_SEL, reset while IQ_EN is low); P is FDIV's (the MASH's
 registered y plus the word's integer part).
 
-Checks: `make -s rtl-tests`. Crossing 1: the band searches and `race_fast_*`, `race_slow_*`; 2: every cold
-start and relock; 3: `early_5ns`, `fast_0p3` and the planted fault `tests/faults/logic_ld_no_fdiv_dly.patch`;
-3a: `late_5ns`; 4..6: `tb/iq_mon_tb.sv` (both channels, Q stuck, Q at f/3 at four phases, I missing, LO at
-2.0 GHz, the count streams delayed 0..15 ns) and the ctrl bench's `iq_*` cases. The benches are RTL at zero
-delay; metastability is covered by the structures and the flow's timing (`flow/katydid.sdc`: FDIV at 8.5 ns,
-IQCLK at 6.4 ns, only crossings 5 and 6 cut between IQCLK and REF).
+Checks (`make -s rtl-tests`, RTL at zero delay): 1 by `race_fast_*`, `race_slow_*`; 2 by every cold start;
+3 by `early_5ns`, `fast_0p3` and `tests/faults/logic_ld_no_fdiv_dly.patch`; 3a by `late_5ns`; 4..6 by
+`tb/iq_mon_tb.sv` and the `iq_*` cases. Metastability rests on the structures and `flow/katydid.sdc`.
 
 Asynchronous levels into REF (two-flop `sync2`, not domain crossings): AMP_HI (amp_reader's latch on
 DET_CLK), TUNE_LO and TUNE_HI (the pump's window comparator). The power-on reset `rst_n` asserts

@@ -138,9 +138,8 @@ and measures now: `doc/notes/`.
 
 ## Layout
 
-- **Devices drawn without contacts**: `units microns` before the kit's generators. Fix: `units internal`.
-- **The top cell held one latch**: `save` by path renamed it. Fix: no save by path, the slave with `h`.
-- **Metal notches beside contacts**. Fix: straps 0.36 um, tracks 0.5 um: DRC clean.
+- **Magic script**: `units microns` before the kit's generators drew no contacts (fix: `units internal`);
+  `save` by path renamed the top cell; contacts wider than their wires left notches (0.5 um tracks).
 - **The benches still simulated the schematic divider**. Fix: `netlist = ""` for div2.
 - **The drawn divider put 0.33 deg between the LOs** (65cd71c): I and Q tracks side by side, unequal. Fix:
   QP QN | DN DP between three shields, lengths equalised (cb86c93): lo_iq_deg 90.131.

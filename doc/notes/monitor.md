@@ -10,18 +10,11 @@ late an XOR reading is 32 + 2e taps, an XNOR reading 32 - 2e, so D = (TA0 - TA2)
 a count. Each comparator searches one XOR/XNOR pair, so its offset, its DAC's offset and its kickback drop out;
 the A/B swap between the pairs takes out the gates' asymmetry (F8). V(TAP) = VDD (148 + TAP) / 360.
 
-| part | leaf | sizes |
-|---|---|---|
-| input gates (x4) | iqm_in | NAND2(LO, EN) 6/3 um, inverters 20/8 and 60/20 um; about 12 fF on each line |
-| XOR paths (x4) | iqm_xor | eight transmission gates n 1 / p 3 um, each input both steering and passed; not restored |
-| averagers (x4) | iqm_avg | 20 kohm into 75 fF, an EN switch, 50 kohm into 15 fF; held at MID while EN = 0 |
-| precharge | iqm_mid | MID = VDD/2 from two res_xhigh_po units, on while EN = 0 |
-| SEL (x2) | iqm_mux | two transmission gates a comparator |
-| DACs (x2) | iqm_dac | 6-bit R-2R of 2.5 kohm res_high_po units, CMOS drivers behind NANDs with EN; 1.78 kohm at VT |
-| comparators (x2) | iqm_cmp | nfet StrongARM, 1/0.15 um input pair, NAND SR latch; reset while CLK is high, decide on its fall |
-| count chains | iqm_tff | six TSPC stages on LO_IP and on LO_QP (CNT_I, CNT_Q = LO/64), dummy first stages on LO_IN, LO_QN; CLK = LO_IP / 16 |
-
-About 400 transistors with the kit cells.
+Leaves: iqm_in (x4, NAND2 with EN and two inverters, 12 fF on each line), iqm_xor (x4, eight transmission
+gates, each input both steering and passed, not restored), iqm_avg (x4, 20 kohm into 75 fF, an EN switch,
+50 kohm into 15 fF, held at MID = VDD/2 while EN = 0), iqm_mux (x2), iqm_dac (x2, 6-bit R-2R of 2.5 kohm
+units), iqm_cmp (x2, nfet StrongARM, 1/0.15 um pair, reset while CLK is high), iqm_tff (TSPC chains: CNT_I,
+CNT_Q = LO / 64, CLK = LO_IP / 16). About 400 transistors.
 
 ## Timing against the logic
 
