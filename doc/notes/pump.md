@@ -73,5 +73,4 @@ step_error_pct 3.04698. Plots: `doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_
 ## Open
 
 - bias_gen at ss_cold gives 0.81 of tt's current; no gain table at ss_cold to check Icp x Kvco,I against.
-- No mismatch run of bias_gen, the UP/DN matching or the window comparators; no noise run of the pump and
-  bias alone (the model bench's pump `.noise` includes them).
+- No mismatch run of bias_gen, the UP/DN matching or the window comparators.

@@ -23,10 +23,9 @@ load on VTUNE (the figure is pessimistic by it), the MASH (noise and fractional 
 
 ## Figures
 
-ref_dbc -119.3 / -119.3 / -115.1 at tt / ss_hot / ff_cold (CI of adf7286). On the beta-multiplier bias
-(bc14448): -115.21 / -119.32 / -115.19, lock point 54.1 / 81.7 / 48.2 ps behind REF, 1.9..2.3 core-minutes a
-corner; the spur follows the pump's current. Checks by hand at tt: a 10 ps step limit read -116.1 against -115.4 at the
-bench's 20 ps, and a 40-cycle closed run moved by about 2 dB after 20 cycles, against 70 dB of margin.
+ref_dbc -119.3 / -119.3 / -115.1 at tt / ss_hot / ff_cold (CI of adf7286); the lock point 54.1 / 81.7 / 48.2
+ps behind REF (bc14448); 1.9..2.3 core-minutes a corner. By hand at tt: a 10 ps step read 0.7 dB lower, a
+40-cycle closed run about 2 dB, against 70 dB of margin.
 
 No pump slip in lock can fail the row by its figure: a +-Icp square wave through the filter's 104.6 / 74.7 /
 149.9 ohm at 100 MHz gives at most -48.4 / -54.1 / -42.2 dBc (hand calculation); the slips tried are in

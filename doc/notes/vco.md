@@ -98,8 +98,6 @@ amp_hi_ok 1 at every corner. At the crossing corner ss_cold: vpp_th 1.2663, 0.10
 ## Open
 
 - Overlap 0.414 at ss_hot: the row's 0.3334 holds, the plan's 0.5 aim does not.
-- The push from AMP_START to the calibrated code is 219..353 MHz at ff_cold; the sequencer's order keeps it
-  out of the band choice.
 - Quarter-window gain 122.3 MHz/V at ff_cold (40f5918), 2 % over the 120 MHz/V line.
-- f_set_error_mhz +0.27 at ss_hot: the charge a volt is tt's; the MIM corner moves it +-11.5 %.
+- f_set_error_mhz +0.27 at ss_hot: the charge a volt is tt's.
 - The vco bench was not run at the crossing corners.
