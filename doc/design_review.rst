@@ -5,26 +5,26 @@ One line a finding of the plan's reviews (F1..F18 first, cases 1..4 second, F19.
 fourth): what failed, the test or run that covers the fix, and its status. "Covered" stands only where that
 test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of adf7286 unless another run is named.
 
-- **F1** band search one-sided, 1/256 resolution. Test: rtl ``all_los``, ``race_*``; model bench per LO.
-  Covered: 32 of 32 true locks at every corner (CI).
-- **F2** FDIV counted in REF aliases. Test: rtl ``race_fast_*``, ``race_slow_*``; flow (FDIV at 8.5 ns).
-  Covered: worst setup 0.183 ns routed (CI).
-- **F3** +-1 count lock detector. Test: rtl ``rail``, ``rail_lo``, ``window_gate``, ``fast_0p3``; model
-  bench's true lock. Covered: lock_time 42.87 us, true locks only (CI).
-- **F4** band search at an unnamed amplitude. Test: vco bench push and detector shift. Covered: push 79..207 /
-  3..87 / 219..353 MHz, shift -1.1..-2.7 MHz (vco bench, 1806e19).
+- **F1** band search one-sided, 1/256 resolution. Test: rtl ``all_los``; model bench. Covered: 32 of 32 true
+  locks at every corner (CI).
+- **F2** FDIV counted in REF aliases. Test: rtl ``race_*``; flow at 8.5 ns. Covered: worst setup 0.183 ns
+  routed (CI).
+- **F3** +-1 count lock detector. Test: rtl ``rail``, ``window_gate``, ``fast_0p3``; true locks. Covered:
+  lock_time 42.87 us, true locks only (CI).
+- **F4** band search at an unnamed amplitude. Test: vco bench. Covered: push 79..207 / 3..87 / 219..353 MHz,
+  shift -1.1..-2.7 MHz (vco bench, 1806e19).
 - **F5** 43 deg of phase margin. Test: ``model/filter_design.py`` over every band and corner. Covered:
   55.1..58.6 deg with the table's Icp (``doc/notes/pump.md``).
-- **F6** sigma-delta noise over its line. Test: noise budget in the model bench, 32 locks a corner. Covered:
-  jitter 1.40..1.59 / 1.42..1.58 / 1.33..1.53 ps, estimate (CI).
+- **F6** sigma-delta noise over its line. Test: noise budget, 32 locks a corner. Covered: jitter 1.40..1.59 /
+  1.42..1.58 / 1.33..1.53 ps, estimate (CI).
 - **F7** overlap 0.13..0.35 at ss_hot. Test: vco bench, row band_overlap. Covered: 0.553 / 0.414 / 0.578 (CI);
   the plan's 0.5 aim at ss_hot missed.
 - **F8** XOR keeps the gate's A/B asymmetry. Test: rtl ``chop_5``; selftest. Built: ``chop_5`` passes; +-5 deg
   reads +-5.00 at tt, not met at ss_hot (F25; 140d914).
-- **F9** sequence check passes a stuck Q. Test: rtl ``q_stuck``, ``q_third``, ``i_missing``, ``lo_low``;
-  selftest_garbled. Covered: garbled read invalid at every corner (CI).
-- **F10** unreachable target could not be set. Test: amperr, tgt7 benches; rtl ``tgt7``; fault
-  ``amp_tgt7_decode.patch``. Covered: amp_error_flag 1, margin 323.5 / 370.4 / 264.4 mV, fault caught (CI).
+- **F9** sequence check passes a stuck Q. Test: rtl ``q_*``, ``i_missing``; selftest_garbled. Covered: garbled
+  read invalid at every corner (CI).
+- **F10** unreachable target could not be set. Test: amperr, tgt7; rtl ``tgt7``; planted fault. Covered:
+  amp_error_flag 1, margin 323.5 / 370.4 / 264.4 mV, fault caught (CI).
 - **F11** bench cost. Test: CI log, each bench's core-minutes (``doc/notes/cost.md``). Not met: see F27.
 - **F12** LO buffer power low. Test: power_locked and its stretch row. Covered: 16.96 / 14.60 / 19.26 mW (CI);
   lo_buf 10.14 mW at tt, over its 9.5 mW line.
@@ -36,12 +36,11 @@ test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of adf7286
   32.9..49.4 / 34.1..50.7 / 31.2..47.2 MHz (1806e19).
 - **F15** one verify race misses a push of either sign. Test: rtl ``push_up``, ``push_down``; the band pick.
   Covered: 32 true locks at every corner (CI).
-- **F16** early-divider miss had no FDIV_DLY. Test: rtl ``early_5ns``, ``late_5ns``, ``fast_0p3``; fault
-  ``logic_ld_no_fdiv_dly.patch``. Covered: fault caught (CI).
+- **F16** early-divider miss had no FDIV_DLY. Test: rtl ``early_5ns``, ``fast_0p3``; planted fault. Covered:
+  fault caught (CI).
 - **F17** cold-start budget left out CAL 1 and a re-close. Test: rtl ``reclose``, ``band_err``; model
   lock_time. Covered: 42.87 us (26.23..42.87 at ss_hot) within 51 (CI).
-- **F18** divide-by-16 counts in the diagram. Test: LO/64 through ``sync2``; rtl cases at 2.403 GHz; selftest.
-  Covered (CI).
+- **F18** divide-by-16 counts in the diagram. Test: rtl at 2.403 GHz; selftest. Covered (CI).
 - **case 1** detector blind to an early divider. Test: rtl ``early_5ns``, ``fast_0p3``; planted fault. Covered
   (CI).
 - **case 2** signed I/Q error passes the rows. Test: ``tcl/tests/iq.test`` iq-3, iq-8. Covered (``make
