@@ -22,12 +22,11 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
 
 ## Results
 
-Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of commit adf7286 (2026-12-23,
-empty HOME), unless a row says otherwise. div2 is drawn: every bench simulates
-its extracted netlist (wiring capacitance); the other blocks are schematic netlists; "model" is the
-behavioural loop fitted at the corner; the logic's rows are the routed netlist. "met" means met at every corner
-the row asks for; everything else is on `signoff/pending` with its reason. Each block's own figures, with the
-command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`.
+Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of adf7286 (2026-12-23,
+empty HOME), unless a row says otherwise. div2 is drawn and simulated extracted; the other blocks are
+schematic; "model" is the behavioural loop fitted at the corner; the logic's rows are routed. "met" is met at
+every corner the row asks for; the rest is on `signoff/pending`. Block notes: `doc/notes/`; datasheet:
+`doc/datasheet.md`.
 
 | row | limit | figure (corner) | bench, netlist | status |
 |---|---|---|---|---|
@@ -64,86 +63,69 @@ command that made them, are in `doc/notes/`; the datasheet is `doc/datasheet.md`
 
 Channel 11 receive (`make ch11`, below): locked at tt, 0.288 ns.
 
-Whole run, the clean-clone `.ci/run` of adf7286 (empty HOME, `/usr/bin/time -v`, `signoff run -j 8` on 8 cores):
-exit 0, spec stage 3578 s, fault stage 198 s (all three planted faults caught; the amp fault now on amperr),
-`make test` 3808 s, 63.5 min of wall time and 25455 s user + 699 s system = 435.9 core-minutes. The longest
-bench was the loop with the monitor off in its top deck: transistor runs of 45..48 min at a load of 11..13.
-`signoff run signoff/katydid.toml` ended SIGNOFF OPEN (all that fails is on `signoff/pending`);
-`tests/faults/logic_ld_no_fdiv_dly.patch` fails logic_tests, `tests/faults/amp_tgt7_decode.patch` fails
-amp_error_flag and `tests/faults/lobuf_q_pair_crossed.patch` fails iq_error_corners; `signoff/crossings.toml`
-and `signoff/div2.toml` SIGNOFF PASS. The plan's budget is 200 core-minutes with the monitor's benches (the
-issue's 300 and 60 min): not met (`signoff/pending`, cost-whole-run; `doc/attempts/cost.md`;
-`doc/design_review.rst`, F11 and F27). signoff did not start the benches in the configuration's order (div2
-and iq went first, the model bench and the flow late: the run's folders' times), so the flow ended the spec
-stage alone.
+Whole run (`/usr/bin/time -v`, `signoff run -j 8`): exit 0, spec stage 3578 s, fault stage 198 s, `make test`
+3808 s, 63.5 min of wall time, 25455 s user + 699 s system = 435.9 core-minutes; the loop bench's transistor
+runs took 45..48 min at a load of 11..13. `signoff/katydid.toml` ended SIGNOFF OPEN (all that fails is on
+`signoff/pending`); the three planted faults failed their rows (`tests/faults/logic_ld_no_fdiv_dly.patch`
+logic_tests, `amp_tgt7_decode.patch` amp_error_flag, `lobuf_q_pair_crossed.patch` iq_error_corners);
+`signoff/crossings.toml` and `signoff/div2.toml` SIGNOFF PASS. The plan's 200 core-minutes are not met
+(`signoff/pending` cost-whole-run, `doc/attempts/cost.md`). signoff did not start the benches in the
+configuration's order (div2 and iq first, model and flow late), so the flow ended the spec stage alone.
 
 ## Channel 11 receive (`make ch11`)
 
-`make ch11` runs the loop bench at channel 11 receive (N = 24.03: LO 2.403 GHz, VCO 4.806 GHz, the lowest LO
-and the smallest fraction) at tt, on the same netlists as the sign-off (div2 extracted); it is not part of
-`make test`. Run of 6e4c5ee (2026-12-22, `/usr/bin/time make ch11`: 14.3 min of wall time, 23.4 core-minutes,
-schematic blocks, div2 extracted, transistors from lock): **locked**. Band 8 at amplitude code 18
-(1.182 Vpp), VTUNE at lock 0.8132 V (window 0.40..1.40 V), gain 93.3 MHz/V at the VCO, ICP code 3
-(131 uA); over the ten transistor cycles |DIV - REF| at most 0.288 ns (pfd_error_ns; the limit of lock_ch26 is
-1 ns), 16.58 mW, and the 1 ns REF step's VTUNE response within 8.78 % of the model's (step_error_pct). signoff
-prints these under channel 26's row names (lock_ch26, power_locked, model_phase_step), since the bench's
-figures carry those names; they are channel 11's. With the one-run loop bench (one transistor run, the model from the
-transistors' state at the step; `KATYDID_CHANNEL=ch11_rx signoff sim signoff/katydid.toml loop --corner tt`
-on the tree of 6e51f31, 18.8 min of wall time, 20.2 core-minutes): the same band, code, VLOCK and ICP code,
-pfd_error_ns 0.288409, power_mw 16.5953, step_error_pct 3.04698 (doc/notes/pump.md).
+`make ch11` runs the loop bench at channel 11 receive (N = 24.03: LO 2.403 GHz, the lowest LO and fraction) at
+tt on the sign-off netlists (div2 extracted); it is not part of `make test`. On the tree of 6e51f31
+(`KATYDID_CHANNEL=ch11_rx signoff sim signoff/katydid.toml loop --corner tt`, 18.8 min of wall time, 20.2
+core-minutes; schematic blocks, div2 extracted, transistors from lock): **locked** in band 8 at amplitude code
+18 (1.182 Vpp), VLOCK 0.8132 V, ICP code 3; pfd_error_ns 0.288409, power_mw 16.5953, step_error_pct 3.04698.
+signoff prints them under channel 26's row names.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this workplace (`signoff help`); it is not part of
-this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows are still open
-the last line is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`, which `make test` prints.
+`signoff` is this workplace's sign-off command (`signoff help`), not part of this repository. Only a run whose
+last line is `SIGNOFF PASS` is signed off; while rows are open it ends `SIGNOFF OPEN` and everything that fails
+is on `signoff/pending`, which `make test` prints.
 
 ## Use
 
-Two commands do all set-up on a fresh machine (with the tools of this machine: ngspice 45, xschem,
-OpenVAF, Icarus Verilog, Yosys, OpenROAD-flow-scripts with OpenROAD and KLayout (under `$FLOW_HOME`), the sky130A kit under `$PDK_ROOT`, and `signoff`):
+Tools: ngspice 45, xschem, OpenVAF, Icarus Verilog, Yosys, OpenROAD-flow-scripts with OpenROAD and KLayout
+(under `$FLOW_HOME`), the sky130A kit under `$PDK_ROOT`, and `signoff`.
 
-- `make lock`: netlists the schematics and runs the loop bench at tt; prints the lock result.
-- `make test`: what `.ci/run` calls: netlists, the tcltest tests of the Tcl measurements (`tcl/tests/`),
-  `signoff run signoff/katydid.toml` (its rtl bench runs the logic benches, `make rtl-tests`: the MASH, the
-  ctrl and the monitor-logic bench), `signoff run signoff/crossings.toml` (the project's own rows at
-  crossing corners), `signoff run signoff/div2.toml`, then prints `signoff/pending`.
+- `make lock`: netlists the schematics and runs the loop bench at tt.
+- `make test` (what `.ci/run` calls): netlists, the tcltest tests (`tcl/tests/`), `signoff run` of
+  `signoff/katydid.toml` (its rtl bench runs `make rtl-tests`), `signoff/crossings.toml` and
+  `signoff/div2.toml`, then prints `signoff/pending`.
 - `make ch11`: the loop bench at channel 11 receive, tt (above).
-- `make flow`: the logic through the stock OpenROAD-flow-scripts on sky130hd (`flow/`: slow and fast
-  libraries, FDIV at 8.5 ns), then its slack, DRC markers and typical power, as the `flow` bench prints them
-  (`doc/notes/flow.md`; about 9 min).
-- `make rtl-synth` (Yosys with its slang front end: no latch, check clean), `make model-bench`,
-  `make model-coldstart-plot`: see `doc/notes/logic.md` and `doc/notes/model.md`.
+- `make flow`: the logic through OpenROAD-flow-scripts on sky130hd, its slack, DRC markers and power
+  (`doc/notes/flow.md`; about 10 min).
+- `make rtl-synth`, `make rtl-plot`, `make model-bench`, `make model-plots`, `make model-coldstart-plot`:
+  `doc/notes/logic.md`, `doc/notes/model.md`.
 
 ## Layout of the repository
 
-`xschem/BLOCK/` leaf schematics · `spice/` each block's SPICE level and the top (`pll_top.spice`, with the
-wiring capacitors of the long nets) · `rtl/` the logic (`katydid_ctrl` and its parts, the MASH) · `flow/` its OpenROAD flow (configuration, SDC, script) · `tb/` its
-benches, behavioural analog model and d_cosim wrappers · `model/` Verilog-A VCOs, the loop and cold-start
-decks, loop-filter and pump-table scripts, the noise budget and the phase-noise estimate (`model/noise_budget.py`, `model/pn_isf.py`) · `benches/` block decks, the vco bench, the pn bench (`benches/pn.tcl`, phase noise) and the loop/model bench
-(`benches/loop.tcl`) with their decks · `tcl/` the measurements and deck writers the benches share, with
-tcltest tests · `tests/faults/` planted faults · `signoff/` configurations, locked limits copies, pending
-list · `doc/` notes, plots, the design notes and the review table. Blocks and ports: `doc/blocks.md`.
-Design failures: `doc/design-notes.md`. Review findings and their coverage: `doc/design_review.rst`.
-Clock-domain crossings of the logic: `doc/crossings.md`. Crossing corners: `doc/notes/corners.md`.
+`xschem/BLOCK/` leaf schematics · `spice/` SPICE levels and the top (`pll_top.spice`) · `rtl/` the logic ·
+`flow/` its OpenROAD flow · `tb/` logic benches, behavioural analog model, d_cosim wrappers · `model/`
+Verilog-A VCOs, loop and cold-start decks, filter and pump-table scripts, noise budget, phase-noise estimate ·
+`benches/` block decks and the vco, pn, loop/model, spur, iq and selftest benches · `tcl/` shared measurements
+and deck writers with tcltest tests · `tests/faults/` planted faults · `signoff/` configurations, locked limits
+copies, pending list · `doc/` datasheet, notes, plots, design notes (`doc/design-notes.md`), review table
+(`doc/design_review.rst`), blocks and ports (`doc/blocks.md`), crossings (`doc/crossings.md`), attempts.
 
 ## Plots
 
 - `doc/plots/vco_tuning.png`: every band's tuning over each corner's window at the calibrated code
-  (schematic; from the `vco` bench's band tables in the clean-clone CI run of adf7286, div2 extracted; made by
-  `doc/plots/plot_tuning.py`).
+  (schematic, div2 extracted; the vco bench in the CI run of adf7286; `doc/plots/plot_tuning.py`).
 - `doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png`: the transistor loop at tt, channel 26 transmit,
-  from the settled model state, the 1 ns REF step marked, and its VTUNE response to the step against the
-  model's (schematic and model, div2 extracted, the monitor off in the top deck; the loop bench's run folder in
-  the clean-clone CI run of adf7286; made by `doc/plots/plot_loop.py`).
-- `doc/plots/model_coldstart_cs26tx.png`: a cold start of channel 26 transmit through the model at ss_hot
-  (model; the model bench's deck of that LO in the clean-clone CI run of adf7286, rerun with a waveform line by
-  `make model-coldstart-plot`, doc/notes/model.md).
+  from the settled model state, and its VTUNE response to the 1 ns REF step against the model's (schematic,
+  div2 extracted, and model; the loop bench in the CI run of adf7286; `doc/plots/plot_loop.py`).
+- `doc/plots/model_coldstart_cs26tx.png`: a cold start of channel 26 transmit at ss_hot (model; the model
+  bench's deck in the CI run of adf7286, rerun by `make model-coldstart-plot`).
 - `doc/plots/logic_coldstart.png`: the logic's cold start around its behavioural analog model (RTL bench;
-  `make rtl-plot` at 2fbae1d, doc/notes/logic.md).
+  `make rtl-plot` at 2fbae1d).
 - `doc/plots/model_lock.png`, `doc/plots/model_step.png`: the behavioural loop settling at channel 26 and its
-  response to a 1 ns reference step, at the model's example values (model; `make model-plots` at 2fbae1d,
-  `model/plot_model.py`, doc/notes/model.md).
-- `doc/plots/pn_by_source.png`: phase noise at I by source (reference, pump, filter resistors, MASH-2, VCO)
-  at tt's highest Icp x gain lock, an estimate (model; the model bench's locks, pump noise and VCO noise at tt
-  in the clean-clone CI run of adf7286; made by `model/noise_budget.py --plot`, doc/notes/noise.md).
+  1 ns step response at the model's example values (model; `make model-plots` at 2fbae1d).
+- `doc/plots/pn_by_source.png`: phase noise at I by source at tt's highest Icp x gain lock, an estimate
+  (model; the model bench in the CI run of adf7286; `model/noise_budget.py --plot`, `doc/notes/noise.md`).
+- `doc/plots/div2_layout.png`: the drawn divide-by-two (`make layout-plot` on the layout of 5b3c210,
+  `doc/plots/plot_layout.py`).

@@ -54,6 +54,8 @@ fast), window_gate, reclose, band_err, race_fast_*, race_slow_*, all_los (32 tru
 |REF - FDIV| at most 0.389 ns), en_off, reset_in_lock, and the monitor through the bus (5 and 1 degrees read
 42, -38, 10, -6; garbled inputs invalid). `failures = 0` (88 s); with `logic_ld_no_fdiv_dly.patch`, 3.
 
+`make rtl-plot` draws the cold start of channel 26 transmit: `doc/plots/logic_coldstart.png` (2fbae1d).
+
 Model bench picks, CI of adf7286: the nearest band in 32 / 30 (two within 30 mV) / 32 LOs at tt / ss_hot /
 ff_cold.
 
