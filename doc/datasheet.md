@@ -12,17 +12,14 @@ in a clean clone of adf7286 (2026-12-23). Limits: `signoff/katydid.limits.toml`.
 
 ## What it is
 
-A fractional-N charge-pump PLL on a 100 MHz reference: a complementary LC VCO (1.2 nH coil outside the cells,
-4-bit MIM bank, split varactor, no tail source: res_high_po arrays above and below the core set the amplitude
-under a 6-bit calibration whose detector is off in lock; threshold 1.166 / 1.173 / 1.178 Vpp at tt / ss_hot /
-ff_cold, amp bench, 204d241, schematic); a CML divide-by-two (drawn) giving I and Q at 2.403..2.480 GHz
-(channels 11..26, receive 2 MHz below the channel); LO buffers into the mixer load (150 fF plus 21 fF of line
-a line); a TSPC divider (23..26) with a MASH-2 (N = 24.03..24.80); a tri-state PFD; a charge pump of
-70..210 µA by band; a passive third-order filter (R2 18 kΩ, C2 60 pF, C1 3 pF, R3 5 kΩ, C3 1.5 pF, about
-1 MHz); SystemVerilog logic (sequencer, calibration, band search and pick, lock detection, the MASH); and an
-I/Q monitor (four XOR/XNOR readings, two comparators on LO/16 against R-2R DACs, LO/64 counts checked in REF,
-16 REF cycles a measurement, off in lock) reporting the signed I/Q error in 1/8 degree and flagging more than
-3 degrees.
+A fractional-N charge-pump PLL on a 100 MHz reference: an LC VCO with no tail source (res_high_po arrays set
+the amplitude under a 6-bit calibration; detector threshold 1.166 / 1.173 / 1.178 Vpp at tt / ss_hot /
+ff_cold, amp bench, 204d241, schematic); a drawn CML divide-by-two (I and Q at 2.403..2.480 GHz, channels
+11..26, receive 2 MHz below the channel); LO buffers into 150 fF plus 21 fF a line; a TSPC divider (23..26)
+with a MASH-2; a tri-state PFD; a charge pump of 70..210 µA by band; a passive third-order filter (R2 18 kΩ,
+C2 60 pF, C1 3 pF, R3 5 kΩ, C3 1.5 pF, about 1 MHz); SystemVerilog logic; and an I/Q monitor (two comparators
+on LO/16, 16 REF cycles a measurement, off in lock) reporting the signed I/Q error in 1/8 degree and flagging
+more than 3 degrees.
 
 ## Ports (`spice/pll_top.spice`, `rtl/katydid_ctrl.sv`)
 

@@ -182,10 +182,8 @@ and measures now: `doc/notes/`.
 
 ## Simulator and tool pitfalls
 
-ngspice: `wrdata` writes relative to its folder; names are case-insensitive; `meas` keeps 7 digits; TMAX is
-TSTEP unless given; B sources have no `limit()`; `pre_osdi` resolves from the netlist's folder; a 4 ps step
-on a 10 ps source grid ends in "timestep too small" (3.9973 ps); a `stop` set after a run is ignored; a `let`
-named after a node replaces it; a failed `meas` leaves no vector; ivlng runs one image a deck and takes at
-most 32 outputs. Icarus 13: `$isunknown` of a concatenation, waits on a queue's size, queue outputs of tasks,
-string ternaries; a reset low from time zero makes no edge (wrappers start rst_n high). xschem exits 10 on
-an output pin on no net. The Makefile's second-expansion '%' and a greedy kit-cell expression dropped leaves.
+ngspice: `wrdata` is relative to its folder; names are case-insensitive; `meas` keeps 7 digits; TMAX is TSTEP;
+no `limit()` in B sources; a 4 ps step on a 10 ps source grid stops the run (3.9973 ps); a `stop` set after a
+run is ignored; a `let` named after a node replaces it; ivlng runs one image of at most 32 outputs. Icarus 13:
+`$isunknown` of a concatenation, waits on a queue's size, string ternaries; a reset low from time zero makes
+no edge. xschem exits 10 on an output pin on no net.
