@@ -20,7 +20,7 @@ lock: netlists
 
 # tcltest suites
 tcl-tests:
-	tclsh tcl/tests/all.tcl
+	tclsh tests/cases/all.tcl
 
 # what .ci/run calls
 CONFIGS := signoff/katydid.toml $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signoff/*.toml)))

@@ -43,7 +43,7 @@ test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of adf7286
 - **F18** divide-by-16 counts in the diagram. Test: rtl at 2.403 GHz; selftest. Covered (CI).
 - **case 1** detector blind to an early divider. Test: rtl ``early_5ns``, ``fast_0p3``; planted fault. Covered
   (CI).
-- **case 2** signed I/Q error passes the rows. Test: ``tcl/tests/iq.test`` iq-3, iq-8. Covered (``make
+- **case 2** signed I/Q error passes the rows. Test: ``tests/cases/iq.test`` iq-3, iq-8. Covered (``make
   tcl-tests``).
 - **case 3** channel left outside the window. Test: rtl ``all_los``, pick cases; model bench band lines.
   Covered: nearest band in 32 / 30 (two within 30 mV) / 32 LOs (CI).

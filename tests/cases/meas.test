@@ -1,7 +1,7 @@
-# tcltest tests of the measurements in tcl/meas.tcl. Run: tclsh tcl/tests/all.tcl
+# measurements on known-answer signals (tcl/meas.tcl)
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [info script]] .. meas.tcl]
+source [file join [file dirname [info script]] .. .. tcl meas.tcl]
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 

@@ -1,4 +1,4 @@
-# Runs every tcltest file in this folder; exits non-zero if any test fails.
+# every tcltest file here, non-zero exit on a failure
 package require tcltest
 namespace import ::tcltest::*
 configure -testdir [file dirname [file normalize [info script]]] -singleproc 1

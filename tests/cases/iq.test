@@ -1,8 +1,8 @@
-# tcltest tests of the I/Q measurement in tcl/iq.tcl. Run: tclsh tcl/tests/all.tcl (make tcl-tests)
+# i/q measurement on known-answer lines (tcl/iq.tcl)
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [info script]] .. meas.tcl]
-source [file join [file dirname [info script]] .. iq.tcl]
+source [file join [file dirname [info script]] .. .. tcl meas.tcl]
+source [file join [file dirname [info script]] .. .. tcl iq.tcl]
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 

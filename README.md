@@ -93,7 +93,7 @@ Tools: ngspice 45, xschem, OpenVAF, Icarus Verilog, Yosys, OpenROAD-flow-scripts
 (under `$FLOW_HOME`), the sky130A kit under `$PDK_ROOT`, and `signoff`.
 
 - `make lock`: netlists the schematics and runs the loop bench at tt.
-- `make test` (what `.ci/run` calls): netlists, the tcltest tests (`tcl/tests/`), `signoff run` of
+- `make test` (what `.ci/run` calls): netlists, the tcltest tests (`tests/cases/`), `signoff run` of
   `signoff/katydid.toml` (its rtl bench runs `make rtl-tests`), `signoff/crossings.toml` and
   `signoff/div2.toml`, then prints `signoff/pending`.
 - `make ch11`: the loop bench at channel 11 receive, tt (above).

@@ -1,6 +1,6 @@
 # Quadrature: the I/Q measurement, the iq and monitor benches
 
-## The measurement (`tcl/iq.tcl`, tests `tcl/tests/iq.test`, `make tcl-tests`)
+## The measurement (`tcl/iq.tcl`, tests `tests/cases/iq.test`, `make tcl-tests`)
 
 From the LO lines at the mixer inputs: I = LO_IP - LO_IN, Q = LO_QP - LO_QN, zero crossings interpolated in
 the bench's window. T is the mean spacing of I's rising crossings. The rising error of cycle k is
