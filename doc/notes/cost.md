@@ -14,7 +14,7 @@ model bench and the flow late (the run folders' times), so the flow ended the sp
 
 | bench | in the adf7286 run, wall a corner (tt / ss_hot / ff_cold) | alone at one corner, core-minutes (guide) |
 |---|---|---|
-| loop, the monitor off in its top deck | 51.8 / 50.0 / 53.7 min (transistor runs 46.7 / 45.1 / 48.0) | 30.9 at tt, 29.7 min of wall time, the transistor run 27.3 (10856f1; 12.0 without the monitor, 328b85d) (18) |
+| loop, the monitor off in its top deck | 51.8 / 50.0 / 53.7 min (transistor runs 46.7 / 45.1 / 48.0) | 21.8 at tt, 21.1 min of wall time at a load of 3..6, the transistor run 20 min (b34a6ac); 30.9 at a load of 10..16 (10856f1); 12.0 without the monitor (328b85d) (18) |
 | selftest, eight cases | 32.7 / 26.8 / 35.7 min | 42.1 / 33.7 / 44.6, 4.2..5.6 a case (140d914) (0.7 a case) |
 | monitor (not in the run) | | 6.2 a sample, two at once (140d914) (1.6 a sample) |
 | vco | | 12.2 at tt (17e0f84); 26.6 at ff_cold at a load of 10..16 (8411749) (5) |
