@@ -1,5 +1,5 @@
 # Logic: the RTL benches (Icarus Verilog) and the d_cosim builds of the MASH for ngspice.
-#   make rtl-tests      compile and run every RTL bench; prints its lines in words and one
+#   make rtl-tests      compile and run every RTL bench (mash2, iq_mon, ctrl, ctrl_lock); prints its lines in words and one
 #                       "failures = N" line a bench (the sign-off's rtl bench runs make -s rtl-tests)
 #   make build/cosim/mash2_cosim_<FRAC>.vvp
 #                       the co-simulation image of mash2 at frac word FRAC (decimal, 0..1048575),
@@ -25,9 +25,9 @@ VVP        ?= vvp
 IVFLAGS    := -g2012 -Wall
 
 # One bench a module: tb/<name>_tb.sv with the RTL files it needs.
-RTL_TESTS     := mash2 iq_mon ctrl
+RTL_TESTS     := mash2 iq_mon ctrl ctrl_lock
 RTL_SRC_mash2 := rtl/mash2.sv
-RTL_SRC_iq_mon := rtl/iq_mon.sv rtl/sync2.sv
+RTL_SRC_iq_mon := rtl/iq_mon.sv rtl/sync2.sv rtl/ckgate.sv
 RTL_SRC_ctrl  := $(wildcard rtl/*.sv)
 
 RTL_TB_VVP := $(patsubst %,build/rtl/%_tb.vvp,$(RTL_TESTS))
@@ -47,6 +47,12 @@ build/rtl/iq_mon_tb.vvp: tb/iq_mon_tb.sv tb/iq_monitor_beh.sv $(RTL_SRC_iq_mon)
 build/rtl/ctrl_tb.vvp: tb/ctrl_tb.sv tb/pll_model.sv tb/iq_monitor_beh.sv $(RTL_SRC_ctrl)
 	@mkdir -p $(dir $@)
 	@$(IVERILOG) $(IVFLAGS) -s ctrl_tb -o $@ tb/ctrl_tb.sv tb/pll_model.sv tb/iq_monitor_beh.sv $(RTL_SRC_ctrl)
+
+# The logic in lock at channel 26 transmit, katydid_ctrl's ports only: the same bench runs the routed netlist for
+# the flow's power (flow/flow.sh), with +vcd=FILE for the window's activity.
+build/rtl/ctrl_lock_tb.vvp: tb/ctrl_lock_tb.sv tb/pll_model.sv tb/iq_monitor_beh.sv $(RTL_SRC_ctrl)
+	@mkdir -p $(dir $@)
+	@$(IVERILOG) $(IVFLAGS) -s ctrl_lock_tb -o $@ tb/ctrl_lock_tb.sv tb/pll_model.sv tb/iq_monitor_beh.sv $(RTL_SRC_ctrl)
 
 # A bench passes through only its lines in words and its failures line; it fails (exit 1) if it did not
 # compile, did not run to its end, printed no failures line, or printed any other line with an equals sign.
@@ -114,13 +120,16 @@ build/cosim/ctrl_cosim_%.vvp: tb/ctrl_cosim.sv $(RTL_SRC_ctrl)
 	  $(IVERILOG) $(IVFLAGS) -s ctrl_cosim -P ctrl_cosim.CHAN=$$c -P ctrl_cosim.TX=$$t -P ctrl_cosim.TGT=$$g \
 	    -o $@ tb/ctrl_cosim.sv $(RTL_SRC_ctrl)
 
-# Synthesis of the logic with Yosys's built-in slang front end; the log is build/rtl/synth.log.
+# Synthesis of the logic with Yosys's built-in slang front end; the log is build/rtl/synth.log. read_slang
+# defines SYNTHESIS, so ckgate is the kit's clock gate cell, read as a black box from the typical library.
 # Fails if Yosys fails, if check reports a problem, or if any latch cell is left. read_slang lowers an
 # incompletely assigned always_comb to a multiplexer that feeds itself, which check reports as a logic
 # loop (tried on a copy with a planted latch: 'found logic loop', rtl-synth failed). Not part of CI.
+SC_HD_TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 rtl-synth: $(RTL_SRC_ctrl)
 	@mkdir -p build/rtl
-	@yosys -p 'read_slang $(RTL_SRC_ctrl); synth -top katydid_ctrl; check -assert; stat' > build/rtl/synth.log 2>&1 || \
+	@[ -f "$(SC_HD_TT_LIB)" ] || { echo "rtl-synth: no typical library at $(SC_HD_TT_LIB) (PDK_ROOT)"; exit 1; }
+	@yosys -p 'read_liberty -lib $(SC_HD_TT_LIB); read_slang $(RTL_SRC_ctrl); synth -top katydid_ctrl; check -assert; stat' > build/rtl/synth.log 2>&1 || \
 	  { grep -iE 'error|problem' build/rtl/synth.log | head; echo "rtl-synth: yosys failed (build/rtl/synth.log)"; exit 1; }
 	@if grep -qiE '\$$_?(d)?latch|Latch inferred' build/rtl/synth.log; then \
 	  grep -iE 'latch inferred|\$$_?(d)?latch' build/rtl/synth.log | head; echo "rtl-synth: latch inferred"; exit 1; fi

@@ -24,6 +24,8 @@
 // changes nothing and sets WERR.
 // restart pulses for one cycle on an accepted CHANNEL write, and on an accepted CTRL write that changes TX,
 // while EN is 1: the sequencer drops LOCK and searches again.
+// The stored registers change only on a write, so their clock is REF gated by bus_we (ckgate): it runs in
+// the cycles of a bus write alone. WERR, LOLS and the two one-cycle pulses stay on REF.
 `timescale 1ns/1ps
 
 module ctrl_regs #(
@@ -99,11 +101,37 @@ module ctrl_regs #(
     logic wr;
     assign wr = we && ok;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // the stored registers, on REF while bus_we
+    logic wclk;
+    ckgate u_cg (.clk(clk), .en(we), .gclk(wclk));
+
+    always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
             en <= 1'b0; tx <= 1'b0;
             chan <= CHAN_RESET; tgt <= TGT_RESET; amp_start <= AMP_START_RESET;
             race_ofs <= RACE_OFS_RESET; icp_tab <= ICP_TAB_RESET;
+        end else if (wr) begin
+            case (addr)
+                5'd0: begin
+                    en <= wdata[0];
+                    tx <= wdata[1];
+                end
+                5'd1:  chan      <= wdata[4:0];
+                5'd2:  tgt       <= wdata[2:0];
+                5'd3:  amp_start <= wdata[5:0];
+                5'd4:  race_ofs  <= wdata[6:0];
+                5'd5, 5'd16: ;
+                default: begin                          // 8..15: the only other addresses a write is accepted at
+                    icp_tab[6*addr[2:0] +: 3]     <= wdata[2:0];
+                    icp_tab[6*addr[2:0] + 3 +: 3] <= wdata[6:4];
+                end
+            endcase
+        end
+    end
+
+    // status bits and pulses, on REF
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             werr <= 1'b0; lols <= 1'b0; restart <= 1'b0; iq_start <= 1'b0;
         end else begin
             restart  <= 1'b0;
@@ -112,27 +140,14 @@ module ctrl_regs #(
             if (we && !ok) werr <= 1'b1;
             if (wr) begin
                 case (addr)
-                    5'd0: begin
-                        en <= wdata[0];
-                        tx <= wdata[1];
-                        restart <= en && wdata[0] && (wdata[1] != tx);
-                    end
-                    5'd1: begin
-                        chan    <= wdata[4:0];
-                        restart <= en;
-                    end
-                    5'd2: tgt       <= wdata[2:0];
-                    5'd3: amp_start <= wdata[5:0];
-                    5'd4: race_ofs  <= wdata[6:0];
+                    5'd0:  restart <= en && wdata[0] && (wdata[1] != tx);
+                    5'd1:  restart <= en;
                     5'd5: begin
                         if (wdata[4]) werr <= 1'b0;
                         if (wdata[5] && !lol) lols <= 1'b0;
                     end
                     5'd16: iq_start <= wdata[0];
-                    default: begin                      // 8..15: the only other addresses a write is accepted at
-                        icp_tab[6*addr[2:0] +: 3]     <= wdata[2:0];
-                        icp_tab[6*addr[2:0] + 3 +: 3] <= wdata[6:4];
-                    end
+                    default: ;
                 endcase
             end
         end

@@ -45,6 +45,14 @@
 // keep the bit. If code = 63: AMP_ERR, keep 63. Else AMP = code + 1 and check; while AMP_HI = 0 and
 // AMP < 63, AMP + 1 and check again; AMP_HI = 0 at 63 is AMP_ERR. The detector clock runs at REF/2
 // while the detector is on; the first trial waits one T_DET more for the detector to start.
+//
+// Clock gating. The state machine runs on gclk, REF through katydid_ctrl's clock gate, whose enable is
+// active. In a steady lock (LOCKED, EN 1, no restart, no LOL, the window clear, rail_cnt 0, the detector
+// clock low) every register of the state machine holds: tmr does not count in LOCKED, where nothing is
+// timed. active is low then and the clock stops. Each input that can move a register raises active in the
+// cycle before the edge that acts on it: a channel or RX/TX write (restart), EN written 0, LOL, TUNE_LO
+// or TUNE_HI. All are REF registers, so the gate's latch takes a settled enable. rel_loop, on REF's falling
+// edge, stays on clk.
 `timescale 1ns/1ps
 
 module ctrl_seq #(
@@ -71,7 +79,8 @@ module ctrl_seq #(
                                        // centre (model bench, pump runs at tt, ss_hot, ff_cold), so a band
                                        // reads about 1 MHz low in a race; (1 + r) x 1 MHz
 ) (
-    input  logic       clk,
+    input  logic       clk,          // REF: rel_loop on its falling edge
+    input  logic       gclk,         // REF through the clock gate: the state machine
     input  logic       rst_n,
     input  logic       en,
     input  logic       restart,
@@ -98,7 +107,8 @@ module ctrl_seq #(
     output logic       lock,
     output logic       lol,
     output logic       amp_err,
-    output logic       band_err
+    output logic       band_err,
+    output logic       active        // the clock gate's enable: low in a steady lock
 );
     typedef enum logic [3:0] {
         S_OFF, S_BIAS, S_DETON, S_CAL, S_SETTLE, S_RACE, S_PRECLOSE, S_RELEASE, S_CLOSE, S_LOCKED, S_PARK,
@@ -154,6 +164,10 @@ module ctrl_seq #(
 
     assign lock = locked && !tune_lo_s && !tune_hi_s;
 
+    // every register below holds while this is low (the clock gate's enable)
+    assign active = !(st == S_LOCKED && en && !restart && !ld_lol && !tune_lo_s && !tune_hi_s
+                      && rail_cnt == '0 && !det_en && !det_clk);
+
     // the trial's outcome: keep the bit under trial when AMP_HI = 0
     logic [5:0] code_n;
     assign code_n = amp_hi_s ? cal_code : amp;
@@ -184,7 +198,7 @@ module ctrl_seq #(
     logic [FB-1:0] fcode_n;
     assign fcode_n = race_s2 ? fcode : (fcode | (FB'(1) << fbit));
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             st <= S_OFF; rk <= R_SEARCH;
             cal_pass <= 1'b0; cal_code <= '0; cal_bit <= 3'd5; cal_chk <= 1'b0;
@@ -207,7 +221,7 @@ module ctrl_seq #(
             det_en <= 1'b1; det_clk <= 1'b0; vt_hold <= 1'b1; rel_race <= 1'b0; loop_req <= 1'b0;
             word_sel <= W_N; ld_en <= 1'b0; locked <= 1'b0; band_err <= 1'b0; amp_err <= 1'b0;
         end else begin
-            tmr <= tmr + 1'b1;
+            if (st != S_LOCKED) tmr <= tmr + 1'b1;   // nothing is timed in lock
             det_clk <= det_en ? ~det_clk : 1'b0;
             case (st)
                 S_OFF: begin

@@ -6,6 +6,11 @@
 //   D = (TA0 - TA2) + (TB1 - TB3) = 8e: 1/8 degree a count; each comparator's offset cancels in its pair
 // crossings (doc/crossings.md): en is the clk domain's reset (released through sync2 on clk); done_c enters
 // REF through sync2 and qualifies d_c, which stands still from before done_c rises; CNT_I, CNT_Q through sync2.
+// Clock gating: the REF registers after the synchronisers hold while the monitor is idle (no start, EN low
+// for OFF cycles, the count samples settled), as in lock; they run on ref_g, REF through the top's clock
+// gate enabled by busy (a wrapper without the gate ties ref_g to REF). The synchronisers stay on REF (their
+// inputs are asynchronous and may not reach a gate's enable). The clk domain needs no gate: the block's
+// CLK runs only while EN.
 `timescale 1ns/1ps
 
 module iq_mon #(
@@ -24,6 +29,7 @@ module iq_mon #(
     parameter int FLAG_LIM = 24   // |D| above this flags: 3 degrees
 ) (
     input  logic ref_clk, rst_n,
+    input  logic ref_g,                 // REF through the clock gate, enabled by busy
     input  logic start,                 // one REF cycle: run one measurement; during one, run it again
     input  logic clk,                   // block CLK: LO_IP / 16, running only while EN
     input  logic cmpa, cmpb,            // decided on clk's falling edge, held to the next
@@ -34,7 +40,8 @@ module iq_mon #(
     output logic signed [7:0] reading,  // D when valid, else 0
     output logic flag,                  // valid and |D| > FLAG_LIM
     output logic valid,
-    output logic done
+    output logic done,
+    output logic busy                   // the REF registers may move at the next edge
 );
     localparam logic [5:0] TAP_MID = 6'd32;
     localparam int OFFC = (OFF > 1) ? OFF - 1 : 0;
@@ -115,7 +122,9 @@ module iq_mon #(
     assign win_ok = (n_i_nx >= 4'(NMIN)) && (n_diff <= 4'd1);
     assign last   = (wcnt == 6'(WIN - 1));
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
+    assign busy = start || en || (st != R_IDLE) || (offc != 2'(OFFC)) || (ci_s != ci_d) || (cq_s != cq_d);
+
+    always_ff @(posedge ref_g or negedge rst_n) begin
         if (!rst_n) begin
             st <= R_IDLE; en <= 1'b0; offc <= 2'(OFFC); wcnt <= '0; n_i <= '0; n_q <= '0;
             ci_d <= 1'b0; cq_d <= 1'b0; reading <= '0; valid <= 1'b0; done <= 1'b0;

@@ -34,6 +34,17 @@
 // IQ_EN to VALID) and its reading, VALID, FLAG and DONE are read from IQ and IQ_READ (rtl/ctrl_regs.sv).
 // IQ_CLK (the block's LO_IP / 16, running only while IQ_EN) clocks the search of IQ_TAPA, IQ_TAPB and
 // IQ_SEL on IQ_CMPA, IQ_CMPB; IQ_CNT_I and IQ_CNT_Q are LO/64 into REF (doc/crossings.md, crossings 4..6).
+//
+// Clock gating (ckgate, the kit's integrated clock gate), so that in lock only what lock needs is clocked:
+//   ref_seq   REF to the sequencer and the divider word's registers (w_t, w_lat, div_word), enabled by the
+//             sequencer's active: off in a steady lock, on from the cycle before any edge that moves one of
+//             them (a channel or RX/TX write, EN 0, LOL, TUNE_LO, TUNE_HI; rtl/ctrl_seq.sv)
+//   ctrl_regs the stored registers on REF while bus_we
+//   iq_mon    the monitor's REF registers while a measurement runs or is asked
+//   race_cnt  FDIV until the race's 256th edge
+// Clocked in lock: the MASH (FDIV), the lock detector (REF, REF_DLY, FDIV_DLY), the synchronisers, ICP, the
+// register block's status bits and pulses, and rel_loop on REF's falling edge. Every gated register holds in
+// the cycles its clock stops, so gating changes no output and no register read.
 `timescale 1ns/1ps
 
 module katydid_ctrl (
@@ -98,8 +109,10 @@ module katydid_ctrl (
     );
 
     // --- I/Q monitor -------------------------------------------------------------------------------------
+    logic iq_busy, ref_iq;
+    ckgate u_cg_iq (.clk(ref_clk), .en(iq_busy), .gclk(ref_iq));
     iq_mon u_iq (
-        .ref_clk(ref_clk), .rst_n(rst_ref_n), .start(iq_start),
+        .ref_clk(ref_clk), .rst_n(rst_ref_n), .ref_g(ref_iq), .busy(iq_busy), .start(iq_start),
         .clk(iq_clk), .cmpa(iq_cmpa), .cmpb(iq_cmpb), .cnt_i(iq_cnt_i), .cnt_q(iq_cnt_q),
         .en(iq_en), .sel(iq_sel), .tapa(iq_tapa), .tapb(iq_tapb), .reading(iq_reading),
         .flag(iq_flag), .valid(iq_valid), .done(iq_done)
@@ -123,13 +136,15 @@ module katydid_ctrl (
     logic       race_done, mmd_run;
     logic       word_sel;
     logic signed [14:0] w_ofs;
+    logic       seq_active, ref_seq;
+    ckgate u_cg_seq (.clk(ref_clk), .en(seq_active), .gclk(ref_seq));
     ctrl_seq u_seq (
-        .clk(ref_clk), .rst_n(rst_ref_n), .en(en), .restart(restart), .amp_start(amp_start), .race_ofs(race_ofs),
+        .clk(ref_clk), .gclk(ref_seq), .rst_n(rst_ref_n), .en(en), .restart(restart), .amp_start(amp_start), .race_ofs(race_ofs),
         .amp_hi_s(amp_hi_s), .tune_lo_s(tune_lo_s), .tune_hi_s(tune_hi_s),
         .race_done(race_done), .ld_clean(ld_clean), .ld_lol(ld_lol),
         .band(band), .amp(amp), .det_en(det_en), .det_clk(det_clk), .vt_hold(vt_hold), .cp_en(cp_en),
         .mmd_rstn(mmd_rstn), .mmd_run(mmd_run), .bias_en(bias_en), .word_sel(word_sel), .w_ofs(w_ofs), .ld_en(ld_en),
-        .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err)
+        .lock(lock), .lol(lol), .amp_err(amp_err), .band_err(band_err), .active(seq_active)
     );
 
     // --- pump current from the per-band table ---------------------------------------------------------------
@@ -143,12 +158,13 @@ module katydid_ctrl (
 
     // the race word in two register stages (N + w_ofs, then the latency term): w_ofs moves only at a race's
     // decision, at least T_RESETTLE = 4 REF cycles before the next release, and div_word takes the word
-    // on the third edge after it; the closed loop's N goes straight to div_word
+    // on the third edge after it; the closed loop's N goes straight to div_word. These and div_word run on
+    // the sequencer's gated REF: in a steady lock N and w_ofs stand still and the divider runs, so all hold.
     logic [24:0] ofs_ext;   // w_ofs in the word's 2^-20 steps, sign-extended
     assign ofs_ext = {{4{w_ofs[14]}}, w_ofs, 6'd0};
     logic [24:0] w_lat;     // with the latency term
     logic [12:0] w_frac2;   // 2 F / 256 of its fraction F
-    always_ff @(posedge ref_clk or negedge rst_ref_n)
+    always_ff @(posedge ref_seq or negedge rst_ref_n)
         if (!rst_ref_n) begin
             w_t   <= {5'd24, 20'd0};
             w_lat <= {5'd24, 20'd0};
@@ -160,7 +176,7 @@ module katydid_ctrl (
     assign w_race = w_lat + {12'd0, w_frac2} + 25'(1 << 11);
     assign w_next = word_sel ? w_race : n_word;
 
-    always_ff @(posedge ref_clk or negedge rst_ref_n)
+    always_ff @(posedge ref_seq or negedge rst_ref_n)
         if (!rst_ref_n)     div_word <= {5'd24, 20'd0};
         else if (!mmd_run)  div_word <= w_next;
 

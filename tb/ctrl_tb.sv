@@ -65,7 +65,13 @@
 //                   VTUNE at the LO's calibrated code lies nearest 0.9 V) or one whose lock VTUNE lies at most
 //                   30 mV further (F1, F17); one line with the worst figures and the LOs that took the other
 //                   band of a near tie
+//   gate_lock       200 REF cycles in a steady lock: no edge on any gated clock (the sequencer's, the stored
+//                   registers', the monitor's REF, the race counter's FDIV), REF and FDIV running
+//   gate_chan       in lock, the sequencer's clock stopped for 50 cycles; a CHANNEL write opens it for the edge
+//                   after the write, where the sequencer acts on the restart (one gated edge, state CAL's start)
 //   en_off          EN written 0 in lock: bias, amplitude, pump and divider off, LOCK low
+//   gate_en         the same as gate_chan for that write: the gate opens for the edge after it, state OFF and
+//                   BIAS_EN low there
 //   reset_in_lock   reset in lock: no X or Z, reset values on every output
 // A watchdog at 5 ms of simulated time (the run ends near 1.3 ms) ends a bench whose wait never ends, with
 // one failure more.
@@ -114,6 +120,20 @@ module ctrl_tb;
     );
 
     int failures = 0;
+
+    // edges of the gated clocks (ckgate): the sequencer's REF, the stored registers', the monitor's REF, the
+    // race counter's FDIV; and of REF and FDIV themselves
+    int n_ref_seq = 0, n_wclk = 0, n_ref_iq = 0, n_race_g = 0, n_ref = 0, n_fdiv = 0;
+    always @(posedge dut.ref_seq)     n_ref_seq++;
+    always @(posedge dut.u_regs.wclk) n_wclk++;
+    always @(posedge dut.ref_iq)      n_ref_iq++;
+    always @(posedge dut.u_race.gclk) n_race_g++;
+    always @(posedge ref_clk)         n_ref++;
+    always @(posedge fdiv)            n_fdiv++;
+    int  g_seq, g_w, g_iq, g_race, g_ref, g_fdiv;
+    task automatic gate_mark();
+        g_seq = n_ref_seq; g_w = n_wclk; g_iq = n_ref_iq; g_race = n_race_g; g_ref = n_ref; g_fdiv = n_fdiv;
+    endtask
 
     // +trace=FILE: the cold start of channel 26 transmit sampled every 10 ns into FILE (for
     // tb/plot_coldstart.py; make rtl-plot)
@@ -545,9 +565,22 @@ module ctrl_tb;
         $display("%-14s VALID low from reset and after each of the %0d starts until DONE: %s", "iq_valid_low",
                  iq_starts, pick(failures == f0, "pass", "FAIL"));
 
-        // channel write in lock, then RX/TX write
+        // channel write in lock, then RX/TX write; the write opens the sequencer's clock gate for the edge
+        // that acts on it (gate_chan)
         f0 = failures;
-        bus_write(5'd1, 8'd26);
+        repeat (50) @(negedge ref_clk);
+        gate_mark();
+        repeat (50) @(negedge ref_clk);
+        check(lock && n_ref_seq == g_seq, $sformatf("gate_chan: %0d edges of the sequencer's clock in 50 cycles of lock", n_ref_seq - g_seq));
+        b0 = n_ref_seq - g_seq;
+        bus_write(5'd1, 8'd26);          // taken at a REF edge; restart high until the next
+        gate_mark();
+        @(posedge ref_clk); #1;
+        check(n_ref_seq - g_seq == 1, $sformatf("gate_chan: %0d edges of the sequencer's clock at the edge after the write, want 1", n_ref_seq - g_seq));
+        check(dut.u_seq.st == dut.u_seq.S_DETON && det_en, "gate_chan: the sequencer did not restart at the edge after the write");
+        $display("%-14s CHANNEL written in lock (sequencer's clock: %0d edges in the 50 cycles before): %0d edge at the next REF edge, state CAL's start, DET_EN %0d: %s",
+                 "gate_chan", b0, n_ref_seq - g_seq, det_en, pick(failures == f0, "pass", "FAIL"));
+        f0 = failures;
         repeat (3) @(negedge ref_clk);
         check(!lock, "chan_write: LOCK did not drop");
         wait_lock(100.0, t_us);
@@ -585,6 +618,18 @@ module ctrl_tb;
             $display("%-14s 20 us in lock: LOCK held, no LOL, largest |REF - FDIV| %0.3f ns: %s", "hold", emax,
                      pick(failures == f0, "pass", "FAIL"));
         end
+
+        // the gated clocks in a steady lock
+        f0 = failures;
+        gate_mark();
+        repeat (200) @(negedge ref_clk);
+        check(n_ref_seq == g_seq && n_wclk == g_w && n_ref_iq == g_iq && n_race_g == g_race,
+              "gate_lock: a gated clock ran in lock");
+        check(n_ref - g_ref == 200 && n_fdiv - g_fdiv >= 199 && n_fdiv - g_fdiv <= 201 && lock,
+              "gate_lock: REF or FDIV not running, or LOCK low");
+        $display("%-14s 200 REF cycles in lock: gated edges sequencer %0d, registers %0d, monitor %0d, race counter %0d; REF %0d, FDIV %0d: %s",
+                 "gate_lock", n_ref_seq - g_seq, n_wclk - g_w, n_ref_iq - g_iq, n_race_g - g_race, n_ref - g_ref,
+                 n_fdiv - g_fdiv, pick(failures == f0, "pass", "FAIL"));
 
         // FDIV 5 ns early, then late
         for (int s = 0; s < 2; s++) begin
@@ -849,8 +894,23 @@ module ctrl_tb;
         f0 = failures;
         cold_start("en_off", 14, 1'b1, 3, t_us);
         check(t_us > 0.0, "en_off: no LOCK before the case");
-        bus_write(5'd0, 8'h02);
-        repeat (3) @(negedge ref_clk);
+        repeat (50) @(negedge ref_clk);
+        gate_mark();
+        repeat (50) @(negedge ref_clk);
+        b0 = n_ref_seq - g_seq;
+        bus_write(5'd0, 8'h02);          // EN 0, taken at a REF edge
+        gate_mark();
+        @(posedge ref_clk); #1;
+        begin
+            int f1;
+            f1 = failures;
+            check(b0 == 0, $sformatf("gate_en: %0d edges of the sequencer's clock in 50 cycles of lock", b0));
+            check(n_ref_seq - g_seq == 1, $sformatf("gate_en: %0d edges of the sequencer's clock at the edge after the write, want 1", n_ref_seq - g_seq));
+            check(dut.u_seq.st == dut.u_seq.S_OFF && !bias_en && !cp_en && !mmd_rstn, "gate_en: the sequencer did not stop at the edge after the write");
+            $display("%-14s EN written 0 in lock (sequencer's clock: %0d edges in the 50 cycles before): %0d edge at the next REF edge, state OFF, BIAS_EN %0d: %s",
+                     "gate_en", b0, n_ref_seq - g_seq, bias_en, pick(failures == f1, "pass", "FAIL"));
+        end
+        repeat (2) @(negedge ref_clk);
         check(!bias_en && amp == 0 && !cp_en && !mmd_rstn && !lock && !det_en, "en_off: not all off");
         $display("%-14s EN 0 in lock: bias, AMP, pump, divider and LOCK off: %s", "en_off",
                  pick(failures == f0, "pass", "FAIL"));

@@ -69,8 +69,12 @@ module iq_mon_tb;
     assign cnt_i = ci_dl;
     assign cnt_q = cq_dl;
 
+    // the REF registers on REF through the clock gate, as in katydid_ctrl
+    logic busy, ref_g;
+    ckgate u_cg (.clk(ref_clk), .en(busy), .gclk(ref_g));
+
     iq_mon dut (
-        .ref_clk(ref_clk), .rst_n(rst_n), .start(start), .clk(clk), .cmpa(cmpa), .cmpb(cmpb),
+        .ref_clk(ref_clk), .rst_n(rst_n), .ref_g(ref_g), .busy(busy), .start(start), .clk(clk), .cmpa(cmpa), .cmpb(cmpb),
         .cnt_i(cnt_i), .cnt_q(cnt_q), .en(en), .sel(sel), .tapa(tapa), .tapb(tapb),
         .reading(reading), .flag(flag), .valid(valid), .done(done));
 

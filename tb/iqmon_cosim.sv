@@ -66,8 +66,10 @@ module iqmon_cosim #(
     logic        [5:0] tapa, tapb;
     logic              valid, flag, done, en, sel;
 
+    // no clock gate here: the REF registers on REF itself (the benches compile iq_mon and sync2 alone)
+    logic busy;
     iq_mon #(.SETTLE(SETTLE), .WIN(WIN), .NMIN(NMIN), .TMAX(TMAX)) u_mon (
-        .ref_clk(ref_clk), .rst_n(rst_n), .start(start), .clk(clk), .cmpa(cmpa), .cmpb(cmpb),
+        .ref_clk(ref_clk), .rst_n(rst_n), .ref_g(ref_clk), .busy(busy), .start(start), .clk(clk), .cmpa(cmpa), .cmpb(cmpb),
         .cnt_i(cnt_i), .cnt_q(cnt_q), .en(en), .sel(sel), .tapa(tapa), .tapb(tapb),
         .reading(reading), .flag(flag), .valid(valid), .done(done));
 
