@@ -4,7 +4,13 @@
 #   setup_slack_ns, hold_slack_ns  worst over the slow and fast corners, routed, extracted parasitics (the
 #                                  final report's metrics, 6_report.json; setup checked against 6_finish.rpt)
 #   drc_errors                     markers of the routed GDS under the platform's KLayout deck (make drc)
-#   power_mw                       total power at the typical library, every clock at 100 MHz (6_power_tt.rpt)
+#   power_mw                       total power in lock at the typical library (6_power_tt.rpt), with the lock's
+#                                  own switching activity: the routed netlist (6_final.v) on the kit's cell
+#                                  models in the lock bench (tb/ctrl_lock_tb.sv: a cold start at channel 26
+#                                  transmit, then 5 us in lock from 1 us after LOCK), its VCD of that window
+#                                  read by OpenSTA (read_vcd -scope ctrl_lock_tb/dut), every pin annotated;
+#                                  REF, REF_DLY, FDIV and FDIV_DLY at 100 MHz, the monitor's IQCLK removed
+#                                  (the bench fails if IQ_CLK moves in the window)
 # Everything goes under build/flow (WORK_HOME; the log is build/flow/flow.log); nothing is kept between runs.
 # A missing report, a line it cannot parse, or a negative slack whose path it cannot name stops it with one
 # line and no figure, exit 1.
@@ -20,17 +26,22 @@ RES=$WORK/results/sky130hd/katydid/base
 LOGS=$WORK/logs/sky130hd/katydid/base
 LOG=$WORK/flow.log
 TT_LIB=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# the kit's cell models for the routed netlist's simulation: FUNCTIONAL, flip-flops and latches 10 ps from
+# clock to output, every gate 0 ps, so the clock tree and the clock gates carry no skew into the simulation
+SC_HD_V=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LOCK=$WORK/lock
 # two OpenROAD threads: the machine's cores are shared
 NUM_CORES=${NUM_CORES:-2}
 
 die() { echo "flow: $*"; exit 1; }
 
 run_flow() {
-  for t in make openroad yosys klayout; do
+  for t in make openroad yosys klayout iverilog vvp; do
     command -v $t > /dev/null || die "$t not found"
   done
   [ -f "$FLOW_HOME/Makefile" ] || die "no OpenROAD-flow-scripts at $FLOW_HOME"
   [ -f "$TT_LIB" ] || die "no typical library at $TT_LIB (PDK_ROOT)"
+  [ -f "$SC_HD_V/sky130_fd_sc_hd.v" ] && [ -f "$SC_HD_V/primitives.v" ] || die "no cell models under $SC_HD_V (PDK_ROOT)"
   rm -rf "$WORK"
   mkdir -p "$WORK"
   local t0=$(date +%s)
@@ -38,8 +49,19 @@ run_flow() {
   make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" KATYDID_ROOT="$ROOT" \
     NUM_CORES=$NUM_CORES finish drc > "$LOG" 2>&1 \
     || { tail -5 "$LOG" | sed 's/^/  /'; die "the ORFS run failed ($LOG)"; }
-  # power at the typical library, from the routed design and its extracted parasitics, every clock at
-  # 100 MHz (FDIV in lock); the SDC's inputs toggle at OpenSTA's default activity (0.1 a cycle)
+  # the lock's activity: the routed netlist in the lock bench, on the kit's cell models
+  mkdir -p "$LOCK"
+  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -s ctrl_lock_tb -o "$LOCK/ctrl_lock_gl.vvp" \
+    "$ROOT/tb/ctrl_lock_tb.sv" "$ROOT/tb/pll_model.sv" "$ROOT/tb/iq_monitor_beh.sv" "$RES/6_final.v" \
+    "$SC_HD_V/primitives.v" "$SC_HD_V/sky130_fd_sc_hd.v" > "$LOCK/compile.log" 2>&1 \
+    || { tail -5 "$LOCK/compile.log" | sed 's/^/  /'; die "the routed netlist did not compile in the lock bench"; }
+  (cd "$LOCK" && vvp -n ctrl_lock_gl.vvp +vcd="$LOCK/lock.vcd" > ctrl_lock_gl.log 2>&1) \
+    || die "the lock bench on the routed netlist stopped ($LOCK/ctrl_lock_gl.log)"
+  grep -qx 'failures = 0' "$LOCK/ctrl_lock_gl.log" \
+    || { grep -v '^VCD' "$LOCK/ctrl_lock_gl.log" | sed 's/^/  /'; die "the lock bench failed on the routed netlist"; }
+  grep -v -e '^VCD' -e 'finish called' -e '^failures' "$LOCK/ctrl_lock_gl.log" | sed 's/^/flow: routed netlist: /'
+  # power in lock at the typical library, from the routed design, its extracted parasitics and the window's
+  # activity on every pin; the clocks as they run in lock (FDIV at REF's rate, IQCLK still)
   openroad -no_init -exit -threads 1 /dev/stdin >> "$LOG" 2>&1 <<EOF || die "the typical-library power run failed ($LOG)"
 read_lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 read_lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef
@@ -48,9 +70,13 @@ read_db $RES/6_final.odb
 read_sdc $ROOT/flow/katydid.sdc
 create_clock -name FDIV -period 10.0 [get_ports fdiv]
 create_clock -name FDIV_DLY -period 10.0 -waveform {1.5 6.5} [get_ports fdiv_dly]
+delete_clock [get_clocks IQCLK]
 set_propagated_clock [all_clocks]
 read_spef $RES/6_final.spef
+read_vcd -scope ctrl_lock_tb/dut $LOCK/lock.vcd
+report_activity_annotation > $REP/6_power_tt_activity.rpt
 report_power > $REP/6_power_tt.rpt
+report_power -highest_power_instances 25 > $REP/6_power_tt_top.rpt
 EOF
   times > "$WORK/times.txt"
   echo "flow: wall $(( $(date +%s) - t0 )) s; core, user and system (children): $(tail -1 "$WORK/times.txt")"
@@ -112,7 +138,15 @@ figures() {
   items=$(grep -c '<item>' "$REP/6_drc.lyrdb")
   [ "$items" = "$drc" ] || die "6_drc_count.rpt says $drc, 6_drc.lyrdb holds $items items"
 
-  # Total power: OpenSTA's Total row, its fourth number (watts)
+  # Total power: OpenSTA's Total row, its fourth number (watts), read with the window's activity on every pin
+  [ -s "$REP/6_power_tt_activity.rpt" ] || die "missing $REP/6_power_tt_activity.rpt"
+  local nv nu
+  nv=$(awk '$1 == "vcd" { print $2 }' "$REP/6_power_tt_activity.rpt")
+  nu=$(awk '$1 == "unannotated" { print $2 }' "$REP/6_power_tt_activity.rpt")
+  [[ $nv =~ ^[0-9]+$ && $nu =~ ^[0-9]+$ ]] || die "unparsed 6_power_tt_activity.rpt"
+  [ "$nv" -gt 0 ] && [ "$nu" = 0 ] || die "the lock's VCD annotates $nv pins and leaves $nu unannotated"
+  echo "power: typical library, in lock, the lock bench's VCD on the routed netlist, $nv pins annotated"
+
   local pw
   pw=$(awk '$1 == "Total" && NF >= 5 { print $5; n++ } END { if (n != 1) exit 1 }' "$REP/6_power_tt.rpt") \
     || die "no single Total row in 6_power_tt.rpt"

@@ -20,6 +20,14 @@ create_clock -name CNT_Q -period 25.8
 # clocks iq_mon's tap search and runs only while IQ_EN is high.
 create_clock -name IQCLK -period 6.4 [get_ports iq_clk]
 
+# Clock gates: the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1, rtl/ckgate.sv) in u_cg_seq (the
+# sequencer and the divider word), u_cg_iq (the monitor's REF registers), u_regs.u_cg (the stored registers)
+# on REF, and u_race.u_cg (the race counter) on FDIV. A gate's output is its source clock with the same
+# waveform, propagated through the cell's CLK -> GCLK arc, so no generated clock: the crossings below hold
+# for the gated registers as for the rest. Each enable (GATE) is timed by the cell's own setup and hold arcs
+# against CLK's rising edge (clock_gating_integrated_cell latch_posedge): a whole cycle from the registers
+# of its own clock that drive it, 7 ns from bus_we's port.
+
 # 5 % derate: late paths 5 % slower, early paths 5 % faster.
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
