@@ -30,3 +30,8 @@ export ADDER_MAP_FILE :=
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
+
+# Clock tree of clkbuf_4 and clkbuf_8: CTS's own choice, clkbuf_16 throughout, carried 0.93 mW of the 2.02 mW
+# in lock (the ungated REF and FDIV trees at 100 MHz); with these 0.62 of 1.71 mW, setup slack 0.119 ns
+# against 0.054 (a0e2c2e, ORFS finish and the lock bench's VCD, run by hand).
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8

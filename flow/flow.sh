@@ -76,7 +76,6 @@ read_spef $RES/6_final.spef
 read_vcd -scope ctrl_lock_tb/dut $LOCK/lock.vcd
 report_activity_annotation > $REP/6_power_tt_activity.rpt
 report_power > $REP/6_power_tt.rpt
-report_power -highest_power_instances 25 > $REP/6_power_tt_top.rpt
 EOF
   times > "$WORK/times.txt"
   echo "flow: wall $(( $(date +%s) - t0 )) s; core, user and system (children): $(tail -1 "$WORK/times.txt")"
