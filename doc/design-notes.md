@@ -116,6 +116,12 @@ and measures now: `doc/notes/`.
   adder**. Fix: both sums from registers.
 - **REF -> FDIV paths judged at 0.5 ns** (unrelated clocks). Fix: max delays from the release scheme; s_ud's
   reset a multicycle to REF_DLY's second edge.
+- **The logic's power read with every clock running overstated lock** (7.75 mW, CI of adf7286): OpenSTA's
+  default activity, IQCLK included. Fix: the routed netlist's VCD in lock, IQCLK removed: 4.21 mW (b34a6ac).
+- **Ungated flops were most of the power in lock**: about 490 flops at 100 MHz, idle or not. Fix: four clock
+  gates (34f0d1a): 2.02 mW.
+- **The clock tree was most of what was left** (clkbuf_16, 0.93 of 2.02 mW). Fix: `CTS_BUF_LIST` clkbuf_4/8
+  (8a5973d): 1.71 mW, setup slack 0.054 -> 0.119 ns.
 
 ## Behavioural loop model
 

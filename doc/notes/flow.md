@@ -19,8 +19,12 @@ or the `flow` bench (`signoff sim signoff/katydid.toml flow --corner tt`, no cor
   `sky130_fd_sc_hd__ff_n40C_1v95.lib` (faster than ff_cold). Margins 0.1 ns setup and hold on top of the 5 %
   derate and 0.1 ns of clock uncertainty. 40 % utilisation, placement density 0.60.
 - Figures: slack from `6_report.json` (both libraries, routed, OpenRCX), checked against `6_finish.rpt`; DRC
-  markers of KLayout's sky130hd deck; power at the typical library, every clock running, default activity.
-  A missing or unreadable report stops it with a reason.
+  markers of KLayout's sky130hd deck; power at the typical library in lock, from the lock bench's VCD
+  (`tb/ctrl_lock_tb.sv` on `6_final.v` with the kit's cell models: 5 us from 1 us after LOCK at channel 26
+  transmit), `read_vcd -scope ctrl_lock_tb/dut`, every pin annotated or the run fails; REF, REF_DLY, FDIV and
+  FDIV_DLY at 100 MHz, IQCLK removed (it stands still in lock; OpenSTA charges a clock straight from its
+  source at the SDC period whatever the VCD says). A missing or unreadable report stops it with a reason.
+- Clock tree: `CTS_BUF_LIST = clkbuf_4 clkbuf_8`.
 
 ## Constraints (`flow/katydid.sdc`)
 
@@ -34,8 +38,11 @@ after REF (dn also FDIV); iq_cmpa, iq_cmpb 1.0 ns after IQCLK's fall; TAP 0.6 ns
 
 ## Figures
 
-CI of adf7286 (routed): setup slack 0.183 ns, hold slack 0.095 ns, DRC markers 0, power 7.75 mW; with
-power_locked 16.96 mW the goal power_total_mw reads 24.71 mW, over 22 (`signoff/pending`). Synthesis at
-d87cc36: 3009 generic cells, 490 flip-flops. The flip-flops are clocked at all times, none gated: gating the
-calibration, search and monitor registers in lock, and reading power with the lock's own activity, are not
-built. The flow at 140d914: 19.2 core-minutes, 11.6 min of wall time.
+`signoff sim signoff/katydid.toml flow` on 8a5973d (routed): setup slack 0.119 ns (worst path u_seq.rel_loop
+-> mmd_rstn), hold slack 0.0813 ns, DRC markers 0, power 1.71 mW in lock (sequential 0.71, combinational
+0.38, clock 0.62); 17.8 core-minutes, 10.96 min of wall time. The routed netlist locks 42.88 us after EN in
+the lock bench, as the RTL does. With power_locked 16.96 mW (CI of adf7286) the goal power_total_mw reads
+18.67 mW (at most 22). The plan's 1.0 mW for the logic in lock is not met: the MASH (about 0.73 mW, flops
+0.46 and adders 0.27, on the clkbuf_16 layout of a0e2c2e) and the lock detector (about 0.16 mW) run in lock.
+Earlier: 7.75 mW with every clock running at OpenSTA's default activity (CI of adf7286); 4.21 mW for that
+netlist with the lock VCD (b34a6ac); 2.02 mW gated with a clkbuf_16 tree (a0e2c2e).

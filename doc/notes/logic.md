@@ -52,7 +52,24 @@ Cases: reset, cold starts (42.88 us, true locks), calibration order, refused wri
 and TX writes (40.84 us), early_5ns, late_5ns, rail, rail_lo, push and pick cases, fast_0p3 (no LOCK 0.3 %
 fast), window_gate, reclose, band_err, race_fast_*, race_slow_*, all_los (32 true locks in the nearest band,
 |REF - FDIV| at most 0.389 ns), en_off, reset_in_lock, and the monitor through the bus (5 and 1 degrees read
-42, -38, 10, -6; garbled inputs invalid). `failures = 0` (88 s); with `logic_ld_no_fdiv_dly.patch`, 3.
+42, -38, 10, -6; garbled inputs invalid), gate_lock (no gated clock edge in 200 cycles of lock while REF
+and FDIV run), gate_chan and gate_en (a channel write, EN low: the sequencer's clock has no edge in the 50
+cycles before, then one at the REF edge where the sequencer acts). `failures = 0`; with
+`logic_ld_no_fdiv_dly.patch`, 3. The lock bench (`tb/ctrl_lock_tb.sv`, ports only, so it runs the RTL and
+the routed netlist alike) cold-starts channel 26 transmit and dumps 5 us of lock from 1 us after LOCK
+(`+vcd=`); it fails if LOCK falls, LOL rises, the bus is written or IQ_CLK moves.
+
+## Clock gates in lock (`rtl/ckgate.sv`: the kit's dlclkp under SYNTHESIS, a latch and AND in simulation)
+
+| gate | clock | enable | what it clocks |
+|---|---|---|---|
+| u_cg_seq | REF | `ctrl_seq.active`: low only in a steady lock (LOCKED, EN 1, no restart, no LOL, TUNE_LO/HI clear, rail count 0, detector clock low) | the sequencer, the race word and latch, the divider word |
+| u_regs.u_cg | REF | bus write | the stored registers (WERR, LOLS and the pulses stay on REF) |
+| u_cg_iq | REF | `iq_mon.busy` | the monitor's REF registers (its synchronisers stay on REF) |
+| u_race.u_cg | FDIV | race not done | the race counter |
+
+Still clocked in lock: the MASH, the lock detector, the synchronisers, ICP, the register block's status bits
+and pulses. `tmr` holds in LOCKED.
 
 `make rtl-plot` draws the cold start of channel 26 transmit: `doc/plots/logic_coldstart.png` (2fbae1d).
 
