@@ -15,6 +15,16 @@
 + FDIV VTUNE CPOUT OUTP OUTN LO_IP LO_IN LO_QP LO_QN UP DN REF_DLY FDIV_DLY TUNE_LO TUNE_HI
 + IQEN IQSEL IQTA5 IQTA4 IQTA3 IQTA2 IQTA1 IQTA0 IQTB5 IQTB4 IQTB3 IQTB2 IQTB1 IQTB0
 + IQCLK IQCMPA IQCMPB IQCNTI IQCNTQ VDD VSS
+* supply sense, current by block
+vsvco VDD VDD_VCO 0
+vsamp VDD VDD_AMP 0
+vsdiv2 VDD VDD_DIV2 0
+vslobuf VDD VDD_LOBUF 0
+vsmmd VDD VDD_MMD 0
+vspfd VDD VDD_PFD 0
+vscp VDD VDD_CP 0
+vsbias VDD VDD_BIAS 0
+vsiqm VDD VDD_IQM 0
 * tank coil, off the drawn cells
 xcoil  OUTP OUTN VSS coil
 * Wiring on OUTP/OUTN (estimates, lumped to VSS; kit area and edge capacitance of sky130A.tech:
@@ -27,18 +37,18 @@ cwtank_n OUTN VSS 7.9f
 * div2, whose extracted netlist holds only the wiring inside the cell)
 cwdiv_p OUTP VSS 18.9f
 cwdiv_n OUTN VSS 18.9f
-xvco   OUTP OUTN VTUNE BAND3 BAND2 BAND1 BAND0 AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VDD VSS lc_vco
+xvco   OUTP OUTN VTUNE BAND3 BAND2 BAND1 BAND0 AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VDD_VCO VSS lc_vco
 * detector present and off in lock (DET_EN = 0, its clock and target held low)
-xamp   OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VSS VSS VSS VSS VSS AMP_HI VDD VSS amp_reader
-xdiv2  OUTP OUTN IP IN QP QN VDD VDD VSS div2
-xlobuf IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD VDD VDD VSS lo_buf
-xmmd   CK_MMD P3 P2 P1 P0 RSTN FDIV VDD VSS mmd
-xpfd   REF FDIV UP UPB DN DNB REF_DLY FDIV_DLY VDD VSS pfd
-xcp    UP UPB DN DNB CPEN ICP2 ICP1 ICP0 VTHOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS cpump
+xamp   OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VSS VSS VSS VSS VSS AMP_HI VDD_AMP VSS amp_reader
+xdiv2  OUTP OUTN IP IN QP QN VDD_DIV2 VDD_DIV2 VSS div2
+xlobuf IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD VDD_LOBUF VDD_LOBUF VSS lo_buf
+xmmd   CK_MMD P3 P2 P1 P0 RSTN FDIV VDD_MMD VSS mmd
+xpfd   REF FDIV UP UPB DN DNB REF_DLY FDIV_DLY VDD_PFD VSS pfd
+xcp    UP UPB DN DNB CPEN ICP2 ICP1 ICP0 VTHOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD_CP VSS cpump
 xlf    CPOUT VTUNE VSS loop_filter
-xbias  IBIAS VDD VDD VSS bias_gen
+xbias  IBIAS VDD_BIAS VDD_BIAS VSS bias_gen
 xiqm   LO_IP LO_IN LO_QP LO_QN IQEN IQSEL IQTA5 IQTA4 IQTA3 IQTA2 IQTA1 IQTA0 IQTB5 IQTB4 IQTB3 IQTB2 IQTB1
-+ IQTB0 IQCLK IQCMPA IQCMPB IQCNTI IQCNTQ VDD VSS iq_monitor
++ IQTB0 IQCLK IQCMPA IQCMPB IQCNTI IQCNTQ VDD_IQM VSS iq_monitor
 *
 * Wire loads: the long nets of a small floor plan (about 400 x 400 um: coil and VCO on one side,
 * div2 and lo_buf beside them, the LO lines to the mixer's edge, the MMD, PFD, pump and filter

@@ -376,6 +376,14 @@ proc loopdecks::transistor_loop {cfg band amp icp settled div} {
     puts "VTUNE mean over the ten cycles [format %.4f $vmean] V, peak to peak [format %.2f [expr {1e3 * [meas::pp $t $vt [lindex $ref 1] [lindex $ref $npfd]]}]] mV"
     set p [expr {-$vdd * [meas::average $t [dict get $d i(vdd)] [lindex $ref 1] [lindex $ref $npfd]]}]
     set res [dict create pfd_error [meas::worst_offset $cycles $div $tref] power $p offsets $offs vtune $vmean]
+    # power by block, the same cycles
+    set parts {}
+    foreach b {vco amp div2 lobuf mmd pfd cp bias iqm} {
+        set col v.x1.vs$b#branch
+        if {![dict exists $d $col]} { error "no $col in $name.txt" }
+        lappend parts "$b [format %.3f [expr {1e3 * $vdd * [meas::average $t [dict get $d $col] [lindex $ref 1] [lindex $ref $npfd]]}]]"
+    }
+    puts "power by block over the ten cycles, mW: [join $parts {, }]"
 
     # undelayed REF grid
     set e1 [lindex $ref 1]

@@ -39,12 +39,12 @@ shold cpout vhold flagb 0 sw_hold
 * sparse, no bypass, doc/design-notes.md
 .options method=trap
 .control
-save v(ref) v(fdiv) v(vtune) v(cpout) v(x1.xlf.xrc.r2c2) v(flag) i(vdd) v(tcap) v(outp) v(outn)
+save v(ref) v(fdiv) v(vtune) v(cpout) v(x1.xlf.xrc.r2c2) v(flag) i(vdd) v(tcap) v(outp) v(outn) v.x1.vsvco#branch v.x1.vsamp#branch v.x1.vsdiv2#branch v.x1.vslobuf#branch v.x1.vsmmd#branch v.x1.vspfd#branch v.x1.vscp#branch v.x1.vsbias#branch v.x1.vsiqm#branch
 tran 3.9973p @TSTOP@ 0 3.9973p
 set wr_singlescale
 set wr_vecnames
 * filter state nodes
-wrdata @WAVE@ v(ref) v(fdiv) v(vtune) v(cpout) v(x1.xlf.xrc.r2c2) v(flag) i(vdd) v(tcap)
+wrdata @WAVE@ v(ref) v(fdiv) v(vtune) v(cpout) v(x1.xlf.xrc.r2c2) v(flag) i(vdd) v(tcap) v.x1.vsvco#branch v.x1.vsamp#branch v.x1.vsdiv2#branch v.x1.vslobuf#branch v.x1.vsmmd#branch v.x1.vspfd#branch v.x1.vscp#branch v.x1.vsbias#branch v.x1.vsiqm#branch
 echo katydid run complete
 .endc
 .end
