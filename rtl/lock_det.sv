@@ -1,44 +1,22 @@
-// lock_det -- phase lock detector (review findings F3 and F16).
-//
-// A miss is a REF cycle in which
-//   - UP or DN is high at REF_DLY (REF delayed about 1.5 ns by the pfd): the divider edge came more than
-//     about 1.2 ns (1.5 ns less the PFD's 0.3 ns reset pulse) after REF, or far off; or
-//   - DN is high at FDIV_DLY (FDIV delayed about 1.5 ns, matched to REF_DLY): the divider edge came more than
-//     about 1.5 ns before REF. After an early FDIV edge DN is reset 0.3 ns after REF, so at REF_DLY both are
-//     low and only this sample sees the early divider (F16, the second review's case 1).
-// In lock the two edges are within the MASH's wander (about +-0.4 ns) and the PFD's 0.3 ns pulses end long
-// before either sample.
-//
-// Crossings (doc/crossings.md):
-//   - the REF_DLY sample is clocked by REF_DLY, REF's own delayed copy, and read at the next REF edge,
-//     8.5 ns later: a timed path between related clocks; the REF flop that reads it also gives a
-//     metastable sample (UP falling at REF_DLY) 8.5 ns to resolve;
-//   - the FDIV_DLY misses are counted in the FDIV_DLY domain by a 3-bit Gray counter; REF synchronises the
-//     count with two flops and counts a miss in each REF cycle whose synchronised count differs from the
-//     cycle before. One bit of a Gray code changes at each miss, so a sample taken during a change reads
-//     the old or the new count, never a third. More than one miss in one REF cycle is counted as one.
-//
-// clean: N_CLEAN REF cycles without a miss (LOCK, with the window comparator clear, is the sequencer's).
-// lol:   N_MISS or more misses in the last WIN REF cycles (a sliding window).
-// en low clears both, and the counts start again from the cycle after en rises.
+// lock detector, doc/notes/logic.md, crossings 3 and 3a of doc/crossings.md
 `timescale 1ns/1ps
 
 module lock_det #(
     parameter int N_CLEAN = 128,  // clean REF cycles for LOCK
-    parameter int WIN     = 16,   // window of the loss-of-lock count
+    parameter int WIN     = 16,   // lol window
     parameter int N_MISS  = 4     // misses in the window for LOL
 ) (
     input  logic ref_clk,
-    input  logic rst_n,      // REF-domain reset (asynchronous assert, released on REF)
+    input  logic rst_n,      // REF-domain reset
     input  logic en,         // loop closed
     input  logic ref_dly,
     input  logic fdiv_dly,
     input  logic up,
     input  logic dn,
-    output logic clean,      // N_CLEAN clean cycles since en or the last miss
-    output logic lol         // registered: N_MISS misses in the last WIN cycles
+    output logic clean,      // N_CLEAN clean cycles
+    output logic lol         // registered
 );
-    // --- REF_DLY samples of UP and DN, each pin straight to its flop (the OR after them) -----------------
+    // late divider: up, dn at ref_dly, each pin to its own flop
     logic s_u, s_d, s_ud;
     always_ff @(posedge ref_dly or negedge rst_n)
         if (!rst_n) begin
@@ -48,7 +26,7 @@ module lock_det #(
         end
     assign s_ud = s_u | s_d;
 
-    // --- FDIV_DLY sample of DN (the pin straight to its flop), counted in Gray code one edge later -------
+    // early divider: dn at fdiv_dly, gray count (F16)
     logic       s_fd;
     logic [2:0] g_f;
     always_ff @(posedge fdiv_dly or negedge rst_n)
@@ -66,9 +44,9 @@ module lock_det #(
         return b ^ (b >> 1);
     endfunction
 
-    // --- REF side --------------------------------------------------------------------------------------
-    logic       miss_ud;           // REF_DLY sample, retimed on REF
-    logic [2:0] g_s1, g_s2, g_old; // Gray count: two synchroniser flops, and the cycle before
+    // REF side
+    logic       miss_ud;           // ref_dly sample on REF
+    logic [2:0] g_s1, g_s2, g_old; // gray synchroniser, last cycle
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             miss_ud <= 1'b0;
@@ -84,8 +62,8 @@ module lock_det #(
     logic miss;
     assign miss = miss_ud | (g_s2 != g_old);
 
-    logic [WIN-1:0]                 win;     // 1 = a miss in that REF cycle, newest in bit 0
-    logic [$clog2(N_CLEAN+1)-1:0]   ncln;    // clean cycles in a row, held at N_CLEAN
+    logic [WIN-1:0]                 win;     // miss history, newest in bit 0
+    logic [$clog2(N_CLEAN+1)-1:0]   ncln;    // clean run, held at N_CLEAN
     logic [WIN-1:0]                 win_n;
     logic [$clog2(WIN+1)-1:0]       nmiss;
 

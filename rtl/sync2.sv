@@ -1,5 +1,4 @@
-// sync2 -- two-flop synchroniser into the clock clk (one bit). Used for every level that enters the REF
-// domain from another clock or from an analog comparator (doc/crossings.md).
+// two-flop synchroniser, doc/crossings.md
 `timescale 1ns/1ps
 
 module sync2 (
