@@ -1,19 +1,12 @@
-// ctrl_lock_tb -- the logic in lock, for the flow's power: katydid_ctrl around tb/pll_model.sv, a cold start
-// at channel 26 transmit (the loop bench's LO), then a window of WIN_US in lock, SETTLE_US after LOCK. Only
-// katydid_ctrl's ports are used, so the same bench runs the RTL (make rtl-tests) and the flow's routed
-// netlist on the kit's cell models (flow/flow.sh). +vcd=FILE dumps the window alone, every signal under
-// ctrl_lock_tb.dut, for OpenSTA's read_vcd -scope ctrl_lock_tb/dut.
-// Checks: LOCK within the 51 us budget; in the window LOCK held, no LOL, no bus traffic, IQ_EN low; REF,
-// REF_DLY, FDIV and FDIV_DLY at 100 MHz and IQ_CLK still (the monitor is off in lock). One line in words
-// a step, then "failures = N".
+// lock bench, channel 26 transmit; +vcd=FILE dumps the window in lock
 `timescale 1ns/1ps
 
 module ctrl_lock_tb;
     parameter int  CHAN      = 26;
     parameter bit  TX        = 1'b1;
-    parameter real SETTLE_US = 1.0;     // LOCK to the window's start
-    parameter real WIN_US    = 5.0;     // the window: 500 REF cycles
-    localparam real BUDGET_US = 51.0;
+    parameter real SETTLE_US = 1.0;     // LOCK to window
+    parameter real WIN_US    = 5.0;     // 500 REF cycles
+    localparam real BUDGET_US = 51.0;   // cold start
 
     logic       ref_clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -70,7 +63,7 @@ module ctrl_lock_tb;
         @(negedge ref_clk); bus_we = 1'b0;
     endtask
 
-    // edges of each clock input and the lock's state over the window
+    // window counts
     bit in_win = 1'b0;
     int n_ref = 0, n_ref_dly = 0, n_fdiv = 0, n_fdiv_dly = 0, n_iq_clk = 0, n_we = 0;
     bit unlock = 1'b0, lol_any = 1'b0, iq_any = 1'b0;
@@ -86,6 +79,7 @@ module ctrl_lock_tb;
     always @(posedge fdiv_dly) if (in_win) n_fdiv_dly++;
     always @(posedge iq_clk)   if (in_win) n_iq_clk++;
 
+    // watchdog
     localparam real WATCHDOG_NS = 500.0e3;
     initial begin
         #(WATCHDOG_NS);
@@ -98,6 +92,7 @@ module ctrl_lock_tb;
     real   t0, t_us;
     int    f0, n_win;
 
+    // cold start
     initial begin
         #1 rst_n = 1'b0;
         #40;
@@ -117,7 +112,7 @@ module ctrl_lock_tb;
         $display("%-10s channel %0d %s, LOCK %0.2f us after EN, BAND %0d, AMP %0d, ICP %0d: %s", "lock", CHAN,
                  pick(TX, "transmit", "receive"), t_us, band, amp, icp, pick(failures == f0, "pass", "FAIL"));
 
-        // the window: from a falling REF edge, a whole number of REF cycles
+        // window, whole REF cycles
         #(SETTLE_US * 1000.0);
         @(negedge ref_clk);
         n_win = $rtoi(WIN_US * 100.0 + 0.5);

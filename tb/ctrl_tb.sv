@@ -1,89 +1,13 @@
-// ctrl_tb -- Icarus bench of katydid_ctrl, closing its loops around the behavioural model of the analog
-// part (tb/pll_model.sv: VCO fitted to the tt band table, divide-by-two, MMD, PFD, pump, third-order
-// filter, window comparator, VTUNE park, amplitude detector).
-//
-// Cases (each prints one line in words, "pass" or "FAIL"; then one "failures = N" line, the count of
-// failed checks; no other line carries an equals sign):
-//   reset           no X or Z on any output, nor on any register read, in reset and after it
-//   cold_ch11_rx    cold start, channel 11 receive: LOCK within the 51 us budget, a true lock at LOCK
-//                   (|REF - FDIV| < 1 ns over the last 10 FDIV edges, VTUNE inside 0.4..1.4 V), the
-//                   nearest band of the model (below), AMP the band's calibrated code, DET_EN 0, VT_HOLD 0, CP_EN 1,
-//                   ICP from the table, no error flag
-//   cal_order       the codes CAL 0 applied in that cold start equal common.md's search order run on the
-//                   model's detector (MSB first, keep a bit while AMP_HI = 0, then code + 1 checked)
-//   refused         in lock: writes out of range (channel 10, 27, 0, 255; TGT 8; a reserved CTRL bit;
-//                   AMP_START 0 and 64; RACE_OFS 0 and 128; a reserved ICP table bit; BAND and AMP) are
-//                   refused: WERR set, every register reads as before, LOCK stays; WERR clears by a 1
-//   chan_write      in lock, CHANNEL written (26): LOCK drops and comes back, a true lock on channel 26
-//                   receive's nearest band; then CTRL written with TX: the same for 26 transmit
-//   cold_ch26_tx    cold start, channel 26 transmit, checked as cold_ch11_rx
-//   hold            after cold_ch26_tx, 20 us in lock: LOCK stays, no LOL, |REF - FDIV| below 1 ns throughout
-//   early_5ns       in lock, the divider's edges moved 5 ns early from the next one on, the loop left to pull
-//                   them back: LOL within 40 REF cycles (only the FDIV_DLY sample sees an early divider, F16);
-//                   then relock
-//   late_5ns        the same 5 ns late: LOL (the REF_DLY sample); then relock
-//   rail            in lock, VTUNE held at 1.55 V (TUNE_HI): LOL, BAND one step up (toward the rail, F3),
-//                   VTUNE released, a true lock in that band (the re-close within 51 + 26 us)
-//   rail_lo         the same at the bottom: channel 20 receive in lock, VTUNE held at 0.25 V (TUNE_LO): LOL,
-//                   BAND one step down, a true lock there
-//   tgt7            TGT 7 (above any swing): AMP_ERR, AMP 63, and still a true lock (channel 18 transmit)
-//   cal_order_t7    the codes of that CAL 0: 32 48 56 60 62 63, the order with every bit kept
-//   push_up         the push made 16 times the tt fit's (12 MHz a code) about the middle band's code 31:
-//                   channel 24 receive, the search picks band 9 at code 31, its calibrated code 30 pushes it
-//                   above the channel: the sign race reads fast, the pair is (8, 9) and the pick keeps 8, the
-//                   nearest (F15); a true lock there. (Channel and push chosen so that every race is decided
-//                   by 5 MHz or more.)
-//   push_down       the same push, channel 14 transmit: the search picks band 6, its code 33 pushes it down
-//                   further below the channel: the pair is (6, 7) and the pick keeps 7; a true lock there
-//   pick_up         RACE_OFS 1: the search ends in band 8, below channel 24 receive; the pick at the calibrated
-//                   code keeps the upper band of the pair, 9, the nearest (its lock VTUNE nearest 0.9 V)
-//   pick_down       RACE_OFS 40: the search ends in band 8, above channel 19 receive; the sign race makes the
-//                   pair (7, 8) and the pick keeps 7, the nearest
-//   pick_tie        the tank drifted 11.715 fF so that channel 20 receive lies on a tie of bands 8 and 9 at
-//                   band 9's code, where the search ends (lock VTUNEs within 1 mV in distance from the
-//                   centre): either
-//   pick_edge0      drifted -82 fF: channel 11 receive above band 0's centre and below none: band 0
-//   pick_edge15     drifted +88 fF: channel 26 transmit below band 15's centre: band 15
-//   reclose         channel 17 transmit; as the loop first closes, the tank gains 1.4 band steps of
-//                   capacitance: the loop settles with VTUNE above the window (TUNE_HI), LOCK stays low, and
-//                   after T_RAIL BAND steps up and the loop closes again: a true lock in band 8 within
-//                   51 + 26 us of EN, with two closes and no LOCK before the second
-//   fast_0p3        the second review's case 1: channel 26 transmit, VTUNE held from the close where the VCO
-//                   runs 0.3 % fast, inside the window: the divider drifts early by 30 ps a cycle and is
-//                   more than 1.2 ns early for 240 cycles in a row, which only the FDIV_DLY sample sees; no
-//                   LOCK in 20 us; released, the loop locks in the same close
-//   window_gate     channel 17 transmit with TUNE_HI's threshold moved to 0.85 V: the loop locks in band 7 at
-//                   VTUNE about 0.92 V, phase-clean within T_RAIL, but LOCK stays low while TUNE_HI is set;
-//                   after T_RAIL BAND steps up to 8 (VTUNE about 0.52 V) and LOCK rises there
-//   band_err        reclose's drift with 4 band steps: the loop rails at both closes; BAND_ERR after the second,
-//                   one band step only, the loop parked (VT_HOLD 1, CP_EN 1), LOCK low (F17)
-//   race_fast_3, race_fast_1, race_slow_3, race_slow_1
-//                   the divider replaced by an ideal FDIV 3 % and 1 % above, and 3 % and 1 % below REF
-//                   (F2): every search race reads fast (BAND 0 after the search) or slow (BAND 15)
-//   all_los         cold start of all 32 LOs (channels 11..26, receive and transmit): every one a true lock
-//                   within 51 us, VTUNE inside the window, in the model's nearest band (the band whose lock
-//                   VTUNE at the LO's calibrated code lies nearest 0.9 V) or one whose lock VTUNE lies at most
-//                   30 mV further (F1, F17); one line with the worst figures and the LOs that took the other
-//                   band of a near tie
-//   gate_lock       200 REF cycles in a steady lock: no edge on any gated clock (the sequencer's, the stored
-//                   registers', the monitor's REF, the race counter's FDIV), REF and FDIV running
-//   gate_chan       in lock, the sequencer's clock stopped for 50 cycles; a CHANNEL write opens it for the edge
-//                   after the write, where the sequencer acts on the restart (one gated edge, state CAL's start)
-//   en_off          EN written 0 in lock: bias, amplitude, pump and divider off, LOCK low
-//   gate_en         the same as gate_chan for that write: the gate opens for the edge after it, state OFF and
-//                   BIAS_EN low there
-//   reset_in_lock   reset in lock: no X or Z, reset values on every output
-// A watchdog at 5 ms of simulated time (the run ends near 1.3 ms) ends a bench whose wait never ends, with
-// one failure more.
+// logic bench, katydid_ctrl around tb/pll_model.sv; one line a case, then failures = N
 `timescale 1ns/1ps
 
 module ctrl_tb;
-    localparam real BUDGET_US   = 51.0;    // cold start (architecture)
-    localparam real RECLOSE_US  = 26.0;    // one re-close adds at most this
-    localparam real TRUE_LOCK_NS = 1.0;
+    localparam real BUDGET_US   = 51.0;    // cold start
+    localparam real RECLOSE_US  = 26.0;    // one re-close
+    localparam real TRUE_LOCK_NS = 1.0;    // |REF - FDIV|
 
     logic       ref_clk = 1'b0;
-    logic       rst_n = 1'b1;     // falls at 1 ns: the asynchronous reset acts on that edge
+    logic       rst_n = 1'b1;     // falls at 1 ns
     logic       bus_we = 1'b0;
     logic [4:0] bus_addr = '0;
     logic [7:0] bus_wdata = '0;
@@ -121,8 +45,7 @@ module ctrl_tb;
 
     int failures = 0;
 
-    // edges of the gated clocks (ckgate): the sequencer's REF, the stored registers', the monitor's REF, the
-    // race counter's FDIV; and of REF and FDIV themselves
+    // gated and free clock edges
     int n_ref_seq = 0, n_wclk = 0, n_ref_iq = 0, n_race_g = 0, n_ref = 0, n_fdiv = 0;
     always @(posedge dut.ref_seq)     n_ref_seq++;
     always @(posedge dut.u_regs.wclk) n_wclk++;
@@ -135,8 +58,7 @@ module ctrl_tb;
         g_seq = n_ref_seq; g_w = n_wclk; g_iq = n_ref_iq; g_race = n_race_g; g_ref = n_ref; g_fdiv = n_fdiv;
     endtask
 
-    // +trace=FILE: the cold start of channel 26 transmit sampled every 10 ns into FILE (for
-    // tb/plot_coldstart.py; make rtl-plot)
+    // +trace=FILE, channel 26 transmit cold start, make rtl-plot
     string trace_file;
     int    trace_fd = 0;
     bit    tracing = 1'b0;
@@ -146,15 +68,15 @@ module ctrl_tb;
             $fdisplay(trace_fd, "%0.3f %0.4f %0d %0d %0d %0d %0d %0d %0d", $realtime / 1000.0, m.vtune, band, amp,
                       det_en, vt_hold, mmd_rstn, lock, lol);
 
-    // --- |REF - FDIV| over the last 10 FDIV edges -----------------------------------------------------
+    // |REF - FDIV|, last 10 fdiv edges
     real err_hist [10];
     int  err_i = 0;
     always @(posedge fdiv) begin
         real e, t_r;
         #0;
         t_r = m.t_ref_last;
-        e = $realtime - t_r;                 // FDIV after the last REF edge, 0..10 ns
-        if (e > 5.0) e = e - 10.0;           // nearer to the next REF edge: FDIV early
+        e = $realtime - t_r;                 // 0..10 ns after REF
+        if (e > 5.0) e = e - 10.0;           // early
         err_hist[err_i % 10] = (e < 0.0) ? -e : e;
         err_i++;
     end
@@ -164,8 +86,7 @@ module ctrl_tb;
         return (err_i < 10) ? 99.0 : mx;
     endfunction
 
-    // --- the fine SAR's reading against the model: the last FINE race of a pick gives the code; the lower
-    // band's true distance below the channel, at the parked VTUNE and the code, is taken at that race ------
+    // fine sar code and the model's distance, at the last fine race
     int  fine_code = -1, fine_band = -1;
     real fine_true_hz = 0.0;
     always @(posedge ref_clk)
@@ -176,25 +97,25 @@ module ctrl_tb;
             fine_true_hz = 2.0e8 * (24.0 + dut.n_word[19:0] / 1048576.0) - m.vco_hz(band, m.vtune, amp);
         end
     real FINE_Q_HZ;
-    initial FINE_Q_HZ = 2.0e8 * dut.u_seq.FINE_Q / 16384.0;   // the SAR step at the VCO
+    initial FINE_Q_HZ = 2.0e8 * dut.u_seq.FINE_Q / 16384.0;   // sar step at the vco
 
-    // --- the band at each start of a calibration, and at each close ---------------------------------------
+    // band at each calibration and close
     logic [3:0] band_at_cal [$];
     logic [3:0] band_at_close [$];
     always @(posedge det_en)  band_at_cal.push_back(band);
     always @(negedge vt_hold) band_at_close.push_back(band);
 
-    // --- the codes applied during the first calibration (CAL 0) -----------------------------------------------
+    // CAL 0 codes
     int amp_log [$];
     bit cal0_done = 1'b0;
     always @(amp)            if (det_en && !cal0_done) amp_log.push_back(amp);
     always @(negedge det_en) cal0_done = 1'b1;
 
-    // the search order of common.md, on the model's detector: the codes it applies, in order
+    // reference search order on the model's detector
     function automatic bit det_hi(input int b, input int a, input int t);
         return (t != 7) && (1.2 * a / m.code_cal(b) > 0.9 + 0.1 * t);
     endfunction
-    int seq [$];       // ref_cal's answer
+    int seq [$];       // ref_cal codes
     task automatic ref_cal(input int b, input int t);
         int code, a;
         seq.delete();
@@ -235,13 +156,12 @@ module ctrl_tb;
     endtask
 
     function automatic bit outputs_known();
-        // the reduction XOR is X when any bit is X or Z (Icarus 13's $isunknown of a concatenation reads 1
-        // for known values)
+        // reduction xor, not $isunknown (Icarus 13)
         return (^{band, amp, tgt, det_en, det_clk, icp, vt_hold, cp_en, mmd_rstn, p, bias_en,
                   lock, lol, amp_err, band_err, bus_rdata, iq_en, iq_tapa, iq_tapb, iq_sel}) !== 1'bx;
     endfunction
 
-    // a string from a choice (a ternary of two string literals is padded to the longer in Icarus)
+    // not a ternary: Icarus pads string literals
     function automatic string pick(input bit c, input string a, input string b);
         if (c) return a;
         return b;
@@ -257,19 +177,18 @@ module ctrl_tb;
         end
     endtask
 
-    // the calibrated code of band b (the smallest with a swing above 1.2 V)
+    // calibrated code, least above 1.2 V
     function automatic int cal_code(input int b, input int t);
         int c;
         for (c = 1; c < 63; c++) if (1.2 * c / m.code_cal(b) > 0.9 + 0.1 * t) return c;
         return 63;
     endfunction
 
-    // the nearest band (F1): the band whose lock VTUNE lies nearest the window centre (0.9 V), every band
-    // at the LO's calibrated code (AMP as the logic left it), DET_EN 0, on the model's VCO as it stands
+    // nearest band (F1), lock VTUNE nearest 0.9 V at the code in use
     function automatic real lo_hz(input int k, input bit tx);
         return 2.0e6 * (2405 + 5 * (k - 11) - (tx ? 0 : 2));
     endfunction
-    // VTUNE at which band b runs at the LO's VCO frequency at code a (bisection on 0..1.8 V); -1 outside
+    // lock VTUNE by bisection, -1 outside
     function automatic real lock_v(input int k, input bit tx, input int b, input int a);
         real ft, lo, hi, mid;
         bit  below;
@@ -299,10 +218,9 @@ module ctrl_tb;
         return bb;
     endfunction
 
-    // a band as good as the nearest: its lock VTUNE lies at most NEAR_TOL_V further from the centre than
-    // the nearest's (the other band of a near tie)
+    // near tie
     localparam real NEAR_TOL_V = 0.030;
-    // a race resolves the MASH's +-1 I period over its 256 FDIV edges: 1/6144 of f, 0.8 MHz at the VCO
+    // race resolution, 1 I period in 256 edges
     localparam real FINE_TOL = 0.8e6;
     function automatic bit band_ok(input int k, input bit tx, input int b);
         return vt_dist(k, tx, b) <= vt_dist(k, tx, nearest_band(k, tx)) + NEAR_TOL_V;
@@ -321,7 +239,7 @@ module ctrl_tb;
         band_at_cal.delete(); band_at_close.delete(); amp_log.delete(); cal0_done = 1'b0;
     endtask
 
-    // wait for LOCK; t_us is the time from now, -1 on a time-out
+    // wait for LOCK, -1 on time-out
     task automatic wait_lock(input real timeout_us, output real t_us);
         real t0;
         t0 = $realtime;
@@ -338,7 +256,7 @@ module ctrl_tb;
         disable fork;
     endtask
 
-    // the checks of a true lock, at LOCK's rise
+    // true lock checks
     task automatic lock_checks(input string name, input int k, input bit tx, input real t_us,
                                input real budget_us, input int band_want);
         int    f0;
@@ -369,8 +287,7 @@ module ctrl_tb;
         wait_lock(100.0, t_us);
     endtask
 
-    // a cold start with RACE_OFS ofs (0: its reset value) and the tank drifted by drift from the start: the
-    // search ends in band bs, the pick in bw, the nearest (tie: in bw or bw + 1, within NEAR_TOL_V)
+    // pick case, search ends in bs, pick in bw
     task automatic pick_case(input string nm, input int k, input bit tx, input int ofs, input real drift,
                              input int bs, input int bw, input bit tie);
         real t_us, v0, v1;
@@ -399,15 +316,13 @@ module ctrl_tb;
         m.c_drift = 0.0;
     endtask
 
-    // --- the I/Q monitor through the register bus ---------------------------------------------------------
-    // IQ (16): w [0] IQ_START; r [1] DONE [2] VALID [3] FLAG [4] EN. IQ_READ (17): the reading D.
-    bit iq_asked = 1'b0;                // an IQ start was written and its measurement has not ended
-    int iq_en_unasked = 0;              // rises of IQ_EN with no IQ start written
+    // i/q monitor through the bus, IQ 16, IQ_READ 17
+    bit iq_asked = 1'b0;                // measurement asked
+    int iq_en_unasked = 0;              // IQ_EN rises unasked
     int iq_starts = 0, iq_valid_early = 0;
     always @(posedge iq_en) if (!iq_asked) iq_en_unasked++;
 
-    // one measurement: IQ_START written, IQ read each cycle until DONE, then IQ_READ; checks that the start
-    // cleared VALID, FLAG and DONE and that neither VALID nor FLAG rose before DONE
+    // one measurement through the bus
     task automatic iq_measure(input string name, input real err, input int mode,
                               output logic signed [7:0] d, output logic [7:0] st, output int cyc);
         logic [7:0] r0;
@@ -438,7 +353,7 @@ module ctrl_tb;
         m.iq_err_deg = 0.0; m.iq_mode = 0;
     endtask
 
-    // a reading of Q err degrees late: D within 2 counts of 8 err, VALID, FLAG as want_flag
+    // angle case, D within 2 of 8 err
     task automatic iq_angle_case(input string name, input real err, input bit want_flag);
         logic signed [7:0] d;
         logic [7:0] st;
@@ -456,7 +371,7 @@ module ctrl_tb;
                  name, m.f_i / 1e9, err, d, want, st[2], st[3], cyc, pick(failures == f1, "pass", "FAIL"));
     endtask
 
-    // a garbled LO: not VALID, no FLAG
+    // garbled lo
     task automatic iq_garbled_case(input string name, input int mode, input string what);
         logic signed [7:0] d;
         logic [7:0] st;
@@ -471,7 +386,7 @@ module ctrl_tb;
                  name, m.f_i / 1e9, what, dut.u_iq.n_i, dut.u_iq.n_q, st[2], st[3], d, pick(failures == f1, "pass", "FAIL"));
     endtask
 
-    // --- a bench that stops waiting fails: the whole run is far below 5 ms of simulated time ---------------
+    // watchdog, run ends near 1.3 ms
     localparam real WATCHDOG_NS = 5.0e6;
     initial begin
         #(WATCHDOG_NS);
@@ -480,7 +395,7 @@ module ctrl_tb;
         $finish;
     end
 
-    // --- cases --------------------------------------------------------------------------------------------
+    // cases
     real  t_us, t_en;
     int   f0, b0, k;
     logic [7:0] regs_before [18], r;
@@ -533,7 +448,7 @@ module ctrl_tb;
         $display("%-14s 18 writes out of range refused, WERR set and cleared, registers and LOCK unchanged: %s",
                  "refused", pick(failures == f0, "pass", "FAIL"));
 
-        // the I/Q monitor in lock at channel 11 receive (LO 2.403 GHz), through the register bus
+        // i/q monitor in lock, channel 11 receive
         f0 = failures;
         check(iq_en_unasked == 0 && !iq_en, "iq_off: IQ_EN rose with no IQ start written");
         bus_read(5'd16, r);
@@ -565,15 +480,14 @@ module ctrl_tb;
         $display("%-14s VALID low from reset and after each of the %0d starts until DONE: %s", "iq_valid_low",
                  iq_starts, pick(failures == f0, "pass", "FAIL"));
 
-        // channel write in lock, then RX/TX write; the write opens the sequencer's clock gate for the edge
-        // that acts on it (gate_chan)
+        // gate_chan, chan_write, txrx_write
         f0 = failures;
         repeat (50) @(negedge ref_clk);
         gate_mark();
         repeat (50) @(negedge ref_clk);
         check(lock && n_ref_seq == g_seq, $sformatf("gate_chan: %0d edges of the sequencer's clock in 50 cycles of lock", n_ref_seq - g_seq));
         b0 = n_ref_seq - g_seq;
-        bus_write(5'd1, 8'd26);          // taken at a REF edge; restart high until the next
+        bus_write(5'd1, 8'd26);          // restart for one edge
         gate_mark();
         @(posedge ref_clk); #1;
         check(n_ref_seq - g_seq == 1, $sformatf("gate_chan: %0d edges of the sequencer's clock at the edge after the write, want 1", n_ref_seq - g_seq));
@@ -619,7 +533,7 @@ module ctrl_tb;
                      pick(failures == f0, "pass", "FAIL"));
         end
 
-        // the gated clocks in a steady lock
+        // gate_lock
         f0 = failures;
         gate_mark();
         repeat (200) @(negedge ref_clk);
@@ -670,7 +584,7 @@ module ctrl_tb;
         wait_lock(BUDGET_US + RECLOSE_US, t_us);
         lock_checks("rail", 26, 1'b1, t_us, RECLOSE_US, b0 + 1);
 
-        // VTUNE held at the bottom rail in lock (channel 20 receive: band 8 at about 0.78 V, band 7 inside)
+        // VTUNE held at the bottom rail, channel 20 receive
         f0 = failures;
         cold_start("rail_lo", 20, 1'b0, 3, t_us);
         check(t_us > 0.0, "rail_lo: no LOCK before the case");
@@ -698,7 +612,7 @@ module ctrl_tb;
         lock_checks("tgt7", 18, 1'b1, t_us, BUDGET_US, band);
         $display("%-14s AMP_ERR %0d with AMP %0d: %s", "tgt7", amp_err, amp, pick(failures == f0, "pass", "FAIL"));
 
-        // push on each side after recalibration
+        // push_up, push_down
         for (int s = 0; s < 2; s++) begin
             string nm;
             int    kk, bs, bw;
@@ -717,16 +631,14 @@ module ctrl_tb;
             lock_checks(nm, kk, tt, t_us, BUDGET_US, bw);
         end
 
-        // the pick at the calibrated code (F1): RACE_OFS 1 makes the search end below the channel and the pick
-        // step up; RACE_OFS 40 (31 MHz) makes it end above and the pick step down; a tank drift puts channel
-        // 20 receive on a near tie, and channel 11 receive and 26 transmit into bands 0 and 15
+        // pick at the calibrated code (F1)
         pick_case("pick_up",    24, 1'b0,  1,   0.0,     8,  9, 1'b0);
         pick_case("pick_down",  19, 1'b0, 40,   0.0,     8,  7, 1'b0);
         pick_case("pick_tie",   20, 1'b0,  0,  11.715e-15, 9,  8, 1'b1);
         pick_case("pick_edge0", 11, 1'b0,  0, -82.0e-15, 0,  0, 1'b0);
         pick_case("pick_edge15", 26, 1'b1, 0,  88.0e-15, 15, 15, 1'b0);
 
-        // a VCO 0.3 % fast, held, inside the window
+        // fast_0p3
         f0 = failures;
         begin
             bit    lock_seen;
@@ -754,7 +666,7 @@ module ctrl_tb;
                      "fast_0p3", v_fast, pick(lock_seen, "rose", "stayed low"), t_us, band, pick(failures == f0, "pass", "FAIL"));
         end
 
-        // LOCK only with the window comparator clear
+        // window_gate
         f0 = failures;
         begin
             bit lock_early;
@@ -779,7 +691,7 @@ module ctrl_tb;
                      "window_gate", b0, band, m.vtune, t_us, pick(failures == f0, "pass", "FAIL"));
         end
 
-        // a drift as the loop closes: one re-close, then BAND_ERR
+        // reclose, band_err
         for (int s = 0; s < 2; s++) begin
             string nm;
             bit    lock_early;
@@ -824,7 +736,7 @@ module ctrl_tb;
             end
         end
 
-        // ideal FDIV above and below REF in the band race
+        // race_fast, race_slow
         for (int s = 0; s < 4; s++) begin
             real   pc;
             string nm;
@@ -843,7 +755,7 @@ module ctrl_tb;
                      band_at_cal[1], bw, pick(failures == f0, "pass", "FAIL"));
         end
 
-        // every LO
+        // all_los
         f0 = failures;
         begin
             real t_max, e_max, v_min, v_max;
@@ -859,8 +771,7 @@ module ctrl_tb;
                     f1 = failures;
                     fine_code = -1;
                     cold_start("all_los", kk, tt[0], 3, t_us);
-                    // the SAR's m = FINE_Q (code + 1/2) against the true distance: within half a step and the
-                    // race's resolution (FINE_TOL), where the distance lies inside the SAR's span
+                    // sar reading, half a step plus FINE_TOL
                     if (fine_code >= 0 && fine_true_hz > 0.0 && fine_true_hz < 31.0 * FINE_Q_HZ) begin
                         fe = (fine_code + 0.5) * FINE_Q_HZ - fine_true_hz;
                         if (fe < 0.0) fe = -fe;
@@ -890,7 +801,7 @@ module ctrl_tb;
                      "all_los", n_ok, n_near, 1e3 * NEAR_TOL_V, near_s, t_max, e_max, v_min, v_max, fe_max / 1e6, n_fine, pick(failures == f0, "pass", "FAIL"));
         end
 
-        // EN off in lock, then reset in lock
+        // gate_en, en_off, reset_in_lock
         f0 = failures;
         cold_start("en_off", 14, 1'b1, 3, t_us);
         check(t_us > 0.0, "en_off: no LOCK before the case");
@@ -898,7 +809,7 @@ module ctrl_tb;
         gate_mark();
         repeat (50) @(negedge ref_clk);
         b0 = n_ref_seq - g_seq;
-        bus_write(5'd0, 8'h02);          // EN 0, taken at a REF edge
+        bus_write(5'd0, 8'h02);          // EN 0
         gate_mark();
         @(posedge ref_clk); #1;
         begin

@@ -1,30 +1,8 @@
-// bench of rtl/iq_mon.sv alone, around the behavioural block tb/iq_monitor_beh.sv on ideal I and Q edges
-// (I at the LO, Q a quarter period plus e degrees later). Each case prints one line in words ending "pass"
-// or "FAIL"; then one "failures = N" line (failed checks); no other line carries an equals sign. A reading
-// passes within the search's quantisation, |D - 8e| <= 2 (each of the four taps is the largest below AVG).
-//   reset          EN, VALID, FLAG, DONE low, SEL 0, taps 32, no X, in reset and after it
-//   en_valid_ch11  channel 11 receive (LO 2.403 GHz, CLK 6.66 ns): EN -> VALID in REF cycles, at most 16
-//   en_valid_ch26  channel 26 transmit (LO 2.480 GHz): the same
-//   late_5, early_5, late_1, early_1
-//                  Q +-5 and +-1 degrees at 2.403 GHz: D within 2 of 8e, VALID, FLAG only at 5
-//   tx_late_5, tx_early_1
-//                  the same at 2.480 GHz
-//   chop_5         2.480 GHz, Q 5 degrees late, comparator offsets +12 mV (A) and -9 mV (B), 1.5 ps of
-//                  gate-input skew: D 40 +- 2 (each pair cancels its comparator, the swap the skew)
-//   q_stuck        Q stuck low: VALID 0, FLAG 0, READING 0
-//   q_third        Q at a third of the LO, its wave at four phases: each VALID 0, FLAG 0, READING 0
-//   i_missing      I stuck low: CLK never runs; the measurement still ends, VALID 0, READING 0
-//   lo_low         LO at 2.0 GHz (n_I 4): VALID 0, READING 0
-//   window_steps   the /64 streams into the logic delayed 0..15 ns in 1 ns steps (every alignment of the
-//                  REF grid on their edges and half a cycle more), at 2.403 and 2.480 GHz: a good Q VALID and
-//                  read right at each step, Q at a third of the LO (four phases) VALID 0 at each step
-//   start_clears   a start after a valid, flagged measurement drops VALID, FLAG, DONE at once; a start in the
-//                  middle of a measurement begins it again (EN low OFF cycles, then a whole run)
-//   en_window      EN high only from the start to DONE, and low for 30 cycles after
+// iq_mon bench on the behavioural block; a reading passes at |D - 8e| <= 2
 `timescale 1ns/1fs
 
 module iq_mon_tb;
-    localparam int WIN = 16;
+    localparam int WIN = 16;    // EN to VALID, REF cycles
 
     logic ref_clk = 1'b0, rst_n = 1'b1, start = 1'b0;
     logic clk, cmpa, cmpb, cnt_i, cnt_q, en, sel, flag, valid, done;
@@ -33,7 +11,7 @@ module iq_mon_tb;
 
     always #5 ref_clk = ~ref_clk;
 
-    // LO: mode 0 quadrature, 1 Q stuck, 2 Q at a third of the rate, 3 I missing
+    // lo, mode 0 quadrature, 1 Q stuck, 2 Q at f/3, 3 I missing
     real f_ghz = 2.403, e_deg = 0.0, q3_ph = 0.0, cnt_dly = 0.0;
     int  mode = 0;
     logic lo_m = 1'b0, lo_q0 = 1'b0, lo_q3 = 1'b0, lo_q3d = 1'b0;
@@ -46,7 +24,7 @@ module iq_mon_tb;
     assign lo_i = (mode == 3) ? 1'b0 : lo_m;
     assign lo_q = (mode == 1) ? 1'b0 : (mode == 2) ? lo_q3d : lo_q0;
 
-    // an ideal block and one with comparator offsets and gate skew
+    // ideal and non-ideal blocks
     logic clk0, clk1, ca0, ca1, cb0, cb1, ci0, ci1, cq0, cq1;
     bit   nonideal = 0;
     iq_monitor_beh u_blk0 (
@@ -56,7 +34,7 @@ module iq_mon_tb;
         .lo_i(lo_i), .lo_q(lo_q), .en(en), .sel(sel), .tapa(tapa), .tapb(tapb),
         .clk(clk1), .cmpa(ca1), .cmpb(cb1), .cnt_i(ci1), .cnt_q(cq1));
 
-    // the /64 streams into the logic, cnt_dly late (window_steps)
+    // /64 streams, cnt_dly late
     logic ci_x, cq_x, ci_dl = 1'b0, cq_dl = 1'b0;
     assign ci_x = nonideal ? ci1 : ci0;
     assign cq_x = nonideal ? cq1 : cq0;
@@ -69,7 +47,7 @@ module iq_mon_tb;
     assign cnt_i = ci_dl;
     assign cnt_q = cq_dl;
 
-    // the REF registers on REF through the clock gate, as in katydid_ctrl
+    // gated REF, as in katydid_ctrl
     logic busy, ref_g;
     ckgate u_cg (.clk(ref_clk), .en(busy), .gclk(ref_g));
 
@@ -101,8 +79,7 @@ module iq_mon_tb;
         @(negedge ref_clk) start = 1'b0;
     endtask
 
-    // one measurement from idle: cyc = REF edges from EN's rise to DONE's (EN rises on the start's edge);
-    // quiet = VALID and FLAG low and EN high until DONE; clk_n = CLK's rising edges meanwhile
+    // one measurement from idle
     task automatic measure(output int cyc, output bit quiet, output int clk_n);
         int c0;
         repeat (5) @(negedge ref_clk);
@@ -252,7 +229,7 @@ module iq_mon_tb;
               "start_clears: VALID, FLAG, DONE and READING low, EN high after the start");
         repeat (8) @(negedge ref_clk);
         check({valid, flag, done, en} === 4'b0001, "start_clears: still low and measuring 8 cycles in");
-        pulse_start();                  // again, in the middle
+        pulse_start();                  // restart mid-run
         check(en === 1'b0, "start_clears: EN low after a start during a measurement");
         n = 0;
         while (!en && n < 10) begin @(posedge ref_clk); #1; n++; end

@@ -1,21 +1,14 @@
-// behavioural model of the block iq_monitor for the logic benches, on the LO's I and Q edges (lo_i, lo_q:
-// LO_IP and LO_QP; the N lines are their complements and give the same waves):
-//   x0 = I xor Qb, x1 = Q xor Ib, x2 = I xnor Qb, x3 = Q xnor Ib    (Ib, Qb: a gate's B input, SKEW_PS late)
-//   avg_k: two RC sections of TAU_NS on VDD x_k, held at VDD/2 while EN = 0, run from there when EN rises
-//   SEL 0: A sees avg0, B avg1; SEL 1: A avg2, B avg3
-//   CMPA = avgA > VDD (148 + TAPA)/360 + VOS_A, decided on CLK's falling edge, CMP_DLY_NS later, held (B alike)
-//   CLK = LO_IP / 16 (bit 3 of a count of I edges), CLK_DLY_NS late; CNT_I, CNT_Q = LO_IP / 64, LO_QP / 64
-//   (bit 5); all three held low while EN = 0
+// behavioural iq_monitor for the logic benches
 `timescale 1ns/1fs
 
 module iq_monitor_beh #(
     parameter real VDD        = 1.8,
-    parameter real TAU_NS     = 2.0,   // each section: the block's two-pole averager
+    parameter real TAU_NS     = 2.0,   // each of two rc sections
     parameter real VOS_A      = 0.0,   // comparator offsets, V
     parameter real VOS_B      = 0.0,
-    parameter real SKEW_PS    = 0.0,   // a gate's B input late by this
-    parameter real CLK_DLY_NS = 0.2,   // the CLK buffer
-    parameter real CMP_DLY_NS = 0.3    // comparator decision after CLK's falling edge
+    parameter real SKEW_PS    = 0.0,   // gate B input late
+    parameter real CLK_DLY_NS = 0.2,   // clk buffer
+    parameter real CMP_DLY_NS = 0.3    // decision after clk's fall
 ) (
     input  logic       lo_i, lo_q,
     input  logic       en,
@@ -25,7 +18,7 @@ module iq_monitor_beh #(
     output logic       cmpa, cmpb,
     output logic       cnt_i, cnt_q
 );
-    // gates
+    // gates, x0 = I ^ Qb, x1 = Q ^ Ib, x2, x3 their complements
     logic i_b, q_b;
     logic [3:0] x;
     assign #(SKEW_PS * 1e-3) i_b = lo_i;
@@ -35,7 +28,7 @@ module iq_monitor_beh #(
     assign x[2] = ~(lo_i ^ q_b);
     assign x[3] = ~(lo_q ^ i_b);
 
-    // averagers: exact two-section response to the piecewise-constant inputs, brought up to now at each change
+    // averagers, exact two-section response, VDD/2 while EN 0
     real v1 [4], v2 [4], u [4];
     real t_last = 0.0;
     bit  run = 1'b0;
@@ -63,7 +56,7 @@ module iq_monitor_beh #(
         end
     end
 
-    // comparators
+    // comparators, VDD (148 + TAP) / 360 + VOS; SEL 0 avg0, avg1, SEL 1 avg2, avg3
     real va, vb;
     initial begin cmpa = 1'b0; cmpb = 1'b0; end
     always @(negedge clk) begin
@@ -74,7 +67,7 @@ module iq_monitor_beh #(
         cmpb <= #(CMP_DLY_NS) (vb > VDD * (148.0 + tapb) / 360.0 + VOS_B);
     end
 
-    // count chains
+    // counts, CLK = LO_IP / 16, CNT = LO / 64, low while EN 0
     logic [5:0] ci = '0, cq = '0;
     always @(posedge lo_i or negedge en) if (!en) ci <= '0; else ci <= ci + 1'b1;
     always @(posedge lo_q or negedge en) if (!en) cq <= '0; else cq <= cq + 1'b1;

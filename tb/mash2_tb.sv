@@ -1,32 +1,12 @@
-// mash2_tb -- Icarus bench of the second-order MASH (rtl/mash2.sv).
-//
-// For each frac in FRACS, from a reset, over NCYC = 2^17 cycles at 100 MHz:
-//   range      y in {-1, 0, 1, 2} at every cycle
-//   mean       |mean(y) - frac/2^20| <= 1e-5, the window starting at the first y that carries frac
-//              (the second edge after reset). Over K cycles sum(y) - K frac/M = c2(K) - acc1(K-1)/M + D/M,
-//              D the dither count: in (-1, 1 + K/(2M)], so the window mean is exact only to about 1/K.
-//              2^16 cycles (1.5e-5) cannot hold 1e-5 for every frac; 2^17 (8.1e-6 with the dither) can.
-//   mean16     the mean case, |mean(y) - frac/2^20| <= 1e-5 over the first 2^16 cycles of the
-//              same window, checked for every frac as well
-//   phase      |sum(y) - n frac/2^20| <= 1.1 at every n: the accumulated phase error of the divider
-//              stays within that bound
-//   reference  y matches, cycle by cycle, an integer model of y = z^-1 (frac + d)/M - (1 - z^-1)^2 E2
-//              written from the equations, with its own copy of the documented LFSR (x^23 + x^18 + 1,
-//              seed 5A3C96 hex)
-//   edges      y does not move between a falling and the next rising clk edge
-// and once: rst_n low in mid-cycle clears y at once (asynchronous reset), and a second run of the same
-// frac after reset repeats the first sequence (fixed seed).
-//
-// Prints one line a case in words, then "failures = N" (the count of failed checks). No other line
-// carries an equals sign: the sign-off reads every "name = number" line as a figure.
+// mash2 bench: range, mean, phase, reference model, edges, reset; one line a case, then failures = N
 `timescale 1ns/1ps
 
 module mash2_tb;
-    localparam int  NCYC   = 131072;
+    localparam int  NCYC   = 131072;  // 2^17, 8.1e-6 worst mean; 2^16 misses 1e-5
     localparam real M      = 1048576.0;
-    localparam real TOL    = 1.0e-5;
-    localparam real PHMAX  = 1.1;
-    localparam int  LAT    = 1;       // y after the first edge is still 0: c1 of that edge shows one edge later
+    localparam real TOL    = 1.0e-5;  // mean error
+    localparam real PHMAX  = 1.1;     // accumulated phase, I periods
+    localparam int  LAT    = 1;       // first y carries no frac
 
     logic              clk = 1'b0;
     logic              rst_n = 1'b0;
@@ -39,13 +19,13 @@ module mash2_tb;
 
     always #5 clk = ~clk;
 
-    // y must hold between the falling edge and the next rising edge
+    // y steady from fall to rise
     logic signed [2:0] y_at_fall;
     int                edge_err = 0;
     always @(negedge clk) y_at_fall = y;
     always @(posedge clk) if (rst_n && y !== y_at_fall) edge_err++;
 
-    // --- reference model, from the equations --------------------------------------------------
+    // reference model, lfsr x^23 + x^18 + 1, seed 5A3C96
     logic [22:0] r_lfsr;
     longint      r_a1, r_a2;
     int          r_c1q, r_c2q, r_y;
@@ -55,7 +35,7 @@ module mash2_tb;
         r_a1 = 0; r_a2 = 0; r_c1q = 0; r_c2q = 0; r_y = 0;
     endtask
 
-    // one clock of the reference; returns the y that the RTL shows after this edge
+    // one reference clock
     task automatic ref_step(input longint f);
         longint s1, s2;
         int c1, c2, d;
@@ -70,7 +50,7 @@ module mash2_tb;
         r_lfsr = {r_lfsr[21:0], r_lfsr[22] ^ r_lfsr[17]};
     endtask
 
-    // --- one case ----------------------------------------------------------------------------------
+    // one case
     int seq_first [NCYC];
 
     task automatic run_case(input int f, input bit keep_seq, input bit cmp_seq);
@@ -83,14 +63,14 @@ module mash2_tb;
         frac  = f[19:0];
         ref_reset();
         repeat (3) @(posedge clk);
-        #2 rst_n = 1'b1;                 // release away from the edge
+        #2 rst_n = 1'b1;                 // away from the edge
         edge_err = 0;
         sum_y = 0; phmax = 0.0; ymin = 3; ymax = -2; mism = 0; seq_diff = 0;
 
         for (int n = 0; n < NCYC + LAT; n++) begin
             @(posedge clk);
             ref_step(f);
-            #1;                          // y settles after the edge
+            #1;                          // y settles
             if (int'(y) !== r_y) mism++;
             if (keep_seq && n < NCYC) seq_first[n] = int'(y);
             if (cmp_seq && n < NCYC && seq_first[n] != int'(y)) seq_diff++;
@@ -130,7 +110,7 @@ module mash2_tb;
                  verdict);
     endtask
 
-    // asynchronous reset: y back to 0 before the next edge
+    // asynchronous reset
     task automatic check_async_reset();
         @(posedge clk);
         #3 rst_n = 1'b0;
@@ -142,17 +122,16 @@ module mash2_tb;
             $display("asynchronous reset: y cleared one ns after rst_n fell, before the next edge: pass");
     endtask
 
-    int fracs [] = '{31457,      // 0.03 of 2^20, rounded (lowest channel)
-                     838861,     // 0.80 of 2^20, rounded (highest channel)
-                     0,          // integer channel: the dither alone moves y
-                     1,          // one LSB
-                     262144,     // 1/4, a rational limit-cycle case without dither
+    int fracs [] = '{31457,      // 0.03, lowest channel
+                     838861,     // 0.80, highest channel
+                     0,          // dither alone
+                     1,          // one lsb
+                     262144,     // 1/4, limit cycle without dither
                      524288,     // 1/2
-                     434343,     // an irrational-looking word
-                     1048575};   // full scale, y reaches 2 and -1
+                     434343,     // irregular word
+                     1048575};   // full scale
 
-    // sequence mode (+seq=N +frac=F): print "seq n y" for the first N outputs that carry frac, in the
-    // form benches/cosim/mash2_cosim_check.sp prints them, for make cosim-check to compare
+    // +seq=N +frac=F: sequence for make cosim-check
     task automatic print_seq(input int f, input int nseq);
         rst_n = 1'b0;
         frac  = f[19:0];
@@ -175,7 +154,7 @@ module mash2_tb;
         $display("mash2 bench: %0d cycles a case at 100 MHz", NCYC);
         foreach (fracs[i]) run_case(fracs[i], i == 0, 1'b0);
         check_async_reset();
-        run_case(fracs[0], 1'b0, 1'b1);      // same frac again after reset: same sequence
+        run_case(fracs[0], 1'b0, 1'b1);      // repeat, same sequence
         $display("failures = %0d", failures);
         $finish;
     end

@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""Plot of the logic bench's cold start of channel 26 transmit: VTUNE, BAND and AMP against time, with the
-sequence's phases (detector on, divider running, loop closed, LOCK).
+"""logic bench cold start, channel 26 transmit, doc/plots/logic_coldstart.png
 
-Generator of doc/plots/logic_coldstart.png, from the trace that tb/ctrl_tb.sv writes with +trace=FILE:
-
-    make rtl-plot        (runs the bench with +trace=build/rtl/coldstart.txt, then this script)
-
-Needs matplotlib (not used by CI).
+usage: make rtl-plot (needs matplotlib)
 """
 import sys
 
@@ -21,7 +16,7 @@ d = np.loadtxt(src, comments="#")
 if d.ndim != 2 or d.shape[0] < 100:
     sys.exit("plot_coldstart: no trace in %s" % src)
 t, vt, band, amp, det, hold, mrun, lock = (d[:, i] for i in range(8))
-t = t - t[np.argmax(amp > 0)]          # BIAS: AMP = AMP_START, two REF cycles after the EN write
+t = t - t[np.argmax(amp > 0)]          # from BIAS
 
 fig, ax = plt.subplots(3, 1, figsize=(7.0, 5.6), sharex=True, gridspec_kw={"height_ratios": [2, 1.3, 1]})
 ax[0].plot(t, vt, lw=0.8, color="C0")

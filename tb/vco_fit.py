@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
-"""Fit of the logic bench's VCO model (tb/pll_model.sv) to the tt band table of doc/notes/vco.md.
+"""fit of tb/pll_model.sv's vco to the tt band table of doc/notes/vco.md
 
-    f = 1 / (2 pi sqrt(L C)),  C = C_FIX + C_BANK (15 - band) - K_VAR (VTUNE - 0.9) + C_AMP AMP
-
-L = 1.2 nH (the coil). Each row of the table is a band at its calibrated code, at VTUNE 0.4 .. 1.4 V.
-C_AMP comes from the push at band 7 (f at AMP 30 minus f at AMP 40, +7.57 MHz at 4.8694 GHz); C_FIX,
-C_BANK and K_VAR are the least-squares fit of C over the 80 points with the C_AMP term taken out.
-Prints the parameters and the largest frequency error. Run: python3 tb/vco_fit.py
+f = 1 / (2 pi sqrt(L C)), C = C_FIX + C_BANK (15 - band) - K_VAR (VTUNE - 0.9) + C_AMP AMP
+usage: python3 tb/vco_fit.py
 """
 import math
 import re
@@ -16,7 +12,7 @@ import numpy as np
 
 L = 1.2e-9
 VT = [0.4, 0.65, 0.9, 1.15, 1.4]
-PUSH_HZ, F_CAL_HZ, C_CODES = 7.57e6, 4.8694e9, 10   # band 7: AMP 40 -> 30
+PUSH_HZ, F_CAL_HZ, C_CODES = 7.57e6, 4.8694e9, 10   # push at band 7, AMP 40 to 30
 
 
 def table(path):
@@ -39,6 +35,7 @@ def main():
         for v, f in zip(VT, fs):
             a.append([1.0, 15 - band, -(v - 0.9)])
             y.append(1.0 / ((2 * math.pi * f) ** 2 * L) - c_amp * code)
+    # least squares, push taken out
     x, *_ = np.linalg.lstsq(np.array(a), np.array(y), rcond=None)
     c_fix, c_bank, k_var = x
     err = 0.0
