@@ -1,21 +1,6 @@
 #!/usr/bin/env bash
-# flow/flow.sh -- the logic (katydid_ctrl) through the stock OpenROAD-flow-scripts on sky130hd, and the
-# `flow` bench's figures read from the flow's own reports:
-#   setup_slack_ns, hold_slack_ns  worst over the slow and fast corners, routed, extracted parasitics (the
-#                                  final report's metrics, 6_report.json; setup checked against 6_finish.rpt)
-#   drc_errors                     markers of the routed GDS under the platform's KLayout deck (make drc)
-#   power_mw                       total power in lock at the typical library (6_power_tt.rpt), with the lock's
-#                                  own switching activity: the routed netlist (6_final.v) on the kit's cell
-#                                  models in the lock bench (tb/ctrl_lock_tb.sv: a cold start at channel 26
-#                                  transmit, then 5 us in lock from 1 us after LOCK), its VCD of that window
-#                                  read by OpenSTA (read_vcd -scope ctrl_lock_tb/dut), every pin annotated;
-#                                  REF, REF_DLY, FDIV and FDIV_DLY at 100 MHz, the monitor's IQCLK removed
-#                                  (the bench fails if IQ_CLK moves in the window)
-# Everything goes under build/flow (WORK_HOME; the log is build/flow/flow.log); nothing is kept between runs.
-# A missing report, a line it cannot parse, or a negative slack whose path it cannot name stops it with one
-# line and no figure, exit 1.
-#   flow/flow.sh            the whole flow, then the figures (the bench; make flow)
-#   flow/flow.sh figures    the figures of the last run only
+# flow bench: ORFS on katydid_ctrl, figures from its reports, doc/notes/flow.md
+# usage: flow/flow.sh [figures]
 set -u -o pipefail
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -26,11 +11,10 @@ RES=$WORK/results/sky130hd/katydid/base
 LOGS=$WORK/logs/sky130hd/katydid/base
 LOG=$WORK/flow.log
 TT_LIB=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-# the kit's cell models for the routed netlist's simulation: FUNCTIONAL, flip-flops and latches 10 ps from
-# clock to output, every gate 0 ps, so the clock tree and the clock gates carry no skew into the simulation
+# kit cell models, FUNCTIONAL, no clock skew
 SC_HD_V=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LOCK=$WORK/lock
-# two OpenROAD threads: the machine's cores are shared
+# two threads, shared cores
 NUM_CORES=${NUM_CORES:-2}
 
 die() { echo "flow: $*"; exit 1; }
@@ -45,11 +29,11 @@ run_flow() {
   rm -rf "$WORK"
   mkdir -p "$WORK"
   local t0=$(date +%s)
-  # finish: synthesis to the routed, filled GDS and the final timing; drc: KLayout on 6_final.gds
+  # orfs to the routed gds, klayout drc
   make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" KATYDID_ROOT="$ROOT" \
     NUM_CORES=$NUM_CORES finish drc > "$LOG" 2>&1 \
     || { tail -5 "$LOG" | sed 's/^/  /'; die "the ORFS run failed ($LOG)"; }
-  # the lock's activity: the routed netlist in the lock bench, on the kit's cell models
+  # lock activity, routed netlist
   mkdir -p "$LOCK"
   iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -s ctrl_lock_tb -o "$LOCK/ctrl_lock_gl.vvp" \
     "$ROOT/tb/ctrl_lock_tb.sv" "$ROOT/tb/pll_model.sv" "$ROOT/tb/iq_monitor_beh.sv" "$RES/6_final.v" \
@@ -60,8 +44,7 @@ run_flow() {
   grep -qx 'failures = 0' "$LOCK/ctrl_lock_gl.log" \
     || { grep -v '^VCD' "$LOCK/ctrl_lock_gl.log" | sed 's/^/  /'; die "the lock bench failed on the routed netlist"; }
   grep -v -e '^VCD' -e 'finish called' -e '^failures' "$LOCK/ctrl_lock_gl.log" | sed 's/^/flow: routed netlist: /'
-  # power in lock at the typical library, from the routed design, its extracted parasitics and the window's
-  # activity on every pin; the clocks as they run in lock (FDIV at REF's rate, IQCLK still)
+  # power in lock, typical library, iqclk still
   openroad -no_init -exit -threads 1 /dev/stdin >> "$LOG" 2>&1 <<EOF || die "the typical-library power run failed ($LOG)"
 read_lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 read_lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef
@@ -81,7 +64,7 @@ EOF
   echo "flow: wall $(( $(date +%s) - t0 )) s; core, user and system (children): $(tail -1 "$WORK/times.txt")"
 }
 
-# One number from the flow's metrics (logs/.../6_report.json, written by the final report's report_metrics)
+# one metric of 6_report.json
 metric() {
   python3 -c 'import json, sys
 d = json.load(open(sys.argv[1]))
@@ -90,8 +73,7 @@ if not isinstance(v, (int, float)): sys.exit(1)
 print(f"{v:.4f}")' "$LOGS/6_report.json" "$1"
 }
 
-# The start and end points, and slack, of the worst path of a report_checks section (min or max) of
-# 6_finish.rpt (the section holds the worst path of each path group)
+# worst path of a report section
 path_of() {
   awk -v s="finish report_checks -path_delay $1" '
     index($0, s) { f = 1; next }
@@ -109,11 +91,11 @@ figures() {
     [ -s "$f" ] || die "missing $f"
   done
 
-  # Worst setup and hold slack over both corners, routed, with the extracted parasitics
+  # slack, both corners, routed
   local su ho rs
   su=$(metric finish__timing__setup__ws) || die "no finish__timing__setup__ws in 6_report.json"
   ho=$(metric finish__timing__hold__ws)  || die "no finish__timing__hold__ws in 6_report.json"
-  # the same setup slack in the report's own words
+  # cross-check in 6_finish.rpt
   rs=$(awk '$1 == "worst" && $2 == "slack" && $3 == "max" { print $4; n++ } END { if (n != 1) exit 1 }' \
     "$REP/6_finish.rpt") || die "no single 'worst slack max' line in 6_finish.rpt"
   [[ $rs =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || die "unparsed 'worst slack max $rs' in 6_finish.rpt"
@@ -129,7 +111,7 @@ figures() {
     fi
   done
 
-  # DRC markers: the count make drc wrote, checked against the report database's own items
+  # drc markers, count against lyrdb items
   local drc items
   drc=$(tr -d ' \n' < "$REP/6_drc_count.rpt")
   [[ $drc =~ ^[0-9]+$ ]] || die "unparsed 6_drc_count.rpt: '$drc'"
@@ -137,7 +119,7 @@ figures() {
   items=$(grep -c '<item>' "$REP/6_drc.lyrdb")
   [ "$items" = "$drc" ] || die "6_drc_count.rpt says $drc, 6_drc.lyrdb holds $items items"
 
-  # Total power: OpenSTA's Total row, its fourth number (watts), read with the window's activity on every pin
+  # total power, every pin annotated
   [ -s "$REP/6_power_tt_activity.rpt" ] || die "missing $REP/6_power_tt_activity.rpt"
   local nv nu
   nv=$(awk '$1 == "vcd" { print $2 }' "$REP/6_power_tt_activity.rpt")
