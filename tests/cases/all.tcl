@@ -1,4 +1,4 @@
-# every tcltest file here, non-zero exit on a failure
+# all tcltest files, exit 1 on a failure
 package require tcltest
 namespace import ::tcltest::*
 configure -testdir [file dirname [file normalize [info script]]] -singleproc 1

@@ -6,14 +6,12 @@ source [file join [file dirname [info script]] .. .. tcl iq.tcl]
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
-# Synthetic LO lines: rail-to-rail trapezoids with straight 40 ps edges, each given by its edge times.
-# The four lines are sampled at the union of all their corners, so I and Q are exactly piecewise linear
-# and their zero crossings are exact. The LO period is 1 / 2.44 GHz.
+# lo lines, 40 ps trapezoid edges, exact crossings at 2.44 GHz
 set T [expr {1.0 / 2.44e9}]
 set TR 40e-12
 set VDD 1.8
 
-# Breakpoints {t v ...} of one line: starts low, rises at each of rise, falls at each of fall.
+# breakpoints of one line, starting low
 proc line {rise fall tend} {
     global TR VDD
     set edges {}
@@ -29,7 +27,7 @@ proc line {rise fall tend} {
     return $pts
 }
 
-# Values of a breakpoint list at sorted times.
+# values at sorted times
 proc eval_at {pts times} {
     set out {}
     set i 0
@@ -45,15 +43,13 @@ proc eval_at {pts times} {
     return $out
 }
 
-# A standard normal deviate from Tcl's seeded generator (Box-Muller).
+# seeded normal deviate, box-muller
 proc gauss {} {
     set u [expr {1.0 - rand()}]
     return [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * rand())}]
 }
 
-# Four LO lines over n cycles: I and Q with duty dI, Q's rising crossing qr degrees and its falling crossing qf
-# degrees after I's (90 = exact quadrature), every edge moved by a normal jitter of sigma seconds, and
-# Q's period a factor qdiv of I's (1 normally). Returns {t ip in qp qn}.
+# four lo lines, {t ip in qp qn}; qr, qf in degrees, 90 quadrature
 proc lo_lines {n {qr 90.0} {qf 90.0} {dI 0.5} {sigma 0.0} {qdiv 1}} {
     global T
     set t0 0.3e-9
@@ -70,14 +66,14 @@ proc lo_lines {n {qr 90.0} {qf 90.0} {dI 0.5} {sigma 0.0} {qdiv 1}} {
         lappend qpr [expr {$a + $qr / 360.0 * $T + $sigma * [gauss]}]
         lappend qpf [expr {$a + $dI * $TQ + $qf / 360.0 * $T + $sigma * [gauss]}]
     }
-    # the N lines are the P lines' complements, with edges of their own jitter
+    # n lines, own jitter
     set inr {}; set inf {}; set qnr {}; set qnf {}
     foreach x $ipf { lappend inr [expr {$x + $sigma * [gauss]}] }
     foreach x $ipr { lappend inf [expr {$x + $sigma * [gauss]}] }
     foreach x $qpf { lappend qnr [expr {$x + $sigma * [gauss]}] }
     foreach x $qpr { lappend qnf [expr {$x + $sigma * [gauss]}] }
     set lines [list [line $ipr $ipf $tend] [line $inr $inf $tend] [line $qpr $qpf $tend] [line $qnr $qnf $tend]]
-    # the N lines start high: their first edge is a fall at the first rising edge of P
+    # n lines start high
     set l1 [lindex $lines 1]; set l3 [lindex $lines 3]
     lset lines 1 [start_high $l1]
     lset lines 3 [start_high $l3]
@@ -88,7 +84,7 @@ proc lo_lines {n {qr 90.0} {qf 90.0} {dI 0.5} {sigma 0.0} {qdiv 1}} {
     foreach l $lines { lappend out [eval_at $l $times] }
     return $out
 }
-# A line whose first edge is a fall starts (and stays until it) high.
+# high start before a first fall
 proc start_high {pts} {
     global VDD
     if {[lindex $pts 3] == $VDD} {
@@ -155,7 +151,7 @@ test iq-9 {the window sets the cycles measured} -body {
     list [dict get $r cycles] [near [dict get $r error_deg] 4 1e-6]
 } -result {8 1}
 
-# Breakpoints of line k (1..4) of a sampled set, and the same with its points after ts moved by d.
+# line k of a sampled set, and shifted points
 proc line_of {w k} {
     set out {}
     foreach x [lindex $w 0] y [lindex $w $k] { lappend out $x $y }
@@ -172,7 +168,7 @@ proc shift_after {pts ts d} {
     return $out
 }
 
-# ---- refusals: an error with a one-line reason, no figure ----
+# refusals
 test iq-refuse-1 {too few crossings in the window} -body {
     measure [lo_lines 40 94 94] 2e-9 3.3e-9
 } -returnCodes error -match glob -result {iq: too few crossings*}
@@ -231,7 +227,7 @@ test iq-refuse-8 {Q crossing three times in an I cycle (a runt low pulse on QP a
     iq::error_deg $t $ip $in [eval_at $pts $t] $qn 1e-9 15e-9
 } -returnCodes error -match glob -result {iq: * crossings of Q between I's*}
 
-# ---- the file reader ----
+# file reader
 set wave [file join [temporaryDirectory] iq_wave.txt]
 proc write_wave {file w names} {
     set f [open $file w]

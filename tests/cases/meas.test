@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] .. .. tcl meas.tcl]
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
-# A sampled sine of frequency f over n periods, 200 points a period.
+# sine, 200 points a period
 proc sine {f n {phase 0.0} {amp 1.0} {off 0.0}} {
     set t {}; set v {}
     set pi [expr {acos(-1)}]
@@ -198,7 +198,7 @@ cleanupTests
 test harmonic-1 {a 1 mV ripple at 100 MHz and 0.2 mV at 300 MHz on a drifting 0.74 V, over ten periods} -body {
     set t {}; set v {}
     set pi [expr {acos(-1)}]
-    # uneven steps, as a simulator's: 7 ps and 13 ps in turn
+    # uneven steps, 7 and 13 ps
     set x 0.0
     while {$x < 120e-9} {
         lappend t $x
