@@ -141,7 +141,7 @@ module ctrl_tb;
         foreach (amp_log[i]) got_s  = {got_s,  $sformatf(" %0d", amp_log[i])};
         foreach (seq[i])     want_s = {want_s, $sformatf(" %0d", seq[i])};
         check(got_s == want_s, {name, ": CAL 0 applied", got_s, ", the search order gives", want_s});
-        $display("%-14s CAL 0 at BAND 8, TGT %0d, applied AMP%s (common.md's order:%s): %s", name, t, got_s,
+        $display("%-14s CAL 0 at BAND 8, TGT %0d, applied AMP%s (search order:%s): %s", name, t, got_s,
                  want_s, pick(got_s == want_s, "pass", "FAIL"));
     endtask
 

@@ -34,7 +34,7 @@ module pll_model (
 );
     localparam real PI     = 3.14159265358979;
     localparam real L      = 1.2e-9;
-    // tt fit, tb/vco_fit.py on doc/notes/vco.md, 1.9 MHz worst
+    // tt fit of the first-cut vco table, tb/vco_fit.py, 1.9 MHz worst (the logic bench's plant, not the sign-off vco)
     localparam real C_FIX  = 768.77e-15;
     localparam real C_BANK = 14.124e-15;
     localparam real K_VAR  = 35.597e-15;   // about 110 MHz/V

@@ -5,9 +5,9 @@ Register map: `doc/datasheet.md`; crossings: `doc/crossings.md`; flow: `doc/note
 
 Files: `rtl/katydid_ctrl.sv` (top), `ctrl_regs.sv`, `ctrl_seq.sv` (sequencer, calibration, search and pick,
 close, relock), `lock_det.sv`, `race_cnt.sv`, `chan_word.sv`, `sync2.sv`, `mash2.sv`, `iq_mon.sv`; benches
-`tb/ctrl_tb.sv` around `tb/pll_model.sv` (its equations in its header; VCO fit `tb/vco_fit.py`),
+`tb/ctrl_tb.sv` around `tb/pll_model.sv` (its equations beside its sections; VCO fit `tb/vco_fit.py`),
 `tb/mash2_tb.sv`, `tb/iq_mon_tb.sv`; d_cosim wrappers `tb/ctrl_cosim.sv`, `tb/mash2_cosim.sv`,
-`tb/iqmon_cosim.sv` (vectors in their headers; an input is 1 only when a clean 1).
+`tb/iqmon_cosim.sv` (vectors beside their ports; an input is 1 only when a clean 1).
 
 ## Registers: rules
 
@@ -98,5 +98,5 @@ Images: `make build/cosim/mash2_cosim_<FRAC>.vvp` (P = 8 + y).
 
 ## Synthesis
 
-`make rtl-synth`: no latch, `check` clean; 3009 generic cells, 490 flip-flops at d87cc36. A latch planted in a
+`make rtl-synth`: no latch, `check` clean; 3072 generic cells, 490 flip-flops at 0c9a260. A latch planted in a
 copy makes the target fail. Not in CI.
