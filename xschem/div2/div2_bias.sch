@@ -27,13 +27,13 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l9 lab=RT}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=ENB}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
-T {R1 0.35x7.2: 9.2 kOhm, (1.8-0.88)/9.2k = 0.1 mA reference} 640 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=R1 W=0.35 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R1 0.35x18: ~23 kOhm, (1.8-0.86)/23k = 45 uA reference} 640 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=R1 W=0.35 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l13 lab=RT}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l14 lab=VB}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l15 lab=VSS}
-T {M4 W=4 L=0.3: mirror diode, unit of the tails} 840 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M4 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M4 W=2 L=0.3: mirror diode, half a tail unit: each 4/0.3 tail unit carries twice the reference} 840 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M4 L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l16 lab=VB}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l17 lab=VB}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l18 lab=VSS}
@@ -50,8 +50,8 @@ C {devices/lab_pin.sym} 1220 30 0 0 {name=l24 lab=RC}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l25 lab=ENB}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l27 lab=VDD}
-T {R2 0.35x17: 20 kOhm upper, VCK ~1.1 V (clock-gate bias, 0.4 V on the tails)} 1440 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 0 0 0 {name=R2 W=0.35 L=17 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R2 0.35x10: 12 kOhm upper, VCK ~1.28 V (clock-gate bias: 1.1 V left the tails too little headroom at ss_hot with the larger current)} 1440 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 0 0 0 {name=R2 W=0.35 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l28 lab=RC}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l29 lab=VCK}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 lab=VSS}
