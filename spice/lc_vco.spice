@@ -9,7 +9,7 @@
 *   inverters from AMP) above, nfet switches (1 um a unit) below; the MSB resistor is two in parallel.
 * lc_vco_bank: 4-bit binary bank, unit MIM 4.02 x 4.02 (35 fF) each side with an nfet switch 16 um a unit
 *   (Q about 25) and a weak pfet pull-up (0.42/1) that holds the open switch's drain at VDD; fixed MIM CF
-*   13.32 x 13.32 across OUTP-OUTN sets the band centres.
+*   13.0 x 13.0 across OUTP-OUTN sets the band centres.
 * lc_vco_var: three AC-coupled cap_var_lvt slices (W 5 L 0.18, VM 3 = 9 units a side, 165 fF coupling) with
 *   gates fed through 13k from a 90 uA ladder at 0.75 / 1.20 / 1.65 V (x VDD / 1.8) and wells on VTUNE: C-V
 *   midpoints 0.45 V apart spread the gain over the window, centre VDD/2; the gates settle in about 5 ns.

@@ -180,8 +180,8 @@ C {devices/lab_pin.sym} 420 1470 0 0 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l110 lab=BB3}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l111 lab=XN3}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l112 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1500 0 0 {name=CF model=cap_mim_m3_1 W=13.32 L=13.32 MF=1 spiceprefix=X}
-T {CF 13.32x13.32 MF=1: fixed differential tank C (363 fF): places the bands so that each corner's window reaches 4.76 and 5.00 GHz at the calibrated swing (vco bench, doc/notes/vco.md)} 860 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1500 0 0 {name=CF model=cap_mim_m3_1 W=13.0 L=13.0 MF=1 spiceprefix=X}
+T {CF 13.0x13.0 MF=1: fixed differential tank C (~346 fF): places the bands so that each corner's window reaches 4.76 and 5.00 GHz at the calibrated swing (vco bench, doc/notes/vco.md); 13.32 until div2's 14x14 coupling caps and W 4 clock switches added about 40 MHz of pull at band 15} 860 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 1470 0 0 {name=l113 lab=OUTP}
 C {devices/lab_pin.sym} 800 1530 0 0 {name=l114 lab=OUTN}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=OUTP}
