@@ -67,8 +67,21 @@ and measures now: `doc/notes/`.
   (the AC coupling carried it). Fix: the mmd in reset 2 ns, `.ic` at div2's mean, measures from cycle 25.
 - **lo_buf duty 55.3 % at ss, -40 C** (open): the driver's svt first stage adds to the converter's 51.8 %.
   Three resizings (41.6..46.5, 45.3..49.7, 47.7..54.6 % over the corners) not kept (`signoff/pending`).
-- **div2 ran free at ss_hot with latch pairs W 4, L 0.3** (rang at 1.75 GHz). Not kept (attempt 3 of
-  `doc/attempts/iq_error_mismatch.md`).
+- **div2 ran free at ss_hot with latch pairs W 4, L 0.3** (rang at 1.75 GHz): four times the gate load at
+  0.7 mA into 884 ohm, and VCK at 1.1 V left the tail little headroom. Fix (0206f3b): loads 2.85 x 5.5, tail
+  11 units of a 45 uA reference, VCK 1.28 V, W 4 clock switches: 0.838 Vpp at 4.98 GHz, 3.79 mW at tt.
+- **div2's I/Q spread was the clock pair's offset**, not the latch pairs' (debug decks, 30 seeds at tt:
+  without M5/M6's mismatch div2's sigma fell from 0.60 to 0.15 deg). Fix (0206f3b): 14x14 coupling caps, W 4
+  switches, 4/0.3 pairs: 0.339 deg extracted.
+- **The new divider pulled the VCO 32 MHz down at band 15, ss_hot**: div2's input capacitance 36 -> 59 fF a
+  side. Fix (2b326f8): CF 13.0 um; bands_high 5.0045 GHz at ss_hot.
+- **lo_buf over 11.5 mW with the pre-amplifier** (13.18 mW): the drivers' C V^2 f into 171 fF is 5.4 mW;
+  the spread is set by the converters' first stage. Fix (0206f3b): second stage 12/2.88, drivers 20/6.25:
+  10.66 mW, share 0.51 deg.
+- **The loop deck's operating point at ff_cold failed** (the pre-amplified lo_buf of f77b831): the monitor
+  block, off, fails gmin stepping at ff_cold even alone; source stepping converges. Taking the monitor out
+  but keeping its output-wire capacitors left IQCLK and the others with no DC path (both methods fail).
+  Fix: none needed; the deck converges by source stepping (2b326f8).
 
 ## PFD, pump, filter, bias
 

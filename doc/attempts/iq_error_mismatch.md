@@ -29,7 +29,27 @@ signed sigma 1.04, div2 0.56; iq_error_corners, div2 and `signoff/div2.toml` met
 signed sigma rose (1.04 against 0.94), so 2.14 against 2.45 is within the sample spread, at a third of the
 swing.
 
+## 4. The clock pair, a slower latch and the pre-amplifier at 11.5 mW (0206f3b, 2b326f8: kept)
+Debug (30 seeds at tt, f77b831's lo_buf, schematic div2 with extracted wire loads): with the mismatch taken
+off one group at a time, div2's sigma stayed 0.60..0.62 without it on the latch pairs, loads or tail, and fell
+to 0.15 without it on the clock switches M5/M6: the switches' offset moves the instant a latch starts
+tracking by Vos over the clock's slope at its gates. Sizes (worst / div2 sigma / Vpp at ss_hot, 4.98 GHz):
+4/0.3 pairs with 7x7 coupling caps 1.91 / 0.55 / 0.74; 10x10 1.65 / 0.44 / 0.77; 14x14 1.52 / 0.38 / 0.78;
+4.8/0.25 2.23 / 0.65; 6/0.2 2.41 / 0.69; W 6 switches 1.54 / 0.36 / 0.90. Committed: pairs W 4 / L 0.3 x 3,
+switches W 4 x 4, tail 11 units of a halved reference, loads 2.85 x 5.5, coupling caps 14 x 14, VCK about
+1.28 V; lo_buf's pre-amplifier at 0.30 mA a pair, converters' second stage 12/2.88, drivers 20/6.25; the
+tank's CF 13.0 um for div2's added pull. Runs, extracted div2:
+
+| run | figure |
+|---|---|
+| iq, 30 samples, tt (0206f3b) | worst **1.762 deg** (sample 8), 0 of 30 above 2.0; signed sigma 0.629, div2 sigma 0.339 |
+| iq, no mismatch (0206f3b) | 0.178 / 0.300 / 0.118 deg at tt / ss_hot / ff_cold |
+| div2 (0206f3b) | ratio 2 everywhere; 3.79 mW at tt; 0.838 Vpp at ss_hot, 4.98 GHz; 1.47 Vpp at ff_cold |
+| `signoff run signoff/div2.toml` (0206f3b) | SIGNOFF PASS |
+| lobuf (0206f3b) | 10.66 / 8.56 / 13.01 mW; duty 47.9 % at tt |
+| vco (2b326f8) | bands_high 5.0045 GHz at ss_hot (24.5 MHz spare); bands_low 4.7328 GHz at ff_cold |
+| loop (2b326f8) | 0.5726 / 0.5623 / 0.5796 ns; 18.39 / 15.13 / 22.17 mW; step 1.56 / 3.24 / 4.39 % |
+
 ## Analysis
-Best measured 2.14 deg (attempt 3), not kept. The product keeps the first lo_buf and div2's W 2 x 3, L 0.15
-pairs: 5.09 deg. What is left: a decision on IP - IN sharper than one lvt pair without a second stage's own
-spread, and the 4 / 0.3 pairs' area with a tail and load that keep them dividing at ss_hot.
+Met at 1.762 deg (attempts 1..3: 2.45 kept, 2.14 and 1.80 not kept). The cost: 14x14 coupling caps, 1 mW
+more in div2 (3.79 of its 3.8 mW), CF trimmed, and 22.17 mW locked at ff_cold (over the stretch row's 22).
