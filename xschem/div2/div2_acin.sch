@@ -10,20 +10,20 @@ C {devices/ipin.sym} -600 -640 0 0 {name=p3 lab=VCK}
 C {devices/opin.sym} -600 -560 0 0 {name=p4 lab=CKP}
 C {devices/opin.sym} -600 -480 0 0 {name=p5 lab=CKN}
 C {devices/iopin.sym} -600 -400 0 0 {name=p6 lab=VSS}
-T {C1 14x14: ~400 fF, about 5x the clock gates and their wires: the clock swing at the gates sets the clock pair's offset in time (7x7 passed 0.6 of the VCO's swing)} 40 45 0 0 0.15 0.15 {}
+T {14x14, ~400 fF: 5x gate load; 7x7 passed 0.6 of the swing} 40 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=INP}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=CKP}
-T {C2 as C1} 240 45 0 0 0.15 0.15 {}
+T {as C1} 240 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=INN}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=CKN}
-T {R1 0.35x16: ~19 kOhm, high-pass at ~20 MHz} 440 45 0 0 0.15 0.15 {}
+T {0.35x16, ~19 kohm: high-pass ~20 MHz} 440 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=R1 W=0.35 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 lab=VCK}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l6 lab=CKP}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=VSS}
-T {R2 as R1} 640 45 0 0 0.15 0.15 {}
+T {as R1} 640 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=R2 W=0.35 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l8 lab=VCK}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l9 lab=CKN}

@@ -8,25 +8,25 @@ C {devices/ipin.sym} -600 -800 0 0 {name=p1 lab=A}
 C {devices/opin.sym} -600 -720 0 0 {name=p2 lab=Y}
 C {devices/iopin.sym} -600 -640 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -600 -560 0 0 {name=p4 lab=VSS}
-T {MP1 W=1.68: first stage} 40 45 0 0 0.15 0.15 {}
+T {W 1.68: first stage} 40 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=B}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {MN1 W=0.84: first stage} 240 45 0 0 0.15 0.15 {}
+T {W 0.84: first stage} 240 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=B}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=A}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
-T {MP2 W=4: drives the MMD clock input (16 fF) and its 8 fF wire} 440 45 0 0 0.15 0.15 {}
+T {W 4: mmd clock 16 fF and 8 fF wire} 440 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l9 lab=Y}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=B}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
-T {MN2 W=2: drives the MMD clock input (16 fF) and its 8 fF wire} 640 45 0 0 0.15 0.15 {}
+T {W 2: as MP2} 640 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=B}

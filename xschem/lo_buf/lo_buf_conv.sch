@@ -9,46 +9,46 @@ C {devices/ipin.sym} -600 -720 0 0 {name=p2 lab=EN}
 C {devices/opin.sym} -600 -640 0 0 {name=p3 lab=Y}
 C {devices/iopin.sym} -600 -560 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -600 -480 0 0 {name=p5 lab=VSS}
-T {C1 17x17: ~0.6 pF coupling, ~10x the first inverter's input with its Miller part} 40 45 0 0 0.15 0.15 {}
+T {17x17, ~0.6 pF: 10x the inverter input with Miller} 40 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=A}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=G}
-T {R1 0.35x8: ~9 kOhm feedback, biases G at the trip point (duty 50 %); 0.6 pF x 9k = 5 ns, as before} 240 45 0 0 0.15 0.15 {}
+T {0.35x8, ~9 kohm: G at the trip point, 5 ns with C1} 240 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 0 0 0 {name=R1 W=0.35 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=Z}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=G}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=VSS}
-T {MP1 W=20: self-biased gain stage, 8x the first cut (0.6/2.5): its delay spread with Vt went as 1/sqrt(WL), 1.1 deg of I/Q sigma at 1x, 0.3 at 8x; lvt n and wide p keep both in strong inversion at the ~0.9 V trip} 440 45 0 0 0.15 0.15 {}
+T {W 20: 8x first cut, i/q sigma 1.1 to 0.3 deg} 440 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP1 L=0.15 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l6 lab=Z}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=G}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l8 lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l9 lab=VDD}
-T {MN1 W=4.8 lvt: self-biased gain stage, 8x the first cut, same n/p ratio} 640 45 0 0 0.15 0.15 {}
+T {W 4.8 lvt: 8x first cut, same n/p ratio} 640 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MN1 L=0.15 W=4.8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l10 lab=Z}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=G}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l12 lab=NF}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l13 lab=VSS}
-T {MN2 W=10: foot, EN=0 stops the bias current; ~2x MN1, so the foot's drop and its own spread stay small against the stage's} 840 45 0 0 0.15 0.15 {}
+T {W 10: EN foot, 2x MN1 for a small drop} 840 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2 L=0.15 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l14 lab=NF}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l15 lab=EN}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l16 lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l17 lab=VSS}
-T {MP3 W=0.42: EN=0 holds Z high, so Y sits low} 1040 45 0 0 0.15 0.15 {}
+T {W 0.42: Z high at EN low, Y low} 1040 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l18 lab=Z}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l19 lab=EN}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l21 lab=VDD}
-T {MP4 W=12: second stage, the first stage's n/p ratio (same trip point at every corner); 6x the first cut: drives the 20/6.25 LO driver and a clock-driver input (fanout ~2); at 20 um it cost 0.2 mW for no change in the I/Q spread (the first stage sets it: 6x there raised lo_buf's share 0.50 -> 0.58 deg)} 1240 45 0 0 0.15 0.15 {}
+T {W 12: second stage, 6x first cut, fanout ~2} 1240 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP4 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l22 lab=Y}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l23 lab=Z}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l25 lab=VDD}
-T {MN4 W=2.88 lvt: second stage, the first stage's n/p ratio} 1440 45 0 0 0.15 0.15 {}
+T {W 2.88 lvt: second stage, first stage's n/p} 1440 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MN4 L=0.15 W=2.88 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l26 lab=Y}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l27 lab=Z}
