@@ -1,33 +1,20 @@
-# div2 layout: the CML divide-by-two of spice/div2.spice (leaves xschem/div2/*.sch), drawn in Magic from
-# the kit's device generators (sky130A.tcl, magic::gencell_makecell), every wire a rectangle at explicit
-# coordinates (um). Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/div2.tcl
-# (make layout). Writes build/layout/div2.gds.
-#
-# Floor plan (top cell div2, x = 0 on the axis of symmetry, y = 0 at the latches' foot):
-#   latch cell div2_latch, drawn once: loads (row 1), input and cross-coupled pairs (row 2), clock
-#   switches (row 3), tail (row 4); tracks A (met3: QP QN and DN DP between VSS shields) between rows 1
-#   and 2, tracks C (met3: VB CKP CKN TL) between rows 3 and 4. The master (I) is placed at x < 0 and the
-#   slave (Q) as its mirror image at x > 0, so both latches, their switches and loads are drawn alike.
-#   centre gap (|x| < 2): the ring's crossings (tracks A) and the clock's crossing (tracks C), each net of a
-#   pair as long as the other; the clock feeds and VB come up it from the AC coupling and the bias below.
-#   below the latches: the coupling caps (MIM, top plate = VCO side) and their bias resistors, mirror images,
-#   then the bias (EN inverter, VB mirror and VCK divider).
-# Layers: met1 inside devices and supplies, met2 vertical wires, met3 tracks, met4 VB, VDD and the
-# crossing of QP.
+# div2 layout, magic batch, floor plan doc/notes/layout.md
+# usage: make layout, writes build/layout/div2.gds
+# x = 0 on the symmetry axis, y = 0 at the latches' foot
+# met1 devices, met2 vertical, met3 tracks, met4 VB VDD
 
 set out build/layout
 file mkdir $out
 drc off
 
-# one rectangle of LAYER, corners in um, in the cell being edited
+# rectangle, corners in um
 proc r {layer x0 y0 x1 y1} { box values $x0 $y0 $x1 $y1; paint $layer }
 proc sq {layer x y h} { r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-# contacts centred on (x, y) with the enclosures the kit asks: met1-met2, met2-met3, met3-met4
+# vias at (x, y) with the kit's enclosures
 proc v1 {x y} { sq metal1 $x $y 0.16; sq metal2 $x $y 0.16; sq via1 $x $y 0.13 }
 proc v2 {x y} { sq metal2 $x $y 0.185; sq metal3 $x $y 0.25; sq via2 $x $y 0.14 }
 proc v3 {x y} { sq metal3 $x $y 0.25; sq metal4 $x $y 0.2; sq via3 $x $y 0.16 }
-# a kit device (generated cell) with its origin at (x, y), optionally turned
+# kit device at (x, y), optionally turned
 proc place {cell x y {orient ""}} {
     box values $x $y $x $y
     if {$orient eq ""} { getcell $cell child 0 0 } else { getcell $cell $orient child 0 0 }
@@ -39,27 +26,25 @@ proc label_at {name layer x0 y0 x1 y1} {
     port make
 }
 
-# the kit's devices, sized as the schematic
-# The reasons for the sizes are beside the devices in xschem/div2/div2_latch.sch, div2_acin.sch and
-# div2_bias.sch; each device is drawn at the schematic's W, L (and res/cap dimensions).
-# Multiplied devices (mult=3, 4, 11) are drawn as that many fingers of the schematic's W; LVS merges them.
-# Guard rings tie the substrate; viagb puts metal1 on the ring's bottom side (VSS).
+# kit devices at the schematic's sizes, xschem/div2/
+# mult as fingers, merged by lvs
+# guard rings to VSS, viagb: met1 on the ring's bottom
 set g sky130::sky130_fd_pr__
-# (the generators draw in internal units)
+# generators in internal units
 units internal
-# latch: input and cross pairs M1..M4 W=4 L=0.3 mult=3 (lvt); gate contacts on both ends of each finger
+# latch pairs M1..M4, gate contacts both ends
 set NL [magic::gencell_makecell ${g}nfet_01v8_lvt w 4 l 0.3 nf 3 viagb 100]
-# latch: clock switches M5, M6 W=4 L=0.15 mult=4 (lvt)
+# latch clock switches M5 M6
 set CK [magic::gencell_makecell ${g}nfet_01v8_lvt w 4 l 0.15 nf 4 viagb 100]
-# latch: tail M7 W=4 L=0.3 mult=11, gate contacts on top only
+# latch tail M7, gate contacts on top
 set TL [magic::gencell_makecell ${g}nfet_01v8 w 4 l 0.3 nf 11 viagb 100 botc 0]
-# latch: loads R1, R2 res_high_po_2p85 L=5.5
+# latch loads R1 R2
 set RL [magic::gencell_makecell ${g}res_high_po_2p85 w 2.85 l 5.5 viagb 100]
-# acin: C1, C2 MIM 14 x 14; R1, R2 res_high_po_0p35 L=16 (turned to lie along x)
+# acin C1 C2, R1 R2 along x
 set CA [magic::gencell_makecell ${g}cap_mim_m3_1 w 14 l 14]
 set RA [magic::gencell_makecell ${g}res_high_po_0p35 w 0.35 l 16 viagl 100]
-# bias: M1 (W=1) M3 (W=4) M6 (W=1) pfets, gate contact below; M2 M5 (W=0.5) nfets, gate contact above;
-# M4 W=2 L=0.3; R1 L=18, R2 L=10, R3 L=31 (0p35, along x); C1 MIM 10 x 10
+# bias: pfets M1 M3 M6 gate below, nfets M2 M4 M5 gate above
+# R1 R2 R3 along x, C1
 set BP1 [magic::gencell_makecell ${g}pfet_01v8 w 1 l 0.15 nf 1 viagt 100 topc 0]
 set BP4 [magic::gencell_makecell ${g}pfet_01v8 w 4 l 0.15 nf 1 viagt 100 topc 0]
 set BN5 [magic::gencell_makecell ${g}nfet_01v8 w 0.5 l 0.15 nf 1 viagb 100 botc 0]
@@ -80,7 +65,7 @@ set y3 12.0; set y2 18.2
 set s2 21.0; set t4 21.8; set t3 22.6; set s1 23.4; set t2 24.2; set t1 25.0; set s0 25.8
 set y1 30.9
 set xe 7.3
-# row 1: loads, R2 (QN) left, R1 (QP) right; top ends to the VDD rail, bottom ends down to tracks A
+# row 1: loads, R2 QN left, R1 QP right
 foreach {rx vx tr} [list -3.2 -3.4 $t2  3.2 3.0 $t1] {
     place $RL $rx $y1
     r metal1 [expr {$rx-1.405}] [expr {$y1+4.74}] [expr {$rx+1.405}] 36.6
@@ -90,17 +75,17 @@ foreach {rx vx tr} [list -3.2 -3.4 $t2  3.2 3.0 $t1] {
 }
 r metal1 -7.6 36.6 $xe 37.1
 r metal1 -7.6 25.39 5.165 25.62
-# row 2: M1 (gate DP) M2 (DN) M3 (QP) M4 (QN); drains QN QP QN QP; sources T1 T1 T2 T2
+# row 2: M1 M2 M3 M4, gates DP DN QP QN
 foreach {xc gt dt} [list -5.325 $t4 $t2  -1.775 $t3 $t1  1.775 $t1 $t2  5.325 $t2 $t1] {
     set yc $y2
     place $NL $xc $yc
-    # gate: the three fingers' contacts joined by a met1 bar at each end, the via at the top bar's left end
+    # gate bars at both ends, via top left
     r metal1 [expr {$xc-1.47}] [expr {$yc+2.16}] [expr {$xc+0.735}] [expr {$yc+2.39}]
     r metal1 [expr {$xc-0.735}] [expr {$yc-2.39}] [expr {$xc+0.735}] [expr {$yc-2.16}]
     v1 [expr {$xc-1.3}] [expr {$yc+2.275}]
     r metal2 [expr {$xc-1.44}] [expr {$yc+2.275}] [expr {$xc-1.16}] $gt
     v2 [expr {$xc-1.3}] $gt
-    # sources (stripes 0, 2) and drains (stripes 1, 3)
+    # sources 0 2, drains 1 3
     v1 [expr {$xc-0.885}] [expr {$yc-0.5}]; v1 [expr {$xc+0.295}] [expr {$yc-0.5}]
     r metal2 [expr {$xc-1.045}] [expr {$yc-0.63}] [expr {$xc+0.455}] [expr {$yc-0.37}]
     v1 [expr {$xc-0.295}] [expr {$yc+0.5}]; v1 [expr {$xc+0.885}] [expr {$yc+0.5}]
@@ -108,11 +93,11 @@ foreach {xc gt dt} [list -5.325 $t4 $t2  -1.775 $t3 $t1  1.775 $t1 $t2  5.325 $t
     r metal2 [expr {$xc+0.745}] [expr {$yc+0.5}] [expr {$xc+1.025}] $dt
     v2 [expr {$xc+0.885}] $dt
 }
-# T1 (M1, M2 sources) and T2 (M3, M4 sources)
+# T1 and T2
 r metal2 -6.37 [expr {$y2-0.7}] -1.32 [expr {$y2-0.34}]
 r metal2 0.73 [expr {$y2-0.7}] 5.78 [expr {$y2-0.34}]
 r metal1 -7.6 [expr {$y2-2.9}] 6.755 [expr {$y2-2.67}]
-# row 3: M5 (gate CKP, drain T1) under M1 M2, M6 (gate CKN, drain T2) under M3 M4; sources TL
+# row 3: M5 CKP to T1, M6 CKN to T2
 foreach {xc gt} [list -3.55 $c2  3.55 $c3] {
     set yc $y3
     place $CK $xc $yc
@@ -122,19 +107,19 @@ foreach {xc gt} [list -3.55 $c2  3.55 $c3] {
     v1 [expr {$xc-1.42}] [expr {$yc-2.25}]
     r metal2 [expr {$xc-1.56}] $gt [expr {$xc-1.28}] [expr {$yc-2.25}]
     v2 [expr {$xc-1.42}] $gt
-    # drains (stripes 1, 3) up to T1 / T2
+    # drains 1 3 up
     v1 [expr {$xc-0.48}] [expr {$yc+0.75}]; v1 [expr {$xc+0.48}] [expr {$yc+0.75}]
     r metal2 [expr {$xc-0.64}] [expr {$yc+0.62}] [expr {$xc+0.64}] [expr {$yc+0.88}]
     r metal2 [expr {$xc-0.62}] [expr {$yc+0.75}] [expr {$xc-0.34}] [expr {$y2-0.5}]
     r metal2 [expr {$xc+0.34}] [expr {$yc+0.75}] [expr {$xc+0.62}] [expr {$y2-0.5}]
-    # sources (stripes 0, 2, 4) down to TL
+    # sources 0 2 4 down to TL
     foreach dx {-0.96 0 0.96} { v1 [expr {$xc+$dx}] [expr {$yc-0.75}] }
     r metal2 [expr {$xc-1.12}] [expr {$yc-0.88}] [expr {$xc+1.12}] [expr {$yc-0.62}]
     r metal2 [expr {$xc+0.82}] $c4 [expr {$xc+1.10}] [expr {$yc-0.75}]
     v2 [expr {$xc+0.96}] $c4
 }
 r metal1 -7.6 9.1 5.055 9.33
-# row 4: tail M7 (11 fingers), gate VB from its top strap, drains (odd stripes) up to TL, sources (even) to VSS
+# row 4: tail M7, drains to TL, sources to VSS
 set yc $y4
 place $TL 0 $yc
 r metal1 -3.9 [expr {$yc+2.005}] 3.095 [expr {$yc+2.235}]
@@ -154,13 +139,10 @@ foreach dx {-3.245 -0.885 2.655} {
     v1 $dx 0.37
 }
 r metal1 -7.6 0.255 $xe 0.485
-# VSS: the rows' ring bars joined on the outer side
+# VSS ring bars, outer side
 r metal1 -7.65 0.255 -7.25 25.96
-# tracks A: the latch's outputs QP (t1) and QN (t2) and its inputs DN (t3) and DP (t4), which carry the
-# other latch's outputs, between VSS shields (s0, s1, s2): the shields keep I off Q, and every track has
-# one shield and one track of its own pair beside it, so all four load alike. QN's and DP's tracks start
-# at their first contact; QP's and DN's reach further left, so that each net, counting its wires up and
-# down to the track, is as long as its pair's (QP as QN: 29.5 um, DN as DP: 15.5 um).
+# tracks A: QP t1, QN t2, DN t3, DP t4, VSS shields s0 s1 s2
+# QP and DN stubs left: QP as QN 29.5 um, DN as DP 15.5 um
 r metal3 -3.09 [expr {$t1-0.25}] $xe [expr {$t1+0.25}]
 r metal3 -4.69 [expr {$t2-0.25}] $xe [expr {$t2+0.25}]
 foreach sy [list $s0 $s1 $s2] {
@@ -169,7 +151,7 @@ foreach sy [list $s0 $s1 $s2] {
 }
 r metal3 -6.075 [expr {$t3-0.25}] $xe [expr {$t3+0.25}]
 r metal3 -6.875 [expr {$t4-0.25}] $xe [expr {$t4+0.25}]
-# tracks C (VB CKP CKN TL), from their first contact to the inner edge
+# tracks C: VB CKP CKN TL
 r metal3 -4.0 [expr {$c1-0.25}] $xe [expr {$c1+0.25}]
 r metal3 -5.22 [expr {$c2-0.25}] $xe [expr {$c2+0.25}]
 r metal3 1.88 [expr {$c3-0.25}] $xe [expr {$c3+0.25}]
@@ -178,17 +160,15 @@ r metal3 -2.84 [expr {$c4-0.25}] 4.76 [expr {$c4+0.25}]
 # the top cell
 cellname create div2
 load div2
-# master (I) left, slave (Q) its mirror image; inner edges at x = -2 and +2
+# master i left, slave q mirrored, inner edges at x = +-2
 place div2_latch -9.3 0
 place div2_latch 9.3 0 h
-# supplies: a 1 um VDD rail over both latches' rails and a 1.4 um VSS rail under both tails, each labelled
-# at the centre, so the two latches return their currents alike
+# VDD 1 um, VSS 1.4 um, labelled at the centre
 r metal1 -17.0 36.6 18.6 37.6
 r metal1 -17.0 -0.95 17.0 0.485
-# tracks A: the ring. IP: master QP (t1) to slave DP (t4); IN: master QN (t2) to slave DN (t3);
-# QN: slave QN (t2) to master DP (t4); QP: slave QP (t1) to master DN (t3), its jog on met4 over the
-# middle shield (four nets that cross pairwise cannot share one layer). Each is 4 um across and 3.2 um of
-# jog: IN, QN and QP, whose jogs are shorter, end in stubs of 1.6, 0.8 and 0.8 um. The shields run across.
+# ring, master to slave: IP t1-t4, IN t2-t3
+# slave to master: QN t2-t4, QP t1-t3, jog on met4
+# each 4 um across and 3.2 um of jog, stubs 1.6 0.8 0.8 um
 r metal3 -2.0 24.75 0.8 25.25;  v2 0.8 25.0;  r metal2 0.66 21.8 0.94 25.0;   v2 0.8 21.8;  r metal3 0.8 21.55 2.0 22.05
 r metal3 -2.0 23.95 -0.8 24.45; v2 -0.8 24.2; r metal2 -0.94 22.6 -0.66 25.8; v2 -0.8 22.6; r metal3 -0.8 22.35 2.0 22.85
 r metal3 0.0 23.95 2.0 24.45;   v2 0.0 24.2;  r metal2 -0.14 21.0 0.14 24.2;  v2 0.0 21.8;  r metal3 -2.0 21.55 0.0 22.05
@@ -203,14 +183,13 @@ r metal3 -2.0 7.05 0.6 7.55; r metal3 0.2 7.05 0.6 8.35; r metal3 0.2 7.85 2.0 8
 r metal3 -2.0 8.65 2.0 9.15
 
 # below the latches: AC coupling (mirror images)
-# C1 (INP -> CKP) and C2 (INN -> CKN): top plate (met4) the VCO side, bottom plate (met3) the gates' side
+# C1 INP to CKP, C2 INN to CKN, top plate vco side
 place $CA -9.95 -8.45
 place $CA 9.95 -8.45 h
-# clock feeds from the crossing: CKP on met2 at x = -0.4, CKN on met3 at x = +0.4, each 8.9 um down,
-# then 1.7 um across onto its cap's bottom plate
+# clock feeds: CKP met2, CKN met3, 8.9 um down, 1.7 um across
 r metal2 -0.54 -1.6 -0.26 7.44; v2 -0.4 -1.6; r metal3 -2.3 -1.85 -0.2 -1.35
 r metal3 0.2 -1.85 0.6 7.55; r metal3 0.2 -1.85 2.3 -1.35
-# R1 (CKP - VCK) and R2 (CKN - VCK), inner ends to the plates, outer ends to the VCK line
+# R1 CKP to VCK, R2 CKN to VCK
 place $RA -11.0 -17.6 270
 place $RA 11.0 -17.6 270
 foreach sx {-1 1} {
@@ -226,7 +205,7 @@ r metal2 -20.14 -19.84 20.14 -19.56
 r metal1 -0.38 -18.455 0.38 -18.225
 
 # the bias
-# R3 (VSS - VCK), R2 (VCK - RC), R1 (VB - RT), along x
+# R3 VSS-VCK, R2 VCK-RC, R1 VB-RT
 place $BR3 0 -21.3 270
 v1 17.0 -21.3; r metal2 16.86 -21.3 17.14 -19.56
 place $BR2 -5.5 -24.3 270
@@ -234,11 +213,11 @@ v1 -11.5 -24.3; r metal2 -11.64 -24.3 -11.36 -19.56
 r metal1 -17.0 -25.155 -13.0 -24.925
 place $BR1 16.0 -24.3 270
 r metal1 2.12 -25.155 4.38 -24.925
-# C1 (VCK - VSS): top plate from the VCK line on met4
+# C1 VCK to VSS, top plate on met4
 place $BC -12.0 -31.9
 v2 -16.0 -19.7; v3 -16.0 -19.7; r metal4 -16.2 -27.3 -15.8 -19.5
 v1 -7.15 -34.785; v2 -7.15 -34.785
-# pfets, sources up to the VDD bar: M1 (EN -> ENB), M6 (ENB -> RC), M3 (ENB -> RT)
+# pfets M1 EN-ENB, M6 ENB-RC, M3 ENB-RT
 place $BP1 -4.2 -27.44
 place $BP1 -2.09 -27.44
 place $BP4 0.02 -28.94
@@ -254,7 +233,7 @@ r metal2 0.36 -25.04 0.64 -24.3; v1 0.5 -24.3
 v1 0.02 -31.13; r metal2 -0.12 -37.4 0.16 -31.13; v2 0.02 -37.4
 v1 0.24 -28.4; r metal2 0.1 -28.4 0.38 -27.6; v2 0.24 -27.6
 r metal3 -0.01 -27.85 26.25 -27.35; v2 26.0 -27.6; r metal2 25.86 -27.6 26.14 -24.3; v1 26.0 -24.3
-# nfets, sources down to the VSS bar: M2 (EN -> ENB), M4 (diode, VB), M5 (ENB -> VB, drawn mirrored)
+# nfets M2 EN-ENB, M4 diode VB, M5 ENB-VB mirrored
 place $BN5 3.6 -33.905
 place $BN4 6.0 -33.155
 place $BN5 8.3 -33.905 h
@@ -269,19 +248,19 @@ v1 8.3 -33.455; r metal2 8.3 -33.6 8.95 -33.32; r metal2 8.67 -37.4 8.95 -33.32;
 # EN and ENB lines
 r metal3 -4.45 -36.65 3.34 -36.15
 r metal3 -3.73 -37.65 9.06 -37.15
-# VB: from the bias (R1's VB end, over M4) up the centre to the latches' VB track, on met4
+# VB up the centre on met4
 v1 6.0 -24.3; v2 6.0 -24.3; v3 6.0 -24.3
 r metal4 5.8 -24.5 6.2 -22.65; r metal4 -1.6 -23.05 6.2 -22.65; r metal4 -1.6 -23.05 -1.2 9.1
 v3 -1.4 8.9
-# VDD: the latches' rail down the right side on met4 to the pfets' bar
+# VDD down the right side on met4
 v1 18.2 36.85; v2 18.2 36.85; v3 18.2 36.85
 r metal4 18.0 -26.285 18.4 36.85
 v3 18.2 -26.285; v2 18.2 -26.285; v1 18.2 -26.285
-# VSS: the master's outer bar down the left side, then along the foot to the nfets' bar
+# VSS down the left side, along the foot
 r metal1 -17.0 -34.9 -16.7 0.255
 r metal1 -17.0 -34.9 9.3 -34.67
 
-# ports, labelled on the top cell's metal
+# ports
 label_at INP metal4 -12.0 -9.5 -6.0 -7.5
 label_at INN metal4 6.0 -9.5 12.0 -7.5
 label_at IN metal3 -2.0 23.95 -0.8 24.45
