@@ -1,28 +1,14 @@
-# The iq and monitor benches (one script, two benches), on the deck benches/iq/lo_chain.sp: div2 driven from
-# the VCO's tank impedance (1.2 Vpp differential at 4.88 GHz behind 184 ohm a side, with the VCO-to-divider
-# wire), loaded by lo_buf through the top level's wires, the mixer load (150 fF + 21 fF of LO line on each LO
-# output) and the iq_monitor cell.
-#   tclsh benches/iq.tcl iq        the monitor off (EN = 0, SEL 0, TAP 32, REF on CLK): after the start-up, the I/Q
-#                                  error at the mixer inputs by tcl/iq.tcl over the measured LO cycles
-#   tclsh benches/iq.tcl monitor   the same circuit with the monitor on, run by the logic (tb/iqmon_cosim.sv
-#                                  in d_cosim, compiled into the run folder): its four readings, and the
-#                                  I/Q error measured as in iq mode over the readings' span
-# signoff runs it once a corner, and for a samples = 30 row 30 times at tt with the kit's mismatch models
-# and fixed seeds, all carried by $SIGNOFF_HEADER; the bench sets no seed and no temperature.
-# Figures (iq): error_deg = |signed mean| (row iq_error_*), error_signed_deg, rise_deg, fall_deg, f_lo_ghz at
-# the mixer inputs; div2_signed_deg, div2_rise_deg, div2_fall_deg: the same measurement on div2's CML outputs
-# (IP - IN against QP - QN), the divider's share of the error.
-# Reads SIGNOFF_HEADER, SIGNOFF_NETLIST and works in SIGNOFF_DIR. Any failed simulation or measure ends
-# the bench with a one-line reason and no figure.
+# iq and monitor benches, doc/notes/iq.md
+# usage: tclsh benches/iq.tcl iq|monitor, under signoff
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach f {meas.tcl iq.tcl loopdecks.tcl} { source [file join $root tcl $f] }
 
-set fvco    4.88e9  ;# the VCO at the middle of the channels (LO 2.44 GHz)
-# iq mode: start-up, then the measured LO cycles
-set t_start 10e-9   ;# lo_buf's AC coupling (100 fF x 51 kohm) and div2's latches settled
-set n_meas  24      ;# whole LO cycles averaged (9.8 ns)
-set t_ref0  2e-9    ;# REF (100 MHz, on the monitor's CLK in both modes): its first rising edge
+set fvco    4.88e9  ;# mid-channel, lo 2.44 GHz
+# iq mode timing
+set t_start 10e-9   ;# lo_buf coupling settled, 100 fF x 51 kohm
+set n_meas  24      ;# lo cycles averaged, 9.8 ns
+set t_ref0  2e-9    ;# first REF edge, 100 MHz on CLK
 
 proc fail {msg} {
     puts stderr "iq bench: $msg"
@@ -33,7 +19,7 @@ proc need_env {name} {
     return $::env($name)
 }
 
-# Whether a netlist (or a file it includes) defines a subcircuit.
+# subckt in a netlist or its includes
 proc netlist_has {file cell {depth 0}} {
     if {$depth > 3 || ![file readable $file]} { return 0 }
     set fh [open $file]; set txt [read $fh]; close $fh
@@ -44,7 +30,7 @@ proc netlist_has {file cell {depth 0}} {
     return 0
 }
 
-# The deck, with the monitor's controls as given.
+# deck from the template
 proc deck {cfg controls tstop save after} {
     global fvco
     set t [loopdecks::template lo_chain.sp benches/iq]
@@ -61,7 +47,7 @@ proc deck {cfg controls tstop save after} {
         @TSTEP@ [format %.5g [expr {1.0 / $fvco / 50}]] @TSTOP@ [format %.5g $tstop] @WAVE@ lo.txt] $t]
 }
 
-# The LO must run at half the VCO's frequency: anything else is a divider that does not divide.
+# lo at half the vco
 proc check_lo {r} {
     global fvco
     set f [expr {1.0 / [dict get $r period_s]}]
@@ -82,7 +68,7 @@ proc iq_mode {cfg} {
     loopdecks::run $cfg iq [deck $cfg $controls $tstop "" ""]
     set wave [file join [dict get $cfg dir] lo.txt]
     set r [iq::from_file $wave $t_start $tb]
-    # the same measurement on div2's CML outputs (IP - IN against QP - QN): the divider's share
+    # div2's share, on its cml outputs
     set rd [iq::from_file $wave $t_start $tb {v(ip) v(in) v(qp) v(qn)}]
     check_lo $r
     puts [format "# iq at %s: %d LO cycles from %.1f ns, period %.2f ps; rising %+.4f, falling %+.4f deg" \
@@ -98,14 +84,12 @@ proc iq_mode {cfg} {
     meas::figure div2_fall_deg    [dict get $rd fall_deg]
 }
 
-# monitor mode: the logic's timing. tb/iqmon_cosim.sv with RST_CYC 1 and START_AT 1 (its own reset and start,
-# not the product's logic; the defaults would spend 40 ns more before EN): reset released on REF's first
-# falling edge, START in the next cycle, EN from REF's third rising edge (t_ref0 + 20 ns, the LO settled by
-# then), DONE WIN = 16 REF cycles later
-set t_stop  188e-9  ;# DONE rises at t_ref0 + 180 ns
-set t_read  186e-9  ;# the logic's outputs are read here
+# monitor mode timing, RST_CYC 1 and START_AT 1
+# EN at t_ref0 + 20 ns, DONE 16 REF cycles later
+set t_stop  188e-9  ;# DONE at t_ref0 + 180 ns
+set t_read  186e-9  ;# outputs read
 
-# The logic's outputs, in tb/iqmon_cosim.sv's order (the first node its top bit).
+# logic outputs, tb/iqmon_cosim.sv order, top bit first
 set outs {r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en sel tapa5 tapa4 tapa3 tapa2 tapa1 tapa0 tapb5 tapb4 tapb3 tapb2 tapb1 tapb0}
 set ctl  {en sel tapa5 tapa4 tapa3 tapa2 tapa1 tapa0 tapb5 tapb4 tapb3 tapb2 tapb1 tapb0}
 
@@ -119,7 +103,7 @@ proc monitor_mode {cfg} {
                 -o $vvp {*}$src 2>@1} err]} {
         error "iverilog failed on tb/iqmon_cosim.sv: [lindex [split $err \n] 0]"
     }
-    # the monitor's controls (EN, SEL, TAPA, TAPB) from the logic; the logic's own outputs as analog nodes a*
+    # controls from the logic, other outputs as nodes a*
     set dig {}; set ana {}
     foreach n $outs {
         lappend dig ${n}_d
@@ -141,8 +125,7 @@ proc monitor_mode {cfg} {
     append after "meas tran t_en when v(en)=$vm rise=1\n"
     append after "meas tran t_done when v(adone)=$vm rise=1\n"
     append after "echo RESULT t_en \$&t_en\necho RESULT t_done \$&t_done\n"
-    # F25's ripple term: the LO ripple on an averaged node no comparator sees while SEL = 0 (T2), and the
-    # comparator A input's swing (ripple and kickback), over the SEL = 0 search (EN + 25 .. EN + 55 ns)
+    # F25 ripple: T2 node, comparator A input
     append after "let t_r0 = t_en + 25n\nlet t_r1 = t_en + 55n\nlet rip = -1\nlet cin = -1\n"
     append after "meas tran rip pp v(xmon.av2) from=\$&t_r0 to=\$&t_r1\n"
     append after "meas tran cin pp v(xmon.ina) from=\$&t_r0 to=\$&t_r1\n"
@@ -177,7 +160,7 @@ proc monitor_mode {cfg} {
     }
     set ta [dict get $res t_en]; set tb [dict get $res t_done]
     if {$tb <= $ta} { error "monitor: DONE rose before EN" }
-    # the I/Q error at the mixer inputs over the readings' span, EN's rise to DONE's
+    # i/q error at the mixer inputs, EN to DONE
     set r [iq::from_file [file join $dir lo.txt] $ta $tb]
     check_lo $r
     set reading [expr {$d / 8.0}]
@@ -193,7 +176,7 @@ proc monitor_mode {cfg} {
     meas::figure flag              [dict get $bits aflag]
     meas::figure en_done_ns        [expr {($tb - $ta) * 1e9}]
     meas::figure ripple_mv         [expr {$rip * 1e3}]
-    # the ripple's term in degrees: each of the four readings off by half its p-p at worst, 1/8 degree a tap
+    # four readings, half p-p each, 1/8 deg a tap
     meas::figure ripple_deg        [expr {4 * 0.5 * $rip / ($vdd / 360.0) / 8.0}]
     meas::figure cmp_input_pp_mv   [expr {$cin * 1e3}]
 }

@@ -1,47 +1,46 @@
-* lo_buf bench: the LO buffers between their real neighbours.
-* Source: the div2 cell, itself driven as in benches/div2.sp by the VCO (1.0 Vpp differential sine at
-* 4.96 GHz behind the tank's 184 ohm a side, with the 18.9 fF VCO-to-divider wire), so the buffers see the
-* CML latch outputs and their quadrature as built. div2's outputs reach lo_buf through the top level's
-* 6 fF wires. Load: the mixer's 150 fF and the LO lines' 21 fF on each LO output, and the mmd cell (P = 8,
-* running after 2 ns of reset) on CK_MMD through its 8 fF wire (wire loads as in spice/pll_top.spice). div2 and mmd have their
-* own supplies, so the power is lo_buf's alone.
-* Prints LO_IP 10-90 % rise and fall times, LO_IP duty cycle, the LO_QP-LO_IP delay in degrees,
-* the CK_MMD swing, and the supply power, over LO cycles 25..35 (after the start-up); duty and I/Q are
-* means over eight periods.
+* lo_buf bench: div2 source, mixer and mmd load, doc/notes/dividers.md
 .param fvco = 4.96e9
+* tank loss a side, as benches/div2.sp
 .param rsrc = 184
 vdd vdd 0 {vdd}
+* div2 and mmd supplies, so the power is lo_buf's
 vddd vddd 0 {vdd}
 vddm vddm 0 {vdd}
 ven en 0 {vdd}
+* vco, 1.0 Vpp diff about 0.9 V
 vinp sinp 0 sin(0.9 0.25 {fvco})
 vinn sinn 0 sin(0.9 -0.25 {fvco})
 rsp sinp inp {rsrc}
 rsn sinn inn {rsrc}
+* vco to divider wire
 cwinp inp 0 18.9f
 cwinn inn 0 18.9f
 xdiv inp inn ip in qp qn en vddd 0 div2
-* the latches start apart, about div2's mean output level, so lo_buf's AC-coupled inputs start near their
-* settled bias (their coupling settles with 100 fF x 51 kohm, about 5 ns)
+* latches apart at div2's mean level, coupling near its bias
 .ic v(ip)=1.65 v(in)=1.45 v(qp)=1.65 v(qn)=1.45
+* top-level wires, 6 fF
 cwip ip 0 6f
 cwin in 0 6f
 cwqp qp 0 6f
 cwqn qn 0 6f
 xdut ip in qp qn lo_ip lo_in lo_qp lo_qn ck_mmd en vdd 0 lo_buf
+* mixer 150 fF and lo line 21 fF
 clip lo_ip 0 171f
 clin lo_in 0 171f
 clqp lo_qp 0 171f
 clqn lo_qn 0 171f
+* mmd clock wire
 cwck ck_mmd 0 8f
-* the mmd held in reset for the first 2 ns, so the operating point is a defined state and the .ic holds
+* mmd P = 8, reset for 2 ns: a defined op for the .ic
 vrst rstn 0 pwl(0 0 2n 0 2.05n {vdd})
 xmmd ck_mmd vddm 0 0 0 rstn fdiv vddm 0 mmd
+* fdiv wire
 cwfd fdiv 0 16f
 .options method=trap
 .tran {1/fvco/50} {74/fvco}
 .control
 run
+* lo cycles 25 to 35
 let tlo = 1/2.48e9
 let t0 = 25*tlo
 let t1 = 35*tlo
@@ -56,7 +55,7 @@ meas tran tf trig v(lo_ip) val=$&vu fall=1 td=$&tup targ v(lo_ip) val=$&vl fall=
 meas tran ckmax max v(ck_mmd) from=t0 to=t1
 meas tran ckmin min v(ck_mmd) from=t0 to=t1
 meas tran idd avg i(vdd) from=t0 to=t1
-* duty and I/Q: means over the eight LO_IP periods after tup
+* duty and iq, means over 8 periods
 let per = (tup9 - tup)/8
 let sdn = 0
 let sdq = 0
