@@ -42,14 +42,14 @@ C {devices/lab_pin.sym} 1020 30 0 0 {name=l18 lab=Z}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l19 lab=EN}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l21 lab=VDD}
-T {W 12: second stage, 6x first cut, fanout ~2} 1240 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP4 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W 10: second stage, threshold for 49.9..55.8 % LO duty, full swing at ss -40 C} 1240 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP4 L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l22 lab=Y}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l23 lab=Z}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l25 lab=VDD}
-T {W 2.88 lvt: second stage, first stage's n/p} 1440 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MN4 L=0.15 W=2.88 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W 3.2 lvt: second stage, threshold below the first stage's} 1440 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MN4 L=0.15 W=3.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l26 lab=Y}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l27 lab=Z}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l28 lab=VSS}
