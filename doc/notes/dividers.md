@@ -2,8 +2,8 @@
 
 | block | files | circuit |
 |---|---|---|
-| div2 | `xschem/div2/`, `spice/div2.spice`, `benches/div2.sp` | two CML latches (master I, slave Q), nfet_01v8_lvt pairs W 2 x 3 L 0.15, clock switches 3 x 4, res_high_po loads 2.85 x 6.5 um (884 ohm at tt, 775 at ss_rclo), 8:1 mirrored tails from a 0.1 mA reference, clock gates at VCK about 1.06 V, input AC-coupled through 100 fF MIM |
-| lo_buf | `xschem/lo_buf/`, `spice/lo_buf.spice`, `benches/lo_buf.sp` | per LO line an AC-coupled self-biased converter (three inverters, inverting) from the opposite CML output and a two-inverter driver into 171 fF; CK_MMD from a fourth converter on IN and a clock driver; dummy converters on IP, QP, QN |
+| div2 | `xschem/div2/`, `spice/div2.spice`, `benches/div2.sp`, `layout/div2.tcl` | two CML latches (master I, slave Q), nfet_01v8_lvt latch pairs W 4 x 3 L 0.3, clock switches W 4 x 4 L 0.15, res_high_po loads 2.85 x 5.5 um, tails of 11 units from a halved reference (45 uA), clock gates at VCK about 1.28 V, input AC-coupled through 14 x 14 um MIM |
+| lo_buf | `xschem/lo_buf/`, `spice/lo_buf.spice`, `benches/lo_buf.sp` | a limiting CML pre-amplifier on each divider pair (lvt W 8, 0.30 mA at tt, 1.41 x 7.1 um loads); per LO line an AC-coupled self-biased converter (C1 17 x 17, lvt n 4.8 / p 20) and a second stage (p 10 / lvt n 3.2) from the opposite pre-amplifier output, and a driver (p 20 / n 6.25) into 171 fF; CK_MMD from YIN through a clock driver, one-inverter dummies on YIP, YQP, YQN |
 | mmd | `xschem/mmd/`, `spice/mmd.spice`, `benches/mmd.sp` | four TSPC 2/3 cells in a Vaucher chain (16 + P), a 4-bit TSPC P register, its clock, the FDIV buffer |
 
 ## Behaviour
@@ -21,25 +21,25 @@
 
 Each block sees its real neighbours and the wire loads: div2 from 1.0 Vpp behind 184 ohm a side into lo_buf;
 lo_buf from div2 into 171 fF a line and the mmd; the mmd from lo_buf into the pfd.
-`signoff sim signoff/katydid.toml BENCH --corner C` (schematic, loads of 2.85 x 6.5 um):
+`signoff sim signoff/katydid.toml BENCH --corner C`, div2 extracted from `layout/div2.tcl`:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| div2 ratio at 4.78 / 4.98 GHz | 1.99999 / 1.99999 | 2.00001 / 2.00001 | 1.99999 / 1.99999 |
-| div2 current (mA); I output (Vpp, 4.78 GHz) | 1.524; 1.078 | 1.183; 0.941 | 1.946; 1.206 |
-| lo_buf rise / fall (ps); duty (%); I/Q (deg) | 102.7 / 82.2; 50.39; 90.00 | 121.4 / 102.1; 52.02; 90.02 | 86.6 / 60.0; 48.28; 90.00 |
-| lo_buf CK_MMD (Vpp); power (mW) | 1.92; 10.14 | 1.81; 8.75 | 2.01; 11.31 |
+| div2 ratio at 4.78 / 4.98 GHz (0206f3b) | 2 / 2 | 2 / 2 | 2 / 2 |
+| div2 current (mA, 0206f3b); I output (Vpp, 4.78 / 4.98 GHz) | 2.104 (3.79 mW); 1.266 / 1.227 (fadcb73) | 0.838 at 4.98 GHz | 1.47 |
+| lo_buf rise / fall (ps); duty (%); I/Q (deg) (ea70486) | 120.1 / 117.0; 51.91; 89.96 | 146.4 / 148.7; 55.61; 90.16 | 102.7 / 83.7; 48.82; 89.91 |
+| lo_buf CK_MMD (Vpp); power (mW) (ea70486) | 1.91; 10.66 | 1.78; 8.49 | 2.00; 13.00 |
 | mmd moduli at P 7..10 | 22.997..26.004 | 22.996..26.005 | 22.997..26.003 |
 | mmd latency (CK, ns); power (mW) | 14.39, 5.80; 0.540 | 14.73, 5.94; 0.488 | 14.15, 5.70; 0.586 |
 
-mmd wrong_cycles 0 at every corner. The extracted div2 (layout of cb86c93, tt): ratio 1.99999 / 2.0, 1.547 mA,
-I output 1.025 Vpp; lo_buf on it: lo_iq_deg 90.131, duty 50.607 % (`doc/notes/layout.md`). The row
-div2_toggles_1vpp holds at every corner, and div2_toggles_1vpp_crossings at the four crossing corners.
+mmd wrong_cycles 0 at every corner. lo_buf at the crossing corners (`signoff/crossings.toml`, ea70486): duty
+50.56 % at ss, -40 C, 1.71 V; 56.61 % at ff, 85 C, 1.71 V; 56.37 % at ss_rclo; 47.74 % at ff_rchi. The row
+div2_toggles_1vpp holds at every corner, and div2_toggles_1vpp_crossings at the four crossing corners;
+`signoff run signoff/div2.toml` is SIGNOFF PASS (0206f3b, and again after the comment rewrite).
 
 ## Open
 
-- lo_buf draws 10.14 mW at tt, over its 9.5 mW line (the LO lines' 4 x 21 fF are 0.67 mW).
-- iq_error_mismatch not met: lo_buf's converters carry and add I/Q error under mismatch
-  (`doc/attempts/iq_error_mismatch.md`).
-- lo_buf's duty at ss_cold is 55.35 % (`signoff/pending`, cross-ss_cold-lobuf).
-- div2's tails run about 0.7 mA each against the 0.8 mA plan; at ss_rclo 0.8 Vpp divides, 0.6 Vpp does not.
+- div2 draws 3.79 mW at tt against its 3.8 mW line (F19); lo_buf 10.66 mW against 11.5.
+- lo_buf's LO duty reaches 55.6 % at ss_hot and 56.6 % at ff, 85 C, 1.71 V (`signoff/pending`,
+  cross-lobuf-duty).
+- The loop at ff_cold draws 22.17 mW (stretch row power_locked_corners; `signoff/pending`).
