@@ -127,5 +127,5 @@ copies, pending list · `doc/` datasheet, notes, plots, design notes (`doc/desig
   1 ns step response at the model's example values (model; `make model-plots` at 2fbae1d).
 - `doc/plots/pn_by_source.png`: phase noise at I by source at tt's highest Icp x gain lock, an estimate
   (model; the model bench in the CI run of adf7286; `model/noise_budget.py --plot`, `doc/notes/noise.md`).
-- `doc/plots/div2_layout.png`: the drawn divide-by-two (`make layout-plot` on the layout of 5b3c210,
+- `doc/plots/div2_layout.png`: the drawn divide-by-two (`make layout-plot` on the layout of 7a46466,
   `doc/plots/plot_layout.py`).

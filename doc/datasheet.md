@@ -145,7 +145,7 @@ for its cost; two samples at tt (140d914) read within 1.16 and 0.51 degrees.
 ### Layout
 
 The divide-by-two is drawn (`layout/div2.tcl`; DRC clean, LVS match in `signoff run signoff/div2.toml`):
-`doc/plots/div2_layout.png` (the drawn layout at 5b3c210, `doc/plots/plot_layout.py`).
+`doc/plots/div2_layout.png` (the drawn layout at 7a46466, `doc/plots/plot_layout.py`).
 
 ## Open items
 
