@@ -193,6 +193,15 @@ and measures now: `doc/notes/`.
   clock (3effce8) left CMP 1 ns before the next rise. Fix: the decision on CLK's fall, the decision after a
   SEL step skipped (bad89a6, 140d914): setup 0.183 ns.
 
+- **The averager's EN switch rectified the 4.8 GHz ripple** (gain 1.49 at ss_hot for the averager alone on
+  ideal pulses, 1.000 with an ideal switch): standard-Vt n 2 / p 4 um near mid-rail, barely on at 1.71 V,
+  carry R1's +-45 uA. Fix tried (531594a, branch not kept): lvt n 2/0.15, p 8/0.35: open-loop gain 0.985 /
+  1.058 / 1.027; it broke the count chains' start (selftest_garbled at ff_cold), so the product keeps the old
+  switch (`doc/attempts/selftest_5deg.md`, attempt 4).
+- **Restoring phase detectors read worse than the TG XOR** (NAND XOR 1.21 at ss_hot, tri-state XOR 1.29, TG
+  XOR and two inverters 2.3..2.45): a stacked gate's inner node does not settle within the 90 +- e degree gap
+  at ss_hot, so each edge's delay depends on the interval before it (531594a's branch, debug decks).
+
 ## Phase noise
 
 - **The pn bench picked its band at 2 Vpp**. Fix: bands 0 and 15 brought to 1.2 Vpp first.
