@@ -10,7 +10,7 @@
 * 1 % of its step and half its ripple away from its level: 100 mV to 1 mV), settle_ns (T2, T3: SEL 0 puts
 * them on no comparator), settle_cmp_ns (T0, T1, on the comparators: their kickback in it), ripple_mv (T2's
 * node, peak to peak over 24..32 ns), cmp_in_pp_mv (comparator A's input, ripple and kickback), clk_ns
-* (CLK's period), clk_first_lo (EN to CLK's first rise, LO periods), ckd_ns (the comparators' decision after
+* (CLK's period), clk_first_lo (EN to CLK's first rise, LO periods), ckd_ns (the comparators' decision, CLK's fall, after
 * CLK's rise); its DAC: vta_31, vta_63 (taps; TAPA 31 -> 63 at 20 ns), dac_step; tap_q_ns and sel_q_ns (a
 * TAPA step and a SEL step to comparator A's input within a quarter tap), the time each had before the
 * decision (tap_avail_ns, sel_avail_ns), and cmpa_ns (CMPA's fall after CLK's rise).
@@ -129,7 +129,7 @@ cwcnti_p5 cnti_p5 0 16f
 cwcntq_p5 cntq_p5 0 16f
 .options method=trap klu
 .control
-save v(vdd) v(xp5.ina) v(xp5.vta) v(sel) v(xp5.ckd) v(clk_p5) v(cmpa_p5) v(xm5.av0) v(xm5.av1) v(xm5.av2) v(xm5.av3) v(xm1.av0) v(xm1.av1) v(xm1.av2) v(xm1.av3) v(xp0.av0) v(xp0.av1) v(xp0.av2) v(xp0.av3) v(xp1.av0) v(xp1.av1) v(xp1.av2) v(xp1.av3) v(xp5.av0) v(xp5.av1) v(xp5.av2) v(xp5.av3)
+save v(vdd) v(xp5.ina) v(xp5.vta) v(sel) v(clk_p5) v(clk_p5) v(cmpa_p5) v(xm5.av0) v(xm5.av1) v(xm5.av2) v(xm5.av3) v(xm1.av0) v(xm1.av1) v(xm1.av2) v(xm1.av3) v(xp0.av0) v(xp0.av1) v(xp0.av2) v(xp0.av3) v(xp1.av0) v(xp1.av1) v(xp1.av2) v(xp1.av3) v(xp5.av0) v(xp5.av1) v(xp5.av2) v(xp5.av3)
 tran 10p 38n 0 10p
 let vd = v(vdd)[0]
 meas tran am5_0 avg v(xm5.av0) from=24n to=32n
@@ -269,16 +269,16 @@ echo "clk_ns = $&clk_ns"
 echo "clk_first_lo = $&clk_first_lo"
 * the comparators' decision (CKD's fall) after CLK's rise, in CLK's second period
 meas tran c2 when v(clk_p5)=0.9 rise=2
-meas tran kd when v(xp5.ckd)=0.9 fall=1 td=c2
+meas tran kd when v(clk_p5)=0.9 fall=1 td=c2
 let ckd_ns = (kd - c2) * 1e9
 echo "ckd_ns = $&ckd_ns"
 * TAPA's step at 20 ns and SEL's at 32 ns, each to comparator A's input within a quarter tap (VDD / 1440),
 * searched up to the comparators' next decision (their kickback comes at and after it): step_q_ns, and the
 * time the step had, step_avail_ns; CMPA's fall (A's input about 61 taps at ss_hot, 45 at tt, against 63)
 * after the CLK rise before the decision, cmpa_ns
-meas tran kt when v(xp5.ckd)=0.9 fall=1 td=20n
-meas tran kt2 when v(xp5.ckd)=0.9 fall=2 td=20n
-meas tran ks when v(xp5.ckd)=0.9 fall=1 td=32n
+meas tran kt when v(clk_p5)=0.9 fall=1 td=20n
+meas tran kt2 when v(clk_p5)=0.9 fall=2 td=20n
+meas tran ks when v(clk_p5)=0.9 fall=1 td=32n
 meas tran v31 find v(xp5.vta) at=19.9n
 let t63 = kt2 - 50p
 meas tran v63 find v(xp5.vta) at=t63
