@@ -108,39 +108,47 @@ start: `doc/plots/model_coldstart_cs26tx.png` (model, ss_hot; adf7286 CI run).
 
 | figure | value | limit |
 |---|---|---|
-| I/Q error without mismatch (deg) | 0.080 (tt), 0.121 (ss_hot), 0.059 (ff_cold) | <= 2.0 |
-| I/Q error, worst of 30 mismatch samples at tt (deg) | **5.09** (12 of 30 above 2.0): **not met** | <= 2.0 |
+| I/Q error without mismatch (deg) | 0.176 (tt, ea70486); 0.300 (ss_hot), 0.118 (ff_cold) (0206f3b) | <= 2.0 |
+| I/Q error, worst of 30 mismatch samples at tt (deg) | 1.731 (sample 3), 0 of 30 above 2.0 (ea70486) | <= 2.0 |
+| divider's own spread, sigma (deg) | 0.339 (0206f3b) | |
 
-The LO buffers' single-ended converters turn the divider's mismatched edges into delay; three attempts in
-`doc/attempts/iq_error_mismatch.md` (best 2.14 deg, not kept).
+Divide-by-two: latch pairs W 4 x 3 L 0.3, 14 x 14 um input coupling; 3.79 mW at tt (div2 bench, 0206f3b,
+extracted). LO buffers: a limiting CML pre-amplifier on each pair, then converters and drivers; 10.66 mW at
+tt, LO duty 51.9 / 55.6 / 48.8 % at tt / ss_hot / ff_cold (lobuf bench, ea70486, extracted div2). Attempts:
+`doc/attempts/iq_error_mismatch.md`.
 
-### I/Q monitor (selftest bench, schematic, 140d914)
+### I/Q monitor (selftest bench, schematic, 7a46466)
 
 Synthetic lines at 2.403 GHz through lo_buf's drivers, the logic in d_cosim; `signoff sim ... selftest`.
 EN to VALID is 16 REF cycles (logic bench, 2.403 and 2.480 GHz, d87cc36).
 
 | case | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| Q 5 degrees late (deg) | +5.00 | **+7.50**: not met | +4.50 | 3.5..6.5 |
-| Q 5 degrees early (deg) | -5.00 | **-7.75**: not met | -4.50 | -6.5..-3.5 |
+| Q 5 degrees late (deg) | +4.50 | +6.00 | +4.50 | 3.5..6.5 |
+| Q 5 degrees early (deg) | -4.50 | -6.00 | -4.50 | -6.5..-3.5 |
 | flags of the two 5 degree cases | 2 | 2 | 2 | 2 |
-| flags of the two 1 degree cases (readings) | 0 (+0.25, -0.25) | 0 (+0.25, -0.25) | 0 (+0.75, -0.75) | 0 |
+| flags of the two 1 degree cases (readings) | 0 (+1.00, -1.00) | 0 (+1.75, -1.75) | 0 (+0.75, -0.75) | 0 |
 | garbled inputs read invalid (Q stuck, Q at f/3) | 2 | 2 | 2 | 2 |
 | I missing, LO at 1.8 GHz read invalid | 1, 1 | 1, 1 | 1, 1 | (no row) |
 
-monitor_accuracy (limit 1.5 deg): the monitor bench (extracted div2, lo_buf, the monitor) is out of the run
-for its cost; two samples at tt (140d914) read within 1.16 and 0.51 degrees.
+The reading's gain, 0.90 / 1.20 / 0.90 degrees a degree, is outside the plan's 1 +- 0.10 (`signoff/pending`,
+monitor-fast-plan). monitor_accuracy (limit 1.5 deg): the monitor bench (extracted div2, lo_buf, the
+monitor) is out of the run for its cost; two samples at tt (140d914, the first-cut divider and buffer) read
+within 1.16 and 0.51 degrees.
 
-### Logic (rtl and flow benches)
+### Logic (rtl and flow benches, routed; flow on 8a5973d)
 
 | figure | value | limit |
 |---|---|---|
 | failed checks in the SystemVerilog benches | 0 | 0 |
-| worst setup slack, routed, slow and fast sky130hd libraries, 5 % derate (ns) | 0.183 | >= 0 |
-| worst hold slack, routed (ns) | 0.095 | >= 0 |
+| worst setup slack, routed, slow and fast sky130hd libraries, 5 % derate (ns) | 0.119 | >= 0 |
+| worst hold slack, routed (ns) | 0.0813 | >= 0 |
 | DRC markers in the routed GDS | 0 | 0 |
-| logic power, routed, typical library, default activity, every clock running (mW) | 7.75 | <= 22 (stretch) |
-| total: locked analog power at tt + logic power (mW) | **24.71**: **not met** | <= 22 |
+| logic power in lock, routed, typical library, the lock bench's VCD (mW) | 1.71 | <= 22 (stretch) |
+| total: locked analog power at tt (18.39 mW, loop, 2b326f8) + logic power in lock (mW) | 20.10 | <= 22 |
+
+Four clock gates (the kit's dlclkp) stop the sequencer, the stored registers, the monitor's REF registers and
+the race counter in lock; a channel write or EN low wakes them at the next REF edge (`doc/notes/logic.md`).
 
 ### Layout
 
@@ -149,5 +157,6 @@ The divide-by-two is drawn (`layout/div2.tcl`; DRC clean, LVS match in `signoff 
 
 ## Open items
 
-On `signoff/pending`: the I/Q error under mismatch, the monitor's accuracy, the self-test at ss_hot, the
-monitor's plan figures, the total power, three findings at ss_cold, the run's cost (435.9 core-minutes).
+On `signoff/pending`: the monitor's accuracy (its bench is out of the run) and its plan figures (gain,
+settling, cost), locked power at ff_cold over 22 mW (stretch), LO duty up to 56.6 % at hot low-supply
+corners, two findings at ss_cold, and the run's cost.
