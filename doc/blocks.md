@@ -23,7 +23,7 @@ loop decks include it. Buses are written MSB first (`BAND3 .. BAND0`); levels ar
 | lc_vco | OUTP OUTN VTUNE BAND3 BAND2 BAND1 BAND0 AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VDD VSS | complementary core, MIM bank, split varactor, res_high_po arrays above and below; coil on OUTP/OUTN outside |
 | amp_reader | OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN CLK AMP_HI VDD VSS | detector; reference from the tank's mean plus shares of VDD and of a replica of the core and arrays at the same AMP code; clocked comparator; off with DET_EN = 0 |
 | div2 | INP INN IP IN QP QN EN VDD VSS | CML divide-by-two, I and Q at half the VCO |
-| lo_buf | IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD EN VDD VSS | per LO line an AC-coupled self-biased converter from the opposite CML output and a driver into the mixer load (150 fF + 21 fF of line); CK_MMD from a converter on IN; dummy converters load IP, QP, QN alike; EN = 0 holds the outputs high |
+| lo_buf | IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD EN VDD VSS | a limiting CML pre-amplifier on each divider pair, then per LO line an AC-coupled self-biased converter and a second stage from the opposite pre-amplifier output, and a driver into the mixer load (150 fF + 21 fF of line); CK_MMD from YIN through a clock driver, one-inverter dummies load YIP, YQP, YQN alike; EN = 0 turns the pre-amplifiers' tails off and holds the outputs high |
 | mmd | CK P3 P2 P1 P0 RSTN FDIV VDD VSS | TSPC 2/3 chain, modulus 16 + P (23..26 in use); RSTN low holds it in reset |
 | pfd | REF FDIV UP UPB DN DNB REF_DLY FDIV_DLY VDD VSS | tri-state PFD of kit flip-flops, delayed reset, REF_DLY and FDIV_DLY (matched delay chains) for the lock detector |
 | cpump | UP UPB DN DNB EN ICP2 ICP1 ICP0 VT_HOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD VSS | charge pump, replica amplifier, VTUNE park, window comparator |

@@ -65,8 +65,12 @@ and measures now: `doc/notes/`.
 - **div2's SPICE level stated old sizes**. Fix: reasons for sizes only beside the devices in the leaves.
 - **lobuf bench: no LO at ff_cold** (the operating point dropped div2's `.ic`), **94.5 deg in the start-up**
   (the AC coupling carried it). Fix: the mmd in reset 2 ns, `.ic` at div2's mean, measures from cycle 25.
-- **lo_buf duty 55.3 % at ss, -40 C** (open): the driver's svt first stage adds to the converter's 51.8 %.
-  Three resizings (41.6..46.5, 45.3..49.7, 47.7..54.6 % over the corners) not kept (`signoff/pending`).
+- **lo_buf duty 55.3 % at ss, -40 C** (first lo_buf): the driver's svt first stage adds to the converter's
+  51.8 %. Three resizings (41.6..46.5, 45.3..49.7, 47.7..54.6 % over the corners) not kept.
+- **The pre-amplified lo_buf's LO stopped at 1.42 V at ss, -40 C, 1.71 V** (duty 41.8 %; the crossing
+  corners' lobuf bench found no 90 % edge): the second stage's threshold (p 12 / lvt n 2.88) above the
+  driver's svt one there. Fix (ea70486): p 10 / lvt n 3.2: 50.6 % there, 48.8..55.6 % at the three corners,
+  56.6 % at ff, 85 C, 1.71 V (`signoff/pending`, cross-lobuf-duty); iq_error_mismatch 1.731 deg.
 - **div2 ran free at ss_hot with latch pairs W 4, L 0.3** (rang at 1.75 GHz): four times the gate load at
   0.7 mA into 884 ohm, and VCK at 1.1 V left the tail little headroom. Fix (0206f3b): loads 2.85 x 5.5, tail
   11 units of a 45 uA reference, VCK 1.28 V, W 4 clock switches: 0.838 Vpp at 4.98 GHz, 3.79 mW at tt.
