@@ -13,8 +13,8 @@ build/layout/div2.gds: layout/div2.tcl
 	  { tail -20 build/layout/div2.log; echo "layout: magic failed (build/layout/div2.log)"; exit 1; }
 	@test -s $@ || { tail -20 build/layout/div2.log; echo "layout: magic wrote no $@"; exit 1; }
 
-layout-plot: build/layout/div2.gds doc/plots/plot_layout.py
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) doc/plots/plot_layout.py build/layout/div2.gds doc/plots/div2_layout.png
+layout-plot: build/layout/div2.gds layout/plot_layout.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py build/layout/div2.gds doc/plots/div2_layout.png
 
 # sign-off reads the div2 gds
 test: layout

@@ -1,6 +1,6 @@
 # Makes doc/plots/div2_layout.png, the picture of the drawn divide-by-two, from build/layout/div2.gds
 # (written by `make layout`). Run with KLayout's Python module ($PYTHON_EXE):
-#   $PYTHON_EXE doc/plots/plot_layout.py build/layout/div2.gds doc/plots/div2_layout.png   (make layout-plot)
+#   $PYTHON_EXE layout/plot_layout.py build/layout/div2.gds doc/plots/div2_layout.png   (make layout-plot)
 # Colours from the kit's layer properties (sky130A.lyp); only the layers that carry the wiring and the devices
 # are shown (wells, diffusion, poly, resistor poly, local interconnect, metal 1..4, the MIM top plate), so
 # the picture stays small.

@@ -5,7 +5,7 @@ Generator of doc/plots/loop_tt_lock.png and doc/plots/loop_tt_step.png. Reads th
 benches/loop.tcl's transistor run writes (closed/closed.txt in the bench's run folder: ten locked cycles,
 the step, ten more) and the bench's command.log beside it:
 
-    python3 doc/plots/plot_loop.py build/out-loop-tt/spec/loop/tt doc/plots/loop_tt_lock.png doc/plots/loop_tt_step.png "RUN"
+    python3 benches/plot_loop.py build/out-loop-tt/spec/loop/tt doc/plots/loop_tt_lock.png doc/plots/loop_tt_step.png "RUN"
 
 RUN names the run in the titles (the commit and how it was run). The 1 ns REF step is found in the
 waveform (the one REF period that is not 10 ns) and marked on both time axes.

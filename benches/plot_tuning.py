@@ -3,7 +3,7 @@
 Generator of doc/plots/vco_tuning.png. Reads the table that benches/vco.tcl prints in its command.log
 (lines '# vco bench at VDD ... window LO..HI V' and '#  b | f at lo c hi | ...'), one log a corner:
 
-    python3 doc/plots/plot_tuning.py doc/plots/vco_tuning.png --run="RUN" \
+    python3 benches/plot_tuning.py doc/plots/vco_tuning.png --run="RUN" \
         tt=build/signoff/katydid/spec/vco/tt/command.log \
         ss_hot=build/signoff/katydid/spec/vco/ss_hot/command.log \
         ff_cold=build/signoff/katydid/spec/vco/ff_cold/command.log

@@ -115,10 +115,10 @@ copies, pending list · `doc/` datasheet, notes, plots, design notes (`doc/desig
 ## Plots
 
 - `doc/plots/vco_tuning.png`: every band's tuning over each corner's window at the calibrated code
-  (schematic, div2 extracted; the vco bench in the CI run of adf7286; `doc/plots/plot_tuning.py`).
+  (schematic, div2 extracted; the vco bench in the CI run of adf7286; `benches/plot_tuning.py`).
 - `doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png`: the transistor loop at tt, channel 26 transmit,
   from the settled model state, and its VTUNE response to the 1 ns REF step against the model's (schematic,
-  div2 extracted, and model; the loop bench in the CI run of adf7286; `doc/plots/plot_loop.py`).
+  div2 extracted, and model; the loop bench in the CI run of adf7286; `benches/plot_loop.py`).
 - `doc/plots/model_coldstart_cs26tx.png`: a cold start of channel 26 transmit at ss_hot (model; the model
   bench's deck in the CI run of adf7286, rerun by `make model-coldstart-plot`).
 - `doc/plots/logic_coldstart.png`: the logic's cold start around its behavioural analog model (RTL bench;
@@ -128,4 +128,4 @@ copies, pending list · `doc/` datasheet, notes, plots, design notes (`doc/desig
 - `doc/plots/pn_by_source.png`: phase noise at I by source at tt's highest Icp x gain lock, an estimate
   (model; the model bench in the CI run of adf7286; `model/noise_budget.py --plot`, `doc/notes/noise.md`).
 - `doc/plots/div2_layout.png`: the drawn divide-by-two (`make layout-plot` on the layout of 7a46466,
-  `doc/plots/plot_layout.py`).
+  `layout/plot_layout.py`).

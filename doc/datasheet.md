@@ -74,7 +74,7 @@ band and closes again once.
 | divide-by-two ratio at 1.0 Vpp, 4.78 and 4.98 GHz (div2 bench, extracted) | 2.0000 | 2.0000 | 2.0000 | 1.999..2.001 |
 
 Window 2/9..7/9 of VDD (0.40..1.40 V at 1.8 V). Tuning curves: `doc/plots/vco_tuning.png` (schematic, div2
-extracted; adf7286 CI run, `doc/plots/plot_tuning.py`).
+extracted; adf7286 CI run, `benches/plot_tuning.py`).
 
 ### Loop (loop bench: blocks on transistors, div2 extracted, the monitor off, ten REF cycles from lock)
 
@@ -89,7 +89,7 @@ At tt channel 26 transmit locks in band 11 at 1.105 V, a 23 mV tie with band 12 
 bench's cold start takes band 12). Channel 11 receive at tt (`KATYDID_CHANNEL=ch11_rx`, as `make ch11`, tree
 of 6e51f31; schematic, div2 extracted): locked, 0.288 ns, 16.60 mW, step 3.05 %. Lock transient and step:
 `doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png` (schematic with div2 extracted, and model; adf7286
-CI run; `doc/plots/plot_loop.py`).
+CI run; `benches/plot_loop.py`).
 
 ### Cold start and noise (model bench: blocks measured on transistors, fitted model, the logic in d_cosim)
 
@@ -153,7 +153,7 @@ the race counter in lock; a channel write or EN low wakes them at the next REF e
 ### Layout
 
 The divide-by-two is drawn (`layout/div2.tcl`; DRC clean, LVS match in `signoff run signoff/div2.toml`):
-`doc/plots/div2_layout.png` (the drawn layout at 7a46466, `doc/plots/plot_layout.py`).
+`doc/plots/div2_layout.png` (the drawn layout at 7a46466, `layout/plot_layout.py`).
 
 ## Open items
 

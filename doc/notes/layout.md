@@ -2,7 +2,7 @@
 
 `layout/div2.tcl` draws div2 (`spice/div2.spice`, `xschem/div2/*.sch`) in Magic from the kit's device
 generators, every wire a rectangle at explicit coordinates. `make layout` writes `build/layout/div2.gds` (not
-committed); `make layout-plot` draws `doc/plots/div2_layout.png` (`doc/plots/plot_layout.py`; the plot is of the layout
+committed); `make layout-plot` draws `doc/plots/div2_layout.png` (`layout/plot_layout.py`; the plot is of the layout
 at 7a46466).
 
 ![div2 layout](../plots/div2_layout.png)
