@@ -82,10 +82,9 @@ and measures now: `doc/notes/`.
 - **lo_buf over 11.5 mW with the pre-amplifier** (13.18 mW): the drivers' C V^2 f into 171 fF is 5.4 mW;
   the spread is set by the converters' first stage. Fix (0206f3b): second stage 12/2.88, drivers 20/6.25:
   10.66 mW, share 0.51 deg.
-- **The loop deck's operating point at ff_cold failed** (the pre-amplified lo_buf of f77b831): the monitor
-  block, off, fails gmin stepping at ff_cold even alone; source stepping converges. Taking the monitor out
-  but keeping its output-wire capacitors left IQCLK and the others with no DC path (both methods fail).
-  Fix: none needed; the deck converges by source stepping (2b326f8).
+- **The loop deck's operating point at ff_cold failed** (f77b831): the monitor, off, fails gmin stepping at
+  ff_cold; with it removed, its wire capacitors left IQCLK and the rest floating. Source stepping converges
+  (2b326f8).
 
 ## PFD, pump, filter, bias
 
@@ -197,14 +196,11 @@ and measures now: `doc/notes/`.
   clock (3effce8) left CMP 1 ns before the next rise. Fix: the decision on CLK's fall, the decision after a
   SEL step skipped (bad89a6, 140d914): setup 0.183 ns.
 
-- **The averager's EN switch rectified the 4.8 GHz ripple** (gain 1.49 at ss_hot for the averager alone on
-  ideal pulses, 1.000 with an ideal switch): standard-Vt n 2 / p 4 um near mid-rail, barely on at 1.71 V,
-  carry R1's +-45 uA. Fix tried (531594a, branch not kept): lvt n 2/0.15, p 8/0.35: open-loop gain 0.985 /
-  1.058 / 1.027; it broke the count chains' start (selftest_garbled at ff_cold), so the product keeps the old
-  switch (`doc/attempts/selftest_5deg.md`, attempt 4).
-- **Restoring phase detectors read worse than the TG XOR** (NAND XOR 1.21 at ss_hot, tri-state XOR 1.29, TG
-  XOR and two inverters 2.3..2.45): a stacked gate's inner node does not settle within the 90 +- e degree gap
-  at ss_hot, so each edge's delay depends on the interval before it (531594a's branch, debug decks).
+- **The averager's EN switch rectified the 4.8 GHz ripple** (averager alone: 1.49 deg/deg at ss_hot; 1.000
+  with an ideal switch). An lvt switch (531594a, not kept) read 0.985 / 1.058 / 1.027 open loop but broke
+  selftest_garbled at ff_cold (attempt 4, `doc/attempts/selftest_5deg.md`).
+- **Restoring phase detectors read worse than the TG XOR** (NAND XOR 1.21, tri-state XOR 1.29 at ss_hot): a
+  stack's inner node does not settle between edges (531594a's branch, debug decks).
 
 ## Phase noise
 
