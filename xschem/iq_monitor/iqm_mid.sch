@@ -8,13 +8,13 @@ C {devices/opin.sym} -600 -800 0 0 {name=p1 lab=MID}
 C {devices/ipin.sym} -600 -720 0 0 {name=p2 lab=EN}
 C {devices/iopin.sym} -600 -640 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -600 -560 0 0 {name=p4 lab=VSS}
-T {MPM W=0.42 L=0.15: on while EN = 0 (in lock too): the divider holds the precharge; EN = 1 opens it} 40 45 0 0 0 0.15 0.15 {}
+T {MPM W=0.42 L=0.15: on while EN = 0: holds the precharge} 40 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPM L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=T}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {RT L=68: ~500 kohm: MID = VDD/2 from two like units, 0.9 uA while EN = 0} 240 45 0 0 0 0.15 0.15 {}
+T {RT L=68: ~500 kohm: MID = VDD/2 from like units, 0.9 uA while EN = 0} 240 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 0 0 0 {name=RT L=68 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l5 lab=T}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l6 lab=MID}

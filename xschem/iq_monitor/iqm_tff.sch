@@ -10,13 +10,13 @@ C {devices/ipin.sym} -600 -640 0 0 {name=p3 lab=ENB}
 C {devices/opin.sym} -600 -560 0 0 {name=p4 lab=Q}
 C {devices/iopin.sym} -600 -480 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -600 -400 0 0 {name=p6 lab=VSS}
-T {MP1 W=1.5 L=0.15: stage 1, D = Q: X1 = NOT Q while CK is low; 2-stack p 1.5 um for 2.48 GHz at ss_hot} 40 45 0 0 0 0.15 0.15 {}
+T {MP1 W=1.5 L=0.15: stage 1, D = Q; 2-stack p 1.5 um for 2.48 GHz at ss_hot} 40 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=A1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=Q}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {MP2 W=1.5 L=0.15: stage 1 clock switch} 240 45 0 0 0 0.15 0.15 {}
+T {MP2 W=1.5 L=0.15: stage 1 clock} 240 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP2 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l5 lab=X1}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=CK}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 lab=X1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=Q}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
-T {MP3 W=1.5 L=0.15: stage 2 precharge while CK is low} 640 45 0 0 0 0.15 0.15 {}
+T {MP3 W=1.5 L=0.15: stage 2 precharge, CK low} 640 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP3 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l13 lab=X2}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=CK}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l17 lab=X2}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=EN}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=VDD}
-T {MN2 W=1.5 L=0.15: stage 2 evaluate on the rising CK; 3-stack n 1.5 um} 1040 45 0 0 0 0.15 0.15 {}
+T {MN2 W=1.5 L=0.15: stage 2 evaluate on CK rise; 3-stack n 1.5 um} 1040 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 lab=X2}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=X1}
@@ -52,13 +52,13 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l25 lab=B1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=CK}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l27 lab=B2}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l28 lab=VSS}
-T {MNR W=1.5 L=0.15: cut by EN = 0, so MPR does not fight the stack} 1440 45 0 0 0 0.15 0.15 {}
+T {MNR W=1.5 L=0.15: EN foot: MPR does not fight the stack} 1440 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MNR L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l29 lab=B2}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 lab=EN}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l32 lab=VSS}
-T {MP4 W=1.5 L=0.15: stage 3 pull-up: Q = NOT Q(old) after the rising CK} 40 345 0 0 0 0.15 0.15 {}
+T {MP4 W=1.5 L=0.15: stage 3 pull-up, Q toggles on CK rise} 40 345 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP4 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l33 lab=Q}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=X2}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 420 270 0 0 {name=l41 lab=B3}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l42 lab=CK}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l44 lab=VSS}
-T {MNQ W=0.42 L=0.15: EN = 0 holds Q low (MP4 is off with X2 high)} 640 345 0 0 0 0.15 0.15 {}
+T {MNQ W=0.42 L=0.15: EN = 0 holds Q low} 640 345 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MNQ L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l45 lab=Q}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l46 lab=ENB}

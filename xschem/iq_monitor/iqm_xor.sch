@@ -11,13 +11,13 @@ C {devices/ipin.sym} -600 -560 0 0 {name=p4 lab=BB}
 C {devices/opin.sym} -600 -320 0 0 {name=p7 lab=XB}
 C {devices/iopin.sym} -600 -240 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=VSS}
-T {MN1 W=1 L=0.15: A = 0 passes B; no stack: XB follows the switching line through ~1.5 kohm with MP1; small, since each line carries four of these paths and the XOR nodes behind them (n 2 / p 6 um slowed the lines: 1.44 degrees read a degree at ss_hot, 1.33 at n 1 / p 3)} 40 45 0 0 0 0.15 0.15 {}
+T {MN1 W=1 L=0.15: A = 0 passes B, ~1.5 kohm with MP1; small: gain 1.33 at ss_hot (1.44 at n 2 / p 6)} 40 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=XB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=AB}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=B}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {MP1 W=3 L=0.15: the same gate, pfet: p 3x n, so XB rises about as fast as it falls (at p 2x n its pulses peaked 0.2 V short of VDD)} 240 45 0 0 0 0.15 0.15 {}
+T {MP1 W=3 L=0.15: pfet, p 3x n: even edges (p 2x n peaked 0.2 V short)} 240 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l5 lab=XB}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=A}
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l13 lab=XB}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=AB}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l15 lab=BB}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=VDD}
-T {MN3 W=1 L=0.15: B = 0 passes A: the mirror of MN1, so A and B each steer and are passed alike (the one-sided form read 17 degrees apart between A = I and A = Q at ss_hot)} 840 45 0 0 0 0.15 0.15 {}
+T {MN3 W=1 L=0.15: B = 0 passes A, mirror of MN1 (one-sided: 17 degrees A/B apart at ss_hot)} 840 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=XB}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=BB}
