@@ -1,7 +1,5 @@
-* iqm_dac alone: V(TAP) in taps, (V(VT) / VDD) x 360 - 148, for each of the 64 codes with EN = 1, then the
-* supply current with EN = 0 (TAP = 0, as the logic leaves the block's inputs is TAP 32: both are printed).
-* Not a signoff bench: a plain deck for the DAC's steps, run by make iqm-dac (the kit from PDK_ROOT).
-* The corner: change the .lib section (tt, ss, ff) and add .temp.
+* iqm_dac alone: V(TAP) in taps per code, then idd with EN = 0
+* make iqm-dac; corner: .lib section and .temp
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/iq_monitor/iqm_dac.spice
 vdd vdd 0 1.8

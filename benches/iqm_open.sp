@@ -1,27 +1,13 @@
-* iq_monitor open loop: the four averaged nodes for Q 5 and 1 degrees early, 0, 1 and 5 late, with EN, SEL and
-* TAP from fixed sources (no logic): five copies of the block side by side, one a skew, each on its own lines.
-* Synthetic I and Q at 2.403 GHz (channel 11 receive, the slowest CLK): ideal pulses (30 ps edges) through the
-* lo_buf's own LO drivers (lo_buf_drv), each line loaded by the mixer's 150 fF and the LO line's 21 fF, into
-* the block. EN rises at 2 ns. Not a sign-off bench: signoff runs it as a deck bench while the block is
-* designed (doc/notes/monitor.md).
-* Prints, for each copy S (m5 m1 p0 p1 p5): S_t0..S_t3, the four averaged nodes in taps ((V / VDD) x 360 - 148,
-* means over 24..32 ns; T0, T1 read 32 + 2e, T2, T3 32 - 2e), S_deg the reading ((T0 - T2 + T1 - T3) / 8);
-* gain (degrees read a degree, from the +-5 copies); for the +5 copy: set_k (EN to the last time node k is
-* 1 % of its step and half its ripple away from its level: 100 mV to 1 mV), settle_ns (T2, T3: SEL 0 puts
-* them on no comparator), settle_cmp_ns (T0, T1, on the comparators: their kickback in it), ripple_mv (T2's
-* node, peak to peak over 24..32 ns), cmp_in_pp_mv (comparator A's input, ripple and kickback), clk_ns
-* (CLK's period), clk_first_lo (EN to CLK's first rise, LO periods), ckd_ns (the comparators' decision, CLK's fall, after
-* CLK's rise); its DAC: vta_31, vta_63 (taps; TAPA 31 -> 63 at 20 ns), dac_step; tap_q_ns and sel_q_ns (a
-* TAPA step and a SEL step to comparator A's input within a quarter tap), the time each had before the
-* decision (tap_avail_ns, sel_avail_ns), and cmpa_ns (CMPA's fall after CLK's rise).
+* iq_monitor open loop, five skews at 2.403 GHz, no logic; doc/notes/monitor.md
+* EN at 2 ns; averages over 24..32 ns
 .param f = 2.403e9
 .param per = {1/f}
 .param tr = 30p
 vdd vdd 0 {vdd}
 ven en 0 pulse(0 {vdd} 2n 50p 50p 1 2)
-* SEL 0 -> 1 at 32 ns: comparator A's input from T0 to T2
+* SEL 0 -> 1 at 32 ns
 vsel sel 0 pulse(0 {vdd} 32n 50p 50p 1 2)
-* TAPA 31 (011111) to 63 (111111) at 20 ns, the MSB alone: a 32-tap step (the search's largest is 16); TAPB 32
+* TAPA 31 -> 63 at 20 ns, TAPB 32
 va5 ta5 0 pulse(0 {vdd} 20n 50p 50p 1 2)
 va4 ta4 0 {vdd}
 va3 ta3 0 {vdd}
@@ -34,7 +20,7 @@ vb3 tb3 0 0
 vb2 tb2 0 0
 vb1 tb1 0 0
 vb0 tb0 0 0
-* I's sources (shared), Q's one a skew
+* line sources, Q skew per copy
 vsip sip 0 pulse(0 {vdd} {0.25*per} {tr} {tr} {per/2-tr} {per})
 vsin sin 0 pulse(0 {vdd} {0.75*per} {tr} {tr} {per/2-tr} {per})
 vsqp_m5 sqp_m5 0 pulse(0 {vdd} {(0.5+(-5)/360)*per} {tr} {tr} {per/2-tr} {per})
@@ -204,7 +190,7 @@ let p5_deg = (p5_t0 - p5_t2 + p5_t1 - p5_t3) / 8
 echo "p5_deg = $&p5_deg"
 let gain = (p5_deg - m5_deg) / 10
 echo "gain = $&gain"
-* settling of the +5 copy's four nodes: the last time each is 1 % of its step away from its level
+* p5 settling, 1 % of step
 let tt = time
 let setmax = 0
 let setcmp = 0
@@ -267,15 +253,12 @@ let clk_ns = (c3 - c1) / 2 * 1e9
 let clk_first_lo = (c1 - 2n) * 2.403e9
 echo "clk_ns = $&clk_ns"
 echo "clk_first_lo = $&clk_first_lo"
-* the comparators' decision (CKD's fall) after CLK's rise, in CLK's second period
+* decision after CLK rise
 meas tran c2 when v(clk_p5)=0.9 rise=2
 meas tran kd when v(clk_p5)=0.9 fall=1 td=c2
 let ckd_ns = (kd - c2) * 1e9
 echo "ckd_ns = $&ckd_ns"
-* TAPA's step at 20 ns and SEL's at 32 ns, each to comparator A's input within a quarter tap (VDD / 1440),
-* searched up to the comparators' next decision (their kickback comes at and after it): step_q_ns, and the
-* time the step had, step_avail_ns; CMPA's fall (A's input about 61 taps at ss_hot, 45 at tt, against 63)
-* after the CLK rise before the decision, cmpa_ns
+* tap and sel steps to a quarter tap
 meas tran kt when v(clk_p5)=0.9 fall=1 td=20n
 meas tran kt2 when v(clk_p5)=0.9 fall=2 td=20n
 meas tran ks when v(clk_p5)=0.9 fall=1 td=32n

@@ -1,24 +1,5 @@
-# The selftest bench: the iq_monitor cell and its logic on synthetic I and Q with a known skew.
-#   tclsh benches/selftest.tcl     (a command bench: reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_DIR)
-# Each case is one ngspice run (benches/selftest/case.sp) in a folder of its own, at most two at once: ideal
-# pulses with 30 ps edges through the lo_buf's LO drivers (lo_buf_drv), each line loaded by the mixer's 150 fF
-# and its 21 fF of wire, into the monitor; the logic (tb/iqmon_cosim.sv around rtl/iq_mon.sv, compiled by
-# Icarus into the case's folder) resets, starts one measurement and searches the two DACs. At the end of the
-# run the bench reads READING, VALID, FLAG and DONE from the logic's outputs.
-# The LO is channel 11 receive's, 2.403 GHz, the lowest: CLK (LO / 16) is slowest there, so the measurement is
-# at its longest, and the count window holds the fewest I counts (5, the least a valid window takes).
-#   late5 / early5   Q 5 degrees late / early           late1 / early1   Q 1 degree late / early
-#   qstuck           Q stuck (LO_QP low, LO_QN high)     qthird           Q at a third of the I frequency
-#                    (pulses half an LO period long, every third period; LO_QN the same, 1.5 periods later)
-#   imissing         I stuck (LO_IP low, LO_IN high), Q running: CLK does not run
-#   loslow           I and Q in quadrature at 1.8 GHz: the window holds 3..4 I counts, fewer than 5
-# Figures: selftest.late_deg, selftest.early_deg (READING / 8 of late5, early5), selftest.gain (degrees read a
-# degree of skew, (late_deg - early_deg) / 10), selftest.flags_5deg and selftest.flags_1deg (FLAG counts of
-# the two 5 and the two 1 degree cases), selftest.garbled_rejected (qstuck and qthird with VALID = 0),
-# selftest.i_missing_rejected (imissing with VALID = 0), selftest.slow_lo_rejected (loslow with VALID = 0),
-# and the 1 degree readings as selftest.late1_deg, selftest.early1_deg. An invalid case prints no angle; a
-# skew case that reads invalid, a run without DONE, a failed simulation, a missing measure or a figure that
-# is not finite ends the bench with a one-line reason and no figure.
+# selftest bench, under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_DIR)
+# cases at 2.403 GHz, the slowest CLK; doc/notes/monitor.md
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach f {meas.tcl loopdecks.tcl} { source [file join $root tcl $f] }
@@ -33,9 +14,7 @@ proc need_env {name} {
     return $::env($name)
 }
 
-# The logic's own reset and start, one REF cycle each (the defaults are 2 and 4): EN rises on REF's third
-# rising edge, 22 ns, and DONE (and EN's fall, from which EN to DONE is read) WIN = 16 REF cycles later, 182 ns; the outputs are read at 186 ns and the run
-# ends at 188 ns.
+# reset and start one REF cycle each: EN 22 ns, DONE 182 ns, read 186 ns
 set rst_cyc  1
 set start_at 1
 set tread    186e-9
@@ -43,7 +22,7 @@ set tstop    188e-9
 set f_lo     2.403e9
 set f_slow   1.8e9
 
-# Sources of the four lines for each case: {what sip sin sqp sqn}
+# line sources
 proc line_sources {kind skew} {
     set clk {pulse(0 {vdd} %s {tr} {tr} {per/2-tr} %s)}
     set ip [format $clk {{0.25*per}} {{per}}]
@@ -78,8 +57,7 @@ proc case_start {cfg name what kind skew} {
     return [loopdecks::start $cfg $name $deck 1]
 }
 
-# The values of ngspice's 'meas' lines (NAME = NUMBER, maybe followed by at= or from= to=) of a log; each
-# name asked for must be there with a number (a failed measure prints none).
+# meas values, each name required
 proc measures {name ltext names} {
     set d [dict create]
     foreach line [split $ltext \n] {
@@ -91,8 +69,7 @@ proc measures {name ltext names} {
     return $d
 }
 
-# The logic's outputs at the end of a case: a dict of READING (signed counts), VALID, FLAG, DONE, and the
-# count chains' swings.
+# logic outputs at the end of a case
 proc case_result {cfg name h} {
     set ltext [loopdecks::finish $h]
     set bits {r7 r6 r5 r4 r3 r2 r1 r0 valid flag done}

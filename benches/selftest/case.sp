@@ -1,15 +1,12 @@
 * selftest case @NAME@: @WHAT@
-* Synthetic I and Q at @FLO@ Hz: ideal pulses (30 ps edges) through the lo_buf's own LO drivers (lo_buf_drv),
-* each line loaded by the mixer's 150 fF and the LO line's 21 fF, into the iq_monitor cell; the logic
-* (tb/iqmon_cosim.sv, rtl/iq_mon.sv) in d_cosim runs one measurement from its own reset. The bridges carry
-* REF, CLK (LO / 16), CMPA, CMPB and the counts in, EN, SEL and the taps out: no LO-rate net.
+* synthetic I/Q at @FLO@ Hz, logic in d_cosim (tb/iqmon_cosim.sv)
 .include "@HEADER@"
 .include "@NETLIST@"
 .param f = @FLO@
 .param per = {1/f}
 .param tr = 30p
 vdd vdd 0 {vdd}
-* the four lines' sources (I: IP, IN; Q: QP, QN)
+* line sources
 @SOURCES@
 xdip sip lo_ip vdd 0 lo_buf_drv
 xdin sin lo_in vdd 0 lo_buf_drv
@@ -23,11 +20,11 @@ cwip lo_ip 0 21f
 cwin lo_in 0 21f
 cwqp lo_qp 0 21f
 cwqn lo_qn 0 21f
-* REF, 100 MHz, first rising edge at 2 ns: the logic's clock
+* REF 100 MHz, first rise 2 ns
 vref ref 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 xmon lo_ip lo_in lo_qp lo_qn en sel tapa5 tapa4 tapa3 tapa2 tapa1 tapa0 tapb5 tapb4 tapb3 tapb2 tapb1 tapb0
 + clk cmpa cmpb cnt_i cnt_q vdd 0 iq_monitor
-* the block's outputs' wires to the logic (as in spice/pll_top.spice)
+* output wires, as spice/pll_top.spice
 cwclk clk 0 16f
 cwcmpa cmpa 0 16f
 cwcmpb cmpb 0 16f
