@@ -1,28 +1,5 @@
-// rtl/iq_mon.sv for ngspice's d_cosim (Icarus, simulation="ivlng"), for the monitor and selftest benches.
-// One input vector, one output vector; ivlng maps the first SPICE node of a port to its top bit:
-//
-//   IN[5:0]   SPICE: [ref clk cmpa cmpb cnt_i cnt_q]
-//     IN[5] ref_clk  100 MHz REF
-//     IN[4] clk      the block's CLK (LO_IP / 16)
-//     IN[3] cmpa     IN[2] cmpb      the block's CMPA, CMPB
-//     IN[1] cnt_i    IN[0] cnt_q     the block's CNT_I, CNT_Q (LO_IP / 64, LO_QP / 64)
-//
-//   OUT[24:0] SPICE: [r7 r6 r5 r4 r3 r2 r1 r0 valid flag done en sel tapa5 tapa4 tapa3 tapa2 tapa1 tapa0
-//                     tapb5 tapb4 tapb3 tapb2 tapb1 tapb0]
-//     OUT[24:17] READING[7:0]  D = (TA0 - TA2) + (TB1 - TB3), two's complement (r7 the sign), 1/8 degree a
-//                              count, positive when Q is late; 0 when not VALID
-//     OUT[16] VALID   OUT[15] FLAG   OUT[14] DONE   OUT[13] EN   OUT[12] SEL
-//     OUT[11:6] TAPA[5:0]   OUT[5:0] TAPB[5:0]
-//
-// its own reset and start: the reset is low from 1 ps to the falling REF edge after the RST_CYC-th rising
-// edge (default 2); START is high for the REF cycle that begins at the START_AT-th rising edge after that
-// (default 4); EN rises on the next rising edge, and VALID, FLAG, DONE are set and EN falls WIN (16) REF
-// cycles after it (later only if the clk domain has not finished by then). With REF's first rising edge at
-// t0 and the defaults: EN from t0 + 60 ns to t0 + 220 ns, DONE from t0 + 220 ns.
-// parameters (iverilog -P iqmon_cosim.NAME=value): SETTLE, WIN, NMIN, TMAX as in rtl/iq_mon.sv; RST_CYC,
-// START_AT as above.
-// ivlng advances Icarus in whole time units (1 ps here). An adc_bridge gives X between its thresholds, and
-// Verilog takes 0 -> x and x -> 1 as edges: every input counts as 1 only when a clean 1.
+// d_cosim wrapper of rtl/iq_mon.sv; IN [ref clk cmpa cmpb cnt_i cnt_q], first node the top bit
+// OUT [r7..r0 valid flag done en sel tapa5..tapa0 tapb5..tapb0]; -P iqmon_cosim.NAME=value
 `timescale 1ps/1ps
 
 module iqmon_cosim #(
@@ -36,6 +13,7 @@ module iqmon_cosim #(
     input  logic [5:0]  IN,
     output logic [24:0] OUT
 );
+    // clean 1 only: bridge X reads 0
     logic ref_clk, clk, cmpa, cmpb, cnt_i, cnt_q;
     assign ref_clk = (IN[5] === 1'b1);
     assign clk     = (IN[4] === 1'b1);
@@ -66,7 +44,7 @@ module iqmon_cosim #(
     logic        [5:0] tapa, tapb;
     logic              valid, flag, done, en, sel;
 
-    // no clock gate here: the REF registers on REF itself (the benches compile iq_mon and sync2 alone)
+    // no clock gate: ref_g is REF
     logic busy;
     iq_mon #(.SETTLE(SETTLE), .WIN(WIN), .NMIN(NMIN), .TMAX(TMAX)) u_mon (
         .ref_clk(ref_clk), .rst_n(rst_n), .ref_g(ref_clk), .busy(busy), .start(start), .clk(clk), .cmpa(cmpa), .cmpb(cmpb),
