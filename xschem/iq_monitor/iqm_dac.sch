@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=NB5}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=SA5}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=TAP5}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {MNE5 W=4: NAND EN input: EN = 0 drivers to VSS} 240 45 0 0 0 0.15 0.15 {}
+T {MNE5 W=4: NAND EN input, EN = 0 drivers low} 240 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNE5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=SA5}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l6 lab=VSS}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l34 lab=NB4}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l35 lab=SA4}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l36 lab=TAP4}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l37 lab=VSS}
-T {MNE4 W=4: NAND EN input: EN = 0 drivers to VSS} 240 245 0 0 0 0.15 0.15 {}
+T {MNE4 W=4: as MNE5} 240 245 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNE4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l38 lab=SA4}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l39 lab=VSS}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l67 lab=NB3}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l68 lab=SA3}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l69 lab=TAP3}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l70 lab=VSS}
-T {MNE3 W=4: NAND EN input: EN = 0 drivers to VSS} 240 445 0 0 0 0.15 0.15 {}
+T {MNE3 W=4: as MNE5} 240 445 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNE3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l71 lab=SA3}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l72 lab=VSS}
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l100 lab=NB2}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l101 lab=SA2}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l102 lab=TAP2}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l103 lab=VSS}
-T {MNE2 W=4: NAND EN input: EN = 0 drivers to VSS} 240 645 0 0 0 0.15 0.15 {}
+T {MNE2 W=4: as MNE5} 240 645 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MNE2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l104 lab=SA2}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l105 lab=VSS}
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=l133 lab=NB1}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l134 lab=SA1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l135 lab=TAP1}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l136 lab=VSS}
-T {MNE1 W=4: NAND EN input: EN = 0 drivers to VSS} 240 845 0 0 0 0.15 0.15 {}
+T {MNE1 W=4: as MNE5} 240 845 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MNE1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l137 lab=SA1}
 C {devices/lab_pin.sym} 220 830 0 0 {name=l138 lab=VSS}
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 20 970 0 0 {name=l166 lab=NB0}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l167 lab=SA0}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l168 lab=TAP0}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l169 lab=VSS}
-T {MNE0 W=4: NAND EN input: EN = 0 drivers to VSS} 240 1045 0 0 0 0.15 0.15 {}
+T {MNE0 W=4: as MNE5} 240 1045 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MNE0 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l170 lab=SA0}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l171 lab=VSS}
