@@ -11,7 +11,7 @@ xinip LO_IP ENI LIP VDD VSS iqm_in
 xinin LO_IN ENI LIN VDD VSS iqm_in
 xinqp LO_QP ENI LQP VDD VSS iqm_in
 xinqn LO_QN ENI LQN VDD VSS iqm_in
-* xor paths; xx2, xx3 xnor via LQN
+* xor paths, xnor via LQN
 xx0 LIP LIN LQP LQN X0 VDD VSS iqm_xor
 xx1 LQP LQN LIP LIN X1 VDD VSS iqm_xor
 xx2 LIP LIN LQN LQP X2 VDD VSS iqm_xor
