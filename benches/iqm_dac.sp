@@ -1,5 +1,5 @@
 * iqm_dac alone: V(TAP) in taps per code, then idd with EN = 0
-* make iqm-dac; corner: .lib section and .temp
+* make iqm-dac, corner in .lib and .temp
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/iq_monitor/iqm_dac.spice
 vdd vdd 0 1.8

@@ -1,5 +1,5 @@
 * iq_monitor open loop, five skews at 2.403 GHz, no logic; doc/notes/monitor.md
-* EN at 2 ns; averages over 24..32 ns
+* EN at 2 ns, means over 24..32 ns
 .param f = 2.403e9
 .param per = {1/f}
 .param tr = 30p

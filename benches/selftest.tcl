@@ -1,5 +1,5 @@
 # selftest bench, under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_DIR)
-# cases at 2.403 GHz, the slowest CLK; doc/notes/monitor.md
+# cases at 2.403 GHz (slowest CLK), doc/notes/monitor.md
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach f {meas.tcl loopdecks.tcl} { source [file join $root tcl $f] }
