@@ -1,4 +1,4 @@
-// i/q monitor logic, doc/notes/monitor.md; crossings doc/crossings.md
+// i/q monitor logic, doc/notes/monitor.md, doc/crossings.md
 // D = (TA0 - TA2) + (TB1 - TB3) = 8e, 1/8 degree a count
 `timescale 1ns/1ps
 
@@ -6,7 +6,7 @@ module iq_mon #(
     parameter int SETTLE   = 1,   // clk cycles: first decision 19.4 ns after EN, averagers 13 ns
     parameter int WIN      = 16,  // count window, REF cycles: 5 I counts at 2.403 GHz
     parameter int NMIN     = 5,   // least n_I of a valid window, fails below ~2.06 GHz
-    parameter int TMAX     = 32,  // REF cycles to clk-domain done timeout (healthy by 13)
+    parameter int TMAX     = 32,  // done timeout, REF cycles (healthy by 13)
     parameter int OFF      = 3,   // least REF cycles of EN low: resync, reset, precharge
     parameter int FLAG_LIM = 24   // flag above |D|, 3 degrees
 ) (
