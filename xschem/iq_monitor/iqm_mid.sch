@@ -14,7 +14,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=T}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {RT L=68: ~500 kohm: MID = VDD/2 from like units, 0.9 uA while EN = 0} 240 45 0 0 0 0.15 0.15 {}
+T {RT L=68: ~390 kohm (194 sq of 2 kohm): MID = VDD/2 from like units, ~2.3 uA while EN = 0} 240 45 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 0 0 0 {name=RT L=68 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l5 lab=T}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l6 lab=MID}

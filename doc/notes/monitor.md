@@ -30,18 +30,27 @@ lo_buf_drv into 171 fF, fixed SEL and TAP), 979d3b3: gain 1.11 / 1.32 / 0.93 deg
 ff_cold (F25 asks 1 +- 0.10); T0 at 0 degrees 32.5 / 48.9 taps; settling from EN 11.7 / 22.0 ns at tt / ss_hot
 (21.8 on 3effce8; 13 asked); ripple 1.3..1.6 mV p-p; the DAC's 31 -> 32 step 1.11 / 1.12 taps.
 
+Open loop at tt on 670b6b6 (the lo_buf drivers of the quad merge on the lines): gain 1.036, the decision
+(CLK's fall) 3.24 ns after CLK's rise, the 31 -> 63 DAC step 32.02 taps, CMPA 3.79 ns after the rise. The deck
+prints gain, settle_ns (T2, T3, on no comparator), settle_cmp_ns (T0, T1, with the kickback), ripple_mv,
+cmp_in_pp_mv, clk_ns, clk_first_lo, ckd_ns, vta_31, vta_63, dac_step, tap_q_ns and sel_q_ns (a TAPA or SEL
+step to a quarter tap), tap_avail_ns, sel_avail_ns and cmpa_ns.
+
 Selftest bench (`benches/selftest.tcl`, eight cases of 188 ns at 2.403 GHz, synthetic lines through lo_buf's
-drivers, the logic in d_cosim), 140d914: the figures of `doc/datasheet.md`; EN to DONE 160 ns. At tt the 1
-degree cases read +-0.25, a quarter of their skew (the open loop +1.33 / -0.90), likely kickback that differs
-between the XOR and XNOR readings (not shown).
+drivers, the logic in d_cosim; the logic's reset and start one REF cycle each, EN at 22 ns, DONE 160 ns later),
+7a46466: +-5 degrees read +-4.50 / +-6.00 / +-4.50 at tt / ss_hot / ff_cold (gain 0.90 / 1.20 / 0.90), 1 degree
++-1.00 / +-1.75 / +-0.75 and never flagged; Q stuck, Q at f/3, I missing and a 1.8 GHz LO invalid at every
+corner. It prints selftest.late_deg, early_deg, gain, flags_5deg, flags_1deg, garbled_rejected,
+i_missing_rejected, slow_lo_rejected, late1_deg and early1_deg. With the first lo_buf's drivers (32/10 um) on
+the lines (140d914) the +-5 degree cases read +7.50 / -7.75 at ss_hot.
 
 Monitor bench (`benches/iq.tcl monitor`, `doc/notes/iq.md`): two samples at tt (140d914), 1.16 and 0.51 deg.
 
-Cost (140d914, beside four or five other runs): selftest 4.2..5.6 core-minutes a case (0.7 asked); monitor
-6.2 a sample (1.6 asked); `doc/attempts/monitor_cost.md`.
+Cost: selftest 26.2 / 26.1 / 30.2 core-minutes a corner alone, 3.3..3.8 a case (7a46466; 0.7 asked); monitor
+6.2 a sample (140d914; 1.6 asked); `doc/attempts/monitor_cost.md`.
 
 ## Open
 
-Gain at ss_hot (selftest 1.525, open loop 1.32) and settling at ss_hot (21.8 ns against 13): the XOR node's
-~100 ps pulses on slow edges (`doc/attempts/selftest_5deg.md`); next, pulses set by the lines' falling edges
-only, an SR latch an edge pair.
+The reading's gain (selftest 0.90 / 1.20 / 0.90; 1 +- 0.10 asked) and settling at ss_hot (21.8 ns against 13).
+An lvt EN switch in the averagers took the open-loop gain to 0.985 / 1.058 / 1.027 but broke the count chains'
+start (attempt 4 in `doc/attempts/selftest_5deg.md`).
