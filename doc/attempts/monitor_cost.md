@@ -14,6 +14,10 @@ d_cosim); the selftest needs one a case, monitor_accuracy 30 with div2 and lo_bu
    measurement (188 ns a case). 2.0 core-minutes a case in a quiet hour, 4.7 at load 10 (941f48a); 4.2..5.6
    in the selftest runs of 140d914. The monitor bench: 6.2 core-minutes a sample (140d914).
 
+5. **Smooth line sources** (tanh of a sine in place of pulses with breakpoints, late5 at tt on the CI deck of
+   adf7286, one run each, two threads): 36184 time points against 50672, 136 against 178 s of analysis, the
+   same reading (D = 40). Not adopted: the garbled cases' pulse trains need their own shapes.
+
 Analysis: the cost is simulated time at LO resolution times the block's ~400 transistors; the plan's 0.7 a
 case and 1.6 a sample are not reached. The selftest runs in the sign-off; the monitor bench does not (30
 samples about 186 core-minutes; `signoff/pending`, monitor_accuracy).

@@ -24,8 +24,7 @@ Locked as clean; VTUNE at 100 MHz 60.1 against 6.6 uV: -96.271 dBc at tt, met by
 A leak of (VDD - VTUNE) / 140 kohm, 7 % of Icp: divider 0.57 ns ahead at tt; -68.633 dBc at tt, -64.509 at
 ff_cold, met by 29 and 25 dB, within 1 dB of the hand figures.
 
-Screened at tt (debug): the replica amplifier's input on IBIAS -99.9 dBc; the PFD's reset through the 1.45 ns
-line -94.1; the whole TL net on CPOUT -67.0 (no lock at ss_hot by hand); attempts 2 and 3 together -49.0.
+Screened at tt (debug): four other slips, the worst -49.0 dBc (attempts 2 and 3 together).
 
 ## Analysis
 No single slip that leaves the loop locked takes ref_spur over -40 dBc: -40 dBc at tt through the drawn
