@@ -10,7 +10,7 @@ same library and spice settings as `signoff/katydid.toml`) holds four:
 | ss_rclo | ss | 1.71 V | 85 C | low |
 | ff_rchi | ff | 1.89 V | -40 C | high |
 
-Each block's shortest bench ran once at each, schematic netlists:
+Each block's shortest bench ran at each (div2 extracted):
 
     signoff sim signoff/crossings.toml BENCH --corner C --out build/out-cross-C-BENCH
 
@@ -21,8 +21,8 @@ runs the two rows of `signoff/crossings.toml` (div2 and `benches/cpump_window.sp
 
 | bench | ss_cold | ff_hot_lowv | ss_rclo | ff_rchi |
 |---|---|---|---|---|
-| div2: ratio 4.78 / 4.98 GHz, mA | 1.99999, 1.27 | 1.99999, 1.41 | 1.99997, 1.34 | 1.99999, 1.57 |
-| lobuf: rise / fall ps, duty %, I/Q deg, mW | 127.6 / 87.4, **55.35**, 90.00, 8.10 | 101.0 / 88.2, 51.84, 90.01, 9.52 | 121.1 / 102.1, 51.73, 90.00, 8.65 | 86.6 / 59.9, 48.47, 90.04, 11.29 |
+| div2: ratio, mA (the quad merge's divider, 7a46466) | 2, 1.92 | 2, 1.86 | 2, 2.04 | 2, 2.09 |
+| lobuf: rise / fall ps, duty %, I/Q deg, mW (ea70486) | 170.7 / 141.8, 50.56, 90.04, 7.74 | 119.9 / 127.2, **56.61**, 90.01, 10.46 | 150.3 / 151.8, **56.37**, 89.94, 8.70 | 102.6 / 83.8, 47.74, 90.03, 12.58 |
 | mmd: moduli P 7..10, wrong_cycles | 22.996..26.005, 0 | 22.997..26.004, 0 | 22.996..26.005, 0 | 22.997..26.003, 0 |
 | pfd: min pulse ns, ref_dly_ns | 0.356, 1.675 | 0.254, 1.526 | 0.363, 1.901 | 0.212, 1.073 |
 | cpump_window: tune_lo_v / tune_hi_v | 0.3775 / 1.3275 | 0.3774 / 1.3275 | 0.3775 / 1.3275 | 0.4175 / 1.4675 |
@@ -30,10 +30,11 @@ runs the two rows of `signoff/crossings.toml` (div2 and `benches/cpump_window.sp
 
 tune_hi_frac (row window_hi_trips_crossings, 0.765..0.790): 0.7763 / 0.7763 / 0.7763 / 0.7765.
 
-- **div2 at ss_rclo**: decayed to IP = IN (ratio 1.027) with 2.85 x 4.75 um loads; mended with 2.85 x 6.5 um.
-  Row div2_toggles_1vpp_crossings (extracted div2 of cb86c93).
+- **div2 at ss_rclo**: the first cut decayed (ratio 1.027) with 2.85 x 4.75 um loads. Row
+  div2_toggles_1vpp_crossings, met by the divider of the quad merge (7a46466).
 - **cpump at ss_cold**: TUNE_HI never rose; mended (bce178e). Row window_hi_trips_crossings.
-- **lobuf at ss_cold**: duty 55.35 %; no row binds duty (`signoff/pending`).
+- **lobuf**: the pre-amplified buffer stopped short of the rail at ss_cold (42 % duty) until its second stage
+  went to 10 / 3.2 um (ea70486); now over 55 % at the hot low-supply corners (`signoff/pending`).
 - **bias at ss_cold**: the beta multiplier gives 8.353 uA, 0.81 of tt, IBIAS at 0.277 V, out_ratio 0.977
   (`signoff/pending`).
 - **amp at ss_cold** (204d241): vpp_th 1.2663 Vpp, 0.10 V above tt; amp_hi_ok 1, tgt7_margin_mv 327.2
