@@ -8,7 +8,7 @@ extracted div2.
 - **coil**: 1.2 nH with 3.68 ohm in series (Q 10 at 4.88 GHz), 40 fF each end.
 - **lc_vco** (`xschem/lc_vco/`): core nfet_01v8_lvt W 80 L 0.3 and pfet_01v8_lvt W 128 L 0.35, pfet bodies on
   SP; 6-bit binary res_high_po arrays above and below (2200/2^i ohm a bit); 4-bit MIM bank, unit 4.02 x 4.02 um
-  (35 fF) a side behind 16 um switches, closed when the BAND bit is 0; fixed CF 13.32 x 13.32 um; three
+  (35 fF) a side behind 16 um switches, closed when the BAND bit is 0; fixed CF 13.0 x 13.0 um (13.32 before the quad merge); three
   AC-coupled cap_var_lvt slices (W 5 L 0.18 VM 3, 165 fF) fed through 13k from a 90 uA ladder at 0.75 / 1.20 /
   1.65 V (scaled with VDD), wells on VTUNE.
 - **amp_reader** (`xschem/amp_reader/`): followers on OUTP/OUTN into a low-pass (ENVS); the reference is the
