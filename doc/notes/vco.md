@@ -41,21 +41,9 @@ Rows, CI of adf7286 (schematic, div2 extracted): f_min 4.4887 / 4.2849 / 4.7283 
 5.3918 GHz, least overlap 0.553 / 0.414 / 0.578, swing 1.106..1.285 / 1.086..1.300 / 1.132..1.308 Vpp at tt /
 ss_hot / ff_cold. Plot: `doc/plots/vco_tuning.png`.
 
-The bench's other figures at 1806e19:
-
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band_cal_code | 14..22 | 22..42 | 10..13 |
-| kvco_max / kvco_min (MHz/V, half window) | 111.9 / 77.3 | 102.9 / 63.9 | 116.5 / 78.3 |
-| band_step_mhz | 32.9..49.4 | 34.1..50.7 | 31.2..47.2 |
-| vpp_amp_start_min | 1.871 | 1.147 | 2.454 |
-| push_mhz | 79.42..206.66 | 2.69..87.35 | 218.79..352.52 |
-| det_shift_mhz (bands 0, 7, 15) | -2.17..-1.27 | -2.68..-1.45 | -1.36..-1.11 |
-| tgt7_margin_mv; amp_err_bands; tgt7_hi_bands | 271.0; 0; 0 | 340.7; 0; 0 | 191.3; 0; 0 |
-| idd_ma; f_set_error_mhz | 1.614; 0.100 | 1.785; 0.270 | 1.476; -0.120 |
-
-With the replica reference (204d241, bands 0..3, 7 and 15 run) the TGT 7 margins rose to 422..521 mV at ss_hot
-and the swings at ss_hot by about 0.06 V.
+The bench also prints band_cal_code, kvco_max / kvco_min, band_step_mhz (32.9..49.4 MHz at tt, 1806e19),
+vpp_amp_start_min, push_mhz, det_shift_mhz, tgt7_margin_mv, amp_err_bands, tgt7_hi_bands, idd_ma and
+f_set_error_mhz (`build/signoff/katydid/spec/vco/C/command.log`).
 
 tt band table of the transient bench (d81d4d3, schematic div2): band, f (GHz) at VTUNE 0.40, 0.65, 0.90,
 1.15, 1.40 V, Vpp at TUNE_LO and TUNE_HI, calibrated code. `tb/vco_fit.py` reads it; the three corners' tables
