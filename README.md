@@ -22,7 +22,7 @@ REF 100M ──► PFD ─UP/DN─► CP (Icp per band) ─► LF 3rd order ─V
 
 ## Results
 
-Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of adf7286 (2026-12-23,
+Figures from `signoff run signoff/katydid.toml` as `.ci/run` ran it in a clean clone of 670b6b6 (2026-12-24,
 empty HOME), unless a row says otherwise. div2 is drawn and simulated extracted; the other blocks are
 schematic; "model" is the behavioural loop fitted at the corner; the logic's rows are routed. "met" is met at
 every corner the row asks for; the rest is on `signoff/pending`. Block notes: `doc/notes/`; datasheet:
@@ -30,47 +30,47 @@ every corner the row asks for; the rest is on `signoff/pending`. Block notes: `d
 
 | row | limit | figure (corner) | bench, netlist | status |
 |---|---|---|---|---|
-| lock_ch26_tt | <= 1.0 ns | 0.576 ns (tt) | loop, transistors from lock (the monitor off in the top deck), div2 extracted | met |
-| lock_ch26 | <= 1.0 ns | 0.576 (tt), 0.565 (ss_hot), 0.582 (ff_cold) | loop, every corner | met |
-| model_phase_step | <= 20 % | 1.92 (tt), 2.33 (ss_hot), 3.98 (ff_cold) | loop: one transistor run, the 1 ns REF step after ten locked cycles, against the model started from the transistors' state at the step | met |
-| bands_low | <= 4.78 GHz | 4.4887 (tt), 4.2849 (ss_hot), 4.7283 (ff_cold) | vco, schematic VCO loaded by extracted div2, settled f | met |
-| bands_high | >= 4.98 GHz | 5.1748 (tt), 4.9877 (ss_hot), 5.3918 (ff_cold) | vco: each measurement a short run from its operating point, the varactor gates' charge set right | met (7.7 MHz to spare at ss_hot) |
-| band_overlap | >= 0.3334 | least 0.553 (tt), 0.414 (ss_hot), 0.578 (ff_cold) | vco | met |
-| swing_calibrated | 1.0..1.4 Vpp | 1.106..1.285 (tt), 1.086..1.300 (ss_hot), 1.132..1.308 (ff_cold) | vco, each band at both window ends at the calibrated code (amp_reader's replica reference) | met |
-| div2_toggles_1vpp | 1.999..2.001 | 1.99999..2.00002 at 4.78 and 4.98 GHz, every corner | div2, extracted | met |
+| lock_ch26_tt | <= 1.0 ns | 0.574 ns (tt) | loop, transistors from lock (the monitor off in the top deck), div2 extracted | met |
+| lock_ch26 | <= 1.0 ns | 0.574 (tt), 0.562 (ss_hot), 0.580 (ff_cold) | loop, every corner | met |
+| model_phase_step | <= 20 % | 1.58 (tt), 3.21 (ss_hot), 4.38 (ff_cold) | loop: one transistor run, the 1 ns REF step after ten locked cycles, against the model started from the transistors' state at the step | met |
+| bands_low | <= 4.78 GHz | 4.4961 (tt), 4.2950 (ss_hot), 4.7328 (ff_cold) | vco, schematic VCO loaded by extracted div2, settled f | met |
+| bands_high | >= 4.98 GHz | 5.1850 (tt), 5.0045 (ss_hot), 5.3964 (ff_cold) | vco: each measurement a short run from its operating point | met (24.5 MHz to spare at ss_hot) |
+| band_overlap | >= 0.3334 | least 0.557 (tt), 0.414 (ss_hot), 0.578 (ff_cold) | vco | met |
+| swing_calibrated | 1.0..1.4 Vpp | 1.105..1.284 (tt), 1.086..1.302 (ss_hot), 1.138..1.301 (ff_cold) | vco, each band at both window ends at the calibrated code | met |
+| div2_toggles_1vpp | 1.999..2.001 | 1.99999..2.00002 at 4.78 and 4.98 GHz, every corner; 0.839 Vpp out at ss_hot, 4.98 GHz | div2, extracted | met |
 | div2_drawn_toggles_1vpp (`signoff/div2.toml`) | 1.999..2.001 | DRC clean, LVS match, the row met at every corner | div2's own configuration, extracted | met (SIGNOFF PASS) |
-| iq_error_mismatch | <= 2.0 deg | worst 5.09 deg (sample 1), 12 of 30 samples above 2.0 | iq, 30 fixed-seed mismatch samples at tt, extracted div2 | **not met**: three attempts in `doc/attempts/iq_error_mismatch.md` |
-| iq_error_corners | <= 2.0 deg | 0.080 (tt), 0.121 (ss_hot), 0.059 (ff_cold) | iq, extracted div2 | met |
-| monitor_accuracy | <= 1.5 deg | none in the run; two samples at tt read 1.16 and 0.51 deg (`signoff sim ... monitor --samples 2` on 140d914) | monitor bench (built, `benches/iq.tcl monitor`: extracted div2, lo_buf, the fast monitor and its logic), not in the run: 6.2 core-minutes a sample | pending |
-| selftest_late_5deg | 3.5..6.5 deg | +5.00 (tt), **+7.50** (ss_hot), +4.50 (ff_cold) | selftest: the fast monitor and its logic on synthetic lines at 2.403 GHz, schematic | **not met** at ss_hot (gain 1.525; `doc/attempts/selftest_5deg.md`) |
-| selftest_early_5deg | -6.5..-3.5 deg | -5.00 (tt), **-7.75** (ss_hot), -4.50 (ff_cold) | selftest | **not met** at ss_hot |
-| selftest_flags_5deg, selftest_quiet_1deg | 2; 0 | 2 and 0 at every corner (1 degree reads +-0.25 at tt and ss_hot, +-0.75 at ff_cold) | selftest | met |
+| iq_error_mismatch | <= 2.0 deg | worst 1.731 deg (sample 3), 0 of 30 above 2.0 | iq, 30 fixed-seed mismatch samples at tt, extracted div2 | met |
+| iq_error_corners | <= 2.0 deg | 0.176 (tt), 0.295 (ss_hot), 0.123 (ff_cold) | iq, extracted div2 | met |
+| monitor_accuracy | <= 1.5 deg | none in the run; two samples at tt read 1.16 and 0.51 deg (`benches/iq.tcl monitor` on 140d914, the first-cut divider and buffer) | monitor bench, not in the run: 6.2 core-minutes a sample | pending |
+| selftest_late_5deg | 3.5..6.5 deg | +4.50 (tt), +6.00 (ss_hot), +4.50 (ff_cold) | selftest: the monitor and its logic on synthetic lines at 2.403 GHz, schematic | met |
+| selftest_early_5deg | -6.5..-3.5 deg | -4.50 (tt), -6.00 (ss_hot), -4.50 (ff_cold) | selftest | met |
+| selftest_flags_5deg, selftest_quiet_1deg | 2; 0 | 2 and 0 at every corner (1 degree reads +-1.00 / +-1.75 / +-0.75) | selftest | met |
 | selftest_garbled | 2 | 2 at every corner (I missing and a 1.8 GHz LO also invalid, no row) | selftest | met |
-| ref_spur | <= -40 dBc | -119.3 (tt), -119.3 (ss_hot), -115.1 (ff_cold) | spur: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain | met |
-| lock_time | <= 100 us | 42.87 us for all 32 LOs at tt and ff_cold, 26.23..42.87 at ss_hot (channels 25 and 26 stay in band 15, with no pair to pick from), each a true lock; the band pick takes the nearest band in 32 / 30 (two within 30 mV) / 32 LOs | model: blocks measured on transistors, fitted model, the logic in d_cosim | met |
+| ref_spur | <= -40 dBc | -115.6 (tt), -113.8 (ss_hot), -114.7 (ff_cold) | spur: PFD, pump, bias, filter on transistors, behavioural VCO of the measured gain | met |
+| lock_time | <= 100 us | 42.87 us for all 32 LOs at tt and ff_cold, 26.23..42.87 at ss_hot, each a true lock; the nearest band in 32 / 32 / 31 (one within 30 mV) LOs | model: blocks measured on transistors, fitted model, the logic in d_cosim | met |
 | amp_error_flag | = 1 | 1 at every corner (TGT 7) | amperr: band 8 on transistors, fitted, the model's TGT 7 cold start to the first calibration's end | met |
-| amp_tgt7_margin | >= 100 mV | 323.5 (tt), 370.4 (ss_hot), 264.4 (ff_cold) | tgt7: one tank at band 15, code 63, VTUNE at the window top, amp_reader at TGT 7, schematic | met |
-| jitter | <= 3.0 ps | 1.40..1.59 (tt), 1.42..1.58 (ss_hot), 1.33..1.53 (ff_cold) over the 32 locks (estimate, the VCO's noise simulated by the bench at three lock points, -115.3..-115.6 / -114.5..-115.1 / -116.5..-116.8 dBc/Hz at 1 MHz) | model: noise budget (`model/noise_budget.py`) with the corner's measured filter | met |
-| vco_phase_noise (stretch) | <= -108 dBc/Hz | -114.4 (tt), -114.5 (ss_hot), -116.4 (ff_cold) at 1 MHz (estimate) | pn: impulse sensitivity and .noise, schematic VCO | met |
-| power_locked | <= 22 mW | 16.96 mW (tt; 16.72 before the monitor's gate load on the LO lines) | loop, transistors | met |
-| power_locked_corners (stretch) | <= 22 mW | 16.96 (tt), 14.60 (ss_hot), 19.26 (ff_cold) | loop | met |
-| logic_tests | 0 failures | 0 (MASH, ctrl and monitor-logic benches) | rtl | met |
-| logic_setup_slack, logic_hold_slack | >= 0 ns | 0.183 ns setup, 0.095 ns hold (slow and fast sky130hd libraries, 5 % derate, FDIV at 8.5 ns, the monitor's LO/16 at 6.4 ns) | flow: OpenROAD, routed | met |
+| amp_tgt7_margin | >= 100 mV | 319.4 (tt), 365.6 (ss_hot), 261.0 (ff_cold) | tgt7: one tank at band 15, code 63, VTUNE at the window top, amp_reader at TGT 7, schematic | met |
+| jitter | <= 3.0 ps | 1.53..1.59 (tt), 1.44..1.57 (ss_hot), 1.31..1.54 (ff_cold) over the 32 locks (estimate; the VCO's noise simulated by the bench at three lock points, -115.2..-115.5 dBc/Hz at 1 MHz at tt) | model: noise budget (`model/noise_budget.py`) with the corner's measured filter | met |
+| vco_phase_noise (stretch) | <= -108 dBc/Hz | -114.6 (tt), -114.1 (ss_hot), -116.6 (ff_cold) at 1 MHz (estimate) | pn: impulse sensitivity and .noise, schematic VCO | met |
+| power_locked | <= 22 mW | 18.39 mW (tt): VCO 2.69, div2 3.79, lo_buf 10.83, mmd 0.55, pump 0.41, pfd 0.08, bias 0.03, monitor off 0.004 | loop, transistors, current by block | met |
+| power_locked_corners (stretch) | <= 22 mW | 18.39 (tt), 15.05 (ss_hot), **22.16** (ff_cold: div2 5.00, lo_buf 13.27) | loop | **missed** at ff_cold (stretch; pending) |
+| logic_tests | 0 failures | 0 (MASH, ctrl, monitor-logic and lock-window benches) | rtl | met |
+| logic_setup_slack, logic_hold_slack | >= 0 ns | 0.119 ns setup, 0.0813 ns hold (slow and fast sky130hd libraries, 5 % derate, FDIV at 8.5 ns, the monitor's LO/16 at 6.4 ns) | flow: OpenROAD, routed | met |
 | logic_drc | 0 | 0 | flow, routed GDS | met |
-| logic_power (stretch) | <= 22 mW | 7.75 mW (typical library, default switching activity, every clock running) | flow | met |
-| goal power_total_mw | <= 22 mW | 16.96 + 7.75 = 24.71 mW | goals | **not met** (pending) |
+| logic_power (stretch) | <= 22 mW | 1.71 mW in lock (typical library, the lock bench's VCD of the routed netlist, four clock gates) | flow | met |
+| goal power_total_mw | <= 22 mW | 18.39 + 1.71 = 20.10 mW | goals | met |
 | div2_toggles_1vpp_crossings, window_hi_trips_crossings (the project's own, `signoff/crossings.toml`) | 1.999..2.001; 0.765..0.790 of VDD | met at ss_cold, ff_hot_lowv, ss_rclo, ff_rchi | div2 and cpump_window benches at four crossing corners | met (SIGNOFF PASS) |
 
 Channel 11 receive (`make ch11`, below): locked at tt, 0.288 ns.
 
-Whole run (`/usr/bin/time -v`, `signoff run -j 8`): exit 0, spec stage 3578 s, fault stage 198 s, `make test`
-3808 s, 63.5 min of wall time, 25455 s user + 699 s system = 435.9 core-minutes; the loop bench's transistor
-runs took 45..48 min at a load of 11..13. `signoff/katydid.toml` ended SIGNOFF OPEN (all that fails is on
-`signoff/pending`); the three planted faults failed their rows (`tests/faults/logic_ld_no_fdiv_dly.patch`
-logic_tests, `amp_tgt7_decode.patch` amp_error_flag, `lobuf_q_pair_crossed.patch` iq_error_corners);
-`signoff/crossings.toml` and `signoff/div2.toml` SIGNOFF PASS. The plan's 200 core-minutes are not met
-(`signoff/pending` cost-whole-run, `doc/attempts/cost.md`). signoff did not start the benches in the
-configuration's order (div2 and iq first, model and flow late), so the flow ended the spec stage alone.
+Whole run (`/usr/bin/time -v`, `signoff run -j 8`): exit 0, spec stage 3063 s, fault stage 239 s, `make test`
+3340 s, 55.7 min of wall time, 21369 s user + 637 s system = 366.8 core-minutes; the loop bench took 38.8 /
+41.6 / 41.7 min a corner (ss_hot / tt / ff_cold), the selftest 24.5..26.3, vco 18.6..18.9, model 15.9..17.8,
+flow 9.9. `signoff/katydid.toml` ended SIGNOFF OPEN (only monitor_accuracy fails, on `signoff/pending`); the
+three planted faults failed their rows (`tests/faults/logic_ld_no_fdiv_dly.patch` logic_tests,
+`amp_tgt7_decode.patch` amp_error_flag, `lobuf_q_pair_crossed.patch` iq_error_corners);
+`signoff/crossings.toml` and `signoff/div2.toml` SIGNOFF PASS. The issue's 300 core-minutes and the plan's 200
+are not met (`signoff/pending` cost-whole-run, `doc/attempts/cost.md`).
 
 ## Channel 11 receive (`make ch11`)
 
@@ -115,10 +115,10 @@ copies, pending list · `doc/` datasheet, notes, plots, design notes (`doc/desig
 ## Plots
 
 - `doc/plots/vco_tuning.png`: every band's tuning over each corner's window at the calibrated code
-  (schematic, div2 extracted; the vco bench in the CI run of adf7286; `benches/plot_tuning.py`).
+  (schematic, div2 extracted; the vco bench in the CI run of 670b6b6; `benches/plot_tuning.py`).
 - `doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png`: the transistor loop at tt, channel 26 transmit,
   from the settled model state, and its VTUNE response to the 1 ns REF step against the model's (schematic,
-  div2 extracted, and model; the loop bench in the CI run of adf7286; `benches/plot_loop.py`).
+  div2 extracted, and model; the loop bench in the CI run of 670b6b6; `benches/plot_loop.py`).
 - `doc/plots/model_coldstart_cs26tx.png`: a cold start of channel 26 transmit at ss_hot (model; the model
   bench's deck in the CI run of adf7286, rerun by `make model-coldstart-plot`).
 - `doc/plots/logic_coldstart.png`: the logic's cold start around its behavioural analog model (RTL bench;
@@ -126,6 +126,6 @@ copies, pending list · `doc/` datasheet, notes, plots, design notes (`doc/desig
 - `doc/plots/model_lock.png`, `doc/plots/model_step.png`: the behavioural loop settling at channel 26 and its
   1 ns step response at the model's example values (model; `make model-plots` at 2fbae1d).
 - `doc/plots/pn_by_source.png`: phase noise at I by source at tt's highest Icp x gain lock, an estimate
-  (model; the model bench in the CI run of adf7286; `model/noise_budget.py --plot`, `doc/notes/noise.md`).
+  (model; the model bench in the CI run of 670b6b6; `model/noise_budget.py --plot`, `doc/notes/noise.md`).
 - `doc/plots/div2_layout.png`: the drawn divide-by-two (`make layout-plot` on the layout of 7a46466,
   `layout/plot_layout.py`).

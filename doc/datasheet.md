@@ -8,7 +8,7 @@ drawn divide-by-two with its wiring capacitance), **model** (the behavioural loo
 blocks at the corner) or **routed** (the logic after OpenROAD). Jitter and phase
 noise are **estimates**. Corners: tt (1.80 V, 27 °C); ss_hot (ss, 1.71 V, 85 °C, R and C high); ff_cold (ff,
 1.89 V, -40 °C, R and C low). Run, unless a line names another: `signoff run signoff/katydid.toml` in `.ci/run`
-in a clean clone of adf7286 (2026-12-23). Limits: `signoff/katydid.limits.toml`.
+in a clean clone of 670b6b6 (2026-12-24). Limits: `signoff/katydid.limits.toml`.
 
 ## What it is
 
@@ -66,30 +66,31 @@ band and closes again once.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| lowest band at TUNE_LO (GHz) | 4.4887 | 4.2849 | 4.7283 | <= 4.78 |
-| highest band at TUNE_HI (GHz) | 5.1748 | 4.9877 | 5.3918 | >= 4.98 |
-| least overlap of neighbouring bands | 0.553 | 0.414 | 0.578 | >= 0.3334 |
-| calibrated swing, every band, both window ends (Vpp) | 1.106..1.285 | 1.086..1.300 | 1.132..1.308 | 1.0..1.4 |
-| phase noise at 1 MHz from 4.9 GHz (dBc/Hz, estimate; pn bench) | -114.4 | -114.5 | -116.4 | <= -108 (stretch) |
+| lowest band at TUNE_LO (GHz) | 4.4961 | 4.2950 | 4.7328 | <= 4.78 |
+| highest band at TUNE_HI (GHz) | 5.1850 | 5.0045 | 5.3964 | >= 4.98 |
+| least overlap of neighbouring bands | 0.557 | 0.414 | 0.578 | >= 0.3334 |
+| calibrated swing, every band, both window ends (Vpp) | 1.105..1.284 | 1.086..1.302 | 1.138..1.301 | 1.0..1.4 |
+| phase noise at 1 MHz from 4.9 GHz (dBc/Hz, estimate; pn bench) | -114.6 | -114.1 | -116.6 | <= -108 (stretch) |
 | divide-by-two ratio at 1.0 Vpp, 4.78 and 4.98 GHz (div2 bench, extracted) | 2.0000 | 2.0000 | 2.0000 | 1.999..2.001 |
 
 Window 2/9..7/9 of VDD (0.40..1.40 V at 1.8 V). Tuning curves: `doc/plots/vco_tuning.png` (schematic, div2
-extracted; adf7286 CI run, `benches/plot_tuning.py`).
+extracted; 670b6b6 CI run, `benches/plot_tuning.py`).
 
 ### Loop (loop bench: blocks on transistors, div2 extracted, the monitor off, ten REF cycles from lock)
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| channel 26 transmit, worst \|REF - DIV\| over ten cycles (ns) | 0.576 | 0.565 | 0.582 | <= 1.0 |
-| model against transistors after a 1 ns REF step (%) | 1.92 | 2.33 | 3.98 | <= 20 |
-| locked power, analog blocks and LO buffers into the mixer load (mW) | 16.96 | 14.60 | 19.26 | <= 22 at tt |
-| reference spur at I (dBc; spur bench: PFD, pump, bias, filter on transistors, behavioural VCO) | -119.3 | -119.3 | -115.1 | <= -40 |
+| channel 26 transmit, worst \|REF - DIV\| over ten cycles (ns) | 0.574 | 0.562 | 0.580 | <= 1.0 |
+| model against transistors after a 1 ns REF step (%) | 1.58 | 3.21 | 4.38 | <= 20 |
+| locked power, analog blocks and LO buffers into the mixer load (mW) | 18.39 | 15.05 | **22.16** (stretch, missed) | <= 22 at tt |
+| of it: VCO / div2 / lo_buf / mmd / pump, pfd, bias, monitor (mW) | 2.69 / 3.79 / 10.83 / 0.55 / 0.53 | 2.61 / 2.88 / 8.58 / 0.50 / 0.48 | 2.79 / 5.00 / 13.27 / 0.60 / 0.51 | |
+| reference spur at I (dBc; spur bench: PFD, pump, bias, filter on transistors, behavioural VCO) | -115.6 | -113.8 | -114.7 | <= -40 |
 
-At tt channel 26 transmit locks in band 11 at 1.105 V, a 23 mV tie with band 12 at 0.718 V (the model
-bench's cold start takes band 12). Channel 11 receive at tt (`KATYDID_CHANNEL=ch11_rx`, as `make ch11`, tree
-of 6e51f31; schematic, div2 extracted): locked, 0.288 ns, 16.60 mW, step 3.05 %. Lock transient and step:
-`doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png` (schematic with div2 extracted, and model; adf7286
-CI run; `benches/plot_loop.py`).
+At tt channel 26 transmit locks in band 11 at 1.024 V (KVCO 101.7 MHz/V, ICP code 3). Channel 11 receive at tt
+(`make ch11`, tree of 6e51f31, the first-cut divider and buffer; schematic, div2 extracted): locked, 0.288 ns,
+16.60 mW, step 3.05 %; not run since. Lock transient and step:
+`doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png` (schematic with div2 extracted, and model; 670b6b6
+CI run of 670b6b6; `benches/plot_loop.py`).
 
 ### Cold start and noise (model bench: blocks measured on transistors, fitted model, the logic in d_cosim)
 
@@ -97,19 +98,19 @@ CI run; `benches/plot_loop.py`).
 |---|---|---|---|---|
 | enable to a true lock, all 32 LOs (us) | 42.87 | 26.23..42.87 | 42.87 | <= 100 |
 | unreachable target raises AMP_ERR (amperr bench: band 8 on transistors, fitted; model) | 1 | 1 | 1 | = 1 |
-| TGT 7 reference less the largest envelope (mV; tgt7 bench, schematic) | 323.5 | 370.4 | 264.4 | >= 100 |
-| integrated jitter on I, 10 kHz..10 MHz, 32 locks (ps rms, estimate) | 1.40..1.59 | 1.42..1.58 | 1.33..1.53 | <= 3.0 |
+| TGT 7 reference less the largest envelope (mV; tgt7 bench, schematic) | 319.4 | 365.6 | 261.0 | >= 100 |
+| integrated jitter on I, 10 kHz..10 MHz, 32 locks (ps rms, estimate) | 1.53..1.59 | 1.44..1.57 | 1.31..1.54 | <= 3.0 |
 
 Jitter budget: `doc/notes/noise.md`; by source:
-`doc/plots/pn_by_source.png` (model, tt, estimate; adf7286 CI run, `model/noise_budget.py --plot`). Cold
+`doc/plots/pn_by_source.png` (model, tt, estimate; 670b6b6 CI run, `model/noise_budget.py --plot`). Cold
 start: `doc/plots/model_coldstart_cs26tx.png` (model, ss_hot; adf7286 CI run).
 
 ### Quadrature (iq bench: extracted divider, LO buffers, mixer load)
 
 | figure | value | limit |
 |---|---|---|
-| I/Q error without mismatch (deg) | 0.176 (tt, ea70486); 0.300 (ss_hot), 0.118 (ff_cold) (0206f3b) | <= 2.0 |
-| I/Q error, worst of 30 mismatch samples at tt (deg) | 1.731 (sample 3), 0 of 30 above 2.0 (ea70486) | <= 2.0 |
+| I/Q error without mismatch (deg) | 0.176 (tt), 0.295 (ss_hot), 0.123 (ff_cold) | <= 2.0 |
+| I/Q error, worst of 30 mismatch samples at tt (deg) | 1.731 (sample 3), 0 of 30 above 2.0 | <= 2.0 |
 | divider's own spread, sigma (deg) | 0.339 (0206f3b) | |
 
 Divide-by-two: latch pairs W 4 x 3 L 0.3, 14 x 14 um input coupling; 3.79 mW at tt (div2 bench, 0206f3b,
@@ -117,7 +118,7 @@ extracted). LO buffers: a limiting CML pre-amplifier on each pair, then converte
 tt, LO duty 51.9 / 55.6 / 48.8 % at tt / ss_hot / ff_cold (lobuf bench, ea70486, extracted div2). Attempts:
 `doc/attempts/iq_error_mismatch.md`.
 
-### I/Q monitor (selftest bench, schematic, 7a46466)
+### I/Q monitor (selftest bench, schematic; CI of 670b6b6, the same figures as 7a46466's runs)
 
 Synthetic lines at 2.403 GHz through lo_buf's drivers, the logic in d_cosim; `signoff sim ... selftest`.
 EN to VALID is 16 REF cycles (logic bench, 2.403 and 2.480 GHz, d87cc36).
@@ -136,7 +137,7 @@ monitor-fast-plan). monitor_accuracy (limit 1.5 deg): the monitor bench (extract
 monitor) is out of the run for its cost; two samples at tt (140d914, the first-cut divider and buffer) read
 within 1.16 and 0.51 degrees.
 
-### Logic (rtl and flow benches, routed; flow on 8a5973d)
+### Logic (rtl and flow benches, routed)
 
 | figure | value | limit |
 |---|---|---|
@@ -145,7 +146,7 @@ within 1.16 and 0.51 degrees.
 | worst hold slack, routed (ns) | 0.0813 | >= 0 |
 | DRC markers in the routed GDS | 0 | 0 |
 | logic power in lock, routed, typical library, the lock bench's VCD (mW) | 1.71 | <= 22 (stretch) |
-| total: locked analog power at tt (18.39 mW, loop, 2b326f8) + logic power in lock (mW) | 20.10 | <= 22 |
+| total: locked analog power at tt (18.39 mW) + logic power in lock (mW) | 20.10 | <= 22 |
 
 Four clock gates (the kit's dlclkp) stop the sequencer, the stored registers, the monitor's REF registers and
 the race counter in lock; a channel write or EN low wakes them at the next REF edge (`doc/notes/logic.md`).

@@ -39,7 +39,7 @@ Figures, CI of adf7286: jitter_ps 1.40..1.59 (tt), 1.42..1.58 (ss_hot), 1.33..1.
 locks; the VCO at 1 MHz -115.3..-115.6 / -114.5..-115.1 / -116.5..-116.8 dBc/Hz. At each corner's highest Icp x
 gain lock (6a7e8cb) the MASH-2 leads (0.94..1.79 ps), then the pump (0.42..0.56), the VCO 0.11..0.18.
 
-Plot `doc/plots/pn_by_source.png` (tt, highest Icp x gain lock, adf7286 CI run), from the model bench's run
+Plot `doc/plots/pn_by_source.png` (tt, highest Icp x gain lock, 670b6b6 CI run), from the model bench's run
 folder (locks.txt, pump_noise.txt, vco_noise.txt; the reset pulse and filter it printed):
 
     python3 model/noise_budget.py --corner tt --locks locks.txt --pump pump_noise.txt --vco vco_noise.txt \
