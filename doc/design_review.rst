@@ -3,11 +3,11 @@ katydid-lo design review table
 
 One line a finding of the plan's reviews (F1..F18 first, cases 1..4 second, F19..F23 third, F24..F27
 fourth): what failed, the test or run that covers the fix, and its status. "Covered" stands only where that
-test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of adf7286 unless another run is named.
+test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of 670b6b6 unless another run is named.
 
 - **F1** band search one-sided, 1/256 resolution. Test: rtl ``all_los``; model bench. Covered: 32 of 32 true
   locks at every corner (CI).
-- **F2** FDIV counted in REF aliases. Test: rtl ``race_*``; flow at 8.5 ns. Covered: worst setup 0.183 ns
+- **F2** FDIV counted in REF aliases. Test: rtl ``race_*``; flow at 8.5 ns. Covered: worst setup 0.119 ns
   routed (CI).
 - **F3** +-1 count lock detector. Test: rtl ``rail``, ``window_gate``, ``fast_0p3``; true locks. Covered:
   lock_time 42.87 us, true locks only (CI).
@@ -15,22 +15,22 @@ test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of adf7286
   shift -1.1..-2.7 MHz (vco bench, 1806e19).
 - **F5** 43 deg of phase margin. Test: ``model/filter_design.py`` over every band and corner. Covered:
   55.1..58.6 deg with the table's Icp (``doc/notes/pump.md``).
-- **F6** sigma-delta noise over its line. Test: noise budget, 32 locks a corner. Covered: jitter 1.40..1.59 /
-  1.42..1.58 / 1.33..1.53 ps, estimate (CI).
-- **F7** overlap 0.13..0.35 at ss_hot. Test: vco bench, row band_overlap. Covered: 0.553 / 0.414 / 0.578 (CI);
+- **F6** sigma-delta noise over its line. Test: noise budget, 32 locks a corner. Covered: jitter 1.53..1.59 /
+  1.44..1.57 / 1.31..1.54 ps, estimate (CI).
+- **F7** overlap 0.13..0.35 at ss_hot. Test: vco bench, row band_overlap. Covered: 0.557 / 0.414 / 0.578 (CI);
   the plan's 0.5 aim at ss_hot missed.
 - **F8** XOR keeps the gate's A/B asymmetry. Test: rtl ``chop_5``; selftest. Covered: ``chop_5`` passes; +-5
   deg reads +-4.50 / +-6.00 / +-4.50 at tt / ss_hot / ff_cold (selftest bench, 7a46466).
 - **F9** sequence check passes a stuck Q. Test: rtl ``q_*``, ``i_missing``; selftest_garbled. Covered: garbled
   read invalid at every corner (CI).
 - **F10** unreachable target could not be set. Test: amperr, tgt7; rtl ``tgt7``; planted fault. Covered:
-  amp_error_flag 1, margin 323.5 / 370.4 / 264.4 mV, fault caught (CI).
+  amp_error_flag 1, margin 319.4 / 365.6 / 261.0 mV, fault caught (CI).
 - **F11** bench cost. Test: CI log, each bench's core-minutes (``doc/notes/cost.md``). Not met: see F27.
-- **F12** LO buffer power low. Test: power_locked and its stretch row; lobuf bench. Covered at tt: 18.39 mW
-  (loop, 2b326f8); lo_buf 10.66 mW at tt against its 11.5 mW line (ea70486); the stretch row reads 22.17 mW at
+- **F12** LO buffer power low. Test: power_locked and its stretch row; lobuf bench; current by block.
+  Covered at tt: 18.39 mW, lo_buf 10.83 of it (CI; its 11.5 mW line met); the stretch row reads 22.16 mW at
   ff_cold (``signoff/pending``).
 - **F13** top band's margin at ss_hot left to chance. Test: vco bench at each corner's own window. Covered:
-  ss_hot's top band 5.0045 GHz, 24.5 MHz over 4.98 GHz (vco bench, 2b326f8; CF 13.0 um for div2's pull).
+  ss_hot's top band 5.0045 GHz, 24.5 MHz over 4.98 GHz (CI; CF 13.0 um for div2's pull).
 - **F14** pump table could only raise Icp. Test: ``model/filter_design.py --table``; cpump bench. Covered: Icp
   x Kvco,I -3.0..+12.9 / -12.1..+2.0 / -9.1..+5.9 % (beta multiplier, f9fdba1).
 - **F14b** band step stated as 50 MHz. Test: vco bench band_step_mhz; model bench race offset. Covered:
@@ -47,15 +47,15 @@ test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of adf7286
 - **case 2** signed I/Q error passes the rows. Test: ``tests/cases/iq.test`` iq-3, iq-8. Covered (``make
   tcl-tests``).
 - **case 3** channel left outside the window. Test: rtl ``all_los``, pick cases; model bench band lines.
-  Covered: nearest band in 32 / 30 (two within 30 mV) / 32 LOs (CI).
+  Covered: nearest band in 32 / 32 / 31 (one within 30 mV) LOs (CI).
 - **case 4** monitor counts alias in REF. Test: rtl ``q_stuck``, ``q_third``, ``i_missing`` at 2.403 GHz.
   Covered (``make -s rtl-tests``).
 - **spur** no bench for ref_spur. Test: spur bench; no planted fault (``doc/attempts/spur_fault.md``).
-  Covered: -119.3 / -119.3 / -115.1 dBc (CI).
+  Covered: -115.6 / -113.8 / -114.7 dBc (CI).
 - **F19** power lines did not add up to the goal. Test: power_total_mw from the loop's power and the flow's
-  power on the lock bench's VCD; the loop deck's current by block (sense sources in ``spice/pll_top.spice``,
-  printed by the loop bench). Covered: 18.39 mW (loop at tt, 2b326f8) + 1.71 mW (flow in lock, 8a5973d) =
-  20.10 mW; the logic's 1.0 mW line is not met (the MASH and lock detector run in lock).
+  power on the lock bench's VCD, in one CI run; the loop deck's current by block. Covered: 18.39 + 1.71 =
+  20.10 mW (CI); by block at tt VCO 2.69, div2 3.79, lo_buf 10.83, mmd 0.55, pump 0.41, pfd 0.08, bias 0.03,
+  monitor 0.004 mW (CI); the logic's 1.0 mW line is not met (the MASH and lock detector run in lock).
 - **I/Q watch** div2's own sigma and lo_buf's transfer on the extracted divider. Test: iq bench, 30 samples.
   Covered: div2 sigma 0.339 deg, signed sigma 0.629, worst 1.762 (0206f3b); 1.731 after lo_buf's second
   stage changed (ea70486); lo_buf's own share 0.51 deg (debug decks, ``doc/attempts/iq_error_mismatch.md``).
@@ -64,16 +64,16 @@ test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of adf7286
 - **F21** count window too short. Test: rtl window cases; selftest_garbled. Covered: ``make rtl-tests`` at
   bad89a6; garbled 2 at every corner (CI).
 - **F22** four readings in turn did not fit 16 cycles. Test: rtl EN to VALID; flow's monitor clock. Covered on
-  LO/16: 16 REF cycles (d87cc36); setup 0.183, hold 0.095 ns (CI).
+  LO/16: 16 REF cycles (d87cc36); setup 0.119, hold 0.0813 ns (CI).
 - **F23** cost lines unmeetable; VCO noise from an old table. Test: model bench's VCO noise at its own locks;
   CI total. VCO noise covered (line within 0.04..0.51 dB of the check lock, CI of 8411749); cost not met
   (F27).
-- **F24** amp fault reran the longest bench. Test: amperr and tgt7 under the patch. Covered: 0 under the patch
-  at every corner; fault stage 198 s (CI).
+- **F24** amp fault reran the longest bench. Test: amperr and tgt7 under the patch. Covered: caught at every
+  corner; fault stage 239 s (CI).
 - **F25** no gain term in the monitor's accuracy. Test: selftest +-5 deg gain; open-loop deck. Not met: gain
   0.90 / 1.20 / 0.90 (selftest, 7a46466); open loop 1.036 at tt (670b6b6); an lvt averager switch read 0.985 /
   1.058 / 1.027 open loop but broke selftest_garbled at ff_cold (not kept).
 - **F26** LO/16 fallback did not fit 16 cycles. Test: rtl EN to VALID; settling at ss_hot; flow. Partly: 16
   cycles, decision after a SEL step skipped (bad89a6), flow met (CI); settling 21.8 ns against 13.
-- **F27** cost arithmetic did not reach 200. Test: CI stage times and core-minutes. Not met: 63.5 min, 435.9
-  core-minutes against 60 and 300 (plan 200) (CI).
+- **F27** cost arithmetic did not reach 200. Test: CI stage times and core-minutes. Partly: 55.7 min within 60;
+  366.8 core-minutes against 300 (plan 200) (CI).

@@ -21,9 +21,10 @@ model 20.1 -> 12.6 core-minutes at tt (lo_buf as its input admittance, 24 tuning
 faults caught (a 1 ns cold-start step, 6250c6e, had left the amp fault uncaught).
 
 ## Status
-Not met after three attempts. CI of adf7286, with the selftest's 24 cases and the monitor in the loop's top
-deck, without the monitor bench's 30 samples (about 186 more): 63.5 min, 435.9 core-minutes; the loop bench
-51.8 / 50.0 / 53.7 min a corner, the selftest 26.8..35.7 min (`doc/notes/cost.md`).
+Not met after three attempts. CI of 670b6b6, with the selftest's 24 cases, the monitor in the loop's top
+deck, the larger divider and the pre-amplified buffer, without the monitor bench's 30 samples (about 186
+more): 55.7 min (within the issue's 60), 366.8 core-minutes (adf7286: 63.5 min, 435.9); the loop bench
+38.8..41.7 min a corner, the selftest 24.5..26.3 (`doc/notes/cost.md`).
 
 Analysis: each bench over its line is bound by simulated time at the kit's step, not by solver options
 (`doc/notes/cost.md`). What is left is a redesign of the benches: one shared tank

@@ -7,21 +7,21 @@ for the whole `.ci/run` with the monitor's 30 samples and the self-test's cases;
 
 ## The whole run
 
-Clean-clone `.ci/run` of adf7286 (empty HOME, `signoff run -j 8`): exit 0, spec stage 3578 s, fault stage
-198 s (three faults caught), `make test` 3808 s, 63.5 min of wall time, 25455 s user + 699 s system = 435.9
-core-minutes. signoff did not start the benches in the configuration's order: div2 and iq went first, the
-model bench and the flow late (the run folders' times), so the flow ended the spec stage alone.
+Clean-clone `.ci/run` of 670b6b6 (empty HOME, `signoff run -j 8`): exit 0, spec stage 3063 s, fault stage
+239 s (three faults caught), `make test` 3340 s, 55.7 min of wall time, 21369 s user + 637 s system = 366.8
+core-minutes (adf7286: 63.5 min, 435.9).
 
-| bench | in the adf7286 run, wall a corner (tt / ss_hot / ff_cold) | alone at one corner, core-minutes (guide) |
+| bench | wall a corner in the run of 670b6b6 (tt / ss_hot / ff_cold) | alone at one corner, core-minutes (guide) |
 |---|---|---|
-| loop, the monitor off in its top deck | 51.8 / 50.0 / 53.7 min (transistor runs 46.7 / 45.1 / 48.0) | 21.8 at tt, 21.1 min of wall time at a load of 3..6, the transistor run 20 min (b34a6ac); 30.9 at a load of 10..16 (10856f1); 12.0 without the monitor (328b85d) (18) |
-| selftest, eight cases | 32.7 / 26.8 / 35.7 min | 42.1 / 33.7 / 44.6, 4.2..5.6 a case (140d914) (0.7 a case) |
+| loop, the monitor off in its top deck | 41.6 / 38.8 / 41.7 min | 26.5 / 24.1 / 28.3 (2b326f8); 21.8 at tt with the first divider (b34a6ac) (18) |
+| selftest, eight cases | 25.8 / 24.5 / 26.3 min | 26.2 / 26.1 / 30.2, 3.3..3.8 a case (7a46466) (0.7 a case) |
 | monitor (not in the run) | | 6.2 a sample, two at once (140d914) (1.6 a sample) |
-| vco | | 12.2 at tt (17e0f84); 26.6 at ff_cold at a load of 10..16 (8411749) (5) |
-| model | | 12.6 at tt, 14.9 at ff_cold (17e0f84) (8) |
-| flow | | 19.2, 11.6 min of wall time (140d914) (12) |
-| amperr; tgt7 | 80 / 110 / 105 s; under the amp fault 93 / 102 / 102 s | 1.14..1.23; 0.28..0.32 (06cf6ac) (2; 1.5) |
-| spur; pn; iq; rtl | | 1.9..2.3; 2.0..2.2; 3.0 with 30 samples; about 1.4 |
+| vco | 18.9 / 18.6 / 18.6 min | 12.2 at tt (17e0f84); 17.8 at ss_hot, 15.4 at ff_cold (2b326f8) (5) |
+| model | 17.8 / 15.9 / 17.1 min | 12.6 at tt, 14.9 at ff_cold (17e0f84) (8) |
+| flow | 9.9 min | 17.8 (8a5973d) (12) |
+| iq, 30 samples | | 2.1 with `-j 3` (ea70486) |
+| amperr; tgt7 | | 1.14..1.23; 0.28..0.32 (06cf6ac) (2; 1.5) |
+| spur; pn; rtl | 3.8; 3.4..4.0; | 1.9..2.3; 2.0..2.2; about 2.9 |
 
 ## Where the time goes
 

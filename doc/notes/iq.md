@@ -25,8 +25,8 @@ bench). Trap, at most 4.1 ps a step. signoff gives the mismatch and the seed.
 
 | run | figure |
 |---|---|
-| iq at tt, ss_hot, ff_cold, no mismatch (CI of adf7286) | 0.080, 0.121, 0.059 deg: iq_error_corners met |
-| iq at tt, 30 samples (CI of adf7286) | worst 5.09 deg (sample 1), 12 of 30 above 2.0: iq_error_mismatch **not met** |
+| iq at tt, ss_hot, ff_cold, no mismatch (CI of 670b6b6) | 0.176, 0.295, 0.123 deg: iq_error_corners met |
+| iq at tt, 30 samples (CI of 670b6b6) | worst 1.731 deg (sample 3), 0 of 30 above 2.0: iq_error_mismatch met |
 | monitor at tt, 2 samples (140d914) | reading_error 1.16 deg (reading -6.25 against -5.09) and 0.51 (-0.50 against -1.01); 49..79 mV p-p on the averaged node |
 
 A sample costs about 3.6 s of ngspice; 30 samples two at a time about 88 s of wall time. Where the error comes

@@ -73,7 +73,7 @@ and pulses. `tmr` holds in LOCKED.
 
 `make rtl-plot` draws the cold start of channel 26 transmit: `doc/plots/logic_coldstart.png` (2fbae1d).
 
-Model bench picks, CI of adf7286: the nearest band in 32 / 30 (two within 30 mV) / 32 LOs at tt / ss_hot /
+Model bench picks, CI of 670b6b6: the nearest band in 32 / 32 / 31 (one within 30 mV) LOs at tt / ss_hot /
 ff_cold.
 
 ## The monitor's logic (`rtl/iq_mon.sv`)

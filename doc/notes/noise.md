@@ -15,7 +15,7 @@ of a cycle (Sparse 1.3); then `model/pn_isf.py`: white part h^2 S plus the coil'
 Not counted: the divider's and detector's noise, the supply, VTUNE. The ISF's rms at tt, 1.339 rad/pC, is
 within 1 % of a sine ISF on the tank's charge.
 
-Figures: pn_1mhz_dbc -114.4 / -114.5 / -116.4 at tt / ss_hot / ff_cold (CI of adf7286). At ece2c98 (tt): band
+Figures: pn_1mhz_dbc -114.6 / -114.1 / -116.6 at tt / ss_hot / ff_cold (CI of 670b6b6). At ece2c98 (tt): band
 12, code 17, 4.9756 GHz, 1.250 Vpp; the coil alone -120.2 dBc/Hz (the tank-loss floor), the white total 4.6 dB
 above it; the core's flicker crosses the white part near 10..15 kHz. 2.0..2.2 core-minutes a corner.
 
@@ -35,7 +35,7 @@ sigma_phi^2 = 2 int L df over 10 kHz..10 MHz, over 2 pi f_I. The VCO's noise com
 (`tcl/vconoise.tcl`, the pn bench's method with 24 kicks of 72 ns): the locks of lowest and highest VCO
 frequency anchor a straight line in f, checked at a third lock (within 0.04..0.51 dB, CI of 8411749).
 
-Figures, CI of adf7286: jitter_ps 1.40..1.59 (tt), 1.42..1.58 (ss_hot), 1.33..1.53 (ff_cold) over the 32
+Figures, CI of 670b6b6: jitter_ps 1.53..1.59 (tt), 1.44..1.57 (ss_hot), 1.31..1.54 (ff_cold) over the 32
 locks; the VCO at 1 MHz -115.3..-115.6 / -114.5..-115.1 / -116.5..-116.8 dBc/Hz. At each corner's highest Icp x
 gain lock (6a7e8cb) the MASH-2 leads (0.94..1.79 ps), then the pump (0.42..0.56), the VCO 0.11..0.18.
 

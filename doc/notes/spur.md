@@ -23,7 +23,7 @@ load on VTUNE (the figure is pessimistic by it), the MASH (noise and fractional 
 
 ## Figures
 
-ref_dbc -119.3 / -119.3 / -115.1 at tt / ss_hot / ff_cold (CI of adf7286); the lock point 54.1 / 81.7 / 48.2
+ref_dbc -115.6 / -113.8 / -114.7 at tt / ss_hot / ff_cold (CI of 670b6b6; adf7286: -119.3 / -119.3 / -115.1); the lock point 54.1 / 81.7 / 48.2
 ps behind REF (bc14448); 1.9..2.3 core-minutes a corner. By hand at tt: a 10 ps step read 0.7 dB lower, a
 40-cycle closed run about 2 dB, against 70 dB of margin.
 

@@ -37,8 +37,8 @@ corner's VDD and window (2/9..7/9 VDD); two ngspice runs a corner, `alter` betwe
 
 ## Figures
 
-Rows, CI of adf7286 (schematic, div2 extracted): f_min 4.4887 / 4.2849 / 4.7283 GHz, f_max 5.1748 / 4.9877 /
-5.3918 GHz, least overlap 0.553 / 0.414 / 0.578, swing 1.106..1.285 / 1.086..1.300 / 1.132..1.308 Vpp at tt /
+Rows, CI of 670b6b6 (schematic, div2 extracted): f_min 4.4961 / 4.2950 / 4.7328 GHz, f_max 5.1850 / 5.0045 /
+5.3964 GHz, least overlap 0.557 / 0.414 / 0.578, swing 1.105..1.284 / 1.086..1.302 / 1.138..1.301 Vpp at tt /
 ss_hot / ff_cold. Plot: `doc/plots/vco_tuning.png`.
 
 The bench also prints band_cal_code, kvco_max / kvco_min, band_step_mhz (32.9..49.4 MHz at tt, 1806e19),
