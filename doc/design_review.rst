@@ -59,8 +59,9 @@ test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of 670b6b6
 - **I/Q watch** div2's own sigma and lo_buf's transfer on the extracted divider. Test: iq bench, 30 samples.
   Covered: div2 sigma 0.339 deg, signed sigma 0.629, worst 1.762 (0206f3b); 1.731 after lo_buf's second
   stage changed (ea70486); lo_buf's own share 0.51 deg (debug decks, ``doc/attempts/iq_error_mismatch.md``).
-- **F20** one pole, LO-clocked comparator. Test: two sections precharged at EN; ripple printed. Partly:
-  1.2..2.7 mV p-p on synthetic lines, 49..79 mV on div2 and lo_buf (monitor, 140d914); clock sweep not run.
+- **F20** one pole, LO-clocked comparator. Test: two sections precharged at EN; ripple printed; the clock
+  sweep. Covered: +5 deg reads +4.50 with the comparators' clock delayed 1, 50, 100, 150 ps (late5, tt, on
+  the CI deck of 670b6b6, a block copy with a digital clock delay); ripple 1.2..2.7 mV p-p.
 - **F21** count window too short. Test: rtl window cases; selftest_garbled. Covered: ``make rtl-tests`` at
   bad89a6; garbled 2 at every corner (CI).
 - **F22** four readings in turn did not fit 16 cycles. Test: rtl EN to VALID; flow's monitor clock. Covered on
