@@ -36,7 +36,7 @@ every corner the row asks for; the rest is on `signoff/pending`. Block notes: `d
 | bands_low | <= 4.78 GHz | 4.4961 (tt), 4.2950 (ss_hot), 4.7328 (ff_cold) | vco, schematic VCO loaded by extracted div2, settled f | met |
 | bands_high | >= 4.98 GHz | 5.1850 (tt), 5.0045 (ss_hot), 5.3964 (ff_cold) | vco: each measurement a short run from its operating point | met (24.5 MHz to spare at ss_hot) |
 | band_overlap | >= 0.3334 | least 0.557 (tt), 0.414 (ss_hot), 0.578 (ff_cold) | vco | met |
-| swing_calibrated | 1.0..1.4 Vpp | 1.105..1.284 (tt), 1.086..1.302 (ss_hot), 1.138..1.301 (ff_cold) | vco, each band at both window ends at the calibrated code | met |
+| swing_calibrated | 1.0..1.4 Vpp | 1.105..1.284 (tt), 1.086..1.302 (ss_hot), 1.138..1.301 (ff_cold) | vco, each band at both window ends at the calibrated code | met at the three corners; fails at ss, 1.71 V, -40 C (above 1.4 Vpp, `signoff/pending`) and at ff, 1.71 V, 85 C (below 1.0 Vpp, `signoff/pending`) |
 | div2_toggles_1vpp | 1.999..2.001 | 1.99999..2.00002 at 4.78 and 4.98 GHz, every corner; 0.839 Vpp out at ss_hot, 4.98 GHz | div2, extracted | met |
 | div2_drawn_toggles_1vpp (`signoff/div2.toml`) | 1.999..2.001 | DRC clean, LVS match, the row met at every corner | div2's own configuration, extracted | met (SIGNOFF PASS) |
 | iq_error_mismatch | <= 2.0 deg | worst 1.731 deg (sample 3), 0 of 30 above 2.0 | iq, 30 fixed-seed mismatch samples at tt, extracted div2 | met |

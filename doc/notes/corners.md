@@ -14,8 +14,9 @@ Each block's shortest bench ran at each (div2 extracted):
 
     signoff sim signoff/crossings.toml BENCH --corner C --out build/out-cross-C-BENCH
 
-BENCH in div2 lobuf mmd pfd cpump filter bias amp coil. The vco bench is too long for this pass. `make test`
-runs the two rows of `signoff/crossings.toml` (div2 and `benches/cpump_window.sp`, about 1 core-minute).
+BENCH in div2 lobuf mmd pfd cpump filter bias amp coil. The vco bench is too long for this pass. The
+calibrated swing fails at ss_cold (above 1.4 Vpp at the window's top on the upper bands). `make test` runs
+the two rows of `signoff/crossings.toml` (div2 and `benches/cpump_window.sp`, about 1 core-minute).
 
 ## Results
 
