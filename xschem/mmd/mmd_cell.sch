@@ -12,23 +12,23 @@ C {devices/opin.sym} -600 -480 0 0 {name=p5 lab=FO}
 C {devices/opin.sym} -600 -400 0 0 {name=p6 lab=MO}
 C {devices/iopin.sym} -600 -320 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -600 -240 0 0 {name=p8 lab=VSS}
-T {ff A stage-1 clock, divide} 40 45 0 0 0.15 0.15 {}
+T {ff A stage-1 clock, divide; on XA: PXA can't lift it} 40 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=PXA}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=XA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=FIN}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=PXA}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {stage-1 nand pull-up} 240 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPA1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l5 lab=XA}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l5 lab=PXA}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=Q1B}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=PXA}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
 T {stage-1 nand pull-up} 440 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPA2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l9 lab=XA}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l9 lab=PXA}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=Q2B}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l11 lab=PXA}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
 T {2-stack nand pull-down} 640 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNA1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -90,29 +90,29 @@ C {devices/lab_pin.sym} 820 230 0 0 {name=l49 lab=Q1B}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l50 lab=RSTN}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l52 lab=VDD}
-T {ff B stage-1 clock, swallow} 1040 245 0 0 0.15 0.15 {}
+T {ff B stage-1 clock, swallow; on XB} 1040 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MPB0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 230 0 0 {name=l53 lab=PXB}
+C {devices/lab_pin.sym} 1020 230 0 0 {name=l53 lab=XB}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l54 lab=FIN}
-C {devices/lab_pin.sym} 1020 170 0 0 {name=l55 lab=VDD}
+C {devices/lab_pin.sym} 1020 170 0 0 {name=l55 lab=PXB}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l56 lab=VDD}
 T {stage-1 nand pull-up} 1240 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPB1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l57 lab=XB}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l57 lab=PXB}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l58 lab=FO}
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l59 lab=PXB}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l60 lab=VDD}
 T {stage-1 nand pull-up} 1440 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MPB2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 230 0 0 {name=l61 lab=XB}
+C {devices/lab_pin.sym} 1420 230 0 0 {name=l61 lab=PXB}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l62 lab=MO}
-C {devices/lab_pin.sym} 1420 170 0 0 {name=l63 lab=PXB}
+C {devices/lab_pin.sym} 1420 170 0 0 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l64 lab=VDD}
 T {stage-1 nand pull-up} 40 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPB3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l65 lab=XB}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l65 lab=PXB}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l66 lab=P}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l67 lab=PXB}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l68 lab=VDD}
 T {3-stack nand pull-down} 240 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNB1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -180,29 +180,29 @@ C {devices/lab_pin.sym} 620 630 0 0 {name=l109 lab=Q2B}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l110 lab=RSTN}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l111 lab=VDD}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l112 lab=VDD}
-T {ff C stage-1 clock, end of cycle} 840 645 0 0 0.15 0.15 {}
+T {ff C stage-1 clock, end of cycle; on XC} 840 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPC0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 630 0 0 {name=l113 lab=PXC}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l113 lab=XC}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l114 lab=FIN}
-C {devices/lab_pin.sym} 820 570 0 0 {name=l115 lab=VDD}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l115 lab=PXC}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l116 lab=VDD}
 T {stage-1 nand pull-up} 1040 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MPC1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 630 0 0 {name=l117 lab=XC}
+C {devices/lab_pin.sym} 1020 630 0 0 {name=l117 lab=PXC}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l118 lab=MIN}
-C {devices/lab_pin.sym} 1020 570 0 0 {name=l119 lab=PXC}
+C {devices/lab_pin.sym} 1020 570 0 0 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l120 lab=VDD}
 T {stage-1 nand pull-up} 1240 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPC2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l121 lab=XC}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l121 lab=PXC}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l122 lab=Q1B}
-C {devices/lab_pin.sym} 1220 570 0 0 {name=l123 lab=PXC}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l123 lab=VDD}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l124 lab=VDD}
 T {stage-1 nand pull-up} 1440 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MPC3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 630 0 0 {name=l125 lab=XC}
+C {devices/lab_pin.sym} 1420 630 0 0 {name=l125 lab=PXC}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l126 lab=Q2B}
-C {devices/lab_pin.sym} 1420 570 0 0 {name=l127 lab=PXC}
+C {devices/lab_pin.sym} 1420 570 0 0 {name=l127 lab=VDD}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l128 lab=VDD}
 T {3-stack nand pull-down} 40 845 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNC1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
