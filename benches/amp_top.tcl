@@ -50,6 +50,7 @@ proc amptop::ports {} {
 # instance line by port name
 proc amptop::instance {ports} {
     variable off; variable known; variable det
+    foreach p $det { if {$p ni $ports} { error "pll_top has no port $p" } }
     set nets {}
     foreach p $ports {
         if {$p ni $known && $p ni $off} { error "pll_top's port $p is not one the bench drives or reads" }
@@ -61,25 +62,22 @@ proc amptop::instance {ports} {
         if {[string length "$l $n"] > 110} { lappend lines $l; set l "+" }
         append l " $n"
     }
-    lappend lines "$l pll_top"
-    set missing {}
-    foreach p $det { if {$p ni $ports} { lappend missing $p } }
-    if {"AMP_HI" in $ports} { lappend lines "* logic input on AMP_HI" "chi amp_hi 0 2f" }
-    return [list [join $lines \n] $missing]
+    lappend lines "$l pll_top" "* logic input on AMP_HI" "chi amp_hi 0 2f"
+    return [join $lines \n]
 }
 
-proc amptop::deck {cfg amp inst amphi tstop wave} {
+proc amptop::deck {cfg amp inst tstop wave} {
     variable band; variable tgt; variable icp; variable tclk
     set codes [join [list [loopdecks::code_sources band 4 $band] [loopdecks::code_sources amp 6 $amp] \
                           [loopdecks::code_sources tgt 3 $tgt] [loopdecks::code_sources icp 3 $icp] \
                           [loopdecks::code_sources p 4 8]] \n]
     return [string map [list @HEADER@ [dict get $cfg header] @NETLIST@ [dict get $cfg netlist] @ROOT@ [dict get $cfg root] \
-                            @INST@ $inst @CODES@ $codes @AMP@ $amp @AMPHI@ $amphi @TCLK@ [format %.4e $tclk] \
+                            @INST@ $inst @CODES@ $codes @AMP@ $amp @TCLK@ [format %.4e $tclk] \
                             @TSTOP@ [format %.4e $tstop] @WAVE@ $wave] [loopdecks::template top.sp benches/amp_top]]
 }
 
 # decisions of one run
-proc amptop::reads {cfg name amp amphi} {
+proc amptop::reads {cfg name amp} {
     variable tclk; variable tper; variable ndec; variable tread
     set vdd [dict get $cfg vdd]
     set d [meas::read_wrdata [file join [loopdecks::rundir $cfg $name 1] $name.txt]]
@@ -89,7 +87,7 @@ proc amptop::reads {cfg name amp amphi} {
     set his {}
     for {set k 0} {$k < $ndec} {incr k} {
         set tr [expr {$tclk + $k * $tper}]
-        set h [meas::value_at $t [dict get $d v($amphi)] [expr {$tr + $tread}]]
+        set h [meas::value_at $t [dict get $d v(amp_hi)] [expr {$tr + $tread}]]
         set hi [expr {$h > 0.5 * $vdd ? 1 : 0}]
         set dv [meas::average $t [lmap a [dict get $d v(x1.xamp.envs)] b [dict get $d v(x1.xamp.ref)] {expr {$a - $b}}] [expr {$tr - 2e-9}] $tr]
         set vpp [meas::pp $t $vd [expr {$tr - 2e-9}] $tr]
@@ -117,13 +115,7 @@ proc amptop::main {cfg} {
         set list [dict get $codes $corner]
     }
     foreach a $list { if {![string is integer -strict $a] || $a < 0 || $a > 63} { error "AMP code '$a' is not 0..63" } }
-    set ports [ports]
-    lassign [instance $ports] inst missing
-    set amphi amp_hi
-    if {[llength $missing] > 0} {
-        puts "pll_top has no port [join $missing {, }]: the bench's sources on those nets drive nothing"
-        if {"AMP_HI" in $missing} { set amphi x1.amp_hi; puts "AMP_HI read on pll_top's inner net x1.amp_hi" }
-    }
+    set inst [instance [ports]]
     set tstop [expr {$tclk + ($ndec - 1) * $tper + $tread + 0.1e-9}]
     puts [format "band %d, TGT %d, VTUNE at mid window, detector clock 50 MHz from %.0f ns; AMP %s; %d decisions, AMP_HI read %.0f ns after each rise, the last at %.0f ns" \
               $band $tgt [expr {$tclk * 1e9}] [join $list {, }] $ndec [expr {$tread * 1e9}] [expr {$tstop * 1e9}]]
@@ -133,12 +125,12 @@ proc amptop::main {cfg} {
         set hs {}
         foreach a [lrange $list $i [expr {$i + 1}]] {
             set name amp$a
-            lappend hs [list $a $name [loopdecks::start $cfg $name [deck $cfg $a $inst $amphi $tstop $name.txt] 1]]
+            lappend hs [list $a $name [loopdecks::start $cfg $name [deck $cfg $a $inst $tstop $name.txt] 1]]
         }
         foreach h $hs {
             lassign $h a name hd
             loopdecks::finish $hd
-            lappend res $a [reads $cfg $name $a $amphi]
+            lappend res $a [reads $cfg $name $a]
         }
     }
     puts "AMP_HI by code: [join [lmap {a h} $res {format "%d %d" $a $h}] {, }]"

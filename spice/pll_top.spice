@@ -1,7 +1,7 @@
 * analog top level for the loop decks, mixer load and controls in the deck
-.subckt pll_top REF RSTN CPEN VTHOLD P3 P2 P1 P0 BAND3 BAND2 BAND1 BAND0
-+ AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 ICP2 ICP1 ICP0
-+ FDIV VTUNE CPOUT OUTP OUTN LO_IP LO_IN LO_QP LO_QN UP DN REF_DLY FDIV_DLY TUNE_LO TUNE_HI
+.subckt pll_top REF RSTN BIAS_EN CPEN VTHOLD P3 P2 P1 P0 BAND3 BAND2 BAND1 BAND0
++ AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN DET_CLK ICP2 ICP1 ICP0
++ FDIV VTUNE CPOUT OUTP OUTN LO_IP LO_IN LO_QP LO_QN UP DN REF_DLY FDIV_DLY TUNE_LO TUNE_HI AMP_HI
 + IQEN IQSEL IQTA5 IQTA4 IQTA3 IQTA2 IQTA1 IQTA0 IQTB5 IQTB4 IQTB3 IQTB2 IQTB1 IQTB0
 + IQCLK IQCMPA IQCMPB IQCNTI IQCNTQ VDD VSS
 * supply sense, current by block
@@ -23,15 +23,16 @@ cwtank_n OUTN VSS 7.9f
 cwdiv_p OUTP VSS 18.9f
 cwdiv_n OUTN VSS 18.9f
 xvco   OUTP OUTN VTUNE BAND3 BAND2 BAND1 BAND0 AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VDD_VCO VSS lc_vco
-* detector, off in lock
-xamp   OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 VSS VSS VSS VSS VSS AMP_HI VDD_AMP VSS amp_reader
-xdiv2  OUTP OUTN IP IN QP QN VDD_DIV2 VDD_DIV2 VSS div2
-xlobuf IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD VDD_LOBUF VDD_LOBUF VSS lo_buf
+* detector, off with DET_EN low in lock
+xamp   OUTP OUTN AMP5 AMP4 AMP3 AMP2 AMP1 AMP0 TGT2 TGT1 TGT0 DET_EN DET_CLK AMP_HI VDD_AMP VSS amp_reader
+* BIAS_EN low stops div2, lo_buf and bias_gen
+xdiv2  OUTP OUTN IP IN QP QN BIAS_EN VDD_DIV2 VSS div2
+xlobuf IP IN QP QN LO_IP LO_IN LO_QP LO_QN CK_MMD BIAS_EN VDD_LOBUF VSS lo_buf
 xmmd   CK_MMD P3 P2 P1 P0 RSTN FDIV VDD_MMD VSS mmd
 xpfd   REF FDIV UP UPB DN DNB REF_DLY FDIV_DLY VDD_PFD VSS pfd
 xcp    UP UPB DN DNB CPEN ICP2 ICP1 ICP0 VTHOLD IBIAS CPOUT TUNE_LO TUNE_HI VDD_CP VSS cpump
 xlf    CPOUT VTUNE VSS loop_filter
-xbias  IBIAS VDD_BIAS VDD_BIAS VSS bias_gen
+xbias  IBIAS BIAS_EN VDD_BIAS VSS bias_gen
 xiqm   LO_IP LO_IN LO_QP LO_QN IQEN IQSEL IQTA5 IQTA4 IQTA3 IQTA2 IQTA1 IQTA0 IQTB5 IQTB4 IQTB3 IQTB2 IQTB1
 + IQTB0 IQCLK IQCMPA IQCMPB IQCNTI IQCNTQ VDD_IQM VSS iq_monitor
 * wire loads, 400 x 400 um floor plan, sky130A.tech
@@ -73,6 +74,14 @@ cwrd   REF_DLY VSS 16f
 cwfdd  FDIV_DLY VSS 16f
 cwtlo  TUNE_LO VSS 24f
 cwthi  TUNE_HI VSS 24f
+* detector and enables to the logic, 200 um met2
+cwtgt2 TGT2    VSS 16f
+cwtgt1 TGT1    VSS 16f
+cwtgt0 TGT0    VSS 16f
+cwden  DET_EN  VSS 16f
+cwdclk DET_CLK VSS 16f
+cwahi  AMP_HI  VSS 16f
+cwben  BIAS_EN VSS 16f
 * monitor to the logic, 200 um met2
 cwiqck IQCLK   VSS 16f
 cwiqca IQCMPA  VSS 16f

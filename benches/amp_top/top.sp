@@ -26,11 +26,11 @@ vdclk det_clk 0 pulse(0 {vdd} @TCLK@ 100p 100p 9.9n 20n)
 .ic v(outp)={0.5*vdd+0.2} v(outn)={0.5*vdd-0.2}
 .options method=trap
 .control
-save v(outp) v(outn) v(det_clk) v(@AMPHI@) v(x1.xamp.envs) v(x1.xamp.ref) v(vtune)
+save v(outp) v(outn) v(det_clk) v(amp_hi) v(x1.xamp.envs) v(x1.xamp.ref) v(vtune)
 tran 3.9973p @TSTOP@ 0 3.9973p
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ v(outp) v(outn) v(det_clk) v(@AMPHI@) v(x1.xamp.envs) v(x1.xamp.ref) v(vtune)
+wrdata @WAVE@ v(outp) v(outn) v(det_clk) v(amp_hi) v(x1.xamp.envs) v(x1.xamp.ref) v(vtune)
 echo katydid run complete
 .endc
 .end

@@ -1,9 +1,11 @@
 katydid-lo loop bench: the whole transistor loop, @WHAT@ (filled by benches/loop.tcl)
 @COMMON@
-x1 ref rstn cpen vthold p3 p2 p1 p0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0
-+ icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly fdiv_dly tune_lo tune_hi
+x1 ref rstn vdd cpen vthold p3 p2 p1 p0 band3 band2 band1 band0 amp5 amp4 amp3 amp2 amp1 amp0 0 vdd vdd 0 0
++ icp2 icp1 icp0 fdiv vtune cpout outp outn lo_ip lo_in lo_qp lo_qn up dn ref_dly fdiv_dly tune_lo tune_hi amp_hi
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iqclk iqcmpa iqcmpb iqcnti iqcntq vdd 0 pll_top
-* monitor off, as in lock
+* as in lock: BIAS_EN high, TGT 3 (reset), detector and monitor off
+* logic input on AMP_HI
+chi amp_hi 0 2f
 * divider release, MASH clocked @MASHPRE@ times
 vrstn rstn 0 pwl(0 0 @TREL@ 0 @TRELR@ {vdd})
 @MASH@
