@@ -31,6 +31,23 @@ loop decks include it. Buses are written MSB first (`BAND3 .. BAND0`); levels ar
 | bias_gen | IBIAS_CP EN VDD VSS | the pump's reference current from a beta multiplier on res_high_po with a start-up |
 | iq_monitor | LO_IP LO_IN LO_QP LO_QN EN SEL TAPA5..TAPA0 TAPB5..TAPB0 CLK CMPA CMPB CNT_I CNT_Q VDD VSS | I/Q monitor: four XOR/XNOR paths and averagers; SEL puts T0/T1 or T2/T3 on two StrongARM comparators against 6-bit R-2R DACs (V(TAP) = VDD (148 + TAP) / 360), deciding on CLK's fall; CLK = LO_IP / 16; CNT_I, CNT_Q = LO / 64; off with EN = 0 (`doc/notes/monitor.md`) |
 
+## The analog top (`spice/pll_top.spice`)
+
+Its ports meet `rtl/katydid_ctrl.sv`'s; the loop decks tie the logic's side as it holds it in lock.
+
+| ports | dir | logic port | in lock |
+|---|---|---|---|
+| REF | in | ref_clk | 100 MHz |
+| RSTN, BIAS_EN, CPEN, VTHOLD | in | mmd_rstn, bias_en, cp_en, vt_hold | 1, 1, 1, 0 |
+| P3..P0, BAND3..BAND0, AMP5..AMP0, ICP2..ICP0 | in | p, band, amp, icp | MASH word, calibrated codes |
+| TGT2..TGT0, DET_EN, DET_CLK | in | tgt, det_en, det_clk | 3 (reset), 0, 0 |
+| IQEN, IQSEL, IQTA5..IQTA0, IQTB5..IQTB0 | in | iq_en, iq_sel, iq_tapa, iq_tapb | 0 |
+| FDIV, UP, DN, REF_DLY, FDIV_DLY, TUNE_LO, TUNE_HI, AMP_HI | out | fdiv, up, dn, ref_dly, fdiv_dly, tune_lo, tune_hi, amp_hi | |
+| IQCLK, IQCMPA, IQCMPB, IQCNTI, IQCNTQ | out | iq_clk, iq_cmpa, iq_cmpb, iq_cnt_i, iq_cnt_q | still |
+| LO_IP, LO_IN, LO_QP, LO_QN; VTUNE, CPOUT, OUTP, OUTN | out; probe | | |
+
+BIAS_EN runs bias_gen, div2 and lo_buf; each logic net carries 200 um of met2 (16 fF).
+
 ## The logic
 
 `rtl/katydid_ctrl.sv` (registers, sequencer, calibration, band search and pick by race, lock detector, MASH,

@@ -32,7 +32,8 @@ more than 3 degrees.
 | rst_n | logic in | power-on reset, asynchronous assert |
 | lock, lol, amp_err, band_err | logic out | status (also in STATUS) |
 
-The analog-to-logic wiring is internal: blocks and ports in `doc/blocks.md`.
+Inside the IP the logic meets the analog top port for port (`doc/blocks.md`): band, amplitude, target,
+detector enable and clock, AMP_HI, the enables, the divider word and the monitor.
 
 ## Registers (`rtl/ctrl_regs.sv`)
 
