@@ -59,32 +59,30 @@ and measures now: `doc/notes/`.
 - **lo_buf's converter had no gain** (svt 0.42/0.84): Fix: lvt n 0.6 / p 2.5 um.
 - **lo_buf duty 56 %, then no LO at ss**: the converter fell short of the rails. Fix: a third converter stage
   of the same ratio: 50.9 % at tt, 51.2 % at ss.
+- **The mmd divided by P alone at ff, 1.89 V, 85 C** (moduli 15 / 15 / 8 / 8, no lock): in the last 2/3
+  cell the stage-1 node between the clock pFET and the pull-ups, at VDD, shared onto XA at the FIN rise
+  (0.64 V); over the 4.2-CK high phase Q1B rose again and M3 stuck high. Fix (1559e69): each stage-1 clock
+  pFET next to its X node: 16 + P at nine corners; the loop locks there (0.582 ns, 67522f5).
 - **The mmd's P register could lose P in a long reset** (by reading): a TSPC node floating. Fix:
   CKP = M3 + NOT(RSTN).CK.
 - **div2 decayed at ss_rclo** (ratio 1.027): 600 ohm loads there. Fix: 2.85 x 6.5 um: ratio 2 at seven corners.
 - **div2's SPICE level stated old sizes**. Fix: reasons for sizes only beside the devices in the leaves.
-- **lobuf bench: no LO at ff_cold** (the operating point dropped div2's `.ic`), **94.5 deg in the start-up**
-  (the AC coupling carried it). Fix: the mmd in reset 2 ns, `.ic` at div2's mean, measures from cycle 25.
-- **lo_buf duty 55.3 % at ss, -40 C** (first lo_buf): the driver's svt first stage adds to the converter's
-  51.8 %. Three resizings (41.6..46.5, 45.3..49.7, 47.7..54.6 % over the corners) not kept.
-- **The pre-amplified lo_buf's LO stopped at 1.42 V at ss, -40 C, 1.71 V** (duty 41.8 %; the crossing
-  corners' lobuf bench found no 90 % edge): the second stage's threshold (p 12 / lvt n 2.88) above the
-  driver's svt one there. Fix (ea70486): p 10 / lvt n 3.2: 50.6 % there, 48.8..55.6 % at the three corners,
-  56.6 % at ff, 85 C, 1.71 V (`signoff/pending`, cross-lobuf-duty); iq_error_mismatch 1.731 deg.
-- **div2 ran free at ss_hot with latch pairs W 4, L 0.3** (rang at 1.75 GHz): four times the gate load at
-  0.7 mA into 884 ohm, and VCK at 1.1 V left the tail little headroom. Fix (0206f3b): loads 2.85 x 5.5, tail
-  11 units of a 45 uA reference, VCK 1.28 V, W 4 clock switches: 0.838 Vpp at 4.98 GHz, 3.79 mW at tt.
-- **div2's I/Q spread was the clock pair's offset**, not the latch pairs' (debug decks, 30 seeds at tt:
-  without M5/M6's mismatch div2's sigma fell from 0.60 to 0.15 deg). Fix (0206f3b): 14x14 coupling caps, W 4
-  switches, 4/0.3 pairs: 0.339 deg extracted.
+- **lobuf bench: no LO at ff_cold, 94.5 deg in the start-up**: div2's `.ic` dropped; the AC coupling's
+  start. Fix: `.ic` at div2's mean, measures from cycle 25.
+- **lo_buf duty 55.3 % at ss, -40 C** (first lo_buf): the driver's svt stage adds to the converter's 51.8 %.
+  Three resizings not kept.
+- **The pre-amplified lo_buf's LO stopped at 1.42 V at ss, -40 C, 1.71 V**: the second stage's threshold
+  (p 12 / lvt n 2.88) above the driver's. Fix (ea70486): p 10 / lvt n 3.2: duty 50.6 % there.
+- **div2 ran free at ss_hot with latch pairs W 4, L 0.3**: four times the gate load, VCK 1.1 V. Fix
+  (0206f3b): loads 2.85 x 5.5, tail 11 units, VCK 1.28 V: 0.838 Vpp at 4.98 GHz.
+- **div2's I/Q spread was the clock pair's offset** (30 seeds at tt: 0.60 -> 0.15 deg without M5/M6's
+  mismatch). Fix (0206f3b): 14x14 coupling, W 4 switches, 4/0.3 pairs: 0.339 deg extracted.
 - **The new divider pulled the VCO 32 MHz down at band 15, ss_hot**: div2's input capacitance 36 -> 59 fF a
   side. Fix (2b326f8): CF 13.0 um; bands_high 5.0045 GHz at ss_hot.
-- **lo_buf over 11.5 mW with the pre-amplifier** (13.18 mW): the drivers' C V^2 f into 171 fF is 5.4 mW;
-  the spread is set by the converters' first stage. Fix (0206f3b): second stage 12/2.88, drivers 20/6.25:
-  10.66 mW, share 0.51 deg.
-- **The loop deck's operating point at ff_cold failed** (f77b831): the monitor, off, fails gmin stepping at
-  ff_cold; with it removed, its wire capacitors left IQCLK and the rest floating. Source stepping converges
-  (2b326f8).
+- **lo_buf over 11.5 mW with the pre-amplifier** (13.18 mW). Fix (0206f3b): second stage 12/2.88, drivers
+  20/6.25: 10.66 mW.
+- **The loop deck's operating point at ff_cold failed** (f77b831): the monitor fails gmin stepping there.
+  Fix: source stepping (2b326f8).
 
 ## PFD, pump, filter, bias
 
@@ -190,17 +188,13 @@ and measures now: `doc/notes/`.
 - **The comparator kicked its node by 100 mV p-p**. Fix: a 1/0.15 um input pair.
 - **The readings' gain grew to 1.64 at ss_hot** (open): ~100 ps pulses on slow edges. Partial fix: stronger
   input gates: 1.12 / 1.33 / 0.93 (`doc/attempts/selftest_5deg.md`).
-- **The monitor in the loop deck cost the loop bench too much** (44.7 core-minutes at ff_cold). Fix: in
-  `spice/pll_top.spice`, off in lock (10856f1): 30.9 at tt (cost-whole-run open).
+- **The monitor in the loop deck cost 44.7 core-minutes at ff_cold**. Fix: off in lock (10856f1).
 - **TAP and SEL missed the decision** (flow at d87cc36: -0.68 ns; a SEL step 1.10 ns at ss_hot). A 3/4-period
   clock (3effce8) left CMP 1 ns before the next rise. Fix: the decision on CLK's fall, the decision after a
   SEL step skipped (bad89a6, 140d914): setup 0.183 ns.
 
-- **The averager's EN switch rectified the 4.8 GHz ripple** (averager alone: 1.49 deg/deg at ss_hot; 1.000
-  with an ideal switch). An lvt switch (531594a, not kept) read 0.985 / 1.058 / 1.027 open loop but broke
-  selftest_garbled at ff_cold (attempt 4, `doc/attempts/selftest_5deg.md`).
-- **Restoring phase detectors read worse than the TG XOR** (NAND XOR 1.21, tri-state XOR 1.29 at ss_hot): a
-  stack's inner node does not settle between edges (531594a's branch, debug decks).
+- **The averager's EN switch rectified the 4.8 GHz ripple** (1.49 deg/deg at ss_hot; 1.000 ideal), open:
+  `doc/attempts/selftest_5deg.md`.
 
 ## Phase noise
 

@@ -1,7 +1,7 @@
-# Crossing corners (outside CI)
+# Crossing corners
 
 The specification's ranges allow corners its three do not visit. `signoff/crossings.toml` (kind models, the
-same library and spice settings as `signoff/katydid.toml`) holds four:
+same library and spice settings as `signoff/katydid.toml`) holds five:
 
 | corner | process | VDD | temperature | res, cap |
 |---|---|---|---|---|
@@ -9,6 +9,7 @@ same library and spice settings as `signoff/katydid.toml`) holds four:
 | ff_hot_lowv | ff | 1.71 V | 85 C | nominal |
 | ss_rclo | ss | 1.71 V | 85 C | low |
 | ff_rchi | ff | 1.89 V | -40 C | high |
+| ff_hot_highv | ff | 1.89 V | 85 C | nominal |
 
 Each block's shortest bench ran at each (div2 extracted):
 
@@ -16,23 +17,28 @@ Each block's shortest bench ran at each (div2 extracted):
 
 BENCH in div2 lobuf mmd pfd cpump filter bias amp coil. The vco bench is too long for this pass. The
 calibrated swing fails at ss_cold (above 1.4 Vpp at the window's top on the upper bands). `make test` runs
-the two rows of `signoff/crossings.toml` (div2 and `benches/cpump_window.sp`, about 1 core-minute).
+the configuration's rows beside katydid's: div2 and `benches/cpump_window.sp` at every crossing corner, the
+mmd's moduli at ff_hot_highv and the calibrated swing (vco bench) at ff_hot_lowv. The loop bench is there
+with no row, for `signoff sim` at a crossing corner.
 
 ## Results
 
-| bench | ss_cold | ff_hot_lowv | ss_rclo | ff_rchi |
-|---|---|---|---|---|
-| div2: ratio, mA (the quad merge's divider, 7a46466) | 2, 1.92 | 2, 1.86 | 2, 2.04 | 2, 2.09 |
-| lobuf: rise / fall ps, duty %, I/Q deg, mW (ea70486) | 170.7 / 141.8, 50.56, 90.04, 7.74 | 119.9 / 127.2, **56.61**, 90.01, 10.46 | 150.3 / 151.8, **56.37**, 89.94, 8.70 | 102.6 / 83.8, 47.74, 90.03, 12.58 |
-| mmd: moduli P 7..10, wrong_cycles | 22.996..26.005, 0 | 22.997..26.004, 0 | 22.996..26.005, 0 | 22.997..26.003, 0 |
-| pfd: min pulse ns, ref_dly_ns | 0.356, 1.675 | 0.254, 1.526 | 0.363, 1.901 | 0.212, 1.073 |
-| cpump_window: tune_lo_v / tune_hi_v | 0.3775 / 1.3275 | 0.3774 / 1.3275 | 0.3775 / 1.3275 | 0.4175 / 1.4675 |
-| cpump: UP/DN mismatch % | 0.42 | 0.80 | 1.08 | 0.24 |
+| bench | ss_cold | ff_hot_lowv | ss_rclo | ff_rchi | ff_hot_highv |
+|---|---|---|---|---|---|
+| div2: ratio, mA (the quad merge's divider, 7a46466) | 2, 1.92 | 2, 1.86 | 2, 2.04 | 2, 2.09 | 2, 2.24 (d7eb25c) |
+| lobuf: rise / fall ps, duty %, I/Q deg, mW (ea70486) | 170.7 / 141.8, 50.56, 90.04, 7.74 | 119.9 / 127.2, **56.61**, 90.01, 10.46 | 150.3 / 151.8, **56.37**, 89.94, 8.70 | 102.6 / 83.8, 47.74, 90.03, 12.58 | |
+| mmd: moduli P 7..10, wrong_cycles (1559e69) | 22.996..26.005, 0 | 22.997..26.004, 0 | 22.996..26.005, 0 | 22.997..26.004, 0 | 22.998..26.003, 0 |
+| pfd: min pulse ns, ref_dly_ns | 0.356, 1.675 | 0.254, 1.526 | 0.363, 1.901 | 0.212, 1.073 | |
+| cpump_window: tune_lo_v / tune_hi_v | 0.3775 / 1.3275 | 0.3774 / 1.3275 | 0.3775 / 1.3275 | 0.4175 / 1.4675 | 0.4126 / 1.4675 |
+| cpump: UP/DN mismatch % | 0.42 | 0.80 | 1.08 | 0.24 | |
 
-tune_hi_frac (row window_hi_trips_crossings, 0.765..0.790): 0.7763 / 0.7763 / 0.7763 / 0.7765.
+tune_hi_frac (row window_hi_trips_crossings, 0.765..0.790): 0.7763 / 0.7763 / 0.7763 / 0.7765 / 0.7765.
 
 - **div2 at ss_rclo**: the first cut decayed (ratio 1.027) with 2.85 x 4.75 um loads. Row
   div2_toggles_1vpp_crossings, met by the divider of the quad merge (7a46466).
+- **mmd at ff_hot_highv**: divided by P alone (15 / 15 / 8 / 8, d7eb25c); mended (1559e69). The loop there
+  (`signoff sim signoff/crossings.toml loop --corner ff_hot_highv`, 67522f5): band 15, pfd 0.582 ns, step
+  4.37 %, 23.40 mW (lo_buf 14.29).
 - **cpump at ss_cold**: TUNE_HI never rose; mended (bce178e). Row window_hi_trips_crossings.
 - **lobuf**: the pre-amplified buffer stopped short of the rail at ss_cold (42 % duty) until its second stage
   went to 10 / 3.2 um (ea70486); now over 55 % at the hot low-supply corners (`signoff/pending`).
@@ -40,7 +46,10 @@ tune_hi_frac (row window_hi_trips_crossings, 0.765..0.790): 0.7763 / 0.7763 / 0.
   (`signoff/pending`).
 - **amp at ss_cold** (204d241): vpp_th 1.2663 Vpp, 0.10 V above tt; amp_hi_ok 1, tgt7_margin_mv 327.2
   (`signoff/pending`).
+- **vco** (22c2866): calibrated swing 1.174..1.401 Vpp at ss_cold (band 15 at TUNE_HI), 0.978..1.121 at
+  ff_hot_lowv (band 10 at TUNE_LO; row swing_calibrated_crossings): the TGT 3 threshold moves with process
+  and temperature at low supply (`signoff/pending`).
 - pfd: REF_DLY spans 1.07..1.90 ns against 1.5 at tt, inside the lock detector's window. filter and coil:
   nothing to note.
 
-Cost of one pass at the four corners: about 27 core-minutes (mmd 656 s, cpump 401 s, pfd 370 s of it).
+Cost: the mmd bench about 6 core-minutes a corner, the vco bench 34 at ff_hot_lowv, the loop 55 at ff_hot_highv.
