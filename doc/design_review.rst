@@ -2,7 +2,7 @@ katydid-lo design review table
 ==============================
 
 One line a finding of the plan's reviews (F1..F18 first, cases 1..4 second, F19..F23 third, F24..F27
-fourth): what failed, the test or run that covers the fix, and its status. "Covered" stands only where that
+fourth, then faults found after the release): what failed, the test or run that covers the fix, and its status. "Covered" stands only where that
 test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of 670b6b6 unless another run is named.
 
 - **F1** band search one-sided, 1/256 resolution. Test: rtl ``all_los``; model bench. Covered: 32 of 32 true
@@ -78,3 +78,9 @@ test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of 670b6b6
   cycles, decision after a SEL step skipped (bad89a6), flow met (CI); settling 21.8 ns against 13.
 - **F27** cost arithmetic did not reach 200. Test: CI stage times and core-minutes. Partly: 55.7 min within 60;
   366.8 core-minutes against 300 (plan 200) (CI).
+- **mmd at ff, 1.89 V, 85 C** divided by P alone. Test: mmd rows at crossing corner ff_hot_highv; loop there.
+  Covered: stage-1 clock pFETs on their X nodes (1559e69); 16 + P; lock 0.582 ns (67522f5).
+- **pll_top** left the detector and enables unconnected. Test: amp_top bench, rows amp_hi_below, amp_hi_above.
+  Covered: the ports meet katydid_ctrl's (faa757d).
+- **Calibrated swing** under 1.0 Vpp at ff, 1.71 V, 85 C. Test: row swing_calibrated_crossings. Not met: 0.978
+  Vpp (22c2866; ``signoff/pending``).
