@@ -15,9 +15,10 @@ proc need_env {name} {
 }
 
 namespace eval amptop {
-    # below, above by corner, two or more codes from the threshold; band 8, TGT 3 at 9fa5a46:
-    # amperr's search (tank deck) last 0, first 1: tt 18, 19; ss_hot 36, 37; ff_cold 10, 11
-    variable codes [dict create tt {15 21} ss_hot {33 39} ff_cold {7 13}]
+    # below, above by corner, two or more codes from the last 0 and the first 1 of this bench at faa757d
+    # (ENVS - REF through zero): tt 17, 18 (15: -28 mV, 21: +30 mV); ss_hot 32, 33 (33: +0.0 mV,
+    # 39: +28 mV); ff_cold 10, 11 (7: -62 mV, 13: +41 mV)
+    variable codes [dict create tt {15 21} ss_hot {30 35} ff_cold {7 13}]
     variable band 8
     variable tgt 3
     # band 8's pump code, rtl/ctrl_regs.sv
