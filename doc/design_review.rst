@@ -81,6 +81,6 @@ test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of 670b6b6
 - **mmd at ff, 1.89 V, 85 C** divided by P alone. Test: mmd rows at crossing corner ff_hot_highv; loop there.
   Covered: stage-1 clock pFETs on their X nodes (1559e69); 16 + P; lock 0.582 ns (67522f5).
 - **pll_top** left the detector and enables unconnected. Test: amp_top bench, rows amp_hi_below, amp_hi_above.
-  Covered: the ports meet katydid_ctrl's (faa757d).
+  Covered: 0 / 1 at tt, ss_hot, ff_cold (faa757d, 501bfc8); the rows at tt in CI.
 - **Calibrated swing** under 1.0 Vpp at ff, 1.71 V, 85 C. Test: row swing_calibrated_crossings. Not met: 0.978
   Vpp (22c2866; ``signoff/pending``).

@@ -52,6 +52,16 @@ and measures now: `doc/notes/`.
 - **DET_EN = 0 left a path through the replica**. Fix: bottom switches on the inverse of the top's NAND.
 - **AMP_ERR in one band at ss_hot** (a step every 15 ns): the envelope had not settled. Fix: 20 ns a step.
 
+## Analog top
+
+- **The detector and the enables had no ports**: pll_top put amp_reader's TGT, DET_EN and CLK on VSS, kept
+  AMP_HI inside and tied bias_gen's, div2's and lo_buf's EN high; every detector bench placed amp_reader
+  itself. amp_top read AMP_HI 0 at AMP 15 and 21 (tt, fae28ef). Fix (faa757d): ports meeting katydid_ctrl's:
+  0 below, 1 above at tt, ss_hot and ff_cold (501bfc8); the loop at tt unchanged.
+- **amp_top's ss_hot codes from the tank deck read 1 below the threshold** (AMP 33): with the 50 MHz clock
+  through the top the threshold is at 32 / 33, the tank deck's fast clock puts it at 36 / 37. Fix: codes from
+  the bench's own ENVS - REF (501bfc8); the gap is open (`signoff/pending`).
+
 ## Dividers: div2, lo_buf, mmd
 
 - **div2 would not divide with nf = 2 devices**: the kit's bin gives a tenth of the current. Fix: nf = 1.
