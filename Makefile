@@ -23,19 +23,11 @@ tcl-tests:
 	tclsh tests/cases/all.tcl
 
 # what .ci/run calls
-SIDE := $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signoff/*.toml)))
+CONFIGS := signoff/katydid.toml $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signoff/*.toml)))
 # benches side by side, one a core, doc/notes/cost.md
 SIGNOFF_J ?= $(shell nproc)
-# the smaller configurations beside katydid's, on the cores its last long benches leave idle
-SIDE_J ?= 2
 test: netlists tcl-tests
-	@mkdir -p build/test; rc=0; \
-	  ( for c in $(SIDE); do n=$$(basename $$c .toml); signoff run -j $(SIDE_J) $$c > build/test/$$n.log 2>&1; \
-	      echo $$? > build/test/$$n.rc; done ) & side=$$!; \
-	  echo "== signoff run -j $(SIGNOFF_J) signoff/katydid.toml"; signoff run -j $(SIGNOFF_J) signoff/katydid.toml || rc=1; \
-	  wait $$side; \
-	  for c in $(SIDE); do n=$$(basename $$c .toml); echo "== signoff run -j $(SIDE_J) $$c (beside katydid)"; \
-	    cat build/test/$$n.log; [ "$$(cat build/test/$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; \
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_J) $$c"; signoff run -j $(SIGNOFF_J) $$c || rc=1; done; \
 	  echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$rc
 
 netlists: $(CELLS)
