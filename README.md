@@ -59,7 +59,10 @@ every corner the row asks for; the rest is on `signoff/pending`. Block notes: `d
 | logic_drc | 0 | 0 | flow, routed GDS | met |
 | logic_power (stretch) | <= 22 mW | 1.71 mW in lock (typical library, the lock bench's VCD of the routed netlist, four clock gates) | flow | met |
 | goal power_total_mw | <= 22 mW | 18.39 + 1.71 = 20.10 mW | goals | met |
-| div2_toggles_1vpp_crossings, window_hi_trips_crossings (the project's own, `signoff/crossings.toml`) | 1.999..2.001; 0.765..0.790 of VDD | met at ss_cold, ff_hot_lowv, ss_rclo, ff_rchi | div2 and cpump_window benches at four crossing corners | met (SIGNOFF PASS) |
+| div2_toggles_1vpp_crossings, window_hi_trips_crossings (the project's own, `signoff/crossings.toml`) | 1.999..2.001; 0.765..0.790 of VDD | met at ss_cold, ff_hot_lowv, ss_rclo, ff_rchi (CI of 670b6b6) and ff_hot_highv (d7eb25c) | div2 and cpump_window benches at five crossing corners | met |
+| mmd_modulus_p7..p10_crossings, mmd_no_wrong_cycle_crossings (`signoff/crossings.toml`) | 16 + P +- 0.05; 0 | 22.998 / 24.003 / 24.997 / 26.003, 0 wrong cycles at ff, 1.89 V, 85 C (1559e69; 8 / 10 before) | mmd, at ff_hot_highv | met |
+| swing_calibrated_crossings (`signoff/crossings.toml`) | 1.0..1.4 Vpp | 0.978..1.121 at ff, 1.71 V, 85 C (22c2866) | vco, at ff_hot_lowv | **missed** (pending) |
+| amp_hi_below, amp_hi_above (`signoff/katydid.toml`) | 0; 1 | 0 at AMP 15, 1 at AMP 21 at tt through pll_top's ports (faa757d); 0 / 1 at ss_hot (AMP 30 / 35) and ff_cold (7 / 13) | amp_top: pll_top, band 8, DET_EN high, DET_CLK 50 MHz, TGT 3; at tt in the run | met |
 
 Channel 11 receive (`make ch11`, below): locked at tt, 0.288 ns.
 
