@@ -36,18 +36,16 @@ and measures now: `doc/notes/`.
 - **The varactor covered 30 MHz, not 100**: cap_var_lvt is not linear in W. Fix: W 5 L 0.18 VM 3 slices.
 - **Gain peaked at 140 MHz/V**: slices 0.35 V apart overlapped. Fix: 0.45 V apart: 112 MHz/V.
 - **The first comparator did not decide**: 0.4..0.6 V inputs on an nfet pair. Fix: pfet-input StrongARM.
-- **The bands missed 4.78 GHz at ff_cold**: the tank is mostly MIM, +-11.5 % with the corner. Fix: tt range
-  4.50..5.19 GHz (wider core, CF 13.32 um, unit 4.02 um, coupling 165 fF).
-- **f moved 1.5 % with the swing**: the C-V curve is averaged over the swing. Fix: sizing at the 1.2 Vpp code,
-  coupling 225 -> 165 fF.
+- **The bands missed 4.78 GHz at ff_cold**: MIM +-11.5 % with the corner. Fix: tt range 4.50..5.19 GHz.
+- **f moved 1.5 % with the swing**. Fix: sizing at the 1.2 Vpp code, coupling 165 fF.
 - **Band 0 short of 1.2 Vpp at ss_hot** (0.30 Vpp at code 63). Fix: core 80/128 um, pfet bodies on SP.
-- **The varactor gates drifted for 100 ns** (0.06 %): rectified charge through 46k into a 27 uA ladder. Fix: a
-  90 uA ladder, 13k feeds (0.019 %); the vco bench sets the gates' charge before reading f.
+- **The varactor gates drifted for 100 ns** (0.06 %). Fix: a 90 uA ladder, 13k feeds; the vco bench sets
+  their charge.
 - **The detector's threshold moved 0.92..1.28 Vpp over the corners**: a static replica of the common mode.
   Fix: the tank's own mean raised by a share of VDD - CM.
 - **TGT 7 reachable at ff_cold** (margin -92 mV): W 2 pull-ups. Fix: W 10.
-- **The threshold moved with VDD, then the other way**: 1.149 / 1.093 / 1.209 Vpp with the VDD share alone
-  (3026f08), 1.146 / 1.227 / 1.094 with the replica's alone. Fix: half of each: 1.166 / 1.173 / 1.178 (204d241).
+- **The threshold moved with VDD, then the other way** (3026f08). Fix: half a VDD share, half a replica
+  share: 1.166 / 1.173 / 1.178 Vpp (204d241).
 - **The first replica sat 80 mV above the core's SP**: one device a side. Fix: widths / 16 on 16 x arrays.
 - **DET_EN = 0 left a path through the replica**. Fix: bottom switches on the inverse of the top's NAND.
 - **AMP_ERR in one band at ss_hot** (a step every 15 ns): the envelope had not settled. Fix: 20 ns a step.
@@ -98,14 +96,12 @@ and measures now: `doc/notes/`.
 
 - **Window comparator stuck**: ngspice names are case-insensitive (`tl`, `nb` were ports). Fix: new names.
 - **DN 7 % above UP**: the reference cascode in triode. Fix: 16 kohm self-bias: 0.66 %.
-- **DN 5 % under UP at the window's ends at ss_hot, code 7**. Fix: sources and cascodes 1.5 times wider,
-  steering switches twice: 0.34 / 1.05 / 0.21 %.
-- **Icp followed bias_gen by -18 / +24 %**: a (VDD - VGS)/R reference. Fix: a beta multiplier (f9fdba1):
-  10.362 / 10.957 / 9.242 uA; Icp x Kvco,I within -12.1..+12.9 %.
+- **DN 5 % under UP at the window's ends at ss_hot**. Fix: wider sources, cascodes and switches.
+- **Icp followed bias_gen by -18 / +24 %**: a (VDD - VGS)/R reference. Fix: a beta multiplier (f9fdba1).
 - **The first beta multiplier barely moved**: devices in two model bins. Fix: one unit size, L 8.
 - **The output mirror lost 5 % at 0.25 V**: DIBL at L 2. Fix: W 16 / L 8.
-- **TUNE_HI never rose at ss, -40 C, 1.71 V**: svt loads needed 1.26 V of |VGS|. Fix (bce178e): lvt loads and a
-  matched second stage: within 3 mV of 7/9 VDD at seven corners (row window_hi_trips_crossings).
+- **TUNE_HI never rose at ss, -40 C, 1.71 V**: svt loads. Fix (bce178e): lvt loads (row
+  window_hi_trips_crossings).
 
 ## Logic: the MASH
 
@@ -118,10 +114,8 @@ and measures now: `doc/notes/`.
 
 - **VTUNE left the window for 0.3 us at every close**: the parked PFD holds UP, so the first FDIV edge paired
   with the REF edge 6 ns before it. Fix: release on REF's falling edge, VT_HOLD low on the next rise.
-- **Two LOs locked one band below the nearest**: ties within the race's 1.2 MHz. Fix: none (both in the
-  window); the bench accepts a band within 3 MHz of the nearest's distance.
-- **The race's threshold was 0.16 % low** (by reading): the first FDIV edge comes 15 I periods after release.
-  Fix: race word N_t + (N_t - 15) / 256.
+- **Two LOs locked one band below the nearest** (ties within 1.2 MHz): accepted within 3 MHz.
+- **The race's threshold was 0.16 % low** (by reading). Fix: race word N_t + (N_t - 15) / 256.
 - **The logic parked with the pump off** (model bench: BAND_ERR): the cell parks only with CP_EN high; the
   logic bench's model parked on VT_HOLD alone. Fix: CP_EN = 1 whenever EN = 1; the model follows the cell.
 - **LOCK while the loop still pulled in** (model bench, ss_hot, channel 22 transmit, 1.048 ns): the detector
@@ -135,17 +129,11 @@ and measures now: `doc/notes/`.
 - **The park biased the pick upward**: VT_HOLD parks 7..14 mV below the centre. Fix: PARK_C 2.0 MHz.
 - **The pick's word missed setup** (flow, -2.36 ns at 31f8348). Fix: two register stages (e509343); UP, DN
   straight to their sample flops (b6b9228).
-- **The MASH's adds missed FDIV by 9 ns** (fa_1 ripples), **then ABC folded carry selects back**. Fix:
-  `ADDER_MAP_FILE :=`, 5-bit `mash_add5` blocks kept: 1.90 ns of slack. **The monitor's CMP ran through an
-  adder**. Fix: both sums from registers.
+- **The MASH's adds missed FDIV by 9 ns**. Fix: `ADDER_MAP_FILE :=`, 5-bit `mash_add5` blocks kept.
 - **REF -> FDIV paths judged at 0.5 ns** (unrelated clocks). Fix: max delays from the release scheme; s_ud's
   reset a multicycle to REF_DLY's second edge.
-- **The logic's power read with every clock running overstated lock** (7.75 mW, CI of adf7286): OpenSTA's
-  default activity, IQCLK included. Fix: the routed netlist's VCD in lock, IQCLK removed: 4.21 mW (b34a6ac).
-- **Ungated flops were most of the power in lock**: about 490 flops at 100 MHz, idle or not. Fix: four clock
-  gates (34f0d1a): 2.02 mW.
-- **The clock tree was most of what was left** (clkbuf_16, 0.93 of 2.02 mW). Fix: `CTS_BUF_LIST` clkbuf_4/8
-  (8a5973d): 1.71 mW, setup slack 0.054 -> 0.119 ns.
+- **The logic's power in lock read 7.75 mW** (adf7286): default activity, ungated flops, clkbuf_16. Fix: the
+  routed netlist's VCD in lock (b34a6ac), four clock gates (34f0d1a), clkbuf_4/8 (8a5973d): 1.71 mW.
 
 ## Behavioural loop model
 
@@ -176,15 +164,9 @@ and measures now: `doc/notes/`.
 
 ## Bench cost
 
-- **The unstepped transistor copy cost 10 core-minutes a corner**. Fix (5c80fd1): one run, the model from the
-  transistors' state; step_error_pct 2.72 against 6.14 at tt.
-- **KLU aborted runs** ("out of range for cosh" in the varactor, 9315d9a). Fix: Sparse 1.3 (d492d6b).
-- **Device bypass moved the transistors' VCO by 20 ppm** (step_error_pct 3.214 against 2.720). Fix: none.
-- **One ngspice run a measurement cost as much as the transient** (bd7edaf): 1 s of netlist a run. Fix: one
-  run a band, `alter` between measurements.
-- **Repeated comparator clocks moved the calibrated code** (c59e6fc): each decision's kick. Fix: one clock a
-  trial (5703960). **Early clocks bounded at tt took 0 for 1 at ss_hot**. Fix: bounds g0 from ss_hot (40f5918).
-- **The vco bench's core time counted short** (1806e19): runs never waited for. Fix: pipes (8411749).
+- **One ngspice run a measurement cost as much as the transient** (bd7edaf). Fix: one run a band, `alter`.
+- **KLU aborted runs** (9315d9a). Fix: Sparse 1.3 (d492d6b). Device bypass moved f by 20 ppm: not used.
+- **Repeated comparator clocks moved the calibrated code** (c59e6fc). Fix: one clock a trial (5703960).
 
 ## Monitor: iq_monitor
 

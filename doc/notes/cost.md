@@ -25,12 +25,6 @@ core-minutes (adf7286: 63.5 min, 435.9).
 
 ## Where the time goes
 
-- loop: the whole pll_top at 50 steps a VCO cycle for 223 ns (ten locked cycles, the step, ten more): 10135
-  time points each 40 ns at 4 ps, 3.4 Newton iterations a point, two thirds of the time loading the devices.
-  Tolerances, KLU and device bypass did not move the iterations or moved the figures (`doc/design-notes.md`,
-  Cost).
-- vco: 1.6 us a corner at 0.3..0.45 core-seconds a nanosecond, half of it the six amplitude trials a band
-  (17.7 ns for a decision at the threshold); the extracted div2 is 43 % of a time point, amp_reader 33 %.
-- model: the transistor decks, and cold starts bound by the REF-rate events (about 47 points a REF cycle).
-- selftest and monitor: 188 ns of the monitor's ~400 transistors at LO resolution a case, the logic in
-  d_cosim (`doc/attempts/monitor_cost.md`).
+Simulated time at LO resolution times the devices: the loop's 223 ns of pll_top at 4 ps (10135 points, 3.4
+Newton iterations each); the vco's 1.6 us a corner; the selftest's 188 ns of the monitor a case
+(`doc/attempts/cost.md`, `doc/attempts/monitor_cost.md`).

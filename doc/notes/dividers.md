@@ -4,7 +4,7 @@
 |---|---|---|
 | div2 | `xschem/div2/`, `spice/div2.spice`, `benches/div2.sp`, `layout/div2.tcl` | two CML latches (master I, slave Q), nfet_01v8_lvt latch pairs W 4 x 3 L 0.3, clock switches W 4 x 4 L 0.15, res_high_po loads 2.85 x 5.5 um, tails of 11 units from a halved reference (45 uA), clock gates at VCK about 1.28 V, input AC-coupled through 14 x 14 um MIM |
 | lo_buf | `xschem/lo_buf/`, `spice/lo_buf.spice`, `benches/lo_buf.sp` | a limiting CML pre-amplifier on each divider pair (lvt W 8, 0.30 mA at tt, 1.41 x 7.1 um loads); per LO line an AC-coupled self-biased converter (C1 17 x 17, lvt n 4.8 / p 20) and a second stage (p 10 / lvt n 3.2) from the opposite pre-amplifier output, and a driver (p 20 / n 6.25) into 171 fF; CK_MMD from YIN through a clock driver, one-inverter dummies on YIP, YQP, YQN |
-| mmd | `xschem/mmd/`, `spice/mmd.spice`, `benches/mmd.sp` | four TSPC 2/3 cells in a Vaucher chain (16 + P), a 4-bit TSPC P register, its clock, the FDIV buffer |
+| mmd | `xschem/mmd/`, `spice/mmd.spice`, `benches/mmd.sp` | four TSPC 2/3 cells in a Vaucher chain (16 + P), each stage-1 clock pFET next to its output node, a 4-bit TSPC P register, its clock, the FDIV buffer |
 
 ## Behaviour
 
@@ -30,11 +30,10 @@ lo_buf from div2 into 171 fF a line and the mmd; the mmd from lo_buf into the pf
 | lo_buf rise / fall (ps); duty (%); I/Q (deg) (ea70486) | 120.1 / 117.0; 51.91; 89.96 | 146.4 / 148.7; 55.61; 90.16 | 102.7 / 83.7; 48.82; 89.91 |
 | lo_buf CK_MMD (Vpp); power (mW) (ea70486) | 1.91; 10.66 | 1.78; 8.49 | 2.00; 13.00 |
 | mmd moduli at P 7..10 | 22.997..26.004 | 22.996..26.005 | 22.997..26.003 |
-| mmd latency (CK, ns); power (mW) | 14.39, 5.80; 0.540 | 14.73, 5.94; 0.488 | 14.15, 5.70; 0.586 |
+| mmd latency (CK, ns); power (mW) (1559e69) | 14.34, 5.78; 0.528 | 14.66, 5.91; 0.476 | 15.11, 6.09; 0.572 |
 
-mmd wrong_cycles 0 at every corner. lo_buf at the crossing corners (`signoff/crossings.toml`, ea70486): duty
-50.56 % at ss, -40 C, 1.71 V; 56.61 % at ff, 85 C, 1.71 V; 56.37 % at ss_rclo; 47.74 % at ff_rchi. The row
-div2_toggles_1vpp holds at every corner, and div2_toggles_1vpp_crossings at the four crossing corners;
+mmd wrong_cycles 0 at every corner; the crossing corners: `doc/notes/corners.md`. The row
+div2_toggles_1vpp holds at every corner, and div2_toggles_1vpp_crossings at the crossing corners;
 `signoff run signoff/div2.toml` is SIGNOFF PASS (0206f3b, and again after the comment rewrite).
 
 ## Open

@@ -42,7 +42,5 @@ after REF (dn also FDIV); iq_cmpa, iq_cmpb 1.0 ns after IQCLK's fall; TAP 0.6 ns
 -> mmd_rstn), hold slack 0.0813 ns, DRC markers 0, power 1.71 mW in lock (sequential 0.71, combinational
 0.38, clock 0.62); 17.8 core-minutes, 10.96 min of wall time. The routed netlist locks 42.88 us after EN in
 the lock bench, as the RTL does. With power_locked 18.39 mW (CI of 670b6b6) the goal power_total_mw reads
-18.67 mW (at most 22). The plan's 1.0 mW for the logic in lock is not met: the MASH (about 0.73 mW, flops
+20.10 mW (at most 22). The plan's 1.0 mW for the logic in lock is not met: the MASH (about 0.73 mW, flops
 0.46 and adders 0.27, on the clkbuf_16 layout of a0e2c2e) and the lock detector (about 0.16 mW) run in lock.
-Earlier: 7.75 mW with every clock running at OpenSTA's default activity (CI of adf7286); 4.21 mW for that
-netlist with the lock VCD (b34a6ac); 2.02 mW gated with a clkbuf_16 tree (a0e2c2e).

@@ -90,13 +90,10 @@ f82f595): reading 42 for 5.2 degrees, VALID, FLAG; CNT_Q stuck: VALID 0.
 ## The MASH (`rtl/mash2.sv`)
 
 MASH 1-1 of two 20-bit accumulators with a pipeline stage between them; y = c1(n-1) + c2(n) - c2(n-1),
-registered, in -1..2; 1-LSB dither from a 23-bit LFSR (x^23 + x^18 + 1, seed 23'h5A3C96), 4.8e-7 of a step on
-the mean. rst_n asynchronous, low: y = 0 (modulus 24). The second edge after reset is the first y that
-carries frac. Eight fracs over 2^17 cycles: mean error at most 4.8e-6, peak accumulated error about 1.06 I
-periods, cycle-exact against an integer model. `make cosim-check`: 300 cycles through d_cosim equal the RTL's.
+registered, in -1..2; 1-LSB LFSR dither; rst_n low: y = 0. Eight fracs over 2^17 cycles: mean error at most 4.8e-6, cycle-exact
+against an integer model. `make cosim-check`: 300 cycles through d_cosim equal the RTL's.
 Images: `make build/cosim/mash2_cosim_<FRAC>.vvp` (P = 8 + y).
 
 ## Synthesis
 
-`make rtl-synth`: no latch, `check` clean; 3072 generic cells, 490 flip-flops at 0c9a260. A latch planted in a
-copy makes the target fail. Not in CI.
+`make rtl-synth` (not in CI): no latch, `check` clean; 490 flip-flops at 0c9a260.

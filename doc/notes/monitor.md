@@ -41,8 +41,7 @@ drivers, the logic in d_cosim; the logic's reset and start one REF cycle each, E
 7a46466: +-5 degrees read +-4.50 / +-6.00 / +-4.50 at tt / ss_hot / ff_cold (gain 0.90 / 1.20 / 0.90), 1 degree
 +-1.00 / +-1.75 / +-0.75 and never flagged; Q stuck, Q at f/3, I missing and a 1.8 GHz LO invalid at every
 corner. It prints selftest.late_deg, early_deg, gain, flags_5deg, flags_1deg, garbled_rejected,
-i_missing_rejected, slow_lo_rejected, late1_deg and early1_deg. With the first lo_buf's drivers (32/10 um) on
-the lines (140d914) the +-5 degree cases read +7.50 / -7.75 at ss_hot.
+i_missing_rejected, slow_lo_rejected, late1_deg and early1_deg.
 
 Monitor bench (`benches/iq.tcl monitor`, `doc/notes/iq.md`): two samples at tt (140d914), 1.16 and 0.51 deg.
 

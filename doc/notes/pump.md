@@ -58,17 +58,8 @@ state (ten locked cycles, REF delayed 1 ns, ten more); two model runs from the t
   the transistors' VTUNE cycle means and the stepped model's over ten cycles after the step, as a share of
   the model's largest response.
 
-Figures, CI of 670b6b6:
-
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| pfd_error_ns (channel 26 transmit) | 0.574 | 0.562 | 0.580 |
-| step_error_pct | 1.58 | 3.21 | 4.38 |
-| power_mw | 18.39 | 15.05 | 22.16 |
-
-At tt channel 26 transmit locks in band 11 at 1.024 V. Channel 11 receive at tt (`KATYDID_CHANNEL=ch11_rx`,
-6e51f31): band 8, code 18 (1.182 Vpp), VLOCK 0.8132 V, ICP code 3; pfd_error_ns 0.288409, power_mw 16.5953,
-step_error_pct 3.04698. Plots: `doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png`.
+Figures: `doc/datasheet.md` (CI of 670b6b6); at tt channel 26 transmit locks in band 11 at 1.024 V.
+Plots: `doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png`.
 
 ## Open
 
