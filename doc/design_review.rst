@@ -11,8 +11,7 @@ test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of 670b6b6
   routed (CI).
 - **F3** +-1 count lock detector. Test: rtl ``rail``, ``window_gate``, ``fast_0p3``; true locks. Covered:
   lock_time 42.87 us, true locks only (CI).
-- **F4** band search at an unnamed amplitude. Test: vco bench. Covered: push 79..207 / 3..87 / 219..353 MHz,
-  shift -1.1..-2.7 MHz (vco bench, 1806e19).
+- **F4** band search at an unnamed amplitude. Test: vco bench. Covered: push and shift printed (1806e19).
 - **F5** 43 deg of phase margin. Test: ``model/filter_design.py`` over every band and corner. Covered:
   55.1..58.6 deg with the table's Icp (``doc/notes/pump.md``).
 - **F6** sigma-delta noise over its line. Test: noise budget, 32 locks a corner. Covered: jitter 1.53..1.59 /
@@ -33,8 +32,7 @@ test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of 670b6b6
   ss_hot's top band 5.0045 GHz, 24.5 MHz over 4.98 GHz (CI; CF 13.0 um for div2's pull).
 - **F14** pump table could only raise Icp. Test: ``model/filter_design.py --table``; cpump bench. Covered: Icp
   x Kvco,I -3.0..+12.9 / -12.1..+2.0 / -9.1..+5.9 % (beta multiplier, f9fdba1).
-- **F14b** band step stated as 50 MHz. Test: vco bench band_step_mhz; model bench race offset. Covered:
-  32.9..49.4 / 34.1..50.7 / 31.2..47.2 MHz (1806e19).
+- **F14b** band step stated as 50 MHz. Test: vco bench band_step_mhz. Covered: 31.2..50.7 MHz (1806e19).
 - **F15** one verify race misses a push of either sign. Test: rtl ``push_up``, ``push_down``; the band pick.
   Covered: 32 true locks at every corner (CI).
 - **F16** early-divider miss had no FDIV_DLY. Test: rtl ``early_5ns``, ``fast_0p3``; planted fault. Covered:
@@ -55,10 +53,9 @@ test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of 670b6b6
 - **F19** power lines did not add up to the goal. Test: power_total_mw from the loop's power and the flow's
   power on the lock bench's VCD, in one CI run; the loop deck's current by block. Covered: 18.39 + 1.71 =
   20.10 mW (CI); by block at tt VCO 2.69, div2 3.79, lo_buf 10.83, mmd 0.55, pump 0.41, pfd 0.08, bias 0.03,
-  monitor 0.004 mW (CI); the logic's 1.0 mW line is not met (the MASH and lock detector run in lock).
-- **I/Q watch** div2's own sigma and lo_buf's transfer on the extracted divider. Test: iq bench, 30 samples.
-  Covered: div2 sigma 0.339 deg, signed sigma 0.629, worst 1.762 (0206f3b); 1.731 after lo_buf's second
-  stage changed (ea70486); lo_buf's own share 0.51 deg (debug decks, ``doc/attempts/iq_error_mismatch.md``).
+  monitor 0.004 mW (CI); the logic's 1.0 mW line is not met.
+- **I/Q watch** div2's own sigma and lo_buf's transfer. Test: iq bench, 30 samples. Covered: div2 sigma 0.339
+  deg (0206f3b); worst 1.731 (CI).
 - **F20** one pole, LO-clocked comparator. Test: two sections precharged at EN; ripple printed; the clock
   sweep. Covered: +5 deg reads +4.50 with the comparators' clock delayed 1, 50, 100, 150 ps (late5, tt, on
   the CI deck of 670b6b6, a block copy with a digital clock delay); ripple 1.2..2.7 mV p-p.

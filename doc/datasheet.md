@@ -87,9 +87,7 @@ extracted; 670b6b6 CI run, `benches/plot_tuning.py`).
 | of it: VCO / div2 / lo_buf / mmd / pump, pfd, bias, monitor (mW) | 2.69 / 3.79 / 10.83 / 0.55 / 0.53 | 2.61 / 2.88 / 8.58 / 0.50 / 0.48 | 2.79 / 5.00 / 13.27 / 0.60 / 0.51 | |
 | reference spur at I (dBc; spur bench: PFD, pump, bias, filter on transistors, behavioural VCO) | -115.6 | -113.8 | -114.7 | <= -40 |
 
-At tt channel 26 transmit locks in band 11 at 1.024 V (KVCO 101.7 MHz/V, ICP code 3). Channel 11 receive at tt
-(`make ch11`, tree of 6e51f31, the first-cut divider and buffer; schematic, div2 extracted): locked, 0.288 ns,
-16.60 mW, step 3.05 %; not run since. Lock transient and step:
+At tt channel 26 transmit locks in band 11 at 1.024 V (KVCO 101.7 MHz/V, ICP code 3). Channel 11 receive: README. Lock transient and step:
 `doc/plots/loop_tt_lock.png`, `doc/plots/loop_tt_step.png` (schematic with div2 extracted, and model; 670b6b6
 CI run of 670b6b6; `benches/plot_loop.py`).
 
@@ -134,9 +132,7 @@ EN to VALID is 16 REF cycles (logic bench, 2.403 and 2.480 GHz, d87cc36).
 | I missing, LO at 1.8 GHz read invalid | 1, 1 | 1, 1 | 1, 1 | (no row) |
 
 The reading's gain, 0.90 / 1.20 / 0.90 degrees a degree, is outside the plan's 1 +- 0.10 (`signoff/pending`,
-monitor-fast-plan). monitor_accuracy (limit 1.5 deg): the monitor bench (extracted div2, lo_buf, the
-monitor) is out of the run for its cost; two samples at tt (140d914, the first-cut divider and buffer) read
-within 1.16 and 0.51 degrees.
+monitor-fast-plan). monitor_accuracy: out of the run for its cost (`signoff/pending`).
 
 ### Logic (rtl and flow benches, routed)
 

@@ -24,7 +24,7 @@ and measures now: `doc/notes/`.
 
 - **The closed loop took 1.5 us to settle from REF's phase** (233 core-seconds): the static phase error
   pulls in at the loop's bandwidth. Fix: two open-loop runs find the zero-charge phase; start there (25 s).
-- **The drift removal took part of the ripple** (least squares). Fix: a line through the end periods' means.
+- **The drift removal took part of the ripple**. Fix: a line through the end periods' means.
 - **The park slip planted for ref_spur was an error, not a catch**: no lock, no figure. Fix: the circuit
   fault is lo_buf's Q pair crossed, on iq_error_corners (`doc/attempts/spur_fault.md`).
 
@@ -139,25 +139,21 @@ and measures now: `doc/notes/`.
 
 - **The swing is not proportional to the code**. Fix: Vpp = vm (1 - exp(-(AMP - a0)/ac)) a band.
 - **The push is not linear in the swing**. Fix: a cubic in (Vpp - 1.2 V).
-- **Time reversals in the Icarus shim**: a rejected analog step after d_cosim advanced. Fix: reltol 1e-3, at
-  most 0.5 ns a step (a 1 ns step, 6250c6e, left the amp fault uncaught; 062ce29); the bench fails a run past
-  0.25 ns.
+- **Time reversals in the Icarus shim**. Fix: reltol 1e-3, at most 0.5 ns a step (062ce29); a run past
+  0.25 ns fails.
 - **FDIV lost an edge as LOCK rose**: d_cosim's output delay. Fix: 1 ps in d_cosim, the delay in a d_buffer.
 - **The amperr bench's fixed codes missed the TGT 3 threshold at ff_cold** (518be4d). Fix: the logic's search
   beside a swing deck (06cf6ac).
 
 ## I/Q
 
-- **I/Q error 9.1 deg under mismatch, from lo_buf** (open): each single-ended converter adds about 1 deg of
-  sigma and turns div2's mismatched edge shapes into delay (1.3..1.9 times div2's error). A redesign reached
-  2.45 deg extracted (f77b831); the loop bench at ff_cold then ran past its time-out (no operating point in
-  600 s, cause not found), and lo_buf went back to its first cut (`doc/attempts/iq_error_mismatch.md`).
-  2 fF of extra wire on one latch's outputs is 1.8 deg at the mixer.
+- **I/Q error 9.1 deg under mismatch, from lo_buf's converters** (first cut). Fix: the pre-amplified lo_buf
+  and the larger divider: 1.731 deg (`doc/attempts/iq_error_mismatch.md`).
 
 ## Layout
 
-- **Magic script**: `units microns` before the kit's generators drew no contacts (fix: `units internal`);
-  `save` by path renamed the top cell; contacts wider than their wires left notches (0.5 um tracks).
+- **Magic script**: `units microns` drew no contacts (fix: `units internal`); contacts wider than their wires
+  left notches (0.5 um tracks).
 - **The benches still simulated the schematic divider**. Fix: `netlist = ""` for div2.
 - **The drawn divider put 0.33 deg between the LOs** (65cd71c): I and Q tracks side by side, unequal. Fix:
   QP QN | DN DP between three shields, lengths equalised (cb86c93): lo_iq_deg 90.131.
@@ -196,8 +192,6 @@ and measures now: `doc/notes/`.
 
 ## Simulator and tool pitfalls
 
-ngspice: `wrdata` is relative to its folder; names are case-insensitive; `meas` keeps 7 digits; TMAX is TSTEP;
-no `limit()` in B sources; a 4 ps step on a 10 ps source grid stops the run (3.9973 ps); a `stop` set after a
-run is ignored; a `let` named after a node replaces it; ivlng runs one image of at most 32 outputs. Icarus 13:
-`$isunknown` of a concatenation, waits on a queue's size, string ternaries; a reset low from time zero makes
-no edge. xschem exits 10 on an output pin on no net.
+ngspice: `wrdata` is relative to its folder; names are case-insensitive; `meas` keeps 7 digits; TMAX is
+TSTEP; a 4 ps step on a 10 ps source grid stops the run (3.9973 ps); a `let` named after a node replaces it.
+Icarus 13: a reset low from time zero makes no edge. xschem exits 10 on an output pin on no net.

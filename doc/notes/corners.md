@@ -40,8 +40,7 @@ tune_hi_frac (row window_hi_trips_crossings, 0.765..0.790): 0.7763 / 0.7763 / 0.
   (`signoff sim signoff/crossings.toml loop --corner ff_hot_highv`, 67522f5): band 15, pfd 0.582 ns, step
   4.37 %, 23.40 mW (lo_buf 14.29).
 - **cpump at ss_cold**: TUNE_HI never rose; mended (bce178e). Row window_hi_trips_crossings.
-- **lobuf**: the pre-amplified buffer stopped short of the rail at ss_cold (42 % duty) until its second stage
-  went to 10 / 3.2 um (ea70486); now over 55 % at the hot low-supply corners (`signoff/pending`).
+- **lobuf**: duty over 55 % at the hot low-supply corners (`signoff/pending`).
 - **bias at ss_cold**: the beta multiplier gives 8.353 uA, 0.81 of tt, IBIAS at 0.277 V, out_ratio 0.977
   (`signoff/pending`).
 - **amp at ss_cold** (204d241): vpp_th 1.2663 Vpp, 0.10 V above tt; amp_hi_ok 1, tgt7_margin_mv 327.2

@@ -5,9 +5,8 @@
 From the LO lines at the mixer inputs: I = LO_IP - LO_IN, Q = LO_QP - LO_QN, zero crossings interpolated in
 the bench's window. T is the mean spacing of I's rising crossings. The rising error of cycle k is
 360 (tQ - tI,k) / T - 90 degrees; the falling error likewise. `signed_deg` is the mean of the two averages,
-positive when Q is late (a duty error of Q cancels); `error_deg` is its size. Refused with a reason and no
-figure: fewer than 4 cycles of I, a cycle 2 % off the mean, an I cycle with no Q crossing or two, a missing
-vector. The tests use exact lines: Q 4 degrees late and early (error_deg 4, signed -4), duty skews, jitter.
+positive when Q is late (a duty error of Q cancels); `error_deg` is its size. Malformed input is refused with a
+reason and no figure. The tests use exact lines: Q 4 degrees late and early (error_deg 4, signed -4), duty skews, jitter.
 
 ## The benches (`benches/iq.tcl`, deck `benches/iq/lo_chain.sp`)
 
@@ -29,5 +28,5 @@ bench). Trap, at most 4.1 ps a step. signoff gives the mismatch and the seed.
 | iq at tt, 30 samples (CI of 670b6b6) | worst 1.731 deg (sample 3), 0 of 30 above 2.0: iq_error_mismatch met |
 | monitor at tt, 2 samples (140d914) | reading_error 1.16 deg (reading -6.25 against -5.09) and 0.51 (-0.50 against -1.01); 49..79 mV p-p on the averaged node |
 
-A sample costs about 3.6 s of ngspice; 30 samples two at a time about 88 s of wall time. Where the error comes
+Where the error comes
 from: `doc/design-notes.md` (I/Q) and `doc/attempts/iq_error_mismatch.md`.

@@ -42,8 +42,7 @@ cold start to the first calibration's end).
 Figures, CI of 670b6b6: lock_time_us 42.87 for all 32 LOs at tt and ff_cold, 26.23..42.87 at ss_hot, each a
 true lock; the nearest band in 32 / 32 / 31 LOs; jitter 1.53..1.59 / 1.44..1.57 / 1.31..1.54 ps; amp_error_flag
 1. Plot `doc/plots/model_coldstart_cs26tx.png` (ss_hot, that run's deck rerun with a waveform line by
-`make model-coldstart-plot CORNER=ss_hot LO=cs26tx RUN=...`). The fit met every transistor point within 5..6 MHz
-at tt and ss_hot and 20 MHz at ff_cold (e02e325, 3098330).
+`make model-coldstart-plot CORNER=ss_hot LO=cs26tx RUN=...`).
 
 Planted fault `tests/faults/amp_tgt7_decode.patch`: TGT 7's first decode switch with its gate on VDD, so TGT 7
 becomes reachable; amperr reads 0 at every corner (CI of 670b6b6).

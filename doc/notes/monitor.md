@@ -45,8 +45,7 @@ i_missing_rejected, slow_lo_rejected, late1_deg and early1_deg.
 
 Monitor bench (`benches/iq.tcl monitor`, `doc/notes/iq.md`): two samples at tt (140d914), 1.16 and 0.51 deg.
 
-Cost: selftest 26.2 / 26.1 / 30.2 core-minutes a corner alone, 3.3..3.8 a case (7a46466; 0.7 asked); monitor
-6.2 a sample (140d914; 1.6 asked); `doc/attempts/monitor_cost.md`.
+Cost: `doc/notes/cost.md`, `doc/attempts/monitor_cost.md`.
 
 ## Open
 

@@ -13,8 +13,7 @@ Schematic netlists.
 - **loop_filter**: C1 CPOUT-VSS, R2-C2 CPOUT-VSS, R3 CPOUT-VTUNE, C3 VTUNE-VSS; cap_mim_m3_1, res_high_po_0p35.
   Sized at the highest gain measured (F5).
 - **bias_gen**: beta multiplier (nfet units W/L 1/8, 1 : 4, res_high_po 72.6 kohm, start-up), about 10 uA into
-  the pump's IBIAS through a W 16 / L 8 mirror. Its current goes as 1/(un R^2): 2.5 % over the supply, 1.057 /
-  0.892 times tt's at ss_hot / ff_cold, against the VCO gain's own corner spread.
+  the pump's IBIAS through a W 16 / L 8 mirror; its current goes as 1/(un R^2).
 
 ## Block figures
 

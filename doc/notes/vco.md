@@ -41,9 +41,7 @@ Rows, CI of 670b6b6 (schematic, div2 extracted): f_min 4.4961 / 4.2950 / 4.7328 
 5.3964 GHz, least overlap 0.557 / 0.414 / 0.578, swing 1.105..1.284 / 1.086..1.302 / 1.138..1.301 Vpp at tt /
 ss_hot / ff_cold. Plot: `doc/plots/vco_tuning.png`.
 
-The bench also prints band_cal_code, kvco_max / kvco_min, band_step_mhz (32.9..49.4 MHz at tt, 1806e19),
-vpp_amp_start_min, push_mhz, det_shift_mhz, tgt7_margin_mv, amp_err_bands, tgt7_hi_bands, idd_ma and
-f_set_error_mhz (`build/signoff/katydid/spec/vco/C/command.log`).
+The bench also prints codes, gains, band steps, push, tgt7 margins and currents (its command.log).
 
 tt band table of the transient bench (d81d4d3, schematic div2): band, f (GHz) at VTUNE 0.40, 0.65, 0.90,
 1.15, 1.40 V, Vpp at TUNE_LO and TUNE_HI, calibrated code. `tb/vco_fit.py` reads it; the three corners' tables
