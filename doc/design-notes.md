@@ -98,8 +98,8 @@ and measures now: `doc/notes/`.
 - **DN 7 % above UP**: the reference cascode in triode. Fix: 16 kohm self-bias: 0.66 %.
 - **DN 5 % under UP at the window's ends at ss_hot**. Fix: wider sources, cascodes and switches.
 - **Icp followed bias_gen by -18 / +24 %**: a (VDD - VGS)/R reference. Fix: a beta multiplier (f9fdba1).
-- **The first beta multiplier barely moved**: devices in two model bins. Fix: one unit size, L 8.
-- **The output mirror lost 5 % at 0.25 V**: DIBL at L 2. Fix: W 16 / L 8.
+- **The first beta multiplier barely moved** (two model bins), **its mirror lost 5 % at 0.25 V** (DIBL at L 2).
+  Fix: one unit size, L 8; mirror W 16 / L 8.
 - **TUNE_HI never rose at ss, -40 C, 1.71 V**: svt loads. Fix (bce178e): lvt loads (row
   window_hi_trips_crossings).
 

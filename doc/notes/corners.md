@@ -48,7 +48,6 @@ tune_hi_frac (row window_hi_trips_crossings, 0.765..0.790): 0.7763 / 0.7763 / 0.
 - **vco** (22c2866): calibrated swing 1.174..1.401 Vpp at ss_cold (band 15 at TUNE_HI), 0.978..1.121 at
   ff_hot_lowv (band 10 at TUNE_LO; row swing_calibrated_crossings): the TGT 3 threshold moves with process
   and temperature at low supply (`signoff/pending`).
-- pfd: REF_DLY spans 1.07..1.90 ns against 1.5 at tt, inside the lock detector's window. filter and coil:
-  nothing to note.
+- pfd: REF_DLY 1.07..1.90 ns, inside the lock detector's window.
 
 Cost: the mmd bench about 6 core-minutes a corner, the vco bench 34 at ff_hot_lowv, the loop 55 at ff_hot_highv.

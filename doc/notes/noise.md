@@ -1,7 +1,7 @@
 # Phase noise and the noise budget
 
 Two estimates: the `pn` bench (the VCO's phase noise at 1 MHz, stretch row vco_phase_noise) and
-`model/noise_budget.py`, which the model bench runs at every true lock (row jitter). NumPy only; matplotlib for the plot alone.
+`model/noise_budget.py`, which the model bench runs at every true lock (row jitter).
 
 ## The pn bench (`signoff sim signoff/katydid.toml pn --corner C`)
 
