@@ -36,9 +36,8 @@ tune_hi_frac (row window_hi_trips_crossings, 0.765..0.790): 0.7763 / 0.7763 / 0.
 
 - **div2 at ss_rclo**: the first cut decayed (ratio 1.027) with 2.85 x 4.75 um loads. Row
   div2_toggles_1vpp_crossings, met by the divider of the quad merge (7a46466).
-- **mmd at ff_hot_highv**: divided by P alone (15 / 15 / 8 / 8, d7eb25c); mended (1559e69). The loop there
-  (`signoff sim signoff/crossings.toml loop --corner ff_hot_highv`, 67522f5): band 15, pfd 0.582 ns, step
-  4.37 %, 23.40 mW (lo_buf 14.29).
+- **mmd at ff_hot_highv**: divided by P alone (d7eb25c); mended (1559e69). The loop there (`signoff sim
+  signoff/crossings.toml loop`, 67522f5): band 15, 0.582 ns, step 4.37 %, 23.40 mW.
 - **cpump at ss_cold**: TUNE_HI never rose; mended (bce178e). Row window_hi_trips_crossings.
 - **lobuf**: duty over 55 % at the hot low-supply corners (`signoff/pending`).
 - **bias at ss_cold**: the beta multiplier gives 8.353 uA, 0.81 of tt, IBIAS at 0.277 V, out_ratio 0.977
@@ -50,4 +49,4 @@ tune_hi_frac (row window_hi_trips_crossings, 0.765..0.790): 0.7763 / 0.7763 / 0.
   and temperature at low supply (`signoff/pending`).
 - pfd: REF_DLY 1.07..1.90 ns, inside the lock detector's window.
 
-Cost: the mmd bench about 6 core-minutes a corner, the vco bench 34 at ff_hot_lowv, the loop 55 at ff_hot_highv.
+Cost: `doc/notes/cost.md`; the loop 55 core-minutes at ff_hot_highv.

@@ -1,7 +1,7 @@
 # Cost of the sign-off run
 
 Core-minutes are user + system of `/usr/bin/time -v`; a bench alone is `signoff sim signoff/katydid.toml BENCH
---corner C` on a machine other runs share, good to perhaps 20 %. Budget (F11, F23, F27): 200 core-minutes
+--corner C` on a shared machine, good to perhaps 20 %. Budget (F11, F23, F27): 200 core-minutes
 for the whole `.ci/run` with the monitor's 30 samples and the self-test's cases; not met
 (`doc/attempts/cost.md`, `signoff/pending` cost-whole-run).
 
@@ -21,6 +21,8 @@ core-minutes (adf7286: 63.5 min, 435.9).
 | flow | 9.9 min | 17.8 (8a5973d) (12) |
 | iq, 30 samples | | 2.1 with `-j 3` (ea70486) |
 | amperr; tgt7 | | 1.14..1.23; 0.28..0.32 (06cf6ac) (2; 1.5) |
+| amp_top (tt in the run) | | 19.3 / 21.3 / 21.1 (faa757d, 501bfc8) |
+| crossings: vco at ff_hot_lowv; mmd at ff_hot_highv | | 33.8 (22c2866); 5.5 (d7eb25c) |
 | spur; pn; rtl | 3.8; 3.4..4.0; | 1.9..2.3; 2.0..2.2; about 2.9 |
 
 ## Where the time goes

@@ -84,7 +84,7 @@ amp_hi_ok 1 at every corner. At the crossing corner ss_cold: vpp_th 1.2663, 0.10
 ## Open
 
 - Overlap 0.414 at ss_hot: the row's 0.3334 holds, the plan's 0.5 aim does not.
-- Quarter-window gain 122.3 MHz/V at ff_cold (40f5918), 2 % over the 120 MHz/V line.
 - f_set_error_mhz +0.27 at ss_hot: the charge a volt is tt's.
+- Quarter-window gain 122.3 MHz/V at ff_cold (40f5918), 2 % over the 120 MHz/V line.
 - Calibrated swing at the crossings (22c2866): 0.978..1.121 Vpp at ff, 1.71 V, 85 C (row
   swing_calibrated_crossings), 1.174..1.401 at ss, 1.71 V, -40 C (`signoff/pending`).
