@@ -73,7 +73,9 @@ flow 9.9. `signoff/katydid.toml` ended SIGNOFF OPEN (only monitor_accuracy fails
 three planted faults failed their rows (`tests/faults/logic_ld_no_fdiv_dly.patch` logic_tests,
 `amp_tgt7_decode.patch` amp_error_flag, `lobuf_q_pair_crossed.patch` iq_error_corners);
 `signoff/crossings.toml` and `signoff/div2.toml` SIGNOFF PASS. The issue's 300 core-minutes and the plan's 200
-are not met (`signoff/pending` cost-whole-run, `doc/attempts/cost.md`).
+are not met (`signoff/pending` cost-whole-run, `doc/attempts/cost.md`). Added since that run: the amp_top rows at tt, the crossing
+corner ff_hot_highv with the mmd rows, and the calibrated swing at ff_hot_lowv; no whole clean-clone run of
+the present tree has completed (`signoff/pending` cost-whole-run).
 
 ## Channel 11 receive (`make ch11`)
 
