@@ -90,8 +90,8 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l52 lab=ENB}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l53 lab=VDE}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l54 lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 600 0 0 {name=ROF W=0.35 L=38.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {282k: VDD share, half the offset at TGT 3} 1660 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 600 0 0 {name=ROF W=0.35 L=34.96 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {258k: VDD share at TGT 0} 1660 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l55 lab=VDE}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l56 lab=CMT}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l57 lab=VSS}
@@ -109,12 +109,12 @@ C {devices/lab_pin.sym} 20 930 0 0 {name=l64 lab=VSS}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l65 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MPW0 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {TGT0 switch} 460 940 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 870 0 0 {name=l66 lab=SPR}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l66 lab=VDE}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l67 lab=TB0}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l68 lab=PT0}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l69 lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 900 0 0 {name=RT0 W=0.35 L=84.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {626k for +0.1 Vpp} 860 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 900 0 0 {name=RT0 W=0.35 L=169.47 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {1.25M: VDD share, +0.1 Vpp} 860 940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 870 0 0 {name=l70 lab=PT0}
 C {devices/lab_pin.sym} 800 930 0 0 {name=l71 lab=CMT}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l72 lab=VSS}
@@ -132,12 +132,12 @@ C {devices/lab_pin.sym} 1620 930 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1620 900 0 0 {name=l80 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=MPW1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {TGT1 switch} 2060 940 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2020 870 0 0 {name=l81 lab=SPR}
+C {devices/lab_pin.sym} 2020 870 0 0 {name=l81 lab=VDE}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l82 lab=TB1}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l83 lab=PT1}
 C {devices/lab_pin.sym} 2020 900 0 0 {name=l84 lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1200 0 0 {name=RT1 W=0.35 L=42.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {313k for +0.2 Vpp} 60 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1200 0 0 {name=RT1 W=0.35 L=84.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {625k for +0.2 Vpp} 60 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l85 lab=PT1}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l86 lab=CMT}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l87 lab=VSS}
@@ -155,12 +155,12 @@ C {devices/lab_pin.sym} 820 1230 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l95 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MPW2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {TGT2 switch} 1260 1240 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1220 1170 0 0 {name=l96 lab=SPR}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l96 lab=VDE}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l97 lab=TB2}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l98 lab=PT2}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l99 lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 1200 0 0 {name=RT2 W=0.35 L=21.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {156k: +0.4 Vpp, TGT 3 at 1.15 Vpp} 1660 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 1200 0 0 {name=RT2 W=0.35 L=42.36 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {313k: +0.4 Vpp, TGT 3 at 1.18 Vpp} 1660 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 1170 0 0 {name=l100 lab=PT2}
 C {devices/lab_pin.sym} 1600 1230 0 0 {name=l101 lab=CMT}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l102 lab=VSS}
@@ -198,8 +198,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1500 0 0 {name=CREF model=cap_mim_m3_1 W=
 T {reference filter} 1660 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 1470 0 0 {name=l123 lab=REF}
 C {devices/lab_pin.sym} 1600 1530 0 0 {name=l124 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 1500 0 0 {name=RSB W=0.35 L=153.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {1129k: SPR share, holds the threshold at ss_hot} 2060 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 1500 0 0 {name=RSB W=0.35 L=135.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {1M: SPR share, a tenth of the offset} 2060 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2000 1470 0 0 {name=l125 lab=SPR}
 C {devices/lab_pin.sym} 2000 1530 0 0 {name=l126 lab=CMT}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l127 lab=VSS}
