@@ -23,11 +23,26 @@ tcl-tests:
 	tclsh tests/cases/all.tcl
 
 # what .ci/run calls
-CONFIGS := signoff/katydid.toml $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signoff/*.toml)))
+SIDE := $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signoff/*.toml)))
 # benches side by side, one a core, doc/notes/cost.md
 SIGNOFF_J ?= $(shell nproc)
+# the smaller configurations in a lane of their own beside katydid's, from 6 cores
+SIDE_J ?= $(if $(filter 1 2 3 4 5,$(SIGNOFF_J)),0,2)
+MAIN_J := $(shell echo $$(( $(SIGNOFF_J) - $(SIDE_J) )))
 test: netlists tcl-tests
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_J) $$c"; signoff run -j $(SIGNOFF_J) $$c || rc=1; done; \
+	@mkdir -p build/test; rc=0; side=; \
+	  if [ $(SIDE_J) -gt 0 ]; then \
+	    ( for c in $(SIDE); do n=$$(basename $$c .toml); signoff run -j $(SIDE_J) $$c > build/test/$$n.log 2>&1; \
+	        echo $$? > build/test/$$n.rc; done ) & side=$$!; \
+	  fi; \
+	  echo "== signoff run -j $(MAIN_J) signoff/katydid.toml"; signoff run -j $(MAIN_J) signoff/katydid.toml || rc=1; \
+	  if [ -n "$$side" ]; then \
+	    wait $$side; \
+	    for c in $(SIDE); do n=$$(basename $$c .toml); echo "== signoff run -j $(SIDE_J) $$c (beside katydid)"; \
+	      cat build/test/$$n.log; [ "$$(cat build/test/$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; \
+	  else \
+	    for c in $(SIDE); do echo "== signoff run -j $(MAIN_J) $$c"; signoff run -j $(MAIN_J) $$c || rc=1; done; \
+	  fi; \
 	  echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$rc
 
 netlists: $(CELLS)
