@@ -24,8 +24,9 @@ tcl-tests:
 
 # what .ci/run calls
 SIDE := $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signoff/*.toml)))
-# benches side by side, one a core, doc/notes/cost.md
+# benches side by side, one a core and one ngspice a bench, doc/notes/cost.md
 SIGNOFF_J ?= $(shell nproc)
+test: export KATYDID_JOBS = 1
 # the smaller configurations in a lane of their own beside katydid's, from 6 cores
 SIDE_J ?= $(if $(filter 1 2 3 4 5,$(SIGNOFF_J)),0,2)
 MAIN_J := $(shell echo $$(( $(SIGNOFF_J) - $(SIDE_J) )))

@@ -26,8 +26,9 @@ namespace eval amptop {
     # detector clock, first rise once the kick's overshoot has left ENVS
     variable tclk 20e-9
     variable tper 20e-9
-    # decisions read, the last two must agree
-    variable ndec 2
+    # one decision; settled when the swing and ENVS - REF hold over the 4 ns before the rise
+    variable ndec 1
+    variable tsettle 4e-9
     # read after a rise
     variable tread 9e-9
     # monitor inputs, off
@@ -79,7 +80,7 @@ proc amptop::deck {cfg amp inst tstop wave} {
 
 # decisions of one run
 proc amptop::reads {cfg name amp} {
-    variable tclk; variable tper; variable ndec; variable tread
+    variable tclk; variable tper; variable ndec; variable tread; variable tsettle
     set vdd [dict get $cfg vdd]
     set d [meas::read_wrdata [file join [loopdecks::rundir $cfg $name 1] $name.txt]]
     set t [dict get $d time]
@@ -90,17 +91,18 @@ proc amptop::reads {cfg name amp} {
         set tr [expr {$tclk + $k * $tper}]
         set h [meas::value_at $t [dict get $d v(amp_hi)] [expr {$tr + $tread}]]
         set hi [expr {$h > 0.5 * $vdd ? 1 : 0}]
-        set dv [meas::average $t [lmap a [dict get $d v(x1.xamp.envs)] b [dict get $d v(x1.xamp.ref)] {expr {$a - $b}}] [expr {$tr - 2e-9}] $tr]
+        set dd [lmap a [dict get $d v(x1.xamp.envs)] b [dict get $d v(x1.xamp.ref)] {expr {$a - $b}}]
+        set dv [meas::average $t $dd [expr {$tr - 2e-9}] $tr]
         set vpp [meas::pp $t $vd [expr {$tr - 2e-9}] $tr]
-        puts [format "AMP %d, clock rise %.0f ns: %.3f Vpp, ENVS - REF %+.1f mV; AMP_HI %.3f V, reads %d" \
-                  $amp [expr {$tr * 1e9}] $vpp [expr {1e3 * $dv}] $h $hi]
-        lappend his [list $hi $vpp]
+        set dv0 [meas::average $t $dd [expr {$tr - $tsettle - 2e-9}] [expr {$tr - $tsettle}]]
+        set vpp0 [meas::pp $t $vd [expr {$tr - $tsettle - 2e-9}] [expr {$tr - $tsettle}]]
+        puts [format "AMP %d, clock rise %.0f ns: %.3f Vpp, ENVS - REF %+.1f mV (%.3f Vpp, %+.1f mV %.0f ns before); AMP_HI %.3f V, reads %d" \
+                  $amp [expr {$tr * 1e9}] $vpp [expr {1e3 * $dv}] $vpp0 [expr {1e3 * $dv0}] [expr {$tsettle * 1e9}] $h $hi]
+        if {abs($vpp - $vpp0) > 0.02 * $vpp} { error "AMP $amp: the swing moved [format %.1f [expr {1e3 * ($vpp - $vpp0)}]] mV in the [expr {$tsettle * 1e9}] ns before the decision: not settled" }
+        if {abs($dv - $dv0) > 0.5 * abs($dv)} { error "AMP $amp: ENVS - REF moved [format %.1f [expr {1e3 * ($dv - $dv0)}]] mV in the [expr {$tsettle * 1e9}] ns before the decision, more than half its margin: not settled" }
+        lappend his $hi
     }
-    lassign [lindex $his end-1] h1 v1
-    lassign [lindex $his end] h2 v2
-    if {$h1 != $h2} { error "AMP $amp: the last two decisions differ ($h1, $h2): not settled" }
-    if {abs($v2 - $v1) > 0.02 * $v2} { error "AMP $amp: the swing moved [format %.1f [expr {1e3 * ($v2 - $v1)}]] mV between the last two decisions: not settled" }
-    return $h2
+    return [lindex $his end]
 }
 
 proc amptop::main {cfg} {
@@ -118,13 +120,14 @@ proc amptop::main {cfg} {
     foreach a $list { if {![string is integer -strict $a] || $a < 0 || $a > 63} { error "AMP code '$a' is not 0..63" } }
     set inst [instance [ports]]
     set tstop [expr {$tclk + ($ndec - 1) * $tper + $tread + 0.1e-9}]
-    puts [format "band %d, TGT %d, VTUNE at mid window, detector clock 50 MHz from %.0f ns; AMP %s; %d decisions, AMP_HI read %.0f ns after each rise, the last at %.0f ns" \
+    puts [format "band %d, TGT %d, VTUNE at mid window, detector clock 50 MHz from %.0f ns; AMP %s; decisions at %d clock rise(s), AMP_HI read %.0f ns after each, the last at %.0f ns" \
               $band $tgt [expr {$tclk * 1e9}] [join $list {, }] $ndec [expr {$tread * 1e9}] [expr {$tstop * 1e9}]]
     set res {}
-    # two runs at once
-    for {set i 0} {$i < [llength $list]} {incr i 2} {
+    # two runs at once, one with KATYDID_JOBS=1
+    set nj [expr {[info exists ::env(KATYDID_JOBS)] && $::env(KATYDID_JOBS) eq "1" ? 1 : 2}]
+    for {set i 0} {$i < [llength $list]} {incr i $nj} {
         set hs {}
-        foreach a [lrange $list $i [expr {$i + 1}]] {
+        foreach a [lrange $list $i [expr {$i + $nj - 1}]] {
             set name amp$a
             lappend hs [list $a $name [loopdecks::start $cfg $name [deck $cfg $a $inst $tstop $name.txt] 1]]
         }

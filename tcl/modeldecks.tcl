@@ -1,6 +1,6 @@
-# model bench decks and fits, two ngspice runs at once
+# model bench decks and fits, two ngspice runs at once (one with KATYDID_JOBS=1)
 namespace eval modeldecks {
-    variable maxjobs 2
+    variable maxjobs [expr {[info exists ::env(KATYDID_JOBS)] && $::env(KATYDID_JOBS) eq "1" ? 1 : 2}]
     variable jobs {}        ;# queue of {name cmd folder}
     variable running 0
     variable done           ;# name -> {rc output}
