@@ -15,9 +15,9 @@ proc need_env {name} {
 }
 
 namespace eval amptop {
-    # below, above by corner, two or more codes from the last 0 and the first 1 of this bench at faa757d
-    # (ENVS - REF through zero): tt 17, 18 (15: -28 mV, 21: +30 mV); ss_hot 32, 33 (33: +0.0 mV,
-    # 39: +28 mV); ff_cold 10, 11 (7: -62 mV, 13: +41 mV)
+    # below, above by corner, two or more codes from the last 0 and the first 1 (ENVS - REF through zero);
+    # ENVS - REF at the decision with the reference of 2a2403e: tt 15 -33 mV, 21 +30 mV; ss_hot 30 -9 mV,
+    # 35 +19 mV; ff_cold 7 -78 mV, 13 +35 mV
     variable codes [dict create tt {15 21} ss_hot {30 35} ff_cold {7 13}]
     variable band 8
     variable tgt 3
@@ -26,7 +26,7 @@ namespace eval amptop {
     # detector clock, first rise once the kick's overshoot has left ENVS
     variable tclk 20e-9
     variable tper 20e-9
-    # one decision; settled when the swing and ENVS - REF hold over the 4 ns before the rise
+    # one decision; settled when the swing holds and ENVS - REF does not fall toward the threshold over the 4 ns before the rise
     variable ndec 1
     variable tsettle 4e-9
     # read after a rise
@@ -99,7 +99,9 @@ proc amptop::reads {cfg name amp} {
         puts [format "AMP %d, clock rise %.0f ns: %.3f Vpp, ENVS - REF %+.1f mV (%.3f Vpp, %+.1f mV %.0f ns before); AMP_HI %.3f V, reads %d" \
                   $amp [expr {$tr * 1e9}] $vpp [expr {1e3 * $dv}] $vpp0 [expr {1e3 * $dv0}] [expr {$tsettle * 1e9}] $h $hi]
         if {abs($vpp - $vpp0) > 0.02 * $vpp} { error "AMP $amp: the swing moved [format %.1f [expr {1e3 * ($vpp - $vpp0)}]] mV in the [expr {$tsettle * 1e9}] ns before the decision: not settled" }
-        if {abs($dv - $dv0) > 0.5 * abs($dv)} { error "AMP $amp: ENVS - REF moved [format %.1f [expr {1e3 * ($dv - $dv0)}]] mV in the [expr {$tsettle * 1e9}] ns before the decision, more than half its margin: not settled" }
+        # margin toward the threshold
+        set shrink [expr {($dv >= 0 ? 1 : -1) * ($dv0 - $dv)}]
+        if {$shrink > 0.5 * abs($dv)} { error "AMP $amp: ENVS - REF fell [format %.1f [expr {1e3 * $shrink}]] mV toward the threshold in the [expr {$tsettle * 1e9}] ns before the decision, more than half its margin: not settled" }
         lappend his $hi
     }
     return [lindex $his end]

@@ -79,5 +79,5 @@ test or run exists and ran in full. CI is the clean-clone ``.ci/run`` of 670b6b6
   Covered: stage-1 clock pFETs on their X nodes (1559e69); 16 + P; lock 0.582 ns (67522f5).
 - **pll_top** left the detector and enables unconnected. Test: amp_top bench, rows amp_hi_below, amp_hi_above.
   Covered: 0 / 1 at tt, ss_hot, ff_cold (faa757d, 501bfc8); the rows at tt in CI.
-- **Calibrated swing** under 1.0 Vpp at ff, 1.71 V, 85 C. Test: row swing_calibrated_crossings. Not met: 0.978
-  Vpp (22c2866; ``signoff/pending``).
+- **Calibrated swing** under 1.0 Vpp at ff, 1.71 V, 85 C. Test: row swing_calibrated_crossings. Covered: the
+  offset in the VDD share (2a2403e); 1.047..1.189 Vpp (crossing run of f66af68), 1.114..1.342 at ss_cold.

@@ -180,7 +180,7 @@ proc modelbench::main {cfg} {
     }
     set t1 [clock milliseconds]
     modeldecks::run_all
-    puts "cold starts (32 runs, $modeldecks::maxjobs at once) took [format %.0f [expr {([clock milliseconds] - $t1) / 1000.0}]] s"
+    puts "cold starts (32 runs, two at once) took [format %.0f [expr {([clock milliseconds] - $t1) / 1000.0}]] s"
 
     set vlo [expr {2.0 * $vdd / 9}]; set vhi [expr {7.0 * $vdd / 9}]
     set rows {}; set gains {}

@@ -1,6 +1,6 @@
-# model bench decks and fits, two ngspice runs at once (one with KATYDID_JOBS=1)
+# model bench decks and fits, two ngspice runs at once (also under make test: the model comes late in signoff's row order)
 namespace eval modeldecks {
-    variable maxjobs [expr {[info exists ::env(KATYDID_JOBS)] && $::env(KATYDID_JOBS) eq "1" ? 1 : 2}]
+    variable maxjobs 2
     variable jobs {}        ;# queue of {name cmd folder}
     variable running 0
     variable done           ;# name -> {rc output}

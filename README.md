@@ -36,7 +36,7 @@ every corner the row asks for; the rest is on `signoff/pending`. Block notes: `d
 | bands_low | <= 4.78 GHz | 4.4961 (tt), 4.2950 (ss_hot), 4.7328 (ff_cold) | vco, schematic VCO loaded by extracted div2, settled f | met |
 | bands_high | >= 4.98 GHz | 5.1850 (tt), 5.0045 (ss_hot), 5.3964 (ff_cold) | vco: each measurement a short run from its operating point | met (24.5 MHz to spare at ss_hot) |
 | band_overlap | >= 0.3334 | least 0.557 (tt), 0.414 (ss_hot), 0.578 (ff_cold) | vco | met |
-| swing_calibrated | 1.0..1.4 Vpp | 1.105..1.284 (tt), 1.086..1.302 (ss_hot), 1.138..1.301 (ff_cold) | vco, each band at both window ends at the calibrated code | met at the three corners; fails at ss, 1.71 V, -40 C (above 1.4 Vpp, `signoff/pending`) and at ff, 1.71 V, 85 C (below 1.0 Vpp, `signoff/pending`) |
+| swing_calibrated | 1.0..1.4 Vpp | 1.141..1.302 (tt), 1.080..1.266 (ss_hot), 1.209..1.356 (ff_cold) (vco bench at 2a2403e) | vco, each band at both window ends at the calibrated code | met at the three corners; 1.114..1.342 at ss, 1.71 V, -40 C (by hand, 2a2403e) |
 | div2_toggles_1vpp | 1.999..2.001 | 1.99999..2.00002 at 4.78 and 4.98 GHz, every corner; 0.839 Vpp out at ss_hot, 4.98 GHz | div2, extracted | met |
 | div2_drawn_toggles_1vpp (`signoff/div2.toml`) | 1.999..2.001 | DRC clean, LVS match, the row met at every corner | div2's own configuration, extracted | met (SIGNOFF PASS) |
 | iq_error_mismatch | <= 2.0 deg | worst 1.731 deg (sample 3), 0 of 30 above 2.0 | iq, 30 fixed-seed mismatch samples at tt, extracted div2 | met |
@@ -61,7 +61,7 @@ every corner the row asks for; the rest is on `signoff/pending`. Block notes: `d
 | goal power_total_mw | <= 22 mW | 18.39 + 1.71 = 20.10 mW | goals | met |
 | div2_toggles_1vpp_crossings, window_hi_trips_crossings (the project's own, `signoff/crossings.toml`) | 1.999..2.001; 0.765..0.790 of VDD | met at ss_cold, ff_hot_lowv, ss_rclo, ff_rchi (CI of 670b6b6) and ff_hot_highv (d7eb25c) | div2 and cpump_window benches at five crossing corners | met |
 | mmd_modulus_p7..p10_crossings, mmd_no_wrong_cycle_crossings (`signoff/crossings.toml`) | 16 + P +- 0.05; 0 | 22.998 / 24.003 / 24.997 / 26.003, 0 wrong cycles at ff, 1.89 V, 85 C (1559e69; 8 / 10 before) | mmd, at ff_hot_highv | met |
-| swing_calibrated_crossings (`signoff/crossings.toml`) | 1.0..1.4 Vpp | 0.978..1.121 at ff, 1.71 V, 85 C (22c2866) | vco, at ff_hot_lowv | **missed** (pending) |
+| swing_calibrated_crossings (`signoff/crossings.toml`) | 1.0..1.4 Vpp | 1.047..1.189 at ff, 1.71 V, 85 C (crossing run of f66af68; 0.978..1.121 before 2a2403e) | vco, at ff_hot_lowv | met |
 | amp_hi_below, amp_hi_above (`signoff/katydid.toml`) | 0; 1 | 0 at AMP 15, 1 at AMP 21 at tt through pll_top's ports (faa757d); 0 / 1 at ss_hot (AMP 30 / 35) and ff_cold (7 / 13) | amp_top: pll_top, band 8, DET_EN high, DET_CLK 50 MHz, TGT 3; at tt in the run | met |
 
 Channel 11 receive (`make ch11`, below): locked at tt, 0.288 ns.

@@ -70,7 +70,7 @@ band and closes again once.
 | lowest band at TUNE_LO (GHz) | 4.4961 | 4.2950 | 4.7328 | <= 4.78 |
 | highest band at TUNE_HI (GHz) | 5.1850 | 5.0045 | 5.3964 | >= 4.98 |
 | least overlap of neighbouring bands | 0.557 | 0.414 | 0.578 | >= 0.3334 |
-| calibrated swing, every band, both window ends (Vpp) | 1.105..1.284 | 1.086..1.302 | 1.138..1.301 | 1.0..1.4; fails at ss, 1.71 V, -40 C (above 1.4 Vpp) and at ff, 1.71 V, 85 C (below 1.0 Vpp), `signoff/pending` |
+| calibrated swing, every band, both window ends (Vpp; vco bench at 2a2403e) | 1.141..1.302 | 1.080..1.266 | 1.209..1.356 | 1.0..1.4; 1.114..1.342 at ss, 1.71 V, -40 C (2a2403e), 1.047..1.189 at ff, 1.71 V, 85 C (crossing run of f66af68) |
 | phase noise at 1 MHz from 4.9 GHz (dBc/Hz, estimate; pn bench) | -114.6 | -114.1 | -116.6 | <= -108 (stretch) |
 | divide-by-two ratio at 1.0 Vpp, 4.78 and 4.98 GHz (div2 bench, extracted) | 2.0000 | 2.0000 | 2.0000 | 1.999..2.001 |
 
@@ -157,5 +157,4 @@ The divide-by-two is drawn (`layout/div2.tcl`; DRC clean, LVS match in `signoff 
 
 On `signoff/pending`: the monitor's accuracy (its bench is out of the run) and its plan figures (gain,
 settling, cost), locked power at ff_cold over 22 mW (stretch), LO duty up to 56.6 % at hot low-supply
-corners, the calibrated swing above 1.4 Vpp at ss_cold (fails) and below 1.0 Vpp at ff, 1.71 V, 85 C (fails),
-the bias current at ss_cold, and the run's cost.
+corners, the bias current at ss_cold, and the run's cost.

@@ -46,6 +46,11 @@ and measures now: `doc/notes/`.
 - **TGT 7 reachable at ff_cold** (margin -92 mV): W 2 pull-ups. Fix: W 10.
 - **The threshold moved with VDD, then the other way** (3026f08). Fix: half a VDD share, half a replica
   share: 1.166 / 1.173 / 1.178 Vpp (204d241).
+- **The calibrated swing left 1.0..1.4 Vpp at the crossings**: 0.978 Vpp at ff, 1.71 V, 85 C and 1.401 at
+  ss, 1.71 V, -40 C (22c2866). The replica share (SPR - CM, a pfet's Vsg) follows process and temperature
+  together, which the sign-off corners pair so that it cancels. Fix (2a2403e): the offset in the VDD share,
+  all res_xhigh_po: vpp_th 1.182 / 1.135 / 1.236 / 1.182 / 1.080 Vpp (tt, ss_hot, ff_cold, ss_cold,
+  ff_hot_lowv); swing 1.047..1.189 at ff_hot_lowv (crossing run of f66af68), 1.114..1.342 at ss_cold.
 - **The first replica sat 80 mV above the core's SP**: one device a side. Fix: widths / 16 on 16 x arrays.
 - **DET_EN = 0 left a path through the replica**. Fix: bottom switches on the inverse of the top's NAND.
 - **AMP_ERR in one band at ss_hot** (a step every 15 ns): the envelope had not settled. Fix: 20 ns a step.

@@ -26,7 +26,7 @@ coefficients: vpp_th 1.199 / 1.148 / 1.258 / 1.181 / 1.115 Vpp. Not kept: ngspic
 coefficient to the kit's res_xhigh_po body (66.38 kohm at -40, 27 and 85 C), so a ratio of two types reads
 one way in simulation and another in the part.
 
-## 2. The VDD share carries the offset (2a2403e, not yet in the design)
+## 2. The VDD share carries the offset (2a2403e, kept)
 
 All res_xhigh_po: TGT steps from VDE (RT0..2 1.25M / 625k / 313k, +0.1 Vpp a step), ROF 258k, RSB 1M (the
 SPR share a tenth of the offset). The threshold follows VDD and barely the transistors:
@@ -38,6 +38,8 @@ SPR share a tenth of the offset). The threshold follows VDD and barely the trans
 | calibrated swing (Vpp) | | | | 1.114..1.342 | 1.047..1.189 |
 
 amp_hi_ok 1 at all five. The vco bench at the sign-off corners (2a2403e): swing 1.141..1.302 / 1.080..1.266 /
-1.209..1.356 Vpp, f_max 5.1771 / 5.0045 / 5.3802 GHz, tgt7_margin_mv 366.1 / 431.2 / 291.4; amperr 1 at tt.
-Not run on it yet: amperr at ss_hot and ff_cold, tgt7, the model, loop and amp_top benches, so the design
-keeps the reference of 9fa5a46 and the row stays on `signoff/pending`.
+1.209..1.356 Vpp, f_max 5.1771 / 5.0045 / 5.3802 GHz; the tgt7 bench 321.8 / 367.7 / 263.8 mV; amperr 1 at
+tt, ss_hot and ff_cold (f66af68); amp_top 0 / 1 at tt (9442542). The crossing run of f66af68 meets
+swing_calibrated_crossings: 1.047..1.189 Vpp. The threshold's spread over the sign-off corners grew from
+about +-0.006 to -0.047 / +0.054 Vpp, at ff_cold just past the plan's +-0.05 V; the row holds there
+(1.209..1.356 Vpp).

@@ -15,8 +15,8 @@ Each block's shortest bench ran at each (div2 extracted):
 
     signoff sim signoff/crossings.toml BENCH --corner C --out build/out-cross-C-BENCH
 
-BENCH in div2 lobuf mmd pfd cpump filter bias amp coil. The vco bench is too long for this pass. The
-calibrated swing fails at ss_cold (above 1.4 Vpp at the window's top on the upper bands). `make test` runs
+BENCH in div2 lobuf mmd pfd cpump filter bias amp coil. The vco bench is too long for this pass; by
+hand at ss_cold (2a2403e) the calibrated swing is 1.114..1.342 Vpp. `make test` runs
 the configuration's rows beside katydid's: div2 and `benches/cpump_window.sp` at every crossing corner, the
 mmd's moduli at ff_hot_highv and the calibrated swing (vco bench) at ff_hot_lowv. The loop bench is there
 with no row, for `signoff sim` at a crossing corner.
@@ -42,11 +42,10 @@ tune_hi_frac (row window_hi_trips_crossings, 0.765..0.790): 0.7763 / 0.7763 / 0.
 - **lobuf**: duty over 55 % at the hot low-supply corners (`signoff/pending`).
 - **bias at ss_cold**: the beta multiplier gives 8.353 uA, 0.81 of tt, IBIAS at 0.277 V, out_ratio 0.977
   (`signoff/pending`).
-- **amp at ss_cold** (204d241): vpp_th 1.2663 Vpp, 0.10 V above tt; amp_hi_ok 1, tgt7_margin_mv 327.2
-  (`signoff/pending`).
-- **vco** (22c2866): calibrated swing 1.174..1.401 Vpp at ss_cold (band 15 at TUNE_HI), 0.978..1.121 at
-  ff_hot_lowv (band 10 at TUNE_LO; row swing_calibrated_crossings): the TGT 3 threshold moves with process
-  and temperature at low supply (`signoff/pending`).
+- **amp** (2a2403e): vpp_th 1.1815 Vpp at ss_cold, 1.0802 at ff_hot_lowv (1.2663 and 1.015 before, with
+  the replica share); amp_hi_ok 1, tgt7_margin_mv 324.2 and 338.3.
+- **vco**: calibrated swing 1.047..1.189 Vpp at ff_hot_lowv (row swing_calibrated_crossings, crossing run of
+  f66af68), 1.114..1.342 at ss_cold (2a2403e, by hand); 0.978 and 1.401 before 2a2403e (22c2866).
 - pfd: REF_DLY 1.07..1.90 ns, inside the lock detector's window.
 
 Cost: `doc/notes/cost.md`; the loop 55 core-minutes at ff_hot_highv.

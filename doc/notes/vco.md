@@ -69,22 +69,22 @@ of that run give `model/pump_table.txt` its gains.
 ## amp bench (`benches/amp_reader.sp`)
 
 TGT 3 threshold at band 7 on running VCOs (AMP 8..63), TGT 7 at band 15 and AMP 63, the detector's supply on
-and off. `signoff sim signoff/katydid.toml amp --corner C` at 204d241:
+and off. `signoff sim signoff/katydid.toml amp --corner C` at 2a2403e:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vpp_th (TGT 3, Vpp) | 1.1664 | 1.1729 | 1.1776 |
-| vpp_63_b15 (Vpp) | 2.497 | 2.052 | 2.957 |
-| tgt7_margin_mv | 334.8 | 384.6 | 271.7 |
-| i_on_ua / i_off_ua | 135.6 / 0.132 | 110.8 / 0.122 | 167.2 / 0.138 |
+| vpp_th (TGT 3, Vpp) | 1.1821 | 1.1347 | 1.2361 |
+| vpp_63_b15 (Vpp) | 2.514 | 2.072 | 2.970 |
+| tgt7_margin_mv | 333.4 | 382.2 | 271.1 |
+| i_on_ua / i_off_ua | 136.4 / 0.129 | 111.5 / 0.122 | 168.8 / 0.139 |
 
-amp_hi_ok 1 at every corner. At the crossing corner ss_cold: vpp_th 1.2663, 0.10 V above tt's
-(`signoff/pending`, cross-ss_cold-amp).
+amp_hi_ok 1 at every corner (amp bench at 2a2403e). At the crossing corners ss_cold and ff_hot_lowv: vpp_th
+1.1815 and 1.0802, i_off_ua 0.099 and 0.389.
 
 ## Open
 
 - Overlap 0.414 at ss_hot: the row's 0.3334 holds, the plan's 0.5 aim does not.
 - f_set_error_mhz +0.27 at ss_hot: the charge a volt is tt's.
 - Quarter-window gain 122.3 MHz/V at ff_cold (40f5918), 2 % over the 120 MHz/V line.
-- Calibrated swing at the crossings (22c2866): 0.978..1.121 Vpp at ff, 1.71 V, 85 C (row
-  swing_calibrated_crossings), 1.174..1.401 at ss, 1.71 V, -40 C (`signoff/pending`).
+- Threshold spread over the sign-off corners -0.047 / +0.054 Vpp about tt (2a2403e), at ff_cold just past the
+  plan's +-0.05 V; the calibrated swing holds 1.0..1.4 Vpp at all five corners run.
