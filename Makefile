@@ -27,9 +27,10 @@ SIDE := $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signof
 # benches side by side, one a core and one ngspice a bench (the model and amperr decks two), doc/notes/cost.md
 SIGNOFF_J ?= $(shell nproc)
 test: export KATYDID_JOBS = 1
-# the smaller configurations in a lane of their own beside katydid's, from 6 cores
+# the smaller configurations in a lane of two beside katydid's, from 6 cores; katydid keeps every core, as
+# signoff starts its benches in the order of the rows and the model bench comes late
 SIDE_J ?= $(if $(filter 1 2 3 4 5,$(SIGNOFF_J)),0,2)
-MAIN_J := $(shell echo $$(( $(SIGNOFF_J) - $(SIDE_J) )))
+MAIN_J := $(SIGNOFF_J)
 test: netlists tcl-tests
 	@mkdir -p build/test; rc=0; side=; \
 	  if [ $(SIDE_J) -gt 0 ]; then \
