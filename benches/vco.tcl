@@ -222,12 +222,14 @@ proc set_stops {ts} {
 }
 
 # one band's runs
-proc band_lines {band} {
+proc band_lines {band first} {
     global vdd vc points clocks t_read t_f wlen amp_start tmax
     set tend [expr {$t_f + $wlen}]
     set l [list "* band $band: TGT 7 check, AMP_START, amplitude search, window"]
     set i 3; foreach x [bits $band 4] { lappend l "alter vb$i dc = [expr {$vdd * $x}]"; incr i -1 }
-    lappend l "let code = 0\nlet bit = 32\nlet cal = 0\nlet err = 0"
+    # code kept from the band before
+    if {$first} { lappend l "let code = 0" }
+    lappend l "let bit = 32\nlet cal = 0\nlet err = 0"
     lappend l "* TGT 7 check: AMP 63, TGT 7, DET_EN 1, the comparator clocked at 7.7 ns: must read 0"
     lappend l [set_amp 63] "alter vtg2 dc = $vdd\nalter vtg1 dc = $vdd\nalter vtg0 dc = $vdd\nalter vden dc = $vdd\nalter vt dc = $vc"
     lappend l [set_clock 7.7]
@@ -239,11 +241,21 @@ proc band_lines {band} {
     lappend l [set_amp $amp_start] "alter vtg2 dc = 0" [set_clock 0] [set_step f7 1.1]
     lappend l [frun $tend {$&tm}] [meas_f $t_f fs vs] "let fst = fs"
     lappend l "echo RESULT $band start \$&fs \$&vs \$&tm" "destroy all"
-    lappend l "* the amplitude search: code = 0; for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0"
-    lappend l "while bit > 0.5" [set_clock 0] "let try = code + bit" [set_amp try]
-    lappend l "tran 4p [format %.2f [expr {[lindex $clocks end] + $t_read + 0.15}]]n 0 $tmax" [decide]
-    lappend l "echo RESULT $band trial \$&try \$&ahi \$&k \$&md"
-    lappend l "if ahi < 0.5\nlet code = try\nend" "let bit = floor(bit/2)" "destroy all" "end"
+    set trial [list [set_clock 0] [set_amp try] \
+        "tran 4p [format %.2f [expr {[lindex $clocks end] + $t_read + 0.15}]]n 0 $tmax" [decide] \
+        "echo RESULT $band trial \$&try \$&ahi \$&k \$&md"]
+    if {$first} {
+        lappend l "* the amplitude search: code = 0; for bit 32 .. 1 try code | bit, keep the bit when AMP_HI = 0"
+        lappend l "while bit > 0.5" "let try = code + bit" {*}$trial
+        lappend l "if ahi < 0.5\nlet code = try\nend" "let bit = floor(bit/2)" "destroy all" "end"
+    } else {
+        lappend l "* the amplitude search from the band before's code: up while AMP_HI = 0, down while it reads 1,"
+        lappend l "* until code reads 0 and code + 1 reads 1; code 0 reads 0 and code 64 reads 1 untried, as in the binary search"
+        lappend l "let clo = 0\nlet chi = 64\nlet try = code\nif try < 0.5\nlet try = 1\nend"
+        lappend l "while chi - clo > 1.5" {*}$trial "let up = ahi"
+        lappend l "if up < 0.5\nlet clo = try\nlet try = try + 1\nend" "if up > 0.5\nlet chi = try\nlet try = try - 1\nend"
+        lappend l "destroy all" "end" "let code = clo"
+    }
     lappend l "* code + 1, or 63 when the code reached 63"
     lappend l "let cal = code + 1\nif code > 62.5\nlet cal = 63\nlet err = 1\nend" "echo RESULT $band cal \$&cal \$&err"
     lappend l "* the window at the calibrated code, DET_EN 0, no comparator clock: centre, TUNE_LO, TUNE_HI"
@@ -279,14 +291,14 @@ proc deck {name bands settle} {
     puts $f ".control"
     puts $f "option method=trap"
     # kept vectors
-    puts $f "let code = 0\nlet bit = 32\nlet try = 0\nlet ahi = 0\nlet k = 0\nlet md = 0\nlet cal = 0\nlet err = 0\nlet f7 = 0\nlet fst = 0\nlet fcn = 0\nlet tm = $tmax\nlet s = 0\nlet fire = 0\nlet fall = 0"
+    puts $f "let code = 0\nlet bit = 32\nlet clo = 0\nlet chi = 64\nlet up = 0\nlet try = 0\nlet ahi = 0\nlet k = 0\nlet md = 0\nlet cal = 0\nlet err = 0\nlet f7 = 0\nlet fst = 0\nlet fcn = 0\nlet tm = $tmax\nlet s = 0\nlet fire = 0\nlet fall = 0"
     puts $f "let vo1 = 0\nlet vo2 = 0\nlet vo3 = 0\nlet qi = 0"
     set tp [lmap t $clocks {format %.2f [expr {$t - $::t_pause}]}]
     set tr [lmap t $clocks {format %.2f [expr {$t + $t_read + 0.05}]}]
     set tc [lmap c $::cors {format %.2f [expr {$c - 0.05}]}]
     puts $f [set_stops [concat $tp $tr $tc]]
     if {$settle} { puts $f [settle_lines] }
-    foreach b $bands { puts $f [band_lines $b] }
+    foreach b $bands { puts $f [band_lines $b [expr {$b == [lindex $bands 0]}]] }
     puts $f ".endc"
     puts $f ".end"
     close $f
@@ -392,7 +404,7 @@ for {set b 0} {$b < $nbands} {incr b} {
     foreach k [concat {t7 start trial cal c lo hi} [expr {$b in $det_bands ? "don" : ""}]] {
         if {$k ni $seen} { fail "band $b: no result $k" }
     }
-    if {[llength $trials] != 6} { fail "band $b: [llength $trials] search trials, not 6" }
+    if {[llength $trials] < 1 || [llength $trials] > 64} { fail "band $b: [llength $trials] search trials" }
     # code + 1 check
     set ck {}
     foreach t $trials { if {[lindex $t 0] == $cal($b)} { set ck $t } }
