@@ -25,7 +25,9 @@ a short transient from its own operating point (codes, TGT, DET_EN, VTUNE as sou
 corner's VDD and window (2/9..7/9 VDD); two ngspice runs a corner, `alter` between transients. Per band:
 
 - **t7**: AMP 63, TGT 7, one clock at 7.7 ns; must read 0 (tgt7_margin_mv).
-- **search**: the logic's amplitude search, one comparator clock a trial, at the first pause (3.7 .. 16.7 ns)
+- **search**: the first code that reads AMP_HI = 1, as the logic's binary search finds it (monotonic in the
+  code): the binary search for bands 0 and 8, then a walk from the band before's code until code reads 0 and
+  code + 1 reads 1 (40..47 trials a corner, not 96; the same codes, b5fe1a1). One comparator clock a trial, at the first pause (3.7 .. 16.7 ns)
   where ENVS is 2 mV above REF, or REF is above ENVS by more than ENVS was seen to rise after that time at
   ss_hot (g0: 55, 25, 10, 5, 3, 2 mV at 5.7, 7.7 .. 15.7 ns), or by 2 mV more than three times its fall over
   the last nanosecond; else at 17.7 ns.
