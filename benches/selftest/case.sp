@@ -42,6 +42,8 @@ adac [r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d valid_d flag_d done_d en_d sel_d t
 .model mon_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
 .options method=trap klu
 .control
+* trtol 4, not xspice's 1 (7 moved the 5 degree reading at ff_cold)
+set xtrtol=4
 save v(en) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(valid) v(flag) v(done) v(cnt_i) v(cnt_q) v(clk)
 tran 10p @TSTOP@ 0 10p
 meas tran en_max max v(en)
@@ -61,6 +63,7 @@ meas tran t_done when v(en)=@VMID@ fall=1
 meas tran t_en when v(en)=@VMID@ rise=1
 meas tran cnti_pp pp v(cnt_i) from=10n to=@TREAD@
 meas tran cntq_pp pp v(cnt_q) from=10n to=@TREAD@
+rusage tranpoints accept rejected traniter trantime
 echo "katydid run complete"
 .endc
 .end
