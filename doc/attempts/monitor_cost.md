@@ -18,6 +18,10 @@ d_cosim); the selftest needs one a case, monitor_accuracy 30 with div2 and lo_bu
    adf7286, one run each, two threads): 36184 time points against 50672, 136 against 178 s of analysis, the
    same reading (D = 40). Not adopted: the garbled cases' pulse trains need their own shapes.
 
+6. **trtol** (ngspice sets it to 1 in a deck with XSPICE devices; `set xtrtol`): ff_cold late5 73104 -> 44133
+   time points, 922.9 -> 594.7 core-s side by side at 4 (5403d80), every case unchanged at the three corners;
+   7 read ff_cold's 5 degree skews as +-4.00; smooth sources read tt's early5 as -5.00. Adopted at 4.
+
 Analysis: the cost is simulated time at LO resolution times the block's ~400 transistors; the plan's 0.7 a
 case and 1.6 a sample are not reached. The selftest runs in the sign-off; the monitor bench does not (30
 samples about 186 core-minutes; `signoff/pending`, monitor_accuracy).
