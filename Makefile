@@ -24,7 +24,7 @@ tcl-tests:
 
 # what .ci/run calls
 SIDE := $(sort $(filter-out signoff/katydid.toml %.limits.toml,$(wildcard signoff/*.toml)))
-# benches side by side, one a core and one ngspice a bench (the model and amperr decks two), doc/notes/cost.md
+# benches side by side, one a core; amp_top one ngspice at a time, doc/notes/cost.md
 SIGNOFF_J ?= $(shell nproc)
 test: export KATYDID_JOBS = 1
 # the smaller configurations in a lane of two beside katydid's, from 6 cores; katydid keeps every core, as

@@ -5,9 +5,9 @@ set amp_start 44
 set nbands 16
 # detector share bands
 set det_bands {0 7 15}
-# ngspice runs at once, KATYDID_JOBS (make test: 1)
+# ngspice runs at once, VCO_BENCH_JOBS (two also under make test: one deck after the other ran past 60 min)
 set jobs 2
-if {[info exists ::env(KATYDID_JOBS)] && $::env(KATYDID_JOBS) eq "1"} { set jobs 1 }
+if {[info exists ::env(VCO_BENCH_JOBS)] && $::env(VCO_BENCH_JOBS) eq "1"} { set jobs 1 }
 foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($v)]} { puts "vco: $v is not set"; exit 1 }
 }

@@ -20,7 +20,7 @@ extracted div2.
 
 ## The vco bench (`benches/vco.tcl`)
 
-`signoff sim signoff/katydid.toml vco --corner C --out build/out-vco-C` (`KATYDID_JOBS=1`: one run at a time). Each measurement is
+`signoff sim signoff/katydid.toml vco --corner C --out build/out-vco-C` (`VCO_BENCH_JOBS=1`: one run at a time). Each measurement is
 a short transient from its own operating point (codes, TGT, DET_EN, VTUNE as sources, a 2 mA kick), at the
 corner's VDD and window (2/9..7/9 VDD); two ngspice runs a corner, `alter` between transients. Per band:
 
