@@ -170,9 +170,10 @@ and measures now: `doc/notes/`.
 - **Repeated comparator clocks moved the calibrated code** (c59e6fc). Fix: one clock a trial (5703960).
 - **The whole run ran past CI's 120 minutes** (99506ef): the crossing configuration ran after katydid's, and
   benches of two ngspice each beside `-j` equal to the cores put up to 14 runs on 8 cores, so the loop passed
-  its 80 minutes and the vco its 40. Fix: the smaller configurations in a two-core lane beside katydid's; one
-  ngspice a bench under make test but the model's (it starts late, in the rows' order); the vco's search
-  walks from the band before's code (b5fe1a1), the selftest runs at trtol 4 (5403d80), amp_top decides once.
+  its 80 minutes and the vco its 40. Fix: the smaller configurations in a two-core lane beside katydid's; every
+  time-out doubled (patience 2); the vco's search walks from the band before's code (b5fe1a1), the selftest
+  runs at trtol 4 (5403d80), amp_top decides once. The vco's two decks one after the other ran past 60 min
+  beside the loops (run of e1614f7, stopped), so they stay two at once.
 - **The selftest's readings move by half a degree with the solver's accuracy**: trtol 7 read ff_cold's 5
   degree skews as +-4.00, smooth line sources read tt's early5 as -5.00 (against +-4.50). Kept: trtol 4,
   which reads every case as before at the three corners (5403d80).
