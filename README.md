@@ -33,10 +33,10 @@ every corner the row asks for; the rest is on `signoff/pending`. Block notes: `d
 | lock_ch26_tt | <= 1.0 ns | 0.574 ns (tt) | loop, transistors from lock (the monitor off in the top deck), div2 extracted | met |
 | lock_ch26 | <= 1.0 ns | 0.574 (tt), 0.562 (ss_hot), 0.580 (ff_cold) | loop, every corner | met |
 | model_phase_step | <= 20 % | 1.58 (tt), 3.21 (ss_hot), 4.38 (ff_cold) | loop: one transistor run, the 1 ns REF step after ten locked cycles, against the model started from the transistors' state at the step | met |
-| bands_low | <= 4.78 GHz | 4.4961 (tt), 4.2950 (ss_hot), 4.7328 (ff_cold) | vco, schematic VCO loaded by extracted div2, settled f | met |
-| bands_high | >= 4.98 GHz | 5.1850 (tt), 5.0045 (ss_hot), 5.3964 (ff_cold) | vco: each measurement a short run from its operating point | met (24.5 MHz to spare at ss_hot) |
-| band_overlap | >= 0.3334 | least 0.557 (tt), 0.414 (ss_hot), 0.578 (ff_cold) | vco | met |
-| swing_calibrated | 1.0..1.4 Vpp | 1.141..1.302 (tt), 1.080..1.266 (ss_hot), 1.209..1.356 (ff_cold) (vco bench at 2a2403e) | vco, each band at both window ends at the calibrated code | met at the three corners; 1.114..1.342 at ss, 1.71 V, -40 C (by hand, 2a2403e) |
+| bands_low | <= 4.78 GHz | 4.4946 (tt), 4.2966 (ss_hot), 4.7277 (ff_cold) (CI of c8e02e4) | vco, schematic VCO loaded by extracted div2, settled f | met |
+| bands_high | >= 4.98 GHz | 5.1771 (tt), 5.0045 (ss_hot), 5.3802 (ff_cold) (CI of c8e02e4) | vco: each measurement a short run from its operating point | met (24.5 MHz to spare at ss_hot) |
+| band_overlap | >= 0.3334 | least 0.554 (tt), 0.423 (ss_hot), 0.558 (ff_cold) (CI of c8e02e4) | vco | met |
+| swing_calibrated | 1.0..1.4 Vpp | 1.141..1.302 (tt), 1.080..1.266 (ss_hot), 1.209..1.356 (ff_cold) (vco bench at 2a2403e and in the CI of c8e02e4) | vco, each band at both window ends at the calibrated code | met at the three corners; 1.114..1.342 at ss, 1.71 V, -40 C (by hand, 2a2403e) |
 | div2_toggles_1vpp | 1.999..2.001 | 1.99999..2.00002 at 4.78 and 4.98 GHz, every corner; 0.839 Vpp out at ss_hot, 4.98 GHz | div2, extracted | met |
 | div2_drawn_toggles_1vpp (`signoff/div2.toml`) | 1.999..2.001 | DRC clean, LVS match, the row met at every corner | div2's own configuration, extracted | met (SIGNOFF PASS) |
 | iq_error_mismatch | <= 2.0 deg | worst 1.731 deg (sample 3), 0 of 30 above 2.0 | iq, 30 fixed-seed mismatch samples at tt, extracted div2 | met |

@@ -67,10 +67,10 @@ band and closes again once.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| lowest band at TUNE_LO (GHz) | 4.4961 | 4.2950 | 4.7328 | <= 4.78 |
-| highest band at TUNE_HI (GHz) | 5.1850 | 5.0045 | 5.3964 | >= 4.98 |
-| least overlap of neighbouring bands | 0.557 | 0.414 | 0.578 | >= 0.3334 |
-| calibrated swing, every band, both window ends (Vpp; vco bench at 2a2403e) | 1.141..1.302 | 1.080..1.266 | 1.209..1.356 | 1.0..1.4; 1.114..1.342 at ss, 1.71 V, -40 C (2a2403e), 1.047..1.189 at ff, 1.71 V, 85 C (crossing run of f66af68) |
+| lowest band at TUNE_LO (GHz; CI of c8e02e4) | 4.4946 | 4.2966 | 4.7277 | <= 4.78 |
+| highest band at TUNE_HI (GHz; CI of c8e02e4) | 5.1771 | 5.0045 | 5.3802 | >= 4.98 |
+| least overlap of neighbouring bands (CI of c8e02e4) | 0.554 | 0.423 | 0.558 | >= 0.3334 |
+| calibrated swing, every band, both window ends (Vpp; vco bench at 2a2403e, CI of c8e02e4) | 1.141..1.302 | 1.080..1.266 | 1.209..1.356 | 1.0..1.4; 1.114..1.342 at ss, 1.71 V, -40 C (2a2403e), 1.047..1.189 at ff, 1.71 V, 85 C (crossing run of f66af68) |
 | phase noise at 1 MHz from 4.9 GHz (dBc/Hz, estimate; pn bench) | -114.6 | -114.1 | -116.6 | <= -108 (stretch) |
 | divide-by-two ratio at 1.0 Vpp, 4.78 and 4.98 GHz (div2 bench, extracted) | 2.0000 | 2.0000 | 2.0000 | 1.999..2.001 |
 

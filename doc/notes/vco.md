@@ -39,9 +39,9 @@ corner's VDD and window (2/9..7/9 VDD); two ngspice runs a corner, `alter` betwe
 
 ## Figures
 
-Rows, CI of 670b6b6 (schematic, div2 extracted): f_min 4.4961 / 4.2950 / 4.7328 GHz, f_max 5.1850 / 5.0045 /
-5.3964 GHz, least overlap 0.557 / 0.414 / 0.578, swing 1.105..1.284 / 1.086..1.302 / 1.138..1.301 Vpp at tt /
-ss_hot / ff_cold. Plot: `doc/plots/vco_tuning.png`.
+Rows, CI of c8e02e4 (schematic, div2 extracted): f_min 4.4946 / 4.2966 / 4.7277 GHz, f_max 5.1771 / 5.0045 /
+5.3802 GHz, least overlap 0.554 / 0.423 / 0.558, swing 1.141..1.302 / 1.080..1.266 / 1.209..1.356 Vpp at tt /
+ss_hot / ff_cold. Plot: `doc/plots/vco_tuning.png` (the CI of 670b6b6, before the reference of 2a2403e).
 
 The bench also prints codes, gains, band steps, push, tgt7 margins and currents (its command.log).
 
@@ -85,7 +85,7 @@ amp_hi_ok 1 at every corner (amp bench at 2a2403e). At the crossing corners ss_c
 
 ## Open
 
-- Overlap 0.414 at ss_hot: the row's 0.3334 holds, the plan's 0.5 aim does not.
+- Overlap 0.423 at ss_hot: the row's 0.3334 holds, the plan's 0.5 aim does not.
 - f_set_error_mhz +0.27 at ss_hot: the charge a volt is tt's.
 - Quarter-window gain 122.3 MHz/V at ff_cold (40f5918), 2 % over the 120 MHz/V line.
 - Threshold spread over the sign-off corners -0.047 / +0.054 Vpp about tt (2a2403e), at ff_cold just past the
