@@ -66,16 +66,13 @@ every corner the row asks for; the rest is on `signoff/pending`. Block notes: `d
 
 Channel 11 receive (`make ch11`, below): locked at tt, 0.288 ns.
 
-Whole run (`/usr/bin/time -v`, `signoff run -j 8`): exit 0, spec stage 3063 s, fault stage 239 s, `make test`
-3340 s, 55.7 min of wall time, 21369 s user + 637 s system = 366.8 core-minutes; the loop bench took 38.8 /
-41.6 / 41.7 min a corner (ss_hot / tt / ff_cold), the selftest 24.5..26.3, vco 18.6..18.9, model 15.9..17.8,
-flow 9.9. `signoff/katydid.toml` ended SIGNOFF OPEN (only monitor_accuracy fails, on `signoff/pending`); the
-three planted faults failed their rows (`tests/faults/logic_ld_no_fdiv_dly.patch` logic_tests,
-`amp_tgt7_decode.patch` amp_error_flag, `lobuf_q_pair_crossed.patch` iq_error_corners);
-`signoff/crossings.toml` and `signoff/div2.toml` SIGNOFF PASS. The issue's 300 core-minutes and the plan's 200
-are not met (`signoff/pending` cost-whole-run, `doc/attempts/cost.md`). Added since that run: the amp_top rows at tt, the crossing
-corner ff_hot_highv with the mmd rows, and the calibrated swing at ff_hot_lowv; no whole clean-clone run of
-the present tree has completed (`signoff/pending` cost-whole-run).
+Whole run (`/usr/bin/time -v`, `signoff run -j 8`), clean clone of 670b6b6: exit 0, spec stage 3063 s, fault
+stage 239 s, `make test` 3340 s, 55.7 min, 366.8 core-minutes; the three planted faults failed their rows;
+`signoff/crossings.toml` and `signoff/div2.toml` SIGNOFF PASS. The landing run of 99506ef ran past CI's 7200 s.
+The clean-clone run of c8e02e4 (the small configurations in a two-core lane beside katydid's, patience 2)
+had not finished when these documents were last written: its crossing and div2 configurations ended SIGNOFF
+PASS, and katydid's loop benches were still in their transistor runs after 70 min (`signoff/pending`
+cost-whole-run, `doc/attempts/cost.md`).
 
 ## Channel 11 receive (`make ch11`)
 

@@ -20,6 +20,14 @@ model 20.1 -> 12.6 core-minutes at tt (lo_buf as its input admittance, 24 tuning
 15.0 -> 12.2 (f over 10 cycles); loop 12.0, unchanged. CI of 062ce29: 82.9 min, 289.2 core-minutes, three
 faults caught (a 1 ns cold-start step, 6250c6e, had left the amp fault uncaught).
 
+## 4. One lane for the small configurations, fewer trials, trtol, one decision (9442542 to c8e02e4)
+The landing run of 99506ef timed out at 7200 s: the crossing configuration ran after katydid's, and up to 14
+ngspice runs shared 8 cores. Now: the crossing and div2 configurations in a two-core lane beside katydid's;
+patience 2; the vco's search walks from the band before's code (96 -> 40..47 trials a corner, about 25 %);
+the selftest at trtol 4 (ff_cold late5 922.9 -> 594.7 core-s side by side); amp_top one decision (21.4 ->
+12.7 core-minutes at tt). With each of the vco's two decks run in turn the vco passed 60 min (run of e1614f7,
+stopped). The model bench, about 40 core-minutes a corner on a shared machine, is not cut.
+
 ## Status
 Not met after three attempts. CI of 670b6b6, with the selftest's 24 cases, the monitor in the loop's top
 deck, the larger divider and the pre-amplified buffer, without the monitor bench's 30 samples (about 186
