@@ -70,9 +70,8 @@ Whole run (`/usr/bin/time -v`, `signoff run -j 8`), clean clone of 670b6b6: exit
 stage 239 s, `make test` 3340 s, 55.7 min, 366.8 core-minutes; the three planted faults failed their rows;
 `signoff/crossings.toml` and `signoff/div2.toml` SIGNOFF PASS. The landing run of 99506ef ran past CI's 7200 s.
 The clean-clone run of c8e02e4 (the small configurations in a two-core lane beside katydid's, patience 2)
-had not finished when these documents were last written: its crossing and div2 configurations ended SIGNOFF
-PASS, and katydid's loop benches were still in their transistor runs after 70 min (`signoff/pending`
-cost-whole-run, `doc/attempts/cost.md`).
+ended with exit 0 in 1:43:57, 744.4 core-minutes: katydid SIGNOFF OPEN (only monitor_accuracy, pending; three
+faults caught, 286 s), crossings and div2 SIGNOFF PASS (`signoff/pending` cost-whole-run, `doc/attempts/cost.md`).
 
 ## Channel 11 receive (`make ch11`)
 
